@@ -1,0 +1,43 @@
+# RAFTER: the project's make targets.
+#   make lane     the typical-corner lane through signoff (table, figures, eye and training plots)
+#   make test     the project's pytest tests, then the sign-off run, then the open list
+#   make signoff  the sign-off run alone
+#   make behavioural  the lane on the behavioural stand-ins at tt (bench bring-up)
+SHELL := /bin/bash
+PY ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+VPY := $(VENV)/bin/python
+LANE_DIR := build/signoff/rafter.sim.lane/spec/lane/tt
+
+.PHONY: venv lane test signoff behavioural pytest clean
+
+$(VPY): requirements.txt
+	$(PY) -m venv $(VENV)
+	$(VPY) -m pip install -q --upgrade pip
+	$(VPY) -m pip install -q -r requirements.txt
+	touch $(VPY)
+
+venv: $(VPY)
+
+lane: $(VPY)
+	signoff sim signoff/rafter.toml lane --corner tt
+	cp $(LANE_DIR)/eye_tt.png doc/eye_tt.png
+	cp $(LANE_DIR)/training_tt.png doc/training_tt.png
+	cp $(LANE_DIR)/channel/channel_loss.png doc/channel_loss.png
+	cat build/signoff/rafter.sim.lane/spec/table.md
+
+behavioural: $(VPY)
+	$(VPY) bench/rafter_bench.py lane --behavioural --corner tt
+
+pytest: $(VPY)
+	$(VPY) -m pytest -q tests
+
+signoff: $(VPY)
+	signoff run signoff/rafter.toml
+
+test: pytest signoff
+	@echo "== signoff/pending (open items)"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,132 @@
+"""Decision and measurement of the RAFTER lane bench: codes, alignment, DFE, eye, energy.
+
+Until the logic and its model exist, the codes are decided here by a 2-tap DFE whose taps come
+from a sign-sign LMS over a training segment of the same run that precedes the compared bits
+(signoff/pending says so in a row of its own).
+"""
+import numpy as np
+
+UI = 1.0 / 12e9          # one bit at 12 GBd
+TW = 8 * UI              # one word clock period (1.5 GHz)
+LSB_MV = 40.0            # comparator threshold step at the ADC input (spec: thresholds (k-4) LSB)
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (linear interpolation), rising or falling."""
+    s = v - level
+    if rising:
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    frac = s[idx] / (s[idx] - s[idx + 1])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def capture_words(wave, vdd, t_settle):
+    """Sample da*/db* half a word after each ckw rising edge; return (times, codes).
+
+    codes is a flat array in time order a0 b0 a1 b1 a2 b2 a3 b3 per word (blocks.md).
+    """
+    t = wave["time"]
+    rises = crossings(t, wave["v(ckw)"], vdd / 2, rising=True)
+    rises = rises[(rises > t_settle) & (rises + TW / 2 < t[-1])]
+    if len(rises) < 4:
+        raise RuntimeError(f"only {len(rises)} word clock edges after settling: ckw does not run")
+    per = np.diff(rises)
+    if np.any(np.abs(per - TW) > 0.05 * TW):
+        raise RuntimeError(f"word clock period off: {per.min()*1e12:.1f}..{per.max()*1e12:.1f} ps")
+    ts = rises + TW / 2
+    codes = []
+    for tsample in ts:
+        word = []
+        for slot in range(4):
+            for bank in "ab":
+                bits = [np.interp(tsample, t, wave[f"v(d{bank}{slot}_{b})"]) > vdd / 2 for b in range(3)]
+                word.append(int(bits[0]) + 2 * int(bits[1]) + 4 * int(bits[2]))
+        codes.extend(word)
+    return ts, np.array(codes)
+
+
+def align(codes, txbits, lags):
+    """Latency (in bits) at which the codes correlate best with the sent bits.
+
+    codes[n] is taken as the decision on sent bit n + lag, for each lag in lags (a window
+    shorter than the PRBS7 period, so that the answer is unique). Returns (lag, corr, runner_up)
+    with runner_up the best correlation more than three bits away from the chosen lag (the
+    neighbours carry the channel's ISI).
+    """
+    x = codes - 3.5
+    res = []
+    for lag in lags:
+        lo = max(0, -lag)
+        hi = min(len(codes), len(txbits) - lag)
+        if hi - lo < 64:
+            continue
+        b = 2.0 * txbits[lo + lag:hi + lag] - 1.0
+        res.append((float(np.mean(x[lo:hi] * b)), lag))
+    if not res:
+        raise RuntimeError("no lag leaves 64 bits to correlate")
+    res.sort(reverse=True)
+    corr, lag = res[0]
+    runner = max((c for c, l in res if abs(l - lag) > 3), default=0.0)
+    return lag, corr, runner
+
+
+def ss_lms(xr, d, passes=40, mu0=4.0, mu_end=0.25):
+    """Sign-sign LMS of a 2-tap DFE and its target level over a training segment.
+
+    xr: ADC samples in mV at the ADC input; d: the known bits as +-1 (same index).
+    y[n] = xr[n] - h1 d[n-1] - h2 d[n-2]; e[n] = y[n] - A d[n];
+    h_k += mu sgn(e[n]) d[n-k];  A += mu sgn(e[n]) d[n].
+    The step falls geometrically from mu0 to mu_end mV over the passes.
+    Returns (h1, h2, A, trace) with trace the taps after each pass.
+    """
+    h1 = h2 = 0.0
+    a = LSB_MV
+    trace = []
+    for p in range(passes):
+        mu = mu0 * (mu_end / mu0) ** (p / max(1, passes - 1))
+        for n in range(2, len(xr)):
+            y = xr[n] - h1 * d[n - 1] - h2 * d[n - 2]
+            s = np.sign(y - a * d[n]) or 1.0
+            h1 += mu * s * d[n - 1]
+            h2 += mu * s * d[n - 2]
+            a += mu * s * d[n]
+        trace.append((h1, h2, a))
+    return h1, h2, a, trace
+
+
+def dfe(xr, h1, h2, d0=(1.0, 1.0)):
+    """Decision-directed 2-tap DFE: returns (decisions as +-1, decision variable y in mV)."""
+    dec = np.empty(len(xr))
+    y = np.empty(len(xr))
+    p1, p2 = d0
+    for n in range(len(xr)):
+        y[n] = xr[n] - h1 * p1 - h2 * p2
+        dec[n] = 1.0 if y[n] > 0 else -1.0
+        p2, p1 = p1, dec[n]
+    return dec, y
+
+
+def eye_height(t, v, txbits, first, last, delays):
+    """Vertical eye opening of v (lowest 1 minus highest 0) at its best delay.
+
+    Bit m is taken at t = delay + m UI for m in [first, last). Returns (eye, best_delay, eyes).
+    """
+    m = np.arange(first, last)
+    b = txbits[first:last].astype(bool)
+    eyes = np.empty(len(delays))
+    for k, dly in enumerate(delays):
+        s = np.interp(dly + m * UI, t, v)
+        eyes[k] = s[b].min() - s[~b].max()
+    k = int(np.argmax(eyes))
+    return float(eyes[k]), float(delays[k]), eyes
+
+
+def mean_power(t, p, t0, t1):
+    """Mean of p(t) over [t0, t1] by the trapezoid rule."""
+    sel = (t >= t0) & (t <= t1)
+    tt, pp = t[sel], p[sel]
+    if len(tt) < 10:
+        raise RuntimeError("too few points for the power window")
+    return float(np.trapezoid(pp, tt) / (tt[-1] - tt[0]))

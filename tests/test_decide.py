@@ -1,0 +1,70 @@
+"""Tests of the lane bench's decision code (bench/decide.py) on synthetic streams."""
+import numpy as np
+
+import decide
+
+
+def _prbs7(n, state=0x7F):
+    out = []
+    for _ in range(n):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        out.append(new)
+    return np.array(out)
+
+
+def _isi_codes(bits, h0=100.0, h1=50.0, h2=20.0, lag=5):
+    d = 2.0 * bits - 1.0
+    x = h0 * d.copy()
+    x[1:] += h1 * d[:-1]
+    x[2:] += h2 * d[:-2]
+    codes = np.clip(np.floor(x / decide.LSB_MV + 4), 0, 7).astype(int)
+    return codes[lag:]          # the capture starts lag bits late: codes[n] ~ bits[n + lag]
+
+
+def test_align_finds_latency():
+    bits = _prbs7(600)
+    codes = _isi_codes(bits, lag=5)
+    lag, corr, runner = decide.align(codes, bits, range(-20, 100))
+    assert lag == 5
+    assert corr > 2 * abs(runner)
+
+
+def test_lms_and_dfe_open_an_isi_channel():
+    bits = _prbs7(800)
+    codes = _isi_codes(bits, h0=60.0, h1=50.0, h2=20.0, lag=0)
+    xr = (codes - 3.5) * decide.LSB_MV
+    d = 2.0 * bits - 1.0
+    h1, h2, a, trace = decide.ss_lms(xr[:300], d[:300])
+    assert 30 < h1 < 70 and 0 < h2 < 40
+    dec, y = decide.dfe(xr[300:], h1, h2, d0=(d[299], d[298]))
+    assert np.sum(dec != d[300:]) == 0
+    # without the DFE the same stream has errors: the test can tell
+    assert np.sum(np.sign(xr[300:]) != d[300:]) > 0
+
+
+def test_dfe_counts_errors_it_makes():
+    bits = _prbs7(400)
+    xr = (2.0 * bits - 1.0) * 60.0
+    xr[200] = -xr[200]
+    dec, _ = decide.dfe(xr, 0.0, 0.0)
+    assert np.sum(dec != 2.0 * bits - 1.0) == 1
+
+
+def test_eye_height_of_a_known_waveform():
+    bits = _prbs7(300)
+    ui = decide.UI
+    t = np.arange(0, 300 * ui, ui / 40)
+    m = np.floor((t - 30e-12) / ui).astype(int)
+    v = np.where(m >= 0, (2.0 * bits[np.clip(m, 0, 299)] - 1.0) * 0.1, -0.1)
+    eye, dly, _ = decide.eye_height(t, v, bits, 20, 280, np.arange(0, 4 * ui, 1e-12))
+    assert abs(eye - 0.2) < 1e-9
+    assert 30e-12 < dly < 30e-12 + ui
+
+
+def test_crossings_and_power():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.sin(2 * np.pi * 5e9 * t - 0.1)
+    r = decide.crossings(t, v, 0.0, rising=True)
+    assert len(r) == 5 and abs(r[1] - (200e-12 + 0.1 / (2 * np.pi * 5e9))) < 1e-13
+    assert abs(decide.mean_power(t, np.full_like(t, 2e-3), 0, 1e-9) - 2e-3) < 1e-12
