@@ -1,6 +1,6 @@
 # RAFTER: the project's make targets.
 #   make lane     the typical-corner lane through signoff (table, figures, eye and training plots)
-#   make test     the project's pytest tests, then the sign-off run, then the open list
+#   make test     the project's pytest tests beside the sign-off run, then the open list
 #   make signoff  the sign-off run alone
 #   make behavioural  the lane on the behavioural stand-ins at tt (bench bring-up)
 SHELL := /bin/bash
@@ -35,7 +35,10 @@ pytest: $(VPY)
 signoff: $(VPY)
 	signoff run signoff/rafter.toml
 
-test: pytest signoff
+# the tests and the sign-off are independent: they run side by side (the sign-off's lane runs
+# take most of the time), and either failing fails the target
+test: $(VPY)
+	$(MAKE) --no-print-directory -j2 pytest signoff
 	@echo "== signoff/pending (open items)"
 	@cat signoff/pending
 

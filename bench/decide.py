@@ -8,7 +8,7 @@ import numpy as np
 
 UI = 1.0 / 12e9          # one bit at 12 GBd
 TW = 8 * UI              # one word clock period (1.5 GHz)
-LSB_MV = 40.0            # comparator threshold step at the ADC input (spec: thresholds (k-4) LSB)
+LSB_MV = 36.0            # threshold step at the ADC input: ref_ladder taps 18 mV apart at tt, (k-4) LSB
 
 
 def crossings(t, v, level, rising=True):

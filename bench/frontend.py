@@ -134,11 +134,21 @@ def _run(workdir, deck, tag):
                           stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, timeout=1800)
     with open(log, errors="replace") as f:
         text = f.read()
-    # gmin or source stepping may fail on the way to an operating point that is then found
-    bad = [ln for ln in text.splitlines()
-           if re.search(r"(?i)\berror\b|aborted|timestep too small|no convergence|"
-                        r"singular matrix|op failed|analysis failed", ln)
-           and not re.search(r"(?i)stepping", ln)]
+    # gmin or source stepping may fail on the way to an operating point that is then found; a
+    # singular first matrix counts only if neither the gmin nor the source stepping after it
+    # completes
+    # (the track-and-hold's dummy switches, drain on source, give one while they are off)
+    lines = text.splitlines()
+    bad = []
+    for i, ln in enumerate(lines):
+        if re.search(r"(?i)singular matrix", ln):
+            if not any(re.search(r"(?i)(gmin|source) stepping completed", x)
+                       for x in lines[i + 1:i + 10]):
+                bad.append(ln)
+        elif (re.search(r"(?i)\berror\b|aborted|timestep too small|no convergence|"
+                        r"op failed|analysis failed", ln)
+              and not re.search(r"(?i)stepping", ln)):
+            bad.append(ln)
     if proc.returncode != 0 or bad:
         raise FrontendError(f"ngspice {tag} failed (exit {proc.returncode}); log {log}:\n  "
                             + "\n  ".join(bad[:10]))

@@ -17,7 +17,9 @@
 *              its comparators fired, while their SR latches hold it;
 *   ckdv       ck180 to the divider: ckw then loads both banks just after bank b has
 *              captured, so that a word is a0 b0 a1 b1 a2 b2 a3 b3 in time order.
-* Sizes of each chain are instance parameters of clkbuf, chosen for its load (see clkbuf.sp).
+* Sizes of each chain are instance parameters of clkbuf, chosen for its load (clkbuf.sp gives
+* each set's delay): th 2 4 10 24, comparators 2 6 2 24 (the 2-fin third stage is the delay
+* that puts the StrongARMs' edge about 10 ps after the hold edge), demux 2 4 8 16, divider 1 2 4 8.
 *
 * Ports: shared/spec/blocks.md, supplies last. Every local net carries {cw*wscale}.
 .subckt rafter_lane padp padn ck0 ck180 iref cal ta1_0 ta1_1 ta1_2 ta1_3 ta1_4 ta2_0 ta2_1
@@ -36,14 +38,14 @@ Xbias iref vbn vdd vss rx_bias
 Xbuf ctp ctn bufp bufn vbn vdd vss rx_buf
 
 * track-and-holds and their clock chains (wire loads scaled by wire_th)
-Xckth_a ck0 ckth_a vdd vss clkbuf wscale={wire_th}
-Xckth_b ck180 ckth_b vdd vss clkbuf wscale={wire_th}
+Xckth_a ck0 ckth_a vdd vss clkbuf nf1=2 nf2=4 nf3=10 nf4=24 wscale={wire_th}
+Xckth_b ck180 ckth_b vdd vss clkbuf nf1=2 nf2=4 nf3=10 nf4=24 wscale={wire_th}
 Xtha bufp bufn ckth_a tha_p tha_n vdd vss th wscale={wire_th}
 Xthb bufp bufn ckth_b thb_p thb_n vdd vss th wscale={wire_th}
 
 * flash banks: bank a decides on ck180 (its th holds), bank b on ck0
-Xckc_a ck180 ckc_a vdd vss clkbuf
-Xckc_b ck0 ckc_b vdd vss clkbuf
+Xckc_a ck180 ckc_a vdd vss clkbuf nf1=2 nf2=6 nf3=2 nf4=24
+Xckc_b ck0 ckc_b vdd vss clkbuf nf1=2 nf2=6 nf3=2 nf4=24
 Xfa tha_p tha_n ckc_a cal vbn ta1_0 ta1_1 ta1_2 ta1_3 ta1_4 ta2_0 ta2_1 ta2_2 ta2_3 ta2_4
 + ta3_0 ta3_1 ta3_2 ta3_3 ta3_4 ta4_0 ta4_1 ta4_2 ta4_3 ta4_4 ta5_0 ta5_1 ta5_2 ta5_3 ta5_4
 + ta6_0 ta6_1 ta6_2 ta6_3 ta6_4 ta7_0 ta7_1 ta7_2 ta7_3 ta7_4 ba0 ba1 ba2 vdd vss flash_bank
@@ -52,9 +54,9 @@ Xfb thb_p thb_n ckc_b cal vbn tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 tb2_0 tb2_1 tb2_2 tb
 + tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 tb7_0 tb7_1 tb7_2 tb7_3 tb7_4 bb0 bb1 bb2 vdd vss flash_bank
 
 * demultiplexers and the word clock
-Xckd_a ck0 ckd_a vdd vss clkbuf
-Xckd_b ck180 ckd_b vdd vss clkbuf
-Xckdv ck180 ckdv vdd vss clkbuf
+Xckd_a ck0 ckd_a vdd vss clkbuf nf1=2 nf2=4 nf3=8 nf4=16
+Xckd_b ck180 ckd_b vdd vss clkbuf nf1=2 nf2=4 nf3=8 nf4=16
+Xckdv ck180 ckdv vdd vss clkbuf nf1=1 nf2=2 nf3=4 nf4=8
 Xdiv ckdv ckw vdd vss clkdiv4
 Xdma ba0 ba1 ba2 ckd_a ckw da0_0 da0_1 da0_2 da1_0 da1_1 da1_2 da2_0 da2_1 da2_2 da3_0 da3_1
 + da3_2 vdd vss demux4

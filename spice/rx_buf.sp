@@ -19,7 +19,7 @@
 *   drop (0.36 mA x 252 ohm) to spread: 0.399/0.365/0.435 V at tt/ss/ff (bench/frontend.py).
 * - Rdeg = 520 ohm: gain A = Rth/(1/gm + Rdeg/2), 0.53/0.50/0.53 at tt/ss/ff, set mostly by
 *   the resistor ratio; it keeps the pair linear for the equaliser's +-0.3 V peaks and puts
-*   the lane's signal in the ADC's range (thresholds 0, +-40, +-80, +-120 mV): PRBS7 through
+*   the lane's signal in the ADC's range (thresholds 0, +-36, +-72, +-108 mV): PRBS7 through
 *   the bench channel peaks at +-133 mV with a 105 mV eye at tt.
 * - N1, N2: nmos_slvt, 64 fins, 0.36 mA each (6 uA per fin, Vgs ~0.29 V): the sources sit
 *   near 0.16 V with the equaliser's 0.45 V common mode, leaving the tails saturated.

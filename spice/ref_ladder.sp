@@ -1,0 +1,67 @@
+* ref_ladder: reference taps of one flash bank (hand-written, ASAP7 pre-layout, part h3).
+*
+* Function: seven taps r1 < ... < r7, 18 mV apart at tt, centred on r4 = vdd/2 (0.35 V at
+* tt); comparator k takes (rp, rn) = (r_k, r_8-k), i.e. a threshold of (k - 4) x 36 mV. With
+* cal high the string current stops and every tap equals r4.
+*
+* Topology
+*   Mirror: vbn is the gate of rx_bias's diode (nmos_lvt, 4 fins, 20 uA: 5 uA per fin).
+*   gm = vbn through a transmission gate (Npg1/Npg2) when cal is low, pulled to vss by Npd
+*   when cal is high. Nsk (4 fins, gate gm) sinks 20 uA from the bottom tap r1; Nfd (4 fins)
+*   pulls 20 uA through the PMOS diode Npdi, mirrored by Npm into the top tap r7. Npu holds
+*   pd at vdd in calibration so that Npm is off.
+*   String: six equal resistors R1..R6 = 900 ohm (rscale) from r1 to r7: 20 uA x 900 ohm =
+*   18 mV per step, an LSB of 36 mV on inp - inn: the top threshold (+108 mV) sits inside the
+*   buffer's +-133 mV swing, and the three thresholds a side resolve the 100 mV eye. The LSB
+*   follows rscale (15-21 mV per step over corners), as does the gain of the resistively loaded
+*   rx_buf ahead of the sampler.
+*   Anchor: Ra and Rb (17.5 k each) hold r4 at vdd/2 in both modes; only the
+*   difference of the two mirror currents flows into the anchor (r4 moves by < 4 mV between
+*   the modes).
+*   Taps: 20 fF (cscale) on each tap to vss absorbs the comparators' kick-back; the tap
+*   source resistance is a few kohm, so a tap recovers within the reset half-period.
+* Sizes
+*   Nsk, Nfd: nmos_lvt 4 fins, the same as the rx_bias diode (1:1); Nsk's drain sits at
+*   r1 ~ 0.30 V, close to the diode's 0.34 V.
+*   Npdi, Npm: pmos_slvt 4 fins (low current density: Vsg close to Npm's 0.24-0.28 V across
+*   it), so that the two mirror currents agree within ~2 % over corners.
+*   Pass gate, pull-down, inverter: 1 fin (static levels).
+* Power: 20 uA string + 20 uA diode branch + 20 uA anchor, about 42 uW at tt.
+* Every local net carries {cw*wscale}.
+.subckt ref_ladder vbn cal r1 r2 r3 r4 r5 r6 r7 vdd vss wscale=1
+Ncl1 calb cal vss vss nmos_lvt l=20n nfin=1
+Ncl2 calb cal vdd vdd pmos_lvt l=20n nfin=1
+Npg1 vbn calb gm vss nmos_lvt l=20n nfin=1
+Npg2 vbn cal gm vdd pmos_lvt l=20n nfin=1
+Npd gm cal vss vss nmos_lvt l=20n nfin=1
+Nsk r1 gm vss vss nmos_lvt l=20n nfin=4
+Nfd pd gm vss vss nmos_lvt l=20n nfin=4
+Npdi pd pd vdd vdd pmos_slvt l=20n nfin=4
+Npm r7 pd vdd vdd pmos_slvt l=20n nfin=4
+Npu pd calb vdd vdd pmos_lvt l=20n nfin=1
+R1 r1 r2 {900*rscale}
+R2 r2 r3 {900*rscale}
+R3 r3 r4 {900*rscale}
+R4 r4 r5 {900*rscale}
+R5 r5 r6 {900*rscale}
+R6 r6 r7 {900*rscale}
+Ra vdd r4 {17.5k*rscale}
+Rb r4 vss {17.5k*rscale}
+C1 r1 vss {20f*cscale}
+C2 r2 vss {20f*cscale}
+C3 r3 vss {20f*cscale}
+C4 r4 vss {20f*cscale}
+C5 r5 vss {20f*cscale}
+C6 r6 vss {20f*cscale}
+C7 r7 vss {20f*cscale}
+Cw1 calb vss {cw*wscale}
+Cw2 gm vss {cw*wscale}
+Cw3 pd vss {cw*wscale}
+Cw4 r1 vss {cw*wscale}
+Cw5 r2 vss {cw*wscale}
+Cw6 r3 vss {cw*wscale}
+Cw7 r4 vss {cw*wscale}
+Cw8 r5 vss {cw*wscale}
+Cw9 r6 vss {cw*wscale}
+Cw10 r7 vss {cw*wscale}
+.ends ref_ladder

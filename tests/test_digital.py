@@ -1,0 +1,305 @@
+"""Tests of the clock and digital blocks: clkbuf, tspc_dff, therm2bin, demux4, clkdiv4.
+
+Each test runs one deck of tests/cases/digital_*.sp in ngspice (one thread) in a run folder
+outside the repository (RAFTER_DIGITAL_RUN, default /tmp/rafter_digital/pytest). The decks carry
+the tt header; RAFTER_DIGITAL_CORNERS (default "tt", e.g. "tt,ss,ff") reruns them at other
+corners with the locked corner header. RAFTER_DIGITAL_FULL=1 runs the clock-plan deck over all
+its 10 words instead of the first 20 clock periods (which keeps the whole file under 2
+minutes at tt).
+"""
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import ngdeck
+
+RUN = Path(os.environ.get("RAFTER_DIGITAL_RUN", "/tmp/rafter_digital/pytest"))
+T = 1.0 / 6e9
+CORNER = ngdeck.CORNER
+CASES = ngdeck.CASES
+# code arrival after the ideal comparator phase: 40 ps after the buffered comparator clock,
+# whose clkbuf (2 6 2 24 into 8 fF, about seven sa_comp of part h3) delay is 27.1 / 33.2 /
+# 23.5 ps (tt/ss/ff); the test checks that delay in the deck
+TCODE_PS = {"tt": 67.1, "ss": 73.2, "ff": 63.5}
+CORNERS_RUN = [c.strip() for c in os.environ.get("RAFTER_DIGITAL_CORNERS", "tt").split(",") if c.strip()]
+
+
+def run_deck(name, corner="tt", params=None, tstop_ps=None):
+    return ngdeck.run_deck(RUN, name, corner, params, tstop_ps)
+
+
+def cross(t, y, level, rising=True):
+    s = y - level
+    i = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i])
+
+
+def changes(t, y, level):
+    return np.sort(np.concatenate([cross(t, y, level, True), cross(t, y, level, False)]))
+
+
+def at(r, name, tq):
+    return np.interp(tq, r["time"], r[name])
+
+
+def digital(r, name, tq):
+    return int(at(r, name, tq) > r["vdd"] / 2)
+
+
+# ---------------------------------------------------------------- tspc_dff
+@pytest.mark.parametrize("corner", CORNERS_RUN)
+def test_tspc_captures_0_and_1_at_6ghz(corner):
+    r = run_deck("digital_tspc", corner)
+    t, vdd = r["time"], r["vdd"]
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0]
+    ck = cross(t, r["v(ck)"], vdd / 2)
+    ck = ck[ck > 0.5 * T]          # buffered edge n near n*T + 22 ps
+    assert len(ck) >= len(bits) + 1
+    tcq = []
+    for n, b in enumerate(bits):
+        e = ck[n]
+        for q in ("v(q1)", "v(q2)"):
+            assert digital(r, q, ck[n + 1] - 2e-12) == b, (q, n + 1, b)
+            qb = "v(qb1)" if q == "v(q1)" else "v(qb2)"
+            assert digital(r, qb, ck[n + 1] - 2e-12) == 1 - b
+        qe = changes(t, r["v(q2)"], vdd / 2)
+        qe = qe[(qe > e) & (qe < e + T / 2)]
+        if len(qe):
+            tcq.append(qe[0] - e)
+    assert 0 in bits and 1 in bits
+    assert max(tcq) < 30e-12, max(tcq)
+    print(f"{corner}: tspc clock-to-q (q2, d 15 ps before ck) {min(tcq)*1e12:.1f}..{max(tcq)*1e12:.1f} ps")
+
+
+# ---------------------------------------------------------------- therm2bin
+def therm2bin_reference(c):
+    """The documented rule: t_k = MAJ(c_(k-1), c_k, c_(k+1)), c0 = 1, c8 = 0, then binary."""
+    cc = [1] + list(c) + [0]
+    tk = [(cc[k - 1] & cc[k]) | (cc[k] & cc[k + 1]) | (cc[k - 1] & cc[k + 1]) for k in range(1, 8)]
+    assert tk == sorted(tk, reverse=True)      # a valid thermometer code
+    return sum(tk)
+
+
+def therm(n):
+    return [1] * n + [0] * (7 - n)
+
+
+@pytest.mark.parametrize("corner", CORNERS_RUN)
+def test_therm2bin_truth_table(corner):
+    words = []
+    for line in (CASES / "digital_therm2bin.sp").read_text().splitlines():
+        if line.startswith("* words:"):
+            words += [[int(ch) for ch in w] for w in line.split()[2:]]
+    slot = 120e-12
+    clean = [therm(n) for n in range(8)]
+    bubbles = [w for w in words if w not in clean]
+    # every word one bit away from a clean code is in the deck
+    expect_bub = {tuple(w) for n in range(8) for j in range(7)
+                  for w in [therm(n)[:j] + [1 - therm(n)[j]] + therm(n)[j + 1:]] if w not in clean}
+    assert {tuple(w) for w in bubbles} == expect_bub
+    assert all(c in words for c in clean)
+    r = run_deck("digital_therm2bin", corner)
+    t, vdd = r["time"], r["vdd"]
+    settle = 0.0      # input 50 % (5 ps into the slot) to the last output 50 % crossing
+    for i in range(1, len(words)):
+        t0 = i * slot + 5e-12
+        for k in range(3):
+            ch = changes(t, r[f"v(b{k})"], vdd / 2)
+            ch = ch[(ch > t0) & (ch < t0 + slot - 10e-12)]
+            if len(ch):
+                settle = max(settle, ch.max() - t0)
+    assert settle < 60e-12, settle
+    print(f"{corner}: therm2bin worst settling {settle*1e12:.1f} ps")
+    for i, w in enumerate(words):
+        te = (i + 1) * slot - 2e-12
+        got = sum(digital(r, f"v(b{k})", te) << k for k in range(3))
+        if w in clean:
+            assert got == sum(w), (w, got)
+        else:
+            assert got == therm2bin_reference(w), (w, got)
+            # within one LSB of every clean code one bit away from the word
+            near = [n for n in range(8) if sum(a != b for a, b in zip(w, therm(n))) == 1]
+            assert all(abs(got - n) <= 1 for n in near), (w, got, near)
+            # an isolated wrong bit is corrected exactly
+            if len(near) == 1:
+                assert got == near[0], (w, got)
+
+
+# ---------------------------------------------------------------- clkdiv4
+@pytest.mark.parametrize("corner", CORNERS_RUN)
+def test_clkdiv4_divides_by_4_from_power_up(corner):
+    r = run_deck("digital_clkdiv4", corner)
+    t, vdd = r["time"], r["vdd"]
+    phases = []
+    for i in range(5):
+        w = r[f"v(ckw{i})"]
+        up = cross(t, w, vdd / 2, True)
+        dn = cross(t, w, vdd / 2, False)
+        up = up[up > 1.0e-9]
+        dn = dn[dn > up[0]]
+        per = np.diff(up)
+        assert len(per) >= 3
+        assert np.all(np.abs(per - 4 * T) < 2e-12), (i, per)
+        duty = (dn[0] - up[0]) / (4 * T)
+        assert 0.4 < duty < 0.6, (i, duty)
+        if i > 0:
+            phases.append(up[0])
+    # the four forced start states give the four phases of the output (offsets of n*T)
+    rel = [(p - phases[0]) / T % 4 for p in phases]
+    assert all(min(abs(x - round(x)), abs(x - 4)) < 0.05 for x in rel), rel
+    assert sorted(round(x) % 4 for x in rel) == [0, 1, 2, 3], rel
+
+
+# ---------------------------------------------------------------- clock plan, demux4 order
+def clockplan_codes():
+    k = []
+    for line in (CASES / "digital_clockplan.sp").read_text().splitlines():
+        if line.startswith("* codes:"):
+            k += [int(x) for x in line.split()[2:]]
+    return k
+
+
+def decode_words(r, t_valid=1.1e-9):
+    """(da0 db0 da1 db1 .. da3 db3) read 200 ps after each ckw rising edge later than t_valid
+    (the shift registers hold codes of the sources, not of the power-up state, after ~1 ns)"""
+    t, vdd = r["time"], r["vdd"]
+    tw = cross(t, r["v(ckw)"], vdd / 2)
+    words = []
+    for e in tw:
+        if e < t_valid or e + 200e-12 > t[-1]:
+            continue
+        w = []
+        for s in range(4):
+            for b in "ab":
+                w.append(sum(digital(r, f"v(d{b}{s}_{k})", e + 200e-12) << k for k in range(3)))
+        words.append(w)
+    return tw, words
+
+
+def gaps(t, edges, sigs, vdd, tmin):
+    ch = np.sort(np.concatenate([changes(t, s, vdd / 2) for s in sigs]))
+    su, ho = [], []
+    for e in edges[edges > tmin]:
+        b, a = ch[ch <= e], ch[ch > e]
+        if len(b):
+            su.append(e - b[-1])
+        if len(a):
+            ho.append(a[0] - e)
+    return min(su), min(ho)
+
+
+@pytest.mark.parametrize("corner", CORNERS_RUN)
+def test_clockplan_word_order(corner):
+    full = os.environ.get("RAFTER_DIGITAL_FULL", "0") == "1"
+    r = run_deck("digital_clockplan", corner, params={"tcode": f"{TCODE_PS[corner]}p"},
+                 tstop_ps=None if full else 20 * T * 1e12)
+    K = clockplan_codes()
+    t, vdd = r["time"], r["vdd"]
+    tw, words = decode_words(r)
+    k0s = []
+    for w in words:
+        hits = [k0 for k0 in range(0, len(K) - 8) if K[k0:k0 + 8] == w]
+        assert len(hits) == 1, (w, hits)
+        k0s.append(hits[0])
+    assert len(k0s) >= 3
+    # a0 is a bank-a sample (k odd), older than b0; consecutive words are consecutive samples
+    assert all(k % 2 == 1 for k in k0s), k0s
+    assert np.all(np.diff(k0s) == 8), k0s
+    # timing
+    tmin = 1.0e-9
+    ck0f = cross(t, r["v(ck0)"], vdd / 2, False)
+    ck180r = cross(t, r["v(ck180)"], vdd / 2, True)
+    thf = cross(t, r["v(ctha)"], vdd / 2, False)
+    cmr = cross(t, r["v(ccma)"], vdd / 2, True)
+    d_th = np.median([thf[thf > e][0] - e for e in ck0f if e > tmin and np.any(thf > e)])
+    d_cm = np.median([cmr[cmr > e][0] - e for e in ck180r if e > tmin and np.any(cmr > e)])
+    assert d_cm - d_th > 5e-12, (d_cm, d_th)      # the hold begins before the comparator fires
+    assert abs(d_cm + 40e-12 - TCODE_PS[corner] * 1e-12) < 1.5e-12, d_cm   # codes 40 ps after
+    out = {"th_fall": d_th, "comp_rise": d_cm}
+    for b in "ab":
+        ckd = cross(t, r[f"v(xdm{b}.ckd)"], vdd / 2)
+        out[f"cap_{b}"] = gaps(t, ckd, [r[f"v({b}b{k})"] for k in range(3)], vdd, tmin)
+        sr = [r[f"v(xdm{b}.s{s}_{k})"] for s in (1, 4) for k in range(3)]
+        out[f"ckw_{b}"] = gaps(t, tw, sr, vdd, tmin)
+    # setup and hold gaps (data change to clock, clock to next data change), well above the
+    # flop's setup (<= 8.5 ps) and hold (<= 2.6 ps) at every corner
+    assert out["cap_a"][0] > 40e-12 and out["cap_b"][0] > 40e-12, out
+    assert out["ckw_b"][0] > 20e-12 and out["ckw_a"][1] > 20e-12, out
+    assert out["cap_a"][1] > 40e-12 and out["ckw_b"][1] > 40e-12, out
+    print(corner, {k: (np.round(np.array(v) * 1e12, 1)) for k, v in out.items()}, "k0", k0s)
+
+
+# ---------------------------------------------------------------- clock loads of part h3
+@pytest.mark.parametrize("corner", CORNERS_RUN)
+def test_th_and_comparator_clocks_on_real_loads(corner):
+    """clkbuf(ck0) on one th, clkbuf(ck180) on seven sa_comp: the hold begins first."""
+    r = run_deck("digital_clock_loads", corner)
+    t, vdd = r["time"], r["vdd"]
+    tmin = 2 * T
+    ck0f = cross(t, r["v(ck0)"], vdd / 2, False)
+    ck180r = cross(t, r["v(ck180)"], vdd / 2, True)
+    thf = cross(t, r["v(thck)"], vdd / 2, False)
+    cmr = cross(t, r["v(cck)"], vdd / 2, True)
+    d_th = np.median([thf[thf > e][0] - e for e in ck0f if e > tmin])
+    d_cm = np.median([cmr[cmr > e][0] - e for e in ck180r if e > tmin])
+    assert d_cm - d_th > 5e-12, (d_th, d_cm)
+    # input sign after its change in period m is + for even m; decided before period m+1 ends
+    for m in range(2, 9):
+        for q in ("v(q1)", "v(q4)", "v(q7)"):
+            assert digital(r, q, (m + 1) * T + 60e-12) == int(m % 2 == 0), (q, m)
+    print(f"{corner}: th clock falls {d_th*1e12:.1f} ps, comparator clock rises {d_cm*1e12:.1f} ps "
+          f"after the ideal edges ({(d_cm-d_th)*1e12:.1f} ps later)")
+
+
+# ---------------------------------------------------------------- tspc_dff characterisation
+@pytest.mark.parametrize("corner", CORNERS_RUN)
+def test_tspc_characterise(corner):
+    """Bisection of setup (10 % clock-to-q push-out, and capture failure) and hold."""
+    vdd = CORNER[corner][2]
+
+    def sim(v0, v1, t1, t2):
+        p = {"v0": v0, "v1": v1, "t1": f"{t1*1e12:.3f}p", "t2": f"{t2*1e12:.3f}p"}
+        return run_deck("digital_tspc_timing", corner, params=p)
+
+    r = sim(0, 0, 100e-12, 600e-12)
+    ck = cross(r["time"], r["v(ck)"], vdd / 2)
+    e = ck[ck > 0.5 * T][0]                    # the buffered edge near T + 22 ps
+    res = {}
+    for pol in (1, 0):
+        v0, v1 = (0, vdd) if pol else (vdd, 0)
+
+        def q_after(rr):
+            tq = changes(rr["time"], rr["v(q)"], vdd / 2)
+            tq = tq[(tq > e) & (tq < e + T / 2)]
+            return digital(rr, "v(q)", e + T / 2 - 5e-12), (tq[0] - e if len(tq) else np.inf)
+
+        good, tcq0 = q_after(sim(v0, v1, e - 60e-12, e + 400e-12))
+        assert good == pol
+        # bisections to 90 ps / 2^6 = 1.4 ps, well inside the bounds asserted below
+        lo, hi = -30e-12, 60e-12                 # setup: data change s before the edge
+        for _ in range(6):
+            mid = (lo + hi) / 2
+            g, tc = q_after(sim(v0, v1, e - mid, e + 400e-12))
+            lo, hi = (lo, mid) if (g == pol and tc <= 1.1 * tcq0) else (mid, hi)
+        su10 = hi
+        lo, hi = -30e-12, su10
+        for _ in range(6):
+            mid = (lo + hi) / 2
+            g, _ = q_after(sim(v0, v1, e - mid, e + 400e-12))
+            lo, hi = (lo, mid) if g == pol else (mid, hi)
+        sufail = hi
+        lo, hi = -30e-12, 60e-12                 # hold: data leaves h after the edge
+        for _ in range(6):
+            mid = (lo + hi) / 2
+            rr = sim(v0, v1, e - 60e-12, e + mid)
+            g, _ = q_after(rr)
+            m = (rr["time"] > e + tcq0 + 15e-12) & (rr["time"] < e + T / 2 - 5e-12)
+            steady = np.all(np.abs(rr["v(q)"][m] - pol * vdd) < 0.2 * vdd)
+            lo, hi = (lo, mid) if (g == pol and steady) else (mid, hi)
+        res[pol] = (tcq0, sufail, su10, hi)
+        print(f"{corner} d={pol}: clock-to-q {tcq0*1e12:.1f} ps, setup {su10*1e12:.1f} ps "
+              f"(10 % push-out; fails below {sufail*1e12:.1f} ps), hold {hi*1e12:.1f} ps")
+    assert max(v[2] for v in res.values()) < 15e-12
+    assert max(v[3] for v in res.values()) < 10e-12
