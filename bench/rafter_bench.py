@@ -344,13 +344,14 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir):
     energy = p_mean / 12e9 * 1e12
     figs = {"errors": errors, "bits": len(comp), "eye_mv": eye * 1e3, "margin_mv": margin,
             "energy_pj_bit": energy, "power_mw": p_mean * 1e3, "dfe_h1_mv": h1,
-            "dfe_h2_mv": h2, "latency_bits": lag, "cpu_seconds": cpu_total}
+            "dfe_h2_mv": h2, "align_offset_bits": lag, "cpu_seconds": cpu_total}
     for k, v in figs.items():
         figures[k] = v
         out(k, v)
     say(f"errors, bits: codes da*/db* sampled {decide.TW/2*1e12:.0f} ps after each ckw rise, "
-        f"{len(codes)} codes in the order a0 b0 a1 b1 a2 b2 a3 b3, aligned with PRBS7 at a "
-        f"latency of {lag} bits (correlation {corr:.2f}, next best {runner:.2f}); 2-tap DFE "
+        f"{len(codes)} codes in the order a0 b0 a1 b1 a2 b2 a3 b3, aligned with PRBS7 at an "
+        f"offset of {lag} bits (code n is sent bit n + offset; correlation {corr:.2f}, next "
+        f"best {runner:.2f}); 2-tap DFE "
         f"with taps from sign-sign LMS over sent bits {train[0]}..{train[-1]} (h1 {h1:.1f} mV, "
         f"h2 {h2:.1f} mV, level {amp:.1f} mV); compared sent bits {comp[0]}..{comp[-1]}")
     say(f"margin_mv: smallest |y| of the DFE decision variable over the compared bits, "

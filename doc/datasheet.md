@@ -1,0 +1,67 @@
+# RAFTER datasheet (first cut)
+
+RAFTER is a 12 GBd NRZ receiver slice on the predictive ASAP7 7 nm models at 0.7 V ±5 %, 0 to
+100 °C: termination, transformer-feedback equaliser, buffer, two half-rate track-and-holds,
+two 3-bit flash banks of trimmed StrongARM comparators, thermometer-to-binary encoders and TSPC
+1:4 demultiplexers. Eight 3-bit codes leave the transistors at 1.5 GHz. This first cut is
+pre-layout; the logic after it, the mismatch bench, the IBIS-AMI model and the IBIS file are not
+built yet (`signoff/pending` lists them).
+
+Every figure below names the run that made it. "Sign-off run" is `signoff run
+signoff/rafter.toml` of the commit that carries this page (its `spec/values.csv` and
+`spec/table.md`, under build/signoff/rafter/); "block test" is a test of `tests/`, whose decks
+are in `tests/cases/`.
+
+## Operating conditions (the locked corners)
+
+| corner | models | temperature | vdd | rscale | cscale | lscale |
+|---|---|---|---|---|---|---|
+| tt | 7nm_TT | 25 °C | 0.700 V | 1.00 | 1.00 | 1.00 |
+| ss | 7nm_SS | 100 °C | 0.665 V | 1.15 | 1.15 | 1.10 |
+| ff | 7nm_FF | 0 °C | 0.735 V | 0.85 | 0.85 | 0.90 |
+
+Every local net carries 0.15 fF (`cw`); `wire_th` multiplies it on the track-and-holds and
+their clock buffers (2 in the slow run with doubled wires).
+
+## Pins of rafter_lane
+
+| pin | direction | what |
+|---|---|---|
+| padp, padn | in | the line, AC-coupled on the board (100 nF); the receiver sets its own common mode (about 0.45 V) |
+| ck0, ck180 | in | 6 GHz phases, rail to rail (bench: ideal, 5 ps edges) |
+| iref | in | 20 µA reference current into the bias block |
+| cal | in | static: high stops the ladder currents (every tap at r4) for offset calibration |
+| ta1_0 … ta7_4, tb1_0 … tb7_4 | in | static 5-bit trims of the 14 comparators (t4 the MSB; code 16 nominally no correction) |
+| da0_0 … da3_2, db0_0 … db3_2 | out | 8 codes of 3 bits; in time order a word is a0 b0 a1 b1 a2 b2 a3 b3; they change just after ckw rises |
+| ckw | out | the 1.5 GHz word clock |
+| vdd, vss | supply | 0.7 V |
+
+## Blocks
+
+| block | topology | key sizes and why | figures |
+|---|---|---|---|
+| rx_term | 50 Ω per side to a centre tap (2 pF to vss), 150 fF pad and ESD load per side | 100 Ω differential match; no DC path: the equaliser sets the common mode | return loss in the table below |
+| ctle | transformer feedback after Lu and Liu (TCAS-II 2009): Lf, Rf from output to input, Lg to the gate, k = 0.33; Rd load | N1 nmos_lvt 22 fins, Rd 750 Ω, Lf 13 nH, Lg 10 nH, Rf 7 kΩ, Cd 60 fF; inductors at Q = 10 at 6 GHz (ff) | boost, budget error and the bounds (26), (27) in the table below |
+| rx_buf | degenerated NMOS pair, divider loads (360 Ω / 840 Ω), lvt tails from vbn | gain 0.53, output common mode 0.40 V at tt (0.365 / 0.435 V at ss / ff) | front-end deck of the blocks bench |
+| rx_bias | 4-fin lvt diode on the 20 µA reference, 2 kΩ / 1 pF to vbn | 5 µA a fin for every mirror | |
+| th | NMOS switch (slvt, 48 fins) with 5 fF hold capacitor and a half-size dummy per side | tracks while ck is high; holds within 0.3 mV 10 ps after ck falls (block test, tt) | |
+| ref_ladder | six 900 Ω resistors on a mirrored 20 µA, anchored at vdd/2 | 18 mV a tap, thresholds (k − 4) × 36 mV | block test |
+| sa_comp | StrongARM with signal, reference and trim pairs; SR latch with isolating inverters | trim DAC ±100 mV or more at every corner, monotonic, code 16 within 2 mV of no correction (block test) | |
+| therm2bin | majority bubble clean-up, then AOI/NAND encoder | tolerant of a single bubble; 29 / 37 / 25 ps at tt / ss / ff (block test deck) | |
+| tspc_dff | Yuan–Svensson 9-transistor core with static output inverters | clock-to-q 10 to 18 ps over corners | block test |
+| clkbuf | four-inverter chain, sizes per load | th, comparator, demux and divider chains; the comparators fire about 10 ps after the hold edge | |
+
+Parents: `flash_bank` (ladder, seven comparators, encoder), `demux4` (capture, 4-deep shift
+register at 6 GHz, output register on ckw), `clkdiv4` (two-flop Johnson counter on ck180),
+`rafter_lane`.
+
+## Lane figures
+
+LANE_TABLE
+
+## Not yet built or not yet met
+
+See `signoff/pending`: the mismatch bench, the logic and its flow, the AMI model and its fit,
+the IBIS file, the training and error-rate figures. Until the logic and the model exist, the
+lane's codes are decided by a 2-tap DFE whose taps come from a sign-sign LMS in Python
+(`bench/decide.py`) over a training segment of the same run.
