@@ -11,33 +11,36 @@ LANE_DIR := build/signoff/rafter.sim.lane/spec/lane/tt
 
 .PHONY: venv lane test signoff behavioural pytest clean
 
-$(VPY): requirements.txt
+# a stamp file, not .venv/bin/python: that is a link, and make would read its target's age
+STAMP := $(VENV)/.installed
+
+$(STAMP): requirements.txt
 	$(PY) -m venv $(VENV)
 	$(VPY) -m pip install -q --upgrade pip
 	$(VPY) -m pip install -q -r requirements.txt
-	touch $(VPY)
+	touch $(STAMP)
 
-venv: $(VPY)
+venv: $(STAMP)
 
-lane: $(VPY)
+lane: $(STAMP)
 	signoff sim signoff/rafter.toml lane --corner tt
 	cp $(LANE_DIR)/eye_tt.png doc/eye_tt.png
 	cp $(LANE_DIR)/training_tt.png doc/training_tt.png
 	cp $(LANE_DIR)/channel/channel_loss.png doc/channel_loss.png
 	cat build/signoff/rafter.sim.lane/spec/table.md
 
-behavioural: $(VPY)
+behavioural: $(STAMP)
 	$(VPY) bench/rafter_bench.py lane --behavioural --corner tt
 
-pytest: $(VPY)
+pytest: $(STAMP)
 	$(VPY) -m pytest -q tests
 
-signoff: $(VPY)
+signoff: $(STAMP)
 	signoff run signoff/rafter.toml
 
 # the tests and the sign-off are independent: they run side by side (the sign-off's lane runs
 # take most of the time), and either failing fails the target
-test: $(VPY)
+test: $(STAMP)
 	$(MAKE) --no-print-directory -j2 pytest signoff
 	@echo "== signoff/pending (open items)"
 	@cat signoff/pending

@@ -9,8 +9,8 @@ The seed is the initial register (nonzero, 7 bits); the default 0x7F (all ones) 
 The pattern this module writes is generated and not committed: the bench writes it into its
 run folder as an include file that defines `.subckt tx_pattern sp sn vss`, two PWL voltage
 sources (the open-circuit voltages of the two sides) for the tx_driver of bench/tx.sp, which
-puts them behind 50 ohm per side. (Plain PWL sources, not XSPICE filesources: an XSPICE
-device makes ngspice cut the transient's trtol from 7 to 1, about 30 % more time points.)
+puts them behind 50 ohm per side. (Plain PWL sources, not XSPICE filesources: with an XSPICE
+device in the deck ngspice cuts the transient's trtol from 7 to 1, as its log says.)
   - NRZ at 12 GBd (UI = 1/12 GHz = 83.333 ps), bit k centred on [t0 + k*UI, t0 + (k+1)*UI);
     each transition is a linear ramp centred on the bit boundary, 25 ps from 20 % to 80 %
     (41.67 ps from 0 % to 100 %);

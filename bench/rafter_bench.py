@@ -169,13 +169,13 @@ def blocks(ctx, figures):
         say(line)
     cdir = os.path.join(ctx["dir"], "channel")
     os.makedirs(cdir, exist_ok=True)
-    ch = channel_check.run(cdir)
+    ch = channel_check.run(cdir, plot_path=os.path.join(cdir, "channel_loss.png"))
     for k, v in ch.items():
         if isinstance(v, (int, float)):
             figures[k] = v
             out(k, v)
     say("channel_il_db and channel_pulse_error_pct: bench/channel_check.py, ngspice AC and "
-        "transient of bench/channel.sp between matched 50 ohm ports")
+        "transient of bench/channel.sp between matched 50 ohm ports (plot channel/channel_loss.png)")
 
 
 # ---------------------------------------------------------------------------------------------

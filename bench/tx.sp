@@ -12,8 +12,8 @@
 *    prbs.py levels (vcm +- 0.4 V open circuit) it gives 800 mVppd into a
 *    matched 50 ohm per side load.
 *  - 150 fF per side: pad and ESD load of the transmitter (bench spec).
-* Plain PWL sources rather than XSPICE filesources: an XSPICE device makes ngspice cut the
-* transient's trtol from 7 to 1 for the whole deck. No rscale/cscale: the bench is the same at
+* Plain PWL sources rather than XSPICE filesources: with an XSPICE device in the deck ngspice
+* cuts the transient's trtol from 7 to 1 for the whole deck, as its log says. No rscale/cscale: the bench is the same at
 * every corner.
 
 .subckt tx_driver tp tn vss

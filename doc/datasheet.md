@@ -44,11 +44,11 @@ their clock buffers (2 in the slow run with doubled wires).
 | ctle | transformer feedback after Lu and Liu (TCAS-II 2009): Lf, Rf from output to input, Lg to the gate, k = 0.33; Rd load | N1 nmos_lvt 22 fins, Rd 750 Ω, Lf 13 nH, Lg 10 nH, Rf 7 kΩ, Cd 60 fF; inductors at Q = 10 at 6 GHz (ff) | boost, budget error and the bounds (26), (27) in the table below |
 | rx_buf | degenerated NMOS pair, divider loads (360 Ω / 840 Ω), lvt tails from vbn | gain 0.53, output common mode 0.40 V at tt (0.365 / 0.435 V at ss / ff) | front-end deck of the blocks bench |
 | rx_bias | 4-fin lvt diode on the 20 µA reference, 2 kΩ / 1 pF to vbn | 5 µA a fin for every mirror | |
-| th | NMOS switch (slvt, 48 fins) with 5 fF hold capacitor and a half-size dummy per side | tracks while ck is high; holds within 0.3 mV 10 ps after ck falls (block test, tt) | |
+| th | NMOS switch (slvt, 48 fins) with 5 fF hold capacitor and a half-size dummy per side | tracks while ck is high; from 10 ps after ck falls it holds ±100 mV within 2 mV (block test, tt) | |
 | ref_ladder | six 900 Ω resistors on a mirrored 20 µA, anchored at vdd/2 | 18 mV a tap, thresholds (k − 4) × 36 mV | block test |
 | sa_comp | StrongARM with signal, reference and trim pairs; SR latch with isolating inverters | trim DAC ±100 mV or more at every corner, monotonic, code 16 within 2 mV of no correction (block test) | |
 | therm2bin | majority bubble clean-up, then AOI/NAND encoder | tolerant of a single bubble; 29 / 37 / 25 ps at tt / ss / ff (block test deck) | |
-| tspc_dff | Yuan–Svensson 9-transistor core with static output inverters | clock-to-q 10 to 18 ps over corners | block test |
+| tspc_dff | Yuan–Svensson 9-transistor core with static output inverters | clock-to-q 8 to 18 ps over corners | block test (deck digital_tspc_timing) |
 | clkbuf | four-inverter chain, sizes per load | th, comparator, demux and divider chains; the comparators fire about 10 ps after the hold edge | |
 
 Parents: `flash_bank` (ladder, seven comparators, encoder), `demux4` (capture, 4-deep shift

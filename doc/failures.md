@@ -45,9 +45,10 @@ each part.
   mode is off.
 - **The lane's transient took 11 CPU seconds a bit.** About 1750 BSIM-CMG devices at about
   60 ms a time point (the model's evaluation is three quarters of it), over 1.5 time points a
-  picosecond. Causes and fixes, each measured on the first 1.5 or 3 ns of the tt lane: the
-  transmitter's XSPICE filesources made ngspice cut trtol from 7 to 1 for the whole deck (now
-  plain PWL sources); the largest step of 1 ps forced a time point every picosecond where
+  picosecond. Causes and fixes: the transmitter's XSPICE filesources made ngspice cut trtol
+  from 7 to 1 for the whole deck, as its log says (now plain PWL sources; the gain of this one
+  alone was not measured); measured on the first 1.5 ns of the tt lane, the largest step of
+  1 ps forced a time point every picosecond where
   nothing moves (now 2 ps: 32 % less transient time, the buffer output at the bit instants
   within 0.2 mV of the 1 ps run, 3 mV on kick-back spikes); each comparator buffered its five
   static trim bits twice (now once, 140 transistors fewer in the lane); 432 bits simulated
@@ -95,4 +96,4 @@ each part.
 - **The held level read too early.** The track-and-hold's own test read the held value 5 ps
   after the 50 % point of the clock's fall, when the 10 ps edge has just ended and the dummy's
   charge is still settling (7 mV off at tt). Fix: the test reads it 10 ps after, where the
-  lane's comparators fire (0.3 mV off).
+  lane's comparators fire (0.3 and 1.9 mV off for +100 and -100 mV).
