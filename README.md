@@ -23,7 +23,58 @@ against ngspice are the next parts of the specification (`../shared/spec/specifi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the CI run of commit 5ab1812 (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-19, 56 minutes on eight cores): `signoff run signoff/rafter.toml`, its
+`build/signoff/rafter/spec/table.md` as it was written. The verdict of that run was
+**SIGNOFF OPEN**: every row that failed is on `signoff/pending`; each is a row whose bench or
+figure (the mismatch bench, the logic, the flow, the AMI model, the IBIS file) is not built yet. "Met on the
+schematic" means pre-layout: no layout is extracted. Until the logic and the model exist, the
+lane's codes are decided by a 2-tap DFE with taps from a sign-sign LMS in Python over a training
+segment of the same run (`bench/decide.py`), not by the logic's taps that the rows name.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors at 12 GBd through the channel, transistor lane, DFE taps found by the logic on the model | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| PRBS7 bit errors at the typical corner (the same run as prbs_errors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| PRBS7 bits compared after settling | at least 254 | 256 | bits | tt | 256 | 256 | met on the schematic |
+| Differential return loss of the transistor input, worst from 10 MHz to 6 GHz | at least 10 | 12.834 | dB | ff | 12.834 | 16.188 | met on the schematic |
+| Transistor equaliser gain at 6 GHz over its DC gain | at least 8 | 9.7666 | dB | ss | 9.7666 | 16.379 | met on the schematic |
+| Eye height at the buffer output before the DFE, differential, transistor lane | at least 40 | 103.08 | mV | ss | 103.08 | 115.42 | met on the schematic |
+| Worst comparator offset after trim, 10 mV sigma threshold mismatch on every comparator device | at most 10 |  | mV |  |  |  | not measured |
+| Worst comparator offset before trim (printed) | no limit |  | mV |  |  |  | not measured (stretch) |
+| Comparators drawn by the mismatch bench (the 14 of the lane, 8 fixed seeds) | at least 112 |  | comparators |  |  |  | not measured |
+| Energy per bit of the transistor data path, clock buffers included | at most 1.1 | 0.19764 | pJ/bit | tt | 0.19764 | 0.19764 | met on the schematic |
+| 750 MHz word clocks from reset to trained (offset calibration and DFE adaptation), the logic on the model | at most 150000 |  | word clocks |  |  |  | not measured |
+| IBIS-AMI model against the transistor lane, eye height at the buffer output | at most 20 |  | % |  |  |  | not measured |
+| Python budget of the equaliser against ngspice AC of the transistors, worst from 100 MHz to 6 GHz | at most 1 | 0.044675 | dB | tt | 0.025208 | 0.044675 | met on the schematic |
+| Feedback resistor over its stability minimum Rd Lf / (Lf - gm Rd M) | at least 1 | 4.9573 | ratio | ff | 4.9573 | 6.1077 | met on the schematic |
+| Stability maximum Lf (Rf - Rd) / (gm Rd Rf) of the mutual inductance over its value | at least 1 | 1.7737 | ratio | ff | 1.7737 | 2.3537 | met on the schematic |
+| Input impedance of the IBIS model against the transistor input, worst from 10 MHz to 6 GHz | at most 10 |  | % |  |  |  | not measured |
+| Failed checks of the logic bench (RTL in Verilator, the model through DPI) | at most 0 |  | checks |  |  |  | not measured |
+| Worst setup slack of the logic after routing, slow library corner | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the logic after routing, fast library corner | at least 0 |  | ns |  |  |  | not measured |
+| Router DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| Estimated bit error rate from the model, 1 mV rms noise and 0.02 UI rms jitter, as log10 | at most -12 |  | log10 |  |  |  | not measured (stretch) |
+| PRBS7 bit errors at the slow corner, track-and-holds and their clock buffers at doubled wire loads | at most 0 | 0 | bits | ss wire_th=2 | 0 | 0 | met on the schematic (stretch) |
+| Decision margin after the DFE at the slow corner, doubled wire loads | no limit | 35.595 | mV | ss wire_th=2 | 35.595 | 35.595 | measured on the schematic (stretch) |
+| Decision margin after the DFE, smallest over the compared bits | no limit | 54.02 | mV | tt | 35.929 | 54.046 | measured on the schematic (stretch) |
+
+Per corner, the lane bench of that run printed (`build/signoff/rafter/spec/lane/CORNER/command.log`):
+
+| corner | errors | bits | eye_mv | margin_mv | energy_pj_bit | power_mw | cpu_seconds |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 256 | 107.9 | 54.0 | 0.198 | 2.37 | 2981 |
+| ss | 0 | 256 | 103.1 | 35.9 | 0.161 | 1.93 | 3257 |
+| ff | 0 | 256 | 115.4 | 54.0 | 0.252 | 3.02 | 2706 |
+| ss, wire_th = 2 | 0 | 256 | 103.5 | 35.6 | 0.161 | 1.93 | 3246 |
+
+The eye at the buffer output at tt (`doc/eye_tt.png`) and the LMS training trace
+(`doc/training_tt.png`) are from the same run; `doc/channel_loss.png` is the bench channel's
+insertion loss from `bench/channel_check.py` (the same deck as the blocks bench's channel check,
+which printed 15.98 dB at 6 GHz in that run). The datasheet is `doc/datasheet.md`; the design
+failures met on the way, with their causes and fixes, are in `doc/failures.md`.
+
+![eye at the buffer output, tt](doc/eye_tt.png)
 
 ## Sign-off
 

@@ -57,7 +57,29 @@ register at 6 GHz, output register on ckw), `clkdiv4` (two-flop Johnson counter 
 
 ## Lane figures
 
-LANE_TABLE
+From the CI run of commit 5ab1812 (`signoff run signoff/rafter.toml`: its spec/values.csv and
+the lane and blocks benches' command logs at each corner). Pre-layout, PRBS7 through the bench
+channel (15.98 dB at 6 GHz), 256 bits compared after 24 of settling and 48 of training; codes
+decided by the Python 2-tap DFE (sign-sign LMS over the training segment).
+
+| figure | limit | tt | ss | ff | ss, wire_th = 2 |
+|---|---|---|---|---|---|
+| PRBS7 errors (bits) | 0 | 0 | 0 | 0 | 0 |
+| bits compared | ≥ 254 | 256 | 256 | 256 | 256 |
+| eye at the buffer output (mV) | ≥ 40 | 107.9 | 103.1 | 115.4 | 103.5 |
+| decision margin after the DFE (mV at the ADC input) | printed | 54.0 | 35.9 | 54.0 | 35.6 |
+| energy (pJ/bit, every supply of the lane and both phases) | ≤ 1.1 at tt | 0.198 | 0.161 | 0.252 | 0.161 |
+| power (mW) | | 2.37 | 1.93 | 3.02 | 1.93 |
+| return loss, 10 MHz to 6 GHz (dB) | ≥ 10 | 16.19 | 16.02 | 12.83 | |
+| equaliser boost, 6 GHz over 10 MHz (dB) | ≥ 8 | 14.80 | 9.77 | 16.38 | |
+| budget against ngspice AC (dB) | ≤ 1 | 0.045 | 0.037 | 0.025 | |
+| Rf over its minimum (26) | ≥ 1 | 5.41 | 6.11 | 4.96 | |
+| M maximum (27) over M | ≥ 1 | 1.97 | 2.35 | 1.77 | |
+| ngspice CPU time of the lane bench (s) | | 2981 | 3257 | 2706 | 3246 |
+
+The margin counts codes at the typical step of 36 mV (the ladder's step follows rscale: about
+41 mV at ss, 31 mV at ff); its lowest is at ss. The doubled wire loads on the track-and-holds
+and their clock buffers cost 0.3 mV of it at ss.
 
 ## Not yet built or not yet met
 

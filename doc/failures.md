@@ -63,6 +63,12 @@ each part.
   0.7 nA at vdd, about a dynamic node's own leakage): tt converges by gmin stepping and ss by
   source stepping (each tested on its lane deck). A 1 ohm split of the track-and-hold's dummy
   switches (drain on source) alone did not help.
+- **`make lane` would have copied a plot that no run wrote.** The blocks part of the bench ran
+  the channel check without its plot, so `channel/channel_loss.png` did not exist. Fix: the
+  bench writes it in each run's channel folder.
+- **The venv rebuilt on every `make`, and `touch` reached the system Python.** The target was
+  `.venv/bin/python`, a link: make read the age of the system's interpreter and `touch`
+  followed the link. Fix: a stamp file `.venv/.installed`.
 
 ## Front end: termination, equaliser, buffer, budget
 - **Signs of the reference's equations as read from its scan.** The first budget put the zero
