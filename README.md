@@ -24,7 +24,8 @@ against ngspice are the next parts of the specification (`../shared/spec/specifi
 ## Results
 
 Every figure below is from the CI run of commit 5ab1812 (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-19, 56 minutes on eight cores): `signoff run signoff/rafter.toml`, its
+empty HOME, 2026-12-19, 56 minutes on eight cores; the CI run of d9404b2, 52 minutes, printed
+the same values.csv): `signoff run signoff/rafter.toml`, its
 `build/signoff/rafter/spec/table.md` as it was written. The verdict of that run was
 **SIGNOFF OPEN**: every row that failed is on `signoff/pending`; each is a row whose bench or
 figure (the mismatch bench, the logic, the flow, the AMI model, the IBIS file) is not built yet. "Met on the
@@ -70,8 +71,9 @@ Per corner, the lane bench of that run printed (`build/signoff/rafter/spec/lane/
 
 The eye at the buffer output at tt (`doc/eye_tt.png`) and the LMS training trace
 (`doc/training_tt.png`) are from the same run; `doc/channel_loss.png` is the bench channel's
-insertion loss from `bench/channel_check.py` (the same deck as the blocks bench's channel check,
-which printed 15.98 dB at 6 GHz in that run). The datasheet is `doc/datasheet.md`; the design
+insertion loss from `bench/channel_check.py`, the blocks bench's channel check, which printed
+15.98 dB at 6 GHz in that run (that commit's bench did not yet write the plot; `make lane` on a
+clean clone of 69a64bf wrote this file byte for byte, and its eye and training plots too). The datasheet is `doc/datasheet.md`; the design
 failures met on the way, with their causes and fixes, are in `doc/failures.md`.
 
 ![eye at the buffer output, tt](doc/eye_tt.png)

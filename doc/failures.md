@@ -69,6 +69,9 @@ each part.
 - **The venv rebuilt on every `make`, and `touch` reached the system Python.** The target was
   `.venv/bin/python`, a link: make read the age of the system's interpreter and `touch`
   followed the link. Fix: a stamp file `.venv/.installed`.
+- **`make lane` failed although the lane closed.** `signoff sim` ends non-zero while a row of a
+  part not built yet (model_eye) is not measured, and make stopped before the plots. Fix: the
+  target reports that status and fails only if the lane printed no figures or plots.
 
 ## Front end: termination, equaliser, buffer, budget
 - **Signs of the reference's equations as read from its scan.** The first budget put the zero
