@@ -99,10 +99,11 @@ models, and `signoff`, which the project needs and does not ship), two commands 
 run; `make behavioural` runs the lane on the behavioural stand-ins (bench bring-up only).
 CI (`.ci/run`) installs what it uses, makes the Python venv and runs `make test`.
 
-Cost: the lane bench's transient (368 bits of PRBS7 on about 1600 BSIM-CMG transistors) takes
-about 45 CPU minutes a corner, and a sign-off runs it four times (tt, ss, ff, and ss with doubled
-wire loads on the track-and-holds); the bench prints its CPU time (`cpu_seconds`). On eight
-cores a whole CI run takes under an hour; on two cores, about twice that for the lanes.
+Cost: the lane bench's transient (368 bits of PRBS7 on about 1640 BSIM-CMG transistors) took
+2706 to 3257 CPU seconds a corner in the CI run of 5ab1812 (its printed `cpu_seconds`), and a
+sign-off runs it four times (tt, ss, ff, and ss with doubled wire loads on the track-and-holds).
+On eight cores the whole CI run took 56 minutes (5ab1812) and 52 minutes (d9404b2). On two cores
+the four lanes alone would need about 100 minutes (an estimate from those CPU times; not run).
 
 ## Layout
 

@@ -7,10 +7,7 @@ two 3-bit flash banks of trimmed StrongARM comparators, thermometer-to-binary en
 pre-layout; the logic after it, the mismatch bench, the IBIS-AMI model and the IBIS file are not
 built yet (`signoff/pending` lists them).
 
-Every figure below names the run that made it. "Sign-off run" is `signoff run
-signoff/rafter.toml` of the commit that carries this page (its `spec/values.csv` and
-`spec/table.md`, under build/signoff/rafter/); "block test" is a test of `tests/`, whose decks
-are in `tests/cases/`.
+Every figure below names the run that made it.
 
 ## Operating conditions (the locked corners)
 
@@ -38,18 +35,25 @@ their clock buffers (2 in the slow run with doubled wires).
 
 ## Blocks
 
-| block | topology | key sizes and why | figures |
+Sizes are the netlists' own (each file's comments give the reason). The figures column names
+its run. "CI" is the blocks bench in the CI runs of 5ab1812 and d9404b2 (the same values);
+"scratch run" is a deck of `tests/cases/` run by hand during this work on the netlist of this
+commit, whose output was not kept; "netlist comment" is a figure written in the block's file
+by the run that sized it, whose output was not kept either (the CI tests check these blocks at
+tt, but `pytest -q` does not print their figures).
+
+| block | topology | key sizes | figures (run) |
 |---|---|---|---|
-| rx_term | 50 Ω per side to a centre tap (2 pF to vss), 150 fF pad and ESD load per side | 100 Ω differential match; no DC path: the equaliser sets the common mode | return loss in the table below |
-| ctle | transformer feedback after Lu and Liu (TCAS-II 2009): Lf, Rf from output to input, Lg to the gate, k = 0.33; Rd load | N1 nmos_lvt 22 fins, Rd 750 Ω, Lf 13 nH, Lg 10 nH, Rf 7 kΩ, Cd 60 fF; inductors at Q = 10 at 6 GHz (ff) | boost, budget error and the bounds (26), (27) in the table below |
-| rx_buf | degenerated NMOS pair, divider loads (360 Ω / 840 Ω), lvt tails from vbn | gain 0.53, output common mode 0.40 V at tt (0.365 / 0.435 V at ss / ff) | front-end deck of the blocks bench |
-| rx_bias | 4-fin lvt diode on the 20 µA reference, 2 kΩ / 1 pF to vbn | 5 µA a fin for every mirror | |
-| th | NMOS switch (slvt, 48 fins) with 5 fF hold capacitor and a half-size dummy per side | tracks while ck is high; from 10 ps after ck falls it holds ±100 mV within 2 mV (block test, tt) | |
-| ref_ladder | six 900 Ω resistors on a mirrored 20 µA, anchored at vdd/2 | 18 mV a tap, thresholds (k − 4) × 36 mV | block test |
-| sa_comp | StrongARM with signal, reference and trim pairs; SR latch with isolating inverters | trim DAC ±100 mV or more at every corner, monotonic, code 16 within 2 mV of no correction (block test) | |
-| therm2bin | majority bubble clean-up, then AOI/NAND encoder | tolerant of a single bubble; 29 / 37 / 25 ps at tt / ss / ff (block test deck) | |
-| tspc_dff | Yuan–Svensson 9-transistor core with static output inverters | clock-to-q 8 to 18 ps over corners | block test (deck digital_tspc_timing) |
-| clkbuf | four-inverter chain, sizes per load | th, comparator, demux and divider chains; the comparators fire about 10 ps after the hold edge | |
+| rx_term | 50 Ω per side to a centre tap (2 pF to vss), 150 fF pad and ESD load per side | 100 Ω differential match; no DC path: the equaliser sets the common mode | return loss in the lane table (CI) |
+| ctle | transformer feedback after Lu and Liu (TCAS-II 2009): Lf, Rf from output to input, Lg to the gate, k = 0.33; Rd load | N1 nmos_lvt 22 fins, Rd 750 Ω, Lf 13 nH, Lg 10 nH, Rf 7 kΩ, Cd 60 fF; inductors at Q = 10 at 6 GHz (ff) | boost, budget error, bounds (26), (27) in the lane table (CI) |
+| rx_buf | degenerated NMOS pair, divider loads (360 Ω / 840 Ω), lvt tails from vbn | 64-fin slvt pair, 520 Ω degeneration, 80-fin tails | gain 0.534 / 0.502 / 0.535 at 10 MHz, output common mode 0.399 / 0.365 / 0.435 V at tt / ss / ff (CI) |
+| rx_bias | 4-fin lvt diode on the 20 µA reference, 2 kΩ / 1 pF to vbn | 5 µA a fin for every mirror | vbn 0.337 / 0.348 / 0.322 V at tt / ss / ff (CI) |
+| th | NMOS switch (slvt, 48 fins) with 5 fF hold capacitor and a half-size dummy per side | tracks while ck is high | 10 ps after ck falls, +100 / −100 mV held within 0.3 / 1.9 mV at tt (scratch run of sampler_th_dc; the test bounds it at 3 mV) |
+| ref_ladder | six 900 Ω resistors on a mirrored 20 µA, anchored at vdd/2 | 18 mV a tap by design, thresholds (k − 4) × 36 mV | the test bounds the step at 18 mV × rscale ± 10 % at tt |
+| sa_comp | StrongARM with signal, reference and trim pairs; SR latch with isolating inverters | 4-fin inputs, 1-fin lvt trim pair, R..16R trim DACs | switching point at trim codes 0 / 16 / 31: +134 / −2 / −122 mV (tt), +110 / −2 / −102 mV (ss), +122 / −2 / −114 mV (ff) (scratch run of sampler_trim) |
+| therm2bin | majority bubble clean-up, then AOI/NAND encoder | 2-fin gates, 3-fin output drivers | tolerant of a single bubble; 29 / 37 / 25 ps worst delay at tt / ss / ff (netlist comment, deck digital_therm2bin) |
+| tspc_dff | Yuan–Svensson 9-transistor core with static output inverters | 2-fin stages, 3+3-fin second-stage pull-down | clock-to-q 8.4 to 17.9 ps over corners (netlist comment); 10.4 ps at tt for d = 1 (scratch run of the characterisation test) |
+| clkbuf | four-inverter chain, sizes per load | th 2 4 10 24, comparators 2 6 2 24, demux 2 4 8 16, divider 1 2 4 8 | comparators fire 10.2 / 11.7 / 9.4 ps after the hold edge at tt / ss / ff (netlist comment, deck digital_clock_loads); th chain 16.1 / 20.0 / 13.8 ps (lane bench pre-run, CI) |
 
 Parents: `flash_bank` (ladder, seven comparators, encoder), `demux4` (capture, 4-deep shift
 register at 6 GHz, output register on ckw), `clkdiv4` (two-flop Johnson counter on ck180),
