@@ -1,0 +1,179 @@
+// rafter_core: the logic of the RAFTER receiver slice (ports: blocks.md).
+//
+// Clocks. clk_i is ckw, the lane's 1.5 GHz word clock. rafter_clkdiv2 divides it to the
+// 750 MHz clock (clk_w) of everything after the 8:16; only rafter_deser runs on clk_i.
+// The one crossing, clk_i -> clk_w, launches from a falling edge of clk_i (rafter_deser, and
+// the reset below), the flow notes' fix for the divided tree's later arrival.
+// Reset. rst_ni asserts every flop asynchronously. Release: two clk_i flops
+// (rafter_rst_sync), one falling-edge clk_i flop (rafter_rst_fall), then two clk_w flops,
+// so no flop of either domain sees a release that is not registered in its own clock.
+// The divider is held by the clk_i reset, so clk_w stands low during reset.
+//
+// Data path (clk_w): 8:16 -> DFE (rafter_dfe, decisions to data_o) -> PRBS7 checker and
+// sign-sign LMS; calibration (rafter_cal) and the sequencer (rafter_seq) drive cal_o and the
+// trims; rafter_regs holds the register map (doc/registers.md).
+// Outputs, all in the clk_w domain: data_o, data_valid_o and reg_rdata_o are flops of the
+// DFE and the register block; trained_o and fail_o decode the sequencer's state flops; trim_o
+// and cal_o get flops of their own here (trim_q, cal_q), so that the lane's trims and cal
+// are static levels from flops, not from the mux that picks the search, the override or the
+// calibration result. data_valid_o is high in every word clock once the pipeline has filled
+// (a new word each clock).
+module rafter_core (
+  input  logic             clk_i,
+  input  logic             rst_ni,
+  input  logic [7:0][2:0]  code_i,
+  output logic             cal_o,
+  output logic [13:0][4:0] trim_o,
+  output logic [15:0]      data_o,
+  output logic             data_valid_o,
+  input  logic [5:0]       reg_addr_i,
+  input  logic [15:0]      reg_wdata_i,
+  input  logic             reg_we_i,
+  output logic [15:0]      reg_rdata_o,
+  output logic             trained_o,
+  output logic             fail_o
+);
+  import rafter_pkg::*;
+
+  // ---- clocks and resets
+  // rst_fast_n is the asynchronous reset of the clk_i flops and, on purpose, the data input
+  // of the falling-edge reset flop that carries the release towards clk_w.
+  /* verilator lint_off SYNCASYNCNET */
+  logic rst_fast_n;
+  /* verilator lint_on SYNCASYNCNET */
+  logic rst_fall_n, rst_w_n;
+  logic clk_w, phase;
+
+  rafter_rst_sync #(.Stages(2)) u_rst_fast (
+    .clk_i, .rst_ni, .d_i(1'b1), .rst_no(rst_fast_n)
+  );
+  rafter_clkdiv2 u_clkdiv (
+    .clk_i, .rst_ni(rst_fast_n), .clk_div_o(clk_w), .phase_o(phase)
+  );
+  rafter_rst_fall u_rst_fall (
+    .clk_i, .rst_ni, .d_i(rst_fast_n), .rst_no(rst_fall_n)
+  );
+  rafter_rst_sync #(.Stages(2)) u_rst_w (
+    .clk_i(clk_w), .rst_ni, .d_i(rst_fall_n), .rst_no(rst_w_n)
+  );
+
+  // ---- 8:16
+  logic [15:0][2:0] word;
+  rafter_deser u_deser (
+    .clk_i, .rst_fast_ni(rst_fast_n), .phase_i(phase), .clk_word_i(clk_w),
+    .rst_word_ni(rst_w_n), .code_i, .word_o(word)
+  );
+
+  // ---- register block
+  logic        start, clear, skip_cal, skip_adapt, freeze, trim_ovr, chk_hold;
+  logic [15:0] to_cal, to_adapt, to_lock, check_len, lms_large, lms_small, lms_conv, level_min;
+  logic [7:0]  cal_settle, cal_vote;
+  logic [3:0]  shift_large, shift_small;
+  logic        wr_h1, wr_h2, wr_lvl;
+  logic [15:0] wdata;
+  logic [13:0][4:0] trim_ovr_val, cal_result, cal_drive;
+
+  // ---- status and counters
+  logic [2:0]  state;
+  logic [3:0]  cause, fail_index, cal_cause, cal_index;
+  logic [13:0] fail_mask, cal_mask;
+  logic        trained, failed, lock, lost, lms_small_ph, cal_run;
+  logic [31:0] train_clocks, bits;
+  logic [15:0] errors, h1, h2, lvl;
+  logic        cal_start, cal_abort, cal_done, cal_fail, lms_en, chk_clear;
+
+  rafter_regs u_regs (
+    .clk_i(clk_w), .rst_ni(rst_w_n),
+    .reg_addr_i, .reg_wdata_i, .reg_we_i, .reg_rdata_o,
+    .start_o(start), .clear_o(clear), .skip_cal_o(skip_cal), .skip_adapt_o(skip_adapt),
+    .freeze_o(freeze), .trim_ovr_o(trim_ovr), .chk_hold_o(chk_hold),
+    .to_cal_o(to_cal), .to_adapt_o(to_adapt), .to_lock_o(to_lock), .check_len_o(check_len),
+    .cal_settle_o(cal_settle), .cal_vote_o(cal_vote),
+    .lms_shift_large_o(shift_large), .lms_shift_small_o(shift_small),
+    .lms_large_o(lms_large), .lms_small_o(lms_small), .lms_conv_o(lms_conv),
+    .level_min_o(level_min),
+    .wr_h1_o(wr_h1), .wr_h2_o(wr_h2), .wr_lvl_o(wr_lvl), .wdata_o(wdata),
+    .trim_ovr_val_o(trim_ovr_val),
+    .state_i(state), .trained_i(trained), .fail_i(failed), .lock_i(lock), .lost_i(lost),
+    .lms_small_i(lms_small_ph), .cause_i(cause), .index_i(fail_index), .mask_i(fail_mask),
+    .h1_i(h1), .h2_i(h2), .lvl_i(lvl), .train_clocks_i(train_clocks), .errors_i(errors),
+    .bits_i(bits), .trim_i(cal_result)
+  );
+
+  // ---- DFE
+  logic [15:0]      dec;
+  logic [15:0][2:0] dec_code;
+  logic [1:0]       dec_hist;
+  logic             dec_valid;
+  rafter_dfe u_dfe (
+    .clk_i(clk_w), .rst_ni(rst_w_n), .word_i(word), .h1_i(h1), .h2_i(h2),
+    .dec_o(dec), .code_o(dec_code), .hist_o(dec_hist), .valid_o(dec_valid)
+  );
+
+  // ---- LMS
+  rafter_lms u_lms (
+    .clk_i(clk_w), .rst_ni(rst_w_n), .en_i(lms_en && !freeze),
+    .shift_i(lms_small_ph ? shift_small : shift_large),
+    .dec_i(dec), .code_i(dec_code), .hist_i(dec_hist),
+    .wr_h1_i(wr_h1), .wr_h2_i(wr_h2), .wr_lvl_i(wr_lvl), .wdata_i(wdata),
+    .h1_o(h1), .h2_o(h2), .lvl_o(lvl)
+  );
+
+  // ---- PRBS7 checker
+  rafter_prbs_chk u_prbs (
+    .clk_i(clk_w), .rst_ni(rst_w_n), .valid_i(dec_valid), .dec_i(dec),
+    .clear_i(clear || chk_clear), .hold_i(chk_hold),
+    .lock_o(lock), .lost_o(lost), .errors_o(errors), .bits_o(bits)
+  );
+
+  // ---- calibration
+  logic cal_busy;
+  rafter_cal u_cal (
+    .clk_i(clk_w), .rst_ni(rst_w_n), .start_i(cal_start), .abort_i(cal_abort),
+    .word_i(word), .settle_i(cal_settle), .vote_i(cal_vote), .timeout_i(to_cal),
+    .busy_o(cal_busy), .done_o(cal_done), .fail_o(cal_fail), .cause_o(cal_cause),
+    .index_o(cal_index), .mask_o(cal_mask), .drive_o(cal_drive), .result_o(cal_result)
+  );
+
+  // ---- sequencer
+  rafter_seq u_seq (
+    .clk_i(clk_w), .rst_ni(rst_w_n), .start_i(start), .skip_cal_i(skip_cal),
+    .skip_adapt_i(skip_adapt), .trim_ovr_i(trim_ovr),
+    .to_adapt_i(to_adapt), .to_lock_i(to_lock), .check_len_i(check_len),
+    .lms_large_i(lms_large), .lms_small_i(lms_small), .lms_conv_i(lms_conv),
+    .level_min_i(level_min), .h1_i(h1), .h2_i(h2), .lvl_i(lvl),
+    .cal_done_i(cal_done), .cal_fail_i(cal_fail), .cal_cause_i(cal_cause),
+    .cal_index_i(cal_index), .cal_mask_i(cal_mask), .lock_i(lock), .errors_i(errors),
+    .state_o(state), .cause_o(cause), .index_o(fail_index), .mask_o(fail_mask),
+    .cal_start_o(cal_start), .cal_abort_o(cal_abort), .cal_o(cal_run),
+    .lms_en_o(lms_en), .lms_small_o(lms_small_ph), .chk_clear_o(chk_clear),
+    .trained_o(trained), .fail_o(failed), .train_clocks_o(train_clocks)
+  );
+
+  // ---- outputs: trims from the search while calibrating, else the override registers
+  // when CTRL.trim_ovr is set, else the calibration results.
+  logic [13:0][4:0] trim_d, trim_q;
+  logic             cal_q;
+  always_comb begin
+    if (cal_run && cal_busy) trim_d = cal_drive;
+    else if (trim_ovr)       trim_d = trim_ovr_val;
+    else                     trim_d = cal_result;
+  end
+
+  always_ff @(posedge clk_w or negedge rst_w_n) begin
+    if (!rst_w_n) begin
+      trim_q <= {14{TrimMid}};
+      cal_q  <= 1'b0;
+    end else begin
+      trim_q <= trim_d;
+      cal_q  <= cal_run;
+    end
+  end
+
+  assign trim_o       = trim_q;
+  assign cal_o        = cal_q;
+  assign data_o       = dec;
+  assign data_valid_o = dec_valid;
+  assign trained_o    = trained;
+  assign fail_o       = failed;
+endmodule

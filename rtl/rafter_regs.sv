@@ -1,0 +1,198 @@
+// rafter_regs: the register block of rafter_core (map: doc/registers.md; addresses in
+// rafter_pkg), synchronous to the 750 MHz word clock.
+//
+// A write takes effect at the clock edge where reg_we_i is high. Reads are registered:
+// reg_rdata_o shows the register at reg_addr_i of the previous clock (one word clock of
+// read latency, so the read mux is not in the path to the port). Unmapped addresses read 0.
+// CTRL.start and CTRL.clear are pulses: writing 1 acts once, they read back 0.
+// The taps live in rafter_lms (a write here is a strobe to it); the counters and status in
+// rafter_seq, rafter_cal and rafter_prbs_chk.
+module rafter_regs (
+  input  logic             clk_i,
+  input  logic             rst_ni,
+  input  logic [5:0]       reg_addr_i,
+  input  logic [15:0]      reg_wdata_i,
+  input  logic             reg_we_i,
+  output logic [15:0]      reg_rdata_o,
+  // control
+  output logic             start_o,       // pulse
+  output logic             clear_o,       // pulse: PRBS counters and lost flag
+  output logic             skip_cal_o,
+  output logic             skip_adapt_o,
+  output logic             freeze_o,
+  output logic             trim_ovr_o,
+  output logic             chk_hold_o,
+  output logic [15:0]      to_cal_o,
+  output logic [15:0]      to_adapt_o,
+  output logic [15:0]      to_lock_o,
+  output logic [15:0]      check_len_o,
+  output logic [7:0]       cal_settle_o,
+  output logic [7:0]       cal_vote_o,
+  output logic [3:0]       lms_shift_large_o,
+  output logic [3:0]       lms_shift_small_o,
+  output logic [15:0]      lms_large_o,
+  output logic [15:0]      lms_small_o,
+  output logic [15:0]      lms_conv_o,
+  output logic [15:0]      level_min_o,
+  output logic             wr_h1_o,
+  output logic             wr_h2_o,
+  output logic             wr_lvl_o,
+  output logic [15:0]      wdata_o,
+  output logic [13:0][4:0] trim_ovr_val_o,
+  // status, read only
+  input  logic [2:0]       state_i,
+  input  logic             trained_i,
+  input  logic             fail_i,
+  input  logic             lock_i,
+  input  logic             lost_i,
+  input  logic             lms_small_i,
+  input  logic [3:0]       cause_i,
+  input  logic [3:0]       index_i,
+  input  logic [13:0]      mask_i,
+  input  logic [15:0]      h1_i,
+  input  logic [15:0]      h2_i,
+  input  logic [15:0]      lvl_i,
+  input  logic [31:0]      train_clocks_i,
+  input  logic [15:0]      errors_i,
+  input  logic [31:0]      bits_i,
+  input  logic [13:0][4:0] trim_i          // calibration results
+);
+  import rafter_pkg::*;
+
+  logic             start_q, clear_q;
+  logic             skip_cal_q, skip_adapt_q, freeze_q, trim_ovr_q, chk_hold_q;
+  logic [15:0]      to_cal_q, to_adapt_q, to_lock_q, check_len_q;
+  logic [7:0]       cal_settle_q, cal_vote_q;
+  logic [3:0]       shift_large_q, shift_small_q;
+  logic [15:0]      lms_large_q, lms_small_q, lms_conv_q, level_min_q;
+  logic [13:0][4:0] trim_val_q;     // TRIM_OVR_0..13
+  logic [15:0]      rdata_d, rdata_q;
+
+  logic wr;
+  assign wr = reg_we_i;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      start_q       <= 1'b0;
+      clear_q       <= 1'b0;
+      skip_cal_q    <= 1'b0;
+      skip_adapt_q  <= 1'b0;
+      freeze_q      <= 1'b0;
+      trim_ovr_q    <= 1'b0;
+      chk_hold_q    <= 1'b0;
+      to_cal_q      <= ToCalReset;
+      to_adapt_q    <= ToAdaptReset;
+      to_lock_q     <= ToLockReset;
+      check_len_q   <= CheckLenReset;
+      cal_settle_q  <= CalSettleReset;
+      cal_vote_q    <= CalVoteReset;
+      shift_large_q <= LmsShiftLargeReset;
+      shift_small_q <= LmsShiftSmallReset;
+      lms_large_q   <= LmsLargeReset;
+      lms_small_q   <= LmsSmallReset;
+      lms_conv_q    <= LmsConvReset;
+      level_min_q   <= LevelMinReset;
+      trim_val_q    <= {14{TrimMid}};
+      rdata_q       <= '0;
+    end else begin
+      start_q <= wr && (reg_addr_i == AddrCtrl) && reg_wdata_i[0];
+      clear_q <= wr && (reg_addr_i == AddrCtrl) && reg_wdata_i[5];
+      if (wr) begin
+        unique case (reg_addr_i)
+          AddrCtrl: begin
+            skip_cal_q   <= reg_wdata_i[1];
+            skip_adapt_q <= reg_wdata_i[2];
+            freeze_q     <= reg_wdata_i[3];
+            trim_ovr_q   <= reg_wdata_i[4];
+            chk_hold_q   <= reg_wdata_i[6];
+          end
+          AddrToCal:     to_cal_q      <= reg_wdata_i;
+          AddrToAdapt:   to_adapt_q    <= reg_wdata_i;
+          AddrToLock:    to_lock_q     <= reg_wdata_i;
+          AddrCheckLen:  check_len_q   <= reg_wdata_i;
+          AddrCalSettle: cal_settle_q  <= reg_wdata_i[7:0];
+          AddrCalVote:   cal_vote_q    <= reg_wdata_i[7:0];
+          AddrLmsStep: begin
+            shift_large_q <= reg_wdata_i[3:0];
+            shift_small_q <= reg_wdata_i[7:4];
+          end
+          AddrLmsLarge:  lms_large_q   <= reg_wdata_i;
+          AddrLmsSmall:  lms_small_q   <= reg_wdata_i;
+          AddrLmsConv:   lms_conv_q    <= reg_wdata_i;
+          AddrLevelMin:  level_min_q   <= reg_wdata_i;
+          default: begin
+            if (reg_addr_i >= AddrTrimOvr && reg_addr_i < AddrTrimOvr + 6'd14) begin
+              trim_val_q[4'(reg_addr_i - AddrTrimOvr)] <= reg_wdata_i[4:0];
+            end
+          end
+        endcase
+      end
+      rdata_q <= rdata_d;
+    end
+  end
+
+  // Read mux.
+  always_comb begin
+    unique case (reg_addr_i)
+      AddrCtrl:      rdata_d = {9'd0, chk_hold_q, 1'b0, trim_ovr_q, freeze_q, skip_adapt_q,
+                                skip_cal_q, 1'b0};
+      AddrStatus:    rdata_d = {index_i, cause_i, lms_small_i, lost_i, lock_i, fail_i,
+                                trained_i, state_i};
+      AddrFailMask:  rdata_d = {2'd0, mask_i};
+      AddrId:        rdata_d = IdValue;
+      AddrToCal:     rdata_d = to_cal_q;
+      AddrToAdapt:   rdata_d = to_adapt_q;
+      AddrToLock:    rdata_d = to_lock_q;
+      AddrCheckLen:  rdata_d = check_len_q;
+      AddrCalSettle: rdata_d = {8'd0, cal_settle_q};
+      AddrCalVote:   rdata_d = {8'd0, cal_vote_q};
+      AddrLmsStep:   rdata_d = {8'd0, shift_small_q, shift_large_q};
+      AddrLmsLarge:  rdata_d = lms_large_q;
+      AddrLmsSmall:  rdata_d = lms_small_q;
+      AddrLmsConv:   rdata_d = lms_conv_q;
+      AddrLevelMin:  rdata_d = level_min_q;
+      AddrH1:        rdata_d = h1_i;
+      AddrH2:        rdata_d = h2_i;
+      AddrLevel:     rdata_d = lvl_i;
+      AddrTrainLo:   rdata_d = train_clocks_i[15:0];
+      AddrTrainHi:   rdata_d = train_clocks_i[31:16];
+      AddrErrors:    rdata_d = errors_i;
+      AddrBitsLo:    rdata_d = bits_i[15:0];
+      AddrBitsHi:    rdata_d = bits_i[31:16];
+      default: begin
+        rdata_d = '0;
+        if (reg_addr_i >= AddrTrimOvr && reg_addr_i < AddrTrimOvr + 6'd14) begin
+          rdata_d = {11'd0, trim_val_q[4'(reg_addr_i - AddrTrimOvr)]};
+        end else if (reg_addr_i >= AddrTrim && reg_addr_i < AddrTrim + 6'd14) begin
+          rdata_d = {11'd0, trim_i[4'(reg_addr_i - AddrTrim)]};
+        end
+      end
+    endcase
+  end
+
+  assign reg_rdata_o       = rdata_q;
+  assign start_o           = start_q;
+  assign clear_o           = clear_q;
+  assign skip_cal_o        = skip_cal_q;
+  assign skip_adapt_o      = skip_adapt_q;
+  assign freeze_o          = freeze_q;
+  assign trim_ovr_o        = trim_ovr_q;
+  assign chk_hold_o        = chk_hold_q;
+  assign to_cal_o          = to_cal_q;
+  assign to_adapt_o        = to_adapt_q;
+  assign to_lock_o         = to_lock_q;
+  assign check_len_o       = check_len_q;
+  assign cal_settle_o      = cal_settle_q;
+  assign cal_vote_o        = cal_vote_q;
+  assign lms_shift_large_o = shift_large_q;
+  assign lms_shift_small_o = shift_small_q;
+  assign lms_large_o       = lms_large_q;
+  assign lms_small_o       = lms_small_q;
+  assign lms_conv_o        = lms_conv_q;
+  assign level_min_o       = level_min_q;
+  assign wr_h1_o           = wr && (reg_addr_i == AddrH1);
+  assign wr_h2_o           = wr && (reg_addr_i == AddrH2);
+  assign wr_lvl_o          = wr && (reg_addr_i == AddrLevel);
+  assign wdata_o           = reg_wdata_i;
+  assign trim_ovr_val_o    = trim_val_q;
+endmodule

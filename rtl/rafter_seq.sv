@@ -1,0 +1,242 @@
+// rafter_seq: the training sequencer.
+//
+//   IDLE --start--> CAL --done--> ADAPT --converged--> CHECK --CHECK_LEN clean words--> TRAINED
+//                    |              |                    |
+//                    +--------------+--------------------+--> FAIL (cause, comparator)
+// CAL is skipped with skip_cal or trim_ovr (overridden trims make a search pointless), ADAPT
+// with skip_adapt. A start in any state begins the sequence again (taps and trims are kept
+// as they are: training starts from the register values).
+// Time-outs, in words (750 MHz clocks): CAL per comparator (inside rafter_cal, TO_CAL),
+// ADAPT from its entry (TO_ADAPT), CHECK until lock (TO_LOCK); the CHECK count after lock
+// and IDLE have none (the first is CHECK_LEN words exactly, the second waits for software).
+// ADAPT: the large LMS step for LMS_LARGE words, then the small step in blocks of 256
+// words; it ends at the first block end, at least LMS_SMALL words into the small step, at
+// which h1, h2 and the level each moved by at most LMS_CONV over the block (a converged
+// sign-sign LMS only dithers around its point; 256 words are 4096 updates). A level below
+// LEVEL_MIN then means no eye was found (FAIL).
+// CHECK: the checker's counters are cleared on entry; after lock, CHECK_LEN words with no
+// error lead to TRAINED.
+// train_clocks counts words from reset release until TRAINED (it pauses in FAIL and goes on
+// after a new start, since it counts from reset release), saturating at 32 bits.
+module rafter_seq (
+  input  logic        clk_i,
+  input  logic        rst_ni,
+  input  logic        start_i,
+  input  logic        skip_cal_i,
+  input  logic        skip_adapt_i,
+  input  logic        trim_ovr_i,
+  input  logic [15:0] to_adapt_i,
+  input  logic [15:0] to_lock_i,
+  input  logic [15:0] check_len_i,
+  input  logic [15:0] lms_large_i,
+  input  logic [15:0] lms_small_i,
+  input  logic [15:0] lms_conv_i,
+  input  logic [15:0] level_min_i,
+  input  logic [15:0] h1_i,
+  input  logic [15:0] h2_i,
+  input  logic [15:0] lvl_i,
+  input  logic        cal_done_i,
+  input  logic        cal_fail_i,
+  input  logic [3:0]  cal_cause_i,
+  input  logic [3:0]  cal_index_i,
+  input  logic [13:0] cal_mask_i,
+  input  logic        lock_i,
+  input  logic [15:0] errors_i,
+  output logic [2:0]  state_o,
+  output logic [3:0]  cause_o,
+  output logic [3:0]  index_o,       // failing comparator, 4'hF when none
+  output logic [13:0] mask_o,
+  output logic        cal_start_o,   // pulse
+  output logic        cal_abort_o,   // pulse
+  output logic        cal_o,         // calibration running: ladders off, partner idle
+  output logic        lms_en_o,
+  output logic        lms_small_o,   // the small step is in use
+  output logic        chk_clear_o,   // pulse
+  output logic        trained_o,
+  output logic        fail_o,
+  output logic [31:0] train_clocks_o
+);
+  import rafter_pkg::*;
+
+  seq_state_e   state_q, state_d;
+  logic [15:0]  timer_q;                // words in the state (saturating; time-outs are 16 bits)
+  logic [15:0]  words_q;                // ADAPT: words in the LMS phase; CHECK: words locked
+  logic         small_q;
+  logic [7:0]   blk_q;                  // word in the 256-word convergence block
+  logic [15:0]  snap_h1_q, snap_h2_q, snap_lvl_q;
+  logic [3:0]   cause_q, index_q;
+  logic [13:0]  mask_q;
+  logic         cal_start_q, cal_abort_q, clear_q;
+  logic [31:0]  train_q;                // train_clocks: the limit 150000 needs 18 bits; 32 for the bus
+
+  // |a - b| of two signed taps, against an unsigned bound.
+  function automatic logic tap_near(input logic [15:0] a, input logic [15:0] b,
+                                  input logic [15:0] bound);
+    logic signed [16:0] d;
+    d = 17'(signed'(a)) - 17'(signed'(b));
+    if (d < 0) d = -d;
+    tap_near = (d <= signed'({1'b0, bound}));
+  endfunction
+
+  logic converged;
+  assign converged = tap_near(h1_i, snap_h1_q, lms_conv_i) && tap_near(h2_i, snap_h2_q, lms_conv_i)
+                  && tap_near(lvl_i, snap_lvl_q, lms_conv_i);
+
+  // First state after a start.
+  function automatic seq_state_e first_state(input logic skip_cal, input logic trim_ovr,
+                                              input logic skip_adapt);
+    if (!skip_cal && !trim_ovr) first_state = StCal;
+    else if (!skip_adapt)       first_state = StAdapt;
+    else                        first_state = StCheck;
+  endfunction
+
+  // Next state and the events that go with it.
+  logic       fail_now, adapt_snap, adapt_to_small;
+  cause_e     fail_cause;
+  always_comb begin
+    state_d        = state_q;
+    fail_now       = 1'b0;
+    fail_cause     = CauseNone;
+    adapt_snap     = 1'b0;
+    adapt_to_small = 1'b0;
+    if (start_i) begin
+      state_d = first_state(skip_cal_i, trim_ovr_i, skip_adapt_i);
+    end else begin
+      unique case (state_q)
+        StIdle, StTrained, StFail: ;
+        StCal: begin
+          if (cal_fail_i) begin
+            state_d    = StFail;
+            fail_now   = 1'b1;
+            fail_cause = cause_e'(cal_cause_i);
+          end else if (cal_done_i) begin
+            if (skip_adapt_i) state_d = StCheck;
+            else              state_d = StAdapt;
+          end
+        end
+        StAdapt: begin
+          if (timer_q >= to_adapt_i) begin
+            state_d    = StFail;
+            fail_now   = 1'b1;
+            fail_cause = CauseAdaptTimeout;
+          end else if (!small_q) begin
+            if (words_q + 16'd1 >= lms_large_i) begin
+              adapt_to_small = 1'b1;
+              adapt_snap     = 1'b1;
+            end
+          end else if (blk_q == 8'hFF) begin
+            adapt_snap = 1'b1;
+            if (converged && words_q + 16'd1 >= lms_small_i) begin
+              if (signed'(lvl_i) < signed'(level_min_i)) begin
+                state_d    = StFail;
+                fail_now   = 1'b1;
+                fail_cause = CauseAdaptLevel;
+              end else begin
+                state_d = StCheck;
+              end
+            end
+          end
+        end
+        StCheck: begin
+          if (!lock_i) begin
+            if (timer_q >= to_lock_i) begin
+              state_d    = StFail;
+              fail_now   = 1'b1;
+              fail_cause = CauseLockTimeout;
+            end
+          end else if (words_q + 16'd1 >= check_len_i) begin
+            if (errors_i == '0) begin
+              state_d = StTrained;
+            end else begin
+              state_d    = StFail;
+              fail_now   = 1'b1;
+              fail_cause = CausePrbsErrors;
+            end
+          end
+        end
+        default: state_d = StIdle;
+      endcase
+    end
+  end
+
+  logic entry;   // a new state, or a restart: its timers start from zero
+  assign entry = start_i || (state_d != state_q);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q     <= StIdle;
+      timer_q     <= '0;
+      words_q     <= '0;
+      small_q     <= 1'b0;
+      blk_q       <= '0;
+      snap_h1_q   <= '0;
+      snap_h2_q   <= '0;
+      snap_lvl_q  <= '0;
+      cause_q     <= CauseNone;
+      index_q     <= 4'hF;
+      mask_q      <= '0;
+      cal_start_q <= 1'b0;
+      cal_abort_q <= 1'b0;
+      clear_q     <= 1'b0;
+      train_q     <= '0;
+    end else begin
+      state_q     <= state_d;
+      cal_start_q <= start_i && (state_d == StCal);
+      cal_abort_q <= start_i && (state_d != StCal);
+      clear_q     <= entry && (state_d == StCheck);
+      if (state_q != StTrained && state_q != StFail && train_q != 32'hFFFF_FFFF) begin
+        train_q <= train_q + 32'd1;
+      end
+
+      if (start_i) begin
+        cause_q <= CauseNone;
+        index_q <= 4'hF;
+        mask_q  <= '0;
+      end else if (fail_now) begin
+        cause_q <= fail_cause;
+        index_q <= (state_q == StCal) ? cal_index_i : 4'hF;
+        mask_q  <= (state_q == StCal) ? cal_mask_i : 14'd0;
+      end
+
+      if (adapt_snap) begin
+        snap_h1_q  <= h1_i;
+        snap_h2_q  <= h2_i;
+        snap_lvl_q <= lvl_i;
+      end
+
+      if (entry) begin
+        timer_q <= '0;
+        words_q <= '0;
+        small_q <= 1'b0;
+        blk_q   <= '0;
+      end else begin
+        timer_q <= (timer_q == 16'hFFFF) ? timer_q : timer_q + 16'd1;
+        if (adapt_to_small) begin
+          small_q <= 1'b1;
+          words_q <= '0;
+          blk_q   <= '0;
+        end else begin
+          if (state_q == StAdapt && small_q) blk_q <= blk_q + 8'd1;
+          // ADAPT: words in the LMS phase; CHECK: words since lock
+          if ((state_q == StAdapt || (state_q == StCheck && lock_i)) && words_q != 16'hFFFF) begin
+            words_q <= words_q + 16'd1;
+          end
+        end
+      end
+    end
+  end
+
+  assign state_o        = state_q;
+  assign cause_o        = cause_q;
+  assign index_o        = index_q;
+  assign mask_o         = mask_q;
+  assign cal_start_o    = cal_start_q;
+  assign cal_abort_o    = cal_abort_q;
+  assign cal_o          = (state_q == StCal);
+  assign lms_en_o       = (state_q == StAdapt);
+  assign lms_small_o    = small_q;
+  assign chk_clear_o    = clear_q;
+  assign trained_o      = (state_q == StTrained);
+  assign fail_o         = (state_q == StFail);
+  assign train_clocks_o = train_q;
+endmodule

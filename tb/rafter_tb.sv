@@ -1,0 +1,800 @@
+// rafter_tb: Verilator bench of rtl/rafter_core with the RAFTER model through DPI-C.
+//
+// One binary, one scenario a run, chosen by +mode=; tb/logic_bench.py builds it, runs the
+// scenarios and judges what they print (`name = value` lines). The bench only drives ports
+// and the register bus; it reads inside the DUT for two things only: the divided clock
+// dut.clk_w (the register bus is synchronous to it and there is no port for it) and the
+// release of its reset dut.rst_w_n (to know when the bus may be used).
+//
+// Code sources (one ckw period of eight codes after every rising edge of clk_i):
+//   model   rafter_next_word() of the model (rafter_sample.h), with the DUT's trim_o and
+//           cal_o pushed into the model before each period (idle tied to cal, as blocks.md
+//           asks of the bench);
+//   file    one line of eight codes a period (replay of captured lane codes);
+//   prbs    PRBS7 of the bench itself as codes 6 (bit 1) and 1 (bit 0), with bit errors at
+//           chosen places (the checker's count is then known exactly);
+//   zero    all codes 0.
+// Every applied period is kept in a ring with its line (or period) number, so that each
+// decision on data_o can be matched to the code it decided (DecLag below).
+//
+// Scenarios (+mode=): train, replay, regs, calfail, timeouts, resetmid, prbs. Each ends with
+// $finish after its prints, or $fatal (exit 1) when it cannot run (a model that does not
+// open, a file that does not read, a DUT that never leaves reset).
+//
+// Registers: +wN=AAVVVV (N = 0..15, hex: address AA, value VVVV) are written after reset in
+// every scenario before its own writes, so that a run can change any parameter.
+// Time unit: tb/logic_bench.py builds with --timescale 1ps/1ps (no `timescale here, so that
+// the RTL, which has none, shares the bench's).
+module rafter_tb;
+  import rafter_pkg::*;
+
+  import "DPI-C" function chandle dpi_open(input string ami, input string channel, input int seed);
+  import "DPI-C" function void    dpi_close(input chandle h);
+  import "DPI-C" function string  dpi_error(input chandle h);
+  import "DPI-C" function int     dpi_set_trim(input chandle h, input int index, input int code);
+  import "DPI-C" function int     dpi_set_cal(input chandle h, input int cal);
+  import "DPI-C" function int     dpi_set_idle(input chandle h, input int idle);
+  import "DPI-C" function int     dpi_next_word(input chandle h, output int codes[8]);
+  import "DPI-C" function int     dpi_latency(input chandle h);
+  import "DPI-C" function int     dpi_sent_bit(input chandle h, input int n);
+  import "DPI-C" function real    dpi_switch_mv(input chandle h, input int index, input int code);
+  import "DPI-C" function int     dpi_best_trim(input chandle h, input int index);
+  import "DPI-C" function int     dpi_trim_reachable(input chandle h, input int index);
+  import "DPI-C" function int     dpi_set_offset_mv(input chandle h, input int index, input real mv);
+  import "DPI-C" function real    dpi_lsb_mv(input chandle h);
+  import "DPI-C" function int     dpi_ls_taps(input chandle h, input int nwords, output real h1,
+                                              output real h2, output real level);
+
+  // clk_i: 666 ps, 1.5 GHz within 0.1 % (the logic is cycle based; only the order of edges
+  // matters). Rising edge k is at 333 + 666 k ps.
+  localparam int HalfPs   = 333;
+  localparam int PeriodPs = 2 * HalfPs;
+  // data_o, sampled at a falling edge of the divided clock (which falls at rising edge m of
+  // clk_i), holds the decisions of the periods applied after rising edges m - DecLag
+  // (indices 0..7) and m - DecLag + 1 (8..15): the period is taken by rafter_deser's new_q
+  // at edge +1, paired at the falling edge before the divided edge +2, word_q at +2,
+  // rafter_dfe's chain_q at +4 and dec_q at +6, seen at the falling edge +7 of the newer
+  // period, +8 of the older. The replay alignment check of tb/logic_bench.py tests it.
+  localparam int DecLag   = 8;
+  localparam int Ring     = 256;
+
+  logic             clk_i = 1'b0;
+  logic             rst_ni = 1'b0;
+  logic [7:0][2:0]  code_i = '0;
+  logic             cal_o;
+  logic [13:0][4:0] trim_o;
+  logic [15:0]      data_o;
+  logic             data_valid_o;
+  logic [5:0]       reg_addr_i = '0;
+  logic [15:0]      reg_wdata_i = '0;
+  logic             reg_we_i = 1'b0;
+  logic [15:0]      reg_rdata_o;
+  logic             trained_o, fail_o;
+
+  rafter_core dut (.*);
+
+  always #(HalfPs) clk_i = ~clk_i;
+
+  function automatic int cyc_now();
+    return int'(($time - 64'(HalfPs)) / 64'(PeriodPs));
+  endfunction
+
+  // ------------------------------------------------------------------ code sources
+  typedef enum int {SrcZero, SrcModel, SrcFile, SrcPrbs} src_e;
+  src_e   src = SrcZero;
+  chandle mh = null;
+  int     pushed_trim[14];
+  int     pushed_cal = -1;
+  int     ring_code[Ring][8];
+  int     ring_line[Ring];        // line / period number of the applied period, -1 none, -2 after the file
+  int     line_next = 0;
+  int     file_flat[$];           // the replay file, eight codes a line
+  int     file_lines = 0;
+  // prbs source: bit stream state and the bit indices that are sent inverted
+  logic [6:0] prbs_r = 7'h7F;
+  int     prbs_n = 0;
+  int     prbs_flip[$];
+  int     prbs_flips_sent = 0;
+
+  function automatic int prbs_next_bit();
+    logic nb;
+    nb = prbs_r[6] ^ prbs_r[5];
+    prbs_r = {prbs_r[5:0], nb};
+    return int'(nb);
+  endfunction
+
+  task automatic push_model();
+    for (int i = 0; i < 14; i++) begin
+      if (int'(trim_o[i]) != pushed_trim[i]) begin
+        if (dpi_set_trim(mh, i, int'(trim_o[i])) < 0) $fatal(1, "rafter_set_trim: %s", dpi_error(mh));
+        pushed_trim[i] = int'(trim_o[i]);
+      end
+    end
+    if (int'(cal_o) != pushed_cal) begin
+      if (dpi_set_cal(mh, int'(cal_o)) < 0 || dpi_set_idle(mh, int'(cal_o)) < 0)
+        $fatal(1, "rafter_set_cal/idle: %s", dpi_error(mh));
+      pushed_cal = int'(cal_o);
+    end
+  endtask
+
+  always @(posedge clk_i) begin
+    int k, line;
+    int codes[8];
+    k = cyc_now();
+    line = -1;
+    for (int j = 0; j < 8; j++) codes[j] = 0;
+    unique case (src)
+      SrcModel: begin
+        push_model();
+        if (dpi_next_word(mh, codes) < 0) $fatal(1, "rafter_next_word: %s", dpi_error(mh));
+        line = line_next;
+        line_next++;
+      end
+      SrcFile: begin
+        if (line_next < file_lines) begin
+          for (int j = 0; j < 8; j++) codes[j] = file_flat[8 * line_next + j];
+          line = line_next;
+          line_next++;
+        end else begin
+          line = -2;
+        end
+      end
+      SrcPrbs: begin
+        for (int j = 0; j < 8; j++) begin
+          int b;
+          b = prbs_next_bit();
+          if (prbs_flip.size() > 0 && prbs_flip[0] == prbs_n) begin
+            b = 1 - b;
+            void'(prbs_flip.pop_front());
+            prbs_flips_sent++;
+          end
+          codes[j] = (b != 0) ? 6 : 1;
+          prbs_n++;
+        end
+        line = line_next;
+        line_next++;
+      end
+      default: ;
+    endcase
+    for (int j = 0; j < 8; j++) begin
+      ring_code[k % Ring][j] = codes[j];
+      code_i[j] <= 3'(codes[j]);
+    end
+    ring_line[k % Ring] = line;
+  end
+
+  // ------------------------------------------------------------------ word clock side
+  int          w_count = 0;            // divided-clock edges since reset release
+  always @(posedge dut.clk_w or negedge rst_ni) begin
+    if (!rst_ni) w_count <= 0;
+    else         w_count <= w_count + 1;
+  end
+
+  // Reference DFE (real arithmetic, the spec's rule) against data_o, history from the DUT's
+  // own previous decisions: each decision is checked given the two before it.
+  logic        ref_on = 1'b0;
+  real         ref_h1 = 0.0, ref_h2 = 0.0;
+  int          ref_compared = 0, ref_mismatch = 0;
+  logic [15:0] prev_data = '0;
+  logic        prev_valid = 1'b0;
+  int          dec_fd = 0;             // replay: decisions file
+  int          last_m = 0;
+
+  function automatic int word_code(int m, int n);
+    return ring_code[(m - DecLag + n / 8) % Ring][n % 8];
+  endfunction
+  function automatic int word_line(int m, int n);
+    return ring_line[(m - DecLag + n / 8) % Ring];
+  endfunction
+
+  always @(negedge dut.clk_w) begin
+    int m;
+    m = cyc_now();
+    last_m = m;
+    if (data_valid_o && ref_on && prev_valid) begin
+      logic d1, d2;
+      d1 = prev_data[15];
+      d2 = prev_data[14];
+      for (int n = 0; n < 16; n++) begin
+        real y;
+        logic d;
+        y = real'(word_code(m, n)) - 3.5 - ref_h1 * (d1 ? 1.0 : -1.0) - ref_h2 * (d2 ? 1.0 : -1.0);
+        d = (y > 0.0);
+        ref_compared++;
+        if (d != data_o[n]) ref_mismatch++;
+        d2 = d1;
+        d1 = data_o[n];
+      end
+    end
+    if (data_valid_o && dec_fd != 0) begin
+      for (int n = 0; n < 16; n++) begin
+        int line;
+        line = word_line(m, n);
+        if (line >= 0) $fdisplay(dec_fd, "%0d %0d", 8 * line + n % 8, data_o[n]);
+      end
+    end
+    prev_data  = data_o;
+    prev_valid = data_valid_o;
+  end
+
+  // words with cal_o high while watch_cal is set (the skip_cal check)
+  logic watch_cal = 1'b0;
+  int   cal_words = 0;
+  always @(negedge dut.clk_w) if (watch_cal && cal_o) cal_words++;
+
+  // ------------------------------------------------------------------ bus
+  task automatic bus_write(input logic [5:0] a, input logic [15:0] d);
+    @(negedge dut.clk_w);
+    reg_addr_i  = a;
+    reg_wdata_i = d;
+    reg_we_i    = 1'b1;
+    @(negedge dut.clk_w);
+    reg_we_i    = 1'b0;
+  endtask
+
+  task automatic bus_read(input logic [5:0] a, output logic [15:0] d);
+    @(negedge dut.clk_w);
+    reg_addr_i = a;
+    reg_we_i   = 1'b0;
+    @(negedge dut.clk_w);
+    d = reg_rdata_o;
+  endtask
+
+  function automatic real q10(input logic [15:0] v);
+    return real'(signed'(v)) / 1024.0;
+  endfunction
+  function automatic logic [15:0] to_q10(input real x);
+    real r;
+    r = x * 1024.0;
+    r = (r >= 0.0) ? r + 0.5 : r - 0.5;
+    if (r > 32767.0) r = 32767.0;
+    if (r < -32768.0) r = -32768.0;
+    return 16'(int'($rtoi(r)));
+  endfunction
+
+  // ------------------------------------------------------------------ helpers
+  task automatic do_reset();
+    rst_ni = 1'b0;
+    repeat (8) @(posedge clk_i);
+    @(negedge clk_i);
+    rst_ni = 1'b1;
+    fork
+      begin
+        wait (dut.rst_w_n === 1'b1);
+      end
+      begin
+        repeat (64) @(posedge clk_i);
+        $fatal(1, "the DUT did not leave reset within 64 ckw periods");
+      end
+    join_any
+    disable fork;
+    repeat (2) @(negedge dut.clk_w);
+  endtask
+
+  task automatic plusarg_writes();
+    for (int n = 0; n < 16; n++) begin
+      string key;
+      logic [23:0] v;
+      key = $sformatf("w%0d=%%h", n);
+      if ($value$plusargs(key, v)) bus_write(v[21:16], v[15:0]);
+    end
+  endtask
+
+  task automatic open_model();
+    string ami, channel;
+    int seed;
+    if (!$value$plusargs("ami=%s", ami)) $fatal(1, "+ami= missing");
+    if (!$value$plusargs("channel=%s", channel)) $fatal(1, "+channel= missing");
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    mh = dpi_open(ami, channel, seed);
+    if (mh == null) $fatal(1, "rafter_open(%s, %s): %s", ami, channel, dpi_error(null));
+    for (int i = 0; i < 14; i++) pushed_trim[i] = -1;
+    pushed_cal = -1;
+    $display("model = %s", ami);
+    $display("seed = %0d", seed);
+    $display("lsb_mv = %.3f", dpi_lsb_mv(mh));
+    $display("model_latency = %0d", dpi_latency(mh));
+  endtask
+
+  // Poll STATUS every word clock until trained or failed or max_words; note the word at
+  // which each state was first seen; trace the taps every 64 words to trace_fd.
+  int state_first[8];
+  int states_seen;
+  task automatic poll(input int max_words, input int trace_fd, output logic [15:0] st);
+    int t0, next_trace;
+    logic [15:0] a, b, c;
+    t0 = w_count;
+    next_trace = w_count;
+    for (int s = 0; s < 8; s++) state_first[s] = -1;
+    states_seen = 0;
+    forever begin
+      bus_read(AddrStatus, st);
+      if (state_first[st[2:0]] < 0) state_first[st[2:0]] = w_count;
+      states_seen = states_seen | (1 << st[2:0]);
+      if (st[3] || st[4]) break;
+      if (w_count - t0 > max_words) break;
+      if (trace_fd != 0 && w_count >= next_trace) begin
+        bus_read(AddrH1, a);
+        bus_read(AddrH2, b);
+        bus_read(AddrLevel, c);
+        $fdisplay(trace_fd, "%0d %.5f %.5f %.5f", w_count, q10(a), q10(b), q10(c));
+        next_trace += 64;
+      end
+    end
+  endtask
+
+  task automatic print_status(input string pre);
+    logic [15:0] st, mask, lo, hi;
+    bus_read(AddrStatus, st);
+    bus_read(AddrFailMask, mask);
+    bus_read(AddrTrainLo, lo);
+    bus_read(AddrTrainHi, hi);
+    $display("%sstate = %0d", pre, st[2:0]);
+    $display("%strained = %0d", pre, st[3]);
+    $display("%sfail = %0d", pre, st[4]);
+    $display("%scause = %0d", pre, st[11:8]);
+    $display("%sfail_index = %0d", pre, st[15:12]);
+    $display("%sfail_mask = %0d", pre, mask);
+    $display("%strain_clocks = %0d", pre, {hi, lo});
+    $display("%strained_port = %0d", pre, trained_o);
+    $display("%sfail_port = %0d", pre, fail_o);
+  endtask
+
+  task automatic read_counts(output int errors, output longint bits);
+    logic [15:0] e, lo, hi;
+    bus_read(AddrErrors, e);
+    bus_read(AddrBitsLo, lo);
+    bus_read(AddrBitsHi, hi);
+    errors = int'(e);
+    bits = longint'({hi, lo});
+  endtask
+
+  // ------------------------------------------------------------------ scenarios
+  // train: full training on the model, then a mission run with the reference DFE, the
+  // model's facts, and (with +codes_out=F) the model's codes of a further run for replay.
+  task automatic sc_train();
+    int trace_fd, max_words, mission, errors, cap_lines;
+    longint bits;
+    logic [15:0] st, v, ctrl;
+    real h1, h2, lvl, ls1, ls2, lsl;
+    string trace, codes_out;
+    open_model();
+    src = SrcModel;
+    do_reset();
+    plusarg_writes();
+    if (!$value$plusargs("max_words=%d", max_words)) max_words = 300000;
+    if (!$value$plusargs("mission=%d", mission)) mission = 8192;
+    trace_fd = 0;
+    if ($value$plusargs("trace=%s", trace)) begin
+      trace_fd = $fopen(trace, "w");
+      if (trace_fd == 0) $fatal(1, "cannot write %s", trace);
+      $fdisplay(trace_fd, "# word_clock h1 h2 level (code units), rafter_tb train");
+    end
+    bus_read(AddrCtrl, ctrl);
+    bus_write(AddrCtrl, ctrl | 16'h0001);
+    poll(max_words, trace_fd, st);
+    if (trace_fd != 0) $fclose(trace_fd);
+    print_status("");
+    $display("cal_entered = %0d", state_first[StCal]);
+    $display("adapt_entered = %0d", state_first[StAdapt]);
+    $display("check_entered = %0d", state_first[StCheck]);
+    $display("trained_entered = %0d", state_first[StTrained]);
+    $display("tb_words = %0d", w_count);
+    bus_read(AddrToCal, v);    $display("to_cal = %0d", v);
+    bus_read(AddrToAdapt, v);  $display("to_adapt = %0d", v);
+    bus_read(AddrToLock, v);   $display("to_lock = %0d", v);
+    bus_read(AddrCheckLen, v); $display("check_len = %0d", v);
+    bus_read(AddrH1, v);    h1 = q10(v);
+    bus_read(AddrH2, v);    h2 = q10(v);
+    bus_read(AddrLevel, v); lvl = q10(v);
+    $display("h1 = %.5f", h1);
+    $display("h2 = %.5f", h2);
+    $display("level = %.5f", lvl);
+    for (int i = 0; i < 14; i++) begin
+      bus_read(AddrTrim + 6'(i), v);
+      $display("trim_%0d = %0d", i, v);
+      $display("trim_port_%0d = %0d", i, trim_o[i]);
+      $display("best_trim_%0d = %0d", i, dpi_best_trim(mh, i));
+      $display("reachable_%0d = %0d", i, dpi_trim_reachable(mh, i));
+      $display("switch_mv_%0d = %.3f", i, dpi_switch_mv(mh, i, int'(v[4:0])));
+    end
+    // mission: counters cleared, the reference DFE on, mission words
+    ref_h1 = h1;
+    ref_h2 = h2;
+    bus_read(AddrCtrl, ctrl);
+    bus_write(AddrCtrl, ctrl | 16'h0020);
+    ref_compared = 0;
+    ref_mismatch = 0;
+    ref_on = 1'b1;
+    repeat (mission) @(negedge dut.clk_w);
+    ref_on = 1'b0;
+    read_counts(errors, bits);
+    bus_read(AddrStatus, st);
+    $display("mission_words = %0d", mission);
+    $display("mission_errors = %0d", errors);
+    $display("mission_bits = %0d", bits);
+    $display("mission_lock = %0d", st[5]);
+    $display("dfe_compared = %0d", ref_compared);
+    $display("dfe_mismatches = %0d", ref_mismatch);
+    // the model's codes of a further run, for the replay check (the DUT sees them too)
+    if ($value$plusargs("codes_out=%s", codes_out)) begin
+      int fd, k0;
+      if (!$value$plusargs("codes_lines=%d", cap_lines)) cap_lines = 400;
+      fd = $fopen(codes_out, "w");
+      if (fd == 0) $fatal(1, "cannot write %s", codes_out);
+      $fdisplay(fd, "# codes of the model after training (rafter_tb train), one ckw period a line");
+      @(posedge clk_i);
+      #1;
+      for (int l = 0; l < cap_lines; l++) begin
+        k0 = cyc_now();
+        @(posedge clk_i);
+        #1;
+        $fdisplay(fd, "%0d %0d %0d %0d %0d %0d %0d %0d", ring_code[k0 % Ring][0],
+                  ring_code[k0 % Ring][1], ring_code[k0 % Ring][2], ring_code[k0 % Ring][3],
+                  ring_code[k0 % Ring][4], ring_code[k0 % Ring][5], ring_code[k0 % Ring][6],
+                  ring_code[k0 % Ring][7]);
+      end
+      $fclose(fd);
+      $display("codes_lines = %0d", cap_lines);
+    end
+    // the model's least-squares taps over its own codes at the trained trims
+    src = SrcZero;
+    @(posedge clk_i);
+    if (dpi_ls_taps(mh, 4096, ls1, ls2, lsl) < 0) $fatal(1, "rafter_ls_taps: %s", dpi_error(mh));
+    $display("ls_h1 = %.5f", ls1);
+    $display("ls_h2 = %.5f", ls2);
+    $display("ls_level = %.5f", lsl);
+  endtask
+
+  // replay: codes from a file, taps written, calibration and adaptation skipped, taps
+  // frozen; the checker counts until the last complete word of the file's codes.
+  task automatic sc_replay();
+    string codes, decs;
+    real h1, h2;
+    int fd, c[8], nread, errors;
+    longint bits;
+    logic [15:0] ctrl, st;
+    string line;
+    if (!$value$plusargs("codes=%s", codes)) $fatal(1, "+codes= missing");
+    if (!$value$plusargs("decisions=%s", decs)) $fatal(1, "+decisions= missing");
+    if (!$value$plusargs("h1=%f", h1)) $fatal(1, "+h1= missing");
+    if (!$value$plusargs("h2=%f", h2)) $fatal(1, "+h2= missing");
+    fd = $fopen(codes, "r");
+    if (fd == 0) $fatal(1, "cannot read %s", codes);
+    while (!$feof(fd)) begin
+      if ($fgets(line, fd) == 0) break;
+      if (line.len() == 0 || line.getc(0) == "#" || line.getc(0) == "\n") continue;
+      nread = $sscanf(line, "%d %d %d %d %d %d %d %d", c[0], c[1], c[2], c[3], c[4], c[5], c[6], c[7]);
+      if (nread != 8) $fatal(1, "%s: line %0d has %0d codes, not 8", codes, file_lines + 1, nread);
+      for (int j = 0; j < 8; j++) begin
+        if (c[j] < 0 || c[j] > 7) $fatal(1, "%s: code %0d out of 0..7", codes, c[j]);
+        file_flat.push_back(c[j]);
+      end
+      file_lines++;
+    end
+    $fclose(fd);
+    if (file_lines == 0) $fatal(1, "%s: no codes", codes);
+    dec_fd = $fopen(decs, "w");
+    if (dec_fd == 0) $fatal(1, "cannot write %s", decs);
+    $fdisplay(dec_fd, "# index decision: index = 8 x line + position of the code in the codes file");
+    src = SrcZero;
+    do_reset();
+    plusarg_writes();
+    bus_write(AddrH1, to_q10(h1));
+    bus_write(AddrH2, to_q10(h2));
+    bus_write(AddrToLock, 16'hFFFF);
+    bus_write(AddrCheckLen, 16'hFFFF);
+    ctrl = 16'h000E;                      // skip_cal, skip_adapt, freeze
+    bus_write(AddrCtrl, ctrl | 16'h0001); // start: straight to CHECK
+    ref_h1 = q10(to_q10(h1));
+    ref_h2 = q10(to_q10(h2));
+    ref_compared = 0;
+    ref_mismatch = 0;
+    ref_on = 1'b1;
+    @(posedge clk_i);
+    src = SrcFile;
+    // Stop the checker before the first word that holds a period after the file: at the
+    // falling edge m the next word holds the periods of edges m - DecLag + 2 and + 3; a
+    // write of CTRL.chk_hold now takes effect at the divided edge that would count it.
+    forever begin
+      int m;
+      @(negedge dut.clk_w);
+      reg_we_i = 1'b0;
+      m = cyc_now();
+      if (ring_line[(m - DecLag + 3) % Ring] == -2 || ring_line[(m - DecLag + 2) % Ring] == -2) begin
+        reg_addr_i  = AddrCtrl;
+        reg_wdata_i = ctrl | 16'h0040;
+        reg_we_i    = 1'b1;
+        @(negedge dut.clk_w);
+        reg_we_i = 1'b0;
+        break;
+      end
+    end
+    repeat (4) @(negedge dut.clk_w);
+    ref_on = 1'b0;
+    $fclose(dec_fd);
+    dec_fd = 0;
+    read_counts(errors, bits);
+    bus_read(AddrStatus, st);
+    $display("codes_lines = %0d", file_lines);
+    $display("h1_written = %.5f", ref_h1);
+    $display("h2_written = %.5f", ref_h2);
+    $display("errors = %0d", errors);
+    $display("bits = %0d", bits);
+    $display("lock = %0d", st[5]);
+    $display("lock_lost = %0d", st[6]);
+    $display("dfe_compared = %0d", ref_compared);
+    $display("dfe_mismatches = %0d", ref_mismatch);
+  endtask
+
+  // regs: read-back of every read/write register, reset values, read-only registers,
+  // overrides (trims, frozen taps), skip_cal, skip_adapt.
+  typedef struct packed {
+    logic [5:0]  addr;
+    logic [15:0] mask;
+    logic [15:0] rst;
+  } rw_reg_t;
+
+  task automatic sc_regs();
+    rw_reg_t regs[$];
+    logic [15:0] v, st, ctrl;
+    logic [15:0] pats[4];
+    int rb_err, rst_err, ro_err, ovr_err, n_rw;
+    pats = '{16'hA5A5, 16'h5A5A, 16'hFFFF, 16'h0000};
+    open_model();
+    src = SrcModel;
+    do_reset();
+    regs.push_back('{AddrCtrl,      16'h005E, 16'h0000});   // start and clear are pulses
+    regs.push_back('{AddrToCal,     16'hFFFF, ToCalReset});
+    regs.push_back('{AddrToAdapt,   16'hFFFF, ToAdaptReset});
+    regs.push_back('{AddrToLock,    16'hFFFF, ToLockReset});
+    regs.push_back('{AddrCheckLen,  16'hFFFF, CheckLenReset});
+    regs.push_back('{AddrCalSettle, 16'h00FF, {8'd0, CalSettleReset}});
+    regs.push_back('{AddrCalVote,   16'h00FF, {8'd0, CalVoteReset}});
+    regs.push_back('{AddrLmsStep,   16'h00FF, {8'd0, LmsShiftSmallReset, LmsShiftLargeReset}});
+    regs.push_back('{AddrLmsLarge,  16'hFFFF, LmsLargeReset});
+    regs.push_back('{AddrLmsSmall,  16'hFFFF, LmsSmallReset});
+    regs.push_back('{AddrLmsConv,   16'hFFFF, LmsConvReset});
+    regs.push_back('{AddrLevelMin,  16'hFFFF, LevelMinReset});
+    regs.push_back('{AddrH1,        16'hFFFF, 16'h0000});
+    regs.push_back('{AddrH2,        16'hFFFF, 16'h0000});
+    regs.push_back('{AddrLevel,     16'hFFFF, LevelReset});
+    for (int i = 0; i < 14; i++) regs.push_back('{AddrTrimOvr + 6'(i), 16'h001F, {11'd0, TrimMid}});
+    n_rw = regs.size();
+    rb_err = 0;
+    rst_err = 0;
+    foreach (regs[r]) begin
+      bus_read(regs[r].addr, v);
+      if (v != regs[r].rst) begin
+        rst_err++;
+        $display("note: reset value of 0x%02h is 0x%04h, expected 0x%04h", regs[r].addr, v, regs[r].rst);
+      end
+    end
+    foreach (regs[r]) begin
+      foreach (pats[p]) begin
+        bus_write(regs[r].addr, pats[p] & regs[r].mask);
+        bus_read(regs[r].addr, v);
+        if (v != (pats[p] & regs[r].mask)) begin
+          rb_err++;
+          $display("note: 0x%02h wrote 0x%04h read 0x%04h", regs[r].addr, pats[p] & regs[r].mask, v);
+        end
+      end
+    end
+    // back to the reset values for what follows
+    foreach (regs[r]) bus_write(regs[r].addr, regs[r].rst);
+    // read-only registers keep their value when written
+    ro_err = 0;
+    bus_write(AddrId, 16'h0000);
+    bus_read(AddrId, v);
+    if (v != IdValue) ro_err++;
+    bus_write(AddrStatus, 16'hFFFF);
+    bus_read(AddrStatus, v);
+    if (v[4:0] != 5'd0) ro_err++;
+    bus_write(AddrTrim + 6'd3, 16'h0001);
+    bus_read(AddrTrim + 6'd3, v);
+    if (v != {11'd0, TrimMid}) ro_err++;
+    bus_write(AddrTrainHi, 16'hFFFF);
+    bus_read(AddrTrainHi, v);
+    if (v != 16'd0) ro_err++;
+    $display("rw_registers = %0d", n_rw);
+    $display("reset_value_errors = %0d", rst_err);
+    $display("readback_errors = %0d", rb_err);
+    $display("readonly_errors = %0d", ro_err);
+
+    // trim override: every trim_o follows its TRIM_OVR register, and falls back without it
+    ovr_err = 0;
+    for (int i = 0; i < 14; i++) bus_write(AddrTrimOvr + 6'(i), 16'((i * 7 + 3) % 32));
+    bus_write(AddrCtrl, 16'h0010);
+    repeat (3) @(negedge dut.clk_w);
+    for (int i = 0; i < 14; i++) if (int'(trim_o[i]) != (i * 7 + 3) % 32) ovr_err++;
+    bus_write(AddrCtrl, 16'h0000);
+    repeat (3) @(negedge dut.clk_w);
+    for (int i = 0; i < 14; i++) if (trim_o[i] != TrimMid) ovr_err++;
+    $display("trim_override_errors = %0d", ovr_err);
+
+    // frozen written taps through a whole (short) adaptation, and the DFE uses them
+    bus_write(AddrLmsLarge, 16'd64);
+    bus_write(AddrLmsSmall, 16'd256);
+    bus_write(AddrCheckLen, 16'd256);
+    bus_write(AddrH1, 16'sd768);        // 0.75
+    bus_write(AddrH2, -16'sd256);       // -0.25
+    bus_write(AddrLevel, 16'sd1536);    // 1.5
+    ref_h1 = 0.75;
+    ref_h2 = -0.25;
+    ref_compared = 0;
+    ref_mismatch = 0;
+    ref_on = 1'b1;
+    ctrl = 16'h000A;                    // skip_cal, freeze
+    bus_write(AddrCtrl, ctrl | 16'h0001);
+    cal_words = 0;
+    watch_cal = 1'b1;
+    poll(20000, 0, st);
+    ref_on = 1'b0;
+    $display("freeze_states_seen = %0d", states_seen);
+    bus_read(AddrH1, v);    $display("freeze_h1 = %.5f", q10(v));
+    bus_read(AddrH2, v);    $display("freeze_h2 = %.5f", q10(v));
+    bus_read(AddrLevel, v); $display("freeze_level = %.5f", q10(v));
+    $display("freeze_dfe_compared = %0d", ref_compared);
+    $display("freeze_dfe_mismatches = %0d", ref_mismatch);
+    $display("skip_cal_cal_words = %0d", cal_words);
+    // not frozen: the same short adaptation moves the taps
+    bus_write(AddrCtrl, 16'h0002 | 16'h0001);
+    poll(20000, 0, st);
+    bus_read(AddrH1, v);    $display("adapt_h1 = %.5f", q10(v));
+    bus_read(AddrLevel, v); $display("adapt_level = %.5f", q10(v));
+    // skip_adapt (and skip_cal): IDLE -> CHECK directly
+    bus_write(AddrCtrl, 16'h0006 | 16'h0001);
+    poll(20000, 0, st);
+    $display("skip_adapt_states_seen = %0d", states_seen);
+    $display("skip_adapt_state = %0d", st[2:0]);
+    $display("skip_both_cal_words = %0d", cal_words);
+    watch_cal = 1'b0;
+  endtask
+
+  // calfail: one comparator moved beyond the trim range; the sequencer must name it.
+  task automatic sc_calfail();
+    int idx, max_words;
+    real mv;
+    logic [15:0] st, ctrl;
+    open_model();
+    if (!$value$plusargs("offset_index=%d", idx)) $fatal(1, "+offset_index= missing");
+    if (!$value$plusargs("offset_mv=%f", mv)) $fatal(1, "+offset_mv= missing");
+    if (dpi_set_offset_mv(mh, idx, mv) < 0) $fatal(1, "rafter_set_offset_mv: %s", dpi_error(mh));
+    $display("offset_index = %0d", idx);
+    $display("offset_mv = %.1f", mv);
+    $display("reachable = %0d", dpi_trim_reachable(mh, idx));
+    src = SrcModel;
+    do_reset();
+    plusarg_writes();
+    if (!$value$plusargs("max_words=%d", max_words)) max_words = 100000;
+    bus_read(AddrCtrl, ctrl);
+    bus_write(AddrCtrl, ctrl | 16'h0001);
+    poll(max_words, 0, st);
+    print_status("");
+    $display("fail_word = %0d", state_first[StFail]);
+    $display("cal_entered = %0d", state_first[StCal]);
+    bus_read(AddrToCal, st);
+    $display("to_cal = %0d", st);
+  endtask
+
+  // timeouts: each state's time-out fires with its cause, within its time.
+  task automatic sc_timeouts();
+    logic [15:0] st;
+    open_model();
+    // calibration: 20 words a comparator are too few for seven trials of 24 words
+    src = SrcModel;
+    do_reset();
+    bus_write(AddrToCal, 16'd20);
+    bus_write(AddrCtrl, 16'h0001);
+    poll(20000, 0, st);
+    print_status("cal_to_");
+    $display("cal_to_fail_word = %0d", state_first[StFail] - state_first[StCal]);
+    // adaptation: 100 words against LMS_LARGE = 4096
+    do_reset();
+    bus_write(AddrToAdapt, 16'd100);
+    bus_write(AddrCtrl, 16'h0002 | 16'h0001);
+    poll(20000, 0, st);
+    print_status("adapt_to_");
+    $display("adapt_to_fail_word = %0d", state_first[StFail] - state_first[StAdapt]);
+    // lock: all-zero codes never lock
+    src = SrcZero;
+    do_reset();
+    bus_write(AddrToLock, 16'd200);
+    bus_write(AddrCtrl, 16'h0006 | 16'h0001);
+    poll(20000, 0, st);
+    print_status("lock_to_");
+    $display("lock_to_fail_word = %0d", state_first[StFail] - state_first[StCheck]);
+  endtask
+
+  // resetmid: reset in the middle of adaptation, every output at its reset value during
+  // reset, then a full training again.
+  task automatic sc_resetmid();
+    logic [15:0] st, v;
+    int bad, k;
+    open_model();
+    src = SrcModel;
+    do_reset();
+    bus_write(AddrCtrl, 16'h0001);
+    // into adaptation and 1000 words further
+    k = 0;
+    do begin
+      bus_read(AddrStatus, st);
+      k++;
+    end while (st[2:0] != StAdapt && k < 100000);
+    repeat (1000) @(negedge dut.clk_w);
+    bus_read(AddrStatus, st);
+    $display("state_before_reset = %0d", st[2:0]);
+    bus_read(AddrH1, v);
+    $display("h1_before_reset = %.5f", q10(v));
+    #(PeriodPs / 3);           // not aligned to any clock edge
+    rst_ni = 1'b0;
+    #1;
+    bad = 0;
+    for (int t = 0; t < 10; t++) begin
+      if (trained_o !== 1'b0 || fail_o !== 1'b0 || cal_o !== 1'b0 || data_valid_o !== 1'b0) bad++;
+      if (data_o !== 16'd0 || reg_rdata_o !== 16'd0) bad++;
+      for (int i = 0; i < 14; i++) if (trim_o[i] !== TrimMid) bad++;
+      @(posedge clk_i);
+      #1;
+    end
+    $display("reset_output_errors = %0d", bad);
+    @(negedge clk_i);
+    rst_ni = 1'b1;
+    wait (dut.rst_w_n === 1'b1);
+    repeat (2) @(negedge dut.clk_w);
+    bus_read(AddrStatus, st);
+    $display("after_reset_status = %0d", st);
+    bus_read(AddrH1, v);
+    $display("after_reset_h1 = %.5f", q10(v));
+    bus_read(AddrLevel, v);
+    $display("after_reset_level = %.5f", q10(v));
+    bus_write(AddrCtrl, 16'h0001);
+    poll(300000, 0, st);
+    print_status("retrain_");
+  endtask
+
+  // prbs: the checker on the bench's own PRBS7 with bit errors at known places, taps 0.
+  task automatic sc_prbs();
+    int errors, nflip, n0;
+    longint bits;
+    logic [15:0] st;
+    if (!$value$plusargs("flips=%d", nflip)) nflip = 5;
+    src = SrcPrbs;
+    do_reset();
+    bus_write(AddrToLock, 16'hFFFF);
+    bus_write(AddrCheckLen, 16'hFFFF);
+    bus_write(AddrCtrl, 16'h000E | 16'h0001);
+    repeat (64) @(negedge dut.clk_w);
+    bus_read(AddrStatus, st);
+    $display("lock_before = %0d", st[5]);
+    bus_write(AddrCtrl, 16'h000E | 16'h0020);
+    // flips one every 997 bits, starting well after the bits already sent
+    n0 = prbs_n + 4096;
+    for (int f = 0; f < nflip; f++) prbs_flip.push_back(n0 + 997 * f);
+    repeat ((4096 + 997 * nflip) / 16 + 64) @(negedge dut.clk_w);
+    read_counts(errors, bits);
+    bus_read(AddrStatus, st);
+    $display("flips_sent = %0d", prbs_flips_sent);
+    $display("errors = %0d", errors);
+    $display("bits = %0d", bits);
+    $display("lock = %0d", st[5]);
+    $display("lock_lost = %0d", st[6]);
+  endtask
+
+  initial begin
+    string mode;
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "+mode= missing");
+    $display("mode = %s", mode);
+    if (mode == "train")         sc_train();
+    else if (mode == "replay")   sc_replay();
+    else if (mode == "regs")     sc_regs();
+    else if (mode == "calfail")  sc_calfail();
+    else if (mode == "timeouts") sc_timeouts();
+    else if (mode == "resetmid") sc_resetmid();
+    else if (mode == "prbs")     sc_prbs();
+    else $fatal(1, "unknown +mode=%s", mode);
+    if (mh != null) dpi_close(mh);
+    $display("end = %s", mode);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,103 @@
+"""Tests of the logic (rtl/): Verilator lint, the Icarus reset test, and the Verilator bench's
+scenarios that need no fitted corner model.
+
+- lint: `verilator --lint-only -Wall` of every file of rtl/ with rafter_core on top; any
+  warning fails (Verilator makes -Wall warnings fatal).
+- reset: tb/rafter_reset_tb.sv in Icarus (`iverilog -g2012`, no DPI): no X or Z on any output
+  from reset on, through a run on random codes and a second reset.
+- bench: tb/logic_bench.py builds the Verilator bench (with model/ami compiled in, about a
+  minute on two cores) and runs its PRBS-checker scenario (7 inverted bits must count 7) and
+  a replay of random codes with taps 0 (each decision must be code >= 4 at its index). The
+  full logic bench, on the fitted corner models, is `tb/logic_bench.py checks`, a signoff
+  command bench.
+Run folders are under RAFTER_LOGIC_RUN (default /tmp/rafter_logic/pytest), outside the repo.
+"""
+import os
+import random
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+import logic_bench  # noqa: E402
+
+RUN = Path(os.environ.get("RAFTER_LOGIC_RUN", "/tmp/rafter_logic/pytest"))
+RTL = [ROOT / "rtl" / f for f in logic_bench.RTL_FILES]
+
+
+def _need(tool):
+    path = shutil.which(tool)
+    assert path, f"{tool} is not installed: the test can't run"
+    return path
+
+
+def test_rtl_file_list_is_complete():
+    on_disk = sorted(p.name for p in (ROOT / "rtl").glob("*.sv"))
+    assert on_disk == sorted(logic_bench.RTL_FILES)
+
+
+def test_verilator_lint_wall():
+    _need("verilator")
+    r = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "rafter_core"]
+                       + [str(f) for f in RTL], capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "%Warning" not in r.stderr and "%Error" not in r.stderr, r.stderr
+
+
+def test_icarus_reset_no_x_or_z():
+    _need("iverilog")
+    _need("vvp")
+    run = RUN / "icarus"
+    run.mkdir(parents=True, exist_ok=True)
+    vvp = run / "reset.vvp"
+    r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "rafter_reset_tb"]
+                       + [str(f) for f in RTL] + [str(ROOT / "tb" / "rafter_reset_tb.sv")],
+                       capture_output=True, text=True, timeout=300)
+    assert r.returncode == 0, r.stdout + r.stderr
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=600, cwd=run)
+    (run / "reset.log").write_text(r.stdout + r.stderr)
+    assert r.returncode == 0, r.stdout[-3000:] + r.stderr
+    vals = dict(ln.split(" = ") for ln in r.stdout.splitlines() if ln.startswith("reset_tb_"))
+    assert vals.get("reset_tb_errors") == "0", r.stdout[-3000:]
+    # both clk_i edges of the whole run were checked (about 11000)
+    assert int(vals["reset_tb_checks"]) > 10000
+
+
+@pytest.fixture(scope="module")
+def bench():
+    _need("verilator")
+    run = RUN / "bench"
+    run.mkdir(parents=True, exist_ok=True)
+    exe = logic_bench.build(run / "build", ROOT / "model" / "ami")
+    return exe, run
+
+
+def test_bench_prbs_checker_counts_each_error_once(bench):
+    exe, run = bench
+    v = logic_bench.run_tb(exe, "prbs", ["mode=prbs", "flips=7"], run)
+    assert v["flips_sent"] == "7"
+    assert v["errors"] == "7"
+    assert v["lock"] == "1" and v["lock_lost"] == "0"
+    assert int(v["bits"]) > 7 * 997
+    v0 = logic_bench.run_tb(exe, "prbs0", ["mode=prbs", "flips=0"], run)
+    assert v0["errors"] == "0" and int(v0["bits"]) > 0
+
+
+def test_bench_replay_alignment_random_codes(bench):
+    exe, run = bench
+    rng = random.Random(11)
+    lines = [[rng.randrange(8) for _ in range(8)] for _ in range(75)]
+    codes = run / "random_codes.txt"
+    codes.write_text("".join(" ".join(map(str, c)) + "\n" for c in lines))
+    v = logic_bench.run_tb(exe, "replay", ["mode=replay", f"codes={codes}", "h1=0", "h2=0",
+                                           f"decisions={run / 'decisions.txt'}"], run)
+    dec = logic_bench.read_decisions(run / "decisions.txt")
+    flat = [c for ln in lines for c in ln]
+    assert len(dec) >= len(flat) - 16
+    assert all(d == (1 if flat[i] >= 4 else 0) for i, d in dec.items())
+    assert v["errors"] == "0" and v["bits"] == "0"     # random codes: no PRBS, no lock
+    assert v["dfe_mismatches"] == "0"

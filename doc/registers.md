@@ -1,0 +1,163 @@
+# RAFTER logic: register map
+
+The register block of `rtl/rafter_core` (`rtl/rafter_regs.sv`; addresses in `rtl/rafter_pkg.sv`).
+Sixteen-bit registers at six-bit word addresses, synchronous to the 750 MHz word clock (the
+clock that `rafter_core` divides from `clk_i`):
+
+- Write: `reg_we_i` high at a rising edge of the word clock writes `reg_wdata_i` to
+  `reg_addr_i`.
+- Read: `reg_rdata_o` is registered. It shows the register that `reg_addr_i` named at the
+  previous edge, one word clock of read latency. Unmapped addresses read 0, and writing a
+  read-only register changes nothing.
+- Reset (`rst_ni` low) puts every register at the value in the tables below.
+
+Number formats:
+
+- **tap**: 16-bit two's complement with 10 fractional bits, in code units. One code is 1024,
+  so 0x0800 is 2.0 codes. The decision variable is code − 3.5 with codes 0..7.
+- **words**: counts of 750 MHz word clocks. One word is 16 bits.
+- **trim**: 5-bit comparator trim 0..31. Code 16 is nominally no correction, and a higher
+  code moves the switching point negative (`spice/sa_comp.sp`).
+
+## Map
+
+| addr | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | CTRL | rw | 0x0000 | [0] start (write 1: pulse, reads 0) · [1] skip_cal · [2] skip_adapt · [3] freeze · [4] trim_ovr · [5] clear (write 1: pulse, reads 0) · [6] chk_hold |
+| 0x01 | STATUS | ro | 0xF000 | [2:0] state · [3] trained · [4] fail · [5] prbs_lock · [6] lock_lost · [7] lms_small · [11:8] cause · [15:12] fail_index |
+| 0x02 | FAIL_MASK | ro | 0x0000 | [13:0] every trim index that failed in the failing calibration step |
+| 0x03 | ID | ro | 0x7AF1 | fixed pattern for a bus check |
+| 0x04 | TO_CAL | rw | 512 | calibration time-out of each comparator, words |
+| 0x05 | TO_ADAPT | rw | 40000 | adaptation time-out, words from ADAPT entry |
+| 0x06 | TO_LOCK | rw | 256 | PRBS lock time-out, words from CHECK entry |
+| 0x07 | CHECK_LEN | rw | 2048 | error-free words after lock before TRAINED |
+| 0x08 | CAL_SETTLE | rw | 8 | [7:0] words after a trim change before a vote |
+| 0x09 | CAL_VOTE | rw | 16 | [7:0] words of a vote (8 decisions of the comparator a word), at least 1 |
+| 0x0A | LMS_STEP | rw | 0x00C8 | [3:0] large shift · [7:4] small shift; step mu = 2^−shift codes a sample |
+| 0x0B | LMS_LARGE | rw | 4096 | words at the large step |
+| 0x0C | LMS_SMALL | rw | 4096 | least words at the small step |
+| 0x0D | LMS_CONV | rw | 64 | convergence bound, tap units (1/1024 code) per 256-word block |
+| 0x0E | LEVEL_MIN | rw | 512 | least level after adaptation, tap format (0.5 code) |
+| 0x10 | H1 | rw | 0x0000 | DFE tap h1, tap format |
+| 0x11 | H2 | rw | 0x0000 | DFE tap h2, tap format |
+| 0x12 | LEVEL | rw | 0x0800 | data level A, tap format (2.0 codes) |
+| 0x18 | TRAIN_LO | ro | 0 | train_clocks [15:0] |
+| 0x19 | TRAIN_HI | ro | 0 | train_clocks [31:16] |
+| 0x1A | ERRORS | ro | 0 | PRBS errors after lock, saturating at 0xFFFF |
+| 0x1B | BITS_LO | ro | 0 | bits checked after lock [15:0] |
+| 0x1C | BITS_HI | ro | 0 | bits checked after lock [31:16], saturating at 2^32 − 1 |
+| 0x20..0x2D | TRIM_OVR_0..13 | rw | 16 | [4:0] trim override of comparator index 0..13 |
+| 0x30..0x3D | TRIM_0..13 | ro | 16 | [4:0] calibration result of comparator index 0..13 |
+
+Trim index 0..6 is bank a, comparators 1..7. Index 7..13 is bank b, comparators 1..7
+(blocks.md, `trim_o`).
+
+## Fields
+
+### CTRL
+
+- **start**: begins the training sequence from its first state. It works from any state and
+  restarts a sequence that is running. Training starts from the current H1, H2 and LEVEL
+  values; nothing is reset to a default.
+- **skip_cal**: calibration is skipped. With **trim_ovr** it is skipped too, because
+  overridden trims make a search pointless.
+- **skip_adapt**: adaptation is skipped.
+- **freeze**: the LMS never updates. Taps that software writes stay exactly as written.
+- **trim_ovr**: `trim_o` comes from TRIM_OVR_i in every state. Without it, `trim_o` is the
+  search pattern during calibration and TRIM_i otherwise.
+- **clear**: zeroes ERRORS, BITS and lock_lost. It does not touch the checker's lock.
+- **chk_hold**: ERRORS and BITS stop counting. The lock keeps tracking. The replay bench
+  uses it to end the count at the last word of its codes.
+
+A write sets every field at once. Keep the others with a read-modify-write.
+
+### STATUS
+
+- **state**: 0 IDLE, 1 CAL, 2 ADAPT, 3 CHECK, 4 TRAINED, 5 FAIL.
+- **trained**, **fail**: the same as the `trained_o` and `fail_o` ports.
+- **prbs_lock**: the PRBS7 checker is locked.
+- **lock_lost**: the lock has dropped since the last clear.
+- **lms_small**: the adaptation is at the small step.
+- **cause**: why the sequence failed.
+
+  | cause | meaning |
+  |---|---|
+  | 0 | none |
+  | 1 | cal_ones_at_0: a comparator decided 1 on every vote sample at trim 0 |
+  | 2 | cal_zeros_at_31: a comparator decided 0 on every vote sample at trim 31 |
+  | 3 | cal_timeout: a comparator took more than TO_CAL words |
+  | 4 | adapt_timeout: no convergence within TO_ADAPT words |
+  | 5 | adapt_level: converged with LEVEL below LEVEL_MIN |
+  | 6 | lock_timeout: the checker did not lock within TO_LOCK words |
+  | 7 | prbs_errors: errors in the CHECK_LEN words after lock |
+
+- **fail_index**: the failing comparator's trim index. It is 15 when no comparator failed or
+  the cause is not a calibration one. When both banks fail in the same step, bank a's index
+  is shown, and FAIL_MASK has both.
+
+### The sequence (`rtl/rafter_seq.sv`)
+
+```
+IDLE --start--> CAL --> ADAPT --> CHECK --> TRAINED
+                 \________\_________\_____> FAIL (cause, fail_index)
+```
+
+- **CAL** (cal_o high; the bench makes the link partner idle): the scan and search of
+  `rtl/rafter_cal.sv`.
+  - Scan, comparators 7 down to 1 at trim 0: finds a comparator stuck at 1.
+  - Search, 1 up to 7: SAR over the five bits, then a choice between neighbours.
+  - Each step votes over CAL_VOTE words after CAL_SETTLE words.
+  - With the reset values, eight trials of 24 words per comparator make 1344 words.
+- **ADAPT**: sign-sign LMS of h1, h2 and the level.
+  - LMS_LARGE words at the large step, then the small step in blocks of 256 words.
+  - It ends at the first block end, at least LMS_SMALL words into the small step, at which
+    each of H1, H2 and LEVEL moved by at most LMS_CONV over the block.
+  - Then LEVEL ≥ LEVEL_MIN, or FAIL.
+- **CHECK**: the checker counters are cleared on entry. After lock, CHECK_LEN words with no
+  error lead to TRAINED.
+
+train_clocks (TRAIN_HI:TRAIN_LO) counts words from reset release until TRAINED. It pauses in
+FAIL and goes on after a new start, and saturates at 32 bits. Read it when the sequence has
+stopped: there is no read strobe to latch the halves together.
+
+### PRBS7 checker (`rtl/rafter_prbs_chk.sv`)
+
+The checker uses x^7 + x^6 + 1 over the 16 decisions of each word.
+
+- **Search**: each bit is predicted from the received bits 6 and 7 before it
+  (self-synchronising). Two clean words in a row lock the checker. A clean word has no
+  mispredicted bit and at least one 1.
+- **Lock**: the reference runs on its own, so a wrong bit counts once. A word with more than
+  4 wrong bits drops the lock and sets lock_lost.
+- ERRORS and BITS count locked words only.
+
+## Reasons for the reset values
+
+- **TO_CAL 512**: a comparator takes 24 words in the scan and 7 × 24 = 168 in its search at
+  the reset CAL_SETTLE and CAL_VOTE. That leaves room to triple the vote.
+- **TO_ADAPT 40000**: the schedule takes 8192 words plus at most a block when the taps are
+  converged. This allows about a hundred more blocks before giving up.
+- **TO_LOCK 256**: a lock needs two clean words once the decisions are right.
+- **CHECK_LEN 2048**: 32768 error-free bits before TRAINED.
+- **CAL_SETTLE 8**: from a trim change to the codes that show it takes about 4 words:
+  - the trim_o flop;
+  - the lane or model, one ckw period;
+  - the 8:16's new_q, pair and word registers.
+  Eight is twice that.
+- **CAL_VOTE 16**: 128 decisions a bank per trial. One binomial sigma at one half is 4.4 %.
+- **LMS_STEP** (figures from the traces of `tb/logic_bench.py checks` on helper A's scratch
+  models: tests/cases/ami/synthetic_rx.ami with the sa_comp.sp trim curve, the synthetic
+  pulse, and the same pulse with extra post-cursors):
+  - Large shift 8 (1/256 code a sample): the taps came within 0.15 code of their final
+    values in 62 to 446 words, then dithered within about 0.15 code.
+  - Small shift 12 (1/4096): over any 256-word block the taps then moved by at most
+    0.017 code.
+- **LMS_LARGE 4096, LMS_SMALL 4096**: about nine times the slowest settling seen with the
+  large step (446 words).
+- **LMS_CONV 64** (1/16 code a block): above the 0.017 code a block of a converged
+  small-step LMS in those runs. An LMS that is still converging can move up to
+  256 × 16 / 4096 = 1 code a block.
+- **LEVEL_MIN 512** (0.5 code): below half a code the data levels sit within one code step of
+  the threshold, and the 3-bit code has no room for a DFE.
+- **LEVEL 0x0800** (2.0 codes): a middle guess for the data level on codes that span ±3.5.
+- **TRIM 16**: nominally no correction.
