@@ -1,0 +1,101 @@
+/* RAFTER model: the three IBIS-AMI entry points (IBIS 7.x, section 10), C linkage, over the
+ * receiver class AmiRx (rafter_rx.h). Every entry point catches everything: bad input returns
+ * 0 with a message and never crashes. Strings handed out (params_out, msg) live in the handle
+ * until the next call on it or AMI_Close.
+ */
+#include <exception>
+#include <memory>
+#include <new>
+#include <string>
+
+#include "handles.h"
+#include "rafter_rx.h"
+
+#define AMI_EXPORT extern "C" __attribute__((visibility("default")))
+
+namespace {
+
+using Reg = rafter::Registry<rafter::AmiRx>;
+
+// messages for the cases where there is no handle to keep a string in
+char kNoHandleArg[] = "RAFTER AMI_Init: AMI_memory_handle is NULL";
+char kNoMemory[] = "RAFTER AMI_Init: out of memory";
+char kBadHandle[] = "(rafter_rx (error \"unknown or closed AMI_memory handle\"))";
+char kEmptyOut[] = "(rafter_rx)";
+
+std::string quoted_safe(std::string s) {
+    for (char &c : s)
+        if (c == '"') c = '\'';
+    return s;
+}
+
+}  // namespace
+
+AMI_EXPORT long AMI_Init(double *impulse_matrix, long row_size, long aggressors,
+                         double sample_interval, double bit_time, char *AMI_parameters_in,
+                         char **AMI_parameters_out, void **AMI_memory_handle, char **msg) {
+    if (!AMI_memory_handle) {
+        if (msg) *msg = kNoHandleArg;
+        if (AMI_parameters_out) *AMI_parameters_out = kEmptyOut;
+        return 0;
+    }
+    *AMI_memory_handle = nullptr;
+    rafter::AmiRx *rx = nullptr;
+    try {
+        std::unique_ptr<rafter::AmiRx> obj(new rafter::AmiRx);
+        rx = obj.get();
+        void *tok = Reg::instance().add(std::move(obj));
+        if (!tok) throw std::bad_alloc();
+        *AMI_memory_handle = tok;
+    } catch (...) {
+        if (msg) *msg = kNoMemory;
+        if (AMI_parameters_out) *AMI_parameters_out = kEmptyOut;
+        return 0;
+    }
+    long ok = 0;
+    try {
+        rx->init(impulse_matrix, row_size, aggressors, sample_interval, bit_time,
+                 AMI_parameters_in);
+        ok = 1;
+    } catch (const std::exception &e) {
+        rx->msg = std::string("RAFTER AMI_Init failed: ") + e.what();
+        rx->params_out = "(rafter_rx (error \"" + quoted_safe(e.what()) + "\"))";
+    } catch (...) {
+        rx->msg = "RAFTER AMI_Init failed: unknown error";
+        rx->params_out = "(rafter_rx (error \"unknown\"))";
+    }
+    if (msg) *msg = rx->msg.data();
+    if (AMI_parameters_out) *AMI_parameters_out = rx->params_out.data();
+    return ok;
+}
+
+AMI_EXPORT long AMI_GetWave(double *wave, long wave_size, double *clock_times,
+                            char **AMI_parameters_out, void *AMI_memory) {
+    rafter::AmiRx *rx = Reg::instance().find(AMI_memory);
+    if (!rx) {
+        if (AMI_parameters_out) *AMI_parameters_out = kBadHandle;
+        if (clock_times) clock_times[0] = -1.0;
+        return 0;
+    }
+    long ok = 0;
+    try {
+        rx->get_wave(wave, wave_size, clock_times);
+        ok = 1;
+    } catch (const std::exception &e) {
+        rx->params_out = "(rafter_rx (error \"" + quoted_safe(e.what()) + "\"))";
+        if (clock_times) clock_times[0] = -1.0;
+    } catch (...) {
+        rx->params_out = "(rafter_rx (error \"unknown\"))";
+        if (clock_times) clock_times[0] = -1.0;
+    }
+    if (AMI_parameters_out) *AMI_parameters_out = rx->params_out.data();
+    return ok;
+}
+
+AMI_EXPORT long AMI_Close(void *AMI_memory) {
+    try {
+        return Reg::instance().remove(AMI_memory) ? 1 : 0;
+    } catch (...) {
+        return 0;
+    }
+}

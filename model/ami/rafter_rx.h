@@ -1,0 +1,178 @@
+/* RAFTER model: the receiver class behind both the IBIS-AMI entry points (ami_api.cpp) and the
+ * sample API (sample_api.cpp, rafter_sample.h). Parameters and chain: README.md beside this file.
+ */
+#ifndef RAFTER_RX_H
+#define RAFTER_RX_H
+
+#include <cstdint>
+#include <functional>
+#include <random>
+#include <string>
+#include <vector>
+
+#include "ami_tree.h"
+
+namespace rafter {
+
+constexpr int kComparators = 14;   // 0..6 bank a comparators 1..7, 7..13 bank b
+constexpr int kPerBank = 7;
+constexpr int kTrimMax = 31;
+constexpr int kPrbsPeriod = 127;
+
+/* PRBS7 of bench/prbs.py: x^7 + x^6 + 1, register seeded 0x7F; each step shifts in
+ * new = r[6] ^ r[5] at the bottom and outputs it. Returns one period (127 bits, 0/1). */
+std::vector<int> prbs7_period(unsigned seed = 0x7F);
+
+/* therm2bin of spice/therm2bin.sp: c[1..7] the decisions (c[0], c[8] ignored: the cell ties
+ * them to 1 and 0); majority cleanup t_k = MAJ(c_(k-1), c_k, c_(k+1)), then
+ * b2 = t4, b1 = t2 !t4 + t6, b0 = t1 !t2 + t3 !t4 + t5 !t6 + t7. Returns b2 b1 b0 as 0..7. */
+int therm2bin(const int c[9]);
+
+/* The Model_Specific parameters (README.md). Arrays are kept as given (at ts). */
+struct Params {
+    std::string corner;
+    double ts = 0;
+    std::vector<double> ctle_ir, buf_x, buf_y, buf_ir;
+    double th_gain = 1;
+    std::vector<double> thr, trim_codes, trim_sp;
+    double noise_hold = 0, noise_comp = 0;
+    double phase = -1;
+    double dfe_h1 = 0, dfe_h2 = 0;
+    long seed = 0;
+    bool has_sampler = false;   // th_gain, thr, trim_codes, trim_sp, noise_* all given
+
+    /* Read from a lookup name -> value text (false: absent). need_sampler: the sample API
+     * requires the sampler's parameters too. Throws ParseError with the reason. */
+    static Params read(const std::function<bool(const std::string &, std::string &)> &get,
+                       bool need_sampler);
+    /* From AMI_Init's string: (root (name value)...) */
+    static Params from_ami_string(const std::string &text);
+    /* From a .ami file's text: Model_Specific leaves, (Value x) else (Default x) */
+    static Params from_ami_file_text(const std::string &text, bool need_sampler);
+};
+
+/* The buffer's DC transfer: piecewise linear through (buf_x, buf_y), held flat beyond the end
+ * knots (the buffer's output is bounded by its curve). */
+class Curve {
+  public:
+    Curve() = default;
+    Curve(std::vector<double> x, std::vector<double> y);
+    double operator()(double v) const;
+    /* slope at 0: of the segment holding 0, or the central difference at a knot at 0 */
+    double slope0() const;
+    double min_y() const;
+    double max_y() const;
+
+  private:
+    std::vector<double> x_, y_;
+};
+
+/* Impulse response r (V/V a sample at ts) resampled to the interval si: the step response
+ * S(t) (area r[k] spread evenly over [k ts, (k+1) ts)) sampled at multiples of si and
+ * differenced, so that the sum (DC gain) is kept exactly. Returns r itself when si == ts. */
+std::vector<double> resample_ir(const std::vector<double> &r, double ts, double si);
+
+/* Linear convolution truncated to n_out samples (n_out 0: full length). */
+std::vector<double> convolve(const std::vector<double> &a, const std::vector<double> &b,
+                             size_t n_out = 0);
+
+/* The front end at one sample interval: ctle_ir, then the DC curve, then buf_ir, streaming
+ * (state kept between calls) or over one period of a periodic input. */
+class FrontEnd {
+  public:
+    void setup(const Params &p, double si);
+    void reset();
+    /* in[n] (pad differential) -> out[n] (buffer output); in and out may be the same array */
+    void process(const double *in, double *out, long n);
+    /* the steady-state output for a periodic input given over one period (circular filters) */
+    std::vector<double> periodic(const std::vector<double> &pad) const;
+    /* the small-signal (linear) response at si: ctle_ir * slope0 * buf_ir, V/V a sample */
+    const std::vector<double> &linear_ir() const { return lin_; }
+    const Curve &curve() const { return curve_; }
+    double buf_sum() const;
+    double ctle_sum() const;
+
+  private:
+    std::vector<double> ctle_, buf_, lin_;
+    Curve curve_;
+    std::vector<double> hist_in_, hist_mid_;   // the last taps-1 inputs of each filter
+};
+
+/* The IBIS-AMI side. */
+class AmiRx {
+  public:
+    /* AMI_Init: impulse_matrix row 0 convolved in place with the linear response; throws
+     * ParseError or std::runtime_error with the reason. */
+    void init(double *impulse, long row_size, long aggressors, double sample_interval,
+              double bit_time, const char *params_in);
+    /* AMI_GetWave: wave in place, clock_times (sampling instant - UI/2, IBIS), -1 ended */
+    void get_wave(double *wave, long n, double *clock_times);
+
+    std::string params_out;   // kept until the next call or AMI_Close (pyibis-ami reads lazily)
+    std::string msg;
+    bool ready = false;
+
+  private:
+    Params p_;
+    FrontEnd fe_;
+    double si_ = 0, ui_ = 0, phase_ = 0;
+    long long sample_ = 0;        // index of the next input sample since the first call
+    long long next_dec_ = 0;      // index n of the next decision, at phase + n UI
+    double u_prev_ = 0;           // buffer output of the previous sample (before the DFE)
+    double d1_ = 0, d2_ = 0;      // the last two decisions (+-1; 0 before the first)
+};
+
+/* The sample API's model: the bench channel's PRBS7 through the front end into the banks. */
+class SampleRx {
+  public:
+    /* throws with the reason */
+    SampleRx(const std::string &ami_path, const std::string &channel_path, int seed);
+
+    int set_trim(int index, int code);
+    int set_cal(int cal);
+    int set_idle(int idle);
+    void next_word(int codes[8]);
+
+    int latency() const { return -cursor_; }
+    int sent_bit(long n) const;
+    double switch_mv(int index, int code) const;
+    int best_trim(int index) const;
+    int trim_reachable(int index) const;
+    int set_offset_mv(int index, double mv);
+    double lsb_mv() const;
+    int ls_taps(int nwords, double *h1, double *h2, double *level);
+
+    double phase() const { return phase_; }
+    double eye() const { return eye_; }
+    const std::vector<double> &held_nf() const { return held_; }
+    double held_idle() const { return held_idle_; }
+
+    std::string error;
+
+  private:
+    double sp(int index, int code) const;   // switching point with the offset override, V
+    void update_levels();
+    int check_index(int index);
+
+    Params p_;
+    FrontEnd fe_;
+    double ts_ = 0, ui_ = 0;
+    std::vector<int> bits_;          // one PRBS7 period
+    std::vector<double> held_;       // noise-free held value of each of the 127 hold phases
+    double held_idle_ = 0;           // held value with zero differential at the pad
+    double phase_ = 0, eye_ = 0;     // hold phase used (s) and the noise-free eye there (V)
+    int cursor_ = 0;                 // code m holds at phase + m UI and decides bit m - cursor_
+    long long code_ = 0;             // index m of the next code
+    int phase_idx_ = 0;              // m mod 127
+    int lut_[128];                   // therm2bin of each pattern of a bank's decisions
+    int trim_[kComparators];
+    double offset_[kComparators];
+    double level_[kComparators];     // decision level of each comparator, V at the held node
+    bool cal_ = false, idle_ = false;
+    std::mt19937_64 rng_;
+    std::normal_distribution<double> gauss_{0.0, 1.0};
+};
+
+}  // namespace rafter
+
+#endif

@@ -1,0 +1,377 @@
+"""Build and run the RAFTER IBIS-AMI receiver model (model/ami/) through pyibis-ami.
+
+Bench and test side (Python). The lane bench calls this to compare the model's eye with the
+transistor eye on the same channel and pattern:
+
+    so = ami_run.build(outdir)                       # make -C model/ami OUT=outdir
+    r = ami_run.run_getwave(so, ami_path, pulse_path, bits)
+    eye, delay, _ = ami_run.model_eye(r, bits, first, last)
+
+The pad wave is built from the bench channel's pulse file (format: model/ami/rafter_sample.h):
+d[n] = 2 bits[n] - 1, wave(t) = sum_n d[n] pulse(t - n UI), sample 0 at the centre of bit 0's
+first edge at the transmitter, zero before bit 0 (the transmitter idles at zero differential).
+AMI_Init gets the channel's impulse response derived from the same pulse, so that its
+statistical output and its best phase (phase < 0) belong to the same channel.
+
+pyibis-ami (10.1.0) loads the library (AMIModel, by absolute path) and runs AMI_Init from the
+.ami file (AMIParamConfigurator.get_init). GetWave is called here through ctypes on the same
+loaded library and handle, because AMIModel.getWave returns wrong clock times after its first
+call (it appends its whole reused clock buffer; see the project's notes).
+"""
+import ctypes
+import os
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+AMI_DIR = HERE / "ami"
+LIB_NAME = "librafter_rx.so"
+
+
+def build(outdir):
+    """Build the model with its Makefile into outdir; return the absolute path of the .so."""
+    out = Path(outdir).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    r = subprocess.run(["make", "--no-print-directory", "-C", str(AMI_DIR), f"OUT={out}"],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise RuntimeError(f"model build failed (exit {r.returncode}):\n{r.stdout}\n{r.stderr}")
+    so = out / LIB_NAME
+    if not so.is_file():
+        raise RuntimeError(f"model build made no {so}")
+    return str(so)
+
+
+def read_pulse(path):
+    """The bench channel's pulse file: returns (ts, ui, pulse) with pulse a numpy array (V)."""
+    head = None
+    vals = []
+    with open(path) as fh:
+        for n, line in enumerate(fh, 1):
+            s = line.strip()
+            if not s or s.startswith("#"):
+                continue
+            parts = s.split()
+            if head is None:
+                if len(parts) != 2:
+                    raise ValueError(f"{path} line {n}: expected 'ts UI'")
+                head = (float(parts[0]), float(parts[1]))
+            else:
+                if len(parts) != 1:
+                    raise ValueError(f"{path} line {n}: one sample a line")
+                vals.append(float(parts[0]))
+    if head is None or len(vals) < 2:
+        raise ValueError(f"{path}: no pulse samples")
+    return head[0], head[1], np.array(vals)
+
+
+def samples_per_ui(ui, si):
+    """UI / si as an integer (pyibis-ami and the model's clocks need a whole number)."""
+    n = int(round(ui / si))
+    if n < 1 or abs(ui / si - n) > 1e-6 * n:
+        raise ValueError(f"UI {ui} is not a whole number of sample intervals {si}")
+    return n
+
+
+def resample_pulse(pulse, ts_p, si):
+    """The pulse (a voltage wave) at interval si by linear interpolation, over its length."""
+    if abs(ts_p / si - 1.0) < 1e-9:
+        return np.asarray(pulse, dtype=float)
+    t_end = (len(pulse) - 1) * ts_p
+    t = np.arange(0.0, t_end * (1 + 1e-12) + si / 2, si)
+    t = t[t <= t_end * (1 + 1e-12)]
+    return np.interp(t, np.arange(len(pulse)) * ts_p, pulse)
+
+
+def pad_wave(pulse, ts_p, ui, bits, si, n_samples=None):
+    """Pad wave of a bit pattern at interval si: sum_n (2 bits[n] - 1) pulse(t - n UI)."""
+    n = samples_per_ui(ui, si)
+    p = resample_pulse(pulse, ts_p, si)
+    d = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    up = np.zeros(len(d) * n)
+    up[::n] = d
+    w = np.convolve(up, p)
+    if n_samples is None:
+        n_samples = len(d) * n
+    if len(w) < n_samples:
+        w = np.pad(w, (0, n_samples - len(w)))
+    return w[:n_samples]
+
+
+def impulse_from_pulse(pulse, ts_p, ui, si):
+    """Channel impulse response (V/s at si) whose 1-UI pulse is the given pulse.
+
+    The step response is s[i] = sum_k p[i - k N] (N samples a UI); h[i] = (s[i] - s[i-1]) / si.
+    """
+    n = samples_per_ui(ui, si)
+    p = resample_pulse(pulse, ts_p, si)
+    s = np.array(p, dtype=float)
+    for i in range(n, len(s)):
+        s[i] += s[i - n]
+    return np.diff(s, prepend=0.0) / si
+
+
+def _bind(so):
+    lib = ctypes.CDLL(str(so))
+    f = lib.AMI_GetWave
+    f.restype = ctypes.c_long
+    f.argtypes = [ctypes.POINTER(ctypes.c_double), ctypes.c_long, ctypes.POINTER(ctypes.c_double),
+                  ctypes.POINTER(ctypes.c_char_p), ctypes.c_void_p]
+    return f
+
+
+def init_model(so, ami_path, ui, si, impulse, overrides=None):
+    """AMI_Init of the .ami file's parameters (with overrides {name: value}) through pyibis-ami.
+
+    Returns the AMIModel (initialised). Raises RuntimeError if AMI_Init failed.
+    """
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    from pyibisami.ami.model import AMIModel
+
+    so = os.path.abspath(so)
+    with open(ami_path) as fh:
+        cfg = AMIParamConfigurator(fh.read())
+    if cfg.ami_parsing_errors:
+        raise RuntimeError(f"{ami_path}: pyibis-ami parse errors: {cfg.ami_parsing_errors}")
+    for name, value in (overrides or {}).items():
+        cfg.set_param_val(["Model_Specific", name], value)
+    init = cfg.get_init(ui, si, np.asarray(impulse, dtype=float), ami_params=cfg.input_ami_params)
+    m = AMIModel(so)
+    m.initialize(init)
+    msg = (m.msg or b"").decode(errors="replace")
+    if not msg or "failed" in msg:
+        raise RuntimeError(f"AMI_Init failed: {msg}")
+    return m
+
+
+def get_wave(so, model, wave, samples_per_call):
+    """AMI_GetWave over wave in chunks (the last may be shorter); returns (out, clocks, cpu).
+
+    clocks are the IBIS clock times (decision instant - UI/2) of all calls; cpu the process
+    CPU seconds spent inside AMI_GetWave.
+    """
+    f = _bind(so)
+    handle = ctypes.c_void_p(ctypes.cast(model._ami_mem_handle, ctypes.c_void_p).value)
+    wave = np.asarray(wave, dtype=float)
+    out = np.empty(len(wave))
+    clocks = []
+    pout = ctypes.c_char_p()
+    cpu = 0.0
+    nbuf = samples_per_call + 16
+    for i in range(0, len(wave), samples_per_call):
+        chunk = np.array(wave[i:i + samples_per_call], dtype=float)   # a copy: GetWave works in place
+        ct = np.full(nbuf, np.nan)
+        c0 = time.process_time()
+        ok = f(chunk.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), len(chunk),
+               ct.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), ctypes.byref(pout), handle)
+        cpu += time.process_time() - c0
+        if ok != 1:
+            raise RuntimeError(f"AMI_GetWave failed: {pout.value!r}")
+        out[i:i + len(chunk)] = chunk
+        end = np.nonzero(ct == -1.0)[0]
+        if len(end) == 0:
+            raise RuntimeError("AMI_GetWave wrote no -1 at the end of its clock times")
+        clocks.extend(ct[:end[0]])
+    return out, np.array(clocks), cpu
+
+
+def run_getwave(so, ami_path, pulse_path, bits, overrides=None, samples_per_call=None,
+                si=None):
+    """Run AMI_Init and AMI_GetWave of a .ami file on a channel pulse file and a bit pattern.
+
+    Returns a dict: t, v (buffer output, V, differential), decisions (instants of the model's
+    DFE decisions, s: IBIS clock times + UI/2), cpu_seconds (AMI_Init and AMI_GetWave), ui,
+    si, init_msg, init_params_out, init_out (Init's output impulse, V/s).
+    """
+    ts_p, ui, pulse = read_pulse(pulse_path)
+    if si is None:
+        si = ts_p
+    n = samples_per_ui(ui, si)
+    h = impulse_from_pulse(pulse, ts_p, ui, si)
+    c0 = time.process_time()
+    m = init_model(so, ami_path, ui, si, h, overrides)
+    cpu_init = time.process_time() - c0
+    wave = pad_wave(pulse, ts_p, ui, bits, si)
+    if samples_per_call is None:
+        samples_per_call = 32 * n
+    v, clocks, cpu_gw = get_wave(so, m, wave, samples_per_call)
+    res = {"t": np.arange(len(v)) * si, "v": v, "decisions": clocks + ui / 2,
+           "cpu_seconds": cpu_init + cpu_gw, "cpu_getwave": cpu_gw, "ui": ui, "si": si,
+           "init_msg": m.msg.decode(errors="replace"), "init_params_out": m.ami_params_out,
+           "init_out": np.array(m.initOut)}
+    del m          # AMI_Close
+    return res
+
+
+def model_eye(res, bits, first, last, delays=None):
+    """Eye height of the model's buffer output (bench/decide.py eye_height) over bits
+    [first, last) at the best delay (default: 0 to 40 UI in 0.5 ps, as the lane bench)."""
+    import sys
+    bench = str(HERE.parent / "bench")
+    if bench not in sys.path:
+        sys.path.insert(0, bench)
+    import decide
+    if delays is None:
+        delays = np.arange(0, 40 * decide.UI, 0.5e-12)
+    return decide.eye_height(res["t"], res["v"], np.asarray(bits), first, last, delays)
+
+
+class SampleModel:
+    """The sample API (model/ami/rafter_sample.h) of the built library through ctypes.
+
+    The logic's bench calls the same functions through DPI-C; this is for Python benches and
+    tests. Methods raise RuntimeError on a negative return, with the model's message.
+    """
+
+    _sigs = {
+        "rafter_open": (ctypes.c_void_p, [ctypes.c_char_p, ctypes.c_char_p, ctypes.c_int]),
+        "rafter_close": (None, [ctypes.c_void_p]),
+        "rafter_error": (ctypes.c_char_p, [ctypes.c_void_p]),
+        "rafter_set_trim": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_int, ctypes.c_int]),
+        "rafter_set_cal": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_int]),
+        "rafter_set_idle": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_int]),
+        "rafter_next_word": (ctypes.c_int, [ctypes.c_void_p, ctypes.POINTER(ctypes.c_int)]),
+        "rafter_latency": (ctypes.c_int, [ctypes.c_void_p]),
+        "rafter_sent_bit": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_long]),
+        "rafter_switch_mv": (ctypes.c_double, [ctypes.c_void_p, ctypes.c_int, ctypes.c_int]),
+        "rafter_best_trim": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_int]),
+        "rafter_trim_reachable": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_int]),
+        "rafter_set_offset_mv": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_int, ctypes.c_double]),
+        "rafter_lsb_mv": (ctypes.c_double, [ctypes.c_void_p]),
+        "rafter_ls_taps": (ctypes.c_int, [ctypes.c_void_p, ctypes.c_int] + [ctypes.POINTER(ctypes.c_double)] * 3),
+        "rafter_phase_ps": (ctypes.c_double, [ctypes.c_void_p]),
+        "rafter_eye_mv": (ctypes.c_double, [ctypes.c_void_p]),
+        "rafter_idle_mv": (ctypes.c_double, [ctypes.c_void_p]),
+    }
+
+    @classmethod
+    def bind(cls, so):
+        lib = ctypes.CDLL(os.path.abspath(so))
+        for name, (res, args) in cls._sigs.items():
+            f = getattr(lib, name)
+            f.restype = res
+            f.argtypes = args
+        return lib
+
+    def __init__(self, so, ami_path, pulse_path, seed=1):
+        self.lib = self.bind(so)
+        h = self.lib.rafter_open(str(ami_path).encode(), str(pulse_path).encode(), int(seed))
+        if not h:
+            raise RuntimeError(self.lib.rafter_error(None).decode())
+        self.h = ctypes.c_void_p(h)
+        self._word = (ctypes.c_int * 8)()
+
+    def close(self):
+        if self.h is not None:
+            self.lib.rafter_close(self.h)
+            self.h = None
+
+    def __del__(self):
+        try:
+            self.close()
+        except Exception:
+            pass
+
+    def _check(self, r):
+        if r < 0:
+            raise RuntimeError(self.lib.rafter_error(self.h).decode())
+        return r
+
+    def set_trim(self, index, code):
+        return self._check(self.lib.rafter_set_trim(self.h, index, code))
+
+    def set_cal(self, cal):
+        return self._check(self.lib.rafter_set_cal(self.h, int(cal)))
+
+    def set_idle(self, idle):
+        return self._check(self.lib.rafter_set_idle(self.h, int(idle)))
+
+    def words(self, n):
+        """n words of eight codes as an (n, 8) int array."""
+        out = np.empty((n, 8), dtype=int)
+        for i in range(n):
+            self._check(self.lib.rafter_next_word(self.h, self._word))
+            out[i] = self._word[:]
+        return out
+
+    def latency(self):
+        return self.lib.rafter_latency(self.h)
+
+    def sent_bit(self, n):
+        return self._check(self.lib.rafter_sent_bit(self.h, n))
+
+    def switch_mv(self, index, code):
+        return self.lib.rafter_switch_mv(self.h, index, code)
+
+    def best_trim(self, index):
+        return self._check(self.lib.rafter_best_trim(self.h, index))
+
+    def trim_reachable(self, index):
+        return self._check(self.lib.rafter_trim_reachable(self.h, index))
+
+    def set_offset_mv(self, index, mv):
+        return self._check(self.lib.rafter_set_offset_mv(self.h, index, mv))
+
+    def lsb_mv(self):
+        return self.lib.rafter_lsb_mv(self.h)
+
+    def ls_taps(self, nwords):
+        h1, h2, lv = ctypes.c_double(), ctypes.c_double(), ctypes.c_double()
+        self._check(self.lib.rafter_ls_taps(self.h, nwords, ctypes.byref(h1), ctypes.byref(h2),
+                                            ctypes.byref(lv)))
+        return h1.value, h2.value, lv.value
+
+    def phase_ps(self):
+        return self.lib.rafter_phase_ps(self.h)
+
+    def eye_mv(self):
+        return self.lib.rafter_eye_mv(self.h)
+
+    def idle_mv(self):
+        return self.lib.rafter_idle_mv(self.h)
+
+
+def speed(so, ami_path, pulse_path, nwords=1_000_000, nbits=4000):
+    """Speed of the model: sample API words a second (rafter_ls_taps over nwords, a loop in C)
+    and AMI_GetWave samples a second (nbits of PRBS7 at the pulse file's ts), process CPU time."""
+    import sys
+    bench = str(HERE.parent / "bench")
+    if bench not in sys.path:
+        sys.path.insert(0, bench)
+    import prbs
+    s = SampleModel(so, ami_path, pulse_path, seed=1)
+    for i in range(14):
+        s.set_trim(i, s.best_trim(i))
+    c0 = time.process_time()
+    s.ls_taps(nwords)
+    cpu_w = time.process_time() - c0
+    s.close()
+    r = run_getwave(so, ami_path, pulse_path, np.array(prbs.prbs7(nbits)))
+    return {"words_per_s": nwords / cpu_w, "words": nwords, "words_cpu_s": cpu_w,
+            "getwave_samples_per_s": len(r["v"]) / r["cpu_getwave"], "samples": len(r["v"]),
+            "getwave_cpu_s": r["cpu_getwave"]}
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description="build the RAFTER AMI model and time it")
+    ap.add_argument("what", choices=["build", "speed"])
+    ap.add_argument("--out", required=True, help="build folder (outside the repository, or build/)")
+    ap.add_argument("--ami", help=".ami file (speed)")
+    ap.add_argument("--pulse", help="pulse file (speed)")
+    a = ap.parse_args(argv)
+    so = build(a.out)
+    print(f"library = {so}")
+    if a.what == "speed":
+        if not (a.ami and a.pulse):
+            ap.error("speed needs --ami and --pulse")
+        for k, v in speed(so, a.ami, a.pulse).items():
+            print(f"{k} = {v:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,806 @@
+"""Tests of the RAFTER IBIS-AMI receiver model (model/ami/, model/ami_run.py).
+
+The model is built once into a temporary folder and loaded by pyibis-ami (AMI side) and by
+ctypes (the sample API, which the logic's bench calls through DPI-C). The parameter set is
+tests/cases/ami/synthetic_rx.ami with the pulse tests/cases/ami/synthetic_pulse.txt: a plain,
+made-up front end and channel (not a fit of the design), written by write_cases() below.
+
+Physics, not echo: the expectations come from the definitions (model/ami/README.md) computed
+here with numpy on the parameters as pyibis-ami parses them, not from the model's own output.
+Run `python tests/test_ami_model.py --write-cases` to rewrite the two case files.
+"""
+import ctypes
+import os
+import re
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "ami"
+AMI = CASES / "synthetic_rx.ami"
+PULSE = CASES / "synthetic_pulse.txt"
+
+UI = 1.0 / 12e9
+TS = UI / 32
+
+# ---------------------------------------------------------------------------------------------
+# the synthetic case files
+# ---------------------------------------------------------------------------------------------
+THR_DEV_MV = [0.8, -0.5, 0.3, 0.0, -0.4, 0.6, -0.2, -0.3, 0.4, -0.6, 0.2, 0.5, -0.1, 0.3]
+OFFSET_MV = [6, -11, 3, 19, -7, 0.5, 9, -3, 14, -17, 5, 1, -9, 12]
+TRIM_CODES = [0, 8, 16, 24, 31]
+
+
+def _nums(a):
+    return " ".join("%.10g" % v for v in a)
+
+
+def synthetic_front_end():
+    """The synthetic parameter arrays (made up for the tests)."""
+    from scipy import signal
+    two_pi = 2 * np.pi
+    wz, wp1, wp2 = two_pi * 2e9, two_pi * 10e9, two_pi * 25e9
+    k = 0.8
+    ctle = signal.lti([k / wz, k], np.polymul([1 / wp1, 1], [1 / wp2, 1]))
+    _, s = ctle.step(T=np.arange(97) * TS)
+    ctle_ir = np.diff(s)                                  # area of each ts: V/V a sample
+    xk = np.array([0.015, 0.03, 0.06, 0.1, 0.15, 0.2, 0.3, 0.4])
+    a, g = 0.16, 1.6
+    buf_x = np.concatenate([-xk[::-1], [0.0], xk])
+    buf_y = a * np.tanh(g * buf_x / a)
+    tau = 1 / (two_pi * 18e9)
+    kk = np.arange(64)
+    buf_ir = np.exp(-kk * TS / tau) - np.exp(-(kk + 1) * TS / tau)
+    buf_ir /= buf_ir.sum()
+    thr = [(i % 7 - 3) * 0.036 + THR_DEV_MV[i] * 1e-3 for i in range(14)]
+    sp = []
+    for i in range(14):
+        for c in TRIM_CODES:
+            x = c - 16
+            sp.append(OFFSET_MV[i] * 1e-3 + 0.004 * x + 2e-5 * x * abs(x))
+    return dict(ctle_ir=ctle_ir, buf_x=buf_x, buf_y=buf_y, buf_ir=buf_ir, thr=thr, trim_sp=sp)
+
+
+def synthetic_ami_text():
+    fe = synthetic_front_end()
+    leaves = [
+        ("corner", "String", '"synthetic"', "label: a synthetic parameter set, not a corner"),
+        ("ts", "Float", "%.17g" % TS, "sample interval of ctle_ir and buf_ir, s (UI/32)"),
+        ("ctle_ir", "String", '"%s"' % _nums(fe["ctle_ir"]),
+         "K (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)): K 0.8; 2, 10, 25 GHz"),
+        ("buf_x", "String", '"%s"' % _nums(fe["buf_x"]), "buffer DC curve input, V"),
+        ("buf_y", "String", '"%s"' % _nums(fe["buf_y"]), "0.16 tanh(1.6 x / 0.16), V"),
+        ("buf_ir", "String", '"%s"' % _nums(fe["buf_ir"]), "one pole at 18 GHz, sum 1"),
+        ("th_gain", "Float", "0.9", "held value / buffer output"),
+        ("thr", "String", '"%s"' % _nums(fe["thr"]), "(k - 4) 36 mV plus small deviations"),
+        ("trim_codes", "String", '"%s"' % _nums(TRIM_CODES), "codes of the switching points"),
+        ("trim_sp", "String", '"%s"' % _nums(fe["trim_sp"]),
+         "offset + 4 mV (c - 16) + 0.02 mV (c - 16)|c - 16|"),
+        ("noise_hold", "Float", "0.0006", "V rms"),
+        ("noise_comp", "Float", "0.0012", "V rms"),
+        ("phase", "Float", "-1", "negative: the best phase of the model's own eye"),
+        ("dfe_h1", "Float", "0", "V at the buffer output"),
+        ("dfe_h2", "Float", "0", "V at the buffer output"),
+        ("seed", "Integer", "7", "noise seed"),
+    ]
+    out = ["| SYNTHETIC RAFTER receiver parameters for tests/test_ami_model.py: a plain made-up "
+           "front end, not a fit of the design.",
+           "| Written by write_cases() in tests/test_ami_model.py; a test checks that this file "
+           "is what it writes.",
+           "(rafter_rx",
+           '  (Description "Synthetic test parameter set of the RAFTER receiver model")',
+           "  (Reserved_Parameters",
+           '    (AMI_Version (Usage Info) (Type String) (Value "7.1") (Description "IBIS-AMI version"))',
+           '    (Init_Returns_Impulse (Usage Info) (Type Boolean) (Value True) '
+           '(Description "AMI_Init returns the impulse"))',
+           '    (GetWave_Exists (Usage Info) (Type Boolean) (Value True) '
+           '(Description "AMI_GetWave exists"))',
+           "  )",
+           "  (Model_Specific"]
+    for name, typ, val, desc in leaves:
+        out.append(f'    ({name} (Usage In) (Type {typ}) (Value {val}) (Description "{desc}"))')
+    out += ["  )", ")"]
+    return "\n".join(out) + "\n"
+
+
+def synthetic_pulse():
+    """0.4 V for one UI (25 ps linear edges, 20-80 %, centred on 0 and UI) through
+    0.3 x [0.85 gamma(3, 30 ps) + 0.15 exp(150 ps)] after 150 ps, at TS, 48 UI long."""
+    dt = TS / 8
+    n = 48 * 32 * 8
+    t = np.arange(n) * dt
+    tr = 25e-12 / 0.6
+    tx = 0.4 * np.clip(np.minimum(t, UI + tr - t) / tr, 0, 1)      # tx(t - tr/2)
+    tau, delay, gain = 30e-12, 150e-12, 0.3
+    tp = np.clip(t - delay, 0, None)
+    h = np.where(t > delay, 0.85 * tp ** 2 * np.exp(-tp / tau) / (2 * tau ** 3)
+                 + 0.15 * np.exp(-tp / 150e-12) / 150e-12, 0.0)
+    nf = 2 * n                                    # linear convolution by FFT (zero padded)
+    p = gain * np.fft.irfft(np.fft.rfft(tx, nf) * np.fft.rfft(h, nf), nf)[:n] * dt
+    tk = np.arange(48 * 32) * TS
+    return np.interp(tk + tr / 2, t, p)
+
+
+def synthetic_pulse_text(scale=1.0):
+    p = synthetic_pulse() * scale
+    lines = ["# SYNTHETIC bench-channel pulse for tests/test_ami_model.py (not the project's "
+             "channel): written by write_cases() there.",
+             "# 0.4 V for one UI (25 ps edges centred on 0 and UI) through 0.3 x [0.85 gamma(3, "
+             "30 ps) + 0.15 exp(150 ps)], 150 ps delay" + (f", scaled by {scale}" if scale != 1 else ""),
+             "%.17g %.17g" % (TS, UI)]
+    lines += ["%.10g" % v for v in p]
+    return "\n".join(lines) + "\n"
+
+
+def write_cases(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / AMI.name).write_text(synthetic_ami_text())
+    (folder / PULSE.name).write_text(synthetic_pulse_text())
+
+
+# ---------------------------------------------------------------------------------------------
+# fixtures and references
+# ---------------------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def so(tmp_path_factory):
+    import ami_run
+    return ami_run.build(tmp_path_factory.mktemp("ami_build"))
+
+
+@pytest.fixture(scope="module")
+def params():
+    """The Model_Specific values as pyibis-ami parses them (numbers as numpy arrays)."""
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    cfg = AMIParamConfigurator(AMI.read_text())
+    assert not cfg.ami_parsing_errors
+    p = dict(cfg.input_ami_params)
+    out = {"ami_params": p}
+    for k, v in p.items():
+        if k in ("root_name", "corner"):
+            continue
+        out[k] = np.array([float(x) for x in str(v).split()])
+        if out[k].size == 1:
+            out[k] = float(out[k][0])
+    return out
+
+
+def _ami_init_fn(lib):
+    f = lib.AMI_Init
+    f.restype = ctypes.c_long
+    f.argtypes = [ctypes.POINTER(ctypes.c_double), ctypes.c_long, ctypes.c_long, ctypes.c_double,
+                  ctypes.c_double, ctypes.c_char_p, ctypes.POINTER(ctypes.c_char_p),
+                  ctypes.POINTER(ctypes.c_void_p), ctypes.POINTER(ctypes.c_char_p)]
+    g = lib.AMI_GetWave
+    g.restype = ctypes.c_long
+    g.argtypes = [ctypes.POINTER(ctypes.c_double), ctypes.c_long, ctypes.POINTER(ctypes.c_double),
+                  ctypes.POINTER(ctypes.c_char_p), ctypes.c_void_p]
+    c = lib.AMI_Close
+    c.restype = ctypes.c_long
+    c.argtypes = [ctypes.c_void_p]
+    return f, g, c
+
+
+def slope0(bx, by):
+    i = int(np.nonzero(bx == 0.0)[0][0])
+    return (by[i + 1] - by[i - 1]) / (bx[i + 1] - bx[i - 1])
+
+
+def pulse_of(impulse_vs, si, n):
+    """1-UI pulse (V) of an impulse response in V/s at si, n samples a UI."""
+    s = np.cumsum(impulse_vs * si)
+    p = s.copy()
+    p[n:] -= s[:-n]
+    return p
+
+
+def ref_periodic_buffer(params, pulse, n=32):
+    """Reference of the settled buffer output over one PRBS7 period (numpy, FFT circular)."""
+    import prbs
+    d = 2.0 * np.array(prbs.prbs7(127)) - 1.0
+    P = 127 * n
+    pad = np.zeros(P)
+    idx = np.arange(len(pulse))
+    for k in range(127):
+        np.add.at(pad, (idx + k * n) % P, d[k] * pulse)
+
+    def circ(x, h):
+        hh = np.zeros(P)
+        for i, v in enumerate(h):
+            hh[i % P] += v
+        return np.fft.irfft(np.fft.rfft(x) * np.fft.rfft(hh), P)
+
+    mid = np.interp(circ(pad, params["ctle_ir"]), params["buf_x"], params["buf_y"])
+    return circ(mid, params["buf_ir"])
+
+
+def interp_periodic(b, x):
+    P = len(b)
+    i0 = np.floor(x).astype(int)
+    f = x - i0
+    return b[i0 % P] * (1 - f) + b[(i0 + 1) % P] * f
+
+
+def sp_ref(params, i, code):
+    """Switching point (V) of comparator i at a trim code: linear between trim_codes."""
+    tc = params["trim_codes"]
+    row = params["trim_sp"][i * len(tc):(i + 1) * len(tc)]
+    return float(np.interp(code, tc, row))
+
+
+def therm2bin_ref(c):
+    """spice/therm2bin.sp, from its header: c[1..7]; c0 = 1, c8 = 0; majority cleanup;
+    b2 = t4, b1 = t2 m4 + t6, b0 = t1 m2 + t3 m4 + t5 m6 + t7 (m = not t)."""
+    x = [1] + list(c) + [0]
+    t = [None] + [int(x[k - 1] + x[k] + x[k + 1] >= 2) for k in range(1, 8)]
+    m = [None] + [1 - v for v in t[1:]]
+    b2 = t[4]
+    b1 = (t[2] & m[4]) | t[6]
+    b0 = (t[1] & m[2]) | (t[3] & m[4]) | (t[5] & m[6]) | t[7]
+    return 4 * b2 + 2 * b1 + b0
+
+
+# ---------------------------------------------------------------------------------------------
+# case files and build
+# ---------------------------------------------------------------------------------------------
+def test_case_files_are_what_write_cases_writes(tmp_path):
+    write_cases(tmp_path)
+    for name in (AMI.name, PULSE.name):
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+    assert AMI.read_text().splitlines()[0].startswith("| SYNTHETIC")
+    assert PULSE.read_text().splitlines()[0].startswith("# SYNTHETIC")
+
+
+def test_library_exports_only_the_entry_points(so):
+    r = subprocess.run(["nm", "-D", "--defined-only", so], capture_output=True, text=True,
+                       check=True)
+    names = {line.split()[-1] for line in r.stdout.splitlines() if line.strip()}
+    assert {"AMI_Init", "AMI_GetWave", "AMI_Close", "rafter_open", "rafter_next_word",
+            "rafter_ls_taps"} <= names
+    assert all(n.startswith(("AMI_", "rafter_")) for n in names), sorted(names)
+
+
+# ---------------------------------------------------------------------------------------------
+# AMI_Init
+# ---------------------------------------------------------------------------------------------
+def test_init_impulse_integrates_to_the_product_of_dc_gains(so, params):
+    import ami_run
+    ts_p, ui, pulse = ami_run.read_pulse(PULSE)
+    g_fe = params["ctle_ir"].sum() * slope0(params["buf_x"], params["buf_y"]) * params["buf_ir"].sum()
+    for si in (TS, TS / 2):         # at the fitted ts and resampled to half of it
+        h = ami_run.impulse_from_pulse(pulse, ts_p, ui, si)
+        h = np.pad(h, (0, len(h)))   # room for the front end's tail in the row
+        m = ami_run.init_model(so, AMI, ui, si, h)
+        out = np.array(m.initOut)
+        del m
+        g_ch = h.sum() * si                                 # the channel's DC gain
+        assert g_ch > 0.1
+        assert out.sum() * si == pytest.approx(g_ch * g_fe, rel=1e-6)
+        # and the shape: Init at ts is the channel convolved with the linear front end
+        if si == TS:
+            lin = np.convolve(np.convolve(params["ctle_ir"], params["buf_ir"]),
+                              [slope0(params["buf_x"], params["buf_y"])])
+            ref = np.convolve(h, lin)[:len(h)]
+            assert np.max(np.abs(out - ref)) < 1e-9 * np.max(np.abs(ref))
+
+
+def test_init_leaves_aggressor_rows_alone(so, params):
+    from pyibisami.ami.model import ami_params_string
+    lib = ctypes.CDLL(so)
+    init, getwave, close = _ami_init_fn(lib)
+    row = 512
+    rng = np.random.default_rng(3)
+    mat = rng.normal(size=3 * row) * 1e10
+    before = mat.copy()
+    mat_c = mat.ctypes.data_as(ctypes.POINTER(ctypes.c_double))
+    pout, msg, hdl = ctypes.c_char_p(), ctypes.c_char_p(), ctypes.c_void_p()
+    s = ami_params_string(params["ami_params"]).encode()
+    ok = init(mat_c, row, 2, TS, UI, s, ctypes.byref(pout), ctypes.byref(hdl), ctypes.byref(msg))
+    assert ok == 1, msg.value
+    assert np.array_equal(mat[row:], before[row:])
+    assert not np.array_equal(mat[:row], before[:row])
+    assert close(hdl) == 1
+
+
+# ---------------------------------------------------------------------------------------------
+# AMI_GetWave
+# ---------------------------------------------------------------------------------------------
+def _prbs(n):
+    import prbs
+    return np.array(prbs.prbs7(n))
+
+
+def test_getwave_small_signal_equals_init_convolution(so, params):
+    """At small amplitude (the buffer curve's straight part) GetWave is linear and time
+    invariant: its output is the bits convolved with the pulse of Init's output impulse."""
+    import ami_run
+    ts_p, ui, pulse = ami_run.read_pulse(PULSE)
+    eps = 0.02                                   # 8 mV pulse at the pad
+    bits = _prbs(300)
+    h = np.pad(ami_run.impulse_from_pulse(pulse * eps, ts_p, ui, TS), (0, 512))
+    wave = ami_run.pad_wave(pulse * eps, ts_p, ui, bits, TS)
+    ctle_out = np.convolve(wave, params["ctle_ir"])
+    assert np.max(np.abs(ctle_out)) < 0.015      # inside the curve's straight part (+-15 mV)
+    m = ami_run.init_model(so, AMI, ui, TS, h)
+    p_out = pulse_of(np.array(m.initOut), TS, 32)
+    out, clocks, _ = ami_run.get_wave(so, m, wave, 100)     # 100 samples a call: not whole UIs
+    del m
+    up = np.zeros(len(wave))
+    up[::32] = 2.0 * bits - 1.0
+    ref = np.convolve(up, p_out)[:len(wave)]
+    assert np.max(np.abs(out - ref)) < 1e-9 * np.max(np.abs(ref))
+    assert np.max(np.abs(ref)) > 0.002
+
+
+def test_getwave_large_signal_is_bounded_by_the_buffer_curve(so, params):
+    import ami_run
+    ts_p, ui, pulse = ami_run.read_pulse(PULSE)
+    bits = _prbs(300)
+    wave = ami_run.pad_wave(pulse * 20, ts_p, ui, bits, TS)      # 8 V pulse: hard limiting
+    m = ami_run.init_model(so, AMI, ui, TS, ami_run.impulse_from_pulse(pulse, ts_p, ui, TS))
+    out, _, _ = ami_run.get_wave(so, m, wave, 32 * 32)
+    del m
+    lo, hi = params["buf_y"].min(), params["buf_y"].max()
+    tol = 1e-9 * hi                               # buf_ir is written to 10 digits: sum 1 +- 1e-10
+    assert np.all(out >= lo - tol) and np.all(out <= hi + tol)
+    assert out.max() > hi - 1e-3 and out.min() < lo + 1e-3       # PRBS7 runs reach the rails
+
+
+def test_pyibisami_getwave_matches_and_chunking_keeps_state(so):
+    """pyibis-ami's own getWave (its chunks of whole UIs) gives the same wave as calls of 100
+    samples (fractions of a UI): the filter and DFE state persist across calls."""
+    import ami_run
+    ts_p, ui, pulse = ami_run.read_pulse(PULSE)
+    bits = _prbs(200)
+    wave = ami_run.pad_wave(pulse, ts_p, ui, bits, TS)
+    h = ami_run.impulse_from_pulse(pulse, ts_p, ui, TS)
+    over = {"dfe_h1": 0.02, "dfe_h2": 0.01}
+    m = ami_run.init_model(so, AMI, ui, TS, h, over)
+    ref, _, _ = m.getWave(wave, bits_per_call=4)
+    del m
+    m = ami_run.init_model(so, AMI, ui, TS, h, over)
+    out, clocks, _ = ami_run.get_wave(so, m, wave, 100)
+    del m
+    assert np.array_equal(out, ref)
+    dt = np.diff(clocks)
+    assert len(clocks) >= len(bits) - 1
+    assert np.allclose(dt, UI, rtol=0, atol=1e-18)
+
+
+def test_two_handles_keep_their_own_state(so):
+    """Two models of one library, their GetWave calls interleaved, each as when run alone."""
+    import ami_run
+    ts_p, ui, pulse = ami_run.read_pulse(PULSE)
+    bits = _prbs(150)
+    wave = ami_run.pad_wave(pulse, ts_p, ui, bits, TS)
+    h = ami_run.impulse_from_pulse(pulse, ts_p, ui, TS)
+    overs = ({"dfe_h1": 0.03}, {"dfe_h1": -0.01, "dfe_h2": 0.02, "phase": 40e-12})
+    alone = []
+    for o in overs:
+        m = ami_run.init_model(so, AMI, ui, TS, h, o)
+        alone.append(ami_run.get_wave(so, m, wave, 96)[0])
+        del m
+    ms = [ami_run.init_model(so, AMI, ui, TS, h, o) for o in overs]
+    outs = [[], []]
+    for i in range(0, len(wave), 96):
+        for k in (0, 1):
+            outs[k].append(ami_run.get_wave(so, ms[k], wave[i:i + 96], 96)[0])
+    del ms
+    for k in (0, 1):
+        assert np.array_equal(np.concatenate(outs[k]), alone[k])
+    assert not np.array_equal(alone[0], alone[1])
+
+
+def test_init_best_phase_is_the_best_linear_eye(so):
+    """phase < 0: decisions at the phase (quarter samples) that maximises Init's worst-case
+    linear eye, main cursor - sum |other cursors|, computed here from Init's output."""
+    import ami_run
+    ts_p, ui, pulse = ami_run.read_pulse(PULSE)
+    h = ami_run.impulse_from_pulse(pulse, ts_p, ui, TS)
+    m = ami_run.init_model(so, AMI, ui, TS, h)
+    out = np.array(m.initOut)
+    got = float(re.search(r"\(phase ([-0-9.e+]+)\)", m.ami_params_out).group(1))
+    wave = ami_run.pad_wave(pulse, ts_p, ui, _prbs(40), TS)
+    _, clocks, _ = ami_run.get_wave(so, m, wave, 320)
+    del m
+    s = np.cumsum(out * TS)
+    tgrid = np.arange(len(s)) * TS
+    step = lambda t: np.where(t < 0, 0.0, np.interp(t, tgrid, s))
+    eyes = []
+    for q in range(128):
+        t = q * ui / 128 + ui * np.arange(int((tgrid[-1] - q * ui / 128) / ui) + 1)
+        c = step(t) - step(t - ui)
+        eyes.append(2 * c.max() - np.abs(c).sum())
+    best = int(np.argmax(eyes)) * ui / 128
+    assert got == pytest.approx(best, abs=1e-17 + 1e-5 * ui)
+    dec = (clocks + ui / 2) % ui
+    assert np.allclose(np.minimum(np.abs(dec - got), ui - np.abs(dec - got)), 0, atol=1e-18)
+
+
+def _exp_channel_pulse(amplitude, tau_ui, delay_ui, n_ui=60):
+    """Pulse (V, at TS) of a one-pole channel e^(-t/tau) after a delay, for a 1-UI symbol."""
+    t = np.arange(n_ui * 32) * TS
+
+    def step(x):
+        x = x - delay_ui * UI
+        return np.where(x > 0, 1 - np.exp(-np.clip(x, 0, None) / (tau_ui * UI)), 0.0)
+    return amplitude * (step(t) - step(t - UI))
+
+
+def test_dfe_with_the_right_taps_removes_post_cursor_isi(so, params):
+    import ami_run
+    pulse = _exp_channel_pulse(0.0015, 2.0, 5.0)         # small: the front end stays linear
+    bits = _prbs(400)
+    h = ami_run.impulse_from_pulse(pulse, TS, UI, TS)
+    wave = ami_run.pad_wave(pulse, TS, UI, bits, TS)
+    assert np.max(np.abs(np.convolve(wave, params["ctle_ir"]))) < 0.015
+    m = ami_run.init_model(so, AMI, UI, TS, h)
+    p_out = pulse_of(np.array(m.initOut), TS, 32)
+    del m
+    pk = int(np.argmax(p_out))
+    phase_i, lat = pk % 32, pk // 32                     # decisions on the peak sample
+    cur = p_out[phase_i::32]
+    c0, c1, c2 = cur[lat], cur[lat + 1], cur[lat + 2]
+    resid = np.sum(np.abs(cur)) - abs(c0) - abs(c1) - abs(c2)
+    assert c1 > 0.2 * c0 and resid < 0.5 * c0            # a channel the DFE matters for
+    res = {}
+    for name, taps in (("off", (0.0, 0.0)), ("on", (c1, c2))):
+        over = {"phase": phase_i * TS, "dfe_h1": taps[0], "dfe_h2": taps[1]}
+        m = ami_run.init_model(so, AMI, UI, TS, h, over)
+        out, clocks, _ = ami_run.get_wave(so, m, wave, 100)
+        del m
+        dec = clocks + UI / 2
+        assert np.allclose(dec, phase_i * TS + UI * np.arange(1, len(dec) + 1), atol=1e-18) \
+            or np.allclose(dec, phase_i * TS + UI * np.arange(len(dec)), atol=1e-18)
+        n_dec = np.rint(dec / TS).astype(int)            # decision instants fall on samples
+        res[name] = (out, n_dec)
+    out_off, n_dec = res["off"]
+    out_on, _ = res["on"]
+    d = 2.0 * bits - 1.0
+    # decision k at sample n_dec[k] decides bit (n_dec[k] // 32) - lat
+    b_idx = n_dec // 32 - lat
+    sel = (b_idx >= 20) & (b_idx < len(bits) - 5)
+    y_on = out_on[n_dec[sel]]
+    y_off = out_off[n_dec[sel]]
+    db = d[b_idx[sel]]
+    assert np.all(np.sign(y_on) == db)                   # every decision right after settling
+    assert np.max(np.abs(y_on - c0 * db)) <= resid + 1e-12 * c0   # only the residual ISI left
+    eye_on = y_on[db > 0].min() - y_on[db < 0].max()
+    eye_off = y_off[db > 0].min() - y_off[db < 0].max()
+    assert eye_on >= 2 * (c0 - resid) - 1e-12 * c0
+    assert eye_on > eye_off + 2 * (c1 + c2) * 0.8
+    # between decisions the output is the plain output less the feedback of the last two
+    k = np.nonzero(sel)[0][10]
+    j = n_dec[k] + 5
+    fb = c1 * d[b_idx[k]] + c2 * d[b_idx[k] - 1]
+    assert out_on[j] == pytest.approx(out_off[j] - fb, abs=1e-15)
+
+
+# ---------------------------------------------------------------------------------------------
+# bad input and handles
+# ---------------------------------------------------------------------------------------------
+def test_bad_parameter_strings_give_errors_not_crashes(so, params):
+    from pyibisami.ami.model import ami_params_string
+    lib = ctypes.CDLL(so)
+    init, getwave, close = _ami_init_fn(lib)
+    good = ami_params_string(params["ami_params"])
+    bad = {
+        b"": "empty",
+        b"   \n ": "empty",
+        b"(": "unbalanced",
+        b"((((((((": "must start with a name",
+        b"(a " * 5000: "deeper",
+        b"rafter_rx": "expected '('",
+        b"(rafter_rx)": "missing",
+        b"(rafter_rx (ts 2.6e-12)": "unbalanced",
+        (good + ")").encode(): "after the root",
+        good.replace('(ctle_ir "', '(ctle_ir "1 x ').encode(): "not a finite number",
+        good.replace("(ts ", "(ts nan").encode(): "not a finite number",
+        good.replace('(buf_x "-0.4 ', '(buf_x "0.9 ').encode(): "rising",
+        re.sub(r'\(buf_ir "[^"]*"\)', '(buf_ir "")', good).encode(): "buf_ir is empty",
+        good.replace('"synthetic"', '"unterminated').encode(): "parameter tree",
+    }
+    row = 256
+    imp = np.zeros(row)
+    imp[0] = 1 / TS
+    wave = np.zeros(64)
+    ct = np.zeros(16)
+    for s, why in bad.items():
+        pout, msg, hdl = ctypes.c_char_p(), ctypes.c_char_p(), ctypes.c_void_p()
+        ok = init(imp.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), row, 0, TS, UI, s,
+                  ctypes.byref(pout), ctypes.byref(hdl), ctypes.byref(msg))
+        assert ok == 0, s[:60]
+        assert why in msg.value.decode(), (s[:60], msg.value)
+        assert hdl.value
+        assert getwave(wave.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), len(wave),
+                       ct.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), ctypes.byref(pout),
+                       hdl) == 0
+        assert b"error" in pout.value
+        assert close(hdl) == 1
+    # bad arguments with a good string
+    pg = good.encode()
+    for args, why in (((row * 0, 0, TS, UI), "row_size"), ((row, 0, 0.0, UI), "sample_interval"),
+                      ((row, -1, TS, UI), "aggressors"), ((row, 0, TS, TS / 2), "bit_time")):
+        pout, msg, hdl = ctypes.c_char_p(), ctypes.c_char_p(), ctypes.c_void_p()
+        ok = init(imp.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), *args, pg,
+                  ctypes.byref(pout), ctypes.byref(hdl), ctypes.byref(msg))
+        assert ok == 0 and why in msg.value.decode(), msg.value
+        assert close(hdl) == 1
+    pout, msg, hdl = ctypes.c_char_p(), ctypes.c_char_p(), ctypes.c_void_p()
+    assert init(None, row, 0, TS, UI, pg, ctypes.byref(pout), ctypes.byref(hdl), ctypes.byref(msg)) == 0
+    assert close(hdl) == 1
+    assert init(imp.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), row, 0, TS, UI, None,
+                ctypes.byref(pout), ctypes.byref(hdl), ctypes.byref(msg)) == 0
+    assert close(hdl) == 1
+    assert init(imp.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), row, 0, TS, UI, pg,
+                ctypes.byref(pout), None, ctypes.byref(msg)) == 0
+    assert b"NULL" in msg.value
+
+
+def test_close_twice_and_calls_on_a_closed_handle_are_safe(so, params):
+    from pyibisami.ami.model import ami_params_string
+    lib = ctypes.CDLL(so)
+    init, getwave, close = _ami_init_fn(lib)
+    imp = np.zeros(256)
+    imp[0] = 1 / TS
+    pout, msg, hdl = ctypes.c_char_p(), ctypes.c_char_p(), ctypes.c_void_p()
+    s = ami_params_string(params["ami_params"]).encode()
+    assert init(imp.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), 256, 0, TS, UI, s,
+                ctypes.byref(pout), ctypes.byref(hdl), ctypes.byref(msg)) == 1
+    assert close(hdl) == 1
+    assert close(hdl) == 0
+    assert close(None) == 0
+    wave, ct = np.zeros(64), np.zeros(16)
+    assert getwave(wave.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), 64,
+                   ct.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), ctypes.byref(pout), hdl) == 0
+    assert ct[0] == -1.0
+
+
+def test_pyibisami_double_close_after_failed_reinitialise(so):
+    """pyibis-ami 10.1.0 closes the old handle, then raises on bad info_params, then closes
+    the same handle again at `del`: in a fresh process, which must end normally."""
+    script = textwrap.dedent(f"""
+        import sys
+        sys.path.insert(0, {str(ROOT / 'model')!r}); sys.path.insert(0, {str(ROOT / 'bench')!r})
+        import numpy as np, ami_run
+        from pyibisami.ami.model import AMIModel, AMIModelInitializer
+        ts_p, ui, pulse = ami_run.read_pulse({str(PULSE)!r})
+        m = ami_run.init_model({so!r}, {str(AMI)!r}, ui, ts_p,
+                               ami_run.impulse_from_pulse(pulse, ts_p, ui, ts_p))
+        bad = AMIModelInitializer({{"root_name": "rafter_rx"}}, info_params={{"GetWave_Exists": True}})
+        try:
+            m.initialize(bad)
+        except AttributeError:
+            pass
+        else:
+            raise SystemExit("pyibis-ami did not raise as expected")
+        del m
+        print("survived")
+    """)
+    r = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=60)
+    assert r.returncode == 0, r.stderr[-2000:]
+    assert "survived" in r.stdout
+
+
+# ---------------------------------------------------------------------------------------------
+# sample API
+# ---------------------------------------------------------------------------------------------
+@pytest.fixture()
+def sample(so):
+    import ami_run
+    s = ami_run.SampleModel(so, AMI, PULSE, seed=1)
+    yield s
+    s.close()
+
+
+def _force(s, bank, pattern):
+    """Cal and idle: comparator k of a bank decides pattern bit k-1 (trim 0 forces 1, 31 forces 0)."""
+    for k in range(7):
+        s.set_trim(bank * 7 + k, 0 if (pattern >> k) & 1 else 31)
+
+
+def test_sample_codes_follow_therm2bin(sample, params):
+    s = sample
+    s.set_cal(1)
+    s.set_idle(1)
+    assert abs(s.idle_mv()) < 1e-9               # the synthetic buffer has no offset
+    for pa in range(128):
+        pb = (pa * 37 + 11) % 128                # a different pattern on bank b
+        _force(s, 0, pa)
+        _force(s, 1, pb)
+        w = s.words(2)
+        bits_a = [(pa >> k) & 1 for k in range(7)]
+        bits_b = [(pb >> k) & 1 for k in range(7)]
+        assert np.all(w[:, 0::2] == therm2bin_ref(bits_a)), (pa, w)
+        assert np.all(w[:, 1::2] == therm2bin_ref(bits_b)), (pb, w)
+    # the examples of the cell's header: one bubble beside the boundary gives the middle code
+    assert therm2bin_ref([1, 1, 0, 1, 0, 0, 0]) == 3
+    assert therm2bin_ref([1, 1, 1, 0, 1, 0, 0]) == 4
+
+
+def _toggle_prob(s, index, nwords=24):
+    """P(comparator index decides 1), its bank's others forced below 1 and above 0."""
+    bank, k = divmod(index, 7)
+    for j in range(7):
+        if j != k:
+            s.set_trim(bank * 7 + j, 0 if j < k else 31)
+    w = s.words(nwords)[:, bank::2]
+    vals = np.unique(w)
+    assert set(vals) <= {k, k + 1}, vals          # the code toggles between k and k+1 only
+    return np.mean(w == k + 1)
+
+
+def test_sample_thresholds_and_switching_points(sample, params):
+    """Idle pad: comparator i decides 1 when 0 > thr_i + sp_i(trim) (thr 0 in calibration)."""
+    s = sample
+    s.set_idle(1)
+    sig = np.hypot(params["noise_hold"], params["noise_comp"])
+    for cal in (1, 0):
+        s.set_cal(cal)
+        for index in (1, 2, 3, 4, 9, 10, 11):
+            thr = 0.0 if cal else params["thr"][index]
+            for code in range(0, 32, 3):
+                s.set_trim(index, code)
+                level = thr + sp_ref(params, index, code)
+                assert s.switch_mv(index, code) == pytest.approx(1e3 * sp_ref(params, index, code), abs=1e-9)
+                p1 = _toggle_prob(s, index)
+                if level < -6 * sig:
+                    assert p1 == 1.0, (cal, index, code, level)
+                elif level > 6 * sig:
+                    assert p1 == 0.0, (cal, index, code, level)
+            s.set_trim(index, 16)
+
+
+def test_sample_calibration_facts_agree_with_switching_points(sample, params):
+    s = sample
+    s.set_cal(1)
+    s.set_idle(1)
+    assert s.lsb_mv() == pytest.approx(1e3 * np.mean([(params["thr"][6] - params["thr"][0]) / 6,
+                                                      (params["thr"][13] - params["thr"][7]) / 6]))
+    for i in range(14):
+        sp = np.array([sp_ref(params, i, c) for c in range(32)])
+        best = s.best_trim(i)
+        assert best == int(np.argmin(np.abs(sp)))
+        assert s.trim_reachable(i) == 1
+        # the toggling point in the codes: the best trim is beside the crossing of 0
+        s.set_trim(i, best)
+        p_best = _toggle_prob(s, i, nwords=64)
+        s.set_trim(i, max(best - 3, 0))
+        assert _toggle_prob(s, i) == 1.0
+        s.set_trim(i, min(best + 3, 31))
+        assert _toggle_prob(s, i) == 0.0
+        assert 0.0 <= p_best <= 1.0
+        # an offset beyond the trim range: never toggles, not reachable, best at the extreme
+        s.set_offset_mv(i, 150.0)
+        assert s.switch_mv(i, 5) == pytest.approx(1e3 * sp[5] + 150.0, abs=1e-9)
+        assert s.best_trim(i) == 0 and s.trim_reachable(i) == 0
+        s.set_trim(i, 0)
+        assert _toggle_prob(s, i) == 0.0
+        s.set_offset_mv(i, -150.0)
+        assert s.best_trim(i) == 31 and s.trim_reachable(i) == 0
+        s.set_trim(i, 31)
+        assert _toggle_prob(s, i) == 1.0
+        # just inside and just outside one trim step beyond code 0
+        step = sp[1] - sp[0]
+        s.set_offset_mv(i, 1e3 * (-sp[0] + 0.5 * step))
+        assert s.best_trim(i) == 0 and s.trim_reachable(i) == 1
+        s.set_offset_mv(i, 1e3 * (-sp[0] + 1.5 * step))
+        assert s.best_trim(i) == 0 and s.trim_reachable(i) == 0
+        s.set_offset_mv(i, 0.0)
+        assert s.best_trim(i) == best
+        s.set_trim(i, 16)
+
+
+def test_sample_prbs_bits_phase_and_eye(sample, params):
+    import ami_run
+    import prbs
+    s = sample
+    ref_bits = prbs.prbs7(254)
+    assert [s.sent_bit(n) for n in range(254)] == ref_bits
+    assert [s.sent_bit(n) for n in range(-127, 0)] == ref_bits[:127]
+    ts_p, ui, pulse = ami_run.read_pulse(PULSE)
+    b = ref_periodic_buffer(params, pulse)
+    d = np.array(ref_bits[:127])
+    # the reference eye over the same grid of phases (quarter samples) and cursors
+    best = (-np.inf, None, None)
+    for q in range(4 * 32):
+        v = interp_periodic(b, q / 4 + 32 * np.arange(127))
+        for c in range(127):
+            ones = np.roll(d, c).astype(bool)    # code k decides bit k - c
+            e = v[ones].min() - v[~ones].max()
+            if e > best[0]:
+                best = (e, q * TS / 4, c)
+    assert s.eye_mv() == pytest.approx(1e3 * best[0], abs=1e-6)
+    assert s.phase_ps() == pytest.approx(1e12 * best[1], abs=1e-6)
+    assert s.latency() == -best[2]
+    assert best[0] > 0.1                          # the synthetic eye is open
+    # noise-free-enough codes on PRBS7: every sent 1 above every sent 0 at the banks' middle
+    for i in range(14):
+        s.set_trim(i, s.best_trim(i))
+    w = s.words(64).ravel()
+    lat = s.latency()
+    sent = np.array([s.sent_bit(m + lat) for m in range(len(w))])
+    assert w[sent == 1].min() >= 4 and w[sent == 0].max() <= 3
+
+
+def test_sample_ls_taps_match_the_expected_codes(so, params, tmp_path):
+    """rafter_ls_taps against the least-squares fit of the expected codes: at each hold the
+    expected code is sum_k Phi((held - level_k) / sigma) (exact for a clean thermometer),
+    with held from the numpy reference of the front end at the model's phase."""
+    import ami_run
+    from scipy.special import ndtr
+    scale = 0.4                                   # held values inside the banks' range
+    pulse_path = tmp_path / "pulse.txt"
+    pulse_path.write_text(synthetic_pulse_text(scale))
+    s = ami_run.SampleModel(so, AMI, pulse_path, seed=5)
+    for i in range(14):
+        s.set_trim(i, s.best_trim(i))
+    nwords = 20000
+    h1, h2, level = s.ls_taps(nwords)
+    phase, lat = s.phase_ps() * 1e-12, s.latency()
+    s.close()
+    _, _, pulse = ami_run.read_pulse(pulse_path)
+    b = ref_periodic_buffer(params, pulse)
+    held = params["th_gain"] * interp_periodic(b, phase / TS + 32 * np.arange(127))
+    sig = np.hypot(params["noise_hold"], params["noise_comp"])
+    lv = np.array([params["thr"][i] + sp_ref(params, i, int(np.argmin(np.abs(
+        [sp_ref(params, i, c) for c in range(32)])))) for i in range(14)])
+    m = np.arange(8 * nwords)
+    hm = held[m % 127]
+    bank = m % 2
+    expect = np.zeros(len(m))
+    for k in range(7):
+        expect += ndtr((hm - lv[bank * 7 + k]) / sig)
+    import prbs
+    dd = 2.0 * np.array(prbs.prbs7(127)) - 1.0
+    n = m + lat
+    X = np.stack([dd[n % 127], dd[(n - 1) % 127], dd[(n - 2) % 127], np.ones(len(m))], axis=1)
+    coef = np.linalg.lstsq(X, expect - 3.5, rcond=None)[0]
+    assert 0.5 < coef[0] < 3.0                    # a mid-range eye, not saturated codes
+    assert level == pytest.approx(coef[0], abs=0.01)
+    assert h1 == pytest.approx(coef[1], abs=0.01)
+    assert h2 == pytest.approx(coef[2], abs=0.01)
+
+
+def test_sample_api_bad_input(so, tmp_path):
+    import ami_run
+    lib = ami_run.SampleModel.bind(so)
+    assert not lib.rafter_open(b"/nonexistent/x.ami", str(PULSE).encode(), 1)
+    assert b"cannot open" in lib.rafter_error(None)
+    assert not lib.rafter_open(str(AMI).encode(), b"/nonexistent/p.txt", 1)
+    bad_pulse = tmp_path / "bad.txt"
+    bad_pulse.write_text("# x\n1e-12 8.3e-11\n0.1\n0.2\n")   # UI not a whole number of ts
+    assert not lib.rafter_open(str(AMI).encode(), str(bad_pulse).encode(), 1)
+    assert b"whole number" in lib.rafter_error(None)
+    no_sampler = tmp_path / "x.ami"
+    no_sampler.write_text("\n".join(l for l in AMI.read_text().splitlines() if "(thr " not in l))
+    assert not lib.rafter_open(str(no_sampler).encode(), str(PULSE).encode(), 1)
+    assert b"thr is missing" in lib.rafter_error(None)
+    assert not lib.rafter_open(None, None, 1)
+    s = ami_run.SampleModel(so, AMI, PULSE)
+    h = s.h
+    assert lib.rafter_set_trim(h, 14, 3) < 0 and b"out of 0..13" in lib.rafter_error(h)
+    assert lib.rafter_set_trim(h, 0, 32) < 0
+    assert lib.rafter_best_trim(h, -1) < 0
+    assert np.isnan(lib.rafter_switch_mv(h, 0, 40))
+    assert lib.rafter_ls_taps(h, 0, None, None, None) < 0
+    assert lib.rafter_next_word(h, None) < 0
+    s.close()
+    lib.rafter_close(h)                           # a second close is a no-op
+    w = (ctypes.c_int * 8)()
+    assert lib.rafter_next_word(h, w) < 0
+    assert b"unknown or closed" in lib.rafter_error(h)
+    assert np.isnan(lib.rafter_eye_mv(h))
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["--write-cases"]:
+        write_cases(CASES)
+        print(f"wrote {AMI} and {PULSE}")
+    else:
+        print("usage: python tests/test_ami_model.py --write-cases")

@@ -1,0 +1,132 @@
+# RAFTER IBIS-AMI receiver model (C++17)
+
+This folder holds the one model of RAFTER: an IBIS-AMI receiver (`AMI_Init`, `AMI_GetWave`,
+`AMI_Close`) and a plain-C sample API that the logic's bench calls through DPI-C. Both run the
+same model class over the same parameters. The parameters of a corner are fitted from that
+corner's block simulations by `model/fit.py` and written into the `.ami` file; nothing is typed
+in by hand.
+
+## The signal chain the model carries
+
+    pad (differential) -> ctle_ir (linear, V/V a sample) -> buffer DC curve (buf_x -> buf_y,
+    large signal) -> buf_ir (the buffer's linear dynamics, unity DC) = buffer output
+    -> track-and-hold: held value = th_gain x buffer output at the hold instant + kT/C noise
+    -> 14 comparators: comparator i decides 1 when held + noise_comp > thr_i + sp_i(trim_i)
+    -> therm2bin of each bank's seven decisions -> 3-bit code
+
+Bank a (comparators 0..6 = comparators 1..7) takes the even bits of a word, bank b
+(comparators 7..13) the odd bits: a word of eight codes is a0 b0 a1 b1 a2 b2 a3 b3 in time order.
+With `cal` set, the ladder current stops and every threshold thr_i is 0 (so a comparator
+decides on its own switching point sp_i(trim) alone).
+
+## Parameters (Model_Specific, root `rafter_rx`)
+
+Every array is a string of numbers separated by blanks. Voltages are differential, in volts.
+
+| name | type | what |
+|---|---|---|
+| corner | String | label of the corner the fit came from (tt, ss, ff; wire_th noted) |
+| ts | Float | sample interval of ctle_ir and buf_ir, s (UI/32) |
+| ctle_ir | String | impulse response pad -> ctle output, V/V a sample (its sum is the DC gain) |
+| buf_x, buf_y | String | buffer DC transfer, input (ctle output) -> output, equal lengths, monotonic in x |
+| buf_ir | String | the buffer's linear dynamics after its DC curve, sum 1 |
+| th_gain | Float | held value / buffer output at the hold instant (kick-back and charge sharing) |
+| thr | String | 14 thresholds r_k - r_(8-k) at the comparator inputs, V, index as trim_o |
+| trim_codes | String | the K trim codes at which switching points are given, rising, 0 and 31 among them |
+| trim_sp | String | 14 x K switching points (V, comparator-major): the differential input at which comparator i decides 1 and 0 equally often with its reference inputs equal, at each trim code; linear between codes |
+| noise_hold | Float | rms noise of the held value, V (kT/C of the hold node) |
+| noise_comp | Float | rms input-referred noise of a comparator decision, V |
+| phase | Float | hold instant within the UI, s after the bit's start at the pad, as fitted (the best phase of the model's own eye unless overridden); measured on the time axis of the pulse file and of GetWave's input (t = 0 at the centre of bit 0's first edge at the transmitter, bit n from n UI), modulo UI; negative: the best phase (below) |
+| dfe_h1, dfe_h2 | Float | GetWave's DFE taps, V at the buffer output (0: off) |
+| seed | Integer | noise seed |
+
+## Sample API (C linkage; `rafter_sample.h`)
+
+See `rafter_sample.h`. The logic's bench (`tb/`) opens the model of a corner from its `.ami`
+file and the bench channel's pulse file, then asks for one word of eight codes per ckw period.
+
+## Files and build
+
+| file | what |
+|---|---|
+| `ami_tree.h/.cpp` | the parser of the parameter tree: s-expressions with quoted strings and `\|` comments, for AMI_Init's string and for a `.ami` file's Model_Specific leaves (`(Value x)`, else `(Format Value x)`, else `(Default x)`) |
+| `rafter_rx.h/.cpp` | the model: `Params` (reading and checking every parameter), `FrontEnd` (ctle_ir, DC curve, buf_ir; streaming or periodic), `AmiRx` (AMI_Init, AMI_GetWave), `SampleRx` (the sample API) |
+| `ami_api.cpp` | `AMI_Init`, `AMI_GetWave`, `AMI_Close` (C linkage, visibility default) |
+| `sample_api.cpp` | the functions of `rafter_sample.h` |
+| `handles.h` | the registry of live handles (tokens that are never reused) |
+| `exports.map` | the linker's list of exported symbols (`AMI_*`, `rafter_*`) |
+
+    make -C model/ami OUT=/some/dir        # -> /some/dir/librafter_rx.so (default OUT: build/ami)
+
+g++, `-std=c++17 -O2 -fPIC -fvisibility=hidden -Wall -Wextra -shared`, no `-march=native`.
+`model/ami_run.py` `build(outdir)` runs it. The logic's bench compiles `ami_tree.cpp
+rafter_rx.cpp sample_api.cpp` (with `-I model/ami`) into its own binary; `ami_api.cpp` is only
+needed for the AMI entry points.
+
+## How the model computes
+
+Parameters. All of the front end (ts, ctle_ir, buf_x, buf_y, buf_ir) is required; buf_x rises
+strictly and spans 0. phase (default -1), dfe_h1, dfe_h2 (default 0), seed (default 0) and
+corner are optional. The sampler's parameters (th_gain > 0, thr with 14 values, trim_codes
+rising from 0 to 31, trim_sp with 14 x K values, noise_hold, noise_comp >= 0) are required by
+the sample API; AMI_Init checks them if any is given and does not use them. Any error (a
+missing or malformed value, a malformed tree) is an error with its reason, never a default.
+
+Front end. The DC curve is piecewise linear through the knots and flat beyond the end knots,
+so the output is bounded by buf_y (exactly, when buf_ir has no negative taps). The small-signal
+gain of the buffer is the slope at 0: of the segment holding 0, or the central difference when
+0 is a knot. When the simulator's sample interval differs from ts, ctle_ir and buf_ir are
+resampled through their step responses (each sample's area spread over its interval, sampled at
+the new interval and differenced), which keeps each DC gain exactly.
+
+AMI_Init. Row 0 of the impulse matrix (V/s at sample_interval, row_size samples) is convolved
+with ctle_ir x slope0 x buf_ir (resampled as above) and truncated to row_size; the aggressor
+rows are left unchanged. The output impulse therefore integrates to the channel's DC gain
+times sum(ctle_ir) x slope0 x sum(buf_ir). params_out is `(rafter_rx (dc_gain G)(phase P))`;
+the message says the gains, the interval and the decision phase.
+
+AMI_GetWave. The wave (pad differential) goes through ctle_ir, the DC curve and buf_ir, with
+the filters' state kept from call to call (any chunk length, a fraction of a UI included); the
+history at the start is the rest state (zero input). Decisions are at t_n = phase + n UI,
+t = 0 at the first sample of the first call, from the first t_n >= UI/2; decision n is the sign
+(threshold 0) of the buffer output at t_n (linear between samples) less h1 d(n-1) + h2 d(n-2);
+every sample after t_n carries the feedback of d(n). Before the first decision the feedback is
+0. With both taps 0 the output is the plain buffer output. clock_times follow IBIS (and
+pyibis-ami): each is the decision instant less UI/2 (so the first is >= 0), and -1 ends the
+list; at most (samples in the call) / (samples a UI) + 2 entries are written. With phase < 0
+the decision phase is the best of Init's linear eye: for each phase a quarter sample apart, the
+cursors p(phase + k UI) of the pulse of Init's output, eye = main - sum of |others|.
+
+Sample API. The pulse (any ts; resampled linearly to the model's ts, and UI must be a whole
+number of ts) gives one period (127 UI) of the settled pad wave of PRBS7 (sum of d[n] pulse(t -
+n UI), wrapped), which runs through the front end with circular filters: the steady state, as
+after the channel settles. Code m (m = 8 w + j) is held at t = phase + m UI on that axis by bank
+m mod 2 and decides sent bit m - c, so `rafter_latency()` is -c; the cursor c and, for phase < 0,
+the phase (a quarter sample apart) maximise the noise-free eye (lowest 1 minus highest 0 of the
+buffer output over the 127 holds). The 127 noise-free held values th_gain x buffer output are
+computed once at open. A word then costs, for each code, one draw of the hold noise and one draw
+for each comparator whose level is within 9 sigma of the held value (the others decide without
+a draw: the other outcome has a probability below 1e-18); draws come from one std::mt19937_64
+a handle. Level of comparator i: (cal ? 0 : thr_i) + sp_i(trim_i) + offset override, with
+sp_i linear in code between trim_codes. Idle: the held value is th_gain x buf_y(0) x
+sum(buf_ir) (`rafter_idle_mv`). Trims start at 16, cal and idle at 0. The codes are
+therm2bin of spice/therm2bin.sp (majority cleanup with c0 = 1, c8 = 0, then b2 = t4,
+b1 = t2 !t4 + t6, b0 = t1 !t2 + t3 !t4 + t5 !t6 + t7).
+
+Handles. AMI_Init always makes a handle (it keeps params_out and msg), also when it fails and
+returns 0. A handle is a token from a registry, never reused: AMI_Close and rafter_close on a
+closed or unknown handle do nothing (AMI_Close returns 0), and any other call on it returns an
+error. pyibis-ami 10.1.0 closes a handle twice after a failed re-initialise; that is safe here.
+
+## Speed
+
+    python model/ami_run.py speed --out build/ami --ami tests/cases/ami/synthetic_rx.ami \
+        --pulse tests/cases/ami/synthetic_pulse.txt
+
+On this machine (8 cores shared with other jobs), with the synthetic parameter set (96 + 64
+filter taps), it printed 4.45e5 words a second for the sample API (`rafter_ls_taps` over 10^6
+words, the loop in C) and 2.1e6 samples a second for AMI_GetWave (128,000 samples: 4,000 bits at
+UI/32). GetWave's cost grows with the filter taps: a scratch copy of the .ami with the filters
+padded to 1024 + 256 taps (not kept) ran 3.5e5 samples a second. `perf` on a scratch C++ loop
+over `rafter_next_word` (5.9e5 words a second, not kept) put about 60 % of a word's time in
+the normal draws.
