@@ -1,0 +1,1076 @@
+"""The ngspice decks that the RAFTER model is fitted from, at one corner (bench code, not product
+IP).
+
+    sim = simulate(wdir, header, netlist, corner)
+
+header and netlist are the sign-off's $SIGNOFF_HEADER (models, .temp, .param vdd rscale cscale
+lscale cw wire_th) and $SIGNOFF_NETLIST (the leaf .subckts); the parents (flash_bank) are
+.include'd from spice/. Every deck is written into wdir and run there with one ngspice thread;
+each log is checked (an error, an aborted run, a failed operating point) and every transient
+must reach its stop time, else BenchError is raised. The decks, in the order they run:
+
+  fit_cap    AC of a track-and-hold in hold (clock low, its dummy on) with a flash bank on its
+             outputs (comparators in reset), less the same th alone: the differential hold-node
+             capacitance (for kT/C) and the comparators' input capacitance, which the other
+             front-end decks put on each th output as a lumped load. Its th inputs sit at the
+             buffer output common mode of an undriven front end in the same deck.
+  fit_ac     front end in circuit, AC: rx_term, ctle, rx_bias, rx_buf as the lane connects them
+             (frontend.frontend_lines()), the buffer loaded by the two track-and-holds (bank a's
+             tracking, bank b's holding: the time average of the half-rate pair) with the
+             comparators' input capacitance in reset (as while their th tracks). A 1 A
+             differential AC current at the pads; h_ctle = (ctp - ctn) / (padp - padn) and
+             h_buf = (bufp - bufn) / (ctp - ctn) on a linear grid to the Nyquist frequency of TS
+             (model/fit.py fits them by rational functions). Its operating point gives the
+             common modes of the ctle and buffer outputs. (The fit's own deck; frontend.measure's
+             frontend_ac.txt is not read.)
+  fit_dc     rx_buf alone with rx_bias, at the ctle output common mode, its differential input
+             swept from -0.5 V to +0.5 V: the buffer's DC curve.
+  fit_pulse  transmitter (bench/tx.sp, a pattern from bench/prbs.py's writer), bench channel
+             (bench/channel.sp) and the front end with the two th and their clock chains as in
+             the lane, three times in one deck: one +1 symbol among -1 symbols, all -1 symbols,
+             and PRBS7. The pad pulse is half the difference of the first two, from the +1
+             symbol's first edge centre on; the PRBS7 copy checks the fitted front end.
+  fit_th     a th with its clock chain and one flash bank (ladder, seven sa_comp at code 16,
+             therm2bin), clocked as the lane clocks bank a, driven by ideal sources at the buffer
+             output common mode with one level a 6 GHz cycle (signs alternating, so that the
+             comparators' kick-back is in it): th_gain = regression slope of the held
+             differential value at the comparators' firing instant over the level. Its
+             operating point (t = 0, cal low) gives the ladder taps; its waveforms of comparator
+             4 give the quantities of the comparator noise estimate (noise_estimate()).
+  fit_comp   the 14 comparators of the lane with the seed-1 mismatch of bench/mismatch.py,
+             clocked as in the lane, reference inputs from a ladder in calibration (cal high),
+             each with its own input and trim sources: the switching point at each code of
+             TRIM_CODES by an in-circuit successive approximation (comparator_deck()), read
+             back by analyse_main().
+  fit_comp2  only for points that fit_comp did not pin down to +-1 mV: those comparators again,
+  fit_comp3  each at its one code, from fit_comp's estimate (+-4 mV), and if that misses or
+             fit_comp's search ran out of its range, over +-255.5 mV (static_searches()).
+
+simulate() returns a dict of plain lists and numbers (JSON-serialisable) that model/fit.py
+turns into the model's parameters; its "from" entries say what each part was computed from,
+and "cpu" the ngspice CPU seconds of each deck.
+"""
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import budget  # noqa: E402  (read_header: the corner's .param and .temp)
+import frontend  # noqa: E402
+import mismatch  # noqa: E402
+import prbs  # noqa: E402
+import rawfile  # noqa: E402
+
+try:  # helper D's ngspice runner, once it exists; until then the lane bench's
+    from ngrun import run_ngspice, BenchError  # noqa: E402
+except ImportError:
+    from rafter_bench import run_ngspice, BenchError  # noqa: E402
+
+K_BOLTZMANN = 1.380649e-23
+UI = 1.0 / 12e9                 # 12 GBd
+TS = UI / 32                    # sample interval of the model's impulse responses and pulse
+T_CK = 2 * UI                   # 6 GHz half-rate clock
+T_EDGE = 5e-12                  # edge of the ideal bench phases (as the lane bench's)
+# The largest time step of every transient: the lane bench's 2 ps (checked there against 1 ps,
+# doc/failures.md). 5 ps stopped a prototype of the comparator deck on a too-small time step
+# at its first evaluation (tt, while this deck was built).
+STEP = "2p"
+# 1 Gohm from every node to ground, as in the lane bench (the latches' and TSPC nodes, and the
+# floating hold nodes of a th in hold, have no DC path but leakage)
+GSHUNT = ".option gshunt=1e-9"
+# The decks with latches and floating hold nodes reach their operating point only by source
+# stepping (both gmin steppings fail first: 4400 of the th deck's 11200 iterations at tt); they
+# go to it at once (227 iterations). If that fails, the deck runs again with ngspice's defaults.
+OP_FAST = ".option gminsteps=0"
+PARENT_BANK = os.path.join(ROOT, "spice", "flash_bank.sp")
+
+# --- front-end AC: linear grid for the rational fit (model/fit.py), plus a point near DC
+AC_DF = 100e6                   # 100 MHz steps up to the Nyquist frequency of TS (192 GHz)
+AC_FMAX = 1920 * AC_DF           # = 1 / (2 TS): the impulse responses are sampled at TS
+AC_FLO = 1e6
+
+# --- pad pulse: the +1 symbol after PULSE_LEAD -1 symbols; PULSE_UI UIs of pulse are kept
+PULSE_LEAD = 24                 # 2 ns: the channel and front end have settled at the -1 level
+PULSE_UI = 48                   # 4 ns of pulse: at its end the pad pulse is 0.4 mV, 0.3 % of
+                                # its peak (fit_pulse at tt)
+
+# --- track-and-hold gain: one level a 6 GHz cycle after one warm-up cycle at 0, mV
+TH_LEVELS_MV = [100, -60, 20, -140, 60, -100]
+
+# --- comparators
+TRIM_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+# Where the search starts at each code: the mean switching point of the 14 seed-1 comparators
+# measured by this deck at tt while it was built (mV). Only the start of the search; each
+# comparator's search carries its own offset from one code to the next.
+SP_START_MV = (105.9, 75.4, 45.8, 22.1, 4.8, -12.4, -35.2, -62.9, -84.8)
+# Steps of the successive approximation after each decision (mV; 0: no step).
+# The first code starts from the operating point: one cycle while the comparators' kick-back on
+# their trim DACs builds up towards its steady state, then +-64 mV, ending toggling 0.5 mV
+# apart.
+# Each later code starts from the previous code's result plus the change of SP_START_MV,
+# passed through an RC of the trim DACs' time constant (dac_tau()), so that the start follows
+# the switching point while the DACs settle; then +-7 mV (the offset moves by about 1 mV from
+# one code to the next: fit_comp at tt while it was built). The decisions made while the DACs
+# settle count too, their levels corrected by the measured settling (segment_pairs()).
+SAR_FIRST = (0, 32, 16, 8, 4, 2, 1, 0.5, 0.5, 0)
+SAR_NEXT = (0, 3, 2, 1, 0.5, 0.5, 0)
+# The second deck (fit_comp2), static codes: two cycles for the kick-back, then +-4 mV from the
+# first deck's estimate (the points it misses are within 1 to 2 mV of its last level: its
+# search was led off by a decision while the DACs settled, fit_comp at ss while it was built).
+SAR_REDO = (0, 0, 2, 1, 0.5, 0.5, 0)
+# The third (fit_comp3), static codes, for points that no deck has seen both decisions of (a
+# comparator beyond its search's range, e.g. a broken trim): +-255.5 mV from 0. Two cycles at
+# the start for the kick-back, as in SAR_REDO, so that the start's own decision counts (a point
+# just below the start is bracketed by it and the search's last level).
+SAR_WIDE = (0, 0, 128, 64, 32, 16, 8, 4, 2, 1, 0.5, 0.5, 0)
+SP_MAX_ERROR = 1e-3             # every switching point is bracketed to +-1 mV (with its
+                                # correction's bound), or the fit fails
+TABLE_ERR = 12e-3               # the switching point's change from one code to the next differs
+                                # from SP_START_MV's by up to 8.6 mV (ss, codes 0 to 4; 5.2 mV at
+                                # tt: fit_comp while it was built): the first pass's bound
+NONLINEAR = 0.15                # while the DACs settle, the switching point is taken as the new
+                                # code's plus r times the change: the chord of the trim curve
+                                # over 4 codes. Its slope changes by up to 44 % from one 4-code
+                                # interval to the next (fit_comp at tt), which puts the chord
+                                # about 6 % of the change off the curve; 15 % is allowed
+CORR_MAX = 2e-3                 # a decision counts while the bound of its DAC correction is
+CORR_MAX_FIRST = 2e-3           # under 2 mV (a looser pair only narrows the interval less)
+DAC_SENS = 0.2                  # where no code changed before it (first code, static codes) a
+                                # decision's level is known to within DAC_SENS (|dvtp| + |dvtn|),
+                                # dvtp, dvtn how far the DAC outputs are from their values at the
+                                # same instant of the code's last cycle (the comparators'
+                                # kick-back on them builds up over the first cycles): one code
+                                # moves vtp and vtn by 22 mV each, the switching point by 4 to
+                                # 7.5 mV (fit_comp at tt), 0.17 per volt of each at most
+CMP_TD = 20e-12                 # the ideal phase of the comparator decks rises at CMP_TD + n T
+CMP_WIN = (125e-12, 155e-12)    # the search's integration window after each rise (in reset:
+                                # the comparator clock falls about 110 ps after the rise)
+CMP_CHANGE = 160e-12            # trims change this long after the rise of a code's last cycle
+
+
+class FitDeckError(BenchError):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------
+# running and reading
+# ---------------------------------------------------------------------------------------------
+class Runner:
+    """Runs the decks of one corner in wdir and keeps their CPU seconds."""
+
+    def __init__(self, wdir):
+        self.wdir = wdir
+        self.cpu = {}
+
+    def run(self, tag, deck):
+        """Run a deck. A deck with OP_FAST in it that fails (its operating point by source
+        stepping alone may not be found) is run once more without it; both runs count."""
+        try:
+            log, cpu = run_ngspice(deck, self.wdir, tag)
+        except BenchError:
+            if OP_FAST not in deck:
+                raise
+            self.cpu[tag + "_first_try"] = self._cpu_of_failed(tag)
+            log, cpu = run_ngspice(deck.replace(OP_FAST + "\n", ""), self.wdir, tag)
+        self.cpu[tag] = float(cpu)
+        with open(log, errors="replace") as f:
+            text = f.read()
+        # a log line run_ngspice does not look for: a node that no analysis could solve
+        bad = [ln for ln in text.splitlines() if re.search(r"(?i)no convergence|analysis failed",
+                                                          ln)]
+        if bad:
+            raise FitDeckError(f"ngspice {tag}: " + "; ".join(bad[:5]) + f" (log {log})")
+        return text
+
+    def _cpu_of_failed(self, tag):
+        try:
+            with open(self.path(tag + ".log"), errors="replace") as f:
+                m = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", f.read())
+            return float(m[-1]) if m else 0.0
+        except OSError:
+            return 0.0
+
+    def path(self, name):
+        return os.path.join(self.wdir, name)
+
+
+def read_tran(path, tstop, names):
+    w = rawfile.read_raw(path)
+    for k in list(w):                 # ngspice names a saved device current i(@dev[ids])
+        m = re.fullmatch(r"i\((@.*)\)", k)
+        if m and m.group(1) not in w:
+            w[m.group(1)] = w[k]
+    if w["time"][-1] < tstop * (1 - 1e-6):
+        raise FitDeckError(f"{path} ends at {w['time'][-1]:.4e} s, before {tstop:.4e} s")
+    miss = [n for n in names if n not in w]
+    if miss:
+        raise FitDeckError(f"{path}: vectors missing: {', '.join(miss[:6])}")
+    return w
+
+
+def read_wrdata(path, nvec, complex_data=True):
+    """wrdata columns: for each vector (x, re, im) if complex, else (x, value)."""
+    if not os.path.exists(path):
+        raise FitDeckError(f"{path} was not written")
+    d = np.loadtxt(path, ndmin=2)
+    per = 3 if complex_data else 2
+    if d.shape[1] != per * nvec or not np.all(np.isfinite(d)):
+        raise FitDeckError(f"{path}: {d.shape[1]} columns, expected {per * nvec}")
+    x = d[:, 0]
+    for k in range(1, nvec):
+        if not np.allclose(d[:, per * k], x):
+            raise FitDeckError(f"{path}: the sweep columns differ")
+    if complex_data:
+        return x, [d[:, 3 * k + 1] + 1j * d[:, 3 * k + 2] for k in range(nvec)]
+    return x, [d[:, 2 * k + 1] for k in range(nvec)]
+
+
+def printed(text, name):
+    m = re.findall(r"^\s*" + re.escape(name) + r"\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+    if len(m) != 1:
+        raise FitDeckError(f"value {name} printed {len(m)} times in the log, not once")
+    return float(m[0])
+
+
+def crossings(t, v, level, rising):
+    s = v - level
+    if rising:
+        i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        i = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[i] + s[i] / (s[i] - s[i + 1]) * (t[i + 1] - t[i])
+
+
+def pwl(name, plus, minus, points):
+    """A PWL voltage source, eight points a line."""
+    pts = [f"{t:.9e} {v:.9e}" for t, v in points]
+    lines = [f"{name} {plus} {minus} PWL("]
+    lines += ["+ " + " ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
+    return "\n".join(lines + ["+ )"])
+
+
+def code_bits(code):
+    return [(int(code) >> b) & 1 for b in range(5)]          # t0 .. t4, t4 the MSB
+
+
+def bank_trims(code, hi="hi", lo="lo"):
+    """The 35 trim pins of a flash bank, every comparator at one code."""
+    bits = [hi if b else lo for b in code_bits(code)]
+    return " ".join(bits * 7)
+
+
+def suffixed(lines, sfx):
+    """Instance lines with sfx added to each instance name (the first token)."""
+    return [ln.split(None, 1)[0] + sfx + " " + ln.split(None, 1)[1] for ln in lines]
+
+
+def includes(ctx, bank=True, bench=False):
+    out = [f".include {ctx['header']}", f".include {ctx['netlist']}"]
+    if bank:
+        out.append(f".include {PARENT_BANK}")
+    if bench:
+        out += [f".include {os.path.join(HERE, 'channel.sp')}"]
+    return out
+
+
+def th_pair(ctx, buf, sfx, cka, ckb, c_comp=None, chains=None):
+    """The lane's two track-and-holds on the buffer outputs buf (p, n), with their outputs'
+    wire (cw * wire_th, as spice/rafter_lane.sp) and, if c_comp is given, the comparators'
+    input capacitance per side as a lumped load. chains = (ck0, ck180) adds the th clock
+    chains (clkbuf 2 4 10 24, wscale = wire_th) and their output wire, as in the lane."""
+    bp, bn = buf
+    ln = []
+    if chains:
+        ln += [f"Xckth_a{sfx} {chains[0]} {cka} vsup 0 clkbuf nf1=2 nf2=4 nf3=10 nf4=24 "
+               f"wscale={{wire_th}}",
+               f"Xckth_b{sfx} {chains[1]} {ckb} vsup 0 clkbuf nf1=2 nf2=4 nf3=10 nf4=24 "
+               f"wscale={{wire_th}}",
+               f"Cw_ckth_a{sfx} {cka} 0 {{cw*wire_th}}", f"Cw_ckth_b{sfx} {ckb} 0 {{cw*wire_th}}"]
+    for b, ck in (("a", cka), ("b", ckb)):
+        p, n = f"th{b}_p{sfx}", f"th{b}_n{sfx}"
+        ln += [f"Xth{b}{sfx} {bp} {bn} {ck} {p} {n} vsup 0 th wscale={{wire_th}}",
+               f"Cw_th{b}_p{sfx} {p} 0 {{cw*wire_th}}", f"Cw_th{b}_n{sfx} {n} 0 {{cw*wire_th}}"]
+        if c_comp is not None:
+            ln += [f"Ccomp{b}_p{sfx} {p} 0 {c_comp:.6e}", f"Ccomp{b}_n{sfx} {n} 0 {c_comp:.6e}"]
+    return ln
+
+
+# ---------------------------------------------------------------------------------------------
+# fit_ac: front end in circuit
+# ---------------------------------------------------------------------------------------------
+def frontend_ac(ctx, run, c_comp):
+    n = int(round(AC_FMAX / AC_DF))
+    deck = "\n".join([
+        f"* RAFTER fit: front end AC in circuit, corner {ctx['corner']} (bench/fit_decks.py)",
+        *includes(ctx, bank=False),
+        "Vsup vsup 0 {vdd}",
+        "Iref 0 iref dc 20u",
+        "* 1 A differential AC current into padp, out of padn (the transfer functions are ratios)",
+        "Iin padn padp dc 0 ac 1",
+        *frontend.frontend_lines(vdd="vsup"),
+        "* the two track-and-holds: bank a's tracks (gate at vdd), bank b's holds (gate at 0), the",
+        "* comparators behind each as their input capacitance in reset (fit_cap)",
+        "Vcka cka 0 {vdd}",
+        "Vckb ckb 0 0",
+        *th_pair(ctx, ("bufp", "bufn"), "", "cka", "ckb", c_comp=c_comp),
+        GSHUNT,
+        ".control",
+        "op",
+        "print v(ctp) v(ctn) v(bufp) v(bufn) v(vbn) v(padp) v(padn)",
+        f"ac lin {n} {AC_DF:g} {AC_FMAX:g}",
+        "let vpad = v(padp) - v(padn)",
+        "let vct = v(ctp) - v(ctn)",
+        "let vbuf = v(bufp) - v(bufn)",
+        "wrdata fit_ac.txt vpad vct vbuf",
+        f"ac lin 1 {AC_FLO:g} {AC_FLO:g}",
+        "let vpad0 = v(padp) - v(padn)",
+        "let vct0 = v(ctp) - v(ctn)",
+        "let vbuf0 = v(bufp) - v(bufn)",
+        "wrdata fit_ac_lo.txt vpad0 vct0 vbuf0",
+        ".endc", ".end", ""])
+    for name in ("fit_ac.txt", "fit_ac_lo.txt"):
+        if os.path.exists(run.path(name)):
+            os.remove(run.path(name))
+    text = run.run("fit_ac", deck)
+    op = {k: printed(text, f"v({k})") for k in ("ctp", "ctn", "bufp", "bufn", "vbn", "padp",
+                                                   "padn")}
+    f, (vpad, vct, vbuf) = read_wrdata(run.path("fit_ac.txt"), 3)
+    f0, (vpad0, vct0, vbuf0) = read_wrdata(run.path("fit_ac_lo.txt"), 3)
+    if len(f) != n or not np.isclose(f[-1], AC_FMAX):
+        raise FitDeckError(f"fit_ac: {len(f)} points to {f[-1]:.4g} Hz, expected {n} to "
+                           f"{AC_FMAX:g}")
+    f = np.concatenate([f0, f])
+    h_ctle = np.concatenate([vct0 / vpad0, vct / vpad])
+    h_buf = np.concatenate([vbuf0 / vct0, vbuf / vct])
+    return {
+        "f": f.tolist(),
+        "h_ctle_re": h_ctle.real.tolist(), "h_ctle_im": h_ctle.imag.tolist(),
+        "h_buf_re": h_buf.real.tolist(), "h_buf_im": h_buf.imag.tolist(),
+        "cm_ctle": 0.5 * (op["ctp"] + op["ctn"]), "cm_buf": 0.5 * (op["bufp"] + op["bufn"]),
+        "cm_pad": 0.5 * (op["padp"] + op["padn"]), "vbn": op["vbn"],
+        "from": (f"fit_ac.sp: ngspice AC of rx_term, ctle, rx_bias, rx_buf in circuit, the buffer "
+                 f"loaded by two th (one tracking, one holding) with the comparators' input "
+                 f"capacitance ({c_comp * 1e15:.2f} fF per side, fit_cap) and the lane's wire; "
+                 f"{AC_FLO:g} Hz and {n} points from {AC_DF:g} to {AC_FMAX:g} Hz"),
+    }
+
+
+# ---------------------------------------------------------------------------------------------
+# fit_cap: hold-node and comparator-input capacitance
+# ---------------------------------------------------------------------------------------------
+def capacitances(ctx, run):
+    deck = "\n".join([
+        f"* RAFTER fit: hold-node and comparator-input capacitance, corner {ctx['corner']} "
+        "(bench/fit_decks.py)",
+        *includes(ctx),
+        "Vsup vsup 0 {vdd}", "Iref 0 iref dc 20u",
+        "* the front end as the lane connects it, undriven (its pads self-bias through the",
+        "* termination): its buffer output common mode",
+        *frontend.frontend_lines(vdd="vsup"),
+        "Bcm cm 0 V=0.5*(v(bufp)+v(bufn))",
+        "* th1 in hold (clock low: switches off, dummies on), its inputs at that common mode, a",
+        "* flash bank on its outputs (comparators in reset: clock low; cal low, code 16); th2 the",
+        "* same without the bank. 1 Mohm pins the floating held nodes' DC level at the common",
+        "* mode (a resistor does not change Im(Y), from which the capacitance is read).",
+        "Vckh ckh 0 0",
+        "Vckc ckc 0 0", "Vcal cal 0 0", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
+    ] + [x for i in (1, 2) for x in (
+        f"Xth{i} cm cm ckh hp{i} hn{i} vsup 0 th wscale={{wire_th}}",
+        f"Cw_hp{i} hp{i} 0 {{cw*wire_th}}", f"Cw_hn{i} hn{i} 0 {{cw*wire_th}}",
+        f"Rhp{i} hp{i} cm 1meg", f"Rhn{i} hn{i} cm 1meg",
+        f"Iac{i} hn{i} hp{i} dc 0 ac 1")] + [
+        f"Xf1 hp1 hn1 ckc cal vbn {bank_trims(16)} b10 b11 b12 vsup 0 flash_bank",
+        GSHUNT, OP_FAST,
+        ".control",
+        "ac dec 10 1e8 1e10",
+        "let zh1 = v(hp1) - v(hn1)",
+        "let zh2 = v(hp2) - v(hn2)",
+        "wrdata fit_cap.txt zh1 zh2",
+        ".endc", ".end", ""])
+    if os.path.exists(run.path("fit_cap.txt")):
+        os.remove(run.path("fit_cap.txt"))
+    run.run("fit_cap", deck)
+    f, (zh1, zh2) = read_wrdata(run.path("fit_cap.txt"), 2)
+    w = 2 * np.pi * f
+    c1 = (1 / zh1).imag / w          # differential capacitance of the hold node with the bank
+    c2 = (1 / zh2).imag / w          # ... of the th alone
+    cb = c1 - c2                     # the bank's comparator inputs
+    band = (f > 0.29e9) & (f < 3.1e9)
+    i1 = int(np.argmin(np.abs(f - 1e9)))
+    for name, c in (("hold node", c1), ("comparator inputs", cb)):
+        spread = float(np.ptp(c[band]) / c[i1])
+        if not (0 < c[i1] < 1e-12) or spread > 0.05:
+            raise FitDeckError(f"fit_cap: {name} capacitance {c[i1]:.3e} F at 1 GHz, "
+                               f"{100 * spread:.1f} % spread from 0.3 to 3 GHz: not a capacitor")
+    return {"c_hold_diff": float(c1[i1]), "c_comp_diff": float(cb[i1]),
+            "c_comp_side": float(2 * cb[i1]),
+            "from": ("fit_cap.sp: Im(1/Z)/w at 1 GHz of a 1 A differential AC current (flat to "
+                     "5 % from 0.3 to 3 GHz) into a th in hold with a flash bank on its outputs "
+                     "(comparators in reset), less the same th alone, their inputs at the buffer "
+                     "output common mode of an undriven front end in the same deck")}
+
+
+# ---------------------------------------------------------------------------------------------
+# fit_dc: the buffer's DC curve
+# ---------------------------------------------------------------------------------------------
+def buffer_dc(ctx, run, cm_ctle, c_comp):
+    deck = "\n".join([
+        f"* RAFTER fit: rx_buf DC transfer at the ctle output common mode, corner "
+        f"{ctx['corner']} (bench/fit_decks.py)",
+        *includes(ctx, bank=False),
+        "Vsup vsup 0 {vdd}", "Iref 0 iref dc 20u", "Xbias iref vbn vsup 0 rx_bias",
+        "Cw_vbn vbn 0 {cw}",
+        f"Vcm cm 0 {cm_ctle:.6f}",
+        "Vd d 0 0",
+        "Eip ctp cm d 0 0.5",
+        "Ein ctn cm d 0 -0.5",
+        "Xbuf ctp ctn bufp bufn vbn vsup 0 rx_buf",
+        "Cw_bufp bufp 0 {cw}", "Cw_bufn bufn 0 {cw}",
+        "* loaded as in the lane: the two th (one tracking, one holding; gates only at DC)",
+        "Vcka cka 0 {vdd}", "Vckb ckb 0 0",
+        *th_pair(ctx, ("bufp", "bufn"), "", "cka", "ckb", c_comp=c_comp),
+        GSHUNT,
+        ".control",
+        "dc Vd -0.5 0.5 0.005",
+        "let vo = v(bufp) - v(bufn)",
+        "wrdata fit_dc.txt vo",
+        ".endc", ".end", ""])
+    if os.path.exists(run.path("fit_dc.txt")):
+        os.remove(run.path("fit_dc.txt"))
+    run.run("fit_dc", deck)
+    x, (y,) = read_wrdata(run.path("fit_dc.txt"), 1, complex_data=False)
+    if len(x) != 201 or not np.isclose(x[0], -0.5) or not np.isclose(x[-1], 0.5):
+        raise FitDeckError(f"fit_dc: sweep of {len(x)} points from {x[0]} to {x[-1]}")
+    return {"x": x.tolist(), "y": y.tolist(),
+            "from": (f"fit_dc.sp: ngspice DC sweep of rx_buf's differential input, -0.5..0.5 V in "
+                     f"5 mV steps, at the ctle output common mode {cm_ctle:.4f} V, vbn from "
+                     f"rx_bias, loaded by the two th")}
+
+
+# ---------------------------------------------------------------------------------------------
+# fit_pulse: pad pulse of the bench channel, and the front end's response to it
+# ---------------------------------------------------------------------------------------------
+def _tx_copy(run, sfx, bits):
+    """bench/tx.sp's tx_driver and a bench/prbs.py pattern, renamed with sfx so that two
+    transmitters live in one deck."""
+    pat = prbs.write_pattern(run.path(f"fit_pattern{sfx}.sp"), bits)
+    with open(pat) as f:
+        text = f.read()
+    with open(pat, "w") as f:
+        f.write(re.sub(r"\btx_pattern\b", f"tx_pattern{sfx}", text))
+    with open(os.path.join(HERE, "tx.sp")) as f:
+        tx = f.read()
+    m = re.search(r"(?ims)^\.subckt\s+tx_driver\b.*?^\.ends\b[^\n]*", tx)
+    if not m:
+        raise FitDeckError("bench/tx.sp has no .subckt tx_driver")
+    drv = re.sub(r"\btx_pattern\b", f"tx_pattern{sfx}", m.group(0))
+    drv = re.sub(r"\btx_driver\b", f"tx_driver{sfx}", drv)
+    path = run.path(f"fit_tx{sfx}.sp")
+    with open(path, "w") as f:
+        f.write(f"* bench/tx.sp's tx_driver as tx_driver{sfx} (bench/fit_decks.py)\n{drv}\n")
+    return [f".include {pat}", f".include {path}"]
+
+
+def pad_pulse(ctx, run, c_comp):
+    nb = PULSE_LEAD + 1 + PULSE_UI
+    # *1 and *0 give the pulse; *p, the first PRBS7 bits of bench/prbs.py, lets model/fit.py
+    # check the fitted front end on the lane's own kind of signal
+    runs = {"1": [0] * PULSE_LEAD + [1] + [0] * PULSE_UI, "0": [0] * nb, "p": prbs.prbs7(nb)}
+    tstop = prbs.T0 + (nb + 1) * UI
+    half = T_CK / 2
+    lines = [f"* RAFTER fit: pad pulse of the bench channel, corner {ctx['corner']} "
+             "(bench/fit_decks.py)",
+             "* three copies of transmitter, channel and front end: *1 carries one +1 symbol after "
+             f"{PULSE_LEAD} -1 symbols, *0 only -1 symbols, *p the first {nb} bits of PRBS7",
+             *includes(ctx, bank=False, bench=True),
+             "Vsup vsup 0 {vdd}",
+             f"Vck0 ck0 0 PULSE(0 {{vdd}} 0 {T_EDGE:.3e} {T_EDGE:.3e} {half - T_EDGE:.6e} "
+             f"{T_CK:.6e})",
+             f"Vck180 ck180 0 PULSE(0 {{vdd}} {half:.6e} {T_EDGE:.3e} {T_EDGE:.3e} "
+             f"{half - T_EDGE:.6e} {T_CK:.6e})"]
+    saves = []
+    for sfx, bits in runs.items():
+        lines += _tx_copy(run, sfx, bits)
+        lines += [f"Xtx{sfx} txp{sfx} txn{sfx} 0 tx_driver{sfx}",
+                  f"Xch{sfx} txp{sfx} txn{sfx} padp{sfx} padn{sfx} 0 channel",
+                  f"Iref{sfx} 0 iref{sfx} dc 20u"]
+        fe = frontend.frontend_lines(pads=(f"padp{sfx}", f"padn{sfx}"),
+                                     ctle_out=(f"ctp{sfx}", f"ctn{sfx}"),
+                                     buf_out=(f"bufp{sfx}", f"bufn{sfx}"), vbn=f"vbn{sfx}",
+                                     iref=f"iref{sfx}", vdd="vsup")
+        lines += suffixed(fe, sfx)
+        lines += th_pair(ctx, (f"bufp{sfx}", f"bufn{sfx}"), sfx, f"cka{sfx}", f"ckb{sfx}",
+                         c_comp=c_comp, chains=("ck0", "ck180"))
+        saves += [f"v({x}{sfx})" for x in ("padp", "padn", "ctp", "ctn", "bufp", "bufn")]
+    lines += [f".save {' '.join(saves)}", GSHUNT, f".tran {STEP} {tstop:.6e}",
+              ".control", "run", "write fit_pulse.raw", ".endc", ".end", ""]
+    run.run("fit_pulse", "\n".join(lines))
+    w = read_tran(run.path("fit_pulse.raw"), tstop, saves)
+    t = w["time"]
+    # the sample grid: TS apart, one sample on the +1 symbol's first edge centre (pulse sample 0)
+    t_sym = prbs.T0 + PULSE_LEAD * UI
+    k0 = int(np.floor(t_sym / TS))
+    grid = t_sym + (np.arange(int(np.floor((tstop - t_sym) / TS)) + k0 + 1) - k0) * TS
+    waves = {}
+    for sfx in runs:
+        for a, b, name in (("padp", "padn", "pad"), ("ctp", "ctn", "ctle"), ("bufp", "bufn", "buf")):
+            waves[f"{name}{sfx}"] = np.interp(grid, t, w[f"v({a}{sfx})"] - w[f"v({b}{sfx})"])
+    k1 = k0 + PULSE_UI * 32
+    pulse = 0.5 * (waves["pad1"] - waves["pad0"])[k0:k1]
+    return {
+        "ts": TS, "ui": UI, "t0": prbs.T0, "lead": PULSE_LEAD, "k0": k0,
+        "grid0": float(grid[0]),
+        "pulse": pulse.tolist(),
+        "ctle_pulse": (0.5 * (waves["ctle1"] - waves["ctle0"])[k0:k1]).tolist(),
+        "buf_pulse": (0.5 * (waves["buf1"] - waves["buf0"])[k0:k1]).tolist(),
+        "waves": {k: v.tolist() for k, v in waves.items()},
+        "prbs_bits": [int(b) for b in runs["p"]],
+        "from": (f"fit_pulse.sp: ngspice transient ({STEP} step) of bench/tx.sp + bench/channel.sp "
+                 f"+ rx_term, ctle, rx_bias, rx_buf and the two th with their clock chains as in the "
+                 f"lane (comparator inputs as {c_comp * 1e15:.2f} fF per side), one +1 symbol "
+                 f"after {PULSE_LEAD} -1 symbols against all -1 symbols (and a PRBS7 copy); pulse = half the "
+                 f"difference of the pad voltages, sampled at UI/32 from the symbol's first edge "
+                 f"centre ({t_sym * 1e12:.1f} ps), {PULSE_UI} UI"),
+    }
+
+
+# ---------------------------------------------------------------------------------------------
+# fit_th: track-and-hold gain, ladder taps, comparator quantities for the noise estimate
+# ---------------------------------------------------------------------------------------------
+TH_OPVARS = [f"@n.xfb.xc4.{d}[{q}]" for d in ("nin1", "nrf1", "ntr1") for q in ("gm", "ids")]
+
+
+def th_gain(ctx, run, cm_buf):
+    vdd = ctx["vdd"]
+    td = 20e-12
+    half = T_CK / 2
+    levels = [0.0] + [x * 1e-3 for x in TH_LEVELS_MV]
+    n = len(levels)
+    tstop = td + n * T_CK + 20e-12
+    pts = [(0.0, 0.0)]
+    for k, v in enumerate(levels):
+        if k:
+            t0 = td + k * T_CK        # while the th still holds the previous level
+            pts += [(t0, levels[k - 1]), (t0 + T_EDGE, v)]
+    taps = [f"v(xfb.r{k})" for k in range(1, 8)]
+    comp = [f"v(xfb.xc4.{x})" for x in ("xp", "xn", "on", "op")]
+    saves = ["v(thp)", "v(thn)", "v(ckc)", "v(ckth)", "v(s)", "v(b0)", "v(b1)", "v(b2)",
+             *taps, *comp, *TH_OPVARS]
+    deck = "\n".join([
+        f"* RAFTER fit: track-and-hold gain into a flash bank, corner {ctx['corner']} "
+        "(bench/fit_decks.py)",
+        *includes(ctx),
+        "Vsup vsup 0 {vdd}", "Iref 0 iref dc 20u", "Xbias iref vbn vsup 0 rx_bias",
+        "Cw_vbn vbn 0 {cw}",
+        "* ideal phases; the th tracks on ck0 through its chain, the bank decides on ck180 through",
+        "* its chain (as bank a in spice/rafter_lane.sp)",
+        f"Vck0 ck0 0 PULSE(0 {{vdd}} {td:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {half - T_EDGE:.6e} "
+        f"{T_CK:.6e})",
+        f"Vck180 ck180 0 PULSE(0 {{vdd}} {td + half:.6e} {T_EDGE:.3e} {T_EDGE:.3e} "
+        f"{half - T_EDGE:.6e} {T_CK:.6e})",
+        "* one differential level a cycle from ideal sources at the buffer output common mode",
+        pwl("Vs", "s", "0", pts),
+        f"Vcm cm 0 {cm_buf:.6f}",
+        "Eip ip cm s 0 0.5", "Ein in cm s 0 -0.5",
+        "Xckth ck0 ckth vsup 0 clkbuf nf1=2 nf2=4 nf3=10 nf4=24 wscale={wire_th}",
+        "Cw_ckth ckth 0 {cw*wire_th}",
+        "Xth ip in ckth thp thn vsup 0 th wscale={wire_th}",
+        "Cw_thp thp 0 {cw*wire_th}", "Cw_thn thn 0 {cw*wire_th}",
+        "Xckc ck180 ckc vsup 0 clkbuf nf1=2 nf2=6 nf3=2 nf4=24",
+        "Cw_ckc ckc 0 {cw}",
+        "Vcal cal 0 0", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
+        f"Xfb thp thn ckc cal vbn {bank_trims(16)} b0 b1 b2 vsup 0 flash_bank",
+        "Cw_b0 b0 0 {cw}", "Cw_b1 b1 0 {cw}", "Cw_b2 b2 0 {cw}",
+        f".save {' '.join(saves)}",
+        GSHUNT, OP_FAST,
+        f".tran {STEP} {tstop:.6e}",
+        ".control", "run", "write fit_th.raw", ".endc", ".end", ""])
+    run.run("fit_th", deck)
+    w = read_tran(run.path("fit_th.raw"), tstop, saves)
+    t = w["time"]
+    fire = crossings(t, w["v(ckc)"], vdd / 2, rising=True)
+    hold = crossings(t, w["v(ckth)"], vdd / 2, rising=False)
+    if len(fire) < n or len(hold) < n:
+        raise FitDeckError(f"fit_th: {len(fire)} comparator clock rises, {len(hold)} th clock "
+                           f"falls in {n} cycles")
+    fire = fire[:n]
+    hold = hold[:n]
+    if np.any(fire - hold <= 0) or np.any(fire - hold > 40e-12):
+        raise FitDeckError("fit_th: the comparators do not fire just after the hold edge: "
+                           f"{1e12 * np.min(fire - hold):.1f}..{1e12 * np.max(fire - hold):.1f} ps")
+    vd = w["v(thp)"] - w["v(thn)"]
+    x = np.array(levels[1:])
+    held = {dt: np.interp(fire[1:] + dt, t, vd) for dt in (0.0, 10e-12, 20e-12)}
+    slope = {dt: float(np.polyfit(x, y, 1)[0]) for dt, y in held.items()}
+    fit0 = np.polyfit(x, held[0.0], 1)
+    resid = held[0.0] - np.polyval(fit0, x)
+    cm_hold = float(np.mean(0.5 * (np.interp(fire[1:], t, w["v(thp)"])
+                                   + np.interp(fire[1:], t, w["v(thn)"]))))
+    r = [float(w[f"v(xfb.r{k})"][0]) for k in range(1, 8)]
+    r_mean = [float(np.mean(w[f"v(xfb.r{k})"][t > fire[1]])) for k in range(1, 8)]
+    thr = [r[k - 1] - r[7 - k] for k in range(1, 8)]
+    return {
+        "levels": x.tolist(), "held": held[0.0].tolist(),
+        "th_gain": slope[0.0], "offset": float(fit0[1]), "resid_rms": float(np.std(resid)),
+        "gain_10ps": slope[10e-12], "gain_20ps": slope[20e-12],
+        "hold_to_fire_ps": float(1e12 * np.mean(fire - hold)), "cm_hold": cm_hold,
+        "taps": r, "taps_mean_running": r_mean, "thr": thr,
+        "noise_inputs": _noise_inputs(w, fire[1:], vdd),
+        "from": (f"fit_th.sp: ngspice transient ({STEP} step) of a th with its clock chain into a "
+                 f"flash bank (code 16, cal low) clocked as bank a, {len(x)} levels from ideal "
+                 f"sources at {cm_buf:.4f} V common mode; held = v(thp)-v(thn) at the comparator "
+                 f"clock's 50 % rise ({1e12 * np.mean(fire - hold):.1f} ps after the th clock's "
+                 f"fall); ladder taps at the operating point (t = 0)"),
+    }
+
+
+def _noise_inputs(w, fire, vdd):
+    """Comparator 4's integration of each cycle: from the moment its tail current starts (the
+    mean of xp and xn 2 % of vdd below its reset level) until regeneration takes over (the mean
+    of on and op vdd/3 below vdd, about where the latch's PMOS turn on; xp and xn have fallen
+    first, then on and op follow through the latch NMOS). Its duration, the mean gm of side P's
+    signal, reference and trim devices, and the charge they took (for the integration
+    capacitance), on a 0.05 ps grid interpolated from the transient."""
+    t = w["time"]
+    xm = 0.5 * (w["v(xfb.xc4.xp)"] + w["v(xfb.xc4.xn)"])
+    om = 0.5 * (w["v(xfb.xc4.on)"] + w["v(xfb.xc4.op)"])
+    dv = vdd / 3
+    ids = (np.abs(w["@n.xfb.xc4.nin1[ids]"]) + np.abs(w["@n.xfb.xc4.nrf1[ids]"])
+           + np.abs(w["@n.xfb.xc4.ntr1[ids]"]))
+    out = {"t_int": [], "gm_in": [], "gm_rf": [], "gm_tr": [], "q": [], "dv": dv}
+    for tf in fire:
+        g = np.arange(tf - 20e-12, tf + 40e-12, 0.05e-12)
+        x = np.interp(g, t, xm)
+        o = np.interp(g, t, om)
+        i0 = np.nonzero(x < x[0] - 0.02 * vdd)[0]
+        i1 = np.nonzero(o < o[0] - dv)[0]
+        if not len(i0) or not len(i1) or i1[0] - i0[0] < 4:
+            continue
+        gw = g[i0[0]:i1[0] + 1]
+        mean = lambda v: float(np.mean(np.interp(gw, t, v)))  # noqa: E731
+        out["t_int"].append(float(gw[-1] - gw[0]))
+        out["gm_in"].append(mean(w["@n.xfb.xc4.nin1[gm]"]))
+        out["gm_rf"].append(mean(w["@n.xfb.xc4.nrf1[gm]"]))
+        out["gm_tr"].append(mean(w["@n.xfb.xc4.ntr1[gm]"]))
+        out["q"].append(float(np.trapezoid(np.interp(gw, t, ids), gw)))
+    if len(out["t_int"]) < 3:
+        raise FitDeckError("fit_th: comparator 4's integration phase not found in the cycles")
+    return out
+
+
+def noise_estimate(ni, temp_c, gamma=1.0):
+    """Input-referred rms noise of a StrongARM decision, an analytic estimate.
+
+    From the tail's turn-on until regeneration takes over (duration T: xp/xn fall, then on/op
+    follow through the latch NMOS until the latch PMOS turn on) the input pair's current
+    difference is integrated on the side's capacitance C (= Q / dV: Q the charge that side P's
+    devices passed, dV = vdd/3 the fall of on/op over T), and so is each device's drain current
+    noise, one-sided PSD 4 k T gamma gm. A white current integrated on C for T has the variance
+    2 k T gamma gm T / C^2 (two-sided PSD 2 k T gamma gm, times T). Side P carries the signal
+    device (gm_in), the reference device (gm_rf) and the trim device (gm_tr), side N the same,
+    the sides independent:
+        var(v_P - v_N) = 2 * 2 k T gamma (gm_in + gm_rf + gm_tr) T / C^2.
+    A differential input v moves each side's current by gm_in v / 2, so v_P - v_N = gm_in v
+    T / C: the integration gain A = gm_in T / C. Input-referred:
+        var_int = 4 k T gamma (gm_in + gm_rf + gm_tr) / (gm_in^2 T).
+    The precharge leaves kT/C on each side (its switches open before the evaluation):
+        var_reset = 2 k T / C / A^2.
+    The regeneration's own noise, divided by A^2, is left out. gm is the mean over T (the
+    pair's current rises as the tail turns on). gamma, the channel noise factor, is taken as 1
+    for these short-channel FinFETs (1.5 would raise the figure by 22 %). The quantities are
+    comparator 4's in the fit_th deck, averaged over its cycles (_noise_inputs)."""
+    kt = K_BOLTZMANN * (temp_c + 273.15)
+    t_int = float(np.mean(ni["t_int"]))
+    gm_in = float(np.mean(ni["gm_in"]))
+    gm_all = gm_in + float(np.mean(ni["gm_rf"])) + float(np.mean(ni["gm_tr"]))
+    c = float(np.mean(ni["q"])) / ni["dv"]
+    a = gm_in * t_int / c
+    var_int = 4 * kt * gamma * gm_all / (gm_in ** 2 * t_int)
+    var_reset = 2 * kt / c / a ** 2
+    return {"noise_comp": math.sqrt(var_int + var_reset), "t_int": t_int, "gm_in": gm_in,
+            "gm_all": gm_all, "c_int": c, "a_int": a, "gamma": gamma,
+            "rms_int": math.sqrt(var_int), "rms_reset": math.sqrt(var_reset)}
+
+
+# ---------------------------------------------------------------------------------------------
+# fit_comp: switching points of the 14 comparators at the trim codes
+# ---------------------------------------------------------------------------------------------
+def sar_plan(codes, start_mv):
+    """The cycles of the main comparator deck: (code, step after its decision in V, start of
+    the search at that code in V) for each 6 GHz cycle, codes in rising order."""
+    plan = []
+    for i, (c, v) in enumerate(zip(codes, start_mv)):
+        steps = SAR_FIRST if i == 0 else SAR_NEXT
+        plan += [(c, x * 1e-3, v * 1e-3) for x in steps]
+    return plan
+
+
+def dac_tau(hdr):
+    """Time constant of a trim DAC output (sa_comp.sp): the six resistors in parallel are
+    3.2 Mohm / 32 = 100 kohm (rscale) into Cvtp 1 fF (cscale), the node's wire (cw) and the
+    trim transistor's gate (1 fin, about 0.07 fF). About 0.12 / 0.16 / 0.09 ns at tt/ss/ff;
+    fit_comp's vtp settles with 0.15 ns at ss."""
+    return 100e3 * hdr["rscale"] * (1e-15 * hdr["cscale"] + hdr["cw"] + 0.07e-15)
+
+
+def comparator_deck(ctx, title, groups, plan_of, cm, tag):
+    """A deck of comparators in groups of seven, each group as a flash bank in calibration: a
+    ref_ladder (cal high: its taps all at r4), one comparator clock chain (clkbuf 2 6 2 24 from
+    the ideal 6 GHz phase, as in the lane) and seven sa_comp on its taps (comparator k on
+    r_k, r_8-k), each with its own input and trim sources and the seed-1 mismatch of its
+    (bank, k) from bench/mismatch.py.
+
+    The search is in the circuit: comparator i's differential input is
+        v_i(t) = basef_i(t) + acc_i(t),   inp = cm + v_i / 2, inn = cm - v_i / 2,
+    basef_i the PWL of the search's start at each code through an RC of the trim DACs' time
+    constant, acc_i a 1 pF node into which a behavioural current -1 pF * sched(t) *
+    tanh(20 (q_i / vdd - 1/2)) is integrated: sched(t) is a pulse in the reset phase of each
+    cycle (the comparator's SR latch holds q_i then) whose area is that cycle's step, so that
+    after each decision the input moves one step against it: a successive approximation that
+    ends toggling about the switching point. (The tanh is +-1 to 1e-8 for q at a rail, also a
+    few mV beyond it, where q's overshoot made a linear 1 - 2 q / vdd step 2 % too far.) The analysis reads only the levels at the evaluation
+    edges, the decisions and the DAC outputs (comparator_records(), analyse_main()).
+
+    groups: list of lists of (name, bank, k); plan_of(name) -> list of (code, step, start).
+    All plans have the same steps, cycle by cycle."""
+    vdd = ctx["vdd"]
+    names = [c[0] for g in groups for c in g]
+    plans = {n: plan_of(n) for n in names}
+    n_cyc = len(plans[names[0]])
+    steps = [p[1] for p in plans[names[0]]]
+    for n in names:
+        if len(plans[n]) != n_cyc or [p[1] for p in plans[n]] != steps:
+            raise FitDeckError("comparator_deck: the plans differ in their steps")
+    half = T_CK / 2
+    tstop = CMP_TD + n_cyc * T_CK + 20e-12
+    w0, w1 = CMP_WIN
+    ramp = 5e-12
+    sched = [(0.0, 0.0)]
+    for m, st in enumerate(steps):
+        if st > 0:
+            ta = CMP_TD + m * T_CK + w0
+            h = st / (w1 - w0 - ramp)
+            sched += [(ta, 0.0), (ta + ramp, h), (ta + w1 - w0 - ramp, h), (ta + w1 - w0, 0.0)]
+    tau = ctx["dac_tau"]
+    draws = mismatch.draws(1)
+    lines = [f"* RAFTER fit: {title}, corner {ctx['corner']} (bench/fit_decks.py)",
+             *includes(ctx, bank=False),
+             "Vsup vsup 0 {vdd}", "Iref 0 iref dc 20u", "Xbias iref vbn vsup 0 rx_bias",
+             "Cw_vbn vbn 0 {cw}",
+             f"Vck ck 0 PULSE(0 {{vdd}} {CMP_TD:.6e} {T_EDGE:.3e} {T_EDGE:.3e} "
+             f"{half - T_EDGE:.6e} {T_CK:.6e})",
+             "Vcal cal 0 {vdd}",
+             f"Vcm cm 0 {cm:.6f}",
+             "* the search's step pulses (V/s) in the reset phase of each cycle",
+             pwl("Vsched", "sched", "0", sched),
+             f"* the starts pass through 1 kohm and {tau * 1e15 / 1e3:.4g} fF: the trim DACs' "
+             f"{tau * 1e12:.1f} ps"]
+    alters = []
+    saves = []
+    for gi, g in enumerate(groups):
+        ck = f"ckc{gi}"
+        lines += [f"Xck{gi} ck {ck} vsup 0 clkbuf nf1=2 nf2=6 nf3=2 nf4=24",
+                  f"Cw_{ck} {ck} 0 {{cw}}",
+                  f"Xlad{gi} vbn cal g{gi}r1 g{gi}r2 g{gi}r3 g{gi}r4 g{gi}r5 g{gi}r6 g{gi}r7 vsup 0 "
+                  f"ref_ladder"]
+        saves.append(f"v({ck})")
+        for name, bank, k in g:
+            plan = plans[name]
+            base = [(0.0, plan[0][2])]
+            trims = {b: [(0.0, vdd * code_bits(plan[0][0])[b])] for b in range(5)}
+            for m in range(1, n_cyc):
+                if plan[m][0] != plan[m - 1][0] or plan[m][2] != plan[m - 1][2]:
+                    tc = CMP_TD + (m - 1) * T_CK + CMP_CHANGE
+                    base += [(tc, plan[m - 1][2]), (tc + ramp, plan[m][2])]
+                    for b in range(5):
+                        trims[b] += [(tc, vdd * code_bits(plan[m - 1][0])[b]),
+                                     (tc + 2 * ramp, vdd * code_bits(plan[m][0])[b])]
+            tp = " ".join(f"t{b}_{name}" for b in range(5))
+            lines += [pwl(f"Vbase_{name}", f"base_{name}", "0", base),
+                      f"Rbf_{name} base_{name} basef_{name} 1k",
+                      f"Cbf_{name} basef_{name} 0 {tau / 1e3:.6e}",
+                      *[pwl(f"Vt{b}_{name}", f"t{b}_{name}", "0", trims[b]) for b in range(5)],
+                      f"Cacc_{name} acc_{name} 0 1p",
+                      f"Bacc_{name} 0 acc_{name} "
+                      f"I=-1p*v(sched)*tanh(20*(v(q_{name})/{vdd:.6g}-0.5))",
+                      f"Bvi_{name} vi_{name} 0 V=v(basef_{name})+v(acc_{name})",
+                      f"Bip_{name} ip_{name} 0 V=v(cm)+0.5*v(vi_{name})",
+                      f"Bin_{name} in_{name} 0 V=v(cm)-0.5*v(vi_{name})",
+                      f"X{name} ip_{name} in_{name} g{gi}r{k} g{gi}r{8 - k} {ck} {tp} q_{name} "
+                      f"qb_{name} vsup 0 sa_comp",
+                      f"Cw_q_{name} q_{name} 0 {{cw}}"]
+            alters += mismatch.alter_lines({(bank, k): draws[(bank, k)]},
+                                           lambda b, kk, n=name: f"x{n}".lower())
+            saves += [f"v(vi_{name})", f"v(q_{name})", f"v(x{name}.vtp)", f"v(x{name}.vtn)"]
+    lines += [f".save {' '.join(saves)}", GSHUNT, OP_FAST, ".control", *alters,
+              f"tran {STEP} {tstop:.6e}", f"write {tag}.raw", ".endc", ".end", ""]
+    return "\n".join(lines), saves, tstop, n_cyc
+
+
+def comparator_records(w, groups, n_cyc, vdd):
+    """For each comparator: the level at each evaluation edge (its clock's 50 % rise), its
+    decision (q 25 ps into the next reset phase), and vtp, vtn at each edge."""
+    t = w["time"]
+    rec = {}
+    for gi, g in enumerate(groups):
+        ck = w[f"v(ckc{gi})"]
+        up = crossings(t, ck, vdd / 2, rising=True)
+        dn = crossings(t, ck, vdd / 2, rising=False)
+        if len(up) < n_cyc:
+            raise FitDeckError(f"comparator clock {gi}: {len(up)} rises in {n_cyc} cycles")
+        up = up[:n_cyc]
+        idx = np.searchsorted(dn, up)
+        if idx[-1] >= len(dn):
+            raise FitDeckError(f"comparator clock {gi}: the last evaluation does not end")
+        t_q = dn[idx] + 25e-12
+        for name, bank, k in g:
+            q = np.interp(t_q, t, w[f"v(q_{name})"])
+            rec[name] = {
+                "level": np.interp(up, t, w[f"v(vi_{name})"]),
+                "decision": q > vdd / 2,
+                # a decision counts only if q has reached the outer quarters of the supply
+                "resolved": np.abs(q - vdd / 2) > vdd / 4,
+                "vtp": np.interp(up, t, w[f"v(x{name}.vtp)"]),
+                "vtn": np.interp(up, t, w[f"v(x{name}.vtn)"]),
+            }
+    return rec
+
+
+def switching_point(levels, decisions, bound=None):
+    """The switching point from a record of (level, decision) pairs of one comparator at one
+    code: the input at which it decides 1 and 0 equally often. Without noise a comparator
+    decides by a threshold, so each decision 0 at a level puts the point above it, each 1
+    below it; a pair whose level is known to within b moves its limit by b. Returns (the
+    middle of the interval that all pairs allow, its half-width), or None if the record holds
+    no decision of one kind or the pairs allow no interval (bound None: exact levels; then the
+    interval is between the highest level decided 0 and the lowest decided 1)."""
+    lv = np.asarray(levels, float)
+    d = np.asarray(decisions, bool)
+    b = np.zeros(len(lv)) if bound is None else np.asarray(bound, float)
+    if not d.any() or d.all():
+        return None
+    lo = float(np.max(lv[~d] - b[~d]))
+    hi = float(np.min(lv[d] + b[d]))
+    if lo >= hi:
+        return None
+    return 0.5 * (lo + hi), 0.5 * (hi - lo)
+
+
+def segment_pairs(rec, seg, prev_last=None, jump=0.0, jump_err=TABLE_ERR, corr_max=CORR_MAX):
+    """The (level, decision, bound) pairs of one code's cycles seg that count.
+
+    With no code change before it (prev_last None) a pair's bound is DAC_SENS (|dvtp| +
+    |dvtn|), the DAC outputs' distance from the segment's last cycle at the same phase of the
+    kick-back ripple, and it counts while that is under corr_max. After a change from the
+    cycle prev_last,
+    the DACs' remaining fraction of the change at each edge, r (mean of vtp's and vtn's,
+    measured against the segment's last cycle at the same phase of the kick-back ripple), keeps
+    the switching point about r times its change (jump = new - old switching point, V) away
+    from its value at the last cycle; compared with that value the level is worth
+    level + r * jump. The pair's bound is (jump_err + NONLINEAR |jump|) |r|, jump_err the
+    bound of jump's own error, and it counts while that is under corr_max."""
+    seg = list(seg)
+    last = seg[-1]
+    lv, d, ok = rec["level"][seg], rec["decision"][seg], rec["resolved"][seg]
+    vtp, vtn = rec["vtp"], rec["vtn"]
+    if prev_last is None:
+        bound = DAC_SENS * (np.abs(vtp[seg] - vtp[last]) + np.abs(vtn[seg] - vtn[last]))
+        use = ok & (bound < corr_max)
+        return lv[use], d[use], bound[use]
+    dp = vtp[prev_last] - vtp[last]
+    dn = vtn[prev_last] - vtn[last]
+    if abs(dp) < 1e-3 or abs(dn) < 1e-3:
+        raise FitDeckError("a trim code change did not move the DAC outputs")
+    r = 0.5 * ((vtp[seg] - vtp[last]) / dp + (vtn[seg] - vtn[last]) / dn)
+    bound = (jump_err + NONLINEAR * abs(jump)) * np.abs(r)
+    use = ok & (bound < corr_max)
+    return (lv + r * jump)[use], d[use], bound[use]
+
+
+def lane_comparators():
+    """The 14 comparators of the lane in trim_o order: (name, bank, k)."""
+    return [(f"c{b}{k}", b, k) for b in "ab" for k in range(1, 8)]
+
+
+def analyse_main(rec, comps, codes, plan):
+    """Switching points from the main deck's records: (sp, err) arrays (14 x K, NaN where not
+    bracketed to SP_MAX_ERROR), the estimate of each point for a second search, whether its
+    search saw both decisions or stayed inside its range, and the points to search again."""
+    seg = {c: [m for m, p in enumerate(plan) if p[0] == c] for c in codes}
+    sp = np.full((14, len(codes)), np.nan)
+    err = np.full((14, len(codes)), np.nan)
+    guess, seen_both = {}, {}
+    redo = []
+    for i, (name, bank, k) in enumerate(comps):
+        r = rec[name]
+        first = {}
+        for j, c in enumerate(codes):
+            # first pass: the change of SP_START_MV stands for the change of switching point
+            if j == 0:
+                pairs = segment_pairs(r, seg[c])
+            else:
+                jump = plan[seg[c][0]][2] - plan[seg[codes[j - 1]][0]][2]
+                pairs = segment_pairs(r, seg[c], seg[codes[j - 1]][-1], jump,
+                                      corr_max=CORR_MAX_FIRST)
+            first[j] = switching_point(*pairs)
+        for j, c in enumerate(codes):
+            # second pass: the change measured (the previous code's result and this code's
+            # first estimate, each within its own bound)
+            res = first[j]
+            if j > 0 and res is not None:
+                prev = (sp[i, j - 1], err[i, j - 1]) if np.isfinite(sp[i, j - 1]) else first[j - 1]
+                if prev is not None:
+                    jump = res[0] - prev[0]
+                    res = switching_point(*segment_pairs(r, seg[c], seg[codes[j - 1]][-1], jump,
+                                                         prev[1] + res[1]))
+                else:
+                    res = None
+            est = res if res is not None else first[j]
+            guess[(i, j)] = float(r["level"][seg[c][-1]]) if est is None else est[0]
+            # a search that saw no decision of one kind and ended at the edge of its range
+            # (a comparator out of its reach) is searched again over the wide range
+            dd = r["decision"][seg[c]]
+            moved = sum(plan[m][1] * (-1 if r["decision"][m] else 1) for m in seg[c])
+            at_edge = abs(moved) >= 0.9 * sum(plan[m][1] for m in seg[c])
+            seen_both[(i, j)] = bool(dd.any() and not dd.all()) or not at_edge
+            if res is None or res[1] > SP_MAX_ERROR:
+                redo.append((i, j))
+            else:
+                sp[i, j], err[i, j] = res
+    return sp, err, guess, seen_both, redo
+
+
+def static_searches(ctx, run, cm, comps, codes, todo, steps, centre, tag):
+    """Searches of (comparator i, code index j) pairs, each comparator instance at its one
+    code, in groups of seven as in the lane (a short group is filled up with repeats of its
+    own members, whose records then count too). Returns {(i, j): switching_point() or None}."""
+    vdd = ctx["vdd"]
+    targets = [(f"r{n}_{comps[i][0]}", comps[i][1], comps[i][2], i, j)
+               for n, (i, j) in enumerate(todo)]
+    groups = []
+    for a in range(0, len(targets), 7):
+        g = targets[a:a + 7]
+        fill = [(f"{x[0]}_f{q}",) + x[1:] for q, x in enumerate(g * 7)][:7 - len(g)]
+        groups.append(g + fill)
+    plan = {x[0]: [(codes[x[4]], st * 1e-3, centre(x[3], x[4])) for st in steps]
+            for g in groups for x in g}
+    g3 = [[(x[0], x[1], x[2]) for x in g] for g in groups]
+    deck, saves, tstop, n = comparator_deck(
+        ctx, "switching points at static codes, searched again", g3, lambda name: plan[name],
+        cm, tag)
+    run.run(tag, deck)
+    w = read_tran(run.path(f"{tag}.raw"), tstop, saves)
+    rec = comparator_records(w, g3, n, vdd)
+    pairs = {}
+    for g in groups:
+        for x in g:
+            lv, d, b = segment_pairs(rec[x[0]], range(n))
+            p = pairs.setdefault((x[3], x[4]), [[], [], []])
+            p[0] += list(lv)
+            p[1] += list(d)
+            p[2] += list(b)
+    return {k: switching_point(np.array(v[0]), np.array(v[1], bool), np.array(v[2]))
+            for k, v in pairs.items()}
+
+
+def comparators(ctx, run, cm):
+    vdd = ctx["vdd"]
+    codes = list(TRIM_CODES)
+    comps = lane_comparators()
+    groups = [comps[:7], comps[7:]]
+    plan = sar_plan(codes, SP_START_MV)
+    deck, saves, tstop, n_cyc = comparator_deck(
+        ctx, "switching points of the 14 comparators at the trim codes", groups,
+        lambda name: plan, cm, "fit_comp")
+    run.run("fit_comp", deck)
+    w = read_tran(run.path("fit_comp.raw"), tstop, saves)
+    rec = comparator_records(w, groups, n_cyc, vdd)
+    sp, err, guess, seen_both, redo = analyse_main(rec, comps, codes, plan)
+    n_redo = len(redo)
+    # again, each comparator at its one code (static trims: no DAC settling): from the first
+    # search's estimate (+-4 mV), unless that search ran to the edge of its range with one kind
+    # of decision only; those and the points that the second search misses over +-255.5 mV
+    near = [x for x in redo if seen_both[x]]
+    far = [x for x in redo if not seen_both[x]]
+    extra = []
+    for tag, todo, steps, centre in (("fit_comp2", near, SAR_REDO, lambda i, j: guess[(i, j)]),
+                                     ("fit_comp3", far, SAR_WIDE, lambda i, j: 0.0)):
+        todo = todo + (extra if tag == "fit_comp3" else [])
+        if not todo:
+            continue
+        got = static_searches(ctx, run, cm, comps, codes, todo, steps, centre, tag)
+        for (i, j), res in got.items():
+            if res is not None and res[1] <= SP_MAX_ERROR:
+                sp[i, j], err[i, j] = res
+            elif tag == "fit_comp2":
+                extra.append((i, j))
+            else:
+                raise FitDeckError(
+                    f"comparator {comps[i][0]} at code {codes[j]}: no switching point within "
+                    f"+-{SP_MAX_ERROR * 1e3:.0f} mV after the searches of fit_comp, "
+                    f"{'fit_comp2, ' if (i, j) in near else ''}fit_comp3 ({res})")
+    j16 = codes.index(16)
+    return {
+        "codes": codes, "sp": sp.tolist(), "error": err.tolist(),
+        "names": [c[0] for c in comps], "redone": n_redo,
+        "untrimmed": sp[:, j16].tolist(),
+        "cycles": n_cyc, "cm": cm, "dac_tau": ctx["dac_tau"],
+        "from": (f"fit_comp.sp: ngspice transient ({STEP} step) of the 14 comparators with seed-1 "
+                 f"mismatch (bench/mismatch.py), two ladders in calibration, clock chains 2 6 2 24 "
+                 f"from one ideal 6 GHz phase, inputs at {cm:.4f} V common mode; in-circuit "
+                 f"successive approximation over codes {' '.join(map(str, codes))} "
+                 f"({n_cyc} cycles); each point bracketed by decisions 1 and 0, to "
+                 f"+-{1e3 * float(np.max(err)):.2f} mV at worst"
+                 + (f"; {n_redo} points again at static codes (fit_comp2.sp, +-4 mV, "
+                    f"{len(near)}; fit_comp3.sp, +-255.5 mV, {len(far) + len(extra)})"
+                    if n_redo else "")),
+    }
+
+
+# ---------------------------------------------------------------------------------------------
+# the whole fit at one corner
+# ---------------------------------------------------------------------------------------------
+def simulate(wdir, header, netlist, corner):
+    """Every deck of the fit at one corner (module docstring); returns the data of the fit."""
+    wdir = os.path.abspath(wdir)
+    os.makedirs(wdir, exist_ok=True)
+    header = os.path.abspath(header)
+    netlist = os.path.abspath(netlist)
+    hdr = budget.read_header(header)
+    for k in ("vdd", "cw", "wire_th", "rscale", "cscale", "lscale"):
+        if k not in hdr:
+            raise FitDeckError(f"header {header} has no .param {k}")
+    if hdr.get("temp") is None:
+        raise FitDeckError(f"header {header} has no .temp")
+    ctx = {"corner": corner, "header": header, "netlist": netlist, "vdd": float(hdr["vdd"]),
+           "temp": float(hdr["temp"]), "wire_th": float(hdr["wire_th"]), "dac_tau": dac_tau(hdr)}
+    run = Runner(wdir)
+    cap = capacitances(ctx, run)
+    ac = frontend_ac(ctx, run, cap["c_comp_side"])
+    dc = buffer_dc(ctx, run, ac["cm_ctle"], cap["c_comp_side"])
+    pulse = pad_pulse(ctx, run, cap["c_comp_side"])
+    th = th_gain(ctx, run, ac["cm_buf"])
+    comp = comparators(ctx, run, th["cm_hold"])
+    kt = K_BOLTZMANN * (ctx["temp"] + 273.15)
+    nz = noise_estimate(th["noise_inputs"], ctx["temp"])
+    noise = {"noise_hold": math.sqrt(kt / cap["c_hold_diff"]), **nz,
+             "from": (f"noise_hold = sqrt(kT/C) of the differential hold node (fit_cap: "
+                      f"{cap['c_hold_diff'] * 1e15:.2f} fF, i.e. {2 * cap['c_hold_diff'] * 1e15:.2f} "
+                      f"fF per side) at {ctx['temp']:g} C; noise_comp: StrongARM integration-phase "
+                      f"estimate (bench/fit_decks.py noise_estimate) from comparator 4 in fit_th: "
+                      f"gm {nz['gm_in'] * 1e3:.3f} mS, T {nz['t_int'] * 1e12:.1f} ps, C "
+                      f"{nz['c_int'] * 1e15:.2f} fF, gamma {nz['gamma']:g}")}
+    return {
+        "corner": corner, "vdd": ctx["vdd"], "temp": ctx["temp"], "wire_th": ctx["wire_th"],
+        "header": header, "netlist": netlist, "wdir": wdir,
+        "ui": UI, "ts": TS,
+        "ac": ac, "cap": cap, "dc": dc, "pulse": pulse, "th": th, "comp": comp, "noise": noise,
+        "cpu": dict(run.cpu),
+    }

@@ -1,0 +1,572 @@
+#!/usr/bin/env python3
+"""The RAFTER model's parameters from the block simulations of one corner (bench/fit_decks.py).
+
+    params = fit(sim)                 # sim = fit_decks.simulate(...): Model_Specific values
+    write_ami(params, path)           # the IBIS-AMI parameter file (root rafter_rx)
+    write_channel(sim, path)          # the bench channel's pad pulse (model/ami/rafter_sample.h)
+    checks = check(sim, params)       # the fitted model against the simulations it came from
+
+CLI (runs the decks, then writes DIR/rafter_rx_C.ami and DIR/channel_C.txt):
+
+    model/fit.py --header H --netlist N --corner C --out DIR [--run RUNDIR]
+
+It prints `name = value` figures, each with a `from:` line that says what it was computed from.
+
+The impulse responses (ctle_ir, buf_ir) come from a rational fit of ngspice AC, not from an
+inverse FFT: the AC data of fit_ac (1 MHz, and 100 MHz to 192 GHz in 100 MHz steps, the Nyquist
+frequency of TS = UI/32) are fitted by vector fitting (Gustavsen and Semlyen) with the fewest
+poles that hold the fit within 1e-4 of the response's peak; the impulse of the fitted,
+stable and causal H(s) = d + sum r_k / (s - p_k) is then exact (no window, no Gibbs ringing
+from the band edge, no wrap-around of a periodic IFFT), and its sum is H(0). It is sampled for
+a model that interpolates its input linearly between samples: sample m is the response at
+m TS to a triangle of one sample's height, 2 TS wide at the base,
+    g[m] = (R((m+1) TS) - 2 R(m TS) + R((m-1) TS)) / TS,  R the response to a unit ramp,
+so that sum(g) = H(0) and a piecewise-linear input is convolved exactly. The response is cut
+where it has decayed (after the last sample above 1e-5 of its peak).
+"""
+import argparse
+import json
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+FIT_TOL = 1e-4          # rational fit: worst |error| / peak |H| over the AC grid
+MAX_POLES = 16
+IR_TOL = 1e-5           # impulse cut after its last sample above IR_TOL of its peak
+IR_MAX = 8192           # samples (21 ns) before the cut
+SEED = 1                # noise seed written into the model
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------------------------
+# rational fit and its impulse response
+# ---------------------------------------------------------------------------------------------
+def vector_fit(f, h, n_poles, iters=12, weight=None):
+    """Rational fit h(j 2 pi f) ~ d + sum_k r_k / (s - p_k) by vector fitting (real
+    formulation: real poles and complex-conjugate pairs; the frequency is scaled by its
+    largest value for the conditioning; unstable poles are reflected into the left half plane
+    at each iteration). Returns (poles, residues, d), poles and residues in rad/s."""
+    w0 = 2 * np.pi * float(np.max(f))
+    s = 2j * np.pi * np.asarray(f, float) / w0
+    h = np.asarray(h, complex)
+    w = np.ones(len(s)) if weight is None else np.asarray(weight, float)
+    npair = n_poles // 2
+    beta = np.linspace(1.0 / (npair + 1), npair / (npair + 1.0), npair)
+    poles = np.concatenate([-beta / 100 + 1j * beta, -beta / 100 - 1j * beta])
+    if n_poles % 2:
+        poles = np.concatenate([poles, [-0.5]])
+    poles = _pole_order(poles)
+    for _ in range(iters):
+        phi, kinds = _basis(s, poles)
+        m = phi.shape[1]
+        # unknowns c (m), d, ctilde (m):  phi c + d - h phi ctilde = h  (sigma h = f fitted)
+        a = np.hstack([phi, np.ones((len(s), 1)), -h[:, None] * phi]) * w[:, None]
+        b = h * w
+        x = np.linalg.lstsq(np.vstack([a.real, a.imag]), np.concatenate([b.real, b.imag]),
+                            rcond=None)[0]
+        poles = _pole_order(_sigma_zeros(poles, kinds, x[m + 1:]))
+        poles = np.where(poles.real > 0, -poles.real + 1j * poles.imag, poles)
+    phi, kinds = _basis(s, poles)
+    a = np.hstack([phi, np.ones((len(s), 1))]) * w[:, None]
+    b = h * w
+    x = np.linalg.lstsq(np.vstack([a.real, a.imag]), np.concatenate([b.real, b.imag]),
+                        rcond=None)[0]
+    return poles * w0, _residues(poles, kinds, x[:-1]) * w0, float(x[-1])
+
+
+def _pole_order(p):
+    """Real poles first, then complex pairs (upper member first), pairs exactly conjugate."""
+    p = np.asarray(p, complex)
+    tol = 1e-9 * np.maximum(1.0, np.abs(p))
+    out = [complex(x.real, 0) for x, e in zip(p, tol) if abs(x.imag) <= e]
+    for z in sorted([x for x, e in zip(p, tol) if x.imag > e], key=lambda z: z.imag):
+        out += [z, np.conj(z)]
+    return np.array(out)
+
+
+def _basis(s, poles):
+    cols, kinds, i = [], [], 0
+    while i < len(poles):
+        p = poles[i]
+        if p.imag == 0:
+            cols.append(1 / (s - p.real))
+            kinds.append("r")
+            i += 1
+        else:
+            cols += [1 / (s - p) + 1 / (s - np.conj(p)), 1j / (s - p) - 1j / (s - np.conj(p))]
+            kinds += ["c1", "c2"]
+            i += 2
+    return np.array(cols).T, kinds
+
+
+def _sigma_zeros(poles, kinds, ct):
+    m = len(kinds)
+    a = np.zeros((m, m))
+    b = np.zeros(m)
+    i = 0
+    while i < m:
+        p = poles[i]
+        if kinds[i] == "r":
+            a[i, i], b[i] = p.real, 1.0
+            i += 1
+        else:
+            a[i:i + 2, i:i + 2] = [[p.real, p.imag], [-p.imag, p.real]]
+            b[i] = 2.0
+            i += 2
+    return np.linalg.eigvals(a - np.outer(b, ct))
+
+
+def _residues(poles, kinds, c):
+    r = np.zeros(len(poles), complex)
+    i = 0
+    while i < len(poles):
+        if kinds[i] == "r":
+            r[i] = c[i]
+            i += 1
+        else:
+            r[i], r[i + 1] = c[i] + 1j * c[i + 1], c[i] - 1j * c[i + 1]
+            i += 2
+    return r
+
+
+def rational_eval(f, poles, res, d):
+    s = 2j * np.pi * np.asarray(f, float)
+    return d + sum(r / (s - p) for p, r in zip(poles, res))
+
+
+def fit_response(f, h, tol=FIT_TOL, max_poles=MAX_POLES):
+    """The fewest poles (1..max_poles) whose vector fit holds tol of the peak; returns
+    (poles, residues, d, worst error / peak)."""
+    f = np.asarray(f, float)
+    h = np.asarray(h, complex)
+    peak = float(np.max(np.abs(h)))
+    best = None
+    for n in range(1, max_poles + 1):
+        p, r, d = vector_fit(f, h, n)
+        err = float(np.max(np.abs(rational_eval(f, p, r, d) - h)) / peak)
+        if best is None or err < best[3]:
+            best = (p, r, d, err)
+        if err <= tol:
+            return p, r, d, err
+    raise FitError(f"no rational fit within {tol:g} of the peak with up to {max_poles} poles "
+                   f"(best {best[3]:.2e} with {len(best[0])})")
+
+
+def rational_impulse(poles, res, d, ts, n):
+    """g[m], m = 0..n-1: the response at m ts to a unit triangle of half-width ts centred on
+    0 (the kernel of linear interpolation), g[m] = (R(m+1) - 2 R(m) + R(m-1)) / ts with R the
+    unit-ramp response, R(t) = d t + sum r (e^(p t) - 1 - p t) / p^2 for t >= 0, 0 before.
+    In closed form (the linear part of R has no second difference for m >= 1):
+        g[0] = d + sum r (e^(p ts) - 1 - p ts) / (p^2 ts),
+        g[m] = sum r e^(p m ts) (e^(p ts) - 2 + e^(-p ts)) / (p^2 ts),   m >= 1."""
+    m = np.arange(1, n)
+    g = np.zeros(n, complex)
+    g[0] = d
+    for p, r in zip(poles, res):
+        x = p * ts
+        g[0] += r * (np.expm1(x) - x) / (p * x)
+        g[1:] += r * np.exp(x * m) * (2 * (np.cosh(x) - 1)) / (p * x)
+    return g.real
+
+
+def truncate(g, tol=IR_TOL):
+    """g cut after its last sample above tol of its peak."""
+    g = np.asarray(g, float)
+    big = np.nonzero(np.abs(g) > tol * np.max(np.abs(g)))[0]
+    return g[:big[-1] + 1]
+
+
+def impulse_from_ac(f, h, ts, label):
+    """The impulse response (V/V a sample at ts) of a measured response: fit, sample, cut."""
+    p, r, d, err = fit_response(f, h)
+    h0 = float(np.real(rational_eval([0.0], p, r, d))[0])
+    g = rational_impulse(p, r, d, ts, IR_MAX)
+    gt = truncate(g)
+    if len(gt) == len(g):
+        raise FitError(f"{label}: the impulse response has not decayed within {IR_MAX} samples")
+    return gt, {"poles": len(p), "fit_error": err, "dc": h0, "d": d, "n": len(gt),
+                "slowest_pole_hz": float(np.min(np.abs(p.real)) / (2 * np.pi)),
+                "sum": float(np.sum(gt))}
+
+
+# ---------------------------------------------------------------------------------------------
+# the model's front end, in Python, for the checks
+# ---------------------------------------------------------------------------------------------
+def front_end(pad, params):
+    """pad wave (on the TS grid) -> buffer output, as the model's chain: ctle_ir, the DC
+    curve (linear between knots, held beyond the ends), buf_ir."""
+    ct = np.convolve(pad, params["ctle_ir"])[:len(pad)]
+    y = np.interp(ct, params["buf_x"], params["buf_y"])
+    return ct, np.convolve(y, params["buf_ir"])[:len(pad)]
+
+
+def prbs_eye(wave, bits, k0, first, max_delay_ui=20):
+    """(eye, delay in samples): the vertical opening (lowest 1 minus highest 0) of wave (on the
+    TS grid; bit n starts at sample k0 + 32 (n - first)) over bits first.. at the best delay
+    from 0 to max_delay_ui UI; bits whose sample falls past the wave's end are left out, the
+    same for every delay (the count is that of the largest delay)."""
+    bits = np.asarray(bits, bool)
+    nb = np.arange(first, len(bits))
+    last_ok = k0 + 32 * (nb - first) + 32 * max_delay_ui < len(wave)
+    nb = nb[last_ok]
+    b = bits[nb]
+    best = (-np.inf, 0)
+    for d in range(32 * max_delay_ui):
+        v = wave[k0 + 32 * (nb - first) + d]
+        if b.any() and (~b).any():
+            best = max(best, (float(v[b].min() - v[~b].max()), d))
+    return best
+
+
+def switch_curve(codes, sp):
+    """Switching point of one comparator at every code 0..31, linear between the fitted codes
+    (as the model interpolates)."""
+    return np.interp(np.arange(32), codes, sp)
+
+
+def trim_reach(codes, sp_row):
+    """(reachable, best |sp| in V): some code puts the switching point within one trim step
+    (the change to the next code there) of 0."""
+    c = switch_curve(codes, sp_row)
+    step = np.abs(np.diff(c))
+    step = np.concatenate([step, step[-1:]])
+    k = int(np.argmin(np.abs(c)))
+    return bool(abs(c[k]) <= step[k]), float(abs(c[k]))
+
+
+# ---------------------------------------------------------------------------------------------
+# the parameters
+# ---------------------------------------------------------------------------------------------
+def fit(sim):
+    """The Model_Specific parameters of the README, in its names (dict)."""
+    ts = float(sim["ts"])
+    ac = sim["ac"]
+    f = np.array(ac["f"])
+    h_ctle = np.array(ac["h_ctle_re"]) + 1j * np.array(ac["h_ctle_im"])
+    h_buf = np.array(ac["h_buf_re"]) + 1j * np.array(ac["h_buf_im"])
+    ctle_ir, ctle_info = impulse_from_ac(f, h_ctle, ts, "ctle_ir")
+    g_buf, buf_info = impulse_from_ac(f, h_buf, ts, "buf_ir")
+    buf_ir = g_buf / buf_info["dc"]
+    x = np.array(sim["dc"]["x"])
+    y = np.array(sim["dc"]["y"])
+    if np.any(np.diff(x) <= 0):
+        raise FitError("the buffer's DC sweep is not rising in its input")
+    comp = sim["comp"]
+    sp = np.array(comp["sp"])
+    if sp.shape != (14, len(comp["codes"])) or not np.all(np.isfinite(sp)):
+        raise FitError("switching points missing")
+    thr = list(sim["th"]["thr"]) * 2
+    return {
+        "corner": f"{sim['corner']} wire_th={float(sim['wire_th']):g}",
+        "ts": ts,
+        "ctle_ir": ctle_ir.tolist(),
+        "buf_x": x.tolist(),
+        "buf_y": y.tolist(),
+        "buf_ir": buf_ir.tolist(),
+        "th_gain": float(sim["th"]["th_gain"]),
+        "thr": [float(v) for v in thr],
+        "trim_codes": [int(c) for c in comp["codes"]],
+        "trim_sp": [float(v) for v in sp.reshape(-1)],
+        "noise_hold": float(sim["noise"]["noise_hold"]),
+        "noise_comp": float(sim["noise"]["noise_comp"]),
+        "phase": -1.0,
+        "dfe_h1": 0.0,
+        "dfe_h2": 0.0,
+        "seed": SEED,
+        "_info": {"ctle": ctle_info, "buf": buf_info},
+    }
+
+
+# ---------------------------------------------------------------------------------------------
+# the files
+# ---------------------------------------------------------------------------------------------
+PARAM_DOC = [  # name, IBIS-AMI type, description
+    ("corner", "String", "label of the corner the fit came from"),
+    ("ts", "Float", "sample interval of ctle_ir and buf_ir, s (UI/32)"),
+    ("ctle_ir", "String", "impulse response pad -> ctle output, V/V a sample (sum: DC gain)"),
+    ("buf_x", "String", "buffer DC transfer: input (ctle output, differential), V"),
+    ("buf_y", "String", "buffer DC transfer: output (differential), V"),
+    ("buf_ir", "String", "the buffer's linear dynamics after its DC curve, sum 1"),
+    ("th_gain", "Float", "held value / buffer output at the hold instant"),
+    ("thr", "String", "14 thresholds r_k - r_(8-k) at the comparator inputs, V, index as trim_o"),
+    ("trim_codes", "String", "trim codes at which switching points are given"),
+    ("trim_sp", "String", "14 x K switching points, V, comparator-major (cal: references equal)"),
+    ("noise_hold", "Float", "rms noise of the held value, V (kT/C of the hold node)"),
+    ("noise_comp", "Float", "rms input-referred noise of a comparator decision, V"),
+    ("phase", "Float", "hold instant in the UI, s; negative: the best phase of the model's eye"),
+    ("dfe_h1", "Float", "GetWave DFE tap 1, V at the buffer output (0: off)"),
+    ("dfe_h2", "Float", "GetWave DFE tap 2, V at the buffer output (0: off)"),
+    ("seed", "Integer", "noise seed"),
+]
+
+
+def _fmt(v):
+    if isinstance(v, (list, tuple, np.ndarray)):
+        return '"' + " ".join(_fmt(x) for x in v) + '"'
+    if isinstance(v, str):
+        return '"' + v + '"'
+    if isinstance(v, (int, np.integer)):
+        return str(int(v))
+    return repr(float(v))
+
+
+def ami_text(params, note):
+    """The .ami file's text; note: comment lines (the generator and its run)."""
+    lines = [f"| {ln}" for ln in note]
+    lines += ["(rafter_rx",
+              '  (Description "RAFTER 12 GBd NRZ receiver slice, fitted from ngspice block '
+              'simulations of one corner")',
+              "  (Reserved_Parameters",
+              '    (AMI_Version (Usage Info) (Type String) (Value "7.1") '
+              '(Description "IBIS-AMI version"))',
+              "    (Init_Returns_Impulse (Usage Info) (Type Boolean) (Value True) "
+              '(Description "AMI_Init returns the impulse response"))',
+              "    (GetWave_Exists (Usage Info) (Type Boolean) (Value True) "
+              '(Description "AMI_GetWave exists"))',
+              "    (Max_Init_Aggressors (Usage Info) (Type Integer) (Value 0) "
+              '(Description "no crosstalk aggressors"))',
+              "  )",
+              "  (Model_Specific"]
+    for name, typ, desc in PARAM_DOC:
+        if name not in params:
+            raise FitError(f"parameter {name} missing")
+        lines.append(f"    ({name} (Usage In) (Type {typ}) (Value {_fmt(params[name])}) "
+                     f'(Description "{desc}"))')
+    lines += ["  )", ")", ""]
+    return "\n".join(lines)
+
+
+def read_ami(path):
+    """The Model_Specific values of an .ami file through pyibis-ami's parser (raises on its
+    errors): {name: value}, arrays as numpy arrays."""
+    from pyibisami.ami.parser import parse_ami_file_contents
+    with open(path) as fh:
+        text = fh.read()
+    errors, warnings, root, _desc, reserved, specific = parse_ami_file_contents(text)
+    if errors:
+        raise FitError(f"pyibis-ami rejects {path}: {errors}")
+    if str(root) != "rafter_rx":
+        raise FitError(f"{path}: root {root}, not rafter_rx")
+    out = {}
+    for name, typ, _ in PARAM_DOC:
+        if name not in specific:
+            raise FitError(f"{path}: pyibis-ami found no {name}")
+        v = specific[name].pvalue
+        if isinstance(v, (list, tuple)):      # a string value may come back as its words
+            v = " ".join(str(x) for x in v)
+        if typ == "String" and name != "corner":
+            out[name] = np.array([float(x) for x in str(v).split()])
+        elif typ == "String":
+            out[name] = str(v)
+        elif typ == "Integer":
+            out[name] = int(v)
+        else:
+            out[name] = float(v)
+    return out, warnings, reserved
+
+
+def write_ami(params, path, note=None):
+    """Write the .ami file and read it back through pyibis-ami: every value must round-trip."""
+    note = note or ["RAFTER receiver model parameters, generated by model/fit.py (do not edit)"]
+    with open(path, "w") as fh:
+        fh.write(ami_text(params, note))
+    back, _warn, reserved = read_ami(path)
+    for name, typ, _ in PARAM_DOC:
+        a, b = params[name], back[name]
+        if typ == "String" and name != "corner":
+            a = np.asarray(a, float)
+            if a.shape != b.shape or not np.allclose(a, b, rtol=1e-12, atol=0):
+                raise FitError(f"{path}: {name} does not round-trip")
+        elif a != b and not (isinstance(a, float) and math.isclose(a, b, rel_tol=1e-12)):
+            raise FitError(f"{path}: {name} does not round-trip ({a!r} -> {b!r})")
+    for name in ("AMI_Version", "Init_Returns_Impulse", "GetWave_Exists", "Max_Init_Aggressors"):
+        if name not in reserved:
+            raise FitError(f"{path}: reserved parameter {name} not read back")
+    return path
+
+
+def write_channel(sim, path, note=None):
+    """The bench channel's pulse file (model/ami/rafter_sample.h): '#' comment lines, 'ts UI',
+    then one pad sample a line (V), sample 0 at the +1 symbol's first edge centre."""
+    p = sim["pulse"]
+    note = note or ["RAFTER bench channel pulse at the receiver's pads, generated by model/fit.py"]
+    lines = [f"# {ln}" for ln in note]
+    lines.append(f"# corner {sim['corner']} wire_th={float(sim['wire_th']):g}: {len(p['pulse'])} "
+                 f"samples, half the pad difference of one +1 symbol among -1 symbols and all -1 "
+                 f"symbols (bench/fit_decks.py fit_pulse)")
+    lines.append(f"{float(p['ts']):.17g} {float(p['ui']):.17g}")
+    lines += [f"{float(v):.9e}" for v in p["pulse"]]
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+    return path
+
+
+# ---------------------------------------------------------------------------------------------
+# checks of the fit against the simulations it came from
+# ---------------------------------------------------------------------------------------------
+def check(sim, params):
+    """Figures of the fit and what each was computed from: list of (name, value, from)."""
+    out = []
+    info = params["_info"]
+    ts = float(params["ts"])
+    pu = sim["pulse"]
+    w = {k: np.array(v) for k, v in pu["waves"].items()}
+    k0 = int(pu["k0"])
+    n = len(pu["pulse"])
+    ct1, b1 = front_end(w["pad1"], params)
+    ct0, b0 = front_end(w["pad0"], params)
+    model_pulse = 0.5 * (b1 - b0)[k0:k0 + n]
+    sim_pulse = np.array(pu["buf_pulse"])
+    peak = float(np.max(np.abs(sim_pulse)))
+    err = float(np.max(np.abs(model_pulse - sim_pulse)))
+    ct_pulse = 0.5 * (ct1 - ct0)[k0:k0 + n]
+    sim_ct = np.array(pu["ctle_pulse"])
+    ct_err = float(np.max(np.abs(ct_pulse - sim_ct)) / np.max(np.abs(sim_ct)))
+    settle = slice(max(0, k0 - 64), k0 - 32)        # the -1 level, 1 to 2 UI before the symbol
+    lvl_sim = float(np.mean(w["buf0"][settle]))
+    lvl_mod = float(np.mean(b0[settle]))
+    src = "fit_pulse's pad waves through the fitted front end (ctle_ir, buf_x/buf_y, buf_ir)"
+    out += [
+        ("pulse_fit_error_pct", 100 * err / peak,
+         f"worst |model - ngspice| of the buffer output pulse over its {n} samples, % of its "
+         f"peak {1e3 * peak:.1f} mV: {src}. The pulse rides on the -1 level, where the ctle "
+         f"output sits at {1e3 * float(np.mean(w['ctle0'][settle])):.0f} mV: its large-signal "
+         f"response there is not the small-signal AC that ctle_ir is fitted from "
+         f"(prbs_eye_error_pct checks the lane's kind of signal)"),
+        ("ctle_pulse_error_pct", 100 * ct_err,
+         "the same at the ctle output (ctle_ir alone), % of its peak"),
+        ("level_error_mv", 1e3 * (lvl_mod - lvl_sim),
+         f"buffer output at the -1 level, model {1e3 * lvl_mod:.2f} mV against ngspice "
+         f"{1e3 * lvl_sim:.2f} mV"),
+    ]
+    # the PRBS7 copy of fit_pulse: the buffer output's eye (lowest 1 minus highest 0 at the best
+    # delay) over its bits after PULSE_LEAD, model against ngspice
+    if "padp" in w:
+        bits = np.array(pu["prbs_bits"], bool)
+        _, bp = front_end(w["padp"], params)
+        eye_s, ph_s = prbs_eye(w["bufp"], bits, k0, int(pu["lead"]))
+        eye_m, ph_m = prbs_eye(bp, bits, k0, int(pu["lead"]))
+        seg = slice(k0, k0 + n)
+        rms = float(np.sqrt(np.mean((bp[seg] - w["bufp"][seg]) ** 2)))
+        out += [
+            ("prbs_eye_error_pct", 100 * abs(eye_m - eye_s) / eye_s,
+             f"|model - ngspice| / ngspice of the buffer output's eye over PRBS7 bits "
+             f"{pu['lead']}.. of fit_pulse's PRBS copy (best delay each): model {1e3 * eye_m:.1f} "
+             f"mV at {ph_m * ts * 1e12:.1f} ps, ngspice {1e3 * eye_s:.1f} mV at "
+             f"{ph_s * ts * 1e12:.1f} ps after each bit's start"),
+            ("prbs_wave_error_rms_mv", 1e3 * rms,
+             "rms of model - ngspice at the buffer output over the same bits"),
+        ]
+    out += [
+        ("pulse_peak_mv", 1e3 * float(np.max(pu["pulse"])),
+         "peak of the pad pulse written to the channel file"),
+        ("ctle_poles", info["ctle"]["poles"],
+         f"poles of the rational fit of fit_ac's pad -> ctle response (worst error "
+         f"{info['ctle']['fit_error']:.1e} of its peak); ctle_ir {info['ctle']['n']} samples, "
+         f"sum {info['ctle']['sum']:.5f} against H(0) {info['ctle']['dc']:.5f}"),
+        ("buf_poles", info["buf"]["poles"],
+         f"poles of the rational fit of fit_ac's ctle -> buffer response (error "
+         f"{info['buf']['fit_error']:.1e}); buf_ir {info['buf']['n']} samples, high-frequency "
+         f"feedthrough d/H(0) {info['buf']['d'] / info['buf']['dc']:.3f}"),
+    ]
+    x = np.array(params["buf_x"])
+    y = np.array(params["buf_y"])
+    i0 = int(np.argmin(np.abs(x)))
+    slope = float((y[i0 + 1] - y[i0 - 1]) / (x[i0 + 1] - x[i0 - 1]))
+    out += [("buf_dc_gain", slope,
+             f"slope of fit_dc's curve at 0 (AC gain at {sim['ac']['f'][0]:g} Hz "
+             f"{info['buf']['dc']:.4f})"),
+            ("buf_dc_out_max_mv", 1e3 * float(np.max(np.abs(y))),
+             "largest |output| of fit_dc's sweep to +-0.5 V")]
+    th = sim["th"]
+    out += [("th_gain", params["th_gain"],
+             f"regression slope of {len(th['levels'])} held values at the firing instant over "
+             f"their levels (fit_th); {th['gain_10ps']:.4f} 10 ps later, {th['gain_20ps']:.4f} "
+             f"20 ps later; residual {1e3 * th['resid_rms']:.2f} mV rms")]
+    thr = np.array(th["thr"])
+    out += [("lsb_mv", 1e3 * float(np.mean(np.diff(thr))),
+             f"mean step of the ladder thresholds r_k - r_(8-k) at fit_th's operating point "
+             f"(cal low): {' '.join(f'{1e3 * v:.1f}' for v in thr)} mV")]
+    codes = params["trim_codes"]
+    sp = np.array(params["trim_sp"]).reshape(14, len(codes))
+    j16 = codes.index(16)
+    reach = [trim_reach(codes, row) for row in sp]
+    comp = sim["comp"]
+    out += [
+        ("offset_untrimmed_mv", 1e3 * float(np.max(np.abs(sp[:, j16]))),
+         f"worst |switching point| at code 16 of the 14 comparators (seed-1 mismatch, fit_comp; "
+         f"bracketed to +-{1e3 * float(np.nanmax(comp['error'])):.2f} mV)"),
+        ("trim_range_min_mv", 1e3 * float(np.min(sp[:, 0] - sp[:, -1])),
+         "smallest switching-point span from code 0 to code 31 among the 14"),
+        ("trim_unreachable", sum(1 for r in reach if not r[0]),
+         "comparators with no code whose switching point is within one trim step of 0"),
+        ("offset_trimmed_best_mv", 1e3 * max(r[1] for r in reach),
+         "worst over the 14 of the smallest |switching point| over codes 0..31 (linear between "
+         "the fitted codes)"),
+        ("noise_hold_mv", 1e3 * params["noise_hold"], sim["noise"]["from"].split("; ")[0]),
+        ("noise_comp_mv", 1e3 * params["noise_comp"],
+         f"StrongARM integration-phase estimate (bench/fit_decks.py noise_estimate): "
+         f"{1e3 * sim['noise']['rms_int']:.3f} mV from the devices' noise, "
+         f"{1e3 * sim['noise']['rms_reset']:.3f} mV from the reset's kT/C; comparator 4 of "
+         f"fit_th: gm {1e3 * sim['noise']['gm_in']:.3f} mS, T {1e12 * sim['noise']['t_int']:.1f} ps, "
+         f"C {1e15 * sim['noise']['c_int']:.2f} fF, gamma {sim['noise']['gamma']:g}"),
+        ("fit_cpu_s", float(sum(sim["cpu"].values())),
+         "ngspice CPU seconds of the fit's decks: "
+         + ", ".join(f"{k} {v:.1f}" for k, v in sim["cpu"].items())),
+    ]
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# CLI
+# ---------------------------------------------------------------------------------------------
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="fit the RAFTER model at one corner")
+    ap.add_argument("--header", required=True, help="the corner's $SIGNOFF_HEADER")
+    ap.add_argument("--netlist", required=True, help="the leaf cells ($SIGNOFF_NETLIST)")
+    ap.add_argument("--corner", required=True, help="corner label (tt, ss, ff)")
+    ap.add_argument("--out", required=True, help="folder of rafter_rx_C.ami and channel_C.txt")
+    ap.add_argument("--run", help="folder of the decks (default OUT/fit_C)")
+    ap.add_argument("--note", action="append", default=[],
+                    help="a comment line for both files (e.g. the command that made them)")
+    a = ap.parse_args(argv)
+    import fit_decks
+    out = os.path.abspath(a.out)
+    os.makedirs(out, exist_ok=True)
+    run = os.path.abspath(a.run or os.path.join(out, f"fit_{a.corner}"))
+    try:
+        sim = fit_decks.simulate(run, a.header, a.netlist, a.corner)
+        with open(os.path.join(run, "fit_sim.json"), "w") as fh:
+            json.dump(sim, fh)
+        params = fit(sim)
+        note = ["RAFTER receiver model, generated by model/fit.py from bench/fit_decks.py's "
+                f"ngspice decks at corner {a.corner} (do not edit)"] + a.note
+        ami = write_ami(params, os.path.join(out, f"rafter_rx_{a.corner}.ami"), note)
+        ch_note = ["RAFTER bench channel pulse at the receiver's pads, generated by model/fit.py "
+                   f"from bench/fit_decks.py's fit_pulse deck at corner {a.corner} (do not edit)"]
+        ch = write_channel(sim, os.path.join(out, f"channel_{a.corner}.txt"), ch_note + a.note)
+        figs = check(sim, params)
+    except (fit_decks.BenchError, FitError, OSError, ValueError) as e:
+        print(f"fit failed: {e}", file=sys.stderr)
+        return 1
+    for name, value, src in figs:
+        print(f"{name} = {value:.6g}")
+        print(f"from: {src}")
+    print(f"from: wrote {ami} and {ch}; decks and logs in {run}")
+    for part in ("ac", "cap", "dc", "pulse", "th", "comp"):
+        print(f"from: {sim[part]['from']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,397 @@
+"""Tests of the model fit (model/fit.py) and of its decks' analysis (bench/fit_decks.py).
+
+All fast: no transistor simulation. Synthetic inputs are stated in each test or read from
+tests/cases/fit/; the fitted models of tt, ss and ff committed in tests/cases/model/ are read
+through pyibis-ami's parser and checked for the physics they must carry.
+"""
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import fit
+import fit_decks
+import mismatch
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases"
+UI = 1 / 12e9
+TS = UI / 32
+
+
+# ---------------------------------------------------------------------------------------------
+# rational fit and impulse responses
+# ---------------------------------------------------------------------------------------------
+def ctle_like(f):
+    """A known rational response: K (1 + s/wz) / ((s/wn)^2 + 2 zeta s/wn + 1) / (1 + s/wp),
+    K 0.8, zero 2 GHz, pole pair 10 GHz with zeta 0.3, pole 25 GHz."""
+    s = 2j * np.pi * np.asarray(f)
+    wz, wn, z, wp = 2 * np.pi * 2e9, 2 * np.pi * 10e9, 0.3, 2 * np.pi * 25e9
+    return 0.8 * (1 + s / wz) / ((s / wn) ** 2 + 2 * z * s / wn + 1) / (1 + s / wp)
+
+
+def ctle_like_poles():
+    wz, wn, z, wp = 2 * np.pi * 2e9, 2 * np.pi * 10e9, 0.3, 2 * np.pi * 25e9
+    pair = -z * wn + 1j * wn * math.sqrt(1 - z * z)
+    return np.array([pair, np.conj(pair), -wp]), (0.8, wz, wn, wp)
+
+
+def test_vector_fit_finds_the_poles_of_a_known_response():
+    f = np.linspace(1e8, 192e9, 1920)
+    p, r, d, err = fit.fit_response(f, ctle_like(f))
+    true, _ = ctle_like_poles()
+    assert len(p) == 3 and err < 1e-8
+    for q in true:
+        assert np.min(np.abs(p - q)) < 1e-6 * abs(q)
+    assert abs(d) < 1e-9
+    assert fit.rational_eval([0.0], p, r, d)[0].real == pytest.approx(0.8, rel=1e-9)
+
+
+def test_impulse_of_a_single_pole_is_the_closed_form():
+    # a / (s + a): g[0] = (e^-x - 1 + x) / x, g[m] = e^(-m x) 4 sinh^2(x/2) / x, x = a ts
+    a = 2 * np.pi * 20e9
+    g = fit.rational_impulse(np.array([-a]), np.array([a]), 0.0, TS, 400)
+    x = a * TS
+    want = np.concatenate([[(math.exp(-x) - 1 + x) / x],
+                           np.exp(-np.arange(1, 400) * x) * 4 * math.sinh(x / 2) ** 2 / x])
+    assert np.allclose(g, want, rtol=1e-9, atol=1e-300)
+    assert g.sum() == pytest.approx(1.0, rel=1e-9)          # the DC gain
+
+
+def test_impulse_from_sampled_ac_matches_the_analytic_impulse():
+    """The whole chain (fit of 100 MHz-spaced AC samples, triangle-kernel sampling, cut)
+    against the closed-form impulse of the known response (its poles and residues), and
+    against its impulse h(t) = sum r e^(p t) sampled times TS (the triangle kernel averages h
+    over +-TS: within 1 % of the peak away from the jump at t = 0)."""
+    f = np.concatenate([[1e6], np.arange(1, 1921) * 100e6])
+    g, info = fit.impulse_from_ac(f, ctle_like(f), TS, "test")
+    poles, (k, wz, wn, wp) = ctle_like_poles()
+    res = []                                   # residues of the known response
+    for p in poles:
+        others = [q for q in poles if q != p]
+        res.append(k * (1 + p / wz) * wn ** 2 * wp / np.prod([p - q for q in others]))
+    exact = fit.rational_impulse(poles, np.array(res), 0.0, TS, len(g))
+    assert np.max(np.abs(g - exact)) < 1e-7 * np.max(np.abs(exact))
+    t = np.arange(len(g)) * TS
+    h = sum((r * np.exp(p * t)).real for p, r in zip(poles, res))
+    assert np.max(np.abs(g[4:] - h[4:] * TS)) < 1e-2 * np.max(np.abs(h * TS))
+    assert g.sum() == pytest.approx(0.8, rel=1e-4)
+    assert info["poles"] == 3 and info["sum"] == pytest.approx(0.8, rel=1e-4)
+
+
+def test_triangle_kernel_convolves_a_piecewise_linear_input_exactly():
+    """Input rising linearly from 0 to 1 over 5 samples, then held: through the triangle-kernel
+    impulse of a / (s + a) the samples equal the continuous output (R(t) - R(t - 5 ts)) / 5 ts,
+    R the unit-ramp response (e^(-a t) - 1 + a t) / a."""
+    a = 2 * np.pi * 8e9
+    g = fit.rational_impulse(np.array([-a]), np.array([a]), 0.0, TS, 2000)
+    n = np.arange(300)
+    x = np.clip(n / 5.0, 0, 1)
+    y = np.convolve(x, g)[:300]
+    ramp = lambda t: np.where(t > 0, (np.exp(-a * t) - 1 + a * t) / a, 0.0)  # noqa: E731
+    want = (ramp(n * TS) - ramp((n - 5) * TS)) / (5 * TS)
+    assert np.max(np.abs(y - want)) < 1e-9
+
+
+def test_front_end_chain_order():
+    """ctle_ir, then the DC curve, then buf_ir: a curve clipping at +-0.1 V after a gain-2
+    ctle, then a two-sample average."""
+    params = {"ctle_ir": [2.0], "buf_x": [-1, -0.05, 0.05, 1], "buf_y": [-0.1, -0.1, 0.1, 0.1],
+              "buf_ir": [0.5, 0.5]}
+    pad = np.array([0.0, 0.01, 0.2, 0.2, -0.01, 0.0])
+    ct, out = fit.front_end(pad, params)
+    assert np.allclose(ct, 2 * pad)
+    y = np.clip(2 * pad, -0.1, 0.1) * 2         # slope 2 between -0.05 and 0.05
+    y = np.interp(2 * pad, params["buf_x"], params["buf_y"])
+    assert np.allclose(out, np.convolve(y, [0.5, 0.5])[:len(pad)])
+
+
+# ---------------------------------------------------------------------------------------------
+# switching points
+# ---------------------------------------------------------------------------------------------
+def read_staircase():
+    rows = [ln.split() for ln in (CASES / "fit" / "staircase.txt").read_text().splitlines()
+            if ln.strip() and not ln.startswith("#")]
+    return np.array([float(r[0]) for r in rows]), np.array([r[1] == "1" for r in rows])
+
+
+def test_switching_point_of_a_synthetic_staircase():
+    lv, d = read_staircase()
+    mid, err = fit_decks.switching_point(lv, d)
+    assert mid == pytest.approx(8.0e-3, abs=1e-9) and err == pytest.approx(1.0e-3, abs=1e-9)
+    assert abs(mid - 7.3e-3) <= err                       # the true point is inside
+    # the order of the cycles does not matter
+    perm = np.random.default_rng(3).permutation(len(lv))
+    assert fit_decks.switching_point(lv[perm], d[perm]) == pytest.approx((mid, err))
+
+
+def test_switching_point_refuses_what_is_not_a_bracket():
+    lv, d = read_staircase()
+    assert fit_decks.switching_point(lv[d], d[d]) is None          # only decisions 1
+    assert fit_decks.switching_point(lv[~d], d[~d]) is None        # only decisions 0
+    bad = d.copy()
+    bad[np.argmin(np.abs(lv - 3e-3))] = True                       # a 1 below a 0: hysteresis
+    assert fit_decks.switching_point(lv, bad) is None
+    # a pair's own bound adds to the half-bracket
+    mid, err = fit_decks.switching_point(lv, d, bound=np.full(len(lv), 0.2e-3))
+    assert err == pytest.approx(1.2e-3)
+
+
+def sar_run(steps, start, threshold):
+    """The in-circuit search of comparator_deck, replayed: decide, then step against it."""
+    v, lv, d = start, [], []
+    for s in steps:
+        lv.append(v)
+        d.append(v > threshold)
+        v += -s if d[-1] else s
+    return np.array(lv), np.array(d)
+
+
+@pytest.mark.parametrize("offset", [-63e-3, -20e-3, -0.26e-3, 0.0, 3.3e-3, 41.7e-3, 63e-3])
+def test_first_search_brackets_any_point_in_its_range(offset):
+    steps = [x * 1e-3 for x in fit_decks.SAR_FIRST]
+    lv, d = sar_run(steps, 0.1, 0.1 + offset)
+    mid, err = fit_decks.switching_point(lv[2:], d[2:])
+    assert err <= 0.5e-3 + 1e-12 and abs(mid - (0.1 + offset)) <= err
+
+
+@pytest.mark.parametrize("offset", [-6.9e-3, -1e-3, 0.1e-3, 2.5e-3, 6.9e-3])
+def test_later_searches_bracket_the_offset_drift(offset):
+    steps = [x * 1e-3 for x in fit_decks.SAR_NEXT]
+    lv, d = sar_run(steps, 0.0, offset)
+    mid, err = fit_decks.switching_point(lv[1:], d[1:])
+    assert err <= 0.5e-3 + 1e-12 and abs(mid - offset) <= err
+
+
+@pytest.mark.parametrize("steps, offsets", [
+    (fit_decks.SAR_REDO, [-3.9e-3, -0.7e-3, -0.2e-3, 0.05e-3, 3.9e-3]),
+    (fit_decks.SAR_WIDE, [-255e-3, -40.2e-3, -1e-3, -0.3e-3, 0.3e-3, 99e-3, 255e-3])])
+def test_static_searches_bracket_their_range(steps, offsets):
+    """Every point in range is bracketed to 0.5 mV by the decisions from the third cycle on
+    (the first two wait for the kick-back), also a point just below the start, which only the
+    start's own decision bounds from above."""
+    for off in offsets:
+        lv, d = sar_run([x * 1e-3 for x in steps], 0.0, off)
+        mid, err = fit_decks.switching_point(lv[2:], d[2:])
+        assert err <= 0.5e-3 + 1e-12 and abs(mid - off) <= err
+
+
+def test_segment_pairs_correct_for_the_settling_dac():
+    """A code change moved vtp by +87.5 mV and vtn by -87.5 mV; the DACs settle with a factor
+    e^-1.2 a cycle. The comparator's true point moves from +30 mV (old code) to 0 by the same
+    fraction; the start's RC assumed a jump of -28 mV (the table), so the early levels are
+    wrong by the remaining fraction of 2 mV and are corrected by the measured fraction (the
+    start's RC also 3 % off the DACs' time constant)."""
+    n = 7
+    frac = np.exp(-1.2 * (np.arange(n) + 0.25))
+    vtp = 0.0875 - 0.0875 * frac
+    vtn = 0.6125 + 0.0875 * frac
+    prev = {"vtp": 0.0, "vtn": 0.7}
+    true = 0.030 * frac                                # the switching point at each edge
+    steps = [x * 1e-3 for x in fit_decks.SAR_NEXT]
+    start, jump = 1.0e-3, -0.028
+    v, lv, d = start, [], []
+    for m in range(n):
+        level = v + (-jump) * frac[m] * 0.97           # the start's RC, 3 % off the DACs
+        lv.append(level)
+        d.append(level > true[m])
+        v += -steps[m] if d[-1] else steps[m]
+    rec = {"level": np.array([0.0] + lv), "decision": np.array([False] + d),
+           "resolved": np.ones(n + 1, bool),
+           "vtp": np.concatenate([[prev["vtp"]], vtp]), "vtn": np.concatenate([[prev["vtn"]], vtn])}
+    lv2, d2, b2 = fit_decks.segment_pairs(rec, range(1, n + 1), 0, jump, 2e-3)
+    assert len(lv2) >= 4                                       # the settled cycles count
+    assert np.all(b2 < fit_decks.CORR_MAX)
+    mid, err = fit_decks.switching_point(lv2, d2, b2)
+    # what is measured is the switching point at the DACs' state of the code's last cycle
+    assert abs(mid - true[-1]) <= err <= 1e-3
+
+
+def test_comparator_deck_carries_the_plan():
+    """The deck of the main search: 14 sa_comp with their seed-1 mismatch, each cycle's step
+    pulse of the right area, and the trim pins at the plan's code at every evaluation."""
+    ctx = {"corner": "tt", "header": "H", "netlist": "N", "vdd": 0.7, "dac_tau": 1.2e-10}
+    comps = fit_decks.lane_comparators()
+    plan = fit_decks.sar_plan(list(fit_decks.TRIM_CODES), fit_decks.SP_START_MV)
+    deck, saves, tstop, n = fit_decks.comparator_deck(ctx, "test", [comps[:7], comps[7:]],
+                                                      lambda name: plan, 0.39, "t")
+    assert n == len(plan) == len(fit_decks.SAR_FIRST) + 8 * len(fit_decks.SAR_NEXT)
+    assert len(re.findall(r"(?m)^Xc[ab]\d .* sa_comp$", deck)) == 14
+    ndev = len(mismatch.devices())
+    alters = re.findall(r"(?m)^alter @n\.(xc[ab]\d)\.(\w+)\[delvtrand\]=(\S+)$", deck)
+    assert len(alters) == 14 * ndev
+    dv = mismatch.draws(1)
+    got = {(a, b): float(c) for a, b, c in alters}
+    assert got[("xca3", "nin1")] == pytest.approx(dv[("a", 3)]["Nin1"], rel=1e-6)
+    assert got[("xcb7", "ntail")] == pytest.approx(dv[("b", 7)]["Ntail"], rel=1e-6)
+
+    def pwl_of(name):
+        m = re.search(rf"(?ms)^{name} \S+ \S+ PWL\((.*?)^\+ \)", deck)
+        v = np.array(re.sub(r"(?m)^\+ ", " ", m.group(1)).split(), float)
+        return v[0::2], v[1::2]
+
+    ts, vs = pwl_of("Vsched")
+    for m, (code, step, _) in enumerate(plan):
+        t0 = fit_decks.CMP_TD + m * fit_decks.T_CK
+        sel = (ts >= t0) & (ts <= t0 + fit_decks.T_CK)
+        area = np.trapezoid(vs[sel], ts[sel]) if sel.sum() > 1 else 0.0
+        assert area == pytest.approx(step, abs=1e-9)
+        t_eval = t0 + 30e-12                          # the comparators' clock rises about here
+        bits = [np.interp(t_eval, *pwl_of(f"Vt{b}_ca1")) > 0.35 for b in range(5)]
+        assert sum(int(x) << b for b, x in enumerate(bits)) == code
+
+
+def test_dac_tau_follows_the_corner():
+    tt = fit_decks.dac_tau({"rscale": 1.0, "cscale": 1.0, "cw": 0.15e-15})
+    ss = fit_decks.dac_tau({"rscale": 1.15, "cscale": 1.15, "cw": 0.15e-15})
+    assert tt == pytest.approx(1.22e-10, rel=1e-3) and ss > tt
+
+
+def test_trim_reach():
+    codes = [0, 8, 16, 24, 31]
+    ok, best = fit.trim_reach(codes, [0.10, 0.05, 0.002, -0.05, -0.1])
+    assert ok and best == pytest.approx(0.002)
+    ok, best = fit.trim_reach(codes, [0.30, 0.25, 0.20, 0.15, 0.12])       # all above 0
+    assert not ok and best == pytest.approx(0.12)
+
+
+def test_noise_estimate_by_hand():
+    """4 k T gamma (gm_in + gm_rf + gm_tr) / (gm_in^2 T) + 2 k T / (C A^2), A = gm_in T / C."""
+    ni = {"t_int": [10e-12], "gm_in": [1e-3], "gm_rf": [1e-3], "gm_tr": [0.0], "q": [2e-16],
+          "dv": 0.2}
+    r = fit_decks.noise_estimate(ni, 26.85)
+    kt = 1.380649e-23 * 300.0
+    c = 1e-15
+    a = 1e-3 * 10e-12 / c
+    want = math.sqrt(4 * kt * 2e-3 / (1e-6 * 10e-12) + 2 * kt / c / a ** 2)
+    assert r["noise_comp"] == pytest.approx(want, rel=1e-9) and r["a_int"] == pytest.approx(10.0)
+
+
+# ---------------------------------------------------------------------------------------------
+# the files
+# ---------------------------------------------------------------------------------------------
+def synthetic_params():
+    rng = np.random.default_rng(5)
+    codes = [0, 4, 8, 12, 16, 20, 24, 28, 31]
+    return {
+        "corner": "synthetic wire_th=1", "ts": TS,
+        "ctle_ir": list(0.8 * np.diff(1 - np.exp(-np.arange(41) / 6.0))),
+        "buf_x": list(np.linspace(-0.5, 0.5, 11)), "buf_y": list(0.16 * np.tanh(np.linspace(-5, 5, 11) / 1.5)),
+        "buf_ir": [0.6, 0.3, 0.1], "th_gain": 0.874,
+        "thr": list(np.tile(np.arange(-3, 4) * 0.036, 2)),
+        "trim_codes": codes, "trim_sp": list((0.1 - 0.0064 * np.array(codes))[None, :].repeat(14, 0).ravel()
+                                             + rng.normal(0, 0.01, 14 * 9)),
+        "noise_hold": 1.03e-3, "noise_comp": 4.6e-3, "phase": -1.0, "dfe_h1": 0.0, "dfe_h2": 0.0,
+        "seed": 1,
+    }
+
+
+def test_ami_writer_round_trips_through_pyibisami(tmp_path):
+    p = synthetic_params()
+    path = fit.write_ami(p, tmp_path / "rafter_rx_syn.ami", ["a synthetic test file"])
+    back, warnings, reserved = fit.read_ami(path)
+    assert not [w for w in warnings if "Unrecognized" in w]
+    for name, typ, _ in fit.PARAM_DOC:
+        if typ == "String" and name != "corner":
+            assert np.array_equal(back[name], np.array(p[name], float)), name
+        else:
+            assert back[name] == p[name], name
+    assert set(reserved) >= {"AMI_Version", "Init_Returns_Impulse", "GetWave_Exists",
+                             "Max_Init_Aggressors"}
+    assert path.read_text().startswith("| a synthetic test file\n(rafter_rx")
+
+
+def test_ami_writer_refuses_a_missing_parameter(tmp_path):
+    p = synthetic_params()
+    del p["noise_comp"]
+    with pytest.raises(fit.FitError):
+        fit.write_ami(p, tmp_path / "x.ami")
+
+
+def test_channel_writer_format(tmp_path):
+    sim = {"corner": "syn", "wire_th": 1.0,
+           "pulse": {"ts": TS, "ui": UI, "pulse": [0.0, 0.001, 0.1234567891, -0.002]}}
+    path = fit.write_channel(sim, tmp_path / "ch.txt", ["made by a test"])
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# made by a test" and lines[1].startswith("# corner syn")
+    body = [ln for ln in lines if not ln.startswith("#")]
+    ts, ui = map(float, body[0].split())
+    assert ts == TS and ui == UI
+    assert np.allclose([float(x) for x in body[1:]], sim["pulse"]["pulse"], rtol=1e-8)
+
+
+# ---------------------------------------------------------------------------------------------
+# the committed fitted models (tests/cases/model/), for the logic bench
+# ---------------------------------------------------------------------------------------------
+MODEL = CASES / "model"
+CORNERS = ["tt", "ss", "ff"]
+RSCALE = {"tt": 1.0, "ss": 1.15, "ff": 0.85}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_model_is_generated_and_parses(corner):
+    path = MODEL / f"rafter_rx_{corner}.ami"
+    head = path.read_text().splitlines()[:3]
+    assert head[0].startswith("| RAFTER receiver model, generated by model/fit.py")
+    assert any("model/fit.py --header" in ln for ln in head)
+    p, _, _ = fit.read_ami(path)
+    assert p["corner"].startswith(corner)
+    assert p["ts"] == pytest.approx(TS, rel=1e-12)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_model_physics(corner):
+    p, _, _ = fit.read_ami(MODEL / f"rafter_rx_{corner}.ami")
+    # ctle: unity DC gain but for its winding resistance, peaking near Nyquist (boost >= 8 dB)
+    g = p["ctle_ir"]
+    assert 0.7 < g.sum() < 0.95
+    f6 = abs(np.sum(g * np.exp(-2j * np.pi * 6e9 * TS * np.arange(len(g)))))
+    assert 20 * math.log10(f6 / g.sum()) >= 8
+    # buffer: its dynamics sum to 1; its DC curve rises, passes near 0, gain about 0.5
+    assert p["buf_ir"].sum() == pytest.approx(1.0, rel=1e-3)
+    x, y = p["buf_x"], p["buf_y"]
+    assert np.all(np.diff(y) > 0)
+    assert abs(np.interp(0.0, x, y)) < 2e-3
+    assert 0.4 < (np.interp(0.01, x, y) - np.interp(-0.01, x, y)) / 0.02 < 0.65
+    # sampler: compression below 1, ladder steps of 18 mV x rscale per tap (36 mV x rscale per
+    # threshold) within 10 %, the same for both banks
+    assert 0.7 < p["th_gain"] < 1.0
+    thr = p["thr"]
+    assert np.allclose(thr[:7], thr[7:])
+    step = np.diff(thr[:7])
+    assert np.all(np.abs(step / (0.036 * RSCALE[corner]) - 1) < 0.1)
+    # trims: every comparator's switching point falls as its code rises, spans more than
+    # 100 mV, and some code brings it within one step of 0 (calibration can toggle it)
+    codes = [int(c) for c in p["trim_codes"]]
+    assert codes[0] == 0 and codes[-1] == 31 and 16 in codes
+    sp = p["trim_sp"].reshape(14, len(codes))
+    assert np.all(np.diff(sp, axis=1) < 0)
+    assert np.all(sp[:, 0] - sp[:, -1] > 0.1)
+    assert all(fit.trim_reach(codes, row)[0] for row in sp)
+    # offsets at code 16 of the seed-1 draws: spread of order 10-30 mV, none beyond 60 mV
+    assert 5e-3 < np.std(sp[:, codes.index(16)]) < 30e-3
+    assert np.max(np.abs(sp[:, codes.index(16)])) < 60e-3
+    assert 0 < p["noise_hold"] < 3e-3 and 0 < p["noise_comp"] < 10e-3
+    assert p["phase"] < 0 and p["dfe_h1"] == 0 and p["dfe_h2"] == 0
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_channel_pulse(corner):
+    path = MODEL / f"channel_{corner}.txt"
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# RAFTER bench channel pulse at the receiver's pads, generated by "
+                               "model/fit.py")
+    assert lines[1].startswith("# command: model/fit.py --header")
+    body = [ln for ln in lines if not ln.startswith("#")]
+    ts, ui = map(float, body[0].split())
+    assert ts == pytest.approx(TS, rel=1e-12) and ui == pytest.approx(UI, rel=1e-12)
+    pulse = np.array([float(x) for x in body[1:]])
+    assert len(pulse) >= 32 * 40
+    # causal (nothing before the channel's 0.5 ns T line), one main cursor, decayed at the end
+    assert np.max(np.abs(pulse[:int(0.45e-9 / ts)])) < 1e-4
+    k = int(np.argmax(pulse))
+    assert 0.05 < pulse[k] < 0.3
+    assert 0.5e-9 < k * ts < 1.2e-9
+    assert np.max(np.abs(pulse[-64:])) < 0.01 * pulse[k]
