@@ -31,6 +31,10 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
+import ngrun  # noqa: E402
+
 CHANNEL_SP = os.path.join(HERE, "channel.sp")
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
 
@@ -46,8 +50,10 @@ TMAX = 1e-12
 # already gives about 1.4 %, trapezoidal integration at 1 ps gives about 0.02 %
 PULSE_ERROR_BOUND_PCT = 1.0
 
-HEADER = """.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.option seed=1
+# The kit comes from $PDK_ROOT (bench/ngrun.py fails plainly if it is not set), read when a
+# deck is written: _header() and _spiceinit(); HEADER and SPICEINIT stay readable as names of
+# this module (module __getattr__ below) for the tests that write their own decks.
+HEADER_PARAMS = """.option seed=1
 .temp 25
 .param vdd=0.7
 .param rscale=1.0
@@ -57,10 +63,22 @@ HEADER = """.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param wire_th=1
 """
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-"""
+
+def _header():
+    return f".include {ngrun.pdk_root()}/asap7/models/ngspice/7nm_TT.pm\n" + HEADER_PARAMS
+
+
+def _spiceinit():
+    return ngrun.spiceinit(norefvalue=False)
+
+
+def __getattr__(name):
+    if name == "HEADER":
+        return _header()
+    if name == "SPICEINIT":
+        return _spiceinit()
+    raise AttributeError(name)
+
 
 # log lines that mean the run failed even if ngspice exits with 0
 BAD = re.compile(r"(^|\s)(error|fatal|aborted|abort|timestep too small|singular matrix|"
@@ -140,7 +158,7 @@ wrdata %s real(s21) imag(s21) real(s11) imag(s11) real(s22) imag(s22)
 echo CHECK_DONE
 .endc
 .end
-""" % (HEADER, CHANNEL_SP, n, DF, n * DF, out)
+""" % (_header(), CHANNEL_SP, n, DF, n * DF, out)
 
 
 def _tran_deck(workdir):
@@ -166,7 +184,7 @@ wrdata %s vd
 echo CHECK_DONE
 .endc
 .end
-""" % (HEADER, CHANNEL_SP, pw(A_OC), pw(-A_OC), TMAX, TSTOP, TMAX, out)
+""" % (_header(), CHANNEL_SP, pw(A_OC), pw(-A_OC), TMAX, TSTOP, TMAX, out)
 
 
 def _dc_deck(workdir):
@@ -182,7 +200,7 @@ print v(n0)
 echo CHECK_DONE
 .endc
 .end
-""" % (HEADER, CHANNEL_SP, secs)
+""" % (_header(), CHANNEL_SP, secs)
 
 
 def pulse_spectrum(f, amp=A_OC, ui=UI, t20_80=T20_80, t0=T0):
@@ -196,7 +214,7 @@ def run(workdir, plot_path=None):
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     with open(os.path.join(workdir, ".spiceinit"), "w") as fh:
-        fh.write(SPICEINIT)
+        fh.write(_spiceinit())
     res = {}
 
     # AC
@@ -291,7 +309,8 @@ def plot(f, il, res, path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="ngspice check of bench/channel.sp")
-    ap.add_argument("--workdir", default="/tmp/rafter_channel/check")
+    ap.add_argument("--workdir", default=os.path.join(REPO, "build", "channel_check"),
+                    help="run folder (default build/channel_check, which git ignores)")
     ap.add_argument("--plot", default=os.path.join(REPO, "doc", "channel_loss.png"),
                     help="insertion-loss PNG ('' for none)")
     a = ap.parse_args(argv)

@@ -27,7 +27,7 @@ computed from the rounded cells and rounded too; every bound is evaluated on the
 values on 3001 log-spaced points per band (band edges included). Deterministic: no random
 start, no seed needed.
 
-Usage (/work/main/.venv/bin/python):
+Usage (the project venv, .venv/bin/python, from the repo):
   python bench/channel_fit.py            print channel_sec with the fitted values and the errors
   python bench/channel_fit.py --check    parse bench/channel.sp (or --file PATH), print how far
                                          each of its values lies from the fit's and the errors of

@@ -24,7 +24,6 @@ frontend_lines() is the front end's instance fragment, as the lane connects it, 
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -32,14 +31,11 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, HERE)
 
 import budget  # noqa: E402
+import ngrun  # noqa: E402
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-"""
 F_LO, F_HI, F_BUDGET_LO = 1e7, 6e9, 1e8
 PTS_DEC = 40
 C_TH = 15e-15          # input capacitance of one track-and-hold per side, if no th is given
@@ -121,37 +117,16 @@ def _deck(header, netlist, has_th):
 
 
 def _run(workdir, deck, tag):
-    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT)
-    path = os.path.join(workdir, tag + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    log = os.path.join(workdir, tag + ".log")
+    """Run one deck in workdir (its .spiceinit and the log rule are bench/ngrun.py's)."""
     for name in ("frontend_ac.txt", "frontend_ac2.txt"):
         if os.path.exists(os.path.join(workdir, name)):
             os.remove(os.path.join(workdir, name))
-    proc = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=workdir,
-                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, timeout=1800)
+    try:
+        log, _ = ngrun.run(deck, workdir, tag, timeout=1800)
+    except ngrun.NgrunError as e:
+        raise FrontendError(str(e)) from None
     with open(log, errors="replace") as f:
         text = f.read()
-    # gmin or source stepping may fail on the way to an operating point that is then found; a
-    # singular first matrix counts only if neither the gmin nor the source stepping after it
-    # completes
-    # (the track-and-hold's dummy switches, drain on source, give one while they are off)
-    lines = text.splitlines()
-    bad = []
-    for i, ln in enumerate(lines):
-        if re.search(r"(?i)singular matrix", ln):
-            if not any(re.search(r"(?i)(gmin|source) stepping completed", x)
-                       for x in lines[i + 1:i + 10]):
-                bad.append(ln)
-        elif (re.search(r"(?i)\berror\b|aborted|timestep too small|no convergence|"
-                        r"op failed|analysis failed", ln)
-              and not re.search(r"(?i)stepping", ln)):
-            bad.append(ln)
-    if proc.returncode != 0 or bad:
-        raise FrontendError(f"ngspice {tag} failed (exit {proc.returncode}); log {log}:\n  "
-                            + "\n  ".join(bad[:10]))
     return log, text
 
 

@@ -3,16 +3,18 @@
 * Each inverter has equal fin counts for the PMOS and NMOS (ASAP7 pmos_slvt drives ~0.9x an
 * nmos_slvt fin, so equal fins give near-equal rise and fall); slvt for speed at ss.
 * Sizes are instance parameters, a stage fan-out of about 2.5-3 into the load; the input is an
-* ideal bench phase, so nf1 is small. Defaults (2 4 8 16) are the demux4 ck set.
+* ideal bench phase, so nf1 is small. Defaults (2 4 8 16) are the lane's demux4 ck set.
 * Sets for the lane (50 % delay after the ideal phase edge, tt / ss / ff):
 *   th         2 4 10 24  one th (~4 fF)    falls 16.8 / 21.1 / 14.4 ps; 20-80 % edge 3.9 ps (tt, 5 fF)
 *   sa_comp    2 6 2 24   seven sa_comp     rises 27.1 / 33.3 / 23.5 ps (8 fF lumped); on the real
 *                         (~8 fF)           th and sa_comp 10.2 / 11.7 / 9.4 ps after the th
 *                                           clock falls (9.4 ps at ss with wire_th=2): the hold
 *                                           begins first. The 2-fin third stage is the delay.
-*   demux4 ck  2 4 8 16   12 flops          rises 16.5 / 20.4 / 14.3 ps
+*   demux4 ck  2 4 8 16   demux4's clkbuf   rises 13.5 / 16.6 / 11.7 ps
 *   clkdiv4 ck 1 2 4 8    2 flops           rises 16.3 / 20.3 / 13.9 ps
-*   1 6 1 6 (inside demux4 and clkdiv4): a delay stage, 1-fin stages into 6-fin stages.
+*   inside demux4, 1 8 1 16 into its 12 shift flops: rises 36.5 / 43.6 / 32.4 ps after its
+*   input (the 1-fin third stage into 16 fins is the delay); inside clkdiv4, 1 10 1 10 twice:
+*   delay stages, 1-fin stages into 10-fin stages.
 * (decks tests/cases/digital_clockplan.sp and digital_clock_loads.sp)
 * Each local net (n1 n2 n3 ckout) carries {cw*wscale} to vss.
 .subckt clkbuf ckin ckout vdd vss nf1=2 nf2=4 nf3=8 nf4=16 wscale=1

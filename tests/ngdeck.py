@@ -1,32 +1,39 @@
 """Running a test deck of tests/cases/ in ngspice at a locked corner (shared by the block tests).
 
-A deck carries the tt header (`.include .../7nm_TT.pm`, `.temp 25`, `.param vdd=0.7`,
-`.param rscale=1.0` and so on); deck_text() puts the corner's values in their place, each of
-which must be found once. run_deck() runs it with one thread in a run folder outside the
-repository, fails on any error in the log, and reads NAME.dat (written by `wrdata NAME.dat`),
-which must reach the deck's stop time.
+A deck is plain ngspice with the tt header: `.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm`
+(a placeholder: deck_text() writes the kit's path from $PDK_ROOT, and fails plainly if it is
+not set), `.temp 25`, `.param vdd=0.7`, `.param rscale=1.0` and so on; deck_text() puts the
+corner's values in their place, each of which must be found once, and the repository's spice/
+for `../../spice/`. run_deck() runs it through bench/ngrun.py (one thread, the kit's OSDI models,
+the one log rule of the benches) in the run folder it is given, and reads NAME.dat (written by
+`wrdata NAME.dat`), which must reach the deck's stop time.
 """
 import re
-import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
+sys.path.insert(0, str(REPO / "bench"))
+
+import ngrun  # noqa: E402
+
+KIT_TT = r"(?m)^\.include \$PDK_ROOT/asap7/models/ngspice/7nm_TT\.pm$"
+TIMEOUT_S = 3600   # the longest block deck takes a few minutes alone
 CORNER = {  # model, temp, vdd, rscale, cscale, lscale (the locked corners)
     "tt": ("7nm_TT.pm", 25, 0.70, 1.00, 1.00, 1.00),
     "ss": ("7nm_SS.pm", 100, 0.665, 1.15, 1.15, 1.10),
     "ff": ("7nm_FF.pm", 0, 0.735, 0.85, 0.85, 0.90),
 }
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
 
 
 def deck_text(name, corner, params=None, tstop_ps=None):
     s = (CASES / f"{name}.sp").read_text()
     m, temp, vdd, rs, cs, ls = CORNER[corner]
-    subs = [(r"(?m)^\.include /opt/pdk/asap7/models/ngspice/7nm_TT\.pm$",
-             f".include /opt/pdk/asap7/models/ngspice/{m}"),
+    root = ngrun.pdk_root()
+    subs = [(KIT_TT, f".include {root}/asap7/models/ngspice/{m}"),
             (r"(?m)^\.temp 25$", f".temp {temp}"),
             (r"(?m)^\.param vdd=0\.7$", f".param vdd={vdd}"),
             (r"(?m)^\.param rscale=1\.0$", f".param rscale={rs}"),
@@ -46,34 +53,26 @@ def deck_text(name, corner, params=None, tstop_ps=None):
 
 
 def log_failures(log):
-    """Lines of an ngspice log that fail a deck. A singular first matrix (latches' and dummy
-    switches' internal nodes at the operating point) counts only if neither the gmin nor the
-    source stepping after it completes."""
-    lines = log.splitlines()
-    return [l for i, l in enumerate(lines)
-            if re.search(r"(?i)\berror\b|abort|timestep too small|undefined", l)
-            or (re.search(r"(?i)singular", l)
-                and not any(re.search(r"(?i)(gmin|source) stepping completed", x)
-                            for x in lines[i + 1:i + 10]))]
+    """Lines of an ngspice log that fail a deck: bench/ngrun.py's rule (a singular first matrix,
+    from latches' and dummy switches' internal nodes at the operating point, counts only if the
+    gmin or source stepping after it does not complete)."""
+    return ngrun.log_failures(log)
 
 
 def run_deck(run, name, corner="tt", params=None, tstop_ps=None):
     """Run a deck in the folder run; return its log and, if it writes NAME.dat, its columns."""
     run = Path(run)
     run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text(SPICEINIT)
     tag = f"{name}_{corner}"
     text = deck_text(name, corner, params, tstop_ps).replace(f"wrdata {name}.dat", f"wrdata {tag}.dat")
-    (run / f"{tag}.sp").write_text(text)
     dat = run / f"{tag}.dat"
     if dat.exists():
         dat.unlink()
-    p = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=run, capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    (run / f"{tag}.log").write_text(log)
-    assert p.returncode == 0, log[-2000:]
-    bad = log_failures(log)
-    assert not bad, bad[:5]
+    try:
+        logpath, _ = ngrun.run(text, str(run), tag, timeout=TIMEOUT_S, norefvalue=False)
+    except ngrun.NgrunError as e:
+        raise AssertionError(str(e)) from None
+    log = Path(logpath).read_text(errors="replace")
     out = {"log": log, "vdd": CORNER[corner][2]}
     if f"wrdata {tag}.dat" in text:
         tstop = float(re.search(r"(?m)^tran \S+ (\S+)p$", text).group(1)) * 1e-12

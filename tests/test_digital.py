@@ -1,10 +1,10 @@
 """Tests of the clock and digital blocks: clkbuf, tspc_dff, therm2bin, demux4, clkdiv4.
 
 Each test runs one deck of tests/cases/digital_*.sp in ngspice (one thread) in a run folder
-outside the repository (RAFTER_DIGITAL_RUN, default /tmp/rafter_digital/pytest). The decks carry
-the tt header; RAFTER_DIGITAL_CORNERS (default "tt", e.g. "tt,ss,ff") reruns them at other
-corners with the locked corner header. RAFTER_DIGITAL_FULL=1 runs the clock-plan deck over all
-its 10 words instead of the first 20 clock periods (which keeps the whole file under 2
+(RAFTER_DIGITAL_RUN, default build/pytest/digital in the repository, which git ignores). The
+decks carry the tt header; RAFTER_DIGITAL_CORNERS (default "tt", e.g. "tt,ss,ff") reruns them
+at other corners with the locked corner header. RAFTER_DIGITAL_FULL=1 runs the clock-plan deck
+over all its 10 words instead of the first 20 clock periods (which keeps the whole file under 2
 minutes at tt).
 """
 import os
@@ -15,7 +15,7 @@ import pytest
 
 import ngdeck
 
-RUN = Path(os.environ.get("RAFTER_DIGITAL_RUN", "/tmp/rafter_digital/pytest"))
+RUN = Path(os.environ.get("RAFTER_DIGITAL_RUN", ngdeck.REPO / "build" / "pytest" / "digital"))
 T = 1.0 / 6e9
 CORNER = ngdeck.CORNER
 CASES = ngdeck.CASES
@@ -70,7 +70,18 @@ def test_tspc_captures_0_and_1_at_6ghz(corner):
             tcq.append(qe[0] - e)
     assert 0 in bits and 1 in bits
     assert max(tcq) < 30e-12, max(tcq)
-    print(f"{corner}: tspc clock-to-q (q2, d 15 ps before ck) {min(tcq)*1e12:.1f}..{max(tcq)*1e12:.1f} ps")
+    # the TSPC dip: qb (stage 3's own node) is pulled down after each rising edge until b
+    # falls; q, the static output, must stay low through it when the flop keeps 0
+    dip = 0.0
+    for n in range(1, len(bits)):
+        if bits[n - 1] == 0 and bits[n] == 0:
+            m = (t > ck[n]) & (t < ck[n + 1])
+            dip = max(dip, r["v(q1)"][m].max(), r["v(q2)"][m].max())
+    assert dip < 0.12 * vdd, dip
+    # start state (the flop's own .ic, every clock low at t = 0): qb = 0, q = 1
+    assert r["v(qb1)"][0] < 0.1 * vdd and r["v(q1)"][0] > 0.9 * vdd, (r["v(qb1)"][0], r["v(q1)"][0])
+    print(f"{corner}: tspc clock-to-q (q2, d 15 ps before ck) {min(tcq)*1e12:.1f}..{max(tcq)*1e12:.1f} ps, "
+          f"q rises by {dip*1e3:.1f} mV when it keeps 0")
 
 
 # ---------------------------------------------------------------- therm2bin
@@ -150,6 +161,17 @@ def test_clkdiv4_divides_by_4_from_power_up(corner):
     rel = [(p - phases[0]) / T % 4 for p in phases]
     assert all(min(abs(x - round(x)), abs(x - 4)) < 0.05 for x in rel), rel
     assert sorted(round(x) % 4 for x in rel) == [0, 1, 2, 3], rel
+    # f1 reads f2's qb, stage 3's own node, which falls after the edge when f2 changes: at each
+    # edge where f1 reads 1 its first-stage node a must stay low through the half period
+    ck = cross(t, r["v(ck1)"], vdd / 2)
+    ck = ck[(ck > 1.0e-9) & (ck < t[-1] - T)]
+    a_max = 0.0
+    for e in ck:
+        if np.interp(e - 3e-12, t, r["v(xd1.f2b)"]) > vdd / 2:
+            m = (t > e - 2e-12) & (t < e + T / 2 - 5e-12)
+            a_max = max(a_max, r["v(xd1.xf1.a)"][m].max())
+    assert a_max < 0.1 * vdd, a_max
+    print(f"{corner}: clkdiv4 f1 stage-1 node at most {a_max*1e3:.1f} mV while it reads 1")
 
 
 # ---------------------------------------------------------------- clock plan, demux4 order
@@ -228,6 +250,16 @@ def test_clockplan_word_order(corner):
     assert out["cap_a"][0] > 40e-12 and out["cap_b"][0] > 40e-12, out
     assert out["ckw_b"][0] > 20e-12 and out["ckw_a"][1] > 20e-12, out
     assert out["cap_a"][1] > 40e-12 and out["ckw_b"][1] > 40e-12, out
+    # the interface: every code output changes within one clock-to-q after a ckw rising edge
+    lag = []
+    for b in "ab":
+        for sl in range(4):
+            for k in range(3):
+                for c in changes(t, r[f"v(d{b}{sl}_{k})"], vdd / 2):
+                    if c > tmin and np.any(tw < c):
+                        lag.append(c - tw[tw < c][-1])
+    assert lag and max(lag) < 30e-12, max(lag)
+    out["out_after_ckw"] = (min(lag), max(lag))
     print(corner, {k: (np.round(np.array(v) * 1e12, 1)) for k, v in out.items()}, "k0", k0s)
 
 

@@ -1,9 +1,9 @@
 """Tests of the samplers (part h3): th, sa_comp, ref_ladder, flash_bank.
 
 Each test runs one deck of tests/cases/sampler_*.sp in ngspice (one thread) in a run folder
-outside the repository (RAFTER_SAMPLER_RUN, default /tmp/rafter_sampler/pytest). The decks
-carry the tt header; RAFTER_SAMPLER_CORNERS (default "tt", e.g. "tt,ss,ff") reruns them at
-other corners with the locked corner header (the ladder's 20 mV +-25 % check is at tt only;
+(RAFTER_SAMPLER_RUN, default build/pytest/sampler in the repository, which git ignores). The
+decks carry the tt header; RAFTER_SAMPLER_CORNERS (default "tt", e.g. "tt,ss,ff") reruns them
+at other corners with the locked corner header (the ladder's 20 mV +-25 % check is at tt only;
 at the other corners the step follows rscale).
 """
 import os
@@ -15,7 +15,7 @@ import pytest
 
 import ngdeck
 
-RUN = Path(os.environ.get("RAFTER_SAMPLER_RUN", "/tmp/rafter_sampler/pytest"))
+RUN = Path(os.environ.get("RAFTER_SAMPLER_RUN", ngdeck.REPO / "build" / "pytest" / "sampler"))
 T = 166.7e-12  # the decks' clock period (6 GHz)
 CORNERS_RUN = [c.strip() for c in os.environ.get("RAFTER_SAMPLER_CORNERS", "tt").split(",") if c.strip()]
 

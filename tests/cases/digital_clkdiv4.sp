@@ -1,10 +1,11 @@
 * digital_clkdiv4: clkdiv4 divides the 6 GHz clock by 4 from power-up, with no reset (tt).
 * xd0: its supply vddr ramps from 0 to vdd in 200 ps while the ideal 6 GHz clock runs.
 * xd1..xd4: full supply, with the counter forced by .ic into each of its four states
-* (q1 q2) = 00 10 11 01 (x = not q is the flop's dynamic storage node).
+* (q1 q2) = 00 10 11 01 (qb = not q, the flop's stage-3 node f1b/f2b, is its dynamic
+* storage; these .ic replace the flop's own start state, qb = 0).
 * Each is clocked through its own clkbuf (1 2 4 8) and drives 12 fF on ckw (about two
 * demux4 ckw pins and the port). Expected: ckw rising every 4T = 666.7 ps, 50 % duty.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
 .param vdd=0.7
@@ -34,15 +35,15 @@ cw3 ckw3 0 12f
 xb4 ck6 ck4 vdd 0 clkbuf nf1=1 nf2=2 nf3=4 nf4=8
 xd4 ck4 ckw4 vdd 0 clkdiv4
 cw4 ckw4 0 12f
-.ic v(xd1.xf1.x)=0.7 v(xd1.xf2.x)=0.7
-.ic v(xd2.xf1.x)=0   v(xd2.xf2.x)=0.7
-.ic v(xd3.xf1.x)=0   v(xd3.xf2.x)=0
-.ic v(xd4.xf1.x)=0.7 v(xd4.xf2.x)=0
+.ic v(xd1.f1b)=0.7 v(xd1.f2b)=0.7
+.ic v(xd2.f1b)=0   v(xd2.f2b)=0.7
+.ic v(xd3.f1b)=0   v(xd3.f2b)=0
+.ic v(xd4.f1b)=0.7 v(xd4.f2b)=0
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 1p 4000p
-wrdata digital_clkdiv4.dat v(ck6) v(ck1) v(vddr) v(ckw0) v(ckw1) v(ckw2) v(ckw3) v(ckw4) v(xd1.f1q) v(xd1.f2q) v(xd1.f2b)
+wrdata digital_clkdiv4.dat v(ck6) v(ck1) v(vddr) v(ckw0) v(ckw1) v(ckw2) v(ckw3) v(ckw4) v(xd1.f1q) v(xd1.f2q) v(xd1.f2b) v(xd1.xf1.a)
 .endc
 .end

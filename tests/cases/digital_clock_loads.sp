@@ -4,7 +4,7 @@
 * 0.40 V every period (changing while the th tracks); references rp = rn = 0.40 V, trim 16.
 * Checks: the comparator clock rises (50 %) at least 5 ps after the th clock falls (50 %);
 * the comparators decide the alternating input every cycle. wscale=wire_th on th and its clkbuf.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
 .param vdd=0.7

@@ -20,7 +20,7 @@
 * just before the next ckw edge = codes k0 .. k0+7 with k0 odd, k0 stepping by 8.
 * Supplies: vdda = demux4 a + its clkbuf, vddb = bank b, vddw = clkdiv4 + its clkbuf,
 * vddc = the four th/comparator clkbufs with their lumped loads.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
 .param vdd=0.7

@@ -8,7 +8,7 @@
 * words: 1000001 1101000 1100100 1100010 1100001 0110000 1110100 1110010 1110001 0111000
 * words: 1011000 1111010 1111001 0111100 1011100 1101100 1111101 0111110 1011110 1101110
 * words: 1110110 0111111 1011111 1101111 1110111 1111011
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
 .param vdd=0.7

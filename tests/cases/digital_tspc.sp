@@ -3,7 +3,7 @@
 * xdut1: d1 changes half a period before its edge (relaxed). xdut2: d2 changes 15 ps before
 * the buffered clock edge (setup stress; the setup time is 5.5-8.5 ps over corners).
 * Pattern captured at buffered edges n = 1..12 (edge n near n*T + 22 ps): 0 1 1 0 1 0 0 1 1 1 0 0
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
 .param vdd=0.7

@@ -1,9 +1,10 @@
 * digital_tspc_timing: setup, hold and clock-to-q of tspc_dff (used by the characterisation in
 * tests/test_digital.py, RAFTER_DIGITAL_CHAR=1). Clock: ideal 6 GHz phase through clkbuf
-* (2 4 8 16) driving the DUT and 11 dummy flops (one demux4 clock load). q carries 0.5 fF.
+* (2 4 8 16) driving the DUT and 11 dummy flops (one demux4 clock load). q carries 0.5 fF;
+* qb (the flop's stage-3 node) is left unloaded, as demux4 leaves it.
 * d goes from v0 to v1 at t1 and back to v0 at t2 (8 ps edges); the harness places t1 and t2
 * around the buffered clock edge near T + 22 ps and reads q before the next edge.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
 .param vdd=0.7
@@ -24,7 +25,6 @@ xcb ckin ck vdd 0 clkbuf nf1=2 nf2=4 nf3=8 nf4=16
 vd d 0 PWL(0 {v0} {t1-4p} {v0} {t1+4p} {v1} {t2-4p} {v1} {t2+4p} {v0})
 xdut d ck q qb vdd 0 tspc_dff
 cq q 0 0.5f
-cqb qb 0 0.5f
 xl0 0 ck l0 lb0 vdd 0 tspc_dff
 xl1 0 ck l1 lb1 vdd 0 tspc_dff
 xl2 0 ck l2 lb2 vdd 0 tspc_dff

@@ -9,7 +9,7 @@
 * Expected code after period k = 2..9: 0 1 2 3 4 5 6 7 (c_k read at (k+1) T - 2 ps, b2..b0
 * read at (k+1) T + 40 ps, after therm2bin).
 * Bias stand-in for rx_bias: the bench's 20 uA into a diode-connected nmos_lvt of 4 fins.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
 .param vdd=0.7

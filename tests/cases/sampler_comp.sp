@@ -4,7 +4,7 @@
 * a 0.35 V common mode on the signal and the reference pair (rp = rn = 0.35 V: the ladder's
 * r4 at tt), 1.5 fF on q and qb (therm2bin inputs and wire).
 * Expected q after evaluation k (k = 0..7): 1 0 1 0 1 0 1 0.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
 .param vdd=0.7

@@ -1,7 +1,7 @@
 * sampler_ladder: ref_ladder taps at tt, normal (x1, cal low) and calibration (x2, cal high)
 * (part h3). Bias stand-in for rx_bias: the bench's 20 uA into a diode-connected nmos_lvt of
 * 4 fins (rx_bias's N1); vbn is that gate voltage. Operating point only.
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
 .param vdd=0.7

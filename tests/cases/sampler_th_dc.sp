@@ -5,7 +5,7 @@
 * (about the gates of seven sa_comp inputs; the comparators themselves are not here, so this
 * deck shows the track-and-hold's own pedestal and droop, without kick-back).
 * Read: the held differential and common mode 10, 20 and 75 ps after ck falls (cycle 3).
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
 .param vdd=0.7

@@ -4,7 +4,7 @@
 * 0.35 V common mode on the signal and the reference pair (rp = rn = 0.35 V). The switching
 * point of each comparator is the input at its first decision q = 1 (evaluation starts at
 * (k + 1/2) T); it falls as the code rises (about +100, +40, 0, -40, -95 mV).
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
 .param vdd=0.7
