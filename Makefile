@@ -7,7 +7,8 @@ SHELL := /bin/bash
 PY ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 VPY := $(VENV)/bin/python
-LANE_DIR := build/signoff/rafter.sim.lane/spec/lane/tt
+# one setting: `--corner tt` alone also runs the rows' `at` settings (tt with wire_th = 2)
+LANE_DIR := build/signoff/rafter.sim.lane/spec/lane/tt_wire_th_1.0
 
 .PHONY: venv lane test signoff behavioural pytest clean
 
@@ -25,7 +26,7 @@ venv: $(STAMP)
 # signoff sim ends non-zero while rows of parts not built yet (model_eye and the rest of
 # signoff/pending) are not measured; the job fails if the lane printed no figures or plots
 lane: $(STAMP)
-	signoff sim signoff/rafter.toml lane --corner tt || echo "== signoff sim: some rows not met or not measured (see above and signoff/pending)"
+	$(VPY) bench/progress_watch.py build/signoff/rafter.sim.lane --pid $$$$ & signoff sim signoff/rafter.toml lane --corner tt --at wire_th=1 || echo "== signoff sim: some rows not met or not measured (see above and signoff/pending)"
 	grep -E '^(errors|bits|eye_mv|margin_mv|energy_pj_bit|cpu_seconds) = ' $(LANE_DIR)/command.log
 	cp $(LANE_DIR)/eye_tt.png doc/eye_tt.png
 	cp $(LANE_DIR)/training_tt.png doc/training_tt.png
@@ -38,8 +39,10 @@ behavioural: $(STAMP)
 pytest: $(STAMP)
 	$(VPY) -m pytest -q tests
 
+# signoff prints a bench's output only when its run ends: the watcher prints the lanes'
+# progress lines from their command.log every two minutes meanwhile
 signoff: $(STAMP)
-	signoff run signoff/rafter.toml
+	$(VPY) bench/progress_watch.py build/signoff/rafter --pid $$$$ & signoff run signoff/rafter.toml
 
 # the tests and the sign-off are independent: they run side by side (the sign-off's lane runs
 # take most of the time), and either failing fails the target

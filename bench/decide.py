@@ -1,14 +1,15 @@
-"""Decision and measurement of the RAFTER lane bench: codes, alignment, DFE, eye, energy.
+"""Measurement of the RAFTER lane bench: captured codes, alignment, eye, energy.
 
-Until the logic and its model exist, the codes are decided here by a 2-tap DFE whose taps come
-from a sign-sign LMS over a training segment of the same run that precedes the compared bits
-(signoff/pending says so in a row of its own).
+The lane's codes are decided by the logic itself (rtl/rafter_core in Verilator, through
+bench/model_loop.py); this module only captures them from the transistor waveforms, aligns them
+with the sent PRBS7 and measures the eye and the power.
 """
 import numpy as np
 
 UI = 1.0 / 12e9          # one bit at 12 GBd
 TW = 8 * UI              # one word clock period (1.5 GHz)
-LSB_MV = 36.0            # threshold step at the ADC input: ref_ladder taps 18 mV apart at tt, (k-4) LSB
+LSB_MV = 36.0            # nominal threshold step at the ADC input at tt (ref_ladder taps 18 mV apart);
+                         # the lane bench takes each run's own step from its ladder taps
 
 
 def crossings(t, v, level, rising=True):
@@ -70,42 +71,6 @@ def align(codes, txbits, lags):
     corr, lag = res[0]
     runner = max((c for c, l in res if abs(l - lag) > 3), default=0.0)
     return lag, corr, runner
-
-
-def ss_lms(xr, d, passes=40, mu0=4.0, mu_end=0.25):
-    """Sign-sign LMS of a 2-tap DFE and its target level over a training segment.
-
-    xr: ADC samples in mV at the ADC input; d: the known bits as +-1 (same index).
-    y[n] = xr[n] - h1 d[n-1] - h2 d[n-2]; e[n] = y[n] - A d[n];
-    h_k += mu sgn(e[n]) d[n-k];  A += mu sgn(e[n]) d[n].
-    The step falls geometrically from mu0 to mu_end mV over the passes.
-    Returns (h1, h2, A, trace) with trace the taps after each pass.
-    """
-    h1 = h2 = 0.0
-    a = LSB_MV
-    trace = []
-    for p in range(passes):
-        mu = mu0 * (mu_end / mu0) ** (p / max(1, passes - 1))
-        for n in range(2, len(xr)):
-            y = xr[n] - h1 * d[n - 1] - h2 * d[n - 2]
-            s = np.sign(y - a * d[n]) or 1.0
-            h1 += mu * s * d[n - 1]
-            h2 += mu * s * d[n - 2]
-            a += mu * s * d[n]
-        trace.append((h1, h2, a))
-    return h1, h2, a, trace
-
-
-def dfe(xr, h1, h2, d0=(1.0, 1.0)):
-    """Decision-directed 2-tap DFE: returns (decisions as +-1, decision variable y in mV)."""
-    dec = np.empty(len(xr))
-    y = np.empty(len(xr))
-    p1, p2 = d0
-    for n in range(len(xr)):
-        y[n] = xr[n] - h1 * p1 - h2 * p2
-        dec[n] = 1.0 if y[n] > 0 else -1.0
-        p2, p1 = p1, dec[n]
-    return dec, y
 
 
 def eye_height(t, v, txbits, first, last, delays):

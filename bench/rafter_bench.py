@@ -27,33 +27,52 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 import decide  # noqa: E402
+import model_loop  # noqa: E402
+import ngrun  # noqa: E402
 import rawfile  # noqa: E402
 
 PARENTS = ["flash_bank", "demux4", "clkdiv4", "rafter_lane"]
 T_CK = 2 * decide.UI            # 6 GHz half-rate clock period
 SETTLE_BITS = 24                # channel fill (its pulse has decayed to 2 mV after 1 ns) and the
                                 # pipeline's first words; the operating point sets every bias
-TRAIN_BITS = 48                 # training segment of the LMS, before the compared bits
-COMPARE_BITS = 256              # compared bits (spec: at least 254)
-SPARE_BITS = 40                 # the pipeline's latency at the end of the run
-# The largest time step. ASAP7 may need 1 ps or less; 2 ps was checked against 1 ps on the first
-# 1.5 ns of the tt lane (the buffer output at the bit instants within 0.2 mV, 3 mV on the
-# track-and-holds' kick-back spikes, the same as a change of the clocks' edge shape gives; the
-# supply current within 0.2 %) and takes a third less CPU time (doc/failures.md).
+LOCK_BITS = 40                  # the logic's PRBS checker locks on two clean 750 MHz words (32
+                                # bits), and the 8:16 pairing of the ckw words may cost 8 more
+COMPARE_BITS = 256              # bits the checker must count after lock (spec: at least 254)
+SPARE_BITS = 8                  # the lane's latency at the end of the run: the tt lane's codes
+                                # lag the sent bits by 2 (align_offset_bits), and the last ckw
+                                # period must be whole; the checker then counts 272 bits
+# The largest time step. ASAP7 may need 1 ps or less. 2 ps against 1 ps on the tt lane deck:
+# over the first 8 ns (91 bit instants from 0.4 ns) the buffer output is 1.8 mV apart (rms
+# 1.1 mV), 6 of 80 codes one LSB apart, the supply current 0.3 %; a first check on the first
+# 1.5 ns had read 0.2 mV, and the same window reads 1.7 mV now. 3 and 4 ps were 2.2 and 2.7 mV
+# from 1 ps (3.2 ns), so the step stays 2 ps (doc/failures.md).
 STEP = "2p"
 # 1 Gohm from every node to ground: the TSPC flops' dynamic nodes have no DC path but leakage,
 # and without it gmin and source stepping and the transient operating point all failed at ff;
 # 1e-12 S got ff through but not tt (doc/failures.md). 0.7 nA at vdd is about a dynamic node's
 # own leakage: it moves such a node by under 1 mV in the 83 ps that it holds, and the
-# highest-impedance static nodes (the trim DACs, 100 kohm) by 0.01 %.
+# highest-impedance static nodes (the trim DACs, 100 kohm) by 0.01 %. With the flops' own start
+# state (`.ic` in spice/tspc_dff.sp) every corner converges by dynamic gmin stepping; without
+# the shunt the tt operating point failed even so.
 GSHUNT = ".option gshunt=1e-9"
+# Solver settings of the pre-run and the lane (doc/failures.md; tt lane deck, same bits):
+# - minbreak=1e-16 (0.1 fs): breakpoints closer than that are one. With XSPICE's default
+#   (10 x delmin, 2e-22 s at a 2 ps step) the near-duplicate corners that the PULSE phases set
+#   were kept apart, and after each corner the step fell to about 1e-17 s and took some 20
+#   points to double back to 2 ps: 3386 time points on the first 3.2 ns, 1907 with it, and the
+#   buffer output at the bit instants 1.5 mV from the run without it (2 ps is itself 1.7 mV
+#   from 1 ps, see STEP).
+# - klu: the KLU solver in place of Sparse 1.3: the same waveforms (8 uV at the bit instants,
+#   3.2 ns); the first 1.6 ns, operating point included, took 118 CPU s instead of 145 s.
+SOLVER = ".option klu minbreak=1e-16"
 
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-"""
+# Every deck runs through bench/ngrun.py: the run folder's .spiceinit (one thread, the OSDI
+# models from $PDK_ROOT, written at run time) and the one log rule of the benches and tests.
+SPICEINIT = ngrun.spiceinit
+# The lane's transient runs in pieces of this much simulated time (`stop when` / `resume`), and
+# the bench prints a progress line after each (about 2 to 4 minutes of CPU at 3 to 5 CPU s a bit)
+PROGRESS_EVERY = 4e-9
 
 
 class BenchError(RuntimeError):
@@ -95,7 +114,7 @@ def corner_context(args):
     os.makedirs(wdir, exist_ok=True)
     header = os.path.join(wdir, "header.spice")
     lines = [f"* {c['name']} (behavioural bring-up)",
-             f".include /opt/pdk/asap7/models/ngspice/7nm_{c['process'].upper()}.pm",
+             f".include {ngrun.pdk_root()}/asap7/models/ngspice/7nm_{c['process'].upper()}.pm",
              ".option seed=1", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
     lines += [f".param {k}={v}" for k, v in c["params"].items()]
     with open(header, "w") as f:
@@ -112,29 +131,35 @@ def corner_context(args):
             "parents": os.path.abspath(args.parents or os.path.join(ROOT, "spice"))}
 
 
-def run_ngspice(deck, wdir, tag):
-    """Run one ngspice deck in wdir; raise on any error in its log."""
-    with open(os.path.join(wdir, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT)
-    path = os.path.join(wdir, tag + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    log = os.path.join(wdir, tag + ".log")
-    r0 = os.times()
-    proc = subprocess.run(["ngspice", "-b", "-o", log, path], cwd=wdir,
-                          stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT, timeout=7200)
-    r1 = os.times()
-    cpu = (r1.children_user - r0.children_user) + (r1.children_system - r0.children_system)
-    with open(log, errors="replace") as f:
+def run_ngspice(deck, wdir, tag, progress=None, timeout=7200):
+    """Run one ngspice deck in wdir (bench/ngrun.py: .spiceinit, log rule); return (log, CPU s).
+
+    progress: None, or (label, tstop, bits) for a deck whose .control is ngrun.tran_control()
+    in pieces: a line `progress: ...` (simulated time against tstop, CPU so far) is printed
+    after each piece."""
+    prog = None if progress is None else (*progress, lambda text: print(text, flush=True))
+    try:
+        return ngrun.run(deck, wdir, tag, timeout, progress=prog)
+    except ngrun.NgrunError as e:
+        raise BenchError(str(e)) from None
+
+
+def th_clock_sizes(ctx):
+    """The clkbuf parameters (nf1..nf4) of the track-and-holds' clock chains, Xckth_a and
+    Xckth_b, as spice/rafter_lane.sp instantiates them (the pre-run builds the same chains)."""
+    path = os.path.join(ctx["parents"], "rafter_lane.sp")
+    with open(path) as f:
         text = f.read()
-    # gmin and source stepping may fail on the way to an operating point that is then found;
-    # an error, an aborted run or a too-small time step is a failed run
-    bad = [ln for ln in text.splitlines()
-           if re.search(r"(?i)\berror\b|aborted|timestep too small|op failed", ln)]
-    if proc.returncode != 0 or bad:
-        raise BenchError(f"ngspice {tag} failed (exit {proc.returncode}); log {log}:\n  "
-                         + "\n  ".join(bad[:10]))
-    return log, cpu
+    sizes = {}
+    for inst in ("Xckth_a", "Xckth_b"):
+        m = re.findall(rf"(?im)^{inst}\s+\S+\s+\S+\s+\S+\s+\S+\s+clkbuf\s+(.*)$", text)
+        if len(m) != 1:
+            raise BenchError(f"{path}: {len(m)} lines of {inst} ... clkbuf, expected one")
+        nf = re.findall(r"\b(nf[1-4]=\S+)", m[0])
+        if sorted(x.split("=")[0] for x in nf) != ["nf1", "nf2", "nf3", "nf4"]:
+            raise BenchError(f"{path}: {inst} does not give nf1..nf4: {m[0]}")
+        sizes[inst] = " ".join(nf)
+    return sizes
 
 
 def read_tran(path, tstop):
@@ -176,6 +201,71 @@ def blocks(ctx, figures):
             out(k, v)
     say("channel_il_db and channel_pulse_error_pct: bench/channel_check.py, ngspice AC and "
         "transient of bench/channel.sp between matched 50 ohm ports (plot channel/channel_loss.png)")
+    return corner_model(ctx, figures)
+
+
+def corner_model(ctx, figures):
+    """The model of this corner, fitted from this run's own block simulations, and the logic
+    trained on it (bench/model_loop.py). Prints the fit's checks, train_clocks, and the taps
+    and trims that the logic found; plots the training trace."""
+    try:
+        loop = model_loop.corner_model(ctx, say)
+    except model_loop.LoopError as e:
+        raise BenchError(str(e)) from None
+    for k, v in loop["figures"].items():
+        figures[k] = v
+        out(k, v)
+    for line in loop["from"]:
+        say(line)
+    t = loop["train"]
+    if loop["trained"]:
+        clocks = t["train_clocks"]
+        say(f"train_clocks: rtl/rafter_core in Verilator (tb/logic_bench.py train, seed 1) on "
+            f"the model just fitted ({loop['ami']}), 750 MHz word clocks from reset release "
+            f"to trained_o, read from the logic's own counter")
+    else:
+        clocks = model_loop.TRAIN_CAP
+        say(f"train_clocks: the logic did NOT train on this corner's model: it ended in its "
+            f"FAIL state (cause {t.get('cause', float('nan')):.0f}, comparator index "
+            f"{t.get('fail_index', float('nan')):.0f}), which it leaves only by a reset; the "
+            f"figure printed is the bench's cap of {model_loop.TRAIN_CAP} word clocks, a lower "
+            f"bound of a training that does not end (log {ctx['dir']}/train/train.log)")
+    figs = {"train_clocks": clocks, "trained": int(loop["trained"]),
+            "dfe_h1_code": t["h1"], "dfe_h2_code": t["h2"], "dfe_level_code": t["level"]}
+    figs.update({f"trim_{i}": t[f"trim_{i}"] for i in range(14)})
+    for k in ("ls_h1", "ls_h2", "ls_level"):
+        if k in t:
+            figs[f"model_{k}_code"] = t[k]
+    for k, v in figs.items():
+        figures[k] = v
+        out(k, v)
+    say("dfe_h1_code, dfe_h2_code, dfe_level_code: the logic's taps and data level after its "
+        "sign-sign LMS on the model, in code units (one code = one ladder step); trim_0..13: "
+        "the logic's trims after its offset calibration on the model (index 0..6 bank a "
+        "comparators 1..7, 7..13 bank b); model_ls_*: the least-squares taps of the model's "
+        "own codes (rafter_ls_taps)")
+    plot_training(ctx, loop["trace"])
+    return loop
+
+
+def plot_training(ctx, trace):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    if not os.path.isfile(trace):
+        raise BenchError(f"no training trace {trace}")
+    d = np.loadtxt(trace, comments="#", ndmin=2)
+    fig, ax = plt.subplots(figsize=(6, 3.5), dpi=100)
+    ax.step(d[:, 0], d[:, 1], where="post", label="h1")
+    ax.step(d[:, 0], d[:, 2], where="post", label="h2")
+    ax.step(d[:, 0], d[:, 3], where="post", label="data level")
+    ax.set_xlabel("750 MHz word clocks from reset")
+    ax.set_ylabel("code units (ladder steps)")
+    ax.legend()
+    ax.set_title(f"RAFTER training on the model, {ctx['corner']} (rtl/rafter_core, sign-sign LMS)")
+    fig.tight_layout()
+    fig.savefig(os.path.join(ctx["dir"], f"training_{ctx['corner']}.png"))
+    plt.close(fig)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -188,7 +278,7 @@ def prbs_t0():
 
 def tx_bits():
     import prbs
-    n = SETTLE_BITS + TRAIN_BITS + COMPARE_BITS + SPARE_BITS
+    n = SETTLE_BITS + LOCK_BITS + COMPARE_BITS + SPARE_BITS
     return np.array(prbs.prbs7(n), dtype=int)
 
 
@@ -219,9 +309,11 @@ def stimulus(ctx, wdir, bits, ck_delay):
 
 def lane(ctx, figures, behavioural=False):
     if behavioural:
-        say("behavioural bring-up: the blocks figures are not measured on stand-ins")
+        say("behavioural bring-up: the blocks figures are not measured and no model is fitted "
+            "on stand-ins; the logic decides with taps 0 and the trims at code 16")
+        loop = None
     else:
-        blocks(ctx, figures)
+        loop = blocks(ctx, figures)
     wdir = os.path.join(ctx["dir"], "lane")
     os.makedirs(wdir, exist_ok=True)
     vdd = ctx["vdd"]
@@ -232,6 +324,7 @@ def lane(ctx, figures, behavioural=False):
     # 1. the sampling phase: the front end alone (term, ctle, bias, buffer, both th with their
     #    clock chains as loads) on the same pattern; best phase of the buffer output, and the
     #    delay of the th clock chain, so that the bench phases put the hold edge at the best phase.
+    th_sizes = th_clock_sizes(ctx)     # the lane's own th clock chains, read from its netlist
     pre = "\n".join([
         f"* RAFTER lane phase pre-run, corner {ctx['corner']}",
         includes(ctx, parents=False),
@@ -240,12 +333,13 @@ def lane(ctx, figures, behavioural=False):
         "Xctle padp padn ctp ctn vsup 0 ctle",
         "Xbias iref vbn vsup 0 rx_bias",
         "Xbuf ctp ctn bufp bufn vbn vsup 0 rx_buf",
-        "Xcka ck0 cka vsup 0 clkbuf nf1=2 nf2=4 nf3=10 nf4=24 wscale={wire_th}",
-        "Xckb ck180 ckb vsup 0 clkbuf nf1=2 nf2=4 nf3=10 nf4=24 wscale={wire_th}",
+        f"Xcka ck0 cka vsup 0 clkbuf {th_sizes['Xckth_a']} wscale={{wire_th}}",
+        f"Xckb ck180 ckb vsup 0 clkbuf {th_sizes['Xckth_b']} wscale={{wire_th}}",
         "Xtha bufp bufn cka thap than vsup 0 th wscale={wire_th}",
         "Xthb bufp bufn ckb thbp thbn vsup 0 th wscale={wire_th}",
         ".save v(bufp) v(bufn) v(ck0) v(cka)",
         GSHUNT,
+        SOLVER,
         f".tran {STEP} {tstop:.6e}",
         ".control", "run", "write pre.raw", ".endc", ".end", ""])
     _, cpu = run_ngspice(pre, wdir, "pre")
@@ -253,7 +347,7 @@ def lane(ctx, figures, behavioural=False):
     w = read_tran(os.path.join(wdir, "pre.raw"), tstop)
     t = w["time"]
     vbuf = w["v(bufp)"] - w["v(bufn)"]
-    first = SETTLE_BITS + TRAIN_BITS
+    first = SETTLE_BITS + LOCK_BITS
     last = first + COMPARE_BITS
     delays = np.arange(0, 40 * decide.UI, 0.5e-12)
     eye_pre, d_best, _ = decide.eye_height(t, vbuf, bits, first, last, delays)
@@ -272,34 +366,55 @@ def lane(ctx, figures, behavioural=False):
     for bank in "ab":
         for k in range(1, 8):
             trims += [f"t{bank}{k}_{i}" for i in range(5)]
-    tsrc = [f"V{n} {n} 0 {{vdd}}" if n.endswith("_4") else f"V{n} {n} 0 0" for n in trims]
+    # the logic's trims from its calibration on this corner's model (code 16 on stand-ins)
+    codes16 = [16] * 14
+    tcode = [int(loop["train"][f"trim_{i}"]) for i in range(14)] if loop else codes16
+    tsrc = []
+    for n in trims:
+        bank, k, bit = n[1], int(n[2]), int(n[4])
+        c = tcode[(0 if bank == "a" else 7) + k - 1]
+        tsrc.append(f"V{n} {n} 0 {{vdd}}" if (c >> bit) & 1 else f"V{n} {n} 0 0")
+    # seed-1 threshold mismatch on every comparator device, the draws that the fit used
+    if behavioural:
+        alters = []
+    else:
+        import mismatch
+        alters = mismatch.alter_lines(mismatch.draws(1), lambda b, k: f"xlane.xf{b}.xc{k}")
     outs = [f"d{b}{s}_{k}" for b in "ab" for s in range(4) for k in range(3)]
     ports = ("padp padn ck0 ck180 iref cal " + " ".join(trims) + " "
              + " ".join(outs) + " ckw vsup 0")
     saves = ["v(xlane.bufp)", "v(xlane.bufn)", "v(ckw)", "i(vsup)", "v(iref)",
              "v(ck0)", "v(ck180)", "i(vck0)", "i(vck180)"] + [f"v({o})" for o in outs]
+    if not behavioural:
+        saves += [f"v(xlane.xf{b}.r{k})" for b in "ab" for k in range(1, 8)]
     deck = "\n".join([
         f"* RAFTER transistor lane, corner {ctx['corner']}",
         includes(ctx, parents=True),
         stimulus(ctx, wdir, bits, ck_delay),
-        "* trims at code 16 (t4 high), calibration off",
+        "* trims as the logic's calibration found them on the model, calibration off",
+        "* trim codes (index 0..13): " + " ".join(str(c) for c in tcode),
         *tsrc,
         "Vcal cal 0 0",
         "Xlane " + ports + " rafter_lane",
         ".save " + " ".join(saves),
         GSHUNT,
+        SOLVER,
         f".tran {STEP} {tstop:.6e}",
-        ".control", "run", "write lane.raw", ".endc", ".end", ""])
-    _, cpu = run_ngspice(deck, wdir, "lane")
+        ".control",
+        "* seed-1 delvtrand of every comparator device (bench/mismatch.py)" if alters else "*",
+        *alters,
+        *ngrun.tran_control(tstop, "lane.raw", PROGRESS_EVERY), ".endc", ".end", ""])
+    _, cpu = run_ngspice(deck, wdir, "lane", progress=("lane transient", tstop, len(bits)))
     cpu_total += cpu
+    cpu_lane = cpu
     w = read_tran(os.path.join(wdir, "lane.raw"), tstop)
     for v in saves:
         if v not in w:
             raise BenchError(f"vector {v} missing from lane.raw")
-    analyse(ctx, w, bits, figures, cpu_total, wdir)
+    analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane)
 
 
-def analyse(ctx, w, bits, figures, cpu_total, wdir):
+def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
     vdd = ctx["vdd"]
     t = w["time"]
     ts, codes = decide.capture_words(w, vdd, t_settle=2 * decide.TW)
@@ -310,22 +425,60 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir):
     if corr <= 0 or corr < 1.5 * abs(runner):
         raise BenchError(f"no clear alignment of the codes with PRBS7 (best {corr:.2f}, "
                          f"next {runner:.2f})")
-    # received bit n is sent bit n + lag
-    train = np.arange(SETTLE_BITS, SETTLE_BITS + TRAIN_BITS)       # sent-bit indices
-    comp = np.arange(SETTLE_BITS + TRAIN_BITS, SETTLE_BITS + TRAIN_BITS + COMPARE_BITS)
-    if train[0] - 2 - lag < 0:
-        raise BenchError(f"the capture starts after the training segment (latency {lag} bits)")
-    if comp[-1] - lag >= len(codes):
-        raise BenchError(f"the run captured {len(codes)} codes, too few for the compared bits "
-                         f"(latency {lag} bits)")
-    xr = (codes - 3.5) * decide.LSB_MV
-    d_all = 2.0 * bits - 1.0
-    h1, h2, amp, trace = decide.ss_lms(xr[train - lag], d_all[train])
-    seg = np.arange(train[0], comp[-1] + 1)
-    dec, y = decide.dfe(xr[seg - lag], h1, h2, d0=(d_all[train[0] - 1], d_all[train[0] - 2]))
-    sel = seg >= comp[0]
-    errors = int(np.sum(dec[sel] != d_all[comp]))
-    margin = float(np.min(np.abs(y[sel])))
+    # code n decides sent bit n + lag; the logic gets whole ckw periods of codes whose sent bits
+    # the transmitter sent (after its last bit it holds the level, which is no PRBS)
+    n_words = min(len(codes), len(bits) - lag) // 8
+    # (the row prbs_bits judges how many the checker counted; this only stops a run that
+    # cannot even lock)
+    if n_words * 8 + lag < SETTLE_BITS + LOCK_BITS:
+        raise BenchError(f"the run captured {len(codes)} codes (latency {lag} bits): too few "
+                         f"for the checker to lock after the settling bits")
+    lane_codes = codes[:n_words * 8]
+    h1 = loop["train"]["h1"] if loop else 0.0
+    h2 = loop["train"]["h2"] if loop else 0.0
+    build = loop["build"] if loop else os.path.join(ctx["dir"], "logic_build")
+    try:
+        errors, nbits, dec_rtl, _ = model_loop.replay(os.path.join(ctx["dir"], "replay"),
+                                                      lane_codes, h1, h2, build)
+    except model_loop.LoopError as e:
+        raise BenchError(str(e)) from None
+    if nbits <= 0:
+        raise BenchError("the logic's PRBS checker did not lock on the lane's decisions")
+    # the checker counts whole 750 MHz words after lock, up to the last decided word: the
+    # counted decisions are the last nbits of the decisions file
+    idx = np.array(sorted(dec_rtl))
+    if len(idx) < nbits or np.any(np.diff(idx) != 1):
+        raise BenchError(f"the replay's decisions are not {nbits} consecutive indices")
+    counted = idx[-nbits:]
+    sent = counted + lag                                    # sent-bit indices
+    if sent[0] < SETTLE_BITS:
+        raise BenchError(f"the checker counted bits from sent bit {sent[0]}, inside the "
+                         f"settling of the first {SETTLE_BITS}")
+    d_rtl = np.array([dec_rtl[i] for i in counted])
+    py_errors = int(np.sum(d_rtl != bits[sent]))
+    # the same DFE in Python with the same (register-quantised) taps, from the decisions the
+    # logic made just before the counted bits
+    first = counted[0]
+    prev = tuple(2 * dec_rtl[first - k] - 1 if first - k in dec_rtl else 1 for k in (1, 2))
+    d_py, y = model_loop.dfe_decisions(lane_codes[counted], h1, h2, prev)
+    differ = int(np.sum(d_py != d_rtl))
+    if py_errors != errors or differ:
+        raise BenchError(f"the cross-check disagrees with the logic: checker {errors} errors, "
+                         f"Python {py_errors} against the sent bits, {differ} decisions of the "
+                         f"Python DFE differ from the logic's")
+    comp = sent
+    # margin at the ADC input, with this run's ladder step (mean over both banks' taps)
+    sel_t = (t >= comp[0] * decide.UI) & (t <= (comp[-1] + 1) * decide.UI)
+    if loop:
+        steps = [np.mean((w[f"v(xlane.xf{b}.r7)"] - w[f"v(xlane.xf{b}.r1)"])[sel_t]) / 3
+                 for b in "ab"]
+        lsb = float(np.mean(steps))
+        lsb_from = (f"this run's ladder taps, (r7 - r1)/3 of banks a and b: "
+                    f"{steps[0]*1e3:.2f} and {steps[1]*1e3:.2f} mV")
+    else:
+        lsb = decide.LSB_MV * 1e-3
+        lsb_from = "the nominal tt step (stand-ins have no ladder taps)"
+    margin = float(np.min(np.abs(y))) * lsb * 1e3
     # eye at the buffer output, before the DFE, over the compared bits
     vbuf = w["v(xlane.bufp)"] - w["v(xlane.bufn)"]
     delays = np.arange(0, 40 * decide.UI, 0.5e-12)
@@ -342,30 +495,62 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir):
         raise BenchError(f"the lane is not powered as it should be: {p_mean*1e3:.3f} mW, buffer "
                          f"output common mode {cm:.3f} V")
     energy = p_mean / 12e9 * 1e12
-    figs = {"errors": errors, "bits": len(comp), "eye_mv": eye * 1e3, "margin_mv": margin,
-            "energy_pj_bit": energy, "power_mw": p_mean * 1e3, "dfe_h1_mv": h1,
-            "dfe_h2_mv": h2, "align_offset_bits": lag, "cpu_seconds": cpu_total}
+    figs = {"errors": errors, "bits": nbits, "python_errors": py_errors, "eye_mv": eye * 1e3,
+            "margin_mv": margin, "lsb_mv": lsb * 1e3, "energy_pj_bit": energy,
+            "power_mw": p_mean * 1e3, "align_offset_bits": lag, "cpu_seconds": cpu_total,
+            "lane_cpu_seconds": cpu_lane, "cpu_s_per_bit": cpu_lane / len(bits),
+            "simulated_bits": len(bits)}
+    model_from = None
+    if loop:
+        import ami_run
+        try:
+            res = ami_run.run_getwave(loop["so"], loop["ami"], loop["channel"], bits)
+        except (RuntimeError, OSError, ValueError) as e:
+            raise BenchError(f"the model's GetWave failed: {e}") from None
+        m_eye, m_delay, _ = ami_run.model_eye(res, bits, comp[0], comp[-1] + 1)
+        figs.update({"model_eye_mv": m_eye * 1e3,
+                     "model_eye_error_pct": abs(m_eye - eye) / eye * 100,
+                     "model_cpu_seconds": res["cpu_seconds"]})
+        model_from = (f"model_eye_mv: the model of this corner ({loop['ami']}, fitted in this "
+                      f"run) through pyibis-ami: AMI_Init and AMI_GetWave (DFE off) on the pad "
+                      f"wave of the same {len(bits)} PRBS7 bits from the bench channel's pulse "
+                      f"({loop['channel']}); buffer output, lowest 1 minus highest 0 over the "
+                      f"same sent bits {comp[0]}..{comp[-1]} at its best delay "
+                      f"({m_delay*1e12:.1f} ps); model_eye_error_pct = |model - transistor| / "
+                      f"transistor; model_cpu_seconds: AMI_Init + AMI_GetWave CPU time for those "
+                      f"bits, beside lane_cpu_seconds of the transistor lane")
     for k, v in figs.items():
         figures[k] = v
         out(k, v)
-    say(f"errors, bits: codes da*/db* sampled {decide.TW/2*1e12:.0f} ps after each ckw rise, "
-        f"{len(codes)} codes in the order a0 b0 a1 b1 a2 b2 a3 b3, aligned with PRBS7 at an "
-        f"offset of {lag} bits (code n is sent bit n + offset; correlation {corr:.2f}, next "
-        f"best {runner:.2f}); 2-tap DFE "
-        f"with taps from sign-sign LMS over sent bits {train[0]}..{train[-1]} (h1 {h1:.1f} mV, "
-        f"h2 {h2:.1f} mV, level {amp:.1f} mV); compared sent bits {comp[0]}..{comp[-1]}")
-    say(f"margin_mv: smallest |y| of the DFE decision variable over the compared bits, "
-        f"codes at {decide.LSB_MV:.0f} mV a step at the ADC input")
+    say(f"errors, bits: the logic's own PRBS7 checker (rtl/rafter_core in Verilator, "
+        f"tb/logic_bench.py replay) over the decisions of its DFE, taps frozen at "
+        + ("what its training found on this corner's model" if loop else "0 (bring-up)")
+        + f" (h1 {model_loop.quantised(h1):.4f}, h2 "
+        f"{model_loop.quantised(h2):.4f} codes), calibration and adaptation skipped; codes "
+        f"da*/db* sampled {decide.TW/2*1e12:.0f} ps after each ckw rise, {n_words} ckw periods; "
+        f"the checker counted sent bits {comp[0]}..{comp[-1]} (code n is sent bit n + "
+        f"{lag}; correlation {corr:.2f}, next best {runner:.2f})")
+    say(f"python_errors: the logic's decisions against the sent PRBS7 bits over the same bits, "
+        f"counted in Python; a Python DFE with the same taps made the same decisions "
+        f"({differ} differ)")
+    say(f"trims in the lane: {' '.join(str(int(loop['train'][f'trim_{i}'])) for i in range(14))}"
+        f" (the logic's calibration on the model); seed-1 delvtrand on every comparator device"
+        if loop else "trims at code 16, no mismatch (behavioural bring-up)")
+    say(f"margin_mv: smallest |code - 3.5 - h1 d[n-1] - h2 d[n-2]| over the counted bits, in "
+        f"codes, times the ladder step {lsb*1e3:.2f} mV at the ADC input ({lsb_from})")
     say(f"eye_mv: v(xlane.bufp)-v(xlane.bufn), lowest 1 minus highest 0 over the compared bits "
         f"at the best of {len(delays)} delays ({d_best*1e12:.1f} ps)")
+    if model_from:
+        say(model_from)
     say(f"buffer output common mode {cm:.3f} V over the compared bits")
     say(f"energy_pj_bit: mean power of vsup (vdd), iref and both phases from {t0*1e9:.3f} to "
         f"{t1*1e9:.3f} ns, over 12 Gb/s")
-    say(f"cpu_seconds: ngspice CPU time of the pre-run and the lane at corner {ctx['corner']}")
-    plots(ctx, w, vbuf, bits, comp, d_best, trace, wdir)
+    say(f"cpu_seconds: ngspice CPU time of the pre-run and the lane at corner {ctx['corner']}; "
+        f"cpu_s_per_bit: the lane's transient alone over its {len(bits)} simulated bits")
+    plots(ctx, w, vbuf, bits, comp, d_best, wdir)
 
 
-def plots(ctx, w, vbuf, bits, comp, d_best, trace, wdir):
+def plots(ctx, w, vbuf, bits, comp, d_best, wdir):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -382,18 +567,6 @@ def plots(ctx, w, vbuf, bits, comp, d_best, trace, wdir):
     ax.set_title(f"RAFTER eye at the buffer output, {ctx['corner']}, {len(comp)} PRBS7 bits")
     fig.tight_layout()
     fig.savefig(os.path.join(ctx["dir"], f"eye_{ctx['corner']}.png"))
-    plt.close(fig)
-    fig, ax = plt.subplots(figsize=(6, 3.5), dpi=100)
-    tr = np.array(trace)
-    ax.plot(tr[:, 0], label="h1")
-    ax.plot(tr[:, 1], label="h2")
-    ax.plot(tr[:, 2], label="level")
-    ax.set_xlabel("LMS pass over the training segment")
-    ax.set_ylabel("mV at the ADC input")
-    ax.legend()
-    ax.set_title(f"DFE training (sign-sign LMS), {ctx['corner']}")
-    fig.tight_layout()
-    fig.savefig(os.path.join(ctx["dir"], f"training_{ctx['corner']}.png"))
     plt.close(fig)
 
 

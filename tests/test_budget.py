@@ -1,6 +1,7 @@
 """Fast tests of the equaliser budget (model/budget.py): no ngspice."""
 import math
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -190,7 +191,10 @@ def test_spice_values():
 def _header(tmp_path, corner="tt"):
     proc = {"tt": ("TT", 25, 0.70), "ss": ("SS", 100, 0.665), "ff": ("FF", 0, 0.735)}[corner]
     sc = budget.CORNERS[corner]
-    text = "\n".join([f"* {corner}", f".include /opt/pdk/asap7/models/ngspice/7nm_{proc[0]}.pm",
+    sys.path.insert(0, os.path.join(REPO, "bench"))
+    import ngrun
+    text = "\n".join([f"* {corner}",
+                      f".include {ngrun.pdk_root()}/asap7/models/ngspice/7nm_{proc[0]}.pm",
                       ".option seed=1", f".temp {proc[1]}", f".param vdd={proc[2]}",
                       f".param rscale={sc['rscale']}", f".param cscale={sc['cscale']}",
                       f".param lscale={sc['lscale']}", f".param cw={sc['cw']}",
@@ -213,9 +217,20 @@ def _netlist(tmp_path, edit=None):
     return str(path)
 
 
-needs_ngspice = pytest.mark.skipif(
-    not os.path.exists("/opt/pdk/asap7/models/osdi/bsimcmg.osdi")
-    or os.system("command -v ngspice >/dev/null 2>&1") != 0, reason="needs ngspice and ASAP7")
+def needs_ngspice(test):
+    """These tests need ngspice and the kit: a machine without them fails the test (a check
+    that can't run is no pass)."""
+    def wrapped(*args, **kwargs):
+        assert shutil.which("ngspice"), "ngspice is not installed: the test can't run"
+        sys.path.insert(0, os.path.join(REPO, "bench"))
+        import ngrun
+        ngrun.pdk_root()          # raises if $PDK_ROOT or its OSDI models are missing
+        return test(*args, **kwargs)
+    wrapped.__name__ = test.__name__
+    wrapped.__doc__ = test.__doc__
+    import inspect
+    wrapped.__signature__ = inspect.signature(test)
+    return wrapped
 
 
 @needs_ngspice

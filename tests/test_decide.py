@@ -2,6 +2,7 @@
 import numpy as np
 
 import decide
+import model_loop
 
 
 def _prbs7(n, state=0x7F):
@@ -30,25 +31,27 @@ def test_align_finds_latency():
     assert corr > 2 * abs(runner)
 
 
-def test_lms_and_dfe_open_an_isi_channel():
+def test_cross_check_dfe_opens_an_isi_channel():
+    """The lane bench's Python DFE (model_loop.dfe_decisions, the cross-check of the logic's
+    decisions) removes a post-cursor that closes the plain slicer's eye."""
     bits = _prbs7(800)
     codes = _isi_codes(bits, h0=60.0, h1=50.0, h2=20.0, lag=0)
-    xr = (codes - 3.5) * decide.LSB_MV
     d = 2.0 * bits - 1.0
-    h1, h2, a, trace = decide.ss_lms(xr[:300], d[:300])
-    assert 30 < h1 < 70 and 0 < h2 < 40
-    dec, y = decide.dfe(xr[300:], h1, h2, d0=(d[299], d[298]))
-    assert np.sum(dec != d[300:]) == 0
+    h1 = 50.0 / decide.LSB_MV        # the taps in code units
+    h2 = 20.0 / decide.LSB_MV
+    dec, y = model_loop.dfe_decisions(codes[2:], h1, h2, (d[1], d[0]))
+    assert np.sum(dec != bits[2:]) == 0
     # without the DFE the same stream has errors: the test can tell
-    assert np.sum(np.sign(xr[300:]) != d[300:]) > 0
+    plain, _ = model_loop.dfe_decisions(codes[2:], 0.0, 0.0, (1, 1))
+    assert np.sum(plain != bits[2:]) > 0
 
 
-def test_dfe_counts_errors_it_makes():
+def test_cross_check_dfe_counts_errors_it_makes():
     bits = _prbs7(400)
-    xr = (2.0 * bits - 1.0) * 60.0
-    xr[200] = -xr[200]
-    dec, _ = decide.dfe(xr, 0.0, 0.0)
-    assert np.sum(dec != 2.0 * bits - 1.0) == 1
+    codes = np.where(bits == 1, 6, 1)
+    codes[200] = 7 - codes[200]
+    dec, _ = model_loop.dfe_decisions(codes, 0.0, 0.0, (1, 1))
+    assert np.sum(dec != bits) == 1
 
 
 def test_eye_height_of_a_known_waveform():

@@ -10,7 +10,7 @@ scenarios that need no fitted corner model.
   a replay of random codes with taps 0 (each decision must be code >= 4 at its index). The
   full logic bench, on the fitted corner models, is `tb/logic_bench.py checks`, a signoff
   command bench.
-Run folders are under RAFTER_LOGIC_RUN (default /tmp/rafter_logic/pytest), outside the repo.
+Run folders are under RAFTER_LOGIC_RUN (default build/pytest-logic in the repo, which git ignores).
 """
 import os
 import random
@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 import logic_bench  # noqa: E402
 
-RUN = Path(os.environ.get("RAFTER_LOGIC_RUN", "/tmp/rafter_logic/pytest"))
+RUN = Path(os.environ.get("RAFTER_LOGIC_RUN", str(ROOT / "build" / "pytest-logic")))
 RTL = [ROOT / "rtl" / f for f in logic_bench.RTL_FILES]
 
 

@@ -1,0 +1,163 @@
+"""The loop that makes RAFTER what it is, at one corner (bench code, not product IP):
+
+    block simulations of the corner -> the model of that corner (model/fit.py)
+    -> the logic trains on it (offset calibration, then the DFE; tb/logic_bench.py, the RTL in
+       Verilator with the model through DPI-C)
+    -> the transistor lane runs with the trims that the logic found, and the logic's DFE, its
+       taps frozen at what it found on the model, decides the lane's codes (replay()).
+
+Every step runs in the bench's own run folder; a failed step raises LoopError (the bench then
+exits non-zero), except that a training that does not end in `trained` is reported as such:
+its train_clocks is the bench's cap, a lower bound of the true figure (the row fails on it).
+"""
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+PY = sys.executable
+LOGIC_BENCH = os.path.join(ROOT, "tb", "logic_bench.py")
+# word clocks (750 MHz) the training may run on the model before the bench stops it; above the
+# specification's 150000 so that a slow training is measured, not cut at the limit
+TRAIN_CAP = 400000
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def printed(text):
+    """The `name = value` lines of a tool's output, as floats (the last of each name)."""
+    vals = {}
+    for m in re.finditer(r"(?m)^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", text):
+        vals[m.group(1)] = float(m.group(2))
+    return vals
+
+
+def run_tool(cmd, cwd, log, timeout):
+    r = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    with open(log, "w") as f:
+        f.write(" ".join(cmd) + "\n" + r.stdout + "\n--- stderr\n" + r.stderr)
+    if r.returncode != 0:
+        raise LoopError(f"{os.path.basename(cmd[1]) if len(cmd) > 1 else cmd[0]} failed "
+                        f"(exit {r.returncode}); log {log}:\n{r.stdout[-1500:]}\n{r.stderr[-1500:]}")
+    return r.stdout
+
+
+def train(wdir, ami, channel, build_dir, seed=1):
+    """The logic trains on the model (tb/logic_bench.py train). Returns its printed figures,
+    the trace file and the output text."""
+    os.makedirs(wdir, exist_ok=True)
+    cmd = [PY, LOGIC_BENCH, "train", "--ami", ami, "--channel", channel, "--out", wdir,
+           "--build", build_dir, "--seed", str(seed)]
+    text = run_tool(cmd, ROOT, os.path.join(wdir, "train.log"), timeout=1800)
+    vals = printed(text)
+    need = ["train_clocks", "h1", "h2", "level"] + [f"trim_{i}" for i in range(14)]
+    miss = [k for k in need if k not in vals]
+    if miss:
+        raise LoopError(f"the training printed no {', '.join(miss)} (log {wdir}/train.log)")
+    trace = os.path.join(wdir, "trace.txt")
+    if not os.path.isfile(trace):
+        raise LoopError(f"the training wrote no {trace}")
+    return vals, trace, text
+
+
+def quantised(tap):
+    """A tap as the register holds it (signed, 10 fractional bits of a code)."""
+    return round(tap * 1024) / 1024
+
+
+def replay(wdir, codes, h1, h2, build_dir):
+    """The lane's codes through the logic: taps h1, h2 (code units) written through the
+    registers, calibration and adaptation skipped. codes: flat array, eight a ckw period in
+    time order. Returns (errors, bits, decisions {index: 0/1}, text)."""
+    os.makedirs(wdir, exist_ok=True)
+    n = len(codes) // 8
+    path = os.path.join(wdir, "lane_codes.txt")
+    with open(path, "w") as f:
+        f.write("# codes of the transistor lane, one ckw period a line, a0 b0 a1 b1 a2 b2 a3 b3\n")
+        for w in range(n):
+            f.write(" ".join(str(int(c)) for c in codes[8 * w:8 * w + 8]) + "\n")
+    cmd = [PY, LOGIC_BENCH, "replay", "--codes", path, "--h1", repr(h1), "--h2", repr(h2),
+           "--out", wdir, "--build", build_dir]
+    text = run_tool(cmd, ROOT, os.path.join(wdir, "replay.log"), timeout=900)
+    vals = printed(text)
+    for k in ("errors", "bits"):
+        if k not in vals:
+            raise LoopError(f"the replay printed no {k} (log {wdir}/replay.log)")
+    dec = {}
+    with open(os.path.join(wdir, "decisions.txt")) as f:
+        for line in f:
+            if line.strip() and not line.startswith("#"):
+                i, d = line.split()[:2]
+                dec[int(i)] = int(d)
+    if not dec:
+        raise LoopError(f"the replay wrote no decisions ({wdir}/decisions.txt)")
+    return int(vals["errors"]), int(vals["bits"]), dec, text
+
+
+def dfe_decisions(codes, h1, h2, d_prev):
+    """The same DFE in Python (the cross-check): decide 1 when code - 3.5 - h1 d[n-1] -
+    h2 d[n-2] > 0, taps as the registers hold them; returns (decisions 0/1, y in codes)."""
+    h1, h2 = quantised(h1), quantised(h2)
+    p1, p2 = d_prev
+    dec = np.empty(len(codes), dtype=int)
+    y = np.empty(len(codes))
+    for n, c in enumerate(codes):
+        y[n] = c - 3.5 - h1 * p1 - h2 * p2
+        dec[n] = 1 if y[n] > 0 else 0
+        p2, p1 = p1, 2 * dec[n] - 1
+    return dec, y
+
+
+def corner_model(ctx, say):
+    """Fit the model of this corner from the blocks bench's own simulations, build it and the
+    logic, and train the logic on it. Prints the fit's figures and the training's; returns a
+    dict with the files and the logic's taps and trims."""
+    import fit as model_fit
+    import fit_decks
+    import ami_run
+    corner = ctx["corner"]
+    mdir = os.path.join(ctx["dir"], "model")
+    os.makedirs(mdir, exist_ok=True)
+    try:
+        sim = fit_decks.simulate(os.path.join(mdir, "fit"), ctx["header"], ctx["netlist"], corner)
+        params = model_fit.fit(sim)
+        note = [f"RAFTER receiver model, generated by model/fit.py from bench/fit_decks.py's "
+                f"ngspice decks at corner {corner}, wire_th {ctx['wire_th']:g}, in the bench run "
+                f"{ctx['dir']} (do not edit)"]
+        ami = model_fit.write_ami(params, os.path.join(mdir, f"rafter_rx_{corner}.ami"), note)
+        channel = model_fit.write_channel(sim, os.path.join(mdir, f"channel_{corner}.txt"), note)
+        checks = model_fit.check(sim, params)
+    except (fit_decks.BenchError, model_fit.FitError, OSError, ValueError) as e:
+        raise LoopError(f"the model's fit failed: {e}") from e
+    figs = {f"fit_{name}" if not name.startswith("fit_") else name: value
+            for name, value, _ in checks}
+    srcs = [src for _, _, src in checks]
+    for part in ("ac", "cap", "dc", "pulse", "th", "comp"):
+        srcs.append(sim[part]["from"])
+    srcs.append(f"model files of this corner: {ami}, {channel}")
+    try:
+        so = ami_run.build(os.path.join(mdir, "lib"))
+    except RuntimeError as e:
+        raise LoopError(str(e)) from e
+    build_dir = os.path.join(ctx["dir"], "logic_build")
+    tdir = os.path.join(ctx["dir"], "train")
+    try:
+        vals, trace, _ = train(tdir, ami, channel, build_dir)
+        trained = True
+    except LoopError as e:
+        log = os.path.join(tdir, "train.log")
+        text = open(log).read() if os.path.exists(log) else ""
+        vals = printed(text)
+        if vals.get("state") != 5:          # not the logic's FAIL state: a broken run
+            raise
+        trained = False
+        trace = os.path.join(tdir, "trace.txt")
+    return {"ami": ami, "channel": channel, "so": so, "build": build_dir, "trace": trace,
+            "trained": trained, "train": vals, "figures": figs, "from": srcs}

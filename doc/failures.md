@@ -72,6 +72,50 @@ each part.
 - **`make lane` failed although the lane closed.** `signoff sim` ends non-zero while a row of a
   part not built yet (model_eye) is not measured, and make stopped before the plots. Fix: the
   target reports that status and fails only if the lane printed no figures or plots.
+- **The lane's transient still took 5 to 6 CPU seconds a bit.** Measured on the first 8 ns
+  (96 bits) of the tt lane deck that the bench writes, today's deck (the 13T flops, 27 a
+  demux4) and the new one run side by side: 601 CPU s (6.3 s a bit, 8554 time points) against
+  283 s (2.9 s a bit, 4797 points); the new deck alone later took 218 s (2.3 s a bit). Causes
+  and fixes:
+  1. After every corner of the PULSE phases the step fell to about 1e-17 s and took some 20
+     points to double back to 2 ps: the phases set near-duplicate breakpoints, and XSPICE's
+     default minbreak (10 x delmin, 2e-22 s at a 2 ps step) kept them apart. Fix:
+     `.option minbreak=1e-16`: 3386 time points on the first 3.2 ns, 1907 with it (today's
+     deck 288.6 CPU s, with minbreak and KLU 164.0 s, side by side).
+  2. Sparse 1.3 was the solver: `.option klu` gives the same waveforms (8 uV at the bit
+     instants, 3.2 ns) and the first 1.6 ns, operating point included, in 118 s instead of
+     145 s.
+  3. The demultiplexers and the divider were half of the lane's devices, and a device costs
+     its evaluation at every time point whether it switches or not (with all 27 flops of each
+     demux4 clocked by a static level the first 3.2 ns took 231 CPU s, 226 s clocked). Fix: a 11-transistor
+     tspc_dff (qb is stage 3's own node, not a second inverter), and a demux4 of 24 flops
+     whose shift register captures the code itself on one delayed clock (two clkbufs and
+     three flops fewer a bank): 1455 devices instead of 1641, 168 against 188 CPU s on 3.2 ns
+     (both with KLU, side by side). Its words are the same, two codes earlier (one stage less).
+  The buffer output at the bit instants: over 91 bits of the 8 ns the new deck is 1.9 mV
+  (rms 1.25) from a 1 ps run of today's deck, today's deck at 2 ps 1.8 mV (rms 1.07); 7 and 6
+  of its 80 codes are one LSB from the 1 ps run's, the same samples but one. The 2 ps step is
+  itself 1.7 mV from 1 ps on the first 3.2 ns (not 0.2 mV as first measured), with any of
+  the settings above; 3 and 4 ps were 2.2 and 2.7 mV, so the step stays 2 ps.
+- **A resumed transient took other time steps.** The bench prints the lane's progress by
+  running its transient in pieces (`stop when time > T`, `resume`). Without minbreak the first
+  resume ended the breakpoint cascades above, so a lane in pieces differed from one in one run
+  (1.4 mV at the bit instants). With `minbreak=1e-16` the two agree within 5 uV and the same
+  codes (8 ns, tt). The first pause also prints a stale "Too many iterations without
+  convergence" left from the gmin stepping; the log rule does not read it as a failure, and an
+  aborted piece ("timestep too small", "simulation(s) aborted") stops the run at once, since a
+  `resume` after it would start the transient over.
+- **The operating point by a different method at each corner.** With gshunt 1e-9 the lane
+  converged by dynamic gmin stepping at tt and ff and by source stepping at ss (dynamic and
+  true gmin stepping failed); `.nodeset` on the flops' floating nodes did the same. Fix: the
+  flop's own start state, `.ic v(qb)=0 v(s2)=0` in tspc_dff (every phase is low at t = 0, so
+  every flop is in its ck-low state, where only stage 3's node and the stage-2 stack node
+  float): every corner then converges by dynamic gmin stepping (lane deck, about 17 CPU s with
+  KLU). The shunt stays: without it the tt operating point failed even with the start state.
+- **Three log rules.** The lane bench accepted any singular-matrix warning, the block tests and
+  the front-end bench accepted one followed within ten lines by completed stepping. Fix: one
+  rule in bench/ngrun.py for all: a singular matrix is accepted only when gmin or source
+  stepping completes before the operating point is reported.
 
 ## Front end: termination, equaliser, buffer, budget
 - **Signs of the reference's equations as read from its scan.** The first budget put the zero
@@ -106,3 +150,29 @@ each part.
   after the 50 % point of the clock's fall, when the 10 ps edge has just ended and the dummy's
   charge is still settling (7 mV off at tt). Fix: the test reads it 10 ps after, where the
   lane's comparators fire (0.3 and 1.9 mV off for +100 and -100 mV).
+
+## Logic, model and the loop between them
+- **A comparator stuck at 1 read as the one below it.** In the first calibration a comparator
+  whose offset lay beyond the trim range (always 1) showed up as the toggling of its neighbour:
+  the encoder's majority bubble clean-up turns a lone 1 above a run of 0s into the next lower
+  code. Cause: the search looked only at the code, which the clean-up had already corrected.
+  Fix: before the bottom-up search, a top-down scan with every comparator at trim 0 finds a
+  comparator that reads 1 there, and reports it by index (cause cal_ones_at_0).
+- **The model's trim direction in a synthetic test case.** The synthetic parameter set of the
+  model's own tests (tests/cases/ami) has switching points that rise with the trim code; the
+  transistor comparator's fall (sa_comp.sp). The logic, run on it in a scratch bench, failed
+  calibration at comparator 3 as it should for a comparator that can't be trimmed. Not mended
+  in that case file (it tests the model's arithmetic, not the trim's direction); every fitted
+  model follows the transistors.
+- **The fitted pulse 16 to 29 % off the ngspice buffer output.** The model's linear front end
+  was checked against the buffer output for one +1 symbol among -1 symbols, where the equaliser
+  output sits near -0.28 V and the buffer is no longer small-signal. Cause: the check, not the
+  model: that symbol is the worst case of the buffer's curve, which the model applies after the
+  linear part. Fix: the fit's own figure for the lane's signal is the PRBS7 eye through the
+  same deck (0.4 / 5.3 / 0.9 % at tt / ss / ff in helper runs of model/fit.py); the pulse
+  figure is printed beside it.
+- **The lane bench stopped the behavioural lane for too few codes.** A pre-check asked for the
+  settling, lock and compared bits in whole codes before the logic ran, and the behavioural
+  lane, whose codes lead the sent bits by three, fell three short although its checker, once the
+  pre-check was relaxed, counted at least 254 bits (tests/test_behavioural_lane.py passed). Cause: the pre-check duplicated the row that judges the count (prbs_bits). Fix: the
+  pre-check asks only for enough codes to lock; the logic's checker counts and the row judges.
