@@ -27,7 +27,7 @@ venv: $(STAMP)
 # signoff/pending) are not measured; the job fails if the lane printed no figures or plots
 lane: $(STAMP)
 	$(VPY) bench/progress_watch.py build/signoff/rafter.sim.lane --pid $$$$ & signoff sim signoff/rafter.toml lane --corner tt --at wire_th=1 || echo "== signoff sim: some rows not met or not measured (see above and signoff/pending)"
-	grep -E '^(errors|bits|eye_mv|margin_mv|energy_pj_bit|cpu_seconds) = ' $(LANE_DIR)/command.log
+	grep -E '^(errors|bits|eye_mv|model_eye_error_pct|margin_mv|energy_pj_bit|train_clocks|cpu_s_per_bit) = ' $(LANE_DIR)/command.log
 	cp $(LANE_DIR)/eye_tt.png doc/eye_tt.png
 	cp $(LANE_DIR)/training_tt.png doc/training_tt.png
 	cp $(LANE_DIR)/channel/channel_loss.png doc/channel_loss.png

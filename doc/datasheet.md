@@ -1,11 +1,14 @@
-# RAFTER datasheet (first cut)
+# RAFTER datasheet (second cut)
 
 RAFTER is a 12 GBd NRZ receiver slice on the predictive ASAP7 7 nm models at 0.7 V ±5 %, 0 to
 100 °C: termination, transformer-feedback equaliser, buffer, two half-rate track-and-holds,
 two 3-bit flash banks of trimmed StrongARM comparators, thermometer-to-binary encoders and TSPC
-1:4 demultiplexers. Eight 3-bit codes leave the transistors at 1.5 GHz. This first cut is
-pre-layout; the logic after it, the mismatch bench, the IBIS-AMI model and the IBIS file are not
-built yet (`signoff/pending` lists them).
+1:4 demultiplexers on transistors; eight 3-bit codes leave them at 1.5 GHz into the logic
+(`rtl/rafter_core`: 8:16, a loop-unrolled 2-tap DFE with sign-sign LMS, offset calibration, a
+training sequencer, a PRBS7 checker, registers), which trains itself on the IBIS-AMI model of
+each corner (`model/ami/`, fitted from that corner's block simulations by `model/fit.py`). The
+lane is pre-layout; the mismatch bench, the IBIS file, the logic's OpenROAD flow and the
+error-rate estimate are not built yet (`signoff/pending` lists them).
 
 Every figure below names the run that made it.
 
@@ -52,42 +55,106 @@ tt, but `pytest -q` does not print their figures).
 | ref_ladder | six 900 Ω resistors on a mirrored 20 µA, anchored at vdd/2 | 18 mV a tap by design, thresholds (k − 4) × 36 mV | the test bounds the step at 18 mV × rscale ± 10 % at tt |
 | sa_comp | StrongARM with signal, reference and trim pairs; SR latch with isolating inverters | 4-fin inputs, 1-fin lvt trim pair, R..16R trim DACs | switching point at trim codes 0 / 16 / 31: +134 / −2 / −122 mV (tt), +110 / −2 / −102 mV (ss), +122 / −2 / −114 mV (ff) (scratch run of sampler_trim) |
 | therm2bin | majority bubble clean-up, then AOI/NAND encoder | 2-fin gates, 3-fin output drivers | tolerant of a single bubble; 29 / 37 / 25 ps worst delay at tt / ss / ff (netlist comment, deck digital_therm2bin) |
-| tspc_dff | Yuan–Svensson 9-transistor core with static output inverters | 2-fin stages, 3+3-fin second-stage pull-down | clock-to-q 8.4 to 17.9 ps over corners (netlist comment); 10.4 ps at tt for d = 1 (scratch run of the characterisation test) |
+| tspc_dff | Yuan–Svensson 9-transistor core with a static q inverter, 11 transistors (qb is the core's own stage-3 node); `.ic` gives every flop a defined start | 2-fin stages, 3+3-fin second-stage pull-down | clock-to-q 9.9 / 13.0 / 8.0 ps (q rising), 13.2 / 17.4 / 10.6 ps (q falling), setup 8.0 / 9.4 / 6.6 ps at tt / ss / ff (netlist comment, deck digital_tspc_timing) |
 | clkbuf | four-inverter chain, sizes per load | th 2 4 10 24, comparators 2 6 2 24, demux 2 4 8 16, divider 1 2 4 8 | comparators fire 10.2 / 11.7 / 9.4 ps after the hold edge at tt / ss / ff (netlist comment, deck digital_clock_loads); th chain 16.1 / 20.0 / 13.8 ps (lane bench pre-run, CI) |
 
-Parents: `flash_bank` (ladder, seven comparators, encoder), `demux4` (capture, 4-deep shift
-register at 6 GHz, output register on ckw), `clkdiv4` (two-flop Johnson counter on ck180),
-`rafter_lane`.
+Parents: `flash_bank` (ladder, seven comparators, encoder), `demux4` (24 flops: a 4-deep shift
+register at 6 GHz whose first stage captures the code, and an output register on ckw; 272
+devices against the first cut's 367), `clkdiv4` (two-flop Johnson counter on ck180, two delay
+stages to put ckw in its window), `rafter_lane` (about 1455 BSIM-CMG devices, 1641 in the first
+cut).
+
+## The logic (rtl/rafter_core)
+
+SystemVerilog, one module a file (`rtl/`), ports as `../shared/spec/blocks.md` gives them;
+registers in `doc/registers.md`. clk_i is ckw (1.5 GHz); a divide-by-2 behind its own buffer
+module makes the 750 MHz word clock; the one crossing into it and the reset release launch from
+a falling edge of clk_i (the flow notes' hold trap).
+
+| part | what it does | sizes and steps (the files' comments give why) |
+|---|---|---|
+| 8:16 (`rafter_deser`) | two ckw words of eight codes into one of sixteen, index 0 the oldest | |
+| DFE (`rafter_dfe`) | 2-tap loop-unrolled: four speculative thresholds K = floor(3.5 + h1 d1 + h2 d2) + 1 registered from the taps, a chain of 16 selections for each of the four start histories, the previous word's last two decisions pick one; no adder in the feedback loop | taps signed, 10 fractional bits of a code |
+| LMS (`rafter_lms`) | sign-sign LMS of h1, h2 and the data level, e = code - 3.5 - A d[n] - h1 d[n-1] - h2 d[n-2] | step 2^-shift codes a sample; 4096 words large, then at least 4096 small (registers) |
+| calibration (`rafter_cal`) | blocks.md's scheme, both banks at once: cal high (the bench idles the link), the comparators below k at trim 31, above at 0; a top-down scan at trim 0 first, then a search per comparator voting over 16 words (128 decisions), a time-out per comparator; a comparator that can't be brought to its toggling point is named by index | 512 words a comparator at most |
+| sequencer (`rafter_seq`) | reset, calibration, adaptation, PRBS check, trained or failed with its cause; a time-out for each state; the count of word clocks from reset release to trained | time-outs 512 a comparator, 40000, 256 (lock), 2048 error-free words |
+| PRBS7 checker (`rafter_prbs_chk`) | x^7 + x^6 + 1 over the 16 decisions of a word, self-synchronising, locks on two clean words, saturating error and bit counters | |
+
+Figures (CI run of 06c1c4f): the logic bench (`tb/logic_bench.py checks` on the committed
+fitted models of tt, ss and ff, tests/cases/model) printed failures = 0 of checks = 41,
+train_clocks 11592 at each corner (limit 150000: calibration 1350, adaptation 8192, check 2048
+word clocks), 0 PRBS errors in 131104 bits after training, the trims within one code of the
+model's toggling points, and the failed calibration named within its time-out for a comparator
+pushed 400 mV beyond its trim range (each sign). The Icarus reset test (`tests/test_logic.py`)
+found no X or Z on any output after reset. Not yet run: the OpenROAD flow (issue of the flow),
+gate-level simulation.
+
+## The model (model/ami, model/fit.py)
+
+IBIS-AMI receiver in C++17 (AMI_Init, AMI_GetWave, AMI_Close) and a C sample API for the
+logic's bench; one class behind both. Its chain: pad -> ctle_ir (rational fit of the ngspice
+AC of the front end in circuit) -> the buffer's DC curve (DC sweep) -> buf_ir -> the hold
+(th_gain from a transient of a track-and-hold into a flash bank, kT/C noise) -> 14 comparators
+(the ladder's thresholds at the operating point; each comparator's switching point at nine
+trim codes from a transient of the lane's 14 comparators with seed-1 mismatch; an analytic
+input noise estimate) -> therm2bin. `model/ami/README.md` lists every parameter. Fitted in the CI run of 06c1c4f (blocks part of the lane bench of each corner):
+
+| figure | tt | ss | ff | ss, wire_th = 2 |
+|---|---|---|---|---|
+| the model's PRBS7 eye against the same ngspice front-end deck (%) | 0.39 | 5.27 | 0.87 | 6.16 |
+| th_gain (held / buffer output) | 0.874 | 0.905 | 0.845 | 0.913 |
+| ladder step (mV at the ADC input) | 35.95 | 40.19 | 31.55 | 40.19 |
+| worst comparator offset at code 16, seed 1 (mV) | 35.1 | 35.6 | 35.1 | 35.6 |
+| worst distance of the nearest trim code's switching point from 0, seed 1 (mV) | 2.41 | 2.94 | 2.87 | 2.52 |
+| noise: hold (kT/C) / comparator estimate (mV rms) | 1.03 / 4.74 | 1.12 / 5.79 | 1.02 / 4.13 | 1.10 / 5.82 |
+| the fit's ngspice CPU (s) | 206 | 235 | 229 | 234 |
+
+These seed-1 offsets are the lane's fourteen comparators only; the offset rows of the
+specification (seeds 1 to 8) need the mismatch bench, which is not built yet.
 
 ## Lane figures
 
-From the CI run of commit 5ab1812 (`signoff run signoff/rafter.toml`: its spec/values.csv and
+From the CI run of commit 06c1c4f (`signoff run signoff/rafter.toml`: its spec/table.md and
 the lane and blocks benches' command logs at each corner). Pre-layout, PRBS7 through the bench
-channel (15.98 dB at 6 GHz), 256 bits compared after 24 of settling and 48 of training; codes
-decided by the Python 2-tap DFE (sign-sign LMS over the training segment).
+channel (15.98 dB at 6 GHz), 328 bits simulated; the transistor lane carries seed-1 mismatch on
+every comparator device and the trims that the logic found on the corner's model; its codes
+are decided by the logic's DFE with the taps that its training found on that model, and
+counted by the logic's PRBS checker after it locked.
 
 | figure | limit | tt | ss | ff | ss, wire_th = 2 |
 |---|---|---|---|---|---|
 | PRBS7 errors (bits) | 0 | 0 | 0 | 0 | 0 |
-| bits compared | ≥ 254 | 256 | 256 | 256 | 256 |
-| eye at the buffer output (mV) | ≥ 40 | 107.9 | 103.1 | 115.4 | 103.5 |
-| decision margin after the DFE (mV at the ADC input) | printed | 54.0 | 35.9 | 54.0 | 35.6 |
-| energy (pJ/bit, every supply of the lane and both phases) | ≤ 1.1 at tt | 0.198 | 0.161 | 0.252 | 0.161 |
-| power (mW) | | 2.37 | 1.93 | 3.02 | 1.93 |
-| return loss, 10 MHz to 6 GHz (dB) | ≥ 10 | 16.19 | 16.02 | 12.83 | |
-| equaliser boost, 6 GHz over 10 MHz (dB) | ≥ 8 | 14.80 | 9.77 | 16.38 | |
-| budget against ngspice AC (dB) | ≤ 1 | 0.045 | 0.037 | 0.025 | |
-| Rf over its minimum (26) | ≥ 1 | 5.41 | 6.11 | 4.96 | |
-| M maximum (27) over M | ≥ 1 | 1.97 | 2.35 | 1.77 | |
-| ngspice CPU time of the lane bench (s) | | 2981 | 3257 | 2706 | 3246 |
+| bits counted by the checker | ≥ 254 | 272 | 272 | 256 | 256 |
+| eye at the buffer output (mV) | ≥ 40 | 108.0 | 102.7 | 115.3 | 103.8 |
+| the model's eye, same channel and pattern, DFE off (mV) | | 100.0 | 103.1 | 110.5 | 103.0 |
+| model against transistors (%) | ≤ 20 | 7.4 | 0.3 | 4.2 | 0.7 |
+| decision margin after the DFE (mV at the ADC input, this run's ladder step) | printed | 71.7 | 40.1 | 62.9 | 40.4 |
+| training on the model (750 MHz word clocks) | ≤ 150000 | 11592 | 11592 | 11592 | 11592 |
+| energy (pJ/bit, every supply of the lane and both phases) | ≤ 1.1 at tt | 0.197 | 0.160 | 0.251 | 0.161 |
+| power (mW) | | 2.36 | 1.92 | 3.01 | 1.93 |
+| return loss, 10 MHz to 6 GHz (dB) | ≥ 10 | 16.19 | 16.02 | 12.83 | 16.02 |
+| equaliser boost, 6 GHz over 10 MHz (dB) | ≥ 8 | 14.80 | 9.77 | 16.38 | 9.77 |
+| lane transient CPU (s) / a simulated bit | | 1079 / 3.29 | 1073 / 3.27 | 1132 / 3.45 | 1075 / 3.28 |
 
-The margin counts codes at the typical step of 36 mV (the ladder's step follows rscale: about
-41 mV at ss, 31 mV at ff); its lowest is at ss. The doubled wire loads on the track-and-holds
-and their clock buffers cost 0.3 mV of it at ss.
+The margin is the smallest distance of the DFE's decision variable from its threshold over the
+counted bits, in codes times that run's own ladder step (the taps' mean, (r7 - r1)/3 of both
+banks). It moves in whole codes: with h2 = 0.5 code the nearest decision sits one or two codes
+from its threshold. The doubled wire loads on the track-and-holds and their clock buffers moved
+the ss margin from 40.1 to 40.4 mV and the eye from 102.7 to 103.8 mV (both within the code
+quantisation; the timing margin of the sampling phase, which would show a layout change better,
+is not computed yet).
+
+Read from the eye plot of that run (`doc/eye_tt.png`) and its tt lane.raw afterwards: the best
+phase that the eye search picks (876.0 ps) sits on a short outward step of the buffer output,
+where the track-and-hold it drives lets go of its hold capacitor; the eye over the same bits is
+108.0 mV there, 102.2 mV 10 ps before and 88.8 mV 2 ps after. The specification's eye is the
+buffer output's at its best phase, so `eye_mv` includes that step; the model (100.0 mV at tt)
+has no such step, which is part of its 7.4 % at tt. The held value, which the comparators
+decide on, is 0.85 to 0.91 of the buffer output (th_gain). Not yet examined further: the eye of
+the held value itself.
 
 ## Not yet built or not yet met
 
-See `signoff/pending`: the mismatch bench, the logic and its flow, the AMI model and its fit,
-the IBIS file, the training and error-rate figures. Until the logic and the model exist, the
-lane's codes are decided by a 2-tap DFE whose taps come from a sign-sign LMS in Python
-(`bench/decide.py`) over a training segment of the same run.
+See `signoff/pending`: the mismatch bench (offset rows), the IBIS file and its bench, the
+logic's OpenROAD flow and its planted layout fault, the error-rate estimate and the timing
+margin, the model's sanitizer tests of bad input.
