@@ -169,7 +169,7 @@ each part.
   output sits near -0.28 V and the buffer is no longer small-signal. Cause: the check, not the
   model: that symbol is the worst case of the buffer's curve, which the model applies after the
   linear part. Fix: the fit's own figure for the lane's signal is the PRBS7 eye through the
-  same deck (0.4 / 5.3 / 0.9 % at tt / ss / ff in helper runs of model/fit.py); the pulse
+  same deck (0.4 / 5.3 / 0.9 % at tt / ss / ff in the CI run of 06c1c4f); the pulse
   figure is printed beside it.
 - **The lane bench stopped the behavioural lane for too few codes.** A pre-check asked for the
   settling, lock and compared bits in whole codes before the logic ran, and the behavioural

@@ -145,9 +145,9 @@ The checker uses x^7 + x^6 + 1 over the 16 decisions of each word.
   - the 8:16's new_q, pair and word registers.
   Eight is twice that.
 - **CAL_VOTE 16**: 128 decisions a bank per trial. One binomial sigma at one half is 4.4 %.
-- **LMS_STEP** (figures from the traces of `tb/logic_bench.py checks` on helper A's scratch
-  models: tests/cases/ami/synthetic_rx.ami with the sa_comp.sp trim curve, the synthetic
-  pulse, and the same pulse with extra post-cursors):
+- **LMS_STEP** (figures from the traces of `tb/logic_bench.py checks` on scratch models made
+  while the logic was written, not kept: tests/cases/ami/synthetic_rx.ami with the sa_comp.sp
+  trim curve, the synthetic pulse, and the same pulse with extra post-cursors):
   - Large shift 8 (1/256 code a sample): the taps came within 0.15 code of their final
     values in 62 to 446 words, then dithered within about 0.15 code.
   - Small shift 12 (1/4096): over any 256-word block the taps then moved by at most
