@@ -50,6 +50,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TB_SV = ROOT / "tb" / "rafter_tb.sv"
 TB_DPI = ROOT / "tb" / "rafter_dpi.cpp"
+TB_INC = ROOT / "tb" / "rafter_bus_write.svh"     # included by both benches
 # the package first, then the modules (one a file)
 RTL_FILES = ["rafter_pkg.sv", "rafter_clkbuf.sv", "rafter_clkdiv2.sv", "rafter_rst_sync.sv",
              "rafter_rst_fall.sv", "rafter_deser.sv", "rafter_dfe.sv", "rafter_lms.sv",
@@ -104,11 +105,11 @@ def build(bdir, model_dir, jobs=2):
     srcs = model_sources(model_dir)
     hdrs = sorted(model_dir.glob("*.h"))
     rtl = [RTL / f for f in RTL_FILES]
-    for f in rtl + [TB_SV, TB_DPI]:
+    for f in rtl + [TB_SV, TB_DPI, TB_INC]:
         if not f.is_file():
             raise BenchError(f"missing {f}")
     ver = subprocess.run(["verilator", "--version"], capture_output=True, text=True).stdout.strip()
-    digest = _digest(rtl + [TB_SV, TB_DPI] + srcs + hdrs, ver)
+    digest = _digest(rtl + [TB_SV, TB_DPI, TB_INC] + srcs + hdrs, ver)
     bdir = Path(bdir).resolve()
     exe = bdir / "obj" / "rafter_tb"
     stamp = bdir / "stamp"
@@ -119,7 +120,8 @@ def build(bdir, model_dir, jobs=2):
         shutil.rmtree(bdir)
     bdir.mkdir(parents=True)
     cmd = ["verilator", "--binary", "-j", str(jobs), "--timescale", "1ps/1ps",
-           "--top-module", "rafter_tb", "-Mdir", str(bdir / "obj"), "-o", "rafter_tb"]
+           "--top-module", "rafter_tb", "-Mdir", str(bdir / "obj"), "-o", "rafter_tb",
+           f"-I{TB_INC.parent}"]
     cmd += [str(f) for f in rtl] + [str(TB_SV), str(TB_DPI)] + [str(s) for s in srcs]
     cmd += ["-CFLAGS", f"-std=c++17 -O2 -I{model_dir}"]
     t0 = time.time()

@@ -58,14 +58,7 @@ module rafter_reset_tb;
     end
   end
 
-  task automatic bus_write(input logic [5:0] a, input logic [15:0] d);
-    @(negedge dut.clk_w);
-    reg_addr_i  = a;
-    reg_wdata_i = d;
-    reg_we_i    = 1'b1;
-    @(negedge dut.clk_w);
-    reg_we_i    = 1'b0;
-  endtask
+  `include "rafter_bus_write.svh"
 
   task automatic read_all(input int rounds);
     for (int r = 0; r < rounds; r++) begin

@@ -223,14 +223,7 @@ module rafter_tb;
   always @(negedge dut.clk_w) if (watch_cal && cal_o) cal_words++;
 
   // ------------------------------------------------------------------ bus
-  task automatic bus_write(input logic [5:0] a, input logic [15:0] d);
-    @(negedge dut.clk_w);
-    reg_addr_i  = a;
-    reg_wdata_i = d;
-    reg_we_i    = 1'b1;
-    @(negedge dut.clk_w);
-    reg_we_i    = 1'b0;
-  endtask
+  `include "rafter_bus_write.svh"
 
   task automatic bus_read(input logic [5:0] a, output logic [15:0] d);
     @(negedge dut.clk_w);

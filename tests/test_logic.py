@@ -54,7 +54,7 @@ def test_icarus_reset_no_x_or_z():
     run = RUN / "icarus"
     run.mkdir(parents=True, exist_ok=True)
     vvp = run / "reset.vvp"
-    r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "rafter_reset_tb"]
+    r = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(vvp), "-s", "rafter_reset_tb"]
                        + [str(f) for f in RTL] + [str(ROOT / "tb" / "rafter_reset_tb.sv")],
                        capture_output=True, text=True, timeout=300)
     assert r.returncode == 0, r.stdout + r.stderr
