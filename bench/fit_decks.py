@@ -41,15 +41,20 @@ must reach its stop time, else BenchError is raised. The decks, in the order the
              clocked as in the lane, reference inputs from a ladder in calibration (cal high),
              each with its own input and trim sources: the switching point at each code of
              TRIM_CODES by an in-circuit successive approximation (comparator_deck()), read
-             back by analyse_main().
+             back by analyse_main(). One deck a bank (fit_comp_a, fit_comp_b).
   fit_comp2  only for points that fit_comp did not pin down to +-1 mV: those comparators again,
   fit_comp3  each at its one code, from fit_comp's estimate (+-4 mV), and if that misses or
-             fit_comp's search ran out of its range, over +-255.5 mV (static_searches()).
+             fit_comp's search ran out of its range, over +-255.5 mV (static_searches(); up
+             to GROUPS_A_DECK groups of seven a deck, fit_comp3_0, fit_comp3_1, ...).
+
+After fit_ac, fit_dc and fit_pulse run beside fit_th and the fit_comp decks (side_by_side(),
+at most FIT_JOBS ngspice runs at once); each run's CPU time is its own child's.
 
 simulate() returns a dict of plain lists and numbers (JSON-serialisable) that model/fit.py
 turns into the model's parameters; its "from" entries say what each part was computed from,
 and "cpu" the ngspice CPU seconds of each deck.
 """
+import concurrent.futures
 import math
 import os
 import re
@@ -152,6 +157,11 @@ DAC_SENS = 0.2                  # where no code changed before it (first code, s
 CMP_TD = 20e-12                 # the ideal phase of the comparator decks rises at CMP_TD + n T
 CMP_WIN = (125e-12, 155e-12)    # the search's integration window after each rise (in reset:
                                 # the comparator clock falls about 110 ps after the rise)
+# Decks that run side by side: at most FIT_JOBS ngspice runs at once (the blocks bench's fit
+# takes as many cores for a few minutes; on fewer cores they share them), and the searches
+# again at static codes put GROUPS_A_DECK groups of seven in one deck.
+FIT_JOBS = 4
+GROUPS_A_DECK = 3
 CMP_CHANGE = 160e-12            # trims change this long after the rise of a code's last cycle
 
 
@@ -962,12 +972,23 @@ def static_searches(ctx, run, cm, comps, codes, todo, steps, centre, tag):
     plan = {x[0]: [(codes[x[4]], st * 1e-3, centre(x[3], x[4])) for st in steps]
             for g in groups for x in g}
     g3 = [[(x[0], x[1], x[2]) for x in g] for g in groups]
-    deck, saves, tstop, n = comparator_deck(
-        ctx, "switching points at static codes, searched again", g3, lambda name: plan[name],
-        cm, tag)
-    run.run(tag, deck)
-    w = read_tran(run.path(f"{tag}.raw"), tstop, saves)
-    rec = comparator_records(w, g3, n, vdd)
+    # GROUPS_A_DECK groups a deck, the decks side by side (the partition is fixed, so the
+    # results do not depend on how many cores run them)
+    chunks = [g3[a:a + GROUPS_A_DECK] for a in range(0, len(g3), GROUPS_A_DECK)]
+    names = [tag if len(chunks) == 1 else f"{tag}_{q}" for q in range(len(chunks))]
+
+    def one(name, chunk):
+        deck, saves, tstop, n = comparator_deck(
+            ctx, "switching points at static codes, searched again", chunk,
+            lambda nm: plan[nm], cm, name)
+        run.run(name, deck)
+        w = read_tran(run.path(f"{name}.raw"), tstop, saves)
+        return comparator_records(w, chunk, n, vdd), n
+
+    rec = {}
+    n = None
+    for r, n in side_by_side([lambda nm=nm, ch=ch: one(nm, ch) for nm, ch in zip(names, chunks)]):
+        rec.update(r)
     pairs = {}
     for g in groups:
         for x in g:
@@ -986,12 +1007,22 @@ def comparators(ctx, run, cm):
     comps = lane_comparators()
     groups = [comps[:7], comps[7:]]
     plan = sar_plan(codes, SP_START_MV)
-    deck, saves, tstop, n_cyc = comparator_deck(
-        ctx, "switching points of the 14 comparators at the trim codes", groups,
-        lambda name: plan, cm, "fit_comp")
-    run.run("fit_comp", deck)
-    w = read_tran(run.path("fit_comp.raw"), tstop, saves)
-    rec = comparator_records(w, groups, n_cyc, vdd)
+
+    def one(tag, group):
+        deck, saves, tstop, n_cyc = comparator_deck(
+            ctx, "switching points of the 7 comparators of one bank at the trim codes",
+            [group], lambda name: plan, cm, tag)
+        run.run(tag, deck)
+        w = read_tran(run.path(f"{tag}.raw"), tstop, saves)
+        return comparator_records(w, [group], n_cyc, vdd), n_cyc
+
+    # the two banks' groups share nothing but ideal sources: a deck each, side by side
+    rec = {}
+    n_cyc = None
+    for r, n in side_by_side([lambda: one("fit_comp_a", groups[0]),
+                              lambda: one("fit_comp_b", groups[1])]):
+        rec.update(r)
+        n_cyc = n
     sp, err, guess, seen_both, redo = analyse_main(rec, comps, codes, plan)
     n_redo = len(redo)
     # again, each comparator at its one code (static trims: no DAC settling): from the first
@@ -1022,14 +1053,15 @@ def comparators(ctx, run, cm):
         "names": [c[0] for c in comps], "redone": n_redo,
         "untrimmed": sp[:, j16].tolist(),
         "cycles": n_cyc, "cm": cm, "dac_tau": ctx["dac_tau"],
-        "from": (f"fit_comp.sp: ngspice transient ({STEP} step) of the 14 comparators with seed-1 "
+        "from": (f"fit_comp_a.sp, fit_comp_b.sp: ngspice transients ({STEP} step) of the 14 "
+                 f"comparators (a deck a bank) with seed-1 "
                  f"mismatch (bench/mismatch.py), two ladders in calibration, clock chains 2 6 2 24 "
                  f"from one ideal 6 GHz phase, inputs at {cm:.4f} V common mode; in-circuit "
                  f"successive approximation over codes {' '.join(map(str, codes))} "
                  f"({n_cyc} cycles); each point bracketed by decisions 1 and 0, to "
                  f"+-{1e3 * float(np.max(err)):.2f} mV at worst"
-                 + (f"; {n_redo} points again at static codes (fit_comp2.sp, +-4 mV, "
-                    f"{len(near)}; fit_comp3.sp, +-255.5 mV, {len(far) + len(extra)})"
+                 + (f"; {n_redo} points again at static codes (fit_comp2*.sp, +-4 mV, "
+                    f"{len(near)}; fit_comp3*.sp, +-255.5 mV, {len(far) + len(extra)})"
                     if n_redo else "")),
     }
 
@@ -1037,6 +1069,22 @@ def comparators(ctx, run, cm):
 # ---------------------------------------------------------------------------------------------
 # the whole fit at one corner
 # ---------------------------------------------------------------------------------------------
+def side_by_side(jobs):
+    """Run the callables jobs in threads (each runs its ngspice decks as child processes) and
+    return their results in order; the first exception is raised once all have ended."""
+    if len(jobs) == 1:
+        return [jobs[0]()]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(jobs), FIT_JOBS)) as pool:
+        futs = [pool.submit(j) for j in jobs]
+        concurrent.futures.wait(futs)
+    return [f.result() for f in futs]
+
+
+def _th_then_comp(ctx, run, cm_buf):
+    th = th_gain(ctx, run, cm_buf)
+    return th, comparators(ctx, run, th["cm_hold"])
+
+
 def simulate(wdir, header, netlist, corner):
     """Every deck of the fit at one corner (module docstring); returns the data of the fit."""
     wdir = os.path.abspath(wdir)
@@ -1054,10 +1102,11 @@ def simulate(wdir, header, netlist, corner):
     run = Runner(wdir)
     cap = capacitances(ctx, run)
     ac = frontend_ac(ctx, run, cap["c_comp_side"])
-    dc = buffer_dc(ctx, run, ac["cm_ctle"], cap["c_comp_side"])
-    pulse = pad_pulse(ctx, run, cap["c_comp_side"])
-    th = th_gain(ctx, run, ac["cm_buf"])
-    comp = comparators(ctx, run, th["cm_hold"])
+    # after fit_ac the decks depend on one another only in th -> comp: the rest side by side
+    dc, pulse, (th, comp) = side_by_side([
+        lambda: buffer_dc(ctx, run, ac["cm_ctle"], cap["c_comp_side"]),
+        lambda: pad_pulse(ctx, run, cap["c_comp_side"]),
+        lambda: _th_then_comp(ctx, run, ac["cm_buf"])])
     kt = K_BOLTZMANN * (ctx["temp"] + 273.15)
     nz = noise_estimate(th["noise_inputs"], ctx["temp"])
     noise = {"noise_hold": math.sqrt(kt / cap["c_hold_diff"]), **nz,

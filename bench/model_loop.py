@@ -14,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -75,7 +76,8 @@ def quantised(tap):
 def replay(wdir, codes, h1, h2, build_dir):
     """The lane's codes through the logic: taps h1, h2 (code units) written through the
     registers, calibration and adaptation skipped. codes: flat array, eight a ckw period in
-    time order. Returns (errors, bits, decisions {index: 0/1}, text)."""
+    time order. Returns (errors, bits, decisions {index: 0/1}, text); a checker that lost its
+    lock while it counted raises LoopError."""
     os.makedirs(wdir, exist_ok=True)
     n = len(codes) // 8
     path = os.path.join(wdir, "lane_codes.txt")
@@ -87,9 +89,17 @@ def replay(wdir, codes, h1, h2, build_dir):
            "--out", wdir, "--build", build_dir]
     text = run_tool(cmd, ROOT, os.path.join(wdir, "replay.log"), timeout=900)
     vals = printed(text)
-    for k in ("errors", "bits"):
+    for k in ("errors", "bits", "lock_lost"):
         if k not in vals:
             raise LoopError(f"the replay printed no {k} (log {wdir}/replay.log)")
+    # the checker's count holds only for one unbroken lock: lock_lost (set by a locked word
+    # with more than 4 wrong bits while the counters count, cleared only by clear or reset)
+    # makes errors and bits no figure of the lane. (Its lock flag read after the codes end
+    # is not: the words after the file are not the lane's.)
+    if vals["lock_lost"] != 0:
+        raise LoopError(f"the logic's PRBS checker lost its lock on the lane's decisions "
+                        f"(lock_lost {vals['lock_lost']:.0f}): its count is not one unbroken "
+                        f"lock (log {wdir}/replay.log)")
     dec = {}
     with open(os.path.join(wdir, "decisions.txt")) as f:
         for line in f:
@@ -115,16 +125,54 @@ def dfe_decisions(codes, h1, h2, d_prev):
     return dec, y
 
 
+def _build_model(outdir, box):
+    import ami_run
+    try:
+        box["so"] = ami_run.build(outdir)
+    except RuntimeError as e:
+        box["error"] = str(e)
+
+
+def start_logic_build(run_dir, build_dir):
+    """Start tb/logic_bench.py build (the RTL and the model in Verilator) in the background;
+    finish_logic_build() waits for it and fails on a failed build."""
+    log = os.path.join(run_dir, "logic_build.log")
+    fh = open(log, "w")
+    proc = subprocess.Popen([PY, LOGIC_BENCH, "build", "--out", run_dir, "--build", build_dir],
+                            cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT)
+    return proc, fh, log
+
+
+def finish_logic_build(builder, timeout=1800, check=True):
+    proc, fh, log = builder
+    try:
+        rc = proc.wait(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        proc.kill()
+        proc.wait()
+        rc = "timed out"
+    fh.close()
+    if check and rc != 0:
+        tail = open(log).read()[-1500:]
+        raise LoopError(f"the logic's Verilator build failed ({rc}); log {log}:\n{tail}")
+
+
 def corner_model(ctx, say):
     """Fit the model of this corner from the blocks bench's own simulations, build it and the
     logic, and train the logic on it. Prints the fit's figures and the training's; returns a
     dict with the files and the logic's taps and trims."""
     import fit as model_fit
     import fit_decks
-    import ami_run
     corner = ctx["corner"]
     mdir = os.path.join(ctx["dir"], "model")
     os.makedirs(mdir, exist_ok=True)
+    build_dir = os.path.join(ctx["dir"], "logic_build")
+    # the logic's Verilator bench and the model's library depend on no simulation: they are
+    # built while the fit's decks run (the training below reuses the build)
+    builder = start_logic_build(ctx["dir"], build_dir)
+    so_box = {}
+    so_thread = threading.Thread(target=_build_model, args=(os.path.join(mdir, "lib"), so_box))
+    so_thread.start()
     try:
         sim = fit_decks.simulate(os.path.join(mdir, "fit"), ctx["header"], ctx["netlist"], corner)
         params = model_fit.fit(sim)
@@ -135,6 +183,8 @@ def corner_model(ctx, say):
         channel = model_fit.write_channel(sim, os.path.join(mdir, f"channel_{corner}.txt"), note)
         checks = model_fit.check(sim, params)
     except (fit_decks.BenchError, model_fit.FitError, OSError, ValueError) as e:
+        so_thread.join()
+        finish_logic_build(builder, check=False)
         raise LoopError(f"the model's fit failed: {e}") from e
     figs = {f"fit_{name}" if not name.startswith("fit_") else name: value
             for name, value, _ in checks}
@@ -142,11 +192,11 @@ def corner_model(ctx, say):
     for part in ("ac", "cap", "dc", "pulse", "th", "comp"):
         srcs.append(sim[part]["from"])
     srcs.append(f"model files of this corner: {ami}, {channel}")
-    try:
-        so = ami_run.build(os.path.join(mdir, "lib"))
-    except RuntimeError as e:
-        raise LoopError(str(e)) from e
-    build_dir = os.path.join(ctx["dir"], "logic_build")
+    so_thread.join()
+    finish_logic_build(builder)
+    if "error" in so_box:
+        raise LoopError(so_box["error"])
+    so = so_box["so"]
     tdir = os.path.join(ctx["dir"], "train")
     try:
         vals, trace, _ = train(tdir, ami, channel, build_dir)

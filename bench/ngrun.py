@@ -31,6 +31,7 @@ Any failure raises NgrunError. A missing $PDK_ROOT or OSDI file raises it before
 import os
 import re
 import subprocess
+import threading
 import time
 
 OSDI_REL = os.path.join("asap7", "models", "osdi", "bsimcmg.osdi")
@@ -117,6 +118,34 @@ def _child_cpu(pid):
         return None
 
 
+def write_spiceinit(wdir, norefvalue=True):
+    """Write wdir/.spiceinit unless it already holds the same text. Runs of one folder may go
+    side by side (the fit's decks): the file is replaced whole, never seen half written."""
+    path = os.path.join(wdir, ".spiceinit")
+    text = spiceinit(norefvalue)
+    try:
+        with open(path) as f:
+            if f.read() == text:
+                return
+    except OSError:
+        pass
+    tmp = f"{path}.{os.getpid()}.{threading.get_ident()}"
+    with open(tmp, "w") as f:
+        f.write(text)
+    os.replace(tmp, path)
+
+
+def _reap(proc, block=False):
+    """The child's resource usage once it has ended (None while it runs), reaped by wait4 so
+    that its CPU time is its own: runs of one bench may go side by side in threads, and the
+    process-wide children's times would mix them."""
+    pid, status, usage = os.wait4(proc.pid, 0 if block else os.WNOHANG)
+    if pid == 0:
+        return None
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    return usage
+
+
 def run(deck, wdir, tag, timeout, progress=None, poll=2.0, norefvalue=True):
     """Run one deck in wdir with its own .spiceinit; raise NgrunError on any failure.
 
@@ -126,8 +155,7 @@ def run(deck, wdir, tag, timeout, progress=None, poll=2.0, norefvalue=True):
     Returns (log path, CPU seconds of the ngspice child).
     """
     os.makedirs(wdir, exist_ok=True)
-    with open(os.path.join(wdir, ".spiceinit"), "w") as f:
-        f.write(spiceinit(norefvalue))
+    write_spiceinit(wdir, norefvalue)
     path = os.path.join(wdir, tag + ".sp")
     with open(path, "w") as f:
         f.write(deck)
@@ -136,7 +164,6 @@ def run(deck, wdir, tag, timeout, progress=None, poll=2.0, norefvalue=True):
     for old in (log, out):
         if os.path.exists(old):
             os.remove(old)
-    r0 = os.times()
     t0 = time.monotonic()
     # whatever ngspice writes outside its log (-o) goes to TAG.stdout, and is checked too
     with open(out, "w") as fout:
@@ -144,8 +171,12 @@ def run(deck, wdir, tag, timeout, progress=None, poll=2.0, norefvalue=True):
                                 stdout=fout, stderr=subprocess.STDOUT)
     seen = 0
     early = []
+    usage = None
     try:
-        while proc.poll() is None:
+        while True:
+            usage = _reap(proc)
+            if usage is not None:
+                break
             if time.monotonic() - t0 > timeout:
                 proc.kill()
                 proc.wait()
@@ -173,15 +204,14 @@ def run(deck, wdir, tag, timeout, progress=None, poll=2.0, norefvalue=True):
                      if re.search(r"(?i)timestep too small|simulation\(s\) aborted", ln)]
             if early:
                 proc.kill()
-                proc.wait()
+                usage = _reap(proc, block=True)
                 break
     except BaseException:
         if proc.poll() is None:
             proc.kill()
             proc.wait()
         raise
-    r1 = os.times()
-    cpu = (r1.children_user - r0.children_user) + (r1.children_system - r0.children_system)
+    cpu = usage.ru_utime + usage.ru_stime
     if not os.path.exists(log):
         raise NgrunError(f"ngspice {tag} left no log (exit {proc.returncode}); deck {path}")
     with open(log, errors="replace") as f:

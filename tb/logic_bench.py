@@ -98,7 +98,8 @@ def _digest(paths, extra):
 
 def build(bdir, model_dir, jobs=2):
     """Verilate and compile the bench into bdir; return the binary. Reuses a build of the
-    same sources (digest of every source, the model headers and the Verilator version)."""
+    same sources (digest of every source, the model headers, the Verilator version and the
+    command)."""
     if shutil.which("verilator") is None:
         raise BenchError("verilator not found")
     model_dir = Path(model_dir).resolve()
@@ -109,21 +110,28 @@ def build(bdir, model_dir, jobs=2):
         if not f.is_file():
             raise BenchError(f"missing {f}")
     ver = subprocess.run(["verilator", "--version"], capture_output=True, text=True).stdout.strip()
-    digest = _digest(rtl + [TB_SV, TB_DPI, TB_INC] + srcs + hdrs, ver)
     bdir = Path(bdir).resolve()
     exe = bdir / "obj" / "rafter_tb"
     stamp = bdir / "stamp"
+    cmd = ["verilator", "--binary", "-j", str(jobs), "--timescale", "1ps/1ps",
+           "--top-module", "rafter_tb", "-Mdir", str(bdir / "obj"), "-o", "rafter_tb",
+           f"-I{TB_INC.parent}"]
+    cmd += [str(f) for f in rtl] + [str(TB_SV), str(TB_DPI)] + [str(s) for s in srcs]
+    # -O0 throughout (Verilator's OPT_FAST/OPT_SLOW/OPT_GLOBAL too): with Verilator 5.046 the
+    # build took 43 s wall at -O2 and 15 s at -O0, and the runs of `checks` 1 s and 3 s
+    # (measured when this was chosen): every bench run builds once and then runs seconds, so
+    # the compiler's time is what counts
+    cmd += ["-CFLAGS", f"-std=c++17 -O0 -I{model_dir}",
+            "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
+    # the digest covers the sources, the model's headers, the Verilator version and this
+    # command (other flags are another build)
+    digest = _digest(rtl + [TB_SV, TB_DPI, TB_INC] + srcs + hdrs, ver + "\n" + " ".join(cmd))
     if exe.is_file() and stamp.is_file() and stamp.read_text().strip() == digest:
         print(f"# build: reused {bdir} ({ver})")
         return exe
     if bdir.exists():
         shutil.rmtree(bdir)
     bdir.mkdir(parents=True)
-    cmd = ["verilator", "--binary", "-j", str(jobs), "--timescale", "1ps/1ps",
-           "--top-module", "rafter_tb", "-Mdir", str(bdir / "obj"), "-o", "rafter_tb",
-           f"-I{TB_INC.parent}"]
-    cmd += [str(f) for f in rtl] + [str(TB_SV), str(TB_DPI)] + [str(s) for s in srcs]
-    cmd += ["-CFLAGS", f"-std=c++17 -O2 -I{model_dir}"]
     t0 = time.time()
     log = bdir / "build.log"
     with open(log, "w") as fh:
@@ -243,7 +251,7 @@ def cmd_replay(a, exe):
     read_codes(codes)
     v = run_tb(exe, "replay", ["mode=replay", f"codes={codes}", f"h1={a.h1!r}", f"h2={a.h2!r}",
                                f"decisions={out / 'decisions.txt'}"], out)
-    for k in ["errors", "bits", "lock", "codes_lines", "h1_written", "h2_written"]:
+    for k in ["errors", "bits", "lock", "lock_lost", "codes_lines", "h1_written", "h2_written"]:
         print(f"{k} = {v[k]}")
     print(f"# decisions {out / 'decisions.txt'}; log {out / 'replay.log'}; {v['_seconds']} s")
     return 0

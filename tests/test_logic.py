@@ -6,8 +6,9 @@ scenarios that need no fitted corner model.
 - reset: tb/rafter_reset_tb.sv in Icarus (`iverilog -g2012`, no DPI): no X or Z on any output
   from reset on, through a run on random codes and a second reset.
 - bench: tb/logic_bench.py builds the Verilator bench (with model/ami compiled in, about a
-  minute on two cores) and runs its PRBS-checker scenario (7 inverted bits must count 7) and
-  a replay of random codes with taps 0 (each decision must be code >= 4 at its index). The
+  quarter of a minute) and runs its PRBS-checker scenario (7 inverted bits must count 7) and
+  a replay of random codes with taps 0 (each decision must be code >= 4 at its index), and
+  the lane bench's replay path (bench/model_loop.replay) refusing a count with a lost lock. The
   full logic bench, on the fitted corner models, is `tb/logic_bench.py checks`, a signoff
   command bench.
 Run folders are under RAFTER_LOGIC_RUN (default build/pytest-logic in the repo, which git ignores).
@@ -101,3 +102,23 @@ def test_bench_replay_alignment_random_codes(bench):
     assert all(d == (1 if flat[i] >= 4 else 0) for i, d in dec.items())
     assert v["errors"] == "0" and v["bits"] == "0"     # random codes: no PRBS, no lock
     assert v["dfe_mismatches"] == "0"
+
+
+def test_lane_replay_fails_on_a_lost_lock(bench):
+    """bench/model_loop.replay, the lane bench's path through the logic: PRBS7 as codes 6 and 1
+    (taps 0) counts no error; the same with 20 codes inverted in the middle makes the checker
+    lose its lock while it counts, and the replay must refuse the count."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import model_loop
+    import prbs
+    exe, run = bench
+    bits = prbs.prbs7(8 * 60)
+    codes = [6 if b else 1 for b in bits]
+    errors, nbits, dec, _ = model_loop.replay(str(run / "replay_clean"), codes, 0.0, 0.0,
+                                              str(run / "build"))
+    assert errors == 0 and nbits >= 256
+    broken = list(codes)
+    for i in range(240, 260):
+        broken[i] = 7 - broken[i]
+    with pytest.raises(model_loop.LoopError, match="lost its lock"):
+        model_loop.replay(str(run / "replay_broken"), broken, 0.0, 0.0, str(run / "build"))
