@@ -33,7 +33,7 @@ logic's OpenROAD flow and the error-rate estimate are the next parts of the spec
 
 ## Results
 
-Every figure below is from the CI run of commit 06c1c4f (`.ci/run` on a clean clone with an
+Every figure below is from the CI run of commit 5cd1199 (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-19, eight cores): `signoff run signoff/rafter.toml`, its
 `build/signoff/rafter/spec/table.md` as it was written, and the lane and blocks benches'
 command logs of each corner. The verdict of that run was **SIGNOFF OPEN**: every row that
@@ -74,21 +74,21 @@ the model, its fit and the training are the blocks part of the same run):
 
 | corner | errors | bits | eye_mv | model_eye_mv | model_eye_error_pct | margin_mv | lsb_mv | energy_pj_bit | train_clocks | h1, h2, level (codes) | cpu_s_per_bit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 272 | 108.0 | 100.0 | 7.4 | 71.7 | 35.9 | 0.197 | 11592 | -0.001, 0.504, 2.001 | 3.29 |
-| ss | 0 | 272 | 102.7 | 103.1 | 0.3 | 40.1 | 40.2 | 0.160 | 11592 | -0.001, 0.500, 1.998 | 3.27 |
-| ff | 0 | 256 | 115.3 | 110.5 | 4.2 | 62.9 | 31.5 | 0.251 | 11592 | -0.003, 0.498, 2.003 | 3.45 |
-| ss, wire_th = 2 | 0 | 256 | 103.8 | 103.0 | 0.7 | 40.4 | 40.2 | 0.161 | 11592 | 0.000, 0.494, 1.999 | 3.28 |
+| tt | 0 | 272 | 108.0 | 100.0 | 7.4 | 71.7 | 35.9 | 0.197 | 11592 | -0.001, 0.504, 2.001 | 2.16 |
+| ss | 0 | 272 | 102.7 | 103.1 | 0.3 | 40.1 | 40.2 | 0.160 | 11592 | -0.001, 0.500, 1.998 | 2.01 |
+| ff | 0 | 256 | 115.3 | 110.5 | 4.2 | 62.9 | 31.5 | 0.251 | 11592 | -0.003, 0.498, 2.003 | 2.34 |
+| ss, wire_th = 2 | 0 | 256 | 103.8 | 103.0 | 0.7 | 40.4 | 40.2 | 0.161 | 11592 | 0.000, 0.494, 1.999 | 1.97 |
 
 `errors` and `bits` are the logic's own PRBS7 checker's (the RTL in Verilator, taps frozen at
 what its training found on the corner's model) over the transistor lane's codes, with seed-1
 mismatch on every comparator device and the trims that the logic's calibration found on the
 model (tt: 19 16 18 12 19 23 15 21 21 10 13 18 18 16); Python counted the same errors and a
-Python DFE with the same taps made the same decisions. The lane's cpu_s_per_bit was measured
-with the four lanes, the pytest tests and the blocks benches sharing the eight cores; the tt
-lane run alone afterwards (`make lane` on this commit's tree, nothing else running) printed
-cpu_s_per_bit = 3.27 (1071 CPU s for 328 bits) and the same errors, bits, eye, margin, model
-error and plots, byte for byte: the lane is above its aim of 3 CPU s a simulated bit
-(`signoff/pending`, `cost`). `make lane` took 24 minutes of wall time.
+Python DFE with the same taps made the same decisions, and the checker kept one unbroken lock.
+The lane's cpu_s_per_bit was measured with the four lanes, the pytest tests and the blocks
+benches sharing the eight cores. These figures, the table and the three plots are the same as
+in the CI run of 06c1c4f, but for the CPU: the same lane deck took 3.27 CPU s a bit alone on the
+machine of that run and 2.16 to 2.63 on this one (doc/failures.md): the aim of 3 is met on this
+machine, not by a cheaper lane.
 
 The eye at the buffer output at tt (`doc/eye_tt.png`), the logic's training trace on the tt
 model (`doc/training_tt.png`) and the bench channel's insertion loss (`doc/channel_loss.png`,
@@ -126,20 +126,22 @@ two minutes, and writes `doc/eye_tt.png`, `doc/training_tt.png` and `doc/channel
 its run; `make behavioural` runs the lane on the behavioural stand-ins (bench bring-up only).
 CI (`.ci/run`) installs what it uses, makes the Python venv and runs `make test`.
 
-Cost, measured in the CI run of 06c1c4f on eight cores (CPU seconds are each run's own):
+Cost, measured in the CI run of 5cd1199 on eight cores (CPU seconds are each run's own; the
+fit's decks run up to four side by side, the Verilator and model builds beside them):
 
 | bench or test | what | cost |
 |---|---|---|
-| blocks (each of 4 settings) | front end AC, channel check, the model's fit (fit_cpu_s 206 / 235 / 229 / 234 at tt / ss / ff / ss wire_th 2), model and Verilator builds (about 50 s), training | about 6 minutes wall each |
-| lane (each of 4 settings) | the blocks part, then 328 bits of PRBS7 on about 1455 BSIM-CMG devices | 1073 to 1132 CPU s of transient (3.27 to 3.45 CPU s a bit), 24 to 26 minutes wall |
-| logic | the logic bench on the committed tt, ss, ff models (41 checks) | about 1 minute (its build) |
-| faults | the three planted faults, each rerunning its bench at every setting it has | 1161 s wall for the three (the trim fault's fit searches wide for switching points that don't move: 10 to 12 minutes a corner) |
-| pytest | tests/ (the block decks at three corners, the behavioural lane, the model, the fit, the logic) | 114 passed in 992 s wall, beside the sign-off |
-| whole CI | `.ci/run` | 45 min 53 s wall (make test 2711 s; 181 CPU minutes of user time) |
+| blocks (each of 4 settings) | front end AC, channel check, the model's fit (fit_cpu_s 122 / 141 / 140 / 144 at tt / ss / ff / ss wire_th 2), model and Verilator builds while the fit runs, training | 146 to 204 s wall each, all benches starting together |
+| lane (each of 4 settings) | the blocks part, then 328 bits of PRBS7 on about 1455 BSIM-CMG devices | 646 to 767 CPU s of transient (1.97 to 2.34 CPU s a bit), 866 to 985 s wall |
+| logic | the logic bench on the committed tt, ss, ff models (41 checks) | 76 s to build (at -O0, beside the other benches), 9 s of runs |
+| faults | the three planted faults side by side, each rerunning its bench at every setting it has | 395 s wall (the trim fault's, whose fit searches every point again over +-255.5 mV: 6.5 minutes; the termination's 4 minutes; the logic's half a minute) |
+| pytest | tests/ (the block decks at three corners, the behavioural lane, the model, the fit, the logic) | 115 passed in 614 s wall, beside the sign-off |
+| whole CI | `.ci/run` | 23 min 32 s wall (make test 1382 s; 112 CPU minutes of user time) |
 
-On two cores the same work (about 183 CPU minutes) would take at least about 95 minutes (an
-estimate from that CPU time; not run), inside CI's 120 but not its aim of 30 minutes; on eight
-cores the run took 46 minutes, also over that aim (`signoff/pending` lists it under `cost`).
+On two cores the same work (about 114 CPU minutes) would take at least about 60 minutes (an
+estimate from that CPU time; not run), inside CI's 120 but not its aim of 30 minutes; on these
+eight cores it took 24 minutes. The first such run (commit 2893e63, the same benches) took 24
+min 20 s; the run of 06c1c4f before these changes took 46 minutes.
 
 ## Layout
 

@@ -80,7 +80,7 @@ a falling edge of clk_i (the flow notes' hold trap).
 | sequencer (`rafter_seq`) | reset, calibration, adaptation, PRBS check, trained or failed with its cause; a time-out for each state; the count of word clocks from reset release to trained | time-outs 512 a comparator, 40000, 256 (lock), 2048 error-free words |
 | PRBS7 checker (`rafter_prbs_chk`) | x^7 + x^6 + 1 over the 16 decisions of a word, self-synchronising, locks on two clean words, saturating error and bit counters | |
 
-Figures (CI run of 06c1c4f): the logic bench (`tb/logic_bench.py checks` on the committed
+Figures (CI run of 5cd1199, the same as in that of 06c1c4f): the logic bench (`tb/logic_bench.py checks` on the committed
 fitted models of tt, ss and ff, tests/cases/model) printed failures = 0 of checks = 41,
 train_clocks 11592 at each corner (limit 150000: calibration 1350, adaptation 8192, check 2048
 word clocks), 0 PRBS errors in 131104 bits after training, the trims within one code of the
@@ -97,7 +97,7 @@ AC of the front end in circuit) -> the buffer's DC curve (DC sweep) -> buf_ir ->
 (th_gain from a transient of a track-and-hold into a flash bank, kT/C noise) -> 14 comparators
 (the ladder's thresholds at the operating point; each comparator's switching point at nine
 trim codes from a transient of the lane's 14 comparators with seed-1 mismatch; an analytic
-input noise estimate) -> therm2bin. `model/ami/README.md` lists every parameter. Fitted in the CI run of 06c1c4f (blocks part of the lane bench of each corner):
+input noise estimate) -> therm2bin. `model/ami/README.md` lists every parameter. Fitted in the CI run of 5cd1199 (blocks part of the lane bench of each corner; every figure but the CPU the same as in the CI run of 06c1c4f):
 
 | figure | tt | ss | ff | ss, wire_th = 2 |
 |---|---|---|---|---|
@@ -107,15 +107,16 @@ input noise estimate) -> therm2bin. `model/ami/README.md` lists every parameter.
 | worst comparator offset at code 16, seed 1 (mV) | 35.1 | 35.6 | 35.1 | 35.6 |
 | worst distance of the nearest trim code's switching point from 0, seed 1 (mV) | 2.41 | 2.94 | 2.87 | 2.52 |
 | noise: hold (kT/C) / comparator estimate (mV rms) | 1.03 / 4.74 | 1.12 / 5.79 | 1.02 / 4.13 | 1.10 / 5.82 |
-| the fit's ngspice CPU (s) | 206 | 235 | 229 | 234 |
+| the fit's ngspice CPU (s) | 122 | 141 | 140 | 144 |
 
 These seed-1 offsets are the lane's fourteen comparators only; the offset rows of the
 specification (seeds 1 to 8) need the mismatch bench, which is not built yet.
 
 ## Lane figures
 
-From the CI run of commit 06c1c4f (`signoff run signoff/rafter.toml`: its spec/table.md and
-the lane and blocks benches' command logs at each corner). Pre-layout, PRBS7 through the bench
+From the CI run of commit 5cd1199 (`signoff run signoff/rafter.toml`: its spec/table.md and
+the lane and blocks benches' command logs at each corner; every figure but the CPU the same as
+in the CI run of 06c1c4f). Pre-layout, PRBS7 through the bench
 channel (15.98 dB at 6 GHz), 328 bits simulated; the transistor lane carries seed-1 mismatch on
 every comparator device and the trims that the logic found on the corner's model; its codes
 are decided by the logic's DFE with the taps that its training found on that model, and
@@ -134,7 +135,7 @@ counted by the logic's PRBS checker after it locked.
 | power (mW) | | 2.36 | 1.92 | 3.01 | 1.93 |
 | return loss, 10 MHz to 6 GHz (dB) | ≥ 10 | 16.19 | 16.02 | 12.83 | 16.02 |
 | equaliser boost, 6 GHz over 10 MHz (dB) | ≥ 8 | 14.80 | 9.77 | 16.38 | 9.77 |
-| lane transient CPU (s) / a simulated bit | | 1079 / 3.29 | 1073 / 3.27 | 1132 / 3.45 | 1075 / 3.28 |
+| lane transient CPU (s) / a simulated bit | | 710 / 2.16 | 659 / 2.01 | 767 / 2.34 | 646 / 1.97 |
 
 The margin is the smallest distance of the DFE's decision variable from its threshold over the
 counted bits, in codes times that run's own ladder step (the taps' mean, (r7 - r1)/3 of both
@@ -144,8 +145,9 @@ the ss margin from 40.1 to 40.4 mV and the eye from 102.7 to 103.8 mV (both with
 quantisation; the timing margin of the sampling phase, which would show a layout change better,
 is not computed yet).
 
-Read from the eye plot of that run (`doc/eye_tt.png`) and its tt lane.raw afterwards: the best
-phase that the eye search picks (876.0 ps) sits on a short outward step of the buffer output,
+Read from the eye plot (`doc/eye_tt.png`, the same in both runs) and the tt lane.raw of the CI
+run of 06c1c4f afterwards: the best phase that the eye search picks (876.0 ps) sits on a short
+outward step of the buffer output,
 where the track-and-hold it drives lets go of its hold capacitor; the eye over the same bits is
 108.0 mV there, 102.2 mV 10 ps before and 88.8 mV 2 ps after. The specification's eye is the
 buffer output's at its best phase, so `eye_mv` includes that step; the model (100.0 mV at tt)

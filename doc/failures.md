@@ -116,6 +116,35 @@ each part.
   the front-end bench accepted one followed within ten lines by completed stepping. Fix: one
   rule in bench/ngrun.py for all: a singular matrix is accepted only when gmin or source
   stepping completes before the operating point is reported.
+- **CI took 46 minutes, the trim fault 10 to 12 of them.** The blocks bench ran the fit's
+  decks one after another and built the logic's Verilator bench only after the fit (43 s at
+  -O2), and the fit's search again over +-255.5 mV, to which the planted trim fault sends
+  nearly every comparator point, put those 126 comparator instances in one deck. Fix: after
+  fit_ac, fit_dc and fit_pulse run beside fit_th and the comparator decks; the 14 comparators
+  in a deck a bank (the two groups share only ideal sources), the searches again in decks of
+  three groups of seven, at most four ngspice runs at once; the Verilator bench and the
+  model's library are built while the fit runs, the bench at -O0 (15 s; the 41 checks then
+  run in 3 s instead of 1 s). Each run's CPU seconds are its own child's (wait4): runs side by
+  side would mix the process-wide children's times. The blocks bench at tt printed the same 68
+  figures as before but the CPU seconds and 2.4052 for 2.40521 mV (fit_offset_trimmed_best_mv),
+  in 92 s wall instead of 220 s; the trim fault's blocks bench at tt took 3 min 41 s (both
+  runs beside other runs on this machine). CI on a clean clone: 24 min 20 s (run of 2893e63;
+  the lanes' transients 797 to 818 CPU s, the faults 330 s) and 23 min 32 s (run of 5cd1199;
+  646 to 767 CPU s, the faults 395 s), against 46 minutes in the run of 06c1c4f, whose lanes,
+  on the machine of that run, took 1073 to 1132 CPU s.
+- **A larger time step buys little.** The whole tt lane (328 bits) at 2, 2.5 and 3 ps, side by
+  side: 2.5 ps took 2 % less CPU, 3 ps 10 % less; against a 1 ps run of the first 8 ns, the
+  buffer output at the hold instants was 4.7, 6.8 and 9.2 mV off (rms 2.8, 4.0, 5.2), and 3,
+  2 and 2 of 80 codes one LSB apart. On those 8 ns at 2 ps ngspice took 4794 time points, no
+  step rejected, and 19126 Newton iterations (15 ms each on about 1455 BSIM-CMG devices):
+  trtol 14 and chgtol 1e-13 changed neither count, reltol 2e-3 and abstol 1e-10 with vntol
+  1e-5 cut the iterations by 3 and 2 %, gear added 2 %. The step is set by its 2 ps bound and
+  the breakpoints, the cost by about four iterations a point: the step stays 2 ps and the
+  settings stay as they are.
+- **The lane's CPU a bit is the machine's too.** The same tt lane deck (commit 6594790's tree)
+  took 3.27 CPU s a simulated bit alone on the machine of the earlier CI runs and 2.63 on this
+  one with three to seven other runs beside it; no change to the lane or its settings made the
+  difference. The aim of 3 is met on this machine, not by a lower cost of the lane itself.
 
 ## Front end: termination, equaliser, buffer, budget
 - **Signs of the reference's equations as read from its scan.** The first budget put the zero
@@ -176,3 +205,14 @@ each part.
   lane, whose codes lead the sent bits by three, fell three short although its checker, once the
   pre-check was relaxed, counted at least 254 bits (tests/test_behavioural_lane.py passed). Cause: the pre-check duplicated the row that judges the count (prbs_bits). Fix: the
   pre-check asks only for enough codes to lock; the logic's checker counts and the row judges.
+- **A generated test case compared byte for byte.** tests/test_ami_model.py asked the synthetic
+  case files to equal, byte for byte, what their generator writes; in a venv made on
+  2026-12-19 (numpy 2.4.6, scipy 1.17.1) 10 of the 316 numbers of synthetic_rx.ami came out
+  one digit apart in the tenth significant place (1.5e-9 relative at most), and the test
+  failed in the CI run of 2893e63. Cause: a float printed to ten digits depends on the
+  library's last bit. Fix: the words between the numbers must be equal and each number within
+  1e-8 of the other (or of the file's largest number, for the pulse's 1e-18 V tail).
+- **The lane's count did not ask for an unbroken lock.** The replay read the checker's errors
+  and bits but not its lock_lost flag: a lock lost and regained in the counted words would
+  have been caught only by the Python cross-check. Fix: bench/model_loop.replay fails when
+  lock_lost is set (tests/test_logic.py replays PRBS7 codes with 20 of them inverted).
