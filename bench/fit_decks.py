@@ -59,6 +59,7 @@ import math
 import os
 import re
 import sys
+import threading
 
 import numpy as np
 
@@ -162,6 +163,7 @@ CMP_WIN = (125e-12, 155e-12)    # the search's integration window after each ris
 # again at static codes put GROUPS_A_DECK groups of seven in one deck.
 FIT_JOBS = 4
 GROUPS_A_DECK = 3
+_SLOTS = threading.BoundedSemaphore(FIT_JOBS)
 CMP_CHANGE = 160e-12            # trims change this long after the rise of a code's last cycle
 
 
@@ -181,14 +183,17 @@ class Runner:
 
     def run(self, tag, deck):
         """Run a deck. A deck with OP_FAST in it that fails (its operating point by source
-        stepping alone may not be found) is run once more without it; both runs count."""
+        stepping alone may not be found) is run once more without it; both runs count. At
+        most FIT_JOBS runs of the fit go at once (side_by_side() may nest)."""
         try:
-            log, cpu = run_ngspice(deck, self.wdir, tag)
+            with _SLOTS:
+                log, cpu = run_ngspice(deck, self.wdir, tag)
         except BenchError:
             if OP_FAST not in deck:
                 raise
             self.cpu[tag + "_first_try"] = self._cpu_of_failed(tag)
-            log, cpu = run_ngspice(deck.replace(OP_FAST + "\n", ""), self.wdir, tag)
+            with _SLOTS:
+                log, cpu = run_ngspice(deck.replace(OP_FAST + "\n", ""), self.wdir, tag)
         self.cpu[tag] = float(cpu)
         with open(log, errors="replace") as f:
             text = f.read()
@@ -824,6 +829,26 @@ def comparator_deck(ctx, title, groups, plan_of, cm, tag):
     return "\n".join(lines), saves, tstop, n_cyc
 
 
+def comparator_runs(ctx, run, cm, title, decks, plan_of):
+    """comparator_deck() for each (tag, groups) of decks, run side by side; returns the records
+    of every comparator of every deck (comparator_records()) and the cycles (the same in all
+    decks: comparator_deck() requires the same steps)."""
+    def one(tag, groups):
+        deck, saves, tstop, n_cyc = comparator_deck(ctx, title, groups, plan_of, cm, tag)
+        run.run(tag, deck)
+        w = read_tran(run.path(f"{tag}.raw"), tstop, saves)
+        return comparator_records(w, groups, n_cyc, ctx["vdd"]), n_cyc
+
+    rec = {}
+    cycles = set()
+    for r, n_cyc in side_by_side([lambda t=t, g=g: one(t, g) for t, g in decks]):
+        rec.update(r)
+        cycles.add(n_cyc)
+    if len(cycles) != 1:
+        raise FitDeckError(f"comparator decks of {title}: cycles differ ({sorted(cycles)})")
+    return rec, cycles.pop()
+
+
 def comparator_records(w, groups, n_cyc, vdd):
     """For each comparator: the level at each evaluation edge (its clock's 50 % rise), its
     decision (q 25 ps into the next reset phase), and vtp, vtn at each edge."""
@@ -961,7 +986,6 @@ def static_searches(ctx, run, cm, comps, codes, todo, steps, centre, tag):
     """Searches of (comparator i, code index j) pairs, each comparator instance at its one
     code, in groups of seven as in the lane (a short group is filled up with repeats of its
     own members, whose records then count too). Returns {(i, j): switching_point() or None}."""
-    vdd = ctx["vdd"]
     targets = [(f"r{n}_{comps[i][0]}", comps[i][1], comps[i][2], i, j)
                for n, (i, j) in enumerate(todo)]
     groups = []
@@ -977,18 +1001,8 @@ def static_searches(ctx, run, cm, comps, codes, todo, steps, centre, tag):
     chunks = [g3[a:a + GROUPS_A_DECK] for a in range(0, len(g3), GROUPS_A_DECK)]
     names = [tag if len(chunks) == 1 else f"{tag}_{q}" for q in range(len(chunks))]
 
-    def one(name, chunk):
-        deck, saves, tstop, n = comparator_deck(
-            ctx, "switching points at static codes, searched again", chunk,
-            lambda nm: plan[nm], cm, name)
-        run.run(name, deck)
-        w = read_tran(run.path(f"{name}.raw"), tstop, saves)
-        return comparator_records(w, chunk, n, vdd), n
-
-    rec = {}
-    n = None
-    for r, n in side_by_side([lambda nm=nm, ch=ch: one(nm, ch) for nm, ch in zip(names, chunks)]):
-        rec.update(r)
+    rec, n = comparator_runs(ctx, run, cm, "switching points at static codes, searched again",
+                             list(zip(names, chunks)), lambda nm: plan[nm])
     pairs = {}
     for g in groups:
         for x in g:
@@ -1002,27 +1016,14 @@ def static_searches(ctx, run, cm, comps, codes, todo, steps, centre, tag):
 
 
 def comparators(ctx, run, cm):
-    vdd = ctx["vdd"]
     codes = list(TRIM_CODES)
     comps = lane_comparators()
     groups = [comps[:7], comps[7:]]
     plan = sar_plan(codes, SP_START_MV)
-
-    def one(tag, group):
-        deck, saves, tstop, n_cyc = comparator_deck(
-            ctx, "switching points of the 7 comparators of one bank at the trim codes",
-            [group], lambda name: plan, cm, tag)
-        run.run(tag, deck)
-        w = read_tran(run.path(f"{tag}.raw"), tstop, saves)
-        return comparator_records(w, [group], n_cyc, vdd), n_cyc
-
     # the two banks' groups share nothing but ideal sources: a deck each, side by side
-    rec = {}
-    n_cyc = None
-    for r, n in side_by_side([lambda: one("fit_comp_a", groups[0]),
-                              lambda: one("fit_comp_b", groups[1])]):
-        rec.update(r)
-        n_cyc = n
+    rec, n_cyc = comparator_runs(
+        ctx, run, cm, "switching points of the 7 comparators of one bank at the trim codes",
+        [("fit_comp_a", [groups[0]]), ("fit_comp_b", [groups[1]])], lambda name: plan)
     sp, err, guess, seen_both, redo = analyse_main(rec, comps, codes, plan)
     n_redo = len(redo)
     # again, each comparator at its one code (static trims: no DAC settling): from the first
@@ -1070,11 +1071,12 @@ def comparators(ctx, run, cm):
 # the whole fit at one corner
 # ---------------------------------------------------------------------------------------------
 def side_by_side(jobs):
-    """Run the callables jobs in threads (each runs its ngspice decks as child processes) and
-    return their results in order; the first exception is raised once all have ended."""
+    """Run the callables jobs in threads (each runs its ngspice decks as child processes, at
+    most FIT_JOBS at once by Runner.run) and return their results in order; the first
+    exception is raised once all have ended."""
     if len(jobs) == 1:
         return [jobs[0]()]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(jobs), FIT_JOBS)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futs = [pool.submit(j) for j in jobs]
         concurrent.futures.wait(futs)
     return [f.result() for f in futs]

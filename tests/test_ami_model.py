@@ -251,21 +251,19 @@ def therm2bin_ref(c):
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
-def same_but_rounding(new, old, rtol=1e-8):
+def same_but_rounding(new, old, rtol=1e-8, atol=1e-15):
     """Two texts equal but in the last printed digits of their numbers: the words between the
-    numbers equal, every number within rtol of the other or of the file's largest number (the
-    pulse's tail lies near 1e-18 V). The generator prints ten significant
-    digits, and another numpy or scipy moves the last of them: numpy 2.4.6 and scipy 1.17.1,
-    in the venv made on 2026-12-19, changed 10 of the 316 numbers of synthetic_rx.ami by
-    1.5e-9 relative at most, and 586 of the 1548 of its pulse file, by 1e-17 at most."""
+    numbers equal, every number within rtol of the other, or within atol (in the file's own
+    unit) where the number is near 0. The generator prints ten significant digits, and another
+    numpy or scipy moves the last of them: numpy 2.4.6 and scipy 1.17.1, in the venv made on
+    2026-12-19, changed 10 of the 316 numbers of synthetic_rx.ami by 1.5e-9 relative at most,
+    and 586 of the 1548 numbers of its pulse file, the tail's (1e-18 to 1e-8 V), by 1e-17 V at
+    most."""
     if NUMBER.sub("#", new) != NUMBER.sub("#", old):
         return False
     a = np.array([float(x) for x in NUMBER.findall(new)])
     b = np.array([float(x) for x in NUMBER.findall(old)])
-    if len(a) != len(b):
-        return False
-    scale = float(np.max(np.abs(b))) if len(b) else 0.0
-    return bool(np.allclose(a, b, rtol=rtol, atol=rtol * scale))
+    return len(a) == len(b) and bool(np.allclose(a, b, rtol=rtol, atol=atol))
 
 
 def test_case_files_are_what_write_cases_writes(tmp_path):

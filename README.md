@@ -87,8 +87,9 @@ Python DFE with the same taps made the same decisions, and the checker kept one 
 The lane's cpu_s_per_bit was measured with the four lanes, the pytest tests and the blocks
 benches sharing the eight cores. These figures, the table and the three plots are the same as
 in the CI run of 06c1c4f, but for the CPU: the same lane deck took 3.27 CPU s a bit alone on the
-machine of that run and 2.16 to 2.63 on this one (doc/failures.md): the aim of 3 is met on this
-machine, not by a cheaper lane.
+machine of that run (`make lane` after it), 2.16 in this CI run and 2.63 in a `signoff sim`
+lane run at tt on 6594790's tree on this machine (doc/failures.md): the aim of 3 is met on
+this machine, not by a cheaper lane.
 
 The eye at the buffer output at tt (`doc/eye_tt.png`), the logic's training trace on the tt
 model (`doc/training_tt.png`) and the bench channel's insertion loss (`doc/channel_loss.png`,

@@ -142,9 +142,12 @@ each part.
   the breakpoints, the cost by about four iterations a point: the step stays 2 ps and the
   settings stay as they are.
 - **The lane's CPU a bit is the machine's too.** The same tt lane deck (commit 6594790's tree)
-  took 3.27 CPU s a simulated bit alone on the machine of the earlier CI runs and 2.63 on this
-  one with three to seven other runs beside it; no change to the lane or its settings made the
-  difference. The aim of 3 is met on this machine, not by a lower cost of the lane itself.
+  took 3.27 CPU s a simulated bit alone on the machine of the earlier CI runs (`make lane`
+  after the CI run of 06c1c4f) and 2.63 on this one (`signoff sim signoff/rafter.toml lane
+  --corner tt --at wire_th=1` on 6594790's tree, with three to seven other runs beside it);
+  no change to the lane or its settings made the difference. The aim of 3 is met on this
+  machine, not by a lower cost of the lane itself; the CI runs of one tree here printed 2.16
+  and 2.51 at tt (5cd1199, 7b31394).
 
 ## Front end: termination, equaliser, buffer, budget
 - **Signs of the reference's equations as read from its scan.** The first budget put the zero
