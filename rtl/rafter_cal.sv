@@ -3,37 +3,55 @@
 // With cal_o high the ladders carry no current (every threshold 0) and the bench makes the
 // link partner idle (zero input). Comparator k (1..7) of a bank is trimmed while those below
 // it sit at trim 31 (switching point far negative: they decide 1) and those above at trim 0
-// (far positive: they decide 0), so the bank's code is k - 1 + q_k: q_k is read as
-// code >= k. The two banks run in parallel on the same k (bank a: even code indices,
-// trims 0..6; bank b: odd indices, trims 7..13).
+// (far positive: they decide 0), so that the bank's code is k - 1 + q_k: q_k is read as
+// code >= k. The two banks run in parallel on the same k (bank a: even code indices, trims
+// 0..6; bank b: odd indices, trims 7..13), each with its own configuration below.
 //
-// Why a scan first. The encoder's bubble cleanup (spice/therm2bin.sp: t_k = MAJ(c_k-1, c_k,
-// c_k+1)) corrects an isolated wrong comparator, but not one next to comparator k: a
-// comparator j that decides 1 even at trim 0 makes comparator j - 1 look stuck at 1 while
-// j - 1 is searched (j sits above it at trim 0), and one that decides 0 even at trim 31
-// makes j + 1 look stuck at 0. Searching bottom-up meets a stuck-at-0 comparator at its own
-// step before it can disturb another; a top-down scan, k = 7 down to 1, each comparator at
-// trim 0 in the search's configuration, meets a stuck-at-1 comparator before any comparator
-// below it is judged. So a single comparator beyond the trim range is named as itself.
+// Reading one comparator through the encoder. The encoder's bubble cleanup
+// (spice/therm2bin.sp: t_k = MAJ(c_k-1, c_k, c_k+1), with c_0 = 1 and c_8 = 0) makes the
+// code's step at k depend on c_k and its two neighbours only: t_k = MAJ(c_k-1, x, c_k+1).
+// A neighbour whose own toggling point lies near an end of its trim does not force its
+// level: at trim 31 a comparator with a large positive offset still decides 0 on some
+// samples (a weak 1), at trim 0 one with a large negative offset decides 1 on some (a weak
+// 0). Read through such a neighbour, q_k is wrong (with a weak 1 below, code >= k is
+// c_k-1 AND x), and the search trims the healthy comparator k far off: the fault that a
+// comparator 0.96 mV inside its reach at trim 31 gave its neighbour trim 31 for 19.
+// A comparator is weak on one side only (its trim spans about 200 mV against about 5 mV of
+// noise), so the neighbour is then put on its strong side and the code is read one step
+// away, both exactly once the cleanup is worked through:
+//   lower neighbour flipped to trim 0 (1..1 0 x 0..0): code = k - 2 + x, read as code >= k - 1;
+//   upper neighbour flipped to trim 31 (1..1 x 1 0..0): code = k + x, read as code >= k + 1;
+//   both flipped (1..1 0 x 1 0..0): code = k - 2 + 3 x, read as code >= k.
+// A neighbour is weak when its own vote at its forcing trim was not unanimous: weak0 from the
+// scan at trim 0, weak1 from the vote at trim 31 that starts its search. Both are known when
+// they are needed: the scan runs top-down (the neighbour above is scanned first) and the
+// search bottom-up (the neighbour below has been searched). A healthy comparator is tens of
+// noise sigmas from zero at either end and is never flagged; one that is flagged only has
+// its strong side used. Two weak comparators side by side are not handled.
 //
-// Scan, per comparator k = 7..1: vote at trim 0; every sample 1 fails it (cause: ones at 0).
-// Search for one comparator, per bank, k = 1..7: a higher trim moves the switching point
-// negative, so the share of ones rises with the trim code.
-//   SAR over the five bits, MSB first: trial = code | bit; after settle_i words (the trims'
-//   way through trim_o, the lane and the 8:16; 8 by default against about 4 of latency)
-//   vote over vote_i words (8 decisions of the comparator a word); more than half ones
-//   means the trial is past the toggling point and the bit is dropped. This gives c, the
-//   highest code with at most half ones.
-//   Final choice between neighbours: vote at c and at c + 1 and keep the one whose count
-//   is nearer half (c on a tie; c = 31 has no upper neighbour).
-//   Fail: the chosen code is 0 with every vote sample 1 (offset beyond the trim range on
-//   one side), or 31 with every sample 0 (the other side), or the comparator's search took
-//   more than timeout_i words (the scan step and the search of a comparator each have
-//   their own count). The calibration stops at the first failing step in either bank;
-//   index_o names the failing trim index (bank a first if both failed) and mask_o every
-//   failing index of that step.
-// Trials of (settle + vote) = 24 words with the reset values: one a comparator in the scan
-// and seven in its search, 8 x 7 x 24 = 1344 words for the calibration.
+// Scan, per comparator k = 7..1, at trim 0: more than half ones means the toggling point lies
+// beyond the trim's low end (cause cal_end_low, index of that comparator); any one sets weak0.
+// Top-down, so a comparator that decides 1 even at trim 0 is named as itself before it can
+// disturb the one below it.
+// Search, per comparator k = 1..7 (both banks):
+//   step 0, vote at trim 31: at most half ones means the toggling point lies beyond the trim's
+//     high end (cause cal_end_high, its index); any zero sets weak1.
+//   steps 1..5, SAR over the five bits, MSB first: trial = c | bit; more than half ones means
+//     the trial is past the toggling point and the bit is dropped (trial 31 takes step 0's
+//     vote). The SAR ends at c < 31 with the vote at c at most half (c = 0: the scan's vote)
+//     and the vote at c + 1 more than half (the trial of c's lowest zero bit, or step 0's at
+//     31): a bracket of the toggling point.
+//   steps 6, 7, votes at c and c + 1 again: the one nearer half is the trim (c on a tie), so
+//     the trim is the code nearest the toggling point within the trial's noise.
+//   A trial is settle_i words (the trims' way through trim_o, the lane and the 8:16; 8 by
+//   default against about 4 of latency) and then vote_i words (8 decisions of the comparator
+//   a word; a vote of 0 words acts as 1).
+//   Time-out: a comparator's scan step, and its search, each may take timeout_i words
+//   (cal_timeout). The calibration stops at the first failing step in either bank; index_o
+//   names the failing trim index (bank a first if both failed) and mask_o every failing
+//   index of that step. No result of a failing or later comparator is written.
+// Trials of (settle + vote) = 24 words with the reset values: one a comparator in the scan and
+// eight in its search, 9 x 7 x 24 = 1512 words for the calibration.
 module rafter_cal (
   input  logic             clk_i,
   input  logic             rst_ni,
@@ -41,7 +59,7 @@ module rafter_cal (
   input  logic             abort_i,     // pulse: stop, back to idle
   input  logic [15:0][2:0] word_i,      // codes, index 0 the oldest
   input  logic [7:0]       settle_i,    // words after a trim change before the vote
-  input  logic [7:0]       vote_i,      // words of a vote (8 samples each a bank), >= 1
+  input  logic [7:0]       vote_i,      // words of a vote (8 samples each a bank); 0 acts as 1
   input  logic [15:0]      timeout_i,   // words a comparator may take
   output logic             busy_o,
   output logic             done_o,      // pulse: every comparator trimmed
@@ -56,63 +74,91 @@ module rafter_cal (
 
   typedef enum logic [1:0] {CalIdle, CalSettle, CalVote} cal_phase_e;
 
+  localparam logic [2:0] StepEnd = 3'd0;   // vote at trim 31
+  localparam logic [2:0] StepLsb = 3'd5;   // the SAR's last bit (steps 1..5: bits 4..0)
+  localparam logic [2:0] StepC   = 3'd6;   // vote at c again
+  localparam logic [2:0] StepC1  = 3'd7;   // vote at c + 1 again
+
   cal_phase_e        phase_q;
   logic              scan_q;           // the top-down scan (trial 0) before the search
   logic [2:0]        k_q;              // comparator 1..7
-  logic [2:0]        step_q;           // 0..4 SAR bit 4..0, 5 vote at c, 6 vote at c + 1
+  logic [2:0]        step_q;           // search step 0..7 (see above)
   logic [7:0]        cnt_q;            // words in the phase (CAL_SETTLE, CAL_VOTE: 8 bits)
   logic [15:0]       tmo_q;            // words on this comparator (TO_CAL: 16 bits)
   // votes: up to 255 words x 8 decisions = 2040 ones, 11 bits
   logic [10:0]       ones_a_q, ones_b_q;      // ones of the running vote
   logic [10:0]       onesc_a_q, onesc_b_q;    // ones of the vote at c
   logic [4:0]        sar_a_q, sar_b_q;
+  logic [6:0]        weak0_a_q, weak0_b_q;    // bit k - 1: comparator k not unanimous 0 at trim 0
+  logic [6:0]        weak1_a_q, weak1_b_q;    // bit k - 1: comparator k not unanimous 1 at trim 31
   logic [13:0][4:0]  result_q;
   logic [3:0]        cause_q, index_q;
   logic [13:0]       mask_q;
   logic              done_q, fail_q;
 
+  logic [7:0]        vote;
   logic [4:0]        trial_a, trial_b;
   logic [3:0]        add_a, add_b;     // ones of one word, 0..8
   logic [10:0]       ones_a_n, ones_b_n, half, full;
+  logic              lo_a, lo_b, up_a, up_b;  // neighbour below / above flipped
+  logic [3:0]        thr_a, thr_b;     // the code at which the bank's code steps for q_k
+  logic [3:0]        idx_a, idx_b;     // trim index of comparator k in each bank
+
+  assign vote  = (vote_i == 8'd0) ? 8'd1 : vote_i;
+  assign half  = {1'b0, vote, 2'b00};     // vote x 4 = half of vote x 8 samples
+  assign full  = {vote, 3'b000};
+  assign idx_a = 4'(k_q) - 4'd1;
+  assign idx_b = 4'd6 + 4'(k_q);
 
   // Trial codes of the current step.
   function automatic logic [4:0] trial(input logic [4:0] sar, input logic [2:0] step);
-    if (step < 3'd5)       trial = sar | (5'd16 >> step);
-    else if (step == 3'd5) trial = sar;
-    else                   trial = (sar == 5'd31) ? sar : sar + 5'd1;
+    unique case (step)
+      StepEnd: trial = 5'd31;
+      StepC:   trial = sar;
+      StepC1:  trial = sar + 5'd1;        // sar < 31: the SAR never keeps trial 31
+      default: trial = sar | (5'd16 >> (step - 3'd1));
+    endcase
   endfunction
 
   assign trial_a = scan_q ? 5'd0 : trial(sar_a_q, step_q);
   assign trial_b = scan_q ? 5'd0 : trial(sar_b_q, step_q);
+
+  // Neighbours put on their strong side, and the code that then reads q_k.
+  always_comb begin
+    lo_a  = (k_q != 3'd1) && weak1_a_q[k_q - 3'd2];
+    lo_b  = (k_q != 3'd1) && weak1_b_q[k_q - 3'd2];
+    up_a  = (k_q != 3'd7) && weak0_a_q[k_q];
+    up_b  = (k_q != 3'd7) && weak0_b_q[k_q];
+    thr_a = 4'(k_q) + {3'd0, up_a} - {3'd0, lo_a};
+    thr_b = 4'(k_q) + {3'd0, up_b} - {3'd0, lo_b};
+  end
 
   // q_k of each bank over the word's eight codes of that bank.
   always_comb begin
     add_a = '0;
     add_b = '0;
     for (int j = 0; j < 8; j++) begin
-      add_a = add_a + {3'd0, (word_i[2*j]   >= k_q)};
-      add_b = add_b + {3'd0, (word_i[2*j+1] >= k_q)};
+      add_a = add_a + {3'd0, ({1'b0, word_i[2*j]}   >= thr_a)};
+      add_b = add_b + {3'd0, ({1'b0, word_i[2*j+1]} >= thr_b)};
     end
   end
 
   assign ones_a_n = ones_a_q + {7'd0, add_a};
   assign ones_b_n = ones_b_q + {7'd0, add_b};
-  assign half     = {1'b0, vote_i, 2'b00};     // vote x 4 = half of vote x 8 samples
-  assign full     = {vote_i, 3'b000};
 
-  // Trims while busy: below k at 31, k at its trial, above k at 0.
+  // Trims while busy: below k at 31, k at its trial, above k at 0; a flagged neighbour on its
+  // strong side.
+  function automatic logic [4:0] drive(input logic [2:0] j, input logic [2:0] k,
+                                       input logic [4:0] tr, input logic lo, input logic up);
+    if (j < k)       drive = (j + 3'd1 == k && lo) ? 5'd0 : 5'd31;
+    else if (j == k) drive = tr;
+    else             drive = (j == k + 3'd1 && up) ? 5'd31 : 5'd0;
+  endfunction
+
   always_comb begin
-    for (int i = 0; i < 7; i++) begin
-      if (3'(i + 1) < k_q) begin
-        drive_o[i]     = 5'd31;
-        drive_o[i + 7] = 5'd31;
-      end else if (3'(i + 1) == k_q) begin
-        drive_o[i]     = trial_a;
-        drive_o[i + 7] = trial_b;
-      end else begin
-        drive_o[i]     = 5'd0;
-        drive_o[i + 7] = 5'd0;
-      end
+    for (int j = 1; j <= 7; j++) begin
+      drive_o[j - 1] = drive(3'(j), k_q, trial_a, lo_a, up_a);
+      drive_o[j + 6] = drive(3'(j), k_q, trial_b, lo_b, up_b);
     end
   end
 
@@ -121,34 +167,19 @@ module rafter_cal (
     vote_dist = (ones > h) ? ones - h : h - ones;
   endfunction
 
-  // Final choice of one bank and its failure, from the votes at c and c + 1.
-  function automatic logic [4:0] choose(input logic [4:0] sar, input logic [10:0] onesc,
-                                        input logic [10:0] onesc1, input logic [10:0] h);
-    if (sar == 5'd31)                           choose = sar;
-    else if (vote_dist(onesc1, h) < vote_dist(onesc, h))  choose = sar + 5'd1;
-    else                                        choose = sar;
-  endfunction
+  // The SAR's next code of each bank, and the end of the search's choice between c and c + 1.
+  logic [4:0] sar_a_n, sar_b_n, ch_a, ch_b;
+  // (trial 31 is the vote of step 0, more than half ones: the SAR takes that vote and drops the
+  // bit, so that one comparator near the high end meets one vote at 31, not two)
+  assign sar_a_n = (ones_a_n <= half && trial_a != 5'd31) ? trial_a : sar_a_q;
+  assign sar_b_n = (ones_b_n <= half && trial_b != 5'd31) ? trial_b : sar_b_q;
+  assign ch_a    = (vote_dist(ones_a_n, half) < vote_dist(onesc_a_q, half)) ? sar_a_q + 5'd1 : sar_a_q;
+  assign ch_b    = (vote_dist(ones_b_n, half) < vote_dist(onesc_b_q, half)) ? sar_b_q + 5'd1 : sar_b_q;
 
-  function automatic logic [3:0] verdict(input logic [4:0] code, input logic [10:0] ones_at,
-                                         input logic [10:0] f);
-    if (code == 5'd0 && ones_at == f)         verdict = CauseCalOnesAt0;
-    else if (code == 5'd31 && ones_at == '0)  verdict = CauseCalZerosAt31;
-    else                                      verdict = CauseNone;
-  endfunction
-
-  // The final choice of each bank at the end of a comparator's search (used at the last
-  // vote word only): at step 5 with both codes at 31 the vote in progress is the one at c.
-  logic [10:0] oc_a, oc_b;
-  logic [4:0]  ch_a, ch_b;
-  logic [3:0]  v_a, v_b;
-  always_comb begin
-    oc_a = (step_q == 3'd5) ? ones_a_n : onesc_a_q;
-    oc_b = (step_q == 3'd5) ? ones_b_n : onesc_b_q;
-    ch_a = choose(sar_a_q, oc_a, ones_a_n, half);
-    ch_b = choose(sar_b_q, oc_b, ones_b_n, half);
-    v_a  = verdict(ch_a, (ch_a == sar_a_q) ? oc_a : ones_a_n, full);
-    v_b  = verdict(ch_b, (ch_b == sar_b_q) ? oc_b : ones_b_n, full);
-  end
+  // A failing step: cause, index (bank a first) and mask.
+  logic [13:0] bit_a, bit_b;
+  assign bit_a = 14'd1 << idx_a;
+  assign bit_b = 14'd1 << idx_b;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -164,6 +195,10 @@ module rafter_cal (
       onesc_b_q <= '0;
       sar_a_q   <= '0;
       sar_b_q   <= '0;
+      weak0_a_q <= '0;
+      weak0_b_q <= '0;
+      weak1_a_q <= '0;
+      weak1_b_q <= '0;
       result_q  <= {14{TrimMid}};
       cause_q   <= CauseNone;
       index_q   <= '0;
@@ -176,28 +211,32 @@ module rafter_cal (
       if (abort_i) begin
         phase_q <= CalIdle;
       end else if (start_i) begin
-        phase_q  <= CalSettle;
-        scan_q   <= 1'b1;
-        k_q      <= 3'd7;
-        step_q   <= '0;
-        cnt_q    <= '0;
-        tmo_q    <= '0;
-        ones_a_q <= '0;
-        ones_b_q <= '0;
-        sar_a_q  <= '0;
-        sar_b_q  <= '0;
-        cause_q  <= CauseNone;
-        index_q  <= '0;
-        mask_q   <= '0;
+        phase_q   <= CalSettle;
+        scan_q    <= 1'b1;
+        k_q       <= 3'd7;
+        step_q    <= StepEnd;
+        cnt_q     <= '0;
+        tmo_q     <= '0;
+        ones_a_q  <= '0;
+        ones_b_q  <= '0;
+        sar_a_q   <= '0;
+        sar_b_q   <= '0;
+        weak0_a_q <= '0;
+        weak0_b_q <= '0;
+        weak1_a_q <= '0;
+        weak1_b_q <= '0;
+        cause_q   <= CauseNone;
+        index_q   <= '0;
+        mask_q    <= '0;
       end else if (phase_q != CalIdle) begin
         tmo_q <= tmo_q + 16'd1;
         if (tmo_q >= timeout_i) begin
-          // This comparator's search has run out of time (both banks search it).
+          // This comparator's step has run out of time (both banks search it).
           phase_q <= CalIdle;
           fail_q  <= 1'b1;
           cause_q <= CauseCalTimeout;
-          index_q <= 4'(k_q - 3'd1);
-          mask_q  <= 14'((14'd1 << (k_q - 3'd1)) | (14'd1 << (4'd7 + 4'(k_q) - 4'd1)));
+          index_q <= idx_a;
+          mask_q  <= bit_a | bit_b;
         end else begin
           unique case (phase_q)
             CalSettle: begin
@@ -214,56 +253,60 @@ module rafter_cal (
               ones_a_q <= ones_a_n;
               ones_b_q <= ones_b_n;
               cnt_q    <= cnt_q + 8'd1;
-              if (cnt_q + 8'd1 >= vote_i) begin
-                cnt_q <= '0;
+              if (cnt_q + 8'd1 >= vote) begin
+                cnt_q   <= '0;
+                phase_q <= CalSettle;
                 if (scan_q) begin
-                  // Scan: at trim 0 a healthy comparator decides 0 at least sometimes.
-                  if (ones_a_n == full || ones_b_n == full) begin
+                  // Scan at trim 0: more than half ones is beyond the trim's low end.
+                  if (ones_a_n > half || ones_b_n > half) begin
                     phase_q <= CalIdle;
                     fail_q  <= 1'b1;
-                    cause_q <= CauseCalOnesAt0;
-                    index_q <= (ones_a_n == full) ? 4'(k_q - 3'd1) : 4'd7 + 4'(k_q) - 4'd1;
-                    mask_q  <= ((ones_a_n == full) ? 14'd1 << (k_q - 3'd1) : 14'd0)
-                             | ((ones_b_n == full) ? 14'd1 << (4'd7 + 4'(k_q) - 4'd1) : 14'd0);
+                    cause_q <= CauseCalEndLow;
+                    index_q <= (ones_a_n > half) ? idx_a : idx_b;
+                    mask_q  <= ((ones_a_n > half) ? bit_a : '0) | ((ones_b_n > half) ? bit_b : '0);
                   end else begin
-                    // next comparator down; after comparator 1 the search starts at 1
-                    scan_q  <= (k_q != 3'd1);
-                    k_q     <= (k_q == 3'd1) ? 3'd1 : k_q - 3'd1;
-                    tmo_q   <= '0;
-                    phase_q <= CalSettle;
+                    weak0_a_q[k_q - 3'd1] <= (ones_a_n != '0);
+                    weak0_b_q[k_q - 3'd1] <= (ones_b_n != '0);
+                    // next comparator down; after comparator 1 its search starts
+                    scan_q <= (k_q != 3'd1);
+                    k_q    <= (k_q == 3'd1) ? 3'd1 : k_q - 3'd1;
+                    tmo_q  <= '0;
                   end
-                end else if (step_q < 3'd5) begin
+                end else if (step_q == StepEnd) begin
+                  // Vote at trim 31: at most half ones is beyond the trim's high end.
+                  if (ones_a_n <= half || ones_b_n <= half) begin
+                    phase_q <= CalIdle;
+                    fail_q  <= 1'b1;
+                    cause_q <= CauseCalEndHigh;
+                    index_q <= (ones_a_n <= half) ? idx_a : idx_b;
+                    mask_q  <= ((ones_a_n <= half) ? bit_a : '0) | ((ones_b_n <= half) ? bit_b : '0);
+                  end else begin
+                    weak1_a_q[k_q - 3'd1] <= (ones_a_n != full);
+                    weak1_b_q[k_q - 3'd1] <= (ones_b_n != full);
+                    step_q <= step_q + 3'd1;
+                  end
+                end else if (step_q <= StepLsb) begin
                   // SAR: keep the bit unless more than half the samples were ones.
-                  if (ones_a_n <= half) sar_a_q <= trial_a;
-                  if (ones_b_n <= half) sar_b_q <= trial_b;
+                  sar_a_q <= sar_a_n;
+                  sar_b_q <= sar_b_n;
                   step_q  <= step_q + 3'd1;
-                  phase_q <= CalSettle;
-                end else if (step_q == 3'd5 && !(sar_a_q == 5'd31 && sar_b_q == 5'd31)) begin
+                end else if (step_q == StepC) begin
                   onesc_a_q <= ones_a_n;
                   onesc_b_q <= ones_b_n;
-                  step_q    <= 3'd6;
-                  phase_q   <= CalSettle;
+                  step_q    <= StepC1;
                 end else begin
-                  // End of this comparator: the final choice in both banks.
-                  result_q[k_q - 3'd1]         <= ch_a;
-                  result_q[4'd7 + 4'(k_q) - 4'd1] <= ch_b;
-                  if (v_a != CauseNone || v_b != CauseNone) begin
-                    phase_q <= CalIdle;
-                    fail_q  <= 1'b1;
-                    cause_q <= (v_a != CauseNone) ? v_a : v_b;
-                    index_q <= (v_a != CauseNone) ? 4'(k_q - 3'd1) : 4'd7 + 4'(k_q) - 4'd1;
-                    mask_q  <= ((v_a != CauseNone) ? 14'd1 << (k_q - 3'd1) : 14'd0)
-                             | ((v_b != CauseNone) ? 14'd1 << (4'd7 + 4'(k_q) - 4'd1) : 14'd0);
-                  end else if (k_q == 3'd7) begin
+                  // End of this comparator: the choice between c and c + 1 in both banks.
+                  result_q[idx_a] <= ch_a;
+                  result_q[idx_b] <= ch_b;
+                  if (k_q == 3'd7) begin
                     phase_q <= CalIdle;
                     done_q  <= 1'b1;
                   end else begin
                     k_q     <= k_q + 3'd1;
-                    step_q  <= '0;
+                    step_q  <= StepEnd;
                     tmo_q   <= '0;
                     sar_a_q <= '0;
                     sar_b_q <= '0;
-                    phase_q <= CalSettle;
                   end
                 end
               end

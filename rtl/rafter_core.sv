@@ -10,8 +10,10 @@
 // The divider is held by the clk_i reset, so clk_w stands low during reset.
 //
 // Data path (clk_w): 8:16 -> DFE (rafter_dfe, decisions to data_o) -> PRBS7 checker and
-// sign-sign LMS; calibration (rafter_cal) and the sequencer (rafter_seq) drive cal_o and the
+// sign-data LMS; calibration (rafter_cal) and the sequencer (rafter_seq) drive cal_o and the
 // trims; rafter_regs holds the register map (doc/registers.md).
+// clk_w leaves the block as clk_w_o, the receiver's parallel clock (a PHY's RX clock): the
+// register bus and every output below are synchronous to it.
 // Outputs, all in the clk_w domain: data_o, data_valid_o and reg_rdata_o are flops of the
 // DFE and the register block; trained_o and fail_o decode the sequencer's state flops; trim_o
 // and cal_o get flops of their own here (trim_q, cal_q), so that the lane's trims and cal
@@ -20,6 +22,7 @@
 // (a new word each clock).
 module rafter_core (
   input  logic             clk_i,
+  output logic             clk_w_o,
   input  logic             rst_ni,
   input  logic [7:0][2:0]  code_i,
   output logic             cal_o,
@@ -65,10 +68,10 @@ module rafter_core (
   );
 
   // ---- register block
-  logic        start, clear, skip_cal, skip_adapt, freeze, trim_ovr, chk_hold;
+  logic        start, clear, skip_cal, skip_adapt, freeze, trim_ovr, chk_hold, bg_lms, watch_off;
   logic [15:0] to_cal, to_adapt, to_lock, check_len, lms_large, lms_small, lms_conv, level_min;
   logic [7:0]  cal_settle, cal_vote;
-  logic [3:0]  shift_large, shift_small;
+  logic [3:0]  shift_large, shift_small, shift_bg;
   logic        wr_h1, wr_h2, wr_lvl;
   logic [15:0] wdata;
   logic [13:0][4:0] trim_ovr_val, cal_result, cal_drive;
@@ -77,7 +80,7 @@ module rafter_core (
   logic [2:0]  state;
   logic [3:0]  cause, fail_index, cal_cause, cal_index;
   logic [13:0] fail_mask, cal_mask;
-  logic        trained, failed, lock, lost, lms_small_ph, cal_run;
+  logic        trained, failed, lock, lost, lms_small_ph, lms_bg, cal_run;
   logic [31:0] train_clocks, bits;
   logic [15:0] errors, h1, h2, lvl;
   logic        cal_start, cal_abort, cal_done, cal_fail, lms_en, chk_clear;
@@ -87,9 +90,11 @@ module rafter_core (
     .reg_addr_i, .reg_wdata_i, .reg_we_i, .reg_rdata_o,
     .start_o(start), .clear_o(clear), .skip_cal_o(skip_cal), .skip_adapt_o(skip_adapt),
     .freeze_o(freeze), .trim_ovr_o(trim_ovr), .chk_hold_o(chk_hold),
+    .bg_lms_o(bg_lms), .watch_off_o(watch_off),
     .to_cal_o(to_cal), .to_adapt_o(to_adapt), .to_lock_o(to_lock), .check_len_o(check_len),
     .cal_settle_o(cal_settle), .cal_vote_o(cal_vote),
     .lms_shift_large_o(shift_large), .lms_shift_small_o(shift_small),
+    .lms_shift_bg_o(shift_bg),
     .lms_large_o(lms_large), .lms_small_o(lms_small), .lms_conv_o(lms_conv),
     .level_min_o(level_min),
     .wr_h1_o(wr_h1), .wr_h2_o(wr_h2), .wr_lvl_o(wr_lvl), .wdata_o(wdata),
@@ -113,7 +118,7 @@ module rafter_core (
   // ---- LMS
   rafter_lms u_lms (
     .clk_i(clk_w), .rst_ni(rst_w_n), .en_i(lms_en && !freeze),
-    .shift_i(lms_small_ph ? shift_small : shift_large),
+    .shift_i(lms_bg ? shift_bg : (lms_small_ph ? shift_small : shift_large)),
     .dec_i(dec), .code_i(dec_code), .hist_i(dec_hist),
     .wr_h1_i(wr_h1), .wr_h2_i(wr_h2), .wr_lvl_i(wr_lvl), .wdata_i(wdata),
     .h1_o(h1), .h2_o(h2), .lvl_o(lvl)
@@ -138,7 +143,8 @@ module rafter_core (
   // ---- sequencer
   rafter_seq u_seq (
     .clk_i(clk_w), .rst_ni(rst_w_n), .start_i(start), .skip_cal_i(skip_cal),
-    .skip_adapt_i(skip_adapt), .trim_ovr_i(trim_ovr),
+    .skip_adapt_i(skip_adapt), .trim_ovr_i(trim_ovr), .bg_lms_i(bg_lms),
+    .watch_off_i(watch_off), .settle_i(cal_settle),
     .to_adapt_i(to_adapt), .to_lock_i(to_lock), .check_len_i(check_len),
     .lms_large_i(lms_large), .lms_small_i(lms_small), .lms_conv_i(lms_conv),
     .level_min_i(level_min), .h1_i(h1), .h2_i(h2), .lvl_i(lvl),
@@ -146,7 +152,7 @@ module rafter_core (
     .cal_index_i(cal_index), .cal_mask_i(cal_mask), .lock_i(lock), .errors_i(errors),
     .state_o(state), .cause_o(cause), .index_o(fail_index), .mask_o(fail_mask),
     .cal_start_o(cal_start), .cal_abort_o(cal_abort), .cal_o(cal_run),
-    .lms_en_o(lms_en), .lms_small_o(lms_small_ph), .chk_clear_o(chk_clear),
+    .lms_en_o(lms_en), .lms_small_o(lms_small_ph), .lms_bg_o(lms_bg), .chk_clear_o(chk_clear),
     .trained_o(trained), .fail_o(failed), .train_clocks_o(train_clocks)
   );
 
@@ -170,6 +176,7 @@ module rafter_core (
     end
   end
 
+  assign clk_w_o      = clk_w;
   assign trim_o       = trim_q;
   assign cal_o        = cal_q;
   assign data_o       = dec;

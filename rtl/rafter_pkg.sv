@@ -16,7 +16,7 @@ package rafter_pkg;
   typedef enum logic [2:0] {
     StIdle    = 3'd0,  // after reset: waits for CTRL.start
     StCal     = 3'd1,  // comparator offset calibration (cal_o high)
-    StAdapt   = 3'd2,  // sign-sign LMS of h1, h2 and the level
+    StAdapt   = 3'd2,  // sign-data LMS of h1, h2 and the level
     StCheck   = 3'd3,  // PRBS7 lock, then CHECK_LEN error-free words
     StTrained = 3'd4,  // trained_o high
     StFail    = 3'd5   // fail_o high; STATUS names the cause
@@ -25,13 +25,18 @@ package rafter_pkg;
   // Fail causes, as STATUS[11:8] shows them.
   typedef enum logic [3:0] {
     CauseNone         = 4'd0,
-    CauseCalOnesAt0   = 4'd1,  // a comparator decided 1 on every vote sample at trim 0
-    CauseCalZerosAt31 = 4'd2,  // a comparator decided 0 on every vote sample at trim 31
-    CauseCalTimeout   = 4'd3,  // a comparator's search took more than TO_CAL words
+    CauseCalEndLow    = 4'd1,  // at the trim's end: more than half ones at trim 0 (the
+                               // comparator's toggling point lies beyond the low end)
+    CauseCalEndHigh   = 4'd2,  // at the trim's end: at most half ones at trim 31 (beyond
+                               // the high end)
+    CauseCalTimeout   = 4'd3,  // a comparator's scan step or search took more than TO_CAL words
     CauseAdaptTimeout = 4'd4,  // LMS not converged within TO_ADAPT words
     CauseAdaptLevel   = 4'd5,  // LMS converged with the level below LEVEL_MIN (no eye)
     CauseLockTimeout  = 4'd6,  // the PRBS checker did not lock within TO_LOCK words
-    CausePrbsErrors   = 4'd7   // errors while counting CHECK_LEN words after lock
+    CausePrbsErrors   = 4'd7,  // errors while counting CHECK_LEN words after lock, or in
+                               // TRAINED while the checker is watched
+    CauseLockLost     = 4'd8   // the checker lost its lock in CHECK, or in TRAINED while
+                               // it is watched
   } cause_e;
 
   // Register addresses (6-bit word addresses of the 16-bit register block).
@@ -66,16 +71,17 @@ package rafter_pkg;
   localparam logic [15:0] IdValue = 16'h7AF1;
 
   // Reset values of the parameter registers; doc/registers.md gives the reasons in full.
-  localparam logic [15:0] ToCalReset     = 16'd512;    // 3x the 168 words of a search
-  localparam logic [15:0] ToAdaptReset   = 16'd40000;  // the 8192-word schedule + ~100 blocks
+  localparam logic [15:0] ToCalReset     = 16'd512;    // 2.7x the 192 words of a search
+  localparam logic [15:0] ToAdaptReset   = 16'd40000;  // the 3072-word schedule + ~140 blocks
   localparam logic [15:0] ToLockReset    = 16'd256;    // lock needs 2 clean words
   localparam logic [15:0] CheckLenReset  = 16'd2048;   // 32768 error-free bits
   localparam logic [7:0]  CalSettleReset = 8'd8;       // 2x the ~4 words from trim_o to codes
   localparam logic [7:0]  CalVoteReset   = 8'd16;      // 128 decisions a bank per trial
   localparam logic [3:0]  LmsShiftLargeReset = 4'd8;   // mu = 1/256 code a sample
   localparam logic [3:0]  LmsShiftSmallReset = 4'd12;  // mu = 1/4096
-  localparam logic [15:0] LmsLargeReset  = 16'd4096;   // words at the large step
-  localparam logic [15:0] LmsSmallReset  = 16'd4096;   // least words at the small step
+  localparam logic [3:0]  LmsShiftBgReset    = 4'd14;  // mu = 1/16384 in TRAINED (CTRL.bg_lms)
+  localparam logic [15:0] LmsLargeReset  = 16'd1024;   // words at the large step
+  localparam logic [15:0] LmsSmallReset  = 16'd2048;   // least words at the small step
   localparam logic [15:0] LmsConvReset   = 16'd64;     // 1/16 code per 256-word block
   localparam logic [15:0] LevelMinReset  = 16'd512;    // 0.5 code
   localparam logic [15:0] LevelReset     = 16'd2048;   // 2.0 codes: mid-range start

@@ -13,7 +13,8 @@
 // lock, sets lost_o, and the search starts again.
 // Counters count locked words only: errors_o saturates at 16 bits, bits_o (16 a word) at
 // 32 bits. clear_i zeroes both counters and lost_o; hold_i freezes the counters (the replay
-// bench stops the count at the end of its codes). Neither touches the lock.
+// bench stops the count at the end of its codes) and nothing else: a lock lost while held
+// still sets lost_o. Neither touches the lock.
 module rafter_prbs_chk #(
   parameter int unsigned LockWords  = 2,
   parameter int unsigned LossErrors = 4
@@ -90,10 +91,13 @@ module rafter_prbs_chk #(
       lost_q   <= 1'b0;
       errors_q <= '0;
       bits_q   <= '0;
-    end else if (valid_i && lock_q && !hold_i) begin
-      errors_q <= (errors_q > 16'hFFFF - 16'(nerr)) ? 16'hFFFF : errors_q + 16'(nerr);
-      bits_q   <= (bits_q >= 32'hFFFF_FFF0) ? 32'hFFFF_FFFF : bits_q + 32'd16;
+    end else if (valid_i && lock_q) begin
+      // the lock is the checker's state, not a count: its loss is kept whatever hold_i says
       if (nerr > 5'(LossErrors)) lost_q <= 1'b1;
+      if (!hold_i) begin
+        errors_q <= (errors_q > 16'hFFFF - 16'(nerr)) ? 16'hFFFF : errors_q + 16'(nerr);
+        bits_q   <= (bits_q >= 32'hFFFF_FFF0) ? 32'hFFFF_FFFF : bits_q + 32'd16;
+      end
     end
   end
 

@@ -1,9 +1,12 @@
 // rafter_regs: the register block of rafter_core (map: doc/registers.md; addresses in
-// rafter_pkg), synchronous to the 750 MHz word clock.
+// rafter_pkg), synchronous to the 750 MHz word clock (clk_w_o of rafter_core).
 //
 // A write takes effect at the clock edge where reg_we_i is high. Reads are registered:
 // reg_rdata_o shows the register at reg_addr_i of the previous clock (one word clock of
 // read latency, so the read mux is not in the path to the port). Unmapped addresses read 0.
+// The 32-bit counters BITS and TRAIN are read LO first: the first clock at the LO address
+// takes a snapshot of the whole counter, which LO and then HI read (a host that holds the
+// address for more clocks still reads one value).
 // CTRL.start and CTRL.clear are pulses: writing 1 acts once, they read back 0.
 // The taps live in rafter_lms (a write here is a strobe to it); the counters and status in
 // rafter_seq, rafter_cal and rafter_prbs_chk.
@@ -22,6 +25,8 @@ module rafter_regs (
   output logic             freeze_o,
   output logic             trim_ovr_o,
   output logic             chk_hold_o,
+  output logic             bg_lms_o,
+  output logic             watch_off_o,
   output logic [15:0]      to_cal_o,
   output logic [15:0]      to_adapt_o,
   output logic [15:0]      to_lock_o,
@@ -30,6 +35,7 @@ module rafter_regs (
   output logic [7:0]       cal_vote_o,
   output logic [3:0]       lms_shift_large_o,
   output logic [3:0]       lms_shift_small_o,
+  output logic [3:0]       lms_shift_bg_o,
   output logic [15:0]      lms_large_o,
   output logic [15:0]      lms_small_o,
   output logic [15:0]      lms_conv_o,
@@ -61,15 +67,24 @@ module rafter_regs (
 
   logic             start_q, clear_q;
   logic             skip_cal_q, skip_adapt_q, freeze_q, trim_ovr_q, chk_hold_q;
+  logic             bg_lms_q, watch_off_q;
   logic [15:0]      to_cal_q, to_adapt_q, to_lock_q, check_len_q;
   logic [7:0]       cal_settle_q, cal_vote_q;
-  logic [3:0]       shift_large_q, shift_small_q;
+  logic [3:0]       shift_large_q, shift_small_q, shift_bg_q;
+  logic [5:0]       addr_q;                  // the address of the previous clock
+  logic [31:0]      bits_snap_q, train_snap_q;   // the counters as a LO read found them
   logic [15:0]      lms_large_q, lms_small_q, lms_conv_q, level_min_q;
   logic [13:0][4:0] trim_val_q;     // TRIM_OVR_0..13
   logic [15:0]      rdata_d, rdata_q;
 
   logic wr;
   assign wr = reg_we_i;
+
+  // A read of a LO half takes a snapshot of its counter at the first clock of that address:
+  // LO and HI then read the snapshot, however long the host holds either address.
+  logic snap_bits, snap_train;
+  assign snap_bits  = (reg_addr_i == AddrBitsLo) && (addr_q != AddrBitsLo);
+  assign snap_train = (reg_addr_i == AddrTrainLo) && (addr_q != AddrTrainLo);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -80,6 +95,8 @@ module rafter_regs (
       freeze_q      <= 1'b0;
       trim_ovr_q    <= 1'b0;
       chk_hold_q    <= 1'b0;
+      bg_lms_q      <= 1'b0;
+      watch_off_q   <= 1'b0;
       to_cal_q      <= ToCalReset;
       to_adapt_q    <= ToAdaptReset;
       to_lock_q     <= ToLockReset;
@@ -88,6 +105,10 @@ module rafter_regs (
       cal_vote_q    <= CalVoteReset;
       shift_large_q <= LmsShiftLargeReset;
       shift_small_q <= LmsShiftSmallReset;
+      shift_bg_q    <= LmsShiftBgReset;
+      addr_q        <= '0;
+      bits_snap_q   <= '0;
+      train_snap_q  <= '0;
       lms_large_q   <= LmsLargeReset;
       lms_small_q   <= LmsSmallReset;
       lms_conv_q    <= LmsConvReset;
@@ -105,6 +126,8 @@ module rafter_regs (
             freeze_q     <= reg_wdata_i[3];
             trim_ovr_q   <= reg_wdata_i[4];
             chk_hold_q   <= reg_wdata_i[6];
+            bg_lms_q     <= reg_wdata_i[7];
+            watch_off_q  <= reg_wdata_i[8];
           end
           AddrToCal:     to_cal_q      <= reg_wdata_i;
           AddrToAdapt:   to_adapt_q    <= reg_wdata_i;
@@ -115,6 +138,7 @@ module rafter_regs (
           AddrLmsStep: begin
             shift_large_q <= reg_wdata_i[3:0];
             shift_small_q <= reg_wdata_i[7:4];
+            shift_bg_q    <= reg_wdata_i[11:8];
           end
           AddrLmsLarge:  lms_large_q   <= reg_wdata_i;
           AddrLmsSmall:  lms_small_q   <= reg_wdata_i;
@@ -128,14 +152,17 @@ module rafter_regs (
         endcase
       end
       rdata_q <= rdata_d;
+      addr_q  <= reg_addr_i;
+      if (snap_bits)  bits_snap_q  <= bits_i;
+      if (snap_train) train_snap_q <= train_clocks_i;
     end
   end
 
   // Read mux.
   always_comb begin
     unique case (reg_addr_i)
-      AddrCtrl:      rdata_d = {9'd0, chk_hold_q, 1'b0, trim_ovr_q, freeze_q, skip_adapt_q,
-                                skip_cal_q, 1'b0};
+      AddrCtrl:      rdata_d = {7'd0, watch_off_q, bg_lms_q, chk_hold_q, 1'b0, trim_ovr_q,
+                                freeze_q, skip_adapt_q, skip_cal_q, 1'b0};
       AddrStatus:    rdata_d = {index_i, cause_i, lms_small_i, lost_i, lock_i, fail_i,
                                 trained_i, state_i};
       AddrFailMask:  rdata_d = {2'd0, mask_i};
@@ -146,7 +173,7 @@ module rafter_regs (
       AddrCheckLen:  rdata_d = check_len_q;
       AddrCalSettle: rdata_d = {8'd0, cal_settle_q};
       AddrCalVote:   rdata_d = {8'd0, cal_vote_q};
-      AddrLmsStep:   rdata_d = {8'd0, shift_small_q, shift_large_q};
+      AddrLmsStep:   rdata_d = {4'd0, shift_bg_q, shift_small_q, shift_large_q};
       AddrLmsLarge:  rdata_d = lms_large_q;
       AddrLmsSmall:  rdata_d = lms_small_q;
       AddrLmsConv:   rdata_d = lms_conv_q;
@@ -154,11 +181,11 @@ module rafter_regs (
       AddrH1:        rdata_d = h1_i;
       AddrH2:        rdata_d = h2_i;
       AddrLevel:     rdata_d = lvl_i;
-      AddrTrainLo:   rdata_d = train_clocks_i[15:0];
-      AddrTrainHi:   rdata_d = train_clocks_i[31:16];
+      AddrTrainLo:   rdata_d = snap_train ? train_clocks_i[15:0] : train_snap_q[15:0];
+      AddrTrainHi:   rdata_d = train_snap_q[31:16];
       AddrErrors:    rdata_d = errors_i;
-      AddrBitsLo:    rdata_d = bits_i[15:0];
-      AddrBitsHi:    rdata_d = bits_i[31:16];
+      AddrBitsLo:    rdata_d = snap_bits ? bits_i[15:0] : bits_snap_q[15:0];
+      AddrBitsHi:    rdata_d = bits_snap_q[31:16];
       default: begin
         rdata_d = '0;
         if (reg_addr_i >= AddrTrimOvr && reg_addr_i < AddrTrimOvr + 6'd14) begin
@@ -178,6 +205,8 @@ module rafter_regs (
   assign freeze_o          = freeze_q;
   assign trim_ovr_o        = trim_ovr_q;
   assign chk_hold_o        = chk_hold_q;
+  assign bg_lms_o          = bg_lms_q;
+  assign watch_off_o       = watch_off_q;
   assign to_cal_o          = to_cal_q;
   assign to_adapt_o        = to_adapt_q;
   assign to_lock_o         = to_lock_q;
@@ -186,6 +215,7 @@ module rafter_regs (
   assign cal_vote_o        = cal_vote_q;
   assign lms_shift_large_o = shift_large_q;
   assign lms_shift_small_o = shift_small_q;
+  assign lms_shift_bg_o    = shift_bg_q;
   assign lms_large_o       = lms_large_q;
   assign lms_small_o       = lms_small_q;
   assign lms_conv_o        = lms_conv_q;

@@ -1,21 +1,27 @@
 // rafter_seq: the training sequencer.
 //
 //   IDLE --start--> CAL --done--> ADAPT --converged--> CHECK --CHECK_LEN clean words--> TRAINED
-//                    |              |                    |
-//                    +--------------+--------------------+--> FAIL (cause, comparator)
+//                    |              |                    |                                |
+//                    +--------------+--------------------+--------------------------------+--> FAIL
 // CAL is skipped with skip_cal or trim_ovr (overridden trims make a search pointless), ADAPT
 // with skip_adapt. A start in any state begins the sequence again (taps and trims are kept
 // as they are: training starts from the register values).
 // Time-outs, in words (750 MHz clocks): CAL per comparator (inside rafter_cal, TO_CAL),
 // ADAPT from its entry (TO_ADAPT), CHECK until lock (TO_LOCK); the CHECK count after lock
 // and IDLE have none (the first is CHECK_LEN words exactly, the second waits for software).
-// ADAPT: the large LMS step for LMS_LARGE words, then the small step in blocks of 256
-// words; it ends at the first block end, at least LMS_SMALL words into the small step, at
-// which h1, h2 and the level each moved by at most LMS_CONV over the block (a converged
-// sign-sign LMS only dithers around its point; 256 words are 4096 updates). A level below
+// ADAPT: first a flush of settle_i + 4 words with the LMS off, so that no code of the
+// calibration (the trims' way to the codes, settle_i, then the DFE's and the LMS's own
+// pipeline) reaches an update; then the large LMS step for LMS_LARGE words, then the small
+// step in blocks of 256 words; it ends at the first block end, at least LMS_SMALL words into
+// the small step, at which h1, h2 and the level each moved by at most LMS_CONV over the block
+// (a converged LMS only wanders around its point; 256 words are 4096 updates). A level below
 // LEVEL_MIN then means no eye was found (FAIL).
 // CHECK: the checker's counters are cleared on entry; after lock, CHECK_LEN words with no
-// error lead to TRAINED.
+// error lead to TRAINED. A lock that is lost again before then fails as lock_lost (not as a
+// time-out: the link locked, so it is not the partner's silence).
+// TRAINED: unless watch_off_i (the partner sends traffic, not PRBS7), the checker is watched:
+// a lost lock fails as lock_lost, a counted error as prbs_errors. With bg_lms_i the LMS runs
+// on at the background step (lms_bg_o).
 // train_clocks counts words from reset release until TRAINED (it pauses in FAIL and goes on
 // after a new start, since it counts from reset release), saturating at 32 bits.
 module rafter_seq (
@@ -25,6 +31,9 @@ module rafter_seq (
   input  logic        skip_cal_i,
   input  logic        skip_adapt_i,
   input  logic        trim_ovr_i,
+  input  logic        bg_lms_i,
+  input  logic        watch_off_i,
+  input  logic [7:0]  settle_i,
   input  logic [15:0] to_adapt_i,
   input  logic [15:0] to_lock_i,
   input  logic [15:0] check_len_i,
@@ -51,6 +60,7 @@ module rafter_seq (
   output logic        cal_o,         // calibration running: ladders off, partner idle
   output logic        lms_en_o,
   output logic        lms_small_o,   // the small step is in use
+  output logic        lms_bg_o,      // the background step is in use (TRAINED)
   output logic        chk_clear_o,   // pulse
   output logic        trained_o,
   output logic        fail_o,
@@ -62,6 +72,8 @@ module rafter_seq (
   logic [15:0]  timer_q;                // words in the state (saturating; time-outs are 16 bits)
   logic [15:0]  words_q;                // ADAPT: words in the LMS phase; CHECK: words locked
   logic         small_q;
+  logic         flush_q;                // ADAPT: the pipeline still holds calibration codes
+  logic         locked_q;               // CHECK: the checker has locked since entry
   logic [7:0]   blk_q;                  // word in the 256-word convergence block
   logic [15:0]  snap_h1_q, snap_h2_q, snap_lvl_q;
   logic [3:0]   cause_q, index_q;
@@ -91,7 +103,7 @@ module rafter_seq (
   endfunction
 
   // Next state and the events that go with it.
-  logic       fail_now, adapt_snap, adapt_to_small;
+  logic       fail_now, adapt_snap, adapt_to_small, adapt_flushed;
   cause_e     fail_cause;
   always_comb begin
     state_d        = state_q;
@@ -99,11 +111,25 @@ module rafter_seq (
     fail_cause     = CauseNone;
     adapt_snap     = 1'b0;
     adapt_to_small = 1'b0;
+    adapt_flushed  = 1'b0;
     if (start_i) begin
       state_d = first_state(skip_cal_i, trim_ovr_i, skip_adapt_i);
     end else begin
       unique case (state_q)
-        StIdle, StTrained, StFail: ;
+        StIdle, StFail: ;
+        StTrained: begin
+          if (!watch_off_i) begin
+            if (!lock_i) begin
+              state_d    = StFail;
+              fail_now   = 1'b1;
+              fail_cause = CauseLockLost;
+            end else if (errors_i != '0) begin
+              state_d    = StFail;
+              fail_now   = 1'b1;
+              fail_cause = CausePrbsErrors;
+            end
+          end
+        end
         StCal: begin
           if (cal_fail_i) begin
             state_d    = StFail;
@@ -119,6 +145,8 @@ module rafter_seq (
             state_d    = StFail;
             fail_now   = 1'b1;
             fail_cause = CauseAdaptTimeout;
+          end else if (flush_q) begin
+            if (timer_q + 16'd1 >= 16'(settle_i) + 16'd4) adapt_flushed = 1'b1;
           end else if (!small_q) begin
             if (words_q + 16'd1 >= lms_large_i) begin
               adapt_to_small = 1'b1;
@@ -139,7 +167,11 @@ module rafter_seq (
         end
         StCheck: begin
           if (!lock_i) begin
-            if (timer_q >= to_lock_i) begin
+            if (locked_q) begin
+              state_d    = StFail;
+              fail_now   = 1'b1;
+              fail_cause = CauseLockLost;
+            end else if (timer_q >= to_lock_i) begin
               state_d    = StFail;
               fail_now   = 1'b1;
               fail_cause = CauseLockTimeout;
@@ -168,6 +200,8 @@ module rafter_seq (
       timer_q     <= '0;
       words_q     <= '0;
       small_q     <= 1'b0;
+      flush_q     <= 1'b1;
+      locked_q    <= 1'b0;
       blk_q       <= '0;
       snap_h1_q   <= '0;
       snap_h2_q   <= '0;
@@ -205,20 +239,27 @@ module rafter_seq (
       end
 
       if (entry) begin
-        timer_q <= '0;
-        words_q <= '0;
-        small_q <= 1'b0;
-        blk_q   <= '0;
+        timer_q  <= '0;
+        words_q  <= '0;
+        small_q  <= 1'b0;
+        flush_q  <= 1'b1;
+        locked_q <= 1'b0;
+        blk_q    <= '0;
       end else begin
         timer_q <= (timer_q == 16'hFFFF) ? timer_q : timer_q + 16'd1;
-        if (adapt_to_small) begin
+        if (state_q == StCheck && lock_i) locked_q <= 1'b1;
+        if (adapt_flushed) begin
+          flush_q <= 1'b0;
+          words_q <= '0;
+        end else if (adapt_to_small) begin
           small_q <= 1'b1;
           words_q <= '0;
           blk_q   <= '0;
         end else begin
           if (state_q == StAdapt && small_q) blk_q <= blk_q + 8'd1;
           // ADAPT: words in the LMS phase; CHECK: words since lock
-          if ((state_q == StAdapt || (state_q == StCheck && lock_i)) && words_q != 16'hFFFF) begin
+          if (((state_q == StAdapt && !flush_q) || (state_q == StCheck && lock_i))
+              && words_q != 16'hFFFF) begin
             words_q <= words_q + 16'd1;
           end
         end
@@ -233,8 +274,9 @@ module rafter_seq (
   assign cal_start_o    = cal_start_q;
   assign cal_abort_o    = cal_abort_q;
   assign cal_o          = (state_q == StCal);
-  assign lms_en_o       = (state_q == StAdapt);
+  assign lms_en_o       = (state_q == StAdapt && !flush_q) || (state_q == StTrained && bg_lms_i);
   assign lms_small_o    = small_q;
+  assign lms_bg_o       = (state_q == StTrained);
   assign chk_clear_o    = clear_q;
   assign trained_o      = (state_q == StTrained);
   assign fail_o         = (state_q == StFail);

@@ -25,15 +25,20 @@ folder that already holds a build of the same sources):
 are compiled into the bench. Verilator from the machine, -j 2 (the project's limit).
 
 Tolerances of the checks, and why:
-  taps vs rafter_ls_taps: 0.5 code for h1, h2 and the level. A sign-sign LMS on 3-bit codes
-    settles where the signs of its errors balance, which the code step (1 code) leaves open
-    inside a dead zone: when a tap's contribution does not move any code across a step, the
-    error of those codes is a sign of the tap alone and pulls it to the nearest step
-    boundary, while the least-squares fit takes the mean. Half a code is that quantisation.
+  taps vs rafter_ls_taps: 0.1 code for h1, h2 and the level (the aim of the issue that made
+    the LMS sign-data). The logic's sign-data LMS has the least-squares fit as its fixed
+    point; what is left is its wander at the small step (mu = 2^-12 a sample: about
+    sqrt(mu / 2) times the 0.3 to 0.4 code rms error, under 0.01 code) and the difference
+    between the training's codes and the 4096 words that rafter_ls_taps fits afterwards.
+    Each corner prints its taps beside the least-squares ones (h1_tt, ls_h1_tt, ...).
   trims vs rafter_best_trim: within one code (the brief's bound; the vote resolves the
-    toggling point to one trim step at the comparator noise).
+    toggling point to one trim step at the comparator noise), also with one comparator moved
+    next to an end of its trim (calend cases).
   train_clocks: at most 150000 (the specification's limit), and each state within its own
     time-out.
+  time-outs: each fires no sooner than its time-out and at most 4 word clocks after it
+    (timed at the ports: the registered start, the state's own pipeline, the registered
+    fail_o), so that a time-out that fires early fails as surely as one that fires late.
 """
 import argparse
 import hashlib
@@ -58,11 +63,12 @@ RTL_FILES = ["rafter_pkg.sv", "rafter_clkbuf.sv", "rafter_clkdiv2.sv", "rafter_r
              "rafter_core.sv"]
 CORNERS = ["tt", "ss", "ff"]
 TRAIN_LIMIT = 150000          # the specification's training row
-TAP_TOL = 0.5                 # code units (see the docstring)
+TAP_TOL = 0.1                 # code units (see the docstring)
 TRIM_TOL = 1                  # trim codes
 STATE = {0: "IDLE", 1: "CAL", 2: "ADAPT", 3: "CHECK", 4: "TRAINED", 5: "FAIL"}
-CAUSE = {0: "none", 1: "cal_ones_at_0", 2: "cal_zeros_at_31", 3: "cal_timeout",
-         4: "adapt_timeout", 5: "adapt_level", 6: "lock_timeout", 7: "prbs_errors"}
+CAUSE = {0: "none", 1: "cal_end_low", 2: "cal_end_high", 3: "cal_timeout",
+         4: "adapt_timeout", 5: "adapt_level", 6: "lock_timeout", 7: "prbs_errors",
+         8: "lock_lost"}
 RUN_TIMEOUT = 900             # seconds for one bench run
 BUILD_TIMEOUT = 1200
 
@@ -261,6 +267,7 @@ class Checks:
     def __init__(self):
         self.n = 0
         self.failed = 0
+        self.figures = {}      # printed as name = value after the checks
 
     def check(self, name, ok, detail):
         self.n += 1
@@ -293,6 +300,10 @@ def corner_checks(ck, exe, out, ami, channel, corner):
     taps = [(k, float(v[k]), float(v["ls_" + k])) for k in ("h1", "h2", "level")]
     ck.check(f"{corner}.taps_vs_ls", all(abs(x - y) <= TAP_TOL for _, x, y in taps),
              ", ".join(f"{k} {x:.3f} vs {y:.3f}" for k, x, y in taps) + f" (tolerance {TAP_TOL} code)")
+    for k, x, y in taps:
+        ck.figures[f"{k}_{corner}"] = x
+        ck.figures[f"ls_{k}_{corner}"] = y
+    ck.figures[f"tap_error_{corner}"] = max(abs(x - y) for _, x, y in taps)
     bad, reach = [], 0
     for i in range(14):
         t, b = int(v[f"trim_{i}"]), int(v[f"best_trim_{i}"])
@@ -308,8 +319,14 @@ def corner_checks(ck, exe, out, ami, channel, corner):
     ck.check(f"{corner}.trim_ports", not ports, f"trim_o equals the TRIM registers"
              + (f"; differ at {ports}" if ports else ""))
     mw, me, mb = int(v["mission_words"]), int(v["mission_errors"]), int(v["mission_bits"])
-    ck.check(f"{corner}.prbs_after_training", me == 0 and mb >= 16 * (mw - 8) and v["mission_lock"] == "1",
-             f"{me} errors in {mb} bits over {mw} words after training, lock {v['mission_lock']}")
+    ck.check(f"{corner}.prbs_after_training", me == 0 and mb >= 16 * (mw - 8) and v["mission_lock"] == "1"
+             and v["mission_state"] == "4",
+             f"{me} errors in {mb} bits over {mw} words after training, lock {v['mission_lock']}, "
+             f"state {STATE.get(int(v['mission_state']))} (TRAINED watches the checker)")
+    ne, nw, off = int(v["ck_edges"]), int(v["ckw_edges"]), int(v["data_off_edge_changes"])
+    ck.check(f"{corner}.word_clock_port", abs(ne - 2 * nw) <= 1 and nw >= mw - 1 and off == 0,
+             f"over the mission: {ne} rising edges of clk_i, {nw} of clk_w_o; data_o and "
+             f"data_valid_o changed {off} times other than at a rising edge of clk_w_o")
     n, m = int(v["dfe_compared"]), int(v["dfe_mismatches"])
     ck.check(f"{corner}.dfe_reference", n >= 16 * (mw - 8) and m == 0,
              f"{m} of {n} decisions differ from the spec's rule with the trained taps")
@@ -320,12 +337,53 @@ def corner_checks(ck, exe, out, ami, channel, corner):
     dec = read_decisions(d / "decisions.txt")
     n_cmp, n_bad = dfe_mismatches(codes, dec, float(r["h1_written"]), float(r["h2_written"]))
     e, b = int(r["errors"]), int(r["bits"])
-    ok = e == 0 and b >= 16 * (len(codes) // 2 - 8) and n_bad == 0 and n_cmp >= 8 * len(codes) - 32
+    ok = (e == 0 and b >= 16 * (len(codes) // 2 - 8) and n_bad == 0 and n_cmp >= 8 * len(codes) - 32
+          and r["lock_lost"] == "0")
     ck.check(f"{corner}.replay_model_codes", ok,
              f"replay of {len(codes)} periods of model codes with h1 {r['h1_written']} "
-             f"h2 {r['h2_written']}: {e} errors in {b} bits; {n_bad} of {n_cmp} decisions "
-             f"differ from the rule (checked in Python)")
+             f"h2 {r['h2_written']}: {e} errors in {b} bits, lock_lost {r['lock_lost']}; {n_bad} "
+             f"of {n_cmp} decisions differ from the rule (checked in Python)")
+    # one comparator next to an end of its trim: bank a's comparator 4 at the high end, bank
+    # b's comparator 4 at the low end, each inside and outside
+    for idx, end in ((3, 31), (10, 0)):
+        for inside in (1, 0):
+            calend_check(ck, exe, d, ami, channel, corner, idx, end, inside)
     return v
+
+
+# depth of the calend cases, in trim steps: inside as near the end as the review found the
+# fault (0.96 mV of a 7.5 mV step), outside far enough that a 128-sample vote at the end
+# code cannot go the other way (decides 1 on about 26 % of samples, 5.6 sigma of the vote
+# from half)
+CALEND_DEPTH = {1: 0.15, 0: 0.4}
+
+
+def calend_check(ck, exe, d, ami, channel, corner, idx, end, inside):
+    """One comparator moved next to an end of its trim (tb/rafter_tb.sv calend). Inside: the
+    logic trains and every comparator ends within TRIM_TOL of the model's best code; outside:
+    training fails at calibration with that end's cause, naming that comparator alone."""
+    tag = f"calend_{idx}_{end}_{'in' if inside else 'out'}"
+    c = run_tb(exe, tag, ["mode=calend", f"ami={ami}", f"channel={channel}", "seed=1",
+                          f"offset_index={idx}", f"end={end}", f"inside={inside}",
+                          f"depth={CALEND_DEPTH[inside]}"], d)
+    where = (f"{float(c['offset_mv']):+.1f} mV on comparator {idx}: switching point at trim {end} "
+             f"{float(c['end_switch_mv']):+.2f} mV ({CALEND_DEPTH[inside]} of its {float(c['step_mv']):.2f} mV "
+             f"step {'inside' if inside else 'outside'})")
+    st, cause = int(c["state"]), int(c["cause"])
+    trims = [(int(c[f"trim_{i}"]), int(c[f"best_trim_{i}"])) for i in range(14)]
+    if inside:
+        off = [f"{i}: {t} vs {b}" for i, (t, b) in enumerate(trims) if abs(t - b) > TRIM_TOL]
+        ok = st == 4 and not off and c["reachable"] == "1"
+        detail = (f"{where}: state {STATE.get(st)}, cause {CAUSE.get(cause)}; "
+                  f"{14 - len(off)} of 14 trims within {TRIM_TOL} of the model's best"
+                  + (f"; off: {'; '.join(off)}" if off else ""))
+    else:
+        want = 2 if end == 31 else 1
+        ok = (st == 5 and cause == want and int(c["fail_index"]) == idx
+              and int(c["fail_mask"]) == 1 << idx and c["fail_port"] == "1")
+        detail = (f"{where}: state {STATE.get(st)}, cause {CAUSE.get(cause)} (want "
+                  f"{CAUSE[want]}), index {c['fail_index']}, mask {c['fail_mask']}")
+    ck.check(f"{corner}.{tag}", ok, detail)
 
 
 def once_checks(ck, exe, out, ami, channel):
@@ -396,7 +454,7 @@ def once_checks(ck, exe, out, ami, channel):
              f"ended {STATE.get(int(g['skip_adapt_state']))}")
 
     # calibration that can't succeed: one comparator beyond the trim range, each side
-    for name, idx, mv, want in (("calfail_zeros_at_31", 3, 400.0, 2), ("calfail_ones_at_0", 10, -400.0, 1)):
+    for name, idx, mv, want in (("calfail_beyond_high_end", 3, 400.0, 2), ("calfail_beyond_low_end", 10, -400.0, 1)):
         c = run_tb(exe, name, ["mode=calfail", f"offset_index={idx}", f"offset_mv={mv}",
                                "max_words=100000"] + model, d)
         k = idx % 7 + 1
@@ -411,18 +469,81 @@ def once_checks(ck, exe, out, ami, channel):
                  f"after {took} words of calibration (bound {bound}); model reachable {c['reachable']}")
 
     t = run_tb(exe, "timeouts", ["mode=timeouts"] + model, d)
-    # bounds: the time-out plus 4 words (the STATUS poll and the registered fail)
-    for pre, want, bound, what in (("cal_to_", 3, 24, "TO_CAL 20"),
-                                   ("adapt_to_", 4, 104, "TO_ADAPT 100"),
-                                   ("lock_to_", 6, 204, "TO_LOCK 200")):
+    # from the state's first word clock to fail_o, timed at the ports: no sooner than the
+    # time-out, at most 4 words after it (see the docstring)
+    for pre, want, to, what in (("cal_to_", 3, 20, "TO_CAL"), ("adapt_to_", 4, 100, "TO_ADAPT"),
+                                ("lock_to_", 6, 200, "TO_LOCK")):
         took = int(t[pre + "fail_word"])
-        ok = (t[pre + "state"] == "5" and int(t[pre + "cause"]) == want and 0 < took <= bound)
+        ok = (t[pre + "state"] == "5" and int(t[pre + "cause"]) == want and to <= took <= to + 4)
         if pre == "cal_to_":
             ok = ok and t[pre + "fail_index"] == "6"
         ck.check("timeout_" + pre[:-4], ok,
-                 f"{what}: state {STATE.get(int(t[pre + 'state']))}, cause "
+                 f"{what} {to}: state {STATE.get(int(t[pre + 'state']))}, cause "
                  f"{CAUSE.get(int(t[pre + 'cause']))}, index {t[pre + 'fail_index']}, "
-                 f"after {took} words (bound {bound})")
+                 f"fail_o after {took} words (bounds {to} to {to + 4})")
+
+    # the trim's ends at the banks' edge comparators: bank a's comparator 1 at the high end
+    # (its weak 1 is read through by comparator 2), bank b's comparator 7 at the low end
+    # (through comparator 6)
+    for idx, end in ((0, 31), (13, 0)):
+        for inside in (1, 0):
+            calend_check(ck, exe, d, ami, channel, "tt", idx, end, inside)
+
+    # CAL_VOTE 0 acts as a vote of one word
+    c = run_tb(exe, "calvote0", ["mode=calvote0"] + model, d)
+    cal_cause = int(c["cause"]) in (1, 2, 3)
+    off = [i for i in range(14) if abs(int(c[f"trim_{i}"]) - int(c[f"best_trim_{i}"])) > TRIM_TOL + 1]
+    ck.check("cal_vote_zero", c["cal_vote_read"] == "0" and not cal_cause and int(c["cal_fall_w"]) > 0
+             and c["state"] == "4" and not off,
+             f"CAL_VOTE written 0 (reads {c['cal_vote_read']}): state {STATE.get(int(c['state']))}, "
+             f"cause {CAUSE.get(int(c['cause']))}, calibration ended at word {c['cal_fall_w']}; "
+             f"{14 - len(off)} of 14 trims within {TRIM_TOL + 1} of the model's best "
+             f"(a one-word vote has 8 samples)")
+
+    # the LMS waits for the calibration's codes to leave the pipeline
+    f = run_tb(exe, "flush", ["mode=flush"] + model, d)
+    settle, first, unmoved = int(f["cal_settle"]), int(f["flush_first_move"]), int(f["flush_unmoved_to"])
+    ck.check("adapt_flush", first >= settle + 4 and unmoved >= settle + 3,
+             f"the first tap moved at word {unmoved + 1} to {first} of ADAPT "
+             f"(no sooner than CAL_SETTLE {settle} + 4 words, which flush the trims' way and the "
+             f"DFE's and LMS's pipelines)")
+
+    # the background LMS in TRAINED (CTRL.bg_lms)
+    b = run_tb(exe, "bglms", ["mode=bglms"] + model, d)
+    lvl, bg, nobg = float(b["trained_level"]), float(b["bg_level"]), float(b["nobg_level"])
+    ok = (b["trained_state"] == "4" and b["bg_state"] == "4" and b["nobg_state"] == "4"
+          and abs(bg - lvl) <= 0.05 and abs(nobg - (lvl + 0.5)) <= 1 / 1024
+          and abs(float(b["bg_h1"]) - float(b["trained_h1"])) <= 0.05
+          and abs(float(b["bg_h2"]) - float(b["trained_h2"])) <= 0.05)
+    ck.check("background_lms", ok,
+             f"level written 0.5 code off its trained {lvl:.3f}: with CTRL.bg_lms {bg:.3f} after "
+             f"{b['bg_words']} words (8 time constants of the background step), without it "
+             f"{nobg:.3f}; h1 {b['trained_h1']} -> {b['bg_h1']}, h2 {b['trained_h2']} -> "
+             f"{b['bg_h2']}; TRAINED throughout: {b['bg_state']} {b['nobg_state']}")
+
+    # the sequencer and the checker on the bench's PRBS7 with inverted bits
+    want = {"lost_in_check": ("5", 8, "1"), "lost_held": ("5", 8, "1"),
+            "trained_error": ("5", 7, "0"), "trained_burst": ("5", 8, "1"),
+            "trained_unwatched": ("4", 0, "1")}
+    for case, (wst, wcause, wlost) in want.items():
+        q = run_tb(exe, f"seqchk_{case}", ["mode=seqchk", f"case={case}"], d)
+        before = "3" if case in ("lost_in_check", "lost_held") else "4"
+        ok = (q["before_state"] == before and q["before_lock"] == "1" and q["state"] == wst
+              and int(q["cause"]) == wcause and q["lock_lost"] == wlost)
+        if case == "lost_held":
+            ok = ok and q["errors"] == "0"
+        ck.check(f"seq_{case}", ok,
+                 f"{q['flips_sent']} inverted bits after {STATE.get(int(q['before_state']))} "
+                 f"(lock {q['before_lock']}): state {STATE.get(int(q['state']))}, cause "
+                 f"{CAUSE.get(int(q['cause']))}, lock_lost {q['lock_lost']}, errors {q['errors']} "
+                 f"(want {STATE.get(int(wst))}, {CAUSE[wcause]}, lock_lost {wlost})")
+
+    # BITS read LO then HI while the checker counts through three wraps of LO
+    w = run_tb(exe, "bitslatch", ["mode=bitslatch"], d)
+    ck.check("bits_read_halves", w["lock"] == "1" and w["bits_pair_errors"] == "0"
+             and int(w["bits_wraps"]) >= 3,
+             f"{w['bits_pairs']} reads of BITS_LO then BITS_HI over {w['bits_wraps']} wraps of "
+             f"the low half: {w['bits_pair_errors']} pairs that were not one value of the count")
 
     m = run_tb(exe, "resetmid", ["mode=resetmid"] + model, d)
     ok = (m["state_before_reset"] == "2" and m["reset_output_errors"] == "0"
@@ -457,6 +578,8 @@ def cmd_checks(a, exe):
         once_checks(ck, exe, out, first[1], first[2])
         for c in trained:
             print(f"train_clocks_{c} = {trained[c]}")
+        for k, x in ck.figures.items():
+            print(f"{k} = {x:.4f}")
         print(f"# runs took {time.time() - t0:.0f} s")
     print(f"failures = {ck.failed}")
     print(f"checks = {ck.n}")

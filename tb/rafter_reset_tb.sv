@@ -12,6 +12,7 @@ module rafter_reset_tb;
   import rafter_pkg::*;
 
   logic             clk_i = 1'b0;
+  logic             clk_w_o;
   logic             rst_ni;
   logic [7:0][2:0]  code_i;
   logic             cal_o;
@@ -25,7 +26,7 @@ module rafter_reset_tb;
   logic             trained_o, fail_o;
 
   rafter_core dut (
-    .clk_i, .rst_ni, .code_i, .cal_o, .trim_o, .data_o, .data_valid_o,
+    .clk_i, .clk_w_o, .rst_ni, .code_i, .cal_o, .trim_o, .data_o, .data_valid_o,
     .reg_addr_i, .reg_wdata_i, .reg_we_i, .reg_rdata_o, .trained_o, .fail_o
   );
 
@@ -63,7 +64,7 @@ module rafter_reset_tb;
   task automatic read_all(input int rounds);
     for (int r = 0; r < rounds; r++) begin
       for (int a = 0; a < 64; a++) begin
-        @(negedge dut.clk_w);
+        @(negedge clk_w_o);
         reg_addr_i = 6'(a);
       end
     end
@@ -79,7 +80,7 @@ module rafter_reset_tb;
     repeat (20) @(posedge clk_i);
     @(negedge clk_i);
     rst_ni = 1'b1;
-    wait (dut.rst_w_n === 1'b1);
+    bus_ready();
     read_all(2);
     // training on random codes: calibration runs (and fails or times out: the codes do not
     // depend on the trims); shorter calibration votes and time-outs keep the test short
@@ -99,7 +100,7 @@ module rafter_reset_tb;
     repeat (10) @(posedge clk_i);
     #2;
     rst_ni = 1'b1;
-    wait (dut.rst_w_n === 1'b1);
+    bus_ready();
     read_all(2);
     checking = 1'b0;
     $display("reset_tb_checks = %0d", checks);

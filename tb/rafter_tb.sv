@@ -2,9 +2,8 @@
 //
 // One binary, one scenario a run, chosen by +mode=; tb/logic_bench.py builds it, runs the
 // scenarios and judges what they print (`name = value` lines). The bench only drives ports
-// and the register bus; it reads inside the DUT for two things only: the divided clock
-// dut.clk_w (the register bus is synchronous to it and there is no port for it) and the
-// release of its reset dut.rst_w_n (to know when the bus may be used).
+// and the register bus, timed to the word clock port clk_w_o; it reaches nothing inside the
+// DUT (the bus is used from the fourth clk_w_o edge after reset, tb/rafter_bus_write.svh).
 //
 // Code sources (one ckw period of eight codes after every rising edge of clk_i):
 //   model   rafter_next_word() of the model (rafter_sample.h), with the DUT's trim_o and
@@ -17,9 +16,13 @@
 // Every applied period is kept in a ring with its line (or period) number, so that each
 // decision on data_o can be matched to the code it decided (DecLag below).
 //
-// Scenarios (+mode=): train, replay, regs, calfail, timeouts, resetmid, prbs. Each ends with
-// $finish after its prints, or $fatal (exit 1) when it cannot run (a model that does not
-// open, a file that does not read, a DUT that never leaves reset).
+// Scenarios (+mode=): train, replay, regs, calfail, calend, calvote0, flush, bglms, timeouts,
+// resetmid, prbs, seqchk, bitslatch. Each ends with $finish after its prints, or $fatal
+// (exit 1) when it cannot run (a model that does not open, a file that does not read, a DUT
+// whose word clock never starts).
+// Port monitors: the word clock edges of clk_w_o are counted from reset release (w_count), and
+// the edge after which cal_o, trained_o and fail_o first rose is noted, so that the time a
+// state took is read at the ports to the word clock, not through the two-clock poll of STATUS.
 //
 // Registers: +wN=AAVVVV (N = 0..15, hex: address AA, value VVVV) are written after reset in
 // every scenario before its own writes, so that a run can change any parameter.
@@ -42,6 +45,7 @@ module rafter_tb;
   import "DPI-C" function int     dpi_trim_reachable(input chandle h, input int index);
   import "DPI-C" function int     dpi_set_offset_mv(input chandle h, input int index, input real mv);
   import "DPI-C" function real    dpi_lsb_mv(input chandle h);
+  import "DPI-C" function real    dpi_idle_mv(input chandle h);
   import "DPI-C" function int     dpi_ls_taps(input chandle h, input int nwords, output real h1,
                                               output real h2, output real level);
 
@@ -59,6 +63,7 @@ module rafter_tb;
   localparam int Ring     = 256;
 
   logic             clk_i = 1'b0;
+  logic             clk_w_o;
   logic             rst_ni = 1'b0;
   logic [7:0][2:0]  code_i = '0;
   logic             cal_o;
@@ -165,9 +170,44 @@ module rafter_tb;
 
   // ------------------------------------------------------------------ word clock side
   int          w_count = 0;            // divided-clock edges since reset release
-  always @(posedge dut.clk_w or negedge rst_ni) begin
+  always @(posedge clk_w_o or negedge rst_ni) begin
     if (!rst_ni) w_count <= 0;
     else         w_count <= w_count + 1;
+  end
+
+  // Port monitors, sampled at the falling edge of clk_w_o (half a word clock after the edge
+  // that set them): w_count is then the number of that edge. mark_ports() starts them again.
+  int cal_rise_w = -1, cal_fall_w = -1, fail_rise_w = -1, trained_rise_w = -1;
+  logic cal_seen = 1'b0;
+  task automatic mark_ports();
+    cal_rise_w = -1;
+    cal_fall_w = -1;
+    fail_rise_w = -1;
+    trained_rise_w = -1;
+    cal_seen = 1'b0;
+  endtask
+  always @(negedge clk_w_o) begin
+    if (cal_o && cal_rise_w < 0) begin
+      cal_rise_w = w_count;
+      cal_seen = 1'b1;
+    end
+    if (!cal_o && cal_seen && cal_fall_w < 0) cal_fall_w = w_count;
+    if (fail_o && fail_rise_w < 0) fail_rise_w = w_count;
+    if (trained_o && trained_rise_w < 0) trained_rise_w = w_count;
+  end
+
+  // The word clock port: rising edges of clk_i and clk_w_o counted while clk_watch is set, and
+  // changes of data_o or data_valid_o at any time other than a rising edge of clk_w_o.
+  logic   clk_watch = 1'b0;
+  int     ck_edges = 0, ckw_edges = 0, off_edge_changes = 0;
+  longint last_ckw_rise = -1;
+  always @(posedge clk_i) if (clk_watch) ck_edges++;
+  always @(posedge clk_w_o) begin
+    last_ckw_rise = $time;
+    if (clk_watch) ckw_edges++;
+  end
+  always @(data_o or data_valid_o) begin
+    if (clk_watch && $time != last_ckw_rise) off_edge_changes++;
   end
 
   // Reference DFE (real arithmetic, the spec's rule) against data_o, history from the DUT's
@@ -187,7 +227,7 @@ module rafter_tb;
     return ring_line[(m - DecLag + n / 8) % Ring];
   endfunction
 
-  always @(negedge dut.clk_w) begin
+  always @(negedge clk_w_o) begin
     int m;
     m = cyc_now();
     last_m = m;
@@ -220,16 +260,16 @@ module rafter_tb;
   // words with cal_o high while watch_cal is set (the skip_cal check)
   logic watch_cal = 1'b0;
   int   cal_words = 0;
-  always @(negedge dut.clk_w) if (watch_cal && cal_o) cal_words++;
+  always @(negedge clk_w_o) if (watch_cal && cal_o) cal_words++;
 
   // ------------------------------------------------------------------ bus
   `include "rafter_bus_write.svh"
 
   task automatic bus_read(input logic [5:0] a, output logic [15:0] d);
-    @(negedge dut.clk_w);
+    @(negedge clk_w_o);
     reg_addr_i = a;
     reg_we_i   = 1'b0;
-    @(negedge dut.clk_w);
+    @(negedge clk_w_o);
     d = reg_rdata_o;
   endtask
 
@@ -253,15 +293,24 @@ module rafter_tb;
     rst_ni = 1'b1;
     fork
       begin
-        wait (dut.rst_w_n === 1'b1);
+        bus_ready();
       end
       begin
         repeat (64) @(posedge clk_i);
-        $fatal(1, "the DUT did not leave reset within 64 ckw periods");
+        $fatal(1, "the DUT's word clock clk_w_o did not start within 64 ckw periods");
       end
     join_any
     disable fork;
-    repeat (2) @(negedge dut.clk_w);
+    repeat (2) @(negedge clk_w_o);
+  endtask
+
+  // A write of CTRL with start; start_w is the word clock edge that sampled it (the state
+  // changes at the edge after it).
+  int start_w = -1;
+  task automatic start_write(input logic [15:0] ctrl);
+    bus_write(AddrCtrl, ctrl | 16'h0001);
+    start_w = w_count;
+    mark_ports();
   endtask
 
   task automatic plusarg_writes();
@@ -364,7 +413,7 @@ module rafter_tb;
       $fdisplay(trace_fd, "# word_clock h1 h2 level (code units), rafter_tb train");
     end
     bus_read(AddrCtrl, ctrl);
-    bus_write(AddrCtrl, ctrl | 16'h0001);
+    start_write(ctrl);
     poll(max_words, trace_fd, st);
     if (trace_fd != 0) $fclose(trace_fd);
     print_status("");
@@ -399,10 +448,19 @@ module rafter_tb;
     ref_compared = 0;
     ref_mismatch = 0;
     ref_on = 1'b1;
-    repeat (mission) @(negedge dut.clk_w);
+    ck_edges = 0;
+    ckw_edges = 0;
+    off_edge_changes = 0;
+    clk_watch = 1'b1;
+    repeat (mission) @(negedge clk_w_o);
+    clk_watch = 1'b0;
     ref_on = 1'b0;
     read_counts(errors, bits);
     bus_read(AddrStatus, st);
+    $display("ck_edges = %0d", ck_edges);
+    $display("ckw_edges = %0d", ckw_edges);
+    $display("data_off_edge_changes = %0d", off_edge_changes);
+    $display("mission_state = %0d", st[2:0]);
     $display("mission_words = %0d", mission);
     $display("mission_errors = %0d", errors);
     $display("mission_bits = %0d", bits);
@@ -491,24 +549,29 @@ module rafter_tb;
     // write of CTRL.chk_hold now takes effect at the divided edge that would count it.
     forever begin
       int m;
-      @(negedge dut.clk_w);
+      @(negedge clk_w_o);
       reg_we_i = 1'b0;
       m = cyc_now();
       if (ring_line[(m - DecLag + 3) % Ring] == -2 || ring_line[(m - DecLag + 2) % Ring] == -2) begin
         reg_addr_i  = AddrCtrl;
         reg_wdata_i = ctrl | 16'h0040;
         reg_we_i    = 1'b1;
-        @(negedge dut.clk_w);
-        reg_we_i = 1'b0;
+        @(negedge clk_w_o);
+        // STATUS as it stands at the edge that meets the first word after the file: lock and
+        // lock_lost of the counted words only (the words after the file are not the codes',
+        // and lose the lock, which lock_lost keeps even while the counters hold)
+        reg_we_i   = 1'b0;
+        reg_addr_i = AddrStatus;
+        @(negedge clk_w_o);
+        st = reg_rdata_o;
         break;
       end
     end
-    repeat (4) @(negedge dut.clk_w);
+    repeat (4) @(negedge clk_w_o);
     ref_on = 1'b0;
     $fclose(dec_fd);
     dec_fd = 0;
     read_counts(errors, bits);
-    bus_read(AddrStatus, st);
     $display("codes_lines = %0d", file_lines);
     $display("h1_written = %.5f", ref_h1);
     $display("h2_written = %.5f", ref_h2);
@@ -537,14 +600,15 @@ module rafter_tb;
     open_model();
     src = SrcModel;
     do_reset();
-    regs.push_back('{AddrCtrl,      16'h005E, 16'h0000});   // start and clear are pulses
+    regs.push_back('{AddrCtrl,      16'h01DE, 16'h0000});   // start and clear are pulses
     regs.push_back('{AddrToCal,     16'hFFFF, ToCalReset});
     regs.push_back('{AddrToAdapt,   16'hFFFF, ToAdaptReset});
     regs.push_back('{AddrToLock,    16'hFFFF, ToLockReset});
     regs.push_back('{AddrCheckLen,  16'hFFFF, CheckLenReset});
     regs.push_back('{AddrCalSettle, 16'h00FF, {8'd0, CalSettleReset}});
     regs.push_back('{AddrCalVote,   16'h00FF, {8'd0, CalVoteReset}});
-    regs.push_back('{AddrLmsStep,   16'h00FF, {8'd0, LmsShiftSmallReset, LmsShiftLargeReset}});
+    regs.push_back('{AddrLmsStep,   16'h0FFF, {4'd0, LmsShiftBgReset, LmsShiftSmallReset,
+                                          LmsShiftLargeReset}});
     regs.push_back('{AddrLmsLarge,  16'hFFFF, LmsLargeReset});
     regs.push_back('{AddrLmsSmall,  16'hFFFF, LmsSmallReset});
     regs.push_back('{AddrLmsConv,   16'hFFFF, LmsConvReset});
@@ -598,10 +662,10 @@ module rafter_tb;
     ovr_err = 0;
     for (int i = 0; i < 14; i++) bus_write(AddrTrimOvr + 6'(i), 16'((i * 7 + 3) % 32));
     bus_write(AddrCtrl, 16'h0010);
-    repeat (3) @(negedge dut.clk_w);
+    repeat (3) @(negedge clk_w_o);
     for (int i = 0; i < 14; i++) if (int'(trim_o[i]) != (i * 7 + 3) % 32) ovr_err++;
     bus_write(AddrCtrl, 16'h0000);
-    repeat (3) @(negedge dut.clk_w);
+    repeat (3) @(negedge clk_w_o);
     for (int i = 0; i < 14; i++) if (trim_o[i] != TrimMid) ovr_err++;
     $display("trim_override_errors = %0d", ovr_err);
 
@@ -674,29 +738,31 @@ module rafter_tb;
   task automatic sc_timeouts();
     logic [15:0] st;
     open_model();
-    // calibration: 20 words a comparator are too few for seven trials of 24 words
+    // Each time-out is timed at the ports: from the edge after the one that sampled the start
+    // (the state's first edge) to the edge after which fail_o rose.
+    // calibration: 20 words a comparator are too few for a trial of 24 words
     src = SrcModel;
     do_reset();
     bus_write(AddrToCal, 16'd20);
-    bus_write(AddrCtrl, 16'h0001);
+    start_write(16'h0000);
     poll(20000, 0, st);
     print_status("cal_to_");
-    $display("cal_to_fail_word = %0d", state_first[StFail] - state_first[StCal]);
-    // adaptation: 100 words against LMS_LARGE = 4096
+    $display("cal_to_fail_word = %0d", fail_rise_w - (start_w + 1));
+    // adaptation: 100 words against LMS_LARGE
     do_reset();
     bus_write(AddrToAdapt, 16'd100);
-    bus_write(AddrCtrl, 16'h0002 | 16'h0001);
+    start_write(16'h0002);
     poll(20000, 0, st);
     print_status("adapt_to_");
-    $display("adapt_to_fail_word = %0d", state_first[StFail] - state_first[StAdapt]);
+    $display("adapt_to_fail_word = %0d", fail_rise_w - (start_w + 1));
     // lock: all-zero codes never lock
     src = SrcZero;
     do_reset();
     bus_write(AddrToLock, 16'd200);
-    bus_write(AddrCtrl, 16'h0006 | 16'h0001);
+    start_write(16'h0006);
     poll(20000, 0, st);
     print_status("lock_to_");
-    $display("lock_to_fail_word = %0d", state_first[StFail] - state_first[StCheck]);
+    $display("lock_to_fail_word = %0d", fail_rise_w - (start_w + 1));
   endtask
 
   // resetmid: reset in the middle of adaptation, every output at its reset value during
@@ -714,7 +780,7 @@ module rafter_tb;
       bus_read(AddrStatus, st);
       k++;
     end while (st[2:0] != StAdapt && k < 100000);
-    repeat (1000) @(negedge dut.clk_w);
+    repeat (1000) @(negedge clk_w_o);
     bus_read(AddrStatus, st);
     $display("state_before_reset = %0d", st[2:0]);
     bus_read(AddrH1, v);
@@ -733,8 +799,8 @@ module rafter_tb;
     $display("reset_output_errors = %0d", bad);
     @(negedge clk_i);
     rst_ni = 1'b1;
-    wait (dut.rst_w_n === 1'b1);
-    repeat (2) @(negedge dut.clk_w);
+    bus_ready();
+    repeat (2) @(negedge clk_w_o);
     bus_read(AddrStatus, st);
     $display("after_reset_status = %0d", st);
     bus_read(AddrH1, v);
@@ -757,14 +823,14 @@ module rafter_tb;
     bus_write(AddrToLock, 16'hFFFF);
     bus_write(AddrCheckLen, 16'hFFFF);
     bus_write(AddrCtrl, 16'h000E | 16'h0001);
-    repeat (64) @(negedge dut.clk_w);
+    repeat (64) @(negedge clk_w_o);
     bus_read(AddrStatus, st);
     $display("lock_before = %0d", st[5]);
     bus_write(AddrCtrl, 16'h000E | 16'h0020);
     // flips one every 997 bits, starting well after the bits already sent
     n0 = prbs_n + 4096;
     for (int f = 0; f < nflip; f++) prbs_flip.push_back(n0 + 997 * f);
-    repeat ((4096 + 997 * nflip) / 16 + 64) @(negedge dut.clk_w);
+    repeat ((4096 + 997 * nflip) / 16 + 64) @(negedge clk_w_o);
     read_counts(errors, bits);
     bus_read(AddrStatus, st);
     $display("flips_sent = %0d", prbs_flips_sent);
@@ -772,6 +838,254 @@ module rafter_tb;
     $display("bits = %0d", bits);
     $display("lock = %0d", st[5]);
     $display("lock_lost = %0d", st[6]);
+  endtask
+
+  // ------------------------------------------------------------------ repairs' scenarios
+  // Inverted bits of the prbs source: n of them, starting `ahead` bits after the last bit
+  // generated (appended to the queue in order).
+  task automatic prbs_invert(input int ahead, input int n);
+    int last;
+    last = (prbs_flip.size() > 0) ? prbs_flip[prbs_flip.size() - 1] : -1;
+    for (int i = 0; i < n; i++) begin
+      if (prbs_n + ahead + i <= last) $fatal(1, "prbs_invert: bits out of order");
+      prbs_flip.push_back(prbs_n + ahead + i);
+    end
+  endtask
+
+  task automatic wait_state(input int max_words, input logic [2:0] want, output logic [15:0] st);
+    int t0;
+    t0 = w_count;
+    do bus_read(AddrStatus, st);
+    while (st[2:0] != want && w_count - t0 < max_words);
+  endtask
+
+  // calend: one comparator moved so that its switching point at the end code of its trim
+  // (+end=31 or 0) lies +depth= of a trim step (the step beside that end, 0 < depth < 0.5)
+  // inside (+inside=1: still reachable, the end code its best) or outside (+inside=0) of the
+  // held idle value; then a full training. 0.15 of a step inside at code 31 (about 1.1 mV:
+  // the review found the fault at 0.96 mV) puts the toggling point at code 30.85: at trim 31
+  // the comparator decides 1 on about 59 % of the calibration's samples (the fitted models'
+  // noise, about 5 mV rms, against steps of 7 to 8 mV there), a weak 1 for the comparator
+  // above it. (Half a step would tie the end code and its neighbour.)
+  task automatic sc_calend();
+    int idx, e, ins, nxt;
+    real sp_end, sp_nxt, step, idle, target, mv, depth;
+    logic [15:0] st, v;
+    open_model();
+    if (!$value$plusargs("offset_index=%d", idx)) $fatal(1, "+offset_index= missing");
+    if (!$value$plusargs("end=%d", e)) $fatal(1, "+end= missing");
+    if (!$value$plusargs("inside=%d", ins)) $fatal(1, "+inside= missing");
+    if (!$value$plusargs("depth=%f", depth)) $fatal(1, "+depth= missing");
+    if (e != 0 && e != 31) $fatal(1, "+end= is 0 or 31");
+    if (!(depth > 0.0 && depth < 0.5)) $fatal(1, "+depth= lies between 0 and 0.5");
+    nxt = (e == 31) ? 30 : 1;
+    sp_end = dpi_switch_mv(mh, idx, e);
+    sp_nxt = dpi_switch_mv(mh, idx, nxt);
+    idle = dpi_idle_mv(mh);
+    // a higher code moves the switching point negative: step > 0 at either end
+    step = (e == 31) ? sp_nxt - sp_end : sp_end - sp_nxt;
+    // code 31: inside is below the held idle value; code 0: inside is above it
+    target = idle + ((e == 31) == (ins != 0) ? -depth : depth) * step;
+    mv = target - sp_end;
+    if (dpi_set_offset_mv(mh, idx, mv) < 0) $fatal(1, "rafter_set_offset_mv: %s", dpi_error(mh));
+    $display("offset_index = %0d", idx);
+    $display("end_code = %0d", e);
+    $display("inside = %0d", ins);
+    $display("depth = %.3f", depth);
+    $display("offset_mv = %.3f", mv);
+    $display("step_mv = %.3f", step);
+    $display("end_switch_mv = %.3f", dpi_switch_mv(mh, idx, e));
+    $display("idle_mv = %.3f", idle);
+    $display("reachable = %0d", dpi_trim_reachable(mh, idx));
+    src = SrcModel;
+    do_reset();
+    plusarg_writes();
+    start_write(16'h0000);
+    poll(100000, 0, st);
+    print_status("");
+    for (int i = 0; i < 14; i++) begin
+      bus_read(AddrTrim + 6'(i), v);
+      $display("trim_%0d = %0d", i, v);
+      $display("best_trim_%0d = %0d", i, dpi_best_trim(mh, i));
+    end
+  endtask
+
+  // calvote0: CAL_VOTE written 0 (a vote of one word), then a full training.
+  task automatic sc_calvote0();
+    logic [15:0] st, v;
+    open_model();
+    src = SrcModel;
+    do_reset();
+    plusarg_writes();
+    bus_write(AddrCalVote, 16'd0);
+    bus_read(AddrCalVote, v);
+    $display("cal_vote_read = %0d", v);
+    start_write(16'h0000);
+    poll(100000, 0, st);
+    print_status("");
+    $display("cal_rise_w = %0d", cal_rise_w);
+    $display("cal_fall_w = %0d", cal_fall_w);
+    for (int i = 0; i < 14; i++) begin
+      bus_read(AddrTrim + 6'(i), v);
+      $display("trim_%0d = %0d", i, v);
+      $display("best_trim_%0d = %0d", i, dpi_best_trim(mh, i));
+    end
+  endtask
+
+  // flush: the first word clock at which the LMS moves a tap after ADAPT's first edge. The
+  // level is read every two word clocks from the end of calibration (cal_o falls one edge
+  // after the state left CAL); a read returns the register as it was before the edge that
+  // registered it.
+  task automatic sc_flush();
+    logic [15:0] st, v, v0;
+    int entry, prev, moved;
+    open_model();
+    src = SrcModel;
+    do_reset();
+    plusarg_writes();
+    start_write(16'h0000);
+    while (cal_fall_w < 0 && w_count - start_w < 100000) @(negedge clk_w_o);
+    if (cal_fall_w < 0) $fatal(1, "calibration did not end");
+    entry = cal_fall_w - 1;
+    bus_read(AddrLevel, v0);
+    prev = w_count - 1;
+    moved = -1;
+    for (int r = 0; r < 200 && moved < 0; r++) begin
+      bus_read(AddrLevel, v);
+      if (v != v0) moved = w_count - 1;
+      else prev = w_count - 1;
+    end
+    bus_read(AddrCalSettle, st);
+    $display("cal_settle = %0d", st);
+    $display("flush_unmoved_to = %0d", prev - entry);
+    $display("flush_first_move = %0d", moved - entry);
+  endtask
+
+  // bglms: after training, the level written 0.5 code off (it enters only the LMS's error, not
+  // a decision); with CTRL.bg_lms the background LMS takes it back, without it stays.
+  task automatic sc_bglms();
+    logic [15:0] st, ctrl, v;
+    real h1, h2, lvl;
+    int wait_words;
+    open_model();
+    src = SrcModel;
+    do_reset();
+    plusarg_writes();
+    if (!$value$plusargs("bg_words=%d", wait_words)) wait_words = 8192;
+    start_write(16'h0000);
+    poll(300000, 0, st);
+    $display("trained_state = %0d", st[2:0]);
+    bus_read(AddrH1, v);    h1 = q10(v);
+    bus_read(AddrH2, v);    h2 = q10(v);
+    bus_read(AddrLevel, v); lvl = q10(v);
+    $display("trained_h1 = %.5f", h1);
+    $display("trained_h2 = %.5f", h2);
+    $display("trained_level = %.5f", lvl);
+    $display("bg_words = %0d", wait_words);
+    bus_read(AddrCtrl, ctrl);
+    bus_write(AddrLevel, to_q10(lvl + 0.5));
+    bus_write(AddrCtrl, ctrl | 16'h0080);
+    repeat (wait_words) @(negedge clk_w_o);
+    bus_read(AddrLevel, v); $display("bg_level = %.5f", q10(v));
+    bus_read(AddrH1, v);    $display("bg_h1 = %.5f", q10(v));
+    bus_read(AddrH2, v);    $display("bg_h2 = %.5f", q10(v));
+    bus_read(AddrStatus, st);
+    $display("bg_state = %0d", st[2:0]);
+    bus_write(AddrCtrl, ctrl);
+    bus_write(AddrLevel, to_q10(lvl + 0.5));
+    repeat (wait_words) @(negedge clk_w_o);
+    bus_read(AddrLevel, v); $display("nobg_level = %.5f", q10(v));
+    bus_read(AddrStatus, st);
+    $display("nobg_state = %0d", st[2:0]);
+  endtask
+
+  // seqchk: the sequencer and checker on the bench's PRBS7 codes (taps 0, calibration and
+  // adaptation skipped), one +case= a run:
+  //   lost_in_check      TO_LOCK 64, no end to CHECK: lock, then 16 inverted bits after more
+  //                      than TO_LOCK words;
+  //   lost_held          lock, CTRL.chk_hold, then 16 inverted bits: lock_lost must be set;
+  //   trained_error      CHECK_LEN 64 to TRAINED, then one inverted bit;
+  //   trained_burst      to TRAINED, then 16 inverted bits;
+  //   trained_unwatched  the same two with CTRL.watch_off.
+  task automatic sc_seqchk();
+    string c;
+    logic [15:0] st, ctrl;
+    int errors;
+    longint bits;
+    if (!$value$plusargs("case=%s", c)) $fatal(1, "+case= missing");
+    $display("case = %s", c);
+    src = SrcPrbs;
+    do_reset();
+    ctrl = 16'h0006 | ((c == "trained_unwatched") ? 16'h0100 : 16'h0000);
+    bus_write(AddrToLock, (c == "lost_in_check") ? 16'd64 : 16'hFFFF);
+    bus_write(AddrCheckLen, (c == "lost_in_check" || c == "lost_held") ? 16'hFFFF : 16'd64);
+    start_write(ctrl);
+    if (c == "lost_in_check" || c == "lost_held") begin
+      repeat (200) @(negedge clk_w_o);
+    end else begin
+      wait_state(2000, StTrained, st);
+    end
+    bus_read(AddrStatus, st);
+    $display("before_state = %0d", st[2:0]);
+    $display("before_lock = %0d", st[5]);
+    if (c == "lost_held") bus_write(AddrCtrl, ctrl | 16'h0040);
+    if (c == "trained_error") begin
+      prbs_invert(256, 1);
+    end else if (c == "trained_unwatched") begin
+      prbs_invert(256, 1);
+      prbs_invert(1024, 16);
+    end else begin
+      prbs_invert(256, 16);
+    end
+    repeat (160) @(negedge clk_w_o);
+    print_status("");
+    bus_read(AddrStatus, st);
+    $display("lock = %0d", st[5]);
+    $display("lock_lost = %0d", st[6]);
+    read_counts(errors, bits);
+    $display("errors = %0d", errors);
+    $display("flips_sent = %0d", prbs_flips_sent);
+  endtask
+
+  // bitslatch: BITS read as LO then HI, over and over, while the checker counts through three
+  // wraps of the low half (16 bits a word); a pair must never be less than the pair before or
+  // more than it by the bits of the words between (plus a word). The gaps between pairs vary
+  // (0, 1, 2 word clocks), so that some LO read falls in each half-word before a wrap.
+  task automatic sc_bitslatch();
+    logic [15:0] st, lo, hi;
+    longint prev, val, span;
+    int prev_w, pairs, bad, wraps;
+    src = SrcPrbs;
+    do_reset();
+    bus_write(AddrToLock, 16'hFFFF);
+    bus_write(AddrCheckLen, 16'hFFFF);
+    start_write(16'h0006);
+    repeat (64) @(negedge clk_w_o);
+    bus_read(AddrStatus, st);
+    $display("lock = %0d", st[5]);
+    prev = 0;
+    prev_w = w_count;
+    pairs = 0;
+    bad = 0;
+    wraps = 0;
+    while (wraps < 3) begin
+      bus_read(AddrBitsLo, lo);
+      bus_read(AddrBitsHi, hi);
+      val = longint'({hi, lo});
+      span = longint'(w_count) - longint'(prev_w) + 1;
+      if (pairs > 0 && (val < prev || val > prev + 16 * span)) begin
+        bad++;
+        if (bad <= 5) $display("note: BITS pair 0x%08h after 0x%08h, %0d words apart", val, prev, w_count - prev_w);
+      end
+      if (pairs > 0 && (val >> 16) != (prev >> 16)) wraps++;
+      prev = val;
+      prev_w = w_count;
+      pairs++;
+      repeat (pairs % 3) @(negedge clk_w_o);
+    end
+    $display("bits_pairs = %0d", pairs);
+    $display("bits_pair_errors = %0d", bad);
+    $display("bits_wraps = %0d", wraps);
   endtask
 
   initial begin
@@ -785,6 +1099,12 @@ module rafter_tb;
     else if (mode == "timeouts") sc_timeouts();
     else if (mode == "resetmid") sc_resetmid();
     else if (mode == "prbs")     sc_prbs();
+    else if (mode == "calend")   sc_calend();
+    else if (mode == "calvote0") sc_calvote0();
+    else if (mode == "flush")    sc_flush();
+    else if (mode == "bglms")    sc_bglms();
+    else if (mode == "seqchk")   sc_seqchk();
+    else if (mode == "bitslatch") sc_bitslatch();
     else $fatal(1, "unknown +mode=%s", mode);
     if (mh != null) dpi_close(mh);
     $display("end = %s", mode);

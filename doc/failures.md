@@ -219,6 +219,56 @@ each part.
   and bits but not its lock_lost flag: a lock lost and regained in the counted words would
   have been caught only by the Python cross-check. Fix: bench/model_loop.replay fails when
   lock_lost is set (tests/test_logic.py replays PRBS7 codes with 20 of them inverted).
+- **A comparator near an end of its trim mis-trimmed its neighbour.** With one comparator
+  0.96 mV inside its reach at trim 31 (found by a review, +108.5 mV on index 3), calibration
+  reported success, gave its healthy neighbour trim 31 (-81 mV; its right trim was 19), and
+  training ended in prbs_errors; beyond the end by less than a step it also reported success.
+  Cause: the search reads comparator k through the encoder's clean-up,
+  t_k = MAJ(c_k-1, c_k, c_k+1), and assumed that the comparators below k at trim 31 always
+  decide 1; one whose toggling point lies near 31 decides 1 on only part of its samples, so
+  code >= k was c_k-1 AND c_k and the search pushed k until the product passed one half; and
+  "fail" needed every sample 0 at 31. Fix (rtl/rafter_cal.sv): the end votes decide by half
+  (at trim 0 more than half ones, at 31 at most half: cal_end_low, cal_end_high, with the
+  index), the SAR ends in a bracket (vote at c at most half, at c + 1 more than half), and a
+  neighbour whose end vote was not unanimous is put on its strong side while its neighbour is
+  read, the code read one step away. The logic bench's calend cases (0.15 of a step inside,
+  0.4 outside, either end, the three committed models, and the banks' edge comparators at tt):
+  on the repaired RTL all pass; on the RTL before, 10 of 20 failed (the four outside cases of
+  each corner reported success, two inside cases at ss left a neighbour two codes off).
+- **The sign-sign LMS rested on a half-code grid.** It trained h2 = 0.50 at every corner where
+  the model's least squares give 0.29 to 0.49 (the level 2.00 against 1.94 to 2.25). Cause:
+  sgn(code - threshold) on integer codes depends only on the threshold's integer part, so the
+  taps can only rest where 3.5 + A + h1 + h2 crosses an integer. Fix (rtl/rafter_lms.sv):
+  sign-data LMS on the exact multi-bit error, summed over the word from three sums of codes,
+  three counts of agreeing signs and six tap-by-count products; the trained taps are now
+  within 0.007 code of the least squares at every committed model (logic bench).
+- **The register bus had no clock port.** It was timed to the internal word clock, which no
+  host or SDC could see; the benches reached into the hierarchy for it. Fix: `clk_w_o` (the
+  port of blocks.md); both benches drive the bus from it and wait four of its edges after
+  reset instead of reading the internal reset.
+- **The sequencer and checker, as the review found them.** A lock lost after TO_LOCK words in
+  CHECK was reported as lock_timeout; TRAINED watched neither lock nor errors; the LMS started
+  with calibration codes still in the pipeline (the first tap moved 4 words into ADAPT);
+  CAL_VOTE = 0 failed every healthy comparator as stuck (a full vote of 0 samples); lock_lost
+  was not set while CTRL.chk_hold was on. Fixes: cause lock_lost; TRAINED watched unless
+  CTRL.watch_off; a flush of CAL_SETTLE + 4 words (the first move now at word 15); a vote of 0
+  words acts as 1; lost set whatever the hold. Each has a case of the logic bench that failed
+  on the RTL before.
+- **The BITS latch, first form.** Reading BITS_LO latched BITS_HI at every clock of the LO
+  address; the bench's host holds an address for two clocks, so the latch took the HI half of
+  a later count than the LO it returned, and 3 of 2446 pairs across three wraps were one
+  count of 65536 off (as without a latch). Fix: the first clock at the LO address takes a
+  snapshot of the whole counter, which LO and HI then read (rtl/rafter_regs.sv; TRAIN the same).
+- **The lane's replay saw its own end as a lost lock.** With lock_lost set while held, the
+  zeros that follow the replayed codes broke the lock after the count had stopped and set
+  lock_lost, which the lane bench takes as a broken count. Cause: STATUS was read four words
+  after the hold. Fix: tb/rafter_tb.sv reads STATUS at the edge that meets the first word after
+  the codes (tests/test_logic.py: a clean replay counts, one with 20 inverted codes is refused).
+- **The logic bench was weak where it mattered.** A review's mutant that fired all three
+  time-outs at half their value passed 41 of 41 checks, and one whose h2 never adapted 40 of
+  41. Fix: the time-outs are timed at the ports and bounded from below (no sooner than the
+  time-out, at most 4 words after); the taps are held to 0.1 code of the least squares. Both
+  mutants, on the repaired RTL: 3 checks fail each.
 
 ## Mismatch bench
 - **The first tt run stopped at its calibration step.** Nine minutes in, two of the eight

@@ -1,15 +1,23 @@
 # RAFTER logic: register map
 
 The register block of `rtl/rafter_core` (`rtl/rafter_regs.sv`; addresses in `rtl/rafter_pkg.sv`).
-Sixteen-bit registers at six-bit word addresses, synchronous to the 750 MHz word clock (the
-clock that `rafter_core` divides from `clk_i`):
+Sixteen-bit registers at six-bit word addresses, synchronous to the 750 MHz word clock that
+`rafter_core` divides from `clk_i` and puts out on `clk_w_o` (the receiver's parallel clock;
+a host on another clock puts its own synchroniser in front):
 
 - Write: `reg_we_i` high at a rising edge of the word clock writes `reg_wdata_i` to
   `reg_addr_i`.
 - Read: `reg_rdata_o` is registered. It shows the register that `reg_addr_i` named at the
   previous edge, one word clock of read latency. Unmapped addresses read 0, and writing a
   read-only register changes nothing.
-- Reset (`rst_ni` low) puts every register at the value in the tables below.
+- Reset (`rst_ni` low) puts every register at the value in the tables below. After `rst_ni`
+  rises the bus may be used from the fourth rising edge of `clk_w_o`: the divider starts two
+  `clk_i` edges after the release, and the word-clock reset is released by two `clk_w_o`
+  flops behind one falling-edge `clk_i` flop.
+- The 32-bit counters TRAIN and BITS are read LO first, then HI. The first clock at a LO
+  address takes a snapshot of the whole counter; LO and then HI read that snapshot, however
+  long the host holds either address, so the two halves are one value. HI read without a LO
+  read before it returns the last snapshot.
 
 Number formats:
 
@@ -23,7 +31,7 @@ Number formats:
 
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x00 | CTRL | rw | 0x0000 | [0] start (write 1: pulse, reads 0) · [1] skip_cal · [2] skip_adapt · [3] freeze · [4] trim_ovr · [5] clear (write 1: pulse, reads 0) · [6] chk_hold |
+| 0x00 | CTRL | rw | 0x0000 | [0] start (write 1: pulse, reads 0) · [1] skip_cal · [2] skip_adapt · [3] freeze · [4] trim_ovr · [5] clear (write 1: pulse, reads 0) · [6] chk_hold · [7] bg_lms · [8] watch_off |
 | 0x01 | STATUS | ro | 0xF000 | [2:0] state · [3] trained · [4] fail · [5] prbs_lock · [6] lock_lost · [7] lms_small · [11:8] cause · [15:12] fail_index |
 | 0x02 | FAIL_MASK | ro | 0x0000 | [13:0] every trim index that failed in the failing calibration step |
 | 0x03 | ID | ro | 0x7AF1 | fixed pattern for a bus check |
@@ -32,20 +40,20 @@ Number formats:
 | 0x06 | TO_LOCK | rw | 256 | PRBS lock time-out, words from CHECK entry |
 | 0x07 | CHECK_LEN | rw | 2048 | error-free words after lock before TRAINED |
 | 0x08 | CAL_SETTLE | rw | 8 | [7:0] words after a trim change before a vote |
-| 0x09 | CAL_VOTE | rw | 16 | [7:0] words of a vote (8 decisions of the comparator a word), at least 1 |
-| 0x0A | LMS_STEP | rw | 0x00C8 | [3:0] large shift · [7:4] small shift; step mu = 2^−shift codes a sample |
-| 0x0B | LMS_LARGE | rw | 4096 | words at the large step |
-| 0x0C | LMS_SMALL | rw | 4096 | least words at the small step |
+| 0x09 | CAL_VOTE | rw | 16 | [7:0] words of a vote (8 decisions of the comparator a word); 0 acts as 1 |
+| 0x0A | LMS_STEP | rw | 0x0EC8 | [3:0] large shift · [7:4] small shift · [11:8] background shift (TRAINED, CTRL.bg_lms); step mu = 2^−shift codes a sample |
+| 0x0B | LMS_LARGE | rw | 1024 | words at the large step |
+| 0x0C | LMS_SMALL | rw | 2048 | least words at the small step |
 | 0x0D | LMS_CONV | rw | 64 | convergence bound, tap units (1/1024 code) per 256-word block |
 | 0x0E | LEVEL_MIN | rw | 512 | least level after adaptation, tap format (0.5 code) |
 | 0x10 | H1 | rw | 0x0000 | DFE tap h1, tap format |
 | 0x11 | H2 | rw | 0x0000 | DFE tap h2, tap format |
 | 0x12 | LEVEL | rw | 0x0800 | data level A, tap format (2.0 codes) |
-| 0x18 | TRAIN_LO | ro | 0 | train_clocks [15:0] |
-| 0x19 | TRAIN_HI | ro | 0 | train_clocks [31:16] |
+| 0x18 | TRAIN_LO | ro | 0 | train_clocks [15:0] (takes the snapshot that TRAIN_HI reads) |
+| 0x19 | TRAIN_HI | ro | 0 | train_clocks [31:16] of the snapshot |
 | 0x1A | ERRORS | ro | 0 | PRBS errors after lock, saturating at 0xFFFF |
-| 0x1B | BITS_LO | ro | 0 | bits checked after lock [15:0] |
-| 0x1C | BITS_HI | ro | 0 | bits checked after lock [31:16], saturating at 2^32 − 1 |
+| 0x1B | BITS_LO | ro | 0 | bits checked after lock [15:0] (takes the snapshot that BITS_HI reads) |
+| 0x1C | BITS_HI | ro | 0 | bits checked after lock [31:16] of the snapshot; the count saturates at 2^32 − 1 |
 | 0x20..0x2D | TRIM_OVR_0..13 | rw | 16 | [4:0] trim override of comparator index 0..13 |
 | 0x30..0x3D | TRIM_0..13 | ro | 16 | [4:0] calibration result of comparator index 0..13 |
 
@@ -66,8 +74,14 @@ Trim index 0..6 is bank a, comparators 1..7. Index 7..13 is bank b, comparators 
 - **trim_ovr**: `trim_o` comes from TRIM_OVR_i in every state. Without it, `trim_o` is the
   search pattern during calibration and TRIM_i otherwise.
 - **clear**: zeroes ERRORS, BITS and lock_lost. It does not touch the checker's lock.
-- **chk_hold**: ERRORS and BITS stop counting. The lock keeps tracking. The replay bench
-  uses it to end the count at the last word of its codes.
+- **chk_hold**: ERRORS and BITS stop counting. The lock keeps tracking, and a lock lost
+  while held still sets lock_lost. The replay bench uses it to end the count at the last
+  word of its codes.
+- **bg_lms**: in TRAINED the LMS runs on at the background shift (LMS_STEP[11:8]), so that
+  the taps follow a slow drift of the channel or the supply. Off, the taps stay as trained.
+- **watch_off**: in TRAINED the checker is not watched (the link partner sends traffic, not
+  PRBS7). Off (the reset value), TRAINED fails as lock_lost when the checker loses its lock
+  and as prbs_errors when it counts an error.
 
 A write sets every field at once. Keep the others with a read-modify-write.
 
@@ -83,13 +97,14 @@ A write sets every field at once. Keep the others with a read-modify-write.
   | cause | meaning |
   |---|---|
   | 0 | none |
-  | 1 | cal_ones_at_0: a comparator decided 1 on every vote sample at trim 0 |
-  | 2 | cal_zeros_at_31: a comparator decided 0 on every vote sample at trim 31 |
-  | 3 | cal_timeout: a comparator took more than TO_CAL words |
+  | 1 | cal_end_low: at the trim's end; a comparator decided 1 on more than half the samples of its vote at trim 0 (its toggling point lies beyond the low end of the trim) |
+  | 2 | cal_end_high: at the trim's end; a comparator decided 1 on at most half the samples at trim 31 (beyond the high end) |
+  | 3 | cal_timeout: a comparator's scan step or search took more than TO_CAL words |
   | 4 | adapt_timeout: no convergence within TO_ADAPT words |
   | 5 | adapt_level: converged with LEVEL below LEVEL_MIN |
   | 6 | lock_timeout: the checker did not lock within TO_LOCK words |
-  | 7 | prbs_errors: errors in the CHECK_LEN words after lock |
+  | 7 | prbs_errors: errors in the CHECK_LEN words after lock, or an error in TRAINED (unless watch_off) |
+  | 8 | lock_lost: the checker lost its lock in CHECK after locking, or in TRAINED (unless watch_off) |
 
 - **fail_index**: the failing comparator's trim index. It is 15 when no comparator failed or
   the cause is not a calibration one. When both banks fail in the same step, bank a's index
@@ -104,21 +119,32 @@ IDLE --start--> CAL --> ADAPT --> CHECK --> TRAINED
 
 - **CAL** (cal_o high; the bench makes the link partner idle): the scan and search of
   `rtl/rafter_cal.sv`.
-  - Scan, comparators 7 down to 1 at trim 0: finds a comparator stuck at 1.
-  - Search, 1 up to 7: SAR over the five bits, then a choice between neighbours.
+  - Scan, comparators 7 down to 1 at trim 0: more than half ones fails as cal_end_low with
+    that comparator's index.
+  - Search, 1 up to 7: a vote at trim 31 (at most half ones fails as cal_end_high), a SAR over
+    the five bits that ends with a bracket of the toggling point (the vote at code c at most
+    half, at c + 1 more than half), then votes at c and c + 1 again; the one nearer half is
+    the trim.
+  - A neighbour whose vote at its forcing trim was not unanimous (a comparator near an end of
+    its own trim) is put on its other, strong side while the comparator beside it is read,
+    and the code is read one step away, so that it never leaves that comparator mis-trimmed.
   - Each step votes over CAL_VOTE words after CAL_SETTLE words.
-  - With the reset values, eight trials of 24 words per comparator make 1344 words.
-- **ADAPT**: sign-sign LMS of h1, h2 and the level.
+  - With the reset values, nine trials of 24 words per comparator make 1512 words.
+- **ADAPT**: sign-data LMS of h1, h2 and the level on the multi-bit error
+  e = code − 3.5 − A d[n] − h1 d[n−1] − h2 d[n−2]; its fixed point is the least-squares fit.
+  - First CAL_SETTLE + 4 words with the LMS off: the calibration's codes leave the pipeline.
   - LMS_LARGE words at the large step, then the small step in blocks of 256 words.
   - It ends at the first block end, at least LMS_SMALL words into the small step, at which
     each of H1, H2 and LEVEL moved by at most LMS_CONV over the block.
   - Then LEVEL ≥ LEVEL_MIN, or FAIL.
 - **CHECK**: the checker counters are cleared on entry. After lock, CHECK_LEN words with no
-  error lead to TRAINED.
+  error lead to TRAINED. A lock lost after locking fails as lock_lost.
+- **TRAINED**: unless CTRL.watch_off, the checker is watched (lock_lost, prbs_errors). With
+  CTRL.bg_lms the LMS runs on at the background step.
 
 train_clocks (TRAIN_HI:TRAIN_LO) counts words from reset release until TRAINED. It pauses in
-FAIL and goes on after a new start, and saturates at 32 bits. Read it when the sequence has
-stopped: there is no read strobe to latch the halves together.
+FAIL and goes on after a new start, and saturates at 32 bits. Read TRAIN_LO first (the
+snapshot above).
 
 ### PRBS7 checker (`rtl/rafter_prbs_chk.sv`)
 
@@ -133,10 +159,10 @@ The checker uses x^7 + x^6 + 1 over the 16 decisions of each word.
 
 ## Reasons for the reset values
 
-- **TO_CAL 512**: a comparator takes 24 words in the scan and 7 × 24 = 168 in its search at
-  the reset CAL_SETTLE and CAL_VOTE. That leaves room to triple the vote.
-- **TO_ADAPT 40000**: the schedule takes 8192 words plus at most a block when the taps are
-  converged. This allows about a hundred more blocks before giving up.
+- **TO_CAL 512**: a comparator takes 24 words in the scan and 8 × 24 = 192 in its search at
+  the reset CAL_SETTLE and CAL_VOTE. That leaves room for 2.7 times the vote.
+- **TO_ADAPT 40000**: the schedule takes 12 + 1024 + 2048 words plus at most a block when
+  the taps are converged. This allows about 140 more blocks before giving up.
 - **TO_LOCK 256**: a lock needs two clean words once the decisions are right.
 - **CHECK_LEN 2048**: 32768 error-free bits before TRAINED.
 - **CAL_SETTLE 8**: from a trim change to the codes that show it takes about 4 words:
@@ -145,18 +171,19 @@ The checker uses x^7 + x^6 + 1 over the 16 decisions of each word.
   - the 8:16's new_q, pair and word registers.
   Eight is twice that.
 - **CAL_VOTE 16**: 128 decisions a bank per trial. One binomial sigma at one half is 4.4 %.
-- **LMS_STEP** (figures from the traces of `tb/logic_bench.py checks` on scratch models made
-  while the logic was written, not kept: tests/cases/ami/synthetic_rx.ami with the sa_comp.sp
-  trim curve, the synthetic pulse, and the same pulse with extra post-cursors):
-  - Large shift 8 (1/256 code a sample): the taps came within 0.15 code of their final
-    values in 62 to 446 words, then dithered within about 0.15 code.
-  - Small shift 12 (1/4096): over any 256-word block the taps then moved by at most
-    0.017 code.
-- **LMS_LARGE 4096, LMS_SMALL 4096**: about nine times the slowest settling seen with the
-  large step (446 words).
-- **LMS_CONV 64** (1/16 code a block): above the 0.017 code a block of a converged
-  small-step LMS in those runs. An LMS that is still converging can move up to
-  256 × 16 / 4096 = 1 code a block.
+- **LMS_STEP**: the sign-data LMS moves a tap by 16 mu times the word's mean gradient a word,
+  so its time constant is 1 / (16 mu) words: 16 words at the large shift 8 (1/256 code a
+  sample), 256 at the small shift 12 (1/4096), 1024 at the background shift 14. Figures from
+  the taps' traces (every 64 words) of `tb/logic_bench.py checks` on the committed fitted
+  models of tt, ss and ff (a run on this tree while the LMS was written):
+  - Large shift 8: the taps were within 0.05 code of their final values at the first trace
+    point, 64 words into the LMS, and then wandered within 0.03 to 0.05 code of them.
+  - Small shift 12: over any 256-word block the taps then moved by at most 0.012 code.
+- **LMS_LARGE 1024, LMS_SMALL 2048**: 64 time constants of the large step, then 8 of the
+  small one.
+- **LMS_CONV 64** (1/16 code a block): above the 0.012 code a block of a converged
+  small-step LMS in those runs. An LMS that is still converging at the small step moves by
+  up to 1 − e^−1 of its distance from the fixed point a block.
 - **LEVEL_MIN 512** (0.5 code): below half a code the data levels sit within one code step of
   the threshold, and the 3-bit code has no room for a DFE.
 - **LEVEL 0x0800** (2.0 codes): a middle guess for the data level on codes that span ±3.5.
