@@ -73,11 +73,7 @@ import frontend  # noqa: E402
 import mismatch  # noqa: E402
 import prbs  # noqa: E402
 import rawfile  # noqa: E402
-
-try:  # helper D's ngspice runner, once it exists; until then the lane bench's
-    from ngrun import run_ngspice, BenchError  # noqa: E402
-except ImportError:
-    from rafter_bench import run_ngspice, BenchError  # noqa: E402
+from ngrun import BenchError, run_ngspice  # noqa: E402  (the runner's error and call)
 
 K_BOLTZMANN = 1.380649e-23
 UI = 1.0 / 12e9                 # 12 GBd

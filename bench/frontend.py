@@ -123,7 +123,7 @@ def _run(workdir, deck, tag):
             os.remove(os.path.join(workdir, name))
     try:
         log, _ = ngrun.run(deck, workdir, tag, timeout=1800)
-    except ngrun.NgrunError as e:
+    except ngrun.BenchError as e:
         raise FrontendError(str(e)) from None
     with open(log, errors="replace") as f:
         text = f.read()

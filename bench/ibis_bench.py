@@ -135,7 +135,7 @@ def _run(deck, wdir, tag, outputs):
             os.remove(p)
     try:
         log, cpu = ngrun.run(deck, wdir, tag, timeout=1200)
-    except ngrun.NgrunError as e:
+    except ngrun.BenchError as e:
         raise IbisBenchError(str(e)) from None
     with open(log, errors="replace") as f:
         return log, cpu, f.read()
@@ -922,6 +922,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (IbisBenchError, ngrun.NgrunError, OSError) as e:
+    except (IbisBenchError, ngrun.BenchError, OSError) as e:
         print(f"error: {e}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -290,6 +290,7 @@ def corner_model(ctx, say):
     dict with the files and the logic's taps and trims."""
     import fit as model_fit
     import fit_decks
+    import ngrun
     corner = ctx["corner"]
     mdir = os.path.join(ctx["dir"], "model")
     os.makedirs(mdir, exist_ok=True)
@@ -310,7 +311,7 @@ def corner_model(ctx, say):
             channel = model_fit.write_channel(sim, os.path.join(mdir, f"channel_{corner}.txt"),
                                               note)
             checks = model_fit.check(sim, params)
-        except (fit_decks.BenchError, model_fit.FitError, OSError, ValueError) as e:
+        except (ngrun.BenchError, model_fit.FitError, OSError, ValueError) as e:
             raise LoopError(f"the model's fit failed: {e}") from e
         logic_built.result()
         so = model_built.result()

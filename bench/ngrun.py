@@ -7,7 +7,9 @@ product IP).
     log, cpu = run(deck, wdir, tag, timeout)  writes wdir/.spiceinit and wdir/TAG.sp, runs
                                               `ngspice -b -o TAG.log TAG.sp` in wdir, checks the
                                               log; returns the log's path and the child's CPU s
-    log, cpu = run_ngspice(deck, wdir, tag)   the same, without progress (raises BenchError)
+    log, cpu = run_ngspice(deck, wdir, tag, progress=(label, tstop, bits))
+                                              the benches' call: run() with its progress lines
+                                              printed to stdout (progress optional)
     lines = tran_control(tstop, raw, every)   .control lines of a transient that stops every
                                               `every` seconds of simulated time and goes on
                                               (`stop when time > T` / `resume`), so that run()
@@ -26,7 +28,10 @@ failure. A run that exits non-zero, times out or leaves no log fails too, and wh
 prints outside its log (kept in TAG.stdout) is read by the same rule. A transient in pieces
 (tran_control) that aborts is stopped at once: a `resume` after an abort would start it over.
 
-Any failure raises NgrunError. A missing $PDK_ROOT or OSDI file raises it before anything runs.
+Any failure raises BenchError, the one error of the runner and of the benches that run through
+it (defined here only: bench/rafter_bench.py raises it for its own failures too, and the benches,
+bench/fit_decks.py, model/fit.py and the tests take it from here). A missing $PDK_ROOT or OSDI
+file raises it before anything runs.
 """
 import os
 import re
@@ -44,20 +49,17 @@ OP_END = re.compile(r"(?i)initial transient solution|doing analysis at")
 CHECKPOINT = re.compile(r"(?m)^checkpoint = ([-+0-9.eE]+)\s*$")
 
 
-class NgrunError(RuntimeError):
-    pass
-
-
-BenchError = NgrunError          # the name run_ngspice()'s callers catch
+class BenchError(RuntimeError):
+    """A failed ngspice run, or any other failure of a bench that runs through this module."""
 
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT", "")
     if not root:
-        raise NgrunError("PDK_ROOT is not set: the ASAP7 kit is taken from $PDK_ROOT/asap7")
+        raise BenchError("PDK_ROOT is not set: the ASAP7 kit is taken from $PDK_ROOT/asap7")
     osdi = os.path.join(root, OSDI_REL)
     if not os.path.isfile(osdi):
-        raise NgrunError(f"no OSDI models at $PDK_ROOT/{OSDI_REL} ({osdi})")
+        raise BenchError(f"no OSDI models at $PDK_ROOT/{OSDI_REL} ({osdi})")
     return root
 
 
@@ -160,7 +162,7 @@ def _reap(proc, block=False):
 
 
 def run(deck, wdir, tag, timeout, progress=None, poll=2.0, norefvalue=True):
-    """Run one deck in wdir with its own .spiceinit; raise NgrunError on any failure.
+    """Run one deck in wdir with its own .spiceinit; raise BenchError on any failure.
 
     progress: None, or (label, tstop, bits, say) to print a line through say() each time the
     log shows a new `checkpoint = TIME` (tran_control's pieces): simulated time against the
@@ -193,7 +195,7 @@ def run(deck, wdir, tag, timeout, progress=None, poll=2.0, norefvalue=True):
             if time.monotonic() - t0 > timeout:
                 proc.kill()
                 proc.wait()
-                raise NgrunError(f"ngspice {tag} timed out after {timeout} s; log {log}")
+                raise BenchError(f"ngspice {tag} timed out after {timeout} s; log {log}")
             time.sleep(poll)
             if not os.path.exists(log):
                 continue
@@ -226,18 +228,23 @@ def run(deck, wdir, tag, timeout, progress=None, poll=2.0, norefvalue=True):
         raise
     cpu = usage.ru_utime + usage.ru_stime
     if not os.path.exists(log):
-        raise NgrunError(f"ngspice {tag} left no log (exit {proc.returncode}); deck {path}")
+        raise BenchError(f"ngspice {tag} left no log (exit {proc.returncode}); deck {path}")
     with open(log, errors="replace") as f:
         text = f.read()
     with open(out, errors="replace") as f:
         text_out = f.read()
     bad = log_failures(text) + log_failures(text_out) or early
     if proc.returncode != 0 or bad:
-        raise NgrunError(f"ngspice {tag} failed (exit {proc.returncode}); log {log}:\n  "
+        raise BenchError(f"ngspice {tag} failed (exit {proc.returncode}); log {log}:\n  "
                          + "\n  ".join(bad[:10]))
     return log, cpu
 
 
-def run_ngspice(deck, wdir, tag, timeout=7200):
-    """run() without progress: (log path, CPU seconds); raises BenchError (= NgrunError)."""
-    return run(deck, wdir, tag, timeout)
+def run_ngspice(deck, wdir, tag, progress=None, timeout=7200):
+    """Run one ngspice deck in wdir (run(): .spiceinit, log rule); return (log, CPU s).
+
+    progress: None, or (label, tstop, bits) for a deck whose .control is tran_control() in
+    pieces: a line `progress: ...` (simulated time against tstop, CPU so far) is printed to
+    stdout after each piece. Raises BenchError."""
+    prog = None if progress is None else (*progress, lambda text: print(text, flush=True))
+    return run(deck, wdir, tag, timeout, progress=prog)

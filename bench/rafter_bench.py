@@ -30,6 +30,7 @@ import decide  # noqa: E402
 import model_loop  # noqa: E402
 import ngrun  # noqa: E402
 import rawfile  # noqa: E402
+from ngrun import BenchError, run_ngspice  # noqa: E402  (the runner's error and call)
 
 PARENTS = ["flash_bank", "demux4", "clkdiv4", "rafter_lane"]
 T_CK = 2 * decide.UI            # 6 GHz half-rate clock period
@@ -73,10 +74,6 @@ SPICEINIT = ngrun.spiceinit
 # The lane's transient runs in pieces of this much simulated time (`stop when` / `resume`), and
 # the bench prints a progress line after each (about 2 to 4 minutes of CPU at 3 to 5 CPU s a bit)
 PROGRESS_EVERY = 4e-9
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def out(name, value):
@@ -124,19 +121,6 @@ def corner_context(args):
     return {"corner": c["name"], "vdd": c["vdd"], "wire_th": c["params"]["wire_th"], "behavioural": True,
             "header": header, "netlist": netlist, "dir": wdir,
             "parents": os.path.abspath(args.parents or os.path.join(ROOT, "spice"))}
-
-
-def run_ngspice(deck, wdir, tag, progress=None, timeout=7200):
-    """Run one ngspice deck in wdir (bench/ngrun.py: .spiceinit, log rule); return (log, CPU s).
-
-    progress: None, or (label, tstop, bits) for a deck whose .control is ngrun.tran_control()
-    in pieces: a line `progress: ...` (simulated time against tstop, CPU so far) is printed
-    after each piece."""
-    prog = None if progress is None else (*progress, lambda text: print(text, flush=True))
-    try:
-        return ngrun.run(deck, wdir, tag, timeout, progress=prog)
-    except ngrun.NgrunError as e:
-        raise BenchError(str(e)) from None
 
 
 def th_clock_sizes(ctx):
@@ -235,7 +219,7 @@ def corner_model(ctx, figures):
         figures[k] = v
         out(k, v)
     say("dfe_h1_code, dfe_h2_code, dfe_level_code: the logic's taps and data level after its "
-        "sign-sign LMS on the model, in code units (one code = one ladder step); trim_0..13: "
+        "sign-data LMS on the model, in code units (one code = one ladder step); trim_0..13: "
         "the logic's trims after its offset calibration on the model (index 0..6 bank a "
         "comparators 1..7, 7..13 bank b); model_ls_*: the least-squares taps of the model's "
         "own codes (rafter_ls_taps)")
@@ -260,9 +244,10 @@ def timing_margin(ctx, loop, figures):
     wdir = os.path.join(ctx["dir"], "timing")
     os.makedirs(wdir, exist_ok=True)
     # the model's own least-squares taps (rafter_ls_taps, printed by the training): a tap
-    # acts on the 3-bit codes only in steps of half a code, and the logic's sign-sign LMS may
-    # stop on either side of such a step (its dead zone), so the third width shows how much of
-    # a change between runs is the taps' and how much the model's
+    # acts on the 3-bit codes only in steps of half a code, so a tap near such a step decides
+    # differently on either side of it; the logic's sign-data LMS converges to the least
+    # squares (within 0.1 code, the logic bench), and the third width shows how much of a
+    # change between runs is the taps' and how much the model's
     if "ls_h1" not in t or "ls_h2" not in t:
         raise BenchError("the training printed no ls_h1, ls_h2 (the model's least-squares taps)")
     variants = (("noise", True, h1, h2), ("nf", False, h1, h2),
@@ -396,7 +381,7 @@ def plot_training(ctx, trace):
     ax.set_xlabel("750 MHz word clocks from reset")
     ax.set_ylabel("code units (ladder steps)")
     ax.legend()
-    ax.set_title(f"RAFTER training on the model, {ctx['corner']} (rtl/rafter_core, sign-sign LMS)")
+    ax.set_title(f"RAFTER training on the model, {ctx['corner']} (rtl/rafter_core, sign-data LMS)")
     fig.tight_layout()
     fig.savefig(os.path.join(ctx["dir"], f"training_{ctx['corner']}.png"))
     plt.close(fig)

@@ -5,10 +5,17 @@ its [AMI Test Configuration]s (ibis/ami_test/).
 
     .venv/bin/python ibis/generate.py [--out DIR] [--run RUNDIR] [--jobs N]
 
-DIR defaults to ibis/ (the committed files), RUNDIR (scratch: decks, logs, the model's build) to
-build/ibis/. It needs $PDK_ROOT (the ASAP7 kit with its OSDI models), ngspice, g++ and scipy. It
-is rerunnable: the same inputs give the same files (no dates, no paths of the machine in them;
-the fit's random search has a fixed seed).
+DIR defaults to ibis/ (the committed files), RUNDIR (scratch: decks, logs, the model's build, and
+sims.json, the run's ngspice data of each corner, which tests/test_ibis.py holds the committed
+files against) to build/ibis/. It needs $PDK_ROOT (the ASAP7 kit with its OSDI models),
+ngspice, g++ and scipy. It is rerunnable: the same inputs give the same files (no dates, no
+paths of the machine in them; the fit's random search has a fixed seed) on one host; another
+host's numerical kernels (its BLAS, its libm) move the fit's parameters in their sixth digit
+and ngspice's waveforms in their last, which tests/test_ibis.py allows for by what each file
+models. The .ibs notes give no place of a worst error: where the fit's leveled errors peak is
+a choice among near-equal ones (tt's in-band worst moved between 5.35 and 6 GHz, and its worst
+from 6 to 20 GHz between 9.51 and 20 GHz, with OpenBLAS's kernels for another CPU); the
+generator prints those places.
 
 Inputs
   - the locked corners tt, ss, ff of signoff/rafter.limits.toml (model, .temp, vdd, rscale,
@@ -176,6 +183,7 @@ into the .ibs notes.
 """
 import argparse
 import concurrent.futures
+import json
 import math
 import os
 import re
@@ -214,6 +222,7 @@ CCM_CIRCUIT = "rafter_ccomp"
 LIB_NAME = ami_run.LIB_NAME
 PLATFORM = "Linux_gcc12_64"
 TEST_DIR = "ami_test"
+SIMS_NAME = "sims.json"        # in RUNDIR: each corner's ngspice data of the run (scratch)
 F_CCOMP = 1e8                  # C(100 MHz) = Im(Y)/w here
 F_ABOVE = (6e9, 20e9)          # the AC above the bench's band (fitted and reported)
 V_LO, V_HI, DC_STEP = -0.75, 1.45, 0.005       # the DC sweep of padp
@@ -822,15 +831,15 @@ def ibs_text(sims, ccm=None, zin=None, cfg_results=None):
           f" GHz)")
     L += para("Passivity (bench/ibis_bench.py passivity(), DC as 1 Hz to 100 GHz, "
               f"{ibis_bench.F_PASS_DEC} points a decade): the least Re(G + Y) of the whole "
-              "input, and of the subcircuit alone, where it is negative (mS):")
+              "input and of the subcircuit alone (mS), and where the subcircuit's is "
+              "negative:")
     for c in CORNERS:
         z = zin[c]
         if z is None or ccm is None:
             a(f"|   {c}: (not computed)")
             continue
-        a(f"|   {c}: input {z['pas'][0] * 1e3:.3f} at {z['pas'][1] / 1e9:.3g} GHz "
-          f"(G {z['g'] * 1e3:.3f}); alone {z['pas'][2] * 1e3:.3f} at "
-          f"{z['pas'][3] / 1e9:.3g} GHz")
+        a(f"|   {c}: input {z['pas'][0] * 1e3:.3f} (G {z['g'] * 1e3:.3f}); alone "
+          f"{z['pas'][2] * 1e3:.3f}")
         a(f"|       subcircuit's Re(Y) < 0: {band_text(z['neg'], 1e11) or 'nowhere'}")
     L += para("C_comp below is the input's C(100 MHz) = Im(Y)/w at 100 MHz of one pin's "
               "Y = 2/Zdd (ngspice AC, 1 A differential current), for tools that do not read "
@@ -844,18 +853,18 @@ def ibs_text(sims, ccm=None, zin=None, cfg_results=None):
               f"{ibis_bench.PTS_DEC} points a decade), from 10 MHz to 6 GHz (the row's band, "
               f"limit {ZIN_LIMIT_PCT:g} %) and from 6 to 20 GHz; with [C Comp Model], with "
               "C_comp alone (what a tool that does not read [C Comp Model] gets), and the "
-              "least that any passive network in parallel with the clamps can reach:")
+              "least that any passive network in parallel with the clamps can reach. The "
+              "worst values only: the fit levels its errors over the band, so where its worst "
+              "falls is a choice among near-equal errors that the host's floating point "
+              "makes (the generator prints it, and the ibis bench):")
     for c in CORNERS:
         z = zin[c]
         if z is None or ccm is None:
             a(f"|   {c}: (not computed)")
             continue
-        a(f"|   {c}: [C Comp Model] {z['ccm_in']:.2f} % ({z['ccm_in_f'] / 1e9:.3g} GHz), "
-          f"{z['ccm_up']:.2f} % ({z['ccm_up_f'] / 1e9:.3g} GHz)")
-        a(f"|       C_comp alone {z['rc_in']:.2f} % ({z['rc_in_f'] / 1e9:.3g} GHz), "
-          f"{z['rc_up']:.2f} % ({z['rc_up_f'] / 1e9:.3g} GHz)")
-        a(f"|       passive bound {z['lb_in']:.2f} % ({z['lb_in_f'] / 1e9:.3g} GHz), "
-          f"{z['lb_up']:.2f} % ({z['lb_up_f'] / 1e9:.3g} GHz)")
+        a(f"|   {c}: [C Comp Model] {z['ccm_in']:.2f} %, {z['ccm_up']:.2f} %")
+        a(f"|       C_comp alone {z['rc_in']:.2f} %, {z['rc_up']:.2f} %")
+        a(f"|       passive bound {z['lb_in']:.2f} %, {z['lb_up']:.2f} %")
     if ccm is not None and all(zin[c] is not None for c in CORNERS):
         over = [c for c in CORNERS if zin[c]["ccm_in"] > ZIN_LIMIT_PCT]
         if over:
@@ -1086,6 +1095,10 @@ def main(argv=None):
     os.makedirs(run_root, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as ex:
         sims = dict(zip(CORNERS, ex.map(lambda c: simulate_corner(c, run_root), corners)))
+    # the run's ngspice data (scratch, never committed): tests/test_ibis.py holds the committed
+    # files against the transistors of a fresh run with it
+    with open(os.path.join(run_root, SIMS_NAME), "w") as f:
+        json.dump(sims, f)
     files = {AMI_NAME: ami_text(), **config_files(sims)}
     chk = os.path.join(run_root, "check")
     if os.path.isdir(chk):
@@ -1142,6 +1155,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (GenerateError, ibis_bench.IbisBenchError, ngrun.NgrunError) as e:
+    except (GenerateError, ibis_bench.IbisBenchError, ngrun.BenchError) as e:
         print(f"error: {e}", file=sys.stderr)
         sys.exit(1)

@@ -546,6 +546,7 @@ def main(argv=None):
                     help="a comment line for both files (e.g. the command that made them)")
     a = ap.parse_args(argv)
     import fit_decks
+    from ngrun import BenchError
     out = os.path.abspath(a.out)
     os.makedirs(out, exist_ok=True)
     run = os.path.abspath(a.run or os.path.join(out, f"fit_{a.corner}"))
@@ -561,7 +562,7 @@ def main(argv=None):
                    f"from bench/fit_decks.py's fit_pulse deck at corner {a.corner} (do not edit)"]
         ch = write_channel(sim, os.path.join(out, f"channel_{a.corner}.txt"), ch_note + a.note)
         figs = check(sim, params)
-    except (fit_decks.BenchError, FitError, OSError, ValueError) as e:
+    except (BenchError, FitError, OSError, ValueError) as e:
         print(f"fit failed: {e}", file=sys.stderr)
         return 1
     for name, value, src in figs:

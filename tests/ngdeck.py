@@ -70,7 +70,7 @@ def run_deck(run, name, corner="tt", params=None, tstop_ps=None):
         dat.unlink()
     try:
         logpath, _ = ngrun.run(text, str(run), tag, timeout=TIMEOUT_S, norefvalue=False)
-    except ngrun.NgrunError as e:
+    except ngrun.BenchError as e:
         raise AssertionError(str(e)) from None
     log = Path(logpath).read_text(errors="replace")
     out = {"log": log, "vdd": CORNER[corner][2]}

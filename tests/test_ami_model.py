@@ -10,6 +10,7 @@ here with numpy on the parameters as pyibis-ami parses them, not from the model'
 Run `python tests/test_ami_model.py --write-cases` to rewrite the two case files.
 """
 import ctypes
+import math
 import os
 import re
 import subprocess
@@ -251,19 +252,54 @@ def therm2bin_ref(c):
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
-def same_but_rounding(new, old, rtol=1e-8, atol=1e-15):
-    """Two texts equal but in the last printed digits of their numbers: the words between the
-    numbers equal, every number within rtol of the other, or within atol (in the file's own
-    unit) where the number is near 0. The generator prints ten significant digits, and another
-    numpy or scipy moves the last of them: numpy 2.4.6 and scipy 1.17.1, in the venv made on
-    2026-12-19, changed 10 of the 316 numbers of synthetic_rx.ami by 1.5e-9 relative at most,
-    and 586 of the 1548 numbers of its pulse file, the tail's (1e-18 to 1e-8 V), by 1e-17 V at
-    most."""
-    if NUMBER.sub("#", new) != NUMBER.sub("#", old):
+EPS = np.finfo(float).eps
+
+
+def _sig_unit(tok):
+    """One unit in the last significant digit that the generator prints: %.10g, or %.17g for
+    a number written with more than ten digits (ts, UI); %g drops trailing zeros, so the unit
+    is the format's, not the token's."""
+    x = abs(float(tok))
+    if x == 0:
+        return 0.0
+    digits = len(re.sub(r"^0+", "", re.sub(r"[^0-9]", "", tok.lower().split("e")[0])))
+    return 10.0 ** (math.floor(math.log10(x)) - (16 if digits > 10 else 9))
+
+
+def same_but_rounding(new, old):
+    """Two case files that model the same synthetic parameters and pulse: the words between the
+    numbers equal, line by line, and each array (the numbers of one .ami line, a parameter's
+    values; the sample lines of the pulse file, the pulse) within what the generator's own
+    arithmetic allows: one unit of the last digit it prints (a host's kernels can move the
+    rounding), plus n eps sum|x| for an array of n numbers: each number is a sum over at most
+    the array's length of terms no larger in all than sum|x| (the step response's recurrence
+    and its differences, the normalised exponentials, the pulse's FFT convolution), and
+    another summation order moves such a sum by at most that (Higham's bound). (OpenBLAS's
+    kernels for another CPU, OPENBLAS_CORETYPE=Sandybridge, moved 13 of the 316 numbers of
+    synthetic_rx.ami, ctle_ir's, by 1e-15 at most: 1.8e-9 of the number, 6 ulps of the step
+    response; the pulse file did not move.)"""
+    la, lb = new.splitlines(), old.splitlines()
+    if len(la) != len(lb):
         return False
-    a = np.array([float(x) for x in NUMBER.findall(new)])
-    b = np.array([float(x) for x in NUMBER.findall(old)])
-    return len(a) == len(b) and bool(np.allclose(a, b, rtol=rtol, atol=atol))
+    arrays, samples = [], ([], [])
+    for a, b in zip(la, lb):
+        if NUMBER.sub("#", a) != NUMBER.sub("#", b):
+            return False
+        ta, tb = NUMBER.findall(a), NUMBER.findall(b)
+        if len(ta) == 1 and NUMBER.fullmatch(a.strip()):     # one sample of the pulse file
+            samples[0].append(ta[0])
+            samples[1].append(tb[0])
+        elif ta:
+            arrays.append((ta, tb))
+    arrays.append(samples)
+    for ta, tb in arrays:
+        if not ta:
+            continue
+        x, y = np.array([float(t) for t in ta]), np.array([float(t) for t in tb])
+        tol = np.array([_sig_unit(t) for t in tb]) + len(y) * EPS * np.sum(np.abs(y))
+        if np.any(np.abs(x - y) > tol):
+            return False
+    return True
 
 
 def test_case_files_are_what_write_cases_writes(tmp_path):

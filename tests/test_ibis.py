@@ -13,8 +13,19 @@
   specification's 40 mV eye limit) and passes; at a quarter of it (5 mV) it fails, so the
   comparison is live; the errors it prints are not zero (the golden files are not the model's
   own output).
-- The committed files equal what the generator writes from its inputs now (it reruns its
-  ngspice decks at the three corners, two side by side: about 45 s).
+- The committed files hold against what the generator writes from its inputs now (it reruns
+  its ngspice decks at the three corners, two side by side: about 45 to 75 s), each by what it
+  models and within its generator's own accuracy, not by digits that a host's numerical kernels
+  move (OpenBLAS's kernels for another CPU moved the fit's parameters in their sixth digit and
+  the place of tt's worst error from 6 to 5.35 GHz; glibc's libm without FMA moved the golden
+  waveforms by one unit of their seventh digit): the parameter files equal (text copies of the
+  fits); the impulse responses and input waves within their float rounding (K^2 eps of the
+  pulse, K terms a sample) and a last digit; the golden waveforms, the clamp tables and the
+  notes' ngspice figures within ngspice's RELTOL (1e-3, its default, which no deck changes) of
+  their scale and a last digit; the input impedance of the [C Comp Model] network within the
+  worst error either fit has against the fresh transistor AC, from 10 MHz to 6 GHz, and its
+  worst error there within the fit's own slack (generate.CCM_SLACK); the committed notes'
+  figures are what the committed file gives against the fresh transistors; the words equal.
 - Physics of the tables, from the netlist's own values (spice/rx_term.sp, spice/ctle.sp through
   model/budget.py): below the equaliser's threshold the [GND Clamp] slope is the termination
   alone, 1 / Rt, and the [POWER Clamp] slope is the equaliser's load path to vdd, 1 / (Rd +
@@ -47,6 +58,8 @@
   end, a Param that is not the subcircuit's and a value that is not positive; and the bench
   prints no figure outside signoff.
 """
+import json
+import math
 import os
 import re
 import shutil
@@ -233,33 +246,307 @@ def test_check_ami_fails_below_the_models_error(ibis_copy):
 
 
 # ---------------------------------------------------------------------------------------------
-# the committed files are what the generator writes now
+# the committed files hold against a fresh generation, by what each file models
 # ---------------------------------------------------------------------------------------------
 NUMBER = re.compile(r"[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?")
+EPS = np.finfo(float).eps
+# ngspice's own accuracy, its defaults, which the generator's decks keep
+# (test_fresh_decks_keep_ngspice_default_tolerances): RELTOL, the relative tolerance to which it
+# solves each node voltage and branch current and holds each transient step's error; VNTOL and
+# ABSTOL, its absolute floors (V, A).
+RELTOL, VNTOL, ABSTOL = 1e-3, 1e-6, 1e-12
 
 
-def _same_text(a, b, rtol=1e-5):
-    """Equal but for the last printed digit of numbers (atol: 1e-9 of the file's largest)."""
-    na = [float(x) for x in NUMBER.findall(a)]
-    nb = [float(x) for x in NUMBER.findall(b)]
-    if NUMBER.sub("#", a) != NUMBER.sub("#", b) or len(na) != len(nb):
-        return False
-    na, nb = np.array(na), np.array(nb)
-    scale = max(np.max(np.abs(na)), 1e-300) if len(na) else 1.0
-    return bool(np.allclose(na, nb, rtol=rtol, atol=1e-9 * scale))
+def last_digit(tok):
+    """One unit in the last printed digit of a number as written ('1.5e-09' -> 1e-10)."""
+    mant, _, exp = tok.lower().partition("e")
+    dec = len(mant.split(".")[1]) if "." in mant else 0
+    return 10.0 ** ((int(exp) if exp else 0) - dec)
 
 
-def test_committed_files_equal_a_fresh_generation(tmp_path):
-    out, run = tmp_path / "out", tmp_path / "run"
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory):
+    """The generator run now from its inputs into a temporary folder (its ngspice decks at the
+    three corners, two side by side, the fit, the model's build and check-ami: about 45 to 75 s);
+    its written files and its run's ngspice data (RUNDIR/sims.json)."""
+    d = tmp_path_factory.mktemp("fresh")
+    out, run = d / "out", d / "run"
     r = subprocess.run([sys.executable, str(IBIS_DIR / "generate.py"), "--out", str(out),
                         "--run", str(run), "--jobs", "2"], capture_output=True, text=True,
                        timeout=1800, cwd=ROOT)
     assert r.returncode == 0, r.stdout + r.stderr
-    written = sorted(p.relative_to(out) for p in out.rglob("*") if p.is_file())
+    sims = json.loads((run / generate.SIMS_NAME).read_text())
+    return {"out": out, "run": run, "sims": sims}
+
+
+def _pair(fresh, rel):
+    return (IBIS_DIR / rel).read_text(), (fresh["out"] / rel).read_text()
+
+
+def _columns(text):
+    """(comment lines, numbers) of a one-column file of the test configurations."""
+    lines = text.splitlines()
+    head = [ln for ln in lines if ln.startswith("#")]
+    toks = [ln.strip() for ln in lines if ln.strip() and not ln.startswith("#")]
+    return head, toks
+
+
+def test_fresh_generation_writes_the_committed_files(fresh):
+    written = sorted(p.relative_to(fresh["out"]) for p in fresh["out"].rglob("*") if p.is_file())
     assert written == sorted(committed_files())
-    stale = [str(rel) for rel in written
-             if not _same_text((IBIS_DIR / rel).read_text(), (out / rel).read_text())]
-    assert not stale, f"stale committed files (rerun ibis/generate.py): {stale}"
+
+
+def test_fresh_decks_keep_ngspice_default_tolerances(fresh):
+    """The tolerances below are ngspice's defaults: no deck of the run, no file that a deck
+    includes and no .spiceinit sets reltol, vntol, abstol or trtol."""
+    files = {p for p in fresh["run"].rglob("*") if p.is_file() and
+             (p.suffix in (".sp", ".spice") or p.name == ".spiceinit")}
+    decks = [p for p in files if p.suffix == ".sp"]
+    assert len(decks) >= 4 * len(CORNERS)
+    for deck in decks:
+        for inc in re.findall(r"(?im)^\.include\s+(\S+)", deck.read_text()):
+            files.add((deck.parent / inc.strip("'\"")).resolve())
+    for p in sorted(files):
+        assert not re.search(r"(?i)\b(reltol|vntol|abstol|trtol)\b", p.read_text()), p
+
+
+def test_copied_files_equal_a_fresh_generation(fresh):
+    """rafter.ami and each configuration's parameter file are the committed fits' values as text
+    (generate.merged_parameters(): no arithmetic on them) and UI, UI/32 as read from the pulse
+    files: nothing a host's kernels touch, so they are equal."""
+    for rel in [Path(generate.AMI_NAME)] + [Path(generate.TEST_DIR) / f"{c}_params.txt"
+                                            for c in CORNERS]:
+        committed, new = _pair(fresh, rel)
+        assert committed == new, f"{rel} is stale (rerun ibis/generate.py)"
+
+
+def test_stimulus_files_hold_within_float_rounding(fresh):
+    """Each configuration's impulse response and input wave are arithmetic on the committed pulse
+    (ami_run.impulse_from_pulse, ami_run.pad_wave): each sample a sum of at most K terms of the
+    pulse, K its length in UI (nonzero ones a UI apart), so a host's summation order moves it by
+    at most K eps times the sum of |terms| <= K^2 eps max|pulse| (x2 for the difference of two
+    sums, / UI/32 for the impulse), and its printing then by one unit of its last digit."""
+    for c in CORNERS:
+        ts_p, ui, pulse = ami_run.read_pulse(FITS / f"channel_{c}.txt")
+        k = math.ceil(len(pulse) / ami_run.samples_per_ui(ui, ts_p))
+        for name, scale in (("ir", 1 / ts_p), ("wave_in", 1.0)):
+            rel = Path(generate.TEST_DIR) / f"{c}_{name}.txt"
+            (hc, tc), (hf, tf) = (_columns(t) for t in _pair(fresh, rel))
+            assert hc == hf and len(tc) == len(tf), rel
+            a, b = np.array([float(x) for x in tc]), np.array([float(x) for x in tf])
+            tol = (np.array([last_digit(x) for x in tc])
+                   + 2 * k * k * EPS * np.max(np.abs(pulse)) * scale)
+            bad = np.abs(a - b) > tol
+            assert not bad.any(), (rel, int(bad.sum()), float(np.max(np.abs(a - b))))
+
+
+def _golden_mv(fresh, c):
+    _, toks = _columns((fresh["out"] / generate.TEST_DIR / f"{c}_wave_golden.txt").read_text())
+    return 1e3 * max(abs(float(x)) for x in toks)
+
+
+def test_golden_files_hold_within_ngspice_tolerance(fresh):
+    """The golden waveforms are ngspice transients of the transistor front end: each time step's
+    error is held to RELTOL of the waveform (and VNTOL), so a host whose libm moves the last bits
+    of the device equations, and with them the time steps, moves a sample by up to RELTOL of the
+    waveform's swing (0.14 mV of 136 mV: 1/140 of check-ami's 20 mV), plus one unit of the last
+    printed digit. (glibc's libm without FMA moved 326 to 409 of the 4480 samples a corner by
+    one unit of the 7th digit, 1e-7 V; no time step moved.)"""
+    for c in CORNERS:
+        rel = Path(generate.TEST_DIR) / f"{c}_wave_golden.txt"
+        (hc, tc), (hf, tf) = (_columns(t) for t in _pair(fresh, rel))
+        assert hc == hf and len(tc) == len(tf), rel
+        a, b = np.array([float(x) for x in tc]), np.array([float(x) for x in tf])
+        tol = RELTOL * np.max(np.abs(a)) + VNTOL + np.array([last_digit(x) for x in tc])
+        bad = np.abs(a - b) > tol
+        assert not bad.any(), (rel, int(bad.sum()), float(np.max(np.abs(a - b))))
+
+
+# Lines of the .ibs notes that describe the fitted network (its values, its passivity, where its
+# conductance is negative) and its Param lines: another host's fit may stop elsewhere in the
+# same tolerance, so these are held by the network's impedance against the fresh fit's
+# (test_ibis_input_impedance_holds_against_a_fresh_fit) and by the committed file's own
+# statements of them (test_ccomp_model_is_inside_the_envelope_and_stated, test_whole_input_is_
+# passive_from_dc_to_100_ghz, test_notes_give_the_subcircuits_negative_bands), not by digits.
+FITTED_LINE = re.compile(r"^(Param |\|   \w\w: Cpad |\|       L[123] |\|   \w\w: input |"
+                         r"\|       subcircuit's Re\(Y\) < 0:)")
+NEG_BANDS = "|       subcircuit's Re(Y) < 0:"
+
+
+def test_ibis_file_words_equal_a_fresh_generation(fresh):
+    """The .ibs and the IBIS-ISS file say the same words around their numbers, line by line (the
+    bands where the fitted subcircuit's conductance is negative aside: the network's own)."""
+    for rel in (IBS.name, ISS.name):
+        committed, new = (t.splitlines() for t in _pair(fresh, rel))
+        assert len(committed) == len(new), rel
+        for n, (a, b) in enumerate(zip(committed, new), 1):
+            if a.startswith(NEG_BANDS):
+                a, b = a[:len(NEG_BANDS)], b[:len(NEG_BANDS)]
+            assert NUMBER.sub("#", a) == NUMBER.sub("#", b), (rel, n, a, b)
+
+
+def _ibs_tolerances(lines, golden_mv):
+    """For each line of a committed .ibs: None (the fitted network's: not compared by number) or
+    a function (k, token, value) -> the tolerance of its k-th number, or None for a number not
+    compared (test_ibis_numbers_hold_against_a_fresh_generation says which and why)."""
+    rules, section, scale = [], None, {}
+    for ln in lines:                            # each clamp table's columns: their largest |I|
+        if ln.startswith("["):
+            section = ln.split("]")[0][1:]
+        if section in ("GND Clamp", "POWER Clamp") and not ln.startswith(("[", "|")):
+            cols = [abs(float(x)) for x in NUMBER.findall(ln)[1:]]
+            scale[section] = np.maximum(scale.get(section, np.zeros(3)), cols)
+
+    def ngspice(k, tok, x):                     # a figure that ngspice computes
+        return RELTOL * abs(x) + last_digit(tok)
+
+    def error_pct(k, tok, x):                   # a model's error against ngspice's Zdd, %
+        return RELTOL * (100 + abs(x)) + last_digit(tok)
+
+    def exact(k, tok, x):
+        return 0.0
+
+    section = None
+    for ln in lines:
+        if ln.startswith("["):
+            section = ln.split("]")[0][1:]
+        if FITTED_LINE.match(ln):
+            rules.append(None)
+        elif section in ("GND Clamp", "POWER Clamp") and not ln.startswith(("[", "|")):
+            s = scale[section]
+            rules.append(lambda k, tok, x, s=s: 0.0 if k == 0 else
+                         RELTOL * s[k - 1] + ABSTOL + last_digit(tok))
+        elif re.match(r"^C_comp\s", ln):
+            rules.append(ngspice)
+        elif re.match(r"^\|   \w\w: [0-9.]+ V \(ngspice op ", ln):
+            rules.append(ngspice)
+        elif re.match(r"^\|   \w\w: C\(100 MHz\) ", ln):     # its first number is the 100
+            rules.append(lambda k, tok, x: 0.0 if k == 0 else ngspice(k, tok, x))
+        elif re.match(r"^\|   \w\w: \[C Comp Model\] ", ln):
+            # the fitted network's worst in band: a fresh fit's is within the fit's own slack
+            # (stage 2 may give up CCM_SLACK of stage 1's); above it, stage 2's own minimum,
+            # which has no tolerance of its own: held against the transistors instead
+            # (test_committed_figures_hold_against_fresh_transistors)
+            rules.append(lambda k, tok, x: (100 * generate.CCM_SLACK + error_pct(k, tok, x))
+                         if k == 0 else None)
+        elif re.match(r"^\|       (C_comp alone|passive bound) ", ln):
+            rules.append(error_pct)
+        elif re.match(r"^\|   \w\w: max \|error\| ", ln):
+            g = golden_mv[ln.split(":")[0].strip("| ")]
+            # check-ami's errors and the eye of the golden wave move with the golden samples
+            rules.append(lambda k, tok, x, g=g: RELTOL * g * (1, 1, 2)[k] + last_digit(tok)
+                         if k < 3 else 0.0)
+        else:
+            rules.append(exact)                 # the words' numbers: constants, the netlist
+    return rules
+
+
+def test_ibis_numbers_hold_against_a_fresh_generation(fresh):
+    """The .ibs's numbers that ngspice gives (the clamp tables, C_comp, the operating point and
+    clamp slope, C(100 MHz), the C_comp-alone and passive-bound errors, check-ami's errors and
+    the golden eye) are a fresh generation's within ngspice's RELTOL of their scale (a table's
+    column, a figure itself; an error e of a model against ngspice's Zdd moves by up to
+    (1 + e) RELTOL) plus one unit of their last digit; the fitted network's worst error in band
+    is within the fit's own slack, generate.CCM_SLACK; every other number is equal."""
+    golden_mv = {c: _golden_mv(fresh, c) for c in CORNERS}
+    committed, new = (t.splitlines() for t in _pair(fresh, IBS.name))
+    assert len(committed) == len(new)
+    rules = _ibs_tolerances(committed, golden_mv)
+    for n, (a, b, rule) in enumerate(zip(committed, new, rules), 1):
+        if rule is None:
+            continue
+        ta, tb = NUMBER.findall(a), NUMBER.findall(b)
+        assert len(ta) == len(tb), (n, a, b)
+        for k, (x, y) in enumerate(zip(ta, tb)):
+            tol = rule(k, x, float(x))
+            if tol is None:
+                continue
+            assert abs(float(x) - float(y)) <= tol * (1 + 1e-9), (n, a, b, k, tol)
+
+
+def _fresh_zdd(fresh, c):
+    s = fresh["sims"][c]
+    return np.array(s["f"]), np.array(s["zdd_re"]) + 1j * np.array(s["zdd_im"])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ibis_input_impedance_holds_against_a_fresh_fit(fresh, corner):
+    """The committed file's input impedance (clamp slope and [C Comp Model] network at the
+    corner) against the fresh file's from 10 MHz to 6 GHz (the row's band), within the fit's own
+    tolerance: the worst error that either fit has against the fresh ngspice AC of the
+    transistor input (each network is only claimed that close to the transistors); and the two
+    worst errors within the fit's slack, CCM_SLACK."""
+    f, zt = _fresh_zdd(fresh, corner)
+    pm_c = ibis_bench.pin_model(ibis_bench.read_ibs(str(IBS)), corner)
+    pm_f = ibis_bench.pin_model(ibis_bench.read_ibs(str(fresh["out"] / IBS.name)), corner)
+    zc, zf = ibis_bench.zdd_ibis(f, pm_c), ibis_bench.zdd_ibis(f, pm_f)
+    e_c = float(np.max(np.abs(zc - zt) / np.abs(zt)))
+    e_f = float(np.max(np.abs(zf - zt) / np.abs(zt)))
+    d = float(np.max(np.abs(zc - zf) / np.abs(zf)))
+    assert e_c <= generate.ZIN_LIMIT_PCT / 100 and e_f <= generate.ZIN_LIMIT_PCT / 100
+    assert d <= max(e_c, e_f), (corner, d, e_c, e_f)
+    assert abs(e_c - e_f) <= generate.CCM_SLACK + 1e-9, (corner, e_c, e_f)
+
+
+def _notes_figures(text, c):
+    """The .ibs notes' figures of corner c: vop, op, g (mS), c100 (fF), ccm_in, ccm_up, rc_in,
+    rc_up, lb_in, lb_up (%)."""
+    m = re.search(rf"(?m)^\|   {c}: ([0-9.]+) V \(ngspice op ([0-9.]+) V\); clamp slope G "
+                  r"([0-9.]+) mS there$", text)
+    n = re.search(rf"(?m)^\|   {c}: C\(100 MHz\) ([0-9.]+) fF;", text)
+    e = re.search(rf"(?m)^\|   {c}: \[C Comp Model\] ([0-9.]+) %, ([0-9.]+) %\n"
+                  r"\|       C_comp alone ([0-9.]+) %, ([0-9.]+) %\n"
+                  r"\|       passive bound ([0-9.]+) %, ([0-9.]+) %$", text)
+    assert m and n and e, c
+    keys = ("vop", "op", "g", "c100", "ccm_in", "ccm_up", "rc_in", "rc_up", "lb_in", "lb_up")
+    toks = m.groups() + n.groups() + e.groups()
+    return {k: (float(t), t) for k, t in zip(keys, toks)}
+
+
+def test_committed_figures_hold_against_fresh_transistors(fresh):
+    """What the committed notes say of the committed file against the transistors (its errors
+    with [C Comp Model] and with C_comp alone, the passive bound, its operating point and clamp
+    slope, C(100 MHz)) is what the generator's computation (generate.zin_of_text, the bench's)
+    finds for the committed file against the fresh ngspice data, within ngspice's RELTOL (an
+    error e: (1 + e) RELTOL) plus one unit of the last printed digit."""
+    text, iss = IBS.read_text(), ISS.read_text()
+    zin = generate.zin_of_text(text, iss, fresh["sims"])
+    for c in CORNERS:
+        s, z, got = fresh["sims"][c], zin[c], _notes_figures(text, c)
+        now = {"vop": z["vop"], "op": s["vcm"], "g": 1e3 * z["g"], "c100": 1e15 * s["c_lf"],
+               **{k: z[k] for k in ("ccm_in", "ccm_up", "rc_in", "rc_up", "lb_in", "lb_up")}}
+        for k, x in now.items():
+            v, tok = got[k]
+            scale = (100 + abs(v)) if k.endswith(("_in", "_up")) else abs(v)
+            assert abs(v - x) <= RELTOL * scale + last_digit(tok), (c, k, v, x)
+        assert z["ccm_up"] <= z["rc_up"] + 0.005          # the fit's bound above the band
+
+
+def _iss_defaults(text):
+    return dict(re.findall(r"(\w+)=(\S+)", "".join(ln[1:] for ln in text.splitlines()
+                                                  if ln.startswith("+"))))
+
+
+def test_iss_defaults_are_the_ibs_tt_column(fresh):
+    """The IBIS-ISS file's defaults are the .ibs's typ (tt) Param column as written, in the
+    committed files and in a fresh generation."""
+    for folder in (IBIS_DIR, fresh["out"]):
+        ibs, iss = (folder / IBS.name).read_text(), (folder / ISS.name).read_text()
+        col = dict(re.findall(r"(?m)^Param\s+(\w+)\s+Corner\s+(\S+)", ibs))
+        assert _iss_defaults(iss) == col and set(col) == set(generate.CCM_PARAMS), folder
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_notes_give_the_subcircuits_negative_bands(corner):
+    """The notes' bands where the committed subcircuit's own conductance is negative are its
+    network's (generate.zin_of_text's grid: 1 MHz to 100 GHz, 2001 points)."""
+    pm = ibis_bench.pin_model(ibis_bench.read_ibs(str(IBS)), corner)
+    fn = np.logspace(6, 11, 2001)
+    yn = ibis_bench.ccm_admittance(fn, pm["ccm"]["sub"], pm["ccm"]["params"])
+    bands = generate.band_text(generate.below_g_bands(fn, 2 / yn, 0.0, f_min=fn[0]), 1e11)
+    m = re.search(rf"(?m)^\|   {corner}: input .*\n\|       subcircuit's Re\(Y\) < 0: (.*)$",
+                  _notes())
+    assert m and m.group(1) == (bands or "nowhere"), (corner, m and m.group(1), bands)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -446,12 +733,9 @@ def test_passive_bound_is_the_least_error_of_a_passive_network():
 
 def test_notes_figures_meet_the_row_and_c_comp_alone_is_not_below_the_passive_bound():
     for c in CORNERS:
-        m = re.search(rf"(?ms)^\|   {c}: \[C Comp Model\] ([0-9.]+) % \([^)]*\), ([0-9.]+) % "
-                      rf"\([^)]*\)\n\|       C_comp alone ([0-9.]+) % \([^)]*\), ([0-9.]+) % "
-                      rf"\([^)]*\)\n\|       passive bound ([0-9.]+) % \([^)]*\), ([0-9.]+) %",
-                      _notes())
-        assert m, c
-        ccm_in, ccm_up, rc_in, rc_up, lb_in, lb_up = (float(x) for x in m.groups())
+        f = _notes_figures(_notes(), c)
+        ccm_in, ccm_up, rc_in, rc_up, lb_in, lb_up = (
+            f[k][0] for k in ("ccm_in", "ccm_up", "rc_in", "rc_up", "lb_in", "lb_up"))
         assert rc_in >= lb_in and rc_up >= lb_up     # C_comp alone is a passive network
         assert ccm_in <= generate.ZIN_LIMIT_PCT, (c, ccm_in)    # the row's band
         assert ccm_in < rc_in and ccm_up <= rc_up + 0.005       # no worse than C_comp alone
@@ -475,8 +759,8 @@ def test_whole_input_is_passive_from_dc_to_100_ghz(corner):
     pas = ibis_bench.passivity(pm)
     assert pas[0] <= re_tot.min() + 1e-9 and pas[0] > 0
     assert pas[2] <= y.real.min() + 1e-9
-    m = re.search(rf"(?m)^\|   {corner}: input ([0-9.]+) at [0-9.]+ GHz \(G [0-9.]+\); "
-                  r"alone (-[0-9.]+) at", _notes())
+    m = re.search(rf"(?m)^\|   {corner}: input ([0-9.]+) \(G [0-9.]+\); alone (-[0-9.]+)$",
+                  _notes())
     assert m and float(m.group(1)) == pytest.approx(pas[0] * 1e3, abs=6e-4)
     assert float(m.group(2)) == pytest.approx(pas[2] * 1e3, abs=6e-4)
     notes = " ".join(ln.lstrip("| ") for ln in _notes().splitlines() if ln.startswith("|"))

@@ -118,10 +118,16 @@ not passive. `signoff sim` runs of the committed files (worst %, where):
 
 | corner | [C Comp Model] 10 MHz-6 GHz | [C Comp Model] 6-20 GHz | C_comp alone 10 MHz-6 GHz | C_comp alone 10 MHz-20 GHz | min Re(G + Y), mS (G) | passive bound 10 MHz-6 GHz, 6-20 GHz |
 |---|---|---|---|---|---|---|
-| tt | **0.92** (6 GHz) | 10.01 (9.51 GHz) | 34.74 (6 GHz) | 34.74 (6 GHz) | 17.007 at 6.69 GHz (23.385) | 11.49, 22.93 |
+| tt | **0.92** (5.35 GHz) | 10.01 (9.51 GHz) | 34.74 (6 GHz) | 34.74 (6 GHz) | 17.007 at 6.69 GHz (23.385) | 11.49, 22.93 |
 | ss | **0.79** (5.35 GHz) | 14.12 (11.3 GHz) | 29.30 (5.05 GHz) | 47.73 (10.1 GHz) | 16.482 at 6.13 GHz (20.023) | 16.32, 16.59 |
 | ff | **0.36** (3.78 GHz) | 11.83 (8.0 GHz) | 31.57 (6 GHz) | 38.68 (6.7 GHz) | 18.430 at 7.56 GHz (27.915) | 0.16, 28.36 |
 
+(Where the fitted network's worst falls is a near-tie: the fit levels its errors over the band,
+so the place moves between near-equal points with the host's floating point. The bench put tt's
+at 6 GHz with the files of commit 0f66051 and at 5.35 GHz with the files regenerated on this
+machine, whose numerical kernels differ from those that made them, 0.922 % both times;
+`generate.py` put tt's worst from 6 to 20 GHz at 9.51 or at 20 GHz with OpenBLAS's kernels for
+two CPUs. The `.ibs` notes therefore give the worst values only.)
 (The bench's `zin_error_to_20g_pct` is the worst from 10 MHz to 20 GHz: 10.007, 14.119, 11.831
 %, the same points.) **The row ibis_input (10 % from 10 MHz to 6 GHz) is met at the three
 corners.** The passive bound (`passive_bound()`, the least error any passive network in
