@@ -44,14 +44,18 @@
 //   steps 6, 7, votes at c and c + 1 again: the one nearer half is the trim (c on a tie), so
 //     the trim is the code nearest the toggling point within the trial's noise.
 //   A trial is settle_i words (the trims' way through trim_o, the lane and the 8:16; 8 by
-//   default against about 4 of latency) and then vote_i words (8 decisions of the comparator
-//   a word; a vote of 0 words acts as 1).
+//   default against about 4 of latency), then vote_i words (8 decisions of the comparator a
+//   word; a vote of 0 words acts as 1), then one word to decide.
+// Pipeline (for the 750 MHz word clock): the code at which q_k is read is registered (thr_*_q),
+// and so is each word's count of ones (add_*_q), so a vote counts the words one clock late,
+// inside the settle time; the decision takes the complete count from its register in a
+// clock of its own (CalDecide), and the vote at c is kept as its distance from half.
 //   Time-out: a comparator's scan step, and its search, each may take timeout_i words
 //   (cal_timeout). The calibration stops at the first failing step in either bank; index_o
 //   names the failing trim index (bank a first if both failed) and mask_o every failing
 //   index of that step. No result of a failing or later comparator is written.
-// Trials of (settle + vote) = 24 words with the reset values: one a comparator in the scan and
-// eight in its search, 9 x 7 x 24 = 1512 words for the calibration.
+// Trials of (settle + vote + decide) = 25 words with the reset values: one a comparator in the
+// scan and eight in its search, 9 x 7 x 25 = 1575 words for the calibration.
 module rafter_cal (
   input  logic             clk_i,
   input  logic             rst_ni,
@@ -72,7 +76,7 @@ module rafter_cal (
 );
   import rafter_pkg::*;
 
-  typedef enum logic [1:0] {CalIdle, CalSettle, CalVote} cal_phase_e;
+  typedef enum logic [1:0] {CalIdle, CalSettle, CalVote, CalDecide} cal_phase_e;
 
   localparam logic [2:0] StepEnd = 3'd0;   // vote at trim 31
   localparam logic [2:0] StepLsb = 3'd5;   // the SAR's last bit (steps 1..5: bits 4..0)
@@ -87,7 +91,7 @@ module rafter_cal (
   logic [15:0]       tmo_q;            // words on this comparator (TO_CAL: 16 bits)
   // votes: up to 255 words x 8 decisions = 2040 ones, 11 bits
   logic [10:0]       ones_a_q, ones_b_q;      // ones of the running vote
-  logic [10:0]       onesc_a_q, onesc_b_q;    // ones of the vote at c
+  logic [10:0]       distc_a_q, distc_b_q;    // the vote at c: its distance from half
   logic [4:0]        sar_a_q, sar_b_q;
   logic [6:0]        weak0_a_q, weak0_b_q;    // bit k - 1: comparator k not unanimous 0 at trim 0
   logic [6:0]        weak1_a_q, weak1_b_q;    // bit k - 1: comparator k not unanimous 1 at trim 31
@@ -98,10 +102,10 @@ module rafter_cal (
 
   logic [7:0]        vote;
   logic [4:0]        trial_a, trial_b;
-  logic [3:0]        add_a, add_b;     // ones of one word, 0..8
-  logic [10:0]       ones_a_n, ones_b_n, half, full;
+  logic [3:0]        add_a, add_b, add_a_q, add_b_q;   // ones of one word, 0..8
+  logic [10:0]       half, full;
   logic              lo_a, lo_b, up_a, up_b;  // neighbour below / above flipped
-  logic [3:0]        thr_a, thr_b;     // the code at which the bank's code steps for q_k
+  logic [3:0]        thr_a, thr_b, thr_a_q, thr_b_q;   // the code at which q_k is read
   logic [3:0]        idx_a, idx_b;     // trim index of comparator k in each bank
 
   assign vote  = (vote_i == 8'd0) ? 8'd1 : vote_i;
@@ -138,13 +142,10 @@ module rafter_cal (
     add_a = '0;
     add_b = '0;
     for (int j = 0; j < 8; j++) begin
-      add_a = add_a + {3'd0, ({1'b0, word_i[2*j]}   >= thr_a)};
-      add_b = add_b + {3'd0, ({1'b0, word_i[2*j+1]} >= thr_b)};
+      add_a = add_a + {3'd0, ({1'b0, word_i[2*j]}   >= thr_a_q)};
+      add_b = add_b + {3'd0, ({1'b0, word_i[2*j+1]} >= thr_b_q)};
     end
   end
-
-  assign ones_a_n = ones_a_q + {7'd0, add_a};
-  assign ones_b_n = ones_b_q + {7'd0, add_b};
 
   // Trims while busy: below k at 31, k at its trial, above k at 0; a flagged neighbour on its
   // strong side.
@@ -171,10 +172,10 @@ module rafter_cal (
   logic [4:0] sar_a_n, sar_b_n, ch_a, ch_b;
   // (trial 31 is the vote of step 0, more than half ones: the SAR takes that vote and drops the
   // bit, so that one comparator near the high end meets one vote at 31, not two)
-  assign sar_a_n = (ones_a_n <= half && trial_a != 5'd31) ? trial_a : sar_a_q;
-  assign sar_b_n = (ones_b_n <= half && trial_b != 5'd31) ? trial_b : sar_b_q;
-  assign ch_a    = (vote_dist(ones_a_n, half) < vote_dist(onesc_a_q, half)) ? sar_a_q + 5'd1 : sar_a_q;
-  assign ch_b    = (vote_dist(ones_b_n, half) < vote_dist(onesc_b_q, half)) ? sar_b_q + 5'd1 : sar_b_q;
+  assign sar_a_n = (ones_a_q <= half && trial_a != 5'd31) ? trial_a : sar_a_q;
+  assign sar_b_n = (ones_b_q <= half && trial_b != 5'd31) ? trial_b : sar_b_q;
+  assign ch_a    = (vote_dist(ones_a_q, half) < distc_a_q) ? sar_a_q + 5'd1 : sar_a_q;
+  assign ch_b    = (vote_dist(ones_b_q, half) < distc_b_q) ? sar_b_q + 5'd1 : sar_b_q;
 
   // A failing step: cause, index (bank a first) and mask.
   logic [13:0] bit_a, bit_b;
@@ -191,8 +192,12 @@ module rafter_cal (
       tmo_q     <= '0;
       ones_a_q  <= '0;
       ones_b_q  <= '0;
-      onesc_a_q <= '0;
-      onesc_b_q <= '0;
+      distc_a_q <= '0;
+      distc_b_q <= '0;
+      thr_a_q   <= '0;
+      thr_b_q   <= '0;
+      add_a_q   <= '0;
+      add_b_q   <= '0;
       sar_a_q   <= '0;
       sar_b_q   <= '0;
       weak0_a_q <= '0;
@@ -206,8 +211,12 @@ module rafter_cal (
       done_q    <= 1'b0;
       fail_q    <= 1'b0;
     end else begin
-      done_q <= 1'b0;
-      fail_q <= 1'b0;
+      done_q  <= 1'b0;
+      fail_q  <= 1'b0;
+      thr_a_q <= thr_a;
+      thr_b_q <= thr_b;
+      add_a_q <= add_a;
+      add_b_q <= add_b;
       if (abort_i) begin
         phase_q <= CalIdle;
       end else if (start_i) begin
@@ -250,64 +259,67 @@ module rafter_cal (
               end
             end
             CalVote: begin
-              ones_a_q <= ones_a_n;
-              ones_b_q <= ones_b_n;
+              ones_a_q <= ones_a_q + {7'd0, add_a_q};
+              ones_b_q <= ones_b_q + {7'd0, add_b_q};
               cnt_q    <= cnt_q + 8'd1;
               if (cnt_q + 8'd1 >= vote) begin
                 cnt_q   <= '0;
-                phase_q <= CalSettle;
-                if (scan_q) begin
-                  // Scan at trim 0: more than half ones is beyond the trim's low end.
-                  if (ones_a_n > half || ones_b_n > half) begin
-                    phase_q <= CalIdle;
-                    fail_q  <= 1'b1;
-                    cause_q <= CauseCalEndLow;
-                    index_q <= (ones_a_n > half) ? idx_a : idx_b;
-                    mask_q  <= ((ones_a_n > half) ? bit_a : '0) | ((ones_b_n > half) ? bit_b : '0);
-                  end else begin
-                    weak0_a_q[k_q - 3'd1] <= (ones_a_n != '0);
-                    weak0_b_q[k_q - 3'd1] <= (ones_b_n != '0);
-                    // next comparator down; after comparator 1 its search starts
-                    scan_q <= (k_q != 3'd1);
-                    k_q    <= (k_q == 3'd1) ? 3'd1 : k_q - 3'd1;
-                    tmo_q  <= '0;
-                  end
-                end else if (step_q == StepEnd) begin
-                  // Vote at trim 31: at most half ones is beyond the trim's high end.
-                  if (ones_a_n <= half || ones_b_n <= half) begin
-                    phase_q <= CalIdle;
-                    fail_q  <= 1'b1;
-                    cause_q <= CauseCalEndHigh;
-                    index_q <= (ones_a_n <= half) ? idx_a : idx_b;
-                    mask_q  <= ((ones_a_n <= half) ? bit_a : '0) | ((ones_b_n <= half) ? bit_b : '0);
-                  end else begin
-                    weak1_a_q[k_q - 3'd1] <= (ones_a_n != full);
-                    weak1_b_q[k_q - 3'd1] <= (ones_b_n != full);
-                    step_q <= step_q + 3'd1;
-                  end
-                end else if (step_q <= StepLsb) begin
-                  // SAR: keep the bit unless more than half the samples were ones.
-                  sar_a_q <= sar_a_n;
-                  sar_b_q <= sar_b_n;
-                  step_q  <= step_q + 3'd1;
-                end else if (step_q == StepC) begin
-                  onesc_a_q <= ones_a_n;
-                  onesc_b_q <= ones_b_n;
-                  step_q    <= StepC1;
+                phase_q <= CalDecide;
+              end
+            end
+            CalDecide: begin
+              phase_q <= CalSettle;
+              if (scan_q) begin
+                // Scan at trim 0: more than half ones is beyond the trim's low end.
+                if (ones_a_q > half || ones_b_q > half) begin
+                  phase_q <= CalIdle;
+                  fail_q  <= 1'b1;
+                  cause_q <= CauseCalEndLow;
+                  index_q <= (ones_a_q > half) ? idx_a : idx_b;
+                  mask_q  <= ((ones_a_q > half) ? bit_a : '0) | ((ones_b_q > half) ? bit_b : '0);
                 end else begin
-                  // End of this comparator: the choice between c and c + 1 in both banks.
-                  result_q[idx_a] <= ch_a;
-                  result_q[idx_b] <= ch_b;
-                  if (k_q == 3'd7) begin
-                    phase_q <= CalIdle;
-                    done_q  <= 1'b1;
-                  end else begin
-                    k_q     <= k_q + 3'd1;
-                    step_q  <= StepEnd;
-                    tmo_q   <= '0;
-                    sar_a_q <= '0;
-                    sar_b_q <= '0;
-                  end
+                  weak0_a_q[k_q - 3'd1] <= (ones_a_q != '0);
+                  weak0_b_q[k_q - 3'd1] <= (ones_b_q != '0);
+                  // next comparator down; after comparator 1 its search starts
+                  scan_q <= (k_q != 3'd1);
+                  k_q    <= (k_q == 3'd1) ? 3'd1 : k_q - 3'd1;
+                  tmo_q  <= '0;
+                end
+              end else if (step_q == StepEnd) begin
+                // Vote at trim 31: at most half ones is beyond the trim's high end.
+                if (ones_a_q <= half || ones_b_q <= half) begin
+                  phase_q <= CalIdle;
+                  fail_q  <= 1'b1;
+                  cause_q <= CauseCalEndHigh;
+                  index_q <= (ones_a_q <= half) ? idx_a : idx_b;
+                  mask_q  <= ((ones_a_q <= half) ? bit_a : '0) | ((ones_b_q <= half) ? bit_b : '0);
+                end else begin
+                  weak1_a_q[k_q - 3'd1] <= (ones_a_q != full);
+                  weak1_b_q[k_q - 3'd1] <= (ones_b_q != full);
+                  step_q <= step_q + 3'd1;
+                end
+              end else if (step_q <= StepLsb) begin
+                // SAR: keep the bit unless more than half the samples were ones.
+                sar_a_q <= sar_a_n;
+                sar_b_q <= sar_b_n;
+                step_q  <= step_q + 3'd1;
+              end else if (step_q == StepC) begin
+                distc_a_q <= vote_dist(ones_a_q, half);
+                distc_b_q <= vote_dist(ones_b_q, half);
+                step_q    <= StepC1;
+              end else begin
+                // End of this comparator: the choice between c and c + 1 in both banks.
+                result_q[idx_a] <= ch_a;
+                result_q[idx_b] <= ch_b;
+                if (k_q == 3'd7) begin
+                  phase_q <= CalIdle;
+                  done_q  <= 1'b1;
+                end else begin
+                  k_q     <= k_q + 3'd1;
+                  step_q  <= StepEnd;
+                  tmo_q   <= '0;
+                  sar_a_q <= '0;
+                  sar_b_q <= '0;
                 end
               end
             end

@@ -71,7 +71,7 @@ package rafter_pkg;
   localparam logic [15:0] IdValue = 16'h7AF1;
 
   // Reset values of the parameter registers; doc/registers.md gives the reasons in full.
-  localparam logic [15:0] ToCalReset     = 16'd512;    // 2.7x the 192 words of a search
+  localparam logic [15:0] ToCalReset     = 16'd512;    // 2.5x the 200 words of a search
   localparam logic [15:0] ToAdaptReset   = 16'd40000;  // the 3072-word schedule + ~140 blocks
   localparam logic [15:0] ToLockReset    = 16'd256;    // lock needs 2 clean words
   localparam logic [15:0] CheckLenReset  = 16'd2048;   // 32768 error-free bits

@@ -129,7 +129,8 @@ IDLE --start--> CAL --> ADAPT --> CHECK --> TRAINED
     its own trim) is put on its other, strong side while the comparator beside it is read,
     and the code is read one step away, so that it never leaves that comparator mis-trimmed.
   - Each step votes over CAL_VOTE words after CAL_SETTLE words.
-  - With the reset values, nine trials of 24 words per comparator make 1512 words.
+  - Each trial is CAL_SETTLE words, then CAL_VOTE words, then one word to decide. With the
+    reset values, nine trials of 25 words per comparator make 1575 words.
 - **ADAPT**: sign-data LMS of h1, h2 and the level on the multi-bit error
   e = code − 3.5 − A d[n] − h1 d[n−1] − h2 d[n−2]; its fixed point is the least-squares fit.
   - First CAL_SETTLE + 4 words with the LMS off: the calibration's codes leave the pipeline.
@@ -159,8 +160,8 @@ The checker uses x^7 + x^6 + 1 over the 16 decisions of each word.
 
 ## Reasons for the reset values
 
-- **TO_CAL 512**: a comparator takes 24 words in the scan and 8 × 24 = 192 in its search at
-  the reset CAL_SETTLE and CAL_VOTE. That leaves room for 2.7 times the vote.
+- **TO_CAL 512**: a comparator takes 25 words in the scan and 8 × 25 = 200 in its search at
+  the reset CAL_SETTLE and CAL_VOTE. That leaves room for 2.5 times the vote.
 - **TO_ADAPT 40000**: the schedule takes 12 + 1024 + 2048 words plus at most a block when
   the taps are converged. This allows about 140 more blocks before giving up.
 - **TO_LOCK 256**: a lock needs two clean words once the decisions are right.
