@@ -12,27 +12,49 @@
 // only approximately and adds its own noise, while the error of a 3-bit code is exact and
 // few bits wide. The data are signs, so every product is an addition or a subtraction.
 //
-// The 16 updates of a word are summed with the taps held over the word (the same as 16
-// sample updates to first order in mu). Over the word, with y[n] = 2 code[n] - 7 (the code
-// less 3.5, doubled, an odd integer in -7..7),
-//   D_k  = sum_n y[n] d[n-k]          (k = 0, 1, 2; -112..112)
-//   R_jk = sum_n d[n-j] d[n-k]        ((j, k) = (0, 1), (0, 2), (1, 2); -16..16; R_kk = 16)
-// the summed gradients are, in code units,
-//   g_0 = D_0 / 2 - 16 A  - R_01 h1 - R_02 h2
-//   g_1 = D_1 / 2 - R_01 A - 16 h1  - R_12 h2
-//   g_2 = D_2 / 2 - R_02 A - R_12 h1 - 16 h2
-// so the word needs three small sums of codes, three counts of agreeing signs, and six
-// products of a tap with a 6-bit count, not sixteen errors.
+// Two samples a word: the codes at n = 14 (bank a) and 15 (bank b), their two updates summed
+// with the taps held over the word. One of each bank, so that the taps fit both; and since
+// PRBS7's period (127 bits) and the word (16) are coprime, every bit of the pattern is a
+// sample once in 127 words. Two, not sixteen: the flow maps every adder to a ripple of full
+// adders, about 40 ps a bit at the slow library corner, so that each stage below holds one
+// 20-bit addition in the 1.33 ns word clock (an earlier form summed all sixteen through
+// tap-by-count products and took 4.3 ns). The time constant of the loop is 1 / (2 mu) words:
+// 16 at the large shift 5, 512 at the small shift 10, 2048 at the background shift 12.
 //
-// Pipeline (750 MHz word clock): stage 1 registers D and R of the word from rafter_dfe's
-// aligned outputs; stage 2 registers g from them and the taps; stage 3 adds g mu to the
-// accumulators. The loop (taps -> g -> taps) is two word clocks, against time constants of
-// 1 / (16 mu) = 16 words at the large step (shift 8) and 256 at the small one (shift 12).
-// Accumulators are the taps with 14 more fractional bits (30 bits, 24 fractional, +-32
-// codes): g (10 fractional bits) times 2^-shift is exact for every shift up to 14 and loses
-// one bit at 15; they saturate instead of wrapping. The taps seen by the DFE and the
-// registers are the top 16 bits (10 fractional).
-// A register write (wr_*_i) sets a tap and wins over an update in the same clock.
+// Pipeline (750 MHz word clock), from rafter_dfe's aligned outputs. The flow maps each adder to
+// a ripple of full adders, about 66 ps a bit at the slow library corner (full adder and the
+// inverter of its carry), so each stage holds one carry chain of at most 15 bits; the error
+// path works in units of 1/64 code (Q6: the taps' top 12 bits), which keeps e to 14 bits:
+//   S1a a_q: -(3.5 + A) and -(3.5 - A); sum_q, dif_q: h1 + h2 and h1 - h2; the two samples'
+//       codes and their three signs.
+//   S1b nthr_q: the eight values -(3.5 + A d + h1 d1 + h2 d2), index s = {d, d1, d2}: a_q[d]
+//       less (d1, d2 = ++) h1 + h2, (+-) h1 - h2, (-+) h2 - h1, (--) -(h1 + h2).
+//   S2  e_q: each sample's error, its code (x 64) plus the value its signs select: the code
+//       has no bits below the integer part, so only those eight bits add.
+//   S3  esum_q, edif_q: e0 + e1 and e0 - e1.
+//   S4  inc_q: for each tap, with s_j = d[n_j - k] of sample j, s_0 (e0 + s_0 s_1 e1): the sum
+//       or the difference, negated when s_0 = -1, times mu; 0 when the LMS is off or the
+//       range below holds the tap.
+//   S5  the accumulators, 28 bits (the tap's 16 and 12 below it) in two halves of 14, each
+//       added in its own carry chain; the carry out of the low half is registered and enters
+//       the high half one word later (the tap then lags its exact value by at most 4 LSB,
+//       1/256 code, for one word).
+// The taps' truncation to Q6 in the error floors each by less than 1/64 code, so the loop
+// rests with each tap up to 1/64 code above the least-squares value (the logic bench holds
+// them within 0.1 code).
+// Range: a tap at 16 codes or more takes no update that would raise it, one at -16 or less
+// none that would lower it (judged in S4 on the tap of that word clock, one update before the
+// one it holds), and a shift below 5 acts as 5 (the large step's reset value: a
+// loop gain of 1/16 a word); one update then moves a tap by at most 6.7 codes (|e| < 107
+// codes), so a tap stays inside +-(16 + 2 x 6.7) codes, within +-32, with no saturating adder
+// in the loop (a written
+// tap may lie anywhere in that range; it then only moves back). Useful taps of the 3-bit
+// codes lie within +-4 codes.
+// The loop (taps -> S1a .. S5 -> taps) is six word clocks, against the 16-word time constant
+// of the large step. The accumulators keep an update of 2^-22 code a word: exact for every
+// shift up to 12; at 13 to 15 the lowest bits of an update are floored.
+// A register write (wr_*_i) sets a tap, clears its low part and its pending carry, and wins
+// over an update in the same clock.
 module rafter_lms (
   input  logic             clk_i,
   input  logic             rst_ni,
@@ -40,7 +62,6 @@ module rafter_lms (
   input  logic [3:0]       shift_i,    // mu = 2^-shift_i codes a sample
   input  logic [15:0]      dec_i,      // decisions, index 0 the oldest
   input  logic [15:0][2:0] code_i,     // the codes they decided
-  input  logic [1:0]       hist_i,     // {d[-1], d[-2]}
   input  logic             wr_h1_i,
   input  logic             wr_h2_i,
   input  logic             wr_lvl_i,
@@ -51,117 +72,173 @@ module rafter_lms (
 );
   import rafter_pkg::*;
 
-  localparam int unsigned AccW = 30;      // Q24: the 16-bit Q10 tap and 14 more bits
-  localparam int unsigned Frac = 14;      // accumulator bits below the tap's LSB
-  localparam int unsigned GW   = 25;      // g in Q10: |g| < 56 + 16 x 32 + 2 x 16 x 32 codes
-  localparam logic signed [AccW-1:0] AccMax = {1'b0, {(AccW-1){1'b1}}};
-  localparam logic signed [AccW-1:0] AccMin = {1'b1, {(AccW-1){1'b0}}};
+  localparam int unsigned Frac     = 12;   // accumulator bits below the tap's LSB
+  localparam int unsigned LoW      = 14;   // the low half: Frac bits and the tap's two LSBs
+  localparam int unsigned HiW      = 16 + Frac - LoW;   // the high half: the tap's top 14 bits
+  localparam int unsigned EW       = 14;   // e and the table in Q6: |e| < 107 codes
+  localparam int unsigned MinShift = 5;    // a smaller shift acts as this one
+  // inc in accumulator units (2^-22 code): (EW + 2)-bit v x 2^(22 - 6 - shift), shift >= 5
+  localparam int unsigned IW       = EW + 2 + 22 - 6 - MinShift;
+  localparam logic signed [EW-1:0] Half7 = 14'sd224;   // 3.5 codes in Q6
 
-  logic signed [AccW-1:0] h1_q, h2_q, lvl_q;
-  logic signed [7:0]      d0_d, d1_d, d2_d, d0_q, d1_q, d2_q;      // D_k
-  logic signed [5:0]      r01_d, r02_d, r12_d, r01_q, r02_q, r12_q; // R_jk
-  logic signed [GW-1:0]   g0_d, g1_d, g2_d, g0_q, g1_q, g2_q;
-  logic                   en1_q, en2_q;
-  logic [3:0]             shift1_q, shift2_q;
+  // the two samples: positions in the word
+  localparam int unsigned N0 = 14;
+  localparam int unsigned N1 = 15;
 
-  assign h1_o  = h1_q[AccW-1:Frac];
-  assign h2_o  = h2_q[AccW-1:Frac];
-  assign lvl_o = lvl_q[AccW-1:Frac];
+  logic [2:0][HiW-1:0]     hi_q;           // the taps' high halves: 0 level A, 1 h1, 2 h2
+  logic [2:0][LoW-1:0]     lo_q;           // their low halves
+  logic [2:0]              cy_q;           // pending carries from the low halves
+  logic [2:0][15:0]        tap;            // the taps (Q10)
+  logic [2:0][11:0]        t6;             // the taps in Q6 (their top 12 bits)
+  logic [1:0][EW-1:0]      a_q;            // S1a: -(3.5 - A), -(3.5 + A): index d
+  logic [EW-1:0]           sum_q, dif_q;   // S1a: h1 + h2, h1 - h2
+  logic [7:0][EW-1:0]      nthr_q;         // S1b: -(3.5 + A d + h1 d1 + h2 d2), index {d, d1, d2}
+  logic [1:0][2:0]         c0_q, c1_q;     // S1a, S1b: the samples' codes
+  logic [1:0][2:0]         s0_q, s1_q, s2_q, s3_q;   // S1a .. S3: the samples' signs {d[n], d[n-1], d[n-2]}
+  logic [1:0][EW-1:0]      e_q;            // S2
+  logic [EW:0]             esum_q, edif_q; // S3
+  logic [2:0][IW-1:0]      inc_q;          // S4, one a tap
+  logic                    en0_q, en1_q, en2_q, en3_q;
+  logic [3:0]              sh0_q, sh1_q, sh2_q, sh3_q;
 
-  // Stage 1: the word's correlations. x[n + 2] = d[n]; x[1] = d[-1], x[0] = d[-2]; a bit 1 is
-  // d = +1.
+  for (genvar k = 0; k < 3; k++) begin : g_tap
+    assign tap[k] = {hi_q[k], lo_q[k][LoW-1:Frac]};
+    assign t6[k]  = tap[k][15:4];
+  end
+  assign lvl_o = tap[0];
+  assign h1_o  = tap[1];
+  assign h2_o  = tap[2];
+
+  // S1b: the table, one addition a value.
+  logic [7:0][EW-1:0] nthr_d;
   always_comb begin
-    logic [17:0]       x;
-    logic signed [4:0] y;
-    logic [4:0]        e01, e02, e12;   // agreeing signs, 0..16
-    x   = {dec_i, hist_i[1], hist_i[0]};
-    d0_d = '0;
-    d1_d = '0;
-    d2_d = '0;
-    e01 = '0;
-    e02 = '0;
-    e12 = '0;
-    for (int n = 0; n < 16; n++) begin
-      y    = 5'(signed'({2'b00, code_i[n]}) * 5'sd2 - 5'sd7);
-      d0_d = x[n + 2] ? d0_d + 8'(y) : d0_d - 8'(y);
-      d1_d = x[n + 1] ? d1_d + 8'(y) : d1_d - 8'(y);
-      d2_d = x[n]     ? d2_d + 8'(y) : d2_d - 8'(y);
-      e01  = e01 + {4'd0, x[n + 2] ~^ x[n + 1]};
-      e02  = e02 + {4'd0, x[n + 2] ~^ x[n]};
-      e12  = e12 + {4'd0, x[n + 1] ~^ x[n]};
+    for (int s = 0; s < 8; s++) begin
+      unique case (s[1:0])
+        2'b11:   nthr_d[s] = a_q[s[2]] - sum_q;
+        2'b10:   nthr_d[s] = a_q[s[2]] - dif_q;
+        2'b01:   nthr_d[s] = a_q[s[2]] + dif_q;
+        default: nthr_d[s] = a_q[s[2]] + sum_q;
+      endcase
     end
-    r01_d = signed'({1'b0, e01}) * 6'sd2 - 6'sd16;
-    r02_d = signed'({1'b0, e02}) * 6'sd2 - 6'sd16;
-    r12_d = signed'({1'b0, e12}) * 6'sd2 - 6'sd16;
   end
 
-  // Stage 2: the summed gradients in Q10 (D / 2 in Q10 is D x 2^9).
-  function automatic logic signed [GW-1:0] grad(input logic signed [7:0] dk,
-                                                input logic signed [15:0] tk,
-                                                input logic signed [5:0] ra,
-                                                input logic signed [15:0] ta,
-                                                input logic signed [5:0] rb,
-                                                input logic signed [15:0] tb);
-    grad = (GW'(dk) <<< 9) - (GW'(tk) <<< 4) - GW'(ra) * GW'(ta) - GW'(rb) * GW'(tb);
-  endfunction
-
+  // S2: the errors, code x 64 plus the selected negated value: the low six bits are the
+  // value's own, the code adds into the eight above.
+  logic [1:0][EW-1:0] e_d;
   always_comb begin
-    g0_d = grad(d0_q, signed'(lvl_o), r01_q, signed'(h1_o),  r02_q, signed'(h2_o));
-    g1_d = grad(d1_q, signed'(h1_o),  r01_q, signed'(lvl_o), r12_q, signed'(h2_o));
-    g2_d = grad(d2_q, signed'(h2_o),  r02_q, signed'(lvl_o), r12_q, signed'(h1_o));
+    for (int j = 0; j < 2; j++) begin
+      logic [EW-1:0] t;
+      t = nthr_q[s1_q[j]];
+      e_d[j] = {t[EW-1:6] + {{(EW-9){1'b0}}, c1_q[j]}, t[5:0]};
+    end
   end
 
-  // Stage 3: acc + g x 2^(Frac - shift), saturated.
-  function automatic logic signed [AccW-1:0] step(input logic signed [AccW-1:0] acc,
-                                                  input logic signed [GW-1:0] g,
-                                                  input logic [3:0] shift);
-    logic signed [GW+Frac:0]  inc;
-    logic signed [GW+Frac+1:0] nxt;
-    inc = ((GW+Frac+1)'(g) <<< Frac) >>> shift;
-    nxt = (GW+Frac+2)'(acc) + (GW+Frac+2)'(inc);
-    if (nxt > (GW+Frac+2)'(AccMax))      step = AccMax;
-    else if (nxt < (GW+Frac+2)'(AccMin)) step = AccMin;
-    else                                 step = nxt[AccW-1:0];
+  // S4: for tap k (0 level, 1 h1, 2 h2) the sign of sample j is d[n_j - k], bit 2 - k of its
+  // signs {d[n], d[n-1], d[n-2]}.
+  function automatic logic [IW-1:0] scaled(input logic [EW:0] es, input logic [EW:0] ed,
+                                          input logic sa, input logic sb, input logic [3:0] sh);
+    logic signed [EW+1:0] v;
+    logic [3:0]           eff;
+    v   = (sa == sb) ? (EW+2)'(signed'(es)) : (EW+2)'(signed'(ed));
+    if (!sa) v = -v;
+    eff = (sh < 4'(MinShift)) ? 4'd0 : sh - 4'(MinShift);
+    scaled = (IW'(v) <<< (IW - EW - 2)) >>> eff;
   endfunction
+
+  // S4: the update of each tap, held where it would take the tap beyond +-16 codes further out.
+  // S5: the accumulator of one tap, two halves, the pending carry into the high half.
+  // (generate loops: every index is a constant, which Icarus also needs)
+  logic [2:0][IW-1:0]  inc_d;
+  logic [2:0][HiW-1:0] hi_d;
+  logic [2:0][LoW-1:0] lo_d;
+  logic [2:0]          cy_d;
+  for (genvar k = 0; k < 3; k++) begin : g_acc
+    logic [IW-1:0] v;
+    logic          hold;
+    logic [LoW:0]  l;
+    assign v    = scaled(esum_q, edif_q, s3_q[0][2 - k], s3_q[1][2 - k], sh3_q);
+    assign hold = (tap[k][15:14] == 2'b01 && !v[IW-1])       // at 16 codes or more, rising
+               || (tap[k][15:14] == 2'b10 && v[IW-1]);       // at -16 or less, falling
+    assign inc_d[k] = (en3_q && !hold) ? v : '0;
+    assign l        = {1'b0, lo_q[k]} + {1'b0, inc_q[k][LoW-1:0]};
+    assign hi_d[k]  = hi_q[k] + HiW'(signed'(inc_q[k][IW-1:LoW])) + HiW'(cy_q[k]);
+    assign lo_d[k]  = l[LoW-1:0];
+    assign cy_d[k]  = l[LoW];
+  end
+
+  logic [2:0] wr;
+  assign wr = {wr_h2_i, wr_h1_i, wr_lvl_i};
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      h1_q     <= '0;
-      h2_q     <= '0;
-      lvl_q    <= {LevelReset, {Frac{1'b0}}};
-      d0_q     <= '0;
-      d1_q     <= '0;
-      d2_q     <= '0;
-      r01_q    <= '0;
-      r02_q    <= '0;
-      r12_q    <= '0;
-      g0_q     <= '0;
-      g1_q     <= '0;
-      g2_q     <= '0;
-      en1_q    <= 1'b0;
-      en2_q    <= 1'b0;
-      shift1_q <= '0;
-      shift2_q <= '0;
+      hi_q   <= {HiW'(0), HiW'(0), LevelReset[15:16-HiW]};
+      lo_q   <= {LoW'(0), LoW'(0), {LevelReset[15-HiW:0], {Frac{1'b0}}}};
+      cy_q   <= '0;
+      a_q    <= '0;
+      sum_q  <= '0;
+      dif_q  <= '0;
+      nthr_q <= '0;
+      c0_q   <= '0;
+      c1_q   <= '0;
+      s0_q   <= '0;
+      s1_q   <= '0;
+      s2_q   <= '0;
+      s3_q   <= '0;
+      e_q    <= '0;
+      esum_q <= '0;
+      edif_q <= '0;
+      inc_q  <= '0;
+      en0_q  <= 1'b0;
+      en1_q  <= 1'b0;
+      en2_q  <= 1'b0;
+      en3_q  <= 1'b0;
+      sh0_q  <= '0;
+      sh1_q  <= '0;
+      sh2_q  <= '0;
+      sh3_q  <= '0;
     end else begin
-      d0_q     <= d0_d;
-      d1_q     <= d1_d;
-      d2_q     <= d2_d;
-      r01_q    <= r01_d;
-      r02_q    <= r02_d;
-      r12_q    <= r12_d;
-      g0_q     <= g0_d;
-      g1_q     <= g1_d;
-      g2_q     <= g2_d;
-      en1_q    <= en_i;
-      en2_q    <= en1_q;
-      shift1_q <= shift_i;
-      shift2_q <= shift1_q;
-      if (wr_h1_i)     h1_q  <= {wdata_i, {Frac{1'b0}}};
-      else if (en2_q)  h1_q  <= step(h1_q, g1_q, shift2_q);
-      if (wr_h2_i)     h2_q  <= {wdata_i, {Frac{1'b0}}};
-      else if (en2_q)  h2_q  <= step(h2_q, g2_q, shift2_q);
-      if (wr_lvl_i)    lvl_q <= {wdata_i, {Frac{1'b0}}};
-      else if (en2_q)  lvl_q <= step(lvl_q, g0_q, shift2_q);
+      // S1a
+      a_q[1]  <= -Half7 - EW'(signed'(t6[0]));
+      a_q[0]  <= -Half7 + EW'(signed'(t6[0]));
+      sum_q   <= EW'(signed'(t6[1])) + EW'(signed'(t6[2]));
+      dif_q   <= EW'(signed'(t6[1])) - EW'(signed'(t6[2]));
+      c0_q[0] <= code_i[N0];
+      c0_q[1] <= code_i[N1];
+      s0_q[0] <= {dec_i[N0], dec_i[N0 - 1], dec_i[N0 - 2]};
+      s0_q[1] <= {dec_i[N1], dec_i[N1 - 1], dec_i[N1 - 2]};
+      en0_q   <= en_i;
+      sh0_q   <= shift_i;
+      // S1b
+      nthr_q <= nthr_d;
+      c1_q   <= c0_q;
+      s1_q   <= s0_q;
+      en1_q  <= en0_q;
+      sh1_q  <= sh0_q;
+      // S2
+      e_q   <= e_d;
+      s2_q  <= s1_q;
+      en2_q <= en1_q;
+      sh2_q <= sh1_q;
+      // S3
+      esum_q <= (EW+1)'(signed'(e_q[0])) + (EW+1)'(signed'(e_q[1]));
+      edif_q <= (EW+1)'(signed'(e_q[0])) - (EW+1)'(signed'(e_q[1]));
+      s3_q   <= s2_q;
+      en3_q  <= en2_q;
+      sh3_q  <= sh2_q;
+      // S4
+      inc_q <= inc_d;
+      // S5, or a register write
+      for (int k = 0; k < 3; k++) begin
+        if (wr[k]) begin
+          hi_q[k] <= wdata_i[15:16-HiW];
+          lo_q[k] <= {wdata_i[15-HiW:0], {Frac{1'b0}}};
+          cy_q[k] <= 1'b0;
+        end else begin
+          hi_q[k] <= hi_d[k];
+          lo_q[k] <= lo_d[k];
+          cy_q[k] <= cy_d[k];
+        end
+      end
     end
   end
 endmodule

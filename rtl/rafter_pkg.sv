@@ -77,9 +77,9 @@ package rafter_pkg;
   localparam logic [15:0] CheckLenReset  = 16'd2048;   // 32768 error-free bits
   localparam logic [7:0]  CalSettleReset = 8'd8;       // 2x the ~4 words from trim_o to codes
   localparam logic [7:0]  CalVoteReset   = 8'd16;      // 128 decisions a bank per trial
-  localparam logic [3:0]  LmsShiftLargeReset = 4'd8;   // mu = 1/256 code a sample
-  localparam logic [3:0]  LmsShiftSmallReset = 4'd12;  // mu = 1/4096
-  localparam logic [3:0]  LmsShiftBgReset    = 4'd14;  // mu = 1/16384 in TRAINED (CTRL.bg_lms)
+  localparam logic [3:0]  LmsShiftLargeReset = 4'd5;   // mu = 1/32 code a sample, 2 a word: 16 words
+  localparam logic [3:0]  LmsShiftSmallReset = 4'd10;  // mu = 1/1024: 512 words
+  localparam logic [3:0]  LmsShiftBgReset    = 4'd12;  // mu = 1/4096 in TRAINED (CTRL.bg_lms): 2048 words
   localparam logic [15:0] LmsLargeReset  = 16'd1024;   // words at the large step
   localparam logic [15:0] LmsSmallReset  = 16'd2048;   // least words at the small step
   localparam logic [15:0] LmsConvReset   = 16'd64;     // 1/16 code per 256-word block

@@ -82,21 +82,39 @@ module rafter_prbs_chk #(
     end
   end
 
+  // The counters one clock behind the word (cnt_q, nerr_q): the sum of the word's errors and
+  // the additions each get a clock of their own (the flow maps adders to ripples, about 66 ps
+  // a bit at the slow library corner). errors_o and bits_o lag the word by that clock.
+  logic       cnt_q;
+  logic [4:0] nerr_q;
+  logic [16:0] err_sum;
+  assign err_sum = {1'b0, errors_q} + {12'd0, nerr_q};
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       lost_q   <= 1'b0;
+      cnt_q    <= 1'b0;
+      nerr_q   <= '0;
       errors_q <= '0;
       bits_q   <= '0;
     end else if (clear_i) begin
       lost_q   <= 1'b0;
+      cnt_q    <= 1'b0;
       errors_q <= '0;
       bits_q   <= '0;
-    end else if (valid_i && lock_q) begin
+    end else begin
       // the lock is the checker's state, not a count: its loss is kept whatever hold_i says
-      if (nerr > 5'(LossErrors)) lost_q <= 1'b1;
-      if (!hold_i) begin
-        errors_q <= (errors_q > 16'hFFFF - 16'(nerr)) ? 16'hFFFF : errors_q + 16'(nerr);
-        bits_q   <= (bits_q >= 32'hFFFF_FFF0) ? 32'hFFFF_FFFF : bits_q + 32'd16;
+      if (valid_i && lock_q && nerr > 5'(LossErrors)) lost_q <= 1'b1;
+      cnt_q  <= valid_i && lock_q && !hold_i;
+      nerr_q <= nerr;
+      if (cnt_q) begin
+        errors_q <= err_sum[16] ? 16'hFFFF : err_sum[15:0];
+        // 16 a word, in two halves: the low half steps by 16, its carry into the high one
+        if (bits_q != 32'hFFFF_FFFF) begin
+          bits_q[15:0] <= bits_q[15:0] + 16'd16;
+          if (bits_q[15:4] == 12'hFFF) bits_q[31:16] <= bits_q[31:16] + 16'd1;
+        end
+        if (bits_q >= 32'hFFFF_FFF0) bits_q <= 32'hFFFF_FFFF;
       end
     end
   end

@@ -9,7 +9,7 @@
 // Time-outs, in words (750 MHz clocks): CAL per comparator (inside rafter_cal, TO_CAL),
 // ADAPT from its entry (TO_ADAPT), CHECK until lock (TO_LOCK); the CHECK count after lock
 // and IDLE have none (the first is CHECK_LEN words exactly, the second waits for software).
-// ADAPT: first a flush of settle_i + 4 words with the LMS off, so that no code of the
+// ADAPT: first a flush of settle_i + 5 words with the LMS off, so that no code of the
 // calibration (the trims' way to the codes, settle_i, then the DFE's and the LMS's own
 // pipeline) reaches an update; then the large LMS step for LMS_LARGE words, then the small
 // step in blocks of 256 words; it ends at the first block end, at least LMS_SMALL words into
@@ -75,24 +75,32 @@ module rafter_seq (
   logic         flush_q;                // ADAPT: the pipeline still holds calibration codes
   logic         locked_q;               // CHECK: the checker has locked since entry
   logic [7:0]   blk_q;                  // word in the 256-word convergence block
-  logic [15:0]  snap_h1_q, snap_h2_q, snap_lvl_q;
+  logic [11:0]  snap_h1_q, snap_h2_q, snap_lvl_q;   // the taps' top 12 bits (1/64 code)
   logic [3:0]   cause_q, index_q;
   logic [13:0]  mask_q;
   logic         cal_start_q, cal_abort_q, clear_q;
   logic [31:0]  train_q;                // train_clocks: the limit 150000 needs 18 bits; 32 for the bus
 
-  // |a - b| of two signed taps, against an unsigned bound.
-  function automatic logic tap_near(input logic [15:0] a, input logic [15:0] b,
-                                  input logic [15:0] bound);
-    logic signed [16:0] d;
-    d = 17'(signed'(a)) - 17'(signed'(b));
-    if (d < 0) d = -d;
-    tap_near = (d <= signed'({1'b0, bound}));
-  endfunction
+  // Comparisons, registered (each is a carry chain; the flow maps them to ripples, about
+  // 66 ps a bit at the slow library corner, so none sits in front of the state logic): each
+  // flag is last clock's comparison, cleared with its counter, so a time-out or a phase ends
+  // one word clock after its count reaches the register's value.
+  //   to_q     timer_q >= the state's time-out (ADAPT: TO_ADAPT, CHECK: TO_LOCK)
+  //   fl_q     timer_q >= settle_i + 4 (ADAPT's flush)
+  //   wl_q     words_q >= LMS_LARGE, ws_q words_q >= LMS_SMALL, wc_q words_q >= CHECK_LEN
+  //   low_q    the level below LEVEL_MIN
+  //   conv_q   each tap within LMS_CONV of its snapshot, both in units of 1/64 code (their top
+  //            12 bits; LMS_CONV's low 4 bits are not used): the differences in one clock
+  //            (dif_q), the bounds in the next
+  logic        to_q, fl_q, wl_q, ws_q, wc_q, low_q, conv_q;
+  logic [2:0][12:0] dif_q;
 
-  logic converged;
-  assign converged = tap_near(h1_i, snap_h1_q, lms_conv_i) && tap_near(h2_i, snap_h2_q, lms_conv_i)
-                  && tap_near(lvl_i, snap_lvl_q, lms_conv_i);
+  logic unused_low;             // LMS_CONV and the taps h1, h2 below 1/64 code
+  assign unused_low = ^{lms_conv_i[3:0], h1_i[3:0], h2_i[3:0]};
+
+  function automatic logic near(input logic [12:0] d, input logic [11:0] bound);
+    near = (signed'(d) <= signed'({1'b0, bound})) && (signed'(d) >= -signed'({1'b0, bound}));
+  endfunction
 
   // First state after a start.
   function automatic seq_state_e first_state(input logic skip_cal, input logic trim_ovr,
@@ -141,21 +149,21 @@ module rafter_seq (
           end
         end
         StAdapt: begin
-          if (timer_q >= to_adapt_i) begin
+          if (to_q) begin
             state_d    = StFail;
             fail_now   = 1'b1;
             fail_cause = CauseAdaptTimeout;
           end else if (flush_q) begin
-            if (timer_q + 16'd1 >= 16'(settle_i) + 16'd4) adapt_flushed = 1'b1;
+            if (fl_q) adapt_flushed = 1'b1;
           end else if (!small_q) begin
-            if (words_q + 16'd1 >= lms_large_i) begin
+            if (wl_q) begin
               adapt_to_small = 1'b1;
               adapt_snap     = 1'b1;
             end
           end else if (blk_q == 8'hFF) begin
             adapt_snap = 1'b1;
-            if (converged && words_q + 16'd1 >= lms_small_i) begin
-              if (signed'(lvl_i) < signed'(level_min_i)) begin
+            if (conv_q && ws_q) begin
+              if (low_q) begin
                 state_d    = StFail;
                 fail_now   = 1'b1;
                 fail_cause = CauseAdaptLevel;
@@ -171,12 +179,12 @@ module rafter_seq (
               state_d    = StFail;
               fail_now   = 1'b1;
               fail_cause = CauseLockLost;
-            end else if (timer_q >= to_lock_i) begin
+            end else if (to_q) begin
               state_d    = StFail;
               fail_now   = 1'b1;
               fail_cause = CauseLockTimeout;
             end
-          end else if (words_q + 16'd1 >= check_len_i) begin
+          end else if (wc_q) begin
             if (errors_i == '0) begin
               state_d = StTrained;
             end else begin
@@ -213,14 +221,37 @@ module rafter_seq (
       cal_abort_q <= 1'b0;
       clear_q     <= 1'b0;
       train_q     <= '0;
+      to_q        <= 1'b0;
+      fl_q        <= 1'b0;
+      wl_q        <= 1'b0;
+      ws_q        <= 1'b0;
+      wc_q        <= 1'b0;
+      low_q       <= 1'b0;
+      conv_q      <= 1'b0;
+      dif_q       <= '0;
     end else begin
       state_q     <= state_d;
       cal_start_q <= start_i && (state_d == StCal);
       cal_abort_q <= start_i && (state_d != StCal);
       clear_q     <= entry && (state_d == StCheck);
+      // train_clocks in two 16-bit halves, each its own carry chain
       if (state_q != StTrained && state_q != StFail && train_q != 32'hFFFF_FFFF) begin
-        train_q <= train_q + 32'd1;
+        train_q[15:0] <= train_q[15:0] + 16'd1;
+        if (train_q[15:0] == 16'hFFFF) train_q[31:16] <= train_q[31:16] + 16'd1;
       end
+
+      // the registered comparisons (see above)
+      to_q   <= !entry && (timer_q >= ((state_q == StAdapt) ? to_adapt_i : to_lock_i));
+      fl_q   <= !entry && !adapt_flushed && (timer_q >= 16'(settle_i) + 16'd4);
+      wl_q   <= !entry && !adapt_flushed && !adapt_to_small && (words_q >= lms_large_i);
+      ws_q   <= !entry && !adapt_flushed && !adapt_to_small && (words_q >= lms_small_i);
+      wc_q   <= !entry && (words_q >= check_len_i);
+      low_q  <= signed'(lvl_i) < signed'(level_min_i);
+      dif_q[0] <= 13'(signed'(lvl_i[15:4])) - 13'(signed'(snap_lvl_q));
+      dif_q[1] <= 13'(signed'(h1_i[15:4])) - 13'(signed'(snap_h1_q));
+      dif_q[2] <= 13'(signed'(h2_i[15:4])) - 13'(signed'(snap_h2_q));
+      conv_q <= near(dif_q[0], lms_conv_i[15:4]) && near(dif_q[1], lms_conv_i[15:4])
+             && near(dif_q[2], lms_conv_i[15:4]);
 
       if (start_i) begin
         cause_q <= CauseNone;
@@ -233,9 +264,9 @@ module rafter_seq (
       end
 
       if (adapt_snap) begin
-        snap_h1_q  <= h1_i;
-        snap_h2_q  <= h2_i;
-        snap_lvl_q <= lvl_i;
+        snap_h1_q  <= h1_i[15:4];
+        snap_h2_q  <= h2_i[15:4];
+        snap_lvl_q <= lvl_i[15:4];
       end
 
       if (entry) begin

@@ -27,9 +27,10 @@ are compiled into the bench. Verilator from the machine, -j 2 (the project's lim
 Tolerances of the checks, and why:
   taps vs rafter_ls_taps: 0.1 code for h1, h2 and the level (the aim of the issue that made
     the LMS sign-data). The logic's sign-data LMS has the least-squares fit as its fixed
-    point; what is left is its wander at the small step (mu = 2^-12 a sample: about
-    sqrt(mu / 2) times the 0.3 to 0.4 code rms error, under 0.01 code) and the difference
-    between the training's codes and the 4096 words that rafter_ls_taps fits afterwards.
+    point; what is left is its wander at the small step (mu = 2^-10 a sample: about
+    sqrt(mu / 2) times the 0.3 to 0.4 code rms error, under 0.01 code rms), the taps' Q6
+    truncation in its error (under 1/64 code) and the difference between the training's codes
+    and the 4096 words that rafter_ls_taps fits afterwards.
     Each corner prints its taps beside the least-squares ones (h1_tt, ls_h1_tt, ...).
   trims vs rafter_best_trim: within one code (the brief's bound; the vote resolves the
     toggling point to one trim step at the comparator noise), also with one comparator moved
@@ -517,7 +518,7 @@ def once_checks(ck, exe, out, ami, channel):
           and abs(float(b["bg_h2"]) - float(b["trained_h2"])) <= 0.05)
     ck.check("background_lms", ok,
              f"level written 0.5 code off its trained {lvl:.3f}: with CTRL.bg_lms {bg:.3f} after "
-             f"{b['bg_words']} words (8 time constants of the background step), without it "
+             f"{b['bg_words']} words (4 time constants of the background step at its reset shift 12), without it "
              f"{nobg:.3f}; h1 {b['trained_h1']} -> {b['bg_h1']}, h2 {b['trained_h2']} -> "
              f"{b['bg_h2']}; TRAINED throughout: {b['bg_state']} {b['nobg_state']}")
 

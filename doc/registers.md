@@ -41,10 +41,10 @@ Number formats:
 | 0x07 | CHECK_LEN | rw | 2048 | error-free words after lock before TRAINED |
 | 0x08 | CAL_SETTLE | rw | 8 | [7:0] words after a trim change before a vote |
 | 0x09 | CAL_VOTE | rw | 16 | [7:0] words of a vote (8 decisions of the comparator a word); 0 acts as 1 |
-| 0x0A | LMS_STEP | rw | 0x0EC8 | [3:0] large shift · [7:4] small shift · [11:8] background shift (TRAINED, CTRL.bg_lms); step mu = 2^−shift codes a sample |
+| 0x0A | LMS_STEP | rw | 0x0CA5 | [3:0] large shift · [7:4] small shift · [11:8] background shift (TRAINED, CTRL.bg_lms); step mu = 2^−shift codes a sample; a shift below 5 acts as 5 |
 | 0x0B | LMS_LARGE | rw | 1024 | words at the large step |
 | 0x0C | LMS_SMALL | rw | 2048 | least words at the small step |
-| 0x0D | LMS_CONV | rw | 64 | convergence bound, tap units (1/1024 code) per 256-word block |
+| 0x0D | LMS_CONV | rw | 64 | convergence bound, tap units (1/1024 code) per 256-word block, compared in units of 1/64 code (its low 4 bits are not used) |
 | 0x0E | LEVEL_MIN | rw | 512 | least level after adaptation, tap format (0.5 code) |
 | 0x10 | H1 | rw | 0x0000 | DFE tap h1, tap format |
 | 0x11 | H2 | rw | 0x0000 | DFE tap h2, tap format |
@@ -132,8 +132,9 @@ IDLE --start--> CAL --> ADAPT --> CHECK --> TRAINED
   - Each trial is CAL_SETTLE words, then CAL_VOTE words, then one word to decide. With the
     reset values, nine trials of 25 words per comparator make 1575 words.
 - **ADAPT**: sign-data LMS of h1, h2 and the level on the multi-bit error
-  e = code − 3.5 − A d[n] − h1 d[n−1] − h2 d[n−2]; its fixed point is the least-squares fit.
-  - First CAL_SETTLE + 4 words with the LMS off: the calibration's codes leave the pipeline.
+  e = code − 3.5 − A d[n] − h1 d[n−1] − h2 d[n−2] of two codes of each word (positions 14 and
+  15, one of each bank); its fixed point is the least-squares fit.
+  - First CAL_SETTLE + 5 words with the LMS off: the calibration's codes leave the pipeline.
   - LMS_LARGE words at the large step, then the small step in blocks of 256 words.
   - It ends at the first block end, at least LMS_SMALL words into the small step, at which
     each of H1, H2 and LEVEL moved by at most LMS_CONV over the block.
@@ -162,7 +163,7 @@ The checker uses x^7 + x^6 + 1 over the 16 decisions of each word.
 
 - **TO_CAL 512**: a comparator takes 25 words in the scan and 8 × 25 = 200 in its search at
   the reset CAL_SETTLE and CAL_VOTE. That leaves room for 2.5 times the vote.
-- **TO_ADAPT 40000**: the schedule takes 12 + 1024 + 2048 words plus at most a block when
+- **TO_ADAPT 40000**: the schedule takes 13 + 1024 + 2048 words plus at most a block when
   the taps are converged. This allows about 140 more blocks before giving up.
 - **TO_LOCK 256**: a lock needs two clean words once the decisions are right.
 - **CHECK_LEN 2048**: 32768 error-free bits before TRAINED.
@@ -172,19 +173,22 @@ The checker uses x^7 + x^6 + 1 over the 16 decisions of each word.
   - the 8:16's new_q, pair and word registers.
   Eight is twice that.
 - **CAL_VOTE 16**: 128 decisions a bank per trial. One binomial sigma at one half is 4.4 %.
-- **LMS_STEP**: the sign-data LMS moves a tap by 16 mu times the word's mean gradient a word,
-  so its time constant is 1 / (16 mu) words: 16 words at the large shift 8 (1/256 code a
-  sample), 256 at the small shift 12 (1/4096), 1024 at the background shift 14. Figures from
-  the taps' traces (every 64 words) of `tb/logic_bench.py checks` on the committed fitted
-  models of tt, ss and ff (a run on this tree while the LMS was written):
-  - Large shift 8: the taps were within 0.05 code of their final values at the first trace
-    point, 64 words into the LMS, and then wandered within 0.03 to 0.05 code of them.
-  - Small shift 12: over any 256-word block the taps then moved by at most 0.012 code.
-- **LMS_LARGE 1024, LMS_SMALL 2048**: 64 time constants of the large step, then 8 of the
+- **LMS_STEP**: the sign-data LMS takes two samples a word, so it moves a tap by 2 mu times
+  their mean gradient a word and its time constant is 1 / (2 mu) words: 16 words at the large
+  shift 5 (1/32 code a sample), 512 at the small shift 10 (1/1024), 2048 at the background
+  shift 12. Below 5 the loop gain would pass 1/16 a word against the loop's six words of
+  latency, and the range of one update grows: a smaller shift acts as 5. Figures from the
+  taps' traces (every 64 words) of `tb/logic_bench.py checks` on the committed fitted models of
+  tt, ss and ff (a run on this tree while the LMS was written):
+  - Large shift 5: the taps were within 0.15 code of their final values 128 words into the
+    LMS and then wandered within 0.12 to 0.14 code of them.
+  - Small shift 10: over any 256-word block from 512 words in, the taps moved by at most
+    0.012 to 0.030 code.
+- **LMS_LARGE 1024, LMS_SMALL 2048**: 64 time constants of the large step, then 4 of the
   small one.
-- **LMS_CONV 64** (1/16 code a block): above the 0.012 code a block of a converged
+- **LMS_CONV 64** (1/16 code a block): above the 0.030 code a block of a converged
   small-step LMS in those runs. An LMS that is still converging at the small step moves by
-  up to 1 − e^−1 of its distance from the fixed point a block.
+  up to 1 − e^−0.5 of its distance from the fixed point a block.
 - **LEVEL_MIN 512** (0.5 code): below half a code the data levels sit within one code step of
   the threshold, and the 3-bit code has no room for a DFE.
 - **LEVEL 0x0800** (2.0 codes): a middle guess for the data level on codes that span ±3.5.
