@@ -107,18 +107,17 @@ module rafter_core (
 
   // ---- DFE
   logic [15:0]      dec;
-  logic [15:0][2:0] dec_code;
   logic             dec_valid;
   rafter_dfe u_dfe (
     .clk_i(clk_w), .rst_ni(rst_w_n), .word_i(word), .h1_i(h1), .h2_i(h2),
-    .dec_o(dec), .code_o(dec_code), .valid_o(dec_valid)
+    .dec_o(dec), .valid_o(dec_valid)
   );
 
   // ---- LMS
   rafter_lms u_lms (
     .clk_i(clk_w), .rst_ni(rst_w_n), .en_i(lms_en && !freeze),
     .shift_i(lms_bg ? shift_bg : (lms_small_ph ? shift_small : shift_large)),
-    .dec_i(dec), .code_i(dec_code),
+    .dec_i(dec), .word_i(word),
     .wr_h1_i(wr_h1), .wr_h2_i(wr_h2), .wr_lvl_i(wr_lvl), .wdata_i(wdata),
     .h1_o(h1), .h2_o(h2), .lvl_o(lvl)
   );

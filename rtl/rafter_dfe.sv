@@ -21,7 +21,7 @@
 //   stage 2 the previous word's last two decisions pick the first half, whose last two
 //           decisions pick the second: the only feedback loop is dec_q[15:14] -> two 4:1
 //           muxes -> dec_q, no adder and no chain inside it.
-// Outputs are aligned: dec_o with code_o (the codes it decided), for the LMS.
+// dec_o lags word_i by two word clocks (the LMS delays the codes it takes by as much).
 module rafter_dfe (
   input  logic             clk_i,
   input  logic             rst_ni,
@@ -29,7 +29,6 @@ module rafter_dfe (
   input  logic [15:0]      h1_i,     // signed, 10 fractional bits, code units
   input  logic [15:0]      h2_i,
   output logic [15:0]      dec_o,    // index 0 the oldest
-  output logic [15:0][2:0] code_o,
   output logic             valid_o   // the pipeline has filled since reset (the first words
                                      // hold the codes of the reset period)
 );
@@ -38,7 +37,6 @@ module rafter_dfe (
 
   logic [3:0][3:0]         thr_d, thr_q;       // K for s = {d1, d2} = 0..3
   logic [1:0][3:0][7:0]    half_d, half_q;     // [half][start history][code in the half]
-  logic [15:0][2:0]        code1_q, code2_q;
   logic [15:0]             dec_d, dec_q;
   logic [2:0]              valid_q;            // pipeline fill after reset
 
@@ -87,21 +85,16 @@ module rafter_dfe (
     if (!rst_ni) begin
       thr_q   <= '0;
       half_q  <= '0;
-      code1_q <= '0;
-      code2_q <= '0;
       dec_q   <= '0;
       valid_q <= '0;
     end else begin
       thr_q   <= thr_d;
       half_q  <= half_d;
-      code1_q <= word_i;
-      code2_q <= code1_q;
       dec_q   <= dec_d;
       valid_q <= {valid_q[1:0], 1'b1};
     end
   end
 
   assign dec_o   = dec_q;
-  assign code_o  = code2_q;
   assign valid_o = valid_q[2];
 endmodule

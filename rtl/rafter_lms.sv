@@ -25,12 +25,14 @@
 // a ripple of full adders, about 66 ps a bit at the slow library corner (full adder and the
 // inverter of its carry), so each stage holds one carry chain of at most 15 bits; the error
 // path works in units of 1/64 code (Q6: the taps' top 12 bits), which keeps e to 14 bits:
+//   S0  the two samples' codes, taken from the 8:16's word and delayed by rafter_dfe's two
+//       word clocks (cd0_q, cd1_q), so that they meet their decisions.
 //   S1a a_q: -(3.5 + A) and -(3.5 - A); sum_q, dif_q: h1 + h2 and h1 - h2; the two samples'
 //       codes and their three signs.
-//   S1b nthr_q: the eight values -(3.5 + A d + h1 d1 + h2 d2), index s = {d, d1, d2}: a_q[d]
-//       less (d1, d2 = ++) h1 + h2, (+-) h1 - h2, (-+) h2 - h1, (--) -(h1 + h2).
-//   S2  e_q: each sample's error, its code (x 64) plus the value its signs select: the code
-//       has no bits below the integer part, so only those eight bits add.
+//   S1b nt_q: for each sample, -(3.5 + A d + h1 d1 + h2 d2) of its own signs: a_q[d] less
+//       (d1, d2 = ++) h1 + h2, (+-) h1 - h2, (-+) h2 - h1, (--) -(h1 + h2).
+//   S2  e_q: each sample's error, its code (x 64) plus that value: the code has no bits
+//       below the integer part, so only those eight bits add.
 //   S3  esum_q, edif_q: e0 + e1 and e0 - e1.
 //   S4  inc_q: for each tap, with s_j = d[n_j - k] of sample j, s_0 (e0 + s_0 s_1 e1): the sum
 //       or the difference, negated when s_0 = -1, times mu; 0 when the LMS is off or the
@@ -60,8 +62,8 @@ module rafter_lms (
   input  logic             rst_ni,
   input  logic             en_i,       // update the taps from this word
   input  logic [3:0]       shift_i,    // mu = 2^-shift_i codes a sample
-  input  logic [15:0]      dec_i,      // decisions, index 0 the oldest
-  input  logic [15:0][2:0] code_i,     // the codes they decided
+  input  logic [15:0]      dec_i,      // decisions, index 0 the oldest (rafter_dfe's dec_o)
+  input  logic [15:0][2:0] word_i,     // the 8:16's word, two word clocks ahead of dec_i
   input  logic             wr_h1_i,
   input  logic             wr_h2_i,
   input  logic             wr_lvl_i,
@@ -92,7 +94,8 @@ module rafter_lms (
   logic [2:0][11:0]        t6;             // the taps in Q6 (their top 12 bits)
   logic [1:0][EW-1:0]      a_q;            // S1a: -(3.5 - A), -(3.5 + A): index d
   logic [EW-1:0]           sum_q, dif_q;   // S1a: h1 + h2, h1 - h2
-  logic [7:0][EW-1:0]      nthr_q;         // S1b: -(3.5 + A d + h1 d1 + h2 d2), index {d, d1, d2}
+  logic [1:0][EW-1:0]      nt_q;           // S1b: -(3.5 + A d + h1 d1 + h2 d2) of each sample
+  logic [1:0][2:0]         cd0_q, cd1_q;   // S0: the samples' codes, two words on
   logic [1:0][2:0]         c0_q, c1_q;     // S1a, S1b: the samples' codes
   logic [1:0][2:0]         s0_q, s1_q, s2_q, s3_q;   // S1a .. S3: the samples' signs {d[n], d[n-1], d[n-2]}
   logic [1:0][EW-1:0]      e_q;            // S2
@@ -109,28 +112,18 @@ module rafter_lms (
   assign h1_o  = tap[1];
   assign h2_o  = tap[2];
 
-  // S1b: the table, one addition a value.
-  logic [7:0][EW-1:0] nthr_d;
-  always_comb begin
-    for (int s = 0; s < 8; s++) begin
-      unique case (s[1:0])
-        2'b11:   nthr_d[s] = a_q[s[2]] - sum_q;
-        2'b10:   nthr_d[s] = a_q[s[2]] - dif_q;
-        2'b01:   nthr_d[s] = a_q[s[2]] + dif_q;
-        default: nthr_d[s] = a_q[s[2]] + sum_q;
-      endcase
-    end
-  end
-
-  // S2: the errors, code x 64 plus the selected negated value: the low six bits are the
-  // value's own, the code adds into the eight above.
-  logic [1:0][EW-1:0] e_d;
-  always_comb begin
-    for (int j = 0; j < 2; j++) begin
-      logic [EW-1:0] t;
-      t = nthr_q[s1_q[j]];
-      e_d[j] = {t[EW-1:6] + {{(EW-9){1'b0}}, c1_q[j]}, t[5:0]};
-    end
+  // S1b: each sample's value, one addition (its signs select the operands); S2: the errors,
+  // code x 64 plus the negated value: the low six bits are the value's own, the code adds
+  // into the eight above. (generate loops: constant indices, which Icarus also needs)
+  logic [1:0][EW-1:0] nt_d, e_d;
+  for (genvar j = 0; j < 2; j++) begin : g_smp
+    logic [EW-1:0] a, p;
+    logic          neg;
+    assign a   = a_q[s0_q[j][2]];
+    assign p   = (s0_q[j][1] == s0_q[j][0]) ? sum_q : dif_q;    // d1 = d2: h1 + h2, else h1 - h2
+    assign neg = s0_q[j][1];                                    // d1 = +1: subtract it
+    assign nt_d[j] = a + (neg ? ~p : p) + EW'(neg);
+    assign e_d[j]  = {nt_q[j][EW-1:6] + {{(EW-9){1'b0}}, c1_q[j]}, nt_q[j][5:0]};
   end
 
   // S4: for tap k (0 level, 1 h1, 2 h2) the sign of sample j is d[n_j - k], bit 2 - k of its
@@ -177,7 +170,9 @@ module rafter_lms (
       a_q    <= '0;
       sum_q  <= '0;
       dif_q  <= '0;
-      nthr_q <= '0;
+      nt_q   <= '0;
+      cd0_q  <= '0;
+      cd1_q  <= '0;
       c0_q   <= '0;
       c1_q   <= '0;
       s0_q   <= '0;
@@ -197,19 +192,22 @@ module rafter_lms (
       sh2_q  <= '0;
       sh3_q  <= '0;
     end else begin
+      // S0
+      cd0_q[0] <= word_i[N0];
+      cd0_q[1] <= word_i[N1];
+      cd1_q    <= cd0_q;
       // S1a
       a_q[1]  <= -Half7 - EW'(signed'(t6[0]));
       a_q[0]  <= -Half7 + EW'(signed'(t6[0]));
       sum_q   <= EW'(signed'(t6[1])) + EW'(signed'(t6[2]));
       dif_q   <= EW'(signed'(t6[1])) - EW'(signed'(t6[2]));
-      c0_q[0] <= code_i[N0];
-      c0_q[1] <= code_i[N1];
+      c0_q    <= cd1_q;
       s0_q[0] <= {dec_i[N0], dec_i[N0 - 1], dec_i[N0 - 2]};
       s0_q[1] <= {dec_i[N1], dec_i[N1 - 1], dec_i[N1 - 2]};
       en0_q   <= en_i;
       sh0_q   <= shift_i;
       // S1b
-      nthr_q <= nthr_d;
+      nt_q   <= nt_d;
       c1_q   <= c0_q;
       s1_q   <= s0_q;
       en1_q  <= en0_q;
