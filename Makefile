@@ -5,6 +5,8 @@
 #   make behavioural  the lane on the behavioural stand-ins at tt (bench bring-up)
 #   make ibis     regenerate ibis/rafter.ibs, rafter.ami and ibis/ami_test/ from ngspice at the
 #                 three corners (ibis/generate.py; the files are committed)
+#   make flow     the logic's OpenROAD flow alone (flow/flow.py in build/flow: figures, layout),
+#                 its layout PNG to doc/layout.png
 SHELL := /bin/bash
 PY ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
@@ -12,7 +14,7 @@ VPY := $(VENV)/bin/python
 # one setting: `--corner tt` alone also runs the rows' `at` settings (tt with wire_th = 2)
 LANE_DIR := build/signoff/rafter.sim.lane/spec/lane/tt_wire_th_1.0
 
-.PHONY: venv lane test signoff behavioural ibis pytest clean
+.PHONY: venv lane test signoff behavioural ibis pytest flow clean
 
 # a stamp file, not .venv/bin/python: that is a link, and make would read its target's age
 STAMP := $(VENV)/.installed
@@ -40,6 +42,11 @@ behavioural: $(STAMP)
 
 ibis: $(STAMP)
 	$(VPY) ibis/generate.py
+
+# the flow needs no venv: flow/flow.py uses the standard library, its PNG step $PYTHON_EXE
+flow:
+	$(PY) flow/flow.py run --out build/flow
+	cp build/flow/layout.png doc/layout.png
 
 pytest: $(STAMP)
 	$(VPY) -m pytest -q tests

@@ -1,0 +1,116 @@
+"""Tests of flow/flow.py's report reading, on short hand-written reports (tests/cases/flow/),
+without running the flow: a good run folder gives every figure with a `from:` line; a missing
+report, an unparsed figure or an unfinished session fails (FlowError, exit 1, no figure
+printed), never a zero or a skip. Also: the flow's RTL list is the logic bench's."""
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "flow"
+GOOD = CASES / "good"
+BASE = Path("orfs") / "logs" / "asap7" / "rafter_core" / "base"
+REPORTS = Path("orfs") / "reports" / "asap7" / "rafter_core" / "base"
+sys.path.insert(0, str(ROOT / "flow"))
+sys.path.insert(0, str(ROOT / "tb"))
+import flow  # noqa: E402
+import logic_bench  # noqa: E402
+
+
+def _figures_printed(text):
+    return [ln for ln in text.splitlines() if " = " in ln and not ln.startswith("from:")]
+
+
+def test_good_run_folder():
+    rows = {name: (value, src) for name, value, src in flow.figures(GOOD)}
+    assert rows["setup_slack_ns"][0] == pytest.approx(0.1234)
+    assert "sta_slow.log" in rows["setup_slack_ns"][1]
+    assert rows["hold_slack_ns"][0] == pytest.approx(0.0045)
+    assert "sta_fast.log" in rows["hold_slack_ns"][1]
+    assert rows["violations"][0] == 0            # the last DRT-0199 count, not the first (83)
+    assert rows["cells"][0] == 18500
+    assert rows["core_area_um2"][0] == pytest.approx(4308.22)
+    assert rows["flow_power_slow_mw"][0] == pytest.approx(0.457)
+    assert rows["flow_power_fast_mw"][0] == pytest.approx(0.725)
+    assert rows["power_mw"][0] == pytest.approx(0.48)
+    assert rows["energy_pj_bit"][0] == pytest.approx(4.8e-4 / 12e9 * 1e12)
+    for name, (value, src) in rows.items():
+        assert src, name
+
+
+def test_good_run_folder_prints_every_figure_with_its_source(capsys):
+    assert flow.main(["read", str(GOOD)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    names = [ln.split(" = ")[0] for ln in out if " = " in ln and not ln.startswith("from:")]
+    for need in ("setup_slack_ns", "hold_slack_ns", "violations", "cells", "core_area_um2",
+                 "power_mw", "energy_pj_bit"):
+        assert need in names
+    # each figure line is followed by its from: line
+    for i, ln in enumerate(out):
+        if " = " in ln and not ln.startswith("from:"):
+            assert out[i + 1].startswith("from: ")
+
+
+@pytest.mark.parametrize("missing", [BASE / "5_2_route.log", BASE / "6_report.json",
+                                     REPORTS / "6_finish.rpt", Path("sta_fast.log")])
+def test_missing_report_fails_with_no_figure(tmp_path, capsys, missing):
+    run = tmp_path / "run"
+    shutil.copytree(GOOD, run)
+    (run / missing).unlink()
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.figures(run)
+    assert flow.main(["read", str(run)]) == 1
+    cap = capsys.readouterr()
+    assert _figures_printed(cap.out) == []
+    assert "FAILED" in cap.err and missing.name in cap.err
+
+
+@pytest.mark.parametrize("case, target, match", [
+    ("sta_unparsed.log", Path("sta_fast.log"), "unparsed figure hold_slack_ps"),
+    ("sta_unfinished.log", Path("sta_fast.log"), "did not finish"),
+    ("route_unparsed.log", BASE / "5_2_route.log", "unparsed violation count"),
+    ("route_no_count.log", BASE / "5_2_route.log", "no DRT-0199"),
+    ("finish_unparsed.rpt", REPORTS / "6_finish.rpt", "no Total line"),
+    ("metrics_unparsed.json", BASE / "6_report.json", "finish__design__core__area"),
+])
+def test_unparsed_figure_fails_with_no_figure(tmp_path, capsys, case, target, match):
+    run = tmp_path / "run"
+    shutil.copytree(GOOD, run)
+    shutil.copy(CASES / case, run / target)
+    with pytest.raises(flow.FlowError, match=match):
+        flow.figures(run)
+    assert flow.main(["read", str(run)]) == 1
+    assert _figures_printed(capsys.readouterr().out) == []
+
+
+def test_unclocked_registers_fail(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(GOOD, run)
+    p = run / "sta_slow.log"
+    p.write_text(p.read_text().replace("unclocked_registers = 0", "unclocked_registers = 3"))
+    with pytest.raises(flow.FlowError, match="3 registers have no clock"):
+        flow.figures(run)
+
+
+def test_session_of_another_corner_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(GOOD, run)
+    shutil.copy(GOOD / "sta_slow.log", run / "sta_fast.log")
+    with pytest.raises(flow.FlowError, match="names corner slow"):
+        flow.figures(run)
+
+
+def test_rtl_list_is_the_logic_bench_list():
+    assert [p.name for p in flow.rtl_files()] == logic_bench.RTL_FILES
+    assert all(p.is_file() for p in flow.rtl_files())
+
+
+def test_rtl_list_refuses_a_missing_file(tmp_path):
+    (tmp_path / "tb").mkdir()
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "tb" / "logic_bench.py").write_text('RTL_FILES = ["a.sv", "b.sv"]\n')
+    (tmp_path / "rtl" / "a.sv").write_text("module a; endmodule\n")
+    with pytest.raises(flow.FlowError, match="b.sv"):
+        flow.rtl_files(tmp_path)
