@@ -859,6 +859,16 @@ module rafter_tb;
     while (st[2:0] != want && w_count - t0 < max_words);
   endtask
 
+  // The calibration's results and the model's best codes, trim_N and best_trim_N.
+  task automatic print_trims();
+    logic [15:0] v;
+    for (int i = 0; i < 14; i++) begin
+      bus_read(AddrTrim + 6'(i), v);
+      $display("trim_%0d = %0d", i, v);
+      $display("best_trim_%0d = %0d", i, dpi_best_trim(mh, i));
+    end
+  endtask
+
   // calend: one comparator moved so that its switching point at the end code of its trim
   // (+end=31 or 0) lies +depth= of a trim step (the step beside that end, 0 < depth < 0.5)
   // inside (+inside=1: still reachable, the end code its best) or outside (+inside=0) of the
@@ -870,7 +880,7 @@ module rafter_tb;
   task automatic sc_calend();
     int idx, e, ins, nxt;
     real sp_end, sp_nxt, step, idle, target, mv, depth;
-    logic [15:0] st, v;
+    logic [15:0] st;
     open_model();
     if (!$value$plusargs("offset_index=%d", idx)) $fatal(1, "+offset_index= missing");
     if (!$value$plusargs("end=%d", e)) $fatal(1, "+end= missing");
@@ -903,11 +913,7 @@ module rafter_tb;
     start_write(16'h0000);
     poll(100000, 0, st);
     print_status("");
-    for (int i = 0; i < 14; i++) begin
-      bus_read(AddrTrim + 6'(i), v);
-      $display("trim_%0d = %0d", i, v);
-      $display("best_trim_%0d = %0d", i, dpi_best_trim(mh, i));
-    end
+    print_trims();
   endtask
 
   // calvote0: CAL_VOTE written 0 (a vote of one word), then a full training.
@@ -925,11 +931,7 @@ module rafter_tb;
     print_status("");
     $display("cal_rise_w = %0d", cal_rise_w);
     $display("cal_fall_w = %0d", cal_fall_w);
-    for (int i = 0; i < 14; i++) begin
-      bus_read(AddrTrim + 6'(i), v);
-      $display("trim_%0d = %0d", i, v);
-      $display("best_trim_%0d = %0d", i, dpi_best_trim(mh, i));
-    end
+    print_trims();
   endtask
 
   // flush: the first word clock at which the LMS moves a tap after ADAPT's first edge. The

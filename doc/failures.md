@@ -380,3 +380,40 @@ each part.
   gave a 66.6 mV worst model error at tt. Cause: the track-and-holds' kick-back (up to 55 mV)
   on the buffer output, which the model's output waveform does not carry. Fix: the golden deck
   holds them static, the load the model was fitted with (16.9 / 10.6 / 15.2 mV).
+
+## Logic timing and the flow (flow/flow.py, the command bench flow)
+- **The logic did not fit the word clock at the slow corner.** The first floorplan of the
+  repaired logic had a worst setup slack of -1.37 ns (the calibration's threshold, count and
+  choice in one clock) and, once that was pipelined, -1.24 ns in the LMS: synthesised alone
+  at SS the LMS (tap-by-count products and sums of sixteen errors) took 4.3 ns, the DFE's
+  chain of sixteen selections 1.6 ns, the sequencer 2.0 ns and the checker's counters 1.7 ns
+  against the 1.33 ns word clock. Cause: the flow maps every adder to a ripple of the kit's full
+  adders (its ADDER_MAP_FILE), about 66 ps a bit with the carry's inverter, and every long
+  chain sat in one clock. Fix: the LMS on two samples a word in six stages of one 15-bit carry
+  chain at most (its error in 1/64 code), the DFE's chain in two halves of eight, the
+  sequencer's comparisons and the checker's counts registered, the 32-bit counters in halves;
+  each block then met 1.33 ns alone at SS (a synthesis of each with the flow's adder map and
+  ABC script, no wires), and the flow met setup at SS and hold at FF.
+- **No clock tree on clk_w (CTS-0105), a 1.3 ns buffer delay and hold -1.6 ns.** The place
+  stage's port buffer on `clk_w_o` sits on the clk_w net, and the tree builder took it for a
+  clock buffer it had placed. Removing it instead gave CTS-0114 (two clocks on one net). Fix:
+  flow/pre_cts.tcl marks that buffer as part of the netlist, and flow/balance_clk_out.tcl moves
+  its input to the nearest leaf of the register tree (the short tree of its own had let
+  `clk_w_o` leave the block early), with the parasitics estimated again after the edit
+  (without that the repair stopped with EST-0104).
+- **False hold misses of up to 300 ps on every port path, 2312 needless hold buffers.** With
+  both library corners in one session OpenSTA gives a generated clock the slow corner's latency
+  up to its divider, and no shared-path credit between clk_w and its port clock `clk_w_o`.
+  Fix: the SDC times the ports against clk_w at the `clk_w_o` pin inside the flow (both
+  corners) and against the generated clock on `clk_w_o` in the measuring sessions (one corner,
+  as signoff times), with the outputs' hold 20 ps harder inside the flow (one output,
+  `reg_rdata_o[8]`, had come out -0.48 ps at FF in the one-corner session: the shared-path
+  credit of about 18 ps that the flow's form earns).
+- **Reading the SDC again after the tree left the clocks ideal.** The bus inputs showed -421 ps
+  false misses, and that run's repair crashed in OpenROAD (ODB-1200, adding a buffer near a full
+  adder's SN pin). Fix: the SDC sets propagated clocks once the tree is built; the crash was not
+  seen again.
+- **The flow's own script.** Its session called a method that OpenSTA's path objects lack (now
+  get_property), and OpenSTA's global activity took the fastest clock's period whatever clock
+  it was given; the activity is set per pin (flow/flow.py ACTIVITY).
+
