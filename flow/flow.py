@@ -168,12 +168,26 @@ def make_cmd(out, target, extra=()):
             f"WORK_HOME={Path(out) / 'orfs'}", f"NUM_CORES={cores()}", *extra, target]
 
 
+# A make above this script (`make test` runs pytest and signoff under -j2) hands its job server
+# down in MAKEFLAGS. ORFS's Makefile is written for a serial make: under -j its rule for
+# 2_floorplan.sdc asks for 2_1_floorplan.sdc, which only the floorplan step writes and no rule
+# names, before that step has run, and make stops at once ("No rule to make target"). The
+# flow's parallel work is NUM_CORES threads inside each tool, so its make runs serially.
+PARENT_MAKE_VARS = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "MAKE_TERMOUT", "MAKE_TERMERR")
+
+
+def flow_env():
+    """This process's environment without what a parent make passed down."""
+    return {k: v for k, v in os.environ.items() if k not in PARENT_MAKE_VARS}
+
+
 def run_logged(cmd, cwd, log, timeout):
     with open(log, "w") as fh:
         fh.write(" ".join(cmd) + "\n")
         fh.flush()
         try:
-            r = subprocess.run(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT, timeout=timeout)
+            r = subprocess.run(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT, timeout=timeout,
+                               env=flow_env())
         except subprocess.TimeoutExpired:
             raise FlowError(f"{cmd[-1]}: timed out after {timeout} s (log {log})")
     if r.returncode != 0:

@@ -2,6 +2,7 @@
 without running the flow: a good run folder gives every figure with a `from:` line; a missing
 report, an unparsed figure or an unfinished session fails (FlowError, exit 1, no figure
 printed), never a zero or a skip. Also: the flow's RTL list is the logic bench's."""
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -114,3 +115,15 @@ def test_rtl_list_refuses_a_missing_file(tmp_path):
     (tmp_path / "rtl" / "a.sv").write_text("module a; endmodule\n")
     with pytest.raises(flow.FlowError, match="b.sv"):
         flow.rtl_files(tmp_path)
+
+
+def test_orfs_make_runs_serially_under_a_parent_make(monkeypatch):
+    """`make test` runs signoff under make -j2, whose job server reaches flow.py in MAKEFLAGS;
+    ORFS's Makefile stops at once under -j (2_1_floorplan.sdc has no rule), so the flow's make
+    must not inherit it."""
+    monkeypatch.setenv("MAKEFLAGS", " -j2 --jobserver-auth=fifo:no-such-fifo")
+    monkeypatch.setenv("MFLAGS", "-j2")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    env = flow.flow_env()
+    assert not {"MAKEFLAGS", "MFLAGS", "MAKELEVEL"} & set(env)
+    assert env["PATH"] == os.environ["PATH"]

@@ -417,3 +417,12 @@ each part.
   get_property), and OpenSTA's global activity took the fastest clock's period whatever clock
   it was given; the activity is set per pin (flow/flow.py ACTIVITY).
 
+- **The flow stopped at once in CI (clean-clone `.ci/run` of b111c49 here, and the project's
+  CI on another machine of this kind): "No rule to make target ... 2_1_floorplan.sdc".** Run
+  by hand, flow/flow.py had finished; under `make test`, which runs pytest and signoff with
+  -j2, the ORFS make inherited the job server in MAKEFLAGS. ORFS's Makefile is written for a
+  serial make: its rule for 2_floorplan.sdc asks for 2_1_floorplan.sdc, which only the
+  floorplan step writes and no rule names, and under -j make looks for it before that step has
+  run. Reproduced with `MAKEFLAGS=-j2` on the stock Makefile (stops at once) against an empty
+  MAKEFLAGS (synthesis starts). Fix: flow/flow.py runs the flow's make without the parent
+  make's variables (its threads are NUM_CORES inside each tool); tests/test_flow.py holds it.
