@@ -6,14 +6,15 @@ and delivers the decisions of every bit, having trained itself: a 50 ohm termina
 transformer-feedback continuous-time equaliser, a resistively loaded buffer, two half-rate NMOS
 track-and-holds, two 3-bit flash banks of trimmed StrongARM comparators, thermometer-to-binary
 encoders and TSPC 1:4 demultiplexers on transistors (eight codes at 1.5 GHz), then the logic in
-SystemVerilog (`rtl/rafter_core`: 8:16, a loop-unrolled 2-tap DFE with sign-sign LMS, offset
-calibration of the 14 comparators, a training sequencer with time-outs, a PRBS7 checker,
-registers), and an IBIS-AMI model in C++ (`model/ami/`) fitted at each corner from that
-corner's block simulations, on which the logic trains, with the IBIS file of the receiver's
-input that names it (`ibis/`). The mismatch bench holds the 112 comparators of eight seeds
-against the logic's calibration on their own models. The logic's OpenROAD flow and the
-error-rate estimate are the next parts of the specification
-(`../shared/spec/specification.md`; `signoff/pending`).
+SystemVerilog (`rtl/rafter_core`: 8:16, a loop-unrolled 2-tap DFE whose taps a sign-data LMS
+on the codes' multi-bit error trains to their least squares, offset calibration of the 14
+comparators by a bracket of each toggling point, a training sequencer with time-outs, a PRBS7
+checker, registers on the 750 MHz word clock that leaves the block as `clk_w_o`), routed by the
+kit's stock OpenROAD flow (`flow/`), and an IBIS-AMI model in C++ (`model/ami/`) fitted at each
+corner from that corner's block simulations, on which the logic trains, with the IBIS file of
+the receiver's input that names it (`ibis/`). The mismatch bench holds the 112 comparators of
+eight seeds against the logic's calibration on their own models. The error-rate estimate is
+the next part of the specification (`../shared/spec/specification.md`; `signoff/pending`).
 
 ```
  bench: TX PRBS7 800 mVppd - 150 fF - channel (RLGC, 16 dB @ 6 GHz) - 100 nF --+
@@ -23,9 +24,10 @@ error-rate estimate are the next parts of the specification
 |   rx_bias - vbn -+          +-- th (ck180) -- flash_bank b -- demux4 b --+-- da*, db*     |
 | ck0, ck180 -- clkbuf (one per load) -- th, sa_comp, demux4, clkdiv4 ------+-- ckw          |
 +-------------------------------------------------------------------------------------------+
-  8 codes x 3 bits at 1.5 GHz, ckw --> rtl/rafter_core: 8:16 at 1.5 GHz; DFE, LMS, offset
-  calibration, training, PRBS7 checker, registers at 750 MHz --> 16 decisions at 750 MHz;
-  cal and 14 x 5 trim bits back to the lane
+  8 codes x 3 bits at 1.5 GHz, ckw (clk_i) --> rtl/rafter_core (routed: flow/):
+    8:16 at 1.5 GHz; divide-by-2 to clk_w, 750 MHz, out as clk_w_o; DFE, LMS, offset
+    calibration, training, PRBS7 checker, registers on clk_w --> data_o, 16 decisions a
+    word; cal and 14 x 5 trim bits back to the lane
 
  the loop at each corner: block simulations -> model/fit.py -> the .ami of the corner ->
  the logic trains on it in Verilator (model through DPI-C) -> the transistor lane runs with
@@ -35,68 +37,66 @@ error-rate estimate are the next parts of the specification
 
 ## Results
 
-Every figure below is from the CI run of commit f62e95b (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-19, eight cores): `signoff run signoff/rafter.toml`, its
+Every figure below is from the CI run of commit ee87ba3 (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-20, eight cores): `signoff run signoff/rafter.toml`, its
 `build/signoff/rafter/spec/table.md` as it was written, and the benches' command logs of each
-corner. The verdict of that run was **SIGNOFF OPEN**: the three rows that failed are the logic
-flow's (setup, hold, router DRC), whose bench is not built yet, each on `signoff/pending`. The
-rows of the lane, of the blocks bench and of the logic bench are the same, to the digits
-printed, as in the CI run of 5cd1199; the offset, IBIS and timing-margin rows are the same as
-in their benches' runs through `signoff sim` while they were built (the mismatch bench on the
-code of 087daba, the ibis bench on that of 0f66051, the blocks bench on that of a5f18a4), but
-for the CPU. "Met on the schematic" means pre-layout: no layout is extracted.
+corner. The verdict of that run was **SIGNOFF PASS** (spec 19 of 19 items, faults 4 of 4,
+lock 2 of 2; `.ci/run` exit 0): every row of the specification that is built was met. The
+stretch row of the error-rate estimate (`log10_ber`) is not built yet: signoff printed it as
+not measured, in a note, and it stands in `signoff/pending` with CI's cost. "Met on the schematic"
+means pre-layout for the transistors: no layout of the lane is extracted; the logic's rows
+are read from its routed layout with its parasitics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors at 12 GBd through the channel, transistor lane, DFE taps found by the logic on the model | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | PRBS7 bit errors at the typical corner (the same run as prbs_errors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| PRBS7 bits compared after settling | at least 254 | 256 | bits | ff | 256 | 272 | met on the schematic |
+| PRBS7 bits compared after settling | at least 254 | 256 | bits | ss | 256 | 272 | met on the schematic |
 | Differential return loss of the transistor input, worst from 10 MHz to 6 GHz | at least 10 | 12.834 | dB | ff | 12.834 | 16.188 | met on the schematic |
 | Transistor equaliser gain at 6 GHz over its DC gain | at least 8 | 9.7666 | dB | ss | 9.7666 | 16.379 | met on the schematic |
 | Eye height at the buffer output before the DFE, differential, transistor lane | at least 40 | 102.74 | mV | ss | 102.74 | 115.25 | met on the schematic |
-| Worst comparator offset after trim, 10 mV sigma threshold mismatch on every comparator device | at most 10 | 4.7446 | mV | ss | 3.6884 | 4.7446 | met on the schematic |
+| Worst comparator offset after trim, 10 mV sigma threshold mismatch on every comparator device | at most 10 | 3.8229 | mV | ff | 3.6879 | 3.8229 | met on the schematic |
 | Worst comparator offset before trim (printed) | no limit | 63.432 | mV | tt | 62.448 | 67.186 | measured on the schematic (stretch) |
 | Comparators drawn by the mismatch bench (the 14 of the lane, 8 fixed seeds) | at least 112 | 112 | comparators | tt | 112 | 112 | met on the schematic |
-| Energy per bit of the transistor data path, clock buffers included | at most 1.1 | 0.19691 | pJ/bit | tt | 0.19691 | 0.19691 | met on the schematic |
-| 750 MHz word clocks from reset to trained (offset calibration and DFE adaptation), the logic on the model | at most 150000 | 11592 | word clocks | tt | 11592 | 11592 | met on the schematic |
-| IBIS-AMI model against the transistor lane, eye height at the buffer output | at most 20 | 7.3944 | % | tt | 0.34711 | 7.3944 | met on the schematic |
+| Energy per bit of the transistor data path, clock buffers included | at most 1.1 | 0.19695 | pJ/bit | tt | 0.19695 | 0.19695 | met on the schematic |
+| 750 MHz word clocks from reset to trained (offset calibration and DFE adaptation), the logic on the model | at most 150000 | 6980 | word clocks | tt | 6980 | 6980 | met on the schematic |
+| IBIS-AMI model against the transistor lane, eye height at the buffer output | at most 20 | 7.3944 | % | tt | 0.34702 | 7.3944 | met on the schematic |
 | Python budget of the equaliser against ngspice AC of the transistors, worst from 100 MHz to 6 GHz | at most 1 | 0.044675 | dB | tt | 0.025208 | 0.044675 | met on the schematic |
 | Feedback resistor over its stability minimum Rd Lf / (Lf - gm Rd M) | at least 1 | 4.9573 | ratio | ff | 4.9573 | 6.1077 | met on the schematic |
 | Stability maximum Lf (Rf - Rd) / (gm Rd Rf) of the mutual inductance over its value | at least 1 | 1.7737 | ratio | ff | 1.7737 | 2.3537 | met on the schematic |
-| Input impedance of the IBIS model against the transistor input, worst from 10 MHz to 6 GHz | at most 10 | 0.92176 | % | tt | 0.35951 | 0.92176 | met on the schematic |
+| Input impedance of the IBIS model against the transistor input, worst from 10 MHz to 6 GHz | at most 10 | 0.92175 | % | tt | 0.35951 | 0.92175 | met on the schematic |
 | Failed checks of the logic bench (RTL in Verilator, the model through DPI) | at most 0 | 0 | checks | tt | 0 | 0 | met |
-| Worst setup slack of the logic after routing, slow library corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the logic after routing, fast library corner | at least 0 |  | ns |  |  |  | not measured |
-| Router DRC violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack of the logic after routing, slow library corner | at least 0 | 0.012413 | ns | tt | 0.012413 | 0.012413 | met |
+| Worst hold slack of the logic after routing, fast library corner | at least 0 | 0.009977 | ns | tt | 0.009977 | 0.009977 | met |
+| Router DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Estimated bit error rate from the model, 1 mV rms noise and 0.02 UI rms jitter, as log10 | at most -12 |  | log10 |  |  |  | not measured (stretch) |
 | PRBS7 bit errors at the slow corner, track-and-holds and their clock buffers at doubled wire loads | at most 0 | 0 | bits | ss wire_th=2 | 0 | 0 | met on the schematic (stretch) |
-| Decision margin after the DFE at the slow corner, doubled wire loads | no limit | 40.41 | mV | ss wire_th=2 | 40.41 | 40.41 | measured on the schematic (stretch) |
-| Decision margin after the DFE, smallest over the compared bits | no limit | 71.695 | mV | tt | 40.135 | 71.695 | measured on the schematic (stretch) |
-| Width of the sampling-phase window with no error, the model fitted at the corner with the logic's taps | no limit | 54.688 | ps | tt | 42.318 | 54.688 | measured on the schematic (stretch) |
-| Width of the sampling-phase window with no error at the slow corner, doubled wire loads, from the model fitted there | no limit | 49.479 | ps | ss wire_th=2 | 49.479 | 49.479 | measured on the schematic (stretch) |
+| Decision margin after the DFE at the slow corner, doubled wire loads | no limit | 47.55 | mV | ss wire_th=2 | 47.55 | 47.55 | measured on the schematic (stretch) |
+| Decision margin after the DFE, smallest over the compared bits | no limit | 71.098 | mV | tt | 48.06 | 71.098 | measured on the schematic (stretch) |
+| Width of the sampling-phase window with no error, the model fitted at the corner with the logic's taps | no limit | 61.849 | ps | tt | 48.177 | 61.849 | measured on the schematic (stretch) |
+| Width of the sampling-phase window with no error at the slow corner, doubled wire loads, from the model fitted there | no limit | 46.875 | ps | ss wire_th=2 | 46.875 | 46.875 | measured on the schematic (stretch) |
 
 Per corner, the lane bench of that run printed (`build/signoff/rafter/spec/lane/CORNER/command.log`;
 the model, its fit and the training are the blocks part of the same run):
 
-| corner | errors | bits | eye_mv | model_eye_mv | model_eye_error_pct | margin_mv | lsb_mv | energy_pj_bit | train_clocks | h1, h2, level (codes) | cpu_s_per_bit |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 272 | 108.0 | 100.0 | 7.4 | 71.7 | 35.9 | 0.197 | 11592 | -0.001, 0.504, 2.001 | 2.16 |
-| ss | 0 | 272 | 102.7 | 103.1 | 0.3 | 40.1 | 40.2 | 0.160 | 11592 | -0.001, 0.500, 1.998 | 2.05 |
-| ff | 0 | 256 | 115.3 | 110.5 | 4.2 | 62.9 | 31.5 | 0.251 | 11592 | -0.003, 0.498, 2.003 | 2.30 |
-| ss, wire_th = 2 | 0 | 256 | 103.8 | 103.0 | 0.7 | 40.4 | 40.2 | 0.161 | 11592 | 0.000, 0.494, 1.999 | 2.07 |
+| corner | errors | bits | eye_mv | model_eye_mv | model_eye_error_pct | margin_mv | lsb_mv | energy_pj_bit | train_clocks | h1, h2, level (codes) | least squares of the model (codes) | cpu_s_per_bit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 272 | 108.0 | 100.0 | 7.4 | 71.1 | 35.9 | 0.197 | 6980 | 0.017, 0.495, 2.159 | 0.016, 0.487, 2.143 | 3.68 |
+| ss | 0 | 256 | 102.7 | 103.1 | 0.3 | 48.1 | 40.2 | 0.160 | 6980 | 0.008, 0.296, 1.949 | -0.000, 0.291, 1.946 | 3.52 |
+| ff | 0 | 256 | 115.3 | 110.5 | 4.2 | 57.6 | 31.5 | 0.251 | 6980 | -0.030, 0.357, 2.220 | -0.039, 0.361, 2.213 | 3.91 |
+| ss, wire_th = 2 | 0 | 256 | 103.8 | 103.0 | 0.7 | 47.5 | 40.2 | 0.161 | 6980 | 0.025, 0.291, 1.965 | -0.001, 0.291, 1.960 | 3.55 |
 
 `errors` and `bits` are the logic's own PRBS7 checker's (the RTL in Verilator, taps frozen at
 what its training found on the corner's model) over the transistor lane's codes, with seed-1
 mismatch on every comparator device and the trims that the logic's calibration found on the
-model (tt: 19 16 18 12 19 23 15 21 21 10 13 18 18 16); Python counted the same errors and a
+model (tt: 19 16 18 12 19 23 14 21 21 10 13 18 18 16); Python counted the same errors and a
 Python DFE with the same taps made the same decisions, and the checker kept one unbroken lock.
-The lane's cpu_s_per_bit was measured with the four lanes, the three mismatch runs, the pytest
-tests and the blocks benches sharing the eight cores. These figures and the three plots are the
-same as in the CI runs of 5cd1199 and 06c1c4f, but for the CPU: the same lane deck took 3.27 CPU
-s a bit alone on the machine of 06c1c4f's run (`make lane` after it), 2.16 in this CI run and
-in that of 5cd1199, and 2.63 in a `signoff sim`
-lane run at tt on 6594790's tree on this machine (doc/failures.md): the aim of 3 is met on
-this machine, not by a cheaper lane.
+The least squares are the model's own fit of the codes against the decisions (the model's
+rafter_ls_taps, over the training's pattern): the logic's taps sit within 0.04 code of them
+(the logic bench holds them within 0.1 code at each corner). The lane's cpu_s_per_bit was
+measured with the four lanes, the three mismatch runs, the flow, the pytest tests and the
+blocks benches sharing the eight cores; on the same machine the lane took 2.0 to 2.3 CPU s a
+bit in the CI run of f62e95b, when the flow was not yet built.
 
 ### Comparator offsets (the mismatch bench)
 
@@ -105,45 +105,90 @@ devices of every comparator, numpy `default_rng(seed)`, seed 1 the lane's), cloc
 lane with the ladders in calibration; the offset is the differential input at which a
 comparator decides 1 and 0 equally often, before trim at code 16 and after the trim that the
 logic's calibration (the RTL in Verilator) found on the model built from that seed's own
-switching points (`bench/mismatch_bench.py`). From the CI run of f62e95b (the CPU is that run's;
-the bench's own runs on the code of 087daba gave the same offsets with 15.7 / 17.2 / 16.1 CPU
-minutes, the three corners side by side with other work on the machine):
+switching points (`bench/mismatch_bench.py`). From the CI run of ee87ba3:
 
 | corner | comparators | before trim: worst / sigma / mean (mV) | after trim: worst / sigma / mean (mV) | trim step (mV, mean) | worst residual (trim steps) | over half a step | calibration failures | CPU (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 112 | 63.4 / 20.95 / -1.04 | 4.34 / 1.67 / -0.01 | 5.36 | 0.62 | 8 | 0 | 13.1 |
-| ss | 112 | 67.2 / 21.73 / -0.81 | 4.74 / 1.80 / -0.37 | 5.60 | 0.69 | 12 | 0 | 14.6 |
-| ff | 112 | 62.4 / 21.05 / -0.89 | 3.69 / 1.66 / -0.14 | 5.43 | 0.58 | 7 | 0 | 13.1 |
+| tt | 112 | 63.4 / 20.95 / -1.04 | 3.69 / 1.61 / 0.01 | 5.35 | 0.72 | 2 | 0 | 22.8 |
+| ss | 112 | 67.2 / 21.73 / -0.81 | 3.77 / 1.81 / -0.15 | 5.58 | 0.65 | 14 | 0 | 25.2 |
+| ff | 112 | 62.4 / 21.05 / -0.89 | 3.82 / 1.70 / -0.19 | 5.42 | 0.70 | 9 | 0 | 23.6 |
 
 The residual is |offset after trim| over the step of the comparator's own curve at its code;
-0.5 would mean every trim is the code nearest zero on the transistor's curve. 7 to 12 of the
+0.5 would mean every trim is the code nearest zero on the transistor's curve. 2 to 14 of the
 112 sit beyond half a step: the calibration votes over the model's comparator noise (4 to
-6 mV rms) and picks the neighbour there. Before trim is read from the coarse pass (bracketed to
-+-1 mV at worst), after trim from a fine pass at each comparator's trim (+-0.125 mV).
+6 mV rms) and takes the nearer of the two codes that bracket the toggling point by that vote.
+Before trim is read from the coarse pass (bracketed to +-1 mV at worst), after trim from a fine
+pass at each comparator's trim (+-0.125 mV). The worst after trim, 3.7 to 3.8 mV, was 3.7 to
+4.7 mV with the calibration before the bracket (CI run of f62e95b).
 
 ![comparator offsets before and after trim, tt](doc/offsets_tt.png)
 
-### Margins at doubled wire loads (ss)
+### Margins, and the doubled wire loads (ss)
 
-The slow corner with the wire load of the track-and-holds and their clock buffers doubled
-(`wire_th = 2`), the figures a layout change moves (CI run of f62e95b). The decision margin is
-the lane's, in mV at the ADC input with that run's ladder step; the timing margin is the width
-of the window of sampling phases with no error over the lane's bits, swept on the model fitted
-at that corner and setting with the logic's taps (noise on at seed 1, 0.651 ps grid):
+The decision margin is the lane's: the smallest distance of the DFE's decision variable from
+its threshold over the counted bits, in codes, times that run's ladder step, in mV at the ADC
+input. The timing margin is the width of the window of sampling phases with no error over the
+lane's bits (PRBS7 bits 24 to 327), swept on the model fitted at that corner and setting with
+the logic's trims and taps (the model's noise on at seed 1, a 0.651 ps grid), stepped out from
+the model's own phase until the first error on each side. From the CI run of ee87ba3:
 
-| ss | decision margin (mV) | timing margin (ps) | timing margin, noise off (ps) | timing margin, the model's least-squares taps (ps) | the logic's h2 (codes) |
+| figure | tt | ss | ff | ss, wire_th = 2 | moved at ss |
 |---|---|---|---|---|---|
-| wire_th = 1 | 40.1 | 42.3 | 48.2 | 46.2 | 0.500 |
-| wire_th = 2 | 40.4 | 49.5 | 53.4 | 49.5 | 0.494 |
-| moved by | +0.3 | +7.2 | +5.2 | +3.3 | -0.006 |
+| decision margin (mV) | 71.1 | 48.1 | 57.6 | 47.5 | -0.5 |
+| decision margin (codes) | 1.98 | 1.20 | 1.83 | 1.18 | -0.01 |
+| timing margin (ps), noise on | 61.8 | 48.2 | 56.6 | 46.9 | -1.3 |
+| window, early / late of the model's phase (ps) | 20.8 / 41.0 | 22.1 / 26.0 | 42.3 / 14.3 | 21.5 / 25.4 | |
+| timing margin (ps), noise off | 65.1 | 53.4 | 60.5 | 53.4 | 0.0 |
+| timing margin (ps), the model's least-squares taps | 61.8 | 48.2 | 56.6 | 46.9 | -1.3 |
+| the lane's phase from the window's early / late edge (ps) | 35.7 / 26.1 | 21.6 / 26.5 | 42.1 / 14.6 | 21.5 / 25.4 | |
 
-Both margins moved up, and not because of the wires: the logic's sign-sign LMS stopped at
-h2 = 0.500 codes at wire_th 1 and at 0.494 at wire_th 2, on either side of the half-code step at
-which a tap changes a decision of the 3-bit codes; with the same taps the two fitted models
-differ by at most one grid step noise-free. The decision margin is the smallest distance of
-the DFE's decision variable from its threshold in codes, 0.999 and 1.006 (the taps' fractions),
-times the ladder step of both runs, 40.17 mV. At tt, ss and ff the timing margin is 54.7 / 42.3 / 52.1 ps
-(noise off 57.3 / 48.2 / 55.3 ps) of the 83.3 ps UI.
+With the logic's taps at least squares the timing margin is the one that the model's own
+least-squares taps give at every setting (with the sign-sign LMS before, whose taps rested on
+a half-code grid, it was 54.7 / 42.3 / 52.1 ps at tt / ss / ff against 57.9 / 46.2 / 56.0 ps
+with least-squares taps: CI run of f62e95b). The doubled wire loads take 0.5 mV and two grid
+steps (1.3 ps) from the slow corner's margins, with the noise on; noise-free the window is the
+same. Of the UI of 83.3 ps the window is 56 to 74 %.
+
+### The logic, routed
+
+`flow/flow.py` runs the kit's stock OpenROAD-flow-scripts (`$FLOW_HOME`, platform asap7) on
+`rtl/rafter_core`: Yosys's built-in read_slang, synthesis at the slow library corner, every
+OpenROAD stage repairing the SS and FF library corners with a 10 ps hold margin, the SDC
+(`flow/rafter_core.sdc`, ps and fF: 1.5 GHz on clk_i, the 750 MHz clock generated on the
+divider's buffer, the lane's demultiplexer as the input delays, outputs and bus on
+`clk_w_o`, a 5 % derate) read again after the clock tree, then one OpenROAD session a library
+corner on the routed design with its parasitics. From the flow bench in the CI run of ee87ba3
+(`build/signoff/rafter/spec/flow/tt/command.log`, each figure with the report it was read
+from):
+
+| figure | value |
+|---|---|
+| worst setup slack, SS (ns) | +0.0124 (u_clkdiv.phase_o -> u_deser.pair_q, the half-cycle path into the falling-edge crossing) |
+| worst hold slack, FF (ns) | +0.0100 (code_i -> u_deser.new_q) |
+| setup at FF / hold at SS (ns) | +0.158 / +0.041 |
+| router DRC violations | 0 (2364 after the router's first iteration, 199 after its second) |
+| cells / of them registers | 12710 / 1462 |
+| cell area / core area (um^2) | 1519.4 / 3382.3 (44.9 % utilisation) |
+| power, the flow's default activity, SS / FF (mW) | 0.485 / 0.750 |
+| power at the lane's toggle rate, TT libraries (mW) | 6.51 (codes 0.5 transitions a clk_i period, every other input 0.5 a clk_w period, bus and reset still) |
+| energy per bit of the logic at 12 Gb/s (pJ/bit) | 0.543 |
+| energy per bit of the whole slice at tt, the lane's 0.197 and the logic's (pJ/bit) | 0.740 |
+| the flow's cost in that run | 2259 s wall, 6517 CPU s (NUM_CORES = 8, beside the rest of CI) |
+
+The specification's energy row bounds the data path (0.197 pJ/bit, limit 1.1); the whole
+slice, at 0.740, sits inside that limit too. `make lvs` fails as installed and was not run; no
+gate-level simulation was run.
+
+![the routed logic, rtl/rafter_core on ASAP7](doc/layout.png)
+
+The logic bench (`tb/logic_bench.py checks`, the RTL in Verilator with the committed fitted
+models of tt, ss and ff through DPI-C) printed failures = 0 of checks = 69 in that run:
+training in 6980 word clocks at each corner (calibration 1578, adaptation 3344, check 2050),
+the taps against the models' least squares (tap errors 0.016 / 0.009 / 0.009 code at tt / ss /
+ff, aim 0.1), the calibration at both ends of the trim (a comparator inside its reach by less
+than a trim step ends within one step of its best code; one outside fails naming it), the
+time-outs bounded from both sides, CAL_VOTE 0, the flush before the LMS, the background LMS,
+the lock lost in CHECK and in TRAINED, and BITS read in halves.
 
 ### The IBIS file of the input
 
@@ -156,7 +201,7 @@ from 10 MHz to 20 GHz: the pad's capacitance, two series branches in the places 
 equaliser's windings, and a current-controlled branch that takes conductance where the
 equaliser's transformer feedback does (5 to 9 GHz); the input with the clamps stays passive to
 100 GHz. [Algorithmic Model] names the AMI model and `ibis/rafter.ami`, whose parameters carry
-the three corners' fits (IBIS-AMI Corner format). From the CI run of f62e95b:
+the three corners' fits (IBIS-AMI Corner format). From the CI run of ee87ba3:
 
 | corner | against the transistor input, 10 MHz to 6 GHz (%) | 6 to 20 GHz (%) | C_comp alone, 10 MHz to 6 GHz (%) | clamps' slope at the bias (mS) |
 |---|---|---|---|---|
@@ -174,7 +219,9 @@ not kept, are in `doc/failures.md`.
 
 The eye at the buffer output at tt (`doc/eye_tt.png`), the logic's training trace on the tt
 model (`doc/training_tt.png`) and the bench channel's insertion loss (`doc/channel_loss.png`,
-15.98 dB at 6 GHz) are the lane bench's own plots at tt in that CI run. The datasheet is
+15.98 dB at 6 GHz) are the lane bench's own plots at tt in that CI run, the offset histogram
+(`doc/offsets_tt.png`) the mismatch bench's and the layout (`doc/layout.png`) the flow bench's
+in the same run. The datasheet is
 `doc/datasheet.md`; the register map `doc/registers.md`; the design failures met on the way,
 with their causes and fixes, `doc/failures.md`.
 
@@ -185,51 +232,66 @@ with their causes and fixes, `doc/failures.md`.
 
 The project's sign-off is `signoff` (installed on the project's machines; `signoff help`), a
 tool the project needs and does not ship. `signoff run signoff/rafter.toml` runs every check;
-its last line is the verdict, and only **SIGNOFF PASS** is signed off. Until every row of the
-specification is built and met the verdict is SIGNOFF OPEN: every failed item then stands in
-`signoff/pending`, a row each with its reason and best figure, and CI prints that list. The
+its last line is the verdict, and only **SIGNOFF PASS** is signed off. While an item fails
+the verdict is SIGNOFF FAIL, or SIGNOFF OPEN when every failed item stands in
+`signoff/pending`, a row each with its reason and best figure; CI prints that list. A stretch
+row that is not built yet (log10_ber) is printed as not measured in a note and fails nothing,
+so the CI run of ee87ba3 gave SIGNOFF PASS with that row still open in `signoff/pending`; the
+release check (`signoff run signoff/rafter.toml --release`) was not run. The
 configuration is `signoff/rafter.toml`; it includes `signoff/rafter.limits.toml`, an equal
 copy of the locked limits. Its benches: `blocks` and `lane` (`bench/rafter_bench.py`),
 `mismatch` (`bench/mismatch_bench.py`) and `ibis` (`bench/ibis_bench.py`) at every corner,
-`logic` (`tb/logic_bench.py checks`) once; its planted faults: the termination
-mis-sized (return loss), the second trim transistor on the wrong DAC (training on the fitted
-model), one speculative DFE threshold with h2's sign swapped (the logic bench).
+`logic` (`tb/logic_bench.py checks`) and `flow` (`flow/flow.py run`) once. Its planted faults
+(`tests/faults/`), each of which signoff applies to a copy and which must fail its row: the
+termination mis-sized at 20 ohm (the IBIS model's input impedance against the transistors',
+ibis_input), the second trim transistor on the wrong DAC (training on the fitted model), one
+speculative DFE threshold with h2's sign swapped (the logic bench), and the detailed router
+capped at one iteration (the routed logic's DRC count). In the CI run of ee87ba3 each was
+caught: zin_error_pct 145.0 / 151.8 / 126.3 % at tt / ss / ff; trained 0 at each corner (the
+fit's trim_unreachable 11 or 12); the logic bench's failures = 14 of 69; violations = 199 (the
+router stopped after its second iteration; setup and hold were still met).
 
 ## Use
 
 On a fresh machine of this kind (ngspice 45 and the ASAP7 kit under `$PDK_ROOT` with its OSDI
-models, Verilator 5 and Icarus 13, and `signoff`, which the project needs and does not ship),
-two commands do all set-up:
+models, Verilator 5 and Icarus 13, OpenROAD-flow-scripts under `$FLOW_HOME` with the Python of
+`$PYTHON_EXE` that has KLayout's module, and `signoff`, which the project needs and does not
+ship), two commands do all set-up:
 
     make lane     # the typical-corner lane through signoff: table, figures, eye and training plots
     make test     # the project's pytest tests beside signoff run signoff/rafter.toml, then the open list
 
 `make lane` runs one setting (`--corner tt --at wire_th=1`), prints the lane's progress every
 two minutes, and writes `doc/eye_tt.png`, `doc/training_tt.png` and `doc/channel_loss.png` from
-its run; `make behavioural` runs the lane on the behavioural stand-ins (bench bring-up only);
+its run; `make flow` runs the logic's flow alone in `build/flow` and writes `doc/layout.png`;
+`make behavioural` runs the lane on the behavioural stand-ins (bench bring-up only);
 `make ibis` regenerates the committed IBIS files from ngspice at the three corners.
-CI (`.ci/run`) installs what it uses, makes the Python venv and runs `make test`.
+CI (`.ci/run`) installs what it uses, makes the Python venv, runs `make test`, and prints the
+CPU minutes and wall time it took.
 
-Cost, measured in the CI run of f62e95b on eight cores (CPU seconds are each run's own; the
-fit's decks run up to four side by side in the blocks and lane benches, two in the mismatch
-bench, the Verilator and model builds beside them; the sign-off starts eight bench runs at
-once):
+Cost, measured in the CI run of ee87ba3 on eight cores (wall times from each run's command log;
+CPU seconds are each run's own; signoff starts eight bench runs at once, the lanes' fits run
+up to four decks side by side, the mismatch bench two, and the flow's tools eight threads):
 
 | bench or test | what | cost |
 |---|---|---|
-| blocks (each of 4 settings) | front end AC, channel check, the model's fit (fit_cpu_s 129 / 149 / 144 / 131 at tt / ss / ff / ss wire_th 2), model and Verilator builds while the fit runs, training, the timing-margin sweeps (about 2 CPU s) | 152 to 222 s wall each |
-| lane (each of 4 settings) | the blocks part, then 328 bits of PRBS7 on about 1455 BSIM-CMG devices | 673 to 756 CPU s of transient (2.05 to 2.30 CPU s a bit), 921 to 1121 s wall |
-| mismatch (each of 3 corners) | the seed-1 fit, the coarse pass of seeds 2 to 8 (14 decks of seven comparators, 48 cycles each, and the searches again), each seed's model and the logic's calibration on it, the fine pass at the trims | 13.1 / 14.6 / 13.1 CPU minutes at tt / ss / ff (the issue's bound: 20), 596 to 740 s wall |
-| ibis (each of 3 corners) | ngspice AC of the transistor input to 20 GHz, the file's input model against it, its passivity to 100 GHz | 8 s wall, 0.15 CPU s of ngspice |
-| logic | the logic bench on the committed tt, ss, ff models (41 checks) | 56 s wall (its build at -O0 beside the other benches, then 9 s of runs) |
-| faults | the three planted faults side by side, each rerunning its bench at every setting it has | 310 s wall |
-| pytest | tests/ (the block decks at three corners, the behavioural lane, the model and the model under the sanitizers, the IBIS file and its fresh generation, the fit, the mismatch bench's parts, the timing margin, the logic) | 290 passed in 911 s wall, beside the sign-off |
-| whole CI | `.ci/run` | 25 min 11 s wall (make test 1471 s; 150 CPU minutes of user time) |
+| blocks (each of 3 corners) | front end AC, channel check, the model's fit (fit_cpu_s 232 / 261 / 263 at tt / ss / ff), model and Verilator builds while the fit runs, training, the timing-margin sweeps (about 5 CPU s) | 350 to 398 s wall |
+| lane (each of 4 settings) | the blocks part, then 328 bits of PRBS7 on about 1455 BSIM-CMG devices | 1153 to 1282 CPU s of transient (3.52 to 3.91 CPU s a bit), 1976 to 2364 s wall |
+| mismatch (each of 3 corners) | the seed-1 fit, the coarse pass of seeds 2 to 8, each seed's model and the logic's calibration on it, the fine pass at the trims | 22.8 / 25.2 / 23.6 CPU minutes at tt / ss / ff (the mismatch issue's aim: 20), 1192 to 1445 s wall |
+| ibis (each of 3 corners) | ngspice AC of the transistor input to 20 GHz, the file's input model against it, its passivity to 100 GHz | 9 to 10 s wall |
+| logic | the logic bench on the committed tt, ss, ff models (69 checks) | 90 s wall (its Verilator build beside the other benches) |
+| flow | the OpenROAD flow of rtl/rafter_core (synthesis to routed GDS) and the three timing and power sessions | 2259 s wall, 6517 CPU s (108.6 CPU minutes); the detailed router 4671 CPU s of it (5_2_route.log), 72 % |
+| faults | the four planted faults side by side, each rerunning its bench at every setting it has: the flow fault 1482 s wall and 5543 CPU s, the trim fault's blocks benches 206 to 336 s, the logic bench 41 s, the ibis bench 8 to 12 s | 1495 s wall |
+| pytest | tests/ (the block decks at three corners, the behavioural lane, the model and the model under the sanitizers, the IBIS file and its fresh generation, the fit, the mismatch bench's parts, the timing margin, the logic, the flow's report reading) | 322 passed in 1939 s wall, beside the sign-off |
+| whole CI | `.ci/run` | 70.5 minutes of wall time, 448.0 CPU minutes (user 438.7, system 9.4); make test 4176 s |
 
-On two cores the same work (about 152 CPU minutes) would take at least about 76 minutes (an
-estimate from that CPU time; not run), inside CI's 120 but not its aim of 30 minutes; on these
-eight cores it took 25 minutes. The CI run of 5cd1199, before the mismatch and ibis benches,
-took 23 min 32 s.
+The flow bench and its fault took 201 of those 448 CPU minutes, and the flow, queued behind the
+first eight runs, then its fault, set the wall time (00:45 to 01:47 of a run from 00:37). The
+lanes and the mismatch bench took 1.6 to 1.8 times the CPU of the same decks in the CI run of
+f62e95b on this machine (2.0 to 2.3 CPU s a bit then); in the clean-clone run of b111c49,
+whose flow stopped at once, the lane took 3.6 to 4.1. On two cores this CI would take at least
+about 224 minutes (an estimate from its CPU time; not run), over CI's 120: that is in
+`signoff/pending` (ci_cost), and the fit of CI to two cores is the next issue's.
 
 ## Layout
 
@@ -241,6 +303,7 @@ took 23 min 32 s.
 | `model/ami/`, `model/ami_run.py`, `model/fit.py` | the IBIS-AMI model in C++ with its sample API (and its sanitizer build, `make -C model/ami asan`), its pyibis-ami path, and its fit from the block simulations |
 | `ibis/` | `rafter.ibs` and `rafter.ami` with their generator `generate.py` and the check-ami test configurations and golden files (`ami_test/`), all generated |
 | `rtl/`, `tb/` | the logic (`rafter_core`, one module a file) and its benches: Verilator with the model through DPI-C (`tb/logic_bench.py`), the Icarus reset test |
+| `flow/` | the logic's OpenROAD flow (`flow.py`), its SDC (`rafter_core.sdc`), the flow's Tcl hooks (`pre_cts.tcl`, `post_cts.tcl`, `balance_clk_out.tcl`) and the per-corner timing and power session (`sta_corner.tcl`) |
 | `signoff/` | the sign-off configuration, the locked limits, the open list `pending` |
-| `tests/` | the project's pytest tests; `tests/cases/` their decks and inputs (`tests/cases/model/`: the fitted models of tt, ss, ff that the logic bench uses, generated by model/fit.py); `tests/faults/` planted faults |
+| `tests/` | the project's pytest tests; `tests/cases/` their decks and inputs (`tests/cases/model/`: the fitted models of tt, ss, ff that the logic bench uses, generated by model/fit.py; `tests/cases/flow/`: flow reports for the report-reading tests); `tests/faults/` planted faults |
 | `doc/` | datasheet, register map, design failures, plots |

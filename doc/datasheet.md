@@ -1,15 +1,15 @@
-# RAFTER datasheet (second cut)
+# RAFTER datasheet (third cut)
 
 RAFTER is a 12 GBd NRZ receiver slice on the predictive ASAP7 7 nm models at 0.7 V ±5 %, 0 to
 100 °C: termination, transformer-feedback equaliser, buffer, two half-rate track-and-holds,
 two 3-bit flash banks of trimmed StrongARM comparators, thermometer-to-binary encoders and TSPC
 1:4 demultiplexers on transistors; eight 3-bit codes leave them at 1.5 GHz into the logic
-(`rtl/rafter_core`: 8:16, a loop-unrolled 2-tap DFE with sign-sign LMS, offset calibration, a
+(`rtl/rafter_core`: 8:16, a loop-unrolled 2-tap DFE with sign-data LMS, offset calibration, a
 training sequencer, a PRBS7 checker, registers), which trains itself on the IBIS-AMI model of
 each corner (`model/ami/`, fitted from that corner's block simulations by `model/fit.py`), and
 ships with an IBIS file of its input that names that model (`ibis/`). The lane is pre-layout;
-the logic's OpenROAD flow and the error-rate estimate are not built yet (`signoff/pending`
-lists them).
+the logic is routed by the kit's stock OpenROAD flow (`flow/`). The error-rate estimate is not
+built yet (`signoff/pending`).
 
 Every figure below names the run that made it.
 
@@ -69,26 +69,73 @@ cut).
 
 SystemVerilog, one module a file (`rtl/`), ports as `../shared/spec/blocks.md` gives them;
 registers in `doc/registers.md`. clk_i is ckw (1.5 GHz); a divide-by-2 behind its own buffer
-module makes the 750 MHz word clock; the one crossing into it and the reset release launch from
-a falling edge of clk_i (the flow notes' hold trap).
+module makes the 750 MHz word clock clk_w, which leaves the block as `clk_w_o` (the receiver's
+parallel clock): data_o, data_valid_o, trained_o, fail_o and the register bus are synchronous to
+it. The one crossing into clk_w and the reset release launch from a falling edge of clk_i (the
+flow notes' hold trap).
 
 | part | what it does | sizes and steps (the files' comments give why) |
 |---|---|---|
 | 8:16 (`rafter_deser`) | two ckw words of eight codes into one of sixteen, index 0 the oldest | |
-| DFE (`rafter_dfe`) | 2-tap loop-unrolled: four speculative thresholds K = floor(3.5 + h1 d1 + h2 d2) + 1 registered from the taps, a chain of 16 selections for each of the four start histories, the previous word's last two decisions pick one; no adder in the feedback loop | taps signed, 10 fractional bits of a code |
-| LMS (`rafter_lms`) | sign-sign LMS of h1, h2 and the data level, e = code - 3.5 - A d[n] - h1 d[n-1] - h2 d[n-2] | step 2^-shift codes a sample; 4096 words large, then at least 4096 small (registers) |
-| calibration (`rafter_cal`) | blocks.md's scheme, both banks at once: cal high (the bench idles the link), the comparators below k at trim 31, above at 0; a top-down scan at trim 0 first, then a search per comparator voting over 16 words (128 decisions), a time-out per comparator; a comparator that can't be brought to its toggling point is named by index | 512 words a comparator at most |
-| sequencer (`rafter_seq`) | reset, calibration, adaptation, PRBS check, trained or failed with its cause; a time-out for each state; the count of word clocks from reset release to trained | time-outs 512 a comparator, 40000, 256 (lock), 2048 error-free words |
-| PRBS7 checker (`rafter_prbs_chk`) | x^7 + x^6 + 1 over the 16 decisions of a word, self-synchronising, locks on two clean words, saturating error and bit counters | |
+| DFE (`rafter_dfe`) | 2-tap loop-unrolled: four speculative thresholds K = clamp(floor(4.5 + h1 d1 + h2 d2), 0, 8) registered from the taps; the word in two halves of eight codes, each a chain of eight selections for each of its four start histories; the previous word's last two decisions pick the first half, whose last two pick the second; no adder in the feedback loop | taps signed, 10 fractional bits of a code |
+| LMS (`rafter_lms`) | sign-data LMS on the multi-bit error, e = code - 3.5 - A d[n] - h1 d[n-1] - h2 d[n-2], h_k += mu e d[n-k]: the stochastic gradient of the codes' squared error, so it rests at their least-squares taps (sign-sign LMS on integer codes can only rest on a half-code grid); two samples a word (n = 14 of bank a, 15 of bank b) in six pipeline stages of at most one 15-bit carry chain, the error in 1/64 code, 28-bit accumulators in two halves with a registered carry, a range hold at +-16 codes | mu = 2^-shift codes a sample: 1/32 for 1024 words, then 1/1024 in 256-word blocks (at least 2048 words) until every tap moved by at most 1/16 code in a block; optional background step 1/4096 in TRAINED (CTRL.bg_lms) |
+| calibration (`rafter_cal`) | blocks.md's scheme, both banks at once: cal high (the bench idles the link), the comparators below k at trim 31, above at 0; a top-down scan at trim 0 (a comparator deciding 1 there lies beyond the trim's low end: cause cal_end_low with its index), then per comparator a vote at trim 31 (at most half ones: beyond the high end, cal_end_high), a five-bit SAR, and votes at c and c + 1 that bracket the toggling point, the one nearer half taken; a neighbour whose vote at its forcing trim was not unanimous is put on its strong side and the code read one step away, so it never mis-trims the comparator beside it | trials of 8 settle + 16 vote + 1 decide words; 9 trials a comparator, 1575 words in all; a time-out per comparator (512 words) |
+| sequencer (`rafter_seq`) | reset, calibration, a flush of settle + 5 words with the LMS off, adaptation, PRBS check, trained or failed with its cause; a time-out for each state; a lock lost in CHECK fails as lock_lost; in TRAINED the checker is watched (lock_lost, prbs_errors) unless CTRL.watch_off; the count of word clocks from reset release to trained | time-outs 512 a comparator, 40000, 256 (lock), 2048 error-free words |
+| PRBS7 checker (`rafter_prbs_chk`) | x^7 + x^6 + 1 over the 16 decisions of a word, self-synchronising, locks on two clean words, saturating error and bit counters a clock behind the word; lock_lost is set while the counters are held too | |
 
-Figures (CI run of 5cd1199, the same as in that of 06c1c4f): the logic bench (`tb/logic_bench.py checks` on the committed
-fitted models of tt, ss and ff, tests/cases/model) printed failures = 0 of checks = 41,
-train_clocks 11592 at each corner (limit 150000: calibration 1350, adaptation 8192, check 2048
-word clocks), 0 PRBS errors in 131104 bits after training, the trims within one code of the
-model's toggling points, and the failed calibration named within its time-out for a comparator
-pushed 400 mV beyond its trim range (each sign). The Icarus reset test (`tests/test_logic.py`)
-found no X or Z on any output after reset. Not yet run: the OpenROAD flow (issue of the flow),
-gate-level simulation.
+Figures (the logic bench, `tb/logic_bench.py checks` on the committed fitted models of tt, ss
+and ff in tests/cases/model; the run is named at the table below): in the CI run of commit ee87ba3 (`signoff run`, 2026-12-20) printed failures = 0 of
+checks = 69; train_clocks 6980 at each corner (limit 150000: calibration 1578, adaptation
+3344, check 2050 word clocks); the trained taps against the model's least squares (h1, h2,
+level in codes):
+
+| corner | the logic | least squares of the model | worst difference (aim 0.1) |
+|---|---|---|---|
+| tt | 0.017, 0.495, 2.159 | 0.015, 0.486, 2.144 | 0.016 |
+| ss | 0.008, 0.296, 1.949 | -0.001, 0.291, 1.946 | 0.009 |
+| ff | -0.030, 0.357, 2.220 | -0.039, 0.361, 2.213 | 0.009 |
+
+and 0 PRBS errors in 131088 bits after training at each corner; the trims within one code of
+the model's best; a comparator inside either end of its trim's reach by 0.15 of a trim step
+trained within one step of its best code, and one outside by 0.4 of a step failed as
+cal_end_high or cal_end_low naming it (comparators 0, 3, 10 and 13; and at 400 mV beyond the
+range); each time-out fired within [TO, TO + 4] words of its value; CAL_VOTE 0 trained; the LMS
+moved no tap before the flush had passed; the background LMS, the lock lost in CHECK (held and
+not), an error and a burst in TRAINED, TRAINED unwatched, BITS read in halves across wraps, a
+reset mid-training. The Icarus reset test (`tests/test_logic.py`) found no X or Z on any output
+after reset (pytest in the same CI run). Not run: gate-level simulation.
+
+The flow (`flow/flow.py`, `make flow`): the kit's stock OpenROAD-flow-scripts on
+`rtl/rafter_core`, platform asap7, Yosys's built-in read_slang, synthesis at CORNER = WC, every
+OpenROAD stage at the SS and FF library corners (WC and BC NLDM lists) with a 10 ps hold margin
+and the timing repair after the tree in POST_CTS_TCL with the SDC read again
+(`flow/rafter_core.sdc`: the 1.5 GHz clock on clk_i in ps, the 750 MHz clock generated on the
+divider's buffer, input delays from the lane's demultiplexer, output and bus delays on
+`clk_w_o`, a 5 % derate). Then one OpenROAD session a library corner on the routed design with
+its parasitics: setup at SS, hold at FF, and the power at the lane's toggle rate.
+From the flow bench in the CI run of ee87ba3 (`build/signoff/rafter/spec/flow/tt/command.log`,
+each figure with the report it was read from):
+
+| figure | value | limit |
+|---|---|---|
+| worst setup slack, SS libraries alone (ns) | +0.0124, u_clkdiv.phase_o -> u_deser.pair_q[42] (the half-cycle path into the falling-edge crossing) | at least 0 |
+| worst hold slack, FF libraries alone (ns) | +0.0100, code_i[20] -> u_deser.new_q[20] | at least 0 |
+| setup at FF / hold at SS (ns) | +0.158 / +0.041 | |
+| router DRC violations | 0 (the router at 2364 after its first iteration, 199 after its second) | at most 0 |
+| cells (6_report.json, finish__design__instance__count__stdcell) / registers | 12710 / 1462 | |
+| cell area / core area (um^2), utilisation | 1519.4 / 3382.3, 44.9 % | |
+| power at the flow's default activity, SS / FF (mW) | 0.485 / 0.750 | |
+| power at the lane's toggle rate, TT libraries (mW) | 6.51: codes 0.5 transitions a clk_i period, every other input 0.5 a clk_w period, register bus and reset still | |
+| energy per bit of the logic at 12 Gb/s (pJ/bit) | 0.543 | |
+| energy per bit of the whole slice at tt: the lane's data path 0.197 (lane bench, same run) and the logic 0.543 (pJ/bit) | 0.740 | the specification's 1.1 bounds the data path |
+| cost | 2259 s wall, 6517 CPU s (NUM_CORES = 8, beside the rest of CI) | |
+
+The layout is `doc/layout.png` (the bench's PNG of that run's GDS, KLayout). The repair after
+the tree, with both library corners in one session, inserted 495 hold buffers for 132
+endpoints with hold misses (4_1_cts.log of that run) and 29 more after global routing; which
+paths they sit on was not examined, and with both corners in one session the flow notes' trap
+of a divided clock's slow latency at the fast corner can make some of them needless.
+`make lvs` fails as installed and was not run; no gate-level simulation was run.
 
 ## The model (model/ami, model/fit.py)
 
@@ -98,7 +145,7 @@ AC of the front end in circuit) -> the buffer's DC curve (DC sweep) -> buf_ir ->
 (th_gain from a transient of a track-and-hold into a flash bank, kT/C noise) -> 14 comparators
 (the ladder's thresholds at the operating point; each comparator's switching point at nine
 trim codes from a transient of the lane's 14 comparators with seed-1 mismatch; an analytic
-input noise estimate) -> therm2bin. `model/ami/README.md` lists every parameter. Fitted in the CI run of 5cd1199 (blocks part of the lane bench of each corner; every figure but the CPU the same as in the CI run of 06c1c4f):
+input noise estimate) -> therm2bin. `model/ami/README.md` lists every parameter. Fitted in the CI run of ee87ba3 (blocks part of the lane bench of each corner; every figure but the CPU the same as in the CI runs of 5cd1199 and 06c1c4f):
 
 | figure | tt | ss | ff | ss, wire_th = 2 |
 |---|---|---|---|---|
@@ -108,7 +155,7 @@ input noise estimate) -> therm2bin. `model/ami/README.md` lists every parameter.
 | worst comparator offset at code 16, seed 1 (mV) | 35.1 | 35.6 | 35.1 | 35.6 |
 | worst distance of the nearest trim code's switching point from 0, seed 1 (mV) | 2.41 | 2.94 | 2.87 | 2.52 |
 | noise: hold (kT/C) / comparator estimate (mV rms) | 1.03 / 4.74 | 1.12 / 5.79 | 1.02 / 4.13 | 1.10 / 5.82 |
-| the fit's ngspice CPU (s) | 122 | 141 | 140 | 144 |
+| the fit's ngspice CPU (s), beside the rest of CI | 230 | 261 | 263 | 216 |
 
 Bad input: AMI_Init, AMI_GetWave, AMI_Close and the sample API refuse an empty, malformed or
 out-of-range parameter string, a row or wave size of 0 or below, null pointers, non-finite
@@ -126,14 +173,13 @@ specification (seeds 1 to 8) are the mismatch bench's, below.
 
 ## Comparator offsets (mismatch bench)
 
-`bench/mismatch_bench.py`, in the CI run of commit f62e95b (`signoff run`, 2026-12-19; the
-bench's own runs through `signoff sim` on the code of 087daba gave the same figures but for the
-CPU). The 14 comparators of the lane at seeds 1 to 8, 112 in all: 10 mV sigma
-`delvtrand` on each of the 41 devices of every comparator (numpy `default_rng(seed)`,
-bench/mismatch.py's order; seed 1 is the lane's draws), clocked as in the lane (one clock chain
-2 6 2 24 a bank from an ideal 6 GHz phase), ladders in calibration (references equal). The
-offset is the differential input at which the comparator decides 1 and 0 equally often (its
-switching point: the transient has no noise).
+`bench/mismatch_bench.py`, in the CI run of commit ee87ba3 (`signoff run`, 2026-12-20). The 14
+comparators of the lane at seeds 1 to 8, 112 in all: 10 mV sigma `delvtrand` on each of the 41
+devices of every comparator (numpy `default_rng(seed)`, bench/mismatch.py's order; seed 1 is
+the lane's draws), clocked as in the lane (one clock chain 2 6 2 24 a bank from an ideal 6 GHz
+phase), ladders in calibration (references equal). The offset is the differential input at
+which the comparator decides 1 and 0 equally often (its switching point: the transient has no
+noise).
 
 - Before trim: code 16, from the coarse pass (seed 1: the fit's own nine-code pass; seeds 2
   to 8: seven codes 0 8 12 16 20 24 31), bracketed to +-1 mV at worst.
@@ -143,27 +189,28 @@ switching point: the transient has no noise).
 
 | corner | comparators | before trim: worst / sigma / mean (mV) | after trim: worst / sigma / mean (mV) | trim step (mV, mean) | worst residual (trim steps) | beyond half a step | calibration failures | CPU (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 112 | 63.4 / 20.95 / -1.04 | 4.34 / 1.67 / -0.01 | 5.36 | 0.62 | 8 | 0 | 13.1 |
-| ss | 112 | 67.2 / 21.73 / -0.81 | 4.74 / 1.80 / -0.37 | 5.60 | 0.69 | 12 | 0 | 14.6 |
-| ff | 112 | 62.4 / 21.05 / -0.89 | 3.69 / 1.66 / -0.14 | 5.43 | 0.58 | 7 | 0 | 13.1 |
-| limit | ≥ 112 | printed | ≤ 10 worst | | | | | ≤ 20 a corner (the issue's) |
+| tt | 112 | 63.4 / 20.95 / -1.04 | 3.69 / 1.61 / 0.01 | 5.35 | 0.72 | 2 | 0 | 22.8 |
+| ss | 112 | 67.2 / 21.73 / -0.81 | 3.77 / 1.81 / -0.15 | 5.58 | 0.65 | 14 | 0 | 25.2 |
+| ff | 112 | 62.4 / 21.05 / -0.89 | 3.82 / 1.70 / -0.19 | 5.42 | 0.70 | 9 | 0 | 23.6 |
+| limit | ≥ 112 | printed | ≤ 10 worst | | | | | ≤ 20 a corner (the mismatch issue's aim) |
 
 The residual is |offset after trim| over the step of the comparator's own curve at its code
 (half its change from code - 1 to code + 1); 0.5 would be the code nearest 0 on the transistor
-curve every time. The calibration votes over the model's comparator noise (4 to 6 mV rms) and
-picks the neighbour for 7 to 12 of the 112. The worst before trim, 62 to 67 mV, is a
-comparator of seed 6 at every corner; the calibration reached every comparator of every seed
-(no failure), and every fine search found its point within +-3.75 mV of the coarse curve. The histogram at tt is `doc/offsets_tt.png`,
-the bench's own plot of its tt run on the code of 087daba (the CI run's is the same plot). The
-CPU is the bench's and all its children's, beside the rest of the CI run; the runs on the code
-of 087daba, the three corners side by side with other work on the machine, took 15.7 / 17.2 /
-16.1 minutes (doc/failures.md).
+curve every time. The calibration takes the nearer of the two codes that bracket the toggling
+point by its vote over the model's comparator noise (4 to 6 mV rms), and the neighbour for 2 to
+14 of the 112. The worst before trim, 62 to 67 mV, is a comparator of seed 6 at every corner;
+the calibration reached every comparator of every seed (no failure), and no fine search had to
+widen (fine_pass_wide 0). The histogram at tt is `doc/offsets_tt.png`, the bench's own plot of
+that run. The CPU is the bench's and all its children's, beside the rest of the CI run (the
+flow among it): above the 20-minute aim, against 13.1 to 14.6 minutes in the CI run of f62e95b
+with the same decks. The same decks' CPU has risen on this machine since that run (the lane's
+too, below), and not with the flow: in the clean-clone run of b111c49, whose flow stopped at
+once, the lane took 3.6 to 4.1 CPU s a bit (signoff/pending, ci_cost).
 
 ## Lane figures
 
-From the CI run of commit 5cd1199 (`signoff run signoff/rafter.toml`: its spec/table.md and
-the lane and blocks benches' command logs at each corner; every figure but the CPU the same as
-in the CI run of 06c1c4f). Pre-layout, PRBS7 through the bench
+From the CI run of commit ee87ba3 (`signoff run signoff/rafter.toml`: its spec/table.md and
+the lane and blocks benches' command logs at each corner). Pre-layout, PRBS7 through the bench
 channel (15.98 dB at 6 GHz), 328 bits simulated; the transistor lane carries seed-1 mismatch on
 every comparator device and the trims that the logic found on the corner's model; its codes
 are decided by the logic's DFE with the taps that its training found on that model, and
@@ -172,65 +219,64 @@ counted by the logic's PRBS checker after it locked.
 | figure | limit | tt | ss | ff | ss, wire_th = 2 |
 |---|---|---|---|---|---|
 | PRBS7 errors (bits) | 0 | 0 | 0 | 0 | 0 |
-| bits counted by the checker | ≥ 254 | 272 | 272 | 256 | 256 |
+| bits counted by the checker | ≥ 254 | 272 | 256 | 256 | 256 |
 | eye at the buffer output (mV) | ≥ 40 | 108.0 | 102.7 | 115.3 | 103.8 |
 | the model's eye, same channel and pattern, DFE off (mV) | | 100.0 | 103.1 | 110.5 | 103.0 |
 | model against transistors (%) | ≤ 20 | 7.4 | 0.3 | 4.2 | 0.7 |
-| decision margin after the DFE (mV at the ADC input, this run's ladder step) | printed | 71.7 | 40.1 | 62.9 | 40.4 |
-| training on the model (750 MHz word clocks) | ≤ 150000 | 11592 | 11592 | 11592 | 11592 |
+| decision margin after the DFE (mV at the ADC input, this run's ladder step) | printed | 71.1 | 48.1 | 57.6 | 47.5 |
+| the same in codes | | 1.98 | 1.20 | 1.83 | 1.18 |
+| taps h1, h2, level from the training on the model (codes) | | 0.017, 0.495, 2.159 | 0.008, 0.296, 1.949 | -0.030, 0.357, 2.220 | 0.025, 0.291, 1.965 |
+| training on the model (750 MHz word clocks) | ≤ 150000 | 6980 | 6980 | 6980 | 6980 |
 | energy (pJ/bit, every supply of the lane and both phases) | ≤ 1.1 at tt | 0.197 | 0.160 | 0.251 | 0.161 |
 | power (mW) | | 2.36 | 1.92 | 3.01 | 1.93 |
 | return loss, 10 MHz to 6 GHz (dB) | ≥ 10 | 16.19 | 16.02 | 12.83 | 16.02 |
 | equaliser boost, 6 GHz over 10 MHz (dB) | ≥ 8 | 14.80 | 9.77 | 16.38 | 9.77 |
-| lane transient CPU (s) / a simulated bit | | 710 / 2.16 | 659 / 2.01 | 767 / 2.34 | 646 / 1.97 |
+| lane transient CPU (s) / a simulated bit | | 1206 / 3.68 | 1153 / 3.52 | 1282 / 3.91 | 1165 / 3.55 |
 
 The margin is the smallest distance of the DFE's decision variable from its threshold over the
 counted bits, in codes times that run's own ladder step (the taps' mean, (r7 - r1)/3 of both
-banks). It moves in whole codes: with h2 = 0.5 code the nearest decision sits one or two codes
-from its threshold. The doubled wire loads on the track-and-holds and their clock buffers moved
-the ss margin from 40.1 to 40.4 mV and the eye from 102.7 to 103.8 mV (both within the code
-quantisation); the timing margin is below.
+banks). With the sign-sign LMS before, whose h2 rested at 0.50 code at every corner, it was
+71.7 / 40.1 / 62.9 mV at tt / ss / ff (CI run of f62e95b): the least-squares taps move it
+by -0.6 / +8.0 / -5.3 mV, the decision variable's fraction following h2 (0.495 / 0.296 / 0.357).
+The lane transient's CPU is 1.6 to 1.7 times that of the same deck in the CI run of f62e95b
+(2.01 to 2.34 CPU s a bit); the decks are the same, and the clean-clone run of b111c49, whose
+flow stopped at once, gave 3.6 to 4.1 on this machine.
 
 ## Margins at doubled wire loads
 
-The timing margin (`blocks.timing_margin_ps`) is the width of the window of sampling phases in
+The timing margin (`lane.timing_margin_ps`) is the width of the window of sampling phases in
 which the model just fitted at that corner and setting, with the logic's trims and taps from
 its training on it, makes no error over the lane's bits (PRBS7 bits 24 to 327, the model's
 noise on at seed 1), on a grid of ts/4 = 0.651 ps stepped out from the model's own phase until
 the first error on each side; the logic itself (RTL, replay) made the same decisions at the
-phase and at both edges. From the CI run of f62e95b (the same as the blocks bench's run through
-`signoff sim` on the code of a5f18a4); the decision margin is the lane's in that CI run (the
-same as in the CI run of 5cd1199).
+phase and at both edges. From the CI run of ee87ba3 (the lane bench of each setting):
 
 | figure | tt | ss | ff | ss, wire_th = 2 | moved at ss |
 |---|---|---|---|---|---|
-| timing margin (ps), noise on | 54.7 | 42.3 | 52.1 | 49.5 | +7.2 |
-| window, early / late of the model's phase (ps) | 13.0 / 41.7 | 10.4 / 31.9 | 43.0 / 9.1 | 21.5 / 28.0 | |
-| timing margin (ps), noise off | 57.3 | 48.2 | 55.3 | 53.4 | +5.2 |
-| timing margin (ps), the model's least-squares taps | 57.9 | 46.2 | 56.0 | 49.5 | +3.3 |
-| the logic's h2 (codes) | 0.504 | 0.500 | 0.498 | 0.494 | -0.006 |
-| decision margin (mV at the ADC input), lane | 71.7 | 40.1 | 62.9 | 40.4 | +0.3 |
+| timing margin (ps), noise on | 61.8 | 48.2 | 56.6 | 46.9 | -1.3 |
+| window, early / late of the model's phase (ps) | 20.8 / 41.0 | 22.1 / 26.0 | 42.3 / 14.3 | 21.5 / 25.4 | |
+| timing margin (ps), noise off | 65.1 | 53.4 | 60.5 | 53.4 | 0.0 |
+| timing margin (ps), the model's least-squares taps | 61.8 | 48.2 | 56.6 | 46.9 | -1.3 |
+| the lane's phase from the window's early / late edge (ps) | 35.7 / 26.1 | 21.6 / 26.5 | 42.1 / 14.6 | 21.5 / 25.4 | |
+| the logic's h2 (codes) | 0.495 | 0.296 | 0.357 | 0.291 | -0.005 |
+| decision margin (mV at the ADC input), lane | 71.1 | 48.1 | 57.6 | 47.5 | -0.5 |
 
-Both margins moved up with the doubled wires, and the cause is the taps, not the wires: the
-logic's sign-sign LMS stopped at h2 = 0.500 codes at wire_th 1 and 0.494 at wire_th 2, on either
-side of the half-code step at which a tap changes a decision of the 3-bit codes (code - 3.5 is
-a half-integer); with the same taps the two fitted models differ by at most one grid step
-noise-free, and with the model's own least-squares taps the move is 3.3 ps. The decision margin
-is the smallest distance from the threshold in codes (0.999 and 1.006) times the ladder step,
-40.17 mV in both runs. Where the lane's own phase falls in the window is printed by the lane
-bench (`timing_lane_*`); in a lane run at tt made while the sweep was built (`signoff sim
-signoff/rafter.toml lane --corner tt --at wire_th=1`, 2026-12-19, the tree before commit
-a5f18a4; 0 errors, 272 bits) it sat 27.9 ps from the early edge and 26.8 ps from the late one.
+The doubled wire loads take two grid steps (1.3 ps) of the slow corner's window with the noise
+on and none noise-free, and 0.5 mV of its decision margin (the ladder step is the same, 40.17
+mV; the margin in codes moved from 1.196 to 1.184). With the logic's taps at least squares the
+window is the one that the model's own least-squares taps give at every setting; with the
+sign-sign LMS before it was 54.7 / 42.3 / 52.1 ps at tt / ss / ff against 57.9 / 46.2 / 56.0 ps
+(CI run of f62e95b), and its doubled-wire move (+7.2 ps) was the taps' half-code step, not the
+wires.
 
-Read from the eye plot (`doc/eye_tt.png`, the same in both runs) and the tt lane.raw of the CI
-run of 06c1c4f afterwards: the best phase that the eye search picks (876.0 ps) sits on a short
-outward step of the buffer output,
-where the track-and-hold it drives lets go of its hold capacitor; the eye over the same bits is
-108.0 mV there, 102.2 mV 10 ps before and 88.8 mV 2 ps after. The specification's eye is the
-buffer output's at its best phase, so `eye_mv` includes that step; the model (100.0 mV at tt)
-has no such step, which is part of its 7.4 % at tt. The held value, which the comparators
-decide on, is 0.85 to 0.91 of the buffer output (th_gain). Not yet examined further: the eye of
-the held value itself.
+Read from the eye plot (`doc/eye_tt.png`) and the tt lane.raw of the CI run of 06c1c4f: the
+best phase that the eye search picks (876.0 ps) sits on a short outward step of the buffer
+output, where the track-and-hold it drives lets go of its hold capacitor; the eye over the same
+bits was 108.0 mV there, 102.2 mV 10 ps before and 88.8 mV 2 ps after (the same eye, 108.0 mV,
+in the CI run of ee87ba3). The specification's eye is the buffer output's at its best phase, so
+`eye_mv` includes that step; the model (100.0 mV at tt) has no such step, which is part of its
+7.4 % at tt. The held value, which the comparators decide on, is 0.85 to 0.91 of the buffer
+output (th_gain). Not yet examined further: the eye of the held value itself.
 
 ## IBIS input model (ibis/)
 
@@ -238,8 +284,8 @@ the held value itself.
 `ibis/generate.py` (`make ibis`) from ngspice DC, AC and transient decks of the transistor input
 at the three corners; `ibis/README.md` gives the structure. Columns: typ tt; the I-V tables min
 ss and max ff; C_comp and the subcircuit's parameters by value (min ff, max ss), as IBIS
-requires min <= typ <= max. Figures from the CI run of f62e95b (the same as the ibis bench's
-run through `signoff sim` on the code of 0f66051, 2026-12-19):
+requires min <= typ <= max. Figures from the CI run of ee87ba3 (the same as in the CI run of
+f62e95b and the ibis bench's run through `signoff sim` on the code of 0f66051):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -270,5 +316,5 @@ ibischk (`signoff/pending`).
 
 ## Not yet built or not yet met
 
-See `signoff/pending`: the logic's OpenROAD flow and its planted layout fault, and the
-error-rate estimate.
+See `signoff/pending`: the error-rate estimate (stretch row log10_ber), CI's cost, and the
+finds of this work in files that the project does not own.

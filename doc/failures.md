@@ -320,7 +320,7 @@ each part.
   samples 1 s apart, did not open within 20 s. Cause: no bound on the pad wave's or the
   resampled pulse's length. Fix: at most 1024 samples a UI and 2^20 pulse samples.
 
-## Timing margin on the model (blocks.timing_margin_ps)
+## Timing margin on the model (timing_margin_ps, printed by the blocks part of each bench; the rows read the lane's)
 - **A phase sweep one UI on gave other codes.** Setting the model's phase modulo one UI
   renumbered the codes and swapped the banks. Cause: the model's phase wraps at one UI and
   each code's bank is set by its index. Fix: the phase is split into a part inside the UI and a
@@ -335,7 +335,9 @@ each part.
   stopped at 0.500 codes at wire_th 1 and 0.494 at wire_th 2, either side of the half-code
   step at which a tap changes a decision on 3-bit codes; with the same taps the two models
   differ by at most one grid step noise-free. Fix: the bench prints timing_margin_ls_ps (the
-  model's own least-squares taps) beside it. Open: the sign-sign LMS stopping on that boundary.
+  model's own least-squares taps) beside it; then the sign-data LMS (rtl/rafter_lms.sv), whose
+  taps rest at least squares: in the CI run of ee87ba3 the window at ss moved by -1.3 ps with
+  the doubled wires (48.2 to 46.9 ps), the same as with the model's least-squares taps.
 
 ## IBIS input model (bench/ibis_bench.py, ibis/generate.py)
 - **Attempt 1: the input as clamps and one C_comp.** zin_error_pct 34.7 / 29.3 / 31.6 % at
