@@ -37,6 +37,7 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -182,14 +183,20 @@ def flow_env():
 
 
 def run_logged(cmd, cwd, log, timeout):
+    """cmd in a process group of its own, its output to log. At the time-out the whole group is
+    killed: make's children (Yosys, OpenROAD and their threads) would outlive make alone."""
     with open(log, "w") as fh:
         fh.write(" ".join(cmd) + "\n")
         fh.flush()
+        proc = subprocess.Popen(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT,
+                                env=flow_env(), start_new_session=True)
         try:
-            r = subprocess.run(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT, timeout=timeout,
-                               env=flow_env())
+            proc.wait(timeout=timeout)
         except subprocess.TimeoutExpired:
+            os.killpg(proc.pid, signal.SIGKILL)
+            proc.wait()
             raise FlowError(f"{cmd[-1]}: timed out after {timeout} s (log {log})")
+    r = proc
     if r.returncode != 0:
         tail = "".join(Path(log).read_text(errors="replace").splitlines(True)[-25:])
         raise FlowError(f"`{' '.join(cmd[-2:])}` failed (exit {r.returncode}), log {log}:\n{tail}")

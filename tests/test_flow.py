@@ -5,6 +5,7 @@ printed), never a zero or a skip. Also: the flow's RTL list is the logic bench's
 import os
 import shutil
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -117,13 +118,34 @@ def test_rtl_list_refuses_a_missing_file(tmp_path):
         flow.rtl_files(tmp_path)
 
 
-def test_orfs_make_runs_serially_under_a_parent_make(monkeypatch):
+def test_orfs_make_runs_serially_under_a_parent_make(tmp_path, monkeypatch):
     """`make test` runs signoff under make -j2, whose job server reaches flow.py in MAKEFLAGS;
-    ORFS's Makefile stops at once under -j (2_1_floorplan.sdc has no rule), so the flow's make
-    must not inherit it."""
+    ORFS's Makefile stops at once under -j (2_1_floorplan.sdc has no rule), so the commands
+    that flow.py runs must not inherit it."""
     monkeypatch.setenv("MAKEFLAGS", " -j2 --jobserver-auth=fifo:no-such-fifo")
     monkeypatch.setenv("MFLAGS", "-j2")
     monkeypatch.setenv("MAKELEVEL", "1")
-    env = flow.flow_env()
-    assert not {"MAKEFLAGS", "MFLAGS", "MAKELEVEL"} & set(env)
-    assert env["PATH"] == os.environ["PATH"]
+    log = tmp_path / "env.log"
+    probe = "import os; print([k for k in ('MAKEFLAGS', 'MFLAGS', 'MAKELEVEL') if k in os.environ], 'PATH' in os.environ)"
+    flow.run_logged([sys.executable, "-c", probe], tmp_path, log, 60)
+    assert log.read_text().splitlines()[-1] == "[] True"
+
+
+def test_time_out_kills_the_whole_process_group(tmp_path):
+    """At the time-out a command's children go too (make's Yosys and OpenROAD would otherwise
+    run on): a shell that starts a sleep and waits for it, killed after 1 s."""
+    pid_file = tmp_path / "child.pid"
+    cmd = ["bash", "-c", f"sleep 60 & echo $! > {pid_file}; wait"]
+    with pytest.raises(flow.FlowError, match="timed out after 1 s"):
+        flow.run_logged(cmd, tmp_path, tmp_path / "sleep.log", 1)
+    child = int(pid_file.read_text())
+    for _ in range(50):                      # reaped by init shortly after the kill
+        try:
+            os.kill(child, 0)
+        except ProcessLookupError:
+            break
+        if Path(f"/proc/{child}/stat").read_text().split()[2] == "Z":
+            break
+        time.sleep(0.1)
+    else:
+        pytest.fail(f"the sleep {child} started by the timed-out command is still running")
