@@ -37,8 +37,9 @@ the next part of the specification (`../shared/spec/specification.md`; `signoff/
 
 ## Results
 
-Every figure below is from the CI run of commit ee87ba3 (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-20, eight cores): `signoff run signoff/rafter.toml`, its
+Every figure below is from the CI run of commit eaf4729 (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-20, eight cores; every figure but the CPU and wall times the same as in the
+CI run of ee87ba3 before it, and the plots byte for byte): `signoff run signoff/rafter.toml`, its
 `build/signoff/rafter/spec/table.md` as it was written, and the benches' command logs of each
 corner. The verdict of that run was **SIGNOFF PASS** (spec 19 of 19 items, faults 4 of 4,
 lock 2 of 2; `.ci/run` exit 0): every row of the specification that is built was met. The
@@ -81,10 +82,10 @@ the model, its fit and the training are the blocks part of the same run):
 
 | corner | errors | bits | eye_mv | model_eye_mv | model_eye_error_pct | margin_mv | lsb_mv | energy_pj_bit | train_clocks | h1, h2, level (codes) | least squares of the model (codes) | cpu_s_per_bit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 272 | 108.0 | 100.0 | 7.4 | 71.1 | 35.9 | 0.197 | 6980 | 0.017, 0.495, 2.159 | 0.016, 0.487, 2.143 | 3.68 |
-| ss | 0 | 256 | 102.7 | 103.1 | 0.3 | 48.1 | 40.2 | 0.160 | 6980 | 0.008, 0.296, 1.949 | -0.000, 0.291, 1.946 | 3.52 |
-| ff | 0 | 256 | 115.3 | 110.5 | 4.2 | 57.6 | 31.5 | 0.251 | 6980 | -0.030, 0.357, 2.220 | -0.039, 0.361, 2.213 | 3.91 |
-| ss, wire_th = 2 | 0 | 256 | 103.8 | 103.0 | 0.7 | 47.5 | 40.2 | 0.161 | 6980 | 0.025, 0.291, 1.965 | -0.001, 0.291, 1.960 | 3.55 |
+| tt | 0 | 272 | 108.0 | 100.0 | 7.4 | 71.1 | 35.9 | 0.197 | 6980 | 0.017, 0.495, 2.159 | 0.016, 0.487, 2.143 | 3.81 |
+| ss | 0 | 256 | 102.7 | 103.1 | 0.3 | 48.1 | 40.2 | 0.160 | 6980 | 0.008, 0.296, 1.949 | -0.000, 0.291, 1.946 | 3.55 |
+| ff | 0 | 256 | 115.3 | 110.5 | 4.2 | 57.6 | 31.5 | 0.251 | 6980 | -0.030, 0.357, 2.220 | -0.039, 0.361, 2.213 | 4.07 |
+| ss, wire_th = 2 | 0 | 256 | 103.8 | 103.0 | 0.7 | 47.5 | 40.2 | 0.161 | 6980 | 0.025, 0.291, 1.965 | -0.001, 0.291, 1.960 | 3.49 |
 
 `errors` and `bits` are the logic's own PRBS7 checker's (the RTL in Verilator, taps frozen at
 what its training found on the corner's model) over the transistor lane's codes, with seed-1
@@ -105,13 +106,13 @@ devices of every comparator, numpy `default_rng(seed)`, seed 1 the lane's), cloc
 lane with the ladders in calibration; the offset is the differential input at which a
 comparator decides 1 and 0 equally often, before trim at code 16 and after the trim that the
 logic's calibration (the RTL in Verilator) found on the model built from that seed's own
-switching points (`bench/mismatch_bench.py`). From the CI run of ee87ba3:
+switching points (`bench/mismatch_bench.py`). From the CI run of eaf4729:
 
 | corner | comparators | before trim: worst / sigma / mean (mV) | after trim: worst / sigma / mean (mV) | trim step (mV, mean) | worst residual (trim steps) | over half a step | calibration failures | CPU (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 112 | 63.4 / 20.95 / -1.04 | 3.69 / 1.61 / 0.01 | 5.35 | 0.72 | 2 | 0 | 22.8 |
-| ss | 112 | 67.2 / 21.73 / -0.81 | 3.77 / 1.81 / -0.15 | 5.58 | 0.65 | 14 | 0 | 25.2 |
-| ff | 112 | 62.4 / 21.05 / -0.89 | 3.82 / 1.70 / -0.19 | 5.42 | 0.70 | 9 | 0 | 23.6 |
+| tt | 112 | 63.4 / 20.95 / -1.04 | 3.69 / 1.61 / 0.01 | 5.35 | 0.72 | 2 | 0 | 23.6 |
+| ss | 112 | 67.2 / 21.73 / -0.81 | 3.77 / 1.81 / -0.15 | 5.58 | 0.65 | 14 | 0 | 25.6 |
+| ff | 112 | 62.4 / 21.05 / -0.89 | 3.82 / 1.70 / -0.19 | 5.42 | 0.70 | 9 | 0 | 23.9 |
 
 The residual is |offset after trim| over the step of the comparator's own curve at its code;
 0.5 would mean every trim is the code nearest zero on the transistor's curve. 2 to 14 of the
@@ -130,7 +131,7 @@ its threshold over the counted bits, in codes, times that run's ladder step, in 
 input. The timing margin is the width of the window of sampling phases with no error over the
 lane's bits (PRBS7 bits 24 to 327), swept on the model fitted at that corner and setting with
 the logic's trims and taps (the model's noise on at seed 1, a 0.651 ps grid), stepped out from
-the model's own phase until the first error on each side. From the CI run of ee87ba3:
+the model's own phase until the first error on each side. From the CI run of eaf4729:
 
 | figure | tt | ss | ff | ss, wire_th = 2 | moved at ss |
 |---|---|---|---|---|---|
@@ -157,7 +158,7 @@ OpenROAD stage repairing the SS and FF library corners with a 10 ps hold margin,
 (`flow/rafter_core.sdc`, ps and fF: 1.5 GHz on clk_i, the 750 MHz clock generated on the
 divider's buffer, the lane's demultiplexer as the input delays, outputs and bus on
 `clk_w_o`, a 5 % derate) read again after the clock tree, then one OpenROAD session a library
-corner on the routed design with its parasitics. From the flow bench in the CI run of ee87ba3
+corner on the routed design with its parasitics. From the flow bench in the CI run of eaf4729
 (`build/signoff/rafter/spec/flow/tt/command.log`, each figure with the report it was read
 from):
 
@@ -173,7 +174,7 @@ from):
 | power at the lane's toggle rate, TT libraries (mW) | 6.51 (codes 0.5 transitions a clk_i period, every other input 0.5 a clk_w period, bus and reset still) |
 | energy per bit of the logic at 12 Gb/s (pJ/bit) | 0.543 |
 | energy per bit of the whole slice at tt, the lane's 0.197 and the logic's (pJ/bit) | 0.740 |
-| the flow's cost in that run | 2259 s wall, 6517 CPU s (NUM_CORES = 8, beside the rest of CI) |
+| the flow's cost in that run | 2289 s wall, 6698 CPU s (NUM_CORES = 8, beside the rest of CI) |
 
 The specification's energy row bounds the data path (0.197 pJ/bit, limit 1.1); the whole
 slice, at 0.740, sits inside that limit too. `make lvs` fails as installed and was not run; no
@@ -201,7 +202,7 @@ from 10 MHz to 20 GHz: the pad's capacitance, two series branches in the places 
 equaliser's windings, and a current-controlled branch that takes conductance where the
 equaliser's transformer feedback does (5 to 9 GHz); the input with the clamps stays passive to
 100 GHz. [Algorithmic Model] names the AMI model and `ibis/rafter.ami`, whose parameters carry
-the three corners' fits (IBIS-AMI Corner format). From the CI run of ee87ba3:
+the three corners' fits (IBIS-AMI Corner format). From the CI run of eaf4729:
 
 | corner | against the transistor input, 10 MHz to 6 GHz (%) | 6 to 20 GHz (%) | C_comp alone, 10 MHz to 6 GHz (%) | clamps' slope at the bias (mS) |
 |---|---|---|---|---|
@@ -236,7 +237,7 @@ its last line is the verdict, and only **SIGNOFF PASS** is signed off. While an 
 the verdict is SIGNOFF FAIL, or SIGNOFF OPEN when every failed item stands in
 `signoff/pending`, a row each with its reason and best figure; CI prints that list. A stretch
 row that is not built yet (log10_ber) is printed as not measured in a note and fails nothing,
-so the CI run of ee87ba3 gave SIGNOFF PASS with that row still open in `signoff/pending`; the
+so the CI run of eaf4729 gave SIGNOFF PASS with that row still open in `signoff/pending`; the
 release check (`signoff run signoff/rafter.toml --release`) was not run. The
 configuration is `signoff/rafter.toml`; it includes `signoff/rafter.limits.toml`, an equal
 copy of the locked limits. Its benches: `blocks` and `lane` (`bench/rafter_bench.py`),
@@ -246,7 +247,7 @@ copy of the locked limits. Its benches: `blocks` and `lane` (`bench/rafter_bench
 termination mis-sized at 20 ohm (the IBIS model's input impedance against the transistors',
 ibis_input), the second trim transistor on the wrong DAC (training on the fitted model), one
 speculative DFE threshold with h2's sign swapped (the logic bench), and the detailed router
-capped at one iteration (the routed logic's DRC count). In the CI run of ee87ba3 each was
+capped at one iteration (the routed logic's DRC count). In the CI run of eaf4729 each was
 caught: zin_error_pct 145.0 / 151.8 / 126.3 % at tt / ss / ff; trained 0 at each corner (the
 fit's trim_unreachable 11 or 12); the logic bench's failures = 14 of 69; violations = 199 (the
 router stopped after its second iteration; setup and hold were still met).
@@ -269,28 +270,29 @@ its run; `make flow` runs the logic's flow alone in `build/flow` and writes `doc
 CI (`.ci/run`) installs what it uses, makes the Python venv, runs `make test`, and prints the
 CPU minutes and wall time it took.
 
-Cost, measured in the CI run of ee87ba3 on eight cores (wall times from each run's command log;
+Cost, measured in the CI run of eaf4729 on eight cores (wall times from each run's command log;
 CPU seconds are each run's own; signoff starts eight bench runs at once, the lanes' fits run
 up to four decks side by side, the mismatch bench two, and the flow's tools eight threads):
 
 | bench or test | what | cost |
 |---|---|---|
-| blocks (each of 3 corners) | front end AC, channel check, the model's fit (fit_cpu_s 232 / 261 / 263 at tt / ss / ff), model and Verilator builds while the fit runs, training, the timing-margin sweeps (about 5 CPU s) | 350 to 398 s wall |
-| lane (each of 4 settings) | the blocks part, then 328 bits of PRBS7 on about 1455 BSIM-CMG devices | 1153 to 1282 CPU s of transient (3.52 to 3.91 CPU s a bit), 1976 to 2364 s wall |
-| mismatch (each of 3 corners) | the seed-1 fit, the coarse pass of seeds 2 to 8, each seed's model and the logic's calibration on it, the fine pass at the trims | 22.8 / 25.2 / 23.6 CPU minutes at tt / ss / ff (the mismatch issue's aim: 20), 1192 to 1445 s wall |
-| ibis (each of 3 corners) | ngspice AC of the transistor input to 20 GHz, the file's input model against it, its passivity to 100 GHz | 9 to 10 s wall |
-| logic | the logic bench on the committed tt, ss, ff models (69 checks) | 90 s wall (its Verilator build beside the other benches) |
-| flow | the OpenROAD flow of rtl/rafter_core (synthesis to routed GDS) and the three timing and power sessions | 2259 s wall, 6517 CPU s (108.6 CPU minutes); the detailed router 4671 CPU s of it (5_2_route.log), 72 % |
-| faults | the four planted faults side by side, each rerunning its bench at every setting it has: the flow fault 1482 s wall and 5543 CPU s, the trim fault's blocks benches 206 to 336 s, the logic bench 41 s, the ibis bench 8 to 12 s | 1495 s wall |
-| pytest | tests/ (the block decks at three corners, the behavioural lane, the model and the model under the sanitizers, the IBIS file and its fresh generation, the fit, the mismatch bench's parts, the timing margin, the logic, the flow's report reading) | 322 passed in 1939 s wall, beside the sign-off |
-| whole CI | `.ci/run` | 70.5 minutes of wall time, 448.0 CPU minutes (user 438.7, system 9.4); make test 4176 s |
+| blocks (each of 3 corners) | front end AC, channel check, the model's fit (fit_cpu_s 220 / 247 / 252 at tt / ss / ff), model and Verilator builds while the fit runs, training, the timing-margin sweeps (about 5 CPU s) | 330 to 380 s wall |
+| lane (each of 4 settings) | the blocks part, then 328 bits of PRBS7 on about 1455 BSIM-CMG devices | 1146 to 1336 CPU s of transient (3.49 to 4.07 CPU s a bit), 2152 to 2553 s wall |
+| mismatch (each of 3 corners) | the seed-1 fit, the coarse pass of seeds 2 to 8, each seed's model and the logic's calibration on it, the fine pass at the trims | 23.6 / 25.6 / 23.9 CPU minutes at tt / ss / ff (the mismatch issue's aim: 20), 1513 to 1727 s wall |
+| ibis (each of 3 corners) | ngspice AC of the transistor input to 20 GHz, the file's input model against it, its passivity to 100 GHz | 8 to 11 s wall |
+| logic | the logic bench on the committed tt, ss, ff models (69 checks) | 89 s wall (its Verilator build beside the other benches) |
+| flow | the OpenROAD flow of rtl/rafter_core (synthesis to routed GDS) and the three timing and power sessions | 2289 s wall, 6698 CPU s (111.6 CPU minutes); the detailed router 4812 CPU s of it (5_2_route.log), 72 % |
+| faults | the four planted faults side by side, each rerunning its bench at every setting it has: the flow fault 1383 s wall and 5425 CPU s, the trim fault's blocks benches 269 to 310 s, the logic bench 39 s, the ibis bench 7 to 11 s | 1394 s wall |
+| pytest | tests/ (the block decks at three corners, the behavioural lane, the model and the model under the sanitizers, the IBIS file and its fresh generation, the fit, the mismatch bench's parts, the timing margin, the logic, the flow's report reading) | 323 passed in 2179 s wall, beside the sign-off |
+| whole CI | `.ci/run` | 68.9 minutes of wall time, 454.8 CPU minutes (user 445.5, system 9.3); make test 4076 s |
 
-The flow bench and its fault took 201 of those 448 CPU minutes, and the flow, queued behind the
-first eight runs, then its fault, set the wall time (00:45 to 01:47 of a run from 00:37). The
-lanes and the mismatch bench took 1.6 to 1.8 times the CPU of the same decks in the CI run of
+The flow bench and its fault took 202 of those 455 CPU minutes, and the flow, queued behind the
+first eight runs, then its fault, set the wall time (02:01 to 03:03 of a run from 01:53; the
+CI run of eaf4729: 70.5 minutes, 448.0 CPU minutes). The lanes and the mismatch bench took 1.7
+to 1.8 times the CPU of the same decks in the CI run of
 f62e95b on this machine (2.0 to 2.3 CPU s a bit then); in the clean-clone run of b111c49,
 whose flow stopped at once, the lane took 3.6 to 4.1. On two cores this CI would take at least
-about 224 minutes (an estimate from its CPU time; not run), over CI's 120: that is in
+about 227 minutes (an estimate from its CPU time; not run), over CI's 120: that is in
 `signoff/pending` (ci_cost), and the fit of CI to two cores is the next issue's.
 
 ## Layout

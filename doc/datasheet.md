@@ -68,7 +68,10 @@ cut).
 ## The logic (rtl/rafter_core)
 
 SystemVerilog, one module a file (`rtl/`), ports as `../shared/spec/blocks.md` gives them;
-registers in `doc/registers.md`. clk_i is ckw (1.5 GHz); a divide-by-2 behind its own buffer
+registers in `doc/registers.md`. The specification's logic section names a DFE adapted by
+sign-sign LMS; the logic's issue asked for sign-data LMS on the multi-bit error or a dithered
+sign-sign, and the logic has sign-data (the LMS row below and rtl/rafter_lms.sv say why).
+clk_i is ckw (1.5 GHz); a divide-by-2 behind its own buffer
 module makes the 750 MHz word clock clk_w, which leaves the block as `clk_w_o` (the receiver's
 parallel clock): data_o, data_valid_o, trained_o, fail_o and the register bus are synchronous to
 it. The one crossing into clk_w and the reset release launch from a falling edge of clk_i (the
@@ -83,8 +86,9 @@ flow notes' hold trap).
 | sequencer (`rafter_seq`) | reset, calibration, a flush of settle + 5 words with the LMS off, adaptation, PRBS check, trained or failed with its cause; a time-out for each state; a lock lost in CHECK fails as lock_lost; in TRAINED the checker is watched (lock_lost, prbs_errors) unless CTRL.watch_off; the count of word clocks from reset release to trained | time-outs 512 a comparator, 40000, 256 (lock), 2048 error-free words |
 | PRBS7 checker (`rafter_prbs_chk`) | x^7 + x^6 + 1 over the 16 decisions of a word, self-synchronising, locks on two clean words, saturating error and bit counters a clock behind the word; lock_lost is set while the counters are held too | |
 
-Figures (the logic bench, `tb/logic_bench.py checks` on the committed fitted models of tt, ss
-and ff in tests/cases/model; the run is named at the table below): in the CI run of commit ee87ba3 (`signoff run`, 2026-12-20) printed failures = 0 of
+The logic bench (`tb/logic_bench.py checks` on the committed fitted models of tt, ss and ff
+in tests/cases/model), in the CI run of commit eaf4729 (`signoff run`, 2026-12-20; the same in
+that of ee87ba3), printed failures = 0 of
 checks = 69; train_clocks 6980 at each corner (limit 150000: calibration 1578, adaptation
 3344, check 2050 word clocks); the trained taps against the model's least squares (h1, h2,
 level in codes):
@@ -113,7 +117,7 @@ and the timing repair after the tree in POST_CTS_TCL with the SDC read again
 divider's buffer, input delays from the lane's demultiplexer, output and bus delays on
 `clk_w_o`, a 5 % derate). Then one OpenROAD session a library corner on the routed design with
 its parasitics: setup at SS, hold at FF, and the power at the lane's toggle rate.
-From the flow bench in the CI run of ee87ba3 (`build/signoff/rafter/spec/flow/tt/command.log`,
+From the flow bench in the CI run of eaf4729 (every figure but the cost the same as in that of ee87ba3; `build/signoff/rafter/spec/flow/tt/command.log`,
 each figure with the report it was read from):
 
 | figure | value | limit |
@@ -128,7 +132,7 @@ each figure with the report it was read from):
 | power at the lane's toggle rate, TT libraries (mW) | 6.51: codes 0.5 transitions a clk_i period, every other input 0.5 a clk_w period, register bus and reset still | |
 | energy per bit of the logic at 12 Gb/s (pJ/bit) | 0.543 | |
 | energy per bit of the whole slice at tt: the lane's data path 0.197 (lane bench, same run) and the logic 0.543 (pJ/bit) | 0.740 | the specification's 1.1 bounds the data path |
-| cost | 2259 s wall, 6517 CPU s (NUM_CORES = 8, beside the rest of CI) | |
+| cost | 2289 s wall, 6698 CPU s (NUM_CORES = 8, beside the rest of CI) | |
 
 The layout is `doc/layout.png` (the bench's PNG of that run's GDS, KLayout). The repair after
 the tree, with both library corners in one session, inserted 495 hold buffers for 132
@@ -145,7 +149,7 @@ AC of the front end in circuit) -> the buffer's DC curve (DC sweep) -> buf_ir ->
 (th_gain from a transient of a track-and-hold into a flash bank, kT/C noise) -> 14 comparators
 (the ladder's thresholds at the operating point; each comparator's switching point at nine
 trim codes from a transient of the lane's 14 comparators with seed-1 mismatch; an analytic
-input noise estimate) -> therm2bin. `model/ami/README.md` lists every parameter. Fitted in the CI run of ee87ba3 (blocks part of the lane bench of each corner; every figure but the CPU the same as in the CI runs of 5cd1199 and 06c1c4f):
+input noise estimate) -> therm2bin. `model/ami/README.md` lists every parameter. Fitted in the CI run of eaf4729 (blocks part of the lane bench of each corner; every figure but the CPU the same as in the CI runs of ee87ba3, 5cd1199 and 06c1c4f):
 
 | figure | tt | ss | ff | ss, wire_th = 2 |
 |---|---|---|---|---|
@@ -155,7 +159,7 @@ input noise estimate) -> therm2bin. `model/ami/README.md` lists every parameter.
 | worst comparator offset at code 16, seed 1 (mV) | 35.1 | 35.6 | 35.1 | 35.6 |
 | worst distance of the nearest trim code's switching point from 0, seed 1 (mV) | 2.41 | 2.94 | 2.87 | 2.52 |
 | noise: hold (kT/C) / comparator estimate (mV rms) | 1.03 / 4.74 | 1.12 / 5.79 | 1.02 / 4.13 | 1.10 / 5.82 |
-| the fit's ngspice CPU (s), beside the rest of CI | 230 | 261 | 263 | 216 |
+| the fit's ngspice CPU (s), beside the rest of CI | 218 | 252 | 246 | 286 |
 
 Bad input: AMI_Init, AMI_GetWave, AMI_Close and the sample API refuse an empty, malformed or
 out-of-range parameter string, a row or wave size of 0 or below, null pointers, non-finite
@@ -173,7 +177,7 @@ specification (seeds 1 to 8) are the mismatch bench's, below.
 
 ## Comparator offsets (mismatch bench)
 
-`bench/mismatch_bench.py`, in the CI run of commit ee87ba3 (`signoff run`, 2026-12-20). The 14
+`bench/mismatch_bench.py`, in the CI run of commit eaf4729 (`signoff run`, 2026-12-20; every figure but the CPU the same in that of ee87ba3). The 14
 comparators of the lane at seeds 1 to 8, 112 in all: 10 mV sigma `delvtrand` on each of the 41
 devices of every comparator (numpy `default_rng(seed)`, bench/mismatch.py's order; seed 1 is
 the lane's draws), clocked as in the lane (one clock chain 2 6 2 24 a bank from an ideal 6 GHz
@@ -189,9 +193,9 @@ noise).
 
 | corner | comparators | before trim: worst / sigma / mean (mV) | after trim: worst / sigma / mean (mV) | trim step (mV, mean) | worst residual (trim steps) | beyond half a step | calibration failures | CPU (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 112 | 63.4 / 20.95 / -1.04 | 3.69 / 1.61 / 0.01 | 5.35 | 0.72 | 2 | 0 | 22.8 |
-| ss | 112 | 67.2 / 21.73 / -0.81 | 3.77 / 1.81 / -0.15 | 5.58 | 0.65 | 14 | 0 | 25.2 |
-| ff | 112 | 62.4 / 21.05 / -0.89 | 3.82 / 1.70 / -0.19 | 5.42 | 0.70 | 9 | 0 | 23.6 |
+| tt | 112 | 63.4 / 20.95 / -1.04 | 3.69 / 1.61 / 0.01 | 5.35 | 0.72 | 2 | 0 | 23.6 |
+| ss | 112 | 67.2 / 21.73 / -0.81 | 3.77 / 1.81 / -0.15 | 5.58 | 0.65 | 14 | 0 | 25.6 |
+| ff | 112 | 62.4 / 21.05 / -0.89 | 3.82 / 1.70 / -0.19 | 5.42 | 0.70 | 9 | 0 | 23.9 |
 | limit | ≥ 112 | printed | ≤ 10 worst | | | | | ≤ 20 a corner (the mismatch issue's aim) |
 
 The residual is |offset after trim| over the step of the comparator's own curve at its code
@@ -209,7 +213,7 @@ once, the lane took 3.6 to 4.1 CPU s a bit (signoff/pending, ci_cost).
 
 ## Lane figures
 
-From the CI run of commit ee87ba3 (`signoff run signoff/rafter.toml`: its spec/table.md and
+From the CI run of commit eaf4729 (`signoff run signoff/rafter.toml`, every figure but the CPU the same as in that of ee87ba3: its spec/table.md and
 the lane and blocks benches' command logs at each corner). Pre-layout, PRBS7 through the bench
 channel (15.98 dB at 6 GHz), 328 bits simulated; the transistor lane carries seed-1 mismatch on
 every comparator device and the trims that the logic found on the corner's model; its codes
@@ -231,14 +235,14 @@ counted by the logic's PRBS checker after it locked.
 | power (mW) | | 2.36 | 1.92 | 3.01 | 1.93 |
 | return loss, 10 MHz to 6 GHz (dB) | ≥ 10 | 16.19 | 16.02 | 12.83 | 16.02 |
 | equaliser boost, 6 GHz over 10 MHz (dB) | ≥ 8 | 14.80 | 9.77 | 16.38 | 9.77 |
-| lane transient CPU (s) / a simulated bit | | 1206 / 3.68 | 1153 / 3.52 | 1282 / 3.91 | 1165 / 3.55 |
+| lane transient CPU (s) / a simulated bit | | 1249 / 3.81 | 1165 / 3.55 | 1336 / 4.07 | 1146 / 3.49 |
 
 The margin is the smallest distance of the DFE's decision variable from its threshold over the
 counted bits, in codes times that run's own ladder step (the taps' mean, (r7 - r1)/3 of both
 banks). With the sign-sign LMS before, whose h2 rested at 0.50 code at every corner, it was
 71.7 / 40.1 / 62.9 mV at tt / ss / ff (CI run of f62e95b): the least-squares taps move it
 by -0.6 / +8.0 / -5.3 mV, the decision variable's fraction following h2 (0.495 / 0.296 / 0.357).
-The lane transient's CPU is 1.6 to 1.7 times that of the same deck in the CI run of f62e95b
+The lane transient's CPU is 1.7 to 1.8 times that of the same deck in the CI run of f62e95b
 (2.01 to 2.34 CPU s a bit); the decks are the same, and the clean-clone run of b111c49, whose
 flow stopped at once, gave 3.6 to 4.1 on this machine.
 
@@ -249,7 +253,7 @@ which the model just fitted at that corner and setting, with the logic's trims a
 its training on it, makes no error over the lane's bits (PRBS7 bits 24 to 327, the model's
 noise on at seed 1), on a grid of ts/4 = 0.651 ps stepped out from the model's own phase until
 the first error on each side; the logic itself (RTL, replay) made the same decisions at the
-phase and at both edges. From the CI run of ee87ba3 (the lane bench of each setting):
+phase and at both edges. From the CI run of eaf4729 (the lane bench of each setting; the same in that of ee87ba3):
 
 | figure | tt | ss | ff | ss, wire_th = 2 | moved at ss |
 |---|---|---|---|---|---|
@@ -273,7 +277,7 @@ Read from the eye plot (`doc/eye_tt.png`) and the tt lane.raw of the CI run of 0
 best phase that the eye search picks (876.0 ps) sits on a short outward step of the buffer
 output, where the track-and-hold it drives lets go of its hold capacitor; the eye over the same
 bits was 108.0 mV there, 102.2 mV 10 ps before and 88.8 mV 2 ps after (the same eye, 108.0 mV,
-in the CI run of ee87ba3). The specification's eye is the buffer output's at its best phase, so
+in the CI runs of ee87ba3 and eaf4729). The specification's eye is the buffer output's at its best phase, so
 `eye_mv` includes that step; the model (100.0 mV at tt) has no such step, which is part of its
 7.4 % at tt. The held value, which the comparators decide on, is 0.85 to 0.91 of the buffer
 output (th_gain). Not yet examined further: the eye of the held value itself.
@@ -284,7 +288,7 @@ output (th_gain). Not yet examined further: the eye of the held value itself.
 `ibis/generate.py` (`make ibis`) from ngspice DC, AC and transient decks of the transistor input
 at the three corners; `ibis/README.md` gives the structure. Columns: typ tt; the I-V tables min
 ss and max ff; C_comp and the subcircuit's parameters by value (min ff, max ss), as IBIS
-requires min <= typ <= max. Figures from the CI run of ee87ba3 (the same as in the CI run of
+requires min <= typ <= max. Figures from the CI run of eaf4729 (the same as in the CI runs of ee87ba3 and
 f62e95b and the ibis bench's run through `signoff sim` on the code of 0f66051):
 
 | figure | tt | ss | ff |

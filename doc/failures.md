@@ -336,7 +336,7 @@ each part.
   step at which a tap changes a decision on 3-bit codes; with the same taps the two models
   differ by at most one grid step noise-free. Fix: the bench prints timing_margin_ls_ps (the
   model's own least-squares taps) beside it; then the sign-data LMS (rtl/rafter_lms.sv), whose
-  taps rest at least squares: in the CI run of ee87ba3 the window at ss moved by -1.3 ps with
+  taps rest at least squares: in the CI runs of ee87ba3 and eaf4729 the window at ss moved by -1.3 ps with
   the doubled wires (48.2 to 46.9 ps), the same as with the model's least-squares taps.
 
 ## IBIS input model (bench/ibis_bench.py, ibis/generate.py)
