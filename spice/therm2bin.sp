@@ -1,22 +1,49 @@
-* therm2bin: static CMOS 7-bit thermometer (c1 lowest threshold) to 3-bit binary (b2 MSB),
-* tolerant of a single bubble.
-* Stage 1, bubble cleanup: t_k = MAJ(c_(k-1), c_k, c_(k+1)) with c0 = 1 and c8 = 0, so
-*   t1 = c1 + c2 (NOR + inverter), t7 = c6 c7 (NAND + inverter), t2..t6 mirror majority
-*   gates. The gates give m_k = not t_k; an inverter gives t_k.
-*   Bubbles handled: any word one bit away from a clean code. An isolated wrong bit (its two
-*   neighbours, with c0=1 and c8=0, agree) is corrected exactly; a wrong bit beside the 1/0
-*   boundary (e.g. 1101000, equally 2 or 4 with one bit wrong) gives the middle code (3).
-*   The cleaned word is always a valid thermometer code for one bubble. Two or more bubbles
-*   are not handled.
-* Stage 2, encoder of the cleaned code:
-*   b2 = t4 ; b1 = t2 m4 + t6 ; b0 = t1 m2 + t3 m4 + t5 m6 + t7
-*   b1 = not AOI21(t2, m4; t6); b0 = NAND(AOI22(t1, m2; t3, m4), AOI21(t5, m6; t7)).
-*   Depth: cleanup gate, inverter, AOI, NAND/inverter (4 gates); at most 2 in series.
+* therm2bin: static CMOS 7-bit thermometer (c1 lowest threshold) to a 3-bit Gray code on the
+* pins b0 b1 b2 (b2 the MSB), tolerant of a single bubble. The pins carry the Gray code g of
+* the code n (g2 g1 g0 on b2 b1 b0): n 0..7 -> g 000 001 011 010 110 111 101 100. The logic
+* turns it to binary after the demultiplexer (rtl/rafter_gray2bin.sv: n2 = g2, n1 = g2 ^ g1,
+* n0 = g2 ^ g1 ^ g0); the name therm2bin and the pins are blocks.md's.
+* Why Gray (issue 14): each comparator's step moves one output bit only, so a late or
+*   metastable comparator at the code's 1/0 boundary leaves the code at k-1 or k, whatever
+*   the capture flop reads of that bit; in binary a late c2 (1 <-> 2) or c6 (5 <-> 6) moved
+*   b0 and b1 together, and a capture between their edges read 3 (7 for c6), 3 and 4 being
+*   at the DFE's threshold. c4 drives g2, c2 and c6 g1, c1 c3 c5 c7 g0.
+* Stage 1, bubble cleanup (unchanged from the binary encoder):
+*   t_k = MAJ(c_(k-1), c_k, c_(k+1)) with c0 = 1 and c8 = 0, so t1 = c1 + c2 (NOR + inverter),
+*   t7 = c6 c7 (NAND + inverter), t2..t6 mirror majority gates. The gates give m_k = not t_k; an
+*   inverter gives t_k where the encoder needs it (t1, t2, t4, t5).
+*   Bubbles handled: any word one bit away from a clean code (the 36 single-bubble words). An
+*   isolated wrong bit (its two neighbours, with c0=1 and c8=0, agree) is corrected exactly; a
+*   wrong bit beside the 1/0 boundary (e.g. 1101000, equally 2 or 4 with one bit wrong) gives
+*   the middle code (3). The cleaned word is a valid thermometer code for one bubble, so the
+*   Gray code, decoded, is the binary encoder's code on all 8 clean and 36 single-bubble
+*   words: the tolerance is the same as before. Two or more bubbles are not handled (the
+*   decoded code then differs from the binary encoder's on 45 of the 128 words).
+*   A late comparator at the boundary (c_(k-1) = 1, c_(k+1) = 0) moves t_k alone: t_(k-1) =
+*   MAJ(c_(k-2), 1, c_k) = 1 and t_(k+1) = MAJ(c_k, 0, c_(k+2)) = 0 hold whatever c_k does
+*   (each gate is held by its two settled inputs, so it does not glitch either).
+* Stage 2, Gray encoder of the cleaned code:
+*   g2 = t4 ; g1 = t2 m6 ; g0 = t1 m3 + t5 m7
+*   g2 = inverter of m4; g1 = not NAND(t2, m6); g0 = not AOI22(t1, m3; t5, m7).
+*   Depth: cleanup gate, inverter, NAND/AOI22, output inverter (4 gates); the m_k inputs of
+*   stage 2 skip the inverter. Each t_k and m_k reaches one output bit only.
+*   (The binary encoder was b2 = t4, b1 = not AOI21(t2, m4; t6), b0 = NAND(AOI22(t1, m2;
+*   t3, m4), AOI21(t5, m6; t7)), with inverters for t1..t7; the Gray one needs three
+*   inverters fewer (t3, t6, t7) and a NAND2 and an inverter in place of an AOI21 and the
+*   NAND2 of two AOIs.)
 * Sizes: 2 fins for the logic (each net carries 0.15 fF of wire, worth 3 fins of gate, so 1-fin
 * gates were slow: 50 ps worst case at ss); the b0 b1 b2 drivers have 3 fins for the demux4
-* capture flop and wire. Each input c_k drives 10 gates of 2 fins (~1 fF).
-* Measured (deck digital_therm2bin, worst input 50 % to last output 50 %): 29 / 37 / 25 ps at
-* tt / ss / ff. About 9.4 uW at tt with a random clean code every 6 GHz cycle.
+* capture flop and wire. Each input c_k drives 10 gates of 2 fins (~1 fF), as before.
+* Measured (deck digital_therm2bin, worst input 50 % to last output 50 %, tests/test_digital.py
+* on 945526b with this encoder): 22.4 / 28.9 / 18.7 ps at tt / ss / ff (the binary encoder:
+* 29 / 37 / 25 ps). About 7.3 uW at tt with a random clean code every 6 GHz cycle (64 codes of
+* default_rng(1), the same run for the binary encoder gave 9.5 uW; a scratch deck beside the
+* test's, same loads).
+* Late comparator (deck digital_therm2bin_late, tests/test_digital.py at tt): c2, c4 or c6
+* alone stepping between k-1 and k (10 ps and 100 ps edges, 150 ps at vdd/2) moved the other
+* two pins by at most 0.1 mV, so the code read was k-1 or k throughout. The binary encoder in
+* the same deck read 3 (c2), 7 (c6) and 0, 1, 5, 7 (c4) at vdd/2 for 0.5 to 38.5 ps of each
+* event (doc/failures.md).
 * slvt throughout. Each local net (m_k, t_k, stack nodes, y, b0..b2) carries {cw*wscale}.
 .subckt therm2bin c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 vdd vss wscale=1
 * ---- cleanup, k=1: m1 = NOR(c1, c2)
@@ -85,49 +112,33 @@ N7pa m7 c6 vdd vdd pmos_slvt l=20n nfin=2
 N7pb m7 c7 vdd vdd pmos_slvt l=20n nfin=2
 N7na m7 c6 d7 vss nmos_slvt l=20n nfin=2
 N7nb d7 c7 vss vss nmos_slvt l=20n nfin=2
-* ---- t_k = not m_k (t4 is b2, 2 fins)
+* ---- t_k = not m_k where stage 2 takes t_k (t4 is g2 = b2, 3 fins)
 NI1p t1 m1 vdd vdd pmos_slvt l=20n nfin=2
 NI1n t1 m1 vss vss nmos_slvt l=20n nfin=2
 NI2p t2 m2 vdd vdd pmos_slvt l=20n nfin=2
 NI2n t2 m2 vss vss nmos_slvt l=20n nfin=2
-NI3p t3 m3 vdd vdd pmos_slvt l=20n nfin=2
-NI3n t3 m3 vss vss nmos_slvt l=20n nfin=2
 NI4p b2 m4 vdd vdd pmos_slvt l=20n nfin=3
 NI4n b2 m4 vss vss nmos_slvt l=20n nfin=3
 NI5p t5 m5 vdd vdd pmos_slvt l=20n nfin=2
 NI5n t5 m5 vss vss nmos_slvt l=20n nfin=2
-NI6p t6 m6 vdd vdd pmos_slvt l=20n nfin=2
-NI6n t6 m6 vss vss nmos_slvt l=20n nfin=2
-NI7p t7 m7 vdd vdd pmos_slvt l=20n nfin=2
-NI7n t7 m7 vss vss nmos_slvt l=20n nfin=2
-* ---- b1: y = AOI21(t2, m4; t6) = not(t2 m4 + t6); b1 = not y
-NB1pa yp t2 vdd vdd pmos_slvt l=20n nfin=2
-NB1pb yp m4 vdd vdd pmos_slvt l=20n nfin=2
-NB1pc y t6 yp vdd pmos_slvt l=20n nfin=2
+* ---- g1 (b1): y = NAND(t2, m6) = not(t2 m6); b1 = not y
+NB1pa y t2 vdd vdd pmos_slvt l=20n nfin=2
+NB1pb y m6 vdd vdd pmos_slvt l=20n nfin=2
 NB1na y t2 yn vss nmos_slvt l=20n nfin=2
-NB1nb yn m4 vss vss nmos_slvt l=20n nfin=2
-NB1nc y t6 vss vss nmos_slvt l=20n nfin=2
+NB1nb yn m6 vss vss nmos_slvt l=20n nfin=2
 NB1op b1 y vdd vdd pmos_slvt l=20n nfin=3
 NB1on b1 y vss vss nmos_slvt l=20n nfin=3
-* ---- b0: y1 = AOI22(t1, m2; t3, m4), y2 = AOI21(t5, m6; t7), b0 = NAND(y1, y2)
-NC1pa y1p t1 vdd vdd pmos_slvt l=20n nfin=2
-NC1pb y1p m2 vdd vdd pmos_slvt l=20n nfin=2
-NC1pc y1 t3 y1p vdd pmos_slvt l=20n nfin=2
-NC1pd y1 m4 y1p vdd pmos_slvt l=20n nfin=2
-NC1na y1 t1 y1a vss nmos_slvt l=20n nfin=2
-NC1nb y1a m2 vss vss nmos_slvt l=20n nfin=2
-NC1nc y1 t3 y1b vss nmos_slvt l=20n nfin=2
-NC1nd y1b m4 vss vss nmos_slvt l=20n nfin=2
-NC2pa y2p t5 vdd vdd pmos_slvt l=20n nfin=2
-NC2pb y2p m6 vdd vdd pmos_slvt l=20n nfin=2
-NC2pc y2 t7 y2p vdd pmos_slvt l=20n nfin=2
-NC2na y2 t5 y2a vss nmos_slvt l=20n nfin=2
-NC2nb y2a m6 vss vss nmos_slvt l=20n nfin=2
-NC2nc y2 t7 vss vss nmos_slvt l=20n nfin=2
-NC3pa b0 y1 vdd vdd pmos_slvt l=20n nfin=3
-NC3pb b0 y2 vdd vdd pmos_slvt l=20n nfin=3
-NC3na b0 y1 b0n vss nmos_slvt l=20n nfin=3
-NC3nb b0n y2 vss vss nmos_slvt l=20n nfin=3
+* ---- g0 (b0): y0 = AOI22(t1, m3; t5, m7) = not(t1 m3 + t5 m7); b0 = not y0
+NC1pa y0p t1 vdd vdd pmos_slvt l=20n nfin=2
+NC1pb y0p m3 vdd vdd pmos_slvt l=20n nfin=2
+NC1pc y0 t5 y0p vdd pmos_slvt l=20n nfin=2
+NC1pd y0 m7 y0p vdd pmos_slvt l=20n nfin=2
+NC1na y0 t1 y0a vss nmos_slvt l=20n nfin=2
+NC1nb y0a m3 vss vss nmos_slvt l=20n nfin=2
+NC1nc y0 t5 y0b vss nmos_slvt l=20n nfin=2
+NC1nd y0b m7 vss vss nmos_slvt l=20n nfin=2
+NC2p b0 y0 vdd vdd pmos_slvt l=20n nfin=3
+NC2n b0 y0 vss vss nmos_slvt l=20n nfin=3
 * ---- wire capacitance on every local net
 Cw01 u1 vss {cw*wscale}
 Cw02 m1 vss {cw*wscale}
@@ -160,22 +171,14 @@ Cw28 d7 vss {cw*wscale}
 Cw29 m7 vss {cw*wscale}
 Cw30 t1 vss {cw*wscale}
 Cw31 t2 vss {cw*wscale}
-Cw32 t3 vss {cw*wscale}
-Cw33 b2 vss {cw*wscale}
-Cw34 t5 vss {cw*wscale}
-Cw35 t6 vss {cw*wscale}
-Cw36 t7 vss {cw*wscale}
-Cw37 yp vss {cw*wscale}
-Cw38 yn vss {cw*wscale}
-Cw39 y vss {cw*wscale}
-Cw40 b1 vss {cw*wscale}
-Cw41 y1p vss {cw*wscale}
-Cw42 y1a vss {cw*wscale}
-Cw43 y1b vss {cw*wscale}
-Cw44 y1 vss {cw*wscale}
-Cw45 y2p vss {cw*wscale}
-Cw46 y2a vss {cw*wscale}
-Cw47 y2 vss {cw*wscale}
-Cw48 b0n vss {cw*wscale}
-Cw49 b0 vss {cw*wscale}
+Cw32 b2 vss {cw*wscale}
+Cw33 t5 vss {cw*wscale}
+Cw34 yn vss {cw*wscale}
+Cw35 y vss {cw*wscale}
+Cw36 b1 vss {cw*wscale}
+Cw37 y0p vss {cw*wscale}
+Cw38 y0a vss {cw*wscale}
+Cw39 y0b vss {cw*wscale}
+Cw40 y0 vss {cw*wscale}
+Cw41 b0 vss {cw*wscale}
 .ends therm2bin

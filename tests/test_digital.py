@@ -97,6 +97,25 @@ def therm(n):
     return [1] * n + [0] * (7 - n)
 
 
+# The pins b2 b1 b0 carry the Gray code of the code n (spice/therm2bin.sp); the logic decodes
+# it (rtl/rafter_gray2bin.sv: n2 = g2, n1 = g2 ^ g1, n0 = g2 ^ g1 ^ g0).
+GRAY = [n ^ (n >> 1) for n in range(8)]          # n -> g: 000 001 011 010 110 111 101 100
+
+
+def gray2bin(g):
+    b2 = (g >> 2) & 1
+    b1 = b2 ^ ((g >> 1) & 1)
+    b0 = b1 ^ (g & 1)
+    return 4 * b2 + 2 * b1 + b0
+
+
+def test_gray_code_table():
+    """The table of the netlist's header, and one output bit a step of the code."""
+    assert GRAY == [0b000, 0b001, 0b011, 0b010, 0b110, 0b111, 0b101, 0b100]
+    assert [gray2bin(g) for g in GRAY] == list(range(8))
+    assert all(bin(GRAY[n] ^ GRAY[n + 1]).count("1") == 1 for n in range(7))
+
+
 @pytest.mark.parametrize("corner", CORNERS_RUN)
 def test_therm2bin_truth_table(corner):
     words = []
@@ -125,7 +144,9 @@ def test_therm2bin_truth_table(corner):
     print(f"{corner}: therm2bin worst settling {settle*1e12:.1f} ps")
     for i, w in enumerate(words):
         te = (i + 1) * slot - 2e-12
-        got = sum(digital(r, f"v(b{k})", te) << k for k in range(3))
+        pins = sum(digital(r, f"v(b{k})", te) << k for k in range(3))
+        got = gray2bin(pins)
+        assert pins == GRAY[got], (w, pins)
         if w in clean:
             assert got == sum(w), (w, got)
         else:
@@ -136,6 +157,61 @@ def test_therm2bin_truth_table(corner):
             # an isolated wrong bit is corrected exactly
             if len(near) == 1:
                 assert got == near[0], (w, got)
+
+
+def late_events():
+    """The events of deck digital_therm2bin_late: (k, kind, start s, end s)."""
+    ev = []
+    for line in (CASES / "digital_therm2bin_late.sp").read_text().splitlines():
+        if line.startswith("* event:"):
+            k, kind, a, b = line.split()[2:]
+            ev.append((int(k), kind, float(a) * 1e-12, float(b) * 1e-12))
+    return ev
+
+
+FIRM_FRAC = 0.1     # a pin that the step does not move stays within 10 % of vdd of its rail
+
+
+def late_comparator_excursions(r):
+    """For each event of the late deck: (k, kind, worst distance of a pin that the code's step
+    k-1 <-> k must not move from its rail (V), the codes read at vdd/2 over the window)."""
+    t, vdd = r["time"], r["vdd"]
+    out = []
+    for k, kind, a, b in late_events():
+        lo, hi = GRAY[k - 1], GRAY[k]
+        m = (t >= a) & (t <= b)
+        worst = 0.0
+        for j in range(3):
+            if (lo >> j) & 1 == (hi >> j) & 1:
+                rail = vdd * ((lo >> j) & 1)
+                worst = max(worst, float(np.max(np.abs(r[f"v(b{j})"][m] - rail))))
+        pins = sum((r[f"v(b{j})"][m] > vdd / 2).astype(int) << j for j in range(3))
+        out.append((k, kind, worst, sorted({gray2bin(int(g)) for g in pins})))
+    return out
+
+
+@pytest.mark.parametrize("corner", CORNERS_RUN)
+def test_therm2bin_late_comparator_moves_one_pin(corner):
+    """A late, slow or metastable comparator at the code's 1/0 boundary (c2, c4, c6 between
+    the codes k-1 and k, every other input settled) moves one output pin only: the others stay
+    within FIRM_FRAC vdd of their rails over the whole event, so a capture at any instant and
+    any flop threshold reads k-1 or k (the binary encoder read 3 or 0 for c2, 7 or 4 for c6)."""
+    ev = late_events()
+    assert {(k, kind) for k, kind, _, _ in ev} >= {(k, x) for k in (2, 4, 6) for x in
+                                                  ("rise", "fall", "slowrise", "slowfall", "mid")}
+    r = run_deck("digital_therm2bin_late", corner)
+    res = late_comparator_excursions(r)
+    for (k, kind, worst, codes), (_, _, a, b) in zip(res, ev):
+        assert worst < FIRM_FRAC * r["vdd"], (k, kind, worst)
+        assert set(codes) <= {k - 1, k}, (k, kind, codes)
+        # the step itself reaches the pins: k after a rise, k-1 after a fall
+        end = gray2bin(sum(digital(r, f"v(b{j})", b - 2e-12) << j for j in range(3)))
+        if kind in ("rise", "slowrise"):
+            assert end == k, (k, kind, end)
+        elif kind in ("fall", "slowfall"):
+            assert end == k - 1, (k, kind, end)
+    print(f"{corner}: late comparator, worst excursion of an unmoved pin "
+          f"{max(w for _, _, w, _ in res) * 1e3:.1f} mV (limit {FIRM_FRAC * r['vdd'] * 1e3:.0f} mV)")
 
 
 # ---------------------------------------------------------------- clkdiv4
