@@ -9,7 +9,9 @@
 // so no flop of either domain sees a release that is not registered in its own clock.
 // The divider is held by the clk_i reset, so clk_w stands low during reset.
 //
-// Data path (clk_w): 8:16 -> DFE (rafter_dfe, decisions to data_o) -> PRBS7 checker and
+// Data path: code_i carries the Gray code of each code (the lane's encoders, spice/
+// therm2bin.sp); rafter_gray2bin turns each of the eight to binary before the 8:16 (clk_i).
+// Then (clk_w): 8:16 -> DFE (rafter_dfe, decisions to data_o) -> PRBS7 checker and
 // sign-data LMS; calibration (rafter_cal) and the sequencer (rafter_seq) drive cal_o and the
 // trims; rafter_regs holds the register map (doc/registers.md).
 // clk_w leaves the block as clk_w_o, the receiver's parallel clock (a PHY's RX clock): the
@@ -60,11 +62,20 @@ module rafter_core (
     .clk_i(clk_w), .rst_ni, .d_i(rst_fall_n), .rst_no(rst_w_n)
   );
 
+  // ---- Gray to binary: the lane's encoders put each code's Gray code on its pins
+  // (spice/therm2bin.sp); everything from the 8:16 on works on binary codes.
+  logic [7:0][2:0] code_bin;
+  for (genvar j = 0; j < 8; j++) begin : gen_gray2bin
+    rafter_gray2bin #(.Width(3)) u_gray2bin (
+      .gray_i(code_i[j]), .bin_o(code_bin[j])
+    );
+  end
+
   // ---- 8:16
   logic [15:0][2:0] word;
   rafter_deser u_deser (
     .clk_i, .rst_fast_ni(rst_fast_n), .phase_i(phase), .clk_word_i(clk_w),
-    .rst_word_ni(rst_w_n), .code_i, .word_o(word)
+    .rst_word_ni(rst_w_n), .code_i(code_bin), .word_o(word)
   );
 
   // ---- register block

@@ -13,6 +13,11 @@
 //   prbs    PRBS7 of the bench itself as codes 6 (bit 1) and 1 (bit 0), with bit errors at
 //           chosen places (the checker's count is then known exactly);
 //   zero    all codes 0.
+// Codes are the values 0..7 everywhere in this bench (ring, files, prints); the pins code_i
+// carry their Gray code, as the lane's encoders (spice/therm2bin.sp) put it on da*/db*:
+// the model's rafter_next_word() gives Gray codes, which go to code_i as they are and are
+// decoded for the ring (gray2bin below); the other sources' codes are encoded (bin2gray).
+// The DUT turns them back to binary itself (rtl/rafter_gray2bin.sv).
 // Every applied period is kept in a ring with its line (or period) number, so that each
 // decision on data_o can be matched to the code it decided (DecLag below).
 //
@@ -80,6 +85,19 @@ module rafter_tb;
 
   always #(HalfPs) clk_i = ~clk_i;
 
+  // the Gray code on the lane's pins (g = n ^ (n >> 1)) and back (each bit the parity of the
+  // Gray bits at and above it), written here apart from the RTL's rafter_gray2bin
+  function automatic int bin2gray(int n);
+    return (n ^ (n >> 1)) & 7;
+  endfunction
+  function automatic int gray2bin(int g);
+    int n;
+    n = g & 4;
+    n |= ((n >> 1) ^ (g & 2)) & 2;
+    n |= ((n >> 1) ^ (g & 1)) & 1;
+    return n;
+  endfunction
+
   function automatic int cyc_now();
     return int'(($time - 64'(HalfPs)) / 64'(PeriodPs));
   endfunction
@@ -124,14 +142,22 @@ module rafter_tb;
 
   always @(posedge clk_i) begin
     int k, line;
-    int codes[8];
+    int codes[8], pins[8];
     k = cyc_now();
     line = -1;
-    for (int j = 0; j < 8; j++) codes[j] = 0;
+    for (int j = 0; j < 8; j++) begin
+      codes[j] = 0;
+      pins[j] = 0;
+    end
     unique case (src)
       SrcModel: begin
         push_model();
-        if (dpi_next_word(mh, codes) < 0) $fatal(1, "rafter_next_word: %s", dpi_error(mh));
+        if (dpi_next_word(mh, pins) < 0) $fatal(1, "rafter_next_word: %s", dpi_error(mh));
+        for (int j = 0; j < 8; j++) begin
+          if (pins[j] < 0 || pins[j] > 7)
+            $fatal(1, "rafter_next_word: code %0d out of 0..7", pins[j]);
+          codes[j] = gray2bin(pins[j]);
+        end
         line = line_next;
         line_next++;
       end
@@ -163,7 +189,7 @@ module rafter_tb;
     endcase
     for (int j = 0; j < 8; j++) begin
       ring_code[k % Ring][j] = codes[j];
-      code_i[j] <= 3'(codes[j]);
+      code_i[j] <= 3'((src == SrcModel) ? pins[j] : bin2gray(codes[j]));
     end
     ring_line[k % Ring] = line;
   end
