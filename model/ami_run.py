@@ -32,6 +32,10 @@ from pathlib import Path
 
 import numpy as np
 
+# The lane's pins carry the Gray code g of each code n (spice/therm2bin.sp); the logic decodes
+# it (rtl/rafter_gray2bin.sv: n2 = g2, n1 = g2 ^ g1, n0 = g2 ^ g1 ^ g0). GRAY2BIN[g] = n.
+GRAY2BIN = np.array([0, 1, 3, 2, 7, 6, 4, 5])
+
 HERE = Path(__file__).resolve().parent
 AMI_DIR = HERE / "ami"
 LIB_NAME = "librafter_rx.so"
@@ -322,13 +326,15 @@ class SampleModel:
     def set_idle(self, idle):
         return self._check(self.lib.rafter_set_idle(self.h, int(idle)))
 
-    def words(self, n):
-        """n words of eight codes as an (n, 8) int array."""
+    def words(self, n, pins=False):
+        """n words of eight codes as an (n, 8) int array: the codes 0..7, decoded from the Gray
+        code that rafter_next_word gives (what the lane's pins carry) as the logic decodes it
+        (gray2bin, rtl/rafter_gray2bin.sv); pins=True: the Gray codes as given."""
         out = np.empty((n, 8), dtype=int)
         for i in range(n):
             self._check(self.lib.rafter_next_word(self.h, self._word))
             out[i] = self._word[:]
-        return out
+        return out if pins else GRAY2BIN[out]
 
     def latency(self):
         return self.lib.rafter_latency(self.h)

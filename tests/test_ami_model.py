@@ -245,16 +245,37 @@ def sp_ref(params, i, code):
     return float(np.interp(code, tc, row))
 
 
-def therm2bin_ref(c):
-    """spice/therm2bin.sp, from its header: c[1..7]; c0 = 1, c8 = 0; majority cleanup;
-    b2 = t4, b1 = t2 m4 + t6, b0 = t1 m2 + t3 m4 + t5 m6 + t7 (m = not t)."""
+def _cleanup(c):
     x = [1] + list(c) + [0]
     t = [None] + [int(x[k - 1] + x[k] + x[k + 1] >= 2) for k in range(1, 8)]
-    m = [None] + [1 - v for v in t[1:]]
-    b2 = t[4]
-    b1 = (t[2] & m[4]) | t[6]
-    b0 = (t[1] & m[2]) | (t[3] & m[4]) | (t[5] & m[6]) | t[7]
-    return 4 * b2 + 2 * b1 + b0
+    return t, [None] + [1 - v for v in t[1:]]
+
+
+def therm2gray_ref(c):
+    """spice/therm2bin.sp, from its header, the pins: c[1..7]; c0 = 1, c8 = 0; majority
+    cleanup; g2 = t4, g1 = t2 m6, g0 = t1 m3 + t5 m7 (m = not t), returned as b2 b1 b0."""
+    t, m = _cleanup(c)
+    return 4 * t[4] + 2 * (t[2] & m[6]) + ((t[1] & m[3]) | (t[5] & m[7]))
+
+
+def gray2bin_ref(g):
+    """rtl/rafter_gray2bin.sv: n2 = g2, n1 = g2 ^ g1, n0 = g2 ^ g1 ^ g0."""
+    n2 = (g >> 2) & 1
+    n1 = n2 ^ ((g >> 1) & 1)
+    return 4 * n2 + 2 * n1 + (n1 ^ (g & 1))
+
+
+def code_ref(c):
+    """The code of a bank's decisions as the logic sees it: the pins, decoded."""
+    return gray2bin_ref(therm2gray_ref(c))
+
+
+def binary_ref(c):
+    """The binary encoder that therm2bin was before issue 14 (b2 = t4, b1 = t2 m4 + t6,
+    b0 = t1 m2 + t3 m4 + t5 m6 + t7), for the single-bubble tolerance it keeps."""
+    t, m = _cleanup(c)
+    return (4 * t[4] + 2 * ((t[2] & m[4]) | t[6])
+            + ((t[1] & m[2]) | (t[3] & m[4]) | (t[5] & m[6]) | t[7]))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -692,6 +713,9 @@ def _force(s, bank, pattern):
 
 
 def test_sample_codes_follow_therm2bin(sample, params):
+    """rafter_next_word gives the pins' Gray code of each bank's decisions (every 7-bit
+    pattern); SampleModel.words decodes it as the logic does."""
+    import ami_run
     s = sample
     s.set_cal(1)
     s.set_idle(1)
@@ -700,14 +724,29 @@ def test_sample_codes_follow_therm2bin(sample, params):
         pb = (pa * 37 + 11) % 128                # a different pattern on bank b
         _force(s, 0, pa)
         _force(s, 1, pb)
-        w = s.words(2)
+        w = s.words(2, pins=True)
         bits_a = [(pa >> k) & 1 for k in range(7)]
         bits_b = [(pb >> k) & 1 for k in range(7)]
-        assert np.all(w[:, 0::2] == therm2bin_ref(bits_a)), (pa, w)
-        assert np.all(w[:, 1::2] == therm2bin_ref(bits_b)), (pb, w)
+        assert np.all(w[:, 0::2] == therm2gray_ref(bits_a)), (pa, w)
+        assert np.all(w[:, 1::2] == therm2gray_ref(bits_b)), (pb, w)
+        assert np.all(ami_run.GRAY2BIN[w[:, 0::2]] == code_ref(bits_a)), (pa, w)
+        v = s.words(2)
+        assert np.all(v[:, 0::2] == code_ref(bits_a)), (pa, v)
+        assert np.all(v[:, 1::2] == code_ref(bits_b)), (pb, v)
+    assert [int(ami_run.GRAY2BIN[g]) for g in range(8)] == [gray2bin_ref(g) for g in range(8)]
     # the examples of the cell's header: one bubble beside the boundary gives the middle code
-    assert therm2bin_ref([1, 1, 0, 1, 0, 0, 0]) == 3
-    assert therm2bin_ref([1, 1, 1, 0, 1, 0, 0]) == 4
+    assert code_ref([1, 1, 0, 1, 0, 0, 0]) == 3
+    assert code_ref([1, 1, 1, 0, 1, 0, 0]) == 4
+    # the single-bubble tolerance of the binary encoder is kept: its code on every clean word
+    # and every word one bit away from one; one pin a step of a clean code
+    therm = [[1] * n + [0] * (7 - n) for n in range(8)]
+    words = {tuple(w[:j] + [1 - w[j]] + w[j + 1:]) for w in therm for j in range(7)}
+    words |= {tuple(w) for w in therm}
+    assert len(words) == 44
+    assert all(code_ref(list(w)) == binary_ref(list(w)) for w in words)
+    assert [code_ref(w) for w in therm] == list(range(8))
+    assert all(bin(therm2gray_ref(therm[n]) ^ therm2gray_ref(therm[n + 1])).count("1") == 1
+               for n in range(7))
 
 
 def _toggle_prob(s, index, nwords=24):

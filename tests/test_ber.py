@@ -147,12 +147,15 @@ def _levels(ami_text, trims):
 
 
 def _therm2bin(c):
+    """The code that the logic sees of a bank's decisions: therm2bin's Gray code on the pins
+    (spice/therm2bin.sp: cleanup, g2 = t4, g1 = t2 !t6, g0 = t1 !t3 + t5 !t7), decoded as
+    rtl/rafter_gray2bin.sv does (ami_run.GRAY2BIN)."""
     x = [1] + list(c) + [0]
     t = [None] + [int(x[k - 1] + x[k] + x[k + 1] >= 2) for k in range(1, 8)]
-    b2 = t[4]
-    b1 = (t[2] & (1 - t[4])) | t[6]
-    b0 = (t[1] & (1 - t[2])) | (t[3] & (1 - t[4])) | (t[5] & (1 - t[6])) | t[7]
-    return 4 * b2 + 2 * b1 + b0
+    g2 = t[4]
+    g1 = t[2] & (1 - t[6])
+    g0 = (t[1] & (1 - t[3])) | (t[5] & (1 - t[7]))
+    return int(ami_run.GRAY2BIN[4 * g2 + 2 * g1 + g0])
 
 
 def test_receiver_decisions_and_feedback_follow_the_logic_rule(so, tmp_path):

@@ -71,17 +71,24 @@ std::vector<int> prbs7_period(unsigned seed) {
     return out;
 }
 
-int therm2bin(const int c[9]) {
+int therm2gray(const int c[9]) {
     int x[9];
     x[0] = 1;
     x[8] = 0;
     for (int k = 1; k <= 7; ++k) x[k] = c[k] ? 1 : 0;
     int t[8];
     for (int k = 1; k <= 7; ++k) t[k] = (x[k - 1] + x[k] + x[k + 1]) >= 2 ? 1 : 0;
-    int b2 = t[4];
-    int b1 = (t[2] & !t[4]) | t[6];
-    int b0 = (t[1] & !t[2]) | (t[3] & !t[4]) | (t[5] & !t[6]) | t[7];
-    return (b2 << 2) | (b1 << 1) | b0;
+    int g2 = t[4];
+    int g1 = t[2] & !t[6];
+    int g0 = (t[1] & !t[3]) | (t[5] & !t[7]);
+    return (g2 << 2) | (g1 << 1) | g0;
+}
+
+int gray2bin(int g) {
+    const int n2 = (g >> 2) & 1;
+    const int n1 = n2 ^ ((g >> 1) & 1);
+    const int n0 = n1 ^ (g & 1);
+    return (n2 << 2) | (n1 << 1) | n0;
 }
 
 void Prbs7Check::push(int b) {
@@ -874,7 +881,7 @@ void AmiRx::init(double *impulse, long row_size, long aggressors, double sample_
         for (int pat = 0; pat < 128; ++pat) {
             int c[9] = {1, 0, 0, 0, 0, 0, 0, 0, 0};
             for (int k = 1; k <= kPerBank; ++k) c[k] = (pat >> (k - 1)) & 1;
-            lut_[pat] = therm2bin(c);
+            lut_[pat] = gray2bin(therm2gray(c));   // the code as the logic decodes the pins
         }
     }
     rng_.seed(static_cast<std::uint64_t>(p_.seed));
@@ -901,8 +908,8 @@ void AmiRx::init(double *impulse, long row_size, long aggressors, double sample_
       << (std::fabs(si_ / p_.ts - 1) < 1e-9 ? "" : " (resampled from ts " + fmt(p_.ts * 1e12) + " ps)")
       << "; decisions at phase " << fmt(phase_ * 1e12) << " ps + n UI (" << how << "); DFE h1 "
       << fmt(p_.dfe_h1) << " V, h2 " << fmt(p_.dfe_h2) << " V; "
-      << (rx_ ? "decisions by the receiver's comparators at the given trims, therm2bin and the "
-                "logic's DFE rule on codes (h1 " + fmt(h1q_) + ", h2 " + fmt(h2q_) + " codes)"
+      << (rx_ ? "decisions by the receiver's comparators at the given trims, therm2bin's Gray "
+                "code decoded as the logic decodes it and the logic's DFE rule on codes (h1 " + fmt(h1q_) + ", h2 " + fmt(h2q_) + " codes)"
               : std::string("sign decisions"))
       << "; decision input noise " << fmt(p_.noise_in) << " V rms, jitter " << fmt(p_.jitter_ui)
       << " UI rms; " << aggressors
@@ -930,7 +937,8 @@ int AmiRx::decide(long long n, double u) {
         return y > 0 ? 1 : -1;
     }
     // held = th_gain (u + input noise) + hold noise; bank n mod 2; comparator noise (no draw
-    // beyond 9 sigma, as the sample API); therm2bin; decide 1 when code >= K
+    // beyond 9 sigma, as the sample API); therm2bin's Gray code, decoded (lut_); decide 1 when
+    // code >= K
     double held = u;
     if (p_.noise_in > 0) held += p_.noise_in * gauss_(rng_);
     held *= p_.th_gain;
@@ -1119,11 +1127,12 @@ SampleRx::SampleRx(const std::string &ami_path, const std::string &channel_path,
 
     const long long s = seed >= 0 ? static_cast<long long>(seed) : static_cast<long long>(p_.seed);
     rng_.seed(static_cast<std::uint64_t>(s));
-    // therm2bin of every 7-bit decision pattern (bit k-1 = comparator k)
+    // the pins' Gray code (therm2gray) of every 7-bit decision pattern (bit k-1 = comparator k):
+    // next_word gives the logic what the lane's pins carry
     for (int pat = 0; pat < 128; ++pat) {
         int c[9] = {1, 0, 0, 0, 0, 0, 0, 0, 0};
         for (int k = 1; k <= kPerBank; ++k) c[k] = (pat >> (k - 1)) & 1;
-        lut_[pat] = therm2bin(c);
+        lut_[pat] = therm2gray(c);
     }
     for (int i = 0; i < kComparators; ++i) {
         trim_[i] = 16;
@@ -1271,7 +1280,7 @@ int SampleRx::ls_taps(int nwords, double *h1, double *h2, double *level) {
             const long n = static_cast<long>(m0 + j - cursor_);
             const double x[4] = {sent_bit(n) ? 1.0 : -1.0, sent_bit(n - 1) ? 1.0 : -1.0,
                                  sent_bit(n - 2) ? 1.0 : -1.0, 1.0};
-            const double y = codes[j] - 3.5;
+            const double y = gray2bin(codes[j]) - 3.5;   // the code, as the logic decodes it
             for (int a = 0; a < 4; ++a) {
                 r[a] += x[a] * y;
                 for (int b = 0; b < 4; ++b) A[a][b] += x[a] * x[b];

@@ -31,10 +31,15 @@ constexpr long kMaxPulse = 1L << 20;            // sample API: the pulse's lengt
  * new = r[6] ^ r[5] at the bottom and outputs it. Returns one period (127 bits, 0/1). */
 std::vector<int> prbs7_period(unsigned seed = 0x7F);
 
-/* therm2bin of spice/therm2bin.sp: c[1..7] the decisions (c[0], c[8] ignored: the cell ties
- * them to 1 and 0); majority cleanup t_k = MAJ(c_(k-1), c_k, c_(k+1)), then
- * b2 = t4, b1 = t2 !t4 + t6, b0 = t1 !t2 + t3 !t4 + t5 !t6 + t7. Returns b2 b1 b0 as 0..7. */
-int therm2bin(const int c[9]);
+/* therm2bin of spice/therm2bin.sp, the pins it drives: c[1..7] the decisions (c[0], c[8]
+ * ignored: the cell ties them to 1 and 0); majority cleanup t_k = MAJ(c_(k-1), c_k, c_(k+1)),
+ * then the Gray code g2 = t4, g1 = t2 !t6, g0 = t1 !t3 + t5 !t7. Returns b2 b1 b0 = g2 g1 g0
+ * as 0..7 (the Gray code of the cleaned code n: n ^ (n >> 1)). */
+int therm2gray(const int c[9]);
+
+/* The logic's conversion of a pin code to binary (rtl/rafter_gray2bin.sv): n2 = g2,
+ * n1 = g2 ^ g1, n0 = g2 ^ g1 ^ g0. Returns n as 0..7. */
+int gray2bin(int g);
 
 /* AMI_Init takes the through row and at most this many aggressor rows, each filtered with the
  * same linear response as row 0 (crosstalk seen through the same receiver); the .ami declares
@@ -197,7 +202,8 @@ class AmiRx {
     double feedback() const;      // the DFE's feedback in the output wave, V
     int decide(long long n, double u);   // decision n (+-1) on the buffer output u at its instant
     void draw_jitter();
-    // receiver decisions (trim given): comparators, therm2bin, the logic's rule on codes
+    // receiver decisions (trim given): comparators, therm2bin's Gray code decoded as the
+    // logic decodes it (gray2bin), the logic's rule on codes
     bool rx_ = false;
     double level_[kComparators] = {};   // thr_i + sp_i(trim_i), V at the held node
     double h1q_ = 0, h2q_ = 0;          // the code taps as the registers hold them (1/1024)
@@ -255,7 +261,7 @@ class SampleRx {
     int cursor_ = 0;                 // code m holds at phase + m UI and decides bit m - cursor_
     long long code_ = 0;             // index m of the next code
     int phase_idx_ = 0;              // m mod 127
-    int lut_[128];                   // therm2bin of each pattern of a bank's decisions
+    int lut_[128];                   // therm2gray of each pattern of a bank's decisions (pins)
     int trim_[kComparators];
     double offset_[kComparators];
     double level_[kComparators];     // decision level of each comparator, V at the held node

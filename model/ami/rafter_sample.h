@@ -40,7 +40,11 @@ int rafter_set_trim(void *h, int index, int code);
 int rafter_set_cal(void *h, int cal);
 int rafter_set_idle(void *h, int idle);
 
-/* The next eight codes (0..7) of one ckw period. Returns 0, or negative on error. */
+/* The next eight codes of one ckw period as the lane's pins carry them: the Gray code (0..7,
+ * b2 b1 b0 = g2 g1 g0) that spice/therm2bin.sp puts on the lane's code pins, which the logic
+ * turns back to binary (rtl/rafter_gray2bin.sv: n2 = g2, n1 = g2 ^ g1, n0 = g2 ^ g1 ^ g0;
+ * the code n is what the rest of this file calls a code: rafter_ls_taps fits n).
+ * Returns 0, or negative on error. */
 int rafter_next_word(void *h, int *codes /* [8] */);
 
 /* Facts for the bench's checks (not seen by the logic):

@@ -12,7 +12,8 @@ in by hand.
     large signal) -> buf_ir (the buffer's linear dynamics, unity DC) = buffer output
     -> track-and-hold: held value = th_gain x buffer output at the hold instant + kT/C noise
     -> 14 comparators: comparator i decides 1 when held + noise_comp > thr_i + sp_i(trim_i)
-    -> therm2bin of each bank's seven decisions -> 3-bit code
+    -> therm2bin of each bank's seven decisions -> the 3-bit code's Gray code on the pins
+    -> the logic's Gray-to-binary (rtl/rafter_gray2bin.sv) -> 3-bit code
 
 Bank a (comparators 0..6 = comparators 1..7) takes the even bits of a word, bank b
 (comparators 7..13) the odd bits: a word of eight codes is a0 b0 a1 b1 a2 b2 a3 b3 in time order.
@@ -193,7 +194,8 @@ samples): held = th_gain x (u + e_in) + e_hold (e_in: noise_in rms; e_hold: nois
 the seven comparators of bank n mod 2 (bank a, comparators 0..6, for even n; bank b, 7..13, for
 odd n: the sample API's code m is held by bank m mod 2 on the same time axis) decide 1 when
 held + e_comp > thr_i + sp_i(trim_i) (e_comp: noise_comp rms, one draw each, none beyond 9
-sigma as in the sample API); therm2bin gives the code; the logic's DFE rule
+sigma as in the sample API); therm2bin gives the Gray code, decoded as the logic decodes it
+(gray2bin) to the code; the logic's DFE rule
 (rtl/rafter_dfe.sv) decides d_n = 1 when code >= K = clamp(floor(4.5 + h1 d_(n-1) +
 h2 d_(n-2)), 0, 8), taps in code units. The output wave is the buffer output less the DFE
 feedback lsb / th_gain x (h1 d_(n-1) + h2 d_(n-2)) volts (lsb: the mean threshold step of the
@@ -229,9 +231,13 @@ for each comparator whose level is within 9 sigma of the held value (the others 
 a draw: the other outcome has a probability below 1e-18); draws come from one std::mt19937_64
 a handle. Level of comparator i: (cal ? 0 : thr_i) + sp_i(trim_i) + offset override, with
 sp_i linear in code between trim_codes. Idle: the held value is th_gain x buf_y(0) x
-sum(buf_ir) (`rafter_idle_mv`). Trims start at 16, cal and idle at 0. The codes are
-therm2bin of spice/therm2bin.sp (majority cleanup with c0 = 1, c8 = 0, then b2 = t4,
-b1 = t2 !t4 + t6, b0 = t1 !t2 + t3 !t4 + t5 !t6 + t7).
+sum(buf_ir) (`rafter_idle_mv`). Trims start at 16, cal and idle at 0. `rafter_next_word`
+gives what the lane's pins carry: therm2bin of spice/therm2bin.sp (majority cleanup with
+c0 = 1, c8 = 0, then the Gray code g2 = t4, g1 = t2 !t6, g0 = t1 !t3 + t5 !t7 on b2 b1 b0),
+which the logic decodes (rtl/rafter_gray2bin.sv: n2 = g2, n1 = g2 ^ g1, n0 = g2 ^ g1 ^ g0);
+`rafter_ls_taps` fits the decoded codes, and model/ami_run.py's `SampleModel.words` decodes
+them the same way (`pins=True`: the Gray codes). Before issue 14 therm2bin was binary; the
+decoded codes are the binary encoder's on every clean and single-bubble word.
 
 Statistical eye (model/stat_eye.py). `rafter_buffer_period` returns the noise-free buffer
 output over one PRBS7 period at ts (the steady state that the sample API holds),
