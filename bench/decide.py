@@ -11,6 +11,16 @@ TW = 8 * UI              # one word clock period (1.5 GHz)
 LSB_MV = 36.0            # nominal threshold step at the ADC input at tt (ref_ladder taps 18 mV apart);
                          # the lane bench takes each run's own step from its ladder taps
 
+# The lane's code pins carry the Gray code g of each code n (spice/therm2bin.sp: b2 b1 b0 =
+# g2 g1 g0); the logic decodes it (rtl/rafter_gray2bin.sv: n2 = g2, n1 = g2 ^ g1,
+# n0 = g2 ^ g1 ^ g0), and so does every reader of the transistor codes. GRAY2BIN[g] = n.
+GRAY2BIN = (0, 1, 3, 2, 7, 6, 4, 5)
+
+
+def pins_to_code(b0, b1, b2):
+    """The code of the three pins (0/1 each) of one slot, decoded as the logic decodes it."""
+    return GRAY2BIN[int(b0) + 2 * int(b1) + 4 * int(b2)]
+
 
 def crossings(t, v, level, rising=True):
     """Times at which v crosses level (linear interpolation), rising or falling."""
@@ -26,7 +36,8 @@ def crossings(t, v, level, rising=True):
 def capture_words(wave, vdd, t_settle):
     """Sample da*/db* half a word after each ckw rising edge; return (times, codes).
 
-    codes is a flat array in time order a0 b0 a1 b1 a2 b2 a3 b3 per word (blocks.md).
+    codes is a flat array in time order a0 b0 a1 b1 a2 b2 a3 b3 per word (blocks.md), each the
+    code 0..7 decoded from the pins' Gray code (pins_to_code).
     """
     t = wave["time"]
     rises = crossings(t, wave["v(ckw)"], vdd / 2, rising=True)
@@ -43,7 +54,7 @@ def capture_words(wave, vdd, t_settle):
         for slot in range(4):
             for bank in "ab":
                 bits = [np.interp(tsample, t, wave[f"v(d{bank}{slot}_{b})"]) > vdd / 2 for b in range(3)]
-                word.append(int(bits[0]) + 2 * int(bits[1]) + 4 * int(bits[2]))
+                word.append(pins_to_code(*bits))
         codes.extend(word)
     return ts, np.array(codes)
 

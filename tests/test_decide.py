@@ -71,3 +71,32 @@ def test_crossings_and_power():
     r = decide.crossings(t, v, 0.0, rising=True)
     assert len(r) == 5 and abs(r[1] - (200e-12 + 0.1 / (2 * np.pi * 5e9))) < 1e-13
     assert abs(decide.mean_power(t, np.full_like(t, 2e-3), 0, 1e-9) - 2e-3) < 1e-12
+
+
+def test_capture_words_decodes_the_pins_gray_code():
+    """The lane's pins carry the Gray code of each code (spice/therm2bin.sp); capture_words
+    reads every slot's three pins half a word after ckw rises and decodes them as the logic
+    does (rtl/rafter_gray2bin.sv: n2 = g2, n1 = g2 ^ g1, n0 = g2 ^ g1 ^ g0)."""
+    vdd = 0.7
+    tw = decide.TW
+    rng = np.random.default_rng(3)
+    nwords = 12
+    codes = rng.integers(0, 8, 8 * nwords)
+    dt = tw / 64
+    t = np.arange(0, nwords * tw, dt)
+    wave = {"time": t, "v(ckw)": vdd * ((t % tw) < tw / 2)}
+    for slot in range(4):
+        for bi, bank in enumerate("ab"):
+            g = codes[2 * slot + bi::8] ^ (codes[2 * slot + bi::8] >> 1)   # word w's code
+            # word w's pins change 10 ps after ckw rises at w tw (held from there to the next)
+            idx = np.clip(((t - 10e-12) // tw).astype(int), 0, nwords - 1)
+            for b in range(3):
+                wave[f"v(d{bank}{slot}_{b})"] = vdd * ((g[idx] >> b) & 1)
+    ts, got = decide.capture_words(wave, vdd, t_settle=0.0)
+    assert len(ts) >= nwords - 2
+    w = np.clip(((ts - 10e-12) // tw).astype(int), 0, nwords - 1)   # the word held at each sample
+    want = np.concatenate([codes[8 * k:8 * k + 8] for k in w])
+    assert np.array_equal(got, want)
+    assert len(set(w)) == len(w)                 # one sample a word: the test reads each word
+    assert [decide.pins_to_code(g & 1, (g >> 1) & 1, g >> 2) for g in range(8)] == \
+        [0, 1, 3, 2, 7, 6, 4, 5]

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import decide
 import ngdeck
 
 RUN = Path(os.environ.get("RAFTER_SAMPLER_RUN", ngdeck.REPO / "build" / "pytest" / "sampler"))
@@ -123,6 +124,10 @@ def test_flash_bank_codes(corner):
         c = [int(at(w, f"v(xfb.c{j})", (k + 1) * T - 2e-12) > v / 2) for j in range(1, 8)]
         assert c == sorted(c, reverse=True), (k, c)  # a clean thermometer code
         b = [int(at(w, f"v(b{j})", (k + 1) * T + 40e-12) > v / 2) for j in range(3)]
-        assert b[0] + 2 * b[1] + 4 * b[2] == sum(c), (k, c, b)
+        # the pins carry the Gray code of the code (spice/therm2bin.sp), read as the lane
+        # bench reads them (decide.pins_to_code)
+        n = sum(c)
+        assert b[0] + 2 * b[1] + 4 * b[2] == n ^ (n >> 1), (k, c, b)
+        assert decide.pins_to_code(*b) == n, (k, c, b)
         codes.append(sum(c))
     assert codes == list(range(8)), codes
