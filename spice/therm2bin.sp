@@ -39,11 +39,11 @@
 * 29 / 37 / 25 ps). About 7.3 uW at tt with a random clean code every 6 GHz cycle (64 codes of
 * default_rng(1), the same run for the binary encoder gave 9.5 uW; a scratch deck beside the
 * test's, same loads).
-* Late comparator (deck digital_therm2bin_late, tests/test_digital.py at tt): c2, c4 or c6
-* alone stepping between k-1 and k (10 ps and 100 ps edges, 150 ps at vdd/2) moved the other
-* two pins by at most 0.1 mV, so the code read was k-1 or k throughout. The binary encoder in
-* the same deck read 3 (c2), 7 (c6) and 0, 1, 5, 7 (c4) at vdd/2 for 0.5 to 38.5 ps of each
-* event (doc/failures.md).
+* Late comparator (deck digital_therm2bin_late, tests/test_digital.py at tt, ss, ff): c2, c4
+* or c6 alone stepping between k-1 and k (10 ps and 100 ps edges, 150 ps at vdd/2) moved the
+* other two pins by at most 0.1 / 0.2 / 0.1 mV, so the code read was k-1 or k throughout. The
+* binary encoder in the same deck at tt read 3 (c2) and 7 (c6) at vdd/2 for up to 4 and 6 ps of
+* an event, and 0, 1, 5 or 7 (c4) for 10 to 39 ps of each (doc/failures.md).
 * slvt throughout. Each local net (m_k, t_k, stack nodes, y, b0..b2) carries {cw*wscale}.
 .subckt therm2bin c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 vdd vss wscale=1
 * ---- cleanup, k=1: m1 = NOR(c1, c2)

@@ -53,7 +53,7 @@ xl2 b2 0 l2 lb2 vdd 0 tspc_dff
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 0.5p 4200.0p
+tran 1p 4200.0p
 wrdata digital_therm2bin_late.dat v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(b0) v(b1) v(b2)
 .endc
 .end

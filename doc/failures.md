@@ -188,15 +188,15 @@ each part.
   resolving, read another code: 3 for c2 and 7 for c6, at the DFE's threshold or a full step
   off, and 0, 1, 5 or 7 for c4. Deck tests/cases/digital_therm2bin_late.sp (c2, c4 or c6 alone
   stepping with 10 ps and 100 ps edges and sitting 150 ps at vdd/2, the rest settled) on the
-  binary cell of 945526b at tt (a scratch run of the deck, build/old_late): a wrong code at
-  vdd/2 for 0.5 to 4.5 ps of each c2 event, 1.5 to 6.5 ps of each c6 event and 9.5 to 38.5 ps
-  of each c4 event. Cause: a binary code flips several bits at one step. Fix: a Gray encoder
+  binary cell of 945526b at tt (a scratch run of the deck, its 1 ps points, build/old_late): a
+  wrong code at vdd/2 for up to 4 ps of a c2 event (in five of its six), 1 to 6 ps of each c6
+  event and 10 to 39 ps of each c4 event. Cause: a binary code flips several bits at one step. Fix: a Gray encoder
   after the same majority cleanup (g2 = t4, g1 = t2 m6, g0 = t1 m3 + t5 m7: each comparator's
   step moves one pin), decoded in the logic after the demultiplexer (rtl/rafter_gray2bin.sv),
   and the same decoding in the model (rafter_next_word gives the Gray code, GetWave decodes it)
   and in the lane bench (decide.pins_to_code). In the same deck the pins that a step must not
-  move moved at most 0.1 mV (tests/test_digital.py, test_therm2bin_late_comparator_moves_one_pin
-  at tt), so the code read is k-1 or k; the single-bubble tolerance is unchanged, and the cell
+  move moved at most 0.1 / 0.2 / 0.1 mV at tt / ss / ff (tests/test_digital.py,
+  test_therm2bin_late_comparator_moves_one_pin), so the code read is k-1 or k; the single-bubble tolerance is unchanged, and the cell
   got faster and smaller (29/37/25 to 22.4/28.9/18.7 ps at tt/ss/ff, 9.5 to 7.3 uW at tt).
 
 ## Logic, model and the loop between them
