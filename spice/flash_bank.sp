@@ -4,8 +4,9 @@
 * vbn, stopped by cal) - seven sa_comp, comparator k with (rp, rn) = (r_k, r_8-k), i.e. a
 * threshold of (k - 4) x 36 mV on inp - inn, trim tk_0..tk_4 (tk_4 the MSB, code 16 = no
 * correction), clocked by ck (the bank's buffered comparator clock: evaluate while high) -
-* therm2bin (c1..c7 = comparator outputs q, c1 the lowest threshold) to b2 b1 b0.
-* Codes: 0 when inp - inn < -108 mV ... 7 when inp - inn > +108 mV (before the comparators'
+* therm2bin (c1..c7 = comparator outputs q, c1 the lowest threshold) to the Gray code of the
+* count on b2 b1 b0 (one pin moves a comparator step; the logic decodes it to binary).
+* Codes (as counts): 0 when inp - inn < -108 mV ... 7 when inp - inn > +108 mV (before the comparators'
 * kick-back gain error, see sa_comp/th).
 * The leaves put {cw*wscale} on every net of this cell (taps, c_k, cb_k, b0..b2); the qb
 * outputs cb1..cb7 are left unloaded.

@@ -4,7 +4,8 @@
 *   padp/padn - rx_term (50 ohm per side, 150 fF pad) - ctle (transformer feedback, sets the
 *   input common mode) - rx_buf (resistively loaded pair, tail from rx_bias) - two th, bank a
 *   tracking on ck0 and bank b on ck180 - flash_bank a/b (ladder, seven trimmed StrongARMs,
-*   thermometer-to-binary) - demux4 a/b (TSPC 1:4) - da*/db* codes at the word clock ckw.
+*   thermometer to Gray code) - demux4 a/b (TSPC 1:4) - da*/db* codes (Gray, decoded to
+*   binary in the logic, rtl/rafter_gray2bin.sv) at the word clock ckw.
 *   clkdiv4 divides ck180 by four to ckw, shared by both banks.
 *
 * Clocks: one clkbuf per load, so that each load's edge is set by its own chain:
