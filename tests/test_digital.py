@@ -291,13 +291,21 @@ def test_tspc_characterise(corner):
     """Bisection of setup (10 % clock-to-q push-out, and capture failure) and hold."""
     vdd = CORNER[corner][2]
 
-    def sim(v0, v1, t1, t2):
+    def sim(v0, v1, t1, t2, tstop=None):
         p = {"v0": v0, "v1": v1, "t1": f"{t1*1e12:.3f}p", "t2": f"{t2*1e12:.3f}p"}
-        return run_deck("digital_tspc_timing", corner, params=p)
+        return run_deck("digital_tspc_timing", corner, params=p,
+                        tstop_ps=None if tstop is None else tstop * 1e12)
 
     r = sim(0, 0, 100e-12, 600e-12)
     ck = cross(r["time"], r["v(ck)"], vdd / 2)
     e = ck[ck > 0.5 * T][0]                    # the buffered edge near T + 22 ps
+    # Nothing below reads past e + T/2 (q before the next edge), so the runs of the bisections
+    # stop 20 ps after it (about 292 of the deck's 700 ps at tt): a transient does not look
+    # ahead, and with the same largest step (0.5 ps, below span / 50) the waveforms up to the
+    # shorter stop are the same points (checked at tt while this was changed: the deck with
+    # t1 = 170 ps, t2 = 589 ps stopped at 292 ps and at 700 ps, time, ck, d, q and qb equal to
+    # 0.0 over the 618 points before the stop), so every decision of the bisections is too.
+    t_end = e + T / 2 + 20e-12
     res = {}
     for pol in (1, 0):
         v0, v1 = (0, vdd) if pol else (vdd, 0)
@@ -307,25 +315,25 @@ def test_tspc_characterise(corner):
             tq = tq[(tq > e) & (tq < e + T / 2)]
             return digital(rr, "v(q)", e + T / 2 - 5e-12), (tq[0] - e if len(tq) else np.inf)
 
-        good, tcq0 = q_after(sim(v0, v1, e - 60e-12, e + 400e-12))
+        good, tcq0 = q_after(sim(v0, v1, e - 60e-12, e + 400e-12, t_end))
         assert good == pol
         # bisections to 90 ps / 2^6 = 1.4 ps, well inside the bounds asserted below
         lo, hi = -30e-12, 60e-12                 # setup: data change s before the edge
         for _ in range(6):
             mid = (lo + hi) / 2
-            g, tc = q_after(sim(v0, v1, e - mid, e + 400e-12))
+            g, tc = q_after(sim(v0, v1, e - mid, e + 400e-12, t_end))
             lo, hi = (lo, mid) if (g == pol and tc <= 1.1 * tcq0) else (mid, hi)
         su10 = hi
         lo, hi = -30e-12, su10
         for _ in range(6):
             mid = (lo + hi) / 2
-            g, _ = q_after(sim(v0, v1, e - mid, e + 400e-12))
+            g, _ = q_after(sim(v0, v1, e - mid, e + 400e-12, t_end))
             lo, hi = (lo, mid) if g == pol else (mid, hi)
         sufail = hi
         lo, hi = -30e-12, 60e-12                 # hold: data leaves h after the edge
         for _ in range(6):
             mid = (lo + hi) / 2
-            rr = sim(v0, v1, e - 60e-12, e + mid)
+            rr = sim(v0, v1, e - 60e-12, e + mid, t_end)
             g, _ = q_after(rr)
             m = (rr["time"] > e + tcq0 + 15e-12) & (rr["time"] < e + T / 2 - 5e-12)
             steady = np.all(np.abs(rr["v(q)"][m] - pol * vdd) < 0.2 * vdd)
