@@ -1,6 +1,20 @@
 import os
 import sys
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 for sub in ("bench", "model", "tests"):
     sys.path.insert(0, os.path.join(ROOT, sub))
+
+
+@pytest.fixture(scope="session")
+def so(tmp_path_factory):
+    """The model's library (model/ami, make OUT=...), built once for every test file that takes
+    it (test_ami_model, test_ber, test_frontend_short, test_reach_model, test_timing_margin;
+    each built its own copy of the same sources before, about 15 CPU s a build). The library's
+    only state across calls is its handle registry, whose tokens are never reused, so the
+    files cannot see each other's handles. tests/test_ibis.py builds its own beside its copy of
+    the committed IBIS files, as the .ibs names it."""
+    import ami_run
+    return ami_run.build(tmp_path_factory.mktemp("ami_build"))

@@ -159,10 +159,7 @@ def write_cases(folder):
 # ---------------------------------------------------------------------------------------------
 # fixtures and references
 # ---------------------------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def so(tmp_path_factory):
-    import ami_run
-    return ami_run.build(tmp_path_factory.mktemp("ami_build"))
+# so: the model's library, built once a session (tests/conftest.py)
 
 
 @pytest.fixture(scope="module")

@@ -9,6 +9,7 @@ a model (the blocks bench uses the logic's own): the trim code whose switching p
 Expectations come from the definitions (the thermometer comparators, therm2bin, the logic's DFE
 rule; a Poisson-like count), computed here, not from the model's own output.
 """
+import copy
 import math
 import re
 import sys
@@ -32,9 +33,7 @@ def files(corner):
     return str(CASES / f"rafter_rx_{corner}.ami"), str(CASES / f"channel_{corner}.txt")
 
 
-@pytest.fixture(scope="module")
-def so(tmp_path_factory):
-    return ami_run.build(tmp_path_factory.mktemp("ami"))
+# so: the model's library, built once a session (tests/conftest.py)
 
 
 _trained = {}
@@ -64,6 +63,27 @@ def stat(so, corner, trims=None, sigma_in=NOISE_IN, jitter=JITTER_UI, taps=None)
         return stat_eye.StatEye.from_model(s, trims or t, h1, h2, sigma_in, jitter)
     finally:
         s.close()
+
+
+# stat_eye.time_domain_checks' results by everything they depend on (the eye's contents, the
+# library, the files, trims, phase, targets and seed; not the folder its .ami copies go to):
+# test_blocks_bench_prints_the_error_rate_and_its_checks runs the bench's ber_estimate on the
+# tt model with the trims, taps, noise, jitter, targets and seed of
+# test_statistical_eye_agrees_with_getwave_counts[tt], whose three GetWave counts (about 45 s)
+# it would otherwise run again; a call with any other argument runs GetWave.
+_real_checks = stat_eye.time_domain_checks
+_checks = {}
+
+
+def time_domain_checks(eye, so, ami_path, pulse_path, workdir, trims, phase, targets, seed=1):
+    key = (so, ami_path, pulse_path, tuple(int(t) for t in trims), float(phase),
+           tuple(tuple(t) for t in targets), int(seed), eye.buf.tobytes(), eye.levels.tobytes(),
+           eye.ts, eye.ui, eye.g, eye.latency, eye.h1, eye.h2, eye.noise_hold, eye.noise_comp,
+           eye.sigma_in, eye.jitter_ui)
+    if key not in _checks:
+        _checks[key] = _real_checks(eye, so, ami_path, pulse_path, workdir, trims, phase,
+                                    targets, seed=seed)
+    return copy.deepcopy(_checks[key])
 
 
 def ami_with(tmp_path, corner, leaves, name="x.ami"):
@@ -272,7 +292,7 @@ def test_statistical_eye_agrees_with_getwave_counts(so, tmp_path, corner):
     trims, _, _, phase, _ = trained(so, corner)
     eye = stat(so, corner)
     ami, ch = files(corner)
-    checks = stat_eye.time_domain_checks(eye, so, ami, ch, str(tmp_path), trims, phase, TARGETS)
+    checks = time_domain_checks(eye, so, ami, ch, str(tmp_path), trims, phase, TARGETS)
     for c in checks:
         assert -3.1 < c["log10"] < -1.9, c
         assert c["errors"] >= 100 and c["lost"] == 0, c
@@ -355,7 +375,7 @@ def test_a_moved_trim_raises_the_error_rate(so, tmp_path):
     assert rates[1] > 1.5 * rates[0]
 
 
-def test_blocks_bench_prints_the_error_rate_and_its_checks(so, tmp_path, capsys):
+def test_blocks_bench_prints_the_error_rate_and_its_checks(so, tmp_path, capsys, monkeypatch):
     """bench/rafter_bench.py ber_estimate (the blocks bench's part after its timing margin) on
     the committed tt model with the trims and taps above in place of the logic's training:
     `log10_ber = ...` finite, its `from:` provenance, three checks with no miss, the bathtub."""
@@ -368,6 +388,9 @@ def test_blocks_bench_prints_the_error_rate_and_its_checks(so, tmp_path, capsys)
     loop = {"so": so, "ami": ami, "channel": ch, "train": train,
             "timing": {"noise": {"phase0": phase}}}
     figures = {}
+    # its GetWave counts are test_statistical_eye_agrees_with_getwave_counts[tt]'s, if that ran
+    # with the same arguments (time_domain_checks above)
+    monkeypatch.setattr(stat_eye, "time_domain_checks", time_domain_checks)
     rafter_bench.ber_estimate({"corner": "tt", "dir": str(tmp_path)}, loop, figures)
     text = capsys.readouterr().out
     vals = {m.group(1): float(m.group(2)) for m in

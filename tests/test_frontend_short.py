@@ -67,10 +67,7 @@ def write(tmp_path, name, values):
     return p
 
 
-@pytest.fixture(scope="module")
-def so(tmp_path_factory):
-    import ami_run
-    return ami_run.build(tmp_path_factory.mktemp("ami_build"))
+# so: the model's library, built once a session (tests/conftest.py)
 
 
 def _prbs(n):

@@ -102,10 +102,7 @@ def test_loss_deck_gives_the_bench_channels_loss(tmp_path):
     assert 0 < loss[10] < loss[20] and loss[10] == pytest.approx(loss[20] / 2, abs=0.5)
 
 
-@pytest.fixture(scope="module")
-def so(tmp_path_factory):
-    import ami_run
-    return ami_run.build(tmp_path_factory.mktemp("ami"))
+# so: the model's library, built once a session (tests/conftest.py)
 
 
 def test_bench_channel_pulse_gives_the_committed_eye(so, tmp_path):

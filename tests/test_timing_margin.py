@@ -15,6 +15,8 @@ the window is the bit less its edge crossings, wider than through the channel, a
 it widens as the edges steepen; a tap wrong by one code and more noise narrow it; a channel
 delayed by whole samples delays the window by as much.
 """
+import copy
+
 import numpy as np
 import pytest
 
@@ -34,29 +36,53 @@ SENT = np.array(prbs.prbs7(LAST + 256), dtype=int)
 NOISE_OFF = {"noise_hold": 0.0, "noise_comp": 0.0}
 
 
-@pytest.fixture(scope="module")
-def so(tmp_path_factory):
-    return ami_run.build(tmp_path_factory.mktemp("ami"))
+# so: the model's library, built once a session (tests/conftest.py)
 
 
 def files(corner):
     return f"{CASES}/rafter_rx_{corner}.ami", f"{CASES}/channel_{corner}.txt"
 
 
+# trained() and window() keep their results by what they depend on (the library, the texts
+# of the .ami and pulse files, trims, taps, noise; seed 1 throughout; not the run folder, which
+# holds only the sweep's edited copies of the .ami): the window of a corner's committed model
+# at its own trims and taps is what five tests take (test_window_holds_own_phase_under_one_ui
+# and, noise-free, test_zero_isi_window_is_the_bit, test_a_tap_wrong_by_one_code_narrows and
+# test_more_noise_narrows, which also takes the one with noise, and at tt
+# test_a_delayed_channel_delays_the_window), and each computed it again; the zero-ISI window
+# at 0.143 V without noise is both zero-ISI tests'. 17 of the file's 58 sweeps were repeats.
+_memo = {}
+
+
+def _text(path):
+    with open(path) as fh:
+        return fh.read()
+
+
+def _kept(key, make):
+    if key not in _memo:
+        _memo[key] = make()
+    return copy.deepcopy(_memo[key])
+
+
 def trained(so, ami, channel):
     """(trims, h1, h2): the model's best trims and its least-squares taps at those trims."""
-    s = ami_run.SampleModel(so, ami, channel, 1)
-    trims = [s.best_trim(i) for i in range(14)]
-    for i, c in enumerate(trims):
-        s.set_trim(i, c)
-    h1, h2, _ = s.ls_taps(4000)
-    s.close()
-    return trims, h1, h2
+    def make():
+        s = ami_run.SampleModel(so, ami, channel, 1)
+        trims = [s.best_trim(i) for i in range(14)]
+        for i, c in enumerate(trims):
+            s.set_trim(i, c)
+        h1, h2, _ = s.ls_taps(4000)
+        s.close()
+        return trims, h1, h2
+    return _kept(("trained", so, _text(ami), _text(channel)), make)
 
 
 def window(so, ami, channel, trims, h1, h2, wdir, noise):
-    return model_loop.timing_window(so, ami, channel, trims, h1, h2, SENT, FIRST, LAST,
-                                    str(wdir), noise=noise, seed=1)
+    return _kept(("window", so, _text(ami), _text(channel), tuple(int(t) for t in trims),
+                  float(h1), float(h2), bool(noise)),
+                 lambda: model_loop.timing_window(so, ami, channel, trims, h1, h2, SENT, FIRST,
+                                                  LAST, str(wdir), noise=noise, seed=1))
 
 
 def edited_ami(path, src, values):
