@@ -609,3 +609,47 @@ each part.
   envelope (std::exp of its time constants) and the merged code brought them in after the
   glibc work had wrapped the symbols it met. Fix: exp and pow wrapped onto their GLIBC_2.2.5
   versions as fmod and log are (model/ami/glibc_compat.cpp); GLIBC_2.18 at most again.
+
+## CI's CPU: the fit's comparator searches, the lane's bits, the tests (issue 14, helper "cispice")
+Scratch runs of bench/fit_decks.py's comparators() alone, at tt and ss on the code of 945526b
+(tt from the blocks bench's own header at tt; ss the same header with the ss corner's values),
+one ngspice run at a time, on a machine at a load of 13 to 16 of 8 cores (a deck's CPU moved by
+up to 25 % with it; the time points are the firmer count). In the blocks bench at tt the fit
+took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time points each,
+66 cycles), and at ss 4 points went to the searches at static codes (fit_comp2 6.2 s, fit_comp3
+13.0 s).
+- **A bisection at the later codes (measured, not taken).** SAR_NEXT (0, 4, 2, 1, 0.5, 0)
+  instead of (0, 3, 2, 1, 0.5, 0.5, 0): one cycle less a code (58 cycles, 6013 time points a
+  deck, 12 % fewer), the same 0.5 mV bracket and a reach of 7.5 mV. It left 35 of the 126
+  points at tt and 27 at ss unbracketed, and their searches again at static codes cost more
+  than the cycles saved (175.5 and 179.6 CPU s of comparator decks against 134 to 149 and
+  177.4). Cause: a code's second cycle decides while its trim DACs still settle (about 24 % of
+  the change left at tt), and that decision leads the first step; the shipped steps (3, then
+  2 + 1 + 0.5 + 0.5 = 4) can climb back past a wrong one, a plain bisection cannot (e.g. ca1 at
+  code 8, tt: sent down from 61 mV, it ended at 54.8 mV below its 55.05 mV point, 0 at every
+  later decision). The shipped steps stay.
+- **The lane's solver options on the comparator decks (measured, not taken).** `.option klu
+  minbreak=1e-16` gave the same 6853 time points and switching points equal to 7 nV, at the
+  same CPU within the load's noise (61.7 / 72.7 s against 71.1 / 72.0 s).
+- **A 4 ps largest step (measured, not taken)** moved switching points by up to 17 mV at tt
+  and left 20 points unbracketed, as the 3 ps run of the mismatch bench's note above found.
+- **A start table of today's comparators (measured, not taken).** SP_START_MV is the mean
+  switching point of the seed-1 comparators when the deck was built; today's mean at tt is
+  111.9 79.8 49.1 24.1 4.9 -13.8 -37.7 -66.8 -89.3 mV (fit_comp at tt), 6 mV above the table
+  at code 0 and 4.5 mV below it at code 31, and at ss the later codes' starts were up to 8.2 mV
+  off. With that mean as the table, ss needed no search again (0 of 126 points, 121.7 CPU s of
+  decks against 177.4 with 4 again), tt none as before; the points moved by at most 0.54 mV
+  (ss) and 0.50 mV (tt), all within the 1 mV the fit allows but 2 of 126 at ss just outside
+  the two runs' joint brackets (by 0.03 mV: the search's path moves the DACs' kick-back
+  history). Not taken now: the trim of sa_comp is being changed in this issue (its reach),
+  which moves every switching point but code 16's, so the table is to be measured again from
+  the new comparators (and the fitted trims may move by a code where a point moves 0.5 mV).
+- **The lane's bits.** No bit can go: the checker counted 256 to 272 bits (at least 254
+  required), and it counts whole 16-bit words from its lock to the last whole word, so a
+  shorter run loses a whole word (to 240) at the corner that counts 256.
+- **Tests.** test_tspc_characterise ran 40 transients of 700 ps where it reads to e + T/2
+  (about 272 ps at tt): they stop 20 ps after it (the same waveform points up to there), 101.5
+  instead of 204.9 CPU s with the same printed setup, hold and clock-to-q. Five test files built
+  the same model library (about 15 CPU s a build), and test_timing_margin and test_ber ran the
+  same sweeps and GetWave checks in several tests: one build a session and the shared results
+  kept, 339.0 instead of 528.8 CPU s for the five files, the same 132 tests passing.
