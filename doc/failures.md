@@ -644,9 +644,11 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   history). Not taken now: the trim of sa_comp is being changed in this issue (its reach),
   which moves every switching point but code 16's, so the table is to be measured again from
   the new comparators (and the fitted trims may move by a code where a point moves 0.5 mV).
-- **The lane's bits.** No bit can go: the checker counted 256 to 272 bits (at least 254
-  required), and it counts whole 16-bit words from its lock to the last whole word, so a
-  shorter run loses a whole word (to 240) at the corner that counts 256.
+- **The lane's bits (not cut).** The checker counted 256 to 272 bits in the CI run of 80fc980
+  (at least 254 required); it counts whole 16-bit words from its lock, so a shorter run that
+  costs the corner at 256 a word leaves it at 240. Whether SPARE_BITS or SETTLE_BITS could lose
+  a few bits without that depends on each corner's latency and lock word, which only a lane run
+  at each of the four settings shows (about 17 CPU minutes each); not run here.
 - **Tests.** test_tspc_characterise ran 40 transients of 700 ps where it reads to e + T/2
   (about 272 ps at tt): they stop 20 ps after it (the same waveform points up to there), 101.5
   instead of 204.9 CPU s with the same printed setup, hold and clock-to-q. Five test files built
