@@ -644,6 +644,12 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   history). Not taken now: the trim of sa_comp is being changed in this issue (its reach),
   which moves every switching point but code 16's, so the table is to be measured again from
   the new comparators (and the fitted trims may move by a code where a point moves 0.5 mV).
+- **The trim fault's fit (measured, open).** With tests/faults/trim_pair_gate.patch's line in
+  the tt cells (scratch run of comparators() at tt as above), every one of the 126 points ran
+  out of its search's range and was searched again (14 near, the rest over +-255.5 mV from 0 in
+  six decks of 21 comparators): 401.9 CPU s of comparator decks against 143.1 healthy, at each
+  of the fault's three corners (about 13 CPU minutes of a CI run beyond a healthy fit). The wide
+  search is what finds a comparator that its trim cannot move; not changed here.
 - **The lane's bits (not cut).** The checker counted 256 to 272 bits in the CI run of 80fc980
   (at least 254 required); it counts whole 16-bit words from its lock, so a shorter run that
   costs the corner at 256 a word leaves it at 240. Whether SPARE_BITS or SETTLE_BITS could lose
