@@ -171,6 +171,13 @@ def blocks(ctx, figures):
         out(k, v)
     for line in prov:
         say(line)
+    import buf_margin      # rx_buf's current, gain, bandwidth and 1 dB compression
+    fig, prov = buf_margin.measure(os.path.join(ctx["dir"], "buf"), ctx["header"], ctx["netlist"])
+    for k, v in fig.items():
+        figures[k] = v
+        out(k, v)
+    for line in prov:
+        say(line)
     cdir = os.path.join(ctx["dir"], "channel")
     os.makedirs(cdir, exist_ok=True)
     ch = channel_check.run(cdir, plot_path=os.path.join(cdir, "channel_loss.png"))
