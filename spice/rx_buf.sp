@@ -12,32 +12,29 @@
 *                          vss                             vss
 *
 * outp - outn = +A (inp - inn): the inp device drives outn.
-* - Load: RL = 252 ohm per side from vc, Rc = 290 ohm from vdd to vc. The differential
+* - Load: RL = 252 ohm per side from vc, Rc = 250 ohm from vdd to vc. The differential
 *   signal currents of the two sides cancel at vc, so the differential load is RL alone:
 *   the same 252 ohm as the Thevenin resistance of the earlier divider (360 ohm to vdd with
-*   840 ohm to vss per side), hence the same gain and bandwidth. Rc carries only the two tail
-*   currents (0.72 mA) and drops the common mode to 0.40 V at tt: 0.72 mA x 290 ohm +
-*   0.36 mA x 252 ohm = 0.30 V below vdd. The divider's 840 ohm legs to vss carried 0.95 mA
-*   that did no work; without them rx_buf takes 0.721 mA instead of 1.672 mA at tt
-*   (0.042 instead of 0.098 pJ/bit), 0.688 / 0.739 mA at ss / ff instead of 1.447 / 1.958 mA
-*   (bench/buf_margin.py, build/explore A against base, h14-rxbuf).
-*   Cost: the common mode is now a fixed current through resistors, no longer a ratio of
-*   vdd, and spreads with vdd and rscale together: 0.399 / 0.335 / 0.473 V at tt/ss/ff
-*   (the divider: 0.399 / 0.365 / 0.435 V). The track-and-hold switches get more gate drive
-*   at ss (their weak corner) and 38 mV less at ff (their strong corner): the held nodes' -3 dB
-*   through the tracking th is 44 GHz at ff instead of 49 GHz (same bench).
-* - Rdeg = 520 ohm: gain A = RL/(1/gm + Rdeg/2), 0.53/0.48/0.54 at tt/ss/ff, set mostly by
-*   the resistor ratio; it keeps the pair linear for the equaliser's +-0.3 V peaks and puts
-*   the lane's signal in the ADC's range (thresholds 0, +-36, +-72, +-108 mV). The static 1 dB
-*   compression of the differential input is at 272 / 263 / 280 mV (tt/ss/ff; the divider
-*   load: 265 / 252 / 265 mV): the pair's drains sit lower at ss and still leave the devices
-*   saturated at the peaks.
+*   840 ohm to vss per side), hence about the same gain and bandwidth. Rc carries only the
+*   two tail currents (0.72 mA): 0.72 mA x 250 ohm + 0.36 mA x 252 ohm = 0.27 V below vdd.
+*   The divider's 840 ohm legs to vss carried 0.95 mA that did no work; without them rx_buf
+*   takes 0.722 mA instead of 1.672 mA at tt (0.042 instead of 0.098 pJ/bit), 0.691 / 0.740
+*   mA at ss / ff instead of 1.447 / 1.958 mA (bench/buf_margin.py on this file and on the
+*   divider, h14-rxbuf, build/explore).
+* - Rc = 250 ohm sets the common mode: a fixed current through resistors, no longer a ratio
+*   of vdd, so it spreads with vdd and rscale together: 0.429 / 0.366 / 0.499 V at tt/ss/ff
+*   (the divider: 0.399 / 0.365 / 0.435 V). It is set by ss: there the pair's drains are
+*   lowest and its gain falls with them (-6.34 dB at 0.336 V with Rc = 290 ohm, -5.97 dB at
+*   0.366 V with 250 ohm; the divider -5.98 dB at 0.365 V); the blocks bench's error-rate
+*   estimate at ss fell from -13.2 to -10.7 with Rc = 290 ohm (build/blocks_ss_b908f0b).
+*   The track-and-hold switches get less gate drive at tt and ff: the held nodes' -3 dB
+*   through the tracking th is 35.6 / 38.8 GHz at tt / ff (the divider: 38.9 / 49 GHz).
 * - N1, N2: nmos_slvt, 64 fins, 0.36 mA each (6 uA per fin, Vgs ~0.29 V): the sources sit
 *   near 0.16 V with the equaliser's 0.45 V common mode, leaving the tails saturated.
 * - Nt1, Nt2: nmos_lvt, 80 fins on vbn (rx_bias: 5 uA per fin), 0.36 mA per side (0.15 V
 *   across them against 0.34 V across the diode of rx_bias).
 * - Bandwidth: 252 ohm with the lane's load (bank a's th in track with its flash bank, bank
-*   b's th in hold, cw): -3 dB at 49.5 / 42.6 / 61.2 GHz (tt/ss/ff, bench/buf_margin.py;
+*   b's th in hold, cw): -3 dB at 50.1 / 42.2 / 65.9 GHz (tt/ss/ff, bench/buf_margin.py;
 *   49.5 / 42.2 / 59.8 GHz with the divider load).
 * - cw on every local net.
 .subckt rx_buf inp inn outp outn vbn vdd vss wscale=1
@@ -46,7 +43,7 @@ N2 outp inn sn vss nmos_slvt l=20n nfin=64
 Rdeg sp sn {520*rscale}
 Nt1 sp vbn vss vss nmos_lvt l=20n nfin=80
 Nt2 sn vbn vss vss nmos_lvt l=20n nfin=80
-Rc vdd vc {290*rscale}
+Rc vdd vc {250*rscale}
 RLp vc outp {252*rscale}
 RLn vc outn {252*rscale}
 Cw_outp outp vss {cw*wscale}
