@@ -166,6 +166,16 @@ each part.
   opposite directions: 0.32 V at ss and 0.48 V at ff, too little gate drive for the slvt
   switches at ss. Fix: a divider load (360 ohm to vdd, 840 ohm to vss) makes the open-circuit
   level a ratio of vdd: 0.399 / 0.365 / 0.435 V at tt / ss / ff.
+- **rx_buf's divider spent half of the lane's energy** (issue 14: 49 % of 0.197 pJ/bit, its
+  840 ohm legs 0.95 mA that did no work). Fix (h14-rxbuf): the two load resistors go to a
+  common node fed by one resistor from vdd; the differential currents cancel there, so the
+  differential load stays 252 ohm: 0.722 instead of 1.672 mA at tt (bench/buf_margin.py).
+- **The buffer's gain at ss falls with its output common mode.** The first common-node load
+  (Rc = 290 ohm) kept 0.40 V at tt but gave 0.336 V at ss, where the pair's drains came 30 mV
+  closer to its sources: gain -6.34 instead of -5.98 dB, and the blocks bench's error-rate
+  estimate at ss fell from -13.20 to -10.71 (build/blocks_ss_b908f0b of h14-rxbuf). Fix:
+  Rc = 250 ohm, the common mode 0.43 V at tt so that ss keeps 0.366 V and -5.97 dB; ff goes
+  to 0.499 V (0.24 V of switch gate drive at ff's strong devices).
 - **Q above 10 at ff.** With lscale 0.9 and rscale 0.85 a series resistance sized for Q = 10 at
   tt gave Q above 10 at ff. Fix: the series resistance is sized for Q = 10 at ff
   (Rs = (0.90/0.85) 2π 6 GHz L / 10), so Q is below 10 at tt and ss.
