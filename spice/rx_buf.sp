@@ -20,15 +20,21 @@
 *   The divider's 840 ohm legs to vss carried 0.95 mA that did no work; without them rx_buf
 *   takes 0.722 mA instead of 1.672 mA at tt (0.042 instead of 0.098 pJ/bit), 0.691 / 0.740
 *   mA at ss / ff instead of 1.447 / 1.958 mA (bench/buf_margin.py on this file and on the
-*   divider, h14-rxbuf, build/explore).
+*   divider, h14-rxbuf: build/explore; the same figures in the blocks part of
+*   build/lane_tt_c250, build/blocks_ss_c250, build/blocks_ff_c250 at 1fde546). The lane at
+*   tt (build/lane_tt_c250): 0.142 instead of 0.197 pJ/bit, rx_buf 30 % of it (was 49 %).
 * - Rc = 250 ohm sets the common mode: a fixed current through resistors, no longer a ratio
 *   of vdd, so it spreads with vdd and rscale together: 0.429 / 0.366 / 0.499 V at tt/ss/ff
 *   (the divider: 0.399 / 0.365 / 0.435 V). It is set by ss: there the pair's drains are
 *   lowest and its gain falls with them (-6.34 dB at 0.336 V with Rc = 290 ohm, -5.97 dB at
 *   0.366 V with 250 ohm; the divider -5.98 dB at 0.365 V); the blocks bench's error-rate
-*   estimate at ss fell from -13.2 to -10.7 with Rc = 290 ohm (build/blocks_ss_b908f0b).
+*   estimate at ss fell from -13.2 to -10.7 with Rc = 290 ohm (build/blocks_ss_b908f0b) and
+*   is -13.29 with 250 ohm (build/blocks_ss_c250).
 *   The track-and-hold switches get less gate drive at tt and ff: the held nodes' -3 dB
-*   through the tracking th is 35.6 / 38.8 GHz at tt / ff (the divider: 38.9 / 49 GHz).
+*   through the tracking th is 35.6 / 30.4 / 38.8 GHz at tt / ss / ff (the divider: 38.9 /
+*   30.5 / 49 GHz). The blocks bench at ff with this file against the divider
+*   (build/blocks_ff_c250, build/blocks_ff_base): th gain 0.869 / 0.845, log10 BER estimate
+*   -13.10 / -13.24, short-channel eye 240.7 / 234.5 mV.
 * - N1, N2: nmos_slvt, 64 fins, 0.36 mA each (6 uA per fin, Vgs ~0.29 V): the sources sit
 *   near 0.16 V with the equaliser's 0.45 V common mode, leaving the tails saturated.
 * - Nt1, Nt2: nmos_lvt, 80 fins on vbn (rx_bias: 5 uA per fin), 0.36 mA per side (0.15 V
