@@ -124,8 +124,8 @@ def corner_context(args):
 
 
 def th_clock_sizes(ctx):
-    """The clkbuf parameters (nf1..nf4) of the track-and-holds' clock chains, Xckth_a and
-    Xckth_b, as spice/rafter_lane.sp instantiates them (the pre-run builds the same chains)."""
+    """The clkbuf parameters (nf1..nf4, and nf3n if given) of the track-and-holds' clock
+    chains, Xckth_a and Xckth_b, as spice/rafter_lane.sp instantiates them (the pre-run builds the same chains)."""
     path = os.path.join(ctx["parents"], "rafter_lane.sp")
     with open(path) as f:
         text = f.read()
@@ -134,8 +134,9 @@ def th_clock_sizes(ctx):
         m = re.findall(rf"(?im)^{inst}\s+\S+\s+\S+\s+\S+\s+\S+\s+clkbuf\s+(.*)$", text)
         if len(m) != 1:
             raise BenchError(f"{path}: {len(m)} lines of {inst} ... clkbuf, expected one")
-        nf = re.findall(r"\b(nf[1-4]=\S+)", m[0])
-        if sorted(x.split("=")[0] for x in nf) != ["nf1", "nf2", "nf3", "nf4"]:
+        nf = re.findall(r"\b(nf[1-4]n?=\S+)", m[0])      # nf3n: the th chains' weak N3n
+        if sorted(x.split("=")[0] for x in nf if not x.startswith("nf3n")) != [
+                "nf1", "nf2", "nf3", "nf4"]:
             raise BenchError(f"{path}: {inst} does not give nf1..nf4: {m[0]}")
         sizes[inst] = " ".join(nf)
     return sizes
@@ -171,6 +172,12 @@ def blocks(ctx, figures):
         out(k, v)
     for line in prov:
         say(line)
+    import th_margin              # th overlap, kick-back, buffer jump (bench/th_margin.py)
+    fig, prov = th_margin.measure(ctx, os.path.join(ctx["dir"], "th_margin"))
+    for k, v in fig.items():
+        figures[k] = v
+        out(k, v)
+    say(prov[0])
     cdir = os.path.join(ctx["dir"], "channel")
     os.makedirs(cdir, exist_ok=True)
     ch = channel_check.run(cdir, plot_path=os.path.join(cdir, "channel_loss.png"))

@@ -4,8 +4,20 @@
 * nmos_slvt fin, so equal fins give near-equal rise and fall); slvt for speed at ss.
 * Sizes are instance parameters, a stage fan-out of about 2.5-3 into the load; the input is an
 * ideal bench phase, so nf1 is small. Defaults (2 4 8 16) are the lane's demux4 ck set.
+* nf3n (0: the same as nf3) sets the third stage's NMOS alone. A weak N3n pulls n3 down
+* slowly, so ckout's rising edge comes later while its falling edge (n3 pulled up by N3p) keeps
+* its delay: the track-and-hold chains use it so that each th starts to track only after the
+* other bank's switch has stopped (non-overlapping clocks, issue 14).
 * Sets for the lane (50 % delay after the ideal phase edge, tt / ss / ff):
 *   th         2 4 10 24  one th (~4 fF)    falls 16.8 / 21.1 / 14.4 ps; 20-80 % edge 3.9 ps (tt, 5 fF)
+*              nf3n=4     (the lane's set)  falls as above; rises about 5 ps later than it falls,
+*                                           which leaves a gap of 5.1 / 4.6 / 5.0 (4.8 at ss with wire_th=2)
+*                                           ps (tt / ss / ff) between one bank's switch stopping
+*                                           and the other's starting, and costs 5.2 ps of track
+*                                           time (81.6 to 76.4 ps at tt): bench/th_margin.py's
+*                                           th_overlap_ps and th_track_ps (its standalone runs
+*                                           on the lane of this change, issue 14). nf3n=2 gave
+*                                           a 12.7 ps gap and 68.3 ps of track at tt
 *   sa_comp    2 6 2 24   seven sa_comp     rises 27.1 / 33.3 / 23.5 ps (8 fF lumped); on the real
 *                         (~8 fF)           th and sa_comp 10.2 / 11.7 / 9.4 ps after the th
 *                                           clock falls (9.4 ps at ss with wire_th=2): the hold
@@ -17,13 +29,13 @@
 *   delay stages, 1-fin stages into 10-fin stages.
 * (decks tests/cases/digital_clockplan.sp and digital_clock_loads.sp)
 * Each local net (n1 n2 n3 ckout) carries {cw*wscale} to vss.
-.subckt clkbuf ckin ckout vdd vss nf1=2 nf2=4 nf3=8 nf4=16 wscale=1
+.subckt clkbuf ckin ckout vdd vss nf1=2 nf2=4 nf3=8 nf4=16 nf3n=0 wscale=1
 N1p n1 ckin vdd vdd pmos_slvt l=20n nfin={nf1}
 N1n n1 ckin vss vss nmos_slvt l=20n nfin={nf1}
 N2p n2 n1 vdd vdd pmos_slvt l=20n nfin={nf2}
 N2n n2 n1 vss vss nmos_slvt l=20n nfin={nf2}
 N3p n3 n2 vdd vdd pmos_slvt l=20n nfin={nf3}
-N3n n3 n2 vss vss nmos_slvt l=20n nfin={nf3}
+N3n n3 n2 vss vss nmos_slvt l=20n nfin={nf3n>0 ? nf3n : nf3}
 N4p ckout n3 vdd vdd pmos_slvt l=20n nfin={nf4}
 N4n ckout n3 vss vss nmos_slvt l=20n nfin={nf4}
 Cw1 n1 vss {cw*wscale}

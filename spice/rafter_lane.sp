@@ -9,7 +9,12 @@
 *
 * Clocks: one clkbuf per load, so that each load's edge is set by its own chain:
 *   ckth_a/b   ck0/ck180 to the track-and-holds (wscale = wire_th with the th, as the
-*              specification asks for the track-and-holds and their clock buffers);
+*              specification asks for the track-and-holds and their clock buffers); their
+*              third stage's NMOS is 4 fins of 10 (nf3n=4), so each th clock rises about 5 ps
+*              later than it falls: non-overlapping, one bank's switch stops conducting about
+*              5 ps before the other's starts (gap 5.1 / 4.6 / 5.0 ps at tt / ss / ff, 4.8 at
+*              ss with wire_th=2, against an overlap of 0.0 to 0.1 ps before), for 5.2 ps less
+*              track time (76.4 ps at tt); bench/th_margin.py (th_overlap_ps, th_track_ps);
 *   ckc_a/b    ck180/ck0 to the comparators: bank a decides while ck0 is low, i.e. while its
 *              track-and-hold holds; its chain is a little slower than the th's, so the hold
 *              has begun when the StrongARMs fire;
@@ -18,7 +23,7 @@
 *   ckdv       ck180 to the divider: ckw then loads both banks just after bank b has
 *              captured, so that a word is a0 b0 a1 b1 a2 b2 a3 b3 in time order.
 * Sizes of each chain are instance parameters of clkbuf, chosen for its load (clkbuf.sp gives
-* each set's delay): th 2 4 10 24, comparators 2 6 2 24 (the 2-fin third stage is the delay
+* each set's delay): th 2 4 10 24 with nf3n=4, comparators 2 6 2 24 (the 2-fin third stage is the delay
 * that puts the StrongARMs' edge about 10 ps after the hold edge), demux 2 4 8 16, divider 1 2 4 8.
 *
 * Ports: shared/spec/blocks.md, supplies last. Every local net carries {cw*wscale}.
@@ -38,8 +43,8 @@ Xbias iref vbn vdd vss rx_bias
 Xbuf ctp ctn bufp bufn vbn vdd vss rx_buf
 
 * track-and-holds and their clock chains (wire loads scaled by wire_th)
-Xckth_a ck0 ckth_a vdd vss clkbuf nf1=2 nf2=4 nf3=10 nf4=24 wscale={wire_th}
-Xckth_b ck180 ckth_b vdd vss clkbuf nf1=2 nf2=4 nf3=10 nf4=24 wscale={wire_th}
+Xckth_a ck0 ckth_a vdd vss clkbuf nf1=2 nf2=4 nf3=10 nf4=24 nf3n=4 wscale={wire_th}
+Xckth_b ck180 ckth_b vdd vss clkbuf nf1=2 nf2=4 nf3=10 nf4=24 nf3n=4 wscale={wire_th}
 Xtha bufp bufn ckth_a tha_p tha_n vdd vss th wscale={wire_th}
 Xthb bufp bufn ckth_b thb_p thb_n vdd vss th wscale={wire_th}
 

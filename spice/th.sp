@@ -19,6 +19,12 @@
 *   signal more (see the report).
 *   Ndmp/Ndmn 24 fins (half of the switch).
 *   Nckn/Nckp 8 fins: drive the two dummies (about 3 fF) with an edge close to ck's.
+* In the lane (bench/th_margin.py at tt, issue 14): the clocks do not overlap (clkbuf.sp,
+* nf3n), the switch conducts 76.4 ps a period; the hold edge leaves the held differential at
+* 1.07 times the buffer's (a gain, residual 0.22 mV rms); the comparators' kick-back leaves
+* 0.86 of it at their clock's rise and 0.81 20 ps later (held_fraction_clk, _20ps); the other
+* bank's switch turning on moves the buffer output by 47 mV rms (67 mV at most), mostly the
+* charge of its hold node shared with the buffer, which settles within the track.
 * Input capacitance while tracking about 9 fF per side (ck high, comparators in reset);
 * under 0.6 fF while holding.
 * Every local net (outp, outn, ckb) carries {cw*wscale}; the lane passes wscale={wire_th}.

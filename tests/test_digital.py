@@ -266,7 +266,8 @@ def test_clockplan_word_order(corner):
 # ---------------------------------------------------------------- clock loads of part h3
 @pytest.mark.parametrize("corner", CORNERS_RUN)
 def test_th_and_comparator_clocks_on_real_loads(corner):
-    """clkbuf(ck0) on one th, clkbuf(ck180) on seven sa_comp: the hold begins first."""
+    """clkbuf(ck0) on one th, clkbuf(ck180) on seven sa_comp: the hold begins first; the th
+    clock's rising (tracking) edge is later than its falling edge (non-overlap, nf3n)."""
     r = run_deck("digital_clock_loads", corner)
     t, vdd = r["time"], r["vdd"]
     tmin = 2 * T
@@ -277,12 +278,16 @@ def test_th_and_comparator_clocks_on_real_loads(corner):
     d_th = np.median([thf[thf > e][0] - e for e in ck0f if e > tmin])
     d_cm = np.median([cmr[cmr > e][0] - e for e in ck180r if e > tmin])
     assert d_cm - d_th > 5e-12, (d_th, d_cm)
+    ck0r = cross(t, r["v(ck0)"], vdd / 2, True)
+    thr = cross(t, r["v(thck)"], vdd / 2, True)
+    d_th_r = np.median([thr[thr > e][0] - e for e in ck0r if e > tmin and np.any(thr > e)])
+    assert d_th_r - d_th > 3e-12, (d_th_r, d_th)
     # input sign after its change in period m is + for even m; decided before period m+1 ends
     for m in range(2, 9):
         for q in ("v(q1)", "v(q4)", "v(q7)"):
             assert digital(r, q, (m + 1) * T + 60e-12) == int(m % 2 == 0), (q, m)
-    print(f"{corner}: th clock falls {d_th*1e12:.1f} ps, comparator clock rises {d_cm*1e12:.1f} ps "
-          f"after the ideal edges ({(d_cm-d_th)*1e12:.1f} ps later)")
+    print(f"{corner}: th clock falls {d_th*1e12:.1f} ps (rises {d_th_r*1e12:.1f} ps), comparator "
+          f"clock rises {d_cm*1e12:.1f} ps after the ideal edges ({(d_cm-d_th)*1e12:.1f} ps later)")
 
 
 # ---------------------------------------------------------------- tspc_dff characterisation

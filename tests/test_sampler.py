@@ -126,3 +126,35 @@ def test_flash_bank_codes(corner):
         assert b[0] + 2 * b[1] + 4 * b[2] == sum(c), (k, c, b)
         codes.append(sum(c))
     assert codes == list(range(8)), codes
+
+
+# ---------------------------------------------------------------- th overlap (issue 14)
+@pytest.mark.parametrize("corner", CORNERS_RUN)
+def test_th_clocks_do_not_overlap(corner):
+    """bench/th_margin.py's deck on the lane's th, clock chains and one flash bank: one bank's
+    switch stops conducting at least 3 ps before the other's starts, the switch still tracks
+    for at least 70 ps a period, and the figures are finite."""
+    import sys
+    sys.path.insert(0, str(ngdeck.REPO / "bench"))
+    import th_margin
+    wdir = RUN / f"th_margin_{corner}"
+    fig, prov = th_margin.measure(th_margin.standalone_ctx(corner, wdir), str(wdir))
+    assert fig["th_overlap_ps"] < -3.0, fig
+    assert fig["th_track_ps"] > 70.0, fig
+    assert all(np.isfinite(v) for v in fig.values()), fig
+    assert 0.5 < fig["held_fraction_20ps"] <= fig["held_fraction_clk"] < 1.0, fig
+    assert "th_margin.sp" in prov[0]
+
+
+def test_th_margin_takes_the_lane_chains():
+    """The deck's th and comparator clock chains are the lane's own instance lines."""
+    import sys
+    sys.path.insert(0, str(ngdeck.REPO / "bench"))
+    import th_margin
+    ch = th_margin.lane_chain_params(str(ngdeck.REPO / "spice"))
+    lane = (ngdeck.REPO / "spice" / "rafter_lane.sp").read_text()
+    for inst in ("Xckth_a", "Xckth_b", "Xckc_a"):
+        assert re.search(rf"(?m)^{inst} .* clkbuf {re.escape(ch[inst])}$", lane), inst
+    ctx = {"corner": "tt", "header": "h", "netlist": "n", "parents": str(ngdeck.REPO / "spice")}
+    deck = th_margin.deck_text(ctx)[0]
+    assert f"clkbuf {ch['Xckth_a']}" in deck and f"clkbuf {ch['Xckc_a']}" in deck

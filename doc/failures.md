@@ -182,6 +182,22 @@ each part.
   after the 50 % point of the clock's fall, when the 10 ps edge has just ended and the dummy's
   charge is still settling (7 mV off at tt). Fix: the test reads it 10 ps after, where the
   lane's comparators fire (0.3 and 1.9 mV off for +100 and -100 mV).
+- **The two banks' track-and-hold switches overlapped** (issue 14). The th clock chains of
+  both banks were the same symmetric inverter chain on complementary phases, so one bank's
+  switch started to conduct as the other's stopped: bench/th_margin.py read an overlap of
+  0.0 ps at tt (+0.1 ps with a 0.25 ps step) at 0.1 % of the on conductance, and the review's
+  reading found 0.6 ps (at most 1.3 ps), which lets the other bank's charge onto the sample.
+  Fix: the third stage of the th chains has a weak NMOS (clkbuf nf3n=4 of 10 fins), so each th
+  clock rises about 5 ps later than it falls: a gap of 5.1 / 4.6 / 5.0 ps at tt / ss / ff
+  (4.8 at ss with wire_th=2), for 5.2 ps less track time (76.4 ps at tt). The residual of the held value
+  against the buffer's fell from 0.67 to 0.22 mV rms and the buffer's jump at the hold edge
+  from 55 to 47 mV rms at tt; the buffer's common-mode jump rose from 10 to 26 mV (the
+  off-going switch's charge and the on-going one's no longer cancel), which settles within
+  the track.
+- **A crossing read by linear interpolation of an exponential.** The first overlap reading
+  interpolated the switch's gds linearly between time points, in subthreshold, and read the
+  overlap 1.2 ps too high at a 2 ps step (0.6 ps at 1 ps). Fix: th_margin interpolates log(gds);
+  2 ps against 0.25 ps then differ by 0.11 ps.
 
 ## Logic, model and the loop between them
 - **A comparator stuck at 1 read as the one below it.** In the first calibration a comparator
