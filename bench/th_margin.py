@@ -47,6 +47,10 @@ ck180 falling; t_off, t_on as defined under th_overlap_ps):
                       largest |vd_buf(t) - vd_buf(t_on - 1 ps)| for t from t_on - 1 ps to
                       t_on + 15 ps; rms and largest over those edges, mV;
   th_jump_cm_mv_max   the same for the buffer's common mode, the largest, mV.
+  th_bw_ghz           from a second, AC deck with the same loads (bank a's switch gate at vdd,
+                      bank b's at 0, bank a's comparator clock low): the -3 dB frequency of
+                      bank a's hold node's differential response to the buffer input, GHz (the
+                      bandwidth that more hold capacitance would cost).
 """
 import os
 import re
@@ -92,6 +96,8 @@ PRE_EDGE = 3e-12                # the buffer's value this long before the th clo
 FIRE_AFTER = 20e-12
 GSHUNT = ".option gshunt=1e-9"  # as the other decks (floating hold and dynamic nodes)
 SOLVER = ".option klu minbreak=1e-16"
+AC_F = (1e8, 1e11)              # the bandwidth deck's sweep, 40 points a decade
+AC_PTS_DEC = 40
 
 
 def lane_chain_params(parents):
@@ -109,8 +115,68 @@ def lane_chain_params(parents):
     return out
 
 
-def _trims(bank, code=16):
+def _trims(code=16):
+    """flash_bank's trim pins t1_0 .. t7_4 at one code for all seven (hi = vdd, lo = 0)."""
     return " ".join(("hi" if (code >> b) & 1 else "lo") for k in range(1, 8) for b in range(5))
+
+
+def _front(ctx):
+    """Includes, supply, bias and rx_buf at the ctle's own output common mode, its input from
+    the differential source s (defined by the caller)."""
+    return [
+        f".include {ctx['header']}", f".include {ctx['netlist']}",
+        f".include {os.path.join(ctx['parents'], 'flash_bank.sp')}",
+        "Vsup vsup 0 {vdd}", "Iref 0 iref dc 20u", "Xbias iref vbn vsup 0 rx_bias",
+        "Cw_vbn vbn 0 {cw}",
+        "* the ctle's own output common mode: a ctle with rx_term and no input, copied by Bcm",
+        "Xterm0 p0 n0 0 rx_term", "Xctle0 p0 n0 ct0p ct0n vsup 0 ctle",
+        "Bcm cm 0 V={0.5*(v(ct0p)+v(ct0n))}",
+        "Eip ip cm s 0 0.5", "Ein in cm s 0 -0.5",
+        "Xbuf ip in bufp bufn vbn vsup 0 rx_buf",
+        "Cw_bufp bufp 0 {cw}", "Cw_bufn bufn 0 {cw}"]
+
+
+def _wires():
+    """The lane's wire load on the deck's nets (cw * wire_th on the th nets and chains)."""
+    out = []
+    for net, w in (("ckth_a", "wire_th"), ("ckth_b", "wire_th"), ("tha_p", "wire_th"),
+                   ("tha_n", "wire_th"), ("thb_p", "wire_th"), ("thb_n", "wire_th"),
+                   ("ckc_a", None), ("ba0", None), ("ba1", None), ("ba2", None)):
+        out.append(f"Cw_{net} {net} 0 {{cw*{w}}}" if w else f"Cw_{net} {net} 0 {{cw}}")
+    return out
+
+
+def ac_deck_text(ctx, out="th_margin_ac.txt"):
+    """AC from the buffer input to bank a's hold node while it tracks (its switch's gate at
+    vdd, bank b's at 0, bank a's comparators in reset), loads as in deck_text."""
+    return "\n".join([
+        f"* RAFTER th_margin: bandwidth of the tracking hold node, corner {ctx['corner']} "
+        "(bench/th_margin.py)",
+        *_front(ctx), "Vs s 0 dc 0 ac 1",
+        "Vga ckth_a 0 {vdd}", "Vgb ckth_b 0 0", "Vgc ckc_a 0 0",
+        "Xtha bufp bufn ckth_a tha_p tha_n vsup 0 th wscale={wire_th}",
+        "Xthb bufp bufn ckth_b thb_p thb_n vsup 0 th wscale={wire_th}",
+        "Vcal cal 0 0", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
+        f"Xfa tha_p tha_n ckc_a cal vbn {_trims()} ba0 ba1 ba2 vsup 0 flash_bank",
+        f"Ccb_p thb_p 0 {C_COMP:.3e}", f"Ccb_n thb_n 0 {C_COMP:.3e}",
+        *_wires(), GSHUNT,
+        ".control", f"ac dec {AC_PTS_DEC} {AC_F[0]:.3e} {AC_F[1]:.3e}",
+        "let hmag = mag(v(tha_p)-v(tha_n))", f"wrdata {out} hmag", ".endc", ".end", ""])
+
+
+def bandwidth(path):
+    """The -3 dB frequency of the AC deck's magnitude against its first point, and that
+    point's magnitude (interpolated in log-log between the two points around it)."""
+    d = np.loadtxt(path, ndmin=2)
+    f = d[:, 0]
+    h = d[:, 1] if d.shape[1] == 2 else np.hypot(d[:, 1], d[:, 2])
+    lim = h[0] / np.sqrt(2)
+    i = np.nonzero(h < lim)[0]
+    if not len(i) or i[0] == 0:
+        raise BenchError(f"{path}: no -3 dB point between {f[0]:.3g} and {f[-1]:.3g} Hz")
+    k = i[0]
+    return float(np.exp(np.interp(np.log(lim), np.log([h[k], h[k - 1]]),
+                                  np.log([f[k], f[k - 1]])))), float(h[0])
 
 
 def deck_text(ctx, raw="th_margin.raw"):
@@ -119,8 +185,9 @@ def deck_text(ctx, raw="th_margin.raw"):
     n_ui = WARM + len(LEVELS)
     tstop = TD + (n_ui + 1) * UI + 30e-12
     levels = [0.0] * WARM + LEVELS
-    # level k is held from midway before UI k's hold edge; bank a's k-th hold edge (ideal)
-    # is at TD + half + m T_CK, bank b's at TD + T_CK + m T_CK: UI k ends at TD + (k + 1) UI
+    # ideal hold edge j is at TD + j UI (bank a for odd j, bank b for even j), the real one
+    # about CHAIN_DELAY later; level k comes on midway between real edges k-1 and k, so that
+    # edge k holds level k
     pts = [(0.0, 0.0)]
     for k in range(1, n_ui):
         tc = TD + k * UI + CHAIN_DELAY - UI / 2       # midway between hold edges k-1 and k
@@ -132,17 +199,7 @@ def deck_text(ctx, raw="th_margin.raw"):
     lines = [
         f"* RAFTER th_margin: track-and-hold overlap, kick-back and buffer jump, corner "
         f"{ctx['corner']} (bench/th_margin.py)",
-        f".include {ctx['header']}", f".include {ctx['netlist']}",
-        f".include {os.path.join(ctx['parents'], 'flash_bank.sp')}",
-        "Vsup vsup 0 {vdd}", "Iref 0 iref dc 20u", "Xbias iref vbn vsup 0 rx_bias",
-        "Cw_vbn vbn 0 {cw}",
-        "* the ctle's own output common mode: a ctle with rx_term and no input, copied by Ecm",
-        "Xterm0 p0 n0 0 rx_term", "Xctle0 p0 n0 ct0p ct0n vsup 0 ctle",
-        "Bcm cm 0 V={0.5*(v(ct0p)+v(ct0n))}",
-        f"Vs s 0 PWL({pwl})",
-        "Eip ip cm s 0 0.5", "Ein in cm s 0 -0.5",
-        "Xbuf ip in bufp bufn vbn vsup 0 rx_buf",
-        "Cw_bufp bufp 0 {cw}", "Cw_bufn bufn 0 {cw}",
+        *_front(ctx), f"Vs s 0 PWL({pwl})",
         f"Vck0 ck0 0 PULSE(0 {{vdd}} {TD:.6e} {T_EDGE:.3e} {T_EDGE:.3e} {half - T_EDGE:.6e} "
         f"{T_CK:.6e})",
         f"Vck180 ck180 0 PULSE(0 {{vdd}} {TD + half:.6e} {T_EDGE:.3e} {T_EDGE:.3e} "
@@ -153,16 +210,12 @@ def deck_text(ctx, raw="th_margin.raw"):
         "Xtha bufp bufn ckth_a tha_p tha_n vsup 0 th wscale={wire_th}",
         "Xthb bufp bufn ckth_b thb_p thb_n vsup 0 th wscale={wire_th}",
         f"Xckc_a ck180 ckc_a vsup 0 clkbuf {ch['Xckc_a']}",
-                "Vcal cal 0 0", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
-        f"Xfa tha_p tha_n ckc_a cal vbn {_trims('a')} ba0 ba1 ba2 vsup 0 flash_bank",
+        "Vcal cal 0 0", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
+        f"Xfa tha_p tha_n ckc_a cal vbn {_trims()} ba0 ba1 ba2 vsup 0 flash_bank",
         "* bank b's comparators as their input capacitance in reset (th.sp: about 2 fF a side)",
         f"Ccb_p thb_p 0 {C_COMP:.3e}", f"Ccb_n thb_n 0 {C_COMP:.3e}",
     ]
-    for net, w in (("ckth_a", "wire_th"), ("ckth_b", "wire_th"), ("tha_p", "wire_th"),
-                   ("tha_n", "wire_th"), ("thb_p", "wire_th"), ("thb_n", "wire_th"),
-                   ("ckc_a", None), ("ba0", None), ("ba1", None),
-                   ("ba2", None)):
-        lines.append(f"Cw_{net} {net} 0 {{cw*{w}}}" if w else f"Cw_{net} {net} 0 {{cw}}")
+    lines += _wires()
     lines += [f".save {' '.join(saves)}", GSHUNT, SOLVER,
               f".tran {STEP} {tstop:.6e}",
               ".control", "run", f"write {raw}", ".endc", ".end", ""]
@@ -272,10 +325,14 @@ def measure(ctx, wdir):
     if miss:
         raise BenchError(f"{raw}: vectors missing: {', '.join(miss)}")
     fig, info = analyse(w, ctx["vdd"])
+    _, cpu_ac = ngrun.run_ngspice(ac_deck_text(ctx), wdir, "th_margin_ac")
+    bw, h0 = bandwidth(os.path.join(wdir, "th_margin_ac.txt"))
+    fig["th_bw_ghz"] = bw / 1e9
     chains = lane_chain_params(ctx["parents"])
     prov = [
-        f"th_overlap_ps, th_track_ps, th_hold_gain, th_track_error_mv, held_fraction_clk, held_fraction_20ps, "
-        f"th_cm_drop_mv, th_jump_mv_rms, th_jump_mv_max, th_jump_cm_mv_max: bench/th_margin.py, "
+        f"th_overlap_ps, th_track_ps, th_hold_gain, th_track_error_mv, held_fraction_clk, "
+        f"held_fraction_20ps, th_cm_drop_mv, th_jump_mv_rms, th_jump_mv_max, th_jump_cm_mv_max, "
+        f"th_bw_ghz: bench/th_margin.py, "
         f"ngspice transient ({STEP} step, {cpu:.1f} CPU s) of th_margin.sp at corner "
         f"{ctx['corner']}, wire_th={ctx['wire_th']:g}: rx_buf at the ctle's output common mode "
         f"from an ideal source, the lane's two th with their chains (Xckth_a/b {chains['Xckth_a']}), "
@@ -284,7 +341,9 @@ def measure(ctx, wdir):
         f"levels; {info['edges']} hold edges ({info['edges_a']} of bank a); conduction above "
         f"{TH_COND_FRAC:g} of the on gds; the comparator clock rises "
         f"{info['fire_after_off_ps']:.1f} ps after t_off; the smallest overlap "
-        f"{info['overlap_min_ps']:.2f} ps"]
+        f"{info['overlap_min_ps']:.2f} ps; th_bw_ghz: -3 dB of bank a's tracking hold node from "
+        f"the buffer input (gain {h0:.3f} at {AC_F[0]:.0e} Hz) in th_margin_ac.sp, its gate at "
+        f"vdd, bank b's at 0, comparators in reset, ngspice AC ({cpu_ac:.1f} CPU s)"]
     return fig, prov
 
 

@@ -16,7 +16,12 @@
 *   Chp/Chn 5 fF (cscale): with the seven comparator inputs (about 2 fF per side) and the
 *   dummy the hold node is about 9 fF; kT/C noise 0.9 mV rms per side. A larger capacitor
 *   slows tracking at ss; a smaller one lets the comparators' kick-back compress the held
-*   signal more (see the report).
+*   signal more (see the report). Kept at 5 fF in issue 14 (the comparators' own
+*   neutralisation is the other way to the kick-back): bench/th_margin.py at tt with Chp/Chn
+*   at 5 / 7 / 9 fF read held_fraction_clk 0.857 / 0.887 / 0.907 and held_fraction_20ps
+*   0.807 / 0.847 / 0.871, for a tracking hold node's -3 dB (th_bw_ghz) of 38.9 / 31.5 /
+*   26.4 GHz, a buffer jump of 46.5 / 50.0 / 54.0 mV rms and a held-value residual of 0.22 /
+*   0.37 / 0.48 mV rms (standalone runs of the tree of this change with Ch edited).
 *   Ndmp/Ndmn 24 fins (half of the switch).
 *   Nckn/Nckp 8 fins: drive the two dummies (about 3 fF) with an edge close to ck's.
 * In the lane (bench/th_margin.py at tt, issue 14): the clocks do not overlap (clkbuf.sp,
