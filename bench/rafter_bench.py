@@ -125,7 +125,8 @@ def corner_context(args):
 
 def th_clock_sizes(ctx):
     """The clkbuf parameters (nf1..nf4, and nf3n if given) of the track-and-holds' clock
-    chains, Xckth_a and Xckth_b, as spice/rafter_lane.sp instantiates them (the pre-run builds the same chains)."""
+    chains, Xckth_a and Xckth_b, as spice/rafter_lane.sp instantiates them (the pre-run
+    builds the same chains)."""
     path = os.path.join(ctx["parents"], "rafter_lane.sp")
     with open(path) as f:
         text = f.read()
