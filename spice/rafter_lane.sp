@@ -13,8 +13,9 @@
 *              third stage's NMOS is 4 fins of 10 (nf3n=4), so each th clock rises about 5 ps
 *              later than it falls: non-overlapping, one bank's switch stops conducting about
 *              5 ps before the other's starts (gap 5.1 / 4.6 / 5.0 ps at tt / ss / ff, 4.8 at
-*              ss with wire_th=2, against an overlap of 0.0 to 0.1 ps before), for 5.2 ps less
-*              track time (76.4 ps at tt); bench/th_margin.py (th_overlap_ps, th_track_ps);
+*              ss with wire_th=2, against an overlap of 0.0 / 1.4 / -0.5 and 1.5 ps before), for
+*              5.2 ps less track time (76.4 ps at tt); bench/th_margin.py (th_overlap_ps,
+*              th_track_ps); the tt lane stayed error-free on it (0 of 272 bits);
 *   ckc_a/b    ck180/ck0 to the comparators: bank a decides while ck0 is low, i.e. while its
 *              track-and-hold holds; its chain is a little slower than the th's, so the hold
 *              has begun when the StrongARMs fire;

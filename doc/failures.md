@@ -185,8 +185,9 @@ each part.
 - **The two banks' track-and-hold switches overlapped** (issue 14). The th clock chains of
   both banks were the same symmetric inverter chain on complementary phases, so one bank's
   switch started to conduct as the other's stopped: bench/th_margin.py read an overlap of
-  0.0 ps at tt (+0.1 ps with a 0.25 ps step) at 0.1 % of the on conductance, and the review's
-  reading found 0.6 ps (at most 1.3 ps), which lets the other bank's charge onto the sample.
+  0.0 / 1.4 / -0.5 ps at tt / ss / ff and 1.5 ps at ss with wire_th=2 (at 0.1 % of the on
+  conductance; +0.1 ps at tt with a 0.25 ps step), and the review's reading found 0.6 ps (at
+  most 1.3 ps), which lets the other bank's charge onto the sample.
   Fix: the third stage of the th chains has a weak NMOS (clkbuf nf3n=4 of 10 fins), so each th
   clock rises about 5 ps later than it falls: a gap of 5.1 / 4.6 / 5.0 ps at tt / ss / ff
   (4.8 at ss with wire_th=2), for 5.2 ps less track time (76.4 ps at tt). The residual of the held value
