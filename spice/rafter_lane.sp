@@ -15,7 +15,8 @@
 *              5 ps before the other's starts (gap 5.1 / 4.6 / 5.0 ps at tt / ss / ff, 4.8 at
 *              ss with wire_th=2, against an overlap of 0.0 / 1.4 / -0.5 and 1.5 ps before), for
 *              5.2 ps less track time (76.4 ps at tt); bench/th_margin.py (th_overlap_ps,
-*              th_track_ps); the tt lane stayed error-free on it (0 of 272 bits);
+*              th_track_ps); the lane stayed error-free on it (0 of 272 bits at tt, 0 of 256
+*              at ss with wire_th=2; eye 105.4 and 98.4 mV, from 108.0 and 103.8);
 *   ckc_a/b    ck180/ck0 to the comparators: bank a decides while ck0 is low, i.e. while its
 *              track-and-hold holds; its chain is a little slower than the th's, so the hold
 *              has begun when the StrongARMs fire;
