@@ -208,6 +208,23 @@ each part.
   move moved at most 0.1 / 0.2 / 0.1 mV at tt / ss / ff (tests/test_digital.py,
   test_therm2bin_late_comparator_moves_one_pin), so the code read is k-1 or k; the single-bubble tolerance is unchanged, and the cell
   got faster and smaller (29/37/25 to 22.4/28.9/18.7 ps at tt/ss/ff, 9.5 to 7.3 uW at tt).
+- **The two banks' track-and-hold switches overlapped** (issue 14). The th clock chains of
+  both banks were the same symmetric inverter chain on complementary phases, so one bank's
+  switch started to conduct as the other's stopped: bench/th_margin.py read an overlap of
+  0.0 / 1.4 / -0.5 ps at tt / ss / ff and 1.5 ps at ss with wire_th=2 (at 0.1 % of the on
+  conductance; +0.1 ps at tt with a 0.25 ps step), and the review's reading found 0.6 ps (at
+  most 1.3 ps), which lets the other bank's charge onto the sample.
+  Fix: the third stage of the th chains has a weak NMOS (clkbuf nf3n=4 of 10 fins), so each th
+  clock rises about 5 ps later than it falls: a gap of 5.1 / 4.6 / 5.0 ps at tt / ss / ff
+  (4.8 at ss with wire_th=2), for 5.2 ps less track time (76.4 ps at tt). The residual of the held value
+  against the buffer's fell from 0.67 to 0.22 mV rms and the buffer's jump at the hold edge
+  from 55 to 47 mV rms at tt; the buffer's common-mode jump rose from 10 to 26 mV (the
+  off-going switch's charge and the on-going one's no longer cancel), which settles within
+  the track.
+- **A crossing read by linear interpolation of an exponential.** The first overlap reading
+  interpolated the switch's gds linearly between time points, in subthreshold, and read the
+  overlap 1.2 ps too high at a 2 ps step (0.6 ps at 1 ps). Fix: th_margin interpolates log(gds);
+  2 ps against 0.25 ps then differ by 0.11 ps.
 
 ## Logic, model and the loop between them
 - **A comparator stuck at 1 read as the one below it.** In the first calibration a comparator
