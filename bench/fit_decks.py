@@ -77,6 +77,7 @@ import frontend  # noqa: E402
 import mismatch  # noqa: E402
 import prbs  # noqa: E402
 import rawfile  # noqa: E402
+import th_margin  # noqa: E402  (lane_chain_params: the clock chains as the lane sizes them)
 from ngrun import BenchError, run_ngspice  # noqa: E402  (the runner's error and call)
 
 K_BOLTZMANN = 1.380649e-23
@@ -299,6 +300,14 @@ def bank_trims(code, hi="hi", lo="lo"):
     return " ".join(bits * 7)
 
 
+def lane_chains():
+    """The clkbuf parameters of the lane's th and comparator clock chains (Xckth_a/b, Xckc_a/b)
+    as spice/rafter_lane.sp instantiates them, so that the fit's decks clock as the lane does
+    (the th chains' weak third-stage NMOS, nf3n, delays the tracking edge)."""
+    return {k: " ".join(w for w in v.split() if not w.startswith("wscale="))
+            for k, v in th_margin.lane_chain_params(os.path.join(ROOT, "spice")).items()}
+
+
 def suffixed(lines, sfx):
     """Instance lines with sfx added to each instance name (the first token)."""
     return [ln.split(None, 1)[0] + sfx + " " + ln.split(None, 1)[1] for ln in lines]
@@ -321,9 +330,10 @@ def th_pair(ctx, buf, sfx, cka, ckb, c_comp=None, chains=None):
     bp, bn = buf
     ln = []
     if chains:
-        ln += [f"Xckth_a{sfx} {chains[0]} {cka} vsup 0 clkbuf nf1=2 nf2=4 nf3=10 nf4=24 "
+        lc = lane_chains()
+        ln += [f"Xckth_a{sfx} {chains[0]} {cka} vsup 0 clkbuf {lc['Xckth_a']} "
                f"wscale={{wire_th}}",
-               f"Xckth_b{sfx} {chains[1]} {ckb} vsup 0 clkbuf nf1=2 nf2=4 nf3=10 nf4=24 "
+               f"Xckth_b{sfx} {chains[1]} {ckb} vsup 0 clkbuf {lc['Xckth_b']} "
                f"wscale={{wire_th}}",
                f"Cw_ckth_a{sfx} {cka} 0 {{cw*wire_th}}", f"Cw_ckth_b{sfx} {ckb} 0 {{cw*wire_th}}"]
     for b, ck in (("a", cka), ("b", ckb)):
@@ -687,11 +697,11 @@ def th_gain(ctx, run, cm_buf):
         pwl("Vs", "s", "0", pts),
         f"Vcm cm 0 {cm_buf:.6f}",
         "Eip ip cm s 0 0.5", "Ein in cm s 0 -0.5",
-        "Xckth ck0 ckth vsup 0 clkbuf nf1=2 nf2=4 nf3=10 nf4=24 wscale={wire_th}",
+        f"Xckth ck0 ckth vsup 0 clkbuf {lane_chains()['Xckth_a']} wscale={{wire_th}}",
         "Cw_ckth ckth 0 {cw*wire_th}",
         "Xth ip in ckth thp thn vsup 0 th wscale={wire_th}",
         "Cw_thp thp 0 {cw*wire_th}", "Cw_thn thn 0 {cw*wire_th}",
-        "Xckc ck180 ckc vsup 0 clkbuf nf1=2 nf2=6 nf3=2 nf4=24",
+        f"Xckc ck180 ckc vsup 0 clkbuf {lane_chains()['Xckc_a']}",
         "Cw_ckc ckc 0 {cw}",
         "Vcal cal 0 0", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
         f"Xfb thp thn ckc cal vbn {bank_trims(16)} b0 b1 b2 vsup 0 flash_bank",
@@ -888,7 +898,7 @@ def comparator_deck(ctx, title, groups, plan_of, cm, tag):
     saves = []
     for gi, g in enumerate(groups):
         ck = f"ckc{gi}"
-        lines += [f"Xck{gi} ck {ck} vsup 0 clkbuf nf1=2 nf2=6 nf3=2 nf4=24",
+        lines += [f"Xck{gi} ck {ck} vsup 0 clkbuf {lane_chains()['Xckc_a']}",
                   f"Cw_{ck} {ck} 0 {{cw}}",
                   f"Xlad{gi} vbn cal g{gi}r1 g{gi}r2 g{gi}r3 g{gi}r4 g{gi}r5 g{gi}r6 g{gi}r7 vsup 0 "
                   f"ref_ladder"]
