@@ -56,7 +56,13 @@ BITS_PER_S = 12e9                 # the lane's line rate: 12 GBd NRZ
 MAKE_TIMEOUT = 110 * 60           # seconds for the whole flow (the bench's minutes: 120)
 STA_TIMEOUT = 900                 # seconds for one session
 PNG_MAX_BYTES = 300_000           # doc/layout.png stays small
-CORES_CAP = 8                     # threads of one run: the detailed router, most of its CPU, scales to them
+# Threads of one run (NUM_CORES). The detailed router, about three quarters of the flow's CPU,
+# and its pin access scale to them; the CPU does not grow with them: on the same design,
+# NUM_CORES = 2 (run build/flow2 of flow.py run --cores 2 on 945526b, a loaded 8-core machine)
+# took 5766 CPU s and 74.8 min, NUM_CORES = 8 (the flow bench of CI on 80fc980) 5898 CPU s
+# and 32 min, with every figure equal (the router's counts 2455, 192, 0 too). So the cap is
+# the machine's cores up to 8: fewer threads would cost wall time and save no CPU.
+CORES_CAP = 8
 
 # Library corners of the measuring sessions: the platform's lists, named here and not taken
 # from the flow's own CORNERS, so that the figures are read at the kit's corners whatever
@@ -108,9 +114,19 @@ def signoff_sdc_tcl():
     return tcl
 
 
+CORES_ENV = "RAFTER_FLOW_CORES"   # a cap of NUM_CORES for one run (or run --cores N)
+
+
 def cores():
-    """NUM_CORES: the machine's cores, at most CORES_CAP (CI may have only 2)."""
-    return max(1, min(CORES_CAP, os.cpu_count() or 1))
+    """NUM_CORES: the machine's cores, at most CORES_CAP (CI may have only 2), or at most
+    $RAFTER_FLOW_CORES when it is set (a whole number of at least 1)."""
+    cap = CORES_CAP
+    env = os.environ.get(CORES_ENV)
+    if env is not None:
+        if not re.fullmatch(r"\s*[1-9]\d*\s*", env):
+            raise FlowError(f"${CORES_ENV} = {env!r}: not a whole number of at least 1")
+        cap = int(env)
+    return max(1, min(cap, os.cpu_count() or 1))
 
 
 def write_config(out, root=ROOT):
@@ -433,6 +449,8 @@ def main(argv=None):
     r.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     r.add_argument("--root", default=str(ROOT),
                    help="the folder whose rtl/ and tb/logic_bench.py are read (default: this project)")
+    r.add_argument("--cores", type=int,
+                   help=f"at most this many threads (NUM_CORES); default ${CORES_ENV}, else {CORES_CAP}")
     g = sub.add_parser("read")
     g.add_argument("out")
     p = sub.add_parser("png")
@@ -443,6 +461,10 @@ def main(argv=None):
         if a.cmd == "run":
             if not a.out:
                 raise FlowError("no run folder: give --out DIR, or run under signoff ($SIGNOFF_DIR)")
+            if a.cores is not None:
+                if a.cores < 1:
+                    raise FlowError(f"--cores {a.cores}: at least 1")
+                os.environ[CORES_ENV] = str(a.cores)
             cost = run_flow(a.out, Path(a.root).resolve())
             print_figures(figures(a.out), cost)
         elif a.cmd == "read":

@@ -149,3 +149,18 @@ def test_time_out_kills_the_whole_process_group(tmp_path):
         time.sleep(0.1)
     else:
         pytest.fail(f"the sleep {child} started by the timed-out command is still running")
+
+
+def test_cores_cap_from_the_environment(monkeypatch):
+    """NUM_CORES: the machine's cores up to CORES_CAP, or up to $RAFTER_FLOW_CORES (run
+    --cores N sets it); a value that is not a whole number of at least 1 fails."""
+    monkeypatch.delenv(flow.CORES_ENV, raising=False)
+    assert flow.cores() == max(1, min(flow.CORES_CAP, os.cpu_count() or 1))
+    monkeypatch.setenv(flow.CORES_ENV, "1")
+    assert flow.cores() == 1
+    monkeypatch.setenv("FLOW_HOME", str(ROOT))           # any folder with a Makefile
+    assert "NUM_CORES=1" in flow.make_cmd(Path("run"), "finish")
+    for bad in ("0", "-2", "two", "", "1.5"):
+        monkeypatch.setenv(flow.CORES_ENV, bad)
+        with pytest.raises(flow.FlowError, match=flow.CORES_ENV):
+            flow.cores()
