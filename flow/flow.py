@@ -60,8 +60,11 @@ PNG_MAX_BYTES = 300_000           # doc/layout.png stays small
 # and its pin access scale to them; the CPU does not grow with them: on the same design,
 # NUM_CORES = 2 (run build/flow2 of flow.py run --cores 2 on 945526b, a loaded 8-core machine)
 # took 5766 CPU s and 74.8 min, NUM_CORES = 8 (the flow bench of CI on 80fc980) 5898 CPU s
-# and 32 min, with every figure equal (the router's counts 2455, 192, 0 too). So the cap is
-# the machine's cores up to 8: fewer threads would cost wall time and save no CPU.
+# and 32 min, with every figure equal (the router's counts 2455, 192, 0 too). The router alone
+# from that run's global route at NUM_CORES = 4 (run build/drt4): pin access 507 CPU s in 314 s
+# (464 in 337 at 2), its 0th iteration 1576 CPU s in 667 s (1380 in 1149 at 2), the same 2455
+# violations. More threads cost up to 14 % more CPU in the router for about half its wall time,
+# and the whole flow at 8 cost 2 % more than at 2; so the cap is the machine's cores up to 8.
 CORES_CAP = 8
 
 # Library corners of the measuring sessions: the platform's lists, named here and not taken
