@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """RAFTER logic flow: rtl/rafter_core through the kit's stock OpenROAD-flow-scripts on ASAP7.
 
-  python3 flow/flow.py run [--out DIR]
+  python3 flow/flow.py run [--out DIR] [--cores N]
       the flow from synthesis to the routed and filled layout ($FLOW_HOME's Makefile, platform
-      asap7) in DIR (default $SIGNOFF_DIR, as a signoff command bench), then one OpenROAD
+      asap7) in DIR (default $SIGNOFF_DIR, as a signoff command bench), with NUM_CORES the
+      machine's cores up to 8, or up to N (or $RAFTER_FLOW_CORES), then one OpenROAD
       session on the final database for each library corner, the layout PNG, and the figures as
       `name = value` lines, each with a `from:` line. Exits non-zero, printing no figure, when a
       stage fails, a report is missing or a figure can't be read.
