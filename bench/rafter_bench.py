@@ -194,6 +194,17 @@ def blocks(ctx, figures):
     return loop
 
 
+def shared_blocks(ctx, figures, bench):
+    """blocks(), computed once for the same inputs by the blocks and the lane bench of a
+    corner: the first stores its result under build/blocks-cache/, the other waits for it and
+    reuses it (bench/blocks_cache.py)."""
+    import blocks_cache
+    try:
+        return blocks_cache.shared_blocks(ctx, figures, blocks, bench, out, say, root=ROOT)
+    except (OSError, ValueError) as e:
+        raise BenchError(f"the blocks part's cache failed: {e}") from None
+
+
 def corner_model(ctx, figures):
     """The model of this corner, fitted from this run's own block simulations, and the logic
     trained on it (bench/model_loop.py). Prints the fit's checks, train_clocks, and the taps
@@ -235,6 +246,14 @@ def corner_model(ctx, figures):
         "comparators 1..7, 7..13 bank b); model_ls_*: the least-squares taps of the model's "
         "own codes (rafter_ls_taps)")
     plot_training(ctx, loop["trace"])
+    if not loop["trained"]:
+        # the sweeps, the error rate and the GetWave checks take the trims and taps of a
+        # finished training: on the ones held in FAIL they mean nothing (bench exit unchanged)
+        loop["timing"] = loop["ber"] = None
+        say("timing_margin_*, timing_*, model_margin_mv, log10_ber, ber_*: NOT computed: the "
+            "logic did not train on this corner's model (trained = 0), and they need its trims "
+            "and taps from a finished calibration and adaptation")
+        return loop
     loop["timing"] = timing_margin(ctx, loop, figures)
     loop["ber"] = ber_estimate(ctx, loop, figures)
     return loop
@@ -574,7 +593,7 @@ def lane(ctx, figures, behavioural=False):
             "on stand-ins; the logic decides with taps 0 and the trims at code 16")
         loop = None
     else:
-        loop = blocks(ctx, figures)
+        loop = shared_blocks(ctx, figures, "lane")
     wdir = os.path.join(ctx["dir"], "lane")
     os.makedirs(wdir, exist_ok=True)
     vdd = ctx["vdd"]
@@ -621,7 +640,7 @@ def lane(ctx, figures, behavioural=False):
     say(f"sampling phase: front-end pre-run eye {eye_pre*1e3:.1f} mV at delay "
         f"{d_best*1e12:.1f} ps; th clock chain {d_chain*1e12:.1f} ps; ck0 starts at "
         f"{ck_delay*1e12:.1f} ps")
-    if loop:
+    if loop and loop["timing"]:
         lane_phase_in_window(loop["timing"]["noise"], d_best, figures)
 
     # 2. the whole lane
@@ -868,7 +887,7 @@ def main(argv=None):
     figures = {}
     try:
         if args.bench == "blocks":
-            blocks(ctx, figures)
+            shared_blocks(ctx, figures, "blocks")
         else:
             lane(ctx, figures, behavioural=args.behavioural)
     except (BenchError, subprocess.TimeoutExpired) as e:
