@@ -50,6 +50,11 @@ must reach its stop time, else BenchError is raised. The decks, in the order the
   fit_comp3  each at its one code, from fit_comp's estimate (+-4 mV), and if that misses or
              fit_comp's search ran out of its range, over +-255.5 mV (static_searches(); up
              to GROUPS_A_DECK groups of seven a deck, fit_comp3_0, fit_comp3_1, ...).
+  fit_compd  only for comparators whose fit_comp search ran out of its range at both end
+             codes (a trim that moves next to nothing, e.g. tests/faults/trim_pair_gate.patch):
+             those again through every code, code 0 over +-255.5 mV, each later one from the
+             point before it (dead_trim_search(); fit_compd_0, fit_compd_1), instead of each
+             point at its static code over +-255.5 mV; a miss goes on to fit_comp2/fit_comp3.
 
 After fit_ac, fit_dc, fit_ctle and fit_pulse run beside fit_th and the fit_comp decks (side_by_side(),
 at most FIT_JOBS ngspice runs at once); each run's CPU time is its own child's.
@@ -1086,6 +1091,66 @@ def analyse_main(rec, comps, codes, plan):
     return sp, err, guess, seen_both, redo
 
 
+# A comparator whose main search ran out of its range with one kind of decision at both end
+# codes (dead_suspects()) has a trim that moves its switching point far less than the search's
+# start table (SP_START_MV: about 190 mV from code 0 to 31, 4 to 7.5 mV a code at tt): each of
+# its points would be searched again at static codes over +-255.5 mV. Under the trim fault
+# tests/faults/trim_pair_gate.patch all 126 points went there: 401.9 CPU s of comparator decks
+# at tt against 143.1 healthy (doc/failures.md). Such comparators are searched again in one
+# deck a bank of suspects through every code (dead_trim_search()): the first code over
+# +-255.5 mV from 0 (SAR_DEAD_FIRST), each later one with SAR_NEXT from the point found before
+# it (a flat start: the search's own node carries the point), as the main deck does. Under the
+# fault the points moved by at most 4 mV from one code to the next (the blocks bench at tt on
+# the fault, helper fitshare, issue 14), inside SAR_NEXT's reach of 7 mV; a point that it does
+# not bracket goes on to the searches at static codes. A trim whose end codes put the point
+# less than DEAD_SPAN apart is printed dead (a working trim: about 190 mV).
+SAR_DEAD_FIRST = (0, 128, 64, 32, 16, 8, 4, 2, 1, 0.5, 0.5, 0)
+DEAD_SPAN = 32e-3
+
+
+def dead_suspects(far, n_comps, n_codes):
+    """The comparators whose main search ran to the edge of its range with one kind of
+    decision at both end codes (index 0 and n_codes - 1 in far): a working trim spans the
+    range from code 0 to 31, so no healthy comparator is out of reach at both ends."""
+    f = set(far)
+    return [i for i in range(n_comps) if (i, 0) in f and (i, n_codes - 1) in f]
+
+
+def dead_trims(sp, err, suspects):
+    """{comparator row: the mean of its end codes' switching points (V)} for the suspects
+    whose two end points were found and lie less than DEAD_SPAN apart."""
+    dead = {}
+    for i in suspects:
+        a, b = sp[i, 0], sp[i, -1]
+        if np.isfinite(a) and np.isfinite(b) and abs(a - b) < DEAD_SPAN:
+            dead[i] = float(0.5 * (a + b))
+    return dead
+
+
+def dead_trim_search(ctx, run, cm, comps, codes, rows, tag):
+    """The comparators of rows (out of reach at both end codes) again through every code: a
+    deck of up to seven (one group, as a flash bank), the decks side by side, the plan
+    SAR_DEAD_FIRST at codes[0] from 0 and SAR_NEXT at each later code from the point before it
+    (starts all 0). Returns ({(i, j): (sp, err)} of the points bracketed to SP_MAX_ERROR,
+    {(i, j): whether its search saw both decisions}, {(i, j): its estimate})."""
+    plan = ([(codes[0], x * 1e-3, 0.0) for x in SAR_DEAD_FIRST]
+            + [(c, x * 1e-3, 0.0) for c in codes[1:] for x in SAR_NEXT])
+    sub = [(f"d{comps[i][0]}",) + tuple(comps[i][1:]) for i in rows]
+    decks = [(f"{tag}_{q}", [sub[a:a + 7]]) for q, a in enumerate(range(0, len(sub), 7))]
+    rec, _ = comparator_runs(ctx, run, cm, "switching points of comparators out of reach at "
+                             "both end codes, every code from the point before it", decks,
+                             lambda name: plan)
+    sp, err, guess, seen, _ = analyse_main(rec, sub, codes, plan)
+    got, seen_d, guess_d = {}, {}, {}
+    for n, i in enumerate(rows):
+        for j in range(len(codes)):
+            if np.isfinite(sp[n, j]):
+                got[(i, j)] = (float(sp[n, j]), float(err[n, j]))
+            seen_d[(i, j)] = seen[(n, j)]
+            guess_d[(i, j)] = guess[(n, j)]
+    return got, seen_d, guess_d
+
+
 def static_searches(ctx, run, cm, comps, codes, todo, steps, centre, tag):
     """Searches of (comparator i, code index j) pairs, each comparator instance at its one
     code, in groups of seven as in the lane (a short group is filled up with repeats of its
@@ -1152,8 +1217,26 @@ def comparators_of_seeds(ctx, run, cm, seeds, main_tag, redo_tag, codes=TRIM_COD
     near = [x for x in redo if seen_both[x]]
     far = [x for x in redo if not seen_both[x]]
     extra = []
-    for tag, todo, steps, centre in ((f"{redo_tag}2", near, SAR_REDO, lambda i, j: guess[(i, j)]),
-                                     (f"{redo_tag}3", far, SAR_WIDE, lambda i, j: 0.0)):
+    # a trim that moves no switching point (dead_trims()): its comparator's other points are
+    # searched once about its end codes' point, not each over the wide range
+    dead, dead_at, rest, dead_tag = {}, [], [], f"{redo_tag}d"
+    suspects = dead_suspects(far, len(comps), len(codes))
+    if suspects:
+        got, seen_d, guess_d = dead_trim_search(ctx, run, cm, comps, codes, suspects, dead_tag)
+        dead_at = [x for x in near + far if x[0] in suspects]
+        for x in dead_at:
+            if x in got:
+                sp[x], err[x] = got[x]
+        # what it missed goes on as after the main decks: near (its search saw both
+        # decisions) from its estimate, or far over the wide range
+        rest = [x for x in dead_at if not np.isfinite(sp[x])]
+        guess.update({x: guess_d[x] for x in rest})
+        near = [x for x in near if x[0] not in suspects] + [x for x in rest if seen_d[x]]
+        far = [x for x in far if x[0] not in suspects] + [x for x in rest if not seen_d[x]]
+        dead = dead_trims(sp, err, suspects)
+    for tag, todo, steps, centre in (
+            (f"{redo_tag}2", near, SAR_REDO, lambda i, j: guess[(i, j)]),
+            (f"{redo_tag}3", far, SAR_WIDE, lambda i, j: 0.0)):
         todo = todo + (extra if tag == f"{redo_tag}3" else [])
         if not todo:
             continue
@@ -1168,6 +1251,7 @@ def comparators_of_seeds(ctx, run, cm, seeds, main_tag, redo_tag, codes=TRIM_COD
                     f"comparator {comps[i][0]} at code {codes[j]}: no switching point within "
                     f"+-{SP_MAX_ERROR * 1e3:.0f} mV after the searches of "
                     f"{main_tag(comps[i][3])}, "
+                    f"{dead_tag + '*, ' if (i, j) in dead_at else ''}"
                     f"{redo_tag + '2, ' if (i, j) in near else ''}{redo_tag}3 ({res})")
     j16 = codes.index(16)
     out = {}
@@ -1176,8 +1260,15 @@ def comparators_of_seeds(ctx, run, cm, seeds, main_tag, redo_tag, codes=TRIM_COD
         n_redo = sum(1 for i, _ in redo if rows.start <= i < rows.stop)
         n_near = sum(1 for i, _ in near if rows.start <= i < rows.stop)
         n_far = n_redo - n_near + sum(1 for i, _ in extra if rows.start <= i < rows.stop)
+        if suspects:
+            # the points that went on to the static searches (near, far and the misses)
+            n_far = sum(1 for i, _ in far + extra if rows.start <= i < rows.stop)
         m = main_tag(s)
+        dead_names = [comps[i][0] for i in sorted(dead) if rows.start <= i < rows.stop]
+        n_dead = sum(1 for x in dead_at if rows.start <= x[0] < rows.stop and x not in rest)
+        n_sus = sum(1 for i in suspects if rows.start <= i < rows.stop)
         out[s] = {
+            "dead_trims": dead_names,
             "codes": codes, "sp": sp[rows].tolist(), "error": err[rows].tolist(),
             "names": [c[0] for c in per[s]], "redone": n_redo,
             "untrimmed": sp[rows, j16].tolist(),
@@ -1189,8 +1280,16 @@ def comparators_of_seeds(ctx, run, cm, seeds, main_tag, redo_tag, codes=TRIM_COD
                      f"in-circuit successive approximation over codes "
                      f"{' '.join(map(str, codes))} ({n_cyc} cycles); each point bracketed by "
                      f"decisions 1 and 0, to +-{1e3 * float(np.max(err[rows])):.2f} mV at worst"
-                     + (f"; {n_redo} points again at static codes ({redo_tag}2*.sp, +-4 mV, "
-                        f"{n_near}; {redo_tag}3*.sp, +-255.5 mV, {n_far})" if n_redo else "")),
+                     + (f"; {n_redo} points again"
+                        + (f": {n_dead} from the search again at every code of the {n_sus} "
+                           f"comparators out of reach at both end codes ({dead_tag}_*.sp: code "
+                           f"{codes[0]} over +-255.5 mV, each later one from the point before "
+                           f"it), the rest" if n_sus else "")
+                        + f" at static codes ({redo_tag}2*.sp, +-4 mV, "
+                        f"{n_near}; {redo_tag}3*.sp, +-255.5 mV, {n_far})" if n_redo else "")
+                     + (f"; DEAD TRIM of {', '.join(dead_names)}: codes {codes[0]} and "
+                        f"{codes[-1]} put the switching point less than {DEAD_SPAN * 1e3:g} mV "
+                        f"apart" if dead_names else "")),
         }
     return out
 

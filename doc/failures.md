@@ -699,3 +699,30 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   21.0 s of its phase pre-run when it reached its transient (stopped there), against about
   5.6 CPU minutes for the part computed. The trim fault's copy had its own cache and another
   key (tests/test_blocks_cache.py plants the patch in a copy and checks the key).
+- **The fit under a dead trim searched every point again over +-255.5 mV.** With
+  tests/faults/trim_pair_gate.patch the trim moves each switching point by 1 to 14.5 mV over
+  its whole range (a working one: about 190 mV), so the main search, which follows the start
+  table, ran out of its range with one kind of decision at most codes, and all 126 points went
+  to the static searches over +-255.5 mV (401.9 CPU s of comparator decks at tt against 143.1
+  healthy, helper cispice). First try (measured, not kept): the end codes of each such
+  comparator over +-255.5 mV first, then the others once at static codes about the ends' mean:
+  with a 6 mV span for a dead trim only 9 of 14 were found dead (the others' ends were 7.5 to
+  14.5 mV apart) and the rest went on to the wide search (fit_comp 152.7 + 210.4 s of searches
+  again); with 32 mV all 14 were, but 98 points at static codes (two kick-back cycles each)
+  still cost 182.7 s beside 64.7 s of ends: 396.4 s in all, no gain. Fix: a comparator out of
+  reach at both end codes (which no working trim is) is searched again in one deck a bank
+  through every code, code 0 over +-255.5 mV and each later code from the point before it, as
+  the main deck does (fit_compd_0, fit_compd_1); what that misses goes on to the static
+  searches; a trim whose ends are less than 32 mV apart is printed DEAD TRIM. Measured (blocks
+  bench at tt on a copy with the patch, helper fitshare): comparator decks 137.7 + 143.2 =
+  280.9 CPU s (fit_cpu_s 327.3; 451.3 with the static searches of the first try), all 14
+  comparators found dead, every point bracketed, trim_unreachable 12 (11 in the first try's
+  runs: the points moved by up to 1.25 mV with the search's path), trained 0 and train_clocks
+  400000: the training row still misses. A healthy fit takes none of this (no comparator out
+  of reach at both ends): its decks were byte-for-byte those of helper cispice's blocks run at
+  tt and its 34 model parameters equal to 1e-6.
+- **After a failed training the blocks part ran its timing sweeps, error rate and GetWave
+  checks** on the trims and taps that the logic held in FAIL (about 50 CPU s at tt: timing
+  22.5 + 1.3, ber 9.1 + 16.7 in a healthy run), figures with no meaning. They are skipped with
+  a line that says so; the bench exits as before, and the training row is judged (under the
+  fault the row ber_estimate then has no figure).
