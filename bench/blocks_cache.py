@@ -269,12 +269,19 @@ def shared_blocks(ctx, figures, compute, bench, out, say, root=ROOT):
         try:
             with contextlib.redirect_stdout(tee):
                 loop = compute(ctx, figures)
-            if os.path.realpath(loop["build"]) != os.path.realpath(ctx["logic_build"]):
-                raise OSError(f"the logic was built in {loop['build']}, not in the cache")
-            _store(cdir, key, tee.text, loop, ctx, bench)
         except BaseException:
             shutil.rmtree(cdir, ignore_errors=True)        # a failed part stores nothing
             raise
+        try:
+            if os.path.realpath(loop["build"]) != os.path.realpath(ctx["logic_build"]):
+                raise OSError(f"the logic was built in {loop['build']}, not in the cache")
+            _store(cdir, key, tee.text, loop, ctx, bench)
+        except (OSError, KeyError, TypeError, ValueError) as e:
+            # this run's figures stand; the manifest is written last, so the other bench
+            # finds none and computes its own
+            say(f"blocks part computed here; NOT stored for the other bench ({e}): it "
+                f"computes its own")
+            return loop
         say(f"blocks part computed here and stored for the other bench at the same inputs "
             f"(blocks cache key {key[:16]})")
         return loop

@@ -324,3 +324,19 @@ def test_no_timing_or_error_rate_without_a_training(monkeypatch, tmp_path, capsy
     assert got["timing"] is None and got["ber"] is None
     assert figures["trained"] == 0 and figures["train_clocks"] == model_loop.TRAIN_CAP
     assert "log10_ber, ber_*: NOT computed: the logic did not train" in text
+
+
+def test_a_result_that_cannot_be_stored_stands_and_the_other_computes(tmp_path, capsys):
+    root = copy_inputs(tmp_path / "proj")
+    calls = []
+    compute = fake_compute(calls)
+
+    def elsewhere(ctx, figures):
+        loop = compute(ctx, figures)
+        loop["build"] = str(tmp_path / "other_build")      # not the cache's: not stored
+        return loop
+
+    loop, figs, _ = run_shared(root, corner_ctx(str(tmp_path / "b")), elsewhere)
+    assert figs["fit_x"] == 1.5 and "NOT stored for the other bench" in capsys.readouterr().out
+    run_shared(root, corner_ctx(str(tmp_path / "l"), "lane"), fake_compute(calls), "lane")
+    assert calls == [str(tmp_path / "b"), str(tmp_path / "l")]
