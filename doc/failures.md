@@ -697,7 +697,9 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   at tt, worktree h14-fitshare before its first commit): the lane waited for the blocks bench,
   printed its 144 figure lines with the same values, and had spent 0.6 CPU s of its own and
   21.0 s of its phase pre-run when it reached its transient (stopped there), against about
-  5.6 CPU minutes for the part computed. The trim fault's copy had its own cache and another
+  5.6 CPU minutes for the part computed; again on commit 2cb6f88 (the same pair): the same 144
+  lines, 0.9 CPU s of its own and 25.2 s of pre-run, and the blocks bench's fit equal to the
+  first pair's figure for figure (fit_cpu_s aside). The trim fault's copy had its own cache and another
   key (tests/test_blocks_cache.py plants the patch in a copy and checks the key).
 - **The fit under a dead trim searched every point again over +-255.5 mV.** With
   tests/faults/trim_pair_gate.patch the trim moves each switching point by 1 to 14.5 mV over
