@@ -704,3 +704,54 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   the same model library (about 15 CPU s a build), and test_timing_margin and test_ber ran the
   same sweeps and GetWave checks in several tests: one build a session and the shared results
   kept, 339.0 instead of 528.8 CPU s for the five files, the same 132 tests passing.
+
+## CI's CPU: the blocks part once a corner, the fit under a dead trim (issue 14, helper "fitshare")
+
+- **The lane bench did the blocks bench's whole part again.** signoff runs `blocks` and `lane`
+  at the same corner side by side, and the lane first ran everything the blocks bench runs
+  (the fit, the model and Verilator builds, the training, the timing sweeps, the error rate and
+  GetWave checks, the short-channel front end): about 5.6 CPU minutes at tt, about 17 CPU
+  minutes of a CI run. Fix: bench/blocks_cache.py. The part is keyed by the SHA-256 of what it
+  depends on (the header's and netlist's text without the run folder's path and comments, the
+  corner's settings, every file of spice/, bench/, model/, rtl/, tb/, tests/cases/model/ and
+  the two signoff files, the Python version and the tools), stored under build/blocks-cache/
+  of the root the bench runs from, behind a lock: the first bench computes and stores, the
+  other waits and prints the stored lines, each `from:` saying which run computed it at which
+  key. An absent, stale or broken cache (a file that does not match the manifest, no manifest)
+  is computed again; a failed part stores nothing. First try: the two benches' keys differed,
+  because signoff's netlist names the bench in its first comment (`* The cells of bench
+  blocks`); comment lines are now out of the key. Measured (blocks bench at tt beside a lane
+  at tt, worktree h14-fitshare before its first commit): the lane waited for the blocks bench,
+  printed its 144 figure lines with the same values, and had spent 0.6 CPU s of its own and
+  21.0 s of its phase pre-run when it reached its transient (stopped there), against about
+  5.6 CPU minutes for the part computed; again on commit 2cb6f88 (the same pair): the same 144
+  lines, 0.9 CPU s of its own and 25.2 s of pre-run, and the blocks bench's fit equal to the
+  first pair's figure for figure (fit_cpu_s aside). The trim fault's copy had its own cache and another
+  key (tests/test_blocks_cache.py plants the patch in a copy and checks the key).
+- **The fit under a dead trim searched every point again over +-255.5 mV.** With
+  tests/faults/trim_pair_gate.patch the trim moves each switching point by 1 to 14.5 mV over
+  its whole range (a working one: about 190 mV), so the main search, which follows the start
+  table, ran out of its range with one kind of decision at most codes, and all 126 points went
+  to the static searches over +-255.5 mV (401.9 CPU s of comparator decks at tt against 143.1
+  healthy, helper cispice). First try (measured, not kept): the end codes of each such
+  comparator over +-255.5 mV first, then the others once at static codes about the ends' mean:
+  with a 6 mV span for a dead trim only 9 of 14 were found dead (the others' ends were 7.5 to
+  14.5 mV apart) and the rest went on to the wide search (fit_comp 152.7 + 210.4 s of searches
+  again); with 32 mV all 14 were, but 98 points at static codes (two kick-back cycles each)
+  still cost 182.7 s beside 64.7 s of ends: 396.4 s in all, no gain. Fix: a comparator out of
+  reach at both end codes (which no working trim is) is searched again in one deck a bank
+  through every code, code 0 over +-255.5 mV and each later code from the point before it, as
+  the main deck does (fit_compd_0, fit_compd_1); what that misses goes on to the static
+  searches; a trim whose ends are less than 32 mV apart is printed DEAD TRIM. Measured (blocks
+  bench at tt on a copy with the patch, helper fitshare): comparator decks 137.7 + 143.2 =
+  280.9 CPU s (fit_cpu_s 327.3; 451.3 with the static searches of the first try), all 14
+  comparators found dead, every point bracketed, trim_unreachable 12 (11 in the first try's
+  runs: the points moved by up to 1.25 mV with the search's path), trained 0 and train_clocks
+  400000: the training row still misses. A healthy fit takes none of this (no comparator out
+  of reach at both ends): its decks were byte-for-byte those of helper cispice's blocks run at
+  tt and its 34 model parameters equal to 1e-6.
+- **After a failed training the blocks part ran its timing sweeps, error rate and GetWave
+  checks** on the trims and taps that the logic held in FAIL (about 50 CPU s at tt: timing
+  22.5 + 1.3, ber 9.1 + 16.7 in a healthy run), figures with no meaning. They are skipped with
+  a line that says so; the bench exits as before, and the training row is judged (under the
+  fault the row ber_estimate then has no figure).
