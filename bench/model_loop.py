@@ -294,9 +294,7 @@ def corner_model(ctx, say):
     corner = ctx["corner"]
     mdir = os.path.join(ctx["dir"], "model")
     os.makedirs(mdir, exist_ok=True)
-    # the logic's build: in the run folder, or where bench/blocks_cache.py keeps it for the
-    # other bench at the same inputs
-    build_dir = ctx.get("logic_build") or os.path.join(ctx["dir"], "logic_build")
+    build_dir = os.path.join(ctx["dir"], "logic_build")
     # the logic's Verilator bench and the model's library depend on no simulation: they are
     # built while the fit's decks run (the pool's end waits for both, on a failed fit too)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:

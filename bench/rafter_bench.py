@@ -209,17 +209,6 @@ def blocks(ctx, figures):
     return loop
 
 
-def shared_blocks(ctx, figures, bench):
-    """blocks(), computed once for the same inputs by the blocks and the lane bench of a
-    corner: the first stores its result under build/blocks-cache/, the other waits for it and
-    reuses it (bench/blocks_cache.py)."""
-    import blocks_cache
-    try:
-        return blocks_cache.shared_blocks(ctx, figures, blocks, bench, out, say, root=ROOT)
-    except (OSError, ValueError) as e:
-        raise BenchError(f"the blocks part's cache failed: {e}") from None
-
-
 def corner_model(ctx, figures):
     """The model of this corner, fitted from this run's own block simulations, and the logic
     trained on it (bench/model_loop.py). Prints the fit's checks, train_clocks, and the taps
@@ -608,7 +597,7 @@ def lane(ctx, figures, behavioural=False):
             "on stand-ins; the logic decides with taps 0 and the trims at code 16")
         loop = None
     else:
-        loop = shared_blocks(ctx, figures, "lane")
+        loop = blocks(ctx, figures)
     wdir = os.path.join(ctx["dir"], "lane")
     os.makedirs(wdir, exist_ok=True)
     vdd = ctx["vdd"]
@@ -902,7 +891,7 @@ def main(argv=None):
     figures = {}
     try:
         if args.bench == "blocks":
-            shared_blocks(ctx, figures, "blocks")
+            blocks(ctx, figures)
         else:
             lane(ctx, figures, behavioural=args.behavioural)
     except (BenchError, subprocess.TimeoutExpired) as e:

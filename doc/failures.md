@@ -705,29 +705,20 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   same sweeps and GetWave checks in several tests: one build a session and the shared results
   kept, 339.0 instead of 528.8 CPU s for the five files, the same 132 tests passing.
 
-## CI's CPU: the blocks part once a corner, the fit under a dead trim (issue 14, helper "fitshare")
+## CI's CPU: the blocks part twice a corner, the fit under a dead trim (issue 14, helper "fitshare")
 
-- **The lane bench did the blocks bench's whole part again.** signoff runs `blocks` and `lane`
-  at the same corner side by side, and the lane first ran everything the blocks bench runs
+- **The lane bench does the blocks bench's whole part again.** signoff runs `blocks` and `lane`
+  at the same corner side by side, and the lane first runs everything the blocks bench runs
   (the fit, the model and Verilator builds, the training, the timing sweeps, the error rate and
   GetWave checks, the short-channel front end): about 5.6 CPU minutes at tt, about 17 CPU
-  minutes of a CI run. Fix: bench/blocks_cache.py. The part is keyed by the SHA-256 of what it
-  depends on (the header's and netlist's text without the run folder's path and comments, the
-  corner's settings, every file of spice/, bench/, model/, rtl/, tb/, tests/cases/model/ and
-  the two signoff files, the Python version and the tools), stored under build/blocks-cache/
-  of the root the bench runs from, behind a lock: the first bench computes and stores, the
-  other waits and prints the stored lines, each `from:` saying which run computed it at which
-  key. An absent, stale or broken cache (a file that does not match the manifest, no manifest)
-  is computed again; a failed part stores nothing. First try: the two benches' keys differed,
-  because signoff's netlist names the bench in its first comment (`* The cells of bench
-  blocks`); comment lines are now out of the key. Measured (blocks bench at tt beside a lane
-  at tt, worktree h14-fitshare before its first commit): the lane waited for the blocks bench,
-  printed its 144 figure lines with the same values, and had spent 0.6 CPU s of its own and
-  21.0 s of its phase pre-run when it reached its transient (stopped there), against about
-  5.6 CPU minutes for the part computed; again on commit 2cb6f88 (the same pair): the same 144
-  lines, 0.9 CPU s of its own and 25.2 s of pre-run, and the blocks bench's fit equal to the
-  first pair's figure for figure (fit_cpu_s aside). The trim fault's copy had its own cache and another
-  key (tests/test_blocks_cache.py plants the patch in a copy and checks the key).
+  minutes of a CI run. Tried: a cache of the part under build/ keyed by the SHA-256 of its
+  inputs, behind a lock (the first bench computed and stored, the other waited and printed the
+  stored lines; measured with a blocks bench at tt beside a lane at tt on the helper's
+  worktree: the same 144 figure lines, 0.6 CPU s of the lane's own against about 5.6 CPU
+  minutes). Not kept: the project's notes (known-here) say that benches share no results, no
+  cache and no file that one bench writes and another reads; each run works in its own
+  $SIGNOFF_DIR. The cache was removed before it landed; the cost stays (signoff/pending,
+  ci_cost).
 - **The fit under a dead trim searched every point again over +-255.5 mV.** With
   tests/faults/trim_pair_gate.patch the trim moves each switching point by 1 to 14.5 mV over
   its whole range (a working one: about 190 mV), so the main search, which follows the start
