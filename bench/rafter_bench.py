@@ -27,6 +27,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
 import decide  # noqa: E402
+import lane_margin  # noqa: E402
 import model_loop  # noqa: E402
 import ngrun  # noqa: E402
 import rawfile  # noqa: E402
@@ -650,6 +651,7 @@ def lane(ctx, figures, behavioural=False):
              "v(ck0)", "v(ck180)", "i(vck0)", "i(vck180)"] + [f"v({o})" for o in outs]
     if not behavioural:
         saves += [f"v(xlane.xf{b}.r{k})" for b in "ab" for k in range(1, 8)]
+        saves += lane_margin.SAVES      # held nodes and comparator clocks (bench/lane_margin.py)
     deck = "\n".join([
         f"* RAFTER transistor lane, corner {ctx['corner']}",
         includes(ctx, parents=True),
@@ -763,7 +765,11 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
     else:
         lsb = decide.LSB_MV * 1e-3
         lsb_from = "the nominal tt step (stand-ins have no ladder taps)"
-    margin = float(np.min(np.abs(y))) * lsb * 1e3
+    margin_codes = float(np.min(np.abs(y))) * lsb * 1e3
+    # margin_mv: the held voltage at each counted bit's comparator edge against the threshold
+    # of the comparator that decides it (bench/lane_margin.py)
+    mfigs, mfrom = decision_margin(w, vdd, lane_codes, np.repeat(ts, 8)[:len(lane_codes)],
+                                   counted, lag, dec_rtl, bits, h1, h2, loop)
     # eye at the buffer output, before the DFE, over the compared bits
     vbuf = w["v(xlane.bufp)"] - w["v(xlane.bufn)"]
     delays = np.arange(0, 40 * decide.UI, 0.5e-12)
@@ -781,7 +787,8 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
                          f"output common mode {cm:.3f} V")
     energy = p_mean / 12e9 * 1e12
     figs = {"errors": errors, "bits": nbits, "python_errors": py_errors, "eye_mv": eye * 1e3,
-            "margin_mv": margin, "lsb_mv": lsb * 1e3, "energy_pj_bit": energy,
+            **mfigs, "margin_codes_mv": margin_codes, "lsb_mv": lsb * 1e3,
+            "energy_pj_bit": energy,
             "power_mw": p_mean * 1e3, "align_offset_bits": lag, "cpu_seconds": cpu_total,
             "lane_cpu_seconds": cpu_lane, "cpu_s_per_bit": cpu_lane / len(bits),
             "simulated_bits": len(bits)}
@@ -821,8 +828,11 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
     say(f"trims in the lane: {' '.join(str(int(loop['train'][f'trim_{i}'])) for i in range(14))}"
         f" (the logic's calibration on the model); seed-1 delvtrand on every comparator device"
         if loop else "trims at code 16, no mismatch (behavioural bring-up)")
-    say(f"margin_mv: smallest |code - 3.5 - h1 d[n-1] - h2 d[n-2]| over the counted bits, in "
-        f"codes, times the ladder step {lsb*1e3:.2f} mV at the ADC input ({lsb_from})")
+    say(f"margin_codes_mv (margin_mv before issue 14): smallest |code - 3.5 - h1 d[n-1] - "
+        f"h2 d[n-2]| over the counted bits, in codes, times the ladder step {lsb*1e3:.2f} mV at "
+        f"the ADC input ({lsb_from})")
+    for line in mfrom:
+        say(line)
     say(f"eye_mv: v(xlane.bufp)-v(xlane.bufn), lowest 1 minus highest 0 over the compared bits "
         f"at the best of {len(delays)} delays ({d_best*1e12:.1f} ps)")
     if model_from:
@@ -833,6 +843,51 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
     say(f"cpu_seconds: ngspice CPU time of the pre-run and the lane at corner {ctx['corner']}; "
         f"cpu_s_per_bit: the lane's transient alone over its {len(bits)} simulated bits")
     plots(ctx, w, vbuf, bits, comp, d_best, wdir)
+
+
+def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2, loop):
+    """margin_mv and its companions from bench/lane_margin.py: each counted bit's held voltage
+    at its bank's comparator edge against the threshold (the fit's ladder threshold plus its
+    offset at the logic's trim) of the comparator that the logic's DFE makes decide it."""
+    if not loop:
+        return {}, ["margin_mv: not measured on the behavioural stand-ins (no fit, no "
+                    "comparator thresholds): bring-up only"]
+    trims = [int(loop["train"][f"trim_{i}"]) for i in range(14)]
+    try:
+        lv, thr, off = lane_margin.fit_levels(loop["ami"], trims)
+        figs, worst, _ = lane_margin.lane_margin(w, vdd, lane_codes, code_times, counted, lag,
+                                                 dec, bits, h1, h2, thr, off)
+    except (lane_margin.MarginError, ValueError, OSError) as e:
+        raise BenchError(f"the decision margin failed: {e}") from None
+    bank = "ab"[worst["bank"]]
+    notes = [
+        f"margin_mv: smallest over the {figs['margin_bits']:.0f} counted bits decided by a "
+        f"comparator of (held - threshold) x (2 b - 1), b the sent bit, in mV at the comparator "
+        f"inputs: held = v(xlane.th{{a,b}}_p) - v(xlane.th{{a,b}}_n) at the 50 % rise of its "
+        f"bank's comparator clock v(xlane.ckc_{{a,b}}) (the instant of the fit's th_gain); the "
+        f"comparator is K = clamp(floor(4.5 + h1 s1 + h2 s2), 0, 8) of rtl/rafter_dfe.sv from "
+        f"the logic's own two previous decisions (decision = code >= K, comparator K's own on a "
+        f"thermometer code); its threshold = the fit's ladder threshold r_K - r_(8-K) (fit_th's "
+        f"operating point) plus its switching point at the logic's trim (fit_comp, seed-1 "
+        f"mismatch, linear between its trim codes), read from {loop['ami']}",
+        f"margin_mv at sent bit {worst['bit']} (code index {worst['code_index']}, sent "
+        f"{worst['sent']}, code {worst['code']}, decided {worst['decision']}), bank {bank}, "
+        f"comparator {worst['comparator']} (trim index {worst['index']}, trim "
+        f"{trims[worst['index']]}), fired at {worst['time']*1e9:.4f} ns: held "
+        f"{worst['held']*1e3:.2f} mV against its threshold {worst['level']*1e3:.2f} mV "
+        f"(ladder {thr[worst['index']]*1e3:.2f} + offset {off[worst['index']]*1e3:.2f} mV)",
+        f"margin_lane_taps_mv: the same with the lane's own ladder taps at each firing instant "
+        f"(v(xlane.xf{{a,b}}.r1..r7)) in place of the fit's; they are at most "
+        f"{figs['margin_thr_lane_vs_fit_mv']:.2f} mV from the fit's (margin_thr_lane_vs_fit_mv)",
+        f"margin edges: each bank's codes matched to its comparator edges where the held "
+        f"voltage against the fit's seven levels predicts the captured code (bank a "
+        f"{figs['margin_match_a']*100:.1f} %, bank b {figs['margin_match_b']*100:.1f} % of its "
+        f"codes); fire to capture {figs['margin_fire_to_capture_min_ps']:.0f} to "
+        f"{figs['margin_fire_to_capture_max_ps']:.0f} ps; margin_against_decision_bits: counted "
+        f"bits whose held voltage was on the other side of the fit's threshold than the "
+        f"decision made; margin_no_comparator_bits: counted bits with K = 0 or 8 (no distance)",
+    ]
+    return figs, notes
 
 
 def plots(ctx, w, vbuf, bits, comp, d_best, wdir):

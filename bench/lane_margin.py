@@ -1,0 +1,246 @@
+"""The lane's decision margin in millivolts at the comparators (lane.margin_mv).
+
+For each bit that the logic's PRBS checker counted:
+  - the held differential voltage of its bank's track-and-hold (v(tha_p) - v(tha_n) or thb)
+    at the 50 % rise of that bank's comparator clock (ckc_a / ckc_b), the instant at which the
+    StrongARMs fire: the same instant at which bench/fit_decks.py's fit_th reads the held value
+    for the model's th_gain;
+  - the comparator that decides it under the logic's DFE (rtl/rafter_dfe.sv): with the taps as
+    the registers hold them and the logic's own two previous decisions d1, d2 (s = 2 d - 1),
+    the decision is code >= K, K = clamp(floor(4.5 + h1 s1 + h2 s2), 0, 8); on a thermometer
+    code, code >= K is comparator K's own decision (K = 1..7; K = 0 or 8 decide without any
+    comparator, and such a bit has no distance);
+  - that comparator's threshold: its ladder threshold r_K - r_(8-K) plus its offset at the
+    logic's trim code, as the fit of the same corner found them (the model's level thr + sp(trim),
+    model/ami/rafter_rx.cpp: thr from fit_th's operating point, sp linear between fit_comp's
+    switching points at TRIM_CODES, seed-1 mismatch as in the lane);
+  - the signed distance (held - threshold) x (2 b - 1), b the sent bit: positive when the held
+    voltage is on the side of the right decision.
+margin_mv is the smallest signed distance over the counted bits, in mV at the comparator inputs
+(the ADC input). Beside it the same with the lane's own ladder taps at each firing instant in
+place of the fit's (margin_lane_taps_mv), and the old figure in codes times the ladder step
+(margin_codes_mv).
+
+Each bank's codes are matched to its comparator clock edges by the offset at which the code
+predicted from the held voltage and the fit's levels (the number of the bank's seven levels
+below it) is nearest the captured code on average; the match must be clear (match_edges()).
+
+SAVES are the lane deck's vectors that this module reads beyond the ladder taps.
+"""
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+
+SAVES = ["v(xlane.tha_p)", "v(xlane.tha_n)", "v(xlane.thb_p)", "v(xlane.thb_n)",
+         "v(xlane.ckc_a)", "v(xlane.ckc_b)"]
+BANKS = "ab"
+PER_BANK = 7
+MATCH_MAX_CODES = 0.5    # at the chosen edge offset the code predicted from the held voltage
+                         # is at most this far from the captured code on average (codes): the
+                         # outer comparators (1, 2, 6, 7) of the tt lane switch up to about
+                         # 12 mV from the fit's levels at the firing instant, which makes 20 to
+                         # 30 % of the codes one code apart (the tt lane of 945526b with these
+                         # saves, build/lane-tt of this branch);
+MATCH_OTHER_CODES = 1.5  # every other offset is at least this far off (2.4 codes or more
+                         # there)
+
+
+class MarginError(RuntimeError):
+    pass
+
+
+def quantised(tap):
+    """A tap as the logic's register holds it (10 fractional bits of a code)."""
+    return round(float(tap) * 1024) / 1024
+
+
+def dfe_k(h1, h2, d1, d2):
+    """The threshold code K of rtl/rafter_dfe.sv for previous decisions d1 = d[n-1], d2 = d[n-2]
+    (0/1, arrays): the decision is code >= K."""
+    s1 = 2 * np.asarray(d1) - 1
+    s2 = 2 * np.asarray(d2) - 1
+    return np.clip(np.floor(4.5 + quantised(h1) * s1 + quantised(h2) * s2), 0, 8).astype(int)
+
+
+def sp_at(codes, row, code):
+    """A comparator's switching point at a trim code: linear between the fitted codes (as
+    model/fit.py's sp_at and the model's switch_point)."""
+    return float(np.interp(code, np.asarray(codes, float), np.asarray(row, float)))
+
+
+def levels(thr, trim_codes, trim_sp, trims):
+    """The 14 comparator thresholds (V at the comparator inputs, index as trim_o: bank a
+    comparators 1..7, then bank b): ladder threshold plus the switching point at the trim."""
+    thr = np.asarray(thr, float)
+    sp = np.asarray(trim_sp, float).reshape(2 * PER_BANK, len(trim_codes))
+    if thr.shape != (2 * PER_BANK,) or len(trims) != 2 * PER_BANK:
+        raise MarginError("levels: 14 thresholds and 14 trims expected")
+    return np.array([thr[i] + sp_at(trim_codes, sp[i], trims[i]) for i in range(2 * PER_BANK)])
+
+
+def fit_levels(ami_path, trims):
+    """(levels, thr, sp at the trims) from the .ami file that the fit of this corner wrote."""
+    import fit as model_fit
+    try:
+        p, _w, _r = model_fit.read_ami(ami_path)
+    except model_fit.FitError as e:
+        raise MarginError(str(e)) from None
+    for k in ("thr", "trim_codes", "trim_sp"):
+        if k not in p:
+            raise MarginError(f"{ami_path} has no {k}")
+    lv = levels(p["thr"], p["trim_codes"], p["trim_sp"], trims)
+    return lv, np.asarray(p["thr"], float), lv - np.asarray(p["thr"], float)
+
+
+def signed_margins(held, bank, k, bits, lv):
+    """Signed distance of each bit's held voltage from the threshold of the comparator that
+    decides it: (held - level) x (2 b - 1), V. held, bank (0 a, 1 b), k (K, 1..7), bits (the
+    sent bits) are arrays of one length; lv the 14 levels (or an array (n, 14): each bit's)."""
+    held = np.asarray(held, float)
+    bank = np.asarray(bank, int)
+    k = np.asarray(k, int)
+    if np.any((k < 1) | (k > PER_BANK)):
+        raise MarginError("signed_margins: K outside 1..7 (no comparator decides)")
+    idx = bank * PER_BANK + k - 1
+    lv = np.asarray(lv, float)
+    level = lv[idx] if lv.ndim == 1 else lv[np.arange(len(idx)), idx]
+    return (held - level) * (2 * np.asarray(bits) - 1), level
+
+
+def predicted_codes(held, lv_bank):
+    """Thermometer count: how many of a bank's seven levels lie below each held voltage."""
+    return np.sum(np.asarray(held, float)[:, None] > np.asarray(lv_bank, float)[None, :], axis=1)
+
+
+def match_edges(codes_bank, held_edges, lv_bank):
+    """The offset j at which code i of a bank was decided at that bank's comparator edge i + j:
+    the j at which predicted_codes(held at the edges) is nearest the captured codes (mean
+    |difference|). Returns (j, mean |difference| there, the next best offset's, share of codes
+    predicted exactly at j)."""
+    codes_bank = np.asarray(codes_bank, int)
+    pred = predicted_codes(held_edges, lv_bank)
+    n = len(codes_bank)
+    res = []
+    for j in range(-n + 8, len(pred) - 8):
+        lo = max(0, -j)
+        hi = min(n, len(pred) - j)
+        if hi - lo < 0.75 * n:       # offsets that leave a quarter of the codes unmatched
+            continue
+        d = pred[lo + j:hi + j] - codes_bank[lo:hi]
+        res.append((float(np.mean(np.abs(d))), j, float(np.mean(d == 0))))
+    if not res:
+        raise MarginError("match_edges: too few comparator edges for the codes")
+    res.sort()
+    diff, j, share = res[0]
+    runner = res[1][0] if len(res) > 1 else np.inf
+    if diff > MATCH_MAX_CODES or runner < MATCH_OTHER_CODES:
+        raise MarginError(f"the held voltages at the comparator edges match the captured codes "
+                          f"at no clear offset (best {diff:.2f} codes apart on average at {j}, "
+                          f"next {runner:.2f})")
+    return j, diff, runner, share
+
+
+def crossings(t, v, level):
+    """Rising crossings of v through level, linearly interpolated."""
+    s = v - level
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    frac = s[idx] / (s[idx] - s[idx + 1])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2, thr, off):
+    """The decision margin of the lane's counted bits.
+
+    w: the lane's waveforms (SAVES and the ladder taps v(xlane.xf{a,b}.r1..r7)); lane_codes:
+    the codes the logic got (flat, a0 b0 a1 b1 ..., index n); code_times: the capture time of
+    each code; counted: the code indices the checker counted; lag: code n decides sent bit
+    n + lag; dec: the logic's decisions {n: 0/1}; bits: the sent bits; h1, h2: the taps (codes);
+    thr, off: the fit's 14 ladder thresholds and the offsets at the logic's trims (fit_levels()),
+    whose sum is each comparator's threshold. Returns (figures, worst: dict, details)."""
+    thr = np.asarray(thr, float)
+    off = np.asarray(off, float)
+    lv = thr + off
+    t = w["time"]
+    counted = np.asarray(counted, int)
+    if len(counted) == 0:
+        raise MarginError("no counted bits")
+    lane_codes = np.asarray(lane_codes, int)
+    nb = {}
+    for b, name in enumerate(BANKS):
+        edges = crossings(t, w[f"v(xlane.ckc_{name})"], vdd / 2)
+        vd = w[f"v(xlane.th{name}_p)"] - w[f"v(xlane.th{name}_n)"]
+        held = np.interp(edges, t, vd)
+        # the lane's own ladder thresholds r_k - r_(8-k) at each edge
+        taps = np.array([np.interp(edges, t, w[f"v(xlane.xf{name}.r{k})"]) for k in range(1, 8)])
+        thr_lane = np.array([taps[k - 1] - taps[7 - k] for k in range(1, 8)]).T    # (edges, 7)
+        mine = np.arange(b, len(lane_codes), 2)
+        lvb = lv[b * PER_BANK:(b + 1) * PER_BANK]
+        j, diff, runner, share = match_edges(lane_codes[mine], held, lvb)
+        nb[b] = {"edges": edges, "held": held, "thr_lane": thr_lane, "j": j, "share": share,
+                 "diff": diff, "runner": runner}
+    n_cnt = len(counted)
+    bank = counted % 2
+    edge_i = np.array([c // 2 + nb[b]["j"] for c, b in zip(counted, bank)])
+    for b in (0, 1):
+        e = edge_i[bank == b]
+        if len(e) and (e.min() < 0 or e.max() >= len(nb[b]["edges"])):
+            raise MarginError(f"bank {BANKS[b]}: a counted code has no comparator edge")
+    t_fire = np.array([nb[b]["edges"][e] for b, e in zip(bank, edge_i)])
+    code_times = np.asarray(code_times, float)
+    lat = code_times[counted] - t_fire
+    if np.any(lat <= 0):
+        raise MarginError("a code was captured before its comparators fired: edges mismatched")
+    held = np.array([nb[b]["held"][e] for b, e in zip(bank, edge_i)])
+    if any(c - q not in dec for c in counted for q in (0, 1, 2)):
+        raise MarginError("the logic's decisions of a counted bit or of the two before it are "
+                          "missing")
+    d1 = np.array([dec[c - 1] for c in counted])
+    d2 = np.array([dec[c - 2] for c in counted])
+    k = dfe_k(h1, h2, d1, d2)
+    codes = lane_codes[counted]
+    d_now = np.array([dec[c] for c in counted])
+    if np.any((codes >= k).astype(int) != d_now):
+        raise MarginError("the logic's decisions are not code >= K of its taps")
+    sent = bits[counted + lag]
+    inside = (k >= 1) & (k <= PER_BANK)
+    if not np.any(inside):
+        raise MarginError("no counted bit is decided by a comparator (K = 0 or 8 throughout)")
+    sel = np.nonzero(inside)[0]
+    m, level = signed_margins(held[sel], bank[sel], k[sel], sent[sel], lv)
+    # the same against the lane's own ladder taps at the edge (the fit's offsets)
+    lv_lane = np.tile(lv, (len(sel), 1))
+    for ii, s in enumerate(sel):
+        b, e = bank[s], edge_i[s]
+        lv_lane[ii, b * PER_BANK:(b + 1) * PER_BANK] = (nb[b]["thr_lane"][e]
+                                                       + off[b * PER_BANK:(b + 1) * PER_BANK])
+    m_lane, _ = signed_margins(held[sel], bank[sel], k[sel], sent[sel], lv_lane)
+    i = int(np.argmin(m))
+    s = sel[i]
+    worst = {"bit": int(counted[s] + lag), "code_index": int(counted[s]), "bank": int(bank[s]),
+             "comparator": int(k[s]), "index": int(bank[s] * PER_BANK + k[s] - 1),
+             "held": float(held[s]), "level": float(level[i]), "time": float(t_fire[s]),
+             "sent": int(sent[s]), "code": int(codes[s]), "decision": int(d_now[s])}
+    right = d_now[sel] == sent[sel]
+    # how far the lane's ladder thresholds at the firing instants are from the fit's
+    thr_dev = max(float(np.max(np.abs(nb[b]["thr_lane"]
+                                      - thr[b * PER_BANK:(b + 1) * PER_BANK][None, :])))
+                  for b in (0, 1))
+    figs = {"margin_mv": float(m[i]) * 1e3,
+            "margin_lane_taps_mv": float(np.min(m_lane)) * 1e3,
+            "margin_bit": worst["bit"], "margin_bank": worst["bank"],
+            "margin_comparator": worst["comparator"], "margin_comparator_index": worst["index"],
+            "margin_held_mv": worst["held"] * 1e3, "margin_threshold_mv": worst["level"] * 1e3,
+            "margin_time_ns": worst["time"] * 1e9,
+            "margin_bits": len(sel), "margin_no_comparator_bits": int(n_cnt - len(sel)),
+            "margin_against_decision_bits": int(np.sum((m > 0) != right)),
+            "margin_match_a": nb[0]["share"], "margin_match_b": nb[1]["share"],
+            "margin_match_codes_a": nb[0]["diff"], "margin_match_codes_b": nb[1]["diff"],
+            "margin_match_next_codes": min(nb[0]["runner"], nb[1]["runner"]),
+            "margin_thr_lane_vs_fit_mv": thr_dev * 1e3,
+            "margin_fire_to_capture_min_ps": float(np.min(lat)) * 1e12,
+            "margin_fire_to_capture_max_ps": float(np.max(lat)) * 1e12}
+    return figs, worst, {"banks": nb, "margins": m, "sel": sel, "lat": lat}
