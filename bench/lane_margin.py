@@ -18,8 +18,9 @@ For each bit that the logic's PRBS checker counted:
     voltage is on the side of the right decision.
 margin_mv is the smallest signed distance over the counted bits, in mV at the comparator inputs
 (the ADC input). Beside it the same with the lane's own ladder taps at each firing instant in
-place of the fit's (margin_lane_taps_mv), and the old figure in codes times the ladder step
-(margin_codes_mv).
+place of the fit's (margin_lane_taps_mv), the same with the held voltage read 5 ps before and
+after the edge (margin_early_mv, margin_late_mv), and the old figure in codes times the ladder
+step (margin_codes_mv, printed by the lane bench).
 
 Each bank's codes are matched to its comparator clock edges by the offset at which the code
 predicted from the held voltage and the fit's levels (the number of the bank's seven levels
@@ -37,6 +38,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 
 SAVES = ["v(xlane.tha_p)", "v(xlane.tha_n)", "v(xlane.thb_p)", "v(xlane.thb_n)",
          "v(xlane.ckc_a)", "v(xlane.ckc_b)"]
+SHIFTS = (-5e-12, 5e-12)  # margin_early_mv, margin_late_mv: the held voltage read this much
+                         # before and after the edge; the held node moves around it (at tt the
+                         # held differential at the edge is 0.90 of its value 5 ps before and
+                         # 1.04 of it 5 ps after: the hold edge's step and the kick-back), so
+                         # these say how much the figure owes to the instant chosen
 BANKS = "ab"
 PER_BANK = 7
 MATCH_MAX_CODES = 0.5    # at the chosen edge offset the code predicted from the held voltage
@@ -181,7 +187,8 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
         lvb = lv[b * PER_BANK:(b + 1) * PER_BANK]
         j, diff, runner, share = match_edges(lane_codes[mine], held, lvb)
         nb[b] = {"edges": edges, "held": held, "thr_lane": thr_lane, "j": j, "share": share,
-                 "diff": diff, "runner": runner}
+                 "diff": diff, "runner": runner,
+                 "shifted": {dt: np.interp(edges + dt, t, vd) for dt in SHIFTS}}
     n_cnt = len(counted)
     bank = counted % 2
     edge_i = np.array([c // 2 + nb[b]["j"] for c, b in zip(counted, bank)])
@@ -218,6 +225,11 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
         lv_lane[ii, b * PER_BANK:(b + 1) * PER_BANK] = (nb[b]["thr_lane"][e]
                                                        + off[b * PER_BANK:(b + 1) * PER_BANK])
     m_lane, _ = signed_margins(held[sel], bank[sel], k[sel], sent[sel], lv_lane)
+    # the same with the held voltage read SHIFTS before and after the edge
+    m_shift = {}
+    for dt in SHIFTS:
+        h = np.array([nb[b]["shifted"][dt][e] for b, e in zip(bank, edge_i)])
+        m_shift[dt] = float(np.min(signed_margins(h[sel], bank[sel], k[sel], sent[sel], lv)[0]))
     i = int(np.argmin(m))
     s = sel[i]
     worst = {"bit": int(counted[s] + lag), "code_index": int(counted[s]), "bank": int(bank[s]),
@@ -231,6 +243,7 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
                   for b in (0, 1))
     figs = {"margin_mv": float(m[i]) * 1e3,
             "margin_lane_taps_mv": float(np.min(m_lane)) * 1e3,
+            "margin_early_mv": m_shift[SHIFTS[0]] * 1e3, "margin_late_mv": m_shift[SHIFTS[1]] * 1e3,
             "margin_bit": worst["bit"], "margin_bank": worst["bank"],
             "margin_comparator": worst["comparator"], "margin_comparator_index": worst["index"],
             "margin_held_mv": worst["held"] * 1e3, "margin_threshold_mv": worst["level"] * 1e3,

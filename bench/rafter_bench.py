@@ -878,7 +878,10 @@ def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1,
         f"(ladder {thr[worst['index']]*1e3:.2f} + offset {off[worst['index']]*1e3:.2f} mV)",
         f"margin_lane_taps_mv: the same with the lane's own ladder taps at each firing instant "
         f"(v(xlane.xf{{a,b}}.r1..r7)) in place of the fit's; they are at most "
-        f"{figs['margin_thr_lane_vs_fit_mv']:.2f} mV from the fit's (margin_thr_lane_vs_fit_mv)",
+        f"{figs['margin_thr_lane_vs_fit_mv']:.2f} mV from the fit's (margin_thr_lane_vs_fit_mv); "
+        f"margin_early_mv, margin_late_mv: the same with the held voltage read "
+        f"{-lane_margin.SHIFTS[0]*1e12:.0f} ps before and {lane_margin.SHIFTS[1]*1e12:.0f} ps "
+        f"after each edge (the held node moves around the edge)",
         f"margin edges: each bank's codes matched to its comparator edges where the held "
         f"voltage against the fit's seven levels predicts the captured code (bank a "
         f"{figs['margin_match_a']*100:.1f} %, bank b {figs['margin_match_b']*100:.1f} % of its "

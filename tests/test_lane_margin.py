@@ -116,6 +116,8 @@ def test_lane_margin_finds_the_known_smallest_distance():
     assert abs(figs["margin_time_ns"] - (77 + 4.5) * UI * 1e9) < 1e-6
     # the lane's ladder taps equal the fit's thresholds here: the same figure
     assert abs(figs["margin_lane_taps_mv"] - 5.0) < 1e-6
+    # the held nodes are flat for a UI around each edge: 5 ps early or late is the same
+    assert abs(figs["margin_early_mv"] - 5.0) < 1e-6 and abs(figs["margin_late_mv"] - 5.0) < 1e-6
     assert figs["margin_thr_lane_vs_fit_mv"] < 1e-9
     assert figs["margin_match_a"] == 1.0 and figs["margin_match_b"] == 1.0
     assert figs["margin_against_decision_bits"] == 0
