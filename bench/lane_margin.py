@@ -47,9 +47,9 @@ BANKS = "ab"
 PER_BANK = 7
 MATCH_MAX_CODES = 0.5    # at the chosen edge offset the code predicted from the held voltage
                          # is at most this far from the captured code on average (codes): the
-                         # outer comparators (1, 2, 6, 7) of the tt lane switch up to about
-                         # 12 mV from the fit's levels at the firing instant, which makes 20 to
-                         # 30 % of the codes one code apart (the tt lane of 945526b with these
+                         # outer comparators (1, 2, 6, 7) of the tt lane switch 7 to 16 mV
+                         # inside the fit's levels at the firing instant, which makes 20 to
+                         # 31 % of the codes one code apart (the tt lane of 945526b with these
                          # saves, build/lane-tt of this branch);
 MATCH_OTHER_CODES = 1.5  # every other offset is at least this far off (2.4 codes or more
                          # there)

@@ -148,6 +148,24 @@ each part.
   no change to the lane or its settings made the difference. The aim of 3 is met on this
   machine, not by a lower cost of the lane itself; the CI runs of one tree here printed 2.16
   and 2.51 at tt (5cd1199, 7b31394).
+- **The decision margin in whole codes (issue 14).** lane.margin_mv was the smallest |code -
+  3.5 - h1 d1 - h2 d2| times the ladder step: 1.00 code at ss, 2.00 at tt and ff, so it moved
+  only when a code flipped. Cause: it was computed from the 3-bit codes, not from the held
+  voltage. Fix: bench/lane_margin.py reads the held differential at each counted bit's
+  comparator edge against the threshold (the fit's ladder threshold plus its offset at the
+  logic's trim) of the comparator K that the DFE makes decide it; the old figure is
+  margin_codes_mv. tt lane (build/lane-tt of branch h14-margin, 945526b with the saved held
+  nodes): 45.47 mV against 68.85 mV in codes.
+- **The margin's edge match first failed at tt.** It asked that 90 % of each bank's codes equal
+  the code that the held voltage at the matched comparator edge gives against the fit's seven
+  levels; the tt lane gave 69 % (bank a) and 80 % (bank b). Cause: the outer comparators (1, 2,
+  6, 7) switch 7 to 16 mV inside the fit's levels when the held voltage is read at the
+  comparator clock's 50 % rise (a6: between 55.9 and 58.7 mV against the fit's 69.65 mV); the held
+  node moves by 10 to 15 % within 10 ps of that edge (the hold edge's step, then kick-back),
+  and the fit's comparator decks drive the comparators from ideal sources. The DFE's
+  comparators (3, 4, 5 at tt) agree on every code. Fix: the match takes the offset of least
+  mean code difference (0.31 and 0.20 codes, every other offset 2.4 or more) and prints the
+  share of exact codes; margin_early_mv and margin_late_mv give the figure 5 ps either side.
 
 ## Front end: termination, equaliser, buffer, budget
 - **Signs of the reference's equations as read from its scan.** The first budget put the zero
