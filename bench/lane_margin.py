@@ -11,8 +11,8 @@ For each bit that the logic's PRBS checker counted:
     code, code >= K is comparator K's own decision (K = 1..7; K = 0 or 8 decide without any
     comparator, and such a bit has no distance);
   - that comparator's threshold: its ladder threshold r_K - r_(8-K) plus its offset at the
-    logic's trim code, as the fit of the same corner found them (the model's level thr + sp(trim),
-    model/ami/rafter_rx.cpp: thr from fit_th's operating point, sp linear between fit_comp's
+    logic's trim code, as the fit of the same corner found them (the model's level
+    thr + sp(trim), model/ami/rafter_rx.cpp: thr from fit_th's operating point, sp linear between fit_comp's
     switching points at TRIM_CODES, seed-1 mismatch as in the lane);
   - the signed distance (held - threshold) x (2 b - 1), b the sent bit: positive when the held
     voltage is on the side of the right decision.
@@ -243,7 +243,8 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
                   for b in (0, 1))
     figs = {"margin_mv": float(m[i]) * 1e3,
             "margin_lane_taps_mv": float(np.min(m_lane)) * 1e3,
-            "margin_early_mv": m_shift[SHIFTS[0]] * 1e3, "margin_late_mv": m_shift[SHIFTS[1]] * 1e3,
+            "margin_early_mv": m_shift[SHIFTS[0]] * 1e3,
+            "margin_late_mv": m_shift[SHIFTS[1]] * 1e3,
             "margin_bit": worst["bit"], "margin_bank": worst["bank"],
             "margin_comparator": worst["comparator"], "margin_comparator_index": worst["index"],
             "margin_held_mv": worst["held"] * 1e3, "margin_threshold_mv": worst["level"] * 1e3,

@@ -92,7 +92,8 @@ def _synthetic_lane(nbits=120, h1=1.2, h2=0.4, n_star=77, star_mv=5.0, wrong=Fal
         ck = np.zeros_like(t)
         vd = np.zeros_like(t)
         for e, tf in enumerate(fire):
-            ck += np.clip((t - tf) / (2 * dt) + 0.5, 0, 1) - np.clip((t - tf - UI) / (2 * dt) + 0.5, 0, 1)
+            ck += (np.clip((t - tf) / (2 * dt) + 0.5, 0, 1)
+                   - np.clip((t - tf - UI) / (2 * dt) + 0.5, 0, 1))
             i = e - skip
             v = held[2 * i + b] if 0 <= 2 * i + b < nbits else 0.2 * (-1) ** e
             vd = np.where(t >= tf - UI, v, vd)

@@ -160,9 +160,9 @@ each part.
   the code that the held voltage at the matched comparator edge gives against the fit's seven
   levels; the tt lane gave 69 % (bank a) and 80 % (bank b). Cause: the outer comparators (1, 2,
   6, 7) switch 7 to 16 mV inside the fit's levels when the held voltage is read at the
-  comparator clock's 50 % rise (a6: between 55.9 and 58.7 mV against the fit's 69.65 mV); the held
-  node moves by 10 to 15 % within 10 ps of that edge (the hold edge's step, then kick-back),
-  and the fit's comparator decks drive the comparators from ideal sources. The DFE's
+  comparator clock's 50 % rise (a6: between 55.9 and 58.7 mV against the fit's 69.65 mV);
+  the held node moves by 10 to 15 % within 10 ps of that edge (the hold edge's step, then
+  kick-back), and the fit's comparator decks drive the comparators from ideal sources. The DFE's
   comparators (3, 4, 5 at tt) agree on every code. Fix: the match takes the offset of least
   mean code difference (0.31 and 0.20 codes, every other offset 2.4 or more) and prints the
   share of exact codes; margin_early_mv and margin_late_mv give the figure 5 ps either side.
