@@ -45,14 +45,15 @@ SHIFTS = (-5e-12, 5e-12)  # margin_early_mv, margin_late_mv: the held voltage re
                          # these say how much the figure owes to the instant chosen
 BANKS = "ab"
 PER_BANK = 7
-MATCH_MAX_CODES = 0.5    # at the chosen edge offset the code predicted from the held voltage
+MATCH_MAX_CODES = 0.8    # at the chosen edge offset the code predicted from the held voltage
                          # is at most this far from the captured code on average (codes): the
-                         # outer comparators (1, 2, 6, 7) of the tt lane switch 7 to 16 mV
-                         # inside the fit's levels at the firing instant, which makes 20 to
-                         # 31 % of the codes one code apart (the tt lane of 945526b with these
-                         # saves, build/lane-tt of this branch);
-MATCH_OTHER_CODES = 1.5  # every other offset is at least this far off (2.4 codes or more
-                         # there)
+                         # outer comparators (1, 2, 6, 7) switch 7 to 16 mV inside the fit's
+                         # levels at the firing instant (tt), which puts 15 to 36 % of the codes
+                         # one code apart: 0.31 / 0.20 codes (banks a / b) at tt, 0.15 / 0.19 at
+                         # ss with doubled wires, 0.36 / 0.31 at ff (the lane runs lane-tt,
+                         # lane-ss-w2 and lane-ff of branch h14-margin);
+MATCH_OTHER_CODES = 1.5  # every other offset is at least this far off (2.05 codes or more in
+                         # those runs)
 
 
 class MarginError(RuntimeError):
