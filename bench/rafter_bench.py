@@ -754,7 +754,8 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
                          f"Python {py_errors} against the sent bits, {differ} decisions of the "
                          f"Python DFE differ from the logic's")
     comp = sent
-    # margin at the ADC input, with this run's ladder step (mean over both banks' taps)
+    # margin_codes_mv (the margin_mv of before issue 14): the DFE's variable in codes times
+    # this run's ladder step (mean over both banks' taps)
     sel_t = (t >= comp[0] * decide.UI) & (t <= (comp[-1] + 1) * decide.UI)
     if loop:
         steps = [np.mean((w[f"v(xlane.xf{b}.r7)"] - w[f"v(xlane.xf{b}.r1)"])[sel_t]) / 3
@@ -882,10 +883,13 @@ def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1,
         f"margin_early_mv, margin_late_mv: the same with the held voltage read "
         f"{-lane_margin.SHIFTS[0]*1e12:.0f} ps before and {lane_margin.SHIFTS[1]*1e12:.0f} ps "
         f"after each edge (the held node moves around the edge)",
-        f"margin edges: each bank's codes matched to its comparator edges where the held "
-        f"voltage against the fit's seven levels predicts the captured code (bank a "
-        f"{figs['margin_match_a']*100:.1f} %, bank b {figs['margin_match_b']*100:.1f} % of its "
-        f"codes); fire to capture {figs['margin_fire_to_capture_min_ps']:.0f} to "
+        f"margin edges: each bank's codes matched to its comparator edges at the offset where "
+        f"the code that the held voltage gives against the fit's seven levels is nearest the "
+        f"captured code (mean |difference| {figs['margin_match_codes_a']:.2f} codes in bank a, "
+        f"{figs['margin_match_codes_b']:.2f} in bank b, the next offset "
+        f"{figs['margin_match_next_codes']:.2f}; equal for {figs['margin_match_a']*100:.1f} % "
+        f"and {figs['margin_match_b']*100:.1f} % of the codes: the outer comparators switch "
+        f"inside the fit's levels at the edge); fire to capture {figs['margin_fire_to_capture_min_ps']:.0f} to "
         f"{figs['margin_fire_to_capture_max_ps']:.0f} ps; margin_against_decision_bits: counted "
         f"bits whose held voltage was on the other side of the fit's threshold than the "
         f"decision made; margin_no_comparator_bits: counted bits with K = 0 or 8 (no distance)",
