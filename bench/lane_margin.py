@@ -49,10 +49,11 @@ MATCH_MAX_CODES = 0.8    # at the chosen edge offset the code predicted from the
                          # is at most this far from the captured code on average (codes): the
                          # outer comparators (1, 2, 6, 7) switch 7 to 16 mV inside the fit's
                          # levels at the firing instant (tt), which puts 15 to 36 % of the codes
-                         # one code apart: 0.31 / 0.20 codes (banks a / b) at tt, 0.15 / 0.19 at
-                         # ss with doubled wires, 0.36 / 0.31 at ff (the lane runs lane-tt,
-                         # lane-ss-w2 and lane-ff of branch h14-margin);
-MATCH_OTHER_CODES = 1.5  # every other offset is at least this far off (2.05 codes or more in
+                         # one code apart: 0.31 / 0.20 codes (banks a / b) at tt, 0.20 / 0.21
+                         # at ss, 0.15 / 0.19 at ss with doubled wires, 0.36 / 0.31 at ff (the
+                         # lane runs lane-tt, lane-ss, lane-ss-w2 and lane-ff of branch
+                         # h14-margin);
+MATCH_OTHER_CODES = 1.5  # every other offset is at least this far off (2.03 codes or more in
                          # those runs)
 
 
