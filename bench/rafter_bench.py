@@ -171,6 +171,14 @@ def blocks(ctx, figures):
         out(k, v)
     for line in prov:
         say(line)
+    # setup and hold slack of the demultiplexers' and divider's TSPC stages (bench/tspc_margin.py)
+    import tspc_margin
+    fig, prov = tspc_margin.measure(ctx, os.path.join(ctx["dir"], "tspc"))
+    for k, v in fig.items():
+        figures[k] = v
+        out(k, v)
+    for line in prov:
+        say(line)
     cdir = os.path.join(ctx["dir"], "channel")
     os.makedirs(cdir, exist_ok=True)
     ch = channel_check.run(cdir, plot_path=os.path.join(cdir, "channel_loss.png"))
