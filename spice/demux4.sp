@@ -26,19 +26,28 @@
 *   ck, so its codes took one clock period (two bits of the lane) more to reach the outputs;
 *   the word order is the same.
 * Loads: ckd drives 12 flop clock pins; ck drives one 1-fin clkbuf input; ckw drives 12.
+* Hold: s2..s4 take their d from the flop before them on the same ckd, whose clock-to-q was
+*   their whole hold gap (bench/tspc_margin.py at 945526b: hold slack 7.4 / 8.8 / 6.4 ps at
+*   tt / ss / ff, 11.7 ps at ss with doubled wires, on a 13.4 ps 20-80 % ckd edge at ss).
+*   s1..s3 take cq = 1.5 fF (tspc_dff's extra q load), a delay where setup is free (about
+*   150 ps): with tspc_dff's 1-fin stage 3, shift hold slack 19.5 / 25.9 / 15.6 ps and 30.3 ps
+*   at ss with doubled wires (tspc_margin, 945526b + this change; 1 fF had given 21.9 ps at
+*   ss). s4 only feeds xo0 on ckw, and the xo flops feed the ports: no extra load. The output
+*   register's hold (bank a's shift update after ckw) and setup (bank b's before ckw) are set
+*   by where ckw rises (clkdiv4).
 * No capacitors here: every net of this parent is a leaf output and carries its leaf's cw.
 .subckt demux4 b0 b1 b2 ck ckw q0_0 q0_1 q0_2 q1_0 q1_1 q1_2 q2_0 q2_1 q2_2 q3_0 q3_1 q3_2 vdd vss wscale=1
 xckd ck ckd vdd vss clkbuf nf1=1 nf2=8 nf3=1 nf4=16 wscale={wscale}
 * shift register (its first stage captures the code)
-xs10 b0 ckd s1_0 s1b_0 vdd vss tspc_dff wscale={wscale}
-xs11 b1 ckd s1_1 s1b_1 vdd vss tspc_dff wscale={wscale}
-xs12 b2 ckd s1_2 s1b_2 vdd vss tspc_dff wscale={wscale}
-xs20 s1_0 ckd s2_0 s2b_0 vdd vss tspc_dff wscale={wscale}
-xs21 s1_1 ckd s2_1 s2b_1 vdd vss tspc_dff wscale={wscale}
-xs22 s1_2 ckd s2_2 s2b_2 vdd vss tspc_dff wscale={wscale}
-xs30 s2_0 ckd s3_0 s3b_0 vdd vss tspc_dff wscale={wscale}
-xs31 s2_1 ckd s3_1 s3b_1 vdd vss tspc_dff wscale={wscale}
-xs32 s2_2 ckd s3_2 s3b_2 vdd vss tspc_dff wscale={wscale}
+xs10 b0 ckd s1_0 s1b_0 vdd vss tspc_dff wscale={wscale} cq=1.5f
+xs11 b1 ckd s1_1 s1b_1 vdd vss tspc_dff wscale={wscale} cq=1.5f
+xs12 b2 ckd s1_2 s1b_2 vdd vss tspc_dff wscale={wscale} cq=1.5f
+xs20 s1_0 ckd s2_0 s2b_0 vdd vss tspc_dff wscale={wscale} cq=1.5f
+xs21 s1_1 ckd s2_1 s2b_1 vdd vss tspc_dff wscale={wscale} cq=1.5f
+xs22 s1_2 ckd s2_2 s2b_2 vdd vss tspc_dff wscale={wscale} cq=1.5f
+xs30 s2_0 ckd s3_0 s3b_0 vdd vss tspc_dff wscale={wscale} cq=1.5f
+xs31 s2_1 ckd s3_1 s3b_1 vdd vss tspc_dff wscale={wscale} cq=1.5f
+xs32 s2_2 ckd s3_2 s3b_2 vdd vss tspc_dff wscale={wscale} cq=1.5f
 xs40 s3_0 ckd s4_0 s4b_0 vdd vss tspc_dff wscale={wscale}
 xs41 s3_1 ckd s4_1 s4b_1 vdd vss tspc_dff wscale={wscale}
 xs42 s3_2 ckd s4_2 s4b_2 vdd vss tspc_dff wscale={wscale}

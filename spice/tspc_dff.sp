@@ -11,10 +11,23 @@
 * down until b falls): use q where a static output is needed.
 * All slvt (fast at ss, 0.665 V / 100 C). Stage 1 pull-up 2+2 fins in series: a must rise
 * before the edge when d=0, which sets the setup time; N1n 1 fin only has to pull a down.
-* Stage 2 pull-down (3+3 fins) is stronger than the stage 3 pull-down (2+2) so that b falls
+* Stage 2 pull-down (3+3 fins) is stronger than the stage 3 pull-down (1+1) so that b falls
 * before qb dips far when the flop keeps q=0 (the TSPC glitch, measured below).
+* Stage 3 1 fin each (N4p, and N4n/N5n 1+1; were 2 and 2+2): the flop's clock-to-q is the
+* next flop's hold gap in the shift register and the divider, whose stages share one clock
+* net, and it was 9-11 ps against the flop's own 1-3 ps hold on that net (issue 14: hold
+* slack 5.6 ps in the divider, 7.4 ps in the shift register at tt, 6.9 / 8.8 ps at ss;
+* bench/tspc_margin.py at 945526b). The weaker stage 3 delays qb, and so q, after the edge,
+* where setup is free (these stages' setup gaps are about 150 ps): shift-register hold slack
+* 8.9 -> 14.0 ps and divider 6.6 -> 11.4 ps at ss with this change alone (tspc_margin, a
+* first version of the deck); the rest is the extra loads cq and cqb below. It also takes a
+* fin of clock gate off every flop.
 * q inverter 2 fins (drives a flop d pin, or a clkbuf input, plus wire).
-* Clock pins: N2p N3p N3n N4n, 9 fins of gate in all.
+* Clock pins: N2p N3p N3n N4n, 8 fins of gate in all.
+* cq, cqb (default 0): extra load on q and on qb (stage 3's node), for a flop whose q or qb
+* feeds a stage on the same clock: a delay in the data path where setup is free. demux4 gives
+* its shift stages s1..s3 cq = 1.5 fF, clkdiv4 gives f1 cq = 2 fF and f2 cqb = 1 fF (their
+* comments give the figures).
 * Start state: every bench phase is low at t = 0, so every flop starts in its ck-low state:
 * b precharged, and qb and s2 floating (only leakage sets them, and the lane's operating point
 * then needed a different method at each corner, doc/failures.md). `.ic` starts qb at 0 (q = 1)
@@ -22,15 +35,18 @@
 * converges by dynamic gmin stepping at tt, ss and ff. A deck's own `.ic` on these nodes (the
 * divider test forces its states so) replaces this one.
 * Measured (deck digital_tspc_timing: clock from clkbuf 2 4 8 16 with 12 flops, q load 0.5 fF,
-* qb unloaded; tests/test_digital.py test_tspc_characterise, tt / ss / ff):
-*   clock-to-q 9.9 / 13.0 / 8.0 ps (q rising), 13.2 / 17.4 / 10.6 ps (q falling)
-*   setup 8.0 / 9.4 / 6.6 ps (d=0, 10 % clock-to-q push-out; capture fails below 5.0 / 6.3 /
-*   4.3 ps; d=1 0.9 ps)
-*   hold 2.3 / 3.8 / 2.3 ps (d=0; d=1 negative)
-* and (deck digital_tspc, test_tspc_captures_0_and_1_at_6ghz): q rises by 35.5 / 44.3 / 38.6 mV
-* when the flop keeps 0 (qb dips by about 0.34 V meanwhile).
-* Each local net (a s1 b s2 qb s3 q) carries {cw*wscale} to vss.
-.subckt tspc_dff d ck q qb vdd vss wscale=1
+* qb unloaded; tests/test_digital.py test_tspc_characterise), with the 1-fin stage 3 at tt:
+*   clock-to-q 13.2 ps (q rising), 15.2 ps (q falling); setup 6.6 ps (d=0, 10 % clock-to-q
+*   push-out; capture fails below 4.8 ps; d=1 0.9 ps); hold 2.3 ps (d=0; d=1 -4.7 ps)
+* (with stage 3 at 2 and 2+2 fins, tt / ss / ff: clock-to-q 9.9 / 13.0 / 8.0 ps rising,
+* 13.2 / 17.4 / 10.6 ps falling; setup 8.0 / 9.4 / 6.6 ps; hold 2.3 / 3.8 / 2.3 ps);
+* and (deck digital_tspc, test_tspc_captures_0_and_1_at_6ghz): q rises by 6.5 / 9.9 / 6.8 mV
+* (tt / ss / ff; 35.5 / 44.3 / 38.6 mV with the 2+2-fin stage 3 pull-down) when the flop keeps
+* 0, and clock-to-q at a 15 ps setup 13.2..14.9 / 17.2..20.0 / 10.8..11.9 ps.
+* In circuit, on each stage's own clock edge, bench/tspc_margin.py measures the flop's setup
+* and hold times and the stages' slacks (demux4.sp and clkdiv4.sp give them).
+* Each local net (a s1 b s2 qb s3 q) carries {cw*wscale} to vss (qb and q plus cqb and cq).
+.subckt tspc_dff d ck q qb vdd vss wscale=1 cq=0 cqb=0
 * stage 1
 N1p s1 d vdd vdd pmos_slvt l=20n nfin=2
 N2p a ck s1 vdd pmos_slvt l=20n nfin=2
@@ -40,9 +56,9 @@ N3p b ck vdd vdd pmos_slvt l=20n nfin=2
 N2n b a s2 vss nmos_slvt l=20n nfin=3
 N3n s2 ck vss vss nmos_slvt l=20n nfin=3
 * stage 3 (its node is the qb port)
-N4p qb b vdd vdd pmos_slvt l=20n nfin=2
-N4n qb ck s3 vss nmos_slvt l=20n nfin=2
-N5n s3 b vss vss nmos_slvt l=20n nfin=2
+N4p qb b vdd vdd pmos_slvt l=20n nfin=1
+N4n qb ck s3 vss nmos_slvt l=20n nfin=1
+N5n s3 b vss vss nmos_slvt l=20n nfin=1
 * output inverter
 N6p q qb vdd vdd pmos_slvt l=20n nfin=2
 N6n q qb vss vss nmos_slvt l=20n nfin=2
@@ -50,8 +66,8 @@ Cw1 a vss {cw*wscale}
 Cw2 s1 vss {cw*wscale}
 Cw3 b vss {cw*wscale}
 Cw4 s2 vss {cw*wscale}
-Cw5 qb vss {cw*wscale}
+Cw5 qb vss {cw*wscale+cqb}
 Cw6 s3 vss {cw*wscale}
-Cw7 q vss {cw*wscale}
+Cw7 q vss {cw*wscale+cq}
 .ic v(qb)=0 v(s2)=0
 .ends tspc_dff

@@ -335,3 +335,30 @@ def test_tspc_characterise(corner):
               f"(10 % push-out; fails below {sufail*1e12:.1f} ps), hold {hi*1e12:.1f} ps")
     assert max(v[2] for v in res.values()) < 15e-12
     assert max(v[3] for v in res.values()) < 10e-12
+
+
+# ---------------------------------------------------------------- TSPC hold and setup slack
+# bench/tspc_margin.py (the blocks bench's tspc_* figures): issue 14 asks for at least 15 ps of
+# hold slack at every TSPC stage of the divider and the demultiplexers at ss and at ss with
+# doubled wires, and setup slack still positive (tt and ff are printed, not bound)
+HOLD_SLACK_MIN_PS = 15.0
+
+
+@pytest.mark.parametrize("wire_th", [1, 2])
+def test_tspc_hold_slack_at_ss(wire_th):
+    import tspc_margin
+    ctx = tspc_margin.standalone_ctx("ss", str(RUN / f"tspc_margin_ss_w{wire_th}"), wire_th)
+    figs, prov = tspc_margin.measure(ctx, str(RUN / f"tspc_margin_ss_w{wire_th}"))
+    # every stage kind of both banks and the divider, both directions of d
+    kinds = ["capture_a", "capture_b", "shift_a", "shift_b", "output_a", "output_b",
+             "div_f2", "div_f1"]
+    holds = {f"{k}_{d}": figs[f"tspc_{k}_hold_{d}_slack_ps"] for k in kinds for d in ("rise", "fall")}
+    setups = {f"{k}_{d}": figs[f"tspc_{k}_setup_{d}_slack_ps"] for k in kinds for d in ("rise", "fall")}
+    assert len(holds) == len(setups) == 2 * len(kinds), sorted(holds)
+    assert figs["tspc_hold_slack_ps"] == pytest.approx(min(holds.values()))
+    assert figs["tspc_setup_slack_ps"] == pytest.approx(min(setups.values()))
+    assert any(line.startswith("tspc_hold_slack_ps:") for line in prov)
+    print(f"ss wire_th {wire_th}: hold slack {figs['tspc_hold_slack_ps']:.1f} ps, setup slack "
+          f"{figs['tspc_setup_slack_ps']:.1f} ps, CPU {figs['tspc_margin_cpu_s']:.1f} s")
+    assert figs["tspc_hold_slack_ps"] >= HOLD_SLACK_MIN_PS, holds
+    assert figs["tspc_setup_slack_ps"] > 0, setups

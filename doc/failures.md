@@ -182,6 +182,31 @@ each part.
   after the 50 % point of the clock's fall, when the 10 ps edge has just ended and the dummy's
   charge is still settling (7 mV off at tt). Fix: the test reads it 10 ps after, where the
   lane's comparators fire (0.3 and 1.9 mV off for +100 and -100 mV).
+- **TSPC hold slack of a few picoseconds (issue 14, helper "tspc").** The divider's f2 reads
+  f1's q and the shift register's s2..s4 read the flop before them on the same clock net, so
+  each hold gap was the launching flop's clock-to-q, 9-11 ps, against the flop's own 1-3 ps
+  hold on that very edge: hold slack 5.6 ps (divider) and 7.4 ps (shift register) at tt, 6.9 /
+  8.8 ps at ss (bench/tspc_margin.py at 945526b). Fix: tspc_dff's stage 3 at 1 fin (N4p,
+  N4n/N5n 1+1) and extra loads where setup is free (cq 1.5 fF on s1..s3, cq 2 fF on f1, cqb
+  1 fF on f2): least hold slack 19.5 / 25.3 / 15.5 ps at tt / ss / ff, 20.5 ps at ss with
+  doubled wires.
+- **The word clock moved onto bank a's update.** f2's cqb (for f1's hold) delays f2's q and so
+  ckw, and with the blocks' wires doubled ckw's path of 1-fin stages slows more than the
+  demux clocks: the output register's hold slack (bank a's s4 changing after ckw) was 20.7 ps
+  at ss but 8.2 ps at ss with doubled wires. Fix: clkdiv4's second delay stage 2 4 2 10
+  (was 1 10 1 10, then 1 4 1 10): 20.5 ps at ss with doubled wires, the output register's
+  setup slack at least 18.2 ps (ff).
+- **A margin read from a register that had not filled.** The first tspc_margin deck read the
+  output register's hold at its one ckw edge while the shift registers still held their
+  start state, so no s4 changed after it and the least gap came from s1: 27 to 33 ps at ss,
+  where digital_clockplan showed s4 changing 20.8 ps after ckw. Fix: the divider starts at 11
+  (ckw rises at its fourth edge, both registers full) and codes whose bits 0 and 1 toggle at
+  every sample, so every stage changes both ways at every edge.
+- **Bench cost of the margin deck.** The circuit's operating point took 6.6 CPU s of dynamic
+  gmin stepping at ss; with gminsteps=0 it goes to source stepping, 1.5 s, to the same
+  solution (58 uV apart). The setup/hold sweeps replayed the recorded edges through PWL
+  sources, whose every corner is a breakpoint: 5000 to 10000 time points a 360 ps deck and
+  60 CPU s each; through B sources (pwl of time) 158 points and about 1.5 s.
 
 ## Logic, model and the loop between them
 - **A comparator stuck at 1 read as the one below it.** In the first calibration a comparator
