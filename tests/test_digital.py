@@ -5,7 +5,8 @@ Each test runs one deck of tests/cases/digital_*.sp in ngspice (one thread) in a
 decks carry the tt header; RAFTER_DIGITAL_CORNERS (default "tt", e.g. "tt,ss,ff") reruns them
 at other corners with the locked corner header. RAFTER_DIGITAL_FULL=1 runs the clock-plan deck
 over all its 10 words instead of the first 20 clock periods (which keeps the whole file under 2
-minutes at tt).
+minutes at tt). test_tspc_hold_slack_at_ss runs bench/tspc_margin.py at ss and at ss with
+doubled wires (about 25 CPU s each), whatever RAFTER_DIGITAL_CORNERS says.
 """
 import os
 from pathlib import Path
