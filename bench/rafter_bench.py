@@ -181,6 +181,14 @@ def blocks(ctx, figures):
         out(k, v)
     for line in prov:
         say(line)
+    # setup and hold slack of the demultiplexers' and divider's TSPC stages (bench/tspc_margin.py)
+    import tspc_margin
+    fig, prov = tspc_margin.measure(ctx, os.path.join(ctx["dir"], "tspc"))
+    for k, v in fig.items():
+        figures[k] = v
+        out(k, v)
+    for line in prov:
+        say(line)
     import th_margin              # th overlap, kick-back, buffer jump (bench/th_margin.py)
     fig, prov = th_margin.measure(ctx, os.path.join(ctx["dir"], "th_margin"))
     for k, v in fig.items():
