@@ -25,8 +25,9 @@
 *   demux4 ck  2 4 8 16   demux4's clkbuf   rises 13.5 / 16.6 / 11.7 ps
 *   clkdiv4 ck 1 2 4 8    2 flops           rises 16.3 / 20.3 / 13.9 ps
 *   inside demux4, 1 8 1 16 into its 12 shift flops: rises 36.5 / 43.6 / 32.4 ps after its
-*   input (the 1-fin third stage into 16 fins is the delay); inside clkdiv4, 1 4 1 10 then 2 4 2 10 (issue 14: the hold of the divider and the output register):
-*   delay stages, 1-fin stages into 10-fin stages.
+*   input (the 1-fin third stage into 16 fins is the delay); inside clkdiv4, 1 4 1 10 then
+*   2 4 2 10 (issue 14: the divider's and the output register's hold, spice/clkdiv4.sp):
+*   delay stages, small stages into 10-fin stages.
 * (decks tests/cases/digital_clockplan.sp and digital_clock_loads.sp)
 * Each local net (n1 n2 n3 ckout) carries {cw*wscale} to vss.
 .subckt clkbuf ckin ckout vdd vss nf1=2 nf2=4 nf3=8 nf4=16 nf3n=0 wscale=1
