@@ -16,33 +16,41 @@ decks: one clock chain 2 6 2 24 a bank from an ideal 6 GHz phase, every comparat
 own input and trim sources). In order:
 
   1. the whole fit of the model at this corner with seed 1 (bench/fit_decks.py simulate(), the
-     blocks bench's decks: front end, track-and-hold, the 14 comparators at the trim codes);
-  2. the coarse pass of seeds 2 to 8: fit_decks.comparators_of_seeds() with their draws, the
-     fit's in-circuit successive approximation at seven of its nine codes (COARSE_CODES; decks
-     mmS_a, mmS_b; the searches again at static codes where needed, every seed's points in
-     the same decks, mm_redo2*, mm_redo3*);
-  3. each seed's model: the fit's parameters with that seed's switching points in place of
-     seed 1's (model/fit.py comparator_params(), write_ami());
+     blocks bench's decks: front end, track-and-hold, the 14 comparators at its nine codes);
+  2. passes A and B of seeds 2 to 8, every comparator at static codes (fit_decks
+     static_searches(), groups of seven on a ladder in calibration, three groups a deck): A
+     its offset at code 16 (mmA*), B its switching points at codes 0 and 31 (the trim's
+     reach, mmB_ends*) and at the code where its offset plus seed 1's mean trim curve crosses
+     0, the likely trim (mmB_trim*); points that A or B's ends miss again over +-255.5 mV
+     (mmA_wide*, mmB_wide*);
+  3. each seed's model: the fit's parameters with that seed's trim curves in place of seed
+     1's (model/fit.py comparator_params(), write_ami()): seed 1's from the fit; another
+     seed's comparator through its measured codes, seed 1's mean curve between them scaled
+     to pass through them (curve_through());
   4. the logic's offset calibration on each seed's model: the RTL in Verilator with the model
      through DPI-C (tb/logic_bench.py train, as the blocks bench trains), which gives the 14
      trims; the bench's Python searches no trim;
-  5. the fine pass, only after trim: every comparator again at its one trim code, static,
-     from the coarse pass's curve at that code (+-4 mV, down to 0.125 mV steps; decks
-     mm_trim*), and over +-255.5 mV where that misses (mm_wide*).
+  5. the offset after trim: pass B's measurement where the logic's trim is the predicted code;
+     else the fine pass, every such comparator again at its one trim code, static, from its
+     curve at that code (+-3.75 mV, down to 0.25 mV steps; decks mm_trim*), and over
+     +-255.5 mV where that misses (mm_wide*).
 
-Before trim is the switching point at code 16 of the coarse pass (bracketed to +-1 mV at
-worst); after trim, the fine pass's. Printed: comparators, offset_untrimmed_mv and
-offset_trimmed_mv (worst |offset| over the 112), their sigmas and means, the residual against
-the trim step (|offset after trim| over the step of the comparator's own curve at its code),
-per seed the worst, the CPU, and what each came from; the run folder gets offsets.txt (every
-comparator) and offsets_CORNER.png (the histograms before and after trim).
+Before trim is the switching point at code 16 (seed 1: the fit's pass, bracketed to +-1 mV at
+worst; others: pass A, +-0.5 mV); after trim, pass B's or the fine pass's (+-0.125 mV). The
+trim's reach of a comparator is sp(0) - sp(16) upwards and sp(16) - sp(31) downwards; the
+figure is the least over the comparators of the nearer end, in mV and over the untrimmed
+sigma. Printed: comparators, offset_untrimmed_mv and offset_trimmed_mv (worst |offset| over
+the 112), their sigmas and means, the reach, the residual against the trim step (|offset
+after trim| over the step of the comparator's own curve at its code), per seed the worst, the
+CPU, and what each came from; the run folder gets offsets.txt (every comparator) and
+offsets_CORNER.png (the histograms before and after trim).
 
 The seeds are a setting: SEEDS (1 to 8, the specification's, what the sign-off runs), or the
 list in the environment's RAFTER_MISMATCH_SEEDS (or --seeds), space- or comma-separated, for
 runs at more seeds outside CI. The model's fit is always seed 1's (step 1: the lane's model,
-whose comparator parameters each seed's switching points replace); seed 1's comparators count
-in the figures only when 1 is in the list. Every other seed of the list goes through the
-coarse pass (step 2).
+whose comparator parameters each seed's curves replace, and whose mean curve passes A and B
+start from); seed 1's comparators count in the figures only when 1 is in the list. Every
+other seed of the list goes through passes A and B (step 2).
 """
 import argparse
 import concurrent.futures
@@ -67,29 +75,40 @@ from ngrun import BenchError  # noqa: E402
 
 SEEDS = tuple(range(1, 9))      # the specification's seeds; seed 1 is the lane's
 SEEDS_ENV = "RAFTER_MISMATCH_SEEDS"
-# The coarse pass of seeds 2 to 8: seven of the fit's nine codes (not 4 and 28, which only an
-# offset beyond about 60 mV needs), the search after each code change one cycle shorter than
-# the fit's (it ends on a single 0.5 mV step), +-15.5 mV after the two 8-code jumps. Each
-# seed's curve is then linear over 8 codes at the ends: off the nine-code curve by up to
-# 1.2 mV at codes 4 and 28 (the seven seed-1 comparators of bank a in a scratch run of
-# fit_comp_a at tt while this bench was built, not kept), a quarter of a trim
-# step and under the model's comparator noise (4 to 6 mV rms), which the calibration votes
-# over. 48 cycles instead of 66. Seed 1 is the fit's own pass (nine codes, the lane's model).
-COARSE_CODES = (0, 8, 12, 16, 20, 24, 31)
-COARSE_NEXT = (0, 3, 2, 1, 0.5, 0)
-COARSE_JUMP = (0, 8, 4, 2, 1, 0.5, 0)
-# The fine pass: two cycles at the start for the comparators' kick-back on their trim DACs
-# (as fit_decks.SAR_REDO), then +-3.75 mV from the coarse curve's value at the code, ending
-# toggling 0.25 mV apart (a bracket of +-0.125 mV). The centre is the coarse curve at the
-# trim code (linear between the measured codes), which is within the +-3.75 mV wherever the
-# curve is within 1.2 mV of the transistor's (see COARSE_CODES); a miss goes to the wide pass.
+# The passes of seeds 2 to 8 (static trim codes, each comparator's search in the circuit by
+# fit_decks.static_searches(): two cycles at the start for the comparators' kick-back on their
+# trim DACs, then a successive approximation; groups of seven as in a bank, three groups a
+# deck, at most JOBS decks at once):
+#   A, the offset before trim: code 16 from 0, +-127 mV, ending toggling 1 mV apart (a bracket
+#      of +-0.5 mV);
+#   B, at codes 0 and 31 (the trim's reach), each from the comparator's offset plus seed 1's
+#      mean curve there (+-15 mV: the reach differs by up to +-8 % between comparators, about
+#      +-9 mV at the ends), ending toggling 1 mV apart; and at the code at which that
+#      prediction crosses 0 (the likely trim), +-7.75 mV, ending toggling 0.25 mV apart (the
+#      fine pass's bracket). Misses of A and of B's ends go again over +-255.5 mV (SAR_WIDE).
+# Each seed's model then takes, for each comparator, the curve through its measured codes
+# (0, 16, 31 and the predicted trim), with seed 1's mean curve between them, scaled to pass
+# through them (curve_through()): the calibration's toggling point sits between two measured
+# points of its own comparator. 10 + 2 x 7 + 8 = 32 cycles a comparator; the coarse pass this
+# replaces took 48 over seven codes and the fine pass 7 more at every trim. Seed 1 is the
+# fit's own pass (nine codes, the lane's model).
+UNTRIM_STEPS = (0, 0, 64, 32, 16, 8, 4, 2, 1, 0)
+REACH_CODES = (0, 31)
+REACH_STEPS = (0, 0, 8, 4, 2, 1, 0)
+PRED_STEPS = (0, 0, 4, 2, 1, 0.5, 0.25, 0)
+# The fine pass, after trim, only where no pass measured the comparator at its trim to
+# FINE_MAX (seed 1's fourteen, and those whose trim is not the predicted code): two cycles at
+# the start for the kick-back, then +-3.75 mV from the curve's value at the trim code, ending
+# toggling 0.25 mV apart (a bracket of +-0.125 mV); a miss goes to the wide pass.
 SAR_FINE = (0, 0, 2, 1, 0.5, 0.25, 0)
-FINE_MAX = 0.5e-3               # a fine result must be bracketed to +-0.5 mV, else the wide pass
+FINE_MAX = 0.5e-3               # a result at the trim must be bracketed to +-0.5 mV
 WIDE_MAX = fit_decks.SP_MAX_ERROR
+SP_MAX = fit_decks.SP_MAX_ERROR  # a point of pass A or B: +-1 mV, else the wide pass
 # ngspice runs at once: the sign-off runs this bench beside the four lanes (one core each) and
 # the tests; two a corner keep the three corners' runs near the cores that are left. The decks
 # and their partition do not depend on it.
 JOBS = 2
+CODES32 = list(range(32))
 
 
 def parse_seeds(text):
@@ -171,6 +190,115 @@ def plot(path, corner, before_mv, after_mv, seeds=SEEDS):
     plt.close(fig)
 
 
+def mean_shape(comp):
+    """Seed 1's mean trim curve relative to code 16 at every code 0..31 (V): the mean over its
+    comparators of sp(code) - sp(16) at the fit's codes, linear between them (as the model)."""
+    codes = list(comp["codes"])
+    sp = np.array(comp["sp"], float)
+    rel = np.mean(sp - sp[:, [codes.index(16)]], axis=0)
+    shape = np.interp(CODES32, codes, rel)
+    if np.any(np.diff(shape) >= 0):
+        raise BenchError(f"seed 1's mean trim curve is not falling in the code: "
+                         f"{np.round(1e3 * rel, 2).tolist()} mV at codes {codes}")
+    return shape
+
+
+def predicted_trim(offset, shape):
+    """The code at which offset + shape crosses 0 (the code nearest it)."""
+    return int(np.argmin(np.abs(offset + shape)))
+
+
+def curve_through(points, shape):
+    """A comparator's curve at every code 0..31 through its measured points {code: V} (0, 16
+    and 31 among them), seed 1's mean curve between them scaled to pass through each pair:
+    sp(c) = sp(a) + (sp(b) - sp(a)) (shape(c) - shape(a)) / (shape(b) - shape(a))."""
+    cs = sorted(points)
+    if cs[0] != 0 or cs[-1] != 31:
+        raise ValueError(f"curve_through: codes {cs} do not span 0..31")
+    out = np.empty(32)
+    for a, b in zip(cs, cs[1:]):
+        for c in range(a, b + 1):
+            out[c] = points[a] + (points[b] - points[a]) * (shape[c] - shape[a]) / (
+                shape[b] - shape[a])
+    return out
+
+
+def reach(codes, sp_row):
+    """The trim's reach of one comparator (V): how far codes 0 and 31 move its switching point
+    from code 16's, (up, down) = (sp(0) - sp(16), sp(16) - sp(31))."""
+    codes = list(codes)
+    s16 = sp_row[codes.index(16)]
+    return float(sp_row[codes.index(0)] - s16), float(s16 - sp_row[codes.index(31)])
+
+
+def seed_passes(dctx, run, cm, rest, shape):
+    """Passes A and B of the seeds rest (module comment): {seed: comparator data} with the
+    measured points, the curve of every comparator at codes 0..31, the predicted trims and
+    their measurements."""
+    if not rest:
+        return {}
+    allr = seed_comparators(rest)
+    n_all = len(allr)
+    # A: the offset at code 16
+    got = fit_decks.static_searches(dctx, run, cm, allr, CODES32, [(n, 16) for n in range(n_all)],
+                                    UNTRIM_STEPS, lambda n, c: 0.0, "mmA")
+    miss_a = [n for n in range(n_all) if got[(n, 16)] is None or got[(n, 16)][1] > SP_MAX]
+    if miss_a:
+        got.update(fit_decks.static_searches(dctx, run, cm, allr, CODES32,
+                                             [(n, 16) for n in miss_a], fit_decks.SAR_WIDE,
+                                             lambda n, c: 0.0, "mmA_wide"))
+    pts = {}
+    for n in range(n_all):
+        r = got[(n, 16)]
+        if r is None or r[1] > SP_MAX:
+            raise BenchError(f"comparator {allr[n][0]} at code 16: no switching point within "
+                             f"+-{SP_MAX * 1e3:.0f} mV after mmA and mmA_wide ({r})")
+        pts[(n, 16)] = r
+    off = {n: pts[(n, 16)][0] for n in range(n_all)}
+    pred = {n: predicted_trim(off[n], shape) for n in range(n_all)}
+    # B: the ends and the predicted trim, side by side
+    ends = [(n, c) for n in range(n_all) for c in REACH_CODES]
+    at_pred = [(n, pred[n]) for n in range(n_all)]
+    jobs = [lambda: fit_decks.static_searches(dctx, run, cm, allr, CODES32, ends, REACH_STEPS,
+                                              lambda n, c: off[n] + shape[c], "mmB_ends")]
+    jobs.append(lambda: fit_decks.static_searches(dctx, run, cm, allr, CODES32, at_pred,
+                                                  PRED_STEPS, lambda n, c: off[n] + shape[c],
+                                                  "mmB_trim"))
+    got_e, got_p = fit_decks.side_by_side(jobs)
+    miss_b = [x for x in ends if got_e[x] is None or got_e[x][1] > SP_MAX]
+    if miss_b:
+        got_e.update(fit_decks.static_searches(dctx, run, cm, allr, CODES32, miss_b,
+                                               fit_decks.SAR_WIDE, lambda n, c: 0.0, "mmB_wide"))
+    for x in ends:
+        r = got_e[x]
+        if r is None or r[1] > SP_MAX:
+            raise BenchError(f"comparator {allr[x[0]][0]} at code {x[1]}: no switching point "
+                             f"within +-{SP_MAX * 1e3:.0f} mV after mmB_ends and mmB_wide ({r})")
+        pts[x] = r
+    for x in at_pred:                       # a miss here is measured by the fine pass
+        r = got_p.get(x)
+        if r is not None and r[1] <= SP_MAX and x[1] not in (0, 16, 31):
+            pts[x] = r
+    out = {}
+    for q, s in enumerate(rest):
+        rows = range(14 * q, 14 * q + 14)
+        curves, errs, pred_res = [], [], []
+        for n in rows:
+            p = {c: pts[(m, c)][0] for (m, c) in pts if m == n}
+            e = {c: pts[(m, c)][1] for (m, c) in pts if m == n}
+            curves.append(curve_through(p, shape).tolist())
+            errs.append(e)
+            r = got_p.get((n, pred[n]))
+            pred_res.append(r if r is not None and r[1] <= FINE_MAX else None)
+        out[s] = {"codes": CODES32, "sp": curves, "points": errs, "seed": s,
+                  "pred": [pred[n] for n in rows], "pred_res": pred_res,
+                  "untrimmed": [off[n] for n in rows],
+                  "untrimmed_err": [pts[(n, 16)][1] for n in rows],
+                  "wide": sum(1 for n in miss_a if n in rows)
+                  + sum(1 for n, _c in miss_b if n in rows)}
+    return out
+
+
 def measure(ctx, out, say, seeds=SEEDS):
     import fit as model_fit
     t0 = time.time()
@@ -188,15 +316,14 @@ def measure(ctx, out, say, seeds=SEEDS):
     fit_decks.set_jobs(JOBS)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         built = pool.submit(model_loop.build_logic, ctx["dir"], build_dir)
-        # 1. the whole fit with seed 1 (its comparator decks are seed 1's coarse pass)
+        # 1. the whole fit with seed 1 (its comparator decks are seed 1's curves at nine codes)
         sim = fit_decks.simulate(fdir, ctx["header"], ctx["netlist"], corner)
         dctx = fit_decks.deck_context(ctx["header"], ctx["netlist"], corner)
         cm = sim["th"]["cm_hold"]
         run = fit_decks.Runner(fdir)
-        # 2. the coarse pass of the other seeds, side by side (at most JOBS ngspice runs)
-        comps = (fit_decks.comparators_of_seeds(dctx, run, cm, rest, lambda s: f"mm{s}",
-                                                "mm_redo", COARSE_CODES, COARSE_NEXT,
-                                                COARSE_JUMP) if rest else {})
+        shape = mean_shape(sim["comp"])
+        # 2. passes A and B of the other seeds (at most JOBS ngspice runs)
+        comps = seed_passes(dctx, run, cm, rest, shape)
         comps[1] = sim["comp"]
         built.result()
     # 3. each seed's model, 4. the logic's calibration on it
@@ -218,24 +345,25 @@ def measure(ctx, out, say, seeds=SEEDS):
     # a second each)
     cal = {s: calibrate(os.path.join(wdir, f"train_s{s}"), amis[s], channel, build_dir)
            for s in seeds}
-    # 5. the fine pass at each comparator's trim
+    # 5. the fine pass at each comparator's trim, where no pass measured it there
     allc = seed_comparators(seeds)
-    codes32 = list(range(32))
-    trim = {}
-    centre = {}
+    trim, centre, after = {}, {}, {}
     for n, (_name, _bank, _k, s) in enumerate(allc):
         i = n % 14
         t = cal[s][0][i]
-        row = np.array(comps[s]["sp"])[i]
         trim[n] = t
-        centre[n] = float(np.interp(t, comps[s]["codes"], row))
-    todo = [(n, trim[n]) for n in range(len(allc))]
-    got = fit_decks.static_searches(dctx, run, cm, allc, codes32, todo, SAR_FINE,
-                                    lambda n, j: centre[n], "mm_trim")
-    after = {n: got.get((n, trim[n])) for n in range(len(allc))}
+        centre[n] = float(np.interp(t, comps[s]["codes"], np.array(comps[s]["sp"])[i]))
+        if s != 1 and comps[s]["pred"][i] == t and comps[s]["pred_res"][i] is not None:
+            after[n] = comps[s]["pred_res"][i]
+    n_pred = len(after)
+    todo = [(n, trim[n]) for n in range(len(allc)) if n not in after]
+    if todo:
+        got = fit_decks.static_searches(dctx, run, cm, allc, CODES32, todo, SAR_FINE,
+                                        lambda n, j: centre[n], "mm_trim")
+        after.update({n: got.get((n, trim[n])) for n, _t in todo})
     miss = [n for n, r in after.items() if r is None or r[1] > FINE_MAX]
     if miss:
-        wide = fit_decks.static_searches(dctx, run, cm, allc, codes32,
+        wide = fit_decks.static_searches(dctx, run, cm, allc, CODES32,
                                          [(n, trim[n]) for n in miss], fit_decks.SAR_WIDE,
                                          lambda n, j: 0.0, "mm_wide")
         for n in miss:
@@ -245,32 +373,43 @@ def measure(ctx, out, say, seeds=SEEDS):
                                  f"point within +-{WIDE_MAX * 1e3:.0f} mV after the fine and the "
                                  f"wide pass ({r})")
             after[n] = r
-    cpu_ng = sum(run.cpu.values()) + sum(sim["cpu"].values())
-    cpu_coarse = sum(v for k, v in run.cpu.items() if not k.startswith(("mm_trim", "mm_wide")))
+    cpu_fit = sum(sim["cpu"].values())
+    cpu_ng = sum(run.cpu.values()) + cpu_fit
+    cpu_ab = sum(v for k, v in run.cpu.items() if k.startswith(("mmA", "mmB")))
     cpu_fine = sum(v for k, v in run.cpu.items() if k.startswith(("mm_trim", "mm_wide")))
     # ---- the figures
     rows = []
     for n, (name, bank, k, s) in enumerate(allc):
         i = n % 14
         c = comps[s]
-        j16 = list(c["codes"]).index(16)          # each seed's own codes (seed 1: nine)
-        b = np.array(c["sp"])[i, j16]
-        be = np.array(c["error"])[i, j16]
-        step = local_step(c["codes"], np.array(c["sp"])[i], trim[n])
-        rows.append((s, bank, k, i, b, be, trim[n], after[n][0], after[n][1], step))
+        row = np.array(c["sp"])[i]
+        if s == 1:
+            j16 = list(c["codes"]).index(16)
+            b, be = row[j16], np.array(c["error"])[i, j16]
+        else:
+            b, be = c["untrimmed"][i], c["untrimmed_err"][i]
+        step = local_step(c["codes"], row, trim[n])
+        up, down = reach(c["codes"], row)
+        rows.append((s, bank, k, i, b, be, trim[n], after[n][0], after[n][1], step, up, down))
     before = np.array([r[4] for r in rows])
     aft = np.array([r[7] for r in rows])
     steps = np.array([r[9] for r in rows])
+    ups = np.array([r[10] for r in rows])
+    downs = np.array([r[11] for r in rows])
+    near = np.minimum(ups, downs)
     resid = np.abs(aft) / steps
+    sig_b = float(np.std(before, ddof=1))
     with open(os.path.join(wdir, "offsets.txt"), "w") as f:
         f.write(f"# RAFTER mismatch bench at {corner}: each comparator's offset (switching point, "
-                f"mV) before trim (code 16, coarse pass) and after the logic's trim (fine pass), "
-                f"with the half-width of each bracket, and the trim step of its own curve there\n"
+                f"mV) before trim (code 16) and after the logic's trim, with the half-width of "
+                f"each bracket, the trim step of its curve there, and the trim's reach (the "
+                f"switching point at code 0 less code 16's, code 16's less code 31's)\n"
                 f"# seed bank k trim_index before_mv before_err_mv trim after_mv after_err_mv "
-                f"step_mv\n")
+                f"step_mv reach_up_mv reach_down_mv\n")
         for r in rows:
             f.write(f"{r[0]} {r[1]} {r[2]} {r[3]} {1e3 * r[4]:.3f} {1e3 * r[5]:.3f} {r[6]} "
-                    f"{1e3 * r[7]:.3f} {1e3 * r[8]:.3f} {1e3 * r[9]:.3f}\n")
+                    f"{1e3 * r[7]:.3f} {1e3 * r[8]:.3f} {1e3 * r[9]:.3f} {1e3 * r[10]:.2f} "
+                    f"{1e3 * r[11]:.2f}\n")
     with open(os.path.join(wdir, "cpu.txt"), "w") as f:
         f.write("# ngspice CPU seconds of each run of the mismatch bench (its own child)\n")
         for k, v in sorted({**sim["cpu"], **run.cpu}.items()):
@@ -284,10 +423,16 @@ def measure(ctx, out, say, seeds=SEEDS):
     out("comparators", len(rows))
     out("offset_untrimmed_mv", 1e3 * float(np.max(np.abs(before))))
     out("offset_trimmed_mv", 1e3 * float(np.max(np.abs(aft))))
-    out("offset_untrimmed_sigma_mv", 1e3 * float(np.std(before, ddof=1)))
+    out("offset_untrimmed_sigma_mv", 1e3 * sig_b)
     out("offset_trimmed_sigma_mv", 1e3 * float(np.std(aft, ddof=1)))
     out("offset_untrimmed_mean_mv", 1e3 * float(np.mean(before)))
     out("offset_trimmed_mean_mv", 1e3 * float(np.mean(aft)))
+    out("trim_reach_min_mv", 1e3 * float(np.min(near)))
+    out("trim_reach_min_sigma", float(np.min(near)) / sig_b)
+    out("trim_reach_up_min_mv", 1e3 * float(np.min(ups)))
+    out("trim_reach_down_min_mv", 1e3 * float(np.min(downs)))
+    out("trim_reach_up_mean_mv", 1e3 * float(np.mean(ups)))
+    out("trim_reach_down_mean_mv", 1e3 * float(np.mean(downs)))
     out("trim_step_mean_mv", 1e3 * float(np.mean(steps)))
     out("trim_residual_steps_max", float(np.max(resid)))
     out("trim_over_half_step", int(np.sum(resid > 0.5)))
@@ -296,59 +441,76 @@ def measure(ctx, out, say, seeds=SEEDS):
         sel = [m for m, r in enumerate(rows) if r[0] == s]
         out(f"seed{s}_untrimmed_mv", 1e3 * float(np.max(np.abs(before[sel]))))
         out(f"seed{s}_trimmed_mv", 1e3 * float(np.max(np.abs(aft[sel]))))
+    out("trim_at_predicted", n_pred)
+    out("fine_pass", len(todo))
     out("fine_pass_wide", len(miss))
     out("ngspice_cpu_s", cpu_ng)
     out("cpu_min", cpu_all / 60.0)
     out("wall_s", time.time() - t0)
     wn = int(np.argmax(np.abs(aft)))
     wb = int(np.argmax(np.abs(before)))
+    wr = int(np.argmin(near))
+    steps_txt = lambda st: "/".join(f"{x:g}" for x in st)  # noqa: E731
     say(f"comparators: the 14 of the lane (bench/fit_decks.py lane_comparators) at seeds "
         f"{seed_span(seeds)}, each with {len(mismatch.devices())} devices' delvtrand from "
         f"numpy default_rng(seed), normal, sigma {mismatch.SIGMA * 1e3:g} mV (bench/mismatch.py; "
-        f"seed 1 is the lane's draws); each measured before and after trim")
-    say(f"offset_untrimmed_mv: worst |switching point| at code 16 over the {len(rows)}, from the "
-        f"coarse pass ("
-        + ("seed 1: the fit's fit_comp_a/_b over codes "
-           f"{' '.join(map(str, fit_decks.TRIM_CODES))}"
-           + ("; " if rest else "") if 1 in seeds else "")
-        + (f"seeds {seed_span(rest)}: mmS_a/_b, the same in-circuit successive approximation "
-           f"over codes {' '.join(map(str, COARSE_CODES))}, {comps[rest[0]]['cycles']} cycles"
-           if rest else "")
-        + f"), bracketed to "
-        f"+-{1e3 * float(np.max([r[5] for r in rows])):.2f} mV at worst; worst: seed "
-        f"{rows[wb][0]} bank {rows[wb][1]} comparator {rows[wb][2]}, "
+        f"seed 1 is the lane's draws); each measured before and after trim, ladders in "
+        f"calibration, clock chains 2 6 2 24 from an ideal 6 GHz phase, inputs at "
+        f"{cm:.4f} V common mode (the fit's held common mode)")
+    say(f"offset_untrimmed_mv: worst |switching point| at code 16 over the {len(rows)}, "
+        + ("seed 1: the fit's fit_comp_a/_b (in-circuit successive approximation over codes "
+           f"{' '.join(map(str, fit_decks.TRIM_CODES))})" + ("; " if rest else "")
+           if 1 in seeds else "")
+        + (f"seeds {seed_span(rest)}: pass A (mmA*.sp, static code 16, "
+           f"{steps_txt(UNTRIM_STEPS)} mV steps from 0)" if rest else "")
+        + f", bracketed to +-{1e3 * float(np.max([r[5] for r in rows])):.2f} mV at worst; "
+        f"worst: seed {rows[wb][0]} bank {rows[wb][1]} comparator {rows[wb][2]}, "
         f"{1e3 * rows[wb][4]:+.2f} mV")
-    say(f"offset_trimmed_mv: worst |switching point| at the logic's trim over the {len(rows)}, "
-        f"from the fine pass (mm_trim*.sp: each comparator static at its trim, "
-        f"{'/'.join(f'{x:g}' for x in SAR_FINE)} mV steps from its coarse curve's value there; "
-        f"{len(miss)} again over +-255.5 mV, mm_wide*.sp), bracketed to "
+    say(f"offset_trimmed_mv: worst |switching point| at the logic's trim over the {len(rows)}: "
+        f"{n_pred} from pass B at the predicted trim (mmB_trim*.sp, static, "
+        f"{steps_txt(PRED_STEPS)} mV steps from the offset plus seed 1's mean curve), where "
+        f"the logic's trim is that code; {len(todo)} from the fine pass (mm_trim*.sp, static at "
+        f"the trim, {steps_txt(SAR_FINE)} mV steps from the comparator's curve there); "
+        f"{len(miss)} again over +-255.5 mV (mm_wide*.sp); bracketed to "
         f"+-{1e3 * float(np.max([r[8] for r in rows])):.3f} mV at worst; worst: seed "
         f"{rows[wn][0]} bank {rows[wn][1]} comparator {rows[wn][2]} at trim {rows[wn][6]}, "
         f"{1e3 * rows[wn][7]:+.3f} mV")
+    say(f"trim_reach_min_mv: the least over the {len(rows)} of the trim's reach at its nearer "
+        f"end, min(sp(0) - sp(16), sp(16) - sp(31)) (seed 1 from the fit's codes 0, 16, 31; "
+        f"seeds {seed_span(rest) if rest else '(none)'} from pass A and pass B's ends, mmB_ends*.sp, "
+        f"static, {steps_txt(REACH_STEPS)} mV steps, bracketed to +-1 mV); trim_reach_min_sigma: "
+        f"that over offset_untrimmed_sigma_mv; least: seed {rows[wr][0]} bank {rows[wr][1]} "
+        f"comparator {rows[wr][2]}, up {1e3 * rows[wr][10]:.1f} mV, down "
+        f"{1e3 * rows[wr][11]:.1f} mV; _up_/_down_ min and mean: each end over the comparators")
     say("trims: the logic's offset calibration (rtl/rafter_cal.sv, in tb/logic_bench.py train, "
         "the RTL in Verilator with the model through DPI-C) on each seed's model "
         f"(mismatch/models/rafter_rx_{corner}_sS.ami: this corner's fit with that seed's "
-        "switching points), link partner idle and cal high, the model's noise at its seed 1; "
+        "curves: seed 1 the fit's nine codes; another seed's comparators each through its "
+        "measured codes 0, 16, 31 and its predicted trim, seed 1's mean curve scaled between "
+        "them), link partner idle and cal high, the model's noise at its seed 1; "
         + ("every seed's training ended trained" if not fails else
            f"training failed at seeds {fails}: " + "; ".join(
                f"seed {s} state {cal[s][1]['state']:g} cause {cal[s][1]['cause']:g} index "
                f"{cal[s][1]['fail_index']:g}" for s in fails)))
     say("sigmas and means: over the comparators (ddof 1); trim_step_mean_mv: mean over them of "
-        "the step of each one's coarse curve at its trim (half its change from code - 1 to "
-        "code + 1); trim_residual_steps_max: worst |offset after trim| / that step (0.5 if "
-        "every trim were the code nearest 0 on the transistor's own curve and the curve "
-        "linear), trim_over_half_step: how many exceed 0.5")
-    say("coarse-pass points searched again at static codes (of 14 x codes): " + ", ".join(
-        f"seed {s} {comps[s]['redone']} of {14 * len(comps[s]['codes'])}" for s in seeds))
+        "the step of each one's curve at its trim (half its change from code - 1 to code + 1; "
+        "between measured codes it follows seed 1's mean curve); trim_residual_steps_max: "
+        "worst |offset after trim| / that step (0.5 if every trim were the code nearest 0 on "
+        "the transistor's own curve and the curve linear), trim_over_half_step: how many "
+        "exceed 0.5; trim_at_predicted: trims equal to pass B's predicted code, measured there; "
+        "fine_pass: comparators searched again at their trim")
+    say("points searched again over +-255.5 mV (mmA_wide, mmB_wide) per seed: " + ", ".join(
+        f"seed {s} {comps[s]['wide']}" for s in rest) if rest else
+        "points searched again: none (seed 1 only)")
     say("per seed: " + "; ".join(
         f"seed {s} trims {' '.join(str(t) for t in cal[s][0])}" for s in seeds))
     say(f"ngspice_cpu_s: CPU seconds of every deck (each run's own child): the fit with seed 1 "
-        f"{sum(sim['cpu'].values()):.0f} (its comparator decks "
-        f"{sum(v for k, v in sim['cpu'].items() if k.startswith('fit_comp')):.0f}), the coarse "
-        f"pass of seeds {seed_span(rest) if rest else '(none)'} {cpu_coarse:.0f}, the fine pass {cpu_fine:.0f}; "
-        f"{len(run.cpu) + len(sim['cpu'])} ngspice runs, at most {JOBS} at once; cpu_min: CPU "
-        f"of the bench and all its children (ngspice, the Verilator build and runs, Python), "
-        f"minutes")
+        f"{cpu_fit:.0f} (its comparator decks "
+        f"{sum(v for k, v in sim['cpu'].items() if k.startswith('fit_comp')):.0f}), passes A "
+        f"and B of seeds {seed_span(rest) if rest else '(none)'} {cpu_ab:.0f}, the fine pass "
+        f"{cpu_fine:.0f}; {len(run.cpu) + len(sim['cpu'])} ngspice runs, at most {JOBS} at "
+        f"once; cpu_min: CPU of the bench and all its children (ngspice, the Verilator build "
+        f"and runs, Python), minutes")
     say(f"files: {os.path.join(wdir, 'offsets.txt')} (every comparator), {png}")
 
 

@@ -171,6 +171,13 @@ def blocks(ctx, figures):
         out(k, v)
     for line in prov:
         say(line)
+    import comp_margin        # the comparator's regeneration and input load
+    fig, prov = comp_margin.measure(os.path.join(ctx["dir"], "comp"), ctx["header"], ctx["netlist"])
+    for k, v in fig.items():
+        figures[k] = v
+        out(k, v)
+    for line in prov:
+        say(line)
     cdir = os.path.join(ctx["dir"], "channel")
     os.makedirs(cdir, exist_ok=True)
     ch = channel_check.run(cdir, plot_path=os.path.join(cdir, "channel_loss.png"))

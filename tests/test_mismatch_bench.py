@@ -86,81 +86,119 @@ def test_a_broken_training_run_is_raised(tmp_path, monkeypatch):
         mismatch_bench.calibrate(str(tmp_path), "x.ami", "c.txt", "b")
 
 
-def test_the_coarse_plan_of_seeds_two_to_eight():
-    """Seven codes rising, the fit's first search, the shorter search after each 4-code step,
-    the wider one after the two 8-code steps; and the fit's own plan unchanged by it."""
-    codes = list(mismatch_bench.COARSE_CODES)
-    start = [fit_decks.SP_START_MV[fit_decks.TRIM_CODES.index(c)] for c in codes]
-    plan = fit_decks.sar_plan(codes, start, mismatch_bench.COARSE_NEXT,
-                              mismatch_bench.COARSE_JUMP)
-    assert len(plan) == (len(fit_decks.SAR_FIRST) + 2 * len(mismatch_bench.COARSE_JUMP)
-                         + 4 * len(mismatch_bench.COARSE_NEXT)) == 48
-    assert [p[0] for p in plan] == sorted(p[0] for p in plan)
-    steps = {c: [p[1] for p in plan if p[0] == c] for c in codes}
-    assert steps[8] == steps[31] == [x * 1e-3 for x in mismatch_bench.COARSE_JUMP]
-    assert steps[12] == steps[24] == [x * 1e-3 for x in mismatch_bench.COARSE_NEXT]
-    assert sum(mismatch_bench.COARSE_JUMP) > 15 and sum(mismatch_bench.COARSE_NEXT) > 6
-    full = fit_decks.sar_plan(list(fit_decks.TRIM_CODES), fit_decks.SP_START_MV)
-    assert len(full) == len(fit_decks.SAR_FIRST) + 8 * len(fit_decks.SAR_NEXT) == 66
+def test_the_passes_of_seeds_two_to_eight():
+    """Pass A reaches +-127 mV from 0 (about 6 sigma of the untrimmed offsets) and ends toggling
+    1 mV apart; pass B's ends +-15 mV, its predicted trim +-7.75 mV ending 0.25 mV apart (the
+    fine pass's bracket); each starts with two cycles for the kick-back on the DACs; 32 cycles
+    a comparator, against the 48 + 7 of the coarse and fine passes they replace."""
+    for st in (mismatch_bench.UNTRIM_STEPS, mismatch_bench.REACH_STEPS,
+               mismatch_bench.PRED_STEPS, mismatch_bench.SAR_FINE):
+        assert st[:2] == (0, 0) and st[-1] == 0
+        assert list(st[2:-1]) == sorted(st[2:-1], reverse=True)
+    assert sum(mismatch_bench.UNTRIM_STEPS) == 127 and mismatch_bench.UNTRIM_STEPS[-2] == 1
+    assert sum(mismatch_bench.REACH_STEPS) == 15 and mismatch_bench.REACH_STEPS[-2] == 1
+    assert sum(mismatch_bench.PRED_STEPS) == 7.75
+    assert mismatch_bench.PRED_STEPS[-2] == mismatch_bench.SAR_FINE[-2] == 0.25
+    cycles = (len(mismatch_bench.UNTRIM_STEPS) + len(mismatch_bench.REACH_CODES)
+              * len(mismatch_bench.REACH_STEPS) + len(mismatch_bench.PRED_STEPS))
+    assert cycles == 32
+
+
+def test_mean_shape_curve_through_and_the_predicted_trim():
+    codes = list(fit_decks.TRIM_CODES)
+    c = np.array(codes, float)
+    # two comparators: one bent (6 mV a code below 16, 4 above), one straight at 5 mV a code
+    bent = np.where(c <= 16, -0.006 * (c - 16), -0.004 * (c - 16))
+    sp = np.vstack([0.01 + bent, -0.02 - 0.005 * (c - 16)] + [bent] * 12)
+    shape = mismatch_bench.mean_shape({"codes": codes, "sp": sp.tolist()})
+    assert shape.shape == (32,) and shape[16] == pytest.approx(0.0, abs=1e-15)
+    want = np.mean(sp - sp[:, [codes.index(16)]], axis=0)
+    assert np.allclose(shape[codes], want)
+    # through the measured points, the shape between them scaled to each interval
+    pts = {0: 0.13, 16: 0.01, 21: -0.012, 31: -0.05}
+    cur = mismatch_bench.curve_through(pts, shape)
+    assert all(cur[k] == pytest.approx(v) for k, v in pts.items())
+    assert np.all(np.diff(cur) < 0)
+    a, b = 16, 21
+    mid = 18
+    assert cur[mid] == pytest.approx(pts[a] + (pts[b] - pts[a]) * (shape[mid] - shape[a])
+                                     / (shape[b] - shape[a]))
+    with pytest.raises(ValueError):
+        mismatch_bench.curve_through({0: 0.1, 16: 0.0}, shape)
+    # the predicted trim: where offset + shape is nearest 0
+    for off in (0.0, 0.02, -0.03, 0.2, -0.2):
+        t = mismatch_bench.predicted_trim(off, shape)
+        assert abs(off + shape[t]) == pytest.approx(np.min(np.abs(off + shape)))
+    assert mismatch_bench.predicted_trim(0.2, shape) == 31
+    assert mismatch_bench.predicted_trim(-0.2, shape) == 0
+    # a curve that does not fall is refused
+    with pytest.raises(Exception):
+        mismatch_bench.mean_shape({"codes": codes, "sp": (0.001 * np.tile(c, (14, 1))).tolist()})
+
+
+def test_reach_is_each_end_against_code_16():
+    codes = list(fit_decks.TRIM_CODES)
+    row = 0.012 - 0.006 * (np.array(codes, float) - 16)
+    up, down = mismatch_bench.reach(codes, row)
+    assert up == pytest.approx(0.096) and down == pytest.approx(0.090)
 
 
 # ---- the seed list as a setting: the whole measure() with its simulations faked -------------
+def _fake_offsets(seed):
+    return np.random.default_rng(100 + seed).normal(0.0, 0.02, 14)
+
+
+def _fake_sp(seed, i, code):
+    """Each fake comparator linear, 5 mV a code falling, its offset at code 16 from the seed."""
+    return float(_fake_offsets(seed)[i] - 0.005 * (code - 16))
+
+
 def _fake_comp(seed, codes, cycles):
-    """A seed's coarse-pass data: each comparator linear, 5 mV a code falling, its offset at
-    code 16 drawn from the seed."""
-    rng = np.random.default_rng(100 + seed)
-    off = rng.normal(0.0, 0.02, 14)
-    c = np.array(codes, float)
-    sp = off[:, None] - 0.005 * (c[None, :] - 16)
+    sp = np.array([[_fake_sp(seed, i, c) for c in codes] for i in range(14)])
     return {"codes": list(codes), "sp": sp.tolist(), "error": np.full(sp.shape, 5e-4).tolist(),
             "redone": 0, "cycles": cycles, "seed": seed}
 
 
 def _run_measure(tmp_path, monkeypatch, seeds):
     import fit as model_fit
-    calls = {}
+    calls = {"static": []}
 
     class Runner:
         def __init__(self, d):
             self.cpu = {}
 
-    def coarse(dctx, run, cm, rest, main_tag, redo_tag, codes, nxt, jump):
-        calls["coarse"] = list(rest)
-        run.cpu.update({f"{main_tag(s)}_a": 1.0 for s in rest})
-        return {s: _fake_comp(s, codes, 48) for s in rest}
-
     def static(dctx, run, cm, comps, codes32, todo, steps, centre, tag):
         run.cpu[tag] = 0.5
-        # each comparator after trim: its curve at the trim, within the fine bracket
-        return {(n, t): (centre(n, 0), 1.25e-4) for n, t in todo}
+        calls["static"].append((tag, len(todo), tuple(steps)))
+        out = {}
+        for n, c in todo:
+            name, bank, k, s = comps[n]
+            i = (0 if bank == "a" else 7) + k - 1
+            out[(n, c)] = (_fake_sp(s, i, codes32[c]), 1.25e-4)
+        return out
 
     def trims(wdir, ami, channel, build_dir):
         s = int(ami.rsplit("_s", 1)[1].split(".")[0])
         calls.setdefault("trained", []).append(s)
-        comp = comps_by_seed[s]
-        # the code nearest 0 on each comparator's curve
-        t = [int(np.clip(round(16 + r[comp["codes"].index(16)] / 0.005), 0, 31))
-             for r in comp["sp"]]
+        # the code nearest 0 on each comparator's (linear) curve
+        t = [int(np.clip(round(16 + o / 0.005), 0, 31)) for o in _fake_offsets(s)]
         return t, {"trained": True, "state": 4, "cause": 0, "fail_index": 0}
 
-    comps_by_seed = {1: _fake_comp(1, fit_decks.TRIM_CODES, 66)}
-    orig_coarse = coarse
-
-    def coarse_kept(*a, **k):
-        got = orig_coarse(*a, **k)
-        comps_by_seed.update(got)
-        return got
-
-    sim = {"th": {"cm_hold": 0.39}, "comp": comps_by_seed[1], "cpu": {"fit_comp_a": 2.0}}
+    sim = {"th": {"cm_hold": 0.39}, "comp": _fake_comp(1, fit_decks.TRIM_CODES, 66),
+           "cpu": {"fit_comp_a": 2.0}}
     monkeypatch.setattr(fit_decks, "set_jobs", lambda n: None)
     monkeypatch.setattr(fit_decks, "simulate", lambda *a: sim)
     monkeypatch.setattr(fit_decks, "deck_context", lambda *a: {"dac_tau": 1e-10})
     monkeypatch.setattr(fit_decks, "Runner", Runner)
-    monkeypatch.setattr(fit_decks, "comparators_of_seeds", coarse_kept)
     monkeypatch.setattr(fit_decks, "static_searches", static)
     monkeypatch.setattr(model_loop, "build_logic", lambda *a: None)
     monkeypatch.setattr(model_fit, "fit", lambda sim: {"p": 1})
-    monkeypatch.setattr(model_fit, "comparator_params", lambda comp: {"seed": comp["seed"]})
+    models = {}
+
+    def params(comp):
+        models[comp["seed"]] = comp
+        return {"seed": comp["seed"]}
+    monkeypatch.setattr(model_fit, "comparator_params", params)
     monkeypatch.setattr(model_fit, "write_ami", lambda p, path, note: path)
     monkeypatch.setattr(model_fit, "write_channel", lambda sim, path, note: path)
     monkeypatch.setattr(mismatch_bench, "calibrate", trims)
@@ -168,6 +206,7 @@ def _run_measure(tmp_path, monkeypatch, seeds):
     figures, says = {}, []
     ctx = {"corner": "tt", "dir": str(tmp_path), "header": "H", "netlist": "N", "wire_th": 1.0}
     mismatch_bench.measure(ctx, lambda k, v: figures.__setitem__(k, v), says.append, seeds)
+    calls["models"] = models
     return figures, says, calls
 
 
@@ -176,14 +215,29 @@ def test_another_seed_list_runs_to_the_end(tmp_path, monkeypatch):
     is still seed 1's, its comparators not counted."""
     seeds = tuple(range(9, 17))
     figures, says, calls = _run_measure(tmp_path, monkeypatch, seeds)
-    assert calls["coarse"] == list(seeds)
+    tags = [c[0] for c in calls["static"]]
+    assert tags[:3] == ["mmA", "mmB_ends", "mmB_trim"]
+    assert [c[1] for c in calls["static"][:3]] == [112, 224, 112]
     assert sorted(calls["trained"]) == list(seeds)
+    # every trim is the predicted code (linear fake comparators): no fine pass
+    assert figures["trim_at_predicted"] == 112 and figures["fine_pass"] == 0
+    assert "mm_trim" not in tags
+    # each seed's model: the curve at every code, through the fake's own points
+    for s in seeds:
+        m = calls["models"][s]
+        assert m["codes"] == list(range(32))
+        assert np.allclose(np.array(m["sp"])[3], [_fake_sp(s, 3, c) for c in range(32)])
+    assert figures["trim_reach_up_min_mv"] == pytest.approx(80.0)
+    assert figures["trim_reach_down_min_mv"] == pytest.approx(75.0)
+    assert figures["trim_reach_min_mv"] == pytest.approx(75.0)
+    assert figures["trim_reach_min_sigma"] == pytest.approx(
+        75.0 / figures["offset_untrimmed_sigma_mv"])
     assert figures["comparators"] == 112
     for s in seeds:
         assert f"seed{s}_trimmed_mv" in figures and f"seed{s}_untrimmed_mv" in figures
     assert "seed1_trimmed_mv" not in figures and "seed2_trimmed_mv" not in figures
     text = "\n".join(says)
-    assert "seeds 9 to 16" in text and "48 cycles" in text
+    assert "seeds 9 to 16" in text and "pass A" in text
     assert "fit_comp_a/_b" not in text.split("offset_untrimmed_mv:")[1].split("\n")[0]
     lines = (tmp_path / "mismatch" / "offsets.txt").read_text().splitlines()[2:]
     assert len(lines) == 112 and {int(x.split()[0]) for x in lines} == set(seeds)
@@ -191,12 +245,15 @@ def test_another_seed_list_runs_to_the_end(tmp_path, monkeypatch):
 
 def test_the_specifications_seeds_and_a_short_list(tmp_path, monkeypatch):
     figures, says, calls = _run_measure(tmp_path / "a", monkeypatch, mismatch_bench.SEEDS)
-    assert calls["coarse"] == list(range(2, 9)) and figures["comparators"] == 112
+    assert [c[1] for c in calls["static"][:3]] == [98, 196, 98] and figures["comparators"] == 112
     assert "the specification's" in says[0]
+    # seed 1's fourteen have no predicted trim: the fine pass measures them at their trims
+    assert figures["fine_pass"] == 14 and figures["trim_at_predicted"] == 98
+    assert calls["static"][3][0] == "mm_trim" and calls["static"][3][1] == 14
     figures, says, calls = _run_measure(tmp_path / "b", monkeypatch, (1,))
-    assert "coarse" not in calls and figures["comparators"] == 14
+    assert [c[0] for c in calls["static"]] == ["mm_trim"] and figures["comparators"] == 14
     figures, says, calls = _run_measure(tmp_path / "c", monkeypatch, (3,))
-    assert calls["coarse"] == [3] and figures["comparators"] == 14
+    assert [c[1] for c in calls["static"][:3]] == [14, 28, 14] and figures["comparators"] == 14
 
 
 def test_the_seed_setting_is_read_or_refused(monkeypatch):

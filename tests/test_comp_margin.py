@@ -1,0 +1,61 @@
+"""bench/comp_margin.py without ngspice: its decks and the reading of the regeneration time
+constant from synthetic waveforms (the deck itself runs in the blocks bench)."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO / "bench"))
+
+import comp_margin  # noqa: E402
+from ngrun import BenchError  # noqa: E402
+
+
+def _synthetic(tau, vdd=0.7, offset=0.0):
+    """wrdata columns of comp_regen: a clock rising at 30 ps, each comparator's |on - op|
+    growing as a0 exp((t - 30 ps) / tau) with a0 proportional to its input less the offset."""
+    t = np.arange(0, 100e-12, 0.1e-12)
+    ck = np.clip((t - 27.5e-12) / 5e-12, 0, 1) * vdd
+    cols = [t, ck]
+    for dv in comp_margin.DV:
+        a = 2.0 * (dv - offset) * np.exp((t - 30e-12) / tau)
+        d = np.clip(a, -vdd, vdd)
+        on = vdd - np.clip(-d, 0, None) - 0.1 * (t > 30e-12)
+        op = vdd - np.clip(d, 0, None) - 0.1 * (t > 30e-12)
+        cols += [t, on, t, op]
+    return np.column_stack(cols)
+
+
+@pytest.mark.parametrize("tau", [2.0e-12, 3.4e-12])
+def test_tau_from_growth_and_from_decision_times(tau):
+    f = comp_margin.regen_figures(_synthetic(tau), 0.7)
+    assert f["regen_tau_ps"] == pytest.approx(tau * 1e12, rel=1e-3)
+    assert f["regen_tau_small_ps"] == pytest.approx(tau * 1e12, rel=1e-3)
+    assert f["regen_tau_meta_ps"] == pytest.approx(tau * 1e12, rel=1e-2)
+    # |on - op| = vdd/2 when 2 mV x exp(t / tau) = 0.35 V
+    assert f["comp_decide_1mv_ps"] == pytest.approx(tau * 1e12 * np.log(0.35 / 2e-3), rel=1e-2)
+
+
+def test_a_small_offset_cancels_in_the_pair_mean():
+    f = comp_margin.regen_figures(_synthetic(2.6e-12, offset=20e-6), 0.7)
+    assert f["regen_tau_meta_ps"] == pytest.approx(2.6, rel=0.02)
+
+
+def test_no_decision_fails():
+    d = _synthetic(2.6e-12)
+    d[:, 3::4] = 0.7                    # on and op stay at vdd
+    d[:, 5::4] = 0.7
+    with pytest.raises(BenchError):
+        comp_margin.regen_figures(d, 0.7)
+
+
+def test_decks_are_as_documented():
+    deck, saves = comp_margin.regen_deck("H.spice", "N.spice")
+    assert deck.count(" sa_comp") == len(comp_margin.DV) == 4
+    assert "clkbuf nf1=2 nf2=6 nf3=2 nf4=24" in deck and "ref_ladder" in deck
+    assert f"tran {comp_margin.STEP} " in deck and len(saves) == 1 + 2 * 4
+    assert "Vcal cal 0 {vdd}" in deck
+    cin = comp_margin.cin_deck("H.spice", "N.spice")
+    assert "ac lin 3 " in cin and "Vck ck 0 0" in cin and cin.count(" sa_comp") == 1
