@@ -11,7 +11,7 @@ CPU seconds together):
               clocked by one comparator clock chain (clkbuf 2 6 2 24, as in the lane) from an
               ideal 6 GHz phase, 1.5 fF on q and qb (therm2bin's inputs and wire), inputs
               +-1 mV and +-0.25 mV about CM_FRAC x vdd; one evaluation from the operating
-              point (reset while the phase is low), 0.5 ps steps.
+              point (reset while the phase is low) and the reset after it, 0.5 ps steps.
       regen_tau_ps         the latch's regeneration time constant: 1 / slope of ln|v(on) -
                            v(op)| while it grows from 20 to 200 mV, mean over the +-1 mV pair
                            (the growth is exponential there: the +-0.25 mV pair gives the
@@ -20,7 +20,9 @@ CPU seconds together):
                            each t the mean over the pair of the time from the clock's 50 %
                            to |v(on) - v(op)| = vdd / 2 (the pair's mean cancels a residual
                            offset to first order): the slope of the metastable delay;
-      comp_decide_1mv_ps   that time at 1 mV.
+      comp_decide_1mv_ps   that time at 1 mV;
+      comp_energy_fj       the supply's energy over the cycle from that edge, a quarter of
+                           it (one comparator with a quarter of the clock chain).
   comp_cin    one sa_comp in reset (its clock low), its inputs at the common mode: the small-
               signal capacitance of one input (inp to ground, inn held) at 1 GHz, from an AC
               analysis (three points; ngspice 45 writes a single point for two).
@@ -45,7 +47,7 @@ from ngrun import BenchError  # noqa: E402
 T_CK = 1.0 / 6e9
 T_EDGE = 5e-12
 TD = 20e-12                     # the ideal phase rises at TD
-TSTOP = 100e-12                 # the chain's delay (about 15 ps) and one evaluation
+TSTOP = TD + T_CK + 40e-12      # the chain's delay (15 to 25 ps), one evaluation and reset
 STEP = "0.5p"
 CM_FRAC = 0.55
 DV = (1e-3, -1e-3, 0.25e-3, -0.25e-3)
@@ -67,7 +69,7 @@ def regen_deck(header, netlist, tag="comp_regen"):
              f"Vck ck 0 PULSE(0 {{vdd}} {TD:.6e} {T_EDGE:.3e} {T_EDGE:.3e} "
              f"{T_CK / 2 - T_EDGE:.6e} {T_CK:.6e})",
              "Xck ck ckc vsup 0 clkbuf nf1=2 nf2=6 nf3=2 nf4=24", "Cw_ckc ckc 0 {cw}"]
-    saves = ["v(ckc)"]
+    saves = ["v(ckc)", "i(vsup)"]
     for i, dv in enumerate(DV):
         lines += [f"Vd{i} vd{i} 0 {dv:.6e}", f"Eip{i} ip{i} cm vd{i} 0 0.5",
                   f"Ein{i} in{i} cm vd{i} 0 -0.5",
@@ -111,15 +113,20 @@ def _wrdata(path, ncols):
 def regen_figures(d, vdd):
     """The figures of comp_regen from its wrdata columns (time, v(ckc), then v(on), v(op) of
     each comparator, each column after its own scale)."""
-    t, ck = d[:, 0], d[:, 1]
+    t, ck, isup = d[:, 0], d[:, 1], d[:, 3]
     up = _cross(t, ck, vdd / 2)
-    if len(up) != 1:
-        raise BenchError(f"comp_regen: {len(up)} rising clock edges, expected one")
+    if len(up) < 1:
+        raise BenchError("comp_regen: no rising clock edge")
     te = float(up[0])
+    if t[-1] < te + T_CK * (1 - 1e-6):
+        raise BenchError(f"comp_regen ends at {t[-1]:.4e} s, before a whole cycle after the "
+                         f"clock's edge")
+    m = (t >= te) & (t <= te + T_CK)
+    energy = -vdd * np.trapezoid(isup[m], t[m]) / len(DV)
     taus, times = {}, {}
     for i, dv in enumerate(DV):
-        on, op = d[:, 3 + 4 * i], d[:, 5 + 4 * i]
-        m = t >= te
+        on, op = d[:, 5 + 4 * i], d[:, 7 + 4 * i]
+        m = (t >= te) & (t <= te + T_CK / 2)
         a = np.abs(on[m] - op[m])
         tt = t[m]
         k = np.where(a >= vdd / 2)[0]
@@ -142,7 +149,8 @@ def regen_figures(d, vdd):
     return {"regen_tau_ps": 1e12 * 0.5 * (taus[DV[0]] + taus[DV[1]]),
             "regen_tau_small_ps": 1e12 * 0.5 * (taus[DV[2]] + taus[DV[3]]),
             "regen_tau_meta_ps": 1e12 * (t2 - t1) / np.log(DV[0] / DV[2]),
-            "comp_decide_1mv_ps": 1e12 * t1}
+            "comp_decide_1mv_ps": 1e12 * t1,
+            "comp_energy_fj": 1e15 * energy}
 
 
 def measure(workdir, header, netlist):
@@ -184,7 +192,8 @@ def measure(workdir, header, netlist):
         f"ln|v(on) - v(op)| from {GROW[0] * 1e3:g} to {GROW[1] * 1e3:g} mV at +-1 mV "
         f"(_small_: at +-0.25 mV); _meta_: the decision times' (|on - op| = vdd/2 after the "
         f"clock's 50 %) change from 1 to 0.25 mV over ln 4; comp_decide_1mv_ps: that time at "
-        f"1 mV",
+        f"1 mV; comp_energy_fj: the supply's energy over the cycle from that clock edge (an "
+        f"evaluation and a reset) over the four comparators, the clock chain's share in it",
         f"comp_cin_ff: comp_cin.sp, AC at {F_CIN / 1e9:g} GHz into one input of an sa_comp in "
         f"reset (clock low, inputs at {CM_FRAC:g} vdd), |Im(i)| / (2 pi f v); "
         f"comp_margin_cpu_s: both decks' ngspice CPU"]

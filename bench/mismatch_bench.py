@@ -85,7 +85,8 @@ SEEDS_ENV = "RAFTER_MISMATCH_SEEDS"
 #      mean curve there (+-15 mV: the reach differs by up to +-8 % between comparators, about
 #      +-9 mV at the ends), ending toggling 1 mV apart; and at the code at which that
 #      prediction crosses 0 (the likely trim), +-7.75 mV, ending toggling 0.25 mV apart (the
-#      fine pass's bracket). Misses of A and of B's ends go again over +-255.5 mV (SAR_WIDE).
+#      fine pass's bracket). Misses of A go again over +-255.5 mV from 0, of B's ends over
+#      +-255.5 mV from the prediction (SAR_WIDE).
 # Each seed's model then takes, for each comparator, the curve through its measured codes
 # (0, 16, 31 and the predicted trim), with seed 1's mean curve between them, scaled to pass
 # through them (curve_through()): the calibration's toggling point sits between two measured
@@ -268,7 +269,8 @@ def seed_passes(dctx, run, cm, rest, shape):
     miss_b = [x for x in ends if got_e[x] is None or got_e[x][1] > SP_MAX]
     if miss_b:
         got_e.update(fit_decks.static_searches(dctx, run, cm, allr, CODES32, miss_b,
-                                               fit_decks.SAR_WIDE, lambda n, c: 0.0, "mmB_wide"))
+                                               fit_decks.SAR_WIDE,
+                                               lambda n, c: off[n] + shape[c], "mmB_wide"))
     for x in ends:
         r = got_e[x]
         if r is None or r[1] > SP_MAX:

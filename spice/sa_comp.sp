@@ -25,10 +25,26 @@
 *   The trim pins are static levels (0 or vdd) from the register block, so the vtp DAC takes
 *   them directly; only the complements for the vtn DAC need inverters (five, not ten: every
 *   transistor costs the lane's transient its evaluation at each time point).
-*   Ntr1/2 are 1-fin lvt against 4-fin slvt inputs: about 8 mV per code near 16, more near
-*   the ends (the pair's current rises faster than linear). Switching points at codes
-*   0/8/16/24/31 (deck sampler_trim, 4 mV steps): +134/+62/-2/-62/-122 mV at tt,
-*   +110/+46/-2/-46/-102 mV at ss, +122/+54/-2/-54/-114 mV at ff.
+*   Ntr1/2 are 1-fin lvt against 4-fin slvt inputs: the pair's current rises faster than
+*   linear in its gate voltage, so the step is finest near code 16 and coarsest at the ends.
+*   In circuit (clocked and loaded as in the lane, references in calibration) the trim
+*   moves the switching point from code 16's by, on average up / down and at the least of
+*   the mismatch bench's 112 comparators at the nearer end (trim_reach_*; runs of
+*   bench/mismatch_bench.py on this netlist, Nlp 3 fins):
+*     tt  +106.2 / -97.4 mV, least 84.5 mV = 4.02 sigma of the untrimmed 21.0 mV
+*   (not the +-120 mV that these comments gave before issue 14: those were the nominal
+*   comparator's points in the ramp deck sampler_trim, without mismatch).
+*   This is short of the 5 sigma that issue 14 asks (open; see doc/failures.md). Sizes tried
+*   in scratch runs of seed 1's fourteen comparators at static codes 0/12/16/20/31
+*   (fit_decks.static_searches as the mismatch bench, not kept), least reach at the nearer
+*   end / mean step from code 12 to 20 at ss: these sizes (Nlp 2 fins) 75.5 mV / 4.0 mV (3.5
+*   sigma of the bench's 21.7 mV untrimmed sigma); 3-fin inputs 101.5 / 6.0 mV (4.6 sigma); 2-fin lvt with
+*   5-fin inputs 124.5 / 5.7 mV (5.7 sigma), but at tt its code 0 went beyond the +-255 mV
+*   of the searches for one comparator of seed 2 (the mismatch bench failed there), its
+*   nominal 8-code span near code 16 was 88 mV (tests/test_sampler.py asks under 70: 9 mV a
+*   code) and its kick-back larger (held fraction 20 ps after the comparator clock 0.79
+*   against 0.807); 1-fin slvt (4-fin inputs) 107 mV / 8.3 mV at tt (a flatter curve, a
+*   coarser middle). None taken.
 *   The DAC resistors are weighted R..16R (R = 200k); the bit inverters of the two MSBs have
 *   2 and 4 fins so that their on-resistance stays below 1 % of their resistor.
 *
@@ -36,9 +52,24 @@
 *   Ntail 12 slvt fins: the tail drops below 30 mV within a few ps (fast integration).
 *   Nin/Nrf 4 slvt fins each: signal and reference pairs equal, so the threshold is rp - rn
 *   with unit weight; 4 fins keep the load on the track-and-hold (7 comparators per side)
-*   and the kick-back small.
-*   Nln 4 / Nlp 2 / Nrs 2 fins: regeneration time constant a few ps at ss; precharge within
-*   the 80 ps reset phase with margin.
+*   and the kick-back small (bench/comp_margin.py comp_cin_ff: 0.086 fF an input in reset at
+*   tt).
+*   No neutralisation of the kick-back (issue 14, measured, not taken): capacitors from each
+*   input to the opposite drain (inp to xn, inn to xp) in a scratch deck of th + one bank in
+*   the lane's clocking at tt (inputs of 10 to 60 mV; Nlp 2 fins) took the held fraction at
+*   the comparator clock from 0.847 to 0.891 / 0.92 (0.1 / 0.2 fF a side) but 20 ps after it
+*   only from 0.807 to 0.823 / 0.84 (the decisions' kick-back, which they do not cancel),
+*   and tripled to quintupled the common-mode drop of the held nodes (24 to 75 / 118 mV:
+*   each capacitor sees the opposite drain's full fall), for 0.7 / 1.4 fF more on each side
+*   of the hold node (seven comparators), 8 / 16 % of it.
+*   Nln 4 / Nlp 3 / Nrs 2 fins: precharge within the 80 ps reset phase with margin. Nlp 3
+*   fins (2 before issue 14) cut the latch's regeneration time constant (bench/comp_margin.py
+*   regen_tau_ps, scratch runs of its deck: 2.60 / 3.64 / 2.08 ps at tt / ss / ff with 2 fins,
+*   2.40 / 3.37 / 1.92 with 3) for 0.7 % more energy a cycle (comp_energy_fj 5.51 to 5.55 fJ
+*   at tt) and 1.0 ps more clock-to-q at 5 mV (33.5 against 32.5 ps at ss, deck
+*   sampler_comp). Not taken: Nln 6 fins (no gain at ss with 5-fin inputs: its own load),
+*   1-fin isolating inverters Nio1..4 (3.0 against 3.5 ps at ss with 5-fin inputs, but q
+*   2.8 ps later: they drive the SR latch).
 *   Inverters 2 fins, q/qb drivers 4 fins (about 1.5 fF load: therm2bin inputs and wire),
 *   keepers 1-fin lvt (weaker than the drivers).
 *   Cvtp/Cvtn 1 fF: filter the DAC outputs against kick-back (100 kohm source: ~0.1 ns).
@@ -65,8 +96,8 @@ Ntr1 xp vtp tail vss nmos_lvt l=20n nfin=1 delvtrand={dvt_Ntr1}
 Ntr2 xn vtn tail vss nmos_lvt l=20n nfin=1 delvtrand={dvt_Ntr2}
 Nln1 on op xp vss nmos_slvt l=20n nfin=4 delvtrand={dvt_Nln1}
 Nln2 op on xn vss nmos_slvt l=20n nfin=4 delvtrand={dvt_Nln2}
-Nlp1 on op vdd vdd pmos_slvt l=20n nfin=2 delvtrand={dvt_Nlp1}
-Nlp2 op on vdd vdd pmos_slvt l=20n nfin=2 delvtrand={dvt_Nlp2}
+Nlp1 on op vdd vdd pmos_slvt l=20n nfin=3 delvtrand={dvt_Nlp1}
+Nlp2 op on vdd vdd pmos_slvt l=20n nfin=3 delvtrand={dvt_Nlp2}
 Nrs1 xp ck vdd vdd pmos_slvt l=20n nfin=2 delvtrand={dvt_Nrs1}
 Nrs2 xn ck vdd vdd pmos_slvt l=20n nfin=2 delvtrand={dvt_Nrs2}
 Nrs3 on ck vdd vdd pmos_slvt l=20n nfin=2 delvtrand={dvt_Nrs3}

@@ -16,9 +16,9 @@ from ngrun import BenchError  # noqa: E402
 def _synthetic(tau, vdd=0.7, offset=0.0):
     """wrdata columns of comp_regen: a clock rising at 30 ps, each comparator's |on - op|
     growing as a0 exp((t - 30 ps) / tau) with a0 proportional to its input less the offset."""
-    t = np.arange(0, 100e-12, 0.1e-12)
+    t = np.arange(0, comp_margin.TSTOP, 0.1e-12)
     ck = np.clip((t - 27.5e-12) / 5e-12, 0, 1) * vdd
-    cols = [t, ck]
+    cols = [t, ck, t, -1e-4 * np.ones_like(t)]
     for dv in comp_margin.DV:
         a = 2.0 * (dv - offset) * np.exp((t - 30e-12) / tau)
         d = np.clip(a, -vdd, vdd)
@@ -34,6 +34,8 @@ def test_tau_from_growth_and_from_decision_times(tau):
     assert f["regen_tau_ps"] == pytest.approx(tau * 1e12, rel=1e-3)
     assert f["regen_tau_small_ps"] == pytest.approx(tau * 1e12, rel=1e-3)
     assert f["regen_tau_meta_ps"] == pytest.approx(tau * 1e12, rel=1e-2)
+    # 0.1 mA from 0.7 V over a 6 GHz cycle, a quarter of it
+    assert f["comp_energy_fj"] == pytest.approx(0.7 * 1e-4 / 6e9 / 4 * 1e15, rel=2e-3)
     # |on - op| = vdd/2 when 2 mV x exp(t / tau) = 0.35 V
     assert f["comp_decide_1mv_ps"] == pytest.approx(tau * 1e12 * np.log(0.35 / 2e-3), rel=1e-2)
 
@@ -45,8 +47,8 @@ def test_a_small_offset_cancels_in_the_pair_mean():
 
 def test_no_decision_fails():
     d = _synthetic(2.6e-12)
-    d[:, 3::4] = 0.7                    # on and op stay at vdd
-    d[:, 5::4] = 0.7
+    d[:, 5::4] = 0.7                    # on and op stay at vdd
+    d[:, 7::4] = 0.7
     with pytest.raises(BenchError):
         comp_margin.regen_figures(d, 0.7)
 
@@ -55,7 +57,7 @@ def test_decks_are_as_documented():
     deck, saves = comp_margin.regen_deck("H.spice", "N.spice")
     assert deck.count(" sa_comp") == len(comp_margin.DV) == 4
     assert "clkbuf nf1=2 nf2=6 nf3=2 nf4=24" in deck and "ref_ladder" in deck
-    assert f"tran {comp_margin.STEP} " in deck and len(saves) == 1 + 2 * 4
+    assert f"tran {comp_margin.STEP} " in deck and len(saves) == 2 + 2 * 4
     assert "Vcal cal 0 {vdd}" in deck
     cin = comp_margin.cin_deck("H.spice", "N.spice")
     assert "ac lin 3 " in cin and "Vck ck 0 0" in cin and cin.count(" sa_comp") == 1

@@ -182,6 +182,28 @@ each part.
   after the 50 % point of the clock's fall, when the 10 ps edge has just ended and the dummy's
   charge is still settling (7 mV off at tt). Fix: the test reads it 10 ps after, where the
   lane's comparators fire (0.3 and 1.9 mV off for +100 and -100 mV).
+- **The trim reaches about 4 sigma, not the +-120 mV of sa_comp.sp's comments (issue 14;
+  open).** In circuit, clocked as in the lane, the trim moved the switching point by +105 /
+  -97 mV on average and +88 / -85 mV at the least comparator at tt (issue 14's reading; at ss
+  75.5 mV at the least of seed 1's fourteen in a scratch deck, 3.5 sigma of the untrimmed
+  offsets): the comments gave the nominal comparator's points from the ramp deck
+  sampler_trim, not the reach over mismatched comparators, and code 31 sits only 15 codes
+  above 16. The mismatch bench now prints the least reach over its 112 comparators at the
+  nearer end (trim_reach_min_mv, trim_reach_min_sigma). Not mended: a 2-fin lvt trim pair
+  against 5-fin inputs reached 5.7 sigma at ss (scratch deck), but at tt one comparator of
+  seed 2 had its code-0 point beyond the +-255 mV of the searches (the mismatch bench's run
+  at tt failed there), the fit's search starts (fit_decks.SP_START_MV, the old curve) sent
+  most of its points to the wide searches (the tt run took 22.7 CPU minutes to its failure), its 8-code
+  span near code 16 broke tests/test_sampler.py's 9 mV a code, and it held 0.79 of the
+  signal 20 ps after the comparator clock against 0.807. 3-fin inputs reached 4.6 sigma at
+  ss, a 1-fin slvt pair had a coarser middle (8.3 mV a code at tt). A wider reach needs the
+  fit's starts and search range with it (bench/fit_decks.py) and a decision on the test's
+  step bound.
+- **Kick-back neutralisation (measured, not taken).** Capacitors from each comparator input to
+  the opposite drain raised the held fraction at the comparator clock (0.847 to 0.92 with
+  0.2 fF at tt) but 20 ps after it only from 0.807 to 0.84, and the held common mode then fell
+  118 mV instead of 24 (each capacitor sees the opposite drain's whole fall); 1.4 fF more a
+  side on the hold node. See spice/sa_comp.sp.
 
 ## Logic, model and the loop between them
 - **A comparator stuck at 1 read as the one below it.** In the first calibration a comparator
@@ -298,6 +320,19 @@ each part.
   curves moved the worst trimmed offset at tt from 3.88 to 4.34 mV (the calibration's choice
   moved at seed 4) and the worst residual from 0.66 to 0.62 trim steps. In the CI run of
   f62e95b the bench took 13.1 / 14.6 / 13.1 CPU minutes at tt / ss / ff, 596 to 740 s wall.
+- **Cost, issue 14 (partly mended).** The base run of 945526b at tt took 19.6 CPU minutes
+  (ngspice 1106 s: the seed-1 fit 200, the coarse pass of seeds 2 to 8 747, the fine pass
+  160; build/base_tt of helper comp, not kept). Fix: seeds 2 to 8 at static codes only,
+  each comparator at code 16 (pass A), at codes 0 and 31 and at its predicted trim (pass B),
+  32 cycles a comparator against 48 + 7, and the fine pass only where the logic's trim is not
+  the predicted code (34 of 112 at tt). tt then took 15.1 CPU minutes (ngspice 838 s: the
+  fit 190, A 173, B 423, fine 52; COST_SS_FF). Short of the 6 minutes asked: a static deck
+  of 21 comparators costs 0.17 to 0.20 CPU s a comparator cycle against 0.14 in the fit's
+  long decks (their operating point and first cycles), and the reach's ends (pass B, 270 s
+  at tt) are a third of the bench. Not tried for want of time: the ends at a looser bracket
+  (+-1 mV, one cycle less), passes A and B in one transient with the code changed in the
+  circuit (the fit's successive approximation with its DAC settling), and the seed-1 fit's
+  comparator decks (bench/fit_decks.py, helper cispice's).
 
 ## Model: bad input (tests/test_ami_bad_input.py, under AddressSanitizer and UBSan)
 - **A token leaked at every close.** LeakSanitizer reported 32 bytes lost at each AMI_Close
