@@ -61,3 +61,24 @@ def test_decks_are_as_documented():
     assert "Vcal cal 0 {vdd}" in deck
     cin = comp_margin.cin_deck("H.spice", "N.spice")
     assert "ac lin 3 " in cin and "Vck ck 0 0" in cin and cin.count(" sa_comp") == 1
+
+
+def test_the_decks_on_transistors_at_tt(tmp_path):
+    """Both decks in ngspice at the locked tt corner (a few CPU seconds): the latch's growth is
+    exponential (the two inputs and the decision times agree on tau), tau a few ps."""
+    import tomllib
+    import ngrun
+    with open(REPO / "signoff" / "rafter.limits.toml", "rb") as f:
+        corners = {c["name"]: c for c in tomllib.load(f)["corner"]}
+    header = ngrun.write_corner_header(corners["tt"], str(tmp_path / "header.spice"), "test")
+    cells = ["rx_bias", "clkbuf", "ref_ladder", "sa_comp"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((REPO / "spice" / f"{c}.sp").read_text() + "\n" for c in cells))
+    f, prov = comp_margin.measure(str(tmp_path / "run"), header, str(netlist))
+    print(f)
+    assert 1.5 < f["regen_tau_ps"] < 4.0
+    assert f["regen_tau_small_ps"] == pytest.approx(f["regen_tau_ps"], rel=0.05)
+    assert f["regen_tau_meta_ps"] == pytest.approx(f["regen_tau_ps"], rel=0.1)
+    assert 10 < f["comp_decide_1mv_ps"] < 40
+    assert 0.02 < f["comp_cin_ff"] < 1.0 and 1 < f["comp_energy_fj"] < 20
+    assert len(prov) == 2 and all("comp_" in p or "regen" in p for p in prov)
