@@ -85,8 +85,8 @@ SEEDS_ENV = "RAFTER_MISMATCH_SEEDS"
 #      mean curve there (+-15 mV: the reach differs by up to +-8 % between comparators, about
 #      +-9 mV at the ends), ending toggling 1 mV apart; and at the code at which that
 #      prediction crosses 0 (the likely trim), +-7.75 mV, ending toggling 0.25 mV apart (the
-#      fine pass's bracket). Misses of A go again over +-255.5 mV from 0, of B's ends over
-#      +-255.5 mV from the prediction (SAR_WIDE).
+#      fine pass's bracket). Misses of A go again over +-255.5 mV from 8 mV, of B's ends over
+#      +-255.5 mV from 8 mV above the prediction (SAR_WIDE, WIDE_SHIFT).
 # Each seed's model then takes, for each comparator, the curve through its measured codes
 # (0, 16, 31 and the predicted trim), with seed 1's mean curve between them, scaled to pass
 # through them (curve_through()): the calibration's toggling point sits between two measured
@@ -105,6 +105,12 @@ SAR_FINE = (0, 0, 2, 1, 0.5, 0.25, 0)
 FINE_MAX = 0.5e-3               # a result at the trim must be bracketed to +-0.5 mV
 WIDE_MAX = fit_decks.SP_MAX_ERROR
 SP_MAX = fit_decks.SP_MAX_ERROR  # a point of pass A or B: +-1 mV, else the wide pass
+# The wide pass starts 8 mV off the first search's start: a first search that started within
+# about 1 mV of the switching point can be left unbracketed by its first cycles' decisions,
+# made while the DAC outputs still settle (vtn rose 3 mV over them at code 0, about 1 mV of
+# switching point there: cb3 of seed 4 at ss, pass B's end at code 0 started 1 mV from it),
+# and a wide pass from the same start met the same decisions.
+WIDE_SHIFT = 8e-3
 # ngspice runs at once: the sign-off runs this bench beside the four lanes (one core each) and
 # the tests; two a corner keep the three corners' runs near the cores that are left. The decks
 # and their partition do not depend on it.
@@ -247,7 +253,7 @@ def seed_passes(dctx, run, cm, rest, shape):
     if miss_a:
         got.update(fit_decks.static_searches(dctx, run, cm, allr, CODES32,
                                              [(n, 16) for n in miss_a], fit_decks.SAR_WIDE,
-                                             lambda n, c: 0.0, "mmA_wide"))
+                                             lambda n, c: WIDE_SHIFT, "mmA_wide"))
     pts = {}
     for n in range(n_all):
         r = got[(n, 16)]
@@ -270,7 +276,8 @@ def seed_passes(dctx, run, cm, rest, shape):
     if miss_b:
         got_e.update(fit_decks.static_searches(dctx, run, cm, allr, CODES32, miss_b,
                                                fit_decks.SAR_WIDE,
-                                               lambda n, c: off[n] + shape[c], "mmB_wide"))
+                                               lambda n, c: off[n] + shape[c] + WIDE_SHIFT,
+                                               "mmB_wide"))
     for x in ends:
         r = got_e[x]
         if r is None or r[1] > SP_MAX:

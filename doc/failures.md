@@ -320,6 +320,13 @@ each part.
   curves moved the worst trimmed offset at tt from 3.88 to 4.34 mV (the calibration's choice
   moved at seed 4) and the worst residual from 0.66 to 0.62 trim steps. In the CI run of
   f62e95b the bench took 13.1 / 14.6 / 13.1 CPU minutes at tt / ss / ff, 596 to 740 s wall.
+- **A point at the end of the trim left unbracketed (issue 14's passes).** The first ss run
+  of the new passes stopped: comparator cb3 of seed 4 at code 0 had no switching point after
+  pass B and its wide search. Cause: pass B started 1 mV from its switching point (a good
+  prediction), and its first cycles' decisions, made while the DAC outputs still settled
+  (vtn rose 3 mV, about 1 mV of switching point at code 0), contradicted the later ones; the
+  wide search started from the same level and met the same. Fix: the wide searches start 8 mV
+  off (WIDE_SHIFT).
 - **Cost, issue 14 (partly mended).** The base run of 945526b at tt took 19.6 CPU minutes
   (ngspice 1106 s: the seed-1 fit 200, the coarse pass of seeds 2 to 8 747, the fine pass
   160; build/base_tt of helper comp, not kept). Fix: seeds 2 to 8 at static codes only,
