@@ -29,16 +29,19 @@
 *   linear in its gate voltage, so the step is finest near code 16 and coarsest at the ends.
 *   In circuit (clocked and loaded as in the lane, references in calibration) the trim
 *   moves the switching point from code 16's by, on average up / down and at the least of
-*   the mismatch bench's 112 comparators at the nearer end (trim_reach_*; runs of
-*   bench/mismatch_bench.py on this netlist, Nlp 3 fins):
+*   the mismatch bench's 112 comparators at the nearer end (trim_reach_*; helper comp's
+*   runs of bench/mismatch_bench.py in issue 14 on the code of 0ba7a2f, ss on 03ce647):
 *     tt  +106.2 / -97.4 mV, least 84.5 mV = 4.02 sigma of the untrimmed 21.0 mV
+*     ss  +111.3 / -101.3 mV, least 87.1 mV = 3.98 sigma of the untrimmed 21.9 mV
+*     ff  +104.6 / -95.2 mV, least 82.4 mV = 3.90 sigma of the untrimmed 21.1 mV
 *   (not the +-120 mV that these comments gave before issue 14: those were the nominal
 *   comparator's points in the ramp deck sampler_trim, without mismatch).
 *   This is short of the 5 sigma that issue 14 asks (open; see doc/failures.md). Sizes tried
 *   in scratch runs of seed 1's fourteen comparators at static codes 0/12/16/20/31
-*   (fit_decks.static_searches as the mismatch bench, not kept), least reach at the nearer
-*   end / mean step from code 12 to 20 at ss: these sizes (Nlp 2 fins) 75.5 mV / 4.0 mV (3.5
-*   sigma of the bench's 21.7 mV untrimmed sigma); 3-fin inputs 101.5 / 6.0 mV (4.6 sigma); 2-fin lvt with
+*   (fit_decks.static_searches as the mismatch bench but at a 0.39 V input common mode, not
+*   ss's held 0.355 V; not kept), least reach at the nearer end / mean step from code 12 to
+*   20 at ss: these sizes (Nlp 2 fins) 75.5 mV / 4.0 mV (3.5
+*   sigma of the bench's 21.7 mV untrimmed sigma there); 3-fin inputs 101.5 / 6.0 mV (4.6 sigma); 2-fin lvt with
 *   5-fin inputs 124.5 / 5.7 mV (5.7 sigma), but at tt its code 0 went beyond the +-255 mV
 *   of the searches for one comparator of seed 2 (the mismatch bench failed there), its
 *   nominal 8-code span near code 16 was 88 mV (tests/test_sampler.py asks under 70: 9 mV a
@@ -77,7 +80,8 @@
 * Mismatch: every transistor NAME has delvtrand={dvt_NAME}, dvt_NAME=0 by default.
 * Measured (tests/test_sampler.py and the decks of part h3's report; ideal 10 ps clock edges,
 * 1.5 fF on q and qb): a 2 mV input alternating in sign is decided every cycle at tt/ss/ff;
-* clock-to-q (ck 50 % to q 50 %) for 2 mV about 26/35/22 ps (tt/ss/ff).
+* clock-to-q (ck 50 % to q 50 %) for 2 mV about 26/35/22 ps (tt/ss/ff; part h3, Nlp 2 fins: with 3
+* fins about 1 ps more at ss, see Sizes).
 .subckt sa_comp inp inn rp rn ck t0 t1 t2 t3 t4 q qb vdd vss wscale=1
 + dvt_Ntail=0 dvt_Nin1=0 dvt_Nin2=0 dvt_Nrf1=0 dvt_Nrf2=0 dvt_Ntr1=0 dvt_Ntr2=0
 + dvt_Nln1=0 dvt_Nln2=0 dvt_Nlp1=0 dvt_Nlp2=0 dvt_Nrs1=0 dvt_Nrs2=0 dvt_Nrs3=0 dvt_Nrs4=0

@@ -184,13 +184,14 @@ each part.
   lane's comparators fire (0.3 and 1.9 mV off for +100 and -100 mV).
 - **The trim reaches about 4 sigma, not the +-120 mV of sa_comp.sp's comments (issue 14;
   open).** In circuit, clocked as in the lane, the trim moved the switching point by +105 /
-  -97 mV on average and +88 / -85 mV at the least comparator at tt (issue 14's reading; at ss
-  75.5 mV at the least of seed 1's fourteen in a scratch deck, 3.5 sigma of the untrimmed
-  offsets): the comments gave the nominal comparator's points from the ramp deck
+  -97 mV on average and +88 / -85 mV at the least comparator at tt (issue 14's reading): the
+  comments gave the nominal comparator's points from the ramp deck
   sampler_trim, not the reach over mismatched comparators, and code 31 sits only 15 codes
   above 16. The mismatch bench now prints the least reach over its 112 comparators at the
-  nearer end (trim_reach_min_mv, trim_reach_min_sigma). Not mended: a 2-fin lvt trim pair
-  against 5-fin inputs reached 5.7 sigma at ss (scratch deck), but at tt one comparator of
+  nearer end (trim_reach_min_mv, trim_reach_min_sigma): 84.5 / 87.1 / 82.4 mV, 4.02 / 3.98 /
+  3.90 sigma at tt / ss / ff (helper comp's runs on 0ba7a2f and 03ce647). Not mended: a 2-fin
+  lvt trim pair against 5-fin inputs reached 5.7 sigma at ss in a scratch deck of seed 1's
+  fourteen (at a 0.39 V input common mode; the same deck gave 3.5 sigma for these sizes), but at tt one comparator of
   seed 2 had its code-0 point beyond the +-255 mV of the searches (the mismatch bench's run
   at tt failed there), the fit's search starts (fit_decks.SP_START_MV, the old curve) sent
   most of its points to the wide searches (the tt run took 22.7 CPU minutes to its failure), its 8-code
@@ -333,7 +334,8 @@ each part.
   each comparator at code 16 (pass A), at codes 0 and 31 and at its predicted trim (pass B),
   32 cycles a comparator against 48 + 7, and the fine pass only where the logic's trim is not
   the predicted code (34 of 112 at tt). tt then took 15.1 CPU minutes (ngspice 838 s: the
-  fit 190, A 173, B 423, fine 52; COST_SS_FF). Short of the 6 minutes asked: a static deck
+  fit 190, A 173, B 423, fine 52), ss 16.3 and ff 15.4 (19.9 and 18.2 in the CI run of
+  80fc980). Short of the 6 minutes asked: a static deck
   of 21 comparators costs 0.17 to 0.20 CPU s a comparator cycle against 0.14 in the fit's
   long decks (their operating point and first cycles), and the reach's ends (pass B, 270 s
   at tt) are a third of the bench. Not tried for want of time: the ends at a looser bracket
