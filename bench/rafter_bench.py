@@ -174,27 +174,27 @@ def blocks(ctx, figures):
         out(k, v)
     for line in prov:
         say(line)
-    import buf_margin      # rx_buf's current, gain, bandwidth and 1 dB compression
-    fig, prov = buf_margin.measure(os.path.join(ctx["dir"], "buf"), ctx["header"], ctx["netlist"])
-    for k, v in fig.items():
-        figures[k] = v
-        out(k, v)
-    for line in prov:
-        say(line)
-    # setup and hold slack of the demultiplexers' and divider's TSPC stages (bench/tspc_margin.py)
+    # the blocks' own margins (issue 14), each a small deck of its module: rx_buf's current,
+    # gain, bandwidth and compression; the comparator's regeneration and input load; setup and
+    # hold slack of the demultiplexers' and divider's TSPC stages; the track-and-holds' overlap,
+    # held fractions and the buffer's jump
+    import buf_margin
+    import comp_margin
+    import th_margin
     import tspc_margin
-    fig, prov = tspc_margin.measure(ctx, os.path.join(ctx["dir"], "tspc"))
-    for k, v in fig.items():
-        figures[k] = v
-        out(k, v)
-    for line in prov:
-        say(line)
-    import th_margin              # th overlap, kick-back, buffer jump (bench/th_margin.py)
-    fig, prov = th_margin.measure(ctx, os.path.join(ctx["dir"], "th_margin"))
-    for k, v in fig.items():
-        figures[k] = v
-        out(k, v)
-    say(prov[0])
+    for measure in (
+            lambda: buf_margin.measure(os.path.join(ctx["dir"], "buf"), ctx["header"],
+                                       ctx["netlist"]),
+            lambda: comp_margin.measure(os.path.join(ctx["dir"], "comp"), ctx["header"],
+                                        ctx["netlist"]),
+            lambda: tspc_margin.measure(ctx, os.path.join(ctx["dir"], "tspc")),
+            lambda: th_margin.measure(ctx, os.path.join(ctx["dir"], "th_margin"))):
+        fig, prov = measure()
+        for k, v in fig.items():
+            figures[k] = v
+            out(k, v)
+        for line in prov:
+            say(line)
     cdir = os.path.join(ctx["dir"], "channel")
     os.makedirs(cdir, exist_ok=True)
     ch = channel_check.run(cdir, plot_path=os.path.join(cdir, "channel_loss.png"))
