@@ -140,3 +140,32 @@ def test_lane_margin_fails_on_codes_that_the_held_voltages_do_not_give():
     bad = rng.integers(0, 8, len(codes))
     with pytest.raises(lm.MarginError):
         lm.lane_margin(w, VDD, bad, ct, counted, 0, dec, bits, h1, h2, thr, off)
+
+
+def test_edge_match_judged_on_the_deciding_comparators():
+    """The outer comparators of the lane switch inside the fit's levels (signoff/pending,
+    model_outer_levels): captured codes that differ from the held voltage's code only at
+    comparators 1, 2, 6 and 7 still match at the right offset when judged on the comparators
+    that decide (clip 2..5), though they differ unclipped; codes wrong at comparator 4 and
+    above fail."""
+    rng = np.random.default_rng(7)
+    lv = (np.arange(1, 8) - 4) * 0.036
+    held = rng.uniform(-0.15, 0.15, 200)
+    true = lm.predicted_codes(held, lv)
+    j0 = 3
+    codes = true[j0:j0 + 180].copy()
+    # the outer comparators (levels of 1, 2, 6, 7) 16 mV inside: codes near them read one more
+    # or one less, as the lane's at ff
+    inner = lv + np.array([0.016, 0.016, 0, 0, 0, -0.016, -0.016])
+    shifted = lm.predicted_codes(held, inner)[j0:j0 + 180]
+    outer = (true[j0:j0 + 180] <= 2) | (true[j0:j0 + 180] >= 5)
+    codes[outer] = shifted[outer]
+    codes = np.where(rng.uniform(size=180) < 0.5, codes, true[j0:j0 + 180])
+    codes[::3] = np.where(true[j0:j0 + 180][::3] <= 1, 2, codes[::3])   # more outer misses
+    codes[::3] = np.where(true[j0:j0 + 180][::3] >= 6, 5, codes[::3])
+    j, diff, runner, share, full = lm.match_edges(codes, held, lv, clip=(2, 5))
+    assert j == j0 and diff == 0.0 and full > 0 and runner >= lm.MATCH_OTHER_CODES
+    # every code at or above 4 read as 0: the deciding comparators disagree
+    bad = np.where(true[j0:j0 + 180] >= 4, 0, codes)
+    with pytest.raises(lm.MarginError):
+        lm.match_edges(bad, held, lv, clip=(2, 5))
