@@ -166,7 +166,6 @@ each part.
   comparators (3, 4, 5 at tt) agree on every code. Fix: the match takes the offset of least
   mean code difference (0.31 and 0.20 codes, every other offset 2.4 or more) and prints the
   share of exact codes; margin_early_mv and margin_late_mv give the figure 5 ps either side.
-
 - **The lane bench stopped at ff on its decision margin (issue 14's integration).** On the
   merged circuits (rx_buf's common-node load puts the held common mode at 0.50 V at ff) the
   margin's edge match read the codes 0.95 codes apart on average from the held voltages at the
@@ -178,6 +177,7 @@ each part.
   tests/test_lane_margin.py); the same run's raw file, analysed again: 0 errors of 272, 0.00
   codes apart on the deciding comparators, margin_mv 47.0. The outer levels stay open
   (signoff/pending, model_outer_levels).
+
 ## Front end: termination, equaliser, buffer, budget
 - **Signs of the reference's equations as read from its scan.** The first budget put the zero
   of the feedback path in the left half plane and gave Mπ the wrong sign; its curve did not
