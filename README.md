@@ -4,12 +4,12 @@ RAFTER is an open 12 GBd NRZ receiver slice for accelerator chips, on the predic
 7 nm models at 0.7 V. It takes a short twinax cable between boards (16 dB of loss at 6 GHz)
 and delivers the decisions of every bit, having trained itself: a 50 ohm termination, a
 transformer-feedback continuous-time equaliser, a resistively loaded buffer, two half-rate NMOS
-track-and-holds, two 3-bit flash banks of trimmed StrongARM comparators, thermometer-to-binary
-encoders and TSPC 1:4 demultiplexers on transistors (eight codes at 1.5 GHz), then the logic in
-SystemVerilog (`rtl/rafter_core`: 8:16, a loop-unrolled 2-tap DFE whose taps a sign-data LMS
-on the codes' multi-bit error trains to their least squares, offset calibration of the 14
-comparators by a bracket of each toggling point, a training sequencer with time-outs, a PRBS7
-checker, registers on the 750 MHz word clock that leaves the block as `clk_w_o`), routed by the
+track-and-holds, two 3-bit flash banks of trimmed StrongARM comparators, thermometer-to-Gray
+encoders and TSPC 1:4 demultiplexers on transistors (eight Gray codes at 1.5 GHz), then the
+logic in SystemVerilog (`rtl/rafter_core`: the codes to binary, 8:16, a loop-unrolled 2-tap DFE
+whose taps a sign-data LMS on the codes' multi-bit error trains to their least squares, offset
+calibration of the 14 comparators by a bracket of each toggling point, a training sequencer
+with time-outs, a PRBS7 checker, registers on the 750 MHz word clock that leaves the block as `clk_w_o`), routed by the
 kit's stock OpenROAD flow (`flow/`), and an IBIS-AMI model in C++ (`model/ami/`) fitted at each
 corner from that corner's block simulations, on which the logic trains, with the IBIS file of
 the receiver's input that names it (`ibis/`): GetWave decides with the comparators, their
@@ -274,8 +274,8 @@ aggressor row filtered with row 0's linear response; more are refused); and a Ra
 number of the one parameter table `model/ami/rafter_params.def`, which the C++ compiles: an
 unknown, repeated, several-valued or out-of-range parameter, or a wrong root, is refused by
 AMI_Init with a message naming it. GetWave decides as the receiver does (the held value with
-its noise against the 14 comparators' levels at the trims, therm2bin, the logic's DFE rule on
-codes) and reports a PRBS7 checker's counts in its params_out; its output wave carries no noise
+its noise against the 14 comparators' levels at the trims, therm2bin's Gray code decoded as the
+logic decodes it, the logic's DFE rule on codes) and reports a PRBS7 checker's counts in its params_out; its output wave carries no noise
 (the simulator adds Rx_Noise). The result does not follow the simulator's sample interval:
 the resampling is in the fit's own convention, and UI/16, UI/32 and UI/64 give the same decision
 phase and the eye within 0.3 mV (`tests/test_ami_model.py`). The shipped library links the C++
