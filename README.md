@@ -40,15 +40,17 @@ open is in `signoff/pending`.
 
 ## Results
 
-Every figure below is from the CI run of commit 80fc980 (`.ci/run` on a clean clone with an
+Every figure below is from the CI run of commit 15e1467 (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-20, eight cores): `signoff run signoff/rafter.toml`, its
 `build/signoff/rafter/spec/table.md` as it was written, and the benches' command logs of each
-corner. The verdict of that run was **SIGNOFF PASS** (spec 19 of 19 items, faults 4 of 4, lock 2 of 2;
-`.ci/run` exit 0): every row of the specification was met,
-the stretch row of the error-rate estimate among them (log10_ber -19.36 / -13.20 / -13.24 at
+corner. The verdict of that run was **SIGNOFF PASS** (spec 19 of 19 items, faults 4 of 4, lock 2 of 2; `.ci/run` exit 0, 511 tests
+passed): every row of the specification was met,
+the stretch row of the error-rate estimate among them (log10_ber -20.31 / -14.04 / -13.01 at
 tt / ss / ff, limit -12). "Met on the schematic" means pre-layout for the transistors: no
 layout of the lane is extracted; the logic's rows are read from its routed layout with its
-parasitics.
+parasitics. Issue 14 changed the circuits under these figures (rx_buf's load, the
+track-and-holds' clocks, the TSPC stages, the Gray encoder, the comparators' latch loads) and
+the decision margin's meaning (now in mV at the comparators): see "Circuit margins" below.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,48 +58,50 @@ parasitics.
 | PRBS7 bit errors at the typical corner (the same run as prbs_errors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | PRBS7 bits compared after settling | at least 254 | 256 | bits | ss | 256 | 272 | met on the schematic |
 | Differential return loss of the transistor input, worst from 10 MHz to 6 GHz | at least 10 | 12.834 | dB | ff | 12.834 | 16.188 | met on the schematic |
-| Transistor equaliser gain at 6 GHz over its DC gain | at least 8 | 9.7666 | dB | ss | 9.7666 | 16.379 | met on the schematic |
-| Eye height at the buffer output before the DFE, differential, transistor lane | at least 40 | 102.74 | mV | ss | 102.74 | 115.25 | met on the schematic |
-| Worst comparator offset after trim, 10 mV sigma threshold mismatch on every comparator device | at most 10 | 4.3374 | mV | tt | 3.7663 | 4.3374 | met on the schematic |
-| Worst comparator offset before trim (printed) | no limit | 63.432 | mV | tt | 62.448 | 67.186 | measured on the schematic (stretch) |
+| Transistor equaliser gain at 6 GHz over its DC gain | at least 8 | 9.7669 | dB | ss | 9.7669 | 16.379 | met on the schematic |
+| Eye height at the buffer output before the DFE, differential, transistor lane | at least 40 | 98.883 | mV | ss | 98.883 | 114.94 | met on the schematic |
+| Worst comparator offset after trim, 10 mV sigma threshold mismatch on every comparator device | at most 10 | 3.5322 | mV | ss | 3.1468 | 3.5322 | met on the schematic |
+| Worst comparator offset before trim (printed) | no limit | 57.507 | mV | tt | 52.498 | 65.505 | measured on the schematic (stretch) |
 | Comparators drawn by the mismatch bench (the 14 of the lane, 8 fixed seeds) | at least 112 | 112 | comparators | tt | 112 | 112 | met on the schematic |
-| Energy per bit of the transistor data path, clock buffers included | at most 1.1 | 0.19691 | pJ/bit | tt | 0.19691 | 0.19691 | met on the schematic |
+| Energy per bit of the transistor data path, clock buffers included | at most 1.1 | 0.14187 | pJ/bit | tt | 0.14187 | 0.14187 | met on the schematic |
 | 750 MHz word clocks from reset to trained (offset calibration and DFE adaptation), the logic on the model | at most 150000 | 6980 | word clocks | tt | 6980 | 6980 | met on the schematic |
-| IBIS-AMI model against the transistor lane, eye height at the buffer output | at most 20 | 6.0275 | % | ff | 5.2698 | 6.0275 | met on the schematic |
-| Python budget of the equaliser against ngspice AC of the transistors, worst from 100 MHz to 6 GHz | at most 1 | 0.044675 | dB | tt | 0.025208 | 0.044675 | met on the schematic |
+| IBIS-AMI model against the transistor lane, eye height at the buffer output | at most 20 | 4.4695 | % | ff | 1.3041 | 4.4695 | met on the schematic |
+| Python budget of the equaliser against ngspice AC of the transistors, worst from 100 MHz to 6 GHz | at most 1 | 0.044007 | dB | tt | 0.02353 | 0.044007 | met on the schematic |
 | Feedback resistor over its stability minimum Rd Lf / (Lf - gm Rd M) | at least 1 | 4.9573 | ratio | ff | 4.9573 | 6.1077 | met on the schematic |
 | Stability maximum Lf (Rf - Rd) / (gm Rd Rf) of the mutual inductance over its value | at least 1 | 1.7737 | ratio | ff | 1.7737 | 2.3537 | met on the schematic |
-| Input impedance of the IBIS model against the transistor input, worst from 10 MHz to 6 GHz | at most 10 | 0.92175 | % | tt | 0.35951 | 0.92175 | met on the schematic |
+| Input impedance of the IBIS model against the transistor input, worst from 10 MHz to 6 GHz | at most 10 | 0.79043 | % | ss | 0.36022 | 0.79043 | met on the schematic |
 | Failed checks of the logic bench (RTL in Verilator, the model through DPI) | at most 0 | 0 | checks | tt | 0 | 0 | met |
-| Worst setup slack of the logic after routing, slow library corner | at least 0 | 0.010822 | ns | tt | 0.010822 | 0.010822 | met |
-| Worst hold slack of the logic after routing, fast library corner | at least 0 | 0.007886 | ns | tt | 0.007886 | 0.007886 | met |
+| Worst setup slack of the logic after routing, slow library corner | at least 0 | 0.009365 | ns | tt | 0.009365 | 0.009365 | met |
+| Worst hold slack of the logic after routing, fast library corner | at least 0 | 0.009558 | ns | tt | 0.009558 | 0.009558 | met |
 | Router DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Estimated bit error rate from the model, 1 mV rms noise and 0.02 UI rms jitter, as log10 | at most -12 | -13.197 | log10 | ss | -19.357 | -13.197 | met on the schematic (stretch) |
+| Estimated bit error rate from the model, 1 mV rms noise and 0.02 UI rms jitter, as log10 | at most -12 | -13.013 | log10 | ff | -20.307 | -13.013 | met on the schematic (stretch) |
 | PRBS7 bit errors at the slow corner, track-and-holds and their clock buffers at doubled wire loads | at most 0 | 0 | bits | ss wire_th=2 | 0 | 0 | met on the schematic (stretch) |
-| Decision margin after the DFE at the slow corner, doubled wire loads | no limit | 47.236 | mV | ss wire_th=2 | 47.236 | 47.236 | measured on the schematic (stretch) |
-| Decision margin after the DFE, smallest over the compared bits | no limit | 68.852 | mV | tt | 46.961 | 68.852 | measured on the schematic (stretch) |
-| Width of the sampling-phase window with no error, the model fitted at the corner with the logic's taps | no limit | 61.849 | ps | tt | 48.177 | 61.849 | measured on the schematic (stretch) |
+| Decision margin after the DFE at the slow corner, doubled wire loads | no limit | 45.84 | mV | ss wire_th=2 | 45.84 | 45.84 | measured on the schematic (stretch) |
+| Decision margin after the DFE, smallest over the compared bits | no limit | 46.603 | mV | tt | 46.028 | 47.011 | measured on the schematic (stretch) |
+| Width of the sampling-phase window with no error, the model fitted at the corner with the logic's taps | no limit | 65.104 | ps | tt | 47.526 | 65.104 | measured on the schematic (stretch) |
 | Width of the sampling-phase window with no error at the slow corner, doubled wire loads, from the model fitted there | no limit | 47.526 | ps | ss wire_th=2 | 47.526 | 47.526 | measured on the schematic (stretch) |
 
 Per corner, the lane bench of that run printed (`build/signoff/rafter/spec/lane/CORNER/command.log`;
 the model, its fit and the training are the blocks part of the same run):
 
-| corner | errors | bits | eye_mv | model_eye_mv | model_eye_error_pct | margin_mv | lsb_mv | energy_pj_bit | train_clocks | h1, h2, level (codes) | least squares of the model (codes) | log10_ber | cpu_s_per_bit |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 272 | 108.0 | 101.6 | 5.9 | 68.9 | 35.9 | 0.197 | 6980 | 0.062, 0.479, 2.129 | 0.040, 0.478, 2.120 | -19.36 | 3.10 |
-| ss | 0 | 256 | 102.7 | 97.3 | 5.3 | 47.0 | 40.2 | 0.160 | 6980 | 0.053, 0.278, 1.910 | 0.037, 0.269, 1.893 | -13.20 | 2.99 |
-| ff | 0 | 256 | 115.3 | 108.3 | 6.0 | 55.3 | 31.5 | 0.251 | 6980 | 0.062, 0.314, 2.169 | 0.036, 0.319, 2.150 | -13.24 | 3.39 |
-| ss, wire_th = 2 | 0 | 256 | 103.8 | 97.2 | 6.4 | 47.2 | 40.2 | 0.161 | 6980 | 0.047, 0.277, 1.939 | 0.026, 0.268, 1.919 | -13.73 | 3.07 |
+| corner | errors | bits | eye_mv | model_eye_mv | model_eye_error_pct | margin_mv | margin_codes_mv | lsb_mv | energy_pj_bit | train_clocks | h1, h2, level (codes) | least squares of the model (codes) | log10_ber | cpu_s_per_bit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 272 | 106.2 | 102.9 | 3.1 | 46.6 | 69.4 | 35.9 | 0.142 | 6980 | 0.051, 0.482, 2.134 | 0.040, 0.475, 2.120 | -20.31 | 2.95 |
+| ss | 0 | 256 | 98.9 | 97.6 | 1.3 | 46.0 | 46.4 | 40.2 | 0.117 | 6980 | 0.063, 0.283, 1.938 | 0.037, 0.279, 1.926 | -14.04 | 2.85 |
+| ff | 0 | 272 | 114.9 | 109.8 | 4.5 | 47.0 | 87.4 | 31.5 | 0.176 | 6980 | 0.063, 0.334, 2.133 | 0.046, 0.328, 2.127 | -13.01 | 3.18 |
+| ss, wire_th = 2 | 0 | 256 | 99.0 | 97.4 | 1.5 | 45.8 | 46.2 | 40.2 | 0.117 | 6980 | 0.054, 0.296, 1.949 | 0.039, 0.283, 1.939 | -13.29 | 2.92 |
 
 `errors` and `bits` are the logic's own PRBS7 checker's (the RTL in Verilator, taps frozen at
 what its training found on the corner's model) over the transistor lane's codes, with seed-1
 mismatch on every comparator device and the trims that the logic's calibration found on the
-model (tt: 19 16 18 12 18 23 15 21 21 10 13 18 18 16); Python counted the same errors and a
+model (tt: 19 16 19 11 20 23 14 22 22 9 13 19 19 15); Python counted the same errors and a
 Python DFE with the same taps made the same decisions, and the checker kept one unbroken lock.
 The least squares are the model's own fit of the codes against the decisions (the model's
 rafter_ls_taps, over the training's pattern): the logic's taps sit within 0.03 code of them
-(the logic bench holds them within 0.1 code at each corner). The lane's cpu_s_per_bit was
-measured with the four lanes, the three mismatch runs, the flow, the pytest tests and the
+(the logic bench holds them within 0.1 code at each corner). `margin_mv` is the decision
+margin at the comparators (below); `margin_codes_mv` is what the bench printed as margin_mv
+before issue 14 (the DFE's variable in codes times the ladder step). The lane's cpu_s_per_bit
+was measured with the four lanes, the three mismatch runs, the flow, the pytest tests and the
 blocks benches sharing the eight cores; on the same machine the lane took 2.0 to 2.3 CPU s a
 bit in the CI run of f62e95b, when the flow was not yet built.
 
@@ -115,19 +119,20 @@ late edge's errors 1.5 times). It checks the estimate against the model's own ti
 at three phases where the bathtub says 1e-3 to 1e-2, GetWave with the same noise, jitter, trims
 and taps counts errors with its PRBS7 checker over enough bits for about 150, and the count
 must lie within 3 standard deviations (the count's variance from the same chain). From the CI
-run of 80fc980:
+run of 15e1467:
 
 | corner | log10 BER at the model's phase | that phase (ps) | noise at the held node (mV rms) | the bathtub's lowest: log10 BER, at phase (ps) | GetWave's checks: phase (ps), estimate (log10), bits, errors counted / expected, z | misses | CPU (s): estimate, checks |
 |---|---|---|---|---|---|---|---|
-| tt | -19.36 | 9.77 | 4.93 | -19.49, at 8.46 | -13.3, -1.98, 14149, 124 / 149, -1.89; -11.1, -2.94, 129470, 166 / 150, +1.21; 50.8, -2.03, 15934, 158 / 150, +0.55 | 0 | 6.7, 13.1 |
-| ss | -13.20 | 27.99 | 5.96 | -13.61, at 29.30 | 3.9, -2.00, 15021, 138 / 149, -0.99; 7.5, -3.00, 150531, 152 / 150, +0.17; 56.3, -2.02, 15726, 150 / 149, +0.05 | 0 | 6.2, 15.8 |
-| ff | -13.24 | 31.90 | 4.34 | -21.16, at 26.69 | -15.3, -2.03, 16011, 140 / 150, -0.93; -12.0, -2.98, 144664, 153 / 150, +0.26; 44.6, -1.95, 13333, 155 / 149, +0.56 | 0 | 5.8, 13.1 |
+| tt | -20.31 | 9.77 | 4.70 | -20.77, at 7.16 | -13.3, -2.01, 15434, 125 / 149, -1.81; -11.1, -3.00, 151599, 146 / 150, -0.30; 51.4, -1.96, 13580, 166 / 149, +1.09 | 0 | 8.5, 20.2 |
+| ss | -14.04 | 27.99 | 5.86 | -14.04, at 27.99 | 3.9, -2.02, 15661, 150 / 150, +0.04; 7.2, -2.95, 134423, 161 / 150, +0.92; 56.3, -2.02, 15827, 148 / 149, -0.14 | 0 | 8.2, 19.1 |
+| ff | -13.01 | 31.90 | 4.10 | -21.90, at 26.69 | -15.6, -1.99, 14497, 151 / 150, +0.15; -12.0, -3.03, 159655, 152 / 150, +0.17; 44.3, -2.00, 14765, 158 / 149, +0.82 | 0 | 8.7, 18.2 |
 
-The figure judged is the blocks bench's (the lane bench's blocks part printed -19.36 / -13.20 /
--13.24 / -13.73 at tt / ss / ff / ss with doubled wires). At ss and ff the model's phase (the
-best of Init's linear eye) lies 1.3 and 5.2 ps from the bathtub's lowest: -13.2 at ss is the
-row's worst, 1.2 decades inside the limit. The bathtub is the tt run's (`doc/bathtub_tt.png`,
-the blocks bench's plot at tt in that run).
+The figure judged is the blocks bench's (the lane bench's blocks part printed -20.31 / -14.04 /
+-13.01 / -13.29 at tt / ss / ff / ss with doubled wires). At ff the model's phase (the best of
+Init's linear eye) lies 5.2 ps from the bathtub's lowest: -13.01 at ff is the row's worst,
+1.0 decade inside the limit (in the CI run of 80fc980, before issue 14's circuits, -13.20 at
+ss was the worst and ff gave -13.24). The bathtub is the tt run's (`doc/bathtub_tt.png`, the
+blocks bench's plot at tt in that run).
 
 ![the model's bathtub at tt](doc/bathtub_tt.png)
 
@@ -141,9 +146,9 @@ at a short channel (2 of the bench channel's 20 sections, 1.6 dB) beside the mod
 
 | corner | transistors' eye (mV) | the model's eye (mV): with the bank / linear ctle | error (%): with the bank / linear | eye width: transistors / model (ps) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 171.1 | 153.7 / 137.6 | -10.2 / -19.6 | 79.0 / 71.0 | 8.6 |
-| ss | 146.3 | 138.8 / 46.1 | -5.1 / -68.5 | 52.5 / 41.0 | 9.3 |
-| ff | 234.5 | 224.8 / 163.9 | -4.1 / -30.1 | 73.5 / 72.5 | 10.1 |
+| tt | 173.6 | 157.2 / 141.1 | -9.5 / -18.8 | 76.5 / 71.0 | 14.8 |
+| ss | 149.3 | 139.5 / 46.2 | -6.5 / -69.0 | 53.5 / 41.0 | 14.3 |
+| ff | 240.8 | 231.6 / 166.9 | -3.8 / -30.7 | 75.0 / 72.5 | 15.6 |
 
 (`eye_short_mv`, `model_eye_short_mv`, `model_eye_short_error_pct`, the widths and the linear
 ctle's figures, from the blocks bench of each corner in that run; the transistors' deck is the
@@ -166,50 +171,115 @@ devices of every comparator, numpy `default_rng(seed)`, seed 1 the lane's), cloc
 lane with the ladders in calibration; the offset is the differential input at which a
 comparator decides 1 and 0 equally often, before trim at code 16 and after the trim that the
 logic's calibration (the RTL in Verilator) found on the model built from that seed's own
-switching points (`bench/mismatch_bench.py`). From the CI run of 80fc980:
+switching points (`bench/mismatch_bench.py`). From the CI run of 15e1467:
 
-| corner | comparators | before trim: worst / sigma / mean (mV) | after trim: worst / sigma / mean (mV) | trim step (mV, mean) | worst residual (trim steps) | over half a step | calibration failures | CPU (min) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 112 | 63.4 / 20.95 / -1.04 | 4.34 / 1.71 / 0.00 | 5.36 | 0.72 | 7 | 0 | 18.3 |
-| ss | 112 | 67.2 / 21.73 / -0.81 | 3.77 / 1.80 / -0.09 | 5.58 | 0.65 | 13 | 0 | 19.9 |
-| ff | 112 | 62.4 / 21.05 / -0.89 | 3.82 / 1.68 / -0.15 | 5.43 | 0.65 | 6 | 0 | 18.2 |
+| corner | comparators | before trim: worst / sigma / mean (mV) | after trim: worst / sigma / mean (mV) | trim step (mV, mean) | worst residual (trim steps) | over half a step | calibration failures | the trim's least reach, nearer end: mV / sigma | mean reach up / down (mV) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 112 | 57.5 / 20.31 / -1.11 | 3.32 / 1.47 / -0.02 | 4.70 | 0.79 | 12 | 0 | 76.4 / 3.76 | 96.0 / 87.9 | 16.5 |
+| ss | 112 | 65.5 / 21.70 / -0.79 | 3.53 / 1.68 / 0.10 | 5.44 | 0.70 | 8 | 0 | 87.1 / 4.01 | 110.2 / 100.2 | 17.2 |
+| ff | 112 | 52.5 / 20.03 / -0.89 | 3.15 / 1.37 / 0.08 | 4.35 | 0.69 | 11 | 0 | 69.2 / 3.46 | 85.8 / 78.6 | 15.0 |
 
 The residual is |offset after trim| over the step of the comparator's own curve at its code;
-0.5 would mean every trim is the code nearest zero on the transistor's curve. 6 to 13 of the
+0.5 would mean every trim is the code nearest zero on the transistor's curve. 8 to 12 of the
 112 sit beyond half a step: the calibration votes over the model's comparator noise (4 to
 6 mV rms) and takes the nearer of the two codes that bracket the toggling point by that vote.
-Before trim is read from the coarse pass (bracketed to +-1 mV at worst), after trim from a fine
-pass at each comparator's trim (+-0.125 mV). The worst after trim, 3.8 to 4.3 mV, was 3.7 to
-3.8 mV in the CI run of eaf4729, whose models had no ctle bank (the same transistors and seeds;
-the calibration's votes on the model moved a few trims by one code).
+Seed 1's points are the fit's; seeds 2 to 8 are measured in static passes (issue 14): the
+offset at code 16 over +-127 mV, the two end codes (the reach) and the code predicted from
+seed 1's mean curve, each seed's model then a curve through those points; a fine pass
+(+-0.125 mV) at each comparator's trim where it differs from the predicted code (34 to 42 of
+112; the rest are read from the static pass at that code). The reach is the least, over the
+112, of the trim's move from code 16 towards the comparator's own offset (code 31 or code 0),
+in mV and in sigma of the untrimmed offsets at that corner: 3.46 to 4.01 sigma, short of the
+5 sigma that issue 14 asks (signoff/pending, trim_reach_5sigma). With the earlier rx_buf
+(a 0.40 V common mode at tt, 0.435 V at ff instead of 0.43 and 0.50 V) the same comparators
+reached 4.02 / 3.98 / 3.90 sigma (helper runs of issue 14); with the new one the reach at tt
+and ff is narrower in mV and the untrimmed offsets smaller (ff: 52.5 mV worst against 62.5),
+which was not examined further. In the CI
+run of 80fc980 the bench took 18.2 to 19.9 CPU minutes a corner with its coarse passes.
 
 ![comparator offsets before and after trim, tt](doc/offsets_tt.png)
 
 ### Margins, and the doubled wire loads (ss)
 
-The decision margin is the lane's: the smallest distance of the DFE's decision variable from
-its threshold over the counted bits, in codes, times that run's ladder step, in mV at the ADC
-input. The timing margin is the width of the window of sampling phases with no error over the
-lane's bits (PRBS7 bits 24 to 327), swept on the model fitted at that corner and setting with
-the logic's trims and taps (the model's noise on at seed 1, a 0.651 ps grid), stepped out from
-the model's own phase until the first error on each side. From the CI run of 80fc980:
+The decision margin (`lane.margin_mv`, issue 14) is in mV at the comparators: for each bit the
+logic's checker counted, the held differential of its bank's track-and-hold at the rise of
+that bank's comparator clock, against the threshold of the comparator that decides it under the
+logic's DFE (K = floor(4.5 + h1 s1 + h2 s2) from the logic's two decisions before; the decision
+is code >= K, comparator K's own), that threshold being its ladder threshold plus its switching
+point at the logic's trim as the corner's fit found them (seed-1 mismatch, as the lane), signed
+positive on the side of the right decision; the least over the counted bits
+(`bench/lane_margin.py`). The timing margin is the width of the window of sampling phases with
+no error over the lane's bits (PRBS7 bits 24 to 327), swept on the model fitted at that corner
+and setting with the logic's trims and taps (the model's noise on at seed 1, a 0.651 ps grid),
+stepped out from the model's own phase until the first error on each side. From the CI run of
+15e1467:
 
 | figure | tt | ss | ff | ss, wire_th = 2 | moved at ss |
 |---|---|---|---|---|---|
-| decision margin (mV) | 68.9 | 47.0 | 55.3 | 47.2 | +0.3 |
-| decision margin (codes) | 1.92 | 1.17 | 1.75 | 1.18 | +0.01 |
-| timing margin (ps), noise on | 61.8 | 48.2 | 56.0 | 47.5 | -0.7 |
-| window, early / late of the model's phase (ps) | 22.8 / 39.1 | 23.4 / 24.7 | 43.0 / 13.0 | 23.4 / 24.1 | |
-| timing margin (ps), noise off | 66.4 | 54.0 | 59.9 | 54.0 | +0.0 |
-| timing margin (ps), the model's least-squares taps | 61.8 | 48.2 | 56.0 | 47.5 | -0.7 |
-| the lane's phase from the window's early / late edge (ps) | 37.0 / 24.8 | 22.9 / 25.2 | 42.1 / 13.9 | 22.8 / 24.7 | |
-| log10 BER from the model (blocks part) | -19.36 | -13.20 | -13.24 | -13.73 | -0.5 |
+| decision margin at the comparators (mV) | 46.6 | 46.0 | 47.0 | 45.8 | -0.2 |
+| the same, held voltage read 5 ps before / after the edge (mV) | 50.9 / 45.9 | 49.2 / 44.1 | 54.1 / 48.1 | 50.9 / 43.9 | |
+| where: bit, bank, comparator; held / threshold (mV) | 255, b, 4; -48.4 / -1.8 | 140, a, 4; 47.4 / 1.4 | 255, b, 4; -48.0 / -1.0 | 308, a, 4; -48.5 / -2.6 | |
+| the DFE's variable in codes times the ladder step (mV; margin_mv before issue 14) | 69.4 | 46.4 | 87.4 | 46.2 | -0.2 |
+| timing margin (ps), noise on | 65.1 | 47.5 | 54.7 | 47.5 | +0.0 |
+| window, early / late of the model's phase (ps) | 22.8 / 42.3 | 22.8 / 24.7 | 43.6 / 11.1 | 22.1 / 25.4 | |
+| the lane's phase from the window's early / late edge (ps) | 37.0 / 28.1 | 24.8 / 22.7 | 42.7 / 12.0 | 25.6 / 21.9 | |
+| log10 BER from the model (blocks part) | -20.31 | -14.04 | -13.01 | -13.29 | +0.75 |
 
-With the logic's taps at least squares the timing margin is the one that the model's own
-least-squares taps give at every setting. The doubled wire loads move the slow
-corner's decision margin by +0.3 mV and take one grid step (0.65 ps) of its window with the
-noise on; noise-free the window is the same. Of the UI of 83.3 ps the window is 57 to 74 %. (The CI run of eaf4729,
-before the ctle bank: 61.8 / 48.2 / 56.6 / 46.9 ps and 71.1 / 48.1 / 57.6 / 47.5 mV.)
+The least margin is comparator 4's (the DFE's middle threshold) at every setting: the held
+voltages of the counted bits lie 46 to 47 mV from it at worst, 1.1 to 1.5 ladder steps. The
+doubled wire loads move the slow corner's decision margin by -0.2 mV and leave its window as
+it is. Of the UI of 83.3 ps the window is 57 to 78 %. (The CI run of 80fc980, before issue 14:
+61.8 / 48.2 / 56.0 / 47.5 ps, and 68.9 / 47.0 / 55.3 / 47.2 mV in codes times the step.) The
+outer comparators (1, 2, 6, 7) switch well inside the fit's levels at the lane's edge: the
+codes differ from those that the held voltages give against the fit's levels by 0.46 / 0.35,
+0.27 / 0.21, 0.95 / 0.81 and 0.21 / 0.15 codes on average (banks a / b; 0 on the DFE's
+comparators), which the model does not carry (signoff/pending, model_outer_levels).
+
+### Circuit margins (issue 14)
+
+Each block bench prints the figures that issue 14's changes were for, from small decks of
+their own in the blocks part (bench/tspc_margin.py, th_margin.py, comp_margin.py,
+buf_margin.py; the definitions in each module's docstring). From the CI run of 15e1467 (the
+blocks bench at tt, ss, ff; the lane bench's blocks part at ss with doubled wires), with the
+figure before the change (helper runs of the same decks on 945526b's circuits):
+
+| figure | tt | ss | ff | ss, wire_th = 2 | before (tt / ss / ff / ss w2) |
+|---|---|---|---|---|---|
+| least hold slack of the TSPC stages, divider and demultiplexers (ps) | 19.5 | 25.3 | 15.5 | 20.5 | 5.6 / 6.9 / 5.2 / 9.4 |
+| least setup slack of those stages (ps) | 21.3 | 27.7 | 18.2 | 29.6 | 31.1 / 39.3 / 27.7 / 43.4 |
+| track-and-hold switches' overlap (ps; negative: a gap) | -5.48 | -4.45 | -5.94 | -4.73 | -0.01 / +1.37 / -0.50 / +1.50 |
+| track time (ps) | 75.7 | 76.4 | 75.3 | | 81.6 / 82.8 / 81.1 / 82.8 |
+| held fraction at the comparator clock / 20 ps after | 0.860 / 0.809 | 0.887 / 0.861 | 0.797 / 0.731 | 0.895 / 0.865 | 0.849 at the clock, tt |
+| the buffer's jump at the hold edge (mV rms / max) | 47.9 / 70.9 | 42.6 / 61.8 | 45.8 / 68.0 | | 54.6 / 77.7 at tt |
+| hold node -3 dB, tracking (GHz) | 35.6 | 30.4 | 38.8 | | 38.9 / 30.5 / 49.0 |
+| comparator regeneration time constant (ps) | 2.40 | 3.37 | 1.92 | 3.37 | 2.60 / 3.64 / 2.08 |
+| rx_buf current (uA) / its energy (pJ/bit) | 722 / 0.042 | 691 / 0.038 | 740 / 0.045 | | 1672 / 1447 / 1958 uA |
+| rx_buf DC gain (dB) / -3 dB with the lane's load (GHz) | -5.35 / 50.1 | -5.97 / 42.2 | -5.32 / 65.9 | | -5.45 / -5.98 / -5.43 dB |
+| rx_buf 1 dB compression (mV, DC input) / output common mode (V) | 290 / 0.429 | 270 / 0.366 | 286 / 0.499 | | 265 / 252 / 265 mV; 0.399 / 0.365 / 0.435 V |
+
+- TSPC hold: a 1-fin third stage and small loads on q and qb where setup is free (the shift
+  stages s1..s3 1.5 fF, the divider's f1 2 fF and f2 1 fF), and the divider's delay stages
+  `1 4 1 10` then `2 4 2 10` so that ckw stays clear of bank a's update; every stage at least
+  15 ps at every setting, setup still positive (spice/tspc_dff.sp, demux4.sp, clkdiv4.sp).
+- Track-and-hold clocks: a weak third-stage NMOS in the th chains (clkbuf `nf3n=4`) delays each
+  tracking edge about 5 ps against the hold edge, so one bank's switch stops before the other's
+  starts (spice/clkbuf.sp, rafter_lane.sp); 5 to 6 ps of track time is the cost.
+- Kick-back not reduced (signoff/pending, kickback_not_reduced): neutralisation in the
+  comparator (0.2 fF a side: 0.92 held at the clock but 0.84 after 20 ps, the held common mode
+  falling 118 mV instead of 24) and 7 fF of hold capacitance (0.887 / 0.847 at tt, the hold
+  node's bandwidth 38.9 to 31.5 GHz) were measured and not taken.
+- The comparator's latch loads 3 fins (were 2): tau 7 % shorter for 0.7 % more energy a
+  decision. The trim's reach is about 4 sigma, short of 5 (the mismatch bench, above).
+- rx_buf: each side's 252 ohm load to a common node fed by 250 ohm from vdd in place of the
+  360 / 840 ohm divider, whose legs to vss carried 0.95 mA for nothing: the same differential
+  load, gain and bandwidth at 43 % of the current; the lane's energy at tt 0.142 pJ/bit
+  against 0.197. The output common mode now spreads with vdd and rscale (0.37 to 0.50 V).
+- Gray code: therm2bin puts the Gray code of the count on b0 b1 b2 (a late or metastable
+  comparator moves one pin, so the code errs by at most one step; before, a late c2 or c6
+  could read 3 or 7), decoded to binary in the logic after the demultiplexer
+  (rtl/rafter_gray2bin.sv) and in the model the same way; the cell got faster (22.4 / 28.9 /
+  18.7 ps against 29 / 37 / 25 ps, scratch runs of tests/cases/digital_therm2bin.sp) and 16
+  devices smaller a bank.
 
 ### The logic, routed
 
@@ -219,32 +289,37 @@ OpenROAD stage repairing the SS and FF library corners with a 10 ps hold margin,
 (`flow/rafter_core.sdc`, ps and fF: 1.5 GHz on clk_i, the 750 MHz clock generated on the
 divider's buffer, the lane's demultiplexer as the input delays, outputs and bus on
 `clk_w_o`, a 5 % derate) read again after the clock tree, then one OpenROAD session a library
-corner on the routed design with its parasitics. From the flow bench in the CI run of 80fc980
+corner on the routed design with its parasitics. From the flow bench in the CI run of 15e1467
 (`build/signoff/rafter/spec/flow/tt/command.log`, each figure with the report it was read
 from):
 
 | figure | value |
 |---|---|
-| worst setup slack, SS (ns) | +0.0108 (u_clkdiv.phase_o -> u_deser.pair_q, the half-cycle path into the falling-edge crossing) |
-| worst hold slack, FF (ns) | +0.0079 (u_lms.en2_q -> u_lms.en3_q: the LMS's enable pipeline, which a tap write now clears) |
-| setup at FF / hold at SS (ns) | +0.160 / +0.037 |
-| router DRC violations | 0 (2455 after the router's first iteration, 192 after its second) |
-| cells / of them registers | 12457 / 1462 |
-| cell area / core area (um^2) | 1499.4 / 3322.9 (45.1 % utilisation) |
-| power, the flow's default activity, SS / FF (mW) | 0.484 / 0.747 |
-| power at the lane's toggle rate, TT libraries (mW) | 6.46 (codes 0.5 transitions a clk_i period, every other input 0.5 a clk_w period, bus and reset still) |
-| energy per bit of the logic at 12 Gb/s (pJ/bit) | 0.538 |
-| energy per bit of the whole slice at tt, the lane's 0.197 and the logic's (pJ/bit) | 0.735 |
-| the flow's cost in that run | 1925 s wall, 5898 CPU s (NUM_CORES = 8, beside the rest of CI) |
+| worst setup slack, SS (ns) | +0.0094 (u_clkdiv.phase_o -> u_deser.pair_q, the half-cycle path into the falling-edge crossing) |
+| worst hold slack, FF (ns) | +0.0096 (u_lms.e_d -> u_lms.e_q) |
+| setup at FF / hold at SS (ns) | +0.157 / +0.038 |
+| router DRC violations | 0 (2612 after the router's 0th iteration, 245 after its 1st) |
+| cells / of them registers | 12593 / 1462 (the eight Gray decoders of issue 14 among them) |
+| cell area / core area (um^2) | 1513.0 / 3376.1 (44.8 % utilisation) |
+| power, the flow's default activity, SS / FF (mW) | 0.538 / 0.835 |
+| power at the lane's toggle rate, TT libraries (mW) | 6.50 (codes 0.5 transitions a clk_i period, every other input 0.5 a clk_w period, bus and reset still) |
+| energy per bit of the logic at 12 Gb/s (pJ/bit) | 0.542 |
+| energy per bit of the whole slice at tt, the lane's 0.142 and the logic's (pJ/bit) | 0.684 |
+| the flow's cost in that run | 1861 s wall, 6049 CPU s (NUM_CORES = 8, beside the rest of CI) |
 
-The specification's energy row bounds the data path (0.197 pJ/bit, limit 1.1); the whole
-slice, at 0.735, sits inside that limit too. `make lvs` fails as installed and was not run; no
-gate-level simulation was run.
+The specification's energy row bounds the data path (0.142 pJ/bit, limit 1.1); the whole
+slice, at 0.684, sits inside that limit too. The flow at NUM_CORES = 2 (`flow.py run --cores
+2`, helper run of issue 14 on 945526b, the machine loaded): the same figures as at eight, 5766
+CPU s in 74.8 minutes of wall; the detailed router is 4357 CPU s of it (pin access 464, its
+0th iteration 1380, its 1st 1496), global route 702 (its own pin access 498), placement 224,
+the rest under 130 each. `make lvs` fails as installed and was not run; no gate-level
+simulation was run.
 
 ![the routed logic, rtl/rafter_core on ASAP7](doc/layout.png)
 
 The logic bench (`tb/logic_bench.py checks`, the RTL in Verilator with the committed fitted
-models of tt, ss and ff through DPI-C) printed failures = 0 of checks = 72 in that run:
+models of tt, ss and ff through DPI-C, refitted on issue 14's circuits; its codes are Gray as
+the transistors' are) printed failures = 0 of checks = 72 in that run:
 training in 6980 word clocks at each corner, the taps against the models' least squares, the
 calibration at both ends of the trim, the time-outs bounded from both sides, CAL_VOTE 0, the
 flush before the LMS, the background LMS, a tap written in the first or second word clock
@@ -259,16 +334,17 @@ flight, `rtl/rafter_lms.sv`; on the RTL before, LEVEL written as 2683/1024 read 
 the odd mode, the 50 ohm termination inside the power and ground clamp tables (DC sweeps of the
 transistor input; both tables now cover -0.75 to 1.475 V in every column, -Vdd to 2 Vdd of ff's
 0.735 V), C_comp (the input's capacitance at 100 MHz: 189.5 / 228.8 / 148.9 fF at tt / ss /
-ff) with `[C Comp Corner]` pairing each with its I-V corner, `[Diff Pin]` vdiff 114 mV with
-Vinl 0.387 V and Vinh 0.509 V (the data comparators' residual offset after trim plus 7.03 times
+ff) with `[C Comp Corner]` pairing each with its I-V corner, `[Diff Pin]` vdiff 111 mV with
+Vinl 0.389 V and Vinh 0.507 V (the data comparators' residual offset after trim plus 7.03 times
 their noise, a 1e-12 error rate, over the pads' DC gain to them, the worst corner; IBIS's
 defaults of 0.8 / 2.0 V lay above the supply), and an IBIS 7.1 [C Comp Model] subcircuit
 (`ibis/rafter_ccomp.iss`) fitted to ngspice AC of the transistor input from 10 MHz to 20 GHz.
 [Algorithmic Model] names the AMI model and `ibis/rafter.ami`, whose parameters carry the three
 corners' fits (IBIS-AMI Corner format where they differ). The .ami now declares, from the fits
-(`model/fit.py`): Rx_Noise (the hold and comparator noise referred to GetWave's output, 5.55 /
-6.51 / 5.03 mV rms at tt / ss / ff, the largest in the merged file) and Rx_Receiver_Sensitivity
-(the worst residual switching point at the best trims, 2.75 / 3.25 / 3.40 mV); Ignore_Bits 24
+(`model/fit.py`): Rx_Noise (the hold and comparator noise referred to GetWave's output, 5.33 /
+6.45 / 4.81 mV rms at tt / ss / ff in the committed fits of issue 14's circuits, the largest in
+the merged file) and Rx_Receiver_Sensitivity (the worst residual switching point at the best
+trims, 2.89 / 2.74 / 2.34 mV); Ignore_Bits 24
 (the filter cascade's length in UI plus the DFE's two decisions); Max_Init_Aggressors 8 (each
 aggressor row filtered with row 0's linear response; more are refused); and a Range for every
 number of the one parameter table `model/ami/rafter_params.def`, which the C++ compiles: an
@@ -280,25 +356,30 @@ logic decodes it, the logic's DFE rule on codes) and reports a PRBS7 checker's c
 the resampling is in the fit's own convention, and UI/16, UI/32 and UI/64 give the same decision
 phase and the eye within 0.3 mV (`tests/test_ami_model.py`). The shipped library links the C++
 library in and needs glibc 2.18 or newer (`model/ami/README.md`; not loaded on an older host:
-none here). From the CI run of 80fc980:
+none here). From the CI run of 15e1467 (the file regenerated by `make ibis` on issue 14's
+circuits and committed fits):
 
 | corner | against the transistor input, 10 MHz to 6 GHz (%) | 6 to 20 GHz (%) | C_comp alone, 10 MHz to 6 GHz (%) | clamps' slope at the bias (mS) | check-ami at UI/32, UI/16: worst GetWave error (mV) | comparison: GetWave a, d (ps) at UI/32 |
 |---|---|---|---|---|---|---|
-| tt | 0.92 | 10.0 | 34.7 | 23.38 | 10.15, 10.60 | 0.9964, -0.17 |
-| ss | 0.79 | 14.1 | 29.3 | 20.02 | 6.11, 6.22 | 0.9942, -0.26 |
-| ff | 0.36 | 11.8 | 31.6 | 27.91 | 9.16, 9.01 | 1.0016, -0.05 |
+| tt | 0.36 | 19.8 | 34.7 | 23.38 | 10.37, 10.82 | 0.9963, -0.16 |
+| ss | 0.79 | 14.2 | 29.3 | 20.02 | 6.52, 6.39 | 0.9944, -0.26 |
+| ff | 0.68 | 22.4 | 31.5 | 27.91 | 9.24, 9.10 | 1.0013, -0.02 |
 
 (the first four columns the ibis bench's in that run; the last two the generator's, written in
-the file's notes by its run for d2dccfe and regenerated by tests/test_ibis.py in that run)
+the file's notes by its run for 35c95d5 and regenerated by tests/test_ibis.py in that run.)
+Above 6 GHz the regenerated IBIS-ISS subcircuit fits the input worse at tt and ff than the one
+before (10.0 and 11.8 % in the CI run of 80fc980): its fit, a nonlinear least squares from
+the same start, landed elsewhere on the new circuits (tt's coupling k12 0.247 then, 0.001 now);
+the row is 10 MHz to 6 GHz.
 
 pyibis-ami 10.1.0 parses the file (it skips [C Comp Model]) and loads the model it names. The
 six [AMI Test Configuration]s, each corner at UI/32 and at UI/16 with a golden GetWave waveform
 and a golden Init impulse from ngspice, are in `ibis/ami_test/rafter_check.ibs` (the same model
 line for line; [AMI Test Configuration] is not an IBIS 7.1 keyword). `check-ami` passes them at
-20 mV (worst 10.6 mV), and, since its absolute tolerance passes a 10 % gain error, the
+20 mV (worst 10.8 mV), and, since its absolute tolerance passes a 10 % gain error, the
 project's own comparison fits the model's output as a x golden(t - d) and holds |a - 1| to
 2.5 % and |d| to 1 ps, which fails a 5 % gain or a 2 ps delay of the model
-(`tests/test_ibis.py`): GetWave a 0.993 to 1.002, d -0.05 to -0.26 ps; Init a 0.999 to 1.001,
+(`tests/test_ibis.py`): GetWave a 0.993 to 1.002, d -0.02 to -0.26 ps; Init a 0.999 to 1.001,
 d within 0.02 ps. The forms of [C Comp Corner], [C Comp Model], the subcircuit's F element and
 Rx_Noise's Gaussian are inferred, not read in the specification's text, and no IBIS checker is
 on this machine (`signoff/pending`, ibis_unchecked). Earlier descriptions of the input, and why
@@ -306,7 +387,7 @@ they were not kept, are in `doc/failures.md`.
 
 The eye at the buffer output at tt (`doc/eye_tt.png`), the logic's training trace on the tt
 model (`doc/training_tt.png`) and the bench channel's insertion loss (`doc/channel_loss.png`,
-15.98 dB at 6 GHz) are the lane bench's own plots at tt in the CI run of 80fc980, the
+15.98 dB at 6 GHz) are the lane bench's own plots at tt in the CI run of 15e1467, the
 bathtub (`doc/bathtub_tt.png`) the blocks bench's, the offset histogram (`doc/offsets_tt.png`)
 the mismatch bench's and the layout (`doc/layout.png`) the flow bench's in the same run. The
 longer sweeps are in `doc/reach.md` and `doc/sweeps.md`. The datasheet is
@@ -323,15 +404,15 @@ tool the project needs and does not ship. `signoff run signoff/rafter.toml` runs
 its last line is the verdict, and only **SIGNOFF PASS** is signed off. While an item fails
 the verdict is SIGNOFF FAIL, or SIGNOFF OPEN when every failed item stands in
 `signoff/pending`, a row each with its reason and best figure; CI prints that list.
-The CI run of 80fc980 gave SIGNOFF PASS, every row met, the stretch
+The CI run of 15e1467 gave SIGNOFF PASS, every row met, the stretch
 rows among them. The release check (`signoff run signoff/rafter.toml --release`, nothing may
-be open) was run on 80fc980 after that CI run, on a clean clone of its own (63.2 minutes wall,
-415.9 CPU minutes of user and system time): **SIGNOFF PASS** (exit 0; spec 19 of 19 with every
-stretch row met, faults 4 of 4, lock 2 of 2). Its bars judge signoff's items; the project's own
-rows of `signoff/pending` (CI's cost on two cores and the finds of the work) stay open beside it.
-An earlier release run, of c55e0c4 at the lowest priority beside this issue's work, ended
-SIGNOFF FAIL: the trim fault's blocks bench at ff did not finish within its time-out (spec 19 of
-19 had passed). The
+be open) was last run on 80fc980, before issue 14, on a clean clone of its own (63.2 minutes
+wall, 415.9 CPU minutes): **SIGNOFF PASS** (spec 19 of 19 with every stretch row met, faults 4
+of 4, lock 2 of 2); it was not run on 15e1467. Its bars judge signoff's items; the project's
+own rows of `signoff/pending` (CI's cost, the trim's reach, the kick-back and the finds of the
+work) stay open beside it. An earlier release run, of c55e0c4 at the lowest priority beside
+other work, ended SIGNOFF FAIL: the trim fault's blocks bench at ff did not finish within its
+time-out (spec 19 of 19 had passed).The
 configuration is `signoff/rafter.toml`; it includes `signoff/rafter.limits.toml`, an equal
 copy of the locked limits. Its benches: `blocks` and `lane` (`bench/rafter_bench.py`),
 `mismatch` (`bench/mismatch_bench.py`) and `ibis` (`bench/ibis_bench.py`) at every corner,
@@ -340,10 +421,12 @@ copy of the locked limits. Its benches: `blocks` and `lane` (`bench/rafter_bench
 termination mis-sized at 20 ohm (the IBIS model's input impedance against the transistors',
 ibis_input), the second trim transistor on the wrong DAC (training on the fitted model), one
 speculative DFE threshold with h2's sign swapped (the logic bench), and the detailed router
-capped at one iteration (the routed logic's DRC count). In the CI run of 80fc980 each was
-caught: zin_error_pct 145.0 / 151.8 / 126.3 % at tt / ss / ff; trained 0 at each corner (the
-fit's trim_unreachable 11 or 12); the logic bench's failures = 17 of 72; violations = 192 (the
-router stopped after its second iteration; setup and hold were still met).
+stopped after its 0th iteration (the routed logic's DRC count; at its 1st before issue 14). In
+the CI run of 15e1467 each was caught: zin_error_pct 145.6 / 151.8 / 126.3 % at tt / ss / ff;
+trained 0 at each corner (the fit's trim_unreachable 12 or 13, its comparator search through
+each dead trim's codes once, fit_cpu_s 347 to 377; the blocks part then computes no timing
+sweep or error rate, saying so); the logic bench's failures = 17 of 72; violations = 2612
+(setup and hold still met).
 
 ## Use
 
@@ -369,27 +452,38 @@ corner from a sign-off run's report).
 CI (`.ci/run`) installs what it uses, makes the Python venv, runs `make test`, and prints the
 CPU minutes and wall time it took.
 
-Cost, measured in the CI run of 80fc980 on eight cores (wall times from each run's command log;
+Cost, measured in the CI run of 15e1467 on eight cores (wall times from each run's command log;
 CPU seconds are each run's own; signoff starts eight bench runs at once, the lanes' fits run
 up to four decks side by side, the mismatch bench two, and the flow's tools eight threads):
 
 | bench or test | what | cost |
 |---|---|---|
-| blocks (each of 3 corners) | front end AC, channel check, the model's fit (fit_cpu_s 207 / 229 / 233 at tt / ss / ff), model and Verilator builds while the fit runs, training, the timing-margin sweeps (16 to 21 CPU s), the error rate and bathtub (6 to 7 CPU s) with its three GetWave checks (13 to 16 CPU s), the short-channel transistor front end (9 to 10 CPU s) | about 5 minutes wall |
-| lane (each of 4 settings) | the blocks part, then 328 bits of PRBS7 on about 1455 BSIM-CMG devices | 980 to 1112 CPU s of transient (3.0 to 3.4 CPU s a bit) |
-| mismatch (each of 3 corners) | the seed-1 fit, the coarse pass of seeds 2 to 8, each seed's model and the logic's calibration on it, the fine pass at the trims | 18.3 / 19.9 / 18.2 CPU minutes at tt / ss / ff, 1048 to 1280 s wall |
+| blocks (each of 3 corners) | front end AC, issue 14's block decks (rx_buf about 2 CPU s, comparator 4, TSPC 30, track-and-hold 17), channel check, the model's fit (fit_cpu_s 220 / 249 / 217 at tt / ss / ff), model and Verilator builds while the fit runs, training, the timing-margin sweeps (about 26 CPU s), the error rate and bathtub (about 8.5 CPU s) with its three GetWave checks (18 to 20 CPU s), the short-channel transistor front end (14 to 16 CPU s) | about 6 minutes wall |
+| lane (each of 4 settings) | the blocks part, then 328 bits of PRBS7 on about 1423 BSIM-CMG devices | 935 to 1042 CPU s of transient (2.85 to 3.18 CPU s a bit) |
+| mismatch (each of 3 corners) | the seed-1 fit, static passes of seeds 2 to 8 (code 16, the trim's ends, the predicted code), each seed's model and the logic's calibration on it, the fine pass where the trim is not the predicted code | 16.5 / 17.2 / 15.0 CPU minutes at tt / ss / ff, 735 to 1026 s wall |
 | ibis (each of 3 corners) | ngspice AC of the transistor input to 20 GHz, the file's input model against it, its passivity to 100 GHz | seconds |
 | logic | the logic bench on the committed tt, ss, ff models (72 checks) | about a minute |
-| flow | the OpenROAD flow of rtl/rafter_core (synthesis to routed GDS) and the three timing and power sessions | 1925 s wall, 5898 CPU s (98.3 CPU minutes) |
-| faults | the four planted faults side by side, each rerunning its bench at every setting it has: the flow fault 1315 s wall and 5178 CPU s | 1327 s wall |
-| pytest | tests/ (the block decks at three corners, the behavioural lane, the model and the model under the sanitizers, the error rate against GetWave, the large-signal ctle, the IBIS file and its fresh generation, the fit, the mismatch bench's parts, the timing margin, the logic, the flow's report reading, the datasheet's generators, the reach sweep's parts) | 478 passed in 2227 s wall, beside the sign-off |
-| whole CI | `.ci/run` | 62.6 minutes of wall time, 413.4 CPU minutes (user 404.9, system 8.5); make test 3699 s |
+| flow | the OpenROAD flow of rtl/rafter_core (synthesis to routed GDS) and the three timing and power sessions | 1861 s wall, 6049 CPU s (100.8 CPU minutes) |
+| faults | the four planted faults side by side, each rerunning its bench at every setting it has: the flow fault (its router stopped after the 0th iteration) 1151 s wall and 3638 CPU s | 1161 s wall |
+| pytest | tests/ (the block decks at three corners, the behavioural lane, the model and the model under the sanitizers, the error rate against GetWave, the large-signal ctle, the IBIS file and its fresh generation, the fit and its dead-trim search, the mismatch bench's parts, the lane margin, issue 14's block decks, the timing margin, the logic, the flow's report reading, the datasheet's generators, the reach sweep's parts) | 511 passed in 1908 s wall, beside the sign-off; 25.2 CPU minutes before issue 14's cuts (helper cispice, file by file), about 20 after |
+| whole CI | `.ci/run` | 60.7 minutes of wall time, 380.0 CPU minutes (user 371.7, system 8.4); make test 3587 s, 379.2 CPU minutes |
 
-The flow bench and its fault took 185 of those 413 CPU minutes. On two cores this CI would take
-at least about 207 minutes (an estimate from its CPU time; not run), over CI's 120: that is in
-`signoff/pending` (ci_cost), and the fit of CI to two cores is the next issue's. The same CI on
-this machine took 454.8 CPU minutes for eaf4729 (the lanes then 3.5 to 4.1 CPU s a bit, now
-3.0 to 3.4 with the same decks: the host's load, not the design, moved them).
+CI is over its 150 CPU minutes (`signoff/pending`, ci_cost): 380.0 against 413.4 in the CI
+run of 80fc980. Measured levers of issue 14: the router fault stopped after the 0th iteration
+(3638 against 5178 CPU s), the mismatch bench's static passes (15.0 to 17.2 against 18.2 to
+19.9 CPU minutes a corner), the fit's search through a dead trim's codes once under the trim
+fault (fit_cpu_s 347 to 377 against about 400 of comparator decks alone before), the tests'
+shared builds and sweeps (about 5 CPU minutes), no timing or error rate after a failed
+training; issue 14's block decks added about 1 CPU minute a blocks part. Measured and not
+taken: a lower NUM_CORES (the router took 14 % less CPU at two threads than at four for twice
+the wall time; the whole flow 5766 CPU s at two, 2 % less), a plain bisection in the fit's
+comparator search (more points left unbracketed, more CPU), the fit's decks at a 4 ps step
+(switching points moved by up to 17 mV), a cache of the blocks part shared by the blocks and
+lane benches (about 17 CPU minutes, but the project's notes say that benches share no
+results). The flow and its fault are 160 of the 380 CPU minutes, the four lane transients 65,
+the blocks parts of seven runs about 45 (5.6 CPU minutes at tt before issue 14's decks, helper
+cispice's run), the mismatch bench 49, the tests about 20 (estimated from helper cispice's
+file-by-file measure).
 
 ## Layout
 
