@@ -149,7 +149,7 @@ chains. Which run each figure came from:
 | clkbuf | four CMOS inverters in a chain, equal PMOS and NMOS fins (slvt), sizes by instance parameters (nf1..nf4, a stage fan-out of about 2.5 to 3); nf3n sets the third stage's NMOS alone | th 2 4 10 24 with nf3n = 4 (issue 14: the weak NMOS delays each tracking edge about 5 ps against the hold edge, so the banks' switches do not overlap); comparators 2 6 2 24 (the 2-fin third stage is the delay that puts the StrongARMs' edge after the hold edge); demux 2 4 8 16; divider 1 2 4 8; inside demux4 1 8 1 16; inside clkdiv4 1 4 1 10 then 2 4 2 10 (issue 14, were 1 10 1 10 twice) and 2 4 12 32 | th overlap above (th); comparators fire after the hold edge (netlist comment, decks digital_clock_loads and digital_clockplan); the th clock rises at least 3 ps later than it falls (tests/test_digital.py) |
 | flash_bank (parent) | ref_ladder, seven sa_comp (comparator k on (r_k, r_8−k), trim tk_0..tk_4), therm2bin on the seven q (c1 the lowest threshold); the qb outputs unloaded | the leaves' | codes (as counts, Gray on the pins) 0 below −108 mV to 7 above +108 mV on inp − inn (before the kick-back's gain error); the fit's figures above are of the two banks in circuit |
 | demux4 (parent) | 24 TSPC flops: a 4-deep shift register at 6 GHz on ckd = clkbuf(1 8 1 16) of the bank's demux clock, whose first stage captures the code, and an output register of 12 flops on ckw (slot 0 the oldest) | shift stages s1..s3 with cq = 1.5 fF (issue 14: their hold); 272 devices | hold and setup slack of its stages in tspc_dff's row; codes arriving up to 128 ps after the comparator phase captured in their own period at tt (netlist comment, deck digital_clockplan) |
-| clkdiv4 (parent) | a two-flop Johnson counter on ck180 (divides by 4 from any power-up state, no reset), then two delay stages and a driver to ckw | f1 cq = 2 fF, f2 cqb = 1 fF (issue 14: the divider's hold); delay stages clkbuf 1 4 1 10 then 2 4 2 10, driver 2 4 12 32 (ckw drives 24 flop clocks, about 12 fF) | ckw 29.5 / 39.0 / 24.4 ps after bank b's shift update and 44.7 / 31.3 / 52.3 ps before bank a's (the test asks for 20 ps), so a word is a0 b0 … a3 b3 (helper run of issue 14, deck digital_clockplan) |
+| clkdiv4 (parent) | a two-flop Johnson counter on ck180 (divides by 4 from any power-up state, no reset), then two delay stages and a driver to ckw | f1 cq = 2 fF, f2 cqb = 1 fF (issue 14: the divider's hold); delay stages clkbuf 1 4 1 10 then 2 4 2 10, driver 2 4 12 32 (ckw drives 24 flop clocks, about 12 fF) | ckw 29.5 / 39.0 / 24.4 ps after bank b's shift update and 44.7 / 31.3 / 52.3 ps before bank a's (the test asks for 20 ps), so a word is a0 b0 … a3 b3 (netlist comment, deck digital_clockplan; a helper run of issue 14) |
 | rafter_lane (parent) | rx_term, ctle, rx_buf, rx_bias, two th (bank a on ck0, bank b on ck180), two flash_bank, two demux4, clkdiv4, one clkbuf a load (th, comparators, demux, divider) | about 1423 BSIM-CMG devices (1455 with the binary encoders, 1641 in the first cut) | the rows of the specification above and the lane figures below |
 
 ## The inductors as spirals on the kit's top metals
