@@ -3,15 +3,12 @@ import numpy as np
 
 import decide
 import model_loop
+import prbs
 
 
 def _prbs7(n, state=0x7F):
-    out = []
-    for _ in range(n):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        out.append(new)
-    return np.array(out)
+    """n bits of PRBS7 as an array (bench/prbs.py's generator)."""
+    return np.array(prbs.prbs7(n, state))
 
 
 def _isi_codes(bits, h0=100.0, h1=50.0, h2=20.0, lag=5):

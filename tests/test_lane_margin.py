@@ -5,18 +5,15 @@ import pytest
 
 import lane_margin as lm
 import model_loop
+import prbs
 
 UI = 1.0 / 12e9
 VDD = 0.7
 
 
 def _prbs7(n, state=0x7F):
-    out = []
-    for _ in range(n):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        out.append(new)
-    return np.array(out)
+    """n bits of PRBS7 as an array (bench/prbs.py's generator)."""
+    return np.array(prbs.prbs7(n, state))
 
 
 def test_signed_margins_of_known_values():
