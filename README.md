@@ -406,9 +406,11 @@ the verdict is SIGNOFF FAIL, or SIGNOFF OPEN when every failed item stands in
 `signoff/pending`, a row each with its reason and best figure; CI prints that list.
 The CI run of 15e1467 gave SIGNOFF PASS, every row met, the stretch
 rows among them. The release check (`signoff run signoff/rafter.toml --release`, nothing may
-be open) was last run on 80fc980, before issue 14, on a clean clone of its own (63.2 minutes
-wall, 415.9 CPU minutes): **SIGNOFF PASS** (spec 19 of 19 with every stretch row met, faults 4
-of 4, lock 2 of 2); it was not run on 15e1467. Its bars judge signoff's items; the project's
+be open) was run on 4d1ff4c (15e1467 with docs and two tests' PRBS7 helper after that CI
+run) on a clean clone of its own, after the CI run, with nothing else running: **SIGNOFF PASS**
+(exit 0; spec 19 of 19 with every stretch row met, faults 4 of 4, lock 2 of 2; 60.4 minutes
+wall, 374.9 CPU minutes of user and system time for the sign-off alone). Its bars judge
+signoff's items; the project's
 own rows of `signoff/pending` (CI's cost, the trim's reach, the kick-back and the finds of the
 work) stay open beside it. An earlier release run, of c55e0c4 at the lowest priority beside
 other work, ended SIGNOFF FAIL: the trim fault's blocks bench at ff did not finish within its
