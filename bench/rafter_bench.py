@@ -15,7 +15,6 @@ with `from:`. Any failed simulation, unparsed log or missing vector exits non-ze
 """
 import argparse
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -127,19 +126,16 @@ def corner_context(args):
 def th_clock_sizes(ctx):
     """The clkbuf parameters (nf1..nf4, and nf3n if given) of the track-and-holds' clock
     chains, Xckth_a and Xckth_b, as spice/rafter_lane.sp instantiates them (the pre-run
-    builds the same chains)."""
-    path = os.path.join(ctx["parents"], "rafter_lane.sp")
-    with open(path) as f:
-        text = f.read()
+    builds the same chains): th_margin.lane_chain_params reads the lines, wscale is left to
+    the caller."""
+    import th_margin
+    chains = th_margin.lane_chain_params(ctx["parents"])
     sizes = {}
     for inst in ("Xckth_a", "Xckth_b"):
-        m = re.findall(rf"(?im)^{inst}\s+\S+\s+\S+\s+\S+\s+\S+\s+clkbuf\s+(.*)$", text)
-        if len(m) != 1:
-            raise BenchError(f"{path}: {len(m)} lines of {inst} ... clkbuf, expected one")
-        nf = re.findall(r"\b(nf[1-4]n?=\S+)", m[0])      # nf3n: the th chains' weak N3n
+        nf = [w for w in chains[inst].split() if not w.startswith("wscale=")]
         if sorted(x.split("=")[0] for x in nf if not x.startswith("nf3n")) != [
                 "nf1", "nf2", "nf3", "nf4"]:
-            raise BenchError(f"{path}: {inst} does not give nf1..nf4: {m[0]}")
+            raise BenchError(f"rafter_lane.sp: {inst} does not give nf1..nf4: {chains[inst]}")
         sizes[inst] = " ".join(nf)
     return sizes
 
