@@ -137,7 +137,8 @@ blocks bench's plot at tt in that run).
 ![the model's bathtub at tt](doc/bathtub_tt.png)
 
 The model's ctle now compresses as the transistors' does: its boost falls with swing (6 GHz
-gain 4.53 at 50 mV to 1.24 at 500 mV at tt), which a memoryless curve after the linear filter
+gain 4.53 at 50 mV to 1.24 at 500 mV at tt, the fit deck fit_ctle in the CI run of 80fc980; the
+ctle is unchanged since), which a memoryless curve after the linear filter
 could not carry (tried first: the short-channel error stayed at 20 %), so the fit
 (`model/fit.py` fit_ctle_bank, from the corner's own large-signal deck fit_ctle) gives a bank
 of six filters blended by an envelope of the high-frequency swing; small signals and Init's
