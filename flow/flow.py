@@ -446,6 +446,123 @@ def png(gds, out_png):
     raise FlowError(f"{out_png}: {Path(out_png).stat().st_size} bytes at 500 pixels")
 
 
+# ------------------------------------------------------------------------------ short bench
+# `syn`: the flow's own synthesis and floorplan (the same config.mk, SDC and file list as
+# `run`, through the flow's Makefile with MAKEFLAGS cleared), then one timing session at the
+# slow (WC) library corner on the floorplan's database (flow/sta_floorplan.tcl: ideal clocks,
+# no parasitics). The short bench of the flow (signoff's command bench flow_syn), at which the
+# flow's planted fault is aimed; the full flow (`run`) keeps its rows.
+SYN_TCL = HERE / "sta_floorplan.tcl"
+SYN_TIMEOUT = 15 * 60             # seconds for synthesis and the floorplan (the bench: 20 minutes)
+SYN_NUMBERS = ("setup_slack_ps", "hold_slack_ps", "registers", "unclocked_registers", "clocks",
+               "setup_violations", "hold_violations")
+SYN_WORDS = ("corner", "libraries", "setup_from", "setup_to", "hold_from", "hold_to")
+
+
+def run_syn(out, root=ROOT):
+    """Synthesis and the floorplan in out, then the slow corner's session on 2_floorplan.odb;
+    returns the cost (wall and CPU seconds of the children)."""
+    out = Path(out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    for old in ("orfs", "inputs", "syn_slow.log"):
+        p = out / old
+        if p.is_dir():
+            shutil.rmtree(p)
+        elif p.exists():
+            p.unlink()
+    write_config(out, root)
+    shutil.copy(SYN_TCL, out / "inputs" / SYN_TCL.name)
+    print(f"# flow syn: {DESIGN} on {PLATFORM}, synthesis and floorplan, NUM_CORES={cores()}, "
+          f"run folder {out}", flush=True)
+    t0 = time.monotonic()
+    c0 = os.times()
+    run_logged(make_cmd(out, "floorplan"), out, out / "flow.log", SYN_TIMEOUT)
+    t_flow = time.monotonic() - t0
+    run_logged(make_cmd(out, "run", ["CORNERS=slow", f"SLOW_LIB_FILES=$({SESSIONS['slow']})",
+                                     f"RUN_SCRIPT={out / 'inputs' / SYN_TCL.name}",
+                                     "RUN_LOG_NAME_STEM=rafter_syn_slow"]),
+               out, out / "syn_slow.log", STA_TIMEOUT)
+    c1 = os.times()
+    cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
+    return {"wall_s": time.monotonic() - t0, "flow_wall_s": t_flow, "cpu_s": cpu}
+
+
+def read_syn_sta(path):
+    """The floorplan session's figures (sta_floorplan.tcl's `rafter_sta NAME = VALUE` lines,
+    ending with `rafter_sta done`)."""
+    text = _text(path)
+    found = dict(re.findall(r"^rafter_sta (\w+) = (.*?)\s*$", text, re.M))
+    if not re.search(r"^rafter_sta done\s*$", text, re.M):
+        raise FlowError(f"{path}: the session did not finish (no `rafter_sta done`)")
+    fig = {}
+    for k in SYN_NUMBERS:
+        if k not in found:
+            raise FlowError(f"{path}: no figure {k}")
+        if not re.fullmatch(NUM, found[k]):
+            raise FlowError(f"{path}: unparsed figure {k} = {found[k]!r}")
+        fig[k] = float(found[k])
+    for k in SYN_WORDS:
+        if not found.get(k):
+            raise FlowError(f"{path}: no {k}")
+        fig[k] = found[k]
+    return fig
+
+
+def syn_figures(out):
+    """The short bench's figures of a finished `syn` run folder, with where they came from. A
+    register with no clock fails the bench: its paths are not timed, so no slack stands."""
+    out = Path(out)
+    s = read_syn_sta(out / "syn_slow.log")
+    if s["corner"] != "slow":
+        raise FlowError(f"syn_slow.log: the session names corner {s['corner']}")
+    if s["unclocked_registers"] != 0:
+        raise FlowError(f"syn_slow.log: {s['unclocked_registers']:.0f} of {s['registers']:.0f} "
+                        f"registers have no clock, so their paths are not timed")
+    src = (f"syn_slow.log: 2_floorplan.odb (synthesis at WC and the floorplan; the session's "
+           f"repair_design without wires, not saved; ideal clocks, no parasitics) "
+           f"with flow/rafter_core.sdc, slow libraries ({s['libraries']}) alone")
+    return [
+        ("setup_slack_ns", s["setup_slack_ps"] / 1000.0,
+         f"{src}: worst setup path (find_timing_paths -path_delay max): "
+         f"{s['setup_from']} -> {s['setup_to']}"),
+        ("hold_slack_ns", s["hold_slack_ps"] / 1000.0,
+         f"{src}: worst hold path (-path_delay min): {s['hold_from']} -> {s['hold_to']}"),
+        ("setup_violations", int(s["setup_violations"]),
+         "syn_slow.log: endpoints with negative setup slack"),
+        ("hold_violations", int(s["hold_violations"]),
+         "syn_slow.log: endpoints with negative hold slack"),
+        ("registers", int(s["registers"]), "syn_slow.log: all_registers"),
+        ("unclocked_registers", int(s["unclocked_registers"]),
+         "syn_slow.log: registers that no clock of all_clocks reaches"),
+        ("clocks", int(s["clocks"]), "syn_slow.log: all_clocks (clk_i, clk_w, clk_w_o)"),
+    ]
+
+
+def print_syn(rows, cost=None):
+    for name, value, src in rows:
+        print(f"{name} = {fmt(value)}")
+        print(f"from: {src}")
+    if cost:
+        print(f"wall_s = {cost['wall_s']:.0f}")
+        print(f"from: wall time of make floorplan ({cost['flow_wall_s']:.0f} s) and the session")
+        print(f"cpu_s = {cost['cpu_s']:.0f}")
+        print("from: user + system time of every child process (os.times), NUM_CORES="
+              f"{cores()}")
+    sys.stdout.flush()
+
+
+def syn_main(a):
+    """The `syn` sub-command (its own function, so that main's `run` stays as it is)."""
+    if not a.out:
+        raise FlowError("no run folder: give --out DIR, or run under signoff ($SIGNOFF_DIR)")
+    if a.cores is not None:
+        if a.cores < 1:
+            raise FlowError(f"--cores {a.cores}: at least 1")
+        os.environ[CORES_ENV] = str(a.cores)
+    cost = run_syn(a.out, Path(a.root).resolve())
+    print_syn(syn_figures(a.out), cost)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -457,6 +574,10 @@ def main(argv=None):
                    help=f"at most this many threads (NUM_CORES); default ${CORES_ENV}, else {CORES_CAP}")
     g = sub.add_parser("read")
     g.add_argument("out")
+    y = sub.add_parser("syn")
+    y.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
+    y.add_argument("--root", default=str(ROOT))
+    y.add_argument("--cores", type=int)
     p = sub.add_parser("png")
     p.add_argument("gds")
     p.add_argument("png")
@@ -471,6 +592,8 @@ def main(argv=None):
                 os.environ[CORES_ENV] = str(a.cores)
             cost = run_flow(a.out, Path(a.root).resolve())
             print_figures(figures(a.out), cost)
+        elif a.cmd == "syn":
+            syn_main(a)
         elif a.cmd == "read":
             print_figures(figures(a.out))
         else:
