@@ -164,3 +164,77 @@ def test_cores_cap_from_the_environment(monkeypatch):
         monkeypatch.setenv(flow.CORES_ENV, bad)
         with pytest.raises(flow.FlowError, match=flow.CORES_ENV):
             flow.cores()
+
+
+# ---------------------------------------------------------------------------------------------
+# the short flow bench (flow.py syn): its session's reading, on tests/cases/flow/syn/
+SYN = CASES / "syn"
+
+
+def test_syn_figures_of_the_floorplan_session():
+    rows = {name: (value, src) for name, value, src in flow.syn_figures(SYN)}
+    assert rows["setup_slack_ns"][0] == pytest.approx(-0.00844)
+    assert "u_deser.pair_q[0]" in rows["setup_slack_ns"][1]
+    assert "2_floorplan.odb" in rows["setup_slack_ns"][1]
+    assert rows["hold_slack_ns"][0] == pytest.approx(-0.014705)
+    assert rows["setup_violations"][0] == 41 and rows["hold_violations"][0] == 13
+    assert rows["registers"][0] == 1462 and rows["unclocked_registers"][0] == 0
+    assert rows["clocks"][0] == 3
+    for name, (value, src) in rows.items():
+        assert src, name
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda t: t.replace("rafter_sta done\n", ""), "did not finish"),
+    (lambda t: t.replace("setup_slack_ps = -8.440", "setup_slack_ps = INF"), "unparsed figure setup_slack_ps"),
+    (lambda t: t.replace("rafter_sta clocks = 3\n", ""), "no figure clocks"),
+    (lambda t: t.replace("unclocked_registers = 0", "unclocked_registers = 48"), "have no clock"),
+    (lambda t: t.replace("corner = slow", "corner = fast"), "names corner fast"),
+])
+def test_syn_session_faults_fail_with_no_figure(tmp_path, edit, match):
+    (tmp_path / "syn_slow.log").write_text(edit((SYN / "syn_slow.log").read_text()))
+    with pytest.raises(flow.FlowError, match=match):
+        flow.syn_figures(tmp_path)
+
+
+def test_syn_missing_session_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.syn_figures(tmp_path)
+
+
+def test_syn_runs_the_floorplan_and_one_slow_session(tmp_path, monkeypatch):
+    """flow.py syn: `make floorplan` with the same config.mk as `run` (MAKEFLAGS cleared by
+    run_logged), then one `make run` session with the slow corner's libraries alone and
+    sta_floorplan.tcl; its figures printed with their from: lines."""
+    calls = []
+
+    def fake(cmd, cwd, log, timeout):
+        calls.append((cmd, Path(log).name, timeout))
+        if cmd[-1] == "run":
+            shutil.copy(SYN / "syn_slow.log", tmp_path / "syn_slow.log")
+
+    monkeypatch.setattr(flow, "run_logged", fake)
+    monkeypatch.setattr(flow, "signoff_sdc_tcl", lambda: Path("/signoff/sdc.tcl"))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    (tmp_path / "Makefile").write_text("")
+    assert flow.main(["syn", "--out", str(tmp_path), "--cores", "2"]) == 0
+    assert [c[0][-1] for c in calls] == ["floorplan", "run"]
+    assert calls[0][2] == flow.SYN_TIMEOUT
+    run = calls[1][0]
+    assert "CORNERS=slow" in run and "SLOW_LIB_FILES=$(WC_NLDM_LIB_FILES)" in run
+    assert any(a.startswith("RUN_SCRIPT=") and a.endswith("sta_floorplan.tcl") for a in run)
+    assert "NUM_CORES=2" in calls[0][0]
+    cfg = (tmp_path / "config.mk").read_text()
+    assert "export SDC_FILE" in cfg and "export CORNER = WC" in cfg
+    assert (tmp_path / "inputs" / "sta_floorplan.tcl").is_file()
+
+
+def test_the_flow_fault_is_the_sdc_period_in_ns():
+    """tests/faults/flow_sdc_period_ns.patch: a deliberate test bug that changes only the SDC's
+    first `set clk_period` (the line ABC reads too), from ps to ns."""
+    text = (ROOT / "tests" / "faults" / "flow_sdc_period_ns.patch").read_text()
+    assert text.startswith("Deliberate test bug")
+    minus = [ln for ln in text.splitlines() if ln.startswith("-") and not ln.startswith("---")]
+    plus = [ln for ln in text.splitlines() if ln.startswith("+") and not ln.startswith("+++")]
+    assert minus == ["-set clk_period 666.7"] and plus == ["+set clk_period 0.6667"]
+    assert (ROOT / "flow" / "rafter_core.sdc").read_text().splitlines()[0] == "set clk_period 666.7"

@@ -6,3 +6,7 @@ sessions' logs (sta_corner.tcl's `rafter_sta NAME = VALUE` lines), the detailed 
 section (6_finish.rpt). They were written by hand for the test, in the formats of a real run;
 the figures are made up. `good/` is a whole run folder; the others are single files with one
 fault each.
+
+`syn/syn_slow.log` is the short flow bench's session (flow/flow.py syn, flow/sta_floorplan.tcl):
+its `rafter_sta` lines are those of a real run (helper run syn-2 of issue 19, the floorplan of
+9e418ec at the slow library corner), the session's reports between them left out.
