@@ -5,8 +5,9 @@ Each test runs one deck of tests/cases/digital_*.sp in ngspice (one thread) in a
 decks carry the tt header; RAFTER_DIGITAL_CORNERS (default "tt", e.g. "tt,ss,ff") reruns them
 at other corners with the locked corner header. RAFTER_DIGITAL_FULL=1 runs the clock-plan deck
 over all its 10 words instead of the first 20 clock periods (which keeps the whole file under 2
-minutes at tt). test_tspc_hold_slack_at_ss runs bench/tspc_margin.py at ss and at ss with
-doubled wires (about 25 CPU s each), whatever RAFTER_DIGITAL_CORNERS says.
+minutes at tt). test_tspc_slack_arithmetic_on_stood_in_runs checks bench/tspc_margin.py's
+reading and arithmetic with its ngspice runs stood in for (the decks themselves run in the
+blocks and lane benches, whose locked rows hold the slack).
 """
 import os
 from pathlib import Path
@@ -434,21 +435,58 @@ def test_tspc_characterise(corner):
 HOLD_SLACK_MIN_PS = 15.0
 
 
+# The slack itself at ss and at ss with doubled wires is the locked rows tspc_hold_slack (the
+# blocks bench, every corner) and slow_doubled_hold_slack (the lane bench at ss with doubled
+# wires), which run these decks at those settings; this test ran them again (about 25 CPU s
+# each) until issue 19. Here measure()'s reading and arithmetic run on the real circuit deck
+# with ngspice's runs and results stood in for: every stage kind and direction, slack = gap -
+# the flop's time on that edge, the least of each, the edges' 20-80 % rise, the CPU summed.
 @pytest.mark.parametrize("wire_th", [1, 2])
-def test_tspc_hold_slack_at_ss(wire_th):
+def test_tspc_slack_arithmetic_on_stood_in_runs(tmp_path, monkeypatch, wire_th):
     import tspc_margin
-    ctx = tspc_margin.standalone_ctx("ss", str(RUN / f"tspc_margin_ss_w{wire_th}"), wire_th)
-    figs, prov = tspc_margin.measure(ctx, str(RUN / f"tspc_margin_ss_w{wire_th}"))
-    # every stage kind of both banks and the divider, both directions of d
-    kinds = ["capture_a", "capture_b", "shift_a", "shift_b", "output_a", "output_b",
-             "div_f2", "div_f1"]
-    holds = {f"{k}_{d}": figs[f"tspc_{k}_hold_{d}_slack_ps"] for k in kinds for d in ("rise", "fall")}
-    setups = {f"{k}_{d}": figs[f"tspc_{k}_setup_{d}_slack_ps"] for k in kinds for d in ("rise", "fall")}
-    assert len(holds) == len(setups) == 2 * len(kinds), sorted(holds)
+    ctx = tspc_margin.standalone_ctx("ss", str(tmp_path), wire_th)
+    kinds = list(tspc_margin.STAGES)
+    gap = {k: {"rise": (40e-12 + 1e-12 * n, 90e-12 - 2e-12 * n),
+               "fall": (35e-12 + 1e-12 * n, 95e-12 - 2e-12 * n)} for n, k in enumerate(kinds)}
+    ftimes = {p: {"hold_rise": 2e-12 + 1e-12 * n, "hold_fall": 4e-12, "setup_rise": 10e-12,
+                  "setup_fall": 12e-12 + 1e-12 * n, "tcq0": 9e-12, "tcq1": 8e-12}
+              for n, p in enumerate(tspc_margin.PAIRS)}
+    decks = []
+
+    def run(deck, wdir, tag, timeout):
+        decks.append((tag, deck))
+        return "log", 1.5
+
+    def read_raw(path):
+        w = {"time": np.array([0.0, tspc_margin.TSTOP])}
+        for v in vecs:
+            w[f"v({v})"] = np.zeros(2)
+        return w
+
+    deck, vecs = tspc_margin.circuit_deck(ctx, tspc_margin.lane_clock_lines(ctx["parents"]))
+    order = iter(kinds)
+    monkeypatch.setattr(tspc_margin.ngrun, "run", run)
+    monkeypatch.setattr(tspc_margin.rawfile, "read_raw", read_raw)
+    monkeypatch.setattr(tspc_margin, "gaps", lambda w, vdd, ck, ds, period: gap[next(order)])
+    monkeypatch.setattr(tspc_margin, "edge_segment", lambda w, vdd, v, rising, seg: (
+        np.array([0.0, 10e-12]), np.array([0.0, vdd])))
+    monkeypatch.setattr(tspc_margin, "flop_times", lambda c, wdir, edges: (ftimes, 7.0))
+    figs, prov = tspc_margin.measure(ctx, str(tmp_path))
+    assert [t for t, _ in decks] == ["circuit"] and decks[0][1] == deck
+    assert f"wire_th={wire_th}" in open(ctx["header"]).read().replace(" ", "")
+    holds, setups = {}, {}
+    for k in kinds:
+        p = tspc_margin.STAGES[k][2]
+        for d in ("rise", "fall"):
+            holds[(k, d)] = (gap[k][d][0] - ftimes[p][f"hold_{d}"]) * 1e12
+            setups[(k, d)] = (gap[k][d][1] - ftimes[p][f"setup_{d}"]) * 1e12
+            assert figs[f"tspc_{k}_hold_{d}_slack_ps"] == pytest.approx(holds[(k, d)])
+            assert figs[f"tspc_{k}_setup_{d}_slack_ps"] == pytest.approx(setups[(k, d)])
+    assert len(holds) == len(setups) == 16
     assert figs["tspc_hold_slack_ps"] == pytest.approx(min(holds.values()))
     assert figs["tspc_setup_slack_ps"] == pytest.approx(min(setups.values()))
-    assert any(line.startswith("tspc_hold_slack_ps:") for line in prov)
-    print(f"ss wire_th {wire_th}: hold slack {figs['tspc_hold_slack_ps']:.1f} ps, setup slack "
-          f"{figs['tspc_setup_slack_ps']:.1f} ps, CPU {figs['tspc_margin_cpu_s']:.1f} s")
-    assert figs["tspc_hold_slack_ps"] >= HOLD_SLACK_MIN_PS, holds
-    assert figs["tspc_setup_slack_ps"] > 0, setups
+    least = min(holds, key=holds.get)
+    assert prov[0].startswith("tspc_hold_slack_ps:") and f"{least[0]} with d" in prov[0]
+    for p in tspc_margin.PAIRS:
+        assert figs[f"tspc_edge_{p}_ps"] == pytest.approx(6.0)
+    assert figs["tspc_margin_cpu_s"] == pytest.approx(1.5 + 7.0)

@@ -844,3 +844,25 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   22.5 + 1.3, ber 9.1 + 16.7 in a healthy run), figures with no meaning. They are skipped with
   a line that says so; the bench exits as before, and the training row is judged (under the
   fault the row ber_estimate then has no figure).
+
+## CI's CPU: the short benches of the flow and the trim (issue 19, helper h19-ci)
+
+- **The short flow bench's first session missed setup by 122.6 ps.** flow/flow.py syn timed
+  2_floorplan.odb at the slow library corner as the floorplan left it (helper run syn-1): worst
+  setup -122.6 ps, 89 endpoints, all on the recovery paths from u_rst_fast.sync_q[1] into the
+  falling-edge reset stages (u_rst_fall, u_deser.pair_q). Cause: the floorplan repairs setup by
+  sizing only; the inverter after the synchroniser (an INVx2) still drove the whole reset net
+  (252 ps at SS), which the flow buffers and sizes in its place stage (repair_design, 3_4).
+  Fix: the session (flow/sta_floorplan.tcl) runs the flow's repair_design itself, with no wires
+  and nothing written, before it times: 2 cells resized, no buffer, and the worst path is the
+  RTL's own (run syn-2: -8.44 ps, 41 endpoints).
+- **The RTL's half-cycle path misses setup at SS before placement** (run syn-2, 9e418ec):
+  u_clkdiv.phase_o (clk_i rising) to the 48 falling-edge u_deser.pair_q flops
+  (rtl/rafter_deser.sv:38-41), -8.44 ps, the review's figure. The row synth_setup_slack is not
+  eased for it (signoff/pending); issue 19's logic work removes the path.
+- **The trim bench's end searches.** The mismatch bench's pass B starts each end from the fit's
+  own mean curve at the corner and searches +-15 mV; the trim bench runs no fit, so it starts
+  from fit_decks.SP_START_MV's change from code 16 (+101.1 / -89.6 mV, the table of tt) and
+  searches +-31 mV, since the mean reach lies 78.6 to 110.2 mV from code 16 over the corners
+  (CI run of 15e1467); a point it misses is searched again over +-255.5 mV. At tt (run
+  trim-tt-1) no point needed that; under the trim fault (run trim-fault-tt-1) all 28 ends did.
