@@ -449,9 +449,11 @@ def png(gds, out_png):
 # ------------------------------------------------------------------------------ short bench
 # `syn`: the flow's own synthesis and floorplan (the same config.mk, SDC and file list as
 # `run`, through the flow's Makefile with MAKEFLAGS cleared), then one timing session at the
-# slow (WC) library corner on the floorplan's database (flow/sta_floorplan.tcl: ideal clocks,
-# no parasitics). The short bench of the flow (signoff's command bench flow_syn), at which the
-# flow's planted fault is aimed; the full flow (`run`) keeps its rows.
+# slow (WC) library corner on the floorplan's database (flow/sta_floorplan.tcl: the flow's
+# repair_design in the session, with no wires and nothing written; ideal clocks, no
+# parasitics). The short bench of the flow (signoff's command bench flow_syn), at which the
+# flow's planted fault is aimed; the full flow (`run`) keeps its rows. Usage:
+#     python3 flow/flow.py syn [--out DIR] [--cores N]      (DIR default $SIGNOFF_DIR)
 SYN_TCL = HERE / "sta_floorplan.tcl"
 SYN_TIMEOUT = 15 * 60             # seconds for synthesis and the floorplan (the bench: 20 minutes)
 SYN_NUMBERS = ("setup_slack_ps", "hold_slack_ps", "registers", "unclocked_registers", "clocks",
