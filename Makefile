@@ -9,6 +9,7 @@
 #                 lengths of the bench channel at tt (bench/reach_frontend.py; not in CI)
 #   make flow     the logic's OpenROAD flow alone (flow/flow.py in build/flow: figures, layout),
 #                 its layout PNG to doc/layout.png
+#   make mutants  the logic bench on each mutant of tests/mutants/ (not in CI; README's table)
 SHELL := /bin/bash
 PY ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
@@ -109,3 +110,12 @@ SECTIONS ?= 0 2 5 10 15 20 25 30 35 40
 .PHONY: reach-model
 reach-model: $(STAMP)
 	$(VPY) bench/reach_model.py --corners $(CORNERS) --sections $(SECTIONS) --out build/reach_model --jobs 2 --doc doc/reach.md
+
+# The logic bench's mutant run (tests/mutants/run.py, not in CI: about 20 CPU minutes): each
+# deliberate test bug of tests/mutants/ applied to a copy of rtl/ and the logic bench run on
+# it, one at a time (Verilator -j 2); prints caught / not caught with the failing checks and
+# writes the table to build/mutants/table.md (README's table is from such a run). The patches
+# are written against main's RTL at 9e418ec.
+.PHONY: mutants
+mutants: $(STAMP)
+	$(VPY) tests/mutants/run.py --out build/mutants --table build/mutants/table.md

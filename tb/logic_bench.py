@@ -40,6 +40,24 @@ Tolerances of the checks, and why:
   time-outs: each fires no sooner than its time-out and at most 4 word clocks after it
     (timed at the ports: the registered start, the state's own pipeline, the registered
     fail_o), so that a time-out that fires early fails as surely as one that fires late.
+    TO_CAL also at its boundary, exactly: "a comparator's scan step or search took more than
+    TO_CAL words", at TO_CAL one word short of a scan step (one trial) and of a search (eight)
+    and equal to each (cal_timeout_at_*).
+  trims' switching points (trims_switch_point): at the trim, at most SWITCH_TOL = 0.5 of the
+    trim step further from the idle value than at the model's best code, on each corner's
+    model (the review's always-c and always-c+1 mutants: 0.72 to 1.0 of a step; the RTL of
+    9e418ec: 0.23 at worst, ss, helper run h19-bench mut-1).
+  reset values and time-outs: from doc/registers.md's map table (tb/regmap.py), not from
+    rtl/rafter_pkg.sv.
+Issue 19's cases (issue19_checks): the calibration's choice of c or c + 1, its ends at exactly
+half ones and CAL_SETTLE's lower bound on the bench's deterministic comparators (no noise: exact
+counts); CTRL.trim_ovr written during CAL; the small step's length in words; a convergence
+case that binds (ADAPT may not end while the taps still move by more than LMS_CONV a block);
+the LMS's tap range hold and its rest point against the arithmetic's on all-zero codes; the
+DFE's rule at integer thresholds and at both ends of its clamp (replays c and d).
+Every wait of the bench is bounded by a count of word clocks (tb/rafter_tb.sv); a case whose
+run fails is a failed check of its own, with the run's error, and the other cases still run.
+The bench prints its CPU seconds (cpu_s, without the Verilator build; cpu_s_with_build).
 """
 import argparse
 import hashlib
@@ -52,11 +70,15 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import regmap  # noqa: E402  (tb/regmap.py: doc/registers.md's map table)
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TB_SV = ROOT / "tb" / "rafter_tb.sv"
 TB_DPI = ROOT / "tb" / "rafter_dpi.cpp"
 TB_INC = ROOT / "tb" / "rafter_bus_write.svh"     # included by both benches
+DOC_REGS = ROOT / "doc" / "registers.md"           # reset values and time-outs of the checks
 # the package first, then the modules (one a file)
 RTL_FILES = ["rafter_pkg.sv", "rafter_clkbuf.sv", "rafter_clkdiv2.sv", "rafter_rst_sync.sv",
              "rafter_rst_fall.sv", "rafter_gray2bin.sv", "rafter_deser.sv", "rafter_dfe.sv",
@@ -70,7 +92,10 @@ STATE = {0: "IDLE", 1: "CAL", 2: "ADAPT", 3: "CHECK", 4: "TRAINED", 5: "FAIL"}
 CAUSE = {0: "none", 1: "cal_end_low", 2: "cal_end_high", 3: "cal_timeout",
          4: "adapt_timeout", 5: "adapt_level", 6: "lock_timeout", 7: "prbs_errors",
          8: "lock_lost"}
-RUN_TIMEOUT = 900             # seconds for one bench run
+# seconds for one bench run: a last guard only. Every wait of tb/rafter_tb.sv is bounded by a
+# count of word clocks (the longest, a training's poll, 160000; the watchdog 1000000 clk_i
+# periods, about 40 s of this machine's CPU), so no verdict rests on this wall-clock limit.
+RUN_TIMEOUT = 900
 BUILD_TIMEOUT = 1200
 
 
@@ -103,7 +128,7 @@ def _digest(paths, extra):
     return h.hexdigest()
 
 
-def build(bdir, model_dir, jobs=2):
+def build(bdir, model_dir, jobs=2, rtl_dir=None):
     """Verilate and compile the bench into bdir; return the binary. Reuses a build of the
     same sources (digest of every source, the model headers, the Verilator version and the
     command)."""
@@ -112,7 +137,7 @@ def build(bdir, model_dir, jobs=2):
     model_dir = Path(model_dir).resolve()
     srcs = model_sources(model_dir)
     hdrs = sorted(model_dir.glob("*.h"))
-    rtl = [RTL / f for f in RTL_FILES]
+    rtl = [Path(rtl_dir or RTL).resolve() / f for f in RTL_FILES]
     for f in rtl + [TB_SV, TB_DPI, TB_INC]:
         if not f.is_file():
             raise BenchError(f"missing {f}")
@@ -180,6 +205,13 @@ def run_tb(exe, name, plusargs, out):
         raise BenchError(f"{name}: bench exited {r.returncode} (log {log}):\n{tail}")
     if vals.get("end") != vals.get("mode"):
         raise BenchError(f"{name}: the bench did not reach its end (log {log})")
+    if "bounds_hit" not in vals:
+        raise BenchError(f"{name}: the bench printed no bounds_hit (log {log})")
+    if vals["bounds_hit"] != "0":
+        # a wait that reached its word-clock bound: its cause, for the checks that then fail
+        for ln in r.stdout.splitlines():
+            if ln.startswith("note: bound"):
+                print(f"# {name}: {ln[6:]}", flush=True)
     vals["_seconds"] = f"{time.time() - t0:.2f}"
     return vals
 
@@ -264,6 +296,18 @@ def cmd_replay(a, exe):
     return 0
 
 
+def guarded(ck, name, fn, *args):
+    """Run one case's function; a run that fails (BenchError), or prints too little to be judged
+    (a missing name = value), is a failed check of that name with the reason, and the other
+    cases still run. Returns the function's value, or None."""
+    try:
+        return fn(*args)
+    except (BenchError, KeyError, ValueError) as e:
+        what = f"no {e} printed" if isinstance(e, KeyError) else str(e)
+        ck.check(name, False, f"the case could not be judged: {what}")
+        return None
+
+
 class Checks:
     def __init__(self):
         self.n = 0
@@ -277,9 +321,25 @@ class Checks:
         print(f"{'PASS' if ok else 'FAIL'} {name}: {detail}", flush=True)
 
 
-def corner_checks(ck, exe, out, ami, channel, corner):
+def corner_checks(ck, exe, out, ami, channel, corner, doc):
+    """The checks of one corner's model; doc is tb/regmap.by_name of doc/registers.md. Returns
+    the training's name = value dict, or None when it could not run."""
     d = out / corner
     d.mkdir(parents=True, exist_ok=True)
+    v = guarded(ck, f"{corner}.train", _corner_train, ck, exe, d, ami, channel, corner, doc)
+    if v is None:
+        return None
+    guarded(ck, f"{corner}.replay_model_codes", _corner_replay, ck, exe, d, v, corner)
+    # one comparator next to an end of its trim: bank a's comparator 4 at the high end, bank
+    # b's comparator 4 at the low end, each inside and outside
+    for idx, end in ((3, 31), (10, 0)):
+        for inside in (1, 0):
+            guarded(ck, f"{corner}.calend_{idx}_{end}_{'in' if inside else 'out'}", calend_check,
+                    ck, exe, d, ami, channel, corner, idx, end, inside)
+    return v
+
+
+def _corner_train(ck, exe, d, ami, channel, corner, doc):
     v = run_tb(exe, "train", ["mode=train", f"ami={ami}", f"channel={channel}", "seed=1",
                               f"trace={d / 'trace.txt'}", f"codes_out={d / 'codes.txt'}",
                               "codes_lines=400"], d)
@@ -291,8 +351,10 @@ def corner_checks(ck, exe, out, ami, channel, corner):
     cal = int(v["adapt_entered"]) - int(v["cal_entered"])
     adapt = int(v["check_entered"]) - int(v["adapt_entered"])
     chk = int(v["trained_entered"]) - int(v["check_entered"])
-    to_cal, to_adapt = int(v["to_cal"]), int(v["to_adapt"])
-    to_lock, check_len = int(v["to_lock"]), int(v["check_len"])
+    # the time-outs as doc/registers.md gives their reset values (the regs case holds the
+    # DUT's registers to the same values)
+    to_cal, to_adapt = doc["TO_CAL"][2], doc["TO_ADAPT"][2]
+    to_lock, check_len = doc["TO_LOCK"][2], doc["CHECK_LEN"][2]
     ok = (st == 4 and tc <= TRAIN_LIMIT and 0 < cal <= 14 * to_cal and 0 < adapt <= to_adapt
           and 0 < chk <= to_lock + check_len + 4)
     ck.check(f"{corner}.train_clocks", ok,
@@ -331,6 +393,11 @@ def corner_checks(ck, exe, out, ami, channel, corner):
     n, m = int(v["dfe_compared"]), int(v["dfe_mismatches"])
     ck.check(f"{corner}.dfe_reference", n >= 16 * (mw - 8) and m == 0,
              f"{m} of {n} decisions differ from the spec's rule with the trained taps")
+    trims_switch_check(ck, v, corner)
+    return v
+
+
+def _corner_replay(ck, exe, d, v, corner):
     # replay of the model's codes of a further run with the trained taps
     r = run_tb(exe, "replay", ["mode=replay", f"codes={d / 'codes.txt'}", f"h1={v['h1']}",
                                f"h2={v['h2']}", f"decisions={d / 'decisions.txt'}"], d)
@@ -344,12 +411,40 @@ def corner_checks(ck, exe, out, ami, channel, corner):
              f"replay of {len(codes)} periods of model codes with h1 {r['h1_written']} "
              f"h2 {r['h2_written']}: {e} errors in {b} bits, lock_lost {r['lock_lost']}; {n_bad} "
              f"of {n_cmp} decisions differ from the rule (checked in Python)")
-    # one comparator next to an end of its trim: bank a's comparator 4 at the high end, bank
-    # b's comparator 4 at the low end, each inside and outside
-    for idx, end in ((3, 31), (10, 0)):
-        for inside in (1, 0):
-            calend_check(ck, exe, d, ami, channel, corner, idx, end, inside)
-    return v
+
+
+# the trimmed switching point against the model's best: within SWITCH_TOL of the trim step
+SWITCH_TOL = 0.5
+
+
+def trims_switch_check(ck, v, corner):
+    """Each comparator's switching point at its trim (the model's rafter_switch_mv at the
+    calibration's code, from the held idle value at which it toggles in calibration) against
+    the model's best code's (rafter_best_trim): at most SWITCH_TOL of the trim step further from
+    idle (the step: the larger of the steps to the codes beside the trim). A near tie of c and
+    c + 1 costs little (both about half a step from idle); the wrong one of a clear choice costs
+    up to a whole step, which trims_vs_model (one trim code) allows."""
+    idle = float(v["idle_mv"])
+    bad, worst, worst_best, worst_excess = [], 0.0, 0.0, 0.0
+    for i in range(14):
+        sw = float(v[f"switch_mv_{i}"])
+        steps = [abs(sw - float(v[f"switch_{s}_mv_{i}"])) for s in ("below", "above")
+                 if v[f"switch_{s}_mv_{i}"] not in ("nan", "-nan")]
+        step = max(steps)
+        res = abs(sw - idle)
+        best = abs(float(v[f"best_switch_mv_{i}"]) - idle)
+        worst, worst_best = max(worst, res), max(worst_best, best)
+        worst_excess = max(worst_excess, (res - best) / step)
+        if res - best > SWITCH_TOL * step:
+            bad.append(f"{i}: {res:.2f} mV against the best's {best:.2f} (step {step:.2f})")
+    ck.figures[f"switch_worst_mv_{corner}"] = worst
+    ck.figures[f"switch_worst_best_mv_{corner}"] = worst_best
+    ck.figures[f"switch_worst_excess_of_step_{corner}"] = worst_excess
+    ck.check(f"{corner}.trims_switch_point", not bad,
+             f"{14 - len(bad)} of 14 switching points at the trim within {SWITCH_TOL} of a trim "
+             f"step of the model's best; worst {worst:.2f} mV from idle (the best codes' worst "
+             f"{worst_best:.2f}), worst excess {worst_excess:.2f} of a step"
+             + (f"; off: {'; '.join(bad)}" if bad else ""))
 
 
 # depth of the calend cases, in trim steps: inside as near the end as the review found the
@@ -387,199 +482,429 @@ def calend_check(ck, exe, d, ami, channel, corner, idx, end, inside):
     ck.check(f"{corner}.{tag}", ok, detail)
 
 
-def once_checks(ck, exe, out, ami, channel):
+def once_checks(ck, exe, out, ami, channel, rst, doc):
     d = out / "once"
     d.mkdir(parents=True, exist_ok=True)
     model = [f"ami={ami}", f"channel={channel}", "seed=1"]
 
-    # replay alignment: random codes, taps 0, every decision must be code >= 4 at its index
+    # random codes for the replays (seed 7)
     rng = random.Random(7)
     lines = [[rng.randrange(8) for _ in range(8)] for _ in range(101)]
     (d / "random_codes.txt").write_text("# random codes (seed 7), logic_bench.py\n" +
                                         "".join(" ".join(map(str, c)) + "\n" for c in lines))
-    r = run_tb(exe, "replay_random", ["mode=replay", f"codes={d / 'random_codes.txt'}", "h1=0",
-                                      "h2=0", f"decisions={d / 'random_decisions.txt'}"], d)
-    dec = read_decisions(d / "random_decisions.txt")
     flat = [c for ln in lines for c in ln]
-    wrong = sum(1 for i, x in dec.items() if x != (1 if flat[i] >= 4 else 0))
-    ck.check("replay_alignment", wrong == 0 and len(dec) >= len(flat) - 16 and int(r["bits"]) == 0,
-             f"{len(dec)} of {len(flat)} random codes decided, {wrong} not equal to code >= 4 "
-             f"at their index (taps 0); checker bits {r['bits']} (no PRBS: no lock)")
 
-    # the DFE rule on random codes with nonzero taps: every code meets every history, so
-    # each of the four thresholds decides codes on both of its sides
-    for tag, h1, h2 in (("a", 0.8, -0.35), ("b", -0.6, 1.1)):
-        r = run_tb(exe, f"replay_taps_{tag}", ["mode=replay", f"codes={d / 'random_codes.txt'}",
-                                              f"h1={h1}", f"h2={h2}",
-                                              f"decisions={d / f'taps_{tag}_decisions.txt'}"], d)
-        dec = read_decisions(d / f"taps_{tag}_decisions.txt")
-        n_cmp, n_bad = dfe_mismatches(lines, dec, float(r["h1_written"]), float(r["h2_written"]))
-        ck.check(f"dfe_rule_random_codes_{tag}", n_bad == 0 and n_cmp >= len(flat) - 32
-                 and r["dfe_mismatches"] == "0",
-                 f"h1 {r['h1_written']} h2 {r['h2_written']} on {len(flat)} random codes: "
-                 f"{n_bad} of {n_cmp} decisions differ from the rule (Python), "
-                 f"{r['dfe_mismatches']} of {r['dfe_compared']} (bench reference)")
+    def _replay_alignment():
+        # replay alignment: random codes, taps 0, every decision must be code >= 4 at its index
+        r = run_tb(exe, "replay_random", ["mode=replay", f"codes={d / 'random_codes.txt'}", "h1=0",
+                                          "h2=0", f"decisions={d / 'random_decisions.txt'}"], d)
+        dec = read_decisions(d / "random_decisions.txt")
+        wrong = sum(1 for i, x in dec.items() if x != (1 if flat[i] >= 4 else 0))
+        ck.check("replay_alignment", wrong == 0 and len(dec) >= len(flat) - 16 and int(r["bits"]) == 0,
+                 f"{len(dec)} of {len(flat)} random codes decided, {wrong} not equal to code >= 4 "
+                 f"at their index (taps 0); checker bits {r['bits']} (no PRBS: no lock)")
+    guarded(ck, "replay_alignment", _replay_alignment)
 
-    # the checker's count against known bit errors
-    p = run_tb(exe, "prbs", ["mode=prbs", "flips=7"], d)
-    ck.check("prbs_checker_count",
-             p["errors"] == p["flips_sent"] == "7" and p["lock"] == "1" and p["lock_lost"] == "0"
-             and int(p["bits"]) > 7 * 997,
-             f"{p['errors']} errors counted for {p['flips_sent']} inverted bits in {p['bits']} bits, "
-             f"lock {p['lock']}, lost {p['lock_lost']}")
+    def _dfe_rule_random_codes():
+        # the DFE rule on random codes with nonzero taps: every code meets every history, so
+        # each of the four thresholds decides codes on both of its sides
+        # c: h1 0.5, h2 1.0 put every threshold 3.5 + h1 d1 + h2 d2 on an integer (6, 5, 4, 3 with
+        # 4.5 in K), where the rule's '>' and a '>=' differ; d: h1 3.2, h2 -2.1 reach both ends of
+        # the clamp of K (floor 9.8 -> 8, never 1; floor -0.8 -> 0, always 1)
+        for tag, h1, h2 in (("a", 0.8, -0.35), ("b", -0.6, 1.1), ("c", 0.5, 1.0), ("d", 3.2, -2.1)):
+            r = run_tb(exe, f"replay_taps_{tag}", ["mode=replay", f"codes={d / 'random_codes.txt'}",
+                                                  f"h1={h1}", f"h2={h2}",
+                                                  f"decisions={d / f'taps_{tag}_decisions.txt'}"], d)
+            dec = read_decisions(d / f"taps_{tag}_decisions.txt")
+            n_cmp, n_bad = dfe_mismatches(lines, dec, float(r["h1_written"]), float(r["h2_written"]))
+            ck.check(f"dfe_rule_random_codes_{tag}", n_bad == 0 and n_cmp >= len(flat) - 32
+                     and r["dfe_mismatches"] == "0",
+                     f"h1 {r['h1_written']} h2 {r['h2_written']} on {len(flat)} random codes: "
+                     f"{n_bad} of {n_cmp} decisions differ from the rule (Python), "
+                     f"{r['dfe_mismatches']} of {r['dfe_compared']} (bench reference)")
+    guarded(ck, "dfe_rule_random_codes", _dfe_rule_random_codes)
 
-    g = run_tb(exe, "regs", ["mode=regs"] + model, d)
-    ck.check("registers_readback",
-             g["readback_errors"] == "0" and g["reset_value_errors"] == "0" and g["readonly_errors"] == "0",
-             f"{g['rw_registers']} read/write registers x 4 patterns: {g['readback_errors']} errors; "
-             f"reset values {g['reset_value_errors']} wrong; read-only {g['readonly_errors']} changed")
-    ck.check("override_trims", g["trim_override_errors"] == "0",
-             f"trim_o follows TRIM_OVR with CTRL.trim_ovr and falls back without: "
-             f"{g['trim_override_errors']} errors")
-    fz = (float(g["freeze_h1"]), float(g["freeze_h2"]), float(g["freeze_level"]))
-    ck.check("override_taps_frozen",
-             fz == (0.75, -0.25, 1.5) and g["freeze_dfe_mismatches"] == "0"
-             and int(g["freeze_dfe_compared"]) > 1000,
-             f"written taps {fz} after an adaptation with CTRL.freeze (want (0.75, -0.25, 1.5)); "
-             f"{g['freeze_dfe_mismatches']} of {g['freeze_dfe_compared']} decisions off the rule")
-    ck.check("adaptation_moves_taps", abs(float(g["adapt_h1"]) - 0.75) > 0.01,
-             f"without freeze h1 went from 0.75 to {g['adapt_h1']}, level to {g['adapt_level']}")
-    seen = int(g["freeze_states_seen"])
-    seen2 = int(g["skip_adapt_states_seen"])
-    ck.check("skip_cal", g["skip_cal_cal_words"] == "0" and g["skip_both_cal_words"] == "0"
-             and not seen & 2 and seen & 4,
-             f"with CTRL.skip_cal: cal_o high {g['skip_both_cal_words']} words, states seen "
-             f"{sorted(STATE[s] for s in range(6) if seen >> s & 1)}")
-    ck.check("skip_adapt", not seen2 & 2 and not seen2 & 4 and g["skip_adapt_state"] == "4",
-             f"with CTRL.skip_adapt: states seen {sorted(STATE[s] for s in range(6) if seen2 >> s & 1)}, "
-             f"ended {STATE.get(int(g['skip_adapt_state']))}")
+    def _prbs_checker_count():
+        # the checker's count against known bit errors
+        p = run_tb(exe, "prbs", ["mode=prbs", "flips=7"], d)
+        ck.check("prbs_checker_count",
+                 p["errors"] == p["flips_sent"] == "7" and p["lock"] == "1" and p["lock_lost"] == "0"
+                 and int(p["bits"]) > 7 * 997,
+                 f"{p['errors']} errors counted for {p['flips_sent']} inverted bits in {p['bits']} bits, "
+                 f"lock {p['lock']}, lost {p['lock_lost']}")
+    guarded(ck, "prbs_checker_count", _prbs_checker_count)
 
-    # calibration that can't succeed: one comparator beyond the trim range, each side
-    for name, idx, mv, want in (("calfail_beyond_high_end", 3, 400.0, 2), ("calfail_beyond_low_end", 10, -400.0, 1)):
-        c = run_tb(exe, name, ["mode=calfail", f"offset_index={idx}", f"offset_mv={mv}",
-                               "max_words=100000"] + model, d)
-        k = idx % 7 + 1
-        bound = (7 + k) * int(c["to_cal"])
-        took = int(c["fail_word"]) - int(c["cal_entered"]) if int(c["fail_word"]) >= 0 else -1
-        ok = (c["state"] == "5" and c["fail_port"] == "1" and int(c["cause"]) == want
-              and int(c["fail_index"]) == idx and int(c["fail_mask"]) == 1 << idx
-              and 0 < took <= bound and c["reachable"] == "0")
-        ck.check(name, ok,
-                 f"{mv:+.0f} mV on comparator {idx}: state {STATE.get(int(c['state']))}, cause "
-                 f"{CAUSE.get(int(c['cause']))}, index {c['fail_index']}, mask {c['fail_mask']}, "
-                 f"after {took} words of calibration (bound {bound}); model reachable {c['reachable']}")
+    def _registers():
+        g = run_tb(exe, "regs", ["mode=regs"] + model + rst, d)
+        ck.check("registers_readback",
+                 g["readback_errors"] == "0" and g["reset_value_errors"] == "0" and g["readonly_errors"] == "0",
+                 f"{g['rw_registers']} read/write registers x 4 patterns: {g['readback_errors']} errors; "
+                 f"reset values {g['reset_value_errors']} wrong; read-only {g['readonly_errors']} changed")
+        ck.check("override_trims", g["trim_override_errors"] == "0",
+                 f"trim_o follows TRIM_OVR with CTRL.trim_ovr and falls back without: "
+                 f"{g['trim_override_errors']} errors")
+        fz = (float(g["freeze_h1"]), float(g["freeze_h2"]), float(g["freeze_level"]))
+        ck.check("override_taps_frozen",
+                 fz == (0.75, -0.25, 1.5) and g["freeze_dfe_mismatches"] == "0"
+                 and int(g["freeze_dfe_compared"]) > 1000,
+                 f"written taps {fz} after an adaptation with CTRL.freeze (want (0.75, -0.25, 1.5)); "
+                 f"{g['freeze_dfe_mismatches']} of {g['freeze_dfe_compared']} decisions off the rule")
+        ck.check("adaptation_moves_taps", abs(float(g["adapt_h1"]) - 0.75) > 0.01,
+                 f"without freeze h1 went from 0.75 to {g['adapt_h1']}, level to {g['adapt_level']}")
+        seen = int(g["freeze_states_seen"])
+        seen2 = int(g["skip_adapt_states_seen"])
+        ck.check("skip_cal", g["skip_cal_cal_words"] == "0" and g["skip_both_cal_words"] == "0"
+                 and not seen & 2 and seen & 4,
+                 f"with CTRL.skip_cal: cal_o high {g['skip_both_cal_words']} words, states seen "
+                 f"{sorted(STATE[s] for s in range(6) if seen >> s & 1)}")
+        ck.check("skip_adapt", not seen2 & 2 and not seen2 & 4 and g["skip_adapt_state"] == "4",
+                 f"with CTRL.skip_adapt: states seen {sorted(STATE[s] for s in range(6) if seen2 >> s & 1)}, "
+                 f"ended {STATE.get(int(g['skip_adapt_state']))}")
+    guarded(ck, "registers", _registers)
 
-    t = run_tb(exe, "timeouts", ["mode=timeouts"] + model, d)
-    # from the state's first word clock to fail_o, timed at the ports: no sooner than the
-    # time-out, at most 4 words after it (see the docstring)
-    for pre, want, to, what in (("cal_to_", 3, 20, "TO_CAL"), ("adapt_to_", 4, 100, "TO_ADAPT"),
-                                ("lock_to_", 6, 200, "TO_LOCK")):
-        took = int(t[pre + "fail_word"])
-        ok = (t[pre + "state"] == "5" and int(t[pre + "cause"]) == want and to <= took <= to + 4)
-        if pre == "cal_to_":
-            ok = ok and t[pre + "fail_index"] == "6"
-        ck.check("timeout_" + pre[:-4], ok,
-                 f"{what} {to}: state {STATE.get(int(t[pre + 'state']))}, cause "
-                 f"{CAUSE.get(int(t[pre + 'cause']))}, index {t[pre + 'fail_index']}, "
-                 f"fail_o after {took} words (bounds {to} to {to + 4})")
+    def _calfail():
+        # calibration that can't succeed: one comparator beyond the trim range, each side
+        for name, idx, mv, want in (("calfail_beyond_high_end", 3, 400.0, 2), ("calfail_beyond_low_end", 10, -400.0, 1)):
+            c = run_tb(exe, name, ["mode=calfail", f"offset_index={idx}", f"offset_mv={mv}",
+                                   "max_words=100000"] + model, d)
+            k = idx % 7 + 1
+            bound = (7 + k) * int(c["to_cal"])
+            took = int(c["fail_word"]) - int(c["cal_entered"]) if int(c["fail_word"]) >= 0 else -1
+            ok = (c["state"] == "5" and c["fail_port"] == "1" and int(c["cause"]) == want
+                  and int(c["fail_index"]) == idx and int(c["fail_mask"]) == 1 << idx
+                  and 0 < took <= bound and c["reachable"] == "0")
+            ck.check(name, ok,
+                     f"{mv:+.0f} mV on comparator {idx}: state {STATE.get(int(c['state']))}, cause "
+                     f"{CAUSE.get(int(c['cause']))}, index {c['fail_index']}, mask {c['fail_mask']}, "
+                     f"after {took} words of calibration (bound {bound}); model reachable {c['reachable']}")
+    guarded(ck, "calfail", _calfail)
 
-    # the trim's ends at the banks' edge comparators: bank a's comparator 1 at the high end
-    # (its weak 1 is read through by comparator 2), bank b's comparator 7 at the low end
-    # (through comparator 6)
-    for idx, end in ((0, 31), (13, 0)):
-        for inside in (1, 0):
-            calend_check(ck, exe, d, ami, channel, "tt", idx, end, inside)
+    def _timeouts():
+        t = run_tb(exe, "timeouts", ["mode=timeouts"] + model, d)
+        # from the state's first word clock to fail_o, timed at the ports: no sooner than the
+        # time-out, at most 4 words after it (see the docstring)
+        for pre, want, to, what in (("cal_to_", 3, 20, "TO_CAL"), ("adapt_to_", 4, 100, "TO_ADAPT"),
+                                    ("lock_to_", 6, 200, "TO_LOCK")):
+            took = int(t[pre + "fail_word"])
+            ok = (t[pre + "state"] == "5" and int(t[pre + "cause"]) == want and to <= took <= to + 4)
+            if pre == "cal_to_":
+                ok = ok and t[pre + "fail_index"] == "6"
+            ck.check("timeout_" + pre[:-4], ok,
+                     f"{what} {to}: state {STATE.get(int(t[pre + 'state']))}, cause "
+                     f"{CAUSE.get(int(t[pre + 'cause']))}, index {t[pre + 'fail_index']}, "
+                     f"fail_o after {took} words (bounds {to} to {to + 4})")
+    guarded(ck, "timeouts", _timeouts)
 
-    # CAL_VOTE 0 acts as a vote of one word
-    c = run_tb(exe, "calvote0", ["mode=calvote0"] + model, d)
-    cal_cause = int(c["cause"]) in (1, 2, 3)
-    off = [i for i in range(14) if abs(int(c[f"trim_{i}"]) - int(c[f"best_trim_{i}"])) > TRIM_TOL + 1]
-    ck.check("cal_vote_zero", c["cal_vote_read"] == "0" and not cal_cause and int(c["cal_fall_w"]) > 0
-             and c["state"] == "4" and not off,
-             f"CAL_VOTE written 0 (reads {c['cal_vote_read']}): state {STATE.get(int(c['state']))}, "
-             f"cause {CAUSE.get(int(c['cause']))}, calibration ended at word {c['cal_fall_w']}; "
-             f"{14 - len(off)} of 14 trims within {TRIM_TOL + 1} of the model's best "
-             f"(a one-word vote has 8 samples)")
+    def _calend_edges():
+        # the trim's ends at the banks' edge comparators: bank a's comparator 1 at the high end
+        # (its weak 1 is read through by comparator 2), bank b's comparator 7 at the low end
+        # (through comparator 6)
+        for idx, end in ((0, 31), (13, 0)):
+            for inside in (1, 0):
+                calend_check(ck, exe, d, ami, channel, "tt", idx, end, inside)
+    guarded(ck, "calend_edges", _calend_edges)
 
-    # the LMS waits for the calibration's codes to leave the pipeline
-    f = run_tb(exe, "flush", ["mode=flush"] + model, d)
-    settle, first, unmoved = int(f["cal_settle"]), int(f["flush_first_move"]), int(f["flush_unmoved_to"])
-    ck.check("adapt_flush", first >= settle + 4 and unmoved >= settle + 3,
-             f"the first tap moved at word {unmoved + 1} to {first} of ADAPT "
-             f"(no sooner than CAL_SETTLE {settle} + 4 words, which flush the trims' way and the "
-             f"DFE's and LMS's pipelines)")
+    def _cal_vote_zero():
+        # CAL_VOTE 0 acts as a vote of one word
+        c = run_tb(exe, "calvote0", ["mode=calvote0"] + model, d)
+        cal_cause = int(c["cause"]) in (1, 2, 3)
+        off = [i for i in range(14) if abs(int(c[f"trim_{i}"]) - int(c[f"best_trim_{i}"])) > TRIM_TOL + 1]
+        ck.check("cal_vote_zero", c["cal_vote_read"] == "0" and not cal_cause and int(c["cal_fall_w"]) > 0
+                 and c["state"] == "4" and not off,
+                 f"CAL_VOTE written 0 (reads {c['cal_vote_read']}): state {STATE.get(int(c['state']))}, "
+                 f"cause {CAUSE.get(int(c['cause']))}, calibration ended at word {c['cal_fall_w']}; "
+                 f"{14 - len(off)} of 14 trims within {TRIM_TOL + 1} of the model's best "
+                 f"(a one-word vote has 8 samples)")
+    guarded(ck, "cal_vote_zero", _cal_vote_zero)
 
-    # the background LMS in TRAINED (CTRL.bg_lms)
-    b = run_tb(exe, "bglms", ["mode=bglms"] + model, d)
-    lvl, bg, nobg = float(b["trained_level"]), float(b["bg_level"]), float(b["nobg_level"])
-    ok = (b["trained_state"] == "4" and b["bg_state"] == "4" and b["nobg_state"] == "4"
-          and abs(bg - lvl) <= 0.05 and abs(nobg - (lvl + 0.5)) <= 1 / 1024
-          and abs(float(b["bg_h1"]) - float(b["trained_h1"])) <= 0.05
-          and abs(float(b["bg_h2"]) - float(b["trained_h2"])) <= 0.05)
-    ck.check("background_lms", ok,
-             f"level written 0.5 code off its trained {lvl:.3f}: with CTRL.bg_lms {bg:.3f} after "
-             f"{b['bg_words']} words (4 time constants of the background step at its reset shift 12), without it "
-             f"{nobg:.3f}; h1 {b['trained_h1']} -> {b['bg_h1']}, h2 {b['trained_h2']} -> "
-             f"{b['bg_h2']}; TRAINED throughout: {b['bg_state']} {b['nobg_state']}")
+    def _adapt_flush():
+        # the LMS waits for the calibration's codes to leave the pipeline
+        f = run_tb(exe, "flush", ["mode=flush"] + model, d)
+        settle, first, unmoved = int(f["cal_settle"]), int(f["flush_first_move"]), int(f["flush_unmoved_to"])
+        ck.check("adapt_flush", first >= settle + 4 and unmoved >= settle + 3,
+                 f"the first tap moved at word {unmoved + 1} to {first} of ADAPT "
+                 f"(no sooner than CAL_SETTLE {settle} + 4 words, which flush the trims' way and the "
+                 f"DFE's and LMS's pipelines)")
+    guarded(ck, "adapt_flush", _adapt_flush)
 
-    # a LEVEL write racing the background LMS's updates in flight: CTRL.bg_lms cleared, then
-    # LEVEL written in the next word clock (gap 0) or the one after (gap 1, as background_lms
-    # does), at the background step's reset shift 12 and at shift 5 (updates 128 times
-    # larger); with bg_lms off no update may land after the write
-    for gap, shift in ((0, 12), (1, 12), (0, 5)):
-        r = run_tb(exe, f"bgrace_gap{gap}_shift{shift}",
-                   ["mode=bgrace", f"gap={gap}", f"bg_shift={shift}"] + model, d)
-        wl = int(r["written_level_q10"])
-        ok = (r["trained_state"] == "4" and r["end_state"] == "4"
-              and int(r["after_level_q10"]) == wl and int(r["end_level_q10"]) == wl
-              and r["after_h1_q10"] == r["end_h1_q10"] and r["after_h2_q10"] == r["end_h2_q10"])
-        ck.check(f"bg_level_write_race_gap{gap}_shift{shift}", ok,
-                 f"CTRL.bg_lms cleared at background shift {shift}, LEVEL written "
-                 f"{gap + 1} word clock{'s' if gap else ''} after it as {wl}/1024: reads {r['after_level_q10']} just after, "
-                 f"{r['end_level_q10']} 256 words later; h1 {r['after_h1_q10']} -> "
-                 f"{r['end_h1_q10']}, h2 {r['after_h2_q10']} -> {r['end_h2_q10']}; state "
-                 f"{STATE.get(int(r['end_state']))}")
+    def _background_lms():
+        # the background LMS in TRAINED (CTRL.bg_lms)
+        b = run_tb(exe, "bglms", ["mode=bglms"] + model, d)
+        lvl, bg, nobg = float(b["trained_level"]), float(b["bg_level"]), float(b["nobg_level"])
+        ok = (b["trained_state"] == "4" and b["bg_state"] == "4" and b["nobg_state"] == "4"
+              and abs(bg - lvl) <= 0.05 and abs(nobg - (lvl + 0.5)) <= 1 / 1024
+              and abs(float(b["bg_h1"]) - float(b["trained_h1"])) <= 0.05
+              and abs(float(b["bg_h2"]) - float(b["trained_h2"])) <= 0.05)
+        ck.check("background_lms", ok,
+                 f"level written 0.5 code off its trained {lvl:.3f}: with CTRL.bg_lms {bg:.3f} after "
+                 f"{b['bg_words']} words (4 time constants of the background step at its reset shift 12), without it "
+                 f"{nobg:.3f}; h1 {b['trained_h1']} -> {b['bg_h1']}, h2 {b['trained_h2']} -> "
+                 f"{b['bg_h2']}; TRAINED throughout: {b['bg_state']} {b['nobg_state']}")
+    guarded(ck, "background_lms", _background_lms)
 
-    # the sequencer and the checker on the bench's PRBS7 with inverted bits
-    want = {"lost_in_check": ("5", 8, "1"), "lost_held": ("5", 8, "1"),
-            "trained_error": ("5", 7, "0"), "trained_burst": ("5", 8, "1"),
-            "trained_unwatched": ("4", 0, "1")}
-    for case, (wst, wcause, wlost) in want.items():
-        q = run_tb(exe, f"seqchk_{case}", ["mode=seqchk", f"case={case}"], d)
-        before = "3" if case in ("lost_in_check", "lost_held") else "4"
-        ok = (q["before_state"] == before and q["before_lock"] == "1" and q["state"] == wst
-              and int(q["cause"]) == wcause and q["lock_lost"] == wlost)
-        if case == "lost_held":
-            ok = ok and q["errors"] == "0"
-        ck.check(f"seq_{case}", ok,
-                 f"{q['flips_sent']} inverted bits after {STATE.get(int(q['before_state']))} "
-                 f"(lock {q['before_lock']}): state {STATE.get(int(q['state']))}, cause "
-                 f"{CAUSE.get(int(q['cause']))}, lock_lost {q['lock_lost']}, errors {q['errors']} "
-                 f"(want {STATE.get(int(wst))}, {CAUSE[wcause]}, lock_lost {wlost})")
+    def _bg_level_write_race():
+        # a LEVEL write racing the background LMS's updates in flight: CTRL.bg_lms cleared, then
+        # LEVEL written in the next word clock (gap 0) or the one after (gap 1, as background_lms
+        # does), at the background step's reset shift 12 and at shift 5 (updates 128 times
+        # larger); with bg_lms off no update may land after the write
+        for gap, shift in ((0, 12), (1, 12), (0, 5)):
+            r = run_tb(exe, f"bgrace_gap{gap}_shift{shift}",
+                       ["mode=bgrace", f"gap={gap}", f"bg_shift={shift}"] + model, d)
+            wl = int(r["written_level_q10"])
+            ok = (r["trained_state"] == "4" and r["end_state"] == "4"
+                  and int(r["after_level_q10"]) == wl and int(r["end_level_q10"]) == wl
+                  and r["after_h1_q10"] == r["end_h1_q10"] and r["after_h2_q10"] == r["end_h2_q10"])
+            ck.check(f"bg_level_write_race_gap{gap}_shift{shift}", ok,
+                     f"CTRL.bg_lms cleared at background shift {shift}, LEVEL written "
+                     f"{gap + 1} word clock{'s' if gap else ''} after it as {wl}/1024: reads {r['after_level_q10']} just after, "
+                     f"{r['end_level_q10']} 256 words later; h1 {r['after_h1_q10']} -> "
+                     f"{r['end_h1_q10']}, h2 {r['after_h2_q10']} -> {r['end_h2_q10']}; state "
+                     f"{STATE.get(int(r['end_state']))}")
+    guarded(ck, "bg_level_write_race", _bg_level_write_race)
 
-    # BITS read LO then HI while the checker counts through three wraps of LO
-    w = run_tb(exe, "bitslatch", ["mode=bitslatch"], d)
-    ck.check("bits_read_halves", w["lock"] == "1" and w["bits_pair_errors"] == "0"
-             and int(w["bits_wraps"]) >= 3,
-             f"{w['bits_pairs']} reads of BITS_LO then BITS_HI over {w['bits_wraps']} wraps of "
-             f"the low half: {w['bits_pair_errors']} pairs that were not one value of the count")
+    def _seq():
+        # the sequencer and the checker on the bench's PRBS7 with inverted bits
+        want = {"lost_in_check": ("5", 8, "1"), "lost_held": ("5", 8, "1"),
+                "trained_error": ("5", 7, "0"), "trained_burst": ("5", 8, "1"),
+                "trained_unwatched": ("4", 0, "1")}
+        for case, (wst, wcause, wlost) in want.items():
+            q = run_tb(exe, f"seqchk_{case}", ["mode=seqchk", f"case={case}"], d)
+            before = "3" if case in ("lost_in_check", "lost_held") else "4"
+            ok = (q["before_state"] == before and q["before_lock"] == "1" and q["state"] == wst
+                  and int(q["cause"]) == wcause and q["lock_lost"] == wlost)
+            if case == "lost_held":
+                ok = ok and q["errors"] == "0"
+            ck.check(f"seq_{case}", ok,
+                     f"{q['flips_sent']} inverted bits after {STATE.get(int(q['before_state']))} "
+                     f"(lock {q['before_lock']}): state {STATE.get(int(q['state']))}, cause "
+                     f"{CAUSE.get(int(q['cause']))}, lock_lost {q['lock_lost']}, errors {q['errors']} "
+                     f"(want {STATE.get(int(wst))}, {CAUSE[wcause]}, lock_lost {wlost})")
+    guarded(ck, "seq", _seq)
 
-    m = run_tb(exe, "resetmid", ["mode=resetmid"] + model, d)
-    ok = (m["state_before_reset"] == "2" and m["reset_output_errors"] == "0"
-          and m["after_reset_status"] == str(0xF000) and float(m["after_reset_h1"]) == 0.0
-          and float(m["after_reset_level"]) == 2.0 and m["retrain_state"] == "4"
-          and int(m["retrain_train_clocks"]) <= TRAIN_LIMIT)
-    ck.check("reset_mid_training", ok,
-             f"reset during {STATE.get(int(m['state_before_reset']))} (h1 {m['h1_before_reset']}): "
-             f"{m['reset_output_errors']} outputs off their reset values; after release STATUS "
-             f"0x{int(m['after_reset_status']):04X} (IDLE, no cause, index 15), h1 {m['after_reset_h1']}, level {m['after_reset_level']}; "
-             f"retrained: {STATE.get(int(m['retrain_state']))} in {m['retrain_train_clocks']} word clocks")
+    def _bits_read_halves():
+        # BITS read LO then HI while the checker counts through three wraps of LO
+        w = run_tb(exe, "bitslatch", ["mode=bitslatch"], d)
+        ck.check("bits_read_halves", w["lock"] == "1" and w["bits_pair_errors"] == "0"
+                 and int(w["bits_wraps"]) >= 3,
+                 f"{w['bits_pairs']} reads of BITS_LO then BITS_HI over {w['bits_wraps']} wraps of "
+                 f"the low half: {w['bits_pair_errors']} pairs that were not one value of the count")
+    guarded(ck, "bits_read_halves", _bits_read_halves)
+
+    def _reset_mid_training():
+        m = run_tb(exe, "resetmid", ["mode=resetmid"] + model + rst, d)
+        ok = (m["state_before_reset"] == "2" and m["reset_output_errors"] == "0"
+              and m["after_reset_status"] == str(doc["STATUS"][2])
+              and float(m["after_reset_h1"]) == doc["H1"][2] / 1024
+              and float(m["after_reset_level"]) == doc["LEVEL"][2] / 1024 and m["retrain_state"] == "4"
+              and int(m["retrain_train_clocks"]) <= TRAIN_LIMIT)
+        ck.check("reset_mid_training", ok,
+                 f"reset during {STATE.get(int(m['state_before_reset']))} (h1 {m['h1_before_reset']}): "
+                 f"{m['reset_output_errors']} outputs off their reset values; after release STATUS "
+                 f"0x{int(m['after_reset_status']):04X} (IDLE, no cause, index 15), h1 {m['after_reset_h1']}, level {m['after_reset_level']}; "
+                 f"retrained: {STATE.get(int(m['retrain_state']))} in {m['retrain_train_clocks']} word clocks")
+    guarded(ck, "reset_mid_training", _reset_mid_training)
+
+
+
+# ------------------------------------------------------------------------------ issue 19's cases
+# The bench's deterministic comparators (tb/rafter_tb.sv, source comp): comparator i toggles at
+# trim T_i = COMP_C[i] + COMP_F[i] with W = 2 (p(t) = 0.5 + (t - T_i) / 2), so that the SAR's
+# bracket is c = COMP_C[i], the vote at c lies COMP_F / 2 below half and the one at c + 1
+# (1 - COMP_F) / 2 above it: the calibration must choose c + 1 where COMP_F > 0.5, c where it
+# is below, and c on the tie at 0.5 (counts exactly 32 and 96 of 128: no noise in this source).
+COMP_C = [5, 9, 13, 17, 21, 25, 12, 7, 11, 15, 19, 23, 27, 14]
+COMP_F = [0.1, 0.3, 0.4, 0.5, 0.6, 0.7, 0.9, 0.2, 0.45, 0.55, 0.8, 0.35, 0.65, 0.5]
+
+
+def comp_args(ts, ws=None):
+    ws = ws or [2.0] * 14
+    return ["src=comp"] + [f"comp_t_{i}={t!r}" for i, t in enumerate(ts)] + \
+        [f"comp_w_{i}={w!r}" for i, w in enumerate(ws)]
+
+
+def comp_want(c, f):
+    return c + (1 if f > 0.5 else 0)
+
+
+def trims_of(v):
+    return [int(v[f"trim_{i}"]) for i in range(14)]
+
+
+def reg_write(addr, value):
+    """One +wN= register write of the bench (tb/rafter_tb.sv plusarg_writes)."""
+    return f"{addr:02X}{value & 0xFFFF:04X}"
+
+
+def plus_writes(writes):
+    return [f"w{n}={reg_write(a, v)}" for n, (a, v) in enumerate(writes)]
+
+
+def issue19_checks(ck, exe, out, ami, channel, doc):
+    d = out / "issue19"
+    d.mkdir(parents=True, exist_ok=True)
+    model = [f"ami={ami}", f"channel={channel}", "seed=1"]
+    A = {k: x[0] for k, x in doc.items()}           # addresses from the doc as well
+    settle_rst, vote_rst = doc["CAL_SETTLE"][2], doc["CAL_VOTE"][2]
+    trial = settle_rst + max(vote_rst, 1) + 1         # the doc's trial: settle, vote, one word to decide
+    ts = [c + f for c, f in zip(COMP_C, COMP_F)]
+    want = [comp_want(c, f) for c, f in zip(COMP_C, COMP_F)]
+
+    def _cal_choice():
+        v = run_tb(exe, "cal_choice", ["mode=calonly"] + comp_args(ts), d)
+        got = trims_of(v)
+        off = [f"{i}: {g} vs {w} (T {t:.2f})" for i, (g, w, t) in enumerate(zip(got, want, ts)) if g != w]
+        ck.check("cal_choice_c_or_c1", v["fail"] == "0" and int(v["state"]) == 2 and not off,
+                 f"the bench's comparators at T = c + f (f 0.1 to 0.9, two ties at 0.5): state "
+                 f"{STATE.get(int(v['state']))}, {14 - len(off)} of 14 trims the nearer of c and "
+                 f"c + 1 (c on the tie)" + (f"; off: {'; '.join(off)}" if off else ""))
+    guarded(ck, "cal_choice_c_or_c1", _cal_choice)
+
+    def _cal_half():
+        # exactly half ones at trim 0 (comparator index 3): not more than half, so no
+        # cal_end_low, and its trim is 0; exactly half at trim 31 (index 10): cal_end_high
+        t, w = list(ts), [2.0] * 14
+        t[3], w[3] = 0.0, 1.0
+        v = run_tb(exe, "cal_half_low", ["mode=calonly"] + comp_args(t, w), d)
+        got = trims_of(v)
+        wl = list(want)
+        wl[3] = 0
+        ok = v["fail"] == "0" and int(v["state"]) == 2 and got == wl
+        ck.check("cal_end_low_at_half", ok,
+                 f"comparator 3 at exactly half ones at trim 0 (the scan's vote 64 of 128): state "
+                 f"{STATE.get(int(v['state']))}, cause {CAUSE.get(int(v['cause']))} (want ADAPT, none: "
+                 f"'more than half' fails, half does not), trim {got[3]} (want 0)"
+                 + ("" if got == wl else f"; trims {got} want {wl}"))
+        t, w = list(ts), [2.0] * 14
+        t[10], w[10] = 31.0, 1.0
+        v = run_tb(exe, "cal_half_high", ["mode=calonly"] + comp_args(t, w), d)
+        ok = (int(v["state"]) == 5 and int(v["cause"]) == 2 and v["fail_index"] == "10"
+              and int(v["fail_mask"]) == 1 << 10)
+        ck.check("cal_end_high_at_half", ok,
+                 f"comparator 10 at exactly half ones at trim 31: state {STATE.get(int(v['state']))}, "
+                 f"cause {CAUSE.get(int(v['cause']))}, index {v['fail_index']}, mask {v['fail_mask']} "
+                 f"(want FAIL, cal_end_high, 10, {1 << 10}: 'at most half' fails)")
+    guarded(ck, "cal_end_at_half", _cal_half)
+
+    def _cal_settle():
+        # CAL_SETTLE's lower bound: at T = c + 0.485 the vote at c lies 31 samples of 128 from
+        # half and the one at c + 1 33, so that one word (8 samples) of trim c's codes counted
+        # in the vote at c + 1 (a settle shorter than the trims' way to the vote) chooses c + 1
+        t = [c + 0.485 for c in COMP_C]
+        right = {}
+        for settle in range(0, settle_rst + 1):
+            v = run_tb(exe, f"cal_settle_{settle}", ["mode=calonly"] + comp_args(t)
+                       + plus_writes([(A["CAL_SETTLE"], settle)]), d)
+            right[settle] = v["fail"] == "0" and int(v["state"]) == 2 and trims_of(v) == COMP_C
+        least = min((s for s in right if all(right[x] for x in right if x >= s)), default=None)
+        ck.figures["cal_settle_least"] = -1 if least is None else least
+        shown = ", ".join(f"{s}: {'right' if r else 'wrong'}" for s, r in right.items())
+        ok = (least is not None and least <= settle_rst // 2 and least > 0 and not right[least - 1])
+        ck.check("cal_settle_lower_bound", ok,
+                 f"the calibration's choice one word of stale codes would flip, at CAL_SETTLE 0 to "
+                 f"{settle_rst} ({shown}): right from {least} on (want a bound that a case shows, "
+                 f"wrong below it, at most half the reset value {settle_rst}: doc/registers.md's "
+                 f"'about 4 words', of which 8 is twice)")
+    guarded(ck, "cal_settle_lower_bound", _cal_settle)
+
+    def _cal_timeout():
+        # "a comparator's scan step or search took more than TO_CAL words": a scan step is one
+        # trial, a search eight (doc/registers.md); at TO_CAL one word short of each the step
+        # times out, at TO_CAL equal to it it does not
+        cases = ((trial - 1, 6, "the scan step of comparator 7 (index 6)"),
+                 (trial, 0, "the search of comparator 1 (index 0)"),
+                 (8 * trial - 1, 0, "the search of comparator 1 (index 0)"),
+                 (8 * trial, None, "no time-out: calibration ends"))
+        for to, idx, what in cases:
+            v = run_tb(exe, f"cal_timeout_{to}", ["mode=calonly"] + comp_args(ts)
+                       + plus_writes([(A["TO_CAL"], to)]), d)
+            if idx is None:
+                ok = v["fail"] == "0" and int(v["state"]) == 2 and trims_of(v) == want
+            else:
+                ok = (int(v["state"]) == 5 and int(v["cause"]) == 3 and v["fail_index"] == str(idx))
+            ck.check(f"cal_timeout_at_{to}", ok,
+                     f"TO_CAL {to} against trials of {trial} words (CAL_SETTLE {settle_rst} + "
+                     f"CAL_VOTE {vote_rst} + 1 from doc/registers.md): state "
+                     f"{STATE.get(int(v['state']))}, cause {CAUSE.get(int(v['cause']))}, index "
+                     f"{v['fail_index']} (want {what})")
+    guarded(ck, "cal_timeout_boundary", _cal_timeout)
+
+    def _ovrcal():
+        v = run_tb(exe, "ovrcal", ["mode=ovrcal"] + model, d)
+        ok = (v["ovr_state_at_write"] == "1" and v["ovr_state_after"] == "1"
+              and v["ovr_mismatch_words"] == "0")
+        ck.check("trim_ovr_during_cal", ok,
+                 f"CTRL.trim_ovr written in CAL's search (state {STATE.get(int(v['ovr_state_at_write']))}, "
+                 f"then {STATE.get(int(v['ovr_state_after']))}): trim_o differed from TRIM_OVR in "
+                 f"{v['ovr_mismatch_words']} of {v['ovr_words']} word clocks (doc/registers.md: "
+                 f"trim_o comes from TRIM_OVR_i in every state)")
+    guarded(ck, "trim_ovr_during_cal", _ovrcal)
+
+    def _smallstep():
+        for small in (doc["LMS_SMALL"][2], 300):
+            blocks = max(1, -(-small // 256))
+            expect = 256 * blocks
+            v = run_tb(exe, f"smallstep_{small}", ["mode=smallstep"] + model
+                       + plus_writes([(A["LMS_LARGE"], 64), (A["LMS_SMALL"], small)]), d)
+            n = int(v["small_words"])
+            ck.check(f"small_step_words_{small}", abs(n - expect) <= 2 and v["small_state_after"] == "3",
+                     f"LMS_SMALL {small}, every block converged (LMS_CONV 0xFFF0): the small step "
+                     f"lasted {n} word clocks (STATUS lms_small to CHECK, read every 2) where the "
+                     f"first block end at least LMS_SMALL words in is {expect} (within 2); then "
+                     f"{STATE.get(int(v['small_state_after']))}")
+    guarded(ck, "small_step_words", _smallstep)
+
+    def _converge():
+        v = run_tb(exe, "converge", ["mode=converge"] + model + [f"trace={d / 'converge.txt'}"]
+                   + plus_writes([(A["LMS_LARGE"], 0), (A["LMS_SMALL"], 0)]), d)
+        rows = [[float(x) for x in ln.split()] for ln in (d / "converge.txt").read_text().splitlines()
+                if ln.strip() and not ln.startswith("#")]
+        end_w, small_w = int(v["conv_end_w"]), int(v["conv_small_w"])
+        fin = [float(v["conv_h1"]), float(v["conv_h2"]), float(v["conv_level"])]
+        # the taps one block before the end (the trace row nearest end - 256 - 2: the read of
+        # STATUS that shows CHECK lags the state by up to two word clocks)
+        ref = min(rows, key=lambda r: abs(r[0] - (end_w - 258)))
+        moved = max(abs(x - y) for x, y in zip(fin, ref[1:]))
+        bound = int(v["conv_bound"]) / 1024 + 2 / 64
+        blocks = (end_w - small_w) / 256
+        ok = v["conv_state_after"] == "3" and moved <= bound and end_w - small_w > 256 + 16
+        ck.check("adapt_convergence_binds", ok,
+                 f"LMS_LARGE 0, LMS_SMALL 0 from the reset taps: ADAPT ended after {blocks:.2f} "
+                 f"blocks of the small step (the first block end would have been allowed: more than "
+                 f"one wanted), the taps moved {moved:.4f} code over its last 256 words (at most "
+                 f"LMS_CONV {int(v['conv_bound'])}/1024 + 2/64 for the Q6 compare and the reads' "
+                 f"offset = {bound:.4f}); end taps h1 {fin[0]:.3f} h2 {fin[1]:.3f} level {fin[2]:.3f}")
+        ck.figures["conv_blocks"] = blocks
+    guarded(ck, "adapt_convergence_binds", _converge)
+
+    def _lmsrange():
+        h1, h2, lvl = 14.0, -20.0, 0.5
+        v = run_tb(exe, "lmsrange", ["mode=lmsrange", f"h1={h1}", f"h2={h2}", f"level={lvl}"]
+                   + plus_writes([(A["LMS_STEP"], 0x0CAA)]), d)
+        f1, f2, fl, mx = (float(v[k]) for k in ("range_h1", "range_h2", "range_level", "range_h1_max"))
+        w1, w2, wl = (float(v[k]) for k in ("range_h1_written", "range_h2_written", "range_level_written"))
+        tot = f1 + f2 + fl
+        # the reference of the LMS's arithmetic on these codes: every sample's error is
+        # 3.5 - (A + h1 + h2) less the taps' Q6 floors (each under 1/64 code), the same update
+        # for each tap; the sum rests at 3.5 codes (+ up to 3/64 for the floors), h1 stops at
+        # the range (16 codes, an update or two over: 1/16), and LEVEL and H2 move alike
+        ok_hold = 16.0 - 1 / 16 <= mx <= 16.0 + 1 / 16
+        ok_sum = abs(tot - 3.5) <= 1 / 16
+        ok_alike = abs((fl - wl) - (f2 - w2)) <= 1 / 32
+        ck.check("lms_tap_range_hold", ok_hold and v["range_state_after"] != "2",
+                 f"all-zero codes, taps written h1 {w1} h2 {w2} level {wl}: h1 reached at most "
+                 f"{mx:.4f} (want 16 +- 1/16: the hold at 16 codes), ended {f1:.4f}")
+        ck.check("lms_fixed_point_reference", ok_sum and ok_alike,
+                 f"sum of the taps {tot:.4f} (the arithmetic's rest point 3.5 + [0, 3/64), within "
+                 f"1/16); level moved {fl - wl:+.4f}, h2 {f2 - w2:+.4f} (alike within 1/32: one "
+                 f"update for each) after {v['range_adapt_words']} words of ADAPT")
+    guarded(ck, "lms_range", _lmsrange)
 
 
 def cmd_checks(a, exe):
     out = Path(a.out).resolve()
     ami_dir = Path(a.ami_dir).resolve()
     ck = Checks()
+    t_cpu0 = cpu_seconds()
     found = []
     for c in CORNERS:
         ami, ch = ami_dir / f"rafter_rx_{c}.ami", ami_dir / f"channel_{c}.txt"
@@ -587,14 +912,31 @@ def cmd_checks(a, exe):
             found.append((c, ami, ch))
     print(f"# corners found in {ami_dir}: {' '.join(c for c, _, _ in found) or 'none'}")
     ck.check("corner_models", bool(found), f"{len(found)} of rafter_rx_{{tt,ss,ff}}.ami with channel_*.txt")
-    if found:
+    try:
+        regs = regmap.load(DOC_REGS)
+        doc = regmap.by_name(regs)
+        need = ["TO_CAL", "TO_ADAPT", "TO_LOCK", "CHECK_LEN", "CAL_SETTLE", "CAL_VOTE", "LMS_STEP",
+                "LMS_LARGE", "LMS_SMALL", "LMS_CONV", "STATUS", "H1", "LEVEL"]
+        missing = [n for n in need if n not in doc]
+        ck.check("register_doc", not missing,
+                 f"{len(regs)} registers read from doc/registers.md" + (f"; missing {missing}" if missing else ""))
+        if missing:
+            doc = None
+    except (OSError, regmap.RegmapError) as e:
+        ck.check("register_doc", False, f"doc/registers.md could not be read: {e}")
+        doc = None
+    if found and doc is not None:
+        print("from: reset values and time-outs: doc/registers.md's map table (tb/regmap.py)")
         t0 = time.time()
         trained = {}
         for c, ami, ch in found:
-            v = corner_checks(ck, exe, out, ami, ch, c)
-            trained[c] = v["train_clocks"]
+            v = corner_checks(ck, exe, out, ami, ch, c, doc)
+            if v is not None:
+                trained[c] = v["train_clocks"]
         first = next((f for f in found if f[0] == "tt"), found[0])
-        once_checks(ck, exe, out, first[1], first[2])
+        rst = [f"rst_{addr:02x}={val:04x}" for addr, (_, _, val) in sorted(regs.items())]
+        once_checks(ck, exe, out, first[1], first[2], rst, doc)
+        issue19_checks(ck, exe, out, first[1], first[2], doc)
         for c in trained:
             print(f"train_clocks_{c} = {trained[c]}")
         for k, x in ck.figures.items():
@@ -602,7 +944,16 @@ def cmd_checks(a, exe):
         print(f"# runs took {time.time() - t0:.0f} s")
     print(f"failures = {ck.failed}")
     print(f"checks = {ck.n}")
+    print(f"cpu_s = {cpu_seconds() - t_cpu0:.1f}")
+    print(f"cpu_s_with_build = {cpu_seconds():.1f}")
+    print("from: user + system CPU of this process and its children (the Verilator build, when "
+          "not reused, and every bench run), os.times()")
     return 0
+
+
+def cpu_seconds():
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
 
 
 def main(argv=None):
@@ -613,6 +964,8 @@ def main(argv=None):
                         help="run folder (made if missing); default $SIGNOFF_DIR")
     common.add_argument("--model-dir", default=str(ROOT / "model" / "ami"))
     common.add_argument("--build", help="build folder (default OUT/build); reused if current")
+    common.add_argument("--rtl-dir", default=str(RTL),
+                        help="the RTL's folder (default rtl/; tests/mutants/run.py gives a patched copy)")
     p = sub.add_parser("train", parents=[common])
     p.add_argument("--ami", required=True)
     p.add_argument("--channel", required=True)
@@ -630,7 +983,7 @@ def main(argv=None):
     out = Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
-        exe = build(a.build or out / "build", a.model_dir)
+        exe = build(a.build or out / "build", a.model_dir, rtl_dir=a.rtl_dir)
         if a.cmd == "build":
             print(f"bench = {exe}")
             return 0

@@ -12,7 +12,14 @@
 //   file    one line of eight codes a period (replay of captured lane codes);
 //   prbs    PRBS7 of the bench itself as codes 6 (bit 1) and 1 (bit 0), with bit errors at
 //           chosen places (the checker's count is then known exactly);
-//   zero    all codes 0.
+//   zero    all codes 0;
+//   comp    a deterministic comparator bank of the bench (calibration cases): comparator i
+//           (trim index 0..13) decides 1 on a fraction p_i(t) = clamp(0.5 + (t - T_i) / W_i, 0,
+//           1) of its samples at trim t (+comp_t_I=, +comp_w_I=; p in 1/1024, spread evenly by
+//           an accumulator, so that any 2 x n consecutive samples at p = 1/2 hold n ones), the
+//           banks' codes through the encoder's bubble cleanup t_k = MAJ(c_k-1, c_k, c_k+1)
+//           (c_0 = 1, c_8 = 0) as the sum of the t_k (spice/therm2bin.sp's rule, written here
+//           apart from the model).
 // Codes are the values 0..7 everywhere in this bench (ring, files, prints); the pins code_i
 // carry their Gray code, as the lane's encoders (spice/therm2bin.sp) put it on da*/db*:
 // the model's rafter_next_word() gives Gray codes, which go to code_i as they are and are
@@ -22,9 +29,14 @@
 // decision on data_o can be matched to the code it decided (DecLag below).
 //
 // Scenarios (+mode=): train, replay, regs, calfail, calend, calvote0, flush, bglms, bgrace,
-// timeouts, resetmid, prbs, seqchk, bitslatch. Each ends with $finish after its prints, or $fatal
-// (exit 1) when it cannot run (a model that does not open, a file that does not read, a DUT
-// whose word clock never starts).
+// timeouts, resetmid, prbs, seqchk, bitslatch, calonly, ovrcal, smallstep, converge, lmsrange.
+// Each ends with $finish after its prints, or $fatal (exit 1) when it cannot run (a model that
+// does not open, a file that does not read, a DUT whose word clock never starts).
+// Bounds: every wait of a scenario is bounded by a count of word clocks (clk_w_o edges); a wait
+// that reaches its bound prints a `note: bound ...` line naming what it waited for, and the
+// run prints `bounds_hit = N` at its end. Behind them a watchdog counts the bench's own clk_i
+// (+max_ckw=, default 1000000 periods, far above every scenario's own bounds): it ends the run
+// with $fatal naming the wait in progress, so that a DUT whose clk_w_o stops cannot hang it.
 // Port monitors: the word clock edges of clk_w_o are counted from reset release (w_count), and
 // the edge after which cal_o, trained_o and fail_o first rose is noted, so that the time a
 // state took is read at the ports to the word clock, not through the two-clock poll of STATUS.
@@ -103,7 +115,7 @@ module rafter_tb;
   endfunction
 
   // ------------------------------------------------------------------ code sources
-  typedef enum int {SrcZero, SrcModel, SrcFile, SrcPrbs} src_e;
+  typedef enum int {SrcZero, SrcModel, SrcFile, SrcPrbs, SrcComp} src_e;
   src_e   src = SrcZero;
   chandle mh = null;
   int     pushed_trim[14];
@@ -118,6 +130,41 @@ module rafter_tb;
   int     prbs_n = 0;
   int     prbs_flip[$];
   int     prbs_flips_sent = 0;
+
+  // comp source: T_i and W_i, and each comparator's accumulator (units of 1/1024)
+  real    comp_t[14];
+  real    comp_w[14];
+  int     comp_acc[14];
+
+  function automatic int comp_p1024(int i, int t);
+    real p;
+    p = 0.5 + (real'(t) - comp_t[i]) / comp_w[i];
+    if (p < 0.0) p = 0.0;
+    if (p > 1.0) p = 1.0;
+    return int'($rtoi(p * 1024.0 + 0.5));
+  endfunction
+
+  // one code of bank b (0 a, 1 b) from the comparators at their trims on trim_o
+  function automatic int comp_code(int b);
+    int c[9];
+    int code;
+    c[0] = 1;
+    c[8] = 0;
+    for (int k = 1; k <= 7; k++) begin
+      int i;
+      i = 7 * b + k - 1;
+      comp_acc[i] += comp_p1024(i, int'(trim_o[i]));
+      if (comp_acc[i] >= 1024) begin
+        c[k] = 1;
+        comp_acc[i] -= 1024;
+      end else begin
+        c[k] = 0;
+      end
+    end
+    code = 0;
+    for (int k = 1; k <= 7; k++) code += ((c[k - 1] + c[k] + c[k + 1]) >= 2) ? 1 : 0;
+    return code;
+  endfunction
 
   function automatic int prbs_next_bit();
     logic nb;
@@ -170,6 +217,11 @@ module rafter_tb;
           line = -2;
         end
       end
+      SrcComp: begin
+        for (int j = 0; j < 8; j++) codes[j] = comp_code(j % 2);
+        line = line_next;
+        line_next++;
+      end
       SrcPrbs: begin
         for (int j = 0; j < 8; j++) begin
           int b;
@@ -199,6 +251,22 @@ module rafter_tb;
   always @(posedge clk_w_o or negedge rst_ni) begin
     if (!rst_ni) w_count <= 0;
     else         w_count <= w_count + 1;
+  end
+
+  // Bounds (see the header): waiting names the wait in progress for the watchdog's message.
+  string waiting = "the scenario's start";
+  int    bounds_hit = 0;
+  task automatic bound_hit(input string what, input int words);
+    bounds_hit++;
+    $display("note: bound of %0d word clocks reached while waiting for %s", words, what);
+  endtask
+  initial begin
+    int max_ckw;
+    if (!$value$plusargs("max_ckw=%d", max_ckw)) max_ckw = 1000000;
+    repeat (max_ckw) @(posedge clk_i);
+    $display("watchdog_ckw = %0d", max_ckw);
+    $fatal(1, "watchdog: %0d clk_i periods (%0d edges of clk_w_o) passed while waiting for %s",
+           max_ckw, w_count, waiting);
   end
 
   // Port monitors, sampled at the falling edge of clk_w_o (half a word clock after the edge
@@ -375,12 +443,16 @@ module rafter_tb;
     next_trace = w_count;
     for (int s = 0; s < 8; s++) state_first[s] = -1;
     states_seen = 0;
+    waiting = "TRAINED or FAIL (poll)";
     forever begin
       bus_read(AddrStatus, st);
       if (state_first[st[2:0]] < 0) state_first[st[2:0]] = w_count;
       states_seen = states_seen | (1 << st[2:0]);
       if (st[3] || st[4]) break;
-      if (w_count - t0 > max_words) break;
+      if (w_count - t0 > max_words) begin
+        bound_hit($sformatf("TRAINED or FAIL (poll, in state %0d)", st[2:0]), max_words);
+        break;
+      end
       if (trace_fd != 0 && w_count >= next_trace) begin
         bus_read(AddrH1, a);
         bus_read(AddrH2, b);
@@ -430,7 +502,7 @@ module rafter_tb;
     src = SrcModel;
     do_reset();
     plusarg_writes();
-    if (!$value$plusargs("max_words=%d", max_words)) max_words = 300000;
+    if (!$value$plusargs("max_words=%d", max_words)) max_words = 160000;
     if (!$value$plusargs("mission=%d", mission)) mission = 8192;
     trace_fd = 0;
     if ($value$plusargs("trace=%s", trace)) begin
@@ -465,7 +537,12 @@ module rafter_tb;
       $display("best_trim_%0d = %0d", i, dpi_best_trim(mh, i));
       $display("reachable_%0d = %0d", i, dpi_trim_reachable(mh, i));
       $display("switch_mv_%0d = %.3f", i, dpi_switch_mv(mh, i, int'(v[4:0])));
+      // the switching points beside the trim and at the model's best (the half-step check)
+      $display("switch_below_mv_%0d = %.3f", i, (v[4:0] > 0) ? dpi_switch_mv(mh, i, int'(v[4:0]) - 1) : 0.0 / 0.0);
+      $display("switch_above_mv_%0d = %.3f", i, (v[4:0] < 31) ? dpi_switch_mv(mh, i, int'(v[4:0]) + 1) : 0.0 / 0.0);
+      $display("best_switch_mv_%0d = %.3f", i, dpi_switch_mv(mh, i, dpi_best_trim(mh, i)));
     end
+    $display("idle_mv = %.3f", dpi_idle_mv(mh));
     // mission: counters cleared, the reference DFE on, mission words
     ref_h1 = h1;
     ref_h2 = h2;
@@ -617,6 +694,15 @@ module rafter_tb;
     logic [15:0] rst;
   } rw_reg_t;
 
+  // A register's reset value as doc/registers.md gives it: +rst_AA=VVVV (hex), written by
+  // tb/logic_bench.py from its parse of that file (tb/regmap.py), not from rafter_pkg.
+  function automatic logic [15:0] doc_rst(input logic [5:0] a);
+    logic [15:0] v;
+    if (!$value$plusargs($sformatf("rst_%02h=%%h", a), v))
+      $fatal(1, "+rst_%02h= missing: the reset value of 0x%02h from doc/registers.md", a, a);
+    return v;
+  endfunction
+
   task automatic sc_regs();
     rw_reg_t regs[$];
     logic [15:0] v, st, ctrl;
@@ -626,23 +712,24 @@ module rafter_tb;
     open_model();
     src = SrcModel;
     do_reset();
-    regs.push_back('{AddrCtrl,      16'h01DE, 16'h0000});   // start and clear are pulses
-    regs.push_back('{AddrToCal,     16'hFFFF, ToCalReset});
-    regs.push_back('{AddrToAdapt,   16'hFFFF, ToAdaptReset});
-    regs.push_back('{AddrToLock,    16'hFFFF, ToLockReset});
-    regs.push_back('{AddrCheckLen,  16'hFFFF, CheckLenReset});
-    regs.push_back('{AddrCalSettle, 16'h00FF, {8'd0, CalSettleReset}});
-    regs.push_back('{AddrCalVote,   16'h00FF, {8'd0, CalVoteReset}});
-    regs.push_back('{AddrLmsStep,   16'h0FFF, {4'd0, LmsShiftBgReset, LmsShiftSmallReset,
-                                          LmsShiftLargeReset}});
-    regs.push_back('{AddrLmsLarge,  16'hFFFF, LmsLargeReset});
-    regs.push_back('{AddrLmsSmall,  16'hFFFF, LmsSmallReset});
-    regs.push_back('{AddrLmsConv,   16'hFFFF, LmsConvReset});
-    regs.push_back('{AddrLevelMin,  16'hFFFF, LevelMinReset});
-    regs.push_back('{AddrH1,        16'hFFFF, 16'h0000});
-    regs.push_back('{AddrH2,        16'hFFFF, 16'h0000});
-    regs.push_back('{AddrLevel,     16'hFFFF, LevelReset});
-    for (int i = 0; i < 14; i++) regs.push_back('{AddrTrimOvr + 6'(i), 16'h001F, {11'd0, TrimMid}});
+    // masks: the fields the map gives each register (start and clear of CTRL are pulses);
+    // reset values: doc/registers.md's (doc_rst)
+    regs.push_back('{AddrCtrl,      16'h01DE, doc_rst(AddrCtrl)});
+    regs.push_back('{AddrToCal,     16'hFFFF, doc_rst(AddrToCal)});
+    regs.push_back('{AddrToAdapt,   16'hFFFF, doc_rst(AddrToAdapt)});
+    regs.push_back('{AddrToLock,    16'hFFFF, doc_rst(AddrToLock)});
+    regs.push_back('{AddrCheckLen,  16'hFFFF, doc_rst(AddrCheckLen)});
+    regs.push_back('{AddrCalSettle, 16'h00FF, doc_rst(AddrCalSettle)});
+    regs.push_back('{AddrCalVote,   16'h00FF, doc_rst(AddrCalVote)});
+    regs.push_back('{AddrLmsStep,   16'h0FFF, doc_rst(AddrLmsStep)});
+    regs.push_back('{AddrLmsLarge,  16'hFFFF, doc_rst(AddrLmsLarge)});
+    regs.push_back('{AddrLmsSmall,  16'hFFFF, doc_rst(AddrLmsSmall)});
+    regs.push_back('{AddrLmsConv,   16'hFFFF, doc_rst(AddrLmsConv)});
+    regs.push_back('{AddrLevelMin,  16'hFFFF, doc_rst(AddrLevelMin)});
+    regs.push_back('{AddrH1,        16'hFFFF, doc_rst(AddrH1)});
+    regs.push_back('{AddrH2,        16'hFFFF, doc_rst(AddrH2)});
+    regs.push_back('{AddrLevel,     16'hFFFF, doc_rst(AddrLevel)});
+    for (int i = 0; i < 14; i++) regs.push_back('{AddrTrimOvr + 6'(i), 16'h001F, doc_rst(AddrTrimOvr + 6'(i))});
     n_rw = regs.size();
     rb_err = 0;
     rst_err = 0;
@@ -665,17 +752,17 @@ module rafter_tb;
     end
     // back to the reset values for what follows
     foreach (regs[r]) bus_write(regs[r].addr, regs[r].rst);
-    // read-only registers keep their value when written
+    // read-only registers keep their value when written (their values: the doc's)
     ro_err = 0;
     bus_write(AddrId, 16'h0000);
     bus_read(AddrId, v);
-    if (v != IdValue) ro_err++;
+    if (v != doc_rst(AddrId)) ro_err++;
     bus_write(AddrStatus, 16'hFFFF);
     bus_read(AddrStatus, v);
-    if (v[4:0] != 5'd0) ro_err++;
+    if (16'(v[4:0]) != (doc_rst(AddrStatus) & 16'h001F)) ro_err++;   // state and flags (lock may follow the codes)
     bus_write(AddrTrim + 6'd3, 16'h0001);
     bus_read(AddrTrim + 6'd3, v);
-    if (v != {11'd0, TrimMid}) ro_err++;
+    if (v != doc_rst(AddrTrim + 6'd3)) ro_err++;
     bus_write(AddrTrainHi, 16'hFFFF);
     bus_read(AddrTrainHi, v);
     if (v != 16'd0) ro_err++;
@@ -692,7 +779,7 @@ module rafter_tb;
     for (int i = 0; i < 14; i++) if (int'(trim_o[i]) != (i * 7 + 3) % 32) ovr_err++;
     bus_write(AddrCtrl, 16'h0000);
     repeat (3) @(negedge clk_w_o);
-    for (int i = 0; i < 14; i++) if (trim_o[i] != TrimMid) ovr_err++;
+    for (int i = 0; i < 14; i++) if (16'(trim_o[i]) != doc_rst(AddrTrim + 6'(i))) ovr_err++;
     $display("trim_override_errors = %0d", ovr_err);
 
     // frozen written taps through a whole (short) adaptation, and the DFE uses them
@@ -802,10 +889,12 @@ module rafter_tb;
     bus_write(AddrCtrl, 16'h0001);
     // into adaptation and 1000 words further
     k = 0;
+    waiting = "ADAPT before the reset (resetmid)";
     do begin
       bus_read(AddrStatus, st);
       k++;
-    end while (st[2:0] != StAdapt && k < 100000);
+    end while (st[2:0] != StAdapt && k < 50000);
+    if (st[2:0] != StAdapt) bound_hit("ADAPT before the reset", 2 * k);
     repeat (1000) @(negedge clk_w_o);
     bus_read(AddrStatus, st);
     $display("state_before_reset = %0d", st[2:0]);
@@ -818,7 +907,7 @@ module rafter_tb;
     for (int t = 0; t < 10; t++) begin
       if (trained_o !== 1'b0 || fail_o !== 1'b0 || cal_o !== 1'b0 || data_valid_o !== 1'b0) bad++;
       if (data_o !== 16'd0 || reg_rdata_o !== 16'd0) bad++;
-      for (int i = 0; i < 14; i++) if (trim_o[i] !== TrimMid) bad++;
+      for (int i = 0; i < 14; i++) if (16'(trim_o[i]) !== doc_rst(AddrTrim + 6'(i))) bad++;
       @(posedge clk_i);
       #1;
     end
@@ -834,7 +923,7 @@ module rafter_tb;
     bus_read(AddrLevel, v);
     $display("after_reset_level = %.5f", q10(v));
     bus_write(AddrCtrl, 16'h0001);
-    poll(300000, 0, st);
+    poll(160000, 0, st);
     print_status("retrain_");
   endtask
 
@@ -881,8 +970,10 @@ module rafter_tb;
   task automatic wait_state(input int max_words, input logic [2:0] want, output logic [15:0] st);
     int t0;
     t0 = w_count;
+    waiting = $sformatf("state %0d (wait_state)", want);
     do bus_read(AddrStatus, st);
     while (st[2:0] != want && w_count - t0 < max_words);
+    if (st[2:0] != want) bound_hit($sformatf("state %0d (in state %0d)", want, st[2:0]), max_words);
   endtask
 
   // The calibration's results and the model's best codes, trim_N and best_trim_N.
@@ -972,8 +1063,9 @@ module rafter_tb;
     do_reset();
     plusarg_writes();
     start_write(16'h0000);
+    waiting = "the end of calibration (flush)";
     while (cal_fall_w < 0 && w_count - start_w < 100000) @(negedge clk_w_o);
-    if (cal_fall_w < 0) $fatal(1, "calibration did not end");
+    if (cal_fall_w < 0) $fatal(1, "calibration did not end within 100000 word clocks");
     entry = cal_fall_w - 1;
     bus_read(AddrLevel, v0);
     prev = w_count - 1;
@@ -1001,7 +1093,7 @@ module rafter_tb;
     plusarg_writes();
     if (!$value$plusargs("bg_words=%d", wait_words)) wait_words = 8192;
     start_write(16'h0000);
-    poll(300000, 0, st);
+    poll(160000, 0, st);
     $display("trained_state = %0d", st[2:0]);
     bus_read(AddrH1, v);    h1 = q10(v);
     bus_read(AddrH2, v);    h2 = q10(v);
@@ -1067,7 +1159,7 @@ module rafter_tb;
     $display("gap = %0d", gap);
     $display("bg_shift = %0d", shift);
     start_write(16'h0000);
-    poll(300000, 0, st);
+    poll(160000, 0, st);
     $display("trained_state = %0d", st[2:0]);
     bus_read(AddrLevel, v); lvl = q10(v);
     $display("trained_level = %.5f", lvl);
@@ -1147,7 +1239,7 @@ module rafter_tb;
   task automatic sc_bitslatch();
     logic [15:0] st, lo, hi;
     longint prev, val, span;
-    int prev_w, pairs, bad, wraps;
+    int prev_w, pairs, bad, wraps, t0;
     src = SrcPrbs;
     do_reset();
     bus_write(AddrToLock, 16'hFFFF);
@@ -1161,7 +1253,10 @@ module rafter_tb;
     pairs = 0;
     bad = 0;
     wraps = 0;
-    while (wraps < 3) begin
+    t0 = w_count;
+    waiting = "three wraps of BITS_LO (bitslatch)";
+    // bounded: three wraps take 3 x 4096 words of a locked checker
+    while (wraps < 3 && pairs < 20000) begin
       bus_read(AddrBitsLo, lo);
       bus_read(AddrBitsHi, hi);
       val = longint'({hi, lo});
@@ -1176,9 +1271,253 @@ module rafter_tb;
       pairs++;
       repeat (pairs % 3) @(negedge clk_w_o);
     end
+    if (wraps < 3) bound_hit($sformatf("three wraps of BITS_LO (%0d seen)", wraps), w_count - t0);
     $display("bits_pairs = %0d", pairs);
     $display("bits_pair_errors = %0d", bad);
     $display("bits_wraps = %0d", wraps);
+  endtask
+
+  // ------------------------------------------------------------------ issue 19's scenarios
+  // Wait, bounded, until the sequence has left CAL (ADAPT, CHECK or FAIL after CAL was seen),
+  // or until it fails; STATUS polled every two word clocks.
+  task automatic wait_cal_end(input int max_words, output logic [15:0] st);
+    int t0;
+    logic seen;
+    t0 = w_count;
+    seen = 1'b0;
+    waiting = "the end of calibration (wait_cal_end)";
+    forever begin
+      bus_read(AddrStatus, st);
+      if (st[2:0] == StCal) seen = 1'b1;
+      if (st[4] || (seen && st[2:0] != StCal)) break;
+      if (w_count - t0 > max_words) begin
+        bound_hit($sformatf("the end of calibration (in state %0d)", st[2:0]), max_words);
+        break;
+      end
+    end
+  endtask
+
+  // calonly: a calibration alone, on the model (+src=model, the default) or on the bench's
+  // deterministic comparators (+src=comp, +comp_t_I= and +comp_w_I=); it ends when the
+  // sequence leaves CAL. Prints the status, the calibration's words at the ports and the trims.
+  task automatic sc_calonly();
+    string sname;
+    logic [15:0] st;
+    int max_words;
+    if (!$value$plusargs("src=%s", sname)) sname = "model";
+    if (!$value$plusargs("max_words=%d", max_words)) max_words = 20000;
+    if (sname == "comp") begin
+      for (int i = 0; i < 14; i++) begin
+        real t, w;
+        if (!$value$plusargs($sformatf("comp_t_%0d=%%f", i), t)) $fatal(1, "+comp_t_%0d= missing", i);
+        if (!$value$plusargs($sformatf("comp_w_%0d=%%f", i), w)) w = 2.0;
+        if (!(w > 0.0)) $fatal(1, "+comp_w_%0d= must be positive", i);
+        comp_t[i] = t;
+        comp_w[i] = w;
+        comp_acc[i] = 0;
+      end
+      src = SrcComp;
+    end else if (sname == "model") begin
+      open_model();
+      src = SrcModel;
+    end else begin
+      $fatal(1, "+src=%s: model or comp", sname);
+    end
+    $display("src = %s", sname);
+    do_reset();
+    plusarg_writes();
+    start_write(16'h0000);
+    wait_cal_end(max_words, st);
+    print_status("");
+    $display("cal_rise_w = %0d", cal_rise_w);
+    $display("cal_fall_w = %0d", cal_fall_w);
+    $display("fail_rise_w = %0d", fail_rise_w);
+    $display("start_w = %0d", start_w);
+    for (int i = 0; i < 14; i++) begin
+      logic [15:0] v;
+      bus_read(AddrTrim + 6'(i), v);
+      $display("trim_%0d = %0d", i, v);
+    end
+  endtask
+
+  // ovrcal: CTRL.trim_ovr written during calibration's search. TRIM_OVR_i written to
+  // (7 i + 3) mod 32 before the start; once cal_o has been high for 300 word clocks (inside
+  // the search of comparator 1) CTRL is written with trim_ovr; then for 64 word clocks
+  // (from the fourth after the write: the write's edge, the trims' flop and a margin) trim_o
+  // is compared with TRIM_OVR at every falling edge of clk_w_o while STATUS shows CAL.
+  task automatic sc_ovrcal();
+    logic [15:0] st;
+    int bad, words, t0;
+    open_model();
+    src = SrcModel;
+    do_reset();
+    plusarg_writes();
+    for (int i = 0; i < 14; i++) bus_write(AddrTrimOvr + 6'(i), 16'((i * 7 + 3) % 32));
+    start_write(16'h0000);
+    t0 = w_count;
+    waiting = "cal_o (ovrcal)";
+    while (cal_rise_w < 0 && w_count - t0 < 1000) @(negedge clk_w_o);
+    if (cal_rise_w < 0) bound_hit("cal_o high", 1000);
+    while (w_count < cal_rise_w + 300 && w_count - t0 < 2000) @(negedge clk_w_o);
+    bus_write(AddrCtrl, 16'h0010);
+    repeat (3) @(negedge clk_w_o);
+    bus_read(AddrStatus, st);
+    $display("ovr_state_at_write = %0d", st[2:0]);
+    bad = 0;
+    words = 0;
+    for (int n = 0; n < 64; n++) begin
+      @(negedge clk_w_o);
+      words++;
+      for (int i = 0; i < 14; i++) if (int'(trim_o[i]) != (i * 7 + 3) % 32) begin
+        bad++;
+        break;
+      end
+    end
+    bus_read(AddrStatus, st);
+    $display("ovr_state_after = %0d", st[2:0]);
+    $display("ovr_cal_port = %0d", cal_o);
+    $display("ovr_words = %0d", words);
+    $display("ovr_mismatch_words = %0d", bad);
+    for (int i = 0; i < 14; i++) $display("ovr_trim_port_%0d = %0d", i, trim_o[i]);
+  endtask
+
+  // smallstep: the small step's length in word clocks. Calibration skipped, LMS_CONV written
+  // 0xFFF0 (every block converged) so that ADAPT ends at the first block end at least
+  // LMS_SMALL words into the small step (+w writes set LMS_LARGE and LMS_SMALL). STATUS is read
+  // every two word clocks: small_w is the first read with lms_small set, check_w the first
+  // that shows CHECK (one read latency in both).
+  task automatic sc_smallstep();
+    logic [15:0] st;
+    int t0, small_w, check_w;
+    open_model();
+    src = SrcModel;
+    do_reset();
+    bus_write(AddrLmsConv, 16'hFFF0);
+    plusarg_writes();
+    start_write(16'h0002);
+    t0 = w_count;
+    small_w = -1;
+    check_w = -1;
+    waiting = "CHECK after the small step (smallstep)";
+    forever begin
+      bus_read(AddrStatus, st);
+      if (st[7] && st[2:0] == StAdapt && small_w < 0) small_w = w_count;
+      if (st[2:0] != StAdapt && st[2:0] != StIdle && w_count - t0 > 4) begin
+        check_w = w_count;
+        break;
+      end
+      if (w_count - t0 > 40000) begin
+        bound_hit($sformatf("the end of ADAPT (in state %0d)", st[2:0]), 40000);
+        break;
+      end
+    end
+    $display("small_state_after = %0d", st[2:0]);
+    $display("small_w = %0d", small_w);
+    $display("small_check_w = %0d", check_w);
+    $display("small_words = %0d", (small_w >= 0 && check_w >= 0) ? check_w - small_w : -1);
+  endtask
+
+  // converge: calibration skipped, LMS_LARGE and LMS_SMALL written 0 (+w writes), so that
+  // ADAPT is the small step from its flush on and may end at any block end at which the taps
+  // moved by at most LMS_CONV over the block. The taps are read in turn (H1, H2, LEVEL, then
+  // STATUS: eight word clocks a sample) into +trace=; the first read after ADAPT gives its end.
+  task automatic sc_converge();
+    logic [15:0] st, a, b, c;
+    string trace;
+    int fd, t0, small_w, end_w;
+    open_model();
+    src = SrcModel;
+    if (!$value$plusargs("trace=%s", trace)) $fatal(1, "+trace= missing");
+    fd = $fopen(trace, "w");
+    if (fd == 0) $fatal(1, "cannot write %s", trace);
+    $fdisplay(fd, "# word_clock h1 h2 level (code units) during ADAPT, rafter_tb converge");
+    do_reset();
+    plusarg_writes();
+    start_write(16'h0002);
+    t0 = w_count;
+    small_w = -1;
+    end_w = -1;
+    waiting = "the end of ADAPT (converge)";
+    forever begin
+      bus_read(AddrStatus, st);
+      if (st[2:0] == StAdapt && st[7] && small_w < 0) small_w = w_count;
+      if (st[2:0] != StAdapt && w_count - t0 > 8) begin
+        end_w = w_count;
+        break;
+      end
+      bus_read(AddrH1, a);
+      bus_read(AddrH2, b);
+      bus_read(AddrLevel, c);
+      $fdisplay(fd, "%0d %.5f %.5f %.5f", w_count, q10(a), q10(b), q10(c));
+      if (w_count - t0 > 40000) begin
+        bound_hit($sformatf("the end of ADAPT (in state %0d)", st[2:0]), 40000);
+        break;
+      end
+    end
+    $fclose(fd);
+    $display("conv_state_after = %0d", st[2:0]);
+    $display("conv_small_w = %0d", small_w);
+    $display("conv_end_w = %0d", end_w);
+    bus_read(AddrH1, a);
+    bus_read(AddrH2, b);
+    bus_read(AddrLevel, c);
+    $display("conv_h1 = %.5f", q10(a));
+    $display("conv_h2 = %.5f", q10(b));
+    $display("conv_level = %.5f", q10(c));
+    bus_read(AddrLmsConv, a);
+    $display("conv_bound = %0d", a);
+  endtask
+
+  // lmsrange: the LMS on all-zero codes (every decision 0, so that d[n] = d[n-1] = d[n-2] = -1
+  // and each tap takes the same update mu (3.5 - A - h1 - h2) a sample) from taps written far
+  // apart (+h1=, +h2=, +level=, code units), calibration skipped; +w writes set the steps. The
+  // sum of the taps goes to 3.5 codes, each tap moving alike, until a tap reaches the range's
+  // hold at +-16 codes. H1 is read every four word clocks during ADAPT (its largest value
+  // printed), the taps at its end.
+  task automatic sc_lmsrange();
+    logic [15:0] st, a, b, c;
+    real h1, h2, lvl, h1_max;
+    int t0;
+    if (!$value$plusargs("h1=%f", h1)) $fatal(1, "+h1= missing");
+    if (!$value$plusargs("h2=%f", h2)) $fatal(1, "+h2= missing");
+    if (!$value$plusargs("level=%f", lvl)) $fatal(1, "+level= missing");
+    src = SrcZero;
+    do_reset();
+    plusarg_writes();
+    // H2 first, then H1: with the history 0, 0 of the all-zero codes the threshold
+    // K(0, 0) = floor(4.5 - h1 - h2) stays at 8 (never 1) through both writes, so that every
+    // decision stays 0 (H1 written first would put K(0, 0) at 0 for a word: a decision of 1)
+    bus_write(AddrH2, to_q10(h2));
+    bus_write(AddrLevel, to_q10(lvl));
+    bus_write(AddrH1, to_q10(h1));
+    bus_write(AddrToLock, 16'd64);
+    $display("range_h1_written = %.5f", q10(to_q10(h1)));
+    $display("range_h2_written = %.5f", q10(to_q10(h2)));
+    $display("range_level_written = %.5f", q10(to_q10(lvl)));
+    start_write(16'h0002);
+    t0 = w_count;
+    h1_max = -100.0;
+    waiting = "the end of ADAPT (lmsrange)";
+    forever begin
+      bus_read(AddrStatus, st);
+      if (st[2:0] != StAdapt && w_count - t0 > 8) break;
+      bus_read(AddrH1, a);
+      if (q10(a) > h1_max) h1_max = q10(a);
+      if (w_count - t0 > 40000) begin
+        bound_hit($sformatf("the end of ADAPT (in state %0d)", st[2:0]), 40000);
+        break;
+      end
+    end
+    $display("range_state_after = %0d", st[2:0]);
+    $display("range_adapt_words = %0d", w_count - t0);
+    bus_read(AddrH1, a);
+    bus_read(AddrH2, b);
+    bus_read(AddrLevel, c);
+    if (q10(a) > h1_max) h1_max = q10(a);
+    $display("range_h1 = %.5f", q10(a));
+    $display("range_h2 = %.5f", q10(b));
+    $display("range_level = %.5f", q10(c));
+    $display("range_h1_max = %.5f", h1_max);
   endtask
 
   initial begin
@@ -1199,8 +1538,14 @@ module rafter_tb;
     else if (mode == "bgrace")   sc_bgrace();
     else if (mode == "seqchk")   sc_seqchk();
     else if (mode == "bitslatch") sc_bitslatch();
+    else if (mode == "calonly")  sc_calonly();
+    else if (mode == "ovrcal")   sc_ovrcal();
+    else if (mode == "smallstep") sc_smallstep();
+    else if (mode == "converge") sc_converge();
+    else if (mode == "lmsrange") sc_lmsrange();
     else $fatal(1, "unknown +mode=%s", mode);
     if (mh != null) dpi_close(mh);
+    $display("bounds_hit = %0d", bounds_hit);
     $display("end = %s", mode);
     $finish;
   end

@@ -1,0 +1,70 @@
+"""The register map as doc/registers.md gives it: the rows of its `## Map` table.
+
+The logic bench (tb/logic_bench.py) takes the reset values and the time-outs that it checks
+from this parse of the document, not from rtl/rafter_pkg.sv, so that the RTL and its register
+document are held against each other. Standard library only.
+
+A row is `| addr | name | access | reset | fields |`: addr `0x04`, or a range `0x20..0x2D`
+whose name is `NAME_0..13` (one register an address, NAME_0 at the first); access `rw` or `ro`;
+reset a decimal (`512`) or a hex (`0x0CA5`) number. Anything else in the table is an error
+(RegmapError names the line): a table that can't be read must not pass as an empty map.
+"""
+import re
+from pathlib import Path
+
+ROW = re.compile(r"^\|\s*(0x[0-9A-Fa-f]+)(?:\.\.(0x[0-9A-Fa-f]+))?\s*\|\s*([A-Z][A-Z0-9_]*(?:_0\.\.\d+)?)\s*\|"
+                 r"\s*(rw|ro)\s*\|\s*(0x[0-9A-Fa-f]+|\d+)\s*\|")
+
+
+class RegmapError(ValueError):
+    """The map table could not be read."""
+
+
+def parse(text):
+    """{address: (name, access, reset)} from the text of registers.md's `## Map` table."""
+    lines = text.splitlines()
+    try:
+        start = next(i for i, ln in enumerate(lines) if ln.strip() == "## Map")
+    except StopIteration:
+        raise RegmapError("no '## Map' section")
+    regs = {}
+    in_table = False
+    for n, ln in enumerate(lines[start + 1:], start + 2):
+        s = ln.strip()
+        if s.startswith("## "):
+            break
+        if not s.startswith("|"):
+            if in_table:
+                break           # the table ended
+            continue
+        in_table = True
+        if re.match(r"^\|\s*-", s) or re.match(r"^\|\s*addr\s*\|", s):
+            continue            # the separator and the header
+        m = ROW.match(s)
+        if not m:
+            raise RegmapError(f"line {n}: not a map row: {s[:80]!r}")
+        a0 = int(m.group(1), 16)
+        a1 = int(m.group(2), 16) if m.group(2) else a0
+        name, access, reset = m.group(3), m.group(4), m.group(5)
+        value = int(reset, 16) if reset.startswith("0x") else int(reset)
+        if not 0 <= value <= 0xFFFF or a1 < a0 or a1 > 0x3F:
+            raise RegmapError(f"line {n}: value or address out of range: {s[:80]!r}")
+        if (a1 > a0) != name.endswith(f"_0..{a1 - a0}"):
+            raise RegmapError(f"line {n}: range {a0:#04x}..{a1:#04x} and name {name} disagree")
+        base = name.split("_0..")[0]
+        for a in range(a0, a1 + 1):
+            if a in regs:
+                raise RegmapError(f"line {n}: address {a:#04x} given twice")
+            regs[a] = (f"{base}_{a - a0}" if a1 > a0 else name, access, value)
+    if not regs:
+        raise RegmapError("the map table has no rows")
+    return regs
+
+
+def load(path):
+    return parse(Path(path).read_text())
+
+
+def by_name(regs):
+    """{name: (address, access, reset)}."""
+    return {name: (a, acc, v) for a, (name, acc, v) in regs.items()}

@@ -1,0 +1,60 @@
+"""tb/regmap.py, the logic bench's reader of doc/registers.md's map table (the reset values and
+time-outs that the bench checks the RTL against), on small committed cases and on the document.
+"""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+import regmap  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "regmap"
+
+
+def test_small_map():
+    regs = regmap.load(CASES / "small.md")
+    assert regs == {
+        0x00: ("CTRL", "rw", 0), 0x04: ("TO_CAL", "rw", 512), 0x0A: ("LMS_STEP", "rw", 0x0CA5),
+        0x20: ("TRIM_OVR_0", "rw", 16), 0x21: ("TRIM_OVR_1", "rw", 16),
+        0x22: ("TRIM_OVR_2", "rw", 16), 0x30: ("TRIM", "ro", 16)}
+    assert regmap.by_name(regs)["TO_CAL"] == (0x04, "rw", 512)
+
+
+@pytest.mark.parametrize("case, msg", [("bad_row.md", "not a map row"),
+                                       ("bad_range.md", "disagree")])
+def test_bad_tables_are_refused(case, msg):
+    with pytest.raises(regmap.RegmapError, match=msg):
+        regmap.load(CASES / case)
+
+
+def test_no_map_is_refused():
+    with pytest.raises(regmap.RegmapError, match="no '## Map'"):
+        regmap.parse("# registers\n\nno table here\n")
+
+
+def test_the_document():
+    doc = regmap.by_name(regmap.load(ROOT / "doc" / "registers.md"))
+    # the rows the logic bench reads, each present (their values are the document's to give)
+    for name in ("TO_CAL", "TO_ADAPT", "TO_LOCK", "CHECK_LEN", "CAL_SETTLE", "CAL_VOTE",
+                 "LMS_STEP", "LMS_LARGE", "LMS_SMALL", "LMS_CONV", "LEVEL_MIN", "STATUS", "ID",
+                 "H1", "H2", "LEVEL", "TRIM_OVR_13", "TRIM_13"):
+        assert name in doc, name
+    assert doc["TRIM_OVR_0"][0] == 0x20 and doc["TRIM_13"][0] == 0x3D
+
+
+def test_mutant_patches_are_marked_and_apply():
+    """Each mutant of tests/mutants/ says first that it is a deliberate test bug and applies to
+    the RTL of this tree (patch --dry-run; they were written against main's 9e418ec, and an RTL
+    that moves needs them regenerated)."""
+    import shutil
+    import subprocess
+    patches = sorted((ROOT / "tests" / "mutants").glob("*.patch"))
+    assert len(patches) >= 16
+    assert shutil.which("patch"), "the patch tool is not installed: the test can't run"
+    for p in patches:
+        assert p.read_text().startswith("Deliberate test bug"), p.name
+        r = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-d", str(ROOT),
+                            "-i", str(p)], capture_output=True, text=True)
+        assert r.returncode == 0, f"{p.name}: {r.stdout}{r.stderr}"
