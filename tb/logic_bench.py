@@ -93,8 +93,8 @@ CAUSE = {0: "none", 1: "cal_end_low", 2: "cal_end_high", 3: "cal_timeout",
          4: "adapt_timeout", 5: "adapt_level", 6: "lock_timeout", 7: "prbs_errors",
          8: "lock_lost"}
 # seconds for one bench run: a last guard only. Every wait of tb/rafter_tb.sv is bounded by a
-# count of word clocks (the longest, a training's poll, 160000; the watchdog 1000000 clk_i
-# periods, about 40 s of this machine's CPU), so no verdict rests on this wall-clock limit.
+# count of word clocks (the longest, the train mode's poll, 300000; the watchdog 1000000 clk_i
+# periods, about 45 s of this machine's CPU), so no verdict rests on this wall-clock limit.
 RUN_TIMEOUT = 900
 BUILD_TIMEOUT = 1200
 

@@ -32,6 +32,14 @@ module rafter_reset_tb;
 
   always #5 clk_i = ~clk_i;
 
+  // Bound: every wait of this bench is on clk_w_o edges (bus_ready, bus_write) or counts of
+  // clk_i; a watchdog on the bench's own clk_i ends a run whose clk_w_o stopped, far above the
+  // run's own length (about 5700 clk_i periods).
+  initial begin
+    repeat (50000) @(posedge clk_i);
+    $fatal(1, "watchdog: 50000 clk_i periods passed (the run takes about 5700): clk_w_o stopped?");
+  end
+
   integer seed = 12345;
   integer checks = 0;
   integer errors = 0;

@@ -502,7 +502,7 @@ module rafter_tb;
     src = SrcModel;
     do_reset();
     plusarg_writes();
-    if (!$value$plusargs("max_words=%d", max_words)) max_words = 160000;
+    if (!$value$plusargs("max_words=%d", max_words)) max_words = 300000;
     if (!$value$plusargs("mission=%d", mission)) mission = 8192;
     trace_fd = 0;
     if ($value$plusargs("trace=%s", trace)) begin
@@ -650,11 +650,17 @@ module rafter_tb;
     // Stop the checker before the first word that holds a period after the file: at the
     // falling edge m the next word holds the periods of edges m - DecLag + 2 and + 3; a
     // write of CTRL.chk_hold now takes effect at the divided edge that would count it.
-    forever begin
+    waiting = "the end of the replay's codes";
+    for (int n = 0; ; n++) begin
       int m;
       @(negedge clk_w_o);
       reg_we_i = 1'b0;
       m = cyc_now();
+      // a word clock takes two periods of the file: its end comes within file_lines / 2 + 8
+      if (n > file_lines / 2 + 64) begin
+        bound_hit("the end of the replay's codes", n);
+        break;
+      end
       if (ring_line[(m - DecLag + 3) % Ring] == -2 || ring_line[(m - DecLag + 2) % Ring] == -2) begin
         reg_addr_i  = AddrCtrl;
         reg_wdata_i = ctrl | 16'h0040;
@@ -914,7 +920,15 @@ module rafter_tb;
     $display("reset_output_errors = %0d", bad);
     @(negedge clk_i);
     rst_ni = 1'b1;
-    bus_ready();
+    waiting = "clk_w_o after the second reset (resetmid)";
+    fork
+      bus_ready();
+      begin
+        repeat (64) @(posedge clk_i);
+        $fatal(1, "the DUT's word clock clk_w_o did not start within 64 ckw periods of the second release");
+      end
+    join_any
+    disable fork;
     repeat (2) @(negedge clk_w_o);
     bus_read(AddrStatus, st);
     $display("after_reset_status = %0d", st);
