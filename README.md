@@ -328,6 +328,69 @@ after the background LMS is cleared (three new cases: a write now cancels the LM
 flight, `rtl/rafter_lms.sv`; on the RTL before, LEVEL written as 2683/1024 read back 2681 or
 2469), the lock lost in CHECK and in TRAINED, and BITS read in halves.
 
+### The logic bench's cases for issue 19, and its mutants
+
+Issue 19's review ran the logic bench with fourteen mutants of the RTL and found nine that it
+passed with failures = 0. The bench now has a case aimed at each (`tb/logic_bench.py`, its
+docstring lists them): each corner's trims against the model's best within half a trim step
+(`trims_switch_point`: on the RTL of 9e418ec the worst is 0.23 of a step further from the idle
+value than the best code, ss, 2.73 mV; the always-c and always-c+1 mutants below 0.72 to 1.0
+of a step, up to 5.39 and 6.12 mV, the review's figures); the calibration's choice of c or c + 1, its ends at exactly
+half ones and CAL_SETTLE's lower bound on a deterministic comparator source of the bench (no
+noise, exact counts; the choice is right from CAL_SETTLE 4 up and wrong at 3, against
+`doc/registers.md`'s "about 4 words"); TO_CAL at its boundary, one word short of a scan step
+and of a search and equal to each; the reset values and the time-outs read from
+`doc/registers.md` (`tb/regmap.py`, tested in `tests/test_regmap.py`), not from
+`rtl/rafter_pkg.sv`; a convergence case that binds (LMS_LARGE and LMS_SMALL 0: ADAPT ended
+after 4 blocks, the taps within LMS_CONV over the last); the LMS's range hold and its rest
+point against its arithmetic's on all-zero codes (h1 written 14 stops at 16.010 codes, the sum
+of the taps rests at 3.510, level and h2 move alike); the DFE's rule at integer thresholds and
+at both ends of its clamp; CTRL.trim_ovr written during CAL; the small step's length in words.
+Every wait of the bench is bounded by a count of word clocks (a never-locking checker now
+fails its cases within 80 CPU s with the build, not at the 900 s wall-clock guard, which stays
+as a last guard only), and a case whose run fails is a failed check of its own while the others
+run.
+
+On the RTL of 9e418ec the bench prints failures = 2 of checks = 92 (helper run h19-bench mut-3,
+its unpatched run): trim_ovr_during_cal (trim_o stays on the search) and small_step_words_2048
+(2304 words), two defects that issue 19's energy work mends in `rtl/`; on a scratch copy with
+the obvious mends it printed failures = 0 of 92 and train_clocks 6724 at each corner (helper
+run h19-bench mend-1, not committed). Its CPU: 26.1 s of bench runs and 70.3 s with the
+Verilator build when that is not reused (`cpu_s`, `cpu_s_with_build`, the same run).
+
+The mutants (`tests/mutants/*.patch`, deliberate test bugs written against the RTL of main at
+9e418ec; the RTL's restructuring moves their context and they are then regenerated) run with
+`make mutants` (`tests/mutants/run.py`: each patch on a copy of `rtl/`, the bench on it, caught
+when a check fails that the unpatched copy passes). The whole run took 1272 CPU s (886
+s wall, one bench at a time), so it is a make target, not part of CI. Its last result (helper
+run h19-bench mut-3):
+
+| mutant (tests/mutants/) | result | by which checks, or the reason it is a miss | CPU s |
+|---|---|---|---|
+| cal_choice_always_c | caught | tt.trims_switch_point, ss.trims_switch_point, ff.trims_switch_point, cal_choice_c_or_c1, cal_end_low_at_half, cal_settle_lower_bound, cal_timeout_at_200 | 70 |
+| cal_choice_always_c1 | caught | tt.trims_switch_point, ss.trims_switch_point, ff.trims_switch_point, cal_choice_c_or_c1, cal_end_low_at_half, cal_settle_lower_bound, cal_timeout_at_200 | 71 |
+| cal_end_low_at_least_half | caught | cal_end_low_at_half | 76 |
+| cal_timeout_one_word_late | caught | cal_timeout_at_24, cal_timeout_at_199 | 74 |
+| dfe_low_clamp_removed | caught | dfe_rule_random_codes_d | 73 |
+| dfe_threshold_tie | caught | dfe_rule_random_codes_b, dfe_rule_random_codes_c | 75 |
+| gray_decoder_as_encoder | caught | 55 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.trims_vs_model, tt.prbs_after_training, ... | 75 |
+| lms_half7_3p75 | caught | lms_fixed_point_reference | 73 |
+| lms_range_hold_removed | caught | lms_tap_range_hold | 77 |
+| lms_sign | caught | 34 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.prbs_after_training, tt.replay_model_codes, ... | 71 |
+| pins_reversed | caught | 67 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.trims_vs_model, tt.prbs_after_training, ... | 74 |
+| prbs_never_locks | caught | 34 checks, among them tt.trained, tt.train_clocks, tt.prbs_after_training, tt.replay_model_codes, tt.calend_3_31_in, ... | 80 |
+| rst_fall_stage_removed | not caught | timing only: the falling-edge reset stage changes when the word clock's reset is released against clk_w, not what the logic does in a cycle-based simulation; the flow's timing (the SDC's crossing) is its check | 78 |
+| seq_convergence_always_true | caught | adapt_convergence_binds | 79 |
+| to_cal_reset_halved | caught | registers_readback | 78 |
+| weak_neighbour_ignored | caught | tt.calend_3_31_in, ff.calend_3_31_in, tt.calend_13_0_in, cal_end_low_at_half | 77 |
+
+The one miss is a listed one: the falling-edge reset stage (`rtl/rafter_rst_fall.sv`) decides
+when the word clock's reset is released against clk_w, which a cycle-based simulation of the
+logic does not see; the flow's timing of that crossing is its check. The issue does not name
+the review's two mutants in the DFE's and the LMS's arithmetic: dfe_threshold_tie and
+lms_half7_3p75 are this bench's choice of one each (dfe_low_clamp_removed is aimed at the
+clamp's case).
+
 ### The IBIS file of the input, and the model a board team loads
 
 `ibis/rafter.ibs` (generated by `ibis/generate.py` from ngspice at tt, ss and ff; typ tt) is IBIS

@@ -844,3 +844,24 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   22.5 + 1.3, ber 9.1 + 16.7 in a healthy run), figures with no meaning. They are skipped with
   a line that says so; the bench exits as before, and the training row is judged (under the
   fault the row ber_estimate then has no figure).
+- **The logic bench passed the slips of issue 19's review** (the calibration's last choice
+  always c or always c + 1, cal_end_low at "at least half", the tap range hold removed, TO_CAL's
+  reset value halved, the calibration time-out one word late, the convergence test always true,
+  slips in the DFE's and the LMS's arithmetic) with failures = 0: its trims were allowed one
+  whole trim code, its time-outs a window of four words, its reset values came from rafter_pkg
+  itself, no case reached the range hold, the DFE's clamp, an integer threshold or a
+  convergence that binds, and a never-locking checker left the BITS case waiting until the
+  900 s wall-clock limit. Fix (helper h19-bench): a case for each (tb/logic_bench.py; the trims'
+  switching points against the model's best within half a trim step, the calibration's rules
+  on a deterministic comparator source of the bench, the reset values and time-outs read from
+  doc/registers.md), every wait bounded by a count of word clocks, and the mutants as patches
+  in tests/mutants/ with their runner (`make mutants`; README's table).
+- **trim_o stayed on the calibration's search when CTRL.trim_ovr was written during CAL**
+  (rtl/rafter_core.sv, the trims' mux takes the search first) against doc/registers.md's "in
+  every state", and **the small step lasted 2304 words where the first block end at least
+  LMS_SMALL = 2048 words in is 2048** (rtl/rafter_seq.sv ws_q, a registered comparison a word
+  behind at the eighth block end). The logic bench's cases trim_ovr_during_cal and
+  small_step_words_2048 fail on the RTL of 9e418ec for these reasons; on a scratch copy with
+  the obvious mends (the override first in the mux; ws_q compares words_q + 2) both pass and
+  the bench prints failures = 0 of 92, train_clocks 6724 at each corner (helper run h19-bench
+  mend-1, not committed). The RTL's mend is issue 19's energy work (rtl/ is its).
