@@ -866,3 +866,27 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   searches +-31 mV, since the mean reach lies 78.6 to 110.2 mV from code 16 over the corners
   (CI run of 15e1467); a point it misses is searched again over +-255.5 mV. At tt (run
   trim-tt-1) no point needed that; under the trim fault (run trim-fault-tt-1) all 28 ends did.
+
+## The logic bench and the slips it passed (issue 19, helper h19-bench)
+
+- **The logic bench passed the slips of issue 19's review** (the calibration's last choice
+  always c or always c + 1, cal_end_low at "at least half", the tap range hold removed, TO_CAL's
+  reset value halved, the calibration time-out one word late, the convergence test always true,
+  slips in the DFE's and the LMS's arithmetic) with failures = 0: its trims were allowed one
+  whole trim code, its time-outs a window of four words, its reset values came from rafter_pkg
+  itself, no case reached the range hold, the DFE's clamp, an integer threshold or a
+  convergence that binds, and a never-locking checker left the BITS case waiting until the
+  900 s wall-clock limit. Fix (helper h19-bench): a case for each (tb/logic_bench.py; the trims'
+  switching points against the model's best within half a trim step, the calibration's rules
+  on a deterministic comparator source of the bench, the reset values and time-outs read from
+  doc/registers.md), every wait bounded by a count of word clocks, and the mutants as patches
+  in tests/mutants/ with their runner (`make mutants`; README's table).
+- **trim_o stayed on the calibration's search when CTRL.trim_ovr was written during CAL**
+  (rtl/rafter_core.sv, the trims' mux takes the search first) against doc/registers.md's "in
+  every state", and **the small step lasted 2304 words where the first block end at least
+  LMS_SMALL = 2048 words in is 2048** (rtl/rafter_seq.sv ws_q, a registered comparison a word
+  behind at the eighth block end). The logic bench's cases trim_ovr_during_cal and
+  small_step_words_2048 fail on the RTL of 9e418ec for these reasons; on a scratch copy with
+  the obvious mends (the override first in the mux; ws_q compares words_q + 2) both pass and
+  the bench prints failures = 0 of 92, train_clocks 6724 at each corner (helper run h19-bench
+  mend-1, not committed). The RTL's mend is issue 19's energy work (rtl/ is its).
