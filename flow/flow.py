@@ -27,8 +27,13 @@ port buffer's input from a leaf of clk_w's register tree). Figures:
   hold_slack_ns   worst hold slack, a session with the fast (BC: FF, 0.77 V, 25 C) libraries alone
   violations      router DRC: the last DRT-0199 count of the detailed route's log
   cells, core_area_um2, flow_power_*_mw: the flow's own final reports
-  power_mw, energy_pj_bit: a session with the typical (TC) libraries and the lane's activity
-                  (see ACTIVITY below), over 12 Gb/s
+  logic_power_trained_mw, logic_energy_trained_pj_bit (over 12 Gb/s), logic_power_adapt_mw,
+  logic_energy_adapt_pj_bit: a session with the typical (TC) libraries at the switching
+                  activity of the logic bench itself (tb/logic_bench.py activity: the RTL
+                  trained in Verilator on tests/cases/model's tt model, seed 1), in TRAINED with
+                  the register bus idle and in ADAPT, 2048 word clocks each; then by module
+                  (module_M_cells, _flops, _trained_mw, _adapt_mw) and how much of the netlist
+                  took the bench's activity (activity_*)
 One corner a session, as signoff times: with both corners in one session, a divided clock gets
 the slow corner's latency up to its divider at the fast corner too (signoff help closing).
 """
@@ -73,14 +78,20 @@ CORES_CAP = 8
 # the flow repaired at.
 SESSIONS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
 
-# The lane's toggle rate, set in the sessions (sta_corner.tcl): each bit of the eight codes
-# changes with probability 1/2 at each ckw edge (PRBS7 data: a code bit is as often equal as not
-# to the one a ckw period before), 0.5 transitions a 1.5 GHz period; every other pin, the word
-# logic, 0.5 transitions a 750 MHz word clock (a random word each word clock; registers that
-# hold still while data flows, as the trims and the register block, are counted as toggling
-# too: an upper estimate); the register bus idle and rst_ni held high (0); the clocks toggle
-# twice a period.
-ACTIVITY = {"code_i": 0.5, "word": 0.5, "reg_bus": 0.0, "rst_ni": 0.0}
+# The switching activity of the typical session: the logic bench's own (tb/logic_bench.py
+# activity, into the run folder's activity/), the RTL trained in Verilator on this model with
+# this seed, in its two windows (ADAPT; TRAINED with the bus idle) of ACTIVITY_WORDS word clocks.
+# Until issue 19 the session set the lane's toggle rate with set_power_activity -global, which
+# in this OpenSTA overrides every other setting and every constant (the bus, the resets and the
+# tie cells toggled too): those figures (power_mw, energy_pj_bit) are gone.
+ACTIVITY_MODEL = ("tests/cases/model/rafter_rx_tt.ami", "tests/cases/model/channel_tt.txt")
+ACTIVITY_SEED = 1
+ACTIVITY_WORDS = 2048
+ACTIVITY_TIMEOUT = 1800           # seconds: the bench's build with --trace and its two runs
+WINDOWS = ("trained", "adapt")
+# at least this share of the netlist's registers must take the bench's activity by name (all of
+# them did on the runs of issue 19); fewer means the names no longer map, and the figure fails
+MIN_REGISTERS_FROM_BENCH = 0.95
 
 
 class FlowError(RuntimeError):
@@ -228,11 +239,43 @@ def dirs(out):
     return {k: base / k / sub for k in ("results", "logs", "reports")}
 
 
+CELLS_FILE = "sta_typical_cells.txt"   # the typical session's cells, power and nets
+
+
+def run_activity(out, root=ROOT):
+    """tb/logic_bench.py activity into out/activity (log out/activity.log)."""
+    ami, channel = (Path(root) / f for f in ACTIVITY_MODEL)
+    run_logged([sys.executable, str(Path(root) / "tb" / "logic_bench.py"), "activity",
+                "--ami", str(ami), "--channel", str(channel), "--seed", str(ACTIVITY_SEED),
+                "--words", str(ACTIVITY_WORDS), "--out", str(Path(out) / "activity"),
+                "--model-dir", str(Path(root) / "model" / "ami")],
+               out, Path(out) / "activity.log", ACTIVITY_TIMEOUT)
+    for w in WINDOWS:
+        for f in (f"{w}.vcd", f"activity_{w}.txt"):
+            if not (Path(out) / "activity" / f).is_file():
+                raise FlowError(f"the logic bench's activity wrote no activity/{f}")
+
+
+def run_session(out, corner, stage=None):
+    """One measuring session (sta_corner.tcl) at one library corner, its log sta_CORNER.log.
+    stage: an earlier stage's database without SPEF (a short run while working; its figures are
+    refused by figures())."""
+    extra = [f"CORNERS={corner}", f"{corner.upper()}_LIB_FILES=$({SESSIONS[corner]})",
+             f"RUN_SCRIPT={Path(out) / 'inputs' / STA_TCL.name}",
+             f"RUN_LOG_NAME_STEM=rafter_sta_{corner}"]
+    if corner == "typical":
+        extra += [f"RAFTER_ACTIVITY_DIR={Path(out) / 'activity'}",
+                  f"RAFTER_CELLS_FILE={Path(out) / CELLS_FILE}"]
+    if stage:
+        extra.append(f"RAFTER_STA_STAGE={stage}")
+    run_logged(make_cmd(out, "run", extra), out, Path(out) / f"sta_{corner}.log", STA_TIMEOUT)
+
+
 def run_flow(out, root=ROOT):
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     # every run from scratch: ORFS's make would take an older run's results as up to date
-    for old in ["orfs", "inputs", "layout.png"] + [f"sta_{c}.log" for c in SESSIONS]:
+    for old in ["orfs", "inputs", "activity", "layout.png", CELLS_FILE] + [f"sta_{c}.log" for c in SESSIONS]:
         p = out / old
         if p.is_dir():
             shutil.rmtree(p)
@@ -242,14 +285,13 @@ def run_flow(out, root=ROOT):
     print(f"# flow: {DESIGN} on {PLATFORM}, NUM_CORES={cores()}, run folder {out}", flush=True)
     t0 = time.monotonic()
     c0 = os.times()
+    # the bench's activity first (a minute): a bench that can't give it fails the run before
+    # the flow's hour
+    run_activity(out, root)
     run_logged(make_cmd(out, "finish"), out, out / "flow.log", MAKE_TIMEOUT)
     t_flow = time.monotonic() - t0
-    for corner, libs in SESSIONS.items():
-        run_logged(make_cmd(out, "run", [f"CORNERS={corner}", f"{corner.upper()}_LIB_FILES=$({libs})",
-                                         f"RUN_SCRIPT={out / 'inputs' / STA_TCL.name}", f"RUN_LOG_NAME_STEM=rafter_sta_{corner}",
-                                         f"RAFTER_ACTIVITY_CODES={ACTIVITY['code_i']}",
-                                         f"RAFTER_ACTIVITY_WORD={ACTIVITY['word']}"]),
-                   out, out / f"sta_{corner}.log", STA_TIMEOUT)
+    for corner in SESSIONS:
+        run_session(out, corner)
     d = dirs(out)
     gds = d["results"] / "6_final.gds"
     if not gds.is_file():
@@ -289,32 +331,82 @@ def read_route_drc(path):
 
 
 # the names that sta_corner.tcl prints as `rafter_sta NAME = VALUE`, and those that must be numbers
-STA_NUMBERS = ("setup_slack_ps", "hold_slack_ps", "power_w", "power_internal_w",
-               "power_switching_w", "power_leakage_w", "registers", "unclocked_registers",
-               "setup_violations", "hold_violations", "activity_clk_i_registers",
-               "activity_clk_w_registers")
-STA_WORDS = ("corner", "libraries", "setup_from", "setup_to", "hold_from", "hold_to")
+STA_NUMBERS = ("setup_slack_ps", "hold_slack_ps", "registers", "unclocked_registers",
+               "setup_violations", "hold_violations")
+STA_WORDS = ("corner", "libraries", "database", "setup_from", "setup_to", "hold_from", "hold_to")
+# the typical session's, for each window (WINDOW_NAME)
+POWER_NUMBERS = ("window_ps", "input_ports", "input_ports_from_vcd", "registers",
+                 "registers_from_bench", "registers_unmatched", "tie_cells_constant",
+                 "check_nets", "check_bench_toggles", "check_propagated_toggles",
+                 "power_registers_only_w", "nets_from_bench", "output_pins_user",
+                 "output_pins_vcd", "output_pins_propagated", "output_pins_constant",
+                 "output_pins_clock", "output_pins_global", "output_pins_input",
+                 "output_pins_unknown", "output_pins_all", "power_internal_w",
+                 "power_switching_w", "power_leakage_w", "power_sequential_w",
+                 "power_combinational_w", "power_clock_w", "power_w", "cells_power_w")
+FINAL_DATABASE = "6_final.odb with 6_final.spef"
 
 
 def read_sta(path):
     """One session's figures (sta_corner.tcl's `rafter_sta NAME = VALUE` lines, ending with
-    `rafter_sta done`)."""
+    `rafter_sta done`); the typical session's power figures too, as fig[WINDOW][NAME]."""
     text = _text(path)
     found = dict(re.findall(r"^rafter_sta (\w+) = (.*?)\s*$", text, re.M))
     if not re.search(r"^rafter_sta done\s*$", text, re.M):
         raise FlowError(f"{path}: the session did not finish (no `rafter_sta done`)")
-    fig = {}
-    for k in STA_NUMBERS:
+
+    def number(k):
         if k not in found:
             raise FlowError(f"{path}: no figure {k}")
         if not re.fullmatch(NUM, found[k]):
             raise FlowError(f"{path}: unparsed figure {k} = {found[k]!r}")
-        fig[k] = float(found[k])
+        return float(found[k])
+
+    fig = {k: number(k) for k in STA_NUMBERS}
     for k in STA_WORDS:
         if not found.get(k):
             raise FlowError(f"{path}: no {k}")
         fig[k] = found[k]
+    if fig["corner"] == "typical":
+        for w in WINDOWS:
+            fig[w] = {k: number(f"{w}_{k}") for k in POWER_NUMBERS}
+        if not found.get("cells_file"):
+            raise FlowError(f"{path}: no cells_file")
+        fig["cells_file"] = found["cells_file"]
     return fig
+
+
+def check_activity(path, w, f):
+    """The typical session's activity, window w: a mapping that annotates nothing, a global or
+    default activity anywhere, or a power that does not add up fails (never a zero)."""
+    where = f"{path}, window {w}"
+    if f["registers"] <= 0 or f["registers_from_bench"] < MIN_REGISTERS_FROM_BENCH * f["registers"]:
+        raise FlowError(f"{where}: {f['registers_from_bench']:.0f} of {f['registers']:.0f} "
+                        f"registers took the bench's activity by name (at least "
+                        f"{MIN_REGISTERS_FROM_BENCH:.0%}): the netlist's names no longer map "
+                        f"onto the RTL's")
+    if f["input_ports_from_vcd"] < f["input_ports"] - 1:
+        raise FlowError(f"{where}: {f['input_ports_from_vcd']:.0f} of {f['input_ports']:.0f} "
+                        f"input ports (clk_i aside) from the VCD")
+    if f["output_pins_global"] or f["output_pins_input"] or f["output_pins_unknown"]:
+        raise FlowError(f"{where}: output pins with a global ({f['output_pins_global']:.0f}), "
+                        f"default input ({f['output_pins_input']:.0f}) or unknown "
+                        f"({f['output_pins_unknown']:.0f}) activity")
+    if f["window_ps"] <= 0 or not f["power_w"] > 0:
+        raise FlowError(f"{where}: window {f['window_ps']} ps, power {f['power_w']} W")
+    if abs(f["cells_power_w"] - f["power_w"]) > 1e-3 * f["power_w"]:
+        raise FlowError(f"{where}: the cells' power sums to {f['cells_power_w']} W, the "
+                        f"design's is {f['power_w']} W")
+
+
+def read_activity_head(path):
+    """The header of the bench's activity file (tb/logic_activity.py): its `# key = value`
+    lines and from_ps, to_ps."""
+    head = dict(re.findall(r"^# (\w+) = (\S+)\s*$", _text(path), re.M))
+    for k in ("model", "seed", "first_word", "words"):
+        if k not in head:
+            raise FlowError(f"{path}: no `# {k} = ` line")
+    return head
 
 
 def read_finish_report(path):
@@ -358,6 +450,187 @@ def read_metrics(path):
     return fig
 
 
+# ------------------------------------------------------------------------------ by module
+# The rows of the table by module: rafter_core's instances, the top's own logic, and the clock
+# and reset cells. The flow's netlist is flattened: a register keeps its RTL name
+# (u_lms.inc_q[5]$_DFF_PN0_), a gate that synthesis made does not (_09754_), and nor does a
+# buffer of a later stage. So a gate is put where its output goes (module_table).
+MODULES = ("u_lms", "u_regs", "u_cal", "u_dfe", "u_seq", "u_deser", "u_prbs", "top", "clock_reset")
+# the instances whose registers and cells are the clock and reset cells: the divider (with its
+# kit clock buffer u_clkdiv.u_clkbuf.u_buf) and the reset synchronisers
+CLOCK_RESET = ("u_clkdiv", "u_rst_fast", "u_rst_w", "u_rst_fall")
+CLOCK_RESET_PORTS = ("clk_i", "rst_ni")
+# the divider's phase output is data (rafter_deser's phase): its gates are not clock cells
+CLOCK_RESET_DATA = ("u_clkdiv.phase_o",)
+PHYSICAL = re.compile(r"^(TAPCELL|FILLER|DECAP)")
+
+
+def read_cells(path):
+    """sta_corner.tcl's cells file: ({name: (lib_cell, kind, power_adapt_w, power_trained_w,
+    [(pin, direction, is_clock, net)])}, {port: direction})."""
+    cells, ports = {}, {}
+    for n, ln in enumerate(_text(path).splitlines(), 1):
+        if ln.startswith("#") or not ln.strip():
+            continue
+        f = ln.split()
+        if f[0] == "port" and len(f) == 3:
+            ports[f[1]] = f[2]
+            continue
+        if len(f) < 5 or f[2] not in ("reg", "gate"):
+            raise FlowError(f"{path}:{n}: not a cell line")
+        try:
+            pa, pt = float(f[3]), float(f[4])
+        except ValueError:
+            raise FlowError(f"{path}:{n}: unparsed power {f[3]!r} {f[4]!r}")
+        if not (pa >= 0 and pt >= 0):
+            raise FlowError(f"{path}:{n}: power {f[3]} {f[4]}")
+        pins = []
+        for p in f[5:]:
+            m = re.fullmatch(r"([^:=]+):(input|output|inout|bidirect|internal)(:clock)?=(.+)", p)
+            if not m:
+                raise FlowError(f"{path}:{n}: pin {p!r} not understood")
+            pins.append((m.group(1), m.group(2), bool(m.group(3)), m.group(4)))
+        if f[0] in cells:
+            raise FlowError(f"{path}:{n}: cell {f[0]} twice")
+        cells[f[0]] = (f[1], f[2], pa, pt, pins)
+    if not cells:
+        raise FlowError(f"{path}: no cell")
+    if not ports:
+        raise FlowError(f"{path}: no port line")
+    return cells, ports
+
+
+def _scope(name):
+    return name.split(".", 1)[0] if "." in name else ""
+
+
+def _outs(cell):
+    return [net for _, d, _, net in cell[4] if d == "output"]
+
+
+def module_table(cells, ports):
+    """Cells, flops and power by module (MODULES): a register by its name's first scope (u_lms.x:
+    u_lms; a scope of CLOCK_RESET: clock_reset; none: top). A gate whose inputs all come from the
+    clock and reset sources (the ports clk_i and rst_ni, the clock and reset registers, the
+    divider's kit buffer) or from tie cells is a clock or reset cell (the trees). A tie cell
+    goes with most of the cells it drives. Every other gate goes to the module of most of the
+    register inputs (clock pins aside) and output ports (top) that its output reaches through
+    gates; those that reach more than one module are counted as shared (their power too).
+    Physical cells (taps, fillers) are left out and counted."""
+    logic = {n: c for n, c in cells.items() if not PHYSICAL.match(c[0])}
+    driver, loads = {}, {}
+    for name, c in logic.items():
+        for _, d, clk, net in c[4]:
+            if d == "output":
+                driver[net] = name
+            elif d == "input":
+                loads.setdefault(net, []).append((name, clk))
+    home = {}
+    for name, c in logic.items():
+        if c[1] == "reg":
+            s = _scope(name)
+            home[name] = "clock_reset" if s in CLOCK_RESET else s if s in MODULES else "top"
+    ties = {n for n, c in logic.items() if re.match(r"TIE(HI|LO)", c[0])}
+    tie_nets = {net for n in ties for net in _outs(logic[n])}
+    cr_nets = set(CLOCK_RESET_PORTS)
+    for name, c in logic.items():
+        if _scope(name) in CLOCK_RESET and not name.startswith(CLOCK_RESET_DATA):
+            cr_nets.update(_outs(c))
+            if c[1] == "gate":
+                home[name] = "clock_reset"
+    changed = True
+    while changed:
+        changed = False
+        for name, c in logic.items():
+            if name in home or name in ties:
+                continue
+            ins = [net for _, d, _, net in c[4] if d == "input"]
+            if ins and any(n in cr_nets for n in ins) and all(n in cr_nets or n in tie_nets for n in ins):
+                home[name] = "clock_reset"
+                cr_nets.update(_outs(c))
+                changed = True
+    # the endpoints that a gate's output reaches, as a bit mask: a bit a register, one for
+    # the output ports
+    bit_module = [home[n] for n, c in logic.items() if c[1] == "reg"]
+    bit_of = {n: i for i, n in enumerate(n for n, c in logic.items() if c[1] == "reg")}
+    port_bit = len(bit_module)
+    bit_module.append("top")
+    out_ports = {p for p, d in ports.items() if d == "output"}
+    reach = {}
+
+    def cone(start):
+        stack = [(start, False)]
+        while stack:
+            c, expanded = stack.pop()
+            if c in reach:
+                continue
+            mask, nxt = 0, []
+            for net in _outs(logic[c]):
+                if net in out_ports:
+                    mask |= 1 << port_bit
+                for ld, clk in loads.get(net, ()):
+                    if clk or ld in ties or home.get(ld) == "clock_reset" and logic[ld][1] == "gate":
+                        continue
+                    if logic[ld][1] == "reg":
+                        mask |= 1 << bit_of[ld]
+                    else:
+                        nxt.append(ld)
+            todo = [n for n in nxt if n not in reach]
+            if todo and not expanded:
+                stack.append((c, True))
+                stack.extend((n, False) for n in todo)
+                continue
+            for n in nxt:
+                mask |= reach.get(n, 0)   # a loop through gates (none expected) adds nothing
+            reach[c] = mask
+        return reach[start]
+
+    masks = dict.fromkeys(MODULES, 0)
+    for b, m in enumerate(bit_module):
+        masks[m] |= 1 << b
+    extra = {"shared_cells": 0, "shared_adapt_w": 0.0, "shared_trained_w": 0.0,
+             "unreached_cells": 0,
+             "physical_cells": len(cells) - len(logic),
+             "unknown_scopes": sorted({_scope(n) for n, c in logic.items() if c[1] == "reg"
+                                       and _scope(n) and _scope(n) not in MODULES + CLOCK_RESET})}
+    for name, c in logic.items():
+        if name in home or name in ties:
+            continue
+        mask = cone(name)
+        votes = {m: bin(mask & masks[m]).count("1") for m in MODULES}
+        best = max(MODULES, key=lambda m: (votes[m], -MODULES.index(m)))
+        if votes[best] == 0:
+            extra["unreached_cells"] += 1
+            best = "top"
+        elif sum(1 for v in votes.values() if v) > 1:
+            extra["shared_cells"] += 1
+            extra["shared_adapt_w"] += c[2]
+            extra["shared_trained_w"] += c[3]
+        home[name] = best
+    for t in ties:
+        votes = {}
+        for net in _outs(logic[t]):
+            for ld, _ in loads.get(net, ()):
+                if ld in home:
+                    votes[home[ld]] = votes.get(home[ld], 0) + 1
+        home[t] = max(MODULES, key=lambda m: (votes.get(m, 0), -MODULES.index(m))) if votes else "top"
+    rows = {m: {"cells": 0, "flops": 0, "flops_enable": 0, "ties": 0, "adapt_w": 0.0,
+                "trained_w": 0.0} for m in MODULES}
+    for name, c in logic.items():
+        r = rows[home[name]]
+        r["cells"] += 1
+        r["adapt_w"] += c[2]
+        r["trained_w"] += c[3]
+        if c[1] == "reg":
+            r["flops"] += 1
+            # Yosys's enable flops: $_DFFE_..., $_SDFFE_..., $_DFFSRE_...
+            if re.search(r"\$_S?DFF(SR)?E_", name):
+                r["flops_enable"] += 1
+        if name in ties:
+            r["ties"] += 1
+    return rows, extra
+
+
 def figures(out):
     """Every figure of a finished run folder, with where it came from."""
     out = Path(out)
@@ -366,6 +639,8 @@ def figures(out):
     for c, f in sta.items():
         if f["corner"] != c:
             raise FlowError(f"sta_{c}.log: the session names corner {f['corner']}")
+        if f["database"] != FINAL_DATABASE:
+            raise FlowError(f"sta_{c}.log: the session read {f['database']}, not {FINAL_DATABASE}")
         if f["unclocked_registers"] != 0:
             raise FlowError(f"sta_{c}.log: {f['unclocked_registers']:.0f} registers have no "
                             f"clock, so their paths are not timed")
@@ -397,13 +672,92 @@ def figures(out):
          "6_finish.rpt: report_power Total at corner slow (the flow's default activity)"),
         ("flow_power_fast_mw", fpow["fast"] * 1e3,
          "6_finish.rpt: report_power Total at corner fast (the flow's default activity)"),
-        ("power_mw", t["power_w"] * 1e3,
-         f"sta_typical.log: report_power Total, typical libraries ({t['libraries']}), "
-         f"code_i {ACTIVITY['code_i']} transitions a clk_i period, every other pin "
-         f"{ACTIVITY['word']} a clk_w period, register bus and rst_ni 0 (register outputs as "
-         f"OpenSTA took them: {t['activity_clk_i_registers']:.3f} transitions a clk_i period, "
-         f"{t['activity_clk_w_registers']:.3f} a clk_w period)"),
-        ("energy_pj_bit", t["power_w"] / BITS_PER_S * 1e12, "power_mw over 12 Gb/s"),
+    ]
+    return rows + power_figures(out, t)
+
+
+def power_figures(out, t, stage_ok=False):
+    """The logic's power at the bench's activity (the typical session t, its cells file and the
+    bench's activity files in out): both windows, then by module. stage_ok: take a session of
+    an earlier stage's database too (a short run while working; never for the bench)."""
+    out = Path(out)
+    if t["database"] != FINAL_DATABASE and not stage_ok:
+        raise FlowError(f"sta_typical.log: the session read {t['database']}, not {FINAL_DATABASE}")
+    head = {}
+    for w in WINDOWS:
+        check_activity(out / "sta_typical.log", w, t[w])
+        head[w] = read_activity_head(out / "activity" / f"activity_{w}.txt")
+    cells, ports = read_cells(out / t["cells_file"])
+    table, extra = module_table(cells, ports)
+    if extra["unknown_scopes"]:
+        raise FlowError(f"{t['cells_file']}: registers of scopes that no row takes: "
+                        f"{', '.join(extra['unknown_scopes'])}")
+    for w in WINDOWS:
+        total = sum(r[f"{w}_w"] for r in table.values())
+        if abs(total - t[w]["power_w"]) > 1e-3 * t[w]["power_w"]:
+            raise FlowError(f"{t['cells_file']}: the rows sum to {total} W in {w}, the design "
+                            f"to {t[w]['power_w']} W (cells left out?)")
+    what = {"trained": "TRAINED with the register bus idle", "adapt": "ADAPT (the LMS adapting)"}
+    rows = []
+    for w in WINDOWS:
+        f, h = t[w], head[w]
+        src = (f"sta_typical.log: report_power Total, typical libraries ({t['libraries']}), "
+               f"{t['database']}, at the logic bench's activity in {what[w]}: "
+               f"activity/activity_{w}.txt and {w}.vcd (tb/logic_bench.py activity: rafter_tb "
+               f"train on {h['model']}, seed {h['seed']}, {h['words']} word clocks from word "
+               f"{h['first_word']}); {f['registers_from_bench']:.0f} of {f['registers']:.0f} "
+               f"register outputs and {f['nets_from_bench']:.0f} nets of RTL names from the "
+               f"bench, {f['input_ports_from_vcd']:.0f} of {f['input_ports']:.0f} input ports by "
+               f"read_vcd, {f['tie_cells_constant']:.0f} tie cells constant, "
+               f"{f['output_pins_propagated']:.0f} of {f['output_pins_all']:.0f} output pins "
+               f"propagated by OpenSTA")
+        rows += [
+            (f"logic_power_{w}_mw", f["power_w"] * 1e3, src),
+            (f"logic_energy_{w}_pj_bit", f["power_w"] / BITS_PER_S * 1e12,
+             f"logic_power_{w}_mw over 12 Gb/s"),
+            (f"logic_power_{w}_clock_mw", f["power_clock_w"] * 1e3,
+             f"sta_typical.log: the Clock group of report_power ({w})"),
+            (f"logic_power_{w}_registers_only_mw", f["power_registers_only_w"] * 1e3,
+             f"sta_typical.log: the same before the {f['nets_from_bench']:.0f} nets of RTL "
+             f"names took the bench's activity (registers, ports and ties only; the rest "
+             f"propagated)"),
+            (f"activity_{w}_check_ratio", f["check_propagated_toggles"] / f["check_bench_toggles"]
+             if f["check_bench_toggles"] > 0 else float("nan"),
+             f"sta_typical.log: on the {f['check_nets']:.0f} nets of RTL names driven by a gate, "
+             f"the toggles that OpenSTA propagated from the registers and ports over the "
+             f"bench's ({f['check_propagated_toggles']:.0f} / {f['check_bench_toggles']:.0f})"),
+        ]
+    f = t["trained"]
+    rows += [
+        ("activity_registers", int(f["registers"]), "sta_typical.log: all_registers"),
+        ("activity_registers_from_bench", int(f["registers_from_bench"]),
+         "sta_typical.log: register output pins set from the bench by the register's name"),
+        ("activity_nets_from_bench", int(f["nets_from_bench"]),
+         "sta_typical.log: gate-driven nets of RTL names set from the bench"),
+        ("activity_pins_propagated", int(f["output_pins_propagated"]),
+         f"sta_typical.log: output pins of origin propagated, of {f['output_pins_all']:.0f}"),
+    ]
+    src = (f"{t['cells_file']}: the typical session's cells by flow.module_table (registers by "
+           f"name, gates to the module of most of the register inputs their outputs reach, the "
+           f"clock and reset trees apart; {extra['shared_cells']} gates reach more than one "
+           f"module; {extra['physical_cells']} tap and filler cells left out)")
+    for m in MODULES:
+        r = table[m]
+        rows += [
+            (f"module_{m}_cells", r["cells"], src),
+            (f"module_{m}_flops", r["flops"], f"{t['cells_file']}: registers of {m}"),
+            (f"module_{m}_flops_enable", r["flops_enable"],
+             f"{t['cells_file']}: of them Yosys's enable flops ($_DFFE_)"),
+            (f"module_{m}_trained_mw", r["trained_w"] * 1e3,
+             f"{t['cells_file']}: the cells' power in TRAINED"),
+            (f"module_{m}_adapt_mw", r["adapt_w"] * 1e3,
+             f"{t['cells_file']}: the cells' power in ADAPT"),
+        ]
+    rows += [
+        ("module_shared_cells", extra["shared_cells"],
+         f"{t['cells_file']}: gates whose outputs reach registers of more than one module"),
+        ("module_shared_trained_mw", extra["shared_trained_w"] * 1e3,
+         f"{t['cells_file']}: their power in TRAINED (in their modules' rows)"),
     ]
     return rows
 

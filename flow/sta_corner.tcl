@@ -16,15 +16,27 @@ foreach f $libs {
     if {[regexp {_([A-Z]+VT_[A-Z]+)_} [file tail $f] -> t] && $t ni $tags} { lappend tags $t }
 }
 
-read_db $::env(RESULTS_DIR)/6_final.odb
-read_spef $::env(RESULTS_DIR)/6_final.spef
+# The flow's final database with its SPEF. RAFTER_STA_STAGE (never set by flow.py: a short run
+# while working on this script) names an earlier stage's database (2_floorplan, 3_place, ...),
+# read without SPEF and with ideal clocks; the log says which, and flow.py takes figures only
+# from a session of 6_final with its SPEF.
+set stage 6_final
+if {[info exists ::env(RAFTER_STA_STAGE)] && $::env(RAFTER_STA_STAGE) ne ""} {
+    set stage $::env(RAFTER_STA_STAGE)
+}
+read_db $::env(RESULTS_DIR)/$stage.odb
+set spef [expr {$stage eq "6_final" ? "$::env(RESULTS_DIR)/6_final.spef" : ""}]
+if {$spef ne ""} { read_spef $spef }
 # The project's SDC, with the tree built and one corner loaded: its one-corner form, with the
 # generated clock clk_w_o on the port (see the SDC). The SPEF is read again after it (a load
 # that the SDC sets is timed wrongly until then, signoff help timing).
-set ::clock_tree_built 1
+set ::clock_tree_built [expr {$spef ne ""}]
 source $::env(RAFTER_SDC)
-set_propagated_clock [all_clocks]
-read_spef $::env(RESULTS_DIR)/6_final.spef
+if {$spef ne ""} {
+    set_propagated_clock [all_clocks]
+    read_spef $spef
+}
+put database [expr {$spef ne "" ? "6_final.odb with 6_final.spef" : "$stage.odb without SPEF, ideal clocks"}]
 
 put corner $corner
 put libraries [join $tags " "]
@@ -52,40 +64,214 @@ puts "---- worst hold paths ($corner)"
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded
 report_clock_min_period
 
-# Power at the lane's toggle rate (flow.py's ACTIVITY): each code bit changes with probability
-# 1/2 at each ckw edge; every other pin, the word logic, with probability 1/2 at each word
-# clock (a random word a word clock, which the data path sees; logic that holds still, as the
-# trims and the register block while data flows, is counted as toggling too, so this is an
-# upper estimate); the register bus and rst_ni are static; the clocks toggle twice a period.
-# Activities are counted a clk_i period here: OpenSTA's -global took the fastest clock's period
-# whatever -clock said. (Propagated from the inputs alone, the word clock's registers came out
-# static; seeded at their outputs and propagated through the gates, the adder trees compounded
-# it to 40 mW: neither is used.)
-set codes [get_ports {code_i[*]}]
-set others {}
-foreach p [all_inputs -no_clocks] { if {[lsearch -exact $codes $p] < 0} { lappend others $p } }
-set per_clk_i [expr {[get_property [get_clocks clk_i] period] / [get_property [get_clocks clk_w] period]}]
-set_power_activity -global -clock clk_i -activity [expr {$::env(RAFTER_ACTIVITY_WORD) * $per_clk_i}]
-set_power_activity -input_ports $codes -activity $::env(RAFTER_ACTIVITY_CODES) -clock clk_i
-set_power_activity -input_ports $others -activity 0
-report_power
-# what OpenSTA propagated: the mean activity of the registers' outputs of each clock, in
-# transitions a period of that clock
-foreach clk {clk_i clk_w} {
-    set period [get_property [get_clocks $clk] period]
-    set sum 0.0
-    set n 0
-    foreach pin [all_registers -clock $clk -output_pins] {
-        set sum [expr {$sum + [lindex [get_property $pin activity] 0]}]
-        incr n
+# Power (the typical session only, flow.py gives it RAFTER_ACTIVITY_DIR): the switching activity
+# of the logic bench itself (tb/logic_bench.py activity: rafter_core in Verilator, trained on the
+# model), in two windows counted in word clocks, adapt (the LMS adapting) and trained (the bus
+# idle). Per window:
+#   - the ports: OpenSTA's read_vcd of the window's VCD, scope rafter_tb/dut (the bench's DUT);
+#     in the flattened netlist only the top's ports have the names the VCD gives (u_lms/x is a
+#     pin of an instance u_lms, which the flat netlist does not have);
+#   - the registers: each flop of the netlist by its name, which Yosys takes from the RTL
+#     register and bit (u_lms.inc_q[5]$_DFF_PN0_ is u_lms.inc_q[5]), its output pin set to that
+#     bit's toggles and time high over the window from activity_WINDOW.txt (QN: the complement's
+#     time high) with set_power_activity -pins;
+#   - the tie cells' outputs: constant (density 0, duty 1 or 0);
+#   - the nets that keep an RTL signal's name (Yosys names a net after the RTL wire it carries),
+#     driven by a gate: that bit's activity on the driver pin, after a check of what OpenSTA
+#     would have propagated there (check_*, and the power with registers and ports alone:
+#     power_registers_only_w);
+#   - every other pin: propagated by OpenSTA from those through the gates.
+# No -global and no -input: in this OpenSTA -global overrides every other setting and every
+# constant (issue 19), and -input would stand for ports that the VCD has anyway.
+# Printed a window: how many register outputs and nets got the bench's activity, how many output
+# pins of each origin after propagation, the check, the power; and into
+# sta_typical_cells.txt each cell's power in both windows with its pins' nets (flow.py's table
+# by module).
+proc read_activity {path} {
+    set fh [open $path r]
+    set tab [dict create]
+    set head [dict create]
+    while {[gets $fh line] >= 0} {
+        if {[string index $line 0] eq "#" || [string trim $line] eq ""} { continue }
+        set f [split [string trim $line] " "]
+        if {[llength $f] == 2} {
+            dict set head [lindex $f 0] [lindex $f 1]
+        } elseif {[llength $f] == 3} {
+            dict set tab [lindex $f 0] [lrange $f 1 2]
+        } else {
+            error "sta_corner.tcl: $path: line '$line'"
+        }
     }
-    if {$n == 0} { error "sta_corner.tcl: no register outputs of $clk" }
-    put activity_${clk}_registers [format %.4f [expr {$sum / $n * $period * 1e-12}]]
+    close $fh
+    foreach k {window from_ps to_ps} {
+        if {![dict exists $head $k]} { error "sta_corner.tcl: $path: no $k line" }
+    }
+    return [list [dict get $head from_ps] [dict get $head to_ps] $tab]
 }
-array set keys {}
-lassign [sta::design_power [sta::parse_scene keys]] internal switching leakage total
-put power_internal_w $internal
-put power_switching_w $switching
-put power_leakage_w $leakage
-put power_w $total
+
+proc origin_of {pin} { return [lindex [get_property $pin activity] 2] }
+
+if {$corner eq "typical"} {
+    if {![info exists ::env(RAFTER_ACTIVITY_DIR)]} {
+        error "sta_corner.tcl: the typical session needs RAFTER_ACTIVITY_DIR (the bench's activity)"
+    }
+    set adir $::env(RAFTER_ACTIVITY_DIR)
+    array set keys {}
+    set scene [sta::parse_scene keys]
+    set regs [all_registers -cells]
+    set leaves [get_cells *]
+    set cell_power [dict create]
+    foreach win {adapt trained} {
+        set vcd $adir/$win.vcd
+        set table $adir/activity_$win.txt
+        foreach f [list $vcd $table] {
+            if {![file exists $f]} { error "sta_corner.tcl: $f missing" }
+        }
+        lassign [read_activity $table] from_ps to_ps tab
+        set span [expr {double($to_ps - $from_ps)}]
+        if {$span <= 0} { error "sta_corner.tcl: $table: window of $span ps" }
+        put ${win}_window_ps [format %.0f $span]
+        # the ports, by OpenSTA's own reader
+        read_vcd -scope rafter_tb/dut $vcd
+        set nvcd 0
+        foreach port [all_inputs] {
+            set o [lindex [get_property $port activity] 2]
+            if {$o eq "vcd"} { incr nvcd }
+        }
+        put ${win}_input_ports [llength [all_inputs]]
+        put ${win}_input_ports_from_vcd $nvcd
+        # the registers, by name
+        set nreg 0
+        set nmatched 0
+        set unmatched {}
+        foreach r $regs {
+            incr nreg
+            set name [get_full_name $r]
+            regsub {\$_[A-Za-z0-9_]+$} $name {} bit
+            if {![dict exists $tab $bit]} {
+                lappend unmatched $name
+                continue
+            }
+            lassign [dict get $tab $bit] toggles high
+            set density [expr {$toggles / $span}]
+            set duty [expr {$high / $span}]
+            set outs [get_pins -of_objects $r -filter "direction == output"]
+            if {[llength $outs] == 0} { error "sta_corner.tcl: register $name has no output pin" }
+            foreach q $outs {
+                set pn [get_property $q lib_pin_name]
+                set d [expr {[string match *N $pn] ? 1.0 - $duty : $duty}]
+                set_power_activity -pins $q -density $density -duty [format %.6f $d]
+            }
+            incr nmatched
+        }
+        put ${win}_registers $nreg
+        put ${win}_registers_from_bench $nmatched
+        put ${win}_registers_unmatched [llength $unmatched]
+        if {[llength $unmatched] > 0} {
+            puts "rafter_sta_note registers with no RTL bit in $table: [lrange $unmatched 0 19]"
+        }
+        # tie cells: their outputs are constants (this OpenSTA gives them the default input
+        # activity, origin "input", 0.1 transitions a clk_i period)
+        set nties 0
+        foreach c $leaves {
+            set ref [get_property $c ref_name]
+            if {![regexp {^TIE(HI|LO)} $ref -> level]} { continue }
+            foreach q [get_pins -of_objects $c -filter "direction == output"] {
+                set_power_activity -pins $q -density 0 -duty [expr {$level eq "HI" ? 1 : 0}]
+            }
+            incr nties
+        }
+        put ${win}_tie_cells_constant $nties
+        # the propagation checked, before the named nets are set: the nets that keep an RTL name
+        # and are driven by a gate, the propagated toggles against the bench's (summed)
+        set named {}
+        set bench 0.0
+        set prop 0.0
+        foreach net [get_nets *] {
+            set nm [get_full_name $net]
+            if {![dict exists $tab $nm]} { continue }
+            set drv [get_pins -quiet -of_objects $net -filter "direction == output"]
+            if {[llength $drv] != 1} { continue }
+            if {[origin_of $drv] ne "propagated"} { continue }
+            lappend named [list $drv $nm]
+            set bench [expr {$bench + [lindex [dict get $tab $nm] 0]}]
+            set prop [expr {$prop + [lindex [get_property $drv activity] 0] * $span * 1e-12}]
+        }
+        put ${win}_check_nets [llength $named]
+        put ${win}_check_bench_toggles [format %.1f $bench]
+        put ${win}_check_propagated_toggles [format %.1f $prop]
+        set pw [sta::design_power $scene]
+        put ${win}_power_registers_only_w [lindex $pw 3]
+        # then those nets from the bench too (their driver pin; duty as the RTL bit's)
+        foreach pair $named {
+            lassign $pair drv nm
+            lassign [dict get $tab $nm] toggles high
+            set_power_activity -pins $drv -density [expr {$toggles / $span}] \
+                -duty [format %.6f [expr {$high / $span}]]
+        }
+        put ${win}_nets_from_bench [llength $named]
+        # origins of every leaf output pin, after propagation
+        set origins [dict create]
+        foreach c $leaves {
+            foreach q [get_pins -of_objects $c -filter "direction == output"] {
+                dict incr origins [origin_of $q]
+            }
+        }
+        foreach o {user vcd propagated constant clock global input unknown} {
+            set n [expr {[dict exists $origins $o] ? [dict get $origins $o] : 0}]
+            put ${win}_output_pins_${o} $n
+        }
+        put ${win}_output_pins_all [tcl::mathop::+ 0 {*}[dict values $origins]]
+        puts "---- power, window $win"
+        report_power
+        set pw [sta::design_power $scene]
+        lassign [lrange $pw 0 3] internal switching leakage total
+        put ${win}_power_internal_w $internal
+        put ${win}_power_switching_w $switching
+        put ${win}_power_leakage_w $leakage
+        put ${win}_power_sequential_w [lindex $pw 7]
+        put ${win}_power_combinational_w [lindex $pw 11]
+        put ${win}_power_clock_w [lindex $pw 15]
+        put ${win}_power_w $total
+        set sum 0.0
+        foreach c $leaves {
+            set p [lindex [sta::instance_power $c $scene] 3]
+            dict lappend cell_power [get_full_name $c] $p
+            set sum [expr {$sum + $p}]
+        }
+        put ${win}_cells_power_w $sum
+        # the named nets back to propagation, so that the next window's check sees them so
+        foreach pair $named { unset_power_activity -pins [lindex $pair 0] }
+    }
+    # every cell: name, cell, reg or gate, power in adapt and trained (W), then its pins as
+    # PIN:DIRECTION[:clock]=NET
+    set path [file normalize sta_typical_cells.txt]
+    if {[info exists ::env(RAFTER_CELLS_FILE)]} { set path $::env(RAFTER_CELLS_FILE) }
+    set fh [open $path w]
+    puts $fh "# written by flow/sta_corner.tcl (typical session): cell lib_cell kind power_adapt_w power_trained_w pins"
+    puts $fh "# and the top's ports: port NAME DIRECTION"
+    foreach port [get_ports *] {
+        puts $fh "port [get_full_name $port] [get_property $port direction]"
+    }
+    set regset [dict create]
+    foreach r $regs { dict set regset [get_full_name $r] 1 }
+    foreach c $leaves {
+        set name [get_full_name $c]
+        set kind [expr {[dict exists $regset $name] ? "reg" : "gate"}]
+        set pins {}
+        foreach p [get_pins -of_objects $c] {
+            set net [get_nets -quiet -of_objects $p]
+            if {$net eq ""} { continue }
+            set dir [get_property $p direction]
+            set tag "[get_property $p lib_pin_name]:$dir"
+            if {[get_property $p is_register_clock]} { append tag ":clock" }
+            lappend pins "$tag=[get_full_name $net]"
+        }
+        lassign [dict get $cell_power $name] pa pt
+        puts $fh "$name [get_property $c ref_name] $kind $pa $pt [join $pins { }]"
+    }
+    close $fh
+    put cells_file [file tail $path]
+    put cells [llength $leaves]
+}
 puts "rafter_sta done"

@@ -21,6 +21,12 @@ folder that already holds a build of the same sources):
          check, then `failures = N` and `checks = M`. Exits non-zero when a build or a run
          fails (a check that can't run is a failure too).
 
+  activity --ami F --channel F --out DIR [--seed N] [--words N]
+         the logic's switching activity (tb/logic_activity.py): two train runs of a build with
+         --trace (OUT/build_trace), each dumping one window of N word clocks (2048): ADAPT and
+         TRAINED with the bus idle; writes DIR/adapt.vcd, trained.vcd and activity_adapt.txt,
+         activity_trained.txt (per bit: toggles and time high) for the flow's typical session.
+
 --model-dir (default model/ami) names the model's sources: the files of SRCS in its Makefile
 are compiled into the bench. Verilator from the machine, -j 2 (the project's limit).
 
@@ -51,6 +57,8 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+
+import logic_activity
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -103,10 +111,10 @@ def _digest(paths, extra):
     return h.hexdigest()
 
 
-def build(bdir, model_dir, jobs=2):
+def build(bdir, model_dir, jobs=2, trace=False):
     """Verilate and compile the bench into bdir; return the binary. Reuses a build of the
     same sources (digest of every source, the model headers, the Verilator version and the
-    command)."""
+    command). trace: with --trace (VCD), for the activity dump (the `activity` command)."""
     if shutil.which("verilator") is None:
         raise BenchError("verilator not found")
     model_dir = Path(model_dir).resolve()
@@ -122,7 +130,7 @@ def build(bdir, model_dir, jobs=2):
     stamp = bdir / "stamp"
     cmd = ["verilator", "--binary", "-j", str(jobs), "--timescale", "1ps/1ps",
            "--top-module", "rafter_tb", "-Mdir", str(bdir / "obj"), "-o", "rafter_tb",
-           f"-I{TB_INC.parent}"]
+           f"-I{TB_INC.parent}"] + (["--trace"] if trace else [])
     cmd += [str(f) for f in rtl] + [str(TB_SV), str(TB_DPI)] + [str(s) for s in srcs]
     # -O0 throughout (Verilator's OPT_FAST/OPT_SLOW/OPT_GLOBAL too): with Verilator 5.046 the
     # build took 43 s wall at -O2 and 15 s at -O0, and the runs of `checks` 1 s and 3 s
@@ -624,18 +632,27 @@ def main(argv=None):
     p = sub.add_parser("checks", parents=[common])
     p.add_argument("--ami-dir", required=True)
     sub.add_parser("build", parents=[common])
+    # the logic's switching activity in two windows (tb/logic_activity.py); built with --trace
+    p = sub.add_parser("activity", parents=[common])
+    p.add_argument("--ami", required=True)
+    p.add_argument("--channel", required=True)
+    p.add_argument("--seed", type=int, default=1)
+    p.add_argument("--words", type=int, default=logic_activity.WORDS)
     a = ap.parse_args(argv)
     if not a.out:
         ap.error("--out is required (or $SIGNOFF_DIR)")
     out = Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
+        if a.cmd == "activity":
+            exe = build(a.build or out / "build_trace", a.model_dir, trace=True)
+            return logic_activity.cmd_activity(a, exe)
         exe = build(a.build or out / "build", a.model_dir)
         if a.cmd == "build":
             print(f"bench = {exe}")
             return 0
         return {"train": cmd_train, "replay": cmd_replay, "checks": cmd_checks}[a.cmd](a, exe)
-    except BenchError as e:
+    except (BenchError, logic_activity.ActivityError) as e:
         print(f"error: {e}", file=sys.stderr, flush=True)
         if a.cmd == "checks":
             print("failures = 1")

@@ -1181,6 +1181,66 @@ module rafter_tb;
     $display("bits_wraps = %0d", wraps);
   endtask
 
+  // ------------------------------------------------------------------ activity dump
+  // With +vcd=F (a build with --trace: tb/logic_bench.py activity), the DUT's signals go to the
+  // VCD file F over one window of +vcd_words= word clocks (default 2048), and the run ends at
+  // the window's end. +vcd_window=adapt starts +vcd_skip= words (default 16) after STATUS first
+  // reads ADAPT on the bus (the train scenario's poll); +vcd_window=trained starts when
+  // trained_o has been high and the bus ports have not changed for +vcd_skip= words (the train
+  // scenario's mission; its poll of STATUS, at one address, is no change). Both are seen at the
+  // ports only, at falling edges of clk_w_o. Prints the window's first word and time, the
+  // STATUS states read within it (a mask), the bus port changes within it, trained_o and fail_o
+  // at its end, then `vcd_end = WINDOW`. (Verilator 5.046 dumps the whole bench whatever
+  // $dumpvars names and ignores $dumpoff: so one window a run, ended by $finish.)
+  initial begin
+    string       vcd_file, vcd_win;
+    int          vcd_words, vcd_skip, quiet, changes, seen, w0;
+    longint      t0;
+    logic [23:0] bus, bus_last;
+    if ($value$plusargs("vcd=%s", vcd_file)) begin
+      if (!$value$plusargs("vcd_window=%s", vcd_win)) $fatal(1, "+vcd_window= missing");
+      if (vcd_win != "adapt" && vcd_win != "trained") $fatal(1, "+vcd_window=%s: adapt or trained", vcd_win);
+      if (!$value$plusargs("vcd_words=%d", vcd_words)) vcd_words = 2048;
+      if (!$value$plusargs("vcd_skip=%d", vcd_skip)) vcd_skip = 16;
+      quiet = 0;
+      bus_last = '0;
+      forever begin
+        @(negedge clk_w_o);
+        bus = {reg_addr_i, reg_wdata_i, reg_we_i, rst_ni};
+        quiet = (bus == bus_last && trained_o) ? quiet + 1 : 0;
+        bus_last = bus;
+        if (vcd_win == "adapt" && rst_ni && !reg_we_i && reg_addr_i == AddrStatus
+            && reg_rdata_o[2:0] == StAdapt) break;
+        if (vcd_win == "trained" && trained_o && quiet >= vcd_skip) break;
+      end
+      if (vcd_win == "adapt") repeat (vcd_skip) @(negedge clk_w_o);
+      $dumpfile(vcd_file);
+      $dumpvars(0, dut);
+      w0 = w_count;
+      t0 = $time;
+      changes = 0;
+      seen = 0;
+      for (int i = 0; i < vcd_words; i++) begin
+        @(negedge clk_w_o);
+        bus = {reg_addr_i, reg_wdata_i, reg_we_i, rst_ni};
+        if (bus != bus_last) changes++;
+        bus_last = bus;
+        if (!reg_we_i && reg_addr_i == AddrStatus) seen |= 1 << reg_rdata_o[2:0];
+      end
+      $display("vcd_window = %s", vcd_win);
+      $display("vcd_first_word = %0d", w0);
+      $display("vcd_words = %0d", w_count - w0);
+      $display("vcd_from_ps = %0d", t0);
+      $display("vcd_to_ps = %0d", $time);
+      $display("vcd_states_read = %0d", seen);
+      $display("vcd_bus_changes = %0d", changes);
+      $display("vcd_trained_port = %0d", trained_o);
+      $display("vcd_fail_port = %0d", fail_o);
+      $display("vcd_end = %s", vcd_win);
+      $finish;
+    end
+  end
+
   initial begin
     string mode;
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "+mode= missing");

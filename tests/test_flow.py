@@ -36,8 +36,9 @@ def test_good_run_folder():
     assert rows["core_area_um2"][0] == pytest.approx(4308.22)
     assert rows["flow_power_slow_mw"][0] == pytest.approx(0.457)
     assert rows["flow_power_fast_mw"][0] == pytest.approx(0.725)
-    assert rows["power_mw"][0] == pytest.approx(0.48)
-    assert rows["energy_pj_bit"][0] == pytest.approx(4.8e-4 / 12e9 * 1e12)
+    # the power at the bench's activity: tests/test_flow_power.py
+    assert rows["logic_power_trained_mw"][0] == pytest.approx(2.813e-2)
+    assert "power_mw" not in rows and "energy_pj_bit" not in rows   # the -global figures, gone
     for name, (value, src) in rows.items():
         assert src, name
 
@@ -47,7 +48,7 @@ def test_good_run_folder_prints_every_figure_with_its_source(capsys):
     out = capsys.readouterr().out.splitlines()
     names = [ln.split(" = ")[0] for ln in out if " = " in ln and not ln.startswith("from:")]
     for need in ("setup_slack_ns", "hold_slack_ns", "violations", "cells", "core_area_um2",
-                 "power_mw", "energy_pj_bit"):
+                 "logic_power_trained_mw", "logic_energy_trained_pj_bit"):
         assert need in names
     # each figure line is followed by its from: line
     for i, ln in enumerate(out):

@@ -6,3 +6,10 @@ sessions' logs (sta_corner.tcl's `rafter_sta NAME = VALUE` lines), the detailed 
 section (6_finish.rpt). They were written by hand for the test, in the formats of a real run;
 the figures are made up. `good/` is a whole run folder; the others are single files with one
 fault each.
+
+Since issue 19 the typical session also prints the logic's power at the logic bench's own
+activity in two windows (`rafter_sta adapt_*` and `trained_*`), and `good/` holds what
+flow/flow.py reads beside it: `sta_typical_cells.txt` (the session's cells, their power in both
+windows and their pins' nets: 17 cells, written by hand so that every rule of
+flow.module_table is met once, and summing to the session's power) and `activity/` (the headers
+of tb/logic_bench.py activity's files, with two lines of bits; the VCDs are not kept).
