@@ -394,6 +394,9 @@ def check_activity(path, w, f):
                         f"({f['output_pins_unknown']:.0f}) activity")
     if f["window_ps"] <= 0 or not f["power_w"] > 0:
         raise FlowError(f"{where}: window {f['window_ps']} ps, power {f['power_w']} W")
+    if f["check_nets"] <= 0 or f["check_bench_toggles"] <= 0:
+        raise FlowError(f"{where}: no net of an RTL name with toggles to check the propagation "
+                        f"on ({f['check_nets']:.0f} nets)")
     if abs(f["cells_power_w"] - f["power_w"]) > 1e-3 * f["power_w"]:
         raise FlowError(f"{where}: the cells' power sums to {f['cells_power_w']} W, the "
                         f"design's is {f['power_w']} W")
@@ -721,8 +724,7 @@ def power_figures(out, t, stage_ok=False):
              f"sta_typical.log: the same before the {f['nets_from_bench']:.0f} nets of RTL "
              f"names took the bench's activity (registers, ports and ties only; the rest "
              f"propagated)"),
-            (f"activity_{w}_check_ratio", f["check_propagated_toggles"] / f["check_bench_toggles"]
-             if f["check_bench_toggles"] > 0 else float("nan"),
+            (f"activity_{w}_check_ratio", f["check_propagated_toggles"] / f["check_bench_toggles"],
              f"sta_typical.log: on the {f['check_nets']:.0f} nets of RTL names driven by a gate, "
              f"the toggles that OpenSTA propagated from the registers and ports over the "
              f"bench's ({f['check_propagated_toggles']:.0f} / {f['check_bench_toggles']:.0f})"),

@@ -26,7 +26,13 @@ if {[info exists ::env(RAFTER_STA_STAGE)] && $::env(RAFTER_STA_STAGE) ne ""} {
 }
 read_db $::env(RESULTS_DIR)/$stage.odb
 set spef [expr {$stage eq "6_final" ? "$::env(RESULTS_DIR)/6_final.spef" : ""}]
+set placed [expr {$spef eq "" && [regexp {^[345]_} $stage]}]
 if {$spef ne ""} { read_spef $spef }
+if {$placed} {
+    # a placed stage: its wires estimated from the placement (the platform's RC)
+    source $::env(PLATFORM_DIR)/setRC.tcl
+    estimate_parasitics -placement
+}
 # The project's SDC, with the tree built and one corner loaded: its one-corner form, with the
 # generated clock clk_w_o on the port (see the SDC). The SPEF is read again after it (a load
 # that the SDC sets is timed wrongly until then, signoff help timing).
@@ -36,7 +42,7 @@ if {$spef ne ""} {
     set_propagated_clock [all_clocks]
     read_spef $spef
 }
-put database [expr {$spef ne "" ? "6_final.odb with 6_final.spef" : "$stage.odb without SPEF, ideal clocks"}]
+put database [expr {$spef ne "" ? "6_final.odb with 6_final.spef" : $placed ? "$stage.odb with placement parasitics, ideal clocks" : "$stage.odb without SPEF, ideal clocks"}]
 
 put corner $corner
 put libraries [join $tags " "]
@@ -253,6 +259,7 @@ if {$corner eq "typical"} {
     foreach port [get_ports *] {
         puts $fh "port [get_full_name $port] [get_property $port direction]"
     }
+    set unconnected 0
     set regset [dict create]
     foreach r $regs { dict set regset [get_full_name $r] 1 }
     foreach c $leaves {
@@ -260,18 +267,20 @@ if {$corner eq "typical"} {
         set kind [expr {[dict exists $regset $name] ? "reg" : "gate"}]
         set pins {}
         foreach p [get_pins -of_objects $c] {
+            # a pin with no net (after the tree, get_nets can hand back a null net): left out
             set net [get_nets -quiet -of_objects $p]
-            if {$net eq ""} { continue }
+            if {$net eq "" || [catch {get_full_name $net} netname]} { incr unconnected; continue }
             set dir [get_property $p direction]
             set tag "[get_property $p lib_pin_name]:$dir"
             if {[get_property $p is_register_clock]} { append tag ":clock" }
-            lappend pins "$tag=[get_full_name $net]"
+            lappend pins "$tag=$netname"
         }
         lassign [dict get $cell_power $name] pa pt
         puts $fh "$name [get_property $c ref_name] $kind $pa $pt [join $pins { }]"
     }
     close $fh
     put cells_file [file tail $path]
+    put cells_pins_without_net $unconnected
     put cells [llength $leaves]
 }
 puts "rafter_sta done"

@@ -99,6 +99,8 @@ def test_table_by_module():
     ("rafter_sta trained_power_w = 2.813", "rafter_sta trained_power_w = NaN",
      "unparsed figure trained_power_w"),
     ("rafter_sta adapt_nets_from_bench = 3\n", "", "no figure adapt_nets_from_bench"),
+    ("rafter_sta adapt_check_bench_toggles = 1000.0", "rafter_sta adapt_check_bench_toggles = 0",
+     "no net of an RTL name with toggles"),
     ("rafter_sta cells_file = sta_typical_cells.txt\n", "", "no cells_file"),
 ])
 def test_session_faults_fail(tmp_path, capsys, old, new, match):

@@ -308,6 +308,29 @@ from):
 | energy per bit of the whole slice at tt, the lane's 0.142 and the logic's (pJ/bit) | 0.684 |
 | the flow's cost in that run | 1861 s wall, 6049 CPU s (NUM_CORES = 8, beside the rest of CI) |
 
+**The activity of the logic's power (issue 19).** The power and energy rows of the table
+above are at the activity the flow then set, the lane's toggle rate through
+`set_power_activity -global`, which in this OpenSTA overrides every other setting and every
+constant: the register bus, both reset trees and the 1465 tie cells toggled at half a word clock,
+so those rows are not the trained receiver's. Since issue 19 the flow bench's typical session
+takes the switching activity of the logic bench itself: `tb/logic_bench.py activity` trains
+rafter_core in Verilator on `tests/cases/model`'s tt model (seed 1) and dumps a VCD over 2048
+word clocks in ADAPT (from 16 words after STATUS first reads ADAPT) and over 2048 in TRAINED with
+the register bus idle (the mission after training). The session reads the ports from the VCD
+(`read_vcd -scope rafter_tb/dut`), sets each register's output by its name and each gate-driven
+net that keeps an RTL name from the bench's per-bit table, holds the tie cells constant and lets
+OpenSTA propagate the rest (no -global, no -input). It prints `logic_power_trained_mw`,
+`logic_energy_trained_pj_bit`, the same in ADAPT, the cells, flops and power by module, and how
+much of the netlist took the bench's activity. In a short run of that session (helper run power
+fp1 of issue 19: the flow to the clock tree, the session on `4_cts.odb` with placement parasitics,
+not the routed layout) all 1462 registers and 927 nets took the bench's activity and 8717 output
+pins were propagated; the logic drew 5.17 mW in TRAINED (0.431 pJ/bit) and 5.37 mW in ADAPT
+(0.448 pJ/bit), 1.45 mW of it in the clock tree, which with the lane's 0.142 would put the whole
+slice near 0.57 pJ/bit at tt; the routed figures are the flow bench's in the integration's run.
+On the named nets OpenSTA's propagation gave 2.1 to 2.3 times the bench's toggles (it counts
+every input transition through a gate), so the gates still propagated are an upper estimate;
+`logic_power_*_registers_only_mw` (5 % higher there) shows how far the named nets moved it.
+
 The specification's energy row bounds the data path (0.142 pJ/bit, limit 1.1); the whole
 slice, at 0.684, sits inside that limit too. The flow at NUM_CORES = 2 (`flow.py run --cores
 2`, helper run of issue 14 on 945526b, the machine loaded): the same figures as at eight, 5766

@@ -279,7 +279,7 @@ and the timing repair after the tree in POST_CTS_TCL with the SDC read again
 (`flow/rafter_core.sdc`: the 1.5 GHz clock on clk_i in ps, the 750 MHz clock generated on the
 divider's buffer, input delays from the lane's demultiplexer, output and bus delays on
 `clk_w_o`, a 5 % derate). Then one OpenROAD session a library corner on the routed design with
-its parasitics: setup at SS, hold at FF, and the power at the lane's toggle rate.
+its parasitics: setup at SS, hold at FF, and the power at TT (its activity: below the table).
 From the flow bench in the CI run of 15e1467 (with issue 14's Gray decoders at the code inputs;
 `build/signoff/rafter/spec/flow/tt/command.log`, each figure with the report it was read from):
 
@@ -296,6 +296,29 @@ From the flow bench in the CI run of 15e1467 (with issue 14's Gray decoders at t
 | energy per bit of the logic at 12 Gb/s (pJ/bit) | 0.542 | |
 | energy per bit of the whole slice at tt: the lane's data path 0.142 (lane bench, same run) and the logic 0.542 (pJ/bit) | 0.684 | the specification's 1.1 bounds the data path |
 | cost | 1861 s wall, 6049 CPU s (NUM_CORES = 8, beside the rest of CI) | |
+
+**The activity of the logic's power (issue 19).** The power and energy rows of the table
+above are at the activity the flow then set, the lane's toggle rate through
+`set_power_activity -global`, which in this OpenSTA overrides every other setting and every
+constant: the register bus, both reset trees and the 1465 tie cells toggled at half a word clock,
+so those rows are not the trained receiver's. Since issue 19 the flow bench's typical session
+takes the switching activity of the logic bench itself: `tb/logic_bench.py activity` trains
+rafter_core in Verilator on `tests/cases/model`'s tt model (seed 1) and dumps a VCD over 2048
+word clocks in ADAPT (from 16 words after STATUS first reads ADAPT) and over 2048 in TRAINED with
+the register bus idle (the mission after training). The session reads the ports from the VCD
+(`read_vcd -scope rafter_tb/dut`), sets each register's output by its name and each gate-driven
+net that keeps an RTL name from the bench's per-bit table, holds the tie cells constant and lets
+OpenSTA propagate the rest (no -global, no -input). It prints `logic_power_trained_mw`,
+`logic_energy_trained_pj_bit`, the same in ADAPT, the cells, flops and power by module, and how
+much of the netlist took the bench's activity. In a short run of that session (helper run power
+fp1 of issue 19: the flow to the clock tree, the session on `4_cts.odb` with placement parasitics,
+not the routed layout) all 1462 registers and 927 nets took the bench's activity and 8717 output
+pins were propagated; the logic drew 5.17 mW in TRAINED (0.431 pJ/bit) and 5.37 mW in ADAPT
+(0.448 pJ/bit), 1.45 mW of it in the clock tree, which with the lane's 0.142 would put the whole
+slice near 0.57 pJ/bit at tt; the routed figures are the flow bench's in the integration's run.
+On the named nets OpenSTA's propagation gave 2.1 to 2.3 times the bench's toggles (it counts
+every input transition through a gate), so the gates still propagated are an upper estimate;
+`logic_power_*_registers_only_mw` (5 % higher there) shows how far the named nets moved it.
 
 The layout is `doc/layout.png` (the bench's PNG of that run's GDS, KLayout). What the cells
 are (helper run of issue 14 at NUM_CORES = 2 on 945526b, the final report): 6045

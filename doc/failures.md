@@ -844,3 +844,48 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   22.5 + 1.3, ber 9.1 + 16.7 in a healthy run), figures with no meaning. They are skipped with
   a line that says so; the bench exits as before, and the training row is judged (under the
   fault the row ber_estimate then has no figure).
+
+## Logic: the power at the bench's own activity (issue 19 item 1, helper "power")
+- **The logic's power was not at the activity it stated.** flow/sta_corner.tcl set
+  `set_power_activity -global` and then `-input_ports`; in this OpenSTA the global activity
+  overrides every other setting and every constant (the issue's finding: the bus, both reset
+  trees and the tie cells at half a word clock). Fix: no -global and no -input; the ports from
+  the logic bench's VCD (`read_vcd -scope rafter_tb/dut`), the registers and the gate-driven nets
+  of RTL names from the bench's per-bit table, the tie cells constant, the rest propagated;
+  tests/test_flow_power.py fails any -global or -input in the session script.
+- **Tie cells at the default input activity.** With nothing global set, OpenSTA gave the 1465
+  tie cells' outputs the default input activity (origin `input`: 0.1 transitions a clk_i period
+  at duty 0.5), so the flops' SETN pins were "low" half the time. Fix: the session sets each tie
+  output constant (density 0, duty 1 or 0); flow.py fails a session with any output pin of
+  origin input, global or unknown. With SETN held high the flops' clock-pin power is the full
+  one: on the floorplan database of helper run power fp1 the registers-only power in ADAPT rose
+  from 3.29 to 3.66 mW.
+- **read_vcd maps only the ports onto the flattened netlist.** `read_vcd -scope rafter_tb/dut`
+  looks each VCD variable up as a pin path (u_lms/inc_q[5]), and the flat netlist has no
+  instance u_lms: it annotated the top's 156 port pins alone ("Annotated 156 pin activities":
+  49 inputs with clk_i, 107 outputs). Fix: the registers by name (Yosys keeps the RTL register and bit,
+  `u_lms.inc_q[5]$_DFF_PN0_`): 1462 of 1462 matched on run power fp1, set with
+  `set_power_activity -pins` on QN (duty complemented); the nets that keep an RTL name likewise.
+- **Verilator's dump has no window.** Verilator 5.046 dumps the whole bench whatever
+  `$dumpvars` names and ignores `$dumpoff`; its SAIF writer prints the absolute time as
+  DURATION and counts a bit that is 1 when the dump opens as a transition. Fix: VCD, one window
+  a run (the run ends by `$finish` at the window's end; OpenSTA's read_vcd takes the span from
+  the first to the last time stamp and counts no transition at the first value, and so does
+  tb/logic_activity.py).
+- **The first TRAINED window was not bus-idle.** It started as soon as trained_o was high and
+  the bus ports had held for 16 words: the poll of STATUS during training reads one address, so
+  the bus had "held" for thousands of words, and the window met the 27 bus changes of the reads
+  after training. Fix: the quiet count runs only while trained_o is high; the window now starts
+  at word 7055, in the mission, with 0 bus changes (the sub-command fails any other count).
+- **OpenSTA's propagation doubles the toggles of the logic.** On the 933 nets that keep an RTL
+  name, the toggles that OpenSTA propagated from the registers and ports were 2.13 (ADAPT) and
+  2.32 (TRAINED) times the bench's (run power fp1): its transition density treats the inputs of
+  a gate as independent and counts every input transition through (a glitch model), while the
+  RTL's are zero-delay. Taken: those nets set from the bench too (the propagation then starts
+  from them), and the registers-only power printed beside it (logic_power_*_registers_only_mw,
+  8 % higher on the floorplan database of run power fp1, 5 % on its clock-tree database). The unnamed gates between them are still propagated; a
+  gate-level simulation of the routed netlist would give them too and was not tried.
+- **The cells file stopped on the clock-tree database.** After the tree, `get_nets -of_objects`
+  handed back a null net for 71 pins (STA-2204, "get_property NULL is not an object", from
+  get_full_name), and the session ended without `rafter_sta done`. Fix: a pin whose net can't be
+  named is left out of the cells file and counted (cells_pins_without_net).
