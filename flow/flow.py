@@ -751,9 +751,11 @@ def power_figures(out, t, stage_ok=False):
             (f"module_{m}_flops_enable", r["flops_enable"],
              f"{t['cells_file']}: of them Yosys's enable flops ($_DFFE_)"),
             (f"module_{m}_trained_mw", r["trained_w"] * 1e3,
-             f"{t['cells_file']}: the cells' power in TRAINED"),
+             f"{t['cells_file']}: the cells' power in TRAINED, at the bench's activity "
+             f"(activity/activity_trained.txt, as logic_power_trained_mw)"),
             (f"module_{m}_adapt_mw", r["adapt_w"] * 1e3,
-             f"{t['cells_file']}: the cells' power in ADAPT"),
+             f"{t['cells_file']}: the cells' power in ADAPT, at the bench's activity "
+             f"(activity/activity_adapt.txt, as logic_power_adapt_mw)"),
         ]
     rows += [
         ("module_shared_cells", extra["shared_cells"],

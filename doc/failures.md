@@ -852,7 +852,10 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   trees and the tie cells at half a word clock). Fix: no -global and no -input; the ports from
   the logic bench's VCD (`read_vcd -scope rafter_tb/dut`), the registers and the gate-driven nets
   of RTL names from the bench's per-bit table, the tie cells constant, the rest propagated;
-  tests/test_flow_power.py fails any -global or -input in the session script.
+  tests/test_flow_power.py fails any -global or -input in the session script. Measured again
+  on the clock-tree database of helper run power fp1 (placement parasitics): the old block gave
+  6.62 mW with code_i at 0.5 and 6.62 mW with it at 0, the load of reg_we_i 3.75e8
+  transitions/s of origin global; the new session 5.17 mW in TRAINED on the same database.
 - **Tie cells at the default input activity.** With nothing global set, OpenSTA gave the 1465
   tie cells' outputs the default input activity (origin `input`: 0.1 transitions a clk_i period
   at duty 0.5), so the flops' SETN pins were "low" half the time. Fix: the session sets each tie
