@@ -288,8 +288,9 @@ def run_flow(out, root=ROOT):
     # the bench's activity first (a minute): a bench that can't give it fails the run before
     # the flow's hour
     run_activity(out, root)
+    t_make = time.monotonic()
     run_logged(make_cmd(out, "finish"), out, out / "flow.log", MAKE_TIMEOUT)
-    t_flow = time.monotonic() - t0
+    t_flow = time.monotonic() - t_make
     for corner in SESSIONS:
         run_session(out, corner)
     d = dirs(out)
@@ -776,8 +777,8 @@ def print_figures(rows, cost=None):
         print(f"from: {src}")
     if cost:
         print(f"wall_s = {cost['wall_s']:.0f}")
-        print(f"from: wall time of make finish ({cost['flow_wall_s']:.0f} s), the three "
-              f"sessions and the PNG")
+        print(f"from: wall time of the logic bench's activity, make finish "
+              f"({cost['flow_wall_s']:.0f} s), the three sessions and the PNG")
         print(f"cpu_s = {cost['cpu_s']:.0f}")
         print("from: user + system time of every child process (os.times), NUM_CORES="
               f"{cores()}")
