@@ -17,9 +17,10 @@ foreach f $libs {
 }
 
 # The flow's final database with its SPEF. RAFTER_STA_STAGE (never set by flow.py: a short run
-# while working on this script) names an earlier stage's database (2_floorplan, 3_place, ...),
-# read without SPEF and with ideal clocks; the log says which, and flow.py takes figures only
-# from a session of 6_final with its SPEF.
+# while working on this script) names an earlier stage's database (2_floorplan, 3_place, 4_cts,
+# ...), read without SPEF (a placed one with its wires estimated from the placement) and with
+# ideal clocks; the log says which, and flow.py takes figures only from a session of 6_final
+# with its SPEF.
 set stage 6_final
 if {[info exists ::env(RAFTER_STA_STAGE)] && $::env(RAFTER_STA_STAGE) ne ""} {
     set stage $::env(RAFTER_STA_STAGE)
@@ -112,7 +113,7 @@ proc read_activity {path} {
     foreach k {window from_ps to_ps} {
         if {![dict exists $head $k]} { error "sta_corner.tcl: $path: no $k line" }
     }
-    return [list [dict get $head from_ps] [dict get $head to_ps] $tab]
+    return [list [dict get $head window] [dict get $head from_ps] [dict get $head to_ps] $tab]
 }
 
 proc origin_of {pin} { return [lindex [get_property $pin activity] 2] }
@@ -133,7 +134,8 @@ if {$corner eq "typical"} {
         foreach f [list $vcd $table] {
             if {![file exists $f]} { error "sta_corner.tcl: $f missing" }
         }
-        lassign [read_activity $table] from_ps to_ps tab
+        lassign [read_activity $table] twin from_ps to_ps tab
+        if {$twin ne $win} { error "sta_corner.tcl: $table is window $twin, not $win" }
         set span [expr {double($to_ps - $from_ps)}]
         if {$span <= 0} { error "sta_corner.tcl: $table: window of $span ps" }
         put ${win}_window_ps [format %.0f $span]
