@@ -314,8 +314,9 @@ much of the netlist took the bench's activity. In a short run of that session (h
 fp1 of issue 19: the flow to the clock tree, the session on `4_cts.odb` with placement parasitics,
 not the routed layout) all 1462 registers and 927 nets took the bench's activity and 8717 output
 pins were propagated; the logic drew 5.17 mW in TRAINED (0.431 pJ/bit) and 5.37 mW in ADAPT
-(0.448 pJ/bit), 1.45 mW of it in the clock tree, which with the lane's 0.142 would put the whole
-slice near 0.57 pJ/bit at tt; the routed figures are the flow bench's in the integration's run.
+(0.448 pJ/bit), 1.45 mW of it in the clock tree (the old -global activity gave 6.62 mW on the
+same database, with code_i at 0.5 or at 0 alike), which with the lane's 0.142 would put the
+whole slice near 0.57 pJ/bit at tt; the routed figures are the flow bench's in the integration's run.
 On the named nets OpenSTA's propagation gave 2.1 to 2.3 times the bench's toggles (it counts
 every input transition through a gate), so the gates still propagated are an upper estimate;
 `logic_power_*_registers_only_mw` (5 % higher there) shows how far the named nets moved it.
