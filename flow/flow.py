@@ -33,7 +33,12 @@ port buffer's input from a leaf of clk_w's register tree). Figures:
                   trained in Verilator on tests/cases/model's tt model, seed 1), in TRAINED with
                   the register bus idle and in ADAPT, 2048 word clocks each; then by module
                   (module_M_cells, _flops, _trained_mw, _adapt_mw) and how much of the netlist
-                  took the bench's activity (activity_*)
+                  took the bench's activity (activity_*): the RTL's registers and named nets,
+                  the gates between them propagated by OpenSTA (an upper estimate: it counts
+                  every input transition through a gate)
+  logic_power_trained_gate_mw, ..._adapt_gate_mw, logic_energy_*_gate_pj_bit, module_M_*_gate_mw:
+                  the same bench run on the flow's own netlist (6_final.v, zero delay), every
+                  pin from its VCD (a lower estimate: no glitch)
 One corner a session, as signoff times: with both corners in one session, a divided clock gets
 the slow corner's latency up to its divider at the fast corner too (signoff help closing).
 """
@@ -242,30 +247,53 @@ def dirs(out):
 CELLS_FILE = "sta_typical_cells.txt"   # the typical session's cells, power and nets
 
 
-def run_activity(out, root=ROOT):
-    """tb/logic_bench.py activity into out/activity (log out/activity.log)."""
+GATE = "typical_gate"                  # the typical session at the gate-level activity
+GATE_CELLS_FILE = "sta_typical_gate_cells.txt"
+
+
+def platform_list(out, var):
+    """A variable of the flow's (a list of the platform's files), from `make print-VAR`."""
+    log = Path(out) / f"print_{var}.log"
+    run_logged(make_cmd(out, f"print-{var}"), out, log, 300)
+    m = re.search(rf"^{var}: (.*)$", log.read_text(), re.M)
+    files = m.group(1).split() if m else []
+    if not files or not all(Path(f).is_file() for f in files):
+        raise FlowError(f"make print-{var}: no list of files ({log})")
+    return files
+
+
+def run_activity(out, root=ROOT, netlist=None):
+    """tb/logic_bench.py activity into out/activity (log out/activity.log), or with netlist (the
+    flow's 6_final.v, its cells modelled from the typical Liberty files) into out/activity_gate."""
     ami, channel = (Path(root) / f for f in ACTIVITY_MODEL)
-    run_logged([sys.executable, str(Path(root) / "tb" / "logic_bench.py"), "activity",
-                "--ami", str(ami), "--channel", str(channel), "--seed", str(ACTIVITY_SEED),
-                "--words", str(ACTIVITY_WORDS), "--out", str(Path(out) / "activity"),
-                "--model-dir", str(Path(root) / "model" / "ami")],
-               out, Path(out) / "activity.log", ACTIVITY_TIMEOUT)
+    name = "activity_gate" if netlist else "activity"
+    cmd = [sys.executable, str(Path(root) / "tb" / "logic_bench.py"), "activity",
+           "--ami", str(ami), "--channel", str(channel), "--seed", str(ACTIVITY_SEED),
+           "--words", str(ACTIVITY_WORDS), "--out", str(Path(out) / name),
+           "--model-dir", str(Path(root) / "model" / "ami")]
+    if netlist:
+        cmd += ["--netlist", str(netlist), "--liberty", *platform_list(out, "TC_NLDM_LIB_FILES")]
+    run_logged(cmd, out, Path(out) / f"{name}.log", ACTIVITY_TIMEOUT)
     for w in WINDOWS:
         for f in (f"{w}.vcd", f"activity_{w}.txt"):
-            if not (Path(out) / "activity" / f).is_file():
-                raise FlowError(f"the logic bench's activity wrote no activity/{f}")
+            if not (Path(out) / name / f).is_file():
+                raise FlowError(f"the logic bench's activity wrote no {name}/{f}")
 
 
 def run_session(out, corner, stage=None):
-    """One measuring session (sta_corner.tcl) at one library corner, its log sta_CORNER.log.
-    stage: an earlier stage's database without SPEF (a short run while working; its figures are
-    refused by figures())."""
-    extra = [f"CORNERS={corner}", f"{corner.upper()}_LIB_FILES=$({SESSIONS[corner]})",
+    """One measuring session (sta_corner.tcl) at one library corner, its log sta_CORNER.log;
+    corner GATE is the typical one at the gate-level activity. stage: an earlier stage's
+    database without SPEF (a short run while working; its figures are refused by figures())."""
+    lib = "typical" if corner == GATE else corner
+    extra = [f"CORNERS={lib}", f"{lib.upper()}_LIB_FILES=$({SESSIONS[lib]})",
              f"RUN_SCRIPT={Path(out) / 'inputs' / STA_TCL.name}",
              f"RUN_LOG_NAME_STEM=rafter_sta_{corner}"]
     if corner == "typical":
         extra += [f"RAFTER_ACTIVITY_DIR={Path(out) / 'activity'}",
                   f"RAFTER_CELLS_FILE={Path(out) / CELLS_FILE}"]
+    elif corner == GATE:
+        extra += [f"RAFTER_ACTIVITY_DIR={Path(out) / 'activity_gate'}",
+                  f"RAFTER_CELLS_FILE={Path(out) / GATE_CELLS_FILE}"]
     if stage:
         extra.append(f"RAFTER_STA_STAGE={stage}")
     run_logged(make_cmd(out, "run", extra), out, Path(out) / f"sta_{corner}.log", STA_TIMEOUT)
@@ -275,7 +303,8 @@ def run_flow(out, root=ROOT):
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     # every run from scratch: ORFS's make would take an older run's results as up to date
-    for old in ["orfs", "inputs", "activity", "layout.png", CELLS_FILE] + [f"sta_{c}.log" for c in SESSIONS]:
+    for old in (["orfs", "inputs", "activity", "activity_gate", "layout.png", CELLS_FILE,
+                 GATE_CELLS_FILE] + [f"sta_{c}.log" for c in list(SESSIONS) + [GATE]]):
         p = out / old
         if p.is_dir():
             shutil.rmtree(p)
@@ -291,9 +320,11 @@ def run_flow(out, root=ROOT):
     t_make = time.monotonic()
     run_logged(make_cmd(out, "finish"), out, out / "flow.log", MAKE_TIMEOUT)
     t_flow = time.monotonic() - t_make
-    for corner in SESSIONS:
-        run_session(out, corner)
     d = dirs(out)
+    # the gate-level activity: the bench on the flow's own netlist (zero delay)
+    run_activity(out, root, netlist=d["results"] / "6_final.v")
+    for corner in list(SESSIONS) + [GATE]:
+        run_session(out, corner)
     gds = d["results"] / "6_final.gds"
     if not gds.is_file():
         raise FlowError(f"{gds} missing after the flow")
@@ -377,9 +408,15 @@ def read_sta(path):
     return fig
 
 
-def check_activity(path, w, f):
+# the gate-level session: at most this share of the output pins may be left to propagation (the
+# VCD of the netlist itself names every pin; on the clock-tree netlist of issue 19 none was)
+MAX_PROPAGATED_GATE = 0.05
+
+
+def check_activity(path, w, f, gate=False):
     """The typical session's activity, window w: a mapping that annotates nothing, a global or
-    default activity anywhere, or a power that does not add up fails (never a zero)."""
+    default activity anywhere, or a power that does not add up fails (never a zero). gate: the
+    session at the gate-level activity, whose pins come from the VCD (no named-net check)."""
     where = f"{path}, window {w}"
     if f["registers"] <= 0 or f["registers_from_bench"] < MIN_REGISTERS_FROM_BENCH * f["registers"]:
         raise FlowError(f"{where}: {f['registers_from_bench']:.0f} of {f['registers']:.0f} "
@@ -395,7 +432,12 @@ def check_activity(path, w, f):
                         f"({f['output_pins_unknown']:.0f}) activity")
     if f["window_ps"] <= 0 or not f["power_w"] > 0:
         raise FlowError(f"{where}: window {f['window_ps']} ps, power {f['power_w']} W")
-    if f["check_nets"] <= 0 or f["check_bench_toggles"] <= 0:
+    if gate:
+        if f["output_pins_propagated"] > MAX_PROPAGATED_GATE * f["output_pins_all"]:
+            raise FlowError(f"{where}: {f['output_pins_propagated']:.0f} of "
+                            f"{f['output_pins_all']:.0f} output pins propagated, not from the "
+                            f"gate-level VCD (at most {MAX_PROPAGATED_GATE:.0%})")
+    elif f["check_nets"] <= 0 or f["check_bench_toggles"] <= 0:
         raise FlowError(f"{where}: no net of an RTL name with toggles to check the propagation "
                         f"on ({f['check_nets']:.0f} nets)")
     if abs(f["cells_power_w"] - f["power_w"]) > 1e-3 * f["power_w"]:
@@ -406,7 +448,7 @@ def check_activity(path, w, f):
 def read_activity_head(path):
     """The header of the bench's activity file (tb/logic_activity.py): its `# key = value`
     lines and from_ps, to_ps."""
-    head = dict(re.findall(r"^# (\w+) = (\S+)\s*$", _text(path), re.M))
+    head = dict(re.findall(r"^# (\w+) = (.*?)\s*$", _text(path), re.M))
     for k in ("model", "seed", "first_word", "words"):
         if k not in head:
             raise FlowError(f"{path}: no `# {k} = ` line")
@@ -648,6 +690,10 @@ def figures(out):
         if f["unclocked_registers"] != 0:
             raise FlowError(f"sta_{c}.log: {f['unclocked_registers']:.0f} registers have no "
                             f"clock, so their paths are not timed")
+    g = read_sta(out / f"sta_{GATE}.log")
+    if g["corner"] != "typical" or g["database"] != FINAL_DATABASE:
+        raise FlowError(f"sta_{GATE}.log: the session names corner {g['corner']}, database "
+                        f"{g['database']}")
     drc = read_route_drc(d["logs"] / "5_2_route.log")
     area = read_metrics(d["logs"] / "6_report.json")
     fpow = read_finish_report(d["reports"] / "6_finish.rpt")
@@ -677,7 +723,49 @@ def figures(out):
         ("flow_power_fast_mw", fpow["fast"] * 1e3,
          "6_finish.rpt: report_power Total at corner fast (the flow's default activity)"),
     ]
-    return rows + power_figures(out, t)
+    return rows + power_figures(out, t) + gate_figures(out, g)
+
+
+def gate_figures(out, g, stage_ok=False):
+    """The logic's power at the gate-level activity (the bench on the flow's netlist, zero delay:
+    sta_typical_gate.log, its cells file, activity_gate/): both windows and by module."""
+    out = Path(out)
+    if g["database"] != FINAL_DATABASE and not stage_ok:
+        raise FlowError(f"sta_{GATE}.log: the session read {g['database']}, not {FINAL_DATABASE}")
+    rows = []
+    head = {}
+    for w in WINDOWS:
+        check_activity(out / f"sta_{GATE}.log", w, g[w], gate=True)
+        head[w] = read_activity_head(out / "activity_gate" / f"activity_{w}.txt")
+        if not head[w].get("design", "").startswith("gate-level"):
+            raise FlowError(f"activity_gate/activity_{w}.txt: not of a gate-level run "
+                            f"(design {head[w].get('design')})")
+    cells, ports = read_cells(out / g["cells_file"])
+    table, extra = module_table(cells, ports)
+    for w in WINDOWS:
+        f, h = g[w], head[w]
+        rows += [
+            (f"logic_power_{w}_gate_mw", f["power_w"] * 1e3,
+             f"sta_{GATE}.log: report_power Total, typical libraries ({g['libraries']}), "
+             f"{g['database']}, at the activity of the logic bench run on the flow's netlist "
+             f"itself (activity_gate/: tb/logic_bench.py activity --netlist, {h['design']}, "
+             f"its cells from the Liberty functions: no glitch counted; rafter_tb train "
+             f"on {h['model']}, seed {h['seed']}, {h['words']} word clocks from word "
+             f"{h['first_word']}); {f['output_pins_vcd']:.0f} output pins by read_vcd, "
+             f"{f['output_pins_user']:.0f} set (registers, ties), "
+             f"{f['output_pins_propagated']:.0f} propagated, of {f['output_pins_all']:.0f}"),
+            (f"logic_energy_{w}_gate_pj_bit", f["power_w"] / BITS_PER_S * 1e12,
+             f"logic_power_{w}_gate_mw over 12 Gb/s"),
+        ]
+    rows.append(("activity_gate_pins_from_vcd", int(g["trained"]["output_pins_vcd"]),
+                 f"sta_{GATE}.log: output pins of origin vcd in TRAINED, of "
+                 f"{g['trained']['output_pins_all']:.0f}"))
+    for m in MODULES:
+        for w in WINDOWS:
+            rows.append((f"module_{m}_{w}_gate_mw", table[m][f"{w}_w"] * 1e3,
+                         f"{g['cells_file']}: the cells of {m} (as module_{m}_cells) at the "
+                         f"gate-level activity"))
+    return rows
 
 
 def power_figures(out, t, stage_ok=False):

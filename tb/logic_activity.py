@@ -230,6 +230,38 @@ def run_window(exe, out, window, ami, channel, seed, words, skip):
     return vals
 
 
+def gate_design(a, out):
+    """The sources of a gate-level build: the package (the bench imports it), the cell models
+    generated from the Liberty files (tb/gate_cells.py, into OUT/gate_cells.v) and the netlist."""
+    import gate_cells
+    netlist = Path(a.netlist).resolve()
+    if not netlist.is_file():
+        raise ActivityError(f"{netlist} missing")
+    if not a.liberty:
+        raise ActivityError("--netlist needs --liberty (the Liberty files of its cells)")
+    cells = out / "gate_cells.v"
+    try:
+        gate_cells.generate(netlist, cells, a.liberty)
+    except gate_cells.CellError as e:
+        raise ActivityError(f"cell models: {e}")
+    return [Path(__file__).resolve().parents[1] / "rtl" / "rafter_pkg.sv", cells, netlist]
+
+
+def add_register_bits(table, span):
+    """A gate-level table names pins (INSTANCE.PIN) and nets; the session maps each register by
+    its RTL bit (u_lms.inc_q[5]$_DFF_PN0_ is u_lms.inc_q[5]): that bit is the complement of the
+    flop's QN (the same toggles, the time high the rest of the span), added here unless a net has
+    the name already (that net is then the bit). Returns how many were added."""
+    added = 0
+    for name in list(table):
+        m = re.fullmatch(r"(.*)\$_[A-Za-z0-9_]+\.QN", name)
+        if m and m.group(1) not in table:
+            tg, h = table[name]
+            table[m.group(1)] = [tg, span - h]
+            added += 1
+    return added
+
+
 def cmd_activity(a, exe):
     out = Path(a.out).resolve()
     ami, channel = Path(a.ami).resolve(), Path(a.channel).resolve()
@@ -240,10 +272,14 @@ def cmd_activity(a, exe):
     for window in WINDOWS:
         v = run_window(exe, out, window, ami, channel, a.seed, a.words, SKIP)
         t_min, t_max, table = vcd_activity(out / f"{window}.vcd")
+        if a.netlist:
+            add_register_bits(table, t_max - t_min)
         if t_min != int(v["vcd_from_ps"]) or abs(t_max - int(v["vcd_to_ps"])) > 1000:
             raise ActivityError(f"{window}.vcd spans {t_min} to {t_max} ps, the window "
                                 f"{v['vcd_from_ps']} to {v['vcd_to_ps']}")
-        facts = {"model": ami.name, "channel": channel.name, "seed": a.seed,
+        facts = {"design": (f"gate-level {Path(a.netlist).name}, zero delay" if a.netlist
+                            else "rtl"),
+                 "model": ami.name, "channel": channel.name, "seed": a.seed,
                  "first_word": v["vcd_first_word"], "words": v["vcd_words"],
                  "skip": SKIP, "bus_changes": v["vcd_bus_changes"],
                  "states_read": v["vcd_states_read"]}

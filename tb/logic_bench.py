@@ -21,11 +21,13 @@ folder that already holds a build of the same sources):
          check, then `failures = N` and `checks = M`. Exits non-zero when a build or a run
          fails (a check that can't run is a failure too).
 
-  activity --ami F --channel F --out DIR [--seed N] [--words N]
+  activity --ami F --channel F --out DIR [--seed N] [--words N] [--netlist V --liberty L...]
          the logic's switching activity (tb/logic_activity.py): two train runs of a build with
          --trace (OUT/build_trace), each dumping one window of N word clocks (2048): ADAPT and
          TRAINED with the bus idle; writes DIR/adapt.vcd, trained.vcd and activity_adapt.txt,
          activity_trained.txt (per bit: toggles and time high) for the flow's typical session.
+         With --netlist: the flow's gate-level netlist in place of the RTL, its cells modelled
+         from the Liberty files' functions (tb/gate_cells.py), zero delay.
 
 --model-dir (default model/ami) names the model's sources: the files of SRCS in its Makefile
 are compiled into the bench. Verilator from the machine, -j 2 (the project's limit).
@@ -111,16 +113,18 @@ def _digest(paths, extra):
     return h.hexdigest()
 
 
-def build(bdir, model_dir, jobs=2, trace=False):
+def build(bdir, model_dir, jobs=2, trace=False, design=None):
     """Verilate and compile the bench into bdir; return the binary. Reuses a build of the
     same sources (digest of every source, the model headers, the Verilator version and the
-    command). trace: with --trace (VCD), for the activity dump (the `activity` command)."""
+    command). trace: with --trace (VCD), for the activity dump (the `activity` command).
+    design: source files in place of the RTL (a gate-level netlist, its cell models and the
+    package the bench imports), traced with the netlist's _-named nets and no lint."""
     if shutil.which("verilator") is None:
         raise BenchError("verilator not found")
     model_dir = Path(model_dir).resolve()
     srcs = model_sources(model_dir)
     hdrs = sorted(model_dir.glob("*.h"))
-    rtl = [RTL / f for f in RTL_FILES]
+    rtl = [Path(f) for f in design] if design else [RTL / f for f in RTL_FILES]
     for f in rtl + [TB_SV, TB_DPI, TB_INC]:
         if not f.is_file():
             raise BenchError(f"missing {f}")
@@ -131,6 +135,8 @@ def build(bdir, model_dir, jobs=2, trace=False):
     cmd = ["verilator", "--binary", "-j", str(jobs), "--timescale", "1ps/1ps",
            "--top-module", "rafter_tb", "-Mdir", str(bdir / "obj"), "-o", "rafter_tb",
            f"-I{TB_INC.parent}"] + (["--trace"] if trace else [])
+    if design:
+        cmd += ["--trace-underscore", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
     cmd += [str(f) for f in rtl] + [str(TB_SV), str(TB_DPI)] + [str(s) for s in srcs]
     # -O0 throughout (Verilator's OPT_FAST/OPT_SLOW/OPT_GLOBAL too): with Verilator 5.046 the
     # build took 43 s wall at -O2 and 15 s at -O0, and the runs of `checks` 1 s and 3 s
@@ -638,6 +644,8 @@ def main(argv=None):
     p.add_argument("--channel", required=True)
     p.add_argument("--seed", type=int, default=1)
     p.add_argument("--words", type=int, default=logic_activity.WORDS)
+    p.add_argument("--netlist", help="a gate-level netlist of rafter_core in place of the RTL")
+    p.add_argument("--liberty", nargs="+", help="with --netlist: the Liberty files of its cells")
     a = ap.parse_args(argv)
     if not a.out:
         ap.error("--out is required (or $SIGNOFF_DIR)")
@@ -645,7 +653,8 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     try:
         if a.cmd == "activity":
-            exe = build(a.build or out / "build_trace", a.model_dir, trace=True)
+            design = logic_activity.gate_design(a, out) if a.netlist else None
+            exe = build(a.build or out / "build_trace", a.model_dir, trace=True, design=design)
             return logic_activity.cmd_activity(a, exe)
         exe = build(a.build or out / "build", a.model_dir)
         if a.cmd == "build":

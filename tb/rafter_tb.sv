@@ -69,7 +69,10 @@ module rafter_tb;
 
   logic             clk_i = 1'b0;
   logic             clk_w_o;
-  logic             rst_ni = 1'b0;
+  // rst_ni starts high so that do_reset's drop at time 0 is a falling edge: a gate-level run
+  // (tb/logic_bench.py activity --netlist) has flops whose clocks do not run in reset, and a
+  // signal that starts low gives Verilator no edge to reset them on
+  logic             rst_ni = 1'b1;
   logic [7:0][2:0]  code_i = '0;
   logic             cal_o;
   logic [13:0][4:0] trim_o;

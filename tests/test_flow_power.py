@@ -17,6 +17,7 @@ GOOD = ROOT / "tests" / "cases" / "flow" / "good"
 sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT / "tb"))
 import flow  # noqa: E402
+import gate_cells  # noqa: E402
 import logic_activity  # noqa: E402
 import logic_bench  # noqa: E402
 
@@ -320,3 +321,131 @@ def test_flow_runs_the_activity_of_the_committed_tt_model():
     with pytest.raises(SystemExit) as e:          # the sub-command is there (help: no build)
         logic_bench.main(["activity", "--help"])
     assert e.value.code == 0
+
+
+# ------------------------------------------------------------------------------ gate level
+def test_gate_level_power_with_its_source():
+    rows = rows_of(GOOD)
+    # sta_typical_gate_cells.txt: the same cells at 0.8 (ADAPT) and 0.75 (TRAINED) of the power
+    assert rows["logic_power_trained_gate_mw"][0] == pytest.approx(2.10975e-2)
+    assert rows["logic_power_adapt_gate_mw"][0] == pytest.approx(2.5224e-2)
+    assert rows["logic_energy_trained_gate_pj_bit"][0] == pytest.approx(2.10975e-5 / 12e9 * 1e12)
+    src = rows["logic_power_trained_gate_mw"][1]
+    for part in ("gate-level 6_final.v, zero delay", "no glitch", "6 output pins by read_vcd",
+                 "0 propagated", "word 7055"):
+        assert part in src
+    assert rows["activity_gate_pins_from_vcd"][0] == 6
+    assert rows["module_u_lms_trained_gate_mw"][0] == pytest.approx((8 + 0.8 + 0.4 + 0.01) * 0.75e-3)
+    for m in flow.MODULES:
+        assert f"module_{m}_adapt_gate_mw" in rows
+
+
+@pytest.mark.parametrize("path, old, new, match", [
+    ("sta_typical_gate.log", "rafter_sta trained_output_pins_propagated = 0",
+     "rafter_sta trained_output_pins_propagated = 5", "5 of 16 output pins propagated"),
+    ("sta_typical_gate.log", "rafter_sta corner = typical", "rafter_sta corner = slow",
+     "names corner slow"),
+    ("activity_gate/activity_adapt.txt", "# design = gate-level 6_final.v, zero delay",
+     "# design = rtl", "not of a gate-level run"),
+    ("sta_typical_gate.log", "rafter_sta adapt_registers_from_bench = 5",
+     "rafter_sta adapt_registers_from_bench = 0", "0 of 5 registers"),
+])
+def test_gate_level_faults_fail(tmp_path, path, old, new, match):
+    run = copy_good(tmp_path)
+    edit(run / path, old, new)
+    with pytest.raises(flow.FlowError, match=match):
+        flow.figures(run)
+
+
+def test_gate_level_session_missing_fails(tmp_path):
+    run = copy_good(tmp_path)
+    (run / "sta_typical_gate.log").unlink()
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.figures(run)
+
+
+LIB = """library (t) {
+  cell (AO21x1_T) {
+    pin (Y) { direction : output; function : "((A1 * A2) + B)"; }
+    pin (A1) { direction : input; }
+    pin (A2) { direction : input; }
+    pin (B) { direction : input; }
+  }
+  cell (XNOR_T) {
+    pin (Y) { direction : output; function : "(A B) + (!A !B)"; }
+    pin (A) { direction : input; }
+    pin (B) { direction : input; }
+  }
+  cell (TIE_T) { pin (H) { direction : output; function : "1"; } }
+  cell (TAP_T) { area : 1; }
+  cell (DFF_T) {
+    ff (IQN,IQNN) {
+      clear : "!SETN";
+      clear_preset_var1 : L;
+      clocked_on : "CLK";
+      next_state : "!D";
+      preset : "!RESETN";
+    }
+    pin (QN) { direction : output; function : "IQN"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (D) { direction : input; }
+    pin (RESETN) { direction : input; }
+    pin (SETN) { direction : input; }
+  }
+  cell (LAT_T) {
+    latch (IQ,IQN) { enable : "CLK"; data_in : "D"; }
+    pin (Q) { direction : output; function : "IQ"; }
+    pin (CLK) { direction : input; }
+    pin (D) { direction : input; }
+  }
+}
+"""
+
+NETLIST = """module rafter_core (a, b, y);
+ input a;
+ input b;
+ output y;
+ wire n1;
+ AO21x1_T _1_ (.A1(a), .A2(b), .B(n1), .Y(y));
+ XNOR_T \\u_x.y$_X_ (.A(a), .B(b), .Y(n1));
+ DFF_T \\u_lms.q[0]$_DFF_PN0_ (.CLK(a), .D(b), .QN(n2), .RESETN(a), .SETN(b));
+ TIE_T _2_ (.H(n3));
+endmodule
+"""
+
+
+def test_cell_models_from_the_liberty_functions(tmp_path):
+    lib, net, out = tmp_path / "t.lib", tmp_path / "n.v", tmp_path / "cells.v"
+    lib.write_text(LIB)
+    net.write_text(NETLIST)
+    assert gate_cells.generate(net, out, [lib]) == ["AO21x1_T", "DFF_T", "TIE_T", "XNOR_T"]
+    text = out.read_text()
+    assert "assign Y = ( ( A1 & A2 ) | B );" in text
+    assert "assign Y = ( A & B ) | ( ~ A & ~ B );" in text      # juxtaposition is AND
+    assert "assign H = 1'b1;" in text
+    # the flop: clear first (clear_preset_var1 L), both asynchronous pins on their active edge
+    assert "always @(posedge CLK or negedge SETN or negedge RESETN)" in text
+    assert "if (~ SETN) IQN <= 1'b0;" in text and "else if (~ RESETN) IQN <= 1'b1;" in text
+    assert "else IQN <= ~ D;" in text and "assign QN = IQN;" in text
+
+
+def test_cell_models_refuse_what_they_do_not_know(tmp_path):
+    lib, net, out = tmp_path / "t.lib", tmp_path / "n.v", tmp_path / "cells.v"
+    lib.write_text(LIB)
+    net.write_text(NETLIST.replace("TIE_T _2_", "NOPE_T _2_"))
+    with pytest.raises(gate_cells.CellError, match="no Liberty file has: NOPE_T"):
+        gate_cells.generate(net, out, [lib])
+    net.write_text(NETLIST.replace("TIE_T _2_ (.H(n3))", "LAT_T _2_ (.CLK(a), .D(b), .Q(n3))"))
+    with pytest.raises(gate_cells.CellError, match="latch"):
+        gate_cells.generate(net, out, [lib])
+    assert gate_cells.vexpr("A + !B", {"A", "B"}) == "A | ~ B"
+    with pytest.raises(gate_cells.CellError, match="not a pin"):
+        gate_cells.vexpr("A + C", {"A", "B"})
+
+
+def test_register_bits_from_the_gate_level_pins():
+    tab = {"u_lms.q[0]$_DFF_PN0_.QN": [10, 300], "u_lms.q[0]$_DFF_PN0_.D": [9, 700],
+           "trim_o[0]$_DFF_PN0_.QN": [4, 1000], "trim_o[0]": [4, 0]}
+    assert logic_activity.add_register_bits(tab, 1000) == 1
+    assert tab["u_lms.q[0]"] == [10, 700]       # the complement of QN
+    assert tab["trim_o[0]"] == [4, 0]            # a net of that name is kept
