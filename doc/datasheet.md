@@ -320,6 +320,15 @@ whole slice near 0.57 pJ/bit at tt; the routed figures are the flow bench's in t
 On the named nets OpenSTA's propagation gave 2.1 to 2.3 times the bench's toggles (it counts
 every input transition through a gate), so the gates still propagated are an upper estimate;
 `logic_power_*_registers_only_mw` (5 % higher there) shows how far the named nets moved it.
+The flow bench also runs the same bench on the flow's own netlist (`6_final.v`, zero delay, the
+cells modelled from the Liberty functions by `tb/gate_cells.py`), whose VCD names every pin:
+`logic_power_*_gate_mw` and `module_*_gate_mw`, a lower estimate (no glitch). On the clock-tree
+netlist of run power fp1 every one of 12636 output pins came from that VCD or the registers and
+ties (none propagated): 4.01 mW in TRAINED (0.334 pJ/bit) and 4.18 mW in ADAPT (0.348 pJ/bit),
+the gates 0.77 mW against the 1.87 mW propagated (the PRBS checker 0.09 mW against 0.69); with
+the lane's 0.142 the whole slice near 0.48 pJ/bit at tt. The logic's energy lies between the
+two figures. (That run trains in the same 6980 words with the same trims, but its code stream
+departs from the RTL run's early in ADAPT: doc/failures.md.)
 
 The layout is `doc/layout.png` (the bench's PNG of that run's GDS, KLayout). What the cells
 are (helper run of issue 14 at NUM_CORES = 2 on 945526b, the final report): 6045

@@ -886,9 +886,32 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   a gate as independent and counts every input transition through (a glitch model), while the
   RTL's are zero-delay. Taken: those nets set from the bench too (the propagation then starts
   from them), and the registers-only power printed beside it (logic_power_*_registers_only_mw,
-  8 % higher on the floorplan database of run power fp1, 5 % on its clock-tree database). The unnamed gates between them are still propagated; a
-  gate-level simulation of the routed netlist would give them too and was not tried.
+  8 % higher on the floorplan database of run power fp1, 5 % on its clock-tree database). The unnamed gates between them are still propagated. Then also taken: the
+  bench on the flow's netlist itself (below), whose figures bound the energy from below.
 - **The cells file stopped on the clock-tree database.** After the tree, `get_nets -of_objects`
   handed back a null net for 71 pins (STA-2204, "get_property NULL is not an object", from
   get_full_name), and the session ended without `rafter_sta done`. Fix: a pin whose net can't be
   named is left out of the cells file and counted (cells_pins_without_net).
+- **A gate-level run of the bench: the kit's cell models and a reset with no edge.** The kit's
+  Verilog models (platforms/asap7/verilog/stdcell) use UDP tables, which Verilator does not
+  take. Fix: tb/gate_cells.py writes a model of each cell the netlist uses from the Liberty
+  files' functions and ff groups. Then every register of the clock-tree netlist read its set
+  value (29 of 29 reset values wrong in the regs scenario, TRIM 0x001f for 0x0010): the word
+  clock's flops see no clock edge in reset (the divider is held), and rst_ni started low, so
+  Verilator saw no falling edge to reset them on. Fix: rst_ni starts high in tb/rafter_tb.sv
+  and falls at time 0 (the RTL's train on tt came out the same to the last figure). The
+  netlist's `_N_` nets are in the VCD only with Verilator's --trace-underscore. OpenSTA's
+  read_vcd then annotated all 39036 pins of the clock-tree netlist (run power fp1): the VCD's
+  scopes are the netlist's instances.
+- **Not mended, on the open list: the gate-level run does not follow the RTL's cycle for
+  cycle.** On the tt model, seed 1, the synthesised netlist (1_2_yosys.v) and the clock-tree one
+  (4_cts) train alike (6980 words, the same trims, 0 mission errors, 0 DFE mismatches) but
+  differently from the RTL: from word 1616 of ADAPT the taps' trace differs (h1 0.03125 against
+  0.0), and the trained taps end 1 to 3 LSB apart (h1 0.05371 / 0.05078, h2 0.48340 / 0.48242,
+  level 2.13477 / 2.13379). Within the ADAPT window code_i itself already differs (code_i[0]
+  360 against 374 toggles) while trim_o toggles alike: the model is fed a different code stream,
+  so a DUT output that the model reads (trim_o, cal_o, sampled by the bench at the rising edge of
+  clk_i, the instant at which the word clock's registers change) reaches it in another cycle in
+  one of the two runs. Not traced further (a bench sampling race, a model of tb/gate_cells.py
+  or a difference between Verilator's and Yosys's reading of the RTL); an equivalence check of
+  the netlist against the RTL was not run. The gate-level figures are of that run.
