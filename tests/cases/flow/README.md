@@ -12,4 +12,6 @@ activity in two windows (`rafter_sta adapt_*` and `trained_*`), and `good/` hold
 flow/flow.py reads beside it: `sta_typical_cells.txt` (the session's cells, their power in both
 windows and their pins' nets: 17 cells, written by hand so that every rule of
 flow.module_table is met once, and summing to the session's power) and `activity/` (the headers
-of tb/logic_bench.py activity's files, with two lines of bits; the VCDs are not kept).
+of tb/logic_bench.py activity's files, with two lines of bits; the VCDs are not kept), and the
+same for the session at the gate-level activity (`sta_typical_gate.log`,
+`sta_typical_gate_cells.txt`: the cells at 0.8 and 0.75 of their power, `activity_gate/`).
