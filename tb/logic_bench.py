@@ -21,6 +21,14 @@ folder that already holds a build of the same sources):
          check, then `failures = N` and `checks = M`. Exits non-zero when a build or a run
          fails (a check that can't run is a failure too).
 
+  activity --ami F --channel F --out DIR [--seed N] [--words N] [--netlist V --liberty L...]
+         the logic's switching activity (tb/logic_activity.py): two train runs of a build with
+         --trace (OUT/build_trace), each dumping one window of N word clocks (2048): ADAPT and
+         TRAINED with the bus idle; writes DIR/adapt.vcd, trained.vcd and activity_adapt.txt,
+         activity_trained.txt (per bit: toggles and time high) for the flow's typical session.
+         With --netlist: the flow's gate-level netlist in place of the RTL, its cells modelled
+         from the Liberty files' functions (tb/gate_cells.py), zero delay.
+
 --model-dir (default model/ami) names the model's sources: the files of SRCS in its Makefile
 are compiled into the bench. Verilator from the machine, -j 2 (the project's limit).
 
@@ -72,6 +80,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import regmap  # noqa: E402  (tb/regmap.py: doc/registers.md's map table)
+import logic_activity
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -128,16 +137,19 @@ def _digest(paths, extra):
     return h.hexdigest()
 
 
-def build(bdir, model_dir, jobs=2, rtl_dir=None):
+def build(bdir, model_dir, jobs=2, rtl_dir=None, trace=False, design=None):
     """Verilate and compile the bench into bdir; return the binary. Reuses a build of the
     same sources (digest of every source, the model headers, the Verilator version and the
-    command)."""
+    command). trace: with --trace (VCD), for the activity dump (the `activity` command).
+    design: source files in place of the RTL (a gate-level netlist, its cell models and the
+    package the bench imports), traced with the netlist's _-named nets and no lint."""
     if shutil.which("verilator") is None:
         raise BenchError("verilator not found")
     model_dir = Path(model_dir).resolve()
     srcs = model_sources(model_dir)
     hdrs = sorted(model_dir.glob("*.h"))
-    rtl = [Path(rtl_dir or RTL).resolve() / f for f in RTL_FILES]
+    rtl = ([Path(f) for f in design] if design
+           else [Path(rtl_dir or RTL).resolve() / f for f in RTL_FILES])
     for f in rtl + [TB_SV, TB_DPI, TB_INC]:
         if not f.is_file():
             raise BenchError(f"missing {f}")
@@ -147,7 +159,9 @@ def build(bdir, model_dir, jobs=2, rtl_dir=None):
     stamp = bdir / "stamp"
     cmd = ["verilator", "--binary", "-j", str(jobs), "--timescale", "1ps/1ps",
            "--top-module", "rafter_tb", "-Mdir", str(bdir / "obj"), "-o", "rafter_tb",
-           f"-I{TB_INC.parent}"]
+           f"-I{TB_INC.parent}"] + (["--trace"] if trace else [])
+    if design:
+        cmd += ["--trace-underscore", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
     cmd += [str(f) for f in rtl] + [str(TB_SV), str(TB_DPI)] + [str(s) for s in srcs]
     # -O0 throughout (Verilator's OPT_FAST/OPT_SLOW/OPT_GLOBAL too): with Verilator 5.046 the
     # build took 43 s wall at -O2 and 15 s at -O0, and the runs of `checks` 1 s and 3 s
@@ -977,18 +991,30 @@ def main(argv=None):
     p = sub.add_parser("checks", parents=[common])
     p.add_argument("--ami-dir", required=True)
     sub.add_parser("build", parents=[common])
+    # the logic's switching activity in two windows (tb/logic_activity.py); built with --trace
+    p = sub.add_parser("activity", parents=[common])
+    p.add_argument("--ami", required=True)
+    p.add_argument("--channel", required=True)
+    p.add_argument("--seed", type=int, default=1)
+    p.add_argument("--words", type=int, default=logic_activity.WORDS)
+    p.add_argument("--netlist", help="a gate-level netlist of rafter_core in place of the RTL")
+    p.add_argument("--liberty", nargs="+", help="with --netlist: the Liberty files of its cells")
     a = ap.parse_args(argv)
     if not a.out:
         ap.error("--out is required (or $SIGNOFF_DIR)")
     out = Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
+        if a.cmd == "activity":
+            design = logic_activity.gate_design(a, out) if a.netlist else None
+            exe = build(a.build or out / "build_trace", a.model_dir, trace=True, design=design)
+            return logic_activity.cmd_activity(a, exe)
         exe = build(a.build or out / "build", a.model_dir, rtl_dir=a.rtl_dir)
         if a.cmd == "build":
             print(f"bench = {exe}")
             return 0
         return {"train": cmd_train, "replay": cmd_replay, "checks": cmd_checks}[a.cmd](a, exe)
-    except BenchError as e:
+    except (BenchError, logic_activity.ActivityError) as e:
         print(f"error: {e}", file=sys.stderr, flush=True)
         if a.cmd == "checks":
             print("failures = 1")

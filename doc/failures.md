@@ -890,3 +890,74 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   the obvious mends (the override first in the mux; ws_q compares words_q + 2) both pass and
   the bench prints failures = 0 of 92, train_clocks 6724 at each corner (helper run h19-bench
   mend-1, not committed). The RTL's mend is issue 19's energy work (rtl/ is its).
+
+## Logic: the power at the bench's own activity (issue 19 item 1, helper "power")
+- **The logic's power was not at the activity it stated.** flow/sta_corner.tcl set
+  `set_power_activity -global` and then `-input_ports`; in this OpenSTA the global activity
+  overrides every other setting and every constant (the issue's finding: the bus, both reset
+  trees and the tie cells at half a word clock). Fix: no -global and no -input; the ports from
+  the logic bench's VCD (`read_vcd -scope rafter_tb/dut`), the registers and the gate-driven nets
+  of RTL names from the bench's per-bit table, the tie cells constant, the rest propagated;
+  tests/test_flow_power.py fails any -global or -input in the session script. Measured again
+  on the clock-tree database of helper run power fp1 (placement parasitics): the old block gave
+  6.62 mW with code_i at 0.5 and 6.62 mW with it at 0, the load of reg_we_i 3.75e8
+  transitions/s of origin global; the new session 5.17 mW in TRAINED on the same database.
+- **Tie cells at the default input activity.** With nothing global set, OpenSTA gave the 1465
+  tie cells' outputs the default input activity (origin `input`: 0.1 transitions a clk_i period
+  at duty 0.5), so the flops' SETN pins were "low" half the time. Fix: the session sets each tie
+  output constant (density 0, duty 1 or 0); flow.py fails a session with any output pin of
+  origin input, global or unknown. With SETN held high the flops' clock-pin power is the full
+  one: on the floorplan database of helper run power fp1 the registers-only power in ADAPT rose
+  from 3.29 to 3.66 mW.
+- **read_vcd maps only the ports onto the flattened netlist.** `read_vcd -scope rafter_tb/dut`
+  looks each VCD variable up as a pin path (u_lms/inc_q[5]), and the flat netlist has no
+  instance u_lms: it annotated the top's 156 port pins alone ("Annotated 156 pin activities":
+  49 inputs with clk_i, 107 outputs). Fix: the registers by name (Yosys keeps the RTL register and bit,
+  `u_lms.inc_q[5]$_DFF_PN0_`): 1462 of 1462 matched on run power fp1, set with
+  `set_power_activity -pins` on QN (duty complemented); the nets that keep an RTL name likewise.
+- **Verilator's dump has no window.** Verilator 5.046 dumps the whole bench whatever
+  `$dumpvars` names and ignores `$dumpoff`; its SAIF writer prints the absolute time as
+  DURATION and counts a bit that is 1 when the dump opens as a transition. Fix: VCD, one window
+  a run (the run ends by `$finish` at the window's end; OpenSTA's read_vcd takes the span from
+  the first to the last time stamp and counts no transition at the first value, and so does
+  tb/logic_activity.py).
+- **The first TRAINED window was not bus-idle.** It started as soon as trained_o was high and
+  the bus ports had held for 16 words: the poll of STATUS during training reads one address, so
+  the bus had "held" for thousands of words, and the window met the 27 bus changes of the reads
+  after training. Fix: the quiet count runs only while trained_o is high; the window now starts
+  at word 7055, in the mission, with 0 bus changes (the sub-command fails any other count).
+- **OpenSTA's propagation doubles the toggles of the logic.** On the 933 nets that keep an RTL
+  name, the toggles that OpenSTA propagated from the registers and ports were 2.13 (ADAPT) and
+  2.32 (TRAINED) times the bench's (run power fp1): its transition density treats the inputs of
+  a gate as independent and counts every input transition through (a glitch model), while the
+  RTL's are zero-delay. Taken: those nets set from the bench too (the propagation then starts
+  from them), and the registers-only power printed beside it (logic_power_*_registers_only_mw,
+  8 % higher on the floorplan database of run power fp1, 5 % on its clock-tree database). The unnamed gates between them are still propagated. Then also taken: the
+  bench on the flow's netlist itself (below), whose figures bound the energy from below.
+- **The cells file stopped on the clock-tree database.** After the tree, `get_nets -of_objects`
+  handed back a null net for 71 pins (STA-2204, "get_property NULL is not an object", from
+  get_full_name), and the session ended without `rafter_sta done`. Fix: a pin whose net can't be
+  named is left out of the cells file and counted (cells_pins_without_net).
+- **A gate-level run of the bench: the kit's cell models and a reset with no edge.** The kit's
+  Verilog models (platforms/asap7/verilog/stdcell) use UDP tables, which Verilator does not
+  take. Fix: tb/gate_cells.py writes a model of each cell the netlist uses from the Liberty
+  files' functions and ff groups. Then every register of the clock-tree netlist read its set
+  value (29 of 29 reset values wrong in the regs scenario, TRIM 0x001f for 0x0010): the word
+  clock's flops see no clock edge in reset (the divider is held), and rst_ni started low, so
+  Verilator saw no falling edge to reset them on. Fix: rst_ni starts high in tb/rafter_tb.sv
+  and falls at time 0 (the RTL's train on tt came out the same to the last figure). The
+  netlist's `_N_` nets are in the VCD only with Verilator's --trace-underscore. OpenSTA's
+  read_vcd then annotated all 39036 pins of the clock-tree netlist (run power fp1): the VCD's
+  scopes are the netlist's instances.
+- **Not mended, on the open list: the gate-level run does not follow the RTL's cycle for
+  cycle.** On the tt model, seed 1, the synthesised netlist (1_2_yosys.v) and the clock-tree one
+  (4_cts) train alike (6980 words, the same trims, 0 mission errors, 0 DFE mismatches) but
+  differently from the RTL: from word 1616 of ADAPT the taps' trace differs (h1 0.03125 against
+  0.0), and the trained taps end 1 to 3 LSB apart (h1 0.05371 / 0.05078, h2 0.48340 / 0.48242,
+  level 2.13477 / 2.13379). Within the ADAPT window code_i itself already differs (code_i[0]
+  360 against 374 toggles) while trim_o toggles alike: the model is fed a different code stream,
+  so a DUT output that the model reads (trim_o, cal_o, sampled by the bench at the rising edge of
+  clk_i, the instant at which the word clock's registers change) reaches it in another cycle in
+  one of the two runs. Not traced further (a bench sampling race, a model of tb/gate_cells.py
+  or a difference between Verilator's and Yosys's reading of the RTL); an equivalence check of
+  the netlist against the RTL was not run. The gate-level figures are of that run.
