@@ -58,7 +58,7 @@ TB_SV = ROOT / "tb" / "rafter_tb.sv"
 TB_DPI = ROOT / "tb" / "rafter_dpi.cpp"
 TB_INC = ROOT / "tb" / "rafter_bus_write.svh"     # included by both benches
 # the package first, then the modules (one a file)
-RTL_FILES = ["rafter_pkg.sv", "rafter_clkbuf.sv", "rafter_clkdiv2.sv", "rafter_rst_sync.sv",
+RTL_FILES = ["rafter_pkg.sv", "rafter_icg.sv", "rafter_clkbuf.sv", "rafter_clkdiv2.sv", "rafter_rst_sync.sv",
              "rafter_rst_fall.sv", "rafter_gray2bin.sv", "rafter_deser.sv", "rafter_dfe.sv",
              "rafter_lms.sv", "rafter_cal.sv", "rafter_prbs_chk.sv", "rafter_seq.sv",
              "rafter_regs.sv", "rafter_core.sv"]
