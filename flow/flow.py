@@ -151,6 +151,12 @@ export VERILOG_FILES = \\
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_DEFINES = -D RAFTER_KIT_CLKBUF
 export SDC_FILE = {sdc}
+# The platform's DONT_USE list without ICG*: the logic's clock gates are the kit's ICGx1
+# (rtl/rafter_icg.sv, instantiated), which the resizer and the tree builder must be free to
+# time, size and place like any cell. The platform's config.mk assigns the list with `=`
+# after this file is read, so the list is set with `override` (an override variable ignores
+# the later plain assignments and appends); the rest of the list is the platform's as it is.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF*
 # synthesis (Yosys, ABC) reads LIB_FILES, the WC list; every OpenROAD stage both corners
 export CORNER = WC
 export CORNERS = slow fast

@@ -56,6 +56,14 @@
 //   index of that step. No result of a failing or later comparator is written.
 // Trials of (settle + vote + decide) = 25 words with the reset values: one a comparator in the
 // scan and eight in its search, 9 x 7 x 25 = 1575 words for the calibration.
+// Clock gating (rafter_icg): the flops run on a clock that is on only while the calibration
+// runs (busy_o), at start_i and abort_i, and in the clock after a done or fail pulse (which
+// clears it). Outside of these every flop would keep its value but the pipeline registers
+// thr_*_q and add_*_q: thr_*_q would be loaded with the same value (k_q and the weak flags
+// hold), and add_*_q is read only in a vote, after the start and settle clocks have loaded it
+// again. So the calibration counts as before, and the results (TRIM_i) and the status are held
+// with no clock after it. thr_*_q and add_*_q have no reset (fewer cells and tie cells): the
+// first vote after reset follows a start, whose clock and the settle clock load both.
 module rafter_cal (
   input  logic             clk_i,
   input  logic             rst_ni,
@@ -182,7 +190,24 @@ module rafter_cal (
   assign bit_a = 14'd1 << idx_a;
   assign bit_b = 14'd1 << idx_b;
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  // The gated clock (see the header).
+  // The clock runs while rst_ni is low as well: a simulator that starts with the reset already
+  // low sees no falling edge of it (Verilator starts every signal at 0), so the flops of a
+  // gated clock are reset only by clock edges under reset, as those of the free clock are
+  // (clk_w starts under rst_w_n). In silicon the asynchronous reset does it either way.
+  logic clk_g, clk_en;
+  assign clk_en = !rst_ni || start_i || abort_i || (phase_q != CalIdle) || done_q || fail_q;
+  rafter_icg u_icg (.clk_i, .en_i(clk_en), .clk_o(clk_g));
+
+  // The read pipeline, data only (see the header).
+  always_ff @(posedge clk_g) begin
+    thr_a_q <= thr_a;
+    thr_b_q <= thr_b;
+    add_a_q <= add_a;
+    add_b_q <= add_b;
+  end
+
+  always_ff @(posedge clk_g or negedge rst_ni) begin
     if (!rst_ni) begin
       phase_q   <= CalIdle;
       scan_q    <= 1'b0;
@@ -194,10 +219,6 @@ module rafter_cal (
       ones_b_q  <= '0;
       distc_a_q <= '0;
       distc_b_q <= '0;
-      thr_a_q   <= '0;
-      thr_b_q   <= '0;
-      add_a_q   <= '0;
-      add_b_q   <= '0;
       sar_a_q   <= '0;
       sar_b_q   <= '0;
       weak0_a_q <= '0;
@@ -213,10 +234,6 @@ module rafter_cal (
     end else begin
       done_q  <= 1'b0;
       fail_q  <= 1'b0;
-      thr_a_q <= thr_a;
-      thr_b_q <= thr_b;
-      add_a_q <= add_a;
-      add_b_q <= add_b;
       if (abort_i) begin
         phase_q <= CalIdle;
       end else if (start_i) begin

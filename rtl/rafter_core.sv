@@ -17,11 +17,17 @@
 // clk_w leaves the block as clk_w_o, the receiver's parallel clock (a PHY's RX clock): the
 // register bus and every output below are synchronous to it.
 // Outputs, all in the clk_w domain: data_o, data_valid_o and reg_rdata_o are flops of the
-// DFE and the register block; trained_o and fail_o decode the sequencer's state flops; trim_o
-// and cal_o get flops of their own here (trim_q, cal_q), so that the lane's trims and cal
-// are static levels from flops, not from the mux that picks the search, the override or the
-// calibration result. data_valid_o is high in every word clock once the pipeline has filled
-// (a new word each clock).
+// DFE and the register block; trained_o and fail_o decode the sequencer's state flops; cal_o
+// gets a flop of its own here (cal_q). trim_o is the mux below of flops that hold the trims
+// already (the override registers TRIM_OVR_i in rafter_regs, the results TRIM_i and the search
+// pattern's state in rafter_cal): it used to get 70 flops of its own here as well, so that the
+// trims were held three times (210 flops, the review of 7b7fae2). Out of calibration each
+// input and the selects are flops that hold still, so trim_o is as static as a flop's output;
+// it changes only at a trim change, where a flop would change too (the mux may add a glitch
+// of a gate delay there, against the comparators' settle time of CAL_SETTLE words), and one
+// word clock earlier than through a flop (the calibration's settle time counts from there).
+// data_valid_o is high in every word clock once the pipeline has filled (a new word each
+// clock).
 module rafter_core (
   input  logic             clk_i,
   output logic             clk_w_o,
@@ -47,13 +53,13 @@ module rafter_core (
   logic rst_fast_n;
   /* verilator lint_on SYNCASYNCNET */
   logic rst_fall_n, rst_w_n;
-  logic clk_w, phase;
+  logic clk_w;
 
   rafter_rst_sync #(.Stages(2)) u_rst_fast (
     .clk_i, .rst_ni, .d_i(1'b1), .rst_no(rst_fast_n)
   );
   rafter_clkdiv2 u_clkdiv (
-    .clk_i, .rst_ni(rst_fast_n), .clk_div_o(clk_w), .phase_o(phase)
+    .clk_i, .rst_ni(rst_fast_n), .clk_div_o(clk_w)
   );
   rafter_rst_fall u_rst_fall (
     .clk_i, .rst_ni, .d_i(rst_fast_n), .rst_no(rst_fall_n)
@@ -74,7 +80,7 @@ module rafter_core (
   // ---- 8:16
   logic [15:0][2:0] word;
   rafter_deser u_deser (
-    .clk_i, .rst_fast_ni(rst_fast_n), .phase_i(phase), .clk_word_i(clk_w),
+    .clk_i, .clk_word_i(clk_w),
     .rst_word_ni(rst_w_n), .code_i(code_bin), .word_o(word)
   );
 
@@ -165,28 +171,27 @@ module rafter_core (
     .trained_o(trained), .fail_o(failed), .train_clocks_o(train_clocks)
   );
 
-  // ---- outputs: trims from the search while calibrating, else the override registers
-  // when CTRL.trim_ovr is set, else the calibration results.
-  logic [13:0][4:0] trim_d, trim_q;
+  // ---- outputs: the override registers whenever CTRL.trim_ovr is set, in every state
+  // (doc/registers.md; a write of it during CAL left trim_o on the search before, the review
+  // of 7b7fae2), else the search while calibrating, else the calibration results.
+  logic [13:0][4:0] trim;
   logic             cal_q;
   always_comb begin
-    if (cal_run && cal_busy) trim_d = cal_drive;
-    else if (trim_ovr)       trim_d = trim_ovr_val;
-    else                     trim_d = cal_result;
+    if (trim_ovr)                trim = trim_ovr_val;
+    else if (cal_run && cal_busy) trim = cal_drive;
+    else                         trim = cal_result;
   end
 
   always_ff @(posedge clk_w or negedge rst_w_n) begin
     if (!rst_w_n) begin
-      trim_q <= {14{TrimMid}};
-      cal_q  <= 1'b0;
+      cal_q <= 1'b0;
     end else begin
-      trim_q <= trim_d;
-      cal_q  <= cal_run;
+      cal_q <= cal_run;
     end
   end
 
   assign clk_w_o      = clk_w;
-  assign trim_o       = trim_q;
+  assign trim_o       = trim;
   assign cal_o        = cal_q;
   assign data_o       = dec;
   assign data_valid_o = dec_valid;

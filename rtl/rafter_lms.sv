@@ -41,20 +41,26 @@
 //       added in its own carry chain; the carry out of the low half is registered and enters
 //       the high half one word later (the tap then lags its exact value by at most 4 LSB,
 //       1/256 code, for one word).
-// The taps' truncation to Q6 in the error floors each by less than 1/64 code, so the loop
-// rests with each tap up to 1/64 code above the least-squares value (the logic bench holds
-// them within 0.1 code).
-// Range: a tap at 16 codes or more takes no update that would raise it, one at -16 or less
-// none that would lower it (judged in S4 on the tap of that word clock, one update before the
-// one it holds), and a shift below 5 acts as 5 (the large step's reset value: a
+// The taps enter the error in Q6 rounded to nearest (half up: tap[15:4] + tap[3]), not
+// floored: a floor put each tap's share of the threshold low by up to 1/64 code (7.5/1024 on
+// average), so the loop rested with the taps high by that much (the review of 7b7fae2: all
+// nine tap comparisons of the logic bench high by 0.005 to 0.027 code). Rounded, the error of
+// each tap's Q6 value lies in -8/1024 .. +7/1024 code, on average -0.5/1024 over its low bits
+// (the four low bits of a tap that moves by updates take every value alike), about 1/15 of
+// the floor's bias; the full-precision alternative (the error path in Q10, 18 bits) was not
+// taken, since it widens every stage S1a .. S3 by four bits.
+// Range: a tap at 16 codes or more takes no update that would raise it, one below -16 codes
+// (its top two bits 10: -32 .. -16 less one LSB) none that would lower it (judged in S4 on the
+// tap of that word clock, one update before the one it holds), and a shift below 5 acts as 5 (the large step's reset value: a
 // loop gain of 1/16 a word); one update then moves a tap by at most 6.7 codes (|e| < 107
 // codes), so a tap stays inside +-(16 + 2 x 6.7) codes, within +-32, with no saturating adder
 // in the loop (a written
 // tap may lie anywhere in that range; it then only moves back). Useful taps of the 3-bit
 // codes lie within +-4 codes.
 // The loop (taps -> S1a .. S5 -> taps) is six word clocks, against the 16-word time constant
-// of the large step. The accumulators keep an update of 2^-22 code a word: exact for every
-// shift up to 12; at 13 to 15 the lowest bits of an update are floored.
+// of the large step. The accumulators keep an update of 2^-22 code a word: an update is
+// v x 2^(16 - shift) accumulator units (v the error sum in Q6), exact for every shift of the
+// 4-bit field (it would be up to 16).
 // A register write (wr_*_i) sets a tap, clears its low part and its pending carry, and wins
 // over an update in the same clock. A write of any tap also cancels every update in flight
 // (en0_q .. en3_q and inc_q cleared in the same clock): their errors were computed with the
@@ -63,6 +69,19 @@
 // cleared, then LEVEL written within the pipeline's five word clocks: the written level read
 // back one LSB low, a small negative update borrowing from the cleared low half).
 // The LMS restarts on the written taps: its first update lands six word clocks after a write.
+// Clock gating (rafter_icg; the review of 7b7fae2: S0 .. S3 loaded every word whatever en_i,
+// 1.15 mW of the LMS in TRAINED with the taps still): every flop of the LMS is on one gated
+// clock, which runs while en_i is high, while an update is in the pipeline (ena_q .. en5_q,
+// en5_q the low half's last carry) and at a tap write; otherwise, as in TRAINED without
+// CTRL.bg_lms, the LMS is still and the taps hold (with no update in flight, inc_q and cy_q
+// are 0: the accumulators would only keep their values). S0 runs on the same clock, so its
+// codes are valid again two word clocks after the clock restarts: an update starts from a
+// word only when en_i was high for it and the two words before (ena_q, enb_q), so the first
+// update after en_i rises lands two word clocks later than when S0 ran on every word, and
+// one on every word after that.
+// The data stages (S0 .. S3 and the shifts that travel with them) have no reset (fewer cells
+// and tie cells): their contents are used only under en0_q .. en3_q, which are reset; inc_q
+// and the accumulators keep theirs.
 module rafter_lms (
   input  logic             clk_i,
   input  logic             rst_ni,
@@ -97,7 +116,7 @@ module rafter_lms (
   logic [2:0][LoW-1:0]     lo_q;           // their low halves
   logic [2:0]              cy_q;           // pending carries from the low halves
   logic [2:0][15:0]        tap;            // the taps (Q10)
-  logic [2:0][11:0]        t6;             // the taps in Q6 (their top 12 bits)
+  logic [2:0][12:0]        t6;             // the taps in Q6, rounded to nearest (see above)
   logic [1:0][EW-1:0]      a_q;            // S1a: -(3.5 - A), -(3.5 + A): index d
   logic [EW-1:0]           sum_q, dif_q;   // S1a: h1 + h2, h1 - h2
   logic [1:0][EW-1:0]      nt_q;           // S1b: -(3.5 + A d + h1 d1 + h2 d2) of each sample
@@ -107,12 +126,15 @@ module rafter_lms (
   logic [1:0][EW-1:0]      e_q;            // S2
   logic [EW:0]             esum_q, edif_q; // S3
   logic [2:0][IW-1:0]      inc_q;          // S4, one a tap
+  logic                    ena_q, enb_q;   // en_i at the word before and two before
   logic                    en0_q, en1_q, en2_q, en3_q;
+  logic                    en4_q, en5_q;   // inc_q holds an update; the carry it may leave
   logic [3:0]              sh0_q, sh1_q, sh2_q, sh3_q;
 
   for (genvar k = 0; k < 3; k++) begin : g_tap
     assign tap[k] = {hi_q[k], lo_q[k][LoW-1:Frac]};
-    assign t6[k]  = tap[k][15:4];
+    // 13 bits: a written tap of 32 codes less an LSB rounds to +2048 (1/64 code units)
+    assign t6[k]  = {tap[k][15], tap[k][15:4]} + 13'(tap[k][3]);
   end
   assign lvl_o = tap[0];
   assign h1_o  = tap[1];
@@ -144,7 +166,8 @@ module rafter_lms (
     scaled = (IW'(v) <<< (IW - EW - 2)) >>> eff;
   endfunction
 
-  // S4: the update of each tap, held where it would take the tap beyond +-16 codes further out.
+  // S4: the update of each tap, held where the tap is at 16 codes or more and the update
+  // would raise it, or below -16 codes and it would lower it (top bits 01 or 10).
   // S5: the accumulator of one tap, two halves, the pending carry into the high half.
   // (generate loops: every index is a constant, which Icarus also needs)
   logic [2:0][IW-1:0]  inc_d;
@@ -168,67 +191,72 @@ module rafter_lms (
   logic [2:0] wr;
   assign wr = {wr_h2_i, wr_h1_i, wr_lvl_i};
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  // The gated clock (see the header).
+  // The clock runs while rst_ni is low as well: a simulator that starts with the reset already
+  // low sees no falling edge of it (Verilator starts every signal at 0), so the flops of a
+  // gated clock are reset only by clock edges under reset, as those of the free clock are
+  // (clk_w starts under rst_w_n). In silicon the asynchronous reset does it either way.
+  logic clk_g, clk_en;
+  assign clk_en = !rst_ni || en_i || ena_q || enb_q || en0_q || en1_q || en2_q || en3_q || en4_q
+               || en5_q || (|wr);
+  rafter_icg u_icg (.clk_i, .en_i(clk_en), .clk_o(clk_g));
+
+  // S0 .. S3: data only, no reset (see the header).
+  always_ff @(posedge clk_g) begin
+    // S0
+    cd0_q[0] <= word_i[N0];
+    cd0_q[1] <= word_i[N1];
+    cd1_q    <= cd0_q;
+    // S1a
+    a_q[1]  <= -Half7 - EW'(signed'(t6[0]));
+    a_q[0]  <= -Half7 + EW'(signed'(t6[0]));
+    sum_q   <= EW'(signed'(t6[1])) + EW'(signed'(t6[2]));
+    dif_q   <= EW'(signed'(t6[1])) - EW'(signed'(t6[2]));
+    c0_q    <= cd1_q;
+    s0_q[0] <= {dec_i[N0], dec_i[N0 - 1], dec_i[N0 - 2]};
+    s0_q[1] <= {dec_i[N1], dec_i[N1 - 1], dec_i[N1 - 2]};
+    sh0_q   <= shift_i;
+    // S1b
+    nt_q  <= nt_d;
+    c1_q  <= c0_q;
+    s1_q  <= s0_q;
+    sh1_q <= sh0_q;
+    // S2
+    e_q   <= e_d;
+    s2_q  <= s1_q;
+    sh2_q <= sh1_q;
+    // S3
+    esum_q <= (EW+1)'(signed'(e_q[0])) + (EW+1)'(signed'(e_q[1]));
+    edif_q <= (EW+1)'(signed'(e_q[0])) - (EW+1)'(signed'(e_q[1]));
+    s3_q   <= s2_q;
+    sh3_q  <= sh2_q;
+  end
+
+  // The stages' valid bits, S4 and S5.
+  always_ff @(posedge clk_g or negedge rst_ni) begin
     if (!rst_ni) begin
-      hi_q   <= {HiW'(0), HiW'(0), LevelReset[15:16-HiW]};
-      lo_q   <= {LoW'(0), LoW'(0), {LevelReset[15-HiW:0], {Frac{1'b0}}}};
-      cy_q   <= '0;
-      a_q    <= '0;
-      sum_q  <= '0;
-      dif_q  <= '0;
-      nt_q   <= '0;
-      cd0_q  <= '0;
-      cd1_q  <= '0;
-      c0_q   <= '0;
-      c1_q   <= '0;
-      s0_q   <= '0;
-      s1_q   <= '0;
-      s2_q   <= '0;
-      s3_q   <= '0;
-      e_q    <= '0;
-      esum_q <= '0;
-      edif_q <= '0;
-      inc_q  <= '0;
-      en0_q  <= 1'b0;
-      en1_q  <= 1'b0;
-      en2_q  <= 1'b0;
-      en3_q  <= 1'b0;
-      sh0_q  <= '0;
-      sh1_q  <= '0;
-      sh2_q  <= '0;
-      sh3_q  <= '0;
+      hi_q  <= {HiW'(0), HiW'(0), LevelReset[15:16-HiW]};
+      lo_q  <= {LoW'(0), LoW'(0), {LevelReset[15-HiW:0], {Frac{1'b0}}}};
+      cy_q  <= '0;
+      inc_q <= '0;
+      ena_q <= 1'b0;
+      enb_q <= 1'b0;
+      en0_q <= 1'b0;
+      en1_q <= 1'b0;
+      en2_q <= 1'b0;
+      en3_q <= 1'b0;
+      en4_q <= 1'b0;
+      en5_q <= 1'b0;
     end else begin
-      // S0
-      cd0_q[0] <= word_i[N0];
-      cd0_q[1] <= word_i[N1];
-      cd1_q    <= cd0_q;
-      // S1a
-      a_q[1]  <= -Half7 - EW'(signed'(t6[0]));
-      a_q[0]  <= -Half7 + EW'(signed'(t6[0]));
-      sum_q   <= EW'(signed'(t6[1])) + EW'(signed'(t6[2]));
-      dif_q   <= EW'(signed'(t6[1])) - EW'(signed'(t6[2]));
-      c0_q    <= cd1_q;
-      s0_q[0] <= {dec_i[N0], dec_i[N0 - 1], dec_i[N0 - 2]};
-      s0_q[1] <= {dec_i[N1], dec_i[N1 - 1], dec_i[N1 - 2]};
-      en0_q   <= en_i;
-      sh0_q   <= shift_i;
-      // S1b
-      nt_q   <= nt_d;
-      c1_q   <= c0_q;
-      s1_q   <= s0_q;
-      en1_q  <= en0_q;
-      sh1_q  <= sh0_q;
-      // S2
-      e_q   <= e_d;
-      s2_q  <= s1_q;
+      ena_q <= en_i;
+      enb_q <= ena_q;
+      // S0's codes are the word's two before this one only if the clock ran for both
+      en0_q <= en_i && ena_q && enb_q;
+      en1_q <= en0_q;
       en2_q <= en1_q;
-      sh2_q <= sh1_q;
-      // S3
-      esum_q <= (EW+1)'(signed'(e_q[0])) + (EW+1)'(signed'(e_q[1]));
-      edif_q <= (EW+1)'(signed'(e_q[0])) - (EW+1)'(signed'(e_q[1]));
-      s3_q   <= s2_q;
-      en3_q  <= en2_q;
-      sh3_q  <= sh2_q;
+      en3_q <= en2_q;
+      en4_q <= en3_q;
+      en5_q <= en4_q;
       // S4
       inc_q <= inc_d;
       // A tap write cancels the updates in flight (see the header): a priority over S1a .. S4.
@@ -237,6 +265,7 @@ module rafter_lms (
         en1_q <= 1'b0;
         en2_q <= 1'b0;
         en3_q <= 1'b0;
+        en4_q <= 1'b0;
         inc_q <= '0;
       end
       // S5, or a register write

@@ -10,6 +10,12 @@
 // CTRL.start and CTRL.clear are pulses: writing 1 acts once, they read back 0.
 // The taps live in rafter_lms (a write here is a strobe to it); the counters and status in
 // rafter_seq, rafter_cal and rafter_prbs_chk.
+// Clock gating (rafter_icg): the registers that only a write or a LO read's snapshot changes
+// (every read/write field, TRIM_OVR_i and the two snapshots) run on a clock that is on only in
+// a clock with reg_we_i high or a snapshot due, so with the bus idle they cost no clock power
+// (the review of 7b7fae2: 297 of the block's 321 flops were enabled flops on the free clock,
+// 0.90 mW). The pulses start and clear, the address of the previous clock and the read data
+// stay on the word clock.
 module rafter_regs (
   input  logic             clk_i,
   input  logic             rst_ni,
@@ -86,10 +92,31 @@ module rafter_regs (
   assign snap_bits  = (reg_addr_i == AddrBitsLo) && (addr_q != AddrBitsLo);
   assign snap_train = (reg_addr_i == AddrTrainLo) && (addr_q != AddrTrainLo);
 
+  // The gated clock (see the header).
+  // The clock runs while rst_ni is low as well: a simulator that starts with the reset already
+  // low sees no falling edge of it (Verilator starts every signal at 0), so the flops of a
+  // gated clock are reset only by clock edges under reset, as those of the free clock are
+  // (clk_w starts under rst_w_n). In silicon the asynchronous reset does it either way.
+  logic clk_g, clk_en;
+  assign clk_en = !rst_ni || wr || snap_bits || snap_train;
+  rafter_icg u_icg (.clk_i, .en_i(clk_en), .clk_o(clk_g));
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      start_q       <= 1'b0;
-      clear_q       <= 1'b0;
+      start_q <= 1'b0;
+      clear_q <= 1'b0;
+      addr_q  <= '0;
+      rdata_q <= '0;
+    end else begin
+      start_q <= wr && (reg_addr_i == AddrCtrl) && reg_wdata_i[0];
+      clear_q <= wr && (reg_addr_i == AddrCtrl) && reg_wdata_i[5];
+      rdata_q <= rdata_d;
+      addr_q  <= reg_addr_i;
+    end
+  end
+
+  always_ff @(posedge clk_g or negedge rst_ni) begin
+    if (!rst_ni) begin
       skip_cal_q    <= 1'b0;
       skip_adapt_q  <= 1'b0;
       freeze_q      <= 1'b0;
@@ -106,7 +133,6 @@ module rafter_regs (
       shift_large_q <= LmsShiftLargeReset;
       shift_small_q <= LmsShiftSmallReset;
       shift_bg_q    <= LmsShiftBgReset;
-      addr_q        <= '0;
       bits_snap_q   <= '0;
       train_snap_q  <= '0;
       lms_large_q   <= LmsLargeReset;
@@ -114,10 +140,7 @@ module rafter_regs (
       lms_conv_q    <= LmsConvReset;
       level_min_q   <= LevelMinReset;
       trim_val_q    <= {14{TrimMid}};
-      rdata_q       <= '0;
     end else begin
-      start_q <= wr && (reg_addr_i == AddrCtrl) && reg_wdata_i[0];
-      clear_q <= wr && (reg_addr_i == AddrCtrl) && reg_wdata_i[5];
       if (wr) begin
         unique case (reg_addr_i)
           AddrCtrl: begin
@@ -151,8 +174,6 @@ module rafter_regs (
           end
         endcase
       end
-      rdata_q <= rdata_d;
-      addr_q  <= reg_addr_i;
       if (snap_bits)  bits_snap_q  <= bits_i;
       if (snap_train) train_snap_q <= train_clocks_i;
     end

@@ -24,6 +24,12 @@
 // on at the background step (lms_bg_o).
 // train_clocks counts words from reset release until TRAINED (it pauses in FAIL and goes on
 // after a new start, since it counts from reset release), saturating at 32 bits.
+// Clock gating (rafter_icg): in TRAINED and FAIL nothing of the sequencer moves but a change
+// of state (a fail, or a start), and no flop is read there but the state and the failure's
+// cause (the time-out flags, counters and comparisons restart at each entry, and train_clocks
+// pauses), so the flops run on a clock that is gated off in those two states unless start_i
+// or a change of state (state_d != state_q) is due in that clock: with the checker watched,
+// a trained slice's sequencer costs no clock but the gate's own.
 module rafter_seq (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -87,7 +93,12 @@ module rafter_seq (
   // one word clock after its count reaches the register's value.
   //   to_q     timer_q >= the state's time-out (ADAPT: TO_ADAPT, CHECK: TO_LOCK)
   //   fl_q     timer_q >= settle_i + 4 (ADAPT's flush)
-  //   wl_q     words_q >= LMS_LARGE, ws_q words_q >= LMS_SMALL, wc_q words_q >= CHECK_LEN
+  //   wl_q     words_q >= LMS_LARGE, wc_q words_q >= CHECK_LEN
+  //   ws_q     words_q + 2 >= LMS_SMALL: read at a block end, whose own word is the
+  //            (words_q + 1)-th of the small step and one clock after the comparison, so the
+  //            small step ends at the first block end with at least LMS_SMALL words in it
+  //            (2048 with the reset value: the 8th block end; words_q >= LMS_SMALL made it
+  //            the 9th, 2304 words, found by the review of 7b7fae2)
   //   low_q    the level below LEVEL_MIN
   //   conv_q   each tap within LMS_CONV of its snapshot, both in units of 1/64 code (their top
   //            12 bits; LMS_CONV's low 4 bits are not used): the differences in one clock
@@ -202,7 +213,16 @@ module rafter_seq (
   logic entry;   // a new state, or a restart: its timers start from zero
   assign entry = start_i || (state_d != state_q);
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  // The gated clock (see the header).
+  // The clock runs while rst_ni is low as well: a simulator that starts with the reset already
+  // low sees no falling edge of it (Verilator starts every signal at 0), so the flops of a
+  // gated clock are reset only by clock edges under reset, as those of the free clock are
+  // (clk_w starts under rst_w_n). In silicon the asynchronous reset does it either way.
+  logic clk_g, clk_en;
+  assign clk_en = !rst_ni || entry || !(state_q == StTrained || state_q == StFail);
+  rafter_icg u_icg (.clk_i, .en_i(clk_en), .clk_o(clk_g));
+
+  always_ff @(posedge clk_g or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q     <= StIdle;
       timer_q     <= '0;
@@ -244,7 +264,8 @@ module rafter_seq (
       to_q   <= !entry && (timer_q >= ((state_q == StAdapt) ? to_adapt_i : to_lock_i));
       fl_q   <= !entry && !adapt_flushed && (timer_q >= 16'(settle_i) + 16'd4);
       wl_q   <= !entry && !adapt_flushed && !adapt_to_small && (words_q >= lms_large_i);
-      ws_q   <= !entry && !adapt_flushed && !adapt_to_small && (words_q >= lms_small_i);
+      ws_q   <= !entry && !adapt_flushed && !adapt_to_small
+             && ({1'b0, words_q} + 17'd2 >= {1'b0, lms_small_i});
       wc_q   <= !entry && (words_q >= check_len_i);
       low_q  <= signed'(lvl_i) < signed'(level_min_i);
       dif_q[0] <= 13'(signed'(lvl_i[15:4])) - 13'(signed'(snap_lvl_q));

@@ -71,8 +71,10 @@ Trim index 0..6 is bank a, comparators 1..7. Index 7..13 is bank b, comparators 
   overridden trims make a search pointless.
 - **skip_adapt**: adaptation is skipped.
 - **freeze**: the LMS never updates. Taps that software writes stay exactly as written.
-- **trim_ovr**: `trim_o` comes from TRIM_OVR_i in every state. Without it, `trim_o` is the
-  search pattern during calibration and TRIM_i otherwise.
+- **trim_ovr**: `trim_o` comes from TRIM_OVR_i in every state, from the word clock edge of
+  the write on, also when it is written while CAL runs (the search goes on, on codes that
+  the override trims make). Without it, `trim_o` is the search pattern during calibration and
+  TRIM_i otherwise.
 - **clear**: zeroes ERRORS, BITS and lock_lost. It does not touch the checker's lock.
 - **chk_hold**: ERRORS and BITS stop counting. The lock keeps tracking, and a lock lost
   while held still sets lock_lost. The replay bench uses it to end the count at the last
@@ -84,6 +86,9 @@ Trim index 0..6 is bank a, comparators 1..7. Index 7..13 is bank b, comparators 
   value stands, and the LMS, where it runs, restarts from the written taps six word clocks
   later (rtl/rafter_lms.sv). Updates already in flight when bg_lms is cleared without a
   tap write still land within five word clocks: their samples were taken while it was on.
+  When the LMS starts (bg_lms set in TRAINED, or the end of ADAPT's flush), its first update
+  is from the third word on: its clock is gated off while it is still, and its code delay
+  line refills first.
 - **watch_off**: in TRAINED the checker is not watched (the link partner sends traffic, not
   PRBS7). Off (the reset value), TRAINED fails as lock_lost when the checker loses its lock
   and as prbs_errors when it counts an error.
@@ -172,11 +177,13 @@ The checker uses x^7 + x^6 + 1 over the 16 decisions of each word.
   the taps are converged. This allows about 140 more blocks before giving up.
 - **TO_LOCK 256**: a lock needs two clean words once the decisions are right.
 - **CHECK_LEN 2048**: 32768 error-free bits before TRAINED.
-- **CAL_SETTLE 8**: from a trim change to the codes that show it takes about 4 words:
-  - the trim_o flop;
+- **CAL_SETTLE 8**: from a trim change to the codes that show it takes about 3 words:
+  - trim_o changes at the word clock edge at which the search's flops change (it is a mux of
+    flops, `rtl/rafter_core.sv`; it had a flop of its own, one word more, before the review of
+    7b7fae2);
   - the lane or model, one ckw period;
   - the 8:16's new_q, pair and word registers.
-  Eight is twice that.
+  Eight is more than twice that.
 - **CAL_VOTE 16**: 128 decisions a bank per trial. One binomial sigma at one half is 4.4 %.
 - **LMS_STEP**: the sign-data LMS takes two samples a word, so it moves a tap by 2 mu times
   their mean gradient a word and its time constant is 1 / (2 mu) words: 16 words at the large
