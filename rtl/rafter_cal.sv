@@ -145,13 +145,18 @@ module rafter_cal (
     thr_b = 4'(k_q) + {3'd0, up_b} - {3'd0, lo_b};
   end
 
-  // q_k of each bank over the word's eight codes of that bank.
+  // q_k of each bank over the word's eight codes of that bank. The codes are held at 0 while
+  // the calibration is idle (operand isolation): the word changes every clock in TRAINED, and
+  // the sixteen comparisons and two counts behind it would switch for nothing (add_*_q is read
+  // only in a vote, see the header).
+  logic [15:0][2:0] word_c;
+  assign word_c = (phase_q != CalIdle) ? word_i : '0;
   always_comb begin
     add_a = '0;
     add_b = '0;
     for (int j = 0; j < 8; j++) begin
-      add_a = add_a + {3'd0, ({1'b0, word_i[2*j]}   >= thr_a_q)};
-      add_b = add_b + {3'd0, ({1'b0, word_i[2*j+1]} >= thr_b_q)};
+      add_a = add_a + {3'd0, ({1'b0, word_c[2*j]}   >= thr_a_q)};
+      add_b = add_b + {3'd0, ({1'b0, word_c[2*j+1]} >= thr_b_q)};
     end
   end
 
