@@ -22,9 +22,9 @@
 //           decisions pick the second: the only feedback loop is dec_q[15:14] -> two 4:1
 //           muxes -> dec_q, no adder and no chain inside it.
 // dec_o lags word_i by two word clocks (the LMS delays the codes it takes by as much).
-// thr_q and half_q have no reset (fewer cells and tie cells): the word clock runs for two
-// edges under the word reset (rafter_core's rst_w sync), which load both from known values
-// (the reset taps and the reset word) before dec_q, which is reset, takes half_q.
+// Every flop here keeps its reset: without it the flow maps a flop to DFFHQx4, whose clock
+// costs more than the reset flop's (thr_q and half_q without reset: u_dfe 0.403 mW against
+// 0.319 in a scratch estimate of TRAINED, helper runs m-e3-hier and m-e2-hier).
 module rafter_dfe (
   input  logic             clk_i,
   input  logic             rst_ni,
@@ -84,16 +84,15 @@ module rafter_dfe (
   assign first = half_q[0][{dec_q[15], dec_q[14]}];
   assign dec_d = {half_q[1][{first[7], first[6]}], first};
 
-  always_ff @(posedge clk_i) begin
-    thr_q  <= thr_d;
-    half_q <= half_d;
-  end
-
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      thr_q   <= '0;
+      half_q  <= '0;
       dec_q   <= '0;
       valid_q <= '0;
     end else begin
+      thr_q   <= thr_d;
+      half_q  <= half_d;
       dec_q   <= dec_d;
       valid_q <= {valid_q[1:0], 1'b1};
     end
