@@ -844,3 +844,42 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   22.5 + 1.3, ber 9.1 + 16.7 in a healthy run), figures with no meaning. They are skipped with
   a line that says so; the bench exits as before, and the training row is judged (under the
   fault the row ber_estimate then has no figure).
+
+## Logic energy and size: clock gates, the 8:16, the power estimate (issue 19, helper "energy")
+- **Every gated register stayed unreset in Verilator.** With the clock gates of rafter_regs,
+  rafter_cal, rafter_seq and rafter_lms in, the logic bench failed 48 of its 72 checks at every
+  corner (helper run lb-1): calibration timed out 12 word clocks after reset, with TO_CAL at 0.
+  Cause: Verilator starts every signal at 0, so a reset that is low from the start has no
+  falling edge, and the flops are reset only by clock edges under reset; the word clock runs
+  two edges under the word reset, but the gates were off then (no write, no calibration).
+  Fix: each gate's enable includes !rst_ni, so the gated clocks run under reset as the free
+  one does (lb-2: failures = 0). In silicon the asynchronous reset needs no clock.
+- **98 uW in each Gray-code XOR of a scratch power estimate.** In OpenROAD 26Q2 the first
+  `set_power_activity -input_ports ... -activity 0.5 -clock clk_i` of a session left the ports'
+  activity at inf (read back with `get_property [get_ports code_i[0]] activity`), so the gates
+  behind them came out at about 1e11 transitions/s; the same command after one activity query
+  set 7.5e8/s. `-activity 0` failed there with "domain error: argument not in valid range";
+  `-density 0` sets a constant. Fix (scratch measuring only): one query before the first set,
+  constants with -density 0, and every activity read back.
+- **The word clock came out static in the same estimate.** Propagated from the inputs alone,
+  the divider's toggle flop (its D is its own inverse) got activity 0, and so did clk_w and
+  every flop behind it. Fix (scratch measuring only): the divider's output set to one
+  transition a clk_i period; the 8:16's word flops set to one transition a word clock in both
+  designs (7.5e8/s read back: `-activity 0.5 -clock clk_w` was taken on clk_i's period, twice
+  the half a word clock asked for), so that the different propagated figures through the clk_i
+  stages do not reach the word logic.
+- **353 hold buffers on the word bits.** The full flow of db2438d (helper run flow-2; setup
+  +61.7 ps at SS, hold +9.3 ps at FF, 0 router violations) put 353 hold buffers on the D pins
+  of the 48 word flops, 0.27 of 2.72 mW in TRAINED in a scratch estimate on its routed netlist.
+  Cause: that 8:16 loaded its falling-edge pair at every falling edge, stable for only half a
+  ckw period after the word clock's edge, and the clock gates made the word clock's tree deeper
+  (CTS balanced the gated trees behind the four ICGs with 26 delay buffers; the word flops'
+  clock about 490 ps after clk_i's at SS). Fix (3615c00): the pair loads at every other falling
+  edge again, stable for one and a half periods after the word edge, enabled by a falling-edge
+  phase flop (a whole-period path, not 7b7fae2's half-cycle one).
+- **Flops without reset cost more power in this flow.** Synthesis maps a flop without reset to
+  DFFHQx4 (and DFFLQx4), a reset flop to DFFASRHQNx1 with a tie cell: fewer cells, but the x4
+  flop's clock costs more. The DFE's thr_q and half_q without reset: u_dfe 0.403 mW against
+  0.319 in a scratch estimate of TRAINED (helper runs m-e3-hier, m-e2-hier). Fix: the DFE keeps
+  its resets; the flops without reset are those of the 8:16, the LMS's data stages (on a gated
+  clock, still in TRAINED) and the calibration's read pipeline (gated too).
