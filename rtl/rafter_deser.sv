@@ -19,10 +19,15 @@
 // loads pair_q. The enable is a falling-edge flop into falling-edge flops, a whole ckw period;
 // in 7b7fae2 it came from the divider's rising-edge phase flop, a half-cycle path of fanout 48
 // that was the setup-critical path (-8.4 ps at SS before placement, the review of 7b7fae2).
-// A form without the enable (pair_q at every falling edge, stable for half a period after the
-// divided edge) put 353 hold buffers on the 48 word bits in the full flow (helper run flow-2:
-// the gated word-clock trees are deeper, about 490 ps more latency than clk_i's at SS), 0.27 mW
-// of 2.72 in TRAINED: see doc/failures.md.
+// Hold at word_q: the flow's timer does not see the enable (it is data), so it checks each
+// pair bit against the falling edge half a period after the divided edge, as if pair_q loaded
+// at every falling edge; with the clock gates the word clock's tree is about 490 ps later than
+// clk_i's at SS (CTS balances the plain word-clock sinks to the gated trees), and the flow
+// puts about 350 hold buffers on the 48 word bits (helper runs flow-2, without the enable, and
+// flow-3, with it; doc/failures.md). In silicon the pair stands for one and a half periods
+// after the divided edge, so a multicycle hold exception from pair_q to word_q would be true
+// for this form (an SDC decision, not taken here); the form without the enable (72 flops of
+// clk_i, helper run flow-2) would need the buffers.
 // The words hold the same two periods as in 7b7fae2 (in_q and prev_q hold what its rising-edge
 // new_q and old_q held at each falling edge).
 // in_q, prev_q and pair_q have no reset (fewer cells and tie cells): they run on clk_i during

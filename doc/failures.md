@@ -874,9 +874,14 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   Cause: that 8:16 loaded its falling-edge pair at every falling edge, stable for only half a
   ckw period after the word clock's edge, and the clock gates made the word clock's tree deeper
   (CTS balanced the gated trees behind the four ICGs with 26 delay buffers; the word flops'
-  clock about 490 ps after clk_i's at SS). Fix (3615c00): the pair loads at every other falling
-  edge again, stable for one and a half periods after the word edge, enabled by a falling-edge
-  phase flop (a whole-period path, not 7b7fae2's half-cycle one).
+  clock about 490 ps after clk_i's at SS). Tried (3615c00): the pair loads at every other
+  falling edge again, stable for one and a half periods after the word edge, enabled by a
+  falling-edge phase flop (a whole-period path, not 7b7fae2's half-cycle one). Not fixed by it:
+  the timer does not see the enable, checks the pair against every falling edge, and the full
+  flow of 3615c00 (helper run flow-3) put 312 hold buffers on the word bits after the tree and
+  43 more after global routing. Open: a multicycle hold exception from pair_q to word_q (true
+  for 3615c00's pair, an SDC decision), or a word-clock tree that CTS does not balance to the
+  gated trees; until then the gates cost these buffers.
 - **Flops without reset cost more power in this flow.** Synthesis maps a flop without reset to
   DFFHQx4 (and DFFLQx4), a reset flop to DFFASRHQNx1 with a tie cell: fewer cells, but the x4
   flop's clock costs more. The DFE's thr_q and half_q without reset: u_dfe 0.403 mW against
