@@ -80,7 +80,7 @@ module rafter_core (
   // ---- 8:16
   logic [15:0][2:0] word;
   rafter_deser u_deser (
-    .clk_i, .rst_fast_ni(rst_fast_n), .clk_word_i(clk_w),
+    .clk_i, .clk_word_i(clk_w),
     .rst_word_ni(rst_w_n), .code_i(code_bin), .word_o(word)
   );
 

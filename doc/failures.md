@@ -878,10 +878,12 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   falling edge again, stable for one and a half periods after the word edge, enabled by a
   falling-edge phase flop (a whole-period path, not 7b7fae2's half-cycle one). Not fixed by it:
   the timer does not see the enable, checks the pair against every falling edge, and the full
-  flow of 3615c00 (helper run flow-3) put 312 hold buffers on the word bits after the tree and
-  43 more after global routing. Open: a multicycle hold exception from pair_q to word_q (true
-  for 3615c00's pair, an SDC decision), or a word-clock tree that CTS does not balance to the
-  gated trees; until then the gates cost these buffers.
+  flow of 3615c00 (helper run flow-3, stopped in the detailed route at the deadline) put 312
+  hold buffers on the word bits after the tree and 43 more after global routing. So the 8:16
+  went back to db2438d's form (72 flops of clk_i, no enable). Open: a word-clock tree that CTS
+  does not balance to the gated trees, or a launch of the crossing that the timer sees as
+  held longer (an enabled pair with a multicycle hold exception, an SDC decision); until then
+  the gates cost these buffers.
 - **Flops without reset cost more power in this flow.** Synthesis maps a flop without reset to
   DFFHQx4 (and DFFLQx4), a reset flop to DFFASRHQNx1 with a tie cell: fewer cells, but the x4
   flop's clock costs more. The DFE's thr_q and half_q without reset: u_dfe 0.403 mW against
