@@ -182,7 +182,7 @@ The checker uses x^7 + x^6 + 1 over the 16 decisions of each word.
     flops, `rtl/rafter_core.sv`; it had a flop of its own, one word more, before the review of
     7b7fae2);
   - the lane or model, one ckw period;
-  - the 8:16's in_q and pair registers (falling edges of ckw) and its word register.
+  - the 8:16's in_q and new_q registers (falling edges of ckw) and its word register.
   Eight is more than twice that.
 - **CAL_VOTE 16**: 128 decisions a bank per trial. One binomial sigma at one half is 4.4 %.
 - **LMS_STEP**: the sign-data LMS takes two samples a word, so it moves a tap by 2 mu times
