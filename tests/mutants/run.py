@@ -3,9 +3,10 @@
 bench (`tb/logic_bench.py checks` on tests/cases/model) run on the copy, and a line a mutant:
 caught or not caught, with the checks that failed.
 
-The patches are deliberate test bugs, written against the RTL of main at 9e418ec. An RTL that
-has moved since (issue 19's energy work restructures rtl/) may no longer take a patch: it is
-then reported as "does not apply" (regenerate the patch on the new RTL), never as caught.
+The patches are deliberate test bugs, written against the RTL of main at d1c530e (first
+written at 9e418ec and regenerated after issue 19's energy work moved their context; each
+header says which). An RTL that has moved since may no longer take a patch: it is then reported
+as "does not apply" (regenerate the patch on the new RTL), never as caught.
 
 A mutant is caught when the bench fails a check that it passes on the unpatched copy, which is
 run first (its own failing checks, the defect cases that wait for an RTL mend, are printed and
@@ -95,7 +96,7 @@ def main(argv=None):
             raise SystemExit(f"error: unknown mutants in {a.only}")
     t0 = time.time()
     c0 = cpu_children()
-    print("# mutants written against the RTL of main at 9e418ec; a patch that does not apply "
+    print("# mutants written against the RTL of main at d1c530e; a patch that does not apply "
           "to the RTL of this tree is reported as such (regenerate it)")
     base = out / "unpatched"
     copy_rtl(base)
