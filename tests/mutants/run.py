@@ -15,9 +15,10 @@ do not count for a mutant). A mutant whose copy does not build is "not judged", 
   tests/mutants/run.py [--out build/mutants] [--only NAME ...] [--table FILE]
 
 Runs one bench at a time (each builds with Verilator -j 2: two threads). Prints the CPU
-seconds of each run and of the whole; about 20 CPU minutes for the whole set on this machine
-(a full Verilator build of about 25 CPU s and the checks of about 25 CPU s a mutant), so it is
-a make target (`make mutants`), not part of CI. Exits non-zero if a mutant is not caught,
+seconds of each run and of the whole; about 23 CPU minutes for the whole set on this machine
+(helper run h19-mutants mutants-1 on d1c530e: 1356 CPU s, 956 s wall; 70 to 88 CPU s a
+mutant, its unpatched run's 76 CPU s a Verilator build of about 50 and the checks' 26), so it
+is a make target (`make mutants`), not part of CI. Exits non-zero if a mutant is not caught,
 does not apply or is not judged, or the unpatched run fails to give its checks.
 """
 import argparse

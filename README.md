@@ -391,31 +391,35 @@ the obvious mends it printed failures = 0 of 92 and train_clocks 6724 at each co
 run h19-bench mend-1, not committed). Its CPU: 26.1 s of bench runs and 70.3 s with the
 Verilator build when that is not reused (`cpu_s`, `cpu_s_with_build`, the same run).
 
-The mutants (`tests/mutants/*.patch`, deliberate test bugs written against the RTL of main at
-9e418ec; the RTL's restructuring moves their context and they are then regenerated) run with
-`make mutants` (`tests/mutants/run.py`: each patch on a copy of `rtl/`, the bench on it, caught
-when a check fails that the unpatched copy passes). The whole run took 1272 CPU s (886
-s wall, one bench at a time), so it is a make target, not part of CI. Its last result (helper
-run h19-bench mut-3):
+The mutants (`tests/mutants/*.patch`, deliberate test bugs, first written against the RTL of
+main at 9e418ec and regenerated on d1c530e, the merge of issue 19's energy work: the same lines
+changed, each header saying which; a restructuring that moves their context again needs them
+regenerated) run with `make mutants` (`tests/mutants/run.py`: each patch on a copy of `rtl/`,
+the bench on it, caught when a check fails that the unpatched copy passes). On d1c530e the
+unpatched copy prints failures = 0 of checks = 92 (train_clocks 6724 at each corner), so every
+check counts for a mutant. The whole run took 1356 CPU s (956 s wall, one bench at a time,
+Verilator -j 2), so it is a make target, not part of CI. Its last result (helper run
+h19-mutants mutants-1, on d1c530e; 15 of 16 caught, the falling-edge reset stage the listed
+miss, as in helper run h19-bench mut-3 on 9e418ec):
 
 | mutant (tests/mutants/) | result | by which checks, or the reason it is a miss | CPU s |
 |---|---|---|---|
-| cal_choice_always_c | caught | tt.trims_switch_point, ss.trims_switch_point, ff.trims_switch_point, cal_choice_c_or_c1, cal_end_low_at_half, cal_settle_lower_bound, cal_timeout_at_200 | 70 |
-| cal_choice_always_c1 | caught | tt.trims_switch_point, ss.trims_switch_point, ff.trims_switch_point, cal_choice_c_or_c1, cal_end_low_at_half, cal_settle_lower_bound, cal_timeout_at_200 | 71 |
-| cal_end_low_at_least_half | caught | cal_end_low_at_half | 76 |
-| cal_timeout_one_word_late | caught | cal_timeout_at_24, cal_timeout_at_199 | 74 |
-| dfe_low_clamp_removed | caught | dfe_rule_random_codes_d | 73 |
-| dfe_threshold_tie | caught | dfe_rule_random_codes_b, dfe_rule_random_codes_c | 75 |
-| gray_decoder_as_encoder | caught | 55 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.trims_vs_model, tt.prbs_after_training, ... | 75 |
-| lms_half7_3p75 | caught | lms_fixed_point_reference | 73 |
-| lms_range_hold_removed | caught | lms_tap_range_hold | 77 |
-| lms_sign | caught | 34 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.prbs_after_training, tt.replay_model_codes, ... | 71 |
-| pins_reversed | caught | 67 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.trims_vs_model, tt.prbs_after_training, ... | 74 |
-| prbs_never_locks | caught | 34 checks, among them tt.trained, tt.train_clocks, tt.prbs_after_training, tt.replay_model_codes, tt.calend_3_31_in, ... | 80 |
-| rst_fall_stage_removed | not caught | timing only: the falling-edge reset stage changes when the word clock's reset is released against clk_w, not what the logic does in a cycle-based simulation; the flow's timing (the SDC's crossing) is its check | 78 |
-| seq_convergence_always_true | caught | adapt_convergence_binds | 79 |
-| to_cal_reset_halved | caught | registers_readback | 78 |
-| weak_neighbour_ignored | caught | tt.calend_3_31_in, ff.calend_3_31_in, tt.calend_13_0_in, cal_end_low_at_half | 77 |
+| cal_choice_always_c | caught | tt.trims_switch_point, ss.trims_switch_point, ff.trims_switch_point, cal_choice_c_or_c1, cal_end_low_at_half, cal_settle_lower_bound, cal_timeout_at_200 | 79 |
+| cal_choice_always_c1 | caught | tt.trims_switch_point, ss.trims_switch_point, ff.trims_switch_point, cal_choice_c_or_c1, cal_end_low_at_half, cal_settle_lower_bound, cal_timeout_at_200 | 82 |
+| cal_end_low_at_least_half | caught | cal_end_low_at_half | 86 |
+| cal_timeout_one_word_late | caught | cal_timeout_at_24, cal_timeout_at_199 | 83 |
+| dfe_low_clamp_removed | caught | dfe_rule_random_codes_d | 88 |
+| dfe_threshold_tie | caught | dfe_rule_random_codes_b, dfe_rule_random_codes_c | 83 |
+| gray_decoder_as_encoder | caught | 56 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.trims_vs_model, tt.prbs_after_training, ... | 83 |
+| lms_half7_3p75 | caught | lms_fixed_point_reference | 84 |
+| lms_range_hold_removed | caught | lms_tap_range_hold | 85 |
+| lms_sign | caught | 35 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.prbs_after_training, tt.replay_model_codes, ... | 80 |
+| pins_reversed | caught | 68 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.trims_vs_model, tt.prbs_after_training, ... | 77 |
+| prbs_never_locks | caught | 34 checks, among them tt.trained, tt.train_clocks, tt.prbs_after_training, tt.replay_model_codes, tt.calend_3_31_in, ... | 77 |
+| rst_fall_stage_removed | not caught | timing only: the falling-edge reset stage changes when the word clock's reset is released against clk_w, not what the logic does in a cycle-based simulation; the flow's timing (the SDC's crossing) is its check | 71 |
+| seq_convergence_always_true | caught | adapt_convergence_binds | 74 |
+| to_cal_reset_halved | caught | registers_readback | 70 |
+| weak_neighbour_ignored | caught | ss.calend_3_31_in, tt.calend_13_0_in, cal_end_low_at_half | 78 |
 
 The one miss is a listed one: the falling-edge reset stage (`rtl/rafter_rst_fall.sv`) decides
 when the word clock's reset is released against clk_w, which a cycle-based simulation of the
