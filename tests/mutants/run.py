@@ -3,9 +3,10 @@
 bench (`tb/logic_bench.py checks` on tests/cases/model) run on the copy, and a line a mutant:
 caught or not caught, with the checks that failed.
 
-The patches are deliberate test bugs, written against the RTL of main at 9e418ec. An RTL that
-has moved since (issue 19's energy work restructures rtl/) may no longer take a patch: it is
-then reported as "does not apply" (regenerate the patch on the new RTL), never as caught.
+The patches are deliberate test bugs, written against the RTL of main at d1c530e (first
+written at 9e418ec and regenerated after issue 19's energy work moved their context; each
+header says which). An RTL that has moved since may no longer take a patch: it is then reported
+as "does not apply" (regenerate the patch on the new RTL), never as caught.
 
 A mutant is caught when the bench fails a check that it passes on the unpatched copy, which is
 run first (its own failing checks, the defect cases that wait for an RTL mend, are printed and
@@ -14,9 +15,10 @@ do not count for a mutant). A mutant whose copy does not build is "not judged", 
   tests/mutants/run.py [--out build/mutants] [--only NAME ...] [--table FILE]
 
 Runs one bench at a time (each builds with Verilator -j 2: two threads). Prints the CPU
-seconds of each run and of the whole; about 20 CPU minutes for the whole set on this machine
-(a full Verilator build of about 25 CPU s and the checks of about 25 CPU s a mutant), so it is
-a make target (`make mutants`), not part of CI. Exits non-zero if a mutant is not caught,
+seconds of each run and of the whole; about 23 CPU minutes for the whole set on this machine
+(helper run h19-mutants mutants-1 on d1c530e: 1356 CPU s, 956 s wall; 70 to 88 CPU s a
+mutant, its unpatched run's 76 CPU s a Verilator build of about 50 and the checks' 26), so it
+is a make target (`make mutants`), not part of CI. Exits non-zero if a mutant is not caught,
 does not apply or is not judged, or the unpatched run fails to give its checks.
 """
 import argparse
@@ -95,7 +97,7 @@ def main(argv=None):
             raise SystemExit(f"error: unknown mutants in {a.only}")
     t0 = time.time()
     c0 = cpu_children()
-    print("# mutants written against the RTL of main at 9e418ec; a patch that does not apply "
+    print("# mutants written against the RTL of main at d1c530e; a patch that does not apply "
           "to the RTL of this tree is reported as such (regenerate it)")
     base = out / "unpatched"
     copy_rtl(base)
