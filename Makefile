@@ -111,11 +111,12 @@ SECTIONS ?= 0 2 5 10 15 20 25 30 35 40
 reach-model: $(STAMP)
 	$(VPY) bench/reach_model.py --corners $(CORNERS) --sections $(SECTIONS) --out build/reach_model --jobs 2 --doc doc/reach.md
 
-# The logic bench's mutant run (tests/mutants/run.py, not in CI: about 20 CPU minutes): each
+# The logic bench's mutant run (tests/mutants/run.py, not in CI: about 23 CPU minutes): each
 # deliberate test bug of tests/mutants/ applied to a copy of rtl/ and the logic bench run on
 # it, one at a time (Verilator -j 2); prints caught / not caught with the failing checks and
-# writes the table to build/mutants/table.md (README's table is from such a run). The patches
-# are written against main's RTL at 9e418ec.
+# writes the table to build/mutants/table.md (README's table is from such a run); it fails on a
+# mutant not caught unless that is a listed miss (run.py's EXPECTED_MISS, with its reason). The
+# patches are written against main's RTL at d1c530e.
 .PHONY: mutants
 mutants: $(STAMP)
 	$(VPY) tests/mutants/run.py --out build/mutants --table build/mutants/table.md

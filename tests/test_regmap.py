@@ -46,7 +46,7 @@ def test_the_document():
 
 def test_mutant_patches_are_marked_and_apply():
     """Each mutant of tests/mutants/ says first that it is a deliberate test bug and applies to
-    the RTL of this tree (patch --dry-run; they were written against main's 9e418ec, and an RTL
+    the RTL of this tree (patch --dry-run; they were written against main's d1c530e, and an RTL
     that moves needs them regenerated)."""
     import shutil
     import subprocess

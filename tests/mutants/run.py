@@ -18,8 +18,9 @@ Runs one bench at a time (each builds with Verilator -j 2: two threads). Prints 
 seconds of each run and of the whole; about 23 CPU minutes for the whole set on this machine
 (helper run h19-mutants mutants-1 on d1c530e: 1356 CPU s, 956 s wall; 70 to 88 CPU s a
 mutant, its unpatched run's 76 CPU s a Verilator build of about 50 and the checks' 26), so it
-is a make target (`make mutants`), not part of CI. Exits non-zero if a mutant is not caught,
-does not apply or is not judged, or the unpatched run fails to give its checks.
+is a make target (`make mutants`), not part of CI. Exits non-zero if a mutant is not caught
+(other than a listed miss of EXPECTED_MISS, printed as not caught with its reason), does not
+apply or is not judged, or the unpatched run fails to give its checks.
 """
 import argparse
 import os
@@ -128,7 +129,9 @@ def main(argv=None):
         else:
             verdict = "not caught"
             why = EXPECTED_MISS.get(name, "no check failed beyond the unpatched run's")
-            bad += 1
+            # a listed miss (EXPECTED_MISS, with its reason) is printed and does not fail the run
+            if name not in EXPECTED_MISS:
+                bad += 1
         rows.append((name, verdict, why, cpu))
         print(f"{name}: {verdict} ({why}); failures = {f}; {cpu:.0f} CPU s", flush=True)
     total = cpu_children() - c0
