@@ -198,25 +198,40 @@ def note_of(rep, name):
     return None
 
 
-def build(limits_path, report_path, values_path, run, pending_path=None):
+def unlocked_rows(config_path):
+    """The [[spec]] rows that the project's configuration (signoff/rafter.toml) adds itself, not
+    locked yet (the lead locks them at the review): their values are in the run's values.csv too;
+    they are named under the table, which holds the locked rows."""
+    if not config_path or not os.path.exists(config_path):
+        return set()
+    with open(config_path, "rb") as f:
+        return {r["name"] for r in tomllib.load(f).get("spec", [])}
+
+
+def build(limits_path, report_path, values_path, run, pending_path=None, config_path=None):
     """The table's lines (markdown) and a summary dict."""
     corners, rows = load_limits(limits_path)
+    unlocked = unlocked_rows(config_path)
     rep = load_report(report_path)
     vals = load_values(values_path)
     pend = pending_reasons(pending_path)
     items = {it["name"]: it for it in rep["checks"]["spec"]["items"]}
     figures = rep.get("figures", {})
     names = [r["name"] for r in rows]
-    extra = sorted({k[0] for k in vals} - set(names))
+    extra = sorted({k[0] for k in vals} - set(names) - unlocked)
     if extra:
         raise RowsError(f"{values_path}: values of rows that the limits do not have: {extra}")
+    own = sorted({k[0] for k in vals} & unlocked)
     used = set()
     lines = [
         f"The run: {run}. signoff's verdict in it: {rep.get('verdict', '(none)')}; its spec "
         f"check {rep['checks']['spec'].get('status', '(none)')}, "
         f"{len(items)} rows judged, {sum(1 for r in rows if r.get('stretch'))} stretch rows "
         f"printed and judging nothing. Margin: the distance from the limit in the row's unit, "
-        f"positive where it is met.",
+        f"positive where it is met."
+        + (f" The run also judged rows that signoff/rafter.toml adds and the lead has not locked "
+           f"yet, not in this table (the run's own table has them): {', '.join(own)}."
+           if own else ""),
         "",
         "| row | corner | limit | figure | margin | status | run |",
         "|---|---|---|---|---|---|---|",
@@ -286,7 +301,7 @@ def build(limits_path, report_path, values_path, run, pending_path=None):
         lines.append("")
         for name, why in why_not.items():
             lines.append(f"- {name}: {why}")
-    unused = sorted(k for k in vals if k not in used)
+    unused = sorted(k for k in vals if k not in used and k[0] not in unlocked)
     if unused:
         raise RowsError(f"{values_path}: values at settings that the limits' rows do not have: "
                         + ", ".join(f"{k[0]} at {k[1]} {k[2]}" for k in unused))
@@ -307,6 +322,8 @@ def main(argv=None):
     ap.add_argument("--values", help="its spec/values.csv (default: beside the report)")
     ap.add_argument("--limits", default=os.path.join(ROOT, "signoff", "rafter.limits.toml"))
     ap.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
+    ap.add_argument("--config", default=os.path.join(ROOT, "signoff", "rafter.toml"),
+                    help="the project's configuration: its own [[spec]] rows, not locked yet")
     ap.add_argument("--doc", default=os.path.join(ROOT, "doc", "datasheet.md"))
     ap.add_argument("--run", required=True, help='the run, e.g. "CI run of eaf4729"')
     ap.add_argument("--check", action="store_true",
@@ -318,7 +335,7 @@ def main(argv=None):
     values = a.values or os.path.join(os.path.dirname(os.path.abspath(a.report)), "spec",
                                       "values.csv")
     try:
-        lines, summary = build(a.limits, a.report, values, a.run.strip(), a.pending)
+        lines, summary = build(a.limits, a.report, values, a.run.strip(), a.pending, a.config)
         with open(a.doc) as f:
             text = f.read()
         new = splice(text, lines)

@@ -180,7 +180,7 @@ module rafter_lms (
     logic [LoW:0]  l;
     assign v    = scaled(esum_q, edif_q, s3_q[0][2 - k], s3_q[1][2 - k], sh3_q);
     assign hold = (tap[k][15:14] == 2'b01 && !v[IW-1])       // at 16 codes or more, rising
-               || (tap[k][15:14] == 2'b10 && v[IW-1]);       // at -16 or less, falling
+               || (tap[k][15:14] == 2'b10 && v[IW-1]);       // below -16 codes, falling
     assign inc_d[k] = (en3_q && !hold) ? v : '0;
     assign l        = {1'b0, lo_q[k]} + {1'b0, inc_q[k][LoW-1:0]};
     assign hi_d[k]  = hi_q[k] + HiW'(signed'(inc_q[k][IW-1:LoW])) + HiW'(cy_q[k]);

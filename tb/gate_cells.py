@@ -7,7 +7,9 @@ activity --netlist). The kit's own Verilog models use UDP tables, which Verilato
 A combinational output is `assign PIN = FUNCTION;` (Liberty's * & + | ! ^ and juxtaposition as
 AND); a flop with one ff group (clocked_on, next_state, clear, preset) is an always block on the
 clock's rising edge and the asynchronous pins' active edges, clear first (clear_preset_var1 L,
-as the kit's DFFASRHQNx1 has it); a cell with no signal pin (taps) is an empty module. Any other
+as the kit's DFFASRHQNx1 has it; a negated clocked_on, as DFFLQx4's, on the falling edge); the
+kit's clock gates (clock_gating_integrated_cell latch_posedge_precontrol) are the latch and AND
+of that kind; a cell with no signal pin (taps) is an empty module. Any other
 cell, or a cell that the Liberty files do not have, fails: no model is guessed.
 """
 import gzip
@@ -93,7 +95,29 @@ def vexpr(f, names):
     return " ".join(out)
 
 
+def icg_model(name, body):
+    """The kit's integrated clock gate (clock_gating_integrated_cell latch_posedge_precontrol, the
+    ICGx*: a statetable that Liberty states as its kind): the enable latch open while CLK is low,
+    taking ENA | SE (SE, the test pin, on it as the cell's statetable has it), GCLK = CLK & IQ
+    (its state_function). Only the pin names of that kind are taken; any other pin fails."""
+    pins = {p: _attr(pb, "direction") for p, pb in _groups(body, "pin")}
+    sig = {p: d for p, d in pins.items() if d in ("input", "output")}
+    want = {"CLK": "input", "ENA": "input", "SE": "input", "GCLK": "output"}
+    if sig != want:
+        raise CellError(f"{name}: a clock gate with pins {sorted(sig.items())}, not CLK ENA SE GCLK")
+    return "\n".join([
+        f"module {name} (CLK, ENA, SE, GCLK);",
+        "  input CLK;", "  input ENA;", "  input SE;", "  output GCLK;",
+        "  reg IQ;",
+        "  always @(CLK or ENA or SE)",
+        "    if (!CLK) IQ <= ENA | SE;",
+        "  assign GCLK = CLK & IQ;",
+        "endmodule"])
+
+
 def model(name, body):
+    if _attr(body, "clock_gating_integrated_cell") == "latch_posedge_precontrol":
+        return icg_model(name, body)
     pins = []
     for pin, pb in _groups(body, "pin"):
         pins.append((pin, _attr(pb, "direction") or "input", _attr(pb, "function")))
@@ -111,7 +135,9 @@ def model(name, body):
         iq, iqn = [v.strip() for v in vars_.split(",")]
         clk, nxt = _attr(fb, "clocked_on"), _attr(fb, "next_state")
         clr, pre = _attr(fb, "clear"), _attr(fb, "preset")
-        if not clk or not nxt or not re.fullmatch(r"\w+", clk):
+        # clocked_on is one pin, or one pin negated (the falling-edge flops, e.g. DFFLQx4's "!CLK")
+        mclk = re.fullmatch(r"(!?)\s*(\w+)", clk or "")
+        if not mclk or not nxt:
             raise CellError(f"{name}: ff without a plain clocked_on and next_state")
         if clr and pre and _attr(fb, "clear_preset_var1") not in ("L", None):
             raise CellError(f"{name}: clear and preset with clear_preset_var1 "
@@ -119,7 +145,7 @@ def model(name, body):
         names |= {iq, iqn}
         lines.append(f"  reg {iq};")
         lines.append(f"  wire {iqn} = ~{iq};")
-        edges = [f"posedge {clk}"]
+        edges = [f"{'negedge' if mclk.group(1) else 'posedge'} {mclk.group(2)}"]
         conds = []
         for level, expr in (("1'b0", clr), ("1'b1", pre)):
             if expr:

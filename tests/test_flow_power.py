@@ -449,3 +449,46 @@ def test_register_bits_from_the_gate_level_pins():
     assert logic_activity.add_register_bits(tab, 1000) == 1
     assert tab["u_lms.q[0]"] == [10, 700]       # the complement of QN
     assert tab["trim_o[0]"] == [4, 0]            # a net of that name is kept
+
+
+def test_cell_models_of_the_falling_edge_flop_and_the_clock_gate(tmp_path):
+    """The kit's falling-edge flop (clocked_on "!CLK", DFFLQx4) on the falling edge, and its
+    integrated clock gate (clock_gating_integrated_cell latch_posedge_precontrol, a statetable)
+    as the latch open while CLK is low and the AND; a clock gate with other pins fails."""
+    lib = tmp_path / "t.lib"
+    lib.write_text("""library (t) {
+  cell (DFFL_T) {
+    ff (IQ,IQN) { clocked_on : "!CLK"; next_state : "D"; }
+    pin (Q) { direction : output; function : "IQ"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (D) { direction : input; }
+  }
+  cell (ICG_T) {
+    clock_gating_integrated_cell : latch_posedge_precontrol;
+    statetable ("CLK ENA SE", "IQ") { table : "L L L : - : L, L H - : - : H"; }
+    pin (IQ) { direction : internal; internal_node : "IQ"; }
+    pin (GCLK) { direction : output; state_function : "CLK & IQ"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (ENA) { direction : input; clock_gate_enable_pin : true; }
+    pin (SE) { direction : input; clock_gate_test_pin : true; }
+  }
+  cell (ICGX_T) {
+    clock_gating_integrated_cell : latch_posedge_precontrol;
+    pin (GCLK) { direction : output; state_function : "CLK & IQ"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (EN) { direction : input; }
+  }
+}
+""")
+    net, out = tmp_path / "n.v", tmp_path / "cells.v"
+    net.write_text("module m (a, b, y, z);\n input a;\n input b;\n output y;\n output z;\n"
+                   " DFFL_T f (.CLK(a), .D(b), .Q(y));\n"
+                   " ICG_T g (.CLK(a), .ENA(b), .SE(1'b0), .GCLK(z));\nendmodule\n")
+    assert gate_cells.generate(net, out, [lib]) == ["DFFL_T", "ICG_T"]
+    text = out.read_text()
+    assert "always @(negedge CLK)" in text and "IQ <= D;" in text
+    assert "if (!CLK) IQ <= ENA | SE;" in text and "assign GCLK = CLK & IQ;" in text
+    net.write_text("module m (a, b, z);\n input a;\n input b;\n output z;\n"
+                   " ICGX_T g (.CLK(a), .EN(b), .GCLK(z));\nendmodule\n")
+    with pytest.raises(gate_cells.CellError, match="not CLK ENA SE GCLK"):
+        gate_cells.generate(net, out, [lib])

@@ -1007,3 +1007,22 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   0.319 in a scratch estimate of TRAINED (helper runs m-e3-hier, m-e2-hier). Fix: the DFE keeps
   its resets; the flops without reset are those of the 8:16, the LMS's data stages (on a gated
   clock, still in TRAINED) and the calibration's read pipeline (gated too).
+
+## The routed logic's gate-level activity and clk_w_o behind a clock gate (issue 19, integration)
+
+- **The gate-level activity run stopped at its cell models** (the flow bench of the signoff run
+  of d1c530e in the work tree): `tb/gate_cells.py` took only a plain `clocked_on`, and the 8:16's
+  falling-edge flops (DFFLQx4, `clocked_on : "!CLK"`) are new in the routed netlist; the kit's
+  clock gates (ICGx1, a statetable of kind latch_posedge_precontrol) had no model either. The
+  flow bench then failed with no figure, and setup_slack, hold_slack and route_violations had no
+  value in that run (the flow itself had routed with 0 violations). Fix: a negated clocked_on is
+  the falling edge; the clock gate is the latch open while CLK is low and the AND of its kind
+  (tests/test_flow_power.py).
+- **clk_w_o, the receiver's parallel clock, came from the LMS's gated clock tree.** With the
+  cell models mended, the gate-level bench on that run's netlist stopped at once: clk_w_o did
+  not start within 64 ckw periods. flow/balance_clk_out.tcl moves clk_w_o's port buffer onto the
+  nearest leaf net of clk_w's register tree, and with the clock gates the nearest was
+  clknet_leaf_4_u_lms.clk_g, behind the LMS's gate (off until training enables the LMS): a
+  real fault of the routed logic that the RTL bench cannot see (its clk_w_o is the RTL's). Fix:
+  the hook leaves out every leaf net whose chain of one-input drivers meets an ICG cell and
+  prints how many it left out.
