@@ -170,3 +170,21 @@ def test_the_datasheet_describes_every_block_of_spice():
     runs = ("(CI", "netlist comment", "scratch run", "above", "below")
     for name, cells in rows.items():
         assert any(r in cells[3] for r in runs), name
+
+
+def test_rows_that_the_configuration_adds_are_named_not_tabled(tmp_path):
+    """A row that signoff/rafter.toml adds itself (not locked yet) has values in the run's
+    values.csv: the table keeps the locked rows and names the others under its head; a value
+    of a row that neither file has is still an error."""
+    values = tmp_path / "values.csv"
+    values.write_text((CASE / "run" / "spec" / "values.csv").read_text()
+                      + "own_row,tt,1.5,mV,schematic\n")
+    config = tmp_path / "own.toml"
+    config.write_text('[[spec]]\nname = "own_row"\nfigure = "b.own_mv"\nmin = 1\n')
+    rc, doc = run_case(tmp_path, "--config", str(config), values=values)
+    assert rc == 0
+    text = doc.read_text()
+    assert "not locked yet" in text and "own_row" in text
+    assert all(r["row"] != "own_row" for r in table(text))
+    rc, doc = run_case(tmp_path, "--config", str(tmp_path / "none.toml"), values=values)
+    assert rc == 1
