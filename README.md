@@ -40,17 +40,23 @@ open is in `signoff/pending`.
 
 ## Results
 
-Every figure below is from the CI run of commit 15e1467 (`.ci/run` on a clean clone with an
+Every figure below is from the CI run of commit 5c68c9b (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-20, eight cores): `signoff run signoff/rafter.toml`, its
 `build/signoff/rafter/spec/table.md` as it was written, and the benches' command logs of each
-corner. The verdict of that run was **SIGNOFF PASS** (spec 19 of 19 items, faults 4 of 4, lock 2 of 2; `.ci/run` exit 0, 511 tests
-passed): every row of the specification was met,
-the stretch row of the error-rate estimate among them (log10_ber -20.31 / -14.04 / -13.01 at
-tt / ss / ff, limit -12). "Met on the schematic" means pre-layout for the transistors: no
-layout of the lane is extracted; the logic's rows are read from its routed layout with its
-parasitics. Issue 14 changed the circuits under these figures (rx_buf's load, the
-track-and-holds' clocks, the TSPC stages, the Gray encoder, the comparators' latch loads) and
-the decision margin's meaning (now in mV at the comparators): see "Circuit margins" below.
+corner. The verdict of that run was **SIGNOFF PASS** (spec 25 of 25 items, faults 4 of 4, lock
+2 of 2): every row of the specification was met, the stretch row of the error-rate estimate
+among them (log10_ber -20.31 / -14.04 / -13.01 at tt / ss / ff, limit -12), and the rows that
+`signoff/rafter.toml` adds and the lead has not locked yet (the trim's reach, the TSPC stages'
+setup slack, the short flow bench's setup slack). `.ci/run` itself exited 2 in that run: of the
+pytest tests 586 passed and 1 failed, test_the_committed_datasheet_has_every_locked_row_at_every_corner,
+since the committed datasheet's table was still that of the CI run of 15e1467, without the two
+rows that the lock had gained (tspc_hold_slack, slow_doubled_hold_slack); the table was then
+regenerated from this run's report by `doc/rows.py` and the test passes on it (run alone after
+CI; the whole of CI was not run again). "Met on the schematic" means pre-layout for the
+transistors: no layout of the lane is extracted; the logic's rows are read from its routed
+layout with its parasitics. Issue 19 changed the logic under these figures (clock gates, the
+8:16, the trims held twice, the small defects mended: training now takes 6724 word clocks) and
+the sign-off's short benches and faults; the circuits are issue 14's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,44 +66,50 @@ the decision margin's meaning (now in mV at the comparators): see "Circuit margi
 | Differential return loss of the transistor input, worst from 10 MHz to 6 GHz | at least 10 | 12.834 | dB | ff | 12.834 | 16.188 | met on the schematic |
 | Transistor equaliser gain at 6 GHz over its DC gain | at least 8 | 9.7669 | dB | ss | 9.7669 | 16.379 | met on the schematic |
 | Eye height at the buffer output before the DFE, differential, transistor lane | at least 40 | 98.883 | mV | ss | 98.883 | 114.94 | met on the schematic |
-| Worst comparator offset after trim, 10 mV sigma threshold mismatch on every comparator device | at most 10 | 3.5322 | mV | ss | 3.1468 | 3.5322 | met on the schematic |
+| Worst comparator offset after trim, 10 mV sigma threshold mismatch on every comparator device | at most 10 | 3.2522 | mV | tt | 3.115 | 3.2522 | met on the schematic |
 | Worst comparator offset before trim (printed) | no limit | 57.507 | mV | tt | 52.498 | 65.505 | measured on the schematic (stretch) |
 | Comparators drawn by the mismatch bench (the 14 of the lane, 8 fixed seeds) | at least 112 | 112 | comparators | tt | 112 | 112 | met on the schematic |
-| Energy per bit of the transistor data path, clock buffers included | at most 1.1 | 0.14187 | pJ/bit | tt | 0.14187 | 0.14187 | met on the schematic |
-| 750 MHz word clocks from reset to trained (offset calibration and DFE adaptation), the logic on the model | at most 150000 | 6980 | word clocks | tt | 6980 | 6980 | met on the schematic |
+| Energy per bit of the transistor data path, clock buffers included | at most 1.1 | 0.14188 | pJ/bit | tt | 0.14188 | 0.14188 | met on the schematic |
+| 750 MHz word clocks from reset to trained (offset calibration and DFE adaptation), the logic on the model | at most 150000 | 6724 | word clocks | tt | 6724 | 6724 | met on the schematic |
 | IBIS-AMI model against the transistor lane, eye height at the buffer output | at most 20 | 4.4695 | % | ff | 1.3041 | 4.4695 | met on the schematic |
 | Python budget of the equaliser against ngspice AC of the transistors, worst from 100 MHz to 6 GHz | at most 1 | 0.044007 | dB | tt | 0.02353 | 0.044007 | met on the schematic |
 | Feedback resistor over its stability minimum Rd Lf / (Lf - gm Rd M) | at least 1 | 4.9573 | ratio | ff | 4.9573 | 6.1077 | met on the schematic |
 | Stability maximum Lf (Rf - Rd) / (gm Rd Rf) of the mutual inductance over its value | at least 1 | 1.7737 | ratio | ff | 1.7737 | 2.3537 | met on the schematic |
 | Input impedance of the IBIS model against the transistor input, worst from 10 MHz to 6 GHz | at most 10 | 0.79043 | % | ss | 0.36022 | 0.79043 | met on the schematic |
 | Failed checks of the logic bench (RTL in Verilator, the model through DPI) | at most 0 | 0 | checks | tt | 0 | 0 | met |
-| Worst setup slack of the logic after routing, slow library corner | at least 0 | 0.009365 | ns | tt | 0.009365 | 0.009365 | met |
-| Worst hold slack of the logic after routing, fast library corner | at least 0 | 0.009558 | ns | tt | 0.009558 | 0.009558 | met |
+| Worst setup slack of the logic after routing, slow library corner | at least 0 | 0.036381 | ns | tt | 0.036381 | 0.036381 | met |
+| Worst hold slack of the logic after routing, fast library corner | at least 0 | 0.014635 | ns | tt | 0.014635 | 0.014635 | met |
 | Router DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Estimated bit error rate from the model, 1 mV rms noise and 0.02 UI rms jitter, as log10 | at most -12 | -13.013 | log10 | ff | -20.307 | -13.013 | met on the schematic (stretch) |
+| Estimated bit error rate from the model, 1 mV rms noise and 0.02 UI rms jitter, as log10 | at most -12 | -13.013 | log10 | ff | -20.306 | -13.013 | met on the schematic (stretch) |
 | PRBS7 bit errors at the slow corner, track-and-holds and their clock buffers at doubled wire loads | at most 0 | 0 | bits | ss wire_th=2 | 0 | 0 | met on the schematic (stretch) |
-| Decision margin after the DFE at the slow corner, doubled wire loads | no limit | 45.84 | mV | ss wire_th=2 | 45.84 | 45.84 | measured on the schematic (stretch) |
-| Decision margin after the DFE, smallest over the compared bits | no limit | 46.603 | mV | tt | 46.028 | 47.011 | measured on the schematic (stretch) |
-| Width of the sampling-phase window with no error, the model fitted at the corner with the logic's taps | no limit | 65.104 | ps | tt | 47.526 | 65.104 | measured on the schematic (stretch) |
+| Decision margin after the DFE at the slow corner, doubled wire loads | no limit | 44.452 | mV | ss wire_th=2 | 44.452 | 44.452 | measured on the schematic (stretch) |
+| Decision margin after the DFE, smallest over the compared bits | no limit | 46.593 | mV | tt | 46.028 | 47.027 | measured on the schematic (stretch) |
+| Width of the sampling-phase window with no error, the model fitted at the corner with the logic's taps | no limit | 61.849 | ps | tt | 47.526 | 61.849 | measured on the schematic (stretch) |
 | Width of the sampling-phase window with no error at the slow corner, doubled wire loads, from the model fitted there | no limit | 47.526 | ps | ss wire_th=2 | 47.526 | 47.526 | measured on the schematic (stretch) |
+| Least hold slack of the TSPC stages of the divider and demultiplexers, in circuit | at least 15 | 15.517 | ps | ff | 15.517 | 25.299 | met on the schematic |
+| Least hold slack of the TSPC stages at the slow corner, doubled wire loads | at least 15 | 20.513 | ps | ss wire_th=2 | 20.513 | 20.513 | met on the schematic |
+| Least reach of the trim over the lane's 14 comparators (seed-1 mismatch, in circuit), at the nearer end of codes 0 and 31 from code 16 | at least 60 | 69.102 | mV | ff | 69.102 | 87.101 | met on the schematic |
+| Least setup slack of the TSPC stages of the divider and demultiplexers, in circuit | at least 0 | 18.221 | ps | ff | 18.221 | 27.735 | met on the schematic |
+| Least setup slack of the TSPC stages at the slow corner, doubled wire loads | at least 0 | 29.557 | ps | ss wire_th=2 | 29.557 | 29.557 | met on the schematic |
+| Worst setup slack of the logic after synthesis and the floorplan (before placement, ideal clocks), slow library corner | at least 0 | 0.035086 | ns | tt | 0.035086 | 0.035086 | met |
 
 Per corner, the lane bench of that run printed (`build/signoff/rafter/spec/lane/CORNER/command.log`;
 the model, its fit and the training are the blocks part of the same run):
 
 | corner | errors | bits | eye_mv | model_eye_mv | model_eye_error_pct | margin_mv | margin_codes_mv | lsb_mv | energy_pj_bit | train_clocks | h1, h2, level (codes) | least squares of the model (codes) | log10_ber | cpu_s_per_bit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 272 | 106.2 | 102.9 | 3.1 | 46.6 | 69.4 | 35.9 | 0.142 | 6980 | 0.051, 0.482, 2.134 | 0.040, 0.475, 2.120 | -20.31 | 2.95 |
-| ss | 0 | 256 | 98.9 | 97.6 | 1.3 | 46.0 | 46.4 | 40.2 | 0.117 | 6980 | 0.063, 0.283, 1.938 | 0.037, 0.279, 1.926 | -14.04 | 2.85 |
-| ff | 0 | 272 | 114.9 | 109.8 | 4.5 | 47.0 | 87.4 | 31.5 | 0.176 | 6980 | 0.063, 0.334, 2.133 | 0.046, 0.328, 2.127 | -13.01 | 3.18 |
-| ss, wire_th = 2 | 0 | 256 | 99.0 | 97.4 | 1.5 | 45.8 | 46.2 | 40.2 | 0.117 | 6980 | 0.054, 0.296, 1.949 | 0.039, 0.283, 1.939 | -13.29 | 2.92 |
+| tt | 0 | 272 | 106.2 | 102.9 | 3.1 | 46.6 | 69.0 | 35.9 | 0.142 | 6724 | 0.054, 0.473, 2.126 | 0.039, 0.474, 2.118 | -20.31 | 3.66 |
+| ss | 0 | 256 | 98.9 | 97.6 | 1.3 | 46.0 | 47.4 | 40.2 | 0.117 | 6724 | 0.040, 0.280, 1.933 | 0.039, 0.274, 1.932 | -14.04 | 3.63 |
+| ff | 0 | 272 | 114.9 | 109.8 | 4.5 | 47.0 | 87.1 | 31.5 | 0.176 | 6724 | 0.054, 0.314, 2.146 | 0.041, 0.318, 2.144 | -13.01 | 3.89 |
+| ss, wire_th = 2 | 0 | 256 | 99.0 | 97.4 | 1.5 | 44.5 | 47.3 | 40.2 | 0.117 | 6724 | 0.045, 0.277, 1.952 | 0.039, 0.280, 1.947 | -14.09 | 3.50 |
 
 `errors` and `bits` are the logic's own PRBS7 checker's (the RTL in Verilator, taps frozen at
 what its training found on the corner's model) over the transistor lane's codes, with seed-1
 mismatch on every comparator device and the trims that the logic's calibration found on the
-model (tt: 19 16 19 11 20 23 14 22 22 9 13 19 19 15); Python counted the same errors and a
+model (tt: 19 16 19 11 20 23 14 22 22 9 13 18 19 15); Python counted the same errors and a
 Python DFE with the same taps made the same decisions, and the checker kept one unbroken lock.
 The least squares are the model's own fit of the codes against the decisions (the model's
-rafter_ls_taps, over the training's pattern): the logic's taps sit within 0.03 code of them
+rafter_ls_taps, over the training's pattern): the logic's taps sit within 0.02 code of them
 (the logic bench holds them within 0.1 code at each corner). `margin_mv` is the decision
 margin at the comparators (below); `margin_codes_mv` is what the bench printed as margin_mv
 before issue 14 (the DFE's variable in codes times the ladder step). The lane's cpu_s_per_bit
@@ -290,76 +302,83 @@ OpenROAD stage repairing the SS and FF library corners with a 10 ps hold margin,
 (`flow/rafter_core.sdc`, ps and fF: 1.5 GHz on clk_i, the 750 MHz clock generated on the
 divider's buffer, the lane's demultiplexer as the input delays, outputs and bus on
 `clk_w_o`, a 5 % derate) read again after the clock tree, then one OpenROAD session a library
-corner on the routed design with its parasitics. From the flow bench in the CI run of 15e1467
+corner on the routed design with its parasitics. From the flow bench in the CI run of 5c68c9b
 (`build/signoff/rafter/spec/flow/tt/command.log`, each figure with the report it was read
-from):
+from; issue 19's logic: clock gates, the 8:16 on falling edges, the trims held twice):
 
 | figure | value |
 |---|---|
-| worst setup slack, SS (ns) | +0.0094 (u_clkdiv.phase_o -> u_deser.pair_q, the half-cycle path into the falling-edge crossing) |
-| worst hold slack, FF (ns) | +0.0096 (u_lms.e_d -> u_lms.e_q) |
-| setup at FF / hold at SS (ns) | +0.157 / +0.038 |
-| router DRC violations | 0 (2612 after the router's 0th iteration, 245 after its 1st) |
-| cells / of them registers | 12593 / 1462 (the eight Gray decoders of issue 14 among them) |
-| cell area / core area (um^2) | 1513.0 / 3376.1 (44.8 % utilisation) |
-| power, the flow's default activity, SS / FF (mW) | 0.538 / 0.835 |
-| power at the lane's toggle rate, TT libraries (mW) | 6.50 (codes 0.5 transitions a clk_i period, every other input 0.5 a clk_w period, bus and reset still) |
-| energy per bit of the logic at 12 Gb/s (pJ/bit) | 0.542 |
-| energy per bit of the whole slice at tt, the lane's 0.142 and the logic's (pJ/bit) | 0.684 |
-| the flow's cost in that run | 1861 s wall, 6049 CPU s (NUM_CORES = 8, beside the rest of CI) |
+| worst setup slack, SS (ns) | +0.0364 (+0.0094 in the CI run of 15e1467, whose worst path was the half-cycle path into the 8:16's crossing, gone) |
+| worst hold slack, FF (ns) | +0.0146 |
+| setup at FF / hold at SS (ns) | +0.228 / +0.046 |
+| router DRC violations | 0 (2403 after the router's 0th iteration, 242, 130 and 4 after its 1st to 3rd) |
+| cells / of them registers | 11646 / 1373 (12593 / 1462 before issue 19), 4 clock gates (ICGx1) |
+| cell area / core area (um^2) | 1432.3 / 3227.1 (44.4 % utilisation) |
+| power, the flow's default activity, SS / FF (mW) | 0.484 / 0.754 |
+| the logic's power in TRAINED at the logic bench's activity, TT libraries (mW, pJ/bit at 12 Gb/s) | 2.195, 0.183 (of it 0.465 mW in the clock tree); at the gate-level activity 1.510, 0.126 |
+| the same during training (ADAPT) | 4.097, 0.341; at the gate-level activity 3.065, 0.255 |
+| the whole slice at tt in TRAINED: the lane's data path 0.142 (lane bench, same run) and the logic (pJ/bit) | 0.325 at the bench's activity, 0.268 at the gate-level activity |
+| the flow bench's cost in that run | 2574 s wall, 7982 CPU s (NUM_CORES = 8, beside the rest of CI; the flow's stages 2208 s of it, the detailed router 1310 s) |
 
-**The activity of the logic's power (issue 19).** The power and energy rows of the table
-above are at the activity the flow then set, the lane's toggle rate through
-`set_power_activity -global`, which in this OpenSTA overrides every other setting and every
-constant: the register bus, both reset trees and the 1465 tie cells toggled at half a word clock,
-so those rows are not the trained receiver's. Since issue 19 the flow bench's typical session
-takes the switching activity of the logic bench itself: `tb/logic_bench.py activity` trains
-rafter_core in Verilator on `tests/cases/model`'s tt model (seed 1) and dumps a VCD over 2048
-word clocks in ADAPT (from 16 words after STATUS first reads ADAPT) and over 2048 in TRAINED with
-the register bus idle (the mission after training). The session reads the ports from the VCD
-(`read_vcd -scope rafter_tb/dut`), sets each register's output by its name and each gate-driven
-net that keeps an RTL name from the bench's per-bit table, holds the tie cells constant and lets
-OpenSTA propagate the rest (no -global, no -input). It prints `logic_power_trained_mw`,
-`logic_energy_trained_pj_bit`, the same in ADAPT, the cells, flops and power by module, and how
-much of the netlist took the bench's activity. In a short run of that session (helper run power
-fp1 of issue 19: the flow to the clock tree, the session on `4_cts.odb` with placement parasitics,
-not the routed layout) all 1462 registers and 927 nets took the bench's activity and 8717 output
-pins were propagated; the logic drew 5.17 mW in TRAINED (0.431 pJ/bit) and 5.37 mW in ADAPT
-(0.448 pJ/bit), 1.45 mW of it in the clock tree (the old -global activity gave 6.62 mW on the
-same database, with code_i at 0.5 or at 0 alike), which with the lane's 0.142 would put the
-whole slice near 0.57 pJ/bit at tt; the routed figures are the flow bench's in the integration's run.
-On the named nets OpenSTA's propagation gave 2.1 to 2.3 times the bench's toggles (it counts
-every input transition through a gate), so the gates still propagated are an upper estimate;
-`logic_power_*_registers_only_mw` (5 % higher there) shows how far the named nets moved it.
-The flow bench also runs the same bench on the flow's own netlist (`6_final.v`, zero delay, the
-cells modelled from the Liberty functions by `tb/gate_cells.py`), whose VCD names every pin:
-`logic_power_*_gate_mw` and `module_*_gate_mw`, a lower estimate (no glitch). On the clock-tree
-netlist of run power fp1 every one of 12636 output pins came from that VCD or the registers and
-ties (none propagated): 4.01 mW in TRAINED (0.334 pJ/bit) and 4.18 mW in ADAPT (0.348 pJ/bit),
-the gates 0.77 mW against the 1.87 mW propagated (the PRBS checker 0.09 mW against 0.69); with
-the lane's 0.142 the whole slice near 0.48 pJ/bit at tt. The logic's energy lies between the
-two figures. (That run trains in the same 6980 words with the same trims, but its code stream
-departs from the RTL run's early in ADAPT: doc/failures.md.)
+By module in TRAINED (mW at the bench's activity / at the gate-level activity; cells, flops
+and how many of them enabled): u_lms 0.002 / 0.002 (2560 cells, 360 flops; its clock gated
+off once trained: 1.142 / 0.803 in ADAPT), u_regs 0.023 / 0.023 (1879, 318, 294), u_cal 0.007 /
+0.002 (1814, 223, 205), u_dfe 0.568 / 0.367 (1513, 99, 0), u_seq 0.000 / 0.000 (1516, 185,
+133; 0.225 in ADAPT), u_deser 0.522 / 0.524 (520, 120, 0), u_prbs 0.574 / 0.092 (516, 61, 60),
+the top 0.022 (589, 1), the clock and reset cells 0.478 (107, 6), shared gates 0.028. Before
+issue 19 (the review's table, hierarchy kept, unplaced, at the flow's -global activity) the
+LMS alone was 1.150 mW and the register block 0.904.
+
+**The activity of the logic's power (issue 19).** Until issue 19 the flow's typical session
+set the lane's toggle rate through `set_power_activity -global`, which in this OpenSTA
+overrides every other setting and every constant: the register bus, both reset trees and the
+tie cells toggled at half a word clock (6.50 mW, 0.542 pJ/bit in the CI run of 15e1467, not the
+trained receiver's). Now the session takes the switching activity of the logic bench itself:
+`tb/logic_bench.py activity` trains rafter_core in Verilator on `tests/cases/model`'s tt model
+(seed 1) and dumps a VCD over 2048 word clocks in ADAPT (from 16 words after STATUS first reads
+ADAPT) and over 2048 in TRAINED with the register bus idle (the mission after training). The
+session reads the ports from the VCD (`read_vcd -scope rafter_tb/dut`), sets each register's
+output by its name and each gate-driven net that keeps an RTL name from the bench's per-bit
+table, holds the tie cells constant and lets OpenSTA propagate the rest (no -global, no -input):
+in that run all 1373 registers and 679 nets took the bench's activity and 8555 output pins were
+propagated. OpenSTA's propagation counts every input transition through a gate (it gave 3.2 to
+4.2 times the bench's toggles on the named nets, `activity_*_check_ratio`), so that figure is an
+upper estimate; the flow bench also runs the same bench on the flow's own netlist (`6_final.v`,
+zero delay, the cells modelled from the Liberty functions by `tb/gate_cells.py`), whose VCD
+names every pin (9240 output pins from it), a lower estimate (no glitch). The logic's energy
+lies between the two. Issue 19's aims, the logic in TRAINED at most 0.15 pJ/bit and the whole
+slice at most 0.30 pJ/bit at tt, are met at the gate-level activity (0.126, 0.268) and not at
+the upper estimate (0.183, 0.325): `signoff/pending`, logic_energy_aim. The levers taken, each
+measured by helper h19-energy on hierarchy-kept synthesis at per-pin activities (TT, unplaced):
+clock gates in the LMS (on while it adapts, while updates are in flight and at a tap write),
+the register block (a write or a snapshot), calibration (while busy) and the sequencer (off in
+TRAINED and FAIL), one leaf `rtl/rafter_icg.sv` on the kit's ICGx1 (the flow takes ICG* off the
+platform's DONT_USE list; the tree builder builds a tree behind each gate and balances clk_w's
+latency with delay buffers), about 1.34 mW; the trims held twice instead of three times (70
+flops); the 8:16 capturing on falling edges only (no half-cycle path, 120 flops for 144);
+calibration's comparisons held while idle; the LMS's and calibration's data stages without
+reset. Measured and not taken: the DFE's flops without reset (the kit's plain flop is the x4
+DFFHQx4: 0.403 mW against 0.319 with reset). What the table then shows: the DFE, the 8:16 and
+the PRBS checker run every word, and the gated trees' deeper latency put 353 hold buffers on
+the word bits (helper run flow-2: 0.27 mW), open in logic_energy_aim. The routed logic's first
+run with the gates took clk_w_o from the LMS's gated tree (`flow/balance_clk_out.tcl` chose the
+nearest leaf of clk_w's tree); the gate-level bench found it (clk_w_o stood still until the LMS
+was enabled) and the hook now leaves out every leaf behind a gate (doc/failures.md).
 
 The specification's energy row bounds the data path (0.142 pJ/bit, limit 1.1); the whole
-slice, at 0.684, sits inside that limit too. The flow at NUM_CORES = 2 (`flow.py run --cores
-2`, helper run of issue 14 on 945526b, the machine loaded): the same figures as at eight, 5766
-CPU s in 74.8 minutes of wall; the detailed router is 4357 CPU s of it (pin access 464, its
-0th iteration 1380, its 1st 1496), global route 702 (its own pin access 498), placement 224,
-the rest under 130 each. `make lvs` fails as installed and was not run; no gate-level
-simulation was run.
+slice sits inside that limit too. `make lvs` fails as installed and was not run; the
+gate-level simulation is the zero-delay activity run above, no timing simulation.
 
 ![the routed logic, rtl/rafter_core on ASAP7](doc/layout.png)
 
 The logic bench (`tb/logic_bench.py checks`, the RTL in Verilator with the committed fitted
-models of tt, ss and ff through DPI-C, refitted on issue 14's circuits; its codes are Gray as
-the transistors' are) printed failures = 0 of checks = 72 in that run:
-training in 6980 word clocks at each corner, the taps against the models' least squares, the
-calibration at both ends of the trim, the time-outs bounded from both sides, CAL_VOTE 0, the
-flush before the LMS, the background LMS, a tap written in the first or second word clock
-after the background LMS is cleared (three new cases: a write now cancels the LMS's updates in
-flight, `rtl/rafter_lms.sv`; on the RTL before, LEVEL written as 2683/1024 read back 2681 or
-2469), the lock lost in CHECK and in TRAINED, and BITS read in halves.
+models of tt, ss and ff through DPI-C; its codes are Gray as the transistors' are) printed
+failures = 0 of checks = 92 in the CI run of 5c68c9b: training in 6724 word clocks at each corner (6980
+before issue 19's mend of the small step, which lasted 2304 words where LMS_SMALL asks 2048),
+the taps against the models' least squares, the calibration at both ends of the trim, the
+time-outs bounded from both sides, CAL_VOTE 0, the flush before the LMS, the background LMS, a
+tap written in the first or second word clock after the background LMS is cleared, the lock
+lost in CHECK and in TRAINED, BITS read in halves, and issue 19's cases below.
 
 ### The logic bench's cases for issue 19, and its mutants
 
@@ -384,12 +403,12 @@ fails its cases within 80 CPU s with the build, not at the 900 s wall-clock guar
 as a last guard only), and a case whose run fails is a failed check of its own while the others
 run.
 
-On the RTL of 9e418ec the bench prints failures = 2 of checks = 92 (helper run h19-bench mut-3,
-its unpatched run): trim_ovr_during_cal (trim_o stays on the search) and small_step_words_2048
-(2304 words), two defects that issue 19's energy work mends in `rtl/`; on a scratch copy with
-the obvious mends it printed failures = 0 of 92 and train_clocks 6724 at each corner (helper
-run h19-bench mend-1, not committed). Its CPU: 26.1 s of bench runs and 70.3 s with the
-Verilator build when that is not reused (`cpu_s`, `cpu_s_with_build`, the same run).
+On the RTL of 9e418ec the bench printed failures = 2 of checks = 92 (helper run h19-bench
+mut-3): trim_ovr_during_cal (trim_o stayed on the search) and small_step_words_2048 (2304
+words), the two defects that issue 19's energy work then mended in `rtl/`; on the merged RTL
+it prints failures = 0 of 92 (the CI run of 5c68c9b, and helper run h19-mutants mut-base). Its CPU: about
+26 s of bench runs and 70 to 80 s with the Verilator build when that is not reused
+(`cpu_s`, `cpu_s_with_build`).
 
 The mutants (`tests/mutants/*.patch`, deliberate test bugs, first written against the RTL of
 main at 9e418ec and regenerated on d1c530e, the merge of issue 19's energy work: the same lines
@@ -505,31 +524,33 @@ tool the project needs and does not ship. `signoff run signoff/rafter.toml` runs
 its last line is the verdict, and only **SIGNOFF PASS** is signed off. While an item fails
 the verdict is SIGNOFF FAIL, or SIGNOFF OPEN when every failed item stands in
 `signoff/pending`, a row each with its reason and best figure; CI prints that list.
-The CI run of 15e1467 gave SIGNOFF PASS, every row met, the stretch
-rows among them. The release check (`signoff run signoff/rafter.toml --release`, nothing may
-be open) was run on 4d1ff4c (15e1467 with docs and two tests' PRBS7 helper after that CI
-run) on a clean clone of its own, after the CI run, with nothing else running: **SIGNOFF PASS**
-(exit 0; spec 19 of 19 with every stretch row met, faults 4 of 4, lock 2 of 2; 60.4 minutes
-wall, 374.9 CPU minutes of user and system time for the sign-off alone). Its bars judge
-signoff's items; the project's
-own rows of `signoff/pending` (CI's cost, the trim's reach, the kick-back and the finds of the
-work) stay open beside it. An earlier release run, of c55e0c4 at the lowest priority beside
-other work, ended SIGNOFF FAIL: the trim fault's blocks bench at ff did not finish within its
-time-out (spec 19 of 19 had passed).The
-configuration is `signoff/rafter.toml`; it includes `signoff/rafter.limits.toml`, an equal
-copy of the locked limits. Its benches: `blocks` and `lane` (`bench/rafter_bench.py`),
-`mismatch` (`bench/mismatch_bench.py`) and `ibis` (`bench/ibis_bench.py`) at every corner,
-`logic` (`tb/logic_bench.py checks`) and `flow` (`flow/flow.py run`) once. Its planted faults
-(`tests/faults/`), each of which signoff applies to a copy and which must fail its row: the
-termination mis-sized at 20 ohm (the IBIS model's input impedance against the transistors',
-ibis_input), the second trim transistor on the wrong DAC (training on the fitted model), one
-speculative DFE threshold with h2's sign swapped (the logic bench), and the detailed router
-stopped after its 0th iteration (the routed logic's DRC count; at its 1st before issue 14). In
-the CI run of 15e1467 each was caught: zin_error_pct 145.6 / 151.8 / 126.3 % at tt / ss / ff;
-trained 0 at each corner (the fit's trim_unreachable 12 or 13, its comparator search through
-each dead trim's codes once, fit_cpu_s 347 to 377; the blocks part then computes no timing
-sweep or error rate, saying so); the logic bench's failures = 17 of 72; violations = 2612
-(setup and hold still met).
+The CI run of 5c68c9b gave SIGNOFF PASS, every row met, the stretch rows among them. The release check (`signoff run signoff/rafter.toml --release`) was last run on
+4d1ff4c (SIGNOFF PASS, issue 14's circuits and logic) and was not run for issue 19's logic.
+The project's own rows of `signoff/pending` (CI's cost, the energy aims, the trim's reach, the
+kick-back and the finds of the work) stay open beside signoff's items. The configuration is
+`signoff/rafter.toml`; it includes `signoff/rafter.limits.toml`, an equal copy of the locked
+limits, and adds rows of its own that the lead has not locked yet: `trim_reach` (the trim
+bench), `synth_setup_slack` (the short flow bench), `tspc_setup_slack` and
+`slow_doubled_setup_slack` (the TSPC stages' setup slack that a test held before by rerunning
+the benches' decks). Its benches: `blocks` and `lane` (`bench/rafter_bench.py`), `mismatch`
+(`bench/mismatch_bench.py`), `trim` (`bench/trim_bench.py`: the trim's reach of the lane's 14
+comparators at seed 1, codes 0 and 31 against 16, the mismatch bench's decks, no fit) and
+`ibis` (`bench/ibis_bench.py`) at every corner, `logic` (`tb/logic_bench.py checks`), `flow`
+(`flow/flow.py run`) and `flow_syn` (`flow/flow.py syn`: the flow's synthesis and floorplan and
+one session at the slow library corner, minutes) once; every command runs through
+`bench/timed.py`, which ends its run's log with its wall and CPU time. Its planted faults
+(`tests/faults/`), each of which signoff applies to a copy and which must fail its row, each
+aimed at a short bench: the termination mis-sized at 20 ohm (the IBIS model's input impedance
+against the transistors', ibis_input), the second trim transistor on the wrong DAC (the trim
+bench's reach, trim_reach; it was aimed at training, whose fault reran three fits), one
+speculative DFE threshold with h2's sign swapped (the logic bench), and the SDC's clock period
+written in ns where the kit's SDC is in ps (the short flow bench's setup slack,
+synth_setup_slack; it replaces the router fault, which reran the whole flow). In the CI run of 5c68c9b each was caught: zin_error_pct
+145.6 / 151.8 / 126.3 % at tt / ss / ff; trim_reach_mv -13.1 / -14.7 / -10.1 (77.1 / 87.1 /
+69.1 without the fault); the logic bench's failures = 22 of 92; the short flow bench's setup
+slack -1.294 ns with 2571 failing endpoints (+0.0351 without the fault). The five faults'
+bench runs took 15.6 CPU minutes (the router fault's run alone was 60.6 in the CI run of
+15e1467).
 
 ## Use
 
@@ -555,38 +576,39 @@ corner from a sign-off run's report).
 CI (`.ci/run`) installs what it uses, makes the Python venv, runs `make test`, and prints the
 CPU minutes and wall time it took.
 
-Cost, measured in the CI run of 15e1467 on eight cores (wall times from each run's command log;
-CPU seconds are each run's own; signoff starts eight bench runs at once, the lanes' fits run
-up to four decks side by side, the mismatch bench two, and the flow's tools eight threads):
+Cost, measured in the CI run of 5c68c9b on eight cores (each bench run's wall and CPU time from
+`bench/timed.py`'s lines in its command log, which `.ci/run` prints; CPU is each run's own with
+every process it waited for; signoff starts the bench runs side by side, the lanes' fits run up
+to four decks at once, the mismatch and trim benches two, the flow's tools eight threads, and
+pytest runs beside the sign-off):
 
-| bench or test | what | cost |
+| bench or test | what | wall / CPU (minutes) |
 |---|---|---|
-| blocks (each of 3 corners) | front end AC, issue 14's block decks (rx_buf about 2 CPU s, comparator 4, TSPC 30, track-and-hold 17), channel check, the model's fit (fit_cpu_s 220 / 249 / 217 at tt / ss / ff), model and Verilator builds while the fit runs, training, the timing-margin sweeps (about 26 CPU s), the error rate and bathtub (about 8.5 CPU s) with its three GetWave checks (18 to 20 CPU s), the short-channel transistor front end (14 to 16 CPU s) | about 6 minutes wall |
-| lane (each of 4 settings) | the blocks part, then 328 bits of PRBS7 on about 1423 BSIM-CMG devices | 935 to 1042 CPU s of transient (2.85 to 3.18 CPU s a bit) |
-| mismatch (each of 3 corners) | the seed-1 fit, static passes of seeds 2 to 8 (code 16, the trim's ends, the predicted code), each seed's model and the logic's calibration on it, the fine pass where the trim is not the predicted code | 16.5 / 17.2 / 15.0 CPU minutes at tt / ss / ff, 735 to 1026 s wall |
-| ibis (each of 3 corners) | ngspice AC of the transistor input to 20 GHz, the file's input model against it, its passivity to 100 GHz | seconds |
-| logic | the logic bench on the committed tt, ss, ff models (72 checks) | about a minute |
-| flow | the OpenROAD flow of rtl/rafter_core (synthesis to routed GDS) and the three timing and power sessions | 1861 s wall, 6049 CPU s (100.8 CPU minutes) |
-| faults | the four planted faults side by side, each rerunning its bench at every setting it has: the flow fault (its router stopped after the 0th iteration) 1151 s wall and 3638 CPU s | 1161 s wall |
-| pytest | tests/ (the block decks at three corners, the behavioural lane, the model and the model under the sanitizers, the error rate against GetWave, the large-signal ctle, the IBIS file and its fresh generation, the fit and its dead-trim search, the mismatch bench's parts, the lane margin, issue 14's block decks, the timing margin, the logic, the flow's report reading, the datasheet's generators, the reach sweep's parts) | 511 passed in 1908 s wall, beside the sign-off; 25.2 CPU minutes before issue 14's cuts (helper cispice, file by file), about 20 after |
-| whole CI | `.ci/run` | 60.7 minutes of wall time, 380.0 CPU minutes (user 371.7, system 8.4); make test 3587 s, 379.2 CPU minutes |
+| blocks (each of 3 corners) | front end AC, issue 14's block decks, channel check, the model's fit, model and Verilator builds, training, the timing-margin sweeps, the error rate with its three GetWave checks, the short-channel transistor front end | 9.6 to 10.0 / 8.3 to 8.7 |
+| lane (each of 4 settings) | the blocks part, then 328 bits of PRBS7 on about 1423 BSIM-CMG devices (3.50 to 3.89 CPU s a bit) | 32.9 to 40.4 / 27.8 to 30.4 |
+| mismatch (each of 3 corners) | the seed-1 fit, static passes of seeds 2 to 8, each seed's model and the logic's calibration on it, the fine pass | 16.3 to 19.0 / 18.1 to 19.4 |
+| trim (each of 3 corners) | the trim's reach of the lane's 14 comparators at seed 1 (codes 0, 16, 31) | 2.7 to 3.4 / 1.7 to 1.9 |
+| ibis (each of 3 corners) | ngspice AC of the transistor input, the file's input model against it, its passivity | 0.1 to 0.2 / 0.1 |
+| logic | the logic bench on the committed tt, ss, ff models (92 checks) | 2.4 / 1.4 |
+| flow | the logic bench's activity runs (RTL, and the routed netlist at zero delay), the OpenROAD flow of rtl/rafter_core (synthesis to routed GDS: 2208 s of its stages, the detailed router 1310 s) and four sessions | 42.9 / 133.2 |
+| flow_syn | synthesis, the floorplan and one session at the slow library corner | 2.8 / 2.7 |
+| faults | the four planted faults, each rerunning its short bench at every setting it has (flow_syn 2.8, logic 1.4, ibis 0.6, trim 10.8 CPU minutes) | 15.6 CPU minutes in all |
+| pytest | tests/ (586 passed, 1 failed: the datasheet test, see Results), beside the sign-off | 37.7 minutes wall, about 25 CPU minutes (the whole less the benches) |
+| whole CI | `.ci/run` | 60.8 minutes of wall time, 382.2 CPU minutes (user 374.9, system 7.3); the benches 356.2 of it |
 
-CI is over its 150 CPU minutes (`signoff/pending`, ci_cost): 380.0 against 413.4 in the CI
-run of 80fc980. Measured levers of issue 14: the router fault stopped after the 0th iteration
-(3638 against 5178 CPU s), the mismatch bench's static passes (15.0 to 17.2 against 18.2 to
-19.9 CPU minutes a corner), the fit's search through a dead trim's codes once under the trim
-fault (fit_cpu_s 347 to 377 against about 400 of comparator decks alone before), the tests'
-shared builds and sweeps (about 5 CPU minutes), no timing or error rate after a failed
-training; issue 14's block decks added about 1 CPU minute a blocks part. Measured and not
-taken: a lower NUM_CORES (the router took 14 % less CPU at two threads than at four for twice
-the wall time; the whole flow 5766 CPU s at two, 2 % less), a plain bisection in the fit's
-comparator search (more points left unbracketed, more CPU), the fit's decks at a 4 ps step
-(switching points moved by up to 17 mV), a cache of the blocks part shared by the blocks and
-lane benches (about 17 CPU minutes, but the project's notes say that benches share no
-results). The flow and its fault are 160 of the 380 CPU minutes, the four lane transients 65,
-the blocks parts of seven runs about 45 (5.6 CPU minutes at tt before issue 14's decks, helper
-cispice's run), the mismatch bench 49, the tests about 20 (estimated from helper cispice's
-file-by-file measure).
+CI is over its 150 CPU minutes (`signoff/pending`, ci_cost): 382.2 against 380.0 in the CI run
+of 15e1467, though issue 19's levers took out the router fault's rerun of the whole flow (60.6
+CPU minutes then; the short flow bench and its fault now 5.5) and the trim fault's three fits
+(the trim bench and its fault now 16.1): the flow bench now also runs the logic bench's two
+activity runs and the gate-level one (about 6 CPU minutes), its total rose from 100.8 to 133.2
+CPU minutes with fewer cells (11646 for 12593), the lanes' transients took 3.50 to 3.89 CPU s a
+bit against 2.85 to 3.18 in that run (the cause not measured; the CPU time of one run here
+grows with what shares the cores), and pytest has 76 more tests. The lane transients (about 90 CPU
+minutes), the flow (133), the mismatch bench (56) and the blocks parts of seven runs (about 60)
+are the cost; on a two-core machine CI would take over three hours against its two. Measured
+and not taken: a lower core utilisation and placement density in the flow (30 % and 0.45
+against 40 % and 0.60: 5786 against 6825 CPU s on two nearby RTL commits under other loads,
+not a like-for-like measure); the levers of issue 14 are in ci_cost.
 
 ## Layout
 
