@@ -256,15 +256,16 @@ flow notes' hold trap).
 
 The logic bench (`tb/logic_bench.py checks` on the committed fitted models of tt, ss and ff
 in tests/cases/model, refitted on issue 14's circuits; the model gives the Gray codes that the
-transistors give), in the CI run of commit 15e1467 (`signoff run`, 2026-12-20), printed
-failures = 0 of checks = 72; train_clocks 6980 at each corner (limit 150000); the trained taps
+transistors give), in the CI run of commit 5c68c9b (`signoff run`, 2026-12-20), printed
+failures = 0 of checks = 92 (issue 19's cases among them: README); train_clocks 6724 at each
+corner (limit 150000); the trained taps
 against the model's least squares (h1, h2, level in codes):
 
 | corner | the logic | least squares of the model | worst difference (aim 0.1) |
 |---|---|---|---|
-| tt | 0.051, 0.482, 2.134 | 0.040, 0.475, 2.119 | 0.015 |
-| ss | 0.063, 0.283, 1.939 | 0.036, 0.278, 1.927 | 0.027 |
-| ff | 0.064, 0.334, 2.133 | 0.046, 0.328, 2.126 | 0.018 |
+| tt | 0.054, 0.473, 2.126 | 0.038, 0.474, 2.118 | 0.016 |
+| ss | 0.040, 0.280, 1.933 | 0.038, 0.274, 1.932 | 0.006 |
+| ff | 0.054, 0.315, 2.146 | 0.042, 0.317, 2.145 | 0.012 |
 
 and 0 PRBS errors in 131088 bits after training at each corner; the trims within one code of
 the model's best; a comparator inside either end of its trim's reach by 0.15 of a trim step
@@ -284,55 +285,67 @@ and the timing repair after the tree in POST_CTS_TCL with the SDC read again
 divider's buffer, input delays from the lane's demultiplexer, output and bus delays on
 `clk_w_o`, a 5 % derate). Then one OpenROAD session a library corner on the routed design with
 its parasitics: setup at SS, hold at FF, and the power at TT (its activity: below the table).
-From the flow bench in the CI run of 15e1467 (with issue 14's Gray decoders at the code inputs;
+From the flow bench in the CI run of 5c68c9b (issue 19's logic;
 `build/signoff/rafter/spec/flow/tt/command.log`, each figure with the report it was read from):
 
-| figure | value | limit |
-|---|---|---|
-| worst setup slack, SS libraries alone (ns) | +0.0094, u_clkdiv.phase_o -> u_deser.pair_q[40] (the half-cycle path into the falling-edge crossing) | at least 0 |
-| worst hold slack, FF libraries alone (ns) | +0.0096, u_lms.e_d[1] -> u_lms.e_q[1] | at least 0 |
-| setup at FF / hold at SS (ns) | +0.157 / +0.038 | |
-| router DRC violations | 0 (the router at 2612 after its 0th iteration, 245 after its 1st) | at most 0 |
-| cells / registers | 12593 / 1462 | |
-| cell area / core area (um^2), utilisation | 1513.0 / 3376.1, 44.8 % | |
-| power at the flow's default activity, SS / FF (mW) | 0.538 / 0.835 | |
-| power at the lane's toggle rate, TT libraries (mW) | 6.50: codes 0.5 transitions a clk_i period, every other input 0.5 a clk_w period, register bus and reset still | |
-| energy per bit of the logic at 12 Gb/s (pJ/bit) | 0.542 | |
-| energy per bit of the whole slice at tt: the lane's data path 0.142 (lane bench, same run) and the logic 0.542 (pJ/bit) | 0.684 | the specification's 1.1 bounds the data path |
-| cost | 1861 s wall, 6049 CPU s (NUM_CORES = 8, beside the rest of CI) | |
+| figure | value |
+|---|---|
+| worst setup slack, SS (ns) | +0.0364 (+0.0094 in the CI run of 15e1467, whose worst path was the half-cycle path into the 8:16's crossing, gone) |
+| worst hold slack, FF (ns) | +0.0146 |
+| setup at FF / hold at SS (ns) | +0.228 / +0.046 |
+| router DRC violations | 0 (2403 after the router's 0th iteration, 242, 130 and 4 after its 1st to 3rd) |
+| cells / of them registers | 11646 / 1373 (12593 / 1462 before issue 19), 4 clock gates (ICGx1) |
+| cell area / core area (um^2) | 1432.3 / 3227.1 (44.4 % utilisation) |
+| power, the flow's default activity, SS / FF (mW) | 0.484 / 0.754 |
+| the logic's power in TRAINED at the logic bench's activity, TT libraries (mW, pJ/bit at 12 Gb/s) | 2.195, 0.183 (of it 0.465 mW in the clock tree); at the gate-level activity 1.510, 0.126 |
+| the same during training (ADAPT) | 4.097, 0.341; at the gate-level activity 3.065, 0.255 |
+| the whole slice at tt in TRAINED: the lane's data path 0.142 (lane bench, same run) and the logic (pJ/bit) | 0.325 at the bench's activity, 0.268 at the gate-level activity |
+| the flow bench's cost in that run | 2574 s wall, 7982 CPU s (NUM_CORES = 8, beside the rest of CI; the flow's stages 2208 s of it, the detailed router 1310 s) |
 
-**The activity of the logic's power (issue 19).** The power and energy rows of the table
-above are at the activity the flow then set, the lane's toggle rate through
-`set_power_activity -global`, which in this OpenSTA overrides every other setting and every
-constant: the register bus, both reset trees and the 1465 tie cells toggled at half a word clock,
-so those rows are not the trained receiver's. Since issue 19 the flow bench's typical session
-takes the switching activity of the logic bench itself: `tb/logic_bench.py activity` trains
-rafter_core in Verilator on `tests/cases/model`'s tt model (seed 1) and dumps a VCD over 2048
-word clocks in ADAPT (from 16 words after STATUS first reads ADAPT) and over 2048 in TRAINED with
-the register bus idle (the mission after training). The session reads the ports from the VCD
-(`read_vcd -scope rafter_tb/dut`), sets each register's output by its name and each gate-driven
-net that keeps an RTL name from the bench's per-bit table, holds the tie cells constant and lets
-OpenSTA propagate the rest (no -global, no -input). It prints `logic_power_trained_mw`,
-`logic_energy_trained_pj_bit`, the same in ADAPT, the cells, flops and power by module, and how
-much of the netlist took the bench's activity. In a short run of that session (helper run power
-fp1 of issue 19: the flow to the clock tree, the session on `4_cts.odb` with placement parasitics,
-not the routed layout) all 1462 registers and 927 nets took the bench's activity and 8717 output
-pins were propagated; the logic drew 5.17 mW in TRAINED (0.431 pJ/bit) and 5.37 mW in ADAPT
-(0.448 pJ/bit), 1.45 mW of it in the clock tree (the old -global activity gave 6.62 mW on the
-same database, with code_i at 0.5 or at 0 alike), which with the lane's 0.142 would put the
-whole slice near 0.57 pJ/bit at tt; the routed figures are the flow bench's in the integration's run.
-On the named nets OpenSTA's propagation gave 2.1 to 2.3 times the bench's toggles (it counts
-every input transition through a gate), so the gates still propagated are an upper estimate;
-`logic_power_*_registers_only_mw` (5 % higher there) shows how far the named nets moved it.
-The flow bench also runs the same bench on the flow's own netlist (`6_final.v`, zero delay, the
-cells modelled from the Liberty functions by `tb/gate_cells.py`), whose VCD names every pin:
-`logic_power_*_gate_mw` and `module_*_gate_mw`, a lower estimate (no glitch). On the clock-tree
-netlist of run power fp1 every one of 12636 output pins came from that VCD or the registers and
-ties (none propagated): 4.01 mW in TRAINED (0.334 pJ/bit) and 4.18 mW in ADAPT (0.348 pJ/bit),
-the gates 0.77 mW against the 1.87 mW propagated (the PRBS checker 0.09 mW against 0.69); with
-the lane's 0.142 the whole slice near 0.48 pJ/bit at tt. The logic's energy lies between the
-two figures. (That run trains in the same 6980 words with the same trims, but its code stream
-departs from the RTL run's early in ADAPT: doc/failures.md.)
+By module in TRAINED (mW at the bench's activity / at the gate-level activity; cells, flops
+and how many of them enabled): u_lms 0.002 / 0.002 (2560 cells, 360 flops; its clock gated
+off once trained: 1.142 / 0.803 in ADAPT), u_regs 0.023 / 0.023 (1879, 318, 294), u_cal 0.007 /
+0.002 (1814, 223, 205), u_dfe 0.568 / 0.367 (1513, 99, 0), u_seq 0.000 / 0.000 (1516, 185,
+133; 0.225 in ADAPT), u_deser 0.522 / 0.524 (520, 120, 0), u_prbs 0.574 / 0.092 (516, 61, 60),
+the top 0.022 (589, 1), the clock and reset cells 0.478 (107, 6), shared gates 0.028. Before
+issue 19 (the review's table, hierarchy kept, unplaced, at the flow's -global activity) the
+LMS alone was 1.150 mW and the register block 0.904.
+
+**The activity of the logic's power (issue 19).** Until issue 19 the flow's typical session
+set the lane's toggle rate through `set_power_activity -global`, which in this OpenSTA
+overrides every other setting and every constant: the register bus, both reset trees and the
+tie cells toggled at half a word clock (6.50 mW, 0.542 pJ/bit in the CI run of 15e1467, not the
+trained receiver's). Now the session takes the switching activity of the logic bench itself:
+`tb/logic_bench.py activity` trains rafter_core in Verilator on `tests/cases/model`'s tt model
+(seed 1) and dumps a VCD over 2048 word clocks in ADAPT (from 16 words after STATUS first reads
+ADAPT) and over 2048 in TRAINED with the register bus idle (the mission after training). The
+session reads the ports from the VCD (`read_vcd -scope rafter_tb/dut`), sets each register's
+output by its name and each gate-driven net that keeps an RTL name from the bench's per-bit
+table, holds the tie cells constant and lets OpenSTA propagate the rest (no -global, no -input):
+in that run all 1373 registers and 679 nets took the bench's activity and 8555 output pins were
+propagated. OpenSTA's propagation counts every input transition through a gate (it gave 3.2 to
+4.2 times the bench's toggles on the named nets, `activity_*_check_ratio`), so that figure is an
+upper estimate; the flow bench also runs the same bench on the flow's own netlist (`6_final.v`,
+zero delay, the cells modelled from the Liberty functions by `tb/gate_cells.py`), whose VCD
+names every pin (9240 output pins from it), a lower estimate (no glitch). The logic's energy
+lies between the two. Issue 19's aims, the logic in TRAINED at most 0.15 pJ/bit and the whole
+slice at most 0.30 pJ/bit at tt, are met at the gate-level activity (0.126, 0.268) and not at
+the upper estimate (0.183, 0.325): `signoff/pending`, logic_energy_aim. The levers taken, each
+measured by helper h19-energy on hierarchy-kept synthesis at per-pin activities (TT, unplaced):
+clock gates in the LMS (on while it adapts, while updates are in flight and at a tap write),
+the register block (a write or a snapshot), calibration (while busy) and the sequencer (off in
+TRAINED and FAIL), one leaf `rtl/rafter_icg.sv` on the kit's ICGx1 (the flow takes ICG* off the
+platform's DONT_USE list; the tree builder builds a tree behind each gate and balances clk_w's
+latency with delay buffers), about 1.34 mW; the trims held twice instead of three times (70
+flops); the 8:16 capturing on falling edges only (no half-cycle path, 120 flops for 144);
+calibration's comparisons held while idle; the LMS's and calibration's data stages without
+reset. Measured and not taken: the DFE's flops without reset (the kit's plain flop is the x4
+DFFHQx4: 0.403 mW against 0.319 with reset). What the table then shows: the DFE, the 8:16 and
+the PRBS checker run every word, and the gated trees' deeper latency put 353 hold buffers on
+the word bits (helper run flow-2: 0.27 mW), open in logic_energy_aim. The routed logic's first
+run with the gates took clk_w_o from the LMS's gated tree (`flow/balance_clk_out.tcl` chose the
+nearest leaf of clk_w's tree); the gate-level bench found it (clk_w_o stood still until the LMS
+was enabled) and the hook now leaves out every leaf behind a gate (doc/failures.md).
 
 The layout is `doc/layout.png` (the bench's PNG of that run's GDS, KLayout). What the cells
 are (helper run of issue 14 at NUM_CORES = 2 on 945526b, the final report): 6045
@@ -486,7 +499,7 @@ At other seeds than CI's eight (`make mismatch-seeds`, outside CI, judging nothi
 
 ## Lane figures
 
-From the CI run of commit 15e1467 (`signoff run signoff/rafter.toml`: its spec/table.md and
+From the CI run of commit 5c68c9b (`signoff run signoff/rafter.toml`: its spec/table.md and
 the lane and blocks benches' command logs at each corner). Pre-layout, PRBS7 through the bench
 channel (15.98 dB at 6 GHz), 328 bits simulated; the transistor lane carries seed-1 mismatch on
 every comparator device and the trims that the logic found on the corner's model; its codes
@@ -500,15 +513,15 @@ counted by the logic's PRBS checker after it locked.
 | eye at the buffer output (mV) | ≥ 40 | 106.2 | 98.9 | 114.9 | 99.0 |
 | the model's eye, same channel and pattern, DFE off (mV) |  | 102.9 | 97.6 | 109.8 | 97.4 |
 | model against transistors (%) | ≤ 20 | 3.1 | 1.3 | 4.5 | 1.5 |
-| decision margin at the comparators (mV: the held voltage against the deciding comparator's threshold) | printed | 46.6 | 46.0 | 47.0 | 45.8 |
-| the DFE's variable in codes times the ladder step (mV; the margin printed before issue 14) |  | 69.4 | 46.4 | 87.4 | 46.2 |
-| taps h1, h2, level from the training on the model (codes) |  | 0.051, 0.482, 2.134 | 0.063, 0.283, 1.938 | 0.063, 0.334, 2.133 | 0.054, 0.296, 1.949 |
-| training on the model (750 MHz word clocks) | ≤ 150000 | 6980 | 6980 | 6980 | 6980 |
-| log10 BER from the model (the blocks part) | ≤ -12 | -20.31 | -14.04 | -13.01 | -13.29 |
+| decision margin at the comparators (mV: the held voltage against the deciding comparator's threshold) | printed | 46.6 | 46.0 | 47.0 | 44.5 |
+| the DFE's variable in codes times the ladder step (mV; the margin printed before issue 14) |  | 69.0 | 47.4 | 87.1 | 47.3 |
+| taps h1, h2, level from the training on the model (codes) |  | 0.054, 0.473, 2.126 | 0.040, 0.280, 1.933 | 0.054, 0.314, 2.146 | 0.045, 0.277, 1.952 |
+| training on the model (750 MHz word clocks) | ≤ 150000 | 6724 | 6724 | 6724 | 6724 |
+| log10 BER from the model (the blocks part) | ≤ -12 | -20.31 | -14.04 | -13.01 | -14.09 |
 | energy (pJ/bit, every supply of the lane and both phases) | ≤ 1.1 at tt | 0.142 | 0.117 | 0.176 | 0.117 |
 | return loss, 10 MHz to 6 GHz (dB) | ≥ 10 | 16.19 | 16.02 | 12.83 | 16.02 |
 | equaliser boost, 6 GHz over 10 MHz (dB) | ≥ 8 | 14.81 | 9.77 | 16.38 | 9.77 |
-| lane transient CPU (s) / a simulated bit |  | 968 / 2.95 | 935 / 2.85 | 1042 / 3.18 | 957 / 2.92 |
+| lane transient CPU (s) / a simulated bit |  | 1202 / 3.66 | 1189 / 3.63 | 1275 / 3.89 | 1149 / 3.50 |
 
 The decision margin (`bench/lane_margin.py`): for each counted bit the held differential of its
 bank at the rise of that bank's comparator clock, against the threshold of the comparator that
