@@ -44,17 +44,33 @@
 *   49.5 / 42.2 / 59.8 GHz with the divider load).
 * - cw on every local net.
 .subckt rx_buf inp inn outp outn vbn vdd vss wscale=1
-N1 outn inp sp vss nmos_slvt l=20n nfin=64
-N2 outp inn sn vss nmos_slvt l=20n nfin=64
-Rdeg sp sn {520*rscale}
-Nt1 sp vbn vss vss nmos_lvt l=20n nfin=80
-Nt2 sn vbn vss vss nmos_lvt l=20n nfin=80
-Rc vdd vc {250*rscale}
+N1 outn inp sp vss nmos_lvt l=20n nfin=64
+N2 outp inn sn vss nmos_lvt l=20n nfin=64
+Rdeg sp sn {640*rscale}
+Nt1 sp vbn vss vss nmos_lvt l=20n nfin=88
+Nt2 sn vbn vss vss nmos_lvt l=20n nfin=88
+Rc vdd vc {600*rscale}
 RLp vc outp {252*rscale}
 RLn vc outn {252*rscale}
+Ncm vc cmg vdd vdd pmos_slvt l=20n nfin=72
+Rsp outp cms {50k*rscale}
+Rsn outn cms {50k*rscale}
+Rr1 vdd cmr {50k*rscale}
+Rr2 cmr vss {50k*rscale}
+Na1 cmd cms ta vss nmos_slvt l=20n nfin=8
+Na2 cmg cmr ta vss nmos_slvt l=20n nfin=8
+Nat ta vbn vss vss nmos_lvt l=20n nfin=4
+Npa1 cmd cmd vdd vdd pmos_slvt l=20n nfin=2
+Npa2 cmg cmd vdd vdd pmos_slvt l=20n nfin=2
+Cc cmg vdd {0.3p*cscale}
 Cw_outp outp vss {cw*wscale}
 Cw_outn outn vss {cw*wscale}
 Cw_sp sp vss {cw*wscale}
 Cw_sn sn vss {cw*wscale}
 Cw_vc vc vss {cw*wscale}
+Cw_cms cms vss {cw*wscale}
+Cw_cmr cmr vss {cw*wscale}
+Cw_cmd cmd vss {cw*wscale}
+Cw_cmg cmg vss {cw*wscale}
+Cw_ta ta vss {cw*wscale}
 .ends rx_buf
