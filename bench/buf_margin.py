@@ -5,7 +5,8 @@ load (bench code, not product IP).
 
 header is the sign-off's header (models, .temp, the corner's .params), netlist every leaf
 .subckt of the project (spice/*.sp concatenated); spice/flash_bank.sp is included beside it.
-One small ngspice deck (op, AC, DC sweep; a few CPU seconds a corner) in workdir:
+Four small ngspice decks (op and AC, DC sweep, the common-mode loop's AC, a common-mode step;
+a few CPU seconds each a corner) in workdir:
 
   - rx_bias with the bench's 20 uA gives vbn; rx_buf's own supply source reads its current;
   - its inputs sit at the ctle's output common mode, taken from an undriven rx_term + ctle in
@@ -23,7 +24,38 @@ Figures:
     rxbuf_p1db_mv      the differential input (peak, the smaller of the two signs) at which the
                        DC transfer falls 1 dB below the small-signal gain line through 0
                        (slope of the sweep at 0): the static 1 dB compression point;
-    rxbuf_cm_v         the output common mode (the track-and-holds' input level).
+    rxbuf_cm_v         the output common mode (the track-and-holds' input level), at the DC
+                       sweep's point 0;
+    rxbuf_cm_vdd2_mv   rxbuf_cm_v - vdd/2 (the reference ladder's anchor, ref_ladder.sp Ra/Rb),
+                       mV;
+    rxbuf_cm_350_mv    rxbuf_cm_v - 0.35 V (vdd/2 at tt: the spread over the corners), mV;
+    rxbuf_cm_p1db_mv   the output common mode at the 1 dB compression input (the DC sweep at
+                       +rxbuf_p1db_mv and at -rxbuf_p1db_mv, interpolated) less rxbuf_cm_v, the
+                       larger in size of the two signs, mV: the common mode over a large swing;
+    rxbuf_cm_loop_db, rxbuf_cm_ugf_mhz, rxbuf_cm_pm_deg
+                       the common-mode loop's gain: a third deck, the DC deck's circuit with
+                       rx_buf's loop broken at the gate of its common-mode device (the device
+                       CM_DEVICE of .subckt rx_buf, whose gate net is the error amplifier's
+                       output; a voltage source in series with that gate, AC 1, DC 0, so the
+                       operating point is the closed loop's): T = -v(amplifier output) /
+                       v(device gate). Its size at F_LOOP_LO (dB), the frequency at which |T|
+                       falls through 1 (MHz, log-interpolated) and the phase margin there
+                       (180 + the phase of T, degrees; T's phase is 0 at DC in a negative
+                       loop). The break is valid where the amplifier's output impedance is far
+                       below the gate's (its compensation capacitor is on that net);
+    rxbuf_cm_settle_ns, rxbuf_cm_ring
+                       a fourth deck, the DC deck's circuit in transient: a current step of
+                       CM_STEP_A into each output at CM_STEP_T (a common-mode disturbance the loop
+                       must take out); the time from the step until the output common mode stays
+                       within CM_SETTLE_FRAC of the step's peak deviation from its final value
+                       (ns), and the largest excursion past the final value on the far side from
+                       the peak, as a fraction of the peak (0: no ringing);
+    rxbuf_vdd_cm_10mhz, rxbuf_vdd_cm_err_10mhz, rxbuf_vdd_cm_err_1ghz
+                       supply ripple: in the AC deck again with AC 1 on rx_buf's own supply
+                       (Vbuf) alone (the input's AC off; the rest of the deck on the ideal
+                       vsup): |v(cm)| / |v(vdd_buf)| at 10 MHz, and |v(cm) - v(vdd_buf)/2| /
+                       |v(vdd_buf)| at 10 MHz and 1 GHz: the ripple on the distance from vdd/2,
+                       which is what the comparators see against a ladder anchored at vdd/2.
 The provenance lines say what each was computed from.
 """
 import math
@@ -47,6 +79,13 @@ GSHUNT = ".option gshunt=1e-9"
 # the flash banks' latches reach the operating point by source stepping: go to it at once (as
 # bench/fit_decks.py does); if that fails, the deck runs again with ngspice's defaults
 OP_FAST = ".option gminsteps=0"
+# the common-mode loop
+CM_DEVICE = "Ncm"               # rx_buf's common-mode current device (its gate is broken)
+F_LOOP_LO, F_LOOP_HI, LOOP_PTS_DEC = 1e5, 1e11, 40
+CM_STEP_A = 10e-6               # into each output: 20 uA of common-mode current in all
+CM_STEP_T, CM_STEP_RISE, CM_TSTOP, CM_TSTEP = 2e-9, 10e-12, 40e-9, 5e-12
+CM_SETTLE_FRAC = 0.05
+F_RIPPLE = (1e7, 1e9)
 
 
 class BufMarginError(ngrun.BenchError):
@@ -60,8 +99,11 @@ def _bank(name, inp, inn, ck):
 
 
 def deck(header, netlist, kind):
-    """kind "ac": op and AC with the whole load; "dc": the DC sweep, the flash banks left out
-    (at DC they draw gate leakage only, and their latches make each sweep point slow)."""
+    """kind "ac": op and AC with the whole load, then the supply's AC; "dc": the DC sweep, the
+    flash banks left out (at DC they draw gate leakage only, and their latches make each sweep
+    point slow); "loop": the DC deck's circuit, the common-mode loop's AC (netlist: the copy
+    with the loop broken, loop_netlist()); "step": the DC deck's circuit, the common-mode
+    current step in transient."""
     ln = [
         "* RAFTER rx_buf margins: current, gain, bandwidth, 1 dB compression in the lane's load "
         "(bench/buf_margin.py)",
@@ -70,7 +112,7 @@ def deck(header, netlist, kind):
         f".include {BANK}",
         "Vsup vsup 0 {vdd}",
         "* rx_buf's own supply, to read its current",
-        "Vbuf vdd_buf 0 {vdd}",
+        "Vbuf vdd_buf 0 dc {vdd} ac 0",
         "Iref 0 iref dc 20u",
         "Xbias iref vbn vsup 0 rx_bias",
         "Cw_vbn vbn 0 {cw}",
@@ -102,7 +144,37 @@ def deck(header, netlist, kind):
                f"ac dec {PTS_DEC} {F_LO:g} {F_HI:g}",
                "let vo = v(bufp) - v(bufn)",
                "let vh = v(thap) - v(than)",
-               "wrdata buf_margin_ac.txt vo vh"]
+               "wrdata buf_margin_ac.txt vo vh",
+               "* supply ripple: AC on rx_buf's own supply alone",
+               "alter @vd[acmag] = 0",
+               "alter @vbuf[acmag] = 1",
+               f"ac lin 3 {F_RIPPLE[0]:g} {F_RIPPLE[0]:g}",
+               "let cmr = 0.5 * (v(bufp) + v(bufn)) / v(vdd_buf)",
+               "let cme = (0.5 * (v(bufp) + v(bufn)) - 0.5 * v(vdd_buf)) / v(vdd_buf)",
+               "wrdata buf_margin_psr_lo.txt cmr cme",
+               f"ac lin 3 {F_RIPPLE[1]:g} {F_RIPPLE[1]:g}",
+               "let cmr = 0.5 * (v(bufp) + v(bufn)) / v(vdd_buf)",
+               "let cme = (0.5 * (v(bufp) + v(bufn)) - 0.5 * v(vdd_buf)) / v(vdd_buf)",
+               "wrdata buf_margin_psr_hi.txt cmr cme"]
+    elif kind == "loop":
+        ln += ["* the flash banks are left out (the loop's poles lie below a few GHz)",
+               GSHUNT,
+               ".control",
+               "alter @vd[acmag] = 0",
+               f"ac dec {LOOP_PTS_DEC} {F_LOOP_LO:g} {F_LOOP_HI:g}",
+               "let t = -v(xbuf.cm_amp) / v(xbuf.cm_gate)",
+               "wrdata buf_margin_loop.txt t"]
+    elif kind == "step":
+        t1 = CM_STEP_T + CM_STEP_RISE
+        ln += ["* the flash banks are left out (the loop's poles lie below a few GHz)",
+               "* a common-mode current step into both outputs",
+               f"Istp 0 bufp pwl(0 0 {CM_STEP_T:g} 0 {t1:g} {CM_STEP_A:g})",
+               f"Istn 0 bufn pwl(0 0 {CM_STEP_T:g} 0 {t1:g} {CM_STEP_A:g})",
+               GSHUNT,
+               ".control",
+               f"tran {CM_TSTEP:g} {CM_TSTOP:g} 0 {CM_TSTEP:g}",
+               "let cmo = 0.5 * (v(bufp) + v(bufn))",
+               "wrdata buf_margin_step.txt cmo"]
     else:
         ln += ["* the flash banks are left out of the DC sweep (gate leakage only at DC)",
                GSHUNT,
@@ -117,6 +189,79 @@ def deck(header, netlist, kind):
     ln += [".endc", ".end", ""]
     return "\n".join(ln)
 
+
+
+def loop_netlist(netlist, path):
+    """A copy of netlist whose .subckt rx_buf has its common-mode loop broken: the gate of
+    CM_DEVICE moves to a new net cm_gate, and a source Vcm_brk (DC 0, AC 1) from cm_gate to
+    cm_amp, the net that drove it, renamed so that the deck can name both. Fails unless rx_buf
+    has exactly one CM_DEVICE line."""
+    with open(netlist) as f:
+        text = f.read()
+    m = re.search(r"(?ims)^\.subckt\s+rx_buf\b.*?^\.ends\b[^\n]*$", text)
+    if not m:
+        raise BufMarginError(f"buf_margin: no .subckt rx_buf in {netlist}")
+    sub = m.group(0)
+    dev = re.findall(rf"(?im)^{CM_DEVICE}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s", sub)
+    if len(dev) != 1:
+        raise BufMarginError(f"buf_margin: rx_buf has {len(dev)} devices {CM_DEVICE}, not one "
+                             "(the common-mode loop can't be broken)")
+    gate = dev[0][1]
+    if gate.lower() in ("cm_amp", "cm_gate"):
+        raise BufMarginError(f"buf_margin: rx_buf's {CM_DEVICE} gate is named {gate}")
+    # rename the amplifier's output net everywhere in the subckt, then give the device's gate
+    # the new net
+    body = re.sub(rf"(?i)(?<=\s){re.escape(gate)}(?=\s|$)", "cm_amp", sub)
+    body = re.sub(rf"(?im)^({CM_DEVICE}\s+\S+\s+)cm_amp(?=\s)", r"\1cm_gate", body)
+    body = re.sub(r"(?im)^(\.ends\b)", "Vcm_brk cm_gate cm_amp dc 0 ac 1\n\\1", body)
+    with open(path, "w") as f:
+        f.write(text[:m.start()] + body + text[m.end():])
+    return path
+
+
+def loop_figures(f, t):
+    """The loop gain T(f) (complex) of a negative loop: |T| at f[0] (dB), the frequency where
+    |T| falls through 1 (log-interpolated) and the phase margin there (180 + phase, degrees,
+    the phase unwrapped from f[0], where it must be within 45 degrees of 0)."""
+    mag = np.abs(t)
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    if abs(ph[0]) > 45:
+        raise BufMarginError(f"buf_margin: the loop's phase at {f[0]:g} Hz is {ph[0]:.1f} "
+                             "degrees: not a negative loop")
+    if mag[0] <= 1:
+        raise BufMarginError(f"buf_margin: the loop's gain at {f[0]:g} Hz is {mag[0]:.3g}")
+    below = np.nonzero(mag < 1)[0]
+    if not len(below):
+        raise BufMarginError(f"buf_margin: the loop's gain stays above 1 to {f[-1]:g} Hz")
+    k = below[0]
+    u = math.log(mag[k - 1]) / math.log(mag[k - 1] / mag[k])
+    lf = math.log(f[k - 1]) + u * (math.log(f[k]) - math.log(f[k - 1]))
+    phu = ph[k - 1] + u * (ph[k] - ph[k - 1])
+    return 20 * math.log10(mag[0]), math.exp(lf), 180 + phu
+
+
+def step_figures(t, y, t0):
+    """A step response y(t) from t0: settling (the time after t0 from which |y - final| stays
+    within CM_SETTLE_FRAC of the peak deviation |y - final|) and ringing (the largest
+    excursion past final on the far side of the peak, as a fraction of the peak). final is
+    the mean over the last 10 % of the run; y0 the value just before t0."""
+    after = t >= t0
+    ta, ya = t[after], y[after]
+    n_end = max(3, len(ta) // 10)
+    final = float(np.mean(ya[-n_end:]))
+    dev = ya - final
+    ipk = int(np.argmax(np.abs(dev)))
+    peak = float(dev[ipk])
+    if abs(peak) < 1e-6:
+        raise BufMarginError("buf_margin: the common-mode step moved the output by under 1 uV")
+    out = np.nonzero(np.abs(dev) > CM_SETTLE_FRAC * abs(peak))[0]
+    last = out[-1]
+    if last >= len(ta) - n_end:
+        raise BufMarginError("buf_margin: the common mode had not settled at the run's end")
+    settle = ta[last + 1] - t0
+    far = -np.sign(peak) * dev[ipk:]
+    ring = max(0.0, float(np.max(far)) / abs(peak))
+    return settle, ring, peak, final - float(y[np.nonzero(~after)[0][-1]])
 
 
 def _vdd(header):
@@ -176,7 +321,8 @@ def measure(workdir, header, netlist):
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
-    for name in ("buf_margin_ac.txt", "buf_margin_dc.txt"):
+    for name in ("buf_margin_ac.txt", "buf_margin_dc.txt", "buf_margin_psr_lo.txt",
+                 "buf_margin_psr_hi.txt", "buf_margin_loop.txt", "buf_margin_step.txt"):
         if os.path.exists(os.path.join(workdir, name)):
             os.remove(os.path.join(workdir, name))
     try:
@@ -187,6 +333,12 @@ def measure(workdir, header, netlist):
     log_dc, cpu_dc = ngrun.run(deck(header, netlist, "dc"), workdir, "buf_margin_dc",
                                timeout=1800)
     cpu += cpu_dc
+    net_loop = loop_netlist(netlist, os.path.join(workdir, "netlist_cm_loop.sp"))
+    log_loop, cpu_loop = ngrun.run(deck(header, net_loop, "loop"), workdir, "buf_margin_loop",
+                                   timeout=1800)
+    log_step, cpu_step = ngrun.run(deck(header, netlist, "step"), workdir, "buf_margin_step",
+                                   timeout=1800)
+    cpu += cpu_loop + cpu_step
     vdd = _vdd(header)
     ac = _table(os.path.join(workdir, "buf_margin_ac.txt"), 6)
     f = ac[:, 0]
@@ -206,6 +358,21 @@ def measure(workdir, header, netlist):
     i0 = int(np.argmin(np.abs(x)))      # p1db() has checked that this point is 0
     i_buf, cm_out, cm_in, vbn = (float(dc[i0, c]) for c in (3, 5, 7, 9))
     i_p1 = int(np.argmin(np.abs(np.abs(x) - p1)))
+    cm_sweep = dc[:, 5]
+    cm_p1 = [float(np.interp(s * p1, x, cm_sweep)) for s in (1, -1)]
+    cm_p1_shift = max((c - cm_out for c in cm_p1), key=abs)
+    lp = _table(os.path.join(workdir, "buf_margin_loop.txt"), 3)
+    if not (np.isclose(lp[0, 0], F_LOOP_LO) and lp[-1, 0] > 0.99 * F_LOOP_HI):
+        raise BufMarginError(f"buf_margin: loop AC from {lp[0, 0]:g} to {lp[-1, 0]:g} Hz")
+    loop_db, ugf, pm = loop_figures(lp[:, 0], lp[:, 1] + 1j * lp[:, 2])
+    st = _table(os.path.join(workdir, "buf_margin_step.txt"), 2)
+    if st[-1, 0] < 0.99 * CM_TSTOP:
+        raise BufMarginError(f"buf_margin: the step's transient ended at {st[-1, 0]:g} s")
+    settle, ring, step_peak, step_final = step_figures(st[:, 0], st[:, 1], CM_STEP_T)
+    psr = []
+    for name in ("buf_margin_psr_lo.txt", "buf_margin_psr_hi.txt"):
+        pt = _table(os.path.join(workdir, name), 6)
+        psr.append((abs(pt[0, 1] + 1j * pt[0, 2]), abs(pt[0, 4] + 1j * pt[0, 5])))
     figures = {
         "rxbuf_current_ua": i_buf * 1e6,
         "rxbuf_energy_pj_bit": i_buf * vdd / BIT_RATE * 1e12,
@@ -213,6 +380,17 @@ def measure(workdir, header, netlist):
         "rxbuf_bw_ghz": bw / 1e9,
         "rxbuf_p1db_mv": p1 * 1e3,
         "rxbuf_cm_v": cm_out,
+        "rxbuf_cm_vdd2_mv": (cm_out - vdd / 2) * 1e3,
+        "rxbuf_cm_350_mv": (cm_out - 0.35) * 1e3,
+        "rxbuf_cm_p1db_mv": cm_p1_shift * 1e3,
+        "rxbuf_cm_loop_db": loop_db,
+        "rxbuf_cm_ugf_mhz": ugf / 1e6,
+        "rxbuf_cm_pm_deg": pm,
+        "rxbuf_cm_settle_ns": settle * 1e9,
+        "rxbuf_cm_ring": ring,
+        "rxbuf_vdd_cm_10mhz": psr[0][0],
+        "rxbuf_vdd_cm_err_10mhz": psr[0][1],
+        "rxbuf_vdd_cm_err_1ghz": psr[1][1],
     }
     load = ("cw on bufp/bufn; bank a's th in track and bank b's in hold (wscale = wire_th), "
             "each with its flash bank (comparators in reset, trims at code 16)")
@@ -231,7 +409,26 @@ def measure(workdir, header, netlist):
         f"{DC_STEP*1e3:g} mV steps; slope at 0 {a0:.4f} V/V; the output falls 1 dB below that "
         f"line at +{ends[0]*1e3:.1f} / -{ends[1]*1e3:.1f} mV (output there "
         f"{y[i_p1]*1e3:+.1f} mV), the smaller printed",
-        f"rxbuf_cm_v: (v(bufp)+v(bufn))/2 at the same point",
+        f"rxbuf_cm_v: (v(bufp)+v(bufn))/2 at the same point; rxbuf_cm_vdd2_mv, "
+        f"rxbuf_cm_350_mv: it less vdd/2 = {vdd/2:.4f} V and less 0.35 V",
+        f"rxbuf_cm_p1db_mv: the DC sweep's (v(bufp)+v(bufn))/2 at +-{p1*1e3:.1f} mV in: "
+        f"{cm_p1[0]:.4f} / {cm_p1[1]:.4f} V against {cm_out:.4f} V at 0",
+        f"rxbuf_cm_loop_db, _ugf_mhz, _pm_deg: deck "
+        f"{os.path.join(workdir, 'buf_margin_loop.sp')} (log {log_loop}), the DC deck's circuit "
+        f"on {net_loop}: rx_buf's {CM_DEVICE} gate broken by Vcm_brk (DC 0, AC 1), "
+        f"T = -v(cm_amp)/v(cm_gate), AC {LOOP_PTS_DEC}/decade {F_LOOP_LO:g} to "
+        f"{F_LOOP_HI:g} Hz; |T| at {F_LOOP_LO:g} Hz, its unity crossing (log-interpolated) and "
+        f"180 + its phase there",
+        f"rxbuf_cm_settle_ns, rxbuf_cm_ring: deck {os.path.join(workdir, 'buf_margin_step.sp')} "
+        f"(log {log_step}), the DC deck's circuit with {CM_STEP_A*1e6:g} uA into each output "
+        f"from {CM_STEP_T*1e9:g} ns ({CM_STEP_RISE*1e12:g} ps rise), transient to "
+        f"{CM_TSTOP*1e9:g} ns in {CM_TSTEP*1e12:g} ps steps: the common mode's peak deviation "
+        f"{step_peak*1e3:+.2f} mV from its final value, which is {step_final*1e3:+.2f} mV from "
+        f"before the step; within {CM_SETTLE_FRAC*100:g} % of the peak after the settling time",
+        f"rxbuf_vdd_cm_*: the AC deck again with AC 1 on Vbuf (rx_buf's supply) alone: "
+        f"|cm|/|vdd_buf| at {F_RIPPLE[0]/1e6:g} MHz; |cm - vdd_buf/2|/|vdd_buf| at "
+        f"{F_RIPPLE[0]/1e6:g} MHz and {F_RIPPLE[1]/1e9:g} GHz (|cm|/|vdd_buf| "
+        f"{psr[1][0]:.3f} there)",
     ]
     return figures, prov
 

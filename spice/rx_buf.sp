@@ -1,47 +1,98 @@
 * rx_buf: resistively loaded buffer of RAFTER between the equaliser and the two
-* track-and-holds (hand-written, ASAP7 pre-layout).
+* track-and-holds, its output common mode held at vdd/2 by a common-mode feedback
+* (hand-written, ASAP7 pre-layout; issue 20).
 *
-* Topology: source-degenerated NMOS differential pair, one NMOS tail per side from vbn,
-* a load resistor per side to a common node vc that one resistor feeds from vdd:
+* Topology: source-degenerated NMOS differential pair, one NMOS tail per side from vbn, a
+* load resistor per side to a common node vc that Rc feeds from vdd; a PMOS Ncm from vdd into
+* vc adds the current that puts the outputs' common mode at vdd/2, its gate driven by a
+* 5-transistor error amplifier (tail from vbn) that compares the outputs' common mode, sensed
+* through Rsp/Rsn, with vdd/2 from the divider Rr1/Rr2:
 *
-*   vdd --Rc-- vc --RLn-- outn                 vc --RLp-- outp
-*                          |                               |
-*                    N1 (gate inp)                   N2 (gate inn)
-*                          sp ----------Rdeg----------- sn
-*                    Nt1 (gate vbn)                  Nt2 (gate vbn)
-*                          vss                             vss
+*   vdd --Rc-- vc --RLn-- outn            vc --RLp-- outp        vdd --Ncm (gate cmg)-- vc
+*                          |                          |
+*                    N1 (gate inp)              N2 (gate inn)    outp --Rsp-- cms --Rsn-- outn
+*                          sp --------Rdeg-------- sn            vdd --Rr1-- cmr --Rr2-- vss
+*                    Nt1 (gate vbn)             Nt2 (gate vbn)
+*                          vss                        vss
+*
+*   error amplifier: Na1 (gate cms, drain cmd) and Na2 (gate cmr, drain cmg) on the tail Nat
+*   (gate vbn); PMOS mirror Npa1 (diode on cmd) / Npa2 (drain cmg); Cc from cmg to vdd.
+*   cms above cmr raises cmg, which turns Ncm down and lowers vc and both outputs: a negative
+*   loop. The differential signal cancels at vc and at cms, so the loop sees the common mode
+*   alone.
 *
 * outp - outn = +A (inp - inn): the inp device drives outn.
-* - Load: RL = 252 ohm per side from vc, Rc = 250 ohm from vdd to vc. The differential
-*   signal currents of the two sides cancel at vc, so the differential load is RL alone:
-*   the same 252 ohm as the Thevenin resistance of the earlier divider (360 ohm to vdd with
-*   840 ohm to vss per side), hence about the same gain and bandwidth. Rc carries only the
-*   two tail currents (0.72 mA): 0.72 mA x 250 ohm + 0.36 mA x 252 ohm = 0.27 V below vdd.
-*   The divider's 840 ohm legs to vss carried 0.95 mA that did no work; without them rx_buf
-*   takes 0.722 mA instead of 1.672 mA at tt (0.042 instead of 0.098 pJ/bit), 0.691 / 0.740
-*   mA at ss / ff instead of 1.447 / 1.958 mA (bench/buf_margin.py on this file and on the
-*   divider, h14-rxbuf: build/explore; the same figures in the blocks part of
-*   build/lane_tt_c250, build/blocks_ss_c250, build/blocks_ff_c250 at 1fde546). The lane at
-*   tt (build/lane_tt_c250): 0.142 instead of 0.197 pJ/bit, rx_buf 30 % of it (was 49 %).
-* - Rc = 250 ohm sets the common mode: a fixed current through resistors, no longer a ratio
-*   of vdd, so it spreads with vdd and rscale together: 0.429 / 0.366 / 0.499 V at tt/ss/ff
-*   (the divider: 0.399 / 0.365 / 0.435 V). It is set by ss: there the pair's drains are
-*   lowest and its gain falls with them (-6.34 dB at 0.336 V with Rc = 290 ohm, -5.97 dB at
-*   0.366 V with 250 ohm; the divider -5.98 dB at 0.365 V); the blocks bench's error-rate
-*   estimate at ss fell from -13.2 to -10.7 with Rc = 290 ohm (build/blocks_ss_b908f0b) and
-*   is -13.29 with 250 ohm (build/blocks_ss_c250).
-*   The track-and-hold switches get less gate drive at tt and ff: the held nodes' -3 dB
-*   through the tracking th is 35.6 / 30.4 / 38.8 GHz at tt / ss / ff (the divider: 38.9 /
-*   30.5 / 49 GHz). The blocks bench at ff with this file against the divider
-*   (build/blocks_ff_c250, build/blocks_ff_base): th gain 0.869 / 0.845, log10 BER estimate
-*   -13.10 / -13.24, short-channel eye 240.7 / 234.5 mV.
-* - N1, N2: nmos_slvt, 64 fins, 0.36 mA each (6 uA per fin, Vgs ~0.29 V): the sources sit
-*   near 0.16 V with the equaliser's 0.45 V common mode, leaving the tails saturated.
-* - Nt1, Nt2: nmos_lvt, 80 fins on vbn (rx_bias: 5 uA per fin), 0.36 mA per side (0.15 V
-*   across them against 0.34 V across the diode of rx_bias).
-* - Bandwidth: 252 ohm with the lane's load (bank a's th in track with its flash bank, bank
-*   b's th in hold, cw): -3 dB at 50.1 / 42.2 / 65.9 GHz (tt/ss/ff, bench/buf_margin.py;
-*   49.5 / 42.2 / 59.8 GHz with the divider load).
+*
+* Why the common mode is vdd/2: the reference ladder's taps are anchored at vdd/2 (ref_ladder.sp,
+* Ra/Rb), and a comparator's reference pair weighs 1 against its signal pair only with both
+* pairs at one common mode (issue 20: 0.75 / 0.86 / 0.64 of rp - rn at tt / ss / ff with the
+* earlier, fixed-current load's 0.429 / 0.366 / 0.499 V). The CM now follows vdd like the
+* ladder's anchor does.
+*
+* Figures: bench/buf_margin.py at tt / ss / ff (the blocks bench's rxbuf_* lines, e.g.
+* `signoff sim signoff/rafter.toml blocks --corner tt`), on this file; "before" is the same
+* bench on the fixed-current load of a4d3ab9 (Rc 250 ohm, no feedback, N1/N2 nmos_slvt on
+* 80-fin tails, Rdeg 520 ohm):
+*   output common mode  0.3506 / 0.3327 / 0.3692 V: vdd/2 + 0.6 / +0.2 / +1.7 mV (rxbuf_cm_v,
+*                       rxbuf_cm_vdd2_mv); 0.35 V + 0.6 / -17.3 / +19.2 mV over the corners
+*                       (before 0.429 / 0.366 / 0.499 V); it moves by 0.9 / 1.2 / 0.8 mV at
+*                       the 1 dB compression input (rxbuf_cm_p1db_mv)
+*   current             727 / 658 / 776 uA (before 722 / 691 / 740 uA)
+*   gain                -5.37 / -5.55 / -5.83 dB (before -5.35 / -5.97 / -5.32 dB)
+*   -3 dB, lane's load  49.5 / 41.7 / 59.7 GHz (before 50.1 / 42.2 / 65.9 GHz)
+*   1 dB compression    250 / 233 / 265 mV of input (before 290 / 270 / 286 mV)
+*   common-mode loop    30.8 / 25.8 / 30.1 dB at 100 kHz, unity at 206 / 103 / 250 MHz, phase
+*                       margin 90 / 92 / 91 degrees; a 20 uA common-mode current step settles
+*                       within 5 % in 2.3 / 4.5 / 2.0 ns without ringing
+*   supply ripple       vdd to the CM 0.52 / 0.53 / 0.52 at 10 MHz (the CM follows vdd/2, as
+*                       the ladder's anchor does; it was 1 to 1 through the fixed load); to the
+*                       CM's distance from vdd/2 0.026 / 0.047 / 0.024 at 10 MHz and 0.46 /
+*                       0.42 / 0.48 at 1 GHz, above the loop's bandwidth, where vc follows vdd
+*                       through Rc.
+*
+* Sizes and their reasons
+* - RL = 252 ohm per side from vc: the differential load (the signal currents cancel at vc),
+*   unchanged, so the gain and bandwidth stay where the lane and the model have them.
+* - N1, N2: nmos_lvt, 64 fins (5.5 uA per fin at tt). With the drains at vdd/2 instead of
+*   0.43 V the device on the high input leaves saturation first (its gate at the ctle's
+*   0.45 V common mode plus half the input, its drain at vdd/2 less half the output): a higher
+*   threshold keeps it saturated further. The slvt pair of the earlier file with this loop read
+*   -5.79 / -6.42 / -5.73 dB and 217 / 222 / 214 mV of 1 dB compression (the same bench on
+*   that variant, measured in issue 20 and not taken). The lvt pair's larger Vgs puts its
+*   sources near 0.10 / 0.09 / 0.12 V (tt / ss / ff; the operating point of buf_margin.py's
+*   DC deck, nodes xbuf.sp/sn).
+* - Nt1, Nt2: nmos_lvt, 88 fins on vbn (rx_bias: 5 uA per fin): with the sources near 0.1 V the
+*   tails sit close to the edge of saturation and carry a little less than 5 uA a fin; 88 fins
+*   (were 80) bring the current back to 0.35 mA per side at tt.
+* - Rdeg = 640 ohm (was 520): the lvt pair on its tails has more transconductance; 640 ohm
+*   brings the gain at tt back to the earlier -5.35 dB, and the added degeneration is linear
+*   range.
+* - Rc = 600 ohm (was 250): without Ncm the common mode would sit far below vdd/2 at every
+*   corner (0.7 mA x 600 ohm), so Ncm always adds current: about 0.27 / 0.29 / 0.19 mA at tt /
+*   ss / ff (the tails' current less (vdd - vc) / Rc, vc 0.440 / 0.427 / 0.450 V at the DC
+*   deck's operating point), the rest of the tails' current through Rc. Ncm's share sets the
+*   loop's gain (its transconductance times Rc).
+* - Ncm: pmos_slvt, 72 fins: with it the amplifier's output cmg sits close to its diode node
+*   cmd at every corner, so that the amplifier's own systematic offset is under 2 mV (the
+*   bench with 96 fins read +1.7 / +2.2 / +2.4 mV from vdd/2, with 64 fins +0.2 / -0.7 /
+*   +1.4 mV).
+* - Rsp, Rsn: 50 kohm: they load each output by 50 kohm to the differential ground, -0.04 dB
+*   of gain; with the amplifier's gate they are a pole in the GHz.
+* - Rr1, Rr2: 50 kohm each, vdd/2 for 7 uA at tt.
+* - Na1, Na2: nmos_slvt, 8 fins (1.25 uA per fin): a low Vgs at vdd/2 on the gates, so that
+*   the amplifier's tail keeps 0.14 V or more across it at ss.
+* - Nat: nmos_lvt, 4 fins on vbn: 20 uA (the same density as rx_bias's diode).
+* - Npa1, Npa2: pmos_slvt, 2 fins (5 uA per fin).
+* - Cc = 0.3 pF (cscale) from cmg to vdd: the loop's dominant pole; to vdd, so that Ncm's
+*   gate follows the supply above the loop's bandwidth. On the draft with a 96-fin Ncm (a
+*   broken-loop AC as buf_margin.py's loop deck makes it, issue 20) 1 pF gave 91 / 93 / 91
+*   degrees at a third of the bandwidth (unity at 71 / 37 / 83 MHz), 0.3 pF 90 / 92 / 91
+*   degrees, 0.15 pF 89 / 92 / 89. A pair of 1 pF capacitors from vc to vdd and to vss would
+*   hold vc's ripple at vdd/2 above the loop's bandwidth (the CM's distance from vdd/2 0.08 /
+*   0.07 / 0.11 at 1 GHz) but left 46 / 56 / 48 degrees of margin with 0.3 pF and a peak of
+*   0.23 / 0.37 / 0.19 at 100 MHz: not taken.
+* - The loop's current: the amplifier's 20 uA and the divider's 7 uA; Ncm's current is the
+*   tails' own, moved from Rc.
 * - cw on every local net.
 .subckt rx_buf inp inn outp outn vbn vdd vss wscale=1
 N1 outn inp sp vss nmos_lvt l=20n nfin=64

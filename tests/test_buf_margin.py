@@ -1,11 +1,13 @@
 """rx_buf's margins (bench/buf_margin.py) and the buffer itself (spice/rx_buf.sp).
 
-Fast: the helpers on made-up curves (a tanh transfer, a one-pole response), with their
-failures. With ngspice and the kit: the bench's deck at tt on the repository's netlist, its
-figures against the design's (the common-node load of h14-rxbuf: about 0.72 mA, gain -5.35 dB,
--3 dB near 50 GHz in the lane's load, 1 dB compression near 290 mV, common mode 0.43 V),
-and a netlist without the track-and-hold, which the bench must refuse (a check that can't
-run fails).
+Fast: the helpers on made-up curves (a tanh transfer, a one-pole response, a two-pole loop
+gain, a first- and a second-order step), with their failures, and the loop break on a made-up
+subckt. With ngspice and the kit: the bench's decks at tt on the repository's netlist, its
+figures against the design's (issue 20's common-mode feedback: about 0.73 mA, gain -5.37 dB,
+-3 dB near 50 GHz in the lane's load, 1 dB compression near 250 mV, the output common mode
+within 3 mV of vdd/2, a loop of about 30 dB, 90 degrees of phase margin and no ringing), a
+netlist without the track-and-hold, and one whose rx_buf has no common-mode device, which the
+bench must both refuse (a check that can't run fails).
 """
 import math
 import os
@@ -58,6 +60,61 @@ def test_f3db_of_one_pole():
         buf_margin.f3db(f, 0.5 / np.abs(1 + 1j * f / 1e12))
 
 
+def test_loop_figures_of_two_poles():
+    # T = 100 / ((1 + jf/1 MHz) (1 + jf/1 GHz)): |T| = 1 near 99.5 MHz, phase margin about 84
+    f = np.logspace(5, 11, 241)
+    t = 100 / ((1 + 1j * f / 1e6) * (1 + 1j * f / 1e9))
+    db, fu, pm = buf_margin.loop_figures(f, t)
+    assert db == pytest.approx(20 * math.log10(100 / math.sqrt(1 + 0.1 ** 2)), abs=0.01)
+    assert fu == pytest.approx(99.5e6, rel=0.02)
+    assert pm == pytest.approx(180 - math.degrees(math.atan(fu / 1e6) + math.atan(fu / 1e9)),
+                               abs=0.3)
+    with pytest.raises(buf_margin.BufMarginError):
+        buf_margin.loop_figures(f, -t)          # a positive loop
+    with pytest.raises(buf_margin.BufMarginError):
+        buf_margin.loop_figures(f, 1e9 * np.ones_like(f))   # never crosses 1
+
+
+def test_step_figures():
+    t = np.arange(0, 40e-9, 5e-12)
+    t0 = 2e-9
+    tau = 1e-9
+    y = np.where(t < t0, 0.35, 0.3504 + 0.01 * np.exp(-(t - t0) / tau))
+    settle, ring, peak, shift = buf_margin.step_figures(t, y, t0)
+    assert settle == pytest.approx(tau * math.log(1 / buf_margin.CM_SETTLE_FRAC), rel=0.01)
+    assert ring == pytest.approx(0, abs=1e-9)
+    assert peak == pytest.approx(0.01, rel=1e-2)       # the first point after t0
+    assert shift == pytest.approx(0.0004, abs=1e-6)
+    # a ringing step: a damped cosine, whose first swing past the final value is exp(-a pi/wd)
+    wd = 2 * math.pi * 0.5e9
+    a = 0.383e9
+    yr = np.where(t < t0, 0.35, 0.35 + 0.01 * np.exp(-a * (t - t0)) * np.cos(wd * (t - t0)))
+    _, ring_r, _, _ = buf_margin.step_figures(t, yr, t0)
+    assert ring_r == pytest.approx(math.exp(-a * math.pi / wd), rel=0.02)
+    with pytest.raises(buf_margin.BufMarginError):      # an undamped ring: never settles
+        buf_margin.step_figures(t, np.where(t < t0, 0.35, 0.35 + 0.01 * np.sin(wd * (t - t0))),
+                                t0)
+
+
+def test_loop_netlist_breaks_the_gate(tmp_path):
+    src = tmp_path / "net.sp"
+    src.write_text(".subckt other a b\nNcm a g b b pmos_slvt l=20n nfin=2\n.ends other\n"
+                   ".subckt rx_buf inp inn outp outn vbn vdd vss wscale=1\n"
+                   "Ncm vc g vdd vdd pmos_slvt l=20n nfin=72\n"
+                   "Na2 g cmr ta vss nmos_slvt l=20n nfin=8\n"
+                   "Cc g vdd 1p\nCw_g g vss 1f\n.ends rx_buf\n")
+    out = tmp_path / "loop.sp"
+    buf_margin.loop_netlist(str(src), str(out))
+    text = out.read_text()
+    assert "Ncm a g b b" in text                # other subckts untouched
+    assert "Ncm vc cm_gate vdd vdd" in text
+    assert "Na2 cm_amp cmr ta" in text and "Cc cm_amp vdd" in text and "Cw_g cm_amp vss" in text
+    assert "Vcm_brk cm_gate cm_amp dc 0 ac 1\n.ends rx_buf" in text
+    src.write_text(".subckt rx_buf inp inn outp outn vbn vdd vss\nR1 a b 1\n.ends rx_buf\n")
+    with pytest.raises(buf_margin.BufMarginError):
+        buf_margin.loop_netlist(str(src), str(out))
+
+
 def _corner(tmp_path, cells):
     assert shutil.which("ngspice"), "ngspice is not installed: the test can't run"
     ngrun.pdk_root()
@@ -77,12 +134,33 @@ def test_buffer_at_tt(tmp_path):
         fig["rxbuf_current_ua"] * 1e-6 * 0.7 / 12e9 * 1e12, rel=1e-9)
     assert fig["rxbuf_gain_db"] == pytest.approx(-5.35, abs=0.3)
     assert fig["rxbuf_bw_ghz"] > 45
-    assert fig["rxbuf_p1db_mv"] > 250
-    assert fig["rxbuf_cm_v"] == pytest.approx(0.43, abs=0.02)
+    # 290 mV before issue 20 (common mode 0.43 V); 250 mV with the drains at vdd/2
+    assert fig["rxbuf_p1db_mv"] > 240
+    assert fig["rxbuf_cm_v"] == pytest.approx(0.35, abs=0.003)
+    assert fig["rxbuf_cm_vdd2_mv"] == pytest.approx((fig["rxbuf_cm_v"] - 0.35) * 1e3, abs=1e-6)
+    assert abs(fig["rxbuf_cm_vdd2_mv"]) < 3
+    assert abs(fig["rxbuf_cm_p1db_mv"]) < 3
+    assert fig["rxbuf_cm_loop_db"] > 25
+    assert fig["rxbuf_cm_pm_deg"] > 60
+    assert 50 < fig["rxbuf_cm_ugf_mhz"] < 1000
+    assert fig["rxbuf_cm_settle_ns"] < 10
+    assert fig["rxbuf_cm_ring"] < 0.05
+    assert fig["rxbuf_vdd_cm_10mhz"] == pytest.approx(0.5, abs=0.05)
+    assert fig["rxbuf_vdd_cm_err_10mhz"] < 0.05
+    assert 0 < fig["rxbuf_vdd_cm_err_1ghz"] < 1
     assert any("buf_margin.sp" in line for line in prov)
 
 
 def test_bench_refuses_a_netlist_without_th(tmp_path):
     header, net = _corner(tmp_path, [c for c in CELLS if c != "th"])
+    with pytest.raises(ngrun.BenchError):
+        buf_margin.measure(str(tmp_path / "run"), header, net)
+
+
+def test_bench_refuses_a_buffer_without_its_cm_device(tmp_path):
+    header, net = _corner(tmp_path, CELLS)
+    text = Path(net).read_text()
+    assert text.count("\nNcm ") == 1
+    Path(net).write_text(text.replace("\nNcm ", "\nNcmx "))
     with pytest.raises(ngrun.BenchError):
         buf_margin.measure(str(tmp_path / "run"), header, net)

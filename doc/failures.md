@@ -1026,3 +1026,22 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   real fault of the routed logic that the RTL bench cannot see (its clk_w_o is the RTL's). Fix:
   the hook leaves out every leaf net whose chain of one-input drivers meets an ICG cell and
   prints how many it left out.
+
+## rx_buf's common mode at vdd/2 (issue 20 item 1, helper i20-cm)
+
+- **The slvt pair lost gain and linear range with its drains at vdd/2.** The first
+  common-mode feedback (the earlier pair and tails, Rc 600 ohm, a PMOS into vc from a
+  5-transistor amplifier) read -5.82 / -6.58 / -5.74 dB and 214 / 221 / 212 mV of 1 dB
+  compression at tt / ss / ff against -5.35 / -5.97 / -5.32 dB and 290 / 270 / 286 mV before
+  (bench/buf_margin.py on each netlist). Cause: at vdd/2 on the drains the device with the high
+  input, its gate at the ctle's 0.45 V common mode plus half the input, leaves saturation
+  early (gate above drain by more than its threshold). Fix: nmos_lvt input pair (a higher
+  threshold), tails 88 fins instead of 80 (the pair's sources near 0.1 V leave the tails near
+  the edge of saturation), Rdeg 640 ohm instead of 520 for the tt gain: -5.37 / -5.55 / -5.83
+  dB, 250 / 233 / 265 mV. The compression is still 7 to 14 % below its earlier value, the cost
+  of the lower drains.
+- **The common mode sat 8 mV low at ss.** The first loop read 0.3246 V against vdd/2 =
+  0.3325 V at ss (tt -2.3 mV, ff +0.2 mV). Cause: its 40-fin PMOS needed 0.40 V of Vsg at ss,
+  which put the amplifier's output at 0.27 V, its output device near triode and the loop's
+  gain low. Fix: 72 fins (96 put the output above the amplifier's diode node and gave a
+  +1.7 to +2.4 mV systematic offset; 72 leaves +0.6 / +0.2 / +1.7 mV).
