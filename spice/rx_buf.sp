@@ -93,6 +93,15 @@
 *   0.23 / 0.37 / 0.19 at 100 MHz: not taken.
 * - The loop's current: the amplifier's 20 uA and the divider's 7 uA; Ncm's current is the
 *   tails' own, moved from Rc.
+* - Offset: the amplifier's input offset is the CM's. A 10 mV delvtrand on one device at a time
+*   (an alter in buf_margin.py's DC deck at tt, issue 20) moved the CM by -9.7 / +9.8 mV (Na1 /
+*   Na2), +4.3 / -4.8 mV (Npa1 / Npa2), +0.5 mV (Nat, Ncm). The specification's 10 mV sigma is
+*   on the comparators' devices only; at 10 mV a device this amplifier would spread the CM by
+*   about 15 mV sigma.
+* - Input common mode: the tails near the edge of saturation make the gain follow the ctle's
+*   output common mode: +6.1 / -6.0 % (tt), +4.1 / -6.1 % (ss), +5.6 / -3.9 % (ff) for -30 /
+*   +30 mV on it (the same deck's AC at 10 MHz with the input common mode moved, issue 20;
+*   the fixed-current file: +2.6 / -2.4, +5.8 / -7.7, +1.0 / -0.8 %); the output CM stays put.
 * - cw on every local net.
 .subckt rx_buf inp inn outp outn vbn vdd vss wscale=1
 N1 outn inp sp vss nmos_lvt l=20n nfin=64
