@@ -50,12 +50,14 @@ Figures:
                        within CM_SETTLE_FRAC of the step's peak deviation from its final value
                        (ns), and the largest excursion past the final value on the far side from
                        the peak, as a fraction of the peak (0: no ringing);
-    rxbuf_vdd_cm_10mhz, rxbuf_vdd_cm_err_10mhz, rxbuf_vdd_cm_err_1ghz
+    rxbuf_vdd_cm_10mhz, rxbuf_vdd_cm_err_10mhz, rxbuf_vdd_cm_err_1ghz, rxbuf_vdd_cm_err_max
                        supply ripple: in the AC deck again with AC 1 on rx_buf's own supply
                        (Vbuf) alone (the input's AC off; the rest of the deck on the ideal
                        vsup): |v(cm)| / |v(vdd_buf)| at 10 MHz, and |v(cm) - v(vdd_buf)/2| /
-                       |v(vdd_buf)| at 10 MHz and 1 GHz: the ripple on the distance from vdd/2,
-                       which is what the comparators see against a ladder anchored at vdd/2.
+                       |v(vdd_buf)| at 10 MHz and 1 GHz, and the largest of the latter over
+                       1 MHz to 20 GHz (10 points a decade): the ripple on the distance from
+                       vdd/2, which is what the comparators see against a ladder anchored at
+                       vdd/2.
 The provenance lines say what each was computed from.
 """
 import math
@@ -85,7 +87,8 @@ F_LOOP_LO, F_LOOP_HI, LOOP_PTS_DEC = 1e5, 1e11, 40
 CM_STEP_A = 10e-6               # into each output: 20 uA of common-mode current in all
 CM_STEP_T, CM_STEP_RISE, CM_TSTOP, CM_TSTEP = 2e-9, 10e-12, 40e-9, 5e-12
 CM_SETTLE_FRAC = 0.05
-F_RIPPLE = (1e7, 1e9)
+F_RIPPLE_LO, F_RIPPLE_HI, RIPPLE_PTS_DEC = 1e6, 2e10, 10
+F_RIPPLE = (1e7, 1e9)           # the two printed points (log-interpolated on the sweep)
 
 
 class BufMarginError(ngrun.BenchError):
@@ -148,14 +151,10 @@ def deck(header, netlist, kind):
                "* supply ripple: AC on rx_buf's own supply alone",
                "alter @vd[acmag] = 0",
                "alter @vbuf[acmag] = 1",
-               f"ac lin 3 {F_RIPPLE[0]:g} {F_RIPPLE[0]:g}",
+               f"ac dec {RIPPLE_PTS_DEC} {F_RIPPLE_LO:g} {F_RIPPLE_HI:g}",
                "let cmr = 0.5 * (v(bufp) + v(bufn)) / v(vdd_buf)",
                "let cme = (0.5 * (v(bufp) + v(bufn)) - 0.5 * v(vdd_buf)) / v(vdd_buf)",
-               "wrdata buf_margin_psr_lo.txt cmr cme",
-               f"ac lin 3 {F_RIPPLE[1]:g} {F_RIPPLE[1]:g}",
-               "let cmr = 0.5 * (v(bufp) + v(bufn)) / v(vdd_buf)",
-               "let cme = (0.5 * (v(bufp) + v(bufn)) - 0.5 * v(vdd_buf)) / v(vdd_buf)",
-               "wrdata buf_margin_psr_hi.txt cmr cme"]
+               "wrdata buf_margin_psr.txt cmr cme"]
     elif kind == "loop":
         ln += ["* the flash banks are left out (the loop's poles lie below a few GHz)",
                GSHUNT,
@@ -321,8 +320,8 @@ def measure(workdir, header, netlist):
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
-    for name in ("buf_margin_ac.txt", "buf_margin_dc.txt", "buf_margin_psr_lo.txt",
-                 "buf_margin_psr_hi.txt", "buf_margin_loop.txt", "buf_margin_step.txt"):
+    for name in ("buf_margin_ac.txt", "buf_margin_dc.txt", "buf_margin_psr.txt",
+                 "buf_margin_loop.txt", "buf_margin_step.txt"):
         if os.path.exists(os.path.join(workdir, name)):
             os.remove(os.path.join(workdir, name))
     try:
@@ -369,10 +368,17 @@ def measure(workdir, header, netlist):
     if st[-1, 0] < 0.99 * CM_TSTOP:
         raise BufMarginError(f"buf_margin: the step's transient ended at {st[-1, 0]:g} s")
     settle, ring, step_peak, step_final = step_figures(st[:, 0], st[:, 1], CM_STEP_T)
-    psr = []
-    for name in ("buf_margin_psr_lo.txt", "buf_margin_psr_hi.txt"):
-        pt = _table(os.path.join(workdir, name), 6)
-        psr.append((abs(pt[0, 1] + 1j * pt[0, 2]), abs(pt[0, 4] + 1j * pt[0, 5])))
+    pt = _table(os.path.join(workdir, "buf_margin_psr.txt"), 6)
+    fp = pt[:, 0]
+    if not (np.isclose(fp[0], F_RIPPLE_LO) and fp[-1] > 0.99 * F_RIPPLE_HI):
+        raise BufMarginError(f"buf_margin: supply AC from {fp[0]:g} to {fp[-1]:g} Hz")
+    p_cm = np.abs(pt[:, 1] + 1j * pt[:, 2])
+    p_err = np.abs(pt[:, 4] + 1j * pt[:, 5])
+    # the printed points, log-log interpolated on the sweep (ngspice's grid misses them by
+    # under 0.1 %)
+    psr = [tuple(float(10 ** np.interp(math.log10(fr), np.log10(fp), np.log10(v)))
+                 for v in (p_cm, p_err)) for fr in F_RIPPLE]
+    k_max = int(np.argmax(p_err))
     figures = {
         "rxbuf_current_ua": i_buf * 1e6,
         "rxbuf_energy_pj_bit": i_buf * vdd / BIT_RATE * 1e12,
@@ -391,6 +397,7 @@ def measure(workdir, header, netlist):
         "rxbuf_vdd_cm_10mhz": psr[0][0],
         "rxbuf_vdd_cm_err_10mhz": psr[0][1],
         "rxbuf_vdd_cm_err_1ghz": psr[1][1],
+        "rxbuf_vdd_cm_err_max": float(p_err[k_max]),
     }
     load = ("cw on bufp/bufn; bank a's th in track and bank b's in hold (wscale = wire_th), "
             "each with its flash bank (comparators in reset, trims at code 16)")
@@ -425,10 +432,12 @@ def measure(workdir, header, netlist):
         f"{CM_TSTOP*1e9:g} ns in {CM_TSTEP*1e12:g} ps steps: the common mode's peak deviation "
         f"{step_peak*1e3:+.2f} mV from its final value, which is {step_final*1e3:+.2f} mV from "
         f"before the step; within {CM_SETTLE_FRAC*100:g} % of the peak after the settling time",
-        f"rxbuf_vdd_cm_*: the AC deck again with AC 1 on Vbuf (rx_buf's supply) alone: "
-        f"|cm|/|vdd_buf| at {F_RIPPLE[0]/1e6:g} MHz; |cm - vdd_buf/2|/|vdd_buf| at "
-        f"{F_RIPPLE[0]/1e6:g} MHz and {F_RIPPLE[1]/1e9:g} GHz (|cm|/|vdd_buf| "
-        f"{psr[1][0]:.3f} there)",
+        f"rxbuf_vdd_cm_*: the AC deck again with AC 1 on Vbuf (rx_buf's supply) alone, "
+        f"{RIPPLE_PTS_DEC}/decade {F_RIPPLE_LO:g} to {F_RIPPLE_HI:g} Hz, log-interpolated: "
+        f"|cm|/|vdd_buf| at "
+        f"{F_RIPPLE[0]/1e6:g} MHz; |cm - vdd_buf/2|/|vdd_buf| at {F_RIPPLE[0]/1e6:g} MHz and "
+        f"{F_RIPPLE[1]/1e9:g} GHz (|cm|/|vdd_buf| {psr[1][0]:.3f} there), and its largest over "
+        f"the sweep (_err_max), at {fp[k_max]/1e6:.4g} MHz",
     ]
     return figures, prov
 

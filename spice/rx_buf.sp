@@ -17,6 +17,7 @@
 *
 *   error amplifier: Na1 (gate cms, drain cmd) and Na2 (gate cmr, drain cmg) on the tail Nat
 *   (gate vbn); PMOS mirror Npa1 (diode on cmd) / Npa2 (drain cmg); Cc from cmg to vdd.
+*   Cvh / Cvl: equal capacitors from vc to vdd and to vss.
 *   cms above cmr raises cmg, which turns Ncm down and lowers vc and both outputs: a negative
 *   loop. The differential signal cancels at vc and at cms, so the loop sees the common mode
 *   alone.
@@ -41,14 +42,24 @@
 *   gain                -5.37 / -5.55 / -5.83 dB (before -5.35 / -5.97 / -5.32 dB)
 *   -3 dB, lane's load  49.5 / 41.7 / 59.7 GHz (before 50.1 / 42.2 / 65.9 GHz)
 *   1 dB compression    250 / 233 / 265 mV of input (before 290 / 270 / 286 mV)
-*   common-mode loop    30.8 / 25.8 / 30.1 dB at 100 kHz, unity at 206 / 103 / 250 MHz, phase
-*                       margin 90 / 92 / 91 degrees; a 20 uA common-mode current step settles
-*                       within 5 % in 2.3 / 4.5 / 2.0 ns without ringing
+*   common-mode loop    30.8 / 25.8 / 30.1 dB at 100 kHz, unity at 195 / 101 / 238 MHz, phase
+*                       margin 73 / 82 / 74 degrees; a 20 uA common-mode current step settles
+*                       within 5 % in 2.1 / 4.3 / 1.8 ns, 0.7 / 0.0 / 0.2 % past its final
+*                       value
 *   supply ripple       vdd to the CM 0.52 / 0.53 / 0.52 at 10 MHz (the CM follows vdd/2, as
 *                       the ladder's anchor does; it was 1 to 1 through the fixed load); to the
-*                       CM's distance from vdd/2 0.026 / 0.047 / 0.024 at 10 MHz and 0.46 /
-*                       0.42 / 0.48 at 1 GHz, above the loop's bandwidth, where vc follows vdd
-*                       through Rc.
+*                       CM's distance from vdd/2 0.026 / 0.047 / 0.024 at 10 MHz, 0.26 / 0.21 /
+*                       0.34 at 1 GHz, at most 0.46 / 0.42 / 0.48 (near 300 MHz, above the
+*                       loop's bandwidth and below Cvh/Cvl's)
+*   track-and-hold      bench/th_margin.py (the blocks bench's th_* lines) with this file
+*                       against a4d3ab9's, spice/th.sp as at a4d3ab9: th_track_error_mv 0.12 /
+*                       0.14 / 0.29 (1.09 / 0.70 / 1.56), th_hold_gain 1.069 / 1.056 / 1.081
+*                       (1.094 / 1.085 / 1.099), th_cm_drop_mv 10.8 / 5.9 / 12.7 (30.4 / 12.4 /
+*                       56.3), th_jump_cm_mv_max 21.4 / 14.5 / 22.4 (47.0 / 24.6 / 63.7),
+*                       th_jump_mv_rms 51.6 / 45.1 / 47.6 (47.9 / 42.6 / 45.8), held_fraction_clk
+*                       0.864 / 0.888 / 0.813 (0.860 / 0.887 / 0.797), held_fraction_20ps 0.817 /
+*                       0.863 / 0.759 (0.809 / 0.861 / 0.732), th_bw_ghz 42.2 / 32.6 / 53.0
+*                       (35.6 / 30.5 / 38.8)
 *
 * Sizes and their reasons
 * - RL = 252 ohm per side from vc: the differential load (the signal currents cancel at vc),
@@ -84,13 +95,20 @@
 * - Nat: nmos_lvt, 4 fins on vbn: 20 uA (the same density as rx_bias's diode).
 * - Npa1, Npa2: pmos_slvt, 2 fins (5 uA per fin).
 * - Cc = 0.3 pF (cscale) from cmg to vdd: the loop's dominant pole; to vdd, so that Ncm's
-*   gate follows the supply above the loop's bandwidth. On the draft with a 96-fin Ncm (a
-*   broken-loop AC as buf_margin.py's loop deck makes it, issue 20) 1 pF gave 91 / 93 / 91
-*   degrees at a third of the bandwidth (unity at 71 / 37 / 83 MHz), 0.3 pF 90 / 92 / 91
-*   degrees, 0.15 pF 89 / 92 / 89. A pair of 1 pF capacitors from vc to vdd and to vss would
-*   hold vc's ripple at vdd/2 above the loop's bandwidth (the CM's distance from vdd/2 0.08 /
-*   0.07 / 0.11 at 1 GHz) but left 46 / 56 / 48 degrees of margin with 0.3 pF and a peak of
-*   0.23 / 0.37 / 0.19 at 100 MHz: not taken.
+*   gate follows the supply above the loop's bandwidth. Without Cvh/Cvl (a broken-loop AC as
+*   buf_margin.py's loop deck makes it, on the draft with a 96-fin Ncm, issue 20) 1 pF gave 91
+*   / 93 / 91 degrees at a third of the bandwidth (unity at 71 / 37 / 83 MHz), 0.3 pF 90 / 92 /
+*   91, 0.15 pF 89 / 92 / 89.
+* - Cvh, Cvl = 0.25 pF each (cscale), vc to vdd and to vss: vc's node, and with it the
+*   outputs' common mode, is then low in impedance at the track-and-holds' edges (vc about
+*   600 ohm at 6 GHz without them: Rc, with Ncm and the tails as current sources; 53 ohm with
+*   them), and vc follows vdd/2 of a supply ripple above the loop's bandwidth. Without them
+*   (this file otherwise) th_margin.py at tt read th_track_error_mv 0.88, th_hold_gain 1.119,
+*   th_jump_cm_mv_max 38.9, and the CM's distance from vdd/2 per volt of supply was 0.46 / 0.42
+*   / 0.48 at 1 GHz; with 1 pF each 0.095 mV, 1.069 and 21.0 mV, for less phase margin (46 /
+*   56 / 48 degrees with Cc 0.3 pF, 71 / 80 / 72 with Cc 1 pF) and a ripple of 0.45 / 0.39 /
+*   0.45 at 100 MHz (Cc 1 pF); 0.25 pF does nearly as well at the edges (0.12 mV, 1.069,
+*   21.4 mV) for the margin above (the same benches and broken-loop AC, issue 20).
 * - The loop's current: the amplifier's 20 uA and the divider's 7 uA; Ncm's current is the
 *   tails' own, moved from Rc.
 * - Offset: the amplifier's input offset is the CM's. A 10 mV delvtrand on one device at a time
@@ -123,6 +141,8 @@ Nat ta vbn vss vss nmos_lvt l=20n nfin=4
 Npa1 cmd cmd vdd vdd pmos_slvt l=20n nfin=2
 Npa2 cmg cmd vdd vdd pmos_slvt l=20n nfin=2
 Cc cmg vdd {0.3p*cscale}
+Cvh vc vdd {0.25p*cscale}
+Cvl vc vss {0.25p*cscale}
 Cw_outp outp vss {cw*wscale}
 Cw_outn outn vss {cw*wscale}
 Cw_sp sp vss {cw*wscale}
