@@ -5,7 +5,8 @@ gain, a first- and a second-order step), with their failures, and the loop break
 subckt. With ngspice and the kit: the bench's decks at tt on the repository's netlist, its
 figures against the design's (issue 20's common-mode feedback: about 0.73 mA, gain -5.37 dB,
 -3 dB near 50 GHz in the lane's load, 1 dB compression near 250 mV, the output common mode
-within 3 mV of vdd/2, a loop of about 30 dB, 90 degrees of phase margin and no ringing), a
+within 3 mV of vdd/2, a loop of about 30 dB, 73 degrees of phase margin (more than 60) and
+under 1 % of ringing), a
 netlist without the track-and-hold, and one whose rx_buf has no common-mode device, which the
 bench must both refuse (a check that can't run fails).
 """
