@@ -402,7 +402,7 @@ def measure(workdir, header, netlist):
     load = ("cw on bufp/bufn; bank a's th in track and bank b's in hold (wscale = wire_th), "
             "each with its flash bank (comparators in reset, trims at code 16)")
     prov = [
-        f"rxbuf_*: deck {os.path.join(workdir, 'buf_margin.sp')} (log {log}; {cpu:.1f} CPU s with the DC deck): "
+        f"rxbuf_*: deck {os.path.join(workdir, 'buf_margin.sp')} (log {log}; {cpu:.1f} CPU s with the DC, loop and step decks): "
         f"rx_bias (20 uA) and rx_buf, inputs at the undriven ctle's output common mode "
         f"{cm_in:.4f} V, loaded as in the lane: {load}",
         f"rxbuf_current_ua: -i(Vbuf) of rx_buf's own supply at the DC sweep's point 0 (its op), "
