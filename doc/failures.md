@@ -1045,3 +1045,11 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   which put the amplifier's output at 0.27 V, its output device near triode and the loop's
   gain low. Fix: 72 fins (96 put the output above the amplifier's diode node and gave a
   +1.7 to +2.4 mV systematic offset; 72 leaves +0.6 / +0.2 / +1.7 mV).
+- **The model's error-rate estimate at ff fell short of its stretch aim.** The ff lane bench on
+  this rx_buf (helper run i20-cm ff1, `signoff sim signoff/rafter.toml lane --corner ff --at
+  wire_th=1` at 53210dc) read log10_ber -11.43 at the model's own phase (31.9 ps) against the
+  aim of -12 and the -13.01 that issue 20 quotes for ff before; its bathtub's lowest is
+  -15.81 at 28.0 ps, and the lane itself counted 0 errors in 256 bits (eye 109.7 mV, margin
+  45.2 mV). Cause not established (the buffer's ff gain is 0.5 dB lower than before, -5.83
+  against -5.32 dB, and its compression 265 against 286 mV; the model's phase sits 3.9 ps from
+  the bathtub's centre, as at tt, where the estimate is -13.67). Not fixed: open.
