@@ -1,10 +1,11 @@
 """Track-and-hold margins of RAFTER: bank-to-bank switch overlap, kick-back and the buffer's
-jump at the hold edge (bench code, not product IP; issue 14).
+jump at the hold edge (bench code, not product IP; issue 14), the held common mode against the
+ladder's anchor, the transmission gate's turn-off skew, overdrive and on-resistance (issue 20).
 
     figures, provenance = measure(ctx, wdir)
 
 ctx is the blocks bench's context (bench/rafter_bench.py corner_context(): header, netlist,
-parents, corner, vdd, wire_th). One small ngspice deck, th_margin.sp, in wdir:
+parents, corner, vdd, wire_th). Three small ngspice decks in wdir; the first, th_margin.sp:
 
   rx_bias and rx_buf, driven at their inputs by an ideal differential source at the ctle's own
   output common mode (a ctle with rx_term and no input beside it, whose operating point a
@@ -23,7 +24,7 @@ Figures (over the hold edges after the first two UIs; bank a holds on ck0 fallin
 ck180 falling; t_off, t_on as defined under th_overlap_ps):
 
   th_overlap_ps       the time both banks' switches conduct at a hold edge: t_off (this bank's
-                      later switch, p or n, stops conducting) - t_on (the other bank's first
+                      last switch device, NMOS or PMOS of side p or n, stops conducting) - t_on (the other bank's first
                       starts), the largest over the edges of both banks; negative is a gap. A
                       switch conducts while its channel conductance (BSIM-CMG gds of Nswp/Nswn,
                       in triode with vds near 0) is above TH_COND_FRAC of its on conductance
@@ -47,10 +48,32 @@ ck180 falling; t_off, t_on as defined under th_overlap_ps):
                       largest |vd_buf(t) - vd_buf(t_on - 1 ps)| for t from t_on - 1 ps to
                       t_on + 15 ps; rms and largest over those edges, mV;
   th_jump_cm_mv_max   the same for the buffer's common mode, the largest, mV.
+  th_cm_hold_v, th_cm_clk_v, th_cm_20ps_v
+                      bank a's held common mode at t_off, at its comparator clock's 50 % rise
+                      and 20 ps after it, mean over its edges, V;
+  th_cm_clk_minus_r4_mv, th_cm_20ps_minus_r4_mv
+                      the last two less the mean of its flash bank's ladder tap r4 (the
+                      ladder's anchor, vdd/2), mV: where the comparators' reference pair sits
+                      against their signal pair;
+  th_skew_ps, th_skew_min_ps, th_skew_max_ps, th_skew_ps_per_100mv
+                      the PMOS's turn-off less the NMOS's (t_off of each device as above) on
+                      each side at each hold edge of both banks: mean, least, largest, and the
+                      slope against the side's held level at t_off (ps per 100 mV): the
+                      signal-dependent part of the aperture;
   th_bw_ghz           from a second, AC deck with the same loads (bank a's switch gate at vdd,
                       bank b's at 0, bank a's comparator clock low): the -3 dB frequency of
                       bank a's hold node's differential response to the buffer input, GHz (the
                       bandwidth that more hold capacitance would cost).
+  th_ov_n_mv_X, th_ov_p_mv_X, th_ron_ohm_X (X = lo, cm, hi)
+                      from a third, operating-point deck: three th in track (ck at vdd) with
+                      both inputs at th_cm_hold_v - SWING, th_cm_hold_v and th_cm_hold_v +
+                      SWING (+ OP_VDS / 2) and both outputs held OP_VDS / 2 below by sources:
+                      each switch device's Vgs - vth (BSIM-CMG's op vth; the NMOS's gate at
+                      vdd, the PMOS's on th's own ckb), mV, and one side's on-resistance,
+                      OP_VDS over its output source's current, ohm;
+  th_ov_gate_mv       the least over lo, cm, hi of the larger of the two devices' Vgs - vth:
+                      how far the gate is in strong inversion over the held swing;
+  th_ron_spread       the largest of th_ron_ohm_X over the least.
 """
 import os
 import re
@@ -81,6 +104,12 @@ TH_COND_FRAC = 0.001            # a switch conducts above 0.1 % of its on conduc
                                 # same tt edges read 0.8 ps less overlap (th_margin at tt, 0.25 ps
                                 # step, clocks of 945526b). The 2 ps step reads the overlap
                                 # 0.11 ps under a 0.25 ps step (the same run)
+# the switch devices of spice/th.sp: (side, type) -> instance name inside th
+SWITCHES = {("p", "n"): "nswp", ("n", "n"): "nswn", ("p", "p"): "npswp", ("n", "p"): "npswn"}
+SWING = 0.070                   # the overdrive and on-resistance are read at the held common
+                                # mode and this far either side of it (one side's swing:
+                                # +-140 mV differential, the held signal's +-127 mV peaks at tt)
+OP_VDS = 5e-3                   # across each switch in the operating-point deck
 CHAIN_DELAY = 20e-12            # about the th chain's delay (clkbuf.sp), to place the level
                                 # changes midway between two real hold edges
 RAMP = 10e-12
@@ -179,6 +208,54 @@ def bandwidth(path):
                                   np.log([f[k], f[k - 1]])))), float(h[0])
 
 
+def op_deck_text(ctx, cm, out="th_margin_op.txt"):
+    """Operating point of three th in track (ck at vdd), one each at cm - SWING, cm and
+    cm + SWING: each side's input OP_VDS / 2 above the level and its output held OP_VDS / 2
+    below it by a source, whose current gives the side's on-resistance (both devices)."""
+    lines = [f"* RAFTER th_margin: the tracking switch's overdrive and on-resistance, corner "
+             f"{ctx['corner']} (bench/th_margin.py)",
+             f".include {ctx['header']}", f".include {ctx['netlist']}",
+             "Vsup vsup 0 {vdd}", "Vck ck 0 {vdd}"]
+    prints = []
+    for k, dv in enumerate((-SWING, 0.0, SWING)):
+        v = cm + dv
+        lines += [f"Vi{k} i{k} 0 {v + OP_VDS / 2:.6f}", f"Vo{k}p o{k}p 0 {v - OP_VDS / 2:.6f}",
+                  f"Vo{k}n o{k}n 0 {v - OP_VDS / 2:.6f}",
+                  f"Xop{k} i{k} i{k} ck o{k}p o{k}n vsup 0 th wscale=1"]
+        prints += [f"@n.xop{k}.nswp[vth]", f"@n.xop{k}.npswp[vth]", f"v(xop{k}.ckb)",
+                   f"@n.xop{k}.nswp[gds]", f"@n.xop{k}.npswp[gds]", f"i(vo{k}p)"]
+    lines += [GSHUNT, ".control", "op",
+              *[f"let q{j} = {x}" for j, x in enumerate(prints)],
+              f"echo {' '.join(f'$&q{j}' for j in range(len(prints)))} > {out}",
+              ".endc", ".end", ""]
+    return "\n".join(lines), prints
+
+
+def op_figures(path, cm, vdd, n_prints):
+    """The op deck's numbers: each device's Vgs - vth at the three levels (mV), the gate's
+    figure (the least over the levels of the larger of the two), the side's on-resistance."""
+    with open(path) as f:
+        x = [float(v) for v in f.read().split()]
+    if len(x) != n_prints:
+        raise BenchError(f"{path}: {len(x)} numbers, expected {n_prints}")
+    fig, gate = {}, []
+    for k, tag in enumerate(("lo", "cm", "hi")):
+        vth_n, vth_p, v_ckb, gds_n, gds_p, i_o = x[6 * k:6 * k + 6]
+        v = cm + (k - 1) * SWING
+        ov_n = vdd - v - vth_n                  # gate at vdd, source at the level
+        ov_p = v - v_ckb - abs(vth_p)           # source at the level, gate on ckb (near 0)
+        if not (np.isfinite(ov_n) and np.isfinite(ov_p) and abs(i_o) > 0):
+            raise BenchError(f"{path}: no operating point at {v:.4f} V")
+        fig[f"th_ov_n_mv_{tag}"] = 1e3 * ov_n
+        fig[f"th_ov_p_mv_{tag}"] = 1e3 * ov_p
+        fig[f"th_ron_ohm_{tag}"] = OP_VDS / abs(i_o)
+        gate.append(max(ov_n, ov_p))
+    fig["th_ov_gate_mv"] = 1e3 * min(gate)
+    r = [fig[f"th_ron_ohm_{t}"] for t in ("lo", "cm", "hi")]
+    fig["th_ron_spread"] = max(r) / min(r)
+    return fig
+
+
 def deck_text(ctx, raw="th_margin.raw"):
     ch = lane_chain_params(ctx["parents"])
     half = T_CK / 2
@@ -195,7 +272,8 @@ def deck_text(ctx, raw="th_margin.raw"):
     pwl = " ".join(f"{t:.6e} {v:.6e}" for t, v in pts)
     saves = ["v(bufp)", "v(bufn)", "v(tha_p)", "v(tha_n)", "v(thb_p)", "v(thb_n)",
              "v(ckth_a)", "v(ckth_b)", "v(ckc_a)", "v(cm)"]
-    saves += [f"@n.x{b}.{d}[gds]" for b in ("tha", "thb") for d in ("nswp", "nswn")]
+    saves += ["v(xfa.r4)"]
+    saves += [f"@n.x{b}.{d}[gds]" for b in ("tha", "thb") for d in SWITCHES.values()]
     lines = [
         f"* RAFTER th_margin: track-and-hold overlap, kick-back and buffer jump, corner "
         f"{ctx['corner']} (bench/th_margin.py)",
@@ -230,7 +308,8 @@ def _cross(t, v, level, rising):
 
 def analyse(w, vdd):
     t = w["time"]
-    g = {(b, s): np.abs(w[f"@n.xth{b}.nsw{s}[gds]"]) for b in "ab" for s in "pn"}
+    g = {(b, s, d): np.abs(w[f"@n.xth{b}.{SWITCHES[(s, d)]}[gds]"])
+         for b in "ab" for (s, d) in SWITCHES}
     ck = {b: w[f"v(ckth_{b})"] for b in "ab"}
     ckc = w["v(ckc_a)"]
     # track periods of each bank from its clock's 50 % crossings
@@ -253,20 +332,24 @@ def analyse(w, vdd):
             z = off[key][off[key] > f - 10e-12]
             if len(a) and len(z) and r > t_warm:
                 track.append(z[0] - a[0])
-    overlap, err, jump, jump_cm = [], [], [], []
+    overlap, err, jump, jump_cm, skew = [], [], [], [], []
     vbuf = w["v(bufp)"] - w["v(bufn)"]
     cbuf = 0.5 * (w["v(bufp)"] + w["v(bufn)"])
     hold_a = []
     for b, o in (("a", "b"), ("b", "a")):
         vth = w[f"v(th{b}_p)"] - w[f"v(th{b}_n)"]
         for f in falls[b][falls[b] > t_warm]:
-            offs = [off[(b, s)][off[(b, s)] > f - 10e-12] for s in "pn"]
-            ons = [on[(o, s)][on[(o, s)] > f - 20e-12] for s in "pn"]
-            if any(not len(x) for x in offs + ons):
+            offs = {k: off[(b,) + k][off[(b,) + k] > f - 10e-12] for k in SWITCHES}
+            ons = [on[(o,) + k][on[(o,) + k] > f - 20e-12] for k in SWITCHES]
+            if any(not len(x) for x in list(offs.values()) + ons):
                 continue
-            t_off = max(x[0] for x in offs)
+            t_off = max(x[0] for x in offs.values())
             t_on = min(x[0] for x in ons)
             overlap.append(t_off - t_on)
+            for side in "pn":   # the PMOS's turn-off against the NMOS's on this side, and
+                                # the side's held level there
+                t_n, t_p = offs[(side, "n")][0], offs[(side, "p")][0]
+                skew.append((np.interp(t_off, t, w[f"v(th{b}_{side})"]), t_p - t_n))
             err.append((np.interp(f - PRE_EDGE, t, vbuf), np.interp(t_off, t, vth)))
             if b == "b":        # bank a's switch turns on: its held value is the one its
                                 # own comparators have acted on
@@ -279,7 +362,7 @@ def analyse(w, vdd):
     fire = _cross(t, ckc, vdd / 2, True)
     vd = w["v(tha_p)"] - w["v(tha_n)"]
     vc = 0.5 * (w["v(tha_p)"] + w["v(tha_n)"])
-    x0, x1, x2, cm = [], [], [], []
+    x0, x1, x2, cm, cm0, cm1, cm2 = [], [], [], [], [], [], []
     for t_off in [x for x in hold_a if x < t[-1] - 45e-12]:   # its fire + 20 ps in the run
         tf = fire[(fire > t_off - 5e-12) & (fire < t_off + 40e-12)]
         if not len(tf):
@@ -289,6 +372,9 @@ def analyse(w, vdd):
         x1.append(np.interp(tf[0], t, vd))
         x2.append(np.interp(tf[0] + FIRE_AFTER, t, vd))
         cm.append(np.interp(t_off, t, vc) - np.interp(tf[0] + FIRE_AFTER, t, vc))
+        cm0.append(np.interp(t_off, t, vc))
+        cm1.append(np.interp(tf[0], t, vc))
+        cm2.append(np.interp(tf[0] + FIRE_AFTER, t, vc))
     need = len(LEVELS) // 2
     if len(overlap) < len(LEVELS) - 1 or len(x0) < need - 1 or len(jump) < need - 1:
         raise BenchError(f"th_margin: {len(overlap)} hold edges, {len(x0)} of bank a, in "
@@ -297,6 +383,8 @@ def analyse(w, vdd):
     xe, ye = np.array(err).T
     gain = np.polyfit(xe, ye, 1)
     t_fire = [fire[fire > o - 5e-12][0] for o in hold_a if o < t[-1] - 45e-12]
+    r4 = float(np.mean(w["v(xfa.r4)"][t > t_warm]))
+    lev, sk = np.array(skew).T
     return {
         "th_overlap_ps": 1e12 * float(np.max(overlap)),
         "th_track_ps": 1e12 * float(np.min(track)),
@@ -305,12 +393,22 @@ def analyse(w, vdd):
         "held_fraction_clk": float(np.polyfit(x0, np.array(x1), 1)[0]),
         "held_fraction_20ps": float(np.polyfit(x0, np.array(x2), 1)[0]),
         "th_cm_drop_mv": 1e3 * float(np.mean(cm)),
+        "th_cm_hold_v": float(np.mean(cm0)),
+        "th_cm_clk_v": float(np.mean(cm1)),
+        "th_cm_20ps_v": float(np.mean(cm2)),
+        "th_cm_clk_minus_r4_mv": 1e3 * (float(np.mean(cm1)) - r4),
+        "th_cm_20ps_minus_r4_mv": 1e3 * (float(np.mean(cm2)) - r4),
+        "th_skew_ps": 1e12 * float(np.mean(sk)),
+        "th_skew_min_ps": 1e12 * float(np.min(sk)),
+        "th_skew_max_ps": 1e12 * float(np.max(sk)),
+        "th_skew_ps_per_100mv": 1e12 * 0.1 * float(np.polyfit(lev, sk, 1)[0]),
         "th_jump_mv_rms": 1e3 * float(np.sqrt(np.mean(np.square(jump)))),
         "th_jump_mv_max": 1e3 * float(np.max(jump)),
         "th_jump_cm_mv_max": 1e3 * float(np.max(jump_cm)),
     }, {"edges": len(overlap), "edges_a": len(x0),
         "overlap_min_ps": 1e12 * float(np.min(overlap)),
-        "fire_after_off_ps": 1e12 * float(np.mean([f - o for f, o in zip(t_fire, hold_a)]))}
+        "fire_after_off_ps": 1e12 * float(np.mean([f - o for f, o in zip(t_fire, hold_a)])),
+        "r4": r4, "skew_levels": (float(np.min(lev)), float(np.max(lev)))}
 
 
 def measure(ctx, wdir):
@@ -328,11 +426,16 @@ def measure(ctx, wdir):
     _, cpu_ac = ngrun.run_ngspice(ac_deck_text(ctx), wdir, "th_margin_ac")
     bw, h0 = bandwidth(os.path.join(wdir, "th_margin_ac.txt"))
     fig["th_bw_ghz"] = bw / 1e9
+    cm = fig["th_cm_hold_v"]
+    deck_op, prints = op_deck_text(ctx, cm)
+    _, cpu_op = ngrun.run_ngspice(deck_op, wdir, "th_margin_op")
+    fig.update(op_figures(os.path.join(wdir, "th_margin_op.txt"), cm, ctx["vdd"], len(prints)))
     chains = lane_chain_params(ctx["parents"])
     prov = [
         f"th_overlap_ps, th_track_ps, th_hold_gain, th_track_error_mv, held_fraction_clk, "
-        f"held_fraction_20ps, th_cm_drop_mv, th_jump_mv_rms, th_jump_mv_max, th_jump_cm_mv_max, "
-        f"th_bw_ghz: bench/th_margin.py, "
+        f"held_fraction_20ps, th_cm_drop_mv, th_cm_hold_v, th_cm_clk_v, th_cm_20ps_v, "
+        f"th_cm_clk_minus_r4_mv, th_cm_20ps_minus_r4_mv, th_skew_*, th_jump_mv_rms, "
+        f"th_jump_mv_max, th_jump_cm_mv_max, th_bw_ghz: bench/th_margin.py, "
         f"ngspice transient ({STEP} step, {cpu:.1f} CPU s) of th_margin.sp at corner "
         f"{ctx['corner']}, wire_th={ctx['wire_th']:g}: rx_buf at the ctle's output common mode "
         f"from an ideal source, the lane's two th with their chains (Xckth_a/b "
@@ -344,7 +447,15 @@ def measure(ctx, wdir):
         f"{info['fire_after_off_ps']:.1f} ps after t_off; the smallest overlap "
         f"{info['overlap_min_ps']:.2f} ps; th_bw_ghz: -3 dB of bank a's tracking hold node from "
         f"the buffer input (gain {h0:.3f} at {AC_F[0]:.0e} Hz) in th_margin_ac.sp, its gate at "
-        f"vdd, bank b's at 0, comparators in reset, ngspice AC ({cpu_ac:.1f} CPU s)"]
+        f"vdd, bank b's at 0, comparators in reset, ngspice AC ({cpu_ac:.1f} CPU s); r4 (bank a's ladder anchor) "
+        f"{info['r4']:.4f} V; th_skew_*: {2 * info['edges']} device pairs (both sides of each "
+        f"hold edge), held levels {info['skew_levels'][0]:.4f} to {info['skew_levels'][1]:.4f} V",
+        f"th_ov_n_mv_*, th_ov_p_mv_*, th_ron_ohm_*, th_ov_gate_mv, th_ron_spread: bench/"
+        f"th_margin.py th_margin_op.sp at corner {ctx['corner']}: operating point of three th "
+        f"in track (ck at vdd {ctx['vdd']:g} V) at the held common mode {cm:.4f} V and "
+        f"{SWING * 1e3:g} mV either side, {OP_VDS * 1e3:g} mV across each side, vth from "
+        f"BSIM-CMG's op (@n...[vth] of nswp and npswp), Ron = {OP_VDS * 1e3:g} mV over the "
+        f"side's current ({cpu_op:.1f} CPU s)"]
     return fig, prov
 
 

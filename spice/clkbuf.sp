@@ -9,8 +9,12 @@
 * its delay: the track-and-hold chains use it so that each th starts to track only after the
 * other bank's switch has stopped (non-overlapping clocks, issue 14).
 * Sets for the lane (50 % delay after the ideal phase edge, tt / ss / ff):
-*   th         2 4 10 24  one th (~4 fF)    falls 16.8 / 21.1 / 14.4 ps; 20-80 % edge 3.9 ps (tt, 5 fF)
-*              nf3n=4     (the lane's set)  falls as above; rises about 5 ps later than it falls,
+*   th         4 8 12 24  one th of issue 20 falls 12.7 / 15.8 / 11.2 ps, rises 18.6 / 22.6 / 16.4 ps;
+*              nf3n=4     (transmission    20-80 % edge 4.3 ps at tt (17.1 / 24.3 ps at ss with
+*                         gate; the lane's  wire_th=2; bench/th_margin.py's deck, helper runs
+*                         set)              i20-th run_k4_*, read from its raw files). Before it:
+*              2 4 10 24  one NMOS th       falls 16.8 / 21.1 / 14.4 ps; 20-80 % edge 3.9 ps (tt, 5 fF)
+*              nf3n=4     (~4 fF)           falls as above; rises about 5 ps later than it falls,
 *                                           which leaves a gap of 5.1 / 4.6 / 5.0 (4.8 at ss with wire_th=2)
 *                                           ps (tt / ss / ff) between one bank's switch stopping
 *                                           and the other's starting, and costs 5.2 ps of track
@@ -19,8 +23,11 @@
 *                                           on the lane of this change, issue 14). nf3n=2 gave
 *                                           a 12.7 ps gap and 68.3 ps of track at tt
 *   sa_comp    2 6 2 24   seven sa_comp     rises 27.1 / 33.3 / 23.5 ps (8 fF lumped); on the real
-*                         (~8 fF)           th and sa_comp 10.2 / 11.7 / 9.4 ps after the th
-*                                           clock falls (9.4 ps at ss with wire_th=2): the hold
+*                         (~8 fF)           NMOS th and sa_comp 10.2 / 11.7 / 9.4 ps after the th
+*                                           clock falls (9.4 ps at ss with wire_th=2); 13.6 ps at
+*                                           tt with issue 20's th on 4 8 12 24 (tests/test_digital.py
+*                                           real_loads at tt, deck digital_clock_loads), whose
+*                                           switch devices stop 10.1 ps before it (th.sp): the hold
 *                                           begins first. The 2-fin third stage is the delay.
 *   demux4 ck  2 4 8 16   demux4's clkbuf   rises 13.5 / 16.6 / 11.7 ps
 *   clkdiv4 ck 1 2 4 8    2 flops           rises 16.3 / 20.3 / 13.9 ps

@@ -11,13 +11,19 @@
 * Clocks: one clkbuf per load, so that each load's edge is set by its own chain:
 *   ckth_a/b   ck0/ck180 to the track-and-holds (wscale = wire_th with the th, as the
 *              specification asks for the track-and-holds and their clock buffers); their
-*              third stage's NMOS is 4 fins of 10 (nf3n=4), so each th clock rises about 5 ps
-*              later than it falls: non-overlapping, one bank's switch stops conducting about
-*              5 ps before the other's starts (gap 5.1 / 4.6 / 5.0 ps at tt / ss / ff, 4.8 at
-*              ss with wire_th=2, against an overlap of 0.0 / 1.4 / -0.5 and 1.5 ps before), for
-*              5.2 ps less track time (76.4 ps at tt); bench/th_margin.py (th_overlap_ps,
-*              th_track_ps); the lane stayed error-free on it (0 of 272 bits at tt, 0 of 256
-*              at ss with wire_th=2; eye 105.4 and 98.4 mV, from 108.0 and 103.8);
+*              third stage's NMOS is 4 fins of 12 (nf3n=4), so each th clock rises later
+*              than it falls: non-overlapping (issue 14). Issue 20's transmission gate (th.sp)
+*              makes its two gate signals from the th clock inside th, about 5 ps later than
+*              the clock's own edge; 4 8 12 24 (from 2 4 10 24) gets most of that back: the
+*              comparator clock rises 10.1 / 10.8 / 9.4 ps after the later switch device stops
+*              (9.2 at ss with wire_th=2; 7.8 / 7.4 / 7.7 and 4.8 with 2 4 10 24), the gap
+*              between one bank's switch stopping and the other's starting is 4.70 / 3.59 /
+*              4.50 ps at tt / ss / ff (3.78 at ss with wire_th=2; 2.53 at ss with 2 4 10 24),
+*              the track time 75.0 / 75.1 / 76.0 ps (bench/th_margin.py th_overlap_ps,
+*              th_track_ps; helper runs i20-th run_k4_*, run_c14_*, with the buffer as ideal
+*              sources at vdd/2 through 252 ohm). 4 8 16 32 nf3n=6 gave 9.6 ps but a gap of
+*              2.84 ps at ss with wire_th=2 (run_k3_ss_w2). The first stage's 4 fins load the
+*              ideal bench phase only;
 *   ckc_a/b    ck180/ck0 to the comparators: bank a decides while ck0 is low, i.e. while its
 *              track-and-hold holds; its chain is a little slower than the th's, so the hold
 *              has begun when the StrongARMs fire;
@@ -26,7 +32,7 @@
 *   ckdv       ck180 to the divider: ckw then loads both banks just after bank b has
 *              captured, so that a word is a0 b0 a1 b1 a2 b2 a3 b3 in time order.
 * Sizes of each chain are instance parameters of clkbuf, chosen for its load (clkbuf.sp gives
-* each set's delay): th 2 4 10 24 with nf3n=4, comparators 2 6 2 24 (the 2-fin third stage is the delay
+* each set's delay): th 4 8 12 24 with nf3n=4, comparators 2 6 2 24 (the 2-fin third stage is the delay
 * that puts the StrongARMs' edge about 10 ps after the hold edge), demux 2 4 8 16, divider 1 2 4 8.
 *
 * Ports: shared/spec/blocks.md, supplies last. Every local net carries {cw*wscale}.
@@ -46,8 +52,8 @@ Xbias iref vbn vdd vss rx_bias
 Xbuf ctp ctn bufp bufn vbn vdd vss rx_buf
 
 * track-and-holds and their clock chains (wire loads scaled by wire_th)
-Xckth_a ck0 ckth_a vdd vss clkbuf nf1=2 nf2=4 nf3=10 nf4=24 nf3n=4 wscale={wire_th}
-Xckth_b ck180 ckth_b vdd vss clkbuf nf1=2 nf2=4 nf3=10 nf4=24 nf3n=4 wscale={wire_th}
+Xckth_a ck0 ckth_a vdd vss clkbuf nf1=4 nf2=8 nf3=12 nf4=24 nf3n=4 wscale={wire_th}
+Xckth_b ck180 ckth_b vdd vss clkbuf nf1=4 nf2=8 nf3=12 nf4=24 nf3n=4 wscale={wire_th}
 Xtha bufp bufn ckth_a tha_p tha_n vdd vss th wscale={wire_th}
 Xthb bufp bufn ckth_b thb_p thb_n vdd vss th wscale={wire_th}
 

@@ -1,48 +1,90 @@
-* th: differential NMOS track-and-hold (hand-written, ASAP7 pre-layout, part h3).
+* th: differential CMOS track-and-hold (hand-written, ASAP7 pre-layout; part h3, the switch a
+* transmission gate since issue 20).
 *
 * Function: outp/outn follow inp/inn while ck is high and hold the value at ck falling.
 *
-* Topology (per side): series switch Nswp (inp -> outp, gate ck); hold capacitor Chp from
-* outp to vss; half-size dummy Ndmp with drain and source on outp, gate ckb = not ck (local
-* inverter Nckn/Nckp). When ck falls the main switch releases its channel charge, about half
-* of it onto outp, and couples its gate-drain overlap; the dummy, switching on at the same
-* time, takes the same charge back. The side n is the mirror image.
+* Topology (per side): a transmission gate from inp to outp, NMOS Nswp (gate ckt) beside PMOS
+* Npswp (gate ckb); hold capacitor Chp from outp to vss; two half-size dummies on outp with
+* drain and source tied, NMOS Ndmp (gate ckb) and PMOS Npdmp (gate ckt). The side n is the
+* mirror image. When ck falls each switch releases its channel charge, about half of it onto
+* outp, and couples its gate overlap; the dummy of the same type, switching on at the same
+* time with the opposite edge, takes that charge back (the NMOS's and the PMOS's charges are
+* of opposite sign, so what the dummies miss partly cancels too).
+* The two gate signals are made here from ck by a matched pair of paths, so that the NMOS and
+* the PMOS turn off together whatever the signal level:
+*   ckb = not ck, inverter Nckn/Nckp;
+*   ckt = ck through an always-on pass gate Ndln/Ndlp (gates at vdd and vss), whose delay
+*         into the NMOS gates stands for the inverter's into the PMOS gates.
+* A transmission gate rather than an NMOS alone: with the buffer's output common mode at
+* vdd/2 (0.350 / 0.3325 / 0.3675 V at tt / ss / ff) and vdd 0.665-0.735 V an NMOS has only
+* 33 to 64 mV of Vgs - vth at the signal's top (CM + 70 mV), and at the earlier 0.499 V
+* common mode at ff it left strong inversion (issue 20: Ron 179 / 344 / 1561 ohm at CM - 70 /
+* CM / CM + 70 mV); the PMOS conducts best where the NMOS is weakest.
 *
-* Sizes
-*   Nswp/Nswn 48 slvt fins: the input common mode is about 0.40 V (0.365-0.435 V over
-*   corners from rx_buf) and vdd is 0.665-0.735 V, so the switch works with only 0.2-0.35 V
-*   of gate drive; one slvt fin is 12 kohm at tt and 20-35 kohm at ss near 0.40-0.45 V.
-*   48 fins give about 0.4 kohm at ss (0.25 kohm at tt).
-*   Chp/Chn 5 fF (cscale): with the seven comparator inputs (about 2 fF per side) and the
-*   dummy the hold node is about 9 fF; kT/C noise 0.9 mV rms per side. A larger capacitor
-*   slows tracking at ss; a smaller one lets the comparators' kick-back compress the held
-*   signal more (see the report). Kept at 5 fF in issue 14 (the comparators' own
-*   neutralisation is the other way to the kick-back): bench/th_margin.py at tt with Chp/Chn
-*   at 5 / 7 / 9 fF read held_fraction_clk 0.857 / 0.887 / 0.907 and held_fraction_20ps
-*   0.807 / 0.847 / 0.871, for a tracking hold node's -3 dB (th_bw_ghz) of 38.9 / 31.5 /
-*   26.4 GHz, a buffer jump of 46.5 / 50.0 / 54.0 mV rms and a held-value residual of 0.22 /
-*   0.37 / 0.48 mV rms (standalone runs of the tree of this change with Ch edited).
-*   Ndmp/Ndmn 24 fins (half of the switch).
-*   Nckn/Nckp 8 fins: drive the two dummies (about 3 fF) with an edge close to ck's.
-* In the lane (bench/th_margin.py at tt, issue 14): the clocks do not overlap (clkbuf.sp,
-* nf3n), the switch conducts 76.4 ps a period; the hold edge leaves the held differential at
-* 1.07 times the buffer's (a gain, residual 0.22 mV rms); the comparators' kick-back leaves
-* 0.86 of it at their clock's rise and 0.81 20 ps later (held_fraction_clk, _20ps); the other
-* bank's switch turning on moves the buffer output by 47 mV rms (67 mV at most), mostly the
-* charge of its hold node shared with the buffer, which settles within the track.
-* Input capacitance while tracking about 9 fF per side (ck high, comparators in reset);
-* under 0.6 fF while holding.
-* Every local net (outp, outn, ckb) carries {cw*wscale}; the lane passes wscale={wire_th}.
+* Sizes (figures: bench/th_margin.py standalone, `python bench/th_margin.py --corner C --out
+* DIR --spice VARIANT` on this file with the lane's chains, the buffer replaced by ideal
+* sources at vdd/2 through 252 ohm a side (3 fF each), as the lead set while rx_buf's
+* common-mode feedback was being made; helper runs i20-th k4_tt, k4_ss, k4_ff, k4_ss_w2)
+*   Nswp/Nswn 32 and Npswp/Npswn 32 slvt fins: on-resistance of one side (both devices,
+*   Vds 5 mV) 165 / 170 / 186 ohm at the held CM - 70 / CM / CM + 70 mV at tt, 232 / 247 /
+*   277 at ss, 123 / 123 / 131 at ff (spread 1.13 / 1.20 / 1.07, th_ron_*); Vgs - vth from
+*   BSIM-CMG's op vth, NMOS / PMOS, at CM - 70 / CM / CM + 70 mV: tt 188 / 74, 118 / 144,
+*   48 / 214 mV; ss 173 / 98, 103 / 168, 33 / 238; ff 204 / 74, 134 / 144, 64 / 214; the
+*   least over the swing of the larger of the two (th_ov_gate_mv) 144 / 168 / 144 mV. 48 fins
+*   each (with a 24-fin inverter) were tried: 113 ohm at tt, but the hold node's -3 dB rose
+*   only from 19.1 to 19.4 GHz (the buffer's 252 ohm and the hold capacitance dominate) and
+*   the held fraction 20 ps after the comparator clock fell from 0.902 to 0.877 (helper runs
+*   i20-th s48_tt, c14_tt; their chain 2 4 10 24).
+*   Ndmp/Ndmn 16 and Npdmp/Npdmn 16 fins: half of each switch. The held common mode at the
+*   hold edge is within 0.4 mV of the buffer's vdd/2 at tt (th_cm_hold_v 0.3504 V).
+*   Nckn/Nckp 24 fins into 48 fins of gates (the PMOS switches and NMOS dummies); Ndln/Ndlp
+*   8 fins: the PMOS turns off after the NMOS by th_skew_ps 0.79 ps on average at tt (from
+*   -0.84 ps at the lowest held level to 2.11 ps at the highest, 1.7 ps per 100 mV: the NMOS
+*   turns off sooner the higher the level, the PMOS later), 0.97 (-1.07 to 2.77) at ss, 0.60
+*   (-0.93 to 1.79) at ff. With a plain inverter and the NMOS gates on ck the skew was 5.2 ps
+*   (3.7 to 6.7) at tt and the banks' switches overlapped by 0.7 ps (helper run i20-th
+*   tg10_tt); with a 16-fin inverter, pass gates of 16 and 6 fins read 2.4 and 0.74 ps (runs
+*   a_tt, c14_tt).
+*   Chp/Chn 14 fF (cscale): the comparators' kick-back is shared with the hold node, so the
+*   held fraction 20 ps after the comparator clock rises with the capacitance, and the hold
+*   node's bandwidth falls with it. With these switches (inverter 16 fins, pass gate 6, chain 2 4 10 24;
+*   helper runs i20-th tg10, c14, c18, c22, c26), held_fraction_20ps / th_bw_ghz:
+*     tt  10 fF 0.889 / 23.8   14 fF 0.902 / 19.1   18 fF 0.919 / 15.9
+*     ss  14 fF 0.939 / 14.2   22 fF 0.958 / 9.9    26 fF 0.964 / 8.6
+*     ff  14 fF 0.849 / 25.2   18 fF 0.873 / 21.4   22 fF 0.891 / 18.6   26 fF 0.904 / 16.4
+*   14 fF meets 0.9 at tt, ss and ss with wire_th = 2 but not at ff (0.857 with these sizes):
+*   ff would need about 26 fF, for 8.6 GHz at ss. Kept at 14 fF: the ss bandwidth (14.2 GHz,
+*   from 30.4 GHz with the NMOS switch and 5 fF) is the limit. kT/C about 0.5 mV rms a side.
+* In the lane's clocking (Xckth_a/b 4 8 12 24 nf3n=4; helper runs i20-th k4_*): gap between one
+* bank's switch stopping and the other's starting (-th_overlap_ps) 4.70 / 3.59 / 4.50 ps at
+* tt / ss / ff (3.78 at ss with wire_th = 2); track time (th_track_ps) 75.0 / 75.1 / 76.0 ps;
+* the comparator clock rises 10.1 / 10.8 / 9.4 ps after the later switch stops (9.2 at ss
+* with wire_th = 2); held fraction at the comparator clock 0.927 / 0.953 / 0.886 and 20 ps
+* after it 0.903 / 0.941 / 0.857 (0.953 / 0.941 at ss with wire_th = 2); the held common mode
+* against the ladder's r4 -6.5 / -2.1 / -12.0 mV at the comparator clock and -26.1 / -17.1 /
+* -36.7 mV 20 ps after it (the comparators' common-mode kick-back); residual of the held
+* value 0.27 / 0.45 / 0.44 mV rms (th_track_error_mv); the other bank's switch turning on
+* moves the buffer output by 61.9 / 55.7 / 65.8 mV rms (th_jump_mv_rms; 93 / 84 / 98 mV at
+* most), its hold node's charge shared with the buffer, settling within the track; hold node
+* -3 dB (th_bw_ghz) 19.1 / 14.2 / 25.2 GHz (14.0 at ss with wire_th = 2).
+* Every local net (outp, outn, ckb, ckt) carries {cw*wscale}; the lane passes wscale={wire_th}.
 .subckt th inp inn ck outp outn vdd vss wscale=1
-Nckn ckb ck vss vss nmos_slvt l=20n nfin=8
-Nckp ckb ck vdd vdd pmos_slvt l=20n nfin=8
-Nswp inp ck outp vss nmos_slvt l=20n nfin=48
-Nswn inn ck outn vss nmos_slvt l=20n nfin=48
-Ndmp outp ckb outp vss nmos_slvt l=20n nfin=24
-Ndmn outn ckb outn vss nmos_slvt l=20n nfin=24
-Chp outp vss {5f*cscale}
-Chn outn vss {5f*cscale}
+Nckn ckb ck vss vss nmos_slvt l=20n nfin=24
+Nckp ckb ck vdd vdd pmos_slvt l=20n nfin=24
+Ndln ck vdd ckt vss nmos_slvt l=20n nfin=8
+Ndlp ck vss ckt vdd pmos_slvt l=20n nfin=8
+Nswp inp ckt outp vss nmos_slvt l=20n nfin=32
+Nswn inn ckt outn vss nmos_slvt l=20n nfin=32
+Npswp inp ckb outp vdd pmos_slvt l=20n nfin=32
+Npswn inn ckb outn vdd pmos_slvt l=20n nfin=32
+Ndmp outp ckb outp vss nmos_slvt l=20n nfin=16
+Ndmn outn ckb outn vss nmos_slvt l=20n nfin=16
+Npdmp outp ckt outp vdd pmos_slvt l=20n nfin=16
+Npdmn outn ckt outn vdd pmos_slvt l=20n nfin=16
+Chp outp vss {14f*cscale}
+Chn outn vss {14f*cscale}
 Cw1 outp vss {cw*wscale}
 Cw2 outn vss {cw*wscale}
 Cw3 ckb vss {cw*wscale}
+Cw4 ckt vss {cw*wscale}
 .ends th

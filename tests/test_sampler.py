@@ -149,6 +149,40 @@ def test_th_clocks_do_not_overlap(corner):
     assert all(np.isfinite(v) for v in fig.values()), fig
     assert 0.5 < fig["held_fraction_20ps"] <= fig["held_fraction_clk"] < 1.0, fig
     assert "th_margin.sp" in prov[0]
+    # issue 20: the transmission gate in strong inversion over the held swing (the larger of
+    # its two devices' Vgs - vth at the held CM and 70 mV either side), its on-resistance
+    # flat within 1.5, its two devices turning off within a few ps of each other
+    assert fig["th_ov_gate_mv"] >= 100.0, fig
+    assert 1.0 <= fig["th_ron_spread"] < 1.5, fig
+    assert abs(fig["th_skew_ps"]) < 3.0, fig
+    assert fig["th_skew_min_ps"] <= fig["th_skew_ps"] <= fig["th_skew_max_ps"], fig
+    for k in ("th_cm_clk_v", "th_cm_20ps_v", "th_cm_clk_minus_r4_mv", "th_cm_20ps_minus_r4_mv"):
+        assert k in fig and k in prov[0], k
+    assert "th_margin_op.sp" in prov[1] and "th_ov_gate_mv" in prov[1]
+
+
+def test_th_margin_op_figures(tmp_path):
+    """The overdrive and on-resistance arithmetic of th_margin's operating-point deck on known
+    numbers: NMOS Vgs - vth = vdd - level - vth_n, PMOS = level - v(ckb) - |vth_p|, the gate's
+    figure the least over the levels of the larger of the two, Ron = OP_VDS / |i|."""
+    import sys
+    sys.path.insert(0, str(ngdeck.REPO / "bench"))
+    import th_margin
+    cm, vdd = 0.35, 0.70
+    vals = []
+    for k in range(3):     # vth_n, vth_p, v(ckb), gds_n, gds_p, i(vo_p)
+        vals += [0.23, -0.20, 0.0, 1e-3, 1e-3, -th_margin.OP_VDS / (100.0 * (k + 1))]
+    path = tmp_path / "op.txt"
+    path.write_text(" ".join(f"{v:.6e}" for v in vals) + "\n")
+    fig = th_margin.op_figures(str(path), cm, vdd, len(vals))
+    sw = th_margin.SWING
+    assert abs(fig["th_ov_n_mv_lo"] - 1e3 * (vdd - (cm - sw) - 0.23)) < 1e-6
+    assert abs(fig["th_ov_p_mv_hi"] - 1e3 * ((cm + sw) - 0.20)) < 1e-6
+    assert abs(fig["th_ov_gate_mv"] - 1e3 * max(vdd - cm - 0.23, cm - 0.20)) < 1e-6
+    assert abs(fig["th_ron_ohm_cm"] - 200.0) < 1e-6 and abs(fig["th_ron_spread"] - 3.0) < 1e-5
+    path.write_text("1 2 3\n")
+    with pytest.raises(th_margin.BenchError):
+        th_margin.op_figures(str(path), cm, vdd, len(vals))
 
 
 def test_th_margin_takes_the_lane_chains():

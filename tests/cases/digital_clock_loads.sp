@@ -1,5 +1,5 @@
 * digital_clock_loads: the th and comparator clock buffers on the real loads of part h3
-* (spice/th.sp, spice/sa_comp.sp): one th on clkbuf(ck0) [2 4 10 24 nf3n=4] and seven sa_comp on
+* (spice/th.sp, spice/sa_comp.sp): one th on clkbuf(ck0) [4 8 12 24 nf3n=4] and seven sa_comp on
 * clkbuf(ck180) [2 6 2 24], as in bank a. The input alternates +-20 mV differential around
 * 0.40 V every period (changing while the th tracks); references rp = rn = 0.40 V, trim 16.
 * Checks: the comparator clock rises (50 %) at least 5 ps after the th clock falls (50 %);
@@ -25,7 +25,7 @@ vinp inp 0 PWL(0 0.390 40.0p 0.390 50.0p 0.410 206.7p 0.410 216.7p 0.390 373.3p 
 vinn inn 0 PWL(0 0.410 40.0p 0.410 50.0p 0.390 206.7p 0.390 216.7p 0.410 373.3p 0.410 383.3p 0.390 540.0p 0.390 550.0p 0.410 706.7p 0.410 716.7p 0.390 873.3p 0.390 883.3p 0.410 1040.0p 0.410 1050.0p 0.390 1206.7p 0.390 1216.7p 0.410 1373.3p 0.410 1383.3p 0.390 1540.0p 0.390 1550.0p 0.410)
 vrp rp 0 0.40
 vrn rn 0 0.40
-xbth ck0 thck vdd 0 clkbuf nf1=2 nf2=4 nf3=10 nf4=24 nf3n=4 wscale={wire_th}
+xbth ck0 thck vdd 0 clkbuf nf1=4 nf2=8 nf3=12 nf4=24 nf3n=4 wscale={wire_th}
 xth inp inn thck hp hn vdd 0 th wscale={wire_th}
 xbcm ck180 cck vdd 0 clkbuf nf1=2 nf2=6 nf3=2 nf4=24
 xc1 hp hn rp rn cck 0 0 0 0 vdd q1 qb1 vdd 0 sa_comp
