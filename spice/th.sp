@@ -24,7 +24,7 @@
 * Sizes (figures: bench/th_margin.py standalone, `python bench/th_margin.py --corner C --out
 * DIR --spice VARIANT` on this file with the lane's chains, the buffer replaced by ideal
 * sources at vdd/2 through 252 ohm a side (3 fF each), as the lead set while rx_buf's
-* common-mode feedback was being made; helper runs i20-th k4_tt, k4_ss, k4_ff, k4_ss_w2)
+* common-mode feedback was being made; helper runs i20-th run_k4_tt, run_k4_ss, run_k4_ff, run_k4_ss_w2)
 *   Nswp/Nswn 32 and Npswp/Npswn 32 slvt fins: on-resistance of one side (both devices,
 *   Vds 5 mV) 165 / 170 / 186 ohm at the held CM - 70 / CM / CM + 70 mV at tt, 232 / 247 /
 *   277 at ss, 123 / 123 / 131 at ff (spread 1.13 / 1.20 / 1.07, th_ron_*); Vgs - vth from
@@ -34,39 +34,51 @@
 *   each (with a 24-fin inverter) were tried: 113 ohm at tt, but the hold node's -3 dB rose
 *   only from 19.1 to 19.4 GHz (the buffer's 252 ohm and the hold capacitance dominate) and
 *   the held fraction 20 ps after the comparator clock fell from 0.902 to 0.877 (helper runs
-*   i20-th s48_tt, c14_tt; their chain 2 4 10 24).
+*   i20-th run_s48_tt, run_c14_tt; their chain 2 4 10 24).
 *   Ndmp/Ndmn 16 and Npdmp/Npdmn 16 fins: half of each switch. The held common mode at the
 *   hold edge is within 0.4 mV of the buffer's vdd/2 at tt (th_cm_hold_v 0.3504 V).
 *   Nckn/Nckp 24 fins into 48 fins of gates (the PMOS switches and NMOS dummies); Ndln/Ndlp
-*   8 fins: the PMOS turns off after the NMOS by th_skew_ps 0.79 ps on average at tt (from
-*   -0.84 ps at the lowest held level to 2.11 ps at the highest, 1.7 ps per 100 mV: the NMOS
-*   turns off sooner the higher the level, the PMOS later), 0.97 (-1.07 to 2.77) at ss, 0.60
-*   (-0.93 to 1.79) at ff. With a plain inverter and the NMOS gates on ck the skew was 5.2 ps
+*   8 fins: the PMOS turns off after the NMOS by th_skew_ps 0.79 ps on average at tt (-0.84
+*   to 2.11 ps over the edges, rising 1.7 ps per 100 mV of the held level: the NMOS turns off
+*   sooner the higher the level, the PMOS later), 0.97 (-1.07 to 2.77) at ss, 0.60 (-0.93 to
+*   1.79) at ff. With a plain 8-fin inverter and the NMOS gates on ck the skew was 5.2 ps
 *   (3.7 to 6.7) at tt and the banks' switches overlapped by 0.7 ps (helper run i20-th
-*   tg10_tt); with a 16-fin inverter, pass gates of 16 and 6 fins read 2.4 and 0.74 ps (runs
-*   a_tt, c14_tt).
+*   run_tg10_tt); with a 16-fin inverter, pass gates of 16 and 6 fins read 2.4 and 0.74 ps (runs
+*   run_a_tt, run_c14_tt).
 *   Chp/Chn 14 fF (cscale): the comparators' kick-back is shared with the hold node, so the
 *   held fraction 20 ps after the comparator clock rises with the capacitance, and the hold
 *   node's bandwidth falls with it. With these switches (inverter 16 fins, pass gate 6, chain 2 4 10 24;
-*   helper runs i20-th tg10, c14, c18, c22, c26), held_fraction_20ps / th_bw_ghz:
+*   helper runs i20-th run_tg10_*, run_c14_* ... run_c26_*), held_fraction_20ps / th_bw_ghz:
 *     tt  10 fF 0.889 / 23.8   14 fF 0.902 / 19.1   18 fF 0.919 / 15.9
 *     ss  14 fF 0.939 / 14.2   22 fF 0.958 / 9.9    26 fF 0.964 / 8.6
 *     ff  14 fF 0.849 / 25.2   18 fF 0.873 / 21.4   22 fF 0.891 / 18.6   26 fF 0.904 / 16.4
 *   14 fF meets 0.9 at tt, ss and ss with wire_th = 2 but not at ff (0.857 with these sizes):
 *   ff would need about 26 fF, for 8.6 GHz at ss. Kept at 14 fF: the ss bandwidth (14.2 GHz,
 *   from 30.4 GHz with the NMOS switch and 5 fF) is the limit. kT/C about 0.5 mV rms a side.
-* In the lane's clocking (Xckth_a/b 4 8 12 24 nf3n=4; helper runs i20-th k4_*): gap between one
-* bank's switch stopping and the other's starting (-th_overlap_ps) 4.70 / 3.59 / 4.50 ps at
-* tt / ss / ff (3.78 at ss with wire_th = 2); track time (th_track_ps) 75.0 / 75.1 / 76.0 ps;
-* the comparator clock rises 10.1 / 10.8 / 9.4 ps after the later switch stops (9.2 at ss
-* with wire_th = 2); held fraction at the comparator clock 0.927 / 0.953 / 0.886 and 20 ps
-* after it 0.903 / 0.941 / 0.857 (0.953 / 0.941 at ss with wire_th = 2); the held common mode
-* against the ladder's r4 -6.5 / -2.1 / -12.0 mV at the comparator clock and -26.1 / -17.1 /
-* -36.7 mV 20 ps after it (the comparators' common-mode kick-back); residual of the held
-* value 0.27 / 0.45 / 0.44 mV rms (th_track_error_mv); the other bank's switch turning on
-* moves the buffer output by 61.9 / 55.7 / 65.8 mV rms (th_jump_mv_rms; 93 / 84 / 98 mV at
-* most), its hold node's charge shared with the buffer, settling within the track; hold node
-* -3 dB (th_bw_ghz) 19.1 / 14.2 / 25.2 GHz (14.0 at ss with wire_th = 2).
+* With rx_buf's common-mode feedback (issue 20, branch i20-cm merged) and the lane's clocking
+* (Xckth_a/b 4 8 12 24 nf3n=4), bench/th_margin.py standalone on spice/ (helper runs i20-th
+* run_m1_tt, run_m1_ss, run_m1_ff, run_m1_ss_w2), at tt / ss / ff (ss with wire_th = 2):
+*   held fraction at the comparator clock 0.929 / 0.953 / 0.888 (0.953), 20 ps after it
+*   0.906 / 0.941 / 0.860 (0.942): the aim of 0.9 is met except at ff;
+*   hold node -3 dB (th_bw_ghz) 20.4 / 15.0 / 27.3 GHz (14.8);
+*   gap between one bank's switch stopping and the other's starting (-th_overlap_ps) 4.74 /
+*   3.73 / 4.55 ps (3.94); track time 74.6 / 74.6 / 75.7 ps (74.1); the comparator clock
+*   rises 10.0 / 10.7 / 9.4 ps after the later switch device stops (9.1);
+*   PMOS turn-off less NMOS turn-off (th_skew_ps) 1.14 / 1.40 / 0.89 ps on average, 0.06 to
+*   2.53 / -0.17 to 3.21 / -0.10 to 2.03 ps over the edges, rising with the held level by
+*   1.5 / 2.1 / 1.3 ps per 100 mV;
+*   Vgs - vth NMOS / PMOS at CM - 70 / CM / CM + 70 mV: tt 171 / 90, 101 / 160, 31 / 230 mV;
+*   ss 159 / 113, 89 / 183, 19 / 253; ff 191 / 86, 121 / 156, 51 / 226; the gate's figure
+*   (th_ov_gate_mv) 160 / 159 / 156 mV; on-resistance 165-192 / 234-285 / 122-134 ohm
+*   (spread 1.16 / 1.22 / 1.09);
+*   held common mode at the hold edge 0.367 / 0.350 / 0.380 V; against the ladder's r4 +9.1 /
+*   +11.8 / -0.6 mV at the comparator clock and -11.3 / -3.6 / -26.0 mV 20 ps after it (the
+*   comparators' common-mode kick-back, th_cm_drop_mv 25.6 / 21.8 / 32.2 mV);
+*   residual of the held value 0.32 / 0.43 / 0.51 mV rms (th_track_error_mv); the other
+*   bank's switch turning on moves the buffer output by 59.3 / 51.3 / 60.1 mV rms
+*   differential (84 / 73 / 85 mV at most) and its common mode by up to 64 / 56 / 72 mV
+*   (th_jump_cm_mv_max; 15 / 15 / 18 mV with the ideal buffer): the hold node's charge shared
+*   with the buffer, settling within the track.
 * Every local net (outp, outn, ckb, ckt) carries {cw*wscale}; the lane passes wscale={wire_th}.
 .subckt th inp inn ck outp outn vdd vss wscale=1
 Nckn ckb ck vss vss nmos_slvt l=20n nfin=24

@@ -1045,3 +1045,32 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   which put the amplifier's output at 0.27 V, its output device near triode and the loop's
   gain low. Fix: 72 fins (96 put the output above the amplifier's diode node and gave a
   +1.7 to +2.4 mV systematic offset; 72 leaves +0.6 / +0.2 / +1.7 mV).
+
+## The track-and-hold's transmission gate and its hold capacitance (issue 20, helper i20-th)
+
+- **A plain inverter for the PMOS gates made a signal-dependent aperture and an overlap.**
+  With the NMOS gates on ck and ckb from an 8-fin inverter, the PMOS stopped conducting
+  5.2 ps (3.7 to 6.7) after the NMOS at tt, and the holding bank's PMOS still conducted when
+  the other bank's switch started: th_overlap_ps +0.67 (helper run i20-th run_tg10_tt, the
+  buffer as ideal sources at vdd/2). Cause: ckb starts to rise only after ck has crossed the
+  inverter's threshold, and one stage of delay into 48 fins of gates. Fix: the NMOS gates
+  take ck through an always-on pass gate (Ndln/Ndlp) whose delay stands for the inverter's;
+  skew 0.79 ps at tt with 8 fins (run_k4_tt), 1.14 ps on the merged buffer (run_m1_tt).
+- **The pass gate's first netlist had its gate and source swapped** (`Ndln ck ckt vdd vss`,
+  d g s b): ckt stuck near 0.48 V, the NMOS switches never conducted, and bench/th_margin.py
+  stopped with "6 hold edges, 3 of bank a, in 12 UIs" instead of printing a figure. Fix: the
+  terminal order d g s b (`Ndln ck vdd ckt vss`), checked in an operating-point deck.
+- **The new switch came later after the th clock and left too small a gap at ss.** The th's
+  own inner stage and its load (inverter, pass gate, 64 gate fins a side) put the later switch
+  device's stop about 5 ps after the th clock's fall: the comparator clock rose 7.8 / 7.4 /
+  7.7 ps after it at tt / ss / ff and 4.8 ps at ss with wire_th = 2 (10 to 11 ps before), and
+  the gap between the banks was 2.53 ps at ss (tests/test_sampler.py asks more than 3 ps;
+  runs run_c14_*). Fix: the th chains 4 8 12 24 nf3n=4 (from 2 4 10 24): 10.0 / 10.7 / 9.4 ps
+  and 9.1 ps, gaps 4.74 / 3.73 / 4.55 ps and 3.94 ps (runs run_m1_*).
+- **Open: the held fraction 20 ps after the comparator clock stays under 0.9 at ff** (0.860 on
+  the merged buffer, run_m1_ff; 0.906 / 0.941 at tt / ss, 0.942 at ss with wire_th = 2).
+  Cause: the comparators' kick-back is shared with the hold node; ff has the strongest
+  kick-back and the least capacitance (cscale 0.85). With capacitance alone ff needs about
+  26 fF (0.904, run_c26_ff), which takes the hold node's -3 dB at ss to 8.6 GHz (run_c26_ss;
+  30.4 GHz with the NMOS switch and 5 fF). Kept at 14 fF (15.0 GHz at ss). Not tried: a
+  buffer or a preamplifier per bank (the issue's other option).
