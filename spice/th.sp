@@ -79,6 +79,17 @@
 *   differential (84 / 73 / 85 mV at most) and its common mode by up to 64 / 56 / 72 mV
 *   (th_jump_cm_mv_max; 15 / 15 / 18 mV with the ideal buffer): the hold node's charge shared
 *   with the buffer, settling within the track.
+* The lane on it (signoff sim signoff/rafter.toml lane --at wire_th=1 on 853ede7, helper runs
+* i20-th lane_tt1 and lane_ff1): 0 errors in 272 bits at tt, eye_mv 115.7, margin_mv 50.1
+* (105.4 and 46.6 with the NMOS switch); 0 in 256 at ff, eye 106.3, margin 46.7. Read from its
+* waveforms (hold nodes, comparator clocks, buffer, r4), against the held value 8 ps before the
+* comparator clock: 0.952 / 0.918 of it at the clock and 0.928 / 0.888 20 ps after (tt / ff);
+* the held common mode at the comparator clock 0.345 / 0.362 V (sd 4.8 / 3.1 mV over the
+* edges), 11 / 16 mV under r4 (0.356 / 0.378 V in the lane) and 31 / 41 mV under it 20 ps
+* later; the buffer's common mode 0.350 / 0.370 V on average, 0.304-0.399 / 0.324-0.415 V at
+* the extremes. The gate signals (th_margin's deck with ckt and ckb saved, run_m1_tt / _ff
+* rerun): ckt falls 2.7 / 2.3 ps and ckb rises 3.3 / 2.8 ps after the th clock's 50 % fall;
+* 20-80 % edges ck 4.3 / 3.7, ckt 5.7 / 4.9 (the pass gate's RC), ckb 2.9 / 2.6 ps.
 * Every local net (outp, outn, ckb, ckt) carries {cw*wscale}; the lane passes wscale={wire_th}.
 .subckt th inp inn ck outp outn vdd vss wscale=1
 Nckn ckb ck vss vss nmos_slvt l=20n nfin=24

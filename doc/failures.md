@@ -1074,3 +1074,15 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   26 fF (0.904, run_c26_ff), which takes the hold node's -3 dB at ss to 8.6 GHz (run_c26_ss;
   30.4 GHz with the NMOS switch and 5 fF). Kept at 14 fF (15.0 GHz at ss). Not tried: a
   buffer or a preamplifier per bank (the issue's other option).
+- **Open, two tests fail on the new th (kept as they are, for the lead):**
+  tests/test_sampler.py::test_flash_bank_codes[tt] reads codes 0 0 1 3 4 6 7 7 for 0 .. 7.
+  Its deck (tests/cases/sampler_bank.sp) drives the th at a 0.40 V common mode, the earlier
+  buffer's, against the ladder's anchor at vdd/2: the reference pair weighs under 1 there
+  (issue 20's first finding), which the earlier th's larger kick-back loss happened to offset;
+  with a held fraction of about 0.93 the outer thresholds land inside -100 and +60 mV. A
+  scratch copy of the deck at 0.35 V (the lane's common mode now) read 0 1 2 3 4 5 6 7.
+  tests/test_buf_margin.py::test_buffer_at_tt asks rxbuf_bw_ghz > 45: with the lane's load
+  (bank a's th in track, 14 fF and the gate's caps) the buffer output's -3 dB is 24.1 GHz at
+  tt (30.7 at ff; 49.5 / 59.7 with the NMOS th and 5 fF; lane runs lane_tt1, lane_ff1). The
+  lane stays error-free at tt and ff with a larger eye; the figure in rx_buf.sp and the test's
+  bound are the buffer's owner's to restate.
