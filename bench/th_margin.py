@@ -17,7 +17,7 @@ parents, corner, vdd, wire_th). Three small ngspice decks in wdir; the first, th
   left out for cost, so bank b's held value does not see kick-back). Clock chain sizes are
   read from spice/rafter_lane.sp, wire loads as the lane puts them (cw * wire_th on the th nets
   and chains, cw elsewhere). Ideal 6 GHz phases ck0/ck180 as in the lane bench. The input holds
-  one level a UI (83.3 ps), changed midway between two hold edges over 10 ps, two UIs at 0
+  one level a UI (83.3 ps), changed midway between two hold edges over 10 ps, WARM UIs at 0
   first.
 
 Figures (over the hold edges after the first two UIs; bank a holds on ck0 falling, bank b on
@@ -117,7 +117,12 @@ RAMP = 10e-12
 # about 0.5, so the buffer output steps by up to 0.3 V between UIs, as PRBS through the
 # bench channel does (+-133 mV peaks at tt)
 LEVELS = [0.24, -0.16, 0.08, -0.32, 0.16, -0.24, 0.32, -0.08, 0.20, 0.20, -0.28, 0.12]
-WARM = 2                        # UIs at 0 first
+WARM = 36                       # UIs at 0 first (3 ns): rx_buf's common-mode feedback settles
+                                # in about 2.4 ns after a step (buf_margin's rxbuf_cm_settle_ns
+                                # 2.36 at tt), and the th's charge sharing moves that common
+                                # mode from the first edge on; with 2 UIs the held common mode at
+                                # the comparator clock read 7.5 mV higher at tt (helper runs
+                                # i20-th run_m1_tt, run_w36_tt; 15 against 43 CPU s)
 JUMP_WIN = (-1e-12, 15e-12)
 PRE_EDGE = 3e-12                # the buffer's value this long before the th clock's 50 % fall is
                                 # the one to hold (before any hold-edge disturbance: the tt edge

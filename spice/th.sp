@@ -57,28 +57,28 @@
 *   from 30.4 GHz with the NMOS switch and 5 fF) is the limit. kT/C about 0.5 mV rms a side.
 * With rx_buf's common-mode feedback (issue 20, branch i20-cm merged) and the lane's clocking
 * (Xckth_a/b 4 8 12 24 nf3n=4), bench/th_margin.py standalone on spice/ (helper runs i20-th
-* run_m1_tt, run_m1_ss, run_m1_ff, run_m1_ss_w2), at tt / ss / ff (ss with wire_th = 2):
-*   held fraction at the comparator clock 0.929 / 0.953 / 0.888 (0.953), 20 ps after it
-*   0.906 / 0.941 / 0.860 (0.942): the aim of 0.9 is met except at ff;
+* run_m2_tt, run_m2_ss, run_m2_ff, run_m2_ss_w2), at tt / ss / ff (ss with wire_th = 2):
+*   held fraction at the comparator clock 0.929 / 0.953 / 0.887 (0.954), 20 ps after it
+*   0.906 / 0.941 / 0.859 (0.942): the aim of 0.9 is met except at ff;
 *   hold node -3 dB (th_bw_ghz) 20.4 / 15.0 / 27.3 GHz (14.8);
 *   gap between one bank's switch stopping and the other's starting (-th_overlap_ps) 4.74 /
-*   3.73 / 4.55 ps (3.94); track time 74.6 / 74.6 / 75.7 ps (74.1); the comparator clock
+*   3.71 / 4.53 ps (3.90); track time 74.9 / 74.8 / 75.9 ps (74.4); the comparator clock
 *   rises 10.0 / 10.7 / 9.4 ps after the later switch device stops (9.1);
-*   PMOS turn-off less NMOS turn-off (th_skew_ps) 1.14 / 1.40 / 0.89 ps on average, 0.06 to
-*   2.53 / -0.17 to 3.21 / -0.10 to 2.03 ps over the edges, rising with the held level by
-*   1.5 / 2.1 / 1.3 ps per 100 mV;
-*   Vgs - vth NMOS / PMOS at CM - 70 / CM / CM + 70 mV: tt 171 / 90, 101 / 160, 31 / 230 mV;
-*   ss 159 / 113, 89 / 183, 19 / 253; ff 191 / 86, 121 / 156, 51 / 226; the gate's figure
-*   (th_ov_gate_mv) 160 / 159 / 156 mV; on-resistance 165-192 / 234-285 / 122-134 ohm
-*   (spread 1.16 / 1.22 / 1.09);
-*   held common mode at the hold edge 0.367 / 0.350 / 0.380 V; against the ladder's r4 +9.1 /
-*   +11.8 / -0.6 mV at the comparator clock and -11.3 / -3.6 / -26.0 mV 20 ps after it (the
-*   comparators' common-mode kick-back, th_cm_drop_mv 25.6 / 21.8 / 32.2 mV);
-*   residual of the held value 0.32 / 0.43 / 0.51 mV rms (th_track_error_mv); the other
-*   bank's switch turning on moves the buffer output by 59.3 / 51.3 / 60.1 mV rms
-*   differential (84 / 73 / 85 mV at most) and its common mode by up to 64 / 56 / 72 mV
-*   (th_jump_cm_mv_max; 15 / 15 / 18 mV with the ideal buffer): the hold node's charge shared
-*   with the buffer, settling within the track.
+*   PMOS turn-off less NMOS turn-off (th_skew_ps) 1.04 / 1.35 / 0.79 ps on average, 0.06 to
+*   2.39 / 0.01 to 3.13 / -0.18 to 1.91 ps over the edges, rising with the held level by
+*   1.5 / 2.2 / 1.4 ps per 100 mV;
+*   Vgs - vth NMOS / PMOS at CM - 70 / CM / CM + 70 mV: tt 177 / 84, 107 / 154, 37 / 224 mV;
+*   ss 161 / 110, 91 / 180, 21 / 250; ff 198 / 80, 128 / 150, 58 / 220; the gate's figure
+*   (th_ov_gate_mv) 154 / 161 / 150 mV; on-resistance 165-190 / 233-284 / 123-132 ohm
+*   (spread 1.15 / 1.22 / 1.08);
+*   held common mode at the hold edge 0.361 / 0.347 / 0.374 V; against the ladder's r4 +1.6 /
+*   +7.9 / -8.4 mV at the comparator clock and -18.5 / -7.5 / -33.5 mV 20 ps after it (the
+*   comparators' common-mode kick-back, th_cm_drop_mv 25.1 / 21.7 / 31.4 mV);
+*   residual of the held value 0.31 / 0.42 / 0.53 mV rms (th_track_error_mv); the other
+*   bank's switch turning on moves the buffer output by 59.1 / 51.2 / 60.2 mV rms
+*   differential (84 / 73 / 85 mV at most) and its common mode by up to 53 / 50 / 64 mV
+*   (th_jump_cm_mv_max; 15 / 15 / 18 mV with the ideal buffer, whose common-mode resistance
+*   is 126 ohm): the hold node's charge shared with the buffer, settling within the track.
 * The lane on it (signoff sim signoff/rafter.toml lane --at wire_th=1 on 853ede7, helper runs
 * i20-th lane_tt1 and lane_ff1): 0 errors in 272 bits at tt, eye_mv 115.7, margin_mv 50.1
 * (105.4 and 46.6 with the NMOS switch); 0 in 256 at ff, eye 106.3, margin 46.7. Read from its
@@ -87,7 +87,8 @@
 * the held common mode at the comparator clock 0.345 / 0.362 V (sd 4.8 / 3.1 mV over the
 * edges), 11 / 16 mV under r4 (0.356 / 0.378 V in the lane) and 31 / 41 mV under it 20 ps
 * later; the buffer's common mode 0.350 / 0.370 V on average, 0.304-0.399 / 0.324-0.415 V at
-* the extremes. The gate signals (th_margin's deck with ckt and ckb saved, run_m1_tt / _ff
+* the extremes. (bench/th_margin.py's step levels read the held common mode 13 / 8 mV higher
+* against r4 at the clock than these PRBS waveforms do: +1.6 / -8.4 mV.) The gate signals (th_margin's deck with ckt and ckb saved, run_m1_tt / _ff
 * rerun): ckt falls 2.7 / 2.3 ps and ckb rises 3.3 / 2.8 ps after the th clock's 50 % fall;
 * 20-80 % edges ck 4.3 / 3.7, ckt 5.7 / 4.9 (the pass gate's RC), ckb 2.9 / 2.6 ps.
 * Every local net (outp, outn, ckb, ckt) carries {cw*wscale}; the lane passes wscale={wire_th}.
