@@ -55,6 +55,8 @@
 *   14 fF meets 0.9 at tt, ss and ss with wire_th = 2 but not at ff (0.857 with these sizes):
 *   ff would need about 26 fF, for 8.6 GHz at ss. Kept at 14 fF: the ss bandwidth (14.2 GHz,
 *   from 30.4 GHz with the NMOS switch and 5 fF) is the limit. kT/C about 0.5 mV rms a side.
+*   On the merged buffer (below) 20 fF read 0.891 / 21.2 GHz at ff and 0.956 / 11.2 GHz at ss,
+*   whose residual rose to 1.20 mV rms (settling; helper runs i20-th run_r20_ff, run_r20_ss).
 * With rx_buf's common-mode feedback (issue 20, branch i20-cm merged) and the lane's clocking
 * (Xckth_a/b 4 8 12 24 nf3n=4), bench/th_margin.py standalone on spice/ (helper runs i20-th
 * run_m2_tt, run_m2_ss, run_m2_ff, run_m2_ss_w2), at tt / ss / ff (ss with wire_th = 2):
