@@ -20,17 +20,18 @@ parents, corner, vdd, wire_th). Three small ngspice decks in wdir; the first, th
   one level a UI (83.3 ps), changed midway between two hold edges over 10 ps, WARM UIs at 0
   first.
 
-Figures (over the hold edges after the first two UIs; bank a holds on ck0 falling, bank b on
+Figures (over the hold edges after the first WARM UIs; bank a holds on ck0 falling, bank b on
 ck180 falling; t_off, t_on as defined under th_overlap_ps):
 
   th_overlap_ps       the time both banks' switches conduct at a hold edge: t_off (this bank's
-                      last switch device, NMOS or PMOS of side p or n, stops conducting) - t_on (the other bank's first
-                      starts), the largest over the edges of both banks; negative is a gap. A
-                      switch conducts while its channel conductance (BSIM-CMG gds of Nswp/Nswn,
-                      in triode with vds near 0) is above TH_COND_FRAC of its on conductance
-                      (the median over its track periods of the largest gds in each).
-  th_track_ps         the shortest time a switch conducts in one track period (t_off - t_on
-                      of one switch).
+                      last switch device, NMOS or PMOS of side p or n, stops conducting) - t_on
+                      (the other bank's first starts), the largest over the edges of both
+                      banks; negative is a gap. A device conducts while its channel conductance
+                      (BSIM-CMG gds of the SWITCHES of spice/th.sp, in triode with vds near 0)
+                      is above TH_COND_FRAC of its on conductance (the median over its track
+                      periods of the largest gds in each).
+  th_track_ps         the shortest time a switch device conducts in one track period (t_off -
+                      t_on of one device).
   th_hold_gain        the slope (least squares over the edges of both banks) of the held
                       differential at t_off against the buffer differential PRE_EDGE before
                       the th clock's 50 % fall (the hold edge's own charge: about 1.05);
@@ -452,7 +453,8 @@ def measure(ctx, wdir):
         f"{info['fire_after_off_ps']:.1f} ps after t_off; the smallest overlap "
         f"{info['overlap_min_ps']:.2f} ps; th_bw_ghz: -3 dB of bank a's tracking hold node from "
         f"the buffer input (gain {h0:.3f} at {AC_F[0]:.0e} Hz) in th_margin_ac.sp, its gate at "
-        f"vdd, bank b's at 0, comparators in reset, ngspice AC ({cpu_ac:.1f} CPU s); r4 (bank a's ladder anchor) "
+        f"vdd, bank b's at 0, comparators in reset, ngspice AC ({cpu_ac:.1f} CPU s); "
+        f"r4 (bank a's ladder anchor) "
         f"{info['r4']:.4f} V; th_skew_*: {2 * info['edges']} device pairs (both sides of each "
         f"hold edge), held levels {info['skew_levels'][0]:.4f} to {info['skew_levels'][1]:.4f} V",
         f"th_ov_n_mv_*, th_ov_p_mv_*, th_ron_ohm_*, th_ov_gate_mv, th_ron_spread: bench/"

@@ -24,7 +24,8 @@
 * Sizes (figures: bench/th_margin.py standalone, `python bench/th_margin.py --corner C --out
 * DIR --spice VARIANT` on this file with the lane's chains, the buffer replaced by ideal
 * sources at vdd/2 through 252 ohm a side (3 fF each), as the lead set while rx_buf's
-* common-mode feedback was being made; helper runs i20-th run_k4_tt, run_k4_ss, run_k4_ff, run_k4_ss_w2)
+* common-mode feedback was being made; helper runs i20-th run_k4_tt, run_k4_ss, run_k4_ff,
+* run_k4_ss_w2)
 *   Nswp/Nswn 32 and Npswp/Npswn 32 slvt fins: on-resistance of one side (both devices,
 *   Vds 5 mV) 165 / 170 / 186 ohm at the held CM - 70 / CM / CM + 70 mV at tt, 232 / 247 /
 *   277 at ss, 123 / 123 / 131 at ff (spread 1.13 / 1.20 / 1.07, th_ron_*); Vgs - vth from
@@ -47,8 +48,9 @@
 *   run_a_tt, run_c14_tt).
 *   Chp/Chn 14 fF (cscale): the comparators' kick-back is shared with the hold node, so the
 *   held fraction 20 ps after the comparator clock rises with the capacitance, and the hold
-*   node's bandwidth falls with it. With these switches (inverter 16 fins, pass gate 6, chain 2 4 10 24;
-*   helper runs i20-th run_tg10_*, run_c14_* ... run_c26_*), held_fraction_20ps / th_bw_ghz:
+*   node's bandwidth falls with it. With these switches (inverter 16 fins, pass gate 6 fins,
+*   16 at 10 fF; chain 2 4 10 24; helper runs i20-th run_a_tt, run_c14_* ... run_c26_*),
+*   held_fraction_20ps / th_bw_ghz:
 *     tt  10 fF 0.889 / 23.8   14 fF 0.902 / 19.1   18 fF 0.919 / 15.9
 *     ss  14 fF 0.939 / 14.2   22 fF 0.958 / 9.9    26 fF 0.964 / 8.6
 *     ff  14 fF 0.849 / 25.2   18 fF 0.873 / 21.4   22 fF 0.891 / 18.6   26 fF 0.904 / 16.4
@@ -90,8 +92,9 @@
 * edges), 11 / 16 mV under r4 (0.356 / 0.378 V in the lane) and 31 / 41 mV under it 20 ps
 * later; the buffer's common mode 0.350 / 0.370 V on average, 0.304-0.399 / 0.324-0.415 V at
 * the extremes. (bench/th_margin.py's step levels read the held common mode 13 / 8 mV higher
-* against r4 at the clock than these PRBS waveforms do: +1.6 / -8.4 mV.) The gate signals (th_margin's deck with ckt and ckb saved, run_m1_tt / _ff
-* rerun): ckt falls 2.7 / 2.3 ps and ckb rises 3.3 / 2.8 ps after the th clock's 50 % fall;
+* against r4 at the clock than these PRBS waveforms do: +1.6 / -8.4 mV.) The gate signals
+* (th_margin's deck with ckt and ckb saved, run_m1_tt / _ff rerun): ckt falls 2.7 / 2.3 ps
+* and ckb rises 3.3 / 2.8 ps after the th clock's 50 % fall;
 * 20-80 % edges ck 4.3 / 3.7, ckt 5.7 / 4.9 (the pass gate's RC), ckb 2.9 / 2.6 ps.
 * Every local net (outp, outn, ckb, ckt) carries {cw*wscale}; the lane passes wscale={wire_th}.
 .subckt th inp inn ck outp outn vdd vss wscale=1
