@@ -85,7 +85,10 @@
 *   is 126 ohm): the hold node's charge shared with the buffer, settling within the track.
 * The lane on it (signoff sim signoff/rafter.toml lane --at wire_th=1 on 853ede7, helper runs
 * i20-th lane_tt1 and lane_ff1): 0 errors in 272 bits at tt, eye_mv 115.7, margin_mv 50.1
-* (105.4 and 46.6 with the NMOS switch); 0 in 256 at ff, eye 106.3, margin 46.7. Read from its
+* (105.4 and 46.6 with the NMOS switch); 0 in 256 at ff, eye 106.3, margin 46.7; 0 in 256 at
+* ss with wire_th = 2 (lane_ss2, --corner ss --at wire_th=2), eye 98.3 (98.4 before), margin
+* 39.8, held 0.963 at the clock and 0.951 20 ps after, held CM 2.3 / 17.7 mV under r4 (0.334
+* V). Read from its
 * waveforms (hold nodes, comparator clocks, buffer, r4), against the held value 8 ps before the
 * comparator clock: 0.952 / 0.918 of it at the clock and 0.928 / 0.888 20 ps after (tt / ff);
 * the held common mode at the comparator clock 0.345 / 0.362 V (sd 4.8 / 3.1 mV over the
