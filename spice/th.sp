@@ -88,7 +88,7 @@
 * (105.4 and 46.6 with the NMOS switch); 0 in 256 at ff, eye 106.3, margin 46.7; 0 in 256 at
 * ss with wire_th = 2 (lane_ss2, --corner ss --at wire_th=2), eye 98.3 (98.4 before), margin
 * 39.8, held 0.963 at the clock and 0.951 20 ps after, held CM 2.3 / 17.7 mV under r4 (0.334
-* V). Read from its
+* V); 0 in 256 at ss (lane_ss1, on 14c26e9), eye 98.5, margin 41.5. Read from its
 * waveforms (hold nodes, comparator clocks, buffer, r4), against the held value 8 ps before the
 * comparator clock: 0.952 / 0.918 of it at the clock and 0.928 / 0.888 20 ps after (tt / ff);
 * the held common mode at the comparator clock 0.345 / 0.362 V (sd 4.8 / 3.1 mV over the
@@ -98,7 +98,8 @@
 * against r4 at the clock than these PRBS waveforms do: +1.6 / -8.4 mV.) The gate signals
 * (th_margin's deck with ckt and ckb saved, run_m1_tt / _ff rerun): ckt falls 2.7 / 2.3 ps
 * and ckb rises 3.3 / 2.8 ps after the th clock's 50 % fall;
-* 20-80 % edges ck 4.3 / 3.7, ckt 5.7 / 4.9 (the pass gate's RC), ckb 2.9 / 2.6 ps.
+* 20-80 % edges ck 4.3 / 3.7, ckt 5.7 / 4.9 (the pass gate's RC), ckb 2.9 / 2.6 ps; at ss
+* with wire_th = 2 (run_m2_ss_w2 rerun) 3.7 and 4.3 ps, edges 5.6 / 7.3 / 3.7 ps.
 * Every local net (outp, outn, ckb, ckt) carries {cw*wscale}; the lane passes wscale={wire_th}.
 .subckt th inp inn ck outp outn vdd vss wscale=1
 Nckn ckb ck vss vss nmos_slvt l=20n nfin=24
