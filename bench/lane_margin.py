@@ -39,6 +39,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 
 SAVES = ["v(xlane.tha_p)", "v(xlane.tha_n)", "v(xlane.thb_p)", "v(xlane.thb_n)",
          "v(xlane.ckc_a)", "v(xlane.ckc_b)"]
+# each comparator's integration and latch nodes (xp, xn: the pair's drains; on, op: the latch's
+# outputs), from which its decision instant at each edge is read (decision_windows())
+COMP_NODES = ("xp", "xn", "on", "op")
+SAVES += [f"v(xlane.xf{b}.xc{k}.{x})" for b in "ab" for k in range(1, 8) for x in COMP_NODES]
 SHIFTS = (-5e-12, 5e-12)  # margin_early_mv, margin_late_mv: the held voltage read this much
                          # before and after the edge; the held node moves around it (at tt the
                          # held differential at the edge is 0.90 of its value 5 ps before and
@@ -280,3 +284,57 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
             "margin_fire_to_capture_min_ps": float(np.min(lat)) * 1e12,
             "margin_fire_to_capture_max_ps": float(np.max(lat)) * 1e12}
     return figs, worst, {"banks": nb, "margins": m, "sel": sel, "lat": lat}
+
+
+# ---------------------------------------------------------------------------------------------
+# the margin's inputs kept with a lane run, and the margin again from them
+# ---------------------------------------------------------------------------------------------
+def keep_inputs(path, w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2, ami,
+                trims):
+    """Write what lane_margin() reads (the vectors it uses, the codes, the logic's decisions and
+    taps, the fit's .ami path and the trims) to path (.npz), so that the margin can be computed
+    again on a finished lane run (main())."""
+    names = ["time"] + [v for v in SAVES if v in w]
+    names += [f"v(xlane.xf{b}.r{k})" for b in BANKS for k in range(1, 8)]
+    keys = sorted(dec)
+    np.savez_compressed(
+        path, names=np.array(names), **{f"w{i}": np.asarray(w[n]) for i, n in enumerate(names)},
+        vdd=vdd, lane_codes=np.asarray(lane_codes), code_times=np.asarray(code_times),
+        counted=np.asarray(counted), lag=lag, dec_keys=np.array(keys, int),
+        dec_vals=np.array([dec[k] for k in keys], int), bits=np.asarray(bits), h1=h1, h2=h2,
+        ami=str(ami), trims=np.asarray(trims, int))
+    return path
+
+
+def load_inputs(path):
+    d = np.load(path, allow_pickle=False)
+    w = {str(n): d[f"w{i}"] for i, n in enumerate(d["names"])}
+    dec = dict(zip(d["dec_keys"].tolist(), d["dec_vals"].tolist()))
+    return {"w": w, "vdd": float(d["vdd"]), "lane_codes": d["lane_codes"],
+            "code_times": d["code_times"], "counted": d["counted"], "lag": int(d["lag"]),
+            "dec": dec, "bits": d["bits"], "h1": float(d["h1"]), "h2": float(d["h2"]),
+            "ami": str(d["ami"]), "trims": d["trims"].tolist()}
+
+
+def main(argv=None):
+    """python3 bench/lane_margin.py RUN/lane/margin_inputs.npz [--ami FILE.ami]: the margin's
+    figures again on a finished lane run (with its own fit, or another .ami's levels)."""
+    import argparse
+    ap = argparse.ArgumentParser(description=main.__doc__)
+    ap.add_argument("inputs")
+    ap.add_argument("--ami", help="levels from this .ami (default: the run's own fit)")
+    a = ap.parse_args(argv)
+    x = load_inputs(a.inputs)
+    ami = a.ami or x["ami"]
+    _lv, thr, off = fit_levels(ami, x["trims"])
+    figs, worst, _ = lane_margin(x["w"], x["vdd"], x["lane_codes"], x["code_times"],
+                                 x["counted"], x["lag"], x["dec"], x["bits"], x["h1"], x["h2"],
+                                 thr, off)
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    print(f"from: bench/lane_margin.py on {a.inputs}, levels of {ami}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

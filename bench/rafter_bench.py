@@ -797,7 +797,7 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
     # margin_mv: the held voltage at each counted bit's comparator edge against the threshold
     # of the comparator that decides it (bench/lane_margin.py)
     mfigs, mfrom = decision_margin(w, vdd, lane_codes, np.repeat(ts, 8)[:len(lane_codes)],
-                                   counted, lag, dec_rtl, bits, h1, h2, loop)
+                                   counted, lag, dec_rtl, bits, h1, h2, loop, wdir)
     # eye at the buffer output, before the DFE, over the compared bits
     vbuf = w["v(xlane.bufp)"] - w["v(xlane.bufn)"]
     delays = np.arange(0, 40 * decide.UI, 0.5e-12)
@@ -873,7 +873,8 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
     plots(ctx, w, vbuf, bits, comp, d_best, wdir)
 
 
-def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2, loop):
+def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2, loop,
+                    wdir=None):
     """margin_mv and its companions from bench/lane_margin.py: each counted bit's held voltage
     at its bank's comparator edge against the threshold (the fit's ladder threshold plus its
     offset at the logic's trim) of the comparator that the logic's DFE makes decide it."""
@@ -882,6 +883,12 @@ def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1,
                     "comparator thresholds): bring-up only"]
     trims = [int(loop["train"][f"trim_{i}"]) for i in range(14)]
     try:
+        # the margin's inputs, kept beside the run's waves so that bench/lane_margin.py can be
+        # run again on them (python3 bench/lane_margin.py DIR/lane/margin_inputs.npz)
+        if wdir:
+            lane_margin.keep_inputs(os.path.join(wdir, "margin_inputs.npz"), w, vdd,
+                                    lane_codes, code_times, counted, lag, dec, bits, h1, h2,
+                                    loop["ami"], trims)
         lv, thr, off = lane_margin.fit_levels(loop["ami"], trims)
         figs, worst, _ = lane_margin.lane_margin(w, vdd, lane_codes, code_times, counted, lag,
                                                  dec, bits, h1, h2, thr, off)
