@@ -1,16 +1,19 @@
 """The comparator's margins in circuit (bench code, not product IP): its latch's regeneration
 time constant, and the input capacitance that it puts on the track-and-hold's hold node.
 
-    figures, provenance = measure(workdir, header, netlist)
+    figures, provenance = measure(workdir, header, netlist, cm, live)
 
 Two small ngspice decks through the sign-off's header and leaf cells (one thread each, a few
-CPU seconds together):
+CPU seconds together), at the held common mode cm of the corner's own circuit (the blocks bench
+passes the fit's fit_th cm_hold: the mean of the held nodes at the comparator clock's 50 % rise
+of a th and flash bank clocked as in the lane), and the reference weights from the fit's
+fit_live (live, bench/fit_decks.py live_thresholds; no deck of this module):
 
   comp_regen  four sa_comp, no mismatch, trim code 16, their reference inputs on the r4 tap of
               a ref_ladder in calibration (as the mismatch bench and the lane's calibration),
               clocked by one comparator clock chain (clkbuf 2 6 2 24, as in the lane) from an
               ideal 6 GHz phase, 1.5 fF on q and qb (therm2bin's inputs and wire), inputs
-              +-1 mV and +-0.25 mV about CM_FRAC x vdd; one evaluation from the operating
+              +-1 mV and +-0.25 mV about cm; one evaluation from the operating
               point (reset while the phase is low) and the reset after it, 0.5 ps steps.
       regen_tau_ps         the latch's regeneration time constant: 1 / slope of ln|v(on) -
                            v(op)| while it grows from 20 to 200 mV, mean over the +-1 mV pair
@@ -29,9 +32,17 @@ CPU seconds together):
       comp_cin_ff          the load one comparator puts on each side of the hold node while
                            the track-and-hold tracks (seven of them a side in a bank).
 
-CM_FRAC: the lane's held common mode is 0.386 V at tt (the fit's fit_th, cm_hold, 0.55 vdd);
-the regeneration time constant moves by under 2 % from 0.50 to 0.60 vdd (comp_regen at tt
-while this deck was built).
+  reference weights (reference_weights(), from fit_live; the fit's measurements, no deck here)
+      ref_weight_36, ref_weight_72, ref_weight_108
+                           the switching point's move with the ladder live over the ladder's
+                           own rp - rn, (sp_live - sp_cal(16)) / (r_k - r_(8-k)), mean over
+                           comparators 3 and 5 (the +-36 mV thresholds at tt), 2 and 6, 1 and 7
+                           (+-108 mV at tt) of both banks, seed-1 mismatch; 1 where the
+                           reference pair's gates sit at the signal pair's common mode.
+
+The common mode: these decks ran at a fixed 0.55 vdd before issue 20, while the held common
+mode is 0.59 vdd at tt and 0.64 at ff (issue 20's review, fit_th cm_hold); now they take the
+corner's own (and after issue 20's common-mode feedback in rx_buf, vdd/2 follows from it).
 """
 import os
 import sys
@@ -49,23 +60,23 @@ T_EDGE = 5e-12
 TD = 20e-12                     # the ideal phase rises at TD
 TSTOP = TD + T_CK + 40e-12      # the chain's delay (15 to 25 ps), one evaluation and reset
 STEP = "0.5p"
-CM_FRAC = 0.55
 DV = (1e-3, -1e-3, 0.25e-3, -0.25e-3)
 GROW = (0.02, 0.2)              # V: the window of |on - op| for the growth's slope
 CODE16 = "lo lo lo lo hi"       # t0..t4: code 16
 F_CIN = 1e9
 
 
-def _common(header, netlist):
+def _common(header, netlist, cm):
     return [f".include {header}", f".include {netlist}",
             "Vsup vsup 0 {vdd}", "Iref 0 iref dc 20u", "Xbias iref vbn vsup 0 rx_bias",
             "Cw_vbn vbn 0 {cw}", "Vcal cal 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
-            f"Vcm cm 0 {{{CM_FRAC}*vdd}}",
+            f"Vcm cm 0 {float(cm):.6f}",
             "Xlad vbn cal r1 r2 r3 r4 r5 r6 r7 vsup 0 ref_ladder"]
 
 
-def regen_deck(header, netlist, tag="comp_regen"):
-    lines = ["* RAFTER comparator regeneration (bench/comp_margin.py)", *_common(header, netlist),
+def regen_deck(header, netlist, cm, tag="comp_regen"):
+    lines = ["* RAFTER comparator regeneration (bench/comp_margin.py)",
+             *_common(header, netlist, cm),
              f"Vck ck 0 PULSE(0 {{vdd}} {TD:.6e} {T_EDGE:.3e} {T_EDGE:.3e} "
              f"{T_CK / 2 - T_EDGE:.6e} {T_CK:.6e})",
              "Xck ck ckc vsup 0 clkbuf nf1=2 nf2=6 nf3=2 nf4=24", "Cw_ckc ckc 0 {cw}"]
@@ -82,9 +93,9 @@ def regen_deck(header, netlist, tag="comp_regen"):
     return "\n".join(lines), saves
 
 
-def cin_deck(header, netlist, tag="comp_cin"):
+def cin_deck(header, netlist, cm, tag="comp_cin"):
     lines = ["* RAFTER comparator input capacitance in reset (bench/comp_margin.py)",
-             *_common(header, netlist), "Vck ck 0 0",
+             *_common(header, netlist, cm), "Vck ck 0 0",
              "Vip ip cm dc 0 ac 1", "Vin in cm dc 0",
              f"Xc ip in r4 r4 ck {CODE16} q qb vsup 0 sa_comp",
              "Cq q 0 1.5f", "Cqb qb 0 1.5f",
@@ -153,8 +164,30 @@ def regen_figures(d, vdd):
             "comp_energy_fj": 1e15 * energy}
 
 
-def measure(workdir, header, netlist):
-    """Figures and provenance of the comparator margins at the corner of header."""
+WEIGHT_CLASSES = ((36, (3, 5)), (72, (2, 6)), (108, (1, 7)))
+
+
+def reference_weights(live):
+    """[(name, value, from)]: the reference weight of each pair of comparators (WEIGHT_CLASSES)
+    from the fit's fit_live data (bench/fit_decks.py live_thresholds)."""
+    thr = np.asarray(live["thr"], float).reshape(2, 7)
+    lad = np.asarray(live["thr_ladder"], float).reshape(2, 7)
+    out = []
+    for mv, ks in WEIGHT_CLASSES:
+        w = np.array([thr[b, k - 1] / lad[b, k - 1] for b in (0, 1) for k in ks])
+        out.append((f"ref_weight_{mv}", float(np.mean(w)),
+                    f"the fit's fit_live (bench/fit_decks.py live_thresholds, seed-1 mismatch, "
+                    f"inputs at {float(live['cm']):.4f} V): (sp_live - sp_cal(16)) / (r_k - "
+                    f"r_(8-k)) of comparators {ks[0]} and {ks[1]} (ladder thresholds "
+                    f"{1e3 * lad[0, ks[0] - 1]:.1f} and {1e3 * lad[0, ks[1] - 1]:+.1f} mV), "
+                    f"banks a, b: " + " ".join(f"{v:.3f}" for v in w)
+                    + f"; {np.min(w):.3f} to {np.max(w):.3f}"))
+    return out
+
+
+def measure(workdir, header, netlist, cm, live=None):
+    """Figures and provenance of the comparator margins at the corner of header, at the held
+    common mode cm (V); with live (the fit's fit_live data) also the reference weights."""
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     header = os.path.abspath(header)
@@ -167,10 +200,10 @@ def measure(workdir, header, netlist):
                 vdd = float(p[1].split("=", 1)[1])
     if vdd is None:
         raise BenchError(f"header {header} has no .param vdd")
-    deck, saves = regen_deck(header, netlist)
+    deck, saves = regen_deck(header, netlist, cm)
     _log, cpu_r = ngrun.run_ngspice(deck, workdir, "comp_regen")
     figs = regen_figures(_wrdata(os.path.join(workdir, "comp_regen.dat"), len(saves)), vdd)
-    _log, cpu_c = ngrun.run_ngspice(cin_deck(header, netlist), workdir, "comp_cin")
+    _log, cpu_c = ngrun.run_ngspice(cin_deck(header, netlist, cm), workdir, "comp_cin")
     try:
         d = np.loadtxt(os.path.join(workdir, "comp_cin.dat"), ndmin=2)
     except (OSError, ValueError) as e:
@@ -188,13 +221,20 @@ def measure(workdir, header, netlist):
         f"regen_tau_ps, regen_tau_small_ps, regen_tau_meta_ps, comp_decide_1mv_ps: "
         f"bench/comp_margin.py comp_regen.sp (four sa_comp at code 16, no mismatch, references "
         f"on a ladder in calibration, clock chain 2 6 2 24 from an ideal 6 GHz phase, 1.5 fF on "
-        f"q/qb, inputs +-1 and +-0.25 mV about {CM_FRAC:g} vdd, {STEP} steps): 1 / slope of "
+        f"q/qb, inputs +-1 and +-0.25 mV about {cm:.4f} V ({cm / vdd:.3f} vdd, the held common "
+        f"mode), {STEP} steps): 1 / slope of "
         f"ln|v(on) - v(op)| from {GROW[0] * 1e3:g} to {GROW[1] * 1e3:g} mV at +-1 mV "
         f"(_small_: at +-0.25 mV); _meta_: the decision times' (|on - op| = vdd/2 after the "
         f"clock's 50 %) change from 1 to 0.25 mV over ln 4; comp_decide_1mv_ps: that time at "
         f"1 mV; comp_energy_fj: the supply's energy over the cycle from that clock edge (an "
         f"evaluation and a reset) over the four comparators, the clock chain's share in it",
         f"comp_cin_ff: comp_cin.sp, AC at {F_CIN / 1e9:g} GHz into one input of an sa_comp in "
-        f"reset (clock low, inputs at {CM_FRAC:g} vdd), |Im(i)| / (2 pi f v); "
+        f"reset (clock low, inputs at {cm:.4f} V), |Im(i)| / (2 pi f v); "
         f"comp_margin_cpu_s: both decks' ngspice CPU"]
+    figs["comp_cm_v"] = float(cm)
+    prov.append("comp_cm_v: the input common mode of both decks (the held common mode given)")
+    if live is not None:
+        for name, value, src in reference_weights(live):
+            figs[name] = value
+            prov.append(f"{name}: {src}")
     return figs, prov

@@ -55,9 +55,16 @@ must reach its stop time, else BenchError is raised. The decks, in the order the
              those again through every code, code 0 over +-255.5 mV, each later one from the
              point before it (dead_trim_search(); fit_compd_0, fit_compd_1), instead of each
              point at its static code over +-255.5 mV; a miss goes on to fit_comp2/fit_comp3.
+  fit_live   the 14 comparators again at code 16, each bank's seven on one ladder with its taps
+             live (cal low, as the lane's data path has it), at fit_comp's common mode: the
+             switching point with the reference pair on r_k, r_(8-k) (live_thresholds(); a miss
+             again over +-255.5 mV in fit_live3). The model's threshold of comparator k is
+             sp_live_k - sp_cal_k(16): the ladder's r_k - r_(8-k) times the reference pair's
+             weight, which is under 1 where the signal pair's gates sit at another common mode
+             than the ladder's (issue 20). Its CPU is printed (fit_live_cpu_s).
 
-After fit_ac, fit_dc, fit_ctle and fit_pulse run beside fit_th and the fit_comp decks (side_by_side(),
-at most FIT_JOBS ngspice runs at once); each run's CPU time is its own child's.
+After fit_ac, fit_dc, fit_ctle and fit_pulse run beside fit_th, the fit_comp decks and fit_live
+(side_by_side(), at most FIT_JOBS ngspice runs at once); each run's CPU time is its own child's.
 
 simulate() returns a dict of plain lists and numbers (JSON-serialisable) that model/fit.py
 turns into the model's parameters; its "from" entries say what each part was computed from,
@@ -847,9 +854,10 @@ def dac_tau(hdr):
     return 100e3 * hdr["rscale"] * (1e-15 * hdr["cscale"] + hdr["cw"] + 0.07e-15)
 
 
-def comparator_deck(ctx, title, groups, plan_of, cm, tag):
+def comparator_deck(ctx, title, groups, plan_of, cm, tag, cal=True):
     """A deck of comparators in groups of seven, each group as a flash bank in calibration: a
-    ref_ladder (cal high: its taps all at r4), one comparator clock chain (clkbuf 2 6 2 24 from
+    ref_ladder (cal high: its taps all at r4; with cal False the ladder is live, cal low, its
+    taps r1..r7 as in the lane's data path), one comparator clock chain (clkbuf 2 6 2 24 from
     the ideal 6 GHz phase, as in the lane) and seven sa_comp on its taps (comparator k on
     r_k, r_8-k), each with its own input and trim sources and the seed-1 mismatch of its
     (bank, k) from bench/mismatch.py.
@@ -895,7 +903,7 @@ def comparator_deck(ctx, title, groups, plan_of, cm, tag):
              "Cw_vbn vbn 0 {cw}",
              f"Vck ck 0 PULSE(0 {{vdd}} {CMP_TD:.6e} {T_EDGE:.3e} {T_EDGE:.3e} "
              f"{half - T_EDGE:.6e} {T_CK:.6e})",
-             "Vcal cal 0 {vdd}",
+             "Vcal cal 0 {vdd}" if cal else "Vcal cal 0 0",
              f"Vcm cm 0 {cm:.6f}",
              "* the search's step pulses (V/s) in the reset phase of each cycle",
              pwl("Vsched", "sched", "0", sched),
@@ -946,12 +954,12 @@ def comparator_deck(ctx, title, groups, plan_of, cm, tag):
     return "\n".join(lines), saves, tstop, n_cyc
 
 
-def comparator_runs(ctx, run, cm, title, decks, plan_of):
+def comparator_runs(ctx, run, cm, title, decks, plan_of, cal=True):
     """comparator_deck() for each (tag, groups) of decks, run side by side; returns the records
     of every comparator of every deck (comparator_records()) and the cycles (the same in all
     decks: comparator_deck() requires the same steps)."""
     def one(tag, groups):
-        deck, saves, tstop, n_cyc = comparator_deck(ctx, title, groups, plan_of, cm, tag)
+        deck, saves, tstop, n_cyc = comparator_deck(ctx, title, groups, plan_of, cm, tag, cal)
         run.run(tag, deck)
         w = read_tran(run.path(f"{tag}.raw"), tstop, saves)
         return comparator_records(w, groups, n_cyc, ctx["vdd"]), n_cyc
@@ -1163,10 +1171,12 @@ def dead_trim_search(ctx, run, cm, comps, codes, rows, tag):
     return got, seen_d, guess_d
 
 
-def static_searches(ctx, run, cm, comps, codes, todo, steps, centre, tag):
+def static_searches(ctx, run, cm, comps, codes, todo, steps, centre, tag, cal=True,
+                    title="switching points at static codes, searched again"):
     """Searches of (comparator i, code index j) pairs, each comparator instance at its one
     code, in groups of seven as in the lane (a short group is filled up with repeats of its
-    own members, whose records then count too). Returns {(i, j): switching_point() or None}."""
+    own members, whose records then count too); cal False: the groups' ladders live (cal low).
+    Returns {(i, j): switching_point() or None}."""
     targets = [(f"r{n}_{comps[i][0]}", comps[i][1], comps[i][2], comps[i][3], i, j)
                for n, (i, j) in enumerate(todo)]
     groups = []
@@ -1182,8 +1192,8 @@ def static_searches(ctx, run, cm, comps, codes, todo, steps, centre, tag):
     chunks = [g3[a:a + GROUPS_A_DECK] for a in range(0, len(g3), GROUPS_A_DECK)]
     names = [tag if len(chunks) == 1 else f"{tag}_{q}" for q in range(len(chunks))]
 
-    rec, n = comparator_runs(ctx, run, cm, "switching points at static codes, searched again",
-                             list(zip(names, chunks)), lambda nm: plan[nm])
+    rec, n = comparator_runs(ctx, run, cm, title, list(zip(names, chunks)),
+                             lambda nm: plan[nm], cal)
     pairs = {}
     for g in groups:
         for x in g:
@@ -1200,6 +1210,72 @@ def comparators(ctx, run, cm):
     """The switching points of the lane's 14 comparators with the lane's seed-1 mismatch at
     TRIM_CODES (the fit's decks fit_comp_a, fit_comp_b, fit_comp2*, fit_comp3*)."""
     return comparators_of_seeds(ctx, run, cm, (1,), lambda s: "fit_comp", "fit_comp")[1]
+
+
+# --- the thresholds with the ladder live (fit_live): each of the lane's 14 comparators (seed-1
+# mismatch) at code 16 with its ladder taps live (cal low), in groups of seven on one ladder as
+# in a flash bank, at the same input common mode as fit_comp; a static search from fit_comp's
+# code-16 point plus LIVE_W0 times the ladder's own threshold r_k - r_(8-k) (fit_th's operating
+# point), +-64 mV (SAR_FIRST); a point it misses is searched again over +-255.5 mV (SAR_WIDE,
+# fit_live3). The model's threshold of comparator k is then sp_live_k - sp_cal_k(16): what the
+# live ladder adds to the switching point, the reference pair's weight in it (issue 20: the
+# signal pair's gates sit at the held common mode, the reference pair's at the ladder's, so that
+# rp - rn moves the switching point by less than itself).
+LIVE_W0 = 0.8        # the start's guess of the weight; SAR_FIRST's +-64 mV covers 0.2 to 1.4 of
+                     # comparators 1 and 7's 108 mV (issue 20's review: 0.62 to 0.88 at ff to ss)
+
+
+def live_thresholds(ctx, run, cm, comp, thr_ladder):
+    """The switching points of the 14 comparators at code 16 with their ladders live (fit_live,
+    fit_live3 if needed) and the model's thresholds from them (sp_live - sp_cal(16), comp the
+    fit_comp data at the same common mode cm, thr_ladder fit_th's seven r_k - r_(8-k))."""
+    comps = lane_comparators(1)
+    codes = list(comp["codes"])
+    j16 = codes.index(16)
+    cal16 = np.array(comp["sp"], float)[:, j16]
+    thr_ladder = [float(v) for v in thr_ladder]
+    if len(thr_ladder) != 7:
+        raise FitDeckError(f"live_thresholds: {len(thr_ladder)} ladder thresholds, not 7")
+
+    def centre(i, _j):
+        return float(cal16[i] + LIVE_W0 * thr_ladder[comps[i][2] - 1])
+    todo = [(i, j16) for i in range(len(comps))]
+    title = ("switching points of the 14 comparators at code 16 with their ladders live "
+             "(cal low)")
+    got = static_searches(ctx, run, cm, comps, codes, todo, SAR_FIRST, centre, "fit_live",
+                          cal=False, title=title)
+    sp = np.full(len(comps), np.nan)
+    err = np.full(len(comps), np.nan)
+    miss = []
+    for (i, _j), res in got.items():
+        if res is not None and res[1] <= SP_MAX_ERROR:
+            sp[i], err[i] = res
+        else:
+            miss.append((i, j16))
+    if miss:
+        got = static_searches(ctx, run, cm, comps, codes, miss, SAR_WIDE, centre, "fit_live3",
+                              cal=False, title=title + ", searched again over +-255.5 mV")
+        for (i, _j), res in got.items():
+            if res is None or res[1] > SP_MAX_ERROR:
+                raise FitDeckError(f"comparator {comps[i][0]} with its ladder live: no switching "
+                                   f"point within +-{SP_MAX_ERROR * 1e3:.0f} mV after fit_live "
+                                   f"and fit_live3 ({res})")
+            sp[i], err[i] = res
+    thr = sp - cal16
+    nominal = np.array([thr_ladder[c[2] - 1] for c in comps])
+    weight = [float(a / b) if abs(b) > 1e-6 else float("nan") for a, b in zip(thr, nominal)]
+    return {
+        "sp_live": sp.tolist(), "error_live": err.tolist(), "sp_cal16": cal16.tolist(),
+        "thr": thr.tolist(), "thr_ladder": nominal.tolist(), "weight": weight, "cm": cm,
+        "again": len(miss),
+        "from": (f"fit_live.sp: ngspice transient ({STEP} step) of the 14 comparators with seed-1 "
+                 f"mismatch at code 16, each bank's seven on one ladder with its taps live (cal "
+                 f"low), clocked as in fit_comp, inputs at {cm:.4f} V common mode; static search "
+                 f"from fit_comp's code-16 point plus {LIVE_W0:g} x r_k - r_(8-k), +-64 mV"
+                 + (f", {len(miss)} again over +-255.5 mV (fit_live3)" if miss else "")
+                 + f"; bracketed to +-{1e3 * float(np.max(err)):.2f} mV at worst; threshold = "
+                 f"this point less fit_comp's at code 16 (ladder in calibration)"),
+    }
 
 
 def comparators_of_seeds(ctx, run, cm, seeds, main_tag, redo_tag, codes=TRIM_CODES,
@@ -1323,7 +1399,8 @@ def side_by_side(jobs):
 
 def _th_then_comp(ctx, run, cm_buf):
     th = th_gain(ctx, run, cm_buf)
-    return th, comparators(ctx, run, th["cm_hold"])
+    comp = comparators(ctx, run, th["cm_hold"])
+    return th, comp, live_thresholds(ctx, run, th["cm_hold"], comp, th["thr"])
 
 
 def deck_context(header, netlist, corner):
@@ -1352,7 +1429,7 @@ def simulate(wdir, header, netlist, corner):
     cap = capacitances(ctx, run)
     ac = frontend_ac(ctx, run, cap["c_comp_side"])
     # after fit_ac the decks depend on one another only in th -> comp: the rest side by side
-    dc, ctle_ls, pulse, (th, comp) = side_by_side([
+    dc, ctle_ls, pulse, (th, comp, live) = side_by_side([
         lambda: buffer_dc(ctx, run, ac["cm_ctle"], cap["c_comp_side"]),
         lambda: frontend_ctle(ctx, run, ac["cm_pad"], cap["c_comp_side"]),
         lambda: pad_pulse(ctx, run, cap["c_comp_side"]),
@@ -1370,6 +1447,7 @@ def simulate(wdir, header, netlist, corner):
         "corner": corner, "vdd": ctx["vdd"], "temp": ctx["temp"], "wire_th": ctx["wire_th"],
         "header": header, "netlist": netlist, "wdir": wdir,
         "ui": UI, "ts": TS,
-        "ac": ac, "cap": cap, "dc": dc, "ctle_ls": ctle_ls, "pulse": pulse, "th": th, "comp": comp, "noise": noise,
+        "ac": ac, "cap": cap, "dc": dc, "ctle_ls": ctle_ls, "pulse": pulse, "th": th, "comp": comp, "live": live,
+        "noise": noise,
         "cpu": dict(run.cpu),
     }

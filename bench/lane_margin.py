@@ -2,18 +2,21 @@
 
 For each bit that the logic's PRBS checker counted:
   - the held differential voltage of its bank's track-and-hold (v(tha_p) - v(tha_n) or thb)
-    at the 50 % rise of that bank's comparator clock (ckc_a / ckc_b), the instant at which the
-    StrongARMs fire: the same instant at which bench/fit_decks.py's fit_th reads the held value
-    for the model's th_gain;
+    where the deciding comparator decides: its mean over that comparator's integration window
+    at the edge (decision_windows(): from its tail's turn-on until its latch takes over, read
+    from its own xp, xn, on, op as fit_decks._noise_inputs reads comparator 4 of fit_th; the
+    comment before INT_START says why), not at the 50 % rise of the bank's comparator clock
+    (ckc_a / ckc_b), the instant at which fit_th reads the held value for th_gain and at which
+    this figure was read before issue 20 (margin_edge50_mv);
   - the comparator that decides it under the logic's DFE (rtl/rafter_dfe.sv): with the taps as
     the registers hold them and the logic's own two previous decisions d1, d2 (s = 2 d - 1),
     the decision is code >= K, K = clamp(floor(4.5 + h1 s1 + h2 s2), 0, 8); on a thermometer
     code, code >= K is comparator K's own decision (K = 1..7; K = 0 or 8 decide without any
     comparator, and such a bit has no distance);
-  - that comparator's threshold: its ladder threshold r_K - r_(8-K) plus its offset at the
-    logic's trim code, as the fit of the same corner found them (the model's level
-    thr + sp(trim), model/ami/rafter_rx.cpp: thr from fit_th's operating point, sp linear between fit_comp's
-    switching points at TRIM_CODES, seed-1 mismatch as in the lane);
+  - that comparator's threshold: the model's level thr + sp(trim) (model/ami/rafter_rx.cpp) as
+    the fit of the same corner found it: thr from fit_live (its switching point at code 16
+    with the ladder live less that with the ladder in calibration), sp linear between
+    fit_comp's switching points at TRIM_CODES, seed-1 mismatch as in the lane;
   - the signed distance (held - threshold) x (2 b - 1), b the sent bit: positive when the held
     voltage is on the side of the right decision.
 margin_mv is the smallest signed distance over the counted bits, in mV at the comparator inputs
@@ -24,8 +27,12 @@ step (margin_codes_mv, printed by the lane bench).
 
 Each bank's codes are matched to its comparator clock edges by the offset at which the code
 predicted from the held voltage and the fit's levels (the number of the bank's seven levels
-below it) is nearest the captured code on average, clear of every other offset; at that offset
-the codes must agree on the comparators that decide bits under the DFE (match_edges()).
+below each comparator's own held value) is nearest the captured code on average, clear of every
+other offset; at that offset the codes must agree on the comparators that decide bits under the
+DFE (match_edges()). At that offset each comparator's edge in the lane's codes (code_edge(): the
+held value at which code >= k changes) is set against its level in the model:
+margin_edge_{a,b}{1,2,6,7}_mv, the largest margin_edge_outer_max_mv (signoff/pending's
+model_outer_levels; aim 3 mV).
 
 SAVES are the lane deck's vectors that this module reads beyond the ladder taps.
 """
@@ -130,8 +137,12 @@ def signed_margins(held, bank, k, bits, lv):
 
 
 def predicted_codes(held, lv_bank):
-    """Thermometer count: how many of a bank's seven levels lie below each held voltage."""
-    return np.sum(np.asarray(held, float)[:, None] > np.asarray(lv_bank, float)[None, :], axis=1)
+    """Thermometer count: how many of a bank's seven levels lie below each held voltage (held
+    one value an edge, or (edges, 7): each comparator's own value)."""
+    h = np.asarray(held, float)
+    if h.ndim == 1:
+        h = h[:, None]
+    return np.sum(h > np.asarray(lv_bank, float)[None, :], axis=1)
 
 
 def match_edges(codes_bank, held_edges, lv_bank, clip=None):
@@ -166,6 +177,87 @@ def match_edges(codes_bank, held_edges, lv_bank, clip=None):
                           f"at no clear offset (best {full:.2f} codes apart on average at {j}, "
                           f"{diff:.2f} on the comparators that decide, next {runner:.2f})")
     return j, diff, runner, share, full
+
+
+# The decision instant: a StrongARM weighs its input while it integrates, from the moment its
+# tail current starts (the mean of xp and xn INT_START x vdd below its reset level) until the
+# latch takes over (the mean of on and op REGEN_DROP x vdd below its level then), as
+# bench/fit_decks.py's _noise_inputs reads comparator 4 of fit_th for the noise estimate. The
+# pair's current difference is integrated over that window (fit_decks.noise_estimate: v_P - v_N
+# = gm v T / C), so the held value that the comparator decides on is the held differential's
+# mean over its own window at that edge; the fit's switching points are measured with ideal,
+# steady inputs, for which the mean is the input itself. The held node keeps moving after the
+# comparator clock (the hold edge's step and the comparators' kick-back: issue 20's review, the
+# held differential 0.958 of its value at the clock's 50 % rise 5 ps later), so the value at the
+# 50 % rise (the figure before issue 20, margin_edge50_mv) is not what the comparator weighs.
+INT_START = 0.02
+REGEN_DROP = 1.0 / 3.0
+WINDOW_SPAN = (-20e-12, 40e-12)   # searched around each clock 50 % rise
+WINDOW_GRID = 0.05e-12
+OUTER = (1, 2, 6, 7)               # the outer comparators of a bank (model_outer_levels)
+
+
+def decision_windows(w, bank, k, edges, vdd):
+    """(start, end) arrays: comparator k of bank's integration window at each clock edge (NaN
+    where its nodes show none), read from v(xlane.xf{bank}.xc{k}.{xp,xn,on,op})."""
+    names = [f"v(xlane.xf{bank}.xc{k}.{x})" for x in COMP_NODES]
+    miss = [n for n in names if n not in w]
+    if miss:
+        raise MarginError(f"decision_windows: vectors missing: {', '.join(miss)}")
+    t = w["time"]
+    xm = 0.5 * (w[names[0]] + w[names[1]])
+    om = 0.5 * (w[names[2]] + w[names[3]])
+    g = np.arange(WINDOW_SPAN[0], WINDOW_SPAN[1], WINDOW_GRID)
+    start = np.full(len(edges), np.nan)
+    end = np.full(len(edges), np.nan)
+    for e, tf in enumerate(edges):
+        ge = tf + g
+        if ge[0] < t[0] or ge[-1] > t[-1]:
+            continue
+        x = np.interp(ge, t, xm)
+        o = np.interp(ge, t, om)
+        i0 = np.nonzero(x < x[0] - INT_START * vdd)[0]
+        i1 = np.nonzero(o < o[0] - REGEN_DROP * vdd)[0]
+        if len(i0) and len(i1) and i1[0] > i0[0]:
+            start[e], end[e] = ge[i0[0]], ge[i1[0]]
+    return start, end
+
+
+def window_means(t, v, start, end, n=41):
+    """The mean of v over each window [start, end] (NaN where the window is NaN)."""
+    out = np.full(len(start), np.nan)
+    ok = np.isfinite(start) & np.isfinite(end)
+    if np.any(ok):
+        q = np.linspace(0.0, 1.0, n)
+        tq = start[ok, None] + (end[ok] - start[ok])[:, None] * q[None, :]
+        out[ok] = np.trapezoid(np.interp(tq, t, v), q, axis=1)
+    return out
+
+
+def code_edge(held, above):
+    """The held value at which a comparator's decisions change, from (held, decided 1) pairs:
+    the interval of thresholds that misclassify the fewest pairs (the span of all such
+    intervals if several tie). Returns (middle, half-width, pairs misclassified) or NaNs when
+    the pairs hold no decision of one kind."""
+    h = np.asarray(held, float)
+    y = np.asarray(above, bool)
+    ok = np.isfinite(h)
+    h, y = h[ok], y[ok]
+    if not y.any() or y.all():
+        return float("nan"), float("nan"), 0
+    o = np.argsort(h, kind="stable")
+    h, y = h[o], y[o]
+    # a threshold between sorted values i - 1 and i (i = 0..n): errors = 1s below + 0s above
+    ones_below = np.concatenate([[0], np.cumsum(y)])
+    zeros_above = np.concatenate([[0], np.cumsum(~y)])
+    zeros_above = zeros_above[-1] - zeros_above
+    err = ones_below + zeros_above
+    best = np.nonzero(err == err.min())[0]
+    lo = h[best[0] - 1] if best[0] > 0 else -np.inf
+    hi = h[best[-1]] if best[-1] < len(h) else np.inf
+    if not (np.isfinite(lo) and np.isfinite(hi)):
+        return float("nan"), float("nan"), int(err.min())
+    return float(0.5 * (lo + hi)), float(0.5 * (hi - lo)), int(err.min())
 
 
 def crossings(t, v, level):
@@ -204,15 +296,41 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
     for b, name in enumerate(BANKS):
         edges = crossings(t, w[f"v(xlane.ckc_{name})"], vdd / 2)
         vd = w[f"v(xlane.th{name}_p)"] - w[f"v(xlane.th{name}_n)"]
-        held = np.interp(edges, t, vd)
+        held50 = np.interp(edges, t, vd)
+        # each comparator's decision window at each edge, and the held value it weighs there
+        # (its window's mean) and at the window's end
+        win = [decision_windows(w, name, k, edges, vdd) for k in range(1, 8)]
+        held_k = np.array([window_means(t, vd, *win[k - 1]) for k in range(1, 8)]).T
+        end_k = np.array([np.where(np.isfinite(win[k - 1][1]),
+                                   np.interp(np.nan_to_num(win[k - 1][1]), t, vd), np.nan)
+                          for k in range(1, 8)]).T                             # (edges, 7)
+        no_win = ~np.isfinite(held_k)
+        # the match takes the 50 % value where a comparator shows no window (counted)
+        held_match = np.where(no_win, held50[:, None], held_k)
         # the lane's own ladder thresholds r_k - r_(8-k) at each edge
         taps = np.array([np.interp(edges, t, w[f"v(xlane.xf{name}.r{k})"]) for k in range(1, 8)])
         thr_lane = np.array([taps[k - 1] - taps[7 - k] for k in range(1, 8)]).T    # (edges, 7)
         mine = np.arange(b, len(lane_codes), 2)
         lvb = lv[b * PER_BANK:(b + 1) * PER_BANK]
-        j, diff, runner, share, full = match_edges(lane_codes[mine], held, lvb, clip)
-        nb[b] = {"edges": edges, "held": held, "thr_lane": thr_lane, "j": j, "share": share,
-                 "diff": diff, "runner": runner, "full": full,
+        j, diff, runner, share, full = match_edges(lane_codes[mine], held_match, lvb, clip)
+        # each comparator's edge in the lane's codes: the held value at which code >= k
+        # changes, over the bank's codes matched to their edges, at the decision instant and at
+        # the clock's 50 % rise
+        cb = lane_codes[mine]
+        ei = np.arange(len(cb)) + j
+        okc = (ei >= 0) & (ei < len(edges))
+        edge_fit = {}
+        for k in range(1, 8):
+            above = cb[okc] >= k
+            edge_fit[k] = {"dec": code_edge(held_k[ei[okc], k - 1], above),
+                           "edge50": code_edge(held50[ei[okc]], above),
+                           "level": float(lvb[k - 1])}
+        starts = np.array([x[0] - edges for x in win]).T
+        ends = np.array([x[1] - edges for x in win]).T
+        nb[b] = {"edges": edges, "held": held_k, "held50": held50, "held_end": end_k,
+                 "thr_lane": thr_lane, "j": j, "share": share, "no_window": int(no_win.sum()),
+                 "diff": diff, "runner": runner, "full": full, "edge_fit": edge_fit,
+                 "win_start": starts, "win_end": ends,
                  "shifted": {dt: np.interp(edges + dt, t, vd) for dt in SHIFTS}}
     n_cnt = len(counted)
     bank = counted % 2
@@ -226,13 +344,16 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
     lat = code_times[counted] - t_fire
     if np.any(lat <= 0):
         raise MarginError("a code was captured before its comparators fired: edges mismatched")
-    held = np.array([nb[b]["held"][e] for b, e in zip(bank, edge_i)])
+    held50 = np.array([nb[b]["held50"][e] for b, e in zip(bank, edge_i)])
     if any(c - q not in dec for c in counted for q in (0, 1, 2)):
         raise MarginError("the logic's decisions of a counted bit or of the two before it are "
                           "missing")
     d1 = np.array([dec[c - 1] for c in counted])
     d2 = np.array([dec[c - 2] for c in counted])
     k = dfe_k(h1, h2, d1, d2)
+    kk = np.clip(k, 1, PER_BANK) - 1
+    held = np.array([nb[b]["held"][e, q] for b, e, q in zip(bank, edge_i, kk)])
+    held_end = np.array([nb[b]["held_end"][e, q] for b, e, q in zip(bank, edge_i, kk)])
     codes = lane_codes[counted]
     d_now = np.array([dec[c] for c in counted])
     if np.any((codes >= k).astype(int) != d_now):
@@ -242,7 +363,12 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
     if not np.any(inside):
         raise MarginError("no counted bit is decided by a comparator (K = 0 or 8 throughout)")
     sel = np.nonzero(inside)[0]
+    if not np.all(np.isfinite(held[sel])):
+        raise MarginError(f"{int(np.sum(~np.isfinite(held[sel])))} counted bits' deciding "
+                          f"comparators show no integration window at their edge")
     m, level = signed_margins(held[sel], bank[sel], k[sel], sent[sel], lv)
+    m50 = signed_margins(held50[sel], bank[sel], k[sel], sent[sel], lv)[0]
+    m_end = signed_margins(held_end[sel], bank[sel], k[sel], sent[sel], lv)[0]
     # the same against the lane's own ladder taps at the edge (the fit's offsets)
     lv_lane = np.tile(lv, (len(sel), 1))
     for ii, s in enumerate(sel):
@@ -250,7 +376,7 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
         lv_lane[ii, b * PER_BANK:(b + 1) * PER_BANK] = (nb[b]["thr_lane"][e]
                                                        + off[b * PER_BANK:(b + 1) * PER_BANK])
     m_lane, _ = signed_margins(held[sel], bank[sel], k[sel], sent[sel], lv_lane)
-    # the same with the held voltage read SHIFTS before and after the edge
+    # the same with the held voltage read SHIFTS before and after the edge (the 50 % rise)
     m_shift = {}
     for dt in SHIFTS:
         h = np.array([nb[b]["shifted"][dt][e] for b, e in zip(bank, edge_i)])
@@ -266,7 +392,34 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
     thr_dev = max(float(np.max(np.abs(nb[b]["thr_lane"]
                                       - thr[b * PER_BANK:(b + 1) * PER_BANK][None, :])))
                   for b in (0, 1))
+    # each outer comparator's level (the fit's) against its edge in the lane's codes
+    edge_figs = {}
+    dist = {"dec": [], "edge50": []}
+    half = []
+    for b, name in enumerate(BANKS):
+        for kq in OUTER:
+            ef = nb[b]["edge_fit"][kq]
+            for inst in ("dec", "edge50"):
+                d = ef["level"] - ef[inst][0]
+                dist[inst].append(abs(d))
+                if inst == "dec":
+                    edge_figs[f"margin_edge_{name}{kq}_mv"] = d * 1e3
+                    half.append(ef[inst][1])
+    def _max(v):
+        v = np.asarray(v, float)
+        return float(np.max(v)) if np.all(np.isfinite(v)) else float("nan")
+    edge_figs["margin_edge_outer_max_mv"] = _max(dist["dec"]) * 1e3
+    edge_figs["margin_edge_outer_max_edge50_mv"] = _max(dist["edge50"]) * 1e3
+    edge_figs["margin_edge_bracket_max_mv"] = _max(half) * 1e3
+    ws = np.concatenate([nb[b]["win_start"].ravel() for b in (0, 1)])
+    we = np.concatenate([nb[b]["win_end"].ravel() for b in (0, 1)])
     figs = {"margin_mv": float(m[i]) * 1e3,
+            "margin_edge50_mv": float(np.min(m50)) * 1e3,
+            "margin_int_end_mv": float(np.min(m_end)) * 1e3,
+            "margin_window_start_ps": float(np.nanmean(ws)) * 1e12,
+            "margin_window_end_ps": float(np.nanmean(we)) * 1e12,
+            "margin_no_window": nb[0]["no_window"] + nb[1]["no_window"],
+            **edge_figs,
             "margin_lane_taps_mv": float(np.min(m_lane)) * 1e3,
             "margin_early_mv": m_shift[SHIFTS[0]] * 1e3,
             "margin_late_mv": m_shift[SHIFTS[1]] * 1e3,

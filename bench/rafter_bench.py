@@ -171,9 +171,9 @@ def blocks(ctx, figures):
     for line in prov:
         say(line)
     # the blocks' own margins (issue 14), each a small deck of its module: rx_buf's current,
-    # gain, bandwidth and compression; the comparator's regeneration and input load; setup and
-    # hold slack of the demultiplexers' and divider's TSPC stages; the track-and-holds' overlap,
-    # held fractions and the buffer's jump
+    # gain, bandwidth and compression; setup and hold slack of the demultiplexers' and divider's
+    # TSPC stages; the track-and-holds' overlap, held fractions and the buffer's jump; the
+    # comparator's regeneration and input load after the fit (at its held common mode)
     import buf_margin
     import comp_margin
     import th_margin
@@ -181,8 +181,6 @@ def blocks(ctx, figures):
     for measure in (
             lambda: buf_margin.measure(os.path.join(ctx["dir"], "buf"), ctx["header"],
                                        ctx["netlist"]),
-            lambda: comp_margin.measure(os.path.join(ctx["dir"], "comp"), ctx["header"],
-                                        ctx["netlist"]),
             lambda: tspc_margin.measure(ctx, os.path.join(ctx["dir"], "tspc")),
             lambda: th_margin.measure(ctx, os.path.join(ctx["dir"], "th_margin"))):
         fig, prov = measure()
@@ -201,6 +199,15 @@ def blocks(ctx, figures):
     say("channel_il_db and channel_pulse_error_pct: bench/channel_check.py, ngspice AC and "
         "transient of bench/channel.sp between matched 50 ohm ports (plot channel/channel_loss.png)")
     loop = corner_model(ctx, figures)
+    # the comparator's regeneration and input load at the held common mode of this corner's
+    # own circuit (the fit's fit_th), and the reference weights of the fit's fit_live
+    fig, prov = comp_margin.measure(os.path.join(ctx["dir"], "comp"), ctx["header"],
+                                    ctx["netlist"], loop["cm_hold"], loop["live"])
+    for k, v in fig.items():
+        figures[k] = v
+        out(k, v)
+    for line in prov:
+        say(line)
     # the model just fitted against the transistors at a short channel (front end only), where
     # the review found its largest error (bench/reach_frontend.py)
     import reach_frontend
@@ -873,6 +880,16 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
     plots(ctx, w, vbuf, bits, comp, d_best, wdir)
 
 
+def edge_inner(detail):
+    """(bank, k, mV) of the inner comparators' level less edge (bench/lane_margin.py)."""
+    out = []
+    for b, name in enumerate(lane_margin.BANKS):
+        for k in (3, 4, 5):
+            ef = detail["banks"][b]["edge_fit"][k]
+            out.append((name, k, 1e3 * (ef["level"] - ef["dec"][0])))
+    return out
+
+
 def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2, loop,
                     wdir=None):
     """margin_mv and its companions from bench/lane_margin.py: each counted bit's held voltage
@@ -890,21 +907,31 @@ def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1,
                                     lane_codes, code_times, counted, lag, dec, bits, h1, h2,
                                     loop["ami"], trims)
         lv, thr, off = lane_margin.fit_levels(loop["ami"], trims)
-        figs, worst, _ = lane_margin.lane_margin(w, vdd, lane_codes, code_times, counted, lag,
-                                                 dec, bits, h1, h2, thr, off)
+        figs, worst, figs_detail = lane_margin.lane_margin(w, vdd, lane_codes, code_times,
+                                                           counted, lag, dec, bits, h1, h2,
+                                                           thr, off)
     except (lane_margin.MarginError, ValueError, OSError) as e:
         raise BenchError(f"the decision margin failed: {e}") from None
     bank = "ab"[worst["bank"]]
     notes = [
         f"margin_mv: smallest over the {figs['margin_bits']:.0f} counted bits decided by a "
         f"comparator of (held - threshold) x (2 b - 1), b the sent bit, in mV at the comparator "
-        f"inputs: held = v(xlane.th{{a,b}}_p) - v(xlane.th{{a,b}}_n) at the 50 % rise of its "
-        f"bank's comparator clock v(xlane.ckc_{{a,b}}) (the instant of the fit's th_gain); the "
-        f"comparator is K = clamp(floor(4.5 + h1 s1 + h2 s2), 0, 8) of rtl/rafter_dfe.sv from "
+        f"inputs: held = v(xlane.th{{a,b}}_p) - v(xlane.th{{a,b}}_n) where the comparator "
+        f"decides: its mean over the deciding comparator's own integration window at that edge "
+        f"(from its tail's turn-on, xp/xn {lane_margin.INT_START:g} vdd down, until its latch "
+        f"takes over, on/op {lane_margin.REGEN_DROP:.3g} vdd down; v(xlane.xf{{a,b}}.xcK.*); "
+        f"{figs['margin_window_start_ps']:.1f} to {figs['margin_window_end_ps']:.1f} ps after "
+        f"the clock's 50 % rise on average, {figs['margin_no_window']:.0f} edges of a "
+        f"comparator without a window): a StrongARM integrates its pair's current difference "
+        f"over that window, and the fit's switching points are of steady inputs; "
+        f"margin_edge50_mv: the same at the 50 % rise of the bank's comparator clock (the "
+        f"figure before issue 20); margin_int_end_mv: at the window's end; the comparator is "
+        f"K = clamp(floor(4.5 + h1 s1 + h2 s2), 0, 8) of rtl/rafter_dfe.sv from "
         f"the logic's own two previous decisions (decision = code >= K, comparator K's own on a "
-        f"thermometer code); its threshold = the fit's ladder threshold r_K - r_(8-K) (fit_th's "
-        f"operating point) plus its switching point at the logic's trim (fit_comp, seed-1 "
-        f"mismatch, linear between its trim codes), read from {loop['ami']}",
+        f"thermometer code); its threshold = the model's thr_K (fit_live: its switching point "
+        f"at code 16 with the ladder live less that in calibration) plus its switching point at "
+        f"the logic's trim (fit_comp, seed-1 mismatch, linear between its trim codes), read "
+        f"from {loop['ami']}",
         f"margin_mv at sent bit {worst['bit']} (code index {worst['code_index']}, sent "
         f"{worst['sent']}, code {worst['code']}, decided {worst['decision']}), bank {bank}, "
         f"comparator {worst['comparator']} (trim index {worst['index']}, trim "
@@ -926,10 +953,19 @@ def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1,
         f"(margin_match_codes_a/b) {figs['margin_match_codes_a']:.2f} and "
         f"{figs['margin_match_codes_b']:.2f}; all seven equal for "
         f"{figs['margin_match_a']*100:.1f} % and {figs['margin_match_b']*100:.1f} % of the "
-        f"codes: the outer comparators switch inside the fit's levels at the edge); fire to capture {figs['margin_fire_to_capture_min_ps']:.0f} to "
+        f"codes); fire to capture {figs['margin_fire_to_capture_min_ps']:.0f} to "
         f"{figs['margin_fire_to_capture_max_ps']:.0f} ps; margin_against_decision_bits: counted "
         f"bits whose held voltage was on the other side of the fit's threshold than the "
         f"decision made; margin_no_comparator_bits: counted bits with K = 0 or 8 (no distance)",
+        f"margin_edge_{{a,b}}{{1,2,6,7}}_mv: each outer comparator's level in the model (its "
+        f"threshold plus its offset at the trim) less its edge in the lane's codes: the held "
+        f"value at its decision instant at which code >= k changes over the bank's codes "
+        f"matched to their edges (the middle of the interval of thresholds that misclassify the "
+        f"fewest codes; its largest half-width margin_edge_bracket_max_mv); "
+        f"margin_edge_outer_max_mv the largest |distance| (aim 3 mV: signoff/pending "
+        f"model_outer_levels), margin_edge_outer_max_edge50_mv the same with the held value at "
+        f"the clock's 50 % rise; inner comparators' distances (a, b): "
+        + ", ".join(f"{b}{k} {d:+.2f}" for b, k, d in edge_inner(figs_detail)) + " mV",
     ]
     return figs, notes
 

@@ -510,6 +510,17 @@ def comparator_params(comp):
             "trim_sp": [float(v) for v in sp.reshape(-1)]}
 
 
+def live_thr(sim):
+    """The model's 14 thresholds (index as trim_o) from fit_live: sp_live - sp_cal(16)."""
+    live = sim.get("live")
+    if not live or "thr" not in live:
+        raise FitError("the fit has no switching points with the ladder live (fit_live)")
+    thr = np.asarray(live["thr"], float)
+    if thr.shape != (14,) or not np.all(np.isfinite(thr)):
+        raise FitError("fit_live: 14 finite thresholds expected")
+    return [float(v) for v in thr]
+
+
 def fit(sim):
     """The Model_Specific parameters of the README, in its names (dict)."""
     ts = float(sim["ts"])
@@ -524,7 +535,11 @@ def fit(sim):
     y = np.array(sim["dc"]["y"])
     if np.any(np.diff(x) <= 0):
         raise FitError("the buffer's DC sweep is not rising in its input")
-    thr = list(sim["th"]["thr"]) * 2
+    # each comparator's threshold as the lane's live ladder puts it: its switching point at code
+    # 16 with the ladder live less the same with the ladder in calibration (fit_live), not the
+    # ladder's r_k - r_(8-k) at weight 1 (the reference pair weighs less than 1 where its gates
+    # sit at another common mode than the signal pair's: issue 20)
+    thr = live_thr(sim)
     bank, ctle_ls_info = fit_ctle_bank(sim["ctle_ls"], ctle_ir, ts)
     return {
         "corner": f"{sim['corner']} wire_th={float(sim['wire_th']):g}",
@@ -886,6 +901,33 @@ def bank_checks(cl):
     ]
 
 
+def live_checks(live, thr_ladder, cpu):
+    """check()'s figures of fit_live: the model's DFE step against the ladder's, its largest
+    threshold, the deck's CPU (the reference weights: bench/comp_margin.py reference_weights,
+    printed by the blocks bench)."""
+    figs = []
+    thr = np.asarray(live["thr"], float).reshape(2, 7)
+    # the logic's DFE moves the decision by one comparator about the middle: K 4 to 5 or 3
+    step = float(np.mean((thr[:, 4] - thr[:, 2]) / 2))
+    step_l = float((thr_ladder[4] - thr_ladder[2]) / 2)
+    mean_step = float(np.mean((thr[:, 6] - thr[:, 0]) / 6))
+    figs += [
+        ("dfe_step_mv", 1e3 * step,
+         f"the model's one-code shift of the DFE's decision about the middle: (thr_5 - thr_3) / 2 "
+         f"of fit_live's thresholds, mean of banks a and b (a {1e3 * (thr[0, 4] - thr[0, 2]) / 2:.2f},"
+         f" b {1e3 * (thr[1, 4] - thr[1, 2]) / 2:.2f} mV); the ladder's own "
+         f"(r_5 - r_3) / 2 at weight 1 {1e3 * step_l:.2f} mV; the model's mean step over the "
+         f"bank (thr_7 - thr_1) / 6 {1e3 * mean_step:.2f} mV (its lsb: the feedback wave's unit)"),
+        ("live_thr_max_mv", 1e3 * float(np.max(np.abs(thr))),
+         "largest |threshold| of the model (comparators 1 and 7, fit_live): thresholds a "
+         + " ".join(f"{1e3 * v:.1f}" for v in thr[0]) + ", b "
+         + " ".join(f"{1e3 * v:.1f}" for v in thr[1]) + " mV"),
+        ("live_cpu_s", float(sum(v for k, v in cpu.items() if k.startswith("fit_live"))),
+         "ngspice CPU seconds that fit_live (and fit_live3 if it ran) add to the fit"),
+    ]
+    return figs
+
+
 def check(sim, params):
     """Figures of the fit and what each was computed from: list of (name, value, from)."""
     out = []
@@ -970,6 +1012,7 @@ def check(sim, params):
     out += [("lsb_mv", 1e3 * float(np.mean(np.diff(thr))),
              f"mean step of the ladder thresholds r_k - r_(8-k) at fit_th's operating point "
              f"(cal low): {' '.join(f'{1e3 * v:.1f}' for v in thr)} mV")]
+    out += live_checks(sim["live"], thr, sim["cpu"])
     codes = params["trim_codes"]
     sp = np.array(params["trim_sp"]).reshape(14, len(codes))
     j16 = codes.index(16)
@@ -1069,7 +1112,7 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
         print(f"from: {src}")
     print(f"from: wrote {ami} and {ch}; decks and logs in {run}")
-    for part in ("ac", "cap", "dc", "ctle_ls", "pulse", "th", "comp"):
+    for part in ("ac", "cap", "dc", "ctle_ls", "pulse", "th", "comp", "live"):
         print(f"from: {sim[part]['from']}")
     return 0
 

@@ -54,12 +54,15 @@ def test_no_decision_fails():
 
 
 def test_decks_are_as_documented():
-    deck, saves = comp_margin.regen_deck("H.spice", "N.spice")
+    deck, saves = comp_margin.regen_deck("H.spice", "N.spice", 0.4145)
     assert deck.count(" sa_comp") == len(comp_margin.DV) == 4
     assert "clkbuf nf1=2 nf2=6 nf3=2 nf4=24" in deck and "ref_ladder" in deck
     assert f"tran {comp_margin.STEP} " in deck and len(saves) == 2 + 2 * 4
     assert "Vcal cal 0 {vdd}" in deck
-    cin = comp_margin.cin_deck("H.spice", "N.spice")
+    # the inputs at the common mode given (the held one), not a fixed fraction of vdd
+    assert "Vcm cm 0 0.414500" in deck
+    cin = comp_margin.cin_deck("H.spice", "N.spice", 0.4145)
+    assert "Vcm cm 0 0.414500" in cin
     assert "ac lin 3 " in cin and "Vck ck 0 0" in cin and cin.count(" sa_comp") == 1
 
 
@@ -74,7 +77,8 @@ def test_the_decks_on_transistors_at_tt(tmp_path):
     cells = ["rx_bias", "clkbuf", "ref_ladder", "sa_comp"]
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join((REPO / "spice" / f"{c}.sp").read_text() + "\n" for c in cells))
-    f, prov = comp_margin.measure(str(tmp_path / "run"), header, str(netlist))
+    # at tt's held common mode of issue 20's review (fit_th cm_hold 0.4145 V)
+    f, prov = comp_margin.measure(str(tmp_path / "run"), header, str(netlist), 0.4145)
     print(f)
     assert 1.5 < f["regen_tau_ps"] < 4.0
     assert f["regen_tau_small_ps"] == pytest.approx(f["regen_tau_ps"], rel=0.05)
@@ -82,3 +86,16 @@ def test_the_decks_on_transistors_at_tt(tmp_path):
     assert 10 < f["comp_decide_1mv_ps"] < 40
     assert 0.02 < f["comp_cin_ff"] < 1.0 and 1 < f["comp_energy_fj"] < 20
     assert len(prov) == 2 and all("comp_" in p or "regen" in p for p in prov)
+
+
+def test_reference_weights_from_the_fits_live_thresholds():
+    """ref_weight_36 / _72 / _108: (sp_live - sp_cal16) / (r_k - r_(8-k)) over comparators 3
+    and 5, 2 and 6, 1 and 7 of both banks."""
+    lad = [(k - 4) * 0.036 for k in range(1, 8)] * 2
+    w = {1: 0.70, 2: 0.74, 3: 0.75, 4: 1.0, 5: 0.77, 6: 0.72, 7: 0.72}
+    thr = [lad[i] * w[i % 7 + 1] for i in range(14)]
+    live = {"thr": thr, "thr_ladder": lad, "cm": 0.4145}
+    got = {n: v for n, v, _ in comp_margin.reference_weights(live)}
+    assert got["ref_weight_36"] == pytest.approx(0.76)
+    assert got["ref_weight_72"] == pytest.approx(0.73)
+    assert got["ref_weight_108"] == pytest.approx(0.71)

@@ -252,6 +252,60 @@ def test_comparator_deck_carries_the_plan():
         assert sum(int(x) << b for b, x in enumerate(bits)) == code
 
 
+def test_live_deck_has_its_ladder_live():
+    """fit_live's deck: the same comparators and search, the ladder's cal pin low (its taps
+    r1..r7 live, each comparator k on r_k and r_(8-k)); fit_comp's deck keeps it high."""
+    ctx = {"corner": "tt", "header": "H", "netlist": "N", "vdd": 0.7, "dac_tau": 1.2e-10}
+    comps = fit_decks.lane_comparators()
+    plan = [(16, x * 1e-3, 0.0) for x in fit_decks.SAR_FIRST]
+    live, *_ = fit_decks.comparator_deck(ctx, "t", [comps[:7], comps[7:]], lambda n: plan,
+                                         0.41, "t", cal=False)
+    cal, *_ = fit_decks.comparator_deck(ctx, "t", [comps[:7], comps[7:]], lambda n: plan,
+                                        0.41, "t")
+    assert "Vcal cal 0 0\n" in live and "Vcal cal 0 {vdd}" not in live
+    assert "Vcal cal 0 {vdd}" in cal
+    assert re.search(r"(?m)^Xca2 ip_ca2 in_ca2 g0r2 g0r6 ckc0 ", live)
+    assert re.search(r"(?m)^Xcb7 ip_cb7 in_cb7 g1r7 g1r1 ckc1 ", live)
+
+
+def test_live_thresholds_are_the_live_points_less_the_calibration_points(monkeypatch):
+    """live_thresholds: each comparator's search centred on fit_comp's code-16 point plus
+    LIVE_W0 x its ladder threshold; the threshold is the live point less the code-16 point;
+    a point that the first search misses is searched again over +-255.5 mV."""
+    codes = list(fit_decks.TRIM_CODES)
+    j16 = codes.index(16)
+    rng = np.random.default_rng(2)
+    cal16 = rng.normal(0, 0.02, 14)
+    sp = np.zeros((14, len(codes)))
+    sp[:, j16] = cal16
+    comp = {"codes": codes, "sp": sp.tolist()}
+    lad = [(k - 4) * 0.036 for k in range(1, 8)]
+    weight = 0.75
+    truth = np.array([cal16[i] + weight * lad[i % 7] for i in range(14)])
+    calls = []
+
+    def fake(ctx, run, cm, comps, cds, todo, steps, centre, tag, cal=True, title=""):
+        calls.append((tag, steps, cal, [centre(i, j) for i, j in todo]))
+        assert not cal and all(j == j16 for _, j in todo)
+        # comparator 0 (a1) is missed by the first search
+        return {(i, j): (None if (tag == "fit_live" and i == 0) else (truth[i], 3e-4))
+                for i, j in todo}
+    monkeypatch.setattr(fit_decks, "static_searches", fake)
+    out = fit_decks.live_thresholds({}, None, 0.41, comp, lad)
+    assert [c[0] for c in calls] == ["fit_live", "fit_live3"]
+    assert calls[0][1] == fit_decks.SAR_FIRST and calls[1][1] == fit_decks.SAR_WIDE
+    assert np.allclose(calls[0][3], [cal16[i] + fit_decks.LIVE_W0 * lad[i % 7]
+                                     for i in range(14)])
+    assert np.allclose(out["thr"], truth - cal16)
+    w = np.array(out["weight"])
+    assert np.allclose(w[[0, 1, 2, 4, 5, 6]], weight)
+    assert out["again"] == 1 and "fit_live3" in out["from"]
+    # the model takes these thresholds, not r_k - r_(8-k)
+    assert fit.live_thr({"live": out}) == pytest.approx(list(truth - cal16))
+    with pytest.raises(fit.FitError):
+        fit.live_thr({"th": {"thr": lad}})
+
+
 def test_dac_tau_follows_the_corner():
     tt = fit_decks.dac_tau({"rscale": 1.0, "cscale": 1.0, "cw": 0.15e-15})
     ss = fit_decks.dac_tau({"rscale": 1.15, "cscale": 1.15, "cw": 0.15e-15})
@@ -542,13 +596,15 @@ def test_committed_model_physics(corner):
     assert np.all(np.diff(y) > 0)
     assert abs(np.interp(0.0, x, y)) < 2e-3
     assert 0.4 < (np.interp(0.01, x, y) - np.interp(-0.01, x, y)) / 0.02 < 0.65
-    # sampler: compression below 1, ladder steps of 18 mV x rscale per tap (36 mV x rscale per
-    # threshold) within 10 %, the same for both banks
+    # sampler: compression below 1; each bank's thresholds rise through 0 at comparator 4 in
+    # steps of at most 36 mV x rscale (the ladder's: 18 mV x rscale per tap) plus 10 %, and at
+    # least half of it (fit_live: the ladder's threshold times the reference pair's weight,
+    # 0.62 to 0.88 on issue 20's review's circuits; a model fitted before fit_live has weight 1)
     assert 0.7 < p["th_gain"] < 1.0
-    thr = p["thr"]
-    assert np.allclose(thr[:7], thr[7:])
-    step = np.diff(thr[:7])
-    assert np.all(np.abs(step / (0.036 * RSCALE[corner]) - 1) < 0.1)
+    thr = p["thr"].reshape(2, 7)
+    assert np.all(np.abs(thr[:, 3]) < 3e-3)
+    ratio = np.diff(thr, axis=1) / (0.036 * RSCALE[corner])
+    assert np.all((ratio > 0.5) & (ratio < 1.1))
     # trims: every comparator's switching point falls as its code rises, spans more than
     # 100 mV, and some code brings it within one step of 0 (calibration can toggle it)
     codes = [int(c) for c in p["trim_codes"]]

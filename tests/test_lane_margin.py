@@ -57,6 +57,27 @@ def test_levels_interpolate_the_trim():
     assert np.isclose(lv[0], thr[0])
 
 
+# the synthetic comparators' integration window after each clock rise (ps): xp and xn 0.02 vdd
+# down at 2 + 10 x 0.02 / 0.3 ps, the mean of on and op vdd/3 down at 8 + 9 x (1/3) / 0.5 ps
+WIN = (2.0 + 10 * 0.02 / 0.3, 8.0 + 9 * (1 / 3) / 0.5)
+
+
+def _comparator_nodes(w, t, name, fire):
+    """xp, xn, on, op of the bank's seven comparators: at vdd in reset; from each clock rise
+    tf, xp and xn fall 0.3 vdd over 10 ps from tf + 2 ps, on and op vdd/2 over 9 ps from
+    tf + 8 ps (so that the mean of on and op is vdd/3 down at tf + 14 ps), all back at vdd when
+    the clock falls (tf + 1 UI)."""
+    x = np.zeros_like(t)
+    o = np.zeros_like(t)
+    for tf in fire:
+        on = (t >= tf) & (t < tf + UI)
+        x = np.where(on, np.clip((t - tf - 2e-12) / 10e-12, 0, 1) * 0.3 * VDD, x)
+        o = np.where(on, np.clip((t - tf - 8e-12) / 9e-12, 0, 1) * 0.5 * VDD, o)
+    for k in range(1, 8):
+        for node, v in (("xp", x), ("xn", x), ("on", o), ("op", o)):
+            w[f"v(xlane.xf{name}.xc{k}.{node})"] = VDD - v
+
+
 def _synthetic_lane(nbits=120, h1=1.2, h2=0.4, n_star=77, star_mv=5.0, wrong=False, skip=2):
     """A lane whose held voltages sit 30 to 40 mV on the right side of the deciding comparator's
     threshold, except code n_star at star_mv (on the wrong side if wrong). Code n decides sent
@@ -80,7 +101,7 @@ def _synthetic_lane(nbits=120, h1=1.2, h2=0.4, n_star=77, star_mv=5.0, wrong=Fal
         codes[n] = int(lm.predicted_codes([held[n]], lv[b * 7:b * 7 + 7])[0])
         dec[n] = int(codes[n] >= k)
     # waveforms: the clocks rise linearly over 2 samples, the held nodes step 1 UI before
-    dt = UI / 20
+    dt = UI / 200          # fine enough for the comparators' ps-scale windows
     t_end = (nbits + 2 * skip + 4) * UI
     t = np.arange(0, t_end, dt)
     w = {"time": t}
@@ -99,6 +120,7 @@ def _synthetic_lane(nbits=120, h1=1.2, h2=0.4, n_star=77, star_mv=5.0, wrong=Fal
         w[f"v(xlane.th{name}_n)"] = 0.45 - vd / 2
         for k in range(1, 8):
             w[f"v(xlane.xf{name}.r{k})"] = np.full_like(t, 0.35 + (k - 4) * 0.018)
+        _comparator_nodes(w, t, name, fire)
     code_times = (np.arange(nbits) + 2 * skip + 0.5) * UI + 10 * UI
     counted = np.arange(16, nbits)
     return w, codes, code_times, counted, dec, bits, thr, off, h1, h2
@@ -166,3 +188,61 @@ def test_edge_match_judged_on_the_deciding_comparators():
     bad = np.where(true[j0:j0 + 180] >= 4, 0, codes)
     with pytest.raises(lm.MarginError):
         lm.match_edges(bad, held, lv, clip=(2, 5))
+
+
+def test_decision_windows_are_read_from_the_comparator_nodes():
+    w, codes, ct, counted, dec, bits, thr, off, h1, h2 = _synthetic_lane()
+    figs, _, det = lm.lane_margin(w, VDD, codes, ct, counted, 0, dec, bits, h1, h2, thr, off)
+    assert figs["margin_window_start_ps"] == pytest.approx(WIN[0], abs=0.06)
+    assert figs["margin_window_end_ps"] == pytest.approx(WIN[1], abs=0.06)
+    assert figs["margin_no_window"] == 0
+    # flat held nodes: the decision instant, the window's end and the 50 % rise agree
+    assert figs["margin_edge50_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert figs["margin_int_end_mv"] == pytest.approx(5.0, abs=1e-6)
+    # the codes are the fit's levels' own: each edge's bracket, where the codes cross it, holds
+    # its level; where they do not (no code on one side), no distance
+    seen = 0
+    for b, name in enumerate("ab"):
+        for k in lm.OUTER:
+            ef = det["banks"][b]["edge_fit"][k]
+            mid, half, n_wrong = ef["dec"]
+            d = figs[f"margin_edge_{name}{k}_mv"]
+            if np.isfinite(mid):
+                seen += 1
+                assert n_wrong == 0 and abs(d) <= 1e3 * half + 1e-9
+            else:
+                assert np.isnan(d)
+    assert seen >= 4
+
+
+def test_margin_is_read_where_the_comparator_decides():
+    """The held differential steps 3 mV down 1 ps after each comparator clock rise (as the held
+    node moves after the clock): margin_mv, read over the comparators' integration windows, sees
+    the step; margin_edge50_mv, at the clock's 50 % rise, does not."""
+    w, codes, ct, counted, dec, bits, thr, off, h1, h2 = _synthetic_lane()
+    t = w["time"]
+    for b, name in enumerate("ab"):
+        up = lm.crossings(t, w[f"v(xlane.ckc_{name})"], VDD / 2)
+        step = np.zeros_like(t)
+        for tf in up:
+            step = np.where((t >= tf + 1e-12) & (t < tf + UI), 3e-3, step)
+        w[f"v(xlane.th{name}_p)"] = w[f"v(xlane.th{name}_p)"] - step / 2
+        w[f"v(xlane.th{name}_n)"] = w[f"v(xlane.th{name}_n)"] + step / 2
+    figs, worst, _ = lm.lane_margin(w, VDD, codes, ct, counted, 0, dec, bits, h1, h2, thr, off)
+    s77 = 2 * bits[77] - 1
+    assert figs["margin_edge50_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert figs["margin_mv"] == pytest.approx(5.0 - 3.0 * s77, abs=1e-6)
+    assert figs["margin_int_end_mv"] == pytest.approx(5.0 - 3.0 * s77, abs=1e-6)
+
+
+def test_code_edge_brackets_the_switch():
+    h = np.array([-0.03, -0.01, 0.002, 0.004, 0.02, 0.05])
+    mid, half, n = lm.code_edge(h, h > 0.003)
+    assert (mid, half, n) == (pytest.approx(0.003), pytest.approx(0.001), 0)
+    # one pair on the wrong side: the fewest misclassified
+    y = h > 0.003
+    y[1] = True
+    mid, half, n = lm.code_edge(h, y)
+    assert n == 1 and -0.03 - 1e-12 <= mid - half and mid + half <= 0.004 + 1e-12
+    # no decision of one kind: no edge
+    assert np.isnan(lm.code_edge(h, np.ones(6, bool))[0])
