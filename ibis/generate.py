@@ -645,12 +645,18 @@ def config_params_text(corner, si, ui, name, n):
         ")", ""])
 
 
+DATA_THR_MAX = 5e-3     # V: the data comparators' thresholds (r4 - r4 with the ladder live)
+
+
 def receiver_thresholds():
     """The receiver's decision threshold referred to its pads, at each corner, from the fitted
     model's own parameters (the .ami's values: the comparators as model/ami/rafter_rx.cpp
-    decides with them): the two data comparators (thr 0, one a bank: indices 3 and 10) after
-    trim, each at the code whose switching point is nearest zero (the model's best_trim(),
-    trim_sp interpolated between trim_codes), their residual offsets; the noise at the decision,
+    decides with them): the two data comparators (thr near 0, one a bank: indices 3 and 10)
+    after trim, each at the code whose switching point is nearest zero (the model's
+    best_trim(), trim_sp interpolated between trim_codes), their residual offsets in the data
+    path, thr + sp at that code (thr is 0 in a model fitted before fit_live, and within a few
+    mV of it since: comparator 4's point with the ladder live less that in calibration); the
+    noise at the decision,
     sigma = sqrt(noise_comp^2 + noise_hold^2); the pads' differential DC gain to the comparator
     input, g = sum(ctle_ir) x the buffer's DC slope at 0 x sum(buf_ir) x th_gain. vdiff = (the
     larger residual offset + BER_Q sigma) / g: the pad difference at which the data decision
@@ -666,8 +672,9 @@ def receiver_thresholds():
         thr, codes = nums("thr"), nums("trim_codes")
         sp = nums("trim_sp").reshape(len(thr), len(codes))
         bx, by = nums("buf_x"), nums("buf_y")
-        if len(thr) != 14 or thr[3] != 0 or thr[10] != 0:
-            raise GenerateError(f"{c}: thr {thr}: not 14 with the data comparators at 3 and 10")
+        if len(thr) != 14 or abs(thr[3]) > DATA_THR_MAX or abs(thr[10]) > DATA_THR_MAX:
+            raise GenerateError(f"{c}: thr {thr}: not 14 with the data comparators at 3 and 10 "
+                                f"(within {DATA_THR_MAX * 1e3:g} mV of 0)")
         k0 = int(np.searchsorted(bx, 0.0))
         if not (0 < k0 < len(bx)):
             raise GenerateError(f"{c}: buf_x does not span 0")
@@ -677,7 +684,7 @@ def receiver_thresholds():
         offs = []
         for i in (3, 10):
             spc = np.interp(np.arange(32), codes, sp[i])
-            offs.append(float(spc[int(np.argmin(np.abs(spc)))]))
+            offs.append(float(thr[i] + spc[int(np.argmin(np.abs(spc)))]))
         sigma = math.hypot(float(vals["noise_comp"][c]), float(vals["noise_hold"][c]))
         vdiff = (max(abs(x) for x in offs) + BER_Q * sigma) / g
         out[c] = {"g": g, "offsets": offs, "sigma": sigma, "vdiff": vdiff,

@@ -298,11 +298,13 @@ def test_receiver_thresholds_are_the_fitted_comparators(corner):
     p = AMIParamConfigurator((FITS / f"rafter_rx_{corner}.ami").read_text()).input_ami_params
     nums = lambda k: np.array([float(x) for x in str(p[k]).split()])
     thr, sp = nums("thr"), nums("trim_sp").reshape(14, -1)
-    assert thr[3] == 0 and thr[10] == 0
+    # the data comparators' thresholds: 0 before fit_live, within a few mV of it since
+    assert abs(thr[3]) <= generate.DATA_THR_MAX and abs(thr[10]) <= generate.DATA_THR_MAX
     ctle, bx, by, bir = nums("ctle_ir"), nums("buf_x"), nums("buf_y"), nums("buf_ir")
     g = ctle.sum() * (np.interp(1e-4, bx, by) - np.interp(-1e-4, bx, by)) / 2e-4 * bir.sum() \
         * float(p["th_gain"])
-    offs = [min(np.interp(np.arange(32), nums("trim_codes"), sp[i]), key=abs) for i in (3, 10)]
+    offs = [thr[i] + min(np.interp(np.arange(32), nums("trim_codes"), sp[i]), key=abs)
+            for i in (3, 10)]
     sigma = math.hypot(float(p["noise_comp"]), float(p["noise_hold"]))
     vd = (max(map(abs, offs)) + generate.BER_Q * sigma) / g
     rt = generate.receiver_thresholds()[corner]
