@@ -748,18 +748,39 @@ def th_gain(ctx, run, cm_buf):
     r = [float(w[f"v(xfb.r{k})"][0]) for k in range(1, 8)]
     r_mean = [float(np.mean(w[f"v(xfb.r{k})"][t > fire[1]])) for k in range(1, 8)]
     thr = [r[k - 1] - r[7 - k] for k in range(1, 8)]
+    # where the comparators decide: comparator 4's integration window of each cycle
+    # (_noise_inputs), the held differential's and common mode's means over it; the held node
+    # keeps moving after the clock's 50 % rise (the hold step, the comparators' kick-back)
+    ni = _noise_inputs(w, fire[1:], vdd)
+    vcm = 0.5 * (w["v(thp)"] + w["v(thn)"])
+
+    def wmean(v, a, b):
+        q = np.linspace(a, b, 41)
+        return float(np.trapezoid(np.interp(q, t, v), q) / (b - a))
+    cyc = [c for c, _, _ in ni["win"]]
+    held_dec = np.array([wmean(vd, a, b) for _, a, b in ni["win"]])
+    cm_dec = float(np.mean([wmean(vcm, a, b) for _, a, b in ni["win"]]))
+    gain_dec = float(np.polyfit(x[cyc], held_dec, 1)[0]) if len(cyc) >= 3 else float("nan")
     return {
         "levels": x.tolist(), "held": held[0.0].tolist(),
         "th_gain": slope[0.0], "offset": float(fit0[1]), "resid_rms": float(np.std(resid)),
         "gain_10ps": slope[10e-12], "gain_20ps": slope[20e-12],
         "hold_to_fire_ps": float(1e12 * np.mean(fire - hold)), "cm_hold": cm_hold,
         "taps": r, "taps_mean_running": r_mean, "thr": thr,
-        "noise_inputs": _noise_inputs(w, fire[1:], vdd),
+        "noise_inputs": ni, "cm_decide": cm_dec, "gain_decide": gain_dec,
+        "window_ps": [float(1e12 * np.mean([a - fire[1 + c] for c, a, _ in ni["win"]])),
+                      float(1e12 * np.mean([b - fire[1 + c] for c, _, b in ni["win"]]))],
         "from": (f"fit_th.sp: ngspice transient ({STEP} step) of a th with its clock chain into a "
                  f"flash bank (code 16, cal low) clocked as bank a, {len(x)} levels from ideal "
                  f"sources at {cm_buf:.4f} V common mode; held = v(thp)-v(thn) at the comparator "
                  f"clock's 50 % rise ({1e12 * np.mean(fire - hold):.1f} ps after the th clock's "
-                 f"fall); ladder taps at the operating point (t = 0)"),
+                 f"fall); ladder taps at the operating point (t = 0); where the comparators "
+                 f"decide, comparator 4's integration window ({len(cyc)} cycles, "
+                 f"{1e12 * np.mean([a - fire[1 + c] for c, a, _ in ni['win']]):.1f} to "
+                 f"{1e12 * np.mean([b - fire[1 + c] for c, _, b in ni['win']]):.1f} ps after "
+                 f"that rise): the held nodes' common mode over it {cm_dec:.4f} V (cm_decide; "
+                 f"{cm_hold:.4f} V at the rise, cm_hold) and the held differential's slope over "
+                 f"the levels {gain_dec:.4f} (gain_decide)"),
     }
 
 
@@ -776,8 +797,8 @@ def _noise_inputs(w, fire, vdd):
     dv = vdd / 3
     ids = (np.abs(w["@n.xfb.xc4.nin1[ids]"]) + np.abs(w["@n.xfb.xc4.nrf1[ids]"])
            + np.abs(w["@n.xfb.xc4.ntr1[ids]"]))
-    out = {"t_int": [], "gm_in": [], "gm_rf": [], "gm_tr": [], "q": [], "dv": dv}
-    for tf in fire:
+    out = {"t_int": [], "gm_in": [], "gm_rf": [], "gm_tr": [], "q": [], "dv": dv, "win": []}
+    for n, tf in enumerate(fire):
         g = np.arange(tf - 20e-12, tf + 40e-12, 0.05e-12)
         x = np.interp(g, t, xm)
         o = np.interp(g, t, om)
@@ -788,6 +809,7 @@ def _noise_inputs(w, fire, vdd):
         gw = g[i0[0]:i1[0] + 1]
         mean = lambda v: float(np.mean(np.interp(gw, t, v)))  # noqa: E731
         out["t_int"].append(float(gw[-1] - gw[0]))
+        out["win"].append((n, float(gw[0]), float(gw[-1])))
         out["gm_in"].append(mean(w["@n.xfb.xc4.nin1[gm]"]))
         out["gm_rf"].append(mean(w["@n.xfb.xc4.nrf1[gm]"]))
         out["gm_tr"].append(mean(w["@n.xfb.xc4.ntr1[gm]"]))
@@ -1214,13 +1236,20 @@ def comparators(ctx, run, cm):
 
 # --- the thresholds with the ladder live (fit_live): each of the lane's 14 comparators (seed-1
 # mismatch) at code 16 with its ladder taps live (cal low), in groups of seven on one ladder as
-# in a flash bank, at the same input common mode as fit_comp; a static search from fit_comp's
+# in a flash bank, its inputs at the held nodes' common mode where the comparators decide
+# (fit_th's cm_decide: its mean over comparator 4's integration window, 15 mV under cm_hold at
+# the clock's 50 % rise at tt: the held common mode falls while they integrate, and the
+# reference pair's weight rises as it nears the ladder's; at cm_hold the lane's outer
+# comparators switched 2 to 6 mV outside the thresholds, at cm_decide within 3.3 mV: helper
+# run scratch-cm on the lane run lane-base's waves, issue 20); a static search from fit_comp's
 # code-16 point plus LIVE_W0 times the ladder's own threshold r_k - r_(8-k) (fit_th's operating
 # point), +-64 mV (SAR_FIRST); a point it misses is searched again over +-255.5 mV (SAR_WIDE,
 # fit_live3). The model's threshold of comparator k is then sp_live_k - sp_cal_k(16): what the
 # live ladder adds to the switching point, the reference pair's weight in it (issue 20: the
 # signal pair's gates sit at the held common mode, the reference pair's at the ladder's, so that
-# rp - rn moves the switching point by less than itself).
+# rp - rn moves the switching point by less than itself). sp_cal_k(16) is fit_comp's, at
+# cm_hold: at cm_decide the 14 code-16 points differ from those by -0.75 to +1.25 mV (scratch-cm
+# at tt), an error of the thresholds that a deck more (17 CPU s at tt) would take out; not run.
 LIVE_W0 = 0.8        # the start's guess of the weight; SAR_FIRST's +-64 mV covers 0.2 to 1.4 of
                      # comparators 1 and 7's 108 mV (issue 20's review: 0.62 to 0.88 at ff to ss)
 
@@ -1266,11 +1295,13 @@ def live_thresholds(ctx, run, cm, comp, thr_ladder):
     weight = [float(a / b) if abs(b) > 1e-6 else float("nan") for a, b in zip(thr, nominal)]
     return {
         "sp_live": sp.tolist(), "error_live": err.tolist(), "sp_cal16": cal16.tolist(),
+        "cm_cal": float(comp["cm"]),
         "thr": thr.tolist(), "thr_ladder": nominal.tolist(), "weight": weight, "cm": cm,
         "again": len(miss),
         "from": (f"fit_live.sp: ngspice transient ({STEP} step) of the 14 comparators with seed-1 "
                  f"mismatch at code 16, each bank's seven on one ladder with its taps live (cal "
-                 f"low), clocked as in fit_comp, inputs at {cm:.4f} V common mode; static search "
+                 f"low), clocked as in fit_comp, inputs at {cm:.4f} V common mode (fit_th's "
+                 f"cm_decide; fit_comp's at {float(comp['cm']):.4f} V); static search "
                  f"from fit_comp's code-16 point plus {LIVE_W0:g} x r_k - r_(8-k), +-64 mV"
                  + (f", {len(miss)} again over +-255.5 mV (fit_live3)" if miss else "")
                  + f"; bracketed to +-{1e3 * float(np.max(err)):.2f} mV at worst; threshold = "
@@ -1400,7 +1431,7 @@ def side_by_side(jobs):
 def _th_then_comp(ctx, run, cm_buf):
     th = th_gain(ctx, run, cm_buf)
     comp = comparators(ctx, run, th["cm_hold"])
-    return th, comp, live_thresholds(ctx, run, th["cm_hold"], comp, th["thr"])
+    return th, comp, live_thresholds(ctx, run, th["cm_decide"], comp, th["thr"])
 
 
 def deck_context(header, netlist, corner):

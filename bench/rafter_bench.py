@@ -881,12 +881,13 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
 
 
 def edge_inner(detail):
-    """(bank, k, mV) of the inner comparators' level less edge (bench/lane_margin.py)."""
+    """(bank, k, mV, bracket half-width mV) of the inner comparators' level less edge
+    (bench/lane_margin.py); the eye leaves few held values near them, so the bracket is wide."""
     out = []
     for b, name in enumerate(lane_margin.BANKS):
         for k in (3, 4, 5):
             ef = detail["banks"][b]["edge_fit"][k]
-            out.append((name, k, 1e3 * (ef["level"] - ef["dec"][0])))
+            out.append((name, k, 1e3 * (ef["level"] - ef["dec"][0]), 1e3 * ef["dec"][1]))
     return out
 
 
@@ -964,8 +965,10 @@ def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1,
         f"fewest codes; its largest half-width margin_edge_bracket_max_mv); "
         f"margin_edge_outer_max_mv the largest |distance| (aim 3 mV: signoff/pending "
         f"model_outer_levels), margin_edge_outer_max_edge50_mv the same with the held value at "
-        f"the clock's 50 % rise; inner comparators' distances (a, b): "
-        + ", ".join(f"{b}{k} {d:+.2f}" for b, k, d in edge_inner(figs_detail)) + " mV",
+        f"the clock's 50 % rise; inner comparators' distances (a, b; +- the bracket's "
+        f"half-width, wide where the eye leaves no held value near the level): "
+        + ", ".join(f"{b}{k} {d:+.2f} +- {h:.2f}" for b, k, d, h in edge_inner(figs_detail))
+        + " mV",
     ]
     return figs, notes
 

@@ -1007,7 +1007,14 @@ def check(sim, params):
     out += [("th_gain", params["th_gain"],
              f"regression slope of {len(th['levels'])} held values at the firing instant over "
              f"their levels (fit_th); {th['gain_10ps']:.4f} 10 ps later, {th['gain_20ps']:.4f} "
-             f"20 ps later; residual {1e3 * th['resid_rms']:.2f} mV rms")]
+             f"20 ps later; residual {1e3 * th['resid_rms']:.2f} mV rms"),
+            ("th_gain_decide", float(th["gain_decide"]),
+             f"the same slope of the held differential's mean over comparator 4's integration "
+             f"window of each cycle ({th['window_ps'][0]:.1f} to {th['window_ps'][1]:.1f} ps after "
+             f"the comparator clock's 50 % rise; fit_th), where the comparators decide (not "
+             f"used by the model, whose th_gain is at the rise); the held common mode over that "
+             f"window {th['cm_decide']:.4f} V against {th['cm_hold']:.4f} V at the rise: fit_live "
+             f"runs at the former")]
     thr = np.array(th["thr"])
     out += [("lsb_mv", 1e3 * float(np.mean(np.diff(thr))),
              f"mean step of the ladder thresholds r_k - r_(8-k) at fit_th's operating point "

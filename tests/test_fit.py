@@ -278,7 +278,7 @@ def test_live_thresholds_are_the_live_points_less_the_calibration_points(monkeyp
     cal16 = rng.normal(0, 0.02, 14)
     sp = np.zeros((14, len(codes)))
     sp[:, j16] = cal16
-    comp = {"codes": codes, "sp": sp.tolist()}
+    comp = {"codes": codes, "sp": sp.tolist(), "cm": 0.4145}
     lad = [(k - 4) * 0.036 for k in range(1, 8)]
     weight = 0.75
     truth = np.array([cal16[i] + weight * lad[i % 7] for i in range(14)])
