@@ -42,7 +42,10 @@ fit_live (live, bench/fit_decks.py live_thresholds; no deck of this module):
 
 The common mode: these decks ran at a fixed 0.55 vdd before issue 20, while the held common
 mode is 0.59 vdd at tt and 0.64 at ff (issue 20's review, fit_th cm_hold); now they take the
-corner's own (and after issue 20's common-mode feedback in rx_buf, vdd/2 follows from it).
+corner's own (and after issue 20's common-mode feedback in rx_buf, vdd/2 follows from it). At
+tt regen_tau_ps was 2.40 ps at 0.55 vdd (helper run lane-base) and is 2.37 ps at the held
+0.4145 V (helper run blocks-1, both of issue 20 on the circuits of a4d3ab9); comp_cin_ff 0.0857
+and 0.0855 fF.
 """
 import os
 import sys

@@ -85,7 +85,8 @@ def test_the_decks_on_transistors_at_tt(tmp_path):
     assert f["regen_tau_meta_ps"] == pytest.approx(f["regen_tau_ps"], rel=0.1)
     assert 10 < f["comp_decide_1mv_ps"] < 40
     assert 0.02 < f["comp_cin_ff"] < 1.0 and 1 < f["comp_energy_fj"] < 20
-    assert len(prov) == 2 and all("comp_" in p or "regen" in p for p in prov)
+    assert len(prov) == 3 and all("comp_" in p or "regen" in p for p in prov)
+    assert f["comp_cm_v"] == 0.4145 and "0.4145 V" in prov[0]
 
 
 def test_reference_weights_from_the_fits_live_thresholds():
