@@ -268,17 +268,24 @@ def crossings(t, v, level):
     return t[idx] + frac * (t[idx + 1] - t[idx])
 
 
-def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2, thr, off):
+def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2, thr, off,
+                thr_ladder=None):
     """The decision margin of the lane's counted bits.
 
     w: the lane's waveforms (SAVES and the ladder taps v(xlane.xf{a,b}.r1..r7)); lane_codes:
     the codes the logic got (flat, a0 b0 a1 b1 ..., index n); code_times: the capture time of
     each code; counted: the code indices the checker counted; lag: code n decides sent bit
     n + lag; dec: the logic's decisions {n: 0/1}; bits: the sent bits; h1, h2: the taps (codes);
-    thr, off: the fit's 14 ladder thresholds and the offsets at the logic's trims (fit_levels()),
-    whose sum is each comparator's threshold. Returns (figures, worst: dict, details)."""
+    thr, off: the fit's 14 thresholds and the offsets at the logic's trims (fit_levels()),
+    whose sum is each comparator's threshold; thr_ladder: the 14 ladder thresholds
+    r_k - r_(8-k) that the fit's thresholds weigh (fit_live's thr_ladder; default thr, weight
+    1), against which the lane's own taps are set (margin_lane_taps_mv). Returns (figures,
+    worst: dict, details)."""
     thr = np.asarray(thr, float)
     off = np.asarray(off, float)
+    lad = thr if thr_ladder is None else np.asarray(thr_ladder, float)
+    # each comparator's weight of its ladder threshold in the fit (1 for comparator 4: r4 - r4)
+    wgt = np.where(np.abs(lad) > 1e-6, thr / np.where(np.abs(lad) > 1e-6, lad, 1.0), 1.0)
     lv = thr + off
     t = w["time"]
     counted = np.asarray(counted, int)
@@ -369,12 +376,13 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
     m, level = signed_margins(held[sel], bank[sel], k[sel], sent[sel], lv)
     m50 = signed_margins(held50[sel], bank[sel], k[sel], sent[sel], lv)[0]
     m_end = signed_margins(held_end[sel], bank[sel], k[sel], sent[sel], lv)[0]
-    # the same against the lane's own ladder taps at the edge (the fit's offsets)
+    # the same against the lane's own ladder taps at the edge (the fit's offsets; the lane's
+    # ladder thresholds' move from the fit's ladder, weighed as the fit weighs its ladder)
     lv_lane = np.tile(lv, (len(sel), 1))
     for ii, s in enumerate(sel):
         b, e = bank[s], edge_i[s]
-        lv_lane[ii, b * PER_BANK:(b + 1) * PER_BANK] = (nb[b]["thr_lane"][e]
-                                                       + off[b * PER_BANK:(b + 1) * PER_BANK])
+        q = slice(b * PER_BANK, (b + 1) * PER_BANK)
+        lv_lane[ii, q] = thr[q] + wgt[q] * (nb[b]["thr_lane"][e] - lad[q]) + off[q]
     m_lane, _ = signed_margins(held[sel], bank[sel], k[sel], sent[sel], lv_lane)
     # the same with the held voltage read SHIFTS before and after the edge (the 50 % rise)
     m_shift = {}
@@ -388,9 +396,9 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
              "held": float(held[s]), "level": float(level[i]), "time": float(t_fire[s]),
              "sent": int(sent[s]), "code": int(codes[s]), "decision": int(d_now[s])}
     right = d_now[sel] == sent[sel]
-    # how far the lane's ladder thresholds at the firing instants are from the fit's
+    # how far the lane's ladder thresholds at the firing instants are from the fit's ladder's
     thr_dev = max(float(np.max(np.abs(nb[b]["thr_lane"]
-                                      - thr[b * PER_BANK:(b + 1) * PER_BANK][None, :])))
+                                      - lad[b * PER_BANK:(b + 1) * PER_BANK][None, :])))
                   for b in (0, 1))
     # each outer comparator's level (the fit's) against its edge in the lane's codes
     edge_figs = {}
@@ -443,7 +451,7 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
 # the margin's inputs kept with a lane run, and the margin again from them
 # ---------------------------------------------------------------------------------------------
 def keep_inputs(path, w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2, ami,
-                trims):
+                trims, thr_ladder=None):
     """Write what lane_margin() reads (the vectors it uses, the codes, the logic's decisions and
     taps, the fit's .ami path and the trims) to path (.npz), so that the margin can be computed
     again on a finished lane run (main())."""
@@ -455,7 +463,8 @@ def keep_inputs(path, w, vdd, lane_codes, code_times, counted, lag, dec, bits, h
         vdd=vdd, lane_codes=np.asarray(lane_codes), code_times=np.asarray(code_times),
         counted=np.asarray(counted), lag=lag, dec_keys=np.array(keys, int),
         dec_vals=np.array([dec[k] for k in keys], int), bits=np.asarray(bits), h1=h1, h2=h2,
-        ami=str(ami), trims=np.asarray(trims, int))
+        ami=str(ami), trims=np.asarray(trims, int),
+        thr_ladder=np.asarray([] if thr_ladder is None else thr_ladder, float))
     return path
 
 
@@ -466,7 +475,9 @@ def load_inputs(path):
     return {"w": w, "vdd": float(d["vdd"]), "lane_codes": d["lane_codes"],
             "code_times": d["code_times"], "counted": d["counted"], "lag": int(d["lag"]),
             "dec": dec, "bits": d["bits"], "h1": float(d["h1"]), "h2": float(d["h2"]),
-            "ami": str(d["ami"]), "trims": d["trims"].tolist()}
+            "ami": str(d["ami"]), "trims": d["trims"].tolist(),
+            "thr_ladder": (d["thr_ladder"].tolist() if "thr_ladder" in d and len(d["thr_ladder"])
+                           else None)}
 
 
 def main(argv=None):
@@ -482,7 +493,7 @@ def main(argv=None):
     _lv, thr, off = fit_levels(ami, x["trims"])
     figs, worst, _ = lane_margin(x["w"], x["vdd"], x["lane_codes"], x["code_times"],
                                  x["counted"], x["lag"], x["dec"], x["bits"], x["h1"], x["h2"],
-                                 thr, off)
+                                 thr, off, x["thr_ladder"])
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     print(f"from: bench/lane_margin.py on {a.inputs}, levels of {ami}")

@@ -906,11 +906,11 @@ def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1,
         if wdir:
             lane_margin.keep_inputs(os.path.join(wdir, "margin_inputs.npz"), w, vdd,
                                     lane_codes, code_times, counted, lag, dec, bits, h1, h2,
-                                    loop["ami"], trims)
+                                    loop["ami"], trims, loop["live"]["thr_ladder"])
         lv, thr, off = lane_margin.fit_levels(loop["ami"], trims)
         figs, worst, figs_detail = lane_margin.lane_margin(w, vdd, lane_codes, code_times,
                                                            counted, lag, dec, bits, h1, h2,
-                                                           thr, off)
+                                                           thr, off, loop["live"]["thr_ladder"])
     except (lane_margin.MarginError, ValueError, OSError) as e:
         raise BenchError(f"the decision margin failed: {e}") from None
     bank = "ab"[worst["bank"]]
@@ -940,7 +940,8 @@ def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1,
         f"{worst['held']*1e3:.2f} mV against its threshold {worst['level']*1e3:.2f} mV "
         f"(ladder {thr[worst['index']]*1e3:.2f} + offset {off[worst['index']]*1e3:.2f} mV)",
         f"margin_lane_taps_mv: the same with the lane's own ladder taps at each firing instant "
-        f"(v(xlane.xf{{a,b}}.r1..r7)) in place of the fit's; they are at most "
+        f"(v(xlane.xf{{a,b}}.r1..r7)) in place of the fit's ladder (fit_th's operating point), "
+        f"their move weighed as fit_live weighs the ladder; the lane's r_k - r_(8-k) are at most "
         f"{figs['margin_thr_lane_vs_fit_mv']:.2f} mV from the fit's (margin_thr_lane_vs_fit_mv); "
         f"margin_early_mv, margin_late_mv: the same with the held voltage read "
         f"{-lane_margin.SHIFTS[0]*1e12:.0f} ps before and {lane_margin.SHIFTS[1]*1e12:.0f} ps "

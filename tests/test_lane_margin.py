@@ -246,3 +246,18 @@ def test_code_edge_brackets_the_switch():
     assert n == 1 and -0.03 - 1e-12 <= mid - half and mid + half <= 0.004 + 1e-12
     # no decision of one kind: no edge
     assert np.isnan(lm.code_edge(h, np.ones(6, bool))[0])
+
+
+def test_lane_taps_weighed_as_the_fit_weighs_its_ladder():
+    """thr_ladder: the fit's thresholds weigh its ladder's r_k - r_(8-k) (here 0.75, as fit_live
+    finds at tt); the lane's taps' distance from that ladder is reported, and the lane-taps
+    margin moves the levels by that distance times the weight."""
+    w, codes, ct, counted, dec, bits, thr, off, h1, h2 = _synthetic_lane()
+    lad = thr / 0.75
+    figs, _, _ = lm.lane_margin(w, VDD, codes, ct, counted, 0, dec, bits, h1, h2, thr, off, lad)
+    # the synthetic lane's taps give r_k - r_(8-k) = thr: 108 / 0.75 - 108 = 36 mV from the ladder
+    assert figs["margin_thr_lane_vs_fit_mv"] == pytest.approx(36.0, abs=1e-6)
+    assert figs["margin_mv"] == pytest.approx(5.0, abs=1e-6)
+    # with the lane's taps at the fit's own ladder the two margins agree
+    figs, _, _ = lm.lane_margin(w, VDD, codes, ct, counted, 0, dec, bits, h1, h2, thr, off, thr)
+    assert figs["margin_lane_taps_mv"] == pytest.approx(figs["margin_mv"], abs=1e-9)

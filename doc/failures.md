@@ -1026,3 +1026,48 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   real fault of the routed logic that the RTL bench cannot see (its clk_w_o is the RTL's). Fix:
   the hook leaves out every leaf net whose chain of one-input drivers meets an ICG cell and
   prints how many it left out.
+
+## The model's thresholds at weight 1 and the margin read at the clock's rise (issue 20, helper i20-fit)
+
+All figures at tt on the circuits of a4d3ab9 (seed-1 mismatch, the lane's 272 counted bits); the
+edge distances are bench/lane_margin.py's (each outer comparator's level in the model less the
+held value at which the lane's codes change at it, over the bank's codes; the brackets are
++-2.2 mV at most).
+
+- **The model's outer levels lay 14 to 31 mV outside the lane's codes.** The fit took each
+  comparator's threshold as the ladder's r_k - r_(8-k) at weight 1 (fit_th's operating point),
+  plus its offset measured with the ladder in calibration. In the lane (helper run lane-base,
+  the old fit) comparators 1, 2, 6, 7 switched 14.3 to 31.4 mV inside those levels (at their
+  decision instant; 28.6 mV at most at the comparator clock's 50 % rise), and the captured codes
+  differed from the held voltage's code by 0.46 / 0.35 codes on average (banks a / b; 0.61 /
+  0.48 with the held value at the decision instant). Cause:
+  the reference pair weighs rp - rn by less than 1, because its gates sit at the ladder's anchor
+  (vdd/2) and the signal pair's at the held common mode; at code 16 with the ladder live the
+  switching points move by 0.67 to 0.80 of r_k - r_(8-k) at the held 0.4145 V (fit_live, helper
+  run blocks-1). Fix: the fit searches each comparator at code 16 with its ladder live
+  (bench/fit_decks.py fit_live, 14 comparators, 25.6 to 30.8 CPU s at tt in helper runs
+  blocks-1, lane-new-1, lane-new-2) and takes its
+  threshold as that point less its code-16 point in calibration. With fit_live at 0.4145 V the
+  lane (helper run lane-new-1) put the outer edges within 1.7 to 5.9 mV of the levels (9.8 mV at
+  the 50 % rise), codes 0.07 / 0.04 codes off, 0 errors in 272 bits.
+- **At the held common mode of the clock's rise the weight was still too low.** The held common
+  mode falls while the comparators integrate: 0.4138 V at the comparator clock's 50 % rise,
+  0.3987 / 0.3973 V (banks a / b) over the comparators' integration windows in lane-base's
+  waves, 0.3993 V over comparator 4's windows in fit_th (cm_decide). Every outer level lay
+  inside its edge (the model's |threshold| too small by 1.7 to 5.9 mV). Fix: fit_live runs at
+  cm_decide; on lane-base's waves the outer edges are then within 3.3 mV (helper run
+  scratch-cm), and in the lane fitted so (helper run lane-new-2: 0 errors in 272 bits) within
+  0.37 to 3.34 mV (b6; 2.67 mV at the clock's rise), the codes 0.058 / 0.038 codes off, the
+  model's DFE step 27.7 mV (fit_dfe_step_mv; the ladder's 35.95). Now every outer level lies
+  1.6 to 3.3 mV outside its edge at the decision instant (comparators 1 and 7, whose edges are
+  bracketed to +-0.07 to +-1.54 mV, 1.6 to 2.6 mV) and within 0.2 to 2.7 mV of it at the clock's
+  rise, mostly inside: what the comparators weigh lies between the two. Still over the 3 mV aim
+  at b6 by 0.34 mV (its edge +-1.89 mV; signoff/pending model_outer_levels). fit_comp stays at
+  cm_hold: its code-16 points differ from those at cm_decide by -0.75 to +1.25 mV (scratch-cm), an error of
+  the thresholds that one deck more would remove (not taken: 17 CPU s at tt).
+- **The margin was read at the comparator clock's 50 % rise.** The StrongARM integrates from
+  about 0.6 ps before that rise until its latch takes over about 5.9 ps after it (the lane's
+  comparator nodes, lane-base), and the held differential's mean over that window is 0.96 of its
+  value at the rise. lane_margin now reads each bit's held value as that mean over the deciding
+  comparator's own window (margin_mv) and prints the value at the rise beside it
+  (margin_edge50_mv): 45.34 against 46.59 mV on lane-base, 45.61 against 46.86 on lane-new-1.
