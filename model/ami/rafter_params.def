@@ -63,10 +63,13 @@ RAFTER_PARAM(buf_ir, String, In, Array, 2, 0, -100, 100,
  * to 0.91): above 1.5 or below 0.1 is no working track-and-hold. */
 RAFTER_PARAM(th_gain, Float, In, Scalar, 1, 1, 0.1, 1.5,
              "held value / buffer output at the hold instant (kick-back and charge sharing)")
-/* thr: a ladder threshold as the comparator weighs it (model/fit.py: fit_live's switching point at
- * code 16 with the ladder live less fit_comp's with it in calibration), within +-vdd. */
+/* thr: differences of two ladder taps, within +-vdd. Since issue 20 model/fit.py writes each as
+ * the comparator weighs it: fit_live's switching point at code 16 with the ladder live less
+ * fit_comp's with it in calibration (bench/fit_decks.py). The description below is written into
+ * every .ami, ibis/rafter.ami too (ibis/generate.py takes it from this table): it changes with
+ * the next regeneration of the committed fits and the IBIS files. */
 RAFTER_PARAM(thr, String, In, Array, 1, 0, -1, 1,
-             "14 thresholds at the comparator inputs, the ladder's r_k - r_(8-k) as each comparator weighs it (its switching point at code 16 with the ladder live less that in calibration), V, index as trim_o")
+             "14 thresholds r_k - r_(8-k) at the comparator inputs, V, index as trim_o")
 /* trim_codes: the comparators' 5-bit trim codes. */
 RAFTER_PARAM(trim_codes, String, In, Array, 1, 0, 0, 31,
              "the trim codes at which switching points are given: integers rising from 0 to 31")

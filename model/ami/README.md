@@ -39,7 +39,7 @@ is `(Corner tt ss ff)` with its bounds in its Description (Corner has no min and
 | buf_x, buf_y | String | each within +-1 V | buffer DC transfer, input (ctle output) -> output, equal lengths, buf_x strictly rising and spanning 0 |
 | buf_ir | String | each within +-100, sum 1 within 1e-3 | the buffer's linear dynamics after its DC curve |
 | th_gain | Float | 0.1 .. 1.5 | held value / buffer output at the hold instant (kick-back and charge sharing) |
-| thr | String | each within +-1 V | 14 thresholds at the comparator inputs, the ladder's r_k - r_(8-k) as each comparator weighs it (its switching point at code 16 with the ladder live less that in calibration: bench/fit_decks.py fit_live), V, index as trim_o |
+| thr | String | each within +-1 V | 14 thresholds r_k - r_(8-k) at the comparator inputs, V, index as trim_o |
 | trim_codes | String | integers 0 .. 31 | the K trim codes at which switching points are given, rising, 0 and 31 among them |
 | trim_sp | String | each within +-1 V | 14 x K switching points (V, comparator-major): the differential input at which comparator i decides 1 and 0 equally often with its reference inputs equal, at each trim code; linear between codes |
 | noise_hold | Float | 0 .. 0.1 V | rms noise of the held value, V (kT/C of the hold node) |
