@@ -414,11 +414,15 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
                     edge_figs[f"margin_edge_{name}{kq}_mv"] = d * 1e3
                     half.append(ef[inst][1])
     def _max(v):
+        # over the comparators whose edge the codes show (a comparator that no code crosses,
+        # e.g. 7 when no held value reaches its level, has none: margin_edge_outer_missing)
         v = np.asarray(v, float)
-        return float(np.max(v)) if np.all(np.isfinite(v)) else float("nan")
+        v = v[np.isfinite(v)]
+        return float(np.max(v)) if len(v) else float("nan")
     edge_figs["margin_edge_outer_max_mv"] = _max(dist["dec"]) * 1e3
     edge_figs["margin_edge_outer_max_edge50_mv"] = _max(dist["edge50"]) * 1e3
     edge_figs["margin_edge_bracket_max_mv"] = _max(half) * 1e3
+    edge_figs["margin_edge_outer_missing"] = int(np.sum(~np.isfinite(np.asarray(dist["dec"]))))
     ws = np.concatenate([nb[b]["win_start"].ravel() for b in (0, 1)])
     we = np.concatenate([nb[b]["win_end"].ravel() for b in (0, 1)])
     figs = {"margin_mv": float(m[i]) * 1e3,

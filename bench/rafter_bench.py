@@ -965,8 +965,9 @@ def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1,
         f"matched to their edges (the middle of the interval of thresholds that misclassify the "
         f"fewest codes; its largest half-width margin_edge_bracket_max_mv); "
         f"margin_edge_outer_max_mv the largest |distance| (aim 3 mV: signoff/pending "
-        f"model_outer_levels), margin_edge_outer_max_edge50_mv the same with the held value at "
-        f"the clock's 50 % rise; inner comparators' distances (a, b; +- the bracket's "
+        f"model_outer_levels) over those whose edge the codes show (margin_edge_outer_missing: "
+        f"those that no code crosses, printed nan), margin_edge_outer_max_edge50_mv the same "
+        f"with the held value at the clock's 50 % rise; inner comparators' distances (a, b; +- the bracket's "
         f"half-width, wide where the eye leaves no held value near the level): "
         + ", ".join(f"{b}{k} {d:+.2f} +- {h:.2f}" for b, k, d, h in edge_inner(figs_detail))
         + " mV",

@@ -213,6 +213,8 @@ def test_decision_windows_are_read_from_the_comparator_nodes():
             else:
                 assert np.isnan(d)
     assert seen >= 4
+    assert figs["margin_edge_outer_missing"] == 8 - seen
+    assert np.isfinite(figs["margin_edge_outer_max_mv"])
 
 
 def test_margin_is_read_where_the_comparator_decides():

@@ -1071,3 +1071,16 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   value at the rise. lane_margin now reads each bit's held value as that mean over the deciding
   comparator's own window (margin_mv) and prints the value at the rise beside it
   (margin_edge50_mv): 45.34 against 46.59 mV on lane-base, 45.61 against 46.86 on lane-new-1.
+- **On the circuits of i20-cm and i20-th one outer level is 9.3 mV off (not mended).** A trial of
+  this fit on those branches' spice/ (rx_buf with its common-mode feedback, the transmission-gate
+  th; helper run lane-merged-1 at tt, 0 errors in 272 bits, margin_mv 36.85 mV, 37.48 at the
+  clock's rise): the held common mode is 0.3498 V at the rise and 0.3432 V over comparator 4's
+  window, the reference weights 1.056 / 1.048 / 1.109 at +-36 / 72 / 108 mV (0.96 to 1.24 over
+  the 14 comparators: the pairs' mismatch), and the outer levels lie within 0.03 to 3.0 mV of
+  the lane's edges except b1: the model -123.2 mV, the lane's codes change at -113.8 +- 0.2 mV.
+  b7 (the model 132 mV) has no edge: no held value of bank b reaches it (-118 to +116 mV).
+  Cause not traced; a candidate: fit_live gives each comparator an input of its own, while the
+  lane gives a bank's seven one input, so that near comparator 1's level the other six decide
+  alike and kick the shared ladder's taps together. A search with the bank's seven on one input
+  (one comparator's search at a time, about seven times fit_live's CPU) was not tried. The same
+  trial at ff (helper run blocks-ff-merged): weights 1.069 / 1.055 / 1.108, log10_ber -12.21.
