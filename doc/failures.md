@@ -1079,8 +1079,12 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   the 14 comparators: the pairs' mismatch), and the outer levels lie within 0.03 to 3.0 mV of
   the lane's edges except b1: the model -123.2 mV, the lane's codes change at -113.8 +- 0.2 mV.
   b7 (the model 132 mV) has no edge: no held value of bank b reaches it (-118 to +116 mV).
-  Cause not traced; a candidate: fit_live gives each comparator an input of its own, while the
-  lane gives a bank's seven one input, so that near comparator 1's level the other six decide
-  alike and kick the shared ladder's taps together. A search with the bank's seven on one input
-  (one comparator's search at a time, about seven times fit_live's CPU) was not tried. The same
-  trial at ff (helper run blocks-ff-merged): weights 1.069 / 1.055 / 1.108, log10_ber -12.21.
+  Cause not traced. Ruled out in scratch decks of bank b on a live ladder at 0.3432 V (helper
+  run scratch-shared, one comparator's search): the shared input (b1's point with the other six
+  on its own input -87.7 mV, each on its own -88.0 mV, at code 16) and the trim code (at b1's
+  trim 21: -126.3 / -126.7 mV, where the model has -123.2, the trim's move taken from the
+  calibration curve); nor is the lane's common mode at those edges another (0.341 V over the
+  windows of bits held beyond -90 mV, cm_decide 0.343). So b1's static live point lies 12.5 mV
+  beyond the lane's edge: a dynamic effect of the new th and its held node at large inputs
+  (e.g. the seven decisions' kick-back, all one way there), not measured. The same trial at ff
+  (helper run blocks-ff-merged): weights 1.069 / 1.055 / 1.108, log10_ber -12.21.
