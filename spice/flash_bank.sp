@@ -1,13 +1,16 @@
 * flash_bank: one 3-bit flash bank of RAFTER (parent: instances of leaf blocks only; part h3).
 *
-* Topology: ref_ladder (taps r1..r7, 18 mV apart around r4 = vdd/2, current mirrored from
+* Topology: ref_ladder (taps r1..r7, 18 mV apart around r4 = 0.48 vdd, current mirrored from
 * vbn, stopped by cal) - seven sa_comp, comparator k with (rp, rn) = (r_k, r_8-k), i.e. a
 * threshold of (k - 4) x 36 mV on inp - inn, trim tk_0..tk_4 (tk_4 the MSB, code 16 = no
 * correction), clocked by ck (the bank's buffered comparator clock: evaluate while high) -
 * therm2bin (c1..c7 = comparator outputs q, c1 the lowest threshold) to the Gray code of the
 * count on b2 b1 b0 (one pin moves a comparator step; the logic decodes it to binary).
-* Codes (as counts): 0 when inp - inn < -108 mV ... 7 when inp - inn > +108 mV (before the comparators'
-* kick-back gain error, see sa_comp/th).
+* Codes (as counts): 0 when inp - inn is below comparator 1's switching point ... 7 above
+* comparator 7's; nominally -108 ... +108 mV, each threshold (k - 4) x 36 mV times comparator
+* k's reference weight (about 0.95 to 1.04 at the corners, ref_ladder.sp's Anchor) plus its
+* trimmed offset. The model takes each comparator's point as measured with its ladder live
+* (bench/fit_decks.py fit_live).
 * The leaves put {cw*wscale} on every net of this cell (taps, c_k, cb_k, b0..b2); the qb
 * outputs cb1..cb7 are left unloaded.
 .subckt flash_bank inp inn ck cal vbn t1_0 t1_1 t1_2 t1_3 t1_4 t2_0 t2_1 t2_2 t2_3 t2_4 t3_0

@@ -134,7 +134,10 @@ def test_buffer_at_tt(tmp_path):
     assert fig["rxbuf_energy_pj_bit"] == pytest.approx(
         fig["rxbuf_current_ua"] * 1e-6 * 0.7 / 12e9 * 1e12, rel=1e-9)
     assert fig["rxbuf_gain_db"] == pytest.approx(-5.35, abs=0.3)
-    assert fig["rxbuf_bw_ghz"] > 45
+    # the buffer output's -3 dB with the lane's load: 50.1 GHz with the NMOS th and its 5 fF
+    # hold (CI run of 5c68c9b), 24.1 GHz with the transmission gate and 14 fF of issue 20
+    # (helper i20-th's lane run lane_tt1): at least three times the 6 GHz Nyquist frequency
+    assert fig["rxbuf_bw_ghz"] > 18
     # 290 mV before issue 20 (common mode 0.43 V); 250 mV with the drains at vdd/2
     assert fig["rxbuf_p1db_mv"] > 240
     assert fig["rxbuf_cm_v"] == pytest.approx(0.35, abs=0.003)

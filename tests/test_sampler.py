@@ -112,12 +112,26 @@ def test_ladder_taps(corner):
     assert np.all(np.abs(steps - 18e-3 * rscale) < 0.1 * 18e-3 * rscale)  # 0.9 k x 20 uA, equal steps
     assert np.all(np.abs(b - b[3]) < 1e-3)                   # cal: every tap equals r4
     assert abs(a[3] - b[3]) < 10e-3                          # r4 about the same in both modes
-    assert abs(b[3] - 0.5 * w["vdd"]) < 2e-3                 # anchor 0.5 vdd
+    assert abs(b[3] - 0.48 * w["vdd"]) < 2e-3                # anchor 0.48 vdd (Ra, Rb; issue 20)
 
 
+# The bank at the lane's common mode (vdd/2, rx_buf's since issue 20), and the same deck at the
+# earlier buffer's 0.40 V, kept as a listed miss: 50 mV above the ladder's anchor the reference
+# pair weighs under 1 (issue 20's first finding), and with the transmission gate's steadier
+# hold node (spice/th.sp) the outer thresholds land inside the levels: codes 0 0 1 3 4 6 7 7
+# (helper i20-th's run of this test on the merged th and rx_buf; doc/failures.md).
+FLASH_BANK_DECKS = [
+    "sampler_bank_cm35",
+    pytest.param("sampler_bank", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: at a 0.40 V common mode, 50 mV above the ladder's "
+        "anchor, the reference pair weighs under 1 and the outer codes are off by one")),
+]
+
+
+@pytest.mark.parametrize("deck", FLASH_BANK_DECKS)
 @pytest.mark.parametrize("corner", ["tt"])
-def test_flash_bank_codes(corner):
-    w = run_deck("sampler_bank", corner)
+def test_flash_bank_codes(corner, deck):
+    w = run_deck(deck, corner)
     v = w["vdd"]
     codes = []
     for k in range(2, 10):
