@@ -40,7 +40,9 @@
 *                       the 1 dB compression input (rxbuf_cm_p1db_mv)
 *   current             727 / 658 / 776 uA (before 722 / 691 / 740 uA)
 *   gain                -5.37 / -5.55 / -5.83 dB (before -5.35 / -5.97 / -5.32 dB)
-*   -3 dB, lane's load  49.5 / 41.7 / 59.7 GHz (before 50.1 / 42.2 / 65.9 GHz)
+*   -3 dB, lane's load  24.1 / 19.2 / 30.7 GHz with the transmission-gate th of issue 20
+*                       (14 fF hold; blocks runs r_a48_* of the merged tree); 49.5 / 41.7 /
+*                       59.7 GHz with a4d3ab9's NMOS th and 5 fF (before 50.1 / 42.2 / 65.9)
 *   1 dB compression    250 / 233 / 265 mV of input (before 290 / 270 / 286 mV)
 *   common-mode loop    30.8 / 25.8 / 30.1 dB at 100 kHz, unity at 195 / 101 / 238 MHz, phase
 *                       margin 73 / 82 / 74 degrees; a 20 uA common-mode current step settles
