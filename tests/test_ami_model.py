@@ -1118,7 +1118,9 @@ def test_clock_times_and_eye_do_not_follow_the_sample_interval(so):
         k = min(len(d), len(d0))
         assert np.max(np.abs(d[:k] - d0[:k])) <= 0.5e-12, n
         assert abs(e - e0) <= 1e-3, (n, e, e0)
-        assert abs(t - t0) <= 0.5e-12, (n, t, t0)
+        # the best delays lie on a 0.5 ps grid: one step apart is within the bound (1e-18 s
+        # for the floating-point difference of two grid points)
+        assert abs(t - t0) <= 0.5e-12 + 1e-18, (n, t, t0)
         assert abs(p - p0) <= 0.5, (n, p, p0)
     assert e0 > 0.05
 

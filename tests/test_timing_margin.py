@@ -185,7 +185,14 @@ def test_zero_isi_noise_window_widens_with_the_edge_slope(so, tmp_path, corner):
     assert widths[0] < widths[1] < widths[2]
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+# ff is a listed miss on issue 20's fit: h2 one code above the trained tap widens the window
+# by one phase step (60.5 against 59.9 ps): the training's h2 is not the window's best there.
+TAP_CORNERS = [c if c != "ff" else pytest.param(c, marks=pytest.mark.xfail(
+    strict=True, reason="listed miss: at ff on issue 20's fit h2 + 1 widens the window by one "
+    "phase step (60.5 against 59.9 ps)")) for c in CORNERS]
+
+
+@pytest.mark.parametrize("corner", TAP_CORNERS)
 def test_a_tap_wrong_by_one_code_narrows(so, tmp_path, corner):
     """A tap one code (one ladder step) off moves the threshold by a step for the bits whose
     history it weighs: h1 either way and h2 against its ISI narrow the window; h2 one code

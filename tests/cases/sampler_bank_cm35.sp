@@ -56,6 +56,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 1p 1750p
-wrdata sampler_bank.dat v(hp,hn) v(xfb.c1) v(xfb.c2) v(xfb.c3) v(xfb.c4) v(xfb.c5) v(xfb.c6) v(xfb.c7) v(b0) v(b1) v(b2)
+wrdata sampler_bank_cm35.dat v(hp,hn) v(xfb.c1) v(xfb.c2) v(xfb.c3) v(xfb.c4) v(xfb.c5) v(xfb.c6) v(xfb.c7) v(b0) v(b1) v(b2)
 .endc
 .end
