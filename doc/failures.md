@@ -1026,3 +1026,158 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   real fault of the routed logic that the RTL bench cannot see (its clk_w_o is the RTL's). Fix:
   the hook leaves out every leaf net whose chain of one-input drivers meets an ICG cell and
   prints how many it left out.
+
+## rx_buf's common mode at vdd/2 (issue 20 item 1, helper i20-cm)
+
+- **The slvt pair lost gain and linear range with its drains at vdd/2.** The first
+  common-mode feedback (the earlier pair and tails, Rc 600 ohm, a PMOS into vc from a
+  5-transistor amplifier) read -5.82 / -6.58 / -5.74 dB and 214 / 221 / 212 mV of 1 dB
+  compression at tt / ss / ff against -5.35 / -5.97 / -5.32 dB and 290 / 270 / 286 mV before
+  (bench/buf_margin.py on each netlist). Cause: at vdd/2 on the drains the device with the high
+  input, its gate at the ctle's 0.45 V common mode plus half the input, leaves saturation
+  early (gate above drain by more than its threshold). Fix: nmos_lvt input pair (a higher
+  threshold), tails 88 fins instead of 80 (the pair's sources near 0.1 V leave the tails near
+  the edge of saturation), Rdeg 640 ohm instead of 520 for the tt gain: -5.37 / -5.55 / -5.83
+  dB, 250 / 233 / 265 mV. The compression is still 7 to 14 % below its earlier value, the cost
+  of the lower drains.
+- **The common mode sat 8 mV low at ss.** The first loop read 0.3246 V against vdd/2 =
+  0.3325 V at ss (tt -2.3 mV, ff +0.2 mV). Cause: its 40-fin PMOS needed 0.40 V of Vsg at ss,
+  which put the amplifier's output at 0.27 V, its output device near triode and the loop's
+  gain low. Fix: 72 fins (96 put the output above the amplifier's diode node and gave a
+  +1.7 to +2.4 mV systematic offset; 72 leaves +0.6 / +0.2 / +1.7 mV).
+- **The model's error-rate estimate at ff fell short of its stretch aim.** The ff lane bench on
+  this rx_buf (helper run i20-cm ff1, `signoff sim signoff/rafter.toml lane --corner ff --at
+  wire_th=1` at 53210dc) read log10_ber -11.43 at the model's own phase (31.9 ps) against the
+  aim of -12 and the -13.01 that issue 20 quotes for ff before; its bathtub's lowest is
+  -15.81 at 28.0 ps, and the lane itself counted 0 errors in 256 bits (eye 109.7 mV, margin
+  45.2 mV). Cause not established (the buffer's ff gain is 0.5 dB lower than before, -5.83
+  against -5.32 dB, and its compression 265 against 286 mV; the model's phase sits 3.9 ps from
+  the bathtub's centre, as at tt, where the estimate is -13.67). Not fixed: open.
+
+## The track-and-hold's transmission gate and its hold capacitance (issue 20, helper i20-th)
+
+- **A plain inverter for the PMOS gates made a signal-dependent aperture and an overlap.**
+  With the NMOS gates on ck and ckb from an 8-fin inverter, the PMOS stopped conducting
+  5.2 ps (3.7 to 6.7) after the NMOS at tt, and the holding bank's PMOS still conducted when
+  the other bank's switch started: th_overlap_ps +0.67 (helper run i20-th run_tg10_tt, the
+  buffer as ideal sources at vdd/2). Cause: ckb starts to rise only after ck has crossed the
+  inverter's threshold, and one stage of delay into 48 fins of gates. Fix: the NMOS gates
+  take ck through an always-on pass gate (Ndln/Ndlp) whose delay stands for the inverter's;
+  skew 0.79 ps at tt with 8 fins (run_k4_tt), 1.14 ps on the merged buffer (run_m1_tt).
+- **The pass gate's first netlist had its gate and source swapped** (`Ndln ck ckt vdd vss`,
+  d g s b): ckt stuck near 0.48 V, the NMOS switches never conducted, and bench/th_margin.py
+  stopped with "6 hold edges, 3 of bank a, in 12 UIs" instead of printing a figure. Fix: the
+  terminal order d g s b (`Ndln ck vdd ckt vss`), checked in an operating-point deck.
+- **The new switch came later after the th clock and left too small a gap at ss.** The th's
+  own inner stage and its load (inverter, pass gate, 64 gate fins a side) put the later switch
+  device's stop about 5 ps after the th clock's fall: the comparator clock rose 7.8 / 7.4 /
+  7.7 ps after it at tt / ss / ff and 4.8 ps at ss with wire_th = 2 (10 to 11 ps before), and
+  the gap between the banks was 2.53 ps at ss (tests/test_sampler.py asks more than 3 ps;
+  runs run_c14_*). Fix: the th chains 4 8 12 24 nf3n=4 (from 2 4 10 24): 10.0 / 10.7 / 9.4 ps
+  and 9.1 ps, gaps 4.74 / 3.73 / 4.55 ps and 3.94 ps (runs run_m1_*).
+- **Open: the held fraction 20 ps after the comparator clock stays under 0.9 at ff** (0.860 on
+  the merged buffer, run_m1_ff; 0.906 / 0.941 at tt / ss, 0.942 at ss with wire_th = 2).
+  Cause: the comparators' kick-back is shared with the hold node; ff has the strongest
+  kick-back and the least capacitance (cscale 0.85). With capacitance alone ff needs about
+  26 fF (0.904, run_c26_ff), which takes the hold node's -3 dB at ss to 8.6 GHz (run_c26_ss;
+  30.4 GHz with the NMOS switch and 5 fF). Kept at 14 fF (15.0 GHz at ss). Not tried: a
+  buffer or a preamplifier per bank (the issue's other option).
+- **Open, two tests fail on the new th (kept as they are, for the lead):**
+  tests/test_sampler.py::test_flash_bank_codes[tt] reads codes 0 0 1 3 4 6 7 7 for 0 .. 7.
+  Its deck (tests/cases/sampler_bank.sp) drives the th at a 0.40 V common mode, the earlier
+  buffer's, against the ladder's anchor at vdd/2: the reference pair weighs under 1 there
+  (issue 20's first finding), which the earlier th's larger kick-back loss happened to offset;
+  with a held fraction of about 0.93 the outer thresholds land inside -100 and +60 mV. A
+  scratch copy of the deck at 0.35 V (the lane's common mode now) read 0 1 2 3 4 5 6 7.
+  tests/test_buf_margin.py::test_buffer_at_tt asks rxbuf_bw_ghz > 45: with the lane's load
+  (bank a's th in track, 14 fF and the gate's caps) the buffer output's -3 dB is 24.1 GHz at
+  tt (30.7 at ff; 49.5 / 59.7 with the NMOS th and 5 fF; lane runs lane_tt1, lane_ff1). The
+  lane stays error-free at tt and ff with a larger eye; the figure in rx_buf.sp and the test's
+  bound are the buffer's owner's to restate.
+
+## The model's thresholds at weight 1 and the margin read at the clock's rise (issue 20, helper i20-fit)
+
+All figures at tt on the circuits of a4d3ab9 (seed-1 mismatch, the lane's 272 counted bits); the
+edge distances are bench/lane_margin.py's (each outer comparator's level in the model less the
+held value at which the lane's codes change at it, over the bank's codes; the brackets are
++-2.2 mV at most).
+
+- **The model's outer levels lay 14 to 31 mV outside the lane's codes.** The fit took each
+  comparator's threshold as the ladder's r_k - r_(8-k) at weight 1 (fit_th's operating point),
+  plus its offset measured with the ladder in calibration. In the lane (helper run lane-base,
+  the old fit) comparators 1, 2, 6, 7 switched 14.3 to 31.4 mV inside those levels (at their
+  decision instant; 28.6 mV at most at the comparator clock's 50 % rise), and the captured codes
+  differed from the held voltage's code by 0.46 / 0.35 codes on average (banks a / b; 0.61 /
+  0.48 with the held value at the decision instant). Cause:
+  the reference pair weighs rp - rn by less than 1, because its gates sit at the ladder's anchor
+  (vdd/2) and the signal pair's at the held common mode; at code 16 with the ladder live the
+  switching points move by 0.67 to 0.80 of r_k - r_(8-k) at the held 0.4145 V (fit_live, helper
+  run blocks-1). Fix: the fit searches each comparator at code 16 with its ladder live
+  (bench/fit_decks.py fit_live, 14 comparators, 25.6 to 30.8 CPU s at tt in helper runs
+  blocks-1, lane-new-1, lane-new-2) and takes its
+  threshold as that point less its code-16 point in calibration. With fit_live at 0.4145 V the
+  lane (helper run lane-new-1) put the outer edges within 1.7 to 5.9 mV of the levels (9.8 mV at
+  the 50 % rise), codes 0.07 / 0.04 codes off, 0 errors in 272 bits.
+- **At the held common mode of the clock's rise the weight was still too low.** The held common
+  mode falls while the comparators integrate: 0.4138 V at the comparator clock's 50 % rise,
+  0.3987 / 0.3973 V (banks a / b) over the comparators' integration windows in lane-base's
+  waves, 0.3993 V over comparator 4's windows in fit_th (cm_decide). Every outer level lay
+  inside its edge (the model's |threshold| too small by 1.7 to 5.9 mV). Fix: fit_live runs at
+  cm_decide; on lane-base's waves the outer edges are then within 3.3 mV (helper run
+  scratch-cm), and in the lane fitted so (helper run lane-new-2: 0 errors in 272 bits) within
+  0.37 to 3.34 mV (b6; 2.67 mV at the clock's rise), the codes 0.058 / 0.038 codes off, the
+  model's DFE step 27.7 mV (fit_dfe_step_mv; the ladder's 35.95). Now every outer level lies
+  1.6 to 3.3 mV outside its edge at the decision instant (comparators 1 and 7, whose edges are
+  bracketed to +-0.07 to +-1.54 mV, 1.6 to 2.6 mV) and within 0.2 to 2.7 mV of it at the clock's
+  rise, mostly inside: what the comparators weigh lies between the two. Still over the 3 mV aim
+  at b6 by 0.34 mV (its edge +-1.89 mV; signoff/pending model_outer_levels). fit_comp stays at
+  cm_hold: its code-16 points differ from those at cm_decide by -0.75 to +1.25 mV (scratch-cm), an error of
+  the thresholds that one deck more would remove (not taken: 17 CPU s at tt).
+- **The margin was read at the comparator clock's 50 % rise.** The StrongARM integrates from
+  about 0.6 ps before that rise until its latch takes over about 5.9 ps after it (the lane's
+  comparator nodes, lane-base), and the held differential's mean over that window is 0.96 of its
+  value at the rise. lane_margin now reads each bit's held value as that mean over the deciding
+  comparator's own window (margin_mv) and prints the value at the rise beside it
+  (margin_edge50_mv): 45.34 against 46.59 mV on lane-base, 45.61 against 46.86 on lane-new-1.
+- **On the circuits of i20-cm and i20-th one outer level is 9.3 mV off (not mended).** A trial of
+  this fit on those branches' spice/ (rx_buf with its common-mode feedback, the transmission-gate
+  th; helper run lane-merged-1 at tt, 0 errors in 272 bits, margin_mv 36.85 mV, 37.48 at the
+  clock's rise): the held common mode is 0.3498 V at the rise and 0.3432 V over comparator 4's
+  window, the reference weights 1.056 / 1.048 / 1.109 at +-36 / 72 / 108 mV (0.96 to 1.24 over
+  the 14 comparators: the pairs' mismatch), and the outer levels lie within 0.03 to 3.0 mV of
+  the lane's edges except b1: the model -123.2 mV, the lane's codes change at -113.8 +- 0.2 mV.
+  b7 (the model 132 mV) has no edge: no held value of bank b reaches it (-118 to +116 mV).
+  Cause not traced. Ruled out in scratch decks of bank b on a live ladder at 0.3432 V (helper
+  run scratch-shared, one comparator's search): the shared input (b1's point with the other six
+  on its own input -87.7 mV, each on its own -88.0 mV, at code 16) and the trim code (at b1's
+  trim 21: -126.3 / -126.7 mV, where the model has -123.2, the trim's move taken from the
+  calibration curve); nor is the lane's common mode at those edges another (0.341 V over the
+  windows of bits held beyond -90 mV, cm_decide 0.343). So b1's static live point lies 12.5 mV
+  beyond the lane's edge: a dynamic effect of the new th and its held node at large inputs
+  (e.g. the seven decisions' kick-back, all one way there), not measured. The same trial at ff
+  (helper run blocks-ff-merged): weights 1.069 / 1.055 / 1.108, log10_ber -12.21.
+
+## Issue 20's integration (the lead's merge of i20-cm, i20-th and i20-fit)
+
+- **With the ladder anchored at vdd/2 the reference pair weighed more than 1.** On the merged
+  circuits (rx_buf at vdd/2, the transmission gate) the blocks bench's ref_weight_36 / _72 /
+  _108 read 1.056 / 1.048 / 1.109 at tt, 1.029 / 1.021 / 1.080 at ss and 1.069 / 1.055 /
+  1.108 at ff (integration runs r_base_*). Cause: the held common mode falls while the
+  comparators integrate (th_margin: 3.5 mV above r4 at the comparator clock, 16.7 mV below it
+  20 ps later at tt), so at the decision the signal pair sits below the reference pair. Fix:
+  r4 at 0.48 vdd (Ra 18.2 k, Rb 16.8 k; spice/ref_ladder.sp): 0.986 / 0.976 / 1.028,
+  0.961 / 0.951 / 1.008 and 1.004 / 0.991 / 1.038 (runs r_a48_*).
+- **The committed fits and IBIS files no longer matched the circuits.** ibis/generate.py on the
+  merged tree with the fits of issue 14's circuits (tests/cases/model) printed the project's
+  comparison failing at every configuration (GetWave gain 1.028 / 0.976 / 1.078 and delay
+  -2.6 / -3.2 / -2.1 ps at tt / ss / ff, against 2.5 % and 1 ps). Cause: the fits are the
+  circuits' and the circuits had changed. Fix: both regenerated by their generators on the
+  new circuits (every comparison passes: gain 0.988 to 1.000, delay -0.27 to -0.04 ps).
+- **Two tests' premises were the earlier circuits'.** tests/test_sampler.py's flash bank deck
+  drives the th at 0.40 V, the earlier buffer's common mode, 50 mV above the ladder's anchor:
+  it reads codes 0 0 1 3 4 6 7 7 on the new th (helper i20-th). It stays in as a listed miss
+  (xfail, strict) beside the same deck at the lane's 0.35 V (tests/cases/sampler_bank_cm35.sp).
+  tests/test_buf_margin.py asked the buffer's loaded -3 dB above 45 GHz, the earlier load's
+  50.1 GHz less a margin; with the transmission gate's 14 fF it is 24.1 GHz at tt: the bound is
+  now three times the 6 GHz Nyquist frequency (18 GHz), and the lane's eye and error count are
+  what judge the front end's bandwidth.
