@@ -40,55 +40,53 @@ open is in `signoff/pending`.
 
 ## Results
 
-Every figure below is from the CI run of commit 5c68c9b (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-20, eight cores): `signoff run signoff/rafter.toml`, its
-`build/signoff/rafter/spec/table.md` as it was written, and the benches' command logs of each
-corner. The verdict of that run was **SIGNOFF PASS** (spec 25 of 25 items, faults 4 of 4, lock
-2 of 2): every row of the specification was met, the stretch row of the error-rate estimate
-among them (log10_ber -20.31 / -14.04 / -13.01 at tt / ss / ff, limit -12), and the rows that
-`signoff/rafter.toml` adds and the lead has not locked yet (the trim's reach, the TSPC stages'
-setup slack, the short flow bench's setup slack). `.ci/run` itself exited 2 in that run: of the
-pytest tests 586 passed and 1 failed, test_the_committed_datasheet_has_every_locked_row_at_every_corner,
-since the committed datasheet's table was still that of the CI run of 15e1467, without the two
-rows that the lock had gained (tspc_hold_slack, slow_doubled_hold_slack); the table was then
-regenerated from this run's report by `doc/rows.py` and the test passes on it (run alone after
-CI; the whole of CI was not run again). "Met on the schematic" means pre-layout for the
-transistors: no layout of the lane is extracted; the logic's rows are read from its routed
-layout with its parasitics. Issue 19 changed the logic under these figures (clock gates, the
-8:16, the trims held twice, the small defects mended: training now takes 6724 word clocks) and
-the sign-off's short benches and faults; the circuits are issue 14's.
+The row table, the lane table, the margins and issue 20's section below are from the CI run of
+commit 2d4ed72 (`.ci/run` on a clean clone with an empty HOME, 2026-12-21, eight cores):
+`signoff run signoff/rafter.toml`, its `build/signoff/rafter/spec/table.md` as it was written,
+and the benches' command logs of each corner; every other figure names its run (some of them
+earlier CI runs on issue 14's circuits, so named). The verdict of that run was **SIGNOFF PASS** (spec 25 of 25 items, faults 4 of 4, lock
+2 of 2) and `.ci/run` exited 0 (598 pytest tests passed, 6 listed misses, signoff/pending's
+listed_test_misses): every row of the specification was met, the stretch row of the error-rate
+estimate among them (log10_ber -16.40 / -15.18 / -12.15 at tt / ss / ff, limit -12: ff is 0.15
+inside it, -13.01 before issue 20), and the rows that `signoff/rafter.toml` adds and the lead has
+not locked yet (the trim's reach, the TSPC stages' setup slack, the short flow bench's setup
+slack). "Met on the schematic" means pre-layout for the transistors: no layout of the lane is
+extracted; the logic's rows are read from its routed layout with its parasitics. Issue 20
+changed the circuits under these figures (rx_buf's common-mode feedback, the track-and-hold as a
+transmission gate with 14 fF, the ladder's anchor at 0.48 vdd) and the fit (each comparator's
+threshold measured with its ladder live); the logic is issue 19's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors at 12 GBd through the channel, transistor lane, DFE taps found by the logic on the model | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | PRBS7 bit errors at the typical corner (the same run as prbs_errors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | PRBS7 bits compared after settling | at least 254 | 256 | bits | ss | 256 | 272 | met on the schematic |
-| Differential return loss of the transistor input, worst from 10 MHz to 6 GHz | at least 10 | 12.834 | dB | ff | 12.834 | 16.188 | met on the schematic |
-| Transistor equaliser gain at 6 GHz over its DC gain | at least 8 | 9.7669 | dB | ss | 9.7669 | 16.379 | met on the schematic |
-| Eye height at the buffer output before the DFE, differential, transistor lane | at least 40 | 98.883 | mV | ss | 98.883 | 114.94 | met on the schematic |
-| Worst comparator offset after trim, 10 mV sigma threshold mismatch on every comparator device | at most 10 | 3.2522 | mV | tt | 3.115 | 3.2522 | met on the schematic |
-| Worst comparator offset before trim (printed) | no limit | 57.507 | mV | tt | 52.498 | 65.505 | measured on the schematic (stretch) |
+| Differential return loss of the transistor input, worst from 10 MHz to 6 GHz | at least 10 | 12.841 | dB | ff | 12.841 | 16.194 | met on the schematic |
+| Transistor equaliser gain at 6 GHz over its DC gain | at least 8 | 9.7668 | dB | ss | 9.7668 | 16.358 | met on the schematic |
+| Eye height at the buffer output before the DFE, differential, transistor lane | at least 40 | 98.755 | mV | ss | 98.755 | 115.47 | met on the schematic |
+| Worst comparator offset after trim, 10 mV sigma threshold mismatch on every comparator device | at most 10 | 4.5785 | mV | ff | 3.7456 | 4.5785 | met on the schematic |
+| Worst comparator offset before trim (printed) | no limit | 67.503 | mV | tt | 67.502 | 68.496 | measured on the schematic (stretch) |
 | Comparators drawn by the mismatch bench (the 14 of the lane, 8 fixed seeds) | at least 112 | 112 | comparators | tt | 112 | 112 | met on the schematic |
-| Energy per bit of the transistor data path, clock buffers included | at most 1.1 | 0.14188 | pJ/bit | tt | 0.14188 | 0.14188 | met on the schematic |
+| Energy per bit of the transistor data path, clock buffers included | at most 1.1 | 0.14165 | pJ/bit | tt | 0.14165 | 0.14165 | met on the schematic |
 | 750 MHz word clocks from reset to trained (offset calibration and DFE adaptation), the logic on the model | at most 150000 | 6724 | word clocks | tt | 6724 | 6724 | met on the schematic |
-| IBIS-AMI model against the transistor lane, eye height at the buffer output | at most 20 | 4.4695 | % | ff | 1.3041 | 4.4695 | met on the schematic |
-| Python budget of the equaliser against ngspice AC of the transistors, worst from 100 MHz to 6 GHz | at most 1 | 0.044007 | dB | tt | 0.02353 | 0.044007 | met on the schematic |
+| IBIS-AMI model against the transistor lane, eye height at the buffer output | at most 20 | 10.986 | % | tt | 1.2975 | 10.986 | met on the schematic |
+| Python budget of the equaliser against ngspice AC of the transistors, worst from 100 MHz to 6 GHz | at most 1 | 0.055711 | dB | tt | 0.042765 | 0.055711 | met on the schematic |
 | Feedback resistor over its stability minimum Rd Lf / (Lf - gm Rd M) | at least 1 | 4.9573 | ratio | ff | 4.9573 | 6.1077 | met on the schematic |
 | Stability maximum Lf (Rf - Rd) / (gm Rd Rf) of the mutual inductance over its value | at least 1 | 1.7737 | ratio | ff | 1.7737 | 2.3537 | met on the schematic |
-| Input impedance of the IBIS model against the transistor input, worst from 10 MHz to 6 GHz | at most 10 | 0.79043 | % | ss | 0.36022 | 0.79043 | met on the schematic |
+| Input impedance of the IBIS model against the transistor input, worst from 10 MHz to 6 GHz | at most 10 | 0.78668 | % | ss | 0.3602 | 0.78668 | met on the schematic |
 | Failed checks of the logic bench (RTL in Verilator, the model through DPI) | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Worst setup slack of the logic after routing, slow library corner | at least 0 | 0.036381 | ns | tt | 0.036381 | 0.036381 | met |
 | Worst hold slack of the logic after routing, fast library corner | at least 0 | 0.014635 | ns | tt | 0.014635 | 0.014635 | met |
 | Router DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Estimated bit error rate from the model, 1 mV rms noise and 0.02 UI rms jitter, as log10 | at most -12 | -13.013 | log10 | ff | -20.306 | -13.013 | met on the schematic (stretch) |
+| Estimated bit error rate from the model, 1 mV rms noise and 0.02 UI rms jitter, as log10 | at most -12 | -12.15 | log10 | ff | -16.397 | -12.15 | met on the schematic (stretch) |
 | PRBS7 bit errors at the slow corner, track-and-holds and their clock buffers at doubled wire loads | at most 0 | 0 | bits | ss wire_th=2 | 0 | 0 | met on the schematic (stretch) |
-| Decision margin after the DFE at the slow corner, doubled wire loads | no limit | 44.452 | mV | ss wire_th=2 | 44.452 | 44.452 | measured on the schematic (stretch) |
-| Decision margin after the DFE, smallest over the compared bits | no limit | 46.593 | mV | tt | 46.028 | 47.027 | measured on the schematic (stretch) |
-| Width of the sampling-phase window with no error, the model fitted at the corner with the logic's taps | no limit | 61.849 | ps | tt | 47.526 | 61.849 | measured on the schematic (stretch) |
+| Decision margin after the DFE at the slow corner, doubled wire loads | no limit | 40.02 | mV | ss wire_th=2 | 40.02 | 40.02 | measured on the schematic (stretch) |
+| Decision margin after the DFE, smallest over the compared bits | no limit | 37.091 | mV | tt | 37.091 | 45.81 | measured on the schematic (stretch) |
+| Width of the sampling-phase window with no error, the model fitted at the corner with the logic's taps | no limit | 57.292 | ps | tt | 49.479 | 57.292 | measured on the schematic (stretch) |
 | Width of the sampling-phase window with no error at the slow corner, doubled wire loads, from the model fitted there | no limit | 47.526 | ps | ss wire_th=2 | 47.526 | 47.526 | measured on the schematic (stretch) |
 | Least hold slack of the TSPC stages of the divider and demultiplexers, in circuit | at least 15 | 15.517 | ps | ff | 15.517 | 25.299 | met on the schematic |
 | Least hold slack of the TSPC stages at the slow corner, doubled wire loads | at least 15 | 20.513 | ps | ss wire_th=2 | 20.513 | 20.513 | met on the schematic |
-| Least reach of the trim over the lane's 14 comparators (seed-1 mismatch, in circuit), at the nearer end of codes 0 and 31 from code 16 | at least 60 | 69.102 | mV | ff | 69.102 | 87.101 | met on the schematic |
+| Least reach of the trim over the lane's 14 comparators (seed-1 mismatch, in circuit), at the nearer end of codes 0 and 31 from code 16 | at least 60 | 99.1 | mV | ss | 99.1 | 101.1 | met on the schematic |
 | Least setup slack of the TSPC stages of the divider and demultiplexers, in circuit | at least 0 | 18.221 | ps | ff | 18.221 | 27.735 | met on the schematic |
 | Least setup slack of the TSPC stages at the slow corner, doubled wire loads | at least 0 | 29.557 | ps | ss wire_th=2 | 29.557 | 29.557 | met on the schematic |
 | Worst setup slack of the logic after synthesis and the floorplan (before placement, ideal clocks), slow library corner | at least 0 | 0.035086 | ns | tt | 0.035086 | 0.035086 | met |
@@ -98,15 +96,15 @@ the model, its fit and the training are the blocks part of the same run):
 
 | corner | errors | bits | eye_mv | model_eye_mv | model_eye_error_pct | margin_mv | margin_codes_mv | lsb_mv | energy_pj_bit | train_clocks | h1, h2, level (codes) | least squares of the model (codes) | log10_ber | cpu_s_per_bit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 272 | 106.2 | 102.9 | 3.1 | 46.6 | 69.0 | 35.9 | 0.142 | 6724 | 0.054, 0.473, 2.126 | 0.039, 0.474, 2.118 | -20.31 | 3.66 |
-| ss | 0 | 256 | 98.9 | 97.6 | 1.3 | 46.0 | 47.4 | 40.2 | 0.117 | 6724 | 0.040, 0.280, 1.933 | 0.039, 0.274, 1.932 | -14.04 | 3.63 |
-| ff | 0 | 272 | 114.9 | 109.8 | 4.5 | 47.0 | 87.1 | 31.5 | 0.176 | 6724 | 0.054, 0.314, 2.146 | 0.041, 0.318, 2.144 | -13.01 | 3.89 |
-| ss, wire_th = 2 | 0 | 256 | 99.0 | 97.4 | 1.5 | 44.5 | 47.3 | 40.2 | 0.117 | 6724 | 0.045, 0.277, 1.952 | 0.039, 0.280, 1.947 | -14.09 | 3.50 |
+| tt | 0 | 272 | 115.5 | 102.8 | 11.0 | 37.1 | 34.6 | 36.0 | 0.142 | 6724 | 0.086, 0.374, 2.347 | 0.067, 0.365, 2.341 | -16.40 | 3.32 |
+| ss | 0 | 256 | 98.8 | 97.5 | 1.3 | 41.4 | 46.8 | 40.3 | 0.117 | 6724 | 0.053, 0.285, 2.204 | 0.038, 0.277, 2.195 | -15.18 | 3.31 |
+| ff | 0 | 256 | 106.5 | 103.2 | 3.1 | 45.8 | 54.6 | 31.6 | 0.178 | 6724 | 0.061, 0.290, 2.300 | 0.049, 0.301, 2.305 | -12.15 | 3.57 |
+| ss, wire_th = 2 | 0 | 256 | 98.4 | 97.2 | 1.1 | 40.0 | 47.0 | 40.3 | 0.118 | 6724 | 0.047, 0.286, 2.193 | 0.043, 0.277, 2.197 | -15.30 | 2.89 |
 
 `errors` and `bits` are the logic's own PRBS7 checker's (the RTL in Verilator, taps frozen at
 what its training found on the corner's model) over the transistor lane's codes, with seed-1
 mismatch on every comparator device and the trims that the logic's calibration found on the
-model (tt: 19 16 19 11 20 23 14 22 22 9 13 18 19 15); Python counted the same errors and a
+model (tt: 19 16 18 13 18 22 14 21 20 12 13 18 19 16); Python counted the same errors and a
 Python DFE with the same taps made the same decisions, and the checker kept one unbroken lock.
 The least squares are the model's own fit of the codes against the decisions (the model's
 rafter_ls_taps, over the training's pattern): the logic's taps sit within 0.02 code of them
@@ -115,7 +113,10 @@ margin at the comparators (below); `margin_codes_mv` is what the bench printed a
 before issue 14 (the DFE's variable in codes times the ladder step). The lane's cpu_s_per_bit
 was measured with the four lanes, the three mismatch runs, the flow, the pytest tests and the
 blocks benches sharing the eight cores; on the same machine the lane took 2.0 to 2.3 CPU s a
-bit in the CI run of f62e95b, when the flow was not yet built.
+bit in the CI run of f62e95b, when the flow was not yet built. At tt the model's eye is 11.0 %
+under the transistors' (3.1 % before issue 20; the row's limit is 20 %): the transmission gate's
+14 fF switching on and off the buffer output each half period is not in the model's front end,
+which is fitted with the two th static (signoff/pending, model_eye_tt_th; cause not traced).
 
 ### The error rate from the model, and the model across channels
 
@@ -131,20 +132,20 @@ late edge's errors 1.5 times). It checks the estimate against the model's own ti
 at three phases where the bathtub says 1e-3 to 1e-2, GetWave with the same noise, jitter, trims
 and taps counts errors with its PRBS7 checker over enough bits for about 150, and the count
 must lie within 3 standard deviations (the count's variance from the same chain). From the CI
-run of 15e1467:
+run of 2d4ed72:
 
 | corner | log10 BER at the model's phase | that phase (ps) | noise at the held node (mV rms) | the bathtub's lowest: log10 BER, at phase (ps) | GetWave's checks: phase (ps), estimate (log10), bits, errors counted / expected, z | misses | CPU (s): estimate, checks |
 |---|---|---|---|---|---|---|---|
-| tt | -20.31 | 9.77 | 4.70 | -20.77, at 7.16 | -13.3, -2.01, 15434, 125 / 149, -1.81; -11.1, -3.00, 151599, 146 / 150, -0.30; 51.4, -1.96, 13580, 166 / 149, +1.09 | 0 | 8.5, 20.2 |
-| ss | -14.04 | 27.99 | 5.86 | -14.04, at 27.99 | 3.9, -2.02, 15661, 150 / 150, +0.04; 7.2, -2.95, 134423, 161 / 150, +0.92; 56.3, -2.02, 15827, 148 / 149, -0.14 | 0 | 8.2, 19.1 |
-| ff | -13.01 | 31.90 | 4.10 | -21.90, at 26.69 | -15.6, -1.99, 14497, 151 / 150, +0.15; -12.0, -3.03, 159655, 152 / 150, +0.17; 44.3, -2.00, 14765, 158 / 149, +0.82 | 0 | 8.7, 18.2 |
+| tt | -16.40 | 13.02 | 5.08 | -22.50, at 18.23 | -5.5, -1.99, 14566, 149 / 149, -0.04; -2.3, -2.98, 141644, 138 / 150, -1.00; 55.3, -2.00, 14821, 154 / 150, +0.43 | 0 | 8.5, 18.4 |
+| ss | -15.18 | 32.55 | 5.99 | -15.53, at 31.25 | 6.5, -1.97, 14001, 150 / 149, +0.10; 10.1, -3.03, 159750, 149 / 150, -0.08; 59.2, -2.02, 15573, 150 / 149, +0.06 | 0 | 8.5, 21.7 |
+| ff | -12.15 | 33.85 | 4.56 | -22.94, at 27.34 | -13.3, -1.99, 14535, 152 / 150, +0.24; -10.1, -2.98, 143183, 147 / 150, -0.25; 46.2, -1.95, 13262, 141 / 149, -0.75 | 0 | 8.4, 16.0 |
 
-The figure judged is the blocks bench's (the lane bench's blocks part printed -20.31 / -14.04 /
--13.01 / -13.29 at tt / ss / ff / ss with doubled wires). At ff the model's phase (the best of
-Init's linear eye) lies 5.2 ps from the bathtub's lowest: -13.01 at ff is the row's worst,
-1.0 decade inside the limit (in the CI run of 80fc980, before issue 14's circuits, -13.20 at
-ss was the worst and ff gave -13.24). The bathtub is the tt run's (`doc/bathtub_tt.png`, the
-blocks bench's plot at tt in that run).
+The figure judged is the blocks bench's (the lane bench's blocks part printed -16.40 / -15.18 /
+-12.15 / -15.30 at tt / ss / ff / ss with doubled wires). At ff the model's phase (the best of
+Init's linear eye, 33.85 ps) lies 6.5 ps from the bathtub's lowest (-22.94 there): -12.15 at ff is the row's worst, 0.15
+decade inside the limit (-13.01 in the CI run of 15e1467, on issue 14's circuits: issue 20's buffer
+and track-and-hold moved ff's eye and the model's phase; the cause at ff was not traced further).
+The bathtub is the tt run's (`doc/bathtub_tt.png`, the blocks bench's plot at tt in that run).
 
 ![the model's bathtub at tt](doc/bathtub_tt.png)
 
@@ -184,91 +185,143 @@ devices of every comparator, numpy `default_rng(seed)`, seed 1 the lane's), cloc
 lane with the ladders in calibration; the offset is the differential input at which a
 comparator decides 1 and 0 equally often, before trim at code 16 and after the trim that the
 logic's calibration (the RTL in Verilator) found on the model built from that seed's own
-switching points (`bench/mismatch_bench.py`). From the CI run of 15e1467:
+switching points (`bench/mismatch_bench.py`). From the CI run of 2d4ed72 (issue 20's circuits):
 
 | corner | comparators | before trim: worst / sigma / mean (mV) | after trim: worst / sigma / mean (mV) | trim step (mV, mean) | worst residual (trim steps) | over half a step | calibration failures | the trim's least reach, nearer end: mV / sigma | mean reach up / down (mV) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 112 | 57.5 / 20.31 / -1.11 | 3.32 / 1.47 / -0.02 | 4.70 | 0.79 | 12 | 0 | 76.4 / 3.76 | 96.0 / 87.9 | 16.5 |
-| ss | 112 | 65.5 / 21.70 / -0.79 | 3.53 / 1.68 / 0.10 | 5.44 | 0.70 | 8 | 0 | 87.1 / 4.01 | 110.2 / 100.2 | 17.2 |
-| ff | 112 | 52.5 / 20.03 / -0.89 | 3.15 / 1.37 / 0.08 | 4.35 | 0.69 | 11 | 0 | 69.2 / 3.46 | 85.8 / 78.6 | 15.0 |
+| tt | 112 | 67.5 / 21.72 / -0.98 | 4.22 / 2.09 / -0.35 | 6.55 | 0.60 | 6 | 0 | 96.9 / 4.46 | 124.6 / 114.1 | 21.0 |
+| ss | 112 | 68.5 / 22.12 / -0.83 | 3.75 / 1.95 / 0.04 | 6.36 | 0.60 | 4 | 0 | 97.0 / 4.39 | 125.2 / 113.9 | 21.3 |
+| ff | 112 | 67.5 / 21.89 / -0.89 | 4.58 / 2.17 / 0.06 | 6.86 | 0.60 | 11 | 0 | 98.6 / 4.50 | 126.6 / 115.3 | 20.9 |
 
 The residual is |offset after trim| over the step of the comparator's own curve at its code;
-0.5 would mean every trim is the code nearest zero on the transistor's curve. 8 to 12 of the
-112 sit beyond half a step: the calibration votes over the model's comparator noise (4 to
-6 mV rms) and takes the nearer of the two codes that bracket the toggling point by that vote.
-Seed 1's points are the fit's; seeds 2 to 8 are measured in static passes (issue 14): the
-offset at code 16 over +-127 mV, the two end codes (the reach) and the code predicted from
-seed 1's mean curve, each seed's model then a curve through those points; a fine pass
-(+-0.125 mV) at each comparator's trim where it differs from the predicted code (34 to 42 of
-112; the rest are read from the static pass at that code). The reach is the least, over the
-112, of the trim's move from code 16 towards the comparator's own offset (code 31 or code 0),
-in mV and in sigma of the untrimmed offsets at that corner: 3.46 to 4.01 sigma, short of the
-5 sigma that issue 14 asks (signoff/pending, trim_reach_5sigma). With the earlier rx_buf
-(a 0.40 V common mode at tt, 0.435 V at ff instead of 0.43 and 0.50 V) the same comparators
-reached 4.02 / 3.98 / 3.90 sigma (helper runs of issue 14); with the new one the reach at tt
-and ff is narrower in mV and the untrimmed offsets smaller (ff: 52.5 mV worst against 62.5),
-which was not examined further. In the CI
-run of 80fc980 the bench took 18.2 to 19.9 CPU minutes a corner with its coarse passes.
+0.5 would mean every trim is the code nearest zero on the transistor's curve. 4 to 11 of the
+112 sit beyond half a step: the calibration votes over the model's comparator noise and takes
+the nearer of the two codes that bracket the toggling point by that vote. Seed 1's points are
+the fit's; seeds 2 to 8 are measured in static passes (issue 14): the offset at code 16 over
++-127 mV, the two end codes (the reach) and the code predicted from seed 1's mean curve, each
+seed's model then a curve through those points; a fine pass (+-0.125 mV) at each comparator's
+trim where it differs from the predicted code. The reach is the least, over the 112, of the
+trim's move from code 16 towards the comparator's own offset (code 31 or code 0), in mV and in
+sigma of the untrimmed offsets at that corner: 4.39 to 4.50 sigma, short of the 5 sigma that
+issue 14 asks (signoff/pending, trim_reach_5sigma). Issue 20's lower common mode at the
+comparators (the ladder at 0.48 vdd in calibration, the held signal at vdd/2) weakens the
+signal and reference pairs against the trim pair: the reach rose from 3.76 / 4.01 / 3.46 sigma
+(CI run of 15e1467) and the trim step from 4.70 / 5.44 / 4.35 mV, so the trimmed offsets are a
+little larger (3.32 / 3.53 / 3.15 mV worst then; the limit is 10 mV).
 
 ![comparator offsets before and after trim, tt](doc/offsets_tt.png)
 
 ### Margins, and the doubled wire loads (ss)
 
 The decision margin (`lane.margin_mv`, issue 14) is in mV at the comparators: for each bit the
-logic's checker counted, the held differential of its bank's track-and-hold at the rise of
-that bank's comparator clock, against the threshold of the comparator that decides it under the
-logic's DFE (K = floor(4.5 + h1 s1 + h2 s2) from the logic's two decisions before; the decision
-is code >= K, comparator K's own), that threshold being its ladder threshold plus its switching
-point at the logic's trim as the corner's fit found them (seed-1 mismatch, as the lane), signed
-positive on the side of the right decision; the least over the counted bits
-(`bench/lane_margin.py`). The timing margin is the width of the window of sampling phases with
-no error over the lane's bits (PRBS7 bits 24 to 327), swept on the model fitted at that corner
-and setting with the logic's trims and taps (the model's noise on at seed 1, a 0.651 ps grid),
-stepped out from the model's own phase until the first error on each side. From the CI run of
-15e1467:
+logic's checker counted, the held differential of its bank's track-and-hold where the deciding
+comparator decides (since issue 20 its mean over that comparator's own integration window, from
+its tail's turn-on until its latch takes over, read from its xp, xn, on, op; before, at the 50 %
+rise of the bank's comparator clock, still printed as margin_edge50_mv), against the threshold
+of the comparator that decides it under the logic's DFE (K = floor(4.5 + h1 s1 + h2 s2) from the
+logic's two decisions before; the decision is code >= K, comparator K's own), that threshold
+being its switching point with its ladder live (the fit's fit_live, since issue 20) plus its
+trim's move as the corner's fit found them (seed-1 mismatch, as the lane), signed positive on
+the side of the right decision; the least over the counted bits (`bench/lane_margin.py`). The
+timing margin is the width of the window of sampling phases with no error over the lane's bits
+(PRBS7 bits 24 to 327), swept on the model fitted at that corner and setting with the logic's
+trims and taps (the model's noise on at seed 1, a 0.651 ps grid), stepped out from the model's
+own phase until the first error on each side. From the CI run of 2d4ed72:
 
 | figure | tt | ss | ff | ss, wire_th = 2 | moved at ss |
 |---|---|---|---|---|---|
-| decision margin at the comparators (mV) | 46.6 | 46.0 | 47.0 | 45.8 | -0.2 |
-| the same, held voltage read 5 ps before / after the edge (mV) | 50.9 / 45.9 | 49.2 / 44.1 | 54.1 / 48.1 | 50.9 / 43.9 | |
-| where: bit, bank, comparator; held / threshold (mV) | 255, b, 4; -48.4 / -1.8 | 140, a, 4; 47.4 / 1.4 | 255, b, 4; -48.0 / -1.0 | 308, a, 4; -48.5 / -2.6 | |
-| the DFE's variable in codes times the ladder step (mV; margin_mv before issue 14) | 69.4 | 46.4 | 87.4 | 46.2 | -0.2 |
-| timing margin (ps), noise on | 65.1 | 47.5 | 54.7 | 47.5 | +0.0 |
-| window, early / late of the model's phase (ps) | 22.8 / 42.3 | 22.8 / 24.7 | 43.6 / 11.1 | 22.1 / 25.4 | |
-| the lane's phase from the window's early / late edge (ps) | 37.0 / 28.1 | 24.8 / 22.7 | 42.7 / 12.0 | 25.6 / 21.9 | |
-| log10 BER from the model (blocks part) | -20.31 | -14.04 | -13.01 | -13.29 | +0.75 |
+| decision margin at the comparators, over the integration window (mV) | 37.1 | 41.4 | 45.8 | 40.0 | -1.4 |
+| the same at the comparator clock's rise (margin_edge50_mv) / held 5 ps before, after (mV) | 37.7 / 38.7, 37.1 | 42.1 / 43.2, 41.2 | 46.5 / 49.2, 46.0 | 40.7 / 41.8, 39.8 | |
+| where: bit, bank, comparator; held / threshold (mV) | 254, a, 4; -35.9 / 1.2 | 267, b, 4; 43.0 / 1.6 | 145, b, 4; 48.7 / 2.9 | 267, b, 4; 41.6 / 1.6 | |
+| the DFE's variable in codes times the ladder step (mV; margin_mv before issue 14) | 34.6 | 46.8 | 54.6 | 47.0 | +0.2 |
+| timing margin (ps), noise on | 57.3 | 49.5 | 57.3 | 47.5 | -2.0 |
+| window, early / late of the model's phase (ps) | 15.6 / 41.7 | 25.4 / 24.1 | 45.6 / 11.7 | 23.4 / 24.1 | |
+| the lane's phase from the window's early / late edge (ps) | 9.6 / 47.7 | 28.8 / 20.6 | 44.2 / 13.1 | 27.9 / 19.6 | |
+| log10 BER from the model (blocks part) | -16.40 | -15.18 | -12.15 | -15.30 | -0.12 |
 
-The least margin is comparator 4's (the DFE's middle threshold) at every setting: the held
-voltages of the counted bits lie 46 to 47 mV from it at worst, 1.1 to 1.5 ladder steps. The
-doubled wire loads move the slow corner's decision margin by -0.2 mV and leave its window as
-it is. Of the UI of 83.3 ps the window is 57 to 78 %. (The CI run of 80fc980, before issue 14:
-61.8 / 48.2 / 56.0 / 47.5 ps, and 68.9 / 47.0 / 55.3 / 47.2 mV in codes times the step.) The
-outer comparators (1, 2, 6, 7) switch well inside the fit's levels at the lane's edge: the
-codes differ from those that the held voltages give against the fit's levels by 0.46 / 0.35,
-0.27 / 0.21, 0.95 / 0.81 and 0.21 / 0.15 codes on average (banks a / b; 0 on the DFE's
-comparators), which the model does not carry (signoff/pending, model_outer_levels).
+The least margin is comparator 4's (the DFE's middle threshold) at every setting. At tt it fell
+from 46.6 to 37.1 mV with issue 20's circuits: the transmission gate and its 14 fF hold the
+signal later, and the bench's fixed sampling phase now sits 9.6 ps from the early edge of the
+model's window (37.0 ps before); the phase interpolator and the CDR (the specification's last
+section) are what would move it. The doubled wire loads move the slow corner's decision margin
+by -1.4 mV and its window by -2.0 ps. The outer comparators (1, 2, 6, 7) now lie within 4.6 mV
+of the lane's code edges but for bank b's 1 and 7 (below; signoff/pending, model_outer_levels).
+
+### The common mode, the references and the held node (issue 20)
+
+Issue 20 found one cause under several open items: the held signal's common mode was not
+controlled (rx_buf's output 0.429 / 0.366 / 0.499 V at tt / ss / ff) and the references were
+not at it (the ladder at vdd/2), so a comparator's reference pair weighed 0.62 to 0.88 of its
+signal pair, the track-and-hold switch left strong inversion at ff, and the held node kept
+moving after the comparator clock. What was built:
+
+- rx_buf holds its output common mode at vdd/2 by a common-mode feedback (a PMOS into the loads'
+  common node from a 5-transistor error amplifier against a vdd/2 divider; an lvt input pair,
+  640 ohm of degeneration, 600 ohm feed; spice/rx_buf.sp, its reasons and figures there).
+- The track-and-hold switch is a CMOS transmission gate (32 + 32 slvt fins, dummies of both
+  kinds), its NMOS gate through a pass gate whose delay stands for the PMOS gate's inverter, so
+  that the two turn off within about 1 ps; 14 fF of hold (was 5), the th clock chains 4 8 12 24
+  (spice/th.sp, rafter_lane.sp).
+- The ladder's anchor at 0.48 vdd, where the held common mode sits while the comparators decide
+  (spice/ref_ladder.sp).
+- The model's thresholds are each comparator's switching point with its ladder live at the held
+  common mode over the integration window (bench/fit_decks.py fit_live), less its point with the
+  ladder in calibration; the comparator bench prints the reference weight (`ref_weight_*`, the
+  mean over each level's four seed-1 comparators).
+
+From the CI run of 2d4ed72 (the blocks bench at tt, ss, ff; the lane bench at ss with doubled
+wires; the decision margin and the edge distance from the lanes):
+
+| figure | tt | ss | ff | ss, wire_th = 2 |
+|---|---|---|---|---|
+| rx_buf output common mode (V) / from vdd/2 (mV) | 0.3506 / 0.6 | 0.3327 / 0.2 | 0.3692 / 1.7 | 0.3327 / 0.2 |
+| rx_buf gain (dB) / -3 dB with the lane's load (GHz) / 1 dB compression (mV) | -5.37 / 24.1 / 250 | -5.55 / 19.2 / 233 | -5.83 / 30.7 / 265 | -5.55 / 19.0 / 233 |
+| rx_buf current (uA) / common-mode loop phase margin (deg) | 727 / 72 | 658 / 81 | 776 / 74 | 658 / 81 |
+| switch overdrive, the gate's least over the held swing (mV) / Ron spread | 156 / 1.15 | 162 / 1.22 | 154 / 1.09 | 161 / 1.22 |
+| held fraction at the comparator clock / 20 ps after | 0.927 / 0.905 | 0.953 / 0.942 | 0.886 / 0.858 | 0.953 / 0.942 |
+| held common mode less r4 at the clock / 20 ps after (mV) | 15.2 / -4.9 | 18.1 / 2.9 | 7.6 / -17.5 | 18.7 / 3.2 |
+| hold node -3 dB (GHz) / banks' gap (ps) / NMOS-PMOS turn-off skew (ps) | 20.4 / 4.73 / 1.06 | 15.0 / 3.64 / 1.29 | 27.3 / 4.55 / 0.83 | 14.8 / 3.83 / 1.33 |
+| reference weight at +-36 / +-72 / +-108 mV | 0.986 / 0.976 / 1.028 | 0.961 / 0.951 / 1.008 | 1.004 / 0.991 / 1.038 | 0.957 / 0.950 / 1.006 |
+| the model's DFE step (mV) / ladder LSB (mV) | 35.5 / 36.0 | 38.7 / 40.3 | 31.7 / 31.6 | 38.5 / 40.3 |
+| outer comparators' largest distance from the lane's code edge (mV) | 8.8 | 12.4 | 2.8 | 11.7 |
+| decision margin over the window / at the clock's rise (mV) | 37.1 / 37.7 | 41.4 / 42.1 | 45.8 / 46.5 | 40.0 / 40.7 |
+
+Against the issue's aims: the common mode within +-20 mV of one value (0.35 V + 0.6 / -17.3 /
++19.2 mV), the reference weight within 5 % of 1 at +-36 and +-108 mV at every corner (0.951 at
++-72 mV at ss the nearest), the switch in strong inversion over the held swing (the gate's least
+overdrive 154 to 162 mV), all met; the held fraction 20 ps after the comparator clock at least
+0.9: met at tt, ss and ss with doubled wires, not at ff (0.858: signoff/pending,
+kickback_not_reduced, with what was tried); the model's outer levels within 3 mV of the lane's
+codes: met for bank a's and for bank b's 2 and 6 within 4.6 mV, not for bank b's 1 and 7 (up to
+12.4 mV: signoff/pending, model_outer_levels). The costs: rx_buf's 1 dB compression 250 / 233 /
+265 mV (290 / 270 / 286 before), the buffer's loaded bandwidth 24.1 / 19.2 / 30.7 GHz (50.1 /
+42.2 / 65.9) and the hold node's 20.4 / 15.0 / 27.3 GHz (35.6 / 30.4 / 38.8), 27 uA for the
+loop; the lane's energy at tt 0.1417 pJ/bit (0.1419 before). The trim reaches further with the
+comparators at the lower common mode: the mismatch bench's least reach 96.9 / 97.0 / 98.6 mV,
+4.46 / 4.39 / 4.50 sigma (3.76 / 4.01 / 3.46 before; 5 is issue 14's aim, still open).
 
 ### Circuit margins (issue 14)
 
 Each block bench prints the figures that issue 14's changes were for, from small decks of
 their own in the blocks part (bench/tspc_margin.py, th_margin.py, comp_margin.py,
-buf_margin.py; the definitions in each module's docstring). From the CI run of 15e1467 (the
+buf_margin.py; the definitions in each module's docstring). From the CI run of 2d4ed72 (the
 blocks bench at tt, ss, ff; the lane bench's blocks part at ss with doubled wires), with the
-figure before the change (helper runs of the same decks on 945526b's circuits):
+figure before issue 14's change (helper runs of the same decks on 945526b's circuits) and, for
+the rows that issue 20 moved, the CI run of 15e1467's figure:
 
-| figure | tt | ss | ff | ss, wire_th = 2 | before (tt / ss / ff / ss w2) |
+| figure | tt | ss | ff | ss, wire_th = 2 | before issue 14 (tt / ss / ff / ss w2); 15e1467's |
 |---|---|---|---|---|---|
 | least hold slack of the TSPC stages, divider and demultiplexers (ps) | 19.5 | 25.3 | 15.5 | 20.5 | 5.6 / 6.9 / 5.2 / 9.4 |
 | least setup slack of those stages (ps) | 21.3 | 27.7 | 18.2 | 29.6 | 31.1 / 39.3 / 27.7 / 43.4 |
-| track-and-hold switches' overlap (ps; negative: a gap) | -5.48 | -4.45 | -5.94 | -4.73 | -0.01 / +1.37 / -0.50 / +1.50 |
-| track time (ps) | 75.7 | 76.4 | 75.3 | | 81.6 / 82.8 / 81.1 / 82.8 |
-| held fraction at the comparator clock / 20 ps after | 0.860 / 0.809 | 0.887 / 0.861 | 0.797 / 0.731 | 0.895 / 0.865 | 0.849 at the clock, tt |
-| the buffer's jump at the hold edge (mV rms / max) | 47.9 / 70.9 | 42.6 / 61.8 | 45.8 / 68.0 | | 54.6 / 77.7 at tt |
-| hold node -3 dB, tracking (GHz) | 35.6 | 30.4 | 38.8 | | 38.9 / 30.5 / 49.0 |
-| comparator regeneration time constant (ps) | 2.40 | 3.37 | 1.92 | 3.37 | 2.60 / 3.64 / 2.08 |
-| rx_buf current (uA) / its energy (pJ/bit) | 722 / 0.042 | 691 / 0.038 | 740 / 0.045 | | 1672 / 1447 / 1958 uA |
-| rx_buf DC gain (dB) / -3 dB with the lane's load (GHz) | -5.35 / 50.1 | -5.97 / 42.2 | -5.32 / 65.9 | | -5.45 / -5.98 / -5.43 dB |
-| rx_buf 1 dB compression (mV, DC input) / output common mode (V) | 290 / 0.429 | 270 / 0.366 | 286 / 0.499 | | 265 / 252 / 265 mV; 0.399 / 0.365 / 0.435 V |
+| track-and-hold switches' overlap (ps; negative: a gap) | -4.73 | -3.64 | -4.55 | -3.83 | -0.01 / +1.37 / -0.50 / +1.50; -5.48 / -4.45 / -5.94 / -4.73 |
+| track time (ps) | 74.7 | 74.8 | 75.8 | 74.4 | 81.6 / 82.8 / 81.1 / 82.8; 75.7 / 76.4 / 75.3 |
+| held fraction at the comparator clock / 20 ps after | 0.927 / 0.905 | 0.953 / 0.942 | 0.886 / 0.858 | 0.953 / 0.942 | 0.849 at the clock, tt; 0.860 / 0.809, 0.887 / 0.861, 0.797 / 0.731, 0.895 / 0.865 |
+| the buffer's jump at the hold edge (mV rms / max) | 57.3 / 81.2 | 49.2 / 70.2 | 59.0 / 83.2 | 48.9 / 69.8 | 54.6 / 77.7 at tt; 47.9 / 70.9, 42.6 / 61.8, 45.8 / 68.0 |
+| hold node -3 dB, tracking (GHz) | 20.4 | 15.0 | 27.3 | 14.8 | 38.9 / 30.5 / 49.0; 35.6 / 30.4 / 38.8 |
+| comparator regeneration time constant (ps) | 2.46 | 3.47 | 1.98 | 3.46 | 2.60 / 3.64 / 2.08; 2.40 / 3.37 / 1.92 / 3.37 |
+| rx_buf current (uA) / its energy (pJ/bit) | 727 / 0.042 | 658 / 0.036 | 776 / 0.048 | 658 / 0.036 | 1672 / 1447 / 1958 uA; 722 / 691 / 740 uA |
+| rx_buf DC gain (dB) / -3 dB with the lane's load (GHz) | -5.37 / 24.1 | -5.55 / 19.2 | -5.83 / 30.7 | -5.55 / 19.0 | -5.45 / -5.98 / -5.43 dB; -5.35 / 50.1, -5.97 / 42.2, -5.32 / 65.9 |
+| rx_buf 1 dB compression (mV, DC input) / output common mode (V) | 250 / 0.351 | 233 / 0.333 | 265 / 0.369 | 233 / 0.333 | 265 / 252 / 265 mV; 290 / 0.429, 270 / 0.366, 286 / 0.499 |
 
 - TSPC hold: a 1-fin third stage and small loads on q and qb where setup is free (the shift
   stages s1..s3 1.5 fF, the divider's f1 2 fF and f2 1 fF), and the divider's delay stages
@@ -277,16 +330,16 @@ figure before the change (helper runs of the same decks on 945526b's circuits):
 - Track-and-hold clocks: a weak third-stage NMOS in the th chains (clkbuf `nf3n=4`) delays each
   tracking edge about 5 ps against the hold edge, so one bank's switch stops before the other's
   starts (spice/clkbuf.sp, rafter_lane.sp); 5 to 6 ps of track time is the cost.
-- Kick-back not reduced (signoff/pending, kickback_not_reduced): neutralisation in the
-  comparator (0.2 fF a side: 0.92 held at the clock but 0.84 after 20 ps, the held common mode
-  falling 118 mV instead of 24) and 7 fF of hold capacitance (0.887 / 0.847 at tt, the hold
-  node's bandwidth 38.9 to 31.5 GHz) were measured and not taken.
+- Kick-back (issue 20): the transmission gate's 14 fF and the lower common mode raise the held
+  fraction 20 ps after the comparator clock to 0.905 / 0.942 / 0.858 (0.9 is issue 20's aim:
+  ff misses, signoff/pending kickback_not_reduced); issue 14 measured and did not take
+  neutralisation in the comparator (0.2 fF a side) and 7 fF on the NMOS switch.
 - The comparator's latch loads 3 fins (were 2): tau 7 % shorter for 0.7 % more energy a
-  decision. The trim's reach is about 4 sigma, short of 5 (the mismatch bench, above).
-- rx_buf: each side's 252 ohm load to a common node fed by 250 ohm from vdd in place of the
-  360 / 840 ohm divider, whose legs to vss carried 0.95 mA for nothing: the same differential
-  load, gain and bandwidth at 43 % of the current; the lane's energy at tt 0.142 pJ/bit
-  against 0.197. The output common mode now spreads with vdd and rscale (0.37 to 0.50 V).
+  decision. The trim's reach is about 4.4 to 4.5 sigma, short of 5 (the mismatch bench, above).
+- rx_buf: each side's 252 ohm load to a common node in place of the 360 / 840 ohm divider,
+  whose legs to vss carried 0.95 mA for nothing (issue 14); since issue 20 that node is fed by
+  600 ohm and by a PMOS of a common-mode feedback that holds the outputs at vdd/2 (the section
+  above).
 - Gray code: therm2bin puts the Gray code of the count on b0 b1 b2 (a late or metastable
   comparator moves one pin, so the code errs by at most one step; before, a late c2 or c6
   could read 3 or 7), decoded to binary in the logic after the demultiplexer
@@ -507,7 +560,7 @@ they were not kept, are in `doc/failures.md`.
 
 The eye at the buffer output at tt (`doc/eye_tt.png`), the logic's training trace on the tt
 model (`doc/training_tt.png`) and the bench channel's insertion loss (`doc/channel_loss.png`,
-15.98 dB at 6 GHz) are the lane bench's own plots at tt in the CI run of 15e1467, the
+15.98 dB at 6 GHz) are the lane bench's own plots at tt in the CI run of 2d4ed72, the
 bathtub (`doc/bathtub_tt.png`) the blocks bench's, the offset histogram (`doc/offsets_tt.png`)
 the mismatch bench's and the layout (`doc/layout.png`) the flow bench's in the same run. The
 longer sweeps are in `doc/reach.md` and `doc/sweeps.md`. The datasheet is
@@ -524,8 +577,9 @@ tool the project needs and does not ship. `signoff run signoff/rafter.toml` runs
 its last line is the verdict, and only **SIGNOFF PASS** is signed off. While an item fails
 the verdict is SIGNOFF FAIL, or SIGNOFF OPEN when every failed item stands in
 `signoff/pending`, a row each with its reason and best figure; CI prints that list.
-The CI run of 5c68c9b gave SIGNOFF PASS, every row met, the stretch rows among them. The release check (`signoff run signoff/rafter.toml --release`) was last run on
-4d1ff4c (SIGNOFF PASS, issue 14's circuits and logic) and was not run for issue 19's logic.
+The CI run of 2d4ed72 gave SIGNOFF PASS, every row met, the stretch rows among them. The release check (`signoff run signoff/rafter.toml --release`) was last run on
+4d1ff4c (SIGNOFF PASS, issue 14's circuits and logic) and was not run for issue 19's logic nor
+issue 20's circuits.
 The project's own rows of `signoff/pending` (CI's cost, the energy aims, the trim's reach, the
 kick-back and the finds of the work) stay open beside signoff's items. The configuration is
 `signoff/rafter.toml`; it includes `signoff/rafter.limits.toml`, an equal copy of the locked
@@ -545,12 +599,12 @@ against the transistors', ibis_input), the second trim transistor on the wrong D
 bench's reach, trim_reach; it was aimed at training, whose fault reran three fits), one
 speculative DFE threshold with h2's sign swapped (the logic bench), and the SDC's clock period
 written in ns where the kit's SDC is in ps (the short flow bench's setup slack,
-synth_setup_slack; it replaces the router fault, which reran the whole flow). In the CI run of 5c68c9b each was caught: zin_error_pct
-145.6 / 151.8 / 126.3 % at tt / ss / ff; trim_reach_mv -13.1 / -14.7 / -10.1 (77.1 / 87.1 /
-69.1 without the fault); the logic bench's failures = 22 of 92; the short flow bench's setup
-slack -1.294 ns with 2571 failing endpoints (+0.0351 without the fault). The five faults'
-bench runs took 15.6 CPU minutes (the router fault's run alone was 60.6 in the CI run of
-15e1467).
+synth_setup_slack; it replaces the router fault, which reran the whole flow). In the CI run of 2d4ed72 each was caught: zin_error_pct
+145.5 / 151.8 / 126.3 % at tt / ss / ff; trim_reach_mv -14.1 / -15.7 / -16.1 (99.1 / 99.1 /
+101.1 without the fault); the logic bench's failures = 11 of 92 (22 in the CI run of 5c68c9b,
+on the fits of issue 14's circuits that the logic bench trains on); the short flow bench's
+setup slack -1.294 ns (+0.0351 without the fault). The faults' bench runs took 12.4 CPU
+minutes (the router fault's run alone was 60.6 in the CI run of 15e1467).
 
 ## Use
 
@@ -576,7 +630,7 @@ corner from a sign-off run's report).
 CI (`.ci/run`) installs what it uses, makes the Python venv, runs `make test`, and prints the
 CPU minutes and wall time it took.
 
-Cost, measured in the CI run of 5c68c9b on eight cores (each bench run's wall and CPU time from
+Cost, measured in the CI run of 2d4ed72 on eight cores (each bench run's wall and CPU time from
 `bench/timed.py`'s lines in its command log, which `.ci/run` prints; CPU is each run's own with
 every process it waited for; signoff starts the bench runs side by side, the lanes' fits run up
 to four decks at once, the mismatch and trim benches two, the flow's tools eight threads, and
@@ -584,31 +638,26 @@ pytest runs beside the sign-off):
 
 | bench or test | what | wall / CPU (minutes) |
 |---|---|---|
-| blocks (each of 3 corners) | front end AC, issue 14's block decks, channel check, the model's fit, model and Verilator builds, training, the timing-margin sweeps, the error rate with its three GetWave checks, the short-channel transistor front end | 9.6 to 10.0 / 8.3 to 8.7 |
-| lane (each of 4 settings) | the blocks part, then 328 bits of PRBS7 on about 1423 BSIM-CMG devices (3.50 to 3.89 CPU s a bit) | 32.9 to 40.4 / 27.8 to 30.4 |
-| mismatch (each of 3 corners) | the seed-1 fit, static passes of seeds 2 to 8, each seed's model and the logic's calibration on it, the fine pass | 16.3 to 19.0 / 18.1 to 19.4 |
-| trim (each of 3 corners) | the trim's reach of the lane's 14 comparators at seed 1 (codes 0, 16, 31) | 2.7 to 3.4 / 1.7 to 1.9 |
-| ibis (each of 3 corners) | ngspice AC of the transistor input, the file's input model against it, its passivity | 0.1 to 0.2 / 0.1 |
-| logic | the logic bench on the committed tt, ss, ff models (92 checks) | 2.4 / 1.4 |
-| flow | the logic bench's activity runs (RTL, and the routed netlist at zero delay), the OpenROAD flow of rtl/rafter_core (synthesis to routed GDS: 2208 s of its stages, the detailed router 1310 s) and four sessions | 42.9 / 133.2 |
-| flow_syn | synthesis, the floorplan and one session at the slow library corner | 2.8 / 2.7 |
-| faults | the four planted faults, each rerunning its short bench at every setting it has (flow_syn 2.8, logic 1.4, ibis 0.6, trim 10.8 CPU minutes) | 15.6 CPU minutes in all |
-| pytest | tests/ (586 passed, 1 failed: the datasheet test, see Results), beside the sign-off | 37.7 minutes wall, about 25 CPU minutes (the whole less the benches) |
-| whole CI | `.ci/run` | 60.8 minutes of wall time, 382.2 CPU minutes (user 374.9, system 7.3); the benches 356.2 of it |
+| blocks (each of 3 corners) | front end AC, issue 14's and 20's block decks, channel check, the model's fit (with fit_live), model and Verilator builds, training, the timing-margin sweeps, the error rate with its three GetWave checks, the short-channel transistor front end | 13.6 to 13.7 / 11.5 to 13.2 |
+| lane (each of 4 settings) | the blocks part, then 328 bits of PRBS7 on the transistor lane (2.89 to 3.57 CPU s a bit) | 31.9 to 43.6 / 27.5 to 33.4 |
+| mismatch (each of 3 corners) | the seed-1 fit, static passes of seeds 2 to 8, each seed's model and the logic's calibration on it, the fine pass | 20.6 to 21.1 / 20.9 to 21.3 |
+| trim (each of 3 corners) | the trim's reach of the lane's 14 comparators at seed 1 (codes 0, 16, 31) | 3.4 / 1.9 to 2.1 |
+| ibis (each of 3 corners) | ngspice AC of the transistor input, the file's input model against it, its passivity | 0.2 / 0.1 |
+| logic | the logic bench on the committed tt, ss, ff models (92 checks) | 2.3 / 1.4 |
+| flow | the logic bench's activity runs (RTL, and the routed netlist at zero delay), the OpenROAD flow of rtl/rafter_core and four sessions | 38.6 / 117.2 |
+| flow_syn | synthesis, the floorplan and one session at the slow library corner | 2.2 / 2.2 |
+| faults | the four planted faults, each rerunning its short bench at every setting it has (flow_syn 2.3, logic 1.2, ibis 0.4, trim 8.5 CPU minutes) | 12.4 CPU minutes in all |
+| pytest | tests/ (598 passed, 6 listed misses), beside the sign-off | 39.3 minutes wall, about 25 CPU minutes (the whole less the benches) |
+| whole CI | `.ci/run` | 58.8 minutes of wall time, 388.1 CPU minutes (user 381.2, system 6.8); the benches 361.9 of it |
 
-CI is over its 150 CPU minutes (`signoff/pending`, ci_cost): 382.2 against 380.0 in the CI run
-of 15e1467, though issue 19's levers took out the router fault's rerun of the whole flow (60.6
-CPU minutes then; the short flow bench and its fault now 5.5) and the trim fault's three fits
-(the trim bench and its fault now 16.1): the flow bench now also runs the logic bench's two
-activity runs and the gate-level one (about 6 CPU minutes), its total rose from 100.8 to 133.2
-CPU minutes with fewer cells (11646 for 12593), the lanes' transients took 3.50 to 3.89 CPU s a
-bit against 2.85 to 3.18 in that run (the cause not measured; the CPU time of one run here
-grows with what shares the cores), and pytest has 76 more tests. The lane transients (about 90 CPU
-minutes), the flow (133), the mismatch bench (56) and the blocks parts of seven runs (about 60)
-are the cost; on a two-core machine CI would take over three hours against its two. Measured
-and not taken: a lower core utilisation and placement density in the flow (30 % and 0.45
-against 40 % and 0.60: 5786 against 6825 CPU s on two nearby RTL commits under other loads,
-not a like-for-like measure); the levers of issue 14 are in ci_cost.
+CI is over its 150 CPU minutes (`signoff/pending`, ci_cost): 388.1 against 382.2 in the CI run
+of 5c68c9b. Issue 20 added fit_live to every fit (about 25 to 31 CPU s each, about ten fits),
+more devices in the lane (the transmission gates, the common-mode feedback) and the th
+margin deck's longer warm-up (36 UIs, for the common-mode loop); the flow took 117.2 CPU
+minutes against 133.2 (same logic; the CPU time of one run here grows with what shares the
+cores). The lane transients (about 75 CPU minutes), the flow (117), the mismatch bench (63)
+and the blocks parts of seven runs (about 85) are the cost; on a two-core machine CI would take
+over three hours against its two. The levers taken and measured are in ci_cost.
 
 ## Layout
 
