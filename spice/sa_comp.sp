@@ -29,13 +29,16 @@
 *   linear in its gate voltage, so the step is finest near code 16 and coarsest at the ends.
 *   In circuit (clocked and loaded as in the lane, references in calibration) the trim
 *   moves the switching point from code 16's by, on average up / down and at the least of
-*   the mismatch bench's 112 comparators at the nearer end (trim_reach_*; helper comp's
-*   runs of bench/mismatch_bench.py in issue 14 on the code of 0ba7a2f, ss on 03ce647):
-*     tt  +106.2 / -97.4 mV, least 84.5 mV = 4.02 sigma of the untrimmed 21.0 mV
-*     ss  +111.3 / -101.3 mV, least 87.1 mV = 3.98 sigma of the untrimmed 21.9 mV
-*     ff  +104.6 / -95.2 mV, least 82.4 mV = 3.90 sigma of the untrimmed 21.1 mV
-*   (not the +-120 mV that these comments gave before issue 14: those were the nominal
-*   comparator's points in the ramp deck sampler_trim, without mismatch).
+*   the mismatch bench's 112 comparators at the nearer end (trim_reach_*; the mismatch bench
+*   in the CI run of 2d4ed72, on issue 20's circuits: the ladder's anchor at 0.48 vdd, the
+*   held signal at vdd/2, which weakens the signal and reference pairs against the trim pair):
+*     tt  +124.6 / -114.1 mV, least 96.9 mV = 4.46 sigma of the untrimmed 21.7 mV
+*     ss  +125.2 / -113.9 mV, least 97.0 mV = 4.39 sigma of the untrimmed 22.1 mV
+*     ff  +126.6 / -115.3 mV, least 98.6 mV = 4.50 sigma of the untrimmed 21.9 mV
+*   (3.76 / 4.01 / 3.46 sigma in the CI run of 15e1467 on issue 14's circuits, whose held
+*   common mode was 0.41 / 0.36 / 0.47 V; not the +-120 mV that these comments gave before
+*   issue 14: those were the nominal comparator's points in the ramp deck sampler_trim,
+*   without mismatch).
 *   This is short of the 5 sigma that issue 14 asks (open; see doc/failures.md). Sizes tried
 *   in scratch runs of seed 1's fourteen comparators at static codes 0/12/16/20/31
 *   (fit_decks.static_searches as the mismatch bench but at a 0.39 V input common mode, not
