@@ -1177,7 +1177,7 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   drives the th at 0.40 V, the earlier buffer's common mode, 50 mV above the ladder's anchor:
   it reads codes 0 0 1 3 4 6 7 7 on the new th (helper i20-th). It stays in as a listed miss
   (xfail, strict) beside the same deck at the lane's 0.35 V (tests/cases/sampler_bank_cm35.sp).
-  tests/test_buf_margin.py asked the buffer's loaded -3 dB above 45 GHz, the earlier load's
-  50.1 GHz less a margin; with the transmission gate's 14 fF it is 24.1 GHz at tt: the bound is
-  now three times the 6 GHz Nyquist frequency (18 GHz), and the lane's eye and error count are
-  what judge the front end's bandwidth.
+  tests/test_buf_margin.py asks the buffer's loaded -3 dB above 45 GHz, the earlier load's
+  50.1 GHz less a margin; with the transmission gate's 14 fF it is 24.1 GHz at tt. The bound
+  stays: that assertion is a test of its own, a listed miss (xfail, strict); the lane's eye and
+  error count judge the front end's bandwidth.
