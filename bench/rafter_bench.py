@@ -218,6 +218,15 @@ def blocks(ctx, figures):
         out(k, v)
     for line in prov:
         say(line)
+    # the model's eye width against the transistors' over sampling phases, at the bench channel
+    # and at a harder one (bench/channel_hard.sp's stub), beside the heights (issue 21)
+    figs, prov = reach_frontend.phase_eye_check(ctx, loop["ami"], loop["so"],
+                                                os.path.join(ctx["dir"], "phase_eye"))
+    for k, v in figs.items():
+        figures[k] = v
+        out(k, v)
+    for line in prov:
+        say(line)
     return loop
 
 

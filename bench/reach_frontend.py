@@ -61,6 +61,10 @@ TAIL = 12                      # bits after it: the delays searched (to 12 UI, p
 NBITS = FIRST + 127 + TAIL     # one whole PRBS7 period in the eye
 PULSE_UI = 48                  # the pad pulse's length (as fit_decks.PULSE_UI)
 DELAYS = np.arange(0, TAIL * UI, 0.5e-12)
+CHANNEL_HARD_SP = os.path.join(HERE, "channel_hard.sp")
+HARD_CHANNEL = "channel_stub"  # bench/channel_hard.sp: the blocks bench's harder channel (why:
+                               # that file's comment)
+SDD21_F = (1e9, 3.5e9, 6e9)    # the frequencies of sdd21_db (ac lin 3: both ends and the middle)
 LARGE = ("ctle_x", "ctle_y", "ctle_bank", "ctle_env_x", "ctle_env_lp", "ctle_env_release")
 BANK = ("ctle_bank", "ctle_env_x", "ctle_env_lp", "ctle_env_release")
 
@@ -117,6 +121,83 @@ def transistor_run(ctx, run, n, c_comp, bits):
     return {"t": w["time"] - prbs.T0, "pad": w["v(padp)"] - w["v(padn)"],
             "ctle": w["v(ctp)"] - w["v(ctn)"], "buf": w["v(bufp)"] - w["v(bufn)"],
             "cpu": run.cpu[tag]}
+
+
+def static_run(ctx, run, tag, subckt, c_comp, bits, chf=None):
+    """One deck of the transmitter, a channel (.subckt subckt tp tn rp rn vss of bench/channel.sp
+    or bench/channel_hard.sp, or of the file chf) and the front end with the two th and their
+    clock chains as in transistor_run, but with the chains' inputs held: th a tracks all the
+    time (its chain's input at vdd), th b holds (at 0). Returns {t, pad, buf, held, cpu}: the
+    differential pad, buffer output and th a's output node (tracking), t = 0 at the centre of
+    bit 0's first edge, and the deck's CPU seconds.
+
+    Why: a track-and-hold holds at its clock's fall, and the other one starts tracking about
+    6 ps later (the clocks do not overlap), connecting its hold capacitor, still at the value
+    of the bit before, to the buffer output: the buffer output of a clocked deck carries that
+    glitch (up to 0.35 of the step between the two bits, 13 ps after the hold, at tt; helper
+    run i21-timing tt) at the deck's one clock phase. A receiver holding at another phase has
+    the glitch elsewhere, after its own hold, so the clocked deck's eye over delays is not the
+    eye over sampling phases: at the bench channel at tt it was 17 ps open, cut by the glitch,
+    where the eye of the held values over ten clock phases a tenth of a UI apart (ten clocked
+    decks) was 63.0 ps open. With th a tracking throughout, the eye of its node over delays
+    is that eye over sampling phases: 63.0 and 59.0 ps at the bench and the stub channel at
+    tt, against 63.0 and 59.5 ps from the ten phases (helper run i21-timing ph). The load on
+    the buffer is that of fit_ac (one th tracking, one holding), on which buf_ir is fitted.
+
+    The unconnected PULSE source keeps the clock's breakpoints in the run: without it (the
+    chains' inputs DC and nothing else periodic) the transient stopped with "Timestep too
+    small" at 1.08 ns at every try (also with a 2 ps maximum step and with the held nodes
+    tied to vdd/2 through 100 kohm; helper run i21-timing ph)."""
+    if chf is None:
+        chf = CHANNEL_HARD_SP
+    tstop = prbs.T0 + (len(bits) + 1) * UI
+    half = fit_decks.T_CK / 2
+    te = fit_decks.T_EDGE
+    lines = [f"* RAFTER reach: transmitter, {subckt}, front end with th a tracking and th b "
+             f"holding, corner {ctx['corner']} (bench/reach_frontend.py static_run)",
+             *fit_decks.includes(ctx, bank=False, bench=True), f".include {chf}",
+             "Vsup vsup 0 {vdd}",
+             "* the chains' inputs held: th a tracks, th b holds",
+             "Vck0 ck0 0 {vdd}", "Vck180 ck180 0 0",
+             "* unconnected: keeps the clock's breakpoints (static_run's docstring)",
+             f"Vkeep keep 0 PULSE(0 {{vdd}} 0 {te:.3e} {te:.3e} {half - te:.6e} "
+             f"{fit_decks.T_CK:.6e})", "Rkeep keep 0 1k"]
+    lines += fit_decks._tx_copy(run, f"_{tag}", bits)
+    lines += [f"Xtx txp txn 0 tx_driver_{tag}", f"Xch txp txn padp padn 0 {subckt}",
+              "Iref 0 iref dc 20u", *frontend.frontend_lines(vdd="vsup"),
+              *fit_decks.th_pair(ctx, ("bufp", "bufn"), "", "cka", "ckb", c_comp=c_comp,
+                                 chains=("ck0", "ck180")),
+              ".save v(padp) v(padn) v(bufp) v(bufn) v(tha_p) v(tha_n)", fit_decks.GSHUNT,
+              f".tran {fit_decks.STEP} {tstop:.6e}",
+              ".control", "run", f"write {tag}.raw", ".endc", ".end", ""]
+    run.run(tag, "\n".join(lines))
+    names = ["v(padp)", "v(padn)", "v(bufp)", "v(bufn)", "v(tha_p)", "v(tha_n)"]
+    w = fit_decks.read_tran(run.path(f"{tag}.raw"), tstop, names)
+    return {"t": w["time"] - prbs.T0, "pad": w["v(padp)"] - w["v(padn)"],
+            "buf": w["v(bufp)"] - w["v(bufn)"], "held": w["v(tha_p)"] - w["v(tha_n)"],
+            "cpu": run.cpu[tag]}
+
+
+def sdd21_db(run, subckt, tag, freqs=SDD21_F):
+    """|SDD21| in dB of a channel .subckt (bench/channel.sp or bench/channel_hard.sp) at
+    freqs (three, evenly spaced: ac lin 3), ngspice AC between 50 ohm per side source and load,
+    a differential EMF of 2 V (so SDD21 = Vd(rp, rn), as bench/channel_check.py)."""
+    f0, f1 = float(freqs[0]), float(freqs[-1])
+    if len(freqs) != 3 or abs(freqs[1] - (f0 + f1) / 2) > 1e-6 * f1:
+        raise BenchError("sdd21_db takes three evenly spaced frequencies")
+    out = run.path(f"{tag}.dat")
+    deck = "\n".join([
+        f"* RAFTER reach: SDD21 of {subckt} (bench/reach_frontend.py sdd21_db)",
+        f".include {os.path.join(HERE, 'channel.sp')}", f".include {CHANNEL_HARD_SP}",
+        "Vp sp 0 dc 0 ac 1", "Vn sn 0 dc 0 ac -1", "Rsp sp tp 50", "Rsn sn tn 50",
+        f"Xch tp tn rp rn 0 {subckt}", "Rlp rp 0 50", "Rln rn 0 50",
+        ".control", f"ac lin 3 {f0:g} {f1:g}", "let s21 = v(rp) - v(rn)",
+        f"wrdata {out} s21", ".endc", ".end", ""])
+    run.run(tag, deck)
+    f, (h,) = fit_decks.read_wrdata(out, 1)
+    if len(f) != 3:
+        raise BenchError(f"{out}: {len(f)} frequencies, not 3")
+    return [float(20 * np.log10(abs(v))) for v in h]
 
 
 def pad_pulse_ls(t, pad, bits, n_ui=PULSE_UI):
@@ -277,6 +358,90 @@ def short_channel(ctx, ami, so, wdir, n=SHORT_SECTIONS):
             f"short_cpu_s: ngspice CPU s of the check's decks ("
             + ", ".join(f"{k} {v:.1f}" for k, v in run.cpu.items())
             + f") plus this process's CPU s ({py_cpu:.1f}: the pulse, the model's runs)"]
+    return figs, prov
+
+
+def phase_eye(tr, bits, tag, subckt, so, ami, wdir):
+    """The transistors' eye over sampling phases (tr: a static_run; th a's node, tracking) and
+    the model's (its buffer output, which its held value samples: th_gain x buffer output at
+    the hold instant) on the same channel and bits: dict of eye heights (V), widths and best
+    delays (s)."""
+    import ami_run
+    import decide
+    eye, delay, eyes = decide.eye_height(tr["t"], tr["held"], np.asarray(bits), FIRST,
+                                         NBITS - TAIL, DELAYS)
+    pulse, resid = pad_pulse_ls(tr["t"], tr["pad"], bits)
+    pp = ami_run.write_pulse(os.path.join(wdir, f"{tag}_pulse.txt"), TS, UI, pulse,
+                             [f"pad pulse of {subckt}, least squares of the static transistor "
+                              f"run's pad wave (bench/reach_frontend.py phase_eye)"])
+    m = model_eyes(so, ami, pp, bits, wdir, tag)
+    key = "curve" if "curve" in m else "linear"
+    me, md, mc, mw = m[key]
+    return {"eye": eye, "delay": delay, "width": open_width(eyes), "model": me,
+            "model_delay": md, "model_width": mw, "model_cpu": mc, "cpu": tr["cpu"],
+            "resid": resid, "with_bank": key == "curve"}
+
+
+def phase_eye_check(ctx, ami, so, wdir):
+    """The blocks bench's eye-width check (issue 21): the model's eye height and width against
+    the transistors' over sampling phases (phase_eye) at the bench channel (bench/channel.sp)
+    and at the harder channel (HARD_CHANNEL of bench/channel_hard.sp), one static deck each,
+    and the harder channel's SDD21. Returns (figures, provenance lines)."""
+    os.makedirs(wdir, exist_ok=True)
+    fctx = fit_decks.deck_context(ctx["header"], ctx["netlist"], ctx["corner"])
+    run = fit_decks.Runner(wdir)
+    c0 = time.process_time()
+    c_comp = capacitance(fctx, run)
+    bits = prbs.prbs7(NBITS)
+    # the two decks side by side (at most FIT_JOBS ngspice runs at once), the model's runs
+    # after them, one at a time
+    tb, th = fit_decks.side_by_side([
+        lambda: static_run(fctx, run, "phase_bench", "channel", c_comp, bits),
+        lambda: static_run(fctx, run, "phase_hard", HARD_CHANNEL, c_comp, bits)])
+    bench = phase_eye(tb, bits, "phase_bench", "channel", so, ami, wdir)
+    hard = phase_eye(th, bits, "phase_hard", HARD_CHANNEL, so, ami, wdir)
+    sdd = sdd21_db(run, HARD_CHANNEL, "hard_sdd21")
+    py_cpu = time.process_time() - c0
+    ps = 1e12
+    figs = {"eye_bench_held_mv": 1e3 * bench["eye"], "eye_bench_width_ps": ps * bench["width"],
+            "model_eye_bench_mv": 1e3 * bench["model"],
+            "model_eye_bench_width_ps": ps * bench["model_width"],
+            "model_eye_bench_error_pct": 100 * abs(bench["model"] - bench["eye"]) / bench["eye"],
+            "model_eye_width_error_ps": ps * (bench["model_width"] - bench["width"]),
+            "eye_hard_mv": 1e3 * hard["eye"], "eye_hard_width_ps": ps * hard["width"],
+            "model_eye_hard_mv": 1e3 * hard["model"],
+            "model_eye_hard_width_ps": ps * hard["model_width"],
+            "model_eye_hard_error_pct": 100 * abs(hard["model"] - hard["eye"]) / hard["eye"],
+            "model_eye_hard_width_error_ps": ps * (hard["model_width"] - hard["width"]),
+            "channel_hard_sdd21_6g_db": sdd[2],
+            "phase_eye_cpu_s": float(sum(run.cpu.values())) + py_cpu}
+    prov = [f"eye_bench_held_mv, eye_hard_mv: the eye over sampling phases (lowest 1 minus "
+            f"highest 0 at the best delay, 0 to {TAIL} UI in 0.5 ps) of th a's node while it "
+            f"tracks, over PRBS7 bits {FIRST}..{NBITS - TAIL - 1} of an ngspice transient a "
+            f"channel ({wdir}/phase_bench.sp, phase_hard.sp): bench/tx.sp, the channel, rx_term, "
+            f"ctle, rx_bias, rx_buf and the two th with their clock chains, the chains' inputs "
+            f"held (th a tracks, th b holds; comparators as {c_comp * 1e15:.2f} fF per side, "
+            f"fit_cap), bench/reach_frontend.py static_run (its docstring: why not a clocked "
+            f"deck, whose buffer output carries the other th's glitch at its one clock phase); "
+            f"best delays {ps * bench['delay']:.1f} and {ps * hard['delay']:.1f} ps",
+            f"eye_bench_width_ps, eye_hard_width_ps: the run of delays (0.5 ps apart) about the "
+            f"best one over which that eye stays open",
+            f"model_eye_bench_mv, model_eye_hard_mv and their widths: the model {ami} (with"
+            f"{'' if hard['with_bank'] else 'out'} the ctle's bank) through AMI_Init and "
+            f"AMI_GetWave (DFE off) on the pad pulse of the same run (least squares on the sent "
+            f"symbols, residual {1e3 * bench['resid']:.2f} and {1e3 * hard['resid']:.2f} mV "
+            f"rms), the same bits, its buffer output's eye over delays (the model holds "
+            f"th_gain x buffer output at its decision instant, so that is its eye over sampling "
+            f"phases); best delays {ps * bench['model_delay']:.1f} and "
+            f"{ps * hard['model_delay']:.1f} ps; model_eye_*_error_pct = |model - transistor| "
+            f"/ transistor; model_eye_width_error_ps (bench channel) and "
+            f"model_eye_hard_width_error_ps = model width - transistor width",
+            f"channel_hard_sdd21_6g_db: |SDD21| of bench/channel_hard.sp {HARD_CHANNEL}, "
+            f"ngspice AC between 50 ohm ports (bench/reach_frontend.py sdd21_db): "
+            + ", ".join(f"{v:.2f} dB at {f / 1e9:g} GHz" for f, v in zip(SDD21_F, sdd)),
+            f"phase_eye_cpu_s: ngspice CPU s of the check's decks ("
+            + ", ".join(f"{k} {v:.1f}" for k, v in run.cpu.items())
+            + f") plus this process's CPU s ({py_cpu:.1f}: the pulses, the model's runs)"]
     return figs, prov
 
 
