@@ -36,10 +36,12 @@
 *
 * The blocks bench's harder channel is channel_stub: of the two it has the larger loss at 6 GHz
 * (-3.62 against -1.64 dB) and the strongest echo (a third of each edge, against a ninth), and
-* the transistor front end's eye through it stays wide open (224.6 mV and 59 ps at the
-* tracking hold node at tt; helper run i21-timing ph, bench/reach_frontend.py's static deck),
-* so the loss is low enough to leave the eye open at every corner (the blocks bench prints
-* eye_hard_mv at each). A 30 ps stub would take 6 GHz to -5.3 dB; 25 ps keeps 6 GHz above the
+* the transistor front end's eye through it stays wide open (224.6 / 171.7 / 180.6 mV and
+* 59.5 / 46.0 / 74.5 ps at the tracking hold node at tt / ss / ff; helper run i21-timing ph,
+* bench/reach_frontend.py static_run), so its loss is low enough to leave the eye open at
+* every corner (the blocks bench prints eye_hard_mv at each). The choice was made on the loss
+* and the echo; both channels' eyes were seen before it was written down (doc/reach.md has
+* both: the model's width error at the step is the larger, -4 to -8 ps against 0 to -3). A 30 ps stub would take 6 GHz to -5.3 dB; 25 ps keeps 6 GHz above the
 * notch's steep part.
 *
 * Every T line has rel=10 (bench/channel.sp's rule for its bulk delay): with the default, a

@@ -140,9 +140,10 @@ def static_run(ctx, run, tag, subckt, c_comp, bits, chf=None):
     eye over sampling phases: at the bench channel at tt it was 17 ps open, cut by the glitch,
     where the eye of the held values over ten clock phases a tenth of a UI apart (ten clocked
     decks) was 63.0 ps open. With th a tracking throughout, the eye of its node over delays
-    is that eye over sampling phases: 63.0 and 59.0 ps at the bench and the stub channel at
-    tt, against 63.0 and 59.5 ps from the ten phases (helper run i21-timing ph). The load on
-    the buffer is that of fit_ac (one th tracking, one holding), on which buf_ir is fitted.
+    is that eye over sampling phases: 63.0 and 59.0 ps edge to edge at the bench and the stub
+    channel at tt, against 63.0 and 59.5 ps from the ten phases (helper run i21-timing ph;
+    doc/reach.md, the eye width over sampling phases). The load on the buffer is that of
+    fit_ac (one th tracking, one holding), on which buf_ir is fitted.
 
     The unconnected PULSE source keeps the clock's breakpoints in the run: without it (the
     chains' inputs DC and nothing else periodic) the transient stopped with "Timestep too

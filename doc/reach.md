@@ -221,6 +221,96 @@ from, not figures of the model.
   front end (two periods, for the envelope's steady state), and a new parameter set, beyond
   this change.
 
+## The eye width over sampling phases (issue 21)
+
+The review of issue 21 found the model's eye 8.5 to 16 ps wider than the transistor front
+end's on a held-out channel, and the widths within 0.5 ps at the bench channel. On the
+circuits of issue 20 (the transmission-gate th with 14 fF) the short-channel check's deck
+(transistor_run: the two th clocked on the bench's ideal 6 GHz phases) gives, at the bench
+channel at tt, a buffer-output eye 17 ps open against the model's 63 ps: its eye over delays
+is cut 4.5 ps after its best delay by a glitch that the model does not have. What the glitch
+is, and why it is no eye of the receiver, was measured in the helper run i21-timing (scratch
+scripts under its build/scr, not kept; the transistor decks are those of
+bench/reach_frontend.py with the channels of bench/channel_hard.sp and 163 bits of PRBS7,
+the model the committed tests/cases/model/rafter_rx_CORNER.ami with its bank):
+
+- **The glitch.** A th holds at its clock's fall (at -1.5 ps modulo the UI on the bench's
+  time axis); the other th's clock rises 6 ps later and its hold capacitor, still at the value
+  of the bit before, is connected to the buffer output. The buffer output less the model's
+  (same pad wave), regressed at each instant after the hold on the step between the two bits
+  (u(t_(n-1)) - u(t_n)): 0.35 of that step at 13 ps after the hold, 0.19 at 21 ps, 0.04 at
+  31 ps, none a UI later; the residual falls from 33 to 1.6 mV rms at 13 ps (bench channel,
+  tt). It comes after the hold, so the held value does not carry it; a receiver holding at
+  another phase has it after its own hold. A clocked deck's eye over delays is therefore not
+  the eye over sampling phases wherever the glitch falls inside the eye.
+- **The eye over sampling phases, measured.** Ten clocked decks a channel, the th clocks
+  shifted by a tenth of a UI each (0 to 75 ps), the held value of each th 10 ps after each
+  hold (5 or 20 ps: the same edges), each deck's holds assigned to the bits at its
+  phase and the next and the one before: the held eye over phases, its edges interpolated
+  linearly between the phases, is open 745.9 to 808.8 ps (63.0 ps) at the bench channel and
+  621.4 to 681.0 ps (59.5 ps) at the stub channel, tt. One deck with the chains' inputs held
+  (th a tracking throughout, th b holding: bench/reach_frontend.py static_run) gives, as the
+  eye of th a's node over delays, 747.5 to 810.5 (63.0) and 623.0 to 682.0 ps (59.0) edge to
+  edge (open_width, which counts the open delays, prints 63.5 and 59.5): within 0.5 ps of the
+  ten phases, 1.6 ps later (the hold's lag). That deck is the blocks bench's check
+  (phase_eye_check), one deck a channel; the ten phases are not in CI (ten decks a channel).
+- **The model against it** (the static deck's eye of th a's node, the model's buffer output
+  on the pad pulse of the same deck; width error = model - transistors):
+
+| corner | channel | SDD21 at 6 GHz, dB | transistors: eye mV / width ps | model: eye mV (error %) / width ps | width error, ps |
+|---|---|---|---|---|---|
+| tt | bench (20 sections) | -15.98 | 104.6 / 63.5 | 100.3 (-4.1) / 63.0 | -0.5 |
+| tt | stub (channel_stub) | -3.62 | 224.6 / 59.5 | 216.3 (-3.7) / 57.0 | -2.5 |
+| tt | step (channel_step) | -1.64 | 168.4 / 76.5 | 155.3 (-7.8) / 70.5 | -6.0 |
+| ss | bench | -15.98 | 98.4 / 56.0 | 97.8 (-0.6) / 56.0 | 0.0 |
+| ss | stub | -3.62 | 171.7 / 46.0 | 150.4 (-12.4) / 43.0 | -3.0 |
+| ss | step | -1.64 | 149.4 / 51.5 | 140.0 (-6.3) / 43.5 | -8.0 |
+| ff | bench | -15.98 | 105.7 / 62.5 | 101.8 (-3.7) / 61.5 | -1.0 |
+| ff | stub | -3.62 | 180.6 / 74.5 | 140.9 (-22.0) / 74.5 | 0.0 |
+| ff | step | -1.64 | 219.5 / 76.5 | 203.6 (-7.2) / 72.5 | -4.0 |
+
+  (ngspice CPU s a static deck: 9.3 to 14.9.) Over sampling phases the model is not wider
+  than the transistors on these channels: it is as wide at the bench channel (within 1 ps)
+  and narrower by up to 3 ps at the stub, 8 ps at the step (pessimistic, not optimistic). The
+  review's wider model is what the clocked deck's glitch does to the transistors' width.
+
+Where the rest is (the same runs, numpy on the static decks' waves): the model's buffer
+(buf_x, buf_y, buf_ir) driven by the transistors' own ctle output gives the transistors'
+held-node width within 0.5 ps at every corner and channel above (tt 63.5 / 60.0 / 76.5 ps
+against 63.5 / 59.5 / 76.5; ss 56.5 / 46.0 / 51.0 against 56.0 / 46.0 / 51.5; ff 62.5 /
+74.5 / 76.5 against 62.5 / 74.5 / 76.5) and its height within 4 %, while the model's own ctle
+(the bank) has the ctle output's width short by 0.5 / 2.0 / 6.5 ps at tt, 0.5 / 3.0 / 11.0 at
+ss, 0.5 / -0.5 / 4.0 at ff (bench / stub / step) and its height short by up to 23 % (ff,
+stub: 281 against 366 mV). What is left is the equaliser's large-signal behaviour, not the
+buffer's or the hold's.
+
+The candidates of the issue, each measured before anything was added (none was added):
+
+- the track-and-hold's aperture and bandwidth: the held values over ten phases (a real hold,
+  aperture included) against th a's tracking node: within 0.5 ps of width; th a's tracking
+  node against the buffer output in the static deck: the same width at every corner and
+  channel (63.5 / 63.5, 59.5 / 59.5 ps at tt; 56.0 / 56.5, 46.0 / 46.0 at ss; 62.5 / 62.5,
+  74.5 / 74.5 at ff), 3.5 ps later. A weighted window in the model would move its width by
+  less than the 0.5 ps grid: not added;
+- the kick-back (the glitch above): a kernel on the step between bits (the regression above)
+  and one on the local slope (the buffer output runs faster while neither th loads it),
+  32 samples each after the hold, added to the model's buffer output at the deck's hold
+  instants, fitted at the bench channel at tt: the clocked buffer eye's notch bottoms at
+  8.7 mV in the model against -1.0 mV in the transistors, so the clocked width stayed 63.5
+  against 17 ps, and the model's clocked eye
+  fell from -8.5 % to -16.2 % at 2 sections (the model's eye sits nearer the glitch there).
+  It does not enter the held value, and in AMI_GetWave's output it would cut a simulator's
+  eye of that output as it cuts the clocked deck's: not added;
+- the buffer's bandwidth and slew: the model's buffer on the transistors' ctle output
+  (above): within 0.5 ps: nothing to add;
+- the equaliser's large-signal bank: where the rest is (above); its form is issue 13's, and
+  a better one was not tried here.
+
+The model's best delay "35 to 40 ps early at short channels" (the tables above) is the
+maximum of an eye that is nearly flat over 40 ps, not a delay: at the step channel at tt (the
+clocked deck) the model's ctle eye opens at 700.0 ps against the transistors' 698.0 and closes at 770.0 against
+774.5, while its best delay is 708.5 against 746.5 ps.
+
 ## The model's reach (make reach-model)
 
 Made by the run of 8687b43 at tt/ss/ff (the working tree held uncommitted text of doc/registers.md and signoff/pending only; the model and bench code were 8687b43's) (`bench/reach_model.py --corners tt ss ff --sections 0 2 5 10 15 20 25 30 35 40 --jobs 2`). The model at each corner is the committed tests/cases/model/rafter_rx_CORNER.ami as it was in that commit; the pad pulse of each count is bench/channel.sp's line with that many of its sections driven by bench/tx.sp into the transistor input as fit_pulse loads it (bench/reach_model.py's docstring: why the transistors and not the IBIS description); the loss is that line's ngspice AC at 6 GHz in a 50 ohm system. Trims at rafter_best_trim, taps from rafter_ls_taps over 20000 words, 1 mV rms at the ADC input, 0.02 UI rms jitter (model/stat_eye.py, with the DFE's error propagation); the eye of the sample API (rafter_eye_mv) and of GetWave (DFE off, the lane's bits 64 to 319). A log10 BER at the floor is below -300.

@@ -254,6 +254,17 @@ and rafter_close on a closed or unknown handle (NULL, or any other pointer) do n
 holds that handle's msg and params_out, and `AMIModel.msg` reads them: the objects of the last
 8 closed handles are kept, so those strings stay readable until 8 further closes.
 
+What the held value leaves out, measured (issue 21; doc/reach.md, the eye width over sampling
+phases): the model holds th_gain x the buffer output at an instant. The transistors' hold is
+not an instant and its node lags the buffer by its RC, but over sampling phases the held
+values' eye is as wide as the buffer output's within 0.5 ps (ten clock phases against a
+tracking node, and the tracking node against the buffer output, at three corners and three
+channels), so no aperture or hold bandwidth is modelled. The other track-and-hold's
+track-onset glitch on the buffer output (up to 0.35 of the step between two bits, 13 ps after
+the hold at tt) starts 6 ps after the hold (the clocks do not overlap), and is left out of
+AMI_GetWave's output on purpose: a simulator's eye of that output would be cut by it as the
+clocked transistor deck's buffer eye is, which is not the receiver's timing margin.
+
 ## Bad input
 
 On an empty, malformed or out-of-range parameter string, bad arguments, NULL pointers, a
