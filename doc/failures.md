@@ -1185,8 +1185,8 @@ held value at which the lane's codes change at it, over the bank's codes; the br
 ## Issue 21: the model's eye width (helper i21-timing)
 
 - **The short-channel check's eye width was not the receiver's.** Its deck clocks the two
-  track-and-holds on the bench's fixed phases; 6 ps after one holds, the other starts tracking
-  and its hold capacitor, at the bit before's value, pulls the buffer output by up to 0.35 of
+  track-and-holds on the bench's fixed phases; 6 ps after one holds (the th clocks' 50 %
+  points), the other starts tracking and its hold capacitor, at the bit before's value, pulls the buffer output by up to 0.35 of
   the step between the two bits (13 ps after the hold, at tt). The buffer output's eye over
   delays is cut there: 17 ps open at the bench channel at tt, where the held values over ten
   clock phases are open 63.0 ps (helper run i21-timing ph). Cause: a fixed clock puts the

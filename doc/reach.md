@@ -235,8 +235,9 @@ bench/reach_frontend.py with the channels of bench/channel_hard.sp and 163 bits 
 the model the committed tests/cases/model/rafter_rx_CORNER.ami with its bank):
 
 - **The glitch.** A th holds at its clock's fall (at -1.5 ps modulo the UI on the bench's
-  time axis); the other th's clock rises 6 ps later and its hold capacitor, still at the value
-  of the bit before, is connected to the buffer output. The buffer output less the model's
+  time axis); the other th's clock rises 6 ps later (50 % points; bench/th_margin.py's gap
+  between the banks, 4.7 ps in CI, is the switches') and its hold capacitor, still at the
+  value of the bit before, is connected to the buffer output. The buffer output less the model's
   (same pad wave), regressed at each instant after the hold on the step between the two bits
   (u(t_(n-1)) - u(t_n)): 0.35 of that step at 13 ps after the hold, 0.19 at 21 ps, 0.04 at
   31 ps, none a UI later; the residual falls from 33 to 1.6 mV rms at 13 ps (bench channel,
