@@ -131,19 +131,19 @@ def static_run(ctx, run, tag, subckt, c_comp, bits, chf=None):
     differential pad, buffer output and th a's output node (tracking), t = 0 at the centre of
     bit 0's first edge, and the deck's CPU seconds.
 
-    Why: a track-and-hold holds at its clock's fall, and the other one starts tracking about
-    6 ps later (the th clocks' 50 % points; the clocks do not overlap), connecting its hold
-    capacitor, still at the value of the bit before, to the buffer output: the buffer output
-    of a clocked deck carries that glitch (up to 0.35 of the step between the two bits, 13 ps
-    after the hold, at tt; helper run i21-timing tt) at the deck's one clock phase. A receiver
-    holding at another phase has the glitch elsewhere, after its own hold, so the clocked
-    deck's eye over delays is not the eye over sampling phases: at the bench channel at tt it was 17 ps open, cut by the glitch,
-    where the eye of the held values over ten clock phases a tenth of a UI apart (ten clocked
-    decks) was 63.0 ps open. With th a tracking throughout, the eye of its node over delays
-    is that eye over sampling phases: 63.0 and 59.0 ps edge to edge at the bench and the stub
-    channel at tt, against 63.0 and 59.5 ps from the ten phases (helper run i21-timing ph;
-    doc/reach.md, the eye width over sampling phases). The load on the buffer is that of
-    fit_ac (one th tracking, one holding), on which buf_ir is fitted.
+    Why: a track-and-hold holds at its clock's fall, and the other one starts tracking about 6
+    ps later (the th clocks' 50 % points; the clocks do not overlap), connecting its hold
+    capacitor, still at the value of the bit before, to the buffer output: the buffer output of
+    a clocked deck carries that glitch (up to 0.35 of the step between the two bits, 13 ps after
+    the hold, at tt; helper run i21-timing tt) at the deck's one clock phase. A receiver holding
+    at another phase has the glitch elsewhere, after its own hold, so the clocked deck's eye
+    over delays is not the eye over sampling phases: at the bench channel at tt it was 17 ps
+    open, cut by the glitch, where the eye of the held values over ten clock phases a tenth of a
+    UI apart (ten clocked decks) was 63.0 ps open. With th a tracking throughout, the eye of its
+    node over delays is that eye over sampling phases: 63.0 and 59.0 ps edge to edge at the
+    bench and the stub channel at tt, against 63.0 and 59.5 ps from the ten phases (helper run
+    i21-timing ph; doc/reach.md, the eye width over sampling phases). The load on the buffer is
+    that of fit_ac (one th tracking, one holding), on which buf_ir is fitted.
 
     The unconnected PULSE source keeps the clock's breakpoints in the run: without it (the
     chains' inputs DC and nothing else periodic) the transient stopped with "Timestep too
