@@ -305,7 +305,10 @@ The candidates of the issue, each measured before anything was added (none was a
 - the buffer's bandwidth and slew: the model's buffer on the transistors' ctle output
   (above): within 0.5 ps: nothing to add;
 - the equaliser's large-signal bank: where the rest is (above); its form is issue 13's, and
-  a better one was not tried here.
+  a better one was not tried here. Each of its six filters alone (with the model's buffer)
+  at the step channel: at most 72.0 / 45.5 / 76.0 ps wide at tt / ss / ff (transistors 76.5 /
+  51.5 / 76.5), so at ss no blend of the same filters reaches the transistors' width; at the
+  stub 61.0 / 43.5 / 76.5 (transistors 59.5 / 46.0 / 74.5).
 
 The model's best delay "35 to 40 ps early at short channels" (the tables above) is the
 maximum of an eye that is nearly flat over 40 ps, not a delay: at the step channel at tt (the
