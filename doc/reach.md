@@ -285,6 +285,25 @@ ss, 0.5 / -0.5 / 4.0 at ff (bench / stub / step) and its height short by up to 2
 stub: 281 against 366 mV). What is left is the equaliser's large-signal behaviour, not the
 buffer's or the hold's.
 
+The blocks bench's check (bench/reach_frontend.py phase_eye_check, its figures as printed;
+helper runs i21-timing blocks_tt, blocks_ss, blocks_ff: `signoff sim signoff/rafter.toml
+blocks --corner tt`, then `--corner ss --at wire_th=1` and `--corner ff --at wire_th=1`, one
+at a time, RAFTER_FIT_JOBS=2, on the bench code of ca69b80 (the later commits change comments,
+docs and pending only); the model is the one each run fits, which gave the committed fits'
+figures to the last digit):
+
+| corner | bench: transistors mV / ps | bench: model mV / ps | model_eye_width_error_ps | stub: transistors mV / ps | stub: model mV / ps | model_eye_hard_error_pct | model_eye_hard_width_error_ps | phase_eye_cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 104.6 / 63.5 | 100.3 / 63.0 | -0.5 | 224.6 / 59.5 | 216.3 / 57.0 | 3.7 | -2.5 | 21.9 |
+| ss | 98.4 / 56.0 | 97.8 / 56.0 | 0.0 | 171.7 / 46.0 | 150.4 / 43.0 | 12.4 | -3.0 | 25.3 |
+| ff | 105.7 / 62.5 | 101.8 / 61.5 | -1.0 | 180.6 / 74.5 | 140.9 / 74.5 | 22.0 | 0.0 | 27.8 |
+
+(model_eye_bench_error_pct 4.1 / 0.6 / 3.7 %; channel_hard_sdd21_6g_db -3.62; the whole
+blocks bench 578 / 646 / 658 CPU s, 431 / 466 / 476 s wall; every row met; timing_margin_ps
+57.29 / 49.48 / 57.29 ps, the CI run of 2d4ed72's, the model being unchanged.) Within issue
+21's 5 ps at both channels at every corner; the height at the stub is 12.4 and 22.0 % low at
+ss and ff (signoff/pending model_hard_channel_height).
+
 The candidates of the issue, each measured before anything was added (none was added):
 
 - the track-and-hold's aperture and bandwidth: the held values over ten phases (a real hold,
