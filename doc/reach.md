@@ -289,8 +289,8 @@ The blocks bench's check (bench/reach_frontend.py phase_eye_check, its figures a
 helper runs i21-timing blocks_tt, blocks_ss, blocks_ff: `signoff sim signoff/rafter.toml
 blocks --corner tt`, then `--corner ss --at wire_th=1` and `--corner ff --at wire_th=1`, one
 at a time, RAFTER_FIT_JOBS=2, on the bench code of ca69b80 (the later commits change comments,
-docs and pending only); the model is the one each run fits, which gave the committed fits'
-figures to the last digit):
+docs and pending only); the model is the one each run fits, which gave the same figures as
+the committed fits to 0.1 mV and 0.5 ps):
 
 | corner | bench: transistors mV / ps | bench: model mV / ps | model_eye_width_error_ps | stub: transistors mV / ps | stub: model mV / ps | model_eye_hard_error_pct | model_eye_hard_width_error_ps | phase_eye_cpu_s |
 |---|---|---|---|---|---|---|---|---|
