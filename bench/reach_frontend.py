@@ -145,10 +145,10 @@ def static_run(ctx, run, tag, subckt, c_comp, bits, chf=None):
     i21-timing ph; doc/reach.md, the eye width over sampling phases). The load on the buffer is
     that of fit_ac (one th tracking, one holding), on which buf_ir is fitted.
 
-    The unconnected PULSE source keeps the clock's breakpoints in the run: without it (the
-    chains' inputs DC and nothing else periodic) the transient stopped with "Timestep too
-    small" at 1.08 ns at every try (also with a 2 ps maximum step and with the held nodes
-    tied to vdd/2 through 100 kohm; helper run i21-timing ph)."""
+    The unconnected PULSE source keeps the clock's breakpoints in the run: without it (the th
+    clocks held by DC sources, or the chains' inputs, and nothing else periodic) the transient
+    stopped with "Timestep too small" at 1.08 ns at every try (also with a 2 ps maximum step
+    and with th b's held nodes tied to vdd/2 through 100 kohm; helper run i21-timing ph)."""
     if chf is None:
         chf = CHANNEL_HARD_SP
     tstop = prbs.T0 + (len(bits) + 1) * UI
