@@ -141,8 +141,9 @@ def static_run(ctx, run, tag, subckt, c_comp, bits, chf=None):
     open, cut by the glitch, where the eye of the held values over ten clock phases a tenth of a
     UI apart (ten clocked decks) was 63.0 ps open. With th a tracking throughout, the eye of its
     node over delays is that eye over sampling phases: 63.0 and 59.0 ps edge to edge at the
-    bench and the stub channel at tt, against 63.0 and 59.5 ps from the ten phases (helper run
-    i21-timing ph; doc/reach.md, the eye width over sampling phases). The load on the buffer is
+    bench and the stub channel at tt, against 63.0 and 59.5 ps from the ten phases, and within
+    0.3 ps of them at ss and ff (helper run i21-timing; doc/reach.md, the eye width over
+    sampling phases). The load on the buffer is
     that of fit_ac (one th tracking, one holding), on which buf_ir is fitted.
 
     The unconnected PULSE source keeps the clock's breakpoints in the run: without it (the th

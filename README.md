@@ -183,7 +183,7 @@ track-and-hold's track-onset glitch cuts after the deck's one hold instant; the 
 The blocks bench also holds the model's eye width against the transistors' over sampling
 phases (bench/reach_frontend.py phase_eye_check, issue 21): one deck a channel with th a
 tracking throughout, whose node's eye over delays is the eye over sampling phases (within
-0.5 ps of ten clocked decks a tenth of a UI apart at tt), at the bench channel and at a
+0.5 ps of ten clocked decks a tenth of a UI apart at tt, ss and ff), at the bench channel and at a
 harder one of the project's own making (`bench/channel_hard.sp` channel_stub: two of the bench
 line's sections and an open 25 ps stub, -3.6 dB at 6 GHz): `eye_bench_held_mv`,
 `eye_bench_width_ps`, `model_eye_bench_mv`, `model_eye_width_error_ps`, `eye_hard_mv`,

@@ -253,8 +253,11 @@ the model the committed tests/cases/model/rafter_rx_CORNER.ami with its bank):
   (th a tracking throughout, th b holding: bench/reach_frontend.py static_run) gives, as the
   eye of th a's node over delays, 747.5 to 810.5 (63.0) and 623.0 to 682.0 ps (59.0) edge to
   edge (open_width, which counts the open delays, prints 63.5 and 59.5): within 0.5 ps of the
-  ten phases, 1.6 ps later (the hold's lag). That deck is the blocks bench's check
-  (phase_eye_check), one deck a channel; the ten phases are not in CI (ten decks a channel).
+  ten phases, 1.6 ps later (the hold's lag). At ss and ff the same: ten phases 55.8 / 45.7 ps
+  (ss) and 62.2 / 74.3 ps (ff) at the bench / stub channel, the static deck 55.5 / 45.5 and
+  62.0 / 74.0 ps edge to edge (helper run i21-timing, its ss and ff folders). That deck is the
+  blocks bench's check (phase_eye_check), one deck a channel; the ten phases are not in CI
+  (ten decks a channel).
 - **The model against it** (the static deck's eye of th a's node, the model's buffer output
   on the pad pulse of the same deck; width error = model - transistors):
 
