@@ -190,9 +190,10 @@ line's sections and an open 25 ps stub, -3.6 dB at 6 GHz): `eye_bench_held_mv`,
 `eye_hard_width_ps`, `model_eye_hard_mv`, `model_eye_hard_error_pct`,
 `model_eye_hard_width_error_ps` (model less transistors), `channel_hard_sdd21_6g_db`, about
 30 CPU s a corner. Over sampling phases the model is not wider than the transistors: the
-helper run i21-timing on the committed fits put its width within 1 ps at the bench channel
-and 0 to 3 ps narrower at the stub, 4 to 8 ps narrower at the impedance step
-(`channel_step`, not in CI); the rest is the equaliser's large-signal bank (the model's
+blocks bench printed model_eye_width_error_ps -0.5 / 0.0 / -1.0 ps, model_eye_hard_width_error_ps
+-2.5 / -3.0 / 0.0 ps and model_eye_hard_error_pct 3.7 / 12.4 / 22.0 % at tt / ss / ff (helper
+runs i21-timing blocks_tt, blocks_ss, blocks_ff; `doc/reach.md`), and at the impedance step
+(`channel_step`, not in CI) the model is 4 to 8 ps narrower; the rest is the equaliser's large-signal bank (the model's
 buffer on the transistors' ctle output is within 0.5 ps); the hold's aperture and bandwidth
 move the width by less than 0.5 ps, and its kick-back comes after the hold, so none was added
 to the model (`signoff/pending`, model_short_channel, model_width_step_channel).
