@@ -178,22 +178,22 @@ phase, against the bench channel's 16.0 dB) and `make mismatch-seeds` (seeds 9 t
 short-channel check's widths are those of its clocked deck's buffer output, which the other
 track-and-hold's track-onset glitch cuts after the deck's one hold instant; the model's
 "35 to 40 ps early" best delay there is the top of an eye flat over 40 ps, its edges within
-2 to 5 ps of the transistors' (`doc/reach.md`, the eye width over sampling phases).
+2 to 7 ps of the transistors' (`doc/reach.md`, the eye width over sampling phases).
 
-The blocks bench also holds the model's eye width against the transistors' over sampling
-phases (bench/reach_frontend.py phase_eye_check, issue 21): one deck a channel with th a
-tracking throughout, whose node's eye over delays is the eye over sampling phases (within
-0.5 ps of ten clocked decks a tenth of a UI apart at tt, ss and ff), at the bench channel and at a
-harder one of the project's own making (`bench/channel_hard.sp` channel_stub: two of the bench
-line's sections and an open 25 ps stub, -3.6 dB at 6 GHz): `eye_bench_held_mv`,
-`eye_bench_width_ps`, `model_eye_bench_mv`, `model_eye_width_error_ps`, `eye_hard_mv`,
-`eye_hard_width_ps`, `model_eye_hard_mv`, `model_eye_hard_error_pct`,
-`model_eye_hard_width_error_ps` (model less transistors), `channel_hard_sdd21_6g_db`, about
-30 CPU s a corner. Over sampling phases the model is not wider than the transistors: the
-blocks bench printed model_eye_width_error_ps -0.5 / 0.0 / -1.0 ps, model_eye_hard_width_error_ps
--2.5 / -3.0 / 0.0 ps and model_eye_hard_error_pct 3.7 / 12.4 / 22.0 % at tt / ss / ff (helper
-runs i21-timing blocks_tt, blocks_ss, blocks_ff; `doc/reach.md`), and at the impedance step
-(`channel_step`, not in CI) the model is 4 to 8 ps narrower; the rest is the equaliser's large-signal bank (the model's
+The blocks bench also holds the model's eye width against the transistors' over sampling phases
+(bench/reach_frontend.py phase_eye_check, issue 21): one deck a channel with th a tracking
+throughout, whose node's eye over delays is the eye over sampling phases (within 0.5 ps of ten
+clocked decks a tenth of a UI apart at tt, ss and ff), at the bench channel and at a harder one
+of the project's own making (`bench/channel_hard.sp` channel_stub: two of the bench line's
+sections and an open 25 ps stub, -3.6 dB at 6 GHz): `eye_bench_held_mv`, `eye_bench_width_ps`,
+`model_eye_bench_mv`, `model_eye_width_error_ps`, `eye_hard_mv`, `eye_hard_width_ps`,
+`model_eye_hard_mv`, `model_eye_hard_error_pct`, `model_eye_hard_width_error_ps` (model less
+transistors), `channel_hard_sdd21_6g_db`, about 30 CPU s a corner. Over sampling phases the
+model is not wider than the transistors: the blocks bench printed model_eye_width_error_ps -0.5
+/ 0.0 / -1.0 ps, model_eye_hard_width_error_ps -2.5 / -3.0 / 0.0 ps and
+model_eye_hard_error_pct 3.7 / 12.4 / 22.0 % at tt / ss / ff (helper runs i21-timing blocks_tt,
+blocks_ss, blocks_ff; `doc/reach.md`), and at the impedance step (`channel_step`, not in CI)
+the model is 4 to 8 ps narrower; the rest is the equaliser's large-signal bank (the model's
 buffer on the transistors' ctle output is within 0.5 ps); the hold's aperture and bandwidth
 move the width by less than 0.5 ps, and its kick-back comes after the hold, so none was added
 to the model (`signoff/pending`, model_short_channel, model_width_step_channel).
