@@ -334,8 +334,10 @@ The candidates of the issue, each measured before anything was added (none was a
 
 The model's best delay "35 to 40 ps early at short channels" (the tables above) is the
 maximum of an eye that is nearly flat over 40 ps, not a delay: at the step channel at tt (the
-clocked deck) the model's ctle eye opens at 700.0 ps against the transistors' 698.0 and closes at 770.0 against
-774.5, while its best delay is 708.5 against 746.5 ps.
+clocked deck) the model's ctle eye opens at 700.0 ps against the transistors' 698.0 and
+closes at 770.0 against 774.5, while its best delay is 708.5 against 746.5 ps; at 2 sections
+600.0 / 598.0 and 670.5 / 674.5 ps, at the stub 610.5 / 615.0 and 667.5 / 674.0 ps (edges
+within 2 to 7 ps).
 
 ## The model's reach (make reach-model)
 
