@@ -1186,15 +1186,15 @@ held value at which the lane's codes change at it, over the bank's codes; the br
 
 - **The short-channel check's eye width was not the receiver's.** Its deck clocks the two
   track-and-holds on the bench's fixed phases; 6 ps after one holds (the th clocks' 50 %
-  points), the other starts tracking and its hold capacitor, at the bit before's value, pulls the buffer output by up to 0.35 of
-  the step between the two bits (13 ps after the hold, at tt). The buffer output's eye over
-  delays is cut there: 17 ps open at the bench channel at tt, where the held values over ten
-  clock phases are open 63.0 ps (helper run i21-timing ph). Cause: a fixed clock puts the
-  glitch at one phase of the eye, where a receiver holding at that phase has already held.
-  Fix: the blocks bench's width check (bench/reach_frontend.py static_run, phase_eye_check)
-  reads the eye of th a's node with th a tracking throughout (its chain's input held at vdd),
-  within 0.5 ps of the ten phases; the short-channel check keeps its clocked deck, its widths
-  named as the fixed clock's.
+  points), the other starts tracking and its hold capacitor, at the bit before's value, pulls
+  the buffer output by up to 0.35 of the step between the two bits (13 ps after the hold, at
+  tt). The buffer output's eye over delays is cut there: 17 ps open at the bench channel at tt,
+  where the held values over ten clock phases are open 63.0 ps (helper run i21-timing ph).
+  Cause: a fixed clock puts the glitch at one phase of the eye, where a receiver holding at
+  that phase has already held. Fix: the blocks bench's width check (bench/reach_frontend.py
+  static_run, phase_eye_check) reads the eye of th a's node with th a tracking throughout (its
+  chain's input held at vdd), within 0.5 ps of the ten phases; the short-channel check keeps
+  its clocked deck, its widths named as the fixed clock's.
 - **A deck with no periodic source stopped.** static_run's first form (the chains' inputs DC)
   stopped with "Timestep too small" at 1.08 ns at tt, also with a 2 ps maximum step and with
   the held nodes tied to vdd/2 through 100 kohm. Cause: not found (a breakpoint of the

@@ -259,12 +259,12 @@ phases): the model holds th_gain x the buffer output at an instant. The transist
 not an instant and its node lags the buffer by its RC, but over sampling phases the held
 values' eye is as wide as the buffer output's within 0.5 ps (ten clock phases against a
 tracking node at the bench and the stub channel, and the tracking node against the buffer
-output at those and the step channel, each at tt, ss and ff), so no aperture or hold
-bandwidth is modelled. The other track-and-hold's
-track-onset glitch on the buffer output (up to 0.35 of the step between two bits, 13 ps after
-the hold at tt) starts 6 ps after the hold (the clocks do not overlap), and is left out of
-AMI_GetWave's output on purpose: a simulator's eye of that output would be cut by it as the
-clocked transistor deck's buffer eye is, which is not the receiver's timing margin.
+output at those and the step channel, each at tt, ss and ff), so no aperture or hold bandwidth
+is modelled. The other track-and-hold's track-onset glitch on the buffer output (up to 0.35 of
+the step between two bits, 13 ps after the hold at tt) starts 6 ps after the hold (the clocks
+do not overlap), and is left out of AMI_GetWave's output on purpose: a simulator's eye of that
+output would be cut by it as the clocked transistor deck's buffer eye is, which is not the
+receiver's timing margin.
 
 ## Bad input
 
