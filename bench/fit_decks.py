@@ -63,8 +63,27 @@ must reach its stop time, else BenchError is raised. The decks, in the order the
              weight, which is under 1 where the signal pair's gates sit at another common mode
              than the ladder's (issue 20). Its CPU is printed (fit_live_cpu_s).
 
-After fit_ac, fit_dc, fit_ctle and fit_pulse run beside fit_th, the fit_comp decks and fit_live
-(side_by_side(), at most FIT_JOBS ngspice runs at once); each run's CPU time is its own child's.
+  fit_cnoise the comparators' input-referred noise, measured (issue 21; comparator_noise()):
+             fit_cnoise_bias (comparator a4 at its switching point, noise-free: its devices'
+             bias mid-integration and in precharge), fit_cnoise_psd (.noise of each core and
+             precharge device alone at that bias: its drain-current PSD, the BSIM-CMG model's
+             own), then bank a's seven comparators (seed-1 mismatch, code 16, ladder in
+             calibration, clocked as fit_comp) with those noises as seeded Gaussian PWL sources,
+             NOISE_CYCLES decisions each over +-3 expected sigma about its own fit_comp point;
+             a probit fit of P(1) against the input gives each one's sigma with a 95 %
+             interval; noise_comp is their rms. Beside fit_live (both after fit_comp).
+  fit_hnoise .noise of a th in track mode loaded as in the lane: its integrated differential
+             output noise (noise_hold), beside sqrt(kT/C) of fit_cap's hold node.
+  fit_fnoise .noise of the front end (50 ohm a pad, rx_term, ctle, rx_bias, rx_buf, both th
+             loaded): the buffer output's noise through the tracking th's transfer
+             (noise_in_measured, the noise at the ADC input in volts at the buffer output).
+  (the .noise decks take `.options sparse`: KLU breaks .noise)
+
+After fit_ac, fit_dc, fit_ctle, fit_pulse, fit_hnoise and fit_fnoise run beside fit_th, the
+fit_comp decks, fit_live and fit_cnoise (side_by_side(), at most FIT_JOBS ngspice runs at once);
+each run's CPU time is its own child's. The model's noise_hold and noise_comp are the measured
+figures; noise_estimate()'s analytic StrongARM figure and sqrt(kT/C) stay beside them as
+cross-checks (simulate()'s "noise": noise_comp_estimate, noise_hold_ktc), not used.
 
 simulate() returns a dict of plain lists and numbers (JSON-serialisable) that model/fit.py
 turns into the model's parameters; its "from" entries say what each part was computed from,
@@ -692,7 +711,7 @@ def th_gain(ctx, run, cm_buf):
             t0 = td + k * T_CK        # while the th still holds the previous level
             pts += [(t0, levels[k - 1]), (t0 + T_EDGE, v)]
     taps = [f"v(xfb.r{k})" for k in range(1, 8)]
-    comp = [f"v(xfb.xc4.{x})" for x in ("xp", "xn", "on", "op")]
+    comp = [f"v(xfb.xc4.{x})" for x in ("xp", "xn", "on", "op", "tail", "vtp", "vtn")]
     saves = ["v(thp)", "v(thn)", "v(ckc)", "v(ckth)", "v(s)", "v(b0)", "v(b1)", "v(b2)",
              *taps, *comp, *TH_OPVARS]
     deck = "\n".join([
@@ -758,6 +777,20 @@ def th_gain(ctx, run, cm_buf):
         q = np.linspace(a, b, 41)
         return float(np.trapezoid(np.interp(q, t, v), q) / (b - a))
     cyc = [c for c, _, _ in ni["win"]]
+    # comparator 4's node voltages at the middle of its integration window, the mean over the
+    # cycles (the bias at which comparator_psd() takes each core device's noise): the held
+    # nodes' common mode for the signal pair's gates (near its switching point the
+    # differential is small), the sides' means for the drains (xp = xn, on = op at a tie)
+    mids = np.array([0.5 * (a + b) for _, a, b in ni["win"]])
+
+    def at_mid(*names):
+        return float(np.mean([np.interp(mids, t, w[f"v({x})"]) for x in names]))
+    bias = {"vdd": vdd, "in": at_mid("thp", "thn"), "ref": at_mid("xfb.r4"),
+            "vtp": at_mid("xfb.xc4.vtp"), "vtn": at_mid("xfb.xc4.vtn"),
+            "x": at_mid("xfb.xc4.xp", "xfb.xc4.xn"), "o": at_mid("xfb.xc4.on", "xfb.xc4.op"),
+            "tail": at_mid("xfb.xc4.tail"), "ck": at_mid("ckc")}
+    # the comparator clock chain's delay: its 50 % rise after the ideal phase's start
+    ck_delay = float(np.mean(fire - (td + half + np.arange(n) * T_CK)))
     held_dec = np.array([wmean(vd, a, b) for _, a, b in ni["win"]])
     cm_dec = float(np.mean([wmean(vcm, a, b) for _, a, b in ni["win"]]))
     gain_dec = float(np.polyfit(x[cyc], held_dec, 1)[0]) if len(cyc) >= 3 else float("nan")
@@ -768,6 +801,7 @@ def th_gain(ctx, run, cm_buf):
         "hold_to_fire_ps": float(1e12 * np.mean(fire - hold)), "cm_hold": cm_hold,
         "taps": r, "taps_mean_running": r_mean, "thr": thr,
         "noise_inputs": ni, "cm_decide": cm_dec, "gain_decide": gain_dec,
+        "bias_int": bias, "ckc_delay": ck_delay,
         "window_ps": [float(1e12 * np.mean([a - fire[1 + c] for c, a, _ in ni["win"]])),
                       float(1e12 * np.mean([b - fire[1 + c] for c, _, b in ni["win"]]))],
         "from": (f"fit_th.sp: ngspice transient ({STEP} step) of a th with its clock chain into a "
@@ -851,6 +885,631 @@ def noise_estimate(ni, temp_c, gamma=1.0):
     return {"noise_comp": math.sqrt(var_int + var_reset), "t_int": t_int, "gm_in": gm_in,
             "gm_all": gm_all, "c_int": c, "a_int": a, "gamma": gamma,
             "rms_int": math.sqrt(var_int), "rms_reset": math.sqrt(var_reset)}
+
+
+# ---------------------------------------------------------------------------------------------
+# fit_cnoise: the comparators' input-referred noise, measured in circuit (issue 21)
+# ---------------------------------------------------------------------------------------------
+# The StrongARM's own nets: a device whose drain and source both lie on these (or on a supply),
+# one of them on these, is a core device; a PMOS with its gate on the clock port is a precharge
+# (reset) device. The isolating inverters, the SR latch, the trim-bit inverters and the DAC
+# resistors are left out (their noise reaches a decision only through the regenerated outputs,
+# or, the DAC's, as a slow wander of the trim pair's gates: its kT/C of about 1.9 mV rms on 1 fF
+# with a 0.12 ns time constant, times the trim pair's gm against the input pair's).
+SA_CORE_NETS = ("tail", "xp", "xn", "on", "op")
+SA_SUPPLIES = ("vdd", "vss")
+SA_CLOCK = "ck"
+NOISE_SEED = 21            # numpy default_rng seed of the noise sources' samples
+NOISE_DT = 1e-12           # sample step of the seeded Gaussian PWL sources: white to the Nyquist
+                           # frequency 1/(2 dt) = 500 GHz; linear interpolation between samples
+                           # shapes it as sinc^4(f dt) (-0.28 dB at 50 GHz, -1.2 dB at 100 GHz)
+NOISE_CYCLES = 80          # decisions of each comparator (the 7 of bank a in one deck: 560),
+                           # not the 400 first aimed at: the deck costs about 1.9 CPU s a cycle
+                           # at tt (80 cycles 152.2 CPU s, helper run i21-noise dev/cn_t80; the
+                           # sources' 1 ps breakpoints put about 250 time points in a cycle),
+                           # near the 2 CPU minutes a corner that CI's budget allows; there each
+                           # sigma's 95 % interval was about -35 / +55 % wide, the bank's rms
+                           # 3.43 mV within 2.82 to 4.04 (printed with every fit)
+NOISE_SPAN = 3.0           # inputs over +-3 expected sigma about each comparator's own point
+NOISE_GRID = 20            # the levels: a grid of 20 over the span, each used 4 times, in an
+                           # order drawn once (NOISE_SEED)
+NOISE_BAND = (10e9, 100e9)  # each device's drain noise PSD: its mean over this band (.noise)
+NOISE_RESET_WIN = (-15e-12, 4e-12)  # the precharge devices' sources, about the comparator
+                           # clock's 50 % rise: over 2 time constants of a precharged node (a
+                           # 2-fin precharge PMOS at Vds = 0, about 3.3 kohm from its .noise PSD
+                           # 4 kT gds, on a node of about 2 fF: 6.6 ps), 99 % of its kT/C
+NOISE_REGEN = 15e-12       # the core devices' sources run from 3 ps before the rise until this
+                           # long after the end of the integration window (fit_cnoise_bias; the
+                           # window is 0.5 to 6.7 ps after the rise at tt, then the latch's
+                           # regeneration, about 2.4 ps a time constant, comp_margin's)
+NOISE_GATE_STEPS = 8       # the gates' tables: the clock at vdd * j / 8, j = 0..8
+
+
+def sa_comp_text(netlist):
+    """The sa_comp .subckt of the netlist as it is (continuation lines joined): (its header
+    tokens, its element lines)."""
+    with open(netlist) as f:
+        text = f.read()
+    m = re.search(r"(?ims)^\.subckt\s+sa_comp\b.*?^\.ends\b[^\n]*", text)
+    if not m:
+        raise FitDeckError(f"{netlist} has no .subckt sa_comp")
+    lines = []
+    for ln in m.group(0).splitlines():
+        s = ln.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:].strip()
+        else:
+            lines.append(s)
+    return lines[0].split(), lines[1:-1]
+
+
+def sa_comp_devices(netlist):
+    """(ports, devices) of sa_comp: ports the .subckt's pins in order, devices {name: dict(d, g,
+    s, b, model, size, kind)} of its BSIM-CMG instances, kind 'core', 'reset' or None (the
+    classes of SA_CORE_NETS)."""
+    head, body = sa_comp_text(netlist)
+    ports = [t for t in head[2:] if "=" not in t]
+    devs = {}
+    core = set(SA_CORE_NETS)
+    for ln in body:
+        tok = ln.split()
+        if not tok[0].upper().startswith("N"):
+            continue
+        name, d, g, s, b, model = tok[:6]
+        size = " ".join(t for t in tok[6:] if not t.lower().startswith("delvtrand"))
+        kind = None
+        if model.lower().startswith("pmos") and g == SA_CLOCK:
+            kind = "reset"
+        elif ({d, s} <= core | set(SA_SUPPLIES)) and ({d, s} & core):
+            kind = "core"
+        devs[name] = {"d": d, "g": g, "s": s, "b": b, "model": model, "size": size,
+                      "kind": kind}
+    if not any(v["kind"] == "core" for v in devs.values()) or \
+            not any(v["kind"] == "reset" for v in devs.values()):
+        raise FitDeckError("sa_comp: no core or no precharge devices found")
+    return ports, devs
+
+
+def noise_groups(devs):
+    """The noise sources of one comparator: the core and precharge devices grouped by the nets
+    they connect (parallel devices, e.g. the signal, reference and trim devices of one side,
+    share one source whose PSD is their sum): [(kind, drain net, source net, [devices])]."""
+    groups = {}
+    for name, v in devs.items():
+        if v["kind"] is None:
+            continue
+        key = (v["kind"],) + tuple(sorted((v["d"], v["s"])))
+        groups.setdefault(key, []).append(name)
+    return [(k[0], devs[n[0]]["d"], devs[n[0]]["s"], n) for k, n in sorted(groups.items())]
+
+
+def _comp_noise_ctx(ctx, comp):
+    """Comparator a4 of the lane (seed 1) at code 16, its fit_comp switching point."""
+    codes = list(comp["codes"])
+    sp16 = [row[codes.index(16)] for row in comp["sp"]]
+    return sp16
+
+
+def comparator_bias(ctx, run, cm, sp16, netlist=None):
+    """fit_cnoise_bias: comparator a4 (seed-1 mismatch, code 16) alone on a ladder in
+    calibration, clocked as in fit_comp, its input held at its own switching point (fit_comp's
+    code-16 point) at common mode cm for 4 cycles, noise-free: every net of its core and
+    precharge devices at the middle of its integration window (as _noise_inputs() finds it:
+    from the tail's turn-on to the latch PMOS' turn-on) and 10 ps before the comparator clock's
+    50 % rise (in precharge), the means over cycles 2 to 4; and the window's timing against that
+    rise."""
+    vdd = ctx["vdd"]
+    ports, devs = sa_comp_devices(netlist or ctx["netlist"])
+    n_cyc = 4
+    name = "na4"
+    plan = [(16, 0.0, float(sp16[3]))] * n_cyc
+    deck, saves, tstop, _ = comparator_deck(
+        ctx, "comparator a4 at its switching point, noise-free: the bias of its devices",
+        [[(name, "a", 4)]], lambda _n: plan, cm, "fit_cnoise_bias")
+    # the comparator's pins in this deck (comparator_deck's names), its internal nets by path
+    pin = {"inp": f"ip_{name}", "inn": f"in_{name}", "rp": "g0r4", "rn": "g0r4", "ck": "ckc0",
+           "vdd": "vsup", "vss": "0"}
+    pin.update({f"t{b}": f"t{b}_{name}" for b in range(5)})
+    nets = sorted({v[x] for v in devs.values() if v["kind"] for x in ("d", "g", "s", "b")})
+    path = {}
+    for net in nets:
+        if net in ports:
+            if net not in pin:
+                raise FitDeckError(f"sa_comp pin {net}: not known to comparator_bias")
+            path[net] = pin[net]
+        else:
+            path[net] = f"x{name}.{net}"
+    extra = [f"v({p})" for p in sorted(set(path.values())) if p != "0"
+             and f"v({p})" not in saves]
+    extra += [f"v(x{name}.{x})" for x in ("xp", "xn", "on", "op")
+              if f"v(x{name}.{x})" not in extra]
+    deck = deck.replace(".save ", ".save " + " ".join(extra) + " ", 1)
+    run.run("fit_cnoise_bias", deck)
+    w = read_tran(run.path("fit_cnoise_bias.raw"), tstop, saves + extra)
+    t = w["time"]
+    rise = crossings(t, w["v(ckc0)"], vdd / 2, rising=True)[:n_cyc]
+    if len(rise) < n_cyc:
+        raise FitDeckError(f"fit_cnoise_bias: {len(rise)} comparator clock rises in {n_cyc}")
+    xm = 0.5 * (w[f"v(x{name}.xp)"] + w[f"v(x{name}.xn)"])
+    om = 0.5 * (w[f"v(x{name}.on)"] + w[f"v(x{name}.op)"])
+    mids, resets, a_rel, b_rel = [], [], [], []
+    for tf in rise[1:]:
+        g = np.arange(tf - 20e-12, tf + 60e-12, 0.05e-12)
+        x = np.interp(g, t, xm)
+        o = np.interp(g, t, om)
+        i0 = np.nonzero(x < x[0] - 0.02 * vdd)[0]
+        i1 = np.nonzero(o < o[0] - vdd / 3)[0]
+        if not len(i0) or not len(i1) or i1[0] <= i0[0]:
+            raise FitDeckError("fit_cnoise_bias: the integration window not found")
+        a, b = g[i0[0]], g[i1[0]]
+        mids.append(0.5 * (a + b))
+        resets.append(tf - 10e-12)
+        a_rel.append(a - tf)
+        b_rel.append(b - tf)
+
+    def volts(times):
+        return {net: (0.0 if p == "0" else float(np.mean(np.interp(times, t, w[f"v({p})"]))))
+                for net, p in path.items()}
+    ideal = CMP_TD + np.arange(n_cyc) * T_CK
+    return {"int": volts(mids), "reset": volts(resets),
+            "win_ps": [1e12 * float(np.mean(a_rel)), 1e12 * float(np.mean(b_rel))],
+            "ck_delay": float(np.mean(rise - ideal)), "sp": float(sp16[3])}
+
+
+def comparator_psd(ctx, run, bias, netlist=None):
+    """fit_cnoise_psd: each core and precharge device of sa_comp alone (its model and size from
+    the netlist's sa_comp, no mismatch), its four pins held by ideal sources at the bias of
+    comparator_bias() (core devices at the middle of the integration window, precharge devices
+    10 ps before the clock's rise), its drain current read by a CCVS; ngspice .noise (the
+    BSIM-CMG model's own noise, Sparse: KLU breaks .noise) from NOISE_BAND[0] to NOISE_BAND[1]:
+    the one-sided PSD of its drain current, A^2/Hz, the band's mean. Then each precharge device
+    and the tail device again with their gate (the clock) at vdd j / 8: the gates' tables, the
+    PSD's square root against its value in precharge (gate 0) or, the tail's, at the middle of
+    the integration window (where the core devices' PSDs are taken)."""
+    vdd = ctx["vdd"]
+    _ports, devs = sa_comp_devices(netlist or ctx["netlist"])
+    f1, f2 = NOISE_BAND
+    lines = [f"* RAFTER fit: drain noise PSD of sa_comp's core and precharge devices at their "
+             f"bias, corner {ctx['corner']} (bench/fit_decks.py)",
+             f".include {ctx['header']}", ".options sparse"]
+    ctl = []
+    names = [n for n, v in devs.items() if v["kind"]]
+    tail = [n for n in names if devs[n]["kind"] == "core" and devs[n]["g"] == SA_CLOCK]
+    if len(tail) != 1:
+        raise FitDeckError(f"sa_comp: {len(tail)} core devices on the clock, expected the tail")
+    gates = [(j, vdd * j / NOISE_GATE_STEPS) for j in range(NOISE_GATE_STEPS + 1)]
+    for n in names:
+        v = devs[n]
+        b = bias["int"] if v["kind"] == "core" else bias["reset"]
+        k = n.lower()
+        for pinn in ("d", "g", "s", "b"):
+            lines.append(f"V{pinn}_{k} {pinn}_{k} 0 {b[v[pinn]]:.6f}"
+                         + (" ac 1" if pinn == "g" else ""))
+        lines += [f"N{k} d_{k} g_{k} s_{k} b_{k} {v['model']} {v['size']}",
+                  f"H{k} o_{k} 0 Vd_{k} 1"]
+        ctl += [f"noise v(o_{k}) Vg_{k} lin 5 {f1:g} {f2:g}",
+                f"let s_{k} = onoise_total*onoise_total/{f2 - f1:g}", f"print s_{k}"]
+        if v["kind"] == "reset" or n in tail:
+            for j, vg in gates:
+                ctl += [f"alter Vg_{k} dc = {vg:.6f}",
+                        f"noise v(o_{k}) Vg_{k} lin 5 {f1:g} {f2:g}",
+                        f"let s_{k}_g{j} = onoise_total*onoise_total/{f2 - f1:g}",
+                        f"print s_{k}_g{j}"]
+            ctl.append(f"alter Vg_{k} dc = {b[v['g']]:.6f}")
+    text = run.run("fit_cnoise_psd", "\n".join(lines + [".control", *ctl, ".endc", ".end", ""]))
+    psd = {n: printed(text, f"s_{n.lower()}") for n in names}
+    gate = {}
+    for n in names:
+        if devs[n]["kind"] == "reset" or n in tail:
+            s = np.array([printed(text, f"s_{n.lower()}_g{j}") for j, _ in gates])
+            ref = s[0] if devs[n]["kind"] == "reset" else psd[n]
+            if not ref > 0:
+                raise FitDeckError(f"fit_cnoise_psd: {n} has no noise at its gate's reference")
+            gate[n] = np.sqrt(np.clip(s / ref, 0.0, None)).tolist()
+    kt = K_BOLTZMANN * (ctx["temp"] + 273.15)
+    return {"psd": psd, "gate": gate, "gate_v": [g for _, g in gates], "tail": tail[0],
+            "kt": kt, "devices": {n: devs[n] for n in names}}
+
+
+def gate_table(node, ck, volts, amp):
+    """An E source whose output is amp(v(ck)), linear between the table's points."""
+    pts = " ".join(f"({x:.6f},{y:.6f})" for x, y in zip(volts, amp))
+    return f"E{node} {node} 0 TABLE {{v({ck})}} = {pts}"
+
+
+def noisy_sa_comp(netlist, groups, name="sa_comp_nz"):
+    """The netlist's sa_comp as it is, renamed name, with one behavioural current source a noise
+    group (drain net to source net) added: I = 1e-6 v(nz_j) v(gate), v(nz_j) the seeded samples
+    in microamps and v(gate) the group's gate table (gc for the core, gr for the precharge
+    devices), both on pins added after the .subckt's own."""
+    head, body = sa_comp_text(netlist)
+    ports = [t for t in head[2:] if "=" not in t]
+    params = [t for t in head[2:] if "=" in t]
+    extra = ["gc", "gr"] + [f"nz{j}" for j in range(len(groups))]
+    out = [f"* {name}: sa_comp of the netlist as it is, with its devices' noise as seeded "
+           f"sources (bench/fit_decks.py noisy_sa_comp; generated, do not edit)",
+           f".subckt {name} {' '.join(ports + extra)} {' '.join(params)}"]
+    out += body
+    for j, (kind, d, s, devs) in enumerate(groups):
+        g = "gc" if kind == "core" else "gr"
+        out.append(f"Bnz{j} {d} {s} I=1e-6*v(nz{j})*v({g})")
+    out.append(f".ends {name}")
+    return "\n".join(out) + "\n", ports
+
+
+def noise_levels(n_cyc, grid, span, seed):
+    """The inputs of the noise deck in units of the expected sigma: a grid of `grid` levels over
+    +-span, repeated to n_cyc cycles, in an order drawn once (default_rng(seed))."""
+    g = np.linspace(-span, span, grid)
+    reps = int(math.ceil(n_cyc / grid))
+    x = np.tile(g, reps)[:n_cyc]
+    return np.random.default_rng(seed).permutation(x)
+
+
+def noise_samples(rng, n, sigma):
+    """n seeded Gaussian samples of standard deviation sigma."""
+    return rng.standard_normal(n) * sigma
+
+
+def probit_fit(x, d):
+    """Maximum-likelihood probit of decisions d (1 / 0) at inputs x: P(1 | x) = Phi((x - mu) /
+    sigma). Returns (mu, sigma, (sigma_lo, sigma_hi)): the 95 % interval of sigma from the
+    profile likelihood (2 (ln L_max - ln L_profile) = 3.84). Raises FitDeckError if the
+    decisions do not overlap (no sigma: a comparator without noise at this count)."""
+    from scipy.optimize import brentq, minimize, minimize_scalar
+    from scipy.special import log_ndtr
+    x = np.asarray(x, float)
+    d = np.asarray(d, bool)
+    if d.all() or not d.any():
+        raise FitDeckError("probit_fit: decisions of one kind only")
+    lo1, hi0 = float(np.min(x[d])), float(np.max(x[~d]))
+    if lo1 > hi0:
+        raise FitDeckError(f"probit_fit: every 0 ({hi0 * 1e3:.3f} mV at most) lies below every "
+                           f"1 ({lo1 * 1e3:.3f} mV at least): no overlap, no sigma")
+    sx = float(np.std(x)) or 1e-3
+
+    def nll(mu, s):
+        z = (x - mu) / s
+        return -float(np.sum(np.where(d, log_ndtr(z), log_ndtr(-z))))
+    mu0 = 0.5 * (lo1 + hi0)
+    best = minimize(lambda p: nll(p[0], math.exp(p[1])), [mu0, math.log(0.3 * sx)],
+                    method="Nelder-Mead", options={"xatol": 1e-9, "fatol": 1e-9,
+                                                   "maxiter": 4000})
+    mu, s = float(best.x[0]), float(math.exp(best.x[1]))
+    lmax = nll(mu, s)
+
+    def prof(sig):
+        r = minimize_scalar(lambda m: nll(m, sig), bounds=(mu - 5 * sx, mu + 5 * sx),
+                            method="bounded", options={"xatol": 1e-9})
+        return 2 * (r.fun - lmax) - 3.841
+    lo = brentq(prof, s * 1e-3, s) if prof(s * 1e-3) > 0 else float("nan")
+    hi = brentq(prof, s, s * 100) if prof(s * 100) > 0 else float("nan")
+    return mu, s, (float(lo), float(hi))
+
+
+def comparator_noise_deck(ctx, cm, sps, sig_exp, psd, bias, groups, n_cyc=NOISE_CYCLES,
+                          scale=None, seed=NOISE_SEED, tag="fit_cnoise", netlist=None,
+                          comps=None, mismatch_seed=1):
+    """The deck of fit_cnoise (comparator_noise()); returns (deck, sa_comp copy, saves, tstop,
+    levels {name: inputs, V}, the sources' sigmas). scale: {device name: factor} on a device's
+    noise PSD (tests: the input pair's noise scaled down on a copy)."""
+    vdd = ctx["vdd"]
+    comps = comps or lane_comparators(1)[:7]
+    half = T_CK / 2
+    tstop = CMP_TD + n_cyc * T_CK + 20e-12
+    scale = scale or {}
+    # each group's PSD (A^2/Hz, the sum of its devices') and its samples' sigma: a white one-
+    # sided PSD S realised by independent samples dt apart has the variance S / (2 dt)
+    g_sig = []
+    for kind, _d, _s, devs in groups:
+        s_sum = sum(psd["psd"][n] * scale.get(n, 1.0) for n in devs)
+        g_sig.append(math.sqrt(s_sum / (2 * NOISE_DT)))
+    rng = np.random.default_rng(seed)
+    rises = CMP_TD + np.arange(n_cyc) * T_CK + bias["ck_delay"]
+    wins = {"core": (-3e-12, bias["win_ps"][1] * 1e-12 + NOISE_REGEN),
+            "reset": NOISE_RESET_WIN}
+    k_of = {k: int(round((b - a) / NOISE_DT)) + 1 for k, (a, b) in wins.items()}
+    copy, ports = noisy_sa_comp(netlist or ctx["netlist"], groups)
+    u = noise_levels(n_cyc, NOISE_GRID, NOISE_SPAN, seed)
+    lines = [f"* RAFTER fit: the comparators' noise, bank a's seven at code 16 with seed-1 "
+             f"mismatch, corner {ctx['corner']} (bench/fit_decks.py)",
+             *includes(ctx, bank=False), f".include {tag}_sa_comp_nz.sp",
+             "Vsup vsup 0 {vdd}", "Iref 0 iref dc 20u", "Xbias iref vbn vsup 0 rx_bias",
+             "Cw_vbn vbn 0 {cw}",
+             f"Vck ck 0 PULSE(0 {{vdd}} {CMP_TD:.6e} {T_EDGE:.3e} {T_EDGE:.3e} "
+             f"{half - T_EDGE:.6e} {T_CK:.6e})",
+             "Vcal cal 0 {vdd}", f"Vcm cm 0 {cm:.6f}", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
+             "Xck0 ck ckc0 vsup 0 clkbuf " + lane_chains()["Xckc_a"], "Cw_ckc0 ckc0 0 {cw}",
+             "Xlad0 vbn cal g0r1 g0r2 g0r3 g0r4 g0r5 g0r6 g0r7 vsup 0 ref_ladder",
+             "* the gates of the noise sources: the tail device's and the precharge devices' "
+             "noise amplitude against the comparator clock (fit_cnoise_psd)",
+             gate_table("gc", "ckc0", psd["gate_v"], psd["gate"][psd["tail"]]),
+             gate_table("gr", "ckc0", psd["gate_v"],
+                        np.mean([psd["gate"][n] for n in psd["gate"] if n != psd["tail"]],
+                                axis=0))]
+    draws = mismatch.draws(mismatch_seed) if mismatch_seed is not None else None
+    alters, saves, levels = [], ["v(ckc0)"], {}
+    bits = code_bits(16)
+    for i, (name, bank, k, _seed) in enumerate(comps):
+        x = sps[i] + u * sig_exp
+        levels[name] = x
+        pts = [(0.0, x[0])]
+        for m in range(1, n_cyc):
+            tc = CMP_TD + (m - 1) * T_CK + CMP_CHANGE
+            pts += [(tc, x[m - 1]), (tc + 5e-12, x[m])]
+        lines += [pwl(f"Vvi_{name}", f"vi_{name}", "0", pts),
+                  f"Eip_{name} ip_{name} cm vi_{name} 0 0.5",
+                  f"Ein_{name} in_{name} cm vi_{name} 0 -0.5"]
+        nz = []
+        for j, (kind, _d, _s, _devs) in enumerate(groups):
+            a, _b = wins[kind]
+            kk = k_of[kind]
+            smp = noise_samples(rng, n_cyc * kk, g_sig[j] * 1e6).reshape(n_cyc, kk)
+            smp[:, 0] = 0.0
+            smp[:, -1] = 0.0
+            tt = rises[:, None] + a + np.arange(kk)[None, :] * NOISE_DT
+            body = [f"{tv * 1e12:.3f}p {sv:.4g}" for tv, sv in zip(tt.ravel(), smp.ravel())]
+            node = f"nz{j}_{name}"
+            lines.append(f"Vnz{j}_{name} {node} 0 PWL(0 0")
+            lines += ["+ " + " ".join(body[q:q + 10]) for q in range(0, len(body), 10)]
+            lines.append("+ )")
+            nz.append(node)
+        pins = {"inp": f"ip_{name}", "inn": f"in_{name}", "rp": f"g0r{k}", "rn": f"g0r{8 - k}",
+                "ck": "ckc0", "q": f"q_{name}", "qb": f"qb_{name}", "vdd": "vsup", "vss": "0"}
+        pins.update({f"t{b}": ("hi" if bits[b] else "lo") for b in range(5)})
+        miss = [p for p in ports if p not in pins]
+        if miss:
+            raise FitDeckError(f"sa_comp pins {' '.join(miss)}: not known to the noise deck")
+        lines += [f"X{name} {' '.join(pins[p] for p in ports)} gc gr {' '.join(nz)} "
+                  f"sa_comp_nz",
+                  f"Cw_q_{name} q_{name} 0 {{cw}}"]
+        if draws is not None:
+            alters += mismatch.alter_lines({(bank, k): draws[(bank, k)]},
+                                           lambda b, kk, n=name: f"x{n}".lower())
+        saves.append(f"v(q_{name})")
+    lines += [f".save {' '.join(saves)}", GSHUNT, OP_FAST, ".control", *alters,
+              f"tran {STEP} {tstop:.6e}", f"write {tag}.raw", ".endc", ".end", ""]
+    return "\n".join(lines), copy, saves, tstop, levels, g_sig
+
+
+def comparator_noise(ctx, run, cm, comp, sig_exp, n_cyc=NOISE_CYCLES, scale=None,
+                     seed=NOISE_SEED, tag="fit_cnoise", mismatch_seed=1):
+    """The input-referred rms noise of the seven comparators of bank a, in circuit.
+
+    Decks: fit_cnoise_bias (comparator_bias()), fit_cnoise_psd (comparator_psd()), fit_cnoise.
+    fit_cnoise: bank a's seven comparators (the lane's seed-1 mismatch, bench/mismatch.py; code
+    16) on one ladder in calibration, clocked by one comparator clock chain from the ideal 6 GHz
+    phase as in fit_comp, each with its own input from ideal sources, a differential held
+    level a cycle at common mode cm (the fit's cm_hold, as fit_comp): its own switching point at
+    code 16 (fit_comp) plus a level of noise_levels() times sig_exp (the analytic estimate),
+    changed in the reset phase; each comparator is a copy of the netlist's sa_comp with its core
+    and precharge devices' drain noise as current sources between the devices' drain and source
+    nets (noisy_sa_comp(); devices of one side that share their nets share one source), fed by
+    seeded Gaussian PWL samples NOISE_DT apart (numpy default_rng(seed), written into the deck)
+    whose variance S / (2 dt) matches the device's .noise PSD S over the samples' bandwidth
+    1 / (2 dt). The decision of each cycle is q 25 ps into the next reset phase (as fit_comp);
+    each comparator's P(1) against its input is fitted by a maximum-likelihood probit
+    (probit_fit()): its sigma, with a 95 % interval from the profile likelihood, is its
+    input-referred rms noise; noise_comp is the rms of the seven (the model draws one noise for
+    every comparator, and the error rate's sum over codes weighs them alike; the largest of
+    seven estimates each within about +-9 % at 400 decisions would stand above the bank by its
+    count's noise; it is printed beside).
+
+    A control (helper run i21-noise dev/cn_zero, tt, 40 cycles): with every source scaled to 0
+    the decisions did not overlap (probit_fit refused them: comparator a1's 0s all below
+    14.27 mV, its 1s all above 15.83 mV, one grid step apart), so the spread that the fit reads
+    is the sources', not the deck's (the input's order, the kick-back, the previous decision).
+
+    Where it differs from the circuit:
+      - each device's PSD is taken at one bias, the middle of its integration window (core) or
+        10 ps before the clock's rise (precharge), of comparator a4 at its switching point;
+        the StrongARM's bias sweeps through the decision (the input pair's current rises as
+        the tail turns on and falls as its drains fall; the latch PMOS are off at mid-window
+        and on in the regeneration, so their noise there is under-stated);
+      - the core sources are switched by the tail device's noise amplitude against the clock
+        (its PSD's square root at the clock's level, gate table gc), the precharge sources by
+        the precharge devices' (gr, the mean of theirs): their on-state noise while the clock
+        is low, off as it rises, which leaves the precharge's kT/C on the nodes as the circuit
+        does; the sources run only from NOISE_RESET_WIN[0] before the rise until NOISE_REGEN
+        after the integration window's end (outside, zero), so the noise of the rest of the
+        cycle, after the decision, is left out;
+      - white noise to 500 GHz: the devices' flicker noise (a corner near 1 MHz) and the
+        induced gate noise are left out; every device's PSD is the nominal device's (no
+        mismatch);
+      - left out: the isolating inverters, the SR latch, the trim bits and the DAC resistors
+        (SA_CORE_NETS), and the ladder's, the clock chain's and the inputs' noise (the inputs
+        are ideal: the hold's kT/C is noise_hold, the buffer's the ADC input's).
+    """
+    sp16 = _comp_noise_ctx(ctx, comp)
+    comps = lane_comparators(1)[:7]
+    bias = comparator_bias(ctx, run, cm, sp16)
+    psd = comparator_psd(ctx, run, bias)
+    _p, devs = sa_comp_devices(ctx["netlist"])
+    groups = noise_groups(devs)
+    deck, copy, saves, tstop, levels, g_sig = comparator_noise_deck(
+        ctx, cm, sp16[:7], sig_exp, psd, bias, groups, n_cyc, scale, seed, tag,
+        mismatch_seed=mismatch_seed)
+    with open(run.path(f"{tag}_sa_comp_nz.sp"), "w") as f:
+        f.write(copy)
+    run.run(tag, deck)
+    w = read_tran(run.path(f"{tag}.raw"), tstop, saves)
+    t = w["time"]
+    vdd = ctx["vdd"]
+    ck = w["v(ckc0)"]
+    up = crossings(t, ck, vdd / 2, rising=True)[:n_cyc]
+    dn = crossings(t, ck, vdd / 2, rising=False)
+    if len(up) < n_cyc:
+        raise FitDeckError(f"{tag}: {len(up)} comparator clock rises in {n_cyc} cycles")
+    idx = np.searchsorted(dn, up)
+    if idx[-1] >= len(dn):
+        raise FitDeckError(f"{tag}: the last evaluation does not end")
+    t_q = dn[idx] + 25e-12
+    out = {"names": [], "mu": [], "sigma": [], "ci": [], "unresolved": [], "p1": []}
+    for name, *_ in comps:
+        q = np.interp(t_q, t, w[f"v(q_{name})"])
+        ok = np.abs(q - vdd / 2) > vdd / 4
+        x = levels[name]
+        d = q > vdd / 2
+        mu, s, ci = probit_fit(x[ok], d[ok])
+        # the measured P(1) at each level of the grid (its share of 1s)
+        uu = np.round((x - sp16[len(out["names"])]) / sig_exp, 6)
+        p1 = [float(np.mean(d[ok & (uu == g)])) if np.any(ok & (uu == g)) else float("nan")
+              for g in np.unique(uu)]
+        out["names"].append(name)
+        out["mu"].append(mu)
+        out["sigma"].append(s)
+        out["ci"].append(list(ci))
+        out["unresolved"].append(int(np.sum(~ok)))
+        out["p1"].append(p1)
+    sig = np.array(out["sigma"])
+    rms = float(math.sqrt(np.mean(sig ** 2)))
+    # the rms's 95 % interval by the delta method from each sigma's own (half its width / 1.96
+    # as its standard error)
+    se = np.array([(c[1] - c[0]) / (2 * 1.96) for c in out["ci"]])
+    se_rms = float(math.sqrt(np.sum((sig * se) ** 2)) / (len(sig) * rms))
+    imax = int(np.argmax(sig))
+    out.update({
+        "noise_comp": rms, "noise_comp_ci": [rms - 1.96 * se_rms, rms + 1.96 * se_rms],
+        "noise_comp_max": float(sig[imax]), "noise_comp_max_ci": out["ci"][imax],
+        "noise_comp_max_name": out["names"][imax],
+        "decisions": int(n_cyc * len(comps)), "cycles": int(n_cyc), "seed": int(seed),
+        "dt": NOISE_DT, "sig_exp": float(sig_exp), "levels_grid": NOISE_GRID,
+        "span": NOISE_SPAN, "bias": bias, "psd": psd["psd"], "gate": psd["gate"],
+        "groups": [[k, d, s, list(n)] for k, d, s, n in groups], "group_sigma_a": g_sig,
+        "psd_over_4kt_s": {n: psd["psd"][n] / (4 * psd["kt"]) for n in psd["psd"]},
+        "cpu_s": float(sum(run.cpu.get(k, 0.0) for k in (
+            "fit_cnoise_bias", "fit_cnoise_psd", tag))),
+    })
+    out["from"] = (
+        f"{tag}.sp: ngspice transient ({STEP} step) of bank a's seven comparators ("
+        + (f"seed-{mismatch_seed} mismatch" if mismatch_seed is not None else "no mismatch")
+        + f", code 16) on a ladder in calibration, clocked as in fit_comp, inputs from "
+        f"ideal sources at {cm:.4f} V common mode, each about its own fit_comp switching point "
+        f"over +-{NOISE_SPAN:g} x {1e3 * sig_exp:.3f} mV (the analytic estimate) on a grid of "
+        f"{NOISE_GRID}, {n_cyc} cycles ({out['decisions']} decisions, seed {seed}); each core "
+        f"and precharge device's drain noise as seeded Gaussian PWL samples {NOISE_DT * 1e12:g} "
+        f"ps apart (white to {0.5e-9 / NOISE_DT:g} GHz) sized from fit_cnoise_psd.sp's .noise "
+        f"of the device at comparator a4's bias in fit_cnoise_bias.sp (mid-integration; "
+        f"precharge 10 ps before the clock's rise), {len(groups)} sources a comparator; "
+        f"maximum-likelihood probit of P(1) against the input for each, the profile "
+        f"likelihood's 95 % interval; noise_comp the rms of the seven")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# fit_hnoise, fit_fnoise: the hold's and the buffer's noise from .noise (issue 21)
+# ---------------------------------------------------------------------------------------------
+NOISE_AC = (1e6, 1e12, 20)     # .noise from 1 MHz to 1 THz, 20 points a decade (the hold node's
+                               # tracking bandwidth and the buffer's are some tens of GHz)
+
+
+def hold_noise(ctx, run, cm_buf, c_comp, c_hold):
+    """fit_hnoise: a th in track mode (its clock at vdd) loaded as in the lane (its outputs'
+    wire and the comparators' input capacitance in reset per side, as th_pair() loads fit_ac's
+    th), its inputs held by ideal sources at the buffer output common mode; ngspice .noise
+    (Sparse: KLU breaks .noise) of v(thp) - v(thn) integrated from 1 MHz to 1 THz: the noise
+    that the hold takes as it opens, its switches' and dummies' own (the kT/C of the hold node
+    with the switches' resistance). Beside it sqrt(kT/C) of fit_cap's differential hold node
+    capacitance c_hold (the hold in hold mode: its dummies on, its switches off)."""
+    f1, f2, per = NOISE_AC
+    deck = "\n".join([
+        f"* RAFTER fit: the track-and-hold's output noise in track mode, corner "
+        f"{ctx['corner']} (bench/fit_decks.py)",
+        *includes(ctx, bank=False), ".options sparse",
+        "Vsup vsup 0 {vdd}",
+        f"Vcm cm 0 {cm_buf:.6f}",
+        "* the .noise's input: a differential source through noiseless controlled sources",
+        "Vd d 0 0 ac 1", "Eip ip cm d 0 0.5", "Ein in cm d 0 -0.5",
+        "Vck ck 0 {vdd}",
+        "Xth ip in ck thp thn vsup 0 th wscale={wire_th}",
+        "Cw_thp thp 0 {cw*wire_th}", "Cw_thn thn 0 {cw*wire_th}",
+        f"Ccomp_p thp 0 {c_comp:.6e}", f"Ccomp_n thn 0 {c_comp:.6e}",
+        GSHUNT,
+        ".control",
+        f"noise v(thp,thn) Vd dec {per} {f1:g} {f2:g}",
+        "let vn_hold = onoise_total",
+        "print vn_hold",
+        ".endc", ".end", ""])
+    text = run.run("fit_hnoise", deck)
+    vn = printed(text, "vn_hold")
+    kt = K_BOLTZMANN * (ctx["temp"] + 273.15)
+    ktc = math.sqrt(kt / c_hold)
+    return {"noise_hold": vn, "ktc": ktc, "ratio": vn / ktc,
+            "from": (f"fit_hnoise.sp: ngspice .noise of a th in track mode loaded as in the "
+                     f"lane (wire and the comparators' {c_comp * 1e15:.2f} fF per side), inputs "
+                     f"ideal at {cm_buf:.4f} V: v(thp)-v(thn) integrated from {f1:g} to {f2:g} "
+                     f"Hz, {1e3 * vn:.3f} mV rms; sqrt(kT/C) of fit_cap's "
+                     f"{c_hold * 1e15:.2f} fF differential hold node {1e3 * ktc:.3f} mV "
+                     f"(ratio {vn / ktc:.3f})")}
+
+
+def frontend_noise(ctx, run, cm_pad, c_comp):
+    """fit_fnoise: the front end as fit_ac has it (rx_term, ctle, rx_bias, rx_buf as the lane
+    connects them, the buffer loaded by the two th, bank a's tracking and bank b's holding, with
+    the comparators' input capacitance) with 50 ohm from each pad to a source at the pads' own
+    common mode (a matched line's source impedance, its thermal noise in); ngspice .noise
+    (Sparse) of v(bufp) - v(bufn) from 1 MHz to 1 THz, and an AC of the same circuit for the
+    tracking th's transfer h_th from the buffer output to its hold node. The noise at the ADC
+    input in volts at the buffer output (noise_in_measured, the model's e_in) is the buffer
+    output's PSD weighted by |h_th / h_th(1 MHz)|^2 and integrated: what the hold passes of it
+    (the buffer output's own noise beyond the hold's bandwidth, up to 1 THz, does not reach the
+    held value; noise_buf_wide, the unweighted integral, is printed beside it). The th's own
+    switch noise as it reaches the buffer output is in it; its noise at the hold node is
+    noise_hold (fit_hnoise)."""
+    f1, f2, per = NOISE_AC
+    spec, hth = "fit_fnoise_spec.txt", "fit_fnoise_hth.txt"
+    deck = "\n".join([
+        f"* RAFTER fit: the front end's output noise, 50 ohm a pad, corner {ctx['corner']} "
+        f"(bench/fit_decks.py)",
+        *includes(ctx, bank=False), ".options sparse",
+        "Vsup vsup 0 {vdd}", "Iref 0 iref dc 20u",
+        f"Vcm cm 0 {cm_pad:.6f}",
+        "* 50 ohm a pad from a differential source about the pads' common mode (the .noise's",
+        "* input, through noiseless controlled sources)",
+        "Vd d 0 0 ac 1", "Esp sp cm d 0 0.5", "Esn sn cm d 0 -0.5",
+        "Rsp padp sp 50", "Rsn padn sn 50",
+        *frontend.frontend_lines(vdd="vsup"),
+        "Vcka cka 0 {vdd}", "Vckb ckb 0 0",
+        *th_pair(ctx, ("bufp", "bufn"), "", "cka", "ckb", c_comp=c_comp),
+        GSHUNT,
+        ".control",
+        f"noise v(bufp,bufn) Vd dec {per} {f1:g} {f2:g}",
+        "let vn_buf = onoise_total",
+        "print vn_buf",
+        "setplot previous",
+        f"wrdata {spec} onoise_spectrum",
+        f"ac dec {per} {f1:g} {f2:g}",
+        "let hth = (v(tha_p) - v(tha_n)) / (v(bufp) - v(bufn))",
+        f"wrdata {hth} hth",
+        ".endc", ".end", ""])
+    for name in (spec, hth):
+        if os.path.exists(run.path(name)):
+            os.remove(run.path(name))
+    text = run.run("fit_fnoise", deck)
+    wide = printed(text, "vn_buf")
+    f, (sn,) = read_wrdata(run.path(spec), 1, complex_data=False)
+    fa, (h,) = read_wrdata(run.path(hth), 1)
+    if len(f) != len(fa) or not np.allclose(f, fa, rtol=1e-9):
+        raise FitDeckError("fit_fnoise: the noise and AC sweeps differ")
+    s = sn ** 2
+    w2 = np.abs(h / h[0]) ** 2
+    var_w = float(np.trapezoid(s * w2, f))
+    var_all = float(np.trapezoid(s, f))
+    if abs(math.sqrt(var_all) / wide - 1) > 0.02:
+        raise FitDeckError(f"fit_fnoise: the spectrum integrates to {math.sqrt(var_all):.4g} V, "
+                           f"ngspice's total is {wide:.4g} V")
+    f3 = float(f[np.nonzero(w2 < 0.5)[0][0]]) if np.any(w2 < 0.5) else float("nan")
+    vn = math.sqrt(var_w)
+    return {"noise_in": vn, "noise_buf_wide": wide, "th_f3db": f3,
+            "from": (f"fit_fnoise.sp: ngspice .noise of rx_term, ctle, rx_bias, rx_buf in circuit "
+                     f"with 50 ohm from each pad to {cm_pad:.4f} V, the buffer loaded by the two "
+                     f"th (one tracking, one holding; comparators' {c_comp * 1e15:.2f} fF per "
+                     f"side): the PSD of v(bufp)-v(bufn) from {f1:g} to {f2:g} Hz weighted by "
+                     f"the tracking th's |h_th / h_th(DC)|^2 (its -3 dB near {f3 / 1e9:.1f} GHz, "
+                     f"an AC of the same deck) and integrated, {1e3 * vn:.3f} mV rms at the "
+                     f"buffer output ({1e3 * wide:.3f} mV unweighted to {f2:g} Hz)")}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -1431,7 +2090,12 @@ def side_by_side(jobs):
 def _th_then_comp(ctx, run, cm_buf):
     th = th_gain(ctx, run, cm_buf)
     comp = comparators(ctx, run, th["cm_hold"])
-    return th, comp, live_thresholds(ctx, run, th["cm_decide"], comp, th["thr"])
+    # the comparator noise deck's span is in units of the analytic estimate
+    sig_exp = noise_estimate(th["noise_inputs"], ctx["temp"])["noise_comp"]
+    live, cnoise = side_by_side([
+        lambda: live_thresholds(ctx, run, th["cm_decide"], comp, th["thr"]),
+        lambda: comparator_noise(ctx, run, th["cm_hold"], comp, sig_exp)])
+    return th, comp, live, cnoise
 
 
 def deck_context(header, netlist, corner):
@@ -1460,20 +2124,34 @@ def simulate(wdir, header, netlist, corner):
     cap = capacitances(ctx, run)
     ac = frontend_ac(ctx, run, cap["c_comp_side"])
     # after fit_ac the decks depend on one another only in th -> comp: the rest side by side
-    dc, ctle_ls, pulse, (th, comp, live) = side_by_side([
+    dc, ctle_ls, pulse, (th, comp, live, cnoise), fnoise, hnoise = side_by_side([
         lambda: buffer_dc(ctx, run, ac["cm_ctle"], cap["c_comp_side"]),
         lambda: frontend_ctle(ctx, run, ac["cm_pad"], cap["c_comp_side"]),
         lambda: pad_pulse(ctx, run, cap["c_comp_side"]),
-        lambda: _th_then_comp(ctx, run, ac["cm_buf"])])
+        lambda: _th_then_comp(ctx, run, ac["cm_buf"]),
+        lambda: frontend_noise(ctx, run, ac["cm_pad"], cap["c_comp_side"]),
+        lambda: hold_noise(ctx, run, ac["cm_buf"], cap["c_comp_side"], cap["c_hold_diff"])])
     kt = K_BOLTZMANN * (ctx["temp"] + 273.15)
     nz = noise_estimate(th["noise_inputs"], ctx["temp"])
-    noise = {"noise_hold": math.sqrt(kt / cap["c_hold_diff"]), **nz,
-             "from": (f"noise_hold = sqrt(kT/C) of the differential hold node (fit_cap: "
-                      f"{cap['c_hold_diff'] * 1e15:.2f} fF, i.e. {2 * cap['c_hold_diff'] * 1e15:.2f} "
-                      f"fF per side) at {ctx['temp']:g} C; noise_comp: StrongARM integration-phase "
-                      f"estimate (bench/fit_decks.py noise_estimate) from comparator 4 in fit_th: "
-                      f"gm {nz['gm_in'] * 1e3:.3f} mS, T {nz['t_int'] * 1e12:.1f} ps, C "
-                      f"{nz['c_int'] * 1e15:.2f} fF, gamma {nz['gamma']:g}")}
+    est = {("noise_comp_estimate" if k == "noise_comp" else k): v for k, v in nz.items()}
+    from_est = (f"StrongARM integration-phase estimate (bench/fit_decks.py noise_estimate) from "
+                f"comparator 4 in fit_th: gm {nz['gm_in'] * 1e3:.3f} mS, T "
+                f"{nz['t_int'] * 1e12:.1f} ps, C {nz['c_int'] * 1e15:.2f} fF, gamma "
+                f"{nz['gamma']:g} (a cross-check, not used)")
+    from_ktc = (f"sqrt(kT/C) of the differential hold node (fit_cap: "
+                f"{cap['c_hold_diff'] * 1e15:.2f} fF, i.e. {2 * cap['c_hold_diff'] * 1e15:.2f} fF "
+                f"per side) at {ctx['temp']:g} C (a cross-check, not used)")
+    # the model's noise figures are the measured ones (issue 21): noise_hold from fit_hnoise,
+    # noise_comp from fit_cnoise; the analytic figures stay beside them
+    noise = {**est, "noise_hold": hnoise["noise_hold"],
+             "noise_hold_ktc": math.sqrt(kt / cap["c_hold_diff"]),
+             "noise_comp": cnoise["noise_comp"], "noise_comp_ci": cnoise["noise_comp_ci"],
+             "noise_in_measured": fnoise["noise_in"], "comp": cnoise, "hold": hnoise,
+             "frontend": fnoise,
+             "from_hold": hnoise["from"], "from_comp": cnoise["from"],
+             "from_in": fnoise["from"], "from_estimate": from_est, "from_ktc": from_ktc,
+             "from": (f"noise_hold: {hnoise['from']}; noise_comp: {cnoise['from']}; "
+                      f"noise_in_measured: {fnoise['from']}")}
     return {
         "corner": corner, "vdd": ctx["vdd"], "temp": ctx["temp"], "wire_th": ctx["wire_th"],
         "header": header, "netlist": netlist, "wdir": wdir,

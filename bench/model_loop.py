@@ -318,7 +318,7 @@ def corner_model(ctx, say):
     figs = {f"fit_{name}" if not name.startswith("fit_") else name: value
             for name, value, _ in checks}
     srcs = [src for _, _, src in checks]
-    for part in ("ac", "cap", "dc", "pulse", "th", "comp", "live"):
+    for part in ("ac", "cap", "dc", "pulse", "th", "comp", "live", "noise"):
         srcs.append(sim[part]["from"])
     srcs.append(f"model files of this corner: {ami}, {channel}")
     tdir = os.path.join(ctx["dir"], "train")
@@ -334,5 +334,5 @@ def corner_model(ctx, say):
         trained = False
         trace = os.path.join(tdir, "trace.txt")
     return {"ami": ami, "channel": channel, "so": so, "build": build_dir, "trace": trace,
-            "cm_hold": float(sim["th"]["cm_hold"]), "live": sim["live"],
+            "cm_hold": float(sim["th"]["cm_hold"]), "live": sim["live"], "noise": sim["noise"],
             "trained": trained, "train": vals, "figures": figs, "from": srcs}

@@ -448,6 +448,13 @@ def ber_estimate(ctx, loop, figures):
             s.close()
         v, floored = eye.log10_ber(phase)
         v_np, floored_np = eye.log10_ber(phase, propagation=False)
+        # beside the row's figure: the same eye with the buffer output's measured noise (the
+        # fit's fit_fnoise .noise) in place of the specification's 1 mV at the ADC input
+        noise = loop["noise"]
+        eye_m = stat_eye.StatEye(eye.buf, eye.ts, eye.ui, eye.g, eye.levels, eye.latency, h1,
+                                 h2, eye.noise_hold, eye.noise_comp,
+                                 noise["noise_in_measured"], BER_JITTER_UI)
+        v_m, floored_m = eye_m.log10_ber(phase)
         ui, ts = eye.ui, eye.ts
         phases = phase + np.arange(-64, 65) * ts / 2          # phase +- 1 UI
         tub = eye.bathtub(phases)
@@ -463,7 +470,11 @@ def ber_estimate(ctx, loop, figures):
         raise BenchError(f"the error-rate estimate on the model failed: {e}") from None
     ps = 1e12
     figs = {"log10_ber": v, "log10_ber_no_propagation": v_np, "ber_phase_ps": phase * ps,
-            "ber_sigma_mv": eye.sigma * 1e3, "ber_centre_ps": phases[i_best] * ps,
+            "ber_sigma_mv": eye.sigma * 1e3, "log10_ber_measured_noise": v_m,
+            "ber_sigma_measured_noise_mv": eye_m.sigma * 1e3,
+            "ber_noise_in_measured_mv": noise["noise_in_measured"] * 1e3,
+            "ber_noise_comp_mv": eye.noise_comp * 1e3, "ber_noise_hold_mv": eye.noise_hold * 1e3,
+            "ber_centre_ps": phases[i_best] * ps,
             "log10_ber_centre": tub[i_best], "ber_cpu_s": cpu_stat}
     for i, c in enumerate(checks):
         if c["phase"] is None:
@@ -494,6 +505,18 @@ def ber_estimate(ctx, loop, figures):
         f"(log10_ber_no_propagation: with the previous decisions taken as correct)"
         + ("; the estimate is below the floor the sum resolves: printed the floor "
            f"{stat_eye.FLOOR_LOG10:g}" if floored or floored_np else ""))
+    for line in stat_eye.noise_provenance(noise, BER_NOISE_IN, "the specification's row a "
+                                          "(ber_estimate: 1 mV rms at the ADC input)", eye.g):
+        say(f"log10_ber's sigma: {line}")
+    say(f"log10_ber_measured_noise: the same statistical eye, phase, trims, taps, jitter and "
+        f"comparator and hold noise as log10_ber, with the buffer output's measured noise "
+        f"{noise['noise_in_measured'] * 1e3:.3f} mV rms in place of the specification's "
+        f"{BER_NOISE_IN * 1e3:g} mV: sigma {eye_m.sigma * 1e3:.3f} mV at the held node"
+        + ("; below the floor the sum resolves: printed the floor" if floored_m else ""))
+    say(f"log10_ber_measured_noise's input noise: {noise['from_in']}")
+    say("ber_noise_comp_mv, ber_noise_hold_mv: the model's noise_comp and noise_hold (from its "
+        ".ami, the fit's measured figures) that both estimates use; "
+        "ber_noise_in_measured_mv: the fit's fit_fnoise figure")
     say(f"log10_ber_centre: the lowest of the bathtub (phase +- 1 UI in steps of ts/2), at "
         f"ber_centre_ps; plot bathtub_{ctx['corner']}.png")
     for i, c in enumerate(checks):

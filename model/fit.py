@@ -1036,18 +1036,46 @@ def check(sim, params):
         ("offset_trimmed_best_mv", 1e3 * max(r[1] for r in reach),
          "worst over the 14 of the smallest |switching point| over codes 0..31 (linear between "
          "the fitted codes)"),
-        ("noise_hold_mv", 1e3 * params["noise_hold"], sim["noise"]["from"].split("; ")[0]),
-        ("noise_comp_mv", 1e3 * params["noise_comp"],
-         f"StrongARM integration-phase estimate (bench/fit_decks.py noise_estimate): "
-         f"{1e3 * sim['noise']['rms_int']:.3f} mV from the devices' noise, "
-         f"{1e3 * sim['noise']['rms_reset']:.3f} mV from the reset's kT/C; comparator 4 of "
-         f"fit_th: gm {1e3 * sim['noise']['gm_in']:.3f} mS, T {1e12 * sim['noise']['t_int']:.1f} ps, "
-         f"C {1e15 * sim['noise']['c_int']:.2f} fF, gamma {sim['noise']['gamma']:g}"),
+        *noise_checks(sim["noise"], params),
         ("fit_cpu_s", float(sum(sim["cpu"].values())),
          "ngspice CPU seconds of the fit's decks: "
          + ", ".join(f"{k} {v:.1f}" for k, v in sim["cpu"].items())),
     ]
     return out
+
+
+def noise_checks(nz, params):
+    """The noise figures of the fit with their provenance: the model's noise_hold and
+    noise_comp (measured: fit_hnoise's .noise and fit_cnoise's seeded transient, issue 21), the
+    interval of noise_comp and the largest comparator's, the buffer output's measured noise
+    (noise_in_measured_mv, which the blocks bench puts in place of the specification's 1 mV
+    beside the row's figure), and the analytic figures beside them as cross-checks (not used)."""
+    c = nz["comp"]
+    per = ", ".join(f"{n} {1e3 * s:.3f} ({1e3 * a:.3f}..{1e3 * b:.3f})"
+                    for n, s, (a, b) in zip(c["names"], c["sigma"], c["ci"]))
+    return [
+        ("noise_hold_mv", 1e3 * params["noise_hold"], nz["from_hold"]),
+        ("noise_hold_ktc_mv", 1e3 * nz["noise_hold_ktc"], nz["from_ktc"]),
+        ("noise_comp_mv", 1e3 * params["noise_comp"],
+         f"{nz['from_comp']}: each comparator's sigma (mV, 95 % interval): {per}"),
+        ("noise_comp_ci_lo_mv", 1e3 * c["noise_comp_ci"][0],
+         "the 95 % interval of noise_comp, from each comparator's profile-likelihood interval "
+         "(delta method), its lower end"),
+        ("noise_comp_ci_hi_mv", 1e3 * c["noise_comp_ci"][1], "the same, its upper end"),
+        ("noise_comp_max_mv", 1e3 * c["noise_comp_max"],
+         f"the largest of the seven, {c['noise_comp_max_name']} (95 % interval "
+         f"{1e3 * c['noise_comp_max_ci'][0]:.3f} to {1e3 * c['noise_comp_max_ci'][1]:.3f} mV; "
+         f"not used: noise_comp is the rms)"),
+        ("noise_comp_unresolved", float(sum(c["unresolved"])),
+         f"decisions of fit_cnoise's {c['decisions']} not resolved 25 ps into the reset phase "
+         f"(left out of the fits)"),
+        ("noise_comp_estimate_mv", 1e3 * nz["noise_comp_estimate"],
+         f"{nz['from_estimate']}: {1e3 * nz['rms_int']:.3f} mV from the devices' noise, "
+         f"{1e3 * nz['rms_reset']:.3f} mV from the reset's kT/C"),
+        ("noise_in_measured_mv", 1e3 * nz["noise_in_measured"], nz["from_in"]),
+        ("cnoise_cpu_s", float(c["cpu_s"]),
+         "ngspice CPU seconds of fit_cnoise_bias, fit_cnoise_psd and fit_cnoise"),
+    ]
 
 
 # ---------------------------------------------------------------------------------------------
@@ -1119,7 +1147,7 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
         print(f"from: {src}")
     print(f"from: wrote {ami} and {ch}; decks and logs in {run}")
-    for part in ("ac", "cap", "dc", "ctle_ls", "pulse", "th", "comp", "live"):
+    for part in ("ac", "cap", "dc", "ctle_ls", "pulse", "th", "comp", "live", "noise"):
         print(f"from: {sim[part]['from']}")
     return 0
 

@@ -293,6 +293,28 @@ class StatEye:
         raise ValueError(f"log10 BER does not reach {log10_target} within one UI")
 
 
+def noise_provenance(noise, sigma_in, sigma_in_from, g=None):
+    """The provenance of each term of the eye's sigma, one line each: noise, the fit's noise
+    dict (bench/fit_decks.py simulate()'s "noise": the measured noise_hold from fit_hnoise's
+    .noise, noise_comp from fit_cnoise's seeded transient with its deck, seed, decisions and
+    95 % interval, the analytic figures beside them); sigma_in (V rms at the buffer output) and
+    what it is (sigma_in_from); g the th_gain that refers it to the held node."""
+    c = noise["comp"]
+    lines = [
+        f"noise_hold {1e3 * noise['noise_hold']:.3f} mV rms: {noise['from_hold']} (sqrt(kT/C) "
+        f"{1e3 * noise['noise_hold_ktc']:.3f} mV beside it, not used)",
+        f"noise_comp {1e3 * noise['noise_comp']:.3f} mV rms (95 % interval "
+        f"{1e3 * c['noise_comp_ci'][0]:.3f} to {1e3 * c['noise_comp_ci'][1]:.3f} mV; the largest "
+        f"comparator {c['noise_comp_max_name']} {1e3 * c['noise_comp_max']:.3f} mV): "
+        f"{noise['from_comp']}; deck fit_cnoise.sp, seed {c['seed']}, {c['decisions']} "
+        f"decisions ({c['cycles']} cycles of 7 comparators); the analytic estimate "
+        f"{1e3 * noise['noise_comp_estimate']:.3f} mV beside it, not used",
+        f"noise at the ADC input {1e3 * sigma_in:.3f} mV rms at the buffer output"
+        + (f" ({1e3 * g * sigma_in:.3f} mV at the held node, th_gain {g:.4f})" if g else "")
+        + f": {sigma_in_from}"]
+    return lines
+
+
 def bits_for_errors(ber, errors=150, minimum=4000):
     """Bits to count so that the expected number of errors is `errors` (>= 100 errors likely:
     the Poisson count of mean 150 is below 100 with probability 1e-5)."""
