@@ -455,6 +455,12 @@ def ber_estimate(ctx, loop, figures):
                                  h2, eye.noise_hold, eye.noise_comp,
                                  noise["noise_in_measured"], BER_JITTER_UI)
         v_m, floored_m = eye_m.log10_ber(phase)
+        # and the row's eye with noise_comp at the upper end of its 95 % interval (fit_cnoise's
+        # count): how far the measurement's own uncertainty moves the row's figure
+        nc_hi = float(noise["comp"]["noise_comp_ci"][1])
+        eye_hi = stat_eye.StatEye(eye.buf, eye.ts, eye.ui, eye.g, eye.levels, eye.latency, h1,
+                                  h2, eye.noise_hold, nc_hi, BER_NOISE_IN, BER_JITTER_UI)
+        v_hi, floored_hi = eye_hi.log10_ber(phase)
         ui, ts = eye.ui, eye.ts
         phases = phase + np.arange(-64, 65) * ts / 2          # phase +- 1 UI
         tub = eye.bathtub(phases)
@@ -474,6 +480,7 @@ def ber_estimate(ctx, loop, figures):
             "ber_sigma_measured_noise_mv": eye_m.sigma * 1e3,
             "ber_noise_in_measured_mv": noise["noise_in_measured"] * 1e3,
             "ber_noise_comp_mv": eye.noise_comp * 1e3, "ber_noise_hold_mv": eye.noise_hold * 1e3,
+            "log10_ber_noise_comp_hi": v_hi,
             "ber_centre_ps": phases[i_best] * ps,
             "log10_ber_centre": tub[i_best], "ber_cpu_s": cpu_stat}
     for i, c in enumerate(checks):
@@ -514,6 +521,11 @@ def ber_estimate(ctx, loop, figures):
         f"{BER_NOISE_IN * 1e3:g} mV: sigma {eye_m.sigma * 1e3:.3f} mV at the held node"
         + ("; below the floor the sum resolves: printed the floor" if floored_m else ""))
     say(f"log10_ber_measured_noise's input noise: {noise['from_in']}")
+    say(f"log10_ber_noise_comp_hi: log10_ber's eye (1 mV at the ADC input) with noise_comp at "
+        f"the upper end of its 95 % interval, {nc_hi * 1e3:.3f} mV (fit_cnoise's "
+        f"{noise['comp']['decisions']} decisions), in place of {eye.noise_comp * 1e3:.3f} mV: "
+        f"sigma {eye_hi.sigma * 1e3:.3f} mV"
+        + ("; below the floor the sum resolves: printed the floor" if floored_hi else ""))
     say("ber_noise_comp_mv, ber_noise_hold_mv: the model's noise_comp and noise_hold (from its "
         ".ami, the fit's measured figures) that both estimates use; "
         "ber_noise_in_measured_mv: the fit's fit_fnoise figure")

@@ -383,6 +383,17 @@ def test_a_moved_trim_raises_the_error_rate(so, tmp_path):
     assert rates[1] > 1.5 * rates[0]
 
 
+def stand_in_noise(noise_in):
+    """The fit's noise dict (bench/fit_decks.py simulate()'s "noise") as ber_estimate reads it,
+    with stand-in provenance: the committed model's own figures come from an earlier fit."""
+    comp = {"noise_comp": 4.5e-3, "noise_comp_ci": [3.9e-3, 5.1e-3], "noise_comp_max": 5e-3,
+            "noise_comp_max_name": "ca4", "seed": 21, "decisions": 560, "cycles": 80}
+    return {"noise_hold": 0.7e-3, "noise_hold_ktc": 0.69e-3, "noise_comp": 4.5e-3,
+            "noise_comp_estimate": 4.9e-3, "noise_in_measured": noise_in, "comp": comp,
+            "from_hold": "stand-in fit_hnoise", "from_comp": "stand-in fit_cnoise",
+            "from_in": "stand-in fit_fnoise"}
+
+
 def test_blocks_bench_prints_the_error_rate_and_its_checks(so, tmp_path, capsys, monkeypatch):
     """bench/rafter_bench.py ber_estimate (the blocks bench's part after its timing margin) on
     the committed tt model with the trims and taps above in place of the logic's training:
@@ -394,7 +405,7 @@ def test_blocks_bench_prints_the_error_rate_and_its_checks(so, tmp_path, capsys,
     train = {f"trim_{i}": c for i, c in enumerate(trims)}
     train.update(h1=h1, h2=h2)
     loop = {"so": so, "ami": ami, "channel": ch, "train": train,
-            "timing": {"noise": {"phase0": phase}}}
+            "timing": {"noise": {"phase0": phase}}, "noise": stand_in_noise(0.8e-3)}
     figures = {}
     # its GetWave counts are test_statistical_eye_agrees_with_getwave_counts[tt]'s, if that ran
     # with the same arguments (time_domain_checks above)
@@ -410,3 +421,20 @@ def test_blocks_bench_prints_the_error_rate_and_its_checks(so, tmp_path, capsys,
     assert re.search(r"(?m)^from: log10_ber: the statistical eye", text)
     assert len(re.findall(r"(?m)^from: ber_check_\d: GetWave", text)) == 3
     assert (tmp_path / "bathtub_tt.png").stat().st_size > 5000
+    # beside the row's figure: the same eye with the measured noise at the ADC input (here a
+    # stand-in of 0.8 mV, under the specification's 1 mV: a lower error rate), both with the
+    # provenance of each term of their sigma
+    assert vals["log10_ber_measured_noise"] == pytest.approx(
+        figures["log10_ber_measured_noise"], rel=1e-5)
+    assert vals["log10_ber_measured_noise"] < vals["log10_ber"]
+    assert vals["ber_sigma_measured_noise_mv"] < vals["ber_sigma_mv"]
+    assert vals["ber_noise_in_measured_mv"] == pytest.approx(0.8)
+    # noise_comp at its interval's upper end (the stand-in's 5.1 mV, above the committed tt
+    # model's 4.94 mV and the measured 3.43 mV): a higher error rate
+    assert math.isfinite(vals["log10_ber_noise_comp_hi"])
+    assert vals["log10_ber_noise_comp_hi"] > vals["log10_ber"]
+    assert re.search(r"(?m)^from: log10_ber_noise_comp_hi: log10_ber's eye", text)
+    assert re.search(r"(?m)^from: log10_ber_measured_noise: the same statistical eye", text)
+    for term in ("noise_hold", "noise_comp", "noise at the ADC input"):
+        assert re.search(rf"(?m)^from: log10_ber's sigma: {term} ", text), term
+    assert "fit_cnoise.sp, seed 21" in text and "stand-in fit_fnoise" in text
