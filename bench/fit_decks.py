@@ -985,11 +985,10 @@ def noise_groups(devs):
     return [(k[0], devs[n[0]]["d"], devs[n[0]]["s"], n) for k, n in sorted(groups.items())]
 
 
-def _comp_noise_ctx(ctx, comp):
-    """Comparator a4 of the lane (seed 1) at code 16, its fit_comp switching point."""
+def code16_points(comp):
+    """The 14 comparators' switching points at code 16 from fit_comp's data (V)."""
     codes = list(comp["codes"])
-    sp16 = [row[codes.index(16)] for row in comp["sp"]]
-    return sp16
+    return [float(row[codes.index(16)]) for row in comp["sp"]]
 
 
 def comparator_bias(ctx, run, cm, sp16, netlist=None):
@@ -1294,8 +1293,8 @@ def comparator_noise(ctx, run, cm, comp, sig_exp, n_cyc=NOISE_CYCLES, scale=None
     (probit_fit()): its sigma, with a 95 % interval from the profile likelihood, is its
     input-referred rms noise; noise_comp is the rms of the seven (the model draws one noise for
     every comparator, and the error rate's sum over codes weighs them alike; the largest of
-    seven estimates each within about +-9 % at 400 decisions would stand above the bank by its
-    count's noise; it is printed beside).
+    seven estimates, each within about -35 / +55 % at 80 decisions, stands above the bank by
+    its count's noise as much as by its own: it is printed beside, not used).
 
     A control (helper run i21-noise dev/cn_zero, tt, 40 cycles): with every source scaled to 0
     the decisions did not overlap (probit_fit refused them: comparator a1's 0s all below
@@ -1322,7 +1321,7 @@ def comparator_noise(ctx, run, cm, comp, sig_exp, n_cyc=NOISE_CYCLES, scale=None
         (SA_CORE_NETS), and the ladder's, the clock chain's and the inputs' noise (the inputs
         are ideal: the hold's kT/C is noise_hold, the buffer's the ADC input's).
     """
-    sp16 = _comp_noise_ctx(ctx, comp)
+    sp16 = code16_points(comp)
     comps = lane_comparators(1)[:7]
     bias = comparator_bias(ctx, run, cm, sp16)
     psd = comparator_psd(ctx, run, bias)

@@ -1181,3 +1181,41 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   50.1 GHz less a margin; with the transmission gate's 14 fF it is 24.1 GHz at tt. The bound
   stays: that assertion is a test of its own, a listed miss (xfail, strict); the lane's eye and
   error count judge the front end's bandwidth.
+
+## The comparators' noise measured, not assumed (issue 21 item 2, helper i21-noise)
+
+Figures from the blocks bench at tt, ss and ff (helper i21-noise runs blocks_tt, blocks_ss,
+blocks_ff: `signoff sim signoff/rafter.toml blocks --corner C` on the tree of this work) and
+from the helper's scratch runs (dev/cn_t30, dev/cn_t80, dev/cn_zero, dev/fn2 at tt).
+
+- **The analytic comparator noise was 29 to 44 % above the measured one.** noise_estimate()
+  (gamma 1, the gm averaged over the integration window, the regeneration left out) gave
+  4.94 / 5.86 / 4.41 mV rms at tt / ss / ff on these circuits; the seeded transient of bank a's
+  seven comparators (fit_cnoise: each core and precharge device's drain noise from its own
+  .noise at the bias of the integration window or of the precharge, probit of P(1) over 560
+  decisions) gives 3.43 / 4.07 / 3.45 mV (95 %: 2.82-4.04 / 3.30-4.84 / 2.86-4.04). The BSIM-CMG
+  drain noise of a 4-fin input device in saturation is near 4 kT gm (a scratch .noise at tt,
+  Vgs 0.35 V, Vds 0.3 V: 6.36e-24 A^2/Hz against 4 kT gm = 6.01e-24 at 0.366 mS, gamma 1.06),
+  so gamma 1 is not what overstates the estimate; which of the estimate's
+  other terms (the integration capacitance from the charge, the reset's kT/C through the
+  integration gain) carries the difference was not separated. Fix: the model takes the
+  measured figure; the estimate is printed beside it (fit_noise_comp_estimate_mv).
+- **The buffer output's noise integrated to 1 THz was 1.65 mV at tt**, against the review's
+  1.05 mV: the buffer output has a wideband tail (about 2 nV/rtHz at 100 GHz, 1 nV/rtHz at
+  1 THz: the th switches' resistance seen through the hold capacitors, over the small
+  capacitance of the output node), which the hold does not pass to the held value. Fix: the
+  ADC input's noise (noise_in_measured) is the buffer output's PSD weighted by the tracking
+  th's own transfer |h_th / h_th(DC)|^2 (an AC of the same deck; -3 dB near 56 GHz at tt):
+  0.833 / 0.789 / 0.897 mV at tt / ss / ff, under the specification's 1 mV.
+- **400 decisions a comparator did not fit the CPU budget.** The seeded sources' 1 ps
+  breakpoints put about 250 time points in each 6 GHz cycle (ngspice shortens the step after
+  each breakpoint), 1.6 to 1.9 CPU s a cycle for the seven comparators (152 CPU s for 80 cycles
+  at tt alone, 219 to 248 CPU s in the blocks bench under the machine's load), so 400 cycles
+  would take 10 to 15 CPU minutes a fit. Taken: 80 cycles (560 decisions), each sigma within
+  about -35 / +55 % and the bank's rms within about +-18 % (95 %), printed with every fit, and
+  the row's error rate again with noise_comp at its interval's upper end
+  (log10_ber_noise_comp_hi: -12.62 at ff, run blocks_ff2, against the row's -13.38). Not tried: a 2 ps sample step (250 GHz), levels placed where a
+  decision tells most about sigma (|z| near 1.6), a second, adaptive pass.
+- A control with every source scaled to 0 (dev/cn_zero, 40 cycles) gave decisions that did not
+  overlap (comparator a1's 0s all below 14.27 mV, its 1s above 15.83 mV, one grid step apart):
+  the spread the probit reads comes from the sources.
