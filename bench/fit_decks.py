@@ -900,16 +900,34 @@ SA_CORE_NETS = ("tail", "xp", "xn", "on", "op")
 SA_SUPPLIES = ("vdd", "vss")
 SA_CLOCK = "ck"
 NOISE_SEED = 21            # numpy default_rng seed of the noise sources' samples
-NOISE_DT = 1e-12           # sample step of the seeded Gaussian PWL sources: white to the Nyquist
-                           # frequency 1/(2 dt) = 500 GHz; linear interpolation between samples
-                           # shapes it as sinc^4(f dt) (-0.28 dB at 50 GHz, -1.2 dB at 100 GHz)
+NOISE_DT = 2e-12           # sample step of the seeded Gaussian PWL sources: white to the Nyquist
+                           # frequency 1/(2 dt) = 250 GHz, three times the integration window's
+                           # 1/(2 T_int) = 81 GHz (T_int 6.2 ps at tt, fit_cnoise_bias); linear
+                           # interpolation between samples shapes the PSD as sinc^4(f dt): -0.29
+                           # dB at 50 GHz, -1.16 dB at 100 GHz (-0.07 / -0.29 dB at 1 ps). Over a
+                           # 6.2 ps window that keeps 87 to 85 % of the variance of white noise
+                           # of the same PSD (a half-sine or a sharp window; 96 to 92 % at 1 ps;
+                           # an RC node of 6.6 ps 87 / 93 %; numerical, random alignment): a
+                           # sigma 7 to 8 % under white noise's, 3 to 5 % under 1 ps's, low;
+                           # measured at tt, seed 21, 80 cycles, NOISE_REGEN 15 ps (helper
+                           # i21-cnoise2 runs c2/cn_e1, 1 ps, and c2/cn_e2, 2 ps): 3.430 (2.823-
+                           # 4.036) against 3.327 (2.714-3.940) mV, -3.0 %, within either
+                           # interval (which cannot tell the few per cent apart). 1 ps took 20132
+                           # time points for 80 cycles, 2 ps 13405: each sample is a breakpoint,
+                           # after which ngspice's first step is a tenth of the distance to the
+                           # next one, so about 4 points a sample
 NOISE_CYCLES = 80          # decisions of each comparator (the 7 of bank a in one deck: 560),
-                           # not the 400 first aimed at: the deck costs about 1.9 CPU s a cycle
-                           # at tt (80 cycles 152.2 CPU s, helper run i21-noise dev/cn_t80; the
-                           # sources' 1 ps breakpoints put about 250 time points in a cycle),
-                           # near the 2 CPU minutes a corner that CI's budget allows; there each
-                           # sigma's 95 % interval was about -35 / +55 % wide, the bank's rms
-                           # 3.43 mV within 2.82 to 4.04 (printed with every fit)
+                           # not the 400 first aimed at nor the 160 aimed at next: the deck costs
+                           # about 484 Newton iterations a cycle at tt (38702 for 80 cycles, 157
+                           # time points a cycle, helper i21-cnoise2 run c2/cn_x1; the deck
+                           # before, 1 ps samples and NOISE_REGEN 15 ps, about 760 and 252 points,
+                           # run c2/cn_r2 at 20 cycles), 2.5 to 4 ms of CPU each (the seven
+                           # comparators' 287 BSIM-CMG devices; 2.5 in helper i21-noise's run
+                           # dev/cn_t80, 4.2 in c2/cn_x1 on a machine shared by three helpers):
+                           # 161 CPU s in c2/cn_x1, about 97 at 2.5 ms, against the 90 CPU s
+                           # aimed at, so the count stays at 80 (160 would take about 195 to
+                           # 320); each sigma's 95 % interval is about -35 / +55 % wide, the
+                           # bank's rms about +-18 % (printed with every fit)
 NOISE_SPAN = 3.0           # inputs over +-3 expected sigma about each comparator's own point
 NOISE_GRID = 20            # the levels: a grid of 20 over the span, each used 4 times, in an
                            # order drawn once (NOISE_SEED)
@@ -918,11 +936,25 @@ NOISE_RESET_WIN = (-15e-12, 4e-12)  # the precharge devices' sources, about the 
                            # clock's 50 % rise: over 2 time constants of a precharged node (a
                            # 2-fin precharge PMOS at Vds = 0, about 3.3 kohm from its .noise PSD
                            # 4 kT gds, on a node of about 2 fF: 6.6 ps), 99 % of its kT/C
-NOISE_REGEN = 15e-12       # the core devices' sources run from 3 ps before the rise until this
-                           # long after the end of the integration window (fit_cnoise_bias; the
-                           # window is 0.5 to 6.7 ps after the rise at tt, then the latch's
-                           # regeneration, about 2.4 ps a time constant, comp_margin's)
+NOISE_REGEN = 8e-12        # the core devices' sources run from 3 ps before the rise until this
+                           # long after the end of the integration window (fit_cnoise_bias, at
+                           # each corner its own: 0.45 to 6.7 ps after the rise at tt, 0.55 to
+                           # 8.6 at ss, blocks bench fit_cnoise_win_*_ps, helper i21-cnoise2 runs
+                           # cn2_blocks_tt, cn2_blocks_ss), into the latch's regeneration (its
+                           # time constant regen_tau_ps 2.46 / 3.47 ps at tt / ss, comp_margin's,
+                           # the same runs): a noise 8 ps into it meets an imbalance e^(8/2.46) =
+                           # 26 times its own at the window's end, so what is left out after it
+                           # is about e^(-2 x 8 / 2.46) = 0.15 % of the variance a time
+                           # constant's noise adds (1.0 % at ss's 3.47 ps); 15 ps before
+                           # (measured at tt: 3.327 mV at 15 ps, run c2/cn_e2, 3.417 (2.804-
+                           # 4.030) at 8 ps, c2/cn_x1, 2 ps samples each, +2.7 %, within either
+                           # interval; 13405 time points against 12586)
 NOISE_GATE_STEPS = 8       # the gates' tables: the clock at vdd * j / 8, j = 0..8
+# Measured and not taken: a 4 ps largest step for the noise deck (the fit's other transients
+# take their STEP, 2 ps, as this one does). At tt it gave the same 560 decisions with 10018 time
+# points against 12586 (helper i21-cnoise2 runs c2/cn_x3, c2/cn_x1), but at ff it stopped at
+# "timestep too small" on the bias node iref 226 ps in (run cn2_blocks_ff), as 8 ps did at tt
+# (c2/cn_x2).
 
 
 def sa_comp_text(netlist):
@@ -1113,9 +1145,15 @@ def comparator_psd(ctx, run, bias, netlist=None):
 
 
 def gate_table(node, ck, volts, amp):
-    """An E source whose output is amp(v(ck)), linear between the table's points."""
-    pts = " ".join(f"({x:.6f},{y:.6f})" for x, y in zip(volts, amp))
-    return f"E{node} {node} 0 TABLE {{v({ck})}} = {pts}"
+    """A B source whose output is amp(v(ck)), linear between the table's points and held at its
+    ends. Not an E source's TABLE: ngspice makes that an XSPICE 'A' device, and any A device
+    lowers the transient's trtol from 7 to 1 for the whole circuit (its log: "Reducing trtol to
+    1 for xspice 'A' devices"), which the fit's other decks do not have (at tt, seed 21, 80
+    cycles with 1 ps samples: the same 560 decisions and 20132 time points either way, helper
+    i21-noise run dev/cn_t80 and helper i21-cnoise2 run c2/cn_e1)."""
+    lo, hi = volts[0], volts[-1]
+    pts = ", ".join(f"{x:.6f}, {y:.6f}" for x, y in zip(volts, amp))
+    return f"B{node} {node} 0 V=pwl(max({lo:.6f}, min({hi:.6f}, v({ck}))), {pts})"
 
 
 def noisy_sa_comp(netlist, groups, name="sa_comp_nz"):
@@ -1288,7 +1326,12 @@ def comparator_noise(ctx, run, cm, comp, sig_exp, n_cyc=NOISE_CYCLES, scale=None
     nets (noisy_sa_comp(); devices of one side that share their nets share one source), fed by
     seeded Gaussian PWL samples NOISE_DT apart (numpy default_rng(seed), written into the deck)
     whose variance S / (2 dt) matches the device's .noise PSD S over the samples' bandwidth
-    1 / (2 dt). The decision of each cycle is q 25 ps into the next reset phase (as fit_comp);
+    1 / (2 dt), from NOISE_RESET_WIN[0] before each comparator clock rise (the precharge
+    devices') or 3 ps before it (the core devices') until NOISE_REGEN after the integration
+    window's end, zero and without breakpoints over the rest of the cycle; its gates are B
+    sources (gate_table(): no XSPICE device, so the
+    transient's trtol is the fit's other decks'). The decision of each cycle is q 25 ps into the
+    next reset phase (as fit_comp);
     each comparator's P(1) against its input is fitted by a maximum-likelihood probit
     (probit_fit()): its sigma, with a 95 % interval from the profile likelihood, is its
     input-referred rms noise; noise_comp is the rms of the seven (the model draws one noise for
@@ -1312,9 +1355,14 @@ def comparator_noise(ctx, run, cm, comp, sig_exp, n_cyc=NOISE_CYCLES, scale=None
         the precharge devices' (gr, the mean of theirs): their on-state noise while the clock
         is low, off as it rises, which leaves the precharge's kT/C on the nodes as the circuit
         does; the sources run only from NOISE_RESET_WIN[0] before the rise until NOISE_REGEN
-        after the integration window's end (outside, zero), so the noise of the rest of the
-        cycle, after the decision, is left out;
-      - white noise to 500 GHz: the devices' flicker noise (a corner near 1 MHz) and the
+        after the integration window's end (outside, zero, with no breakpoints), so the noise
+        of the rest of the cycle, after the decision, is left out;
+      - white noise to 250 GHz (NOISE_DT 2 ps), linear between samples: its PSD falls as
+        sinc^4(f dt), which keeps about 85 to 87 % of the variance that white noise of the
+        same PSD gives over a 6.2 ps integration window (92 to 96 % at 1 ps): sigma an
+        estimated 7 to 8 % low (3 to 5 % more than at 1 ps), beside the +-18 % interval of the
+        count (NOISE_DT's comment);
+        the devices' flicker noise (a corner near 1 MHz) and the
         induced gate noise are left out; every device's PSD is the nominal device's (no
         mismatch);
       - left out: the isolating inverters, the SR latch, the trim bits and the DAC resistors

@@ -1073,6 +1073,13 @@ def noise_checks(nz, params):
          f"{nz['from_estimate']}: {1e3 * nz['rms_int']:.3f} mV from the devices' noise, "
          f"{1e3 * nz['rms_reset']:.3f} mV from the reset's kT/C"),
         ("noise_in_measured_mv", 1e3 * nz["noise_in_measured"], nz["from_in"]),
+        ("cnoise_win_start_ps", float(c["bias"]["win_ps"][0]),
+         "fit_cnoise_bias: comparator a4's integration window after the comparator clock's 50 % "
+         "rise, from its tail's turn-on (xp, xn's mean 2 % of vdd below its precharge), its "
+         "start"),
+        ("cnoise_win_end_ps", float(c["bias"]["win_ps"][1]),
+         "the same, its end: the outputs' mean vdd/3 below their precharge (the latch PMOS on); "
+         "fit_cnoise's core sources run to NOISE_REGEN after it"),
         ("cnoise_cpu_s", float(c["cpu_s"]),
          "ngspice CPU seconds of fit_cnoise_bias, fit_cnoise_psd and fit_cnoise"),
     ]
