@@ -1219,3 +1219,65 @@ from the helper's scratch runs (dev/cn_t30, dev/cn_t80, dev/cn_zero, dev/fn2 at 
 - A control with every source scaled to 0 (dev/cn_zero, 40 cycles) gave decisions that did not
   overlap (comparator a1's 0s all below 14.27 mV, its 1s above 15.83 mV, one grid step apart):
   the spread the probit reads comes from the sources.
+
+## The comparator noise deck's cost (issue 21 item 2, continued; helper i21-cnoise2)
+
+Figures from the helper's scratch runs at tt (build folder c2: cn_e1, cn_e2, cn_x1, cn_x2,
+cn_x3, cn_r1, cn_r2; bench/fit_decks.py comparator_noise on the tt fit's data of helper
+i21-noise's dev/prep_tt, seed 21, the same inputs) and the blocks bench at tt, ss, ff (runs
+cn2_blocks_tt, cn2_blocks_ss, cn2_blocks_ff, cn2_blocks_ff2: `RAFTER_FIT_JOBS=2 signoff sim signoff/rafter.toml
+blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss / _ff.
+
+- **fit_cnoise took 219 to 248 CPU s a fit** (1.9 CPU s a cycle at best), over the 90 CPU s
+  aimed at, about 37 CPU minutes over CI's ten fits. Cause: ngspice's rusage (run cn_r2, the
+  deck as it was, 20 cycles): 252 time points and about 760 Newton iterations a cycle, the
+  matrix load 90 % of the time (2.5 to 4 ms an iteration: the seven comparators' 287 BSIM-CMG
+  devices; the PWL sources' own cost is small: without them, run cn_r1, 3.5 ms an iteration
+  against 3.3). Each 1 ps sample is a breakpoint, after which ngspice's first step is a tenth of
+  the distance to the next one: about 4 points a sample, 170 of the 252 points in the 37 ps
+  that the sources run; the rest of the cycle at the 2 ps largest step (the noise-free deck
+  alone, cn_r1: 102 points a cycle). Besides, the gates' E TABLE sources were XSPICE 'A'
+  devices, which lower trtol from 7 to 1 for the whole circuit (no effect here: the same 560
+  decisions and 20132 time points with B sources, cn_e1 against dev/cn_t80).
+  Fix (bench/fit_decks.py, each at tt, seed 21, 80 cycles): 2 ps samples (13405 points against
+  20132; noise_comp 3.327 (2.714-3.940) against 3.430 (2.823-4.036) mV, cn_e2 against cn_e1),
+  the core sources 8 ps into the regeneration instead of 15 (12586 points, 38702 iterations;
+  3.417 (2.804-4.030), cn_x1; 8 ps is 3.3 / 2.3 regeneration time constants at tt / ss), the
+  gates as B sources. Iterations a decision: about 36 % fewer (484 a cycle against about 760).
+  Measured and not taken: a 4 ps largest step (10018 points, 33045 iterations, the same 560
+  decisions at tt, cn_x3 against cn_x1) stopped at ff at "timestep too small" on the bias node
+  iref 226 ps in (blocks run cn2_blocks_ff, which therefore gave no figures), as 8 ps did at tt
+  (cn_x2). The blocks runs cn2_blocks_tt and cn2_blocks_ss ran with the 4 ps step (fit_cnoise
+  153.1 / 112.7 CPU s, against 221.9 / 221.8 before); at tt their decisions are those of the
+  2 ps step (cn_x3 against cn_x1: noise_comp 3.417 either way); at ss not checked (a run's
+  folder goes with the next signoff sim of the bench). cn2_blocks_ff2 ran the deck as
+  committed: fit_cnoise 142.7 CPU s at ff (219.1 and 248.3 before), noise_comp 3.439
+  (2.855-4.024) mV against 3.451, log10_ber -13.40 (with noise_comp at its interval's upper end
+  -12.65, against -13.38 and -12.62), the blocks bench 14.3 CPU minutes.
+  Not met: 90 CPU s a fit (161 CPU s at tt in cn_x1 on this machine, shared by three helpers
+  and the lead's lanes; about 97 at run dev/cn_t80's 2.5 ms an iteration), so the count stays at
+  80 cycles (560 decisions) and the interval does not narrow (160 cycles would take about 195 to
+  320 CPU s). Not tried: levels where a decision tells most about sigma (|z| near 1.6), a
+  shorter precharge window (it covers 2 time constants of the precharged node, 98 % of its
+  kT/C), a largest step between 2 and 4 ps, the noise deck split in two beside each other (no
+  CPU saved, only wall time).
+- **The 2 ps samples under-state the noise by a few per cent more than 1 ps did.** Linear
+  interpolation shapes the samples' PSD as sinc^4(f dt); over a 6.2 ps integration window that
+  keeps 85 to 87 % of the variance of white noise of the same PSD at 2 ps and 92 to 96 % at
+  1 ps (a sharp or a half-sine window; an RC node of 6.6 ps 87 / 93 %; numerical, random
+  alignment): sigma 7 to 8 % under white noise's at 2 ps, 3 to 5 % under 1 ps's, against a
+  95 % interval of about +-18 % that cannot resolve it (measured -3.0 %, cn_e2 against cn_e1).
+  The condition set for 2 ps (the window's 1/(2 T_int), 81 GHz at tt, far below the samples'
+  Nyquist frequency, 250 GHz) holds by a factor of three only. Kept: 2 ps, the bias named in
+  NOISE_DT's comment, the docstring and signoff/pending; 1 ps with the other two changes would
+  cost, by an estimate not run, about 36 % more time points (about 170 a cycle against 125).
+  (The earlier comment's -0.28 dB at 50 GHz and -1.2 dB at 100 GHz for 1 ps were 2 ps's
+  figures; 1 ps's are -0.07 and -0.29 dB.)
+- **log10_ber at tt moved from -42.35 to -21.54** (limit -12) with noise_comp 3.430 -> 3.417 mV:
+  the logic's training on the refitted model ended one trim code apart (trim_6 14 for 15) with
+  other taps (h1 0.078 / h2 0.420 codes against 0.089 / 0.452), and the statistical eye's best
+  phase moved with the timing window (timing_margin_ps 57.9 against 63.2); at ss -21.65 against
+  -24.16 (noise_comp 4.463 against 4.074 mV), at ff x against -13.38. The row's figure
+  depends on the training's outcome by far more than on the noise figure's last digits. The
+  only input of the bench that differs is the fit's noise_comp, with which the logic trains on
+  the model (the training's own noise); not traced further.
