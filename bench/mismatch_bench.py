@@ -39,10 +39,18 @@ Before trim is the switching point at code 16 (seed 1: the fit's pass, bracketed
 worst; others: pass A, +-0.5 mV); after trim, pass B's or the fine pass's (+-0.125 mV). The
 trim's reach of a comparator is sp(0) - sp(16) upwards and sp(16) - sp(31) downwards; the
 figure is the least over the comparators of the nearer end, in mV and over the untrimmed
-sigma. Printed: comparators, offset_untrimmed_mv and offset_trimmed_mv (worst |offset| over
-the 112), their sigmas and means, the reach, the residual against the trim step (|offset
-after trim| over the step of the comparator's own curve at its code), per seed the worst, the
-CPU, and what each came from; the run folder gets offsets.txt (every comparator) and
+sigma. The fractions beyond the trim (issue 21; beyond_trim()): each comparator keeps its own
+measured reach up and down, its untrimmed offset is taken as Gaussian with the bench's sigma
+(offset_untrimmed_sigma_mv) and zero mean, so that it is beyond its trim with probability
+P_k = Q(up_k / sigma) + Q(down_k / sigma); trim_beyond_comparator_frac is the mean of P_k over
+the comparators, trim_beyond_lane_frac the mean over the seeds (one lane of fourteen each) of
+1 - prod(1 - P_k) over the seed's fourteen; the _at_mean figures take the measured mean
+(offset_untrimmed_mean_mv) in place of zero, Q((up_k + mean) / sigma) + Q((down_k - mean) /
+sigma). The method takes no account of a reach that changes with the offset (a comparator's
+reach is measured at its own offset only). Printed: comparators, offset_untrimmed_mv and
+offset_trimmed_mv (worst |offset| over the 112), their sigmas and means, the reach, the
+fractions beyond it, the residual against the trim step (|offset after trim| over the step of
+the comparator's own curve at its code), per seed the worst, the CPU, and what each came from; the run folder gets offsets.txt (every comparator) and
 offsets_CORNER.png (the histograms before and after trim).
 
 The seeds are a setting: SEEDS (1 to 8, the specification's, what the sign-off runs), or the
@@ -54,6 +62,7 @@ other seed of the list goes through passes A and B (step 2).
 """
 import argparse
 import concurrent.futures
+import math
 import os
 import resource
 import sys
@@ -82,20 +91,22 @@ SEEDS_ENV = "RAFTER_MISMATCH_SEEDS"
 #   A, the offset before trim: code 16 from 0, +-127 mV, ending toggling 1 mV apart (a bracket
 #      of +-0.5 mV);
 #   B, at codes 0 and 31 (the trim's reach), each from the comparator's offset plus seed 1's
-#      mean curve there (+-15 mV: the reach differs by up to +-8 % between comparators, about
-#      +-9 mV at the ends), ending toggling 1 mV apart; and at the code at which that
+#      mean curve there (+-31 mV: the reach differs by up to +-12 % between comparators, up to
+#      19 mV from the mean at the ends, seed 1's fourteen at tt in helper run i21-trim scratch
+#      v14-tt; +-15 mV before issue 21's wider trim, +-8 % of about 110 mV), ending toggling 1 mV
+#      apart; and at the code at which that
 #      prediction crosses 0 (the likely trim), +-7.75 mV, ending toggling 0.25 mV apart (the
 #      fine pass's bracket). Misses of A go again over +-255.5 mV from 8 mV, of B's ends over
 #      +-255.5 mV from 8 mV above the prediction (SAR_WIDE, WIDE_SHIFT).
 # Each seed's model then takes, for each comparator, the curve through its measured codes
 # (0, 16, 31 and the predicted trim), with seed 1's mean curve between them, scaled to pass
 # through them (curve_through()): the calibration's toggling point sits between two measured
-# points of its own comparator. 10 + 2 x 7 + 8 = 32 cycles a comparator; the coarse pass this
+# points of its own comparator. 10 + 2 x 8 + 8 = 34 cycles a comparator; the coarse pass this
 # replaces took 48 over seven codes and the fine pass 7 more at every trim. Seed 1 is the
 # fit's own pass (nine codes, the lane's model).
 UNTRIM_STEPS = (0, 0, 64, 32, 16, 8, 4, 2, 1, 0)
 REACH_CODES = (0, 31)
-REACH_STEPS = (0, 0, 8, 4, 2, 1, 0)
+REACH_STEPS = (0, 0, 16, 8, 4, 2, 1, 0)
 PRED_STEPS = (0, 0, 4, 2, 1, 0.5, 0.25, 0)
 # The fine pass, after trim, only where no pass measured the comparator at its trim to
 # FINE_MAX (seed 1's fourteen, and those whose trim is not the predicted code): two cycles at
@@ -236,6 +247,37 @@ def reach(codes, sp_row):
     codes = list(codes)
     s16 = sp_row[codes.index(16)]
     return float(sp_row[codes.index(0)] - s16), float(s16 - sp_row[codes.index(31)])
+
+
+def q_tail(x):
+    """The Gaussian tail Q(x) = P(Z > x) of a standard normal Z."""
+    return 0.5 * math.erfc(x / math.sqrt(2.0))
+
+
+def beyond_trim(ups, downs, seeds_of, sigma, mean=0.0):
+    """The fractions of comparators and of lanes that lie beyond their trim (issue 21).
+
+    Each comparator k keeps its own measured reach (ups[k] = sp(0) - sp(16) upwards, downs[k]
+    = sp(16) - sp(31) downwards, V); its untrimmed offset x is taken as Gaussian with the
+    bench's sigma (the sample sigma of the offsets at code 16 over the bench's comparators)
+    and the given mean (0, or the measured mean). The trim brings x to 0 only if -x lies within
+    [-downs[k], ups[k]], so the comparator is beyond its trim with probability
+        P_k = Q((ups[k] + mean) / sigma) + Q((downs[k] - mean) / sigma)
+    (with mean 0: Q(up_k / sigma) + Q(down_k / sigma)). The fraction of comparators is the mean
+    of P_k over the bench's comparators; the fraction of lanes is, for each seed (one lane of
+    fourteen comparators), 1 - prod over its comparators of (1 - P_k), averaged over the seeds
+    (seeds_of[k] is comparator k's seed). Returns (comparator fraction, lane fraction, P)."""
+    ups = np.asarray(ups, float)
+    downs = np.asarray(downs, float)
+    if not (len(ups) == len(downs) == len(seeds_of)) or not len(ups):
+        raise ValueError("beyond_trim: ups, downs and seeds_of must have one entry a comparator")
+    if not sigma > 0:
+        raise ValueError(f"beyond_trim: sigma {sigma} is not positive")
+    p = np.array([q_tail((u + mean) / sigma) + q_tail((d - mean) / sigma)
+                  for u, d in zip(ups, downs)])
+    seeds_of = np.asarray(seeds_of)
+    lanes = [1.0 - float(np.prod(1.0 - p[seeds_of == s])) for s in dict.fromkeys(seeds_of.tolist())]
+    return float(np.mean(p)), float(np.mean(lanes)), p
 
 
 def seed_passes(dctx, run, cm, rest, shape):
@@ -442,6 +484,14 @@ def measure(ctx, out, say, seeds=SEEDS):
     out("trim_reach_down_min_mv", 1e3 * float(np.min(downs)))
     out("trim_reach_up_mean_mv", 1e3 * float(np.mean(ups)))
     out("trim_reach_down_mean_mv", 1e3 * float(np.mean(downs)))
+    seeds_of = [r[0] for r in rows]
+    frac_c, frac_l, _p = beyond_trim(ups, downs, seeds_of, sig_b)
+    mu_b = float(np.mean(before))
+    frac_cm, frac_lm, _pm = beyond_trim(ups, downs, seeds_of, sig_b, mu_b)
+    out("trim_beyond_comparator_frac", frac_c)
+    out("trim_beyond_lane_frac", frac_l)
+    out("trim_beyond_comparator_frac_at_mean", frac_cm)
+    out("trim_beyond_lane_frac_at_mean", frac_lm)
     out("trim_step_mean_mv", 1e3 * float(np.mean(steps)))
     out("trim_residual_steps_max", float(np.max(resid)))
     out("trim_over_half_step", int(np.sum(resid > 0.5)))
@@ -491,6 +541,14 @@ def measure(ctx, out, say, seeds=SEEDS):
         f"that over offset_untrimmed_sigma_mv; least: seed {rows[wr][0]} bank {rows[wr][1]} "
         f"comparator {rows[wr][2]}, up {1e3 * rows[wr][10]:.1f} mV, down "
         f"{1e3 * rows[wr][11]:.1f} mV; _up_/_down_ min and mean: each end over the comparators")
+    say(f"trim_beyond_comparator_frac, trim_beyond_lane_frac: the fractions of comparators and "
+        f"of fourteen-comparator lanes beyond their trim (beyond_trim()): each comparator's own "
+        f"reach up and down as measured here, its untrimmed offset Gaussian with "
+        f"offset_untrimmed_sigma_mv ({1e3 * sig_b:.2f} mV) and zero mean, P_k = Q(up_k / sigma) "
+        f"+ Q(down_k / sigma); the comparators' fraction the mean of P_k over the {len(rows)}, "
+        f"the lanes' 1 - prod(1 - P_k) over each seed's fourteen, averaged over the "
+        f"{len(seeds)} seeds; _at_mean: the same with the measured mean "
+        f"offset_untrimmed_mean_mv ({1e3 * mu_b:+.2f} mV) in place of zero")
     say("trims: the logic's offset calibration (rtl/rafter_cal.sv, in tb/logic_bench.py train, "
         "the RTL in Verilator with the model through DPI-C) on each seed's model "
         f"(mismatch/models/rafter_rx_{corner}_sS.ami: this corner's fit with that seed's "

@@ -87,6 +87,7 @@
 * fins about 1 ps more at ss, see Sizes).
 .subckt sa_comp inp inn rp rn ck t0 t1 t2 t3 t4 q qb vdd vss wscale=1
 + dvt_Ntail=0 dvt_Nin1=0 dvt_Nin2=0 dvt_Nrf1=0 dvt_Nrf2=0 dvt_Ntr1=0 dvt_Ntr2=0
++ dvt_Ntr3=0 dvt_Ntr4=0
 + dvt_Nln1=0 dvt_Nln2=0 dvt_Nlp1=0 dvt_Nlp2=0 dvt_Nrs1=0 dvt_Nrs2=0 dvt_Nrs3=0 dvt_Nrs4=0
 + dvt_Nio1=0 dvt_Nio2=0 dvt_Nio3=0 dvt_Nio4=0 dvt_Nio5=0 dvt_Nio6=0 dvt_Nio7=0 dvt_Nio8=0
 + dvt_Nqu=0 dvt_Nqd=0 dvt_Nbu=0 dvt_Nbd=0 dvt_Nkq1=0 dvt_Nkq2=0 dvt_Nkb1=0 dvt_Nkb2=0
@@ -101,6 +102,8 @@ Nrf1 xp rn tail vss nmos_slvt l=20n nfin=4 delvtrand={dvt_Nrf1}
 Nrf2 xn rp tail vss nmos_slvt l=20n nfin=4 delvtrand={dvt_Nrf2}
 Ntr1 xp vtp tail vss nmos_lvt l=20n nfin=1 delvtrand={dvt_Ntr1}
 Ntr2 xn vtn tail vss nmos_lvt l=20n nfin=1 delvtrand={dvt_Ntr2}
+Ntr3 xp vtp tail vss nmos_rvt l=20n nfin=1 delvtrand={dvt_Ntr3}
+Ntr4 xn vtn tail vss nmos_rvt l=20n nfin=1 delvtrand={dvt_Ntr4}
 Nln1 on op xp vss nmos_slvt l=20n nfin=4 delvtrand={dvt_Nln1}
 Nln2 op on xn vss nmos_slvt l=20n nfin=4 delvtrand={dvt_Nln2}
 Nlp1 on op vdd vdd pmos_slvt l=20n nfin=3 delvtrand={dvt_Nlp1}
@@ -144,13 +147,15 @@ Rp1 t1 vtp {1.6meg*rscale}
 Rp2 t2 vtp {800k*rscale}
 Rp3 t3 vtp {400k*rscale}
 Rp4 t4 vtp {200k*rscale}
-Rpt vtp vss {3.2meg*rscale}
+Rpt vtp vss {581.8k*rscale}
+Rpu vtp vdd {581.8k*rscale}
 Rn0 tn0 vtn {3.2meg*rscale}
 Rn1 tn1 vtn {1.6meg*rscale}
 Rn2 tn2 vtn {800k*rscale}
 Rn3 tn3 vtn {400k*rscale}
 Rn4 tn4 vtn {200k*rscale}
-Rnt vtn vdd {3.2meg*rscale}
+Rnt vtn vdd {581.8k*rscale}
+Rnd vtn vss {581.8k*rscale}
 Cvtp vtp vss {1f*cscale}
 Cvtn vtn vss {1f*cscale}
 * ---- wire load on every local net

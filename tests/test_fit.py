@@ -309,7 +309,24 @@ def test_live_thresholds_are_the_live_points_less_the_calibration_points(monkeyp
 def test_dac_tau_follows_the_corner():
     tt = fit_decks.dac_tau({"rscale": 1.0, "cscale": 1.0, "cw": 0.15e-15})
     ss = fit_decks.dac_tau({"rscale": 1.15, "cscale": 1.15, "cw": 0.15e-15})
-    assert tt == pytest.approx(1.22e-10, rel=1e-3) and ss > tt
+    assert tt == pytest.approx(0.983e-10, rel=1e-3) and ss > tt
+
+
+def test_dac_constants_are_sa_comps():
+    """fit_decks' DAC resistance and gate count are those of spice/sa_comp.sp: the resistors on
+    each trim DAC output in parallel, and the trim transistors whose gate is on it."""
+    text = (REPO / "spice" / "sa_comp.sp").read_text()
+    body = text[text.index(".subckt sa_comp"):text.index(".ends sa_comp")]
+    units = {"meg": 1e6, "k": 1e3, "": 1.0}
+    for node in ("vtp", "vtn"):
+        g = 0.0
+        for a, b, val, unit in re.findall(r"(?mi)^R\w+ (\w+) (\w+) \{([0-9.]+)(meg|k|)\*rscale\}",
+                                          body):
+            if node in (a, b):
+                g += 1.0 / (float(val) * units[unit.lower()])
+        assert 1.0 / g == pytest.approx(fit_decks.DAC_R_PAR, rel=2e-3), node
+        gates = re.findall(rf"(?m)^Ntr\w+ \w+ {node} ", body)
+        assert len(gates) * 0.07e-15 == pytest.approx(fit_decks.DAC_C_GATES), node
 
 
 def test_trim_reach():

@@ -88,20 +88,22 @@ def test_a_broken_training_run_is_raised(tmp_path, monkeypatch):
 
 def test_the_passes_of_seeds_two_to_eight():
     """Pass A reaches +-127 mV from 0 (about 6 sigma of the untrimmed offsets) and ends toggling
-    1 mV apart; pass B's ends +-15 mV, its predicted trim +-7.75 mV ending 0.25 mV apart (the
-    fine pass's bracket); each starts with two cycles for the kick-back on the DACs; 32 cycles
-    a comparator, against the 48 + 7 of the coarse and fine passes they replace."""
+    1 mV apart; pass B's ends +-31 mV (issue 21's wider trim: the reach differs by up to 19 mV
+    from the mean between comparators; +-15 mV before it), its predicted trim +-7.75 mV ending
+    0.25 mV apart (the fine pass's bracket); each starts with two cycles for the kick-back on
+    the DACs; 34 cycles a comparator, against the 48 + 7 of the coarse and fine passes they
+    replace."""
     for st in (mismatch_bench.UNTRIM_STEPS, mismatch_bench.REACH_STEPS,
                mismatch_bench.PRED_STEPS, mismatch_bench.SAR_FINE):
         assert st[:2] == (0, 0) and st[-1] == 0
         assert list(st[2:-1]) == sorted(st[2:-1], reverse=True)
     assert sum(mismatch_bench.UNTRIM_STEPS) == 127 and mismatch_bench.UNTRIM_STEPS[-2] == 1
-    assert sum(mismatch_bench.REACH_STEPS) == 15 and mismatch_bench.REACH_STEPS[-2] == 1
+    assert sum(mismatch_bench.REACH_STEPS) == 31 and mismatch_bench.REACH_STEPS[-2] == 1
     assert sum(mismatch_bench.PRED_STEPS) == 7.75
     assert mismatch_bench.PRED_STEPS[-2] == mismatch_bench.SAR_FINE[-2] == 0.25
     cycles = (len(mismatch_bench.UNTRIM_STEPS) + len(mismatch_bench.REACH_CODES)
               * len(mismatch_bench.REACH_STEPS) + len(mismatch_bench.PRED_STEPS))
-    assert cycles == 32
+    assert cycles == 34
 
 
 def test_mean_shape_curve_through_and_the_predicted_trim():
@@ -141,6 +143,42 @@ def test_reach_is_each_end_against_code_16():
     row = 0.012 - 0.006 * (np.array(codes, float) - 16)
     up, down = mismatch_bench.reach(codes, row)
     assert up == pytest.approx(0.096) and down == pytest.approx(0.090)
+
+
+def test_the_fractions_beyond_the_trim():
+    """Each comparator's own reach, the untrimmed offsets Gaussian with the bench's sigma:
+    P_k = Q(up_k / sigma) + Q(down_k / sigma) (zero mean), the comparators' fraction its mean,
+    the lanes' the mean over the seeds of 1 - prod(1 - P_k) over each seed's comparators; with
+    a mean, Q((up_k + mean) / sigma) + Q((down_k - mean) / sigma)."""
+    from math import erfc, sqrt
+    q = mismatch_bench.q_tail
+    assert q(0.0) == pytest.approx(0.5)
+    assert q(5.0) == pytest.approx(2.866515719e-7, rel=1e-6)    # the normal tail at 5 sigma
+    assert q(-1.0) == pytest.approx(1.0 - q(1.0))
+    sig = 0.02
+    ups = [0.10, 0.12, 0.08, 0.11]
+    downs = [0.09, 0.13, 0.10, 0.06]
+    seeds = [1, 1, 2, 2]
+    fc, fl, p = mismatch_bench.beyond_trim(ups, downs, seeds, sig)
+    want = [0.5 * erfc(u / sig / sqrt(2)) + 0.5 * erfc(d / sig / sqrt(2))
+            for u, d in zip(ups, downs)]
+    assert np.allclose(p, want, rtol=1e-12)
+    assert fc == pytest.approx(np.mean(want))
+    lanes = [1 - (1 - want[0]) * (1 - want[1]), 1 - (1 - want[2]) * (1 - want[3])]
+    assert fl == pytest.approx(np.mean(lanes))
+    # the shorter end rules: comparator 3's 3-sigma down end against its 5.5-sigma up end
+    assert p[3] == pytest.approx(q(3.0) + q(5.5)) and p[3] > 0.99 * q(3.0)
+    # a mean moves the offsets towards one end: a positive mean needs the down end more
+    fcm, flm, pm = mismatch_bench.beyond_trim(ups, downs, seeds, sig, 0.005)
+    assert pm[3] == pytest.approx(q((0.11 + 0.005) / sig) + q((0.06 - 0.005) / sig))
+    assert pm[3] > p[3] and fcm > fc and flm > fl
+    # every comparator at 5 sigma both ways, fourteen a lane: about 8e-6 of lanes
+    fc5, fl5, _ = mismatch_bench.beyond_trim([0.1] * 28, [0.1] * 28, [1] * 14 + [2] * 14, sig)
+    assert fc5 == pytest.approx(2 * q(5.0))
+    assert fl5 == pytest.approx(1 - (1 - 2 * q(5.0)) ** 14) and 7e-6 < fl5 < 9e-6
+    for bad in (([0.1], [0.1, 0.1], [1], sig), ([], [], [], sig), ([0.1], [0.1], [1], 0.0)):
+        with pytest.raises(ValueError):
+            mismatch_bench.beyond_trim(*bad)
 
 
 # ---- the seed list as a setting: the whole measure() with its simulations faked -------------
@@ -232,6 +270,17 @@ def test_another_seed_list_runs_to_the_end(tmp_path, monkeypatch):
     assert figures["trim_reach_min_mv"] == pytest.approx(75.0)
     assert figures["trim_reach_min_sigma"] == pytest.approx(
         75.0 / figures["offset_untrimmed_sigma_mv"])
+    # the fractions beyond the trim from each fake comparator's own reach (80 mV up, 75 down)
+    sig = 1e-3 * figures["offset_untrimmed_sigma_mv"]
+    q = mismatch_bench.q_tail
+    pk = q(0.080 / sig) + q(0.075 / sig)
+    assert figures["trim_beyond_comparator_frac"] == pytest.approx(pk, rel=1e-9)
+    assert figures["trim_beyond_lane_frac"] == pytest.approx(1 - (1 - pk) ** 14, rel=1e-9)
+    mu = 1e-3 * figures["offset_untrimmed_mean_mv"]
+    pm = q((0.080 + mu) / sig) + q((0.075 - mu) / sig)
+    assert figures["trim_beyond_comparator_frac_at_mean"] == pytest.approx(pm, rel=1e-9)
+    assert figures["trim_beyond_lane_frac_at_mean"] == pytest.approx(1 - (1 - pm) ** 14,
+                                                                      rel=1e-9)
     assert figures["comparators"] == 112
     for s in seeds:
         assert f"seed{s}_trimmed_mv" in figures and f"seed{s}_untrimmed_mv" in figures

@@ -23,8 +23,10 @@ def _offsets():
 
 
 def _up_down(i):
-    """Each fake comparator's reach, up and down (V), different for each."""
-    return 0.080 + 0.002 * i, 0.070 + 0.003 * i
+    """Each fake comparator's reach, up and down (V), different for each, within the end
+    searches' +-31 mV of the start table's change (trim_bench.START_SHAPE)."""
+    return (trim_bench.START_SHAPE[0] - 0.010 + 0.002 * i,
+            -trim_bench.START_SHAPE[31] - 0.020 + 0.003 * i)
 
 
 def _sp(i, code, dead=False):
@@ -74,7 +76,8 @@ def test_reach_of_the_fourteen_at_the_nearer_end(tmp_path, monkeypatch):
     near = [min(_up_down(i)) for i in range(14)]
     assert figures["trim_reach_mv"] == pytest.approx(1e3 * min(near))
     assert figures["trim_reach_up_min_mv"] == pytest.approx(1e3 * min(u for u, _ in map(_up_down, range(14))))
-    assert figures["trim_reach_down_min_mv"] == pytest.approx(70.0)
+    assert figures["trim_reach_down_min_mv"] == pytest.approx(
+        1e3 * (-trim_bench.START_SHAPE[31] - 0.020))
     assert figures["comparators"] == 14 and figures["dead_trims"] == 0
     assert figures["wide_searches"] == 0
     assert figures["offset_untrimmed_mv"] == pytest.approx(1e3 * np.max(np.abs(_offsets())))
