@@ -139,10 +139,10 @@ TRIM_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 # Where the search starts at each code: the mean switching point of the 14 seed-1 comparators
 # at tt (mV), for issue 21's trim (sa_comp.sp: the lvt + rvt trim pair on the narrowed,
 # symmetric DACs), measured at static codes at fit_th's held common mode (helper i21-trim,
-# scratch run v14-tt: the 14 at each of TRIM_CODES, +-255.5 mV, bracketed to +-0.27 mV; the
+# scratch run v15-tt: the 14 at each of TRIM_CODES, +-255.5 mV, bracketed to +-0.29 mV; the
 # table before it, 105.9 ... -84.8 mV, was the earlier trim's). Only the start of the search;
 # each comparator's search carries its own offset from one code to the next.
-SP_START_MV = (151.0, 97.0, 54.6, 23.4, -0.9, -25.8, -59.4, -104.0, -144.9)
+SP_START_MV = (164.8, 106.7, 61.2, 27.5, 2.2, -23.0, -56.5, -101.4, -143.1)
 # Steps of the successive approximation after each decision (mV; 0: no step).
 # The first code starts from the operating point: one cycle while the comparators' kick-back on
 # their trim DACs builds up towards its steady state, then +-64 mV, ending toggling 0.5 mV
@@ -151,8 +151,8 @@ SP_START_MV = (151.0, 97.0, 54.6, 23.4, -0.9, -25.8, -59.4, -104.0, -144.9)
 # passed through an RC of the trim DACs' time constant (dac_tau()), so that the start follows
 # the switching point while the DACs settle; then +-7 mV (the offset moves by about 1 mV from
 # one code to the next: fit_comp at tt while it was built; with issue 21's wider trim a
-# comparator's 4-code change differs from the table's by up to 9.0 mV from code 0 to 4 and up
-# to 5.9 mV elsewhere, seed 1 at tt in v14-tt: a point that this misses is searched again at
+# comparator's 4-code change differs from the table's by up to 10.4 mV from code 0 to 4 and up
+# to 5.8 mV elsewhere, seed 1 at tt in v15-tt: a point that this misses is searched again at
 # its static code, fit_comp2 / fit_comp3). The decisions made while the DACs
 # settle count too, their levels corrected by the measured settling (segment_pairs()).
 SAR_FIRST = (0, 32, 16, 8, 4, 2, 1, 0.5, 0.5, 0)
@@ -169,15 +169,15 @@ SAR_WIDE = (0, 0, 128, 64, 32, 16, 8, 4, 2, 1, 0.5, 0.5, 0)
 SP_MAX_ERROR = 1e-3             # every switching point is bracketed to +-1 mV (with its
                                 # correction's bound), or the fit fails
 TABLE_ERR = 15e-3               # the switching point's change from one code to the next differs
-                                # from SP_START_MV's by up to 9.0 mV (tt, codes 0 to 4, seed 1,
-                                # issue 21's trim: helper i21-trim scratch v14-tt; the mean
-                                # change there is 3 mV less at ss than at tt) and by 8.6 mV with
+                                # from SP_START_MV's by up to 10.4 mV (tt, codes 0 to 4, seed 1,
+                                # issue 21's trim: helper i21-trim scratch v15-tt; the mean
+                                # change there about 3 mV less at ss than at tt) and by 8.6 mV with
                                 # the earlier trim (ss, codes 0 to 4): the first pass's bound
 NONLINEAR = 0.15                # while the DACs settle, the switching point is taken as the new
                                 # code's plus r times the change: the chord of the trim curve
                                 # over 4 codes. Its slope changes by up to 44 % from one 4-code
                                 # interval to the next (fit_comp at tt, the earlier trim; 35 %
-                                # with issue 21's, v14-tt's mean curve), which puts the chord
+                                # with issue 21's, v15-tt's mean curve), which puts the chord
                                 # about 6 % of the change off the curve; 15 % is allowed
 CORR_MAX = 2e-3                 # a decision counts while the bound of its DAC correction is
 CORR_MAX_FIRST = 2e-3           # under 2 mV (a looser pair only narrows the interval less)
@@ -186,10 +186,10 @@ DAC_SENS = 0.5                  # where no code changed before it (first code, s
                                 # dvtp, dvtn how far the DAC outputs are from their values at the
                                 # same instant of the code's last cycle (the comparators'
                                 # kick-back on them builds up over the first cycles): with issue
-                                # 21's DACs one code moves vtp and vtn by vdd / 42 (16.7 mV at
-                                # tt) each, the switching point by 6.1 to 13.6 mV on seed 1's
-                                # mean curve (v14-tt; up to about 15 mV at a comparator's end
-                                # codes), 0.45 per volt of each at most (0.2 before it: 22 mV a
+                                # 21's DACs one code moves vtp and vtn by vdd / 41 (17.1 mV at
+                                # tt) each, the switching point by 6.3 to 14.5 mV on seed 1's
+                                # mean curve (v15-tt; up to about 16 mV at a comparator's end
+                                # codes), 0.47 per volt of each at most (0.2 before it: 22 mV a
                                 # code, 4 to 7.5 mV, 0.17)
 CMP_TD = 20e-12                 # the ideal phase of the comparator decks rises at CMP_TD + n T
 CMP_WIN = (125e-12, 155e-12)    # the search's integration window after each rise (in reset:
@@ -881,18 +881,18 @@ def sar_plan(codes, start_mv, nxt=SAR_NEXT, jump=None):
 
 
 # The trim DACs of sa_comp.sp (issue 21): on each output (vtp, vtn) five binary-weighted bit
-# resistors, 31 units of 1 / 3.2 Mohm, and 5.5 units to each rail (581.8 kohm), 42 units in all:
-# 3.2 Mohm / 42 = 76.2 kohm in parallel (rscale); two trim gates on the node (Ntr1 and Ntr3 on
-# vtp, Ntr2 and Ntr4 on vtn: 1 fin each, about 0.07 fF each). tests/test_fit.py reads the
+# resistors, 31 units of 1 / 3.2 Mohm, and 4.5 and 5.5 units to the rails (711.1 and 581.8
+# kohm), 41 units in all: 3.2 Mohm / 41 = 78.0 kohm in parallel (rscale); two trim gates on
+# the node (Ntr1 and Ntr3 on vtp, Ntr2 and Ntr4 on vtn: 1 fin each, about 0.07 fF each). tests/test_fit.py reads the
 # resistors from sa_comp.sp against these.
-DAC_R_PAR = 3.2e6 / 42          # ohm at rscale 1
+DAC_R_PAR = 3.2e6 / 41          # ohm at rscale 1
 DAC_C_GATES = 2 * 0.07e-15      # F
 
 
 def dac_tau(hdr):
     """Time constant of a trim DAC output (sa_comp.sp): its resistors in parallel, DAC_R_PAR
     (rscale), into Cvtp 1 fF (cscale), the node's wire (cw) and the two trim gates on it
-    (DAC_C_GATES). About 0.098 / 0.126 / 0.074 ns at tt/ss/ff (0.12 / 0.16 / 0.09 ns with the
+    (DAC_C_GATES). About 0.101 / 0.129 / 0.076 ns at tt/ss/ff (0.12 / 0.16 / 0.09 ns with the
     100 kohm DACs and one trim gate before issue 21)."""
     return DAC_R_PAR * hdr["rscale"] * (1e-15 * hdr["cscale"] + hdr["cw"] + DAC_C_GATES)
 
@@ -1156,7 +1156,7 @@ def analyse_main(rec, comps, codes, plan):
 
 # A comparator whose main search ran out of its range with one kind of decision at both end
 # codes (dead_suspects()) has a trim that moves its switching point far less than the search's
-# start table (SP_START_MV: about 296 mV from code 0 to 31, 6 to 14 mV a code at tt; about 190
+# start table (SP_START_MV: about 308 mV from code 0 to 31, 6 to 15 mV a code at tt; about 190
 # mV before issue 21's trim, on which the figures of this comment were measured): each of
 # its points would be searched again at static codes over +-255.5 mV. Under the trim fault
 # tests/faults/trim_pair_gate.patch all 126 points went there: 401.9 CPU s of comparator decks
@@ -1167,7 +1167,7 @@ def analyse_main(rec, comps, codes, plan):
 # fault the points moved by at most 4 mV from one code to the next (the blocks bench at tt on
 # the fault, helper fitshare, issue 14), inside SAR_NEXT's reach of 7 mV; a point that it does
 # not bracket goes on to the searches at static codes. A trim whose end codes put the point
-# less than DEAD_SPAN apart is printed dead (a working trim: about 296 mV).
+# less than DEAD_SPAN apart is printed dead (a working trim: about 308 mV).
 SAR_DEAD_FIRST = (0, 128, 64, 32, 16, 8, 4, 2, 1, 0.5, 0.5, 0)
 DEAD_SPAN = 32e-3
 

@@ -50,8 +50,9 @@ sigma). The method takes no account of a reach that changes with the offset (a c
 reach is measured at its own offset only). Printed: comparators, offset_untrimmed_mv and
 offset_trimmed_mv (worst |offset| over the 112), their sigmas and means, the reach, the
 fractions beyond it, the residual against the trim step (|offset after trim| over the step of
-the comparator's own curve at its code), per seed the worst, the CPU, and what each came from; the run folder gets offsets.txt (every comparator) and
-offsets_CORNER.png (the histograms before and after trim).
+the comparator's own curve at its code), per seed the worst, the CPU, and what each came
+from; the run folder gets offsets.txt (every comparator) and offsets_CORNER.png (the
+histograms before and after trim).
 
 The seeds are a setting: SEEDS (1 to 8, the specification's, what the sign-off runs), or the
 list in the environment's RAFTER_MISMATCH_SEEDS (or --seeds), space- or comma-separated, for
@@ -92,8 +93,8 @@ SEEDS_ENV = "RAFTER_MISMATCH_SEEDS"
 #      of +-0.5 mV);
 #   B, at codes 0 and 31 (the trim's reach), each from the comparator's offset plus seed 1's
 #      mean curve there (+-31 mV: the reach differs by up to +-12 % between comparators, up to
-#      19 mV from the mean at the ends, seed 1's fourteen at tt in helper run i21-trim scratch
-#      v14-tt; +-15 mV before issue 21's wider trim, +-8 % of about 110 mV), ending toggling 1 mV
+#      20 mV from the mean at the ends, seed 1's fourteen at tt in helper run i21-trim scratch
+#      v15-tt; +-15 mV before issue 21's wider trim, +-8 % of about 110 mV), ending toggling 1 mV
 #      apart; and at the code at which that
 #      prediction crosses 0 (the likely trim), +-7.75 mV, ending toggling 0.25 mV apart (the
 #      fine pass's bracket). Misses of A go again over +-255.5 mV from 8 mV, of B's ends over

@@ -55,9 +55,9 @@ CODES32 = mismatch_bench.CODES32
 REACH_CODES = mismatch_bench.REACH_CODES       # (0, 31)
 # Where the end searches start, relative to the comparator's code-16 point (V): the change of
 # fit_decks.SP_START_MV (the fit's search starts, the 14 seed-1 comparators' mean at tt) from
-# code 16 to codes 0 and 31, +151.9 and -144.0 mV with issue 21's trim (+101.1 and -89.6 mV
-# with the earlier one). A comparator's reach differs from that mean by up to 19 mV (seed 1's
-# fourteen at tt, helper i21-trim scratch v14-tt), so the end searches take +-31 mV
+# code 16 to codes 0 and 31, +162.6 and -145.3 mV with issue 21's trim (+101.1 and -89.6 mV
+# with the earlier one). A comparator's reach differs from that mean by up to 20 mV (seed 1's
+# fourteen at tt, helper i21-trim scratch v15-tt), so the end searches take +-31 mV
 # (ENDS_STEPS), as the mismatch bench's pass B, which starts from the fit's own mean curve at
 # the corner.
 _J16 = fit_decks.TRIM_CODES.index(16)

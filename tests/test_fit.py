@@ -309,7 +309,7 @@ def test_live_thresholds_are_the_live_points_less_the_calibration_points(monkeyp
 def test_dac_tau_follows_the_corner():
     tt = fit_decks.dac_tau({"rscale": 1.0, "cscale": 1.0, "cw": 0.15e-15})
     ss = fit_decks.dac_tau({"rscale": 1.15, "cscale": 1.15, "cw": 0.15e-15})
-    assert tt == pytest.approx(0.983e-10, rel=1e-3) and ss > tt
+    assert tt == pytest.approx(1.007e-10, rel=1e-3) and ss > tt
 
 
 def test_dac_constants_are_sa_comps():

@@ -82,8 +82,10 @@ def test_sa_comp_decides_5mv_at_code16(corner):
 def test_trim_moves_offset_monotonically(corner):
     w = run_deck("sampler_trim", corner)
     v = w["vdd"]
-    ts = (np.arange(75) + 0.5) * T + 3e-12  # decision instants (ck rising + 3 ps)
-    tr = (np.arange(75) + 1) * T - 2e-12    # read instants (end of evaluation)
+    # the deck's ramp: +-200 mV over 100 periods (issue 21's trim reaches about +-150 mV at
+    # its ends; +-150 mV over 75 periods before it), 4 mV a decision
+    ts = (np.arange(100) + 0.5) * T + 3e-12  # decision instants (ck rising + 3 ps)
+    tr = (np.arange(100) + 1) * T - 2e-12    # read instants (end of evaluation)
     sw = {}
     for code in (0, 8, 16, 24, 31):
         q = np.array([at(w, f"v(q{code})", t) > v / 2 for t in tr])

@@ -1,9 +1,10 @@
 * sampler_trim: the offset trim of sa_comp moves the switching point monotonically (part h3), tt.
 * Five comparators at trim codes 0, 8, 16, 24, 31 (t4 the MSB) see the same input: a slow
-* differential ramp from -150 mV to +150 mV over 75 clock periods (4 mV per decision), at a
+* differential ramp from -200 mV to +200 mV over 100 clock periods (4 mV per decision), at a
 * 0.35 V common mode on the signal and the reference pair (rp = rn = 0.35 V). The switching
 * point of each comparator is the input at its first decision q = 1 (evaluation starts at
-* (k + 1/2) T); it falls as the code rises (about +100, +40, 0, -40, -95 mV).
+* (k + 1/2) T); it falls as the code rises (about +144, +52, -4, -60, -144 mV at tt with
+* issue 21's trim; +100, +40, 0, -40, -95 mV before it).
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
@@ -17,7 +18,7 @@
 vdd vdd 0 {vdd}
 vck ck 0 pulse(0 {vdd} 78.35p 10p 10p 73.35p 166.7p)
 vref r 0 0.35
-vs s 0 pwl(0 -75m 12502.5p 75m)
+vs s 0 pwl(0 -100m 16670p 100m)
 ep ip r s 0 1
 en in r s 0 -1
 vhi hi 0 {vdd}
@@ -40,7 +41,7 @@ c31 q31 0 1.5f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 1p 12700p
+tran 1p 16870p
 wrdata sampler_trim.dat v(ip,in) v(q0) v(q8) v(q16) v(q24) v(q31)
 .endc
 .end

@@ -280,7 +280,7 @@ each part.
   sources, whose every corner is a breakpoint: 5000 to 10000 time points a 360 ps deck and
   60 CPU s each; through B sources (pwl of time) 158 points and about 1.5 s.
 - **The trim reaches about 4 sigma, not the +-120 mV of sa_comp.sp's comments (issue 14;
-  open).** In circuit, clocked as in the lane, the trim moved the switching point by +105 /
+  open until issue 21's trim, below).** In circuit, clocked as in the lane, the trim moved the switching point by +105 /
   -97 mV on average and +88 / -85 mV at the least comparator at tt (issue 14's reading): the
   comments gave the nominal comparator's points from the ramp deck
   sampler_trim, not the reach over mismatched comparators, and code 31 sits only 15 codes
@@ -1181,3 +1181,69 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   50.1 GHz less a margin; with the transmission gate's 14 fF it is 24.1 GHz at tt. The bound
   stays: that assertion is a test of its own, a listed miss (xfail, strict); the lane's eye and
   error count judge the front end's bandwidth.
+
+## The trim's reach at 5 sigma (issue 21 item 1, helper i21-trim)
+
+- **The trim reached 4.4 to 4.5 sigma, not 5 (issues 14 and 21).** On issue 20's circuits the
+  least reach at the nearer end over the mismatch bench's 112 was 96.9 / 97.0 / 98.6 mV,
+  4.46 / 4.39 / 4.50 sigma (CI run of 2d4ed72). Cause: one 1-fin lvt device a side on DACs
+  from rail to rail, whose code-31 end sits 15 codes from code 16 (the code-0 end 16), with a
+  curve not steep enough at the ends for 5 sigma under the 8-code span that
+  tests/test_sampler.py allows (9 mV a code near code 16). Fix (spice/sa_comp.sp): a parallel
+  lvt + rvt pair, 1 fin each a side, on narrowed DACs. Measured with the DACs split evenly to
+  both rails (vtp = vdd (code + 5.5) / 42, 0.131 .. 0.869 vdd; commit e58fb50): the least reach 122.8 /
+  116.6 / 123.5 mV at tt / ss / ff (helper i21-trim runs mismatch-tt-1, mismatch-ss-1,
+  mismatch-ff-1), 5.66 / 5.28 / 5.64 sigma of the earlier sample's 21.7 / 22.1 / 21.9 mV,
+  7.20 / 6.77 / 7.24 of this sample's 17.0 to 17.2 mV; the trimmed offsets at most 4.15 /
+  4.25 / 4.20 mV, the trim step at the trims 6.3 to 6.7 mV, seed 1's 8-code span from code
+  16 55.5 / 58.5 mV at tt. The sample's sigma fell because the two added devices redraw
+  every comparator (bench/mismatch.py draws in instance order, 43 devices a comparator):
+  the same device weights (a fit of the 112 offsets at ss on their draws) give 17.5 mV on
+  the new draws and 22.4 mV on the old, 21.0 mV for the population; the reach in sigma of
+  the bench's own sample flatters the trim, and sa_comp.sp gives both. Taken: the same
+  pair on DACs with code 16 at their middle (vtp = vdd (code + 4.5) / 41, 0.110 .. 0.866
+  vdd), code 31's end where the split DAC's was: seed 1's fourteen at ss (the trim bench,
+  run trim-ss-2) reach 155.8 / 139.1 mV on average up / down, 127.55 mV at the least, against
+  145.0 / 138.0 and 126.49 on the split DAC (run trim-ss-1); the mismatch bench was not run
+  on it.
+- **Splitting the end resistor did not even the ends, and it moved code 16 off the middle.**
+  vtp = vdd (code + 1/2) / 32 (half a unit to each rail) moved 2 mV from the up end to the
+  down end at ss (seed 1's fourteen, scratch v1: 123.0 / 111.0 mV against 125.1 / 109.3):
+  the down end's shortfall is mostly the circuit's (every size tried had it, 4 to 16 mV),
+  not the DAC's half code. With the pair the split DAC put code 16 half a code (about 3 mV)
+  past the middle: the nominal comparator's code-16 point was -3.9 mV at tt, ss and ff
+  against tests/test_sampler.py's 4 mV, and bench/comp_margin.py's comp_regen deck (four
+  comparators at code 16, inputs +-1 and +-0.25 mV) had every input on one side of the
+  switching point: regen_tau_meta_ps -0.40 ps against regen_tau_ps 2.38 ps, and
+  tests/test_comp_margin.py failed. Fix: code 16 at the DACs' middle again, with code 31's
+  end kept where the split had it (code 0's end one code further).
+- **Stronger pairs put too much of the reach in the outer codes or coarsened the middle.**
+  Scratch runs of seed 1's fourteen at ss (sizes and figures in sa_comp.sp's comments): a 2-fin
+  rvt pair reached 146 mV at the least but with steps of 20 mV a code at the ends; the pairs
+  with an sram device bent the curve as much; a 2-fin lvt pair on narrowed DACs is nearly
+  linear, so that its 118.5 mV at the least (0.17 .. 0.83 vdd; 5.4 sigma of 22.1 mV) came with
+  a 63.5 mV 8-code span, 8.3 mV a code near code 16, against the taken pair's 6.2 at tt.
+- **The fit's search starts and bounds were the earlier trim's.** fit_decks.SP_START_MV (the
+  search starts at the nine codes) gave about 190 mV from code 0 to 31, the new trim about
+  296; a comparator's 4-code change from code 0 to 4 differs from the table's by up to
+  9.0 mV (TABLE_ERR was 12 mV from 8.6), one code moves the switching point by up to about
+  0.45 of the DAC outputs' change (DAC_SENS was 0.2), the mismatch bench's pass B searched
+  its ends +-15 mV where the reach differs by up to 19 mV from the mean, and dac_tau()
+  assumed the 100 kohm DACs. Fix: the table from the new trim's seed-1 mean curve at tt
+  (scratch v14-tt), TABLE_ERR 15 mV, DAC_SENS 0.5, pass B's ends +-31 mV (34 cycles a
+  comparator, 32 before), dac_tau() from DAC_R_PAR and DAC_C_GATES, which
+  tests/test_fit.py reads from sa_comp.sp.
+- **The planted trim fault would have left half the trim working.** With two trim devices a
+  side, tests/faults/trim_pair_gate.patch's one line (Ntr2's gate on vtp) leaves Ntr4 on
+  vtn. Fix: the patch re-made with the same deliberate bug on both N-side lines (Ntr2 and
+  Ntr4 copied from the P side's lines above them): trim_reach_mv -21.74 mV at tt, 14 of 14
+  trims dead (helper i21-trim run trim-fault-tt-21, the trim bench on a patched copy;
+  130.48 mV without it, run trim-tt-1).
+- **The sampler test's ramp ended where the new trim's ends begin.** tests/cases/sampler_trim.sp
+  ramped the input over +-150 mV; the nominal comparator's code-0 and code-31 points are now
+  about +-145 mV at tt and +-168 mV at ff. Fix: the ramp over +-200 mV in 100 periods (4 mV a
+  decision, as before), tests/test_sampler.py reading 100 decisions. On the taken DAC the
+  nominal comparator reads +160.1 / +56.1 / +0.1 / -59.9 / -143.9 mV at codes 0 / 8 / 16 /
+  24 / 31 at tt (an 8-code span of 60.0 mV against the test's 70) and +184.1 / +68.1 / +0.1 /
+  -67.9 / -167.9 mV at ff: a span of 68.0 mV, met with 2 mV to spare (the test runs at tt
+  unless RAFTER_SAMPLER_CORNERS names more corners).
