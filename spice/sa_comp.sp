@@ -61,8 +61,10 @@
 *   moves the switching point from code 16's by, on average up / down and at the least of
 *   the mismatch bench's 112 comparators at the nearer end (trim_reach_*; the mismatch bench
 *   with the split DAC above (commit e58fb50, helper i21-trim runs mismatch-ss-1,
-*   mismatch-tt-1, mismatch-ff-1; the mismatch bench was not run on the taken DAC, whose
-*   code-31 end is the same to 0.003 vdd: its own figures from the trim bench follow):
+*   mismatch-tt-1, mismatch-ff-1; on the taken DAC, whose code-31 end is the same to 0.003
+*   vdd, the mismatch bench ran at ss only, run mismatch-ss-2: +154.1 / -140.9 mV, least
+*   117.6 mV = 6.86 sigma of 17.13 mV, 5.32 of 22.1, the trimmed offsets at most 3.87 mV, the
+*   mean at code 16 -0.48 mV against -3.42 on the split DAC, no calibration failure):
 *     tt  +150.0 / -146.1 mV, least 122.8 mV = 7.20 sigma of the bench's 17.04 mV
 *         (5.66 of the earlier 21.7 mV, 5.85 of 21.0)
 *     ss  +143.8 / -139.8 mV, least 116.6 mV = 6.77 sigma of 17.22 mV (5.28 of 22.1, 5.55 of 21.0)

@@ -1204,8 +1204,9 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   pair on DACs with code 16 at their middle (vtp = vdd (code + 4.5) / 41, 0.110 .. 0.866
   vdd), code 31's end where the split DAC's was: seed 1's fourteen at ss (the trim bench,
   run trim-ss-2) reach 155.8 / 139.1 mV on average up / down, 127.55 mV at the least, against
-  145.0 / 138.0 and 126.49 on the split DAC (run trim-ss-1); the mismatch bench was not run
-  on it.
+  145.0 / 138.0 and 126.49 on the split DAC (run trim-ss-1); the mismatch bench at ss (run
+  mismatch-ss-2, the only corner run on it): least 117.6 mV, 6.86 sigma of 17.13 mV (5.32 of
+  22.1), trimmed offsets at most 3.87 mV.
 - **Splitting the end resistor did not even the ends, and it moved code 16 off the middle.**
   vtp = vdd (code + 1/2) / 32 (half a unit to each rail) moved 2 mV from the up end to the
   down end at ss (seed 1's fourteen, scratch v1: 123.0 / 111.0 mV against 125.1 / 109.3):
