@@ -707,7 +707,9 @@ def pad_pulse(ctx, run, c_comp):
 # ---------------------------------------------------------------------------------------------
 # fit_th: track-and-hold gain, ladder taps, comparator quantities for the noise estimate
 # ---------------------------------------------------------------------------------------------
-TH_OPVARS = [f"@n.xfb.xc4.{d}[{q}]" for d in ("nin1", "nrf1", "ntr1") for q in ("gm", "ids")]
+# side P's trim devices are Ntr1 (lvt) and Ntr3 (rvt) in parallel (spice/sa_comp.sp, issue 21)
+TH_OPVARS = [f"@n.xfb.xc4.{d}[{q}]" for d in ("nin1", "nrf1", "ntr1", "ntr3")
+             for q in ("gm", "ids")]
 
 
 def th_gain(ctx, run, cm_buf):
@@ -842,7 +844,7 @@ def _noise_inputs(w, fire, vdd):
     om = 0.5 * (w["v(xfb.xc4.on)"] + w["v(xfb.xc4.op)"])
     dv = vdd / 3
     ids = (np.abs(w["@n.xfb.xc4.nin1[ids]"]) + np.abs(w["@n.xfb.xc4.nrf1[ids]"])
-           + np.abs(w["@n.xfb.xc4.ntr1[ids]"]))
+           + np.abs(w["@n.xfb.xc4.ntr1[ids]"]) + np.abs(w["@n.xfb.xc4.ntr3[ids]"]))
     out = {"t_int": [], "gm_in": [], "gm_rf": [], "gm_tr": [], "q": [], "dv": dv, "win": []}
     for n, tf in enumerate(fire):
         g = np.arange(tf - 20e-12, tf + 40e-12, 0.05e-12)
@@ -858,7 +860,7 @@ def _noise_inputs(w, fire, vdd):
         out["win"].append((n, float(gw[0]), float(gw[-1])))
         out["gm_in"].append(mean(w["@n.xfb.xc4.nin1[gm]"]))
         out["gm_rf"].append(mean(w["@n.xfb.xc4.nrf1[gm]"]))
-        out["gm_tr"].append(mean(w["@n.xfb.xc4.ntr1[gm]"]))
+        out["gm_tr"].append(mean(w["@n.xfb.xc4.ntr1[gm]"]) + mean(w["@n.xfb.xc4.ntr3[gm]"]))
         out["q"].append(float(np.trapezoid(np.interp(gw, t, ids), gw)))
     if len(out["t_int"]) < 3:
         raise FitDeckError("fit_th: comparator 4's integration phase not found in the cycles")

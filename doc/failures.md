@@ -1296,7 +1296,7 @@ blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss /
   the logic's training on the refitted model ended one trim code apart (trim_6 14 for 15) with
   other taps (h1 0.078 / h2 0.420 codes against 0.089 / 0.452), and the statistical eye's best
   phase moved with the timing window (timing_margin_ps 57.9 against 63.2); at ss -21.65 against
-  -24.16 (noise_comp 4.463 against 4.074 mV), at ff x against -13.38. The row's figure
+  -24.16 (noise_comp 4.463 against 4.074 mV), at ff -13.40 against -13.38. The row's figure
   depends on the training's outcome by far more than on the noise figure's last digits. The
   only input of the bench that differs is the fit's noise_comp, with which the logic trains on
   the model (the training's own noise); not traced further.
