@@ -16,7 +16,7 @@ import pytest
 import decide
 import ngdeck
 
-RUN = Path(os.environ.get("RAFTER_SAMPLER_RUN", ngdeck.REPO / "build" / "pytest" / "sampler"))
+RUN = Path(os.environ.get("RAFTER_SAMPLER_RUN", ngdeck.REPO / "build" / "pytest" / "sampler")).resolve()
 T = 166.7e-12  # the decks' clock period (6 GHz)
 CORNERS_RUN = [c.strip() for c in os.environ.get("RAFTER_SAMPLER_CORNERS", "tt").split(",") if c.strip()]
 
