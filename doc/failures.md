@@ -280,7 +280,7 @@ each part.
   sources, whose every corner is a breakpoint: 5000 to 10000 time points a 360 ps deck and
   60 CPU s each; through B sources (pwl of time) 158 points and about 1.5 s.
 - **The trim reaches about 4 sigma, not the +-120 mV of sa_comp.sp's comments (issue 14;
-  open).** In circuit, clocked as in the lane, the trim moved the switching point by +105 /
+  open until issue 21's trim, below).** In circuit, clocked as in the lane, the trim moved the switching point by +105 /
   -97 mV on average and +88 / -85 mV at the least comparator at tt (issue 14's reading): the
   comments gave the nominal comparator's points from the ramp deck
   sampler_trim, not the reach over mismatched comparators, and code 31 sits only 15 codes
@@ -1181,3 +1181,189 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   50.1 GHz less a margin; with the transmission gate's 14 fF it is 24.1 GHz at tt. The bound
   stays: that assertion is a test of its own, a listed miss (xfail, strict); the lane's eye and
   error count judge the front end's bandwidth.
+
+## Issue 21: the model's eye width (helper i21-timing)
+
+- **The short-channel check's eye width was not the receiver's.** Its deck clocks the two
+  track-and-holds on the bench's fixed phases; 6 ps after one holds (the th clocks' 50 %
+  points), the other starts tracking and its hold capacitor, at the bit before's value, pulls
+  the buffer output by up to 0.35 of the step between the two bits (13 ps after the hold, at
+  tt). The buffer output's eye over delays is cut there: 17 ps open at the bench channel at tt,
+  where the held values over ten clock phases are open 63.0 ps (helper run i21-timing ph).
+  Cause: a fixed clock puts the glitch at one phase of the eye, where a receiver holding at
+  that phase has already held. Fix: the blocks bench's width check (bench/reach_frontend.py
+  static_run, phase_eye_check) reads the eye of th a's node with th a tracking throughout (its
+  chain's input held at vdd), within 0.5 ps of the ten phases; the short-channel check keeps
+  its clocked deck, its widths named as the fixed clock's.
+- **A deck with no periodic source stopped.** static_run's first form (the chains' inputs DC)
+  stopped with "Timestep too small" at 1.08 ns at tt, also with a 2 ps maximum step and with
+  the held nodes tied to vdd/2 through 100 kohm. Cause: not found (a breakpoint of the
+  lossless T lines, by its time); the clocked decks never met it. Fix: an unconnected PULSE
+  source of the clock's timing keeps the clock's breakpoints in the run.
+
+## The comparators' noise measured, not assumed (issue 21 item 2, helper i21-noise)
+
+Figures from the blocks bench at tt, ss and ff (helper i21-noise runs blocks_tt, blocks_ss,
+blocks_ff: `signoff sim signoff/rafter.toml blocks --corner C` on the tree of this work) and
+from the helper's scratch runs (dev/cn_t30, dev/cn_t80, dev/cn_zero, dev/fn2 at tt).
+
+- **The analytic comparator noise was 29 to 44 % above the measured one.** noise_estimate()
+  (gamma 1, the gm averaged over the integration window, the regeneration left out) gave
+  4.94 / 5.86 / 4.41 mV rms at tt / ss / ff on these circuits; the seeded transient of bank a's
+  seven comparators (fit_cnoise: each core and precharge device's drain noise from its own
+  .noise at the bias of the integration window or of the precharge, probit of P(1) over 560
+  decisions) gives 3.43 / 4.07 / 3.45 mV (95 %: 2.82-4.04 / 3.30-4.84 / 2.86-4.04). The BSIM-CMG
+  drain noise of a 4-fin input device in saturation is near 4 kT gm (a scratch .noise at tt,
+  Vgs 0.35 V, Vds 0.3 V: 6.36e-24 A^2/Hz against 4 kT gm = 6.01e-24 at 0.366 mS, gamma 1.06),
+  so gamma 1 is not what overstates the estimate; which of the estimate's
+  other terms (the integration capacitance from the charge, the reset's kT/C through the
+  integration gain) carries the difference was not separated. Fix: the model takes the
+  measured figure; the estimate is printed beside it (fit_noise_comp_estimate_mv).
+- **The buffer output's noise integrated to 1 THz was 1.65 mV at tt**, against the review's
+  1.05 mV: the buffer output has a wideband tail (about 2 nV/rtHz at 100 GHz, 1 nV/rtHz at
+  1 THz: the th switches' resistance seen through the hold capacitors, over the small
+  capacitance of the output node), which the hold does not pass to the held value. Fix: the
+  ADC input's noise (noise_in_measured) is the buffer output's PSD weighted by the tracking
+  th's own transfer |h_th / h_th(DC)|^2 (an AC of the same deck; -3 dB near 56 GHz at tt):
+  0.833 / 0.789 / 0.897 mV at tt / ss / ff, under the specification's 1 mV.
+- **400 decisions a comparator did not fit the CPU budget.** The seeded sources' 1 ps
+  breakpoints put about 250 time points in each 6 GHz cycle (ngspice shortens the step after
+  each breakpoint), 1.6 to 1.9 CPU s a cycle for the seven comparators (152 CPU s for 80 cycles
+  at tt alone, 219 to 248 CPU s in the blocks bench under the machine's load), so 400 cycles
+  would take 10 to 15 CPU minutes a fit. Taken: 80 cycles (560 decisions), each sigma within
+  about -35 / +55 % and the bank's rms within about +-18 % (95 %), printed with every fit, and
+  the row's error rate again with noise_comp at its interval's upper end
+  (log10_ber_noise_comp_hi: -12.62 at ff, run blocks_ff2, against the row's -13.38). Not tried: a 2 ps sample step (250 GHz), levels placed where a
+  decision tells most about sigma (|z| near 1.6), a second, adaptive pass.
+- A control with every source scaled to 0 (dev/cn_zero, 40 cycles) gave decisions that did not
+  overlap (comparator a1's 0s all below 14.27 mV, its 1s above 15.83 mV, one grid step apart):
+  the spread the probit reads comes from the sources.
+
+## The comparator noise deck's cost (issue 21 item 2, continued; helper i21-cnoise2)
+
+Figures from the helper's scratch runs at tt (build folder c2: cn_e1, cn_e2, cn_x1, cn_x2,
+cn_x3, cn_r1, cn_r2; bench/fit_decks.py comparator_noise on the tt fit's data of helper
+i21-noise's dev/prep_tt, seed 21, the same inputs) and the blocks bench at tt, ss, ff (runs
+cn2_blocks_tt, cn2_blocks_ss, cn2_blocks_ff, cn2_blocks_ff2: `RAFTER_FIT_JOBS=2 signoff sim signoff/rafter.toml
+blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss / _ff.
+
+- **fit_cnoise took 219 to 248 CPU s a fit** (1.9 CPU s a cycle at best), over the 90 CPU s
+  aimed at, about 37 CPU minutes over CI's ten fits. Cause: ngspice's rusage (run cn_r2, the
+  deck as it was, 20 cycles): 252 time points and about 760 Newton iterations a cycle, the
+  matrix load 90 % of the time (2.5 to 4 ms an iteration: the seven comparators' 287 BSIM-CMG
+  devices; the PWL sources' own cost is small: without them, run cn_r1, 3.5 ms an iteration
+  against 3.3). Each 1 ps sample is a breakpoint, after which ngspice's first step is a tenth of
+  the distance to the next one: about 4 points a sample, 170 of the 252 points in the 37 ps
+  that the sources run; the rest of the cycle at the 2 ps largest step (the noise-free deck
+  alone, cn_r1: 102 points a cycle). Besides, the gates' E TABLE sources were XSPICE 'A'
+  devices, which lower trtol from 7 to 1 for the whole circuit (no effect here: the same 560
+  decisions and 20132 time points with B sources, cn_e1 against dev/cn_t80).
+  Fix (bench/fit_decks.py, each at tt, seed 21, 80 cycles): 2 ps samples (13405 points against
+  20132; noise_comp 3.327 (2.714-3.940) against 3.430 (2.823-4.036) mV, cn_e2 against cn_e1),
+  the core sources 8 ps into the regeneration instead of 15 (12586 points, 38702 iterations;
+  3.417 (2.804-4.030), cn_x1; 8 ps is 3.3 / 2.3 regeneration time constants at tt / ss), the
+  gates as B sources. Iterations a decision: about 36 % fewer (484 a cycle against about 760).
+  Measured and not taken: a 4 ps largest step (10018 points, 33045 iterations, the same 560
+  decisions at tt, cn_x3 against cn_x1) stopped at ff at "timestep too small" on the bias node
+  iref 226 ps in (blocks run cn2_blocks_ff, which therefore gave no figures), as 8 ps did at tt
+  (cn_x2). The blocks runs cn2_blocks_tt and cn2_blocks_ss ran with the 4 ps step (fit_cnoise
+  153.1 / 112.7 CPU s, against 221.9 / 221.8 before); at tt their decisions are those of the
+  2 ps step (cn_x3 against cn_x1: noise_comp 3.417 either way); at ss not checked (a run's
+  folder goes with the next signoff sim of the bench). cn2_blocks_ff2 ran the deck as
+  committed: fit_cnoise 142.7 CPU s at ff (219.1 and 248.3 before), noise_comp 3.439
+  (2.855-4.024) mV against 3.451, log10_ber -13.40 (with noise_comp at its interval's upper end
+  -12.65, against -13.38 and -12.62), the blocks bench 14.3 CPU minutes.
+  Not met: 90 CPU s a fit (161 CPU s at tt in cn_x1 on this machine, shared by three helpers
+  and the lead's lanes; about 97 at run dev/cn_t80's 2.5 ms an iteration), so the count stays at
+  80 cycles (560 decisions) and the interval does not narrow (160 cycles would take about 195 to
+  320 CPU s). Not tried: levels where a decision tells most about sigma (|z| near 1.6), a
+  shorter precharge window (it covers 2 time constants of the precharged node, 98 % of its
+  kT/C), a largest step between 2 and 4 ps, the noise deck split in two beside each other (no
+  CPU saved, only wall time).
+- **The 2 ps samples under-state the noise by a few per cent more than 1 ps did.** Linear
+  interpolation shapes the samples' PSD as sinc^4(f dt); over a 6.2 ps integration window that
+  keeps 85 to 87 % of the variance of white noise of the same PSD at 2 ps and 92 to 96 % at
+  1 ps (a sharp or a half-sine window; an RC node of 6.6 ps 87 / 93 %; numerical, random
+  alignment): sigma 7 to 8 % under white noise's at 2 ps, 3 to 5 % under 1 ps's, against a
+  95 % interval of about +-18 % that cannot resolve it (measured -3.0 %, cn_e2 against cn_e1).
+  The condition set for 2 ps (the window's 1/(2 T_int), 81 GHz at tt, far below the samples'
+  Nyquist frequency, 250 GHz) holds by a factor of three only. Kept: 2 ps, the bias named in
+  NOISE_DT's comment, the docstring and signoff/pending; 1 ps with the other two changes would
+  cost, by an estimate not run, about 36 % more time points (about 170 a cycle against 125).
+  (The earlier comment's -0.28 dB at 50 GHz and -1.2 dB at 100 GHz for 1 ps were 2 ps's
+  figures; 1 ps's are -0.07 and -0.29 dB.)
+- **log10_ber at tt moved from -42.35 to -21.54** (limit -12) with noise_comp 3.430 -> 3.417 mV:
+  the logic's training on the refitted model ended one trim code apart (trim_6 14 for 15) with
+  other taps (h1 0.078 / h2 0.420 codes against 0.089 / 0.452), and the statistical eye's best
+  phase moved with the timing window (timing_margin_ps 57.9 against 63.2); at ss -21.65 against
+  -24.16 (noise_comp 4.463 against 4.074 mV), at ff -13.40 against -13.38. The row's figure
+  depends on the training's outcome by far more than on the noise figure's last digits. The
+  only input of the bench that differs is the fit's noise_comp, with which the logic trains on
+  the model (the training's own noise); not traced further.
+
+## The trim's reach at 5 sigma (issue 21 item 1, helper i21-trim)
+
+- **The trim reached 4.4 to 4.5 sigma, not 5 (issues 14 and 21).** On issue 20's circuits the
+  least reach at the nearer end over the mismatch bench's 112 was 96.9 / 97.0 / 98.6 mV,
+  4.46 / 4.39 / 4.50 sigma (CI run of 2d4ed72). Cause: one 1-fin lvt device a side on DACs
+  from rail to rail, whose code-31 end sits 15 codes from code 16 (the code-0 end 16), with a
+  curve not steep enough at the ends for 5 sigma under the 8-code span that
+  tests/test_sampler.py allows (9 mV a code near code 16). Fix (spice/sa_comp.sp): a parallel
+  lvt + rvt pair, 1 fin each a side, on narrowed DACs. Measured with the DACs split evenly to
+  both rails (vtp = vdd (code + 5.5) / 42, 0.131 .. 0.869 vdd; commit e58fb50): the least reach 122.8 /
+  116.6 / 123.5 mV at tt / ss / ff (helper i21-trim runs mismatch-tt-1, mismatch-ss-1,
+  mismatch-ff-1), 5.66 / 5.28 / 5.64 sigma of the earlier sample's 21.7 / 22.1 / 21.9 mV,
+  7.20 / 6.77 / 7.24 of this sample's 17.0 to 17.2 mV; the trimmed offsets at most 4.15 /
+  4.25 / 4.20 mV, the trim step at the trims 6.3 to 6.7 mV, seed 1's 8-code span from code
+  16 55.5 / 58.5 mV at tt. The sample's sigma fell because the two added devices redraw
+  every comparator (bench/mismatch.py draws in instance order, 43 devices a comparator):
+  the same device weights (a fit of the 112 offsets at ss on their draws) give 17.5 mV on
+  the new draws and 22.4 mV on the old, 21.0 mV for the population; the reach in sigma of
+  the bench's own sample flatters the trim, and sa_comp.sp gives both. Taken: the same
+  pair on DACs with code 16 at their middle (vtp = vdd (code + 4.5) / 41, 0.110 .. 0.866
+  vdd), code 31's end where the split DAC's was: seed 1's fourteen at ss (the trim bench,
+  run trim-ss-2) reach 155.8 / 139.1 mV on average up / down, 127.55 mV at the least, against
+  145.0 / 138.0 and 126.49 on the split DAC (run trim-ss-1); the mismatch bench at ss (run
+  mismatch-ss-2, the only corner run on it): least 117.6 mV, 6.86 sigma of 17.13 mV (5.32 of
+  22.1), trimmed offsets at most 3.87 mV.
+- **Splitting the end resistor did not even the ends, and it moved code 16 off the middle.**
+  vtp = vdd (code + 1/2) / 32 (half a unit to each rail) moved 2 mV from the up end to the
+  down end at ss (seed 1's fourteen, scratch v1: 123.0 / 111.0 mV against 125.1 / 109.3):
+  the down end's shortfall is mostly the circuit's (every size tried had it, 4 to 16 mV),
+  not the DAC's half code. With the pair the split DAC put code 16 half a code (about 3 mV)
+  past the middle: the nominal comparator's code-16 point was -3.9 mV at tt, ss and ff
+  against tests/test_sampler.py's 4 mV, and bench/comp_margin.py's comp_regen deck (four
+  comparators at code 16, inputs +-1 and +-0.25 mV) had every input on one side of the
+  switching point: regen_tau_meta_ps -0.40 ps against regen_tau_ps 2.38 ps, and
+  tests/test_comp_margin.py failed. Fix: code 16 at the DACs' middle again, with code 31's
+  end kept where the split had it (code 0's end one code further).
+- **Stronger pairs put too much of the reach in the outer codes or coarsened the middle.**
+  Scratch runs of seed 1's fourteen at ss (sizes and figures in sa_comp.sp's comments): a 2-fin
+  rvt pair reached 146 mV at the least but with steps of 20 mV a code at the ends; the pairs
+  with an sram device bent the curve as much; a 2-fin lvt pair on narrowed DACs is nearly
+  linear, so that its 118.5 mV at the least (0.17 .. 0.83 vdd; 5.4 sigma of 22.1 mV) came with
+  a 63.5 mV 8-code span, 8.3 mV a code near code 16, against the taken pair's 6.2 at tt.
+- **The fit's search starts and bounds were the earlier trim's.** fit_decks.SP_START_MV (the
+  search starts at the nine codes) gave about 190 mV from code 0 to 31, the new trim about
+  296; a comparator's 4-code change from code 0 to 4 differs from the table's by up to
+  9.0 mV (TABLE_ERR was 12 mV from 8.6), one code moves the switching point by up to about
+  0.45 of the DAC outputs' change (DAC_SENS was 0.2), the mismatch bench's pass B searched
+  its ends +-15 mV where the reach differs by up to 19 mV from the mean, and dac_tau()
+  assumed the 100 kohm DACs. Fix: the table from the new trim's seed-1 mean curve at tt
+  (scratch v14-tt), TABLE_ERR 15 mV, DAC_SENS 0.5, pass B's ends +-31 mV (34 cycles a
+  comparator, 32 before), dac_tau() from DAC_R_PAR and DAC_C_GATES, which
+  tests/test_fit.py reads from sa_comp.sp.
+- **The planted trim fault would have left half the trim working.** With two trim devices a
+  side, tests/faults/trim_pair_gate.patch's one line (Ntr2's gate on vtp) leaves Ntr4 on
+  vtn. Fix: the patch re-made with the same deliberate bug on both N-side lines (Ntr2 and
+  Ntr4 copied from the P side's lines above them): trim_reach_mv -21.74 mV at tt, 14 of 14
+  trims dead (helper i21-trim run trim-fault-tt-21, the trim bench on a patched copy;
+  130.48 mV without it, run trim-tt-1).
+- **The sampler test's ramp ended where the new trim's ends begin.** tests/cases/sampler_trim.sp
+  ramped the input over +-150 mV; the nominal comparator's code-0 and code-31 points are now
+  about +-145 mV at tt and +-168 mV at ff. Fix: the ramp over +-200 mV in 100 periods (4 mV a
+  decision, as before), tests/test_sampler.py reading 100 decisions. On the taken DAC the
+  nominal comparator reads +160.1 / +56.1 / +0.1 / -59.9 / -143.9 mV at codes 0 / 8 / 16 /
+  24 / 31 at tt (an 8-code span of 60.0 mV against the test's 70) and +184.1 / +68.1 / +0.1 /
+  -67.9 / -167.9 mV at ff: a span of 68.0 mV, met with 2 mV to spare (the test runs at tt
+  unless RAFTER_SAMPLER_CORNERS names more corners).
