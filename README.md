@@ -3,7 +3,7 @@
 RAFTER is an open 12 GBd NRZ receiver slice for accelerator chips, on the predictive ASAP7
 7 nm models at 0.7 V. It takes a short twinax cable between boards (16 dB of loss at 6 GHz)
 and delivers the decisions of every bit, having trained itself: a 50 ohm termination, a
-transformer-feedback continuous-time equaliser, a resistively loaded buffer, two half-rate NMOS
+transformer-feedback continuous-time equaliser, a resistively loaded buffer, two half-rate CMOS
 track-and-holds, two 3-bit flash banks of trimmed StrongARM comparators, thermometer-to-Gray
 encoders and TSPC 1:4 demultiplexers on transistors (eight Gray codes at 1.5 GHz), then the
 logic in SystemVerilog (`rtl/rafter_core`: the codes to binary, 8:16, a loop-unrolled 2-tap DFE
@@ -40,21 +40,27 @@ open is in `signoff/pending`.
 
 ## Results
 
-The row table, the lane table, the margins and issue 20's section below are from the CI run of
-commit 2d4ed72 (`.ci/run` on a clean clone with an empty HOME, 2026-12-21, eight cores):
-`signoff run signoff/rafter.toml`, its `build/signoff/rafter/spec/table.md` as it was written,
-and the benches' command logs of each corner; every other figure names its run (some of them
-earlier CI runs on issue 14's circuits, so named). The verdict of that run was **SIGNOFF PASS** (spec 25 of 25 items, faults 4 of 4, lock
-2 of 2) and `.ci/run` exited 0 (598 pytest tests passed, 6 listed misses, signoff/pending's
-listed_test_misses): every row of the specification was met, the stretch row of the error-rate
-estimate among them (log10_ber -16.40 / -15.18 / -12.15 at tt / ss / ff, limit -12: ff is 0.15
-inside it, -13.01 before issue 20), and the rows that `signoff/rafter.toml` adds and the lead has
-not locked yet (the trim's reach, the TSPC stages' setup slack, the short flow bench's setup
+The row table, the lane table, the error rate, the comparator offsets and issue 21's section
+below are from the CI run of commit 42158c1 (`.ci/run` on a clean clone with an empty HOME,
+2026-12-21, eight cores): `signoff run signoff/rafter.toml`, its
+`build/signoff/rafter/spec/table.md` as it was written, and the benches' command logs of each
+corner; every other figure names its run (issue 20's and issue 14's sections are from the CI run
+of 2d4ed72, on the same circuits but for issue 21's trim pair, and are so named). The verdict of
+that run was **SIGNOFF PASS** (spec 25 of 25 items, faults 4 of 4, lock 2 of 2) and `.ci/run`
+exited 0 (614 pytest tests passed, 6 listed misses, and one listed miss that passed:
+signoff/pending's listed_test_misses): every row of the specification was met, the stretch row
+of the error-rate estimate among them (log10_ber -36.31 / -20.82 / -14.12 at tt / ss / ff, limit
+-12, now with the comparators' noise measured in circuit: -16.40 / -15.18 / -12.15 in the CI run
+of 2d4ed72 with the analytic estimate), and the rows that `signoff/rafter.toml` adds and the lead
+has not locked yet (the trim's reach, the TSPC stages' setup slack, the short flow bench's setup
 slack). "Met on the schematic" means pre-layout for the transistors: no layout of the lane is
-extracted; the logic's rows are read from its routed layout with its parasitics. Issue 20
-changed the circuits under these figures (rx_buf's common-mode feedback, the track-and-hold as a
-transmission gate with 14 fF, the ladder's anchor at 0.48 vdd) and the fit (each comparator's
-threshold measured with its ladder live); the logic is issue 19's.
+extracted; the logic's rows are read from its routed layout with its parasitics. Issue 21
+changed sa_comp's trim pair (an lvt and an rvt device a side on narrowed DACs: the mismatch
+draws of every comparator moved with its two added devices, so seeds 1 to 8 are a new sample),
+the fit (the comparators' noise from a seeded transient-noise deck, the hold's and the ADC
+input's from .noise) and the blocks bench (the model's eye width over sampling phases at the
+bench channel and at a stub channel); the rest of the data path is issue 20's, the logic issue
+19's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,13 +69,13 @@ threshold measured with its ladder live); the logic is issue 19's.
 | PRBS7 bits compared after settling | at least 254 | 256 | bits | ss | 256 | 272 | met on the schematic |
 | Differential return loss of the transistor input, worst from 10 MHz to 6 GHz | at least 10 | 12.841 | dB | ff | 12.841 | 16.194 | met on the schematic |
 | Transistor equaliser gain at 6 GHz over its DC gain | at least 8 | 9.7668 | dB | ss | 9.7668 | 16.358 | met on the schematic |
-| Eye height at the buffer output before the DFE, differential, transistor lane | at least 40 | 98.755 | mV | ss | 98.755 | 115.47 | met on the schematic |
-| Worst comparator offset after trim, 10 mV sigma threshold mismatch on every comparator device | at most 10 | 4.5785 | mV | ff | 3.7456 | 4.5785 | met on the schematic |
-| Worst comparator offset before trim (printed) | no limit | 67.503 | mV | tt | 67.502 | 68.496 | measured on the schematic (stretch) |
+| Eye height at the buffer output before the DFE, differential, transistor lane | at least 40 | 98.754 | mV | ss | 98.754 | 115.47 | met on the schematic |
+| Worst comparator offset after trim, 10 mV sigma threshold mismatch on every comparator device | at most 10 | 4.3986 | mV | ff | 3.6473 | 4.3986 | met on the schematic |
+| Worst comparator offset before trim (printed) | no limit | 41.517 | mV | tt | 41.511 | 42.485 | measured on the schematic (stretch) |
 | Comparators drawn by the mismatch bench (the 14 of the lane, 8 fixed seeds) | at least 112 | 112 | comparators | tt | 112 | 112 | met on the schematic |
-| Energy per bit of the transistor data path, clock buffers included | at most 1.1 | 0.14165 | pJ/bit | tt | 0.14165 | 0.14165 | met on the schematic |
+| Energy per bit of the transistor data path, clock buffers included | at most 1.1 | 0.14312 | pJ/bit | tt | 0.14312 | 0.14312 | met on the schematic |
 | 750 MHz word clocks from reset to trained (offset calibration and DFE adaptation), the logic on the model | at most 150000 | 6724 | word clocks | tt | 6724 | 6724 | met on the schematic |
-| IBIS-AMI model against the transistor lane, eye height at the buffer output | at most 20 | 10.986 | % | tt | 1.2975 | 10.986 | met on the schematic |
+| IBIS-AMI model against the transistor lane, eye height at the buffer output | at most 20 | 10.986 | % | tt | 1.2962 | 10.986 | met on the schematic |
 | Python budget of the equaliser against ngspice AC of the transistors, worst from 100 MHz to 6 GHz | at most 1 | 0.055711 | dB | tt | 0.042765 | 0.055711 | met on the schematic |
 | Feedback resistor over its stability minimum Rd Lf / (Lf - gm Rd M) | at least 1 | 4.9573 | ratio | ff | 4.9573 | 6.1077 | met on the schematic |
 | Stability maximum Lf (Rf - Rd) / (gm Rd Rf) of the mutual inductance over its value | at least 1 | 1.7737 | ratio | ff | 1.7737 | 2.3537 | met on the schematic |
@@ -78,15 +84,15 @@ threshold measured with its ladder live); the logic is issue 19's.
 | Worst setup slack of the logic after routing, slow library corner | at least 0 | 0.036381 | ns | tt | 0.036381 | 0.036381 | met |
 | Worst hold slack of the logic after routing, fast library corner | at least 0 | 0.014635 | ns | tt | 0.014635 | 0.014635 | met |
 | Router DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Estimated bit error rate from the model, 1 mV rms noise and 0.02 UI rms jitter, as log10 | at most -12 | -12.15 | log10 | ff | -16.397 | -12.15 | met on the schematic (stretch) |
+| Estimated bit error rate from the model, 1 mV rms noise and 0.02 UI rms jitter, as log10 | at most -12 | -14.125 | log10 | ff | -36.313 | -14.125 | met on the schematic (stretch) |
 | PRBS7 bit errors at the slow corner, track-and-holds and their clock buffers at doubled wire loads | at most 0 | 0 | bits | ss wire_th=2 | 0 | 0 | met on the schematic (stretch) |
-| Decision margin after the DFE at the slow corner, doubled wire loads | no limit | 40.02 | mV | ss wire_th=2 | 40.02 | 40.02 | measured on the schematic (stretch) |
-| Decision margin after the DFE, smallest over the compared bits | no limit | 37.091 | mV | tt | 37.091 | 45.81 | measured on the schematic (stretch) |
-| Width of the sampling-phase window with no error, the model fitted at the corner with the logic's taps | no limit | 57.292 | ps | tt | 49.479 | 57.292 | measured on the schematic (stretch) |
-| Width of the sampling-phase window with no error at the slow corner, doubled wire loads, from the model fitted there | no limit | 47.526 | ps | ss wire_th=2 | 47.526 | 47.526 | measured on the schematic (stretch) |
+| Decision margin after the DFE at the slow corner, doubled wire loads | no limit | 39.221 | mV | ss wire_th=2 | 39.221 | 39.221 | measured on the schematic (stretch) |
+| Decision margin after the DFE, smallest over the compared bits | no limit | 46.494 | mV | tt | 40.64 | 47.116 | measured on the schematic (stretch) |
+| Width of the sampling-phase window with no error, the model fitted at the corner with the logic's taps | no limit | 61.849 | ps | tt | 46.875 | 61.849 | measured on the schematic (stretch) |
+| Width of the sampling-phase window with no error at the slow corner, doubled wire loads, from the model fitted there | no limit | 48.177 | ps | ss wire_th=2 | 48.177 | 48.177 | measured on the schematic (stretch) |
 | Least hold slack of the TSPC stages of the divider and demultiplexers, in circuit | at least 15 | 15.517 | ps | ff | 15.517 | 25.299 | met on the schematic |
 | Least hold slack of the TSPC stages at the slow corner, doubled wire loads | at least 15 | 20.513 | ps | ss wire_th=2 | 20.513 | 20.513 | met on the schematic |
-| Least reach of the trim over the lane's 14 comparators (seed-1 mismatch, in circuit), at the nearer end of codes 0 and 31 from code 16 | at least 60 | 99.1 | mV | ss | 99.1 | 101.1 | met on the schematic |
+| Least reach of the trim over the lane's 14 comparators (seed-1 mismatch, in circuit), at the nearer end of codes 0 and 31 from code 16 | at least 60 | 127.79 | mV | ss | 127.79 | 136.81 | met on the schematic |
 | Least setup slack of the TSPC stages of the divider and demultiplexers, in circuit | at least 0 | 18.221 | ps | ff | 18.221 | 27.735 | met on the schematic |
 | Least setup slack of the TSPC stages at the slow corner, doubled wire loads | at least 0 | 29.557 | ps | ss wire_th=2 | 29.557 | 29.557 | met on the schematic |
 | Worst setup slack of the logic after synthesis and the floorplan (before placement, ideal clocks), slow library corner | at least 0 | 0.035086 | ns | tt | 0.035086 | 0.035086 | met |
@@ -96,15 +102,15 @@ the model, its fit and the training are the blocks part of the same run):
 
 | corner | errors | bits | eye_mv | model_eye_mv | model_eye_error_pct | margin_mv | margin_codes_mv | lsb_mv | energy_pj_bit | train_clocks | h1, h2, level (codes) | least squares of the model (codes) | log10_ber | cpu_s_per_bit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 272 | 115.5 | 102.8 | 11.0 | 37.1 | 34.6 | 36.0 | 0.142 | 6724 | 0.086, 0.374, 2.347 | 0.067, 0.365, 2.341 | -16.40 | 3.32 |
-| ss | 0 | 256 | 98.8 | 97.5 | 1.3 | 41.4 | 46.8 | 40.3 | 0.117 | 6724 | 0.053, 0.285, 2.204 | 0.038, 0.277, 2.195 | -15.18 | 3.31 |
-| ff | 0 | 256 | 106.5 | 103.2 | 3.1 | 45.8 | 54.6 | 31.6 | 0.178 | 6724 | 0.061, 0.290, 2.300 | 0.049, 0.301, 2.305 | -12.15 | 3.57 |
-| ss, wire_th = 2 | 0 | 256 | 98.4 | 97.2 | 1.1 | 40.0 | 47.0 | 40.3 | 0.118 | 6724 | 0.047, 0.286, 2.193 | 0.043, 0.277, 2.197 | -15.30 | 2.89 |
+| tt | 0 | 272 | 115.5 | 102.8 | 11.0 | 46.5 | 39.4 | 36.0 | 0.143 | 6724 | 0.079, 0.517, 2.356 | 0.080, 0.515, 2.350 | -36.31 | 2.73 |
+| ss | 0 | 256 | 98.8 | 97.5 | 1.3 | 40.6 | 46.4 | 40.3 | 0.118 | 6724 | 0.040, 0.308, 2.173 | 0.040, 0.303, 2.162 | -20.82 | 2.74 |
+| ff | 0 | 256 | 106.5 | 103.2 | 3.1 | 47.1 | 38.6 | 31.6 | 0.179 | 6724 | 0.063, 0.343, 2.257 | 0.053, 0.345, 2.246 | -14.12 | 2.70 |
+| ss, wire_th = 2 | 0 | 256 | 98.4 | 97.2 | 1.1 | 39.2 | 46.3 | 40.3 | 0.119 | 6724 | 0.041, 0.310, 2.182 | 0.041, 0.312, 2.174 | -20.97 | 2.63 |
 
 `errors` and `bits` are the logic's own PRBS7 checker's (the RTL in Verilator, taps frozen at
 what its training found on the corner's model) over the transistor lane's codes, with seed-1
 mismatch on every comparator device and the trims that the logic's calibration found on the
-model (tt: 19 16 18 13 18 22 14 21 20 12 13 18 19 16); Python counted the same errors and a
+model (tt: 18 16 20 17 12 16 13 16 15 13 20 17 20 17); Python counted the same errors and a
 Python DFE with the same taps made the same decisions, and the checker kept one unbroken lock.
 The least squares are the model's own fit of the codes against the decisions (the model's
 rafter_ls_taps, over the training's pattern): the logic's taps sit within 0.02 code of them
@@ -116,7 +122,9 @@ blocks benches sharing the eight cores; on the same machine the lane took 2.0 to
 bit in the CI run of f62e95b, when the flow was not yet built. At tt the model's eye is 11.0 %
 under the transistors' (3.1 % before issue 20; the row's limit is 20 %): the transmission gate's
 14 fF switching on and off the buffer output each half period is not in the model's front end,
-which is fitted with the two th static (signoff/pending, model_eye_tt_th; cause not traced).
+which is fitted with the two th static (signoff/pending, model_eye_tt_th; cause not traced); the
+other track-and-hold's track-onset glitch on the buffer output (issue 21's find, below) may lie
+in the window over which eye_mv is read, which was not checked (signoff/pending, lane_eye_glitch).
 
 ### The error rate from the model, and the model across channels
 
@@ -125,26 +133,32 @@ model's statistical eye (`model/stat_eye.py`, its equations in its docstring) at
 sampling phase with the logic's taps and trims: the noise-free periodic buffer output of PRBS7
 (two periods, so that each bank sees every bit), 1 mV rms at the ADC input and 0.02 UI rms
 Gaussian jitter on the sampling clock (summed over the whole UI), each comparator's level at
-its trim and its own noise with the hold's (no bubbles: a neighbour is a ladder step, about
-7 sigma, away), the logic's DFE rule on codes with its history carried as a Markov chain (the
+its trim and its own noise with the hold's, both measured in the fit (issue 21, below; no
+bubbles: a neighbour is a ladder step, about 9 sigma, away), the logic's DFE rule on codes with its history carried as a Markov chain (the
 decisions before a bit are not taken as right: with h2 near half a code that undercounted the
 late edge's errors 1.5 times). It checks the estimate against the model's own time-domain run:
 at three phases where the bathtub says 1e-3 to 1e-2, GetWave with the same noise, jitter, trims
 and taps counts errors with its PRBS7 checker over enough bits for about 150, and the count
 must lie within 3 standard deviations (the count's variance from the same chain). From the CI
-run of 2d4ed72:
+run of 42158c1:
 
 | corner | log10 BER at the model's phase | that phase (ps) | noise at the held node (mV rms) | the bathtub's lowest: log10 BER, at phase (ps) | GetWave's checks: phase (ps), estimate (log10), bits, errors counted / expected, z | misses | CPU (s): estimate, checks |
 |---|---|---|---|---|---|---|---|
-| tt | -16.40 | 13.02 | 5.08 | -22.50, at 18.23 | -5.5, -1.99, 14566, 149 / 149, -0.04; -2.3, -2.98, 141644, 138 / 150, -1.00; 55.3, -2.00, 14821, 154 / 150, +0.43 | 0 | 8.5, 18.4 |
-| ss | -15.18 | 32.55 | 5.99 | -15.53, at 31.25 | 6.5, -1.97, 14001, 150 / 149, +0.10; 10.1, -3.03, 159750, 149 / 150, -0.08; 59.2, -2.02, 15573, 150 / 149, +0.06 | 0 | 8.5, 21.7 |
-| ff | -12.15 | 33.85 | 4.56 | -22.94, at 27.34 | -13.3, -1.99, 14535, 152 / 150, +0.24; -10.1, -2.98, 143183, 147 / 150, -0.25; 46.2, -1.95, 13262, 141 / 149, -0.75 | 0 | 8.4, 16.0 |
+| tt | -36.31 | 13.02 | 3.65 | -36.59, at 11.72 | -11.1, -2.03, 15866, 136 / 150, -1.03; -8.8, -3.08, 179035, 130 / 150, -1.55; 54.7, -1.96, 13549, 167 / 149, +1.17 | 0 | 7.7, 21.5 |
+| ss | -20.82 | 32.55 | 4.64 | -21.42, at 31.25 | 6.2, -1.97, 14016, 159 / 149, +0.89; 9.4, -3.01, 153112, 169 / 150, +1.60; 59.6, -2.01, 15325, 150 / 149, +0.06 | 0 | 7.3, 19.8 |
+| ff | -14.12 | 33.85 | 3.57 | -27.80, at 26.04 | -13.7, -1.99, 14488, 160 / 150, +1.07; -10.4, -2.97, 140546, 160 / 150, +0.86; 46.2, -2.05, 16571, 163 / 149, +1.24 | 0 | 7.1, 15.6 |
 
-The figure judged is the blocks bench's (the lane bench's blocks part printed -16.40 / -15.18 /
--12.15 / -15.30 at tt / ss / ff / ss with doubled wires). At ff the model's phase (the best of
-Init's linear eye, 33.85 ps) lies 6.5 ps from the bathtub's lowest (-22.94 there): -12.15 at ff is the row's worst, 0.15
-decade inside the limit (-13.01 in the CI run of 15e1467, on issue 14's circuits: issue 20's buffer
-and track-and-hold moved ff's eye and the model's phase; the cause at ff was not traced further).
+The figure judged is the blocks bench's (the lane bench's blocks part printed -36.31 / -20.82 /
+-14.12 / -20.97 at tt / ss / ff / ss with doubled wires). The noise at the held node is now
+3.57 to 4.64 mV rms against 4.56 to 5.99 in the CI run of 2d4ed72: the comparators' noise
+measured in circuit is 24 to 30 % under the analytic estimate that the model carried before
+(issue 21's section). At ff the model's phase (the best of Init's linear eye, 33.85 ps) lies
+7.8 ps from the bathtub's lowest (-27.80 there): -14.12 at ff is the row's worst, 2.1 decades
+inside the limit; with the comparators' noise at the top of its 95 % interval it is -13.33
+(log10_ber_noise_comp_hi). How far the figure moves with the training's outcome: at tt helper
+i21-noise's and helper i21-cnoise2's blocks runs gave -42.35 and -21.54 with noise_comp 3.430 and
+3.417 mV (the training ended one trim code apart, with other taps; doc/failures.md, issue 21),
+this run -36.31 with 3.450 mV.
 The bathtub is the tt run's (`doc/bathtub_tt.png`, the blocks bench's plot at tt in that run).
 
 ![the model's bathtub at tt](doc/bathtub_tt.png)
@@ -160,12 +174,12 @@ at a short channel (2 of the bench channel's 20 sections, 1.6 dB) beside the mod
 
 | corner | transistors' eye (mV) | the model's eye (mV): with the bank / linear ctle | error (%): with the bank / linear | eye width: transistors / model (ps) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 173.6 | 157.2 / 141.1 | -9.5 / -18.8 | 76.5 / 71.0 | 14.8 |
-| ss | 149.3 | 139.5 / 46.2 | -6.5 / -69.0 | 53.5 / 41.0 | 14.3 |
-| ff | 240.8 | 231.6 / 166.9 | -3.8 / -30.7 | 75.0 / 72.5 | 15.6 |
+| tt | 172.2 | 157.6 / 143.1 | -8.5 / -16.9 | 73.5 / 70.5 | 12.7 |
+| ss | 142.0 | 144.4 / 60.1 | +1.7 / -57.7 | 55.5 / 44.0 | 13.4 |
+| ff | 223.7 | 213.4 / 156.4 | -4.6 / -30.1 | 73.0 / 72.5 | 16.6 |
 
 (`eye_short_mv`, `model_eye_short_mv`, `model_eye_short_error_pct`, the widths and the linear
-ctle's figures, from the blocks bench of each corner in that run; the transistors' deck is the
+ctle's figures, from the blocks bench of each corner in the CI run of 42158c1; the transistors' deck is the
 front end with the two track-and-holds and their clock chains, 163 bits.)
 
 Longer sweeps, outside CI, are make targets with their runs recorded: `make reach-frontend`
@@ -191,8 +205,8 @@ sections and an open 25 ps stub, -3.6 dB at 6 GHz): `eye_bench_held_mv`, `eye_be
 transistors), `channel_hard_sdd21_6g_db`, about 30 CPU s a corner. Over sampling phases the
 model is not wider than the transistors: the blocks bench printed model_eye_width_error_ps -0.5
 / 0.0 / -1.0 ps, model_eye_hard_width_error_ps -2.5 / -3.0 / 0.0 ps and
-model_eye_hard_error_pct 3.7 / 12.4 / 22.0 % at tt / ss / ff (helper runs i21-timing blocks_tt,
-blocks_ss, blocks_ff; `doc/reach.md`), and at the impedance step (`channel_step`, not in CI)
+model_eye_hard_error_pct 3.7 / 12.4 / 22.0 % at tt / ss / ff (the CI run of 42158c1; the same
+figures as helper i21-timing's runs blocks_tt, blocks_ss, blocks_ff; `doc/reach.md`), and at the impedance step (`channel_step`, not in CI)
 the model is 4 to 8 ps narrower; the rest is the equaliser's large-signal bank (the model's
 buffer on the transistors' ctle output is within 0.5 ps); the hold's aperture and bandwidth
 move the width by less than 0.5 ps, and its kick-back comes after the hold, so none was added
@@ -200,21 +214,21 @@ to the model (`signoff/pending`, model_short_channel, model_width_step_channel).
 
 ### Comparator offsets (the mismatch bench)
 
-The 14 comparators of the lane at seeds 1 to 8 (10 mV sigma `delvtrand` on each of the 41
+The 14 comparators of the lane at seeds 1 to 8 (10 mV sigma `delvtrand` on each of the 43
 devices of every comparator, numpy `default_rng(seed)`, seed 1 the lane's), clocked as in the
 lane with the ladders in calibration; the offset is the differential input at which a
 comparator decides 1 and 0 equally often, before trim at code 16 and after the trim that the
 logic's calibration (the RTL in Verilator) found on the model built from that seed's own
-switching points (`bench/mismatch_bench.py`). From the CI run of 2d4ed72 (issue 20's circuits):
+switching points (`bench/mismatch_bench.py`). From the CI run of 42158c1 (issue 21's trim pair):
 
-| corner | comparators | before trim: worst / sigma / mean (mV) | after trim: worst / sigma / mean (mV) | trim step (mV, mean) | worst residual (trim steps) | over half a step | calibration failures | the trim's least reach, nearer end: mV / sigma | mean reach up / down (mV) | CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 112 | 67.5 / 21.72 / -0.98 | 4.22 / 2.09 / -0.35 | 6.55 | 0.60 | 6 | 0 | 96.9 / 4.46 | 124.6 / 114.1 | 21.0 |
-| ss | 112 | 68.5 / 22.12 / -0.83 | 3.75 / 1.95 / 0.04 | 6.36 | 0.60 | 4 | 0 | 97.0 / 4.39 | 125.2 / 113.9 | 21.3 |
-| ff | 112 | 67.5 / 21.89 / -0.89 | 4.58 / 2.17 / 0.06 | 6.86 | 0.60 | 11 | 0 | 98.6 / 4.50 | 126.6 / 115.3 | 20.9 |
+| corner | comparators | before trim: worst / sigma / mean (mV) | after trim: worst / sigma / mean (mV) | trim step (mV, mean) | worst residual (trim steps) | over half a step | calibration failures | the trim's least reach, nearer end: mV / sigma | mean reach up / down (mV) | beyond the trim: comparators / lanes | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 112 | 41.5 / 16.89 / -0.41 | 3.75 / 1.98 / -0.16 | 6.44 | 0.58 | 6 | 0 | 123.7 / 7.32 | 161.0 / 147.1 | 1.6e-15 / 2.2e-14 | 19.0 |
+| ss | 112 | 42.5 / 17.13 / -0.48 | 3.65 / 1.98 / -0.08 | 6.43 | 0.60 | 8 | 0 | 117.6 / 6.86 | 154.0 / 140.9 | 4.1e-14 / 5.7e-13 | 19.2 |
+| ff | 112 | 41.5 / 16.93 / -0.43 | 4.40 / 2.03 / -0.44 | 6.85 | 0.70 | 4 | 0 | 125.8 / 7.43 | 165.7 / 150.9 | 5.8e-16 / 8.1e-15 | 14.6 |
 
 The residual is |offset after trim| over the step of the comparator's own curve at its code;
-0.5 would mean every trim is the code nearest zero on the transistor's curve. 4 to 11 of the
+0.5 would mean every trim is the code nearest zero on the transistor's curve. 4 to 8 of the
 112 sit beyond half a step: the calibration votes over the model's comparator noise and takes
 the nearer of the two codes that bracket the toggling point by that vote. Seed 1's points are
 the fit's; seeds 2 to 8 are measured in static passes (issue 14): the offset at code 16 over
@@ -222,12 +236,21 @@ the fit's; seeds 2 to 8 are measured in static passes (issue 14): the offset at 
 seed's model then a curve through those points; a fine pass (+-0.125 mV) at each comparator's
 trim where it differs from the predicted code. The reach is the least, over the 112, of the
 trim's move from code 16 towards the comparator's own offset (code 31 or code 0), in mV and in
-sigma of the untrimmed offsets at that corner: 4.39 to 4.50 sigma, short of the 5 sigma that
-issue 14 asks (signoff/pending, trim_reach_5sigma). Issue 20's lower common mode at the
-comparators (the ladder at 0.48 vdd in calibration, the held signal at vdd/2) weakens the
-signal and reference pairs against the trim pair: the reach rose from 3.76 / 4.01 / 3.46 sigma
-(CI run of 15e1467) and the trim step from 4.70 / 5.44 / 4.35 mV, so the trimmed offsets are a
-little larger (3.32 / 3.53 / 3.15 mV worst then; the limit is 10 mV).
+sigma of the untrimmed offsets at that corner: 6.86 to 7.43 sigma of this sample (issue 21's
+aim 5). The sigma is the sample's: the two devices that issue 21 added to every comparator moved
+bench/mismatch.py's draws of all of them, and the new sample's untrimmed sigma came out 16.9 to
+17.1 mV against 21.7 to 22.1 mV before; a least-squares fit of the offsets on their draws (helper
+i21-trim, run mismatch-ss-1) gives 17.5 mV on the new draws, 22.4 mV on the old ones and about
+21.0 mV as the population's sigma, so against the earlier sample's sigma the reach is 5.70 /
+5.32 / 5.74 sigma at tt / ss / ff, still past 5 (spice/sa_comp.sp). The fractions beyond the
+trim (`trim_beyond_comparator_frac`, `trim_beyond_lane_frac`: each comparator's own measured
+reach, the untrimmed offsets Gaussian with zero mean and the bench's sigma, P = Q(up / sigma) +
+Q(down / sigma), a lane's fourteen as 1 - prod(1 - P) averaged over the seeds; the bench also
+prints them at the measured mean) are 1e-15 to 6e-13; with the earlier sigma about 2e-9 of
+comparators and 3e-8 of lanes at ss (computed by hand on the same reaches, helper i21-trim).
+Before issue 21 the reach was 4.39 to 4.50 sigma (one 1-fin lvt device a side on DACs from rail
+to rail, CI run of 2d4ed72); the trimmed offsets are as small as then (4.40 mV worst against
+4.58; the limit is 10 mV), the trim step 6.4 to 6.9 mV a code as then.
 
 ![comparator offsets before and after trim, tt](doc/offsets_tt.png)
 
@@ -246,26 +269,89 @@ the side of the right decision; the least over the counted bits (`bench/lane_mar
 timing margin is the width of the window of sampling phases with no error over the lane's bits
 (PRBS7 bits 24 to 327), swept on the model fitted at that corner and setting with the logic's
 trims and taps (the model's noise on at seed 1, a 0.651 ps grid), stepped out from the model's
-own phase until the first error on each side. From the CI run of 2d4ed72:
+own phase until the first error on each side. From the CI run of 42158c1:
 
 | figure | tt | ss | ff | ss, wire_th = 2 | moved at ss |
 |---|---|---|---|---|---|
-| decision margin at the comparators, over the integration window (mV) | 37.1 | 41.4 | 45.8 | 40.0 | -1.4 |
-| the same at the comparator clock's rise (margin_edge50_mv) / held 5 ps before, after (mV) | 37.7 / 38.7, 37.1 | 42.1 / 43.2, 41.2 | 46.5 / 49.2, 46.0 | 40.7 / 41.8, 39.8 | |
-| where: bit, bank, comparator; held / threshold (mV) | 254, a, 4; -35.9 / 1.2 | 267, b, 4; 43.0 / 1.6 | 145, b, 4; 48.7 / 2.9 | 267, b, 4; 41.6 / 1.6 | |
-| the DFE's variable in codes times the ladder step (mV; margin_mv before issue 14) | 34.6 | 46.8 | 54.6 | 47.0 | +0.2 |
-| timing margin (ps), noise on | 57.3 | 49.5 | 57.3 | 47.5 | -2.0 |
-| window, early / late of the model's phase (ps) | 15.6 / 41.7 | 25.4 / 24.1 | 45.6 / 11.7 | 23.4 / 24.1 | |
-| the lane's phase from the window's early / late edge (ps) | 9.6 / 47.7 | 28.8 / 20.6 | 44.2 / 13.1 | 27.9 / 19.6 | |
-| log10 BER from the model (blocks part) | -16.40 | -15.18 | -12.15 | -15.30 | -0.12 |
+| decision margin at the comparators, over the integration window (mV) | 46.5 | 40.6 | 47.1 | 39.2 | -1.4 |
+| the same at the comparator clock's rise (margin_edge50_mv) / held 5 ps before, after (mV) | 47.9 / 50.6, 46.3 | 41.1 / 42.0, 40.4 | 47.6 / 50.0, 47.4 | 39.6 / 40.6, 38.9 | |
+| where: bit, bank, comparator; held / threshold (mV) | 129, b, 3; -86.6 / -40.1 | 267, b, 4; 43.5 / 2.8 | 308, a, 4; -48.2 / -1.1 | 267, b, 4; 42.0 / 2.8 | |
+| the DFE's variable in codes times the ladder step (mV; margin_mv before issue 14) | 39.4 | 46.4 | 38.6 | 46.3 | -0.1 |
+| timing margin (ps), noise on | 61.8 | 46.9 | 59.2 | 48.2 | +1.3 |
+| window, early / late of the model's phase (ps) | 22.8 / 39.1 | 22.8 / 24.1 | 46.9 / 12.4 | 24.1 / 24.1 | |
+| the lane's phase from the window's early / late edge (ps) | 16.8 / 45.1 | 26.2 / 20.6 | 45.5 / 13.7 | 28.5 / 19.6 | |
+| the outer comparators' largest distance from the lane's code edge (mV) | 4.0 | 6.2 | 3.9 | 5.4 | |
+| log10 BER from the model (blocks part) | -36.31 | -20.82 | -14.12 | -20.97 | -0.15 |
 
-The least margin is comparator 4's (the DFE's middle threshold) at every setting. At tt it fell
-from 46.6 to 37.1 mV with issue 20's circuits: the transmission gate and its 14 fF hold the
-signal later, and the bench's fixed sampling phase now sits 9.6 ps from the early edge of the
-model's window (37.0 ps before); the phase interpolator and the CDR (the specification's last
-section) are what would move it. The doubled wire loads move the slow corner's decision margin
-by -1.4 mV and its window by -2.0 ps. The outer comparators (1, 2, 6, 7) now lie within 4.6 mV
-of the lane's code edges but for bank b's 1 and 7 (below; signoff/pending, model_outer_levels).
+The least margin is comparator 4's (the DFE's middle threshold) but at tt, where it is bank b's
+comparator 3 (the DFE's threshold after a 1, -40.1 mV). At tt it rose from 37.1 mV in the CI run
+of 2d4ed72 to 46.5 with issue 21's trim pair and refitted model (the training's taps and trims
+moved: h2 0.517 code against 0.374, and the bench's fixed sampling phase now sits 16.8 ps from
+the window's early edge, 9.6 then); the phase interpolator and the CDR (the specification's last
+section) are what would move the phase. The doubled wire loads move the slow corner's decision
+margin by -1.4 mV and its window by +1.3 ps. The outer comparators (1, 2, 6, 7) lie within 4.0 /
+6.2 / 3.9 / 5.4 mV of the lane's code edges (8.8 / 12.4 / 2.8 / 11.7 in the CI run of 2d4ed72;
+the aim is 3 mV: signoff/pending, model_outer_levels).
+
+### The trim's reach, the comparators' noise and the model's eye width (issue 21)
+
+Issue 21 asked for three figures that the error rate and the yield rest on. What was built:
+
+- **A trim that reaches past 5 sigma** (spice/sa_comp.sp, its sizes tried and their figures in
+  its comments): the trim pair is two 1-fin devices a side in parallel, an lvt and an rvt (the
+  rvt, in weak inversion near the middle, adds mostly at the ends), on DACs narrowed to 0.110 to
+  0.866 vdd with code 16 at vdd/2 (vtp = vdd (code + 4.5) / 41); the five bits, the ports and the
+  logic's calibration are unchanged. The mismatch bench prints the fractions of comparators and
+  of lanes beyond their trim (its docstring has the method).
+- **The comparators' noise measured** (bench/fit_decks.py fit_cnoise, in every fit): bank a's
+  seven comparators in circuit (seed-1 mismatch, ladder in calibration, the lane's clock chain),
+  each core and precharge device's drain noise from a .noise of the device at its bias (the
+  BSIM-CMG model's own noise, no assumed gamma) as seeded Gaussian PWL sources 2 ps apart,
+  inputs stepped over +-3 expected sigma about each comparator's switching point, 80 cycles (560
+  decisions, seed 21); each comparator's P(1) against its input fitted by a maximum-likelihood
+  probit, noise_comp the rms of the seven with a 95 % interval. The hold's noise is a .noise of
+  the track-and-hold in track mode (fit_hnoise), the ADC input's a .noise of the front end with
+  50 ohm a pad and both track-and-holds loaded, weighted by the tracking hold's response
+  (fit_fnoise). The model carries the measured noise_comp and noise_hold; the blocks bench
+  prints each one's provenance and, beside the row's figure (1 mV at the ADC input, the
+  specification's), the error rate with the measured input noise and with noise_comp at the top
+  of its interval. What the deck leaves out is in its docstring and in signoff/pending
+  (comp_noise_bias: one bias a device; comp_noise_count: 80 cycles, for the cost).
+- **The model's eye width against the transistors'** (bench/reach_frontend.py phase_eye_check,
+  bench/channel_hard.sp): the review's "model 8.5 to 16 ps wider" came from the transistor
+  deck's fixed clock, whose buffer-output eye the other track-and-hold's track-onset glitch cuts
+  after the hold; over sampling phases (th a tracking throughout, checked against ten clocked
+  decks within 0.5 ps) the widths agree. No model dynamics were added: the hold's aperture and
+  bandwidth, the kick-back and the buffer's bandwidth were each measured and none moves the
+  width by more than 0.5 ps (doc/reach.md).
+
+From the CI run of 42158c1 (the blocks bench at each corner; the mismatch and trim benches):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trim's least reach, nearer end: mismatch bench (mV / sigma of this sample / of the earlier 21.7, 22.1, 21.9 mV) | 123.7 / 7.32 / 5.70 | 117.6 / 6.86 / 5.32 | 125.8 / 7.43 / 5.74 |
+| trim's least reach of the lane's 14 (trim bench, mV) | 131.8 | 127.8 | 136.8 |
+| fraction beyond the trim: comparators / lanes (the bench's sigma) | 1.6e-15 / 2.2e-14 | 4.1e-14 / 5.7e-13 | 5.8e-16 / 8.1e-15 |
+| worst offset after trim (mV; limit 10) | 3.75 | 3.65 | 4.40 |
+| noise_comp, measured (mV rms; 95 % interval) / the analytic estimate | 3.45 (2.84 to 4.07) / 4.95 | 4.48 (3.71 to 5.25) / 5.90 | 3.37 (2.79 to 3.96) / 4.42 |
+| noise_hold from .noise / sqrt(kT/C) (mV rms) | 0.702 / 0.686 | 0.742 / 0.732 | 0.713 / 0.688 |
+| ADC input noise from .noise, at the buffer output (mV rms; the specification's figure 1) | 0.833 | 0.789 | 0.897 |
+| log10_ber (row a) / with the measured input noise / noise_comp at its interval's top | -36.31 / -37.02 / -27.98 | -20.82 / -21.05 / -17.03 | -14.12 / -14.16 / -13.33 |
+| fit_cnoise's CPU (s) | 120 | 133 | 116 |
+| bench channel over sampling phases: eye transistors / model (mV), width error (ps) | 104.6 / 100.3, -0.5 | 98.4 / 97.8, 0.0 | 105.7 / 101.8, -1.0 |
+| stub channel (-3.6 dB at 6 GHz): eye transistors / model (mV), height error (%), width error (ps) | 224.6 / 216.3, 3.7, -2.5 | 171.7 / 150.4, 12.4, -3.0 | 180.6 / 140.9, 22.0, 0.0 |
+
+Against the issue's aims: the reach past 5 sigma at every corner, against this sample's sigma and
+the earlier one's, with the trimmed offsets within the specification (met); the comparator noise
+measured with its provenance and log10_ber within -12 at every corner with it (met); the model's
+eye-width error within 5 ps at the bench channel and at the stub (met). Not met, listed in
+signoff/pending: at the impedance-step channel (not in CI) the model is 6.0 / 8.0 / 4.0 ps
+narrower than the transistors (model_width_step_channel, the equaliser's large-signal bank), and
+its eye height at the stub is 12.4 / 22.0 % low at ss / ff (model_hard_channel_height); the
+noise deck's count is 80 cycles, not the 400 first aimed at (comp_noise_count). The analytic
+estimate was 31 to 43 % above the measured noise (cause not traced; the device noise factor is
+about 1.06). The nominal comparator's 8-code span near code 16 in tests/test_sampler.py's ramp
+deck is 60.0 mV at tt and 68.0 at ff (helper i21-trim's runs) against the test's 70.
 
 ### The common mode, the references and the held node (issue 20)
 
@@ -597,11 +683,11 @@ tool the project needs and does not ship. `signoff run signoff/rafter.toml` runs
 its last line is the verdict, and only **SIGNOFF PASS** is signed off. While an item fails
 the verdict is SIGNOFF FAIL, or SIGNOFF OPEN when every failed item stands in
 `signoff/pending`, a row each with its reason and best figure; CI prints that list.
-The CI run of 2d4ed72 gave SIGNOFF PASS, every row met, the stretch rows among them. The release check (`signoff run signoff/rafter.toml --release`) was last run on
+The CI run of 42158c1 gave SIGNOFF PASS, every row met, the stretch rows among them. The release check (`signoff run signoff/rafter.toml --release`) was last run on
 4d1ff4c (SIGNOFF PASS, issue 14's circuits and logic) and was not run for issue 19's logic nor
-issue 20's circuits.
-The project's own rows of `signoff/pending` (CI's cost, the energy aims, the trim's reach, the
-kick-back and the finds of the work) stay open beside signoff's items. The configuration is
+issue 20's and 21's circuits.
+The project's own rows of `signoff/pending` (CI's cost, the energy aims, the kick-back, the
+model's outer levels and the finds of the work) stay open beside signoff's items. The configuration is
 `signoff/rafter.toml`; it includes `signoff/rafter.limits.toml`, an equal copy of the locked
 limits, and adds rows of its own that the lead has not locked yet: `trim_reach` (the trim
 bench), `synth_setup_slack` (the short flow bench), `tspc_setup_slack` and
@@ -619,11 +705,12 @@ against the transistors', ibis_input), the second trim transistor on the wrong D
 bench's reach, trim_reach; it was aimed at training, whose fault reran three fits), one
 speculative DFE threshold with h2's sign swapped (the logic bench), and the SDC's clock period
 written in ns where the kit's SDC is in ps (the short flow bench's setup slack,
-synth_setup_slack; it replaces the router fault, which reran the whole flow). In the CI run of 2d4ed72 each was caught: zin_error_pct
-145.5 / 151.8 / 126.3 % at tt / ss / ff; trim_reach_mv -14.1 / -15.7 / -16.1 (99.1 / 99.1 /
-101.1 without the fault); the logic bench's failures = 11 of 92 (22 in the CI run of 5c68c9b,
-on the fits of issue 14's circuits that the logic bench trains on); the short flow bench's
-setup slack -1.294 ns (+0.0351 without the fault). The faults' bench runs took 12.4 CPU
+synth_setup_slack; it replaces the router fault, which reran the whole flow). In the CI run of 42158c1 each was caught: zin_error_pct
+145.5 / 151.8 / 126.3 % at tt / ss / ff; trim_reach_mv -21.4 / -21.4 / -24.4 (131.8 / 127.8 /
+136.8 without the fault; the patch puts both of side N's trim devices, lvt and rvt, on the wrong
+DAC); the logic bench's failures = 20 of 92 (11 in the CI run of 2d4ed72: the logic bench trains
+on the committed fits, which issue 21 regenerated); the short flow bench's setup slack -1.294 ns
+(+0.0351 without the fault). The faults' bench runs took 12.0 CPU
 minutes (the router fault's run alone was 60.6 in the CI run of 15e1467).
 
 ## Use
@@ -650,7 +737,7 @@ corner from a sign-off run's report).
 CI (`.ci/run`) installs what it uses, makes the Python venv, runs `make test`, and prints the
 CPU minutes and wall time it took.
 
-Cost, measured in the CI run of 2d4ed72 on eight cores (each bench run's wall and CPU time from
+Cost, measured in the CI run of 42158c1 on eight cores (each bench run's wall and CPU time from
 `bench/timed.py`'s lines in its command log, which `.ci/run` prints; CPU is each run's own with
 every process it waited for; signoff starts the bench runs side by side, the lanes' fits run up
 to four decks at once, the mismatch and trim benches two, the flow's tools eight threads, and
@@ -658,26 +745,27 @@ pytest runs beside the sign-off):
 
 | bench or test | what | wall / CPU (minutes) |
 |---|---|---|
-| blocks (each of 3 corners) | front end AC, issue 14's and 20's block decks, channel check, the model's fit (with fit_live), model and Verilator builds, training, the timing-margin sweeps, the error rate with its three GetWave checks, the short-channel transistor front end | 13.6 to 13.7 / 11.5 to 13.2 |
-| lane (each of 4 settings) | the blocks part, then 328 bits of PRBS7 on the transistor lane (2.89 to 3.57 CPU s a bit) | 31.9 to 43.6 / 27.5 to 33.4 |
-| mismatch (each of 3 corners) | the seed-1 fit, static passes of seeds 2 to 8, each seed's model and the logic's calibration on it, the fine pass | 20.6 to 21.1 / 20.9 to 21.3 |
-| trim (each of 3 corners) | the trim's reach of the lane's 14 comparators at seed 1 (codes 0, 16, 31) | 3.4 / 1.9 to 2.1 |
+| blocks (each of 3 corners) | front end AC, issue 14's and 20's block decks, channel check, the model's fit (with fit_live and issue 21's noise decks fit_cnoise, fit_hnoise, fit_fnoise), model and Verilator builds, training, the timing-margin sweeps, the error rate with its three GetWave checks, the short-channel transistor front end, issue 21's eye over sampling phases at the bench and stub channels | 14.9 to 15.2 / 12.0 to 12.5 |
+| lane (each of 4 settings) | the blocks part, then 328 bits of PRBS7 on the transistor lane (2.63 to 2.74 CPU s a bit) | 26.0 to 37.0 / 22.7 to 27.8 |
+| mismatch (each of 3 corners) | the seed-1 fit, static passes of seeds 2 to 8, each seed's model and the logic's calibration on it, the fine pass | 13.4 to 19.6 / 14.6 to 19.2 |
+| trim (each of 3 corners) | the trim's reach of the lane's 14 comparators at seed 1 (codes 0, 16, 31) | 1.4 to 2.0 / 1.0 to 1.1 |
 | ibis (each of 3 corners) | ngspice AC of the transistor input, the file's input model against it, its passivity | 0.2 / 0.1 |
-| logic | the logic bench on the committed tt, ss, ff models (92 checks) | 2.3 / 1.4 |
-| flow | the logic bench's activity runs (RTL, and the routed netlist at zero delay), the OpenROAD flow of rtl/rafter_core and four sessions | 38.6 / 117.2 |
-| flow_syn | synthesis, the floorplan and one session at the slow library corner | 2.2 / 2.2 |
-| faults | the four planted faults, each rerunning its short bench at every setting it has (flow_syn 2.3, logic 1.2, ibis 0.4, trim 8.5 CPU minutes) | 12.4 CPU minutes in all |
-| pytest | tests/ (598 passed, 6 listed misses), beside the sign-off | 39.3 minutes wall, about 25 CPU minutes (the whole less the benches) |
-| whole CI | `.ci/run` | 58.8 minutes of wall time, 388.1 CPU minutes (user 381.2, system 6.8); the benches 361.9 of it |
+| logic | the logic bench on the committed tt, ss, ff models (92 checks) | 1.7 / 1.1 |
+| flow | the logic bench's activity runs (RTL, and the routed netlist at zero delay), the OpenROAD flow of rtl/rafter_core and four sessions | 31.6 / 98.9 |
+| flow_syn | synthesis, the floorplan and one session at the slow library corner | 1.5 / 1.5 |
+| faults | the four planted faults, each rerunning its short bench at every setting it has (flow_syn 2.3, logic 1.2, ibis 0.3, trim 8.2 CPU minutes) | 12.0 CPU minutes in all |
+| pytest | tests/ (614 passed, 6 listed misses, 1 listed miss passed), beside the sign-off | 34.9 minutes wall, about 23 CPU minutes (the whole less the benches) |
+| whole CI | `.ci/run` | 52.9 minutes of wall time, 335.1 CPU minutes (user 329.0, system 6.1); the benches 311.5 of it |
 
-CI is over its 150 CPU minutes (`signoff/pending`, ci_cost): 388.1 against 382.2 in the CI run
-of 5c68c9b. Issue 20 added fit_live to every fit (about 25 to 31 CPU s each, about ten fits),
-more devices in the lane (the transmission gates, the common-mode feedback) and the th
-margin deck's longer warm-up (36 UIs, for the common-mode loop); the flow took 117.2 CPU
-minutes against 133.2 (same logic; the CPU time of one run here grows with what shares the
-cores). The lane transients (about 75 CPU minutes), the flow (117), the mismatch bench (63)
-and the blocks parts of seven runs (about 85) are the cost; on a two-core machine CI would take
-over three hours against its two. The levers taken and measured are in ci_cost.
+CI is over its 150 CPU minutes (`signoff/pending`, ci_cost): 335.1 against 388.1 in the CI run
+of 2d4ed72. Issue 21 added the noise decks to every fit (fit_cnoise 116 to 133 CPU s, about ten
+fits) and the phase-eye decks to every blocks part (about 30 CPU s); the lanes' transients took
+2.63 to 2.74 CPU s a bit against 2.89 to 3.57, the mismatch bench 52.8 CPU minutes against 63.2
+and the flow 98.9 against 117.2 (same logic): the CPU time of one run here grows with what shares
+the cores, and this run's load was lower (cause not measured further). The lane transients
+(about 60 CPU minutes), the flow (99), the mismatch bench (53) and the blocks parts of seven runs
+(about 85) are the cost; on a two-core machine CI would take over two and a half hours against
+its two. The levers taken and measured are in ci_cost.
 
 ## Layout
 
