@@ -201,32 +201,24 @@ def blocks(ctx, figures):
     loop = corner_model(ctx, figures)
     # the comparator's regeneration and input load at the held common mode of this corner's
     # own circuit (the fit's fit_th), and the reference weights of the fit's fit_live
-    fig, prov = comp_margin.measure(os.path.join(ctx["dir"], "comp"), ctx["header"],
-                                    ctx["netlist"], loop["cm_hold"], loop["live"])
-    for k, v in fig.items():
-        figures[k] = v
-        out(k, v)
-    for line in prov:
-        say(line)
+    def emit(figs, prov):
+        for k, v in figs.items():
+            figures[k] = v
+            out(k, v)
+        for line in prov:
+            say(line)
+
+    emit(*comp_margin.measure(os.path.join(ctx["dir"], "comp"), ctx["header"],
+                              ctx["netlist"], loop["cm_hold"], loop["live"]))
     # the model just fitted against the transistors at a short channel (front end only), where
     # the review found its largest error (bench/reach_frontend.py)
     import reach_frontend
-    figs, prov = reach_frontend.short_channel(ctx, loop["ami"], loop["so"],
-                                              os.path.join(ctx["dir"], "short"))
-    for k, v in figs.items():
-        figures[k] = v
-        out(k, v)
-    for line in prov:
-        say(line)
+    emit(*reach_frontend.short_channel(ctx, loop["ami"], loop["so"],
+                                       os.path.join(ctx["dir"], "short")))
     # the model's eye width against the transistors' over sampling phases, at the bench channel
     # and at a harder one (bench/channel_hard.sp's stub), beside the heights (issue 21)
-    figs, prov = reach_frontend.phase_eye_check(ctx, loop["ami"], loop["so"],
-                                                os.path.join(ctx["dir"], "phase_eye"))
-    for k, v in figs.items():
-        figures[k] = v
-        out(k, v)
-    for line in prov:
-        say(line)
+    emit(*reach_frontend.phase_eye_check(ctx, loop["ami"], loop["so"],
+                                         os.path.join(ctx["dir"], "phase_eye")))
     return loop
 
 

@@ -89,6 +89,25 @@ def channel_file(path, n):
     return path
 
 
+def frontend_deck(ctx, run, tag, head, tx_sfx, channel, c_comp, bits, saves, tstop):
+    """The part that transistor_run's and static_run's decks share, after their own head
+    (title, includes, supply and the clock chains' inputs): the transmitter with its pattern
+    file (fit_decks._tx_copy, suffix tx_sfx), the channel .subckt channel from the pads' far
+    side, the bench reference current, the front end and the two th with their clock chains
+    from ck0 and ck180, the comparators as c_comp a side; saves (the node voltages read back),
+    the transient to tstop, the run. Returns read_tran's waves of saves."""
+    lines = list(head) + fit_decks._tx_copy(run, tx_sfx, bits)
+    lines += [f"Xtx txp txn 0 tx_driver{tx_sfx}", f"Xch txp txn padp padn 0 {channel}",
+              "Iref 0 iref dc 20u", *frontend.frontend_lines(vdd="vsup"),
+              *fit_decks.th_pair(ctx, ("bufp", "bufn"), "", "cka", "ckb", c_comp=c_comp,
+                                 chains=("ck0", "ck180")),
+              ".save " + " ".join(saves), fit_decks.GSHUNT,
+              f".tran {fit_decks.STEP} {tstop:.6e}",
+              ".control", "run", f"write {tag}.raw", ".endc", ".end", ""]
+    run.run(tag, "\n".join(lines))
+    return fit_decks.read_tran(run.path(f"{tag}.raw"), tstop, saves)
+
+
 def transistor_run(ctx, run, n, c_comp, bits):
     """One deck: transmitter, channel of n sections, front end and the two th with their clock
     chains (as fit_decks.pad_pulse's copies). Returns {t, pad, ctle, buf, cpu}: the
@@ -107,17 +126,9 @@ def transistor_run(ctx, run, n, c_comp, bits):
              f"{fit_decks.T_CK:.6e})",
              f"Vck180 ck180 0 PULSE(0 {{vdd}} {half:.6e} {te:.3e} {te:.3e} "
              f"{half - te:.6e} {fit_decks.T_CK:.6e})"]
-    lines += fit_decks._tx_copy(run, f"_n{n}", bits)      # a pattern file for each deck
-    lines += [f"Xtx txp txn 0 tx_driver_n{n}", f"Xch txp txn padp padn 0 reach_channel{n}",
-              "Iref 0 iref dc 20u", *frontend.frontend_lines(vdd="vsup"),
-              *fit_decks.th_pair(ctx, ("bufp", "bufn"), "", "cka", "ckb", c_comp=c_comp,
-                                 chains=("ck0", "ck180")),
-              ".save v(padp) v(padn) v(ctp) v(ctn) v(bufp) v(bufn)", fit_decks.GSHUNT,
-              f".tran {fit_decks.STEP} {tstop:.6e}",
-              ".control", "run", f"write {tag}.raw", ".endc", ".end", ""]
-    run.run(tag, "\n".join(lines))
-    w = fit_decks.read_tran(run.path(f"{tag}.raw"), tstop,
-                            ["v(padp)", "v(padn)", "v(ctp)", "v(ctn)", "v(bufp)", "v(bufn)"])
+    names = ["v(padp)", "v(padn)", "v(ctp)", "v(ctn)", "v(bufp)", "v(bufn)"]
+    w = frontend_deck(ctx, run, tag, lines, f"_n{n}", f"reach_channel{n}", c_comp, bits,
+                      names, tstop)
     return {"t": w["time"] - prbs.T0, "pad": w["v(padp)"] - w["v(padn)"],
             "ctle": w["v(ctp)"] - w["v(ctn)"], "buf": w["v(bufp)"] - w["v(bufn)"],
             "cpu": run.cpu[tag]}
@@ -164,17 +175,8 @@ def static_run(ctx, run, tag, subckt, c_comp, bits, chf=None):
              "* unconnected: keeps the clock's breakpoints (static_run's docstring)",
              f"Vkeep keep 0 PULSE(0 {{vdd}} 0 {te:.3e} {te:.3e} {half - te:.6e} "
              f"{fit_decks.T_CK:.6e})", "Rkeep keep 0 1k"]
-    lines += fit_decks._tx_copy(run, f"_{tag}", bits)
-    lines += [f"Xtx txp txn 0 tx_driver_{tag}", f"Xch txp txn padp padn 0 {subckt}",
-              "Iref 0 iref dc 20u", *frontend.frontend_lines(vdd="vsup"),
-              *fit_decks.th_pair(ctx, ("bufp", "bufn"), "", "cka", "ckb", c_comp=c_comp,
-                                 chains=("ck0", "ck180")),
-              ".save v(padp) v(padn) v(bufp) v(bufn) v(tha_p) v(tha_n)", fit_decks.GSHUNT,
-              f".tran {fit_decks.STEP} {tstop:.6e}",
-              ".control", "run", f"write {tag}.raw", ".endc", ".end", ""]
-    run.run(tag, "\n".join(lines))
     names = ["v(padp)", "v(padn)", "v(bufp)", "v(bufn)", "v(tha_p)", "v(tha_n)"]
-    w = fit_decks.read_tran(run.path(f"{tag}.raw"), tstop, names)
+    w = frontend_deck(ctx, run, tag, lines, f"_{tag}", subckt, c_comp, bits, names, tstop)
     return {"t": w["time"] - prbs.T0, "pad": w["v(padp)"] - w["v(padn)"],
             "buf": w["v(bufp)"] - w["v(bufn)"], "held": w["v(tha_p)"] - w["v(tha_n)"],
             "cpu": run.cpu[tag]}
