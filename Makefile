@@ -38,6 +38,10 @@ lane: $(STAMP)
 	cp $(LANE_DIR)/eye_tt.png doc/eye_tt.png
 	cp $(LANE_DIR)/training_tt.png doc/training_tt.png
 	cp $(LANE_DIR)/channel/channel_loss.png doc/channel_loss.png
+	@echo "== signoff sim's table: every row whose figure the lane bench prints, each judged at this run's one"
+	@echo "   setting (tt, wire_th = 1.0), the rows of the slow corner with doubled wires among them: their"
+	@echo "   'met' here is this setting's figure, not theirs; signoff run judges them at ss, wire_th = 2"
+	@echo "   (signoff/pending, sim_table_settings)"
 	cat build/signoff/rafter.sim.lane/spec/table.md
 
 behavioural: $(STAMP)
