@@ -61,9 +61,9 @@ must reach its stop time, else BenchError is raised. The decks, in the order the
              again over +-255.5 mV in fit_live3). The model's threshold of comparator k is
              sp_live_k - sp_cal_k(16): the ladder's r_k - r_(8-k) times the reference pair's
              weight, which is under 1 where the signal pair's gates sit at another common mode
-             than the ladder's (issue 20). Its CPU is printed (fit_live_cpu_s).
+             than the ladder's. Its CPU is printed (fit_live_cpu_s).
 
-  fit_cnoise the comparators' input-referred noise, measured (issue 21; comparator_noise()):
+  fit_cnoise the comparators' input-referred noise, measured (comparator_noise()):
              fit_cnoise_bias (comparator a4 at its switching point, noise-free: its devices'
              bias mid-integration and in precharge), fit_cnoise_psd (.noise of each core and
              precharge device alone at that bias: its drain-current PSD, the BSIM-CMG model's
@@ -156,10 +156,9 @@ TH_LEVELS_MV = [100, -60, 20, -140, 60, -100]
 # --- comparators
 TRIM_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 # Where the search starts at each code: the mean switching point of the 14 seed-1 comparators
-# at tt (mV), for issue 21's trim (sa_comp.sp: the lvt + rvt trim pair on the narrowed,
-# symmetric DACs), measured at static codes at fit_th's held common mode (helper i21-trim,
-# scratch run v15-tt: the 14 at each of TRIM_CODES, +-255.5 mV, bracketed to +-0.29 mV; the
-# table before it, 105.9 ... -84.8 mV, was the earlier trim's). Only the start of the search;
+# at tt (mV), for the trim of 42158c1 (sa_comp.sp: the lvt + rvt trim pair on the narrowed,
+# symmetric DACs), measured at static codes at fit_th's held common mode at 3524656 (the 14 at
+# each of TRIM_CODES, +-255.5 mV, bracketed to +-0.29 mV; the table before it, 105.9 ... -84.8 mV, was the earlier trim's). Only the start of the search;
 # each comparator's search carries its own offset from one code to the next.
 SP_START_MV = (164.8, 106.7, 61.2, 27.5, 2.2, -23.0, -56.5, -101.4, -143.1)
 # Steps of the successive approximation after each decision (mV; 0: no step).
@@ -169,9 +168,9 @@ SP_START_MV = (164.8, 106.7, 61.2, 27.5, 2.2, -23.0, -56.5, -101.4, -143.1)
 # Each later code starts from the previous code's result plus the change of SP_START_MV,
 # passed through an RC of the trim DACs' time constant (dac_tau()), so that the start follows
 # the switching point while the DACs settle; then +-7 mV (the offset moves by about 1 mV from
-# one code to the next: fit_comp at tt while it was built; with issue 21's wider trim a
+# one code to the next: fit_comp at tt while it was built; with 42158c1's wider trim a
 # comparator's 4-code change differs from the table's by up to 10.4 mV from code 0 to 4 and up
-# to 5.8 mV elsewhere, seed 1 at tt in v15-tt: a point that this misses is searched again at
+# to 5.8 mV elsewhere, seed 1 at tt, measured at 3524656: a point that this misses is searched again at
 # its static code, fit_comp2 / fit_comp3). The decisions made while the DACs
 # settle count too, their levels corrected by the measured settling (segment_pairs()).
 SAR_FIRST = (0, 32, 16, 8, 4, 2, 1, 0.5, 0.5, 0)
@@ -189,14 +188,14 @@ SP_MAX_ERROR = 1e-3             # every switching point is bracketed to +-1 mV (
                                 # correction's bound), or the fit fails
 TABLE_ERR = 15e-3               # the switching point's change from one code to the next differs
                                 # from SP_START_MV's by up to 10.4 mV (tt, codes 0 to 4, seed 1,
-                                # issue 21's trim: helper i21-trim scratch v15-tt; the mean
+                                # 42158c1's trim, measured at 3524656; the mean
                                 # change there about 3 mV less at ss than at tt) and by 8.6 mV with
                                 # the earlier trim (ss, codes 0 to 4): the first pass's bound
 NONLINEAR = 0.15                # while the DACs settle, the switching point is taken as the new
                                 # code's plus r times the change: the chord of the trim curve
                                 # over 4 codes. Its slope changes by up to 44 % from one 4-code
                                 # interval to the next (fit_comp at tt, the earlier trim; 35 %
-                                # with issue 21's, v15-tt's mean curve), which puts the chord
+                                # with 42158c1's, 3524656's mean curve), which puts the chord
                                 # about 6 % of the change off the curve; 15 % is allowed
 CORR_MAX = 2e-3                 # a decision counts while the bound of its DAC correction is
 CORR_MAX_FIRST = 2e-3           # under 2 mV (a looser pair only narrows the interval less)
@@ -204,10 +203,10 @@ DAC_SENS = 0.5                  # where no code changed before it (first code, s
                                 # decision's level is known to within DAC_SENS (|dvtp| + |dvtn|),
                                 # dvtp, dvtn how far the DAC outputs are from their values at the
                                 # same instant of the code's last cycle (the comparators'
-                                # kick-back on them builds up over the first cycles): with issue
-                                # 21's DACs one code moves vtp and vtn by vdd / 41 (17.1 mV at
-                                # tt) each, the switching point by 6.3 to 14.5 mV on seed 1's
-                                # mean curve (v15-tt; up to about 16 mV at a comparator's end
+                                # kick-back on them builds up over the first cycles): with
+                                # 42158c1's DACs one code moves vtp and vtn by vdd / 41 (17.1 mV
+                                # at tt) each, the switching point by 6.3 to 14.5 mV on seed 1's
+                                # mean curve (measured at 3524656; up to about 16 mV at a comparator's end
                                 # codes), 0.47 per volt of each at most (0.2 before it: 22 mV a
                                 # code, 4 to 7.5 mV, 0.17)
 CMP_TD = 20e-12                 # the ideal phase of the comparator decks rises at CMP_TD + n T
@@ -709,7 +708,7 @@ def pad_pulse(ctx, run, c_comp):
 # ---------------------------------------------------------------------------------------------
 # fit_th: track-and-hold gain, ladder taps, comparator quantities for the noise estimate
 # ---------------------------------------------------------------------------------------------
-# side P's trim devices are Ntr1 (lvt) and Ntr3 (rvt) in parallel (spice/sa_comp.sp, issue 21)
+# side P's trim devices are Ntr1 (lvt) and Ntr3 (rvt) in parallel (spice/sa_comp.sp)
 TH_OPVARS = [f"@n.xfb.xc4.{d}[{q}]" for d in ("nin1", "nrf1", "ntr1", "ntr3")
              for q in ("gm", "ids")]
 
@@ -904,7 +903,7 @@ def noise_estimate(ni, temp_c, gamma=1.0):
 
 
 # ---------------------------------------------------------------------------------------------
-# fit_cnoise: the comparators' input-referred noise, measured in circuit (issue 21)
+# fit_cnoise: the comparators' input-referred noise, measured in circuit
 # ---------------------------------------------------------------------------------------------
 # The StrongARM's own nets: a device whose drain and source both lie on these (or on a supply),
 # one of them on these, is a core device; a PMOS with its gate on the clock port is a precharge
@@ -925,8 +924,8 @@ NOISE_DT = 2e-12           # sample step of the seeded Gaussian PWL sources: whi
                            # of the same PSD (a half-sine or a sharp window; 96 to 92 % at 1 ps;
                            # an RC node of 6.6 ps 87 / 93 %; numerical, random alignment): a
                            # sigma 7 to 8 % under white noise's, 3 to 5 % under 1 ps's, low;
-                           # measured at tt, seed 21, 80 cycles, NOISE_REGEN 15 ps (helper
-                           # i21-cnoise2 runs c2/cn_e1, 1 ps, and c2/cn_e2, 2 ps): 3.430 (2.823-
+                           # measured at tt, seed 21, 80 cycles, NOISE_REGEN 15 ps (at 9b9fee2,
+                           # 1 ps against 2 ps): 3.430 (2.823-
                            # 4.036) against 3.327 (2.714-3.940) mV, -3.0 %, within either
                            # interval (which cannot tell the few per cent apart). 1 ps took 20132
                            # time points for 80 cycles, 2 ps 13405: each sample is a breakpoint,
@@ -935,12 +934,13 @@ NOISE_DT = 2e-12           # sample step of the seeded Gaussian PWL sources: whi
 NOISE_CYCLES = 80          # decisions of each comparator (the 7 of bank a in one deck: 560),
                            # not the 400 first aimed at nor the 160 aimed at next: the deck costs
                            # about 484 Newton iterations a cycle at tt (38702 for 80 cycles, 157
-                           # time points a cycle, helper i21-cnoise2 run c2/cn_x1; the deck
-                           # before, 1 ps samples and NOISE_REGEN 15 ps, about 760 and 252 points,
-                           # run c2/cn_r2 at 20 cycles), 2.5 to 4 ms of CPU each (the seven
-                           # comparators' 287 BSIM-CMG devices; 2.5 in helper i21-noise's run
-                           # dev/cn_t80, 4.2 in c2/cn_x1 on a machine shared by three helpers):
-                           # 161 CPU s in c2/cn_x1, about 97 at 2.5 ms, against the 90 CPU s
+                           # time points a cycle, measured at 9b9fee2; the deck before, 1 ps
+                           # samples and NOISE_REGEN 15 ps, about 760 and 252 points at 20
+                           # cycles, the same commit), 2.5 to 4 ms of CPU each (the seven
+                           # comparators' 287 BSIM-CMG devices; 2.5 at 155322b, 4.2 at 9b9fee2
+                           # on a machine shared by three other runs): 161 CPU s at 9b9fee2,
+                           # about 97 at 2.5 ms (72.0 / 80.7 / 76.2 CPU s at tt / ss / ff,
+                           # fit_cnoise_cpu_s, in the CI run of 15aedce), against the 90 CPU s
                            # aimed at, so the count stays at 80 (160 would take about 195 to
                            # 320); each sigma's 95 % interval is about -35 / +55 % wide, the
                            # bank's rms about +-18 % (printed with every fit)
@@ -955,22 +955,21 @@ NOISE_RESET_WIN = (-15e-12, 4e-12)  # the precharge devices' sources, about the 
 NOISE_REGEN = 8e-12        # the core devices' sources run from 3 ps before the rise until this
                            # long after the end of the integration window (fit_cnoise_bias, at
                            # each corner its own: 0.45 to 6.7 ps after the rise at tt, 0.55 to
-                           # 8.6 at ss, blocks bench fit_cnoise_win_*_ps, helper i21-cnoise2 runs
-                           # cn2_blocks_tt, cn2_blocks_ss), into the latch's regeneration (its
+                           # 8.6 at ss, blocks bench fit_cnoise_win_*_ps at tt and ss at
+                           # 9b9fee2), into the latch's regeneration (its
                            # time constant regen_tau_ps 2.46 / 3.47 ps at tt / ss, comp_margin's,
                            # the same runs): a noise 8 ps into it meets an imbalance e^(8/2.46) =
                            # 26 times its own at the window's end, so what is left out after it
                            # is about e^(-2 x 8 / 2.46) = 0.15 % of the variance a time
                            # constant's noise adds (1.0 % at ss's 3.47 ps); 15 ps before
-                           # (measured at tt: 3.327 mV at 15 ps, run c2/cn_e2, 3.417 (2.804-
-                           # 4.030) at 8 ps, c2/cn_x1, 2 ps samples each, +2.7 %, within either
+                           # (measured at tt at 9b9fee2: 3.327 mV at 15 ps, 3.417 (2.804-
+                           # 4.030) at 8 ps, 2 ps samples each, +2.7 %, within either
                            # interval; 13405 time points against 12586)
 NOISE_GATE_STEPS = 8       # the gates' tables: the clock at vdd * j / 8, j = 0..8
 # Measured and not taken: a 4 ps largest step for the noise deck (the fit's other transients
 # take their STEP, 2 ps, as this one does). At tt it gave the same 560 decisions with 10018 time
-# points against 12586 (helper i21-cnoise2 runs c2/cn_x3, c2/cn_x1), but at ff it stopped at
-# "timestep too small" on the bias node iref 226 ps in (run cn2_blocks_ff), as 8 ps did at tt
-# (c2/cn_x2).
+# points against 12586 (measured at 9b9fee2), but at ff it stopped at "timestep too small" on
+# the bias node iref 226 ps in (the blocks bench at ff, the same commit), as 8 ps did at tt.
 
 
 def sa_comp_text(netlist):
@@ -1165,8 +1164,8 @@ def gate_table(node, ck, volts, amp):
     ends. Not an E source's TABLE: ngspice makes that an XSPICE 'A' device, and any A device
     lowers the transient's trtol from 7 to 1 for the whole circuit (its log: "Reducing trtol to
     1 for xspice 'A' devices"), which the fit's other decks do not have (at tt, seed 21, 80
-    cycles with 1 ps samples: the same 560 decisions and 20132 time points either way, helper
-    i21-noise run dev/cn_t80 and helper i21-cnoise2 run c2/cn_e1)."""
+    cycles with 1 ps samples: the same 560 decisions and 20132 time points either way, measured
+    at 155322b and at 9b9fee2)."""
     lo, hi = volts[0], volts[-1]
     pts = ", ".join(f"{x:.6f}, {y:.6f}" for x, y in zip(volts, amp))
     return f"B{node} {node} 0 V=pwl(max({lo:.6f}, min({hi:.6f}, v({ck}))), {pts})"
@@ -1355,7 +1354,7 @@ def comparator_noise(ctx, run, cm, comp, sig_exp, n_cyc=NOISE_CYCLES, scale=None
     seven estimates, each within about -35 / +55 % at 80 decisions, stands above the bank by
     its count's noise as much as by its own: it is printed beside, not used).
 
-    A control (helper run i21-noise dev/cn_zero, tt, 40 cycles): with every source scaled to 0
+    A control (measured at 155322b, tt, 40 cycles): with every source scaled to 0
     the decisions did not overlap (probit_fit refused them: comparator a1's 0s all below
     14.27 mV, its 1s all above 15.83 mV, one grid step apart), so the spread that the fit reads
     is the sources', not the deck's (the input's order, the kick-back, the previous decision).
@@ -1462,7 +1461,7 @@ def comparator_noise(ctx, run, cm, comp, sig_exp, n_cyc=NOISE_CYCLES, scale=None
 
 
 # ---------------------------------------------------------------------------------------------
-# fit_hnoise, fit_fnoise: the hold's and the buffer's noise from .noise (issue 21)
+# fit_hnoise, fit_fnoise: the hold's and the buffer's noise from .noise
 # ---------------------------------------------------------------------------------------------
 NOISE_AC = (1e6, 1e12, 20)     # .noise from 1 MHz to 1 THz, 20 points a decade (the hold node's
                                # tracking bandwidth and the buffer's are some tens of GHz)
@@ -1590,7 +1589,7 @@ def sar_plan(codes, start_mv, nxt=SAR_NEXT, jump=None):
     return plan
 
 
-# The trim DACs of sa_comp.sp (issue 21): on each output (vtp, vtn) five binary-weighted bit
+# The trim DACs of sa_comp.sp (since 42158c1): on each output (vtp, vtn) five binary-weighted bit
 # resistors, 31 units of 1 / 3.2 Mohm, and 4.5 and 5.5 units to the rails (711.1 and 581.8
 # kohm), 41 units in all: 3.2 Mohm / 41 = 78.0 kohm in parallel (rscale); two trim gates on
 # the node (Ntr1 and Ntr3 on vtp, Ntr2 and Ntr4 on vtn: 1 fin each, about 0.07 fF each). tests/test_fit.py reads the
@@ -1603,7 +1602,7 @@ def dac_tau(hdr):
     """Time constant of a trim DAC output (sa_comp.sp): its resistors in parallel, DAC_R_PAR
     (rscale), into Cvtp 1 fF (cscale), the node's wire (cw) and the two trim gates on it
     (DAC_C_GATES). About 0.101 / 0.129 / 0.076 ns at tt/ss/ff (0.12 / 0.16 / 0.09 ns with the
-    100 kohm DACs and one trim gate before issue 21)."""
+    100 kohm DACs and one trim gate before 42158c1)."""
     return DAC_R_PAR * hdr["rscale"] * (1e-15 * hdr["cscale"] + hdr["cw"] + DAC_C_GATES)
 
 
@@ -1867,7 +1866,7 @@ def analyse_main(rec, comps, codes, plan):
 # A comparator whose main search ran out of its range with one kind of decision at both end
 # codes (dead_suspects()) has a trim that moves its switching point far less than the search's
 # start table (SP_START_MV: about 308 mV from code 0 to 31, 6 to 15 mV a code at tt; about 190
-# mV before issue 21's trim, on which the figures of this comment were measured): each of
+# mV before 42158c1's trim, on which the figures of this comment were measured): each of
 # its points would be searched again at static codes over +-255.5 mV. Under the trim fault
 # tests/faults/trim_pair_gate.patch all 126 points went there: 401.9 CPU s of comparator decks
 # at tt against 143.1 healthy (doc/failures.md). Such comparators are searched again in one
@@ -1875,7 +1874,7 @@ def analyse_main(rec, comps, codes, plan):
 # +-255.5 mV from 0 (SAR_DEAD_FIRST), each later one with SAR_NEXT from the point found before
 # it (a flat start: the search's own node carries the point), as the main deck does. Under the
 # fault the points moved by at most 4 mV from one code to the next (the blocks bench at tt on
-# the fault, helper fitshare, issue 14), inside SAR_NEXT's reach of 7 mV; a point that it does
+# the fault, measured at 9bef826), inside SAR_NEXT's reach of 7 mV; a point that it does
 # not bracket goes on to the searches at static codes. A trim whose end codes put the point
 # less than DEAD_SPAN apart is printed dead (a working trim: about 308 mV).
 SAR_DEAD_FIRST = (0, 128, 64, 32, 16, 8, 4, 2, 1, 0.5, 0.5, 0)
@@ -1972,18 +1971,18 @@ def comparators(ctx, run, cm):
 # (fit_th's cm_decide: its mean over comparator 4's integration window, 15 mV under cm_hold at
 # the clock's 50 % rise at tt: the held common mode falls while they integrate, and the
 # reference pair's weight rises as it nears the ladder's; at cm_hold the lane's outer
-# comparators switched 2 to 6 mV outside the thresholds, at cm_decide within 3.3 mV: helper
-# run scratch-cm on the lane run lane-base's waves, issue 20); a static search from fit_comp's
+# comparators switched 2 to 6 mV outside the thresholds, at cm_decide within 3.3 mV: measured
+# at bc84c38 on the waves of a lane run of its parent); a static search from fit_comp's
 # code-16 point plus LIVE_W0 times the ladder's own threshold r_k - r_(8-k) (fit_th's operating
 # point), +-64 mV (SAR_FIRST); a point it misses is searched again over +-255.5 mV (SAR_WIDE,
 # fit_live3). The model's threshold of comparator k is then sp_live_k - sp_cal_k(16): what the
-# live ladder adds to the switching point, the reference pair's weight in it (issue 20: the
+# live ladder adds to the switching point, the reference pair's weight in it (the
 # signal pair's gates sit at the held common mode, the reference pair's at the ladder's, so that
 # rp - rn moves the switching point by less than itself). sp_cal_k(16) is fit_comp's, at
-# cm_hold: at cm_decide the 14 code-16 points differ from those by -0.75 to +1.25 mV (scratch-cm
-# at tt), an error of the thresholds that a deck more (17 CPU s at tt) would take out; not run.
+# cm_hold: at cm_decide the 14 code-16 points differ from those by -0.75 to +1.25 mV (measured
+# at bc84c38, tt), an error of the thresholds that a deck more (17 CPU s at tt) would take out; not run.
 LIVE_W0 = 0.8        # the start's guess of the weight; SAR_FIRST's +-64 mV covers 0.2 to 1.4 of
-                     # comparators 1 and 7's 108 mV (issue 20's review: 0.62 to 0.88 at ff to ss)
+                     # comparators 1 and 7's 108 mV (measured at 4e9f5ef: 0.62 to 0.88 at ff to ss)
 
 
 def live_thresholds(ctx, run, cm, comp, thr_ladder):
@@ -2214,7 +2213,7 @@ def simulate(wdir, header, netlist, corner):
     from_ktc = (f"sqrt(kT/C) of the differential hold node (fit_cap: "
                 f"{cap['c_hold_diff'] * 1e15:.2f} fF, i.e. {2 * cap['c_hold_diff'] * 1e15:.2f} fF "
                 f"per side) at {ctx['temp']:g} C (a cross-check, not used)")
-    # the model's noise figures are the measured ones (issue 21): noise_hold from fit_hnoise,
+    # the model's noise figures are the measured ones: noise_hold from fit_hnoise,
     # noise_comp from fit_cnoise; the analytic figures stay beside them
     noise = {**est, "noise_hold": hnoise["noise_hold"],
              "noise_hold_ktc": math.sqrt(kt / cap["c_hold_diff"]),
