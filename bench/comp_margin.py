@@ -40,12 +40,12 @@ fit_live (live, bench/fit_decks.py live_thresholds; no deck of this module):
                            (+-108 mV at tt) of both banks, seed-1 mismatch; 1 where the
                            reference pair's gates sit at the signal pair's common mode.
 
-The common mode: these decks ran at a fixed 0.55 vdd before issue 20, while the held common
-mode is 0.59 vdd at tt and 0.64 at ff (issue 20's review, fit_th cm_hold); now they take the
-corner's own (and after issue 20's common-mode feedback in rx_buf, vdd/2 follows from it). At
-tt regen_tau_ps was 2.40 ps at 0.55 vdd (helper run lane-base) and is 2.37 ps at the held
-0.4145 V (helper run blocks-1, both of issue 20 on the circuits of a4d3ab9); comp_cin_ff 0.0857
-and 0.0855 fF.
+The common mode: these decks ran at a fixed 0.55 vdd before 4e9f5ef, while the held common
+mode was 0.59 vdd at tt and 0.64 at ff on the circuits of a4d3ab9 (fit_th cm_hold); now they
+take the corner's own (and since rx_buf's common-mode feedback of 2d4ed72, vdd/2 follows from
+it). At tt regen_tau_ps was 2.40 ps at 0.55 vdd and is 2.37 ps at the held 0.4145 V (both
+measured at 1907f84 on the circuits of a4d3ab9); comp_cin_ff 0.0857 and 0.0855 fF. In the CI
+run of 15aedce, at tt on the circuits of 42158c1: regen_tau_ps 2.46 ps, comp_cin_ff 0.0860 fF.
 """
 import os
 import sys

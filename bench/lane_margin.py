@@ -7,7 +7,7 @@ For each bit that the logic's PRBS checker counted:
     from its own xp, xn, on, op as fit_decks._noise_inputs reads comparator 4 of fit_th; the
     comment before INT_START says why), not at the 50 % rise of the bank's comparator clock
     (ckc_a / ckc_b), the instant at which fit_th reads the held value for th_gain and at which
-    this figure was read before issue 20 (margin_edge50_mv);
+    this figure was read before 2d4ed72 (margin_edge50_mv);
   - the comparator that decides it under the logic's DFE (rtl/rafter_dfe.sv): with the taps as
     the registers hold them and the logic's own two previous decisions d1, d2 (s = 2 d - 1),
     the decision is code >= K, K = clamp(floor(4.5 + h1 s1 + h2 s2), 0, 8); on a thermometer
@@ -66,8 +66,8 @@ MATCH_MAX_CODES = 0.8    # at the chosen edge offset the code predicted from the
                          # the fit's levels at the firing instant (tt), put 15 to 36 % of the
                          # codes one code apart: 0.31 / 0.20 codes (banks a / b) at tt, 0.20 /
                          # 0.21 at ss, 0.15 / 0.19 at ss with doubled wires, 0.36 / 0.31 at ff
-                         # (the lane runs of branch h14-margin), and 0.95 at ff on the
-                         # circuits of issue 14 (lane-ff of the lead's integration run), where
+                         # (lane runs measured at 0c6684e), and 0.95 at ff on the circuits
+                         # of 35c95d5 (the lane at ff, measured at ca320d3), where
                          # the bench stopped: the outer levels are the model's miss
                          # (signoff/pending, model_outer_levels), not an edge mismatch;
 MATCH_OTHER_CODES = 1.5  # every other offset is at least this far off (2.03 codes or more in
@@ -187,9 +187,9 @@ def match_edges(codes_bank, held_edges, lv_bank, clip=None):
 # = gm v T / C), so the held value that the comparator decides on is the held differential's
 # mean over its own window at that edge; the fit's switching points are measured with ideal,
 # steady inputs, for which the mean is the input itself. The held node keeps moving after the
-# comparator clock (the hold edge's step and the comparators' kick-back: issue 20's review, the
-# held differential 0.958 of its value at the clock's 50 % rise 5 ps later), so the value at the
-# 50 % rise (the figure before issue 20, margin_edge50_mv) is not what the comparator weighs.
+# comparator clock (the hold edge's step and the comparators' kick-back: the held differential
+# 0.958 of its value at the clock's 50 % rise 5 ps later, measured at 4e9f5ef), so the value at
+# the 50 % rise (the figure before 2d4ed72, margin_edge50_mv) is not what the comparator weighs.
 INT_START = 0.02
 REGEN_DROP = 1.0 / 3.0
 WINDOW_SPAN = (-20e-12, 40e-12)   # searched around each clock 50 % rise

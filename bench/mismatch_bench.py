@@ -42,7 +42,7 @@ Before trim is the switching point at code 16 (seed 1: the fit's pass, bracketed
 worst; others: pass A, +-0.5 mV); after trim, pass B's or the fine pass's (+-0.125 mV). The
 trim's reach of a comparator is sp(0) - sp(16) upwards and sp(16) - sp(31) downwards; the
 figure is the least over the comparators of the nearer end, in mV and over the untrimmed
-sigma. The fractions beyond the trim (issue 21; beyond_trim()): each comparator keeps its own
+sigma. The fractions beyond the trim (beyond_trim()): each comparator keeps its own
 measured reach up and down, its untrimmed offset is taken as Gaussian with the bench's sigma
 (offset_untrimmed_sigma_mv) and zero mean, so that it is beyond its trim with probability
 P_k = Q(up_k / sigma) + Q(down_k / sigma); trim_beyond_comparator_frac is the mean of P_k over
@@ -134,8 +134,8 @@ SEEDS_ENV = "RAFTER_MISMATCH_SEEDS"
 #      of +-0.5 mV);
 #   B, at codes 0 and 31 (the trim's reach), each from the comparator's offset plus seed 1's
 #      mean curve there (+-31 mV: the reach differs by up to +-12 % between comparators, up to
-#      20 mV from the mean at the ends, seed 1's fourteen at tt in helper run i21-trim scratch
-#      v15-tt; +-15 mV before issue 21's wider trim, +-8 % of about 110 mV), ending toggling 1 mV
+#      20 mV from the mean at the ends, seed 1's fourteen at tt, measured at 3524656; +-15 mV
+#      before 42158c1's wider trim, +-8 % of about 110 mV), ending toggling 1 mV
 #      apart; and at the code at which that
 #      prediction crosses 0 (the likely trim), +-7.75 mV, ending toggling 0.25 mV apart (the
 #      fine pass's bracket). Misses of A go again over +-255.5 mV from 8 mV, of B's ends over
@@ -379,7 +379,7 @@ def q_tail(x):
 
 
 def beyond_trim(ups, downs, seeds_of, sigma, mean=0.0):
-    """The fractions of comparators and of lanes that lie beyond their trim (issue 21).
+    """The fractions of comparators and of lanes that lie beyond their trim.
 
     Each comparator k keeps its own measured reach (ups[k] = sp(0) - sp(16) upwards, downs[k]
     = sp(16) - sp(31) downwards, V); its untrimmed offset x is taken as Gaussian with the

@@ -252,7 +252,7 @@ def blocks(ctx, figures):
     with stage("frontend_ac"):
         res = frontend.measure(wdir, ctx["header"], ctx["netlist"])
     emit(figures, *res)
-    # the blocks' own margins (issue 14), each a small deck of its module: rx_buf's current,
+    # the blocks' own margins, each a small deck of its module: rx_buf's current,
     # gain, bandwidth and compression; setup and hold slack of the demultiplexers' and divider's
     # TSPC stages; the track-and-holds' overlap, held fractions and the buffer's jump; the
     # comparator's regeneration and input load after the fit (at its held common mode)
@@ -286,14 +286,14 @@ def blocks(ctx, figures):
                                   ctx["netlist"], loop["cm_hold"], loop["live"])
     emit(figures, *res)
     # the model just fitted against the transistors at a short channel (front end only), where
-    # the review found its largest error (bench/reach_frontend.py)
+    # its error was found largest (bench/reach_frontend.py, since 4a7691e)
     import reach_frontend
     with stage("short_channel"):
         res = reach_frontend.short_channel(ctx, loop["ami"], loop["so"],
                                            os.path.join(ctx["dir"], "short"))
     emit(figures, *res)
     # the model's eye width against the transistors' over sampling phases, at the bench channel
-    # and at a harder one (bench/channel_hard.sp's stub), beside the heights (issue 21)
+    # and at a harder one (bench/channel_hard.sp's stub), beside the heights
     with stage("phase_eye"):
         res = reach_frontend.phase_eye_check(ctx, loop["ami"], loop["so"],
                                              os.path.join(ctx["dir"], "phase_eye"))
@@ -943,7 +943,7 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
                          f"Python {py_errors} against the sent bits, {differ} decisions of the "
                          f"Python DFE differ from the logic's")
     comp = sent
-    # margin_codes_mv (the margin_mv of before issue 14): the DFE's variable in codes times
+    # margin_codes_mv (the margin_mv of before 347be58): the DFE's variable in codes times
     # this run's ladder step (mean over both banks' taps)
     sel_t = (t >= comp[0] * decide.UI) & (t <= (comp[-1] + 1) * decide.UI)
     if loop:
@@ -1018,7 +1018,7 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
     say(f"trims in the lane: {' '.join(str(int(loop['train'][f'trim_{i}'])) for i in range(14))}"
         f" (the logic's calibration on the model); seed-1 delvtrand on every comparator device"
         if loop else "trims at code 16, no mismatch (behavioural bring-up)")
-    say(f"margin_codes_mv (margin_mv before issue 14): smallest |code - 3.5 - h1 d[n-1] - "
+    say(f"margin_codes_mv (margin_mv before 347be58): smallest |code - 3.5 - h1 d[n-1] - "
         f"h2 d[n-2]| over the counted bits, in codes, times the ladder step {lsb*1e3:.2f} mV at "
         f"the ADC input ({lsb_from})")
     for line in mfrom:
@@ -1081,7 +1081,7 @@ def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1,
         f"comparator without a window): a StrongARM integrates its pair's current difference "
         f"over that window, and the fit's switching points are of steady inputs; "
         f"margin_edge50_mv: the same at the 50 % rise of the bank's comparator clock (the "
-        f"figure before issue 20); margin_int_end_mv: at the window's end; the comparator is "
+        f"figure before 2d4ed72); margin_int_end_mv: at the window's end; the comparator is "
         f"K = clamp(floor(4.5 + h1 s1 + h2 s2), 0, 8) of rtl/rafter_dfe.sv from "
         f"the logic's own two previous decisions (decision = code >= K, comparator K's own on a "
         f"thermometer code); its threshold = the model's thr_K (fit_live: its switching point "

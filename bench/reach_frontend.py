@@ -146,21 +146,21 @@ def static_run(ctx, run, tag, subckt, c_comp, bits, chf=None):
     ps later (the th clocks' 50 % points; the clocks do not overlap), connecting its hold
     capacitor, still at the value of the bit before, to the buffer output: the buffer output of
     a clocked deck carries that glitch (up to 0.35 of the step between the two bits, 13 ps after
-    the hold, at tt; helper run i21-timing tt) at the deck's one clock phase. A receiver holding
+    the hold, at tt, measured at ca69b80) at the deck's one clock phase. A receiver holding
     at another phase has the glitch elsewhere, after its own hold, so the clocked deck's eye
     over delays is not the eye over sampling phases: at the bench channel at tt it was 17 ps
     open, cut by the glitch, where the eye of the held values over ten clock phases a tenth of a
     UI apart (ten clocked decks) was 63.0 ps open. With th a tracking throughout, the eye of its
     node over delays is that eye over sampling phases: 63.0 and 59.0 ps edge to edge at the
     bench and the stub channel at tt, against 63.0 and 59.5 ps from the ten phases, and within
-    0.3 ps of them at ss and ff (helper run i21-timing; doc/reach.md, the eye width over
+    0.3 ps of them at ss and ff (measured at ca69b80; doc/reach.md, the eye width over
     sampling phases). The load on the buffer is
     that of fit_ac (one th tracking, one holding), on which buf_ir is fitted.
 
     The unconnected PULSE source keeps the clock's breakpoints in the run: without it (the th
     clocks held by DC sources, or the chains' inputs, and nothing else periodic) the transient
     stopped with "Timestep too small" at 1.08 ns at every try (also with a 2 ps maximum step
-    and with th b's held nodes tied to vdd/2 through 100 kohm; helper run i21-timing ph)."""
+    and with th b's held nodes tied to vdd/2 through 100 kohm; measured at ca69b80)."""
     if chf is None:
         chf = CHANNEL_HARD_SP
     tstop = prbs.T0 + (len(bits) + 1) * UI
@@ -387,7 +387,7 @@ def phase_eye(tr, bits, tag, subckt, so, ami, wdir):
 
 
 def phase_eye_check(ctx, ami, so, wdir):
-    """The blocks bench's eye-width check (issue 21): the model's eye height and width against
+    """The blocks bench's eye-width check: the model's eye height and width against
     the transistors' over sampling phases (phase_eye) at the bench channel (bench/channel.sp)
     and at the harder channel (HARD_CHANNEL of bench/channel_hard.sp), one static deck each,
     and the harder channel's SDD21. Returns (figures, provenance lines)."""

@@ -1,6 +1,6 @@
 """Track-and-hold margins of RAFTER: bank-to-bank switch overlap, kick-back and the buffer's
-jump at the hold edge (bench code, not product IP; issue 14), the held common mode against the
-ladder's anchor, the transmission gate's turn-off skew, overdrive and on-resistance (issue 20).
+jump at the hold edge (bench code, not product IP), the held common mode against the
+ladder's anchor, the transmission gate's turn-off skew, overdrive and on-resistance.
 
     figures, provenance = measure(ctx, wdir)
 
@@ -10,7 +10,7 @@ parents, corner, vdd, wire_th). Three small ngspice decks in wdir; the first, th
   rx_bias and rx_buf, driven at their inputs by an ideal differential source at the ctle's own
   output common mode (a ctle with rx_term and no input beside it, whose operating point a
   B source copies), so that the buffer's output impedance and common mode are its own at the
-  corner (another helper may change rx_buf: the deck takes it as it is); on the buffer outputs
+  corner (whatever rx_buf is: the deck takes it as it is); on the buffer outputs
   the lane's two track-and-holds with their clock chains (Xckth_a/b), bank a's th into a flash
   bank (ladder, seven sa_comp at trim code 16, cal low) with its comparator clock chain
   (Xckc_a), bank b's th into C_COMP per side (its comparators' input capacitance in reset;
@@ -122,8 +122,8 @@ WARM = 36                       # UIs at 0 first (3 ns): rx_buf's common-mode fe
                                 # in about 2.4 ns after a step (buf_margin's rxbuf_cm_settle_ns
                                 # 2.36 at tt), and the th's charge sharing moves that common
                                 # mode from the first edge on; with 2 UIs the held common mode at
-                                # the comparator clock read 7.5 mV higher at tt (helper runs
-                                # i20-th run_m1_tt, run_w36_tt; 15 against 43 CPU s)
+                                # the comparator clock read 7.5 mV higher at tt (measured at
+                                # 954dd6e; 15 against 43 CPU s)
 JUMP_WIN = (-1e-12, 15e-12)
 PRE_EDGE = 3e-12                # the buffer's value this long before the th clock's 50 % fall is
                                 # the one to hold (before any hold-edge disturbance: the tt edge

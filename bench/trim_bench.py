@@ -3,7 +3,7 @@ corner (bench code, not product IP).
 
     signoff sim signoff/rafter.toml trim --corner tt      (the command bench `trim`)
 
-The short bench of the trim (issue 19): the lane's 14 comparators with the lane's seed-1
+The short bench of the trim: the lane's 14 comparators with the lane's seed-1
 mismatch (bench/mismatch.py's draws, 10 mV sigma delvtrand on every comparator device), clocked
 as in the lane with their reference inputs equal (the ladder in calibration, cal high): the
 mismatch bench's comparator decks (bench/fit_decks.py static_searches(), groups of seven as in a
@@ -63,9 +63,9 @@ CODES32 = mismatch_bench.CODES32
 REACH_CODES = mismatch_bench.REACH_CODES       # (0, 31)
 # Where the end searches start, relative to the comparator's code-16 point (V): the change of
 # fit_decks.SP_START_MV (the fit's search starts, the 14 seed-1 comparators' mean at tt) from
-# code 16 to codes 0 and 31, +162.6 and -145.3 mV with issue 21's trim (+101.1 and -89.6 mV
+# code 16 to codes 0 and 31, +162.6 and -145.3 mV with 42158c1's trim (+101.1 and -89.6 mV
 # with the earlier one). A comparator's reach differs from that mean by up to 20 mV (seed 1's
-# fourteen at tt, helper i21-trim scratch v15-tt), so the end searches take +-31 mV
+# fourteen at tt, measured at 3524656), so the end searches take +-31 mV
 # (ENDS_STEPS), as the mismatch bench's pass B, which starts from the fit's own mean curve at
 # the corner.
 _J16 = fit_decks.TRIM_CODES.index(16)
