@@ -268,7 +268,7 @@ def trim_reach(codes, sp_row):
 # The form: a Wiener model, the fitted linear ctle_ir followed by a memoryless, odd, rising
 # curve u -> f(u) of its linear output u (ctle_x, ctle_y; the model's Curve, flat beyond the
 # end knots), with f = u exactly on the first segment (|u| <= ctle_x's first knot).
-# Why this form: the review found the model's ctle output running past the transistors' at a
+# Why this form: the model's ctle output was found running past the transistors' at a
 # short channel, where the pads carry nearly the transmitter's whole swing, so that the
 # buffer's DC curve is overdriven; the transistors' ctle compresses first. A static curve after
 # the linear filter is the least that bends the large swings and keeps everything else: it
@@ -379,7 +379,7 @@ def fit_ctle_curve(ls, ctle_ir, n_knots=CTLE_KNOTS):
 # wave whose envelope stays below E_0 passes the linear model bit for bit, and Init's impulse
 # response (ctle_ir x buffer slope x buf_ir) is the linear one as before. The two time
 # constants are the prototype's, not fitted at each corner: of releases of 4, 16 and 64 UI
-# (helper run lseq2 at tt, doc/reach.md) the rms on fit_ctle's wave is 40.8, 33.7 and 31.5 mV,
+# (measured at tt at 08046c4, doc/reach.md) the rms on fit_ctle's wave is 40.8, 33.7 and 31.5 mV,
 # the eye's error at 2 sections -12.6, -10.2 and -14.3 % and at 20 sections -1.5, -0.1 and
 # +0.2 %: 16 UI holds both channels best.
 # What it leaves out: the weights follow one number, the envelope, not the spectrum of the
@@ -538,7 +538,7 @@ def fit(sim):
     # each comparator's threshold as the lane's live ladder puts it: its switching point at code
     # 16 with the ladder live less the same with the ladder in calibration (fit_live), not the
     # ladder's r_k - r_(8-k) at weight 1 (the reference pair weighs less than 1 where its gates
-    # sit at another common mode than the signal pair's: issue 20)
+    # sit at another common mode than the signal pair's)
     thr = live_thr(sim)
     bank, ctle_ls_info = fit_ctle_bank(sim["ctle_ls"], ctle_ir, ts)
     return {
@@ -1046,7 +1046,7 @@ def check(sim, params):
 
 def noise_checks(nz, params):
     """The noise figures of the fit with their provenance: the model's noise_hold and
-    noise_comp (measured: fit_hnoise's .noise and fit_cnoise's seeded transient, issue 21), the
+    noise_comp (measured: fit_hnoise's .noise and fit_cnoise's seeded transient), the
     interval of noise_comp and the largest comparator's, the buffer output's measured noise
     (noise_in_measured_mv, which the blocks bench puts in place of the specification's 1 mV
     beside the row's figure), and the analytic figures beside them as cross-checks (not used)."""

@@ -354,7 +354,7 @@ def test_bathtub_falls_into_the_eye_centre_from_both_sides(so):
 
 # not strict: the miss is a count 3.24 sigma off against a bound of 3, a margin that another
 # host's numerical kernels could move; an unexpected pass is printed (XPASS), not a CI failure
-@pytest.mark.xfail(strict=False, reason="listed miss: on issue 20's tt fit the moved trims' "
+@pytest.mark.xfail(strict=False, reason="listed miss: on 2d4ed72's tt fit the moved trims' "
                    "GetWave count (1586 errors in 19825 bits) lies 3.24 sigma under the "
                    "statistical eye's 1646; the unmoved case agrees")
 def test_a_moved_trim_raises_the_error_rate(so, tmp_path):

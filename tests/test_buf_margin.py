@@ -1,10 +1,10 @@
 """rx_buf's margins (bench/buf_margin.py) and the buffer itself (spice/rx_buf.sp).
 
-Fast: the helpers on made-up curves (a tanh transfer, a one-pole response, a two-pole loop
+Fast: the bench's functions on made-up curves (a tanh transfer, a one-pole response, a two-pole loop
 gain, a first- and a second-order step), with their failures, and the loop break on a made-up
 subckt. With ngspice and the kit: the bench's decks at tt on the repository's netlist, its
-figures against the design's (issue 20's common-mode feedback: about 0.73 mA, gain -5.37 dB,
--3 dB 24.1 GHz in the lane's load with issue 20's th (a listed miss against the earlier 45 GHz),
+figures against the design's (2d4ed72's common-mode feedback: about 0.73 mA, gain -5.37 dB,
+-3 dB 24.1 GHz in the lane's load with 2d4ed72's th (a listed miss against the earlier 45 GHz),
 1 dB compression near 250 mV, the output common mode
 within 3 mV of vdd/2, a loop of about 30 dB, 73 degrees of phase margin (more than 60) and
 under 1 % of ringing), a
@@ -144,7 +144,7 @@ def test_buffer_at_tt(buffer_tt):
     assert fig["rxbuf_energy_pj_bit"] == pytest.approx(
         fig["rxbuf_current_ua"] * 1e-6 * 0.7 / 12e9 * 1e12, rel=1e-9)
     assert fig["rxbuf_gain_db"] == pytest.approx(-5.35, abs=0.3)
-    # 290 mV before issue 20 (common mode 0.43 V); 250 mV with the drains at vdd/2
+    # 290 mV before 2d4ed72 (common mode 0.43 V); 250 mV with the drains at vdd/2
     assert fig["rxbuf_p1db_mv"] > 240
     assert fig["rxbuf_cm_v"] == pytest.approx(0.35, abs=0.003)
     assert fig["rxbuf_cm_vdd2_mv"] == pytest.approx((fig["rxbuf_cm_v"] - 0.35) * 1e3, abs=1e-6)
@@ -162,11 +162,11 @@ def test_buffer_at_tt(buffer_tt):
 
 
 # A listed miss: the buffer output's -3 dB with the lane's load was 50.1 GHz with the NMOS th
-# and its 5 fF hold (CI run of 5c68c9b), and this test asked more than 45; with issue 20's
+# and its 5 fF hold (CI run of 5c68c9b), and this test asked more than 45; with 2d4ed72's
 # transmission gate and 14 fF it is 24.1 GHz at tt (CI run of 2d4ed72). The bound stays; the
 # lane's eye and error count judge the front end's bandwidth (signoff/pending listed_test_misses).
 @pytest.mark.xfail(strict=True, reason="listed miss: the buffer's loaded -3 dB is 24.1 GHz at tt "
-                   "with issue 20's 14 fF transmission-gate th, under the earlier load's 45 GHz")
+                   "with 2d4ed72's 14 fF transmission-gate th, under the earlier load's 45 GHz")
 def test_buffer_bandwidth_at_tt(buffer_tt):
     fig, _ = buffer_tt
     assert fig["rxbuf_bw_ghz"] > 45, fig["rxbuf_bw_ghz"]

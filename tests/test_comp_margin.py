@@ -77,7 +77,8 @@ def test_the_decks_on_transistors_at_tt(tmp_path):
     cells = ["rx_bias", "clkbuf", "ref_ladder", "sa_comp"]
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join((REPO / "spice" / f"{c}.sp").read_text() + "\n" for c in cells))
-    # at tt's held common mode of issue 20's review (fit_th cm_hold 0.4145 V)
+    # at tt's held common mode on the circuits of a4d3ab9 (fit_th cm_hold 0.4145 V, measured at
+    # 1907f84)
     f, prov = comp_margin.measure(str(tmp_path / "run"), header, str(netlist), 0.4145)
     print(f)
     assert 1.5 < f["regen_tau_ps"] < 4.0

@@ -1,4 +1,4 @@
-"""Tests of the measured noise of the fit (issue 21): the comparators' input-referred noise from a
+"""Tests of the measured noise of the fit: the comparators' input-referred noise from a
 seeded transient (bench/fit_decks.py comparator_noise, fit_cnoise), the hold's and the front
 end's from .noise (hold_noise, frontend_noise).
 

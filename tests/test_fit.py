@@ -508,8 +508,8 @@ def test_ctle_bank_out_is_its_equations():
 
 
 def test_ctle_drive_is_piecewise_linear_on_the_grid():
-    """fit_ctle's drive: its corners on the TS grid, 0 during the lead, each block of bits at
-    its level, edges of CTLE_RAMP_TS samples."""
+    """fit_ctle's drive: its corners on the TS grid, 0 over its first CTLE_LEAD_UI UIs, each
+    block of bits at its level, edges of CTLE_RAMP_TS samples."""
     tk, vk, wave = fit_decks.ctle_drive()
     assert np.allclose(tk / fit_decks.TS, np.round(tk / fit_decks.TS), atol=1e-9)
     lead = 32 * fit_decks.CTLE_LEAD_UI
@@ -616,7 +616,7 @@ def test_committed_model_physics(corner):
     # sampler: compression below 1; each bank's thresholds rise through 0 at comparator 4 in
     # steps of at most 36 mV x rscale (the ladder's: 18 mV x rscale per tap) plus 10 %, and at
     # least half of it (fit_live: the ladder's threshold times the reference pair's weight,
-    # 0.62 to 0.88 on issue 20's review's circuits; a model fitted before fit_live has weight 1)
+    # 0.62 to 0.88 on the circuits of 4e9f5ef; a model fitted before fit_live has weight 1)
     assert 0.7 < p["th_gain"] < 1.0
     thr = p["thr"].reshape(2, 7)
     assert np.all(np.abs(thr[:, 3]) < 3e-3)
@@ -635,11 +635,11 @@ def test_committed_model_physics(corner):
     assert p["phase"] < 0 and p["dfe_h1"] == 0 and p["dfe_h2"] == 0
 
 
-# A listed miss at every corner: on issue 20's circuits fit_live puts bank b's outer
+# A listed miss at every corner: on 2d4ed72's circuits fit_live puts bank b's outer
 # comparators 1.22 to 1.45 ladder steps from their neighbours (b1 to b2, b6 to b7), where the
 # lane's codes change about 9 to 12 mV inside those levels (signoff/pending model_outer_levels).
 @pytest.mark.xfail(strict=True, reason="listed miss: bank b's outer thresholds (fit_live) lie "
-                   "1.22 to 1.45 ladder steps from their neighbours on issue 20's circuits, "
+                   "1.22 to 1.45 ladder steps from their neighbours on 2d4ed72's circuits, "
                    "and the lane's codes disagree with them (pending model_outer_levels)")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_model_threshold_steps(corner):

@@ -1,5 +1,5 @@
 """The model's large-signal ctle (the swing-dependent bank: ctle_bank, ctle_env_*; the curve:
-ctle_x, ctle_y after ctle_ir) and the helpers of the short-channel bench
+ctle_x, ctle_y after ctle_ir) and the functions of the short-channel bench
 (bench/reach_frontend.py).
 
 Fast: no transistor simulation. The model is built (model/ami_run.py build) and run on the
@@ -299,7 +299,7 @@ def test_bad_banks_are_errors(so, tmp_path, case):
 
 
 # ---------------------------------------------------------------------------------------------
-# bench/reach_frontend.py's helpers
+# bench/reach_frontend.py's functions
 # ---------------------------------------------------------------------------------------------
 def test_channel_file_has_the_bench_sections(tmp_path):
     import reach_frontend

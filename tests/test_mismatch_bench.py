@@ -88,7 +88,7 @@ def test_a_broken_training_run_is_raised(tmp_path, monkeypatch):
 
 def test_the_passes_of_seeds_two_to_eight():
     """Pass A reaches +-127 mV from 0 (about 6 sigma of the untrimmed offsets) and ends toggling
-    1 mV apart; pass B's ends +-31 mV (issue 21's wider trim: the reach differs by up to 20 mV
+    1 mV apart; pass B's ends +-31 mV (42158c1's wider trim: the reach differs by up to 20 mV
     from the mean between comparators; +-15 mV before it), its predicted trim +-7.75 mV ending
     0.25 mV apart (the fine pass's bracket); each starts with two cycles for the kick-back on
     the DACs; 34 cycles a comparator, against the 48 + 7 of the coarse and fine passes they

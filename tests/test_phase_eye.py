@@ -1,4 +1,4 @@
-"""The blocks bench's eye-width check (bench/reach_frontend.py phase_eye_check, issue 21: the
+"""The blocks bench's eye-width check (bench/reach_frontend.py phase_eye_check: the
 model's eye over sampling phases against the transistors', at the bench channel and at the
 harder channel of bench/channel_hard.sp) and those channels.
 

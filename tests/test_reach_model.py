@@ -110,8 +110,8 @@ def test_bench_channel_pulse_gives_the_committed_eye(so, tmp_path):
     committed tt model, gives the eye that the committed pulse file gives, within 1 % (the
     sample API's eye; and the pulses' peaks within 1 %). Not digit for digit: the committed pulse
     came from fit_pulse's deck, which holds a third (PRBS7) copy of the front end, so ngspice's
-    time steps, which the copies share, are not the same; the helper run of 7c380f0 gave
-    99.9 against 99.92 mV."""
+    time steps, which the copies share, are not the same; measured at 7c380f0: 99.9 against
+    99.92 mV."""
     import ami_run
     import fit_decks
     import reach_frontend

@@ -82,7 +82,7 @@ def test_sa_comp_decides_5mv_at_code16(corner):
 def test_trim_moves_offset_monotonically(corner):
     w = run_deck("sampler_trim", corner)
     v = w["vdd"]
-    # the deck's ramp: +-200 mV over 100 periods (issue 21's trim reaches about +-150 mV at
+    # the deck's ramp: +-200 mV over 100 periods (42158c1's trim reaches about +-150 mV at
     # its ends; +-150 mV over 75 periods before it), 4 mV a decision
     ts = (np.arange(100) + 0.5) * T + 3e-12  # decision instants (ck rising + 3 ps)
     tr = (np.arange(100) + 1) * T - 2e-12    # read instants (end of evaluation)
@@ -114,14 +114,14 @@ def test_ladder_taps(corner):
     assert np.all(np.abs(steps - 18e-3 * rscale) < 0.1 * 18e-3 * rscale)  # 0.9 k x 20 uA, equal steps
     assert np.all(np.abs(b - b[3]) < 1e-3)                   # cal: every tap equals r4
     assert abs(a[3] - b[3]) < 10e-3                          # r4 about the same in both modes
-    assert abs(b[3] - 0.48 * w["vdd"]) < 2e-3                # anchor 0.48 vdd (Ra, Rb; issue 20)
+    assert abs(b[3] - 0.48 * w["vdd"]) < 2e-3                # anchor 0.48 vdd (Ra, Rb; 431d37d)
 
 
-# The bank at the lane's common mode (vdd/2, rx_buf's since issue 20), and the same deck at the
+# The bank at the lane's common mode (vdd/2, rx_buf's since 2d4ed72), and the same deck at the
 # earlier buffer's 0.40 V, kept as a listed miss: 50 mV above the ladder's anchor the reference
-# pair weighs under 1 (issue 20's first finding), and with the transmission gate's steadier
-# hold node (spice/th.sp) the outer thresholds land inside the levels: codes 0 0 1 3 4 6 7 7
-# (helper i20-th's run of this test on the merged th and rx_buf; doc/failures.md).
+# pair weighs under 1, and with the transmission gate's steadier hold node (spice/th.sp) the
+# outer thresholds land inside the levels: codes 0 0 1 3 4 6 7 7 (this test on the merged th and
+# rx_buf, measured at 327b8a1; doc/failures.md).
 FLASH_BANK_DECKS = [
     "sampler_bank_cm35",
     pytest.param("sampler_bank", marks=pytest.mark.xfail(
@@ -149,7 +149,7 @@ def test_flash_bank_codes(corner, deck):
     assert codes == list(range(8)), codes
 
 
-# ---------------------------------------------------------------- th overlap (issue 14)
+# ---------------------------------------------------------------- th overlap
 @pytest.mark.parametrize("corner", CORNERS_RUN)
 def test_th_clocks_do_not_overlap(corner):
     """bench/th_margin.py's deck on the lane's th, clock chains and one flash bank: one bank's
@@ -165,7 +165,7 @@ def test_th_clocks_do_not_overlap(corner):
     assert all(np.isfinite(v) for v in fig.values()), fig
     assert 0.5 < fig["held_fraction_20ps"] <= fig["held_fraction_clk"] < 1.0, fig
     assert "th_margin.sp" in prov[0]
-    # issue 20: the transmission gate in strong inversion over the held swing (the larger of
+    # the transmission gate in strong inversion over the held swing (the larger of
     # its two devices' Vgs - vth at the held CM and 70 mV either side), its on-resistance
     # flat within 1.5, its two devices turning off within a few ps of each other
     assert fig["th_ov_gate_mv"] >= 100.0, fig

@@ -185,10 +185,10 @@ def test_zero_isi_noise_window_widens_with_the_edge_slope(so, tmp_path, corner):
     assert widths[0] < widths[1] < widths[2]
 
 
-# ff is a listed miss on issue 20's fit: h2 one code above the trained tap widens the window
+# ff is a listed miss on 2d4ed72's fit: h2 one code above the trained tap widens the window
 # by one phase step (60.5 against 59.9 ps): the training's h2 is not the window's best there.
 TAP_CORNERS = [c if c != "ff" else pytest.param(c, marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: at ff on issue 20's fit h2 + 1 widens the window by one "
+    strict=True, reason="listed miss: at ff on 2d4ed72's fit h2 + 1 widens the window by one "
     "phase step (60.5 against 59.9 ps)")) for c in CORNERS]
 
 
