@@ -1972,7 +1972,7 @@ def comparators(ctx, run, cm):
 # the clock's 50 % rise at tt: the held common mode falls while they integrate, and the
 # reference pair's weight rises as it nears the ladder's; at cm_hold the lane's outer
 # comparators switched 2 to 6 mV outside the thresholds, at cm_decide within 3.3 mV: measured
-# at bc84c38 on the waves of a lane run of its parent); a static search from fit_comp's
+# at bc84c38 on a lane run's waves); a static search from fit_comp's
 # code-16 point plus LIVE_W0 times the ladder's own threshold r_k - r_(8-k) (fit_th's operating
 # point), +-64 mV (SAR_FIRST); a point it misses is searched again over +-255.5 mV (SAR_WIDE,
 # fit_live3). The model's threshold of comparator k is then sp_live_k - sp_cal_k(16): what the
