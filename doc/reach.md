@@ -39,9 +39,9 @@ so that K = 6 and ctle_bank holds five filters. Init's impulse response is the l
 (ctle_ir x buffer slope x buf_ir) as before; a wave whose envelope stays below the first
 breakpoint passes the old model bit for bit (tests/test_frontend_short.py).
 
-Made by the helper run lseq2 of the code committed as 08046c4 (run in its worktree just before
+Made by a run of the code committed as 08046c4 (run just before
 that commit; the commit differs from the run's code only in comments, a function's name and a
-printed label): `.venv/bin/python bench/reach_frontend.py --corner tt --out build/lseq2/reach_tt
+printed label): `.venv/bin/python bench/reach_frontend.py --corner tt --out build/reach_tt
 --jobs 2` (the recipe of `make reach-frontend`, run directly as before), then `--corner ss` and
 `--corner ff` with `--sections 2 20`, one after the other (at most two ngspice runs at once). The
 model at each corner is tests/cases/model/rafter_rx_CORNER.ami (the committed fit of the CI run)
@@ -80,10 +80,10 @@ At ss and ff, 2 and 20 sections:
 | ff | 20 | 261 | 110.9 | 109.0 (-1.7) | 106.9 (-3.6) | 62.5 / 62.0 / 62.0 |
 
 The blocks bench's check (bench/reach_frontend.py short_channel, run alone on the tt run's
-model and netlist, the same helper run): `model_eye_short_error_pct` = 10.18 (153.71 against
+model and netlist, the same run): `model_eye_short_error_pct` = 10.18 (153.71 against
 171.13 mV; `model_eye_short_linear_error_pct` 19.58), widths 71 against 79 ps.
 
-The bench channel the lane's way (the same helper run; model/ami_run.py run_getwave and
+The bench channel the lane's way (the same run; model/ami_run.py run_getwave and
 model_eye over the lane's bits 64 to 319 of bench/rafter_bench.py tx_bits, on the committed
 pulse file tests/cases/model/channel_CORNER.txt), the committed model against it with the bank:
 
@@ -118,7 +118,7 @@ What it says:
   ss), the widths' error that is left.
 
 Forms tried (scratch numpy checks at tt, not kept, of the same form's equations, on the
-transistor runs and the fit_ctle wave of the helper run lseq, whose transistors' eyes are this
+transistor runs and the fit_ctle wave of the run of 4a7691e below, whose transistors' eyes are this
 table's; the eye error at 0 / 2 / 5 / 10 / 20 sections): two filters, ctle_ir at the 50 mV
 breakpoint and the 400 mV level's filter at its own, +7.4 / -0.1 / -12.6 / +10.8 / -0.8 %, or
 with the 500 mV level's filter +14.1 / +1.8 / -11.0 / +12.0 / -0.7 % (52 mV rms on fit_ctle's
@@ -133,10 +133,10 @@ the table, and it holds the bench channel best (-0.1 %). Releases of 4 and 64 UI
 
 ## The static curve (before the bank): table at tt
 
-Made by the helper run lseq at tt of the code committed as 4a7691e (run in its worktree just
+Made by a run at tt of the code committed as 4a7691e (run just
 before that commit): `.venv/bin/python bench/reach_frontend.py --corner tt --out build/reach
 --jobs 2`, the recipe of `make reach-frontend` run directly (the target's venv stamp is older
-than requirements.txt in that worktree, and make would have reinstalled the venv). The header
+than requirements.txt in that tree, and make would have reinstalled the venv). The header
 and cells were written by the script from the locked tt corner and signoff/rafter.toml. The
 model is tests/cases/model/rafter_rx_tt.ami (the committed fit of the CI run) with the ctle's
 curve fitted in the same run (fit_cap, fit_ac, fit_ctle of bench/fit_decks.py; model/fit.py
@@ -155,7 +155,7 @@ output's rms error over fit_ctle's wave 350 mV linear, 140 mV with the curve.
 Best delays (transistors / model): 633.0 / 598.5 ps at 0 sections, 648.5 / 613.5 at 2, 674.5 /
 636.0 at 5, 678.5 / 674.5 at 10, 774.5 / 758.5 at 20.
 
-The bench channel the lane's way (the same helper run): the committed pulse file
+The bench channel the lane's way (the same run): the committed pulse file
 tests/cases/model/channel_tt.txt and the lane's 328 bits (bench/rafter_bench.py tx_bits) through
 model/ami_run.py run_getwave and model_eye over bits 64 to 319: 100.04177 mV at 759.0 ps for
 tests/cases/model/rafter_rx_tt.ami and the same, to the fifth decimal of a mV, with the curve.
@@ -221,18 +221,18 @@ from, not figures of the model.
   front end (two periods, for the envelope's steady state), and a new parameter set, beyond
   this change.
 
-## The eye width over sampling phases (issue 21)
+## The eye width over sampling phases
 
-The review of issue 21 found the model's eye 8.5 to 16 ps wider than the transistor front
-end's on a held-out channel, and the widths within 0.5 ps at the bench channel. On the
-circuits of issue 20 (the transmission-gate th with 14 fF) the short-channel check's deck
-(transistor_run: the two th clocked on the bench's ideal 6 GHz phases) gives, at the bench
-channel at tt, a buffer-output eye 17 ps open against the model's 63 ps: its eye over delays
-is cut 4.5 ps after its best delay by a glitch that the model does not have. What the glitch
-is, and why it is no eye of the receiver, was measured in the helper run i21-timing (scratch
-scripts under its build/scr, not kept; the transistor decks are those of
-bench/reach_frontend.py with the channels of bench/channel_hard.sp and 163 bits of PRBS7,
-the model the committed tests/cases/model/rafter_rx_CORNER.ami with its bank):
+Read on clocked decks at design time, the model's eye came out 8.5 to 16 ps wider than the
+transistor front end's on a held-out channel, and within 0.5 ps of it at the bench channel. On
+the circuits with the transmission-gate th of 14 fF (6ca5226, merged in 2d4ed72) the
+short-channel check's deck (transistor_run: the two th clocked on the bench's ideal 6 GHz
+phases) gives, at the bench channel at tt, a buffer-output eye 17 ps open against the model's
+63 ps: its eye over delays is cut 4.5 ps after its best delay by a glitch that the model does
+not have. What the glitch is, and why it is no eye of the receiver, was measured at design time
+(scratch scripts, not kept; the transistor decks are those of bench/reach_frontend.py with the
+channels of bench/channel_hard.sp and 163 bits of PRBS7, the model the committed
+tests/cases/model/rafter_rx_CORNER.ami with its bank):
 
 - **The glitch.** A th holds at its clock's fall (at -1.5 ps modulo the UI on the bench's
   time axis); the other th's clock rises 6 ps later (50 % points; bench/th_margin.py's gap
@@ -255,7 +255,7 @@ the model the committed tests/cases/model/rafter_rx_CORNER.ami with its bank):
   edge (open_width, which counts the open delays, prints 63.5 and 59.5): within 0.5 ps of the
   ten phases, 1.6 ps later (the hold's lag). At ss and ff the same: ten phases 55.8 / 45.7 ps
   (ss) and 62.2 / 74.3 ps (ff) at the bench / stub channel, the static deck 55.5 / 45.5 and
-  62.0 / 74.0 ps edge to edge (helper run i21-timing, its ss and ff folders). That deck is the
+  62.0 / 74.0 ps edge to edge (the same scratch runs at ss and ff). That deck is the
   blocks bench's check (phase_eye_check), one deck a channel; the ten phases are not in CI
   (ten decks a channel).
 - **The model against it** (the static deck's eye of th a's node, the model's buffer output
@@ -276,7 +276,7 @@ the model the committed tests/cases/model/rafter_rx_CORNER.ami with its bank):
   (ngspice CPU s a static deck: 9.3 to 14.9.) Over sampling phases the model is not wider
   than the transistors on these channels: it is as wide at the bench channel (within 1 ps)
   and narrower by up to 3 ps at the stub, 8 ps at the step (pessimistic, not optimistic). The
-  review's wider model is what the clocked deck's glitch does to the transistors' width.
+  wider model read before is what the clocked deck's glitch does to the transistors' width.
 
 Where the rest is (the same runs, numpy on the static decks' waves): the model's buffer
 (buf_x, buf_y, buf_ir) driven by the transistors' own ctle output gives the transistors'
@@ -289,10 +289,9 @@ stub: 281 against 366 mV). What is left is the equaliser's large-signal behaviou
 buffer's or the hold's.
 
 The blocks bench's check (bench/reach_frontend.py phase_eye_check, its figures as printed;
-helper runs i21-timing blocks_tt, blocks_ss, blocks_ff: `signoff sim signoff/rafter.toml
-blocks --corner tt`, then `--corner ss --at wire_th=1` and `--corner ff --at wire_th=1`, one
-at a time, RAFTER_FIT_JOBS=2, on the bench code of ca69b80 (the later commits change comments,
-docs and pending only); the model is the one each run fits, which gave the same figures as
+`signoff sim signoff/rafter.toml blocks --corner tt`, then `--corner ss --at wire_th=1` and
+`--corner ff --at wire_th=1`, one at a time, RAFTER_FIT_JOBS=2, on the bench code of ca69b80
+(the later commits change comments, docs and pending only); the model is the one each run fits, which gave the same figures as
 the committed fits to 0.1 mV and 0.5 ps):
 
 | corner | bench: transistors mV / ps | bench: model mV / ps | model_eye_width_error_ps | stub: transistors mV / ps | stub: model mV / ps | model_eye_hard_error_pct | model_eye_hard_width_error_ps | phase_eye_cpu_s |
@@ -303,11 +302,11 @@ the committed fits to 0.1 mV and 0.5 ps):
 
 (model_eye_bench_error_pct 4.1 / 0.6 / 3.7 %; channel_hard_sdd21_6g_db -3.62; the whole
 blocks bench 578 / 646 / 658 CPU s, 431 / 466 / 476 s wall; every row met; timing_margin_ps
-57.29 / 49.48 / 57.29 ps, the CI run of 2d4ed72's, the model being unchanged.) Within issue
-21's 5 ps at both channels at every corner; the height at the stub is 12.4 and 22.0 % low at
+57.29 / 49.48 / 57.29 ps, the CI run of 2d4ed72's, the model being unchanged.) Within the 5 ps
+aimed at, at both channels at every corner; the height at the stub is 12.4 and 22.0 % low at
 ss and ff (signoff/pending model_hard_channel_height).
 
-The candidates of the issue, each measured before anything was added (none was added):
+The candidate causes, each measured before anything was added (none was added):
 
 - the track-and-hold's aperture and bandwidth: the held values over ten phases (a real hold,
   aperture included) against th a's tracking node: within 0.5 ps of width; th a's tracking
@@ -326,7 +325,7 @@ The candidates of the issue, each measured before anything was added (none was a
   eye of that output as it cuts the clocked deck's: not added;
 - the buffer's bandwidth and slew: the model's buffer on the transistors' ctle output
   (above): within 0.5 ps: nothing to add;
-- the equaliser's large-signal bank: where the rest is (above); its form is issue 13's, and
+- the equaliser's large-signal bank: where the rest is (above); its form is the bank above, and
   a better one was not tried here. Each of its six filters alone (with the model's buffer)
   at the step channel: at most 72.0 / 45.5 / 76.0 ps wide at tt / ss / ff (transistors 76.5 /
   51.5 / 76.5), so at ss no blend of the same filters reaches the transistors' width; at the

@@ -16,12 +16,12 @@ the fine pass at its trims. The CI's eight seeds are 1 to 8.
 
 ### Seeds 9 to 16 at tt: failed (two runs)
 
-- Helper run of e6ee74f at tt (04:19 to 04:31 by the machine's clock, 12 minutes wall, two
-  ngspice runs at a time): the fit at seed 1 and the coarse pass's main decks of seeds 9 to 16
+- A run of e6ee74f at tt (`make mismatch-seeds SEEDS="9 10 11 12 13 14 15 16" CORNER=tt`;
+  12 minutes wall, two ngspice runs at a time): the fit at seed 1 and the coarse pass's main decks of seeds 9 to 16
   (mm9_a ... mm16_b) ran; the bench then ended with `error: [Errno 10] No child processes`
   and printed no figure (signoff: offset_trimmed, offset_untrimmed and mismatch_samples not
   measured).
-- Helper run of 9960681 at tt with the traceback print of 1b7831b (04:41 to 04:54): the
+- A run of 9960681 at tt with the traceback print of 1b7831b (the same command): the
   same, with the traceback: `bench/ngrun.py` run(), the early stop on "timestep too small",
   `proc.kill()` then `_reap(proc, block=True)`, `os.wait4` raising ChildProcessError.
 
@@ -37,7 +37,7 @@ BenchError) ended the bench. The race needs a child that ends by itself between 
 the log after printing "timestep too small"; no deck of the CI runs printed it (the CI run of
 eaf4729's mismatch, blocks and lane decks: none), so the early stop's path had not run in CI.
 
-The fix is in bench/ngrun.py, which this work did not own and did not change: in the early
+The fix belongs in bench/ngrun.py: in the early
 stop, signal the child with `os.kill(proc.pid, signal.SIGKILL)` (its pid cannot be reused
 before `wait4` reaps it) instead of `proc.kill()`, or take the status that `proc.poll()` left
 when wait4 finds no child (that child's CPU then unknown, and said so). With it, mm16_a would
@@ -46,8 +46,8 @@ seed 16 ran (the last section).
 
 ### Seeds 9 to 15 at tt
 
-Helper run of the code of 1b7831b at tt (`make mismatch-seeds SEEDS="9 10 11 12 13 14 15"
-CORNER=tt`, 04:55 to 05:04 by the machine's clock: 545 s wall, 17.0 CPU minutes of the bench
+A run of the code of 1b7831b at tt (`make mismatch-seeds SEEDS="9 10 11 12 13 14 15"
+CORNER=tt`: 545 s wall, 17.0 CPU minutes of the bench
 and all its children, of which ngspice 963 s: the fit at seed 1 197 s, the coarse pass of
 seeds 9 to 15 653 s, the fine pass 113 s; 29 ngspice runs, at most two at once). Seed 16 was
 left out after the two failed runs above; it ran after the fix (the next section).
