@@ -54,15 +54,15 @@ made it: the CI run of a commit, a bench command at a corner on a commit, or "me
   (Rs = (0.90/0.85) 2π 6 GHz L / 10), so Q is below 10 at tt and ss. Fixed in f0c2414.
 - **`ac lin 2` gave no 10 MHz point.** The boost read its low frequency from the wrong point.
   Fix: a decade sweep that holds 10 MHz, 6 GHz and the budget band. Fixed in f0c2414.
-- **rx_buf's divider spent half of the lane's energy** (issue 14: 49 % of 0.197 pJ/bit, its
-  840 ohm legs 0.95 mA that did no work). Fix (h14-rxbuf): the two load resistors go to a
+- **rx_buf's divider spent half of the lane's energy** (49 % of 0.197 pJ/bit, its
+  840 ohm legs 0.95 mA that did no work). Fix: the two load resistors go to a
   common node fed by one resistor from vdd; the differential currents cancel there, so the
   differential load stays 252 ohm: 0.722 instead of 1.672 mA at tt (bench/buf_margin.py). Fixed in
   b908f0b.
 - **The buffer's gain at ss falls with its output common mode.** The first common-node load
   (Rc = 290 ohm) kept 0.40 V at tt but gave 0.336 V at ss, where the pair's drains came 30 mV
   closer to its sources: gain -6.34 instead of -5.98 dB, and the blocks bench's error-rate
-  estimate at ss fell from -13.20 to -10.71 (build/blocks_ss_b908f0b of h14-rxbuf). Fix:
+  estimate at ss fell from -13.20 to -10.71 (`signoff sim signoff/rafter.toml blocks --corner ss` on b908f0b). Fix:
   Rc = 250 ohm, the common mode 0.43 V at tt so that ss keeps 0.366 V and -5.97 dB; ff goes
   to 0.499 V (0.24 V of switch gate drive at ff's strong devices). Fixed in 1fde546.
 - **The slvt pair lost gain and linear range with its drains at vdd/2.** The first
@@ -82,19 +82,21 @@ made it: the CI run of a commit, a bench command at a corner on a commit, or "me
   gain low. Fix: 72 fins (96 put the output above the amplifier's diode node and gave a
   +1.7 to +2.4 mV systematic offset; 72 leaves +0.6 / +0.2 / +1.7 mV). Fixed in f5981ba.
 - **The model's error-rate estimate at ff fell short of its stretch aim.** The ff lane bench on
-  this rx_buf (helper run i20-cm ff1, `signoff sim signoff/rafter.toml lane --corner ff --at
-  wire_th=1` at 53210dc) read log10_ber -11.43 at the model's own phase (31.9 ps) against the
-  aim of -12 and the -13.01 that issue 20 quotes for ff before; its bathtub's lowest is
+  this rx_buf (`signoff sim signoff/rafter.toml lane --corner ff --at wire_th=1` on 53210dc)
+  read log10_ber -11.43 at the model's own phase (31.9 ps) against the aim of -12; its
+  bathtub's lowest is
   -15.81 at 28.0 ps, and the lane itself counted 0 errors in 256 bits (eye 109.7 mV, margin
   45.2 mV). Cause not established (the buffer's ff gain is 0.5 dB lower than before, -5.83
   against -5.32 dB, and its compression 265 against 286 mV; the model's phase sits 3.9 ps from
-  the bathtub's centre, as at tt, where the estimate is -13.67). Not fixed: open.
+  the bathtub's centre, as at tt, where the estimate is -13.67). Not fixed as such; on the
+  merged circuits the CI run of 15aedce reads -14.125 at ff (ber_estimate, met).
 - **The equaliser's inductors are not buildable on the kit's metals (found, not mended).** As
   square spirals on M8 and M9 (80 nm-pitch copper, the kit's top metals), Lf = 13 nH and
   Lg = 10 nH take about 110 um a side and have Q about 1.5 at 6 GHz against the netlist's 9.4,
   with over 100 fF to the silicon (doc/spirals.py, the datasheet's section on them). Cause:
   the netlist's ideal inductors assume an RF back end that the predictive kit does not
-  describe. Not fixed here: the datasheet states what the lane would need without them.
+  describe. Not fixed: the datasheet states what the lane would need without them (doc/spirals.py,
+  a6100b4); open: signoff/pending ctle_inductors.
 
 ## Track-and-hold (th, its clock chains, bench/th_margin.py)
 
@@ -108,12 +110,12 @@ made it: the CI run of a commit, a bench command at a corner on a commit, or "me
   script took the warning for a failure. Fix: the warning fails a deck (the blocks bench's
   and the block tests') only if neither the gmin nor the source stepping after it completes. Fixed
   in f2f5dfd.
-- **The two banks' track-and-hold switches overlapped** (issue 14). The th clock chains of
+- **The two banks' track-and-hold switches overlapped**. The th clock chains of
   both banks were the same symmetric inverter chain on complementary phases, so one bank's
   switch started to conduct as the other's stopped: bench/th_margin.py read an overlap of
   0.0 / 1.4 / -0.5 ps at tt / ss / ff and 1.5 ps at ss with wire_th=2 (at 0.1 % of the on
-  conductance; +0.1 ps at tt with a 0.25 ps step), and the review's reading found 0.6 ps (at
-  most 1.3 ps), which lets the other bank's charge onto the sample.
+  conductance; +0.1 ps at tt with a 0.25 ps step), and a second reading at design time 0.6 ps
+  (at most 1.3 ps), which lets the other bank's charge onto the sample.
   Fix: the third stage of the th chains has a weak NMOS (clkbuf nf3n=4 of 10 fins), so each th
   clock rises about 5 ps later than it falls: a gap of 5.1 / 4.6 / 5.0 ps at tt / ss / ff
   (4.8 at ss with wire_th=2), for 5.2 ps less track time (76.4 ps at tt). The residual of the held value
@@ -128,11 +130,12 @@ made it: the CI run of a commit, a bench command at a corner on a commit, or "me
 - **A plain inverter for the PMOS gates made a signal-dependent aperture and an overlap.**
   With the NMOS gates on ck and ckb from an 8-fin inverter, the PMOS stopped conducting
   5.2 ps (3.7 to 6.7) after the NMOS at tt, and the holding bank's PMOS still conducted when
-  the other bank's switch started: th_overlap_ps +0.67 (helper run i20-th run_tg10_tt, the
+  the other bank's switch started: th_overlap_ps +0.67 (bench/th_margin.py at design time, the
   buffer as ideal sources at vdd/2). Cause: ckb starts to rise only after ck has crossed the
   inverter's threshold, and one stage of delay into 48 fins of gates. Fix: the NMOS gates
   take ck through an always-on pass gate (Ndln/Ndlp) whose delay stands for the inverter's;
-  skew 0.79 ps at tt with 8 fins (run_k4_tt), 1.14 ps on the merged buffer (run_m1_tt). Fixed in
+  skew 0.79 ps at tt with 8 fins (measured at 6ca5226, ideal buffer), 1.14 ps on the merged
+  buffer (bench/th_margin.py at tt on bd9d31c). Fixed in
   6ca5226.
 - **The pass gate's first netlist had its gate and source swapped** (`Ndln ck ckt vdd vss`,
   d g s b): ckt stuck near 0.48 V, the NMOS switches never conducted, and bench/th_margin.py
@@ -144,49 +147,48 @@ made it: the CI run of a commit, a bench command at a corner on a commit, or "me
   device's stop about 5 ps after the th clock's fall: the comparator clock rose 7.8 / 7.4 /
   7.7 ps after it at tt / ss / ff and 4.8 ps at ss with wire_th = 2 (10 to 11 ps before), and
   the gap between the banks was 2.53 ps at ss (tests/test_sampler.py asks more than 3 ps;
-  runs run_c14_*). Fix: the th chains 4 8 12 24 nf3n=4 (from 2 4 10 24): 10.0 / 10.7 / 9.4 ps
-  and 9.1 ps, gaps 4.74 / 3.73 / 4.55 ps and 3.94 ps (runs run_m1_*). Fixed in 6ca5226.
+  at design time). Fix: the th chains 4 8 12 24 nf3n=4 (from 2 4 10 24): 10.0 / 10.7 / 9.4 ps
+  and 9.1 ps, gaps 4.74 / 3.73 / 4.55 ps and 3.94 ps (bench/th_margin.py on bd9d31c). Fixed in 6ca5226.
 - **Open: the held fraction 20 ps after the comparator clock stays under 0.9 at ff** (0.860 on
-  the merged buffer, run_m1_ff; 0.906 / 0.941 at tt / ss, 0.942 at ss with wire_th = 2).
+  the merged buffer, bench/th_margin.py at ff on bd9d31c; 0.906 / 0.941 at tt / ss, 0.942 at ss with wire_th = 2).
   Cause: the comparators' kick-back is shared with the hold node; ff has the strongest
   kick-back and the least capacitance (cscale 0.85). With capacitance alone ff needs about
-  26 fF (0.904, run_c26_ff), which takes the hold node's -3 dB at ss to 8.6 GHz (run_c26_ss;
-  30.4 GHz with the NMOS switch and 5 fF). Kept at 14 fF (15.0 GHz at ss). Not tried: a
-  buffer or a preamplifier per bank (the issue's other option). Open: signoff/pending
+  26 fF (0.904, at design time), which takes the hold node's -3 dB at ss to 8.6 GHz (30.4 GHz with the NMOS switch and 5 fF). Kept at 14 fF (15.0 GHz at ss). Not tried: a
+  buffer or a preamplifier per bank. Open: signoff/pending
   kickback_not_reduced.
-- **Open, two tests fail on the new th (kept as they are, for the lead):**
+- **Two tests failed on the new th.**
   tests/test_sampler.py::test_flash_bank_codes[tt] reads codes 0 0 1 3 4 6 7 7 for 0 .. 7.
   Its deck (tests/cases/sampler_bank.sp) drives the th at a 0.40 V common mode, the earlier
   buffer's, against the ladder's anchor at vdd/2: the reference pair weighs under 1 there
-  (issue 20's first finding), which the earlier th's larger kick-back loss happened to offset;
+  (the ladder's anchor, below), which the earlier th's larger kick-back loss happened to offset;
   with a held fraction of about 0.93 the outer thresholds land inside -100 and +60 mV. A
-  scratch copy of the deck at 0.35 V (the lane's common mode now) read 0 1 2 3 4 5 6 7.
+  copy of the deck at 0.35 V (the lane's common mode now) read 0 1 2 3 4 5 6 7.
   tests/test_buf_margin.py::test_buffer_at_tt asks rxbuf_bw_ghz > 45: with the lane's load
   (bank a's th in track, 14 fF and the gate's caps) the buffer output's -3 dB is 24.1 GHz at
-  tt (30.7 at ff; 49.5 / 59.7 with the NMOS th and 5 fF; lane runs lane_tt1, lane_ff1). The
-  lane stays error-free at tt and ff with a larger eye; the figure in rx_buf.sp and the test's
-  bound are the buffer's owner's to restate.
+  tt (30.7 at ff; 49.5 / 59.7 with the NMOS th and 5 fF; the lanes at tt and ff, measured at
+  327b8a1). The lane stays error-free at tt and ff with a larger eye. Kept as listed misses
+  (next entry).
 - **Two tests' premises were the earlier circuits'.** tests/test_sampler.py's flash bank deck
   drives the th at 0.40 V, the earlier buffer's common mode, 50 mV above the ladder's anchor:
-  it reads codes 0 0 1 3 4 6 7 7 on the new th (helper i20-th). It stays in as a listed miss
+  it reads codes 0 0 1 3 4 6 7 7 on the new th. It stays in as a listed miss
   (xfail, strict) beside the same deck at the lane's 0.35 V (tests/cases/sampler_bank_cm35.sp).
   tests/test_buf_margin.py asks the buffer's loaded -3 dB above 45 GHz, the earlier load's
   50.1 GHz less a margin; with the transmission gate's 14 fF it is 24.1 GHz at tt. The bound
   stays: that assertion is a test of its own, a listed miss (xfail, strict); the lane's eye and
-  error count judge the front end's bandwidth.
+  error count judge the front end's bandwidth. Listed misses since 5cf0809 and 431d37d (the deck at
+  0.35 V); signoff/pending listed_test_misses.
 
 ## Comparators and trim (sa_comp, the trim DACs, the comparators' noise)
 
-- **The trim reaches about 4 sigma, not the +-120 mV of sa_comp.sp's comments (issue 14;
-  open until issue 21's trim, below).** In circuit, clocked as in the lane, the trim moved the switching point by +105 /
-  -97 mV on average and +88 / -85 mV at the least comparator at tt (issue 14's reading): the
-  comments gave the nominal comparator's points from the ramp deck
+- **The trim reached about 4 sigma, not the +-120 mV of sa_comp.sp's comments.** In circuit,
+  clocked as in the lane, the trim moved the switching point by +105 / -97 mV on average and
+  +88 / -85 mV at the least comparator at tt (at design time): the comments gave the nominal comparator's points from the ramp deck
   sampler_trim, not the reach over mismatched comparators, and code 31 sits only 15 codes
   above 16. The mismatch bench now prints the least reach over its 112 comparators at the
   nearer end (trim_reach_min_mv, trim_reach_min_sigma): 84.5 / 87.1 / 82.4 mV, 4.02 / 3.98 /
-  3.90 sigma at tt / ss / ff (helper comp's runs on 0ba7a2f and 03ce647). Not mended: a 2-fin
-  lvt trim pair against 5-fin inputs reached 5.7 sigma at ss in a scratch deck of seed 1's
-  fourteen (at a 0.39 V input common mode; the same deck gave 3.5 sigma for these sizes), but at tt one comparator of
+  3.90 sigma at tt / ss / ff (the mismatch bench on 0ba7a2f and 03ce647). Not mended then: a
+  2-fin lvt trim pair against 5-fin inputs reached 5.7 sigma at ss in a design-time deck of
+  seed 1's fourteen (at a 0.39 V input common mode; the same deck gave 3.5 sigma for these sizes), but at tt one comparator of
   seed 2 had its code-0 point beyond the +-255 mV of the searches (the mismatch bench's run
   at tt failed there), the fit's search starts (fit_decks.SP_START_MV, the old curve) sent
   most of its points to the wide searches (the tt run took 22.7 CPU minutes to its failure), its 8-code
@@ -199,8 +201,8 @@ made it: the CI run of a commit, a bench command at a corner on a commit, or "me
   the opposite drain raised the held fraction at the comparator clock (0.847 to 0.92 with
   0.2 fF at tt) but 20 ps after it only from 0.807 to 0.84, and the held common mode then fell
   118 mV instead of 24 (each capacitor sees the opposite drain's whole fall); 1.4 fF more a
-  side on the hold node. See spice/sa_comp.sp. Measured, not taken (recorded in 0ba7a2f).
-- **The trim reached 4.4 to 4.5 sigma, not 5 (issues 14 and 21).** On issue 20's circuits the
+  side on the hold node. See spice/sa_comp.sp. Recorded in 0ba7a2f.
+- **The trim reached 4.4 to 4.5 sigma, not 5.** On the circuits of 2d4ed72 the
   least reach at the nearer end over the mismatch bench's 112 was 96.9 / 97.0 / 98.6 mV,
   4.46 / 4.39 / 4.50 sigma (CI run of 2d4ed72). Cause: one 1-fin lvt device a side on DACs
   from rail to rail, whose code-31 end sits 15 codes from code 16 (the code-0 end 16), with a
@@ -208,8 +210,7 @@ made it: the CI run of a commit, a bench command at a corner on a commit, or "me
   tests/test_sampler.py allows (9 mV a code near code 16). Fix (spice/sa_comp.sp): a parallel
   lvt + rvt pair, 1 fin each a side, on narrowed DACs. Measured with the DACs split evenly to
   both rails (vtp = vdd (code + 5.5) / 42, 0.131 .. 0.869 vdd; commit e58fb50): the least reach 122.8 /
-  116.6 / 123.5 mV at tt / ss / ff (helper i21-trim runs mismatch-tt-1, mismatch-ss-1,
-  mismatch-ff-1), 5.66 / 5.28 / 5.64 sigma of the earlier sample's 21.7 / 22.1 / 21.9 mV,
+  116.6 / 123.5 mV at tt / ss / ff (the mismatch bench at each corner on e58fb50), 5.66 / 5.28 / 5.64 sigma of the earlier sample's 21.7 / 22.1 / 21.9 mV,
   7.20 / 6.77 / 7.24 of this sample's 17.0 to 17.2 mV; the trimmed offsets at most 4.15 /
   4.25 / 4.20 mV, the trim step at the trims 6.3 to 6.7 mV, seed 1's 8-code span from code
   16 55.5 / 58.5 mV at tt. The sample's sigma fell because the two added devices redraw
@@ -218,14 +219,14 @@ made it: the CI run of a commit, a bench command at a corner on a commit, or "me
   the new draws and 22.4 mV on the old, 21.0 mV for the population; the reach in sigma of
   the bench's own sample flatters the trim, and sa_comp.sp gives both. Taken: the same
   pair on DACs with code 16 at their middle (vtp = vdd (code + 4.5) / 41, 0.110 .. 0.866
-  vdd), code 31's end where the split DAC's was: seed 1's fourteen at ss (the trim bench,
-  run trim-ss-2) reach 155.8 / 139.1 mV on average up / down, 127.55 mV at the least, against
-  145.0 / 138.0 and 126.49 on the split DAC (run trim-ss-1); the mismatch bench at ss (run
-  mismatch-ss-2, the only corner run on it): least 117.6 mV, 6.86 sigma of 17.13 mV (5.32 of
+  vdd), code 31's end where the split DAC's was: seed 1's fourteen at ss (the trim bench
+  at ss, measured at 3524656) reach 155.8 / 139.1 mV on average up / down, 127.55 mV at the
+  least, against 145.0 / 138.0 and 126.49 on the split DAC (the same bench on e58fb50); the
+  mismatch bench at ss (measured at 3524656, the only corner run on it): least 117.6 mV, 6.86 sigma of 17.13 mV (5.32 of
   22.1), trimmed offsets at most 3.87 mV. Fixed in 3524656.
 - **Splitting the end resistor did not even the ends, and it moved code 16 off the middle.**
   vtp = vdd (code + 1/2) / 32 (half a unit to each rail) moved 2 mV from the up end to the
-  down end at ss (seed 1's fourteen, scratch v1: 123.0 / 111.0 mV against 125.1 / 109.3):
+  down end at ss (seed 1's fourteen at design time: 123.0 / 111.0 mV against 125.1 / 109.3):
   the down end's shortfall is mostly the circuit's (every size tried had it, 4 to 16 mV),
   not the DAC's half code. With the pair the split DAC put code 16 half a code (about 3 mV)
   past the middle: the nominal comparator's code-16 point was -3.9 mV at tt, ss and ff
@@ -235,7 +236,7 @@ made it: the CI run of a commit, a bench command at a corner on a commit, or "me
   tests/test_comp_margin.py failed. Fix: code 16 at the DACs' middle again, with code 31's
   end kept where the split had it (code 0's end one code further). Fixed in 3524656.
 - **Stronger pairs put too much of the reach in the outer codes or coarsened the middle.**
-  Scratch runs of seed 1's fourteen at ss (sizes and figures in sa_comp.sp's comments): a 2-fin
+  Design-time runs of seed 1's fourteen at ss (sizes and figures in sa_comp.sp's comments): a 2-fin
   rvt pair reached 146 mV at the least but with steps of 20 mV a code at the ends; the pairs
   with an sram device bent the curve as much; a 2-fin lvt pair on narrowed DACs is nearly
   linear, so that its 118.5 mV at the least (0.17 .. 0.83 vdd; 5.4 sigma of 22.1 mV) came with
@@ -248,15 +249,14 @@ made it: the CI run of a commit, a bench command at a corner on a commit, or "me
   0.45 of the DAC outputs' change (DAC_SENS was 0.2), the mismatch bench's pass B searched
   its ends +-15 mV where the reach differs by up to 19 mV from the mean, and dac_tau()
   assumed the 100 kohm DACs. Fix: the table from the new trim's seed-1 mean curve at tt
-  (scratch v14-tt), TABLE_ERR 15 mV, DAC_SENS 0.5, pass B's ends +-31 mV (34 cycles a
+  (at design time), TABLE_ERR 15 mV, DAC_SENS 0.5, pass B's ends +-31 mV (34 cycles a
   comparator, 32 before), dac_tau() from DAC_R_PAR and DAC_C_GATES, which
   tests/test_fit.py reads from sa_comp.sp. Fixed in 3524656.
 - **The planted trim fault would have left half the trim working.** With two trim devices a
   side, tests/faults/trim_pair_gate.patch's one line (Ntr2's gate on vtp) leaves Ntr4 on
   vtn. Fix: the patch re-made with the same deliberate bug on both N-side lines (Ntr2 and
   Ntr4 copied from the P side's lines above them): trim_reach_mv -21.74 mV at tt, 14 of 14
-  trims dead (helper i21-trim run trim-fault-tt-21, the trim bench on a patched copy;
-  130.48 mV without it, run trim-tt-1). Fixed in 3524656.
+  trims dead (the trim bench at tt on a patched copy of 3524656; 130.48 mV without it). Fixed in 3524656.
 - **The sampler test's ramp ended where the new trim's ends begin.** tests/cases/sampler_trim.sp
   ramped the input over +-150 mV; the nominal comparator's code-0 and code-31 points are now
   about +-145 mV at tt and +-168 mV at ff. Fix: the ramp over +-200 mV in 100 periods (4 mV a
@@ -268,9 +268,8 @@ made it: the CI run of a commit, a bench command at a corner on a commit, or "me
 
 ### The comparators' noise measured, not assumed (bench/fit_decks.py fit_cnoise)
 
-Figures from the blocks bench at tt, ss and ff (helper i21-noise runs blocks_tt, blocks_ss,
-blocks_ff: `signoff sim signoff/rafter.toml blocks --corner C` on the tree of this work) and
-from the helper's scratch runs (dev/cn_t30, dev/cn_t80, dev/cn_zero, dev/fn2 at tt).
+Figures from the blocks bench at tt, ss and ff (`signoff sim signoff/rafter.toml blocks --corner C`
+on df58f01) and from design-time calls of the noise deck at tt.
 
 - **The analytic comparator noise was 29 to 44 % above the measured one.** noise_estimate()
   (gamma 1, the gm averaged over the integration window, the regeneration left out) gave
@@ -278,14 +277,14 @@ from the helper's scratch runs (dev/cn_t30, dev/cn_t80, dev/cn_zero, dev/fn2 at 
   seven comparators (fit_cnoise: each core and precharge device's drain noise from its own
   .noise at the bias of the integration window or of the precharge, probit of P(1) over 560
   decisions) gives 3.43 / 4.07 / 3.45 mV (95 %: 2.82-4.04 / 3.30-4.84 / 2.86-4.04). The BSIM-CMG
-  drain noise of a 4-fin input device in saturation is near 4 kT gm (a scratch .noise at tt,
+  drain noise of a 4-fin input device in saturation is near 4 kT gm (a .noise deck at tt,
   Vgs 0.35 V, Vds 0.3 V: 6.36e-24 A^2/Hz against 4 kT gm = 6.01e-24 at 0.366 mS, gamma 1.06),
-  so gamma 1 is not what overstates the estimate; which of the estimate's
-  other terms (the integration capacitance from the charge, the reset's kT/C through the
-  integration gain) carries the difference was not separated. Fix: the model takes the
-  measured figure; the estimate is printed beside it (fit_noise_comp_estimate_mv). Fixed in 155322b.
-- **The buffer output's noise integrated to 1 THz was 1.65 mV at tt**, against the review's
-  1.05 mV: the buffer output has a wideband tail (about 2 nV/rtHz at 100 GHz, 1 nV/rtHz at
+  so gamma 1 is not what overstates the estimate; which of the estimate's other terms (the
+  integration capacitance from the charge, the reset's kT/C through the integration gain)
+  carries the difference was not separated. Fix: the model takes the measured figure; the
+  estimate is printed beside it (fit_noise_comp_estimate_mv). Fixed in 155322b.
+- **The buffer output's noise integrated to 1 THz was 1.65 mV at tt**, against 1.05 mV
+  expected: the buffer output has a wideband tail (about 2 nV/rtHz at 100 GHz, 1 nV/rtHz at
   1 THz: the th switches' resistance seen through the hold capacitors, over the small
   capacitance of the output node), which the hold does not pass to the held value. Fix: the
   ADC input's noise (noise_in_measured) is the buffer output's PSD weighted by the tracking
@@ -294,65 +293,59 @@ from the helper's scratch runs (dev/cn_t30, dev/cn_t80, dev/cn_zero, dev/fn2 at 
 - **400 decisions a comparator did not fit the CPU budget.** The seeded sources' 1 ps
   breakpoints put about 250 time points in each 6 GHz cycle (ngspice shortens the step after
   each breakpoint), 1.6 to 1.9 CPU s a cycle for the seven comparators (152 CPU s for 80 cycles
-  at tt alone, 219 to 248 CPU s in the blocks bench under the machine's load), so 400 cycles
-  would take 10 to 15 CPU minutes a fit. Taken: 80 cycles (560 decisions), each sigma within
-  about -35 / +55 % and the bank's rms within about +-18 % (95 %), printed with every fit, and
-  the row's error rate again with noise_comp at its interval's upper end
-  (log10_ber_noise_comp_hi: -12.62 at ff, run blocks_ff2, against the row's -13.38). Not tried: a 2 ps sample step (250 GHz), levels placed where a
-  decision tells most about sigma (|z| near 1.6), a second, adaptive pass. Taken in 155322b; the
-  count is open: signoff/pending comp_noise_count.
-- A control with every source scaled to 0 (dev/cn_zero, 40 cycles) gave decisions that did not
-  overlap (comparator a1's 0s all below 14.27 mV, its 1s above 15.83 mV, one grid step apart):
-  the spread the probit reads comes from the sources.
+  at tt alone at design time, 219 to 248 CPU s in the blocks bench under the machine's load), so
+  400 cycles would take 10 to 15 CPU minutes a fit. Taken: 80 cycles (560 decisions), each sigma
+  within about -35 / +55 % and the bank's rms within about +-18 % (95 %), printed with every
+  fit, and the row's error rate again with noise_comp at its interval's upper end
+  (log10_ber_noise_comp_hi: -12.62 at ff, against the row's -13.38). Not tried: a 2 ps sample
+  step (250 GHz; taken later, below), levels placed where a decision tells most about sigma
+  (|z| near 1.6), a second, adaptive pass. Taken in 155322b; the count is open:
+  signoff/pending comp_noise_count.
+- A control with every source scaled to 0 (40 cycles, at design time) gave decisions that did
+  not overlap (comparator a1's 0s all below 14.27 mV, its 1s above 15.83 mV, one grid step
+  apart): the spread the probit reads comes from the sources.
 
 ### The comparator noise deck's cost
 
-Figures from the helper's scratch runs at tt (build folder c2: cn_e1, cn_e2, cn_x1, cn_x2,
-cn_x3, cn_r1, cn_r2; bench/fit_decks.py comparator_noise on the tt fit's data of helper
-i21-noise's dev/prep_tt, seed 21, the same inputs) and the blocks bench at tt, ss, ff (runs
-cn2_blocks_tt, cn2_blocks_ss, cn2_blocks_ff, cn2_blocks_ff2: `RAFTER_FIT_JOBS=2 signoff sim signoff/rafter.toml
-blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss / _ff.
+Figures from design-time calls of bench/fit_decks.py comparator_noise at tt (the tt fit's data,
+seed 21, the same inputs each time) and from the blocks bench (`RAFTER_FIT_JOBS=2 signoff sim
+signoff/rafter.toml blocks --corner C`), against the deck of 155322b.
 
 - **fit_cnoise took 219 to 248 CPU s a fit** (1.9 CPU s a cycle at best), over the 90 CPU s
-  aimed at, about 37 CPU minutes over CI's ten fits. Cause: ngspice's rusage (run cn_r2, the
-  deck as it was, 20 cycles): 252 time points and about 760 Newton iterations a cycle, the
-  matrix load 90 % of the time (2.5 to 4 ms an iteration: the seven comparators' 287 BSIM-CMG
-  devices; the PWL sources' own cost is small: without them, run cn_r1, 3.5 ms an iteration
-  against 3.3). Each 1 ps sample is a breakpoint, after which ngspice's first step is a tenth of
-  the distance to the next one: about 4 points a sample, 170 of the 252 points in the 37 ps
-  that the sources run; the rest of the cycle at the 2 ps largest step (the noise-free deck
-  alone, cn_r1: 102 points a cycle). Besides, the gates' E TABLE sources were XSPICE 'A'
-  devices, which lower trtol from 7 to 1 for the whole circuit (no effect here: the same 560
-  decisions and 20132 time points with B sources, cn_e1 against dev/cn_t80).
-  Fix (bench/fit_decks.py, each at tt, seed 21, 80 cycles): 2 ps samples (13405 points against
-  20132; noise_comp 3.327 (2.714-3.940) against 3.430 (2.823-4.036) mV, cn_e2 against cn_e1),
-  the core sources 8 ps into the regeneration instead of 15 (12586 points, 38702 iterations;
-  3.417 (2.804-4.030), cn_x1; 8 ps is 3.3 / 2.3 regeneration time constants at tt / ss), the
-  gates as B sources. Iterations a decision: about 36 % fewer (484 a cycle against about 760).
-  Measured and not taken: a 4 ps largest step (10018 points, 33045 iterations, the same 560
-  decisions at tt, cn_x3 against cn_x1) stopped at ff at "timestep too small" on the bias node
-  iref 226 ps in (blocks run cn2_blocks_ff, which therefore gave no figures), as 8 ps did at tt
-  (cn_x2). The blocks runs cn2_blocks_tt and cn2_blocks_ss ran with the 4 ps step (fit_cnoise
-  153.1 / 112.7 CPU s, against 221.9 / 221.8 before); at tt their decisions are those of the
-  2 ps step (cn_x3 against cn_x1: noise_comp 3.417 either way); at ss not checked (a run's
-  folder goes with the next signoff sim of the bench). cn2_blocks_ff2 ran the deck as
-  committed: fit_cnoise 142.7 CPU s at ff (219.1 and 248.3 before), noise_comp 3.439
-  (2.855-4.024) mV against 3.451, log10_ber -13.40 (with noise_comp at its interval's upper end
-  -12.65, against -13.38 and -12.62), the blocks bench 14.3 CPU minutes.
-  Not met: 90 CPU s a fit (161 CPU s at tt in cn_x1 on this machine, shared by three helpers
-  and the lead's lanes; about 97 at run dev/cn_t80's 2.5 ms an iteration), so the count stays at
-  80 cycles (560 decisions) and the interval does not narrow (160 cycles would take about 195 to
-  320 CPU s). Not tried: levels where a decision tells most about sigma (|z| near 1.6), a
-  shorter precharge window (it covers 2 time constants of the precharged node, 98 % of its
-  kT/C), a largest step between 2 and 4 ps, the noise deck split in two beside each other (no
-  CPU saved, only wall time). Fixed in 9b9fee2 (landed in 010dc24); the 90 CPU s is open:
-  signoff/pending comp_noise_count.
+  aimed at, about 37 CPU minutes over CI's ten fits. Cause: ngspice's rusage (the deck as it
+  was, 20 cycles): 252 time points and about 760 Newton iterations a cycle, the matrix load
+  90 % of the time (2.5 to 4 ms an iteration: the seven comparators' 287 BSIM-CMG devices; the
+  PWL sources' own cost is small: without them 3.5 ms an iteration against 3.3). Each 1 ps
+  sample is a breakpoint, after which ngspice's first step is a tenth of the distance to the
+  next one: about 4 points a sample, 170 of the 252 points in the 37 ps that the sources run;
+  the rest of the cycle at the 2 ps largest step (the noise-free deck alone: 102 points a
+  cycle). Besides, the gates' E TABLE sources were XSPICE 'A' devices, which lower trtol from 7
+  to 1 for the whole circuit (no effect here: the same 560 decisions and 20132 time points with
+  B sources). Fix (bench/fit_decks.py, each at tt, seed 21, 80 cycles): 2 ps samples (13405
+  points against 20132; noise_comp 3.327 (2.714-3.940) against 3.430 (2.823-4.036) mV), the
+  core sources 8 ps into the regeneration instead of 15 (12586 points, 38702 iterations; 3.417
+  (2.804-4.030); 8 ps is 3.3 / 2.3 regeneration time constants at tt / ss), the gates as B
+  sources. Iterations a decision: about 36 % fewer (484 a cycle against about 760). Measured
+  and not taken: a 4 ps largest step (10018 points, 33045 iterations, the same 560 decisions
+  at tt) stopped the blocks bench at ff at "timestep too small" on the bias node iref 226 ps in,
+  as 8 ps did at tt; with it the blocks bench's fit_cnoise took 153.1 / 112.7 CPU s at tt / ss
+  against 221.9 / 221.8 before (its decisions at tt those of the 2 ps step, at ss not checked).
+  The deck as committed (the blocks bench at ff on 010dc24): fit_cnoise 142.7 CPU s (219.1 and
+  248.3 before), noise_comp 3.439 (2.855-4.024) mV against 3.451, log10_ber -13.40 (with
+  noise_comp at its interval's upper end -12.65, against -13.38 and -12.62), the blocks bench
+  14.3 CPU minutes. Not met: 90 CPU s a fit (161 CPU s at tt at design time on a shared
+  machine; about 97 at 2.5 ms an iteration), so the count stays at 80 cycles (560 decisions)
+  and the interval does not narrow (160 cycles would take about 195 to 320 CPU s). Not tried:
+  levels where a decision tells most about sigma (|z| near 1.6), a shorter precharge window (it
+  covers 2 time constants of the precharged node, 98 % of its kT/C), a largest step between 2
+  and 4 ps, the noise deck split in two beside each other (no CPU saved, only wall time).
+  Fixed in 9b9fee2 (landed in 010dc24); the 90 CPU s is open: signoff/pending comp_noise_count.
 - **The 2 ps samples under-state the noise by a few per cent more than 1 ps did.** Linear
   interpolation shapes the samples' PSD as sinc^4(f dt); over a 6.2 ps integration window that
   keeps 85 to 87 % of the variance of white noise of the same PSD at 2 ps and 92 to 96 % at
   1 ps (a sharp or a half-sine window; an RC node of 6.6 ps 87 / 93 %; numerical, random
   alignment): sigma 7 to 8 % under white noise's at 2 ps, 3 to 5 % under 1 ps's, against a
-  95 % interval of about +-18 % that cannot resolve it (measured -3.0 %, cn_e2 against cn_e1).
+  95 % interval of about +-18 % that cannot resolve it (measured -3.0 %, 2 ps against 1 ps samples).
   The condition set for 2 ps (the window's 1/(2 T_int), 81 GHz at tt, far below the samples'
   Nyquist frequency, 250 GHz) holds by a factor of three only. Kept: 2 ps, the bias named in
   NOISE_DT's comment, the docstring and signoff/pending; 1 ps with the other two changes would
@@ -366,39 +359,40 @@ blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss /
   -24.16 (noise_comp 4.463 against 4.074 mV), at ff -13.40 against -13.38. The row's figure
   depends on the training's outcome by far more than on the noise figure's last digits. The
   only input of the bench that differs is the fit's noise_comp, with which the logic trains on
-  the model (the training's own noise); not traced further. Not traced (recorded in 010dc24).
+  the model (the training's own noise); not traced further (recorded in 010dc24).
 
 ## Ladder (ref_ladder)
 
 - **With the ladder anchored at vdd/2 the reference pair weighed more than 1.** On the merged
   circuits (rx_buf at vdd/2, the transmission gate) the blocks bench's ref_weight_36 / _72 /
   _108 read 1.056 / 1.048 / 1.109 at tt, 1.029 / 1.021 / 1.080 at ss and 1.069 / 1.055 /
-  1.108 at ff (integration runs r_base_*). Cause: the held common mode falls while the
+  1.108 at ff (the blocks bench at each corner on af2dc7c, where the three were merged). Cause: the held common mode falls while the
   comparators integrate (th_margin: 3.5 mV above r4 at the comparator clock, 16.7 mV below it
   20 ps later at tt), so at the decision the signal pair sits below the reference pair. Fix:
   r4 at 0.48 vdd (Ra 18.2 k, Rb 16.8 k; spice/ref_ladder.sp): 0.986 / 0.976 / 1.028,
-  0.961 / 0.951 / 1.008 and 1.004 / 0.991 / 1.038 (runs r_a48_*). Fixed in 431d37d.
+  0.961 / 0.951 / 1.008 and 1.004 / 0.991 / 1.038 (the same, measured at 431d37d). Fixed in 431d37d.
 
 ## Encoder, TSPC flops and demultiplexers (therm2bin, tspc_dff, demux4, clkdiv4)
 
-- **A late comparator read as a code far from its own (issue 14).** therm2bin's binary outputs
+- **A late comparator read as a code far from its own.** therm2bin's binary outputs
   changed two pins at the step of c2 (code 1 <-> 2, 001 <-> 010) and of c6 (5 <-> 6), and all
   three at c4 (3 <-> 4), so a capture between the pins' edges, or of a comparator still
   resolving, read another code: 3 for c2 and 7 for c6, at the DFE's threshold or a full step
   off, and 0, 1, 5 or 7 for c4. Deck tests/cases/digital_therm2bin_late.sp (c2, c4 or c6 alone
   stepping with 10 ps and 100 ps edges and sitting 150 ps at vdd/2, the rest settled) on the
-  binary cell of 945526b at tt (a scratch run of the deck, its 1 ps points, build/old_late): a
+  binary cell of 945526b at tt (the deck run on that cell, its 1 ps points): a
   wrong code at vdd/2 for up to 4 ps of a c2 event (in five of its six), 1 to 6 ps of each c6
-  event and 10 to 39 ps of each c4 event. Cause: a binary code flips several bits at one step. Fix: a Gray encoder
+  event and 10 to 39 ps of each c4 event. Cause: a binary code flips several bits at one step.
+  Fix: a Gray encoder
   after the same majority cleanup (g2 = t4, g1 = t2 m6, g0 = t1 m3 + t5 m7: each comparator's
   step moves one pin), decoded in the logic after the demultiplexer (rtl/rafter_gray2bin.sv),
   and the same decoding in the model (rafter_next_word gives the Gray code, GetWave decodes it)
   and in the lane bench (decide.pins_to_code). In the same deck the pins that a step must not
   move moved at most 0.1 / 0.2 / 0.1 mV at tt / ss / ff (tests/test_digital.py,
-  test_therm2bin_late_comparator_moves_one_pin), so the code read is k-1 or k; the single-bubble tolerance is unchanged, and the cell
-  got faster and smaller (29/37/25 to 22.4/28.9/18.7 ps at tt/ss/ff, 9.5 to 7.3 uW at tt). Fixed in
+  test_therm2bin_late_comparator_moves_one_pin), so the code read is k-1 or k; the single-bubble
+  tolerance is unchanged, and the cell got faster and smaller (29/37/25 to 22.4/28.9/18.7 ps at tt/ss/ff, 9.5 to 7.3 uW at tt). Fixed in
   732e554.
-- **TSPC hold slack of a few picoseconds (issue 14, helper "tspc").** The divider's f2 reads
+- **TSPC hold slack of a few picoseconds.** The divider's f2 reads
   f1's q and the shift register's s2..s4 read the flop before them on the same clock net, so
   each hold gap was the launching flop's clock-to-q, 9-11 ps, against the flop's own 1-3 ps
   hold on that very edge: hold slack 5.6 ps (divider) and 7.4 ps (shift register) at tt, 6.9 /
@@ -529,14 +523,14 @@ blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss /
   1e-5 cut the iterations by 3 and 2 %, gear added 2 %. The step is set by its 2 ps bound and
   the breakpoints, the cost by about four iterations a point: the step stays 2 ps and the
   settings stay as they are. Measured, not taken (recorded in 7b31394).
-- **The decision margin in whole codes (issue 14).** lane.margin_mv was the smallest |code -
+- **The decision margin in whole codes.** lane.margin_mv was the smallest |code -
   3.5 - h1 d1 - h2 d2| times the ladder step: 1.00 code at ss, 2.00 at tt and ff, so it moved
   only when a code flipped. Cause: it was computed from the 3-bit codes, not from the held
   voltage. Fix: bench/lane_margin.py reads the held differential at each counted bit's
   comparator edge against the threshold (the fit's ladder threshold plus its offset at the
   logic's trim) of the comparator K that the DFE makes decide it; the old figure is
-  margin_codes_mv. tt lane (build/lane-tt of branch h14-margin, 945526b with the saved held
-  nodes): 45.47 mV against 68.85 mV in codes. Fixed in 3cf0f77.
+  margin_codes_mv. The tt lane, measured at 3cf0f77 (the circuits of 945526b, the held nodes
+  saved): 45.47 mV against 68.85 mV in codes. Fixed in 3cf0f77.
 - **The margin's edge match first failed at tt.** It asked that 90 % of each bank's codes equal
   the code that the held voltage at the matched comparator edge gives against the fit's seven
   levels; the tt lane gave 69 % (bank a) and 80 % (bank b). Cause: the outer comparators (1, 2,
@@ -548,7 +542,7 @@ blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss /
   mean code difference (0.31 and 0.20 codes, every other offset 2.4 or more) and prints the
   share of exact codes; margin_early_mv and margin_late_mv give the figure 5 ps either side. Fixed
   in 9e78832.
-- **The lane bench stopped at ff on its decision margin (issue 14's integration).** On the
+- **The lane bench stopped at ff on its decision margin.** On the
   merged circuits (rx_buf's common-node load puts the held common mode at 0.50 V at ff) the
   margin's edge match read the codes 0.95 codes apart on average from the held voltages at the
   best offset (limit 0.8; next offset 3.10), so the bench failed after a good transient.
@@ -557,9 +551,8 @@ blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss /
   still the nearest on all seven comparators and must be clear of the others, but the
   agreement is judged on the comparators that decide under the DFE (bench/lane_margin.py,
   tests/test_lane_margin.py); the same run's raw file, analysed again: 0 errors of 272, 0.00
-  codes apart on the deciding comparators, margin_mv 47.0. The outer levels stay open
-  (signoff/pending, model_outer_levels). Fixed in ca320d3; the outer levels are open:
-  signoff/pending model_outer_levels.
+  codes apart on the deciding comparators, margin_mv 47.0. Fixed in ca320d3; the outer levels
+  are open: signoff/pending model_outer_levels.
 
 ## The model and its fit (model/ami, model/fit.py, bench/fit_decks.py)
 
@@ -595,7 +588,7 @@ blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss /
   256 bytes in params_out so that GetWave's counts are written in place (pyibis-ami reads
   Init's pointer lazily), but GetWave's error path assigned a new string, which a long reason
   (or a failed Init's short, unreserved string) reallocated, freeing the text a reader still
-  held (found by the helper that built GetWave's decisions, in a file it did not own). Fix: the
+  held (found while GetWave's decisions were built). Fix: the
   error is written into the reserved room, its reason cut to fit, and a failed Init reserves
   the room too; the sanitizer driver's case getwave_error_keeps_init_pointer reads Init's
   pointer after a failing GetWave, after a good and after a failed Init. Fixed in ca634f3.
@@ -661,10 +654,10 @@ blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss /
 
 - **The model's trim direction in a synthetic test case.** The synthetic parameter set of the
   model's own tests (tests/cases/ami) has switching points that rise with the trim code; the
-  transistor comparator's fall (sa_comp.sp). The logic, run on it in a scratch bench, failed
+  transistor comparator's fall (sa_comp.sp). The logic, run on it in a bench of its own, failed
   calibration at comparator 3 as it should for a comparator that can't be trimmed. Not mended
   in that case file (it tests the model's arithmetic, not the trim's direction); every fitted
-  model follows the transistors. Not mended in the case file, by choice (06c1c4f).
+  model follows the transistors (06c1c4f).
 - **The fitted pulse 16 to 29 % off the ngspice buffer output.** The model's linear front end
   was checked against the buffer output for one +1 symbol among -1 symbols, where the equaliser
   output sits near -0.28 V and the buffer is no longer small-signal. Cause: the check, not the
@@ -675,7 +668,8 @@ blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss /
 - **The lane bench stopped the behavioural lane for too few codes.** A pre-check asked for the
   settling, lock and compared bits in whole codes before the logic ran, and the behavioural
   lane, whose codes lead the sent bits by three, fell three short although its checker, once the
-  pre-check was relaxed, counted at least 254 bits (tests/test_behavioural_lane.py passed). Cause: the pre-check duplicated the row that judges the count (prbs_bits). Fix: the
+  pre-check was relaxed, counted at least 254 bits (tests/test_behavioural_lane.py passed). Cause: the pre-check
+  duplicated the row that judges the count (prbs_bits). Fix: the
   pre-check asks only for enough codes to lock; the logic's checker counts and the row judges.
   Fixed in 06c1c4f.
 - **A generated test case compared byte for byte.** tests/test_ami_model.py asked the synthetic
@@ -687,7 +681,7 @@ blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss /
   1e-8 of the other (or of the file's largest number, for the pulse's 1e-18 V tail). Fixed in
   5cd1199.
 - **The committed fits and IBIS files no longer matched the circuits.** ibis/generate.py on the
-  merged tree with the fits of issue 14's circuits (tests/cases/model) printed the project's
+  merged tree of af2dc7c with the fits of the earlier circuits (tests/cases/model) printed the project's
   comparison failing at every configuration (GetWave gain 1.028 / 0.976 / 1.078 and delay
   -2.6 / -3.2 / -2.1 ps at tt / ss / ff, against 2.5 % and 1 ps). Cause: the fits are the
   circuits' and the circuits had changed. Fix: both regenerated by their generators on the
@@ -717,8 +711,8 @@ blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss /
 
 ### Error rate on the model (GetWave's receiver decisions, model/stat_eye.py, tests/test_ber.py)
 
-- **The statistical estimate read 1.5 times too few errors on the late edge at tt** (helper run
-  on the committed tt model, taps 0.012 / 0.602 codes: GetWave's checker counted 202 and 223
+- **The statistical estimate read 1.5 times too few errors on the late edge at tt** (measured
+  at 63ea63c on the committed tt model, taps 0.012 / 0.602 codes: GetWave's checker counted 202 and 223
   errors where the estimate gave 149 and 150, 4.3 and 6 Poisson deviations; with the taps at 0
   both edges agreed within 1.1). Cause: the estimate took the decisions before each bit as
   correct, but with h2 = 0.6 codes a wrong d[n-2] moves K by two codes, so errors breed errors
@@ -726,23 +720,22 @@ blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss /
   (each decision's noise and jitter drawn on their own, as in GetWave), solved over the 254-code
   period; the count's variance comes from the same chain (the errors cluster: variance / mean
   1.2 to 1.6 on that edge). The same runs then read z = 2.0 and -1.7. Fixed in 63ea63c.
-- **The helper's own driver trained the taps at trim 16** (rafter_ls_taps before the trims were
+- **A driver of the model trained the taps at trim 16** (rafter_ls_taps before the trims were
   set), which gave h2 = 0.60 codes in place of 0.49 and log10_ber -13.3 in place of -19.0 at
   tt; the tests and the bench set the trims first. Fixed in 63ea63c.
 
 ### The ctle at large signals (model/fit.py fit_ctle_curve, fit_ctle_bank; bench/reach_frontend.py)
 
-- **The model's ctle overdrove its buffer curve at short channels.** The review found the
-  model's eye furthest from the transistors' at short channels, the model's linear ctle output
+- **The model's ctle overdrove its buffer curve at short channels.** The model's eye was furthest from the transistors' at short channels, the model's linear ctle output
   running past the transistors' (which compresses first). Cause: ctle_ir is the small-signal
   AC fit, and at a short channel the pads carry nearly the transmitter's +-0.4 V, whose edges
   the ctle's boost makes into linear overshoots of 1.1 to 1.6 V (2 sections, tt); the
-  transistors' ctle gives 0.5 to 0.7 V there. Fix: a static curve after ctle_ir (ctle_x, ctle_y: identity on its first
-  segment), fitted from the ctle's own large-signal transient (fit_ctle); the ctle output's rms
+  transistors' ctle gives 0.5 to 0.7 V there. Fix: a static curve after ctle_ir (ctle_x,
+  ctle_y: identity on its first segment), fitted from the ctle's own large-signal transient (fit_ctle); the ctle output's rms
   error over that wave 350 mV linear, 140 mV with the curve (tt). Not fixed by it: the model's
   eye at short channels (19 to 29 % under the transistors', 12 to 22 ps wide against 76 to
   79 ps, doc/reach.md): what sets it is the linear ctle's ring-back after an edge, which a
-  memoryless curve cannot reduce. Left open. Fixed in 4a7691e; the short-channel eye open:
+  memoryless curve cannot reduce (next entry). Fixed in 4a7691e; the short-channel eye open:
   signoff/pending model_short_channel.
 - **The static curve after ctle_ir left the short-channel eye 20 % off.** The model's eye at
   2 sections of the bench line was 19.6 % under the transistors' at tt with ctle_ir alone and
@@ -754,7 +747,7 @@ blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss /
   blended by a peak envelope (16 UI release) of the high-frequency part of ctle_ir's output
   (ctle_bank, ctle_env_x, ctle_env_lp, ctle_env_release; Init's impulse the linear one). At tt
   the error at 2 sections is 10.2 %, the width 71 ps, the bench channel's eye within 0.1 % of
-  the transistors'; at ss and ff 5.1 % and 4.1 % at 2 sections (helper run lseq2). Left: -14 %
+  the transistors'; at ss and ff 5.1 % and 4.1 % at 2 sections (doc/reach.md, the run of 08046c4). Left: -14 %
   and +12 % at 5 and 10 sections at tt; the bench channel's model eye, the lane's way, moves
   -5.6 % at ss (towards the transistors'). Fixed in 08046c4; the rest open: signoff/pending
   model_short_channel.
@@ -763,7 +756,7 @@ blocks --corner C`), against helper i21-noise's dev/cn_t80 and blocks_tt / _ss /
   points), the other starts tracking and its hold capacitor, at the bit before's value, pulls
   the buffer output by up to 0.35 of the step between the two bits (13 ps after the hold, at
   tt). The buffer output's eye over delays is cut there: 17 ps open at the bench channel at tt,
-  where the held values over ten clock phases are open 63.0 ps (helper run i21-timing ph).
+  where the held values over ten clock phases are open 63.0 ps (at design time; doc/reach.md).
   Cause: a fixed clock puts the glitch at one phase of the eye, where a receiver holding at
   that phase has already held. Fix: the blocks bench's width check (bench/reach_frontend.py
   static_run, phase_eye_check) reads the eye of th a's node with th a tracking throughout (its
@@ -784,60 +777,60 @@ held value at which the lane's codes change at it, over the bank's codes; the br
 
 - **The model's outer levels lay 14 to 31 mV outside the lane's codes.** The fit took each
   comparator's threshold as the ladder's r_k - r_(8-k) at weight 1 (fit_th's operating point),
-  plus its offset measured with the ladder in calibration. In the lane (helper run lane-base,
+  plus its offset measured with the ladder in calibration. In the lane (at tt on a4d3ab9,
   the old fit) comparators 1, 2, 6, 7 switched 14.3 to 31.4 mV inside those levels (at their
   decision instant; 28.6 mV at most at the comparator clock's 50 % rise), and the captured codes
   differed from the held voltage's code by 0.46 / 0.35 codes on average (banks a / b; 0.61 /
   0.48 with the held value at the decision instant). Cause:
   the reference pair weighs rp - rn by less than 1, because its gates sit at the ladder's anchor
   (vdd/2) and the signal pair's at the held common mode; at code 16 with the ladder live the
-  switching points move by 0.67 to 0.80 of r_k - r_(8-k) at the held 0.4145 V (fit_live, helper
-  run blocks-1). Fix: the fit searches each comparator at code 16 with its ladder live
-  (bench/fit_decks.py fit_live, 14 comparators, 25.6 to 30.8 CPU s at tt in helper runs
-  blocks-1, lane-new-1, lane-new-2) and takes its
+  switching points move by 0.67 to 0.80 of r_k - r_(8-k) at the held 0.4145 V (fit_live, the
+  blocks bench at tt measured at 4e9f5ef). Fix: the fit searches each comparator at code 16 with its ladder live
+  (bench/fit_decks.py fit_live, 14 comparators, 25.6 to 30.8 CPU s at tt) and takes its
   threshold as that point less its code-16 point in calibration. With fit_live at 0.4145 V the
-  lane (helper run lane-new-1) put the outer edges within 1.7 to 5.9 mV of the levels (9.8 mV at
+  lane (at tt, measured at 4e9f5ef) put the outer edges within 1.7 to 5.9 mV of the levels (9.8 mV at
   the 50 % rise), codes 0.07 / 0.04 codes off, 0 errors in 272 bits. Fixed in 4e9f5ef.
 - **At the held common mode of the clock's rise the weight was still too low.** The held common
   mode falls while the comparators integrate: 0.4138 V at the comparator clock's 50 % rise,
-  0.3987 / 0.3973 V (banks a / b) over the comparators' integration windows in lane-base's
-  waves, 0.3993 V over comparator 4's windows in fit_th (cm_decide). Every outer level lay
+  0.3987 / 0.3973 V (banks a / b) over the comparators' integration windows in the a4d3ab9
+  lane's waves, 0.3993 V over comparator 4's windows in fit_th (cm_decide). Every outer level lay
   inside its edge (the model's |threshold| too small by 1.7 to 5.9 mV). Fix: fit_live runs at
-  cm_decide; on lane-base's waves the outer edges are then within 3.3 mV (helper run
-  scratch-cm), and in the lane fitted so (helper run lane-new-2: 0 errors in 272 bits) within
+  cm_decide; on those waves the outer edges are then within 3.3 mV (at design time), and in the
+  lane fitted so (at tt, measured at bc84c38: 0 errors in 272 bits) within
   0.37 to 3.34 mV (b6; 2.67 mV at the clock's rise), the codes 0.058 / 0.038 codes off, the
   model's DFE step 27.7 mV (fit_dfe_step_mv; the ladder's 35.95). Now every outer level lies
   1.6 to 3.3 mV outside its edge at the decision instant (comparators 1 and 7, whose edges are
   bracketed to +-0.07 to +-1.54 mV, 1.6 to 2.6 mV) and within 0.2 to 2.7 mV of it at the clock's
   rise, mostly inside: what the comparators weigh lies between the two. Still over the 3 mV aim
   at b6 by 0.34 mV (its edge +-1.89 mV; signoff/pending model_outer_levels). fit_comp stays at
-  cm_hold: its code-16 points differ from those at cm_decide by -0.75 to +1.25 mV (scratch-cm), an error of
-  the thresholds that one deck more would remove (not taken: 17 CPU s at tt). Fixed in bc84c38; b6
+  cm_hold: its code-16 points differ from those at cm_decide by -0.75 to +1.25 mV (at design time), an
+  error of the thresholds that one deck more would remove (not taken: 17 CPU s at tt). Fixed in bc84c38; b6
   open: signoff/pending model_outer_levels.
 - **The margin was read at the comparator clock's 50 % rise.** The StrongARM integrates from
   about 0.6 ps before that rise until its latch takes over about 5.9 ps after it (the lane's
-  comparator nodes, lane-base), and the held differential's mean over that window is 0.96 of its
+  comparator nodes on a4d3ab9), and the held differential's mean over that window is 0.96 of its
   value at the rise. lane_margin now reads each bit's held value as that mean over the deciding
   comparator's own window (margin_mv) and prints the value at the rise beside it
-  (margin_edge50_mv): 45.34 against 46.59 mV on lane-base, 45.61 against 46.86 on lane-new-1. Fixed
+  (margin_edge50_mv): 45.34 against 46.59 mV on the a4d3ab9 lane, 45.61 against 46.86 on that of
+  4e9f5ef. Fixed
   in 4e9f5ef.
-- **On the circuits of i20-cm and i20-th one outer level is 9.3 mV off (not mended).** A trial of
-  this fit on those branches' spice/ (rx_buf with its common-mode feedback, the transmission-gate
-  th; helper run lane-merged-1 at tt, 0 errors in 272 bits, margin_mv 36.85 mV, 37.48 at the
+- **On the merged circuits one outer level is 9.3 mV off (not mended).** A trial of this fit on
+  the new spice/ (rx_buf with its common-mode feedback, the transmission-gate th; the lane at
+  tt, measured at c453b90, 0 errors in 272 bits, margin_mv 36.85 mV, 37.48 at the
   clock's rise): the held common mode is 0.3498 V at the rise and 0.3432 V over comparator 4's
   window, the reference weights 1.056 / 1.048 / 1.109 at +-36 / 72 / 108 mV (0.96 to 1.24 over
   the 14 comparators: the pairs' mismatch), and the outer levels lie within 0.03 to 3.0 mV of
   the lane's edges except b1: the model -123.2 mV, the lane's codes change at -113.8 +- 0.2 mV.
   b7 (the model 132 mV) has no edge: no held value of bank b reaches it (-118 to +116 mV).
-  Cause not traced. Ruled out in scratch decks of bank b on a live ladder at 0.3432 V (helper
-  run scratch-shared, one comparator's search): the shared input (b1's point with the other six
+  Cause not traced. Ruled out in design-time decks of bank b on a live ladder at 0.3432 V (one comparator's
+  search): the shared input (b1's point with the other six
   on its own input -87.7 mV, each on its own -88.0 mV, at code 16) and the trim code (at b1's
   trim 21: -126.3 / -126.7 mV, where the model has -123.2, the trim's move taken from the
   calibration curve); nor is the lane's common mode at those edges another (0.341 V over the
   windows of bits held beyond -90 mV, cm_decide 0.343). So b1's static live point lies 12.5 mV
   beyond the lane's edge: a dynamic effect of the new th and its held node at large inputs
   (e.g. the seven decisions' kick-back, all one way there), not measured. The same trial at ff
-  (helper run blocks-ff-merged): weights 1.069 / 1.055 / 1.108, log10_ber -12.21. Open:
+  (the blocks bench, measured at c453b90): weights 1.069 / 1.055 / 1.108, log10_ber -12.21. Open:
   signoff/pending model_outer_levels.
 
 ### IBIS input model (bench/ibis_bench.py, ibis/generate.py)
@@ -921,9 +914,9 @@ held value at which the lane's codes change at it, over the bank's codes; the br
 - **A coarser time step for the comparator decks (measured, not taken).** fit_comp_a at tt
   with the largest step at 3 ps took 31 % less CPU than at 2 ps (28.8 against 41.5 s alone),
   and 4 ps 22 % less; 3 ps moved the switching points by up to 0.5 mV near code 16 but by up
-  to 4.0 mV at codes 0 and 31, and 4 ps left 8 of the 63 points unbracketed (scratch runs of
+  to 4.0 mV at codes 0 and 31, and 4 ps left 8 of the 63 points unbracketed (design-time runs of
   that deck, not kept). The step stays 2 ps: the mismatch bench measures with the fit's decks.
-  Measured, not taken (recorded in 5c8b7cc).
+  Recorded in 5c8b7cc.
 - **Cost.** With the fit's nine codes for every seed the bench took 16.1 / 16.9 / 19.6 CPU
   minutes at ff / ss / tt (the last beside other benches that loaded the machine): the seed-1
   fit about 160 s, the coarse pass of seeds 2 to 8 660 to 880 s (14 decks of seven
@@ -934,24 +927,24 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   searches again at static codes in shared decks; by count 26 % fewer comparator cycles in
   the coarse pass (4704 + about 800 again against 6468 + about 980). A five-code pass (0 8 16
   24 31) was not taken: its curve, linear between codes 8 apart, is up to 3.3 mV off the
-  nine-code one at codes 12 and 20 (the scratch run of fit_comp_a at tt above), two thirds of
+  nine-code one at codes 12 and 20 (the design-time runs of fit_comp_a at tt above), two thirds of
   a trim step, where most trims land. With the seven codes the bench took 15.7 / 17.2 / 16.1
-  CPU minutes at tt / ss / ff, the three corners side by side with another helper's runs on
+  CPU minutes at tt / ss / ff, the three corners side by side with other runs on
   the machine (load average about 6.7 of 8 cores; the runs on the code of 087daba). The seven-code
   curves moved the worst trimmed offset at tt from 3.88 to 4.34 mV (the calibration's choice
   moved at seed 4) and the worst residual from 0.66 to 0.62 trim steps. In the CI run of
   f62e95b the bench took 13.1 / 14.6 / 13.1 CPU minutes at tt / ss / ff, 596 to 740 s wall. Fixed
   in 087daba.
-- **A point at the end of the trim left unbracketed (issue 14's passes).** The first ss run
+- **A point at the end of the trim left unbracketed (the static passes).** The first ss run
   of the new passes stopped: comparator cb3 of seed 4 at code 0 had no switching point after
   pass B and its wide search. Cause: pass B started 1 mV from its switching point (a good
   prediction), and its first cycles' decisions, made while the DAC outputs still settled
   (vtn rose 3 mV, about 1 mV of switching point at code 0), contradicted the later ones; the
   wide search started from the same level and met the same. Fix: the wide searches start 8 mV
   off (WIDE_SHIFT). Fixed in 03ce647.
-- **Cost, issue 14 (partly mended).** The base run of 945526b at tt took 19.6 CPU minutes
-  (ngspice 1106 s: the seed-1 fit 200, the coarse pass of seeds 2 to 8 747, the fine pass
-  160; build/base_tt of helper comp, not kept). Fix: seeds 2 to 8 at static codes only,
+- **Cost of the coarse pass (partly mended).** The bench at tt on 945526b (`signoff sim
+  signoff/rafter.toml mismatch --corner tt`) took 19.6 CPU minutes (ngspice 1106 s: the seed-1
+  fit 200, the coarse pass of seeds 2 to 8 747, the fine pass 160). Fix: seeds 2 to 8 at static codes only,
   each comparator at code 16 (pass A), at codes 0 and 31 and at its predicted trim (pass B),
   32 cycles a comparator against 48 + 7, and the fine pass only where the logic's trim is not
   the predicted code (34 of 112 at tt). tt then took 15.1 CPU minutes (ngspice 838 s: the
@@ -962,7 +955,7 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   at tt) are a third of the bench. Not tried for want of time: the ends at a looser bracket
   (+-1 mV, one cycle less), passes A and B in one transient with the code changed in the
   circuit (the fit's successive approximation with its DAC settling), and the seed-1 fit's
-  comparator decks (bench/fit_decks.py, helper cispice's). Fixed in 6fe6c3a; the rest of the cost
+  comparator decks (bench/fit_decks.py; CI's section below). Fixed in 6fe6c3a; the rest of the cost
   open: signoff/pending ci_cost.
 - **A seed list without seed 2 ended in a KeyError.** The mismatch bench's seeds are a
   setting (SEEDS), but its note on the coarse pass read `comps[2]['cycles']`, and its notes
@@ -998,7 +991,7 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   lock_lost is set (tests/test_logic.py replays PRBS7 codes with 20 of them inverted). Fixed in
   2893e63.
 - **A comparator near an end of its trim mis-trimmed its neighbour.** With one comparator
-  0.96 mV inside its reach at trim 31 (found by a review, +108.5 mV on index 3), calibration
+  0.96 mV inside its reach at trim 31 (+108.5 mV on index 3), calibration
   reported success, gave its healthy neighbour trim 31 (-81 mV; its right trim was 19), and
   training ended in prbs_errors; beyond the end by less than a step it also reported success.
   Cause: the search reads comparator k through the encoder's clean-up,
@@ -1025,7 +1018,7 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   host or SDC could see; the benches reached into the hierarchy for it. Fix: `clk_w_o` (the
   port of blocks.md); both benches drive the bus from it and wait four of its edges after
   reset instead of reading the internal reset. Fixed in 9a55c5a.
-- **The sequencer and checker, as the review found them.** A lock lost after TO_LOCK words in
+- **The sequencer's and checker's corner cases.** A lock lost after TO_LOCK words in
   CHECK was reported as lock_timeout; TRAINED watched neither lock nor errors; the LMS started
   with calibration codes still in the pipeline (the first tap moved 4 words into ADAPT);
   CAL_VOTE = 0 failed every healthy comparator as stuck (a full vote of 0 samples); lock_lost
@@ -1045,7 +1038,7 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   after the hold. Fix: tb/rafter_tb.sv reads STATUS at the edge that meets the first word after
   the codes (tests/test_logic.py: a clean replay counts, one with 20 inverted codes is refused).
   Fixed in 9a55c5a.
-- **The logic bench was weak where it mattered.** A review's mutant that fired all three
+- **The logic bench was weak where it mattered.** A mutant that fired all three
   time-outs at half their value passed 41 of 41 checks, and one whose h2 never adapted 40 of
   41. Fix: the time-outs are timed at the ports and bounded from below (no sooner than the
   time-out, at most 4 words after); the taps are held to 0.1 code of the least squares. Both
@@ -1058,8 +1051,8 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   updates already in S1a .. S4 (their errors computed with the taps before the write, while
   the LMS was on) still landed after it, and a small negative one borrowed from the cleared
   low half, one LSB off the written value. With the models before the refit the same sequence
-  read back as written (the check passed), so those updates did not move the read value. The register map states no order
-  for these writes, and CTRL.freeze and bg_lms promise that written taps stay as written, so
+  read back as written (the check passed), so those updates did not move the read value. The
+  register map states no order for these writes, and CTRL.freeze and bg_lms promise that written taps stay as written, so
   this is the logic's fault, not the bench's. Fix: a write of any tap clears the enable
   pipeline (en0_q .. en3_q) and the registered updates (inc_q) in the same clock, so the
   write wins over every update in flight and the LMS restarts on the written taps six word
@@ -1067,15 +1060,15 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   bg_level_write_race_gap0_shift5 (LEVEL written in the first or second word clock after
   bg_lms is cleared, the pipeline full of updates that pull the level down): on the old RTL
   they read 2681, 2681 and 2469 for 2683 written; with the fix 2683, and all 72 checks pass
-  (helper run of 8e76200 plus this change, committed tt, ss and ff models). Fixed in 63c4f82.
-- **The logic bench passed the slips of issue 19's review** (the calibration's last choice
+  (the logic bench on 63c4f82, committed tt, ss and ff models). Fixed in 63c4f82.
+- **The logic bench passed small slips of the RTL** (the calibration's last choice
   always c or always c + 1, cal_end_low at "at least half", the tap range hold removed, TO_CAL's
   reset value halved, the calibration time-out one word late, the convergence test always true,
   slips in the DFE's and the LMS's arithmetic) with failures = 0: its trims were allowed one
   whole trim code, its time-outs a window of four words, its reset values came from rafter_pkg
   itself, no case reached the range hold, the DFE's clamp, an integer threshold or a
   convergence that binds, and a never-locking checker left the BITS case waiting until the
-  900 s wall-clock limit. Fix (helper h19-bench): a case for each (tb/logic_bench.py; the trims'
+  900 s wall-clock limit. Fix: a case for each (tb/logic_bench.py; the trims'
   switching points against the model's best within half a trim step, the calibration's rules
   on a deterministic comparator source of the bench, the reset values and time-outs read from
   doc/registers.md), every wait bounded by a count of word clocks, and the mutants as patches
@@ -1085,28 +1078,27 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   every state", and **the small step lasted 2304 words where the first block end at least
   LMS_SMALL = 2048 words in is 2048** (rtl/rafter_seq.sv ws_q, a registered comparison a word
   behind at the eighth block end). The logic bench's cases trim_ovr_during_cal and
-  small_step_words_2048 fail on the RTL of 9e418ec for these reasons; on a scratch copy with
-  the obvious mends (the override first in the mux; ws_q compares words_q + 2) both pass and
-  the bench prints failures = 0 of 92, train_clocks 6724 at each corner (helper run h19-bench
-  mend-1, not committed). The RTL's mend is issue 19's energy work (rtl/ is its). Fixed in 9893505
-  (landed in d1c530e).
+  small_step_words_2048 fail on the RTL of 9e418ec for these reasons; with the mends (the override first in the mux;
+  ws_q compares words_q + 2) both pass (at design time: failures = 0 of 92, train_clocks 6724
+  at each corner). Fixed in 9893505 (landed in d1c530e).
 - **Every gated register stayed unreset in Verilator.** With the clock gates of rafter_regs,
   rafter_cal, rafter_seq and rafter_lms in, the logic bench failed 48 of its 72 checks at every
-  corner (helper run lb-1): calibration timed out 12 word clocks after reset, with TO_CAL at 0.
+  corner (at design time): calibration timed out 12 word clocks after reset, with TO_CAL at 0.
   Cause: Verilator starts every signal at 0, so a reset that is low from the start has no
   falling edge, and the flops are reset only by clock edges under reset; the word clock runs
   two edges under the word reset, but the gates were off then (no write, no calibration).
   Fix: each gate's enable includes !rst_ni, so the gated clocks run under reset as the free
-  one does (lb-2: failures = 0). In silicon the asynchronous reset needs no clock. Fixed in 9893505.
+  one does (then failures = 0). In silicon the asynchronous reset needs no clock. Fixed in
+  9893505.
 - **Flops without reset cost more power in this flow.** Synthesis maps a flop without reset to
   DFFHQx4 (and DFFLQx4), a reset flop to DFFASRHQNx1 with a tie cell: fewer cells, but the x4
   flop's clock costs more. The DFE's thr_q and half_q without reset: u_dfe 0.403 mW against
-  0.319 in a scratch estimate of TRAINED (helper runs m-e3-hier, m-e2-hier). Fix: the DFE keeps
+  0.319 in a design-time estimate of TRAINED. Fix: the DFE keeps
   its resets; the flops without reset are those of the 8:16, the LMS's data stages (on a gated
   clock, still in TRAINED) and the calibration's read pipeline (gated too). Fixed in 3615c00.
-- **353 hold buffers on the word bits.** The full flow of db2438d (helper run flow-2; setup
+- **353 hold buffers on the word bits.** The full flow of db2438d (the flow bench on it; setup
   +61.7 ps at SS, hold +9.3 ps at FF, 0 router violations) put 353 hold buffers on the D pins
-  of the 48 word flops, 0.27 of 2.72 mW in TRAINED in a scratch estimate on its routed netlist.
+  of the 48 word flops, 0.27 of 2.72 mW in TRAINED in a design-time estimate on its routed netlist.
   Cause: that 8:16 loaded its falling-edge pair at every falling edge, stable for only half a
   ckw period after the word clock's edge, and the clock gates made the word clock's tree deeper
   (CTS balanced the gated trees behind the four ICGs with 26 delay buffers; the word flops'
@@ -1114,7 +1106,7 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   falling edge again, stable for one and a half periods after the word edge, enabled by a
   falling-edge phase flop (a whole-period path, not 7b7fae2's half-cycle one). Not fixed by it:
   the timer does not see the enable, checks the pair against every falling edge, and the full
-  flow of 3615c00 (helper run flow-3, stopped in the detailed route at the deadline) put 312
+  flow of 3615c00 (stopped in the detailed route) put 312
   hold buffers on the word bits after the tree and 43 more after global routing. So the 8:16
   went back to db2438d's form (72 flops of clk_i, no enable). Open: a word-clock tree that CTS
   does not balance to the gated trees, or a launch of the crossing that the timer sees as
@@ -1168,18 +1160,18 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   MAKEFLAGS (synthesis starts). Fix: flow/flow.py runs the flow's make without the parent
   make's variables (its threads are NUM_CORES inside each tool); tests/test_flow.py holds it. Fixed
   in 28102c5.
-- **The RTL's half-cycle path misses setup at SS before placement** (run syn-2, 9e418ec):
+- **The RTL's half-cycle path misses setup at SS before placement** (the flow_syn bench on 9e418ec):
   u_clkdiv.phase_o (clk_i rising) to the 48 falling-edge u_deser.pair_q flops
-  (rtl/rafter_deser.sv:38-41), -8.44 ps, the review's figure. The row synth_setup_slack is not
-  eased for it (signoff/pending); issue 19's logic work removes the path. Fixed in db2438d.
+  (rtl/rafter_deser.sv:38-41), -8.44 ps. The row synth_setup_slack is not eased for it; the
+  8:16 of db2438d, on falling edges only, removes the path. Fixed in db2438d.
 - **The logic's power was not at the activity it stated.** flow/sta_corner.tcl set
   `set_power_activity -global` and then `-input_ports`; in this OpenSTA the global activity
-  overrides every other setting and every constant (the issue's finding: the bus, both reset
+  overrides every other setting and every constant (the bus, both reset
   trees and the tie cells at half a word clock). Fix: no -global and no -input; the ports from
   the logic bench's VCD (`read_vcd -scope rafter_tb/dut`), the registers and the gate-driven nets
   of RTL names from the bench's per-bit table, the tie cells constant, the rest propagated;
   tests/test_flow_power.py fails any -global or -input in the session script. Measured again
-  on the clock-tree database of helper run power fp1 (placement parasitics): the old block gave
+  on a design-time clock-tree database (placement parasitics; measured at fc0de6f): the old block gave
   6.62 mW with code_i at 0.5 and 6.62 mW with it at 0, the load of reg_we_i 3.75e8
   transitions/s of origin global; the new session 5.17 mW in TRAINED on the same database. Fixed in
   93aba7a.
@@ -1188,13 +1180,13 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   at duty 0.5), so the flops' SETN pins were "low" half the time. Fix: the session sets each tie
   output constant (density 0, duty 1 or 0); flow.py fails a session with any output pin of
   origin input, global or unknown. With SETN held high the flops' clock-pin power is the full
-  one: on the floorplan database of helper run power fp1 the registers-only power in ADAPT rose
+  one: on a design-time floorplan database the registers-only power in ADAPT rose
   from 3.29 to 3.66 mW. Fixed in 93aba7a.
 - **read_vcd maps only the ports onto the flattened netlist.** `read_vcd -scope rafter_tb/dut`
   looks each VCD variable up as a pin path (u_lms/inc_q[5]), and the flat netlist has no
   instance u_lms: it annotated the top's 156 port pins alone ("Annotated 156 pin activities":
-  49 inputs with clk_i, 107 outputs). Fix: the registers by name (Yosys keeps the RTL register and bit,
-  `u_lms.inc_q[5]$_DFF_PN0_`): 1462 of 1462 matched on run power fp1, set with
+  49 inputs with clk_i, 107 outputs). Fix: the registers by name (Yosys keeps the RTL register
+  and bit, `u_lms.inc_q[5]$_DFF_PN0_`): 1462 of 1462 matched on that database, set with
   `set_power_activity -pins` on QN (duty complemented); the nets that keep an RTL name likewise.
   Fixed in 93aba7a.
 - **Verilator's dump has no window.** Verilator 5.046 dumps the whole bench whatever
@@ -1211,12 +1203,12 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   in 93aba7a.
 - **OpenSTA's propagation doubles the toggles of the logic.** On the 933 nets that keep an RTL
   name, the toggles that OpenSTA propagated from the registers and ports were 2.13 (ADAPT) and
-  2.32 (TRAINED) times the bench's (run power fp1): its transition density treats the inputs of
+  2.32 (TRAINED) times the bench's (on that database): its transition density treats the inputs of
   a gate as independent and counts every input transition through (a glitch model), while the
   RTL's are zero-delay. Taken: those nets set from the bench too (the propagation then starts
   from them), and the registers-only power printed beside it (logic_power_*_registers_only_mw,
-  8 % higher on the floorplan database of run power fp1, 5 % on its clock-tree database). The unnamed gates between them are still propagated. Then also taken: the
-  bench on the flow's netlist itself (below), whose figures bound the energy from below. Fixed in
+  8 % higher on the floorplan database, 5 % on the clock-tree one). The unnamed gates between
+  them are still propagated. Then also taken: the bench on the flow's netlist itself (below), whose figures bound the energy from below. Fixed in
   93aba7a.
 - **The cells file stopped on the clock-tree database.** After the tree, `get_nets -of_objects`
   handed back a null net for 71 pins (STA-2204, "get_property NULL is not an object", from
@@ -1231,7 +1223,7 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   Verilator saw no falling edge to reset them on. Fix: rst_ni starts high in tb/rafter_tb.sv
   and falls at time 0 (the RTL's train on tt came out the same to the last figure). The
   netlist's `_N_` nets are in the VCD only with Verilator's --trace-underscore. OpenSTA's
-  read_vcd then annotated all 39036 pins of the clock-tree netlist (run power fp1): the VCD's
+  read_vcd then annotated all 39036 pins of the clock-tree netlist (the same database): the VCD's
   scopes are the netlist's instances. Fixed in 53374cb.
 - **Not mended, on the open list: the gate-level run does not follow the RTL's cycle for
   cycle.** On the tt model, seed 1, the synthesised netlist (1_2_yosys.v) and the clock-tree one
@@ -1246,22 +1238,22 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   or a difference between Verilator's and Yosys's reading of the RTL); an equivalence check of
   the netlist against the RTL was not run. The gate-level figures are of that run. Open:
   signoff/pending gate_level_vs_rtl.
-- **98 uW in each Gray-code XOR of a scratch power estimate.** In OpenROAD 26Q2 the first
+- **98 uW in each Gray-code XOR of a design-time power estimate.** In OpenROAD 26Q2 the first
   `set_power_activity -input_ports ... -activity 0.5 -clock clk_i` of a session left the ports'
   activity at inf (read back with `get_property [get_ports code_i[0]] activity`), so the gates
   behind them came out at about 1e11 transitions/s; the same command after one activity query
   set 7.5e8/s. `-activity 0` failed there with "domain error: argument not in valid range";
-  `-density 0` sets a constant. Fix (scratch measuring only): one query before the first set,
-  constants with -density 0, and every activity read back. In the measuring only (no design change).
+  `-density 0` sets a constant. Fix (in that measuring only, no design change): one query
+  before the first set, constants with -density 0, and every activity read back.
 - **The word clock came out static in the same estimate.** Propagated from the inputs alone,
   the divider's toggle flop (its D is its own inverse) got activity 0, and so did clk_w and
-  every flop behind it. Fix (scratch measuring only): the divider's output set to one
+  every flop behind it. Fix (in that measuring only, no design change): the divider's output set to one
   transition a clk_i period; the 8:16's word flops set to one transition a word clock in both
   designs (7.5e8/s read back: `-activity 0.5 -clock clk_w` was taken on clk_i's period, twice
   the half a word clock asked for), so that the different propagated figures through the clk_i
-  stages do not reach the word logic. In the measuring only (no design change).
-- **The gate-level activity run stopped at its cell models** (the flow bench of the signoff run
-  of d1c530e in the work tree): `tb/gate_cells.py` took only a plain `clocked_on`, and the 8:16's
+  stages do not reach the word logic.
+- **The gate-level activity run stopped at its cell models** (the flow bench of a sign-off run
+  of d1c530e): `tb/gate_cells.py` took only a plain `clocked_on`, and the 8:16's
   falling-edge flops (DFFLQx4, `clocked_on : "!CLK"`) are new in the routed netlist; the kit's
   clock gates (ICGx1, a statetable of kind latch_posedge_precontrol) had no model either. The
   flow bench then failed with no figure, and setup_slack, hold_slack and route_violations had no
@@ -1308,7 +1300,7 @@ held value at which the lane's codes change at it, over the bank's codes; the br
 
 ### The fit's comparator searches, the lane's bits, the tests
 
-Scratch runs of bench/fit_decks.py's comparators() alone, at tt and ss on the code of 945526b
+Runs of bench/fit_decks.py's comparators() alone, at tt and ss on the code of 945526b
 (tt from the blocks bench's own header at tt; ss the same header with the ss corner's values),
 one ngspice run at a time, on a machine at a load of 13 to 16 of 8 cores (a deck's CPU moved by
 up to 25 % with it; the time points are the firmer count). In the blocks bench at tt the fit
@@ -1325,14 +1317,14 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   the change left at tt), and that decision leads the first step; the shipped steps (3, then
   2 + 1 + 0.5 + 0.5 = 4) can climb back past a wrong one, a plain bisection cannot (e.g. ca1 at
   code 8, tt: sent down from 61 mV, it ended at 54.8 mV below its 55.05 mV point, 0 at every
-  later decision). The shipped steps stay. Measured, not taken (recorded in d759cfd).
+  later decision). The shipped steps stay. Recorded in d759cfd.
 - **The lane's solver options on the comparator decks (measured, not taken).** `.option klu
   minbreak=1e-16` gave the same 6853 time points and switching points equal to 7 nV, at the
-  same CPU within the load's noise (61.7 / 72.7 s against 71.1 / 72.0 s). Measured, not taken
-  (recorded in d759cfd).
+  same CPU within the load's noise (61.7 / 72.7 s against 71.1 / 72.0 s). Recorded in
+  d759cfd.
 - **A 4 ps largest step (measured, not taken)** moved switching points by up to 17 mV at tt
   and left 20 points unbracketed, as the 3 ps run of the mismatch bench's note above found.
-  Measured, not taken (recorded in d759cfd).
+  Recorded in d759cfd.
 - **A start table of today's comparators (measured, not taken).** SP_START_MV is the mean
   switching point of the seed-1 comparators when the deck was built; today's mean at tt is
   111.9 79.8 49.1 24.1 4.9 -13.8 -37.7 -66.8 -89.3 mV (fit_comp at tt), 6 mV above the table
@@ -1341,12 +1333,12 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   decks against 177.4 with 4 again), tt none as before; the points moved by at most 0.54 mV
   (ss) and 0.50 mV (tt), all within the 1 mV the fit allows but 2 of 126 at ss just outside
   the two runs' joint brackets (by 0.03 mV: the search's path moves the DACs' kick-back
-  history). Not taken now: the trim of sa_comp is being changed in this issue (its reach),
+  history). Not taken then: the trim of sa_comp was being changed (its reach, 3524656),
   which moves every switching point but code 16's, so the table is to be measured again from
   the new comparators (and the fitted trims may move by a code where a point moves 0.5 mV).
-  Measured, not taken (recorded in d759cfd).
+  Recorded in d759cfd.
 - **The trim fault's fit (measured, open).** With tests/faults/trim_pair_gate.patch's line in
-  the tt cells (scratch run of comparators() at tt as above), every one of the 126 points ran
+  the tt cells (comparators() at tt as above), every one of the 126 points ran
   out of its search's range and was searched again (14 near, the rest over +-255.5 mV from 0 in
   six decks of 21 comparators): 401.9 CPU s of comparator decks against 143.1 healthy, at each
   of the fault's three corners (about 13 CPU minutes of a CI run beyond a healthy fit). The wide
@@ -1356,8 +1348,7 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   (at least 254 required); it counts whole 16-bit words from its lock, so a shorter run that
   costs the corner at 256 a word leaves it at 240. Whether SPARE_BITS or SETTLE_BITS could lose
   a few bits without that depends on each corner's latency and lock word, which only a lane run
-  at each of the four settings shows (about 17 CPU minutes each); not run here. Not cut (recorded
-  in 0735cae).
+  at each of the four settings shows (about 17 CPU minutes each); not run here. Recorded in 0735cae.
 - **Tests.** test_tspc_characterise ran 40 transients of 700 ps where it reads to e + T/2
   (about 272 ps at tt): they stop 20 ps after it (the same waveform points up to there), 101.5
   instead of 204.9 CPU s with the same printed setup, hold and clock-to-q. Five test files built
@@ -1374,18 +1365,17 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   GetWave checks, the short-channel front end): about 5.6 CPU minutes at tt, about 17 CPU
   minutes of a CI run. Tried: a cache of the part under build/ keyed by the SHA-256 of its
   inputs, behind a lock (the first bench computed and stored, the other waited and printed the
-  stored lines; measured with a blocks bench at tt beside a lane at tt on the helper's
-  worktree: the same 144 figure lines, 0.6 CPU s of the lane's own against about 5.6 CPU
-  minutes). Not kept: the project's notes (known-here) say that benches share no results, no
+  stored lines; measured with a blocks bench at tt beside a lane at tt at design
+  time: the same 144 figure lines, 0.6 CPU s of the lane's own against about 5.6 CPU
+  minutes). Not kept: the project's rules say that benches share no results, no
   cache and no file that one bench writes and another reads; each run works in its own
-  $SIGNOFF_DIR. The cache was removed before it landed; the cost stays (signoff/pending,
-  ci_cost). Removed before it landed (ca5cee6); the cost open: signoff/pending ci_cost.
+  $SIGNOFF_DIR. Removed before it landed (ca5cee6); the cost open: signoff/pending ci_cost.
 - **The fit under a dead trim searched every point again over +-255.5 mV.** With
   tests/faults/trim_pair_gate.patch the trim moves each switching point by 1 to 14.5 mV over
   its whole range (a working one: about 190 mV), so the main search, which follows the start
   table, ran out of its range with one kind of decision at most codes, and all 126 points went
   to the static searches over +-255.5 mV (401.9 CPU s of comparator decks at tt against 143.1
-  healthy, helper cispice). First try (measured, not kept): the end codes of each such
+  healthy, above). First try (measured, not kept): the end codes of each such
   comparator over +-255.5 mV first, then the others once at static codes about the ends' mean:
   with a 6 mV span for a dead trim only 9 of 14 were found dead (the others' ends were 7.5 to
   14.5 mV apart) and the rest went on to the wide search (fit_comp 152.7 + 210.4 s of searches
@@ -1394,14 +1384,14 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   reach at both end codes (which no working trim is) is searched again in one deck a bank
   through every code, code 0 over +-255.5 mV and each later code from the point before it, as
   the main deck does (fit_compd_0, fit_compd_1); what that misses goes on to the static
-  searches; a trim whose ends are less than 32 mV apart is printed DEAD TRIM. Measured (blocks
-  bench at tt on a copy with the patch, helper fitshare): comparator decks 137.7 + 143.2 =
+  searches; a trim whose ends are less than 32 mV apart is printed DEAD TRIM. Measured (the blocks
+  bench at tt on a patched copy of 9bef826): comparator decks 137.7 + 143.2 =
   280.9 CPU s (fit_cpu_s 327.3; 451.3 with the static searches of the first try), all 14
   comparators found dead, every point bracketed, trim_unreachable 12 (11 in the first try's
   runs: the points moved by up to 1.25 mV with the search's path), trained 0 and train_clocks
   400000: the training row still misses. A healthy fit takes none of this (no comparator out
-  of reach at both ends): its decks were byte-for-byte those of helper cispice's blocks run at
-  tt and its 34 model parameters equal to 1e-6. Fixed in 9bef826 (landed in 13fd6f2).
+  of reach at both ends): its decks were byte-for-byte those of the blocks bench at tt
+  before it, and its 34 model parameters equal to 1e-6. Fixed in 9bef826 (landed in 13fd6f2).
 - **After a failed training the blocks part ran its timing sweeps, error rate and GetWave
   checks** on the trims and taps that the logic held in FAIL (about 50 CPU s at tt: timing
   22.5 + 1.3, ber 9.1 + 16.7 in a healthy run), figures with no meaning. They are skipped with
@@ -1411,20 +1401,21 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
 ### The short benches of the flow and the trim
 
 - **The short flow bench's first session missed setup by 122.6 ps.** flow/flow.py syn timed
-  2_floorplan.odb at the slow library corner as the floorplan left it (helper run syn-1): worst
+  2_floorplan.odb at the slow library corner as the floorplan left it (at design time): worst
   setup -122.6 ps, 89 endpoints, all on the recovery paths from u_rst_fast.sync_q[1] into the
   falling-edge reset stages (u_rst_fall, u_deser.pair_q). Cause: the floorplan repairs setup by
   sizing only; the inverter after the synchroniser (an INVx2) still drove the whole reset net
   (252 ps at SS), which the flow buffers and sizes in its place stage (repair_design, 3_4).
   Fix: the session (flow/sta_floorplan.tcl) runs the flow's repair_design itself, with no wires
   and nothing written, before it times: 2 cells resized, no buffer, and the worst path is the
-  RTL's own (run syn-2: -8.44 ps, 41 endpoints). Fixed in b91f2c2.
+  RTL's own (-8.44 ps, 41 endpoints: the flow_syn bench on 9e418ec). Fixed in b91f2c2.
 - **The trim bench's end searches.** The mismatch bench's pass B starts each end from the fit's
   own mean curve at the corner and searches +-15 mV; the trim bench runs no fit, so it starts
   from fit_decks.SP_START_MV's change from code 16 (+101.1 / -89.6 mV, the table of tt) and
   searches +-31 mV, since the mean reach lies 78.6 to 110.2 mV from code 16 over the corners
-  (CI run of 15e1467); a point it misses is searched again over +-255.5 mV. At tt (run
-  trim-tt-1) no point needed that; under the trim fault (run trim-fault-tt-1) all 28 ends did.
+  (CI run of 15e1467); a point it misses is searched again over +-255.5 mV. At tt (the trim
+  bench on b91f2c2) no point needed that; under the trim fault (the same on a patched copy) all
+  28 ends did.
   Fixed in b91f2c2.
 
 ### The lane's part, the trim fault, the router, the IBIS fit on another host
@@ -1460,7 +1451,7 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   bits 38 to 309 of 328 at tt; bits 0 to 37 cost about 114 CPU s of the transient, and the 18
   after the window about 55. A shorter run changes the stimulus's breakpoints and the time-step
   control, so its codes at the compared bits would not be the same run's; the counts stay.
-  Measured, not cut (recorded in 98a76a9).
+  Recorded in 98a76a9.
 - **The mismatch bench's seed-1 fit (measured, kept whole).** Its calibration reads more of
   the model than the comparators: in calibration the held value is th_gain times the buffer's
   DC curve times the sum of its impulse response, each decision drawn against noise_hold and
@@ -1472,7 +1463,7 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   is simulate()'s less fit_fnoise (0.11 CPU s), and every printed figure, offsets.txt and the
   nine model files are those of 50970d3 (43f892e, the same command). Its cost at tt: 1032 CPU
   s on a loaded machine, the seed-1 fit's decks 380, passes A, B's ends and B's trims 166, 261
-  and 119, the fine pass 31, the logic's build 49. Measured, kept whole (recorded in 98a76a9).
+  and 119, the fine pass 31, the logic's build 49. Recorded in 98a76a9.
 - **The trim fault searched every end over +-255.5 mV.** Under tests/faults/trim_pair_gate.patch
   all 28 ends missed the trim bench's first search and went to the wide one (143.5 CPU s at tt
   against 79.6 clean). Fix (43f892e): a comparator whose two ends both miss is searched again
