@@ -4,7 +4,8 @@ Each failure met while building RAFTER, by block: what failed, its cause, its fi
 that landed the fix; where none was made, "open" and the signoff/pending row that holds it, or
 "measured, not taken" with the commit that recorded the measurement. A figure names the run that
 made it: the CI run of a commit, a bench command at a corner on a commit, or "measured at
-<commit>"; "at design time" marks a figure of a run that no commit reproduces.
+<commit>"; "at design time" marks a figure of a run that no commit reproduces, and a figure that
+names no run was measured at design time on the code of the commit named at the end of its entry.
 
 ## Bench: channel and transmitter
 
@@ -149,9 +150,9 @@ made it: the CI run of a commit, a bench command at a corner on a commit, or "me
 - **Two tests failed on the new th.** tests/test_sampler.py::test_flash_bank_codes[tt] reads codes 0
   0 1 3 4 6 7 7 for 0 .. 7. Its deck (tests/cases/sampler_bank.sp) drives the th at a 0.40 V common
   mode, the earlier buffer's, against the ladder's anchor at vdd/2: the reference pair weighs under
-  1 there (the ladder's anchor, below), which the earlier th's larger kick-back loss happened to
-  offset; with a held fraction of about 0.93 the outer thresholds land inside -100 and +60 mV. A
-  copy of the deck at 0.35 V (the lane's common mode now) read 0 1 2 3 4 5 6 7.
+  1 there (the ladder, below), which the earlier th's larger kick-back loss happened to offset; with
+  a held fraction of about 0.93 the outer thresholds land inside -100 and +60 mV. A copy of the deck
+  at 0.35 V (the lane's common mode now) read 0 1 2 3 4 5 6 7.
   tests/test_buf_margin.py::test_buffer_at_tt asks rxbuf_bw_ghz > 45: with the lane's load (bank a's
   th in track, 14 fF and the gate's caps) the buffer output's -3 dB is 24.1 GHz at tt (30.7 at ff;
   49.5 / 59.7 with the NMOS th and 5 fF; the lanes at tt and ff, measured at 327b8a1). The lane
@@ -446,13 +447,13 @@ signoff/rafter.toml blocks --corner C`), against the deck of 155322b.
   not built yet (model_eye) is not measured, and make stopped before the plots. Fix: the target
   reports that status and fails only if the lane printed no figures or plots. Fixed in a286d3a.
 - **The lane's transient still took 5 to 6 CPU seconds a bit.** Measured on the first 8 ns (96 bits)
-  of the tt lane deck that the bench writes, today's deck (the 13T flops, 27 a demux4) and the new
-  one run side by side: 601 CPU s (6.3 s a bit, 8554 time points) against 283 s (2.9 s a bit, 4797
-  points); the new deck alone later took 218 s (2.3 s a bit). Causes and fixes:
+  of the tt lane deck that the bench writes, the old deck of f2f5dfd (the 13T flops, 27 a demux4)
+  and the new one run side by side: 601 CPU s (6.3 s a bit, 8554 time points) against 283 s (2.9 s a
+  bit, 4797 points); the new deck alone later took 218 s (2.3 s a bit). Causes and fixes:
   1. After every corner of the PULSE phases the step fell to about 1e-17 s and took some 20 points
      to double back to 2 ps: the phases set near-duplicate breakpoints, and XSPICE's default
      minbreak (10 x delmin, 2e-22 s at a 2 ps step) kept them apart. Fix: `.option minbreak=1e-16`:
-     3386 time points on the first 3.2 ns, 1907 with it (today's deck 288.6 CPU s, with minbreak and
+     3386 time points on the first 3.2 ns, 1907 with it (the old deck 288.6 CPU s, with minbreak and
      KLU 164.0 s, side by side).
   2. Sparse 1.3 was the solver: `.option klu` gives the same waveforms (8 uV at the bit instants,
      3.2 ns) and the first 1.6 ns, operating point included, in 118 s instead of 145 s.
@@ -464,7 +465,7 @@ signoff/rafter.toml blocks --corner C`), against the deck of 155322b.
      a bank): 1455 devices instead of 1641, 168 against 188 CPU s on 3.2 ns (both with KLU, side by
      side). Its words are the same, two codes earlier (one stage less).
   The buffer output at the bit instants: over 91 bits of the 8 ns the new deck is 1.9 mV (rms 1.25)
-  from a 1 ps run of today's deck, today's deck at 2 ps 1.8 mV (rms 1.07); 7 and 6 of its 80 codes
+  from a 1 ps run of the old deck, the old deck at 2 ps 1.8 mV (rms 1.07); 7 and 6 of its 80 codes
   are one LSB from the 1 ps run's, the same samples but one. The 2 ps step is itself 1.7 mV from 1
   ps on the first 3.2 ns (not 0.2 mV as first measured), with any of the settings above; 3 and 4 ps
   were 2.2 and 2.7 mV, so the step stays 2 ps. Fixed in 3307896.
@@ -587,8 +588,8 @@ signoff/rafter.toml blocks --corner C`), against the deck of 155322b.
   intervals, the eye within 0.35 mV (test in tests/test_ami_model.py). Fixed in b62f8e5.
 - **The shipped library needed GLIBC_2.38 and GLIBCXX_3.4.29** (g++ 12.4 on glibc 2.41), so it would
   not load on older Linux hosts. Fix: -static-libstdc++ with the shared libgcc_s, no
-  std::filesystem, and the few symbols that this machine's libstdc++.a and libm bind at new versions
-  wrapped onto GLIBC_2.2.5 ones (model/ami/glibc_compat.cpp): GLIBC_2.18 at most
+  std::filesystem, and the few symbols that the build host's libstdc++.a and libm bind at new
+  versions wrapped onto GLIBC_2.2.5 ones (model/ami/glibc_compat.cpp): GLIBC_2.18 at most
   (__cxa_thread_atexit_impl, for sample_api.cpp's thread_local string), checked by a test. Fixed in
   b62f8e5.
 - **The shipped library needed GLIBC_2.29 again after the model's parts were merged.** The
@@ -857,8 +858,9 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   room. Fix: Init goldens (ngspice small-signal pulse response), UI/16 configurations, and the
   project's gain-and-delay comparison (2.5 %, 1 ps), which fails x1.05, x0.95 and +-2 ps. It found
   the model 2 ps early at UI/16 (Init 1.3 ps) and GetWave's gain 1.6 to 2.5 % above the transistors'
-  (Init's within 0.07 %): open (listed misses at UI/16). Fixed in d85c074; the UI/16 figures open:
-  signoff/pending listed_test_misses.
+  (Init's within 0.07 %): open then (listed misses at UI/16); the resampling of b62f8e5 (the result
+  followed the simulator's sample interval, above) mended the timing, and every comparison passes on
+  the refitted models of dfd291d. Fixed in d85c074.
 
 ## Mismatch and trim benches (bench/mismatch_bench.py, bench/trim_bench.py)
 
@@ -1223,16 +1225,16 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   child's (wait4): runs side by side would mix the process-wide children's times. The blocks bench
   at tt printed the same 68 figures as before but the CPU seconds and 2.4052 for 2.40521 mV
   (fit_offset_trimmed_best_mv), in 92 s wall instead of 220 s; the trim fault's blocks bench at tt
-  took 3 min 41 s (both runs beside other runs on this machine). CI on a clean clone: 24 min 20 s
-  (run of 2893e63; the lanes' transients 797 to 818 CPU s, the faults 330 s) and 23 min 32 s (run of
+  took 3 min 41 s (both runs beside other runs on one host). CI on a clean clone: 24 min 20 s (run
+  of 2893e63; the lanes' transients 797 to 818 CPU s, the faults 330 s) and 23 min 32 s (run of
   5cd1199; 646 to 767 CPU s, the faults 395 s), against 46 minutes in the run of 06c1c4f, whose
   lanes, on the machine of that run, took 1073 to 1132 CPU s. Fixed in 2893e63.
 - **The lane's CPU a bit is the machine's too.** The same tt lane deck (commit 6594790's tree) took
   3.27 CPU s a simulated bit alone on the machine of the earlier CI runs (`make lane` after the CI
-  run of 06c1c4f) and 2.63 on this one (`signoff sim signoff/rafter.toml lane --corner tt --at
+  run of 06c1c4f) and 2.63 on a later one (`signoff sim signoff/rafter.toml lane --corner tt --at
   wire_th=1` on 6594790's tree, with three to seven other runs beside it); no change to the lane or
-  its settings made the difference. The aim of 3 is met on this machine, not by a lower cost of the
-  lane itself; the CI runs of one tree here printed 2.16 and 2.51 at tt (5cd1199, 7b31394). No
+  its settings made the difference. The aim of 3 is met on that later host, not by a lower cost of
+  the lane itself; the CI runs of one tree there printed 2.16 and 2.51 at tt (5cd1199, 7b31394). No
   change made (recorded in 7b31394).
 
 ### The fit's comparator searches, the lane's bits, the tests
@@ -1261,10 +1263,10 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
 - **A 4 ps largest step (measured, not taken)** moved switching points by up to 17 mV at tt and left
   20 points unbracketed, as the 3 ps run of the mismatch bench's note above found. Recorded in
   d759cfd.
-- **A start table of today's comparators (measured, not taken).** SP_START_MV is the mean switching
-  point of the seed-1 comparators when the deck was built; today's mean at tt is 111.9 79.8 49.1
-  24.1 4.9 -13.8 -37.7 -66.8 -89.3 mV (fit_comp at tt), 6 mV above the table at code 0 and 4.5 mV
-  below it at code 31, and at ss the later codes' starts were up to 8.2 mV off. With that mean as
+- **A start table of the comparators of 945526b (measured, not taken).** SP_START_MV is the mean
+  switching point of the seed-1 comparators when the deck was built; their mean at tt is 111.9 79.8
+  49.1 24.1 4.9 -13.8 -37.7 -66.8 -89.3 mV (fit_comp at tt), 6 mV above the table at code 0 and 4.5
+  mV below it at code 31, and at ss the later codes' starts were up to 8.2 mV off. With that mean as
   the table, ss needed no search again (0 of 126 points, 121.7 CPU s of decks against 177.4 with 4
   again), tt none as before; the points moved by at most 0.54 mV (ss) and 0.50 mV (tt), all within
   the 1 mV the fit allows but 2 of 126 at ss just outside the two runs' joint brackets (by 0.03 mV:
