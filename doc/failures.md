@@ -800,13 +800,12 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   ff (limit 10 %), under 10 % only to 3.4 to 4.3 GHz. Cause: the equaliser's windings (Lg 10 nH, Lf
   13 nH) behind the pad make the input admittance depart from G + jwC above about 3.5 GHz (at 6 GHz,
   tt, 20.70 - 0.91j mS per pin against 23.38 + 7.14j mS for the clamp slope and C_comp); no (G, C)
-  pair is under 15 % at tt and ss. Fix: attempt 2. Left for attempt 2.
+  pair is under 15 % at tt and ss. Fix: attempt 2.
 - **Attempt 2: a fitted [Package] C_pkg, L_pkg with C_comp.** A minimax fit met the row in band
   (6.16 / 9.52 / 3.77 %; least squares gave 12.35 % at ss) but with values that are not physical
   (C_pkg and C_comp 370 to 555 fF against a 150 fF pad) and a resonance at 6 to 8 GHz: from 6 to 20
   GHz it was 142 to 251 % off the transistor input, worse than attempt 1's R||C (33 to 48 %). Cause:
   one lumped L-C section cannot follow the input in and out of band. Fix: not shipped; attempt 3.
-  Not shipped.
 - **Attempt 3: IBIS 7.1's [C Comp Model] with a passive IBIS-ISS subcircuit.** A pad capacitor and
   two series L-R-C branches, fitted per corner from 10 MHz to 20 GHz inside an envelope taken from
   the netlist: 17.02 / 17.34 / 3.20 % in band at tt / ss / ff (32 / 24 / 32 % from 6 to 20 GHz, no
@@ -815,8 +814,8 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   active effect), and a passive network in parallel with the clamps can only add conductance: no
   passive subcircuit beats 11.49 % at tt or 16.32 % at ss (the bench's passive_bound(), checked by a
   brute-force search in the tests). The keyword's syntax is inferred from meeting minutes, parser
-  reports and a parser's test, not read in the IBIS 7.1 text (not in the search corpora); no IBIS
-  checker is installed. Fix: attempt 4. Left for attempt 4.
+  reports and a parser's test, not read in the IBIS 7.1 text; no IBIS checker is installed. Fix:
+  attempt 4.
 - **Attempt 4 (shipped): the subcircuit with a current-controlled branch.** Attempt 3's network and
   a third series L-R-C branch sensed by a 0 V source whose current an F element (gain -2) returns
   into the pad, so that the branch's net admittance is -1/Z3: a negative conductance about its
@@ -1095,15 +1094,15 @@ held value at which the lane's codes change at it, over the bank's codes; the br
 - **The flow's own script.** Its session called a method that OpenSTA's path objects lack (now
   get_property), and OpenSTA's global activity took the fastest clock's period whatever clock it was
   given; the activity is set per pin (flow/flow.py ACTIVITY). Fixed in 20ca6d5.
-- **The flow stopped at once in CI (clean-clone `.ci/run` of b111c49 here, and the project's CI on
-  another machine of this kind): "No rule to make target ... 2_1_floorplan.sdc".** Run by hand,
-  flow/flow.py had finished; under `make test`, which runs pytest and signoff with -j2, the ORFS
-  make inherited the job server in MAKEFLAGS. ORFS's Makefile is written for a serial make: its rule
-  for 2_floorplan.sdc asks for 2_1_floorplan.sdc, which only the floorplan step writes and no rule
-  names, and under -j make looks for it before that step has run. Reproduced with `MAKEFLAGS=-j2` on
-  the stock Makefile (stops at once) against an empty MAKEFLAGS (synthesis starts). Fix:
-  flow/flow.py runs the flow's make without the parent make's variables (its threads are NUM_CORES
-  inside each tool); tests/test_flow.py holds it. Fixed in 28102c5.
+- **The flow stopped at once in CI (clean-clone `.ci/run` of b111c49 on one host, and the project's
+  CI on another machine of this kind): "No rule to make target ... 2_1_floorplan.sdc".** Run by
+  hand, flow/flow.py had finished; under `make test`, which runs pytest and signoff with -j2, the
+  ORFS make inherited the job server in MAKEFLAGS. ORFS's Makefile is written for a serial make: its
+  rule for 2_floorplan.sdc asks for 2_1_floorplan.sdc, which only the floorplan step writes and no
+  rule names, and under -j make looks for it before that step has run. Reproduced with
+  `MAKEFLAGS=-j2` on the stock Makefile (stops at once) against an empty MAKEFLAGS (synthesis
+  starts). Fix: flow/flow.py runs the flow's make without the parent make's variables (its threads
+  are NUM_CORES inside each tool); tests/test_flow.py holds it. Fixed in 28102c5.
 - **The RTL's half-cycle path misses setup at SS before placement** (the flow_syn bench on 9e418ec):
   u_clkdiv.phase_o (clk_i rising) to the 48 falling-edge u_deser.pair_q flops
   (rtl/rafter_deser.sv:38-41), -8.44 ps. The row synth_setup_slack is not eased for it; the 8:16 of
