@@ -392,12 +392,12 @@ signoff/rafter.toml blocks --corner C`), against the deck of 155322b.
   s4 changed after it and the least gap came from s1: 27 to 33 ps at ss, where digital_clockplan
   showed s4 changing 20.8 ps after ckw. Fix: the divider starts at 11 (ckw rises at its fourth edge,
   both registers full) and codes whose bits 0 and 1 toggle at every sample, so every stage changes
-  both ways at every edge. Fixed in c240556.
+  both ways at every edge. Fixed in 8b4a0e8.
 - **Bench cost of the margin deck.** The circuit's operating point took 6.6 CPU s of dynamic gmin
   stepping at ss; with gminsteps=0 it goes to source stepping, 1.5 s, to the same solution (58 uV
   apart). The setup/hold sweeps replayed the recorded edges through PWL sources, whose every corner
   is a breakpoint: 5000 to 10000 time points a 360 ps deck and 60 CPU s each; through B sources (pwl
-  of time) 158 points and about 1.5 s. Fixed in c240556.
+  of time) 158 points and about 1.5 s. Fixed in 8b4a0e8.
 
 ## The lane bench (bench/rafter_bench.py, bench/lane_margin.py)
 
@@ -1071,7 +1071,7 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   the DFE's chain in two halves of eight, the sequencer's comparisons and the checker's counts
   registered, the 32-bit counters in halves; each block then met 1.33 ns alone at SS (a synthesis of
   each with the flow's adder map and ABC script, no wires), and the flow met setup at SS and hold at
-  FF. Fixed in 18c34cb.
+  FF. Fixed in 3131150 (the calibration) and 18c34cb.
 - **No clock tree on clk_w (CTS-0105), a 1.3 ns buffer delay and hold -1.6 ns.** The place stage's
   port buffer on `clk_w_o` sits on the clk_w net, and the tree builder took it for a clock buffer it
   had placed. Removing it instead gave CTS-0114 (two clocks on one net). Fix: flow/pre_cts.tcl marks
