@@ -117,7 +117,7 @@ What it says:
   and ff at 2 sections the bank's eye is narrower than the transistors' (41 against 52.5 ps at
   ss), the widths' error that is left.
 
-Forms tried (scratch numpy checks at tt, not kept, of the same form's equations, on the
+Forms tried (design-time numpy checks at tt, not kept, of the same form's equations, on the
 transistor runs and the fit_ctle wave of the run of 4a7691e below, whose transistors' eyes are this
 table's; the eye error at 0 / 2 / 5 / 10 / 20 sections): two filters, ctle_ir at the 50 mV
 breakpoint and the 400 mV level's filter at its own, +7.4 / -0.1 / -12.6 / +10.8 / -0.8 %, or
@@ -180,7 +180,7 @@ tests/cases/model/rafter_rx_tt.ami and the same, to the fifth decimal of a mV, w
   16 ps at the bench channel (best delays above), and the transistors' buffer output shows the
   track-and-holds' release glitches, for which the model has no term.
 
-## Where the rest of the error is (scratch numpy checks on the same runs, not kept)
+## Where the rest of the error is (design-time numpy checks on the same runs, not kept)
 
 These were run once at tt on the transient waves of the table's run (build/reach), in a scratch
 script that is not part of the project; they are what the next form of the model would start
@@ -230,7 +230,7 @@ short-channel check's deck (transistor_run: the two th clocked on the bench's id
 phases) gives, at the bench channel at tt, a buffer-output eye 17 ps open against the model's
 63 ps: its eye over delays is cut 4.5 ps after its best delay by a glitch that the model does
 not have. What the glitch is, and why it is no eye of the receiver, was measured at design time
-(scratch scripts, not kept; the transistor decks are those of bench/reach_frontend.py with the
+(scripts not kept; the transistor decks are those of bench/reach_frontend.py with the
 channels of bench/channel_hard.sp and 163 bits of PRBS7, the model the committed
 tests/cases/model/rafter_rx_CORNER.ami with its bank):
 
@@ -255,7 +255,7 @@ tests/cases/model/rafter_rx_CORNER.ami with its bank):
   edge (open_width, which counts the open delays, prints 63.5 and 59.5): within 0.5 ps of the
   ten phases, 1.6 ps later (the hold's lag). At ss and ff the same: ten phases 55.8 / 45.7 ps
   (ss) and 62.2 / 74.3 ps (ff) at the bench / stub channel, the static deck 55.5 / 45.5 and
-  62.0 / 74.0 ps edge to edge (the same scratch runs at ss and ff). That deck is the
+  62.0 / 74.0 ps edge to edge (the same design-time runs at ss and ff). That deck is the
   blocks bench's check (phase_eye_check), one deck a channel; the ten phases are not in CI
   (ten decks a channel).
 - **The model against it** (the static deck's eye of th a's node, the model's buffer output
