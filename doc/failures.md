@@ -1184,14 +1184,14 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   behind them came out at about 1e11 transitions/s; the same command after one activity query set
   7.5e8/s. `-activity 0` failed there with "domain error: argument not in valid range"; `-density 0`
   sets a constant. Fix (in that measuring only, no design change): one query before the first set,
-  constants with -density 0, and every activity read back.
+  constants with -density 0, and every activity read back. Recorded in 424c69e.
 - **The word clock came out static in the same estimate.** Propagated from the inputs alone, the
   divider's toggle flop (its D is its own inverse) got activity 0, and so did clk_w and every flop
   behind it. Fix (in that measuring only, no design change): the divider's output set to one
   transition a clk_i period; the 8:16's word flops set to one transition a word clock in both
   designs (7.5e8/s read back: `-activity 0.5 -clock clk_w` was taken on clk_i's period, twice the
   half a word clock asked for), so that the different propagated figures through the clk_i stages do
-  not reach the word logic.
+  not reach the word logic. Recorded in 424c69e.
 - **The gate-level activity run stopped at its cell models** (the flow bench of a sign-off run of
   d1c530e): `tb/gate_cells.py` took only a plain `clocked_on`, and the 8:16's falling-edge flops
   (DFFLQx4, `clocked_on : "!CLK"`) are new in the routed netlist; the kit's clock gates (ICGx1, a
@@ -1273,12 +1273,12 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   being changed (its reach, 3524656), which moves every switching point but code 16's, so the table
   is to be measured again from the new comparators (and the fitted trims may move by a code where a
   point moves 0.5 mV). Recorded in d759cfd.
-- **The trim fault's fit (measured, open).** With tests/faults/trim_pair_gate.patch's line in the tt
-  cells (comparators() at tt as above), every one of the 126 points ran out of its search's range
-  and was searched again (14 near, the rest over +-255.5 mV from 0 in six decks of 21 comparators):
-  401.9 CPU s of comparator decks against 143.1 healthy, at each of the fault's three corners (about
-  13 CPU minutes of a CI run beyond a healthy fit). The wide search is what finds a comparator that
-  its trim cannot move; not changed here. Fixed in 9bef826 (below).
+- **The trim fault's fit (measured; mended later).** With tests/faults/trim_pair_gate.patch's line
+  in the tt cells (comparators() at tt as above), every one of the 126 points ran out of its
+  search's range and was searched again (14 near, the rest over +-255.5 mV from 0 in six decks of 21
+  comparators): 401.9 CPU s of comparator decks against 143.1 healthy, at each of the fault's three
+  corners (about 13 CPU minutes of a CI run beyond a healthy fit). The wide search is what finds a
+  comparator that its trim cannot move; not changed here. Fixed in 9bef826 (below).
 - **The lane's bits (not cut).** The checker counted 256 to 272 bits in the CI run of 80fc980 (at
   least 254 required); it counts whole 16-bit words from its lock, so a shorter run that costs the
   corner at 256 a word leaves it at 240. Whether SPARE_BITS or SETTLE_BITS could lose a few bits
@@ -1412,7 +1412,7 @@ took 188.4 CPU s, of which fit_comp_a and fit_comp_b 71.1 and 72.0 s (6853 time 
   the fit has no closed interval; a Python simulation of the same fit (40 banks of seven) agreed
   with the decks to 0.01 to 0.03 of the width. No design gives the same interval at half the cost; a
   new deck would also move the model's noise_comp and with it the trims and taps that the lanes run
-  with. Measured, not taken (recorded in 98a76a9).
+  with. Recorded in 98a76a9.
 - **The router's pin access ran on clusters of abutting cells.** With no cell padding the detailed
   router's pin access (run twice: in the global route stage and again in the detailed route) took
   319 and 347 CPU s and its later iterations started from more violations (`flow.py run --cores 2`
