@@ -200,8 +200,8 @@ def note_of(rep, name):
 
 def unlocked_rows(config_path):
     """The [[spec]] rows that the project's configuration (signoff/rafter.toml) adds itself, not
-    locked yet (the lead locks them at the review): their values are in the run's values.csv too;
-    they are named under the table, which holds the locked rows."""
+    locked yet: their values are in the run's values.csv too; they are named under the table,
+    which holds the locked rows."""
     if not config_path or not os.path.exists(config_path):
         return set()
     with open(config_path, "rb") as f:
@@ -229,7 +229,7 @@ def build(limits_path, report_path, values_path, run, pending_path=None, config_
         f"{len(items)} rows judged, {sum(1 for r in rows if r.get('stretch'))} stretch rows "
         f"printed and judging nothing. Margin: the distance from the limit in the row's unit, "
         f"positive where it is met."
-        + (f" The run also judged rows that signoff/rafter.toml adds and the lead has not locked "
+        + (f" The run also judged rows that signoff/rafter.toml adds and that are not locked "
            f"yet, not in this table (the run's own table has them): {', '.join(own)}."
            if own else ""),
         "",

@@ -169,7 +169,7 @@ def test_the_datasheet_describes_every_block_of_spice():
     assert sorted(rows) == blocks
     for name, cells in rows.items():
         assert all(len(c) > 5 for c in cells[1:]), name
-    runs = ("(CI", "netlist comment", "scratch run", "above", "below")
+    runs = ("(CI", "netlist comment", "measured at", "above", "below")
     for name, cells in rows.items():
         assert any(r in cells[3] for r in runs), name
 

@@ -1,4 +1,4 @@
-# RAFTER datasheet (fifth cut)
+# RAFTER datasheet
 
 RAFTER is a 12 GBd NRZ receiver slice on the predictive ASAP7 7 nm models at 0.7 V ±5 %, 0 to
 100 °C: termination, transformer-feedback equaliser, buffer, two half-rate track-and-holds,
@@ -9,9 +9,34 @@ training sequencer, a PRBS7 checker, registers), which trains itself on the IBIS
 each corner (`model/ami/`, fitted from that corner's block simulations by `model/fit.py`), and
 ships with an IBIS file of its input that names that model (`ibis/`). The lane is pre-layout;
 the logic is routed by the kit's stock OpenROAD flow (`flow/`). The error rate at each corner
-is the model's statistical eye, checked against the model's own time-domain error counts.
+is the model's statistical eye, checked against the model's own time-domain error counts. The
+README gives the results of the latest CI run, the set-up and the cost; this datasheet gives
+the rest, block by block and figure by figure. Related: the design notes of the blocks
+(`doc/design/`: [sa_comp](design/sa_comp.md), [th](design/th.md), [rx_buf](design/rx_buf.md),
+[ctle](design/ctle.md)), the register map ([registers.md](registers.md)), the design failures
+met on the way with their causes and fixes ([failures.md](failures.md)), the model against the
+transistors over channel length ([reach.md](reach.md)) and the sweeps outside CI
+([sweeps.md](sweeps.md)).
 
-Every figure below names the run that made it.
+Every figure names the run that made it. The runs named (each `.ci/run` on a clean clone of its
+commit: `signoff run signoff/rafter.toml`, its `spec/table.md`, `report.json` and each bench's
+`build/signoff/rafter/spec/BENCH/SETTING/command.log`), latest first:
+
+- the CI run of 15aedce: the latest, SIGNOFF PASS (README). Its figures equal those of the CI
+  run of 42158c1 to the printed digit, but for the IBIS input (a new fit of the [C Comp Model])
+  and the routed logic's slacks, so what this datasheet cites from 42158c1 holds for the present
+  circuits;
+- the CI run of 42158c1: the present circuits (the comparators' two-device trim, their noise
+  measured in circuit, the model's eye width checked over sampling phases);
+- the CI run of 2d4ed72: the circuits with rx_buf's common-mode feedback, the CMOS
+  track-and-hold and the ladder's anchor at 0.48 vdd, before the two-device trim;
+- the CI run of 5c68c9b: the logic with its clock gates (the logic bench's and the flow's
+  figures), on the circuits of 15e1467;
+- the CI run of 15e1467: the circuits with the margins work (the TSPC flops' hold, the
+  track-and-holds' non-overlapping clocks, rx_buf's load, the Gray encoder), before the
+  common-mode feedback; the IBIS files regenerated on them at 35c95d5;
+- the CI runs of 80fc980, 06c1c4f, f62e95b, 5ab1812 and d9404b2: earlier circuits, for figures
+  that the benches print no longer or that moved since.
 
 ## Operating conditions (the locked corners)
 
@@ -128,47 +153,71 @@ The run: CI run of 15aedce. signoff's verdict in it: PASS; its spec check pass, 
 
 One block a file under `spice/` (`../shared/spec/blocks.md` gives the ports); the sizes are the
 netlists' own, and each file's comments give the topology, the equations and the reason for
-each size (summed up here, not repeated). Every block puts `{cw*wscale}` (0.15 fF) on each of
-its local nets; the lane passes `wscale = wire_th` to the track-and-holds and their clock
-chains. Which run each figure came from:
+each size (summed up here, not repeated; the design notes under `doc/design/` give the longer
+reasoning). Every block puts `{cw*wscale}` (0.15 fF) on each of its local nets; the lane passes
+`wscale = wire_th` to the track-and-holds and their clock chains. Which run each figure came
+from:
 
 - "CI": the blocks bench of the CI run of 15e1467 (`signoff run`, its
   `spec/blocks/CORNER/command.log`; the return loss, boost, budget error and bounds are rows of
   the table above), at tt / ss / ff (and the lane bench's blocks part at ss with wire_th = 2
   where a figure says so); the figures whose names begin with `fit_` are the fit's
   measurements of the block in circuit (bench/fit_decks.py), with the lane's seed-1 mismatch
-  on the comparators; those of issue 14's decks (tspc_*, th_*, held_fraction_*, regen_tau_ps,
+  on the comparators; those of the margin decks (tspc_*, th_*, held_fraction_*, regen_tau_ps,
   comp_*, rxbuf_*) are bench/tspc_margin.py's, th_margin.py's, comp_margin.py's and
   buf_margin.py's;
-- "CI of 2d4ed72": the same bench in the CI run of 2d4ed72, on issue 20's circuits: the rows
-  of the blocks that issue 20 changed (rx_buf, th, ref_ladder) are from it; the other rows'
-  "CI" figures are 15e1467's, on issue 14's circuits (sa_comp's regeneration and trim, for
-  one, moved with the lower common mode: README's issue 20 section and mismatch table);
+- "CI of 2d4ed72": the same bench in the CI run of 2d4ed72: the rows of the blocks that changed
+  there (rx_buf, th, ref_ladder) are from it; the other rows' "CI" figures are 15e1467's (sa_comp's
+  regeneration and trim, for one, moved with the lower common mode: [Buffer](#buffer) and the
+  mismatch tables under [Flash banks and comparators](#flash-banks-and-comparators));
 - "CI of 5ab1812": the same bench in the CI runs of 5ab1812 and d9404b2 (the same values), for
   figures that the bench prints no longer;
+- "CI run of 42158c1": the blocks bench of that run, where a figure says so;
 - "netlist comment": a figure written in the block's file by the run that sized it, whose
-  output was not kept; "scratch run": a deck of `tests/cases/` run by hand during this work on
-  the netlist of its commit, whose output was not kept either (the CI tests check these blocks
-  at tt, but `pytest -q` does not print their figures).
+  output was not kept;
+- "measured at 0572744": a pytest deck of `tests/cases/` run with its command at that commit,
+  whose figure the test prints (`-s`) and CI does not keep.
 
 | block | topology | sizes (and why, in short) | figures (run) |
 |---|---|---|---|
 | rx_term | per side: pad, 150 fF to vss for the pad and ESD (`cscale`); 50 Ω (`rscale`) to a centre tap shared by both sides, 2 pF to vss | 100 Ω differential, matched to the channel; the 2 pF centre tap is 13 Ω at 6 GHz (the common mode sees about 25 Ω); no DC path to a supply: the equaliser sets the input common mode, the board's 100 nF block DC | return loss 16.19 / 16.02 / 12.83 dB, 10 MHz to 6 GHz, with the equaliser behind it (CI) |
 | ctle | transformer feedback after Lu and Liu (TCAS-II 2009), one half a side: Rd from vdd to the output; Lf (with its series Rs) and Rf from the output to the input; Lg (with its Rs) from the input to the gate of N1 (source at vss); Lf and Lg coupled (k = 0.33, the dotted ends at the output and the input side of Lg); Cdx on the output, Cgx on the gate. At DC Lf and Lg short the output, input and gate: a self-biased diode at about 0.45 V with unity gain but for the drop across Lf's Rs; at high frequency the inverting common source with the transformer's positive feedback peaks the response | N1 nmos_lvt 22 fins (0.336 mA a side, gm 2.25 mS at tt; its input conductance, 3.7 mS a side, stays small beside the 20 mS termination at ff); Rd 750 Ω (gm (Rd ‖ 1/gds) = 1.6); Lf 13 nH (the right-half-plane zero (16) at 4.4 GHz); Lg 10 nH with k 0.33 (M 3.76 nH, M/Lf 0.29 as the reference); Cdx 60 fF (the pole pair (18) at 4.9 GHz); Cgx 24 fF (Lg with the gate at 10 GHz); Rf 7 kΩ (damping (17) 0.18); the windings' Rs = (0.90/0.85) 2π 6 GHz L / 10 (`rscale`), Q 10 at 6 GHz at ff, 9.4 at tt and ss; values by model/budget.py's sizing, rounded | boost 14.80 / 9.77 / 16.38 dB (6 GHz over 10 MHz), budget against ngspice AC 0.044 / 0.037 / 0.024 dB, Rf / Rf_min (26) 5.41 / 6.11 / 4.96, M_max / M (27) 1.97 / 2.35 / 1.77 (CI); the fit's rational model of the front end: 4 poles at every corner (CI). The inductors as spirals on the kit's metals: the next section |
-| rx_buf | source-degenerated NMOS pair (inp drives outn), one lvt tail a side from vbn; a load resistor a side to a common node vc, which Rc feeds from vdd, and a PMOS Ncm beside it whose gate a 5-transistor error amplifier drives: the outputs' common mode (sensed by 2 × 50 kΩ) against vdd/2 (a 2 × 50 kΩ divider), a common-mode feedback (issue 20); 0.25 pF from vc to vdd and to vss | RL 252 Ω a side (the differential load: the signal currents cancel at vc); Rc 600 Ω, so that without Ncm the common mode sits below vdd/2 at every corner and Ncm (pmos_slvt 72 fins) always adds current; Rdeg 640 Ω: gain RL / (1/gm + Rdeg/2); pair nmos_lvt 64 fins (a higher threshold keeps the high-input device saturated with its drain at vdd/2); tails nmos_lvt 88 fins; amplifier 8-fin slvt pair on a 4-fin lvt tail (20 µA), 2-fin PMOS mirror; Cc 0.3 pF on its output (the dominant pole) | output common mode 0.3506 / 0.3327 / 0.3692 V, vdd/2 + 0.6 / +0.2 / +1.7 mV; current 727 / 658 / 776 µA, 0.042 / 0.036 / 0.048 pJ/bit; DC gain −5.37 / −5.55 / −5.83 dB, −3 dB with the lane's load 24.1 / 19.2 / 30.7 GHz, 1 dB compression at 250 / 233 / 265 mV of DC input; the loop's phase margin 72 / 81 / 74° (CI of 2d4ed72, `rxbuf_*`); its input offset is the common mode's (signoff/pending, rx_buf_cm_offset) |
+| rx_buf | source-degenerated NMOS pair (inp drives outn), one lvt tail a side from vbn; a load resistor a side to a common node vc, which Rc feeds from vdd, and a PMOS Ncm beside it whose gate a 5-transistor error amplifier drives: the outputs' common mode (sensed by 2 × 50 kΩ) against vdd/2 (a 2 × 50 kΩ divider), a common-mode feedback (since 2d4ed72); 0.25 pF from vc to vdd and to vss | RL 252 Ω a side (the differential load: the signal currents cancel at vc); Rc 600 Ω, so that without Ncm the common mode sits below vdd/2 at every corner and Ncm (pmos_slvt 72 fins) always adds current; Rdeg 640 Ω: gain RL / (1/gm + Rdeg/2); pair nmos_lvt 64 fins (a higher threshold keeps the high-input device saturated with its drain at vdd/2); tails nmos_lvt 88 fins; amplifier 8-fin slvt pair on a 4-fin lvt tail (20 µA), 2-fin PMOS mirror; Cc 0.3 pF on its output (the dominant pole) | output common mode 0.3506 / 0.3327 / 0.3692 V, vdd/2 + 0.6 / +0.2 / +1.7 mV; current 727 / 658 / 776 µA, 0.042 / 0.036 / 0.048 pJ/bit; DC gain −5.37 / −5.55 / −5.83 dB, −3 dB with the lane's load 24.1 / 19.2 / 30.7 GHz, 1 dB compression at 250 / 233 / 265 mV of DC input; the loop's phase margin 72 / 81 / 74° (CI of 2d4ed72, `rxbuf_*`); its input offset is the common mode's (signoff/pending, rx_buf_cm_offset) |
 | rx_bias | the bench's 20 µA into a diode-connected N1; a 2 kΩ / 1 pF low-pass (80 MHz) from the diode to vbn | N1 nmos_lvt 4 fins: 5 µA a fin, a low density so that every mirror on vbn stays saturated at about 0.1 V; vbn draws no DC; Clp holds vbn against the kick-back of the loads; vdd unused | vbn 0.337 / 0.348 / 0.322 V (CI of 5ab1812) |
-| th | per side a CMOS transmission gate from input to output (NMOS gate ckt, PMOS gate ckb), a hold capacitor to vss and half-size dummies of both kinds on the output; ckb from a 24-fin inverter and ckt from ck through an always-on 8-fin pass gate whose delay stands for the inverter's, so that the NMOS and PMOS turn off together (issue 20: an NMOS switch alone left strong inversion near the held signal's top at ff) | switches nmos_slvt and pmos_slvt 32 fins each; hold 14 fF (`cscale`; was 5: the comparators' kick-back is shared with less of the hold node); dummies 16 fins; the th clock chains 4 8 12 24 with nf3n = 4 (rafter_lane.sp) | the gate's least overdrive over the held swing (CM ± 70 mV) 156 / 162 / 154 mV, on-resistance spread 1.15 / 1.22 / 1.09; NMOS-to-PMOS turn-off skew 1.06 / 1.29 / 0.83 ps; the banks' gap 4.73 / 3.64 / 4.55 ps (3.83 at ss with wire_th = 2), track time 74.7 / 74.8 / 75.8 ps; held fraction at the comparator clock 0.927 / 0.953 / 0.886 and 20 ps after 0.905 / 0.942 / 0.858 (ff under issue 20's 0.9: signoff/pending); the buffer's jump at the hold edge 57.3 / 49.2 / 59.0 mV rms; hold node −3 dB 20.4 / 15.0 / 27.3 GHz (CI of 2d4ed72, `th_*`, `held_fraction_*`) |
-| ref_ladder | a 20 µA mirror from vbn (through a pass gate, off when cal is high) sinks from the bottom tap, a PMOS mirror sources into the top tap; six equal resistors r1..r7; an 18.2 k / 16.8 k anchor holds r4 at 0.48 vdd (issue 20: where the held common mode sits while the comparators decide); 20 fF on each tap | resistors 900 Ω (`rscale`): 18 mV a step, an LSB of 36 mV on inp − inn, thresholds (k − 4) × 36 mV times each comparator's reference weight; mirrors nmos_lvt 4 fins (1:1 with the rx_bias diode) and pmos_slvt 4 fins (the two currents within about 2 %); pass gate, pull-down and inverter 1 fin; about 42 µW at tt | ladder step at the ADC input 36.0 / 40.3 / 31.6 mV (`fit_lsb_mv`); the reference weight at ±36 / ±72 / ±108 mV 0.986 / 0.976 / 1.028 at tt, 0.961 / 0.951 / 1.008 at ss, 1.004 / 0.991 / 1.038 at ff (1.056 / 1.048 / 1.109 at tt with r4 at vdd/2; `ref_weight_*`, the fit's fit_live) (CI of 2d4ed72) |
-| sa_comp | StrongARM: a clocked tail; on each side a signal, a reference and two trim devices in parallel (side P: inp, rn, and an lvt and an rvt device on vtp); a cross-coupled latch with precharge; each latch output drives one inverter, then a second, into push-pull drivers of q and qb with weak keepers (an SR latch whose load does not depend on the last decision); the trim pair from two resistor DACs narrowed to 0.110 .. 0.866 vdd with code 16 at vdd/2, vtp = vdd (code + 4.5)/41 from the pins and vtn = vdd (36.5 − code)/41 through five inverters (issue 21) | tail 12 slvt fins; signal and reference pairs 4 slvt fins each; latch NMOS 4 / PMOS 2 / precharge 2 fins, the latch's load devices Nlp1/2 3 fins (issue 14, were 2: regeneration 7 % faster for 0.7 % more energy); trim devices 1-fin lvt and 1-fin rvt a side (issue 21, was one 1-fin lvt: the rvt device, in weak inversion near the middle, adds mostly at the ends, so the reach passes 5 sigma while the middle step stays fine); DAC bit resistors R..16R, R = 200 kΩ, end resistors 581.8 k and 711.1 k to the rails; 1 fF on each DAC output; drivers 4 fins, keepers 1-fin lvt; `dvt_NAME` on every device for mismatch (43 devices) | regeneration time constant 2.46 / 3.46 / 1.98 ps, a 1 mV input decided in 20.2 / 27.3 / 16.4 ps, 5.7 / 5.0 / 7.1 fJ a decision, input capacitance 0.086 / 0.078 / 0.092 fF (CI run of 42158c1, `regen_tau_ps`, `comp_*`); with the lane's seed-1 mismatch, worst offset at code 16 30.5 / 30.5 / 30.0 mV, narrowest trim range 289.4 / 274.9 / 292.9 mV, worst distance of the nearest code's switching point from 0 3.75 / 3.74 / 2.95 mV (`fit_*`); input-referred noise measured in circuit (fit_cnoise, seeded transient noise, probit) 3.45 / 4.48 / 3.37 mV rms (the analytic estimate 4.95 / 5.90 / 4.42); the trim's least reach over the mismatch bench's 112 comparators 123.7 / 117.6 / 125.8 mV, 7.32 / 6.86 / 7.43 sigma of that sample, 5.70 / 5.32 / 5.74 of the earlier sample's sigma (below) |
-| therm2bin | bubble clean-up t_k = MAJ(c_k−1, c_k, c_k+1) with c0 = 1, c8 = 0 (NOR and NAND at the ends, mirror majority gates between), then the Gray code of the count on b2 b1 b0 (issue 14): g2 = t4, g1 = not NAND(t2, m6), g0 = not AOI22(t1, m3; t5, m7); each comparator's step moves one pin | slvt throughout; logic 2 fins; b0..b2 drivers 3 fins; 82 devices (98 for the binary encoder) | a single bubble corrected as before; a late or metastable comparator at the boundary leaves the code at k−1 or k (the binary encoder read 3 for a late c2 and 7 for c6: deck digital_therm2bin_late, tests/test_digital.py); worst delay 22.4 / 28.9 / 18.7 ps (29 / 37 / 25 binary); about 7.3 µW at tt with a random code every 6 GHz cycle (scratch runs of deck digital_therm2bin); decoded to binary in the logic (rtl/rafter_gray2bin.sv) and in the model |
-| tspc_dff | Yuan–Svensson 9-transistor true single-phase core (stage 1 a = not d while ck is low, stage 2 precharged b, stage 3 qb) and a static q inverter, 11 transistors; qb is the core's own stage-3 node (dynamic while ck is low); `.ic` starts qb and s2 at 0; optional loads cq, cqb on q and qb | slvt; stage-1 pull-up 2 + 2 fins in series (sets the setup time), N1n 1 fin; stage-2 pull-down 3 + 3 fins; stage 3 1 fin and 1 + 1 (issue 14, were 2 and 2 + 2: the clock-to-q is the next stage's hold gap on a shared clock, and setup is free there); q inverter 2 fins; 8 fins of gate on the clock | least hold slack of every stage of the divider and both demultiplexers 19.5 / 25.3 / 15.5 ps (20.5 at ss with wire_th = 2; 5.6 / 6.9 / 5.2 / 9.4 ps before), least setup slack 21.3 / 27.7 / 18.2 ps (29.6) (CI, `tspc_*`: each stage's own clock edge and d edge in circuit replayed onto a lone flop, its setup and hold found by bisection); clock-to-q 13.2 ps (q rising), 15.2 ps (q falling), setup 6.6 ps, hold 2.3 ps (d = 0) at tt (netlist comment, deck digital_tspc_timing) |
-| clkbuf | four CMOS inverters in a chain, equal PMOS and NMOS fins (slvt), sizes by instance parameters (nf1..nf4, a stage fan-out of about 2.5 to 3); nf3n sets the third stage's NMOS alone | th 2 4 10 24 with nf3n = 4 (issue 14: the weak NMOS delays each tracking edge about 5 ps against the hold edge, so the banks' switches do not overlap); comparators 2 6 2 24 (the 2-fin third stage is the delay that puts the StrongARMs' edge after the hold edge); demux 2 4 8 16; divider 1 2 4 8; inside demux4 1 8 1 16; inside clkdiv4 1 4 1 10 then 2 4 2 10 (issue 14, were 1 10 1 10 twice) and 2 4 12 32 | th overlap above (th); comparators fire after the hold edge (netlist comment, decks digital_clock_loads and digital_clockplan); the th clock rises at least 3 ps later than it falls (tests/test_digital.py) |
+| th | per side a CMOS transmission gate from input to output (NMOS gate ckt, PMOS gate ckb), a hold capacitor to vss and half-size dummies of both kinds on the output; ckb from a 24-fin inverter and ckt from ck through an always-on 8-fin pass gate whose delay stands for the inverter's, so that the NMOS and PMOS turn off together (since 2d4ed72: an NMOS switch alone left strong inversion near the held signal's top at ff) | switches nmos_slvt and pmos_slvt 32 fins each; hold 14 fF (`cscale`; was 5: the comparators' kick-back is shared with less of the hold node); dummies 16 fins; the th clock chains 4 8 12 24 with nf3n = 4 (rafter_lane.sp) | the gate's least overdrive over the held swing (CM ± 70 mV) 156 / 162 / 154 mV, on-resistance spread 1.15 / 1.22 / 1.09; NMOS-to-PMOS turn-off skew 1.06 / 1.29 / 0.83 ps; the banks' gap 4.73 / 3.64 / 4.55 ps (3.83 at ss with wire_th = 2), track time 74.7 / 74.8 / 75.8 ps; held fraction at the comparator clock 0.927 / 0.953 / 0.886 and 20 ps after 0.905 / 0.942 / 0.858 (ff under the aim of 0.9: signoff/pending); the buffer's jump at the hold edge 57.3 / 49.2 / 59.0 mV rms; hold node −3 dB 20.4 / 15.0 / 27.3 GHz (CI of 2d4ed72, `th_*`, `held_fraction_*`) |
+| ref_ladder | a 20 µA mirror from vbn (through a pass gate, off when cal is high) sinks from the bottom tap, a PMOS mirror sources into the top tap; six equal resistors r1..r7; an 18.2 k / 16.8 k anchor holds r4 at 0.48 vdd (since 2d4ed72: where the held common mode sits while the comparators decide); 20 fF on each tap | resistors 900 Ω (`rscale`): 18 mV a step, an LSB of 36 mV on inp − inn, thresholds (k − 4) × 36 mV times each comparator's reference weight; mirrors nmos_lvt 4 fins (1:1 with the rx_bias diode) and pmos_slvt 4 fins (the two currents within about 2 %); pass gate, pull-down and inverter 1 fin; about 42 µW at tt | ladder step at the ADC input 36.0 / 40.3 / 31.6 mV (`fit_lsb_mv`); the reference weight at ±36 / ±72 / ±108 mV 0.986 / 0.976 / 1.028 at tt, 0.961 / 0.951 / 1.008 at ss, 1.004 / 0.991 / 1.038 at ff (1.056 / 1.048 / 1.109 at tt with r4 at vdd/2; `ref_weight_*`, the fit's fit_live) (CI of 2d4ed72) |
+| sa_comp | StrongARM: a clocked tail; on each side a signal, a reference and two trim devices in parallel (side P: inp, rn, and an lvt and an rvt device on vtp); a cross-coupled latch with precharge; each latch output drives one inverter, then a second, into push-pull drivers of q and qb with weak keepers (an SR latch whose load does not depend on the last decision); the trim pair from two resistor DACs narrowed to 0.110 .. 0.866 vdd with code 16 at vdd/2, vtp = vdd (code + 4.5)/41 from the pins and vtn = vdd (36.5 − code)/41 through five inverters (since 42158c1) | tail 12 slvt fins; signal and reference pairs 4 slvt fins each; latch NMOS 4 / PMOS 2 / precharge 2 fins, the latch's load devices Nlp1/2 3 fins (since 15e1467, were 2: regeneration 7 % faster for 0.7 % more energy); trim devices 1-fin lvt and 1-fin rvt a side (since 42158c1, was one 1-fin lvt: the rvt device, in weak inversion near the middle, adds mostly at the ends, so the reach passes 5 sigma while the middle step stays fine); DAC bit resistors R..16R, R = 200 kΩ, end resistors 581.8 k and 711.1 k to the rails; 1 fF on each DAC output; drivers 4 fins, keepers 1-fin lvt; `dvt_NAME` on every device for mismatch (43 devices) | regeneration time constant 2.46 / 3.46 / 1.98 ps, a 1 mV input decided in 20.2 / 27.3 / 16.4 ps, 5.7 / 5.0 / 7.1 fJ a decision, input capacitance 0.086 / 0.078 / 0.092 fF (CI run of 42158c1, `regen_tau_ps`, `comp_*`); with the lane's seed-1 mismatch, worst offset at code 16 30.5 / 30.5 / 30.0 mV, narrowest trim range 289.4 / 274.9 / 292.9 mV, worst distance of the nearest code's switching point from 0 3.75 / 3.74 / 2.95 mV (`fit_*`); input-referred noise measured in circuit (fit_cnoise, seeded transient noise, probit) 3.45 / 4.48 / 3.37 mV rms (the analytic estimate 4.95 / 5.90 / 4.42); the trim's least reach over the mismatch bench's 112 comparators 123.7 / 117.6 / 125.8 mV, 7.32 / 6.86 / 7.43 sigma of that sample, 5.70 / 5.32 / 5.74 of the earlier sample's sigma (below) |
+| therm2bin | bubble clean-up t_k = MAJ(c_k−1, c_k, c_k+1) with c0 = 1, c8 = 0 (NOR and NAND at the ends, mirror majority gates between), then the Gray code of the count on b2 b1 b0 (since 15e1467): g2 = t4, g1 = not NAND(t2, m6), g0 = not AOI22(t1, m3; t5, m7); each comparator's step moves one pin | slvt throughout; logic 2 fins; b0..b2 drivers 3 fins; 82 devices (98 for the binary encoder) | a single bubble corrected as before; a late or metastable comparator at the boundary leaves the code at k−1 or k (the binary encoder read 3 for a late c2 and 7 for c6: deck digital_therm2bin_late, tests/test_digital.py); worst settling 22.4 / 28.9 / 18.7 ps (measured at 0572744 with `RAFTER_DIGITAL_CORNERS=tt,ss,ff pytest -s tests/test_digital.py -k therm2bin_truth_table`; 29 / 37 / 25 ps for the binary encoder, netlist comment); decoded to binary in the logic (rtl/rafter_gray2bin.sv) and in the model |
+| tspc_dff | Yuan–Svensson 9-transistor true single-phase core (stage 1 a = not d while ck is low, stage 2 precharged b, stage 3 qb) and a static q inverter, 11 transistors; qb is the core's own stage-3 node (dynamic while ck is low); `.ic` starts qb and s2 at 0; optional loads cq, cqb on q and qb | slvt; stage-1 pull-up 2 + 2 fins in series (sets the setup time), N1n 1 fin; stage-2 pull-down 3 + 3 fins; stage 3 1 fin and 1 + 1 (since 15e1467, were 2 and 2 + 2: the clock-to-q is the next stage's hold gap on a shared clock, and setup is free there); q inverter 2 fins; 8 fins of gate on the clock | least hold slack of every stage of the divider and both demultiplexers 19.5 / 25.3 / 15.5 ps (20.5 at ss with wire_th = 2), least setup slack 21.3 / 27.7 / 18.2 ps (29.6) (CI, `tspc_*`: each stage's own clock edge and d edge in circuit replayed onto a lone flop, its setup and hold found by bisection); clock-to-q 13.2 ps (q rising), 15.2 ps (q falling), setup 6.6 ps, hold 2.3 ps (d = 0) at tt (netlist comment, deck digital_tspc_timing) |
+| clkbuf | four CMOS inverters in a chain, equal PMOS and NMOS fins (slvt), sizes by instance parameters (nf1..nf4, a stage fan-out of about 2.5 to 3); nf3n sets the third stage's NMOS alone | th 2 4 10 24 with nf3n = 4 (since 15e1467: the weak NMOS delays each tracking edge about 5 ps against the hold edge, so the banks' switches do not overlap); comparators 2 6 2 24 (the 2-fin third stage is the delay that puts the StrongARMs' edge after the hold edge); demux 2 4 8 16; divider 1 2 4 8; inside demux4 1 8 1 16; inside clkdiv4 1 4 1 10 then 2 4 2 10 (since 15e1467, were 1 10 1 10 twice) and 2 4 12 32 | th overlap above (th); comparators fire after the hold edge (netlist comment, decks digital_clock_loads and digital_clockplan); the th clock rises at least 3 ps later than it falls (tests/test_digital.py) |
 | flash_bank (parent) | ref_ladder, seven sa_comp (comparator k on (r_k, r_8−k), trim tk_0..tk_4), therm2bin on the seven q (c1 the lowest threshold); the qb outputs unloaded | the leaves' | codes (as counts, Gray on the pins) 0 below −108 mV to 7 above +108 mV on inp − inn (before the kick-back's gain error); the fit's figures above are of the two banks in circuit |
-| demux4 (parent) | 24 TSPC flops: a 4-deep shift register at 6 GHz on ckd = clkbuf(1 8 1 16) of the bank's demux clock, whose first stage captures the code, and an output register of 12 flops on ckw (slot 0 the oldest) | shift stages s1..s3 with cq = 1.5 fF (issue 14: their hold); 272 devices | hold and setup slack of its stages in tspc_dff's row; codes arriving up to 128 ps after the comparator phase captured in their own period at tt (netlist comment, deck digital_clockplan) |
-| clkdiv4 (parent) | a two-flop Johnson counter on ck180 (divides by 4 from any power-up state, no reset), then two delay stages and a driver to ckw | f1 cq = 2 fF, f2 cqb = 1 fF (issue 14: the divider's hold); delay stages clkbuf 1 4 1 10 then 2 4 2 10, driver 2 4 12 32 (ckw drives 24 flop clocks, about 12 fF) | ckw 29.5 / 39.0 / 24.4 ps after bank b's shift update and 44.7 / 31.3 / 52.3 ps before bank a's (the test asks for 20 ps), so a word is a0 b0 … a3 b3 (netlist comment, deck digital_clockplan; a helper run of issue 14) |
+| demux4 (parent) | 24 TSPC flops: a 4-deep shift register at 6 GHz on ckd = clkbuf(1 8 1 16) of the bank's demux clock, whose first stage captures the code, and an output register of 12 flops on ckw (slot 0 the oldest) | shift stages s1..s3 with cq = 1.5 fF (since 15e1467: their hold); 272 devices | hold and setup slack of its stages in tspc_dff's row; codes arriving up to 128 ps after the comparator phase captured in their own period at tt (netlist comment, deck digital_clockplan) |
+| clkdiv4 (parent) | a two-flop Johnson counter on ck180 (divides by 4 from any power-up state, no reset), then two delay stages and a driver to ckw | f1 cq = 2 fF, f2 cqb = 1 fF (since 15e1467: the divider's hold); delay stages clkbuf 1 4 1 10 then 2 4 2 10, driver 2 4 12 32 (ckw drives 24 flop clocks, about 12 fF) | ckw 29.5 / 39.0 / 24.4 ps after bank b's shift update and 44.7 / 31.3 / 52.3 ps before bank a's (the test asks for 20 ps), so a word is a0 b0 … a3 b3 (netlist comment, deck digital_clockplan) |
 | rafter_lane (parent) | rx_term, ctle, rx_buf, rx_bias, two th (bank a on ck0, bank b on ck180), two flash_bank, two demux4, clkdiv4, one clkbuf a load (th, comparators, demux, divider) | about 1423 BSIM-CMG devices (1455 with the binary encoders, 1641 in the first cut) | the rows of the specification above and the lane figures below |
 
-## The inductors as spirals on the kit's top metals
+## Termination
+
+`spice/rx_term.sp`: per side a pad with 150 fF to vss for the pad and ESD, 50 Ω to a centre tap
+shared by both sides with 2 pF to vss (the Blocks table gives the reasons). Its figure is the
+return loss of the transistor input with the equaliser behind it, worst from 10 MHz to 6 GHz:
+16.19 / 16.03 / 12.84 dB at tt / ss / ff (limit 10 dB; the row return_loss, the CI run of
+15aedce), 16.19 / 16.02 / 12.83 dB in the CI run of 15e1467. The IBIS file describes this input
+to a board team: [The IBIS file](#the-ibis-file); its input impedance against the transistors'
+is the row ibis_input.
+
+## Equaliser
+
+`spice/ctle.sp`, transformer feedback after Lu and Liu (TCAS-II 2009); its topology, sizes and
+the reason for each are in the Blocks table and its design notes
+([doc/design/ctle.md](design/ctle.md)); model/budget.py sizes it from the reference's transfer
+function and checks the stability bounds (26) and (27). In the CI run of 15aedce (the rows):
+boost at 6 GHz over 10 MHz 14.79 / 9.767 / 16.36 dB at tt / ss / ff (limit 8 dB); the budget
+against ngspice AC of the transistors, worst from 100 MHz to 6 GHz, 0.05571 / 0.04617 / 0.04277
+dB (limit 1 dB); Rf over its stability minimum 5.405 / 6.108 / 4.957, the stability maximum of M
+over its value 1.966 / 2.354 / 1.774 (limits 1). The model's equaliser and its large-signal
+bank: [The IBIS-AMI model](#the-ibis-ami-model).
+
+### Its inductors as spirals on the kit's top metals
 
 The lane's only inductors are the equaliser's (`spice/ctle.sp`): on each side Lf = 13 nH from
 the output to the input and Lg = 10 nH from the input to the gate, coupled with k = 0.33
@@ -245,12 +294,421 @@ What this says, and what the lane would need without such inductors (not simulat
   lane's 1.70 mW at tt: lane.energy_pj_bit 0.1417 x 12 Gb/s in the CI run of 2d4ed72); and the lane's input common mode, which the self-biased equaliser
   sets now, would need its own bias.
 
-## The logic (rtl/rafter_core)
+## Buffer
+
+`spice/rx_buf.sp`: a source-degenerated NMOS pair with resistive loads to a common node, whose
+current a common-mode feedback sets (sizes and reasons in the Blocks table and in its design
+notes, [doc/design/rx_buf.md](design/rx_buf.md)). Its output is where the specification's eye
+is read (the row eye_height: 115.5 / 98.75 / 106.5 mV at tt / ss / ff, limit 40 mV, the CI run of
+15aedce).
+
+**The common mode.** In the circuits of 15e1467 the held signal's common mode was not
+controlled (rx_buf's output 0.429 / 0.366 / 0.499 V at tt / ss / ff, the CI run of 15e1467) and
+the references were not at it (the ladder at vdd/2), so a comparator's reference pair weighed
+0.62 to 0.88 of its signal pair, the track-and-hold switch left strong inversion at ff, and the
+held node kept moving after the comparator clock: one cause under several figures. What was
+built for it (the circuits of 2d4ed72): rx_buf holds its output common mode at vdd/2 by a
+common-mode feedback (a PMOS into the loads' common node from a 5-transistor error amplifier
+against a vdd/2 divider; an lvt input pair, 640 ohm of degeneration, 600 ohm feed;
+spice/rx_buf.sp, its reasons and figures there); the track-and-hold became a CMOS transmission
+gate ([Track-and-hold](#track-and-hold)); the ladder's anchor moved to 0.48 vdd and the model's
+thresholds to each comparator's switching point with its ladder live
+([Flash banks and comparators](#flash-banks-and-comparators)). Before that, the margins work of
+15e1467 had put each side's 252 ohm load to a common node in place of the 360 / 840 ohm divider,
+whose legs to vss carried 0.95 mA for nothing; that node is now fed by the 600 ohm and by the
+PMOS of the common-mode feedback.
+
+From the blocks bench (`rxbuf_*`, bench/buf_margin.py) of the CI run of 2d4ed72 at tt, ss, ff
+and the lane bench's blocks part at ss with doubled wires, and in the last column the CI run of
+15e1467's figure (the buffer before the common-mode feedback):
+
+| figure | tt | ss | ff | ss, wire_th = 2 | CI run of 15e1467 (tt / ss / ff) |
+|---|---|---|---|---|---|
+| output common mode (V) / from vdd/2 (mV) | 0.3506 / 0.6 | 0.3327 / 0.2 | 0.3692 / 1.7 | 0.3327 / 0.2 | 0.429 / 0.366 / 0.499 V |
+| DC gain (dB) / -3 dB with the lane's load (GHz) | -5.37 / 24.1 | -5.55 / 19.2 | -5.83 / 30.7 | -5.55 / 19.0 | -5.35 / 50.1, -5.97 / 42.2, -5.32 / 65.9 |
+| 1 dB compression (mV, DC input) | 250 | 233 | 265 | 233 | 290 / 270 / 286 |
+| current (uA) / its energy (pJ/bit) | 727 / 0.042 | 658 / 0.036 | 776 / 0.048 | 658 / 0.036 | 722 / 691 / 740 uA |
+| common-mode loop phase margin (deg) | 72 | 81 | 74 | 81 | |
+
+Against the aim set for it, the common mode within +-20 mV of one value: 0.35 V + 0.6 / -17.3 /
++19.2 mV at tt / ss / ff, met. The costs: the 1 dB compression and the loaded bandwidth above
+(the hold node's bandwidth under [Track-and-hold](#track-and-hold)), 27 uA for the loop; the
+lane's energy at tt 0.1417 pJ/bit in the CI run of 2d4ed72 against 0.1419 in that of 15e1467.
+The buffer's common mode is its error amplifier's input offset away from vdd/2
+(signoff/pending, rx_buf_cm_offset).
+
+## Track-and-hold
+
+`spice/th.sp`, two of them, bank a on ck0 and bank b on ck180 (sizes and reasons in the Blocks
+table and its design notes, [doc/design/th.md](design/th.md)). The switch is a CMOS
+transmission gate (32 + 32 slvt fins, dummies of both kinds), its NMOS gate driven through a
+pass gate whose delay stands for the PMOS gate's inverter, so that the two turn off within about
+1 ps; 14 fF of hold; the th clock chains 4 8 12 24 (spice/th.sp, rafter_lane.sp). This is the
+circuit of 2d4ed72: before it an NMOS switch alone on 5 fF left strong inversion near the held
+signal's top at ff ([Buffer](#buffer), the common mode). Its clocks (from the margins work of
+15e1467): a weak third-stage NMOS in the th chains (clkbuf `nf3n=4`) delays each tracking edge
+about 5 ps against the hold edge, so that one bank's switch stops before the other's starts
+(spice/clkbuf.sp, rafter_lane.sp); 5 to 6 ps of track time is the cost.
+
+From the blocks bench (`th_*`, `held_fraction_*`, bench/th_margin.py) of the CI run of 2d4ed72
+at tt, ss, ff and the lane bench's blocks part at ss with doubled wires, and in the last column
+the CI run of 15e1467's figure (the NMOS switch):
+
+| figure | tt | ss | ff | ss, wire_th = 2 | CI run of 15e1467 (tt / ss / ff / ss w2) |
+|---|---|---|---|---|---|
+| switch overdrive, the gate's least over the held swing (CM ± 70 mV, mV) / Ron spread | 156 / 1.15 | 162 / 1.22 | 154 / 1.09 | 161 / 1.22 | |
+| switches' overlap between the banks (ps; negative: a gap) | -4.73 | -3.64 | -4.55 | -3.83 | -5.48 / -4.45 / -5.94 / -4.73 |
+| NMOS-PMOS turn-off skew (ps) | 1.06 | 1.29 | 0.83 | 1.33 | |
+| track time (ps) | 74.7 | 74.8 | 75.8 | 74.4 | 75.7 / 76.4 / 75.3 |
+| held fraction at the comparator clock / 20 ps after | 0.927 / 0.905 | 0.953 / 0.942 | 0.886 / 0.858 | 0.953 / 0.942 | 0.860 / 0.809, 0.887 / 0.861, 0.797 / 0.731, 0.895 / 0.865 |
+| held common mode less r4 at the clock / 20 ps after (mV) | 15.2 / -4.9 | 18.1 / 2.9 | 7.6 / -17.5 | 18.7 / 3.2 | |
+| the buffer's jump at the hold edge (mV rms / max) | 57.3 / 81.2 | 49.2 / 70.2 | 59.0 / 83.2 | 48.9 / 69.8 | 47.9 / 70.9, 42.6 / 61.8, 45.8 / 68.0 |
+| hold node -3 dB, tracking (GHz) | 20.4 | 15.0 | 27.3 | 14.8 | 35.6 / 30.4 / 38.8 |
+
+Against the aims set for it: the switch in strong inversion over the held swing (the gate's
+least overdrive 154 to 162 mV), met; the held fraction 20 ps after the comparator clock at
+least 0.9 (the kick-back): met at tt, ss and ss with doubled wires, not at ff (0.858:
+signoff/pending, kickback_not_reduced, with what was tried). The transmission gate's 14 fF and
+the lower common mode raised that fraction to 0.905 / 0.942 / 0.858; measured in the margins
+work and not taken: neutralisation in the comparator (0.2 fF a side) and 7 fF on the NMOS
+switch. The hold node's bandwidth fell to 20.4 / 15.0 / 27.3 GHz with the 14 fF.
+
+The switch's 14 fF switching on and off the buffer output each half period is not in the
+model's front end, which is fitted with the two track-and-holds static: at tt the model's eye
+is 11.0 % under the transistors' in the CI run of 15aedce (3.1 % in that of 5c68c9b, with the
+NMOS switch; signoff/pending, model_eye_tt_th, cause not traced). The other track-and-hold's
+track-onset glitch lies on the buffer output too (signoff/pending, lane_eye_glitch: whether it
+falls in the window over which eye_mv is read was not checked). Read from the eye plot and the
+tt lane.raw of the CI run of 06c1c4f (before the margins work): the best phase that the eye
+search picks sits on a short outward step of the buffer output, where the track-and-hold it
+drives lets go of its hold capacitor. The specification's eye is the buffer output's at its
+best phase, so `eye_mv` includes that step; the model has no such step. The held value, which
+the comparators decide on, is 0.83 to 0.90 of the buffer output (th_gain).
+
+## Flash banks and comparators
+
+`spice/flash_bank.sp` (a parent): `ref_ladder`, seven `sa_comp` StrongARM comparators
+(comparator k on the ladder taps (r_k, r_8−k), its trim tk_0..tk_4) and `therm2bin` on their
+seven outputs; two banks, one behind each track-and-hold. Sizes and reasons are in the Blocks
+table; the comparator's design notes are [doc/design/sa_comp.md](design/sa_comp.md).
+
+**The ladder.** Its anchor holds r4 at 0.48 vdd, where the held common mode sits while the
+comparators decide (spice/ref_ladder.sp, the circuits of 2d4ed72; before, at vdd/2). The
+reference weight (`ref_weight_*`: the mean over each level's four seed-1 comparators of the
+weight of a comparator's reference pair against its signal pair), from the blocks bench of the
+CI run of 2d4ed72:
+
+| figure | tt | ss | ff | ss, wire_th = 2 |
+|---|---|---|---|---|
+| reference weight at +-36 / +-72 / +-108 mV | 0.986 / 0.976 / 1.028 | 0.961 / 0.951 / 1.008 | 1.004 / 0.991 / 1.038 | 0.957 / 0.950 / 1.006 |
+| the model's DFE step (mV) / ladder LSB (mV) | 35.5 / 36.0 | 38.7 / 40.3 | 31.7 / 31.6 | 38.5 / 40.3 |
+
+Against the aim set for it, within 5 % of 1 at +-36 and +-108 mV at every corner (0.951 at
++-72 mV at ss the nearest): met (1.056 / 1.048 / 1.109 at tt with r4 at vdd/2, the Blocks table).
+
+**The comparator.** Its latch's load devices have 3 fins (2 before the margins work of
+15e1467): the regeneration time constant 7 % shorter for 0.7 % more energy a decision. The
+regeneration time constant (`regen_tau_ps`, bench/comp_margin.py) was 2.46 / 3.47 / 1.98 ps at
+tt / ss / ff and 3.46 at ss with doubled wires in the CI run of 2d4ed72 (2.40 / 3.37 / 1.92 /
+3.37 in that of 15e1467); the Blocks table has the CI run of 42158c1's figures with the
+two-device trim ([Trim and calibration](#trim-and-calibration)).
+
+**The comparators' noise, measured in circuit** (bench/fit_decks.py fit_cnoise, in every fit,
+the circuits of 42158c1): bank a's seven comparators in circuit (seed-1 mismatch, ladder in
+calibration, the lane's clock chain), each core and precharge device's drain noise from a
+.noise of the device at its bias (the BSIM-CMG model's own noise, no assumed gamma) as seeded
+Gaussian PWL sources 2 ps apart, inputs stepped over +-3 expected sigma about each comparator's
+switching point, 80 cycles (560 decisions, seed 21); each comparator's P(1) against its input
+fitted by a maximum-likelihood probit, noise_comp the rms of the seven with a 95 % interval. The
+hold's noise is a .noise of the track-and-hold in track mode (fit_hnoise), the ADC input's a
+.noise of the front end with 50 ohm a pad and both track-and-holds loaded, weighted by the
+tracking hold's response (fit_fnoise). The model carries the measured noise_comp and noise_hold;
+the blocks bench prints each one's provenance and, beside the row's figure (1 mV at the ADC
+input, the specification's), the error rate with the measured input noise and with noise_comp
+at the top of its interval. What the deck leaves out is in its docstring and in signoff/pending
+(comp_noise_bias: one bias a device; comp_noise_count: 80 cycles, not the 400 first aimed at,
+for the cost). From the blocks bench of the CI run of 42158c1:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| noise_comp, measured (mV rms; 95 % interval) / the analytic estimate | 3.45 (2.84 to 4.07) / 4.95 | 4.48 (3.71 to 5.25) / 5.90 | 3.37 (2.79 to 3.96) / 4.42 |
+| noise_hold from .noise / sqrt(kT/C) (mV rms) | 0.702 / 0.686 | 0.742 / 0.732 | 0.713 / 0.688 |
+| ADC input noise from .noise, at the buffer output (mV rms; the specification's figure 1) | 0.833 | 0.789 | 0.897 |
+| log10_ber (row ber_estimate) / with the measured input noise / noise_comp at its interval's top | -36.31 / -37.02 / -27.98 | -20.82 / -21.05 / -17.03 | -14.12 / -14.16 / -13.33 |
+| fit_cnoise's CPU (s) | 120 | 133 | 116 |
+
+The analytic estimate that the model carried before was 31 to 43 % above the measured noise
+(cause not traced; the device noise factor is about 1.06). With the measured noise the error
+rate is within -12 at every corner ([the error rate](#the-error-rate-from-the-model)).
+
+**The encoder.** therm2bin puts the Gray code of the count on b0 b1 b2 (from the margins work of
+15e1467): a late or metastable comparator moves one pin, so the code errs by at most one step;
+the binary encoder before could read 3 for a late c2 and 7 for c6 (deck digital_therm2bin_late,
+tests/test_digital.py). It is decoded to binary in the logic after the demultiplexer
+(rtl/rafter_gray2bin.sv) and in the model the same way. The cell got faster and 16 devices
+smaller a bank: its worst settling 22.4 / 28.9 / 18.7 ps at tt / ss / ff (measured at 0572744
+with `RAFTER_DIGITAL_CORNERS=tt,ss,ff pytest -s tests/test_digital.py -k
+therm2bin_truth_table`), against 29 / 37 / 25 ps for the binary encoder (netlist comment).
+
+### Comparator offsets (the mismatch bench)
+
+The 14 comparators of the lane at seeds 1 to 8 (10 mV sigma `delvtrand` on each of the 43
+devices of every comparator, numpy `default_rng(seed)`, seed 1 the lane's), clocked as in the
+lane with the ladders in calibration; the offset is the differential input at which a
+comparator decides 1 and 0 equally often, before trim at code 16 and after the trim that the
+logic's calibration (the RTL in Verilator) found on the model built from that seed's own
+switching points (`bench/mismatch_bench.py`). From the CI run of 42158c1 (the rows
+offset_trimmed, offset_untrimmed and mismatch_samples of the CI run of 15aedce are the same):
+
+| corner | comparators | before trim: worst / sigma / mean (mV) | after trim: worst / sigma / mean (mV) | trim step (mV, mean) | worst residual (trim steps) | over half a step | calibration failures | the trim's least reach, nearer end: mV / sigma | mean reach up / down (mV) | beyond the trim: comparators / lanes | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 112 | 41.5 / 16.89 / -0.41 | 3.75 / 1.98 / -0.16 | 6.44 | 0.58 | 6 | 0 | 123.7 / 7.32 | 161.0 / 147.1 | 1.6e-15 / 2.2e-14 | 19.0 |
+| ss | 112 | 42.5 / 17.13 / -0.48 | 3.65 / 1.98 / -0.08 | 6.43 | 0.60 | 8 | 0 | 117.6 / 6.86 | 154.0 / 140.9 | 4.1e-14 / 5.7e-13 | 19.2 |
+| ff | 112 | 41.5 / 16.93 / -0.43 | 4.40 / 2.03 / -0.44 | 6.85 | 0.70 | 4 | 0 | 125.8 / 7.43 | 165.7 / 150.9 | 5.8e-16 / 8.1e-15 | 14.6 |
+
+The residual is |offset after trim| over the step of the comparator's own curve at its code;
+0.5 would mean every trim is the code nearest zero on the transistor's curve. 4 to 8 of the
+112 sit beyond half a step: the calibration votes over the model's comparator noise and takes
+the nearer of the two codes that bracket the toggling point by that vote. Seed 1's points are
+the fit's; seeds 2 to 8 are measured in static passes: the offset at code 16 over +-127 mV, the
+two end codes (the reach) and the code predicted from seed 1's mean curve, each seed's model
+then a curve through those points; a fine pass (+-0.125 mV) at each comparator's trim where it
+differs from the predicted code. The reach and the fractions beyond the trim are under
+[Trim and calibration](#trim-and-calibration). The trimmed offsets are as small as in the CI
+run of 2d4ed72 (4.40 mV worst against 4.58; the limit is 10 mV), the trim step 6.4 to 6.9 mV a
+code as then. The histogram at tt is `doc/offsets_tt.png` (the mismatch bench's plot, CI run of
+42158c1).
+
+![comparator offsets before and after trim, tt](offsets_tt.png)
+
+The same bench in the CI run of 15e1467 (the circuits before the common-mode feedback and the
+two-device trim; 41 devices a comparator), with the method spelt out:
+
+- Before trim: code 16 (seed 1: the fit's own nine-code pass; seeds 2 to 8: a static pass at
+  code 16 over +-127 mV), bracketed to +-1 mV at worst.
+- The trim: what the logic's calibration (rtl/rafter_cal.sv in Verilator, through
+  tb/logic_bench.py train) found on the model built from that seed's own switching points
+  (seeds 2 to 8: a curve through codes 0, 16, 31 and the code predicted from seed 1's mean
+  curve).
+- After trim: a fine pass, each comparator static at its trim where the trim differs from the
+  predicted code (34 to 42 of 112), bracketed to +-0.125 mV; the rest from the static pass at
+  that code.
+- The trim's reach: the least over the 112 of its move from code 16 towards the comparator's
+  own offset, in mV and in sigma of the untrimmed offsets.
+
+Clocked as in the lane (one clock chain 2 6 2 24 a bank from an ideal 6 GHz phase), ladders in
+calibration (references equal), the input at the held common mode of the fit's track-and-hold
+deck; the transient has no noise.
+
+| corner | comparators | before trim: worst / sigma / mean (mV) | after trim: worst / sigma / mean (mV) | trim step (mV, mean) | worst residual (trim steps) | beyond half a step | calibration failures | least reach (mV / sigma) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 112 | 57.5 / 20.31 / -1.11 | 3.32 / 1.47 / -0.02 | 4.70 | 0.79 | 12 | 0 | 76.4 / 3.76 | 16.5 |
+| ss | 112 | 65.5 / 21.70 / -0.79 | 3.53 / 1.68 / 0.10 | 5.44 | 0.70 | 8 | 0 | 87.1 / 4.01 | 17.2 |
+| ff | 112 | 52.5 / 20.03 / -0.89 | 3.15 / 1.37 / 0.08 | 4.35 | 0.69 | 11 | 0 | 69.2 / 3.46 | 15.0 |
+
+The residual here is over half the curve's change from code - 1 to code + 1. The calibration
+reached every comparator of every seed (no failure), and no fine search had to widen
+(fine_pass_wide 0). The CPU is the bench's and all its children's, beside the rest of the CI
+run: 18.2 to 19.9 CPU minutes a corner in the CI run of 80fc980 with the coarse passes of that
+time. At other seeds than CI's eight (`make mismatch-seeds`, outside CI, judging nothing):
+seeds 9 to 16 at tt, 112 more comparators, worst 63.8 mV before trim and 3.74 mV after
+([sweeps.md](sweeps.md)).
+
+## Trim and calibration
+
+**The trim** (spice/sa_comp.sp, its sizes tried and their figures in its comments; the circuits
+of 42158c1): the trim pair is two 1-fin devices a side in parallel, an lvt and an rvt (the rvt,
+in weak inversion near the middle, adds mostly at the ends), on DACs narrowed to 0.110 to 0.866
+vdd with code 16 at vdd/2 (vtp = vdd (code + 4.5) / 41); the five bits, the ports and the
+logic's calibration are the same as with the one 1-fin lvt device a side on DACs from rail to
+rail before it. The trim bench (`bench/trim_bench.py`, the row trim_reach) measures the trim's
+reach of the lane's 14 comparators at seed 1, codes 0 and 31 against 16, on the mismatch
+bench's decks with no fit: 131.8 / 127.8 / 136.8 mV at tt / ss / ff (limit 105 mV, five sigma
+of 21 mV; the CI run of 15aedce). The mismatch bench prints the fractions of comparators and of
+lanes beyond their trim (its docstring has the method). From the CI run of 42158c1 (the mismatch
+and trim benches):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trim's least reach, nearer end: mismatch bench (mV / sigma of this sample / of the earlier 21.7, 22.1, 21.9 mV) | 123.7 / 7.32 / 5.70 | 117.6 / 6.86 / 5.32 | 125.8 / 7.43 / 5.74 |
+| trim's least reach of the lane's 14 (trim bench, mV) | 131.8 | 127.8 | 136.8 |
+| fraction beyond the trim: comparators / lanes (the bench's sigma) | 1.6e-15 / 2.2e-14 | 4.1e-14 / 5.7e-13 | 5.8e-16 / 8.1e-15 |
+| worst offset after trim (mV; limit 10) | 3.75 | 3.65 | 4.40 |
+| mean reach up / down (mV, mismatch bench) | 161.0 / 147.1 | 154.0 / 140.9 | 165.7 / 150.9 |
+
+The reach is the least, over the mismatch bench's 112 comparators, of the trim's move from code
+16 towards the comparator's own offset (code 31 or code 0), in mV and in sigma of the untrimmed
+offsets at that corner: 6.86 to 7.43 sigma of this sample (the aim was 5). The sigma is the
+sample's: the two devices added to every comparator moved bench/mismatch.py's draws of all of
+them, and the new sample's untrimmed sigma came out 16.9 to 17.1 mV against 21.7 to 22.1 mV in
+the CI run of 2d4ed72; against that earlier sample's sigma the reach is 5.70 / 5.32 / 5.74 sigma
+at tt / ss / ff, still past 5 (spice/sa_comp.sp). The fractions beyond the trim
+(`trim_beyond_comparator_frac`, `trim_beyond_lane_frac`: each comparator's own measured reach,
+the untrimmed offsets Gaussian with zero mean and the bench's sigma, P = Q(up / sigma) + Q(down /
+sigma), a lane's fourteen as 1 - prod(1 - P) averaged over the seeds; the bench also prints them
+at the measured mean) are 1e-15 to 6e-13. Against the aims set for it: the reach past 5 sigma at
+every corner, against this sample's sigma and the earlier one's, with the trimmed offsets within
+the specification: met.
+
+The nominal comparator's (no mismatch) switching points in tests/test_sampler.py's ramp deck
+(a ramp of 4 mV a decision) at trim codes 0, 8, 16, 24, 31 are 160.1, 56.1, 0.1, -59.9, -143.9 mV at tt and 184.1, 68.1,
+0.1, -67.9, -167.9 mV at ff, so its 8-code span near code 16 is 60.0 mV at tt and 68.0 at ff
+against the test's 70 (measured at 0572744 with `RAFTER_SAMPLER_CORNERS=tt,ff pytest -s
+tests/test_sampler.py -k test_trim_moves_offset_monotonically`).
+
+Before the two-device trim the reach was 96.9 / 97.0 / 98.6 mV, 4.46 / 4.39 / 4.50 sigma (the
+mismatch bench of the CI run of 2d4ed72, the comparators at the lower common mode, which took it
+further), and 76.4 / 87.1 / 69.2 mV, 3.76 / 4.01 / 3.46 sigma in that of 15e1467.
+
+**The calibration** (`rtl/rafter_cal.sv`, the scheme of `../shared/spec/blocks.md`): with the
+link idle and `cal` high (the ladder currents stopped, every tap at r4), both banks at once, the
+comparators below k at trim 31 and above at 0, a scan, a five-bit SAR and votes at c and c + 1
+that bracket each comparator's toggling point, the one nearer half taken. Its steps and
+time-outs are in [the logic's table](#the-logic-and-its-registers) and `doc/registers.md`; the
+logic bench's cases on it (the trims against the model's best, the ends of the trim, CAL_SETTLE,
+TO_CAL) are under [The logic bench](#the-logic-bench). The trims it found on the tt model, which
+the tt lane carries: 18 16 20 17 12 16 13 16 15 13 20 17 20 17 (the CI run of 15aedce).
+
+## TSPC flops, demultiplexers and divider
+
+`spice/tspc_dff.sp` (the Yuan–Svensson true single-phase flop), `demux4.sp` (24 flops a bank: a
+4-deep shift register at 6 GHz and an output register on ckw) and `clkdiv4.sp` (a two-flop
+Johnson counter on ck180 and its delay stages to ckw); sizes and reasons in the Blocks table.
+The rows tspc_hold_slack and tspc_setup_slack (bench/tspc_margin.py: each stage's own clock edge
+and d edge in circuit replayed onto a lone flop, its setup and hold found by bisection), in the
+CI run of 15aedce: least hold slack 19.48 / 25.3 / 15.52 ps at tt / ss / ff and 20.51 at ss
+with doubled wires (limit 15 ps), least setup slack 21.32 / 27.74 / 18.22 ps and 29.56 (limit
+10 ps). The same figures in the CI run of 2d4ed72 (19.5 / 25.3 / 15.5 / 20.5 and 21.3 / 27.7 /
+18.2 / 29.6 ps).
+
+For the hold (the margins work of 15e1467): a 1-fin third stage and small loads on q and qb
+where setup is free (the shift stages s1..s3 1.5 fF, the divider's f1 2 fF and f2 1 fF), and
+the divider's delay stages `1 4 1 10` then `2 4 2 10` so that ckw stays clear of bank a's update;
+every stage at least 15 ps at every setting, setup still positive (spice/tspc_dff.sp, demux4.sp,
+clkdiv4.sp). At ss the doubled wire loads take 4.8 ps from the hold slack (tspc_margin's deck
+doubles the wires of every flop and clock chain, more than the lane does), still over 15 ps.
+
+## The lane
+
+`spice/rafter_lane.sp` (a parent): every block above, one clock buffer a load (about 1423
+BSIM-CMG devices). The lane bench (`bench/rafter_bench.py lane`, at tt, ss, ff and at ss with
+doubled wire loads on the track-and-holds and their clock buffers) first does all that the
+blocks bench does at that corner (the fit, the model, the logic's training on it), then runs
+the whole transistor deck: PRBS7 through the bench channel (15.98 dB at 6 GHz), 328 bits, seed-1
+mismatch on every comparator device and the trims that the logic found on the corner's model;
+its codes are decided by the logic's DFE with the taps that its training found on that model
+and counted by the logic's PRBS checker after it locked. The README's lane table gives what it
+printed in the CI run of 15aedce at each setting: errors 0 at every setting, 256 to 272 bits,
+eye 98.4 to 115.5 mV, the model within 1.1 to 11.0 %, decision margin 39.2 to 47.1 mV.
+
+**Energy.** The row energy (the mean power of every supply of the lane over the compared bits,
+both phases, over 12 Gb/s) is 0.14312 pJ/bit at tt in the CI run of 15aedce (limit 1.1; 0.118 /
+0.179 / 0.119 pJ/bit at ss / ff / ss with doubled wires, the README's lane table), about 1.70 mW
+(0.1417 pJ/bit x 12 Gb/s in the CI run of 2d4ed72). It fell from 0.197 pJ/bit at tt (CI run of
+80fc980) to 0.142 (CI run of 5c68c9b) with rx_buf's load. The logic's energy, and the whole
+slice's, are under [The flow](#the-flow).
+
+### Margins, and the doubled wire loads
+
+The decision margin (`lane.margin_mv`) is in mV at the comparators: for each bit the
+logic's checker counted, the held differential of its bank's track-and-hold where the deciding
+comparator decides (since the circuits of 2d4ed72 its mean over that comparator's own integration window, from
+its tail's turn-on until its latch takes over, read from its xp, xn, on, op; before, at the 50 %
+rise of the bank's comparator clock, still printed as margin_edge50_mv), against the threshold
+of the comparator that decides it under the logic's DFE (K = floor(4.5 + h1 s1 + h2 s2) from the
+logic's two decisions before; the decision is code >= K, comparator K's own), that threshold
+being its switching point with its ladder live (the fit's fit_live, since 2d4ed72) plus its
+trim's move as the corner's fit found them (seed-1 mismatch, as the lane), signed positive on
+the side of the right decision; the least over the counted bits (`bench/lane_margin.py`). The
+timing margin is the width of the window of sampling phases with no error over the lane's bits
+(PRBS7 bits 24 to 327), swept on the model fitted at that corner and setting with the logic's
+trims and taps (the model's noise on at seed 1, a 0.651 ps grid), stepped out from the model's
+own phase until the first error on each side. From the CI run of 42158c1:
+
+| figure | tt | ss | ff | ss, wire_th = 2 | moved at ss |
+|---|---|---|---|---|---|
+| decision margin at the comparators, over the integration window (mV) | 46.5 | 40.6 | 47.1 | 39.2 | -1.4 |
+| the same at the comparator clock's rise (margin_edge50_mv) / held 5 ps before, after (mV) | 47.9 / 50.6, 46.3 | 41.1 / 42.0, 40.4 | 47.6 / 50.0, 47.4 | 39.6 / 40.6, 38.9 | |
+| where: bit, bank, comparator; held / threshold (mV) | 129, b, 3; -86.6 / -40.1 | 267, b, 4; 43.5 / 2.8 | 308, a, 4; -48.2 / -1.1 | 267, b, 4; 42.0 / 2.8 | |
+| the DFE's variable in codes times the ladder step (mV; the bench's margin_mv before it was read at the comparators) | 39.4 | 46.4 | 38.6 | 46.3 | -0.1 |
+| timing margin (ps), noise on | 61.8 | 46.9 | 59.2 | 48.2 | +1.3 |
+| window, early / late of the model's phase (ps) | 22.8 / 39.1 | 22.8 / 24.1 | 46.9 / 12.4 | 24.1 / 24.1 | |
+| the lane's phase from the window's early / late edge (ps) | 16.8 / 45.1 | 26.2 / 20.6 | 45.5 / 13.7 | 28.5 / 19.6 | |
+| the outer comparators' largest distance from the lane's code edge (mV) | 4.0 | 6.2 | 3.9 | 5.4 | |
+| log10 BER from the model (blocks part) | -36.31 | -20.82 | -14.12 | -20.97 | -0.15 |
+
+The least margin is comparator 4's (the DFE's middle threshold) but at tt, where it is bank b's
+comparator 3 (the DFE's threshold after a 1, -40.1 mV). At tt it rose from 37.1 mV in the CI run
+of 2d4ed72 to 46.5 with the two-device trim and the refitted model (the training's taps and trims
+moved: h2 0.517 code against 0.374, and the bench's fixed sampling phase now sits 16.8 ps from
+the window's early edge, 9.6 then); the phase interpolator and the CDR (the specification's last
+section) are what would move the phase. The doubled wire loads move the slow corner's decision
+margin by -1.4 mV and its window by +1.3 ps. The outer comparators (1, 2, 6, 7) lie within 4.0 /
+6.2 / 3.9 / 5.4 mV of the lane's code edges (8.8 / 12.4 / 2.8 / 11.7 in the CI run of 2d4ed72;
+the aim is 3 mV: signoff/pending, model_outer_levels).
+
+The same margins in the CI run of 15e1467 (the lane bench of each setting; the timing margin,
+`lane.timing_margin_ps`, as above: the window of sampling phases in which the model just fitted
+at that corner and setting, with the logic's trims and taps from its training on it, makes no
+error over the lane's bits, PRBS7 bits 24 to 327, the model's noise on at seed 1, on a grid of
+ts/4 = 0.651 ps stepped out from the model's own phase until the first error on each side):
+
+| figure | tt | ss | ff | ss, wire_th = 2 | moved at ss |
+|---|---|---|---|---|---|
+| timing margin (ps), noise on | 65.1 | 47.5 | 54.7 | 47.5 | +0.0 |
+| window, early / late of the model's phase (ps) | 22.8 / 42.3 | 22.8 / 24.7 | 43.6 / 11.1 | 22.1 / 25.4 |  |
+| timing margin (ps), the model's least-squares taps | 65.1 | 47.5 | 54.7 | 47.5 | +0.0 |
+| the lane's phase from the window's early / late edge (ps) | 37.0 / 28.1 | 24.8 / 22.7 | 42.7 / 12.0 | 25.6 / 21.9 |  |
+| the logic's h2 (codes) | 0.482 | 0.283 | 0.334 | 0.296 | +0.013 |
+| decision margin at the comparators (mV), lane | 46.6 | 46.0 | 47.0 | 45.8 | -0.2 |
+| least TSPC hold slack (ps), blocks part | 19.5 | 25.3 | 15.5 | 20.5 | -4.8 |
+| track-and-hold overlap (ps; negative: a gap) | -5.48 | -4.45 | -5.94 | -4.73 | -0.28 |
+
+The doubled wire loads leave the slow corner's window as it is and move its decision margin by
+-0.2 mV; its TSPC hold slack falls by 4.8 ps (tspc_margin's deck doubles the wires of every
+flop and clock chain, more than the lane does), still over 15 ps.
+
+### The lane in the CI run of 5c68c9b
+
+From the CI run of commit 5c68c9b (`signoff run signoff/rafter.toml`: its spec/table.md and
+the lane and blocks benches' command logs at each corner). Pre-layout, PRBS7 through the bench
+channel (15.98 dB at 6 GHz), 328 bits simulated; the transistor lane carries seed-1 mismatch on
+every comparator device and the trims that the logic found on the corner's model; its codes
+are decided by the logic's DFE with the taps that its training found on that model, and
+counted by the logic's PRBS checker after it locked.
+
+| figure | limit | tt | ss | ff | ss, wire_th = 2 |
+|---|---|---|---|---|---|
+| PRBS7 errors (bits) | 0 | 0 | 0 | 0 | 0 |
+| bits counted by the checker | ≥ 254 | 272 | 256 | 272 | 256 |
+| eye at the buffer output (mV) | ≥ 40 | 106.2 | 98.9 | 114.9 | 99.0 |
+| the model's eye, same channel and pattern, DFE off (mV) |  | 102.9 | 97.6 | 109.8 | 97.4 |
+| model against transistors (%) | ≤ 20 | 3.1 | 1.3 | 4.5 | 1.5 |
+| decision margin at the comparators (mV: the held voltage against the deciding comparator's threshold) | printed | 46.6 | 46.0 | 47.0 | 44.5 |
+| the DFE's variable in codes times the ladder step (mV; the margin printed before it was read at the comparators) |  | 69.0 | 47.4 | 87.1 | 47.3 |
+| taps h1, h2, level from the training on the model (codes) |  | 0.054, 0.473, 2.126 | 0.040, 0.280, 1.933 | 0.054, 0.314, 2.146 | 0.045, 0.277, 1.952 |
+| training on the model (750 MHz word clocks) | ≤ 150000 | 6724 | 6724 | 6724 | 6724 |
+| log10 BER from the model (the blocks part) | ≤ -12 | -20.31 | -14.04 | -13.01 | -14.09 |
+| energy (pJ/bit, every supply of the lane and both phases) | ≤ 1.1 at tt | 0.142 | 0.117 | 0.176 | 0.117 |
+| return loss, 10 MHz to 6 GHz (dB) | ≥ 10 | 16.19 | 16.02 | 12.83 | 16.02 |
+| equaliser boost, 6 GHz over 10 MHz (dB) | ≥ 8 | 14.81 | 9.77 | 16.38 | 9.77 |
+| lane transient CPU (s) / a simulated bit |  | 1202 / 3.66 | 1189 / 3.63 | 1275 / 3.89 | 1149 / 3.50 |
+
+Its decision margin (`bench/lane_margin.py` as it then was): for each counted bit the held differential of its
+bank at the rise of that bank's comparator clock, against the threshold of the comparator that
+the logic's DFE makes decide it (K = floor(4.5 + h1 s1 + h2 s2), the decision code >= K), its
+ladder threshold plus its switching point at the logic's trim from the corner's fit, signed
+positive on the right side; the least over the counted bits. Comparator 4 gave it at every
+setting (1.1 to 1.5 ladder steps). The lane transient's CPU was
+measured beside the rest of CI; the host's load moves it (3.0 to 3.4 in the CI run of
+80fc980, 2.01 to 2.34 in that of f62e95b).
+
+## The logic and its registers
 
 SystemVerilog, one module a file (`rtl/`), ports as `../shared/spec/blocks.md` gives them;
 registers in `doc/registers.md`. The specification's logic section names a DFE adapted by
-sign-sign LMS; the logic's issue asked for sign-data LMS on the multi-bit error or a dithered
-sign-sign, and the logic has sign-data (the LMS row below and rtl/rafter_lms.sv say why).
+sign-sign LMS; the logic has sign-data LMS on the multi-bit error (a dithered sign-sign was the other
+way open) (the LMS row below and rtl/rafter_lms.sv say why).
 clk_i is ckw (1.5 GHz); a divide-by-2 behind its own buffer
 module makes the 750 MHz word clock clk_w, which leaves the block as `clk_w_o` (the receiver's
 parallel clock): data_o, data_valid_o, trained_o, fail_o and the register bus are synchronous to
@@ -266,12 +724,27 @@ flow notes' hold trap).
 | sequencer (`rafter_seq`) | reset, calibration, a flush of settle + 5 words with the LMS off, adaptation, PRBS check, trained or failed with its cause; a time-out for each state; a lock lost in CHECK fails as lock_lost; in TRAINED the checker is watched (lock_lost, prbs_errors) unless CTRL.watch_off; the count of word clocks from reset release to trained | time-outs 512 a comparator, 40000, 256 (lock), 2048 error-free words |
 | PRBS7 checker (`rafter_prbs_chk`) | x^7 + x^6 + 1 over the 16 decisions of a word, self-synchronising, locks on two clean words, saturating error and bit counters a clock behind the word; lock_lost is set while the counters are held too | |
 
-The logic bench (`tb/logic_bench.py checks` on the committed fitted models of tt, ss and ff
-in tests/cases/model, refitted on issue 14's circuits; the model gives the Gray codes that the
-transistors give), in the CI run of commit 5c68c9b (`signoff run`, 2026-12-20), printed
-failures = 0 of checks = 92 (issue 19's cases among them: README); train_clocks 6724 at each
-corner (limit 150000); the trained taps
-against the model's least squares (h1, h2, level in codes):
+The registers, their fields, reset values and the reasons for them are in
+[doc/registers.md](registers.md).
+
+### The logic bench
+
+The logic bench (`tb/logic_bench.py checks`: the RTL in Verilator with the committed fitted
+models of tt, ss and ff in tests/cases/model through DPI-C; the model gives the Gray codes that
+the transistors give; the row logic_bench) printed failures = 0 of checks = 92 in the CI run of
+15aedce, train_clocks 6724 at each corner (limit 150000; of it calibration 1578, adaptation
+3088, the check 2050 word clocks), and the trained taps against the models' least squares (h1,
+h2, level in codes; `build/signoff/rafter/spec/logic/tt/command.log`, tt.taps_vs_ls and the
+others):
+
+| corner | the logic | least squares of the model | worst difference (aim 0.1) |
+|---|---|---|---|
+| tt | 0.079, 0.517, 2.356 | 0.080, 0.515, 2.349 | 0.007 |
+| ss | 0.040, 0.308, 2.173 | 0.040, 0.304, 2.162 | 0.011 |
+| ff | 0.063, 0.343, 2.257 | 0.054, 0.345, 2.247 | 0.010 |
+
+In the CI run of 5c68c9b (the committed models then fitted on the circuits of 15e1467), it
+printed failures = 0 of 92 too, with these taps:
 
 | corner | the logic | least squares of the model | worst difference (aim 0.1) |
 |---|---|---|---|
@@ -289,7 +762,80 @@ not), an error and a burst in TRAINED, TRAINED unwatched, BITS read in halves ac
 reset mid-training. The Icarus reset test (`tests/test_logic.py`) found no X or Z on any output
 after reset (pytest in the same CI run). Not run: gate-level simulation.
 
-The flow (`flow/flow.py`, `make flow`): the kit's stock OpenROAD-flow-scripts on
+What its checks cover: training in 6724 word clocks at each corner (6980 before the small
+step's length was mended: it lasted 2304 words where LMS_SMALL asks 2048),
+the taps against the models' least squares, the calibration at both ends of the trim, the
+time-outs bounded from both sides, CAL_VOTE 0, the flush before the LMS, the background LMS, a
+tap written in the first or second word clock after the background LMS is cleared, the lock
+lost in CHECK and in TRAINED, BITS read in halves, and the cases below.
+
+A first set of fourteen mutants of the RTL of 9e418ec found nine that the bench then passed
+with failures = 0. The bench now has a case aimed at each (`tb/logic_bench.py`, its
+docstring lists them): each corner's trims against the model's best within half a trim step
+(`trims_switch_point`: on the RTL of 9e418ec the worst is 0.23 of a step further from the idle
+value than the best code, ss, 2.73 mV; the always-c and always-c+1 mutants fail it); the calibration's choice of c or c + 1, its ends at exactly
+half ones and CAL_SETTLE's lower bound on a deterministic comparator source of the bench (no
+noise, exact counts; the choice is right from CAL_SETTLE 4 up and wrong at 3, against
+`doc/registers.md`'s "about 4 words"); TO_CAL at its boundary, one word short of a scan step
+and of a search and equal to each; the reset values and the time-outs read from
+`doc/registers.md` (`tb/regmap.py`, tested in `tests/test_regmap.py`), not from
+`rtl/rafter_pkg.sv`; a convergence case that binds (LMS_LARGE and LMS_SMALL 0: ADAPT ended
+after 4 blocks, the taps within LMS_CONV over the last); the LMS's range hold and its rest
+point against its arithmetic's on all-zero codes (h1 written 14 stops at 16.010 codes, the sum
+of the taps rests at 3.510, level and h2 move alike); the DFE's rule at integer thresholds and
+at both ends of its clamp; CTRL.trim_ovr written during CAL; the small step's length in words.
+Every wait of the bench is bounded by a count of word clocks (a never-locking checker now
+fails its cases within 80 CPU s with the build, not at the 900 s wall-clock guard, which stays
+as a last guard only), and a case whose run fails is a failed check of its own while the others
+run.
+
+On the RTL of 9e418ec the bench (`tb/logic_bench.py checks`) printed failures = 2 of checks =
+92: trim_ovr_during_cal (trim_o stayed on the search) and small_step_words_2048 (2304
+words), the two defects that the logic's energy work (the clock gates) then mended in `rtl/`; on the merged RTL
+it prints failures = 0 of 92 (the CI runs of 5c68c9b and 15aedce). Its CPU: about
+26 s of bench runs and 70 to 80 s with the Verilator build when that is not reused
+(`cpu_s`, `cpu_s_with_build`).
+
+The mutants (`tests/mutants/*.patch`, deliberate test bugs, first written against the RTL of
+main at 9e418ec and regenerated on d1c530e, the merge of the logic's energy work: the same lines
+changed, each header saying which; a restructuring that moves their context again needs them
+regenerated) run with `make mutants` (`tests/mutants/run.py`: each patch on a copy of `rtl/`,
+the bench on it, caught when a check fails that the unpatched copy passes). On d1c530e the
+unpatched copy prints failures = 0 of checks = 92 (train_clocks 6724 at each corner), so every
+check counts for a mutant. The whole run took 1356 CPU s (956 s wall, one bench at a time,
+Verilator -j 2), so it is a make target, not part of CI. Its last result (`make mutants` on d1c530e: 15 of 16 caught, the falling-edge reset
+stage the listed miss, as on the RTL of 9e418ec):
+
+| mutant (tests/mutants/) | result | by which checks, or the reason it is a miss | CPU s |
+|---|---|---|---|
+| cal_choice_always_c | caught | tt.trims_switch_point, ss.trims_switch_point, ff.trims_switch_point, cal_choice_c_or_c1, cal_end_low_at_half, cal_settle_lower_bound, cal_timeout_at_200 | 79 |
+| cal_choice_always_c1 | caught | tt.trims_switch_point, ss.trims_switch_point, ff.trims_switch_point, cal_choice_c_or_c1, cal_end_low_at_half, cal_settle_lower_bound, cal_timeout_at_200 | 82 |
+| cal_end_low_at_least_half | caught | cal_end_low_at_half | 86 |
+| cal_timeout_one_word_late | caught | cal_timeout_at_24, cal_timeout_at_199 | 83 |
+| dfe_low_clamp_removed | caught | dfe_rule_random_codes_d | 88 |
+| dfe_threshold_tie | caught | dfe_rule_random_codes_b, dfe_rule_random_codes_c | 83 |
+| gray_decoder_as_encoder | caught | 56 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.trims_vs_model, tt.prbs_after_training, ... | 83 |
+| lms_half7_3p75 | caught | lms_fixed_point_reference | 84 |
+| lms_range_hold_removed | caught | lms_tap_range_hold | 85 |
+| lms_sign | caught | 35 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.prbs_after_training, tt.replay_model_codes, ... | 80 |
+| pins_reversed | caught | 68 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.trims_vs_model, tt.prbs_after_training, ... | 77 |
+| prbs_never_locks | caught | 34 checks, among them tt.trained, tt.train_clocks, tt.prbs_after_training, tt.replay_model_codes, tt.calend_3_31_in, ... | 77 |
+| rst_fall_stage_removed | not caught | timing only: the falling-edge reset stage changes when the word clock's reset is released against clk_w, not what the logic does in a cycle-based simulation; the flow's timing (the SDC's crossing) is its check | 71 |
+| seq_convergence_always_true | caught | adapt_convergence_binds | 74 |
+| to_cal_reset_halved | caught | registers_readback | 70 |
+| weak_neighbour_ignored | caught | ss.calend_3_31_in, tt.calend_13_0_in, cal_end_low_at_half | 78 |
+
+
+The one miss is a listed one: the falling-edge reset stage (`rtl/rafter_rst_fall.sv`) decides
+when the word clock's reset is released against clk_w, which a cycle-based simulation of the
+logic does not see; the flow's timing of that crossing is its check. The first set's two
+mutants in the DFE's and the LMS's arithmetic were not named: dfe_threshold_tie and
+lms_half7_3p75 are this bench's choice of one each (dfe_low_clamp_removed is aimed at the
+clamp's case).
+
+## The flow
+
+`flow/flow.py` (`make flow`) runs the kit's stock OpenROAD-flow-scripts on
 `rtl/rafter_core`, platform asap7, Yosys's built-in read_slang, synthesis at CORNER = WC, every
 OpenROAD stage at the SS and FF library corners (WC and BC NLDM lists) with a 10 ps hold margin
 and the timing repair after the tree in POST_CTS_TCL with the SDC read again
@@ -297,33 +843,32 @@ and the timing repair after the tree in POST_CTS_TCL with the SDC read again
 divider's buffer, input delays from the lane's demultiplexer, output and bus delays on
 `clk_w_o`, a 5 % derate). Then one OpenROAD session a library corner on the routed design with
 its parasitics: setup at SS, hold at FF, and the power at TT (its activity: below the table).
-From the flow bench in the CI run of 5c68c9b (issue 19's logic;
-`build/signoff/rafter/spec/flow/tt/command.log`, each figure with the report it was read from):
+From the flow bench (`build/signoff/rafter/spec/flow/tt/command.log`, each figure with the
+report it was read from, and its `flow.log`) in the CI runs of 15aedce and of 5c68c9b (the logic
+with its clock gates, the 8:16 on falling edges and the trims held twice, as now):
 
-| figure | value |
-|---|---|
-| worst setup slack, SS (ns) | +0.0364 (+0.0094 in the CI run of 15e1467, whose worst path was the half-cycle path into the 8:16's crossing, gone) |
-| worst hold slack, FF (ns) | +0.0146 |
-| setup at FF / hold at SS (ns) | +0.228 / +0.046 |
-| router DRC violations | 0 (2403 after the router's 0th iteration, 242, 130 and 4 after its 1st to 3rd) |
-| cells / of them registers | 11646 / 1373 (12593 / 1462 before issue 19), 4 clock gates (ICGx1) |
-| cell area / core area (um^2) | 1432.3 / 3227.1 (44.4 % utilisation) |
-| power, the flow's default activity, SS / FF (mW) | 0.484 / 0.754 |
-| the logic's power in TRAINED at the logic bench's activity, TT libraries (mW, pJ/bit at 12 Gb/s) | 2.195, 0.183 (of it 0.465 mW in the clock tree); at the gate-level activity 1.510, 0.126 |
-| the same during training (ADAPT) | 4.097, 0.341; at the gate-level activity 3.065, 0.255 |
-| the whole slice at tt in TRAINED: the lane's data path 0.142 (lane bench, same run) and the logic (pJ/bit) | 0.325 at the bench's activity, 0.268 at the gate-level activity |
-| the flow bench's cost in that run | 2574 s wall, 7982 CPU s (NUM_CORES = 8, beside the rest of CI; the flow's stages 2208 s of it, the detailed router 1310 s) |
+| figure | CI run of 15aedce | CI run of 5c68c9b |
+|---|---|---|
+| worst setup slack, SS (ns; the row setup_slack) | +0.0337 (u_lms.h2_o[1] to u_dfe.thr_q[1]) | +0.0364 (+0.0094 in the CI run of 15e1467, whose worst path was the half-cycle path into the 8:16's crossing, gone) |
+| worst hold slack, FF (ns; the row hold_slack) | +0.0108 | +0.0146 |
+| setup at FF / hold at SS (ns) | +0.229 / +0.044 | +0.228 / +0.046 |
+| router DRC violations (the row route_violations) | 0 (2343, 244 and 84 after the router's 0th to 2nd iterations) | 0 (2403 after the router's 0th iteration, 242, 130 and 4 after its 1st to 3rd) |
+| cells / of them registers | 11736 / 1373, 4 clock gates (ICGx1) | 11646 / 1373 (12593 / 1462 before the clock gates), 4 clock gates |
+| cell area / core area (um^2) | 1439.8 / 3227.1 (44.6 % utilisation) | 1432.3 / 3227.1 (44.4 %) |
+| power, the flow's default activity, SS / FF (mW) | 0.490 / 0.764 | 0.484 / 0.754 |
+| the logic's power in TRAINED at the logic bench's activity, TT libraries (mW, pJ/bit at 12 Gb/s) | 2.224, 0.185 (0.467 mW in the clock tree); at the gate-level activity 1.541, 0.128 | 2.195, 0.183 (0.465 mW in the clock tree); at the gate-level activity 1.510, 0.126 |
+| the same during training (ADAPT) | 4.214, 0.351; at the gate-level activity 3.163, 0.264 | 4.097, 0.341; at the gate-level activity 3.065, 0.255 |
+| the whole slice at tt in TRAINED: the lane's data path (lane bench, same run) and the logic (pJ/bit) | 0.143 + 0.185 = 0.328 at the bench's activity, 0.143 + 0.128 = 0.271 at the gate-level activity | 0.142 and the logic: 0.325 at the bench's activity, 0.268 at the gate-level activity |
+| the flow bench's cost | 1186 s wall, 3128 CPU s (NUM_CORES = 6, beside the rest of CI; the ORFS stages 2815 CPU s of it, the detailed router 2007 CPU s) | 2574 s wall, 7982 CPU s (NUM_CORES = 8, beside the rest of CI; the flow's stages 2208 s of it, the detailed router 1310 s) |
 
 By module in TRAINED (mW at the bench's activity / at the gate-level activity; cells, flops
 and how many of them enabled): u_lms 0.002 / 0.002 (2560 cells, 360 flops; its clock gated
 off once trained: 1.142 / 0.803 in ADAPT), u_regs 0.023 / 0.023 (1879, 318, 294), u_cal 0.007 /
 0.002 (1814, 223, 205), u_dfe 0.568 / 0.367 (1513, 99, 0), u_seq 0.000 / 0.000 (1516, 185,
 133; 0.225 in ADAPT), u_deser 0.522 / 0.524 (520, 120, 0), u_prbs 0.574 / 0.092 (516, 61, 60),
-the top 0.022 (589, 1), the clock and reset cells 0.478 (107, 6), shared gates 0.028. Before
-issue 19 (the review's table, hierarchy kept, unplaced, at the flow's -global activity) the
-LMS alone was 1.150 mW and the register block 0.904.
+the top 0.022 (589, 1), the clock and reset cells 0.478 (107, 6), shared gates 0.028.
 
-**The activity of the logic's power (issue 19).** Until issue 19 the flow's typical session
+**The activity of the logic's power.** Until the logic of 5c68c9b the flow's typical session
 set the lane's toggle rate through `set_power_activity -global`, which in this OpenSTA
 overrides every other setting and every constant: the register bus, both reset trees and the
 tie cells toggled at half a word clock (6.50 mW, 0.542 pJ/bit in the CI run of 15e1467, not the
@@ -340,33 +885,40 @@ propagated. OpenSTA's propagation counts every input transition through a gate (
 upper estimate; the flow bench also runs the same bench on the flow's own netlist (`6_final.v`,
 zero delay, the cells modelled from the Liberty functions by `tb/gate_cells.py`), whose VCD
 names every pin (9240 output pins from it), a lower estimate (no glitch). The logic's energy
-lies between the two. Issue 19's aims, the logic in TRAINED at most 0.15 pJ/bit and the whole
+lies between the two. The aims set for the logic's energy, the logic in TRAINED at most 0.15 pJ/bit and the whole
 slice at most 0.30 pJ/bit at tt, are met at the gate-level activity (0.126, 0.268) and not at
 the upper estimate (0.183, 0.325): `signoff/pending`, logic_energy_aim. The levers taken, each
-measured by helper h19-energy on hierarchy-kept synthesis at per-pin activities (TT, unplaced):
+measured on hierarchy-kept synthesis at per-pin activities (TT, unplaced), not in CI:
 clock gates in the LMS (on while it adapts, while updates are in flight and at a tap write),
 the register block (a write or a snapshot), calibration (while busy) and the sequencer (off in
 TRAINED and FAIL), one leaf `rtl/rafter_icg.sv` on the kit's ICGx1 (the flow takes ICG* off the
 platform's DONT_USE list; the tree builder builds a tree behind each gate and balances clk_w's
-latency with delay buffers), about 1.34 mW; the trims held twice instead of three times (70
+latency with delay buffers); the trims held twice instead of three times (70
 flops); the 8:16 capturing on falling edges only (no half-cycle path, 120 flops for 144);
 calibration's comparisons held while idle; the LMS's and calibration's data stages without
 reset. Measured and not taken: the DFE's flops without reset (the kit's plain flop is the x4
-DFFHQx4: 0.403 mW against 0.319 with reset). What the table then shows: the DFE, the 8:16 and
-the PRBS checker run every word, and the gated trees' deeper latency put 353 hold buffers on
-the word bits (helper run flow-2: 0.27 mW), open in logic_energy_aim. The routed logic's first
+DFFHQx4, which drew more than the flop with reset). What the table then shows: the DFE, the 8:16 and
+the PRBS checker run every word, and the gated trees' deeper latency put hold buffers on
+the word bits (the flow's hold repair, above), open in logic_energy_aim. The routed logic's first
 run with the gates took clk_w_o from the LMS's gated tree (`flow/balance_clk_out.tcl` chose the
 nearest leaf of clk_w's tree); the gate-level bench found it (clk_w_o stood still until the LMS
 was enabled) and the hook now leaves out every leaf behind a gate (doc/failures.md).
 
-The layout is `doc/layout.png` (the bench's PNG of that run's GDS, KLayout). What the cells
-are (helper run of issue 14 at NUM_CORES = 2 on 945526b, the final report): 6045
-combinational, 1671 inverters, 1462 registers, 1465 tie cells (a TIEHI on the set pin of every
-DFFASRHQNx1, the kit's only flop with an asynchronous reset), 641 taps and end caps, 948
-repair buffers (546 for hold, on the crossing from clk_i into u_deser), 223 clock buffers and
-inverters. `make lvs` fails as installed and was not run; no gate-level simulation was run.
+The layout is `doc/layout.png` (the flow bench's PNG of the routed GDS, KLayout, in the CI run
+of 5c68c9b). What the cells are (the flow's final report, `flow.log` of the CI run of 15aedce,
+with the tap and filler cells): 6048 multi-input combinational, 1580 inverters, 1373 registers
+(sequential cells), 1102 tie cells (a TIEHI on the set pin of every DFFASRHQNx1, the kit's only
+flop with an asynchronous reset: signoff/pending, flow_async_flop_overhead), 632 taps and end
+caps, 794 timing repair buffers (the hold repair inserted 344 and then 13 hold buffers), 134
+clock buffers and 67 clock inverters, 4 clock gates, 2 buffers, 19959 fill cells.
 
-## The model (model/ami, model/fit.py)
+The specification's energy row bounds the data path (0.143 pJ/bit, limit 1.1); the whole
+slice sits inside that limit too. `make lvs` fails as installed and was not run; the
+gate-level simulation is the zero-delay activity run above, no timing simulation.
+
+![the routed logic, rtl/rafter_core on ASAP7](layout.png)
+
+## The IBIS-AMI model
 
 IBIS-AMI receiver in C++17 (AMI_Init, AMI_GetWave, AMI_Close) and a C sample API for the
 logic's bench; one class behind both. Its chain: pad -> ctle_ir (rational fit of the ngspice
@@ -375,9 +927,9 @@ AC of the front end in circuit) -> the buffer's DC curve (DC sweep) -> buf_ir ->
 track-and-hold, about kT/C) -> 14 comparators
 (the ladder's thresholds at the operating point; each comparator's switching point at nine
 trim codes from a transient of the lane's 14 comparators with seed-1 mismatch; their input
-noise measured in circuit by a seeded transient-noise deck since issue 21) -> therm2bin's Gray code, decoded as the logic decodes it.
+noise measured in circuit by a seeded transient-noise deck since 42158c1) -> therm2bin's Gray code, decoded as the logic decodes it.
 `model/ami/README.md` and `model/ami/rafter_params.def` list every parameter. Fitted in the CI
-run of 15e1467 on issue 14's circuits (the blocks part of the lane bench of each setting):
+run of 15e1467 on its circuits (the blocks part of the lane bench of each setting):
 
 | figure | tt | ss | ff | ss, wire_th = 2 |
 |---|---|---|---|---|
@@ -386,7 +938,7 @@ run of 15e1467 on issue 14's circuits (the blocks part of the lane bench of each
 | ladder step (mV at the ADC input) | 35.95 | 40.19 | 31.55 | 40.19 |
 | worst comparator offset at code 16, seed 1 (mV) | 35.1 | 36.1 | 34.6 | 36.1 |
 | worst distance of the nearest trim code's switching point from 0, seed 1 (mV) | 2.51 | 2.46 | 1.95 | 2.81 |
-| noise: hold (kT/C) / comparator estimate (mV rms; issue 21 measures them: 0.70 / 3.45, 0.74 / 4.48, 0.71 / 3.37 at tt / ss / ff in the CI run of 42158c1) | 1.04 / 4.51 | 1.12 / 5.68 | 1.04 / 3.87 | 1.10 / 5.70 |
+| noise: hold (kT/C) / comparator estimate (mV rms; measured since 42158c1: 0.70 / 3.45, 0.74 / 4.48, 0.71 / 3.37 at tt / ss / ff in the CI run of 42158c1) | 1.04 / 4.51 | 1.12 / 5.68 | 1.04 / 3.87 | 1.10 / 5.70 |
 | the ctle output's rms error over fit_ctle's wave with the bank (mV) | 33.7 | 27.1 | 35.3 | 27.1 |
 | the fit's ngspice CPU (s), beside the rest of CI | 220 | 251 | 224 | 196 |
 
@@ -412,7 +964,7 @@ ibis/generate.py read for the .ami's declarations (a Range for each number): an 
 repeated, several-valued or out-of-range parameter or a wrong root is refused by AMI_Init and
 rafter_open with its name. Reserved parameters from the fits: Rx_Noise (Gaussian, sigma
 sqrt(noise_hold^2 + noise_comp^2) / th_gain: 3.65 / 4.65 / 3.65 mV at tt / ss / ff in the
-committed fits of issue 21, 5.55 / 6.51 / 5.03 before),
+committed fits of 42158c1's circuits, 5.55 / 6.51 / 5.03 before),
 Rx_Receiver_Sensitivity (the worst |sp(best trim)| / th_gain: 2.75 / 3.25 / 3.40 mV),
 Ignore_Bits (23 / 24 / 21; 24 in the merged file), Max_Init_Aggressors 8 (aggressor rows
 filtered as row 0). The filters are resampled in the fit's own convention (the ramp response,
@@ -434,12 +986,121 @@ runs 137 such cases (the parameter refusals among them) and pyibis-ami's double 
 f62e95b.
 
 These seed-1 offsets are the lane's fourteen comparators only; the offset rows of the
-specification (seeds 1 to 8) are the mismatch bench's, below.
+specification (seeds 1 to 8) are the mismatch bench's ([Flash banks and
+comparators](#flash-banks-and-comparators)).
 
-## Error rate from the model (stretch row a)
+**The thresholds** (the circuits of 2d4ed72): the model's thresholds are each comparator's
+switching point with its ladder live at the held common mode over the integration window
+(bench/fit_decks.py fit_live), less its point with the ladder in calibration; the comparator
+bench prints the reference weight ([Flash banks and comparators](#flash-banks-and-comparators)).
+The outer comparators (1, 2, 6, 7) lie within 4.0 / 6.2 / 3.9 / 5.4 mV of the lane's code edges
+at tt / ss / ff / ss with doubled wires in the CI run of 42158c1 (8.8 / 12.4 / 2.8 / 11.7 in
+that of 2d4ed72, where bank a's and bank b's 2 and 6 were within 4.6 mV and bank b's 1 and 7 up
+to 12.4 mV); the aim is 3 mV (signoff/pending, model_outer_levels).
 
-`model/stat_eye.py` (its docstring gives the equations), run by the blocks bench after the logic
-has trained on the corner's model: the model's noise-free periodic buffer output of PRBS7 (two
+### The equaliser at large signals, and the model across channels
+
+The model's ctle compresses as the transistors' does: its boost falls with swing (6 GHz
+gain 4.53 at 50 mV to 1.24 at 500 mV at tt, the fit deck fit_ctle in the CI run of 80fc980; the
+ctle is unchanged since), which a memoryless curve after the linear filter
+could not carry (tried first: the short-channel error stayed at 20 %), so the fit
+(`model/fit.py` fit_ctle_bank, from the corner's own large-signal deck fit_ctle) gives a bank
+of six filters blended by an envelope of the high-frequency swing; small signals and Init's
+impulse are the linear model's, bit for bit. The blocks bench runs the transistor front end
+at a short channel (2 of the bench channel's 20 sections, 1.6 dB) beside the model:
+
+| corner | transistors' eye (mV) | the model's eye (mV): with the bank / linear ctle | error (%): with the bank / linear | eye width: transistors / model (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 172.2 | 157.6 / 143.1 | -8.5 / -16.9 | 73.5 / 70.5 | 12.7 |
+| ss | 142.0 | 144.4 / 60.1 | +1.7 / -57.7 | 55.5 / 44.0 | 13.4 |
+| ff | 223.7 | 213.4 / 156.4 | -4.6 / -30.1 | 73.0 / 72.5 | 16.6 |
+
+(`eye_short_mv`, `model_eye_short_mv`, `model_eye_short_error_pct`, the widths and the linear
+ctle's figures, from the blocks bench of each corner in the CI run of 42158c1; the transistors' deck is the
+front end with the two track-and-holds and their clock chains, 163 bits.)
+
+Longer sweeps, outside CI, are make targets with their runs recorded: `make reach-frontend`
+(the transistor front end against the model at 0 to 20 sections, `doc/reach.md`: within
+-14 to +12 % of the transistors' eye at tt, within 5.1 % at ss and ff at 2 and 20 sections),
+`make reach-model` (the model's eye and error rate against the channel's loss at each corner:
+log10 BER at most -12 up to 20.1 / 16.5 / 17.8 dB at 6 GHz at tt / ss / ff at the model's
+phase, against the bench channel's 16.0 dB). The
+short-channel check's widths are those of its clocked deck's buffer output, which the other
+track-and-hold's track-onset glitch cuts after the deck's one hold instant; the model's
+"35 to 40 ps early" best delay there is the top of an eye flat over 40 ps, its edges within
+2 to 7 ps of the transistors' (`doc/reach.md`, the eye width over sampling phases).
+
+The blocks bench also holds the model's eye width against the transistors' over sampling phases
+(bench/reach_frontend.py phase_eye_check, since 42158c1): one deck a channel with th a tracking
+throughout, whose node's eye over delays is the eye over sampling phases (within 0.5 ps of ten
+clocked decks a tenth of a UI apart at tt, ss and ff), at the bench channel and at a harder one
+of the project's own making (`bench/channel_hard.sp` channel_stub: two of the bench line's
+sections and an open 25 ps stub, -3.6 dB at 6 GHz): `eye_bench_held_mv`, `eye_bench_width_ps`,
+`model_eye_bench_mv`, `model_eye_width_error_ps`, `eye_hard_mv`, `eye_hard_width_ps`,
+`model_eye_hard_mv`, `model_eye_hard_error_pct`, `model_eye_hard_width_error_ps` (model less
+transistors), `channel_hard_sdd21_6g_db`, about 30 CPU s a corner. Over sampling phases the
+model is not wider than the transistors: the blocks bench printed model_eye_width_error_ps -0.5
+/ 0.0 / -1.0 ps, model_eye_hard_width_error_ps -2.5 / -3.0 / 0.0 ps and
+model_eye_hard_error_pct 3.7 / 12.4 / 22.0 % at tt / ss / ff (the CI run of 42158c1;
+`doc/reach.md`), and at the impedance step (`channel_step`, not in CI)
+the model is 4 to 8 ps narrower; the rest is the equaliser's large-signal bank (the model's
+buffer on the transistors' ctle output is within 0.5 ps); the hold's aperture and bandwidth
+move the width by less than 0.5 ps, and its kick-back comes after the hold, so none was added
+to the model (`signoff/pending`, model_short_channel, model_width_step_channel).
+
+The transistor deck with a fixed clock had read the model 8.5 to 16 ps wider than the
+transistors: its buffer-output eye is cut by the other track-and-hold's track-onset glitch
+after the hold; over sampling phases (th a tracking throughout, checked against ten clocked
+decks within 0.5 ps) the widths agree. No model dynamics were added: the hold's aperture and
+bandwidth, the kick-back and the buffer's bandwidth were each measured and none moves the width
+by more than 0.5 ps (doc/reach.md). From the blocks bench of the CI run of 42158c1:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bench channel over sampling phases: eye transistors / model (mV), width error (ps) | 104.6 / 100.3, -0.5 | 98.4 / 97.8, 0.0 | 105.7 / 101.8, -1.0 |
+| stub channel (-3.6 dB at 6 GHz): eye transistors / model (mV), height error (%), width error (ps) | 224.6 / 216.3, 3.7, -2.5 | 171.7 / 150.4, 12.4, -3.0 | 180.6 / 140.9, 22.0, 0.0 |
+
+Against the aim set for it, the model's eye-width error within 5 ps at the bench channel and at
+the stub: met. Not met, listed in signoff/pending: at the impedance-step channel (not in CI) the
+model is 6.0 / 8.0 / 4.0 ps narrower than the transistors (model_width_step_channel, the
+equaliser's large-signal bank), and its eye height at the stub is 12.4 / 22.0 % low at ss / ff
+(model_hard_channel_height).
+
+### The error rate from the model
+
+The blocks bench, after the logic has trained on the corner's fitted model, computes the
+model's statistical eye (`model/stat_eye.py`, its equations in its docstring) at the model's
+sampling phase with the logic's taps and trims: the noise-free periodic buffer output of PRBS7
+(two periods, so that each bank sees every bit), 1 mV rms at the ADC input and 0.02 UI rms
+Gaussian jitter on the sampling clock (summed over the whole UI), each comparator's level at
+its trim and its own noise with the hold's, both measured in the fit ([the comparators' noise](#flash-banks-and-comparators); no
+bubbles: a neighbour is a ladder step, about 9 sigma, away), the logic's DFE rule on codes with its history carried as a Markov chain (the
+decisions before a bit are not taken as right: with h2 near half a code that undercounted the
+late edge's errors 1.5 times). It checks the estimate against the model's own time-domain run:
+at three phases where the bathtub says 1e-3 to 1e-2, GetWave with the same noise, jitter, trims
+and taps counts errors with its PRBS7 checker over enough bits for about 150, and the count
+must lie within 3 standard deviations (the count's variance from the same chain). From the CI
+run of 42158c1:
+
+| corner | log10 BER at the model's phase | that phase (ps) | noise at the held node (mV rms) | the bathtub's lowest: log10 BER, at phase (ps) | GetWave's checks: phase (ps), estimate (log10), bits, errors counted / expected, z | misses | CPU (s): estimate, checks |
+|---|---|---|---|---|---|---|---|
+| tt | -36.31 | 13.02 | 3.65 | -36.59, at 11.72 | -11.1, -2.03, 15866, 136 / 150, -1.03; -8.8, -3.08, 179035, 130 / 150, -1.55; 54.7, -1.96, 13549, 167 / 149, +1.17 | 0 | 7.7, 21.5 |
+| ss | -20.82 | 32.55 | 4.64 | -21.42, at 31.25 | 6.2, -1.97, 14016, 159 / 149, +0.89; 9.4, -3.01, 153112, 169 / 150, +1.60; 59.6, -2.01, 15325, 150 / 149, +0.06 | 0 | 7.3, 19.8 |
+| ff | -14.12 | 33.85 | 3.57 | -27.80, at 26.04 | -13.7, -1.99, 14488, 160 / 150, +1.07; -10.4, -2.97, 140546, 160 / 150, +0.86; 46.2, -2.05, 16571, 163 / 149, +1.24 | 0 | 7.1, 15.6 |
+
+The figure judged is the blocks bench's (the lane bench's blocks part printed -36.31 / -20.82 /
+-14.12 / -20.97 at tt / ss / ff / ss with doubled wires). The noise at the held node is now
+3.57 to 4.64 mV rms against 4.56 to 5.99 in the CI run of 2d4ed72: the comparators' noise
+measured in circuit is 24 to 30 % under the analytic estimate that the model carried before. At ff the model's phase (the best of Init's linear eye, 33.85 ps) lies
+7.8 ps from the bathtub's lowest (-27.80 there): -14.12 at ff is the row's worst, 2.1 decades
+inside the limit; with the comparators' noise at the top of its 95 % interval it is -13.33
+(log10_ber_noise_comp_hi).
+The bathtub at tt (`doc/bathtub_tt.png`) is the blocks bench's plot at tt in the CI run of 42158c1.
+
+![the model's bathtub at tt](bathtub_tt.png)
+
+The same estimate in the CI run of 15e1467 (`model/stat_eye.py` then, run by the blocks bench after the logic
+had trained on the corner's model): the model's noise-free periodic buffer output of PRBS7 (two
 periods: 127 is odd and each bank must see every bit), 1 mV rms at the ADC input and 0.02 UI rms
 Gaussian jitter on the sampling clock (summed over the whole UI, not cut at 8 sigma), each
 comparator's level at its trim with its own noise and the hold's, bubbles neglected (a
@@ -448,7 +1109,7 @@ decision history as a Markov chain (the decisions before a bit are not taken as 
 check: at three phases where the bathtub says 1e-3 to 1e-2, GetWave with the same noise,
 jitter, trims and taps counts errors over enough bits for about 150, and the count must lie
 within 3 standard deviations (its variance from the same chain). From the CI run of 15e1467 (the
-blocks bench of each corner, on issue 14's circuits):
+blocks bench of each corner):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -462,129 +1123,21 @@ blocks bench of each corner, on issue 14's circuits):
 | checks missed | 0 | 0 | 0 |
 | CPU (s): the estimate and bathtub, the checks | 8.5, 20.2 | 8.2, 19.1 | 8.7, 18.2 |
 
-In the CI run of 80fc980, before issue 14's circuits: -19.36 / -13.20 / -13.24.
-
-![the model's bathtub at tt](bathtub_tt.png)
+In the CI run of 80fc980, on the circuits before: -19.36 / -13.20 / -13.24.
 
 The model's reach (`make reach-model`, `doc/reach.md`): log10 BER at most -12 up to 20.1 /
 16.5 / 17.8 dB of loss at 6 GHz at tt / ss / ff at the model's phase (the bench channel: 16.0
 dB); at short channels the model's own phase (the best of Init's linear eye) lies far from the
 bathtub's best, so its error rate there is that phase's.
 
-## Comparator offsets (mismatch bench)
-
-`bench/mismatch_bench.py`, in the CI run of commit 15e1467 (`signoff run`, 2026-12-20, on issue
-14's circuits). The 14 comparators of the lane at seeds 1 to 8, 112 in all: 10 mV sigma
-`delvtrand` on each of the 41 devices of every comparator (numpy `default_rng(seed)`,
-bench/mismatch.py's order; seed 1 is the lane's draws), clocked as in the lane (one clock chain
-2 6 2 24 a bank from an ideal 6 GHz phase), ladders in calibration (references equal), the
-input at the held common mode of the fit's track-and-hold deck. The offset is the differential
-input at which the comparator decides 1 and 0 equally often (its switching point: the
-transient has no noise).
-
-- Before trim: code 16 (seed 1: the fit's own nine-code pass; seeds 2 to 8: a static pass at
-  code 16 over +-127 mV, issue 14), bracketed to +-1 mV at worst.
-- The trim: what the logic's calibration (rtl/rafter_cal.sv in Verilator, through
-  tb/logic_bench.py train) found on the model built from that seed's own switching points
-  (seeds 2 to 8: a curve through codes 0, 16, 31 and the code predicted from seed 1's mean
-  curve).
-- After trim: a fine pass, each comparator static at its trim where the trim differs from the
-  predicted code (34 to 42 of 112), bracketed to +-0.125 mV; the rest from the static pass at
-  that code.
-- The trim's reach: the least over the 112 of its move from code 16 towards the comparator's
-  own offset, in mV and in sigma of the untrimmed offsets.
-
-| corner | comparators | before trim: worst / sigma / mean (mV) | after trim: worst / sigma / mean (mV) | trim step (mV, mean) | worst residual (trim steps) | beyond half a step | calibration failures | least reach (mV / sigma) | CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 112 | 57.5 / 20.31 / -1.11 | 3.32 / 1.47 / -0.02 | 4.70 | 0.79 | 12 | 0 | 76.4 / 3.76 | 16.5 |
-| ss | 112 | 65.5 / 21.70 / -0.79 | 3.53 / 1.68 / 0.10 | 5.44 | 0.70 | 8 | 0 | 87.1 / 4.01 | 17.2 |
-| ff | 112 | 52.5 / 20.03 / -0.89 | 3.15 / 1.37 / 0.08 | 4.35 | 0.69 | 11 | 0 | 69.2 / 3.46 | 15.0 |
-
-The residual is |offset after trim| over the step of the comparator's own curve at its code
-(half its change from code - 1 to code + 1); 0.5 would be the code nearest 0 on the transistor
-curve every time. The calibration reached every comparator of every seed (no failure), and no
-fine search had to widen (fine_pass_wide 0). The reach was short of issue 14's 5 sigma
-then; issue 21's trim pair takes it to 7.32 / 6.86 / 7.43 sigma of the new sample (5.70 / 5.32 /
-5.74 of the earlier sample's sigma; the README's comparator offsets, from the CI run of 42158c1). The histogram at tt
-is `doc/offsets_tt.png`, the bench's own plot of that run. The CPU is the bench's and all its
-children's, beside the rest of the CI run: 18.2 to 19.9 CPU minutes a corner in the CI run of
-80fc980 with the coarse passes of that time.
-
-At other seeds than CI's eight (`make mismatch-seeds`, outside CI, judging nothing): `doc/sweeps.md`.
-
-## Lane figures
-
-From the CI run of commit 5c68c9b (`signoff run signoff/rafter.toml`: its spec/table.md and
-the lane and blocks benches' command logs at each corner). Pre-layout, PRBS7 through the bench
-channel (15.98 dB at 6 GHz), 328 bits simulated; the transistor lane carries seed-1 mismatch on
-every comparator device and the trims that the logic found on the corner's model; its codes
-are decided by the logic's DFE with the taps that its training found on that model, and
-counted by the logic's PRBS checker after it locked.
-
-| figure | limit | tt | ss | ff | ss, wire_th = 2 |
-|---|---|---|---|---|---|
-| PRBS7 errors (bits) | 0 | 0 | 0 | 0 | 0 |
-| bits counted by the checker | ≥ 254 | 272 | 256 | 272 | 256 |
-| eye at the buffer output (mV) | ≥ 40 | 106.2 | 98.9 | 114.9 | 99.0 |
-| the model's eye, same channel and pattern, DFE off (mV) |  | 102.9 | 97.6 | 109.8 | 97.4 |
-| model against transistors (%) | ≤ 20 | 3.1 | 1.3 | 4.5 | 1.5 |
-| decision margin at the comparators (mV: the held voltage against the deciding comparator's threshold) | printed | 46.6 | 46.0 | 47.0 | 44.5 |
-| the DFE's variable in codes times the ladder step (mV; the margin printed before issue 14) |  | 69.0 | 47.4 | 87.1 | 47.3 |
-| taps h1, h2, level from the training on the model (codes) |  | 0.054, 0.473, 2.126 | 0.040, 0.280, 1.933 | 0.054, 0.314, 2.146 | 0.045, 0.277, 1.952 |
-| training on the model (750 MHz word clocks) | ≤ 150000 | 6724 | 6724 | 6724 | 6724 |
-| log10 BER from the model (the blocks part) | ≤ -12 | -20.31 | -14.04 | -13.01 | -14.09 |
-| energy (pJ/bit, every supply of the lane and both phases) | ≤ 1.1 at tt | 0.142 | 0.117 | 0.176 | 0.117 |
-| return loss, 10 MHz to 6 GHz (dB) | ≥ 10 | 16.19 | 16.02 | 12.83 | 16.02 |
-| equaliser boost, 6 GHz over 10 MHz (dB) | ≥ 8 | 14.81 | 9.77 | 16.38 | 9.77 |
-| lane transient CPU (s) / a simulated bit |  | 1202 / 3.66 | 1189 / 3.63 | 1275 / 3.89 | 1149 / 3.50 |
-
-The decision margin (`bench/lane_margin.py`): for each counted bit the held differential of its
-bank at the rise of that bank's comparator clock, against the threshold of the comparator that
-the logic's DFE makes decide it (K = floor(4.5 + h1 s1 + h2 s2), the decision code >= K), its
-ladder threshold plus its switching point at the logic's trim from the corner's fit, signed
-positive on the right side; the least over the counted bits. Comparator 4 gave it at every
-setting (1.1 to 1.5 ladder steps). The energy fell from 0.197 pJ/bit at tt (CI run of 80fc980)
-with rx_buf's load (issue 14). The lane transient's CPU (2.85 to 3.18 CPU s a bit) was
-measured beside the rest of CI; the host's load moves it (3.0 to 3.4 in the CI run of
-80fc980, 2.01 to 2.34 in that of f62e95b).
-
-## Margins at doubled wire loads
-
-The timing margin (`lane.timing_margin_ps`) is the width of the window of sampling phases in
-which the model just fitted at that corner and setting, with the logic's trims and taps from
-its training on it, makes no error over the lane's bits (PRBS7 bits 24 to 327, the model's
-noise on at seed 1), on a grid of ts/4 = 0.651 ps stepped out from the model's own phase until
-the first error on each side. From the CI run of 15e1467 (the lane bench of each setting):
-
-| figure | tt | ss | ff | ss, wire_th = 2 | moved at ss |
-|---|---|---|---|---|---|
-| timing margin (ps), noise on | 65.1 | 47.5 | 54.7 | 47.5 | +0.0 |
-| window, early / late of the model's phase (ps) | 22.8 / 42.3 | 22.8 / 24.7 | 43.6 / 11.1 | 22.1 / 25.4 |  |
-| timing margin (ps), the model's least-squares taps | 65.1 | 47.5 | 54.7 | 47.5 | +0.0 |
-| the lane's phase from the window's early / late edge (ps) | 37.0 / 28.1 | 24.8 / 22.7 | 42.7 / 12.0 | 25.6 / 21.9 |  |
-| the logic's h2 (codes) | 0.482 | 0.283 | 0.334 | 0.296 | +0.013 |
-| decision margin at the comparators (mV), lane | 46.6 | 46.0 | 47.0 | 45.8 | -0.2 |
-| least TSPC hold slack (ps), blocks part | 19.5 | 25.3 | 15.5 | 20.5 | -4.8 |
-| track-and-hold overlap (ps; negative: a gap) | -5.48 | -4.45 | -5.94 | -4.73 | -0.28 |
-
-The doubled wire loads leave the slow corner's window as it is and move its decision margin by
--0.2 mV; its TSPC hold slack falls by 4.8 ps (tspc_margin's deck doubles the wires of every
-flop and clock chain, more than the lane does), still over 15 ps.
-
-Read from the eye plot and the tt lane.raw of the CI run of 06c1c4f (before issue 14): the best
-phase that the eye search picks sits on a short outward step of the buffer output, where the
-track-and-hold it drives lets go of its hold capacitor. The specification's eye is the buffer
-output's at its best phase, so `eye_mv` includes that step; the model has no such step. The
-held value, which the comparators decide on, is 0.83 to 0.90 of the buffer output (th_gain).
-
-## IBIS input model (ibis/)
+## The IBIS file
 
 `ibis/rafter.ibs`, `ibis/rafter.ami` and `ibis/rafter_ccomp.iss`, generated by
 `ibis/generate.py` (`make ibis`) from ngspice DC, AC and transient decks of the transistor input
 at the three corners; `ibis/README.md` gives the structure. Columns: typ tt; the I-V tables min
 ss and max ff; C_comp and the subcircuit's parameters by value (min ff, max ss), as IBIS
 requires min <= typ <= max. Figures from the CI run of 15e1467 (the files regenerated by `make
-ibis` on issue 14's circuits and committed fits, commit 35c95d5):
+ibis` on its circuits and committed fits, commit 35c95d5):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -604,21 +1157,63 @@ ibis` on issue 14's circuits and committed fits, commit 35c95d5):
 | the same for Init's pulse response | 1.0005, -0.01; 0.9996, -0.01 | 1.0007, -0.01; 1.0001, -0.01 | 1.0005, -0.02; 0.9993, -0.02 |
 | [Diff Pin] vdiff from the fitted comparators (mV; the file gives the worst) | 89.0 | 110.8 | 82.4 |
 
-Above 6 GHz the regenerated subcircuit fits worse at tt and ff than the one before (10.0 and
-11.8 % in the CI run of 80fc980): the nonlinear fit from the same start landed elsewhere on the
-new circuits (tt's k12 0.247 then); the row is 10 MHz to 6 GHz.
+Above 6 GHz the regenerated subcircuit fits the input worse at tt and ff than the one before
+(10.0 and 11.8 % in the CI run of 80fc980): its fit, a nonlinear least squares from the same
+start, landed elsewhere on the new circuits (tt's coupling k12 0.247 then, 0.001 now); the row
+is 10 MHz to 6 GHz.
+
+In the CI run of 15aedce, with a new fit of the [C Comp Model], the IBIS input model is within
+0.3602 / 0.5185 / 0.3595 % of the transistor input from 10 MHz to 6 GHz at tt / ss / ff (the row
+ibis_input, limit 10 %); 0.79 % worst in the CI run of 42158c1.
+
+The file is IBIS
+7.1 throughout (`[IBIS Ver]`, its notes and the .ami's AMI_Version): the receiver's two pins in
+the odd mode, the 50 ohm termination inside the power and ground clamp tables (DC sweeps of the
+transistor input; both tables now cover -0.75 to 1.475 V in every column, -Vdd to 2 Vdd of ff's
+0.735 V), C_comp (the input's capacitance at 100 MHz: 189.5 / 228.8 / 148.9 fF at tt / ss /
+ff) with `[C Comp Corner]` pairing each with its I-V corner, `[Diff Pin]` vdiff 111 mV with
+Vinl 0.389 V and Vinh 0.507 V (the data comparators' residual offset after trim plus 7.03 times
+their noise, a 1e-12 error rate, over the pads' DC gain to them, the worst corner; IBIS's
+defaults of 0.8 / 2.0 V lay above the supply), and an IBIS 7.1 [C Comp Model] subcircuit
+(`ibis/rafter_ccomp.iss`) fitted to ngspice AC of the transistor input from 10 MHz to 20 GHz.
+[Algorithmic Model] names the AMI model and `ibis/rafter.ami`, whose parameters carry the three
+corners' fits (IBIS-AMI Corner format where they differ). The .ami now declares, from the fits
+(`model/fit.py`): Rx_Noise (the hold and comparator noise referred to GetWave's output, 5.33 /
+6.45 / 4.81 mV rms at tt / ss / ff in the committed fits of 15e1467's circuits, the largest in
+the merged file) and Rx_Receiver_Sensitivity (the worst residual switching point at the best
+trims, 2.89 / 2.74 / 2.34 mV); Ignore_Bits 24
+(the filter cascade's length in UI plus the DFE's two decisions); Max_Init_Aggressors 8 (each
+aggressor row filtered with row 0's linear response; more are refused); and a Range for every
+number of the one parameter table `model/ami/rafter_params.def`, which the C++ compiles: an
+unknown, repeated, several-valued or out-of-range parameter, or a wrong root, is refused by
+AMI_Init with a message naming it. GetWave decides as the receiver does (the held value with
+its noise against the 14 comparators' levels at the trims, therm2bin's Gray code decoded as the
+logic decodes it, the logic's DFE rule on codes) and reports a PRBS7 checker's counts in its params_out; its output wave carries no noise
+(the simulator adds Rx_Noise). The result does not follow the simulator's sample interval:
+the resampling is in the fit's own convention, and UI/16, UI/32 and UI/64 give the same decision
+phase and the eye within 0.3 mV (`tests/test_ami_model.py`). The shipped library links the C++
+library in and needs glibc 2.18 or newer (`model/ami/README.md`; not loaded on an older host:
+none here).
+
+
+pyibis-ami 10.1.0 parses the file (it skips [C Comp Model]) and loads the model it names. The
+six [AMI Test Configuration]s, each corner at UI/32 and at UI/16 with a golden GetWave waveform
+and a golden Init impulse from ngspice, are in `ibis/ami_test/rafter_check.ibs` (the same model
+line for line; [AMI Test Configuration] is not an IBIS 7.1 keyword). `check-ami` passes them at
+20 mV (worst 10.8 mV), and, since its absolute tolerance passes a 10 % gain error, the
+project's own comparison fits the model's output as a x golden(t - d) and holds |a - 1| to
+2.5 % and |d| to 1 ps, which fails a 5 % gain or a 2 ps delay of the model
+(`tests/test_ibis.py`): GetWave a 0.993 to 1.002, d -0.02 to -0.26 ps; Init a 0.999 to 1.001,
+d within 0.02 ps. The forms of [C Comp Corner], [C Comp Model], the subcircuit's F element and
+Rx_Noise's Gaussian are inferred, not read in the specification's text, and no IBIS checker is
+on this machine (`signoff/pending`, ibis_unchecked). Earlier descriptions of the input, and why
+they were not kept, are in `doc/failures.md`.
 
 The bias point, slope, C_comp, errors and Re(Y) are the bench's; the subcircuit's values, the
 check-ami errors and the comparison are the generator's, written in the file's notes (the
 generator's run for 35c95d5, on the refitted models; tests/test_ibis.py regenerates and runs
-them). The file is IBIS 7.1 throughout; [C Comp Corner] pairs C_comp typ tt, min ss, max ff
-with the I-V columns; Vinl 0.389 V and Vinh 0.507 V are the bias minus and plus half of vdiff
-(IBIS's defaults of 0.8 / 2.0 V lay above the supply); both clamp tables cover -0.75 to 1.475 V
-in every column. The six [AMI Test Configuration]s (each corner at UI/32 and UI/16, GetWave and
-Init goldens) are in `ibis/ami_test/rafter_check.ibs`, the same model line for line, since the
-keyword is not IBIS 7.1's. check-ami's absolute tolerance passes a 10 % gain error, so the
-project's comparison holds the gain to 2.5 % and the delay to 1 ps, and tests/test_ibis.py
-shows that a 5 % gain or a 2 ps delay of the model fails it.
+them). [C Comp Corner] pairs C_comp typ tt, min ss, max ff with the I-V columns; Vinl 0.389 V and
+Vinh 0.507 V are the bias minus and plus half of vdiff.
 
 The subcircuit's values are fitted, not the netlist's elements (several sit on the limits the
 generator takes from the netlist); its third branch alone has negative conductance, the input
@@ -628,9 +1223,85 @@ would put the transistor eye above 40 mV. Not described: the even (common) mode.
 the forms of [C Comp Corner], [C Comp Model], the F element and Rx_Noise's Gaussian against the
 IBIS 7.1 and IBIS-ISS texts, and no ibischk (`signoff/pending`).
 
+## Sign-off and CI
+
+The sign-off is `signoff run signoff/rafter.toml` (README: what it needs, and what its verdicts
+mean); CI (`.ci/run`) prints signoff/pending, a row each with its reason and best figure. The
+CI runs of 15aedce and of 42158c1 gave SIGNOFF PASS, every row met, the stretch rows among them.
+The release check (`signoff run signoff/rafter.toml --release`) was last run on 4d1ff4c (SIGNOFF
+PASS, on the circuits of the margins work and the logic before its clock gates) and was not run
+for the logic of 5c68c9b nor the circuits of 2d4ed72 and 42158c1. The project's own rows of
+`signoff/pending` (CI's cost, the energy aims, the kick-back, the model's outer levels and the
+finds of the work) stay open beside signoff's items.
+
+The configuration is `signoff/rafter.toml`; it includes `signoff/rafter.limits.toml`, an equal
+copy of the locked limits, which hold every row of the specification built so far
+(`trim_reach`, `synth_setup_slack`, `tspc_setup_slack` and `slow_doubled_setup_slack` among
+them). Its benches: `blocks` and `lane` (`bench/rafter_bench.py`), `mismatch`
+(`bench/mismatch_bench.py`), `trim` (`bench/trim_bench.py`: the trim's reach of the lane's 14
+comparators at seed 1, codes 0 and 31 against 16, the mismatch bench's decks, no fit) and
+`ibis` (`bench/ibis_bench.py`) at every corner, `logic` (`tb/logic_bench.py checks`), `flow`
+(`flow/flow.py run`) and `flow_syn` (`flow/flow.py syn`: the flow's synthesis and floorplan and
+one session at the slow library corner, minutes) once; every command runs through
+`bench/timed.py`, which ends its run's log with its wall and CPU time.
+
+Its planted faults (`tests/faults/`), each of which signoff applies to a copy and which must fail
+its row, each aimed at a short bench: the termination mis-sized at 20 ohm (the IBIS model's
+input impedance against the transistors', ibis_input), the second trim transistor on the wrong
+DAC (the trim bench's reach, trim_reach; it was aimed at training first, whose fault reran three
+fits), one speculative DFE threshold with h2's sign swapped (the logic bench), and the SDC's
+clock period written in ns where the kit's SDC is in ps (the short flow bench's setup slack,
+synth_setup_slack; it replaces the router fault, which reran the whole flow). In the CI run of
+15aedce each was caught (faults 4 of 4, its report.json): zin_error_pct 126.3 to 150.6 % (150.6
+at ss); trim_reach_mv -21.5 to -23.5 (-23.5 at ff); the logic bench's failures = 20; the short
+flow bench's setup slack -1.294 ns. In the CI run of 42158c1: zin_error_pct 145.5 / 151.8 /
+126.3 % at tt / ss / ff; trim_reach_mv -21.4 / -21.4 / -24.4 (131.8 / 127.8 / 136.8 without the
+fault; the patch puts both of side N's trim devices, lvt and rvt, on the wrong DAC); the logic
+bench's failures = 20 of 92 (11 in the CI run of 2d4ed72: the logic bench trains on the
+committed fits, which were regenerated at 42158c1); the short flow bench's setup slack -1.294
+ns (+0.0351 without the fault). The faults' bench runs took 12.0 CPU minutes there (the router
+fault's run alone was 60.6 in the CI run of 15e1467); in the CI runs of 15aedce, 7.2 CPU minutes
+on six cores and 8.4 on two (README's cost table).
+
+CI's cost, both clean-clone runs of 15aedce, is README's last table; what was cut, measured and
+left is in `signoff/pending` (ci_cost) and `doc/failures.md`.
+
+## Plots
+
+The eye at the buffer output at tt (`doc/eye_tt.png`) and the logic's training trace on the tt
+model (`doc/training_tt.png`) are the lane bench's own plots at tt, the bathtub
+(`doc/bathtub_tt.png`) the blocks bench's and the offset histogram (`doc/offsets_tt.png`) the
+mismatch bench's, all in the CI run of 42158c1; the layout (`doc/layout.png`) is the flow
+bench's in the CI run of 5c68c9b; the bench channel's insertion loss (`doc/channel_loss.png`,
+15.98 dB at 6 GHz) is the lane bench's plot of the channel, which has not changed since it was
+committed. `make lane` rewrites the first two and the channel's from its run, `make flow` the
+layout.
+
+![eye at the buffer output, tt](eye_tt.png)
+![training on the model, tt](training_tt.png)
+![the bench channel's insertion loss](channel_loss.png)
+
+## Files
+
+| where | what |
+|---|---|
+| `spice/` | one block a file, hand-written ASAP7 transistor subcircuits; leaves and the four parents |
+| `bench/` | the bench: channel (`channel.sp`, its fit `channel_fit.py`, its check `channel_check.py`), transmitter (`tx.sp`, `prbs.py`), the lane bench script (`rafter_bench.py`) with its capture and eye code (`decide.py`), front-end decks (`frontend.py`), the model's fit decks (`fit_decks.py`), the loop of fit, training and replay (`model_loop.py`), the seeded comparator draws (`mismatch.py`), the mismatch bench (`mismatch_bench.py`), the IBIS input bench (`ibis_bench.py`), the one ngspice runner and log rule (`ngrun.py`), the progress watcher (`progress_watch.py`), the sweeps over channel length outside CI (`reach_frontend.py`, whose short-channel check the blocks bench runs, and `reach_model.py`), behavioural stand-ins (`behavioural/`) |
+| `model/budget.py` | the equaliser budget: the reference's transfer function, the sizing and the stability bounds |
+| `model/ami/`, `model/ami_run.py`, `model/fit.py`, `model/stat_eye.py` | the IBIS-AMI model in C++ with its one parameter table (`rafter_params.def`) and sample API (and its sanitizer build, `make -C model/ami asan`), its pyibis-ami path, its fit from the block simulations, and its statistical eye (the error rate and the bathtub) |
+| `ibis/` | `rafter.ibs` and `rafter.ami` with their generator `generate.py` and the check-ami test configurations and golden files (`ami_test/`), all generated |
+| `rtl/`, `tb/` | the logic (`rafter_core`, one module a file) and its benches: Verilator with the model through DPI-C (`tb/logic_bench.py`), the Icarus reset test |
+| `flow/` | the logic's OpenROAD flow (`flow.py`), its SDC (`rafter_core.sdc`), the flow's Tcl hooks (`pre_cts.tcl`, `post_cts.tcl`, `balance_clk_out.tcl`) and the per-corner timing and power session (`sta_corner.tcl`) |
+| `signoff/` | the sign-off configuration, the locked limits, the open list `pending` |
+| `tests/` | the project's pytest tests; `tests/cases/` their decks and inputs (`tests/cases/model/`: the fitted models of tt, ss, ff that the logic bench uses, generated by model/fit.py; `tests/cases/flow/`: flow reports for the report-reading tests); `tests/faults/` planted faults |
+| `doc/` | datasheet (its row table generated by `rows.py`, its spiral estimates by `spirals.py`), register map, design failures, the sweeps outside CI (`reach.md`, `sweeps.md`), plots |
+
 ## Not yet built or not yet met
 
-See `signoff/pending`: CI's cost, the trim's reach (about 4 sigma, not 5), the kick-back (not
-reduced), the outer comparators against the fit's levels, the model's margin still in codes,
-the model's eye at short channels, the equaliser's inductors as the kit's spirals, the shipped
-library on an older host, and the finds of this work in files that the project does not own.
+See `signoff/pending`: CI's cost, the kick-back (not reduced at ff), the outer comparators
+against the fit's levels, the model's margin still in codes, the model's eye at short channels
+and at the stub and step channels, the model's eye at tt against the CMOS track-and-hold, the
+equaliser's inductors as the kit's spirals, the logic's energy aim at the upper estimate, the
+shipped library on an older host, the specification's clock recovery (the phase interpolator
+and the CDR, with their rows), and the finds of this work in files that the project does not
+own.
