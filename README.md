@@ -162,7 +162,8 @@ What they need, none of which the project ships:
   models.
 - The OpenROAD flow (OpenROAD-flow-scripts) under `$FLOW_HOME`, with the Python of `$PYTHON_EXE`
   that has KLayout's module (the layout plot).
-- Verilator (5 here; the logic bench and the model through DPI-C) and Icarus (the reset test).
+- Verilator (5 here; the logic bench and the model through DPI-C) and Icarus (13 here; the reset
+  test).
 - Python 3: make makes the venv (`.venv`, from `requirements.txt`) on its first run.
 
 `make lane` runs the lane bench at one setting (`signoff sim signoff/rafter.toml lane --corner tt
