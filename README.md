@@ -236,8 +236,8 @@ Both runs passed (SIGNOFF PASS, `.ci/run` exit 0), and both are over CI's bounds
 minutes on six cores against the 150 asked, and 119.6 minutes of wall time on two against 110
 (CI's own limit is 120). The CI run of 4839747 took 239.4 CPU minutes on a host of this kind
 and did not finish on two cores in 150 minutes. What was cut, what was measured and left,
-and what is left are in `signoff/pending` (ci_cost) and `doc/failures.md` ("CI on any host of
-this kind, and its cost"). The lanes' codes did not change, so what their decisions rest on
+and what is left are in `signoff/pending` (ci_cost) and `doc/failures.md` (its section on CI
+on any host of this kind and its cost). The lanes' codes did not change, so what their decisions rest on
 stays: ten fits of about 3.7 CPU minutes of decks each (the blocks, lane and mismatch benches
 each fit their own model), the four lane transients (about 13 CPU minutes each), the mismatch
 bench's comparator passes, and the flow's router, whose cost follows the logic's 11.7k cells.
