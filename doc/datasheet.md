@@ -184,7 +184,7 @@ from:
 | block | topology | sizes (and why, in short) | figures (run) |
 |---|---|---|---|
 | rx_term | per side: pad, 150 fF to vss for the pad and ESD (`cscale`); 50 Ω (`rscale`) to a centre tap shared by both sides, 2 pF to vss | 100 Ω differential, matched to the channel; the 2 pF centre tap is 13 Ω at 6 GHz (the common mode sees about 25 Ω); no DC path to a supply: the equaliser sets the input common mode, the board's 100 nF block DC | return loss 16.19 / 16.02 / 12.83 dB, 10 MHz to 6 GHz, with the equaliser behind it (CI) |
-| ctle | transformer feedback after Lu and Liu (TCAS-II 2009), one half a side: Rd from vdd to the output; Lf (with its series Rs) and Rf from the output to the input; Lg (with its Rs) from the input to the gate of N1 (source at vss); Lf and Lg coupled (k = 0.33, the dotted ends at the output and the input side of Lg); Cdx on the output, Cgx on the gate. At DC Lf and Lg short the output, input and gate: a self-biased diode at about 0.45 V with unity gain but for the drop across Lf's Rs; at high frequency the inverting common source with the transformer's positive feedback peaks the response | N1 nmos_lvt 22 fins (0.336 mA a side, gm 2.25 mS at tt; its input conductance, 3.7 mS a side, stays small beside the 20 mS termination at ff); Rd 750 Ω (gm (Rd ‖ 1/gds) = 1.6); Lf 13 nH (the right-half-plane zero (16) at 4.4 GHz); Lg 10 nH with k 0.33 (M 3.76 nH, M/Lf 0.29 as the reference); Cdx 60 fF (the pole pair (18) at 4.9 GHz); Cgx 24 fF (Lg with the gate at 10 GHz); Rf 7 kΩ (damping (17) 0.18); the windings' Rs = (0.90/0.85) 2π 6 GHz L / 10 (`rscale`), Q 10 at 6 GHz at ff, 9.4 at tt and ss; values by model/budget.py's sizing, rounded | boost 14.80 / 9.77 / 16.38 dB (6 GHz over 10 MHz), budget against ngspice AC 0.044 / 0.037 / 0.024 dB, Rf / Rf_min (26) 5.41 / 6.11 / 4.96, M_max / M (27) 1.97 / 2.35 / 1.77 (CI); the fit's rational model of the front end: 4 poles at every corner (CI). The inductors as spirals on the kit's metals: the next section |
+| ctle | transformer feedback after Lu and Liu (TCAS-II 2009), one half a side: Rd from vdd to the output; Lf (with its series Rs) and Rf from the output to the input; Lg (with its Rs) from the input to the gate of N1 (source at vss); Lf and Lg coupled (k = 0.33, the dotted ends at the output and the input side of Lg); Cdx on the output, Cgx on the gate. At DC Lf and Lg short the output, input and gate: a self-biased diode at about 0.45 V with unity gain but for the drop across Lf's Rs; at high frequency the inverting common source with the transformer's positive feedback peaks the response | N1 nmos_lvt 22 fins (0.336 mA a side, gm 2.25 mS at tt; its input conductance, 3.7 mS a side, stays small beside the 20 mS termination at ff); Rd 750 Ω (gm (Rd ‖ 1/gds) = 1.6); Lf 13 nH (the right-half-plane zero (16) at 4.4 GHz); Lg 10 nH with k 0.33 (M 3.76 nH, M/Lf 0.29 as the reference); Cdx 60 fF (the pole pair (18) at 4.9 GHz); Cgx 24 fF (Lg with the gate at 10 GHz); Rf 7 kΩ (damping (17) 0.18); the windings' Rs = (0.90/0.85) 2π 6 GHz L / 10 (`rscale`), Q 10 at 6 GHz at ff, 9.4 at tt and ss; values by model/budget.py's sizing, rounded | boost 14.80 / 9.77 / 16.38 dB (6 GHz over 10 MHz), budget against ngspice AC 0.044 / 0.037 / 0.024 dB, Rf / Rf_min (26) 5.41 / 6.11 / 4.96, M_max / M (27) 1.97 / 2.35 / 1.77 (CI); the fit's rational model of the front end: 4 poles at every corner (CI). The inductors as spirals on the kit's metals: [Equaliser](#its-inductors-as-spirals-on-the-kits-top-metals), below |
 | rx_buf | source-degenerated NMOS pair (inp drives outn), one lvt tail a side from vbn; a load resistor a side to a common node vc, which Rc feeds from vdd, and a PMOS Ncm beside it whose gate a 5-transistor error amplifier drives: the outputs' common mode (sensed by 2 × 50 kΩ) against vdd/2 (a 2 × 50 kΩ divider), a common-mode feedback (since 2d4ed72); 0.25 pF from vc to vdd and to vss | RL 252 Ω a side (the differential load: the signal currents cancel at vc); Rc 600 Ω, so that without Ncm the common mode sits below vdd/2 at every corner and Ncm (pmos_slvt 72 fins) always adds current; Rdeg 640 Ω: gain RL / (1/gm + Rdeg/2); pair nmos_lvt 64 fins (a higher threshold keeps the high-input device saturated with its drain at vdd/2); tails nmos_lvt 88 fins; amplifier 8-fin slvt pair on a 4-fin lvt tail (20 µA), 2-fin PMOS mirror; Cc 0.3 pF on its output (the dominant pole) | output common mode 0.3506 / 0.3327 / 0.3692 V, vdd/2 + 0.6 / +0.2 / +1.7 mV; current 727 / 658 / 776 µA, 0.042 / 0.036 / 0.048 pJ/bit; DC gain −5.37 / −5.55 / −5.83 dB, −3 dB with the lane's load 24.1 / 19.2 / 30.7 GHz, 1 dB compression at 250 / 233 / 265 mV of DC input; the loop's phase margin 72 / 81 / 74° (CI of 2d4ed72, `rxbuf_*`); its input offset is the common mode's (signoff/pending, rx_buf_cm_offset) |
 | rx_bias | the bench's 20 µA into a diode-connected N1; a 2 kΩ / 1 pF low-pass (80 MHz) from the diode to vbn | N1 nmos_lvt 4 fins: 5 µA a fin, a low density so that every mirror on vbn stays saturated at about 0.1 V; vbn draws no DC; Clp holds vbn against the kick-back of the loads; vdd unused | vbn 0.337 / 0.348 / 0.322 V (CI of 5ab1812) |
 | th | per side a CMOS transmission gate from input to output (NMOS gate ckt, PMOS gate ckb), a hold capacitor to vss and half-size dummies of both kinds on the output; ckb from a 24-fin inverter and ckt from ck through an always-on 8-fin pass gate whose delay stands for the inverter's, so that the NMOS and PMOS turn off together (since 2d4ed72: an NMOS switch alone left strong inversion near the held signal's top at ff) | switches nmos_slvt and pmos_slvt 32 fins each; hold 14 fF (`cscale`; was 5: the comparators' kick-back is shared with less of the hold node); dummies 16 fins; the th clock chains 4 8 12 24 with nf3n = 4 (rafter_lane.sp) | the gate's least overdrive over the held swing (CM ± 70 mV) 156 / 162 / 154 mV, on-resistance spread 1.15 / 1.22 / 1.09; NMOS-to-PMOS turn-off skew 1.06 / 1.29 / 0.83 ps; the banks' gap 4.73 / 3.64 / 4.55 ps (3.83 at ss with wire_th = 2), track time 74.7 / 74.8 / 75.8 ps; held fraction at the comparator clock 0.927 / 0.953 / 0.886 and 20 ps after 0.905 / 0.942 / 0.858 (ff under the aim of 0.9: signoff/pending); the buffer's jump at the hold edge 57.3 / 49.2 / 59.0 mV rms; hold node −3 dB 20.4 / 15.0 / 27.3 GHz (CI of 2d4ed72, `th_*`, `held_fraction_*`) |
