@@ -9,7 +9,7 @@
 #                 lengths of the bench channel at tt (bench/reach_frontend.py; not in CI)
 #   make flow     the logic's OpenROAD flow alone (flow/flow.py in build/flow: figures, layout),
 #                 its layout PNG to doc/layout.png
-#   make mutants  the logic bench on each mutant of tests/mutants/ (not in CI; README's table)
+#   make mutants  the logic bench on each mutant of tests/mutants/ (not in CI; the datasheet's table, The logic bench)
 SHELL := /bin/bash
 PY ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
@@ -118,7 +118,7 @@ reach-model: $(STAMP)
 # The logic bench's mutant run (tests/mutants/run.py, not in CI: about 23 CPU minutes): each
 # deliberate test bug of tests/mutants/ applied to a copy of rtl/ and the logic bench run on
 # it, one at a time (Verilator -j 2); prints caught / not caught with the failing checks and
-# writes the table to build/mutants/table.md (README's table is from such a run); it fails on a
+# writes the table to build/mutants/table.md (the datasheet's table in The logic bench is from such a run); it fails on a
 # mutant not caught unless that is a listed miss (run.py's EXPECTED_MISS, with its reason). The
 # patches are written against main's RTL at d1c530e.
 .PHONY: mutants

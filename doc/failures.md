@@ -1017,7 +1017,7 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   each (tb/logic_bench.py; the trims' switching points against the model's best within half a trim
   step, the calibration's rules on a deterministic comparator source of the bench, the reset values
   and time-outs read from doc/registers.md), every wait bounded by a count of word clocks, and the
-  mutants as patches in tests/mutants/ with their runner (`make mutants`; README's table). Fixed in
+  mutants as patches in tests/mutants/ with their runner (`make mutants`; the datasheet's table). Fixed in
   26d23ed.
 - **trim_o stayed on the calibration's search when CTRL.trim_ovr was written during CAL**
   (rtl/rafter_core.sv, the trims' mux takes the search first) against doc/registers.md's "in every
