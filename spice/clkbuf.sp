@@ -1,41 +1,36 @@
 * clkbuf: non-inverting 4-stage CMOS inverter chain from a bench clock phase to one load.
+* Ports: ckin (an ideal bench phase, or a clock inside a parent), ckout, vdd, vss; instance
+* parameters nf1..nf4 (fins of each stage, PMOS = NMOS), nf3n (0: the same as nf3) and wscale
+* (scales cw on each local net, n1 n2 n3 ckout).
 * Topology: ckin -> inv(nf1) -> n1 -> inv(nf2) -> n2 -> inv(nf3) -> n3 -> inv(nf4) -> ckout.
 * Each inverter has equal fin counts for the PMOS and NMOS (ASAP7 pmos_slvt drives ~0.9x an
 * nmos_slvt fin, so equal fins give near-equal rise and fall); slvt for speed at ss.
 * Sizes are instance parameters, a stage fan-out of about 2.5-3 into the load; the input is an
 * ideal bench phase, so nf1 is small. Defaults (2 4 8 16) are the lane's demux4 ck set.
-* nf3n (0: the same as nf3) sets the third stage's NMOS alone. A weak N3n pulls n3 down
-* slowly, so ckout's rising edge comes later while its falling edge (n3 pulled up by N3p) keeps
-* its delay: the track-and-hold chains use it so that each th starts to track only after the
-* other bank's switch has stopped (non-overlapping clocks, issue 14).
-* Sets for the lane (50 % delay after the ideal phase edge, tt / ss / ff):
-*   th         4 8 12 24  one th of issue 20 falls 12.7 / 15.8 / 11.2 ps, rises 18.6 / 22.6 / 16.4 ps;
-*              nf3n=4     (transmission    20-80 % edge 4.3 ps at tt (17.1 / 24.3 ps at ss with
-*                         gate; the lane's  wire_th=2; bench/th_margin.py's deck, helper runs
-*                         set)              i20-th run_k4_*, read from its raw files). Before it:
-*              2 4 10 24  one NMOS th       falls 16.8 / 21.1 / 14.4 ps; 20-80 % edge 3.9 ps (tt, 5 fF)
-*              nf3n=4     (~4 fF)           falls as above; rises about 5 ps later than it falls,
-*                                           which leaves a gap of 5.1 / 4.6 / 5.0 (4.8 at ss with wire_th=2)
-*                                           ps (tt / ss / ff) between one bank's switch stopping
-*                                           and the other's starting, and costs 5.2 ps of track
-*                                           time (81.6 to 76.4 ps at tt): bench/th_margin.py's
-*                                           th_overlap_ps and th_track_ps (its standalone runs
-*                                           on the lane of this change, issue 14). nf3n=2 gave
-*                                           a 12.7 ps gap and 68.3 ps of track at tt
-*   sa_comp    2 6 2 24   seven sa_comp     rises 27.1 / 33.3 / 23.5 ps (8 fF lumped); on the real
-*                         (~8 fF)           NMOS th and sa_comp 10.2 / 11.7 / 9.4 ps after the th
-*                                           clock falls (9.4 ps at ss with wire_th=2); 13.6 ps at
-*                                           tt with issue 20's th on 4 8 12 24 (tests/test_digital.py
-*                                           real_loads at tt, deck digital_clock_loads), whose
-*                                           switch devices stop 10.1 ps before it (th.sp): the hold
-*                                           begins first. The 2-fin third stage is the delay.
-*   demux4 ck  2 4 8 16   demux4's clkbuf   rises 13.5 / 16.6 / 11.7 ps
-*   clkdiv4 ck 1 2 4 8    2 flops           rises 16.3 / 20.3 / 13.9 ps
-*   inside demux4, 1 8 1 16 into its 12 shift flops: rises 36.5 / 43.6 / 32.4 ps after its
-*   input (the 1-fin third stage into 16 fins is the delay); inside clkdiv4, 1 4 1 10 then
-*   2 4 2 10 (issue 14: the divider's and the output register's hold, spice/clkdiv4.sp):
-*   delay stages, small stages into 10-fin stages.
-* (decks tests/cases/digital_clockplan.sp and digital_clock_loads.sp)
+* nf3n sets the third stage's NMOS alone. A weak N3n pulls n3 down slowly, so ckout's rising
+* edge comes later while its falling edge (n3 pulled up by N3p) keeps its delay: the
+* track-and-hold chains use it so that each th starts to track only after the other bank's
+* switch has stopped (non-overlapping clocks).
+* Sets for the lane (spice/rafter_lane.sp; figures tt / ss / ff, in brackets ss with
+* wire_th = 2):
+*   th         4 8 12 24 nf3n=4, one th: in the CI run of 15aedce (the blocks bench's
+*              bench/th_margin.py, the lane bench's at wire_th = 2) the gap between one
+*              bank's switch stopping and the other's starting is 4.73 / 3.64 / 4.55 ps
+*              (3.83), the track time 74.7 / 74.8 / 75.8 ps (74.4) (th_overlap_ps,
+*              th_track_ps).
+*   sa_comp    2 6 2 24, seven sa_comp (~8 fF): the 2-fin third stage is the delay that puts
+*              the comparators' edge after the hold edge: the comparator clock rises 10.0 /
+*              10.7 / 9.4 ps (9.0) after the later th switch device stops (the same run).
+*   demux4 ck  2 4 8 16 into demux4's own clkbuf; clkdiv4 ck 1 2 4 8 into 2 flops.
+*   inside demux4, 1 8 1 16 into its 12 shift flops (the 1-fin third stage into 16 fins is
+*   the delay); inside clkdiv4, 1 4 1 10 then 2 4 2 10 (spice/clkdiv4.sp): delay stages,
+*   small stages into 10-fin stages. 20-80 % edges at the flops' clock pins in the CI run of
+*   15aedce (bench/tspc_margin.py, tspc_edge_*): demux4 ckd 10.1 / 12.9 / 8.9 ps, ckw 5.8 /
+*   7.6 / 5.0 ps.
+* Decks: tests/cases/digital_clockplan.sp and digital_clock_loads.sp (tests/test_digital.py,
+* at tt, or at each corner of RAFTER_DIGITAL_CORNERS) check the plan's order and its
+* non-overlap. Each set's delays as measured while it was chosen, and the sets tried:
+* doc/design/clkbuf.md.
 * Each local net (n1 n2 n3 ckout) carries {cw*wscale} to vss.
 .subckt clkbuf ckin ckout vdd vss nf1=2 nf2=4 nf3=8 nf4=16 nf3n=0 wscale=1
 N1p n1 ckin vdd vdd pmos_slvt l=20n nfin={nf1}
