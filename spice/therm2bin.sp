@@ -3,12 +3,14 @@
 * the code n (g2 g1 g0 on b2 b1 b0): n 0..7 -> g 000 001 011 010 110 111 101 100. The logic
 * turns it to binary after the demultiplexer (rtl/rafter_gray2bin.sv: n2 = g2, n1 = g2 ^ g1,
 * n0 = g2 ^ g1 ^ g0); the name therm2bin and the pins are blocks.md's.
-* Why Gray (issue 14): each comparator's step moves one output bit only, so a late or
-*   metastable comparator at the code's 1/0 boundary leaves the code at k-1 or k, whatever
-*   the capture flop reads of that bit; in binary a late c2 (1 <-> 2) or c6 (5 <-> 6) moved
-*   b0 and b1 together, and a capture between their edges read 3 (7 for c6), 3 and 4 being
-*   at the DFE's threshold. c4 drives g2, c2 and c6 g1, c1 c3 c5 c7 g0.
-* Stage 1, bubble cleanup (unchanged from the binary encoder):
+* Ports: c1..c7 (the bank's comparator outputs q), b0 b1 b2, vdd, vss, wscale (scales cw on
+* every local net).
+* Why Gray: each comparator's step moves one output bit only, so a late or metastable
+*   comparator at the code's 1/0 boundary leaves the code at k-1 or k, whatever the capture
+*   flop reads of that bit; in binary a late c2 (1 <-> 2) or c6 (5 <-> 6) moves b0 and b1
+*   together, and a capture between their edges reads 3 (7 for c6), 3 and 4 being at the
+*   DFE's threshold. c4 drives g2, c2 and c6 g1, c1 c3 c5 c7 g0.
+* Stage 1, bubble cleanup:
 *   t_k = MAJ(c_(k-1), c_k, c_(k+1)) with c0 = 1 and c8 = 0, so t1 = c1 + c2 (NOR + inverter),
 *   t7 = c6 c7 (NAND + inverter), t2..t6 mirror majority gates. The gates give m_k = not t_k; an
 *   inverter gives t_k where the encoder needs it (t1, t2, t4, t5).
@@ -16,9 +18,9 @@
 *   isolated wrong bit (its two neighbours, with c0=1 and c8=0, agree) is corrected exactly; a
 *   wrong bit beside the 1/0 boundary (e.g. 1101000, equally 2 or 4 with one bit wrong) gives
 *   the middle code (3). The cleaned word is a valid thermometer code for one bubble, so the
-*   Gray code, decoded, is the binary encoder's code on all 8 clean and 36 single-bubble
-*   words: the tolerance is the same as before. Two or more bubbles are not handled (the
-*   decoded code then differs from the binary encoder's on 45 of the 128 words).
+*   Gray code, decoded, is a binary encoder's code on all 8 clean and 36 single-bubble
+*   words. Two or more bubbles are not handled (the decoded code then differs from a binary
+*   encoder's on 45 of the 128 words).
 *   A late comparator at the boundary (c_(k-1) = 1, c_(k+1) = 0) moves t_k alone: t_(k-1) =
 *   MAJ(c_(k-2), 1, c_k) = 1 and t_(k+1) = MAJ(c_k, 0, c_(k+2)) = 0 hold whatever c_k does
 *   (each gate is held by its two settled inputs, so it does not glitch either).
@@ -27,23 +29,18 @@
 *   g2 = inverter of m4; g1 = not NAND(t2, m6); g0 = not AOI22(t1, m3; t5, m7).
 *   Depth: cleanup gate, inverter, NAND/AOI22, output inverter (4 gates); the m_k inputs of
 *   stage 2 skip the inverter. Each t_k and m_k reaches one output bit only.
-*   (The binary encoder was b2 = t4, b1 = not AOI21(t2, m4; t6), b0 = NAND(AOI22(t1, m2;
-*   t3, m4), AOI21(t5, m6; t7)), with inverters for t1..t7; the Gray one needs three
-*   inverters fewer (t3, t6, t7) and a NAND2 and an inverter in place of an AOI21 and the
-*   NAND2 of two AOIs.)
 * Sizes: 2 fins for the logic (each net carries 0.15 fF of wire, worth 3 fins of gate, so 1-fin
-* gates were slow: 50 ps worst case at ss); the b0 b1 b2 drivers have 3 fins for the demux4
-* capture flop and wire. Each input c_k drives 10 gates of 2 fins (~1 fF), as before.
-* Measured (deck digital_therm2bin, worst input 50 % to last output 50 %, tests/test_digital.py
-* on 945526b with this encoder): 22.4 / 28.9 / 18.7 ps at tt / ss / ff (the binary encoder:
-* 29 / 37 / 25 ps). About 7.3 uW at tt with a random clean code every 6 GHz cycle (64 codes of
-* default_rng(1), the same run for the binary encoder gave 9.5 uW; a scratch deck beside the
-* test's, same loads).
-* Late comparator (deck digital_therm2bin_late, tests/test_digital.py at tt, ss, ff): c2, c4
-* or c6 alone stepping between k-1 and k (10 ps and 100 ps edges, 150 ps at vdd/2) moved the
-* other two pins by at most 0.1 / 0.2 / 0.1 mV, so the code read was k-1 or k throughout. The
-* binary encoder in the same deck at tt read 3 (c2) and 7 (c6) at vdd/2 for up to 4 and 6 ps of
-* an event, and 0, 1, 5 or 7 (c4) for 10 to 39 ps of each (doc/failures.md).
+* gates are slow at ss); the b0 b1 b2 drivers have 3 fins for the demux4 capture flop and
+* wire. Each input c_k drives 10 gates of 2 fins (~1 fF).
+* Figures (tests/test_digital.py; tt / ss / ff):
+*   delay (deck digital_therm2bin, worst input 50 % to last output 50 %): 22.4 / 28.9 /
+*   18.7 ps (measured on 945526b with this encoder, recorded with 732e554);
+*   late comparator (deck digital_therm2bin_late): c2, c4 or c6 alone stepping between k-1
+*   and k (10 ps and 100 ps edges, 150 ps at vdd/2) moved the other two pins by at most
+*   0.1 / 0.2 / 0.1 mV, so the code read was k-1 or k throughout (recorded with 519bf36);
+*   in circuit, the capture flops' slack on therm2bin's outputs is demux4.sp's (CI run of
+*   15aedce: capture setup slack 58.8 / 60.0 / 58.4 ps).
+* The binary encoder it replaced, and its figures: doc/design/therm2bin.md.
 * slvt throughout. Each local net (m_k, t_k, stack nodes, y, b0..b2) carries {cw*wscale}.
 .subckt therm2bin c1 c2 c3 c4 c5 c6 c7 b0 b1 b2 vdd vss wscale=1
 * ---- cleanup, k=1: m1 = NOR(c1, c2)
