@@ -1,8 +1,10 @@
-* ref_ladder: reference taps of one flash bank (hand-written, ASAP7 pre-layout, part h3).
+* ref_ladder: reference taps of one flash bank (hand-written, ASAP7 pre-layout).
 *
-* Function: seven taps r1 < ... < r7, 18 mV apart at tt, centred on r4 = 0.48 vdd (0.336 V at
-* tt); comparator k takes (rp, rn) = (r_k, r_8-k), i.e. a threshold of (k - 4) x 36 mV when
-* its reference pair weighs 1 against its signal pair (see Anchor). With cal high the string
+* Ports: vbn (rx_bias's diode gate), cal (high: calibration), r1..r7 (the taps), vdd, vss,
+* wscale (scales cw on every local net).
+* Function: seven taps r1 < ... < r7, 18 mV apart at tt, centred on r4 = 0.48 vdd;
+* comparator k takes (rp, rn) = (r_k, r_8-k), i.e. a threshold of (k - 4) x 36 mV when its
+* reference pair weighs 1 against its signal pair (see Anchor). With cal high the string
 * current stops and every tap equals r4.
 *
 * Topology
@@ -13,27 +15,25 @@
 *   pd at vdd in calibration so that Npm is off.
 *   String: six equal resistors R1..R6 = 900 ohm (rscale) from r1 to r7: 20 uA x 900 ohm =
 *   18 mV per step, an LSB of 36 mV on inp - inn: the top threshold (+108 mV) sits inside the
-*   buffer's +-133 mV swing, and the three thresholds a side resolve the 100 mV eye. The LSB
-*   follows rscale (15-21 mV per step over corners); rx_buf's gain does not (a ratio of its
-*   resistors with its pair's 1/gm), so the signal over the LSB moves with the corner: the
-*   blocks bench's fit_pulse_peak_mv / fit_lsb_mv is 3.61 / 3.48 / 3.72 at tt / ss / ff
-*   (129.85 / 36.01, 140.22 / 40.28, 117.62 / 31.61 mV; issue 20's blocks runs r_a48_* of the
-*   merged tree). The model is fitted with the corner's own LSB and thresholds.
+*   buffer's swing, and the three thresholds a side resolve the 100 mV eye. The LSB follows
+*   rscale; rx_buf's gain does not (a ratio of its resistors with its pair's 1/gm), so the
+*   signal over the LSB moves with the corner: the blocks bench's fit_pulse_peak_mv /
+*   fit_lsb_mv is 129.85 / 36.01, 140.22 / 40.28, 117.62 / 31.61 mV at tt / ss / ff (3.61 /
+*   3.48 / 3.72; the CI run of 15aedce). The model is fitted with the corner's own LSB and
+*   thresholds.
 *   Anchor: Ra = 18.2 k and Rb = 16.8 k (8.75 k in parallel, 20 uA from vdd) hold r4 at
 *   0.48 vdd in both modes; only the difference of the two mirror currents flows into the
-*   anchor (r4 moves by < 4 mV between the modes). Why 0.48 vdd and not the signal's vdd/2
-*   (rx_buf's common-mode feedback holds its output there): a comparator's switching point
-*   moves by its reference pair's transconductance over its signal pair's times rp - rn (the
-*   reference weight), 1 only with both pairs' gates at one common mode when the comparator
-*   decides. The held common mode falls while the comparators integrate (their tails pull the
-*   hold nodes down through the input devices' gate capacitance), so at the decision it sits
-*   below the buffer's: with r4 at vdd/2 the weights were 1.056 / 1.048 / 1.109 at +-36 /
-*   +-72 / +-108 mV at tt, 1.029 / 1.021 / 1.080 at ss, 1.069 / 1.055 / 1.108 at ff; with
-*   0.48 vdd 0.986 / 0.976 / 1.028, 0.961 / 0.951 / 1.008 and 1.004 / 0.991 / 1.038 (the
-*   blocks bench's ref_weight_* from the fit's fit_live deck: the mean over each level's four
-*   seed-1 comparators; issue 20's blocks runs r_base_* and r_a48_*). The fit measures every
-*   comparator with its ladder live (bench/fit_decks.py fit_live), so the model carries what is
-*   left.
+*   anchor. Why 0.48 vdd and not the signal's vdd/2 (rx_buf's common-mode feedback holds its
+*   output there): a comparator's switching point moves by its reference pair's
+*   transconductance over its signal pair's times rp - rn (the reference weight), 1 only with
+*   both pairs' gates at one common mode when the comparator decides. The held common mode
+*   falls while the comparators integrate (their tails pull the hold nodes down through the
+*   input devices' gate capacitance), so at the decision it sits below the buffer's; at
+*   0.48 vdd the weights are near 1: the blocks bench's ref_weight_36 / _72 / _108 (the fit's
+*   fit_live deck, the mean over each level's four seed-1 comparators; the CI run of 15aedce)
+*   1.015 / 0.984 / 0.998 at tt, 1.005 / 0.958 / 0.979 at ss, 1.014 / 1.004 / 1.010 at ff.
+*   The fit measures every comparator with its ladder live (bench/fit_decks.py fit_live), so
+*   the model carries what is left. The weights with r4 at vdd/2: doc/design/ref_ladder.md.
 *   Taps: 20 fF (cscale) on each tap to vss absorbs the comparators' kick-back; the tap
 *   source resistance is a few kohm, so a tap recovers within the reset half-period.
 * Sizes
