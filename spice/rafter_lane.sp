@@ -12,18 +12,16 @@
 *   ckth_a/b   ck0/ck180 to the track-and-holds (wscale = wire_th with the th, as the
 *              specification asks for the track-and-holds and their clock buffers); their
 *              third stage's NMOS is 4 fins of 12 (nf3n=4), so each th clock rises later
-*              than it falls: non-overlapping (issue 14). Issue 20's transmission gate (th.sp)
-*              makes its two gate signals from the th clock inside th, about 5 ps later than
-*              the clock's own edge; 4 8 12 24 (from 2 4 10 24) gets most of that back: the
-*              comparator clock rises 10.1 / 10.8 / 9.4 ps after the later switch device stops
-*              (9.2 at ss with wire_th=2; 7.8 / 7.4 / 7.7 and 4.8 with 2 4 10 24), the gap
-*              between one bank's switch stopping and the other's starting is 4.70 / 3.59 /
-*              4.50 ps at tt / ss / ff (3.78 at ss with wire_th=2; 2.53 at ss with 2 4 10 24),
-*              the track time 75.0 / 75.1 / 76.0 ps (bench/th_margin.py th_overlap_ps,
-*              th_track_ps; helper runs i20-th run_k4_*, run_c14_*, with the buffer as ideal
-*              sources at vdd/2 through 252 ohm). 4 8 16 32 nf3n=6 gave 9.6 ps but a gap of
-*              2.84 ps at ss with wire_th=2 (run_k3_ss_w2). The first stage's 4 fins load the
-*              ideal bench phase only;
+*              than it falls: non-overlapping. The transmission gate (th.sp) makes its two
+*              gate signals from the th clock inside th, about 5 ps after the clock's own
+*              edge; 4 8 12 24 gets most of that back. In the CI run of 15aedce
+*              (bench/th_margin.py in the blocks bench, tt / ss / ff, and in the lane bench
+*              at ss with wire_th = 2, in brackets) the comparator clock rises 10.0 / 10.7 /
+*              9.4 ps (9.0) after the later switch device stops, the gap between one bank's
+*              switch stopping and the other's starting is 4.73 / 3.64 / 4.55 ps (3.83,
+*              -th_overlap_ps) and the track time 74.7 / 74.8 / 75.8 ps (74.4, th_track_ps).
+*              The first stage's 4 fins load the ideal bench phase only; the sets tried:
+*              doc/design/clkbuf.md;
 *   ckc_a/b    ck180/ck0 to the comparators: bank a decides while ck0 is low, i.e. while its
 *              track-and-hold holds; its chain is a little slower than the th's, so the hold
 *              has begun when the StrongARMs fire;
@@ -32,8 +30,15 @@
 *   ckdv       ck180 to the divider: ckw then loads both banks just after bank b has
 *              captured, so that a word is a0 b0 a1 b1 a2 b2 a3 b3 in time order.
 * Sizes of each chain are instance parameters of clkbuf, chosen for its load (clkbuf.sp gives
-* each set's delay): th 4 8 12 24 with nf3n=4, comparators 2 6 2 24 (the 2-fin third stage is the delay
+* each set): th 4 8 12 24 with nf3n=4, comparators 2 6 2 24 (the 2-fin third stage is the delay
 * that puts the StrongARMs' edge about 10 ps after the hold edge), demux 2 4 8 16, divider 1 2 4 8.
+*
+* Figures of the whole lane (the CI run of 15aedce, the lane bench, `signoff sim
+* signoff/rafter.toml lane --corner C`; tt / ss / ff, in brackets ss with wire_th = 2): PRBS7
+* through the bench channel, seed-1 mismatch and the logic's trims, 0 errors in 272 / 256 /
+* 256 bits (0 in 256); eye at the buffer output before the DFE 115.5 / 98.8 / 106.5 mV (98.4,
+* eye_mv); the least decision margin 46.5 / 40.6 / 47.1 mV (39.2, margin_mv); the data path
+* with its clock buffers 1.72 / 1.42 / 2.15 mW, 0.143 / 0.118 / 0.179 pJ/bit (1.43 mW, 0.119).
 *
 * Ports: shared/spec/blocks.md, supplies last. Every local net carries {cw*wscale}.
 .subckt rafter_lane padp padn ck0 ck180 iref cal ta1_0 ta1_1 ta1_2 ta1_3 ta1_4 ta2_0 ta2_1

@@ -12,6 +12,14 @@ being made whose folder is not kept; the commit named is the one that recorded t
   rises 18.6 / 22.6 / 16.4 ps; 20-80 % edge 4.3 ps at tt (17.1 / 24.3 ps at ss with
   wire_th = 2). Read from the raw files of bench/th_margin.py's deck (design-time, recorded
   with 6ca5226).
+- The th chains on the transmission gate, bench/th_margin.py standalone with the buffer as
+  ideal sources at vdd/2 through 252 ohm (design-time, recorded with 6ca5226), tt / ss / ff
+  and ss with wire_th = 2: with 4 8 12 24 nf3n=4 the comparator clock rose 10.1 / 10.8 /
+  9.4 ps (9.2) after the later switch device stopped, the gap between one bank's switch
+  stopping and the other's starting was 4.70 / 3.59 / 4.50 ps (3.78), the track time 75.0 /
+  75.1 / 76.0 ps; with 2 4 10 24 7.8 / 7.4 / 7.7 ps (4.8) and a gap of 2.53 ps at ss with
+  wire_th = 2; 4 8 16 32 nf3n=6 gave 9.6 ps but a gap of 2.84 ps at ss with wire_th = 2.
+  4 8 12 24 taken.
 - 2 4 10 24 nf3n=4 (bec0a9b), one NMOS th (~4 fF): falls 16.8 / 21.1 / 14.4 ps; 20-80 % edge
   3.9 ps (tt, 5 fF); rises about 5 ps later than it falls, which left a gap of 5.1 / 4.6 / 5.0
   ps (4.8 at ss with wire_th = 2) between one bank's switch stopping and the other's
