@@ -39,8 +39,10 @@
 * - Cgx = 24 fF: Lg with the gate capacitance at 10 GHz, a second pair above Nyquist.
 * - Rf = 7 kohm: the damping (17) 0.18 (the sizing gives 7.3 kohm; zeta moves by 0.003 per
 *   10 % of Rf). Bounds at tt: Rf/Rf_min (26) 5.4, M_max/M (27) 2.0.
-* Measured (bench/frontend.py, ngspice 45, in circuit, tt/ss/ff): boost 14.8/9.8/16.4 dB,
-* return loss 16.2/16.0/12.8 dB, budget error 0.06/0.05/0.04 dB, M_max/M 2.0/2.4/1.8.
+* Figures (the CI run of 15aedce, the blocks bench's bench/frontend.py in circuit, tt/ss/ff):
+* boost 14.8/9.8/16.4 dB (boost_db), return loss 16.2/16.0/12.8 dB (rl_db), budget error
+* 0.06/0.05/0.04 dB (budget_error_db), Rf/Rf_min 5.4/6.1/5.0 (rf_over_min), M_max/M
+* 2.0/2.4/1.8 (m_max_over_m).
 * - cw on every local net (outputs, gates, inductor-resistor midpoints).
 .subckt ctle inp inn outp outn vdd vss wscale=1 lf=13n lg=10n kc=0.33 rf=7k rd=750 cdx=60f
 + cgx=24f

@@ -1,4 +1,4 @@
-* flash_bank: one 3-bit flash bank of RAFTER (parent: instances of leaf blocks only; part h3).
+* flash_bank: one 3-bit flash bank of RAFTER (parent: instances of leaf blocks only).
 *
 * Topology: ref_ladder (taps r1..r7, 18 mV apart around r4 = 0.48 vdd, current mirrored from
 * vbn, stopped by cal) - seven sa_comp, comparator k with (rp, rn) = (r_k, r_8-k), i.e. a
