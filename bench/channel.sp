@@ -55,9 +55,10 @@
 *    about equal and ngspice AC gives 16.0 dB at 6 GHz; the ~0.4 dB beyond
 *    7.8 + 7.8 dB is the DC resistance, the residual mismatch and the lumped
 *    approximation.
-* Measured (python bench/channel_check.py, ngspice 45): SDD21 -4.48 dB at
-* 1 GHz, -9.66 at 3, -15.98 at 6, -27.9 at 12, -44.1 at 20 GHz, monotonic;
-* SDD11/SDD22 <= -16.3 dB to 12 GHz; DC resistance 2.0 ohm per line.
+* Measured (bench/channel_check.py, ngspice 45; the blocks bench's channel_*
+* lines in the CI run of 15aedce): SDD21 -4.48 dB at 1 GHz, -9.66 at 3, -15.98
+* at 6, -27.85 at 12, -44.08 at 20 GHz, monotonic; SDD11/SDD22 <= -16.37 dB to
+* 12 GHz; DC resistance 2.0 ohm per line.
 * The bench channel is the same at every corner: it does not use rscale,
 * cscale or lscale (those spread the receiver's passives only), and it takes
 * no cw (it is not on chip).

@@ -1,5 +1,5 @@
 * RAFTER channels harder than the bench's (bench IP, not product IP): short lines with a
-* reflection, for the model's eye width against the transistors' (issue 21).
+* reflection, for the model's eye width against the transistors'.
 *
 * .subckt channel_stub tp tn rp rn vss     the blocks bench's harder channel (see below why)
 * .subckt channel_step tp tn rp rn vss     an impedance step, kept for bench/reach_frontend.py
@@ -29,24 +29,25 @@
 *     2.4 UI, after each edge, and those of the receiver's own mismatch bounced off the step).
 *
 * SDD21 (ngspice AC, 50 ohm source and load per side; bench/reach_frontend.py sdd21_db, which
-* the blocks bench runs and prints as channel_hard_sdd21_6g_db; helper run i21-timing ac of the
-* commit that added this file): stub -0.49 dB at 1 GHz, -1.57 at 3.5, -3.62 at 6; step -0.54,
-* -1.24, -1.64; 2 sections of the bench line alone -0.46, -1.09, -1.63 (stubs of 10, 15, 20 and
-* 30 ps gave -1.90, -2.21, -2.73 and -5.28 dB at 6 GHz).
+* the blocks bench runs and prints as channel_hard_sdd21_6g_db: -3.62 dB in the CI run of
+* 15aedce). Measured at ca69b80 with bench/reach_frontend.py sdd21_db: stub -0.49 dB at 1 GHz,
+* -1.57 at 3.5, -3.62 at 6; step -0.54, -1.24, -1.64; 2 sections of the bench line alone -0.46,
+* -1.09, -1.63 (stubs of 10, 15, 20 and 30 ps gave -1.90, -2.21, -2.73 and -5.28 dB at 6 GHz).
 *
 * The blocks bench's harder channel is channel_stub: of the two it has the larger loss at 6 GHz
 * (-3.62 against -1.64 dB) and the strongest echo (a third of each edge, against a ninth), and
 * the transistor front end's eye through it stays wide open (224.6 / 171.7 / 180.6 mV and
-* 59.5 / 46.0 / 74.5 ps at the tracking hold node at tt / ss / ff; helper run i21-timing ph,
-* bench/reach_frontend.py static_run), so its loss is low enough to leave the eye open at
-* every corner (the blocks bench prints eye_hard_mv at each). The choice was made on the loss
-* and the echo; both channels' eyes were seen before it was written down (doc/reach.md has
-* both: the model's width error at the step is the larger, -4 to -8 ps against 0 to -3). A 30 ps stub would take 6 GHz to -5.3 dB; 25 ps keeps 6 GHz above the
-* notch's steep part.
+* 59.5 / 46.0 / 74.5 ps at the tracking hold node at tt / ss / ff: eye_hard_mv and
+* eye_hard_width_ps in the CI run of 15aedce, bench/reach_frontend.py static_run), so its
+* loss is low enough to leave the eye open at every corner (the blocks bench prints
+* eye_hard_mv at each). The choice was made on the loss and the echo; both channels' eyes
+* were seen before it was written down (doc/reach.md has both: the model's width error at the
+* step is the larger, -4 to -8 ps against 0 to -3). A 30 ps stub would take 6 GHz to -5.3 dB;
+* 25 ps keeps 6 GHz above the notch's steep part.
 *
 * Every T line has rel=10 (bench/channel.sp's rule for its bulk delay): with the default, a
-* 25 ps stub stopped the transient with "Timestep too small" at 242 ps (helper run i21-timing
-* tt, first try). The channels are the same at every corner (no rscale, cscale, lscale or cw:
+* 25 ps stub stopped the transient with "Timestep too small" at 242 ps (a design-time run at
+* tt, recorded with ca69b80). The channels are the same at every corner (no rscale, cscale, lscale or cw:
 * they are not on chip).
 
 .subckt channel_stub_line a b vss
