@@ -1,4 +1,4 @@
-* digital_clock_loads: the th and comparator clock buffers on the real loads of part h3
+* digital_clock_loads: the th and comparator clock buffers on their real loads
 * (spice/th.sp, spice/sa_comp.sp): one th on clkbuf(ck0) [4 8 12 24 nf3n=4] and seven sa_comp on
 * clkbuf(ck180) [2 6 2 24], as in bank a. The input alternates +-20 mV differential around
 * 0.40 V every period (changing while the th tracks); references rp = rn = 0.40 V, trim 16.

@@ -3,8 +3,9 @@
 * Lane wiring under test (one clkbuf per load):
 *   bank a: th clock = clkbuf(ck0) [2 4 10 24, 4 fF lumped], comparator clock =
 *           clkbuf(ck180) [2 6 2 24, 8 fF lumped], demux4 ck = clkbuf(ck0) [2 4 8 16]; bank b
-*           the same with ck0 and ck180 swapped. The lumped loads give the same clkbuf delays
-*           as one th and seven sa_comp of part h3 (spice/th.sp, spice/sa_comp.sp) at tt.
+*           the same with ck0 and ck180 swapped. The lumped loads gave the same clkbuf delays
+*           as one NMOS th and seven sa_comp at tt; the th chains are the lane's first ones
+*           (the lane's th chains now: spice/rafter_lane.sp, 4 8 12 24 nf3n=4).
 *   clkdiv4 ck = clkbuf(ck180) [1 2 4 8]; ckw drives both demux4 ckw pins and 2 fF of port load.
 *   (clkdiv4 is fed from ck180, not ck0: the word a0 b0 a1 b1 .. a3 b3 needs ckw to rise after
 *   bank b's shift update and before bank a's; from ck0 the word comes out b-first.)

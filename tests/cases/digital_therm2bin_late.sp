@@ -4,7 +4,8 @@
 * slow resolution), and sits at vdd/2 for 150 ps (a metastable comparator) before it falls.
 * Every other input stays put, so a correct encoder moves one output pin only (g1 for c2 and
 * c6, g2 for c4): the code read is k-1 or k at any instant and at any flop threshold. The
-* binary encoder (before issue 14) moved b0 and b1 for c2 and c6 and all three for c4.
+* binary encoder it replaced (doc/design/therm2bin.md) moved b0 and b1 for c2 and c6 and all
+* three for c4.
 * Loads: one tspc_dff d input per output (the demux4 capture flop), as digital_therm2bin.
 * Event lines: k kind start_ps end_ps (the window that the test reads, after the event's start).
 * event: 2 rise 250.0 450.0

@@ -1,5 +1,5 @@
 * sampler_bank: th + flash_bank (ladder, seven sa_comp at trim code 16, therm2bin) turn DC
-* levels at the track-and-hold input into codes 0..7 (part h3), tt.
+* levels at the track-and-hold input into codes 0..7, tt.
 * Clocks: ideal 6 GHz, 10 ps edges; the th tracks while ck is high (0..T/2), the comparators
 * evaluate while ckc is high (from T/2 + 3 ps), as bank a in the lane (ck0 / ck180).
 * Input: one differential level per period (changed at k T + 2 ps, while the th tracks) from

@@ -1,10 +1,11 @@
 * sampler_bank_cm35: th + flash_bank (ladder, seven sa_comp at trim code 16, therm2bin) turn DC
-* levels at the track-and-hold input into codes 0..7 (part h3), tt.
+* levels at the track-and-hold input into codes 0..7, tt.
 * Clocks: ideal 6 GHz, 10 ps edges; the th tracks while ck is high (0..T/2), the comparators
 * evaluate while ckc is high (from T/2 + 3 ps), as bank a in the lane (ck0 / ck180).
 * Input: one differential level per period (changed at k T + 2 ps, while the th tracks) from
-* 252 ohm per side at a 0.35 V common mode (vdd/2: rx_buf's output common mode since issue
-* 20; tests/cases/sampler_bank.sp is the same deck at the earlier buffer's 0.40 V): -140
+* 252 ohm per side at a 0.35 V common mode (vdd/2: rx_buf's output common mode with its
+* common-mode feedback; tests/cases/sampler_bank.sp is the same deck at the earlier buffer's
+* 0.40 V): -140
 * (three periods), -100, -60, -20, 20, 60, 100, 140 mV, each between two nominal thresholds
 * of the ladder (0, +-36, +-72, +-108 mV at tt).
 * Expected code after period k = 2..9: 0 1 2 3 4 5 6 7 (c_k read at (k+1) T - 2 ps, b2..b0

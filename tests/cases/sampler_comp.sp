@@ -1,4 +1,4 @@
-* sampler_comp: sa_comp at trim code 16 decides +-5 mV and +-100 mV (part h3), tt.
+* sampler_comp: sa_comp at trim code 16 decides +-5 mV and +-100 mV, tt.
 * Ideal 6 GHz comparator clock, 10 ps edges, evaluating while high (from T/2 of each period).
 * Inputs change sign every period (at t = k T, during reset): x1 +-5 mV, x2 +-100 mV, both at
 * a 0.35 V common mode on the signal and the reference pair (rp = rn = 0.35 V: the ladder's

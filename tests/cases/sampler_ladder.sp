@@ -1,5 +1,5 @@
-* sampler_ladder: ref_ladder taps at tt, normal (x1, cal low) and calibration (x2, cal high)
-* (part h3). Bias stand-in for rx_bias: the bench's 20 uA into a diode-connected nmos_lvt of
+* sampler_ladder: ref_ladder taps at tt, normal (x1, cal low) and calibration (x2, cal high).
+* Bias stand-in for rx_bias: the bench's 20 uA into a diode-connected nmos_lvt of
 * 4 fins (rx_bias's N1); vbn is that gate voltage. Operating point only.
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1

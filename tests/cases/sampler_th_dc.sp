@@ -1,4 +1,4 @@
-* sampler_th_dc: th tracks and holds a DC level (part h3). Ideal 6 GHz clock, 10 ps edges,
+* sampler_th_dc: th tracks and holds a DC level. Ideal 6 GHz clock, 10 ps edges,
 * tracking while ck is high (0..T/2 of each period). Two track-and-holds:
 *   x1: +100 mV differential at a 0.40 V common mode, x2: -100 mV at 0.35 V,
 * each from 252 ohm per side (the rx_buf Thevenin resistance) and loaded by 2 fF per side

@@ -1,10 +1,10 @@
-* sampler_trim: the offset trim of sa_comp moves the switching point monotonically (part h3), tt.
+* sampler_trim: the offset trim of sa_comp moves the switching point monotonically, tt.
 * Five comparators at trim codes 0, 8, 16, 24, 31 (t4 the MSB) see the same input: a slow
 * differential ramp from -200 mV to +200 mV over 100 clock periods (4 mV per decision), at a
 * 0.35 V common mode on the signal and the reference pair (rp = rn = 0.35 V). The switching
 * point of each comparator is the input at its first decision q = 1 (evaluation starts at
-* (k + 1/2) T); it falls as the code rises (about +144, +52, -4, -60, -144 mV at tt with
-* issue 21's trim; +100, +40, 0, -40, -95 mV before it).
+* (k + 1/2) T); it falls as the code rises (about +160, +56, 0, -60, -144 mV at tt, measured
+* while the trim pair was chosen; doc/design/sa_comp.md).
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .option seed=1
 .temp 25
