@@ -34,7 +34,7 @@
 * wire. Each input c_k drives 10 gates of 2 fins (~1 fF).
 * Figures (tests/test_digital.py; tt / ss / ff):
 *   delay (deck digital_therm2bin, worst input 50 % to last output 50 %): 22.4 / 28.9 /
-*   18.7 ps (measured on 945526b with this encoder, recorded with 732e554);
+*   18.7 ps (on the circuit of 732e554, which recorded it);
 *   late comparator (deck digital_therm2bin_late): c2, c4 or c6 alone stepping between k-1
 *   and k (10 ps and 100 ps edges, 150 ps at vdd/2) moved the other two pins by at most
 *   0.1 / 0.2 / 0.1 mV, so the code read was k-1 or k throughout (recorded with 519bf36);
