@@ -19,7 +19,7 @@ recorded with 431d37d):
 | 0.48 vdd | 0.986 / 0.976 / 1.028 | 0.961 / 0.951 / 1.008 | 1.004 / 0.991 / 1.038 |
 
 The CI run of 15aedce reads 1.015 / 0.984 / 0.998, 1.005 / 0.958 / 0.979 and 1.014 / 1.004 /
-1.010 at 0.48 vdd (the fit's thresholds of a later tree; the netlist gives them).
+1.010 at 0.48 vdd (on the circuits and mismatch draws of 15aedce; the netlist gives them).
 
 ## Design values (f2f5dfd, 431d37d)
 
