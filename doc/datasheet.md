@@ -13,7 +13,9 @@ is the model's statistical eye, checked against the model's own time-domain erro
 README gives the results of the latest CI run, the set-up and the cost; this datasheet gives
 the rest, block by block and figure by figure. Related: the design notes of the blocks
 (`doc/design/`: [sa_comp](design/sa_comp.md), [th](design/th.md), [rx_buf](design/rx_buf.md),
-[ctle](design/ctle.md)), the register map ([registers.md](registers.md)), the design failures
+[clkbuf](design/clkbuf.md), [clkdiv4](design/clkdiv4.md), [demux4](design/demux4.md),
+[ref_ladder](design/ref_ladder.md), [therm2bin](design/therm2bin.md),
+[tspc_dff](design/tspc_dff.md)), the register map ([registers.md](registers.md)), the design failures
 met on the way with their causes and fixes ([failures.md](failures.md)), the model against the
 transistors over channel length ([reach.md](reach.md)) and the sweeps outside CI
 ([sweeps.md](sweeps.md)).
@@ -211,8 +213,7 @@ is the row ibis_input.
 ## Equaliser
 
 `spice/ctle.sp`, transformer feedback after Lu and Liu (TCAS-II 2009); its topology, sizes and
-the reason for each are in the Blocks table and its design notes
-([doc/design/ctle.md](design/ctle.md)); model/budget.py sizes it from the reference's transfer
+the reason for each are in the Blocks table and the netlist's header; model/budget.py sizes it from the reference's transfer
 function and checks the stability bounds (26) and (27). In the CI run of 15aedce (the rows):
 boost at 6 GHz over 10 MHz 14.79 / 9.767 / 16.36 dB at tt / ss / ff (limit 8 dB); the budget
 against ngspice AC of the transistors, worst from 100 MHz to 6 GHz, 0.05571 / 0.04617 / 0.04277
@@ -519,7 +520,7 @@ seeds 9 to 16 at tt, 112 more comparators, worst 63.8 mV before trim and 3.74 mV
 
 ## Trim and calibration
 
-**The trim** (spice/sa_comp.sp, its sizes tried and their figures in its comments; the circuits
+**The trim** (spice/sa_comp.sp; its sizes tried and their figures in its design note, [doc/design/sa_comp.md](design/sa_comp.md); the circuits
 of 42158c1): the trim pair is two 1-fin devices a side in parallel, an lvt and an rvt (the rvt,
 in weak inversion near the middle, adds mostly at the ends), on DACs narrowed to 0.110 to 0.866
 vdd with code 16 at vdd/2 (vtp = vdd (code + 4.5) / 41); the five bits, the ports and the

@@ -169,7 +169,7 @@ names no run was measured at design time on the code of the commit named at the 
 
 ## Comparators and trim (sa_comp, the trim DACs, the comparators' noise)
 
-- **The trim reached about 4 sigma, not the +-120 mV of sa_comp.sp's comments.** In circuit, clocked
+- **The trim reached about 4 sigma, not the +-120 mV of sa_comp.sp's comments of the time.** In circuit, clocked
   as in the lane, the trim moved the switching point by +105 / -97 mV on average and +88 / -85 mV at
   the least comparator at tt (at design time): the comments gave the nominal comparator's points
   from the ramp deck sampler_trim, not the reach over mismatched comparators, and code 31 sits only
@@ -223,7 +223,7 @@ names no run was measured at design time on the code of the commit named at the 
   2.38 ps, and tests/test_comp_margin.py failed. Fix: code 16 at the DACs' middle again, with code
   31's end kept where the split had it (code 0's end one code further). Fixed in 3524656.
 - **Stronger pairs put too much of the reach in the outer codes or coarsened the middle.**
-  Design-time runs of seed 1's fourteen at ss (sizes and figures in sa_comp.sp's comments): a 2-fin
+  Design-time runs of seed 1's fourteen at ss (sizes and figures in doc/design/sa_comp.md): a 2-fin
   rvt pair reached 146 mV at the least but with steps of 20 mV a code at the ends; the pairs with an
   sram device bent the curve as much; a 2-fin lvt pair on narrowed DACs is nearly linear, so that
   its 118.5 mV at the least (0.17 .. 0.83 vdd; 5.4 sigma of 22.1 mV) came with a 63.5 mV 8-code
