@@ -776,6 +776,54 @@ void FrontEnd::setup_bank(const Params &p, double si) {
 // ---------------------------------------------------------------------------------------------
 // AMI side
 // ---------------------------------------------------------------------------------------------
+namespace {
+
+/* The response to a unit step of an impulse h (V/s at si, n samples), as AMI_Init reads it:
+ * s[i] = si sum_(k <= i) h[k], linear between samples, 0 before t = 0, s[n-1] after the last
+ * sample. */
+class StepResponse {
+  public:
+    StepResponse(const double *h, size_t n, double si) : s_(n), si_(si) {
+        double acc = 0;
+        for (size_t i = 0; i < n; ++i) {
+            acc += h[i] * si;
+            s_[i] = acc;
+        }
+    }
+    double operator()(double t) const {
+        const double x = t / si_;
+        if (x < 0) return 0.0;
+        const size_t i = static_cast<size_t>(std::floor(x));
+        if (i + 1 >= s_.size()) return s_.back();
+        const double f = x - static_cast<double>(i);
+        return s_[i] * (1 - f) + s_[i + 1] * f;
+    }
+    /* The main cursor of the one-UI pulse p(t) = s(t) - s(t - ui): p's value of largest
+     * magnitude, its sign kept (negative: the channel inverts, P and N swapped). p is linear
+     * between the knots of its two terms, t = i si and t = i si + ui, so its extremes are
+     * there (at t = ui also the value just before, s(ui) - 0, as s jumps at 0). */
+    double main_cursor(double ui) const {
+        double best = 0;
+        auto take = [&best](double v) {
+            if (std::fabs(v) > std::fabs(best)) best = v;
+        };
+        take((*this)(ui));
+        for (size_t i = 0; i < s_.size(); ++i) {
+            const double t = static_cast<double>(i) * si_;
+            take((*this)(t) - (*this)(t - ui));
+            take((*this)(t + ui) - (*this)(t));
+        }
+        return best;
+    }
+    double end_time() const { return static_cast<double>(s_.size() - 1) * si_; }
+
+  private:
+    std::vector<double> s_;
+    double si_;
+};
+
+}  // namespace
+
 void AmiRx::init(double *impulse, long row_size, long aggressors, double sample_interval,
                  double bit_time, const char *params_in) {
     ready = false;
@@ -799,6 +847,25 @@ void AmiRx::init(double *impulse, long row_size, long aggressors, double sample_
             if (!std::isfinite(impulse[r * row_size + i]))
                 throw std::runtime_error("impulse_matrix row " + std::to_string(r) + " sample " +
                                          std::to_string(i) + " is not finite");
+    // a channel that carries no bit (kMinMainCursor, rafter_rx.h): refused before anything is
+    // written (the aggressor rows may be zero: no crosstalk)
+    {
+        const std::string kRefused = "AMI_Init returns 0, the IBIS-AMI error code";
+        bool zeros = true;
+        for (long i = 0; i < row_size && zeros; ++i) zeros = impulse[i] == 0.0;
+        if (zeros)
+            throw std::runtime_error("impulse_matrix row 0 has no energy: all its " +
+                                     std::to_string(row_size) + " samples are 0 (no channel); " +
+                                     kRefused);
+        const double mc = StepResponse(impulse, static_cast<size_t>(row_size), sample_interval)
+                              .main_cursor(bit_time);
+        if (!(std::fabs(mc) >= kMinMainCursor))
+            throw std::runtime_error(
+                "impulse_matrix row 0 has no energy: the main cursor of its one-UI pulse is " +
+                fmt(mc) + " V a volt of transmitter swing, below " + fmt(kMinMainCursor) +
+                " (under 1 uV at the pad for a 1 V transmitter, a thousandth of the receiver's"
+                " noise: no eye at any error rate); " + kRefused);
+    }
     p_ = Params::from_ami_string(params_in);
     if (!(sample_interval >= p_.ts / kMaxResample && sample_interval <= p_.ts * kMaxResample))
         throw std::runtime_error("sample_interval " + fmt(sample_interval) + " s is not within " +
@@ -817,30 +884,22 @@ void AmiRx::init(double *impulse, long row_size, long aggressors, double sample_
         std::copy(out.begin(), out.end(), row);
     }
 
+    // the polarity of Init's pulse (channel and receiver): a negative main cursor is a channel
+    // that inverts (P and N swapped on the board), whose decisions come out inverted; the phase
+    // is searched on the pulse times the polarity, so it is the plain channel's phase
+    const StepResponse step(out.data(), out.size(), si_);
+    const double main_out = step.main_cursor(ui_);
+    const double pol = main_out < 0 ? -1.0 : 1.0;
     std::string how;
     if (p_.phase >= 0) {
         phase_ = std::fmod(p_.phase, ui_);
         how = "as given";
     } else {
-        // best phase of Init's output: pulse p(t) = s(t) - s(t - UI) of the step response s;
-        // at each phase (a quarter sample apart) the cursors p(phase + k UI), the main one the
-        // largest; eye = main - sum |others| (the worst case of the linear channel)
-        const size_t n = out.size();
-        std::vector<double> s(n);
-        double acc = 0;
-        for (size_t i = 0; i < n; ++i) {
-            acc += out[i] * si_;
-            s[i] = acc;
-        }
-        auto step = [&](double t) {
-            double x = t / si_;
-            if (x < 0) return 0.0;
-            size_t i = static_cast<size_t>(std::floor(x));
-            if (i + 1 >= n) return s[n - 1];
-            double f = x - static_cast<double>(i);
-            return s[i] * (1 - f) + s[i + 1] * f;
-        };
-        const double tend = static_cast<double>(n - 1) * si_;
+        // best phase of Init's output: pulse p(t) = s(t) - s(t - UI) of the step response s,
+        // times the polarity; at each phase (a quarter sample apart) the cursors
+        // p(phase + k UI), the main one the largest; eye = main - sum |others| (the worst case
+        // of the linear channel)
+        const double tend = step.end_time();
         // phases a quarter sample apart, and at least 128 a UI (UI/128 = 0.65 ps at 12 GBd), so
         // that a coarse simulator interval (UI/16) does not coarsen the phase
         const int nph = std::max(128, static_cast<int>(std::ceil(4.0 * ui_ / si_)));
@@ -850,7 +909,7 @@ void AmiRx::init(double *impulse, long row_size, long aggressors, double sample_
             const double ph = ui_ * q / nph;
             double cmax = -std::numeric_limits<double>::infinity(), sabs = 0;
             for (double t = ph; t <= tend; t += ui_) {
-                double c = step(t) - step(t - ui_);
+                const double c = pol * (step(t) - step(t - ui_));
                 sabs += std::fabs(c);
                 cmax = std::max(cmax, c);
             }
@@ -896,7 +955,8 @@ void AmiRx::init(double *impulse, long row_size, long aggressors, double sample_
     for (double v : p_.buf_ir) g_buf += v;
     const double g0 = fe_.curve().slope0();
     std::ostringstream o;
-    o << "(rafter_rx (dc_gain " << fmt(g_ctle * g0 * g_buf) << ")(phase " << fmt(phase_) << "))";
+    o << "(rafter_rx (dc_gain " << fmt(g_ctle * g0 * g_buf) << ")(phase " << fmt(phase_)
+      << ")(polarity " << (pol < 0 ? -1 : 1) << "))";
     params_out = o.str();
     // room for GetWave's counts, so that GetWave writes them in place: a reader that still
     // holds Init's pointer (pyibis-ami reads it lazily) reads them, never freed memory
@@ -914,6 +974,10 @@ void AmiRx::init(double *impulse, long row_size, long aggressors, double sample_
       << "; decision input noise " << fmt(p_.noise_in) << " V rms, jitter " << fmt(p_.jitter_ui)
       << " UI rms; " << aggressors
       << " aggressor row(s) filtered as row 0";
+    if (pol < 0)
+        m << "; NEGATED IMPULSE: the main cursor of Init's pulse is negative (" << fmt(main_out)
+          << " V a volt), P and N swapped: GetWave's decisions are the inverted bits; the"
+             " decision phase was searched on the negated pulse, as for the plain channel";
     msg = m.str();
     ready = true;
 }

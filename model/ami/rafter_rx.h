@@ -27,6 +27,18 @@ constexpr double kMaxSamplesPerUi = 1e5;        // AMI_Init: bit_time / sample_i
 constexpr long kMaxSampleSpb = 1024;            // sample API: UI / ts
 constexpr long kMaxPulse = 1L << 20;            // sample API: the pulse's length at ts
 
+/* AMI_Init refuses a channel that carries no bit: impulse_matrix row 0 all zeros, or the main
+ * cursor of its one-UI pulse (the pulse's value of largest magnitude, V at the pad a volt of
+ * transmitter swing) below this. At 1e-6, a transmitter of 1 V (more than the bench's 800 mVppd)
+ * puts under 1 uV at the pad at the decision instant, a thousandth of the 1 mV rms noise of the
+ * specification's error-rate row and far below the receiver's own noise (the .ami's Rx_Noise,
+ * millivolts at the buffer output): no eye at any error rate, whatever the transmitter. Such a
+ * matrix is a wrong one (zeros, a unit or scale slip), which the model says rather than
+ * return an impulse of nothing and a phase picked from rounding noise. The bench channels of
+ * the fits (tests/cases/model/channel_{tt,ss,ff}.txt, 16 dB at 6 GHz) are above 1e4 times the
+ * bound (tests/test_ami_bad_input.py holds them there). */
+constexpr double kMinMainCursor = 1e-6;
+
 /* PRBS7 of bench/prbs.py: x^7 + x^6 + 1, register seeded 0x7F; each step shifts in
  * new = r[6] ^ r[5] at the bottom and outputs it. Returns one period (127 bits, 0/1). */
 std::vector<int> prbs7_period(unsigned seed = 0x7F);
