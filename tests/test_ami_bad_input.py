@@ -19,6 +19,7 @@ library's four objects, then its link, beside the driver's compile at -O0), the 
 case 2.4 s, the Python run 2.2 s, and each other case 0.03 to 0.2 s.
 """
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -26,6 +27,7 @@ import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -313,6 +315,13 @@ def built(tmp_path_factory):
                              text=True, check=True).stdout.strip()
     assert os.path.isabs(libasan) and os.path.isfile(libasan), \
         f"g++ has no libasan.so ({libasan!r}): the sanitizer tests can't run"
+    # the C++ library, loaded beside libasan before Python starts, so that ASan's interceptor
+    # of __cxa_throw finds the real one (a C++ exception thrown in the model, loaded later by
+    # ctypes, otherwise stops ASan: "CHECK failed: ... real___cxa_throw")
+    libstdcxx = subprocess.run([gxx, "-print-file-name=libstdc++.so"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    assert os.path.isabs(libstdcxx) and os.path.isfile(libstdcxx), \
+        f"g++ has no libstdc++.so ({libstdcxx!r}): the sanitizer tests can't run"
     out = tmp_path_factory.mktemp("ami_asan")
     lib_cmd = [make, "--no-print-directory", "-C", str(AMI_DIR), "asan", f"OUT={out}"]
     obj = out / "ami_bad_input.o"
@@ -337,7 +346,8 @@ def built(tmp_path_factory):
     assert not cfg.ami_parsing_errors
     good = out / "good_params.txt"
     good.write_text(ami_params_string(dict(cfg.input_ami_params)))
-    return {"exe": exe, "so": so, "libasan": libasan, "good": good, "out": out}
+    return {"exe": exe, "so": so, "libasan": libasan, "libstdcxx": libstdcxx, "good": good,
+            "out": out}
 
 
 def _san_env(**extra):
@@ -430,3 +440,285 @@ def test_pyibisami_double_close_after_failed_reinitialise_under_asan(built, tmp_
     assert "RAFTER receiver model" in r.stdout, r.stdout
     assert "survived" in r.stdout, r.stdout
 
+
+
+# ---------------------------------------------------------------------------------------------
+# A channel with no energy, and a negated one (AMI_Init through ctypes under the sanitizers)
+# ---------------------------------------------------------------------------------------------
+# The bound of model/ami/README.md ("A channel with no energy"): AMI_Init refuses impulse_matrix
+# row 0 when all its samples are 0 or the main cursor of its one-UI pulse is below 1e-6 V a
+# volt of transmitter swing (under 1 uV at the pad for a 1 V transmitter: no eye at any error
+# rate). A negated channel (P and N swapped) is a channel: it is accepted, named, and decided at
+# the plain channel's phase, and the receiver then decides the inverted bits.
+MIN_MAIN_CURSOR = 1e-6
+DELAY = 11          # samples: the synthetic channel delayed so that its best phase is not 0
+CORNER_AMI = ROOT / "tests" / "cases" / "model" / "rafter_rx_{}.ami"
+CORNER_PULSE = ROOT / "tests" / "cases" / "model" / "channel_{}.txt"
+ENERGY_BITS = 400
+
+
+def main_cursor_ref(h, si, n):
+    """The main cursor of the one-UI pulse of an impulse h (V/s at si, n samples a UI): the
+    pulse p = s(t) - s(t - UI) of the step response s = si cumsum(h) (held after the last
+    sample), its value of largest magnitude with its sign."""
+    s = np.concatenate([np.cumsum(np.asarray(h, float) * si), np.full(n, np.sum(h) * si)])
+    p = s - np.concatenate([np.zeros(n), s[:-n]])
+    return float(p[np.argmax(np.abs(p))])
+
+
+def best_phase_ref(out, si, ui, nph=128):
+    """The decision phase that maximises the linear eye of the pulse of Init's output (main
+    cursor - sum of |other cursors|), on the model's grid of 128 phases a UI."""
+    s = np.cumsum(np.asarray(out) * si)
+    tgrid = np.arange(len(s)) * si
+    step = lambda t: np.where(t < 0, 0.0, np.interp(t, tgrid, s))
+    eyes = []
+    for q in range(nph):
+        t = q * ui / nph + ui * np.arange(int((tgrid[-1] - q * ui / nph) / ui) + 1)
+        c = step(t) - step(t - ui)
+        eyes.append(2 * c.max() - np.abs(c).sum())
+    return int(np.argmax(eyes)) * ui / nph
+
+
+def _params_string(ami_path):
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    from pyibisami.ami.model import ami_params_string
+    cfg = AMIParamConfigurator(Path(ami_path).read_text())
+    assert not cfg.ami_parsing_errors
+    return ami_params_string(dict(cfg.input_ami_params))
+
+
+ENERGY_SCRIPT = textwrap.dedent("""
+    import ctypes, json, sys
+    import numpy as np
+    so, folder = sys.argv[1], sys.argv[2]
+    cases = json.load(open(folder + "/cases.json"))
+    data = np.load(folder + "/in.npz")
+    lib = ctypes.CDLL(so)
+    dp = ctypes.POINTER(ctypes.c_double)
+    init, getwave, close = lib.AMI_Init, lib.AMI_GetWave, lib.AMI_Close
+    init.restype = getwave.restype = close.restype = ctypes.c_long
+    init.argtypes = [dp, ctypes.c_long, ctypes.c_long, ctypes.c_double, ctypes.c_double,
+                     ctypes.c_char_p, ctypes.POINTER(ctypes.c_char_p),
+                     ctypes.POINTER(ctypes.c_void_p), ctypes.POINTER(ctypes.c_char_p)]
+    getwave.argtypes = [dp, ctypes.c_long, dp, ctypes.POINTER(ctypes.c_char_p), ctypes.c_void_p]
+    close.argtypes = [ctypes.c_void_p]
+    res, arrays = {}, {}
+    for name, c in cases.items():
+        m = np.array(data[name + "_impulse"], dtype=float)
+        before = m.copy()
+        pout, msg, hdl = ctypes.c_char_p(), ctypes.c_char_p(), ctypes.c_void_p()
+        rc = init(m.ctypes.data_as(dp), c["row"], c["aggressors"], c["si"], c["ui"],
+                  c["params"].encode(), ctypes.byref(pout), ctypes.byref(hdl), ctypes.byref(msg))
+        r = {"rc": rc, "msg": (msg.value or b"").decode(), "params_out": (pout.value or b"").decode(),
+             "unchanged": bool(np.array_equal(m, before, equal_nan=True))}
+        arrays[name + "_out"] = m
+        if name + "_wave" in data.files:
+            w = np.array(data[name + "_wave"], dtype=float)
+            ct = np.full(len(w) // 32 + 8, np.nan)
+            wp = ctypes.c_char_p()
+            r["getwave"] = getwave(w.ctypes.data_as(dp), len(w), ct.ctypes.data_as(dp),
+                                   ctypes.byref(wp), hdl)
+            r["getwave_params_out"] = (wp.value or b"").decode()
+            arrays[name + "_wave_out"] = w
+            arrays[name + "_clocks"] = ct
+        r["close"] = close(hdl)
+        res[name] = r
+    np.savez(folder + "/out.npz", **arrays)
+    json.dump(res, open(folder + "/out.json", "w"))
+    print("done", len(res))
+""")
+
+
+@pytest.fixture(scope="module")
+def energy(built, tmp_path_factory):
+    """Every case of this section through AMI_Init (and, for the plain and the negated channel,
+    AMI_GetWave over a PRBS7 pad wave) in one Python process on the sanitized library."""
+    sys.path.insert(0, str(ROOT / "model"))
+    sys.path.insert(0, str(ROOT / "bench"))
+    import ami_run
+    import prbs
+    folder = tmp_path_factory.mktemp("ami_energy")
+    good = built["good"].read_text()
+    ts_p, ui, pulse = ami_run.read_pulse(PULSE)
+    assert ts_p == pytest.approx(SI, rel=1e-12) and ui == pytest.approx(UI, rel=1e-12)
+    pulse = np.concatenate([np.zeros(DELAY), pulse])
+    plain = np.pad(ami_run.impulse_from_pulse(pulse, ts_p, ui, SI), (0, 512))
+    mc = main_cursor_ref(plain, SI, 32)
+    bits = prbs.prbs7(ENERGY_BITS)
+    wave = ami_run.pad_wave(pulse, ts_p, ui, bits, SI)
+    cases, inputs = {}, {}
+
+    def case(name, impulse, params=good, aggressors=0, row=None, wave_in=None):
+        impulse = np.asarray(impulse, dtype=float)
+        cases[name] = {"row": row or len(impulse) // (aggressors + 1), "aggressors": aggressors,
+                       "si": SI, "ui": UI, "params": params}
+        inputs[name + "_impulse"] = impulse
+        if wave_in is not None:
+            inputs[name + "_wave"] = wave_in
+
+    case("plain", plain, wave_in=wave)
+    case("negated", -plain, wave_in=-wave)
+    case("zeros", np.zeros_like(plain))
+    case("zeros_row_1", np.zeros(1))
+    case("scale_1e-30", plain * 1e-30)
+    case("just_below", plain * (0.99 * MIN_MAIN_CURSOR / mc))
+    case("just_above", plain * (1.01 * MIN_MAIN_CURSOR / mc))
+    case("zero_aggressor_rows", np.concatenate([plain, np.zeros(2 * len(plain))]), aggressors=2)
+    case("zero_row_0_with_aggressors", np.concatenate([np.zeros_like(plain), plain]), aggressors=1)
+    nan = plain.copy()
+    nan[40] = np.nan
+    case("nan_sample", nan)
+    inf = plain.copy()
+    inf[40] = -np.inf
+    case("inf_sample", inf)
+    for corner in ("tt", "ss", "ff"):
+        tsc, uic, pc = ami_run.read_pulse(CORNER_PULSE.with_name(f"channel_{corner}.txt"))
+        hc = np.pad(ami_run.impulse_from_pulse(pc, tsc, uic, SI), (0, 1024))
+        case(f"bench_{corner}", hc, params=_params_string(str(CORNER_AMI).format(corner)))
+        case(f"bench_{corner}_negated", -hc, params=_params_string(str(CORNER_AMI).format(corner)))
+    import json
+    (folder / "cases.json").write_text(json.dumps(cases))
+    np.savez(folder / "in.npz", **inputs)
+    supp = folder / "lsan_python.supp"
+    supp.write_text("".join(f"leak:{f}\n" for f in PY_SUPPRESSIONS))
+    env = _san_env(LD_PRELOAD=f"{built['libasan']}:{built['libstdcxx']}", PYTHONMALLOC="malloc",
+                   LSAN_OPTIONS=f"suppressions={supp}:print_suppressions=0")
+    r = subprocess.run([sys.executable, "-c", ENERGY_SCRIPT, str(built["so"]), str(folder)],
+                       capture_output=True, text=True, env=env, timeout=300, cwd=folder)
+    assert not _reports(r.stderr), f"sanitizer report:\n{r.stderr[-6000:]}"
+    assert r.returncode == 0, f"exit {r.returncode}:\n{r.stderr[-6000:]}"
+    assert r.stdout.split() == ["done", str(len(cases))], r.stdout
+    res = json.loads((folder / "out.json").read_text())
+    out = np.load(folder / "out.npz")
+    for name in res:
+        res[name]["out"] = out[name + "_out"]
+        res[name]["impulse"] = inputs[name + "_impulse"]
+        if name + "_wave_out" in out.files:
+            res[name]["wave_out"] = out[name + "_wave_out"]
+            ct = out[name + "_clocks"]
+            res[name]["clocks"] = ct[:int(np.nonzero(ct == -1.0)[0][0])]
+    res["_main_cursor"] = mc
+    return res
+
+
+def _refused(r, *why):
+    """AMI_Init refused: 0, IBIS-AMI's failure code, the reason in msg and params_out, the
+    impulse as given (nothing written), a handle that closes."""
+    assert r["rc"] == 0, r["msg"]
+    for w in ("RAFTER AMI_Init failed: ",) + why:
+        assert w in r["msg"], r["msg"]
+    for w in ('(rafter_rx (error "',) + why:
+        assert w in r["params_out"], r["params_out"]
+    assert r["unchanged"], "a refused AMI_Init wrote into the impulse matrix"
+    assert r["close"] == 1
+
+
+def _phase(r):
+    return float(re.search(r"\(phase ([-0-9.e+]+)\)", r["params_out"]).group(1))
+
+
+def test_header_bound_is_the_stated_one():
+    text = (AMI_DIR / "rafter_rx.h").read_text()
+    m = re.search(r"constexpr double kMinMainCursor = ([0-9.e+-]+);", text)
+    assert m and float(m.group(1)) == MIN_MAIN_CURSOR
+
+
+def test_init_refuses_an_all_zero_channel(energy):
+    """A matrix of zeros is no channel: no bit reaches the pad, so there is no eye and no
+    phase to find (the model before this took it and put its decisions at 0 ps)."""
+    n = len(energy["zeros"]["impulse"])
+    _refused(energy["zeros"], f"impulse_matrix row 0 has no energy: all its {n} samples are 0",
+             "AMI_Init returns 0, the IBIS-AMI error code")
+    _refused(energy["zeros_row_1"], "all its 1 samples are 0")
+    # crosstalk rows do not make a channel of row 0
+    _refused(energy["zero_row_0_with_aggressors"], "impulse_matrix row 0 has no energy")
+
+
+def test_init_refuses_a_channel_scaled_by_1e_30(energy):
+    """1e-30 of a real channel puts 1e-31 V at the pad for a 1 V transmitter: refused, with
+    the main cursor that the model found (the numpy pulse of the same impulse) and the bound."""
+    r = energy["scale_1e-30"]
+    _refused(r, "has no energy: the main cursor of its one-UI pulse is ", "below 1e-06",
+             "AMI_Init returns 0, the IBIS-AMI error code")
+    got = float(re.search(r"one-UI pulse is ([-0-9.e+]+) V", r["msg"]).group(1))
+    assert got == pytest.approx(main_cursor_ref(r["impulse"], SI, 32), rel=1e-5)
+    assert got == pytest.approx(1e-30 * energy["_main_cursor"], rel=1e-5)
+
+
+def test_init_bound_just_below_and_just_above(energy):
+    """0.99 and 1.01 of the bound (the numpy main cursor of the scaled channel): the first
+    refused, the second a channel like the plain one, scaled: the same decision phase (a
+    linear eye scales, its best phase stays) and the plain output times the scale."""
+    mc = energy["_main_cursor"]
+    below, above, plain = energy["just_below"], energy["just_above"], energy["plain"]
+    assert main_cursor_ref(below["impulse"], SI, 32) == pytest.approx(0.99 * MIN_MAIN_CURSOR)
+    assert main_cursor_ref(above["impulse"], SI, 32) == pytest.approx(1.01 * MIN_MAIN_CURSOR)
+    _refused(below, "has no energy", "below 1e-06")
+    assert above["rc"] == 1, above["msg"]
+    assert _phase(above) == _phase(plain)
+    k = 1.01 * MIN_MAIN_CURSOR / mc
+    assert np.allclose(above["out"], k * plain["out"], rtol=1e-9, atol=1e-12 * k * np.abs(plain["out"]).max())
+    assert "(polarity 1)" in above["params_out"]
+
+
+def test_init_takes_zero_aggressor_rows(energy):
+    """No crosstalk is a valid matrix: zero aggressor rows with a real row 0 are accepted,
+    row 0 filtered as alone and the aggressor rows left 0."""
+    r, plain = energy["zero_aggressor_rows"], energy["plain"]
+    assert r["rc"] == 1, r["msg"]
+    n = len(plain["out"])
+    assert np.array_equal(r["out"][:n], plain["out"])
+    assert not np.any(r["out"][n:])
+    assert _phase(r) == _phase(plain)
+
+
+def test_init_refuses_a_nan_or_infinite_channel_sample(energy):
+    _refused(energy["nan_sample"], "impulse_matrix row 0 sample 40 is not finite")
+    _refused(energy["inf_sample"], "impulse_matrix row 0 sample 40 is not finite")
+
+
+def test_negated_channel_is_named_and_decided_at_the_plain_phase(energy):
+    """P and N swapped on the board: the channel's pulse has a negative main cursor. AMI_Init
+    says so (msg, polarity -1 in params_out), returns the plain impulse negated, and decides
+    at the plain channel's phase, which is the best of the plain pulse's linear eye (not 0 ps:
+    the channel is delayed by 11 samples). The receiver then decides the inverted bits: the
+    GetWave output is the plain one negated (the synthetic buffer curve is odd) at the same
+    clock times, and its PRBS7 checker, which locks with no error on the plain channel, never
+    locks on the inverted PRBS7 (each bit is the inverse of the x^7 + x^6 + 1 prediction)."""
+    import ami_run
+    plain, neg = energy["plain"], energy["negated"]
+    assert plain["rc"] == 1 and neg["rc"] == 1, neg["msg"]
+    assert energy["_main_cursor"] > 0 > main_cursor_ref(neg["impulse"], SI, 32)
+    assert "NEGATED IMPULSE" not in plain["msg"] and "(polarity 1)" in plain["params_out"]
+    assert "NEGATED IMPULSE: the main cursor of Init's pulse is negative" in neg["msg"]
+    assert "P and N swapped" in neg["msg"]
+    assert "(polarity -1)" in neg["params_out"]
+    assert np.array_equal(neg["out"], -plain["out"])
+    best = best_phase_ref(plain["out"], SI, UI)
+    assert best > 0
+    assert _phase(plain) == pytest.approx(best, abs=1e-17 + 1e-5 * UI)
+    assert _phase(neg) == _phase(plain)
+    assert plain["getwave"] == 1 and neg["getwave"] == 1
+    assert np.allclose(neg["wave_out"], -plain["wave_out"], rtol=0, atol=1e-12)
+    assert np.array_equal(neg["clocks"], plain["clocks"])
+    assert len(plain["clocks"]) >= ENERGY_BITS - 2
+    dec = (plain["clocks"] + UI / 2) % UI
+    assert np.allclose(np.minimum(np.abs(dec - best), UI - np.abs(dec - best)), 0, atol=1e-15)
+    cp = ami_run.checker_counts(plain["getwave_params_out"])
+    cn = ami_run.checker_counts(neg["getwave_params_out"])
+    assert cp["locked"] == 1 and cp["errors"] == 0 and cp["bits"] > ENERGY_BITS / 2, cp
+    assert cn["locked"] == 0 and cn["bits"] == 0 and cn["decisions"] == cp["decisions"], cn
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_bench_channels_are_far_above_the_bound(energy, corner):
+    """The bound refuses no channel a receiver can use: the bench channels of the fits (16 dB
+    at 6 GHz) have main cursors above 1e4 times it, and each corner's model takes its channel,
+    and the channel negated at the same phase."""
+    r, rn = energy[f"bench_{corner}"], energy[f"bench_{corner}_negated"]
+    assert main_cursor_ref(r["impulse"], SI, 32) > 1e4 * MIN_MAIN_CURSOR
+    assert r["rc"] == 1 and rn["rc"] == 1, (r["msg"], rn["msg"])
+    assert "(polarity 1)" in r["params_out"] and "(polarity -1)" in rn["params_out"]
+    assert _phase(rn) == _phase(r)
+    assert np.array_equal(rn["out"], -r["out"])

@@ -406,7 +406,7 @@ def test_init_filters_aggressor_rows_as_row_0(so, params):
     assert n_max == 8
     assert f"(Max_Init_Aggressors (Usage Info) (Type Integer) (Value {n_max})" in \
         (ROOT / "ibis" / "rafter.ami").read_text()
-    big = rng.normal(size=(n_max + 2) * row)
+    big = rng.normal(size=(n_max + 2) * row) * 1e10   # V/s: a channel with energy (as mat)
     assert _init_raw(so, big.copy(), row, n_max, s)[0] == 1
     ok, msg = _init_raw(so, big.copy(), row, n_max + 1, s)
     assert ok == 0 and "Max_Init_Aggressors 8" in msg, msg
@@ -1089,8 +1089,9 @@ def test_table_names_are_what_the_model_reads(so, params):
 def test_clock_times_and_eye_do_not_follow_the_sample_interval(so):
     """tt fit with its channel at UI/16, UI/32 and UI/64: the decision (clock) times within
     0.5 ps of UI/32's, the eye of GetWave's output (ami_run.model_eye) within 1 mV and its best
-    delay within 0.5 ps, Init's phase and the 50 % point of Init's pulse within 0.5 ps (before
-    the resampling's fix: GetWave's eye delay 2.5 ps, Init's edge 1.37 ps early at UI/16)."""
+    delay within 0.5 ps, Init's phase and the 50 % point of Init's pulse within 0.5 ps (the
+    earlier resampling put each filter si/2 - ts/2 early: 1.3 ps a filter at UI/16, by that
+    formula; model/ami/README.md). Prints each interval's figures (pytest -s)."""
     import ami_run
     import prbs
     ami = ROOT / "tests" / "cases" / "model" / "rafter_rx_tt.ami"
@@ -1112,6 +1113,10 @@ def test_clock_times_and_eye_do_not_follow_the_sample_interval(so):
         edge = tt[i - 1] + (half - pl[i - 1]) / (pl[i] - pl[i - 1]) * si
         res[n] = (r["decisions"][:500], eye, delay, ph, edge)
     d0, e0, t0, p0, g0 = res[32]
+    for n in (16, 32, 64):
+        print(f"UI/{n}: decision phase {res[n][3]:.3f} ps, GetWave's eye {1e3 * res[n][1]:.2f} mV"
+              f" at delay {1e12 * res[n][2]:.1f} ps, Init's 50 % point {1e12 * (res[n][4] - g0):+.3f}"
+              " ps against UI/32's")
     for n in (16, 64):
         d, e, t, p, g = res[n]
         assert abs(g - g0) <= 0.5e-12, (n, g, g0)
