@@ -268,7 +268,7 @@ def code_ref(c):
 
 
 def binary_ref(c):
-    """The binary encoder that therm2bin was before issue 14 (b2 = t4, b1 = t2 m4 + t6,
+    """The binary encoder that therm2bin was before its Gray code (b2 = t4, b1 = t2 m4 + t6,
     b0 = t1 m2 + t3 m4 + t5 m6 + t7), for the single-bubble tolerance it keeps."""
     t, m = _cleanup(c)
     return (4 * t[4] + 2 * ((t[2] & m[4]) | t[6])

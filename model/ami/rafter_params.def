@@ -63,7 +63,7 @@ RAFTER_PARAM(buf_ir, String, In, Array, 2, 0, -100, 100,
  * to 0.91): above 1.5 or below 0.1 is no working track-and-hold. */
 RAFTER_PARAM(th_gain, Float, In, Scalar, 1, 1, 0.1, 1.5,
              "held value / buffer output at the hold instant (kick-back and charge sharing)")
-/* thr: differences of two ladder taps, within +-vdd. Since issue 20 model/fit.py writes each as
+/* thr: differences of two ladder taps, within +-vdd. model/fit.py writes each as
  * the comparator weighs it: fit_live's switching point at code 16 with the ladder live less
  * fit_comp's with it in calibration (bench/fit_decks.py). The description below is written into
  * every .ami, ibis/rafter.ami too (ibis/generate.py takes it from this table): it changes with
