@@ -14,9 +14,14 @@ malloc so that LeakSanitizer sees Python's pointers). Python 3.11 itself leaves 
 allocated at exit; the suppressions below name only Python's allocators, which the model never
 calls, so a leak of the model is still reported.
 
-Cost, as run on this machine: 110 tests in 37 s wall, of which the build 22 s (two jobs: the
-library's four objects, then its link, beside the driver's compile at -O0), the million-sample
-case 2.4 s, the Python run 2.2 s, and each other case 0.03 to 0.2 s.
+The cases of a channel with no energy and of a negated one (below the driver's table) run
+through ctypes in one Python process on the same library, with the C++ library preloaded too.
+
+Cost, measured at f1c28a8 with `pytest --durations=0 tests/test_ami_bad_input.py
+tests/test_ami_model.py` under `taskset -c 5` (one core): this file's 146 tests, of which the
+build 36.5 s (two jobs on the one core: the library's four objects, then its link, beside the
+driver's compile at -O0), the million-sample case 2.6 s, the pyibis-ami run 2.2 s, the Python
+process of the no-energy and negated cases 1.8 s, and each other case 0.03 to 0.2 s.
 """
 import os
 import re

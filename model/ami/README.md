@@ -325,10 +325,12 @@ sample_interval beyond 1000 times ts errors (the model before them returned 1).
     python model/ami_run.py speed --out build/ami --ami tests/cases/ami/synthetic_rx.ami \
         --pulse tests/cases/ami/synthetic_pulse.txt
 
-On this machine (8 cores shared with other jobs), with the synthetic parameter set (96 + 64
-filter taps), it printed 4.45e5 words a second for the sample API (`rafter_ls_taps` over 10^6
-words, the loop in C) and 2.1e6 samples a second for AMI_GetWave (128,000 samples: 4,000 bits at
-UI/32). GetWave's cost grows with the filter taps: a scratch copy of the .ami with the filters
-padded to 1024 + 256 taps (not kept) ran 3.5e5 samples a second. `perf` on a scratch C++ loop
-over `rafter_next_word` (5.9e5 words a second, not kept) put about 60 % of a word's time in
-the normal draws.
+Measured at f1c28a8 with that command (`--out` a run folder) under `taskset -c 5` on an AMD
+EPYC host shared with other jobs, twice: with the synthetic parameter set (96 + 64 filter taps)
+it printed 8.4e5 words a second for the sample API (`rafter_ls_taps` over 10^6 words, the loop
+in C; 1.14 and 1.20 CPU s) and 5.9e6 and 4.6e6 samples a second for AMI_GetWave (128,000
+samples: 4,000 bits at UI/32, 0.02 to 0.03 CPU s, so a coarse figure). GetWave's cost grows with
+the filter taps: the same `speed()` (model/ami_run.py) on a copy of the .ami with ctle_ir
+zero-padded to 1024 taps and buf_ir to 256 (`set_leaves`; zeros change no output) gave 6.6e5
+and 6.8e5 samples a second, the same run. A profile of a C++ loop over `rafter_next_word` (not
+kept, not rerun) put most of a word's time in the normal draws.
