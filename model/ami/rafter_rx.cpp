@@ -850,13 +850,13 @@ void AmiRx::init(double *impulse, long row_size, long aggressors, double sample_
     // a channel that carries no bit (kMinMainCursor, rafter_rx.h): refused before anything is
     // written (the aggressor rows may be zero: no crosstalk)
     {
-        const std::string kRefused = "AMI_Init returns 0, the IBIS-AMI error code";
+        const std::string refused = "AMI_Init returns 0, the IBIS-AMI error code";
         bool zeros = true;
         for (long i = 0; i < row_size && zeros; ++i) zeros = impulse[i] == 0.0;
         if (zeros)
             throw std::runtime_error("impulse_matrix row 0 has no energy: all its " +
                                      std::to_string(row_size) + " samples are 0 (no channel); " +
-                                     kRefused);
+                                     refused);
         const double mc = StepResponse(impulse, static_cast<size_t>(row_size), sample_interval)
                               .main_cursor(bit_time);
         if (!(std::fabs(mc) >= kMinMainCursor))
@@ -864,7 +864,7 @@ void AmiRx::init(double *impulse, long row_size, long aggressors, double sample_
                 "impulse_matrix row 0 has no energy: the main cursor of its one-UI pulse is " +
                 fmt(mc) + " V a volt of transmitter swing, below " + fmt(kMinMainCursor) +
                 " (under 1 uV at the pad for a 1 V transmitter, a thousandth of the receiver's"
-                " noise: no eye at any error rate); " + kRefused);
+                " noise: no eye at any error rate); " + refused);
     }
     p_ = Params::from_ami_string(params_in);
     if (!(sample_interval >= p_.ts / kMaxResample && sample_interval <= p_.ts * kMaxResample))
