@@ -993,10 +993,17 @@ samples and closed or unknown handles with 0 and a message, and take a wave of 1
 samples (equal to the same wave in chunks) and any positive row size; a second AMI_Close of a
 handle does nothing, and the objects of the last 8 closed handles are kept, because pyibis-ami
 reads a closed handle's message after its failed re-initialise. `tests/test_ami_bad_input.py`
-runs 137 such cases (the parameter refusals among them) and pyibis-ami's double close against the library built with
--fsanitize=address,undefined (LeakSanitizer on); in a run of that file alone while it was built
-(2026-12-19) 110 passed in 37 s, its build 20 s of that, and all passed in the CI run of
-f62e95b.
+runs such cases (the parameter refusals among them) and pyibis-ami's double close against the
+library built with -fsanitize=address,undefined (LeakSanitizer on). AMI_Init also refuses an
+impulse with no energy: row 0 all zeros, or a one-UI pulse whose main cursor (its largest
+magnitude, sign kept) is below 1e-6 V per volt of transmitter swing (model/ami/rafter_rx.h
+kMinMainCursor: even a 1 V transmitter then puts under 1 uV at the pad, a thousandth of the
+specification's 1 mV rms of input noise, so no eye is left at any error rate); it returns 0 and
+its message says "impulse_matrix row 0 has no energy" with the main cursor found. A negated
+impulse (P and N swapped on a board: the main cursor negative) is accepted, named in the message
+("NEGATED IMPULSE ... P and N swapped") and in AMI_parameters_out's `(polarity -1)` (a plain
+channel's `(polarity 1)`); its decision phase is found on the pulse times its polarity, so it
+equals the plain channel's, and GetWave decides the inverted bits as the receiver would.
 
 These seed-1 offsets are the lane's fourteen comparators only; the offset rows of the
 specification (seeds 1 to 8) are the mismatch bench's ([Flash banks and
