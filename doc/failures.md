@@ -566,8 +566,9 @@ signoff/rafter.toml blocks --corner C`), against the deck of 155322b.
   after a failed Init. Fixed in ca634f3.
 - **AMI_Init took a channel with no energy, and a negated one, without a word.** An impulse of all
   zeros, one of 1e-30 and one negated (P and N swapped on a board) were all accepted, the first two
-  with the decision phase silently at 0 ps. Cause: the phase search took the largest value of the
-  pulse at each phase, with no floor and no sign. Fix: row 0 is refused (0, "no energy" in the
+  with the decision phase silently at 0 ps. Cause: Init checked only that the samples were finite,
+  and its phase search (eye = main cursor less the others, the main cursor the pulse's largest
+  value) had no floor and no sign: with no channel every phase tied at 0. Fix: row 0 is refused (0, "no energy" in the
   message) when its pulse's main cursor is below 1e-6 V a volt of swing (model/ami/rafter_rx.h
   kMinMainCursor), and a negative main cursor is named in the message and in params_out's
   `(polarity -1)`, its phase searched on the pulse times its polarity, so it equals the plain
