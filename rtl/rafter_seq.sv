@@ -9,6 +9,12 @@
 // Time-outs, in words (750 MHz clocks): CAL per comparator (inside rafter_cal, TO_CAL),
 // ADAPT from its entry (TO_ADAPT), CHECK until lock (TO_LOCK); the CHECK count after lock
 // and IDLE have none (the first is CHECK_LEN words exactly, the second waits for software).
+// CAL: the calibration's start (cal_start_o) is registered, so rafter_cal takes it one word
+// clock after the sequencer entered CAL; in that first clock its done and fail outputs are
+// still those of the calibration before (a second training after TRAINED or FAIL with no
+// reset), and the sequencer does not read them there: it reads done and fail only from the
+// second clock of CAL on, when they belong to this start. (rafter_cal also keeps done and
+// fail to one-clock pulses through its clock enable; the sequencer does not rest on that.)
 // ADAPT: first a flush of settle_i + 5 words with the LMS off, so that no code of the
 // calibration (the trims' way to the codes, settle_i, then the DFE's and the LMS's own
 // pipeline) reaches an update; then the large LMS step for LMS_LARGE words, then the small
@@ -98,7 +104,7 @@ module rafter_seq (
   //            (words_q + 1)-th of the small step and one clock after the comparison, so the
   //            small step ends at the first block end with at least LMS_SMALL words in it
   //            (2048 with the reset value: the 8th block end; words_q >= LMS_SMALL made it
-  //            the 9th, 2304 words, found by the review of 7b7fae2)
+  //            the 9th, 2304 words, a fault found at 7b7fae2)
   //   low_q    the level below LEVEL_MIN
   //   conv_q   each tap within LMS_CONV of its snapshot, both in units of 1/64 code (their top
   //            12 bits; LMS_CONV's low 4 bits are not used): the differences in one clock
@@ -150,7 +156,11 @@ module rafter_seq (
           end
         end
         StCal: begin
-          if (cal_fail_i) begin
+          // cal_start_o is registered, so in the first clock of CAL rafter_cal has not yet
+          // taken its start: its done and fail are those of a calibration before (see below)
+          if (cal_start_q) begin
+            state_d = StCal;
+          end else if (cal_fail_i) begin
             state_d    = StFail;
             fail_now   = 1'b1;
             fail_cause = cause_e'(cal_cause_i);

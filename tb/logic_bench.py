@@ -161,7 +161,9 @@ def build(bdir, model_dir, jobs=2, rtl_dir=None, trace=False, design=None):
            "--top-module", "rafter_tb", "-Mdir", str(bdir / "obj"), "-o", "rafter_tb",
            f"-I{TB_INC.parent}"] + (["--trace"] if trace else [])
     if design:
-        cmd += ["--trace-underscore", "-Wno-fatal", "-Wno-lint", "-Wno-style"]
+        # RAFTER_NETLIST: tb/rafter_tb.sv's LMS probe reads rtl/rafter_lms.sv's ports, which a
+        # gate-level netlist does not keep
+        cmd += ["--trace-underscore", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-DRAFTER_NETLIST"]
     cmd += [str(f) for f in rtl] + [str(TB_SV), str(TB_DPI)] + [str(s) for s in srcs]
     # -O0 throughout (Verilator's OPT_FAST/OPT_SLOW/OPT_GLOBAL too): with Verilator 5.046 the
     # build took 43 s wall at -O2 and 15 s at -O0, and the runs of `checks` 1 s and 3 s
@@ -277,6 +279,144 @@ def dfe_mismatches(codes, dec, h1, h2):
     return n_cmp, bad
 
 
+# ------------------------------------------------------------------------------ LMS reference
+# rtl/rafter_lms.sv's arithmetic, bit for bit, written from its header: per sample
+#   e = 64 code - 224 - d t6(A) - d1 t6(h1) - d2 t6(h2)    (1/64 code, 14 bits)
+# with t6(tap) = floor(tap / 16 + 1/2) the tap (Q10) in Q6 rounded half up; per tap k the
+# update v = s0 (e0 + s0 s1 e1) (s_j = d[n_j - k] of sample j, the sum 15 bits, v 16) scaled to
+# the 28-bit accumulator (12 bits below the tap's LSB) as v 2^(16 - max(shift, 5)); held where
+# the tap (its top two bits 01 or 10: 16 codes or more, below -16) would move further out; the
+# accumulator in two halves of 14 bits, the low half's carry into the high half a word later.
+# Timing: the samples' codes are word_i[14], word_i[15] two clocked words before their
+# decisions dec_i[15:12], the taps and the shift of the clock that takes the decisions; an
+# update starts only from a word for which en_i was high in it and the two clocked words
+# before; it is held or not on the tap four clocks later and lands in the accumulators five
+# clocks later (six word clocks from the taps it read to the taps it moves). Every register
+# moves only in a clock of the LMS's gated clock (en_i, an update in flight, a tap write or
+# the reset); a tap write sets the tap with a zero low part, clears its pending carry and
+# cancels every update in flight. The reset: level 2.0 codes, h1 = h2 = 0.
+LMS_LEVEL_RESET = 2048
+
+
+def _wrap(x, bits):
+    """x as a two's complement number of the given width."""
+    x &= (1 << bits) - 1
+    return x - (1 << bits) if x >> (bits - 1) else x
+
+
+class LmsRef:
+    def __init__(self, taps):
+        self.hi = [(t & 0xFFFF) >> 2 for t in taps]        # index 0 level, 1 h1, 2 h2
+        self.lo = [((t & 3) << 12) for t in taps]
+        self.cy = [0, 0, 0]
+        self.inc = [0, 0, 0]
+        self.ena = self.enb = 0
+        self.en = [0] * 6                                   # en0 .. en5
+        self.cd0 = [0, 0]
+        self.cd1 = [0, 0]
+        self.stage = [None] * 4                             # S1a .. S3: (e0, e1, signs0, signs1, shift)
+        self.landed = False
+
+    def taps(self):
+        return [((self.hi[k] << 2) | (self.lo[k] >> 12)) & 0xFFFF for k in range(3)]
+
+    def reset(self):
+        self.__init__([LMS_LEVEL_RESET, 0, 0])
+
+    def step(self, rst, en, shift, wr, wdata, code14, code15, dec):
+        """One rising edge of the word clock with the inputs before it; returns the taps after."""
+        self.landed = False
+        if not rst:
+            self.reset()
+            return self.taps()
+        wrs = [(wr >> k) & 1 for k in range(3)]              # {wr_h2, wr_h1, wr_lvl}: bit 0 level
+        if not (en or self.ena or self.enb or any(self.en) or any(wrs)):
+            return self.taps()                               # the gated clock is off
+        tap = [_wrap(t, 16) for t in self.taps()]
+        t6 = [(t >> 4) + ((t >> 3) & 1) for t in tap]
+        # the update of S4 from S3 (its errors' record), held on this clock's tap
+        inc_d = [0, 0, 0]
+        s3 = self.stage[3]
+        if self.en[3] and s3 is not None:
+            e0, e1, g0, g1, sh = s3
+            for k in range(3):
+                sa, sb = (g0 >> (2 - k)) & 1, (g1 >> (2 - k)) & 1
+                v = e0 + e1 if sa == sb else e0 - e1
+                v = _wrap(v if sa else -v, 16)
+                v = v << (11 - (max(sh, 5) - 5))
+                top = (tap[k] >> 14) & 3
+                hold = (top == 1 and v >= 0) or (top == 2 and v < 0)
+                inc_d[k] = 0 if hold else v
+        # S5: the accumulators from the update of the clock before
+        hi_d, lo_d, cy_d = [0] * 3, [0] * 3, [0] * 3
+        for k in range(3):
+            u = self.inc[k] & ((1 << 27) - 1)
+            l = self.lo[k] + (u & 0x3FFF)
+            lo_d[k] = l & 0x3FFF
+            cy_d[k] = l >> 14
+            hi_d[k] = (self.hi[k] + _wrap(u >> 14, 13) + self.cy[k]) & 0x3FFF
+        self.landed = bool(self.en[4])
+        # S1a: the errors of this clock's samples (codes two clocked words back, the decisions
+        # now, the taps now); their value is only used under en0
+        signs = [dec & 7, (dec >> 1) & 7]                    # {d[n], d[n-1], d[n-2]} of 14, 15
+        errs = []
+        for j in range(2):
+            d, d1, d2 = (1 if signs[j] >> b & 1 else -1 for b in (2, 1, 0))
+            errs.append(_wrap(64 * self.cd1[j] - 224 - d * t6[0] - d1 * t6[1] - d2 * t6[2], 14))
+        new_stage = [(errs[0], errs[1], signs[0], signs[1], shift)] + self.stage[:3]
+        new_en = [int(en and self.ena and self.enb)] + self.en[:5]
+        self.enb, self.ena = self.ena, int(en)
+        self.cd1, self.cd0 = self.cd0, [code14, code15]
+        self.stage = new_stage
+        self.inc = inc_d
+        if any(wrs):
+            new_en[0:5] = [0] * 5
+            self.inc = [0, 0, 0]
+        self.en = new_en
+        for k in range(3):
+            if wrs[k]:
+                self.hi[k], self.lo[k], self.cy[k] = (wdata & 0xFFFF) >> 2, (wdata & 3) << 12, 0
+            else:
+                self.hi[k], self.lo[k], self.cy[k] = hi_d[k], lo_d[k], cy_d[k]
+        return self.taps()
+
+
+def read_lms_dump(path):
+    rows = []
+    for ln in Path(path).read_text().splitlines():
+        if ln.startswith("#") or not ln.strip():
+            continue
+        f = [int(x) for x in ln.split()]
+        if len(f) != 12:
+            raise BenchError(f"{path}: bad LMS probe line {ln!r}")
+        rows.append(f)
+    if len(rows) < 2:
+        raise BenchError(f"{path}: the LMS probe wrote {len(rows)} lines")
+    return rows
+
+
+def lms_reference(rows):
+    """The reference run over the probe's lines from the first one's taps (the LMS at rest with
+    a zero low part: the probe opens just after the reset). Returns per line (from the second
+    on) whether the RTL's taps equal the reference's, the lines at which an update landed, and
+    the lines at which en_i rose."""
+    w, rst, en, sh, wr, wd, c14, c15, dec, h1, h2, lvl = rows[0]
+    ref = LmsRef([lvl, h1, h2])
+    same, landed, rises = [True], [], []
+    prev_en = en
+    for i in range(len(rows) - 1):
+        w, rst, en, sh, wr, wd, c14, c15, dec = rows[i][:9]
+        if en and not prev_en:
+            rises.append(i)
+        prev_en = en
+        got = ref.step(rst, en, sh, wr, wd, c14, c15, dec)
+        nxt = rows[i + 1]
+        same.append(got == [nxt[11], nxt[9], nxt[10]])
+        if ref.landed:
+            landed.append(i + 1)
+    return same, landed, rises
+
+
 # ------------------------------------------------------------------------------ commands
 def cmd_train(a, exe):
     out = Path(a.out).resolve()
@@ -356,7 +496,8 @@ def corner_checks(ck, exe, out, ami, channel, corner, doc):
 def _corner_train(ck, exe, d, ami, channel, corner, doc):
     v = run_tb(exe, "train", ["mode=train", f"ami={ami}", f"channel={channel}", "seed=1",
                               f"trace={d / 'trace.txt'}", f"codes_out={d / 'codes.txt'}",
-                              "codes_lines=400"], d)
+                              "codes_lines=400", f"lms_dump={d / 'lms.txt'}",
+                              f"restarts={LMS_RESTARTS}"], d)
     st, cause = int(v["state"]), int(v["cause"])
     ck.check(f"{corner}.trained", st == 4 and v["trained_port"] == "1" and v["fail_port"] == "0",
              f"state {STATE.get(st)} cause {CAUSE.get(cause)}, trained_o {v['trained_port']}, "
@@ -408,7 +549,62 @@ def _corner_train(ck, exe, d, ami, channel, corner, doc):
     ck.check(f"{corner}.dfe_reference", n >= 16 * (mw - 8) and m == 0,
              f"{m} of {n} decisions differ from the spec's rule with the trained taps")
     trims_switch_check(ck, v, corner)
+    guarded(ck, f"{corner}.lms_reference", lms_checks, ck, d, v, corner, doc)
     return v
+
+
+# the LMS clock's stops and starts in TRAINED after the train scenario (tb/rafter_tb.sv train,
+# +restarts=): the first at the background shift 12, the others at shift 5
+LMS_RESTARTS = 4
+# an update lands in the taps this many word clocks after the first word with en_i high:
+# doc/registers.md's "first update from the third word on" (two words of the code delay line
+# refilled, the word itself the third) and rtl/rafter_lms.sv's six word clocks from the taps
+# an update reads to the taps it moves
+LMS_FIRST_LANDING = 2 + 6
+
+
+def lms_checks(ck, d, v, corner, doc):
+    """The LMS against its bit-exact reference (lms_reference) over the train scenario's probe:
+    every word clock of the training (reset to TRAINED) and of the clock's stops and starts in
+    TRAINED after it."""
+    rows = read_lms_dump(d / "lms.txt")
+    same, landed, rises = lms_reference(rows)
+    ws = [r[0] for r in rows]
+    t_end = int(v["trained_entered"])
+    n_train = sum(1 for w in ws if w <= t_end)
+    bad_train = [ws[i] for i in range(n_train) if not same[i]]
+    up_train = sum(1 for i in landed if ws[i] <= t_end)
+    adapt = int(v["check_entered"]) - int(v["adapt_entered"])
+    flush = doc["CAL_SETTLE"][2] + 5
+    ok = not bad_train and up_train >= adapt - flush - 16
+    ck.figures[f"lms_updates_{corner}"] = up_train
+    ck.check(f"{corner}.lms_reference", ok,
+             f"the LMS's taps equal the bit-exact reference's after every word clock of the "
+             f"training: {len(bad_train)} of {n_train} words differ"
+             + (f" (first at w {bad_train[0]})" if bad_train else "")
+             + f"; {up_train} updates landed (ADAPT {adapt} words less the flush of {flush}, "
+             f"less 16 at most)")
+    # the restarts in TRAINED: en_i's rises after the training
+    rest = [i for i in rises if ws[i] > t_end]
+    bad_rest = [ws[i] for i in range(n_train, len(rows)) if not same[i]]
+    offs = []
+    for i in rest:
+        nxt = [j for j in landed if j > i]
+        offs.append(nxt[0] - i if nxt else -1)
+    # each restart resumes from the taps the stop left: the taps are unchanged from the line
+    # of en_i's rise to the line before the first update lands
+    held = all(rows[i][9:12] == rows[i + off - 1][9:12] for i, off in zip(rest, offs) if off > 0)
+    moved = sum(1 for i in range(n_train + 1, len(rows)) if rows[i][9:12] != rows[i - 1][9:12])
+    ok = (not bad_rest and len(rest) == int(v["restarts"]) == LMS_RESTARTS
+          and all(o == LMS_FIRST_LANDING for o in offs) and held and v["restart_state"] == "4"
+          and moved > 0)
+    ck.check(f"{corner}.lms_restart", ok,
+             f"CTRL.bg_lms set {len(rest)} times in TRAINED (want {LMS_RESTARTS}; the gaps before the "
+             f"2nd to 4th 64, 2, 8 words): {len(bad_rest)} of {len(rows) - n_train} words differ from "
+             f"the reference" + (f" (first at w {bad_rest[0]})" if bad_rest else "")
+             + f"; the first update landed {offs} word clocks after en_i rose (want "
+             f"{LMS_FIRST_LANDING} each), the taps held until then: {held}; the taps changed in "
+             f"{moved} words; state {STATE.get(int(v['restart_state']))}")
 
 
 def _corner_replay(ck, exe, d, v, corner):
@@ -718,6 +914,27 @@ def once_checks(ck, exe, out, ami, channel, rst, doc):
                  f"retrained: {STATE.get(int(m['retrain_state']))} in {m['retrain_train_clocks']} word clocks")
     guarded(ck, "reset_mid_training", _reset_mid_training)
 
+    def _train_clocks_latch():
+        # TRAIN_CLOCKS through 65536 (tb/rafter_tb.sv trainlatch): every TRAIN_LO, TRAIN_HI pair
+        # is the bench's own word count at its snapshot less one offset, one pair's snapshot at
+        # 0xFFFF exactly, and TRAIN after TRAINED the count at trained_o's rise less the offset
+        w = run_tb(exe, "trainlatch", ["mode=trainlatch"], d)
+        off, fin, tw = int(w["latch_offset"]), int(w["latch_final"]), int(w["latch_trained_w"])
+        ok = (w["latch_state"] == "4" and w["latch_pair_errors"] == "0" and int(w["latch_pairs"]) > 1000
+              and int(w["latch_wraps"]) >= 1 and 0 <= off <= 4 and w["latch_aimed"] == "1"
+              and int(w["latch_aimed_snap"]) == 0xFFFF and int(w["latch_aimed_val"]) == 0xFFFF
+              and fin == tw - off and fin >= 65536 and int(w["latch_final_hi"]) >= 1)
+        ck.figures["train_clocks_latch_final"] = fin
+        ck.check("train_clocks_read_halves", ok,
+                 f"TRAIN_CLOCKS held past 65536 by CHECK_LEN 0xFFFF: {w['latch_pairs']} reads of "
+                 f"TRAIN_LO then TRAIN_HI over {w['latch_wraps']} wrap(s) of the low half, "
+                 f"{w['latch_pair_errors']} not the bench's word count at the snapshot less {off} "
+                 f"(the edges before the word-clock reset's release, 0 to 4); the pair aimed at "
+                 f"0xFFFF read {int(w['latch_aimed_val']):#x}; after TRAINED {fin} (TRAIN_HI "
+                 f"{w['latch_final_hi']}) where trained_o rose at word {tw}; state "
+                 f"{STATE.get(int(w['latch_state']))}")
+    guarded(ck, "train_clocks_read_halves", _train_clocks_latch)
+
 
 
 # ------------------------------------------------------------------------------ issue 19's cases
@@ -841,6 +1058,33 @@ def issue19_checks(ck, exe, out, ami, channel, doc):
                      f"{STATE.get(int(v['state']))}, cause {CAUSE.get(int(v['cause']))}, index "
                      f"{v['fail_index']} (want {what})")
     guarded(ck, "cal_timeout_boundary", _cal_timeout)
+
+    def _second_training():
+        # training started again with no reset (tb/rafter_tb.sv retrain): from TRAINED, from
+        # TRAINED into a FAIL (TO_ADAPT 100 after the calibration), from FAIL, the calibration
+        # on the bench's deterministic comparators. Each start must run the whole calibration
+        # again: cal_o high for the doc's 9 trials of CAL_SETTLE + CAL_VOTE + 1 words for each of
+        # the 7 comparators of a bank (and up to two words of the ports' pipeline), as long as
+        # the first one and from the same word after the start, and find the same trims, those
+        # the comparators' toggling points give (cal_choice_c_or_c1's)
+        r = run_tb(exe, "retrain", ["mode=retrain"] + comp_args(ts), d)
+        cal_doc = 9 * 7 * trial
+        wants = {1: (4, 0), 2: (4, 0), 3: (5, 4), 4: (4, 0)}
+        parts, ok = [], True
+        for t, (wst, wcause) in wants.items():
+            st, cause = int(r[f"t{t}_state"]), int(r[f"t{t}_cause"])
+            cw, cs = int(r[f"t{t}_cal_words"]), int(r[f"t{t}_cal_from_start"])
+            trims = [int(r[f"t{t}_trim_{i}"]) for i in range(14)]
+            diff = [i for i in range(14) if trims[i] != want[i]]
+            ok = (ok and st == wst and cause == wcause and cal_doc <= cw <= cal_doc + 2
+                  and cw == int(r["t1_cal_words"]) and cs == int(r["t1_cal_from_start"]) and not diff)
+            parts.append(f"start {t}: {STATE.get(st)} {CAUSE.get(cause)}, cal_o high {cw} words "
+                         f"from {cs} after the start" + (f", trims off at {diff}" if diff else ""))
+        ck.check("second_training", ok,
+                 "; ".join(parts) + f" (want TRAINED, TRAINED, FAIL adapt_timeout, TRAINED; every "
+                 f"calibration {cal_doc} to {cal_doc + 2} words, 9 x 7 trials of {trial}, the first "
+                 f"one's length and start, and the trims {want})")
+    guarded(ck, "second_training", _second_training)
 
     def _ovrcal():
         v = run_tb(exe, "ovrcal", ["mode=ovrcal"] + model, d)

@@ -3,7 +3,8 @@
 // One binary, one scenario a run, chosen by +mode=; tb/logic_bench.py builds it, runs the
 // scenarios and judges what they print (`name = value` lines). The bench only drives ports
 // and the register bus, timed to the word clock port clk_w_o; it reaches nothing inside the
-// DUT (the bus is used from the fourth clk_w_o edge after reset, tb/rafter_bus_write.svh).
+// DUT (the bus is used from the fourth clk_w_o edge after reset, tb/rafter_bus_write.svh) but
+// the ports of the LMS, which its probe (lms_dump, below) only reads.
 //
 // Code sources (one ckw period of eight codes after every rising edge of clk_i):
 //   model   rafter_next_word() of the model (rafter_sample.h), with the DUT's trim_o and
@@ -29,7 +30,8 @@
 // decision on data_o can be matched to the code it decided (DecLag below).
 //
 // Scenarios (+mode=): train, replay, regs, calfail, calend, calvote0, flush, bglms, bgrace,
-// timeouts, resetmid, prbs, seqchk, bitslatch, calonly, ovrcal, smallstep, converge, lmsrange.
+// timeouts, resetmid, prbs, seqchk, bitslatch, calonly, ovrcal, smallstep, converge, lmsrange,
+// retrain, trainlatch.
 // Each ends with $finish after its prints, or $fatal (exit 1) when it cannot run (a model that
 // does not open, a file that does not read, a DUT whose word clock never starts).
 // Bounds: every wait of a scenario is bounded by a count of word clocks (clk_w_o edges); a wait
@@ -359,6 +361,55 @@ module rafter_tb;
   int   cal_words = 0;
   always @(negedge clk_w_o) if (watch_cal && cal_o) cal_words++;
 
+  // The LMS's own ports (the one reach inside the DUT): with lms_fd open, one line a word
+  // clock, 1 ps after each falling edge of clk_w_o (after the bus's own changes there, so that
+  // a write strobe is seen in the clock that samples it), of what rtl/rafter_lms.sv sees at its
+  // next rising edge and of its taps after the last one:
+  //   w rst en shift wr wdata code14 code15 dec h1 h2 level
+  // (w: w_count; wr: {wr_h2, wr_h1, wr_lvl}; code14, code15: word_i[14], word_i[15]; dec:
+  // dec_i[15:12]; taps as 16-bit unsigned). tb/logic_bench.py's reference of the LMS
+  // (lms_reference) runs the same inputs and holds the taps to its own, bit for bit. The LMS's
+  // enable and step come from the sequencer inside the DUT, and its codes and decisions from
+  // the 8:16 and the DFE: no port shows them, so the probe reads them there. A gate-level build
+  // (tb/logic_bench.py activity --netlist, RAFTER_NETLIST defined) has no u_lms: no probe.
+  int lms_fd = 0;
+  int lms_lines = 0;
+`ifndef RAFTER_NETLIST
+  initial begin
+    forever begin
+      @(negedge clk_w_o);
+      #1;
+      if (lms_fd != 0) begin
+        $fdisplay(lms_fd, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", w_count,
+                  dut.u_lms.rst_ni, dut.u_lms.en_i, dut.u_lms.shift_i,
+                  {dut.u_lms.wr_h2_i, dut.u_lms.wr_h1_i, dut.u_lms.wr_lvl_i}, dut.u_lms.wdata_i,
+                  dut.u_lms.word_i[14], dut.u_lms.word_i[15], dut.u_lms.dec_i[15:12],
+                  dut.u_lms.h1_o, dut.u_lms.h2_o, dut.u_lms.lvl_o);
+        lms_lines++;
+      end
+    end
+  end
+`endif
+  task automatic lms_dump_open();
+    string f;
+    if ($value$plusargs("lms_dump=%s", f)) begin
+`ifdef RAFTER_NETLIST
+      $fatal(1, "+lms_dump=: a gate-level build has no LMS probe");
+`endif
+      lms_fd = $fopen(f, "w");
+      if (lms_fd == 0) $fatal(1, "cannot write %s", f);
+      $fdisplay(lms_fd, "# w rst en shift wr wdata code14 code15 dec h1 h2 level (rafter_tb's LMS probe)");
+      lms_lines = 0;
+    end
+  endtask
+  task automatic lms_dump_close();
+    if (lms_fd != 0) begin
+      $fclose(lms_fd);
+      lms_fd = 0;
+      $display("lms_dump_lines = %0d", lms_lines);
+    end
+  endtask
+
   // ------------------------------------------------------------------ bus
   `include "rafter_bus_write.svh"
 
@@ -504,6 +555,7 @@ module rafter_tb;
     open_model();
     src = SrcModel;
     do_reset();
+    lms_dump_open();
     plusarg_writes();
     if (!$value$plusargs("max_words=%d", max_words)) max_words = 300000;
     if (!$value$plusargs("mission=%d", mission)) mission = 8192;
@@ -601,6 +653,47 @@ module rafter_tb;
     $display("ls_h1 = %.5f", ls1);
     $display("ls_h2 = %.5f", ls2);
     $display("ls_level = %.5f", lsl);
+    // +restarts=N: the LMS's clock stopped and started again N times in TRAINED, on the model's
+    // codes (after all of the above, so that none of its figures moves; from TRAINED again,
+    // below): CTRL.bg_lms set for
+    // 256 words, then cleared for a gap of 64, 2, 8, 40, 64, ... words (2: bg_lms set again
+    // while updates are still in flight, so the clock never stops; 8: just after the pipeline
+    // has drained). The first run is at the background shift of LMS_STEP (its reset value 12),
+    // the others at shift 5, at which an update moves a tap by half an LSB or more (v x 2^11
+    // of the accumulator's 2^12 an LSB, v the error sum in 1/64 code, |v| >= 1 unless 0), so
+    // that a wrong update soon shows on the taps. The LMS probe (lms_dump) records it all.
+    if (!$value$plusargs("restarts=%d", cap_lines)) cap_lines = 0;
+    if (cap_lines > 0) begin
+      logic [15:0] step0;
+      int gaps[4];
+      gaps = '{64, 2, 8, 40};
+      // the least-squares fit's period of zero codes above has lost the checker's lock (FAIL):
+      // a start with skip_cal and skip_adapt (CHECK_LEN 64 for it) brings the slice back to
+      // TRAINED on the model's codes, its taps and trims as trained
+      src = SrcModel;
+      bus_read(AddrCheckLen, v);
+      bus_write(AddrCheckLen, 16'd64);
+      bus_read(AddrCtrl, ctrl);
+      ctrl = ctrl | 16'h0006;
+      bus_write(AddrCtrl, ctrl | 16'h0001);
+      wait_state(2000, StTrained, st);
+      bus_write(AddrCheckLen, v);
+      $display("restart_entry_state = %0d", st[2:0]);
+      bus_read(AddrLmsStep, step0);
+      for (int r = 0; r < cap_lines; r++) begin
+        bus_write(AddrLmsStep, {step0[15:12], (r == 0) ? step0[11:8] : 4'd5, step0[7:0]});
+        bus_write(AddrCtrl, ctrl | 16'h0080);
+        repeat (256) @(negedge clk_w_o);
+        bus_write(AddrCtrl, ctrl);
+        repeat (gaps[r % 4]) @(negedge clk_w_o);
+      end
+      bus_write(AddrLmsStep, step0);
+      repeat (16) @(negedge clk_w_o);
+      bus_read(AddrStatus, st);
+      $display("restart_state = %0d", st[2:0]);
+      $display("restarts = %0d", cap_lines);
+    end
+    lms_dump_close();
   endtask
 
   // replay: codes from a file, taps written, calibration and adaptation skipped, taps
@@ -1537,6 +1630,137 @@ module rafter_tb;
     $display("range_h1_max = %.5f", h1_max);
   endtask
 
+  // retrain: training started again with no reset, from TRAINED and from FAIL. Calibration
+  // on the bench's deterministic comparators (source comp, +comp_t_I=, +comp_w_I= as calonly
+  // takes them: exact counts, so that every calibration must find the same trims), ADAPT and
+  // CHECK on the bench's PRBS7 (the source switched when STATUS shows the end of CAL; ADAPT's
+  // flush keeps the words between out of the LMS). Four starts (CTRL.start, the register
+  // values kept): 1 from reset, 2 from TRAINED, 3 from TRAINED with TO_ADAPT 100 (a whole
+  // calibration, then adapt_timeout: FAIL), 4 from FAIL with TO_ADAPT back. The source goes
+  // back to comp just after each start's write (the start's edge has passed: the checker,
+  // watched in TRAINED, sees the change only in CAL). For each: the state it ended in, its
+  // cause, the words cal_o was high and from the start to cal_o (at the ports), the trims.
+  task automatic sc_retrain();
+    logic [15:0] st, to_adapt, v;
+    for (int i = 0; i < 14; i++) begin
+      real t, w;
+      if (!$value$plusargs($sformatf("comp_t_%0d=%%f", i), t)) $fatal(1, "+comp_t_%0d= missing", i);
+      if (!$value$plusargs($sformatf("comp_w_%0d=%%f", i), w)) w = 2.0;
+      if (!(w > 0.0)) $fatal(1, "+comp_w_%0d= must be positive", i);
+      comp_t[i] = t;
+      comp_w[i] = w;
+      comp_acc[i] = 0;
+    end
+    src = SrcComp;
+    do_reset();
+    plusarg_writes();
+    bus_read(AddrToAdapt, to_adapt);
+    for (int t = 1; t <= 4; t++) begin
+      if (t == 3) bus_write(AddrToAdapt, 16'd100);
+      if (t == 4) bus_write(AddrToAdapt, to_adapt);
+      start_write(16'h0000);
+      src = SrcComp;
+      wait_cal_end(20000, st);
+      src = SrcPrbs;
+      poll(40000, 0, st);
+      // cal_o falls one edge after the state left CAL: the port monitor has seen it by now
+      repeat (4) @(negedge clk_w_o);
+      print_status($sformatf("t%0d_", t));
+      $display("t%0d_cal_words = %0d", t, (cal_rise_w >= 0 && cal_fall_w >= 0) ? cal_fall_w - cal_rise_w : -1);
+      $display("t%0d_cal_from_start = %0d", t, (cal_rise_w >= 0) ? cal_rise_w - start_w : -1);
+      for (int i = 0; i < 14; i++) begin
+        bus_read(AddrTrim + 6'(i), v);
+        $display("t%0d_trim_%0d = %0d", t, i, v);
+      end
+    end
+  endtask
+
+  // trainlatch: TRAIN_CLOCKS through 65536 and on, read as TRAIN_LO then TRAIN_HI while it
+  // counts. Calibration and adaptation skipped, TO_LOCK and CHECK_LEN 0xFFFF: CHECK waits
+  // 4096 words on all-zero codes (no lock), then the bench's PRBS7 locks the checker and CHECK
+  // lasts its 65535 clean words, so that the count passes 65536 about 4000 words before
+  // TRAINED (CHECK_LEN is the register that holds a training longest, and the bench's own
+  // codes need no model). A pair holds TRAIN_LO for 1 to 5 word clocks, then reads TRAIN_HI
+  // once; pairs follow each other 0 to 2 words apart; near the wrap one pair is placed so that
+  // its snapshot is taken at the count 0xFFFF (from the offset the pairs before it gave). The
+  // rule: a pair is the word clocks counted to the edge of its snapshot, the bench's w_count
+  // there less one offset for the whole run (the clk_w_o edges before the word-clock reset's
+  // release); a pair that breaks it is printed. At the end, after TRAINED, TRAIN once more:
+  // the bench's count at trained_o's rise less the same offset.
+  int lat_off = -1000;
+  int lat_bad = 0, lat_pairs = 0;
+  task automatic train_pair(input int hold, output longint val, output int w_snap);
+    logic [15:0] lo, hi;
+    @(negedge clk_w_o);
+    reg_addr_i = AddrTrainLo;
+    reg_we_i   = 1'b0;
+    w_snap = w_count;              // the snapshot is taken at the next edge: the count through this one
+    @(negedge clk_w_o);
+    lo = reg_rdata_o;
+    repeat (hold - 1) @(negedge clk_w_o);
+    reg_addr_i = AddrTrainHi;
+    @(negedge clk_w_o);
+    hi = reg_rdata_o;
+    val = longint'({hi, lo});
+    if (lat_off == -1000) lat_off = w_snap - int'(val);
+    lat_pairs++;
+    if (val != longint'(w_snap) - longint'(lat_off)) begin
+      lat_bad++;
+      if (lat_bad <= 5)
+        $display("note: TRAIN pair 0x%08h at w_count %0d, want 0x%08h", val, w_snap, w_snap - lat_off);
+    end
+  endtask
+
+  task automatic sc_trainlatch();
+    logic [15:0] st, lo, hi;
+    longint val, final_val, prev;
+    int w_snap, t0, n, wraps, aimed;
+    src = SrcZero;
+    do_reset();
+    bus_write(AddrToLock, 16'hFFFF);
+    bus_write(AddrCheckLen, 16'hFFFF);
+    start_write(16'h0006);
+    t0 = w_count;
+    n = 0;
+    wraps = 0;
+    prev = -1;
+    aimed = 0;
+    waiting = "TRAINED after CHECK_LEN 0xFFFF (trainlatch)";
+    while (trained_rise_w < 0 && fail_rise_w < 0 && w_count - t0 < 80000) begin
+      if (src == SrcZero && w_count - t0 >= 4096) src = SrcPrbs;
+      if (aimed == 0 && lat_off != -1000 && w_count - lat_off >= 32'h0000_FFF0) begin
+        // the aimed pair: its snapshot's edge is the one after the negedge at which
+        // train_pair reads w_count (the next one): wait until that count is 0xFFFF
+        while (w_count + 1 - lat_off < 32'h0000_FFFF) @(negedge clk_w_o);
+        train_pair(1, val, w_snap);
+        $display("latch_aimed_snap = %0d", w_snap - lat_off);
+        $display("latch_aimed_val = %0d", val);
+        aimed = 1;
+      end else begin
+        train_pair(1 + n % 5, val, w_snap);
+      end
+      if (prev >= 0 && (val >> 16) != (prev >> 16)) wraps++;
+      prev = val;
+      n++;
+      repeat (n % 3) @(negedge clk_w_o);
+    end
+    if (trained_rise_w < 0) bound_hit("TRAINED (trainlatch)", 80000);
+    repeat (4) @(negedge clk_w_o);
+    bus_read(AddrTrainLo, lo);
+    bus_read(AddrTrainHi, hi);
+    final_val = longint'({hi, lo});
+    bus_read(AddrStatus, st);
+    $display("latch_state = %0d", st[2:0]);
+    $display("latch_pairs = %0d", lat_pairs);
+    $display("latch_pair_errors = %0d", lat_bad);
+    $display("latch_wraps = %0d", wraps);
+    $display("latch_offset = %0d", lat_off);
+    $display("latch_aimed = %0d", aimed);
+    $display("latch_trained_w = %0d", trained_rise_w);
+    $display("latch_final = %0d", final_val);
+    $display("latch_final_hi = %0d", hi);
+  endtask
+
   // ------------------------------------------------------------------ activity dump
   // With +vcd=F (a build with --trace: tb/logic_bench.py activity), the DUT's signals go to the
   // VCD file F over one window of +vcd_words= word clocks (default 2048), and the run ends at
@@ -1620,6 +1844,8 @@ module rafter_tb;
     else if (mode == "smallstep") sc_smallstep();
     else if (mode == "converge") sc_converge();
     else if (mode == "lmsrange") sc_lmsrange();
+    else if (mode == "retrain")  sc_retrain();
+    else if (mode == "trainlatch") sc_trainlatch();
     else $fatal(1, "unknown +mode=%s", mode);
     if (mh != null) dpi_close(mh);
     $display("bounds_hit = %0d", bounds_hit);
