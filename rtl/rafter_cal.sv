@@ -58,7 +58,8 @@
 // scan and eight in its search, 9 x 7 x 25 = 1575 words for the calibration.
 // Clock gating (rafter_icg): the flops run on a clock that is on only while the calibration
 // runs (busy_o), at start_i and abort_i, and in the clock after a done or fail pulse (which
-// clears it). Outside of these every flop would keep its value but the pipeline registers
+// clears it: done_o and fail_o are one-clock pulses; rtl/rafter_seq.sv reads them only from
+// the clock after this block took its start, so it does not rest on that). Outside of these every flop would keep its value but the pipeline registers
 // thr_*_q and add_*_q: thr_*_q would be loaded with the same value (k_q and the weak flags
 // hold), and add_*_q is read only in a vote, after the start and settle clocks have loaded it
 // again. So the calibration counts as before, and the results (TRIM_i) and the status are held

@@ -23,8 +23,8 @@
 //           muxes -> dec_q, no adder and no chain inside it.
 // dec_o lags word_i by two word clocks (the LMS delays the codes it takes by as much).
 // Every flop here keeps its reset: without it the flow maps a flop to DFFHQx4, whose clock
-// costs more than the reset flop's (thr_q and half_q without reset: u_dfe 0.403 mW against
-// 0.319 in a scratch estimate of TRAINED, helper runs m-e3-hier and m-e2-hier).
+// costs more than the reset flop's (with thr_q and half_q without reset, an estimate of
+// u_dfe's power in TRAINED came out higher, not lower).
 module rafter_dfe (
   input  logic             clk_i,
   input  logic             rst_ni,

@@ -2,7 +2,7 @@
 //
 // The flash banks' encoders (spice/therm2bin.sp) put the Gray code of each 3-bit code on the
 // pins b2 b1 b0, so that a late or metastable comparator at the code's boundary moves one pin
-// only and the code errs by at most one step (issue 14). The logic works on binary codes
+// only and the code errs by at most one step. The logic works on binary codes
 // (the DFE's thresholds, the calibration's code >= k, the LMS's error): each bit of the code
 // is the parity of the Gray bits at and above it,
 //   bin[2] = g[2], bin[1] = g[2] ^ g[1], bin[0] = g[2] ^ g[1] ^ g[0].

@@ -43,8 +43,8 @@
 //       1/256 code, for one word).
 // The taps enter the error in Q6 rounded to nearest (half up: tap[15:4] + tap[3]), not
 // floored: a floor put each tap's share of the threshold low by up to 1/64 code (7.5/1024 on
-// average), so the loop rested with the taps high by that much (the review of 7b7fae2: all
-// nine tap comparisons of the logic bench high by 0.005 to 0.027 code). Rounded, the error of
+// average), so the loop rested with the taps high by that much (the logic bench at 7b7fae2: all
+// nine tap comparisons high by 0.005 to 0.027 code). Rounded, the error of
 // each tap's Q6 value lies in -8/1024 .. +7/1024 code, on average -0.5/1024 over its low bits
 // (the four low bits of a tap that moves by updates take every value alike), about 1/15 of
 // the floor's bias; the full-precision alternative (the error path in Q10, 18 bits) was not
@@ -69,8 +69,8 @@
 // cleared, then LEVEL written within the pipeline's five word clocks: the written level read
 // back one LSB low, a small negative update borrowing from the cleared low half).
 // The LMS restarts on the written taps: its first update lands six word clocks after a write.
-// Clock gating (rafter_icg; the review of 7b7fae2: S0 .. S3 loaded every word whatever en_i,
-// 1.15 mW of the LMS in TRAINED with the taps still): every flop of the LMS is on one gated
+// Clock gating (rafter_icg; at 7b7fae2 S0 .. S3 loaded every word whatever en_i, and cost
+// clock power in TRAINED with the taps still): every flop of the LMS is on one gated
 // clock, which runs while en_i is high, while an update is in the pipeline (ena_q .. en5_q,
 // en5_q the low half's last carry) and at a tap write; otherwise, as in TRAINED without
 // CTRL.bg_lms, the LMS is still and the taps hold (with no update in flight, inc_q and cy_q
@@ -79,6 +79,9 @@
 // word only when en_i was high for it and the two words before (ena_q, enb_q), so the first
 // update after en_i rises lands two word clocks later than when S0 ran on every word, and
 // one on every word after that.
+// tb/logic_bench.py holds every word of this arithmetic and timing to a reference of its own
+// (LmsRef: the taps bit for bit after every word clock of a training and of the clock's
+// restarts).
 // The data stages (S0 .. S3 and the shifts that travel with them) have no reset (fewer cells
 // and tie cells): their contents are used only under en0_q .. en3_q, which are reset; inc_q
 // and the accumulators keep theirs.
