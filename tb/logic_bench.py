@@ -33,11 +33,11 @@ folder that already holds a build of the same sources):
 are compiled into the bench. Verilator from the machine, -j 2 (the project's limit).
 
 Tolerances of the checks, and why:
-  taps vs rafter_ls_taps: 0.1 code for h1, h2 and the level (the aim of the issue that made
-    the LMS sign-data). The logic's sign-data LMS has the least-squares fit as its fixed
+  taps vs rafter_ls_taps: 0.1 code for h1, h2 and the level (the aim set when the LMS was
+    made sign-data). The logic's sign-data LMS has the least-squares fit as its fixed
     point; what is left is its wander at the small step (mu = 2^-10 a sample: about
     sqrt(mu / 2) times the 0.3 to 0.4 code rms error, under 0.01 code rms), the taps' Q6
-    truncation in its error (under 1/64 code) and the difference between the training's codes
+    rounding in its error (under 1/128 code) and the difference between the training's codes
     and the 4096 words that rafter_ls_taps fits afterwards.
     Each corner prints its taps beside the least-squares ones (h1_tt, ls_h1_tt, ...).
   trims vs rafter_best_trim: within one code (the brief's bound; the vote resolves the
@@ -53,11 +53,24 @@ Tolerances of the checks, and why:
     and equal to each (cal_timeout_at_*).
   trims' switching points (trims_switch_point): at the trim, at most SWITCH_TOL = 0.5 of the
     trim step further from the idle value than at the model's best code, on each corner's
-    model (the review's always-c and always-c+1 mutants: 0.72 to 1.0 of a step; the RTL of
-    9e418ec: 0.23 at worst, ss, helper run h19-bench mut-1).
+    model (the mutants cal_choice_always_c and cal_choice_always_c1 of tests/mutants/ go
+    beyond it; the CI run of 15aedce: 0.06 of a step at worst, at ss).
   reset values and time-outs: from doc/registers.md's map table (tb/regmap.py), not from
     rtl/rafter_pkg.sv.
-Issue 19's cases (issue19_checks): the calibration's choice of c or c + 1, its ends at exactly
+The LMS's bit-exact reference (LmsRef, lms_checks): rtl/rafter_lms.sv's error, sign-data update,
+  steps, rounding, range hold, split accumulators, pipeline delay and gated clock in Python,
+  run on the LMS's own inputs (the bench's probe of its ports, one line a word clock) over the
+  whole training at each corner and over four stops and restarts of its clock in TRAINED
+  (CTRL.bg_lms cleared and set again: lms_restart); the taps after every word clock equal the
+  reference's, bit for bit (no tolerance: the 0.1 code of taps_vs_ls is eight times the bias
+  of a floored rounding in the error path, which the reference tells at once), and each
+  restart's first update lands LMS_FIRST_LANDING word clocks after en_i rose.
+The second training (second_training): CTRL.start again after TRAINED, into a FAIL and after
+  FAIL, with no reset: every calibration as long as the doc's 9 x 7 trials and the same trims
+  on the bench's deterministic comparators.
+TRAIN_CLOCKS past 65536 (train_clocks_read_halves): read as TRAIN_LO then TRAIN_HI through
+  the wrap of the low half, every pair the bench's own word count at its snapshot.
+The edge cases (edge_checks): the calibration's choice of c or c + 1, its ends at exactly
 half ones and CAL_SETTLE's lower bound on the bench's deterministic comparators (no noise: exact
 counts); CTRL.trim_ovr written during CAL; the small step's length in words; a convergence
 case that binds (ADAPT may not end while the taps still move by more than LMS_CONV a block);
@@ -657,8 +670,8 @@ def trims_switch_check(ck, v, corner):
              + (f"; off: {'; '.join(bad)}" if bad else ""))
 
 
-# depth of the calend cases, in trim steps: inside as near the end as the review found the
-# fault (0.96 mV of a 7.5 mV step), outside far enough that a 128-sample vote at the end
+# depth of the calend cases, in trim steps: inside as near the end as the fault was found
+# (0.96 mV of a 7.5 mV step), outside far enough that a 128-sample vote at the end
 # code cannot go the other way (decides 1 on about 26 % of samples, 5.6 sigma of the vote
 # from half)
 CALEND_DEPTH = {1: 0.15, 0: 0.4}
@@ -937,7 +950,7 @@ def once_checks(ck, exe, out, ami, channel, rst, doc):
 
 
 
-# ------------------------------------------------------------------------------ issue 19's cases
+# ------------------------------------------------------------------------------ edge cases
 # The bench's deterministic comparators (tb/rafter_tb.sv, source comp): comparator i toggles at
 # trim T_i = COMP_C[i] + COMP_F[i] with W = 2 (p(t) = 0.5 + (t - T_i) / 2), so that the SAR's
 # bracket is c = COMP_C[i], the vote at c lies COMP_F / 2 below half and the one at c + 1
@@ -970,8 +983,8 @@ def plus_writes(writes):
     return [f"w{n}={reg_write(a, v)}" for n, (a, v) in enumerate(writes)]
 
 
-def issue19_checks(ck, exe, out, ami, channel, doc):
-    d = out / "issue19"
+def edge_checks(ck, exe, out, ami, channel, doc):
+    d = out / "edges"
     d.mkdir(parents=True, exist_ok=True)
     model = [f"ami={ami}", f"channel={channel}", "seed=1"]
     A = {k: x[0] for k, x in doc.items()}           # addresses from the doc as well
@@ -1194,7 +1207,7 @@ def cmd_checks(a, exe):
         first = next((f for f in found if f[0] == "tt"), found[0])
         rst = [f"rst_{addr:02x}={val:04x}" for addr, (_, _, val) in sorted(regs.items())]
         once_checks(ck, exe, out, first[1], first[2], rst, doc)
-        issue19_checks(ck, exe, out, first[1], first[2], doc)
+        edge_checks(ck, exe, out, first[1], first[2], doc)
         for c in trained:
             print(f"train_clocks_{c} = {trained[c]}")
         for k, x in ck.figures.items():

@@ -433,7 +433,7 @@ module rafter_tb;
     return 16'(int'($rtoi(r)));
   endfunction
 
-  // ------------------------------------------------------------------ helpers
+  // ------------------------------------------------------------------ common tasks
   task automatic do_reset();
     rst_ni = 1'b0;
     repeat (8) @(posedge clk_i);
@@ -1100,7 +1100,7 @@ module rafter_tb;
   // (+end=31 or 0) lies +depth= of a trim step (the step beside that end, 0 < depth < 0.5)
   // inside (+inside=1: still reachable, the end code its best) or outside (+inside=0) of the
   // held idle value; then a full training. 0.15 of a step inside at code 31 (about 1.1 mV:
-  // the review found the fault at 0.96 mV) puts the toggling point at code 30.85: at trim 31
+  // the fault was found at 0.96 mV) puts the toggling point at code 30.85: at trim 31
   // the comparator decides 1 on about 59 % of the calibration's samples (the fitted models'
   // noise, about 5 mV rms, against steps of 7 to 8 mV there), a weak 1 for the comparator
   // above it. (Half a step would tie the end code and its neighbour.)
@@ -1387,7 +1387,7 @@ module rafter_tb;
     $display("bits_wraps = %0d", wraps);
   endtask
 
-  // ------------------------------------------------------------------ issue 19's scenarios
+  // ------------------------------------------------------------------ edge cases' scenarios
   // Wait, bounded, until the sequence has left CAL (ADAPT, CHECK or FAIL after CAL was seen),
   // or until it fails; STATUS polled every two word clocks.
   task automatic wait_cal_end(input int max_words, output logic [15:0] st);

@@ -429,8 +429,8 @@ def test_tspc_characterise(corner):
 
 
 # ---------------------------------------------------------------- TSPC hold and setup slack
-# bench/tspc_margin.py (the blocks bench's tspc_* figures): issue 14 asks for at least 15 ps of
-# hold slack at every TSPC stage of the divider and the demultiplexers at ss and at ss with
+# bench/tspc_margin.py (the blocks bench's tspc_* figures): the specification asks for at least
+# 15 ps of hold slack at every TSPC stage of the divider and the demultiplexers at ss and at ss with
 # doubled wires, and setup slack still positive
 
 
@@ -438,8 +438,8 @@ def test_tspc_characterise(corner):
 # blocks bench, every corner) and slow_doubled_hold_slack (the lane bench at ss with doubled
 # wires), and for setup signoff/rafter.toml's rows tspc_setup_slack and
 # slow_doubled_setup_slack, from the same figures of the benches that run these decks at those
-# settings; this test ran them again (26.3 and 28.3 s in helper run pytest-dur of issue 19)
-# until issue 19. Here measure()'s reading and arithmetic run on the real circuit deck
+# settings; this test used to run them again (about half a minute each at ss and at ss with
+# doubled wires) and no longer does. Here measure()'s reading and arithmetic run on the real circuit deck
 # with ngspice's runs and results stood in for: every stage kind and direction, slack = gap -
 # the flop's time on that edge, the least of each, the edges' 20-80 % rise, the CPU summed.
 @pytest.mark.parametrize("wire_th", [1, 2])

@@ -125,3 +125,27 @@ def test_lane_replay_fails_on_a_lost_lock(bench):
         broken[i] = 7 - broken[i]
     with pytest.raises(model_loop.LoopError, match="lost its lock"):
         model_loop.replay(str(run / "replay_broken"), broken, 0.0, 0.0, str(bdir))
+
+
+def test_lms_reference_rest_point_and_first_landing():
+    """tb/logic_bench.py's bit-exact reference of the LMS (LmsRef) on its own, no Verilator:
+    on all-zero codes with every decision 0 (d = d1 = d2 = -1) each tap takes the same update
+    mu (3.5 - A - h1 - h2) a sample, so from the reset taps the three move alike and their sum
+    rests at 3.5 codes (plus at most the Q6 roundings' 3/128); the first update lands
+    LMS_FIRST_LANDING word clocks after en_i rose, and a tap write cancels the updates in
+    flight."""
+    ref = logic_bench.LmsRef([logic_bench.LMS_LEVEL_RESET, 0, 0])
+    s16 = lambda t: t - 65536 if t >= 32768 else t          # noqa: E731
+    taps, first = ref.taps(), None
+    for n in range(3000):
+        got = ref.step(1, 1, 5, 0, 0, 0, 0, 0)
+        if first is None and got != taps:
+            first = n + 1
+    assert first == logic_bench.LMS_FIRST_LANDING
+    lvl, h1, h2 = (s16(t) / 1024 for t in ref.taps())
+    assert abs(lvl + h1 + h2 - 3.5) <= 3 / 128
+    assert abs((lvl - 2.0) - h1) <= 1 / 256 and abs(h1 - h2) <= 1 / 256
+    # a write of H1 (wr bit 1) sets it exactly and cancels every update in flight
+    ref.step(1, 1, 5, 0b010, 0x0100, 0, 0, 0)
+    for _ in range(logic_bench.LMS_FIRST_LANDING - 1):
+        assert ref.step(1, 0, 5, 0, 0, 0, 0, 0)[1] == 0x0100
