@@ -3,10 +3,11 @@
 bench (`tb/logic_bench.py checks` on tests/cases/model) run on the copy, and a line a mutant:
 caught or not caught, with the checks that failed.
 
-The patches are deliberate test bugs, written against the RTL of main at d1c530e (first
-written at 9e418ec and regenerated after issue 19's energy work moved their context; each
-header says which). An RTL that has moved since may no longer take a patch: it is then reported
-as "does not apply" (regenerate the patch on the new RTL), never as caught.
+The patches are deliberate test bugs, each header naming the RTL it was written against: the
+first sixteen main's at d1c530e (first written at 9e418ec and regenerated after the energy work
+of 9893505 moved their context), the six of the LMS reference, the second training and the
+TRAIN snapshot 3ed8484's. An RTL that has moved since may no longer take a patch: it is then
+reported as "does not apply" (regenerate the patch on the new RTL), never as caught.
 
 A mutant is caught when the bench fails a check that it passes on the unpatched copy, which is
 run first (its own failing checks, the defect cases that wait for an RTL mend, are printed and
@@ -15,12 +16,12 @@ do not count for a mutant). A mutant whose copy does not build is "not judged", 
   tests/mutants/run.py [--out build/mutants] [--only NAME ...] [--table FILE]
 
 Runs one bench at a time (each builds with Verilator -j 2: two threads). Prints the CPU
-seconds of each run and of the whole; about 23 CPU minutes for the whole set on this machine
-(helper run h19-mutants mutants-1 on d1c530e: 1356 CPU s, 956 s wall; 70 to 88 CPU s a
-mutant, its unpatched run's 76 CPU s a Verilator build of about 50 and the checks' 26), so it
-is a make target (`make mutants`), not part of CI. Exits non-zero if a mutant is not caught
-(other than a listed miss of EXPECTED_MISS, printed as not caught with its reason), does not
-apply or is not judged, or the unpatched run fails to give its checks.
+seconds of each run and of the whole (about a CPU minute a mutant, its Verilator build about
+two thirds of it: 429 CPU s for the unpatched copy and the six newest, measured at 421e615 with
+tests/mutants/run.py --only and those six), so it is a make target (`make mutants`), not part
+of CI. Exits non-zero if a mutant is not caught (other than a listed miss of EXPECTED_MISS,
+printed as not caught with its reason), does not apply or is not judged, or the unpatched run
+fails to give its checks.
 """
 import argparse
 import os
@@ -98,8 +99,8 @@ def main(argv=None):
             raise SystemExit(f"error: unknown mutants in {a.only}")
     t0 = time.time()
     c0 = cpu_children()
-    print("# mutants written against the RTL of main at d1c530e; a patch that does not apply "
-          "to the RTL of this tree is reported as such (regenerate it)")
+    print("# each mutant's first lines name the RTL it was written against; a patch that does "
+          "not apply to the RTL of this tree is reported as such (regenerate it)")
     base = out / "unpatched"
     copy_rtl(base)
     bf, bfails, bcpu, blog = run_bench(base / "rtl", base, a.python)
