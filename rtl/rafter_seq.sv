@@ -157,7 +157,7 @@ module rafter_seq (
         end
         StCal: begin
           // cal_start_o is registered, so in the first clock of CAL rafter_cal has not yet
-          // taken its start: its done and fail are those of a calibration before (see below)
+          // taken its start: its done and fail are those of a calibration before (see the header)
           if (cal_start_q) begin
             state_d = StCal;
           end else if (cal_fail_i) begin

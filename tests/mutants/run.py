@@ -16,10 +16,9 @@ do not count for a mutant). A mutant whose copy does not build is "not judged", 
   tests/mutants/run.py [--out build/mutants] [--only NAME ...] [--table FILE]
 
 Runs one bench at a time (each builds with Verilator -j 2: two threads). Prints the CPU
-seconds of each run and of the whole (about a CPU minute a mutant, its Verilator build about
-two thirds of it: 429 CPU s for the unpatched copy and the six newest, measured at 421e615 with
-tests/mutants/run.py --only and those six), so it is a make target (`make mutants`), not part
-of CI. Exits non-zero if a mutant is not caught (other than a listed miss of EXPECTED_MISS,
+seconds of each run and of the whole (about a CPU minute a mutant, most of it the Verilator
+build: 1356 CPU s in 972 s of wall time for the unpatched copy and the 22 mutants, measured at
+488be64 with tests/mutants/run.py), so it is a make target (`make mutants`), not part of CI. Exits non-zero if a mutant is not caught (other than a listed miss of EXPECTED_MISS,
 printed as not caught with its reason), does not apply or is not judged, or the unpatched run
 fails to give its checks.
 """
