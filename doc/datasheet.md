@@ -803,42 +803,55 @@ it prints failures = 0 of 92 (the CI runs of 5c68c9b and 15aedce). Its CPU: abou
 26 s of bench runs and 70 to 80 s with the Verilator build when that is not reused
 (`cpu_s`, `cpu_s_with_build`).
 
-The mutants (`tests/mutants/*.patch`, deliberate test bugs, first written against the RTL of
-main at 9e418ec and regenerated on d1c530e, the merge of the logic's energy work: the same lines
-changed, each header saying which; a restructuring that moves their context again needs them
-regenerated) run with `make mutants` (`tests/mutants/run.py`: each patch on a copy of `rtl/`,
-the bench on it, caught when a check fails that the unpatched copy passes). On d1c530e the
-unpatched copy prints failures = 0 of checks = 92 (train_clocks 6724 at each corner), so every
-check counts for a mutant. The whole run took 1356 CPU s (956 s wall, one bench at a time,
-Verilator -j 2), so it is a make target, not part of CI. Its last result (`make mutants` on d1c530e: 15 of 16 caught, the falling-edge reset
-stage the listed miss, as on the RTL of 9e418ec):
+The mutants (`tests/mutants/*.patch`, deliberate test bugs, each a plausible fault of a line or
+two, its header saying which lines and what it breaks; a restructuring that moves their context
+needs them regenerated) run with `make mutants` (`tests/mutants/run.py`: each patch on a copy of
+`rtl/`, the bench on it, caught when a check fails that the unpatched copy passes). The sixteen
+first written against the RTL of 9e418ec and regenerated on d1c530e are joined by six aimed at
+the cases of the LMS's reference, its clock's restart, the second training and the TRAIN
+snapshot: lms_q6_floor (the taps enter the error floored to 1/64 code, not rounded),
+lms_low_carry_dropped (an accumulator's low half's carry never reaches its high half),
+lms_restart_one_word (after its clock restarts, the LMS's first update takes a code held from
+before it stopped), cal_restart_step_kept (a start of the calibration does not set its search
+step back), seq_cal_done_before_start (the sequencer before the mend of 0e6c716, which read the
+calibration's done and fail in its first clock of CAL, with a done that outlives a clock) and
+regs_train_hi_live (TRAIN_HI read live, not from the snapshot that TRAIN_LO took). The whole
+run takes about 1356 CPU s (972 s of wall, one bench at a time, Verilator -j 2), so it is a make
+target, not part of CI. Its last result (`tests/mutants/run.py` on 488be64: 21 of 22 caught, the
+falling-edge reset stage the listed miss):
 
-| mutant (tests/mutants/) | result | by which checks, or the reason it is a miss | CPU s |
+| mutant | result | by which checks, or the reason it is a miss | CPU s |
 |---|---|---|---|
-| cal_choice_always_c | caught | tt.trims_switch_point, ss.trims_switch_point, ff.trims_switch_point, cal_choice_c_or_c1, cal_end_low_at_half, cal_settle_lower_bound, cal_timeout_at_200 | 79 |
-| cal_choice_always_c1 | caught | tt.trims_switch_point, ss.trims_switch_point, ff.trims_switch_point, cal_choice_c_or_c1, cal_end_low_at_half, cal_settle_lower_bound, cal_timeout_at_200 | 82 |
-| cal_end_low_at_least_half | caught | cal_end_low_at_half | 86 |
-| cal_timeout_one_word_late | caught | cal_timeout_at_24, cal_timeout_at_199 | 83 |
-| dfe_low_clamp_removed | caught | dfe_rule_random_codes_d | 88 |
-| dfe_threshold_tie | caught | dfe_rule_random_codes_b, dfe_rule_random_codes_c | 83 |
-| gray_decoder_as_encoder | caught | 56 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.trims_vs_model, tt.prbs_after_training, ... | 83 |
-| lms_half7_3p75 | caught | lms_fixed_point_reference | 84 |
-| lms_range_hold_removed | caught | lms_tap_range_hold | 85 |
-| lms_sign | caught | 35 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.prbs_after_training, tt.replay_model_codes, ... | 80 |
-| pins_reversed | caught | 68 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.trims_vs_model, tt.prbs_after_training, ... | 77 |
-| prbs_never_locks | caught | 34 checks, among them tt.trained, tt.train_clocks, tt.prbs_after_training, tt.replay_model_codes, tt.calend_3_31_in, ... | 77 |
-| rst_fall_stage_removed | not caught | timing only: the falling-edge reset stage changes when the word clock's reset is released against clk_w, not what the logic does in a cycle-based simulation; the flow's timing (the SDC's crossing) is its check | 71 |
-| seq_convergence_always_true | caught | adapt_convergence_binds | 74 |
-| to_cal_reset_halved | caught | registers_readback | 70 |
-| weak_neighbour_ignored | caught | ss.calend_3_31_in, tt.calend_13_0_in, cal_end_low_at_half | 78 |
-
+| cal_choice_always_c | caught | tt.trims_switch_point, ss.trims_switch_point, ff.trims_switch_point, cal_choice_c_or_c1, cal_end_low_at_half, cal_settle_lower_bound, cal_timeout_at_200, second_training | 52 |
+| cal_choice_always_c1 | caught | tt.trims_switch_point, ss.trims_switch_point, ff.trims_switch_point, cal_choice_c_or_c1, cal_end_low_at_half, cal_settle_lower_bound, cal_timeout_at_200, second_training | 59 |
+| cal_end_low_at_least_half | caught | cal_end_low_at_half | 61 |
+| cal_restart_step_kept | caught | second_training | 62 |
+| cal_timeout_one_word_late | caught | cal_timeout_at_24, cal_timeout_at_199 | 61 |
+| dfe_low_clamp_removed | caught | dfe_rule_random_codes_d | 61 |
+| dfe_threshold_tie | caught | dfe_rule_random_codes_b, dfe_rule_random_codes_c | 67 |
+| gray_decoder_as_encoder | caught | 60 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.trims_vs_model, tt.prbs_after_training, ... | 58 |
+| lms_half7_3p75 | caught | tt.lms_reference, tt.lms_restart, ss.lms_reference, ss.lms_restart, ff.lms_reference, ff.lms_restart, lms_fixed_point_reference | 61 |
+| lms_low_carry_dropped | caught | 33 checks, among them tt.taps_vs_ls, tt.prbs_after_training, tt.lms_reference, tt.lms_restart, tt.replay_model_codes, ... | 61 |
+| lms_q6_floor | caught | tt.lms_reference, tt.lms_restart, ss.lms_reference, ss.lms_restart, ff.lms_reference, ff.lms_restart | 60 |
+| lms_range_hold_removed | caught | lms_tap_range_hold | 59 |
+| lms_restart_one_word | caught | tt.lms_reference, tt.lms_restart, ss.lms_reference, ss.lms_restart, ff.lms_reference, ff.lms_restart | 59 |
+| lms_sign | caught | 39 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.prbs_after_training, tt.lms_restart, ... | 59 |
+| pins_reversed | caught | 75 checks, among them tt.trained, tt.train_clocks, tt.taps_vs_ls, tt.trims_vs_model, tt.prbs_after_training, ... | 56 |
+| prbs_never_locks | caught | 42 checks, among them tt.trained, tt.train_clocks, tt.prbs_after_training, tt.lms_reference, tt.lms_restart, ... | 60 |
+| regs_train_hi_live | caught | train_clocks_read_halves | 59 |
+| rst_fall_stage_removed | not caught | timing only: the falling-edge reset stage changes when the word clock's reset is released against clk_w, not what the logic does in a cycle-based simulation; the flow's timing (the SDC's crossing) is its check | 56 |
+| seq_cal_done_before_start | caught | second_training | 53 |
+| seq_convergence_always_true | caught | adapt_convergence_binds | 58 |
+| to_cal_reset_halved | caught | registers_readback | 58 |
+| weak_neighbour_ignored | caught | cal_end_low_at_half | 59 |
 
 The one miss is a listed one: the falling-edge reset stage (`rtl/rafter_rst_fall.sv`) decides
 when the word clock's reset is released against clk_w, which a cycle-based simulation of the
-logic does not see; the flow's timing of that crossing is its check. The first set's two
-mutants in the DFE's and the LMS's arithmetic were not named: dfe_threshold_tie and
-lms_half7_3p75 are this bench's choice of one each (dfe_low_clamp_removed is aimed at the
-clamp's case).
+logic does not see; the flow's timing of that crossing is its check. weak_neighbour_ignored, caught
+on d1c530e also by ss.calend_3_31_in and tt.calend_13_0_in, is caught on 488be64 by
+cal_end_low_at_half alone (not traced). The first set's two mutants in the DFE's and the LMS's
+arithmetic were not named: dfe_threshold_tie and lms_half7_3p75 are this bench's choice of one
+each (dfe_low_clamp_removed is aimed at the clamp's case).
 
 ## The flow
 
