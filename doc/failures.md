@@ -939,6 +939,23 @@ held value at which the lane's codes change at it, over the bank's codes; the br
 
 ## The logic (rtl/, tb/logic_bench.py)
 
+- **A second training could skip its calibration.** A start after TRAINED or FAIL with no reset
+  left the sequencer in CAL a word clock before rafter_cal took its (registered) start, and the
+  sequencer read the calibration's done and fail in that clock, when they were still the last
+  calibration's; only the term `|| done_q || fail_q` of the calibration's clock enable kept done a
+  one-clock pulse, so the sequencer rested on a detail of another module. The bench had no case of
+  a second training, so nothing saw it. Fix: rtl/rafter_seq.sv reads done and fail only from the
+  second clock of CAL on; the bench's second_training starts again from TRAINED, from FAIL and
+  from a training driven into FAIL, and each calibration runs all its trials and finds the same
+  trims; the mutant seq_cal_done_before_start (the old sequencer with a done that outlives a
+  clock) fails it. Fixed in 0e6c716.
+- **The LMS's arithmetic had no reference but its least squares.** A wrong rounding in the error
+  path (1/64 code) or a lost carry between the accumulators' halves leaves the taps within the
+  0.1 code of taps_vs_ls, so the bench passed them. Fix: tb/logic_bench.py's LmsRef, a bit-exact
+  reference of rtl/rafter_lms.sv over every word of training and of the LMS clock's restarts at
+  each corner (lms_reference, lms_restart), and TRAIN_CLOCKS read past 65536
+  (train_clocks_read_halves); mutants for each. Fixed in 0e6c716.
+
 - **A comparator stuck at 1 read as the one below it.** In the first calibration a comparator whose
   offset lay beyond the trim range (always 1) showed up as the toggling of its neighbour: the
   encoder's majority bubble clean-up turns a lone 1 above a run of 0s into the next lower code.
