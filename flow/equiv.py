@@ -223,6 +223,8 @@ def proof_script(module, kept, libs, rtl, defines, gate):
             f"expose -evert {module}/c:*",
             f"hierarchy -top {module}",
             "async2sync",
+            "simplemap t:$dff",
+            "opt_merge",
             "splitnets",
             "opt_clean"]
     lines += prep + ["design -stash gold",
@@ -234,7 +236,6 @@ def proof_script(module, kept, libs, rtl, defines, gate):
                      f"design -copy-from gate -as gate {module}",
                      "equiv_make gold gate equiv",
                      "hierarchy -top equiv",
-                     "equiv_simple",
                      "equiv_induct",
                      f"tee -o {REPORT} equiv_status"]
     return "\n".join(lines) + "\n"
