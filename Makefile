@@ -9,6 +9,8 @@
 #                 lengths of the bench channel at tt (bench/reach_frontend.py; not in CI)
 #   make flow     the logic's OpenROAD flow alone (flow/flow.py in build/flow: figures, layout),
 #                 its layout PNG to doc/layout.png
+#   make equiv    the logic's equivalence alone (flow/equiv.py in build/equiv: the flow's
+#                 synthesis with its modules kept, each module proved against the RTL)
 #   make mutants  the logic bench on each mutant of tests/mutants/ (not in CI; README's table)
 SHELL := /bin/bash
 PY ?= $(shell command -v python3.11 || command -v python3)
@@ -55,6 +57,11 @@ reach-frontend: $(STAMP)
 flow:
 	$(PY) flow/flow.py run --out build/flow
 	cp build/flow/layout.png doc/layout.png
+
+# the equivalence needs no venv either: flow/equiv.py uses the standard library and the flow's Yosys
+.PHONY: equiv
+equiv:
+	$(PY) flow/equiv.py run --out build/equiv
 
 pytest: $(STAMP)
 	$(VPY) -m pytest -q tests

@@ -67,8 +67,8 @@ ICG_CELL = "ICGx1_ASAP7_75t_R"
 SLANG_ARGS = ["-D", "SYNTHESIS", "--keep-hierarchy", "--compat=vcs", "--ignore-assertions",
               "--top", DESIGN]
 SYNTH_EXTRA = ["SYNTH_HIERARCHICAL=1"]
-SYNTH_TIMEOUT = 15 * 60           # seconds for the synthesis step (about 40 CPU s)
-PROOF_TIMEOUT = 20 * 60           # seconds for one module's proof
+SYNTH_TIMEOUT = 10 * 60           # seconds for the synthesis step (about 30 CPU s)
+PROOF_TIMEOUT = 10 * 60           # seconds for one module's proof (at most 30 CPU s)
 JOBS_CAP = 2                      # proofs at once (the bench's two cores)
 FLOP_CELL = re.compile(r"^DFF\w*_ASAP7_75t_[RLS]$")
 STATUS = re.compile(r"Found (\d+) \$equiv cells in equiv:\s*\n\s*Of those cells (\d+) are "
