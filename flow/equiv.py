@@ -34,6 +34,12 @@ What is cut, on both sides alike (printed in the output):
   - in a module that instantiates another kept module, that instance likewise: its inputs are
     points of the parent, its outputs free inputs of the parent; the child is proved on its
     own. Every module being proved, the whole core is.
+  - flops that hold their reset value: `opt_dff -sat` on both sides makes a flop whose next
+    state, whenever it loads, is its reset value (a SAT proof over the module's logic) that
+    constant. That is true in every state reachable from reset, and synthesis removes such
+    flops itself; left in the RTL, they would be free in the induction (any value, held while
+    their enable is low) and what they feed undecided. So the proof is of the two from reset.
+    The flops so made constant are printed per module and side (`held at reset`).
   - asynchronous resets: async2sync on both sides (the reset acts in the same step).
   - init values are dropped, as the flow's own reading does (`setattr -unset init`).
 Name map: the flow's synthesis names each flop `REG$_TYPE_` (its `renames -wire`) after the
@@ -222,6 +228,7 @@ def proof_script(module, kept, libs, rtl, defines, gate):
             "flatten",
             f"expose -evert {module}/c:*",
             f"hierarchy -top {module}",
+            "opt_dff -sat",
             "async2sync",
             "simplemap t:$dff",
             "opt_merge",
@@ -282,6 +289,27 @@ def read_report(folder):
     return points, proven, unproven, names
 
 
+HELD = re.compile(r"^Setting constant [01x]-bit at position (\d+) on (\S+) \(\$\w+\)", re.M)
+
+
+def held_at_reset(folder):
+    """The flop bits that opt_dff -sat made constants, (RTL's, netlist's), from the module's
+    log: its first OPT_DFF pass is the RTL's, its second the netlist's."""
+    log = Path(folder) / "full.log"
+    parts = (log.read_text(errors="replace") if log.is_file() else "").split(
+        "Executing OPT_DFF pass")[1:]
+    if len(parts) != 2:
+        raise EquivError(f"{log}: {len(parts)} OPT_DFF passes, not the RTL's and the netlist's")
+    found = []
+    for part in parts:
+        names = []
+        for bit, name in HELD.findall(part):
+            reg = re.sub(r"^[\\]?([$]driver[$])?", "", name)
+            names.append(f"{reg}[{bit}]")
+        found.append(names)
+    return tuple(found)
+
+
 def module_cpu(folder):
     """User + system seconds of a module's Yosys run, from its log's `End of script` line."""
     text = (Path(folder) / "full.log").read_text(errors="replace") \
@@ -339,6 +367,10 @@ def run(out, root=ROOT, n_jobs=None):
                 print(f"profile: equiv {short(m)} "
                       + (f"{cpu:.1f} CPU s" if cpu is not None else "no CPU line in its log")
                       + f", {wall:.1f} s wall", flush=True)
+                rtl_held, gate_held = held_at_reset(folders[m])
+                print(f"# module {short(m)}: held at reset (opt_dff -sat), RTL "
+                      f"{' '.join(rtl_held) or 'none'}; netlist {' '.join(gate_held) or 'none'}",
+                      flush=True)
             except EquivError as e:
                 errors.append(str(e))
     if errors:

@@ -158,3 +158,21 @@ def test_proof_script_cuts_and_steps():
     assert s.index("equiv_make gold gate equiv") < s.index("equiv_induct") \
         < s.index(f"tee -o {equiv.REPORT} equiv_status")
     assert os.path.basename(equiv.REPORT) == equiv.REPORT
+
+
+def test_held_at_reset(tmp_path):
+    d = tmp_path / "m"
+    d.mkdir()
+    shutil.copy(CASES / "held.log", d / "full.log")
+    assert equiv.held_at_reset(d) == (["clean_q[1]", "clean_q[2]", "flag_q[0]"], [])
+    (d / "full.log").write_text((CASES / "held.log").read_text().split("28. ")[0])
+    with pytest.raises(equiv.EquivError, match="1 OPT_DFF passes"):
+        equiv.held_at_reset(d)
+
+
+def test_reset_constants_before_async2sync():
+    s = equiv.proof_script("rafter_core", ["rafter_core"], [], [], "", Path("g.v")).splitlines()
+    for i, line in enumerate(s):
+        if line == "async2sync":
+            assert s[i - 1] == "opt_dff -sat"
+    assert s.count("opt_dff -sat") == 2

@@ -11,3 +11,6 @@ of a real run (the points are made up):
   names, flops `REG$_TYPE_` after the RTL register bit REG): a QN-only flop whose register net
   synthesis names through an inverter, one it does not name, one that drives a bit of a port
   vector, a flop with Q, a flop with no register name, a clock gate and a kept child module.
+- `held.log`: the two OPT_DFF passes of a module's Yosys log (the RTL's, then the netlist's)
+  with the lines that name the flops `opt_dff -sat` made constants (three of the RTL's, none of
+  the netlist's).
