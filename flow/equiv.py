@@ -82,6 +82,7 @@ STATUS = re.compile(r"Found (\d+) \$equiv cells in equiv:\s*\n\s*Of those cells 
 UNPROVEN = re.compile(r"^\s*Unproven \$equiv \S+: (\S+)_gold( \[\d+\])? \S+", re.M)
 YOSYS_END = re.compile(r"End of script\. .*?user: ([\d.]+)s, system: ([\d.]+)s")
 REPORT = "equiv_status.txt"       # each module folder's last equiv_status, as Yosys wrote it
+CUTS = "cuts_{}.txt"              # the instances cut on each side (gold: the RTL, gate: the netlist)
 
 
 class EquivError(RuntimeError):
@@ -213,6 +214,22 @@ def cuts(mods, name):
 
 
 # ------------------------------------------------------------------------------ the proofs
+def prep(module, keep, side):
+    """One side's preparation of the module for the proof (the module docstring's cuts)."""
+    return [f"setattr -mod -set keep_hierarchy 1 {keep}",
+            "flatten",
+            # what is left after flatten that is not an internal cell ($...) is what is cut
+            f"tee -q -o {CUTS.format(side)} select -list {module}/c:* {module}/t:$* %d",
+            f"expose -evert {module}/c:*",
+            f"hierarchy -top {module}",
+            "opt_dff -sat",
+            "async2sync",
+            "simplemap t:$dff",
+            "opt_merge",
+            "splitnets",
+            "opt_clean"]
+
+
 def proof_script(module, kept, libs, rtl, defines, gate):
     """The Yosys script of one module's proof."""
     keep = " ".join(kept)
@@ -224,34 +241,27 @@ def proof_script(module, kept, libs, rtl, defines, gate):
               "setattr -unset init",
               f"hierarchy -check -top {DESIGN}",
               "proc"]
-    prep = [f"setattr -mod -set keep_hierarchy 1 {keep}",
-            "flatten",
-            f"expose -evert {module}/c:*",
-            f"hierarchy -top {module}",
-            "opt_dff -sat",
-            "async2sync",
-            "simplemap t:$dff",
-            "opt_merge",
-            "splitnets",
-            "opt_clean"]
-    lines += prep + ["design -stash gold",
-                     "design -load cells",
-                     f"read_verilog {gate}",
-                     f"hierarchy -check -top {DESIGN}"]
-    lines += prep + ["design -stash gate",
-                     f"design -copy-from gold -as gold {module}",
-                     f"design -copy-from gate -as gate {module}",
-                     "equiv_make gold gate equiv",
-                     "hierarchy -top equiv",
-                     "equiv_induct",
-                     f"tee -o {REPORT} equiv_status"]
+    lines += prep(module, keep, "gold")
+    lines += ["design -stash gold",
+              "design -load cells",
+              f"read_verilog {gate}",
+              f"hierarchy -check -top {DESIGN}"]
+    lines += prep(module, keep, "gate")
+    lines += ["design -stash gate",
+              f"design -copy-from gold -as gold {module}",
+              f"design -copy-from gate -as gate {module}",
+              "equiv_make gold gate equiv",
+              "hierarchy -top equiv",
+              "equiv_induct",
+              f"tee -o {REPORT} equiv_status"]
     return "\n".join(lines) + "\n"
 
 
 def prove(yosys, folder, script):
     """One module's proof in its folder (yosys.log, equiv_status.txt); raises on a failure."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / REPORT).unlink(missing_ok=True)
+    for f in (REPORT, CUTS.format("gold"), CUTS.format("gate")):
+        (folder / f).unlink(missing_ok=True)
     (folder / "proof.ys").write_text(script)
     t0 = time.monotonic()
     with open(folder / "yosys.log", "w") as fh:
@@ -308,6 +318,20 @@ def held_at_reset(folder):
             names.append(f"{reg}[{bit}]")
         found.append(names)
     return tuple(found)
+
+
+def read_cuts(folder):
+    """The instances that the proof cut, the same on both sides (else the proof is refused)."""
+    sides = []
+    for side in ("gold", "gate"):
+        f = Path(folder) / CUTS.format(side)
+        if not f.is_file():
+            raise EquivError(f"{f} missing: the proof did not list its cuts")
+        sides.append(sorted(line.split("/", 1)[-1] for line in f.read_text().split()))
+    if sides[0] != sides[1]:
+        raise EquivError(f"{Path(folder).name}: the RTL cuts {sides[0]}, the netlist "
+                         f"{sides[1]}: not the same instances")
+    return sides[0]
 
 
 def module_cpu(folder):
@@ -367,6 +391,8 @@ def run(out, root=ROOT, n_jobs=None):
                 print(f"profile: equiv {short(m)} "
                       + (f"{cpu:.1f} CPU s" if cpu is not None else "no CPU line in its log")
                       + f", {wall:.1f} s wall", flush=True)
+                print(f"# module {short(m)}: cut on both sides: "
+                      f"{' '.join(read_cuts(folders[m])) or 'nothing'}", flush=True)
                 rtl_held, gate_held = held_at_reset(folders[m])
                 print(f"# module {short(m)}: held at reset (opt_dff -sat), RTL "
                       f"{' '.join(rtl_held) or 'none'}; netlist {' '.join(gate_held) or 'none'}",

@@ -176,3 +176,19 @@ def test_reset_constants_before_async2sync():
         if line == "async2sync":
             assert s[i - 1] == "opt_dff -sat"
     assert s.count("opt_dff -sat") == 2
+
+
+def test_cuts_listed_and_compared(tmp_path):
+    d = tmp_path / "m"
+    d.mkdir()
+    with pytest.raises(equiv.EquivError, match="did not list its cuts"):
+        equiv.read_cuts(d)
+    (d / "cuts_gold.txt").write_text("top/u_icg.u_icg\ntop/u_c\n")
+    (d / "cuts_gate.txt").write_text("top/u_c\ntop/u_icg.u_icg\n")
+    assert equiv.read_cuts(d) == ["u_c", "u_icg.u_icg"]
+    (d / "cuts_gate.txt").write_text("top/u_c\n")
+    with pytest.raises(equiv.EquivError, match="not the same instances"):
+        equiv.read_cuts(d)
+    (d / "cuts_gold.txt").write_text("")
+    (d / "cuts_gate.txt").write_text("")
+    assert equiv.read_cuts(d) == []
