@@ -13,27 +13,30 @@
   python3 flow/equiv.py read DIR
       the figures of a finished run folder again (no tool is run).
 
-What is proved. The synthesised netlist is the flow's: `make synth` of $FLOW_HOME's Makefile on
-the config.mk that flow/flow.py writes (read_slang with SYNTH_HDL_FRONTEND = slang and the RTL
-file list of tb/logic_bench.py, the WC Liberty files, DONT_USE_CELLS, ABC with the SDC's clock
-period), with SYNTH_HIERARCHICAL = 1 added on the command line: the same script, but the
-modules above the flow's minimum keep size stay modules (the flow bench's netlist is the same
-synthesis flattened, which costs several times the CPU to prove whole). Each module M of that
-netlist is proved against the RTL's M (read again with read_slang, the flow's own arguments
-and defines, `proc`, the modules that the netlist does not keep flattened into their parents)
-by Yosys's equivalence: equiv_make (points matched by name), equiv_simple, equiv_induct,
-equiv_status. A proven point is equal in the two at every step once all points were equal for
-the steps before (equiv_induct's induction); a point that is not proven (a counterexample, or
-undecided by the induction) is unproven: `unproven_points` counts them all, and is the row.
+What is proved. The synthesised netlist is the flow's: `make` of the synthesis netlist through
+$FLOW_HOME's Makefile on the config.mk that flow/flow.py writes (read_slang with
+SYNTH_HDL_FRONTEND = slang and the RTL file list of tb/logic_bench.py, the WC Liberty files,
+DONT_USE_CELLS, ABC with the SDC's clock period), with SYNTH_HIERARCHICAL = 1 added on the
+command line: the same script, but the modules above the flow's minimum keep size stay modules
+(the flow bench's own netlist is this synthesis flattened; it is not the one proved here). Each
+module M of that netlist is proved against the RTL's M (read again with read_slang and the
+flow's own arguments and defines, then `proc`, the modules that the netlist does not keep
+flattened into their parents) by Yosys's equivalence: equiv_make (points matched by name),
+equiv_induct (its default depth, 4 steps), equiv_status. A proven point is equal in the two at
+every step once all points were equal for the steps before (equiv_induct's induction); a point
+that is not proven (a counterexample, or undecided by the induction) is unproven:
+`unproven_points` counts them all, and is the row. With every point proven, every port and
+register bit of every module is equal, the RTL's and the netlist's, from reset.
 
-What is cut, on both sides alike (printed in the output):
+What is cut or changed, on both sides alike (printed in the output):
   - the clock gate: each instance of the kit's ICGx1_ASAP7_75t_R (rtl/rafter_icg.sv under
     SYNTHESIS) is a blackbox (its Liberty cell has no function Yosys can model): `expose
     -evert` makes its inputs (CLK, ENA, SE) points to prove and its output GCLK a free input,
     the same on both sides;
   - in a module that instantiates another kept module, that instance likewise: its inputs are
     points of the parent, its outputs free inputs of the parent; the child is proved on its
-    own. Every module being proved, the whole core is.
+    own. Every module being proved, the whole core is. Yosys lists what is left to cut on each
+    side after flatten (cuts_gold.txt, cuts_gate.txt); the two must be the same instances.
   - flops that hold their reset value: `opt_dff -sat` on both sides makes a flop whose next
     state, whenever it loads, is its reset value (a SAT proof over the module's logic) that
     constant. That is true in every state reachable from reset, and synthesis removes such
@@ -41,15 +44,19 @@ What is cut, on both sides alike (printed in the output):
     their enable is low) and what they feed undecided. So the proof is of the two from reset.
     The flops so made constant are printed per module and side (`held at reset`).
   - asynchronous resets: async2sync on both sides (the reset acts in the same step).
+  - duplicate flops: synthesis merges flops that load the same value (one name kept); the
+    RTL's flops are split to bits (simplemap) and merged the same way (opt_merge), so that each
+    name of a merged flop is a point.
   - init values are dropped, as the flow's own reading does (`setattr -unset init`).
 Name map: the flow's synthesis names each flop `REG$_TYPE_` (its `renames -wire`) after the
 RTL register bit REG (a packed array's bits numbered as one vector, as splitnets numbers the
 RTL's). A flop with a Q pin keeps REG as its output net; a flop that drives QN only (the kit's
 DFFASRHQNx1, its asynchronous set/reset flop) gets a net REG = ~QN added to a copy of the
 netlist (gate_named.v), with the keep attribute (opt_clean would drop a net that drives
-nothing), unless the netlist already names a net REG or the port vector whose bit REG is. The counts of each are
-printed per module. A register that synthesis removed or merged has no match, and what
-depends on it shows as unproven.
+nothing), unless the netlist already names a net REG or the port vector whose bit REG is. The
+counts of each are printed per module (a flop with no REG in its name is counted as unmapped).
+A register that has no match on the other side is no point; what depends on it shows as
+unproven.
 """
 import argparse
 import os
