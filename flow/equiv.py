@@ -10,6 +10,11 @@
       `module_M_unproven` as `name = value` lines, each with a `from:` line, and the unproven
       points by name. Exits non-zero, printing no figure, when a tool is missing, a step fails
       or times out, or a module has no report (or no point).
+  python3 flow/equiv.py run --flat [--out DIR]
+      the same on the flow's synthesis as the flow runs it, flat (the netlist that the flow
+      bench places and routes), proved whole in one Yosys run: not in CI, about five times the
+      CPU (rafter_core: 1850 of 1850 points proven in 767 CPU s, measured at 9f24be3 with this
+      proof on the flow's flat 1_2_yosys.v of that tree).
   python3 flow/equiv.py read DIR
       the figures of a finished run folder again (no tool is run).
 
@@ -79,9 +84,10 @@ ICG_CELL = "ICGx1_ASAP7_75t_R"
 # slang frontend), before VERILOG_DEFINES (read from the run's config.mk) and the files
 SLANG_ARGS = ["-D", "SYNTHESIS", "--keep-hierarchy", "--compat=vcs", "--ignore-assertions",
               "--top", DESIGN]
-SYNTH_EXTRA = ["SYNTH_HIERARCHICAL=1"]
+SYNTH_EXTRA = ["SYNTH_HIERARCHICAL=1"]  # not with --flat
 SYNTH_TIMEOUT = 10 * 60           # seconds for the synthesis step (about 30 CPU s)
 PROOF_TIMEOUT = 10 * 60           # seconds for one module's proof (at most 30 CPU s)
+FLAT_TIMEOUT = 45 * 60            # seconds for the whole core's (--flat: 767 CPU s)
 JOBS_CAP = 2                      # proofs at once (the bench's two cores)
 FLOP_CELL = re.compile(r"^DFF\w*_ASAP7_75t_[RLS]$")
 STATUS = re.compile(r"Found (\d+) \$equiv cells in equiv:\s*\n\s*Of those cells (\d+) are "
@@ -113,12 +119,13 @@ def jobs(cap=JOBS_CAP):
 
 
 # ------------------------------------------------------------------------------ synthesis
-def synthesise(out, root=ROOT):
-    """The flow's synthesis step in out (flow.py's config.mk, modules kept): the netlist."""
+def synthesise(out, root=ROOT, flat=False):
+    """The flow's synthesis step in out (flow.py's config.mk; modules kept unless flat): the
+    netlist."""
     flow.write_config(out, root)
     netlist = flow.dirs(out)["results"] / "1_2_yosys.v"
     try:
-        flow.run_logged(flow.make_cmd(out, str(netlist), SYNTH_EXTRA), out, out / "synth.log",
+        flow.run_logged(flow.make_cmd(out, str(netlist), [] if flat else SYNTH_EXTRA), out, out / "synth.log",
                         SYNTH_TIMEOUT)
     except flow.FlowError as e:
         raise EquivError(f"synthesis: {e}") from e
@@ -264,7 +271,7 @@ def proof_script(module, kept, libs, rtl, defines, gate):
     return "\n".join(lines) + "\n"
 
 
-def prove(yosys, folder, script):
+def prove(yosys, folder, script, timeout=PROOF_TIMEOUT):
     """One module's proof in its folder (yosys.log, equiv_status.txt); raises on a failure."""
     folder.mkdir(parents=True, exist_ok=True)
     for f in (REPORT, CUTS.format("gold"), CUTS.format("gate")):
@@ -275,11 +282,11 @@ def prove(yosys, folder, script):
         proc = subprocess.Popen([str(yosys), "-q", "-l", "full.log", "proof.ys"], cwd=folder,
                                 stdout=fh, stderr=subprocess.STDOUT, start_new_session=True)
         try:
-            proc.wait(timeout=PROOF_TIMEOUT)
+            proc.wait(timeout=timeout)
         except subprocess.TimeoutExpired:
             os.killpg(proc.pid, 9)
             proc.wait()
-            raise EquivError(f"{folder.name}: proof timed out after {PROOF_TIMEOUT} s")
+            raise EquivError(f"{folder.name}: proof timed out after {timeout} s")
     if proc.returncode != 0:
         tail = (folder / "yosys.log").read_text(errors="replace")[-2000:]
         raise EquivError(f"{folder.name}: yosys failed (exit {proc.returncode}):\n{tail}")
@@ -351,7 +358,12 @@ def module_cpu(folder):
     return float(m.group(1)) + float(m.group(2)) if m else None
 
 
-def run(out, root=ROOT, n_jobs=None):
+def synthesis_words(flat):
+    return ("the flow's synthesis as the flow runs it (flat)" if flat
+            else f"the flow's synthesis with {' '.join(SYNTH_EXTRA)}")
+
+
+def run(out, root=ROOT, n_jobs=None, flat=False):
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     for old in ("orfs", "inputs", "proofs", "gate_named.v", "synth.log"):
@@ -362,9 +374,8 @@ def run(out, root=ROOT, n_jobs=None):
             p.unlink()
     yosys = yosys_exe()
     c0, t0 = os.times(), time.monotonic()
-    print(f"# equiv: {DESIGN}, the flow's synthesis with {' '.join(SYNTH_EXTRA)}, run folder "
-          f"{out}", flush=True)
-    netlist = synthesise(out, root)
+    print(f"# equiv: {DESIGN}, {synthesis_words(flat)}, run folder {out}", flush=True)
+    netlist = synthesise(out, root, flat)
     c1, t1 = os.times(), time.monotonic()
     print(f"profile: equiv synthesis {(c1.children_user + c1.children_system) - (c0.children_user + c0.children_system):.1f} "
           f"CPU s, {t1 - t0:.1f} s wall", flush=True)
@@ -378,7 +389,7 @@ def run(out, root=ROOT, n_jobs=None):
     folders = {m: out / "proofs" / short(m) for m in kept}
     if len(set(folders.values())) != len(kept):
         raise EquivError("two kept modules share a short name: " + ", ".join(kept))
-    (out / "modules.txt").write_text("".join(
+    (out / "modules.txt").write_text(f"# {synthesis_words(flat)}\n" + "".join(
         f"{m} {' '.join(f'{k}={v}' for k, v in stats[m].items())} cuts="
         f"{','.join(f'{i}:{t}' for t, i in cuts(mods, m)) or '-'}\n" for m in kept))
     for m in kept:
@@ -389,7 +400,8 @@ def run(out, root=ROOT, n_jobs=None):
     n = n_jobs or jobs()
     with ThreadPoolExecutor(max_workers=n) as pool:
         futs = {m: pool.submit(prove, yosys, folders[m],
-                               proof_script(m, kept, libs, rtl, defines, gate)) for m in kept}
+                               proof_script(m, kept, libs, rtl, defines, gate),
+                               FLAT_TIMEOUT if flat else PROOF_TIMEOUT) for m in kept}
         errors = []
         for m in kept:
             try:
@@ -420,7 +432,11 @@ def figures(out):
     listing = out / "modules.txt"
     if not listing.is_file():
         raise EquivError(f"{listing} missing: no synthesis was read")
-    kept = [line.split()[0] for line in listing.read_text().splitlines() if line.strip()]
+    lines = listing.read_text().splitlines()
+    mode = lines[0][2:] if lines and lines[0].startswith("# ") else "the flow's synthesis"
+    kept = [line.split()[0] for line in lines if line.strip() and not line.startswith("#")]
+    if not kept:
+        raise EquivError(f"{listing}: no module")
     rows, names, total_p, total_u, total = [], [], 0, 0, 0
     for m in kept:
         folder = out / "proofs" / short(m)
@@ -432,11 +448,11 @@ def figures(out):
         rows.append((f"module_{short(m)}_unproven", unproven, src))
     head = [("unproven_points", total_u,
              f"the {len(kept)} modules' equiv_status, {total} points (equiv_make by name, "
-             f"equiv_simple, equiv_induct; the clock gates {ICG_CELL} and the kept child "
-             f"modules cut as blackboxes); an undecided point is unproven"),
+             f"equiv_induct; the clock gates {ICG_CELL} and the kept child modules cut as "
+             f"blackboxes; flops held at their reset value made constants); an undecided "
+             f"point is unproven"),
             ("proven_points", total_p, f"the same reports, {total} points"),
-            ("modules", len(kept), "modules of the flow's synthesis with SYNTH_HIERARCHICAL = 1 "
-             "(modules.txt), each proved")]
+            ("modules", len(kept), f"modules of {mode} (modules.txt), each proved")]
     return head + rows, names
 
 
@@ -462,6 +478,8 @@ def main(argv=None):
     r.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"))
     r.add_argument("--root", default=str(ROOT))
     r.add_argument("--jobs", type=int)
+    r.add_argument("--flat", action="store_true",
+                   help="the flow's synthesis as it runs (flat), proved whole (not in CI)")
     g = sub.add_parser("read")
     g.add_argument("out")
     a = ap.parse_args(argv)
@@ -472,7 +490,7 @@ def main(argv=None):
                                  "($SIGNOFF_DIR)")
             if a.jobs is not None and not 1 <= a.jobs <= JOBS_CAP:
                 raise EquivError(f"--jobs {a.jobs}: 1 to {JOBS_CAP}")
-            cost = run(a.out, Path(a.root).resolve(), a.jobs)
+            cost = run(a.out, Path(a.root).resolve(), a.jobs, a.flat)
             print_figures(*figures(a.out), cost)
         else:
             print_figures(*figures(a.out))

@@ -192,3 +192,15 @@ def test_cuts_listed_and_compared(tmp_path):
     (d / "cuts_gold.txt").write_text("")
     (d / "cuts_gate.txt").write_text("")
     assert equiv.read_cuts(d) == []
+
+
+def test_listing_names_the_synthesis_and_a_module(tmp_path):
+    out = run_folder(tmp_path, {"rafter_core": "status_proven.txt"})
+    text = (out / "modules.txt").read_text()
+    (out / "modules.txt").write_text(f"# {equiv.synthesis_words(True)}\n" + text)
+    rows, _ = equiv.figures(out)
+    src = {name: s for name, _, s in rows}
+    assert src["modules"].startswith("modules of the flow's synthesis as the flow runs it (flat)")
+    (out / "modules.txt").write_text(f"# {equiv.synthesis_words(False)}\n")
+    with pytest.raises(equiv.EquivError, match="no module"):
+        equiv.figures(out)
