@@ -95,7 +95,7 @@ STATUS = re.compile(r"Found (\d+) \$equiv cells in equiv:\s*\n\s*Of those cells 
 UNPROVEN = re.compile(r"^\s*Unproven \$equiv \S+: (\S+)_gold( \[\d+\])? \S+", re.M)
 YOSYS_END = re.compile(r"End of script\. .*?user: ([\d.]+)s, system: ([\d.]+)s")
 REPORT = "equiv_status.txt"       # each module folder's last equiv_status, as Yosys wrote it
-CUTS = "cuts_{}.txt"              # the instances cut on each side (gold: the RTL, gate: the netlist)
+CUTS = "cuts_{}.txt"              # the instances cut on a side (gold: the RTL, gate: the netlist)
 
 
 class EquivError(RuntimeError):
@@ -125,8 +125,8 @@ def synthesise(out, root=ROOT, flat=False):
     flow.write_config(out, root)
     netlist = flow.dirs(out)["results"] / "1_2_yosys.v"
     try:
-        flow.run_logged(flow.make_cmd(out, str(netlist), [] if flat else SYNTH_EXTRA), out, out / "synth.log",
-                        SYNTH_TIMEOUT)
+        flow.run_logged(flow.make_cmd(out, str(netlist), [] if flat else SYNTH_EXTRA), out,
+                        out / "synth.log", SYNTH_TIMEOUT)
     except flow.FlowError as e:
         raise EquivError(f"synthesis: {e}") from e
     if not netlist.is_file():
@@ -366,7 +366,7 @@ def synthesis_words(flat):
 def run(out, root=ROOT, n_jobs=None, flat=False):
     out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    for old in ("orfs", "inputs", "proofs", "gate_named.v", "synth.log"):
+    for old in ("orfs", "inputs", "proofs", "gate_named.v", "synth.log", "modules.txt"):
         p = out / old
         if p.is_dir():
             shutil.rmtree(p)
@@ -377,8 +377,8 @@ def run(out, root=ROOT, n_jobs=None, flat=False):
     print(f"# equiv: {DESIGN}, {synthesis_words(flat)}, run folder {out}", flush=True)
     netlist = synthesise(out, root, flat)
     c1, t1 = os.times(), time.monotonic()
-    print(f"profile: equiv synthesis {(c1.children_user + c1.children_system) - (c0.children_user + c0.children_system):.1f} "
-          f"CPU s, {t1 - t0:.1f} s wall", flush=True)
+    cpu = (c1.children_user + c1.children_system) - (c0.children_user + c0.children_system)
+    print(f"profile: equiv synthesis {cpu:.1f} CPU s, {t1 - t0:.1f} s wall", flush=True)
     text, stats, mods = name_map(netlist.read_text())
     gate = out / "gate_named.v"
     gate.write_text(text)

@@ -28,7 +28,8 @@ def test_report_all_proven(tmp_path):
 
 
 def test_report_unproven_names(tmp_path):
-    points, proven, unproven, names = equiv.read_report(folder_with(tmp_path, "status_unproven.txt"))
+    report = folder_with(tmp_path, "status_unproven.txt")
+    points, proven, unproven, names = equiv.read_report(report)
     assert (points, proven, unproven) == (5, 3, 2)
     assert names == ["\\lock_o", "\\errors_o [3]"]
 
@@ -73,7 +74,8 @@ def test_name_map():
 
 def test_cuts():
     _, _, mods = equiv.name_map((CASES / "netlist.v").read_text())
-    assert equiv.cuts(mods, "rafter_core") == [(equiv.ICG_CELL, "u_icg.u_icg"), ("child$rafter_core.u_c", "u_c")]
+    assert equiv.cuts(mods, "rafter_core") == [(equiv.ICG_CELL, "u_icg.u_icg"),
+                                               ("child$rafter_core.u_c", "u_c")]
     assert equiv.cuts(mods, "child$rafter_core.u_c") == []
 
 
