@@ -13,8 +13,8 @@
   python3 flow/equiv.py run --flat [--out DIR]
       the same on the flow's synthesis as the flow runs it, flat (the netlist that the flow
       bench places and routes), proved whole in one Yosys run: not in CI, about five times the
-      CPU (rafter_core: 1850 of 1850 points proven in 767 CPU s, measured at 9f24be3 with this
-      proof on the flow's flat 1_2_yosys.v of that tree).
+      CPU (1850 of 1850 points proven, 791 CPU s in 790 s of wall: `flow/equiv.py run --flat`
+      on 9d1f805).
   python3 flow/equiv.py read DIR
       the figures of a finished run folder again (no tool is run).
 
@@ -328,7 +328,7 @@ def held_at_reset(folder):
     for part in parts:
         names = []
         for bit, name in HELD.findall(part):
-            reg = re.sub(r"^[\\]?([$]driver[$])?", "", name)
+            reg = re.sub(r"[$]flatten[\\]|[$]driver[$]|^[\\]", "", name)  # flattened names too
             names.append(f"{reg}[{bit}]")
         found.append(names)
     return tuple(found)

@@ -166,7 +166,8 @@ def test_held_at_reset(tmp_path):
     d = tmp_path / "m"
     d.mkdir()
     shutil.copy(CASES / "held.log", d / "full.log")
-    assert equiv.held_at_reset(d) == (["clean_q[1]", "clean_q[2]", "flag_q[0]"], [])
+    assert equiv.held_at_reset(d) == (["clean_q[1]", "clean_q[2]", "flag_q[0]",
+                                        "u_prbs.clean_q[3]"], [])
     (d / "full.log").write_text((CASES / "held.log").read_text().split("28. ")[0])
     with pytest.raises(equiv.EquivError, match="1 OPT_DFF passes"):
         equiv.held_at_reset(d)

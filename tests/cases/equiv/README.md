@@ -12,5 +12,5 @@ of a real run (the points are made up):
   synthesis names through an inverter, one it does not name, one that drives a bit of a port
   vector, a flop with Q, a flop with no register name, a clock gate and a kept child module.
 - `held.log`: the two OPT_DFF passes of a module's Yosys log (the RTL's, then the netlist's)
-  with the lines that name the flops `opt_dff -sat` made constants (three of the RTL's, none of
-  the netlist's).
+  with the lines that name the flops `opt_dff -sat` made constants (four of the RTL's, one of
+  them by a flattened module's name; none of the netlist's).
