@@ -106,6 +106,23 @@ set outs [get_ports {data_o[*] data_valid_o trained_o fail_o cal_o trim_o[*] reg
 set_output_delay {*}$at_clk_w_o -max 300 $outs
 set_output_delay {*}$at_clk_w_o -min [expr {$rafter_corners == 1 ? 0 : -20}] $outs
 
+# The 8:16's crossing into clk_w (rtl/rafter_deser.sv): pair_q loads only at the falling edge
+# of clk_i just before each rising edge of clk_w (its enable load_q, the divider's phase), so it
+# holds for two clk_i periods, until one and a half periods after that clk_w edge. The timer
+# sees a falling-edge launch at every clk_i period (an enable is data) and checks hold against
+# the falling edge half a period after the clk_w edge; the hold multicycle of one clk_i period
+# (-start: the launching clock's periods) moves that check to the falling edge at which pair_q
+# really changes next. Without it the flow put about 350 hold buffers on these 48 paths, since
+# the clock gates make clk_w's tree later than clk_i's by more than half a period at SS. Setup
+# keeps its check, from that falling edge to the clk_w edge half a period later. True: the RTL
+# stops any simulation in which the pair loads at another falling edge (rafter_deser's check,
+# run by every logic bench run), and the pair's flops feed nothing but word_q's.
+# Synthesis names the word's flops after the port they drive (u_deser.word_o[i]$_DFF_PN0_)
+# and their tie cells after them, so the exception ends at the D pins of either name;
+# flow/sta_corner.tcl fails a session in which it does not name 48 pair flops and 48 word D pins.
+set_multicycle_path -hold 1 -start -from [get_cells {u_deser.pair_q*}] \
+    -to [get_pins -quiet {u_deser.word_o*/D u_deser.word_q*/D}]
+
 # rst_ni is asynchronous: it asserts every reset flop at once and is released through the
 # synchronisers inside (rafter_rst_sync, rafter_rst_fall). It goes only to the asynchronous
 # reset pins of five flops: the two of u_rst_fast, the one of u_rst_fall and the two of

@@ -70,11 +70,27 @@ report_checks -path_delay max -group_path_count 3 -format full_clock_expanded
 puts "---- worst hold paths ($corner)"
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded
 report_clock_min_period
+# The 8:16's hold multicycle (flow/rafter_core.sdc): what it names (48 pair_q flops, the D pins
+# of the 48 word flops), and the worst hold and setup paths from the pair to the word, whose clock
+# edges show where the exception moved the hold check (and that setup kept its own).
+set mcp_from [get_cells -quiet {u_deser.pair_q*}]
+set mcp_to [get_pins -quiet {u_deser.word_o*/D u_deser.word_q*/D}]
+if {[llength $mcp_from] != 48 || [llength $mcp_to] != 48} {
+    error "sta_corner.tcl: the 8:16's hold multicycle names [llength $mcp_from] pair and\
+           [llength $mcp_to] word D pins, not 48 each (flow/rafter_core.sdc)"
+}
+puts "---- the 8:16's pair to word paths ($corner): 48 pair_q flops, 48 word D pins"
+report_checks -path_delay min -from $mcp_from -to $mcp_to -format full_clock_expanded
+report_checks -path_delay max -from $mcp_from -to $mcp_to -format full_clock_expanded
+# and the worst hold path into the pair and into the word from anywhere else
+report_checks -path_delay min -to $mcp_from -format full_clock_expanded
+report_checks -path_delay min -to $mcp_to -format full_clock_expanded
 
 # Power (the typical session only, flow.py gives it RAFTER_ACTIVITY_DIR): the switching activity
 # of the logic bench itself (tb/logic_bench.py activity: rafter_core in Verilator, trained on the
-# model), in two windows counted in word clocks, adapt (the LMS adapting) and trained (the bus
-# idle). Per window:
+# model), in three windows counted in word clocks, adapt (the LMS adapting), trained (the bus
+# idle) and trained_chk_off (the same with the PRBS checker's clock off: CTRL.watch_off and
+# chk_off). Per window:
 #   - the ports: OpenSTA's read_vcd of the window's VCD, scope rafter_tb/dut (the bench's DUT);
 #     in the flattened netlist only the top's ports have the names the VCD gives (u_lms/x is a
 #     pin of an instance u_lms, which the flat netlist does not have);

@@ -53,13 +53,13 @@ module rafter_core (
   logic rst_fast_n;
   /* verilator lint_on SYNCASYNCNET */
   logic rst_fall_n, rst_w_n;
-  logic clk_w;
+  logic clk_w, clk_w_phase;
 
   rafter_rst_sync #(.Stages(2)) u_rst_fast (
     .clk_i, .rst_ni, .d_i(1'b1), .rst_no(rst_fast_n)
   );
   rafter_clkdiv2 u_clkdiv (
-    .clk_i, .rst_ni(rst_fast_n), .clk_div_o(clk_w)
+    .clk_i, .rst_ni(rst_fast_n), .clk_div_o(clk_w), .phase_o(clk_w_phase)
   );
   rafter_rst_fall u_rst_fall (
     .clk_i, .rst_ni, .d_i(rst_fast_n), .rst_no(rst_fall_n)
@@ -80,7 +80,7 @@ module rafter_core (
   // ---- 8:16
   logic [15:0][2:0] word;
   rafter_deser u_deser (
-    .clk_i, .clk_word_i(clk_w),
+    .clk_i, .phase_i(clk_w_phase), .clk_word_i(clk_w),
     .rst_word_ni(rst_w_n), .code_i(code_bin), .word_o(word)
   );
 

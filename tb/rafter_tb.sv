@@ -72,11 +72,12 @@ module rafter_tb;
   localparam int PeriodPs = 2 * HalfPs;
   // data_o, sampled at a falling edge of the divided clock (which falls at rising edge m of
   // clk_i), holds the decisions of the periods applied after rising edges m - DecLag
-  // (indices 0..7) and m - DecLag + 1 (8..15): the period is taken by rafter_deser's new_q
-  // at edge +1, paired at the falling edge before the divided edge +2, word_q at +2,
-  // rafter_dfe's chain_q at +4 and dec_q at +6, seen at the falling edge +7 of the newer
-  // period, +8 of the older. The replay alignment check of tb/logic_bench.py tests it.
-  localparam int DecLag   = 8;
+  // (indices 0..7) and m - DecLag + 1 (8..15): the older period is taken by rafter_deser's
+  // in_q at the falling edge after its edge (+0.5), paired with the newer one at the next
+  // (+1.5, the one before the divided edge +2), word_q at +2, rafter_dfe's chain_q at +4 and
+  // dec_q at +6, seen at the falling edge +7 of the older period, +6 of the newer. The replay
+  // alignment check of tb/logic_bench.py tests it.
+  localparam int DecLag   = 7;
   localparam int Ring     = 256;
 
   logic             clk_i = 1'b0;
