@@ -85,7 +85,8 @@ module rafter_core (
   );
 
   // ---- register block
-  logic        start, clear, skip_cal, skip_adapt, freeze, trim_ovr, chk_hold, bg_lms, watch_off;
+  logic        start, clear, skip_cal, skip_adapt, freeze, trim_ovr, chk_hold, bg_lms, watch_off,
+               chk_off;
   logic [15:0] to_cal, to_adapt, to_lock, check_len, lms_large, lms_small, lms_conv, level_min;
   logic [7:0]  cal_settle, cal_vote;
   logic [3:0]  shift_large, shift_small, shift_bg;
@@ -107,7 +108,7 @@ module rafter_core (
     .reg_addr_i, .reg_wdata_i, .reg_we_i, .reg_rdata_o,
     .start_o(start), .clear_o(clear), .skip_cal_o(skip_cal), .skip_adapt_o(skip_adapt),
     .freeze_o(freeze), .trim_ovr_o(trim_ovr), .chk_hold_o(chk_hold),
-    .bg_lms_o(bg_lms), .watch_off_o(watch_off),
+    .bg_lms_o(bg_lms), .watch_off_o(watch_off), .chk_off_o(chk_off),
     .to_cal_o(to_cal), .to_adapt_o(to_adapt), .to_lock_o(to_lock), .check_len_o(check_len),
     .cal_settle_o(cal_settle), .cal_vote_o(cal_vote),
     .lms_shift_large_o(shift_large), .lms_shift_small_o(shift_small),
@@ -139,9 +140,13 @@ module rafter_core (
     .h1_o(h1), .h2_o(h2), .lvl_o(lvl)
   );
 
-  // ---- PRBS7 checker
+  // ---- PRBS7 checker: its clock is off in TRAINED while nothing watches it and CTRL.chk_off
+  // asks for it (doc/registers.md). watch_off alone leaves it on: STATUS.prbs_lock and
+  // lock_lost still report the partner's pattern to a host that polls them.
+  logic chk_on;
+  assign chk_on = !(trained && watch_off && chk_off);
   rafter_prbs_chk u_prbs (
-    .clk_i(clk_w), .rst_ni(rst_w_n), .valid_i(dec_valid), .dec_i(dec),
+    .clk_i(clk_w), .rst_ni(rst_w_n), .en_i(chk_on), .valid_i(dec_valid), .dec_i(dec),
     .clear_i(clear || chk_clear), .hold_i(chk_hold),
     .lock_o(lock), .lost_o(lost), .errors_o(errors), .bits_o(bits)
   );

@@ -15,12 +15,27 @@
 // 32 bits. clear_i zeroes both counters and lost_o; hold_i freezes the counters (the replay
 // bench stops the count at the end of its codes) and nothing else: a lock lost while held
 // still sets lost_o. Neither touches the lock.
+// Clock gating (rafter_icg): every flop but on_q runs on a clock that is on while en_i is high
+// (rafter_core: always but in TRAINED with CTRL.watch_off and CTRL.chk_off both set, where
+// nothing watches the checker), in a clock of clear_i, and in reset (as rafter_seq's, for a
+// simulator that starts in reset). Off, the lock, lost_o and the counters hold. on_q (a flop
+// on the word clock) remembers whether the clock ran at the last edge: the first word after a
+// clock that was off (and the first after reset) is a resume word, in which the history is
+// taken from the received bits (hist_q <= dec_i, as the search does), the search counts no
+// clean word, and nothing is counted or lost, so that a reference that missed the words while
+// off starts again in step with the received pattern and counts no error that the link did
+// not make. A partner that sends something else then loses the lock as in any other word.
+// The decisions into the checker's gates are held at 0 while on_q is low (dec_g), so that
+// they do not switch while the clock is off either; the resume word takes its history from
+// dec_i itself. (A hold on the enable itself put the sequencer's state decode in front of the
+// lock's path: -46.4 ps at SS after synthesis, flow.py syn on this tree before the change.)
 module rafter_prbs_chk #(
   parameter int unsigned LockWords  = 2,
   parameter int unsigned LossErrors = 4
 ) (
   input  logic        clk_i,
   input  logic        rst_ni,
+  input  logic        en_i,      // the checker's clock on (see the header)
   input  logic        valid_i,   // dec_i holds a decided word
   input  logic [15:0] dec_i,
   input  logic        clear_i,
@@ -39,36 +54,55 @@ module rafter_prbs_chk #(
   logic [15:0] ref_bits, err;
   logic [4:0]  nerr;
 
+  // The gated clock (see the header).
+  logic clk_g, clk_en, on_q;
+  logic [15:0] dec_g;       // the decisions, held at 0 while on_q is low
+  assign clk_en = !rst_ni || en_i || clear_i;
+  assign dec_g  = on_q ? dec_i : 16'd0;
+  rafter_icg u_icg (.clk_i, .en_i(clk_en), .clk_o(clk_g));
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      on_q <= 1'b0;
+    end else begin
+      on_q <= clk_en;
+    end
+  end
+
   // Reference bits: from received bits while searching, from the reference itself in lock.
   always_comb begin
     logic [22:0] x;   // x[0..6] = the 7 bits before the word (oldest first), x[7+n] = bit n
     x = {16'd0, hist_q};
     for (int n = 0; n < 16; n++) begin
       ref_bits[n] = x[n + 1] ^ x[n];      // bit n-6 XOR bit n-7
-      x[n + 7]    = lock_q ? ref_bits[n] : dec_i[n];
+      x[n + 7]    = lock_q ? ref_bits[n] : dec_g[n];
     end
-    err  = ref_bits ^ dec_i;
+    err  = ref_bits ^ dec_g;
     nerr = '0;
     for (int n = 0; n < 16; n++) nerr = nerr + {4'd0, err[n]};
   end
 
   // Tracking (history, lock) runs on every decided word; clear_i and hold_i act on the
-  // counters only, so that neither can put the free-running reference out of step.
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  // counters only, so that neither can put the free-running reference out of step. A resume
+  // word (!on_q) takes the received bits as the history (see the header).
+  always_ff @(posedge clk_g or negedge rst_ni) begin
     if (!rst_ni) begin
       lock_q  <= 1'b0;
       hist_q  <= '0;
       clean_q <= '0;
     end else if (valid_i) begin
-      if (lock_q) begin
+      if (!on_q) begin
+        hist_q  <= dec_i[15:9];
+        clean_q <= '0;
+      end else if (lock_q) begin
         hist_q <= ref_bits[15:9];
         if (nerr > 5'(LossErrors)) begin
           lock_q  <= 1'b0;
           clean_q <= '0;
         end
       end else begin
-        hist_q <= dec_i[15:9];
-        if (nerr == '0 && dec_i != '0) begin
+        hist_q <= dec_g[15:9];
+        if (nerr == '0 && dec_g != '0) begin
           if (32'(clean_q) + 1 >= LockWords) begin
             lock_q  <= 1'b1;
             clean_q <= '0;
@@ -90,7 +124,7 @@ module rafter_prbs_chk #(
   logic [16:0] err_sum;
   assign err_sum = {1'b0, errors_q} + {12'd0, nerr_q};
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
+  always_ff @(posedge clk_g or negedge rst_ni) begin
     if (!rst_ni) begin
       lost_q   <= 1'b0;
       cnt_q    <= 1'b0;
@@ -104,8 +138,8 @@ module rafter_prbs_chk #(
       bits_q   <= '0;
     end else begin
       // the lock is the checker's state, not a count: its loss is kept whatever hold_i says
-      if (valid_i && lock_q && nerr > 5'(LossErrors)) lost_q <= 1'b1;
-      cnt_q  <= valid_i && lock_q && !hold_i;
+      if (valid_i && lock_q && on_q && nerr > 5'(LossErrors)) lost_q <= 1'b1;
+      cnt_q  <= valid_i && lock_q && on_q && !hold_i;
       nerr_q <= nerr;
       if (cnt_q) begin
         errors_q <= err_sum[16] ? 16'hFFFF : err_sum[15:0];

@@ -33,6 +33,7 @@ module rafter_regs (
   output logic             chk_hold_o,
   output logic             bg_lms_o,
   output logic             watch_off_o,
+  output logic             chk_off_o,
   output logic [15:0]      to_cal_o,
   output logic [15:0]      to_adapt_o,
   output logic [15:0]      to_lock_o,
@@ -73,7 +74,7 @@ module rafter_regs (
 
   logic             start_q, clear_q;
   logic             skip_cal_q, skip_adapt_q, freeze_q, trim_ovr_q, chk_hold_q;
-  logic             bg_lms_q, watch_off_q;
+  logic             bg_lms_q, watch_off_q, chk_off_q;
   logic [15:0]      to_cal_q, to_adapt_q, to_lock_q, check_len_q;
   logic [7:0]       cal_settle_q, cal_vote_q;
   logic [3:0]       shift_large_q, shift_small_q, shift_bg_q;
@@ -124,6 +125,7 @@ module rafter_regs (
       chk_hold_q    <= 1'b0;
       bg_lms_q      <= 1'b0;
       watch_off_q   <= 1'b0;
+      chk_off_q     <= 1'b0;
       to_cal_q      <= ToCalReset;
       to_adapt_q    <= ToAdaptReset;
       to_lock_q     <= ToLockReset;
@@ -151,6 +153,7 @@ module rafter_regs (
             chk_hold_q   <= reg_wdata_i[6];
             bg_lms_q     <= reg_wdata_i[7];
             watch_off_q  <= reg_wdata_i[8];
+            chk_off_q    <= reg_wdata_i[9];
           end
           AddrToCal:     to_cal_q      <= reg_wdata_i;
           AddrToAdapt:   to_adapt_q    <= reg_wdata_i;
@@ -182,7 +185,7 @@ module rafter_regs (
   // Read mux.
   always_comb begin
     unique case (reg_addr_i)
-      AddrCtrl:      rdata_d = {7'd0, watch_off_q, bg_lms_q, chk_hold_q, 1'b0, trim_ovr_q,
+      AddrCtrl:      rdata_d = {6'd0, chk_off_q, watch_off_q, bg_lms_q, chk_hold_q, 1'b0, trim_ovr_q,
                                 freeze_q, skip_adapt_q, skip_cal_q, 1'b0};
       AddrStatus:    rdata_d = {index_i, cause_i, lms_small_i, lost_i, lock_i, fail_i,
                                 trained_i, state_i};
@@ -228,6 +231,7 @@ module rafter_regs (
   assign chk_hold_o        = chk_hold_q;
   assign bg_lms_o          = bg_lms_q;
   assign watch_off_o       = watch_off_q;
+  assign chk_off_o         = chk_off_q;
   assign to_cal_o          = to_cal_q;
   assign to_adapt_o        = to_adapt_q;
   assign to_lock_o         = to_lock_q;

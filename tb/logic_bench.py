@@ -695,6 +695,31 @@ def once_checks(ck, exe, out, ami, channel, rst, doc):
                      f"(want {STATE.get(int(wst))}, {CAUSE[wcause]}, lock_lost {wlost})")
     guarded(ck, "seq", _seq)
 
+    def _chk_off():
+        # the checker's clock gate: off in TRAINED with CTRL.watch_off and CTRL.chk_off, the
+        # counters and the lock hold through 16 inverted bits; on again, it counts in step
+        k = run_tb(exe, "chkoff", ["mode=chkoff"], d)
+        held = (k["off_bits_last"] == k["off_bits_first"] and k["off_errors_last"] == k["off_errors_first"]
+                and k["off_lock"] == "1" and k["off_lock_lost"] == "0" and k["off_state"] == "4")
+        resumed = (int(k["on_bits_last"]) >= int(k["on_bits_first"]) + 16 * 100
+                   and k["on_errors_last"] == k["off_errors_last"] and k["on_lock"] == "1"
+                   and k["on_lock_lost"] == "0" and k["on_state"] == "4")
+        ck.check("prbs_checker_gated", k["before_state"] == "4" and k["before_lock"] == "1"
+                 and k["off_flips_sent"] == "16" and held and resumed,
+                 f"TRAINED with CTRL.watch_off and chk_off: BITS {k['off_bits_first']} -> "
+                 f"{k['off_bits_last']}, ERRORS {k['off_errors_first']} -> {k['off_errors_last']}, "
+                 f"lock {k['off_lock']}, lock_lost {k['off_lock_lost']} over 160 words with "
+                 f"{k['off_flips_sent']} inverted bits (all must hold); chk_off cleared: BITS "
+                 f"{k['on_bits_first']} -> {k['on_bits_last']} in 160 words (at least 1600 more), "
+                 f"ERRORS {k['on_errors_last']}, lock {k['on_lock']}, lock_lost {k['on_lock_lost']}, "
+                 f"state {STATE.get(int(k['on_state']))}")
+        # the 8:16's simulation check of its multicycle hold (rtl/rafter_deser.sv) ran
+        ck.check("deser_pair_loads", int(k["deser_pair_checks"]) >= 320,
+                 f"rafter_deser checked the pair's loads at {k['deser_pair_checks']} divided "
+                 f"edges of this run (each must have loaded at the falling edge before the edge "
+                 f"and not at the one before: else the run stops)")
+    guarded(ck, "prbs_checker_gated", _chk_off)
+
     def _bits_read_halves():
         # BITS read LO then HI while the checker counts through three wraps of LO
         w = run_tb(exe, "bitslatch", ["mode=bitslatch"], d)

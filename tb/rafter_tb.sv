@@ -724,7 +724,7 @@ module rafter_tb;
     do_reset();
     // masks: the fields the map gives each register (start and clear of CTRL are pulses);
     // reset values: doc/registers.md's (doc_rst)
-    regs.push_back('{AddrCtrl,      16'h01DE, doc_rst(AddrCtrl)});
+    regs.push_back('{AddrCtrl,      16'h03DE, doc_rst(AddrCtrl)});
     regs.push_back('{AddrToCal,     16'hFFFF, doc_rst(AddrToCal)});
     regs.push_back('{AddrToAdapt,   16'hFFFF, doc_rst(AddrToAdapt)});
     regs.push_back('{AddrToLock,    16'hFFFF, doc_rst(AddrToLock)});
@@ -1250,6 +1250,50 @@ module rafter_tb;
     $display("flips_sent = %0d", prbs_flips_sent);
   endtask
 
+  // chkoff: the checker's clock gate (rtl/rafter_prbs_chk.sv, CTRL.chk_off). To TRAINED on the
+  // bench's PRBS7 (taps 0, calibration and adaptation skipped, CHECK_LEN 64) with
+  // CTRL.watch_off and CTRL.chk_off set; 16 inverted bits while the checker is off, which must
+  // move nothing (BITS, ERRORS, lock and lock_lost hold); then chk_off cleared: BITS counts
+  // again, and the resumed checker, back in step, counts no error and keeps its lock.
+  task automatic sc_chkoff();
+    logic [15:0] st, ctrl;
+    int errors;
+    longint bits;
+    src = SrcPrbs;
+    do_reset();
+    ctrl = 16'h0306;                        // skip_cal, skip_adapt, watch_off, chk_off
+    bus_write(AddrToLock, 16'hFFFF);
+    bus_write(AddrCheckLen, 16'd64);
+    start_write(ctrl);
+    wait_state(2000, StTrained, st);
+    $display("before_state = %0d", st[2:0]);
+    $display("before_lock = %0d", st[5]);
+    read_counts(errors, bits);
+    $display("off_bits_first = %0d", bits);
+    $display("off_errors_first = %0d", errors);
+    prbs_invert(256, 16);
+    repeat (160) @(negedge clk_w_o);
+    bus_read(AddrStatus, st);
+    $display("off_state = %0d", st[2:0]);
+    $display("off_lock = %0d", st[5]);
+    $display("off_lock_lost = %0d", st[6]);
+    read_counts(errors, bits);
+    $display("off_bits_last = %0d", bits);
+    $display("off_errors_last = %0d", errors);
+    $display("off_flips_sent = %0d", prbs_flips_sent);
+    bus_write(AddrCtrl, ctrl & ~16'h0200);  // chk_off cleared: the clock on again
+    read_counts(errors, bits);
+    $display("on_bits_first = %0d", bits);
+    repeat (160) @(negedge clk_w_o);
+    bus_read(AddrStatus, st);
+    $display("on_state = %0d", st[2:0]);
+    $display("on_lock = %0d", st[5]);
+    $display("on_lock_lost = %0d", st[6]);
+    read_counts(errors, bits);
+    $display("on_bits_last = %0d", bits);
+    $display("on_errors_last = %0d", errors);
+  endtask
+
   // bitslatch: BITS read as LO then HI, over and over, while the checker counts through three
   // wraps of the low half (16 bits a word); a pair must never be less than the pair before or
   // more than it by the bits of the words between (plus a word). The gaps between pairs vary
@@ -1615,6 +1659,7 @@ module rafter_tb;
     else if (mode == "bglms")    sc_bglms();
     else if (mode == "bgrace")   sc_bgrace();
     else if (mode == "seqchk")   sc_seqchk();
+    else if (mode == "chkoff")   sc_chkoff();
     else if (mode == "bitslatch") sc_bitslatch();
     else if (mode == "calonly")  sc_calonly();
     else if (mode == "ovrcal")   sc_ovrcal();

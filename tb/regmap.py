@@ -8,6 +8,8 @@ A row is `| addr | name | access | reset | fields |`: addr `0x04`, or a range `0
 whose name is `NAME_0..13` (one register an address, NAME_0 at the first); access `rw` or `ro`;
 reset a decimal (`512`) or a hex (`0x0CA5`) number. Anything else in the table is an error
 (RegmapError names the line): a table that can't be read must not pass as an empty map.
+fields() reads one register's fields column (bit positions and names), for the benches that
+write a field by its name (tb/logic_activity.py: CTRL.watch_off and CTRL.chk_off).
 """
 import re
 from pathlib import Path
@@ -59,6 +61,45 @@ def parse(text):
     if not regs:
         raise RegmapError("the map table has no rows")
     return regs
+
+
+FIELD = re.compile(r"\[(\d+)(?::(\d+))?\]\s*([a-z][a-z0-9_]*)")
+
+
+def fields(text, name):
+    """{field: (msb, lsb)} of one register's fields column in the `## Map` table, each field
+    `[N] name ...` or `[M:N] name ...`, separated by ' · ' (CTRL: {'start': (0, 0), ...,
+    'chk_off': (9, 9)}). A register with no row, a part that is not a field, or bits given twice
+    is an error (RegmapError)."""
+    rows = [ln for ln in text.splitlines()
+            if re.match(r"^\|\s*0x[0-9A-Fa-f]+\s*\|\s*" + re.escape(name) + r"\s*\|", ln)]
+    if len(rows) != 1:
+        raise RegmapError(f"{len(rows)} map rows of {name}")
+    col = rows[0].strip().strip("|").split("|")[4].strip()
+    out, used = {}, set()
+    for part in col.split("·"):
+        m = FIELD.match(part.strip())
+        if not m:
+            raise RegmapError(f"{name}: {part.strip()[:40]!r} is not a field ([N] name)")
+        msb = int(m.group(1))
+        lsb = int(m.group(2)) if m.group(2) is not None else msb
+        bits = set(range(lsb, msb + 1))
+        if msb > 15 or lsb > msb or bits & used or m.group(3) in out:
+            raise RegmapError(f"{name}: field {m.group(3)} [{msb}:{lsb}] out of range or twice")
+        used |= bits
+        out[m.group(3)] = (msb, lsb)
+    return out
+
+
+def field_mask(text, name, *names):
+    """The register value with the one-bit fields `names` of register `name` set."""
+    f = fields(text, name)
+    v = 0
+    for n in names:
+        if n not in f or f[n][0] != f[n][1]:
+            raise RegmapError(f"{name} has no one-bit field {n}")
+        v |= 1 << f[n][0]
+    return v
 
 
 def load(path):

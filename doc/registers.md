@@ -31,7 +31,7 @@ Number formats:
 
 | addr | name | access | reset | fields |
 |---|---|---|---|---|
-| 0x00 | CTRL | rw | 0x0000 | [0] start (write 1: pulse, reads 0) · [1] skip_cal · [2] skip_adapt · [3] freeze · [4] trim_ovr · [5] clear (write 1: pulse, reads 0) · [6] chk_hold · [7] bg_lms · [8] watch_off |
+| 0x00 | CTRL | rw | 0x0000 | [0] start (write 1: pulse, reads 0) · [1] skip_cal · [2] skip_adapt · [3] freeze · [4] trim_ovr · [5] clear (write 1: pulse, reads 0) · [6] chk_hold · [7] bg_lms · [8] watch_off · [9] chk_off |
 | 0x01 | STATUS | ro | 0xF000 | [2:0] state · [3] trained · [4] fail · [5] prbs_lock · [6] lock_lost · [7] lms_small · [11:8] cause · [15:12] fail_index |
 | 0x02 | FAIL_MASK | ro | 0x0000 | [13:0] every trim index that failed in the failing calibration step |
 | 0x03 | ID | ro | 0x7AF1 | fixed pattern for a bus check |
@@ -91,7 +91,20 @@ Trim index 0..6 is bank a, comparators 1..7. Index 7..13 is bank b, comparators 
   line refills first.
 - **watch_off**: in TRAINED the checker is not watched (the link partner sends traffic, not
   PRBS7). Off (the reset value), TRAINED fails as lock_lost when the checker loses its lock
-  and as prbs_errors when it counts an error.
+  and as prbs_errors when it counts an error. The checker still runs: STATUS.prbs_lock,
+  lock_lost, ERRORS and BITS go on showing what it finds.
+- **chk_off**: with watch_off, in TRAINED the PRBS checker's clock is off (a receiver in
+  traffic, which checks no PRBS, saves the checker's power: the flow bench's
+  logic_power_trained_checker_mw). It acts only in TRAINED and only with watch_off set: in
+  every other state, and whenever the checker is watched, the checker runs whatever chk_off
+  says, so that it can never stand still while training or a watched link relies on it. While
+  it is off, prbs_lock, lock_lost, ERRORS and BITS hold their values; a write of clear still
+  zeroes them (it runs the clock for that word clock). When it runs again (chk_off or
+  watch_off cleared, or a new start), its first word takes its history from the received bits
+  and counts nothing, so a checker that was locked is in step again with a partner that
+  sends PRBS7 and counts no error that the link did not make; a partner that sends something
+  else makes it lose the lock, as at any other time. The reset value (0) keeps the checker
+  running, as before the field existed.
 
 A write sets every field at once. Keep the others with a read-modify-write.
 
@@ -168,6 +181,7 @@ The checker uses x^7 + x^6 + 1 over the 16 decisions of each word.
 - **Lock**: the reference runs on its own, so a wrong bit counts once. A word with more than
   4 wrong bits drops the lock and sets lock_lost.
 - ERRORS and BITS count locked words only.
+- Its clock is off in TRAINED with CTRL.watch_off and CTRL.chk_off both set (see chk_off).
 
 ## Reasons for the reset values
 
@@ -182,7 +196,7 @@ The checker uses x^7 + x^6 + 1 over the 16 decisions of each word.
     flops, `rtl/rafter_core.sv`; it had a flop of its own, one word more, before the review of
     7b7fae2);
   - the lane or model, one ckw period;
-  - the 8:16's in_q and new_q registers (falling edges of ckw) and its word register.
+  - the 8:16's in_q and pair_q registers (falling edges of ckw) and its word register.
   Eight is more than twice that.
 - **CAL_VOTE 16**: 128 decisions a bank per trial. One binomial sigma at one half is 4.4 %.
 - **LMS_STEP**: the sign-data LMS takes two samples a word, so it moves a tap by 2 mu times
