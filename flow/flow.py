@@ -28,15 +28,21 @@ port buffer's input from a leaf of clk_w's register tree). Figures:
   violations      router DRC: the last DRT-0199 count of the detailed route's log
   cells, core_area_um2, flow_power_*_mw: the flow's own final reports
   logic_power_trained_mw, logic_energy_trained_pj_bit (over 12 Gb/s), logic_power_adapt_mw,
-  logic_energy_adapt_pj_bit: a session with the typical (TC) libraries at the switching
+  logic_energy_adapt_pj_bit, logic_power_trained_chk_off_mw, logic_energy_trained_chk_off_pj_bit:
+                  a session with the typical (TC) libraries at the switching
                   activity of the logic bench itself (tb/logic_bench.py activity: the RTL
                   trained in Verilator on tests/cases/model's tt model, seed 1), in TRAINED with
-                  the register bus idle and in ADAPT, 2048 word clocks each; then by module
-                  (module_M_cells, _flops, _trained_mw, _adapt_mw) and how much of the netlist
+                  the register bus idle, in ADAPT, and in TRAINED with the PRBS checker's clock
+                  off (CTRL.watch_off and chk_off: a receiver in traffic), 2048 word clocks
+                  each; the checker's cost in TRAINED, the difference of the two TRAINED
+                  windows (logic_power_trained_checker_mw, logic_energy_trained_checker_pj_bit);
+                  then by module (module_M_cells, _flops, _trained_mw, _adapt_mw,
+                  _trained_chk_off_mw) and how much of the netlist
                   took the bench's activity (activity_*): the RTL's registers and named nets,
                   the gates between them propagated by OpenSTA (an upper estimate: it counts
                   every input transition through a gate)
-  logic_power_trained_gate_mw, ..._adapt_gate_mw, logic_energy_*_gate_pj_bit, module_M_*_gate_mw:
+  logic_power_trained_gate_mw, ..._adapt_gate_mw, ..._trained_chk_off_gate_mw,
+  logic_power_trained_checker_gate_mw, logic_energy_*_gate_pj_bit, module_M_*_gate_mw:
                   the same bench run on the flow's own netlist (6_final.v, zero delay), every
                   pin from its VCD (a lower estimate: no glitch)
 One corner a session, as signoff times: with both corners in one session, a divided clock gets
@@ -108,7 +114,8 @@ SESSIONS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES", "typical":
 
 # The switching activity of the typical session: the logic bench's own (tb/logic_bench.py
 # activity, into the run folder's activity/), the RTL trained in Verilator on this model with
-# this seed, in its two windows (ADAPT; TRAINED with the bus idle) of ACTIVITY_WORDS word clocks.
+# this seed, in its three windows (ADAPT; TRAINED with the bus idle; the same with the PRBS
+# checker's clock off) of ACTIVITY_WORDS word clocks.
 # Until issue 19 the session set the lane's toggle rate with set_power_activity -global, which
 # in this OpenSTA overrides every other setting and every constant (the bus, the resets and the
 # tie cells toggled too): those figures (power_mw, energy_pj_bit) are gone.
@@ -116,7 +123,12 @@ ACTIVITY_MODEL = ("tests/cases/model/rafter_rx_tt.ami", "tests/cases/model/chann
 ACTIVITY_SEED = 1
 ACTIVITY_WORDS = 2048
 ACTIVITY_TIMEOUT = 1800           # seconds: the bench's build with --trace and its two runs
-WINDOWS = ("trained", "adapt")
+WINDOWS = ("trained", "adapt", "trained_chk_off")
+# the windows' order in the cells file's power columns (flow/sta_corner.tcl's window loop)
+CELLS_WINDOWS = ("adapt", "trained", "trained_chk_off")
+WHAT = {"trained": "TRAINED with the register bus idle", "adapt": "ADAPT (the LMS adapting)",
+        "trained_chk_off": "TRAINED with the register bus idle, CTRL.watch_off and CTRL.chk_off "
+                           "set (the PRBS checker's clock off)"}
 # at least this share of the netlist's registers must take the bench's activity by name (all of
 # them did on the runs of issue 19); fewer means the names no longer map, and the figure fails
 MIN_REGISTERS_FROM_BENCH = 0.95
@@ -627,8 +639,9 @@ PHYSICAL = re.compile(r"^(TAPCELL|FILLER|DECAP)")
 
 
 def read_cells(path):
-    """sta_corner.tcl's cells file: ({name: (lib_cell, kind, power_adapt_w, power_trained_w,
-    [(pin, direction, is_clock, net)])}, {port: direction})."""
+    """sta_corner.tcl's cells file: ({name: (lib_cell, kind, {window: power_w},
+    [(pin, direction, is_clock, net)])}, {port: direction}); the powers in the columns of
+    CELLS_WINDOWS."""
     cells, ports = {}, {}
     for n, ln in enumerate(_text(path).splitlines(), 1):
         if ln.startswith("#") or not ln.strip():
@@ -637,23 +650,24 @@ def read_cells(path):
         if f[0] == "port" and len(f) == 3:
             ports[f[1]] = f[2]
             continue
-        if len(f) < 5 or f[2] not in ("reg", "gate"):
+        nw = len(CELLS_WINDOWS)
+        if len(f) < 3 + nw or f[2] not in ("reg", "gate"):
             raise FlowError(f"{path}:{n}: not a cell line")
         try:
-            pa, pt = float(f[3]), float(f[4])
+            power = {w: float(v) for w, v in zip(CELLS_WINDOWS, f[3:3 + nw])}
         except ValueError:
-            raise FlowError(f"{path}:{n}: unparsed power {f[3]!r} {f[4]!r}")
-        if not (pa >= 0 and pt >= 0):
-            raise FlowError(f"{path}:{n}: power {f[3]} {f[4]}")
+            raise FlowError(f"{path}:{n}: unparsed power {' '.join(f[3:3 + nw])!r}")
+        if not all(v >= 0 for v in power.values()):
+            raise FlowError(f"{path}:{n}: power {' '.join(f[3:3 + nw])}")
         pins = []
-        for p in f[5:]:
+        for p in f[3 + nw:]:
             m = re.fullmatch(r"([^:=]+):(input|output|inout|bidirect|internal)(:clock)?=(.+)", p)
             if not m:
                 raise FlowError(f"{path}:{n}: pin {p!r} not understood")
             pins.append((m.group(1), m.group(2), bool(m.group(3)), m.group(4)))
         if f[0] in cells:
             raise FlowError(f"{path}:{n}: cell {f[0]} twice")
-        cells[f[0]] = (f[1], f[2], pa, pt, pins)
+        cells[f[0]] = (f[1], f[2], power, pins)
     if not cells:
         raise FlowError(f"{path}: no cell")
     if not ports:
@@ -666,7 +680,7 @@ def _scope(name):
 
 
 def _outs(cell):
-    return [net for _, d, _, net in cell[4] if d == "output"]
+    return [net for _, d, _, net in cell[3] if d == "output"]
 
 
 def module_table(cells, ports):
@@ -681,7 +695,7 @@ def module_table(cells, ports):
     logic = {n: c for n, c in cells.items() if not PHYSICAL.match(c[0])}
     driver, loads = {}, {}
     for name, c in logic.items():
-        for _, d, clk, net in c[4]:
+        for _, d, clk, net in c[3]:
             if d == "output":
                 driver[net] = name
             elif d == "input":
@@ -705,7 +719,7 @@ def module_table(cells, ports):
         for name, c in logic.items():
             if name in home or name in ties:
                 continue
-            ins = [net for _, d, _, net in c[4] if d == "input"]
+            ins = [net for _, d, _, net in c[3] if d == "input"]
             if ins and any(n in cr_nets for n in ins) and all(n in cr_nets or n in tie_nets for n in ins):
                 home[name] = "clock_reset"
                 cr_nets.update(_outs(c))
@@ -749,7 +763,7 @@ def module_table(cells, ports):
     masks = dict.fromkeys(MODULES, 0)
     for b, m in enumerate(bit_module):
         masks[m] |= 1 << b
-    extra = {"shared_cells": 0, "shared_adapt_w": 0.0, "shared_trained_w": 0.0,
+    extra = {"shared_cells": 0, **{f"shared_{w}_w": 0.0 for w in CELLS_WINDOWS},
              "unreached_cells": 0,
              "physical_cells": len(cells) - len(logic),
              "unknown_scopes": sorted({_scope(n) for n, c in logic.items() if c[1] == "reg"
@@ -765,8 +779,8 @@ def module_table(cells, ports):
             best = "top"
         elif sum(1 for v in votes.values() if v) > 1:
             extra["shared_cells"] += 1
-            extra["shared_adapt_w"] += c[2]
-            extra["shared_trained_w"] += c[3]
+            for w in CELLS_WINDOWS:
+                extra[f"shared_{w}_w"] += c[2][w]
         home[name] = best
     for t in ties:
         votes = {}
@@ -775,13 +789,13 @@ def module_table(cells, ports):
                 if ld in home:
                     votes[home[ld]] = votes.get(home[ld], 0) + 1
         home[t] = max(MODULES, key=lambda m: (votes.get(m, 0), -MODULES.index(m))) if votes else "top"
-    rows = {m: {"cells": 0, "flops": 0, "flops_enable": 0, "ties": 0, "adapt_w": 0.0,
-                "trained_w": 0.0} for m in MODULES}
+    rows = {m: {"cells": 0, "flops": 0, "flops_enable": 0, "ties": 0,
+                **{f"{w}_w": 0.0 for w in CELLS_WINDOWS}} for m in MODULES}
     for name, c in logic.items():
         r = rows[home[name]]
         r["cells"] += 1
-        r["adapt_w"] += c[2]
-        r["trained_w"] += c[3]
+        for w in CELLS_WINDOWS:
+            r[f"{w}_w"] += c[2][w]
         if c[1] == "reg":
             r["flops"] += 1
             # Yosys's enable flops: $_DFFE_..., $_SDFFE_..., $_DFFSRE_...
@@ -872,6 +886,7 @@ def gate_figures(out, g, stage_ok=False):
             (f"logic_energy_{w}_gate_pj_bit", f["power_w"] / BITS_PER_S * 1e12,
              f"logic_power_{w}_gate_mw over 12 Gb/s"),
         ]
+    rows += checker_rows(g, "_gate", f"sta_{GATE}.log")
     rows.append(("activity_gate_pins_from_vcd", int(g["trained"]["output_pins_vcd"]),
                  f"sta_{GATE}.log: output pins of origin vcd in TRAINED, of "
                  f"{g['trained']['output_pins_all']:.0f}"))
@@ -881,6 +896,19 @@ def gate_figures(out, g, stage_ok=False):
                          f"{g['cells_file']}: the cells of {m} (as module_{m}_cells) at the "
                          f"gate-level activity"))
     return rows
+
+
+def checker_rows(t, tag, log):
+    """The PRBS checker's cost in TRAINED: the design's power with it on (trained) less that
+    with its clock off (trained_chk_off), and the energy of each over 12 Gb/s."""
+    on, off = t["trained"]["power_w"], t["trained_chk_off"]["power_w"]
+    return [
+        (f"logic_power_trained_checker{tag}_mw", (on - off) * 1e3,
+         f"{log}: logic_power_trained{tag}_mw less logic_power_trained_chk_off{tag}_mw (the "
+         f"same bench and seed, CTRL.watch_off and CTRL.chk_off written before the start)"),
+        (f"logic_energy_trained_checker{tag}_pj_bit", (on - off) / BITS_PER_S * 1e12,
+         f"logic_power_trained_checker{tag}_mw over 12 Gb/s"),
+    ]
 
 
 def power_figures(out, t, stage_ok=False):
@@ -904,12 +932,11 @@ def power_figures(out, t, stage_ok=False):
         if abs(total - t[w]["power_w"]) > 1e-3 * t[w]["power_w"]:
             raise FlowError(f"{t['cells_file']}: the rows sum to {total} W in {w}, the design "
                             f"to {t[w]['power_w']} W (cells left out?)")
-    what = {"trained": "TRAINED with the register bus idle", "adapt": "ADAPT (the LMS adapting)"}
     rows = []
     for w in WINDOWS:
         f, h = t[w], head[w]
         src = (f"sta_typical.log: report_power Total, typical libraries ({t['libraries']}), "
-               f"{t['database']}, at the logic bench's activity in {what[w]}: "
+               f"{t['database']}, at the logic bench's activity in {WHAT[w]}: "
                f"activity/activity_{w}.txt and {w}.vcd (tb/logic_bench.py activity: rafter_tb "
                f"train on {h['model']}, seed {h['seed']}, {h['words']} word clocks from word "
                f"{h['first_word']}); {f['registers_from_bench']:.0f} of {f['registers']:.0f} "
@@ -933,6 +960,7 @@ def power_figures(out, t, stage_ok=False):
              f"the toggles that OpenSTA propagated from the registers and ports over the "
              f"bench's ({f['check_propagated_toggles']:.0f} / {f['check_bench_toggles']:.0f})"),
         ]
+    rows += checker_rows(t, "", "sta_typical.log")
     f = t["trained"]
     rows += [
         ("activity_registers", int(f["registers"]), "sta_typical.log: all_registers"),
@@ -960,6 +988,10 @@ def power_figures(out, t, stage_ok=False):
             (f"module_{m}_adapt_mw", r["adapt_w"] * 1e3,
              f"{t['cells_file']}: the cells' power in ADAPT, at the bench's activity "
              f"(activity/activity_adapt.txt, as logic_power_adapt_mw)"),
+            (f"module_{m}_trained_chk_off_mw", r["trained_chk_off_w"] * 1e3,
+             f"{t['cells_file']}: the cells' power in TRAINED with the checker's clock off, at "
+             f"the bench's activity (activity/activity_trained_chk_off.txt, as "
+             f"logic_power_trained_chk_off_mw)"),
         ]
     rows += [
         ("module_shared_cells", extra["shared_cells"],

@@ -108,8 +108,8 @@ report_checks -path_delay min -to $mcp_to -format full_clock_expanded
 # constant (issue 19), and -input would stand for ports that the VCD has anyway.
 # Printed a window: how many register outputs and nets got the bench's activity, how many output
 # pins of each origin after propagation, the check, the power; and into
-# sta_typical_cells.txt each cell's power in both windows with its pins' nets (flow.py's table
-# by module).
+# sta_typical_cells.txt each cell's power in each window (in this loop's order, flow.py's
+# CELLS_WINDOWS) with its pins' nets (flow.py's table by module).
 proc read_activity {path} {
     set fh [open $path r]
     set tab [dict create]
@@ -144,7 +144,7 @@ if {$corner eq "typical"} {
     set regs [all_registers -cells]
     set leaves [get_cells *]
     set cell_power [dict create]
-    foreach win {adapt trained} {
+    foreach win {adapt trained trained_chk_off} {
         set vcd $adir/$win.vcd
         set table $adir/activity_$win.txt
         foreach f [list $vcd $table] {
@@ -267,12 +267,13 @@ if {$corner eq "typical"} {
         # the named nets back to propagation, so that the next window's check sees them so
         foreach pair $named { unset_power_activity -pins [lindex $pair 0] }
     }
-    # every cell: name, cell, reg or gate, power in adapt and trained (W), then its pins as
+    # every cell: name, cell, reg or gate, power in adapt, trained and trained_chk_off (W),
+    # then its pins as
     # PIN:DIRECTION[:clock]=NET
     set path [file normalize sta_typical_cells.txt]
     if {[info exists ::env(RAFTER_CELLS_FILE)]} { set path $::env(RAFTER_CELLS_FILE) }
     set fh [open $path w]
-    puts $fh "# written by flow/sta_corner.tcl (typical session): cell lib_cell kind power_adapt_w power_trained_w pins"
+    puts $fh "# written by flow/sta_corner.tcl (typical session): cell lib_cell kind power_adapt_w power_trained_w power_trained_chk_off_w pins"
     puts $fh "# and the top's ports: port NAME DIRECTION"
     foreach port [get_ports *] {
         puts $fh "port [get_full_name $port] [get_property $port direction]"
@@ -293,8 +294,8 @@ if {$corner eq "typical"} {
             if {[get_property $p is_register_clock]} { append tag ":clock" }
             lappend pins "$tag=$netname"
         }
-        lassign [dict get $cell_power $name] pa pt
-        puts $fh "$name [get_property $c ref_name] $kind $pa $pt [join $pins { }]"
+        lassign [dict get $cell_power $name] pa pt pc
+        puts $fh "$name [get_property $c ref_name] $kind $pa $pt $pc [join $pins { }]"
     }
     close $fh
     put cells_file [file tail $path]

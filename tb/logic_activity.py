@@ -7,8 +7,15 @@ Windows, counted in word clocks (clk_w_o) and seen at the ports only (tb/rafter_
            LMS adapting; the train scenario polls STATUS, at one address, so the bus inputs
            hold still, and only STATUS's read data moves);
   trained  WORDS word clocks from the first word at which trained_o is high and the bus
-           inputs have not changed for SKIP words (the train scenario's mission: bus idle).
-Each run is the train scenario with a fixed seed, so the two runs train alike up to the window.
+           inputs have not changed for SKIP words (the train scenario's mission: bus idle);
+  trained_chk_off  the same window of a run that writes CTRL.watch_off and CTRL.chk_off before
+           the start (their bits from doc/registers.md's map, tb/regmap.py; the train scenario
+           keeps CTRL's fields as written), so that
+           in TRAINED the PRBS checker's clock is off (rtl/rafter_prbs_chk.sv): the logic in
+           mission without the checker. Its checker registers (CHECKER_REGS) must not toggle
+           within the window, and those of the trained window must.
+Each run is the train scenario with a fixed seed, so the runs train alike up to the window
+(CTRL.watch_off and chk_off act in TRAINED only).
 
 Written into the run folder, for each window: WINDOW.vcd (Verilator's VCD of the whole bench;
 OpenSTA's read_vcd takes the DUT's ports from it) and activity_WINDOW.txt, generated here: one
@@ -19,10 +26,20 @@ first value, at the window's start, counts no transition: OpenSTA's read_vcd doe
 """
 import re
 import subprocess
+import sys
 import time
 from pathlib import Path
 
-WINDOWS = ("adapt", "trained")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import regmap  # noqa: E402  (tb/regmap.py: doc/registers.md's map table)
+
+WINDOWS = ("adapt", "trained", "trained_chk_off")
+# the tb's window (+vcd_window=) and the extra plusargs of each run
+TB_WINDOW = {"adapt": "adapt", "trained": "trained", "trained_chk_off": "trained"}
+CHK_OFF_FIELDS = ("watch_off", "chk_off")    # of CTRL, written before the start
+DOC_REGS = Path(__file__).resolve().parents[1] / "doc" / "registers.md"
+# the checker's registers whose toggles tell whether its clock ran (names as in the tables)
+CHECKER_REGS = re.compile(r"^u_prbs\.(bits_q|errors_q|hist_q|lock_q|cnt_q|nerr_q)(\[\d+\])?$")
 WORDS = 2048                  # word clocks a window
 SKIP = 16                     # word clocks after the trigger (see above)
 RUN_TIMEOUT = 900             # seconds for one run (the train scenario takes about 1 s)
@@ -196,7 +213,8 @@ def run_window(exe, out, window, ami, channel, seed, words, skip):
     if vcd.exists():
         vcd.unlink()
     cmd = [str(exe), "+mode=train", f"+ami={ami}", f"+channel={channel}", f"+seed={seed}",
-           f"+vcd={vcd}", f"+vcd_window={window}", f"+vcd_words={words}", f"+vcd_skip={skip}"]
+           f"+vcd={vcd}", f"+vcd_window={TB_WINDOW[window]}", f"+vcd_words={words}",
+           f"+vcd_skip={skip}"] + extra_args(window)
     log = out / f"activity_{window}.log"
     try:
         r = subprocess.run(cmd, capture_output=True, text=True, timeout=RUN_TIMEOUT, cwd=out)
@@ -210,7 +228,7 @@ def run_window(exe, out, window, ami, channel, seed, words, skip):
             vals[m.group(1)] = m.group(2)
     if r.returncode != 0:
         raise ActivityError(f"{window}: bench exited {r.returncode} (log {log})")
-    if vals.get("vcd_end") != window:
+    if vals.get("vcd_end") != TB_WINDOW[window]:
         raise ActivityError(f"{window}: the window did not end (no vcd_end; log {log}): did the "
                             f"logic reach it? state {vals.get('state', '?')}")
     if not vcd.is_file():
@@ -228,6 +246,26 @@ def run_window(exe, out, window, ami, channel, seed, words, skip):
                             f"{vals['vcd_trained_port']}, fail_o {vals['vcd_fail_port']} at "
                             f"the window's end (log {log})")
     return vals
+
+
+def chk_off_ctrl():
+    """(address, value) of the CTRL write of the trained_chk_off window, from the document."""
+    text = DOC_REGS.read_text()
+    addr = regmap.by_name(regmap.parse(text))["CTRL"][0]
+    return addr, regmap.field_mask(text, "CTRL", *CHK_OFF_FIELDS)
+
+
+def extra_args(window):
+    """The plusargs of a window's run beyond the train scenario's own."""
+    if window == "trained_chk_off":
+        addr, value = chk_off_ctrl()
+        return [f"+w0={addr:02X}{value:04X}"]
+    return []
+
+
+def checker_toggles(table):
+    """The toggles of the PRBS checker's registers (CHECKER_REGS) in a window's table."""
+    return sum(tg for name, (tg, _) in table.items() if CHECKER_REGS.match(name))
 
 
 def gate_design(a, out):
@@ -283,6 +321,14 @@ def cmd_activity(a, exe):
                  "first_word": v["vcd_first_word"], "words": v["vcd_words"],
                  "skip": SKIP, "bus_changes": v["vcd_bus_changes"],
                  "states_read": v["vcd_states_read"]}
+        checker = checker_toggles(table)
+        if window == "trained_chk_off" and checker != 0:
+            raise ActivityError(f"{window}: the checker's registers toggled {checker} times with "
+                                f"its clock off (CTRL 0x{chk_off_ctrl()[1]:04X})")
+        if window == "trained" and checker == 0:
+            raise ActivityError(f"{window}: the checker's registers did not toggle (no "
+                                f"{CHECKER_REGS.pattern} in the table, or a checker that stands)")
+        facts["checker_toggles"] = checker
         write_table(out / f"activity_{window}.txt", window, facts, t_min, t_max, table)
         per_word = (t_max - t_min) / int(v["vcd_words"])
         moving = [n for n, (tg, _) in table.items() if tg]
@@ -293,6 +339,7 @@ def cmd_activity(a, exe):
         print(f"activity_{window}_bits = {len(table)}")
         print(f"activity_{window}_bits_toggling = {len(moving)}")
         print(f"activity_{window}_toggles_per_word = {toggles / int(v['vcd_words']):.2f}")
+        print(f"activity_{window}_checker_toggles = {checker}")
         print(f"from: {window}.vcd of rafter_tb train, model {ami.name}, seed {a.seed}, "
               f"{v['vcd_words']} word clocks from word {v['vcd_first_word']}; "
               f"activity_{window}.txt")
