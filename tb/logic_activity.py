@@ -268,6 +268,19 @@ def checker_toggles(table):
     return sum(tg for name, (tg, _) in table.items() if CHECKER_REGS.match(name))
 
 
+def check_checker(window, table):
+    """The checker's register toggles of a window's table, checked: none in trained_chk_off
+    (its clock off), some in trained (its clock on). Returns the count."""
+    checker = checker_toggles(table)
+    if window == "trained_chk_off" and checker != 0:
+        raise ActivityError(f"{window}: the checker's registers toggled {checker} times with "
+                            f"its clock off (CTRL 0x{chk_off_ctrl()[1]:04X})")
+    if window == "trained" and checker == 0:
+        raise ActivityError(f"{window}: the checker's registers did not toggle (no "
+                            f"{CHECKER_REGS.pattern} in the table, or a checker that stands)")
+    return checker
+
+
 def gate_design(a, out):
     """The sources of a gate-level build: the package (the bench imports it), the cell models
     generated from the Liberty files (tb/gate_cells.py, into OUT/gate_cells.v) and the netlist."""
@@ -321,13 +334,7 @@ def cmd_activity(a, exe):
                  "first_word": v["vcd_first_word"], "words": v["vcd_words"],
                  "skip": SKIP, "bus_changes": v["vcd_bus_changes"],
                  "states_read": v["vcd_states_read"]}
-        checker = checker_toggles(table)
-        if window == "trained_chk_off" and checker != 0:
-            raise ActivityError(f"{window}: the checker's registers toggled {checker} times with "
-                                f"its clock off (CTRL 0x{chk_off_ctrl()[1]:04X})")
-        if window == "trained" and checker == 0:
-            raise ActivityError(f"{window}: the checker's registers did not toggle (no "
-                                f"{CHECKER_REGS.pattern} in the table, or a checker that stands)")
+        checker = check_checker(window, table)
         facts["checker_toggles"] = checker
         write_table(out / f"activity_{window}.txt", window, facts, t_min, t_max, table)
         per_word = (t_max - t_min) / int(v["vcd_words"])

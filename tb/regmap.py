@@ -71,8 +71,18 @@ def fields(text, name):
     `[N] name ...` or `[M:N] name ...`, separated by ' · ' (CTRL: {'start': (0, 0), ...,
     'chk_off': (9, 9)}). A register with no row, a part that is not a field, or bits given twice
     is an error (RegmapError)."""
-    rows = [ln for ln in text.splitlines()
-            if re.match(r"^\|\s*0x[0-9A-Fa-f]+\s*\|\s*" + re.escape(name) + r"\s*\|", ln)]
+    lines = text.splitlines()
+    try:
+        start = next(i for i, ln in enumerate(lines) if ln.strip() == "## Map")
+    except StopIteration:
+        raise RegmapError("no '## Map' section")
+    section = []
+    for ln in lines[start + 1:]:
+        if ln.strip().startswith("## "):
+            break
+        section.append(ln)
+    rows = [ln for ln in section
+            if re.match(r"^\|\s*0x[0-9A-Fa-f]+\s*\|\s*" + re.escape(name) + r"\s*\|", ln.strip())]
     if len(rows) != 1:
         raise RegmapError(f"{len(rows)} map rows of {name}")
     col = rows[0].strip().strip("|").split("|")[4].strip()

@@ -3,6 +3,7 @@ without running the flow: a good run folder gives every figure with a `from:` li
 report, an unparsed figure or an unfinished session fails (FlowError, exit 1, no figure
 printed), never a zero or a skip. Also: the flow's RTL list is the logic bench's."""
 import os
+import re
 import shutil
 import sys
 import time
@@ -278,3 +279,25 @@ def test_profile_lines_from_the_stage_logs(tmp_path, capsys):
         "profile: flow stage 5_2_route 3164.9 CPU s, 5401.6 s wall",
         "profile: flow route pin access 347 CPU s, 252 s wall",
         "profile: flow route iteration 0 (2403 violations after it) 987 CPU s, 583 s wall"]
+
+
+def test_the_deser_hold_multicycle_names_the_pair_to_word_paths_only():
+    """flow/rafter_core.sdc: one hold multicycle of one clk_i period (-start), from the 8:16's
+    pair_q flops to the D pins of its word flops, and no setup exception; the sessions fail when
+    it names other than 48 of each (flow/sta_corner.tcl) and report its paths; the RTL's pair
+    is loaded by an enable and checked in simulation (rtl/rafter_deser.sv)."""
+    code = [ln.split("#", 1)[0] for ln in (ROOT / "flow" / "rafter_core.sdc").read_text().splitlines()]
+    text = " ".join(ln.rstrip().rstrip("\\") for ln in code)
+    mcps = re.findall(r"set_multicycle_path[^\n]*?(?=set_|$)", text)
+    assert len(mcps) == 1
+    mcp = " ".join(mcps[0].split())
+    assert mcp.startswith("set_multicycle_path -hold 1 -start ")
+    assert "-from [get_cells {u_deser.pair_q*}]" in mcp
+    assert "-to [get_pins -quiet {u_deser.word_o*/D u_deser.word_q*/D}]" in mcp
+    assert "set_multicycle_path -setup" not in text and "set_false_path -from [get_cells" not in text
+    tcl = (ROOT / "flow" / "sta_corner.tcl").read_text()
+    assert "[llength $mcp_from] != 48 || [llength $mcp_to] != 48" in tcl
+    assert "report_checks -path_delay min -from $mcp_from -to $mcp_to" in tcl
+    rtl = (ROOT / "rtl" / "rafter_deser.sv").read_text()
+    assert "if (load_q) pair_q <= {code_i, in_q};" in rtl
+    assert re.search(r"`ifndef SYNTHESIS.*loads_q != 2'b01.*\$fatal", rtl, re.S)

@@ -20,6 +20,7 @@ import flow  # noqa: E402
 import gate_cells  # noqa: E402
 import logic_activity  # noqa: E402
 import logic_bench  # noqa: E402
+import regmap  # noqa: E402
 
 
 def rows_of(run):
@@ -492,3 +493,94 @@ def test_cell_models_of_the_falling_edge_flop_and_the_clock_gate(tmp_path):
                    " ICGX_T g (.CLK(a), .EN(b), .GCLK(z));\nendmodule\n")
     with pytest.raises(gate_cells.CellError, match="not CLK ENA SE GCLK"):
         gate_cells.generate(net, out, [lib])
+
+
+# ------------------------------------------------------------------------------ checker off
+def test_power_with_the_checker_off_and_its_cost():
+    """The third window (TRAINED with CTRL.watch_off and chk_off): the case's cells at 0.9 of
+    their TRAINED power, so the checker's cost is a tenth of TRAINED."""
+    rows = rows_of(GOOD)
+    assert rows["logic_power_trained_chk_off_mw"][0] == pytest.approx(0.9 * 2.813e-2)
+    assert rows["logic_energy_trained_chk_off_pj_bit"][0] == pytest.approx(0.9 * 2.813e-5 / 12e9 * 1e12)
+    assert rows["logic_power_trained_checker_mw"][0] == pytest.approx(0.1 * 2.813e-2)
+    assert rows["logic_energy_trained_checker_pj_bit"][0] == pytest.approx(0.1 * 2.813e-5 / 12e9 * 1e12)
+    assert "CTRL.chk_off" in rows["logic_power_trained_chk_off_mw"][1]
+    assert "logic_power_trained_chk_off_mw" in rows["logic_power_trained_checker_mw"][1]
+    assert rows["module_u_lms_trained_chk_off_mw"][0] == pytest.approx((8 + 0.8 + 0.4 + 0.01) * 0.9e-3)
+    assert rows["logic_power_trained_chk_off_gate_mw"][0] == pytest.approx(0.9 * 2.10975e-2)
+    assert rows["logic_power_trained_checker_gate_mw"][0] == pytest.approx(0.1 * 2.10975e-2)
+    assert rows["module_u_lms_trained_chk_off_gate_mw"][0] == pytest.approx(
+        (8 + 0.8 + 0.4 + 0.01) * 0.75 * 0.9e-3)
+    for m in flow.MODULES:
+        assert f"module_{m}_trained_chk_off_mw" in rows and f"module_{m}_trained_chk_off_gate_mw" in rows
+
+
+def test_cells_columns_follow_the_session_windows():
+    """flow.py reads the cells files' power columns in sta_corner.tcl's window order."""
+    tcl = (ROOT / "flow" / "sta_corner.tcl").read_text()
+    m = re.search(r"foreach win \{([a-z_ ]+)\} \{", tcl)
+    assert m and tuple(m.group(1).split()) == flow.CELLS_WINDOWS
+    assert set(flow.CELLS_WINDOWS) == set(flow.WINDOWS) == set(logic_activity.WINDOWS)
+    head = (GOOD / "sta_typical_cells.txt").read_text().splitlines()[0]
+    assert " ".join(f"power_{w}_w" for w in flow.CELLS_WINDOWS) in head
+
+
+@pytest.mark.parametrize("path, old, new, match", [
+    ("sta_typical.log", "rafter_sta trained_chk_off_power_w = ", "rafter_sta trained_chk_off_pw = ",
+     "no figure trained_chk_off_power_w"),
+    ("sta_typical_cells.txt", "_00006_ BUFx2_ASAP7_75t_R gate 9e-07 9e-07 8.1e-07",
+     "_00006_ BUFx2_ASAP7_75t_R gate 9e-07 9e-07", "unparsed power"),   # two columns: refused
+    ("sta_typical_gate.log", "rafter_sta trained_chk_off_registers_from_bench = 5",
+     "rafter_sta trained_chk_off_registers_from_bench = 0", "0 of 5 registers"),
+])
+def test_checker_off_window_faults_fail(tmp_path, path, old, new, match):
+    run = copy_good(tmp_path)
+    edit(run / path, old, new)
+    with pytest.raises(flow.FlowError, match=match):
+        flow.figures(run)
+
+
+def test_checker_off_window_missing_fails(tmp_path):
+    run = copy_good(tmp_path)
+    (run / "activity" / "activity_trained_chk_off.txt").unlink()
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.figures(run)
+
+
+def test_checker_off_run_writes_the_documented_fields(tmp_path):
+    """The trained_chk_off run: the tb's trained window, with a write of CTRL's watch_off and
+    chk_off (their bits from doc/registers.md) before the start."""
+    doc = (ROOT / "doc" / "registers.md").read_text()
+    f = regmap.fields(doc, "CTRL")
+    assert f["watch_off"] == (8, 8) and f["chk_off"] == (9, 9)
+    assert logic_activity.chk_off_ctrl() == (0x00, 0x0300)
+    exe = tmp_path / "fake_tb"
+    args = tmp_path / "args.txt"
+    exe.write_text(textwrap.dedent(f"""\
+        #!{sys.executable}
+        import sys
+        a = dict(x[1:].split("=", 1) for x in sys.argv[1:])
+        open({str(args)!r}, "w").write(repr(a))
+        open(a["vcd"], "w").write("")
+        print({GOOD_TRAINED!r})
+        """))
+    exe.chmod(0o755)
+    logic_activity.run_window(exe, tmp_path, "trained_chk_off", "m.ami", "c.txt", 1, 2048, 16)
+    got = eval(args.read_text())
+    assert got["vcd_window"] == "trained" and got["w0"] == "000300" and got["mode"] == "train"
+    assert got["vcd"].endswith("trained_chk_off.vcd")
+    logic_activity.run_window(exe, tmp_path, "trained", "m.ami", "c.txt", 1, 2048, 16)
+    assert "w0" not in eval(args.read_text())
+
+
+def test_checker_registers_must_stand_only_with_its_clock_off():
+    on = {"u_prbs.bits_q[4]": [30, 5], "u_prbs.lock_q": [1, 9], "u_lms.a_q[0]": [7, 1],
+          "u_prbs.bits_q_n[4]": [99, 1]}
+    off = {"u_prbs.bits_q[4]": [0, 5], "u_prbs.lock_q": [0, 9], "u_lms.a_q[0]": [7, 1]}
+    assert logic_activity.check_checker("trained", on) == 31
+    assert logic_activity.check_checker("trained_chk_off", off) == 0
+    assert logic_activity.check_checker("adapt", off) == 0
+    with pytest.raises(logic_activity.ActivityError, match="toggled 31 times with its clock off"):
+        logic_activity.check_checker("trained_chk_off", on)
+    with pytest.raises(logic_activity.ActivityError, match="did not toggle"):
+        logic_activity.check_checker("trained", off)

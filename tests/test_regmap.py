@@ -1,6 +1,7 @@
 """tb/regmap.py, the logic bench's reader of doc/registers.md's map table (the reset values and
 time-outs that the bench checks the RTL against), on small committed cases and on the document.
 """
+import re
 import sys
 from pathlib import Path
 
@@ -58,3 +59,32 @@ def test_mutant_patches_are_marked_and_apply():
         r = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-d", str(ROOT),
                             "-i", str(p)], capture_output=True, text=True)
         assert r.returncode == 0, f"{p.name}: {r.stdout}{r.stderr}"
+
+
+def test_fields_of_a_register():
+    text = (CASES / "small.md").read_text()
+    assert regmap.fields(text, "CTRL") == {"start": (0, 0)}
+    assert regmap.fields(text, "LMS_STEP") == {"large": (3, 0)}
+    assert regmap.field_mask(text, "CTRL", "start") == 1
+    with pytest.raises(regmap.RegmapError, match="0 map rows of NOT_A_REGISTER"):
+        regmap.fields(text, "NOT_A_REGISTER")        # a row outside the map is not read
+    with pytest.raises(regmap.RegmapError, match="not a field"):
+        regmap.fields(text, "TO_CAL")                 # 'words' names no bits
+    with pytest.raises(regmap.RegmapError, match="no one-bit field large"):
+        regmap.field_mask(text, "LMS_STEP", "large")
+    twice = text.replace("| [0] start |", "| [0] start · [0] stop |")
+    with pytest.raises(regmap.RegmapError, match="twice"):
+        regmap.fields(twice, "CTRL")
+
+
+def test_ctrl_fields_of_the_document():
+    """CTRL's fields as the RTL has them (rtl/rafter_regs.sv: the write and the read mux); the
+    benches write watch_off and chk_off by these positions (tb/logic_activity.py)."""
+    f = regmap.fields((ROOT / "doc" / "registers.md").read_text(), "CTRL")
+    assert f == {"start": (0, 0), "skip_cal": (1, 1), "skip_adapt": (2, 2), "freeze": (3, 3),
+                 "trim_ovr": (4, 4), "clear": (5, 5), "chk_hold": (6, 6), "bg_lms": (7, 7),
+                 "watch_off": (8, 8), "chk_off": (9, 9)}
+    rtl = (ROOT / "rtl" / "rafter_regs.sv").read_text()
+    for name, (bit, _) in f.items():
+        if name not in ("start", "clear"):
+            assert re.search(rf"\b{name}_q\s*<=\s*reg_wdata_i\[{bit}\];", rtl), name
