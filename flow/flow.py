@@ -16,7 +16,7 @@
 Everything lands in the run folder: config.mk, WORK_HOME (orfs/: results, logs, reports,
 objects), the sessions' logs and layout.png. Nothing is written under $FLOW_HOME or the work
 tree. The RTL file list is tb/logic_bench.py's RTL_FILES (the logic bench's, package first), read
-from that file, so that a file the lead adds or renames reaches the flow with no edit here.
+from that file, so that a file added or renamed there reaches the flow with no edit here.
 
 Synthesis at CORNER = WC; every OpenROAD stage repairs the slow and the fast library corner
 (CORNERS = slow fast). The SDC is flow/rafter_core.sdc, read again after the clock tree by
@@ -78,10 +78,10 @@ STA_TIMEOUT = 900                 # seconds for one session
 PNG_MAX_BYTES = 300_000           # doc/layout.png stays small
 # Threads of one run (NUM_CORES). The detailed router, about three quarters of the flow's CPU,
 # and its pin access scale to them; the CPU does not grow with them: on the same design,
-# NUM_CORES = 2 (run build/flow2 of flow.py run --cores 2 on 945526b, a loaded 8-core machine)
+# NUM_CORES = 2 (measured at 945526b with flow.py run --cores 2, on a loaded 8-core machine)
 # took 5766 CPU s and 74.8 min, NUM_CORES = 8 (the flow bench of CI on 80fc980) 5898 CPU s
-# and 32 min, with every figure equal (the router's counts 2455, 192, 0 too). The router alone
-# from that run's global route at NUM_CORES = 4 (run build/drt4): pin access 507 CPU s in 314 s
+# and 32 min, with every figure equal (the router's counts 2455, 192, 0 too). The router alone,
+# run again from that run's global route at NUM_CORES = 4: pin access 507 CPU s in 314 s
 # (464 in 337 at 2), its 0th iteration 1576 CPU s in 667 s (1380 in 1149 at 2), the same 2455
 # violations. More threads cost up to 14 % more CPU in the router for about half its wall time,
 # and the whole flow at 8 cost 2 % more than at 2; so the cap is the usable cores up to 8.
@@ -116,7 +116,7 @@ SESSIONS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES", "typical":
 # activity, into the run folder's activity/), the RTL trained in Verilator on this model with
 # this seed, in its three windows (ADAPT; TRAINED with the bus idle; the same with the PRBS
 # checker's clock off) of ACTIVITY_WORDS word clocks.
-# Until issue 19 the session set the lane's toggle rate with set_power_activity -global, which
+# Earlier, the session set the lane's toggle rate with set_power_activity -global, which
 # in this OpenSTA overrides every other setting and every constant (the bus, the resets and the
 # tie cells toggled too): those figures (power_mw, energy_pj_bit) are gone.
 ACTIVITY_MODEL = ("tests/cases/model/rafter_rx_tt.ami", "tests/cases/model/channel_tt.txt")
@@ -130,7 +130,8 @@ WHAT = {"trained": "TRAINED with the register bus idle", "adapt": "ADAPT (the LM
         "trained_chk_off": "TRAINED with the register bus idle, CTRL.watch_off and CTRL.chk_off "
                            "set (the PRBS checker's clock off)"}
 # at least this share of the netlist's registers must take the bench's activity by name (all of
-# them did on the runs of issue 19); fewer means the names no longer map, and the figure fails
+# them did in the CI run of 15aedce: 1373 of 1373); fewer means the names no longer map, and
+# the figure fails
 MIN_REGISTERS_FROM_BENCH = 0.95
 
 
@@ -536,7 +537,7 @@ def read_sta(path):
 
 
 # the gate-level session: at most this share of the output pins may be left to propagation (the
-# VCD of the netlist itself names every pin; on the clock-tree netlist of issue 19 none was)
+# VCD of the netlist itself names every pin; in the CI run of 15aedce none was: 0 of 11816)
 MAX_PROPAGATED_GATE = 0.05
 
 

@@ -105,7 +105,7 @@ report_checks -path_delay min -to $mcp_to -format full_clock_expanded
 #     power_registers_only_w);
 #   - every other pin: propagated by OpenSTA from those through the gates.
 # No -global and no -input: in this OpenSTA -global overrides every other setting and every
-# constant (issue 19), and -input would stand for ports that the VCD has anyway.
+# constant, and -input would stand for ports that the VCD has anyway.
 # Printed a window: how many register outputs and nets got the bench's activity, how many output
 # pins of each origin after propagation, the check, the power; and into
 # sta_typical_cells.txt each cell's power in each window (in this loop's order, flow.py's

@@ -21,7 +21,7 @@
 // gets a flop of its own here (cal_q). trim_o is the mux below of flops that hold the trims
 // already (the override registers TRIM_OVR_i in rafter_regs, the results TRIM_i and the search
 // pattern's state in rafter_cal): it used to get 70 flops of its own here as well, so that the
-// trims were held three times (210 flops, the review of 7b7fae2). Out of calibration each
+// trims were held three times (210 flops, until 9893505). Out of calibration each
 // input and the selects are flops that hold still, so trim_o is as static as a flop's output;
 // it changes only at a trim change, where a flop would change too (the mux may add a glitch
 // of a gate delay there, against the comparators' settle time of CAL_SETTLE words), and one
@@ -177,8 +177,8 @@ module rafter_core (
   );
 
   // ---- outputs: the override registers whenever CTRL.trim_ovr is set, in every state
-  // (doc/registers.md; a write of it during CAL left trim_o on the search before, the review
-  // of 7b7fae2), else the search while calibrating, else the calibration results.
+  // (doc/registers.md; before 9893505 a write of it during CAL left trim_o on the search),
+  // else the search while calibrating, else the calibration results.
   logic [13:0][4:0] trim;
   logic             cal_q;
   always_comb begin

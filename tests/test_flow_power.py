@@ -1,4 +1,4 @@
-"""Tests of the logic's power at the bench's own activity (issue 19), without running the flow
+"""Tests of the logic's power at the bench's own activity, without running the flow
 or Verilator: flow/flow.py's reading of the typical session (power in TRAINED and ADAPT, how much
 of the netlist took the bench's activity, the table by module) on the hand-written run folder
 tests/cases/flow/good, and tb/logic_activity.py's VCD reading and window checks on small inputs
@@ -156,7 +156,7 @@ def test_a_cell_left_out_fails(tmp_path):
 
 
 def test_session_script_sets_no_global_or_default_activity():
-    """issue 19: -global overrides every other setting and every constant in this OpenSTA."""
+    """In this OpenSTA -global overrides every other setting and every constant."""
     code = [ln.split("#", 1)[0] for ln in (ROOT / "flow" / "sta_corner.tcl").read_text().splitlines()]
     acts = [ln for ln in code if "set_power_activity" in ln]
     assert acts, "the session sets activities"

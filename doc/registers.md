@@ -193,8 +193,7 @@ The checker uses x^7 + x^6 + 1 over the 16 decisions of each word.
 - **CHECK_LEN 2048**: 32768 error-free bits before TRAINED.
 - **CAL_SETTLE 8**: from a trim change to the codes that show it takes about 3 words:
   - trim_o changes at the word clock edge at which the search's flops change (it is a mux of
-    flops, `rtl/rafter_core.sv`; it had a flop of its own, one word more, before the review of
-    7b7fae2);
+    flops, `rtl/rafter_core.sv`; it had a flop of its own, one word more, before 9893505);
   - the lane or model, one ckw period;
   - the 8:16's in_q and pair_q registers (falling edges of ckw) and its word register.
   Eight is more than twice that.
