@@ -112,8 +112,9 @@ set_output_delay {*}$at_clk_w_o -min [expr {$rafter_corners == 1 ? 0 : -20}] $ou
 # sees a falling-edge launch at every clk_i period (an enable is data) and checks hold against
 # the falling edge half a period after the clk_w edge; the hold multicycle of one clk_i period
 # (-start: the launching clock's periods) moves that check to the falling edge at which pair_q
-# really changes next. Without it the flow put about 350 hold buffers on these 48 paths, since
-# the clock gates make clk_w's tree later than clk_i's by more than half a period at SS. Setup
+# really changes next. The clock gates make clk_w's tree later than clk_i's by more than half a
+# period at SS, so an 8:16 whose crossing changed at every falling edge (as up to 60dc33a) got
+# hold buffers on its 48 word bits: 336 in the CI run of 15aedce. Setup
 # keeps its check, from that falling edge to the clk_w edge half a period later. True: the RTL
 # stops any simulation in which the pair loads at another falling edge (rafter_deser's check,
 # run by every logic bench run), and the pair's flops feed nothing but word_q's.

@@ -18,7 +18,8 @@
 // last load, one and a half periods after T. The flow's clock gates make the divided clock's
 // tree about 490 ps later than clk_i's at SS (CTS balances the plain word-clock sinks to the
 // gated trees: doc/failures.md), more than the half period that a pair loaded at every falling
-// edge leaves; the flow then put about 350 hold buffers (0.27 mW) on the 48 word bits. The
+// edge leaves; the flow then put hold buffers on the 48 word bits (the CI run of 15aedce: 336 of
+// its 357 hold buffers, and the 357 took 0.175 mW in TRAINED at the logic bench's activity). The
 // timer does not see that an enable holds pair_q for two periods (an enable is data), so
 // flow/rafter_core.sdc says it: a multicycle hold of one clk_i period from pair_q to word_q,
 // which moves the hold check from the falling edge after T to the one after that (one and a
@@ -29,12 +30,13 @@
 // E0 the phase is high, at E1 low, so load_q is high from E0 to E1 and the pair loads at E1.
 // Its path to the 48 muxes is a whole ckw period, falling edge to falling edge; the phase's
 // into load_q is half a period, into one flop. (An enable taken straight from the phase, a
-// rising-edge flop, into the 48 falling-edge muxes was the setup-critical half-cycle path,
-// -8.4 ps at SS before placement, 9893505.)
-// Latency: the word at T holds the periods of E0 and E1; the 8:16 of 9893505 to 60dc33a paired
-// the periods taken one falling edge earlier, through a third register (old_q) of 24 flops that
-// only delayed them: that register and its word of latency are gone, and 72 flops run on clk_i
-// as before (24 of them behind muxes now).
+// rising-edge flop, into the 48 falling-edge muxes was the setup-critical half-cycle path
+// until 9893505: -8.44 ps at SS, flow/flow.py syn on 9e418ec.)
+// Latency: the word at T holds the periods of E0 and E1. Up to 60dc33a it held the periods one
+// ckw period older, through a third register (old_q, 24 flops) that only delayed them: that
+// register and its ckw period of latency are gone (every code reaches data_o one ckw period
+// sooner: tb/rafter_tb.sv's DecLag), and 72 code flops run on clk_i as at 60dc33a (48 of them
+// behind muxes now), with load_q beside them.
 // in_q, pair_q and load_q have no reset (fewer cells and tie cells): they run on clk_i during
 // the reset too and hold codes before word_q, which is reset, takes them.
 // The pairing of ckw periods into words is fixed by the divider's phase after reset; the DFE

@@ -27,8 +27,8 @@
 // not make. A partner that sends something else then loses the lock as in any other word.
 // The decisions into the checker's gates are held at 0 while on_q is low (dec_g), so that
 // they do not switch while the clock is off either; the resume word takes its history from
-// dec_i itself. (A hold on the enable itself put the sequencer's state decode in front of the
-// lock's path: -46.4 ps at SS after synthesis, flow.py syn on this tree before the change.)
+// dec_i itself. (A hold on the enable itself puts the sequencer's state decode in front of the
+// lock's path, which then misses setup at SS after synthesis.)
 module rafter_prbs_chk #(
   parameter int unsigned LockWords  = 2,
   parameter int unsigned LossErrors = 4

@@ -14,8 +14,8 @@
 // (every read/write field, TRIM_OVR_i and the two snapshots) run on a clock that is on only in
 // a clock with reg_we_i high or a snapshot due, so with the bus idle they cost no clock power
 // (until 9893505, 297 of the block's 321 flops were enabled flops on the free clock, each
-// clocked in every word clock). The pulses start and clear, the address of the previous clock and the read data
-// stay on the word clock.
+// clocked in every word clock). The pulses start and clear, the address of the previous clock
+// and the read data stay on the word clock.
 module rafter_regs (
   input  logic             clk_i,
   input  logic             rst_ni,
