@@ -22,10 +22,11 @@ folder that already holds a build of the same sources):
          fails (a check that can't run is a failure too).
 
   activity --ami F --channel F --out DIR [--seed N] [--words N] [--netlist V --liberty L...]
-         the logic's switching activity (tb/logic_activity.py): two train runs of a build with
-         --trace (OUT/build_trace), each dumping one window of N word clocks (2048): ADAPT and
-         TRAINED with the bus idle; writes DIR/adapt.vcd, trained.vcd and activity_adapt.txt,
-         activity_trained.txt (per bit: toggles and time high) for the flow's typical session.
+         the logic's switching activity (tb/logic_activity.py): three train runs of a build
+         with --trace (OUT/build_trace), each dumping one window of N word clocks (2048): ADAPT,
+         TRAINED with the bus idle, and the same with the PRBS checker's clock off
+         (trained_chk_off); writes DIR/WINDOW.vcd and activity_WINDOW.txt (per bit: toggles and
+         time high) for the flow's typical session.
          With --netlist: the flow's gate-level netlist in place of the RTL, its cells modelled
          from the Liberty files' functions (tb/gate_cells.py), zero delay.
 
