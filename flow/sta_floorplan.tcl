@@ -23,11 +23,12 @@ read_db $::env(RESULTS_DIR)/2_floorplan.odb
 # the tree: ideal clocks, as the flow's stages up to the tree time them.
 source $::env(RAFTER_SDC)
 # The flow's electrical repair (repair_design, as its place stage runs it in 3_4 after the
-# global placement), here with no wires, in this session only (nothing is written): the
-# floorplan leaves the reset synchroniser's inverter driving its whole reset net (an INVx2,
-# 252 ps at SS), and its recovery paths into the falling-edge stages then missed by up to
-# 122.6 ps (helper run syn-1 of issue 19, without this line); with it (2 cells resized, no
-# buffer) the worst setup path is the RTL's own (rafter_deser's half-cycle path, -8.44 ps).
+# global placement), here with no wires, in this session only (nothing is written), so that a
+# net that the floorplan leaves on a weak driver (a reset net on one inverter, in earlier RTL)
+# does not stand for the design's worst path. Measured at 7c39cd1 with flow/flow.py syn
+# --cores 1 and this script with and without the line: with it 1 cell resized, no buffer, worst
+# setup +24.5 ps (u_lms.h2_o[0] -> u_dfe.thr_q[8]); without it +23.2 ps (u_rst_w.sync_q[1] ->
+# u_lms's clock gate enable), no violation either way.
 repair_design -verbose
 
 put corner $corner
