@@ -203,15 +203,15 @@ The checker uses x^7 + x^6 + 1 over the 16 decisions of each word.
   shift 5 (1/32 code a sample), 512 at the small shift 10 (1/1024), 2048 at the background
   shift 12. Below 5 the loop gain would pass 1/16 a word against the loop's six words of
   latency, and the range of one update grows: a smaller shift acts as 5. Figures from the
-  taps' traces (every 64 words) of `tb/logic_bench.py checks` on the committed fitted models of
-  tt, ss and ff (a run on this tree while the LMS was written):
-  - Large shift 5: the taps were within 0.15 code of their final values 128 words into the
-    LMS and then wandered within 0.12 to 0.14 code of them.
-  - Small shift 10: over any 256-word block from 512 words in, the taps moved by at most
-    0.012 to 0.030 code.
+  taps' traces (every 64 words) of `tb/logic_bench.py checks --ami-dir tests/cases/model` at
+  5814f00, on the committed fitted models of tt, ss and ff:
+  - Large shift 5: from 128 words into the LMS to the end of the large step, every tap stayed
+    within 0.15 (ss) to 0.20 (tt, ff) code of its trained value.
+  - Small shift 10: over any 256 words from 512 words into the small step, the taps moved by
+    at most 0.017 to 0.021 code.
 - **LMS_LARGE 1024, LMS_SMALL 2048**: 64 time constants of the large step, then 4 of the
   small one.
-- **LMS_CONV 64** (1/16 code a block): above the 0.030 code a block of a converged
+- **LMS_CONV 64** (1/16 code a block): above the 0.021 code a block at most of a converged
   small-step LMS in those runs. An LMS that is still converging at the small step moves by
   up to 1 − e^−0.5 of its distance from the fixed point a block.
 - **LEVEL_MIN 512** (0.5 code): below half a code the data levels sit within one code step of
