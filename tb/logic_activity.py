@@ -17,8 +17,9 @@ Windows, counted in word clocks (clk_w_o) and seen at the ports only (tb/rafter_
 Each run is the train scenario with a fixed seed, so the runs train alike up to the window
 (CTRL.watch_off and chk_off act in TRAINED only).
 
-Written into the run folder, for each window: WINDOW.vcd (Verilator's VCD of the whole bench;
-OpenSTA's read_vcd takes the DUT's ports from it) and activity_WINDOW.txt, generated here: one
+Written into the run folder, for each window: WINDOW.vcd (Verilator's VCD of the whole bench,
+its identifier codes that began with '#' renamed, hash_free_ids; OpenSTA's read_vcd takes the
+DUT's ports from it) and activity_WINDOW.txt, generated here: one
 line a bit of every signal under rafter_tb.dut, `NAME TOGGLES HIGH_PS`, NAME relative to the
 DUT with '.' between scopes and the bit in brackets (u_lms.inc_q[5]; packed arrays are flat, as
 in Yosys's names), TOGGLES the transitions within the window and HIGH_PS the time it was 1 (the
@@ -245,7 +246,78 @@ def run_window(exe, out, window, ami, channel, seed, words, skip):
         raise ActivityError(f"trained: {vals['vcd_bus_changes']} bus changes, trained_o "
                             f"{vals['vcd_trained_port']}, fail_o {vals['vcd_fail_port']} at "
                             f"the window's end (log {log})")
+    renamed = hash_free_ids(vcd)
+    if renamed:
+        print(f"# {window}.vcd: {renamed} identifier codes that began with '#' renamed")
     return vals
+
+
+def _id_codes():
+    """VCD identifier codes in order, none beginning with '#': printable ASCII 33..126."""
+    chars = [chr(c) for c in range(33, 127)]
+    first = [c for c in chars if c != "#"]
+    n = 1
+    while True:
+        for head in first:
+            if n == 1:
+                yield head
+            else:
+                for tail in _tails(chars, n - 1):
+                    yield head + tail
+        n += 1
+
+
+def _tails(chars, n):
+    if n == 0:
+        yield ""
+        return
+    for c in chars:
+        for t in _tails(chars, n - 1):
+            yield c + t
+
+
+def hash_free_ids(path):
+    """Rename, in place, every identifier code of the VCD file that begins with '#' (legal VCD,
+    and Verilator gives them out in order) to an unused one that does not. OpenSTA's read_vcd
+    takes a token beginning with '#' for a time stamp, so a vector or real value change of such
+    a signal ("b0101 #!", "r0 #!") stops it with `stoll`, and whether a design meets it depends
+    only on how many signals come before (the typical session of flow/flow.py failed so on
+    adapt.vcd of 56f1641, whose comp_t[3] of the bench was "#!"). Returns how many were renamed."""
+    path = Path(path)
+    lines = path.read_text().split("\n")
+    used, bad = set(), []
+    end = None
+    for i, ln in enumerate(lines):
+        s = ln.split()
+        if s and s[0] == "$var" and len(s) >= 5:
+            used.add(s[3])
+            if s[3].startswith("#") and s[3] not in bad:
+                bad.append(s[3])
+        elif s and s[0] == "$enddefinitions":
+            end = i
+            break
+    if end is None:
+        raise ActivityError(f"{path}: no $enddefinitions")
+    if not bad:
+        return 0
+    fresh = (c for c in _id_codes() if c not in used)
+    new = {b: next(fresh) for b in bad}
+    for i in range(end):
+        s = lines[i].split()
+        if s and s[0] == "$var" and s[3] in new:
+            s[3] = new[s[3]]
+            lines[i] = " " + " ".join(s)
+    for i in range(end + 1, len(lines)):
+        ln = lines[i]
+        c = ln[:1]
+        if c in ("b", "B", "r", "R"):
+            sp = ln.split()
+            if len(sp) == 2 and sp[1] in new:
+                lines[i] = f"{sp[0]} {new[sp[1]]}"
+        elif c in ("0", "1", "x", "z", "X", "Z") and ln[1:].strip() in new:
+            lines[i] = c + new[ln[1:].strip()]
+    path.write_text("\n".join(lines))
+    return len(bad)
 
 
 def chk_off_ctrl():

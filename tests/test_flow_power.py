@@ -561,7 +561,7 @@ def test_checker_off_run_writes_the_documented_fields(tmp_path):
         import sys
         a = dict(x[1:].split("=", 1) for x in sys.argv[1:])
         open({str(args)!r}, "w").write(repr(a))
-        open(a["vcd"], "w").write("")
+        open(a["vcd"], "w").write({VCD!r})
         print({GOOD_TRAINED!r})
         """))
     exe.chmod(0o755)
@@ -584,3 +584,27 @@ def test_checker_registers_must_stand_only_with_its_clock_off():
         logic_activity.check_checker("trained_chk_off", on)
     with pytest.raises(logic_activity.ActivityError, match="did not toggle"):
         logic_activity.check_checker("trained", off)
+
+
+def test_vcd_identifiers_beginning_with_a_hash_are_renamed(tmp_path):
+    """OpenSTA's read_vcd takes a token beginning with '#' for a time stamp: a vector or real
+    value change of a signal whose identifier begins with '#' ("b01 #!") stopped it. The
+    bench's VCDs are rewritten so that no identifier begins with '#', and read the same."""
+    vcd = VCD.replace(" # code_i", " #! code_i").replace(" # word_i", " #! word_i")
+    vcd = vcd.replace("b101 #\n", "b101 #!\n").replace("b100 #\n", "b100 #!\n")
+    vcd = vcd.replace("b110 #\n", "b110 #!\n").replace("1$\n", "1$\nr0.5 #!\n", 1)
+    p = tmp_path / "w.vcd"
+    p.write_text(vcd)
+    before = logic_activity.vcd_activity(p)
+    assert logic_activity.hash_free_ids(p) == 1
+    text = p.read_text()
+    assert not re.search(r"^\s*\$var \w+ \d+ #", text, re.M)
+    assert not re.search(r"^[bBrR]\S* #", text, re.M)
+    assert logic_activity.vcd_activity(p) == before
+    assert logic_activity.hash_free_ids(p) == 0            # nothing left to rename
+
+
+def test_vcd_codes_never_begin_with_a_hash():
+    codes = logic_activity._id_codes()
+    first = [next(codes) for _ in range(20000)]
+    assert len(set(first)) == len(first) and not [c for c in first if c.startswith("#")]
