@@ -70,11 +70,27 @@ report_checks -path_delay max -group_path_count 3 -format full_clock_expanded
 puts "---- worst hold paths ($corner)"
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded
 report_clock_min_period
+# The 8:16's hold multicycle (flow/rafter_core.sdc): what it names (48 pair_q flops, the D pins
+# of the 48 word flops), and the worst hold and setup paths from the pair to the word, whose clock
+# edges show where the exception moved the hold check (and that setup kept its own).
+set mcp_from [get_cells -quiet {u_deser.pair_q*}]
+set mcp_to [get_pins -quiet {u_deser.word_o*/D u_deser.word_q*/D}]
+if {[llength $mcp_from] != 48 || [llength $mcp_to] != 48} {
+    error "sta_corner.tcl: the 8:16's hold multicycle names [llength $mcp_from] pair and\
+           [llength $mcp_to] word D pins, not 48 each (flow/rafter_core.sdc)"
+}
+puts "---- the 8:16's pair to word paths ($corner): 48 pair_q flops, 48 word D pins"
+report_checks -path_delay min -from $mcp_from -to $mcp_to -format full_clock_expanded
+report_checks -path_delay max -from $mcp_from -to $mcp_to -format full_clock_expanded
+# and the worst hold path into the pair and into the word from anywhere else
+report_checks -path_delay min -to $mcp_from -format full_clock_expanded
+report_checks -path_delay min -to $mcp_to -format full_clock_expanded
 
 # Power (the typical session only, flow.py gives it RAFTER_ACTIVITY_DIR): the switching activity
 # of the logic bench itself (tb/logic_bench.py activity: rafter_core in Verilator, trained on the
-# model), in two windows counted in word clocks, adapt (the LMS adapting) and trained (the bus
-# idle). Per window:
+# model), in three windows counted in word clocks, adapt (the LMS adapting), trained (the bus
+# idle) and trained_chk_off (the same with the PRBS checker's clock off: CTRL.watch_off and
+# chk_off). Per window:
 #   - the ports: OpenSTA's read_vcd of the window's VCD, scope rafter_tb/dut (the bench's DUT);
 #     in the flattened netlist only the top's ports have the names the VCD gives (u_lms/x is a
 #     pin of an instance u_lms, which the flat netlist does not have);
@@ -89,11 +105,11 @@ report_clock_min_period
 #     power_registers_only_w);
 #   - every other pin: propagated by OpenSTA from those through the gates.
 # No -global and no -input: in this OpenSTA -global overrides every other setting and every
-# constant (issue 19), and -input would stand for ports that the VCD has anyway.
+# constant, and -input would stand for ports that the VCD has anyway.
 # Printed a window: how many register outputs and nets got the bench's activity, how many output
 # pins of each origin after propagation, the check, the power; and into
-# sta_typical_cells.txt each cell's power in both windows with its pins' nets (flow.py's table
-# by module).
+# sta_typical_cells.txt each cell's power in each window (in this loop's order, flow.py's
+# CELLS_WINDOWS) with its pins' nets (flow.py's table by module).
 proc read_activity {path} {
     set fh [open $path r]
     set tab [dict create]
@@ -128,7 +144,7 @@ if {$corner eq "typical"} {
     set regs [all_registers -cells]
     set leaves [get_cells *]
     set cell_power [dict create]
-    foreach win {adapt trained} {
+    foreach win {adapt trained trained_chk_off} {
         set vcd $adir/$win.vcd
         set table $adir/activity_$win.txt
         foreach f [list $vcd $table] {
@@ -251,12 +267,13 @@ if {$corner eq "typical"} {
         # the named nets back to propagation, so that the next window's check sees them so
         foreach pair $named { unset_power_activity -pins [lindex $pair 0] }
     }
-    # every cell: name, cell, reg or gate, power in adapt and trained (W), then its pins as
+    # every cell: name, cell, reg or gate, power in adapt, trained and trained_chk_off (W),
+    # then its pins as
     # PIN:DIRECTION[:clock]=NET
     set path [file normalize sta_typical_cells.txt]
     if {[info exists ::env(RAFTER_CELLS_FILE)]} { set path $::env(RAFTER_CELLS_FILE) }
     set fh [open $path w]
-    puts $fh "# written by flow/sta_corner.tcl (typical session): cell lib_cell kind power_adapt_w power_trained_w pins"
+    puts $fh "# written by flow/sta_corner.tcl (typical session): cell lib_cell kind power_adapt_w power_trained_w power_trained_chk_off_w pins"
     puts $fh "# and the top's ports: port NAME DIRECTION"
     foreach port [get_ports *] {
         puts $fh "port [get_full_name $port] [get_property $port direction]"
@@ -277,8 +294,8 @@ if {$corner eq "typical"} {
             if {[get_property $p is_register_clock]} { append tag ":clock" }
             lappend pins "$tag=$netname"
         }
-        lassign [dict get $cell_power $name] pa pt
-        puts $fh "$name [get_property $c ref_name] $kind $pa $pt [join $pins { }]"
+        lassign [dict get $cell_power $name] pa pt pc
+        puts $fh "$name [get_property $c ref_name] $kind $pa $pt $pc [join $pins { }]"
     }
     close $fh
     put cells_file [file tail $path]

@@ -21,7 +21,7 @@
 // gets a flop of its own here (cal_q). trim_o is the mux below of flops that hold the trims
 // already (the override registers TRIM_OVR_i in rafter_regs, the results TRIM_i and the search
 // pattern's state in rafter_cal): it used to get 70 flops of its own here as well, so that the
-// trims were held three times (210 flops, the review of 7b7fae2). Out of calibration each
+// trims were held three times (210 flops, until 9893505). Out of calibration each
 // input and the selects are flops that hold still, so trim_o is as static as a flop's output;
 // it changes only at a trim change, where a flop would change too (the mux may add a glitch
 // of a gate delay there, against the comparators' settle time of CAL_SETTLE words), and one
@@ -53,13 +53,13 @@ module rafter_core (
   logic rst_fast_n;
   /* verilator lint_on SYNCASYNCNET */
   logic rst_fall_n, rst_w_n;
-  logic clk_w;
+  logic clk_w, clk_w_phase;
 
   rafter_rst_sync #(.Stages(2)) u_rst_fast (
     .clk_i, .rst_ni, .d_i(1'b1), .rst_no(rst_fast_n)
   );
   rafter_clkdiv2 u_clkdiv (
-    .clk_i, .rst_ni(rst_fast_n), .clk_div_o(clk_w)
+    .clk_i, .rst_ni(rst_fast_n), .clk_div_o(clk_w), .phase_o(clk_w_phase)
   );
   rafter_rst_fall u_rst_fall (
     .clk_i, .rst_ni, .d_i(rst_fast_n), .rst_no(rst_fall_n)
@@ -80,12 +80,13 @@ module rafter_core (
   // ---- 8:16
   logic [15:0][2:0] word;
   rafter_deser u_deser (
-    .clk_i, .clk_word_i(clk_w),
+    .clk_i, .phase_i(clk_w_phase), .clk_word_i(clk_w),
     .rst_word_ni(rst_w_n), .code_i(code_bin), .word_o(word)
   );
 
   // ---- register block
-  logic        start, clear, skip_cal, skip_adapt, freeze, trim_ovr, chk_hold, bg_lms, watch_off;
+  logic        start, clear, skip_cal, skip_adapt, freeze, trim_ovr, chk_hold, bg_lms, watch_off,
+               chk_off;
   logic [15:0] to_cal, to_adapt, to_lock, check_len, lms_large, lms_small, lms_conv, level_min;
   logic [7:0]  cal_settle, cal_vote;
   logic [3:0]  shift_large, shift_small, shift_bg;
@@ -107,7 +108,7 @@ module rafter_core (
     .reg_addr_i, .reg_wdata_i, .reg_we_i, .reg_rdata_o,
     .start_o(start), .clear_o(clear), .skip_cal_o(skip_cal), .skip_adapt_o(skip_adapt),
     .freeze_o(freeze), .trim_ovr_o(trim_ovr), .chk_hold_o(chk_hold),
-    .bg_lms_o(bg_lms), .watch_off_o(watch_off),
+    .bg_lms_o(bg_lms), .watch_off_o(watch_off), .chk_off_o(chk_off),
     .to_cal_o(to_cal), .to_adapt_o(to_adapt), .to_lock_o(to_lock), .check_len_o(check_len),
     .cal_settle_o(cal_settle), .cal_vote_o(cal_vote),
     .lms_shift_large_o(shift_large), .lms_shift_small_o(shift_small),
@@ -139,9 +140,13 @@ module rafter_core (
     .h1_o(h1), .h2_o(h2), .lvl_o(lvl)
   );
 
-  // ---- PRBS7 checker
+  // ---- PRBS7 checker: its clock is off in TRAINED while nothing watches it and CTRL.chk_off
+  // asks for it (doc/registers.md). watch_off alone leaves it on: STATUS.prbs_lock and
+  // lock_lost still report the partner's pattern to a host that polls them.
+  logic chk_on;
+  assign chk_on = !(trained && watch_off && chk_off);
   rafter_prbs_chk u_prbs (
-    .clk_i(clk_w), .rst_ni(rst_w_n), .valid_i(dec_valid), .dec_i(dec),
+    .clk_i(clk_w), .rst_ni(rst_w_n), .en_i(chk_on), .valid_i(dec_valid), .dec_i(dec),
     .clear_i(clear || chk_clear), .hold_i(chk_hold),
     .lock_o(lock), .lost_o(lost), .errors_o(errors), .bits_o(bits)
   );
@@ -172,8 +177,8 @@ module rafter_core (
   );
 
   // ---- outputs: the override registers whenever CTRL.trim_ovr is set, in every state
-  // (doc/registers.md; a write of it during CAL left trim_o on the search before, the review
-  // of 7b7fae2), else the search while calibrating, else the calibration results.
+  // (doc/registers.md; before 9893505 a write of it during CAL left trim_o on the search),
+  // else the search while calibrating, else the calibration results.
   logic [13:0][4:0] trim;
   logic             cal_q;
   always_comb begin
