@@ -1081,8 +1081,14 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   routing. So the 8:16 went back to db2438d's form (72 flops of clk_i, no enable). Open: a
   word-clock tree that CTS does not balance to the gated trees, or a launch of the crossing that the
   timer sees as held longer (an enabled pair with a multicycle hold exception, an SDC decision);
-  until then the gates cost these buffers. Back to the earlier form in 53e23fe; open:
-  signoff/pending logic_energy_aim.
+  until then the gates cost these buffers. Back to the earlier form in 53e23fe. Fix (145bfa1): the
+  enabled pair again, loaded only at the falling edge just before each word clock edge, with a
+  hold multicycle of one clk_i period from the pair to the word flops in flow/rafter_core.sdc that
+  a simulation check in rtl/rafter_deser.sv backs (a pair load at any other falling edge stops
+  the logic bench's run; deser_pair_loads); the old third register of pure latency (old_q) went
+  with it. The flow on a857512 (`flow/flow.py run --cores 2`) put 34 hold buffers in the whole
+  logic, none on the word bits, against 357 in the CI run of 15aedce (336 on the word bits).
+  Fixed in 145bfa1.
 
 ## The flow and the logic's power (flow/flow.py, the command benches flow and flow_syn)
 
