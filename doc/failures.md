@@ -1092,6 +1092,11 @@ held value at which the lane's codes change at it, over the bank's codes; the br
 
 ## The flow and the logic's power (flow/flow.py, the command benches flow and flow_syn)
 
+- **OpenSTA's read_vcd stopped on the bench's VCD.** With the checker-off window's signals added,
+  the flow's power session ended in `stoll` (flow/flow.py run on 56f1641). Cause: OpenSTA's
+  read_vcd takes a vector or real signal whose VCD identifier code begins with '#' for a time
+  stamp; the added signals shifted Verilator's codes so that comp_t[3] got `#!`. Fix:
+  tb/logic_activity.py renames such identifier codes after each activity run. Fixed in a857512.
 - **The logic did not fit the word clock at the slow corner.** The first floorplan of the repaired
   logic had a worst setup slack of -1.37 ns (the calibration's threshold, count and choice in one
   clock) and, once that was pipelined, -1.24 ns in the LMS: synthesised alone at SS the LMS
