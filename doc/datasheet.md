@@ -724,12 +724,12 @@ flow notes' hold trap).
 
 | part | what it does | sizes and steps (the files' comments give why) |
 |---|---|---|
-| 8:16 (`rafter_deser`) | two ckw words of eight codes into one of sixteen, index 0 the oldest | |
+| 8:16 (`rafter_deser`) | two ckw periods of eight codes into a word of sixteen, index 0 the oldest: the codes taken at every falling edge of clk_i (in_q), a pair of two periods loaded only at the falling edge just before each clk_w rise (pair_q, enabled by the divider's phase taken on a falling edge), the word flops from the pair at clk_w's rise | 72 code flops on clk_i and 48 word flops; the pair holds two ckw periods, which flow/rafter_core.sdc's hold multicycle from pair_q to the word flops says and a simulation check in the RTL backs (the logic bench's deser_pair_loads: a pair load at any other falling edge stops the run); no third register of pure latency (until 60dc33a an old_q held the codes a ckw period longer) |
 | DFE (`rafter_dfe`) | 2-tap loop-unrolled: four speculative thresholds K = clamp(floor(4.5 + h1 d1 + h2 d2), 0, 8) registered from the taps; the word in two halves of eight codes, each a chain of eight selections for each of its four start histories; the previous word's last two decisions pick the first half, whose last two pick the second; no adder in the feedback loop | taps signed, 10 fractional bits of a code |
 | LMS (`rafter_lms`) | sign-data LMS on the multi-bit error, e = code - 3.5 - A d[n] - h1 d[n-1] - h2 d[n-2], h_k += mu e d[n-k]: the stochastic gradient of the codes' squared error, so it rests at their least-squares taps (sign-sign LMS on integer codes can only rest on a half-code grid); two samples a word (n = 14 of bank a, 15 of bank b) in six pipeline stages of at most one 15-bit carry chain, the error in 1/64 code, 28-bit accumulators in two halves with a registered carry, a range hold at +-16 codes | mu = 2^-shift codes a sample: 1/32 for 1024 words, then 1/1024 in 256-word blocks (at least 2048 words) until every tap moved by at most 1/16 code in a block; optional background step 1/4096 in TRAINED (CTRL.bg_lms) |
 | calibration (`rafter_cal`) | blocks.md's scheme, both banks at once: cal high (the bench idles the link), the comparators below k at trim 31, above at 0; a top-down scan at trim 0 (a comparator deciding 1 there lies beyond the trim's low end: cause cal_end_low with its index), then per comparator a vote at trim 31 (at most half ones: beyond the high end, cal_end_high), a five-bit SAR, and votes at c and c + 1 that bracket the toggling point, the one nearer half taken; a neighbour whose vote at its forcing trim was not unanimous is put on its strong side and the code read one step away, so it never mis-trims the comparator beside it | trials of 8 settle + 16 vote + 1 decide words; 9 trials a comparator, 1575 words in all; a time-out per comparator (512 words) |
-| sequencer (`rafter_seq`) | reset, calibration, a flush of settle + 5 words with the LMS off, adaptation, PRBS check, trained or failed with its cause; a time-out for each state; a lock lost in CHECK fails as lock_lost; in TRAINED the checker is watched (lock_lost, prbs_errors) unless CTRL.watch_off; the count of word clocks from reset release to trained | time-outs 512 a comparator, 40000, 256 (lock), 2048 error-free words |
-| PRBS7 checker (`rafter_prbs_chk`) | x^7 + x^6 + 1 over the 16 decisions of a word, self-synchronising, locks on two clean words, saturating error and bit counters a clock behind the word; lock_lost is set while the counters are held too | |
+| sequencer (`rafter_seq`) | reset, calibration (the calibration's done and fail read only from the second clock of CAL on, when they belong to this start: a second training without a reset runs its calibration whole), a flush of settle + 5 words with the LMS off, adaptation, PRBS check, trained or failed with its cause; a time-out for each state; a lock lost in CHECK fails as lock_lost; in TRAINED the checker is watched (lock_lost, prbs_errors) unless CTRL.watch_off; the count of word clocks from reset release to trained | time-outs 512 a comparator, 40000, 256 (lock), 2048 error-free words |
+| PRBS7 checker (`rafter_prbs_chk`) | x^7 + x^6 + 1 over the 16 decisions of a word, self-synchronising, locks on two clean words, saturating error and bit counters a clock behind the word; lock_lost is set while the counters are held too; its clock gated off in TRAINED when CTRL.watch_off and CTRL.chk_off are both set (a receiver in traffic checks no PRBS), its lock and counters held meanwhile, its history re-seeded from the received bits in its first word back | its own clock gate (rafter_icg); the decisions into it held at 0 by a flop while it is off |
 
 The registers, their fields, reset values and the reasons for them are in
 [doc/registers.md](registers.md).
@@ -738,17 +738,51 @@ The registers, their fields, reset values and the reasons for them are in
 
 The logic bench (`tb/logic_bench.py checks`: the RTL in Verilator with the committed fitted
 models of tt, ss and ff in tests/cases/model through DPI-C; the model gives the Gray codes that
-the transistors give; the row logic_bench) printed failures = 0 of checks = 92 in the CI run of
-15aedce, train_clocks 6724 at each corner (limit 150000; of it calibration 1578, adaptation
-3088, the check 2050 word clocks), and the trained taps against the models' least squares (h1,
-h2, level in codes; `build/signoff/rafter/spec/logic/tt/command.log`, tt.taps_vs_ls and the
-others):
+the transistors give; the row logic_bench) printed failures = 0 of checks = 102 in the CI run of
+455065c (40.6 CPU s with its Verilator build), train_clocks 6724 at each corner (limit 150000;
+of it calibration 1578, adaptation 3088, the check 2050 word clocks), and the trained taps
+against the models' least squares (h1, h2, level in codes;
+`build/signoff/rafter/spec/logic/tt/command.log`, tt.taps_vs_ls and the others):
 
 | corner | the logic | least squares of the model | worst difference (aim 0.1) |
 |---|---|---|---|
-| tt | 0.079, 0.517, 2.356 | 0.080, 0.515, 2.349 | 0.007 |
-| ss | 0.040, 0.308, 2.173 | 0.040, 0.304, 2.162 | 0.011 |
-| ff | 0.063, 0.343, 2.257 | 0.054, 0.345, 2.247 | 0.010 |
+| tt | 0.072, 0.530, 2.345 | 0.080, 0.515, 2.349 | 0.015 |
+| ss | 0.036, 0.295, 2.152 | 0.040, 0.304, 2.162 | 0.010 |
+| ff | 0.060, 0.346, 2.262 | 0.054, 0.345, 2.247 | 0.015 |
+
+The taps moved from the CI run of 15aedce's (0.079, 0.517, 2.356 at tt; ss 0.040, 0.308, 2.173;
+ff 0.063, 0.343, 2.257; the same least squares) with the 8:16 without its register of pure
+latency: `tb/logic_bench.py checks --ami-dir tests/cases/model` gave 15aedce's taps on 4cd6910
+(the bench's new cases, the old 8:16) and these on a857512 (the new 8:16). Every code now
+reaches the logic one ckw period sooner, so the training's words span other codes of the
+model's noisy stream; the logic still trains in 6724 word clocks at each corner.
+
+What holds each block to a reference, in that run:
+- **The LMS** against a bit-exact reference of rtl/rafter_lms.sv (tb/logic_bench.py LmsRef: the
+  error in 1/64 code rounded half up, the sign-data update, the steps, the range hold, the split
+  accumulators and their registered carry, the six-clock pipeline, the gated clock, a tap write
+  cancelling the updates in flight), run on the LMS's own inputs from a probe of the bench
+  (`lms.txt` in the run folder, one line a word clock): `{tt,ss,ff}.lms_reference`, 0 of 6723
+  training words differ at each corner, 3072 updates landed; `{tt,ss,ff}.lms_restart`, its
+  clock stopped and restarted four times in TRAINED (CTRL.bg_lms set and cleared, gaps of 64, 2
+  and 8 words), 0 of 9715 words differ, each first update 8 word clocks after the enable rose
+  (the third word, then the pipeline), the taps held until then.
+- **The DFE** against the bench's reference (dfe_reference, and its rule on random codes).
+- **The sequencer and calibration, trained twice without a reset** (second_training): starts
+  from reset, from TRAINED, into a FAIL (TO_ADAPT 100) and from FAIL; every calibration ran its
+  9 x 7 trials of 25 words (cal_o high 1577 words, from two words after its start) and found
+  the same trims, on the bench's deterministic comparators (on the noisy model a second
+  calibration's trims differed from the first's at 1 to 3 comparators).
+- **The registers' snapshot past 65536** (train_clocks_read_halves): CHECK_LEN 0xFFFF holds the
+  training past 65536 word clocks; 11606 reads of TRAIN_LO then TRAIN_HI, each equal to the
+  bench's word count at the snapshot less 2 (the edges before the word-clock reset's release),
+  the pair aimed at 0xFFFF read 0xffff, 69650 after TRAINED.
+- **The PRBS checker's clock gate** (prbs_checker_gated): in TRAINED with watch_off and chk_off,
+  BITS, ERRORS, lock and lock_lost held over 160 words with 16 inverted bits; with chk_off
+  cleared it counted on at once (1056 to 3744 bits in 160 words), no error, locked.
+- **The 8:16's pair** (deser_pair_loads): rafter_deser's simulation check ran at 428 divided
+  edges (a pair load at any other falling edge than the one before a divided edge stops the
+  run), the check that backs the flow's hold multicycle.
 
 In the CI run of 5c68c9b (the committed models then fitted on the circuits of 15e1467), it
 printed failures = 0 of 92 too, with these taps:
@@ -798,9 +832,9 @@ run.
 
 On the RTL of 9e418ec the bench (`tb/logic_bench.py checks`) printed failures = 2 of checks =
 92: trim_ovr_during_cal (trim_o stayed on the search) and small_step_words_2048 (2304
-words), the two defects that the logic's energy work (the clock gates) then mended in `rtl/`; on the merged RTL
-it prints failures = 0 of 92 (the CI runs of 5c68c9b and 15aedce). Its CPU: about
-26 s of bench runs and 70 to 80 s with the Verilator build when that is not reused
+words), the two defects that the logic's energy work (the clock gates) then mended in `rtl/`; it printed
+failures = 0 of 92 in the CI runs of 5c68c9b and 15aedce, and 0 of 102 with the cases above in
+that of 455065c. Its CPU there: 15.0 s of bench runs and 40.6 s with the Verilator build
 (`cpu_s`, `cpu_s_with_build`).
 
 The mutants (`tests/mutants/*.patch`, deliberate test bugs, each a plausible fault of a line or
