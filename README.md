@@ -39,21 +39,28 @@ specification (`../shared/spec/specification.md`) is built; what is still open i
 
 ## Results
 
-The row table and the lane table are from the CI run of commit 15aedce (`.ci/run` on a clean
-clone beside a link to ../shared, with an empty HOME, 2026-12-21, under `taskset -c 2-7`: six of
-the machine's eight cores, while a second clean clone of the same commit ran under `taskset -c
-0,1`): `signoff run signoff/rafter.toml`, its `build/signoff/rafter/report.json` and
-`build/signoff/rafter/spec/table.md` as they were written, and the benches' command logs of
-each corner. Its verdict was **SIGNOFF PASS** (spec 25 of 25 items, faults 4 of 4, lock 2 of 2)
-and `.ci/run` exited 0 (626 pytest tests passed, 6 listed misses, and one listed miss that
-passed: signoff/pending's listed_test_misses). Every figure of it equals that of the CI run of
-42158c1 (and of 4839747, which gave the same) to the printed digit, but for the IBIS input (a
-new fit of the [C Comp Model], 0.52 % worst against 0.79) and the routed logic's slacks (the
-flow's cell padding: setup 33.7 against 36.4 ps, hold 10.8 against 14.6 ps); the lanes' codes
-at every compared bit were the same as in the sign-off run of 90d10a7 at all four settings, and
-at tt the same as a lane run of 50970d3 (`signoff sim signoff/rafter.toml lane --corner tt --at
-wire_th=1`, the circuits and benches of 4839747). "Met on the schematic" means pre-layout for
-the transistors: no layout of the lane is extracted; the logic's rows are read from its routed
+The row table and the lane table are from the CI run of commit 455065c (`.ci/run` on a clean
+clone beside a link to ../shared, with an empty HOME, 2026-12-21, on all eight cores of this
+machine, nothing else running): `signoff run signoff/rafter.toml`, its
+`build/signoff/rafter/report.json` and `build/signoff/rafter/spec/table.md` as they were
+written, and the benches' command logs of each corner. Its verdict was **SIGNOFF PASS** (spec 26
+of 26 items, faults 4 of 4, lock 2 of 2) and `.ci/run` exited 0 (673 pytest tests passed, 6
+listed misses, and one listed miss that passed: signoff/pending's listed_test_misses). Against
+the CI run of 15aedce the circuits, the fits and the lanes' errors are the same; what moved
+follows the logic: the 8:16 without its register of pure latency hands every code to the logic
+one ckw period sooner, so its training and calibration on the model's noisy codes see other
+codes. The taps moved by up to 0.014 code (tt h1 0.072 against 0.079; each within 0.015 code of
+the model's least squares), and with them the doubled-wire timing window at ss (42.97 against
+48.18 ps) and that setting's margin (39.23 against 39.22 mV); the mismatch bench's calibrations
+trimmed a few comparators a code apart (worst trimmed offset 3.75 / 3.87 / 4.40 mV at tt / ss /
+ff against 3.75 / 3.65 / 4.40), and at ss with doubled wires the lane's last trim is 16 against
+17. At tt the lane's checker locked one word later: it counted sent bits 54..309 (256 bits,
+as every other setting did in both runs) where it counted 38..309 (272) in the CI run of
+15aedce, not traced further, and the energy a bit, averaged over the counted bits, is 0.14310
+against 0.14312 pJ/bit. The routed logic: setup 34.2 against 33.7 ps, hold 9.4 against 10.8
+ps, 11496 cells against 11736. The new row logic_equivalence
+is the equivalence bench's (`flow/equiv.py`). "Met on the schematic" means pre-layout for the
+transistors: no layout of the lane is extracted; the logic's rows are read from its routed
 layout with its parasitics. Every row at every corner, with its margin, is the datasheet's
 [generated table](doc/datasheet.md#every-row-of-the-specification-at-every-corner).
 
@@ -61,14 +68,14 @@ layout with its parasitics. Every row at every corner, with its margin, is the d
 |---|---|---|---|---|---|---|---|
 | PRBS7 bit errors at 12 GBd through the channel, transistor lane, DFE taps found by the logic on the model | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | PRBS7 bit errors at the typical corner (the same run as prbs_errors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| PRBS7 bits compared after settling | at least 254 | 256 | bits | ss | 256 | 272 | met on the schematic |
+| PRBS7 bits compared after settling | at least 254 | 256 | bits | tt | 256 | 256 | met on the schematic |
 | Differential return loss of the transistor input, worst from 10 MHz to 6 GHz | at least 10 | 12.841 | dB | ff | 12.841 | 16.194 | met on the schematic |
 | Transistor equaliser gain at 6 GHz over its DC gain | at least 8 | 9.7668 | dB | ss | 9.7668 | 16.358 | met on the schematic |
 | Eye height at the buffer output before the DFE, differential, transistor lane | at least 40 | 98.754 | mV | ss | 98.754 | 115.47 | met on the schematic |
-| Worst comparator offset after trim, 10 mV sigma threshold mismatch on every comparator device | at most 10 | 4.3986 | mV | ff | 3.6473 | 4.3986 | met on the schematic |
+| Worst comparator offset after trim, 10 mV sigma threshold mismatch on every comparator device | at most 10 | 4.3985 | mV | ff | 3.7538 | 4.3985 | met on the schematic |
 | Worst comparator offset before trim (printed) | no limit | 41.517 | mV | tt | 41.511 | 42.485 | measured on the schematic (stretch) |
 | Comparators drawn by the mismatch bench (the 14 of the lane, 8 fixed seeds) | at least 112 | 112 | comparators | tt | 112 | 112 | met on the schematic |
-| Energy per bit of the transistor data path, clock buffers included | at most 1.1 | 0.14312 | pJ/bit | tt | 0.14312 | 0.14312 | met on the schematic |
+| Energy per bit of the transistor data path, clock buffers included | at most 1.1 | 0.1431 | pJ/bit | tt | 0.1431 | 0.1431 | met on the schematic |
 | 750 MHz word clocks from reset to trained (offset calibration and DFE adaptation), the logic on the model | at most 150000 | 6724 | word clocks | tt | 6724 | 6724 | met on the schematic |
 | IBIS-AMI model against the transistor lane, eye height at the buffer output | at most 20 | 10.986 | % | tt | 1.2962 | 10.986 | met on the schematic |
 | Python budget of the equaliser against ngspice AC of the transistors, worst from 100 MHz to 6 GHz | at most 1 | 0.055711 | dB | tt | 0.042765 | 0.055711 | met on the schematic |
@@ -76,33 +83,34 @@ layout with its parasitics. Every row at every corner, with its margin, is the d
 | Stability maximum Lf (Rf - Rd) / (gm Rd Rf) of the mutual inductance over its value | at least 1 | 1.7737 | ratio | ff | 1.7737 | 2.3537 | met on the schematic |
 | Input impedance of the IBIS model against the transistor input, worst from 10 MHz to 6 GHz | at most 10 | 0.51845 | % | ss | 0.35952 | 0.51845 | met on the schematic |
 | Failed checks of the logic bench (RTL in Verilator, the model through DPI) | at most 0 | 0 | checks | tt | 0 | 0 | met |
-| Worst setup slack of the logic after routing, slow library corner | at least 0 | 0.03365 | ns | tt | 0.03365 | 0.03365 | met |
-| Worst hold slack of the logic after routing, fast library corner | at least 0 | 0.010822 | ns | tt | 0.010822 | 0.010822 | met |
+| Worst setup slack of the logic after routing, slow library corner | at least 0 | 0.034225 | ns | tt | 0.034225 | 0.034225 | met |
+| Worst hold slack of the logic after routing, fast library corner | at least 0 | 0.009429 | ns | tt | 0.009429 | 0.009429 | met |
 | Router DRC violations of the routed logic | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Estimated bit error rate from the model, 1 mV rms noise and 0.02 UI rms jitter, as log10 | at most -12 | -14.125 | log10 | ff | -36.313 | -14.125 | met on the schematic (stretch) |
 | PRBS7 bit errors at the slow corner, track-and-holds and their clock buffers at doubled wire loads | at most 0 | 0 | bits | ss wire_th=2 | 0 | 0 | met on the schematic (stretch) |
-| Decision margin after the DFE at the slow corner, doubled wire loads | no limit | 39.221 | mV | ss wire_th=2 | 39.221 | 39.221 | measured on the schematic (stretch) |
+| Decision margin after the DFE at the slow corner, doubled wire loads | no limit | 39.23 | mV | ss wire_th=2 | 39.23 | 39.23 | measured on the schematic (stretch) |
 | Decision margin after the DFE, smallest over the compared bits | no limit | 46.494 | mV | tt | 40.64 | 47.116 | measured on the schematic (stretch) |
 | Width of the sampling-phase window with no error, the model fitted at the corner with the logic's taps | no limit | 61.849 | ps | tt | 46.875 | 61.849 | measured on the schematic (stretch) |
-| Width of the sampling-phase window with no error at the slow corner, doubled wire loads, from the model fitted there | no limit | 48.177 | ps | ss wire_th=2 | 48.177 | 48.177 | measured on the schematic (stretch) |
+| Width of the sampling-phase window with no error at the slow corner, doubled wire loads, from the model fitted there | no limit | 42.969 | ps | ss wire_th=2 | 42.969 | 42.969 | measured on the schematic (stretch) |
 | Least hold slack of the TSPC stages of the divider and demultiplexers, in circuit | at least 15 | 15.517 | ps | ff | 15.517 | 25.299 | met on the schematic |
 | Least hold slack of the TSPC stages at the slow corner, doubled wire loads | at least 15 | 20.513 | ps | ss wire_th=2 | 20.513 | 20.513 | met on the schematic |
 | Least setup slack of the TSPC stages of the divider and demultiplexers, in circuit | at least 10 | 18.221 | ps | ff | 18.221 | 27.735 | met on the schematic |
 | Least setup slack of the TSPC stages at the slow corner, doubled wire loads | at least 10 | 29.557 | ps | ss wire_th=2 | 29.557 | 29.557 | met on the schematic |
 | Least reach of the trim over the lane's 14 comparators (seed-1 mismatch, in circuit), at the nearer end of codes 0 and 31 from code 16 | at least 105 | 127.79 | mV | ss | 127.79 | 136.81 | met on the schematic |
-| Worst setup slack of the logic after synthesis and the floorplan (before placement, ideal clocks), slow library corner | at least 0 | 0.035086 | ns | tt | 0.035086 | 0.035086 | met |
+| Worst setup slack of the logic after synthesis and the floorplan (before placement, ideal clocks), slow library corner | at least 0 | 0.043585 | ns | tt | 0.043585 | 0.043585 | met |
+| Points of the synthesised logic not proved equal to the RTL (Yosys equiv_induct, each module, the clock gates as blackboxes); an undecided point is unproven | at most 0 | 0 | points | tt | 0 | 0 | met |
 
-Per setting, the lane bench of the CI run of 15aedce printed
+Per setting, the lane bench of the CI run of 455065c printed
 (`build/signoff/rafter/spec/lane/SETTING/command.log`; the model, its fit and the training are
 the lane's own part of the blocks bench; log10_ber is the blocks bench's at that corner, which
 the lane does not compute, and at ss with doubled wires no bench computes it):
 
 | corner | errors | bits | eye_mv | model_eye_mv | model_eye_error_pct | margin_mv | margin_codes_mv | lsb_mv | energy_pj_bit | train_clocks | h1, h2, level (codes) | least squares of the model (codes) | log10_ber | cpu_s_per_bit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 272 | 115.5 | 102.8 | 11.0 | 46.5 | 39.4 | 36.0 | 0.143 | 6724 | 0.079, 0.517, 2.356 | 0.080, 0.515, 2.350 | -36.31 | 2.58 |
-| ss | 0 | 256 | 98.8 | 97.5 | 1.3 | 40.6 | 46.4 | 40.3 | 0.118 | 6724 | 0.040, 0.308, 2.173 | 0.040, 0.303, 2.162 | -20.82 | 2.62 |
-| ff | 0 | 256 | 106.5 | 103.2 | 3.1 | 47.1 | 38.6 | 31.6 | 0.179 | 6724 | 0.063, 0.343, 2.257 | 0.053, 0.345, 2.246 | -14.12 | 2.73 |
-| ss, wire_th = 2 | 0 | 256 | 98.4 | 97.2 | 1.1 | 39.2 | 46.3 | 40.3 | 0.119 | 6724 | 0.041, 0.310, 2.182 | 0.041, 0.312, 2.174 | not computed | 2.05 |
+| tt | 0 | 256 | 115.5 | 102.8 | 11.0 | 46.5 | 39.7 | 36.0 | 0.143 | 6724 | 0.072, 0.530, 2.345 | 0.080, 0.515, 2.350 | -36.31 | 1.53 |
+| ss | 0 | 256 | 98.8 | 97.5 | 1.3 | 40.6 | 47.1 | 40.3 | 0.118 | 6724 | 0.036, 0.295, 2.152 | 0.040, 0.303, 2.162 | -20.82 | 1.54 |
+| ff | 0 | 256 | 106.5 | 103.2 | 3.1 | 47.1 | 38.4 | 31.6 | 0.179 | 6724 | 0.060, 0.346, 2.262 | 0.053, 0.345, 2.246 | -14.12 | 1.61 |
+| ss, wire_th = 2 | 0 | 256 | 98.4 | 97.2 | 1.1 | 39.2 | 46.5 | 40.3 | 0.119 | 6724 | 0.039, 0.305, 2.165 | 0.041, 0.306, 2.167 | not computed | 1.47 |
 
 - `errors` and `bits` are the logic's own PRBS7 checker's (the RTL in Verilator, taps frozen at
   what its training found on the corner's model) over the transistor lane's codes, with seed-1
@@ -117,8 +125,8 @@ the lane does not compute, and at ss with doubled wires no bench computes it):
   the DFE's variable in codes times the ladder step, what the bench printed as margin_mv before
   the margin was read at the comparators ([the lane's margins](doc/datasheet.md#the-lane)).
 - `cpu_s_per_bit` was measured with the other lanes, the mismatch runs, the flow, the pytest
-  tests and the blocks benches sharing six cores (2.70 to 2.74 in the CI run of 42158c1 on
-  eight).
+  tests and the blocks benches sharing the eight cores (2.05 to 2.73 in the CI run of 15aedce,
+  six cores of a machine that ran a second CI beside it).
 - At tt the model's eye is 11.0 % under the transistors' (the row's limit is 20 %; 3.1 % in the
   CI run of 5c68c9b, before the CMOS track-and-hold): the transmission gate's 14 fF switching
   on and off the buffer output each half period is not in the model's front end, which is
@@ -207,37 +215,40 @@ RUN="CI run of <commit>"` (the datasheet's generated tables).
 
 ## Cost
 
-Measured in two clean-clone CI runs of 15aedce on this machine (AMD EPYC, eight cores)
-side by side: one under `taskset -c 2-7` (six cores) and one under `taskset -c 0,1` (two
-cores), each with an empty HOME. Each bench run's wall and CPU time is from `bench/timed.py`'s
-lines in its command log, which `.ci/run` prints; CPU is each run's own with every process it
-waited for. signoff starts as many bench runs at once as it has cores, pytest runs beside it
-(`make test`), and each bench's own pool takes at most half the cores (`bench/ngrun.py`
-runs_at_once: the fit four decks at once on eight cores, three on six, one on two; the mismatch and trim benches two, two and one; the flow's threads
-are the cores). Each bench prints a profile line a stage (`profile: STAGE CPU CPU s, WALL s
-wall`) and one a deck (`profile: ngspice ...`), so that these figures add up from its log.
+Measured in the clean-clone CI run of 455065c on this machine (AMD EPYC, eight cores, nothing
+else running, an empty HOME), beside the two-core figures of the clean-clone CI run of 15aedce
+under `taskset -c 0,1` (the two-core run was not repeated on 455065c; 15aedce's six-core run
+beside it, 225.7 CPU minutes in 44.8 minutes, shared the machine with that run). Each bench
+run's wall and CPU time is from `bench/timed.py`'s lines in its command log, which `.ci/run`
+prints; CPU is each run's own with every process it waited for. signoff starts as many bench
+runs at once as it has cores, pytest runs beside it (`make test`), and each bench's own pool
+takes at most half the cores (`bench/ngrun.py` runs_at_once: the fit four decks at once on
+eight cores, one on two; the mismatch and trim benches two and one; the flow's threads are the
+cores). Each bench prints a profile line a stage (`profile: STAGE CPU CPU s, WALL s wall`) and
+one a deck (`profile: ngspice ...`), so that these figures add up from its log. The same work
+costs more CPU on a shared machine: the lane transients took 1.47 to 1.61 CPU s a bit here and
+2.05 to 2.73 in 15aedce's six-core run beside the two-core one.
 
-
-| bench or test | what it simulates | six cores: wall / CPU (minutes) | two cores: wall / CPU (minutes) |
+| bench or test | what it simulates | eight cores, 455065c: wall / CPU (minutes) | two cores, 15aedce: wall / CPU (minutes) |
 |---|---|---|---|
-| blocks (each of 3 corners) | the front end's AC, the margin decks, the channel check, the fit's decks (3.7 CPU minutes at tt: fit_cnoise 1.2, the comparator searches 1.5), the model and Verilator builds, training, the timing sweeps, the error rate with its three GetWave checks, the comparator margin, the short-channel and phase-eye decks | 7.6 to 8.0 / 6.7 to 6.9 | 6.7 to 8.3 / 6.8 to 8.2 |
-| lane (each of 4 settings) | its TSPC decks, the fit, the builds, training and the timing part (and at wire_th = 2 the th margin deck), then 328 bits of PRBS7 on the transistor lane (2.05 to 2.73 CPU s a bit) | 18.6 to 28.6 / 19.1 to 20.9 | 19.7 to 28.9 / 19.0 to 20.1 |
-| mismatch (each of 3 corners) | the seed-1 fit (its whole data path: the calibration reads it), passes A and B of seeds 2 to 8, each seed's model and the logic's calibration on it, the fine pass | 12.1 to 12.6 / 13.5 to 13.9 | 13.6 to 15.4 / 13.4 to 14.5 |
-| trim (each of 3 corners) | the trim's reach of the lane's 14 comparators at seed 1 (codes 0, 16, 31) | 1.4 to 2.3 / 1.1 to 1.3 | 1.6 to 2.1 / 1.2 to 1.4 |
-| ibis (each of 3 corners) | ngspice AC of the transistor input, the file's input model against it, its passivity | 0.1 / 0.1 | 0.1 / 0.0 |
-| logic | the logic bench on the committed tt, ss, ff models (92 checks) | 1.4 / 1.1 | 0.7 / 0.8 |
-| flow | the logic bench's activity runs (RTL, and the routed netlist at zero delay), the OpenROAD flow of rtl/rafter_core (the detailed router most of it) and four sessions | 19.8 / 52.1 | 47.6 / 54.9 |
-| flow_syn | synthesis, the floorplan and one session at the slow library corner | 1.5 / 1.5 | 2.2 / 1.6 |
-| faults | the four planted faults, each rerunning its short bench at every setting it has (trim 4.7, flow_syn 1.4, logic 0.8, ibis 0.3 CPU minutes on six cores) | 7.2 CPU minutes in all | 8.4 CPU minutes in all (trim 5.6, flow_syn 1.6, logic 0.9, ibis 0.3) |
-| pytest | tests/ (626 passed, 6 listed misses, 1 listed miss passed), beside the sign-off | 24.9 minutes wall, about 17.3 CPU minutes (the whole less the benches) | 27.3 minutes wall, about 17.1 CPU minutes |
-| whole CI | `.ci/run` | 44.8 minutes of wall time, 225.7 CPU minutes (user 220.1, system 5.6); the benches 207.8 of it | 119.6 minutes of wall time, 229.2 CPU minutes (user 223.9, system 5.3); the benches 211.6 of it |
+| blocks (each of 3 corners) | the front end's AC, the margin decks, the channel check, the fit's decks, the model and Verilator builds, training, the timing sweeps, the error rate with its three GetWave checks, the comparator margin, the short-channel and phase-eye decks | 5.4 to 5.7 / 4.8 to 5.0 | 6.7 to 8.3 / 6.8 to 8.2 |
+| lane (each of 4 settings) | its TSPC decks, the fit, the builds, training and the timing part (and at wire_th = 2 the th margin deck), then 328 bits of PRBS7 on the transistor lane | 14.6 to 17.8 / 12.3 to 13.0 | 19.7 to 28.9 / 19.0 to 20.1 |
+| mismatch (each of 3 corners) | the seed-1 fit (its whole data path: the calibration reads it), passes A and B of seeds 2 to 8, each seed's model and the logic's calibration on it, the fine pass | 8.4 to 9.0 / 8.3 to 8.5 | 13.6 to 15.4 / 13.4 to 14.5 |
+| trim (each of 3 corners) | the trim's reach of the lane's 14 comparators at seed 1 (codes 0, 16, 31) | 0.8 to 1.0 / 0.6 to 0.7 | 1.6 to 2.1 / 1.2 to 1.4 |
+| ibis (each of 3 corners) | ngspice AC of the transistor input, the file's input model against it, its passivity | 0.1 / 0.0 | 0.1 / 0.0 |
+| logic | the logic bench on the committed tt, ss, ff models (102 checks in 455065c, 92 in 15aedce) | 1.0 / 0.7 | 0.7 / 0.8 |
+| equiv | the flow's synthesis with its modules kept, each of the seven proved against the RTL (not in 15aedce) | 1.1 / 1.6 | not run |
+| flow | the logic bench's activity runs (RTL, and the routed netlist at zero delay), the OpenROAD flow of rtl/rafter_core (the detailed router 1643 of its 2457 CPU s of stages in 455065c) and four sessions | 16.6 / 44.8 | 47.6 / 54.9 |
+| flow_syn | synthesis, the floorplan and one session at the slow library corner | 1.0 / 1.0 | 2.2 / 1.6 |
+| faults | the four planted faults, each rerunning its short bench at every setting it has | 5.3 CPU minutes in all (trim 3.0, flow_syn 1.1, logic 0.8, ibis 0.3) | 8.4 CPU minutes in all (trim 5.6, flow_syn 1.6, logic 0.9, ibis 0.3) |
+| pytest | tests/ beside the sign-off (673 passed, 6 listed misses, 1 listed miss passed in 455065c; 626 passed in 15aedce) | 17.1 minutes wall, about 11.7 CPU minutes (the whole less the benches) | 27.3 minutes wall, about 17.1 CPU minutes |
+| whole CI | `.ci/run` | 24.7 minutes of wall time, 157.5 CPU minutes (user 153.3, system 4.3); the benches 145.4 of it | 119.6 minutes of wall time, 229.2 CPU minutes (user 223.9, system 5.3); the benches 211.6 of it |
 
-Both runs passed (SIGNOFF PASS, `.ci/run` exit 0), and both are over CI's bounds: 225.7 CPU
-minutes on six cores against the 150 asked, and 119.6 minutes of wall time on two against 110
-(CI's own limit is 120). The CI run of 4839747 took 239.4 CPU minutes on a host of this kind
-and did not finish on two cores in 150 minutes. What was cut, what was measured and left,
-and what is left are in `signoff/pending` (ci_cost) and `doc/failures.md` (its section on CI
-on any host of this kind and its cost). The lanes' codes did not change, so what their decisions rest on
-stays: ten fits of about 3.7 CPU minutes of decks each (the blocks, lane and mismatch benches
-each fit their own model), the four lane transients (about 13 CPU minutes each), the mismatch
-bench's comparator passes, and the flow's router, whose cost follows the logic's 11.7k cells.
+Both runs passed (SIGNOFF PASS, `.ci/run` exit 0), and both are over CI's bounds: 157.5 CPU
+minutes on eight cores against the 150 asked, and 119.6 minutes of wall time on two against 110
+(CI's own limit is 120). What was cut, what was measured and left, and what is left are in
+`signoff/pending` (ci_cost) and `doc/failures.md` (its section on CI on any host of this kind
+and its cost). What the lanes' decisions rest on stays: ten fits (the blocks, lane and mismatch
+benches each fit their own model), the four lane transients (about 12.5 CPU minutes each here),
+the mismatch bench's comparator passes, and the flow's router, whose cost follows the logic's
+11.5k cells.
