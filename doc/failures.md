@@ -1272,6 +1272,14 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   its settings made the difference. The aim of 3 is met on that later host, not by a lower cost of
   the lane itself; the CI runs of one tree there printed 2.16 and 2.51 at tt (5cd1199, 7b31394). No
   change made (recorded in 7b31394).
+- **CI's CPU minutes are the load's too.** The clean-clone CI runs of 15aedce, one under `taskset
+  -c 2-7` beside one under `taskset -c 0,1` on the same eight-core host, took 225.7 and 229.2 CPU
+  minutes; that of 455065c alone on all eight cores took 157.5, with the same circuits and
+  benches but for the logic's (the lane transients 1.47 to 1.61 CPU s a bit against 2.05 to 2.73,
+  the mismatch bench 8.3 to 8.5 CPU minutes a corner against 13.5 to 13.9, the flow 44.8 against
+  52.1). Cause: the same instructions take more CPU time when the host's caches and memory are
+  shared by more runs. No change made: ci_cost in signoff/pending gives each figure with its
+  run and load (recorded in ea372e9).
 
 ### The fit's comparator searches, the lane's bits, the tests
 
