@@ -1277,8 +1277,8 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   minutes; that of 455065c alone on all eight cores took 157.5, with the same circuits and
   benches but for the logic's (the lane transients 1.47 to 1.61 CPU s a bit against 2.05 to 2.73,
   the mismatch bench 8.3 to 8.5 CPU minutes a corner against 13.5 to 13.9, the flow 44.8 against
-  52.1). Cause: the same instructions take more CPU time when the host's caches and memory are
-  shared by more runs. No change made: ci_cost in signoff/pending gives each figure with its
+  52.1). Cause: the host's load (two CI runs at once against one), not traced further (the
+  caches and memory the runs share are the likely part). No change made: ci_cost in signoff/pending gives each figure with its
   run and load (recorded in ea372e9).
 
 ### The fit's comparator searches, the lane's bits, the tests
