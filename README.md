@@ -14,8 +14,9 @@ kit's stock OpenROAD flow (`flow/`). An IBIS-AMI model in C++ (`model/ami/`), fi
 corner from that corner's block simulations, is what the logic trains on; it ships with the
 IBIS file of the receiver's input that names it (`ibis/`), and its statistical eye gives the
 error rate at each corner, checked against GetWave's own error counts. Every row of the
-specification (`../shared/spec/specification.md`) is built; what is still open is in
-`signoff/pending`. The details, block by block and figure by figure, are in the datasheet,
+specification's first release (`../shared/spec/specification.md`) is built and met; its clock
+recovery (a phase interpolator and a CDR, after the first release) is not built yet, and it and
+every other open item are in `signoff/pending`. The details, block by block and figure by figure, are in the datasheet,
 [`doc/datasheet.md`](doc/datasheet.md).
 
 ```
