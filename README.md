@@ -216,40 +216,40 @@ RUN="CI run of <commit>"` (the datasheet's generated tables).
 
 ## Cost
 
-Measured in the clean-clone CI run of 455065c on this machine (AMD EPYC, eight cores, nothing
-else running, an empty HOME), beside the two-core figures of the clean-clone CI run of 15aedce
-under `taskset -c 0,1` (the two-core run was not repeated on 455065c; 15aedce's six-core run
-beside it, 225.7 CPU minutes in 44.8 minutes, shared the machine with that run). Each bench
-run's wall and CPU time is from `bench/timed.py`'s lines in its command log, which `.ci/run`
-prints; CPU is each run's own with every process it waited for. signoff starts as many bench
-runs at once as it has cores, pytest runs beside it (`make test`), and each bench's own pool
-takes at most half the cores (`bench/ngrun.py` runs_at_once: the fit four decks at once on
-eight cores, one on two; the mismatch and trim benches two and one; the flow's threads are the
-cores). Each bench prints a profile line a stage (`profile: STAGE CPU CPU s, WALL s wall`) and
-one a deck (`profile: ngspice ...`), so that these figures add up from its log. The same work
-costs more CPU on a shared machine: the lane transients took 1.47 to 1.61 CPU s a bit here and
-2.05 to 2.73 in 15aedce's six-core run beside the two-core one.
+Measured in two clean-clone CI runs on this machine (AMD EPYC, eight cores, an empty HOME), one
+after the other with nothing else running: that of 455065c on all eight cores, and that of
+ea372e9 under `taskset -c 0,1` (two cores). ea372e9's code is 455065c's (it changes only the
+README, the datasheet, doc/failures.md and signoff/pending), and both runs printed the same
+figures for every row. Each bench run's wall and CPU time is from `bench/timed.py`'s lines in
+its command log, which `.ci/run` prints; CPU is each run's own with every process it waited for.
+signoff starts as many bench runs at once as it has cores, pytest runs beside it (`make test`),
+and each bench's own pool takes at most half the cores (`bench/ngrun.py` runs_at_once: the fit
+four decks at once on eight cores, one on two; the mismatch and trim benches two and one; the
+flow's threads are the cores). Each bench prints a profile line a stage (`profile: STAGE CPU CPU
+s, WALL s wall`) and one a deck (`profile: ngspice ...`), so that these figures add up from its
+log. The same work costs more CPU on a shared machine: the clean-clone CI runs of 15aedce, a
+six-core and a two-core one side by side, took 225.7 and 229.2 CPU minutes, their lane
+transients 2.05 to 2.73 CPU s a bit against 1.47 to 1.61 here.
 
-| bench or test | what it simulates | eight cores, 455065c: wall / CPU (minutes) | two cores, 15aedce: wall / CPU (minutes) |
+| bench or test | what it simulates | eight cores, 455065c: wall / CPU (minutes) | two cores, ea372e9: wall / CPU (minutes) |
 |---|---|---|---|
-| blocks (each of 3 corners) | the front end's AC, the margin decks, the channel check, the fit's decks, the model and Verilator builds, training, the timing sweeps, the error rate with its three GetWave checks, the comparator margin, the short-channel and phase-eye decks | 5.4 to 5.7 / 4.8 to 5.0 | 6.7 to 8.3 / 6.8 to 8.2 |
-| lane (each of 4 settings) | its TSPC decks, the fit, the builds, training and the timing part (and at wire_th = 2 the th margin deck), then 328 bits of PRBS7 on the transistor lane | 14.6 to 17.8 / 12.3 to 13.0 | 19.7 to 28.9 / 19.0 to 20.1 |
-| mismatch (each of 3 corners) | the seed-1 fit (its whole data path: the calibration reads it), passes A and B of seeds 2 to 8, each seed's model and the logic's calibration on it, the fine pass | 8.4 to 9.0 / 8.3 to 8.5 | 13.6 to 15.4 / 13.4 to 14.5 |
-| trim (each of 3 corners) | the trim's reach of the lane's 14 comparators at seed 1 (codes 0, 16, 31) | 0.8 to 1.0 / 0.6 to 0.7 | 1.6 to 2.1 / 1.2 to 1.4 |
-| ibis (each of 3 corners) | ngspice AC of the transistor input, the file's input model against it, its passivity | 0.1 / 0.0 | 0.1 / 0.0 |
-| logic | the logic bench on the committed tt, ss, ff models (102 checks in 455065c, 92 in 15aedce) | 1.0 / 0.7 | 0.7 / 0.8 |
-| equiv | the flow's synthesis with its modules kept, each of the seven proved against the RTL (not in 15aedce) | 1.1 / 1.6 | not run |
-| flow | the logic bench's activity runs (RTL, and the routed netlist at zero delay), the OpenROAD flow of rtl/rafter_core (the detailed router 1643 of its 2457 CPU s of stages in 455065c) and four sessions | 16.6 / 44.8 | 47.6 / 54.9 |
-| flow_syn | synthesis, the floorplan and one session at the slow library corner | 1.0 / 1.0 | 2.2 / 1.6 |
-| faults | the four planted faults, each rerunning its short bench at every setting it has | 5.3 CPU minutes in all (trim 3.0, flow_syn 1.1, logic 0.8, ibis 0.3) | 8.4 CPU minutes in all (trim 5.6, flow_syn 1.6, logic 0.9, ibis 0.3) |
-| pytest | tests/ beside the sign-off (673 passed, 6 listed misses, 1 listed miss passed in 455065c; 626 passed in 15aedce) | 17.1 minutes wall, about 11.7 CPU minutes (the whole less the benches) | 27.3 minutes wall, about 17.1 CPU minutes |
-| whole CI | `.ci/run` | 24.7 minutes of wall time, 157.5 CPU minutes (user 153.3, system 4.3); the benches 145.4 of it | 119.6 minutes of wall time, 229.2 CPU minutes (user 223.9, system 5.3); the benches 211.6 of it |
+| blocks (each of 3 corners) | the front end's AC, the margin decks, the channel check, the fit's decks, the model and Verilator builds, training, the timing sweeps, the error rate with its three GetWave checks, the comparator margin, the short-channel and phase-eye decks | 5.4 to 5.7 / 4.8 to 5.0 | 4.9 to 5.0 / 4.5 to 5.1 |
+| lane (each of 4 settings) | its TSPC decks, the fit, the builds, training and the timing part (and at wire_th = 2 the th margin deck), then 328 bits of PRBS7 on the transistor lane | 14.6 to 17.8 / 12.3 to 13.0 | 13.7 to 19.5 / 12.5 to 13.4 |
+| mismatch (each of 3 corners) | the seed-1 fit (its whole data path: the calibration reads it), passes A and B of seeds 2 to 8, each seed's model and the logic's calibration on it, the fine pass | 8.4 to 9.0 / 8.3 to 8.5 | 8.2 to 9.0 / 8.0 to 8.8 |
+| trim (each of 3 corners) | the trim's reach of the lane's 14 comparators at seed 1 (codes 0, 16, 31) | 0.8 to 1.0 / 0.6 to 0.7 | 0.8 to 1.0 / 0.6 to 0.7 |
+| ibis (each of 3 corners) | ngspice AC of the transistor input, the file's input model against it, its passivity | 0.1 / 0.0 | 0.0 / 0.0 |
+| logic | the logic bench on the committed tt, ss, ff models (102 checks) | 1.0 / 0.7 | 0.5 / 0.6 |
+| equiv | the flow's synthesis with its modules kept, each of the seven proved against the RTL | 1.1 / 1.6 | 1.5 / 1.6 |
+| flow | the logic bench's activity runs (RTL, and the routed netlist at zero delay), the OpenROAD flow of rtl/rafter_core (the detailed router 1643 of its 2457 CPU s of stages on eight cores) and four sessions | 16.6 / 44.8 | 32.9 / 39.6 |
+| flow_syn | synthesis, the floorplan and one session at the slow library corner | 1.0 / 1.0 | 1.5 / 1.0 |
+| faults | the four planted faults, each rerunning its short bench at every setting it has | 5.3 CPU minutes in all (trim 3.0, flow_syn 1.1, logic 0.8, ibis 0.3) | 5.2 CPU minutes in all (trim 3.0, flow_syn 1.1, logic 0.8, ibis 0.3) |
+| pytest | tests/ beside the sign-off (673 passed, 6 listed misses, 1 listed miss passed) | 17.1 minutes wall, about 11.7 CPU minutes (the whole less the benches) | 20.4 minutes wall, about 12.0 CPU minutes |
+| whole CI | `.ci/run` | 24.7 minutes of wall time, 157.5 CPU minutes (user 153.3, system 4.3); the benches 145.4 of it | 80.8 minutes of wall time, 154.8 CPU minutes (user 150.8, system 4.0); the benches 142.4 of it |
 
-Both runs passed (SIGNOFF PASS, `.ci/run` exit 0), and both are over CI's bounds: 157.5 CPU
-minutes on eight cores against the 150 asked, and 119.6 minutes of wall time on two against 110
-(CI's own limit is 120). What was cut, what was measured and left, and what is left are in
-`signoff/pending` (ci_cost) and `doc/failures.md` (its section on CI on any host of this kind
-and its cost). What the lanes' decisions rest on stays: ten fits (the blocks, lane and mismatch
-benches each fit their own model), the four lane transients (about 12.5 CPU minutes each here),
-the mismatch bench's comparator passes, and the flow's router, whose cost follows the logic's
-11.5k cells.
+Both runs passed (SIGNOFF PASS, `.ci/run` exit 0). The two-core run is within CI's 110 minutes
+of wall time; both are over its 150 CPU minutes, by 7.5 and 4.8. What was cut, what was
+measured and left, and what is left are in `signoff/pending` (ci_cost) and `doc/failures.md`
+(its section on CI on any host of this kind and its cost). What the lanes' decisions rest on
+stays: ten fits (the blocks, lane and mismatch benches each fit their own model), the four lane
+transients (about 12.5 to 13.4 CPU minutes each), the mismatch bench's comparator passes, and
+the flow's router, whose cost follows the logic's 11.5k cells.
