@@ -1,15 +1,44 @@
 // rafter_dfe: 2-tap loop-unrolled decision-feedback equaliser over the 16 codes of a word.
 //
-// Decision rule (code units, d = +1 for a decided 1, -1 for a 0):
-//   decide 1 when code[n] - 3.5 - h1 d[n-1] - h2 d[n-2] > 0.
-// Since a code is an integer, "code > T" is "code >= floor(T) + 1 = floor(T + 1)" for any
-// real T, so each of the four thresholds T(d1, d2) = 3.5 + h1 d1 + h2 d2 becomes a 4-bit
-// integer K = clamp(floor(4.5 + h1 d1 + h2 d2), 0, 8), computed from the tap registers one
-// word clock ahead (a registered stage: the adders sit outside the feedback path, and taps
-// change slowly).
+// Decision rule (code units, d = +1 for a decided 1, -1 for a 0): for the history
+// s = {d[n-1], d[n-2]} (bits) the DFE decides code[n] >= K[s], K[s] the index 0..8 of the
+// comparator whose threshold, as the logic holds it (its view V_k, view_i[k - 1]), lies nearest
+// t(s) = h1 s1 + h2 s2 (s = +-1), ties to the higher index, comparators whose view_ok_i is low
+// left out, and two virtual ones at -4 codes (index 0: code >= 0, always 1) and +4 codes
+// (index 8: never 1): model/flash2.py's dfe_table, the nearest-view rule.
+//
+// The count of midpoints. With the valid views ascending with k (the virtual ones included),
+// comparator j is nearer t than every valid one below it (or as near: ties to the higher index)
+// exactly when t >= H_j, H_j = ceil((V_p + V_j) / 2) with p the highest valid index below j
+// whose view is below V_j; so K = #{j = 1..8 : t >= H_j}, an invalid j counting as the next
+// valid one above it, and the eight results are a thermometer. A j whose view equals V_p takes
+// p's H (it wins every tie with p), and one at -4 codes with nothing valid below it counts
+// always. The rule equals dfe_table whenever the valid views ascend with k within +-4 codes
+// (tb/place_bench.py holds it to dfe_table on such views every word clock, and to today's rule
+// below on the first mode's views over every tap value class). rafter_place's views ascend so
+// in every mode: the first mode's, each switch step's and the second mode's while
+// L_p >= |h1| + |h2| and L_p <= 4 codes (an eye that is open and a level inside the flash).
+//
+// The first mode. With the first mode's views (V_k = (k - 4) x 1024, all valid), H_j =
+// (j - 4.5) x 1024, so t >= H_j is floor(4.5 + t) >= j and K = clamp(floor(4.5 + t), 0, 8):
+// the floor rule that this block computed before the second mode existed (decide 1 when
+// code[n] - 3.5 - h1 d[n-1] - h2 d[n-2] > 0; a code is an integer, so "code > T" is
+// "code >= floor(T) + 1"), bit for bit and with the same timing (K registered one word clock
+// after h1_i, h2_i; the midpoints are then constants).
 //
 // Pipeline (750 MHz word clock):
-//   thr_q   the four K, registered from h1_i, h2_i.
+//   mid_q   H_j and its "always" flag, j = 1..8, registered from view_i, view_ok_i (one word
+//           clock; each is one 15-bit addition, V_p / 2 + V_j / 2 + the carry of their low
+//           bits, behind the priority select of p); ok_q the view_ok_i they were made from.
+//           A j whose view equals V_p takes mid_q of p: a run of r equal views settles in r
+//           word clocks (a degenerate case: h2 = 0 or |h1| = |h2| exactly). The bank has a
+//           gated clock (rafter_icg) that runs only when a midpoint or a flag changes: in the
+//           first mode it never runs after reset.
+//   thr_q   the four K, registered from h1_i, h2_i and mid_q: t(s) is one addition of h1 and
+//           h2 with their signs (as the floor rule's 4.5 + t(s) was), compared with the eight
+//           H_j (an invalid j's H is the next valid one's, a mux of registered values beside
+//           the adder), and the thermometer coded to K. So K lags the taps by one word clock
+//           and the views by two.
 //   stage 1 for every code n the four speculative decisions spec[n][s] = code[n] >= K[s],
 //           s = {d[n-1], d[n-2]} as bits; then the word in two halves of eight codes, each
 //           for each of its four possible start histories: the first half from the word's
@@ -24,36 +53,117 @@
 // dec_o lags word_i by two word clocks (the LMS delays the codes it takes by as much).
 // Every flop here keeps its reset: without it the flow maps a flop to DFFHQx4, whose clock
 // costs more than the reset flop's (with thr_q and half_q without reset, an estimate of
-// u_dfe's power in TRAINED came out higher, not lower).
+// u_dfe's power in TRAINED came out higher, not lower). mid_q resets to the first mode's
+// midpoints, so that K is the floor rule's from the first word clock after reset.
 module rafter_dfe (
   input  logic             clk_i,
   input  logic             rst_ni,
   input  logic [15:0][2:0] word_i,   // index 0 the oldest
   input  logic [15:0]      h1_i,     // signed, 10 fractional bits, code units
   input  logic [15:0]      h2_i,
+  input  logic [6:0][15:0] view_i,   // V_k at index k - 1, tap format (rafter_place)
+  input  logic [6:0]       view_ok_i,// V_k is in the choice
   output logic [15:0]      dec_o,    // index 0 the oldest
   output logic             valid_o   // the pipeline has filled since reset (the first words
                                      // hold the codes of the reset period)
 );
-  // 4.5 codes in the tap format; T needs 18 bits: 4.5 + 2 x (+-32 codes).
-  localparam logic signed [17:0] Half9 = 18'sd4608;
+  localparam logic signed [15:0] VirtLo = -16'sd4096;   // index 0: -4 codes
+  localparam logic signed [15:0] VirtHi = 16'sd4096;    // index 8: +4 codes
 
   logic [3:0][3:0]         thr_d, thr_q;       // K for s = {d1, d2} = 0..3
   logic [1:0][3:0][7:0]    half_d, half_q;     // [half][start history][code in the half]
   logic [15:0]             dec_d, dec_q;
   logic [2:0]              valid_q;            // pipeline fill after reset
 
-  // Thresholds: 4.5 + s1 h1 + s2 h2, floor by an arithmetic shift of 10 bits.
+  // ---- midpoints: index j = 1..8 at [j]
+  logic [8:1][15:0] mid_d, mid_q;     // H_j
+  logic [8:1]       alw_d, alw_q;     // j counts always
+  logic [7:1]       ok_q;             // view_ok_i as the midpoints were made
+  logic [8:0][15:0] v;                // the candidates' views, virtual ones included
+  logic [8:0]       ok;
+
+  always_comb begin
+    v[0]  = VirtLo;
+    ok[0] = 1'b1;
+    for (int k = 1; k <= 7; k++) begin
+      v[k]  = view_i[k - 1];
+      ok[k] = view_ok_i[k - 1];
+    end
+    v[8]  = VirtHi;
+    ok[8] = 1'b1;
+  end
+
+  // Each j: p = the highest valid index below it (0 at worst), then H_j from V_p and V_j, or
+  // p's own midpoint when the two views are equal.
+  for (genvar j = 1; j <= 8; j++) begin : g_mid
+    logic [15:0] vp;
+    logic [15:0] hp;
+    logic        ap, p0;
+    always_comb begin
+      vp = v[0];
+      hp = '0;
+      ap = 1'b1;                      // p = 0 and V_j = -4 codes: always
+      p0 = 1'b1;
+      for (int i = 1; i < j; i++) begin
+        if (ok[i]) begin
+          vp = v[i];
+          hp = mid_q[i];
+          ap = alw_q[i];
+          p0 = 1'b0;
+        end
+      end
+    end
+    // ceil((V_p + V_j) / 2) = floor(V_p / 2) + floor(V_j / 2) + (either low bit set)
+    logic [15:0] h;
+    assign h = {vp[15], vp[15:1]} + {v[j][15], v[j][15:1]} + 16'(vp[0] | v[j][0]);
+    assign mid_d[j] = (vp == v[j]) ? hp : h;
+    assign alw_d[j] = (vp == v[j]) ? (p0 ? 1'b1 : ap) : 1'b0;
+  end
+
+  // The midpoints' gated clock: it runs when a midpoint, a flag or a view_ok bit would change
+  // (and under reset, as rafter_lms's does: a simulator that starts with the reset already low
+  // sees no falling edge of it).
+  logic clk_m, mid_en;
+  assign mid_en = !rst_ni || (mid_d != mid_q) || (alw_d != alw_q) || (ok[7:1] != ok_q);
+  rafter_icg u_icg_mid (.clk_i, .en_i(mid_en), .clk_o(clk_m));
+
+  always_ff @(posedge clk_m or negedge rst_ni) begin
+    if (!rst_ni) begin
+      // the first mode's midpoints, (j - 4.5) x 1024
+      for (int j = 1; j <= 8; j++) mid_q[j] <= 16'((2 * j - 9) * 512);
+      alw_q <= '0;
+      ok_q  <= '1;
+    end else begin
+      mid_q <= mid_d;
+      alw_q <= alw_d;
+      ok_q  <= ok[7:1];
+    end
+  end
+
+  // ---- thresholds: t(s) = s1 h1 + s2 h2 against the eight H_j (an invalid j's the next
+  // valid one's), the thermometer coded to K.
+  logic [8:1][15:0] meff;
+  logic [8:1]       aeff;
+  assign meff[8] = mid_q[8];
+  assign aeff[8] = alw_q[8];
+  for (genvar j = 1; j <= 7; j++) begin : g_eff
+    assign meff[j] = ok_q[j] ? mid_q[j] : meff[j + 1];
+    assign aeff[j] = ok_q[j] ? alw_q[j] : aeff[j + 1];
+  end
+
   always_comb begin
     for (int s = 0; s < 4; s++) begin
       logic signed [17:0] t;
-      logic signed [7:0]  k;
-      t = Half9 + (s[1] ? 18'(signed'(h1_i)) : -18'(signed'(h1_i)))
-                + (s[0] ? 18'(signed'(h2_i)) : -18'(signed'(h2_i)));
-      k = 8'(t >>> 10);
-      if (k < 8'sd0)      thr_d[s] = 4'd0;   // always 1
-      else if (k > 8'sd8) thr_d[s] = 4'd8;   // never 1
-      else                thr_d[s] = k[3:0];
+      logic [8:1]         b;
+      t = (s[1] ? 18'(signed'(h1_i)) : -18'(signed'(h1_i)))
+        + (s[0] ? 18'(signed'(h2_i)) : -18'(signed'(h2_i)));
+      for (int j = 1; j <= 8; j++) begin
+        b[j] = aeff[j] || (t >= 18'(signed'(meff[j])));
+      end
+      thr_d[s] = {b[8],
+                  b[4] & ~b[8],
+                  (b[2] & ~b[4]) | (b[6] & ~b[8]),
+                  (b[1] & ~b[2]) | (b[3] & ~b[4]) | (b[5] & ~b[6]) | (b[7] & ~b[8])};
     end
   end
 

@@ -85,6 +85,29 @@
 // The data stages (S0 .. S3 and the shifts that travel with them) have no reset (fewer cells
 // and tie cells): their contents are used only under en0_q .. en3_q, which are reset; inc_q
 // and the accumulators keep theirs.
+// The second rule (mode2_i high: the flash's second mode, model/flash2.py lms2_sum and
+// lms2_update): the sign-sign LMS on the two error slicers, pattern-filtered, over all 16
+// samples of a word. In phase p = phase_i, (d1', d2') = (bit 1, bit 0 of p): a sample with
+// (d, d[n-1], d[n-2]) = (+1, d1', d2') is E_hi's (comparator 7 at +L_p: +1 when code >= 7,
+// else -1), one with (-1, -d1', -d2') E_lo's (comparator 1 at -L_p: -1 when code >= 1, else
+// +1), every other sample 0; S = the word's sum (-16 .. 16), and
+//   A += mu S,  h1 += mu d1' S,  h2 += mu d2' S,   mu = 2^-shift_i codes (no least shift:
+//   16 x 2^-0 codes a word at most, which the range hold below keeps inside +-32 codes).
+// It has its own data stages beside S0 .. S3 (the same pipeline positions, no reset, their
+// contents used only under en0_q .. en3_q): S0 the 16 codes' two bits (code >= 7, code >= 1)
+// twice delayed as the two samples' codes are; S1a the matched samples' +1 and -1 bits
+// (pm_q), from the decisions of dec_i, the previous word's last two (pd_q) and phase_i;
+// S1b their two counts (a tree of 5-bit sums); S2 S = the difference; S3 S again beside the
+// first rule's last data stage. S4 then takes S x 2^(22 - shift) with the signs of the
+// word's phase (both registered with the word at S1a, as the shift is) in place of the first
+// rule's update, through the same range hold, accumulators, carries, writes and cancels. An
+// update from a word needs upd_ok_i at S1a as well as en_i for the word and the two before
+// (the error slicers stood at phase_i's thresholds for its codes: rafter_place). The rule is
+// taken per word (md0_q .. md3_q), so a word's update follows the rule of its own clock.
+// inc_q is 28 bits for the second rule's 2^26 (16 codes at shift 0); the first rule's
+// updates are sign-extended into it, their values and timing unchanged (LmsRef of
+// tb/logic_bench.py holds them bit for bit; tb/place_bench.py holds both rules, the second
+// to flash2's lms2_sum and lms2_update, every word clock).
 module rafter_lms (
   input  logic             clk_i,
   input  logic             rst_ni,
@@ -92,6 +115,9 @@ module rafter_lms (
   input  logic [3:0]       shift_i,    // mu = 2^-shift_i codes a sample
   input  logic [15:0]      dec_i,      // decisions, index 0 the oldest (rafter_dfe's dec_o)
   input  logic [15:0][2:0] word_i,     // the 8:16's word, two word clocks ahead of dec_i
+  input  logic             mode2_i,    // the second rule (the sign-sign LMS of the second mode)
+  input  logic [1:0]       phase_i,    // its pattern phase (rafter_place)
+  input  logic             upd_ok_i,   // its error slicers settled at phase_i: updates allowed
   input  logic             wr_h1_i,
   input  logic             wr_h2_i,
   input  logic             wr_lvl_i,
@@ -108,7 +134,9 @@ module rafter_lms (
   localparam int unsigned EW       = 14;   // e and the table in Q6: |e| < 107 codes
   localparam int unsigned MinShift = 5;    // a smaller shift acts as this one
   // inc in accumulator units (2^-22 code): (EW + 2)-bit v x 2^(22 - 6 - shift), shift >= 5
-  localparam int unsigned IW       = EW + 2 + 22 - 6 - MinShift;
+  localparam int unsigned IW1      = EW + 2 + 22 - 6 - MinShift;
+  // inc_q: the second rule's S x 2^(22 - shift), |S| <= 16, shift >= 0: 2^26 at most
+  localparam int unsigned IW       = 28;
   localparam logic signed [EW-1:0] Half7 = 14'sd224;   // 3.5 codes in Q6
 
   // the two samples: positions in the word
@@ -133,6 +161,14 @@ module rafter_lms (
   logic                    en0_q, en1_q, en2_q, en3_q;
   logic                    en4_q, en5_q;   // inc_q holds an update; the carry it may leave
   logic [3:0]              sh0_q, sh1_q, sh2_q, sh3_q;
+  // the second rule's data stages (see the header)
+  logic [15:0]             eh0_q, el0_q, eh1_q, el1_q;   // S0: code >= 7, code >= 1
+  logic [1:0]              pd_q;           // the previous clocked word's dec_i[15:14]
+  logic [1:0][15:0]        pm_q;           // S1a: [0] the +1 samples, [1] the -1 samples
+  logic [4:0]              np1_q, nm1_q;   // S1b: their counts
+  logic signed [5:0]       sq2_q, sq3_q;   // S2, S3: S
+  logic [1:0]              ph0_q, ph1_q, ph2_q, ph3_q;   // the word's phase
+  logic                    md0_q, md1_q, md2_q, md3_q;   // the word's rule
 
   for (genvar k = 0; k < 3; k++) begin : g_tap
     assign tap[k] = {hi_q[k], lo_q[k][LoW-1:Frac]};
@@ -157,16 +193,38 @@ module rafter_lms (
     assign e_d[j]  = {nt_q[j][EW-1:6] + {{(EW-9){1'b0}}, c1_q[j]}, nt_q[j][5:0]};
   end
 
+  // The second rule's S1a: every sample's history {d, d[n-1], d[n-2]} against the phase.
+  logic [1:0][15:0] pm_d;
+  logic [17:0]      hist;             // d[-2], d[-1], d[0] .. d[15] at 0 .. 17
+  assign hist = {dec_i, pd_q[1], pd_q[0]};
+  for (genvar n = 0; n < 16; n++) begin : g_pm
+    logic d, d1, d2, mhi, mlo;
+    assign d   = hist[n + 2];
+    assign d1  = hist[n + 1];
+    assign d2  = hist[n];
+    assign mhi = d && (d1 == phase_i[1]) && (d2 == phase_i[0]);
+    assign mlo = !d && (d1 != phase_i[1]) && (d2 != phase_i[0]);
+    assign pm_d[0][n] = (mhi && eh1_q[n]) || (mlo && !el1_q[n]);
+    assign pm_d[1][n] = (mhi && !eh1_q[n]) || (mlo && el1_q[n]);
+  end
+  // S1b: the two counts
+  function automatic logic [4:0] count16(input logic [15:0] x);
+    logic [4:0] c;
+    c = '0;
+    for (int i = 0; i < 16; i++) c = c + 5'(x[i]);
+    return c;
+  endfunction
+
   // S4: for tap k (0 level, 1 h1, 2 h2) the sign of sample j is d[n_j - k], bit 2 - k of its
   // signs {d[n], d[n-1], d[n-2]}.
-  function automatic logic [IW-1:0] scaled(input logic [EW:0] es, input logic [EW:0] ed,
+  function automatic logic [IW1-1:0] scaled(input logic [EW:0] es, input logic [EW:0] ed,
                                           input logic sa, input logic sb, input logic [3:0] sh);
     logic signed [EW+1:0] v;
     logic [3:0]           eff;
     v   = (sa == sb) ? (EW+2)'(signed'(es)) : (EW+2)'(signed'(ed));
     if (!sa) v = -v;
     eff = (sh < 4'(MinShift)) ? 4'd0 : sh - 4'(MinShift);
-    scaled = (IW'(v) <<< (IW - EW - 2)) >>> eff;
+    scaled = (IW1'(v) <<< (IW1 - EW - 2)) >>> eff;
   endfunction
 
   // S4: the update of each tap, held where the tap is at 16 codes or more and the update
@@ -174,6 +232,8 @@ module rafter_lms (
   // S5: the accumulator of one tap, two halves, the pending carry into the high half.
   // (generate loops: every index is a constant, which Icarus also needs)
   logic [2:0][IW-1:0]  inc_d;
+  logic [IW-1:0]       inc2;           // the second rule's S x 2^(22 - shift)
+  assign inc2 = IW'(sq3_q) <<< (5'd22 - 5'(sh3_q));
   logic [2:0][HiW-1:0] hi_d;
   logic [2:0][LoW-1:0] lo_d;
   logic [2:0]          cy_d;
@@ -181,7 +241,15 @@ module rafter_lms (
     logic [IW-1:0] v;
     logic          hold;
     logic [LoW:0]  l;
-    assign v    = scaled(esum_q, edif_q, s3_q[0][2 - k], s3_q[1][2 - k], sh3_q);
+    // the second rule: S for A; d1' S for h1, d2' S for h2 (phase bits 1 and 0)
+    if (k == 0) begin : g_lvl
+      assign v = md3_q ? inc2 : IW'(signed'(scaled(esum_q, edif_q, s3_q[0][2], s3_q[1][2],
+                                                   sh3_q)));
+    end else begin : g_h
+      assign v = md3_q ? (ph3_q[2 - k] ? inc2 : -inc2)
+                       : IW'(signed'(scaled(esum_q, edif_q, s3_q[0][2 - k], s3_q[1][2 - k],
+                                            sh3_q)));
+    end
     assign hold = (tap[k][15:14] == 2'b01 && !v[IW-1])       // at 16 codes or more, rising
                || (tap[k][15:14] == 2'b10 && v[IW-1]);       // below -16 codes, falling
     assign inc_d[k] = (en3_q && !hold) ? v : '0;
@@ -210,6 +278,26 @@ module rafter_lms (
     cd0_q[0] <= word_i[N0];
     cd0_q[1] <= word_i[N1];
     cd1_q    <= cd0_q;
+    for (int n = 0; n < 16; n++) begin
+      eh0_q[n] <= (word_i[n] == 3'd7);
+      el0_q[n] <= (word_i[n] != 3'd0);
+    end
+    eh1_q    <= eh0_q;
+    el1_q    <= el0_q;
+    pd_q     <= dec_i[15:14];
+    pm_q     <= pm_d;
+    ph0_q    <= phase_i;
+    md0_q    <= mode2_i;
+    np1_q    <= count16(pm_q[0]);
+    nm1_q    <= count16(pm_q[1]);
+    ph1_q    <= ph0_q;
+    md1_q    <= md0_q;
+    sq2_q    <= signed'({1'b0, np1_q}) - signed'({1'b0, nm1_q});
+    ph2_q    <= ph1_q;
+    md2_q    <= md1_q;
+    sq3_q    <= sq2_q;
+    ph3_q    <= ph2_q;
+    md3_q    <= md2_q;
     // S1a
     a_q[1]  <= -Half7 - EW'(signed'(t6[0]));
     a_q[0]  <= -Half7 + EW'(signed'(t6[0]));
@@ -254,7 +342,7 @@ module rafter_lms (
       ena_q <= en_i;
       enb_q <= ena_q;
       // S0's codes are the word's two before this one only if the clock ran for both
-      en0_q <= en_i && ena_q && enb_q;
+      en0_q <= en_i && ena_q && enb_q && (!mode2_i || upd_ok_i);
       en1_q <= en0_q;
       en2_q <= en1_q;
       en3_q <= en2_q;
