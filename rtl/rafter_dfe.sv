@@ -10,35 +10,50 @@
 // The count of midpoints. With the valid views ascending with k (the virtual ones included),
 // comparator j is nearer t than every valid one below it (or as near: ties to the higher index)
 // exactly when t >= H_j, H_j = ceil((V_p + V_j) / 2) with p the highest valid index below j
-// whose view is below V_j; so K = #{j = 1..8 : t >= H_j}, an invalid j counting as the next
-// valid one above it, and the eight results are a thermometer. A j whose view equals V_p takes
-// p's H (it wins every tie with p), and one at -4 codes with nothing valid below it counts
-// always. The rule equals dfe_table whenever the valid views ascend with k within +-4 codes
-// (tb/place_bench.py holds it to dfe_table on such views every word clock, and to today's rule
-// below on the first mode's views over every tap value class). rafter_place's views ascend so
-// in every mode: the first mode's, each switch step's and the second mode's while
-// L_p >= |h1| + |h2| and L_p <= 4 codes (an eye that is open and a level inside the flash).
+// whose view is below V_j; the valid j's results are then a thermometer, and K is the highest
+// valid j with t >= H_j (0 when none is): #{j = 1..8 : t >= H_j} with an invalid j counted as
+// the next valid one above it. A j whose view equals V_p takes p's H (it wins every tie with
+// p), and one at -4 codes with nothing valid below it counts always. The rule equals
+// dfe_table whenever the valid views ascend with k within +-4 codes (tb/place_bench.py holds
+// it to dfe_table on such views, and to the floor rule below on the first mode's views over
+// every tap value class). rafter_place's views ascend so in every mode: the first mode's, each
+// switch step's and the second mode's while L_p >= |h1| + |h2| and L_p <= 4 codes (an eye
+// that is open and a level inside the flash).
 //
 // The first mode. With the first mode's views (V_k = (k - 4) x 1024, all valid), H_j =
 // (j - 4.5) x 1024, so t >= H_j is floor(4.5 + t) >= j and K = clamp(floor(4.5 + t), 0, 8):
 // the floor rule that this block computed before the second mode existed (decide 1 when
 // code[n] - 3.5 - h1 d[n-1] - h2 d[n-2] > 0; a code is an integer, so "code > T" is
-// "code >= floor(T) + 1"), bit for bit and with the same timing (K registered one word clock
-// after h1_i, h2_i; the midpoints are then constants).
+// "code >= floor(T) + 1"). While the views taken are the first mode's the DFE decides on that
+// rule's own K (thr_q: the same logic as before, registered one word clock after h1_i, h2_i),
+// so the first mode is bit for bit and clock for clock what it was; the nearest-view K of the
+// second mode (kv_q) has a pipeline of its own, since t(s) against eight midpoints in one
+// clock after the taps' adders came out longer than the floor rule's path in a synthesis of
+// this block alone (Yosys and ABC as the flow runs them, the slow library), and the flow meets
+// that path with little to spare (the CI run of 455065c: 52 ps, u_lms.h2_o[1] to
+// u_dfe.thr_q[1]).
 //
 // Pipeline (750 MHz word clock):
-//   mid_q   H_j and its "always" flag, j = 1..8, registered from view_i, view_ok_i (one word
-//           clock; each is one 15-bit addition, V_p / 2 + V_j / 2 + the carry of their low
-//           bits, behind the priority select of p); ok_q the view_ok_i they were made from.
-//           A j whose view equals V_p takes mid_q of p: a run of r equal views settles in r
-//           word clocks (a degenerate case: h2 = 0 or |h1| = |h2| exactly). The bank has a
-//           gated clock (rafter_icg) that runs only when a midpoint or a flag changes: in the
-//           first mode it never runs after reset.
-//   thr_q   the four K, registered from h1_i, h2_i and mid_q: t(s) is one addition of h1 and
-//           h2 with their signs (as the floor rule's 4.5 + t(s) was), compared with the eight
-//           H_j (an invalid j's H is the next valid one's, a mux of registered values beside
-//           the adder), and the thermometer coded to K. So K lags the taps by one word clock
-//           and the views by two.
+//   vq_q    view_i and view_ok_i as taken, fm_q: they are the first mode's, all valid;
+//   mid_q   H_j and its "always" flag, j = 1..8, from vq_q (one word clock; each one 15-bit
+//           addition, V_p / 2 + V_j / 2 + the carry of their low bits, behind the priority
+//           select of p). A j whose view equals V_p takes mid_q of p: a run of r equal views
+//           settles in r word clocks (a degenerate case: h2 = 0 or |h1| = |h2| exactly).
+//           vq_q and mid_q have a gated clock (rafter_icg) that runs when view_i or
+//           view_ok_i differs from vq_q and nine word clocks after: in the first mode it
+//           never runs after reset.
+//   tq_q    the second mode's t(s), one addition of h1 and h2 with their signs (as the floor
+//           rule's 4.5 + t(s));
+//   kv_q    its K: t(s) against the eight H_j (18-bit comparisons of flops), the highest
+//           valid j; tq_q and kv_q have a gated clock that runs while fm_q is low and with
+//           the views' clock.
+//   thr_q   the floor rule's K from h1_i, h2_i (the first mode's, unchanged).
+//   K of the decisions: thr_q while fm_q (or fm2_q, fm_q a clock later: on the way into the
+//           second mode thr_q stays one word clock longer, until kv_q comes from a tq_q of
+//           its own clock), kv_q otherwise. In the second mode K lags the taps by two word
+//           clocks and the views by three; a comparator that leaves the choice (view_ok_i
+//           low) is out of K two word clocks after (vq_q, then kv_q), the time rafter_place
+//           leaves before moving its trim; a midpoint beside it follows a word clock later.
 //   stage 1 for every code n the four speculative decisions spec[n][s] = code[n] >= K[s],
 //           s = {d[n-1], d[n-2]} as bits; then the word in two halves of eight codes, each
 //           for each of its four possible start histories: the first half from the word's
@@ -53,8 +68,8 @@
 // dec_o lags word_i by two word clocks (the LMS delays the codes it takes by as much).
 // Every flop here keeps its reset: without it the flow maps a flop to DFFHQx4, whose clock
 // costs more than the reset flop's (with thr_q and half_q without reset, an estimate of
-// u_dfe's power in TRAINED came out higher, not lower). mid_q resets to the first mode's
-// midpoints, so that K is the floor rule's from the first word clock after reset.
+// u_dfe's power in TRAINED came out higher, not lower). vq_q and mid_q reset to the first
+// mode's views and midpoints.
 module rafter_dfe (
   input  logic             clk_i,
   input  logic             rst_ni,
@@ -67,18 +82,28 @@ module rafter_dfe (
   output logic             valid_o   // the pipeline has filled since reset (the first words
                                      // hold the codes of the reset period)
 );
+  // 4.5 codes in the tap format; T needs 18 bits: 4.5 + 2 x (+-32 codes).
+  localparam logic signed [17:0] Half9 = 18'sd4608;
   localparam logic signed [15:0] VirtLo = -16'sd4096;   // index 0: -4 codes
   localparam logic signed [15:0] VirtHi = 16'sd4096;    // index 8: +4 codes
+  // the first mode's views, (k - 4) x 1024 at [k - 1]
+  localparam logic [6:0][15:0] FirstViews = {16'sd3072, 16'sd2048, 16'sd1024, 16'sd0,
+                                             -16'sd1024, -16'sd2048, -16'sd3072};
 
   logic [3:0][3:0]         thr_d, thr_q;       // K for s = {d1, d2} = 0..3
   logic [1:0][3:0][7:0]    half_d, half_q;     // [half][start history][code in the half]
   logic [15:0]             dec_d, dec_q;
   logic [2:0]              valid_q;            // pipeline fill after reset
 
-  // ---- midpoints: index j = 1..8 at [j]
+  // ---- the views as taken (vq_q, okq_q) and the midpoints made from them: index j = 1..8 at
+  // [j] (the candidates' index; 0 and 8 the virtual ones)
+  logic [7:1][15:0] vq_q;             // view_i, V_j at [j]
+  logic [7:1]       okq_q;            // view_ok_i
   logic [8:1][15:0] mid_d, mid_q;     // H_j
   logic [8:1]       alw_d, alw_q;     // j counts always
-  logic [7:1]       ok_q;             // view_ok_i as the midpoints were made
+  logic [3:0]       run_q;            // word clocks the midpoints' clock still runs
+  logic             fm_q;             // the views taken are the first mode's, all valid
+  logic             fm2_q;            // fm_q a clock of kv_q later
   logic [8:0][15:0] v;                // the candidates' views, virtual ones included
   logic [8:0]       ok;
 
@@ -86,8 +111,8 @@ module rafter_dfe (
     v[0]  = VirtLo;
     ok[0] = 1'b1;
     for (int k = 1; k <= 7; k++) begin
-      v[k]  = view_i[k - 1];
-      ok[k] = view_ok_i[k - 1];
+      v[k]  = vq_q[k];
+      ok[k] = okq_q[k];
     end
     v[8]  = VirtHi;
     ok[8] = 1'b1;
@@ -120,59 +145,100 @@ module rafter_dfe (
     assign alw_d[j] = (vp == v[j]) ? (p0 ? 1'b1 : ap) : 1'b0;
   end
 
-  // The midpoints' gated clock: it runs when a midpoint, a flag or a view_ok bit would change
-  // (and under reset, as rafter_lms's does: a simulator that starts with the reset already low
-  // sees no falling edge of it).
-  logic clk_m, mid_en;
-  assign mid_en = !rst_ni || (mid_d != mid_q) || (alw_d != alw_q) || (ok[7:1] != ok_q);
+  // The views' and midpoints' gated clock: it runs when view_i or view_ok_i differs from what
+  // was taken, and for nine word clocks after (the midpoints' stage and a run of up to seven
+  // equal views), and under reset, as rafter_lms's does (a simulator that starts with the
+  // reset already low sees no falling edge of it). Its enable compares inputs with flops, no
+  // arithmetic: the flow's timing of the gate's enable.
+  logic clk_m, mid_en, vchg;
+  assign vchg   = (view_i != vq_q) || (view_ok_i != okq_q);
+  assign mid_en = !rst_ni || vchg || (run_q != '0);
   rafter_icg u_icg_mid (.clk_i, .en_i(mid_en), .clk_o(clk_m));
 
   always_ff @(posedge clk_m or negedge rst_ni) begin
     if (!rst_ni) begin
-      // the first mode's midpoints, (j - 4.5) x 1024
+      // the first mode's views and midpoints, (j - 4.5) x 1024
+      for (int k = 1; k <= 7; k++) vq_q[k] <= 16'((k - 4) * 1024);
+      okq_q <= '1;
       for (int j = 1; j <= 8; j++) mid_q[j] <= 16'((2 * j - 9) * 512);
       alw_q <= '0;
-      ok_q  <= '1;
+      run_q <= '0;
+      fm_q  <= 1'b1;
     end else begin
+      for (int k = 1; k <= 7; k++) vq_q[k] <= view_i[k - 1];
+      okq_q <= view_ok_i;
       mid_q <= mid_d;
       alw_q <= alw_d;
-      ok_q  <= ok[7:1];
+      run_q <= vchg ? 4'd9 : (run_q == '0 ? '0 : run_q - 4'd1);
+      fm_q  <= (view_i == FirstViews) && (view_ok_i == 7'h7F);
     end
   end
 
-  // ---- thresholds: t(s) = s1 h1 + s2 h2 against the eight H_j (an invalid j's the next
-  // valid one's), the thermometer coded to K.
-  logic [8:1][15:0] meff;
-  logic [8:1]       aeff;
-  assign meff[8] = mid_q[8];
-  assign aeff[8] = alw_q[8];
-  for (genvar j = 1; j <= 7; j++) begin : g_eff
-    assign meff[j] = ok_q[j] ? mid_q[j] : meff[j + 1];
-    assign aeff[j] = ok_q[j] ? alw_q[j] : aeff[j + 1];
+  // ---- the second mode's K: t(s) registered (tq_q), then t(s) against the eight H_j, K the
+  // highest valid index at or below t(s)'s place (kv_q). Its clock runs while the views are not the first
+  // mode's (and with the views' clock, so that it has run when they leave the first mode).
+  logic [3:0][17:0] tq_d, tq_q;
+  logic [3:0][3:0]  kv_d, kv_q;
+  for (genvar s = 0; s < 4; s++) begin : g_kv
+    assign tq_d[s] = (s[1] ? 18'(signed'(h1_i)) : -18'(signed'(h1_i)))
+                   + (s[0] ? 18'(signed'(h2_i)) : -18'(signed'(h2_i)));
+    // b[j]: t(s) at or above H_j; K the highest valid j with b[j] (the valid ones' b are a
+    // thermometer: that is the count), 0 when there is none
+    logic [8:1] b, bv;
+    for (genvar j = 1; j <= 8; j++) begin : g_cmp
+      assign b[j] = alw_q[j] || (signed'(tq_q[s]) >= 18'(signed'(mid_q[j])));
+    end
+    assign bv = b & {1'b1, okq_q};
+    always_comb begin
+      kv_d[s] = 4'd0;
+      for (int j = 1; j <= 8; j++) begin
+        if (bv[j]) kv_d[s] = 4'(j);
+      end
+    end
+  end
+  logic clk_v, kv_en;
+  assign kv_en = !rst_ni || !fm_q || mid_en;
+  rafter_icg u_icg_kv (.clk_i, .en_i(kv_en), .clk_o(clk_v));
+  always_ff @(posedge clk_v or negedge rst_ni) begin
+    if (!rst_ni) begin
+      tq_q  <= '0;
+      kv_q  <= '0;
+      fm2_q <= 1'b1;
+    end else begin
+      tq_q  <= tq_d;
+      kv_q  <= kv_d;
+      fm2_q <= fm_q;
+    end
   end
 
+  // ---- the first mode's K, the floor rule, unchanged: thresholds 4.5 + s1 h1 + s2 h2, floor
+  // by an arithmetic shift of 10 bits.
   always_comb begin
     for (int s = 0; s < 4; s++) begin
       logic signed [17:0] t;
-      logic [8:1]         b;
-      t = (s[1] ? 18'(signed'(h1_i)) : -18'(signed'(h1_i)))
-        + (s[0] ? 18'(signed'(h2_i)) : -18'(signed'(h2_i)));
-      for (int j = 1; j <= 8; j++) begin
-        b[j] = aeff[j] || (t >= 18'(signed'(meff[j])));
-      end
-      thr_d[s] = {b[8],
-                  b[4] & ~b[8],
-                  (b[2] & ~b[4]) | (b[6] & ~b[8]),
-                  (b[1] & ~b[2]) | (b[3] & ~b[4]) | (b[5] & ~b[6]) | (b[7] & ~b[8])};
+      logic signed [7:0]  k;
+      t = Half9 + (s[1] ? 18'(signed'(h1_i)) : -18'(signed'(h1_i)))
+                + (s[0] ? 18'(signed'(h2_i)) : -18'(signed'(h2_i)));
+      k = 8'(t >>> 10);
+      if (k < 8'sd0)      thr_d[s] = 4'd0;   // always 1
+      else if (k > 8'sd8) thr_d[s] = 4'd8;   // never 1
+      else                thr_d[s] = k[3:0];
     end
   end
+
+  // The K of the decisions: the floor rule's while the views taken are the first mode's
+  // (there both rules are one), the second mode's otherwise. On the way into the second
+  // mode the floor rule stays one word clock longer (fm2_q), until kv_q is made from a t(s)
+  // of its own clock; on the way out it returns with fm_q.
+  logic [3:0][3:0] k_use;
+  assign k_use = (fm_q || fm2_q) ? thr_q : kv_q;
 
   // Stage 1: speculative decisions and the two halves' chains (generate loops: every index
   // is a constant, which Icarus also needs).
   logic [15:0][3:0] spec;             // spec[n][{d1, d2}]
   for (genvar n = 0; n < 16; n++) begin : g_spec
     for (genvar s = 0; s < 4; s++) begin : g_hyp
-      assign spec[n][s] = ({1'b0, word_i[n]} >= thr_q[s]);
+      assign spec[n][s] = ({1'b0, word_i[n]} >= k_use[s]);
     end
   end
   for (genvar p = 0; p < 2; p++) begin : g_half

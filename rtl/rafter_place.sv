@@ -66,12 +66,16 @@
 // The engine: four units, one for each bank's lower comparators (1, 2, 3) and upper ones
 // (7, 6, 5), in lockstep (jst_q, job_q), each job 18 word clocks:
 //   0      load: X of the job from the target pipeline (one for all four units), U[z] - U[L]
-//          and 6 U[z] or 2 U[z] of the unit's comparator from zero_i and live_i;
+//          and 6 U[z] or 2 U[z] of the unit's comparator from z_q and l_q (zero_i and live_i
+//          of the job's comparator, taken at the clock before: the previous job's last or a
+//          restart's second wait);
 //   1..9   P = X (U[z] - U[L]) by radix-4 Booth, two bits of X a clock: a 14-bit addition;
 //   10, 11 n: the low 12 bits of P + (P >>> 15) + gamma, then the high 13 with its carry;
 //   12     G = clamp(n) + 6 U[z] (or 2 U[z]): 15 bits;
 //   13..17 the code by binary search, one bit a clock: G against the table's value at the
-//          candidate code (a 15-bit comparison); the last clock writes the trim.
+//          candidate code (a 15-bit comparison with a flop, thr_q, which the clock before
+//          read from the table at both of this step's candidates); the last clock writes the
+//          trim.
 // Jobs E (comparators 1, 7: m = 3), S_a (2, 6: m = 2), S_b (3, 5: m = 1), in turn; a restart
 // (the mode's entry, each phase's start) waits two word clocks (jst_q 18, 19) so that its
 // first load takes the new phase's L_p, and drops the job under way unwritten.
@@ -547,6 +551,12 @@ module rafter_place (
     // trim index of the job's comparator: 7 x bank + k - 1, k = 1 + job (lower) or 7 - job
     assign idx = 4'(7 * Bank) + (Hi ? 4'd6 - 4'(job_q) : 4'(job_q));
     assign uidx[u] = idx;
+    // the next job's index, whose trims zl_q takes at the job's last clock (or a restart's
+    // second wait) so that the load's table lookups start from flops
+    logic [1:0] jobn;
+    logic [3:0] nidx;
+    assign jobn = (jst_q == JobLast) ? ((job_q == 2'd2) ? 2'd0 : job_q + 2'd1) : job_q;
+    assign nidx = 4'(7 * Bank) + (Hi ? 4'd6 - 4'(jobn) : 4'(jobn));
 
     logic signed [11:0] md_q;        // U[z] - U[L]
     logic signed [12:0] w_q;         // 6 U[z] (E) or 2 U[z]
@@ -555,6 +565,8 @@ module rafter_place (
     logic               cz_q, an_q;  // n's low carry; the addend's sign
     logic               shi_q, slo_q;// the product beyond +-2^23
     logic        [4:0]  c_q;         // the search's code
+    logic signed [12:0] thr_q;       // the table's value at the candidate code c_q | sbit
+    logic        [4:0]  z_q, l_q;    // the job's zero_i and live_i
 
     // Booth step
     logic signed [12:0] mag;
@@ -592,21 +604,30 @@ module rafter_place (
     logic signed [14:0] g;
     assign g = 15'(nsat) + 15'(w_q);
 
-    // the search
+    // the search: G against thr_q, the table's value at the candidate c_q | sbit, while the
+    // table is read at both candidates of the next step (the code with and without this
+    // step's bit, and the next bit), so that a clock holds one comparison after flops
+    function automatic logic signed [12:0] tab(input logic e, input logic [4:0] c);
+      tab = e ? signed'(t3_of(c)) : 13'(signed'(t1_of(c)));
+    endfunction
     logic [4:0]         cand;
-    logic signed [12:0] thr;
     logic               lt;
-    assign cand = c_q | sbit;
-    assign thr  = (job_q == 2'd0) ? signed'(t3_of(cand)) : 13'(signed'(t1_of(cand)));
-    assign lt   = signed'(lo_q[14:0]) < 15'(thr);
+    logic signed [12:0] thr_hi, thr_lo;
+    assign cand   = c_q | sbit;
+    assign lt     = signed'(lo_q[14:0]) < 15'(thr_q);
     assign code[u] = lt ? cand : c_q;
+    assign thr_hi = tab(job_q == 2'd0, cand | (sbit >> 1));
+    assign thr_lo = tab(job_q == 2'd0, c_q | (sbit >> 1));
 
     always_ff @(posedge clk_g) begin
+      if (jst_q == JobLast || jst_q == JobWait + 5'd1) begin
+        z_q <= zero_i[nidx];
+        l_q <= live_i[nidx];
+      end
       unique case (jst_q)
         5'd0: begin
-          md_q  <= 12'(signed'(u_of(zero_i[idx]))) - 12'(signed'(u_of(live_i[idx])));
-          w_q   <= (job_q == 2'd0) ? signed'(w3_of(zero_i[idx]))
-                                   : 13'(signed'(w1_of(zero_i[idx])));
+          md_q  <= 12'(signed'(u_of(z_q))) - 12'(signed'(u_of(l_q)));
+          w_q   <= (job_q == 2'd0) ? signed'(w3_of(z_q)) : 13'(signed'(w1_of(z_q)));
           acc_q <= '0;
         end
         5'd1, 5'd2, 5'd3, 5'd4, 5'd5, 5'd6, 5'd7, 5'd8, 5'd9: begin
@@ -627,9 +648,11 @@ module rafter_place (
         5'd12: begin
           lo_q[14:0] <= g;
           c_q   <= '0;
+          thr_q <= tab(job_q == 2'd0, 5'd16);
         end
         5'd13, 5'd14, 5'd15, 5'd16, 5'd17: begin
-          c_q <= code[u];
+          c_q   <= code[u];
+          thr_q <= lt ? thr_hi : thr_lo;
         end
         default: ;
       endcase

@@ -196,6 +196,7 @@ class PlaceRef:
         self.tp3_src = None
         self.tp4 = [0] * 7
         self.loads = [None] * 4
+        self.zl = [None] * 4          # z_q, l_q of each unit
         self.reset()
 
     def reset(self):
@@ -292,14 +293,20 @@ class PlaceRef:
         e_changed = e_done and any(codes[u] is not None and codes[u] != self.pl[self.comp(u, 0)[1]]
                                    for u in range(4))
         upd_ok = self.st == self.SEC and self.eok and self.sc == 0
-        # the loads of this clock (jst 0): X from tp3, z and L from the inputs
+        # the loads of this clock (jst 0): X from tp3, z and L from z_q, l_q, which take the
+        # next job's trims at a job's last clock and a restart's second wait
         if self.jst == 0:
             s, d, lp3 = self.tp3
             for u in range(4):
                 k, idx = self.comp(u, self.job)
                 mag = lp3 if self.job == 0 else s if self.job == 1 else d
                 v = mag if k > 4 else -mag
-                self.loads[u] = (self.job, c["zero"][idx], c["live"][idx], v)
+                self.loads[u] = (self.job, self.zl[u][0], self.zl[u][1], v)
+        if self.jst in (17, 19):
+            jobn = (0 if self.job == 2 else self.job + 1) if self.jst == 17 else self.job
+            for u in range(4):
+                idx = self.comp(u, jobn)[1]
+                self.zl[u] = (c["zero"][idx], c["live"][idx])
         old = (self.st, self.stp, self.cnt, self.pw, self.ph, self.sc, self.eok, self.unch, self.jst,
                self.job)
         st, stp, cnt, pw, ph, sc, eok, unch, jst, job = old
@@ -371,22 +378,26 @@ def dfe_mid(view, ok, mid, alw):
     return md, ad
 
 
-def dfe_k(mid, alw, okq, h1, h2):
+def dfe_k(mid, alw, okq, tq):
+    """rafter_dfe's second-mode K from t(s) = tq[s]: the highest valid j (8 always) with
+    t >= H_j or j's always flag, 0 when there is none."""
     okk = [None] + list(okq) + [1]
-    me, ae = [None] * 10, [None] * 10
-    for j in range(8, 0, -1):
-        if okk[j]:
-            me[j], ae[j] = mid[j], alw[j]
-        else:
-            me[j], ae[j] = me[j + 1], ae[j + 1]
     out = []
     for s in range(4):
-        t = (h1 if s & 2 else -h1) + (h2 if s & 1 else -h2)
-        b = [0] + [1 if (ae[j] or t >= me[j]) else 0 for j in range(1, 9)]
-        k = 8 * b[8] + 4 * (b[4] & (1 - b[8])) + 2 * ((b[2] & (1 - b[4])) | (b[6] & (1 - b[8]))) \
-            + ((b[1] & (1 - b[2])) | (b[3] & (1 - b[4])) | (b[5] & (1 - b[6])) | (b[7] & (1 - b[8])))
+        k = 0
+        for j in range(1, 9):
+            if okk[j] and (alw[j] or tq[s] >= mid[j]):
+                k = j
         out.append(k)
     return out
+
+
+FIRST_VIEWS = [(k - 4) * CODE for k in range(1, 8)]
+
+
+def floor_rule(h1, h2):
+    return [max(0, min(8, (4608 + (h1 if s & 2 else -h1) + (h2 if s & 1 else -h2)) >> 10))
+            for s in range(4)]
 
 
 class DfeRef:
@@ -395,51 +406,62 @@ class DfeRef:
     def __init__(self, checks):
         self.checks = checks
         self.reset()
-        self.hist = []            # (view, ok) of each clock, newest last
+        self.hist = []            # (view, ok, h1, h2) of each clock, newest last
         self.n_table = 0          # K held to dfe_table
         self.n_floor = 0          # K held to the floor rule
 
     def reset(self):
+        self.vq = list(FIRST_VIEWS)
+        self.okq = [1] * 7
         self.mid = [None] + [(2 * j - 9) * 512 for j in range(1, 9)]
         self.alw = [None] + [0] * 8
-        self.okq = [1] * 7
+        self.run = 0
+        self.fm = self.fm2 = 1
         self.thr = [0, 0, 0, 0]
+        self.tq = [0, 0, 0, 0]
+        self.kv = [0, 0, 0, 0]
         self.half = None          # half_q (reset: zero decisions)
         self.dec = 0
         self.valid = [0, 0, 0]
-        self.mid_src = None       # the (view, ok) the midpoints were last made from, and since
 
-    def outputs(self):
-        return {"dec": self.dec, "dvalid": self.valid[2], "thr": list(self.thr)}
+    def k_use(self):
+        return list(self.thr) if (self.fm or self.fm2) else list(self.kv)
+
+    def outputs(self, rst=1):
+        k = self.k_use()
+        h = self.hist if rst else []
+        # K against flash2: views that stood twelve word clocks, taps that stood three
+        if len(h) >= 12 and all(h[-1 - i][:2] == h[-1][:2] and h[-1 - i][4]
+                                for i in range(12)) \
+                and all(h[-1 - i][2:4] == h[-1][2:4] for i in range(3)):
+            sv, sok, h1, h2, _ = h[-1]
+            vd = {j: (sv[j - 1] if sok[j - 1] else None) for j in range(1, 8)}
+            vals = [-4096] + [x for x in (vd[j] for j in range(1, 8)) if x is not None] + [4096]
+            if vals == sorted(vals):
+                want = flash2.dfe_table(vd, h1, h2)
+                self.n_table += 1
+                if k != want:
+                    self.checks.append(f"K {k} != dfe_table {want} (views {sv} ok {sok} h1 {h1}"
+                                       f" h2 {h2})")
+        if len(h) >= 2 and all(x[:2] == (FIRST_VIEWS, [1] * 7) and x[4] for x in h[-2:]):
+            fl = floor_rule(h[-1][2], h[-1][3])
+            self.n_floor += 1
+            if k != fl:
+                self.checks.append(f"K {k} != floor rule {fl} (h1 {h[-1][2]} h2 {h[-1][3]})")
+        return {"dec": self.dec, "dvalid": self.valid[2], "thr": k}
 
     def step(self, c):
         view, ok = [wrap(x, 16) for x in c["dview"]], list(c["dok"])
-        self.hist.append((view, ok))
+        h1, h2 = wrap(c["dh1"], 16), wrap(c["dh2"], 16)
+        self.hist.append((view, ok, h1, h2, c["rst"]))
         if not c["rst"]:
             self.reset()
             return
-        h1, h2 = wrap(c["dh1"], 16), wrap(c["dh2"], 16)
-        thr_d = dfe_k(self.mid, self.alw, self.okq, h1, h2)
-        # checks of K against flash2: the views that made mid_q / ok_q, when they stood
-        if len(self.hist) >= 11:
-            src = self.hist[-2]
-            if all(self.hist[-2 - i] == src for i in range(9)):
-                sv, sok = src
-                vd = {k: (sv[k - 1] if sok[k - 1] else None) for k in range(1, 8)}
-                vals = [-4096] + [v for v in (vd[k] for k in range(1, 8)) if v is not None] + [4096]
-                if vals == sorted(vals):
-                    want = flash2.dfe_table(vd, h1, h2)
-                    self.n_table += 1
-                    if thr_d != want:
-                        self.checks.append(f"K {thr_d} != dfe_table {want} (views {sv} ok {sok}"
-                                           f" h1 {h1} h2 {h2})")
-                if vd == flash2.first_mode_views():
-                    fl = [max(0, min(8, (4608 + (h1 if s & 2 else -h1) + (h2 if s & 1 else -h2))
-                                     >> 10)) for s in range(4)]
-                    self.n_floor += 1
-                    if thr_d != fl:
-                        self.checks.append(f"K {thr_d} != floor rule {fl} (h1 {h1} h2 {h2})")
-        # stage 2 from the half stage, stage 1 from this clock's word and thr_q
+        k = self.k_use()
+        vchg = view != self.vq or ok != self.okq
+        mid_en = vchg or self.run != 0
+        kv_en = (not self.fm) or mid_en
+        # stage 2 from the half stage, stage 1 from this clock's word and K
         if self.half is None:
             self.dec = 0
         else:
@@ -447,11 +469,20 @@ class DfeRef:
             d1, d2 = (self.dec >> 15) & 1, (self.dec >> 14) & 1
             decs = flash2.decide(words, thr, d1, d2)
             self.dec = sum(b << n for n, b in enumerate(decs))
-        self.half = (list(c["dword"]), list(self.thr))
-        self.thr = thr_d
-        md, ad = dfe_mid(view, ok, self.mid, self.alw)
-        self.mid, self.alw, self.okq = md, ad, ok
+        self.half = (list(c["dword"]), k)
         self.valid = [1, self.valid[0], self.valid[1]]
+        self.thr = floor_rule(h1, h2)
+        if kv_en:
+            kv = dfe_k(self.mid, self.alw, self.okq, self.tq)
+            self.tq = [(h1 if s & 2 else -h1) + (h2 if s & 1 else -h2) for s in range(4)]
+            self.kv = kv
+            self.fm2 = self.fm
+        if mid_en:
+            md, ad = dfe_mid(self.vq, self.okq, self.mid, self.alw)
+            self.mid, self.alw = md, ad
+            self.vq, self.okq = view, ok
+            self.run = 9 if vchg else max(self.run - 1, 0)
+            self.fm = int(view == FIRST_VIEWS and ok == [1] * 7)
 
 
 class LmsRef2:
@@ -702,12 +733,16 @@ def rand_views(rng):
     return vals, ok
 
 
-def scen_dfe_views(rng, n_sets=300):
+def scen_dfe_views(rng, n_sets=500):
     cyc = [dict(idle_cycle(), rst=0) for _ in range(3)]
     for _ in range(n_sets):
         vals, ok = rand_views(rng)
         mids = [(vals[i] + vals[i + 1]) // 2 for i in range(6)] + [vals[0], vals[-1]]
-        for _ in range(rng.randint(1, 40)):
+        # a set for 1 to 60 word clocks (the short ones test the pipeline, the long ones are
+        # held to dfe_table), each pair of taps for 1 to 4
+        n = rng.choice([rng.randint(1, 8), rng.randint(14, 60)])
+        i = 0
+        while i < n:
             if rng.random() < 0.5:
                 t = rng.choice(mids) + rng.choice([-1, 0, 1])
                 h2 = rng.randint(-2000, 2000)
@@ -715,8 +750,10 @@ def scen_dfe_views(rng, n_sets=300):
                 h1 = wrap((t - sgn[1] * h2) * sgn[0], 16)
             else:
                 h1, h2 = dfe_edge_h(rng)
-            word = [rng.randint(0, 7) for _ in range(16)]
-            cyc.append(dict(idle_cycle(), dh1=h1, dh2=h2, dword=word, dview=vals, dok=ok))
+            for _ in range(rng.randint(1, 4)):
+                word = [rng.randint(0, 7) for _ in range(16)]
+                cyc.append(dict(idle_cycle(), dh1=h1, dh2=h2, dword=word, dview=vals, dok=ok))
+                i += 1
     return cyc
 
 
@@ -775,7 +812,7 @@ def compare(name, cycles, rows, lms_first_only=False, closed=False):
             lref.reset()
         want = {}
         want.update(pref.outputs(c))
-        want.update(dref.outputs())
+        want.update(dref.outputs(c["rst"]))
         want.update(lref.outputs())
         for key, val in want.items():
             # word clock 0: the reset is low from time 0, before any edge (a simulator's

@@ -75,7 +75,7 @@ module place_tb;
       #1;
       $fwrite(fo, "%h %h %h %h %h %h %h %h %h %h %h %h\n",
               trim, view, view_ok, phase, upd_ok, switched,
-              dec, dvalid, u_dfe.thr_q, lh1, lh2, llvl);
+              dec, dvalid, u_dfe.k_use, lh1, lh2, llvl);
       #4 clk = 1'b1;
       #5 clk = 1'b0;
       lines = lines + 1;
