@@ -76,7 +76,10 @@ decides 1 when code >= 7, E_lo when code >= 1. Per word S = sum over the matched
 sgn(e) d_n (+1 for E_hi's one, -1 for its zero; -1 for E_lo's one, +1 for its zero), and
   A += mu S,  h1 += mu d1' S,  h2 += mu d2' S,   mu = 2^-shift codes.
 Each phase lasts PHASE_WORDS words: the error slicers move to the new phase's +-L_p and the
-first CAL_SETTLE + 4 words take no update. Each L_p rests at the median of its cluster, so A,
+first CAL_SETTLE + 4 words take no update. (In the logic, rtl/rafter_place.sv, the error
+slicers' codes for the new phase are placed 2 + 18 word clocks into it, and the updates start
+CAL_SETTLE + 4 word clocks after their trims change: from word 32 of 64 at CAL_SETTLE = 8, from
+word 20 when the codes do not change.) Each L_p rests at the median of its cluster, so A,
 h1 and h2 rest at the four clusters' fit; every placed threshold follows the taps as they move
 (the placement runs all the time in the second mode). The rest point is that of the error
 slicers' placed thresholds, so it carries their placement error too (up to half a trim step,
@@ -169,7 +172,11 @@ def place(k, z, live, v):
 
 def dfe_table(views, h1, h2):
     """K[s] for s = {d[n-1], d[n-2]} = 0..3: the index 0..8 of the comparator whose view lies
-    nearest t(s), ties to the higher index. views: {k: V_k or None (left out)} for k = 1..7."""
+    nearest t(s), ties to the higher index. views: {k: V_k or None (left out)} for k = 1..7.
+    The logic (rtl/rafter_dfe.sv) computes it as a count of midpoints, which is this rule
+    whenever the valid views ascend with k within the virtual ones (-4 .. +4 codes): as the
+    first mode's, each switch step's and the second mode's views do while L_p >= |h1| + |h2|
+    and L_p <= 4 codes."""
     cand = [(0, VIRTUAL_LO)] + [(k, views[k]) for k in range(1, 8) if views.get(k) is not None] \
         + [(8, VIRTUAL_HI)]
     table = []
