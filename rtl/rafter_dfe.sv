@@ -86,9 +86,10 @@ module rafter_dfe (
   localparam logic signed [17:0] Half9 = 18'sd4608;
   localparam logic signed [15:0] VirtLo = -16'sd4096;   // index 0: -4 codes
   localparam logic signed [15:0] VirtHi = 16'sd4096;    // index 8: +4 codes
-  // the first mode's views, (k - 4) x 1024 at [k - 1]
-  localparam logic [6:0][15:0] FirstViews = {16'sd3072, 16'sd2048, 16'sd1024, 16'sd0,
-                                             -16'sd1024, -16'sd2048, -16'sd3072};
+  // the first mode's views, (k - 4) x 1024 at [k - 1] (flat: Icarus has no packed-array
+  // parameters)
+  localparam logic [111:0] FirstViews = {16'sd3072, 16'sd2048, 16'sd1024, 16'sd0,
+                                         -16'sd1024, -16'sd2048, -16'sd3072};
 
   logic [3:0][3:0]         thr_d, thr_q;       // K for s = {d1, d2} = 0..3
   logic [1:0][3:0][7:0]    half_d, half_q;     // [half][start history][code in the half]
