@@ -27,6 +27,19 @@ The references (each a clock-by-clock model of its module's registers; the value
     scenarios also run, on the same inputs), the second rule with S = flash2.lms2_sum of the
     word and the update of flash2.lms2_update, through the first rule's pipeline, range hold,
     accumulators and writes.
+Scenarios: place_s8, place_s0, place_s21 (rafter_place through the first mode, the switch, the
+  second mode with moving and still taps, a live_i write, force2 with taps of every size, at
+  CAL_SETTLE 8, 0 and 21), dfe_first (the first mode's views, taps on and beside every
+  threshold), dfe_views (ascending views with equal runs and left-out ones, taps on their
+  midpoints), lms_first, lms_second (random codes and decisions, en, shifts, writes, phases,
+  upd_ok), closed (the three wired as in rafter_core on random codes) and train2: the closed
+  loop with a behavioural flash (Flash: each comparator's threshold on its tap plus an offset
+  plus its trim's shift, U_TABLE times a span of 6 to 8 codes) whose codes come from the placed
+  trims, a PRBS7 through a three-tap channel (2.2, 0.45, 0.18 codes, noise 0.12 code): the taps
+  written as a first mode leaves them, the switch, ADAPT2 at shift 10, a still TRAINED. Its own
+  checks: no decision error from mode2_i's rise on, the taps' mean over ADAPT2's last 1024 word
+  clocks within 0.15 code of the channel, and every placed threshold within 1.5 trim steps of
+  its target (train2_* lines).
 """
 import argparse
 import os
@@ -883,8 +896,152 @@ def closed_cycles(rng, settle, n, exe_rows=None):
     return cyc
 
 
+class Flash:
+    """A behavioural flash for the closed loop (train2): comparator k of a bank at
+    (k - 4) + offset + g U[trim] / 1024 codes (g its trim's span in codes, U falling with the
+    code as the trim DAC's switching point), the two banks taking the even and odd samples."""
+
+    def __init__(self, rng):
+        self.off = [rng.gauss(0, 0.4) for _ in range(14)]
+        self.g = [rng.uniform(6.0, 8.0) for _ in range(14)]
+
+    def thr(self, i, c):
+        return (i % 7 + 1 - 4) + self.off[i] + self.g[i] * U[c] / 1024
+
+    def nearest(self, i, target):
+        return min(range(32), key=lambda c: abs(self.thr(i, c) - target))
+
+    def zero_live(self):
+        """The offset calibration's trims (threshold on the tap) and the live ladder's
+        (threshold at 0), each the code nearest its toggling point."""
+        zero = [self.nearest(i, i % 7 + 1 - 4) for i in range(14)]
+        live = [self.nearest(i, 0.0) if i % 7 != 3 else zero[i] for i in range(14)]
+        return zero, live
+
+    def codes(self, xs, trims):
+        out = []
+        for n, x in enumerate(xs):
+            b = 7 * (n % 2)
+            out.append(sum(1 for k in range(7) if x > self.thr(b + k, trims[b + k])))
+        return out
+
+
+def train2_cycles(rng, n=3600, settle=8):
+    """The second mode in a closed loop: a PRBS7 through a 3-tap channel with noise into the
+    behavioural flash, its codes into rafter_dfe and rafter_lms, rafter_place's trims back into
+    the flash (three word clocks later), the LMS's taps into rafter_place and rafter_dfe, as
+    rafter_core and the lane wire them: the taps written as a first mode's training leaves
+    them, the switch with the LMS off, then ADAPT2 (shift 10) and a still TRAINED."""
+    checks = []
+    pref, dref, lref = PlaceRef(checks), DfeRef(checks), LmsRef2(checks)
+    fl = Flash(rng)
+    zero, live = fl.zero_live()
+    A, H1, H2 = 2.2, 0.45, 0.18            # the channel (codes)
+    sigma = 0.12
+    lvl0, h10, h20 = int(round((A + 0.03) * CODE)), int(round((H1 - 0.02) * CODE)), \
+        int(round((H2 + 0.02) * CODE))
+    state = 0x7F
+    bits = []
+    trims_hist = [list(zero)] * 4
+    cyc, meta = [], []
+    m2_on, en_end = 40, n - 500
+    for t in range(n):
+        rst = 0 if t < 3 else 1
+        wr, wd = 0, 0
+        if t == 4:
+            wr, wd = 1, lvl0
+        elif t == 5:
+            wr, wd = 2, h10
+        elif t == 6:
+            wr, wd = 4, h20
+        word_bits = []
+        for _ in range(16):
+            newbit = ((state >> 6) ^ (state >> 5)) & 1
+            state = ((state << 1) | newbit) & 0x7F
+            word_bits.append(newbit)
+        bits.extend(word_bits)
+        xs = []
+        for j in range(16):
+            i = len(bits) - 16 + j
+            d0 = 2 * bits[i] - 1
+            d1 = 2 * bits[i - 1] - 1 if i >= 1 else -1
+            d2 = 2 * bits[i - 2] - 1 if i >= 2 else -1
+            xs.append(A * d0 + H1 * d1 + H2 * d2 + rng.gauss(0, sigma))
+        word = fl.codes(xs, trims_hist[-3])
+        taps = lref.outputs()
+        mode2 = int(t >= m2_on)
+        c = dict(idle_cycle(), rst=rst, mode2=mode2, settle=settle, lvl=taps["llvl"],
+                 h1=taps["lh1"], h2=taps["lh2"], zero=zero, live=live)
+        po = pref.outputs(c)
+        do = dref.outputs(rst)
+        en = int(po["switched"] and t < en_end)
+        c.update(dword=word, dh1=taps["lh1"], dh2=taps["lh2"], dview=po["view"],
+                 dok=po["view_ok"], en=en, shift=10, ldec=do["dec"], lword=word, wr=wr,
+                 wdata=wd, lmode2=po["switched"], lphase=po["phase"], lupd=po["upd_ok"])
+        cyc.append(c)
+        meta.append({"bits": word_bits, "dec": do["dec"], "dvalid": do["dvalid"], "po": po,
+                     "taps": taps})
+        trims_hist = trims_hist[1:] + [list(po["trim"])]
+        pref.step(c)
+        dref.step(c)
+        lref.step(c)
+    return cyc, meta, fl, (A, H1, H2)
+
+
+def train2_checks(cyc, meta, fl, chan, rows):
+    """The closed loop's own figures: decision errors from the switch to the end (the
+    decisions of a word appear two word clocks later), the taps at the end of ADAPT2 against
+    the channel, and each placed threshold (the flash's, at its trim) against its target."""
+    out, fails = {}, []
+    errs = n = 0
+    first_sw = next(i for i, m in enumerate(meta) if m["po"]["switched"])
+    m2_on = next(i for i, c in enumerate(cyc) if c["mode2"])
+    for t in range(m2_on, len(cyc) - 2):
+        dec = rows[t + 2]["dec"]
+        for j in range(16):
+            n += 1
+            errs += ((dec >> j) & 1) != meta[t]["bits"][j]
+    out["train2_bits"] = n
+    out["train2_errors"] = errs
+    A, H1, H2 = chan
+    t_end = max(i for i, c in enumerate(cyc) if c["en"])
+    # the taps' mean over ADAPT2's last 1024 word clocks: the sign-sign loop wanders by about
+    # a trim step of the error slicers' thresholds (0.15 to 0.3 code here), since each of them
+    # moves only by whole trim codes
+    span = range(t_end - 1024, t_end + 1)
+    lv, h1, h2 = (sum(wrap(rows[t][key], 16) for t in span) / len(span) / CODE
+                  for key in ("llvl", "lh1", "lh2"))
+    out["train2_level"], out["train2_h1"], out["train2_h2"] = lv, h1, h2
+    out["train2_switch_word"] = first_sw - m2_on
+    if errs:
+        fails.append(f"{errs} decision errors in {n} bits from the switch on")
+    # the rest point is that of the error slicers' placed thresholds: within about half a
+    # trim step of the clusters' medians, each tap a sum of four of them over four
+    for name, got, want in (("level", lv, A), ("h1", h1, H1), ("h2", h2, H2)):
+        if abs(got - want) > 0.15:
+            fails.append(f"{name} {got:.4f} against the channel's {want:.4f}")
+    # each placed threshold at the end against its target, in trim steps of its own curve
+    # there: the rounding of the target, of z and of L, half a step each
+    worst = 0.0
+    last = rows[-1]
+    tg = flash2.targets(wrap(last["llvl"], 16), wrap(last["lh1"], 16), wrap(last["lh2"], 16),
+                        last["phase"])
+    for b in range(2):
+        for k in (1, 2, 3, 5, 6, 7):
+            i = 7 * b + k - 1
+            c = last["trim"][i]
+            step = max(abs(fl.thr(i, min(31, c + 1)) - fl.thr(i, c)),
+                       abs(fl.thr(i, max(0, c - 1)) - fl.thr(i, c)))
+            err = fl.thr(i, c) - tg[k] / CODE
+            worst = max(worst, abs(err) / step)
+    out["train2_place_err_max_steps"] = worst
+    if worst > 1.5:
+        fails.append(f"a placed threshold {worst:.2f} trim steps from its target")
+    return out, fails
+
+
 SCENARIOS = ["place_s8", "place_s0", "place_s21", "dfe_first", "dfe_views", "lms_first",
-             "lms_second", "closed"]
+             "lms_second", "closed", "train2"]
 
 
 def make(name, seed):
@@ -905,6 +1062,8 @@ def make(name, seed):
         return scen_lms(rng, 8000, 0.8)
     if name == "closed":
         return closed_cycles(rng, 8, 3000)
+    if name == "train2":
+        return train2_cycles(rng)
     raise BenchError(f"unknown scenario {name}")
 
 
@@ -923,8 +1082,11 @@ def cmd_run(a):
         return 1
     names = a.only or SCENARIOS
     for name in names:
+        extra = None
         try:
             cyc = make(name, a.seed)
+            if isinstance(cyc, tuple):
+                cyc, *extra = cyc
             rows = run_tb(exe, cyc, out, name)
         except BenchError as e:
             print(f"FAIL {name}: {e}")
@@ -941,6 +1103,13 @@ def cmd_run(a):
             print(f"  {b}")
         for ck in checks[:5]:
             print(f"  check: {ck}")
+        if extra is not None:
+            figs, fails = train2_checks(cyc, *extra, rows)
+            for k, v in figs.items():
+                print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")
+            for f in fails:
+                print(f"  check: {f}")
+            ok = ok and not fails
         if not ok:
             print(f"FAIL {name}: the RTL or the reference departs (see above)")
             failures += 1
