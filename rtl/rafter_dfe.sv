@@ -176,8 +176,9 @@ module rafter_dfe (
   end
 
   // ---- the second mode's K: t(s) registered (tq_q), then t(s) against the eight H_j, K the
-  // highest valid index at or below t(s)'s place (kv_q). Its clock runs while the views are not the first
-  // mode's (and with the views' clock, so that it has run when they leave the first mode).
+  // highest valid index at or below t(s)'s place (kv_q). Its clock runs while the views are
+  // not the first mode's (and with the views' clock, so that it has run when they leave the
+  // first mode).
   logic [3:0][17:0] tq_d, tq_q;
   logic [3:0][3:0]  kv_d, kv_q;
   for (genvar s = 0; s < 4; s++) begin : g_kv

@@ -23,8 +23,9 @@
 // way to the codes, the 8:16 and the DFE's stage). Then SECOND: switched_o high, the phase
 // runs. PREP takes 3 + 3 x 18 word clocks (a restart's two waits and a load, the engine's
 // three jobs), so switched_o rises 3 + 3 x 18 + 3 x (CAL_SETTLE + 6) word clocks after
-// mode2_i (99 at CAL_SETTLE = 8). The taps must stand still from mode2_i's rise to switched_o (rafter_seq's
-// SWITCH keeps the LMS off): the placed codes are of the taps at the rise.
+// mode2_i (99 at CAL_SETTLE = 8). The taps must stand still from mode2_i's rise to
+// switched_o (rafter_seq's SWITCH keeps the LMS off): the placed codes are of the taps at the
+// rise.
 // force2_i with mode2_i: SECOND at once from any state (views the targets, four word clocks
 // after the entry: the target pipeline's latency; the trims zero_i until placed), no switch
 // and no gap guarantee (CTRL.force2, the replay bench with frozen, written taps).
@@ -36,8 +37,9 @@
 // clocks (sc_q counts down from CAL_SETTLE + 4 at the phase's start and at every change of an
 // error slicer's trim; eok_q: this phase's E job done). At CAL_SETTLE = 8 the updates run
 // from word 2 + 18 + 12 = 32 of the phase's 64 (0 its first) when the error slicers' codes
-// change at the phase, from word 20 when they do not (tb/place_bench.py's place_s8). The engine then places S0..S3 again (jobs S_a, S_b), and every
-// 3 x 18 word clocks all of them: the placement follows the taps all the time.
+// change at the phase, from word 20 when they do not (tb/place_bench.py's place_s8). The
+// engine then places S0..S3 again (jobs S_a, S_b), and every 3 x 18 word clocks all of them:
+// the placement follows the taps all the time.
 // Still: when the inputs (taps and live_i) have not changed for 256 word clocks (four phases)
 // and upd_ok_o is high, the block stops its clock (rafter_icg): the phase and every trim hold
 // until an input changes (TRAINED without CTRL.bg_lms, or frozen taps). The 256 words make sure

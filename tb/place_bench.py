@@ -279,7 +279,8 @@ class PlaceRef:
             self.reset()
             self._tp(c, self.ph)
             return
-        changed = (wrap(c["lvl"], 16) != wrap(self.slvl, 16) or wrap(c["h1"], 16) != wrap(self.sh1, 16)
+        changed = (wrap(c["lvl"], 16) != wrap(self.slvl, 16)
+                   or wrap(c["h1"], 16) != wrap(self.sh1, 16)
                    or wrap(c["h2"], 16) != wrap(self.sh2, 16) or list(c["live"]) != self.slive)
         en = (not self.still or changed) if mode2 else self.mode2_q
         if not en:
@@ -320,8 +321,8 @@ class PlaceRef:
             for u in range(4):
                 idx = self.comp(u, jobn)[1]
                 self.zl[u] = (c["zero"][idx], c["live"][idx])
-        old = (self.st, self.stp, self.cnt, self.pw, self.ph, self.sc, self.eok, self.unch, self.jst,
-               self.job)
+        old = (self.st, self.stp, self.cnt, self.pw, self.ph, self.sc, self.eok, self.unch,
+               self.jst, self.job)
         st, stp, cnt, pw, ph, sc, eok, unch, jst, job = old
         self.mode2_q = mode2
         self.slvl, self.sh1, self.sh2, self.slive = c["lvl"], c["h1"], c["h2"], list(c["live"])

@@ -94,8 +94,6 @@ def test_targets_sorted():
 def test_place_monotonic_and_its_points():
     """place() is monotonic in its target for each comparator and pair of trims, gives z at the
     comparator's own tap and L at the threshold 0 (the two points that fix its scale)."""
-    u = flash2.U_TABLE
-    rng = random.Random(13)
     for k in (1, 2, 3, 5, 6, 7):
         for z in range(32):
             for live in range(32):
@@ -108,7 +106,6 @@ def test_place_monotonic_and_its_points():
                 assert up or down, (k, z, live)
     with pytest.raises(ValueError):
         flash2.place(4, 16, 16, 0)
-    del u, rng
 
 
 def test_switch_allowed_edges():
@@ -142,8 +139,6 @@ def test_rtl_tables_are_generated():
     assert want in text
     # and U_TABLE's 32 numbers are the u_of table's
     m = re.search(r"function automatic logic \[10:0\] u_of.*?endcase", text, re.S)
-    vals = [int(x.replace("'sd", "").replace("11", "", 1)) if not x.startswith("-") else
-            -int(x[1:].split("'sd")[1]) for x in re.findall(r"= (-?11'sd\d+);", m.group(0))]
     vals = [int(x.split("'sd")[1]) * (-1 if x.startswith("-") else 1)
             for x in re.findall(r"= (-?11'sd\d+);", m.group(0))]
     assert tuple(vals) == flash2.U_TABLE
