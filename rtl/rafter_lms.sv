@@ -98,9 +98,9 @@
 // twice delayed as the two samples' codes are; S1a the matched samples' +1 and -1 bits
 // (pm_q), from the decisions of dec_i, the previous word's last two (pd_q) and phase_i;
 // S1b their two counts (a tree of 5-bit sums); S2 S = the difference; S3 S again beside the
-// first rule's last data stage. S4 then takes S x 2^(22 - shift) with the signs of the
-// word's phase (both registered with the word at S1a, as the shift is) in place of the first
-// rule's update, through the same range hold, accumulators, carries, writes and cancels. An
+// first rule's last data stage, with the sign of each tap's update (A: +S; h1: d1' S; h2:
+// d2' S, the word's phase registered with it at S1a, as the shift is). S4 then takes each
+// S x 2^(22 - shift) (a shift of a 6-bit value) in place of the first rule's update, through the same range hold, accumulators, carries, writes and cancels. An
 // update from a word needs upd_ok_i at S1a as well as en_i for the word and the two before
 // (the error slicers stood at phase_i's thresholds for its codes: rafter_place). The rule is
 // taken per word (md0_q .. md3_q), so a word's update follows the rule of its own clock.
@@ -166,8 +166,9 @@ module rafter_lms (
   logic [1:0]              pd_q;           // the previous clocked word's dec_i[15:14]
   logic [1:0][15:0]        pm_q;           // S1a: [0] the +1 samples, [1] the -1 samples
   logic [4:0]              np1_q, nm1_q;   // S1b: their counts
-  logic signed [5:0]       sq2_q, sq3_q;   // S2, S3: S
-  logic [1:0]              ph0_q, ph1_q, ph2_q, ph3_q;   // the word's phase
+  logic signed [5:0]       sq2_q;          // S2: S
+  logic [2:0][5:0]         sq3_q;          // S3: the update's sign of each tap times S
+  logic [1:0]              ph0_q, ph1_q, ph2_q;          // the word's phase
   logic                    md0_q, md1_q, md2_q, md3_q;   // the word's rule
 
   for (genvar k = 0; k < 3; k++) begin : g_tap
@@ -232,8 +233,12 @@ module rafter_lms (
   // S5: the accumulator of one tap, two halves, the pending carry into the high half.
   // (generate loops: every index is a constant, which Icarus also needs)
   logic [2:0][IW-1:0]  inc_d;
-  logic [IW-1:0]       inc2;           // the second rule's S x 2^(22 - shift)
-  assign inc2 = IW'(sq3_q) <<< (5'd22 - 5'(sh3_q));
+  // the second rule's update of tap k: its signed S (sq3_q) x 2^(22 - shift), a shift of
+  // the sign-extended 6-bit value (no negation of the 28-bit one)
+  logic [2:0][IW-1:0]  inc2;
+  for (genvar k = 0; k < 3; k++) begin : g_inc2
+    assign inc2[k] = IW'(signed'(sq3_q[k])) <<< (5'd22 - 5'(sh3_q));
+  end
   logic [2:0][HiW-1:0] hi_d;
   logic [2:0][LoW-1:0] lo_d;
   logic [2:0]          cy_d;
@@ -241,15 +246,9 @@ module rafter_lms (
     logic [IW-1:0] v;
     logic          hold;
     logic [LoW:0]  l;
-    // the second rule: S for A; d1' S for h1, d2' S for h2 (phase bits 1 and 0)
-    if (k == 0) begin : g_lvl
-      assign v = md3_q ? inc2 : IW'(signed'(scaled(esum_q, edif_q, s3_q[0][2], s3_q[1][2],
-                                                   sh3_q)));
-    end else begin : g_h
-      assign v = md3_q ? (ph3_q[2 - k] ? inc2 : -inc2)
-                       : IW'(signed'(scaled(esum_q, edif_q, s3_q[0][2 - k], s3_q[1][2 - k],
-                                            sh3_q)));
-    end
+    // the second rule: S for A; d1' S for h1, d2' S for h2 (their signs taken at S3)
+    assign v = md3_q ? inc2[k] : IW'(signed'(scaled(esum_q, edif_q, s3_q[0][2 - k],
+                                                    s3_q[1][2 - k], sh3_q)));
     assign hold = (tap[k][15:14] == 2'b01 && !v[IW-1])       // at 16 codes or more, rising
                || (tap[k][15:14] == 2'b10 && v[IW-1]);       // below -16 codes, falling
     assign inc_d[k] = (en3_q && !hold) ? v : '0;
@@ -295,8 +294,9 @@ module rafter_lms (
     sq2_q    <= signed'({1'b0, np1_q}) - signed'({1'b0, nm1_q});
     ph2_q    <= ph1_q;
     md2_q    <= md1_q;
-    sq3_q    <= sq2_q;
-    ph3_q    <= ph2_q;
+    sq3_q[0] <= sq2_q;                              // A: S
+    sq3_q[1] <= ph2_q[1] ? sq2_q : -sq2_q;          // h1: d1' S
+    sq3_q[2] <= ph2_q[0] ? sq2_q : -sq2_q;          // h2: d2' S
     md3_q    <= md2_q;
     // S1a
     a_q[1]  <= -Half7 - EW'(signed'(t6[0]));
