@@ -42,15 +42,16 @@
 //           vq_q and mid_q have a gated clock (rafter_icg) that runs when view_i or
 //           view_ok_i differs from vq_q and nine word clocks after: in the first mode it
 //           never runs after reset.
-//   tq_q    the second mode's t(s), one addition of h1 and h2 with their signs (as the floor
-//           rule's 4.5 + t(s));
+//   hc_q    the taps copied (so that the second mode's adders are one load on the taps' nets,
+//           whose path into thr_q is the first mode's critical one);
+//   tq_q    the second mode's t(s), one addition of the copies with their signs;
 //   kv_q    its K: t(s) against the eight H_j (18-bit comparisons of flops), the highest
 //           valid j; tq_q and kv_q have a gated clock that runs while fm_q is low and with
 //           the views' clock.
 //   thr_q   the floor rule's K from h1_i, h2_i (the first mode's, unchanged).
 //   K of the decisions: thr_q while fm_q (or fm2_q, fm_q a clock later: on the way into the
 //           second mode thr_q stays one word clock longer, until kv_q comes from a tq_q of
-//           its own clock), kv_q otherwise. In the second mode K lags the taps by two word
+//           its own clock), kv_q otherwise. In the second mode K lags the taps by three word
 //           clocks and the views by three; a comparator that leaves the choice (view_ok_i
 //           low) is out of K two word clocks after (vq_q, then kv_q), the time rafter_place
 //           leaves before moving its trim; a midpoint beside it follows a word clock later.
@@ -104,40 +105,47 @@ module rafter_dfe (
   logic [8:1]       alw_d, alw_q;     // j counts always
   logic [3:0]       run_q;            // word clocks the midpoints' clock still runs
   logic             fm_q;             // the views taken are the first mode's, all valid
+  logic [8:1][7:0]  psel_d, psel_q;   // [j][i]: i is the highest valid index below j
   logic             fm2_q;            // fm_q a clock of kv_q later
   logic [8:0][15:0] v;                // the candidates' views, virtual ones included
-  logic [8:0]       ok;
 
   always_comb begin
-    v[0]  = VirtLo;
-    ok[0] = 1'b1;
-    for (int k = 1; k <= 7; k++) begin
-      v[k]  = vq_q[k];
-      ok[k] = okq_q[k];
-    end
-    v[8]  = VirtHi;
-    ok[8] = 1'b1;
+    v[0] = VirtLo;
+    for (int k = 1; k <= 7; k++) v[k] = vq_q[k];
+    v[8] = VirtHi;
   end
 
-  // Each j: p = the highest valid index below it (0 at worst), then H_j from V_p and V_j, or
-  // p's own midpoint when the two views are equal.
+  // Each j: p = the highest valid index below it (0 at worst; psel_q, one-hot, registered
+  // with view_ok_i), then H_j from V_p and V_j, or p's own midpoint when the two views are
+  // equal.
+  for (genvar j = 1; j <= 8; j++) begin : g_psel
+    always_comb begin
+      logic found;
+      psel_d[j] = '0;
+      found = 1'b0;
+      for (int i = 7; i >= 1; i--) begin
+        if (i < j && !found && view_ok_i[i - 1]) begin
+          psel_d[j][i] = 1'b1;
+          found = 1'b1;
+        end
+      end
+      if (!found) psel_d[j][0] = 1'b1;
+    end
+  end
   for (genvar j = 1; j <= 8; j++) begin : g_mid
     logic [15:0] vp;
     logic [15:0] hp;
     logic        ap, p0;
     always_comb begin
-      vp = v[0];
+      vp = psel_q[j][0] ? v[0] : '0;
       hp = '0;
-      ap = 1'b1;                      // p = 0 and V_j = -4 codes: always
-      p0 = 1'b1;
+      ap = 1'b0;
       for (int i = 1; i < j; i++) begin
-        if (ok[i]) begin
-          vp = v[i];
-          hp = mid_q[i];
-          ap = alw_q[i];
-          p0 = 1'b0;
-        end
+        vp = vp | (psel_q[j][i] ? v[i] : '0);
+        hp = hp | (psel_q[j][i] ? mid_q[i] : '0);
+        ap = ap | (psel_q[j][i] & alw_q[i]);
       end
+      p0 = psel_q[j][0];              // p = 0 and V_j = -4 codes: always
     end
     // ceil((V_p + V_j) / 2) = floor(V_p / 2) + floor(V_j / 2) + (either low bit set)
     logic [15:0] h;
@@ -161,6 +169,7 @@ module rafter_dfe (
       // the first mode's views and midpoints, (j - 4.5) x 1024
       for (int k = 1; k <= 7; k++) vq_q[k] <= 16'((k - 4) * 1024);
       okq_q <= '1;
+      for (int j = 1; j <= 8; j++) psel_q[j] <= 8'(1 << (j - 1));
       for (int j = 1; j <= 8; j++) mid_q[j] <= 16'((2 * j - 9) * 512);
       alw_q <= '0;
       run_q <= '0;
@@ -168,6 +177,7 @@ module rafter_dfe (
     end else begin
       for (int k = 1; k <= 7; k++) vq_q[k] <= view_i[k - 1];
       okq_q <= view_ok_i;
+      psel_q <= psel_d;
       mid_q <= mid_d;
       alw_q <= alw_d;
       run_q <= vchg ? 4'd9 : (run_q == '0 ? '0 : run_q - 4'd1);
@@ -179,11 +189,24 @@ module rafter_dfe (
   // highest valid index at or below t(s)'s place (kv_q). Its clock runs while the views are
   // not the first mode's (and with the views' clock, so that it has run when they leave the
   // first mode).
+  logic [15:0]      hc1_q, hc2_q;     // the taps, copied (one load on the taps' nets)
   logic [3:0][17:0] tq_d, tq_q;
   logic [3:0][3:0]  kv_d, kv_q;
   for (genvar s = 0; s < 4; s++) begin : g_kv
-    assign tq_d[s] = (s[1] ? 18'(signed'(h1_i)) : -18'(signed'(h1_i)))
-                   + (s[0] ? 18'(signed'(h2_i)) : -18'(signed'(h2_i)));
+    // written as a sum and differences, so that synthesis shares no negated tap with the
+    // floor rule's adders (their path from the taps is the first mode's critical one)
+    logic signed [17:0] h1x, h2x;
+    assign h1x = 18'(signed'(hc1_q));
+    assign h2x = 18'(signed'(hc2_q));
+    if (s == 3) begin : g_pp
+      assign tq_d[s] = h1x + h2x;
+    end else if (s == 2) begin : g_pm
+      assign tq_d[s] = h1x - h2x;
+    end else if (s == 1) begin : g_mp
+      assign tq_d[s] = h2x - h1x;
+    end else begin : g_mm
+      assign tq_d[s] = -(h1x + h2x);
+    end
     // b[j]: t(s) at or above H_j; K the highest valid j with b[j] (the valid ones' b are a
     // thermometer: that is the count), 0 when there is none
     logic [8:1] b, bv;
@@ -203,10 +226,14 @@ module rafter_dfe (
   rafter_icg u_icg_kv (.clk_i, .en_i(kv_en), .clk_o(clk_v));
   always_ff @(posedge clk_v or negedge rst_ni) begin
     if (!rst_ni) begin
+      hc1_q <= '0;
+      hc2_q <= '0;
       tq_q  <= '0;
       kv_q  <= '0;
       fm2_q <= 1'b1;
     end else begin
+      hc1_q <= h1_i;
+      hc2_q <= h2_i;
       tq_q  <= tq_d;
       kv_q  <= kv_d;
       fm2_q <= fm_q;

@@ -21,12 +21,12 @@
 // by then, rafter_dfe's two clocks from view to K), and their views become the targets,
 // valid, with the next step's first word clock (CAL_SETTLE + 4 after the trims: the trims'
 // way to the codes, the 8:16 and the DFE's stage). Then SECOND: switched_o high, the phase
-// runs. PREP takes 3 + 3 x 18 word clocks (a restart's two waits and a load, the engine's
-// three jobs), so switched_o rises 3 + 3 x 18 + 3 x (CAL_SETTLE + 6) word clocks after
-// mode2_i (99 at CAL_SETTLE = 8). The taps must stand still from mode2_i's rise to
+// runs. PREP takes 4 + 3 x 18 word clocks (a restart's three waits and a load, the engine's
+// three jobs), so switched_o rises 4 + 3 x 18 + 3 x (CAL_SETTLE + 6) word clocks after
+// mode2_i (100 at CAL_SETTLE = 8). The taps must stand still from mode2_i's rise to
 // switched_o (rafter_seq's SWITCH keeps the LMS off): the placed codes are of the taps at the
 // rise.
-// force2_i with mode2_i: SECOND at once from any state (views the targets, four word clocks
+// force2_i with mode2_i: SECOND at once from any state (views the targets, five word clocks
 // after the entry: the target pipeline's latency; the trims zero_i until placed), no switch
 // and no gap guarantee (CTRL.force2, the replay bench with frozen, written taps).
 //
@@ -36,8 +36,8 @@
 // the four error slicers' trims of this phase are placed and have stood CAL_SETTLE + 4 word
 // clocks (sc_q counts down from CAL_SETTLE + 4 at the phase's start and at every change of an
 // error slicer's trim; eok_q: this phase's E job done). At CAL_SETTLE = 8 the updates run
-// from word 2 + 18 + 12 = 32 of the phase's 64 (0 its first) when the error slicers' codes
-// change at the phase, from word 20 when they do not (tb/place_bench.py's place_s8). The
+// from word 3 + 18 + 12 = 33 of the phase's 64 (0 its first) when the error slicers' codes
+// change at the phase, from word 21 when they do not (tb/place_bench.py's place_s8). The
 // engine then places S0..S3 again (jobs S_a, S_b), and every 3 x 18 word clocks all of them:
 // the placement follows the taps all the time.
 // Still: when the inputs (taps and live_i) have not changed for 256 word clocks (four phases)
@@ -70,7 +70,7 @@
 //   0      load: X of the job from the target pipeline (one for all four units), U[z] - U[L]
 //          and 6 U[z] or 2 U[z] of the unit's comparator from z_q and l_q (zero_i and live_i
 //          of the job's comparator, taken at the clock before: the previous job's last or a
-//          restart's second wait);
+//          restart's last wait);
 //   1..9   P = X (U[z] - U[L]) by radix-4 Booth, two bits of X a clock: a 14-bit addition;
 //   10, 11 n: the low 12 bits of P + (P >>> 15) + gamma, then the high 13 with its carry;
 //   12     G = clamp(n) + 6 U[z] (or 2 U[z]): 15 bits;
@@ -79,13 +79,17 @@
 //          read from the table at both of this step's candidates); the last clock writes the
 //          trim.
 // Jobs E (comparators 1, 7: m = 3), S_a (2, 6: m = 2), S_b (3, 5: m = 1), in turn; a restart
-// (the mode's entry, each phase's start) waits two word clocks (jst_q 18, 19) so that its
-// first load takes the new phase's L_p, and drops the job under way unwritten.
-// The target pipeline (tp*_q, one addition a stage): TP1 t0 = h1 + h2, t1 = h1 - h2, A;
+// (the mode's entry, each phase's start) waits three word clocks (jst_q 18 .. 20) so that its
+// first load takes targets of the taps as they stand at the entry (the target pipeline's
+// three stages from the clocked taps) and the new phase's L_p at a phase's start, and drops
+// the job under way unwritten.
+// The target pipeline (tp*_q, one addition a stage), from the taps as last clocked (slvl_q,
+// sh1_q, sh2_q, the still check's copies: one load on the taps' nets, whose path into
+// rafter_dfe's thr_q is the first mode's critical one): TP1 t0 = h1 + h2, t1 = h1 - h2, A;
 // TP2 |t0|, |t1|, L_p = A +- t (the phase's signs); TP3 a + b = max(|t0|, |t1|), |a - b| =
 // min, L_p; TP4 the views, saturated to +-32767 (32 codes less an LSB; flash2's targets are
 // not bounded, the views' port is 16 bits) and negated for the lower comparators. A target
-// then lags the taps by four word clocks, a placed code by 3 + 18 + 18 x job at most after
+// then lags the taps by five word clocks, a placed code by 3 + 18 + 18 x job at most after
 // a restart.
 // The views ascend with k (what rafter_dfe's rule needs) in the first mode, in every switch
 // step (the switch is taken only when a + b < 2 codes and A > 2 (a + b): flash2's
@@ -315,7 +319,7 @@ module rafter_place (
   localparam logic [5:0] PhaseLast = 6'd63;           // flash2.PHASE_WORDS - 1
   localparam logic [8:0] StillWords = 9'd256;         // four phases
   localparam logic [4:0] JobLast = 5'd17;             // an 18-clock job
-  localparam logic [4:0] JobWait = 5'd18;             // a restart's two waits, 18 and 19
+  localparam logic [4:0] JobWait = 5'd18;             // a restart's three waits, 18 .. 20
 
   // ---- state
   st_e         st_q;
@@ -328,7 +332,7 @@ module rafter_place (
   logic [8:0]  unch_q;               // word clocks with the inputs unchanged (to 256)
   logic        still_q;
   logic        mode2_q;
-  logic [4:0]  jst_q;                // the job's clock, 18 and 19 a restart's waits
+  logic [4:0]  jst_q;                // the job's clock, 18 .. 20 a restart's waits
   logic [1:0]  job_q;                // 0 E, 1 S_a, 2 S_b
   logic [13:0][4:0] pl_q;            // placed trims (indices of comparator 4 unused)
   // inputs as last clocked, for the still check
@@ -358,27 +362,25 @@ module rafter_place (
     else                      sat16 = x[15:0];
   endfunction
 
-  logic signed [17:0] t_ph;          // the phase's t: +-t0 or +-t1 (18 bits: -t0 reaches 2^16)
+  logic signed [16:0] t_ph;          // the phase's t0 or t1, added or subtracted
   logic [15:0]        s_sat, d_sat, lp_sat;
   always_comb begin
-    unique case (ph_q)
-      2'd3:    t_ph = 18'(tp1_t0_q);       // (d1', d2') = (+1, +1): h1 + h2
-      2'd2:    t_ph = 18'(tp1_t1_q);       // (+1, -1): h1 - h2
-      2'd1:    t_ph = -18'(tp1_t1_q);      // (-1, +1): h2 - h1
-      default: t_ph = -18'(tp1_t0_q);      // (-1, -1)
-    endcase
+    // (d1', d2') = (+1, +1): A + (h1 + h2); (+1, -1): A + (h1 - h2); (-1, +1): A - (h1 - h2);
+    // (-1, -1): A - (h1 + h2)
+    t_ph = (ph_q[1] == ph_q[0]) ? tp1_t0_q : tp1_t1_q;
     s_sat  = sat16(18'(tp3_s_q));
     d_sat  = sat16(18'(tp3_d_q));
     lp_sat = sat16(tp3_lp_q);
   end
 
   always_ff @(posedge clk_g) begin
-    tp1_t0_q <= 17'(signed'(h1_i)) + 17'(signed'(h2_i));
-    tp1_t1_q <= 17'(signed'(h1_i)) - 17'(signed'(h2_i));
-    tp1_l_q  <= signed'(lvl_i);
+    // from the inputs as last clocked (slvl_q, sh1_q, sh2_q: one load on the taps' nets)
+    tp1_t0_q <= 17'(signed'(sh1_q)) + 17'(signed'(sh2_q));
+    tp1_t1_q <= 17'(signed'(sh1_q)) - 17'(signed'(sh2_q));
+    tp1_l_q  <= signed'(slvl_q);
     tp2_u0_q <= tp1_t0_q[16] ? 17'(-tp1_t0_q) : 17'(tp1_t0_q);
     tp2_u1_q <= tp1_t1_q[16] ? 17'(-tp1_t1_q) : 17'(tp1_t1_q);
-    tp2_lp_q <= 18'(tp1_l_q) + t_ph;
+    tp2_lp_q <= ph_q[1] ? 18'(tp1_l_q) + 18'(t_ph) : 18'(tp1_l_q) - 18'(t_ph);
     tp3_s_q  <= (tp2_u0_q >= tp2_u1_q) ? tp2_u0_q : tp2_u1_q;
     tp3_d_q  <= (tp2_u0_q >= tp2_u1_q) ? tp2_u1_q : tp2_u0_q;
     tp3_lp_q <= tp2_lp_q;
@@ -449,7 +451,7 @@ module rafter_place (
       if (restart) begin
         jst_q <= JobWait;
         job_q <= '0;
-      end else if (jst_q >= JobWait + 5'd1) begin
+      end else if (jst_q >= JobWait + 5'd2) begin
         jst_q <= '0;
       end else if (jst_q == JobLast) begin
         jst_q <= '0;
@@ -622,7 +624,7 @@ module rafter_place (
     assign thr_lo = tab(job_q == 2'd0, c_q | (sbit >> 1));
 
     always_ff @(posedge clk_g) begin
-      if (jst_q == JobLast || jst_q == JobWait + 5'd1) begin
+      if (jst_q == JobLast || jst_q == JobWait + 5'd2) begin
         z_q <= zero_i[nidx];
         l_q <= live_i[nidx];
       end

@@ -16,7 +16,7 @@ reference in Python that takes its values from model/flash2.py.
 The references (each a clock-by-clock model of its module's registers; the values from flash2):
   rafter_place: its state machine, target pipeline and job schedule as the module's header
     says; each placed code is flash2.place(k, z, L, V) of the job's inputs at its load (V the
-    target of the taps four word clocks before, which the reference also holds to
+    target of the taps five word clocks before, which the reference also holds to
     flash2.targets), each view flash2.second_mode_views (saturated to +-32767) in the second
     mode and the first mode's otherwise.
   rafter_dfe: its midpoints and K; K is also held to flash2.dfe_table whenever the views it
@@ -249,14 +249,15 @@ class PlaceRef:
         return {"trim": trim, "view": view, "view_ok": ok, "phase": self.ph if sec else 0,
                 "upd_ok": upd, "switched": int(sec)}
 
-    def _tp(self, c, ph):
+    def _tp(self, snap, ph):
+        """The target pipeline's clock: TP1 from the inputs as last clocked (snap)."""
         t0, t1, lv = self.tp1
         u0, u1, lp = self.tp2
         s, d, lp3 = self.tp3
         views = [-sat16(lp3), -sat16(s), -sat16(d), 0, sat16(d), sat16(s), sat16(lp3)]
         tph = t0 if ph == 3 else t1 if ph == 2 else -t1 if ph == 1 else -t0
-        new1 = (wrap(c["h1"], 16) + wrap(c["h2"], 16), wrap(c["h1"], 16) - wrap(c["h2"], 16),
-                wrap(c["lvl"], 16))
+        slvl, sh1, sh2 = (wrap(x, 16) for x in snap)
+        new1 = (sh1 + sh2, sh1 - sh2, slvl)
         new2 = (abs(t0), abs(t1), lv + tph)
         new3 = (max(u0, u1), min(u0, u1), lp)
         # the reference's own check of the pipeline against flash2.targets
@@ -265,7 +266,7 @@ class PlaceRef:
             tg = flash2.targets(lv_, h1_, h2_, ph_)
             if (new3[0], new3[1], new3[2]) != (tg[6], tg[5], tg[7]):
                 self.checks.append(f"targets pipeline {new3} != flash2.targets {tg}")
-        src1 = (wrap(c["lvl"], 16), wrap(c["h1"], 16), wrap(c["h2"], 16))
+        src1 = (slvl, sh1, sh2)
         src2 = (self.tp1_src, ph) if self.tp1_src is not None else None
         self.tp3_src = self.tp2_src
         self.tp2_src = src2
@@ -277,7 +278,7 @@ class PlaceRef:
         rst, mode2, force2 = c["rst"], c["mode2"], c["force2"]
         if not rst:
             self.reset()
-            self._tp(c, self.ph)
+            self._tp((0, 0, 0), self.ph)
             return
         changed = (wrap(c["lvl"], 16) != wrap(self.slvl, 16)
                    or wrap(c["h1"], 16) != wrap(self.sh1, 16)
@@ -308,7 +309,7 @@ class PlaceRef:
                                    for u in range(4))
         upd_ok = self.st == self.SEC and self.eok and self.sc == 0
         # the loads of this clock (jst 0): X from tp3, z and L from z_q, l_q, which take the
-        # next job's trims at a job's last clock and a restart's second wait
+        # next job's trims at a job's last clock and a restart's last wait
         if self.jst == 0:
             s, d, lp3 = self.tp3
             for u in range(4):
@@ -316,7 +317,7 @@ class PlaceRef:
                 mag = lp3 if self.job == 0 else s if self.job == 1 else d
                 v = mag if k > 4 else -mag
                 self.loads[u] = (self.job, self.zl[u][0], self.zl[u][1], v)
-        if self.jst in (17, 19):
+        if self.jst in (17, 20):
             jobn = (0 if self.job == 2 else self.job + 1) if self.jst == 17 else self.job
             for u in range(4):
                 idx = self.comp(u, jobn)[1]
@@ -325,10 +326,11 @@ class PlaceRef:
                self.jst, self.job)
         st, stp, cnt, pw, ph, sc, eok, unch, jst, job = old
         self.mode2_q = mode2
+        snap = (self.slvl, self.sh1, self.sh2)
         self.slvl, self.sh1, self.sh2, self.slive = c["lvl"], c["h1"], c["h2"], list(c["live"])
         if restart:
             self.jst, self.job = 18, 0
-        elif jst >= 19:
+        elif jst >= 20:
             self.jst = 0
         elif jst == 17:
             self.jst, self.job = 0, (0 if job == 2 else job + 1)
@@ -373,7 +375,7 @@ class PlaceRef:
             elif unch != 256:
                 self.unch = unch + 1
             self.still = int((not changed) and unch == 256 and upd_ok)
-        self._tp(c, ph)
+        self._tp(snap, ph)
 
 
 def dfe_mid(view, ok, mid, alw):
@@ -432,6 +434,7 @@ class DfeRef:
         self.run = 0
         self.fm = self.fm2 = 1
         self.thr = [0, 0, 0, 0]
+        self.hc = (0, 0)
         self.tq = [0, 0, 0, 0]
         self.kv = [0, 0, 0, 0]
         self.half = None          # half_q (reset: zero decisions)
@@ -488,7 +491,9 @@ class DfeRef:
         self.thr = floor_rule(h1, h2)
         if kv_en:
             kv = dfe_k(self.mid, self.alw, self.okq, self.tq)
-            self.tq = [(h1 if s & 2 else -h1) + (h2 if s & 1 else -h2) for s in range(4)]
+            c1, c2 = self.hc
+            self.tq = [(c1 if s & 2 else -c1) + (c2 if s & 1 else -c2) for s in range(4)]
+            self.hc = (h1, h2)
             self.kv = kv
             self.fm2 = self.fm
         if mid_en:
