@@ -571,6 +571,8 @@ module rafter_place (
     logic        [4:0]  c_q;         // the search's code
     logic signed [12:0] thr_q;       // the table's value at the candidate code c_q | sbit
     logic        [4:0]  z_q, l_q;    // the job's zero_i and live_i
+    logic               je_q, ja_q;  // the job is E, S_a (the unit's own copies of job_q's
+                                     // decode: job_q's loads are many)
 
     // Booth step
     logic signed [12:0] mag;
@@ -583,11 +585,9 @@ module rafter_place (
     logic signed [8:0]  q15;
     assign q15 = {acc_q[5:0], lo_q[17:15]};
     always_comb begin
-      unique case (job_q)
-        2'd0:    add = 10'(q15) + (Hi ? (10'd2 + 10'(lo_q[14:1] != '0)) : 10'd0);
-        2'd1:    add = 10'(Hi);
-        default: add = '0;
-      endcase
+      if (je_q)      add = 10'(q15) + (Hi ? (10'd2 + 10'(lo_q[14:1] != '0)) : 10'd0);
+      else if (ja_q) add = 10'(Hi);
+      else           add = '0;
     end
     logic [12:0] zlo;
     assign zlo = {1'b0, lo_q[11:0]} + {1'b0, 12'(add)};
@@ -620,18 +620,20 @@ module rafter_place (
     assign cand   = c_q | sbit;
     assign lt     = signed'(lo_q[14:0]) < 15'(thr_q);
     assign code[u] = lt ? cand : c_q;
-    assign thr_hi = tab(job_q == 2'd0, cand | (sbit >> 1));
-    assign thr_lo = tab(job_q == 2'd0, c_q | (sbit >> 1));
+    assign thr_hi = tab(je_q, cand | (sbit >> 1));
+    assign thr_lo = tab(je_q, c_q | (sbit >> 1));
 
     always_ff @(posedge clk_g) begin
       if (jst_q == JobLast || jst_q == JobWait + 5'd2) begin
-        z_q <= zero_i[nidx];
-        l_q <= live_i[nidx];
+        z_q  <= zero_i[nidx];
+        l_q  <= live_i[nidx];
+        je_q <= (jobn == 2'd0);
+        ja_q <= (jobn == 2'd1);
       end
       unique case (jst_q)
         5'd0: begin
           md_q  <= 12'(signed'(u_of(z_q))) - 12'(signed'(u_of(l_q)));
-          w_q   <= (job_q == 2'd0) ? signed'(w3_of(z_q)) : 13'(signed'(w1_of(z_q)));
+          w_q   <= je_q ? signed'(w3_of(z_q)) : 13'(signed'(w1_of(z_q)));
           acc_q <= '0;
         end
         5'd1, 5'd2, 5'd3, 5'd4, 5'd5, 5'd6, 5'd7, 5'd8, 5'd9: begin
@@ -647,12 +649,12 @@ module rafter_place (
         end
         5'd11: begin
           // n = Z >>> 10 for S_a, Z >>> 9 otherwise (Z = P + the addend, 25 bits)
-          lo_q[15:0] <= (job_q == 2'd1) ? {zhi[12], zhi, lo_q[11:10]} : {zhi, lo_q[11:9]};
+          lo_q[15:0] <= ja_q ? {zhi[12], zhi, lo_q[11:10]} : {zhi, lo_q[11:9]};
         end
         5'd12: begin
           lo_q[14:0] <= g;
           c_q   <= '0;
-          thr_q <= tab(job_q == 2'd0, 5'd16);
+          thr_q <= tab(je_q, 5'd16);
         end
         5'd13, 5'd14, 5'd15, 5'd16, 5'd17: begin
           c_q   <= code[u];
