@@ -46,8 +46,8 @@
 //           whose path into thr_q is the first mode's critical one);
 //   tq_q    the second mode's t(s), one addition of the copies with their signs;
 //   kv_q    its K: t(s) against the eight H_j (18-bit comparisons of flops), the highest
-//           valid j; hc_q, tq_q and kv_q have a gated clock that runs with the views' clock
-//           and, while fm_q is low, when a tap differs from its copy and two word clocks after.
+//           valid j; tq_q and kv_q have a gated clock that runs while fm_q is low and with
+//           the views' clock.
 //   thr_q   the floor rule's K from h1_i, h2_i (the first mode's, unchanged).
 //   K of the decisions: thr_q while fm_q (or fm2_q, fm_q a clock later: on the way into the
 //           second mode thr_q stays one word clock longer, until kv_q comes from a tq_q of
@@ -221,26 +221,19 @@ module rafter_dfe (
       end
     end
   end
-  // kv's clock: with the views' clock, and in the second mode while the taps differ from their
-  // copies and two word clocks after (tq_q, then kv_q), so that it stops with still taps
-  // (TRAINED without CTRL.bg_lms)
-  logic clk_v, kv_en, tchg;
-  logic [1:0] krun_q;
-  assign tchg  = (h1_i != hc1_q) || (h2_i != hc2_q);
-  assign kv_en = !rst_ni || mid_en || (!fm_q && (tchg || krun_q != '0));
+  logic clk_v, kv_en;
+  assign kv_en = !rst_ni || !fm_q || mid_en;
   rafter_icg u_icg_kv (.clk_i, .en_i(kv_en), .clk_o(clk_v));
   always_ff @(posedge clk_v or negedge rst_ni) begin
     if (!rst_ni) begin
       hc1_q <= '0;
       hc2_q <= '0;
-      krun_q <= '0;
       tq_q  <= '0;
       kv_q  <= '0;
       fm2_q <= 1'b1;
     end else begin
       hc1_q <= h1_i;
       hc2_q <= h2_i;
-      krun_q <= tchg ? 2'd2 : (krun_q == '0 ? '0 : krun_q - 2'd1);
       tq_q  <= tq_d;
       kv_q  <= kv_d;
       fm2_q <= fm_q;

@@ -435,7 +435,6 @@ class DfeRef:
         self.fm = self.fm2 = 1
         self.thr = [0, 0, 0, 0]
         self.hc = (0, 0)
-        self.krun = 0
         self.tq = [0, 0, 0, 0]
         self.kv = [0, 0, 0, 0]
         self.half = None          # half_q (reset: zero decisions)
@@ -478,8 +477,7 @@ class DfeRef:
         k = self.k_use()
         vchg = view != self.vq or ok != self.okq
         mid_en = vchg or self.run != 0
-        tchg = (h1, h2) != self.hc
-        kv_en = mid_en or ((not self.fm) and (tchg or self.krun != 0))
+        kv_en = (not self.fm) or mid_en
         # stage 2 from the half stage, stage 1 from this clock's word and K
         if self.half is None:
             self.dec = 0
@@ -496,7 +494,6 @@ class DfeRef:
             c1, c2 = self.hc
             self.tq = [(c1 if s & 2 else -c1) + (c2 if s & 1 else -c2) for s in range(4)]
             self.hc = (h1, h2)
-            self.krun = 2 if tchg else max(self.krun - 1, 0)
             self.kv = kv
             self.fm2 = self.fm
         if mid_en:
