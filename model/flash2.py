@@ -57,7 +57,9 @@ comparators move in three steps, S1 and S2 first (3 and 5, from -1 and +1 to -|a
 +|a-b|), then S0 and S3 (2 and 6), then the error slicers (1 and 7), both banks together, so
 that each moving comparator's threshold stays between its neighbours' old and new ones and the
 code stays a thermometer's. Each step: the moving comparators leave the choice (their view is
-marked invalid) and the DFE decides on the others; two word clocks later their trims change;
+marked invalid) and the DFE decides on the others; Lead word clocks later their trims change
+(72 in the logic: its DFE's K table is refreshed by a scan, rtl/rafter_dfe.sv, and the
+exclusion must be in the table before the trim moves);
 CAL_SETTLE + 4 word clocks later (the trims' way to the codes, the 8:16 and the DFE's stage)
 their view becomes the target and they join the choice again. Every word is decided all the
 time, in the first mode's thresholds, then in a mix, then in the second mode's. The switch is

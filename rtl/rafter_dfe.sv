@@ -24,37 +24,41 @@
 // (j - 4.5) x 1024, so t >= H_j is floor(4.5 + t) >= j and K = clamp(floor(4.5 + t), 0, 8):
 // the floor rule that this block computed before the second mode existed (decide 1 when
 // code[n] - 3.5 - h1 d[n-1] - h2 d[n-2] > 0; a code is an integer, so "code > T" is
-// "code >= floor(T) + 1"). While the views taken are the first mode's the DFE decides on that
+// "code >= floor(T) + 1"). While the views are the first mode's the DFE decides on that
 // rule's own K (thr_q: the same logic as before, registered one word clock after h1_i, h2_i),
 // so the first mode is bit for bit and clock for clock what it was; the nearest-view K of the
-// second mode (kv_q) has a pipeline of its own, since t(s) against eight midpoints in one
-// clock after the taps' adders came out longer than the floor rule's path in a synthesis of
-// this block alone (Yosys and ABC as the flow runs them, the slow library), and the flow meets
-// that path with little to spare (the CI run of 455065c: 52 ps, u_lms.h2_o[1] to
-// u_dfe.thr_q[1]).
+// second mode comes from a scan of its own (the flow meets the floor rule's path with little
+// to spare: the CI run of 455065c, 52 ps, u_lms.h2_o[1] to u_dfe.thr_q[1]).
 //
-// Pipeline (750 MHz word clock):
-//   vq_q    view_i and view_ok_i as taken, fm_q: they are the first mode's, all valid;
-//   mid_q   H_j and its "always" flag, j = 1..8, from vq_q (one word clock; each one 15-bit
-//           addition, V_p / 2 + V_j / 2 + the carry of their low bits, behind the priority
-//           select of p). A j whose view equals V_p takes mid_q of p: a run of r equal views
-//           settles in r word clocks (a degenerate case: h2 = 0 or |h1| = |h2| exactly).
-//           vq_q and mid_q have a gated clock (rafter_icg) that runs when view_i or
-//           view_ok_i differs from vq_q and nine word clocks after: in the first mode it
-//           never runs after reset.
-//   hc_q    the taps copied (so that the second mode's adders are one load on the taps' nets,
-//           whose path into thr_q is the first mode's critical one);
-//   tq_q    the second mode's t(s), one addition of the copies with their signs;
-//   kv_q    its K: t(s) against the eight H_j (18-bit comparisons of flops), the highest
-//           valid j; tq_q and kv_q have a gated clock that runs while fm_q is low and with
-//           the views' clock.
+// The second mode's K: a scan, one candidate a word clock. The taps move slowly in the second
+// mode (ADAPT2's mu is 2^-12 code a word, and nothing else moves them there), so K is made in
+// turn, not in parallel: rows r = 0..3 of eight word clocks each, row r for the hypothesis
+// s = 3, 0, 2, 1 with t(s) in t_q (row 0's h1 + h2 and row 2's h1 - h2 from the taps at the
+// last clock of the row before, one addition; rows 1 and 3 the negation of the row before);
+// in row r the clock c = 0..7 takes candidate j = c + 1 (c_q one-hot; j = 8 the virtual one
+// at +4 codes): with V_p the view of the last valid candidate below j (vp_q, -4 codes at the
+// row's start, the virtual index 0) and b_p its result (bp_q, 1 at the start: index 0 counts
+// always), a valid j has b_j = b_p when V_j = V_p (it wins every tie with p) and otherwise
+// b_j = (2 t - V_p - V_j >= 0), i.e. t >= H_j (one 17-bit sum, exact); kac_q keeps the
+// highest valid j < 8 with b_j, and the row's last clock writes K[s] = 8 when b_8, else kac_q,
+// into tab_q. t and every view are clamped to +-8 codes first (a view or a t beyond them only
+// ever meets midpoints on its own side of +-4 codes, where this changes no comparison among
+// views within +-4 codes). A refresh of all four rows takes 32 word clocks. The scan's flops
+// have a gated clock (rafter_icg) that runs while fm_q is low (the views taken at the last
+// clock are not the first mode's): in the first mode it does not run after reset.
+//   fm_q    the views are the first mode's, all valid (registered from view_i, view_ok_i);
+//   tv_q    a whole refresh made since fm_q fell: set at the end of a row 3 that follows
+//           another row 3's end (fresh_q) with fm_q low throughout, cleared while fm_q.
 //   thr_q   the floor rule's K from h1_i, h2_i (the first mode's, unchanged).
-//   K of the decisions: thr_q while fm_q (or fm2_q, fm_q a clock later: on the way into the
-//           second mode thr_q stays one word clock longer, until kv_q comes from a tq_q of
-//           its own clock), kv_q otherwise. In the second mode K lags the taps by three word
-//           clocks and the views by three; a comparator that leaves the choice (view_ok_i
-//           low) is out of K two word clocks after (vq_q, then kv_q), the time rafter_place
-//           leaves before moving its trim; a midpoint beside it follows a word clock later.
+//   K of the decisions: thr_q while fm_q or !tv_q (the views left the first mode less than a
+//           refresh ago: no comparator's trim has moved yet, rafter_place's Lead), tab_q
+//           otherwise. Latency: a change of the views is in every row of tab_q at most
+//           39 word clocks later, one of the taps at most 48 (rows 1 and 3 negate the t of
+//           the row before), and tv_q rises at most 66
+//           word clocks after the views leave the first mode; rafter_place moves a switch
+//           step's trims 72 word clocks after its views leave the choice. tb/place_bench.py
+//           holds K to flash2.dfe_table whenever the views and the taps stood 72 word clocks
+//           and ascend within +-4 codes, and clock by clock to the scan as written.
 //   stage 1 for every code n the four speculative decisions spec[n][s] = code[n] >= K[s],
 //           s = {d[n-1], d[n-2]} as bits; then the word in two halves of eight codes, each
 //           for each of its four possible start histories: the first half from the word's
@@ -69,8 +73,7 @@
 // dec_o lags word_i by two word clocks (the LMS delays the codes it takes by as much).
 // Every flop here keeps its reset: without it the flow maps a flop to DFFHQx4, whose clock
 // costs more than the reset flop's (with thr_q and half_q without reset, an estimate of
-// u_dfe's power in TRAINED came out higher, not lower). vq_q and mid_q reset to the first
-// mode's views and midpoints.
+// u_dfe's power in TRAINED came out higher, not lower).
 module rafter_dfe (
   input  logic             clk_i,
   input  logic             rst_ni,
@@ -85,8 +88,6 @@ module rafter_dfe (
 );
   // 4.5 codes in the tap format; T needs 18 bits: 4.5 + 2 x (+-32 codes).
   localparam logic signed [17:0] Half9 = 18'sd4608;
-  localparam logic signed [15:0] VirtLo = -16'sd4096;   // index 0: -4 codes
-  localparam logic signed [15:0] VirtHi = 16'sd4096;    // index 8: +4 codes
   // the first mode's views, (k - 4) x 1024 at [k - 1] (flat: Icarus has no packed-array
   // parameters)
   localparam logic [111:0] FirstViews = {16'sd3072, 16'sd2048, 16'sd1024, 16'sd0,
@@ -97,146 +98,106 @@ module rafter_dfe (
   logic [15:0]             dec_d, dec_q;
   logic [2:0]              valid_q;            // pipeline fill after reset
 
-  // ---- the views as taken (vq_q, okq_q) and the midpoints made from them: index j = 1..8 at
-  // [j] (the candidates' index; 0 and 8 the virtual ones)
-  logic [7:1][15:0] vq_q;             // view_i, V_j at [j]
-  logic [7:1]       okq_q;            // view_ok_i
-  logic [8:1][15:0] mid_d, mid_q;     // H_j
-  logic [8:1]       alw_d, alw_q;     // j counts always
-  logic [3:0]       run_q;            // word clocks the midpoints' clock still runs
-  logic             fm_q;             // the views taken are the first mode's, all valid
-  logic [8:1][7:0]  psel_d, psel_q;   // [j][i]: i is the highest valid index below j
-  logic             fm2_q;            // fm_q a clock of kv_q later
-  logic [8:0][15:0] v;                // the candidates' views, virtual ones included
+  // ---- the second mode's K: the scan (see the header). Row r = 0..3 takes the hypothesis
+  // s = 3, 0, 2, 1 (RowS); within a row the clock c = 0..7 takes the candidate j = c + 1.
+  localparam logic signed [14:0] Lim = 15'sd8192;       // the clamp of t and the views
+  localparam logic [7:0] RowS = {2'd1, 2'd2, 2'd0, 2'd3};   // s of row r at [2r + 1 : 2r]
+  logic [1:0]              r_q;                // the row
+  logic [7:0]              c_q;                // the candidate: bit j - 1 (one-hot)
+  logic signed [14:0]      t_q;                // t(s) of the row, clamped
+  logic signed [14:0]      vp_q;               // the view of the last valid candidate
+  logic                    bp_q;               // its b
+  logic [2:0]              kac_q;              // the highest valid j < 8 with b so far
+  logic [3:0][3:0]         tab_q;              // K[s]
+  logic                    fm_q;               // the views are the first mode's, all valid
+  logic                    fresh_q, tv_q;      // a row 0 loaded / a refresh made in the mode
 
+  function automatic logic signed [14:0] clamp15(input logic signed [17:0] x);
+    if (x > 18'sd8192)       clamp15 = Lim;
+    else if (x < -18'sd8192) clamp15 = -Lim;
+    else                     clamp15 = x[14:0];
+  endfunction
+
+  // the candidate's view and validity (j = 8: the virtual one at +4 codes)
+  logic signed [14:0] vj;
+  logic               okj, eqj, gej, bj;
   always_comb begin
-    v[0] = VirtLo;
-    for (int k = 1; k <= 7; k++) v[k] = vq_q[k];
-    v[8] = VirtHi;
+    vj  = c_q[7] ? 15'sd4096 : '0;
+    okj = c_q[7];
+    for (int k = 0; k < 7; k++) begin
+      vj  = vj | (c_q[k] ? clamp15(18'(signed'(view_i[k]))) : '0);
+      okj = okj | (c_q[k] & view_ok_i[k]);
+    end
   end
+  // t >= ceil((V_p + V_j) / 2), i.e. 2 t - V_p - V_j >= 0 (17 bits, exact)
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic signed [16:0] q;
+  /* verilator lint_on UNUSEDSIGNAL */
+  assign q   = {t_q[14], t_q, 1'b0} - 17'(vp_q) - 17'(vj);
+  assign gej = !q[16];
+  assign eqj = (vp_q == vj);
+  assign bj  = eqj ? bp_q : gej;
 
-  // Each j: p = the highest valid index below it (0 at worst; psel_q, one-hot, registered
-  // with view_ok_i), then H_j from V_p and V_j, or p's own midpoint when the two views are
-  // equal.
-  for (genvar j = 1; j <= 8; j++) begin : g_psel
-    always_comb begin
-      logic found;
-      psel_d[j] = '0;
-      found = 1'b0;
-      for (int i = 7; i >= 1; i--) begin
-        if (i < j && !found && view_ok_i[i - 1]) begin
-          psel_d[j][i] = 1'b1;
-          found = 1'b1;
-        end
-      end
-      if (!found) psel_d[j][0] = 1'b1;
-    end
+  // the next row's t: rows 0 and 2 from the taps (h1 + h2, h1 - h2), rows 1 and 3 the
+  // negation of the row before (-(h1 + h2), h2 - h1)
+  logic signed [17:0] tsum;
+  logic signed [14:0] tnext;
+  always_comb begin
+    tsum = 18'(signed'(h1_i)) + (r_q == 2'd1 ? ~18'(signed'(h2_i)) : 18'(signed'(h2_i)))
+         + 18'(r_q == 2'd1);
+    tnext = r_q[0] ? clamp15(tsum) : -t_q;
   end
-  for (genvar j = 1; j <= 8; j++) begin : g_mid
-    logic [15:0] vp;
-    logic [15:0] hp;
-    logic        ap, p0;
-    always_comb begin
-      vp = psel_q[j][0] ? v[0] : '0;
-      hp = '0;
-      ap = 1'b0;
-      for (int i = 1; i < j; i++) begin
-        vp = vp | (psel_q[j][i] ? v[i] : '0);
-        hp = hp | (psel_q[j][i] ? mid_q[i] : '0);
-        ap = ap | (psel_q[j][i] & alw_q[i]);
-      end
-      p0 = psel_q[j][0];              // p = 0 and V_j = -4 codes: always
-    end
-    // ceil((V_p + V_j) / 2) = floor(V_p / 2) + floor(V_j / 2) + (either low bit set)
-    logic [15:0] h;
-    assign h = {vp[15], vp[15:1]} + {v[j][15], v[j][15:1]} + 16'(vp[0] | v[j][0]);
-    assign mid_d[j] = (vp == v[j]) ? hp : h;
-    assign alw_d[j] = (vp == v[j]) ? (p0 ? 1'b1 : ap) : 1'b0;
-  end
+  // (row r = 3 loads row 0's t = h1 + h2 and row 1 row 2's t = h1 - h2: r_q[0] set; rows 0
+  // and 2 load the negation)
 
-  // The views' and midpoints' gated clock: it runs when view_i or view_ok_i differs from what
-  // was taken, and for nine word clocks after (the midpoints' stage and a run of up to seven
-  // equal views), and under reset, as rafter_lms's does (a simulator that starts with the
-  // reset already low sees no falling edge of it). Its enable compares inputs with flops, no
-  // arithmetic: the flow's timing of the gate's enable.
-  logic clk_m, mid_en, vchg;
-  assign vchg   = (view_i != vq_q) || (view_ok_i != okq_q);
-  assign mid_en = !rst_ni || vchg || (run_q != '0);
-  rafter_icg u_icg_mid (.clk_i, .en_i(mid_en), .clk_o(clk_m));
-
-  always_ff @(posedge clk_m or negedge rst_ni) begin
-    if (!rst_ni) begin
-      // the first mode's views and midpoints, (j - 4.5) x 1024
-      for (int k = 1; k <= 7; k++) vq_q[k] <= 16'((k - 4) * 1024);
-      okq_q <= '1;
-      for (int j = 1; j <= 8; j++) psel_q[j] <= 8'(1 << (j - 1));
-      for (int j = 1; j <= 8; j++) mid_q[j] <= 16'((2 * j - 9) * 512);
-      alw_q <= '0;
-      run_q <= '0;
-      fm_q  <= 1'b1;
-    end else begin
-      for (int k = 1; k <= 7; k++) vq_q[k] <= view_i[k - 1];
-      okq_q <= view_ok_i;
-      psel_q <= psel_d;
-      mid_q <= mid_d;
-      alw_q <= alw_d;
-      run_q <= vchg ? 4'd9 : (run_q == '0 ? '0 : run_q - 4'd1);
-      fm_q  <= (view_i == FirstViews) && (view_ok_i == 7'h7F);
-    end
+  logic [2:0] jn;                      // j of the candidate (1..7; 0 at j = 8, unused)
+  always_comb begin
+    jn = '0;
+    for (int k = 0; k < 7; k++) jn = jn | (c_q[k] ? 3'(k + 1) : 3'd0);
   end
-
-  // ---- the second mode's K: t(s) registered (tq_q), then t(s) against the eight H_j, K the
-  // highest valid index at or below t(s)'s place (kv_q). Its clock runs while the views are
-  // not the first mode's (and with the views' clock, so that it has run when they leave the
-  // first mode).
-  logic [15:0]      hc1_q, hc2_q;     // the taps, copied (one load on the taps' nets)
-  logic [3:0][17:0] tq_d, tq_q;
-  logic [3:0][3:0]  kv_d, kv_q;
-  for (genvar s = 0; s < 4; s++) begin : g_kv
-    // written as a sum and differences, so that synthesis shares no negated tap with the
-    // floor rule's adders (their path from the taps is the first mode's critical one)
-    logic signed [17:0] h1x, h2x;
-    assign h1x = 18'(signed'(hc1_q));
-    assign h2x = 18'(signed'(hc2_q));
-    if (s == 3) begin : g_pp
-      assign tq_d[s] = h1x + h2x;
-    end else if (s == 2) begin : g_pm
-      assign tq_d[s] = h1x - h2x;
-    end else if (s == 1) begin : g_mp
-      assign tq_d[s] = h2x - h1x;
-    end else begin : g_mm
-      assign tq_d[s] = -(h1x + h2x);
-    end
-    // b[j]: t(s) at or above H_j; K the highest valid j with b[j] (the valid ones' b are a
-    // thermometer: that is the count), 0 when there is none
-    logic [8:1] b, bv;
-    for (genvar j = 1; j <= 8; j++) begin : g_cmp
-      assign b[j] = alw_q[j] || (signed'(tq_q[s]) >= 18'(signed'(mid_q[j])));
-    end
-    assign bv = b & {1'b1, okq_q};
-    always_comb begin
-      kv_d[s] = 4'd0;
-      for (int j = 1; j <= 8; j++) begin
-        if (bv[j]) kv_d[s] = 4'(j);
-      end
-    end
-  end
-  logic clk_v, kv_en;
-  assign kv_en = !rst_ni || !fm_q || mid_en;
-  rafter_icg u_icg_kv (.clk_i, .en_i(kv_en), .clk_o(clk_v));
+  logic clk_v, scan_en, row_end;
+  assign scan_en = !rst_ni || !fm_q;
+  assign row_end = c_q[7];
+  rafter_icg u_icg_scan (.clk_i, .en_i(scan_en), .clk_o(clk_v));
   always_ff @(posedge clk_v or negedge rst_ni) begin
     if (!rst_ni) begin
-      hc1_q <= '0;
-      hc2_q <= '0;
-      tq_q  <= '0;
-      kv_q  <= '0;
-      fm2_q <= 1'b1;
+      r_q   <= '0;
+      c_q   <= 8'd1;
+      t_q   <= '0;
+      vp_q  <= -15'sd4096;
+      bp_q  <= 1'b1;
+      kac_q <= '0;
+      tab_q <= '0;
     end else begin
-      hc1_q <= h1_i;
-      hc2_q <= h2_i;
-      tq_q  <= tq_d;
-      kv_q  <= kv_d;
-      fm2_q <= fm_q;
+      c_q <= {c_q[6:0], c_q[7]};
+      if (row_end) begin
+        tab_q[RowS[2 * r_q +: 2]] <= bj ? 4'd8 : {1'b0, kac_q};
+        r_q   <= r_q + 2'd1;
+        t_q   <= tnext;
+        vp_q  <= -15'sd4096;
+        bp_q  <= 1'b1;
+        kac_q <= '0;
+      end else if (okj) begin
+        vp_q <= vj;
+        bp_q <= bj;
+        if (bj) kac_q <= jn;
+      end
+    end
+  end
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      fm_q    <= 1'b1;
+      fresh_q <= 1'b0;
+      tv_q    <= 1'b0;
+    end else begin
+      fm_q <= (view_i == FirstViews) && (view_ok_i == 7'h7F);
+      if (fm_q) begin
+        fresh_q <= 1'b0;
+        tv_q    <= 1'b0;
+      end else if (row_end && r_q == 2'd3) begin
+        fresh_q <= 1'b1;
+        if (fresh_q) tv_q <= 1'b1;
+      end
     end
   end
 
@@ -255,12 +216,10 @@ module rafter_dfe (
     end
   end
 
-  // The K of the decisions: the floor rule's while the views taken are the first mode's
-  // (there both rules are one), the second mode's otherwise. On the way into the second
-  // mode the floor rule stays one word clock longer (fm2_q), until kv_q is made from a t(s)
-  // of its own clock; on the way out it returns with fm_q.
+  // The K of the decisions: the floor rule's while the views are the first mode's or no
+  // refresh has been made since they left it, the scan's table otherwise.
   logic [3:0][3:0] k_use;
-  assign k_use = (fm_q || fm2_q) ? thr_q : kv_q;
+  assign k_use = (fm_q || !tv_q) ? thr_q : tab_q;
 
   // Stage 1: speculative decisions and the two halves' chains (generate loops: every index
   // is a constant, which Icarus also needs).

@@ -15,15 +15,17 @@
 // is off (one edge after the fall, which resets its state). mode2_i rising (st_q: FIRST ->
 // PREP): the engine below places all twelve comparators from the taps as they stand (the
 // trims of a placement-in-waiting start as zero_i), then the switch (SW) takes its three
-// steps, flash2.SWITCH_ORDER: (3, 5), (2, 6), (1, 7), each of 2 + CAL_SETTLE + 4 word clocks:
-// its comparators leave the DFE's choice (view_ok_o low) from its first word clock, their
-// trims change to the placed codes at its third (two word clocks later: the DFE has left them
-// by then, rafter_dfe's two clocks from view to K), and their views become the targets,
+// steps, flash2.SWITCH_ORDER: (3, 5), (2, 6), (1, 7), each of Lead + CAL_SETTLE + 4 word
+// clocks (Lead = 72): its comparators leave the DFE's choice (view_ok_o low) from its first
+// word clock, their trims change to the placed codes Lead word clocks later (rafter_dfe's K
+// table is refreshed by a scan, 32 word clocks a refresh: a change of the views is in every
+// row of it 39 word clocks later, and its table is in use at most 66 after the views leave
+// the first mode), and their views become the targets,
 // valid, with the next step's first word clock (CAL_SETTLE + 4 after the trims: the trims'
 // way to the codes, the 8:16 and the DFE's stage). Then SECOND: switched_o high, the phase
 // runs. PREP takes 4 + 3 x 18 word clocks (a restart's three waits and a load, the engine's
-// three jobs), so switched_o rises 4 + 3 x 18 + 3 x (CAL_SETTLE + 6) word clocks after
-// mode2_i (100 at CAL_SETTLE = 8). The taps must stand still from mode2_i's rise to
+// three jobs), so switched_o rises 4 + 3 x 18 + 3 x (CAL_SETTLE + 4 + Lead) word clocks after
+// mode2_i (310 at CAL_SETTLE = 8). The taps must stand still from mode2_i's rise to
 // switched_o (rafter_seq's SWITCH keeps the LMS off): the placed codes are of the taps at the
 // rise.
 // force2_i with mode2_i: SECOND at once from any state (views the targets, five word clocks
@@ -318,6 +320,7 @@ module rafter_place (
   typedef enum logic [1:0] {StFirst = 2'd0, StPrep = 2'd1, StSw = 2'd2, StSec = 2'd3} st_e;
   localparam logic [5:0] PhaseLast = 6'd63;           // flash2.PHASE_WORDS - 1
   localparam logic [8:0] StillWords = 9'd256;         // four phases
+  localparam logic [8:0] Lead = 9'd72;                // a switch step's trims after its views
   localparam logic [4:0] JobLast = 5'd17;             // an 18-clock job
   localparam logic [4:0] JobWait = 5'd18;             // a restart's three waits, 18 .. 20
 
@@ -404,7 +407,7 @@ module rafter_place (
   assign entry_first = mode2_i && (st_q == StFirst);
   assign to_sec   = mode2_i && (
                       (force2_i && st_q != StSec)
-                   || (st_q == StSw && stp_q == 2'd2 && cnt_q == settle4 + 9'd1));
+                   || (st_q == StSw && stp_q == 2'd2 && cnt_q == settle4 + Lead - 9'd1));
   assign boundary = mode2_i && (st_q == StSec) && (pw_q == PhaseLast);
   assign restart  = entry_first || to_sec || boundary;
   assign job_done = (jst_q == JobLast);
@@ -489,7 +492,7 @@ module rafter_place (
             end
           end
           StSw: begin
-            if (cnt_q == settle4 + 9'd1) begin
+            if (cnt_q == settle4 + Lead - 9'd1) begin
               stp_q <= stp_q + 2'd1;
               cnt_q <= '0;
             end else begin
@@ -680,7 +683,7 @@ module rafter_place (
       for (int k = 1; k <= 7; k++) begin
         logic moved;
         moved = (k != 4) && !first
-             && (st_q == StSec || step_of(k) < stp_q || (step_of(k) == stp_q && cnt_q >= 9'd2));
+             && (st_q == StSec || step_of(k) < stp_q || (step_of(k) == stp_q && cnt_q >= Lead));
         trim_o[7 * b + k - 1] = moved ? pl_q[7 * b + k - 1] : zero_i[7 * b + k - 1];
       end
     end

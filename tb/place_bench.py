@@ -191,6 +191,10 @@ def sat16(x):
     return max(-32767, min(32767, x))
 
 
+LEAD = 72                 # rafter_place: a switch step's trims move LEAD word clocks after its
+                          # views leave the choice (rafter_dfe's scan: two refreshes)
+
+
 def step_of(k):
     return 0 if k in (3, 5) else 1 if k in (2, 6) else 2
 
@@ -235,7 +239,7 @@ class PlaceRef:
                 i = 7 * b + k - 1
                 moved = k != 4 and not first and (
                     self.st == self.SEC or step_of(k) < self.stp
-                    or (step_of(k) == self.stp and self.cnt >= 2))
+                    or (step_of(k) == self.stp and self.cnt >= LEAD))
                 trim[i] = self.pl[i] if moved else c["zero"][i]
         for k in range(1, 8):
             if k == 4 or first or (self.st == self.SW and step_of(k) > self.stp):
@@ -289,7 +293,8 @@ class PlaceRef:
         settle4 = c["settle"] + 4
         entry_first = mode2 and self.st == self.FIRST
         to_sec = mode2 and ((force2 and self.st != self.SEC)
-                            or (self.st == self.SW and self.stp == 2 and self.cnt == settle4 + 1))
+                            or (self.st == self.SW and self.stp == 2
+                                and self.cnt == settle4 + LEAD - 1))
         boundary = mode2 and self.st == self.SEC and self.pw == 63
         restart = entry_first or to_sec or boundary
         job_done = self.jst == 17
@@ -355,7 +360,7 @@ class PlaceRef:
             if done_write and job == 2:
                 self.st, self.stp, self.cnt = self.SW, 0, 0
         elif st == self.SW:
-            if cnt == settle4 + 1:
+            if cnt == settle4 + LEAD - 1:
                 self.stp, self.cnt = stp + 1, 0
             else:
                 self.cnt = cnt + 1
@@ -378,34 +383,11 @@ class PlaceRef:
         self._tp(snap, ph)
 
 
-def dfe_mid(view, ok, mid, alw):
-    """One clock of rafter_dfe's midpoints: (mid_d, alw_d) for j = 1..8 (index j)."""
-    v = [-4096] + list(view) + [4096]
-    okk = [1] + list(ok) + [1]
-    md, ad = [None] * 9, [None] * 9
-    for j in range(1, 9):
-        p = max(i for i in range(j) if okk[i])
-        if v[p] == v[j]:
-            md[j] = mid[p] if p > 0 else 0
-            ad[j] = 1 if p == 0 else alw[p]
-        else:
-            md[j] = (v[p] >> 1) + (v[j] >> 1) + ((v[p] | v[j]) & 1)
-            ad[j] = 0
-    return md, ad
+ROW_S = (3, 0, 2, 1)      # the scan's rows: the hypothesis s of row r
 
 
-def dfe_k(mid, alw, okq, tq):
-    """rafter_dfe's second-mode K from t(s) = tq[s]: the highest valid j (8 always) with
-    t >= H_j or j's always flag, 0 when there is none."""
-    okk = [None] + list(okq) + [1]
-    out = []
-    for s in range(4):
-        k = 0
-        for j in range(1, 9):
-            if okk[j] and (alw[j] or tq[s] >= mid[j]):
-                k = j
-        out.append(k)
-    return out
+def clamp8(x):
+    return max(-8192, min(8192, x))
 
 
 FIRST_VIEWS = [(k - 4) * CODE for k in range(1, 8)]
@@ -418,39 +400,35 @@ def floor_rule(h1, h2):
 
 class DfeRef:
     """rtl/rafter_dfe.sv, clock by clock; K held to flash2.dfe_table and the floor rule."""
+    STAND = 72                # word clocks that views and taps stand before K is held
 
     def __init__(self, checks):
         self.checks = checks
         self.reset()
-        self.hist = []            # (view, ok, h1, h2) of each clock, newest last
+        self.hist = []            # (view, ok, h1, h2, rst) of each clock, newest last
         self.n_table = 0          # K held to dfe_table
         self.n_floor = 0          # K held to the floor rule
 
     def reset(self):
-        self.vq = list(FIRST_VIEWS)
-        self.okq = [1] * 7
-        self.mid = [None] + [(2 * j - 9) * 512 for j in range(1, 9)]
-        self.alw = [None] + [0] * 8
-        self.run = 0
-        self.fm = self.fm2 = 1
+        self.r, self.c, self.t = 0, 0, 0
+        self.vp, self.bp, self.kac = -4096, 1, 0
+        self.tab = [0, 0, 0, 0]
+        self.fm, self.fresh, self.tv = 1, 0, 0
         self.thr = [0, 0, 0, 0]
-        self.hc = (0, 0)
-        self.tq = [0, 0, 0, 0]
-        self.kv = [0, 0, 0, 0]
         self.half = None          # half_q (reset: zero decisions)
         self.dec = 0
         self.valid = [0, 0, 0]
 
     def k_use(self):
-        return list(self.thr) if (self.fm or self.fm2) else list(self.kv)
+        return list(self.thr) if (self.fm or not self.tv) else list(self.tab)
 
     def outputs(self, rst=1):
         k = self.k_use()
         h = self.hist if rst else []
-        # K against flash2: views that stood twelve word clocks, taps that stood three
-        if len(h) >= 12 and all(h[-1 - i][:2] == h[-1][:2] and h[-1 - i][4]
-                                for i in range(12)) \
-                and all(h[-1 - i][2:4] == h[-1][2:4] for i in range(3)):
+        n = self.STAND
+        # K against flash2: views and taps that stood STAND word clocks, not the first mode's
+        if len(h) >= n and all(h[-1 - i][:4] == h[-1][:4] and h[-1 - i][4] for i in range(n)) \
+                and h[-1][:2] != (FIRST_VIEWS, [1] * 7):
             sv, sok, h1, h2, _ = h[-1]
             vd = {j: (sv[j - 1] if sok[j - 1] else None) for j in range(1, 8)}
             vals = [-4096] + [x for x in (vd[j] for j in range(1, 8)) if x is not None] + [4096]
@@ -467,17 +445,35 @@ class DfeRef:
                 self.checks.append(f"K {k} != floor rule {fl} (h1 {h[-1][2]} h2 {h[-1][3]})")
         return {"dec": self.dec, "dvalid": self.valid[2], "thr": k}
 
+    def _scan(self, view, ok, h1, h2):
+        """One clock of the scan (its clock runs: the views taken were not the first mode's)."""
+        j = self.c + 1
+        vj, okj = (4096, 1) if j == 8 else (clamp8(view[j - 1]), ok[j - 1])
+        b = self.bp if self.vp == vj else int(2 * self.t - self.vp - vj >= 0)
+        if j == 8:
+            self.tab[ROW_S[self.r]] = 8 if b else self.kac
+            if self.r & 1:
+                self.t = clamp8(h1 + (h2 if self.r == 3 else -h2))
+            else:
+                self.t = -self.t
+            self.r = (self.r + 1) & 3
+            self.vp, self.bp, self.kac = -4096, 1, 0
+        elif okj:
+            self.vp, self.bp = vj, b
+            if b:
+                self.kac = j
+        self.c = (self.c + 1) & 7
+
     def step(self, c):
         view, ok = [wrap(x, 16) for x in c["dview"]], list(c["dok"])
         h1, h2 = wrap(c["dh1"], 16), wrap(c["dh2"], 16)
         self.hist.append((view, ok, h1, h2, c["rst"]))
+        if len(self.hist) > 4 * self.STAND:
+            del self.hist[:-2 * self.STAND]
         if not c["rst"]:
             self.reset()
             return
         k = self.k_use()
-        vchg = view != self.vq or ok != self.okq
-        mid_en = vchg or self.run != 0
-        kv_en = (not self.fm) or mid_en
         # stage 2 from the half stage, stage 1 from this clock's word and K
         if self.half is None:
             self.dec = 0
@@ -489,19 +485,17 @@ class DfeRef:
         self.half = (list(c["dword"]), k)
         self.valid = [1, self.valid[0], self.valid[1]]
         self.thr = floor_rule(h1, h2)
-        if kv_en:
-            kv = dfe_k(self.mid, self.alw, self.okq, self.tq)
-            c1, c2 = self.hc
-            self.tq = [(c1 if s & 2 else -c1) + (c2 if s & 1 else -c2) for s in range(4)]
-            self.hc = (h1, h2)
-            self.kv = kv
-            self.fm2 = self.fm
-        if mid_en:
-            md, ad = dfe_mid(self.vq, self.okq, self.mid, self.alw)
-            self.mid, self.alw = md, ad
-            self.vq, self.okq = view, ok
-            self.run = 9 if vchg else max(self.run - 1, 0)
-            self.fm = int(view == FIRST_VIEWS and ok == [1] * 7)
+        fm = self.fm
+        row3_end = self.c == 7 and self.r == 3
+        if fm:
+            self.fresh = self.tv = 0
+        elif row3_end:
+            if self.fresh:
+                self.tv = 1
+            self.fresh = 1
+        if not fm:
+            self._scan(view, ok, h1, h2)
+        self.fm = int(view == FIRST_VIEWS and ok == [1] * 7)
 
 
 class LmsRef2:
@@ -658,7 +652,7 @@ def scen_place(rng, settle, n_phases=12):
     lvl, h1, h2 = taps_allowed(rng)
     for _ in range(5):
         cyc.append(dict(c, lvl=lvl, h1=h1, h2=h2))
-    sw_len = 3 * 18 + 3 + 3 * (settle + 6) + 10
+    sw_len = 3 * 18 + 3 + 3 * (settle + 4 + LEAD) + 10
     for _ in range(sw_len):                   # the switch on still taps
         cyc.append(dict(c, mode2=1, lvl=lvl, h1=h1, h2=h2))
     for i in range(64 * n_phases):            # the second mode, moving taps
@@ -752,14 +746,15 @@ def rand_views(rng):
     return vals, ok
 
 
-def scen_dfe_views(rng, n_sets=500):
+def scen_dfe_views(rng, n_sets=200):
     cyc = [dict(idle_cycle(), rst=0) for _ in range(3)]
     for _ in range(n_sets):
         vals, ok = rand_views(rng)
         mids = [(vals[i] + vals[i + 1]) // 2 for i in range(6)] + [vals[0], vals[-1]]
-        # a set for 1 to 60 word clocks (the short ones test the pipeline, the long ones are
-        # held to dfe_table), each pair of taps for 1 to 4
-        n = rng.choice([rng.randint(1, 8), rng.randint(14, 60)])
+        # a set for 1 to 8 word clocks or 80 to 400 (the short ones test the scan's mixed
+        # rows, the long ones are held to dfe_table), each pair of taps for 1 to 4 or for
+        # 76 to 90 (DfeRef.STAND and more)
+        n = rng.choice([rng.randint(1, 8), rng.randint(80, 400)])
         i = 0
         while i < n:
             if rng.random() < 0.5:
@@ -769,7 +764,7 @@ def scen_dfe_views(rng, n_sets=500):
                 h1 = wrap((t - sgn[1] * h2) * sgn[0], 16)
             else:
                 h1, h2 = dfe_edge_h(rng)
-            for _ in range(rng.randint(1, 4)):
+            for _ in range(rng.choice([rng.randint(1, 4), rng.randint(76, 90)])):
                 word = [rng.randint(0, 7) for _ in range(16)]
                 cyc.append(dict(idle_cycle(), dh1=h1, dh2=h2, dword=word, dview=vals, dok=ok))
                 i += 1
