@@ -78,10 +78,10 @@ decides 1 when code >= 7, E_lo when code >= 1. Per word S = sum over the matched
 sgn(e) d_n (+1 for E_hi's one, -1 for its zero; -1 for E_lo's one, +1 for its zero), and
   A += mu S,  h1 += mu d1' S,  h2 += mu d2' S,   mu = 2^-shift codes.
 Each phase lasts PHASE_WORDS words: the error slicers move to the new phase's +-L_p and the
-first CAL_SETTLE + 4 words take no update. (In the logic, rtl/rafter_place.sv, the error
-slicers' codes for the new phase are placed 3 + 18 word clocks into it, and the updates start
-CAL_SETTLE + 4 word clocks after their trims change: from word 33 of 64 at CAL_SETTLE = 8, from
-word 21 when the codes do not change.) Each L_p rests at the median of its cluster, so A,
+first CAL_SETTLE + 4 words take no update. (In the logic, rtl/rafter_place.sv,
+the error slicers' codes for a phase are placed during the phase before and take over at its
+start, and the updates start CAL_SETTLE + 4 word clocks into it: from word 12 of 64 at
+CAL_SETTLE = 8.) Each L_p rests at the median of its cluster, so A,
 h1 and h2 rest at the four clusters' fit; every placed threshold follows the taps as they move
 (the placement runs all the time in the second mode). The rest point is that of the error
 slicers' placed thresholds, so it carries their placement error too (up to half a trim step,

@@ -23,9 +23,9 @@
 // the first mode), and their views become the targets,
 // valid, with the next step's first word clock (CAL_SETTLE + 4 after the trims: the trims'
 // way to the codes, the 8:16 and the DFE's stage). Then SECOND: switched_o high, the phase
-// runs. PREP takes 4 + 3 x 18 word clocks (a restart's three waits and a load, the engine's
-// three jobs), so switched_o rises 4 + 3 x 18 + 3 x (CAL_SETTLE + 4 + Lead) word clocks after
-// mode2_i (310 at CAL_SETTLE = 8). The taps must stand still from mode2_i's rise to
+// runs. PREP takes 4 + 6 x 18 word clocks (a restart's three waits and a load, the engine's
+// six jobs), so switched_o rises 4 + 6 x 18 + 3 x (CAL_SETTLE + 4 + Lead) word clocks after
+// mode2_i (364 at CAL_SETTLE = 8).
 // switched_o (rafter_seq's SWITCH keeps the LMS off): the placed codes are of the taps at the
 // rise.
 // force2_i with mode2_i: SECOND at once from any state (views the targets, five word clocks
@@ -33,21 +33,21 @@
 // and no gap guarantee (CTRL.force2, the replay bench with frozen, written taps).
 //
 // The second mode. The phase p (phase_o) advances every flash2.PHASE_WORDS = 64 word clocks,
-// from 0 at the entry into SECOND. At each phase's start the engine restarts with the error
-// slicers (the job E below) for the new phase: upd_ok_o is low from the phase's start until
-// the four error slicers' trims of this phase are placed and have stood CAL_SETTLE + 4 word
-// clocks (sc_q counts down from CAL_SETTLE + 4 at the phase's start and at every change of an
-// error slicer's trim; eok_q: this phase's E job done). At CAL_SETTLE = 8 the updates run
-// from word 3 + 18 + 12 = 33 of the phase's 64 (0 its first) when the error slicers' codes
-// change at the phase, from word 21 when they do not (tb/place_bench.py's place_s8). The
-// engine then places S0..S3 again (jobs S_a, S_b), and every 3 x 18 word clocks all of them:
-// the placement follows the taps all the time.
-// Still: when the inputs (taps and live_i) have not changed for 256 word clocks (four phases)
-// and upd_ok_o is high, the block stops its clock (rafter_icg): the phase and every trim hold
-// until an input changes (TRAINED without CTRL.bg_lms, or frozen taps). The 256 words make sure
-// that an LMS that runs has met every phase before the phase stops. zero_i is taken as constant
-// while mode2_i is high (it is the offset calibration's result, which changes only in the
-// first mode's CAL): it is not watched.
+// from 0 at the entry into SECOND. The error slicers' trims of phase p + 1 are placed during
+// phase p (E_lo and E_hi of both banks, done 3 + 2 x 18 = 39 word clocks into it, from the
+// taps then) and take over at p + 1's first word clock (ecur_q <= enext_q); the other
+// comparators follow the taps one S job a phase per bank (each S0..S3 placed again every four
+// phases). upd_ok_o is high from CAL_SETTLE + 4 word clocks after a phase's start (sc_q)
+// to its end when the error slicers' trims in use were placed (eok_q: in PREP for phase 0, in
+// the phase before for the others): at CAL_SETTLE = 8 from word 12 of the phase's 64 (0 its
+// first; tb/place_bench.py's place_s8). After force2_i from the first mode phase 0 has no
+// updates (its error slicers' trims are zero_i).
+// Still: when the inputs (taps and live_i) have not changed for 320 word clocks (five phases:
+// every S job and each phase's E jobs loaded after the last change) and upd_ok_o is high, the
+// block stops its clock (rafter_icg): the phase and every trim hold until an input changes
+// (TRAINED without CTRL.bg_lms, or frozen taps). zero_i is taken as constant while mode2_i is
+// high (it is the offset calibration's result, which changes only in the first mode's CAL):
+// it is not watched.
 //
 // Placement arithmetic (flash2.place, reworked to integers that fit short adders; tb/
 // place_bench.py holds each placed code to flash2.place, and the rework is exact for every
@@ -67,9 +67,9 @@
 // n is clamped to -8192 .. 8191 (beyond every table value, so every comparison keeps its
 // result); a product beyond 24 bits is clamped the same way.
 //
-// The engine: four units, one for each bank's lower comparators (1, 2, 3) and upper ones
-// (7, 6, 5), in lockstep (jst_q, job_q), each job 18 word clocks:
-//   0      load: X of the job from the target pipeline (one for all four units), U[z] - U[L]
+// The engine: two units, one for each bank, in lockstep (jst_q, job_q), each job 18 word
+// clocks:
+//   0      load: X of the job (one for both units), U[z] - U[L]
 //          and 6 U[z] or 2 U[z] of the unit's comparator from z_q and l_q (zero_i and live_i
 //          of the job's comparator, taken at the clock before: the previous job's last or a
 //          restart's last wait);
@@ -80,27 +80,32 @@
 //          candidate code (a 15-bit comparison with a flop, thr_q, which the clock before
 //          read from the table at both of this step's candidates); the last clock writes the
 //          trim.
-// Jobs E (comparators 1, 7: m = 3), S_a (2, 6: m = 2), S_b (3, 5: m = 1), in turn; a restart
-// (the mode's entry, each phase's start) waits three word clocks (jst_q 18 .. 20) so that its
-// first load takes targets of the taps as they stand at the entry (the target pipeline's
-// three stages from the clocked taps) and the new phase's L_p at a phase's start, and drops
-// the job under way unwritten.
+// Jobs, each unit's (both in lockstep): 0 E_lo (comparator 1: m = 3), 1 E_hi (7), 2 S_a lo
+// (2: m = 2), 3 S_a hi (6), 4 S_b lo (3: m = 1), 5 S_b hi (5). Before the second mode (PREP,
+// SW) the six in turn, E of phase 0 written to the trims in use (ecur_q). In the second mode
+// each phase restarts the engine with E_lo and E_hi of the next phase (L_(p+1), written to
+// enext_q), then the S jobs in turn (sp_q: one S job completes a phase, the next is dropped
+// by the restart). A restart (the mode's entry, SECOND's entry, each phase's start) waits
+// three word clocks (jst_q 18 .. 20) so that its first load takes targets of the taps as they
+// stand (the target pipeline's stages from the clocked taps), and drops the job under way
+// unwritten.
 // The target pipeline (tp*_q, one addition a stage), from the taps as last clocked (slvl_q,
 // sh1_q, sh2_q, the still check's copies: one load on the taps' nets, whose path into
 // rafter_dfe's thr_q is the first mode's critical one): TP1 t0 = h1 + h2, t1 = h1 - h2, A;
 // TP2 |t0|, |t1|, L_p = A +- t (the phase's signs); TP3 a + b = max(|t0|, |t1|), |a - b| =
 // min, L_p; TP4 the views, saturated to +-32767 (32 codes less an LSB; flash2's targets are
-// not bounded, the views' port is 16 bits) and negated for the lower comparators. A target
-// then lags the taps by five word clocks, a placed code by 3 + 18 + 18 x job at most after
-// a restart.
+// not bounded, the views' port is 16 bits) and negated for the lower comparators. A view
+// then lags the taps by five word clocks. An E job's X = L_q - 3 codes is made at its load
+// from TP1 (A + t0 or t1 with the phase's sign, one 18-bit sum: three word clocks after the
+// taps), an S job's from TP3 (four).
 // The views ascend with k (what rafter_dfe's rule needs) in the first mode, in every switch
 // step (the switch is taken only when a + b < 2 codes and A > 2 (a + b): flash2's
 // switch_allowed) and in the second mode while L_p >= a + b and L_p <= 4 codes.
 //
 // Timing: the longest carry chain of a clock is 18 bits (TP2's L_p = A +- t, one addition of
-// a 16-bit and a 17-bit operand, shorter than rafter_dfe's threshold path that the flow met);
-// the engine's are 14 (Booth), 13, 15 (G) and 15 (search); the views' negation is an
-// increment. Clock gating: every flop here is on one gated clock (rafter_icg), which runs
+// a 16-bit and a 17-bit operand, and an E job's X at its load, a sum of three with the sign's
+// carry: like rafter_dfe's threshold path that the flow met); the engine's are 14 (Booth), 13,
+// 15 (G) and 15 (search); the views' negation is an increment. Clock gating: every flop here is on one gated clock (rafter_icg), which runs
 // while mode2_i is high and the block is not still, and for one edge after mode2_i falls.
 // U_TABLE and the four tables from it are constants below, generated by
 // `tb/place_bench.py tables` from model/flash2.py's U_TABLE (tests/test_flash2.py holds this
@@ -319,7 +324,7 @@ module rafter_place (
 
   typedef enum logic [1:0] {StFirst = 2'd0, StPrep = 2'd1, StSw = 2'd2, StSec = 2'd3} st_e;
   localparam logic [5:0] PhaseLast = 6'd63;           // flash2.PHASE_WORDS - 1
-  localparam logic [8:0] StillWords = 9'd256;         // four phases
+  localparam logic [8:0] StillWords = 9'd320;         // five phases
   localparam logic [8:0] Lead = 9'd72;                // a switch step's trims after its views
   localparam logic [4:0] JobLast = 5'd17;             // an 18-clock job
   localparam logic [4:0] JobWait = 5'd18;             // a restart's three waits, 18 .. 20
@@ -331,13 +336,17 @@ module rafter_place (
   logic [5:0]  pw_q;                 // word clocks in the phase
   logic [1:0]  ph_q;                 // the phase
   logic [8:0]  sc_q;                 // error slicers' settle count-down
-  logic        eok_q;                // this phase's error slicers placed
+  logic        eok_q;                // the error slicers' codes in use are placed
+  logic        nok_q;                // the next phase's are placed
+  logic [1:0]  sp_q;                 // the second mode's S job in turn (job 2 + sp_q)
   logic [8:0]  unch_q;               // word clocks with the inputs unchanged (to 256)
   logic        still_q;
   logic        mode2_q;
   logic [4:0]  jst_q;                // the job's clock, 18 .. 20 a restart's waits
-  logic [1:0]  job_q;                // 0 E, 1 S_a, 2 S_b
-  logic [13:0][4:0] pl_q;            // placed trims (indices of comparator 4 unused)
+  logic [2:0]  job_q;                // 0 E_lo, 1 E_hi, 2 S_a lo, 3 S_a hi, 4 S_b lo, 5 S_b hi
+  logic [13:0][4:0] pl_q;            // placed trims of S0 .. S3 (the other indices unused)
+  logic [1:0][1:0][4:0] ecur_q;      // [bank][hi]: the error slicers' trims in use
+  logic [1:0][1:0][4:0] enext_q;     // [bank][hi]: the next phase's
   // inputs as last clocked, for the still check
   logic [15:0] slvl_q, sh1_q, sh2_q;
   logic [13:0][4:0] slive_q;
@@ -397,33 +406,45 @@ module rafter_place (
   end
 
   // ---- control
-  logic restart, boundary, entry_first, to_sec, done_write;
-  logic job_done, e_done, e_changed;
-  logic [3:0][4:0] code;             // each unit's code at its job's last clock
-  logic [3:0][3:0] uidx;             // each unit's trim index for the job
+  // comparator k - 1 of job j
+  function automatic logic [2:0] kof(input logic [2:0] j);
+    unique case (j)
+      3'd0:    kof = 3'd0;
+      3'd1:    kof = 3'd6;
+      3'd2:    kof = 3'd1;
+      3'd3:    kof = 3'd5;
+      3'd4:    kof = 3'd2;
+      default: kof = 3'd4;
+    endcase
+  endfunction
+
+  logic restart, boundary, entry_first, to_sec, done_write, sec;
+  logic job_done;
+  logic [1:0][4:0] code;             // each unit's code at its job's last clock
+  logic [2:0] jobn;                  // the next job
+  logic [1:0] qjob;                  // an error slicer job's phase
   logic [8:0] settle4;
   assign settle4 = {1'b0, settle_i} + 9'd4;
 
+  assign sec = (st_q == StSec);
   assign entry_first = mode2_i && (st_q == StFirst);
   assign to_sec   = mode2_i && (
-                      (force2_i && st_q != StSec)
+                      (force2_i && !sec)
                    || (st_q == StSw && stp_q == 2'd2 && cnt_q == settle4 + Lead - 9'd1));
-  assign boundary = mode2_i && (st_q == StSec) && (pw_q == PhaseLast);
+  assign boundary = mode2_i && sec && (pw_q == PhaseLast);
   assign restart  = entry_first || to_sec || boundary;
   assign job_done = (jst_q == JobLast);
   assign done_write = job_done && !restart && mode2_i && (st_q != StFirst);
-  assign e_done   = done_write && (job_q == 2'd0);
-
+  assign qjob = sec ? ph_q + 2'd1 : 2'd0;
   always_comb begin
-    e_changed = 1'b0;
-    for (int u = 0; u < 4; u++) begin
-      if (e_done && code[u] != pl_q[uidx[u]]) e_changed = 1'b1;
-    end
+    if (!sec)                 jobn = (job_q == 3'd5) ? 3'd0 : job_q + 3'd1;
+    else if (job_q == 3'd0)   jobn = 3'd1;
+    else if (job_q == 3'd1)   jobn = 3'd2 + {1'b0, sp_q};
+    else                      jobn = 3'd2 + {1'b0, sp_q + 2'd1};
   end
 
-  // the inputs of the still check's count
   logic upd_ok;
-  assign upd_ok = (st_q == StSec) && eok_q && (sc_q == '0);
+  assign upd_ok = sec && eok_q && (sc_q == '0);
 
   always_ff @(posedge clk_g or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -434,12 +455,16 @@ module rafter_place (
       ph_q    <= '0;
       sc_q    <= '0;
       eok_q   <= 1'b0;
+      nok_q   <= 1'b0;
+      sp_q    <= '0;
       unch_q  <= '0;
       still_q <= 1'b0;
       mode2_q <= 1'b0;
       jst_q   <= JobWait;
       job_q   <= '0;
       pl_q    <= {14{5'd16}};
+      ecur_q  <= {4{5'd16}};
+      enext_q <= {4{5'd16}};
       slvl_q  <= '0;
       sh1_q   <= '0;
       sh2_q   <= '0;
@@ -458,13 +483,27 @@ module rafter_place (
         jst_q <= '0;
       end else if (jst_q == JobLast) begin
         jst_q <= '0;
-        job_q <= (job_q == 2'd2) ? 2'd0 : job_q + 2'd1;
+        job_q <= jobn;
       end else begin
         jst_q <= jst_q + 5'd1;
       end
-      if (entry_first) pl_q <= zero_i;
+      if (entry_first) begin
+        pl_q   <= zero_i;
+        ecur_q <= {zero_i[13], zero_i[7], zero_i[6], zero_i[0]};
+        eok_q  <= 1'b0;
+        nok_q  <= 1'b0;
+      end
       if (done_write) begin
-        for (int u = 0; u < 4; u++) pl_q[uidx[u]] <= code[u];
+        for (int u = 0; u < 2; u++) begin
+          if (job_q >= 3'd2)  pl_q[7 * u + int'(kof(job_q))] <= code[u];
+          else if (sec)       enext_q[u][job_q[0]] <= code[u];
+          else                ecur_q[u][job_q[0]] <= code[u];
+        end
+        if (job_q == 3'd1) begin
+          if (sec) nok_q <= 1'b1;
+          else     eok_q <= 1'b1;
+        end
+        if (sec && job_q >= 3'd2) sp_q <= sp_q + 2'd1;
       end
       // the mode
       if (!mode2_i) begin
@@ -475,7 +514,7 @@ module rafter_place (
         pw_q  <= '0;
         ph_q  <= '0;
         sc_q  <= settle4;
-        eok_q <= 1'b0;
+        nok_q <= 1'b0;
         unch_q  <= '0;
         still_q <= 1'b0;
       end else begin
@@ -485,7 +524,7 @@ module rafter_place (
             ph_q <= '0;
           end
           StPrep: begin
-            if (done_write && job_q == 2'd2) begin
+            if (done_write && job_q == 3'd5) begin
               st_q  <= StSw;
               stp_q <= '0;
               cnt_q <= '0;
@@ -501,15 +540,15 @@ module rafter_place (
           end
           StSec: begin
             if (boundary) begin
-              pw_q  <= '0;
-              ph_q  <= ph_q + 2'd1;
-              sc_q  <= settle4;
-              eok_q <= 1'b0;
+              pw_q   <= '0;
+              ph_q   <= ph_q + 2'd1;
+              sc_q   <= settle4;
+              ecur_q <= enext_q;
+              eok_q  <= nok_q;
+              nok_q  <= 1'b0;
             end else begin
               pw_q <= pw_q + 6'd1;
-              if (e_done) eok_q <= 1'b1;
-              if (e_changed)          sc_q <= settle4;
-              else if (sc_q != '0)    sc_q <= sc_q - 9'd1;
+              if (sc_q != '0) sc_q <= sc_q - 9'd1;
             end
             if (changed)                 unch_q <= '0;
             else if (unch_q != StillWords) unch_q <= unch_q + 9'd1;
@@ -522,13 +561,18 @@ module rafter_place (
   end
 
   // ---- the engine: the job's X (one for the four units)
+  // E of phase q: L_q - 3 codes = A + (h1 d1' + h2 d2') - 3 codes from TP1 (the sign of the
+  // phase's t folded in as a carry), S_a (a + b) - 2 codes, S_b |a - b| - 1 code from TP3
   logic signed [17:0] xjob;
+  logic               xneg;
+  logic signed [16:0] xt;
+  assign xneg = !qjob[1];
+  assign xt   = (qjob[1] == qjob[0]) ? tp1_t0_q : tp1_t1_q;
   always_comb begin
-    unique case (job_q)
-      2'd0:    xjob = tp3_lp_q - 18'sd3072;            // L_p - 3 codes
-      2'd1:    xjob = 18'(tp3_s_q) - 18'sd2048;        // (a + b) - 2 codes
-      default: xjob = 18'(tp3_d_q) - 18'sd1024;        // |a - b| - 1 code
-    endcase
+    if (job_q < 3'd2)   xjob = 18'(tp1_l_q) + (xneg ? ~18'(xt) : 18'(xt)) + 18'(xneg)
+                             - 18'sd3072;
+    else if (job_q < 3'd4) xjob = 18'(tp3_s_q) - 18'sd2048;
+    else                xjob = 18'(tp3_d_q) - 18'sd1024;
   end
 
   logic [17:0] ms_q;                 // X, consumed two bits a clock
@@ -551,19 +595,13 @@ module rafter_place (
   logic [4:0] sbit;                  // the search's bit: 16 at clock 13 .. 1 at clock 17
   assign sbit = 5'd1 << (5'd17 - jst_q);
 
-  for (genvar u = 0; u < 4; u++) begin : g_unit
-    localparam int unsigned Bank = u / 2;
-    localparam bit          Hi   = (u % 2) == 1;   // comparators 7, 6, 5
-    logic [3:0] idx;
-    // trim index of the job's comparator: 7 x bank + k - 1, k = 1 + job (lower) or 7 - job
-    assign idx = 4'(7 * Bank) + (Hi ? 4'd6 - 4'(job_q) : 4'(job_q));
-    assign uidx[u] = idx;
-    // the next job's index, whose trims zl_q takes at the job's last clock (or a restart's
-    // second wait) so that the load's table lookups start from flops
-    logic [1:0] jobn;
+  for (genvar u = 0; u < 2; u++) begin : g_unit
+    // the next job's index, whose trims z_q, l_q take at the job's last clock (or a
+    // restart's last wait) so that the load's table lookups start from flops
+    logic [2:0] jn;
     logic [3:0] nidx;
-    assign jobn = (jst_q == JobLast) ? ((job_q == 2'd2) ? 2'd0 : job_q + 2'd1) : job_q;
-    assign nidx = 4'(7 * Bank) + (Hi ? 4'd6 - 4'(jobn) : 4'(jobn));
+    assign jn   = (jst_q == JobLast) ? jobn : job_q;
+    assign nidx = 4'(7 * u) + {1'b0, kof(jn)};
 
     logic signed [11:0] md_q;        // U[z] - U[L]
     logic signed [12:0] w_q;         // 6 U[z] (E) or 2 U[z]
@@ -576,6 +614,7 @@ module rafter_place (
     logic        [4:0]  z_q, l_q;    // the job's zero_i and live_i
     logic               je_q, ja_q;  // the job is E, S_a (the unit's own copies of job_q's
                                      // decode: job_q's loads are many)
+    logic               hi_q;        // the job's comparator is above the spare
 
     // Booth step
     logic signed [12:0] mag;
@@ -588,8 +627,8 @@ module rafter_place (
     logic signed [8:0]  q15;
     assign q15 = {acc_q[5:0], lo_q[17:15]};
     always_comb begin
-      if (je_q)      add = 10'(q15) + (Hi ? (10'd2 + 10'(lo_q[14:1] != '0)) : 10'd0);
-      else if (ja_q) add = 10'(Hi);
+      if (je_q)      add = 10'(q15) + (hi_q ? (10'd2 + 10'(lo_q[14:1] != '0)) : 10'd0);
+      else if (ja_q) add = 10'(hi_q);
       else           add = '0;
     end
     logic [12:0] zlo;
@@ -630,8 +669,9 @@ module rafter_place (
       if (jst_q == JobLast || jst_q == JobWait + 5'd2) begin
         z_q  <= zero_i[nidx];
         l_q  <= live_i[nidx];
-        je_q <= (jobn == 2'd0);
-        ja_q <= (jobn == 2'd1);
+        je_q <= (jn < 3'd2);
+        ja_q <= (jn == 3'd2) || (jn == 3'd3);
+        hi_q <= jn[0];
       end
       unique case (jst_q)
         5'd0: begin
@@ -666,7 +706,7 @@ module rafter_place (
         default: ;
       endcase
     end
-  end
+  end : g_unit
 
   // ---- outputs
   // the switch step of comparator k: (3, 5) 0, (2, 6) 1, (1, 7) 2
@@ -684,7 +724,9 @@ module rafter_place (
         logic moved;
         moved = (k != 4) && !first
              && (st_q == StSec || step_of(k) < stp_q || (step_of(k) == stp_q && cnt_q >= Lead));
-        trim_o[7 * b + k - 1] = moved ? pl_q[7 * b + k - 1] : zero_i[7 * b + k - 1];
+        if (!moved)                trim_o[7 * b + k - 1] = zero_i[7 * b + k - 1];
+        else if (k == 1 || k == 7) trim_o[7 * b + k - 1] = ecur_q[b][k / 7];
+        else                       trim_o[7 * b + k - 1] = pl_q[7 * b + k - 1];
       end
     end
     for (int k = 1; k <= 7; k++) begin

@@ -16,12 +16,13 @@ reference in Python that takes its values from model/flash2.py.
 The references (each a clock-by-clock model of its module's registers; the values from flash2):
   rafter_place: its state machine, target pipeline and job schedule as the module's header
     says; each placed code is flash2.place(k, z, L, V) of the job's inputs at its load (V the
-    target of the taps five word clocks before, which the reference also holds to
+    target of the taps as the pipeline holds them at the load: three word clocks before for
+    an error slicer, four for S0..S3, which the reference also holds to
     flash2.targets), each view flash2.second_mode_views (saturated to +-32767) in the second
     mode and the first mode's otherwise.
-  rafter_dfe: its midpoints and K; K is also held to flash2.dfe_table whenever the views it
-    came from stood for nine word clocks and ascend within +-4 codes, and to the floor rule
-    clamp(floor(4.5 + t), 0, 8) whenever they are the first mode's; every decision is
+  rafter_dfe: its scan and K table; K is also held to flash2.dfe_table whenever the views and
+    the taps stood for 72 word clocks (DfeRef.STAND) and ascend within +-4 codes, and to the
+    floor rule clamp(floor(4.5 + t), 0, 8) whenever they are the first mode's; every decision is
     flash2.decide on the word with the K of its clock.
   rafter_lms: the first rule bit for bit as tb/logic_bench.py's LmsRef (which the first-rule
     scenarios also run, on the same inputs), the second rule with S = flash2.lms2_sum of the
@@ -191,6 +192,8 @@ def sat16(x):
     return max(-32767, min(32767, x))
 
 
+PREP_LEN = 4 + 6 * 18      # rafter_place: the switch's PREP (a restart's waits, six jobs)
+STILL_WORDS = 320         # rafter_place: inputs unchanged this long (and upd_ok): still
 LEAD = 72                 # rafter_place: a switch step's trims move LEAD word clocks after its
                           # views leave the choice (rafter_dfe's scan: two refreshes)
 
@@ -212,23 +215,27 @@ class PlaceRef:
         self.tp3 = (0, 0, 0)
         self.tp3_src = None
         self.tp4 = [0] * 7
-        self.loads = [None] * 4
-        self.zl = [None] * 4          # z_q, l_q of each unit
+        self.loads = [None, None]     # each unit's load: (job, z, L, V)
+        self.zl = [None, None]        # their z_q, l_q
         self.reset()
 
     def reset(self):
         self.st, self.stp, self.cnt, self.pw, self.ph = self.FIRST, 0, 0, 0, 0
-        self.sc, self.eok, self.unch, self.still, self.mode2_q = 0, 0, 0, 0, 0
+        self.sc, self.eok, self.nok, self.sp = 0, 0, 0, 0
+        self.unch, self.still, self.mode2_q = 0, 0, 0
         self.jst, self.job = 18, 0
         self.pl = [16] * 14
+        self.ecur = [[16, 16], [16, 16]]     # [bank][hi]
+        self.enext = [[16, 16], [16, 16]]
         self.slvl = self.sh1 = self.sh2 = 0
         self.slive = [0] * 14
 
     @staticmethod
     def comp(u, job):
-        bank, hi = u // 2, u % 2
-        k = (7 - job) if hi else (1 + job)
-        return k, 7 * bank + k - 1
+        """(k, trim index) of unit u's (its bank's) job 0..5: E_lo, E_hi, S_a lo, hi, S_b lo,
+        hi."""
+        k = (1, 7, 2, 6, 3, 5)[job]
+        return k, 7 * u + k - 1
 
     def outputs(self, c):
         mode2 = c["mode2"]
@@ -240,7 +247,12 @@ class PlaceRef:
                 moved = k != 4 and not first and (
                     self.st == self.SEC or step_of(k) < self.stp
                     or (step_of(k) == self.stp and self.cnt >= LEAD))
-                trim[i] = self.pl[i] if moved else c["zero"][i]
+                if not moved:
+                    trim[i] = c["zero"][i]
+                elif k in (1, 7):
+                    trim[i] = self.ecur[b][int(k == 7)]
+                else:
+                    trim[i] = self.pl[i]
         for k in range(1, 8):
             if k == 4 or first or (self.st == self.SW and step_of(k) > self.stp):
                 view[k - 1], ok[k - 1] = (k - 4) * CODE, 1
@@ -291,45 +303,61 @@ class PlaceRef:
         if not en:
             return
         settle4 = c["settle"] + 4
+        sec = self.st == self.SEC
         entry_first = mode2 and self.st == self.FIRST
-        to_sec = mode2 and ((force2 and self.st != self.SEC)
+        to_sec = mode2 and ((force2 and not sec)
                             or (self.st == self.SW and self.stp == 2
                                 and self.cnt == settle4 + LEAD - 1))
-        boundary = mode2 and self.st == self.SEC and self.pw == 63
+        boundary = mode2 and sec and self.pw == 63
         restart = entry_first or to_sec or boundary
         job_done = self.jst == 17
         done_write = job_done and not restart and mode2 and self.st != self.FIRST
-        e_done = done_write and self.job == 0
-        codes = [None] * 4
+        job = self.job
+        if not sec:
+            jobn_ = 0 if job == 5 else job + 1
+        elif job == 0:
+            jobn_ = 1
+        elif job == 1:
+            jobn_ = 2 + self.sp
+        else:
+            jobn_ = 2 + ((self.sp + 1) & 3)
+        qjob = (self.ph + 1) & 3 if sec else 0
+        codes = [None, None]
         if job_done:
-            for u in range(4):
-                k, idx = self.comp(u, self.job)
+            for u in range(2):
                 ld = self.loads[u]
-                if ld is None or ld[0] != self.job:
-                    codes[u] = None
-                else:
+                if ld is not None and ld[0] == job:
                     _, z, live, v = ld
-                    codes[u] = flash2.place(k, z, live, v)
-        e_changed = e_done and any(codes[u] is not None and codes[u] != self.pl[self.comp(u, 0)[1]]
-                                   for u in range(4))
-        upd_ok = self.st == self.SEC and self.eok and self.sc == 0
-        # the loads of this clock (jst 0): X from tp3, z and L from z_q, l_q, which take the
-        # next job's trims at a job's last clock and a restart's last wait
+                    codes[u] = flash2.place(self.comp(u, job)[0], z, live, v)
+        upd_ok = sec and self.eok and self.sc == 0
+        # the loads of this clock (jst 0): X of an error slicer from TP1 (the L of the job's
+        # phase: the next one in the second mode, 0 before), of S_a and S_b from TP3; z and L
+        # from z_q, l_q, which take the next job's trims at a job's last clock and a
+        # restart's last wait
         if self.jst == 0:
-            s, d, lp3 = self.tp3
-            for u in range(4):
-                k, idx = self.comp(u, self.job)
-                mag = lp3 if self.job == 0 else s if self.job == 1 else d
+            if job < 2:
+                t0, t1, lv = self.tp1
+                tph = t0 if qjob == 3 else t1 if qjob == 2 else -t1 if qjob == 1 else -t0
+                mag = lv + tph
+                if self.tp1_src is not None:
+                    tg = flash2.targets(*self.tp1_src, qjob)
+                    if mag != tg[7]:
+                        self.checks.append(f"L_{qjob} {mag} != flash2.targets {tg}")
+            else:
+                s_, d_, _ = self.tp3
+                mag = s_ if job < 4 else d_
+            for u in range(2):
+                k = self.comp(u, job)[0]
                 v = mag if k > 4 else -mag
-                self.loads[u] = (self.job, self.zl[u][0], self.zl[u][1], v)
+                self.loads[u] = (job, self.zl[u][0], self.zl[u][1], v) if self.zl[u] else None
         if self.jst in (17, 20):
-            jobn = (0 if self.job == 2 else self.job + 1) if self.jst == 17 else self.job
-            for u in range(4):
-                idx = self.comp(u, jobn)[1]
+            jn = jobn_ if self.jst == 17 else job
+            for u in range(2):
+                idx = self.comp(u, jn)[1]
                 self.zl[u] = (c["zero"][idx], c["live"][idx])
-        old = (self.st, self.stp, self.cnt, self.pw, self.ph, self.sc, self.eok, self.unch,
+        old = (self.st, self.stp, self.cnt, self.pw, self.ph, self.sc, self.unch,
                self.jst, self.job)
-        st, stp, cnt, pw, ph, sc, eok, unch, jst, job = old
+        st, stp, cnt, pw, ph, sc, unch, jst, job = old
         self.mode2_q = mode2
         snap = (self.slvl, self.sh1, self.sh2)
         self.slvl, self.sh1, self.sh2, self.slive = c["lvl"], c["h1"], c["h2"], list(c["live"])
@@ -338,26 +366,40 @@ class PlaceRef:
         elif jst >= 20:
             self.jst = 0
         elif jst == 17:
-            self.jst, self.job = 0, (0 if job == 2 else job + 1)
+            self.jst, self.job = 0, jobn_
         else:
             self.jst = jst + 1
         if entry_first:
-            self.pl = list(c["zero"])
+            z = c["zero"]
+            self.pl = list(z)
+            self.ecur = [[z[0], z[6]], [z[7], z[13]]]
+            self.eok = self.nok = 0
         if done_write:
-            for u in range(4):
+            for u in range(2):
                 if codes[u] is None:
                     self.checks.append("a job completed without a load")
-                    continue
-                self.pl[self.comp(u, job)[1]] = codes[u]
+                elif job >= 2:
+                    self.pl[self.comp(u, job)[1]] = codes[u]
+                elif sec:
+                    self.enext[u][job & 1] = codes[u]
+                else:
+                    self.ecur[u][job & 1] = codes[u]
+            if job == 1:
+                if sec:
+                    self.nok = 1
+                else:
+                    self.eok = 1
+            if sec and job >= 2:
+                self.sp = (self.sp + 1) & 3
         if not mode2:
             self.st, self.still = self.FIRST, 0
         elif to_sec:
-            self.st, self.pw, self.ph, self.sc, self.eok = self.SEC, 0, 0, settle4, 0
+            self.st, self.pw, self.ph, self.sc, self.nok = self.SEC, 0, 0, settle4, 0
             self.unch, self.still = 0, 0
         elif st == self.FIRST:
             self.st, self.ph = self.PREP, 0
         elif st == self.PREP:
-            if done_write and job == 2:
+            if done_write and job == 5:
                 self.st, self.stp, self.cnt = self.SW, 0, 0
         elif st == self.SW:
             if cnt == settle4 + LEAD - 1:
@@ -366,20 +408,18 @@ class PlaceRef:
                 self.cnt = cnt + 1
         elif st == self.SEC:
             if boundary:
-                self.pw, self.ph, self.sc, self.eok = 0, (ph + 1) & 3, settle4, 0
+                self.pw, self.ph, self.sc = 0, (ph + 1) & 3, settle4
+                self.ecur = [list(x) for x in self.enext]
+                self.eok, self.nok = self.nok, 0
             else:
                 self.pw = pw + 1
-                if e_done:
-                    self.eok = 1
-                if e_changed:
-                    self.sc = settle4
-                elif sc != 0:
+                if sc != 0:
                     self.sc = sc - 1
             if changed:
                 self.unch = 0
-            elif unch != 256:
+            elif unch != STILL_WORDS:
                 self.unch = unch + 1
-            self.still = int((not changed) and unch == 256 and upd_ok)
+            self.still = int((not changed) and unch == STILL_WORDS and upd_ok)
         self._tp(snap, ph)
 
 
@@ -652,7 +692,7 @@ def scen_place(rng, settle, n_phases=12):
     lvl, h1, h2 = taps_allowed(rng)
     for _ in range(5):
         cyc.append(dict(c, lvl=lvl, h1=h1, h2=h2))
-    sw_len = 3 * 18 + 3 + 3 * (settle + 4 + LEAD) + 10
+    sw_len = PREP_LEN + 3 * (settle + 4 + LEAD) + 10
     for _ in range(sw_len):                   # the switch on still taps
         cyc.append(dict(c, mode2=1, lvl=lvl, h1=h1, h2=h2))
     for i in range(64 * n_phases):            # the second mode, moving taps
@@ -661,9 +701,9 @@ def scen_place(rng, settle, n_phases=12):
             h1 += rng.randint(-4, 4)
             h2 += rng.randint(-4, 4)
         cyc.append(dict(c, mode2=1, lvl=lvl, h1=h1, h2=h2))
-    for i in range(700):                      # still taps: the still state
+    for i in range(1400):                     # still taps: the still state
         cc = dict(c, mode2=1, lvl=lvl, h1=h1, h2=h2)
-        if i == 500:
+        if i == 1000:
             live = list(c["live"])
             live[rng.randint(0, 13)] = rng.randint(0, 31)
             c = dict(c, live=live)
@@ -690,8 +730,8 @@ def scen_place(rng, settle, n_phases=12):
             cyc.append(dict(c, mode2=0, lvl=lvl, h1=h1, h2=h2))
     # the switch again, cut by force2 in its middle; then by a reset
     lvl, h1, h2 = taps_allowed(rng)
-    for i in range(120):
-        cyc.append(dict(c, mode2=1, force2=int(i >= 90), lvl=lvl, h1=h1, h2=h2))
+    for i in range(PREP_LEN + 120):
+        cyc.append(dict(c, mode2=1, force2=int(i >= PREP_LEN + 90), lvl=lvl, h1=h1, h2=h2))
     for i in range(150):
         cyc.append(dict(c, mode2=1, lvl=lvl + i, h1=h1, h2=h2))
     cyc.append(dict(c, rst=0, mode2=1, lvl=lvl, h1=h1, h2=h2))
