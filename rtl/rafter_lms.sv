@@ -95,15 +95,17 @@
 //   16 x 2^-0 codes a word at most, which the range hold below keeps inside +-32 codes).
 // It has its own data stages beside S0 .. S3 (the same pipeline positions, no reset, their
 // contents used only under en0_q .. en3_q): S0 the 16 codes' two bits (code >= 7, code >= 1)
-// twice delayed as the two samples' codes are; S1a the matched samples' +1 and -1 bits
-// (pm_q), from the decisions of dec_i, the previous word's last two (pd_q) and phase_i;
-// S1b their two counts (a tree of 5-bit sums); S2 S = the difference; S3 S again beside the
-// first rule's last data stage, with the sign of each tap's update (A: +S; h1: d1' S; h2:
-// d2' S, the word's phase registered with it at S1a, as the shift is). S4 then takes each
-// S x 2^(22 - shift) (a shift of a 6-bit value) in place of the first rule's update, through the same range hold, accumulators, carries, writes and cancels. An
-// update from a word needs upd_ok_i at S1a as well as en_i for the word and the two before
-// (the error slicers stood at phase_i's thresholds for its codes: rafter_place). The rule is
-// taken per word (md0_q .. md3_q), so a word's update follows the rule of its own clock.
+// twice delayed as the two samples' codes are (only these 32 bits of a word travel with the
+// second rule, not its codes); S1a S = the count of the matched samples' +1s less that of
+// their -1s (the matches from the decisions of dec_i, the previous word's last two, pd_q,
+// and phase_i; each count a tree of sums of 16 bits, the count tree registered once, as S);
+// S1b and S2 S again; S3 S beside the first rule's last data stage, with the word's phase
+// (registered with it at S1a, as the shift is). S4 then takes each tap's S (A: +S; h1:
+// d1' S; h2: d2' S, a negation of the 6-bit S) x 2^(22 - shift) (a shift of a 6-bit value) in
+// place of the first rule's update, through the same range hold, accumulators, carries,
+// writes and cancels. An update from a word needs upd_ok_i at S1a as well as en_i for the
+// word and the two before (the error slicers stood at phase_i's thresholds for its codes:
+// rafter_place). The rule is taken per word (md0_q .. md3_q), so a word's update follows the rule of its own clock.
 // inc_q is 28 bits for the second rule's 2^26 (16 codes at shift 0); the first rule's
 // updates are sign-extended into it, their values and timing unchanged (LmsRef of
 // tb/logic_bench.py holds them bit for bit; tb/place_bench.py holds both rules, the second
@@ -164,11 +166,8 @@ module rafter_lms (
   // the second rule's data stages (see the header)
   logic [15:0]             eh0_q, el0_q, eh1_q, el1_q;   // S0: code >= 7, code >= 1
   logic [1:0]              pd_q;           // the previous clocked word's dec_i[15:14]
-  logic [1:0][15:0]        pm_q;           // S1a: [0] the +1 samples, [1] the -1 samples
-  logic [4:0]              np1_q, nm1_q;   // S1b: their counts
-  logic signed [5:0]       sq2_q;          // S2: S
-  logic [2:0][5:0]         sq3_q;          // S3: the update's sign of each tap times S
-  logic [1:0]              ph0_q, ph1_q, ph2_q;          // the word's phase
+  logic signed [5:0]       sqa_q, sqb_q, sq2_q, sq3_q;  // S1a, S1b, S2, S3: S
+  logic [1:0]              ph0_q, ph1_q, ph2_q, ph3_q;  // the word's phase
   logic                    md0_q, md1_q, md2_q, md3_q;   // the word's rule
 
   for (genvar k = 0; k < 3; k++) begin : g_tap
@@ -237,7 +236,13 @@ module rafter_lms (
   // the sign-extended 6-bit value (no negation of the 28-bit one)
   logic [2:0][IW-1:0]  inc2;
   for (genvar k = 0; k < 3; k++) begin : g_inc2
-    assign inc2[k] = IW'(signed'(sq3_q[k])) <<< (5'd22 - 5'(sh3_q));
+    logic signed [5:0] sk;            // A: S; h1: d1' S; h2: d2' S
+    if (k == 0) begin : g_a
+      assign sk = sq3_q;
+    end else begin : g_h
+      assign sk = ph3_q[2 - k] ? sq3_q : -sq3_q;
+    end
+    assign inc2[k] = IW'(sk) <<< (5'd22 - 5'(sh3_q));
   end
   logic [2:0][HiW-1:0] hi_d;
   logic [2:0][LoW-1:0] lo_d;
@@ -284,19 +289,17 @@ module rafter_lms (
     eh1_q    <= eh0_q;
     el1_q    <= el0_q;
     pd_q     <= dec_i[15:14];
-    pm_q     <= pm_d;
+    sqa_q    <= signed'({1'b0, count16(pm_d[0])}) - signed'({1'b0, count16(pm_d[1])});
     ph0_q    <= phase_i;
     md0_q    <= mode2_i;
-    np1_q    <= count16(pm_q[0]);
-    nm1_q    <= count16(pm_q[1]);
+    sqb_q    <= sqa_q;
     ph1_q    <= ph0_q;
     md1_q    <= md0_q;
-    sq2_q    <= signed'({1'b0, np1_q}) - signed'({1'b0, nm1_q});
+    sq2_q    <= sqb_q;
     ph2_q    <= ph1_q;
     md2_q    <= md1_q;
-    sq3_q[0] <= sq2_q;                              // A: S
-    sq3_q[1] <= ph2_q[1] ? sq2_q : -sq2_q;          // h1: d1' S
-    sq3_q[2] <= ph2_q[0] ? sq2_q : -sq2_q;          // h2: d2' S
+    sq3_q    <= sq2_q;
+    ph3_q    <= ph2_q;
     md3_q    <= md2_q;
     // S1a
     a_q[1]  <= -Half7 - EW'(signed'(t6[0]));
