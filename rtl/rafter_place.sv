@@ -25,12 +25,12 @@
 // way to the codes, the 8:16 and the DFE's stage). Then SECOND: switched_o high, the phase
 // runs. PREP takes 4 + 6 x 18 word clocks (a restart's three waits and a load, the engine's
 // six jobs), so switched_o rises 4 + 6 x 18 + 3 x (CAL_SETTLE + 4 + Lead) word clocks after
-// mode2_i (364 at CAL_SETTLE = 8).
+// mode2_i (364 at CAL_SETTLE = 8). The taps must stand still from mode2_i's rise to
 // switched_o (rafter_seq's SWITCH keeps the LMS off): the placed codes are of the taps at the
 // rise.
-// force2_i with mode2_i: SECOND at once from any state (views the targets, five word clocks
-// after the entry: the target pipeline's latency; the trims zero_i until placed), no switch
-// and no gap guarantee (CTRL.force2, the replay bench with frozen, written taps).
+// force2_i with mode2_i: SECOND at once from any state (views the targets, four or five word
+// clocks after the entry: the target pipeline's latency; the trims zero_i until placed), no
+// switch and no gap guarantee (CTRL.force2, the replay bench with frozen, written taps).
 //
 // The second mode. The phase p (phase_o) advances every flash2.PHASE_WORDS = 64 word clocks,
 // from 0 at the entry into SECOND. The error slicers' trims of phase p + 1 are placed during
@@ -77,9 +77,8 @@
 //   10, 11 n: the low 12 bits of P + (P >>> 15) + gamma, then the high 13 with its carry;
 //   12     G = clamp(n) + 6 U[z] (or 2 U[z]): 15 bits;
 //   13..17 the code by binary search, one bit a clock: G against the table's value at the
-//          candidate code (a 15-bit comparison with a flop, thr_q, which the clock before
-//          read from the table at both of this step's candidates); the last clock writes the
-//          trim.
+//          candidate code (a case of constants, then a 15-bit comparison); the last clock
+//          writes the trim.
 // Jobs, each unit's (both in lockstep): 0 E_lo (comparator 1: m = 3), 1 E_hi (7), 2 S_a lo
 // (2: m = 2), 3 S_a hi (6), 4 S_b lo (3: m = 1), 5 S_b hi (5). Before the second mode (PREP,
 // SW) the six in turn, E of phase 0 written to the trims in use (ecur_q). In the second mode
@@ -94,8 +93,9 @@
 // rafter_dfe's thr_q is the first mode's critical one): TP1 t0 = h1 + h2, t1 = h1 - h2, A;
 // TP2 |t0|, |t1|, L_p = A +- t (the phase's signs); TP3 a + b = max(|t0|, |t1|), |a - b| =
 // min, L_p; TP4 the views, saturated to +-32767 (32 codes less an LSB; flash2's targets are
-// not bounded, the views' port is 16 bits) and negated for the lower comparators. A view
-// then lags the taps by five word clocks. An E job's X = L_q - 3 codes is made at its load
+// not bounded, the views' port is 16 bits) and negated for the lower comparators; the upper
+// comparators' views are TP3's, saturated (no flops of their own). A view then lags the taps
+// by four word clocks (upper) or five (lower). An E job's X = L_q - 3 codes is made at its load
 // from TP1 (A + t0 or t1 with the phase's sign, one 18-bit sum: three word clocks after the
 // taps), an S job's from TP3 (four).
 // The views ascend with k (what rafter_dfe's rule needs) in the first mode, in every switch
@@ -350,12 +350,15 @@ module rafter_place (
   logic [1:0][1:0][4:0] enext_q;     // [bank][hi]: the next phase's
   // inputs as last clocked, for the still check
   logic [15:0] slvl_q, sh1_q, sh2_q;
-  logic [13:0][4:0] slive_q;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [13:0][4:0] slive_q;         // (comparator 4's, indices 3 and 10, unused: not watched)
+  /* verilator lint_on UNUSEDSIGNAL */
 
   // ---- the gated clock
   logic changed, clk_g, clk_en;
   assign changed = (lvl_i != slvl_q) || (h1_i != sh1_q) || (h2_i != sh2_q)
-                || (live_i != slive_q);
+                || (live_i[2:0] != slive_q[2:0]) || (live_i[9:4] != slive_q[9:4])
+                || (live_i[13:11] != slive_q[13:11]);
   // running under reset as well (see rafter_lms: a simulator that starts with the reset low
   // sees no falling edge of it)
   assign clk_en = !rst_ni || (mode2_i ? (!still_q || changed) : mode2_q);
@@ -367,7 +370,7 @@ module rafter_place (
   logic        [16:0] tp2_u0_q, tp2_u1_q;
   logic signed [17:0] tp2_lp_q, tp3_lp_q;
   logic        [16:0] tp3_s_q, tp3_d_q;
-  logic [6:0][15:0]   tp4_v_q;       // the second mode's views, [k - 1]; [3] unused (0)
+  logic [2:0][15:0]   tp4_v_q;       // the lower comparators' views, [k - 1]
 
   function automatic logic [15:0] sat16(input logic signed [17:0] x);
     if (x > 18'sd32767)       sat16 = 16'sd32767;
@@ -397,10 +400,6 @@ module rafter_place (
     tp3_s_q  <= (tp2_u0_q >= tp2_u1_q) ? tp2_u0_q : tp2_u1_q;
     tp3_d_q  <= (tp2_u0_q >= tp2_u1_q) ? tp2_u1_q : tp2_u0_q;
     tp3_lp_q <= tp2_lp_q;
-    tp4_v_q[6] <= lp_sat;
-    tp4_v_q[5] <= s_sat;
-    tp4_v_q[4] <= d_sat;
-    tp4_v_q[3] <= '0;
     tp4_v_q[2] <= -d_sat;
     tp4_v_q[1] <= -s_sat;
     tp4_v_q[0] <= -lp_sat;
@@ -611,7 +610,6 @@ module rafter_place (
     logic               cz_q, an_q;  // n's low carry; the addend's sign
     logic               shi_q, slo_q;// the product beyond +-2^23
     logic        [4:0]  c_q;         // the search's code
-    logic signed [12:0] thr_q;       // the table's value at the candidate code c_q | sbit
     logic        [4:0]  z_q, l_q;    // the job's zero_i and live_i
     logic               je_q, ja_q;  // the job is E, S_a (the unit's own copies of job_q's
                                      // decode: job_q's loads are many)
@@ -651,20 +649,18 @@ module rafter_place (
     logic signed [14:0] g;
     assign g = 15'(nsat) + 15'(w_q);
 
-    // the search: G against thr_q, the table's value at the candidate c_q | sbit, while the
-    // table is read at both candidates of the next step (the code with and without this
-    // step's bit, and the next bit), so that a clock holds one comparison after flops
+    // the search: G against the table's value at the candidate c_q | sbit (a case of
+    // constants, then one 15-bit comparison)
     function automatic logic signed [12:0] tab(input logic e, input logic [4:0] c);
       tab = e ? signed'(t3_of(c)) : 13'(signed'(t1_of(c)));
     endfunction
     logic [4:0]         cand;
     logic               lt;
-    logic signed [12:0] thr_hi, thr_lo;
+    logic signed [12:0] thr;
     assign cand   = c_q | sbit;
-    assign lt     = signed'(lo_q[14:0]) < 15'(thr_q);
+    assign thr    = tab(je_q, cand);
+    assign lt     = signed'(lo_q[14:0]) < 15'(thr);
     assign code[u] = lt ? cand : c_q;
-    assign thr_hi = tab(je_q, cand | (sbit >> 1));
-    assign thr_lo = tab(je_q, c_q | (sbit >> 1));
 
     always_ff @(posedge clk_g) begin
       if (jst_q == JobLast || jst_q == JobWait + 5'd2) begin
@@ -698,11 +694,9 @@ module rafter_place (
         5'd12: begin
           lo_q[14:0] <= g;
           c_q   <= '0;
-          thr_q <= tab(je_q, 5'd16);
         end
         5'd13, 5'd14, 5'd15, 5'd16, 5'd17: begin
           c_q   <= code[u];
-          thr_q <= lt ? thr_hi : thr_lo;
         end
         default: ;
       endcase
@@ -738,7 +732,8 @@ module rafter_place (
         view_o[k - 1]    = 16'((k - 4) * 1024);
         view_ok_o[k - 1] = 1'b0;
       end else begin
-        view_o[k - 1]    = tp4_v_q[k - 1];
+        view_o[k - 1]    = (k == 7) ? lp_sat : (k == 6) ? s_sat : (k == 5) ? d_sat
+                         : tp4_v_q[k - 1];
         view_ok_o[k - 1] = 1'b1;
       end
     end

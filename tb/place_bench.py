@@ -259,7 +259,12 @@ class PlaceRef:
             elif self.st == self.SW and step_of(k) == self.stp:
                 view[k - 1], ok[k - 1] = (k - 4) * CODE, 0
             else:
-                view[k - 1], ok[k - 1] = self.tp4[k - 1], 1
+                if k > 4:       # the upper ones straight from TP3, saturated
+                    s3, d3, lp3 = self.tp3
+                    view[k - 1] = sat16((d3, s3, lp3)[k - 5])
+                else:
+                    view[k - 1] = self.tp4[k - 1]
+                ok[k - 1] = 1
         sec = bool(mode2) and self.st == self.SEC
         upd = int(sec and self.eok and self.sc == 0)
         return {"trim": trim, "view": view, "view_ok": ok, "phase": self.ph if sec else 0,
@@ -298,7 +303,8 @@ class PlaceRef:
             return
         changed = (wrap(c["lvl"], 16) != wrap(self.slvl, 16)
                    or wrap(c["h1"], 16) != wrap(self.sh1, 16)
-                   or wrap(c["h2"], 16) != wrap(self.sh2, 16) or list(c["live"]) != self.slive)
+                   or wrap(c["h2"], 16) != wrap(self.sh2, 16)
+                   or any(c["live"][i] != self.slive[i] for i in range(14) if i not in (3, 10)))
         en = (not self.still or changed) if mode2 else self.mode2_q
         if not en:
             return
