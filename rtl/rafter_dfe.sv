@@ -34,16 +34,18 @@
 // mode (ADAPT2's mu is 2^-12 code a word, and nothing else moves them there), so K is made in
 // turn, not in parallel: rows r = 0..3 of eight word clocks each, row r for the hypothesis
 // s = 3, 0, 2, 1 with t(s) in t_q (row 0's h1 + h2 and row 2's h1 - h2 from the taps at the
-// last clock of the row before, one addition; rows 1 and 3 the negation of the row before);
+// last clock of the row before, one 18-bit addition whose sign select is a flop of its own,
+// nsub_q; rows 1 and 3 the negation of the row before);
 // in row r the clock c = 0..7 takes candidate j = c + 1 (c_q one-hot; j = 8 the virtual one
 // at +4 codes): with V_p the view of the last valid candidate below j (vp_q, -4 codes at the
 // row's start, the virtual index 0) and b_p its result (bp_q, 1 at the start: index 0 counts
 // always), a valid j has b_j = b_p when V_j = V_p (it wins every tie with p) and otherwise
 // b_j = (2 t - V_p - V_j >= 0), i.e. t >= H_j (one 17-bit sum, exact); kac_q keeps the
 // highest valid j < 8 with b_j, and the row's last clock writes K[s] = 8 when b_8, else kac_q,
-// into tab_q. t and every view are clamped to +-8 codes first (a view or a t beyond them only
-// ever meets midpoints on its own side of +-4 codes, where this changes no comparison among
-// views within +-4 codes). A refresh of all four rows takes 32 word clocks. The scan's flops
+// into tab_q. Every view is clamped to +-8 codes first (a view beyond them only ever meets
+// midpoints on its own side of +-4 codes, where this changes no comparison among views within
+// +-4 codes); t is not (its clamp after the addition was the path that the flow's synthesis
+// missed by 187 ps, `flow/flow.py syn --cores 2` with this block at 9ed7bb4). A refresh of all four rows takes 32 word clocks. The scan's flops
 // have a gated clock (rafter_icg) that runs while fm_q is low (the views taken at the last
 // clock are not the first mode's): in the first mode it does not run after reset.
 //   fm_q    the views are the first mode's, all valid (registered from view_i, view_ok_i);
@@ -100,11 +102,12 @@ module rafter_dfe (
 
   // ---- the second mode's K: the scan (see the header). Row r = 0..3 takes the hypothesis
   // s = 3, 0, 2, 1 (RowS); within a row the clock c = 0..7 takes the candidate j = c + 1.
-  localparam logic signed [14:0] Lim = 15'sd8192;       // the clamp of t and the views
+  localparam logic signed [14:0] Lim = 15'sd8192;       // the clamp of the views
   localparam logic [7:0] RowS = {2'd1, 2'd2, 2'd0, 2'd3};   // s of row r at [2r + 1 : 2r]
   logic [1:0]              r_q;                // the row
   logic [7:0]              c_q;                // the candidate: bit j - 1 (one-hot)
-  logic signed [14:0]      t_q;                // t(s) of the row, clamped
+  logic signed [17:0]      t_q;                // t(s) of the row
+  logic                    nsub_q;             // the next load from the taps is h1 - h2
   logic signed [14:0]      vp_q;               // the view of the last valid candidate
   logic                    bp_q;               // its b
   logic [2:0]              kac_q;              // the highest valid j < 8 with b so far
@@ -129,23 +132,27 @@ module rafter_dfe (
       okj = okj | (c_q[k] & view_ok_i[k]);
     end
   end
-  // t >= ceil((V_p + V_j) / 2), i.e. 2 t - V_p - V_j >= 0 (17 bits, exact)
+  // t >= ceil((V_p + V_j) / 2), i.e. 2 t - V_p - V_j >= 0, exact: with |V_p + V_j| <= 2^14,
+  // a t of 2^14 or more in size decides by its sign alone, and a smaller one in a 17-bit sum
+  // of its low 15 bits
   /* verilator lint_off UNUSEDSIGNAL */
   logic signed [16:0] q;
   /* verilator lint_on UNUSEDSIGNAL */
-  assign q   = {t_q[14], t_q, 1'b0} - 17'(vp_q) - 17'(vj);
-  assign gej = !q[16];
+  logic               tbig;
+  assign q    = {t_q[14], t_q[14:0], 1'b0} - 17'(vp_q) - 17'(vj);
+  assign tbig = (t_q[17:14] != 4'b0000) && (t_q[17:14] != 4'b1111);
+  assign gej  = tbig ? !t_q[17] : !q[16];
   assign eqj = (vp_q == vj);
   assign bj  = eqj ? bp_q : gej;
 
   // the next row's t: rows 0 and 2 from the taps (h1 + h2, h1 - h2), rows 1 and 3 the
   // negation of the row before (-(h1 + h2), h2 - h1)
   logic signed [17:0] tsum;
-  logic signed [14:0] tnext;
+  logic signed [17:0] tnext;
   always_comb begin
-    tsum = 18'(signed'(h1_i)) + (r_q == 2'd1 ? ~18'(signed'(h2_i)) : 18'(signed'(h2_i)))
-         + 18'(r_q == 2'd1);
-    tnext = r_q[0] ? clamp15(tsum) : -t_q;
+    tsum = 18'(signed'(h1_i)) + (nsub_q ? ~18'(signed'(h2_i)) : 18'(signed'(h2_i)))
+         + 18'(nsub_q);
+    tnext = r_q[0] ? tsum : -t_q;
   end
   // (row r = 3 loads row 0's t = h1 + h2 and row 1 row 2's t = h1 - h2: r_q[0] set; rows 0
   // and 2 load the negation)
@@ -164,12 +171,14 @@ module rafter_dfe (
       r_q   <= '0;
       c_q   <= 8'd1;
       t_q   <= '0;
+      nsub_q <= 1'b0;
       vp_q  <= -15'sd4096;
       bp_q  <= 1'b1;
       kac_q <= '0;
       tab_q <= '0;
     end else begin
       c_q <= {c_q[6:0], c_q[7]};
+      nsub_q <= (r_q == 2'd1);
       if (row_end) begin
         tab_q[RowS[2 * r_q +: 2]] <= bj ? 4'd8 : {1'b0, kac_q};
         r_q   <= r_q + 2'd1;

@@ -499,7 +499,7 @@ class DfeRef:
         if j == 8:
             self.tab[ROW_S[self.r]] = 8 if b else self.kac
             if self.r & 1:
-                self.t = clamp8(h1 + (h2 if self.r == 3 else -h2))
+                self.t = h1 + (h2 if self.r == 3 else -h2)
             else:
                 self.t = -self.t
             self.r = (self.r + 1) & 3
