@@ -28,9 +28,9 @@
 // mode2_i (364 at CAL_SETTLE = 8). The taps must stand still from mode2_i's rise to
 // switched_o (rafter_seq's SWITCH keeps the LMS off): the placed codes are of the taps at the
 // rise.
-// force2_i with mode2_i: SECOND at once from any state (views the targets, four or five word
-// clocks after the entry: the target pipeline's latency; the trims zero_i until placed), no
-// switch and no gap guarantee (CTRL.force2, the replay bench with frozen, written taps).
+// force2_i with mode2_i: SECOND at once from any state (views the targets, five word clocks
+// after the entry: the target pipeline's latency; the trims zero_i until placed), no switch
+// and no gap guarantee (CTRL.force2, the replay bench with frozen, written taps).
 //
 // The second mode. The phase p (phase_o) advances every flash2.PHASE_WORDS = 64 word clocks,
 // from 0 at the entry into SECOND. The error slicers' trims of phase p + 1 are placed during
@@ -93,9 +93,10 @@
 // rafter_dfe's thr_q is the first mode's critical one): TP1 t0 = h1 + h2, t1 = h1 - h2, A;
 // TP2 |t0|, |t1|, L_p = A +- t (the phase's signs); TP3 a + b = max(|t0|, |t1|), |a - b| =
 // min, L_p; TP4 the views, saturated to +-32767 (32 codes less an LSB; flash2's targets are
-// not bounded, the views' port is 16 bits) and negated for the lower comparators; the upper
-// comparators' views are TP3's, saturated (no flops of their own). A view then lags the taps
-// by four word clocks (upper) or five (lower). An E job's X = L_q - 3 codes is made at its load
+// not bounded, the views' port is 16 bits) and negated for the lower comparators, in flops:
+// the upper ones straight from TP3 put the saturation in front of rafter_dfe's scan, which
+// the flow's synthesis then missed by 82 ps (`flow/flow.py syn --cores 2` with this block at
+// 9ed7bb4 and rafter_dfe at e9e34d5). A view then lags the taps by five word clocks. An E job's X = L_q - 3 codes is made at its load
 // from TP1 (A + t0 or t1 with the phase's sign, one 18-bit sum: three word clocks after the
 // taps), an S job's from TP3 (four).
 // The views ascend with k (what rafter_dfe's rule needs) in the first mode, in every switch
@@ -370,7 +371,7 @@ module rafter_place (
   logic        [16:0] tp2_u0_q, tp2_u1_q;
   logic signed [17:0] tp2_lp_q, tp3_lp_q;
   logic        [16:0] tp3_s_q, tp3_d_q;
-  logic [2:0][15:0]   tp4_v_q;       // the lower comparators' views, [k - 1]
+  logic [6:0][15:0]   tp4_v_q;       // the second mode's views, [k - 1]; [3] unused (0)
 
   function automatic logic [15:0] sat16(input logic signed [17:0] x);
     if (x > 18'sd32767)       sat16 = 16'sd32767;
@@ -400,6 +401,10 @@ module rafter_place (
     tp3_s_q  <= (tp2_u0_q >= tp2_u1_q) ? tp2_u0_q : tp2_u1_q;
     tp3_d_q  <= (tp2_u0_q >= tp2_u1_q) ? tp2_u1_q : tp2_u0_q;
     tp3_lp_q <= tp2_lp_q;
+    tp4_v_q[6] <= lp_sat;
+    tp4_v_q[5] <= s_sat;
+    tp4_v_q[4] <= d_sat;
+    tp4_v_q[3] <= '0;
     tp4_v_q[2] <= -d_sat;
     tp4_v_q[1] <= -s_sat;
     tp4_v_q[0] <= -lp_sat;
@@ -732,8 +737,7 @@ module rafter_place (
         view_o[k - 1]    = 16'((k - 4) * 1024);
         view_ok_o[k - 1] = 1'b0;
       end else begin
-        view_o[k - 1]    = (k == 7) ? lp_sat : (k == 6) ? s_sat : (k == 5) ? d_sat
-                         : tp4_v_q[k - 1];
+        view_o[k - 1]    = tp4_v_q[k - 1];
         view_ok_o[k - 1] = 1'b1;
       end
     end

@@ -259,12 +259,7 @@ class PlaceRef:
             elif self.st == self.SW and step_of(k) == self.stp:
                 view[k - 1], ok[k - 1] = (k - 4) * CODE, 0
             else:
-                if k > 4:       # the upper ones straight from TP3, saturated
-                    s3, d3, lp3 = self.tp3
-                    view[k - 1] = sat16((d3, s3, lp3)[k - 5])
-                else:
-                    view[k - 1] = self.tp4[k - 1]
-                ok[k - 1] = 1
+                view[k - 1], ok[k - 1] = self.tp4[k - 1], 1
         sec = bool(mode2) and self.st == self.SEC
         upd = int(sec and self.eok and self.sc == 0)
         return {"trim": trim, "view": view, "view_ok": ok, "phase": self.ph if sec else 0,
