@@ -96,16 +96,19 @@
 // It has its own data stages beside S0 .. S3 (the same pipeline positions, no reset, their
 // contents used only under en0_q .. en3_q): S0 the 16 codes' two bits (code >= 7, code >= 1)
 // twice delayed as the two samples' codes are (only these 32 bits of a word travel with the
-// second rule, not its codes); S1a S = the count of the matched samples' +1s less that of
-// their -1s (the matches from the decisions of dec_i, the previous word's last two, pd_q,
-// and phase_i; each count a tree of sums of 16 bits, the count tree registered once, as S);
-// S1b and S2 S again; S3 S beside the first rule's last data stage, with the word's phase
-// (registered with it at S1a, as the shift is). S4 then takes each tap's S (A: +S; h1:
-// d1' S; h2: d2' S, a negation of the 6-bit S) x 2^(22 - shift) (a shift of a 6-bit value) in
-// place of the first rule's update, through the same range hold, accumulators, carries,
-// writes and cancels. An update from a word needs upd_ok_i at S1a as well as en_i for the
-// word and the two before (the error slicers stood at phase_i's thresholds for its codes:
-// rafter_place). The rule is taken per word (md0_q .. md3_q), so a word's update follows the rule of its own clock.
+// second rule, not its codes); S1a the counts of the matched samples' +1s and -1s (the
+// matches from the decisions of dec_i, the previous word's last two, pd_q, and phase_i; each
+// count a tree of sums of 16 bits, the count tree registered once: 10 bits, not the 32 match
+// bits; S and its difference in one word clock behind the phase's path from rafter_place
+// were 130 ps short in the flow's synthesis, `flow/flow.py syn --cores 2` with this block at
+// 8f4f332); S1b S = their difference; S2 S again; S3 S beside the first rule's last data
+// stage, with the word's phase (registered with it at S1a, as the shift is). S4 then takes
+// each tap's S (A: +S; h1: d1' S; h2: d2' S, a negation of the 6-bit S) x 2^(22 - shift) (a
+// shift of a 6-bit value) in place of the first rule's update, through the same range hold,
+// accumulators, carries, writes and cancels. An update from a word needs upd_ok_i at S1a as
+// well as en_i for the word and the two before (the error slicers stood at phase_i's
+// thresholds for its codes: rafter_place). The rule is taken per word (md0_q .. md3_q), so a
+// word's update follows the rule of its own clock.
 // inc_q is 28 bits for the second rule's 2^26 (16 codes at shift 0); the first rule's
 // updates are sign-extended into it, their values and timing unchanged (LmsRef of
 // tb/logic_bench.py holds them bit for bit; tb/place_bench.py holds both rules, the second
@@ -166,7 +169,8 @@ module rafter_lms (
   // the second rule's data stages (see the header)
   logic [15:0]             eh0_q, el0_q, eh1_q, el1_q;   // S0: code >= 7, code >= 1
   logic [1:0]              pd_q;           // the previous clocked word's dec_i[15:14]
-  logic signed [5:0]       sqa_q, sqb_q, sq2_q, sq3_q;  // S1a, S1b, S2, S3: S
+  logic [4:0]              np_q, nm_q;     // S1a: the counts of the matched +1s and -1s
+  logic signed [5:0]       sqb_q, sq2_q, sq3_q;  // S1b, S2, S3: S
   logic [1:0]              ph0_q, ph1_q, ph2_q, ph3_q;  // the word's phase
   logic                    md0_q, md1_q, md2_q, md3_q;   // the word's rule
 
@@ -289,10 +293,11 @@ module rafter_lms (
     eh1_q    <= eh0_q;
     el1_q    <= el0_q;
     pd_q     <= dec_i[15:14];
-    sqa_q    <= signed'({1'b0, count16(pm_d[0])}) - signed'({1'b0, count16(pm_d[1])});
+    np_q     <= count16(pm_d[0]);
+    nm_q     <= count16(pm_d[1]);
     ph0_q    <= phase_i;
     md0_q    <= mode2_i;
-    sqb_q    <= sqa_q;
+    sqb_q    <= signed'({1'b0, np_q}) - signed'({1'b0, nm_q});
     ph1_q    <= ph0_q;
     md1_q    <= md0_q;
     sq2_q    <= sqb_q;
