@@ -36,8 +36,11 @@
 // s = 3, 0, 2, 1 with t(s) in t_q (row 0's h1 + h2 and row 2's h1 - h2 from the taps at the
 // last clock of the row before, one 18-bit addition whose sign select is a flop of its own,
 // nsub_q; rows 1 and 3 the negation of the row before);
-// in row r the clock c = 0..7 takes candidate j = c + 1 (c_q one-hot; j = 8 the virtual one
-// at +4 codes): with V_p the view of the last valid candidate below j (vp_q, -4 codes at the
+// in row r the clock c = 0..7 tests candidate j = c + 1 (c_q one-hot; j = 8 the virtual one
+// at +4 codes; its view and validity, clamped, taken into vj_q, okj_q at the clock before,
+// since rafter_place's views come through its state decode, which in front of the test was
+// 18 ps short in the flow's synthesis, `flow/flow.py syn --cores 2` with this block at
+// a3eb993): with V_p the view of the last valid candidate below j (vp_q, -4 codes at the
 // row's start, the virtual index 0) and b_p its result (bp_q, 1 at the start: index 0 counts
 // always), a valid j has b_j = b_p when V_j = V_p (it wins every tie with p) and otherwise
 // b_j = (2 t - V_p - V_j >= 0), i.e. t >= H_j (one 17-bit sum, exact); kac_q keeps the
@@ -55,7 +58,7 @@
 //   K of the decisions: thr_q while fm_q or !tv_q (the views left the first mode less than a
 //           refresh ago: no comparator's trim has moved yet, rafter_place's Lead), tab_q
 //           otherwise. Latency: a change of the views is in every row of tab_q at most
-//           39 word clocks later, one of the taps at most 48 (rows 1 and 3 negate the t of
+//           40 word clocks later, one of the taps at most 48 (rows 1 and 3 negate the t of
 //           the row before), and tv_q rises at most 66
 //           word clocks after the views leave the first mode; rafter_place moves a switch
 //           step's trims 72 word clocks after its views leave the choice. tb/place_bench.py
@@ -121,17 +124,23 @@ module rafter_dfe (
     else                     clamp15 = x[14:0];
   endfunction
 
-  // the candidate's view and validity (j = 8: the virtual one at +4 codes)
+  // the candidate's view and validity, taken a word clock before its test (vj_q, okj_q: the
+  // views come from rafter_place's state decode; j = 8 the virtual one at +4 codes): at
+  // clock c the candidate of clock c + 1
+  logic signed [14:0] vj_q, vj_d;
+  logic               okj_q, okj_d;
   logic signed [14:0] vj;
   logic               okj, eqj, gej, bj;
   always_comb begin
-    vj  = c_q[7] ? 15'sd4096 : '0;
-    okj = c_q[7];
+    vj_d  = c_q[6] ? 15'sd4096 : '0;
+    okj_d = c_q[6];
     for (int k = 0; k < 7; k++) begin
-      vj  = vj | (c_q[k] ? clamp15(18'(signed'(view_i[k]))) : '0);
-      okj = okj | (c_q[k] & view_ok_i[k]);
+      vj_d  = vj_d | (c_q[(k + 7) % 8] ? clamp15(18'(signed'(view_i[k]))) : '0);
+      okj_d = okj_d | (c_q[(k + 7) % 8] & view_ok_i[k]);
     end
   end
+  assign vj  = vj_q;
+  assign okj = okj_q;
   // t >= ceil((V_p + V_j) / 2), i.e. 2 t - V_p - V_j >= 0, exact: with |V_p + V_j| <= 2^14,
   // a t of 2^14 or more in size decides by its sign alone, and a smaller one in a 17-bit sum
   // of its low 15 bits
@@ -170,6 +179,8 @@ module rafter_dfe (
     if (!rst_ni) begin
       r_q   <= '0;
       c_q   <= 8'd1;
+      vj_q  <= '0;
+      okj_q <= 1'b0;
       t_q   <= '0;
       nsub_q <= 1'b0;
       vp_q  <= -15'sd4096;
@@ -178,6 +189,8 @@ module rafter_dfe (
       tab_q <= '0;
     end else begin
       c_q <= {c_q[6:0], c_q[7]};
+      vj_q  <= vj_d;
+      okj_q <= okj_d;
       nsub_q <= (r_q == 2'd1);
       if (row_end) begin
         tab_q[RowS[2 * r_q +: 2]] <= bj ? 4'd8 : {1'b0, kac_q};

@@ -19,7 +19,7 @@
 // clocks (Lead = 72): its comparators leave the DFE's choice (view_ok_o low) from its first
 // word clock, their trims change to the placed codes Lead word clocks later (rafter_dfe's K
 // table is refreshed by a scan, 32 word clocks a refresh: a change of the views is in every
-// row of it 39 word clocks later, and its table is in use at most 66 after the views leave
+// row of it 40 word clocks later, and its table is in use at most 66 after the views leave
 // the first mode), and their views become the targets,
 // valid, with the next step's first word clock (CAL_SETTLE + 4 after the trims: the trims'
 // way to the codes, the 8:16 and the DFE's stage). Then SECOND: switched_o high, the phase

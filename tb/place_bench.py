@@ -452,6 +452,7 @@ class DfeRef:
 
     def reset(self):
         self.r, self.c, self.t = 0, 0, 0
+        self.vjq = (0, 0)         # the candidate of this clock's test, taken at the last
         self.vp, self.bp, self.kac = -4096, 1, 0
         self.tab = [0, 0, 0, 0]
         self.fm, self.fresh, self.tv = 1, 0, 0
@@ -489,7 +490,9 @@ class DfeRef:
     def _scan(self, view, ok, h1, h2):
         """One clock of the scan (its clock runs: the views taken were not the first mode's)."""
         j = self.c + 1
-        vj, okj = (4096, 1) if j == 8 else (clamp8(view[j - 1]), ok[j - 1])
+        vj, okj = self.vjq
+        kn = (self.c + 1) % 8     # the next clock's candidate: view index kn, or the virtual
+        self.vjq = (4096, 1) if self.c == 6 else (clamp8(view[kn]), ok[kn])
         b = self.bp if self.vp == vj else int(2 * self.t - self.vp - vj >= 0)
         if j == 8:
             self.tab[ROW_S[self.r]] = 8 if b else self.kac
