@@ -48,9 +48,10 @@
 // into tab_q. Every view is clamped to +-8 codes first (a view beyond them only ever meets
 // midpoints on its own side of +-4 codes, where this changes no comparison among views within
 // +-4 codes); t is not (its clamp after the addition was the path that the flow's synthesis
-// missed by 187 ps, `flow/flow.py syn --cores 2` with this block at 9ed7bb4). A refresh of all four rows takes 32 word clocks. The scan's flops
-// have a gated clock (rafter_icg) that runs while fm_q is low (the views taken at the last
-// clock are not the first mode's): in the first mode it does not run after reset.
+// missed by 187 ps, `flow/flow.py syn --cores 2` with this block at 40240f7). A refresh of all four
+// rows takes 32 word clocks. The scan's flops have a gated clock (rafter_icg) that runs while fm_q
+// is low (the views taken at the last clock are not the first mode's): in the first mode it does
+// not run after reset.
 //   fm_q    the views are the first mode's, all valid (registered from view_i, view_ok_i);
 //   tv_q    a whole refresh made since fm_q fell: set at the end of a row 3 that follows
 //           another row 3's end (fresh_q) with fm_q low throughout, cleared while fm_q.

@@ -96,9 +96,9 @@
 // not bounded, the views' port is 16 bits) and negated for the lower comparators, in flops:
 // the upper ones straight from TP3 put the saturation in front of rafter_dfe's scan, which
 // the flow's synthesis then missed by 82 ps (`flow/flow.py syn --cores 2` with this block at
-// 9ed7bb4 and rafter_dfe at e9e34d5). A view then lags the taps by five word clocks. An E job's X = L_q - 3 codes is made at its load
-// from TP1 (A + t0 or t1 with the phase's sign, one 18-bit sum: three word clocks after the
-// taps), an S job's from TP3 (four).
+// 9ed7bb4 and rafter_dfe at e9e34d5). A view then lags the taps by five word clocks. An E job's X =
+// L_q - 3 codes is made at its load from TP1 (A + t0 or t1 with the phase's sign, one 18-bit sum:
+// three word clocks after the taps), an S job's from TP3 (four).
 // The views ascend with k (what rafter_dfe's rule needs) in the first mode, in every switch
 // step (the switch is taken only when a + b < 2 codes and A > 2 (a + b): flash2's
 // switch_allowed) and in the second mode while L_p >= a + b and L_p <= 4 codes.
@@ -513,6 +513,7 @@ module rafter_place (
       // the mode
       if (!mode2_i) begin
         st_q    <= StFirst;
+        ph_q    <= '0;
         still_q <= 1'b0;
       end else if (to_sec) begin
         st_q  <= StSec;
@@ -742,7 +743,9 @@ module rafter_place (
       end
     end
   end
-  assign phase_o    = (mode2_i && st_q == StSec) ? ph_q : 2'd0;
+  // ph_q is 0 outside SECOND (cleared with the mode's fall, at the entry and at SECOND's
+  // entry), so that the phase into rafter_lms's match comes from a flop and mode2_i alone
+  assign phase_o    = mode2_i ? ph_q : 2'd0;
   assign upd_ok_o   = mode2_i && upd_ok;
   assign switched_o = mode2_i && st_q == StSec;
 endmodule

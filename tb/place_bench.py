@@ -393,7 +393,7 @@ class PlaceRef:
             if sec and job >= 2:
                 self.sp = (self.sp + 1) & 3
         if not mode2:
-            self.st, self.still = self.FIRST, 0
+            self.st, self.still, self.ph = self.FIRST, 0, 0
         elif to_sec:
             self.st, self.pw, self.ph, self.sc, self.nok = self.SEC, 0, 0, settle4, 0
             self.unch, self.still = 0, 0
