@@ -56,6 +56,21 @@
 //   index of that step. No result of a failing or later comparator is written.
 // Trials of (settle + vote + decide) = 25 words with the reset values: one a comparator in the
 // scan and eight in its search, 9 x 7 x 25 = 1575 words for the calibration.
+// The live-ladder pass (live_i high at start_i; the flash's second mode, model/flash2.py): the
+// same scan and search with the ladders live (cal_o low) and the partner still idle, so that
+// comparator k toggles where its trim shifts its threshold by 4 - k codes, to 0. Its results go
+// to live_o (LIVE_i), not to result_o (TRIM_i, which it leaves as the offset pass found them).
+// The forcing pattern still holds with the ladder live: a comparator below k at trim 31 sits
+// at its tap less the trim's reach (about 125 mV against taps of 36 to 108 mV), one above at
+// trim 0 at its tap plus that reach, each tens of noise sigmas from the idle input. An end of
+// range is reported as in the offset pass (fail_o, cause cal_end_low or cal_end_high, index and
+// mask), and rafter_seq takes it as MODE.live_fail, not as a failure of training. Comparator 4
+// (the spare, its tap 0: its live point is its offset point) is not placed in the second mode:
+// an end of range of it is not reported in the live pass, its search goes on to a code at the
+// end and the others' after it.
+// live_o's registers are also written by the host (live_wr_i: one strobe a LIVE register, three
+// 5-bit fields of live_wdata_i, LIVE_4 two); a host write wins over the pass's result in the
+// same clock.
 // Clock gating (rafter_icg): the flops run on a clock that is on only while the calibration
 // runs (busy_o), at start_i and abort_i, and in the clock after a done or fail pulse (which
 // clears it: done_o and fail_o are one-clock pulses; rtl/rafter_seq.sv reads them only from
@@ -74,6 +89,9 @@ module rafter_cal (
   input  logic [7:0]       settle_i,    // words after a trim change before the vote
   input  logic [7:0]       vote_i,      // words of a vote (8 samples each a bank); 0 acts as 1
   input  logic [15:0]      timeout_i,   // words a comparator may take
+  input  logic             live_i,      // with start_i: the live-ladder pass (results to live_o)
+  input  logic [4:0]       live_wr_i,   // host write of LIVE_0..LIVE_4 (rafter_regs)
+  input  logic [14:0]      live_wdata_i,
   output logic             busy_o,
   output logic             done_o,      // pulse: every comparator trimmed
   output logic             fail_o,      // pulse: a comparator failed
@@ -81,7 +99,8 @@ module rafter_cal (
   output logic [3:0]       index_o,     // failing trim index 0..13
   output logic [13:0]      mask_o,      // failing trim indices of the failing step
   output logic [13:0][4:0] drive_o,     // trims to drive while busy_o
-  output logic [13:0][4:0] result_o     // calibrated trims (TrimMid after reset)
+  output logic [13:0][4:0] result_o,    // calibrated trims (TrimMid after reset)
+  output logic [13:0][4:0] live_o       // live-ladder trims (TrimMid after reset)
 );
   import rafter_pkg::*;
 
@@ -105,6 +124,9 @@ module rafter_cal (
   logic [6:0]        weak0_a_q, weak0_b_q;    // bit k - 1: comparator k not unanimous 0 at trim 0
   logic [6:0]        weak1_a_q, weak1_b_q;    // bit k - 1: comparator k not unanimous 1 at trim 31
   logic [13:0][4:0]  result_q;
+  logic [13:0][4:0]  live_res_q;       // LIVE_i
+  logic              live_q;           // this run is the live-ladder pass
+  logic              spare;            // live pass on comparator 4: no end of range reported
   logic [3:0]        cause_q, index_q;
   logic [13:0]       mask_q;
   logic              done_q, fail_q;
@@ -202,7 +224,9 @@ module rafter_cal (
   // gated clock are reset only by clock edges under reset, as those of the free clock are
   // (clk_w starts under rst_w_n). In silicon the asynchronous reset does it either way.
   logic clk_g, clk_en;
-  assign clk_en = !rst_ni || start_i || abort_i || (phase_q != CalIdle) || done_q || fail_q;
+  assign clk_en = !rst_ni || start_i || abort_i || (phase_q != CalIdle) || done_q || fail_q
+               || (live_wr_i != '0);
+  assign spare = live_q && (k_q == 3'd4);
   rafter_icg u_icg (.clk_i, .en_i(clk_en), .clk_o(clk_g));
 
   // The read pipeline, data only (see the header).
@@ -232,6 +256,8 @@ module rafter_cal (
       weak1_a_q <= '0;
       weak1_b_q <= '0;
       result_q  <= {14{TrimMid}};
+      live_res_q <= {14{TrimMid}};
+      live_q    <= 1'b0;
       cause_q   <= CauseNone;
       index_q   <= '0;
       mask_q    <= '0;
@@ -244,6 +270,7 @@ module rafter_cal (
         phase_q <= CalIdle;
       end else if (start_i) begin
         phase_q   <= CalSettle;
+        live_q    <= live_i;
         scan_q    <= 1'b1;
         k_q       <= 3'd7;
         step_q    <= StepEnd;
@@ -294,7 +321,7 @@ module rafter_cal (
               phase_q <= CalSettle;
               if (scan_q) begin
                 // Scan at trim 0: more than half ones is beyond the trim's low end.
-                if (ones_a_q > half || ones_b_q > half) begin
+                if ((ones_a_q > half || ones_b_q > half) && !spare) begin
                   phase_q <= CalIdle;
                   fail_q  <= 1'b1;
                   cause_q <= CauseCalEndLow;
@@ -310,7 +337,7 @@ module rafter_cal (
                 end
               end else if (step_q == StepEnd) begin
                 // Vote at trim 31: at most half ones is beyond the trim's high end.
-                if (ones_a_q <= half || ones_b_q <= half) begin
+                if ((ones_a_q <= half || ones_b_q <= half) && !spare) begin
                   phase_q <= CalIdle;
                   fail_q  <= 1'b1;
                   cause_q <= CauseCalEndHigh;
@@ -332,8 +359,13 @@ module rafter_cal (
                 step_q    <= StepC1;
               end else begin
                 // End of this comparator: the choice between c and c + 1 in both banks.
-                result_q[idx_a] <= ch_a;
-                result_q[idx_b] <= ch_b;
+                if (live_q) begin
+                  live_res_q[idx_a] <= ch_a;
+                  live_res_q[idx_b] <= ch_b;
+                end else begin
+                  result_q[idx_a] <= ch_a;
+                  result_q[idx_b] <= ch_b;
+                end
                 if (k_q == 3'd7) begin
                   phase_q <= CalIdle;
                   done_q  <= 1'b1;
@@ -350,6 +382,11 @@ module rafter_cal (
           endcase
         end
       end
+      // host writes of LIVE_j (trim indices 3j .. 3j + 2; LIVE_4: 12 and 13), after the pass's
+      // results so that they win in the same clock
+      for (int i = 0; i < 14; i++) begin
+        if (live_wr_i[i / 3]) live_res_q[i] <= live_wdata_i[5 * (i % 3) +: 5];
+      end
     end
   end
 
@@ -360,4 +397,5 @@ module rafter_cal (
   assign index_o  = index_q;
   assign mask_o   = mask_q;
   assign result_o = result_q;
+  assign live_o   = live_res_q;
 endmodule

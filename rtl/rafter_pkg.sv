@@ -15,9 +15,12 @@ package rafter_pkg;
   // Sequencer states, as STATUS[2:0] shows them.
   typedef enum logic [2:0] {
     StIdle    = 3'd0,  // after reset: waits for CTRL.start
-    StCal     = 3'd1,  // comparator offset calibration (cal_o high)
-    StAdapt   = 3'd2,  // sign-data LMS of h1, h2 and the level
-    StCheck   = 3'd3,  // PRBS7 lock, then CHECK_LEN error-free words
+    StCal     = 3'd1,  // comparator offset calibration (cal_o high), then with CTRL.flash2
+                       // the live-ladder calibration (cal_o low, idle_o high)
+    StAdapt   = 3'd2,  // sign-data LMS of h1, h2 and the level; with CTRL.flash2 also the
+                       // switch to the second mode and its sign-sign LMS (MODE.switching,
+                       // MODE.second)
+    StCheck   = 3'd3,  // PRBS7 lock, then CHECK_LEN error-free words (twice with the switch)
     StTrained = 3'd4,  // trained_o high
     StFail    = 3'd5   // fail_o high; STATUS names the cause
   } seq_state_e;
@@ -55,9 +58,12 @@ package rafter_pkg;
   localparam logic [5:0] AddrLmsSmall  = 6'h0C;
   localparam logic [5:0] AddrLmsConv   = 6'h0D;
   localparam logic [5:0] AddrLevelMin  = 6'h0E;
+  localparam logic [5:0] AddrMode      = 6'h0F;
   localparam logic [5:0] AddrH1        = 6'h10;
   localparam logic [5:0] AddrH2        = 6'h11;
   localparam logic [5:0] AddrLevel     = 6'h12;
+  // 0x13..0x17 LIVE_0..4 (read/write): the live-ladder trims, three 5-bit fields a register
+  localparam logic [5:0] AddrLive      = 6'h13;
   localparam logic [5:0] AddrTrainLo   = 6'h18;
   localparam logic [5:0] AddrTrainHi   = 6'h19;
   localparam logic [5:0] AddrErrors    = 6'h1A;
@@ -80,6 +86,8 @@ package rafter_pkg;
   localparam logic [3:0]  LmsShiftLargeReset = 4'd5;   // mu = 1/32 code a sample, 2 a word: 16 words
   localparam logic [3:0]  LmsShiftSmallReset = 4'd10;  // mu = 1/1024: 512 words
   localparam logic [3:0]  LmsShiftBgReset    = 4'd12;  // mu = 1/4096 in TRAINED (CTRL.bg_lms): 2048 words
+  localparam logic [3:0]  LmsShift2Reset     = 4'd10;  // the second mode's sign-sign LMS in ADAPT:
+                                                       // mu = 2^-10 code a word's sum
   localparam logic [15:0] LmsLargeReset  = 16'd1024;   // words at the large step
   localparam logic [15:0] LmsSmallReset  = 16'd2048;   // least words at the small step
   localparam logic [15:0] LmsConvReset   = 16'd64;     // 1/16 code per 256-word block

@@ -8,8 +8,10 @@
 // takes a snapshot of the whole counter, which LO and then HI read (a host that holds the
 // address for more clocks still reads one value).
 // CTRL.start and CTRL.clear are pulses: writing 1 acts once, they read back 0.
-// The taps live in rafter_lms (a write here is a strobe to it); the counters and status in
-// rafter_seq, rafter_cal and rafter_prbs_chk.
+// The taps live in rafter_lms (a write here is a strobe to it), the live-ladder trims LIVE_i in
+// rafter_cal (likewise: wr_live_o, one strobe a LIVE register, with wdata_o), since its live
+// pass writes them too; the counters and status in rafter_seq, rafter_cal, rafter_prbs_chk and
+// rafter_place (MODE).
 // Clock gating (rafter_icg): the registers that only a write or a LO read's snapshot changes
 // (every read/write field, TRIM_OVR_i and the two snapshots) run on a clock that is on only in
 // a clock with reg_we_i high or a snapshot due, so with the bus idle they cost no clock power
@@ -34,6 +36,8 @@ module rafter_regs (
   output logic             bg_lms_o,
   output logic             watch_off_o,
   output logic             chk_off_o,
+  output logic             flash2_o,      // CTRL.flash2: train into the second mode
+  output logic             force2_o,      // CTRL.force2: the second mode at once
   output logic [15:0]      to_cal_o,
   output logic [15:0]      to_adapt_o,
   output logic [15:0]      to_lock_o,
@@ -43,6 +47,7 @@ module rafter_regs (
   output logic [3:0]       lms_shift_large_o,
   output logic [3:0]       lms_shift_small_o,
   output logic [3:0]       lms_shift_bg_o,
+  output logic [3:0]       lms_shift2_o,  // LMS_STEP[15:12]: the second mode's shift in ADAPT
   output logic [15:0]      lms_large_o,
   output logic [15:0]      lms_small_o,
   output logic [15:0]      lms_conv_o,
@@ -50,6 +55,7 @@ module rafter_regs (
   output logic             wr_h1_o,
   output logic             wr_h2_o,
   output logic             wr_lvl_o,
+  output logic [4:0]       wr_live_o,     // strobes: LIVE_0..LIVE_4 written (rafter_cal)
   output logic [15:0]      wdata_o,
   output logic [13:0][4:0] trim_ovr_val_o,
   // status, read only
@@ -68,16 +74,19 @@ module rafter_regs (
   input  logic [31:0]      train_clocks_i,
   input  logic [15:0]      errors_i,
   input  logic [31:0]      bits_i,
-  input  logic [13:0][4:0] trim_i          // calibration results
+  input  logic [13:0][4:0] trim_i,         // calibration results
+  input  logic [13:0][4:0] live_i,         // live-ladder trims (LIVE_i, rafter_cal)
+  input  logic [6:0]       mode_i          // MODE: {phase[1:0], live_fail, refused, switching,
+                                           // live, second}
 );
   import rafter_pkg::*;
 
   logic             start_q, clear_q;
   logic             skip_cal_q, skip_adapt_q, freeze_q, trim_ovr_q, chk_hold_q;
-  logic             bg_lms_q, watch_off_q, chk_off_q;
+  logic             bg_lms_q, watch_off_q, chk_off_q, flash2_q, force2_q;
   logic [15:0]      to_cal_q, to_adapt_q, to_lock_q, check_len_q;
   logic [7:0]       cal_settle_q, cal_vote_q;
-  logic [3:0]       shift_large_q, shift_small_q, shift_bg_q;
+  logic [3:0]       shift_large_q, shift_small_q, shift_bg_q, shift2_q;
   logic [5:0]       addr_q;                  // the address of the previous clock
   logic [31:0]      bits_snap_q, train_snap_q;   // the counters as a LO read found them
   logic [15:0]      lms_large_q, lms_small_q, lms_conv_q, level_min_q;
@@ -126,6 +135,8 @@ module rafter_regs (
       bg_lms_q      <= 1'b0;
       watch_off_q   <= 1'b0;
       chk_off_q     <= 1'b0;
+      flash2_q      <= 1'b0;
+      force2_q      <= 1'b0;
       to_cal_q      <= ToCalReset;
       to_adapt_q    <= ToAdaptReset;
       to_lock_q     <= ToLockReset;
@@ -135,6 +146,7 @@ module rafter_regs (
       shift_large_q <= LmsShiftLargeReset;
       shift_small_q <= LmsShiftSmallReset;
       shift_bg_q    <= LmsShiftBgReset;
+      shift2_q      <= LmsShift2Reset;
       bits_snap_q   <= '0;
       train_snap_q  <= '0;
       lms_large_q   <= LmsLargeReset;
@@ -154,6 +166,8 @@ module rafter_regs (
             bg_lms_q     <= reg_wdata_i[7];
             watch_off_q  <= reg_wdata_i[8];
             chk_off_q    <= reg_wdata_i[9];
+            flash2_q     <= reg_wdata_i[10];
+            force2_q     <= reg_wdata_i[11];
           end
           AddrToCal:     to_cal_q      <= reg_wdata_i;
           AddrToAdapt:   to_adapt_q    <= reg_wdata_i;
@@ -165,6 +179,7 @@ module rafter_regs (
             shift_large_q <= reg_wdata_i[3:0];
             shift_small_q <= reg_wdata_i[7:4];
             shift_bg_q    <= reg_wdata_i[11:8];
+            shift2_q      <= reg_wdata_i[15:12];
           end
           AddrLmsLarge:  lms_large_q   <= reg_wdata_i;
           AddrLmsSmall:  lms_small_q   <= reg_wdata_i;
@@ -185,8 +200,9 @@ module rafter_regs (
   // Read mux.
   always_comb begin
     unique case (reg_addr_i)
-      AddrCtrl:      rdata_d = {6'd0, chk_off_q, watch_off_q, bg_lms_q, chk_hold_q, 1'b0, trim_ovr_q,
-                                freeze_q, skip_adapt_q, skip_cal_q, 1'b0};
+      AddrCtrl:      rdata_d = {4'd0, force2_q, flash2_q, chk_off_q, watch_off_q, bg_lms_q,
+                                chk_hold_q, 1'b0, trim_ovr_q, freeze_q, skip_adapt_q, skip_cal_q,
+                                1'b0};
       AddrStatus:    rdata_d = {index_i, cause_i, lms_small_i, lost_i, lock_i, fail_i,
                                 trained_i, state_i};
       AddrFailMask:  rdata_d = {2'd0, mask_i};
@@ -197,14 +213,20 @@ module rafter_regs (
       AddrCheckLen:  rdata_d = check_len_q;
       AddrCalSettle: rdata_d = {8'd0, cal_settle_q};
       AddrCalVote:   rdata_d = {8'd0, cal_vote_q};
-      AddrLmsStep:   rdata_d = {4'd0, shift_bg_q, shift_small_q, shift_large_q};
+      AddrLmsStep:   rdata_d = {shift2_q, shift_bg_q, shift_small_q, shift_large_q};
       AddrLmsLarge:  rdata_d = lms_large_q;
       AddrLmsSmall:  rdata_d = lms_small_q;
       AddrLmsConv:   rdata_d = lms_conv_q;
       AddrLevelMin:  rdata_d = level_min_q;
+      AddrMode:      rdata_d = {9'd0, mode_i};
       AddrH1:        rdata_d = h1_i;
       AddrH2:        rdata_d = h2_i;
       AddrLevel:     rdata_d = lvl_i;
+      AddrLive:      rdata_d = {1'b0, live_i[2], live_i[1], live_i[0]};
+      AddrLive + 6'd1: rdata_d = {1'b0, live_i[5], live_i[4], live_i[3]};
+      AddrLive + 6'd2: rdata_d = {1'b0, live_i[8], live_i[7], live_i[6]};
+      AddrLive + 6'd3: rdata_d = {1'b0, live_i[11], live_i[10], live_i[9]};
+      AddrLive + 6'd4: rdata_d = {6'd0, live_i[13], live_i[12]};
       AddrTrainLo:   rdata_d = snap_train ? train_clocks_i[15:0] : train_snap_q[15:0];
       AddrTrainHi:   rdata_d = train_snap_q[31:16];
       AddrErrors:    rdata_d = errors_i;
@@ -241,6 +263,9 @@ module rafter_regs (
   assign lms_shift_large_o = shift_large_q;
   assign lms_shift_small_o = shift_small_q;
   assign lms_shift_bg_o    = shift_bg_q;
+  assign lms_shift2_o      = shift2_q;
+  assign flash2_o          = flash2_q;
+  assign force2_o          = force2_q;
   assign lms_large_o       = lms_large_q;
   assign lms_small_o       = lms_small_q;
   assign lms_conv_o        = lms_conv_q;
@@ -248,6 +273,9 @@ module rafter_regs (
   assign wr_h1_o           = wr && (reg_addr_i == AddrH1);
   assign wr_h2_o           = wr && (reg_addr_i == AddrH2);
   assign wr_lvl_o          = wr && (reg_addr_i == AddrLevel);
+  for (genvar j = 0; j < 5; j++) begin : g_wr_live
+    assign wr_live_o[j] = wr && (reg_addr_i == AddrLive + 6'(j));
+  end
   assign wdata_o           = reg_wdata_i;
   assign trim_ovr_val_o    = trim_val_q;
 endmodule

@@ -6,9 +6,37 @@
 // CAL is skipped with skip_cal or trim_ovr (overridden trims make a search pointless), ADAPT
 // with skip_adapt. A start in any state begins the sequence again (taps and trims are kept
 // as they are: training starts from the register values).
-// Time-outs, in words (750 MHz clocks): CAL per comparator (inside rafter_cal, TO_CAL),
-// ADAPT from its entry (TO_ADAPT), CHECK until lock (TO_LOCK); the CHECK count after lock
-// and IDLE have none (the first is CHECK_LEN words exactly, the second waits for software).
+// The flash's second mode (model/flash2.py; flash2_i, CTRL.flash2), inside the same states
+// (STATUS.state keeps its values; MODE shows the steps):
+//   CAL    after the offset calibration, its second pass: the live-ladder calibration
+//          (rafter_cal with live_o high: cal_o low, idle_o high, results to LIVE_i). An end of
+//          range in it is no failure of training: it sets live_fail (MODE.live_fail) and the
+//          sequence goes on to ADAPT in the first mode, the second mode refused. Its time-out
+//          (TO_CAL, a comparator's step) fails as cal_timeout, as in the offset pass.
+//   ADAPT  (first mode, as without flash2) -> CHECK (as without it) -> if flash2, no live_fail
+//          and flash2.switch_allowed(LEVEL, H1, H2): back to ADAPT for
+//          SWITCH  (MODE.switching; the LMS off): mode2_o rises and rafter_place moves the
+//                  comparators in the three steps of flash2.SWITCH_ORDER; it ends when
+//                  rafter_place reports the switch done (switched_i);
+//          ADAPT2  (MODE.second): the sign-sign LMS (lms_en_o, adapt2_o: LMS_STEP[15:12]) for
+//                  LMS_SMALL word clocks (at least 2), rafter_place holding each pattern phase
+//                  and the updates of its first CAL_SETTLE + 4 words (upd_ok); skipped with
+//                  skip_adapt (SWITCH then leads to the second CHECK)
+//          -> CHECK again: CHECK_LEN clean words -> TRAINED (the second mode).
+//          The checker is not cleared from the first CHECK on: in SWITCH, ADAPT2 and the
+//          second CHECK a counted error fails at once as prbs_errors and a lost lock as
+//          lock_lost, so that every training checks that the switch left no gap.
+//          Otherwise (flash2 set with live_fail, or taps that do not allow the switch) CHECK
+//          leads to TRAINED in the first mode with refused (MODE.refused).
+//   force2_i (CTRL.force2) puts the second mode in use at once (rafter_place, no switch): with
+//          it the sequence takes no switch and sets no refused.
+// mode2_o stays high from the switch on, through TRAINED and FAIL, until a start.
+// Time-outs, in words (750 MHz clocks): CAL per comparator (inside rafter_cal, TO_CAL, in both
+// passes), ADAPT from its entry (TO_ADAPT; from SWITCH's entry for SWITCH and ADAPT2 together:
+// the switch takes 3 x (CAL_SETTLE + 6) words and ADAPT2 LMS_SMALL), CHECK until lock
+// (TO_LOCK); the CHECK count after lock, the second CHECK (locked from the first CHECK on: a
+// lost lock fails at once) and IDLE have none (the first two are CHECK_LEN words exactly, the
+// last waits for software).
 // CAL: the calibration's start (cal_start_o) is registered, so rafter_cal takes it one word
 // clock after the sequencer entered CAL; in that first clock its done and fail outputs are
 // still those of the calibration before (a second training after TRAINED or FAIL with no
@@ -22,8 +50,8 @@
 // the small step, at which h1, h2 and the level each moved by at most LMS_CONV over the block
 // (a converged LMS only wanders around its point; 256 words are 4096 updates). A level below
 // LEVEL_MIN then means no eye was found (FAIL).
-// CHECK: the checker's counters are cleared on entry; after lock, CHECK_LEN words with no
-// error lead to TRAINED. A lock that is lost again before then fails as lock_lost (not as a
+// CHECK: the checker's counters are cleared on entry (not on the second CHECK's); after lock,
+// CHECK_LEN words with no error lead to TRAINED (or to the switch). A lock that is lost again before then fails as lock_lost (not as a
 // time-out: the link locked, so it is not the partner's silence).
 // TRAINED: unless watch_off_i (the partner sends traffic, not PRBS7), the checker is watched:
 // a lost lock fails as lock_lost, a counted error as prbs_errors. With bg_lms_i the LMS runs
@@ -45,6 +73,8 @@ module rafter_seq (
   input  logic        trim_ovr_i,
   input  logic        bg_lms_i,
   input  logic        watch_off_i,
+  input  logic        flash2_i,
+  input  logic        force2_i,
   input  logic [7:0]  settle_i,
   input  logic [15:0] to_adapt_i,
   input  logic [15:0] to_lock_i,
@@ -63,13 +93,22 @@ module rafter_seq (
   input  logic [13:0] cal_mask_i,
   input  logic        lock_i,
   input  logic [15:0] errors_i,
+  input  logic        switched_i,    // rafter_place: the switch is over (the second mode in use)
   output logic [2:0]  state_o,
   output logic [3:0]  cause_o,
   output logic [3:0]  index_o,       // failing comparator, 4'hF when none
   output logic [13:0] mask_o,
   output logic        cal_start_o,   // pulse
   output logic        cal_abort_o,   // pulse
-  output logic        cal_o,         // calibration running: ladders off, partner idle
+  output logic        cal_o,         // the offset calibration running: ladders off
+  output logic        idle_o,        // either calibration pass running: partner idle
+  output logic        cal_live_o,    // rafter_cal's next (or running) pass is the live-ladder one
+  output logic        mode2_o,       // rafter_place: the switch and the second mode
+  output logic        adapt2_o,      // ADAPT2: the LMS at LMS_STEP[15:12]
+  output logic        live_o,        // MODE.live: the live-ladder pass running
+  output logic        switching_o,   // MODE.switching
+  output logic        refused_o,     // MODE.refused
+  output logic        live_fail_o,   // MODE.live_fail
   output logic        lms_en_o,
   output logic        lms_small_o,   // the small step is in use
   output logic        lms_bg_o,      // the background step is in use (TRAINED)
@@ -92,6 +131,11 @@ module rafter_seq (
   logic [13:0]  mask_q;
   logic         cal_start_q, cal_abort_q, clear_q;
   logic [31:0]  train_q;                // train_clocks: the limit 150000 needs 18 bits; 32 for the bus
+  logic         live_q;                 // CAL: the live-ladder pass (started or running)
+  logic         live_fail_q, refused_q; // MODE.live_fail, MODE.refused (cleared by a start)
+  logic         two_q;                  // the second mode's sequence: from SWITCH to a start
+  logic         sw_q;                   // ADAPT: SWITCH
+  logic         ad2_q;                  // ADAPT: ADAPT2
 
   // Comparisons, registered (each is a carry chain; the flow maps them to ripples, about
   // 66 ps a bit at the slow library corner, so none sits in front of the state logic): each
@@ -106,10 +150,18 @@ module rafter_seq (
   //            (2048 with the reset value: the 8th block end; words_q >= LMS_SMALL made it
   //            the 9th, 2304 words, a fault found at 7b7fae2)
   //   low_q    the level below LEVEL_MIN
+  //   w2_q     ADAPT2: words_q + 2 >= LMS_SMALL (as ws_q: ADAPT2 then lasts LMS_SMALL words)
+  //   sw_ok_q  flash2.switch_allowed: |h1| + |h2| < 2 codes and LEVEL > 2 (|h1| + |h2|), in three
+  //            registered stages (the magnitudes, their sum, the two comparisons), each one carry
+  //            chain; the taps stand still in CHECK (the LMS is off, its last updates land
+  //            within six word clocks) for far longer than the nine clocks it takes
   //   conv_q   each tap within LMS_CONV of its snapshot, both in units of 1/64 code (their top
   //            12 bits; LMS_CONV's low 4 bits are not used): the differences in one clock
   //            (dif_q), the bounds in the next
-  logic        to_q, fl_q, wl_q, ws_q, wc_q, low_q, conv_q;
+  logic        to_q, fl_q, wl_q, ws_q, wc_q, low_q, conv_q, w2_q, sw_ok_q;
+  logic [16:0] mag_h1_q, mag_h2_q;
+  logic [17:0] mag_sum_q;
+  logic [15:0] lvl1_q, lvl2_q;
   logic [2:0][12:0] dif_q;
 
   logic unused_low;             // LMS_CONV and the taps h1, h2 below 1/64 code
@@ -129,6 +181,7 @@ module rafter_seq (
 
   // Next state and the events that go with it.
   logic       fail_now, adapt_snap, adapt_to_small, adapt_flushed;
+  logic       live_go, live_bad, go2, sw_done, refuse;
   cause_e     fail_cause;
   always_comb begin
     state_d        = state_q;
@@ -137,6 +190,11 @@ module rafter_seq (
     adapt_snap     = 1'b0;
     adapt_to_small = 1'b0;
     adapt_flushed  = 1'b0;
+    live_go        = 1'b0;    // CAL: the offset pass done, the live pass starts
+    live_bad       = 1'b0;    // CAL: the live pass ended at a trim's end (live_fail)
+    go2            = 1'b0;    // CHECK: to SWITCH
+    sw_done        = 1'b0;    // SWITCH: over
+    refuse         = 1'b0;    // CHECK: to TRAINED in the first mode with flash2 set
     if (start_i) begin
       state_d = first_state(skip_cal_i, trim_ovr_i, skip_adapt_i);
     end else begin
@@ -161,12 +219,19 @@ module rafter_seq (
           if (cal_start_q) begin
             state_d = StCal;
           end else if (cal_fail_i) begin
-            state_d    = StFail;
-            fail_now   = 1'b1;
-            fail_cause = cause_e'(cal_cause_i);
+            if (live_q && (cal_cause_i == CauseCalEndLow || cal_cause_i == CauseCalEndHigh)) begin
+              // the live pass at a trim's end: no failure of training, the second mode refused
+              live_bad = 1'b1;
+              state_d  = skip_adapt_i ? StCheck : StAdapt;
+            end else begin
+              state_d    = StFail;
+              fail_now   = 1'b1;
+              fail_cause = cause_e'(cal_cause_i);
+            end
           end else if (cal_done_i) begin
-            if (skip_adapt_i) state_d = StCheck;
-            else              state_d = StAdapt;
+            if (flash2_i && !live_q) live_go = 1'b1;     // the live pass next, still in CAL
+            else if (skip_adapt_i)   state_d = StCheck;
+            else                     state_d = StAdapt;
           end
         end
         StAdapt: begin
@@ -174,6 +239,24 @@ module rafter_seq (
             state_d    = StFail;
             fail_now   = 1'b1;
             fail_cause = CauseAdaptTimeout;
+          end else if (two_q) begin
+            // SWITCH and ADAPT2: the checker stays watched from the first CHECK on
+            if (!lock_i) begin
+              state_d    = StFail;
+              fail_now   = 1'b1;
+              fail_cause = CauseLockLost;
+            end else if (errors_i != '0) begin
+              state_d    = StFail;
+              fail_now   = 1'b1;
+              fail_cause = CausePrbsErrors;
+            end else if (sw_q) begin
+              if (switched_i) begin
+                sw_done = 1'b1;
+                if (skip_adapt_i) state_d = StCheck;
+              end
+            end else if (w2_q) begin
+              state_d = StCheck;
+            end
           end else if (flush_q) begin
             if (fl_q) adapt_flushed = 1'b1;
           end else if (!small_q) begin
@@ -195,7 +278,20 @@ module rafter_seq (
           end
         end
         StCheck: begin
-          if (!lock_i) begin
+          if (two_q) begin
+            // the second CHECK: locked since the first, every error and a lost lock fail at once
+            if (!lock_i) begin
+              state_d    = StFail;
+              fail_now   = 1'b1;
+              fail_cause = CauseLockLost;
+            end else if (errors_i != '0) begin
+              state_d    = StFail;
+              fail_now   = 1'b1;
+              fail_cause = CausePrbsErrors;
+            end else if (wc_q) begin
+              state_d = StTrained;
+            end
+          end else if (!lock_i) begin
             if (locked_q) begin
               state_d    = StFail;
               fail_now   = 1'b1;
@@ -207,7 +303,13 @@ module rafter_seq (
             end
           end else if (wc_q) begin
             if (errors_i == '0) begin
-              state_d = StTrained;
+              if (flash2_i && !force2_i && !live_fail_q && sw_ok_q) begin
+                state_d = StAdapt;
+                go2     = 1'b1;
+              end else begin
+                state_d = StTrained;
+                refuse  = flash2_i && !force2_i;
+              end
             end else begin
               state_d    = StFail;
               fail_now   = 1'b1;
@@ -259,11 +361,40 @@ module rafter_seq (
       low_q       <= 1'b0;
       conv_q      <= 1'b0;
       dif_q       <= '0;
+      live_q      <= 1'b0;
+      live_fail_q <= 1'b0;
+      refused_q   <= 1'b0;
+      two_q       <= 1'b0;
+      sw_q        <= 1'b0;
+      ad2_q       <= 1'b0;
+      w2_q        <= 1'b0;
+      sw_ok_q     <= 1'b0;
+      mag_h1_q    <= '0;
+      mag_h2_q    <= '0;
+      mag_sum_q   <= '0;
+      lvl1_q      <= '0;
+      lvl2_q      <= '0;
     end else begin
       state_q     <= state_d;
-      cal_start_q <= start_i && (state_d == StCal);
+      cal_start_q <= (start_i && (state_d == StCal)) || live_go;
       cal_abort_q <= start_i && (state_d != StCal);
-      clear_q     <= entry && (state_d == StCheck);
+      // the second CHECK keeps the first's counts (a start clears two_q)
+      clear_q     <= entry && (state_d == StCheck) && (start_i || !two_q);
+      if (entry)        live_q <= 1'b0;
+      else if (live_go) live_q <= 1'b1;
+      if (start_i) begin
+        live_fail_q <= 1'b0;
+        refused_q   <= 1'b0;
+        two_q       <= 1'b0;
+      end else begin
+        if (live_bad) live_fail_q <= 1'b1;
+        if (refuse)   refused_q   <= 1'b1;
+        if (go2)      two_q       <= 1'b1;
+      end
+      if (entry)        sw_q <= go2;
+      else if (sw_done) sw_q <= 1'b0;
+      if (entry)        ad2_q <= 1'b0;
+      else if (sw_done) ad2_q <= 1'b1;
       // train_clocks in two 16-bit halves, each its own carry chain
       if (state_q != StTrained && state_q != StFail && train_q != 32'hFFFF_FFFF) begin
         train_q[15:0] <= train_q[15:0] + 16'd1;
@@ -278,6 +409,15 @@ module rafter_seq (
              && ({1'b0, words_q} + 17'd2 >= {1'b0, lms_small_i});
       wc_q   <= !entry && (words_q >= check_len_i);
       low_q  <= signed'(lvl_i) < signed'(level_min_i);
+      w2_q   <= !entry && !sw_done && ad2_q && ({1'b0, words_q} + 17'd2 >= {1'b0, lms_small_i});
+      // flash2.switch_allowed in three stages (see above)
+      mag_h1_q  <= h1_i[15] ? 17'd0 - {1'b1, h1_i} : {1'b0, h1_i};
+      mag_h2_q  <= h2_i[15] ? 17'd0 - {1'b1, h2_i} : {1'b0, h2_i};
+      lvl1_q    <= lvl_i;
+      mag_sum_q <= {1'b0, mag_h1_q} + {1'b0, mag_h2_q};
+      lvl2_q    <= lvl1_q;
+      sw_ok_q   <= (mag_sum_q < 18'd2048)
+                && (signed'({{4{lvl2_q[15]}}, lvl2_q}) > signed'({1'b0, mag_sum_q, 1'b0}));
       dif_q[0] <= 13'(signed'(lvl_i[15:4])) - 13'(signed'(snap_lvl_q));
       dif_q[1] <= 13'(signed'(h1_i[15:4])) - 13'(signed'(snap_h1_q));
       dif_q[2] <= 13'(signed'(h2_i[15:4])) - 13'(signed'(snap_h2_q));
@@ -317,10 +457,13 @@ module rafter_seq (
           small_q <= 1'b1;
           words_q <= '0;
           blk_q   <= '0;
+        end else if (sw_done) begin
+          words_q <= '0;
         end else begin
           if (state_q == StAdapt && small_q) blk_q <= blk_q + 8'd1;
-          // ADAPT: words in the LMS phase; CHECK: words since lock
-          if (((state_q == StAdapt && !flush_q) || (state_q == StCheck && lock_i))
+          // ADAPT: words in the LMS phase (the first mode's after its flush, or ADAPT2's);
+          // CHECK: words since lock
+          if (((state_q == StAdapt && (two_q ? ad2_q : !flush_q)) || (state_q == StCheck && lock_i))
               && words_q != 16'hFFFF) begin
             words_q <= words_q + 16'd1;
           end
@@ -335,8 +478,17 @@ module rafter_seq (
   assign mask_o         = mask_q;
   assign cal_start_o    = cal_start_q;
   assign cal_abort_o    = cal_abort_q;
-  assign cal_o          = (state_q == StCal);
-  assign lms_en_o       = (state_q == StAdapt && !flush_q) || (state_q == StTrained && bg_lms_i);
+  assign cal_o          = (state_q == StCal) && !live_q;
+  assign idle_o         = (state_q == StCal);
+  assign cal_live_o     = live_q;
+  assign mode2_o        = two_q;
+  assign adapt2_o       = (state_q == StAdapt) && ad2_q;
+  assign live_o         = (state_q == StCal) && live_q;
+  assign switching_o    = (state_q == StAdapt) && sw_q;
+  assign refused_o      = refused_q;
+  assign live_fail_o    = live_fail_q;
+  assign lms_en_o       = (state_q == StAdapt && (two_q ? ad2_q : !flush_q))
+                       || (state_q == StTrained && bg_lms_i);
   assign lms_small_o    = small_q;
   assign lms_bg_o       = (state_q == StTrained);
   assign chk_clear_o    = clear_q;

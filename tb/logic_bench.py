@@ -105,7 +105,7 @@ DOC_REGS = ROOT / "doc" / "registers.md"           # reset values and time-outs 
 # the package first, then the modules (one a file)
 RTL_FILES = ["rafter_pkg.sv", "rafter_icg.sv", "rafter_clkbuf.sv", "rafter_clkdiv2.sv", "rafter_rst_sync.sv",
              "rafter_rst_fall.sv", "rafter_gray2bin.sv", "rafter_deser.sv", "rafter_dfe.sv",
-             "rafter_lms.sv", "rafter_cal.sv", "rafter_prbs_chk.sv", "rafter_seq.sv",
+             "rafter_lms.sv", "rafter_place.sv", "rafter_cal.sv", "rafter_prbs_chk.sv", "rafter_seq.sv",
              "rafter_regs.sv", "rafter_core.sv"]
 CORNERS = ["tt", "ss", "ff"]
 TRAIN_LIMIT = 150000          # the specification's training row

@@ -7,9 +7,10 @@
 // the ports of the LMS, which its probe (lms_dump, below) only reads.
 //
 // Code sources (one ckw period of eight codes after every rising edge of clk_i):
-//   model   rafter_next_word() of the model (rafter_sample.h), with the DUT's trim_o and
-//           cal_o pushed into the model before each period (idle tied to cal, as blocks.md
-//           asks of the bench);
+//   model   rafter_next_word() of the model (rafter_sample.h), with the DUT's trim_o, cal_o
+//           and idle_o pushed into the model before each period (the model's cal from cal_o,
+//           its idle from idle_o: the partner idle in both calibration passes, the ladder
+//           live in the second, the live-ladder one);
 //   file    one line of eight codes a period (replay of captured lane codes);
 //   prbs    PRBS7 of the bench itself as codes 6 (bit 1) and 1 (bit 0), with bit errors at
 //           chosen places (the checker's count is then known exactly);
@@ -89,7 +90,7 @@ module rafter_tb;
   // signal that starts low gives Verilator no edge to reset them on
   logic             rst_ni = 1'b1;
   logic [7:0][2:0]  code_i = '0;
-  logic             cal_o;
+  logic             cal_o, idle_o;
   logic [13:0][4:0] trim_o;
   logic [15:0]      data_o;
   logic             data_valid_o;
@@ -126,6 +127,7 @@ module rafter_tb;
   chandle mh = null;
   int     pushed_trim[14];
   int     pushed_cal = -1;
+  int     pushed_idle = -1;
   int     ring_code[Ring][8];
   int     ring_line[Ring];        // line / period number of the applied period, -1 none, -2 after the file
   int     line_next = 0;
@@ -187,9 +189,12 @@ module rafter_tb;
       end
     end
     if (int'(cal_o) != pushed_cal) begin
-      if (dpi_set_cal(mh, int'(cal_o)) < 0 || dpi_set_idle(mh, int'(cal_o)) < 0)
-        $fatal(1, "rafter_set_cal/idle: %s", dpi_error(mh));
+      if (dpi_set_cal(mh, int'(cal_o)) < 0) $fatal(1, "rafter_set_cal: %s", dpi_error(mh));
       pushed_cal = int'(cal_o);
+    end
+    if (int'(idle_o) != pushed_idle) begin
+      if (dpi_set_idle(mh, int'(idle_o)) < 0) $fatal(1, "rafter_set_idle: %s", dpi_error(mh));
+      pushed_idle = int'(idle_o);
     end
   endtask
 
@@ -481,6 +486,7 @@ module rafter_tb;
     if (mh == null) $fatal(1, "rafter_open(%s, %s): %s", ami, channel, dpi_error(null));
     for (int i = 0; i < 14; i++) pushed_trim[i] = -1;
     pushed_cal = -1;
+    pushed_idle = -1;
     $display("model = %s", ami);
     $display("seed = %0d", seed);
     $display("lsb_mv = %.3f", dpi_lsb_mv(mh));
@@ -817,14 +823,14 @@ module rafter_tb;
     do_reset();
     // masks: the fields the map gives each register (start and clear of CTRL are pulses);
     // reset values: doc/registers.md's (doc_rst)
-    regs.push_back('{AddrCtrl,      16'h03DE, doc_rst(AddrCtrl)});
+    regs.push_back('{AddrCtrl,      16'h0FDE, doc_rst(AddrCtrl)});
     regs.push_back('{AddrToCal,     16'hFFFF, doc_rst(AddrToCal)});
     regs.push_back('{AddrToAdapt,   16'hFFFF, doc_rst(AddrToAdapt)});
     regs.push_back('{AddrToLock,    16'hFFFF, doc_rst(AddrToLock)});
     regs.push_back('{AddrCheckLen,  16'hFFFF, doc_rst(AddrCheckLen)});
     regs.push_back('{AddrCalSettle, 16'h00FF, doc_rst(AddrCalSettle)});
     regs.push_back('{AddrCalVote,   16'h00FF, doc_rst(AddrCalVote)});
-    regs.push_back('{AddrLmsStep,   16'h0FFF, doc_rst(AddrLmsStep)});
+    regs.push_back('{AddrLmsStep,   16'hFFFF, doc_rst(AddrLmsStep)});
     regs.push_back('{AddrLmsLarge,  16'hFFFF, doc_rst(AddrLmsLarge)});
     regs.push_back('{AddrLmsSmall,  16'hFFFF, doc_rst(AddrLmsSmall)});
     regs.push_back('{AddrLmsConv,   16'hFFFF, doc_rst(AddrLmsConv)});
@@ -832,6 +838,8 @@ module rafter_tb;
     regs.push_back('{AddrH1,        16'hFFFF, doc_rst(AddrH1)});
     regs.push_back('{AddrH2,        16'hFFFF, doc_rst(AddrH2)});
     regs.push_back('{AddrLevel,     16'hFFFF, doc_rst(AddrLevel)});
+    for (int j = 0; j < 5; j++)
+      regs.push_back('{AddrLive + 6'(j), (j < 4) ? 16'h7FFF : 16'h03FF, doc_rst(AddrLive + 6'(j))});
     for (int i = 0; i < 14; i++) regs.push_back('{AddrTrimOvr + 6'(i), 16'h001F, doc_rst(AddrTrimOvr + 6'(i))});
     n_rw = regs.size();
     rb_err = 0;
@@ -869,6 +877,9 @@ module rafter_tb;
     bus_write(AddrTrainHi, 16'hFFFF);
     bus_read(AddrTrainHi, v);
     if (v != 16'd0) ro_err++;
+    bus_write(AddrMode, 16'hFFFF);
+    bus_read(AddrMode, v);
+    if (v != doc_rst(AddrMode)) ro_err++;
     $display("rw_registers = %0d", n_rw);
     $display("reset_value_errors = %0d", rst_err);
     $display("readback_errors = %0d", rb_err);
