@@ -4,17 +4,32 @@
 Sub-commands (every one builds the bench first, into OUT/build, unless --build names a
 folder that already holds a build of the same sources):
 
-  train  --ami F --channel F --out DIR [--seed N]
-         reset, full training on the model; prints `name = value` lines (train_clocks, h1, h2,
-         level in code units, trim_0..trim_13, state, cause, ...) and writes DIR/trace.txt
-         (word clock, h1, h2, level) for the training plot. If the logic does not train, it
-         prints no train_clocks and exits 1.
-  replay --codes F --h1 X --h2 X --out DIR
+  train  --ami F --channel F --out DIR [--seed N] [--first-mode]
+         reset, full training on the model with CTRL.flash2 (into the flash's second mode,
+         model/flash2.py; --first-mode: without it); prints `name = value` lines and writes
+         DIR/trace.txt (word clock, h1, h2, level) for the training plot:
+           train_clocks (only when trained), h1, h2, level (code units), state, cause,
+           fail_index, mission_errors, mission_bits, ls_h1, ls_h2, ls_level (as before);
+           mode (1 or 2: the mode the training ended in), refused, live_fail (MODE), phase;
+           trim_i (i = 0..13: trim_o as the training ended, the placed trims in the second
+             mode), zero_i (the offset calibration's, TRIM_i), live_i (the live-ladder
+             calibration's, LIVE_i);
+           view_k (k = 1..7: the thresholds the DFE decides on, taps' format integers),
+             table_s (s = {d[n-1], d[n-2]} = 0..3: the DFE's comparator index K per history,
+             from the views by the nearest-view rule);
+           place_err_i_mv, place_err_max_mv (second_figures below), ls_h1_mv, ls_h2_mv,
+             ls_level_mv (the least-squares taps x rafter_lsb_mv) and, in the second mode,
+             mode2_h1_mv, mode2_h2_mv, mode2_level_mv (the trained taps x rafter_lsb_mv).
+         If the logic does not train, it prints no train_clocks and exits 1.
+  replay --codes F --h1 X --h2 X --out DIR [--flash2 [--level X]]
          codes file: one line per ckw period, eight codes 0..7 in time order (a0 b0 a1 b1 a2
          b2 a3 b3), '#' lines skipped. Taps written through the registers (code units,
          rounded to 1/1024), calibration and adaptation skipped, taps frozen. Prints the
-         checker's `errors` and `bits` and writes DIR/decisions.txt: "index decision" a line,
-         index = 8 x line + position in the codes file (lines start at 0).
+         checker's `errors` and `bits` and `mode`, and writes DIR/decisions.txt: "index
+         decision" a line, index = 8 x line + position in the codes file (lines start at 0).
+         --flash2: the codes decided in the second mode (CTRL.force2 with freeze; LEVEL written
+         as --level, default 2.0, which sets the error slicers' views only): prints mode 2,
+         level_written, view_k and table_s as train does.
   checks --ami-dir D --out DIR
          the logic bench: trains on the model of each corner found in D (rafter_rx_tt.ami
          with channel_tt.txt, ..._ss, ..._ff) and runs the checks below; prints one line per
@@ -79,6 +94,19 @@ the LMS's tap range hold and its rest point against the arithmetic's on all-zero
 DFE's rule at integer thresholds and at both ends of its clamp (replays c and d).
 Every wait of the bench is bounded by a count of word clocks (tb/rafter_tb.sv); a case whose
 run fails is a failed check of its own, with the run's error, and the other cases still run.
+The second mode (second_checks, second_once_checks): a training with CTRL.flash2 on each
+  corner's model, ending in the second mode (second_mode_reached), with no PRBS error from the
+  first CHECK to TRAINED over the bits the checker counted (second_gap_free: it is not cleared
+  in between), train_clocks and each step within its time-out and the live pass as long as the
+  offset pass (second_train_clocks), the views and the DFE's table against
+  flash2.second_mode_views and flash2.dfe_table of the trained taps and phase
+  (second_views_table), the placed trims against flash2.place from the LIVE and TRIM
+  registers (second_placed_trims), the mission's decisions against flash2.decide on that
+  table (second_dfe_reference) and the replay of its codes with replay --flash2
+  (second_replay_codes); flash2.switch_allowed at its bounds on written taps (refuse_*) and
+  live_fail on a comparator whose live point lies beyond its trim's reach (live_fail_*). Exact
+  (integers: no tolerance). The placement errors in mV and the taps against the least squares
+  in mV are figures, not checks.
 The bench prints its CPU seconds (cpu_s, without the Verilator build; cpu_s_with_build).
 """
 import argparse
@@ -93,8 +121,10 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import regmap  # noqa: E402  (tb/regmap.py: doc/registers.md's map table)
-import logic_activity
+import logic_activity  # noqa: E402
+import flash2  # noqa: E402  (model/flash2.py: the second mode's arithmetic, the reference)
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -432,20 +462,76 @@ def lms_reference(rows):
 
 
 # ------------------------------------------------------------------------------ commands
+def second_figures(v):
+    """The second mode's figures of a train run (tb/rafter_tb.sv print_second): mode (1 or 2),
+    the placement error of each comparator and the taps in mV. place_err_i_mv: the threshold as
+    placed (the model's rafter_level_mv at the trims the run ended with, from the held idle
+    value, rafter_idle_mv) less its target (flash2.second_mode_views of the taps and the phase
+    in the second mode, k - 4 codes in the first) times the comparator's own ladder step (its
+    tap, rafter_level_mv less rafter_switch_mv at its trim, over k - 4; comparator 4: target 0).
+    place_err_max_mv: the largest magnitude over the twelve comparators but the spares (4).
+    Returns a dict of name: value (numbers)."""
+    mode = 2 if v["second"] == "1" else 1
+    h1, h2, lvl = int(v["h1_q10"]), int(v["h2_q10"]), int(v["level_q10"])
+    if mode == 2:
+        tgt = flash2.second_mode_views(lvl, h1, h2, int(v["phase"]))
+    else:
+        tgt = flash2.first_mode_views()
+    idle = float(v["idle_mv"])
+    f = {"mode": mode}
+    worst = 0.0
+    for i in range(14):
+        k = i % 7 + 1
+        lv = float(v[f"level_mv_{i}"])
+        step = float(v[f"tap_mv_{i}"]) / (k - 4) if k != 4 else 0.0
+        err = lv - idle - tgt[k] / flash2.CODE * step
+        f[f"place_err_{i}_mv"] = err
+        if k != 4:
+            worst = max(worst, abs(err))
+    f["place_err_max_mv"] = worst
+    lsb = float(v["lsb_mv_model"])
+    for k in ("h1", "h2", "level"):
+        f[f"ls_{k}_mv"] = float(v[f"ls_{k}"]) * lsb
+        if mode == 2:
+            f[f"mode2_{k}_mv"] = float(v[k]) * lsb
+    return f
+
+
 def cmd_train(a, exe):
     out = Path(a.out).resolve()
-    v = run_tb(exe, "train", ["mode=train", f"ami={Path(a.ami).resolve()}",
-                              f"channel={Path(a.channel).resolve()}", f"seed={a.seed}",
-                              f"trace={out / 'trace.txt'}"], out)
+    args = ["mode=train", f"ami={Path(a.ami).resolve()}", f"channel={Path(a.channel).resolve()}",
+            f"seed={a.seed}", f"trace={out / 'trace.txt'}"]
+    if not a.first_mode:
+        args.append("flash2=1")
+    v = run_tb(exe, "train", args, out)
     trained = v["state"] == "4"
     # train_clocks only when trained: the counter stops in FAIL, and that count must not
     # stand for a training time
-    keys = (["train_clocks"] if trained else []) + ["h1", "h2", "level"] + \
-        [f"trim_{i}" for i in range(14)] + ["state", "cause", "fail_index", "mission_errors",
-                                            "mission_bits", "ls_h1", "ls_h2", "ls_level"]
+    keys = (["train_clocks"] if trained else []) + ["h1", "h2", "level"]
     for k in keys:
         print(f"{k} = {v[k]}")
-    print(f"# state {STATE.get(int(v['state']), '?')}, cause {CAUSE.get(int(v['cause']), '?')}; "
+    # the trims the training ended with (trim_o: the placed ones in the second mode), the
+    # offset calibration's (TRIM_i) and the live-ladder calibration's (LIVE_i)
+    for i in range(14):
+        print(f"trim_{i} = {v[f'trim_now_{i}']}")
+    for i in range(14):
+        print(f"zero_{i} = {v[f'zero_{i}']}")
+    for i in range(14):
+        print(f"live_{i} = {v[f'live_{i}']}")
+    for k in ["state", "cause", "fail_index", "mission_errors", "mission_bits", "ls_h1", "ls_h2",
+              "ls_level", "refused", "live_fail", "phase"]:
+        print(f"{k} = {v[k]}")
+    f = second_figures(v)
+    print(f"mode = {f['mode']}")
+    for k in range(1, 8):
+        print(f"view_{k} = {v[f'view_{k}']}")
+    for q in range(4):
+        print(f"table_{q} = {v[f'table_{q}']}")
+    for name, x in f.items():
+        if name != "mode":
+            print(f"{name} = {x:.4f}")
+    print(f"# state {STATE.get(int(v['state']), '?')}, cause {CAUSE.get(int(v['cause']), '?')}, "
+          f"mode {f['mode']}{' (refused)' if v['refused'] == '1' else ''}; "
           f"trace {out / 'trace.txt'}; log {out / 'train.log'}; {v['_seconds']} s")
     if not trained:
         print("error: the logic did not train (no train_clocks printed)", file=sys.stderr)
@@ -456,10 +542,20 @@ def cmd_replay(a, exe):
     out = Path(a.out).resolve()
     codes = Path(a.codes).resolve()
     read_codes(codes)
-    v = run_tb(exe, "replay", ["mode=replay", f"codes={codes}", f"h1={a.h1!r}", f"h2={a.h2!r}",
-                               f"decisions={out / 'decisions.txt'}"], out)
+    args = ["mode=replay", f"codes={codes}", f"h1={a.h1!r}", f"h2={a.h2!r}",
+            f"decisions={out / 'decisions.txt'}"]
+    if a.flash2:
+        args += ["flash2=1", f"level={a.level!r}"]
+    v = run_tb(exe, "replay", args, out)
     for k in ["errors", "bits", "lock", "lock_lost", "codes_lines", "h1_written", "h2_written"]:
         print(f"{k} = {v[k]}")
+    print(f"mode = {2 if v['second'] == '1' else 1}")
+    if a.flash2:
+        print(f"level_written = {v['level_written']}")
+        for k in range(1, 8):
+            print(f"view_{k} = {v[f'view_{k}']}")
+        for q in range(4):
+            print(f"table_{q} = {v[f'table_{q}']}")
     print(f"# decisions {out / 'decisions.txt'}; log {out / 'replay.log'}; {v['_seconds']} s")
     return 0
 
@@ -619,6 +715,185 @@ def lms_checks(ck, d, v, corner, doc):
              + f"; the first update landed {offs} word clocks after en_i rose (want "
              f"{LMS_FIRST_LANDING} each), the taps held until then: {held}; the taps changed in "
              f"{moved} words; state {STATE.get(int(v['restart_state']))}")
+
+
+def second_checks(ck, exe, out, ami, channel, corner, doc):
+    """The second mode on one corner's model: a training with CTRL.flash2 (tb/rafter_tb.sv
+    train +flash2=1) and a replay of its codes in the second mode."""
+    d = out / corner / "second"
+    d.mkdir(parents=True, exist_ok=True)
+    v = guarded(ck, f"{corner}.second_train", _second_train, ck, exe, d, ami, channel, corner, doc)
+    if v is not None:
+        guarded(ck, f"{corner}.second_replay_codes", _second_replay, ck, exe, d, v, corner)
+    return v
+
+
+def _second_train(ck, exe, d, ami, channel, corner, doc):
+    v = run_tb(exe, "train", ["mode=train", f"ami={ami}", f"channel={channel}", "seed=1",
+                              "flash2=1", f"trace={d / 'trace.txt'}", f"codes_out={d / 'codes.txt'}",
+                              "codes_lines=400"], d)
+    st, cause = int(v["state"]), int(v["cause"])
+    w = {k: int(v[k]) for k in ("cal_entered", "live_entered", "adapt_entered", "check_entered",
+                                "switch_entered", "second_entered", "check2_entered",
+                                "trained_entered")}
+    order = ["cal_entered", "live_entered", "adapt_entered", "check_entered", "switch_entered",
+             "second_entered", "check2_entered", "trained_entered"]
+    in_order = all(w[a] >= 0 for a in order) and all(w[a] < w[b] for a, b in zip(order, order[1:]))
+    ck.check(f"{corner}.second_mode_reached",
+             st == 4 and v["trained_port"] == "1" and v["second"] == "1" and v["refused"] == "0"
+             and v["live_fail"] == "0" and in_order,
+             f"state {STATE.get(st)} cause {CAUSE.get(cause)}, MODE.second {v['second']}, refused "
+             f"{v['refused']}, live_fail {v['live_fail']}; first seen at word "
+             + ", ".join(f"{a[:-8]} {w[a]}" for a in order) + f" (in this order: {in_order})")
+    ce, cb = int(v["check_errors"]), int(v["check_bits"])
+    span = w["trained_entered"] - w["check_entered"]
+    ck.check(f"{corner}.second_gap_free", ce == 0 and cb >= 16 * (span - 32),
+             f"{ce} PRBS errors in {cb} bits from the first CHECK to TRAINED (the checker not "
+             f"cleared in between: the first CHECK, SWITCH, ADAPT2 and the second CHECK, {span} "
+             f"words as polled; at least 16 x ({span} - 32) bits wanted)")
+    tc = int(v["train_clocks"])
+    off = int(v["cal_fall_w"]) - int(v["cal_rise_w"])
+    live = int(v["idle_fall_w"]) - int(v["cal_fall_w"])
+    to_cal, to_adapt, check_len = doc["TO_CAL"][2], doc["TO_ADAPT"][2], doc["CHECK_LEN"][2]
+    sw2 = w["check2_entered"] - w["switch_entered"]
+    chk2 = w["trained_entered"] - w["check2_entered"]
+    ok = (st == 4 and tc <= TRAIN_LIMIT and 0 < live <= 14 * to_cal and abs(live - off) <= 2
+          and 0 < sw2 <= to_adapt and 0 < chk2 <= check_len + 8)
+    ck.check(f"{corner}.second_train_clocks", ok,
+             f"{tc} word clocks (limit {TRAIN_LIMIT}); at the ports the offset pass {off} words "
+             f"(cal_o), the live pass {live} (cal_o low, idle_o high; <= 14 x {to_cal}, as long as "
+             f"the offset pass within 2); SWITCH and ADAPT2 {sw2} (<= TO_ADAPT {to_adapt}), the "
+             f"second CHECK {chk2} (<= CHECK_LEN {check_len} + 8; as polled, 4 words a round)")
+    ck.figures[f"second_train_clocks_{corner}"] = tc
+    h1, h2, lvl, ph = int(v["h1_q10"]), int(v["h2_q10"]), int(v["level_q10"]), int(v["phase"])
+    want = flash2.second_mode_views(lvl, h1, h2, ph)
+    got = {k: int(v[f"view_{k}"]) for k in range(1, 8)}
+    vok = all(v[f"view_ok_{k}"] == "1" for k in range(1, 8))
+    table = [int(v[f"table_{q}"]) for q in range(4)]
+    want_t = flash2.dfe_table(want, h1, h2)
+    ck.check(f"{corner}.second_views_table", got == want and vok and table == want_t,
+             f"taps (q10) h1 {h1} h2 {h2} level {lvl}, phase {ph}: views "
+             f"{[got[k] for k in range(1, 8)]} (flash2.second_mode_views "
+             f"{[want[k] for k in range(1, 8)]}), all valid {vok}; table {table} (flash2.dfe_table "
+             f"{want_t})")
+    bad = []
+    for i in range(14):
+        k = i % 7 + 1
+        z, lv, t = int(v[f"zero_{i}"]), int(v[f"live_{i}"]), int(v[f"trim_now_{i}"])
+        p = z if k == 4 else flash2.place(k, z, lv, want[k])
+        if t != p:
+            bad.append(f"{i}: {t} vs {p}")
+    ck.check(f"{corner}.second_placed_trims", not bad and v["trims_pushed"] == "1",
+             f"{14 - len(bad)} of 14 trims on trim_o equal flash2.place of TRIM_i, LIVE_i and the "
+             f"target (comparator 4: TRIM_i)" + (f"; off: {'; '.join(bad)}" if bad else "")
+             + f"; the model's trims are the port's: {v['trims_pushed'] == '1'}")
+    mw, me, mb = int(v["mission_words"]), int(v["mission_errors"]), int(v["mission_bits"])
+    n, m = int(v["dfe_compared"]), int(v["dfe_mismatches"])
+    ck.check(f"{corner}.second_dfe_reference",
+             n >= 16 * (mw - 8) and m == 0 and me == 0 and mb >= 16 * (mw - 8)
+             and v["mission_second"] == "1" and v["mission_state"] == "4" and v["mission_lock"] == "1",
+             f"{m} of {n} decisions differ from flash2.decide on the table {table} over {mw} words "
+             f"after training; {me} PRBS errors in {mb} bits; MODE.second {v['mission_second']}, "
+             f"state {STATE.get(int(v['mission_state']))}")
+    f = second_figures(v)
+    for name, x in f.items():
+        if name != "mode" and not name.startswith("place_err_") or name == "place_err_max_mv":
+            ck.figures[f"{name}_{corner}"] = x
+    for k in ("h1", "h2", "level"):
+        ck.figures[f"mode2_{k}_{corner}"] = float(v[k])
+    return v
+
+
+def _second_replay(ck, exe, d, v, corner):
+    h1, h2, lvl = (int(v[k]) / flash2.CODE for k in ("h1_q10", "h2_q10", "level_q10"))
+    r = run_tb(exe, "replay", ["mode=replay", f"codes={d / 'codes.txt'}", f"h1={h1!r}",
+                               f"h2={h2!r}", "flash2=1", f"level={lvl!r}",
+                               f"decisions={d / 'decisions.txt'}"], d)
+    codes = read_codes(d / "codes.txt")
+    dec = read_decisions(d / "decisions.txt")
+    table = [int(r[f"table_{q}"]) for q in range(4)]
+    want_t = flash2.dfe_table(flash2.second_mode_views(int(r["level_q10"]), int(r["h1_q10"]),
+                                                       int(r["h2_q10"]), int(r["phase"])),
+                              int(r["h1_q10"]), int(r["h2_q10"]))
+    flat = [c for line in codes for c in line]
+    n_cmp = n_bad = 0
+    for i in sorted(dec):
+        if i - 1 in dec and i - 2 in dec:
+            n_cmp += 1
+            n_bad += flash2.decide([flat[i]], want_t, dec[i - 1], dec[i - 2])[0] != dec[i]
+    e, b = int(r["errors"]), int(r["bits"])
+    ok = (r["second"] == "1" and table == want_t and e == 0 and b >= 16 * (len(codes) // 2 - 8)
+          and n_bad == 0 and n_cmp >= 8 * len(codes) - 32 and r["lock_lost"] == "0"
+          and r["dfe_mismatches"] == "0")
+    ck.check(f"{corner}.second_replay_codes", ok,
+             f"replay --flash2 of {len(codes)} periods of the second mode's model codes, taps "
+             f"h1 {r['h1_written']} h2 {r['h2_written']} level {r['level_written']}: MODE.second "
+             f"{r['second']}, table {table} (flash2.dfe_table {want_t}); {e} errors in {b} bits, "
+             f"lock_lost {r['lock_lost']}; {n_bad} of {n_cmp} decisions differ from flash2.decide "
+             f"(Python), {r['dfe_mismatches']} (bench reference)")
+
+
+# flash2.switch_allowed at its bounds (taps' format): |h1| + |h2| against 2 codes, LEVEL against
+# 2 (|h1| + |h2|), each just inside and on the bound (refused there: both are strict)
+REFUSE_CASES = [
+    ("inside", 512, 256, 2048),
+    ("sum_at_2", 1280, -768, 5120),
+    ("sum_below_2", 1280, -767, 5120),
+    ("level_at_2sum", -512, 256, 1536),
+    ("level_above_2sum", -512, 256, 1537),
+]
+# depth of the live_fail cases, in trim steps beyond the end (as calend's outside cases)
+LIVEFAIL_DEPTH = 0.4
+
+
+def second_once_checks(ck, exe, out, ami, channel):
+    d = out / "second_once"
+    d.mkdir(parents=True, exist_ok=True)
+
+    def _refuse():
+        args = ["mode=refuse", f"cases={len(REFUSE_CASES)}"]
+        for j, (_, h1, h2, lv) in enumerate(REFUSE_CASES):
+            args += [f"h1_{j}={h1}", f"h2_{j}={h2}", f"lvl_{j}={lv}"]
+        r = run_tb(exe, "refuse", args, d)
+        for j, (name, h1, h2, lv) in enumerate(REFUSE_CASES):
+            allowed = flash2.switch_allowed(lv, h1, h2)
+            g = {k: r[f"r{j}_{k}"] for k in ("state", "cause", "second", "refused", "switch_seen",
+                                             "errors")}
+            if allowed:
+                ok = g["state"] == "4" and g["second"] == "1" and g["refused"] == "0" \
+                    and g["switch_seen"] == "1" and g["errors"] == "0"
+            else:
+                ok = g["state"] == "4" and g["second"] == "0" and g["refused"] == "1" \
+                    and g["switch_seen"] == "0"
+            ck.check(f"refuse_{name}", ok,
+                     f"taps written (q10) h1 {h1} h2 {h2} level {lv}, CTRL.flash2 on the bench's "
+                     f"PRBS7 (codes 7 and 0): flash2.switch_allowed {allowed}; state {STATE.get(int(g['state']))}, "
+                     f"cause {CAUSE.get(int(g['cause']))}, MODE.second {g['second']}, refused "
+                     f"{g['refused']}, SWITCH seen {g['switch_seen']}, {g['errors']} PRBS errors")
+    guarded(ck, "refuse", _refuse)
+
+    def _livefail():
+        for idx in (0, 13):
+            tag = f"live_fail_{idx}"
+            c = run_tb(exe, tag, ["mode=livefail", f"ami={ami}", f"channel={channel}", "seed=1",
+                                  f"offset_index={idx}", f"depth={LIVEFAIL_DEPTH}"], d)
+            st = int(c["state"])
+            off = [f"{i}: {c[f'trim_{i}']} vs {c[f'best_trim_{i}']}" for i in range(14)
+                   if abs(int(c[f"trim_{i}"]) - int(c[f"best_trim_{i}"])) > TRIM_TOL]
+            ok = (st == 4 and c["second"] == "0" and c["live_fail"] == "1" and c["refused"] == "1"
+                  and int(c["live_entered"]) >= 0 and int(c["switch_entered"]) < 0 and not off
+                  and c["reachable"] == "1")
+            ck.check(tag, ok,
+                     f"{float(c['offset_mv']):+.1f} mV on comparator {idx} (tap {float(c['tap_mv']):+.1f} "
+                     f"mV): its live point {LIVEFAIL_DEPTH} of its {float(c['step_mv']):.2f} mV step beyond "
+                     f"the trim's end ({float(c['live_end_mv']):+.2f} mV at the end code), its offset "
+                     f"point reachable {c['reachable']}: state {STATE.get(st)}, cause "
+                     f"{CAUSE.get(int(c['cause']))}, MODE.second {c['second']}, live_fail "
+                     f"{c['live_fail']}, refused {c['refused']}, live pass seen "
+                     f"{int(c['live_entered']) >= 0}, SWITCH seen {int(c['switch_entered']) >= 0}; "
+                     f"{14 - len(off)} of 14 offset trims within {TRIM_TOL} of the model's best"
+                     + (f"; off: {'; '.join(off)}" if off else ""))
+    guarded(ck, "live_fail", _livefail)
 
 
 def _corner_replay(ck, exe, d, v, corner):
@@ -1230,7 +1505,10 @@ def cmd_checks(a, exe):
             v = corner_checks(ck, exe, out, ami, ch, c, doc)
             if v is not None:
                 trained[c] = v["train_clocks"]
+        for c, ami, ch in found:
+            second_checks(ck, exe, out, ami, ch, c, doc)
         first = next((f for f in found if f[0] == "tt"), found[0])
+        second_once_checks(ck, exe, out, first[1], first[2])
         rst = [f"rst_{addr:02x}={val:04x}" for addr, (_, _, val) in sorted(regs.items())]
         once_checks(ck, exe, out, first[1], first[2], rst, doc)
         edge_checks(ck, exe, out, first[1], first[2], doc)
@@ -1267,10 +1545,16 @@ def main(argv=None):
     p.add_argument("--ami", required=True)
     p.add_argument("--channel", required=True)
     p.add_argument("--seed", type=int, default=1)
+    p.add_argument("--first-mode", action="store_true",
+                   help="train without CTRL.flash2 (the first mode only)")
     p = sub.add_parser("replay", parents=[common])
     p.add_argument("--codes", required=True)
     p.add_argument("--h1", type=float, required=True)
     p.add_argument("--h2", type=float, required=True)
+    p.add_argument("--flash2", action="store_true",
+                   help="decide in the second mode: CTRL.force2 with freeze, LEVEL written too")
+    p.add_argument("--level", type=float, default=2.0,
+                   help="with --flash2: the level written (code units; default the reset 2.0)")
     p = sub.add_parser("checks", parents=[common])
     p.add_argument("--ami-dir", required=True)
     sub.add_parser("build", parents=[common])

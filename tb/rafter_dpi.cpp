@@ -30,6 +30,7 @@ int dpi_trim_reachable(void *h, int index) { return rafter_trim_reachable(h, ind
 int dpi_set_offset_mv(void *h, int index, double mv) { return rafter_set_offset_mv(h, index, mv); }
 double dpi_lsb_mv(void *h) { return rafter_lsb_mv(h); }
 double dpi_idle_mv(void *h) { return rafter_idle_mv(h); }
+double dpi_level_mv(void *h, int index) { return rafter_level_mv(h, index); }
 int dpi_ls_taps(void *h, int nwords, double *h1, double *h2, double *level) {
   return rafter_ls_taps(h, nwords, h1, h2, level);
 }

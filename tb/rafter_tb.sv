@@ -4,7 +4,9 @@
 // scenarios and judges what they print (`name = value` lines). The bench only drives ports
 // and the register bus, timed to the word clock port clk_w_o; it reaches nothing inside the
 // DUT (the bus is used from the fourth clk_w_o edge after reset, tb/rafter_bus_write.svh) but
-// the ports of the LMS, which its probe (lms_dump, below) only reads.
+// the ports of the LMS, which its probe (lms_dump, below) only reads, and the outputs of
+// rafter_place (the second mode's views, their validity, the phase and upd_ok), which the
+// second mode's snapshot (place_snap, below) only reads: no port or register shows them.
 //
 // Code sources (one ckw period of eight codes after every rising edge of clk_i):
 //   model   rafter_next_word() of the model (rafter_sample.h), with the DUT's trim_o, cal_o
@@ -13,7 +15,8 @@
 //           live in the second, the live-ladder one);
 //   file    one line of eight codes a period (replay of captured lane codes);
 //   prbs    PRBS7 of the bench itself as codes 6 (bit 1) and 1 (bit 0), with bit errors at
-//           chosen places (the checker's count is then known exactly);
+//           chosen places (the checker's count is then known exactly); the refuse scenario
+//           sends codes 7 and 0;
 //   zero    all codes 0;
 //   comp    a deterministic comparator bank of the bench (calibration cases): comparator i
 //           (trim index 0..13) decides 1 on a fraction p_i(t) = clamp(0.5 + (t - T_i) / W_i, 0,
@@ -32,7 +35,7 @@
 //
 // Scenarios (+mode=): train, replay, regs, calfail, calend, calvote0, flush, bglms, bgrace,
 // timeouts, resetmid, prbs, seqchk, bitslatch, calonly, ovrcal, smallstep, converge, lmsrange,
-// retrain, trainlatch.
+// retrain, trainlatch, refuse, livefail (train and replay also in the second mode: +flash2=1).
 // Each ends with $finish after its prints, or $fatal (exit 1) when it cannot run (a model that
 // does not open, a file that does not read, a DUT whose word clock never starts).
 // Bounds: every wait of a scenario is bounded by a count of word clocks (clk_w_o edges); a wait
@@ -66,6 +69,7 @@ module rafter_tb;
   import "DPI-C" function int     dpi_set_offset_mv(input chandle h, input int index, input real mv);
   import "DPI-C" function real    dpi_lsb_mv(input chandle h);
   import "DPI-C" function real    dpi_idle_mv(input chandle h);
+  import "DPI-C" function real    dpi_level_mv(input chandle h, input int index);
   import "DPI-C" function int     dpi_ls_taps(input chandle h, input int nwords, output real h1,
                                               output real h2, output real level);
 
@@ -138,6 +142,7 @@ module rafter_tb;
   int     prbs_n = 0;
   int     prbs_flip[$];
   int     prbs_flips_sent = 0;
+  int     prbs_one = 6, prbs_zero = 1;   // the codes of a 1 and a 0 (refuse: 7 and 0)
 
   // comp source: T_i and W_i, and each comparator's accumulator (units of 1/1024)
   real    comp_t[14];
@@ -242,7 +247,7 @@ module rafter_tb;
             void'(prbs_flip.pop_front());
             prbs_flips_sent++;
           end
-          codes[j] = (b != 0) ? 6 : 1;
+          codes[j] = (b != 0) ? prbs_one : prbs_zero;
           prbs_n++;
         end
         line = line_next;
@@ -283,15 +288,24 @@ module rafter_tb;
   // Port monitors, sampled at the falling edge of clk_w_o (half a word clock after the edge
   // that set them): w_count is then the number of that edge. mark_ports() starts them again.
   int cal_rise_w = -1, cal_fall_w = -1, fail_rise_w = -1, trained_rise_w = -1;
-  logic cal_seen = 1'b0;
+  int idle_rise_w = -1, idle_fall_w = -1;
+  logic cal_seen = 1'b0, idle_seen = 1'b0;
   task automatic mark_ports();
     cal_rise_w = -1;
     cal_fall_w = -1;
     fail_rise_w = -1;
     trained_rise_w = -1;
+    idle_rise_w = -1;
+    idle_fall_w = -1;
     cal_seen = 1'b0;
+    idle_seen = 1'b0;
   endtask
   always @(negedge clk_w_o) begin
+    if (idle_o && idle_rise_w < 0) begin
+      idle_rise_w = w_count;
+      idle_seen = 1'b1;
+    end
+    if (!idle_o && idle_seen && idle_fall_w < 0) idle_fall_w = w_count;
     if (cal_o && cal_rise_w < 0) begin
       cal_rise_w = w_count;
       cal_seen = 1'b1;
@@ -317,8 +331,12 @@ module rafter_tb;
 
   // Reference DFE (real arithmetic, the spec's rule) against data_o, history from the DUT's
   // own previous decisions: each decision is checked given the two before it.
+  // In the second mode (ref_tab_on) the rule is flash2.decide's: code >= K[{d[n-1], d[n-2]}],
+  // with the table ref_tab that the bench computes from the views (nearest_table below).
   logic        ref_on = 1'b0;
   real         ref_h1 = 0.0, ref_h2 = 0.0;
+  logic        ref_tab_on = 1'b0;
+  int          ref_tab[4];
   int          ref_compared = 0, ref_mismatch = 0;
   logic [15:0] prev_data = '0;
   logic        prev_valid = 1'b0;
@@ -345,6 +363,7 @@ module rafter_tb;
         logic d;
         y = real'(word_code(m, n)) - 3.5 - ref_h1 * (d1 ? 1.0 : -1.0) - ref_h2 * (d2 ? 1.0 : -1.0);
         d = (y > 0.0);
+        if (ref_tab_on) d = (word_code(m, n) >= ref_tab[{d1, d2}]);
         ref_compared++;
         if (d != data_o[n]) ref_mismatch++;
         d2 = d1;
@@ -524,6 +543,162 @@ module rafter_tb;
     end
   endtask
 
+  // poll2: poll for a training into the second mode: STATUS and MODE in turn (four word clocks
+  // a round), the word at which each state and each MODE flag (second, live, switching) was
+  // first seen, and check2_w: the first CHECK seen after MODE.switching.
+  int mode_first[3];
+  int check2_w;
+  task automatic poll2(input int max_words, input int trace_fd, output logic [15:0] st);
+    int t0, next_trace;
+    logic [15:0] md, a, b, c;
+    logic sw_seen;
+    t0 = w_count;
+    next_trace = w_count;
+    for (int s = 0; s < 8; s++) state_first[s] = -1;
+    for (int f = 0; f < 3; f++) mode_first[f] = -1;
+    check2_w = -1;
+    sw_seen = 1'b0;
+    states_seen = 0;
+    waiting = "TRAINED or FAIL (poll2)";
+    forever begin
+      bus_read(AddrStatus, st);
+      if (state_first[st[2:0]] < 0) state_first[st[2:0]] = w_count;
+      states_seen = states_seen | (1 << st[2:0]);
+      if (sw_seen && st[2:0] == StCheck && check2_w < 0) check2_w = w_count;
+      if (st[3] || st[4]) break;
+      bus_read(AddrMode, md);
+      for (int f = 0; f < 3; f++) if (md[f] && mode_first[f] < 0) mode_first[f] = w_count;
+      if (md[2]) sw_seen = 1'b1;
+      if (w_count - t0 > max_words) begin
+        bound_hit($sformatf("TRAINED or FAIL (poll2, in state %0d)", st[2:0]), max_words);
+        break;
+      end
+      if (trace_fd != 0 && w_count >= next_trace) begin
+        bus_read(AddrH1, a);
+        bus_read(AddrH2, b);
+        bus_read(AddrLevel, c);
+        $fdisplay(trace_fd, "%0d %.5f %.5f %.5f", w_count, q10(a), q10(b), q10(c));
+        next_trace += 64;
+      end
+    end
+  endtask
+
+  // The second mode's snapshot (place_snap): rafter_place's outputs (the views V_k, their
+  // validity, the phase, upd_ok: the one other reach inside the DUT, read only) and trim_o, at a
+  // falling edge of clk_w_o at which the error slicers have settled at their phase (upd_ok high
+  // at it and at the edge before) in the second mode, or at once in the first (switched_o low);
+  // the trims and the phase are read again at the next edge, and the snapshot is taken again
+  // (up to 256 word clocks) if either moved. snap_tab: the DFE's table that the bench's own
+  // nearest-view rule (nearest_table, written from flash2.dfe_table apart from the RTL) gives
+  // for those views and the taps.
+  int snap_view[7], snap_vok[7], snap_trim[14], snap_tab[4];
+  int snap_phase, snap_second, snap_tries;
+  function automatic void nearest_table(input int h1, input int h2);
+    for (int s = 0; s < 4; s++) begin
+      int t, bk, bd, dd;
+      t = ((s & 2) != 0 ? h1 : -h1) + ((s & 1) != 0 ? h2 : -h2);
+      bk = 0;
+      bd = (-4096 - t < 0) ? t + 4096 : -4096 - t;
+      for (int k = 1; k <= 7; k++) begin
+        if (snap_vok[k - 1] != 0) begin
+          dd = snap_view[k - 1] - t;
+          if (dd < 0) dd = -dd;
+          if (dd <= bd) begin
+            bk = k;
+            bd = dd;
+          end
+        end
+      end
+      dd = 4096 - t;
+      if (dd < 0) dd = -dd;
+      if (dd <= bd) bk = 8;
+      snap_tab[s] = bk;
+    end
+  endfunction
+  task automatic place_snap(input int h1, input int h2);
+`ifdef RAFTER_NETLIST
+    $fatal(1, "place_snap: a gate-level build has no rafter_place outputs to read");
+`else
+    logic prev_ok, same;
+    int ph2;
+    prev_ok = 1'b0;
+    snap_tries = 0;
+    waiting = "the error slicers settled (place_snap)";
+    forever begin
+      @(negedge clk_w_o);
+      snap_tries++;
+      snap_second = int'(dut.u_place.switched_o);
+      if (snap_tries > 256) begin
+        bound_hit("the error slicers settled (place_snap)", 256);
+        break;
+      end
+      if (snap_second == 0 || (prev_ok && dut.u_place.upd_ok_o)) begin
+        for (int k = 0; k < 7; k++) begin
+          snap_view[k] = int'(signed'(dut.u_place.view_o[k]));
+          snap_vok[k] = int'(dut.u_place.view_ok_o[k]);
+        end
+        for (int i = 0; i < 14; i++) snap_trim[i] = int'(trim_o[i]);
+        snap_phase = int'(dut.u_place.phase_o);
+        @(negedge clk_w_o);
+        same = 1'b1;
+        for (int i = 0; i < 14; i++) if (int'(trim_o[i]) != snap_trim[i]) same = 1'b0;
+        ph2 = int'(dut.u_place.phase_o);
+        if (same && ph2 == snap_phase) break;
+      end
+      prev_ok = dut.u_place.upd_ok_o;
+    end
+    nearest_table(h1, h2);
+`endif
+  endtask
+
+  // The snapshot's prints (view_k, view_ok_k, table_s, phase, trim_i as trim_o stands, zero_i
+  // the offset calibration's TRIM_i, live_i LIVE_i) and the model's thresholds at those trims:
+  // level_mv_i (rafter_level_mv, the ladder live) and tap_mv_i, its ladder tap (level_mv less
+  // the switching point of the trim, rafter_switch_mv). The model's trims are the port's (the
+  // bench pushes trim_o before each period: checked, trims_pushed).
+  task automatic print_second(input int h1, input int h2);
+    logic [15:0] v;
+    int pushed_ok;
+    place_snap(h1, h2);
+    @(posedge clk_i);
+    #1;
+    pushed_ok = 1;
+    for (int i = 0; i < 14; i++) if (pushed_trim[i] != snap_trim[i]) pushed_ok = 0;
+    $display("snap_second = %0d", snap_second);
+    $display("snap_tries = %0d", snap_tries);
+    $display("phase = %0d", snap_phase);
+    for (int k = 1; k <= 7; k++) begin
+      $display("view_%0d = %0d", k, snap_view[k - 1]);
+      $display("view_ok_%0d = %0d", k, snap_vok[k - 1]);
+    end
+    for (int s = 0; s < 4; s++) $display("table_%0d = %0d", s, snap_tab[s]);
+    for (int i = 0; i < 14; i++) $display("trim_now_%0d = %0d", i, snap_trim[i]);
+    for (int i = 0; i < 14; i++) begin
+      bus_read(AddrTrim + 6'(i), v);
+      $display("zero_%0d = %0d", i, v);
+    end
+    for (int j = 0; j < 5; j++) begin
+      bus_read(AddrLive + 6'(j), v);
+      for (int f = 0; f < 3; f++) if (3 * j + f < 14) $display("live_%0d = %0d", 3 * j + f, v[5 * f +: 5]);
+    end
+    $display("trims_pushed = %0d", pushed_ok);
+    if (mh != null) begin
+      for (int i = 0; i < 14; i++) begin
+        $display("level_mv_%0d = %.4f", i, dpi_level_mv(mh, i));
+        $display("tap_mv_%0d = %.4f", i, dpi_level_mv(mh, i) - dpi_switch_mv(mh, i, snap_trim[i]));
+      end
+    end
+  endtask
+
+  task automatic print_mode(input string pre);
+    logic [15:0] md;
+    bus_read(AddrMode, md);
+    $display("%smode_reg = %0d", pre, md);
+    $display("%ssecond = %0d", pre, md[0]);
+    $display("%srefused = %0d", pre, md[3]);
+    $display("%slive_fail = %0d", pre, md[4]);
+  endtask
+
   task automatic print_status(input string pre);
     logic [15:0] st, mask, lo, hi;
     bus_read(AddrStatus, st);
@@ -553,10 +728,16 @@ module rafter_tb;
   // ------------------------------------------------------------------ scenarios
   // train: full training on the model, then a mission run with the reference DFE, the
   // model's facts, and (with +codes_out=F) the model's codes of a further run for replay.
+  // +flash2=1: CTRL.flash2 with the start, the training into the second mode (poll2 for its
+  // steps); then ERRORS and BITS as the training left them (the checker is not cleared from the
+  // first CHECK on: check_errors, check_bits), MODE, the second mode's snapshot (print_second)
+  // and the mission's reference DFE on its table (flash2.decide's rule). Without it the
+  // snapshot is printed too (the first mode's views and trims).
   task automatic sc_train();
-    int trace_fd, max_words, mission, errors, cap_lines;
+    int trace_fd, max_words, mission, errors, cap_lines, flash2;
     longint bits;
     logic [15:0] st, v, ctrl;
+    logic [15:0] h1q, h2q, lvlq;
     real h1, h2, lvl, ls1, ls2, lsl;
     string trace, codes_out;
     open_model();
@@ -564,6 +745,7 @@ module rafter_tb;
     do_reset();
     lms_dump_open();
     plusarg_writes();
+    if (!$value$plusargs("flash2=%d", flash2)) flash2 = 0;
     if (!$value$plusargs("max_words=%d", max_words)) max_words = 300000;
     if (!$value$plusargs("mission=%d", mission)) mission = 8192;
     trace_fd = 0;
@@ -573,10 +755,28 @@ module rafter_tb;
       $fdisplay(trace_fd, "# word_clock h1 h2 level (code units), rafter_tb train");
     end
     bus_read(AddrCtrl, ctrl);
+    if (flash2 != 0) ctrl = ctrl | 16'h0400;
     start_write(ctrl);
-    poll(max_words, trace_fd, st);
+    if (flash2 != 0) poll2(max_words, trace_fd, st);
+    else             poll(max_words, trace_fd, st);
+    if (flash2 != 0) begin
+      read_counts(errors, bits);
+      $display("check_errors = %0d", errors);
+      $display("check_bits = %0d", bits);
+      $display("live_entered = %0d", mode_first[1]);
+      $display("switch_entered = %0d", mode_first[2]);
+      $display("second_entered = %0d", mode_first[0]);
+      $display("check2_entered = %0d", check2_w);
+      $display("idle_rise_w = %0d", idle_rise_w);
+      $display("idle_fall_w = %0d", idle_fall_w);
+      $display("cal_rise_w = %0d", cal_rise_w);
+      $display("cal_fall_w = %0d", cal_fall_w);
+      $display("start_w = %0d", start_w);
+      $display("trained_rise_w = %0d", trained_rise_w);
+    end
     if (trace_fd != 0) $fclose(trace_fd);
     print_status("");
+    print_mode("");
     $display("cal_entered = %0d", state_first[StCal]);
     $display("adapt_entered = %0d", state_first[StAdapt]);
     $display("check_entered = %0d", state_first[StCheck]);
@@ -586,12 +786,16 @@ module rafter_tb;
     bus_read(AddrToAdapt, v);  $display("to_adapt = %0d", v);
     bus_read(AddrToLock, v);   $display("to_lock = %0d", v);
     bus_read(AddrCheckLen, v); $display("check_len = %0d", v);
-    bus_read(AddrH1, v);    h1 = q10(v);
-    bus_read(AddrH2, v);    h2 = q10(v);
-    bus_read(AddrLevel, v); lvl = q10(v);
+    bus_read(AddrH1, h1q);    h1 = q10(h1q);
+    bus_read(AddrH2, h2q);    h2 = q10(h2q);
+    bus_read(AddrLevel, lvlq); lvl = q10(lvlq);
     $display("h1 = %.5f", h1);
     $display("h2 = %.5f", h2);
     $display("level = %.5f", lvl);
+    $display("h1_q10 = %0d", signed'(h1q));
+    $display("h2_q10 = %0d", signed'(h2q));
+    $display("level_q10 = %0d", signed'(lvlq));
+    print_second(int'(signed'(h1q)), int'(signed'(h2q)));
     for (int i = 0; i < 14; i++) begin
       bus_read(AddrTrim + 6'(i), v);
       $display("trim_%0d = %0d", i, v);
@@ -605,9 +809,12 @@ module rafter_tb;
       $display("best_switch_mv_%0d = %.3f", i, dpi_switch_mv(mh, i, dpi_best_trim(mh, i)));
     end
     $display("idle_mv = %.3f", dpi_idle_mv(mh));
+    $display("lsb_mv_model = %.4f", dpi_lsb_mv(mh));
     // mission: counters cleared, the reference DFE on, mission words
     ref_h1 = h1;
     ref_h2 = h2;
+    ref_tab_on = (snap_second != 0);
+    for (int s = 0; s < 4; s++) ref_tab[s] = snap_tab[s];
     bus_read(AddrCtrl, ctrl);
     bus_write(AddrCtrl, ctrl | 16'h0020);
     ref_compared = 0;
@@ -620,8 +827,10 @@ module rafter_tb;
     repeat (mission) @(negedge clk_w_o);
     clk_watch = 1'b0;
     ref_on = 1'b0;
+    ref_tab_on = 1'b0;
     read_counts(errors, bits);
     bus_read(AddrStatus, st);
+    print_mode("mission_");
     $display("ck_edges = %0d", ck_edges);
     $display("ckw_edges = %0d", ckw_edges);
     $display("data_off_edge_changes = %0d", off_edge_changes);
@@ -705,9 +914,13 @@ module rafter_tb;
 
   // replay: codes from a file, taps written, calibration and adaptation skipped, taps
   // frozen; the checker counts until the last complete word of the file's codes.
+  // +flash2=1 (+level=, default the reset 2.0 codes): the second mode at once (CTRL.force2 with
+  // freeze), so that the codes are decided on its thresholds: the snapshot of the views and the
+  // table (place_snap) before the codes, and the reference DFE on that table.
   task automatic sc_replay();
     string codes, decs;
-    real h1, h2;
+    real h1, h2, lvl;
+    int flash2;
     int fd, c[8], nread, errors;
     longint bits;
     logic [15:0] ctrl, st;
@@ -716,6 +929,8 @@ module rafter_tb;
     if (!$value$plusargs("decisions=%s", decs)) $fatal(1, "+decisions= missing");
     if (!$value$plusargs("h1=%f", h1)) $fatal(1, "+h1= missing");
     if (!$value$plusargs("h2=%f", h2)) $fatal(1, "+h2= missing");
+    if (!$value$plusargs("flash2=%d", flash2)) flash2 = 0;
+    if (!$value$plusargs("level=%f", lvl)) lvl = 2.0;
     fd = $fopen(codes, "r");
     if (fd == 0) $fatal(1, "cannot read %s", codes);
     while (!$feof(fd)) begin
@@ -739,12 +954,33 @@ module rafter_tb;
     plusarg_writes();
     bus_write(AddrH1, to_q10(h1));
     bus_write(AddrH2, to_q10(h2));
+    if (flash2 != 0) bus_write(AddrLevel, to_q10(lvl));
     bus_write(AddrToLock, 16'hFFFF);
     bus_write(AddrCheckLen, 16'hFFFF);
     ctrl = 16'h000E;                      // skip_cal, skip_adapt, freeze
+    if (flash2 != 0) ctrl = ctrl | 16'h0800;   // force2
     bus_write(AddrCtrl, ctrl | 16'h0001); // start: straight to CHECK
     ref_h1 = q10(to_q10(h1));
     ref_h2 = q10(to_q10(h2));
+    ref_tab_on = 1'b0;
+    if (flash2 != 0) begin
+      logic [15:0] lv;
+      place_snap(int'(signed'(to_q10(h1))), int'(signed'(to_q10(h2))));
+      bus_read(AddrLevel, lv);
+      $display("level_written = %.5f", q10(lv));
+      $display("level_q10 = %0d", signed'(lv));
+      $display("h1_q10 = %0d", signed'(to_q10(h1)));
+      $display("h2_q10 = %0d", signed'(to_q10(h2)));
+      $display("phase = %0d", snap_phase);
+      for (int k = 1; k <= 7; k++) begin
+        $display("view_%0d = %0d", k, snap_view[k - 1]);
+        $display("view_ok_%0d = %0d", k, snap_vok[k - 1]);
+      end
+      for (int q = 0; q < 4; q++) $display("table_%0d = %0d", q, snap_tab[q]);
+      ref_tab_on = (snap_second != 0);
+      for (int q = 0; q < 4; q++) ref_tab[q] = snap_tab[q];
+    end
+    print_mode("");
     ref_compared = 0;
     ref_mismatch = 0;
     ref_on = 1'b1;
@@ -781,6 +1017,7 @@ module rafter_tb;
     end
     repeat (4) @(negedge clk_w_o);
     ref_on = 1'b0;
+    ref_tab_on = 1'b0;
     $fclose(dec_fd);
     dec_fd = 0;
     read_counts(errors, bits);
@@ -1817,6 +2054,105 @@ module rafter_tb;
     $display("latch_final_hi = %0d", hi);
   endtask
 
+  // ------------------------------------------------------------------ the second mode's cases
+  // refuse: flash2.switch_allowed at its bounds. On the bench's PRBS7 as codes 7 and 0 (every
+  // comparator's threshold decides them right, in either mode and at every step of the switch:
+  // the codes do not follow the written taps, and with |h1| + |h2| near 2 codes the switch's
+  // second step leaves a history's decision to comparator 7, still at its tap of 3 codes, which
+  // codes 6 and 1 would not pass), calibration and adaptation
+  // skipped, taps frozen at written values, CHECK_LEN 64, CTRL.flash2: after the first CHECK
+  // the sequence switches (the second mode: SWITCH, the second CHECK, TRAINED) or refuses
+  // (TRAINED in the first mode, MODE.refused). +cases=N cases, each +h1_J=, +h2_J=, +lvl_J= in
+  // the taps' format (integers); a start each. Prints each case's state, cause, MODE and
+  // whether SWITCH was seen.
+  task automatic sc_refuse();
+    int n, h1, h2, lv, errors;
+    longint bits;
+    logic [15:0] st, md;
+    prbs_one = 7;
+    prbs_zero = 0;
+    src = SrcPrbs;
+    do_reset();
+    plusarg_writes();
+    if (!$value$plusargs("cases=%d", n)) $fatal(1, "+cases= missing");
+    bus_write(AddrToLock, 16'hFFFF);
+    bus_write(AddrCheckLen, 16'd64);
+    for (int j = 0; j < n; j++) begin
+      if (!$value$plusargs($sformatf("h1_%0d=%%d", j), h1)) $fatal(1, "+h1_%0d= missing", j);
+      if (!$value$plusargs($sformatf("h2_%0d=%%d", j), h2)) $fatal(1, "+h2_%0d= missing", j);
+      if (!$value$plusargs($sformatf("lvl_%0d=%%d", j), lv)) $fatal(1, "+lvl_%0d= missing", j);
+      bus_write(AddrH2, 16'(h2));
+      bus_write(AddrLevel, 16'(lv));
+      bus_write(AddrH1, 16'(h1));
+      start_write(16'h040E);               // flash2, freeze, skip_adapt, skip_cal
+      poll2(4000, 0, st);
+      read_counts(errors, bits);
+      bus_read(AddrMode, md);
+      $display("r%0d_state = %0d", j, st[2:0]);
+      $display("r%0d_cause = %0d", j, st[11:8]);
+      $display("r%0d_second = %0d", j, md[0]);
+      $display("r%0d_refused = %0d", j, md[3]);
+      $display("r%0d_switch_seen = %0d", j, (mode_first[2] >= 0) ? 1 : 0);
+      $display("r%0d_errors = %0d", j, errors);
+      $display("r%0d_bits = %0d", j, bits);
+      $display("r%0d_h1_q10 = %0d", j, h1);
+      $display("r%0d_h2_q10 = %0d", j, h2);
+      $display("r%0d_lvl_q10 = %0d", j, lv);
+    end
+  endtask
+
+  // livefail: one comparator moved (rafter_set_offset_mv) so that its offset calibration is
+  // well inside its trim's reach, but its live-ladder point lies +depth= of a trim step beyond
+  // the end of the trim that the live pass needs (comparators 1..3: the low end, code 0, the
+  // trim shifting the threshold up by 4 - k codes; 5..7: the high end, code 31); then a full
+  // training with CTRL.flash2. The ladder tap is the model's level less its switching point
+  // (rafter_level_mv, rafter_switch_mv at trim 16, with the ladder live).
+  task automatic sc_livefail();
+    int idx, k;
+    real depth, thr, idle, sp_end, sp_nxt, step, mv;
+    logic [15:0] st;
+    open_model();
+    if (!$value$plusargs("offset_index=%d", idx)) $fatal(1, "+offset_index= missing");
+    if (!$value$plusargs("depth=%f", depth)) $fatal(1, "+depth= missing");
+    k = idx % 7 + 1;
+    if (k == 4) $fatal(1, "livefail: comparator 4 (the spare) has no live point of its own");
+    if (dpi_set_cal(mh, 0) < 0) $fatal(1, "rafter_set_cal: %s", dpi_error(mh));
+    if (dpi_set_trim(mh, idx, 16) < 0) $fatal(1, "rafter_set_trim: %s", dpi_error(mh));
+    thr = dpi_level_mv(mh, idx) - dpi_switch_mv(mh, idx, 16);
+    idle = dpi_idle_mv(mh);
+    if (k < 4) begin
+      sp_end = dpi_switch_mv(mh, idx, 0);
+      sp_nxt = dpi_switch_mv(mh, idx, 1);
+      step = sp_end - sp_nxt;
+      mv = idle - depth * step - thr - sp_end;
+    end else begin
+      sp_end = dpi_switch_mv(mh, idx, 31);
+      sp_nxt = dpi_switch_mv(mh, idx, 30);
+      step = sp_nxt - sp_end;
+      mv = idle + depth * step - thr - sp_end;
+    end
+    if (dpi_set_offset_mv(mh, idx, mv) < 0) $fatal(1, "rafter_set_offset_mv: %s", dpi_error(mh));
+    $display("offset_index = %0d", idx);
+    $display("offset_mv = %.3f", mv);
+    $display("tap_mv = %.3f", thr);
+    $display("step_mv = %.3f", step);
+    $display("live_end_mv = %.3f", thr + dpi_switch_mv(mh, idx, (k < 4) ? 0 : 31) - idle);
+    $display("reachable = %0d", dpi_trim_reachable(mh, idx));
+    for (int i = 0; i < 14; i++) pushed_trim[i] = -1;
+    pushed_cal = -1;
+    pushed_idle = -1;
+    src = SrcModel;
+    do_reset();
+    plusarg_writes();
+    start_write(16'h0400);
+    poll2(100000, 0, st);
+    print_status("");
+    print_mode("");
+    $display("live_entered = %0d", mode_first[1]);
+    $display("switch_entered = %0d", mode_first[2]);
+    print_trims();
+  endtask
+
   // ------------------------------------------------------------------ activity dump
   // With +vcd=F (a build with --trace: tb/logic_bench.py activity), the DUT's signals go to the
   // VCD file F over one window of +vcd_words= word clocks (default 2048), and the run ends at
@@ -1903,6 +2239,8 @@ module rafter_tb;
     else if (mode == "lmsrange") sc_lmsrange();
     else if (mode == "retrain")  sc_retrain();
     else if (mode == "trainlatch") sc_trainlatch();
+    else if (mode == "refuse")   sc_refuse();
+    else if (mode == "livefail") sc_livefail();
     else $fatal(1, "unknown +mode=%s", mode);
     if (mh != null) dpi_close(mh);
     $display("bounds_hit = %0d", bounds_hit);
