@@ -8,9 +8,11 @@ scenarios that need no fitted corner model.
 - bench: tb/logic_bench.py builds the Verilator bench (with model/ami compiled in, about a
   quarter of a minute; once a session, tests/conftest.py logic_build) and runs its
   PRBS-checker scenario (7 inverted bits must count 7) and a replay of random codes with
-  taps 0 (each decision must be code >= 4 at its index), and the lane bench's replay path
-  (bench/model_loop.replay) refusing a count with a lost lock. The full logic bench, on the
-  fitted corner models, is `tb/logic_bench.py checks`, a signoff command bench.
+  taps 0 (each decision must be code >= 4 at its index), the lane bench's replay path
+  (bench/model_loop.replay) refusing a count with a lost lock, and the second mode's switch
+  and its refusal on the bench's PRBS7 with written taps (tb/rafter_tb.sv refuse, against
+  model/flash2.py's switch_allowed). The full logic bench, on the fitted corner models, is
+  `tb/logic_bench.py checks`, a signoff command bench.
 Run folders are under RAFTER_LOGIC_RUN (default build/pytest-logic in the repo, which git
 ignores); the build is in the session's temporary folder.
 """
@@ -149,3 +151,22 @@ def test_lms_reference_rest_point_and_first_landing():
     ref.step(1, 1, 5, 0b010, 0x0100, 0, 0, 0)
     for _ in range(logic_bench.LMS_FIRST_LANDING - 1):
         assert ref.step(1, 0, 5, 0, 0, 0, 0, 0)[1] == 0x0100
+
+
+def test_bench_second_mode_switch_and_refusal(bench):
+    """CTRL.flash2 with taps written and frozen, calibration and adaptation skipped, on the
+    bench's PRBS7: taps that model/flash2.py's switch_allowed allows end TRAINED in the second
+    mode through SWITCH with no PRBS error; taps it refuses (|h1| + |h2| of 2 codes) end TRAINED
+    in the first mode with MODE.refused, no SWITCH."""
+    exe, run, _bdir = bench
+    sys.path.insert(0, str(ROOT / "model"))
+    import flash2
+    cases = [(512, 256, 2048), (1280, -768, 5120)]
+    args = ["mode=refuse", f"cases={len(cases)}"]
+    for j, (h1, h2, lv) in enumerate(cases):
+        args += [f"h1_{j}={h1}", f"h2_{j}={h2}", f"lvl_{j}={lv}"]
+    v = logic_bench.run_tb(exe, "refuse", args, run)
+    assert [flash2.switch_allowed(lv, h1, h2) for h1, h2, lv in cases] == [True, False]
+    assert (v["r0_state"], v["r0_second"], v["r0_refused"], v["r0_switch_seen"]) == ("4", "1", "0", "1")
+    assert v["r0_errors"] == "0" and int(v["r0_bits"]) > 0
+    assert (v["r1_state"], v["r1_second"], v["r1_refused"], v["r1_switch_seen"]) == ("4", "0", "1", "0")

@@ -40,9 +40,17 @@ def test_the_document():
     # the rows the logic bench reads, each present (their values are the document's to give)
     for name in ("TO_CAL", "TO_ADAPT", "TO_LOCK", "CHECK_LEN", "CAL_SETTLE", "CAL_VOTE",
                  "LMS_STEP", "LMS_LARGE", "LMS_SMALL", "LMS_CONV", "LEVEL_MIN", "STATUS", "ID",
-                 "H1", "H2", "LEVEL", "TRIM_OVR_13", "TRIM_13"):
+                 "H1", "H2", "LEVEL", "TRIM_OVR_13", "TRIM_13", "MODE", "LIVE_0", "LIVE_4"):
         assert name in doc, name
     assert doc["TRIM_OVR_0"][0] == 0x20 and doc["TRIM_13"][0] == 0x3D
+    # the second mode's registers where rtl/rafter_pkg.sv has them, LIVE_i one 5-bit field of
+    # reset 16 a comparator (three a register, LIVE_4 two)
+    assert doc["MODE"][:2] == (0x0F, "ro")
+    assert [doc[f"LIVE_{j}"][0] for j in range(5)] == list(range(0x13, 0x18))
+    assert all(doc[f"LIVE_{j}"][2] == 16 * (1 + 32 + 1024) for j in range(4))
+    assert doc["LIVE_4"][2] == 16 * (1 + 32)
+    pkg = (ROOT / "rtl" / "rafter_pkg.sv").read_text()
+    assert re.search(r"AddrMode\s*=\s*6'h0F;", pkg) and re.search(r"AddrLive\s*=\s*6'h13;", pkg)
 
 
 def test_mutant_patches_are_marked_and_apply():
@@ -77,13 +85,23 @@ def test_fields_of_a_register():
         regmap.fields(twice, "CTRL")
 
 
+def test_mode_fields_of_the_document():
+    """MODE's fields as rtl/rafter_core.sv puts them on rafter_regs' mode_i (the logic bench's
+    train reads second, refused and live_fail by these positions)."""
+    f = regmap.fields((ROOT / "doc" / "registers.md").read_text(), "MODE")
+    assert f == {"second": (0, 0), "live": (1, 1), "switching": (2, 2), "refused": (3, 3),
+                 "live_fail": (4, 4), "phase": (6, 5)}
+    core = (ROOT / "rtl" / "rafter_core.sv").read_text()
+    assert ".mode_i({phase, live_fail, refused, switching, live_run, switched})" in core
+
+
 def test_ctrl_fields_of_the_document():
     """CTRL's fields as the RTL has them (rtl/rafter_regs.sv: the write and the read mux); the
     benches write watch_off and chk_off by these positions (tb/logic_activity.py)."""
     f = regmap.fields((ROOT / "doc" / "registers.md").read_text(), "CTRL")
     assert f == {"start": (0, 0), "skip_cal": (1, 1), "skip_adapt": (2, 2), "freeze": (3, 3),
                  "trim_ovr": (4, 4), "clear": (5, 5), "chk_hold": (6, 6), "bg_lms": (7, 7),
-                 "watch_off": (8, 8), "chk_off": (9, 9)}
+                 "watch_off": (8, 8), "chk_off": (9, 9), "flash2": (10, 10), "force2": (11, 11)}
     rtl = (ROOT / "rtl" / "rafter_regs.sv").read_text()
     for name, (bit, _) in f.items():
         if name not in ("start", "clear"):

@@ -6,7 +6,8 @@ caught or not caught, with the checks that failed.
 The patches are deliberate test bugs, each header naming the RTL it was written against: the
 first sixteen main's at d1c530e (first written at 9e418ec and regenerated after the energy work
 of 9893505 moved their context), the six of the LMS reference, the second training and the
-TRAIN snapshot 3ed8484's. An RTL that has moved since may no longer take a patch: it is then
+TRAIN snapshot 3ed8484's, and seq_second_check_clears (the second mode's second CHECK) a5e8c58's,
+at which cal_end_low_at_least_half and seq_cal_done_before_start were regenerated. An RTL that has moved since may no longer take a patch: it is then
 reported as "does not apply" (regenerate the patch on the new RTL), never as caught.
 
 A mutant is caught when the bench fails a check that it passes on the unpatched copy, which is
