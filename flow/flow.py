@@ -629,7 +629,8 @@ def read_metrics(path):
 # and reset cells. The flow's netlist is flattened: a register keeps its RTL name
 # (u_lms.inc_q[5]$_DFF_PN0_), a gate that synthesis made does not (_09754_), and nor does a
 # buffer of a later stage. So a gate is put where its output goes (module_table).
-MODULES = ("u_lms", "u_regs", "u_cal", "u_dfe", "u_seq", "u_deser", "u_prbs", "top", "clock_reset")
+MODULES = ("u_lms", "u_regs", "u_cal", "u_dfe", "u_place", "u_seq", "u_deser", "u_prbs", "top",
+           "clock_reset")
 # the instances whose registers and cells are the clock and reset cells: the divider (with its
 # kit clock buffer u_clkdiv.u_clkbuf.u_buf) and the reset synchronisers
 CLOCK_RESET = ("u_clkdiv", "u_rst_fast", "u_rst_w", "u_rst_fall")

@@ -7,7 +7,7 @@ set clk_period 666.7
 # u_clkdiv.u_clkbuf.u_buf (BUFx4_ASAP7_75t_R, instantiated by rtl/rafter_clkbuf.sv with
 # RAFTER_KIT_CLKBUF defined) to the 750 MHz word clock clk_w. clk_w also leaves as clk_w_o,
 # the receiver's parallel clock, to which data_o, data_valid_o, trained_o, fail_o, cal_o,
-# trim_o and the register bus are timed.
+# idle_o, trim_o and the register bus are timed.
 
 create_clock -name clk_i -period $clk_period [get_ports clk_i]
 
@@ -102,7 +102,7 @@ set_input_delay {*}$at_clk_w_o -min 20 $bus_in
 # run; on another the flow closed an output at its 10 ps hold margin and the fast session found
 # it 0.5 ps short). There the outputs' hold is timed 20 ps harder (-min -20), so that the flow
 # repairs it for the one-corner check; the one-corner sessions keep -min 0.
-set outs [get_ports {data_o[*] data_valid_o trained_o fail_o cal_o trim_o[*] reg_rdata_o[*]}]
+set outs [get_ports {data_o[*] data_valid_o trained_o fail_o cal_o idle_o trim_o[*] reg_rdata_o[*]}]
 set_output_delay {*}$at_clk_w_o -max 300 $outs
 set_output_delay {*}$at_clk_w_o -min [expr {$rafter_corners == 1 ? 0 : -20}] $outs
 

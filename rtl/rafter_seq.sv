@@ -222,7 +222,8 @@ module rafter_seq (
             if (live_q && (cal_cause_i == CauseCalEndLow || cal_cause_i == CauseCalEndHigh)) begin
               // the live pass at a trim's end: no failure of training, the second mode refused
               live_bad = 1'b1;
-              state_d  = skip_adapt_i ? StCheck : StAdapt;
+              if (skip_adapt_i) state_d = StCheck;
+              else              state_d = StAdapt;
             end else begin
               state_d    = StFail;
               fail_now   = 1'b1;
