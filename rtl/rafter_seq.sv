@@ -26,8 +26,9 @@
 //          The checker is not cleared from the first CHECK on: in SWITCH, ADAPT2 and the
 //          second CHECK a counted error fails at once as prbs_errors and a lost lock as
 //          lock_lost, so that every training checks that the switch left no gap.
-//          Otherwise (flash2 set with live_fail, or taps that do not allow the switch) CHECK
-//          leads to TRAINED in the first mode with refused (MODE.refused).
+//          Otherwise (flash2 set with live_fail, with trim_ovr, whose trims no placement moves,
+//          or with taps that do not allow the switch) CHECK leads to TRAINED in the first mode
+//          with refused (MODE.refused).
 //   force2_i (CTRL.force2) puts the second mode in use at once (rafter_place, no switch): with
 //          it the sequence takes no switch and sets no refused.
 // mode2_o stays high from the switch on, through TRAINED and FAIL, until a start.
@@ -304,7 +305,7 @@ module rafter_seq (
             end
           end else if (wc_q) begin
             if (errors_i == '0) begin
-              if (flash2_i && !force2_i && !live_fail_q && sw_ok_q) begin
+              if (flash2_i && !force2_i && !trim_ovr_i && !live_fail_q && sw_ok_q) begin
                 state_d = StAdapt;
                 go2     = 1'b1;
               end else begin

@@ -834,13 +834,15 @@ def _second_replay(ck, exe, d, v, corner):
 
 
 # flash2.switch_allowed at its bounds (taps' format): |h1| + |h2| against 2 codes, LEVEL against
-# 2 (|h1| + |h2|), each just inside and on the bound (refused there: both are strict)
+# 2 (|h1| + |h2|), each just inside and on the bound (refused there: both are strict); and
+# allowed taps with CTRL.trim_ovr (refused: the override's trims are not placed)
 REFUSE_CASES = [
     ("inside", 512, 256, 2048),
     ("sum_at_2", 1280, -768, 5120),
     ("sum_below_2", 1280, -767, 5120),
     ("level_at_2sum", -512, 256, 1536),
     ("level_above_2sum", -512, 256, 1537),
+    ("trim_ovr", 512, 256, 2048),           # allowed taps, CTRL.trim_ovr: refused
 ]
 # depth of the live_fail cases, in trim steps beyond the end (as calend's outside cases)
 LIVEFAIL_DEPTH = 0.4
@@ -852,11 +854,12 @@ def second_once_checks(ck, exe, out, ami, channel):
 
     def _refuse():
         args = ["mode=refuse", f"cases={len(REFUSE_CASES)}"]
-        for j, (_, h1, h2, lv) in enumerate(REFUSE_CASES):
-            args += [f"h1_{j}={h1}", f"h2_{j}={h2}", f"lvl_{j}={lv}"]
+        for j, (name, h1, h2, lv) in enumerate(REFUSE_CASES):
+            args += [f"h1_{j}={h1}", f"h2_{j}={h2}", f"lvl_{j}={lv}",
+                     f"ovr_{j}={1 if name == 'trim_ovr' else 0}"]
         r = run_tb(exe, "refuse", args, d)
         for j, (name, h1, h2, lv) in enumerate(REFUSE_CASES):
-            allowed = flash2.switch_allowed(lv, h1, h2)
+            allowed = flash2.switch_allowed(lv, h1, h2) and name != "trim_ovr"
             g = {k: r[f"r{j}_{k}"] for k in ("state", "cause", "second", "refused", "switch_seen",
                                              "errors")}
             if allowed:
@@ -865,9 +868,11 @@ def second_once_checks(ck, exe, out, ami, channel):
             else:
                 ok = g["state"] == "4" and g["second"] == "0" and g["refused"] == "1" \
                     and g["switch_seen"] == "0"
+            ovr = ", CTRL.trim_ovr" if name == "trim_ovr" else ""
             ck.check(f"refuse_{name}", ok,
-                     f"taps written (q10) h1 {h1} h2 {h2} level {lv}, CTRL.flash2 on the bench's "
-                     f"PRBS7 (codes 7 and 0): flash2.switch_allowed {allowed}; state {STATE.get(int(g['state']))}, "
+                     f"taps written (q10) h1 {h1} h2 {h2} level {lv}, CTRL.flash2{ovr} on the bench's "
+                     f"PRBS7 (codes 7 and 0): flash2.switch_allowed {flash2.switch_allowed(lv, h1, h2)}, "
+                     f"the switch wanted {allowed}; state {STATE.get(int(g['state']))}, "
                      f"cause {CAUSE.get(int(g['cause']))}, MODE.second {g['second']}, refused "
                      f"{g['refused']}, SWITCH seen {g['switch_seen']}, {g['errors']} PRBS errors")
     guarded(ck, "refuse", _refuse)

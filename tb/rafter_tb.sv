@@ -2063,10 +2063,10 @@ module rafter_tb;
   // skipped, taps frozen at written values, CHECK_LEN 64, CTRL.flash2: after the first CHECK
   // the sequence switches (the second mode: SWITCH, the second CHECK, TRAINED) or refuses
   // (TRAINED in the first mode, MODE.refused). +cases=N cases, each +h1_J=, +h2_J=, +lvl_J= in
-  // the taps' format (integers); a start each. Prints each case's state, cause, MODE and
+  // the taps' format (integers), +ovr_J=1 with CTRL.trim_ovr as well; a start each. Prints each case's state, cause, MODE and
   // whether SWITCH was seen.
   task automatic sc_refuse();
-    int n, h1, h2, lv, errors;
+    int n, h1, h2, lv, ovr, errors;
     longint bits;
     logic [15:0] st, md;
     prbs_one = 7;
@@ -2081,10 +2081,12 @@ module rafter_tb;
       if (!$value$plusargs($sformatf("h1_%0d=%%d", j), h1)) $fatal(1, "+h1_%0d= missing", j);
       if (!$value$plusargs($sformatf("h2_%0d=%%d", j), h2)) $fatal(1, "+h2_%0d= missing", j);
       if (!$value$plusargs($sformatf("lvl_%0d=%%d", j), lv)) $fatal(1, "+lvl_%0d= missing", j);
+      if (!$value$plusargs($sformatf("ovr_%0d=%%d", j), ovr)) ovr = 0;
       bus_write(AddrH2, 16'(h2));
       bus_write(AddrLevel, 16'(lv));
       bus_write(AddrH1, 16'(h1));
-      start_write(16'h040E);               // flash2, freeze, skip_adapt, skip_cal
+      start_write((ovr != 0) ? 16'h041E : 16'h040E);   // flash2, freeze, skip_adapt, skip_cal
+                                                        // (and trim_ovr)
       poll2(4000, 0, st);
       read_counts(errors, bits);
       bus_read(AddrMode, md);

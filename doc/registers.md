@@ -157,8 +157,9 @@ refused and live_fail, and takes the comparators back to the first mode unless f
 - **live**: the live-ladder calibration is running (state CAL, cal_o low, idle_o high).
 - **switching**: the switch is running (state ADAPT, the LMS off).
 - **refused**: the training ended in TRAINED in the first mode although flash2 was set: the
-  live-ladder calibration reached a trim's end (live_fail), or the first mode's taps do not
-  allow the switch (`flash2.switch_allowed`: |h1| + |h2| < 2 codes and LEVEL > 2 (|h1| + |h2|)).
+  live-ladder calibration reached a trim's end (live_fail), trim_ovr is set (the override's
+  trims are not placed), or the first mode's taps do not allow the switch
+  (`flash2.switch_allowed`: |h1| + |h2| < 2 codes and LEVEL > 2 (|h1| + |h2|)).
 - **live_fail**: the live-ladder calibration stopped at a comparator whose live point lies
   beyond its trim's reach (a cal_end_low or cal_end_high of that pass, comparator 4 excepted:
   its live point is its offset point, and it is not placed). No failure of the training: it
@@ -232,7 +233,7 @@ CHECK -> TRAINED (first mode, MODE.refused) when the switch is refused
   pass. With skip_cal (or trim_ovr) neither pass runs, and the second mode places from TRIM_i
   and LIVE_i as they stand.
 - **ADAPT** and **CHECK** of the first mode, as above.
-- Then the switch, when flash2 is set, force2 is not, live_fail is not and
+- Then the switch, when flash2 is set, force2, trim_ovr and live_fail are not, and
   `flash2.switch_allowed(LEVEL, H1, H2)`; else TRAINED in the first mode with MODE.refused.
 - **SWITCH** (state ADAPT, MODE.switching; the LMS off, the taps still): the comparators move
   in the three steps of `flash2.SWITCH_ORDER` (3 and 5, then 2 and 6, then 1 and 7, both banks
