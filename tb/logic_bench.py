@@ -500,7 +500,7 @@ def second_figures(v):
 def cmd_train(a, exe):
     out = Path(a.out).resolve()
     args = ["mode=train", f"ami={Path(a.ami).resolve()}", f"channel={Path(a.channel).resolve()}",
-            f"seed={a.seed}", f"trace={out / 'trace.txt'}"]
+            f"seed={a.seed}", f"trace={out / 'trace.txt'}", "snap=1"]
     if not a.first_mode:
         args.append("flash2=1")
     v = run_tb(exe, "train", args, out)

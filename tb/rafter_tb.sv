@@ -592,7 +592,8 @@ module rafter_tb;
   // nearest-view rule (nearest_table, written from flash2.dfe_table apart from the RTL) gives
   // for those views and the taps.
   int snap_view[7], snap_vok[7], snap_trim[14], snap_tab[4];
-  int snap_phase, snap_second, snap_tries;
+  int snap_phase, snap_tries;
+  int snap_second = 0;
   function automatic void nearest_table(input int h1, input int h2);
     for (int s = 0; s < 4; s++) begin
       int t, bk, bd, dd;
@@ -731,10 +732,12 @@ module rafter_tb;
   // +flash2=1: CTRL.flash2 with the start, the training into the second mode (poll2 for its
   // steps); then ERRORS and BITS as the training left them (the checker is not cleared from the
   // first CHECK on: check_errors, check_bits), MODE, the second mode's snapshot (print_second)
-  // and the mission's reference DFE on its table (flash2.decide's rule). Without it the
-  // snapshot is printed too (the first mode's views and trims).
+  // and the mission's reference DFE on its table (flash2.decide's rule). Without it, +snap=1
+  // prints the snapshot too (the first mode's views and trims: tb/logic_bench.py train); the
+  // other runs of the first mode (the checks' corner training, the activity windows) keep the
+  // bus traffic they had before the second mode.
   task automatic sc_train();
-    int trace_fd, max_words, mission, errors, cap_lines, flash2;
+    int trace_fd, max_words, mission, errors, cap_lines, flash2, snap;
     longint bits;
     logic [15:0] st, v, ctrl;
     logic [15:0] h1q, h2q, lvlq;
@@ -746,6 +749,7 @@ module rafter_tb;
     lms_dump_open();
     plusarg_writes();
     if (!$value$plusargs("flash2=%d", flash2)) flash2 = 0;
+    if (!$value$plusargs("snap=%d", snap)) snap = 0;
     if (!$value$plusargs("max_words=%d", max_words)) max_words = 300000;
     if (!$value$plusargs("mission=%d", mission)) mission = 8192;
     trace_fd = 0;
@@ -776,7 +780,7 @@ module rafter_tb;
     end
     if (trace_fd != 0) $fclose(trace_fd);
     print_status("");
-    print_mode("");
+    if (flash2 != 0 || snap != 0) print_mode("");
     $display("cal_entered = %0d", state_first[StCal]);
     $display("adapt_entered = %0d", state_first[StAdapt]);
     $display("check_entered = %0d", state_first[StCheck]);
@@ -795,7 +799,7 @@ module rafter_tb;
     $display("h1_q10 = %0d", signed'(h1q));
     $display("h2_q10 = %0d", signed'(h2q));
     $display("level_q10 = %0d", signed'(lvlq));
-    print_second(int'(signed'(h1q)), int'(signed'(h2q)));
+    if (flash2 != 0 || snap != 0) print_second(int'(signed'(h1q)), int'(signed'(h2q)));
     for (int i = 0; i < 14; i++) begin
       bus_read(AddrTrim + 6'(i), v);
       $display("trim_%0d = %0d", i, v);
