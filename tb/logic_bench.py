@@ -18,8 +18,11 @@ folder that already holds a build of the same sources):
              table_s (s = {d[n-1], d[n-2]} = 0..3: the DFE's comparator index K per history,
              from the views by the nearest-view rule);
            place_err_i_mv, place_err_max_mv (second_figures below), ls_h1_mv, ls_h2_mv,
-             ls_level_mv (the least-squares taps x rafter_lsb_mv) and, in the second mode,
-             mode2_h1_mv, mode2_h2_mv, mode2_level_mv (the trained taps x rafter_lsb_mv).
+             ls_level_mv (the least-squares taps x rafter_lsb_mv: the model's codes at the
+             trims the training ended with, as ls_h1 ...); with CTRL.flash2 ls_first_h1,
+             ls_first_h2, ls_first_level and their _mv (the least squares at the offset
+             calibration's trims, the first mode's thresholds: a ladder step a code); in the
+             second mode mode2_h1_mv, mode2_h2_mv, mode2_level_mv (the taps x rafter_lsb_mv).
          If the logic does not train, it prints no train_clocks and exits 1.
   replay --codes F --h1 X --h2 X --out DIR [--flash2 [--level X]]
          codes file: one line per ckw period, eight codes 0..7 in time order (a0 b0 a1 b1 a2
@@ -492,6 +495,9 @@ def second_figures(v):
     lsb = float(v["lsb_mv_model"])
     for k in ("h1", "h2", "level"):
         f[f"ls_{k}_mv"] = float(v[f"ls_{k}"]) * lsb
+        if f"ls_first_{k}" in v:
+            f[f"ls_first_{k}"] = float(v[f"ls_first_{k}"])
+            f[f"ls_first_{k}_mv"] = float(v[f"ls_first_{k}"]) * lsb
         if mode == 2:
             f[f"mode2_{k}_mv"] = float(v[k]) * lsb
     return f

@@ -591,7 +591,7 @@ module rafter_tb;
   // (up to 256 word clocks) if either moved. snap_tab: the DFE's table that the bench's own
   // nearest-view rule (nearest_table, written from flash2.dfe_table apart from the RTL) gives
   // for those views and the taps.
-  int snap_view[7], snap_vok[7], snap_trim[14], snap_tab[4];
+  int snap_view[7], snap_vok[7], snap_trim[14], snap_tab[4], snap_zero[14];
   int snap_phase, snap_tries;
   int snap_second = 0;
   function automatic void nearest_table(input int h1, input int h2);
@@ -677,6 +677,7 @@ module rafter_tb;
     for (int i = 0; i < 14; i++) begin
       bus_read(AddrTrim + 6'(i), v);
       $display("zero_%0d = %0d", i, v);
+      snap_zero[i] = int'(v[4:0]);
     end
     for (int j = 0; j < 5; j++) begin
       bus_read(AddrLive + 6'(j), v);
@@ -873,6 +874,19 @@ module rafter_tb;
     $display("ls_h1 = %.5f", ls1);
     $display("ls_h2 = %.5f", ls2);
     $display("ls_level = %.5f", lsl);
+    // with +flash2=1 also the least squares at the offset calibration's trims (TRIM_i: the first
+    // mode's thresholds, a ladder step a code), ls_first_*: the second mode's taps beside the
+    // channel's in codes of the ladder; the model's trims then go back to the port's
+    if (flash2 != 0) begin
+      for (int i = 0; i < 14; i++)
+        if (dpi_set_trim(mh, i, snap_zero[i]) < 0) $fatal(1, "rafter_set_trim: %s", dpi_error(mh));
+      if (dpi_ls_taps(mh, 4096, ls1, ls2, lsl) < 0) $fatal(1, "rafter_ls_taps: %s", dpi_error(mh));
+      for (int i = 0; i < 14; i++)
+        if (dpi_set_trim(mh, i, pushed_trim[i]) < 0) $fatal(1, "rafter_set_trim: %s", dpi_error(mh));
+      $display("ls_first_h1 = %.5f", ls1);
+      $display("ls_first_h2 = %.5f", ls2);
+      $display("ls_first_level = %.5f", lsl);
+    end
     // +restarts=N: the LMS's clock stopped and started again N times in TRAINED, on the model's
     // codes (after all of the above, so that none of its figures moves; from TRAINED again,
     // below): CTRL.bg_lms set for
