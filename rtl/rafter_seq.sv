@@ -34,7 +34,8 @@
 // mode2_o stays high from the switch on, through TRAINED and FAIL, until a start.
 // Time-outs, in words (750 MHz clocks): CAL per comparator (inside rafter_cal, TO_CAL, in both
 // passes), ADAPT from its entry (TO_ADAPT; from SWITCH's entry for SWITCH and ADAPT2 together:
-// the switch takes 3 x (CAL_SETTLE + 6) words and ADAPT2 LMS_SMALL), CHECK until lock
+// the switch takes about a hundred words, rafter_place's header, and ADAPT2 LMS_SMALL), CHECK
+// until lock
 // (TO_LOCK); the CHECK count after lock, the second CHECK (locked from the first CHECK on: a
 // lost lock fails at once) and IDLE have none (the first two are CHECK_LEN words exactly, the
 // last waits for software).
@@ -52,7 +53,8 @@
 // (a converged LMS only wanders around its point; 256 words are 4096 updates). A level below
 // LEVEL_MIN then means no eye was found (FAIL).
 // CHECK: the checker's counters are cleared on entry (not on the second CHECK's); after lock,
-// CHECK_LEN words with no error lead to TRAINED (or to the switch). A lock that is lost again before then fails as lock_lost (not as a
+// CHECK_LEN words with no error lead to TRAINED (or to the switch). A lock that is lost again
+// before then fails as lock_lost (not as a
 // time-out: the link locked, so it is not the partner's silence).
 // TRAINED: unless watch_off_i (the partner sends traffic, not PRBS7), the checker is watched:
 // a lost lock fails as lock_lost, a counted error as prbs_errors. With bg_lms_i the LMS runs
@@ -60,9 +62,10 @@
 // train_clocks counts words from reset release until TRAINED (it pauses in FAIL and goes on
 // after a new start, since it counts from reset release), saturating at 32 bits.
 // Clock gating (rafter_icg): in TRAINED and FAIL nothing of the sequencer moves but a change
-// of state (a fail, or a start), and no flop is read there but the state and the failure's
-// cause (the time-out flags, counters and comparisons restart at each entry, and train_clocks
-// pauses), so the flops run on a clock that is gated off in those two states unless start_i
+// of state (a fail, or a start), and no flop is read there but the state, the failure's
+// cause and the second mode's flags (two_q, refused_q, live_fail_q: they hold), the time-out
+// flags, counters and comparisons restart at each entry, and train_clocks pauses; so the flops
+// run on a clock that is gated off in those two states unless start_i
 // or a change of state (state_d != state_q) is due in that clock: with the checker watched,
 // a trained slice's sequencer costs no clock but the gate's own.
 module rafter_seq (
@@ -465,8 +468,8 @@ module rafter_seq (
           if (state_q == StAdapt && small_q) blk_q <= blk_q + 8'd1;
           // ADAPT: words in the LMS phase (the first mode's after its flush, or ADAPT2's);
           // CHECK: words since lock
-          if (((state_q == StAdapt && (two_q ? ad2_q : !flush_q)) || (state_q == StCheck && lock_i))
-              && words_q != 16'hFFFF) begin
+          if (((state_q == StAdapt && (two_q ? ad2_q : !flush_q))
+               || (state_q == StCheck && lock_i)) && words_q != 16'hFFFF) begin
             words_q <= words_q + 16'd1;
           end
         end
