@@ -41,7 +41,7 @@ Number formats:
 | 0x07 | CHECK_LEN | rw | 2048 | error-free words after lock before TRAINED |
 | 0x08 | CAL_SETTLE | rw | 8 | [7:0] words after a trim change before a vote |
 | 0x09 | CAL_VOTE | rw | 16 | [7:0] words of a vote (8 decisions of the comparator a word); 0 acts as 1 |
-| 0x0A | LMS_STEP | rw | 0xACA5 | [3:0] large shift · [7:4] small shift · [11:8] background shift (TRAINED, CTRL.bg_lms) · [15:12] second shift (the second mode's ADAPT2); step mu = 2^−shift codes a sample (the second mode: a word's sum); a shift below 5 acts as 5 |
+| 0x0A | LMS_STEP | rw | 0xACA5 | [3:0] large shift · [7:4] small shift · [11:8] background shift (TRAINED, CTRL.bg_lms) · [15:12] second shift (the second mode's ADAPT2); step mu = 2^−shift codes a sample (the second mode: a word's sum S); in the first mode's rule a shift below 5 acts as 5, the second mode's has no least shift |
 | 0x0B | LMS_LARGE | rw | 1024 | words at the large step |
 | 0x0C | LMS_SMALL | rw | 2048 | least words at the small step |
 | 0x0D | LMS_CONV | rw | 64 | convergence bound, tap units (1/1024 code) per 256-word block, compared in units of 1/64 code (its low 4 bits are not used) |
