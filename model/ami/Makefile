@@ -19,8 +19,8 @@
 CXX ?= g++
 OUT ?= ../../build/ami
 CXXFLAGS := -std=c++17 -O2 -fPIC -fvisibility=hidden -Wall -Wextra
-SRCS := ami_tree.cpp rafter_rx.cpp ami_api.cpp sample_api.cpp
-HDRS := ami_tree.h rafter_rx.h handles.h rafter_sample.h rafter_params.def exports.map
+SRCS := ami_tree.cpp rafter_rx.cpp flash2.cpp train.cpp ami_api.cpp sample_api.cpp
+HDRS := ami_tree.h rafter_rx.h flash2.h train.h handles.h rafter_sample.h rafter_params.def exports.map
 WRAP := fmod log exp pow fstat64 pthread_once __libc_single_threaded getentropy arc4random
 LINKFLAGS := -static-libstdc++ $(WRAP:%=-Wl,--wrap=%)
 SANFLAGS := -std=c++17 -O1 -g -fPIC -fvisibility=hidden -Wall -Wextra \

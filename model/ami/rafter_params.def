@@ -96,20 +96,102 @@ RAFTER_PARAM(dfe_h2, Float, In, Scalar, 0, 0, -1, 1,
 /* seed: a 31-bit integer, which every tool's Integer holds. */
 RAFTER_PARAM(seed, Integer, In, Scalar, 0, 0, 0, 2147483647,
              "noise seed")
-/* GetWave's receiver decisions (model/ami/README.md, AMI_GetWave). trim: the 14 trim codes that
- * the logic's calibration found (index as trim_o), integers of the 5-bit trim DAC; given, GetWave
- * decides with the comparators (thr + sp(trim)), their noise, therm2bin and the logic's DFE rule
- * on codes, and needs the sampler's parameters. model/fit.py writes each comparator's best trim
- * code (the code of least |sp|, where the logic's calibration ends); an empty string selects the
- * sign decisions with the volt taps dfe_h1, dfe_h2. */
+/* GetWave's decisions (model/ami/README.md, AMI_GetWave). rx: 1 (the default) decides as the
+ * receiver: the held value with its noise against the comparators' levels thr + sp(trim),
+ * therm2bin, the logic's DFE in either mode, and the logic's training (train); it needs the
+ * sampler's parameters. 0 decides by the sign of the buffer output less the volt taps dfe_h1,
+ * dfe_h2 (the front end's own check: its output is the buffer output itself at zero taps). A
+ * switch: 0 or 1. */
+RAFTER_PARAM(rx, Integer, In, Scalar, 0, 1, 0, 1,
+             "1: GetWave decides as the receiver (its comparators, the logic's DFE in either mode, the logic's training); 0: the sign of the buffer output less the volt taps dfe_h1, dfe_h2")
+/* train: 1 (the default) trains on GetWave's own codes as the logic does (offset and live-ladder
+ * calibrations' outcomes from the model's curves, the first mode's sign-data LMS, the switch, the
+ * second mode's sign-sign LMS), then decides with what it found; 0 decides at once with the
+ * trims and taps given. A switch: 0 or 1. */
+RAFTER_PARAM(train, Integer, In, Scalar, 0, 1, 0, 1,
+             "1: GetWave's first words train the receiver as the logic does (calibrations from the model's own curves, the sign-data LMS, the switch to the second mode, its sign-sign LMS: Ignore_Bits covers it), then it decides with what it found; 0: it decides at once with the trims and taps given")
+/* flash2: the second mode asked for (CTRL.flash2): with train 1 the switch after the first
+ * mode's LMS if its taps allow it (model/flash2.py switch_allowed), with train 0 the second mode
+ * at once (CTRL.force2) from the taps given. A switch: 0 or 1. */
+RAFTER_PARAM(flash2, Integer, In, Scalar, 0, 1, 0, 1,
+             "1: the second mode (thresholds placed by the trims at the 2-tap DFE's speculative levels); with train 1 taken when the first mode's taps allow it, with train 0 at once from the taps given; 0: the first mode (comparators on their ladder taps)")
+/* trim_i, live_i: the offset calibration's and the live-ladder calibration's trim of comparator
+ * index i (as trim_o: 0..6 bank a comparators 1..7, 7..13 bank b), integers of the 5-bit trim
+ * DAC; -1 (the default): the calibration's outcome on the model's own curves (the code whose
+ * switching point lies nearest the idle held value: with the ladder off for trim_i, live for
+ * live_i). */
+RAFTER_PARAM(trim_0, Integer, In, Scalar, 0, -1, -1, 31,
+             "offset-calibration trim of comparator index 0 (bank a, comparator 1) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(trim_1, Integer, In, Scalar, 0, -1, -1, 31,
+             "offset-calibration trim of comparator index 1 (bank a, comparator 2) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(trim_2, Integer, In, Scalar, 0, -1, -1, 31,
+             "offset-calibration trim of comparator index 2 (bank a, comparator 3) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(trim_3, Integer, In, Scalar, 0, -1, -1, 31,
+             "offset-calibration trim of comparator index 3 (bank a, comparator 4) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(trim_4, Integer, In, Scalar, 0, -1, -1, 31,
+             "offset-calibration trim of comparator index 4 (bank a, comparator 5) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(trim_5, Integer, In, Scalar, 0, -1, -1, 31,
+             "offset-calibration trim of comparator index 5 (bank a, comparator 6) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(trim_6, Integer, In, Scalar, 0, -1, -1, 31,
+             "offset-calibration trim of comparator index 6 (bank a, comparator 7) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(trim_7, Integer, In, Scalar, 0, -1, -1, 31,
+             "offset-calibration trim of comparator index 7 (bank b, comparator 1) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(trim_8, Integer, In, Scalar, 0, -1, -1, 31,
+             "offset-calibration trim of comparator index 8 (bank b, comparator 2) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(trim_9, Integer, In, Scalar, 0, -1, -1, 31,
+             "offset-calibration trim of comparator index 9 (bank b, comparator 3) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(trim_10, Integer, In, Scalar, 0, -1, -1, 31,
+             "offset-calibration trim of comparator index 10 (bank b, comparator 4) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(trim_11, Integer, In, Scalar, 0, -1, -1, 31,
+             "offset-calibration trim of comparator index 11 (bank b, comparator 5) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(trim_12, Integer, In, Scalar, 0, -1, -1, 31,
+             "offset-calibration trim of comparator index 12 (bank b, comparator 6) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(trim_13, Integer, In, Scalar, 0, -1, -1, 31,
+             "offset-calibration trim of comparator index 13 (bank b, comparator 7) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(live_0, Integer, In, Scalar, 0, -1, -1, 31,
+             "live-ladder trim of comparator index 0 (bank a, comparator 1) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(live_1, Integer, In, Scalar, 0, -1, -1, 31,
+             "live-ladder trim of comparator index 1 (bank a, comparator 2) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(live_2, Integer, In, Scalar, 0, -1, -1, 31,
+             "live-ladder trim of comparator index 2 (bank a, comparator 3) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(live_3, Integer, In, Scalar, 0, -1, -1, 31,
+             "live-ladder trim of comparator index 3 (bank a, comparator 4) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(live_4, Integer, In, Scalar, 0, -1, -1, 31,
+             "live-ladder trim of comparator index 4 (bank a, comparator 5) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(live_5, Integer, In, Scalar, 0, -1, -1, 31,
+             "live-ladder trim of comparator index 5 (bank a, comparator 6) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(live_6, Integer, In, Scalar, 0, -1, -1, 31,
+             "live-ladder trim of comparator index 6 (bank a, comparator 7) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(live_7, Integer, In, Scalar, 0, -1, -1, 31,
+             "live-ladder trim of comparator index 7 (bank b, comparator 1) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(live_8, Integer, In, Scalar, 0, -1, -1, 31,
+             "live-ladder trim of comparator index 8 (bank b, comparator 2) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(live_9, Integer, In, Scalar, 0, -1, -1, 31,
+             "live-ladder trim of comparator index 9 (bank b, comparator 3) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(live_10, Integer, In, Scalar, 0, -1, -1, 31,
+             "live-ladder trim of comparator index 10 (bank b, comparator 4) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(live_11, Integer, In, Scalar, 0, -1, -1, 31,
+             "live-ladder trim of comparator index 11 (bank b, comparator 5) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(live_12, Integer, In, Scalar, 0, -1, -1, 31,
+             "live-ladder trim of comparator index 12 (bank b, comparator 6) (0..31); -1: the calibration's outcome on the model's own curves")
+RAFTER_PARAM(live_13, Integer, In, Scalar, 0, -1, -1, 31,
+             "live-ladder trim of comparator index 13 (bank b, comparator 7) (0..31); -1: the calibration's outcome on the model's own curves")
+/* trim: the 14 offset-calibration trims in one string (index as trim_o), as trim_0 .. trim_13
+ * (give one form or the other); an empty string: trim_0 .. trim_13. model/fit.py writes each
+ * comparator's best trim code into the per-corner fits (the code of least |sp|, where the
+ * logic's calibration ends); ibis/generate.py writes it empty into the shipped ibis/rafter.ami. */
 RAFTER_PARAM(trim, String, In, Array, 0, 0, 0, 31,
-             "14 trim codes (integers 0 to 31, index as trim_o), as written the best trim of each comparator; given, GetWave decides as the receiver: the held value with its noise against the comparators' levels thr + sp(trim), therm2bin, the logic's DFE rule on codes; an empty string: sign decisions of the buffer output with the volt taps")
-/* dfe_h1_code, dfe_h2_code: the logic's taps in code units (rtl/rafter_dfe.sv: signed, 10
- * fractional bits, and its threshold 4.5 + 2 x 32 codes fits 18 bits), so at most 32 codes. */
+             "14 offset-calibration trim codes (integers 0 to 31, index as trim_o) in one string, the same as trim_0 .. trim_13 (give one form); an empty string: trim_0 .. trim_13")
+/* dfe_h1_code, dfe_h2_code, dfe_level_code: the logic's taps and data level in code units
+ * (rtl/rafter_dfe.sv: signed, 10 fractional bits), the LMS's range +-32 codes; with train 1 the
+ * LMS's start values (the logic's registers: 0, 0 and 2 codes after reset), with train 0 the
+ * taps used. A value is rounded to 1/1024 and held to the 16-bit register (at most 32767/1024). */
 RAFTER_PARAM(dfe_h1_code, Float, In, Scalar, 0, 0, -32, 32,
-             "GetWave's DFE tap 1 in code units (the logic's h1), only with trim; rounded to 1/1024 as the logic's register")
+             "the DFE's tap 1 in code units (the logic's h1, rounded to 1/1024 as its register): with train 1 the LMS's start, with train 0 the tap used")
 RAFTER_PARAM(dfe_h2_code, Float, In, Scalar, 0, 0, -32, 32,
-             "GetWave's DFE tap 2 in code units (the logic's h2), only with trim; rounded to 1/1024 as the logic's register")
+             "the DFE's tap 2 in code units (the logic's h2, rounded to 1/1024 as its register): with train 1 the LMS's start, with train 0 the tap used")
+RAFTER_PARAM(dfe_level_code, Float, In, Scalar, 0, 2, -32, 32,
+             "the data level A in code units (the logic's LEVEL, rounded to 1/1024): with train 1 the LMS's start (the register's reset, 2 codes), with train 0 the level used (the second mode's error slicers)")
 /* noise_in: rms noise added at the ADC input (the buffer output) on the decisions only, never on
  * the output wave (the simulator adds Rx_Noise there); below 0.1 V as the other noises. */
 RAFTER_PARAM(noise_in, Float, In, Scalar, 0, 0, 0, 0.1,

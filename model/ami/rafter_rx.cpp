@@ -389,21 +389,39 @@ Params Params::read(const std::vector<Leaf> &leaves, bool need_sampler) {
     p.jitter_ui = num("jitter_ui");
     p.dfe_h1_code = num("dfe_h1_code");
     p.dfe_h2_code = num("dfe_h2_code");
-    const bool c1 = p.dfe_h1_code != 0, c2 = p.dfe_h2_code != 0;   // code taps set
-    // trim given as an empty string (a .ami that declares it without codes): the sign decisions
-    const bool trim_given = present("trim");
-    if (trim_given) {
+    p.dfe_level_code = num("dfe_level_code");
+    p.rx = static_cast<int>(num("rx"));
+    p.train = static_cast<int>(num("train"));
+    p.flash2 = static_cast<int>(num("flash2"));
+    bool any_trim_i = false;
+    for (int i = 0; i < kComparators; ++i) {
+        const std::string ti = "trim_" + std::to_string(i), li = "live_" + std::to_string(i);
+        p.zero_in[i] = static_cast<int>(num(ti.c_str()));
+        p.live_in[i] = static_cast<int>(num(li.c_str()));
+        any_trim_i = any_trim_i || p.zero_in[i] >= 0;
+    }
+    // trim given as an empty string (a .ami that declares it without codes): trim_0 .. trim_13
+    if (present("trim")) {
         std::vector<double> t = arr("trim");
         if (t.size() != kComparators) throw ParseError("parameter trim needs 14 codes");
         for (double c : t) {
             if (c != std::floor(c)) throw ParseError("parameter trim: codes must be integers 0..31");
             p.trim.push_back(static_cast<int>(c));
         }
-        if (!p.has_sampler) throw ParseError("parameter trim needs the sampler's parameters (th_gain, thr, trim_codes, trim_sp, noise_hold, noise_comp)");
+        if (any_trim_i)
+            throw ParseError("parameter trim and trim_0 .. trim_13 are both given: give the trims in one form");
+        for (int i = 0; i < kComparators; ++i) p.zero_in[i] = p.trim[static_cast<size_t>(i)];
+    }
+    const bool code_taps = p.dfe_h1_code != 0 || p.dfe_h2_code != 0;
+    if (p.rx == 1) {
+        if (!p.has_sampler)
+            throw ParseError("parameter rx = 1 (the receiver's decisions) needs the sampler's parameters (th_gain, thr, trim_codes, trim_sp, noise_hold, noise_comp); rx = 0 decides by the sign");
         if (p.dfe_h1 != 0 || p.dfe_h2 != 0)
-            throw ParseError("parameter trim: with trim the taps are dfe_h1_code, dfe_h2_code (code units): dfe_h1 and dfe_h2 (V) must be 0");
-    } else if (c1 || c2) {
-        throw ParseError("parameters dfe_h1_code and dfe_h2_code need trim (the receiver's decisions): nonzero without it");
+            throw ParseError("parameter rx = 1: the receiver's taps are dfe_h1_code, dfe_h2_code (code units): dfe_h1 and dfe_h2 (V) must be 0");
+    } else {
+        // the sign decisions use no trim (the trims given are not read) and the volt taps
+        if (code_taps)
+            throw ParseError("parameters dfe_h1_code and dfe_h2_code need the receiver's decisions (rx = 1): nonzero with rx = 0");
     }
     return p;
 }
@@ -929,20 +947,73 @@ void AmiRx::init(double *impulse, long row_size, long aggressors, double sample_
     u_prev_ = fe_.curve()(0.0) * fe_.buf_sum();
     d1_ = d2_ = 0;
 
-    // the decisions: the receiver's (trim given) or the sign of the buffer output less the
-    // volt taps' feedback; decision noise and jitter from their own generators, both from seed
-    rx_ = !p_.trim.empty();
+    // the decisions: the receiver's (rx 1) or the sign of the buffer output less the volt
+    // taps' feedback; decision noise and jitter from their own generators, both from seed
+    rx_ = p_.rx == 1;
+    first_dec_ = next_dec_;
+    d1_ = d2_ = 0;
+    b1_ = b2_ = 0;
+    wfill_ = 0;
+    for (int i = 0; i < 8; ++i) ring_win_[i] = -1;
+    cal_note_.clear();
+    live_ok_ = true;
     if (rx_) {
-        for (int i = 0; i < kComparators; ++i) level_[i] = p_.thr[i] + switch_point(p_, i, p_.trim[i]);
-        h1q_ = std::round(p_.dfe_h1_code * 1024.0) / 1024.0;
-        h2q_ = std::round(p_.dfe_h2_code * 1024.0) / 1024.0;
-        lsb_buf_ = mean_step(p_) / p_.th_gain;
+        lsb_ = mean_step(p_);
+        held_idle_ = p_.th_gain * fe_.curve()(0.0) * fe_.buf_sum();
         for (int pat = 0; pat < 128; ++pat) {
             int c[9] = {1, 0, 0, 0, 0, 0, 0, 0, 0};
             for (int k = 1; k <= kPerBank; ++k) c[k] = (pat >> (k - 1)) & 1;
             lut_[pat] = gray2bin(therm2gray(c));   // the code as the logic decodes the pins
         }
+        // The calibrations' outcomes on the model's own curves (GetWave has no idle period in
+        // which to search): each comparator's toggling point with the partner idle (the held
+        // value held_idle_), its trim the code whose level lies nearest it (the first of
+        // equals; the logic's search ends there within its vote's noise), with the ladder off
+        // (the offset calibration: level sp) and live (the live-ladder one: thr + sp). A
+        // toggling point beyond a trim's end is the logic's end-of-range (at trim 0 the
+        // comparator decides 1, at 31 it decides 0): for the offset calibration the logic
+        // fails its training there (the model keeps the end code and says so), for the live
+        // one (comparators other than 4) the second mode is refused (MODE.live_fail).
+        std::ostringstream note;
+        for (int i = 0; i < kComparators; ++i) {
+            for (int pass = 0; pass < 2; ++pass) {
+                const double off = pass ? p_.thr[i] : 0.0;
+                int best = 0;
+                for (int c = 1; c <= kTrimMax; ++c)
+                    if (std::fabs(off + switch_point(p_, i, c) - held_idle_) <
+                        std::fabs(off + switch_point(p_, i, best) - held_idle_))
+                        best = c;
+                const bool low = off + switch_point(p_, i, 0) < held_idle_;
+                const bool high = off + switch_point(p_, i, kTrimMax) >= held_idle_;
+                const int given = pass ? p_.live_in[i] : p_.zero_in[i];
+                (pass ? live_ : zero_)[i] = given >= 0 ? given : best;
+                if (given < 0 && (low || high)) {
+                    note << (pass ? "; live-ladder" : "; offset") << " calibration of comparator index "
+                         << i << " at the end of its trim (" << (low ? "low" : "high") << ")";
+                    if (pass && i % kPerBank != 3) live_ok_ = false;
+                }
+            }
+        }
+        cal_note_ = note.str();
+        RxLogic::Config cfg;
+        cfg.train = p_.train == 1;
+        cfg.flash2 = p_.flash2 == 1;
+        cfg.live_ok = live_ok_;
+        for (int i = 0; i < kComparators; ++i) {
+            cfg.zero[i] = zero_[i];
+            cfg.live[i] = live_[i];
+        }
+        // the registers: 16 bits, 10 fractional (a value is rounded to 1/1024 and held there)
+        auto reg = [](double code) {
+            return static_cast<long long>(std::clamp(std::round(code * 1024.0), -32768.0, 32767.0));
+        };
+        cfg.level = reg(p_.dfe_level_code);
+        cfg.h1 = reg(p_.dfe_h1_code);
+        cfg.h2 = reg(p_.dfe_h2_code);
+        logic_.start(cfg);
+        set_levels();
     }
+    for (int b = 0; b < 2; ++b) thr_start_[b] = thr_now(b);
     rng_.seed(static_cast<std::uint64_t>(p_.seed));
     jrng_.seed(static_cast<std::uint64_t>(p_.seed) ^ 0x9E3779B97F4A7C15ull);
     gauss_.reset();
@@ -960,7 +1031,7 @@ void AmiRx::init(double *impulse, long row_size, long aggressors, double sample_
     params_out = o.str();
     // room for GetWave's counts, so that GetWave writes them in place: a reader that still
     // holds Init's pointer (pyibis-ami reads it lazily) reads them, never freed memory
-    params_out.reserve(std::max<size_t>(params_out.size(), 256));
+    params_out.reserve(std::max<size_t>(params_out.size(), 1024));
     std::ostringstream m;
     m << "RAFTER receiver model, corner '" << p_.corner << "': small-signal DC gain "
       << fmt(g_ctle * g0 * g_buf) << " (ctle " << fmt(g_ctle) << " x buffer slope " << fmt(g0)
@@ -968,8 +1039,15 @@ void AmiRx::init(double *impulse, long row_size, long aggressors, double sample_
       << (std::fabs(si_ / p_.ts - 1) < 1e-9 ? "" : " (resampled from ts " + fmt(p_.ts * 1e12) + " ps)")
       << "; decisions at phase " << fmt(phase_ * 1e12) << " ps + n UI (" << how << "); DFE h1 "
       << fmt(p_.dfe_h1) << " V, h2 " << fmt(p_.dfe_h2) << " V; "
-      << (rx_ ? "decisions by the receiver's comparators at the given trims, therm2bin's Gray "
-                "code decoded as the logic decodes it and the logic's DFE rule on codes (h1 " + fmt(h1q_) + ", h2 " + fmt(h2q_) + " codes)"
+      << (rx_ ? std::string("decisions by the receiver's comparators, therm2bin's Gray code decoded as the logic "
+                            "decodes it and the logic's DFE; ") +
+                    (p_.train ? "training on GetWave's codes as the logic does (" + std::to_string(kTrainWords) +
+                                    " words from the first whole word), the second mode " +
+                                    (p_.flash2 ? "asked for" : "not asked for")
+                              : std::string("no training: ") + (logic_.mode() == 2 ? "the second mode" : "the first mode") +
+                                    " at the taps given (h1 " + fmt(p_.dfe_h1_code) + ", h2 " + fmt(p_.dfe_h2_code) +
+                                    ", level " + fmt(p_.dfe_level_code) + " codes)") +
+                    cal_note_ + (p_.flash2 && !live_ok_ ? "; the second mode refused (live_fail)" : "")
               : std::string("sign decisions"))
       << "; decision input noise " << fmt(p_.noise_in) << " V rms, jitter " << fmt(p_.jitter_ui)
       << " UI rms; " << aggressors
@@ -982,9 +1060,25 @@ void AmiRx::init(double *impulse, long row_size, long aggressors, double sample_
     ready = true;
 }
 
-double AmiRx::feedback() const {
-    if (rx_) return lsb_buf_ * (h1q_ * d1_ + h2q_ * d2_);
-    return p_.dfe_h1 * d1_ + p_.dfe_h2 * d2_;
+void AmiRx::set_levels() {
+    const std::array<int, 14> &t = logic_.trims();
+    for (int i = 0; i < kComparators; ++i) level_[i] = p_.thr[i] + switch_point(p_, i, t[static_cast<size_t>(i)]);
+}
+
+double AmiRx::thr_now(long long m) const {
+    if (!rx_) return p_.dfe_h1 * d1_ + p_.dfe_h2 * d2_;
+    // the comparator that the DFE's table picks for the history, of the window's bank; the
+    // virtual ones (K = 0: always 1, 8: never 1) at -4 and +4 codes, as model/flash2.py's
+    const int K = logic_.table()[static_cast<size_t>(2 * b1_ + b2_)];
+    const int bank = static_cast<int>(m & 1);
+    const double held = K <= 0 ? -4 * lsb_ : (K >= 8 ? 4 * lsb_ : level_[bank * kPerBank + K - 1]);
+    return held / p_.th_gain;
+}
+
+double AmiRx::window_thr(long long m) const {
+    if (m <= first_dec_) return thr_start_[m & 1];
+    const int r = static_cast<int>(m & 7);
+    return ring_win_[r] == m ? ring_thr_[r] : thr_now(m);   // the ring holds every window due
 }
 
 void AmiRx::draw_jitter() {
@@ -996,13 +1090,16 @@ void AmiRx::draw_jitter() {
 
 int AmiRx::decide(long long n, double u) {
     if (!rx_) {
-        double y = u - feedback();
+        double y = u - thr_now(n);
         if (p_.noise_in > 0) y += p_.noise_in * gauss_(rng_);
-        return y > 0 ? 1 : -1;
+        const int d = y > 0 ? 1 : -1;
+        d2_ = d1_;
+        d1_ = d;
+        return d;
     }
     // held = th_gain (u + input noise) + hold noise; bank n mod 2; comparator noise (no draw
-    // beyond 9 sigma, as the sample API); therm2bin's Gray code, decoded (lut_); decide 1 when
-    // code >= K
+    // beyond 9 sigma, as the sample API); therm2bin's Gray code, decoded (lut_); the DFE
+    // decides 1 when code >= K of the history (flash2::decide)
     double held = u;
     if (p_.noise_in > 0) held += p_.noise_in * gauss_(rng_);
     held *= p_.th_gain;
@@ -1021,9 +1118,22 @@ int AmiRx::decide(long long n, double u) {
         pat |= c << k;
     }
     const int code = lut_[pat];
-    const double t = std::floor(4.5 + h1q_ * d1_ + h2q_ * d2_);
-    const int K = static_cast<int>(std::clamp(t, 0.0, 8.0));
-    return code >= K ? 1 : -1;
+    const int d = flash2::decide_one(code, logic_.table(), b1_, b2_);
+    b2_ = b1_;
+    b1_ = d;
+    d2_ = d1_;
+    d1_ = d ? 1 : -1;
+    // the word of 16 decisions (index n mod 16), to the logic when whole
+    const int pos = static_cast<int>(n & 15);
+    if (pos == 0) wfill_ = 0;
+    wcodes_[pos] = code;
+    wdecs_[pos] = d;
+    ++wfill_;
+    if (pos == 15 && wfill_ == 16) {
+        logic_.word(wcodes_, wdecs_);
+        set_levels();
+    }
+    return d ? 1 : -1;
 }
 
 void AmiRx::get_wave(double *wave, long n, double *clock_times) {
@@ -1037,22 +1147,23 @@ void AmiRx::get_wave(double *wave, long n, double *clock_times) {
             throw std::runtime_error("wave sample " + std::to_string(j) + " is not finite");
     fe_.process(wave, wave, n);   // buffer output before the DFE
 
-    // DFE: decision n at t_n = phase + n UI (+ its jitter) on the buffer output (linear between
-    // samples); the samples after that instant carry the feedback of d_n.
+    // Decision n at t_n = phase + n UI (+ its jitter, within +-UI/2) on the buffer output
+    // (linear between samples). The output is the signal the receiver decides on: the buffer
+    // output less the threshold of the decision of each UI, window n from t_n - UI/2 to
+    // t_n + UI/2, which the DFE fixes from decision n - 1 on, as the circuit's loop-unrolled
+    // DFE acts from the next bit. Every sample of a window carries the same threshold, so the
+    // wave at the clock times (t_n) does not depend on the sample interval or on the jitter.
     const double eps = 1e-6 * si_;
     long nc = 0;
-    double fb = feedback();
     for (long j = 0; j < n; ++j) {
         const double tj = static_cast<double>(sample_ + j) * si_;
         const double u = wave[j];
-        double out = u - fb;
         for (;;) {
             const double tn = phase_ + static_cast<double>(next_dec_) * ui_;
             const double td = tn + jit_;
             if (td > tj + eps) break;
             double ud;
-            const bool at_sample = td >= tj - eps;
-            if (at_sample) {
+            if (td >= tj - eps) {
                 ud = u;        // this sample is the decision variable
             } else {
                 const double a = (td - (tj - si_)) / si_;
@@ -1060,23 +1171,38 @@ void AmiRx::get_wave(double *wave, long n, double *clock_times) {
             }
             const int d = decide(next_dec_, ud);
             chk_.push(d > 0);
-            d2_ = d1_;
-            d1_ = d;
-            fb = feedback();
-            if (!at_sample) out = u - fb;
+            // the next window's threshold, fixed now (decision n's history and state)
+            const long long m = next_dec_ + 1;
+            ring_win_[m & 7] = m;
+            ring_thr_[m & 7] = thr_now(m);
             clock_times[nc] = tn - 0.5 * ui_;
             ++nc;
             ++next_dec_;
             draw_jitter();
         }
-        wave[j] = out;
+        const long long w = static_cast<long long>(std::floor((tj - phase_) / ui_ + 0.5));
+        wave[j] = u - window_thr(w);
         u_prev_ = u;
     }
     sample_ += n;
     clock_times[nc] = -1.0;
     std::ostringstream o;
     o << "(rafter_rx (bits " << chk_.bits << ")(errors " << chk_.errors << ")(locked "
-      << (chk_.locked ? 1 : 0) << ")(lost " << chk_.lost << ")(decisions " << next_dec_ << "))";
+      << (chk_.locked ? 1 : 0) << ")(lost " << chk_.lost << ")(decisions " << next_dec_ << ")";
+    if (rx_) {
+        const std::array<long long, 3> t = logic_.taps();
+        o << "(mode " << logic_.mode() << ")(refused " << (logic_.refused() ? 1 : 0) << ")(state "
+          << static_cast<int>(logic_.state()) << ")(words " << logic_.words() << ")(level "
+          << fmt10(t[0] / 1024.0) << ")(h1 " << fmt10(t[1] / 1024.0) << ")(h2 " << fmt10(t[2] / 1024.0)
+          << ")(trim \"";
+        for (int i = 0; i < kComparators; ++i) o << (i ? " " : "") << logic_.trims()[static_cast<size_t>(i)];
+        o << "\")(zero \"";
+        for (int i = 0; i < kComparators; ++i) o << (i ? " " : "") << zero_[i];
+        o << "\")(live \"";
+        for (int i = 0; i < kComparators; ++i) o << (i ? " " : "") << live_[i];
+        o << "\")";
+    }
+    o << ")";
     // copied into the buffer that Init reserved (a move assignment would free it)
     const std::string text = o.str();
     params_out.assign(text.data(), text.size());

@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "ami_tree.h"
+#include "train.h"
 
 namespace rafter {
 
@@ -105,10 +106,15 @@ struct Params {
     double dfe_h1 = 0, dfe_h2 = 0;
     long seed = 0;
     bool has_sampler = false;   // th_gain, thr, trim_codes, trim_sp, noise_* all given
-    /* GetWave decides as the receiver does when trim is given (README.md, "AMI_GetWave"):
-     * trim the 14 comparators' codes, the taps in code units (the logic's registers) */
-    std::vector<int> trim;
-    double dfe_h1_code = 0, dfe_h2_code = 0;
+    /* GetWave's decisions (README.md, "AMI_GetWave"): rx the receiver's (1) or the sign's (0);
+     * train the logic's training on GetWave's codes; flash2 the second mode asked for; zero_in
+     * and live_in the offset and live-ladder calibrations' trims given (-1: the model's own
+     * outcome), from trim_i or the string trim; the taps and level in code units (the logic's
+     * registers) */
+    int rx = 1, train = 1, flash2 = 1;
+    std::vector<int> trim;                       // the string trim as given (empty: not given)
+    int zero_in[kComparators], live_in[kComparators];
+    double dfe_h1_code = 0, dfe_h2_code = 0, dfe_level_code = 2;
     double noise_in = 0;        // GetWave's decisions: rms noise at the ADC input, V (buffer output)
     double jitter_ui = 0;       // GetWave's decisions: rms Gaussian sampling-clock jitter, UI
 
@@ -211,19 +217,40 @@ class AmiRx {
     long long next_dec_ = 0;      // index n of the next decision, at phase + n UI
     double u_prev_ = 0;           // buffer output of the previous sample (before the DFE)
     double d1_ = 0, d2_ = 0;      // the last two decisions (+-1; 0 before the first)
-    double feedback() const;      // the DFE's feedback in the output wave, V
+    int b1_ = 0, b2_ = 0;         // the same as bits (0 before the first), the logic's history
+    long long first_dec_ = 0;     // index of the first decision
+    /* The output wave is the buffer output less the threshold of each decision's UI
+     * (window n: t_n - UI/2 .. t_n + UI/2), fixed when decision n - 1 is made (thr_now()),
+     * of the window's bank and history. Windows up to the first decision take the start's. */
+    double window_thr(long long m) const;   // V at the buffer output
+    double thr_now(long long m) const;      // window m's threshold from the present state
+    double ring_thr_[8] = {};
+    long long ring_win_[8] = {-1, -1, -1, -1, -1, -1, -1, -1};
+    double thr_start_[2] = {0, 0};
     int decide(long long n, double u);   // decision n (+-1) on the buffer output u at its instant
     void draw_jitter();
-    // receiver decisions (trim given): comparators, therm2bin's Gray code decoded as the
-    // logic decodes it (gray2bin), the logic's rule on codes
+    // receiver decisions (rx 1): comparators, therm2bin's Gray code decoded as the logic decodes
+    // it (gray2bin), the logic's DFE and training (RxLogic, train.h)
     bool rx_ = false;
+    void set_levels();                  // level_ from the logic's trims
     double level_[kComparators] = {};   // thr_i + sp_i(trim_i), V at the held node
-    double h1q_ = 0, h2q_ = 0;          // the code taps as the registers hold them (1/1024)
-    double lsb_buf_ = 0;                // one code (the mean ladder step) at the buffer output, V
+    double lsb_ = 0;                    // one code (the mean ladder step) at the held node, V
+    double held_idle_ = 0;              // the held value with the partner idle, V
+    int zero_[kComparators] = {}, live_[kComparators] = {};   // the calibrations' trims
+    bool live_ok_ = true;
+    std::string cal_note_;              // the calibrations' ends of range, for the message
+    RxLogic logic_;
+    int wcodes_[16] = {}, wdecs_[16] = {};
+    int wfill_ = 0;                     // codes of the present word so far
     int lut_[128] = {};
     double jit_ = 0;                    // jitter of the next decision's instant, s
     std::mt19937_64 rng_, jrng_;        // decision noise; jitter (each seeded from seed)
     std::normal_distribution<double> gauss_{0.0, 1.0}, jgauss_{0.0, 1.0};
+  public:
+    /* tests: one entry a whole word of the logic (train.h), when set before GetWave */
+    void set_trace(std::vector<WordTrace> *t) { logic_.trace = t; }
+    const RxLogic &logic() const { return logic_; }
+  private:
     Prbs7Check chk_;
 };
 
