@@ -571,6 +571,7 @@ def fit(sim):
 # Description. Its lines: RAFTER_PARAM(name, Type, Usage, Kind, Need, default, min, max, "desc").
 PARAM_DEF = os.path.join(HERE, "ami", "rafter_params.def")
 RX_HEADER = os.path.join(HERE, "ami", "rafter_rx.h")
+TRAIN_HEADER = os.path.join(HERE, "ami", "train.h")
 SPB = 32                # ts = UI/32: the arrays' interval (the table's ts)
 DFE_SETTLE_BITS = 2     # GetWave's DFE feeds back its last two decisions (h1, h2)
 
@@ -617,6 +618,16 @@ def param_table(path=PARAM_DEF):
     return rows
 
 
+def train_words(path=TRAIN_HEADER):
+    """kTrainWords of the model (train.h): the words of 16 decisions from the first whole word
+    to the trained receiver, GetWave's own training (model/ami/README.md, "Training")."""
+    with open(path) as fh:
+        m = re.search(r"constexpr int kTrainWords = (\d+);", fh.read())
+    if not m:
+        raise FitError(f"{path}: no kTrainWords")
+    return int(m.group(1))
+
+
 def max_init_aggressors(path=RX_HEADER):
     """kMaxInitAggressors of the model (rafter_rx.h): what the .ami declares."""
     with open(path) as fh:
@@ -630,6 +641,8 @@ PARAM_TABLE = param_table()
 # GetWave's receiver parameters, added to the table after fits had been written without them
 # and the ctle's large-signal parameters (a model without them is the linear ctle's)
 OPTIONAL_LATER = ("trim", "dfe_h1_code", "dfe_h2_code", "noise_in", "jitter_ui", "ctle_x", "ctle_y",
+                  "rx", "train", "flash2", "dfe_level_code",
+                  *[f"trim_{i}" for i in range(14)], *[f"live_{i}" for i in range(14)],
                   "ctle_bank", "ctle_env_x", "ctle_env_lp", "ctle_env_release")
 PARAM_DOC = [(d["name"], d["type"], d["desc"]) for d in PARAM_TABLE]  # name, IBIS-AMI type, description
 
@@ -648,13 +661,15 @@ def sp_at(codes, row, code):
 def reserved_values(params):
     """The reserved parameters computed from a corner's values:
     Ignore_Bits  ceil of the cascade's length in UI (ctle_ir then buf_ir: len + len - 1 samples
-                 of UI/32) plus the DFE's two decisions;
+                 of UI/32) plus the DFE's two decisions, plus GetWave's training by default
+                 (train 1): kTrainWords words of 16 bits and the word before the first whole
+                 one;
     Rx_Noise     sqrt(noise_hold^2 + noise_comp^2) / th_gain, V (rms at GetWave's output);
     Rx_Receiver_Sensitivity  max over the 14 comparators of |sp_i(best trim code)| / th_gain, V,
                  the best code the one of least |sp| among 0..31 (the first of equals), as the
                  sample API's rafter_best_trim."""
     n_lin = len(params["ctle_ir"]) + len(params["buf_ir"]) - 1
-    ignore = int(math.ceil(n_lin / SPB - 1e-12)) + DFE_SETTLE_BITS
+    ignore = int(math.ceil(n_lin / SPB - 1e-12)) + DFE_SETTLE_BITS + 16 * (train_words() + 1)
     g = float(params["th_gain"])
     noise = math.hypot(float(params["noise_hold"]), float(params["noise_comp"])) / g
     codes = [float(c) for c in params["trim_codes"]]
@@ -674,7 +689,9 @@ RESERVED_DOC = {
                            "row 0 (crosstalk seen through the same receiver); more rows are refused",
     "Ignore_Bits": "bits at the start of GetWave's output to ignore: ceil of the longest filter "
                    "cascade (ctle_ir then buf_ir) in UI, which GetWave's output needs to forget "
-                   "its rest state, plus 2 for the DFE's two fed-back decisions",
+                   "its rest state, plus 2 for the DFE's two fed-back decisions, plus the "
+                   "training that GetWave runs by default (train 1: its words of 16 bits and "
+                   "the word before the first whole one)",
     "Rx_Noise": "rms noise of the sampler (hold kT/C and comparator) referred to GetWave's "
                 "output, the buffer output: sqrt(noise_hold^2 + noise_comp^2) / th_gain, V. "
                 "GetWave's output wave carries no noise, so a tool may add this at the "
@@ -1108,9 +1125,10 @@ def rewrite(path):
         note.append(REWRITE_NOTE)
     params, _w, _r = read_ami(path)
     params = dict(params)
-    codes = np.asarray(params["trim_codes"], float)
-    if np.all(codes == np.round(codes)):
-        params["trim_codes"] = [int(c) for c in codes]
+    for name in ("trim_codes", "trim"):            # integer arrays keep their integer text
+        codes = np.asarray(params.get(name, []), float)
+        if name in params and np.all(codes == np.round(codes)):
+            params[name] = [int(c) for c in codes]
     return write_ami(params, path, note)
 
 

@@ -88,9 +88,15 @@ def synthetic_ami_text():
         ("dfe_h1", "Float", "0", "V at the buffer output"),
         ("dfe_h2", "Float", "0", "V at the buffer output"),
         ("seed", "Integer", "7", "noise seed"),
-        ("trim", "String", '""', "empty: the sign decisions with the volt taps"),
-        ("dfe_h1_code", "Float", "0", "code units, with trim only"),
-        ("dfe_h2_code", "Float", "0", "code units, with trim only"),
+        ("rx", "Integer", "0", "0: the sign decisions with the volt taps (the front end's case)"),
+        ("train", "Integer", "1", "1: the logic's training (rx 1 only)"),
+        ("flash2", "Integer", "1", "1: the second mode asked for (rx 1 only)"),
+        *[(f"trim_{i}", "Integer", "-1", "-1: the calibration's outcome") for i in range(14)],
+        *[(f"live_{i}", "Integer", "-1", "-1: the calibration's outcome") for i in range(14)],
+        ("trim", "String", '""', "empty: trim_0 .. trim_13"),
+        ("dfe_h1_code", "Float", "0", "code units (rx 1)"),
+        ("dfe_h2_code", "Float", "0", "code units (rx 1)"),
+        ("dfe_level_code", "Float", "2", "code units (rx 1)"),
         ("noise_in", "Float", "0", "V rms at the buffer output, decisions only"),
         ("jitter_ui", "Float", "0", "UI rms of the decision instants"),
         ("ctle_x", "String", '""', "empty: no ctle curve"),
@@ -579,11 +585,16 @@ def test_dfe_with_the_right_taps_removes_post_cursor_isi(so, params):
     eye_off = y_off[db > 0].min() - y_off[db < 0].max()
     assert eye_on >= 2 * (c0 - resid) - 1e-12 * c0
     assert eye_on > eye_off + 2 * (c1 + c2) * 0.8
-    # between decisions the output is the plain output less the feedback of the last two
+    # the output is the plain output less the feedback of the two decisions before, the same
+    # over the whole UI of a decision (t_k - UI/2 .. t_k + UI/2: samples n_dec[k] - 16 ..
+    # n_dec[k] + 15), and from the next UI on it carries decision k (model/ami/README.md)
     k = np.nonzero(sel)[0][10]
-    j = n_dec[k] + 5
+    win = np.arange(n_dec[k] - 16, n_dec[k] + 16)
+    fb = c1 * d[b_idx[k] - 1] + c2 * d[b_idx[k] - 2]
+    assert np.allclose(out_on[win], out_off[win] - fb, rtol=0, atol=1e-15)
+    win = win + 32
     fb = c1 * d[b_idx[k]] + c2 * d[b_idx[k] - 1]
-    assert out_on[j] == pytest.approx(out_off[j] - fb, abs=1e-15)
+    assert np.allclose(out_on[win], out_off[win] - fb, rtol=0, atol=1e-15)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -1062,7 +1073,8 @@ def test_committed_fits_load_and_declare_their_table(so, corner):
     vals, _, reserved = fit.read_ami(ami)
     r = fit.reserved_values(vals)
     assert int(reserved["Ignore_Bits"].pvalue) == r["Ignore_Bits"]
-    assert 19 <= r["Ignore_Bits"] - fit.DFE_SETTLE_BITS <= 23        # ctle_ir 18.5 to 20.5 UI, buf_ir
+    # ctle_ir 18.5 to 20.5 UI, buf_ir; then GetWave's training (train 1, the default)
+    assert 19 <= r["Ignore_Bits"] - fit.DFE_SETTLE_BITS - 16 * (fit.train_words() + 1) <= 23
     noise = math.hypot(vals["noise_hold"], vals["noise_comp"]) / vals["th_gain"]
     assert r["Rx_Noise"] == pytest.approx(noise, rel=1e-12)
     assert 1e-3 < r["Rx_Receiver_Sensitivity"] < 0.02

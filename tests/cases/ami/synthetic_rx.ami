@@ -24,9 +24,41 @@
     (dfe_h1 (Usage In) (Type Float) (Value 0) (Description "V at the buffer output"))
     (dfe_h2 (Usage In) (Type Float) (Value 0) (Description "V at the buffer output"))
     (seed (Usage In) (Type Integer) (Value 7) (Description "noise seed"))
-    (trim (Usage In) (Type String) (Value "") (Description "empty: the sign decisions with the volt taps"))
-    (dfe_h1_code (Usage In) (Type Float) (Value 0) (Description "code units, with trim only"))
-    (dfe_h2_code (Usage In) (Type Float) (Value 0) (Description "code units, with trim only"))
+    (rx (Usage In) (Type Integer) (Value 0) (Description "0: the sign decisions with the volt taps (the front end's case)"))
+    (train (Usage In) (Type Integer) (Value 1) (Description "1: the logic's training (rx 1 only)"))
+    (flash2 (Usage In) (Type Integer) (Value 1) (Description "1: the second mode asked for (rx 1 only)"))
+    (trim_0 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (trim_1 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (trim_2 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (trim_3 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (trim_4 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (trim_5 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (trim_6 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (trim_7 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (trim_8 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (trim_9 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (trim_10 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (trim_11 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (trim_12 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (trim_13 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (live_0 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (live_1 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (live_2 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (live_3 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (live_4 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (live_5 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (live_6 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (live_7 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (live_8 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (live_9 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (live_10 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (live_11 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (live_12 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (live_13 (Usage In) (Type Integer) (Value -1) (Description "-1: the calibration's outcome"))
+    (trim (Usage In) (Type String) (Value "") (Description "empty: trim_0 .. trim_13"))
+    (dfe_h1_code (Usage In) (Type Float) (Value 0) (Description "code units (rx 1)"))
+    (dfe_h2_code (Usage In) (Type Float) (Value 0) (Description "code units (rx 1)"))
+    (dfe_level_code (Usage In) (Type Float) (Value 2) (Description "code units (rx 1)"))
     (noise_in (Usage In) (Type Float) (Value 0) (Description "V rms at the buffer output, decisions only"))
     (jitter_ui (Usage In) (Type Float) (Value 0) (Description "UI rms of the decision instants"))
     (ctle_x (Usage In) (Type String) (Value "") (Description "empty: no ctle curve"))
