@@ -1159,3 +1159,376 @@ def test_library_needs_no_newer_glibc_and_no_libstdcxx(so):
     assert not gcc or max(gcc) <= (4, 2, 0), sorted(gcc)
     needed = set(re.findall(r"NEEDED\s+(\S+)", r.stdout))
     assert needed <= {"libc.so.6", "libm.so.6", "libgcc_s.so.1", "ld-linux-x86-64.so.2"}, needed
+
+
+# ---------------------------------------------------------------------------------------------
+# the second mode and the training (model/ami/flash2.cpp, train.cpp): the C++ against
+# model/flash2.py and tb/logic_bench.py's LmsRef, on the same inputs and on one waveform
+# ---------------------------------------------------------------------------------------------
+FITS = ROOT / "tests" / "cases" / "model"
+
+
+@pytest.fixture(scope="module")
+def driver(tmp_path_factory):
+    """tests/cases/ami/train_driver.cpp built with g++ against the model's sources."""
+    out = tmp_path_factory.mktemp("train_driver") / "train_driver"
+    m = ROOT / "model" / "ami"
+    srcs = [m / s for s in ("ami_tree.cpp", "rafter_rx.cpp", "flash2.cpp", "train.cpp")]
+    r = subprocess.run(["g++", "-std=c++17", "-O2", "-Wall", "-Wextra", "-Werror", f"-I{m}",
+                        "-o", str(out), str(CASES / "train_driver.cpp"), *map(str, srcs)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    return str(out)
+
+
+def _flash2():
+    sys.path.insert(0, str(ROOT / "model"))
+    import flash2
+    return flash2
+
+
+def _lmsref():
+    sys.path.insert(0, str(ROOT / "tb"))
+    import logic_bench
+    return logic_bench
+
+
+def _driver_lines(driver, commands):
+    r = subprocess.run([driver, "flash2"], input="\n".join(commands) + "\n", capture_output=True,
+                       text=True, check=True)
+    out = r.stdout.splitlines()
+    assert len(out) == len(commands)
+    return out
+
+
+def test_flash2_port_is_model_flash2(driver):
+    """Every function of model/ami/flash2.cpp gives model/flash2.py's result on 12,000 random
+    inputs (seed 5) over the ranges the logic meets and beyond: taps to +-4 codes, levels to 6,
+    every comparator and trim pair, views left out, every phase and shift."""
+    f2 = _flash2()
+    rng = np.random.default_rng(5)
+    cmds, want = [], []
+
+    def tap():
+        return int(rng.integers(-4096, 4097))
+    for _ in range(2000):
+        lvl, h1, h2, p = int(rng.integers(-1024, 6145)), tap(), tap(), int(rng.integers(4))
+        t = f2.targets(lvl, h1, h2, p)
+        cmds.append(f"targets {lvl} {h1} {h2} {p}")
+        want.append(" ".join(str(t[k]) for k in (1, 2, 3, 5, 6, 7)))
+        cmds.append(f"allowed {lvl} {h1} {h2}")
+        want.append(str(int(f2.switch_allowed(lvl, h1, h2))))
+    for _ in range(4000):
+        k, z, live = int(rng.integers(0, 9)), int(rng.integers(32)), int(rng.integers(32))
+        v = int(rng.integers(-6 * 1024, 6 * 1024 + 1))
+        cmds.append(f"place {k} {z} {live} {v}")
+        try:
+            want.append(str(f2.place(k, z, live, v)))
+        except ValueError:
+            want.append("error")
+    for _ in range(2000):
+        views = {k: (None if rng.random() < 0.2 else int(rng.integers(-5000, 5001)))
+                 for k in range(1, 8)}
+        if rng.random() < 0.3:
+            views = f2.first_mode_views() if rng.random() < 0.5 else \
+                f2.second_mode_views(int(rng.integers(0, 4096)), tap(), tap(), int(rng.integers(4)))
+        h1, h2 = tap(), tap()
+        cmds.append("table " + " ".join("N" if views[k] is None else str(views[k])
+                                        for k in range(1, 8)) + f" {h1} {h2}")
+        want.append(" ".join(map(str, f2.dfe_table(views, h1, h2))))
+    for _ in range(2000):
+        codes = [int(x) for x in rng.integers(0, 8, 16)]
+        decs = [int(x) for x in rng.integers(0, 2, 16)]
+        p, p1, p2 = int(rng.integers(4)), int(rng.integers(2)), int(rng.integers(2))
+        cmds.append(f"sum {p} {p1} {p2} " + " ".join(map(str, codes + decs)))
+        want.append(str(f2.lms2_sum(codes, decs, p1, p2, p)))
+        acc = tuple(int(x) for x in rng.integers(-2 ** 27, 2 ** 27, 3))
+        s, sh = int(rng.integers(-16, 17)), int(rng.integers(0, 16))
+        cmds.append(f"update {acc[0]} {acc[1]} {acc[2]} {s} {p} {sh}")
+        want.append(" ".join(map(str, f2.lms2_update(acc, s, p, sh))))
+    got = _driver_lines(driver, cmds)
+    bad = [(c, g, w) for c, g, w in zip(cmds, got, want) if g != w]
+    assert not bad, bad[:5]
+
+
+def test_lmsref_port_is_logic_bench_lmsref(driver):
+    """model/ami/train.cpp's LmsRef gives tb/logic_bench.py's LmsRef's taps (the RTL's, bit for
+    bit) after every word of 6,000 (seed 6): en switched on and off in runs (the gated clock and
+    the pipeline's landing), every shift, random codes and decisions, start taps across the
+    range and near the hold at +-16 codes."""
+    lb = _lmsref()
+    rng = np.random.default_rng(6)
+    cmds, want = [], []
+    for start in ([2048, 0, 0], [16300, 300, -16300], [-700, -16384, 16383], [5000, 900, -400]):
+        ref = lb.LmsRef([t & 0xFFFF for t in start])
+        cmds.append("lms " + " ".join(map(str, start)))
+        en = 0
+        for _ in range(1500):
+            if rng.random() < 0.02:
+                en ^= 1
+            sh = int(rng.integers(0, 16)) if rng.random() < 0.1 else int(rng.choice([5, 10, 12]))
+            c14, c15, dec = int(rng.integers(8)), int(rng.integers(8)), int(rng.integers(16))
+            cmds.append(f"step {en} {sh} {c14} {c15} {dec}")
+            taps = ref.step(1, en, sh, 0, 0, c14, c15, dec)
+            acc = [lb._wrap((((ref.hi[k] + ref.cy[k]) << 14) + ref.lo[k]), 28) for k in range(3)]
+            want.append(" ".join(str(lb._wrap(t, 16)) for t in taps) + " " +
+                        " ".join(map(str, acc)))
+    got = [g for c, g in zip(cmds, _driver_lines(driver, cmds)) if c.startswith("step")]
+    assert len(got) == len(want)
+    bad = [(i, g, w) for i, (g, w) in enumerate(zip(got, want)) if g != w]
+    assert not bad, bad[:5]
+
+
+def _params_string(ami_path, overrides=None):
+    """AMI_Init's string of a .ami file as pyibis-ami sends it, with overrides {name: value}."""
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    from pyibisami.ami.model import ami_params_string
+    cfg = AMIParamConfigurator(Path(ami_path).read_text())
+    assert not cfg.ami_parsing_errors
+    for k, v in (overrides or {}).items():
+        cfg.set_param_val(["Model_Specific", k], v)
+    return ami_params_string(cfg.input_ami_params)
+
+
+def _trace(driver, tmp_path, corner, nbits, overrides=None, si_div=32, call=1024):
+    """train_driver trace of the corner's fit on nbits of PRBS7 through its channel: (the word
+    lines as dicts, GetWave's last params_out)."""
+    import ami_run
+    import prbs
+    ch = FITS / f"channel_{corner}.txt"
+    ts_p, ui, pulse = ami_run.read_pulse(ch)
+    si = ui / si_div
+    (tmp_path / "p.txt").write_text(_params_string(FITS / f"rafter_rx_{corner}.ami", overrides))
+    np.savetxt(tmp_path / "h.txt", ami_run.impulse_from_pulse(pulse, ts_p, ui, si))
+    np.savetxt(tmp_path / "w.txt", ami_run.pad_wave(pulse, ts_p, ui, prbs.prbs7(nbits), si))
+    r = subprocess.run([driver, "trace", str(tmp_path / "p.txt"), str(tmp_path / "h.txt"),
+                        str(tmp_path / "w.txt"), repr(si), repr(ui), str(call)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    words, pout = [], None
+    for ln in r.stdout.splitlines():
+        f = ln.split()
+        if f[0] == "P":
+            pout = ln[2:]
+            continue
+        v = [None if x == "N" else int(x) for x in f[1:]]
+        words.append({"w": v[0], "state": v[1], "phase": v[2], "upd": v[3], "s": v[4],
+                      "codes": v[5:21], "decs": v[21:37], "trims": v[37:51], "table": v[51:55],
+                      "views": dict(zip(range(1, 8), v[55:62])), "taps": v[62:65],
+                      "acc": v[65:68]})
+    return words, pout
+
+
+def _pout_list(pout, name):
+    return [int(x) for x in re.search(r"\(" + name + r' "([^"]*)"\)', pout).group(1).split()]
+
+
+def _cal_refs(ami_text_path):
+    """The calibrations' outcomes from the fit's own numbers: each comparator's trim whose level
+    (sp, and thr + sp with the ladder live) lies nearest the idle held value."""
+    import fit
+    p, _, _ = fit.read_ami(ami_text_path)
+    codes = np.asarray(p["trim_codes"], float)
+    sp = np.asarray(p["trim_sp"], float).reshape(14, len(codes))
+    idle = p["th_gain"] * np.interp(0.0, p["buf_x"], p["buf_y"]) * np.sum(p["buf_ir"])
+    zero, live = [], []
+    for i in range(14):
+        lv = np.array([np.interp(c, codes, sp[i]) for c in range(32)])
+        zero.append(int(np.argmin(np.abs(lv - idle))))
+        live.append(int(np.argmin(np.abs(p["thr"][i] + lv - idle))))
+    return zero, live
+
+
+STATE_WORDS = {0: 13, 1: 3072, 2: 6, 3: 42, 4: 2048}     # model/ami/train.h's schedule
+
+
+def test_training_on_one_waveform_is_flash2_and_lmsref(driver, tmp_path):
+    """GetWave of the tt fit (trims and taps not given: the model trains) on 90,000 bits of
+    PRBS7, UI/32, every whole word of the logic replayed in Python: the decisions are
+    flash2.decide of the word's codes with its table, the table flash2.dfe_table of the views
+    and the taps in force, the views and trims the first mode's, the switch's or
+    flash2.second_mode_views and flash2.place of the two calibrations' trims (the nearest codes
+    of the model's own curves, computed here), the first mode's taps LmsRef's after every word,
+    the second mode's accumulators flash2.lms2_sum and lms2_update's, the schedule the logic's
+    reset values'. Prints the taps of each mode (pytest -s)."""
+    f2, lb = _flash2(), _lmsref()
+    words, pout = _trace(driver, tmp_path, "tt", 90000, {"trim": ""})
+    zero, live = _pout_list(pout, "zero"), _pout_list(pout, "live")
+    assert (zero, live) == _cal_refs(FITS / "rafter_rx_tt.ami")
+    # the schedule
+    states = [w["state"] for w in words]
+    runs = []
+    for s in states:
+        if runs and runs[-1][0] == s:
+            runs[-1][1] += 1
+        else:
+            runs.append([s, 1])
+    assert [r[0] for r in runs] == [0, 1, 2, 3, 4, 6], runs
+    assert all(n == STATE_WORDS[s] for s, n in runs[:-1]), runs
+    ref = lb.LmsRef([2048, 0, 0])
+    taps_in = [2048, 0, 0]
+    nib = [0, 0]
+    acc = None
+    n_lms1 = 0
+    t1 = None
+    for i, w in enumerate(words):
+        st, codes, decs = w["state"], w["codes"], w["decs"]
+        lvl, h1, h2 = taps_in
+        # the views and the trims in force
+        if st in (0, 1, 2, 5):
+            assert w["views"] == f2.first_mode_views(), i
+            assert w["trims"] == zero, i
+        elif st in (4, 6):
+            assert w["views"] == f2.second_mode_views(lvl, h1, h2, w["phase"]), i
+            tg = f2.targets(lvl, h1, h2, w["phase"])
+            for b in range(2):
+                for k in range(1, 8):
+                    j = 7 * b + k - 1
+                    want = zero[j] if k == 4 else f2.place(k, zero[j], live[j], tg[k])
+                    assert w["trims"][j] == want, (i, j)
+        else:
+            tg = f2.targets(lvl, h1, h2, 0)
+            for k in range(1, 8):
+                assert w["views"][k] in ((k - 4) * 1024, None, tg.get(k)), (i, k)
+                for j in (k - 1, k + 6):
+                    assert w["trims"][j] in (zero[j], None if k == 4 else
+                                             f2.place(k, zero[j], live[j], tg[k])), (i, j)
+        assert w["table"] == f2.dfe_table(w["views"], h1, h2), i
+        if i > 0:
+            p = words[i - 1]["decs"]
+            assert decs == f2.decide(codes, w["table"], p[15], p[14]), i
+        # the taps after the word
+        if st in (0, 1, 2):
+            en = 1 if st == 1 else 0
+            n_lms1 += en
+            shift = 5 if (en and n_lms1 <= 1024) else 10
+            got = ref.step(1, en, shift, 0, 0, codes[14], codes[15], nib[1])
+            assert [lb._wrap(t, 16) for t in got] == w["taps"], i
+            t1 = w["taps"]
+        elif st == 4:
+            if acc is None:
+                acc = tuple(lb._wrap((((ref.hi[k] + ref.cy[k]) << 14) + ref.lo[k]), 28)
+                            for k in range(3))
+                assert f2.switch_allowed(*t1)
+            if w["upd"]:
+                p = words[i - 1]["decs"]
+                s = f2.lms2_sum(codes, decs, p[15], p[14], w["phase"])
+                assert s == w["s"], i
+                acc = f2.lms2_update(acc, s, w["phase"], 10)
+            assert tuple(w["acc"]) == acc, i
+            assert w["taps"] == [a >> 12 for a in acc], i
+        else:
+            assert w["taps"] == taps_in, i      # the taps stand still
+        nib = [(decs[15] << 3) | (decs[14] << 2) | (decs[13] << 1) | decs[12], nib[0]]
+        taps_in = w["taps"]
+    c = {k: int(v) for k, v in re.findall(r"\((\w+) (-?\d+)\)", pout)}
+    assert c["mode"] == 2 and c["refused"] == 0 and c["errors"] == 0 and c["locked"] == 1, pout
+    print(f"first mode's LMS: level {t1[0] / 1024:.4f}, h1 {t1[1] / 1024:.4f}, h2 "
+          f"{t1[2] / 1024:.4f} codes; second mode's: level {taps_in[0] / 1024:.4f}, h1 "
+          f"{taps_in[1] / 1024:.4f}, h2 {taps_in[2] / 1024:.4f}; {c['bits']} bits counted, "
+          f"{c['errors']} errors")
+
+
+GIVEN = {"train": 0, "dfe_h1_code": 0.07, "dfe_h2_code": 0.35, "dfe_level_code": 2.3}
+
+
+@pytest.mark.parametrize("flash2", [0, 1])
+def test_wave_at_the_clock_times_does_not_follow_the_sample_interval_or_the_jitter(so, flash2):
+    """tt fit, trims the calibrations' outcomes, taps given (train 0: h1 0.07, h2 0.35, level
+    2.3 codes), the first mode (flash2 0) and the second (flash2 1), 2000 bits from bit 100 on:
+    GetWave's output at the clock times (decision instant = clock time + UI/2, linear between
+    samples, as a simulator reads it) has its eye (the least positive less the most negative
+    value there) at UI/16 and UI/64 within 1 mV of UI/32's, and each value within 1 mV at UI/64
+    and 1.5 mV at UI/16 (the straight line between samples 5.2 ps apart through the buffer
+    output's crest: the sign decisions' plain buffer output, rx 0, differs by the same); what
+    the DFE adds (the output less the plain buffer output at the same interval) is the same at
+    every interval within 1 uV, and jitter_ui 0.05 leaves the output at the clock times within
+    1 uV (the threshold of each UI is fixed from the decision before, from the UI's start:
+    model/ami/README.md). Prints the eyes and the largest differences (pytest -s)."""
+    import ami_run
+    import prbs
+    ami = FITS / "rafter_rx_tt.ami"
+    ch = FITS / "channel_tt.txt"
+    bits = np.array(prbs.prbs7(2000))
+    _, ui, _ = ami_run.read_pulse(ch)
+    at, plain = {}, {}
+    for n, jit in ((16, 0.0), (32, 0.0), (64, 0.0), (32, 0.05)):
+        over = dict(GIVEN, flash2=flash2, jitter_ui=jit)
+        r = ami_run.run_getwave(so, ami, ch, bits, overrides=over, si=ui / n)
+        c = ami_run.checker_counts(r["getwave_params_out"])
+        assert c["locked"] == 1 and c["errors"] == 0, r["getwave_params_out"]
+        assert f"(mode {1 + flash2})" in r["getwave_params_out"]
+        dec = r["decisions"]
+        at[(n, jit)] = np.interp(dec, r["t"], r["v"])[100:1900]
+        if jit == 0:
+            q = ami_run.run_getwave(so, ami, ch, bits, si=ui / n, overrides={"rx": 0})
+            assert np.array_equal(q["decisions"], dec)
+            plain[n] = np.interp(dec, q["t"], q["v"])[100:1900]
+    ref = at[(32, 0.0)]
+    eye = {k: v[v > 0].min() - v[v < 0].max() for k, v in at.items()}
+    for key, v in at.items():
+        print(f"flash2 {flash2}, UI/{key[0]}, jitter {key[1]} UI: the eye at the clock times "
+              f"{1e3 * eye[key]:.2f} mV, largest difference from UI/32's {1e3 * np.max(np.abs(v - ref)):.3f} mV"
+              + (f" (plain buffer output {1e3 * np.max(np.abs(plain[key[0]] - plain[32])):.3f} mV)"
+                 if key in ((16, 0.0), (64, 0.0)) else ""))
+    for key, tol in (((16, 0.0), 1.5e-3), ((64, 0.0), 1e-3)):
+        assert abs(eye[key] - eye[(32, 0.0)]) <= 1e-3, key
+        assert np.max(np.abs(at[key] - ref)) <= tol, key
+        dfe = (at[key] - plain[key[0]]) - (ref - plain[32])
+        assert np.max(np.abs(dfe)) <= 1e-6, key
+    assert np.max(np.abs(at[(32, 0.05)] - ref)) <= 1e-6
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_a_board_team_that_sets_nothing_gets_the_trained_receiver(so, corner):
+    """The committed fit as it is (every new parameter at its default: rx 1, train 1, flash2 1,
+    trims -1): GetWave on 90,000 bits trains (its schedule, 5181 words), switches to the second
+    mode and decides every counted bit right; Ignore_Bits covers the training. Prints the taps
+    (pytest -s)."""
+    import ami_run
+    import fit
+    import prbs
+    ami = FITS / f"rafter_rx_{corner}.ami"
+    ch = FITS / f"channel_{corner}.txt"
+    r = ami_run.run_getwave(so, ami, ch, np.array(prbs.prbs7(90000)))
+    pout = r["getwave_params_out"]
+    c = {k: v for k, v in re.findall(r"\((\w+) (-?[\d.]+)\)", pout)}
+    assert c["mode"] == "2" and c["refused"] == "0" and c["state"] == "6", pout
+    assert int(c["errors"]) == 0 and int(c["locked"]) == 1 and int(c["bits"]) > 89000, pout
+    assert "training on GetWave's codes as the logic does" in r["init_msg"]
+    vals, _, reserved = fit.read_ami(ami)
+    assert int(reserved["Ignore_Bits"].pvalue) >= 16 * (fit.train_words() + 1)
+    print(f"{corner}: trained to the second mode: level {c['level']}, h1 {c['h1']}, h2 {c['h2']} "
+          f"codes, {c['errors']} errors in {c['bits']} bits")
+
+
+def test_given_trims_and_taps_decide_at_once_in_the_second_mode(so):
+    """train 0, flash2 1, every trim_i and live_i given (the tt calibrations' outcomes, one
+    comparator moved by 2 codes in each): no training, the second mode from the first word,
+    the trims at the end flash2.place of the given trims for the taps given and the phase then
+    (the pattern phase goes on every 64 words); trim given twice (trim and trim_i) is refused."""
+    import ami_run
+    import prbs
+    f2 = _flash2()
+    ami = FITS / "rafter_rx_tt.ami"
+    ch = FITS / "channel_tt.txt"
+    zero, live = _cal_refs(ami)
+    zero[2] += 2
+    live[9] -= 2
+    over = dict(GIVEN, flash2=1, trim="")
+    over.update({f"trim_{i}": zero[i] for i in range(14)})
+    over.update({f"live_{i}": live[i] for i in range(14)})
+    r = ami_run.run_getwave(so, ami, ch, np.array(prbs.prbs7(3000)), overrides=over)
+    pout = r["getwave_params_out"]
+    assert "(mode 2)" in pout and "(state 6)" in pout, pout
+    assert ami_run.checker_counts(pout)["errors"] == 0
+    assert (_pout_list(pout, "zero"), _pout_list(pout, "live")) == (zero, live)
+    words = int(re.search(r"\(words (\d+)\)", pout).group(1))
+    tg = f2.targets(round(2.3 * 1024), round(0.07 * 1024), round(0.35 * 1024), (words // 64) & 3)
+    want = [zero[j] if j % 7 == 3 else f2.place(j % 7 + 1, zero[j], live[j], tg[j % 7 + 1])
+            for j in range(14)]
+    assert _pout_list(pout, "trim") == want
+    over2 = dict(over, trim=" ".join(map(str, zero)))
+    _, ui, pulse = ami_run.read_pulse(ch)
+    with pytest.raises(RuntimeError, match="trim and trim_0 .. trim_13 are both given"):
+        ami_run.init_model(so, ami, ui, ui / 32, ami_run.impulse_from_pulse(pulse, ui / 32, ui, ui / 32), over2)

@@ -14,7 +14,8 @@
  *
  * Commands (integers): targets L H1 H2 P | allowed L H1 H2 | place K Z LIVE V |
  * table V1..V7 H1 H2 (a view N: left out) | sum P PREV1 PREV2 C0..C15 D0..D15 |
- * update A0 A1 A2 S P SHIFT | lms L H1 H2 (a new LmsRef) | step EN SHIFT C14 C15 DEC
+ * update A0 A1 A2 S P SHIFT | lms L H1 H2 (a new LmsRef: prints ok) |
+ * step EN SHIFT C14 C15 DEC (prints the taps and the accumulators)
  */
 #include <cstdio>
 #include <fstream>
@@ -93,6 +94,7 @@ int run_flash2() {
             long long l, h1, h2;
             in >> l >> h1 >> h2;
             lms = LmsRef(l, h1, h2);
+            std::cout << "ok\n";
         } else if (cmd == "step") {
             int en, sh, c14, c15, dec;
             in >> en >> sh >> c14 >> c15 >> dec;
