@@ -611,6 +611,13 @@ def ami_text():
     lines += ["  )", "  (Model_Specific"]
     for pname, usage, ptype, pdesc, vals in params:
         d = table[pname]
+        if pname == "trim":
+            # each fit writes its comparators' best trims (the calibration's outcome there); the
+            # model finds the same codes itself at each corner when trim is empty (its own
+            # calibration on the corner's curves, tests/test_ibis.py), so the shipped file
+            # leaves it empty: a user's parameter, not a Corner one, as trim_0 .. trim_13
+            lines.append(model_fit.leaf_text(d, '""'))
+            continue
         if len(set(vals.values())) == 1:
             lines.append(model_fit.leaf_text(d, vals["tt"]))
         else:
@@ -619,16 +626,149 @@ def ami_text():
     return "\n".join(lines)
 
 
-def config_params_text(corner, si, ui, name, n):
+# The test configurations' kinds (config_names()): "front" the front end against the
+# transistors (rx 0: the sign decisions at zero volt taps, whose output is the buffer output);
+# the receiver's decisions (rx 1) with the DFE's threshold of each UI in the output, the golden
+# the transistors' buffer output less the same thresholds (dfe_golden()): "tr" the defaults
+# (the training runs: in the golden's 140 bits it is in ADAPT's flush, the first mode at the
+# start taps), "m1" and "m2" no training (train 0), the trims and the live-ladder trims given
+# (trim_i, live_i: the calibrations' outcomes), the taps given (GIVEN_TAPS), the first mode
+# (flash2 0) and the second (flash2 1, noise 0 so that the decisions, and with them the
+# thresholds of the history, are the golden's: the transistors' held value against the same
+# levels). The receiver's configurations take the decision phase of the golden's own eye
+# (golden_phase()), so that the golden's windows are the model's.
+CONFIG_KINDS = ("front", "tr", "m1", "m2")
+GIVEN_TAPS = {"dfe_h1_code": 0.07, "dfe_h2_code": 0.35, "dfe_level_code": 2.3}
+
+
+def config_kind(name):
+    k = name.rsplit("_", 1)[1]
+    return k if k in CONFIG_KINDS else "front"
+
+
+def calibration_outcome(p):
+    """The calibrations' outcomes on a fit's own numbers p (model/fit.py read_ami), as the model
+    computes them (model/ami/rafter_rx.cpp AmiRx::init): each comparator's trim whose level (sp
+    with the ladder off, thr + sp live) lies nearest the idle held value, the first of equals.
+    Returns (zero, live, levels(trims) -> 14 levels at the held node, V)."""
+    codes = np.asarray(p["trim_codes"], float)
+    sp = np.asarray(p["trim_sp"], float).reshape(14, len(codes))
+    idle = p["th_gain"] * np.interp(0.0, p["buf_x"], p["buf_y"]) * np.sum(p["buf_ir"])
+    curve = np.array([[np.interp(c, codes, sp[i]) for c in range(32)] for i in range(14)])
+    zero = [int(np.argmin(np.abs(curve[i] - idle))) for i in range(14)]
+    live = [int(np.argmin(np.abs(p["thr"][i] + curve[i] - idle))) for i in range(14)]
+    return zero, live, lambda trims: np.array([p["thr"][i] + curve[i][trims[i]] for i in range(14)])
+
+
+def config_overrides(corner, kind, phase):
+    """{name: value text} of a configuration's parameters that are not the fit's."""
+    import fit as model_fit
+    if kind == "front":
+        return {"rx": "0"}
+    o = {"phase": repr(float(phase))}
+    if kind == "tr":
+        return o
+    p, _, _ = model_fit.read_ami(os.path.join(FITS, f"rafter_rx_{corner}.ami"))
+    zero, live, _ = calibration_outcome(p)
+    o.update({"train": "0", "flash2": "1" if kind == "m2" else "0", "trim": ""})
+    o.update({f"trim_{i}": str(zero[i]) for i in range(14)})
+    o.update({f"live_{i}": str(live[i]) for i in range(14)})
+    o.update({k: repr(v) for k, v in GIVEN_TAPS.items()})
+    if kind == "m2":
+        o.update({"noise_hold": "0.0", "noise_comp": "0.0"})
+    return o
+
+
+def golden_phase(golden, si, ui, bits):
+    """The decision phase in [0, UI) of the golden wave's own eye: on a grid of UI/128 and every
+    cursor, the largest (lowest 1 less highest 0) over the bits from the 30th decision on."""
+    t = np.arange(len(golden)) * si
+    best = (-np.inf, 0.0)
+    d = np.asarray(bits)
+    for q in range(128):
+        ph = ui * q / 128
+        tn = ph + ui * np.arange(int((t[-1] - ph) / ui) + 1)
+        v = np.interp(tn, t, golden)
+        for c in range(0, 40):
+            k = np.arange(30, len(v))
+            k = k[(k - c >= 0) & (k - c < len(d))]
+            b = d[k - c]
+            if b.min() == b.max():
+                continue
+            eye = v[k][b == 1].min() - v[k][b == 0].max()
+            if eye > best[0]:
+                best = (eye, ph)
+    return best[1]
+
+
+def dfe_golden(corner, kind, golden, si, ui, phase):
+    """The golden of a receiver's configuration: the transistors' buffer output less, in each
+    decision's UI (t_n - UI/2 .. t_n + UI/2, t_n = phase + n UI, the first decision the first
+    t_n >= UI/2), the threshold that the logic's DFE picks from the two decisions before, as
+    model/ami/README.md's GetWave (the levels thr + sp(trim) of the window's bank / th_gain);
+    the decisions the transistors' held value (th_gain x the golden) against those levels, in
+    order. The DFE's arithmetic is model/flash2.py's (first mode: the first mode's views at the
+    taps; second: its placement and views, phase 0 over the golden's words)."""
+    import fit as model_fit
+    import flash2
+    p, _, _ = model_fit.read_ami(os.path.join(FITS, f"rafter_rx_{corner}.ami"))
+    zero, live, levels = calibration_outcome(p)
+    g = float(p["th_gain"])
+    lsb = 0.5 * ((p["thr"][6] - p["thr"][0]) / 6 + (p["thr"][13] - p["thr"][7]) / 6)
+    if kind == "tr":
+        if GOLDEN_BITS // 16 >= 13:
+            raise GenerateError("the golden is longer than ADAPT's flush: its taps would move")
+        lvl, h1, h2 = 2048, 0, 0                 # the LMS's start, the registers' reset
+    else:
+        lvl, h1, h2 = (round(GIVEN_TAPS[k] * 1024) for k in
+                       ("dfe_level_code", "dfe_h1_code", "dfe_h2_code"))
+    trims = list(zero)
+    if kind == "m2":
+        views = flash2.second_mode_views(lvl, h1, h2, 0)
+        for i in range(14):
+            k = i % 7 + 1
+            if k != 4:
+                trims[i] = flash2.place(k, zero[i], live[i], views[k])
+    else:
+        views = flash2.first_mode_views()
+    table = flash2.dfe_table(views, h1, h2)
+    lv = levels(trims)
+
+    def thr(m, b1, b2):
+        K = table[2 * b1 + b2]
+        return (-4 * lsb if K == 0 else 4 * lsb if K == 8 else lv[7 * (m & 1) + K - 1]) / g
+    t = np.arange(len(golden)) * si
+    n0 = 1 if phase < 0.5 * ui else 0
+    win = {}
+    b1 = b2 = 0
+    n = n0
+    while phase + n * ui <= t[-1] * (1 + 1e-12):
+        win[n] = thr(n, b1, b2)
+        u = float(np.interp(phase + n * ui, t, golden))
+        d = 1 if u > win[n] else 0
+        b1, b2 = d, b1
+        n += 1
+    win[n] = thr(n, b1, b2)
+    m = np.floor((t - phase) / ui + 0.5).astype(int)
+    return np.array([golden[j] - (win[mj] if mj > n0 else thr(mj, 0, 0))
+                     for j, mj in enumerate(m)])
+
+
+def config_params_text(corner, si, ui, name, n, phase=None):
     """AMI_Input_Parameters_File of one corner's test configuration: the fitted values of that
     corner. A String's numbers are written as separate atoms, not as one quoted string:
     pyibis-ami's check-ami keeps a quoted value's quotes and quotes it again in the string it
     sends to AMI_Init (""...""), while a list of atoms goes as quoted atoms, which the model
     joins with blanks (model/ami/ami_tree.h; both seen on this machine)."""
     root, _, _, params = merged_parameters()
+    over = config_overrides(corner, config_kind(name), phase)
     body = []
     for pname, _, ptype, _, vals in params:
         v = vals[corner]
+        if pname in over:
+            v = over[pname]
+            if ptype == "String":
+                v = '"' + v + '"'
         if ptype == "String":
             if not (v.startswith('"') and v.endswith('"')):
                 raise GenerateError(f"{pname}: a String value without quotes: {v[:40]}")
@@ -638,7 +778,10 @@ def config_params_text(corner, si, ui, name, n):
         f"| RAFTER [AMI Test Configuration] {name}: AMI input parameters, generated by {GEN} "
         "(do not edit)",
         f"| the {corner} fit (tests/cases/model/rafter_rx_{corner}.ami) = the .ami's values at "
-        f"the {('typ', 'min (slow)', 'max (fast)')[IBIS_COL[corner]]} corner; UI/{n}",
+        f"the {('typ', 'min (slow)', 'max (fast)')[IBIS_COL[corner]]} corner; UI/{n}; "
+        f"kind {config_kind(name)} (ibis/generate.py CONFIG_KINDS), its own values: "
+        + ", ".join(k for k in over if not re.fullmatch(r"(trim|live)_([1-9]|1[0-3])", k))
+        .replace("trim_0", "trim_0 .. trim_13").replace("live_0", "live_0 .. live_13"),
         "(Simulator_parameters",
         f"  (Sample_interval {si!r})",
         f"  (Symbol_time {ui!r})",
@@ -1197,9 +1340,11 @@ def ibs_text(sims, ccm=None, zin=None, cfg_results=None, check=False):
           f"{abs(r['offsets'][1]) * 1e3:.2f} mV; noise {r['sigma'] * 1e3:.2f} mV rms; gain "
           f"{r['g']:.4f}; vdiff {r['vdiff'] * 1e3:.1f} mV")
     L += para("The AMI model's GetWave takes its bit decisions with these comparators "
-              "(their thresholds, trimmed offsets and noise); its output waveform is the "
-              "buffer output less the DFE's feedback of those decisions (none at dfe_h1 = "
-              "dfe_h2 = 0, the test configurations' values). " + ami_noise_note())
+              "(their thresholds, trimmed offsets and noise) and the logic's DFE in either "
+              "mode, trained on its own codes by default (Ignore_Bits covers the training); "
+              "its output waveform is the buffer output less the threshold that the DFE "
+              "picks in each UI from the decisions before (model/ami/README.md). "
+              + ami_noise_note())
     a("[Diff Pin]  inv_pin  vdiff  tdelay_typ  tdelay_min  tdelay_max")
     a(f"padp        padn     {vdiff_mv}mV  NA          NA          NA")
     a("|")
@@ -1262,13 +1407,23 @@ def ibs_text(sims, ccm=None, zin=None, cfg_results=None, check=False):
               "for 64-bit x86-64 Linux, with the C++ library linked in: it needs glibc "
               "2.18 or newer, libm and libgcc_s, no libstdc++ (model/ami/README.md); no "
               "Windows or 32-bit library is given.")
-    L += para(f"Test configurations ({TEST_DIR}/{CHECK_IBS}): each corner at UI/32 (the "
-              "fit's sample interval) and UI/16; the pad wave of PRBS7 "
-              f"({GOLDEN_BITS} bits) through the corner's bench channel pulse into GetWave, "
-              "golden = ngspice's buffer output for the same pad wave (the two "
+    L += para(f"Test configurations ({TEST_DIR}/{CHECK_IBS}): each corner's front end at "
+              "UI/32 (the fit's sample interval) and UI/16 (corner_ui32, corner_ui16: rx 0, "
+              "the sign decisions at zero taps, whose output is the buffer output); the pad "
+              f"wave of PRBS7 ({GOLDEN_BITS} bits) through the corner's bench channel pulse "
+              "into GetWave, golden = ngspice's buffer output for the same pad wave (the two "
               "track-and-holds static: one tracking, one holding, the load the model's "
               "front end was fitted with); the channel's impulse into AMI_Init, golden = "
               "ngspice's buffer output for the channel's pulse (small signal), as an impulse. "
+              "Then each corner's receiver at UI/32, whose output is the buffer output less "
+              "the DFE's threshold of each UI, the golden ngspice's buffer output less the "
+              "same thresholds (ibis/generate.py dfe_golden(): the logic's DFE of "
+              "model/flash2.py on the transistors' decisions): corner_tr the defaults (the "
+              "training runs; its first words are ADAPT's flush, the first mode at the start "
+              "taps), corner_m1 and corner_m2 no training (train 0), the trims and the "
+              "live-ladder trims given, the taps given (h1 0.07, h2 0.35, level 2.3 codes), "
+              "the first mode and the second (its noise 0, so that its decisions are the "
+              "golden's). "
               f"check-ami (pyibis-ami 10.1.0), run from {TEST_DIR}:")
     a(f"|   check-ami {CHECK_IBS} --tol-wave {TOL_WAVE_V:g} --tol-ir {tol_ir_v:.3g}")
     L += para(f"is a gross check: its tolerances are absolute maxima ({TOL_WAVE_V * 1e3:g} mV, "
@@ -1385,7 +1540,13 @@ def config_files(sims):
         hg = ami_run.impulse_from_pulse(np.array(s["pulse_out"]), ts, ui, si)
         src = f"tests/cases/model/channel_{c}.txt"
         gen = f"generated by {GEN} (do not edit)"
-        out[f"{TEST_DIR}/{name}_params.txt"] = config_params_text(c, si, ui, name, n)
+        kind = config_kind(name)
+        golden = np.array(s["golden"][::step])
+        phase = None
+        if kind != "front":
+            phase = golden_phase(golden, si, ui, s["bits"])
+            golden = dfe_golden(c, kind, golden, si, ui, phase)
+        out[f"{TEST_DIR}/{name}_params.txt"] = config_params_text(c, si, ui, name, n, phase)
         out[f"{TEST_DIR}/{name}_ir.txt"] = column_text(
             [f"RAFTER [AMI Test Configuration] {name}: input impulse response, {gen}",
              f"the bench channel's impulse (V/s at UI/{n}) whose 1-UI pulse is {src}"],
@@ -1405,8 +1566,11 @@ def config_files(sims):
         out[f"{TEST_DIR}/{name}_wave_golden.txt"] = column_text(
             [f"RAFTER [AMI Test Configuration] {name}: golden waveform, {gen} from ngspice",
              f"buffer differential output (V) at UI/{n} of the transistor front end (rx_term, "
-             "ctle, rx_bias, rx_buf, two th static) driven at its pads by the input waveform"],
-            s["golden"][::step], "%.6e")
+             "ctle, rx_bias, rx_buf, two th static) driven at its pads by the input waveform"
+             + ("" if kind == "front" else
+                f", less the DFE's threshold of each UI (ibis/generate.py dfe_golden(), kind "
+                f"{kind}, decision phase {phase * 1e12:.4f} ps)")],
+            golden, "%.6e")
     return out
 
 
@@ -1460,8 +1624,11 @@ def tol_ir(ui):
 
 
 def config_names():
-    """The test configurations: [(name, corner, samples a UI)], each corner at UI/32 and UI/16."""
-    return [(f"{c}_ui{n}", c, n) for c in CORNERS for n in SPU]
+    """The test configurations: [(name, corner, samples a UI)]: each corner's front end at UI/32
+    and UI/16 (name corner_uiN), then its receiver's configurations at UI/32 (name corner_kind,
+    CONFIG_KINDS)."""
+    return [(f"{c}_ui{n}", c, n) for c in CORNERS for n in SPU] + \
+        [(f"{c}_{k}", c, 32) for c in CORNERS for k in CONFIG_KINDS[1:]]
 
 
 def _shift(t, y, d):

@@ -11,12 +11,14 @@
 - The shipped .ibs is IBIS 7.1 throughout ([IBIS Ver], its notes, the .ami's AMI_Version) and
   carries no [AMI Test Configuration] (not a 7.1 keyword); check-ami's file,
   ibis/ami_test/rafter_check.ibs, is the same model line for line with its Executable's files
-  named from ami_test/ and the six configurations added (each corner at UI/32 and UI/16).
+  named from ami_test/ and the fifteen configurations added (each corner's front end at UI/32
+  and UI/16, its receiver's decisions at UI/32 trained, and untrained in either mode).
   Vinl/Vinh and [Diff Pin] vdiff are the fitted comparators' figures (generate
   .receiver_thresholds()), [C Comp Corner] holds C_comp's values paired by corner, and both
   clamp tables cover the same pin voltages (-Vdd to 2 Vdd of the largest Vdd) in every column.
-- check-ami runs the six [AMI Test Configuration]s against their golden files (ngspice's
-  buffer output for GetWave, ngspice's small-signal pulse response as an impulse for AMI_Init)
+- check-ami runs the fifteen [AMI Test Configuration]s against their golden files (ngspice's
+  buffer output for GetWave, less the DFE's threshold of each UI for the receiver's
+  configurations, ngspice's small-signal pulse response as an impulse for AMI_Init)
   at the tolerances the generator states (ibis/generate.py TOL_WAVE_V, tol_ir()) and passes; at
   5 mV it fails, so the comparison is live; the errors it prints are not zero (the golden files
   are not the model's own output). check-ami's absolute tolerances are gross (the model's own
@@ -98,6 +100,7 @@ import budget  # noqa: E402
 import generate  # noqa: E402
 import ibis_bench  # noqa: E402
 import ngrun  # noqa: E402
+import prbs  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 SIM_CORNER = {"tt": "typ", "ss": "min", "ff": "max"}
@@ -212,14 +215,19 @@ def test_ami_loads_at_each_corner(ibis_copy, corner):
     cfg.sim_corner = SIM_CORNER[corner]
     fit = AMIParamConfigurator((FITS / f"rafter_rx_{corner}.ami").read_text())
     p_ibis, p_fit = cfg.input_ami_params, fit.input_ami_params
-    assert p_ibis == p_fit
+    # every value the fit's but trim: the fit's best trims there, empty in the shipped file
+    # (the model's own calibration at the corner, which finds the same codes: below)
+    assert {k: v for k, v in p_ibis.items() if k != "trim"} == \
+        {k: v for k, v in p_fit.items() if k != "trim"}
+    assert str(p_ibis["trim"]).strip() == "" and str(p_fit["trim"]).strip() != ""
     assert p_ibis["corner"].startswith(corner)
     # the Corner-format parameters follow the corner and cannot be set by the user
     formats = {k: v.pformat for k, v in cfg.model_specific_dict.items()}
     assert formats["ctle_ir"] == "Corner" and formats["phase"] == "Range"
     ts_p, ui, pulse = ami_run.read_pulse(FITS / f"channel_{corner}.txt")
     h = ami_run.impulse_from_pulse(pulse, ts_p, ui, ts_p)
-    outs = []
+    outs, zeros = [], []
+    wave = ami_run.pad_wave(pulse, ts_p, ui, np.array(prbs.prbs7(64)), ts_p)
     for c, p in ((cfg, p_ibis), (fit, p_fit)):
         m = AMIModel(str(ibis_copy / generate.LIB_NAME))
         m.initialize(c.get_init(ui, ts_p, h, ami_params=p))
@@ -227,8 +235,11 @@ def test_ami_loads_at_each_corner(ibis_copy, corner):
         assert msg and "fail" not in msg.lower(), msg
         assert "dc_gain" in m.ami_params_out
         outs.append(np.array(m.initOut))
+        pout = ami_run.get_wave(str(ibis_copy / generate.LIB_NAME), m, wave, 1024, True)[3]
+        zeros.append(re.search(r'\(zero "([^"]*)"\)', pout).group(1))
         del m
     assert np.array_equal(outs[0], outs[1])
+    assert zeros[0] == zeros[1] == " ".join(str(p_fit["trim"]).split()), zeros
     assert np.max(np.abs(outs[0])) > 0
 
 

@@ -3,8 +3,9 @@
 `rafter.ibs` (IBIS 7.1) describes the receiver's input pair (padp, padn) at the three locked
 corners and names the AMI model; `rafter_ccomp.iss` is the IBIS-ISS subcircuit of its
 `[C Comp Model]` (the die's capacitive load); `rafter.ami` carries the model's fitted parameters
-of the three corners; `ami_test/rafter_check.ibs` is check-ami's copy of `rafter.ibs` with six
-`[AMI Test Configuration]`s (each corner at UI/32 and UI/16), and `ami_test/` holds their
+of the three corners; `ami_test/rafter_check.ibs` is check-ami's copy of `rafter.ibs` with fifteen
+`[AMI Test Configuration]`s (each corner's front end at UI/32 and UI/16, and its receiver's
+decisions at UI/32 trained and untrained in either mode), and `ami_test/` holds their
 inputs and golden outputs. All of them are written by `generate.py` (their first lines say so):
 do not edit them, rerun
 
@@ -14,7 +15,7 @@ It needs `$PDK_ROOT` (ASAP7 with its OSDI models), ngspice, g++ and scipy (the f
 of wall time on this machine in the branch's run (the machine loaded by other jobs: 16 to 18 s
 of ngspice CPU a corner, two corners side by side, of which the Init golden's deck 3 s; then the
 fit, 6 to 9 s of CPU a corner (16 starts), while g++ builds the model; then pyibis-ami's
-runner and the project's comparison of the six test configurations); it prints each corner's figures, its
+runner and the project's comparison of the test configurations); it prints each corner's figures, its
 ngspice and fit CPU seconds, the receiver's thresholds and each configuration's results.
 `--reuse` takes the previous run's ngspice data (build/ibis/sims.json) to rework the files'
 writing; the committed files come from a full run.
@@ -188,20 +189,36 @@ in band but 142 to 251 % from 6 to 20 GHz), the passive two-branch subcircuit (1
 Each parameter whose fitted value differs between `tests/cases/model/rafter_rx_{tt,ss,ff}.ami`
 is written in IBIS-AMI's Format Corner, `(Corner typ slow fast)` = the tt, ss, ff fits' own text;
 the parameters equal at the three corners (ts, buf_x, trim_codes and the user's phase, dfe_h1,
-dfe_h2, seed) keep Format Value. The EDA tool's corner setting then picks the model's parameters
+dfe_h2, seed, rx, train, flash2, trim_0 .. trim_13, live_0 .. live_13, the code taps) keep
+(Range typ min max) for a number and Value for a string. `trim` is written empty (each fit
+holds its comparators' best trims; the model finds the same codes itself at each corner,
+tests/test_ibis.py): the trims, taps, mode and training are the user's, numbers a tool can
+set and sweep, and a board team that sets nothing gets the receiver trained by GetWave itself
+(model/ami/README.md, "Training"; Ignore_Bits covers it). The EDA tool's corner setting then picks the model's parameters
 and the .ibs columns together. pyibis-ami 10.1.0 reads Corner as typ, min (slow), max (fast) and
 sends the value of `AMIParamConfigurator.sim_corner`; it refuses to set a Corner parameter, hence
 Value for the user's parameters. `generate.py`'s docstring says more.
 
 ## The test configurations and check-ami
 
-Six `[AMI Test Configuration]`s in `ami_test/rafter_check.ibs`, `C_ui32` and `C_ui16` for each
-corner C (Time_domain, the corner's parameters in `ami_test/C_uiN_params.txt`, Wave_size 32 UI):
-the channel impulse from the corner's pad pulse at UI/N into AMI_Init, golden
-`C_uiN_ir_golden.txt` (ngspice's small-signal pulse response of the front end, as an impulse);
-the pad wave at UI/N into GetWave, golden `C_uiN_wave_golden.txt` (ngspice's buffer output at
-the same instants). To run them, build the model beside `rafter.ibs` (the check file names
-`../librafter_rx.so`; the library is not committed) or into a copy of this folder:
+Fifteen `[AMI Test Configuration]`s in `ami_test/rafter_check.ibs` (Time_domain, Wave_size
+32 UI, the corner's parameters in `ami_test/NAME_params.txt`, whose second line names the
+values that are the configuration's own). The front end: `C_ui32` and `C_ui16` for each corner
+C, rx 0 (the sign decisions at zero taps, whose output is the buffer output): the channel
+impulse from the corner's pad pulse at UI/N into AMI_Init, golden `C_uiN_ir_golden.txt`
+(ngspice's small-signal pulse response of the front end, as an impulse); the pad wave at UI/N
+into GetWave, golden `C_uiN_wave_golden.txt` (ngspice's buffer output at the same instants).
+The receiver (rx 1) at UI/32, whose output is the buffer output less the DFE's threshold of
+each UI: golden ngspice's buffer output less the same thresholds (`generate.py`
+`dfe_golden()`: the levels thr + sp(trim) of the comparator that model/flash2.py's DFE picks
+from the transistors' own decisions), the decision phase the golden eye's (`golden_phase()`,
+given as `phase`): `C_tr` the defaults (the training runs; the 140 bits are ADAPT's flush, the
+first mode at the start taps), `C_m1` and `C_m2` no training (train 0), the trims and the
+live-ladder trims given (the calibrations' outcomes), the taps given (h1 0.07, h2 0.35, level
+2.3 codes), the first mode and the second (flash2 1, noise 0 so that its decisions, and with
+them the thresholds, are the golden's). To run them, build the model beside `rafter.ibs` (the
+check file names `../librafter_rx.so`; the library is not committed) or into a copy of this
+folder:
 
     make -C model/ami OUT=$PWD/ibis
     cd ibis/ami_test && ../../.venv/bin/check-ami rafter_check.ibs --tol-wave 0.02 --tol-ir 2.4e+08
@@ -209,35 +226,42 @@ the same instants). To run them, build the model beside `rafter.ibs` (the check 
 check-ami's tolerances are absolute maxima over all samples, a gross check: 20 mV on the
 buffer output (half the specification's 40 mV eye limit: within it at every sample, a model eye
 above 80 mV means a transistor eye above 40 mV) and 20 mV / UI on the impulse (an impulse error
-below it everywhere bounds the pulse response's error by 20 mV). The model's own error against
-the transistors (up to 16.9 mV at UI/32, 19.7 mV at UI/16) is larger than what a 5 % gain error
-(under 9 mV on the buffer's 170 mV swing) or a 2 ps delay adds, so those pass check-ami, and its
-tolerance cannot be set below the model's own error. **The project's comparison holds them**
-(`generate.py` `compare_outputs()`, run by the generator and by `tests/test_ibis.py`): the
-model's output, run exactly as check-ami runs it, is fitted as a x golden(t - d) by least
+below it everywhere bounds the pulse response's error by 20 mV). A 5 % gain error (under 9 mV
+on the buffer's 170 mV swing) or a 2 ps delay passes it. **The project's comparison holds
+them** (`generate.py` `compare_outputs()`, run by the generator and by `tests/test_ibis.py`):
+the model's output, run exactly as check-ami runs it, is fitted as a x golden(t - d) by least
 squares, GetWave's from bit 8 to 119 and AMI_Init's 1-UI pulse response; a configuration passes
 with |a - 1| <= 2.5 % and |d| <= 1 ps for both, and the test checks that the model's output
-x1.05, x0.95, 2 ps late and 2 ps early fails each time. The limits are half the errors that
-must fail and above what the fit meets at UI/32. The generator's run of this branch (three
-corners, all six configurations):
+x1.05, x0.95, 2 ps late and 2 ps early fails each time. The generator's run of a2 on the
+branch's files (`.venv/bin/python ibis/generate.py --jobs 2`, all fifteen; the .ibs notes
+carry the same figures):
 
 | configuration | GetWave max error, mV | GetWave a, d (ps) | Init a, d (ps) | check-ami | comparison |
 |---|---|---|---|---|---|
-| tt_ui32 | 16.93 | 1.0232, +0.45 | 1.0006, -0.01 | pass | pass |
-| tt_ui16 | 15.26 | 1.0231, -2.01 | 1.0002, -1.31 | pass | **FAIL** |
-| ss_ui32 | 10.60 | 1.0159, +0.62 | 1.0007, -0.01 | pass | pass |
-| ss_ui16 | 10.52 | 1.0157, -1.86 | 1.0004, -1.31 | pass | **FAIL** |
-| ff_ui32 | 15.23 | 1.0249, +0.33 | 1.0006, -0.02 | pass | pass |
-| ff_ui16 | 19.69 | 1.0247, -2.12 | 1.0000, -1.32 | pass | **FAIL** |
+| tt_ui32 | 9.95 | 0.9932, -0.14 | 1.0008, -0.01 | pass | pass |
+| tt_ui16 | 10.37 | 0.9917, -0.15 | 0.9999, -0.01 | pass | pass |
+| ss_ui32 | 6.37 | 0.9892, -0.26 | 1.0007, -0.01 | pass | pass |
+| ss_ui16 | 6.28 | 0.9881, -0.27 | 1.0001, -0.01 | pass | pass |
+| ff_ui32 | 9.28 | 1.0002, -0.04 | 1.0007, -0.02 | pass | pass |
+| ff_ui16 | 9.11 | 0.9982, -0.04 | 0.9995, -0.02 | pass | pass |
+| tt_tr, tt_m1 | 9.95 | 0.9932, -0.14 | 1.0008, -0.01 | pass | pass |
+| tt_m2 | 9.95 | 0.9921, -0.10 | 1.0008, -0.01 | pass | pass |
+| ss_tr, ss_m1 | 6.37 | 0.9893, -0.26 | 1.0007, -0.01 | pass | pass |
+| ss_m2 | 6.37 | 0.9881, -0.15 | 1.0007, -0.01 | pass | pass |
+| ff_tr, ff_m1 | 9.28 | 1.0002, -0.04 | 1.0007, -0.02 | pass | pass |
+| ff_m2 | 9.28 | 1.0001, +0.01 | 1.0007, -0.02 | pass | pass |
 
-- **At UI/16 the model is about 2 ps early** (GetWave 2.45 to 2.49 ps earlier than at UI/32;
-  Init 1.3 ps): the resampling of its UI/32 responses to UI/16; the UI/16 configurations fail
-  the comparison until that is fixed (a listed miss), and so does the test that a 2 ps delay
-  fails them (2 ps late lands the UI/16 output within the limits).
-- **GetWave's gain is 1.6 to 2.5 % above the transistors'** at every configuration while
-  Init's small-signal pulse response is within 0.07 % of ngspice's: a large-signal effect of the
-  front end that the model does not carry. ff's 2.49 % sits at the 2.5 % limit; x0.95 there
-  gives 0.974, 0.14 points outside.
+The receiver's configurations leave the front end's error as it is (their largest errors are
+the front end's, at the same samples): the thresholds the model subtracts are the golden's, the
+second mode's moving by 6 to 16 mV from UI to UI with the decisions (tt_m2's golden against
+tt_ui32's). In tr and m1 the threshold is comparator 4's level in every UI (the first mode's K
+is 4 at these taps): a constant of each bank, 0.6 and 3.1 mV at tt.
+The same run's front-end figures are those of the committed .ibs before these configurations
+were added (the front end did not change). What an earlier version of this table said of the
+front end no longer holds: the UI/16 configurations pass (the model's resampling keeps the
+timing: d within 0.3 ps of UI/32's), and GetWave's gain lies within 1.2 % of the transistors'
+(0.9881 to 1.0002).
+
 - With the two th clocked as in the lane, their kick-back puts spikes of up to 55 mV on the
   buffer output at tt (a deck run while the generator was written): the model carries that at
   the hold instant (th_gain), not in GetWave's output, so the golden deck holds them static.
@@ -249,7 +273,7 @@ corners, all six configurations):
 three corners (AMI_Init identical to the fitted files'); the shipped file and the check file
 are IBIS 7.1 and the same model line for line; vdiff, Vinl and Vinh are the fitted comparators'
 figures; [C Comp Corner] is C_comp paired by corner (the bench refuses one that is not); both
-clamp tables cover -Vdd to 2 Vdd of the largest Vdd in every column; check-ami passes the six
+clamp tables cover -Vdd to 2 Vdd of the largest Vdd in every column; check-ami passes the fifteen
 configurations at its stated tolerances and fails at 5 mV (and at 1e5 V/s on the impulse); the
 project's comparison passes each configuration (UI/16: listed misses) and fails the model's
 output x1.05, x0.95 and +-2 ps, GetWave's and Init's (UI/16, +2 ps: listed misses); the
