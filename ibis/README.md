@@ -232,9 +232,9 @@ them** (`generate.py` `compare_outputs()`, run by the generator and by `tests/te
 the model's output, run exactly as check-ami runs it, is fitted as a x golden(t - d) by least
 squares, GetWave's from bit 8 to 119 and AMI_Init's 1-UI pulse response; a configuration passes
 with |a - 1| <= 2.5 % and |d| <= 1 ps for both, and the test checks that the model's output
-x1.05, x0.95, 2 ps late and 2 ps early fails each time. The generator's run of a2 on the
-branch's files (`.venv/bin/python ibis/generate.py --jobs 2`, all fifteen; the .ibs notes
-carry the same figures):
+x1.05, x0.95, 2 ps late and 2 ps early fails each time. Measured at 87d059b with
+`.venv/bin/python ibis/generate.py --jobs 2` (the run that wrote the committed files, all
+fifteen; the .ibs notes carry the same figures):
 
 | configuration | GetWave max error, mV | GetWave a, d (ps) | Init a, d (ps) | check-ami | comparison |
 |---|---|---|---|---|---|
@@ -255,7 +255,8 @@ The receiver's configurations leave the front end's error as it is (their larges
 the front end's, at the same samples): the thresholds the model subtracts are the golden's, the
 second mode's moving by 6 to 16 mV from UI to UI with the decisions (tt_m2's golden against
 tt_ui32's). In tr and m1 the threshold is comparator 4's level in every UI (the first mode's K
-is 4 at these taps): a constant of each bank, 0.6 and 3.1 mV at tt.
+is 4 at these taps): a constant of each bank, 0.61 and 3.10 mV at tt (the committed goldens'
+difference).
 The same run's front-end figures are those of the committed .ibs before these configurations
 were added (the front end did not change). What an earlier version of this table said of the
 front end no longer holds: the UI/16 configurations pass (the model's resampling keeps the
