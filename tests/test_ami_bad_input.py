@@ -460,6 +460,7 @@ DELAY = 11          # samples: the synthetic channel delayed so that its best ph
 CORNER_AMI = ROOT / "tests" / "cases" / "model" / "rafter_rx_{}.ami"
 CORNER_PULSE = ROOT / "tests" / "cases" / "model" / "channel_{}.txt"
 ENERGY_BITS = 400
+TRAIN_BITS = 84000    # beyond the training (kTrainWords = 5181 words of 16 bits, model/ami/train.h)
 
 
 def main_cursor_ref(h, si, n):
@@ -582,6 +583,12 @@ def energy(built, tmp_path_factory):
         hc = np.pad(ami_run.impulse_from_pulse(pc, tsc, uic, SI), (0, 1024))
         case(f"bench_{corner}", hc, params=_params_string(str(CORNER_AMI).format(corner)))
         case(f"bench_{corner}_negated", -hc, params=_params_string(str(CORNER_AMI).format(corner)))
+    # the receiver's decisions and the logic's whole training (model/ami/train.cpp, flash2.cpp)
+    # on the tt fit: TRAIN_BITS of PRBS7 through its channel, in one GetWave call
+    tsc, uic, pc = ami_run.read_pulse(CORNER_PULSE.with_name("channel_tt.txt"))
+    hc = np.pad(ami_run.impulse_from_pulse(pc, tsc, uic, SI), (0, 1024))
+    case("bench_tt_train", hc, params=_params_string(str(CORNER_AMI).format("tt")),
+         wave_in=ami_run.pad_wave(pc, tsc, uic, prbs.prbs7(TRAIN_BITS), SI))
     import json
     (folder / "cases.json").write_text(json.dumps(cases))
     np.savez(folder / "in.npz", **inputs)
@@ -590,7 +597,7 @@ def energy(built, tmp_path_factory):
     env = _san_env(LD_PRELOAD=f"{built['libasan']}:{built['libstdcxx']}", PYTHONMALLOC="malloc",
                    LSAN_OPTIONS=f"suppressions={supp}:print_suppressions=0")
     r = subprocess.run([sys.executable, "-c", ENERGY_SCRIPT, str(built["so"]), str(folder)],
-                       capture_output=True, text=True, env=env, timeout=300, cwd=folder)
+                       capture_output=True, text=True, env=env, timeout=900, cwd=folder)
     assert not _reports(r.stderr), f"sanitizer report:\n{r.stderr[-6000:]}"
     assert r.returncode == 0, f"exit {r.returncode}:\n{r.stderr[-6000:]}"
     assert r.stdout.split() == ["done", str(len(cases))], r.stdout
@@ -621,6 +628,16 @@ def _refused(r, *why):
 
 def _phase(r):
     return float(re.search(r"\(phase ([-0-9.e+]+)\)", r["params_out"]).group(1))
+
+
+def test_training_runs_clean_under_the_sanitizers(energy):
+    """The tt fit at its defaults (the receiver's decisions, the training: its schedule of
+    5181 words, the switch, ADAPT2, then the trained second mode) in one GetWave call of
+    TRAIN_BITS bits on the sanitized library: no report (the fixture), every bit counted right."""
+    r = energy["bench_tt_train"]
+    assert r["rc"] == 1 and r["getwave"] == 1 and r["close"] == 1, r["msg"]
+    p = r["getwave_params_out"]
+    assert "(mode 2)" in p and "(state 6)" in p and "(errors 0)" in p and "(locked 1)" in p, p
 
 
 def test_header_bound_is_the_stated_one():

@@ -981,6 +981,21 @@ REFUSED = {
     "a branch": (lambda s: _set(s, "dfe_h2", "(Value 0)"), "parameter dfe_h2 is a branch, not a leaf"),
     "buf_ir with gain": (lambda s: _set(s, "buf_ir", '"0.5 0.5 0.5"'), "parameter buf_ir sums to 1.5, not 1"),
     "two corner strings": (lambda s: _set(s, "corner", '"tt wire_th=1" "ss"'), "parameter corner has 2 values"),
+    "train 2": (lambda s: _set(s, "train", "2"), "parameter train = 2 is out of its range"),
+    "flash2 -1": (lambda s: _set(s, "flash2", "-1"), "parameter flash2 = -1 is out of its range"),
+    "rx 0.5": (lambda s: _set(s, "rx", "0.5"), "parameter rx = 0.5 is not an integer"),
+    "trim_3 32": (lambda s: _set(s, "trim_3", "32"), "parameter trim_3 = 32 is out of its range"),
+    "live_13 -2": (lambda s: _set(s, "live_13", "-2"), "parameter live_13 = -2 is out of its range"),
+    "trim_0 1.5": (lambda s: _set(s, "trim_0", "1.5"), "parameter trim_0 = 1.5 is not an integer"),
+    "level 40 codes": (lambda s: _set(s, "dfe_level_code", "40"), "parameter dfe_level_code = 40 is out of its range"),
+    "trims in both forms": (lambda s: _set(_set(_set(s, "rx", "1"), "trim_2", "16"), "trim", '"' + " ".join(["16"] * 14) + '"'),
+                            "parameter trim and trim_0 .. trim_13 are both given"),
+    "code taps with the sign": (lambda s: _set(s, "dfe_h2_code", "0.3"),
+                                "parameters dfe_h1_code and dfe_h2_code need the receiver's decisions (rx = 1)"),
+    "volt taps with the receiver": (lambda s: _set(_set(s, "rx", "1"), "dfe_h1", "0.01"),
+                                    "parameter rx = 1: the receiver's taps are dfe_h1_code, dfe_h2_code"),
+    "the receiver without the sampler": (lambda s: re.sub(r"\(th_gain [^)]*\)|\(thr \"[^\"]*\"\)|\(trim_codes \"[^\"]*\"\)|\(trim_sp \"[^\"]*\"\)|\(noise_hold [^)]*\)|\(noise_comp [^)]*\)", "", _set(s, "rx", "1")),
+                                         "parameter rx = 1 (the receiver's decisions) needs the sampler's parameters"),
 }
 
 

@@ -3,7 +3,8 @@
  * pattern-filtered sign-sign LMS). Each function below has its Python twin named; the numbers are
  * the logic's: taps and targets in the taps' format (signed, 10 fractional bits of a code: 1024 a
  * code), trim codes 0..31, decisions as bits (1 for +1), U_TABLE in 1/1024 of the trim curve's
- * span. tests/test_flash2_model.py holds every function to its twin on the same inputs.
+ * span. tests/test_ami_model.py (test_flash2_port_is_model_flash2) holds every function to its twin
+ * on the same inputs.
  */
 #ifndef RAFTER_FLASH2_H
 #define RAFTER_FLASH2_H

@@ -235,8 +235,7 @@ crests, the same for the plain buffer output) or on the decisions' jitter (measu
 with `pytest -s tests/test_ami_model.py -k clock_times`, which prints them: the eye at the
 clock times 99.99 / 100.32 / 100.33 mV at UI/16 / 32 / 64 in the first mode at h1 0.07, h2
 0.35 codes, 121.85 / 121.43 / 121.41 mV in the second; what the DFE adds is the same at every
-interval within 1 uV; the model of 7b7fae2 gave 69.2 / 79.0 / 119.2 mV with its linear
-feedback switched at the decision instant).
+interval within 1 uV).
 The windows up to the first decision take the threshold of the start (history 0, 0). The
 noise is only in the decisions (the simulator adds its own Rx_Noise): noise_in and jitter_ui
 act on the decisions only.
