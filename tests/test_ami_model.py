@@ -1547,3 +1547,28 @@ def test_given_trims_and_taps_decide_at_once_in_the_second_mode(so):
     _, ui, pulse = ami_run.read_pulse(ch)
     with pytest.raises(RuntimeError, match="trim and trim_0 .. trim_13 are both given"):
         ami_run.init_model(so, ami, ui, ui / 32, ami_run.impulse_from_pulse(pulse, ui / 32, ui, ui / 32), over2)
+
+
+def test_the_second_mode_is_refused_or_not_asked_for(so, tmp_path):
+    """tt fit, the training on 52,000 bits (past the first mode's LMS and its drain, 3091
+    words): flash2 0 stays in the first mode, not refused; with comparator index 0's threshold
+    moved 0.3 V down (its live toggling point beyond the trim's reach: MODE.live_fail) the
+    second mode asked for is refused, Init's message says so, and the first mode decides."""
+    import ami_run
+    import prbs
+    ami = FITS / "rafter_rx_tt.ami"
+    ch = FITS / "channel_tt.txt"
+    bits = np.array(prbs.prbs7(52000))
+    r = ami_run.run_getwave(so, ami, ch, bits, overrides={"flash2": 0})
+    p = r["getwave_params_out"]
+    assert "(mode 1)(refused 0)(state 5)" in p and "(errors 0)" in p, p
+    text = ami.read_text()
+    thr = ami_run.read_leaf(text, "thr").strip('"').split()
+    thr[0] = repr(float(thr[0]) - 0.3)
+    bad = tmp_path / "live_fail.ami"
+    bad.write_text(ami_run.set_leaves(text, {"thr": " ".join(thr)}))
+    r = ami_run.run_getwave(so, bad, ch, bits)
+    p = r["getwave_params_out"]
+    assert "(mode 1)(refused 1)(state 5)" in p, p
+    assert "live-ladder calibration of comparator index 0 at the end of its trim" in r["init_msg"]
+    assert "the second mode refused (live_fail)" in r["init_msg"]
