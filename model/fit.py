@@ -661,15 +661,18 @@ def sp_at(codes, row, code):
 def reserved_values(params):
     """The reserved parameters computed from a corner's values:
     Ignore_Bits  ceil of the cascade's length in UI (ctle_ir then buf_ir: len + len - 1 samples
-                 of UI/32) plus the DFE's two decisions, plus GetWave's training by default
-                 (train 1): kTrainWords words of 16 bits and the word before the first whole
-                 one;
+                 of UI/32) plus the DFE's two decisions, plus GetWave's training when it
+                 trains (rx 1 and train 1: the shipped ibis/rafter.ami, not the per-corner
+                 fits, whose rx is 0): kTrainWords words of 16 bits and the word before the
+                 first whole one;
     Rx_Noise     sqrt(noise_hold^2 + noise_comp^2) / th_gain, V (rms at GetWave's output);
     Rx_Receiver_Sensitivity  max over the 14 comparators of |sp_i(best trim code)| / th_gain, V,
                  the best code the one of least |sp| among 0..31 (the first of equals), as the
                  sample API's rafter_best_trim."""
     n_lin = len(params["ctle_ir"]) + len(params["buf_ir"]) - 1
-    ignore = int(math.ceil(n_lin / SPB - 1e-12)) + DFE_SETTLE_BITS + 16 * (train_words() + 1)
+    ignore = int(math.ceil(n_lin / SPB - 1e-12)) + DFE_SETTLE_BITS
+    if int(params.get("rx", 1)) == 1 and int(params.get("train", 1)) == 1:
+        ignore += 16 * (train_words() + 1)
     g = float(params["th_gain"])
     noise = math.hypot(float(params["noise_hold"]), float(params["noise_comp"])) / g
     codes = [float(c) for c in params["trim_codes"]]
@@ -690,7 +693,7 @@ RESERVED_DOC = {
     "Ignore_Bits": "bits at the start of GetWave's output to ignore: ceil of the longest filter "
                    "cascade (ctle_ir then buf_ir) in UI, which GetWave's output needs to forget "
                    "its rest state, plus 2 for the DFE's two fed-back decisions, plus the "
-                   "training that GetWave runs by default (train 1: its words of 16 bits and "
+                   "training when GetWave trains (rx 1 and train 1: its words of 16 bits and "
                    "the word before the first whole one)",
     "Rx_Noise": "rms noise of the sampler (hold kT/C and comparator) referred to GetWave's "
                 "output, the buffer output: sqrt(noise_hold^2 + noise_comp^2) / th_gain, V. "
@@ -768,16 +771,27 @@ def best_trims(params):
     return [min(range(32), key=lambda c: (abs(sp_at(codes, row, c)), c)) for row in sp]
 
 
+FIT_RX = 0              # the per-corner fits' rx (with_defaults)
+
+
 def with_defaults(params):
     """The parameters with the optional ones of the table filled in: trim at the best trim
-    codes (so that GetWave decides with the comparators, their trimmed offsets and noise, as the
-    receiver does), every other optional number at its table default."""
+    codes (the offset calibration's outcome, which the receiver's decisions use when rx is 1),
+    rx at FIT_RX (the front end's output, below), every other optional number at its table
+    default."""
     p = dict(params)
     for d in PARAM_TABLE:
         if d["name"] in p or d["need"] != 0:
             continue
         if d["name"] == "trim":
             p["trim"] = best_trims(p)
+        elif d["name"] == "rx":
+            # a per-corner fit is the benches' model: GetWave's output is the front end's (the
+            # buffer output, DFE off), which the lane and blocks benches compare with the
+            # transistors' (model_eye); the benches that want the receiver's decisions set rx 1
+            # with their trims and taps. The shipped ibis/rafter.ami is the board team's: rx 1
+            # and the training (ibis/generate.py)
+            p["rx"] = FIT_RX
         elif d["kind"] == "Array":
             p[d["name"]] = []          # written as an empty string: absent (the model's rule)
         elif d["kind"] == "Scalar":

@@ -587,7 +587,8 @@ def energy(built, tmp_path_factory):
     # on the tt fit: TRAIN_BITS of PRBS7 through its channel, in one GetWave call
     tsc, uic, pc = ami_run.read_pulse(CORNER_PULSE.with_name("channel_tt.txt"))
     hc = np.pad(ami_run.impulse_from_pulse(pc, tsc, uic, SI), (0, 1024))
-    case("bench_tt_train", hc, params=_params_string(str(CORNER_AMI).format("tt")),
+    case("bench_tt_train", hc, params=_params_string(str(CORNER_AMI).format("tt"))
+         .replace("(rx 0)", "(rx 1)"),
          wave_in=ami_run.pad_wave(pc, tsc, uic, prbs.prbs7(TRAIN_BITS), SI))
     import json
     (folder / "cases.json").write_text(json.dumps(cases))
@@ -631,7 +632,7 @@ def _phase(r):
 
 
 def test_training_runs_clean_under_the_sanitizers(energy):
-    """The tt fit at its defaults (the receiver's decisions, the training: its schedule of
+    """The tt fit at rx 1 (the receiver's decisions, and by default the training: its schedule of
     5181 words, the switch, ADAPT2, then the trained second mode) in one GetWave call of
     TRAIN_BITS bits on the sanitized library: no report (the fixture), every bit counted right."""
     r = energy["bench_tt_train"]

@@ -1088,8 +1088,8 @@ def test_committed_fits_load_and_declare_their_table(so, corner):
     vals, _, reserved = fit.read_ami(ami)
     r = fit.reserved_values(vals)
     assert int(reserved["Ignore_Bits"].pvalue) == r["Ignore_Bits"]
-    # ctle_ir 18.5 to 20.5 UI, buf_ir; then GetWave's training (train 1, the default)
-    assert 19 <= r["Ignore_Bits"] - fit.DFE_SETTLE_BITS - 16 * (fit.train_words() + 1) <= 23
+    assert vals["rx"] == fit.FIT_RX == 0          # the benches' model: the front end's output
+    assert 19 <= r["Ignore_Bits"] - fit.DFE_SETTLE_BITS <= 23        # ctle_ir 18.5 to 20.5 UI, buf_ir
     noise = math.hypot(vals["noise_hold"], vals["noise_comp"]) / vals["th_gain"]
     assert r["Rx_Noise"] == pytest.approx(noise, rel=1e-12)
     assert 1e-3 < r["Rx_Receiver_Sensitivity"] < 0.02
@@ -1367,7 +1367,7 @@ def test_training_on_one_waveform_is_flash2_and_lmsref(driver, tmp_path):
     the second mode's accumulators flash2.lms2_sum and lms2_update's, the schedule the logic's
     reset values'. Prints the taps of each mode (pytest -s)."""
     f2, lb = _flash2(), _lmsref()
-    words, pout = _trace(driver, tmp_path, "tt", 90000, {"trim": ""})
+    words, pout = _trace(driver, tmp_path, "tt", 90000, {"trim": "", "rx": 1})
     zero, live = _pout_list(pout, "zero"), _pout_list(pout, "live")
     assert (zero, live) == _cal_refs(FITS / "rafter_rx_tt.ami")
     # the schedule
@@ -1444,7 +1444,7 @@ def test_training_on_one_waveform_is_flash2_and_lmsref(driver, tmp_path):
           f"{c['errors']} errors")
 
 
-GIVEN = {"train": 0, "dfe_h1_code": 0.07, "dfe_h2_code": 0.35, "dfe_level_code": 2.3}
+GIVEN = {"rx": 1, "train": 0, "dfe_h1_code": 0.07, "dfe_h2_code": 0.35, "dfe_level_code": 2.3}
 
 
 @pytest.mark.parametrize("flash2", [0, 1])
@@ -1495,24 +1495,25 @@ def test_wave_at_the_clock_times_does_not_follow_the_sample_interval_or_the_jitt
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_a_board_team_that_sets_nothing_gets_the_trained_receiver(so, corner):
-    """The committed fit as it is (every new parameter at its default: rx 1, train 1, flash2 1,
-    trims -1): GetWave on 90,000 bits trains (its schedule, 5181 words), switches to the second
-    mode and decides every counted bit right; Ignore_Bits covers the training. Prints the taps
+def test_the_receiver_trains_by_default_at_each_corner(so, corner):
+    """The committed fit with rx 1 and every other new parameter at its default (train 1,
+    flash2 1, trims -1; the shipped ibis/rafter.ami's values, tests/test_ibis.py): GetWave on
+    90,000 bits trains (its schedule, 5181 words), switches to the second mode and decides
+    every counted bit right; Ignore_Bits at rx 1 covers the training. Prints the taps
     (pytest -s)."""
     import ami_run
     import fit
     import prbs
     ami = FITS / f"rafter_rx_{corner}.ami"
     ch = FITS / f"channel_{corner}.txt"
-    r = ami_run.run_getwave(so, ami, ch, np.array(prbs.prbs7(90000)))
+    r = ami_run.run_getwave(so, ami, ch, np.array(prbs.prbs7(90000)), overrides={"rx": 1})
     pout = r["getwave_params_out"]
     c = {k: v for k, v in re.findall(r"\((\w+) (-?[\d.]+)\)", pout)}
     assert c["mode"] == "2" and c["refused"] == "0" and c["state"] == "6", pout
     assert int(c["errors"]) == 0 and int(c["locked"]) == 1 and int(c["bits"]) > 89000, pout
     assert "training on GetWave's codes as the logic does" in r["init_msg"]
-    vals, _, reserved = fit.read_ami(ami)
-    assert int(reserved["Ignore_Bits"].pvalue) >= 16 * (fit.train_words() + 1)
+    vals, _, _ = fit.read_ami(ami)
+    assert fit.reserved_values(dict(vals, rx=1))["Ignore_Bits"] >= 16 * (fit.train_words() + 1)
     print(f"{corner}: trained to the second mode: level {c['level']}, h1 {c['h1']}, h2 {c['h2']} "
           f"codes, {c['errors']} errors in {c['bits']} bits")
 
@@ -1559,7 +1560,7 @@ def test_the_second_mode_is_refused_or_not_asked_for(so, tmp_path):
     ami = FITS / "rafter_rx_tt.ami"
     ch = FITS / "channel_tt.txt"
     bits = np.array(prbs.prbs7(52000))
-    r = ami_run.run_getwave(so, ami, ch, bits, overrides={"flash2": 0})
+    r = ami_run.run_getwave(so, ami, ch, bits, overrides={"rx": 1, "flash2": 0})
     p = r["getwave_params_out"]
     assert "(mode 1)(refused 0)(state 5)" in p and "(errors 0)" in p, p
     text = ami.read_text()
@@ -1567,7 +1568,7 @@ def test_the_second_mode_is_refused_or_not_asked_for(so, tmp_path):
     thr[0] = repr(float(thr[0]) - 0.3)
     bad = tmp_path / "live_fail.ami"
     bad.write_text(ami_run.set_leaves(text, {"thr": " ".join(thr)}))
-    r = ami_run.run_getwave(so, bad, ch, bits)
+    r = ami_run.run_getwave(so, bad, ch, bits, overrides={"rx": 1})
     p = r["getwave_params_out"]
     assert "(mode 1)(refused 1)(state 5)" in p, p
     assert "live-ladder calibration of comparator index 0 at the end of its trim" in r["init_msg"]

@@ -215,11 +215,15 @@ def test_ami_loads_at_each_corner(ibis_copy, corner):
     cfg.sim_corner = SIM_CORNER[corner]
     fit = AMIParamConfigurator((FITS / f"rafter_rx_{corner}.ami").read_text())
     p_ibis, p_fit = cfg.input_ami_params, fit.input_ami_params
-    # every value the fit's but trim: the fit's best trims there, empty in the shipped file
-    # (the model's own calibration at the corner, which finds the same codes: below)
-    assert {k: v for k, v in p_ibis.items() if k != "trim"} == \
-        {k: v for k, v in p_fit.items() if k != "trim"}
+    # every value the fit's but the shipped file's own (generate.SHIPPED): trim, the fit's best
+    # trims there, empty in the shipped file (the model's own calibration at the corner, which
+    # finds the same codes: below), and rx, 0 in the fit (the benches' front end), 1 shipped
+    own = set(generate.SHIPPED)
+    assert own == {"rx", "trim"}
+    assert {k: v for k, v in p_ibis.items() if k not in own} == \
+        {k: v for k, v in p_fit.items() if k not in own}
     assert str(p_ibis["trim"]).strip() == "" and str(p_fit["trim"]).strip() != ""
+    assert (p_ibis["rx"], p_fit["rx"]) == (1, 0)
     assert p_ibis["corner"].startswith(corner)
     # the Corner-format parameters follow the corner and cannot be set by the user
     formats = {k: v.pformat for k, v in cfg.model_specific_dict.items()}
@@ -236,11 +240,42 @@ def test_ami_loads_at_each_corner(ibis_copy, corner):
         assert "dc_gain" in m.ami_params_out
         outs.append(np.array(m.initOut))
         pout = ami_run.get_wave(str(ibis_copy / generate.LIB_NAME), m, wave, 1024, True)[3]
-        zeros.append(re.search(r'\(zero "([^"]*)"\)', pout).group(1))
+        z = re.search(r'\(zero "([^"]*)"\)', pout)           # the receiver's (rx 1) only
+        zeros.append(z.group(1) if z else None)
         del m
     assert np.array_equal(outs[0], outs[1])
-    assert zeros[0] == zeros[1] == " ".join(str(p_fit["trim"]).split()), zeros
+    assert zeros == [" ".join(str(p_fit["trim"]).split()), None], zeros
     assert np.max(np.abs(outs[0])) > 0
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_board_team_that_sets_nothing_gets_the_trained_receiver(ibis_copy, corner):
+    """The shipped .ami at sim_corner, nothing set: GetWave on 90,000 bits of PRBS7 through the
+    corner's bench channel trains as the logic does (model/ami/README.md, "Training"), switches
+    to the second mode and decides every counted bit right; the .ami's Ignore_Bits covers the
+    training (kTrainWords words of 16 bits). Prints the taps (pytest -s)."""
+    import fit as model_fit
+    from pyibisami.ami.configurator import AMIParamConfigurator
+    from pyibisami.ami.model import AMIModel
+    cfg = AMIParamConfigurator(AMI.read_text())
+    cfg.sim_corner = SIM_CORNER[corner]
+    ignore = int(re.search(r"\(Ignore_Bits \(Usage Info\) \(Type Integer\) \(Value (\d+)\)",
+                           AMI.read_text()).group(1))
+    assert ignore >= 16 * (model_fit.train_words() + 1)
+    ts_p, ui, pulse = ami_run.read_pulse(FITS / f"channel_{corner}.txt")
+    h = ami_run.impulse_from_pulse(pulse, ts_p, ui, ts_p)
+    so = str(ibis_copy / generate.LIB_NAME)
+    m = AMIModel(so)
+    m.initialize(cfg.get_init(ui, ts_p, h, ami_params=cfg.input_ami_params))
+    assert "training on GetWave's codes as the logic does" in m.msg.decode(errors="replace")
+    wave = ami_run.pad_wave(pulse, ts_p, ui, np.array(prbs.prbs7(90000)), ts_p)
+    pout = ami_run.get_wave(so, m, wave, 1024, True)[3]
+    del m
+    c = {k: v for k, v in re.findall(r"\((\w+) (-?[\d.]+)\)", pout)}
+    assert c["mode"] == "2" and c["refused"] == "0" and c["state"] == "6", pout
+    assert int(c["errors"]) == 0 and int(c["locked"]) == 1 and int(c["bits"]) > 89000, pout
+    print(f"{corner}: the shipped .ami trained GetWave to the second mode: level {c['level']}, "
+          f"h1 {c['h1']}, h2 {c['h2']} codes; {c['errors']} errors in {c['bits']} bits")
 
 
 # ---------------------------------------------------------------------------------------------

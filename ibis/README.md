@@ -190,11 +190,14 @@ Each parameter whose fitted value differs between `tests/cases/model/rafter_rx_{
 is written in IBIS-AMI's Format Corner, `(Corner typ slow fast)` = the tt, ss, ff fits' own text;
 the parameters equal at the three corners (ts, buf_x, trim_codes and the user's phase, dfe_h1,
 dfe_h2, seed, rx, train, flash2, trim_0 .. trim_13, live_0 .. live_13, the code taps) keep
-(Range typ min max) for a number and Value for a string. `trim` is written empty (each fit
-holds its comparators' best trims; the model finds the same codes itself at each corner,
-tests/test_ibis.py): the trims, taps, mode and training are the user's, numbers a tool can
-set and sweep, and a board team that sets nothing gets the receiver trained by GetWave itself
-(model/ami/README.md, "Training"; Ignore_Bits covers it). The EDA tool's corner setting then picks the model's parameters
+(Range typ min max) for a number and Value for a string. Two are the shipped file's own
+(`generate.py` `SHIPPED`): `rx` 1 (the fits hold 0: the benches' front end) and `trim` empty
+(each fit holds its comparators' best trims; the model finds the same codes itself at each
+corner, tests/test_ibis.py); Ignore_Bits then covers GetWave's training. The trims, taps, mode
+and training are the user's, numbers a tool can set and sweep, and a board team that sets
+nothing gets the receiver trained by GetWave itself (model/ami/README.md, "Training";
+tests/test_ibis.py runs the shipped file at each corner: the second mode, no error in 90,000
+bits). The EDA tool's corner setting then picks the model's parameters
 and the .ibs columns together. pyibis-ami 10.1.0 reads Corner as typ, min (slow), max (fast) and
 sends the value of `AMIParamConfigurator.sim_corner`; it refuses to set a Corner parameter, hence
 Value for the user's parameters. `generate.py`'s docstring says more.
@@ -204,7 +207,7 @@ Value for the user's parameters. `generate.py`'s docstring says more.
 Fifteen `[AMI Test Configuration]`s in `ami_test/rafter_check.ibs` (Time_domain, Wave_size
 32 UI, the corner's parameters in `ami_test/NAME_params.txt`, whose second line names the
 values that are the configuration's own). The front end: `C_ui32` and `C_ui16` for each corner
-C, rx 0 (the sign decisions at zero taps, whose output is the buffer output): the channel
+C, the fit's rx 0 (the sign decisions at zero taps, whose output is the buffer output): the channel
 impulse from the corner's pad pulse at UI/N into AMI_Init, golden `C_uiN_ir_golden.txt`
 (ngspice's small-signal pulse response of the front end, as an impulse); the pad wave at UI/N
 into GetWave, golden `C_uiN_wave_golden.txt` (ngspice's buffer output at the same instants).

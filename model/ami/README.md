@@ -47,7 +47,7 @@ is `(Corner tt ss ff)` with its bounds in its Description (Corner has no min and
 | phase | Float | -1 .. 1e-9 s | hold instant within the UI, s after the bit's start at the pad, as fitted (the best phase of the model's own eye unless overridden); measured on the time axis of the pulse file and of GetWave's input (t = 0 at the centre of bit 0's first edge at the transmitter, bit n from n UI), modulo UI; negative: the best phase (below) |
 | dfe_h1, dfe_h2 | Float | -1 .. 1 V and at most max \|buf_y\| | the sign decisions' DFE taps (rx 0), V at the buffer output (0: off); 0 with rx 1 |
 | seed | Integer | 0 .. 2147483647 | noise seed |
-| rx | Integer | 0 .. 1 (default 1) | 1: GetWave decides as the receiver (comparators, the logic's DFE in either mode, its training; needs the sampler's parameters); 0: the sign of the buffer output less the volt taps |
+| rx | Integer | 0 .. 1 (default 1) | 1: GetWave decides as the receiver (comparators, the logic's DFE in either mode, its training; needs the sampler's parameters); 0: the sign of the buffer output less the volt taps. The per-corner fits hold 0 (model/fit.py `FIT_RX`: GetWave's output is then the front end's, which the lane and blocks benches compare with the transistors' as model_eye; a bench that wants the receiver sets rx 1 with its trims and taps); the shipped ibis/rafter.ami holds 1 (ibis/generate.py `SHIPPED`) |
 | train | Integer | 0 .. 1 (default 1) | 1: GetWave's first words train the receiver as the logic does (below, "Training"); 0: it decides at once with the trims and taps given |
 | flash2 | Integer | 0 .. 1 (default 1) | the second mode asked for (CTRL.flash2): with train 1 taken after the first mode's LMS when `switch_allowed`, with train 0 at once (CTRL.force2) |
 | trim_0 .. trim_13 | Integer | -1 .. 31 (default -1) | the offset calibration's trims (index as trim_o); -1: its outcome on the model's own curves |
@@ -79,7 +79,7 @@ Interface), its reserved parameters (Usage, Type, Format and units as declared b
 | AMI_Version | "7.1" | |
 | Init_Returns_Impulse, GetWave_Exists | True | |
 | Max_Init_Aggressors | 8 (`kMaxInitAggressors`, rafter_rx.h) | AMI_Init filters each aggressor row with the same linear response as row 0 (crosstalk seen through the same receiver); 8 covers two neighbours on each side at the near and far end; more rows are refused (a wrong count would read past the simulator's matrix) |
-| Ignore_Bits | ceil((len(ctle_ir) + len(buf_ir) - 1) / 32) + 2 + 16 (kTrainWords + 1): 82936 tt, 82936 ss, 82934 ff (82936 in the merged file: the largest) | the cascade's length in UI, after which GetWave's output has forgotten its rest state, plus the DFE's two fed-back decisions, plus GetWave's training by default (kTrainWords = 5181 words of 16 bits, model/ami/train.h, and the word before the first whole one) |
+| Ignore_Bits | ceil((len(ctle_ir) + len(buf_ir) - 1) / 32) + 2, plus 16 (kTrainWords + 1) when GetWave trains (rx 1 and train 1): 24 tt, 24 ss, 22 ff in the fits (rx 0); 82936 in the merged file (rx 1: the largest corner's) | the cascade's length in UI, after which GetWave's output has forgotten its rest state, plus the DFE's two fed-back decisions, plus GetWave's training (kTrainWords = 5181 words of 16 bits, model/ami/train.h, and the word before the first whole one) |
 | Rx_Noise | (Gaussian 0 sigma), sigma = sqrt(noise_hold^2 + noise_comp^2) / th_gain: 3.65 mV tt, 4.65 ss, 3.65 ff (the merged file: the largest, Gaussian has no Corner form) | the sampler's noise referred to GetWave's output (the buffer output); Usage Info, Type Float, volts |
 | Rx_Receiver_Sensitivity | max over the 14 comparators of \|sp_i(best trim)\| / th_gain: 3.89 mV tt, 3.84 ss, 3.12 ff (merged: `(Corner tt ss ff)`) | the worst residual switching point after trimming, referred the same way; Usage Info, Type Float, volts |
 
@@ -261,8 +261,8 @@ window n's bank over th_gain (K = 0 and 8, the virtual comparators: -4 and +4 co
 mean step). Noise and jitter come from two std::mt19937_64 seeded from seed, drawn in decision
 order, so calls of any length give the same wave, clock times and counts.
 
-Training (rx 1, train 1: the default, so that a board team that sets nothing gets the trained
-receiver). GetWave runs the logic (model/ami/train.cpp, RxLogic) on its own codes, word by word
+Training (rx 1, train 1: the defaults of the table and of the shipped ibis/rafter.ami, so that
+a board team that sets nothing gets the trained receiver; the per-corner fits hold rx 0). GetWave runs the logic (model/ami/train.cpp, RxLogic) on its own codes, word by word
 (16 decisions, n = 16 w .. 16 w + 15, bank a at the even positions as in the 8:16; a first word
 that misses its first decisions is decided but not trained on), as rtl/rafter_seq.sv does with
 CTRL.flash2 at the reset values of its registers:
