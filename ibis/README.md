@@ -235,7 +235,7 @@ them** (`generate.py` `compare_outputs()`, run by the generator and by `tests/te
 the model's output, run exactly as check-ami runs it, is fitted as a x golden(t - d) by least
 squares, GetWave's from bit 8 to 119 and AMI_Init's 1-UI pulse response; a configuration passes
 with |a - 1| <= 2.5 % and |d| <= 1 ps for both, and the test checks that the model's output
-x1.05, x0.95, 2 ps late and 2 ps early fails each time. Measured at 87d059b with
+x1.05, x0.95, 2 ps late and 2 ps early fails each time. Measured at a871540 with
 `.venv/bin/python ibis/generate.py --jobs 2` (the run that wrote the committed files, all
 fifteen; the .ibs notes carry the same figures):
 
