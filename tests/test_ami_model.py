@@ -1573,3 +1573,39 @@ def test_the_second_mode_is_refused_or_not_asked_for(so, tmp_path):
     assert "(mode 1)(refused 1)(state 5)" in p, p
     assert "live-ladder calibration of comparator index 0 at the end of its trim" in r["init_msg"]
     assert "the second mode refused (live_fail)" in r["init_msg"]
+
+
+def test_the_training_streams_the_same_in_calls_of_any_size(so):
+    """rx 1 at its defaults (the training), 52,000 bits (through the first mode's LMS and the
+    switch into ADAPT2) on the tt fit: one GetWave call and calls of 1023, 7 and 4096 samples give the
+    same output, clock times and params_out (the logic runs word by word on the decisions, which
+    do not see the calls)."""
+    import ami_run
+    import prbs
+    ami = FITS / "rafter_rx_tt.ami"
+    ch = FITS / "channel_tt.txt"
+    ts_p, ui, pulse = ami_run.read_pulse(ch)
+    h = ami_run.impulse_from_pulse(pulse, ts_p, ui, ts_p)
+    wave = ami_run.pad_wave(pulse, ts_p, ui, np.array(prbs.prbs7(52000)), ts_p)
+    runs = []
+    for sizes in ([10 ** 9], [1023, 7, 4096]):
+        m = ami_run.init_model(so, ami, ui, ts_p, h, {"rx": 1})
+        f = ami_run._bind(so)
+        handle = ctypes.c_void_p(ctypes.cast(m._ami_mem_handle, ctypes.c_void_p).value)
+        out, clocks, pout, i, k = np.empty(len(wave)), [], ctypes.c_char_p(), 0, 0
+        while i < len(wave):
+            n = min(sizes[k % len(sizes)], len(wave) - i)
+            chunk = np.array(wave[i:i + n])
+            ct = np.full(n // 32 + 8, np.nan)
+            assert f(chunk.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), n,
+                     ct.ctypes.data_as(ctypes.POINTER(ctypes.c_double)), ctypes.byref(pout),
+                     handle) == 1
+            out[i:i + n] = chunk
+            clocks.extend(ct[:int(np.nonzero(ct == -1.0)[0][0])])
+            i, k = i + n, k + 1
+        runs.append((out, np.array(clocks), pout.value))
+        del m
+    assert b"(state 4)" in runs[0][2], runs[0][2]       # in ADAPT2
+    assert np.array_equal(runs[0][0], runs[1][0])
+    assert np.array_equal(runs[0][1], runs[1][1])
+    assert runs[0][2] == runs[1][2]
