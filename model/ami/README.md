@@ -231,7 +231,7 @@ is made: the DFE's feedback acts from the next UI, as the circuit's loop-unrolle
 the next bit. Every sample of a window carries the same T_n, so the wave at the clock times
 (t_n) does not depend on the sample interval (the buffer output itself moves by the straight
 line between samples: 1.19 mV at UI/16 and 0.12 mV at UI/64 against UI/32 at the tt fit's
-crests, the same for the plain buffer output) or on the decisions' jitter (measured at dde445a
+crests, the same for the plain buffer output) or on the decisions' jitter (measured at 6df836d
 with `pytest -s tests/test_ami_model.py -k clock_times`, which prints them: the eye at the
 clock times 99.99 / 100.32 / 100.33 mV at UI/16 / 32 / 64 in the first mode at h1 0.07, h2
 0.35 codes, 121.85 / 121.43 / 121.41 mV in the second; what the DFE adds is the same at every
