@@ -8,15 +8,19 @@ For each bit that the logic's PRBS checker counted:
     comment before INT_START says why), not at the 50 % rise of the bank's comparator clock
     (ckc_a / ckc_b), the instant at which fit_th reads the held value for th_gain and at which
     this figure was read before 2d4ed72 (margin_edge50_mv);
-  - the comparator that decides it under the logic's DFE (rtl/rafter_dfe.sv): with the taps as
-    the registers hold them and the logic's own two previous decisions d1, d2 (s = 2 d - 1),
-    the decision is code >= K, K = clamp(floor(4.5 + h1 s1 + h2 s2), 0, 8); on a thermometer
-    code, code >= K is comparator K's own decision (K = 1..7; K = 0 or 8 decide without any
-    comparator, and such a bit has no distance);
+  - the comparator that decides it under the logic's DFE (rtl/rafter_dfe.sv): from the logic's
+    own two previous decisions d1, d2 the decision is code >= K, K = table[2 d1 + d2], the DFE's
+    table in the mode the training ended in (model/flash2.py dfe_table): in the first mode the
+    floor rule K = clamp(floor(4.5 + h1 s1 + h2 s2), 0, 8) of the taps as the registers hold
+    them (s = 2 d - 1), in the second the training's table (comparators 2, 3, 5, 6 placed at
+    the speculative thresholds); on a thermometer code, code >= K is comparator K's own
+    decision (K = 1..7; K = 0 or 8 decide without any comparator, and such a bit has no
+    distance);
   - that comparator's threshold: the model's level thr + sp(trim) (model/ami/rafter_rx.cpp) as
     the fit of the same corner found it: thr from fit_live (its switching point at code 16
     with the ladder live less that with the ladder in calibration), sp linear between
-    fit_comp's switching points at TRIM_CODES, seed-1 mismatch as in the lane;
+    fit_comp's switching points at TRIM_CODES, seed-1 mismatch as in the lane, at the trim the
+    lane runs with (the training's last: the placed one in the second mode);
   - the signed distance (held - threshold) x (2 b - 1), b the sent bit: positive when the held
     voltage is on the side of the right decision.
 margin_mv is the smallest signed distance over the counted bits, in mV at the comparator inputs
@@ -89,6 +93,30 @@ def dfe_k(h1, h2, d1, d2):
     s1 = 2 * np.asarray(d1) - 1
     s2 = 2 * np.asarray(d2) - 1
     return np.clip(np.floor(4.5 + quantised(h1) * s1 + quantised(h2) * s2), 0, 8).astype(int)
+
+
+def deciding_k(h1, h2, d1, d2, table=None):
+    """K for previous decisions d1, d2 (0/1 arrays): dfe_k (the first mode) without a table, the
+    table's K[2 d1 + d2] with one."""
+    if table is None:
+        return dfe_k(h1, h2, d1, d2)
+    tb = np.asarray(table, int)
+    if tb.shape != (4,) or np.any((tb < 0) | (tb > 8)):
+        raise MarginError(f"a DFE table is four indices 0..8, not {table}")
+    return tb[2 * np.asarray(d1, int) + np.asarray(d2, int)]
+
+
+def place_errors(lv, thr, views):
+    """Each comparator's threshold as placed (lv, V: thr + sp at its trim) less its target (the
+    view V_k, taps' format, 1024 a code) times its own ladder step thr_i / (k - 4), mV; {index:
+    mV} over k != 4 (the spare is not placed). In the first mode (views k - 4 codes) it is the
+    offset that the trim leaves (sp at the trim)."""
+    out = {}
+    for i in range(2 * PER_BANK):
+        k = i % PER_BANK + 1
+        if k != 4:
+            out[i] = 1e3 * (float(lv[i]) - views[k] / 1024.0 * float(thr[i]) / (k - 4))
+    return out
 
 
 def sp_at(codes, row, code):
@@ -269,7 +297,7 @@ def crossings(t, v, level):
 
 
 def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2, thr, off,
-                thr_ladder=None):
+                thr_ladder=None, table=None):
     """The decision margin of the lane's counted bits.
 
     w: the lane's waveforms (SAVES and the ladder taps v(xlane.xf{a,b}.r1..r7)); lane_codes:
@@ -279,8 +307,9 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
     thr, off: the fit's 14 thresholds and the offsets at the logic's trims (fit_levels()),
     whose sum is each comparator's threshold; thr_ladder: the 14 ladder thresholds
     r_k - r_(8-k) that the fit's thresholds weigh (fit_live's thr_ladder; default thr, weight
-    1), against which the lane's own taps are set (margin_lane_taps_mv). Returns (figures,
-    worst: dict, details)."""
+    1), against which the lane's own taps are set (margin_lane_taps_mv); table: the DFE's K per
+    history in the mode the training ended in (None: the first mode's floor rule of h1, h2).
+    Returns (figures, worst: dict, details)."""
     thr = np.asarray(thr, float)
     off = np.asarray(off, float)
     lad = thr if thr_ladder is None else np.asarray(thr_ladder, float)
@@ -297,7 +326,7 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
     ci = np.array([c for c in sorted(dec) if c - 1 in dec and c - 2 in dec], int)
     if len(ci) == 0:
         raise MarginError("no decided code with two decisions before it")
-    k_all = dfe_k(h1, h2, [dec[c - 1] for c in ci], [dec[c - 2] for c in ci])
+    k_all = deciding_k(h1, h2, [dec[c - 1] for c in ci], [dec[c - 2] for c in ci], table)
     clip = (max(0, int(k_all.min()) - 1), min(PER_BANK, int(k_all.max())))
     nb = {}
     for b, name in enumerate(BANKS):
@@ -357,14 +386,15 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
                           "missing")
     d1 = np.array([dec[c - 1] for c in counted])
     d2 = np.array([dec[c - 2] for c in counted])
-    k = dfe_k(h1, h2, d1, d2)
+    k = deciding_k(h1, h2, d1, d2, table)
     kk = np.clip(k, 1, PER_BANK) - 1
     held = np.array([nb[b]["held"][e, q] for b, e, q in zip(bank, edge_i, kk)])
     held_end = np.array([nb[b]["held_end"][e, q] for b, e, q in zip(bank, edge_i, kk)])
     codes = lane_codes[counted]
     d_now = np.array([dec[c] for c in counted])
     if np.any((codes >= k).astype(int) != d_now):
-        raise MarginError("the logic's decisions are not code >= K of its taps")
+        raise MarginError("the logic's decisions are not code >= K of its taps"
+                          + ("" if table is None else " and table"))
     sent = bits[counted + lag]
     inside = (k >= 1) & (k <= PER_BANK)
     if not np.any(inside):
@@ -455,10 +485,11 @@ def lane_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2,
 # the margin's inputs kept with a lane run, and the margin again from them
 # ---------------------------------------------------------------------------------------------
 def keep_inputs(path, w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2, ami,
-                trims, thr_ladder=None):
+                trims, thr_ladder=None, table=None, views=None):
     """Write what lane_margin() reads (the vectors it uses, the codes, the logic's decisions and
-    taps, the fit's .ami path and the trims) to path (.npz), so that the margin can be computed
-    again on a finished lane run (main())."""
+    taps, the DFE's table and views of the mode the training ended in, the fit's .ami path and
+    the trims) to path (.npz), so that the margin can be computed again on a finished lane run
+    (main())."""
     names = ["time"] + [v for v in SAVES if v in w]
     names += [f"v(xlane.xf{b}.r{k})" for b in BANKS for k in range(1, 8)]
     keys = sorted(dec)
@@ -468,7 +499,9 @@ def keep_inputs(path, w, vdd, lane_codes, code_times, counted, lag, dec, bits, h
         counted=np.asarray(counted), lag=lag, dec_keys=np.array(keys, int),
         dec_vals=np.array([dec[k] for k in keys], int), bits=np.asarray(bits), h1=h1, h2=h2,
         ami=str(ami), trims=np.asarray(trims, int),
-        thr_ladder=np.asarray([] if thr_ladder is None else thr_ladder, float))
+        thr_ladder=np.asarray([] if thr_ladder is None else thr_ladder, float),
+        table=np.asarray([] if table is None else table, int),
+        views=np.asarray([] if views is None else [views[k] for k in range(1, 8)], int))
     return path
 
 
@@ -481,7 +514,10 @@ def load_inputs(path):
             "dec": dec, "bits": d["bits"], "h1": float(d["h1"]), "h2": float(d["h2"]),
             "ami": str(d["ami"]), "trims": d["trims"].tolist(),
             "thr_ladder": (d["thr_ladder"].tolist() if "thr_ladder" in d and len(d["thr_ladder"])
-                           else None)}
+                           else None),
+            "table": (d["table"].tolist() if "table" in d and len(d["table"]) else None),
+            "views": ({k + 1: int(v) for k, v in enumerate(d["views"])}
+                      if "views" in d and len(d["views"]) else None)}
 
 
 def main(argv=None):
@@ -497,9 +533,12 @@ def main(argv=None):
     _lv, thr, off = fit_levels(ami, x["trims"])
     figs, worst, _ = lane_margin(x["w"], x["vdd"], x["lane_codes"], x["code_times"],
                                  x["counted"], x["lag"], x["dec"], x["bits"], x["h1"], x["h2"],
-                                 thr, off, x["thr_ladder"])
+                                 thr, off, x["thr_ladder"], table=x["table"])
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
+    if x["views"]:
+        for i, e in place_errors(thr + off, thr, x["views"]).items():
+            print(f"lane_place_err_{i}_mv = {e:.6g}")
     print(f"from: bench/lane_margin.py on {a.inputs}, levels of {ami}")
     return 0
 

@@ -269,10 +269,13 @@ def local_step(codes, sp_row, code):
 def train(wdir, ami, channel, build_dir, prof, stage):
     """bench/model_loop.py train() (tb/logic_bench.py train), its CPU (the child's own, os.wait4)
     printed as the stage's profile line. Returns the printed figures; raises
-    model_loop.LoopError as train() does."""
+    model_loop.LoopError as train() does. The first mode's training (no CTRL.flash2): this
+    bench judges the offset calibration, whose trims (trim_i) the second mode would replace by
+    the placed ones at the training's end."""
     cpu, w0 = [], time.monotonic()
     try:
-        vals, _trace, _text = model_loop.train(wdir, ami, channel, build_dir, cpu=cpu)
+        vals, _trace, _text = model_loop.train(wdir, ami, channel, build_dir, cpu=cpu,
+                                               flash2=False)
     finally:
         prof.line(stage, sum(cpu), time.monotonic() - w0)
     return vals

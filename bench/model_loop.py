@@ -96,18 +96,33 @@ def run_tool(cmd, cwd, log, timeout, cpu=None):
     return out
 
 
-def train(wdir, ami, channel, build_dir, seed=1, cpu=None):
-    """The logic trains on the model (tb/logic_bench.py train). Returns its printed figures,
-    the trace file and the output text. cpu: None, or a list that gets the run's CPU s."""
+# what a training with the second mode asked for (CTRL.flash2; tb/logic_bench.py train
+# --flash2) prints beside the first mode's names (the names of the shared design): the mode it
+# ended in, whether the second mode was refused, the DFE's table and views, the offset and
+# live-ladder calibrations' trims (trim_i are the trims at the end: the placed ones in the
+# second mode) and the placement's error
+FLASH2_NAMES = (["mode", "refused"] + [f"table_{s}" for s in range(4)]
+                + [f"view_{k}" for k in range(1, 8)] + [f"zero_{i}" for i in range(14)]
+                + [f"live_{i}" for i in range(14)] + ["place_err_max_mv"])
+
+
+def train(wdir, ami, channel, build_dir, seed=1, cpu=None, flash2=True):
+    """The logic trains on the model (tb/logic_bench.py train; with flash2, --flash2: CTRL.flash2
+    set, the training ends in the second mode unless it is refused). Returns its printed
+    figures, the trace file and the output text. cpu: None, or a list that gets the run's CPU s."""
     os.makedirs(wdir, exist_ok=True)
     cmd = [PY, LOGIC_BENCH, "train", "--ami", ami, "--channel", channel, "--out", wdir,
-           "--build", build_dir, "--seed", str(seed)]
+           "--build", build_dir, "--seed", str(seed)] + (["--flash2"] if flash2 else [])
     text = run_tool(cmd, ROOT, os.path.join(wdir, "train.log"), timeout=1800, cpu=cpu)
     vals = printed(text)
     need = ["train_clocks", "h1", "h2", "level"] + [f"trim_{i}" for i in range(14)]
+    if flash2:
+        need += FLASH2_NAMES
     miss = [k for k in need if k not in vals]
     if miss:
         raise LoopError(f"the training printed no {', '.join(miss)} (log {wdir}/train.log)")
+    if flash2:
+        train_mode(vals)        # a table that is not its views' is a broken training
     trace = os.path.join(wdir, "trace.txt")
     if not os.path.isfile(trace):
         raise LoopError(f"the training wrote no {trace}")
@@ -119,11 +134,49 @@ def quantised(tap):
     return round(tap * 1024) / 1024
 
 
-def replay(wdir, codes, h1, h2, build_dir, cpu=None):
+def train_mode(vals):
+    """The mode a training ended in, from its printed names: a dict with mode (1 or 2), refused,
+    table (K per history s = 2 d[n-1] + d[n-2]), views ({k: V_k}, taps' format), zero, live
+    (14 trims each), trims (the trims at the end: the placed ones in the second mode), and the
+    taps in the taps' format. The printed table must be model/flash2.py's dfe_table of the
+    printed views and taps (the logic's choice of slicer, bit for bit), and in the first mode
+    the views must be the first mode's (k - 4 codes): otherwise LoopError. A training printed
+    without the second mode's names (flash2 not asked) is the first mode."""
+    import flash2
+    h1, h2 = int(round(vals["h1"] * flash2.CODE)), int(round(vals["h2"] * flash2.CODE))
+    level = int(round(vals["level"] * flash2.CODE))
+    trims = [int(vals[f"trim_{i}"]) for i in range(14)]
+    if "mode" not in vals:
+        views = flash2.first_mode_views()
+        return {"mode": 1, "refused": 0, "table": flash2.dfe_table(views, h1, h2),
+                "views": views, "zero": trims, "live": None, "trims": trims,
+                "taps_int": (level, h1, h2), "printed": False}
+    mode = int(vals["mode"])
+    if mode not in (1, 2):
+        raise LoopError(f"the training printed mode {vals['mode']:g}: 1 or 2 expected")
+    views = {k: int(vals[f"view_{k}"]) for k in range(1, 8)}
+    table = [int(vals[f"table_{s}"]) for s in range(4)]
+    if mode == 1 and views != flash2.first_mode_views():
+        raise LoopError(f"the training ended in the first mode with views {views}, not the "
+                        f"first mode's (k - 4 codes)")
+    want = flash2.dfe_table(views, h1, h2)
+    if table != want:
+        raise LoopError(f"the training's DFE table {table} is not flash2.dfe_table of its views "
+                        f"and taps ({want})")
+    return {"mode": mode, "refused": int(vals["refused"]), "table": table, "views": views,
+            "zero": [int(vals[f"zero_{i}"]) for i in range(14)],
+            "live": [int(vals[f"live_{i}"]) for i in range(14)], "trims": trims,
+            "taps_int": (level, h1, h2), "printed": True}
+
+
+def replay(wdir, codes, h1, h2, build_dir, cpu=None, level=None):
     """The lane's codes through the logic: taps h1, h2 (code units) written through the
     registers, calibration and adaptation skipped. codes: flat array, eight a ckw period in
-    time order. Returns (errors, bits, decisions {index: 0/1}, text); a checker that lost its
-    lock while it counted raises LoopError. cpu: None, or a list that gets the run's CPU s."""
+    time order. level: None, the first mode; a data level (code units), the second mode
+    (tb/logic_bench.py replay --flash2 --level: CTRL.force2 and CTRL.freeze, the taps and the
+    level written, so that the logic's DFE decides by the second mode's table of those taps).
+    Returns (errors, bits, decisions {index: 0/1}, text); a checker that lost its lock while it
+    counted raises LoopError. cpu: None, or a list that gets the run's CPU s."""
     os.makedirs(wdir, exist_ok=True)
     n = len(codes) // 8
     path = os.path.join(wdir, "lane_codes.txt")
@@ -133,6 +186,8 @@ def replay(wdir, codes, h1, h2, build_dir, cpu=None):
             f.write(" ".join(str(int(c)) for c in codes[8 * w:8 * w + 8]) + "\n")
     cmd = [PY, LOGIC_BENCH, "replay", "--codes", path, "--h1", repr(h1), "--h2", repr(h2),
            "--out", wdir, "--build", build_dir]
+    if level is not None:
+        cmd += ["--flash2", "--level", repr(float(level))]
     text = run_tool(cmd, ROOT, os.path.join(wdir, "replay.log"), timeout=900, cpu=cpu)
     vals = printed(text)
     for k in ("errors", "bits", "lock_lost"):
@@ -157,9 +212,22 @@ def replay(wdir, codes, h1, h2, build_dir, cpu=None):
     return int(vals["errors"]), int(vals["bits"]), dec, text
 
 
-def dfe_decisions(codes, h1, h2, d_prev):
-    """The same DFE in Python (the cross-check): decide 1 when code - 3.5 - h1 d[n-1] -
-    h2 d[n-2] > 0, taps as the registers hold them; returns (decisions 0/1, y in codes)."""
+def dfe_decisions(codes, h1, h2, d_prev, table=None):
+    """The same DFE in Python (the cross-check), from the two decisions before (d_prev = (s[-1],
+    s[-2]), +-1). table None (the first mode): decide 1 when code - 3.5 - h1 d[n-1] - h2 d[n-2]
+    > 0, taps as the registers hold them, y = that difference. table (K per history s =
+    2 d[n-1] + d[n-2], bits; the training's printed table_s): model/flash2.py decide, code >=
+    K, y = code - K + 0.5 (the code's distance from the decision's edge; in the first mode's
+    table that is not the difference above, whose decisions it makes all the same). Returns
+    (decisions 0/1, y in codes)."""
+    if table is not None:
+        import flash2
+        b1, b2 = (1 if d_prev[0] > 0 else 0), (1 if d_prev[1] > 0 else 0)
+        codes = [int(c) for c in codes]
+        dec = np.array(flash2.decide(codes, list(table), b1, b2), dtype=int)
+        hist = [b2, b1] + list(dec)
+        y = np.array([c - table[2 * hist[n + 1] + hist[n]] + 0.5 for n, c in enumerate(codes)])
+        return dec, y
     h1, h2 = quantised(h1), quantised(h2)
     p1, p2 = d_prev
     dec = np.empty(len(codes), dtype=int)
@@ -188,9 +256,10 @@ def model_codes(s, trims, ncodes):
     return s.words((ncodes + 7) // 8).reshape(-1)
 
 
-def model_errors(codes, sent, latency, h1, h2, first, last):
-    """The logic's DFE rule (dfe_decisions, taps as the registers hold them) on the model's
-    codes: code m decides sent bit m + latency. Decides sent bits first - TIMING_LEAD .. last - 1,
+def model_errors(codes, sent, latency, h1, h2, first, last, table=None):
+    """The logic's DFE rule (dfe_decisions, taps as the registers hold them; with table, the
+    second mode's: code >= K of the table) on the model's codes: code m decides sent bit m +
+    latency. Decides sent bits first - TIMING_LEAD .. last - 1,
     starting from the true bits before them, and counts errors over first .. last - 1.
     sent: the sent bits (0/1), indexable by sent-bit index. Returns (errors, smallest |y| in
     codes over the counted bits)."""
@@ -199,15 +268,17 @@ def model_errors(codes, sent, latency, h1, h2, first, last):
     if m0 < 0 or m1 > len(codes) or n0 < 2:
         raise LoopError(f"codes {m0}..{m1} of {len(codes)} do not cover sent bits {n0}..{last}")
     d = 2 * np.asarray(sent) - 1
-    dec, y = dfe_decisions(codes[m0:m1], h1, h2, (d[n0 - 1], d[n0 - 2]))
+    dec, y = dfe_decisions(codes[m0:m1], h1, h2, (d[n0 - 1], d[n0 - 2]), table)
     err = dec[TIMING_LEAD:] != np.asarray(sent[first:last])
     return int(np.sum(err)), float(np.min(np.abs(y[TIMING_LEAD:])))
 
 
 def timing_window(so, ami, channel, trims, h1, h2, sent, first, last, wdir, noise=True, seed=1,
-                  sub=TIMING_SUB):
+                  sub=TIMING_SUB, table=None):
     """The window of hold phases around the model's own phase in which the model, with these
-    trims and the logic's taps h1, h2 (code units), makes no error on sent bits first..last-1.
+    trims and the logic's taps h1, h2 (code units), makes no error on sent bits first..last-1;
+    table: None, the first mode's DFE rule; the second mode's table (K per history), decided by
+    it (model_errors), with the trims the placed ones.
 
     The model's own phase and latency come from the sample API opened on the files as they are
     (the .ami's phase: negative, the best phase of its noise-free eye). The phase then steps by
@@ -239,7 +310,7 @@ def timing_window(so, ami, channel, trims, h1, h2, sent, first, last, wdir, nois
             codes = model_codes(s, trims, ncodes)
         finally:
             s.close()
-        e, m = model_errors(codes, sent, latency, h1, h2, first, last)
+        e, m = model_errors(codes, sent, latency, h1, h2, first, last, table)
         return e, m, codes
 
     e0, m0, codes0 = run(phase0)
@@ -289,14 +360,16 @@ def write_scan(path, res, note):
     return path
 
 
-def replay_check(wdir, codes, sent, latency, h1, h2, build_dir, cpu=None):
+def replay_check(wdir, codes, sent, latency, h1, h2, build_dir, cpu=None, table=None,
+                 level=None):
     """The logic itself (replay(): rtl/rafter_core in Verilator, taps frozen) on a run of the
     model's codes: its decisions over the bits its checker counted must be the Python rule's
-    (dfe_decisions from the logic's own two decisions before), and its error count the Python
-    count against the sent bits (code m decides sent bit m + latency). Returns (errors, bits).
-    cpu: None, or a list that gets the replay's CPU s."""
+    (dfe_decisions from the logic's own two decisions before; in the second mode, table and
+    level given, the replay is the second mode's and the rule flash2.decide by that table), and
+    its error count the Python count against the sent bits (code m decides sent bit m +
+    latency). Returns (errors, bits). cpu: None, or a list that gets the replay's CPU s."""
     n = len(codes) // 8 * 8
-    errors, nbits, dec, _ = replay(wdir, codes[:n], h1, h2, build_dir, cpu=cpu)
+    errors, nbits, dec, _ = replay(wdir, codes[:n], h1, h2, build_dir, cpu=cpu, level=level)
     if nbits <= 0:
         raise LoopError(f"the logic's checker did not lock on the model's codes ({wdir})")
     idx = np.array(sorted(dec))
@@ -307,7 +380,7 @@ def replay_check(wdir, codes, sent, latency, h1, h2, build_dir, cpu=None):
     if first < 2 or first - 1 not in dec or first - 2 not in dec:
         raise LoopError(f"the replay made no decisions before its counted bits ({wdir})")
     prev = tuple(2 * dec[first - k] - 1 for k in (1, 2))
-    d_py, _ = dfe_decisions(np.asarray(codes)[counted], h1, h2, prev)
+    d_py, _ = dfe_decisions(np.asarray(codes)[counted], h1, h2, prev, table)
     d_rtl = np.array([dec[i] for i in counted])
     py_err = int(np.sum(d_rtl != np.array([sent[i + latency] for i in counted])))
     if np.any(d_py != d_rtl) or py_err != errors:

@@ -366,11 +366,15 @@ def corner_model(ctx, figures, error_rate=True):
     for k, v in figs.items():
         figures[k] = v
         out(k, v)
-    say("dfe_h1_code, dfe_h2_code, dfe_level_code: the logic's taps and data level after its "
-        "sign-data LMS on the model, in code units (one code = one ladder step); trim_0..13: "
-        "the logic's trims after its offset calibration on the model (index 0..6 bank a "
-        "comparators 1..7, 7..13 bank b); model_ls_*: the least-squares taps of the model's "
-        "own codes (rafter_ls_taps)")
+    say("dfe_h1_code, dfe_h2_code, dfe_level_code: the logic's taps and data level at the "
+        "training's end on the model, in code units (one code = one ladder step): the first "
+        "mode's sign-data LMS, then in the second mode its sign-sign LMS on the error slicers; "
+        "trim_0..13: the logic's trims at the training's end (index 0..6 bank a comparators "
+        "1..7, 7..13 bank b): its offset calibration's in the first mode, the placed ones in "
+        "the second; model_ls_*: the least-squares taps of the model's own codes "
+        "(rafter_ls_taps)")
+    if loop["trained"]:
+        loop["mode"] = training_mode(t, figures)
     with stage("training_plot"):
         plot_training(ctx, loop["trace"])
     if not loop["trained"]:
@@ -393,16 +397,83 @@ def corner_model(ctx, figures, error_rate=True):
     return loop
 
 
+def training_mode(t, figures):
+    """The mode the training ended in (bench/model_loop.py train_mode: its table checked against
+    flash2.dfe_table of its views), printed with the training's second-mode names; in the
+    second mode each placed trim is checked against flash2.place of the training's own offset
+    and live-ladder trims and views (the logic's placement, bit for bit). Returns the mode's
+    dict."""
+    import flash2
+    try:
+        m = model_loop.train_mode(t)
+    except model_loop.LoopError as e:
+        raise BenchError(str(e)) from None
+    figs = {"train_mode": m["mode"], "train_refused": m["refused"]}
+    figs.update({f"dfe_table_{s}": k for s, k in enumerate(m["table"])})
+    figs.update({f"dfe_view_{k}": m["views"][k] for k in range(1, 8)})
+    if m["printed"]:
+        figs.update({f"zero_{i}": m["zero"][i] for i in range(14)})
+        figs.update({f"live_{i}": m["live"][i] for i in range(14)})
+        figs.update({k: t[k] for k in sorted(t) if k.startswith("place_err_")})
+        for k in ("mode2_h1_mv", "mode2_h2_mv", "mode2_level_mv", "ls_h1_mv", "ls_h2_mv",
+                  "ls_level_mv"):
+            if k in t:
+                figs[f"train_{k}"] = t[k]
+    bad = []
+    if m["mode"] == 2:
+        for i in range(14):
+            k = i % 7 + 1
+            want = m["zero"][i] if k == 4 else flash2.place(k, m["zero"][i], m["live"][i],
+                                                            m["views"][k])
+            if want != m["trims"][i]:
+                bad.append(f"index {i}: trim {m['trims'][i]}, flash2.place {want}")
+        if bad:
+            raise BenchError("the training's placed trims are not flash2.place of its own "
+                             "offset and live-ladder trims and views: " + "; ".join(bad))
+    for k, v in figs.items():
+        figures[k] = v
+        out(k, v)
+    say(f"train_mode: the mode the logic's training ended in (tb/logic_bench.py train "
+        f"--flash2: CTRL.flash2 set; printed `mode`), train_refused: the second mode asked for "
+        f"and refused (flash2.switch_allowed, or a live-ladder end of range); dfe_table_s: the "
+        f"logic's DFE comparator K for history s = 2 d[n-1] + d[n-2] (decision code >= K), "
+        f"equal to model/flash2.py dfe_table of the printed views dfe_view_k (taps' format, "
+        f"1024 a code) and taps; zero_i, live_i: the offset and live-ladder calibrations' "
+        f"trims; place_err_*: the logic bench's placement error (the model's level at the "
+        f"placed trim less the target x the comparator's own ladder step, mV)"
+        + ("; every placed trim is flash2.place of the printed zero_i, live_i and views "
+           "(the spare, comparator 4, at zero_i)" if m["mode"] == 2 else "")
+        + f"; the lane's rows are judged in mode {m['mode']}")
+    return m
+
+
+def mode_table(loop):
+    """(table, level) of the mode the training ended in: (None, None) in the first mode (the
+    floor rule, as before the second mode), the training's table and data level (code units)
+    in the second."""
+    m = loop.get("mode")
+    if not m or m["mode"] == 1:
+        return None, None
+    return m["table"], loop["train"]["level"]
+
+
 def timing_margin(ctx, loop, figures):
     """timing_margin_ps: the width of the window of sampling phases in which the model just
     fitted, with the logic's trims and taps from its training on it, makes no error over the
     lane's bits (bench/model_loop.py timing_window); beside it the noise-free width and the
     width with the model's own least-squares taps; the logic itself (replay) on the model's
-    codes at the phase and at the window's edges."""
+    codes at the phase and at the window's edges. In the mode the training ended in: in the
+    second, the placed trims and the training's table decide (model_loop.model_errors with the
+    table), the replays are the second mode's (replay --flash2), and the least-squares width
+    places the trims anew for the least-squares taps (bench/flash2_model.py placement of the
+    training's own offset and live-ladder trims) with their table."""
     import prbs
+    import flash2
+    import flash2_model
     t = loop["train"]
     h1, h2 = t["h1"], t["h2"]
     trims = [int(t[f"trim_{i}"]) for i in range(14)]
+    table, level = mode_table(loop)
     first = SETTLE_BITS
     last = SETTLE_BITS + LOCK_BITS + COMPARE_BITS + SPARE_BITS      # len(tx_bits())
     sent = np.array(prbs.prbs7(last + 256), dtype=int)
@@ -415,17 +486,29 @@ def timing_margin(ctx, loop, figures):
     # change between runs is the taps' and how much the model's
     if "ls_h1" not in t or "ls_h2" not in t:
         raise BenchError("the training printed no ls_h1, ls_h2 (the model's least-squares taps)")
-    variants = (("noise", True, h1, h2), ("nf", False, h1, h2),
-                ("ls", True, t["ls_h1"], t["ls_h2"]))
+    ls_trims, ls_table = trims, None
+    if table is not None:
+        m = loop["mode"]
+        ls_trims, ls_views = flash2_model.placement(
+            m["zero"], m["live"], flash2_model.tap_int(t["ls_level"] if "ls_level" in t
+                                                       else level),
+            flash2_model.tap_int(t["ls_h1"]), flash2_model.tap_int(t["ls_h2"]))
+        ls_table = flash2.dfe_table(ls_views, flash2_model.tap_int(t["ls_h1"]),
+                                    flash2_model.tap_int(t["ls_h2"]))
+    variants = (("noise", True, h1, h2, trims, table), ("nf", False, h1, h2, trims, table),
+                ("ls", True, t["ls_h1"], t["ls_h2"], ls_trims, ls_table))
     res = {}
     try:
-        for tag, noise, a, b in variants:
-            res[tag] = model_loop.timing_window(loop["so"], loop["ami"], loop["channel"], trims,
+        for tag, noise, a, b, tr, tb in variants:
+            res[tag] = model_loop.timing_window(loop["so"], loop["ami"], loop["channel"], tr,
                                                 a, b, sent, first, last,
-                                                os.path.join(wdir, tag), noise=noise, seed=1)
+                                                os.path.join(wdir, tag), noise=noise, seed=1,
+                                                table=tb)
             model_loop.write_scan(os.path.join(wdir, f"scan_{tag}.txt"), res[tag],
                                   f"phases decided by the model of {loop['ami']}, noise "
-                                  f"{'on, seed 1' if noise else 'off'}, taps h1 {a} h2 {b}")
+                                  f"{'on, seed 1' if noise else 'off'}, taps h1 {a} h2 {b}"
+                                  + (f", second mode: trims {' '.join(map(str, tr))}, table "
+                                     f"{' '.join(map(str, tb))}" if tb is not None else ""))
         cpu_sweep = sum(r["cpu_s"] for r in res.values())
         # the logic itself on the model's codes at the model's phase and at the window's edges
         replay_cpu = []
@@ -438,7 +521,7 @@ def timing_margin(ctx, loop, figures):
             for name, key, ph in (runs if r["errors0"] == 0 else []):
                 e, n = model_loop.replay_check(os.path.join(wdir, f"replay_{tag}_{name}"),
                                                r[key], sent, r["latency"], h1, h2, loop["build"],
-                                               cpu=replay_cpu)
+                                               cpu=replay_cpu, table=table, level=level)
                 if e != 0:
                     raise BenchError(f"the logic counted {e} errors on the model's codes at "
                                      f"{ph*1e12:.2f} ps, where the Python rule counted none")
@@ -477,8 +560,12 @@ def timing_margin(ctx, loop, figures):
         f"({' '.join(str(c) for c in trims)}) and its taps h1 {model_loop.quantised(h1):.4f}, h2 "
         f"{model_loop.quantised(h2):.4f} codes from its training on that model "
         + ("" if loop["trained"] else "(the logic did NOT train: the taps it held in FAIL) ")
-        + f"decided by the logic's DFE rule (code - 3.5 - h1 d[n-1] - h2 d[n-2] > 0) on PRBS7 "
-        f"sent bits {first}..{last - 1} ({last - first} bits: the lane's transmitted bits after "
+        + (f"decided by the logic's DFE rule (code - 3.5 - h1 d[n-1] - h2 d[n-2] > 0, the first "
+           f"mode) " if table is None else
+           f"in the second mode, the trims placed by the logic, decided by its table (code >= "
+           f"K, K = {' '.join(map(str, table))} for histories 00 01 10 11; model/flash2.py "
+           f"decide) ")
+        + f"on PRBS7 sent bits {first}..{last - 1} ({last - first} bits: the lane's transmitted bits after "
         f"its {SETTLE_BITS} settling bits, which hold every bit its checker counts; the model's "
         f"wave is the settled periodic PRBS7), noise on at seed 1 (the training's seed)")
     if r["errors0"]:
@@ -520,10 +607,18 @@ def timing_margin(ctx, loop, figures):
         "the sweep starts there because the blocks bench has no lane: the lane sets its "
         "own phase from its transistor pre-run, and the lane bench prints where that phase "
         "falls in this window (timing_lane_*)")
+    if table is not None:
+        say(f"timing_margin_ls_ps in the second mode: the trims placed for the least-squares "
+            f"taps ({' '.join(map(str, ls_trims))}) from the training's zero_i and live_i, "
+            f"table {' '.join(map(str, ls_table))}")
     say("timing check: the logic itself (rtl/rafter_core in Verilator, tb/logic_bench.py "
-        "replay, taps frozen) on the model's codes made the Python rule's decisions and "
+        "replay, taps frozen" + (", second mode: --flash2, the taps and level written"
+                                 if table is not None else "")
+        + ") on the model's codes made the Python rule's decisions and "
         "counted no error at " + (", ".join(checked) if checked else "no phase (no window)"))
-    say(f"model_margin_mv: smallest |code - 3.5 - h1 d[n-1] - h2 d[n-2]| over the same bits at "
+    say(("model_margin_mv: smallest |code - 3.5 - h1 d[n-1] - h2 d[n-2]|" if table is None else
+         "model_margin_mv (second mode): smallest |code - K + 0.5| (K of the table)")
+        + f" over the same bits at "
         f"the model's own phase with noise, in codes, times the model's ladder step "
         f"{lsb:.2f} mV at the ADC input (rafter_lsb_mv: the mean threshold step of its banks), "
         f"as the lane's margin_mv on the lane's codes; timing_cpu_s: process CPU of the three "
@@ -546,13 +641,23 @@ def ber_estimate(ctx, loop, figures):
     ADC input and 0.02 UI rms jitter, the comparators' trimmed levels and their own noise; the
     bathtub across the UI; and its check against the model's own GetWave, which decides as the
     receiver does with the same noise, jitter, trims and taps, at phases where the estimate is
-    1e-2 and 1e-3, counted by GetWave's PRBS7 checker."""
+    1e-2 and 1e-3, counted by GetWave's PRBS7 checker.
+
+    Both modes: the row's eye (log10_ber and everything beside it) is that of the mode the
+    training ended in (the second: the placed trims and the training's table); beside it
+    log10_ber_mode1 (the offset calibration's trims zero_i and the first mode's floor rule, the
+    same taps) and, when the training ended in the second mode, log10_ber_mode2 (= log10_ber),
+    and each mode's decision eye at the model's phase (decision_eye_mode1_mv, ...: stat_eye's
+    decision_eye, noise and jitter off)."""
     import time
     import ami_run
     import stat_eye
     t = loop["train"]
     h1, h2 = t["h1"], t["h2"]
     trims = [int(t[f"trim_{i}"]) for i in range(14)]
+    table, level = mode_table(loop)
+    m = loop.get("mode")
+    zero = m["zero"] if m else trims
     phase = loop["timing"]["noise"]["phase0"]
     wdir = os.path.join(ctx["dir"], "ber")
     os.makedirs(wdir, exist_ok=True)
@@ -560,23 +665,25 @@ def ber_estimate(ctx, loop, figures):
     try:
         s = ami_run.SampleModel(loop["so"], loop["ami"], loop["channel"], BER_CHECK_SEED)
         try:
-            eye = stat_eye.StatEye.from_model(s, trims, h1, h2, BER_NOISE_IN, BER_JITTER_UI)
+            eye = stat_eye.StatEye.from_model(s, trims, h1, h2, BER_NOISE_IN, BER_JITTER_UI,
+                                              table=table)
+            eye1 = eye if table is None else stat_eye.StatEye.from_model(
+                s, zero, h1, h2, BER_NOISE_IN, BER_JITTER_UI)
         finally:
             s.close()
+        modes = {1: eye1} if table is None else {1: eye1, 2: eye}
+        by_mode = {k: (e.log10_ber(phase), e.decision_eye(phase)) for k, e in modes.items()}
         v, floored = eye.log10_ber(phase)
         v_np, floored_np = eye.log10_ber(phase, propagation=False)
         # beside the row's figure: the same eye with the buffer output's measured noise (the
         # fit's fit_fnoise .noise) in place of the specification's 1 mV at the ADC input
         noise = loop["noise"]
-        eye_m = stat_eye.StatEye(eye.buf, eye.ts, eye.ui, eye.g, eye.levels, eye.latency, h1,
-                                 h2, eye.noise_hold, eye.noise_comp,
-                                 noise["noise_in_measured"], BER_JITTER_UI)
+        eye_m = eye.with_noise(sigma_in=noise["noise_in_measured"])
         v_m, floored_m = eye_m.log10_ber(phase)
         # and the row's eye with noise_comp at the upper end of its 95 % interval (fit_cnoise's
         # count): how far the measurement's own uncertainty moves the row's figure
         nc_hi = float(noise["comp"]["noise_comp_ci"][1])
-        eye_hi = stat_eye.StatEye(eye.buf, eye.ts, eye.ui, eye.g, eye.levels, eye.latency, h1,
-                                  h2, eye.noise_hold, nc_hi, BER_NOISE_IN, BER_JITTER_UI)
+        eye_hi = eye.with_noise(noise_comp=nc_hi)
         v_hi, floored_hi = eye_hi.log10_ber(phase)
         ui, ts = eye.ui, eye.ts
         phases = phase + np.arange(-64, 65) * ts / 2          # phase +- 1 UI
@@ -584,7 +691,8 @@ def ber_estimate(ctx, loop, figures):
         i_best = int(np.argmin(tub))
         cpu_stat = time.process_time() - c0
         checks = stat_eye.time_domain_checks(eye, loop["so"], loop["ami"], loop["channel"], wdir,
-                                             trims, phase, BER_CHECKS, seed=BER_CHECK_SEED)
+                                             trims, phase, BER_CHECKS, seed=BER_CHECK_SEED,
+                                             level=level)
         for c in checks:
             if c["phase"] is not None and c["bits"] <= 0:
                 raise BenchError(f"GetWave's PRBS7 checker did not lock at "
@@ -599,7 +707,12 @@ def ber_estimate(ctx, loop, figures):
             "ber_noise_comp_mv": eye.noise_comp * 1e3, "ber_noise_hold_mv": eye.noise_hold * 1e3,
             "log10_ber_noise_comp_hi": v_hi,
             "ber_centre_ps": phases[i_best] * ps,
-            "log10_ber_centre": tub[i_best], "ber_cpu_s": cpu_stat}
+            "log10_ber_centre": tub[i_best], "ber_cpu_s": cpu_stat,
+            "ber_mode": 1 if table is None else 2}
+    for k, ((vk, _), (de, lo1, lo0, _n)) in by_mode.items():
+        figs.update({f"log10_ber_mode{k}": vk, f"decision_eye_mode{k}_mv": de * 1e3,
+                     f"decision_margin_mode{k}_mv": min(lo1, lo0) * 1e3})
+    figs.update({"decision_eye_mv": by_mode[figs["ber_mode"]][1][0] * 1e3})
     for i, c in enumerate(checks):
         if c["phase"] is None:
             continue
@@ -629,6 +742,17 @@ def ber_estimate(ctx, loop, figures):
         f"(log10_ber_no_propagation: with the previous decisions taken as correct)"
         + ("; the estimate is below the floor the sum resolves: printed the floor "
            f"{stat_eye.FLOOR_LOG10:g}" if floored or floored_np else ""))
+    say(f"ber_mode: log10_ber, its checks and the figures beside it are the mode the training "
+        f"ended in ({figs['ber_mode']}); log10_ber_mode1: the same eye in the first mode, the "
+        f"offset calibration's trims ({' '.join(str(c) for c in zero)}) and the floor rule "
+        f"K = {' '.join(str(int(k)) for k in eye1.k_h)} of the same taps"
+        + (f"; log10_ber_mode2 = log10_ber: the placed trims and the training's table "
+           f"{' '.join(map(str, table))}" if table is not None else "")
+        + "; decision_eye_modeN_mv: that mode's decision eye at the model's phase, noise and "
+        "jitter off (stat_eye decision_eye: each code's held value against the level of the "
+        "comparator that decides it from its true history, the lowest over sent 1s plus the "
+        "lowest over sent 0s, mV at the comparator inputs), decision_margin_modeN_mv the "
+        "smaller of the two; decision_eye_mv: the row's mode's")
     for line in stat_eye.noise_provenance(noise, BER_NOISE_IN, "the specification's row a "
                                           "(ber_estimate: 1 mV rms at the ADC input)", eye.g):
         say(f"log10_ber's sigma: {line}")
@@ -661,7 +785,9 @@ def ber_estimate(ctx, loop, figures):
                    f"(beyond 3)")
         say(f"ber_check_{i}: GetWave of the same model (pyibis-ami AMI_Init, AMI_GetWave in "
             f"calls of 32 UI) deciding as the receiver does (trim, dfe_h1_code, dfe_h2_code, "
-            f"noise_in {BER_NOISE_IN:g} V, jitter_ui {BER_JITTER_UI:g}, seed {BER_CHECK_SEED}) on "
+            + (f"{', '.join(stat_eye.MODE2_LEAVES)} (the second mode), " if table is not None
+               else "")
+            + f"noise_in {BER_NOISE_IN:g} V, jitter_ui {BER_JITTER_UI:g}, seed {BER_CHECK_SEED}) on "
             f"PRBS7 from the bench channel's pulse at {c['phase']*ps:.3f} ps, where the estimate "
             f"is 10^{c['log10']:.3f}; its PRBS7 checker counted {c['errors']} errors in "
             f"{c['bits']} bits against {c['expected']:.1f} expected, standard deviation "
@@ -817,7 +943,8 @@ def lane(ctx, figures, behavioural=False):
     for bank in "ab":
         for k in range(1, 8):
             trims += [f"t{bank}{k}_{i}" for i in range(5)]
-    # the logic's trims from its calibration on this corner's model (code 16 on stand-ins)
+    # the logic's trims at the end of its training on this corner's model: its calibration's in
+    # the first mode, the placed ones in the second (code 16 on stand-ins)
     codes16 = [16] * 14
     tcode = [int(loop["train"][f"trim_{i}"]) for i in range(14)] if loop else codes16
     tsrc = []
@@ -843,7 +970,8 @@ def lane(ctx, figures, behavioural=False):
         f"* RAFTER transistor lane, corner {ctx['corner']}",
         includes(ctx, parents=True),
         stimulus(ctx, wdir, bits, ck_delay),
-        "* trims as the logic's calibration found them on the model, calibration off",
+        "* trims as the logic's training left them on the model (mode "
+        + (str(loop["mode"]["mode"]) if loop and loop.get("mode") else "1") + "), calibration off",
         "* trim codes (index 0..13): " + " ".join(str(c) for c in tcode),
         *tsrc,
         "Vcal cal 0 0",
@@ -912,10 +1040,14 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
     lane_codes = codes[:n_words * 8]
     h1 = loop["train"]["h1"] if loop else 0.0
     h2 = loop["train"]["h2"] if loop else 0.0
+    # the mode the training ended in decides the lane's codes: in the second, the logic's replay
+    # is the second mode's (CTRL.force2 and freeze, the taps and level written) and the Python
+    # cross-check decides by the training's table
+    table, level = mode_table(loop) if loop else (None, None)
     build = loop["build"] if loop else os.path.join(ctx["dir"], "logic_build")
     try:
         errors, nbits, dec_rtl, _ = model_loop.replay(os.path.join(ctx["dir"], "replay"),
-                                                      lane_codes, h1, h2, build)
+                                                      lane_codes, h1, h2, build, level=level)
     except model_loop.LoopError as e:
         raise BenchError(str(e)) from None
     if nbits <= 0:
@@ -936,7 +1068,7 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
     # logic made just before the counted bits
     first = counted[0]
     prev = tuple(2 * dec_rtl[first - k] - 1 if first - k in dec_rtl else 1 for k in (1, 2))
-    d_py, y = model_loop.dfe_decisions(lane_codes[counted], h1, h2, prev)
+    d_py, y = model_loop.dfe_decisions(lane_codes[counted], h1, h2, prev, table)
     differ = int(np.sum(d_py != d_rtl))
     if py_errors != errors or differ:
         raise BenchError(f"the cross-check disagrees with the logic: checker {errors} errors, "
@@ -956,10 +1088,11 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
         lsb = decide.LSB_MV * 1e-3
         lsb_from = "the nominal tt step (stand-ins have no ladder taps)"
     margin_codes = float(np.min(np.abs(y))) * lsb * 1e3
+    lane_mode = 1 if table is None else 2
     # margin_mv: the held voltage at each counted bit's comparator edge against the threshold
     # of the comparator that decides it (bench/lane_margin.py)
     mfigs, mfrom = decision_margin(w, vdd, lane_codes, np.repeat(ts, 8)[:len(lane_codes)],
-                                   counted, lag, dec_rtl, bits, h1, h2, loop, wdir)
+                                   counted, lag, dec_rtl, bits, h1, h2, loop, wdir, table=table)
     # eye at the buffer output, before the DFE, over the compared bits
     vbuf = w["v(xlane.bufp)"] - w["v(xlane.bufn)"]
     delays = np.arange(0, 40 * decide.UI, 0.5e-12)
@@ -976,7 +1109,8 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
         raise BenchError(f"the lane is not powered as it should be: {p_mean*1e3:.3f} mW, buffer "
                          f"output common mode {cm:.3f} V")
     energy = p_mean / 12e9 * 1e12
-    figs = {"errors": errors, "bits": nbits, "python_errors": py_errors, "eye_mv": eye * 1e3,
+    figs = {"lane_mode": lane_mode, "errors": errors, "bits": nbits, "python_errors": py_errors,
+            "eye_mv": eye * 1e3,
             **mfigs, "margin_codes_mv": margin_codes, "lsb_mv": lsb * 1e3,
             "energy_pj_bit": energy,
             "power_mw": p_mean * 1e3, "align_offset_bits": lag, "cpu_seconds": cpu_total,
@@ -1004,6 +1138,11 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
     for k, v in figs.items():
         figures[k] = v
         out(k, v)
+    say(f"lane_mode: the mode the lane's codes are decided and judged in, the one the training "
+        f"ended in ({lane_mode}: "
+        + ("the first mode, the floor rule of the taps" if table is None else
+           f"the second mode: replay --flash2 with the training's taps and level "
+           f"{level:.4f} codes, the DFE's table {' '.join(map(str, table))}") + ")")
     say(f"errors, bits: the logic's own PRBS7 checker (rtl/rafter_core in Verilator, "
         f"tb/logic_bench.py replay) over the decisions of its DFE, taps frozen at "
         + ("what its training found on this corner's model" if loop else "0 (bring-up)")
@@ -1013,13 +1152,18 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
         f"the checker counted sent bits {comp[0]}..{comp[-1]} (code n is sent bit n + "
         f"{lag}; correlation {corr:.2f}, next best {runner:.2f})")
     say(f"python_errors: the logic's decisions against the sent PRBS7 bits over the same bits, "
-        f"counted in Python; a Python DFE with the same taps made the same decisions "
-        f"({differ} differ)")
+        f"counted in Python; a Python DFE with the same taps "
+        + ("" if table is None else "and the training's table (model/flash2.py decide) ")
+        + f"made the same decisions ({differ} differ)")
     say(f"trims in the lane: {' '.join(str(int(loop['train'][f'trim_{i}'])) for i in range(14))}"
-        f" (the logic's calibration on the model); seed-1 delvtrand on every comparator device"
+        + (" (the logic's calibration on the model)" if table is None else
+           " (placed by the logic in the second mode at the training's end)")
+        + "; seed-1 delvtrand on every comparator device"
         if loop else "trims at code 16, no mismatch (behavioural bring-up)")
-    say(f"margin_codes_mv (margin_mv before 347be58): smallest |code - 3.5 - h1 d[n-1] - "
-        f"h2 d[n-2]| over the counted bits, in codes, times the ladder step {lsb*1e3:.2f} mV at "
+    say(("margin_codes_mv (margin_mv before 347be58): smallest |code - 3.5 - h1 d[n-1] - "
+         "h2 d[n-2]|" if table is None else
+         "margin_codes_mv (second mode): smallest |code - K + 0.5| (K of the training's table)")
+        + f" over the counted bits, in codes, times the ladder step {lsb*1e3:.2f} mV at "
         f"the ADC input ({lsb_from})")
     for line in mfrom:
         say(line)
@@ -1047,10 +1191,12 @@ def edge_inner(detail):
 
 
 def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1, h2, loop,
-                    wdir=None):
+                    wdir=None, table=None):
     """margin_mv and its companions from bench/lane_margin.py: each counted bit's held voltage
     at its bank's comparator edge against the threshold (the fit's ladder threshold plus its
-    offset at the logic's trim) of the comparator that the logic's DFE makes decide it."""
+    offset at the logic's trim) of the comparator that the logic's DFE makes decide it (table:
+    the second mode's K per history; None, the first mode's floor rule); and each comparator's
+    threshold as placed less its target (lane_place_err_i_mv, lane_margin.place_errors)."""
     if not loop:
         return {}, ["margin_mv: not measured on the behavioural stand-ins (no fit, no "
                     "comparator thresholds): bring-up only"]
@@ -1058,14 +1204,21 @@ def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1,
     try:
         # the margin's inputs, kept beside the run's waves so that bench/lane_margin.py can be
         # run again on them (python3 bench/lane_margin.py DIR/lane/margin_inputs.npz)
+        views = loop["mode"]["views"] if loop.get("mode") else None
         if wdir:
             lane_margin.keep_inputs(os.path.join(wdir, "margin_inputs.npz"), w, vdd,
                                     lane_codes, code_times, counted, lag, dec, bits, h1, h2,
-                                    loop["ami"], trims, loop["live"]["thr_ladder"])
+                                    loop["ami"], trims, loop["live"]["thr_ladder"], table=table,
+                                    views=views)
         lv, thr, off = lane_margin.fit_levels(loop["ami"], trims)
         figs, worst, figs_detail = lane_margin.lane_margin(w, vdd, lane_codes, code_times,
                                                            counted, lag, dec, bits, h1, h2,
-                                                           thr, off, loop["live"]["thr_ladder"])
+                                                           thr, off, loop["live"]["thr_ladder"],
+                                                           table=table)
+        import flash2
+        perr = lane_margin.place_errors(lv, thr, views or flash2.first_mode_views())
+        figs.update({f"lane_place_err_{i}_mv": e for i, e in perr.items()})
+        figs["lane_place_err_max_mv"] = max(abs(e) for e in perr.values())
     except (lane_margin.MarginError, ValueError, OSError) as e:
         raise BenchError(f"the decision margin failed: {e}") from None
     bank = "ab"[worst["bank"]]
@@ -1082,12 +1235,24 @@ def decision_margin(w, vdd, lane_codes, code_times, counted, lag, dec, bits, h1,
         f"over that window, and the fit's switching points are of steady inputs; "
         f"margin_edge50_mv: the same at the 50 % rise of the bank's comparator clock (the "
         f"figure before 2d4ed72); margin_int_end_mv: at the window's end; the comparator is "
-        f"K = clamp(floor(4.5 + h1 s1 + h2 s2), 0, 8) of rtl/rafter_dfe.sv from "
-        f"the logic's own two previous decisions (decision = code >= K, comparator K's own on a "
+        + ("K = clamp(floor(4.5 + h1 s1 + h2 s2), 0, 8) of rtl/rafter_dfe.sv (the first mode) "
+           if table is None else
+           f"K of the training's table {' '.join(map(str, table))} (the second mode, for "
+           f"histories 00 01 10 11) ")
+        + f"from the logic's own two previous decisions (decision = code >= K, comparator K's own on a "
         f"thermometer code); its threshold = the model's thr_K (fit_live: its switching point "
         f"at code 16 with the ladder live less that in calibration) plus its switching point at "
         f"the logic's trim (fit_comp, seed-1 mismatch, linear between its trim codes), read "
         f"from {loop['ami']}",
+        f"lane_place_err_i_mv: each comparator's threshold as the lane runs it (the model's "
+        f"thr + sp at its trim, as above) less its target (the training's view V_k: "
+        + ("k - 4 codes in the first mode, so that it is the offset the trim leaves"
+           if table is None else "the second mode's targets of the training's taps")
+        + f") times its own ladder step thr_i / (k - 4), mV; the spare (4) is not placed; "
+        f"lane_place_err_max_mv the largest |error| "
+        f"({figs['lane_place_err_max_mv']:.2f} mV): "
+        + ", ".join(f"{'ab'[i // 7]}{i % 7 + 1} {figs[f'lane_place_err_{i}_mv']:+.2f}"
+                    for i in range(14) if i % 7 != 3) + " mV",
         f"margin_mv at sent bit {worst['bit']} (code index {worst['code_index']}, sent "
         f"{worst['sent']}, code {worst['code']}, decided {worst['decision']}), bank {bank}, "
         f"comparator {worst['comparator']} (trim index {worst['index']}, trim "

@@ -17,8 +17,13 @@ Equations (all voltages differential):
     c_k         = [held_m + e_c,k > L_b,k],  L_b,k = thr + sp(trim) of comparator k of bank b
                 (rafter_level_mv at the logic's trims), e_c,k ~ N(0, noise_comp^2).
     code_m      = therm2bin(c_1..c_7); the logic decides d[n] = 1 when code_m >= K_m,
-                K_m = clamp(floor(4.5 + h1 s[n-1] + h2 s[n-2]), 0, 8), s = 2 d - 1, the taps in
-                code units as the registers hold them (rtl/rafter_dfe.sv).
+                K_m = K[h], h = 2 d[n-1] + d[n-2] the DFE's history (bits), from the DFE's
+                table K[0..3] (rtl/rafter_dfe.sv, model/flash2.py dfe_table): in the first mode
+                (no table given) K = clamp(floor(4.5 + h1 s[n-1] + h2 s[n-2]), 0, 8), s = 2 d - 1,
+                the taps in code units as the registers hold them; in the second mode the
+                table of the second mode's views (comparators 2, 3, 5, 6 placed at the
+                speculative thresholds h1 s1 + h2 s2), given with the levels at the placed
+                trims. The same equations hold in both modes: only the levels and K differ.
 
 Assumptions and method:
   1. Each decision's noise (e_in, e_h, e_c) and jitter are drawn on their own (white), as the
@@ -104,7 +109,7 @@ class StatEye:
     jitter of the sampling clock (UI). from_model() fills these from the sample API."""
 
     def __init__(self, buf, ts, ui, th_gain, levels, latency, h1, h2, noise_hold, noise_comp,
-                 sigma_in, jitter_ui):
+                 sigma_in, jitter_ui, table=None):
         self.buf = np.asarray(buf, dtype=float)
         self.ts, self.ui, self.g = float(ts), float(ui), float(th_gain)
         if len(self.buf) != int(round(PERIOD * ui / ts)):
@@ -127,8 +132,14 @@ class StatEye:
         # the four histories h = 2 a + b of the DFE, a = d[n-1], b = d[n-2] (bits): their K
         # and, for each code, the level of comparator K of its bank (K = 0, 8: none)
         bank = m % 2
-        self.k_h = np.array([dfe_threshold(self.h1, self.h2, 2 * (h >> 1) - 1, 2 * (h & 1) - 1)
-                             for h in range(4)]).reshape(4)
+        if table is None:
+            self.k_h = np.array([dfe_threshold(self.h1, self.h2, 2 * (h >> 1) - 1,
+                                               2 * (h & 1) - 1) for h in range(4)]).reshape(4)
+        else:
+            self.k_h = np.array([int(k) for k in table], dtype=int)
+            if self.k_h.shape != (4,) or np.any((self.k_h < 0) | (self.k_h > 8)):
+                raise ValueError(f"table: four comparator indices 0..8 expected, got {table}")
+        self.table = None if table is None else [int(k) for k in self.k_h]
         self.level_h = np.array([self.levels[bank * 7 + min(max(int(k), 1), 7) - 1]
                                  for k in self.k_h])                       # (4, CODES)
         # the true history of each code (the sent bits before it)
@@ -137,9 +148,10 @@ class StatEye:
         self._jitter_grid()
 
     @classmethod
-    def from_model(cls, sample_model, trims, h1, h2, sigma_in, jitter_ui):
+    def from_model(cls, sample_model, trims, h1, h2, sigma_in, jitter_ui, table=None):
         """From an open model/ami_run.py SampleModel: its buffer period, facts and latency, and
-        its comparators' levels at the given trims (set on it)."""
+        its comparators' levels at the given trims (set on it); table: the DFE's K per history
+        (None: the first mode's floor rule of h1, h2)."""
         s = sample_model
         for i, c in enumerate(trims):
             s.set_trim(i, int(c))
@@ -148,7 +160,35 @@ class StatEye:
         levels = [s.level_mv(i) * 1e-3 for i in range(14)]
         return cls(s.buffer_period(), s.fact("ts"), s.fact("ui"), s.fact("th_gain"), levels,
                    s.latency(), h1, h2, s.fact("noise_hold"), s.fact("noise_comp"), sigma_in,
-                   jitter_ui)
+                   jitter_ui, table=table)
+
+    def with_noise(self, sigma_in=None, noise_comp=None):
+        """The same eye (levels, table, taps) with another noise at the ADC input or another
+        comparator noise."""
+        return StatEye(self.buf, self.ts, self.ui, self.g, self.levels, self.latency, self.h1,
+                       self.h2, self.noise_hold,
+                       self.noise_comp if noise_comp is None else noise_comp,
+                       self.sigma_in if sigma_in is None else sigma_in, self.jitter_ui,
+                       table=self.table)
+
+    def decision_eye(self, phase):
+        """The decision eye at a phase, noise and jitter off: each code's held value g u(phase
+        + m UI) against the level of the comparator that decides it from its true history
+        (K[h] of its bank); (eye, lowest held - level over sent 1s, lowest level - held over
+        sent 0s, codes decided by a comparator), V at the comparator inputs. eye is the sum of
+        the two: the vertical opening that the deciding thresholds leave, negative when a code
+        is decided wrong. Codes with K = 0 or 8 (decided without a comparator) are left out."""
+        gu = self.g * self.u(phase + self.m * self.ui)
+        k = self.k_h[self.true_h]
+        sel = (k >= 1) & (k <= 7)
+        if not np.any(sel):
+            raise ValueError("no code is decided by a comparator (K = 0 or 8 throughout)")
+        lv = self.level_h[self.true_h, self.m]
+        d = (gu - lv)[sel]
+        s = self.sent[sel]
+        lo1 = float(np.min(d[s > 0])) if np.any(s > 0) else float("inf")
+        lo0 = float(np.min(-d[s < 0])) if np.any(s < 0) else float("inf")
+        return lo1 + lo0, lo1, lo0, int(np.sum(sel))
 
     def _jitter_grid(self):
         sj = self.jitter_ui * self.ui
@@ -331,11 +371,21 @@ def count_check(errors, expected, variance, z=3.0):
     return abs(d) <= z, d
 
 
+# the GetWave leaves of the second mode: the mode and the data level in code units (with the
+# placed trims as trim and the taps as dfe_h1_code, dfe_h2_code, GetWave decides by
+# flash2.dfe_table of the second mode's views, flash2.decide)
+MODE2_LEAVES = ("flash2", "dfe_level_code")
+
+
 # the GetWave settings of the error-rate check (model/ami/README.md, AMI_GetWave)
-def getwave_leaves(trims, h1, h2, sigma_in, jitter_ui, phase):
+def getwave_leaves(trims, h1, h2, sigma_in, jitter_ui, phase, level=None):
     """The .ami leaves for a GetWave run that decides as the statistical eye assumes (receiver
-    decisions at the trims and code taps, the same noise and jitter, the given phase in [0, UI))."""
-    return {
+    decisions at the trims and code taps, the same noise and jitter, the given phase in [0, UI));
+    level (code units) given: the second mode (MODE2_LEAVES), the trims the placed ones."""
+    more = {} if level is None else {
+        MODE2_LEAVES[0]: ("Integer", 1, "GetWave's receiver in the flash's second mode"),
+        MODE2_LEAVES[1]: ("Float", float(level), "the data level in code units")}
+    return {**more, 
         "trim": ("String", [int(c) for c in trims], "comparator trim codes 0..31, index 0..13"),
         "dfe_h1_code": ("Float", float(h1), "GetWave DFE tap 1 in code units (with trim)"),
         "dfe_h2_code": ("Float", float(h2), "GetWave DFE tap 2 in code units (with trim)"),
@@ -357,7 +407,7 @@ def split_phase(phase, ui):
 
 
 def getwave_check(so, ami_path, pulse_path, workdir, trims, h1, h2, sigma_in, jitter_ui, phase,
-                  nbits, seed=1, samples_per_call=None):
+                  nbits, seed=1, samples_per_call=None, level=None):
     """GetWave (pyibis-ami's AMI_Init, then AMI_GetWave through ctypes) of nbits of PRBS7 from
     the pulse file, deciding at phase with the trims, taps, noise and jitter; returns its PRBS7
     checker's counts (model/ami_run.py checker_counts) and the CPU seconds."""
@@ -367,7 +417,7 @@ def getwave_check(so, ami_path, pulse_path, workdir, trims, h1, h2, sigma_in, ji
     p, delay_ui = split_phase(phase, ui)
     with open(ami_path) as fh:
         text = fh.read()
-    leaves = getwave_leaves(trims, h1, h2, sigma_in, jitter_ui, p)
+    leaves = getwave_leaves(trims, h1, h2, sigma_in, jitter_ui, p, level=level)
     leaves["seed"] = ("Integer", int(seed), "noise seed")
     text = ami_run.add_leaves(text, leaves)
     os.makedirs(workdir, exist_ok=True)
@@ -381,14 +431,16 @@ def getwave_check(so, ami_path, pulse_path, workdir, trims, h1, h2, sigma_in, ji
     return r["checker"], r["cpu_getwave"], path
 
 
-def time_domain_checks(eye, so, ami_path, pulse_path, workdir, trims, phase, targets, seed=1):
+def time_domain_checks(eye, so, ami_path, pulse_path, workdir, trims, phase, targets, seed=1,
+                       level=None):
     """The statistical eye against the model's own GetWave: for each (side, log10 target), the
     phase out from `phase` at which the estimate reaches the target (phase_at, steps of ts/8),
     a GetWave run there (getwave_check, eye's taps, noise and jitter) of enough bits for 150
     expected errors, and its count against the chain's mean and variance (count_check, 3
     standard deviations). Returns a list of dicts; ok is False for a count outside, for a
     checker that lost its lock (its count is then not one unbroken lock), or for a target that
-    no phase within a UI reaches (phase None, reason given)."""
+    no phase within a UI reaches (phase None, reason given). level (code units): the eye is the
+    second mode's (its table) and GetWave decides in the second mode (getwave_leaves)."""
     checks = []
     for side, target in targets:
         try:
@@ -400,7 +452,8 @@ def time_domain_checks(eye, so, ami_path, pulse_path, workdir, trims, phase, tar
         mu, var = eye.count_stats(p)
         nbits = bits_for_errors(mu)
         cnt, cpu, _ = getwave_check(so, ami_path, pulse_path, workdir, trims, eye.h1, eye.h2,
-                                    eye.sigma_in, eye.jitter_ui, p, nbits, seed=seed)
+                                    eye.sigma_in, eye.jitter_ui, p, nbits, seed=seed,
+                                    level=level)
         lam, v = mu * cnt["bits"], var * cnt["bits"]
         ok, z = count_check(cnt["errors"], lam, v) if cnt["bits"] > 0 else (False, float("nan"))
         checks.append({"side": side, "target": target, "phase": p, "log10": vp,

@@ -75,14 +75,15 @@ _real_checks = stat_eye.time_domain_checks
 _checks = {}
 
 
-def time_domain_checks(eye, so, ami_path, pulse_path, workdir, trims, phase, targets, seed=1):
+def time_domain_checks(eye, so, ami_path, pulse_path, workdir, trims, phase, targets, seed=1,
+                       level=None):
     key = (so, ami_path, pulse_path, tuple(int(t) for t in trims), float(phase),
            tuple(tuple(t) for t in targets), int(seed), eye.buf.tobytes(), eye.levels.tobytes(),
            eye.ts, eye.ui, eye.g, eye.latency, eye.h1, eye.h2, eye.noise_hold, eye.noise_comp,
-           eye.sigma_in, eye.jitter_ui)
+           eye.sigma_in, eye.jitter_ui, tuple(eye.k_h), level)
     if key not in _checks:
         _checks[key] = _real_checks(eye, so, ami_path, pulse_path, workdir, trims, phase,
-                                    targets, seed=seed)
+                                    targets, seed=seed, level=level)
     return copy.deepcopy(_checks[key])
 
 
