@@ -113,9 +113,11 @@ spirals: $(STAMP)
 
 # the model's reach (doc/reach.md, its last section; bench/reach_model.py; not in CI): the
 # committed models' eye and error rate against the bench channel's loss by its number of
-# sections, at each corner; the run's table is written into doc/reach.md with the commit it
-# ran (a failed count is a row of the table and makes the target fail); at most two ngspice
-# runs at once
+# sections, at each corner, in both modes of the flash (the first mode; the second, placed by
+# model/flash2.py on each comparator's curve; the aligned least-squares 2-tap DFE beside them)
+# with the reaches by log10 BER <= -12 and by the decision eye >= 40 mV and >= 0 mV; the run's
+# table is written into doc/reach.md with the commit it ran (a failed count is a row of the
+# table and makes the target fail); at most two ngspice runs at once
 CORNERS ?= tt ss ff
 SECTIONS ?= 0 2 5 10 15 20 25 30 35 40
 .PHONY: reach-model

@@ -44,6 +44,31 @@ run; not refitted here) and, for each section count n:
              log10 BER between the last count that meets it and the first that does not
              (reach_db()); a count whose BER was not computed ends the search there.
 
+Both modes of the flash (model/flash2.py) at each count, at the model's phase, from the same
+model, pulse, trims and least-squares taps (h1, h2 and the data level of rafter_ls_taps):
+
+  first mode   the trims above (rafter_best_trim: the offset calibration's outcome), the DFE's
+               floor rule K = clamp(floor(4.5 + h1 s1 + h2 s2), 0, 8): the rows above;
+  second mode  bench/flash2_model.py model_second_mode: the live-ladder outcome on each
+               comparator's curve (the code whose level lies nearest the idle held value), every
+               comparator but 4 placed by flash2.place at its target (the taps' format, the
+               error slicers at phase 0), the table flash2.dfe_table of the second mode's views,
+               the statistical eye at the placed levels with that table; a count at which
+               flash2.switch_allowed refuses the taps is marked (the training would end in the
+               first mode there), and the receiver as trained takes the first mode's figure;
+  aligned DFE  the least-squares 2-tap DFE with its thresholds exactly where the second mode
+               aims them (each deciding comparator's level = its target x its own ladder step
+               thr_i / (k - 4), no placement error; the same table, noise and jitter): the
+               reach the second mode is held to (the aim: within 1 dB of it).
+
+Beside log10 BER, each mode's decision eye at the model's phase (model/stat_eye.py decision_eye:
+noise and jitter off, each code's held value against the level of the comparator that decides
+it from its true history, the lowest over sent 1s plus the lowest over sent 0s, mV at the
+comparator inputs). The reaches of each (reach_db on log10 BER <= -12, eye_reach_db on the
+decision eye >= 40 mV and >= 0 mV, EYE_TARGETS_MV) are tabulated for the first mode, the second
+mode, the receiver as trained and the aligned DFE (mode_reach_lines), with the second mode's
+distance from the aligned DFE's reach in dB.
+
 A count whose deck or model fails is a row marked failed with its reason (and the run exits 1
 after printing and writing everything); a model that does not open (eye <= 0) is a row like any
 other, its BER what the statistical eye gives. The CPU time is ngspice's (each deck's child CPU)
@@ -82,6 +107,9 @@ SEED = 1
 LANE_FIRST, LANE_LAST = 64, 320   # the lane's compared bits (bench/rafter_bench.py)
 F_LOSS = 6e9
 DOC_HEAD = "## The model's reach (make reach-model)"
+EYE_TARGETS_MV = (40.0, 0.0)     # the decision eye's reaches: the eye row's 40 mV, and open
+MODES = (("mode1", "first mode"), ("mode2", "second mode"), ("trained", "as trained"),
+         ("aligned", "aligned LS DFE"))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -164,28 +192,60 @@ def model_figures(so, ami, pulse_path):
     import ami_run
     import rafter_bench
     import stat_eye
+    import flash2_model
     s = ami_run.SampleModel(so, ami, pulse_path, SEED)
     try:
         trims = [s.best_trim(i) for i in range(14)]
         for i, c in enumerate(trims):
             s.set_trim(i, c)
-        h1, h2, _ = s.ls_taps(LS_WORDS)
+        h1, h2, level = s.ls_taps(LS_WORDS)
         phase = s.phase_ps() * 1e-12
         eye_sample = s.eye_mv() * 1e-3
         eye = stat_eye.StatEye.from_model(s, trims, h1, h2, NOISE_IN, JITTER_UI)
+        m2 = flash2_model.model_second_mode(s, h1, h2, level)
+        eye2 = stat_eye.StatEye.from_model(s, m2["trims"], h1, h2, NOISE_IN, JITTER_UI,
+                                           table=m2["table"])
     finally:
         s.close()
+    eye_al = stat_eye.StatEye(eye2.buf, eye2.ts, eye2.ui, eye2.g, aligned_levels(m2), eye2.latency,
+                              h1, h2, eye2.noise_hold, eye2.noise_comp, NOISE_IN, JITTER_UI,
+                              table=m2["table"])
     v, floored = eye.log10_ber(phase)
+    modes = {}
+    for tag, e in (("mode1", eye), ("mode2", eye2), ("aligned", eye_al)):
+        b, fl = e.log10_ber(phase)
+        modes[tag] = {"log10_ber": b, "floored": fl, "eye": e.decision_eye(phase)[0]}
+    modes["trained"] = dict(modes["mode2" if m2["allowed"] else "mode1"])
     phases = phase + np.arange(-64, 65) * eye.ts / 2
     tub = eye.bathtub(phases)
     i = int(np.argmin(tub))
     bits = rafter_bench.tx_bits()
     res = ami_run.run_getwave(so, ami, pulse_path, bits)
     gw_eye, gw_delay, _ = ami_run.model_eye(res, bits, LANE_FIRST, LANE_LAST)
-    return {"trims": trims, "h1": h1, "h2": h2, "phase": phase, "eye_sample": eye_sample,
-            "eye_getwave": gw_eye, "delay_getwave": gw_delay, "log10_ber": v,
-            "floored": floored, "log10_ber_best": float(tub[i]), "phase_best": float(phases[i]),
-            "sigma": eye.sigma}
+    r = {"trims": trims, "h1": h1, "h2": h2, "level": level, "phase": phase,
+         "eye_sample": eye_sample, "eye_getwave": gw_eye, "delay_getwave": gw_delay,
+         "log10_ber": v, "floored": floored, "log10_ber_best": float(tub[i]),
+         "phase_best": float(phases[i]), "sigma": eye.sigma, "allowed": bool(m2["allowed"]),
+         "trims2": m2["trims"], "table2": m2["table"], "place_err_max_mv": m2["place_err_max_mv"]}
+    for tag, x in modes.items():
+        r[f"log10_ber_{tag}"] = x["log10_ber"]
+        r[f"floored_{tag}"] = x["floored"]
+        r[f"eye_{tag}"] = x["eye"]
+    return r
+
+
+def aligned_levels(m2):
+    """The 14 levels (V) of the aligned least-squares DFE: each comparator but 4 at its second-mode
+    target x its own ladder step thr_i / (k - 4) (no placement error), comparator 4 at its level
+    as the second mode leaves it (the spare: at its offset calibration's trim)."""
+    import flash2_model
+    st = flash2_model.steps_mv(m2["thr_mv"])
+    out = []
+    for i in range(14):
+        _, k = flash2_model.comparator(i)
+        out.append(1e-3 * (m2["levels_mv"][i] if k == 4
+                           else m2["views"][k] / flash2_model.flash2.CODE * st[i]))
+    return out
 
 
 # ---------------------------------------------------------------------------------------------
@@ -250,6 +310,71 @@ def gaps(rows, target=TARGET, key="log10_ber"):
     if not ok:
         return []
     return [r["loss"] for r in rs[ok[0]:ok[-1] + 1] if not _meets(r, target, key)]
+
+
+def eye_reach_db(rows, target_mv, key):
+    """The reach by a decision eye: the largest loss at which rows' key (V) >= target_mv, linear
+    in the eye between the counts (reach_db on the eye's negative)."""
+    neg = [{"loss": r["loss"], "e": (None if r.get(key) is None else -1e3 * r[key])}
+           for r in rows]
+    return reach_db(neg, -target_mv, "e")
+
+
+def mode_rows(rows, corner, tag, key):
+    """[{loss, b}] of one corner and mode for reach_db: key 'log10_ber' or 'eye' (V)."""
+    return [{"loss": r["loss"], "b": None if r.get("error") else r.get(f"{key}_{tag}")}
+            for r in rows if r["corner"] == corner]
+
+
+def mode_reach(rows, corner, tag):
+    """(BER reach, {eye target mV: eye reach}) of one corner and mode, each (dB or None, how)."""
+    ber = reach_db(mode_rows(rows, corner, tag, "log10_ber"), TARGET, "b")
+    eyes = {mv: eye_reach_db([{"loss": x["loss"], "eye": x["b"]} for x in
+                              mode_rows(rows, corner, tag, "eye")], mv, "eye")
+            for mv in EYE_TARGETS_MV}
+    return ber, eyes
+
+
+def mode_table_lines(rows):
+    """Markdown lines: each count's second mode against the first and the aligned DFE."""
+    out = ["| corner | sections | loss, dB | second mode allowed | second mode's trims | table "
+           "K(00 01 10 11) | placement error, mV (largest) | log10 BER: first / second / "
+           "aligned | decision eye, mV: first / second / aligned |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        head = f"| {r['corner']} | {r['n']} | {r['loss']:.2f} |"
+        if r.get("error"):
+            out.append(head + " - | - | - | - | - | - |")
+            continue
+        bers = " / ".join(_ber(r[f"log10_ber_{t}"], r[f"floored_{t}"])
+                          for t in ("mode1", "mode2", "aligned"))
+        eyes = " / ".join(f"{1e3 * r[f'eye_{t}']:.1f}" for t in ("mode1", "mode2", "aligned"))
+        out.append(head + f" {'yes' if r['allowed'] else 'no (refused)'} | "
+                   f"{' '.join(str(c) for c in r['trims2'])} | "
+                   f"{' '.join(str(k) for k in r['table2'])} | {r['place_err_max_mv']:.2f} | "
+                   f"{bers} | {eyes} |")
+    return out
+
+
+def mode_reach_lines(rows, corners):
+    """Markdown lines: for each corner and mode (MODES), the reach by log10 BER <= TARGET and
+    by the decision eye >= each of EYE_TARGETS_MV, and the second mode's shortfall against the
+    aligned DFE's reach (dB; negative: the second mode reaches further)."""
+    out = [f"| corner | mode | reach, log10 BER <= {TARGET:g} | "
+           + " | ".join(f"reach, decision eye >= {mv:g} mV" for mv in EYE_TARGETS_MV)
+           + " | second mode's BER reach less the aligned DFE's, dB |",
+           "|---|---|---|" + "---|" * len(EYE_TARGETS_MV) + "---|"]
+    for c in corners:
+        got = {tag: mode_reach(rows, c, tag) for tag, _ in MODES}
+        (b2, h2), (ba, ha) = got["mode2"][0], got["aligned"][0]
+        gap = (f"{b2 - ba:+.2f}" if b2 is not None and ba is not None and h2 == "between"
+               and ha == "between" else "-")
+        for tag, name in MODES:
+            ber, eyes = got[tag]
+            out.append(f"| {c} | {name} | {reach_text(*ber)} | "
+                       + " | ".join(reach_text(*eyes[mv]) for mv in EYE_TARGETS_MV)
+                       + f" | {gap if tag == 'mode2' else ''} |")
+    return out
 
 
 def reach_text(value, how):
@@ -385,7 +510,12 @@ def corner_rows(corner, sections, out, so, jobs, log):
         else:
             log(f"{corner} n = {r['n']}: loss {r['loss']:.2f} dB, eye {1e3 * r['eye_sample']:.1f}"
                 f" / {1e3 * r['eye_getwave']:.1f} mV, log10 BER {r['log10_ber']:.2f} "
-                f"(lowest {r['log10_ber_best']:.2f}), CPU {r['cpu_ng']:.1f} + {r['cpu_py']:.1f} s")
+                f"(lowest {r['log10_ber_best']:.2f}); second mode "
+                f"{'allowed' if r['allowed'] else 'refused'}, log10 BER first / second / "
+                f"aligned {r['log10_ber_mode1']:.2f} / {r['log10_ber_mode2']:.2f} / "
+                f"{r['log10_ber_aligned']:.2f}, decision eye {1e3 * r['eye_mode1']:.1f} / "
+                f"{1e3 * r['eye_mode2']:.1f} / {1e3 * r['eye_aligned']:.1f} mV; CPU "
+                f"{r['cpu_ng']:.1f} + {r['cpu_py']:.1f} s")
     extra = {k: v for k, v in run.cpu.items() if not k.startswith("pulse_n")}
     return rows, ami, c_comp, extra
 
@@ -414,6 +544,17 @@ def section_text(label, argv, rows, corners, c_comps, extra_cpu, wall, cpu_total
              "the eye of the sample API (rafter_eye_mv) and of GetWave (DFE off, the lane's bits "
              "64 to 319). A log10 BER at the floor is below -300.", "",
              *table_lines(rows), "", *reach_lines(rows, corners), "",
+             "### Both modes of the flash", "",
+             "The same counts in the flash's second mode (model/flash2.py; bench/reach_model.py's "
+             "docstring): the live-ladder trims from each comparator's curve, every comparator "
+             "but the spare placed by flash2.place at the target of the least-squares taps and "
+             "level, the DFE's table of the second mode's views; beside it the first mode (the "
+             "rows above) and the least-squares 2-tap DFE with its thresholds aligned exactly "
+             "on the targets (no placement error). All at the model's phase, with the same "
+             "noise and jitter; the decision eye is noise-free (model/stat_eye.py "
+             "decision_eye). 'as trained' is the second mode where flash2.switch_allowed takes "
+             "the taps and the first mode where it refuses them.", "",
+             *mode_table_lines(rows), "", *mode_reach_lines(rows, corners), "",
              "Comparators' input capacitance (fit_cap, one deck a corner): "
              + ", ".join(f"{c} {v * 1e15:.3f} fF a side" for c, v in c_comps.items())
              + "; the other decks' ngspice CPU s: "

@@ -139,3 +139,81 @@ def test_bench_channel_pulse_gives_the_committed_eye(so, tmp_path):
             s.close()
     assert all(math.isfinite(e) and e > 0 for e in eyes)
     assert eyes[1] == pytest.approx(eyes[0], rel=0.01)
+
+
+# ---------------------------------------------------------------------------------------------
+# both modes of the flash (no ngspice)
+# ---------------------------------------------------------------------------------------------
+def mode_row(corner, n, loss, b1, b2, ba, e1, e2, ea, allowed=True):
+    r = {"corner": corner, "n": n, "loss": loss, "allowed": allowed,
+         "trims2": [16] * 14, "table2": [2, 5, 3, 6], "place_err_max_mv": 3.0}
+    for tag, b, e in (("mode1", b1, e1), ("mode2", b2, e2), ("aligned", ba, ea)):
+        r[f"log10_ber_{tag}"], r[f"floored_{tag}"], r[f"eye_{tag}"] = b, False, e
+    t = "mode2" if allowed else "mode1"
+    r["log10_ber_trained"], r["floored_trained"], r["eye_trained"] = (
+        r[f"log10_ber_{t}"], False, r[f"eye_{t}"])
+    return r
+
+
+def test_eye_reach_is_linear_in_the_eye_and_each_mode_has_its_reach():
+    rows = [mode_row("tt", 0, 0.0, -30, -30, -30, 0.120, 0.130, 0.132),
+            mode_row("tt", 10, 8.0, -20, -22, -23, 0.080, 0.090, 0.094),
+            mode_row("tt", 20, 16.0, -10, -11, -16, 0.020, 0.030, 0.036, allowed=False),
+            mode_row("tt", 30, 24.0, -5, -5, -5, -0.040, -0.030, -0.020, allowed=False)]
+    # 40 mV between 8 dB (80 mV) and 16 dB (20 mV): 8 + 8 x 40 / 60
+    x, how = reach_model.eye_reach_db(rows, 40.0, "eye_mode1")
+    assert how == "between" and x == pytest.approx(8 + 8 * 40 / 60)
+    x, how = reach_model.eye_reach_db(rows, 0.0, "eye_mode1")
+    assert how == "between" and x == pytest.approx(16 + 8 * 20 / 60)
+    (b1, h1), eyes1 = reach_model.mode_reach(rows, "tt", "mode1")
+    assert h1 == "between" and b1 == pytest.approx(8 + 8 * 8 / 10)
+    assert eyes1[40.0][0] == pytest.approx(8 + 8 * 40 / 60)
+    (b2, _), _ = reach_model.mode_reach(rows, "tt", "mode2")
+    assert b2 == pytest.approx(8 + 8 * 10 / 11) and b2 > b1
+    # as trained: the refused count takes the first mode's figure
+    (bt, _), _ = reach_model.mode_reach(rows, "tt", "trained")
+    assert bt == pytest.approx(8 + 8 * 10 / 12)        # -22 at 8 dB, then -10 (first mode)
+    lines = reach_model.mode_reach_lines(rows, ["tt"])
+    assert all(ln.count("|") == lines[0].count("|") for ln in lines)
+    assert len(lines) == 2 + len(reach_model.MODES)
+    # the second mode's BER reach less the aligned DFE's, on the second mode's line
+    (ba, _), _ = reach_model.mode_reach(rows, "tt", "aligned")
+    assert f"{b2 - ba:+.2f}" in lines[3] and "second mode" in lines[3]
+    t = reach_model.mode_table_lines(rows + [{"corner": "ss", "n": 5, "loss": 4.0,
+                                              "error": "pulse deck: x"}])
+    assert all(ln.count("|") == t[0].count("|") for ln in t)
+    assert "no (refused)" in t[4] and "2 5 3 6" in t[2]
+
+
+def test_aligned_levels_sit_on_the_targets():
+    """The aligned DFE's levels are the second mode's targets x each comparator's own step
+    (thr_i / (k - 4)), the spare at its level as placed."""
+    import flash2
+    import flash2_model
+    thr = [-100.0, -66.0, -33.0, 0.5, 34.0, 68.0, 102.0] * 2
+    views = flash2.second_mode_views(2 * 1024, 100, 500, 0)
+    m2 = {"thr_mv": thr, "views": views, "levels_mv": [1.0] * 14}
+    lv = reach_model.aligned_levels(m2)
+    for i in range(14):
+        _, k = flash2_model.comparator(i)
+        want = 1e-3 * (1.0 if k == 4 else views[k] / 1024 * thr[i] / (k - 4))
+        assert lv[i] == pytest.approx(want)
+    assert lv[1] == pytest.approx(1e-3 * (-600 / 1024) * 33.0)      # S0: -(a + b) x 33 mV
+
+
+def test_both_modes_on_the_committed_tt_model(so):
+    """model_figures on the committed tt model and pulse (the bench channel): the second mode
+    is allowed there, its trims are flash2.place of the live-ladder outcome, its table the
+    speculative slicers 2, 3, 5, 6, and its decision eye within 5 mV of the aligned DFE's and
+    above the first mode's; every mode below -12 at the model's phase."""
+    r = reach_model.model_figures(so, str(CASES / "rafter_rx_tt.ami"),
+                                  str(CASES / "channel_tt.txt"))
+    assert r["allowed"] and sorted(r["table2"]) == [2, 3, 5, 6]
+    assert r["trims2"][3] == r["trims"][3] and r["trims2"][10] == r["trims"][10]   # the spares
+    assert abs(r["eye_mode2"] - r["eye_aligned"]) < 5e-3
+    assert r["eye_mode2"] > r["eye_mode1"]
+    for tag in ("mode1", "mode2", "aligned", "trained"):
+        assert r[f"log10_ber_{tag}"] <= -12
+    assert r["log10_ber_trained"] == r["log10_ber_mode2"]
+    assert r["log10_ber_mode1"] == r["log10_ber"]
+    assert 0 < r["place_err_max_mv"] < 10
