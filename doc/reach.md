@@ -340,50 +340,102 @@ within 2 to 7 ps).
 
 ## The model's reach (make reach-model)
 
-Made by the run of 8687b43 at tt/ss/ff (the working tree held uncommitted text of doc/registers.md and signoff/pending only; the model and bench code were 8687b43's) (`bench/reach_model.py --corners tt ss ff --sections 0 2 5 10 15 20 25 30 35 40 --jobs 2`). The model at each corner is the committed tests/cases/model/rafter_rx_CORNER.ami as it was in that commit; the pad pulse of each count is bench/channel.sp's line with that many of its sections driven by bench/tx.sp into the transistor input as fit_pulse loads it (bench/reach_model.py's docstring: why the transistors and not the IBIS description); the loss is that line's ngspice AC at 6 GHz in a 50 ohm system. Trims at rafter_best_trim, taps from rafter_ls_taps over 20000 words, 1 mV rms at the ADC input, 0.02 UI rms jitter (model/stat_eye.py, with the DFE's error propagation); the eye of the sample API (rafter_eye_mv) and of GetWave (DFE off, the lane's bits 64 to 319). A log10 BER at the floor is below -300.
+Made by the run of 2ef9536 at tt/ss/ff (`bench/reach_model.py --corners tt ss ff --sections 0 2 5 10 15 20 25 30 35 40 --jobs 2`). The model at each corner is the committed tests/cases/model/rafter_rx_CORNER.ami as it was in that commit; the pad pulse of each count is bench/channel.sp's line with that many of its sections driven by bench/tx.sp into the transistor input as fit_pulse loads it (bench/reach_model.py's docstring: why the transistors and not the IBIS description); the loss is that line's ngspice AC at 6 GHz in a 50 ohm system. Trims at rafter_best_trim, taps from rafter_ls_taps over 20000 words, 1 mV rms at the ADC input, 0.02 UI rms jitter (model/stat_eye.py, with the DFE's error propagation); the eye of the sample API (rafter_eye_mv) and of GetWave (DFE off, the lane's bits 64 to 319). A log10 BER at the floor is below -300.
 
 | corner | sections | loss at 6 GHz, dB | pulse peak, mV | eye, mV: sample API / GetWave | taps h1, h2 (codes) | phase, ps | log10 BER at the phase | lowest log10 BER (phase, ps) | CPU s: ngspice / model |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.00 | 374 | 124.5 / 124.7 | -0.027, 0.389 | 11.7 | -5.85 | -19.24 (40.4) | 9.1 / 12.0 |
-| tt | 2 | 1.63 | 337 | 154.5 / 155.3 | -0.183, 0.349 | 28.6 | -9.04 | -67.85 (53.4) | 10.4 / 12.2 |
-| tt | 5 | 4.04 | 286 | 172.4 / 172.4 | -0.095, 0.325 | 51.4 | -10.28 | -33.30 (63.2) | 12.5 / 12.1 |
-| tt | 10 | 8.00 | 218 | 173.0 / 172.9 | -0.027, 0.255 | 8.5 | -15.56 | -37.05 (17.6) | 13.1 / 12.0 |
-| tt | 15 | 12.00 | 167 | 137.0 / 136.9 | 0.027, 0.311 | 49.5 | -15.60 | -27.67 (56.0) | 14.1 / 11.3 |
-| tt | 20 | 15.98 | 130 | 101.8 / 101.7 | 0.036, 0.466 | 9.8 | -19.37 | -19.55 (8.5) | 15.2 / 11.7 |
-| tt | 25 | 19.97 | 103 | 72.5 / 72.5 | 0.039, 0.501 | 60.5 | -12.19 | -12.34 (59.2) | 17.2 / 11.4 |
-| tt | 30 | 23.96 | 83 | 14.6 / 14.6 | 0.276, 0.458 | 12.4 | -6.44 | -6.63 (9.8) | 18.2 / 11.7 |
-| tt | 35 | 27.95 | 68 | -24.9 / -24.9 | 0.343, 0.428 | 48.2 | -2.94 | -2.99 (45.6) | 21.2 / 11.4 |
-| tt | 40 | 31.93 | 57 | -50.0 / -50.0 | 0.382, 0.385 | 3.3 | -1.42 | -1.48 (-4.6) | 23.7 / 11.1 |
-| ss | 0 | 0.00 | 399 | 141.6 / 141.6 | -0.038, 0.043 | 22.8 | -11.46 | -11.46 (22.8) | 10.0 / 11.8 |
-| ss | 2 | 1.63 | 360 | 139.9 / 142.1 | -0.054, 0.009 | 39.1 | -11.96 | -13.36 (40.4) | 10.5 / 11.9 |
-| ss | 5 | 4.04 | 306 | 140.2 / 140.2 | -0.030, 0.014 | 63.2 | -11.39 | -16.22 (67.1) | 10.2 / 11.4 |
-| ss | 10 | 8.00 | 234 | 134.8 / 134.7 | -0.046, 0.057 | 22.8 | -14.16 | -19.72 (26.7) | 12.2 / 11.2 |
-| ss | 15 | 12.00 | 180 | 126.9 / 127.2 | -0.039, 0.173 | 67.1 | -17.25 | -20.28 (69.7) | 15.8 / 11.4 |
-| ss | 20 | 15.98 | 140 | 97.3 / 97.3 | 0.035, 0.270 | 28.0 | -13.19 | -13.60 (29.3) | 13.7 / 11.8 |
-| ss | 25 | 19.97 | 111 | 42.8 / 42.7 | 0.146, 0.328 | 70.3 | -4.58 | -4.59 (69.0) | 17.1 / 11.3 |
-| ss | 30 | 23.96 | 90 | -3.2 / -3.2 | 0.292, 0.313 | 21.5 | -2.47 | -2.86 (12.4) | 19.7 / 11.5 |
-| ss | 35 | 27.95 | 74 | -36.8 / -36.8 | 0.350, 0.314 | 57.3 | -1.50 | -1.56 (49.5) | 22.9 / 11.4 |
-| ss | 40 | 31.93 | 62 | -57.8 / -57.8 | 0.347, 0.314 | 13.0 | -0.96 | -1.00 (5.2) | 24.1 / 11.9 |
-| ff | 0 | 0.00 | 342 | 237.3 / 237.1 | -0.002, 0.002 | 44.3 | -47.74 | -64.26 (39.1) | 10.3 / 11.7 |
-| ff | 2 | 1.63 | 308 | 224.0 / 224.0 | -0.017, 0.016 | 59.2 | -51.03 | -67.28 (54.0) | 10.8 / 11.5 |
-| ff | 5 | 4.04 | 261 | 199.2 / 199.2 | -0.092, 0.061 | 5.9 | -23.72 | -53.74 (-4.6) | 11.3 / 11.2 |
-| ff | 10 | 8.00 | 198 | 175.7 / 176.0 | -0.131, 0.026 | 46.2 | -13.15 | -40.95 (34.5) | 13.2 / 11.6 |
-| ff | 15 | 12.00 | 152 | 148.2 / 148.5 | -0.021, 0.108 | 82.7 | -13.07 | -29.82 (74.9) | 12.4 / 10.7 |
-| ff | 20 | 15.98 | 118 | 108.3 / 108.3 | 0.034, 0.297 | 31.9 | -13.24 | -21.16 (26.7) | 14.9 / 11.6 |
-| ff | 25 | 19.97 | 93 | 57.1 / 57.1 | 0.183, 0.409 | 64.5 | -10.47 | -11.37 (56.6) | 15.6 / 11.0 |
-| ff | 30 | 23.96 | 75 | 10.8 / 10.8 | 0.336, 0.439 | 11.7 | -5.62 | -5.64 (13.0) | 19.6 / 10.9 |
-| ff | 35 | 27.95 | 62 | -25.4 / -25.4 | 0.400, 0.423 | 44.3 | -2.73 | -2.74 (45.6) | 23.7 / 11.5 |
-| ff | 40 | 31.93 | 52 | -50.0 / -50.0 | 0.411, 0.369 | 2.6 | -1.28 | -1.49 (-10.4) | 24.9 / 10.3 |
+| tt | 0 | 0.00 | 374 | 129.8 / 129.0 | 0.009, 0.338 | 14.3 | -7.04 | -33.84 (39.1) | 5.5 / 4.9 |
+| tt | 2 | 1.63 | 337 | 158.7 / 159.0 | -0.121, 0.297 | 31.2 | -11.13 | -57.56 (50.8) | 6.6 / 4.9 |
+| tt | 5 | 4.04 | 286 | 173.5 / 173.7 | -0.045, 0.340 | 54.0 | -11.97 | -54.95 (69.7) | 6.1 / 4.8 |
+| tt | 10 | 8.00 | 218 | 172.0 / 172.8 | 0.024, 0.383 | 11.1 | -17.70 | -62.50 (26.7) | 6.1 / 4.8 |
+| tt | 15 | 12.00 | 167 | 137.2 / 137.4 | 0.054, 0.407 | 52.7 | -19.38 | -50.90 (64.5) | 7.0 / 4.7 |
+| tt | 20 | 15.98 | 130 | 102.8 / 102.8 | 0.079, 0.518 | 13.0 | -36.32 | -36.59 (11.7) | 7.7 / 4.5 |
+| tt | 25 | 19.97 | 103 | 69.9 / 69.9 | 0.055, 0.553 | 62.5 | -21.09 | -21.79 (61.2) | 8.3 / 4.5 |
+| tt | 30 | 23.96 | 83 | 12.4 / 12.4 | 0.291, 0.495 | 14.3 | -11.03 | -11.29 (13.0) | 8.9 / 4.4 |
+| tt | 35 | 27.95 | 68 | -26.6 / -26.6 | 0.392, 0.474 | 50.1 | -4.04 | -4.06 (48.8) | 9.5 / 4.5 |
+| tt | 40 | 31.93 | 57 | -51.4 / -51.4 | 0.426, 0.422 | 5.2 | -1.60 | -1.66 (-1.3) | 9.4 / 4.9 |
+| ss | 0 | 0.00 | 399 | 147.7 / 147.6 | 0.070, 0.010 | 25.4 | -13.03 | -14.43 (26.7) | 6.0 / 4.5 |
+| ss | 2 | 1.63 | 360 | 147.3 / 147.3 | 0.040, -0.016 | 41.7 | -13.27 | -18.04 (44.3) | 6.3 / 4.6 |
+| ss | 5 | 4.04 | 306 | 146.8 / 146.7 | 0.022, 0.021 | 66.4 | -13.52 | -25.26 (72.9) | 6.2 / 4.6 |
+| ss | 10 | 8.00 | 234 | 142.0 / 142.1 | -0.018, 0.071 | 26.7 | -19.54 | -33.72 (33.2) | 6.4 / 4.5 |
+| ss | 15 | 12.00 | 180 | 132.6 / 132.4 | -0.015, 0.167 | 71.0 | -25.04 | -33.48 (76.2) | 6.7 / 4.6 |
+| ss | 20 | 15.98 | 140 | 97.4 / 97.5 | 0.041, 0.291 | 32.6 | -21.72 | -22.40 (33.9) | 6.9 / 4.2 |
+| ss | 25 | 19.97 | 111 | 40.5 / 40.5 | 0.186, 0.331 | 72.9 | -9.77 | -12.63 (62.5) | 7.6 / 4.1 |
+| ss | 30 | 23.96 | 90 | -6.6 / -6.6 | 0.367, 0.353 | 23.4 | -5.11 | -5.46 (19.5) | 7.8 / 4.1 |
+| ss | 35 | 27.95 | 74 | -40.8 / -40.8 | 0.443, 0.364 | 59.9 | -2.21 | -2.26 (56.0) | 8.3 / 4.1 |
+| ss | 40 | 31.93 | 62 | -62.2 / -62.2 | 0.432, 0.377 | 15.6 | -1.24 | -1.30 (7.8) | 8.6 / 4.2 |
+| ff | 0 | 0.00 | 342 | 225.0 / 225.2 | -0.000, 0.000 | 46.2 | -48.93 | -74.42 (39.7) | 6.3 / 5.0 |
+| ff | 2 | 1.63 | 308 | 212.5 / 212.6 | -0.005, 0.005 | 61.2 | -51.86 | -79.41 (54.7) | 5.9 / 5.2 |
+| ff | 5 | 4.04 | 261 | 189.6 / 189.6 | -0.046, 0.038 | 6.5 | -27.22 | -71.09 (-6.5) | 5.9 / 4.9 |
+| ff | 10 | 8.00 | 198 | 168.3 / 168.0 | -0.091, 0.026 | 47.5 | -14.33 | -54.08 (33.2) | 6.5 / 4.9 |
+| ff | 15 | 12.00 | 152 | 141.0 / 141.4 | -0.007, 0.153 | 1.3 | -13.38 | -38.80 (-10.4) | 7.3 / 4.6 |
+| ff | 20 | 15.98 | 118 | 103.2 / 103.2 | 0.055, 0.346 | 33.9 | -14.13 | -27.80 (26.0) | 7.2 / 4.4 |
+| ff | 25 | 19.97 | 93 | 53.7 / 53.6 | 0.191, 0.404 | 65.8 | -13.58 | -16.73 (60.5) | 7.7 / 4.3 |
+| ff | 30 | 23.96 | 75 | 9.6 / 9.5 | 0.332, 0.431 | 13.0 | -7.10 | -7.15 (15.6) | 8.5 / 4.2 |
+| ff | 35 | 27.95 | 62 | -25.0 / -25.0 | 0.404, 0.430 | 46.9 | -3.02 | -3.04 (48.2) | 8.5 / 4.6 |
+| ff | 40 | 31.93 | 52 | -48.2 / -48.2 | 0.429, 0.375 | 2.6 | -1.49 | -1.63 (-7.8) | 8.9 / 4.8 |
 
 | corner | BER at | reach: largest loss at 6 GHz with log10 BER <= -12 | smallest such loss | counts inside that miss it (loss, dB) |
 |---|---|---|---|---|
-| tt | the model's phase | 20.10 dB | 5.33 dB | none |
-| tt | the bathtub's lowest | 20.21 dB | 0.00 dB or less (the shortest count meets it) | none |
-| ss | the model's phase | 16.54 dB | 4.91 dB | none |
-| ss | the bathtub's lowest | 16.69 dB | 0.46 dB | none |
-| ff | the model's phase | 17.77 dB | 0.00 dB or less (the shortest count meets it) | none |
-| ff | the bathtub's lowest | 19.71 dB | 0.00 dB or less (the shortest count meets it) | none |
+| tt | the model's phase | 23.57 dB | 4.06 dB | none |
+| tt | the bathtub's lowest | 23.69 dB | 0.00 dB or less (the shortest count meets it) | none |
+| ss | the model's phase | 19.23 dB | 0.00 dB or less (the shortest count meets it) | none |
+| ss | the bathtub's lowest | 20.32 dB | 0.00 dB or less (the shortest count meets it) | none |
+| ff | the model's phase | 20.95 dB | 0.00 dB or less (the shortest count meets it) | none |
+| ff | the bathtub's lowest | 21.94 dB | 0.00 dB or less (the shortest count meets it) | none |
 
-Comparators' input capacitance (fit_cap, one deck a corner): tt 0.632 fF a side, ss 0.594 fF a side, ff 0.672 fF a side; the other decks' ngspice CPU s: tt: loss 0.1, fit_cap 1.4; ss: loss 0.2, fit_cap 0.6; ff: loss 0.3, fit_cap 3.0.
-CPU time of the whole run: 822.1 s (ngspice and this process), 826 s wall.
+### Both modes of the flash
+
+The same counts in the flash's second mode (model/flash2.py; bench/reach_model.py's docstring): the live-ladder trims from each comparator's curve, every comparator but the spare placed by flash2.place at the target of the least-squares taps and level, the DFE's table of the second mode's views; beside it the first mode (the rows above) and the least-squares 2-tap DFE with its thresholds aligned exactly on the targets (no placement error). All at the model's phase, with the same noise and jitter; the decision eye is noise-free (model/stat_eye.py decision_eye). 'as trained' is the second mode where flash2.switch_allowed takes the taps and the first mode where it refuses them.
+
+| corner | sections | loss, dB | second mode allowed | second mode's trims | table K(00 01 10 11) | placement error, mV (largest) | log10 BER: first / second / aligned | decision eye, mV: first / second / aligned |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.00 | yes | 16 8 16 17 15 24 15 14 8 10 20 21 27 19 | 2 5 3 6 | 6.73 | -7.04 / -8.97 / -9.05 | 123.0 / 146.7 / 149.6 |
+| tt | 2 | 1.63 | yes | 18 8 15 17 16 24 13 16 8 9 20 21 27 17 | 3 6 2 5 | 5.79 | -11.13 / -12.19 / -12.08 | 150.8 / 177.4 / 176.7 |
+| tt | 5 | 4.04 | yes | 17 8 16 17 15 24 15 15 8 9 20 21 27 18 | 3 6 2 5 | 4.60 | -11.97 / -14.07 / -13.86 | 165.2 / 182.4 / 186.2 |
+| tt | 10 | 8.00 | yes | 15 8 16 17 15 24 16 14 8 10 20 20 27 19 | 2 5 3 6 | 5.61 | -17.70 / -18.53 / -19.92 | 163.8 / 168.7 / 179.2 |
+| tt | 15 | 12.00 | yes | 14 9 16 17 15 23 18 13 8 10 20 20 26 20 | 2 5 3 6 | 7.47 | -19.38 / -22.61 / -24.69 | 130.1 / 153.3 / 157.8 |
+| tt | 20 | 15.98 | yes | 11 9 17 17 15 23 21 10 9 10 20 20 26 23 | 2 5 3 6 | 5.24 | -36.32 / -29.39 / -31.05 | 96.9 / 129.0 / 130.6 |
+| tt | 25 | 19.97 | yes | 10 9 17 17 14 23 23 9 9 10 20 20 26 24 | 2 5 3 6 | 4.86 | -21.09 / -39.23 / -40.84 | 70.8 / 100.8 / 103.0 |
+| tt | 30 | 23.96 | no (refused) | 7 10 15 17 16 22 25 7 10 9 20 21 25 26 | 2 5 3 6 | 6.25 | -11.03 / -15.35 / -16.82 | 45.8 / 58.0 / 63.0 |
+| tt | 35 | 27.95 | no (refused) | 6 10 14 17 17 22 27 6 10 8 20 22 25 27 | 2 5 3 6 | 7.74 | -4.04 / -4.53 / -4.92 | 19.3 / 24.1 / 28.8 |
+| tt | 40 | 31.93 | no (refused) | 5 10 14 17 17 22 28 5 10 8 20 22 25 28 | 2 3 5 6 | 7.64 | -1.60 / -1.83 / -1.90 | -5.0 / -1.3 / 3.7 |
+| ss | 0 | 0.00 | yes | 18 6 14 17 18 26 15 15 6 7 20 23 29 17 | 2 3 5 6 | 5.39 | -13.03 / -13.10 / -13.93 | 142.8 / 143.1 / 139.2 |
+| ss | 2 | 1.63 | yes | 18 6 14 17 18 26 15 15 6 7 20 23 29 17 | 3 2 6 5 | 4.47 | -13.27 / -13.54 / -14.06 | 142.5 / 139.5 / 140.1 |
+| ss | 5 | 4.04 | yes | 17 6 14 17 18 26 16 14 6 7 20 23 29 18 | 2 5 5 6 | 4.53 | -13.52 / -13.62 / -14.17 | 141.9 / 142.7 / 144.2 |
+| ss | 10 | 8.00 | yes | 17 6 14 17 18 26 16 14 6 7 20 23 29 18 | 3 6 2 5 | 5.77 | -19.54 / -19.68 / -20.31 | 137.3 / 138.4 / 144.8 |
+| ss | 15 | 12.00 | yes | 15 7 15 17 17 25 19 12 7 8 20 22 28 20 | 3 6 2 5 | 7.09 | -25.04 / -21.96 / -25.36 | 128.1 / 136.4 / 142.0 |
+| ss | 20 | 15.98 | yes | 12 7 15 17 16 25 22 9 7 8 20 22 28 23 | 2 5 3 6 | 7.88 | -21.72 / -29.00 / -29.43 | 93.8 / 112.7 / 116.1 |
+| ss | 25 | 19.97 | yes | 9 8 15 17 17 24 24 7 8 8 20 22 27 26 | 2 5 3 6 | 5.77 | -9.77 / -14.71 / -14.25 | 53.9 / 73.9 / 74.1 |
+| ss | 30 | 23.96 | no (refused) | 7 9 14 17 18 23 27 5 9 7 20 23 27 28 | 2 3 5 6 | 7.67 | -5.11 / -5.66 / -5.71 | 32.4 / 33.9 / 42.5 |
+| ss | 35 | 27.95 | no (refused) | 5 9 14 17 18 23 28 4 9 7 20 23 26 29 | 2 3 5 6 | 5.93 | -2.21 / -2.34 / -2.34 | 4.8 / 9.7 / 13.7 |
+| ss | 40 | 31.93 | no (refused) | 4 9 14 17 18 23 29 3 9 7 20 23 26 30 | 2 3 5 6 | 10.66 | -1.24 / -1.49 / -1.51 | -18.0 / -13.1 / -9.7 |
+| ff | 0 | 0.00 | yes | 20 8 15 17 16 24 12 18 7 8 19 22 27 15 | 6 6 6 6 | 5.78 | -48.93 / -47.47 / -49.32 | 210.2 / 208.9 / 212.7 |
+| ff | 2 | 1.63 | yes | 20 8 15 17 16 24 12 18 7 8 19 22 27 15 | 5 6 2 5 | 5.62 | -51.86 / -50.43 / -52.09 | 198.4 / 197.1 / 201.5 |
+| ff | 5 | 4.04 | yes | 20 8 15 17 16 24 12 18 7 8 19 22 27 15 | 5 6 2 3 | 7.06 | -27.22 / -26.10 / -26.50 | 176.7 / 175.4 / 184.0 |
+| ff | 10 | 8.00 | yes | 19 8 15 17 16 24 12 17 7 8 19 22 27 15 | 5 6 2 3 | 8.04 | -14.33 / -13.47 / -13.48 | 156.6 / 149.8 / 157.2 |
+| ff | 15 | 12.00 | yes | 16 9 16 17 15 23 16 14 7 9 19 21 27 19 | 3 6 2 5 | 9.35 | -13.38 / -10.24 / -12.11 | 130.8 / 112.5 / 128.9 |
+| ff | 20 | 15.98 | yes | 13 9 16 17 15 23 20 11 8 9 19 21 26 22 | 2 5 3 6 | 5.81 | -14.13 / -14.83 / -14.36 | 95.0 / 107.0 / 110.4 |
+| ff | 25 | 19.97 | yes | 11 10 16 17 15 22 22 9 9 9 19 21 25 24 | 2 5 3 6 | 3.07 | -13.58 / -14.68 / -15.63 | 60.0 / 78.7 / 83.2 |
+| ff | 30 | 23.96 | no (refused) | 9 11 15 17 16 21 24 8 10 8 19 22 25 25 | 2 5 3 6 | 7.75 | -7.10 / -8.72 / -12.65 | 36.4 / 40.2 / 52.6 |
+| ff | 35 | 27.95 | no (refused) | 8 11 15 17 16 21 25 7 10 8 19 22 24 26 | 2 5 3 6 | 8.16 | -3.02 / -3.92 / -4.76 | 13.7 / 18.1 / 23.1 |
+| ff | 40 | 31.93 | no (refused) | 7 11 15 17 16 21 26 6 10 8 19 22 25 27 | 2 3 5 6 | 5.68 | -1.49 / -1.66 / -1.84 | -10.8 / -6.8 / 1.3 |
+
+| corner | mode | reach, log10 BER <= -12 | reach, decision eye >= 40 mV | reach, decision eye >= 0 mV | second mode's BER reach less the aligned DFE's, dB |
+|---|---|---|---|---|---|
+| tt | first mode | 23.57 dB | 24.83 dB | 31.11 dB |  |
+| tt | second mode | 25.19 dB | 26.08 dB | 31.73 dB | -0.38 |
+| tt | as trained | 23.82 dB | 24.83 dB | 31.11 dB |  |
+| tt | aligned LS DFE | 25.57 dB | 26.65 dB | at least 31.93 dB (the longest count meets it) |  |
+| ss | first mode | 19.23 dB | 22.55 dB | 28.78 dB |  |
+| ss | second mode | 21.17 dB | 23.35 dB | 29.64 dB | +0.15 |
+| ss | as trained | 21.10 dB | 23.23 dB | 28.78 dB |  |
+| ss | aligned LS DFE | 21.02 dB | 24.31 dB | 30.28 dB |  |
+| ff | first mode | 20.95 dB | 23.35 dB | 30.18 dB |  |
+| ff | second mode | 21.77 dB | 24.00 dB | 30.85 dB | -2.52 |
+| ff | as trained | 21.38 dB | 23.62 dB | 30.18 dB |  |
+| ff | aligned LS DFE | 24.29 dB | 25.66 dB | at least 31.93 dB (the longest count meets it) |  |
+
+Comparators' input capacitance (fit_cap, one deck a corner): tt 0.632 fF a side, ss 0.593 fF a side, ff 0.672 fF a side; the other decks' ngspice CPU s: tt: loss 0.1, fit_cap 0.4; ss: loss 0.1, fit_cap 0.3; ff: loss 0.1, fit_cap 0.6.
+CPU time of the whole run: 359.9 s (ngspice and this process), 314 s wall.
 Failed counts: 0.
