@@ -127,3 +127,29 @@ def first_mode_table(h1, h2):
     """The first mode's table: the nearest-view rule on the first mode's views (= the floor rule
     K = clamp(floor(4.5 + h1 s1 + h2 s2), 0, 8) of rtl/rafter_dfe.sv)."""
     return flash2.dfe_table(flash2.first_mode_views(), tap_int(h1), tap_int(h2))
+
+
+def training_names(s, h1, h2, level, base, phase=0):
+    """The names a training with the second mode asked for prints (tb/logic_bench.py train
+    --flash2; the shared design's printed names), made here from the model's own answers
+    (model_second_mode at the taps h1, h2 and level, code units) on top of base (a first-mode
+    training's names: h1, h2, level, trim_i, ...). For the benches' own tests, which need a
+    training output before the logic prints one: it is the placement the logic is held to
+    (model/flash2.py), not a run of the logic."""
+    m = model_second_mode(s, h1, h2, level, phase)
+    lvi, hi1, hi2 = m["taps_int"]
+    mode = 2 if m["allowed"] else 1
+    views = m["views"] if mode == 2 else flash2.first_mode_views()
+    trims = m["trims"] if mode == 2 else m["zero"]
+    out = dict(base)
+    out.update({"h1": hi1 / flash2.CODE, "h2": hi2 / flash2.CODE, "level": lvi / flash2.CODE,
+                "mode": mode, "refused": int(not m["allowed"])})
+    out.update({f"table_{s_}": k for s_, k in enumerate(flash2.dfe_table(views, hi1, hi2))})
+    out.update({f"view_{k}": views[k] for k in range(1, 8)})
+    out.update({f"trim_{i}": c for i, c in enumerate(trims)})
+    out.update({f"zero_{i}": c for i, c in enumerate(m["zero"])})
+    out.update({f"live_{i}": c for i, c in enumerate(m["live"])})
+    err = m["place_err_mv"] if mode == 2 else {}
+    out.update({f"place_err_{i}_mv": e for i, e in err.items()})
+    out["place_err_max_mv"] = m["place_err_max_mv"] if mode == 2 else 0.0
+    return out, m

@@ -97,7 +97,7 @@ def run_tool(cmd, cwd, log, timeout, cpu=None):
 
 
 # what a training with the second mode asked for (CTRL.flash2; tb/logic_bench.py train
-# --flash2) prints beside the first mode's names (the names of the shared design): the mode it
+# without --first-mode) prints beside the first mode's names (the names of the shared design): the mode it
 # ended in, whether the second mode was refused, the DFE's table and views, the offset and
 # live-ladder calibrations' trims (trim_i are the trims at the end: the placed ones in the
 # second mode) and the placement's error
@@ -107,12 +107,13 @@ FLASH2_NAMES = (["mode", "refused"] + [f"table_{s}" for s in range(4)]
 
 
 def train(wdir, ami, channel, build_dir, seed=1, cpu=None, flash2=True):
-    """The logic trains on the model (tb/logic_bench.py train; with flash2, --flash2: CTRL.flash2
-    set, the training ends in the second mode unless it is refused). Returns its printed
-    figures, the trace file and the output text. cpu: None, or a list that gets the run's CPU s."""
+    """The logic trains on the model (tb/logic_bench.py train: with CTRL.flash2 set, so that
+    the training ends in the second mode unless it is refused; flash2 False: train
+    --first-mode, without it). Returns its printed figures, the trace file and the output text.
+    cpu: None, or a list that gets the run's CPU s."""
     os.makedirs(wdir, exist_ok=True)
     cmd = [PY, LOGIC_BENCH, "train", "--ami", ami, "--channel", channel, "--out", wdir,
-           "--build", build_dir, "--seed", str(seed)] + (["--flash2"] if flash2 else [])
+           "--build", build_dir, "--seed", str(seed)] + ([] if flash2 else ["--first-mode"])
     text = run_tool(cmd, ROOT, os.path.join(wdir, "train.log"), timeout=1800, cpu=cpu)
     vals = printed(text)
     need = ["train_clocks", "h1", "h2", "level"] + [f"trim_{i}" for i in range(14)]

@@ -433,8 +433,8 @@ def training_mode(t, figures):
     for k, v in figs.items():
         figures[k] = v
         out(k, v)
-    say(f"train_mode: the mode the logic's training ended in (tb/logic_bench.py train "
-        f"--flash2: CTRL.flash2 set; printed `mode`), train_refused: the second mode asked for "
+    say(f"train_mode: the mode the logic's training ended in (tb/logic_bench.py train, "
+        f"CTRL.flash2 set; printed `mode`), train_refused: the second mode asked for "
         f"and refused (flash2.switch_allowed, or a live-ladder end of range); dfe_table_s: the "
         f"logic's DFE comparator K for history s = 2 d[n-1] + d[n-2] (decision code >= K), "
         f"equal to model/flash2.py dfe_table of the printed views dfe_view_k (taps' format, "

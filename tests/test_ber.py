@@ -439,3 +439,154 @@ def test_blocks_bench_prints_the_error_rate_and_its_checks(so, tmp_path, capsys,
     for term in ("noise_hold", "noise_comp", "noise at the ADC input"):
         assert re.search(rf"(?m)^from: log10_ber's sigma: {term} ", text), term
     assert "fit_cnoise.sp, seed 21" in text and "stand-in fit_fnoise" in text
+
+
+# ---------------------------------------------------------------------------------------------
+# the flash's second mode: the eye by the DFE's table
+# ---------------------------------------------------------------------------------------------
+def second_mode(so, corner):
+    """(bench/flash2_model.py model_second_mode on the committed model at its least-squares
+    taps and level, the taps): the placement the logic is held to, made on the model."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import flash2_model
+    trims, h1, h2, _, _ = trained(so, corner)
+    ami, ch = files(corner)
+    s = ami_run.SampleModel(so, ami, ch, 1)
+    try:
+        for i, c in enumerate(trims):
+            s.set_trim(i, c)
+        _, _, level = s.ls_taps(20000)
+        return flash2_model.model_second_mode(s, h1, h2, level), (h1, h2, level)
+    finally:
+        s.close()
+
+
+def test_the_first_mode_s_table_is_the_floor_rule_s_eye(so):
+    """An eye given the first mode's table (flash2.dfe_table of the views k - 4) is the eye
+    of the floor rule: the same K and the same estimate, bit for bit."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import flash2_model
+    trims, h1, h2, phase, _ = trained(so, "tt")
+    a = stat(so, "tt")
+    ami, ch = files("tt")
+    s = ami_run.SampleModel(so, ami, ch, 1)
+    try:
+        b = stat_eye.StatEye.from_model(s, trims, h1, h2, NOISE_IN, JITTER_UI,
+                                        table=flash2_model.first_mode_table(h1, h2))
+    finally:
+        s.close()
+    assert list(a.k_h) == list(b.k_h)
+    assert a.log10_ber(phase) == b.log10_ber(phase)
+    with pytest.raises(ValueError):
+        stat_eye.StatEye(a.buf, a.ts, a.ui, a.g, a.levels, a.latency, h1, h2, a.noise_hold,
+                         a.noise_comp, NOISE_IN, JITTER_UI, table=[2, 5, 3])
+
+
+def test_decision_eye_of_a_known_wave():
+    """A square PRBS7 wave of +-100 mV without ISI, comparators at known levels: the decision
+    eye is the wave's lowest 1 and highest 0 against the deciding comparator's level."""
+    ui, ts = 1 / 12e9, 1 / 12e9 / 32
+    bits = stat_eye.prbs7_bits(127)
+    buf = np.repeat(np.where(bits == 1, 0.1, -0.1), 32)
+    levels = np.array([-0.09, -0.06, -0.03, 0.0, 0.03, 0.06, 0.09] * 2)
+    levels[7 + 1] = -0.05                   # bank b's comparator 2 at -50 mV
+    # every history decides on comparator 2 (table [2, 2, 2, 2]): 1s at 100 + 60 (bank a) and
+    # 100 + 50 (bank b), 0s at -100 against -60 and -50: 40 mV; the eye 150 + 40 mV
+    e = stat_eye.StatEye(buf, ts, ui, 1.0, levels, 0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0,
+                         table=[2, 2, 2, 2])
+    eye, lo1, lo0, n = e.decision_eye(16 * ts)
+    assert lo1 == pytest.approx(0.15) and lo0 == pytest.approx(0.04) and n == stat_eye.CODES
+    assert eye == pytest.approx(0.19)
+    # K = 0 and 8 decide without a comparator: left out
+    e8 = stat_eye.StatEye(buf, ts, ui, 1.0, levels, 0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0,
+                          table=[8, 8, 8, 8])
+    with pytest.raises(ValueError):
+        e8.decision_eye(16 * ts)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_second_mode_eye_at_the_placed_levels(so, corner):
+    """The second mode on each committed model: the switch is allowed, the table takes the
+    speculative slicers 2, 3, 5, 6, the eye's levels are the model's at the placed trims, the
+    decision eye opens wider than the first mode's (the thresholds follow the taps in less than
+    whole codes) and within 5 mV of the aligned thresholds' (no placement error), and the error
+    rate at the model's phase is below 1e-12 in both modes."""
+    m2, (h1, h2, level) = second_mode(so, corner)
+    trims, _, _, phase, _ = trained(so, corner)
+    assert m2["allowed"] and sorted(m2["table"]) == [2, 3, 5, 6]
+    ami, ch = files(corner)
+    s = ami_run.SampleModel(so, ami, ch, 1)
+    try:
+        e2 = stat_eye.StatEye.from_model(s, m2["trims"], h1, h2, NOISE_IN, JITTER_UI,
+                                         table=m2["table"])
+        assert np.allclose(e2.levels * 1e3, [s.level_mv(i) for i in range(14)])
+    finally:
+        s.close()
+    assert np.allclose(e2.levels * 1e3, m2["levels_mv"])
+    assert list(e2.k_h) == m2["table"]
+    e1 = stat(so, corner)
+    assert e2.decision_eye(phase)[0] > e1.decision_eye(phase)[0]
+    import reach_model
+    al = stat_eye.StatEye(e2.buf, e2.ts, e2.ui, e2.g, reach_model.aligned_levels(m2),
+                          e2.latency, h1, h2, e2.noise_hold, e2.noise_comp, NOISE_IN, JITTER_UI,
+                          table=m2["table"])
+    assert abs(al.decision_eye(phase)[0] - e2.decision_eye(phase)[0]) < 5e-3
+    assert e1.log10_ber(phase)[0] <= -12 and e2.log10_ber(phase)[0] <= -12
+
+
+def test_second_mode_getwave_leaves():
+    lv = stat_eye.getwave_leaves([16] * 14, 0.1, 0.5, 1e-3, 0.02, 1e-12, level=2.25)
+    assert lv["flash2"][1] == 1 and lv["dfe_level_code"][1] == 2.25
+    assert set(stat_eye.MODE2_LEAVES) <= set(lv)
+    assert not set(stat_eye.MODE2_LEAVES) & set(stat_eye.getwave_leaves([16] * 14, 0.1, 0.5,
+                                                                      1e-3, 0.02, 1e-12))
+
+
+def test_blocks_bench_error_rate_in_the_second_mode(so, tmp_path, capsys, monkeypatch):
+    """ber_estimate with a training that ended in the second mode (its names built from the
+    model's own placement, bench/flash2_model.py training_names: no run of the logic): the row's
+    log10_ber is the second mode's (the placed trims, the table), log10_ber_mode1 the first
+    mode's (the offset calibration's trims, the floor rule) beside it, both decision eyes
+    printed, and the GetWave checks asked for in the second mode (the level passed). The
+    checks' GetWave runs are replaced by a recorder here: GetWave's second mode is the model's
+    (model/ami), and this test is of the bench's side."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import flash2_model
+    import model_loop
+    import rafter_bench
+    trims, h1, h2, phase, _ = trained(so, "tt")
+    ami, ch = files("tt")
+    s = ami_run.SampleModel(so, ami, ch, 1)
+    try:
+        for i, c in enumerate(trims):
+            s.set_trim(i, c)
+        _, _, level = s.ls_taps(20000)
+        base = {f"trim_{i}": c for i, c in enumerate(trims)}
+        train, m2 = flash2_model.training_names(s, h1, h2, level, base)
+    finally:
+        s.close()
+    mode = model_loop.train_mode(train)
+    assert mode["mode"] == 2
+    loop = {"so": so, "ami": ami, "channel": ch, "train": train, "mode": mode,
+            "timing": {"noise": {"phase0": phase}}, "noise": stand_in_noise(0.8e-3)}
+    asked = []
+
+    def checks(eye, so_, ami_path, pulse_path, workdir, trims_, phase_, targets, seed=1,
+               level=None):
+        asked.append((list(eye.k_h), list(trims_), level))
+        return []
+
+    monkeypatch.setattr(stat_eye, "time_domain_checks", checks)
+    figures = {}
+    rafter_bench.ber_estimate({"corner": "tt", "dir": str(tmp_path)}, loop, figures)
+    text = capsys.readouterr().out
+    vals = {m.group(1): float(m.group(2)) for m in
+            re.finditer(r"(?m)^([a-z0-9_]+) = ([-+0-9.eE]+)$", text)}
+    assert vals["ber_mode"] == 2
+    assert vals["log10_ber"] == vals["log10_ber_mode2"] != vals["log10_ber_mode1"]
+    assert vals["log10_ber_mode1"] == pytest.approx(stat(so, "tt").log10_ber(phase)[0],
+                                                    rel=1e-5)
+    assert vals["decision_eye_mode2_mv"] > vals["decision_eye_mode1_mv"] > 0
+    assert vals["decision_eye_mv"] == vals["decision_eye_mode2_mv"]
+    assert asked == [(mode["table"], mode["trims"], train["level"])]
+    assert re.search(r"(?m)^from: ber_mode: log10_ber, its checks", text)

@@ -1,5 +1,6 @@
 """Tests of the lane bench's decision code (bench/decide.py) on synthetic streams."""
 import numpy as np
+import pytest
 
 import decide
 import model_loop
@@ -97,3 +98,118 @@ def test_capture_words_decodes_the_pins_gray_code():
     assert len(set(w)) == len(w)                 # one sample a word: the test reads each word
     assert [decide.pins_to_code(g & 1, (g >> 1) & 1, g >> 2) for g in range(8)] == \
         [0, 1, 3, 2, 7, 6, 4, 5]
+
+
+# ---------------------------------------------------------------------------------------------
+# the flash's second mode: the cross-check by the training's table, the training's printed mode
+# ---------------------------------------------------------------------------------------------
+def test_cross_check_by_a_table_is_flash2_decide():
+    """model_loop.dfe_decisions with a table decides as model/flash2.py decide (code >= K of
+    the history), and its y (code - K + 0.5) is positive exactly on the decided ones."""
+    import flash2
+    rng = np.random.default_rng(11)
+    for table in ([2, 5, 3, 6], [2, 3, 5, 6], [6, 6, 6, 6], [0, 8, 4, 4]):
+        for prev in ((1, 1), (-1, 1), (1, -1), (-1, -1)):
+            codes = rng.integers(0, 8, 400)
+            dec, y = model_loop.dfe_decisions(codes, 0.3, 0.1, prev, table)
+            want = flash2.decide([int(c) for c in codes], table, int(prev[0] > 0),
+                                 int(prev[1] > 0))
+            assert list(dec) == want
+            assert np.array_equal(dec == 1, y > 0)
+
+
+def test_the_first_mode_s_table_decides_as_the_floor_rule():
+    """The first mode's table (flash2.dfe_table of the views k - 4) makes the decisions of the
+    rule code - 3.5 - h1 d[n-1] - h2 d[n-2] > 0 (the cross-check before the second mode)."""
+    import flash2_model
+    rng = np.random.default_rng(5)
+    for h1, h2 in ((0.0, 0.0), (0.08, 0.52), (1.3, 0.4), (0.51, -0.26), (-0.7, 0.3), (2.2, 0.9)):
+        codes = rng.integers(0, 8, 500)
+        a, _ = model_loop.dfe_decisions(codes, h1, h2, (1, -1))
+        b, _ = model_loop.dfe_decisions(codes, h1, h2, (1, -1),
+                                        flash2_model.first_mode_table(h1, h2))
+        assert np.array_equal(a, b), (h1, h2)
+
+
+def _second_mode_names(h1=0.08, h2=0.52, level=2.35, phase=1):
+    """The names a second-mode training prints (the shared design's), built here from
+    model/flash2.py for taps h1, h2 and level (code units): no run of the logic."""
+    import flash2
+    hi1, hi2, lv = (int(round(x * 1024)) for x in (h1, h2, level))
+    views = flash2.second_mode_views(lv, hi1, hi2, phase)
+    zero = [16, 15, 17, 16, 14, 16, 15] * 2
+    live = [6, 8, 13, 16, 18, 24, 27] * 2
+    trims = [z if i % 7 == 3 else flash2.place(i % 7 + 1, z, live[i], views[i % 7 + 1])
+             for i, z in enumerate(zero)]
+    v = {"train_clocks": 9000.0, "h1": hi1 / 1024, "h2": hi2 / 1024, "level": lv / 1024,
+         "mode": 2.0, "refused": 0.0, "place_err_max_mv": 3.0}
+    v.update({f"trim_{i}": float(c) for i, c in enumerate(trims)})
+    v.update({f"zero_{i}": float(c) for i, c in enumerate(zero)})
+    v.update({f"live_{i}": float(c) for i, c in enumerate(live)})
+    v.update({f"view_{k}": float(views[k]) for k in range(1, 8)})
+    v.update({f"table_{s}": float(k) for s, k in enumerate(flash2.dfe_table(views, hi1, hi2))})
+    return v
+
+
+def test_the_training_s_mode_is_parsed_and_its_table_checked():
+    import flash2
+    v = _second_mode_names()
+    m = model_loop.train_mode(v)
+    assert m["mode"] == 2 and m["table"] == [2, 5, 3, 6] and m["views"][4] == 0
+    assert m["trims"] == [int(v[f"trim_{i}"]) for i in range(14)]
+    assert m["zero"][3] == m["trims"][3]                          # the spare is not placed
+    # a table that is not the views' is a broken training
+    bad = dict(v, table_1=3.0)
+    with pytest.raises(model_loop.LoopError, match="not flash2.dfe_table"):
+        model_loop.train_mode(bad)
+    # the first mode prints the first mode's views; any other is refused
+    first = dict(v, mode=1.0, refused=1.0)
+    with pytest.raises(model_loop.LoopError, match="first mode"):
+        model_loop.train_mode(first)
+    fv = flash2.first_mode_views()
+    first.update({f"view_{k}": float(fv[k]) for k in range(1, 8)})
+    first.update({f"table_{s}": float(k) for s, k in
+                  enumerate(flash2.dfe_table(fv, 82, 532))})
+    m1 = model_loop.train_mode(first)
+    assert m1["mode"] == 1 and m1["refused"] == 1 and m1["table"] == [3, 4, 4, 5]
+    # a training printed without the second mode's names is the first mode
+    old = {k: x for k, x in v.items() if k in ("h1", "h2", "level") or k.startswith("trim_")}
+    m0 = model_loop.train_mode(old)
+    assert m0["mode"] == 1 and not m0["printed"] and m0["table"] == [3, 4, 4, 5]
+
+
+def test_train_and_replay_ask_the_logic_for_the_mode(monkeypatch, tmp_path):
+    """train() asks for the second mode (no --first-mode) and needs its names; the mismatch
+    bench's first-mode training gives --first-mode; replay() with a level gives --flash2
+    --level, without one neither."""
+    seen = []
+    v = _second_mode_names()
+
+    def tool(cmd, cwd, log, timeout, cpu=None):
+        seen.append(cmd)
+        if cmd[2] == "train":
+            (tmp_path / "t" / "trace.txt").write_text("0 0 0 0\n")
+            names = v if "--first-mode" not in cmd else {
+                k: x for k, x in v.items() if k in ("h1", "h2", "level", "train_clocks")
+                or k.startswith("trim_")}
+            return "\n".join(f"{k} = {x}" for k, x in names.items())
+        with open(tmp_path / "r" / "decisions.txt", "w") as f:
+            f.write("0 1\n1 0\n")
+        return "errors = 0\nbits = 2\nlock_lost = 0\n"
+
+    monkeypatch.setattr(model_loop, "run_tool", tool)
+    (tmp_path / "t").mkdir()
+    vals, _, _ = model_loop.train(str(tmp_path / "t"), "m.ami", "c.txt", "b")
+    assert "--first-mode" not in seen[-1] and vals["mode"] == 2
+    model_loop.train(str(tmp_path / "t"), "m.ami", "c.txt", "b", flash2=False)
+    assert "--first-mode" in seen[-1]
+    # a second-mode training that prints no mode is no training of the second mode
+    monkeypatch.setattr(model_loop, "run_tool", lambda *a, **k: "h1 = 0\nh2 = 0\nlevel = 2\n"
+                        "train_clocks = 1\n" + "".join(f"trim_{i} = 16\n" for i in range(14)))
+    with pytest.raises(model_loop.LoopError, match="mode"):
+        model_loop.train(str(tmp_path / "t"), "m.ami", "c.txt", "b")
+    monkeypatch.setattr(model_loop, "run_tool", tool)
+    model_loop.replay(str(tmp_path / "r"), np.zeros(8, int), 0.1, 0.5, "b", level=2.25)
+    assert seen[-1][-3:] == ["--flash2", "--level", "2.25"]
+    model_loop.replay(str(tmp_path / "r"), np.zeros(8, int), 0.1, 0.5, "b")
+    assert "--flash2" not in seen[-1] and "--level" not in seen[-1]

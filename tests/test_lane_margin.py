@@ -78,21 +78,24 @@ def _comparator_nodes(w, t, name, fire):
             w[f"v(xlane.xf{name}.xc{k}.{node})"] = VDD - v
 
 
-def _synthetic_lane(nbits=120, h1=1.2, h2=0.4, n_star=77, star_mv=5.0, wrong=False, skip=2):
+def _synthetic_lane(nbits=120, h1=1.2, h2=0.4, n_star=77, star_mv=5.0, wrong=False, skip=2,
+                    table=None, off=None):
     """A lane whose held voltages sit 30 to 40 mV on the right side of the deciding comparator's
     threshold, except code n_star at star_mv (on the wrong side if wrong). Code n decides sent
     bit n (lag 0) and fires at (n + 2 skip + 0.5) UI; each bank's clock has `skip` edges before
-    its first code."""
+    its first code. table: the DFE's K per history (the second mode; None: the floor rule of
+    h1, h2); off: the comparators' levels less their ladder thresholds (default: random offsets
+    of 4 mV rms, as trimmed in the first mode)."""
     rng = np.random.default_rng(7)
     bits = _prbs7(nbits)
     thr = np.tile((np.arange(1, 8) - 4) * 0.036, 2)
-    off = rng.normal(0, 0.004, 14)
+    off = rng.normal(0, 0.004, 14) if off is None else np.asarray(off, float)
     lv = thr + off
     dec = {-2: 1, -1: 1}
     held = np.empty(nbits)
     codes = np.empty(nbits, dtype=int)
     for n in range(nbits):
-        k = int(lm.dfe_k(h1, h2, dec[n - 1], dec[n - 2]))
+        k = int(lm.deciding_k(h1, h2, dec[n - 1], dec[n - 2], table))
         b = n % 2
         level = lv[b * 7 + k - 1]
         s = 2 * bits[n] - 1
@@ -263,3 +266,60 @@ def test_lane_taps_weighed_as_the_fit_weighs_its_ladder():
     # with the lane's taps at the fit's own ladder the two margins agree
     figs, _, _ = lm.lane_margin(w, VDD, codes, ct, counted, 0, dec, bits, h1, h2, thr, off, thr)
     assert figs["margin_lane_taps_mv"] == pytest.approx(figs["margin_mv"], abs=1e-9)
+
+
+# ---------------------------------------------------------------------------------------------
+# the second mode: the deciding comparator by the training's table, the placement's error
+# ---------------------------------------------------------------------------------------------
+def test_deciding_k_by_a_table():
+    d1 = np.array([0, 0, 1, 1])
+    d2 = np.array([0, 1, 0, 1])
+    assert list(lm.deciding_k(0.1, 0.5, d1, d2, [2, 5, 3, 6])) == [2, 5, 3, 6]
+    assert list(lm.deciding_k(0.1, 0.5, d1, d2)) == list(lm.dfe_k(0.1, 0.5, d1, d2))
+    with pytest.raises(lm.MarginError):
+        lm.deciding_k(0.1, 0.5, d1, d2, [2, 5, 3])
+    with pytest.raises(lm.MarginError):
+        lm.deciding_k(0.1, 0.5, d1, d2, [2, 5, 3, 9])
+
+
+def test_place_errors_of_known_thresholds():
+    """A comparator placed exactly on its target (its view x its own step thr / (k - 4)) has no
+    error; one 3 mV above it, +3 mV; in the first mode (views k - 4) the error is the offset."""
+    import flash2
+    thr = np.tile((np.arange(1, 8) - 4) * 0.036, 2)
+    views = flash2.second_mode_views(2400, 100, 500, 0)
+    lv = np.array([views[i % 7 + 1] / 1024 * 0.036 for i in range(14)])
+    lv[8] += 0.003
+    e = lm.place_errors(lv, thr, views)
+    assert sorted(e) == [i for i in range(14) if i % 7 != 3]
+    assert all(abs(x) < 1e-9 for i, x in e.items() if i != 8) and e[8] == pytest.approx(3.0)
+    off = np.linspace(-0.004, 0.004, 14)
+    e1 = lm.place_errors(thr + off, thr, flash2.first_mode_views())
+    assert all(x == pytest.approx(1e3 * off[i]) for i, x in e1.items())
+
+
+def _second_mode_offsets():
+    """Levels less ladder thresholds that put comparators 2, 3, 5, 6 of both banks at the
+    second mode's targets of h1 = 0.1, h2 = 0.5 codes (36 mV a code): -0.6, -0.4, +0.4, +0.6
+    codes, comparators 1 and 7 at -+2.9 codes (level 2.4), the spare at 0."""
+    want = np.array([-2.9, -0.6, -0.4, 0.0, 0.4, 0.6, 2.9] * 2) * 0.036
+    thr = np.tile((np.arange(1, 8) - 4) * 0.036, 2)
+    return want - thr
+
+
+def test_second_mode_margin_is_against_the_table_s_comparator():
+    """The second mode's lane (levels at the speculative thresholds, the table [2, 5, 3, 6]):
+    the known smallest distance, at its known comparator, and each comparator that decides is
+    one of the table's."""
+    table = [2, 5, 3, 6]
+    w, codes, ct, counted, dec, bits, thr, off, h1, h2 = _synthetic_lane(
+        h1=0.1, h2=0.5, table=table, off=_second_mode_offsets())
+    figs, worst, _ = lm.lane_margin(w, VDD, codes, ct, counted, 0, dec, bits, h1, h2, thr, off,
+                                    table=table)
+    assert figs["margin_mv"] == pytest.approx(5.0, abs=0.05)
+    assert worst["code_index"] == 77 and worst["comparator"] in table
+    assert worst["comparator"] == table[2 * dec[76] + dec[75]]
+    assert figs["margin_no_comparator_bits"] == 0
+    # judged by the first mode's floor rule, the same decisions are not code >= K
+    with pytest.raises(lm.MarginError, match="code >= K"):
+        lm.lane_margin(w, VDD, codes, ct, counted, 0, dec, bits, h1, h2, thr, off)

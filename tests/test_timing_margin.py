@@ -421,3 +421,75 @@ def test_blocks_still_runs_every_check(monkeypatch, tmp_path, capsys):
     assert stages == ["frontend_ac", "buf_margin", "tspc_margin", "th_margin", "channel_check",
                       "fit_decks", "fit", "builds", "training", "training_plot", "timing",
                       "error_rate", "comp_margin", "short_channel", "phase_eye"]
+
+
+# ---------------------------------------------------------------------------------------------
+# the flash's second mode: the sweep by the training's table at the placed trims
+# ---------------------------------------------------------------------------------------------
+def test_model_errors_by_a_table():
+    """model_errors with a table decides code >= K of the history: a code of 2 is a 1 after
+    the history 00 (K = 2) and a 0 after 01 (K = 5)."""
+    latency = 0
+    d = SENT
+    table = [2, 5, 3, 6]
+    # each code just above its history's comparator when the bit is 1, just below when 0
+    codes = np.array([table[2 * d[n - 1] + d[n - 2]] - (0 if d[n] else 1) if n >= 2 else 4
+                      for n in range(len(d))])
+    e, margin = model_loop.model_errors(codes, SENT, latency, 0.1, 0.5, FIRST, LAST, table)
+    assert e == 0 and margin == 0.5
+    # the first mode's floor rule (K = 3 4 4 5 for these taps) decides them otherwise
+    assert model_loop.model_errors(codes, SENT, latency, 0.1, 0.5, FIRST, LAST)[0] > 0
+
+
+def _second_training(so, ami, channel):
+    """The names a second-mode training prints, from the model's own placement at its
+    least-squares taps (bench/flash2_model.py training_names; no run of the logic)."""
+    import flash2_model
+
+    def make():
+        s = ami_run.SampleModel(so, ami, channel, 1)
+        try:
+            trims = [s.best_trim(i) for i in range(14)]
+            for i, c in enumerate(trims):
+                s.set_trim(i, c)
+            h1, h2, level = s.ls_taps(4000)
+            names, _ = flash2_model.training_names(s, h1, h2, level,
+                                                   {f"trim_{i}": c for i, c in enumerate(trims)})
+        finally:
+            s.close()
+        return names
+    return _kept(("second", so, _text(ami), _text(channel)), make)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_second_mode_window_holds_its_own_phase(so, tmp_path, corner):
+    """In the second mode (the placed trims, the table of the second mode's views) the model
+    makes no error at its own phase and the window is open, under one UI, and the phase lies
+    in it."""
+    ami, channel = files(corner)
+    t = _second_training(so, ami, channel)
+    m = model_loop.train_mode(t)
+    assert m["mode"] == 2
+    r = model_loop.timing_window(so, ami, channel, m["trims"], t["h1"], t["h2"], SENT, FIRST,
+                                 LAST, str(tmp_path / "w"), noise=True, seed=1, table=m["table"])
+    assert r["errors0"] == 0 and 0 < r["width"] < UI
+    assert r["lo"] <= r["phase0"] <= r["hi"]
+
+
+def test_training_mode_checks_the_placement(so, capsys):
+    """rafter_bench.training_mode prints the training's mode, table, views and calibrations,
+    and refuses a placed trim that is not flash2.place of the training's own trims and views."""
+    ami, channel = files("tt")
+    t = _second_training(so, ami, channel)
+    figures = {}
+    m = rafter_bench.training_mode(t, figures)
+    text = capsys.readouterr().out
+    assert m["mode"] == 2 and figures["train_mode"] == 2 and figures["train_refused"] == 0
+    assert [figures[f"dfe_table_{s}"] for s in range(4)] == m["table"]
+    assert "from: train_mode: the mode the logic's training ended in" in text
+    assert "every placed trim is flash2.place" in text
+    assert rafter_bench.mode_table({"mode": m, "train": t}) == (m["table"], t["level"])
+    assert rafter_bench.mode_table({"mode": None, "train": t}) == (None, None)
+    bad = dict(t, trim_1=t["trim_1"] + 1)
+    with pytest.raises(rafter_bench.BenchError, match="index 1"):
+        rafter_bench.training_mode(bad, {})
