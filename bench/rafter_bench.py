@@ -690,9 +690,12 @@ def ber_estimate(ctx, loop, figures):
         tub = eye.bathtub(phases)
         i_best = int(np.argmin(tub))
         cpu_stat = time.process_time() - c0
+        # in the second mode GetWave is given the offset and live-ladder calibrations' trims
+        # and places its comparators itself (stat_eye.getwave_leaves)
         checks = stat_eye.time_domain_checks(eye, loop["so"], loop["ami"], loop["channel"], wdir,
-                                             trims, phase, BER_CHECKS, seed=BER_CHECK_SEED,
-                                             level=level)
+                                             trims if table is None else zero, phase,
+                                             BER_CHECKS, seed=BER_CHECK_SEED, level=level,
+                                             live=None if table is None else m["live"])
         for c in checks:
             if c["phase"] is not None and c["bits"] <= 0:
                 raise BenchError(f"GetWave's PRBS7 checker did not lock at "
@@ -785,7 +788,8 @@ def ber_estimate(ctx, loop, figures):
                    f"(beyond 3)")
         say(f"ber_check_{i}: GetWave of the same model (pyibis-ami AMI_Init, AMI_GetWave in "
             f"calls of 32 UI) deciding as the receiver does (trim, dfe_h1_code, dfe_h2_code, "
-            + (f"{', '.join(stat_eye.MODE2_LEAVES)} (the second mode), " if table is not None
+            + ("flash2 1, train 0, trim = zero_i, live_i, dfe_level_code (the second mode: "
+               "GetWave places its comparators from them as the logic does), " if table is not None
                else "")
             + f"noise_in {BER_NOISE_IN:g} V, jitter_ui {BER_JITTER_UI:g}, seed {BER_CHECK_SEED}) on "
             f"PRBS7 from the bench channel's pulse at {c['phase']*ps:.3f} ps, where the estimate "
@@ -1119,8 +1123,10 @@ def analyse(ctx, w, bits, figures, cpu_total, wdir, loop, cpu_lane):
     model_from = None
     if loop:
         import ami_run
+        import stat_eye
         try:
-            res = ami_run.run_getwave(loop["so"], loop["ami"], loop["channel"], bits)
+            res = ami_run.run_getwave(loop["so"], loop["ami"], loop["channel"], bits,
+                                      overrides=stat_eye.getwave_off_overrides(loop["ami"]))
         except (RuntimeError, OSError, ValueError) as e:
             raise BenchError(f"the model's GetWave failed: {e}") from None
         m_eye, m_delay, _ = ami_run.model_eye(res, bits, comp[0], comp[-1] + 1)

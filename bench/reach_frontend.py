@@ -272,6 +272,7 @@ def model_eyes(so, ami, pulse_path, bits, wdir, tag):
     if it has the ctle's large-signal parameters: the bank, or the curve) and 'linear' (without
     them)."""
     import ami_run
+    import stat_eye
     with open(ami) as f:
         text = f.read()
     runs = {}
@@ -286,7 +287,9 @@ def model_eyes(so, ami, pulse_path, bits, wdir, tag):
     out = {}
     for label, path in runs.items():
         try:
-            res = ami_run.run_getwave(so, path, pulse_path, bits)
+            # the buffer output, no DFE (rx 0 where the model has GetWave's receiver switch)
+            res = ami_run.run_getwave(so, path, pulse_path, bits,
+                                      overrides=stat_eye.getwave_off_overrides(path))
         except RuntimeError as e:
             raise BenchError(f"the model on {pulse_path}: {e}") from e
         eye, delay, eyes = ami_run.model_eye(res, np.asarray(bits), FIRST, len(bits) - TAIL,

@@ -220,7 +220,9 @@ def model_figures(so, ami, pulse_path):
     tub = eye.bathtub(phases)
     i = int(np.argmin(tub))
     bits = rafter_bench.tx_bits()
-    res = ami_run.run_getwave(so, ami, pulse_path, bits)
+    # the buffer output, no DFE (rx 0 where the model has GetWave's receiver switch)
+    res = ami_run.run_getwave(so, ami, pulse_path, bits,
+                              overrides=stat_eye.getwave_off_overrides(ami))
     gw_eye, gw_delay, _ = ami_run.model_eye(res, bits, LANE_FIRST, LANE_LAST)
     r = {"trims": trims, "h1": h1, "h2": h2, "level": level, "phase": phase,
          "eye_sample": eye_sample, "eye_getwave": gw_eye, "delay_getwave": gw_delay,

@@ -371,21 +371,54 @@ def count_check(errors, expected, variance, z=3.0):
     return abs(d) <= z, d
 
 
-# the GetWave leaves of the second mode: the mode and the data level in code units (with the
-# placed trims as trim and the taps as dfe_h1_code, dfe_h2_code, GetWave decides by
-# flash2.dfe_table of the second mode's views, flash2.decide)
-MODE2_LEAVES = ("flash2", "dfe_level_code")
+# GetWave's switches of the receiver's decisions (model/ami/rafter_params.def, where the model
+# has them): rx 1 (decide as the receiver), train 0 (at once with the trims and taps given, as
+# the logic's frozen taps do), flash2 0 or 1 (the first or the second mode). A model without
+# them decides as the receiver in the first mode whenever trim is given, and has no second
+# mode. In the second mode trim is the offset calibration's trims and live_i the live-ladder
+# calibration's: GetWave places the trims itself (model/flash2.py place) from them and the taps
+# and level given (dfe_h1_code, dfe_h2_code, dfe_level_code).
+SWITCHES = ("rx", "train", "flash2")
+MODE2_LEAVES = ("flash2", "dfe_level_code") + tuple(f"live_{i}" for i in range(14))
+
+
+def declared_leaves(ami_text):
+    """The names of the Model_Specific In leaves an .ami text declares."""
+    import re
+    return set(re.findall(r"\((\w+)\s+\(Usage In\)", ami_text))
+
+
+def getwave_off_overrides(ami_path):
+    """AMI_Init overrides for GetWave's output wave with no DFE (the buffer output, as the eye
+    checks read it): rx 0 (sign decisions with the volt taps, 0 by default) where the model
+    declares rx; none for a model without it (its GetWave decides only with trim given)."""
+    with open(ami_path) as fh:
+        return {"rx": 0} if "rx" in declared_leaves(fh.read()) else {}
 
 
 # the GetWave settings of the error-rate check (model/ami/README.md, AMI_GetWave)
-def getwave_leaves(trims, h1, h2, sigma_in, jitter_ui, phase, level=None):
+def getwave_leaves(trims, h1, h2, sigma_in, jitter_ui, phase, level=None, live=None,
+                   declared=()):
     """The .ami leaves for a GetWave run that decides as the statistical eye assumes (receiver
-    decisions at the trims and code taps, the same noise and jitter, the given phase in [0, UI));
-    level (code units) given: the second mode (MODE2_LEAVES), the trims the placed ones."""
-    more = {} if level is None else {
-        MODE2_LEAVES[0]: ("Integer", 1, "GetWave's receiver in the flash's second mode"),
-        MODE2_LEAVES[1]: ("Float", float(level), "the data level in code units")}
-    return {**more, 
+    decisions at the trims and code taps, the same noise and jitter, the given phase in [0, UI)).
+    declared: the leaves the model's .ami declares (declared_leaves); where it has SWITCHES,
+    they are set to decide at once as the receiver, in the first mode, or with level and live
+    given, in the second (trims then the offset calibration's: GetWave places them; raises
+    ValueError for a model without the second mode)."""
+    more = {}
+    if level is not None:
+        miss = [n for n in MODE2_LEAVES + SWITCHES if n not in declared]
+        if miss or live is None:
+            raise ValueError("GetWave cannot decide in the second mode: the model declares no "
+                             + ", ".join(miss) if miss else "no live-ladder trims given")
+        more.update({f"live_{i}": ("Integer", int(c), "live-ladder trim") for i, c in
+                     enumerate(live)})
+        more["dfe_level_code"] = ("Float", float(level), "the data level in code units")
+    if all(n in declared for n in SWITCHES):
+        more.update({"rx": ("Integer", 1, "decide as the receiver"),
+                     "train": ("Integer", 0, "decide at once with the trims and taps given"),
+                     "flash2": ("Integer", 0 if level is None else 1, "the flash's mode")})
+    return {**more,
         "trim": ("String", [int(c) for c in trims], "comparator trim codes 0..31, index 0..13"),
         "dfe_h1_code": ("Float", float(h1), "GetWave DFE tap 1 in code units (with trim)"),
         "dfe_h2_code": ("Float", float(h2), "GetWave DFE tap 2 in code units (with trim)"),
@@ -407,17 +440,19 @@ def split_phase(phase, ui):
 
 
 def getwave_check(so, ami_path, pulse_path, workdir, trims, h1, h2, sigma_in, jitter_ui, phase,
-                  nbits, seed=1, samples_per_call=None, level=None):
+                  nbits, seed=1, samples_per_call=None, level=None, live=None):
     """GetWave (pyibis-ami's AMI_Init, then AMI_GetWave through ctypes) of nbits of PRBS7 from
-    the pulse file, deciding at phase with the trims, taps, noise and jitter; returns its PRBS7
-    checker's counts (model/ami_run.py checker_counts) and the CPU seconds."""
+    the pulse file, deciding at phase with the trims, taps, noise and jitter (level and live
+    given: in the second mode, trims the offset calibration's; getwave_leaves); returns its
+    PRBS7 checker's counts (model/ami_run.py checker_counts) and the CPU seconds."""
     import os
     import ami_run
     ts, ui, _ = ami_run.read_pulse(pulse_path)
     p, delay_ui = split_phase(phase, ui)
     with open(ami_path) as fh:
         text = fh.read()
-    leaves = getwave_leaves(trims, h1, h2, sigma_in, jitter_ui, p, level=level)
+    leaves = getwave_leaves(trims, h1, h2, sigma_in, jitter_ui, p, level=level, live=live,
+                            declared=declared_leaves(text))
     leaves["seed"] = ("Integer", int(seed), "noise seed")
     text = ami_run.add_leaves(text, leaves)
     os.makedirs(workdir, exist_ok=True)
@@ -432,15 +467,17 @@ def getwave_check(so, ami_path, pulse_path, workdir, trims, h1, h2, sigma_in, ji
 
 
 def time_domain_checks(eye, so, ami_path, pulse_path, workdir, trims, phase, targets, seed=1,
-                       level=None):
+                       level=None, live=None):
     """The statistical eye against the model's own GetWave: for each (side, log10 target), the
     phase out from `phase` at which the estimate reaches the target (phase_at, steps of ts/8),
     a GetWave run there (getwave_check, eye's taps, noise and jitter) of enough bits for 150
     expected errors, and its count against the chain's mean and variance (count_check, 3
     standard deviations). Returns a list of dicts; ok is False for a count outside, for a
     checker that lost its lock (its count is then not one unbroken lock), or for a target that
-    no phase within a UI reaches (phase None, reason given). level (code units): the eye is the
-    second mode's (its table) and GetWave decides in the second mode (getwave_leaves)."""
+    no phase within a UI reaches (phase None, reason given). level (code units) and live (the
+    live-ladder trims): the eye is the second mode's (its table) and GetWave decides in the
+    second mode (getwave_leaves), trims then the offset calibration's, from which GetWave places
+    its comparators as the logic does."""
     checks = []
     for side, target in targets:
         try:
@@ -453,7 +490,7 @@ def time_domain_checks(eye, so, ami_path, pulse_path, workdir, trims, phase, tar
         nbits = bits_for_errors(mu)
         cnt, cpu, _ = getwave_check(so, ami_path, pulse_path, workdir, trims, eye.h1, eye.h2,
                                     eye.sigma_in, eye.jitter_ui, p, nbits, seed=seed,
-                                    level=level)
+                                    level=level, live=live)
         lam, v = mu * cnt["bits"], var * cnt["bits"]
         ok, z = count_check(cnt["errors"], lam, v) if cnt["bits"] > 0 else (False, float("nan"))
         checks.append({"side": side, "target": target, "phase": p, "log10": vp,

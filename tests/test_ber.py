@@ -76,14 +76,15 @@ _checks = {}
 
 
 def time_domain_checks(eye, so, ami_path, pulse_path, workdir, trims, phase, targets, seed=1,
-                       level=None):
+                       level=None, live=None):
     key = (so, ami_path, pulse_path, tuple(int(t) for t in trims), float(phase),
            tuple(tuple(t) for t in targets), int(seed), eye.buf.tobytes(), eye.levels.tobytes(),
            eye.ts, eye.ui, eye.g, eye.latency, eye.h1, eye.h2, eye.noise_hold, eye.noise_comp,
-           eye.sigma_in, eye.jitter_ui, tuple(eye.k_h), level)
+           eye.sigma_in, eye.jitter_ui, tuple(eye.k_h), level,
+           None if live is None else tuple(live))
     if key not in _checks:
         _checks[key] = _real_checks(eye, so, ami_path, pulse_path, workdir, trims, phase,
-                                    targets, seed=seed, level=level)
+                                    targets, seed=seed, level=level, live=live)
     return copy.deepcopy(_checks[key])
 
 
@@ -96,7 +97,10 @@ def ami_with(tmp_path, corner, leaves, name="x.ami"):
 
 
 def receiver_leaves(trims, h1, h2, sigma_in, jitter, phase, **more):
-    lv = stat_eye.getwave_leaves(trims, h1, h2, sigma_in, jitter, phase)
+    # the committed fits' declared leaves (one writer for the three): a model with GetWave's
+    # receiver switches (rx, train, flash2) is told to decide at once in the first mode
+    lv = stat_eye.getwave_leaves(trims, h1, h2, sigma_in, jitter, phase,
+                                 declared=stat_eye.declared_leaves(Path(files("tt")[0]).read_text()))
     for k, v in more.items():
         lv[k] = ("Float", v, k)
     return lv
@@ -535,11 +539,25 @@ def test_second_mode_eye_at_the_placed_levels(so, corner):
 
 
 def test_second_mode_getwave_leaves():
-    lv = stat_eye.getwave_leaves([16] * 14, 0.1, 0.5, 1e-3, 0.02, 1e-12, level=2.25)
-    assert lv["flash2"][1] == 1 and lv["dfe_level_code"][1] == 2.25
-    assert set(stat_eye.MODE2_LEAVES) <= set(lv)
-    assert not set(stat_eye.MODE2_LEAVES) & set(stat_eye.getwave_leaves([16] * 14, 0.1, 0.5,
-                                                                      1e-3, 0.02, 1e-12))
+    """GetWave in the second mode: flash2 1, train 0, the level and the live-ladder trims given
+    (trim the offset calibration's: GetWave places the comparators itself); the first mode on a
+    model with the switches: flash2 0, train 0; a model without them: no switch, and no second
+    mode (ValueError)."""
+    both = set(stat_eye.MODE2_LEAVES) | set(stat_eye.SWITCHES)
+    live = list(range(14))
+    lv = stat_eye.getwave_leaves([16] * 14, 0.1, 0.5, 1e-3, 0.02, 1e-12, level=2.25, live=live,
+                                 declared=both)
+    assert lv["flash2"][1] == 1 and lv["train"][1] == 0 and lv["rx"][1] == 1
+    assert lv["dfe_level_code"][1] == 2.25 and lv["live_13"][1] == 13
+    one = stat_eye.getwave_leaves([16] * 14, 0.1, 0.5, 1e-3, 0.02, 1e-12, declared=both)
+    assert one["flash2"][1] == 0 and one["train"][1] == 0 and "dfe_level_code" not in one
+    old = stat_eye.getwave_leaves([16] * 14, 0.1, 0.5, 1e-3, 0.02, 1e-12)
+    assert not both & set(old)
+    with pytest.raises(ValueError, match="second mode"):
+        stat_eye.getwave_leaves([16] * 14, 0.1, 0.5, 1e-3, 0.02, 1e-12, level=2.25, live=live)
+    with pytest.raises(ValueError, match="live"):
+        stat_eye.getwave_leaves([16] * 14, 0.1, 0.5, 1e-3, 0.02, 1e-12, level=2.25,
+                                declared=both)
 
 
 def test_blocks_bench_error_rate_in_the_second_mode(so, tmp_path, capsys, monkeypatch):
@@ -572,8 +590,8 @@ def test_blocks_bench_error_rate_in_the_second_mode(so, tmp_path, capsys, monkey
     asked = []
 
     def checks(eye, so_, ami_path, pulse_path, workdir, trims_, phase_, targets, seed=1,
-               level=None):
-        asked.append((list(eye.k_h), list(trims_), level))
+               level=None, live=None):
+        asked.append((list(eye.k_h), list(trims_), level, list(live)))
         return []
 
     monkeypatch.setattr(stat_eye, "time_domain_checks", checks)
@@ -588,5 +606,6 @@ def test_blocks_bench_error_rate_in_the_second_mode(so, tmp_path, capsys, monkey
                                                     rel=1e-5)
     assert vals["decision_eye_mode2_mv"] > vals["decision_eye_mode1_mv"] > 0
     assert vals["decision_eye_mv"] == vals["decision_eye_mode2_mv"]
-    assert asked == [(mode["table"], mode["trims"], train["level"])]
+    # GetWave is given the calibrations' trims and places its comparators itself
+    assert asked == [(mode["table"], mode["zero"], train["level"], mode["live"])]
     assert re.search(r"(?m)^from: ber_mode: log10_ber, its checks", text)
