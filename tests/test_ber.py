@@ -150,6 +150,10 @@ def test_getwave_with_noise_and_jitter_streams_the_same_in_calls_of_any_size(so,
         leaves = {"noise_in": ("Float", 3e-3, "x"), "jitter_ui": ("Float", 0.05, "x"),
                   "dfe_h1": ("Float", 0.002, "x"), "dfe_h2": ("Float", 0.01, "x"),
                   "phase": ("Float", phase, "x"), "trim": ("String", "", "x")}
+        # a model with GetWave's receiver switch decides by the sign with rx 0 (its trim is
+        # then the offset calibration's, which an empty string leaves to trim_0 .. trim_13)
+        if "rx" in stat_eye.declared_leaves(Path(files("tt")[0]).read_text()):
+            leaves["rx"] = ("Integer", 0, "x")
     ami = ami_with(tmp_path, "tt", leaves)
     _, ch = files("tt")
     bits = stat_eye.prbs7_bits(1500)
@@ -184,13 +188,24 @@ def _therm2bin(c):
 
 
 def test_receiver_decisions_and_feedback_follow_the_logic_rule(so, tmp_path):
-    """Noise off: GetWave's output is the buffer output less lsb / th_gain x (h1 d1 + h2 d2),
-    with d from comparators (level thr + sp(trim)) of bank n mod 2 on th_gain x u(t_n),
-    therm2bin, and d = 1 when code >= clamp(floor(4.5 + h1 d1 + h2 d2), 0, 8)."""
+    """Noise off: GetWave's output is the buffer output less the DFE's feedback, with d from
+    comparators (level thr + sp(trim)) of bank n mod 2 on th_gain x u(t_n), therm2bin, and d = 1
+    when code >= clamp(floor(4.5 + h1 d1 + h2 d2), 0, 8). The feedback as the model has it: a
+    model with GetWave's receiver switch (rx; model/ami/README.md, AMI_GetWave) subtracts in
+    window n (t_n - UI/2 .. t_n + UI/2) the level of the deciding comparator K of that window's
+    bank over th_gain, fixed by the decisions before (the start: history 0, 0); one without it
+    subtracts lsb / th_gain x (h1 d1 + h2 d2) from each decision instant on."""
     trims, _, _, phase, _ = trained(so, "tt")
     h1, h2 = 0.3125, 0.625     # as the registers hold them (1/1024); K takes the values 5, 4, 3
     quiet = {"noise_hold": 0.0, "noise_comp": 0.0}
-    ami_u = ami_with(tmp_path, "tt", receiver_leaves(trims, 0, 0, 0, 0, phase, **quiet), "u.ami")
+    windows = "rx" in stat_eye.declared_leaves(Path(files("tt")[0]).read_text())
+    if windows:       # the plain buffer output: the sign decisions with no volt taps
+        ami_u = ami_with(tmp_path, "tt", {"rx": ("Integer", 0, "x"), "phase": ("Float", phase,
+                                                                               "x"), **{
+            k: ("Float", v, k) for k, v in quiet.items()}}, "u.ami")
+    else:
+        ami_u = ami_with(tmp_path, "tt", receiver_leaves(trims, 0, 0, 0, 0, phase, **quiet),
+                         "u.ami")
     ami_d = ami_with(tmp_path, "tt", receiver_leaves(trims, h1, h2, 0, 0, phase, **quiet), "d.ami")
     _, ch = files("tt")
     ts, ui, _ = ami_run.read_pulse(ch)
@@ -207,23 +222,42 @@ def test_receiver_decisions_and_feedback_follow_the_logic_rule(so, tmp_path):
     tn = phase + np.arange(n0, n0 + len(clocks)) * ui
     assert np.allclose(clocks + ui / 2, tn, rtol=0, atol=1e-6 * ts)
     held = g * np.interp(tn, t, u)
-    d1 = d2 = 0.0
+    d1 = d2 = -1.0 if windows else 0.0
     fb_after = []
+    thr_n = []
     dec = []
     for n, hv in zip(range(n0, n0 + len(tn)), held):
         bank = n % 2
         c = [int(hv > lv[bank * 7 + k]) for k in range(7)]
         code = _therm2bin(c)
         k = int(np.clip(math.floor(4.5 + h1 * d1 + h2 * d2), 0, 8))
+        thr_n.append(lv[bank * 7 + k - 1] / g)
         d = 1.0 if code >= k else -1.0
         dec.append(d)
         d2, d1 = d1, d
         fb_after.append(lsb / g * (h1 * d1 + h2 * d2))
     fb = np.zeros(len(u))
-    for i, ti in enumerate(tn):
-        fb[t > ti + 1e-6 * ts] = fb_after[i]
-    assert np.allclose(out, u - fb, rtol=0, atol=1e-12)
-    assert len(set(np.round(fb_after, 12))) >= 3
+    if windows:
+        # window n from t_n - UI/2; the samples before the first decision's window are window
+        # n0 - 1's (its bank's comparator at the start's history, the first K); samples within
+        # a thousandth of a sample of a window's edge are left out (either side is the window's)
+        keep = np.ones(len(u), bool)
+        k0 = int(np.clip(math.floor(4.5 - h1 - h2), 0, 8))
+        fb[:] = lv[((n0 - 1) % 2) * 7 + k0 - 1] / g
+        for i, ti in enumerate(tn):
+            fb[t >= ti - ui / 2] = thr_n[i]
+            keep &= np.abs(t - (ti - ui / 2)) > 1e-3 * ts
+        # after the last decision's window: the next one's, fixed by the last decisions
+        k_next = int(np.clip(math.floor(4.5 + h1 * d1 + h2 * d2), 0, 8))
+        fb[t >= tn[-1] + ui / 2] = lv[((n0 + len(tn)) % 2) * 7 + k_next - 1] / g
+        keep &= np.abs(t - (tn[-1] + ui / 2)) > 1e-3 * ts
+        assert np.allclose(out[keep], (u - fb)[keep], rtol=0, atol=1e-12)
+        assert len(set(np.round(thr_n, 12))) >= 3
+    else:
+        for i, ti in enumerate(tn):
+            fb[t > ti + 1e-6 * ts] = fb_after[i]
+        assert np.allclose(out, u - fb, rtol=0, atol=1e-12)
+        assert len(set(np.round(fb_after, 12))) >= 3
     # noise-free at the model's phase: every bit right, the checker locked and counting
     m = re.search(r"\(bits (\d+)\)\(errors (\d+)\)\(locked 1\)\(lost 0\)", pout)
     assert m and int(m.group(1)) > 400 and int(m.group(2)) == 0, pout
@@ -262,6 +296,12 @@ def test_bad_receiver_parameters_are_errors(so, tmp_path, leaves, why):
     ami = ami_with(tmp_path, "tt", leaves)
     _, ch = files("tt")
     ts, ui, pulse = ami_run.read_pulse(ch)
+    if why.endswith("need trim") and "trim_0" in stat_eye.declared_leaves(Path(ami).read_text()):
+        # a model with trim_0 .. trim_13 takes an empty trim for them (their default: the
+        # calibration's outcome on its own curves): code taps need no trim string there
+        m = ami_run.init_model(so, ami, ui, ts, ami_run.impulse_from_pulse(pulse, ts, ui, ts))
+        del m
+        return
     with pytest.raises(RuntimeError, match=re.escape(why)):
         ami_run.init_model(so, ami, ui, ts, ami_run.impulse_from_pulse(pulse, ts, ui, ts))
 
