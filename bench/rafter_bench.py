@@ -457,6 +457,9 @@ def mode_table(loop):
     return m["table"], loop["train"]["level"]
 
 
+TIMING_LS_WORDS = 20000     # words of rafter_ls_taps for the second mode's least-squares width
+
+
 def timing_margin(ctx, loop, figures):
     """timing_margin_ps: the width of the window of sampling phases in which the model just
     fitted, with the logic's trims and taps from its training on it, makes no error over the
@@ -486,17 +489,32 @@ def timing_margin(ctx, loop, figures):
     # change between runs is the taps' and how much the model's
     if "ls_h1" not in t or "ls_h2" not in t:
         raise BenchError("the training printed no ls_h1, ls_h2 (the model's least-squares taps)")
-    ls_trims, ls_table = trims, None
+    ls_trims, ls_table, ls = trims, None, (t["ls_h1"], t["ls_h2"])
     if table is not None:
+        # the least-squares taps of the first mode's codes (the offset calibration's trims): at
+        # the placed trims the codes are the speculative slicers', whose least squares is no
+        # tap of the channel, so they are computed here on the model (rafter_ls_taps over
+        # TIMING_LS_WORDS words, seed 1) rather than read from the training's ls_h1, ls_h2
+        import ami_run
         m = loop["mode"]
+        s = ami_run.SampleModel(loop["so"], loop["ami"], loop["channel"], 1)
+        try:
+            for i, c in enumerate(m["zero"]):
+                s.set_trim(i, int(c))
+            lh1, lh2, llv = s.ls_taps(TIMING_LS_WORDS)
+        finally:
+            s.close()
+        ls = (lh1, lh2)
         ls_trims, ls_views = flash2_model.placement(
-            m["zero"], m["live"], flash2_model.tap_int(t["ls_level"] if "ls_level" in t
-                                                       else level),
-            flash2_model.tap_int(t["ls_h1"]), flash2_model.tap_int(t["ls_h2"]))
-        ls_table = flash2.dfe_table(ls_views, flash2_model.tap_int(t["ls_h1"]),
-                                    flash2_model.tap_int(t["ls_h2"]))
+            m["zero"], m["live"], flash2_model.tap_int(llv), flash2_model.tap_int(lh1),
+            flash2_model.tap_int(lh2))
+        ls_table = flash2.dfe_table(ls_views, flash2_model.tap_int(lh1), flash2_model.tap_int(lh2))
+        figures["timing_ls_h1_code"], figures["timing_ls_h2_code"] = lh1, lh2
+        figures["timing_ls_level_code"] = llv
+        for k in ("timing_ls_h1_code", "timing_ls_h2_code", "timing_ls_level_code"):
+            out(k, figures[k])
     variants = (("noise", True, h1, h2, trims, table), ("nf", False, h1, h2, trims, table),
-                ("ls", True, t["ls_h1"], t["ls_h2"], ls_trims, ls_table))
+                ("ls", True, ls[0], ls[1], ls_trims, ls_table))
     res = {}
     try:
         for tag, noise, a, b, tr, tb in variants:
@@ -595,8 +613,12 @@ def timing_margin(ctx, loop, figures):
     else:
         say(f"timing_margin_ls_ps: the same as timing_margin_ps (noise on, seed 1) with the "
             f"model's own least-squares taps in place of the logic's, h1 "
-            f"{model_loop.quantised(t['ls_h1']):.4f}, h2 {model_loop.quantised(t['ls_h2']):.4f} "
-            f"codes (rafter_ls_taps, printed by the training as ls_h1, ls_h2): {z['lo']*ps:.2f} "
+            f"{model_loop.quantised(ls[0]):.4f}, h2 {model_loop.quantised(ls[1]):.4f} "
+            + ("codes (rafter_ls_taps, printed by the training as ls_h1, ls_h2): "
+               if table is None else
+               f"codes (rafter_ls_taps over {TIMING_LS_WORDS} words at the offset calibration's "
+               f"trims, seed 1; timing_ls_*_code): ")
+            + f"{z['lo']*ps:.2f} "
             f"to {z['hi']*ps:.2f} ps. A tap changes a decision of the 3-bit codes only where "
             f"the taps' sum crosses a half code (code - 3.5 is a half-integer), so a width can "
             f"move between runs because the logic's LMS stopped on the other side of such a "
