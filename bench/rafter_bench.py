@@ -687,8 +687,10 @@ def ber_estimate(ctx, loop, figures):
     try:
         s = ami_run.SampleModel(loop["so"], loop["ami"], loop["channel"], BER_CHECK_SEED)
         try:
+            # the second mode's slicers S0, S1 (and S2, S3) lie 2 |h1| apart, well within the
+            # comparators' noise: its eye takes therm2bin's bubble cleanup (majority)
             eye = stat_eye.StatEye.from_model(s, trims, h1, h2, BER_NOISE_IN, BER_JITTER_UI,
-                                              table=table)
+                                              table=table, majority=table is not None)
             eye1 = eye if table is None else stat_eye.StatEye.from_model(
                 s, zero, h1, h2, BER_NOISE_IN, BER_JITTER_UI)
         finally:
@@ -761,8 +763,13 @@ def ber_estimate(ctx, loop, figures):
         f"{BER_NOISE_IN*1e3:g} mV rms at the ADC input and {BER_JITTER_UI:g} UI rms Gaussian jitter "
         f"of the sampling clock, the comparators' levels at those trims and their own noise: "
         f"sigma = sqrt((th_gain x 1 mV)^2 + noise_hold^2 + noise_comp^2) = {eye.sigma*1e3:.3f} mV "
-        f"at the held node; comparator K of the code's bank decides (bubbles through therm2bin "
-        f"neglected), mean over the 254 codes of two PRBS7 periods (both banks), the jitter summed "
+        f"at the held node; "
+        + ("comparator K of the code's bank decides (bubbles through therm2bin neglected)"
+           if table is None else
+           "comparator K of the code's bank decides through therm2bin's bubble cleanup "
+           "MAJ(c_(K-1), c_K, c_(K+1)) (the second mode's speculative slicers lie 2 |h1| "
+           "apart), the three comparators' decisions independent")
+        + f", mean over the 254 codes of two PRBS7 periods (both banks), the jitter summed "
         f"over -UI/2..UI/2; the DFE's history as a Markov chain, so error propagation is in "
         f"(log10_ber_no_propagation: with the previous decisions taken as correct)"
         + ("; the estimate is below the floor the sum resolves: printed the floor "

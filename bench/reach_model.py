@@ -53,12 +53,15 @@ model, pulse, trims and least-squares taps (h1, h2 and the data level of rafter_
                comparator's curve (the code whose level lies nearest the idle held value), every
                comparator but 4 placed by flash2.place at its target (the taps' format, the
                error slicers at phase 0), the table flash2.dfe_table of the second mode's views,
-               the statistical eye at the placed levels with that table; a count at which
+               the statistical eye at the placed levels with that table, the deciding
+               comparator through therm2bin's bubble cleanup (model/stat_eye.py majority: the
+               speculative slicers lie 2 |h1| apart, within the comparators' noise); a count at which
                flash2.switch_allowed refuses the taps is marked (the training would end in the
                first mode there), and the receiver as trained takes the first mode's figure;
   aligned DFE  the least-squares 2-tap DFE with its thresholds exactly where the second mode
                aims them (each deciding comparator's level = its target x its own ladder step
-               thr_i / (k - 4), no placement error; the same table, noise and jitter): the
+               thr_i / (k - 4), no placement error; the same table, noise, jitter and
+               bubble cleanup): the
                reach the second mode is held to (the aim: within 1 dB of it).
 
 Beside log10 BER, each mode's decision eye at the model's phase (model/stat_eye.py decision_eye:
@@ -204,12 +207,12 @@ def model_figures(so, ami, pulse_path):
         eye = stat_eye.StatEye.from_model(s, trims, h1, h2, NOISE_IN, JITTER_UI)
         m2 = flash2_model.model_second_mode(s, h1, h2, level)
         eye2 = stat_eye.StatEye.from_model(s, m2["trims"], h1, h2, NOISE_IN, JITTER_UI,
-                                           table=m2["table"])
+                                           table=m2["table"], majority=True)
     finally:
         s.close()
     eye_al = stat_eye.StatEye(eye2.buf, eye2.ts, eye2.ui, eye2.g, aligned_levels(m2), eye2.latency,
                               h1, h2, eye2.noise_hold, eye2.noise_comp, NOISE_IN, JITTER_UI,
-                              table=m2["table"])
+                              table=m2["table"], majority=True)
     v, floored = eye.log10_ber(phase)
     modes = {}
     for tag, e in (("mode1", eye), ("mode2", eye2), ("aligned", eye_al)):

@@ -39,6 +39,16 @@ Assumptions and method:
      one ladder step (about 36 mV at the held node) from the first, to flip against its own
      noise (4 to 6 mV rms): its neighbours' flips through therm2bin's majority are neglected.
      K = 0 decides 1 whatever the code, K = 8 decides 0.
+     Not so in the second mode (majority=True): its speculative slicers S0, S1 (comparators 2,
+     3) and S2, S3 (5, 6) lie 2 |h1| apart (2 to 6 mV with this channel's taps), within the
+     comparators' noise, and therm2bin's cleanup t_K = MAJ(c_(K-1), c_K, c_(K+1)) decides: the
+     code is >= K when two of the three comparators around K say 1 (c_0 = 1, c_8 = 0; those
+     further out taken as settled, as above). The three decisions are taken as independent,
+     each with the whole sigma of equation 3 (the noise at the ADC input and the hold's, which
+     the three share, are 7 to 11 % of sigma^2 on the committed fits: their correlation is
+     left out), so that P(t_K = 1) = p_a p_b q_c + p_a q_b p_c + q_a p_b p_c + p_a p_b p_c,
+     p_j = Q((L_j - held) / sigma), q = 1 - p. tests/test_ber.py holds it to GetWave's counts in
+     the second mode at each corner (test_second_mode_eye_agrees_with_getwave_counts).
   3. e_in, e_h, e_c are independent and Gaussian, so that comparator K decides wrong with
 
         P(m, h, delta) = Q( s[n] (g u(phi + m UI + delta) - L_b(m),K(h)) / sigma ),
@@ -109,7 +119,7 @@ class StatEye:
     jitter of the sampling clock (UI). from_model() fills these from the sample API."""
 
     def __init__(self, buf, ts, ui, th_gain, levels, latency, h1, h2, noise_hold, noise_comp,
-                 sigma_in, jitter_ui, table=None):
+                 sigma_in, jitter_ui, table=None, majority=False):
         self.buf = np.asarray(buf, dtype=float)
         self.ts, self.ui, self.g = float(ts), float(ui), float(th_gain)
         if len(self.buf) != int(round(PERIOD * ui / ts)):
@@ -140,6 +150,7 @@ class StatEye:
             if self.k_h.shape != (4,) or np.any((self.k_h < 0) | (self.k_h > 8)):
                 raise ValueError(f"table: four comparator indices 0..8 expected, got {table}")
         self.table = None if table is None else [int(k) for k in self.k_h]
+        self.majority = bool(majority)
         self.level_h = np.array([self.levels[bank * 7 + min(max(int(k), 1), 7) - 1]
                                  for k in self.k_h])                       # (4, CODES)
         # the true history of each code (the sent bits before it)
@@ -148,7 +159,8 @@ class StatEye:
         self._jitter_grid()
 
     @classmethod
-    def from_model(cls, sample_model, trims, h1, h2, sigma_in, jitter_ui, table=None):
+    def from_model(cls, sample_model, trims, h1, h2, sigma_in, jitter_ui, table=None,
+                   majority=False):
         """From an open model/ami_run.py SampleModel: its buffer period, facts and latency, and
         its comparators' levels at the given trims (set on it); table: the DFE's K per history
         (None: the first mode's floor rule of h1, h2)."""
@@ -160,7 +172,7 @@ class StatEye:
         levels = [s.level_mv(i) * 1e-3 for i in range(14)]
         return cls(s.buffer_period(), s.fact("ts"), s.fact("ui"), s.fact("th_gain"), levels,
                    s.latency(), h1, h2, s.fact("noise_hold"), s.fact("noise_comp"), sigma_in,
-                   jitter_ui, table=table)
+                   jitter_ui, table=table, majority=majority)
 
     def with_noise(self, sigma_in=None, noise_comp=None):
         """The same eye (levels, table, taps) with another noise at the ADC input or another
@@ -169,7 +181,7 @@ class StatEye:
                        self.h2, self.noise_hold,
                        self.noise_comp if noise_comp is None else noise_comp,
                        self.sigma_in if sigma_in is None else sigma_in, self.jitter_ui,
-                       table=self.table)
+                       table=self.table, majority=self.majority)
 
     def decision_eye(self, phase):
         """The decision eye at a phase, noise and jitter off: each code's held value g u(phase
@@ -242,9 +254,39 @@ class StatEye:
                 wrong = (self.sent < 0) if k == 0 else (self.sent > 0)
                 out[:, h] = np.where(wrong, 0.0, -np.inf)
                 continue
+            if self.majority:
+                out[:, h] = logsumexp(self._log_wrong_majority(gu, k) + self.logw[None, :],
+                                      axis=1)
+                continue
             z = self.sent[:, None] * (gu - self.level_h[h][:, None])
             out[:, h] = logsumexp(self.log_p(z) + self.logw[None, :], axis=1)
         return out
+
+    def _log_wrong_majority(self, gu, k):
+        """log P(wrong) at each code and jitter cell when comparator k's decision goes through
+        therm2bin's bubble cleanup t_k = MAJ(c_(k-1), c_k, c_(k+1)) (c_0 = 1, c_8 = 0; the
+        comparators further out taken as settled): with p_j = P(c_j = 1) = Q((L_j - held) /
+        sigma), the three decisions independent, P(t_k = 1) = p_a p_b q_c + p_a q_b p_c +
+        q_a p_b p_c + p_a p_b p_c (q = 1 - p), each term summed in the log domain (no
+        cancellation); wrong is t_k = 1 for a sent 0 and t_k = 0 for a sent 1."""
+        bank = (self.m % 2)[:, None]
+        lp, lq = [], []
+        for j in (k - 1, k, k + 1):
+            if j <= 0 or j >= 8:             # the virtual ends: c_0 = 1, c_8 = 0
+                one = j <= 0
+                lp.append(np.full(gu.shape, 0.0 if one else -np.inf))
+                lq.append(np.full(gu.shape, -np.inf if one else 0.0))
+                continue
+            lv = self.levels[bank * 7 + j - 1]                      # (CODES, 1)
+            lp.append(self.log_p(lv - gu))                         # P(c_j = 1): held above
+            lq.append(self.log_p(gu - lv))
+        (pa, pb, pc), (qa, qb, qc) = lp, lq
+        with np.errstate(invalid="ignore"):
+            one = logsumexp(np.stack([pa + pb + qc, pa + qb + pc, qa + pb + pc, pa + pb + pc]),
+                            axis=0)
+            zero = logsumexp(np.stack([qa + qb + pc, qa + pb + qc, pa + qb + qc, qa + qb + qc]),
+                             axis=0)
+        return np.where(self.sent[:, None] > 0, zero, one)
 
     def history(self, lw, periods=50, tol=1e-15):
         """The probabilities pi[m, h] of the DFE's history at each code in the steady state:

@@ -649,3 +649,62 @@ def test_blocks_bench_error_rate_in_the_second_mode(so, tmp_path, capsys, monkey
     # GetWave is given the calibrations' trims and places its comparators itself
     assert asked == [(mode["table"], mode["zero"], train["level"], mode["live"])]
     assert re.search(r"(?m)^from: ber_mode: log10_ber, its checks", text)
+
+
+def test_majority_of_three_comparators():
+    """The second mode's eye (majority=True) decides through therm2bin's cleanup: for a held
+    value between two close comparators the probability of a 1 is that two of the three around
+    K say 1, the three independent with the eye's sigma (known values, noise at the comparator
+    only, no jitter)."""
+    from scipy.stats import norm
+    ui, ts = 1 / 12e9, 1 / 12e9 / 32
+    bits = stat_eye.prbs7_bits(127)
+    buf = np.repeat(np.where(bits == 1, 0.004, -0.004), 32)     # held +-4 mV
+    levels = np.array([-0.09, -0.002, 0.001, 0.05, 0.06, 0.07, 0.09] * 2)
+    sc = 0.003
+    e = stat_eye.StatEye(buf, ts, ui, 1.0, levels, 0, 0.0, 0.0, 0.0, sc, 0.0, 0.0,
+                         table=[2, 2, 2, 2], majority=True)
+    lw = np.exp(e.log_wrong(16 * ts))
+    p = {j: norm.sf((levels[j - 1] - np.array([-0.004, 0.004])[:, None]) / sc).ravel()
+         for j in (1, 2, 3)}
+    for i, x in enumerate((-0.004, 0.004)):
+        pa, pb, pc = p[1][i], p[2][i], p[3][i]
+        one = pa * pb * (1 - pc) + pa * (1 - pb) * pc + (1 - pa) * pb * pc + pa * pb * pc
+        want = one if x < 0 else 1 - one
+        m = np.nonzero(e.sent == (1 if x > 0 else -1))[0][0]
+        assert lw[m, 0] == pytest.approx(want, rel=1e-9)
+    # comparator 2 alone (majority off) makes fewer wrong 1s for a sent 0 here: with c1 = 1,
+    # comparator 3 (3 mV above) saying 1 is enough for the cleanup's 1
+    alone = np.exp(stat_eye.StatEye(buf, ts, ui, 1.0, levels, 0, 0.0, 0.0, 0.0, sc, 0.0, 0.0,
+                                    table=[2, 2, 2, 2]).log_wrong(16 * ts))
+    m0 = np.nonzero(e.sent < 0)[0][0]
+    assert alone[m0, 0] == pytest.approx(norm.sf(0.002 / sc)) and alone[m0, 0] < lw[m0, 0]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_second_mode_eye_agrees_with_getwave_counts(so, tmp_path, corner):
+    """The second mode's statistical eye (the placed levels, the table, therm2bin's majority)
+    against GetWave deciding in the second mode (flash2 1, train 0: it places its comparators
+    from the same calibrations' trims, taps and level) at the blocks bench's three check
+    phases: each count within 3 standard deviations, no lost lock. It needs GetWave's second
+    mode (the model's flash2 leaf): a model without it fails here."""
+    ami, ch = files(corner)
+    declared = stat_eye.declared_leaves(Path(ami).read_text())
+    if not set(stat_eye.MODE2_LEAVES) <= declared:
+        pytest.fail(f"the model's GetWave has no second mode (its .ami declares no "
+                    f"{', '.join(sorted(set(stat_eye.MODE2_LEAVES) - declared))})")
+    m2, (h1, h2, level) = second_mode(so, corner)
+    trims, _, _, phase, _ = trained(so, corner)
+    q = [x / 1024 for x in m2["taps_int"]]
+    s = ami_run.SampleModel(so, ami, ch, 1)
+    try:
+        eye = stat_eye.StatEye.from_model(s, m2["trims"], q[1], q[2], NOISE_IN, JITTER_UI,
+                                          table=m2["table"], majority=True)
+    finally:
+        s.close()
+    checks = time_domain_checks(eye, so, ami, ch, str(tmp_path), m2["zero"], phase, TARGETS,
+                                level=q[0], live=m2["live"])
+    assert len(checks) == 3
+    for c in checks:
+        assert c["phase"] is not None and c["bits"] > 0 and c["lost"] == 0, c
+        assert c["ok"], (c["errors"], c["expected"], c["z"])
