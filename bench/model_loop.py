@@ -191,9 +191,14 @@ def replay(wdir, codes, h1, h2, build_dir, cpu=None, level=None):
         cmd += ["--flash2", "--level", repr(float(level))]
     text = run_tool(cmd, ROOT, os.path.join(wdir, "replay.log"), timeout=900, cpu=cpu)
     vals = printed(text)
-    for k in ("errors", "bits", "lock_lost"):
+    for k in ("errors", "bits", "lock_lost") + (() if level is None else ("mode",)):
         if k not in vals:
             raise LoopError(f"the replay printed no {k} (log {wdir}/replay.log)")
+    # the mode the logic decided in (printed `mode`) must be the one asked for
+    want = 1 if level is None else 2
+    if "mode" in vals and vals["mode"] != want:
+        raise LoopError(f"the replay decided in mode {vals['mode']:g}, not {want} "
+                        f"(log {wdir}/replay.log)")
     # the checker's count holds only for one unbroken lock: lock_lost (set by a locked word
     # with more than 4 wrong bits while the counters count, cleared only by clear or reset)
     # makes errors and bits no figure of the lane. (Its lock flag read after the codes end

@@ -195,7 +195,8 @@ def test_train_and_replay_ask_the_logic_for_the_mode(monkeypatch, tmp_path):
             return "\n".join(f"{k} = {x}" for k, x in names.items())
         with open(tmp_path / "r" / "decisions.txt", "w") as f:
             f.write("0 1\n1 0\n")
-        return "errors = 0\nbits = 2\nlock_lost = 0\n"
+        return "errors = 0\nbits = 2\nlock_lost = 0\n" + (
+            "mode = 2\n" if "--flash2" in cmd else "")
 
     monkeypatch.setattr(model_loop, "run_tool", tool)
     (tmp_path / "t").mkdir()
@@ -213,3 +214,8 @@ def test_train_and_replay_ask_the_logic_for_the_mode(monkeypatch, tmp_path):
     assert seen[-1][-3:] == ["--flash2", "--level", "2.25"]
     model_loop.replay(str(tmp_path / "r"), np.zeros(8, int), 0.1, 0.5, "b")
     assert "--flash2" not in seen[-1] and "--level" not in seen[-1]
+    # a replay asked for the second mode that decided in the first is no second-mode replay
+    monkeypatch.setattr(model_loop, "run_tool", lambda *a, **k: "errors = 0\nbits = 2\n"
+                        "lock_lost = 0\nmode = 1\n")
+    with pytest.raises(model_loop.LoopError, match="mode 1, not 2"):
+        model_loop.replay(str(tmp_path / "r"), np.zeros(8, int), 0.1, 0.5, "b", level=2.25)

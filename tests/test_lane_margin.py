@@ -323,3 +323,26 @@ def test_second_mode_margin_is_against_the_table_s_comparator():
     # judged by the first mode's floor rule, the same decisions are not code >= K
     with pytest.raises(lm.MarginError, match="code >= K"):
         lm.lane_margin(w, VDD, codes, ct, counted, 0, dec, bits, h1, h2, thr, off)
+
+
+def test_kept_inputs_give_the_second_mode_s_margin_again(tmp_path, capsys):
+    """keep_inputs keeps the table and the views beside the waves; main() on them gives the
+    same margin (by the table) and the placement errors, without the lane run."""
+    import flash2
+    table = [2, 5, 3, 6]
+    w, codes, ct, counted, dec, bits, thr, off, h1, h2 = _synthetic_lane(
+        h1=0.1, h2=0.5, table=table, off=_second_mode_offsets())
+    figs, _, _ = lm.lane_margin(w, VDD, codes, ct, counted, 0, dec, bits, h1, h2, thr, off,
+                                table=table)
+    views = flash2.second_mode_views(2458, 102, 512, 0)
+    path = lm.keep_inputs(str(tmp_path / "m.npz"), w, VDD, codes, ct, counted, 0, dec, bits, h1,
+                          h2, "x.ami", [16] * 14, table=table, views=views)
+    x = lm.load_inputs(path)
+    assert x["table"] == table and x["views"] == views
+    old = lm.keep_inputs(str(tmp_path / "o.npz"), w, VDD, codes, ct, counted, 0, dec, bits, h1,
+                         h2, "x.ami", [16] * 14)
+    assert lm.load_inputs(old)["table"] is None and lm.load_inputs(old)["views"] is None
+    got = lm.lane_margin(x["w"], x["vdd"], x["lane_codes"], x["code_times"], x["counted"],
+                         x["lag"], x["dec"], x["bits"], x["h1"], x["h2"], thr, off,
+                         table=x["table"])[0]
+    assert got["margin_mv"] == figs["margin_mv"]
