@@ -293,6 +293,10 @@ def test_checker_counts_each_wrong_bit_once(so, tmp_path):
      "dfe_h2_code"),
 ])
 def test_bad_receiver_parameters_are_errors(so, tmp_path, leaves, why):
+    # a model with GetWave's receiver switch decides as the receiver with rx 1 (its fits may
+    # default to the front end's output, rx 0): these are the receiver's parameters
+    if "rx" in stat_eye.declared_leaves(Path(files("tt")[0]).read_text()):
+        leaves = {**leaves, "rx": ("Integer", 1, "x")}
     ami = ami_with(tmp_path, "tt", leaves)
     _, ch = files("tt")
     ts, ui, pulse = ami_run.read_pulse(ch)
