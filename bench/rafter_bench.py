@@ -360,7 +360,7 @@ def corner_model(ctx, figures, error_rate=True):
     figs = {"train_clocks": clocks, "trained": int(loop["trained"]),
             "dfe_h1_code": t["h1"], "dfe_h2_code": t["h2"], "dfe_level_code": t["level"]}
     figs.update({f"trim_{i}": t[f"trim_{i}"] for i in range(14)})
-    for k in ("ls_h1", "ls_h2", "ls_level"):
+    for k in ("ls_h1", "ls_h2", "ls_level", "ls_first_h1", "ls_first_h2", "ls_first_level"):
         if k in t:
             figs[f"model_{k}_code"] = t[k]
     for k, v in figs.items():
@@ -372,7 +372,8 @@ def corner_model(ctx, figures, error_rate=True):
         "trim_0..13: the logic's trims at the training's end (index 0..6 bank a comparators "
         "1..7, 7..13 bank b): its offset calibration's in the first mode, the placed ones in "
         "the second; model_ls_*: the least-squares taps of the model's own codes "
-        "(rafter_ls_taps)")
+        "(rafter_ls_taps) at the training's last trims, model_ls_first_* (a training into the "
+        "second mode) at the offset calibration's trims, the first mode's codes")
     if loop["trained"]:
         loop["mode"] = training_mode(t, figures)
     with stage("training_plot"):
