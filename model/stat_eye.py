@@ -17,8 +17,13 @@ Equations (all voltages differential):
     c_k         = [held_m + e_c,k > L_b,k],  L_b,k = thr + sp(trim) of comparator k of bank b
                 (rafter_level_mv at the logic's trims), e_c,k ~ N(0, noise_comp^2).
     code_m      = therm2bin(c_1..c_7); the logic decides d[n] = 1 when code_m >= K_m,
-                K_m = clamp(floor(4.5 + h1 s[n-1] + h2 s[n-2]), 0, 8), s = 2 d - 1, the taps in
-                code units as the registers hold them (rtl/rafter_dfe.sv).
+                K_m = K[h], h = 2 d[n-1] + d[n-2] the DFE's history (bits), from the DFE's
+                table K[0..3] (rtl/rafter_dfe.sv, model/flash2.py dfe_table): in the first mode
+                (no table given) K = clamp(floor(4.5 + h1 s[n-1] + h2 s[n-2]), 0, 8), s = 2 d - 1,
+                the taps in code units as the registers hold them; in the second mode the
+                table of the second mode's views (comparators 2, 3, 5, 6 placed at the
+                speculative thresholds h1 s1 + h2 s2), given with the levels at the placed
+                trims. The same equations hold in both modes: only the levels and K differ.
 
 Assumptions and method:
   1. Each decision's noise (e_in, e_h, e_c) and jitter are drawn on their own (white), as the
@@ -34,6 +39,16 @@ Assumptions and method:
      one ladder step (about 36 mV at the held node) from the first, to flip against its own
      noise (4 to 6 mV rms): its neighbours' flips through therm2bin's majority are neglected.
      K = 0 decides 1 whatever the code, K = 8 decides 0.
+     Not so in the second mode (majority=True): its speculative slicers S0, S1 (comparators 2,
+     3) and S2, S3 (5, 6) lie 2 |h1| apart (2 to 6 mV with this channel's taps), within the
+     comparators' noise, and therm2bin's cleanup t_K = MAJ(c_(K-1), c_K, c_(K+1)) decides: the
+     code is >= K when two of the three comparators around K say 1 (c_0 = 1, c_8 = 0; those
+     further out taken as settled, as above). The three decisions are taken as independent,
+     each with the whole sigma of equation 3 (the noise at the ADC input and the hold's, which
+     the three share, are 7 to 11 % of sigma^2 on the committed fits: their correlation is
+     left out), so that P(t_K = 1) = p_a p_b q_c + p_a q_b p_c + q_a p_b p_c + p_a p_b p_c,
+     p_j = Q((L_j - held) / sigma), q = 1 - p. tests/test_ber.py holds it to GetWave's counts in
+     the second mode at each corner (test_second_mode_eye_agrees_with_getwave_counts).
   3. e_in, e_h, e_c are independent and Gaussian, so that comparator K decides wrong with
 
         P(m, h, delta) = Q( s[n] (g u(phi + m UI + delta) - L_b(m),K(h)) / sigma ),
@@ -104,7 +119,7 @@ class StatEye:
     jitter of the sampling clock (UI). from_model() fills these from the sample API."""
 
     def __init__(self, buf, ts, ui, th_gain, levels, latency, h1, h2, noise_hold, noise_comp,
-                 sigma_in, jitter_ui):
+                 sigma_in, jitter_ui, table=None, majority=False):
         self.buf = np.asarray(buf, dtype=float)
         self.ts, self.ui, self.g = float(ts), float(ui), float(th_gain)
         if len(self.buf) != int(round(PERIOD * ui / ts)):
@@ -127,8 +142,15 @@ class StatEye:
         # the four histories h = 2 a + b of the DFE, a = d[n-1], b = d[n-2] (bits): their K
         # and, for each code, the level of comparator K of its bank (K = 0, 8: none)
         bank = m % 2
-        self.k_h = np.array([dfe_threshold(self.h1, self.h2, 2 * (h >> 1) - 1, 2 * (h & 1) - 1)
-                             for h in range(4)]).reshape(4)
+        if table is None:
+            self.k_h = np.array([dfe_threshold(self.h1, self.h2, 2 * (h >> 1) - 1,
+                                               2 * (h & 1) - 1) for h in range(4)]).reshape(4)
+        else:
+            self.k_h = np.array([int(k) for k in table], dtype=int)
+            if self.k_h.shape != (4,) or np.any((self.k_h < 0) | (self.k_h > 8)):
+                raise ValueError(f"table: four comparator indices 0..8 expected, got {table}")
+        self.table = None if table is None else [int(k) for k in self.k_h]
+        self.majority = bool(majority)
         self.level_h = np.array([self.levels[bank * 7 + min(max(int(k), 1), 7) - 1]
                                  for k in self.k_h])                       # (4, CODES)
         # the true history of each code (the sent bits before it)
@@ -137,9 +159,11 @@ class StatEye:
         self._jitter_grid()
 
     @classmethod
-    def from_model(cls, sample_model, trims, h1, h2, sigma_in, jitter_ui):
+    def from_model(cls, sample_model, trims, h1, h2, sigma_in, jitter_ui, table=None,
+                   majority=False):
         """From an open model/ami_run.py SampleModel: its buffer period, facts and latency, and
-        its comparators' levels at the given trims (set on it)."""
+        its comparators' levels at the given trims (set on it); table: the DFE's K per history
+        (None: the first mode's floor rule of h1, h2)."""
         s = sample_model
         for i, c in enumerate(trims):
             s.set_trim(i, int(c))
@@ -148,7 +172,35 @@ class StatEye:
         levels = [s.level_mv(i) * 1e-3 for i in range(14)]
         return cls(s.buffer_period(), s.fact("ts"), s.fact("ui"), s.fact("th_gain"), levels,
                    s.latency(), h1, h2, s.fact("noise_hold"), s.fact("noise_comp"), sigma_in,
-                   jitter_ui)
+                   jitter_ui, table=table, majority=majority)
+
+    def with_noise(self, sigma_in=None, noise_comp=None):
+        """The same eye (levels, table, taps) with another noise at the ADC input or another
+        comparator noise."""
+        return StatEye(self.buf, self.ts, self.ui, self.g, self.levels, self.latency, self.h1,
+                       self.h2, self.noise_hold,
+                       self.noise_comp if noise_comp is None else noise_comp,
+                       self.sigma_in if sigma_in is None else sigma_in, self.jitter_ui,
+                       table=self.table, majority=self.majority)
+
+    def decision_eye(self, phase):
+        """The decision eye at a phase, noise and jitter off: each code's held value g u(phase
+        + m UI) against the level of the comparator that decides it from its true history
+        (K[h] of its bank); (eye, lowest held - level over sent 1s, lowest level - held over
+        sent 0s, codes decided by a comparator), V at the comparator inputs. eye is the sum of
+        the two: the vertical opening that the deciding thresholds leave, negative when a code
+        is decided wrong. Codes with K = 0 or 8 (decided without a comparator) are left out."""
+        gu = self.g * self.u(phase + self.m * self.ui)
+        k = self.k_h[self.true_h]
+        sel = (k >= 1) & (k <= 7)
+        if not np.any(sel):
+            raise ValueError("no code is decided by a comparator (K = 0 or 8 throughout)")
+        lv = self.level_h[self.true_h, self.m]
+        d = (gu - lv)[sel]
+        s = self.sent[sel]
+        lo1 = float(np.min(d[s > 0])) if np.any(s > 0) else float("inf")
+        lo0 = float(np.min(-d[s < 0])) if np.any(s < 0) else float("inf")
+        return lo1 + lo0, lo1, lo0, int(np.sum(sel))
 
     def _jitter_grid(self):
         sj = self.jitter_ui * self.ui
@@ -202,9 +254,39 @@ class StatEye:
                 wrong = (self.sent < 0) if k == 0 else (self.sent > 0)
                 out[:, h] = np.where(wrong, 0.0, -np.inf)
                 continue
+            if self.majority:
+                out[:, h] = logsumexp(self._log_wrong_majority(gu, k) + self.logw[None, :],
+                                      axis=1)
+                continue
             z = self.sent[:, None] * (gu - self.level_h[h][:, None])
             out[:, h] = logsumexp(self.log_p(z) + self.logw[None, :], axis=1)
         return out
+
+    def _log_wrong_majority(self, gu, k):
+        """log P(wrong) at each code and jitter cell when comparator k's decision goes through
+        therm2bin's bubble cleanup t_k = MAJ(c_(k-1), c_k, c_(k+1)) (c_0 = 1, c_8 = 0; the
+        comparators further out taken as settled): with p_j = P(c_j = 1) = Q((L_j - held) /
+        sigma), the three decisions independent, P(t_k = 1) = p_a p_b q_c + p_a q_b p_c +
+        q_a p_b p_c + p_a p_b p_c (q = 1 - p), each term summed in the log domain (no
+        cancellation); wrong is t_k = 1 for a sent 0 and t_k = 0 for a sent 1."""
+        bank = (self.m % 2)[:, None]
+        lp, lq = [], []
+        for j in (k - 1, k, k + 1):
+            if j <= 0 or j >= 8:             # the virtual ends: c_0 = 1, c_8 = 0
+                one = j <= 0
+                lp.append(np.full(gu.shape, 0.0 if one else -np.inf))
+                lq.append(np.full(gu.shape, -np.inf if one else 0.0))
+                continue
+            lv = self.levels[bank * 7 + j - 1]                      # (CODES, 1)
+            lp.append(self.log_p(lv - gu))                         # P(c_j = 1): held above
+            lq.append(self.log_p(gu - lv))
+        (pa, pb, pc), (qa, qb, qc) = lp, lq
+        with np.errstate(invalid="ignore"):
+            one = logsumexp(np.stack([pa + pb + qc, pa + qb + pc, qa + pb + pc, pa + pb + pc]),
+                            axis=0)
+            zero = logsumexp(np.stack([qa + qb + pc, qa + pb + qc, pa + qb + qc, qa + qb + qc]),
+                             axis=0)
+        return np.where(self.sent[:, None] > 0, zero, one)
 
     def history(self, lw, periods=50, tol=1e-15):
         """The probabilities pi[m, h] of the DFE's history at each code in the steady state:
@@ -331,11 +413,54 @@ def count_check(errors, expected, variance, z=3.0):
     return abs(d) <= z, d
 
 
+# GetWave's switches of the receiver's decisions (model/ami/rafter_params.def, where the model
+# has them): rx 1 (decide as the receiver), train 0 (at once with the trims and taps given, as
+# the logic's frozen taps do), flash2 0 or 1 (the first or the second mode). A model without
+# them decides as the receiver in the first mode whenever trim is given, and has no second
+# mode. In the second mode trim is the offset calibration's trims and live_i the live-ladder
+# calibration's: GetWave places the trims itself (model/flash2.py place) from them and the taps
+# and level given (dfe_h1_code, dfe_h2_code, dfe_level_code).
+SWITCHES = ("rx", "train", "flash2")
+MODE2_LEAVES = ("flash2", "dfe_level_code") + tuple(f"live_{i}" for i in range(14))
+
+
+def declared_leaves(ami_text):
+    """The names of the Model_Specific In leaves an .ami text declares."""
+    import re
+    return set(re.findall(r"\((\w+)\s+\(Usage In\)", ami_text))
+
+
+def getwave_off_overrides(ami_path):
+    """AMI_Init overrides for GetWave's output wave with no DFE (the buffer output, as the eye
+    checks read it): rx 0 (sign decisions with the volt taps, 0 by default) where the model
+    declares rx; none for a model without it (its GetWave decides only with trim given)."""
+    with open(ami_path) as fh:
+        return {"rx": 0} if "rx" in declared_leaves(fh.read()) else {}
+
+
 # the GetWave settings of the error-rate check (model/ami/README.md, AMI_GetWave)
-def getwave_leaves(trims, h1, h2, sigma_in, jitter_ui, phase):
+def getwave_leaves(trims, h1, h2, sigma_in, jitter_ui, phase, level=None, live=None,
+                   declared=()):
     """The .ami leaves for a GetWave run that decides as the statistical eye assumes (receiver
-    decisions at the trims and code taps, the same noise and jitter, the given phase in [0, UI))."""
-    return {
+    decisions at the trims and code taps, the same noise and jitter, the given phase in [0, UI)).
+    declared: the leaves the model's .ami declares (declared_leaves); where it has SWITCHES,
+    they are set to decide at once as the receiver, in the first mode, or with level and live
+    given, in the second (trims then the offset calibration's: GetWave places them; raises
+    ValueError for a model without the second mode)."""
+    more = {}
+    if level is not None:
+        miss = [n for n in MODE2_LEAVES + SWITCHES if n not in declared]
+        if miss or live is None:
+            raise ValueError("GetWave cannot decide in the second mode: the model declares no "
+                             + ", ".join(miss) if miss else "no live-ladder trims given")
+        more.update({f"live_{i}": ("Integer", int(c), "live-ladder trim") for i, c in
+                     enumerate(live)})
+        more["dfe_level_code"] = ("Float", float(level), "the data level in code units")
+    if all(n in declared for n in SWITCHES):
+        more.update({"rx": ("Integer", 1, "decide as the receiver"),
+                     "train": ("Integer", 0, "decide at once with the trims and taps given"),
+                     "flash2": ("Integer", 0 if level is None else 1, "the flash's mode")})
+    return {**more,
         "trim": ("String", [int(c) for c in trims], "comparator trim codes 0..31, index 0..13"),
         "dfe_h1_code": ("Float", float(h1), "GetWave DFE tap 1 in code units (with trim)"),
         "dfe_h2_code": ("Float", float(h2), "GetWave DFE tap 2 in code units (with trim)"),
@@ -357,17 +482,19 @@ def split_phase(phase, ui):
 
 
 def getwave_check(so, ami_path, pulse_path, workdir, trims, h1, h2, sigma_in, jitter_ui, phase,
-                  nbits, seed=1, samples_per_call=None):
+                  nbits, seed=1, samples_per_call=None, level=None, live=None):
     """GetWave (pyibis-ami's AMI_Init, then AMI_GetWave through ctypes) of nbits of PRBS7 from
-    the pulse file, deciding at phase with the trims, taps, noise and jitter; returns its PRBS7
-    checker's counts (model/ami_run.py checker_counts) and the CPU seconds."""
+    the pulse file, deciding at phase with the trims, taps, noise and jitter (level and live
+    given: in the second mode, trims the offset calibration's; getwave_leaves); returns its
+    PRBS7 checker's counts (model/ami_run.py checker_counts) and the CPU seconds."""
     import os
     import ami_run
     ts, ui, _ = ami_run.read_pulse(pulse_path)
     p, delay_ui = split_phase(phase, ui)
     with open(ami_path) as fh:
         text = fh.read()
-    leaves = getwave_leaves(trims, h1, h2, sigma_in, jitter_ui, p)
+    leaves = getwave_leaves(trims, h1, h2, sigma_in, jitter_ui, p, level=level, live=live,
+                            declared=declared_leaves(text))
     leaves["seed"] = ("Integer", int(seed), "noise seed")
     text = ami_run.add_leaves(text, leaves)
     os.makedirs(workdir, exist_ok=True)
@@ -381,14 +508,18 @@ def getwave_check(so, ami_path, pulse_path, workdir, trims, h1, h2, sigma_in, ji
     return r["checker"], r["cpu_getwave"], path
 
 
-def time_domain_checks(eye, so, ami_path, pulse_path, workdir, trims, phase, targets, seed=1):
+def time_domain_checks(eye, so, ami_path, pulse_path, workdir, trims, phase, targets, seed=1,
+                       level=None, live=None):
     """The statistical eye against the model's own GetWave: for each (side, log10 target), the
     phase out from `phase` at which the estimate reaches the target (phase_at, steps of ts/8),
     a GetWave run there (getwave_check, eye's taps, noise and jitter) of enough bits for 150
     expected errors, and its count against the chain's mean and variance (count_check, 3
     standard deviations). Returns a list of dicts; ok is False for a count outside, for a
     checker that lost its lock (its count is then not one unbroken lock), or for a target that
-    no phase within a UI reaches (phase None, reason given)."""
+    no phase within a UI reaches (phase None, reason given). level (code units) and live (the
+    live-ladder trims): the eye is the second mode's (its table) and GetWave decides in the
+    second mode (getwave_leaves), trims then the offset calibration's, from which GetWave places
+    its comparators as the logic does."""
     checks = []
     for side, target in targets:
         try:
@@ -400,7 +531,8 @@ def time_domain_checks(eye, so, ami_path, pulse_path, workdir, trims, phase, tar
         mu, var = eye.count_stats(p)
         nbits = bits_for_errors(mu)
         cnt, cpu, _ = getwave_check(so, ami_path, pulse_path, workdir, trims, eye.h1, eye.h2,
-                                    eye.sigma_in, eye.jitter_ui, p, nbits, seed=seed)
+                                    eye.sigma_in, eye.jitter_ui, p, nbits, seed=seed,
+                                    level=level, live=live)
         lam, v = mu * cnt["bits"], var * cnt["bits"]
         ok, z = count_check(cnt["errors"], lam, v) if cnt["bits"] > 0 else (False, float("nan"))
         checks.append({"side": side, "target": target, "phase": p, "log10": vp,

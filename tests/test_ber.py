@@ -75,14 +75,16 @@ _real_checks = stat_eye.time_domain_checks
 _checks = {}
 
 
-def time_domain_checks(eye, so, ami_path, pulse_path, workdir, trims, phase, targets, seed=1):
+def time_domain_checks(eye, so, ami_path, pulse_path, workdir, trims, phase, targets, seed=1,
+                       level=None, live=None):
     key = (so, ami_path, pulse_path, tuple(int(t) for t in trims), float(phase),
            tuple(tuple(t) for t in targets), int(seed), eye.buf.tobytes(), eye.levels.tobytes(),
            eye.ts, eye.ui, eye.g, eye.latency, eye.h1, eye.h2, eye.noise_hold, eye.noise_comp,
-           eye.sigma_in, eye.jitter_ui)
+           eye.sigma_in, eye.jitter_ui, tuple(eye.k_h), level,
+           None if live is None else tuple(live))
     if key not in _checks:
         _checks[key] = _real_checks(eye, so, ami_path, pulse_path, workdir, trims, phase,
-                                    targets, seed=seed)
+                                    targets, seed=seed, level=level, live=live)
     return copy.deepcopy(_checks[key])
 
 
@@ -95,7 +97,10 @@ def ami_with(tmp_path, corner, leaves, name="x.ami"):
 
 
 def receiver_leaves(trims, h1, h2, sigma_in, jitter, phase, **more):
-    lv = stat_eye.getwave_leaves(trims, h1, h2, sigma_in, jitter, phase)
+    # the committed fits' declared leaves (one writer for the three): a model with GetWave's
+    # receiver switches (rx, train, flash2) is told to decide at once in the first mode
+    lv = stat_eye.getwave_leaves(trims, h1, h2, sigma_in, jitter, phase,
+                                 declared=stat_eye.declared_leaves(Path(files("tt")[0]).read_text()))
     for k, v in more.items():
         lv[k] = ("Float", v, k)
     return lv
@@ -145,6 +150,10 @@ def test_getwave_with_noise_and_jitter_streams_the_same_in_calls_of_any_size(so,
         leaves = {"noise_in": ("Float", 3e-3, "x"), "jitter_ui": ("Float", 0.05, "x"),
                   "dfe_h1": ("Float", 0.002, "x"), "dfe_h2": ("Float", 0.01, "x"),
                   "phase": ("Float", phase, "x"), "trim": ("String", "", "x")}
+        # a model with GetWave's receiver switch decides by the sign with rx 0 (its trim is
+        # then the offset calibration's, which an empty string leaves to trim_0 .. trim_13)
+        if "rx" in stat_eye.declared_leaves(Path(files("tt")[0]).read_text()):
+            leaves["rx"] = ("Integer", 0, "x")
     ami = ami_with(tmp_path, "tt", leaves)
     _, ch = files("tt")
     bits = stat_eye.prbs7_bits(1500)
@@ -179,13 +188,24 @@ def _therm2bin(c):
 
 
 def test_receiver_decisions_and_feedback_follow_the_logic_rule(so, tmp_path):
-    """Noise off: GetWave's output is the buffer output less lsb / th_gain x (h1 d1 + h2 d2),
-    with d from comparators (level thr + sp(trim)) of bank n mod 2 on th_gain x u(t_n),
-    therm2bin, and d = 1 when code >= clamp(floor(4.5 + h1 d1 + h2 d2), 0, 8)."""
+    """Noise off: GetWave's output is the buffer output less the DFE's feedback, with d from
+    comparators (level thr + sp(trim)) of bank n mod 2 on th_gain x u(t_n), therm2bin, and d = 1
+    when code >= clamp(floor(4.5 + h1 d1 + h2 d2), 0, 8). The feedback as the model has it: a
+    model with GetWave's receiver switch (rx; model/ami/README.md, AMI_GetWave) subtracts in
+    window n (t_n - UI/2 .. t_n + UI/2) the level of the deciding comparator K of that window's
+    bank over th_gain, fixed by the decisions before (the start: history 0, 0); one without it
+    subtracts lsb / th_gain x (h1 d1 + h2 d2) from each decision instant on."""
     trims, _, _, phase, _ = trained(so, "tt")
     h1, h2 = 0.3125, 0.625     # as the registers hold them (1/1024); K takes the values 5, 4, 3
     quiet = {"noise_hold": 0.0, "noise_comp": 0.0}
-    ami_u = ami_with(tmp_path, "tt", receiver_leaves(trims, 0, 0, 0, 0, phase, **quiet), "u.ami")
+    windows = "rx" in stat_eye.declared_leaves(Path(files("tt")[0]).read_text())
+    if windows:       # the plain buffer output: the sign decisions with no volt taps
+        ami_u = ami_with(tmp_path, "tt", {"rx": ("Integer", 0, "x"), "phase": ("Float", phase,
+                                                                               "x"), **{
+            k: ("Float", v, k) for k, v in quiet.items()}}, "u.ami")
+    else:
+        ami_u = ami_with(tmp_path, "tt", receiver_leaves(trims, 0, 0, 0, 0, phase, **quiet),
+                         "u.ami")
     ami_d = ami_with(tmp_path, "tt", receiver_leaves(trims, h1, h2, 0, 0, phase, **quiet), "d.ami")
     _, ch = files("tt")
     ts, ui, _ = ami_run.read_pulse(ch)
@@ -202,23 +222,42 @@ def test_receiver_decisions_and_feedback_follow_the_logic_rule(so, tmp_path):
     tn = phase + np.arange(n0, n0 + len(clocks)) * ui
     assert np.allclose(clocks + ui / 2, tn, rtol=0, atol=1e-6 * ts)
     held = g * np.interp(tn, t, u)
-    d1 = d2 = 0.0
+    d1 = d2 = -1.0 if windows else 0.0
     fb_after = []
+    thr_n = []
     dec = []
     for n, hv in zip(range(n0, n0 + len(tn)), held):
         bank = n % 2
         c = [int(hv > lv[bank * 7 + k]) for k in range(7)]
         code = _therm2bin(c)
         k = int(np.clip(math.floor(4.5 + h1 * d1 + h2 * d2), 0, 8))
+        thr_n.append(lv[bank * 7 + k - 1] / g)
         d = 1.0 if code >= k else -1.0
         dec.append(d)
         d2, d1 = d1, d
         fb_after.append(lsb / g * (h1 * d1 + h2 * d2))
     fb = np.zeros(len(u))
-    for i, ti in enumerate(tn):
-        fb[t > ti + 1e-6 * ts] = fb_after[i]
-    assert np.allclose(out, u - fb, rtol=0, atol=1e-12)
-    assert len(set(np.round(fb_after, 12))) >= 3
+    if windows:
+        # window n from t_n - UI/2; the samples before the first decision's window are window
+        # n0 - 1's (its bank's comparator at the start's history, the first K); samples within
+        # a thousandth of a sample of a window's edge are left out (either side is the window's)
+        keep = np.ones(len(u), bool)
+        k0 = int(np.clip(math.floor(4.5 - h1 - h2), 0, 8))
+        fb[:] = lv[((n0 - 1) % 2) * 7 + k0 - 1] / g
+        for i, ti in enumerate(tn):
+            fb[t >= ti - ui / 2] = thr_n[i]
+            keep &= np.abs(t - (ti - ui / 2)) > 1e-3 * ts
+        # after the last decision's window: the next one's, fixed by the last decisions
+        k_next = int(np.clip(math.floor(4.5 + h1 * d1 + h2 * d2), 0, 8))
+        fb[t >= tn[-1] + ui / 2] = lv[((n0 + len(tn)) % 2) * 7 + k_next - 1] / g
+        keep &= np.abs(t - (tn[-1] + ui / 2)) > 1e-3 * ts
+        assert np.allclose(out[keep], (u - fb)[keep], rtol=0, atol=1e-12)
+        assert len(set(np.round(thr_n, 12))) >= 3
+    else:
+        for i, ti in enumerate(tn):
+            fb[t > ti + 1e-6 * ts] = fb_after[i]
+        assert np.allclose(out, u - fb, rtol=0, atol=1e-12)
+        assert len(set(np.round(fb_after, 12))) >= 3
     # noise-free at the model's phase: every bit right, the checker locked and counting
     m = re.search(r"\(bits (\d+)\)\(errors (\d+)\)\(locked 1\)\(lost 0\)", pout)
     assert m and int(m.group(1)) > 400 and int(m.group(2)) == 0, pout
@@ -254,9 +293,19 @@ def test_checker_counts_each_wrong_bit_once(so, tmp_path):
      "dfe_h2_code"),
 ])
 def test_bad_receiver_parameters_are_errors(so, tmp_path, leaves, why):
+    # a model with GetWave's receiver switch decides as the receiver with rx 1 (its fits may
+    # default to the front end's output, rx 0): these are the receiver's parameters
+    if "rx" in stat_eye.declared_leaves(Path(files("tt")[0]).read_text()):
+        leaves = {**leaves, "rx": ("Integer", 1, "x")}
     ami = ami_with(tmp_path, "tt", leaves)
     _, ch = files("tt")
     ts, ui, pulse = ami_run.read_pulse(ch)
+    if why.endswith("need trim") and "trim_0" in stat_eye.declared_leaves(Path(ami).read_text()):
+        # a model with trim_0 .. trim_13 takes an empty trim for them (their default: the
+        # calibration's outcome on its own curves): code taps need no trim string there
+        m = ami_run.init_model(so, ami, ui, ts, ami_run.impulse_from_pulse(pulse, ts, ui, ts))
+        del m
+        return
     with pytest.raises(RuntimeError, match=re.escape(why)):
         ami_run.init_model(so, ami, ui, ts, ami_run.impulse_from_pulse(pulse, ts, ui, ts))
 
@@ -438,3 +487,228 @@ def test_blocks_bench_prints_the_error_rate_and_its_checks(so, tmp_path, capsys,
     for term in ("noise_hold", "noise_comp", "noise at the ADC input"):
         assert re.search(rf"(?m)^from: log10_ber's sigma: {term} ", text), term
     assert "fit_cnoise.sp, seed 21" in text and "stand-in fit_fnoise" in text
+
+
+# ---------------------------------------------------------------------------------------------
+# the flash's second mode: the eye by the DFE's table
+# ---------------------------------------------------------------------------------------------
+def second_mode(so, corner):
+    """(bench/flash2_model.py model_second_mode on the committed model at its least-squares
+    taps and level, the taps): the placement the logic is held to, made on the model."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import flash2_model
+    trims, h1, h2, _, _ = trained(so, corner)
+    ami, ch = files(corner)
+    s = ami_run.SampleModel(so, ami, ch, 1)
+    try:
+        for i, c in enumerate(trims):
+            s.set_trim(i, c)
+        _, _, level = s.ls_taps(20000)
+        return flash2_model.model_second_mode(s, h1, h2, level), (h1, h2, level)
+    finally:
+        s.close()
+
+
+def test_the_first_mode_s_table_is_the_floor_rule_s_eye(so):
+    """An eye given the first mode's table (flash2.dfe_table of the views k - 4) is the eye
+    of the floor rule: the same K and the same estimate, bit for bit."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import flash2_model
+    trims, h1, h2, phase, _ = trained(so, "tt")
+    a = stat(so, "tt")
+    ami, ch = files("tt")
+    s = ami_run.SampleModel(so, ami, ch, 1)
+    try:
+        b = stat_eye.StatEye.from_model(s, trims, h1, h2, NOISE_IN, JITTER_UI,
+                                        table=flash2_model.first_mode_table(h1, h2))
+    finally:
+        s.close()
+    assert list(a.k_h) == list(b.k_h)
+    assert a.log10_ber(phase) == b.log10_ber(phase)
+    with pytest.raises(ValueError):
+        stat_eye.StatEye(a.buf, a.ts, a.ui, a.g, a.levels, a.latency, h1, h2, a.noise_hold,
+                         a.noise_comp, NOISE_IN, JITTER_UI, table=[2, 5, 3])
+
+
+def test_decision_eye_of_a_known_wave():
+    """A square PRBS7 wave of +-100 mV without ISI, comparators at known levels: the decision
+    eye is the wave's lowest 1 and highest 0 against the deciding comparator's level."""
+    ui, ts = 1 / 12e9, 1 / 12e9 / 32
+    bits = stat_eye.prbs7_bits(127)
+    buf = np.repeat(np.where(bits == 1, 0.1, -0.1), 32)
+    levels = np.array([-0.09, -0.06, -0.03, 0.0, 0.03, 0.06, 0.09] * 2)
+    levels[7 + 1] = -0.05                   # bank b's comparator 2 at -50 mV
+    # every history decides on comparator 2 (table [2, 2, 2, 2]): 1s at 100 + 60 (bank a) and
+    # 100 + 50 (bank b), 0s at -100 against -60 and -50: 40 mV; the eye 150 + 40 mV
+    e = stat_eye.StatEye(buf, ts, ui, 1.0, levels, 0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0,
+                         table=[2, 2, 2, 2])
+    eye, lo1, lo0, n = e.decision_eye(16 * ts)
+    assert lo1 == pytest.approx(0.15) and lo0 == pytest.approx(0.04) and n == stat_eye.CODES
+    assert eye == pytest.approx(0.19)
+    # K = 0 and 8 decide without a comparator: left out
+    e8 = stat_eye.StatEye(buf, ts, ui, 1.0, levels, 0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0,
+                          table=[8, 8, 8, 8])
+    with pytest.raises(ValueError):
+        e8.decision_eye(16 * ts)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_second_mode_eye_at_the_placed_levels(so, corner):
+    """The second mode on each committed model: the switch is allowed, the table takes the
+    speculative slicers 2, 3, 5, 6, the eye's levels are the model's at the placed trims, the
+    decision eye opens wider than the first mode's (the thresholds follow the taps in less than
+    whole codes) and within 5 mV of the aligned thresholds' (no placement error), and the error
+    rate at the model's phase is below 1e-12 in both modes."""
+    m2, (h1, h2, level) = second_mode(so, corner)
+    trims, _, _, phase, _ = trained(so, corner)
+    assert m2["allowed"] and sorted(m2["table"]) == [2, 3, 5, 6]
+    ami, ch = files(corner)
+    s = ami_run.SampleModel(so, ami, ch, 1)
+    try:
+        e2 = stat_eye.StatEye.from_model(s, m2["trims"], h1, h2, NOISE_IN, JITTER_UI,
+                                         table=m2["table"])
+        assert np.allclose(e2.levels * 1e3, [s.level_mv(i) for i in range(14)])
+    finally:
+        s.close()
+    assert np.allclose(e2.levels * 1e3, m2["levels_mv"])
+    assert list(e2.k_h) == m2["table"]
+    e1 = stat(so, corner)
+    assert e2.decision_eye(phase)[0] > e1.decision_eye(phase)[0]
+    import reach_model
+    al = stat_eye.StatEye(e2.buf, e2.ts, e2.ui, e2.g, reach_model.aligned_levels(m2),
+                          e2.latency, h1, h2, e2.noise_hold, e2.noise_comp, NOISE_IN, JITTER_UI,
+                          table=m2["table"])
+    assert abs(al.decision_eye(phase)[0] - e2.decision_eye(phase)[0]) < 5e-3
+    assert e1.log10_ber(phase)[0] <= -12 and e2.log10_ber(phase)[0] <= -12
+
+
+def test_second_mode_getwave_leaves():
+    """GetWave in the second mode: flash2 1, train 0, the level and the live-ladder trims given
+    (trim the offset calibration's: GetWave places the comparators itself); the first mode on a
+    model with the switches: flash2 0, train 0; a model without them: no switch, and no second
+    mode (ValueError)."""
+    both = set(stat_eye.MODE2_LEAVES) | set(stat_eye.SWITCHES)
+    live = list(range(14))
+    lv = stat_eye.getwave_leaves([16] * 14, 0.1, 0.5, 1e-3, 0.02, 1e-12, level=2.25, live=live,
+                                 declared=both)
+    assert lv["flash2"][1] == 1 and lv["train"][1] == 0 and lv["rx"][1] == 1
+    assert lv["dfe_level_code"][1] == 2.25 and lv["live_13"][1] == 13
+    one = stat_eye.getwave_leaves([16] * 14, 0.1, 0.5, 1e-3, 0.02, 1e-12, declared=both)
+    assert one["flash2"][1] == 0 and one["train"][1] == 0 and "dfe_level_code" not in one
+    old = stat_eye.getwave_leaves([16] * 14, 0.1, 0.5, 1e-3, 0.02, 1e-12)
+    assert not both & set(old)
+    with pytest.raises(ValueError, match="second mode"):
+        stat_eye.getwave_leaves([16] * 14, 0.1, 0.5, 1e-3, 0.02, 1e-12, level=2.25, live=live)
+    with pytest.raises(ValueError, match="live"):
+        stat_eye.getwave_leaves([16] * 14, 0.1, 0.5, 1e-3, 0.02, 1e-12, level=2.25,
+                                declared=both)
+
+
+def test_blocks_bench_error_rate_in_the_second_mode(so, tmp_path, capsys, monkeypatch):
+    """ber_estimate with a training that ended in the second mode (its names built from the
+    model's own placement, bench/flash2_model.py training_names: no run of the logic): the row's
+    log10_ber is the second mode's (the placed trims, the table), log10_ber_mode1 the first
+    mode's (the offset calibration's trims, the floor rule) beside it, both decision eyes
+    printed, and the GetWave checks asked for in the second mode (the level passed). The
+    checks' GetWave runs are replaced by a recorder here: GetWave's second mode is the model's
+    (model/ami), and this test is of the bench's side."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import flash2_model
+    import model_loop
+    import rafter_bench
+    trims, h1, h2, phase, _ = trained(so, "tt")
+    ami, ch = files("tt")
+    s = ami_run.SampleModel(so, ami, ch, 1)
+    try:
+        for i, c in enumerate(trims):
+            s.set_trim(i, c)
+        _, _, level = s.ls_taps(20000)
+        base = {f"trim_{i}": c for i, c in enumerate(trims)}
+        train, m2 = flash2_model.training_names(s, h1, h2, level, base)
+    finally:
+        s.close()
+    mode = model_loop.train_mode(train)
+    assert mode["mode"] == 2
+    loop = {"so": so, "ami": ami, "channel": ch, "train": train, "mode": mode,
+            "timing": {"noise": {"phase0": phase}}, "noise": stand_in_noise(0.8e-3)}
+    asked = []
+
+    def checks(eye, so_, ami_path, pulse_path, workdir, trims_, phase_, targets, seed=1,
+               level=None, live=None):
+        asked.append((list(eye.k_h), list(trims_), level, list(live)))
+        return []
+
+    monkeypatch.setattr(stat_eye, "time_domain_checks", checks)
+    figures = {}
+    rafter_bench.ber_estimate({"corner": "tt", "dir": str(tmp_path)}, loop, figures)
+    text = capsys.readouterr().out
+    vals = {m.group(1): float(m.group(2)) for m in
+            re.finditer(r"(?m)^([a-z0-9_]+) = ([-+0-9.eE]+)$", text)}
+    assert vals["ber_mode"] == 2
+    assert vals["log10_ber"] == vals["log10_ber_mode2"] != vals["log10_ber_mode1"]
+    assert vals["log10_ber_mode1"] == pytest.approx(stat(so, "tt").log10_ber(phase)[0],
+                                                    rel=1e-5)
+    assert vals["decision_eye_mode2_mv"] > vals["decision_eye_mode1_mv"] > 0
+    assert vals["decision_eye_mv"] == vals["decision_eye_mode2_mv"]
+    # GetWave is given the calibrations' trims and places its comparators itself
+    assert asked == [(mode["table"], mode["zero"], train["level"], mode["live"])]
+    assert re.search(r"(?m)^from: ber_mode: log10_ber, its checks", text)
+
+
+def test_majority_of_three_comparators():
+    """The second mode's eye (majority=True) decides through therm2bin's cleanup: for a held
+    value between two close comparators the probability of a 1 is that two of the three around
+    K say 1, the three independent with the eye's sigma (known values, noise at the comparator
+    only, no jitter)."""
+    from scipy.stats import norm
+    ui, ts = 1 / 12e9, 1 / 12e9 / 32
+    bits = stat_eye.prbs7_bits(127)
+    buf = np.repeat(np.where(bits == 1, 0.004, -0.004), 32)     # held +-4 mV
+    levels = np.array([-0.09, -0.002, 0.001, 0.05, 0.06, 0.07, 0.09] * 2)
+    sc = 0.003
+    e = stat_eye.StatEye(buf, ts, ui, 1.0, levels, 0, 0.0, 0.0, 0.0, sc, 0.0, 0.0,
+                         table=[2, 2, 2, 2], majority=True)
+    lw = np.exp(e.log_wrong(16 * ts))
+    p = {j: norm.sf((levels[j - 1] - np.array([-0.004, 0.004])[:, None]) / sc).ravel()
+         for j in (1, 2, 3)}
+    for i, x in enumerate((-0.004, 0.004)):
+        pa, pb, pc = p[1][i], p[2][i], p[3][i]
+        one = pa * pb * (1 - pc) + pa * (1 - pb) * pc + (1 - pa) * pb * pc + pa * pb * pc
+        want = one if x < 0 else 1 - one
+        m = np.nonzero(e.sent == (1 if x > 0 else -1))[0][0]
+        assert lw[m, 0] == pytest.approx(want, rel=1e-9)
+    # comparator 2 alone (majority off) makes fewer wrong 1s for a sent 0 here: with c1 = 1,
+    # comparator 3 (3 mV above) saying 1 is enough for the cleanup's 1
+    alone = np.exp(stat_eye.StatEye(buf, ts, ui, 1.0, levels, 0, 0.0, 0.0, 0.0, sc, 0.0, 0.0,
+                                    table=[2, 2, 2, 2]).log_wrong(16 * ts))
+    m0 = np.nonzero(e.sent < 0)[0][0]
+    assert alone[m0, 0] == pytest.approx(norm.sf(0.002 / sc)) and alone[m0, 0] < lw[m0, 0]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_second_mode_eye_agrees_with_getwave_counts(so, tmp_path, corner):
+    """The second mode's statistical eye (the placed levels, the table, therm2bin's majority)
+    against GetWave deciding in the second mode (flash2 1, train 0: it places its comparators
+    from the same calibrations' trims, taps and level) at the blocks bench's three check
+    phases: each count within 3 standard deviations, no lost lock. It needs GetWave's second
+    mode (the model's flash2 leaf): a model without it fails here."""
+    ami, ch = files(corner)
+    declared = stat_eye.declared_leaves(Path(ami).read_text())
+    if not set(stat_eye.MODE2_LEAVES) <= declared:
+        pytest.fail(f"the model's GetWave has no second mode (its .ami declares no "
+                    f"{', '.join(sorted(set(stat_eye.MODE2_LEAVES) - declared))})")
+    m2, (h1, h2, level) = second_mode(so, corner)
+    trims, _, _, phase, _ = trained(so, corner)
+    q = [x / 1024 for x in m2["taps_int"]]
+    s = ami_run.SampleModel(so, ami, ch, 1)
+    try:
+        eye = stat_eye.StatEye.from_model(s, m2["trims"], q[1], q[2], NOISE_IN, JITTER_UI,
+                                          table=m2["table"], majority=True)
+    finally:
+        s.close()
+    checks = time_domain_checks(eye, so, ami, ch, str(tmp_path), m2["zero"], phase, TARGETS,
+                                level=q[0], live=m2["live"])
+    assert len(checks) == 3
+    for c in checks:
+        assert c["phase"] is not None and c["bits"] > 0 and c["lost"] == 0, c
+        assert c["ok"], (c["errors"], c["expected"], c["z"])
