@@ -499,10 +499,17 @@ module rafter_place (
         nok_q  <= 1'b0;
       end
       if (done_write) begin
-        for (int u = 0; u < 2; u++) begin
-          if (job_q >= 3'd2)  pl_q[7 * u + int'(kof(job_q))] <= code[u];
-          else if (sec)       enext_q[u][job_q[0]] <= code[u];
-          else                ecur_q[u][job_q[0]] <= code[u];
+        // the two banks written out (Icarus takes no loop variable as the first of two
+        // variable indices of a packed array in a process)
+        if (job_q >= 3'd2) begin
+          pl_q[int'(kof(job_q))]     <= code[0];
+          pl_q[7 + int'(kof(job_q))] <= code[1];
+        end else if (sec) begin
+          enext_q[0][job_q[0]] <= code[0];
+          enext_q[1][job_q[0]] <= code[1];
+        end else begin
+          ecur_q[0][job_q[0]] <= code[0];
+          ecur_q[1][job_q[0]] <= code[1];
         end
         if (job_q == 3'd1) begin
           if (sec) nok_q <= 1'b1;
@@ -719,6 +726,8 @@ module rafter_place (
 
   logic first;
   assign first = !mode2_i || st_q == StFirst || st_q == StPrep;
+  logic [3:0][4:0] ecur_f;           // ecur_q flat, index 2 x bank + hi (Icarus: one variable
+  assign ecur_f = ecur_q;            // index of a packed array in a loop)
   always_comb begin
     for (int b = 0; b < 2; b++) begin
       for (int k = 1; k <= 7; k++) begin
@@ -726,7 +735,7 @@ module rafter_place (
         moved = (k != 4) && !first
              && (st_q == StSec || step_of(k) < stp_q || (step_of(k) == stp_q && cnt_q >= Lead));
         if (!moved)                trim_o[7 * b + k - 1] = zero_i[7 * b + k - 1];
-        else if (k == 1 || k == 7) trim_o[7 * b + k - 1] = ecur_q[b][k / 7];
+        else if (k == 1 || k == 7) trim_o[7 * b + k - 1] = ecur_f[2 * b + k / 7];
         else                       trim_o[7 * b + k - 1] = pl_q[7 * b + k - 1];
       end
     end

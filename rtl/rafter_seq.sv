@@ -34,11 +34,11 @@
 // mode2_o stays high from the switch on, through TRAINED and FAIL, until a start.
 // Time-outs, in words (750 MHz clocks): CAL per comparator (inside rafter_cal, TO_CAL, in both
 // passes), ADAPT from its entry (TO_ADAPT; from SWITCH's entry for SWITCH and ADAPT2 together:
-// the switch takes about a hundred words, rafter_place's header, and ADAPT2 LMS_SMALL), CHECK
-// until lock
-// (TO_LOCK); the CHECK count after lock, the second CHECK (locked from the first CHECK on: a
-// lost lock fails at once) and IDLE have none (the first two are CHECK_LEN words exactly, the
-// last waits for software).
+// the switch takes 4 + 6 x 18 + 3 x (CAL_SETTLE + 76) words, 364 at CAL_SETTLE = 8, as
+// rafter_place's header gives it, and ADAPT2 LMS_SMALL), CHECK until lock (TO_LOCK); the
+// CHECK count after lock, the second CHECK (locked from the first CHECK on: a lost lock fails
+// at once) and IDLE have none (the first two are CHECK_LEN words exactly, the last waits for
+// software).
 // CAL: the calibration's start (cal_start_o) is registered, so rafter_cal takes it one word
 // clock after the sequencer entered CAL; in that first clock its done and fail outputs are
 // still those of the calibration before (a second training after TRAINED or FAIL with no

@@ -14,8 +14,11 @@ Windows, counted in word clocks (clk_w_o) and seen at the ports only (tb/rafter_
            in TRAINED the PRBS checker's clock is off (rtl/rafter_prbs_chk.sv): the logic in
            mission without the checker. Its checker registers (CHECKER_REGS) must not toggle
            within the window, and those of the trained window must.
-Each run is the train scenario with a fixed seed, so the runs train alike up to the window
-(CTRL.watch_off and chk_off act in TRAINED only).
+Each run is the train scenario with a fixed seed and CTRL.flash2 (+flash2=1), the training that
+the benches run, so that TRAINED is the flash's second mode (rafter_place, the DFE's scan and
+the LMS's second rule as the lane runs them) and the runs train alike up to the window
+(CTRL.watch_off and chk_off act in TRAINED only); the adapt window lies in the first mode's
+ADAPT, before the switch.
 
 Written into the run folder, for each window: WINDOW.vcd (Verilator's VCD of the whole bench,
 its identifier codes that began with '#' renamed, hash_free_ids; OpenSTA's read_vcd takes the
@@ -215,7 +218,7 @@ def run_window(exe, out, window, ami, channel, seed, words, skip):
         vcd.unlink()
     cmd = [str(exe), "+mode=train", f"+ami={ami}", f"+channel={channel}", f"+seed={seed}",
            f"+vcd={vcd}", f"+vcd_window={TB_WINDOW[window]}", f"+vcd_words={words}",
-           f"+vcd_skip={skip}"] + extra_args(window)
+           f"+vcd_skip={skip}", "+flash2=1"] + extra_args(window)
     log = out / f"activity_{window}.log"
     try:
         r = subprocess.run(cmd, capture_output=True, text=True, timeout=RUN_TIMEOUT, cwd=out)

@@ -16,6 +16,7 @@ module rafter_reset_tb;
   logic             rst_ni;
   logic [7:0][2:0]  code_i;
   logic             cal_o;
+  logic             idle_o;
   logic [13:0][4:0] trim_o;
   logic [15:0]      data_o;
   logic             data_valid_o;
@@ -26,7 +27,7 @@ module rafter_reset_tb;
   logic             trained_o, fail_o;
 
   rafter_core dut (
-    .clk_i, .clk_w_o, .rst_ni, .code_i, .cal_o, .trim_o, .data_o, .data_valid_o,
+    .clk_i, .clk_w_o, .rst_ni, .code_i, .cal_o, .idle_o, .trim_o, .data_o, .data_valid_o,
     .reg_addr_i, .reg_wdata_i, .reg_we_i, .reg_rdata_o, .trained_o, .fail_o
   );
 
@@ -56,13 +57,14 @@ module rafter_reset_tb;
       checks = checks + 1;
       // (^v) === 1'bx for X or Z in v, one output at a time: Icarus 13's $isunknown of a
       // concatenation this wide (106 bits) returned 1 with every bit known (seen here)
-      if ((^cal_o) === 1'bx || (^trim_o) === 1'bx || (^data_o) === 1'bx
-          || (^data_valid_o) === 1'bx || (^reg_rdata_o) === 1'bx || (^trained_o) === 1'bx
-          || (^fail_o) === 1'bx) begin
+      if ((^cal_o) === 1'bx || (^idle_o) === 1'bx || (^trim_o) === 1'bx
+          || (^data_o) === 1'bx || (^data_valid_o) === 1'bx || (^reg_rdata_o) === 1'bx
+          || (^trained_o) === 1'bx || (^fail_o) === 1'bx) begin
         errors = errors + 1;
         if (errors <= 10)
-          $display("X or Z at %0t: cal %b trim %h data %h valid %b rdata %h trained %b fail %b",
-                   $time, cal_o, trim_o, data_o, data_valid_o, reg_rdata_o, trained_o, fail_o);
+          $display({"X or Z at %0t: cal %b idle %b trim %h data %h valid %b rdata %h",
+                    " trained %b fail %b"},
+                   $time, cal_o, idle_o, trim_o, data_o, data_valid_o, reg_rdata_o, trained_o, fail_o);
       end
     end
   end
