@@ -99,6 +99,14 @@ GSHUNT = ".option gshunt=1e-9"
 # - klu: the KLU solver in place of Sparse 1.3: the same waveforms (8 uV at the bit instants,
 #   3.2 ns); the first 1.6 ns, operating point included, took 118 CPU s instead of 145 s.
 SOLVER = ".option klu minbreak=1e-16"
+# The lane's transient where the trapezoidal rule stops ("timestep too small"): the same deck
+# again from its start with Gear's second-order rule, which damps what the trapezoidal rule
+# rings on. At ff, the lane with the second mode's trims of eaf5485 (18 10 17 17 15 22 14 16 9
+# 9 19 20 25 17) stopped at 16.14 ns on bank b's comparator clock with KLU and at 11.64 ns on
+# iref with Sparse 1.3, and ran to its end with Gear (the CI run of eaf5485's deck). Only that
+# case takes it: every lane that runs through with the trapezoidal rule is decided by it, and
+# the bench prints which rule made its waveforms (lane_solver_gear).
+SOLVER_GEAR = ".option klu minbreak=1e-16 method=gear"
 
 
 # Every deck runs through bench/ngrun.py: the run folder's .spiceinit (one thread, the OSDI
@@ -1019,7 +1027,22 @@ def lane(ctx, figures, behavioural=False):
         *alters,
         *ngrun.tran_control(tstop, "lane.raw", PROGRESS_EVERY), ".endc", ".end", ""])
     with stage("lane_transient"):
-        _, cpu = run_ngspice(deck, wdir, "lane", progress=("lane transient", tstop, len(bits)))
+        try:
+            _, cpu = run_ngspice(deck, wdir, "lane", progress=("lane transient", tstop, len(bits)))
+            gear = 0
+        except BenchError as e:
+            if "timestep too small" not in str(e).lower():
+                raise
+            say(f"lane transient: the trapezoidal rule stopped ({str(e).splitlines()[-1].strip()});"
+                " the same deck again with Gear's rule (SOLVER_GEAR)")
+            deck = deck.replace("\n" + SOLVER + "\n", "\n" + SOLVER_GEAR + "\n", 1)
+            _, cpu = run_ngspice(deck, wdir, "lane_gear",
+                                 progress=("lane transient (Gear)", tstop, len(bits)))
+            gear = 1
+        out("lane_solver_gear", gear)
+        say("lane_solver_gear: 1 when the lane's waveforms are Gear's (the trapezoidal run "
+            "stopped on a time step too small), 0 when they are the trapezoidal rule's; "
+            "cpu_s_per_bit counts the run that made them")
         cpu_total += cpu
         cpu_lane = cpu
         w = read_tran(os.path.join(wdir, "lane.raw"), tstop)

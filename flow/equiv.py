@@ -25,7 +25,7 @@ DONT_USE_CELLS, ABC with the SDC's clock period), with SYNTH_HIERARCHICAL = 1 ad
 command line: the same script, but the modules above the flow's minimum keep size stay modules
 (the flow bench's own netlist is this synthesis flattened; it is not the one proved here). Each
 module M of that netlist is proved against the RTL's M (read again with read_slang and the
-flow's own arguments and defines, then `proc`, the modules that the netlist does not keep
+flow's own arguments and defines, then `proc -norom` and `memory`, the modules that the netlist does not keep
 flattened into their parents) by Yosys's equivalence: equiv_make (points matched by name),
 equiv_induct (its default depth, 4 steps), equiv_status. A proven point is equal in the two at
 every step once all points were equal for the steps before (equiv_induct's induction); a point
@@ -254,7 +254,11 @@ def proof_script(module, kept, libs, rtl, defines, gate):
               "read_slang " + " ".join(SLANG_ARGS + defines.split() + [str(f) for f in rtl]),
               "setattr -unset init",
               f"hierarchy -check -top {DESIGN}",
-              "proc"]
+              # -norom: a case of constants stays logic, not a ROM; `memory` maps what the
+              # slang frontend reads as memories (rafter_place's constant tables: 12 read-only
+              # $mem_v2 cells) to logic, as the flow's synthesis does, since equiv_make takes
+              # no memory on the gold side
+              "proc -norom", "memory"]
     lines += prep(module, keep, "gold")
     lines += ["design -stash gold",
               "design -load cells",

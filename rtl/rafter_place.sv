@@ -576,14 +576,24 @@ module rafter_place (
   // ---- the engine: the job's X (one for the four units)
   // E of phase q: L_q - 3 codes = A + (h1 d1' + h2 d2') - 3 codes from TP1 (the sign of the
   // phase's t folded in as a carry), S_a (a + b) - 2 codes, S_b |a - b| - 1 code from TP3
+  // X of each of the four phases from TP1's registers, and the job's phase selecting among
+  // them after the additions: the phase (from the state, st_q, and ph_q + 1) then stands behind
+  // no carry chain (in front of the additions it took u_place's path to ms_q 96 ps past the
+  // word clock at the slow library corner, flow_syn on eaf5485).
+  logic signed [3:0][17:0] xq;       // L_q - 3 codes, q = 0..3
+  for (genvar q = 0; q < 4; q++) begin : g_xq
+    // q[1] = 1: + t(q), else - t(q); t(q) = h1 + h2 where q[1] = q[0], else h1 - h2
+    localparam bit Pos  = (q / 2) == 1;
+    localparam bit Same = (q / 2) == (q % 2);
+    if (Pos) begin : g_pos
+      assign xq[q] = 18'(tp1_l_q) + 18'(Same ? tp1_t0_q : tp1_t1_q) - 18'sd3072;
+    end else begin : g_neg
+      assign xq[q] = 18'(tp1_l_q) - 18'(Same ? tp1_t0_q : tp1_t1_q) - 18'sd3072;
+    end
+  end
   logic signed [17:0] xjob;
-  logic               xneg;
-  logic signed [16:0] xt;
-  assign xneg = !qjob[1];
-  assign xt   = (qjob[1] == qjob[0]) ? tp1_t0_q : tp1_t1_q;
   always_comb begin
-    if (job_q < 3'd2)   xjob = 18'(tp1_l_q) + (xneg ? ~18'(xt) : 18'(xt)) + 18'(xneg)
-                             - 18'sd3072;
+    if (job_q < 3'd2)   xjob = xq[qjob];
     else if (job_q < 3'd4) xjob = 18'(tp3_s_q) - 18'sd2048;
     else                xjob = 18'(tp3_d_q) - 18'sd1024;
   end

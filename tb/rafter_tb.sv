@@ -512,13 +512,24 @@ module rafter_tb;
     $display("model_latency = %0d", dpi_latency(mh));
   endtask
 
+  // The taps to trace_fd every 64 words (poll, poll2): h1, h2 and the level in code units.
+  task automatic trace_taps(input int trace_fd, inout int next_trace);
+    logic [15:0] a, b, c;
+    if (trace_fd != 0 && w_count >= next_trace) begin
+      bus_read(AddrH1, a);
+      bus_read(AddrH2, b);
+      bus_read(AddrLevel, c);
+      $fdisplay(trace_fd, "%0d %.5f %.5f %.5f", w_count, q10(a), q10(b), q10(c));
+      next_trace += 64;
+    end
+  endtask
+
   // Poll STATUS every word clock until trained or failed or max_words; note the word at
   // which each state was first seen; trace the taps every 64 words to trace_fd.
   int state_first[8];
   int states_seen;
   task automatic poll(input int max_words, input int trace_fd, output logic [15:0] st);
     int t0, next_trace;
-    logic [15:0] a, b, c;
     t0 = w_count;
     next_trace = w_count;
     for (int s = 0; s < 8; s++) state_first[s] = -1;
@@ -533,13 +544,7 @@ module rafter_tb;
         bound_hit($sformatf("TRAINED or FAIL (poll, in state %0d)", st[2:0]), max_words);
         break;
       end
-      if (trace_fd != 0 && w_count >= next_trace) begin
-        bus_read(AddrH1, a);
-        bus_read(AddrH2, b);
-        bus_read(AddrLevel, c);
-        $fdisplay(trace_fd, "%0d %.5f %.5f %.5f", w_count, q10(a), q10(b), q10(c));
-        next_trace += 64;
-      end
+      trace_taps(trace_fd, next_trace);
     end
   endtask
 
@@ -550,7 +555,7 @@ module rafter_tb;
   int check2_w;
   task automatic poll2(input int max_words, input int trace_fd, output logic [15:0] st);
     int t0, next_trace;
-    logic [15:0] md, a, b, c;
+    logic [15:0] md;
     logic sw_seen;
     t0 = w_count;
     next_trace = w_count;
@@ -573,13 +578,7 @@ module rafter_tb;
         bound_hit($sformatf("TRAINED or FAIL (poll2, in state %0d)", st[2:0]), max_words);
         break;
       end
-      if (trace_fd != 0 && w_count >= next_trace) begin
-        bus_read(AddrH1, a);
-        bus_read(AddrH2, b);
-        bus_read(AddrLevel, c);
-        $fdisplay(trace_fd, "%0d %.5f %.5f %.5f", w_count, q10(a), q10(b), q10(c));
-        next_trace += 64;
-      end
+      trace_taps(trace_fd, next_trace);
     end
   endtask
 
@@ -800,7 +799,11 @@ module rafter_tb;
     $display("h1_q10 = %0d", signed'(h1q));
     $display("h2_q10 = %0d", signed'(h2q));
     $display("level_q10 = %0d", signed'(lvlq));
+`ifndef RAFTER_NETLIST
+    // rafter_place's outputs are read from the hierarchy: a gate-level build (the flow's
+    // activity run) has none, and trains and runs its mission without the snapshot
     if (flash2 != 0 || snap != 0) print_second(int'(signed'(h1q)), int'(signed'(h2q)));
+`endif
     for (int i = 0; i < 14; i++) begin
       bus_read(AddrTrim + 6'(i), v);
       $display("trim_%0d = %0d", i, v);
@@ -824,7 +827,11 @@ module rafter_tb;
     bus_write(AddrCtrl, ctrl | 16'h0020);
     ref_compared = 0;
     ref_mismatch = 0;
+`ifdef RAFTER_NETLIST
+    ref_on = (flash2 == 0);   // no snapshot of the second mode's table at gate level: no reference
+`else
     ref_on = 1'b1;
+`endif
     ck_edges = 0;
     ckw_edges = 0;
     off_edge_changes = 0;

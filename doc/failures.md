@@ -698,6 +698,17 @@ signoff/rafter.toml blocks --corner C`), against the deck of 155322b.
 - **A driver of the model trained the taps at trim 16** (rafter_ls_taps before the trims were set),
   which gave h2 = 0.60 codes in place of 0.49 and log10_ber -13.3 in place of -19.0 at tt; the tests
   and the bench set the trims first. Fixed in 63ea63c.
+- **GetWave's wave with the DFE on was not what the receiver decides on.** Its decisions used the
+  logic's code rule, but its output wave subtracted a linear feedback lsb / th_gain (h1 d1 +
+  h2 d2) that stepped at the decision instant, so the eye at the clock times depended on the
+  simulator's sample interval (69.2 / 79.0 / 119.2 mV at UI/16 / 32 / 64 at tt on the models of
+  7b7fae2), and a board team got the DFE off (trim was a Corner parameter, the code taps defaulted
+  to 0). Fix: the wave is the buffer output less the threshold of the comparator that the DFE
+  picks, fixed for each whole UI from the decision before, in either mode of the flash; the model
+  trains as the logic does unless told not to (model/ami/train.cpp, model/ami/flash2.cpp, the
+  C++ twins of tb/logic_bench.py's LmsRef and model/flash2.py), and its trims, taps, mode and
+  training are Integer and Float parameters. tests/test_ami_model.py holds the eye at the clock
+  times within 1 mV at UI/16, 32 and 64 in both modes. Fixed in f60fcbe.
 
 ### The ctle at large signals (model/fit.py fit_ctle_curve, fit_ctle_bank; bench/reach_frontend.py)
 
@@ -938,6 +949,32 @@ held value at which the lane's codes change at it, over the bank's codes; the br
   (doc/sweeps.md). Fixed in 3b123fe.
 
 ## The logic (rtl/, tb/logic_bench.py)
+
+- **At ss and ff the DFE changed no decision.** The first mode decides code >= K with
+  K = floor(4.5 + h1 d1 + h2 d2): a threshold moves only in whole ladder steps, so it moves only
+  when |h1| + |h2| exceeds half a code. The trained taps were h1 0.079 / 0.040 / 0.063 and h2
+  0.517 / 0.308 / 0.343 code at tt / ss / ff (the CI run of 42158c1), under half a code at ss
+  and ff: K was 4 for every history there, and the DFE's reach on the bench's channel family
+  was left unused (doc/reach.md: about 2 to 3.5 dB of loss at log10 BER <= -12). Fix: the
+  flash's second mode (model/flash2.py, rtl/rafter_place.sv): the trims place four comparators
+  at the speculative thresholds +-h1 +-h2 and two error slicers for a pattern-filtered sign-sign
+  LMS, each comparator's trim curve calibrated in circuit by a live-ladder pass; the DFE picks the
+  comparator nearest each history's threshold. Fixed in eaf5485; what it leaves (placement and
+  taps within the trim step, not a quarter of h1) is in signoff/pending (second_mode_*).
+- **The first second-mode logic doubled the core.** Four placement units in lockstep, a
+  one-clock nearest-view table and the LMS's second rule over all sixteen codes added about 1,500
+  flops to the 1,377 of the core (a synthesis of each module alone), and the routed flow missed
+  setup by 512 ps through the views into the DFE's table (flow/flow.py run --cores 2, 94 CPU
+  minutes). Cause: everything ran in parallel though the taps move by 2^-12 code a sample. Fix:
+  one placement unit a bank with the next phase's error-slicer codes placed ahead, the DFE's
+  second-mode table by a scan of one candidate a word clock, the second rule's counts
+  registered: 905 flops added (rafter_place 715, the DFE 83, the LMS 107), setup met after
+  synthesis. Fixed in 4167df4; rafter_place above its aim of about 300 flops is in
+  signoff/pending (second_mode_area).
+- **rafter_place did not elaborate in Icarus.** A loop variable as the first of two variable
+  indices of a packed array in a process (the two banks' writes of the error slicers' codes)
+  elaborated in Verilator and Yosys but not in Icarus, which the reset bench uses. Fix: the two
+  banks written out and the error slicers' codes read through a flat copy. Fixed in eaf5485.
 
 - **A second training could skip its calibration.** A start after TRAINED or FAIL with no reset
   left the sequencer in CAL a word clock before rafter_cal took its (registered) start, and the
