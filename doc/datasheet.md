@@ -577,6 +577,92 @@ logic bench's cases on it (the trims against the model's best, the ends of the t
 TO_CAL) are under [The logic bench](#the-logic-bench). The trims it found on the tt model, which
 the tt lane carries: 18 16 20 17 12 16 13 16 15 13 20 17 20 17 (the CI run of 15aedce).
 
+## The flash's second mode
+
+In the first mode each comparator sits on its ladder tap (k - 4 codes) and the DFE decides
+code >= K, K = floor(4.5 + h1 d1 + h2 d2): a threshold moves only by whole codes, so with the
+taps of this channel (|h1| + |h2| under half a code at ss and ff) the DFE changed no decision
+there. In the second mode the trims move six comparators of each bank to where a 2-tap DFE
+wants its thresholds; the logic chooses it with CTRL.flash2 (the benches, the model's own
+training and the shipped `.ami` all take it) and goes to it after the first mode's training.
+The design and its integer arithmetic are `model/flash2.py`, the one reference that the RTL
+(`rtl/rafter_place.sv`, `rtl/rafter_dfe.sv`, `rtl/rafter_lms.sv`), the model's C++ training and
+the benches are held to.
+
+| comparator | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| role | error slicer E_lo | speculative S0 | S1 | spare | S2 | S3 | error slicer E_hi |
+| threshold (codes; a = \|h1\|, b = \|h2\|) | -L_p | -(a + b) | -\|a - b\| | 0 (its offset trim) | +\|a - b\| | +(a + b) | +L_p |
+
+- **The thresholds stay in order**, so the code is still a thermometer's and "above comparator
+  k" is code >= k; the DFE takes, for each history, the comparator whose threshold (as the logic
+  holds it) lies nearest h1 d1 + h2 d2, which in the first mode is the old floor rule exactly.
+  The spare stays at 0, the decision without a DFE.
+- **Each comparator's trim curve is calibrated in circuit**: the offset calibration gives the code
+  z_k at which it toggles with the ladder off (threshold 0 there), a second pass of the same
+  search with the ladder live and the link idle the code L_k at which its threshold crosses 0
+  (4 - k codes from z_k); a trim code is placed on the DAC's shape (U_TABLE, the fits' mean
+  curve) scaled through those two points. A comparator whose live point lies beyond the trim's
+  reach refuses the mode (MODE.live_fail); so do taps that leave no room
+  (|h1| + |h2| >= 2 codes, or the level under 2 (|h1| + |h2|)): training then ends in the first mode.
+- **The switch has no gap**: the taps stand still; S1 and S2 move first, then S0 and S3, then the
+  error slicers, both banks at once; each comparator leaves the DFE's choice before its trim
+  moves and comes back CAL_SETTLE + 4 word clocks after, so every word is decided throughout. The
+  PRBS checker is not cleared from the first CHECK to TRAINED, so any error of the switch fails
+  the training; the logic bench counted 0 errors in 104,256 bits across it at each corner.
+- **The LMS is the specification's sign-sign**, A += mu sgn(e) d[n], h_k += mu sgn(e) d[n - k],
+  with sgn(e) the error slicers' decisions on the samples whose history matches the pattern
+  (+1, d1', d2') at which E_hi stands (E_lo at its mirror), pattern-filtered as in "An
+  8.4mW/Gb/s 4-Lane 48Gb/s Multi-Standard-Compliant Transceiver in 40nm Digital CMOS
+  Technology"; the four patterns in turn, 64 word clocks each, at mu = 2^-12 code
+  (LMS_STEP[15:12]) for LMS_SMALL words.
+
+Training (the logic bench on the committed models, the CI run of 7b3d8bb, `build/signoff/rafter/spec/logic/tt/command.log`):
+12,764 word clocks at each corner (limit 150,000; 6724 in the first mode): the offset pass
+1577, the live pass 1577, the first mode's ADAPT and CHECK, SWITCH with ADAPT2 2414, the second
+CHECK 2048. The taps and level it ends with, against the model's least squares of the codes at
+the offset trims (mV: codes times the model's ladder step), and the placed thresholds' largest
+distance from their targets (the model's level at the placed trim less the target):
+
+| corner | h1, mV: second mode / least squares | h2 | level | placement error, largest (mV) |
+|---|---|---|---|---|
+| tt | 3.16 / 2.90 | 16.91 / 18.52 | 95.12 / 84.32 | 5.02 |
+| ss | 0.31 / 1.55 | 12.12 / 12.10 | 85.68 / 85.28 | 5.52 |
+| ff | -3.46 / 1.69 | 13.19 / 11.08 | 78.95 / 71.67 | 5.30 |
+
+The aim of placing each threshold within a quarter of the smallest tap in use (h1: 0.4 to
+0.7 mV) is not met: the trim DAC steps 5 to 7 mV a code near its middle and up to 15 mV at its
+ends, and z_k and L_k are whole codes; the error slicers rest where their placed code flips, so
+the sign-sign taps carry up to half a trim step too (h1's sign at ff). An h1 below one trim step
+is placed to the trim grid and no better: S0 and S1 (S2 and S3) may land on one threshold or a
+step apart. A calibration that reads the votes as a fraction and error slicers dithered between
+two codes would resolve it; neither is built (signoff/pending, second_mode_placement and
+second_mode_taps).
+
+The transistor lane runs in the mode training ends in (the second at every setting), with the
+trims the logic placed (tt: LANE_TT_TRIMS), its codes decided by the RTL in the second mode
+(`tb/logic_bench.py replay --flash2`), in the CI run of 7b3d8bb:
+
+| setting | errors / bits | margin_mv, second mode (first mode, CI run of 455065c) | timing_margin_ps | largest placement error at the lane's trims (mV) | energy (pJ/bit) |
+|---|---|---|---|---|---|
+LANE_ROWS
+
+The error rate at the model's phase (the blocks benches of the same run): log10_ber
+BER_TT / BER_SS / BER_FF at tt / ss / ff in the second mode (the first mode as trained, the CI run
+of 455065c: -36.31 / -20.82 / -14.12). At ff the second mode's figure is below the stretch
+row's -12: its thresholds carry the taps' and the placement's errors above against ff's
+comparator noise (signoff/pending, second_mode_ber_ff). The reach of each mode over channel
+length, from the committed models (`make reach-model`, doc/reach.md, the run of 53139f3): the
+loss at log10 BER <= -12 is 23.57 / 19.23 / 20.95 dB in the first mode, 25.02 / 22.09 / 24.47 dB
+in the second and 25.65 / 22.16 / 24.26 dB for the least-squares DFE with thresholds exactly on
+target at tt / ss / ff: the second mode is within 1 dB of it at each corner. As trained the reach
+is 23.86 / 21.98 / 21.53 dB, since the switch is refused from about 24 dB of loss, where the
+error slicers would fall inside the speculative ones (signoff/pending, second_mode_refused_long).
+
+The logic of the second mode: 905 flops (rafter_place 715, the DFE's scan 83, the LMS's second
+rule 107; a synthesis of each module alone at 4167df4), against an aim of about 450
+(signoff/pending, second_mode_area).
+
 ## TSPC flops, demultiplexers and divider
 
 `spice/tspc_dff.sp` (the Yuan–Svensson true single-phase flop), `demux4.sp` (24 flops a bank: a
@@ -1031,11 +1117,23 @@ is the linear model's bit for bit, and Init's impulse is always the linear one. 
 curve after ctle_ir (ctle_x, ctle_y, still an optional parameter) was tried first and left the
 short-channel error at 20 % (`doc/reach.md`).
 
-GetWave, given the trims (the .ami writes each comparator's best trim code), decides as the
-receiver does: the held value th_gain x (buffer output + noise_in) + the hold noise, the seven
-comparators of the bit's bank at thr + sp(trim) with their noise, therm2bin, the logic's DFE
-rule on codes (taps dfe_h1_code, dfe_h2_code); its output wave is the buffer output less the DFE
-feedback, with no noise in it; optional noise_in and jitter_ui act on its decisions; a PRBS7
+GetWave decides as the receiver does, in either mode of the flash (`rx 1`; the per-corner fits
+hold `rx 0`, the front end alone, which the benches compare with the transistors): the held
+value th_gain x (buffer output + noise_in) + the hold noise, the seven comparators of the bit's
+bank at thr + sp(trim) with their noise, therm2bin, and the DFE's rule on the codes (the first
+mode's K = floor(4.5 + h1 d1 + h2 d2), or the second mode's table of model/flash2.py at the
+placed trims). By default (`train 1`, the shipped `ibis/rafter.ami`) it trains as the logic does
+before it decides: the calibrations' outcome from its own curves (GetWave has no idle period),
+the first mode's LMS with the arithmetic of tb/logic_bench.py's LmsRef, the switch, the
+placement and the second mode's sign-sign LMS (model/ami/train.cpp and flash2.cpp, the C++ twins
+of LmsRef and model/flash2.py, held to them bit for bit on one waveform of 90,000 bits by
+tests/test_ami_model.py); with `train 0` it decides with the trims (trim_0 .. trim_13,
+live_0 .. live_13), taps and level given as Integer and Float parameters. Its output wave is the
+buffer output less the threshold of the comparator that the DFE picks, fixed for each whole UI
+from the decision before (as the circuit's loop-unrolled DFE acts from the next bit), with no
+noise in it: the eye at the clock times is 99.99 / 100.32 / 100.33 mV at UI/16 / 32 / 64 in the
+first mode and 121.85 / 121.43 / 121.41 in the second (tests/test_ami_model.py at tt, taps h1
+0.07, h2 0.35 codes: `pytest -s tests/test_ami_model.py -k clock_times` on 6df836d); optional noise_in and jitter_ui act on its decisions; a PRBS7
 checker on the decisions reports (bits N)(errors E)(locked L)(lost X)(decisions D) in
 params_out. Every Model_Specific parameter is a line of one table (`model/ami/rafter_params.def`:
 type, usage, default, bounds with their reasons), which the C++ compiles and model/fit.py and
