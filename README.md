@@ -18,10 +18,12 @@ error slicers (`model/flash2.py`). The logic is routed by the
 kit's stock OpenROAD flow (`flow/`). An IBIS-AMI model in C++ (`model/ami/`), fitted at each
 corner from that corner's block simulations, is what the logic trains on; it ships with the
 IBIS file of the receiver's input that names it (`ibis/`), and its statistical eye gives the
-error rate at each corner, checked against GetWave's own error counts. Every row of the
-specification's first release (`../shared/spec/specification.md`) is built and met; its clock
-recovery (a phase interpolator and a CDR, after the first release) is not built yet, and it and
-every other open item are in `signoff/pending`. The details, block by block and figure by figure, are in the datasheet,
+error rate at each corner, checked against GetWave's own error counts. Every binding row of the
+specification's first release (`../shared/spec/specification.md`) is built and met, and so is
+every stretch row but the error rate at ff in the second mode (-9.89 against -12); the
+project's own equivalence row is open (rafter_place); its clock recovery (a phase interpolator
+and a CDR, after the first release) is not built yet, and it and every other open item are in
+`signoff/pending`. The details, block by block and figure by figure, are in the datasheet,
 [`doc/datasheet.md`](doc/datasheet.md).
 
 ```
